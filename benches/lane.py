@@ -1,0 +1,395 @@
+"""The lane bench: Gray-mapped PRBS13 PAM4 at 10.24 GBd through the slice, pads and channel.
+
+Serves the command bench ``lane`` of signoff/trimlevel.toml, and ``make lane``.
+
+Steps, each in the run folder ($SIGNOFF_DIR, or --out):
+ 1. Icarus runs the logic (tl_prbs, tl_gray) from reset and writes the 128-bit words and the
+    64 plane streams at 320 MHz.
+ 2. This script writes the deck: the corner's models ($SIGNOFF_HEADER), the leaf cells
+    ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the channel, the bench sources
+    and the bench receiver; ngspice runs it (one thread).
+ 3. The far-end differential voltage goes to the receiver of tl.eye: latency by correlation,
+    sampling phase and three slicers from the eye; every symbol in the compared window is
+    decided and compared with the level that the words' Gray map sent.
+ 4. Prints the figures as ``name = number`` and writes the eye plot.
+
+Stage ``full`` is the transistor lane (every block of the data path in transistors). Stage
+``ideal`` swaps the whole slice for the behavioural stand-in of benches/behavioural (an ideal
+current-mode PAM4 source behind its terminations): it closes the channel, receiver and
+measurement chain and is never used by signoff.
+
+Bench sources (each through a real source impedance with a real edge):
+  quarter-rate clocks I, Q: C-levels (vcc-0.6 / vcc-0.9 V), 25 ps edges, 50 ohm per side
+  selector phases s0..s7:    0 / vdd, 30 ps edges, 100 ohm, 320 MHz
+  plane streams m, l:        0 / vdd, 50 ps edges, 200 ohm, 320 Mb/s
+  reference current:         100 uA from a bench supply, 1 Mohm across it
+  codes, sleep:              static, 0 / vdd through 1 kohm
+Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ESD).
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tl import eye, prbs  # noqa: E402
+
+UI_S = 1.0 / 10.24e9                 # unit interval (s)
+T4_S = 4 * UI_S                      # quarter-rate period (s)
+T32_S = 32 * UI_S                    # 320 MHz period (s)
+BIT_RATE = 20.48e9                   # bits a second (two a symbol)
+WORDS = 10                           # 128-bit words sent: 640 symbols
+SKIP_SYMBOLS = 16                    # symbols left out at the start: bias and pipeline settling
+COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run was looked at)
+MAX_LATENCY_UI = 140                 # latency searched: pipeline plus channel delay
+POINTS_PER_UI = 64                   # receiver grid (1.5 ps)
+STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
+
+# Design timing at the typical corner, from the block benches (trimlevel: architecture and
+# block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4.
+CKBUF_DELAY_S = 25e-12               # bench clock pin to tx_mux4 clock pins
+SEL8_C2C_DELAY_S = 100e-12           # s_k rising at tx_sel8 to its stream at tx_mux4
+STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 rises
+
+# Codes fixed in the first transistor lane (design values; the calibration logic finds them later)
+MSB_CODE = 48
+LSB_CODE = 48
+TAP_CODE = 6
+Z_CODE = 16
+IDEAL_TAP = 0.15                     # stand-in's post-cursor weight (h1/h0 of the channel is 0.17)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    vcc: float
+    temp: float
+
+
+def corner_from_env() -> Corner:
+    try:
+        return Corner(name=os.environ.get("SIGNOFF_CORNER", "tt"),
+                      vdd=float(os.environ["SIGNOFF_VDD"]),
+                      vcc=float(os.environ["SIGNOFF_VCC"]),
+                      temp=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    except KeyError as err:
+        raise SystemExit(f"lane: {err.args[0]} is not set (run under signoff, or give --header)")
+
+
+# ---------------------------------------------------------------- stimulus
+
+def run_logic(run_dir: Path, words: int) -> tuple[list[int], list[tuple[int, int]]]:
+    """Icarus: words and plane streams from the logic, read back strictly."""
+    vvp = run_dir / "streams.vvp"
+    planes_path, words_path = run_dir / "planes.txt", run_dir / "words.txt"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp),
+                    str(ROOT / "rtl/tl_prbs.sv"), str(ROOT / "rtl/tl_gray.sv"),
+                    str(ROOT / "tb/streams/tb_streams.sv")], check=True)
+    subprocess.run(["vvp", "-n", str(vvp), f"+words={words}", f"+out={planes_path}",
+                    f"+words_out={words_path}"], check=True, cwd=run_dir,
+                   stdout=subprocess.DEVNULL)
+    w = prbs.read_words(words_path)
+    p = prbs.read_planes(planes_path)
+    if len(w) < words or len(p) < 2 * words:
+        raise SystemExit(f"lane: logic wrote {len(w)} words and {len(p)} plane cycles, "
+                         f"{words} and {2 * words} needed")
+    return w[:words], p[:2 * words]
+
+
+def pwl(times_s, values, edge_s) -> str:
+    """PWL points of a stepped waveform: value k from times_s[k], edges of edge_s."""
+    pts = [(0.0, values[0])]
+    for t, v_prev, v in zip(times_s[1:], values[:-1], values[1:]):
+        if v != v_prev:
+            pts.append((t - edge_s / 2, v_prev))
+            pts.append((t + edge_s / 2, v))
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in pts)
+
+
+def pulse(low, high, t50_s, edge_s, width_s, period_s) -> str:
+    """PULSE source whose first rising 50 % crossing is at t50_s; width_s between 50 % points."""
+    td = t50_s - edge_s / 2
+    return (f"PULSE({low} {high} {td * 1e12:.3f}p {edge_s * 1e12:.1f}p {edge_s * 1e12:.1f}p "
+            f"{(width_s - edge_s) * 1e12:.3f}p {period_s * 1e12:.3f}p)")
+
+
+def code_bits(code: int, n: int) -> list[int]:
+    return [(code >> b) & 1 for b in range(n)]
+
+
+# ---------------------------------------------------------------- deck
+
+def bench_sources(planes, c: Corner, t_phase0_s: float) -> tuple[list[str], float]:
+    """Clocks, phases, plane streams, reference and codes. Returns lines and ci's first edge."""
+    lines = ["* --- bench sources (outside the IP); their supply is bvdd, not counted"]
+    lines.append(f"Vbvdd bvdd 0 {c.vdd}")
+    lines.append(f"Vbvcc bvcc 0 {c.vcc}")
+    # quarter-rate clocks: ci_p rises at the tx_mux4 pins 2.5 UI (mod 4) before the streams change
+    t_stream_s = t_phase0_s + SEL8_C2C_DELAY_S
+    t_ci_s = t_stream_s - 2.5 * UI_S - CKBUF_DELAY_S
+    while t_ci_s < 2 * UI_S:
+        t_ci_s += T4_S
+    hi, lo = f"{c.vcc - 0.6:.4f}", f"{c.vcc - 0.9:.4f}"
+    for name, t0 in (("cki", t_ci_s), ("ckq", t_ci_s + UI_S)):
+        lines.append(f"V{name}_p {name}_sp 0 {pulse(lo, hi, t0, 25e-12, 2 * UI_S, T4_S)}")
+        lines.append(f"V{name}_n {name}_sn 0 {pulse(hi, lo, t0, 25e-12, 2 * UI_S, T4_S)}")
+        lines.append(f"R{name}_p {name}_sp {name}_p 50")
+        lines.append(f"R{name}_n {name}_sn {name}_n 50")
+    # selector phases: s_k high in slot k, 30 ps edges, a 30 ps gap between neighbours
+    for k in range(8):
+        t0 = t_phase0_s + k * T4_S
+        lines.append(f"Vs{k} s{k}_s 0 {pulse(0, c.vdd, t0, 30e-12, T4_S - 30e-12, T32_S)}")
+        lines.append(f"Rs{k} s{k}_s s{k} 100")
+    # plane streams: cycle c valid from t_phase0 + 32 c UI - 1.25 UI
+    times = [0.0] + [t_phase0_s + cyc * T32_S - STREAM_LEAD_UI * UI_S for cyc in range(1, len(planes))]
+    for plane, idx in (("m", 0), ("l", 1)):
+        for i in range(32):
+            vals = [c.vdd * ((p[idx] >> i) & 1) for p in planes]
+            lines.append(f"V{plane}{i} {plane}{i}_s 0 PWL({pwl(times, vals, 50e-12)})")
+            lines.append(f"R{plane}{i} {plane}{i}_s {plane}{i} 200")
+    lines.append("Iref bvdd iref 100u")
+    lines.append("Rref bvdd iref 1Meg")
+    lines.append("Vchi chi 0 {vdd}")
+    for name, code, n in (("z", Z_CODE, 5), ("mc", MSB_CODE, 6), ("lc", LSB_CODE, 6), ("tc", TAP_CODE, 4)):
+        for b, bit in enumerate(code_bits(code, n)):
+            lines.append(f"R{name}{b} {name}{b} {'chi' if bit else '0'} 1k")
+    lines.append("Rsleep sleep 0 1k")
+    return lines, t_ci_s
+
+
+def slice_instance() -> str:
+    ports = (["pad_p", "pad_n"] + [f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
+             + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref"]
+             + [f"z{b}" for b in range(5)] + [f"mc{b}" for b in range(6)]
+             + [f"lc{b}" for b in range(6)] + [f"tc{b}" for b in range(4)]
+             + ["sleep", "vcc", "vdd", "0"])
+    out, line = [], "xtx"
+    for p in ports:
+        if len(line) > 90:
+            out.append(line)
+            line = "+"
+        line += " " + p
+    out.append(line + " tx_slice")
+    return "\n".join(out)
+
+
+def ideal_stand_in(symbols_sent, c: Corner, t_first_s: float) -> list[str]:
+    """Behavioural stand-in for the slice: a PAM4 source behind 50 ohm per side, with the
+    transistor slice's weights: 3 mA a unit of amplitude about 11 mA a side, and a post-cursor
+    tap of IDEAL_TAP of the main weight subtracted."""
+    amp = 2 * np.asarray(symbols_sent, dtype=float) - 3    # -3, -1, +1, +3
+    amp = amp - IDEAL_TAP * np.concatenate([[0.0], amp[:-1]])
+    i_p = 0.011 - 0.003 * amp                              # about 2 .. 20 mA into pad_p (A)
+    i_n = 0.022 - i_p
+    times = [0.0] + [t_first_s + n * UI_S for n in range(1, len(amp))]
+    lines = ["* --- behavioural stand-in of the slice (bench only): benches/behavioural/ideal_tx.spice"]
+    lines.append(f".include {ROOT / 'benches/behavioural/ideal_tx.spice'}")
+    lines.append(f"Vthp thp 0 PWL({pwl(times, [c.vcc - 50 * x for x in i_p], 25e-12)})")
+    lines.append(f"Vthn thn 0 PWL({pwl(times, [c.vcc - 50 * x for x in i_n], 25e-12)})")
+    lines.append("xtx thp thn pad_p pad_n ideal_tx")
+    lines.append("Vvcc vcc 0 {vcc}")
+    lines.append("Vvdd vdd 0 {vdd}")
+    return lines
+
+
+def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
+               symbols_sent, c: Corner, t_stop_s: float) -> tuple[Path, float]:
+    lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
+             f".include {header}"]
+    t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
+    if stage == "full":
+        if netlist is None:
+            raise SystemExit("lane: stage full needs the cells ($SIGNOFF_NETLIST)")
+        lines += [f".include {netlist}",
+                  f".include {ROOT / 'blocks/tx_mux4.spice'}",
+                  f".include {ROOT / 'blocks/tx_slice.spice'}"]
+        src, _ = bench_sources(planes, c, t_phase0_s)
+        lines += ["* --- supplies of the IP: their power is the energy figure",
+                  "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}"] + src + [slice_instance()]
+    elif stage == "ideal":
+        lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
+    else:
+        raise SystemExit(f"lane: unknown stage {stage}")
+    lines += [f".include {ROOT / 'channel/channel.spice'}",
+              "* --- channel and bench receiver",
+              "xch pad_p pad_n rx_p rx_n channel",
+              "Crx_p rx_p 0 200f $ receiver pad and ESD",
+              "Crx_n rx_n 0 200f",
+              "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential",
+              ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes",
+              ".control",
+              f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 2p $ 2 ps ceiling: 1/50 UI",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata lane.dat v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p)-v(pad_n)",
+              "quit",
+              ".endc",
+              ".end"]
+    deck = run_dir / "lane.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, t_phase0_s
+
+
+# ---------------------------------------------------------------- run and measure
+
+def run_ngspice(deck: Path) -> float:
+    """Runs the deck; returns ngspice's CPU seconds. Any ngspice failure stops the bench."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
+                              stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace")
+    bad = [ln for ln in text.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
+           or "singular matrix" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+    if proc.returncode != 0 or bad or not (deck.parent / "lane.dat").exists():
+        sys.stderr.write(f"lane: ngspice failed (exit {proc.returncode}); see {log}\n")
+        for ln in bad[:10]:
+            sys.stderr.write("  " + ln + "\n")
+        raise SystemExit(1)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read_wrdata(path: Path) -> dict:
+    with open(path) as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
+        raise SystemExit(f"lane: {path} is not a readable ngspice record")
+    cols = {}
+    for k, name in enumerate(names):
+        cols[name] = data[:, k]
+    t = data[:, 0]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return {"t": t[keep], "v": data[keep, 1], "i_vcc": data[keep, 2], "i_vdd": data[keep, 3],
+            "v_near": data[keep, 4]}
+
+
+def measure(rec: dict, symbols_sent, t_first_s: float):
+    """Two passes: the first finds the eye's phase, the second centres the grid on it."""
+    n_ui = int((rec["t"][-1] - t_first_s) / UI_S) - 1
+    args = dict(points_per_ui=POINTS_PER_UI, max_latency_ui=MAX_LATENCY_UI,
+                skip_symbols=SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS)
+    g = eye.resample_uniform(rec["t"], rec["v"], t_first_s, UI_S, POINTS_PER_UI, n_ui)
+    first = eye.measure_eye(g, symbols_sent, **args)
+    shift_s = (first.phase - POINTS_PER_UI // 2) * UI_S / POINTS_PER_UI
+    t0 = t_first_s + shift_s
+    n_ui = int((rec["t"][-1] - t0) / UI_S) - 1
+    g = eye.resample_uniform(rec["t"], rec["v"], t0, UI_S, POINTS_PER_UI, n_ui)
+    return eye.measure_eye(g, symbols_sent, **args), g, t0
+
+
+def plot_eye(path: Path, g, res, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    P = POINTS_PER_UI
+    start = res.latency_ui + res.first_compared
+    frames = g[start * P:(start + res.symbols) * P].reshape(res.symbols, P)
+    # two UI a trace: this UI and the next
+    x = np.arange(2 * P) / P
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for n in range(res.symbols - 1):
+        ax.plot(x, np.concatenate([frames[n], frames[n + 1]]) * 1e3, color="tab:blue",
+                lw=0.3, alpha=0.25)
+    ph = res.phase / P
+    for i, (t, h) in enumerate(zip(res.thresholds_v, res.subeye_heights_v)):
+        ax.plot([ph, ph], [(t - h / 2) * 1e3, (t + h / 2) * 1e3], color="tab:red", lw=2)
+        ax.annotate(f"{h * 1e3:.0f} mV", (ph + 0.03, t * 1e3), color="tab:red", fontsize=8)
+    ax.axvline(ph, color="grey", lw=0.5, ls=":")
+    ax.set_xlabel("time (UI)")
+    ax.set_ylabel("far-end differential voltage (mV)")
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def commit_id() -> str:
+    try:
+        out = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        return out + ("+changes" if dirty else "")
+    except (subprocess.CalledProcessError, FileNotFoundError):
+        return "unknown"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--stage", choices=("full", "ideal"), default="full")
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--plot", type=Path, help="eye plot to write (default docs/eye_<corner>.png at tt)")
+    args = ap.parse_args(argv)
+    run_dir = args.out or Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(run_dir):
+        raise SystemExit("lane: no run folder ($SIGNOFF_DIR or --out)")
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
+    if args.stage == "ideal" and "SIGNOFF_HEADER" not in os.environ:
+        # the stand-in and the channel hold no kit device: a header of parameters serves
+        header = run_dir / "header_ideal.spice"
+        header.write_text("* stand-in lane: no kit models needed\n.param vdd=1.2\n.param vcc=2.5\n")
+        c = Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    else:
+        header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+        if not header.is_file():
+            raise SystemExit("lane: $SIGNOFF_HEADER is not a file")
+        c = corner_from_env()
+
+    words, planes = run_logic(run_dir, WORDS)
+    sent = np.array(prbs.symbols_from_words(words))
+    t_stop_s = (2 * UI_S + STREAM_LEAD_UI * UI_S
+                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + COMPARE_SYMBOLS + STOP_MARGIN_UI) * UI_S)
+    deck, t_first_s = write_deck(run_dir, args.stage, header, netlist, planes, sent, c, t_stop_s)
+    wall = time.time()
+    cpu_s = run_ngspice(deck)
+    rec = read_wrdata(run_dir / "lane.dat")
+    res, g, t0 = measure(rec, sent, t_first_s)
+
+    # energy over the compared symbols, in transmitter time (latency of the channel aside)
+    t_a = t_first_s + SKIP_SYMBOLS * UI_S
+    t_b = t_a + COMPARE_SYMBOLS * UI_S
+    p_w = (eye.average_power_w(rec["t"], -rec["i_vcc"], c.vcc, t_a, t_b)
+           + eye.average_power_w(rec["t"], -rec["i_vdd"], c.vdd, t_a, t_b))
+    bits = 2 * (rec["t"][-1] / UI_S)
+    print(f"symbols = {res.symbols}")
+    print(f"symbol_errors = {res.symbol_errors}")
+    print(f"subeye_min_mv = {res.subeye_min_v * 1e3:.2f}")
+    print(f"subeye_width_ui = {res.subeye_width_min_ui:.4f}")
+    print(f"energy_pj_per_bit = {p_w / BIT_RATE * 1e12:.3f}")
+    print(f"cpu_s_per_bit = {cpu_s / bits:.4f}")
+    sys.stderr.write(f"lane {args.stage} {c.name}: latency {res.latency_ui} UI, phase {res.phase}/"
+                     f"{POINTS_PER_UI}, sub-eyes (mV) "
+                     + ", ".join(f"{h * 1e3:.1f}" for h in res.subeye_heights_v)
+                     + f", level means (mV) " + ", ".join(f"{m * 1e3:.1f}" for m in res.level_means_v)
+                     + f"; power {p_w * 1e3:.1f} mW; ngspice {cpu_s:.0f} s CPU, "
+                     f"{time.time() - wall:.0f} s wall; {bits:.0f} bits simulated; settling "
+                     f"excluded: the first {SKIP_SYMBOLS} symbols ({SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
+    plot = args.plot
+    if plot is None and c.name == "tt" and args.stage == "full":
+        plot = ROOT / "docs/eye_tt.png"
+    if plot is not None:
+        plot_eye(plot, g, res, f"bench lane ({args.stage}), corner {c.name}, commit {commit_id()}: "
+                 f"{res.symbols} symbols, {res.symbol_errors} errors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+// tl_prbs: PRBS13 word generator and self-synchronising checker, 128 bits a cycle.
+//
+// Ports
+//   clk                in   160 MHz word clock, rising edge
+//   rst_n              in   reset, active low, asynchronous assertion; its release must be
+//                           synchronised to clk by the caller (tl_seq / tl_top)
+//   enable             in   generator: one new word on every rising clk edge while high
+//   word[127:0]        out  generator word, registered; word[0] is the first bit in time
+//   chk_en             in   checker: chk_word is taken on every rising clk edge while high
+//   chk_clr            in   checker: synchronous clear of chk_errors and of the seeding
+//   chk_word[127:0]    in   checker: received word, chk_word[0] first in time
+//   chk_seeded         out  checker: high once a word has seeded the history
+//   chk_word_errors[7:0] out checker: bit errors in the last word checked (0..128),
+//                           updated on the first rising clk edge after the one that takes it
+//   chk_errors[31:0]   out  checker: bit errors since reset or chk_clr, saturating at
+//                           2^32 - 1, updated on the second edge after the one that takes it
+//
+// Polynomial
+//   | name   | polynomial                | taps (delays) | period | source                          |
+//   |--------|---------------------------|---------------|--------|---------------------------------|
+//   | PRBS13 | x^13 + x^12 + x^2 + x + 1 | 13, 12, 2, 1  | 8191   | trimlevel: blocks and ports,    |
+//   |        |                           |               |        | Logic                           |
+//   Public PRBS tables give the same polynomial for IEEE 802.3's PRBS13Q test pattern; the
+//   standard's own text was not consulted here, and no compliance with it is claimed.
+//
+// LFSR form: Fibonacci, in the delay convention of PRBS tables (x^k is a tap k bits back):
+//   b[n] = b[n-1] ^ b[n-2] ^ b[n-12] ^ b[n-13]
+// The 13-bit state holds the last 13 bits, oldest in state[0]: state[i] = b[n-13+i] before bit
+// n is made, so the taps are state[12], state[11], state[1], state[0]. The output bit is the
+// feedback bit itself (the new bit), then the register shifts toward state[0].
+//
+// Seed and reset: the state resets to all ones (13'h1FFF), read as the 13 bits b[-13..-1],
+// which are not sent; word resets to zero. The first enabled rising clk edge after reset
+// loads word = b[0..127] (word[i] = b[i]), with b[0] = 1^1^1^1 = 0; word t after reset is
+// b[128t .. 128t+127]. After each word the state is word[127:115], the last 13 bits sent.
+//
+// Generator logic: each of the 128 output bits is a fixed linear function of the 13 state
+// bits. The function word_of_state below finds, for every bit, the mask of state bits whose
+// exclusive-or it is (a constant computation that synthesis folds), so every output is one
+// XOR of at most 13 state bits, with no 128-deep chain.
+//
+// Checker: self-synchronising. It keeps the last 13 received bits (hist) and predicts every
+// received bit from the 13 before it with the same recurrence; a bit that differs from its
+// prediction is an error. The first word after reset or chk_clr only seeds hist: its bits
+// 0..12, whose predictions need bits before it, are not counted; its bits 13..127 are.
+// One flipped received bit gives five errors (the polynomial's number of terms): the bit
+// itself differs from its prediction, and it enters the predictions of the four bits 1, 2,
+// 12 and 13 places later, each once, so each of those four is mispredicted too. Two flips
+// closer than 13 bits can cancel; counts are exact for isolated flips only.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tl_prbs (
+    input  wire         clk,
+    input  wire         rst_n,
+    input  wire         enable,
+    output reg  [127:0] word,
+    input  wire         chk_en,
+    input  wire         chk_clr,
+    input  wire [127:0] chk_word,
+    output reg          chk_seeded,
+    output reg  [7:0]   chk_word_errors,
+    output reg  [31:0]  chk_errors
+);
+
+    localparam [12:0] SEED = 13'h1FFF;   // reset state: all ones, any non-zero value is legal
+
+    // ---------------------------------------------------------------- generator
+    // Bit t of the extended sequence x = {word, state} (t = 0..140, x[t] = b[n-13+t]) is the
+    // exclusive-or of the state bits set in mask[13t +: 13].
+    function automatic [127:0] word_of_state(input [12:0] s);
+        reg [141*13-1:0] mask;
+        integer t;
+        begin
+            mask = {141*13{1'b0}};
+            for (t = 0; t < 13; t = t + 1)
+                mask[13*t +: 13] = 13'b1 << t;
+            for (t = 13; t < 141; t = t + 1)
+                mask[13*t +: 13] = mask[13*(t-1) +: 13] ^ mask[13*(t-2) +: 13]
+                                 ^ mask[13*(t-12) +: 13] ^ mask[13*(t-13) +: 13];
+            for (t = 0; t < 128; t = t + 1)
+                word_of_state[t] = ^(mask[13*(t+13) +: 13] & s);
+        end
+    endfunction
+
+    reg  [12:0]  state;
+    wire [127:0] word_next = word_of_state(state);
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= SEED;
+            word  <= 128'd0;
+        end else if (enable) begin
+            state <= word_next[127:115];
+            word  <= word_next;
+        end
+    end
+
+    // ---------------------------------------------------------------- checker
+    reg  [12:0]  hist;                          // last 13 received bits, oldest in hist[0]
+    wire [140:0] rx = {chk_word, hist};         // rx[13+i] = chk_word[i]
+    // prediction of chk_word[i] = rx[13+i] from rx[12+i], rx[11+i], rx[1+i], rx[i]
+    wire [127:0] mismatch = rx[140:13] ^ rx[139:12] ^ rx[138:11] ^ rx[128:1] ^ rx[127:0];
+    wire [127:0] counted  = chk_seeded ? mismatch : {mismatch[127:13], 13'd0};
+
+    reg  [127:0] err_bits;                      // stage 1: error flags of the word taken
+    reg          err_valid;
+    reg          cnt_valid;
+
+    function automatic [7:0] popcount128(input [127:0] v);
+        integer i;
+        begin
+            popcount128 = 8'd0;
+            for (i = 0; i < 128; i = i + 1)
+                popcount128 = popcount128 + {7'd0, v[i]};
+        end
+    endfunction
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hist            <= 13'd0;
+            chk_seeded      <= 1'b0;
+            err_bits        <= 128'd0;
+            err_valid       <= 1'b0;
+            cnt_valid       <= 1'b0;
+            chk_word_errors <= 8'd0;
+            chk_errors      <= 32'd0;
+        end else if (chk_clr) begin
+            hist            <= 13'd0;
+            chk_seeded      <= 1'b0;
+            err_bits        <= 128'd0;
+            err_valid       <= 1'b0;
+            cnt_valid       <= 1'b0;
+            chk_word_errors <= 8'd0;
+            chk_errors      <= 32'd0;
+        end else begin
+            // stage 1: error flags, history
+            err_valid <= chk_en;
+            if (chk_en) begin
+                err_bits   <= counted;
+                hist       <= chk_word[127:115];
+                chk_seeded <= 1'b1;
+            end
+            // stage 2: errors in the word
+            cnt_valid <= err_valid;
+            if (err_valid)
+                chk_word_errors <= popcount128(err_bits);
+            // stage 3: running count, saturating
+            if (cnt_valid) begin
+                if (chk_errors > 32'hFFFF_FFFF - {24'd0, chk_word_errors})
+                    chk_errors <= 32'hFFFF_FFFF;
+                else
+                    chk_errors <= chk_errors + {24'd0, chk_word_errors};
+            end
+        end
+    end
+
+endmodule
+
+`default_nettype wire
