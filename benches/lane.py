@@ -58,14 +58,14 @@ STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
 
 # Design timing at the typical corner, from the block benches (trimlevel: architecture and
 # block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4.
-CKBUF_DELAY_S = 25e-12               # bench clock pin to tx_mux4 clock pins
-SEL8_C2C_DELAY_S = 100e-12           # s_k rising at tx_sel8 to its stream at tx_mux4
+CKBUF_DELAY_S = 15e-12               # bench clock pin to tx_mux4 clock pins (mux4 bench, tt: 10 ps, plus the spine)
+SEL8_C2C_DELAY_S = 200e-12           # s_k rising at tx_sel8 to its stream at tx_mux4 (sel8 bench, tt: 198-204 ps)
 STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 rises
 
 # Codes fixed in the first transistor lane (design values; the calibration logic finds them later)
 MSB_CODE = 48
 LSB_CODE = 48
-TAP_CODE = 6
+TAP_CODE = 10
 Z_CODE = 16
 IDEAL_TAP = 0.15                     # stand-in's post-cursor weight (h1/h0 of the channel is 0.17)
 
@@ -169,19 +169,19 @@ def bench_sources(planes, c: Corner, t_phase0_s: float) -> tuple[list[str], floa
     return lines, t_ci_s
 
 
-def slice_instance() -> str:
+def slice_instance(extra_ports=(), cell="tx_slice") -> str:
     ports = (["pad_p", "pad_n"] + [f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
              + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref"]
              + [f"z{b}" for b in range(5)] + [f"mc{b}" for b in range(6)]
              + [f"lc{b}" for b in range(6)] + [f"tc{b}" for b in range(4)]
-             + ["sleep", "vcc", "vdd", "0"])
+             + ["sleep", "vcc_ip", "vdd_ip", "0"] + list(extra_ports))
     out, line = [], "xtx"
     for p in ports:
         if len(line) > 90:
             out.append(line)
             line = "+"
         line += " " + p
-    out.append(line + " tx_slice")
+    out.append(line + " " + cell)
     return "\n".join(out)
 
 
@@ -199,8 +199,108 @@ def ideal_stand_in(symbols_sent, c: Corner, t_first_s: float) -> list[str]:
     lines.append(f"Vthp thp 0 PWL({pwl(times, [c.vcc - 50 * x for x in i_p], 25e-12)})")
     lines.append(f"Vthn thn 0 PWL({pwl(times, [c.vcc - 50 * x for x in i_n], 25e-12)})")
     lines.append("xtx thp thn pad_p pad_n ideal_tx")
-    lines.append("Vvcc vcc 0 {vcc}")
-    lines.append("Vvdd vdd 0 {vdd}")
+    lines.append("Vvcc vcc_ip 0 {vcc}")
+    lines.append("Vvdd vdd_ip 0 {vdd}")
+    return lines
+
+
+# Stages that swap the slice's blocks in one group at a time: the blocks named are taken out of
+# tx_slice and the nets they drove are driven by bench stand-ins (ideal sources through the
+# output resistance of the block they stand for).
+STAGE_REMOVED = {
+    "drv": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),   # full-rate streams from the bench
+    "mux": ("tx_sel8", "tx_c2c"),                           # 2.56 Gb/s CML streams from the bench
+    "full": (),
+}
+STAGE_CUT_NETS = {
+    "drv": ["m_p", "m_n", "l_p", "l_n", "tm_p", "tm_n", "tl_p", "tl_n", "ib_c2c", "ib_ck", "ib_mux"],
+    "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c"],
+    "full": [],
+}
+# stand-in loads for bias outputs whose users are taken out: about 0.6 V at the nominal current
+BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 6000, "ib_mux": 330}
+FULLRATE_SOURCE_OHM = 150            # a tx_sel4 output stage (its load resistor)
+STREAM_SOURCE_OHM = 500              # a tx_c2c output (its load resistor)
+
+
+def partial_slice(stage: str, run_dir: Path) -> Path:
+    """tx_slice with STAGE_REMOVED's instances taken out and the cut nets made ports."""
+    text = (ROOT / "blocks/tx_slice.spice").read_text().splitlines()
+    out, header_done = [], False
+    removed = STAGE_REMOVED[stage]
+    for line in text:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            out.append(line)
+            continue
+        if words[0].lower() == ".subckt":
+            out.append(line.replace("tx_slice", "tx_slice_part", 1))
+            continue
+        if words[0] == "+" and not header_done:
+            out.append(line)
+            if "vss" in words:
+                out.append("+ " + " ".join(STAGE_CUT_NETS[stage]))
+                header_done = True
+            continue
+        if words[0].lower().startswith("x") and words[-1] in removed:
+            out.append("* taken out for stage " + stage + ": " + line)
+            continue
+        out.append(line.replace(".ends tx_slice", ".ends tx_slice_part"))
+    # a wire load on a net that no block is left on would float: drop it with its block
+    used = set()
+    for line in out:
+        w = line.split()
+        if w and w[0].lower().startswith("x") and w[-1] != "cparasitic" and "cparasitic" not in w:
+            used.update(w[1:-1])
+    used.update(STAGE_CUT_NETS[stage])
+    out = [("* no block left on this net: " + line) if (line.split()[:1] and line.split()[0].lower().startswith("x")
+           and "cparasitic" in line.split() and line.split()[1] not in used) else line for line in out]
+    path = run_dir / "tx_slice_part.spice"
+    path.write_text("* tx_slice less " + ", ".join(removed) + " (written by benches/lane.py)\n"
+                    + "\n".join(out) + "\n")
+    return path
+
+
+def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float) -> list[str]:
+    """Bench stand-ins for the blocks taken out: D-level PWL streams and bias loads.
+
+    No top-level node is named vdd or vcc: ngspice reads such a node in an instance line as
+    the parameter of that name (docs/failures.md)."""
+    lines = [f"* --- stand-ins for the blocks taken out in stage {stage} (bench only)"]
+    sym = np.asarray(symbols_sent)
+    msb, lsb = (sym >> 1) & 1, sym & 1
+    hi, lo = c.vcc, c.vcc - 0.3
+    t_mux_s = t_ci_s + CKBUF_DELAY_S                # ci_p rising at the mux pins
+    if stage == "drv":
+        # full-rate streams at the output stage: symbol n in UI n; the taps one UI later.
+        # The first UI starts 1.5 UI after a ci edge, as the muxes' retimed output would.
+        t_first = t_mux_s + 1.5 * UI_S
+        n = len(sym)
+        times = [0.0] + [t_first + k * UI_S for k in range(1, n)]
+        streams = {"m": msb, "l": lsb, "tm": np.concatenate([[0], msb[:-1]]),
+                   "tl": np.concatenate([[0], lsb[:-1]])}
+        for name, bits in streams.items():
+            for side, pol in (("p", 1), ("n", 0)):
+                vals = [hi if b == pol else lo for b in bits]
+                lines.append(f"Vsi_{name}_{side} si_{name}_{side} 0 PWL({pwl(times, vals, 25e-12)})")
+                lines.append(f"Rsi_{name}_{side} si_{name}_{side} {name}_{side} {FULLRATE_SOURCE_OHM}")
+    elif stage == "mux":
+        # stream j carries symbols 4n + j and changes at 2.5 UI (mod 4) after ci_p at the mux
+        t_change = t_mux_s + 2.5 * UI_S
+        nq = len(sym) // 4
+        times = [0.0] + [t_change + k * T4_S for k in range(1, nq)]
+        for plane, bits in (("m", msb), ("l", lsb)):
+            for j in range(4):
+                b = bits[j::4][:nq]
+                for side, pol in (("p", 1), ("n", 0)):
+                    vals = [hi if x == pol else lo for x in b]
+                    lines.append(f"Vsi_d{plane}{j}_{side} si_d{plane}{j}_{side} 0 "
+                                 f"PWL({pwl(times, vals, 40e-12)})")
+                    lines.append(f"Rsi_d{plane}{j}_{side} si_d{plane}{j}_{side} d{plane}{j}_{side} "
+                                 f"{STREAM_SOURCE_OHM}")
+    for net in STAGE_CUT_NETS[stage]:
+        if net in BIAS_STAND_IN_OHM:
+            lines.append(f"Rsi_{net} {net} 0 {BIAS_STAND_IN_OHM[net]}")
     return lines
 
 
@@ -209,15 +309,22 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
-    if stage == "full":
+    if stage in STAGE_REMOVED:
         if netlist is None:
-            raise SystemExit("lane: stage full needs the cells ($SIGNOFF_NETLIST)")
-        lines += [f".include {netlist}",
-                  f".include {ROOT / 'blocks/tx_mux4.spice'}",
-                  f".include {ROOT / 'blocks/tx_slice.spice'}"]
-        src, _ = bench_sources(planes, c, t_phase0_s)
+            raise SystemExit(f"lane: stage {stage} needs the cells ($SIGNOFF_NETLIST)")
+        lines += [f".include {netlist}", f".include {ROOT / 'blocks/tx_mux4.spice'}"]
+        if stage == "full":
+            lines.append(f".include {ROOT / 'blocks/tx_slice.spice'}")
+        else:
+            lines.append(f".include {partial_slice(stage, run_dir)}")
+        src, t_ci_s = bench_sources(planes, c, t_phase0_s)
         lines += ["* --- supplies of the IP: their power is the energy figure",
-                  "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}"] + src + [slice_instance()]
+                  "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
+        if stage == "full":
+            lines.append(slice_instance())
+        else:
+            lines += stand_in_sources(stage, symbols_sent, c, t_ci_s)
+            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part"))
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:
@@ -332,7 +439,7 @@ def commit_id() -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--stage", choices=("full", "ideal"), default="full")
+    ap.add_argument("--stage", choices=("full", "mux", "drv", "ideal"), default="full")
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     ap.add_argument("--plot", type=Path, help="eye plot to write (default docs/eye_<corner>.png at tt)")
     args = ap.parse_args(argv)

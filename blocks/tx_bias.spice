@@ -1,0 +1,70 @@
+* tx_bias: bias currents for every CML tail, converter and DAC reference (sg13_lv CMOS)
+*
+* Ports
+*   iref    in     bias  100 uA sunk by the bench reference into this pin (diode node, ~0.51 V)
+*   sleep   in     CMOS  0..vdd; high turns every output off (the reference diode stays biased)
+*   ib_c2c  out    bias  sources 400 uA (8 x tx_c2c, 50 uA each) into diodes at 0.45..0.7 V
+*   ib_ck   out    bias  sources 100 uA (2 x tx_ckbuf)
+*   ib_mux  out    bias  sources 1.8 mA (4 x tx_mux4, 450 uA each)
+*   ib_dm   out    bias  sources 50 uA (MSB tx_idac reference)
+*   ib_dl   out    bias  sources 50 uA (LSB tx_idac reference)
+*   ib_dt   out    bias  sources 50 uA (tap tx_idac reference)
+*   vcc     supply 2.5 V (not used by this first cut; kept for the port list)
+*   vdd     supply 1.2 V (1.14 .. 1.26)
+*   vss     supply 0 V
+*
+* Topology
+*   iref --+-- mn0 (diode, 2 units)           vdd --+-- mp0 (diode, 2 units) -- pg
+*          +-- gate of mn1 (2 units) -- msw (on while sleep low) -- pg     |
+*                                                   pg --+-- mpo_c2c (8 units) -> ib_c2c
+*   sleep -- inv -- slb                                  +-- mpo_ck  (2)  -> ib_ck
+*   slb low (asleep): mpu pulls pg to vdd, msw opens     +-- mpo_mux (36) -> ib_mux
+*                                                        +-- mpo_dm, mpo_dl, mpo_dt (1 each)
+*
+* Sizes (paper arithmetic; char bench at tt / ss / ff / ss_cold)
+*   NMOS unit W/L = 4u/1u: VGS = 0.51 V at 50 uA (tt), 0.47 (ff) .. 0.57 (ss); L = 1 um for
+*     output resistance. mn0 = mn1 = 2 units (100 uA). mn1's drain sits at pg (~0.58 V) less
+*     msw's ~50 mV, close to mn0's VGS (0.51 V), so the 1:1 copy has little VDS error.
+*   PMOS unit W/L = 20u/1u, ng = 2 (10 um fingers): VSG = 0.62 V at 50 uA (tt), 0.58 (ff) ..
+*     0.67 (ss_cold), overdrive ~0.2 V so VSDsat ~0.2 V. The outputs sit at 0.45..0.7 V, i.e.
+*     VSD = vdd - Vout = 0.44 V (ss: 1.14 - 0.70) .. 0.81 V (ff: 1.26 - 0.45), always above
+*     VSDsat, but within only -0.14 .. +0.21 V of the diode's own VSD (vdd - VGSn - VSGp:
+*     1.14 - 0.61 - 0.67 at ss_cold, 1.26 - 0.47 - 0.58 at ff). With L = 1 um that leaves
+*     the whole set +5.4 % (ff) .. -4.8 % (ss_cold) off, +0.6 % at tt (bias bench); L = 2 um
+*     on mn0/mn1 did not help (PMOS dominated). Ratios by unit count: 8, 2, 36, 1, 1, 1
+*     against mp0's 2 (100 uA).
+*   Unit count 2 + 2 + 48 -> vdd draws 100 uA (mp0 branch) + 2.45 mA (outputs).
+*   msw W/L = 4u/0.13u: ~0.5 kohm, ~50 mV at 100 uA; opens the mp0 branch in sleep so that
+*     mpu does not fight mn1.
+*   mpu W/L = 2u/0.13u: pulls pg (about 10 pF of PMOS gate: 48 units x 20 um^2) to vdd in
+*     sleep. Wake: mn1 discharges pg by 0.62 V at 100 uA: ~60 ns, inside the 200 ns warm wake.
+*   Sleep inverter Wn/Wp = 0.5u/1u: drives two small gates.
+*   Wire loads (cparasitic): pg 20 fF (bias bus ~100 um along the mirror array), iref 2 fF,
+*     nsw 1 fF, slb 2 fF.
+*   as/ad, ps/pd: single finger W x 0.34 um and 2 (W + 0.34 um); two fingers with the drain
+*     in the middle, as in the kit's own formulas: ad = W x 0.19 um, pd = W + 0.76 um,
+*     as = W x 0.34 um, ps = 2 W + 1.36 um.
+
+.subckt tx_bias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt vcc vdd vss
+* reference side
+xmn0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn1 nsw iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsw pg slb nsw vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp0 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* outputs
+xmoc2c ib_c2c pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=8 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmock ib_ck pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmomux ib_mux pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=36 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmodm ib_dm pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmodl ib_dl pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmodt ib_dt pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* sleep
+xpsl slb sleep vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsl slb sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpu pg slb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* estimated wire loads
+xcwpg pg vss cparasitic c=20f
+xcwir iref vss cparasitic c=2f
+xcwns nsw vss cparasitic c=1f
+xcwsl slb vss cparasitic c=2f
+.ends tx_bias

@@ -1,0 +1,90 @@
+* tx_c2c: CMOS-to-CML converter (sg13_lv NMOS switch pair, npn13G2 cascodes, rppd loads)
+*
+* Ports
+*   a     in     CMOS  0..vdd         2.56 Gb/s stream from tx_sel8's y
+*   y_p   out    D     vcc-0.3 .. vcc high while a is high (drives a tx_latch data input,
+*                                     ~10 fF per side plus wire)
+*   y_n   out    D     vcc-0.3 .. vcc complement
+*   ib    in     bias  50 uA sourced by tx_bias into the diode md (node ~0.57 V tt)
+*   vdd   supply 1.2 V (1.14 .. 1.26)
+*   vcc   supply 2.5 V (2.375 .. 2.625)
+*   vss   supply 0 V (also the substrate of every device)
+*
+* Topology
+*          vcc -----+-----------+------------- vcc
+*           rln |  r1 |  cb (to vcc)   | rlp
+*     y_n ------+    vb ---+------+    +------ y_p
+*               |     r2   |      |    |
+*              qn   nbd    +-base-+-- qp          qn, qp: npn13G2 cascodes, bases at vb
+*               en    ms           ep
+*   a ------- ma |                 | mb ---- ab = not a (inverter xpi/xni)
+*               +------- t -------+
+*                        mt (8 x md)     mbn on en, mbp on ep: 25 uA bleeds
+*
+* Why this choice: the sg13_lv pair cannot sit under a collector at vcc - 0.3 V (its drain
+* must stay near 1.2 V at most), and an HBT pair driven straight from CMOS levels would put
+* its emitters at vdd - VBE = 0.25 V (ss_cold), too little for the NMOS tail and with the
+* tail collapsing whenever the two bases cross. So an NMOS pair switches the tail current
+* and npn13G2 cascodes carry it up to the rppd loads; the cascode base is referred to vcc.
+*
+* Paper arithmetic (tt: vcc 2.5 V, 27 C; headroom corner ss_cold: vcc 2.375 V, -20 C, wcs)
+*   Tail: md 2u/0.5u (VGS 0.56 V at 50 uA tt, 0.62 ss); mt = 8 units: 400 uA.
+*   Loads rln, rlp: rppd w 1u l 2.6u = 260 ohm/sq x 2.6 + ~70 ohm of heads = 746 ohm tt
+*     (234 .. 286 ohm/sq over the corners: +-10 %). Swing 400 uA x 746 = 0.30 V.
+*     High = vcc - 25 uA (bleed) x 746 = vcc - 19 mV; low = vcc - 425 uA x 746 = vcc - 317 mV.
+*     Output tau: 746 ohm x (15 fF latch + wire, 3 fF own wire, ~3 fF HBT Cbc + Ccs) = 16 ps.
+*   Cascode base: ms (1 unit, 50 uA) pulls 50 uA through r1 (rppd 0.5u x 22.8u, ~12.0 kohm):
+*     vb = vcc - 0.60 V (0.54 .. 0.66 V over the res corners).
+*     VCE(on)  = 0.60 + VBE(425 uA, 0.84) - 0.32 = 1.12 V  (ss_cold: 0.66 + 0.89 - 0.32 = 1.23)
+*     VCE(off) = 0.60 + VBE(25 uA, 0.75)  - 0.02 = 1.33 V  (ss_cold: 0.66 + 0.81 - 0.02 = 1.45;
+*       limit 1.6 V). The VCE's do not depend on vcc, since vb follows vcc.
+*     NMOS drain (emitter) = vb - VBE: on side 2.5 - 0.60 - 0.84 = 1.06 V; worst at ff:
+*       2.625 - 0.54 - 0.87 = 1.22 V (vdd is 1.26 V there; model SOA 1.6 V); lowest at
+*       ss_cold 2.375 - 0.66 - 0.89 = 0.83 V.
+*     r2 (rppd 0.5u x 34.3u, ~18 kohm) drops 0.9 V more so ms's drain sits at vcc - 1.5 V
+*       = 1.0 V (tt), 0.64 V (ss) .. 1.04 V (ff): saturated and below 1.2 V.
+*     cb cap_cmim 8u x 8u (~0.1 pF) holds vb to vcc against base-current steps (~1 uA).
+*   Bleeds mbn, mbp (1u/0.5u, half a unit: 25 uA): keep the off cascode conducting, so its
+*     emitter stays at vb - VBE(25 uA) = 1.15 V (tt) instead of floating up toward vb.
+*   Pair ma, mb 8u/0.13u: VGS ~0.7 V at 425 uA, so the tail node sits at 0.48 V (tt) and
+*     0.36 V (ss_cold), above mt's VDSsat (~0.15 V); fully switched by the 1.2 V swing.
+*   Cascodes qn, qp Nx=1: 425 uA at most, far below 3 mA; VBE 0.79 .. 0.89 V when on.
+*   Inverter xpi/xni 5u/2u: drives mb's gate (~12 fF) in ~25 ps; ma takes a directly, so the
+*     pair overlaps (both on) at a rising edge and gaps briefly at a falling one.
+*   Currents: vcc 400 + 50 (bleeds) + 50 (vb) = 500 uA; vdd: the inverter only (+ ib itself).
+*   Wire loads (cparasitic): ab 1 fF, ep/en/t 2 fF (pair-to-cascode straps), vb 2 fF,
+*     nbd 1 fF, ib 2 fF, y_p/y_n 3 fF (~15 um to the latch inputs).
+*   as/ad = W x 0.34 um, ps/pd = 2 (W + 0.34 um): single finger; bulk of every HBT at vss.
+
+.subckt tx_c2c a y_p y_n ib vdd vcc vss
+* complement of a
+xpi ab a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xni ab a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias: diode on ib, tail, bleeds, cascode-base sink
+xmd ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmt t ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbp ep ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbn en ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms nbd ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr1 vcc vb vss rppd w=0.5u l=22.8u
+xr2 vb nbd vss rppd w=0.5u l=34.3u
+xcb vb vcc cap_cmim w=8u l=8u
+* switch pair
+xma en a t vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb ep ab t vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* cascodes and loads
+xqn y_n vb en vss npn13G2 Nx=1
+xqp y_p vb ep vss npn13G2 Nx=1
+xrln vcc y_n vss rppd w=1u l=2.6u
+xrlp vcc y_p vss rppd w=1u l=2.6u
+* estimated wire loads
+xcwab ab vss cparasitic c=1f
+xcwt t vss cparasitic c=2f
+xcwep ep vss cparasitic c=2f
+xcwen en vss cparasitic c=2f
+xcwvb vb vss cparasitic c=2f
+xcwnbd nbd vss cparasitic c=1f
+xcwib ib vss cparasitic c=2f
+xcwyp y_p vss cparasitic c=3f
+xcwyn y_n vss cparasitic c=3f
+.ends tx_c2c

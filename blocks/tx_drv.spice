@@ -1,0 +1,268 @@
+* tx_drv: current-mode PAM4 output stage (MSB 12 mA, LSB 6 mA, post-cursor tap up to 4 mA, subtracted)
+*
+* Ports
+*   pad_p, pad_n  out    analog   vcc - 0.9 .. vcc   collectors summed, each terminated to vcc (~50 ohm)
+*   m_p, m_n      in     D        vcc / vcc - 0.3    MSB data (from tx_mux4, ~150 ohm source)
+*   l_p, l_n      in     D        vcc / vcc - 0.3    LSB data
+*   tm_p, tm_n    in     D        vcc / vcc - 0.3    MSB-tap data (the MSB stream one UI later)
+*   tl_p, tl_n    in     D        vcc / vcc - 0.3    LSB-tap data
+*   ibm, ibl, ibt in     current  0 .. 197 uA        tx_idac outputs sourced into NMOS diodes here;
+*                                                    0.45 .. 0.7 V; nominal ibm = ibl = 150 uA (code 48),
+*                                                    ibt = 46.9 uA (tap code 15)
+*   z0..z4        in     CMOS     0 / vdd            termination trim code, z0 the LSB; design code 16
+*   sleep         in     CMOS     0 / vdd            high: every tail off (shorts the three diodes)
+*   vcc           supply          2.375 .. 2.625 V   HBTs, terminations
+*   vdd           supply          1.14 .. 1.26 V     code inverters
+*   vss           supply          0 V
+*
+* Topology (one of four identical input chains: MSB shown; LSB, MSB-tap, LSB-tap alike)
+*
+*   vcc --[Rs 136]-- rail (vcc - X, X ~ 0.54 V, decoupled to vcc by 0.9 pF)
+*                     |        |
+*                   [RL]     [RL]
+*   m_p -> EF -> Qa  ynm      ypm  Qb <- EF <- m_n         pre-driver, inverting, swing 0.3 V
+*          |        \__ epm __/       |
+*        R_ef+NMOS     NMOS          R_ef+NMOS
+*                                                          output pair:
+*   pad_n --- Q1 (base ypm)   Q2 (base ynm) --- pad_p      m_p high: ypm high, Q1 pulls pad_n down
+*                 \____ eom ____/
+*                       |  Rd 10 ohm, NMOS tail 12 mA (mirror of ibm)
+*   taps: the same, collectors crossed (tm_p high pulls pad_p down), tails mirror ibt.
+*   each pad: vcc --[R0 59.5]-- pad, plus 5 binary legs vcc --hvPMOS--[5 kohm / 2^k]-- pad
+*
+* Polarity: v(pad_p) - v(pad_n) rises with m_p - m_n and l_p - l_n, falls with tm and tl
+* (architecture page, output stage polarity). Currents: MSB 12, LSB 6, MSB-tap 2.67, LSB-tap 1.33 mA.
+*
+* Why a pre-driver after the followers (and not followers alone). The output pair's base high level
+* sits S below vcc; its VCE then spans S + VBE - 0.85 V (its pad down by 0.85 V) to S + VBE (pad at
+* vcc), and must stay in 0.4 .. 1.6 V, so S + VBE must lie in 1.25 .. 1.6 V at every corner. With a
+* follower alone S = VBE(EF): 2 VBE = 1.87 V at ss, -20 C (VBE 0.93 V each at 1 to 1.2 mA per
+* emitter), over 1.6 V. So the followers drive an inverting pre-driver whose loads hang from a rail
+* X = 0.54 V below vcc (a resistor drop of a constant current, no VBE in it): S = X, S + VBE =
+* 0.54 + 0.85 .. 0.94 V.
+*
+* Headroom (VBE from the kit at 1.2 mA per emitter: 0.89 V tt, 0.94 V ss/-20 C,
+* 0.91 V ff/-20 C, 0.85 V ss/100 C; X from Rs +-10 % with the resistor corner; pads vcc .. vcc - 0.85)
+*   output pairs  emitter node eo = vcc - X - VBE:
+*     2.375 V, -20 C (ss): eo = 2.375 - 0.59 - 0.94 = 0.85 V (op 0.91); VCE 0.62 .. 1.47 V
+*     2.625 V, -20 C (ff): eo = 2.625 - 0.49 - 0.91 = 1.23 V (op 1.20); VCE 0.57 .. 1.42 V
+*     2.375 V, 100 C (ss): eo = 2.375 - 0.59 - 0.85 = 0.94 V (op 0.96); VCE 0.57 .. 1.42 V
+*     tt 2.5 V, 27 C:      eo = 2.5 - 0.54 - 0.89 = 1.07 V; VCE 0.58 .. 1.43 V
+*     tail NMOS VDS = eo - 12 mA x 10 ohm: 0.73 .. 1.11 V (op 0.79 ss/-20 C, 1.08 ff)
+*   emitter followers  VCE = vcc - (vin - VBE) = VBE(EF) .. VBE + 0.3 = 0.79 .. 1.19 V (all corners);
+*     their NMOS sinks sit below R_ef (0.75 V drop), VDS = vin - VBE - 0.75: 0.43 V (ss, -20 C,
+*     input low) .. 1.0 V (ff, input high)
+*   pre-drivers  emitter ep = vcc - 2 VBE: 0.55 V (ss, -20 C) .. 0.85 V (ff); collectors
+*     rail - 0.33 .. rail: VCE 0.95 .. 1.28 V (ss, -20 C), 0.99 .. 1.27 V (ff), 0.73 .. 1.06 V
+*     (ss, 100 C); tail VDS = ep, 0.55 V at the least
+*   VBE of every HBT below 0.96 V (ss, -20 C): each runs at 0.5 .. 1.2 mA per emitter.
+*
+* Devices
+*   xq?o?  output pairs Nx = 10 (MSB), 5 (LSB), 3 (MSB-tap), 2 (LSB-tap): 1.2 mA per emitter in the
+*          main pairs, 0.67 .. 0.89 mA in the taps, well under 3 mA; VBE under 0.96 V at ss/-20 C
+*          including the edges (with Nx = 2 / 1 the taps peaked at 0.962 V in the drv bench, ss_cold).
+*   xqp??  pre-drivers Nx = 3 (MSB, 2 mA), 2 (LSB 1 mA), 1 (taps 0.5 mA): the output pair's base charge
+*          (tau_F x 12 mA ~ 5 fC) is small against 2 mA, RL x Cin sets the edge.
+*   xrl??  rppd pre-driver loads 150 / 300 / 600 / 600 ohm (w 4 / 2 / 1 / 1 um, l 2.04 um):
+*          I x RL = 0.3 V, the D-level swing, switching the output pairs fully (e^(0.3/VT) > 1e4).
+*   xrs    rppd 136 ohm (w 8 um): carries the four pre-driver tails, 4.0 mA, so X = 0.54 V.
+*   xcrail cap_cmim 25 x 25 um (~0.9 pF): holds the rail during crossings.
+*   xqef?? emitter followers Nx = 1 at 0.5 mA (MSB, LSB) and 0.3 mA (taps): input load under 30 fF
+*          per side; xref?? rppd 1.5 kohm / 2.5 kohm in series with their NMOS sinks take 0.75 V so
+*          the sinks' VDS stays under 1.1 V at ff.
+*   xdb?   NMOS diodes w=1u l=0.5u, m = 4 (ibm, ibl: 37.5 uA a unit) and 3 (ibt: 15.6 uA a unit at
+*          code 15): port voltage 0.45 .. 0.7 V, in the DAC's 0.4 .. 0.95 V.
+*   tails  same unit, mirrors by m: MSB 300, LSB 150 (80 and 40 x the DAC current less the
+*          channel-length gain of ~7 % at VDS 0.95 V against 0.64 V), MSB-tap 160, LSB-tap 80
+*          (ibt x 57 and x 28.5); pre-driver tails 50 / 25 / 12 / 12, followers 12 (MSB, LSB) and
+*          8 (taps) from ibm (MSB chains) and ibl (LSB chains), never from ibt, whose code may be 0.
+*   Tap DAC scale: tap code 15 -> ibt = 15 x 50 uA / 16 = 46.9 uA -> 2.67 + 1.33 = 4.0 mA
+*          (ratio 85 in all, split 2:1 by m = 160 : 80); one tap code step is 0.27 mA.
+*   xrd??  rppd 10 / 20 / 45 / 91 ohm in series with the tails' drains: 0.12 V drop keeps the tail
+*          NMOS VDS under 1.2 V at ff (eo = 1.2 V) without touching the mirror ratio.
+*   xsb?   sleep switches w=2u l=0.13u: short each diode, so every mirror turns off.
+*   Termination per pad: xrtf? rppd 59.5 ohm (w 40 um, l 8.88 um: 0.45 mA/um at 18 mA) in parallel
+*          with bit k = 2^k unit legs (m = 2^k) of rppd 4.68 kohm (w 1 um, l 17.73 um) plus an
+*          sg13_hv_pmos switch (w 20 um, l 0.45 um, ~0.3 kohm on): unit leg 5 kohm = 0.2 mS.
+*          G(z) = 16.8 mS + z x 0.2 mS: z = 16 gives 20 mS = 50 ohm at tt (drv bench, tt: 50.2 ohm);
+*          z = 0 gives 59.5 ohm and z = 31 43.5 ohm, so rppd at +-10 % (wcs 55, bcs 45 ohm at
+*          z = 16) is met by z ~ 26 and ~ 6. One step is 1 %, 0.5 ohm.
+*   Why hv switches: a switch at the pad end would need its gate above pad + VT (~2.3 .. 3 V), out
+*          of reach of vdd; at the vcc end a PMOS (source at vcc, off-state VDS = vcc - pad < 0.9 V)
+*          needs a gate about 1 V or more below vcc to turn on. There is no rail at vcc - 1.2 V, so
+*          the gate swings vss .. vcc, 2.625 V across the oxide at ff: beyond the lv device's 1.2 V,
+*          within sg13_hv's 3.3 V. The switch's drain cap hides behind its leg's resistor.
+*   Level shifter per bit (shared by both pads): lv inverter at vdd (zb), hv NMOS w=4u l=0.45u
+*          pull-downs driven by z and zb (56 uA at gate 1.14 V, ss), cross-coupled hv PMOS
+*          w=0.3u l=2u (~10 uA, so the pull-downs win): na = 0 when z = 1, switch on; static, no
+*          current once settled.
+*   Wire loads (cparasitic): pads 10 fF (collector bus to the ESD, ~100 um wide metal), rail 10 fF,
+*          tail nodes 3 .. 5 fF, pre-driver outputs 3 .. 6 fF, follower outputs 3 fF, pre-driver
+*          emitters 2 fF (each ~30 .. 60 um of wire at ~0.1 fF/um).
+*
+* Figures (drv bench, tt, codes 48 / 48 / 15, z = 16, 100 ohm far end): differential levels -340, -114, +114,
+*   +340 mV; LSB/MSB step 0.4999; 20-80 % rise 16.9 ps;
+*   zout 50.2 ohm; vcc 29.0 mA, vdd 0.74 mA; output HBTs VCE 0.55 .. 1.25 V, VBE <= 0.904 V.
+*   ss_cold: VCE 0.59 .. 1.28 V, VBE <= 0.951 V, tail VDS 0.68 .. 0.82 V, zout 54.7 ohm at z = 16.
+.subckt tx_drv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt z0 z1 z2 z3 z4 sleep vcc vdd vss
+* ---- bias: DAC current into NMOS diodes (unit w=1u l=0.5u), sleep shorts them to vss
+xdbm ibm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdbl ibl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdbt ibt ibt vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbm ibm sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsbl ibl sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsbt ibt sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- shared pre-driver load rail: vcc - X, X = 4 mA x 136 ohm = 0.54 V
+xrs vcc rail vss rppd w=8u l=3.92u
+xcrail rail vcc cap_cmim w=25u l=25u
+* ---- MSB: emitter followers, pre-driver, output pair (12 mA)
+xqefmp vcc m_p efmp vss npn13G2 Nx=1
+xqefmn vcc m_n efmn vss npn13G2 Nx=1
+xrefmp efmp efmpr vss rppd w=1u l=5.5u
+xrefmn efmn efmnr vss rppd w=1u l=5.5u
+xtefmp efmpr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtefmn efmnr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqpmp ynm efmp epm vss npn13G2 Nx=3
+xqpmn ypm efmn epm vss npn13G2 Nx=3
+xrlmp rail ypm vss rppd w=4u l=2.04u
+xrlmn rail ynm vss rppd w=4u l=2.04u
+xtpm epm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqomp pad_n ypm eom vss npn13G2 Nx=10
+xqomn pad_p ynm eom vss npn13G2 Nx=10
+xrdm eom tdm vss rppd w=20u l=0.5u
+xtom tdm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=300 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- LSB (6 mA)
+xqeflp vcc l_p eflp vss npn13G2 Nx=1
+xqefln vcc l_n efln vss npn13G2 Nx=1
+xreflp eflp eflpr vss rppd w=1u l=5.5u
+xrefln efln eflnr vss rppd w=1u l=5.5u
+xteflp eflpr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtefln eflnr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqplp ynl eflp epl vss npn13G2 Nx=2
+xqpln ypl efln epl vss npn13G2 Nx=2
+xrllp rail ypl vss rppd w=2u l=2.04u
+xrlln rail ynl vss rppd w=2u l=2.04u
+xtpl epl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqolp pad_n ypl eol vss npn13G2 Nx=5
+xqoln pad_p ynl eol vss npn13G2 Nx=5
+xrdl eol tdl vss rppd w=10u l=0.5u
+xtol tdl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=150 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- MSB tap (2/3 of the tap current, subtracted: collectors crossed)
+xqeftmp vcc tm_p eftmp vss npn13G2 Nx=1
+xqeftmn vcc tm_n eftmn vss npn13G2 Nx=1
+xreftmp eftmp eftmpr vss rppd w=1u l=9.35u
+xreftmn eftmn eftmnr vss rppd w=1u l=9.35u
+xteftmp eftmpr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftmn eftmnr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqptmp yntm eftmp eptm vss npn13G2 Nx=1
+xqptmn yptm eftmn eptm vss npn13G2 Nx=1
+xrltmp rail yptm vss rppd w=1u l=2.04u
+xrltmn rail yntm vss rppd w=1u l=2.04u
+xtptm eptm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqotmp pad_p yptm eotm vss npn13G2 Nx=3
+xqotmn pad_n yntm eotm vss npn13G2 Nx=3
+xrdtm eotm tdtm vss rppd w=4.4u l=0.5u
+xtotm tdtm ibt vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=160 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- LSB tap (1/3)
+xqeftlp vcc tl_p eftlp vss npn13G2 Nx=1
+xqeftln vcc tl_n eftln vss npn13G2 Nx=1
+xreftlp eftlp eftlpr vss rppd w=1u l=9.35u
+xreftln eftln eftlnr vss rppd w=1u l=9.35u
+xteftlp eftlpr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftln eftlnr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqptlp yntl eftlp eptl vss npn13G2 Nx=1
+xqptln yptl eftln eptl vss npn13G2 Nx=1
+xrltlp rail yptl vss rppd w=1u l=2.04u
+xrltln rail yntl vss rppd w=1u l=2.04u
+xtptl eptl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqotlp pad_p yptl eotl vss npn13G2 Nx=2
+xqotln pad_n yntl eotl vss npn13G2 Nx=2
+xrdtl eotl tdtl vss rppd w=2.2u l=0.5u
+xtotl tdtl ibt vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- terminations: fixed leg plus five binary legs per pad, hv PMOS switch at the vcc end
+xrtfp vcc pad_p vss rppd w=40u l=8.88u
+xrtfn vcc pad_n vss rppd w=40u l=8.88u
+* bit 0: 1 unit legs of 5 kohm
+xsw0p t0p na0 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=1 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt0p t0p pad_p vss rppd w=1u l=17.73u m=1
+xsw0n t0n na0 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=1 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt0n t0n pad_n vss rppd w=1u l=17.73u m=1
+xzi0p zb0 z0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzi0n zb0 z0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xln0a na0 z0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln0b nb0 zb0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp0a na0 nb0 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp0b nb0 na0 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* bit 1: 2 unit legs of 5 kohm
+xsw1p t1p na1 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=2 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt1p t1p pad_p vss rppd w=1u l=17.73u m=2
+xsw1n t1n na1 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=2 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt1n t1n pad_n vss rppd w=1u l=17.73u m=2
+xzi1p zb1 z1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzi1n zb1 z1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xln1a na1 z1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln1b nb1 zb1 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp1a na1 nb1 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp1b nb1 na1 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* bit 2: 4 unit legs of 5 kohm
+xsw2p t2p na2 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt2p t2p pad_p vss rppd w=1u l=17.73u m=4
+xsw2n t2n na2 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=4 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt2n t2n pad_n vss rppd w=1u l=17.73u m=4
+xzi2p zb2 z2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzi2n zb2 z2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xln2a na2 z2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln2b nb2 zb2 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp2a na2 nb2 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp2b nb2 na2 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* bit 3: 8 unit legs of 5 kohm
+xsw3p t3p na3 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=8 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt3p t3p pad_p vss rppd w=1u l=17.73u m=8
+xsw3n t3n na3 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=8 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt3n t3n pad_n vss rppd w=1u l=17.73u m=8
+xzi3p zb3 z3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzi3n zb3 z3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xln3a na3 z3 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln3b nb3 zb3 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp3a na3 nb3 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp3b nb3 na3 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* bit 4: 16 unit legs of 5 kohm
+xsw4p t4p na4 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=16 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt4p t4p pad_p vss rppd w=1u l=17.73u m=16
+xsw4n t4n na4 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=16 as=6.8p ad=6.8p ps=42.7u pd=42.7u
+xrt4n t4n pad_n vss rppd w=1u l=17.73u m=16
+xzi4p zb4 z4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xzi4n zb4 z4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xln4a na4 z4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln4b nb4 zb4 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp4a na4 nb4 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp4b nb4 na4 vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* ---- estimated wire loads
+xcw_pad_p pad_p vss cparasitic c=10f
+xcw_pad_n pad_n vss cparasitic c=10f
+xcw_rail rail vss cparasitic c=10f
+xcw_eom eom vss cparasitic c=5f
+xcw_eol eol vss cparasitic c=4f
+xcw_eotm eotm vss cparasitic c=3f
+xcw_eotl eotl vss cparasitic c=3f
+xcw_ypm ypm vss cparasitic c=6f
+xcw_ynm ynm vss cparasitic c=6f
+xcw_ypl ypl vss cparasitic c=4f
+xcw_ynl ynl vss cparasitic c=4f
+xcw_yptm yptm vss cparasitic c=3f
+xcw_yntm yntm vss cparasitic c=3f
+xcw_yptl yptl vss cparasitic c=3f
+xcw_yntl yntl vss cparasitic c=3f
+xcw_efmp efmp vss cparasitic c=3f
+xcw_efmn efmn vss cparasitic c=3f
+xcw_eflp eflp vss cparasitic c=3f
+xcw_efln efln vss cparasitic c=3f
+xcw_eftmp eftmp vss cparasitic c=3f
+xcw_eftmn eftmn vss cparasitic c=3f
+xcw_eftlp eftlp vss cparasitic c=3f
+xcw_eftln eftln vss cparasitic c=3f
+xcw_epm epm vss cparasitic c=2f
+xcw_epl epl vss cparasitic c=2f
+xcw_eptm eptm vss cparasitic c=2f
+xcw_eptl eptl vss cparasitic c=2f
+.ends tx_drv

@@ -1,0 +1,140 @@
+* tx_slice: the whole transistor transmitter slice (assembly), the IP top that lane decks
+* instantiate. It instantiates leaf blocks and estimated wire loads only.
+*
+* Ports
+*   pad_p pad_n      out  bondpads, CML current-mode PAM4 into the channel (vcc .. vcc-0.9 V)
+*   m0..m31          in   MSB plane streams, CMOS 0/vdd, 320 Mb/s (stream i = 8j+k: selector j input k)
+*   l0..l31          in   LSB plane streams, as m
+*   s0..s7           in   selector phases, CMOS, 320 MHz, s_k high in slot k (4 UI)
+*   cki_p cki_n      in   quarter-rate clock I (0/180 deg), 2.56 GHz, C-levels (vcc-0.6 / vcc-0.9 V)
+*   ckq_p ckq_n      in   quarter-rate clock Q (90/270 deg), as I, one UI later
+*   iref             in   bias reference current, 100 uA sunk
+*   z0..z4           in   termination trim code, CMOS
+*   mc0..mc5         in   MSB level-trim DAC code, CMOS
+*   lc0..lc5         in   LSB level-trim DAC code, CMOS
+*   tc0..tc3         in   tap DAC code, CMOS
+*   sleep            in   CMOS, high turns bias and tails off
+*   vcc vdd vss      supply 2.5 V, 1.2 V, 0 V
+*
+* Topology (trimlevel: architecture and block contracts)
+*   m[8j+k] --> tx_sel8 j (s0..s7) --> tx_c2c --> dm_j --+--> tx_mux4 msb      (ci, cq)       --> m
+*                                                        +--> tx_mux4 msb-tap  (cq, ci rotated) --> tm
+*   l[8j+k] --> tx_sel8 j+4         --> tx_c2c --> dl_j --+--> tx_mux4 lsb                       --> l
+*                                                        +--> tx_mux4 lsb-tap                   --> tl
+*   cki --> tx_ckbuf --> ci ;  ckq --> tx_ckbuf --> cq
+*   m, l, tm, tl --> tx_drv (tails from tx_idac x3) --> tx_esd x2 --> pad_p, pad_n
+*   iref --> tx_bias --> every ib and the three DAC references
+* The tap muxes take the same four streams as the main ones, with their quarter-rate clocks
+* rotated by one phase (their ci is cq, their cq is ci inverted): each of their latches and
+* selections happens one UI later, so in UI n they send symbol n - 1.
+*
+* Wire loads (estimates before layout, at about 0.1 fF/um for a minimum Metal2-3 wire over
+* substrate, with the fan-out's branches):
+*   c2c outputs dm_j, dl_j: two tx_mux4 inputs 60 um apart plus the route from the
+*     converter, about 150 um: 15 fF per side
+*   quarter-rate clocks ci, cq: a spine along four muxes, about 400 um: 40 fF per side
+*   mux outputs m, l, tm, tl to the output stage: about 100 um: 10 fF per side
+*   output stage to ESD and pad: a wide Metal5-TopMetal strap, about 40 um: 8 fF per side
+*   bias lines: about 300 um each, 30 fF (a bias line's cap only helps its noise)
+.subckt tx_slice pad_p pad_n
++ m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
++ m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31
++ l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
++ l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31
++ s0 s1 s2 s3 s4 s5 s6 s7 cki_p cki_n ckq_p ckq_n iref
++ z0 z1 z2 z3 z4 mc0 mc1 mc2 mc3 mc4 mc5 lc0 lc1 lc2 lc3 lc4 lc5 tc0 tc1 tc2 tc3
++ sleep vcc vdd vss
+
+* --- bias
+xbias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt vcc vdd vss tx_bias
+
+* --- CMOS 8:1 selectors, MSB plane (selector j takes m[8j .. 8j+7])
+xselm0 m0 m1 m2 m3 m4 m5 m6 m7 s0 s1 s2 s3 s4 s5 s6 s7 ym0 vdd vss tx_sel8
+xselm1 m8 m9 m10 m11 m12 m13 m14 m15 s0 s1 s2 s3 s4 s5 s6 s7 ym1 vdd vss tx_sel8
+xselm2 m16 m17 m18 m19 m20 m21 m22 m23 s0 s1 s2 s3 s4 s5 s6 s7 ym2 vdd vss tx_sel8
+xselm3 m24 m25 m26 m27 m28 m29 m30 m31 s0 s1 s2 s3 s4 s5 s6 s7 ym3 vdd vss tx_sel8
+* --- LSB plane
+xsell0 l0 l1 l2 l3 l4 l5 l6 l7 s0 s1 s2 s3 s4 s5 s6 s7 yl0 vdd vss tx_sel8
+xsell1 l8 l9 l10 l11 l12 l13 l14 l15 s0 s1 s2 s3 s4 s5 s6 s7 yl1 vdd vss tx_sel8
+xsell2 l16 l17 l18 l19 l20 l21 l22 l23 s0 s1 s2 s3 s4 s5 s6 s7 yl2 vdd vss tx_sel8
+xsell3 l24 l25 l26 l27 l28 l29 l30 l31 s0 s1 s2 s3 s4 s5 s6 s7 yl3 vdd vss tx_sel8
+
+* --- CMOS-to-CML converters
+xc2cm0 ym0 dm0_p dm0_n ib_c2c vdd vcc vss tx_c2c
+xc2cm1 ym1 dm1_p dm1_n ib_c2c vdd vcc vss tx_c2c
+xc2cm2 ym2 dm2_p dm2_n ib_c2c vdd vcc vss tx_c2c
+xc2cm3 ym3 dm3_p dm3_n ib_c2c vdd vcc vss tx_c2c
+xc2cl0 yl0 dl0_p dl0_n ib_c2c vdd vcc vss tx_c2c
+xc2cl1 yl1 dl1_p dl1_n ib_c2c vdd vcc vss tx_c2c
+xc2cl2 yl2 dl2_p dl2_n ib_c2c vdd vcc vss tx_c2c
+xc2cl3 yl3 dl3_p dl3_n ib_c2c vdd vcc vss tx_c2c
+
+* --- quarter-rate clock buffers
+xcki cki_p cki_n ci_p ci_n ib_ck vcc vss tx_ckbuf
+xckq ckq_p ckq_n cq_p cq_n ib_ck vcc vss tx_ckbuf
+
+* --- 4:1 muxes: main (ci, cq) and tap (clocks rotated by one phase: ci <- cq, cq <- ci inverted)
+xmuxm  dm0_p dm0_n dm1_p dm1_n dm2_p dm2_n dm3_p dm3_n ci_p ci_n cq_p cq_n m_p m_n ib_mux vcc vss tx_mux4
+xmuxl  dl0_p dl0_n dl1_p dl1_n dl2_p dl2_n dl3_p dl3_n ci_p ci_n cq_p cq_n l_p l_n ib_mux vcc vss tx_mux4
+xmuxtm dm0_p dm0_n dm1_p dm1_n dm2_p dm2_n dm3_p dm3_n cq_p cq_n ci_n ci_p tm_p tm_n ib_mux vcc vss tx_mux4
+xmuxtl dl0_p dl0_n dl1_p dl1_n dl2_p dl2_n dl3_p dl3_n cq_p cq_n ci_n ci_p tl_p tl_n ib_mux vcc vss tx_mux4
+
+* --- level-trim and tap DACs (the tap DAC uses c0..c3; c4, c5 tied low)
+xdacm mc0 mc1 mc2 mc3 mc4 mc5 ib_dm ibm vdd vss tx_idac
+xdacl lc0 lc1 lc2 lc3 lc4 lc5 ib_dl ibl vdd vss tx_idac
+xdact tc0 tc1 tc2 tc3 vss vss ib_dt ibt vdd vss tx_idac
+
+* --- output stage and ESD
+xdrv drv_p drv_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt z0 z1 z2 z3 z4 sleep vcc vdd vss tx_drv
+xesdp pad_p drv_p vcc vss tx_esd
+xesdn pad_n drv_n vcc vss tx_esd
+
+* --- estimated wire loads (see the header)
+xcw_dm0p dm0_p vss cparasitic c=15f
+xcw_dm0n dm0_n vss cparasitic c=15f
+xcw_dm1p dm1_p vss cparasitic c=15f
+xcw_dm1n dm1_n vss cparasitic c=15f
+xcw_dm2p dm2_p vss cparasitic c=15f
+xcw_dm2n dm2_n vss cparasitic c=15f
+xcw_dm3p dm3_p vss cparasitic c=15f
+xcw_dm3n dm3_n vss cparasitic c=15f
+xcw_dl0p dl0_p vss cparasitic c=15f
+xcw_dl0n dl0_n vss cparasitic c=15f
+xcw_dl1p dl1_p vss cparasitic c=15f
+xcw_dl1n dl1_n vss cparasitic c=15f
+xcw_dl2p dl2_p vss cparasitic c=15f
+xcw_dl2n dl2_n vss cparasitic c=15f
+xcw_dl3p dl3_p vss cparasitic c=15f
+xcw_dl3n dl3_n vss cparasitic c=15f
+xcw_cip ci_p vss cparasitic c=40f
+xcw_cin ci_n vss cparasitic c=40f
+xcw_cqp cq_p vss cparasitic c=40f
+xcw_cqn cq_n vss cparasitic c=40f
+xcw_mp m_p vss cparasitic c=10f
+xcw_mn m_n vss cparasitic c=10f
+xcw_lp l_p vss cparasitic c=10f
+xcw_ln l_n vss cparasitic c=10f
+xcw_tmp tm_p vss cparasitic c=10f
+xcw_tmn tm_n vss cparasitic c=10f
+xcw_tlp tl_p vss cparasitic c=10f
+xcw_tln tl_n vss cparasitic c=10f
+xcw_drvp drv_p vss cparasitic c=8f
+xcw_drvn drv_n vss cparasitic c=8f
+xcw_ibc2c ib_c2c vss cparasitic c=30f
+xcw_ibck ib_ck vss cparasitic c=30f
+xcw_ibmux ib_mux vss cparasitic c=30f
+xcw_ibdm ib_dm vss cparasitic c=10f
+xcw_ibdl ib_dl vss cparasitic c=10f
+xcw_ibdt ib_dt vss cparasitic c=10f
+xcw_ibm ibm vss cparasitic c=10f
+xcw_ibl ibl vss cparasitic c=10f
+xcw_ibt ibt vss cparasitic c=10f
+xcw_ym0 ym0 vss cparasitic c=5f
+xcw_ym1 ym1 vss cparasitic c=5f
+xcw_ym2 ym2 vss cparasitic c=5f
+xcw_ym3 ym3 vss cparasitic c=5f
+xcw_yl0 yl0 vss cparasitic c=5f
+xcw_yl1 yl1 vss cparasitic c=5f
+xcw_yl2 yl2 vss cparasitic c=5f
+xcw_yl3 yl3 vss cparasitic c=5f
+.ends tx_slice

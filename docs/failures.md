@@ -17,3 +17,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Behavioural lane: eye closed without the tap
 - Cause: the first stand-in lane sent PAM4 with no post-cursor tap; the channel's first post-cursor is 17 % of its cursor (pulse response), and the middle sub-eye closed (-11 mV, 3 symbol errors of 520).
 - Fix: the stand-in subtracts a post-cursor tap of 0.15 of the main weight, as the slice's tap does: 0 errors, smallest sub-eye 102 mV (bench lane, stage ideal, tt).
+
+## Lane deck: supplies named like their parameters
+- Cause: the lane deck's supply nodes were named `vdd` and `vcc`, as are the corner's parameters `.param vdd` and `.param vcc`. ngspice read the node in the slice's instance line as the parameter, made a node named `{vdd}`, and the bias block found no supply: the operating point had no vdd current and every output at 0 V.
+- Fix: the IP's supply nodes in the lane deck are `vdd_ip` and `vcc_ip`.
