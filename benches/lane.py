@@ -147,10 +147,23 @@ def bench_sources(planes, c: Corner, t_phase0_s: float) -> tuple[list[str], floa
         lines.append(f"V{name}_n {name}_sn 0 {pulse(hi, lo, t0, 25e-12, 2 * UI_S, T4_S)}")
         lines.append(f"R{name}_p {name}_sp {name}_p 50")
         lines.append(f"R{name}_n {name}_sn {name}_n 50")
-    # selector phases: s_k high in slot k, 30 ps edges, a 30 ps gap between neighbours
+    # selector phases: s_k high in slot k, 30 ps edges, a 30 ps gap between neighbours. Slot 7
+    # of the cycle before the first is open from t = 0, so that the selectors' common nodes are
+    # driven at the operating point, as they are in use (a gate is always open).
+    n_cycles = len(planes)
     for k in range(8):
-        t0 = t_phase0_s + k * T4_S
-        lines.append(f"Vs{k} s{k}_s 0 {pulse(0, c.vdd, t0, 30e-12, T4_S - 30e-12, T32_S)}")
+        times, vals = [], []
+        for cyc in range(-1, n_cycles + 1):
+            t_rise = t_phase0_s + cyc * T32_S + k * T4_S
+            t_fall = t_rise + T4_S - 30e-12
+            for t, v in ((t_rise - 15e-12, 0.0), (t_rise + 15e-12, c.vdd),
+                         (t_fall - 15e-12, c.vdd), (t_fall + 15e-12, 0.0)):
+                if t > 0:
+                    times.append(t)
+                    vals.append(v)
+        v0 = c.vdd if k == 7 else 0.0
+        pts = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in zip(times, vals))
+        lines.append(f"Vs{k} s{k}_s 0 PWL(0 {v0:.4g} {pts})")
         lines.append(f"Rs{k} s{k}_s s{k} 100")
     # plane streams: cycle c valid from t_phase0 + 32 c UI - 1.25 UI
     times = [0.0] + [t_phase0_s + cyc * T32_S - STREAM_LEAD_UI * UI_S for cyc in range(1, len(planes))]

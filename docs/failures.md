@@ -21,3 +21,43 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Lane deck: supplies named like their parameters
 - Cause: the lane deck's supply nodes were named `vdd` and `vcc`, as are the corner's parameters `.param vdd` and `.param vcc`. ngspice read the node in the slice's instance line as the parameter, made a node named `{vdd}`, and the bias block found no supply: the operating point had no vdd current and every output at 0 V.
 - Fix: the IP's supply nodes in the lane deck are `vdd_ip` and `vcc_ip`.
+
+## tx_sel8: twice its delay target
+- Cause: a rising edge through a transmission gate's NMOS is a source follower and leans on the weaker PMOS, and the common node carries about 45 fF, mostly the gates' own junctions; about fifteen resizings moved the delay by under 10 % (157 ps from s_k to y at tt against an 80 ps aim; sel8 bench).
+- Fix: none in the block yet. The lane places the selector phases by the measured delay of selector and converter (about 200 ps at tt), so that the streams still change at 2.5 UI mod 4 at the muxes; the spread over corners (151 to 288 ps) uses most of the muxes' 1 UI margin. A faster selector (two 4:1 gate groups merged by a NAND) is open.
+
+## tx_c2c: tail node and cascode headroom
+- Cause: with a 4 um NMOS pair the tail sat at 0.26 V at ss_cold; with the HBT cascode base 0.65 V below vcc the off side's VCE reached 1.52 V at ss_cold; a skewed drive of the pair collapsed the tail.
+- Fix: an 8 um pair (tail 0.36 V), the cascode base 0.6 V below vcc (off-side VCE 1.47 V), and a plain inverter for the complement.
+
+## tx_bias: output error tracks vdd
+- Cause: the PMOS outputs' source-drain voltage differs from their diode's by -0.14 to +0.21 V over the corners, so the outputs err by -5 % to +5 % (bias bench); longer NMOS mirrors did not help.
+- Fix: open; it needs a low-voltage cascode or a regulated mirror. The level-trim DACs take up what reaches the output stage.
+
+## tx_drv: follower-only level shift over the VCE limit
+- Cause: shifting the inputs down with emitter followers alone left the output pair's VCE at about two VBE, 1.87 V at ss and -20 C, with its pad at vcc.
+- Fix: follower, then an inverting pre-driver whose loads hang from a rail dropped 0.54 V below vcc by a resistor, then the output pair.
+
+## tx_drv: tap VBE over the limit
+- Cause: tap output pairs at Nx 2 and 1 (1.33 mA an emitter) peaked at VBE 0.962 V on edges at ss_cold.
+- Fix: Nx 3 and 2, with the pre-drivers likewise: 0.951 V.
+
+## tx_drv bench: level mapping and a duplicate name
+- Cause: the first bench mapped m and l through the Gray table instead of as the bits of the level index, and swapped two levels; a termination leg's instance name was used twice and ngspice stopped.
+- Fix: m, l are the bits of L = 2 m + l; the fixed legs are named apart.
+
+## tx_latch: held output dips at the clock crossing
+- Cause: the tail node dips about 0.13 V at each clock crossing and its capacitance takes charge from the load current; with 4 um mirror units the held output fell to 53 % of its swing.
+- Fix: 2 um units (63 %). The dip stays inside the crossing region (eye above 300 mV 80 ps wide, mux4 bench, tt).
+
+## tx_ckbuf: level-shift resistor and VBE
+- Cause: the shared level-shift resistor is in series for the common mode (a 90 ps time constant, 39 ps rising edges); with Nx 2 the VBE reached 0.971 V at tt.
+- Fix: a 1 pF MIM bypass across it (28.6 ps edges at 5 mA) and Nx 6 (0.954 V at ss_cold).
+
+## tx_sel4: stage A VCE
+- Cause: stage A's inputs are latch outputs that overshoot vcc; its VCE reached 0.398 V at tt.
+- Fix: the A and B stages swing 0.28 V instead of 0.3 V.
+
+## tx_mux4 bench: latency and ngspice control syntax
+- Cause: the first bench expected the output four UI after the P rank closed; and `<`, `>` inside a `.control` `let` are redirections in ngspice (one wrote a file named `0`).
+- Fix: a bit held over [4n - 1.5, 4n + 2.5) UI is sent in UI 4n + j, as the timing contract says; `lt` and `gt` in control expressions.
