@@ -52,9 +52,14 @@ BIT_RATE = 20.48e9                   # bits a second (two a symbol)
 WORDS = 10                           # 128-bit words sent: 640 symbols
 SKIP_SYMBOLS = 16                    # symbols left out at the start: bias and pipeline settling
 COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run was looked at)
-MAX_LATENCY_UI = 140                 # latency searched: pipeline plus channel delay
+MAX_LATENCY_UI = 40                  # latency searched: pipeline plus channel delay (11 UI at tt)
 POINTS_PER_UI = 64                   # receiver grid (1.5 ps)
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
+# Transient step ceiling. ngspice's truncation-error control sets the step on the edges; the
+# ceiling holds between them. Over the first 6 ns of the tt lane, 5 ps against 2 ps moved the
+# far-end waveform by 3.4 mV rms (15.8 mV at most, mostly a 1 ps shift) and cut the CPU time
+# by 43 %; 10 ps stopped ngspice with a time step too small 66 ps in (docs/failures.md).
+MAX_STEP_S = 5e-12
 
 # Design timing at the typical corner, from the block benches (trimlevel: architecture and
 # block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4.
@@ -220,18 +225,29 @@ def ideal_stand_in(symbols_sent, c: Corner, t_first_s: float) -> list[str]:
 # Stages that swap the slice's blocks in one group at a time: the blocks named are taken out of
 # tx_slice and the nets they drove are driven by bench stand-ins (ideal sources through the
 # output resistance of the block they stand for).
+# The two seed stages serve the operating point of stage full only (see seed_nodes): "core" is
+# the slice less its output stage, DACs and ESD, with the selectors' outputs held at what the
+# open gate passes at t = 0; "out" is the output stage, DACs, ESD and channel, driven at the
+# core's mux outputs.
+MUX_OUTPUTS = ["m_p", "m_n", "l_p", "l_n", "tm_p", "tm_n", "tl_p", "tl_n"]
+SELECTOR_OUTPUTS = [f"y{pl}{j}" for pl in "ml" for j in range(4)]
 STAGE_REMOVED = {
     "drv": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),   # full-rate streams from the bench
     "mux": ("tx_sel8", "tx_c2c"),                           # 2.56 Gb/s CML streams from the bench
     "full": (),
+    "seed_core": ("tx_sel8", "tx_drv", "tx_idac", "tx_esd"),
+    "seed_out": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),
 }
 STAGE_CUT_NETS = {
-    "drv": ["m_p", "m_n", "l_p", "l_n", "tm_p", "tm_n", "tl_p", "tl_n", "ib_c2c", "ib_ck", "ib_mux"],
+    "drv": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
     "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c"],
     "full": [],
+    "seed_core": SELECTOR_OUTPUTS + ["ib_dm", "ib_dl", "ib_dt"],
+    "seed_out": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
 }
 # stand-in loads for bias outputs whose users are taken out: about 0.6 V at the nominal current
-BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 6000, "ib_mux": 330}
+BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 6000, "ib_mux": 330,
+                     "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000}
 FULLRATE_SOURCE_OHM = 150            # a tx_sel4 output stage (its load resistor)
 STREAM_SOURCE_OHM = 500              # a tx_c2c output (its load resistor)
 
@@ -268,13 +284,14 @@ def partial_slice(stage: str, run_dir: Path) -> Path:
     used.update(STAGE_CUT_NETS[stage])
     out = [("* no block left on this net: " + line) if (line.split()[:1] and line.split()[0].lower().startswith("x")
            and "cparasitic" in line.split() and line.split()[1] not in used) else line for line in out]
-    path = run_dir / "tx_slice_part.spice"
+    path = run_dir / f"tx_slice_{stage}.spice"
     path.write_text("* tx_slice less " + ", ".join(removed) + " (written by benches/lane.py)\n"
                     + "\n".join(out) + "\n")
     return path
 
 
-def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float) -> list[str]:
+def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=None,
+                     core_op: dict | None = None) -> list[str]:
     """Bench stand-ins for the blocks taken out: D-level PWL streams and bias loads.
 
     No top-level node is named vdd or vcc: ngspice reads such a node in an instance line as
@@ -311,6 +328,18 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float) -> list
                                  f"PWL({pwl(times, vals, 40e-12)})")
                     lines.append(f"Rsi_d{plane}{j}_{side} si_d{plane}{j}_{side} d{plane}{j}_{side} "
                                  f"{STREAM_SOURCE_OHM}")
+    elif stage == "seed_core":
+        # slot 7 is open at t = 0: selector j passes its input 8j + 7 of the first cycle
+        for plane, idx in (("m", 0), ("l", 1)):
+            for j in range(4):
+                v = c.vdd * ((planes[0][idx] >> (8 * j + 7)) & 1)
+                lines.append(f"Vsi_y{plane}{j} si_y{plane}{j} 0 {v:.4g}")
+                lines.append(f"Rsi_y{plane}{j} si_y{plane}{j} y{plane}{j} 100")
+    elif stage == "seed_out":
+        for net in MUX_OUTPUTS:
+            v = core_op[f"xtx.{net}"]
+            lines.append(f"Vsi_{net} si_{net} 0 {v:.6g}")
+            lines.append(f"Rsi_{net} si_{net} {net} {FULLRATE_SOURCE_OHM}")
     for net in STAGE_CUT_NETS[stage]:
         if net in BIAS_STAND_IN_OHM:
             lines.append(f"Rsi_{net} {net} 0 {BIAS_STAND_IN_OHM[net]}")
@@ -318,7 +347,9 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float) -> list
 
 
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
-               symbols_sent, c: Corner, t_stop_s: float) -> tuple[Path, float]:
+               symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
+               core_op: dict | None = None, name: str = "lane") -> tuple[Path, float]:
+    """The lane deck (a transient), or with stage seed_* an operating-point deck."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -336,7 +367,7 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         if stage == "full":
             lines.append(slice_instance())
         else:
-            lines += stand_in_sources(stage, symbols_sent, c, t_ci_s)
+            lines += stand_in_sources(stage, symbols_sent, c, t_ci_s, planes, core_op)
             lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part"))
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
@@ -348,23 +379,27 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
               "Crx_p rx_p 0 200f $ receiver pad and ESD",
               "Crx_n rx_n 0 200f",
               "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential",
-              ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes",
-              ".control",
-              f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 2p $ 2 ps ceiling: 1/50 UI",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata lane.dat v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p)-v(pad_n)",
-              "quit",
-              ".endc",
-              ".end"]
-    deck = run_dir / "lane.sp"
+              ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes"]
+    if nodeset:
+        lines.append(f"* --- operating-point seed: the nodes of the two seed decks ({name}_seed_*.txt)")
+        lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
+    lines.append(".control")
+    if stage.startswith("seed_"):
+        lines += ["op", f"print all > {name}.txt"]
+    else:
+        lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:.0f}p $ step ceiling MAX_STEP_S",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  "wrdata lane.dat v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p)-v(pad_n)"]
+    lines += ["quit", ".endc", ".end"]
+    deck = run_dir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, t_phase0_s
 
 
 # ---------------------------------------------------------------- run and measure
 
-def run_ngspice(deck: Path) -> float:
+def run_ngspice(deck: Path, product: str = "lane.dat") -> float:
     """Runs the deck; returns ngspice's CPU seconds. Any ngspice failure stops the bench."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = deck.with_suffix(".log")
@@ -376,12 +411,67 @@ def run_ngspice(deck: Path) -> float:
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
            or "singular matrix" in ln.lower() or "simulation(s) aborted" in ln.lower()]
-    if proc.returncode != 0 or bad or not (deck.parent / "lane.dat").exists():
+    if proc.returncode != 0 or bad or not (deck.parent / product).exists():
         sys.stderr.write(f"lane: ngspice failed (exit {proc.returncode}); see {log}\n")
         for ln in bad[:10]:
             sys.stderr.write("  " + ln + "\n")
         raise SystemExit(1)
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def read_op_print(path: Path) -> dict:
+    """Node voltages of an ngspice ``print all`` after ``op``: lines ``name = value``.
+
+    Model-internal nodes (``#`` in the name, or the ``n.`` prefix of OSDI devices) and branch
+    currents are left out, since a .nodeset takes nodes of the netlist only. Any other line
+    that is not ``name = number``, or an empty record, stops the bench."""
+    out = {}
+    text = path.read_text() if path.is_file() else ""
+    for ln in text.splitlines():
+        if not ln.strip():
+            continue
+        parts = ln.split(" = ")
+        if len(parts) != 2 or not parts[0].strip() or " " in parts[0].strip():
+            raise SystemExit(f"lane: {path}: not a line of an operating point: {ln!r}")
+        name = parts[0].strip()
+        try:
+            value = float(parts[1])
+        except ValueError:
+            raise SystemExit(f"lane: {path}: not a number: {ln!r}")
+        if not np.isfinite(value):
+            raise SystemExit(f"lane: {path}: {name} is not finite")
+        if "#" in name or name.startswith(("n.", "i(")) or name.endswith("branch"):
+            continue
+        out[name] = value
+    if not out:
+        raise SystemExit(f"lane: {path} holds no node voltage")
+    return out
+
+
+SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm", "xtx.ibl",
+                     "xtx.ibt", "pad_", "rx_", "xch.")
+
+
+def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner) -> tuple[dict, float]:
+    """Operating-point seed of stage full, and the CPU seconds that it took.
+
+    ngspice finds no operating point of the whole slice by itself at tt (gmin and source
+    stepping both fail, docs/failures.md), though it finds one for each half. So the core
+    (selectors' outputs held) is solved first, then the output side driven at the core's mux
+    outputs, and their node voltages seed the whole deck as .nodeset: ngspice then solves the
+    whole circuit from there, and the seed itself is not the answer."""
+    core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
+                              name="lane_seed_core")
+    cpu = run_ngspice(core_deck, "lane_seed_core.txt")
+    core = read_op_print(run_dir / "lane_seed_core.txt")
+    out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
+                             core_op=core, name="lane_seed_out")
+    cpu += run_ngspice(out_deck, "lane_seed_out.txt")
+    out = read_op_print(run_dir / "lane_seed_out.txt")
+    seed = {k: v for k, v in core.items()
+            if k.startswith(("xtx.", "pad_", "rx_", "xch.")) and not k.startswith(SEED_OUT_PREFIXES)}
+    seed.update({k: v for k, v in out.items() if k.startswith(SEED_OUT_PREFIXES)})
+    return seed, cpu
 
 
 def read_wrdata(path: Path) -> dict:
@@ -477,9 +567,13 @@ def main(argv=None) -> int:
     sent = np.array(prbs.symbols_from_words(words))
     t_stop_s = (2 * UI_S + STREAM_LEAD_UI * UI_S
                 + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + COMPARE_SYMBOLS + STOP_MARGIN_UI) * UI_S)
-    deck, t_first_s = write_deck(run_dir, args.stage, header, netlist, planes, sent, c, t_stop_s)
     wall = time.time()
-    cpu_s = run_ngspice(deck)
+    seed, cpu_seed_s = ({}, 0.0)
+    if args.stage == "full":
+        seed, cpu_seed_s = seed_nodes(run_dir, header, netlist, planes, sent, c)
+    deck, t_first_s = write_deck(run_dir, args.stage, header, netlist, planes, sent, c, t_stop_s,
+                                 nodeset=seed)
+    cpu_s = run_ngspice(deck) + cpu_seed_s
     rec = read_wrdata(run_dir / "lane.dat")
     res, g, t0 = measure(rec, sent, t_first_s)
 

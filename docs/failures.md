@@ -61,3 +61,11 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## tx_mux4 bench: latency and ngspice control syntax
 - Cause: the first bench expected the output four UI after the P rank closed; and `<`, `>` inside a `.control` `let` are redirections in ngspice (one wrote a file named `0`).
 - Fix: a bit held over [4n - 1.5, 4n + 2.5) UI is sent in UI 4n + j, as the timing contract says; `lt` and `gt` in control expressions.
+
+## Lane, stage full: no operating point
+- Cause: ngspice found no operating point of the whole slice at tt: the first Newton solve ran into NaN inside the VBIC self-heating of a converter cascode ("The temperature limiting function received NaN"), then dynamic gmin, true gmin and source stepping all failed after about 11 minutes. Each half converges alone: the slice less its output stage, DACs and ESD (true gmin stepping, about a minute) and the output side with the channel (dynamic gmin, seconds). Taking out only the selectors did not help, nor did a supply ramp in a transient operating point.
+- Fix: the lane bench solves the two halves first, the core with the selectors' outputs held at what the open gate passes at t = 0 and the output side driven at the core's mux outputs, and hands their node voltages to the whole deck as `.nodeset`; ngspice then solves the whole slice from there (about a minute, true gmin stepping). The seed is a starting guess, not the answer, and the IP is unchanged.
+
+## Lane, stage full: 35 minutes of CPU at tt
+- Cause: the first whole transistor lane (0 errors in 520 symbols) took 2087 s of ngspice CPU, 1.70 s a bit: the 2 ps step ceiling held most steps between edges, and the latency search asked for 70 UI more than the 11 UI that the lane has.
+- Fix: a 5 ps ceiling (the far end moved by 3.4 mV rms over the first 6 ns; 10 ps stopped ngspice with a time step too small 66 ps in, at a tap output transistor) and a 40 UI latency search, of which 20 UI are simulated.
