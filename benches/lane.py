@@ -408,9 +408,12 @@ def run_ngspice(deck: Path, product: str = "lane.dat") -> float:
                               stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
+    # "Warning: singular matrix" on the way through gmin stepping is not a failure by itself:
+    # an analysis that gives up says "aborted", and an operating point that fails leaves no
+    # record, which the readers reject.
     bad = [ln for ln in text.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
-           or "singular matrix" in ln.lower() or "simulation(s) aborted" in ln.lower()]
+           or "simulation(s) aborted" in ln.lower() or "analysis failed" in ln.lower()]
     if proc.returncode != 0 or bad or not (deck.parent / product).exists():
         sys.stderr.write(f"lane: ngspice failed (exit {proc.returncode}); see {log}\n")
         for ln in bad[:10]:
