@@ -28,11 +28,40 @@ The contracts between blocks (timing, levels, bias, polarity) are in
 Every figure names the run that made it. "schematic" means the hand-written transistor
 netlists of `blocks/` with junction areas and estimated wire loads; nothing is drawn yet.
 
+The untrained codes of this first lane are fixed at design values: MSB and LSB level DACs 48
+of 63, tap DAC 10 of 15, termination 16 of 31.
+
 | figure | value | limit | run (bench, corner, commit) | source |
 |---|---|---|---|---|
-| PRBS13 PAM4 symbol errors at 10.24 GBd | see below | 0 | lane, tt | schematic |
+| PRBS13 PAM4 symbol errors at 10.24 GBd | 0 | at most 0 | lane, tt, 893bc32 | schematic |
+| PRBS13 symbols compared | 520 | at least 512 | lane, tt, 893bc32 | schematic |
+| smallest far-end sub-eye height | 71.1 mVppd (79.2, 71.1, 91.0) | at least 60 | lane, tt, 893bc32 | schematic |
+| smallest far-end sub-eye width | 0.297 UI | at least 0.35 (stretch): missed, pending | lane, tt, 893bc32 | schematic |
+| energy per bit (vcc and vdd of the IP, 203.7 mW over 20.48 Gb/s) | 9.95 pJ/bit | at most 16 | lane, tt, 893bc32 | schematic |
+| ngspice CPU time a bit simulated (a record, not a limit) | 1.00 s (1134 s, 1131 bits) | none | lane, tt, 893bc32 | schematic |
+| latency, pipeline and channel | 11 UI | none | lane, tt, 893bc32 | schematic |
 
-RESULTS_TABLE
+The run of commit 893bc32 is `signoff sim signoff/trimlevel.toml lane --corner tt`, the
+command of `make lane`; its eye (below) is titled "893bc32+changes" because the bench's
+failure test and these notes were being edited while it ran, after the bench had been read.
+The first 16 symbols (1.56 ns) are left out as settling. An earlier run of the same lane
+with a 2 ps transient step ceiling instead of 5 ps (the working tree before commit 893bc32)
+gave 0 errors in 520 symbols, a smallest sub-eye of 78.3 mVppd, 0.297 UI and 9.94 pJ/bit, at
+2087 s of CPU: the coarser step is the pessimistic one (docs/failures.md). The other corners
+are run by `signoff run` and are not worked on yet; their rows stand in `signoff/pending`:
+
+| corner | symbol errors in 520 | sub-eyes (mVppd) | smallest width (UI) | energy (pJ/bit) | run |
+|---|---|---|---|---|---|
+| tt | 0 | 79.2, 71.1, 91.0 | 0.297 | 9.95 | signoff run, 4a9f417 |
+| ss (100 C, low supplies) | 0 | 59.5, 52.5, 70.3 | 0.234 | 8.69 | signoff run, 4a9f417 |
+| ff (-20 C, high supplies) | 11 | 3.9, -57.1, -32.8 (closed) | 0 | 11.41 | signoff run, 4a9f417 |
+| ss_cold (-20 C, low supplies) | 0 | 65.9, 58.4, 76.6 | 0.266 | 8.58 | signoff run, 4a9f417 |
+
+At ff the level means are in place (-282, -87, 102, 295 mV) but the sub-eyes are closed.
+A likely cause, not yet checked: the bench places the selector phases by the selector and
+converter delay measured at tt, and that delay is shorter at ff (docs/failures.md, tx_sel8).
+
+![Far-end eye at tt](docs/eye_tt.png)
 
 ## Blocks
 
@@ -55,7 +84,18 @@ checker). Not built yet: see `signoff/pending`.
 
 ## The channel
 
-CHANNEL_TEXT
+The channel is the project's own model of a 100 ohm differential board trace, about 100 mm of
+FR-4 class stripline with one connector at the far end, pads excluded. Each side is an RLGC
+ladder (20 pi sections, each with 8 skin-effect R-L branches and 8 dielectric R-C branches)
+carrying the loss with a tenth of the delay, then a lossless T line with the rest, then the
+connector's L-C-L sections. `tl/channel.py` writes `channel/channel.spice` from
+`channel/params.toml` (the netlist says so in its first line; `make check` regenerates it and
+compares). Computed by the generator from the parameters: SDD21 -7.00 dB at 5.12 GHz
+(the distributed line it fits: -6.97 dB), delay 665 ps. The tests (`tests/test_channel.py`)
+hold ngspice's `.ac` of the netlist to the generator's S21 within 0.2 dB up to 10 GHz and
+ngspice's 1-UI pulse response to an FFT of its S21.
+
+![SDD21 and 1-UI pulse response](docs/channel_loss.png)
 
 ## How to run
 
