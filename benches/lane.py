@@ -7,7 +7,9 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     64 plane streams at 320 MHz.
  2. This script writes the deck: the corner's models ($SIGNOFF_HEADER), the leaf cells
     ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the channel, the bench sources
-    and the bench receiver; ngspice runs it (one thread).
+    and the bench receiver; ngspice runs it (one thread). For stage full, two operating-point
+    decks of the slice's halves run first and seed the whole deck's operating point
+    (seed_nodes).
  3. The far-end differential voltage goes to the receiver of tl.eye: latency by correlation,
     sampling phase and three slicers from the eye; every symbol in the compared window is
     decided and compared with the level that the words' Gray map sent.

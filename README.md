@@ -42,10 +42,8 @@ of 63, tap DAC 10 of 15, termination 16 of 31.
 | latency, pipeline and channel | 11 UI | none | lane, tt, 893bc32 | schematic |
 
 The run of commit 893bc32 is `signoff sim signoff/trimlevel.toml lane --corner tt`, the
-command of `make lane`. The eye below was written by the tt run of `signoff run` a little
-later, with the bench as committed in 4a9f417 (its only change, how an ngspice warning is
-taken, was not yet committed, so the plot is titled "893bc32+changes"); it gave the same
-figures.
+command of `make lane`. The eye below was written by the tt run inside `.ci/run` on a clean
+clone of commit 5fee66b, which gave the same figures (1145 s of CPU there).
 The first 16 symbols (1.56 ns) are left out as settling. An earlier run of the same lane
 with a 2 ps transient step ceiling instead of 5 ps (the working tree before commit 893bc32)
 gave 0 errors in 520 symbols, a smallest sub-eye of 78.3 mVppd, 0.297 UI and 9.94 pJ/bit, at
