@@ -47,7 +47,7 @@ clone of commit 5fee66b, which gave the same figures (1145 s of CPU there).
 The first 16 symbols (1.56 ns) are left out as settling. An earlier run of the same lane
 with a 2 ps transient step ceiling instead of 5 ps (the working tree before commit 893bc32)
 gave 0 errors in 520 symbols, a smallest sub-eye of 78.3 mVppd, 0.297 UI and 9.94 pJ/bit, at
-2087 s of CPU: the coarser step is the pessimistic one (docs/failures.md). The other corners
+2087 s of CPU: in this pair of runs the coarser step gave the lower figure (docs/failures.md). The other corners
 are run by `signoff run` and are not worked on yet; their rows stand in `signoff/pending`:
 
 | corner | symbol errors in 520 | sub-eyes (mVppd) | smallest width (UI) | energy (pJ/bit) | run |
