@@ -403,6 +403,8 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
 
 def run_ngspice(deck: Path, product: str = "lane.dat") -> float:
     """Runs the deck; returns ngspice's CPU seconds. Any ngspice failure stops the bench."""
+    # a record left by an earlier run in the same folder must not pass for this run's
+    (deck.parent / product).unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = deck.with_suffix(".log")
     with open(log, "w") as fh:

@@ -32,3 +32,25 @@ def test_garbled_or_empty_record_stops(tmp_path, text):
 def test_missing_record_stops(tmp_path):
     with pytest.raises(SystemExit):
         lane.read_op_print(tmp_path / "absent.txt")
+
+
+def test_run_that_writes_no_record_stops_despite_a_stale_one(tmp_path):
+    """ngspice runs cleanly but writes no record: the record of an earlier run in the same
+    folder must not pass for this one."""
+    (tmp_path / "seed.txt").write_text("pad_p = 1.98\n")
+    deck = tmp_path / "seed.sp"
+    deck.write_text("a clean run that prints nothing\n"
+                    "V1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(SystemExit):
+        lane.run_ngspice(deck, "seed.txt")
+
+
+def test_deck_that_cannot_run_stops(tmp_path):
+    """A device with no model: ngspice prints errors and the bench stops. (A circuit with no
+    operating point at all, a current source into a capacitor, does not serve here: ngspice 45
+    falls back to its transient operating point and reports success.)"""
+    deck = tmp_path / "seed.sp"
+    deck.write_text("a device with no model\n"
+                    "R1 a 0 1k\nQ1 a a 0 nomodel_npn\n.control\nop\nprint all > seed.txt\nquit\n.endc\n.end\n")
+    with pytest.raises(SystemExit):
+        lane.run_ngspice(deck, "seed.txt")
