@@ -74,3 +74,69 @@ and falls with tm and tl (the tap, up to 4 mA split 2:1). PAM4 level index L = 2
 
 Design values, stated in the lane deck and found by the calibration logic later: MSB DAC 48,
 LSB DAC 48, tap DAC (stated in the deck), termination code (stated in tx_drv's header).
+
+## Calibration and trim (the contract between the calibration blocks, the logic and the model)
+
+The blocks tx_cmp, tx_ladder, tx_zrep and tx_sense, the loops tl_zcal and tl_ltrim, the
+sequencer tl_seq and the model's stand-in for the analog side (tl/plant.py) all keep to this.
+
+**What the comparator reads.** tx_sense picks two nodes `a` and `b` by the logic's select code
+`sel[2:0]` and hands them to tx_cmp as `in_p`, `in_n`; `swap` exchanges them.
+
+| sel | a | b | used for |
+|---|---|---|---|
+| 0 | (idle: both inputs on one node) | | nothing is decided |
+| 1 | tx_zrep `rep` | tx_zrep `ext` (bench precision resistor) | termination calibration |
+| 2 + k, k = 0..3 | `pad_p` (static level held) | tx_ladder tap `t_k` | level trim (k = L, the static level held) |
+
+tx_cmp's `out_p` is 1 when `in_p` is above `in_n` (plus its offset). The logic works with the
+decision `d = out_p xor swap`, "a is above b", so that a comparison and its swapped twin agree
+on the signal and disagree on the offset.
+
+**Offset.** The one comparator and the one sense path serve every comparison, so their offset
+is common to all. Each loop runs its search twice, with `swap` = 0 and 1, and takes the mean
+of the two codes (rounded up): the offset moves the two results apart by the same amount, so
+the mean cancels it to within a code.
+
+**Termination calibration (tl_zcal, 5-bit `z`).** The replica leg (the termination's trim
+switches and legs, scaled) carries a known current from vcc; the precision resistor at `ext`
+carries the same current. `d` = 1 (rep above ext) means the replica's resistance is below the
+target, so `z` (conductance) is too high. Successive approximation from the MSB: set the trial
+bit, compare, clear it when `d` = 1.
+
+**Level trim (tl_ltrim, 6-bit `mc`, `lc`).** Run with the tap code at 0 and the termination
+code already calibrated. The logic's data path holds a static level L (every symbol L). On
+`pad_p` the MSB pair's current is steered to the pad when msb = 0 and the LSB pair's when
+lsb = 0, so level 1 (msb 0, lsb 1) sets `mc` and level 2 (msb 1, lsb 0) sets `lc`. The ladder
+tap `t_L` is the target of static level L on `pad_p` (with the specification's far-end load).
+`d` = 1 (pad above its tap) means the pad's drop is too small, so the DAC code is too low:
+successive approximation from the MSB, keep the trial bit when `d` = 1. Order: `mc` at level 1
+(with `lc` at mid-scale 32), `lc` at level 2, then `mc` again; each search twice (swap) and
+averaged. A code that ends at 0 or 63 with the target not reached is out of reach: the loop
+flags it and the sequencer stops in its safe state. Since the ladder's taps are in a fixed
+ratio, the trimmed levels stand in that ratio, whatever the absolute scale.
+
+**Settling.** Each comparison waits for the sense inputs to settle after a change of code,
+select or static level; the waits are register fields of tl_regs, with defaults above the
+settle times that the characterisation measures at the slowest corner.
+
+**Sequence (tl_seq).** Reset -> bias settle -> zcal -> level trim -> tap code from its register
+-> data. Each step has a time-out that sets its flag in tl_regs and stops in a safe state
+(codes held, data path idle). Sleep turns the tails and bias off with every code retained; a
+warm wake waits the wake settle and returns to data without training.
+
+**The logic's ports to the analog side** (tl_top): `z[4:0]`, `mc[5:0]`, `lc[5:0]`, `tc[3:0]`,
+`sleep`, `sel[2:0]`, `swap`, `cmp_clk` (the comparator's clock, 160 MHz divided), `cmp_out`
+(tx_cmp's `out_p`, in), and the plane streams `m[31:0]`, `l[31:0]`.
+
+**The model's stand-in for the analog side** (tl/plant.py) takes the block characterisation
+at one corner as a parameter file (JSON, every voltage in V at the sense inputs `a`, `b`
+before tx_sense's level shift, every time in ns):
+`ladder_v[4]`, `ext_v`, `rep_v[32]` (against `z`), `pad_p_ref_v[4]` (static levels at
+mc = lc = 32, z = 16, tap 0), `pad_p_mc_v[4][64]` (against `mc` at lc = 32, z = 16),
+`pad_p_lc_v[4][64]` (against `lc` at mc = 32, z = 16), `pad_p_z_v[4][32]` (against `z` at
+mc = lc = 32), `cmp_offset_v` (referred to `a - b`), `cmp_offset_sigma_v`, `cmp_noise_v_rms`,
+`bias_settle_ns`, `code_settle_ns`, `z_settle_ns`, `sense_settle_ns`, `wake_settle_ns`,
+`cmp_decision_ns`. The static level at other codes is the reference plus the three
+deviations (mc, lc and z taken one at a time), which the characterisation shows is within
+its stated error.
