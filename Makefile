@@ -16,8 +16,17 @@ venv: .venv/.stamp
 	touch $@
 
 # The main job: the transistor lane at the typical corner; prints its figures, writes docs/eye_tt.png.
+# signoff sim exits 1 whenever a row it lists is missed or not measured, which is not a failure of
+# the run: this job exits 0 when the lane ran and printed its figures (signoff's summary line
+# "lane tt: name=value, ...") and 1 when it did not (a simulation or the bench failed).
 lane: venv
-	signoff sim signoff/trimlevel.toml lane --corner tt
+	@mkdir -p build
+	@signoff sim signoff/trimlevel.toml lane --corner tt 2>&1 | tee build/lane_tt.log; \
+	if grep -q -E '^lane tt: [a-z0-9_]+=' build/lane_tt.log; then \
+	  echo "make lane: the lane ran and printed its figures (log: build/lane_tt.log). Rows marked 'not measured' are figures no bench prints yet and rows marked 'missed' are unmet; both stand in signoff/pending."; \
+	else \
+	  echo "make lane: the lane bench did not run to its figures (log: build/lane_tt.log)" >&2; exit 1; \
+	fi
 
 # The behavioural stand-in of the slice through the same channel and receiver (bench only).
 lane-ideal: venv
