@@ -69,11 +69,30 @@ CKBUF_DELAY_S = 15e-12               # bench clock pin to tx_mux4 clock pins (mu
 SEL8_C2C_DELAY_S = 200e-12           # s_k rising at tx_sel8 to its stream at tx_mux4 (sel8 bench, tt: 198-204 ps)
 STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 rises
 
-# Codes fixed in the first transistor lane (design values; the calibration logic finds them later)
+# Design codes: the codes of the first transistor lane, fixed by hand. The stages drv and mux
+# use them; stage full uses the codes that the logic finds on the model at the corner.
 MSB_CODE = 48
 LSB_CODE = 48
 TAP_CODE = 10
 Z_CODE = 16
+
+
+@dataclass(frozen=True)
+class Codes:
+    """Trim codes that the bench holds on the slice's code pins."""
+    z: int                           # termination, 0..31
+    mc: int                          # MSB level DAC, 0..63
+    lc: int                          # LSB level DAC, 0..63
+    tc: int                          # tap DAC, 0..15
+
+    def __post_init__(self):
+        for name, top in (("z", 31), ("mc", 63), ("lc", 63), ("tc", 15)):
+            v = getattr(self, name)
+            if not isinstance(v, int) or not 0 <= v <= top:
+                raise ValueError(f"code {name} = {v!r} is not an integer in 0..{top}")
+
+
+DESIGN_CODES = Codes(z=Z_CODE, mc=MSB_CODE, lc=LSB_CODE, tc=TAP_CODE)
 IDEAL_TAP = 0.15                     # stand-in's post-cursor weight (h1/h0 of the channel is 0.17)
 
 
@@ -138,7 +157,7 @@ def code_bits(code: int, n: int) -> list[int]:
 
 # ---------------------------------------------------------------- deck
 
-def bench_sources(planes, c: Corner, t_phase0_s: float) -> tuple[list[str], float]:
+def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CODES) -> tuple[list[str], float]:
     """Clocks, phases, plane streams, reference and codes. Returns lines and ci's first edge."""
     lines = ["* --- bench sources (outside the IP); their supply is bvdd, not counted"]
     lines.append(f"Vbvdd bvdd 0 {c.vdd}")
@@ -182,7 +201,7 @@ def bench_sources(planes, c: Corner, t_phase0_s: float) -> tuple[list[str], floa
     lines.append("Iref bvdd iref 100u")
     lines.append("Rref bvdd iref 1Meg")
     lines.append("Vchi chi 0 {vdd}")
-    for name, code, n in (("z", Z_CODE, 5), ("mc", MSB_CODE, 6), ("lc", LSB_CODE, 6), ("tc", TAP_CODE, 4)):
+    for name, code, n in (("z", codes.z, 5), ("mc", codes.mc, 6), ("lc", codes.lc, 6), ("tc", codes.tc, 4)):
         for b, bit in enumerate(code_bits(code, n)):
             lines.append(f"R{name}{b} {name}{b} {'chi' if bit else '0'} 1k")
     lines.append("Rsleep sleep 0 1k")
@@ -350,7 +369,8 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
-               core_op: dict | None = None, name: str = "lane") -> tuple[Path, float]:
+               core_op: dict | None = None, name: str = "lane",
+               codes: Codes = DESIGN_CODES) -> tuple[Path, float]:
     """The lane deck (a transient), or with stage seed_* an operating-point deck."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
@@ -363,7 +383,7 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
             lines.append(f".include {ROOT / 'blocks/tx_slice.spice'}")
         else:
             lines.append(f".include {partial_slice(stage, run_dir)}")
-        src, t_ci_s = bench_sources(planes, c, t_phase0_s)
+        src, t_ci_s = bench_sources(planes, c, t_phase0_s, codes)
         lines += ["* --- supplies of the IP: their power is the energy figure",
                   "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
         if stage == "full":
@@ -459,7 +479,8 @@ SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm",
                      "xtx.ibt", "pad_", "rx_", "xch.")
 
 
-def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner) -> tuple[dict, float]:
+def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner,
+               codes: Codes = DESIGN_CODES) -> tuple[dict, float]:
     """Operating-point seed of stage full, and the CPU seconds that it took.
 
     ngspice finds no operating point of the whole slice by itself at tt (gmin and source
@@ -468,11 +489,11 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
     outputs, and their node voltages seed the whole deck as .nodeset: ngspice then solves the
     whole circuit from there, and the seed itself is not the answer."""
     core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
-                              name="lane_seed_core")
+                              name="lane_seed_core", codes=codes)
     cpu = run_ngspice(core_deck, "lane_seed_core.txt")
     core = read_op_print(run_dir / "lane_seed_core.txt")
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
-                             core_op=core, name="lane_seed_out")
+                             core_op=core, name="lane_seed_out", codes=codes)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")
     out = read_op_print(run_dir / "lane_seed_out.txt")
     seed = {k: v for k, v in core.items()
