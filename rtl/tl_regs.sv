@@ -1,0 +1,226 @@
+// tl_regs: register block of the logic, read and written through a simple synchronous bus.
+//
+// Ports
+//   clk              in   160 MHz logic clock, rising edge
+//   rst_n            in   reset, active low, asynchronous assertion, release synchronised to
+//                         clk; every register takes its reset value below
+//   bus_sel          in   bus access on this rising edge
+//   bus_we           in   with bus_sel: 1 write, 0 read
+//   bus_addr[4:0]    in   register address (table below)
+//   bus_wdata[15:0]  in   write data
+//   bus_rdata[15:0]  out  read data, registered: valid from the edge after the read access
+//                         until the next read; 0 for an unused address
+//   state[3:0]       in   tl_seq state (STATUS)
+//   trained          in   tl_seq (STATUS)
+//   flag_set[7:0]    in   tl_seq: one-cycle pulses that set the sticky FLAGS bits
+//   z[4:0], mc[5:0], lc[5:0], tc[3:0]   in   codes driven to the analog side (read only)
+//   chk_seeded       in   tl_prbs checker (STATUS)
+//   chk_errors[31:0] in   tl_prbs checker error count
+//   run, sleep_req, zcal_en, ltrim_en   out  CTRL fields
+//   restart, chk_clr out  one-cycle pulses on a write of 1 to their CTRL bits
+//   tap_code[3:0]    out  TC register: the tap code the TAP step loads
+//   ovr_z, ovr_mc, ovr_lc                out  OVR fields: drive the OVR_* value instead of the
+//                         loop's code (also while that loop runs: disable it first)
+//   ovr_z_val[4:0], ovr_mc_val[5:0], ovr_lc_val[5:0]   out  override values
+//   wait_code[7:0], wait_sel[7:0], wait_bias[15:0], wait_wake[15:0]   out  waits (cycles)
+//   to_bias, to_zcal, to_ltrim, to_tap, to_wake [15:0]                out  time-outs (cycles)
+//
+// Register map (16-bit registers; a cycle is 6.25 ns at 160 MHz)
+//   | addr | name      | access | bits                                        | reset  |
+//   |------|-----------|--------|---------------------------------------------|--------|
+//   | 0x00 | CTRL      | rw     | 0 run, 1 sleep, 2 zcal_en, 3 ltrim_en,      | 0x000D |
+//   |      |           |        | 4 restart (write 1, reads 0),               |        |
+//   |      |           |        | 5 chk_clr (write 1, reads 0)                |        |
+//   | 0x01 | STATUS    | ro     | 3:0 state (tl_seq), 4 trained, 5 chk_seeded | -      |
+//   | 0x02 | FLAGS     | rw1c   | 0 to_bias, 1 to_zcal, 2 to_ltrim, 3 to_tap, | 0x0000 |
+//   |      |           |        | 4 to_wake, 5 reach_z, 6 reach_mc,           |        |
+//   |      |           |        | 7 reach_lc; sticky, a 1 written clears      |        |
+//   | 0x03 | Z         | ro     | 4:0 z driven                                | -      |
+//   | 0x04 | MC        | ro     | 5:0 mc driven                               | -      |
+//   | 0x05 | LC        | ro     | 5:0 lc driven                               | -      |
+//   | 0x06 | TC        | rw     | 3:0 tap code register; 11:8 tc driven (ro)  | 0x000A |
+//   | 0x07 | OVR       | rw     | 0 ovr_z, 1 ovr_mc, 2 ovr_lc                 | 0x0000 |
+//   | 0x08 | OVR_Z     | rw     | 4:0                                         | 0x0010 |
+//   | 0x09 | OVR_MC    | rw     | 5:0                                         | 0x0020 |
+//   | 0x0A | OVR_LC    | rw     | 5:0                                         | 0x0020 |
+//   | 0x0B | WAIT_CMP  | rw     | 7:0 wait_code, 15:8 wait_sel                | 0x1014 |
+//   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0140 |
+//   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x0018 |
+//   | 0x0E | TO_BIAS   | rw     | 15:0                                        | 0x0400 |
+//   | 0x0F | TO_ZCAL   | rw     | 15:0                                        | 0x0400 |
+//   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x1000 |
+//   | 0x11 | TO_TAP    | rw     | 15:0                                        | 0x0010 |
+//   | 0x12 | TO_WAKE   | rw     | 15:0                                        | 0x0100 |
+//   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count           | -      |
+//   | 0x14 | CHK_HI    | ro     | 31:16 of the checker's error count          | -      |
+//
+// Reset values and their reasons
+//   run 1: train from reset without a bus access. TC 10: the tap code of the first transistor
+//   lane. OVR_* at mid-scale. wait_code 20 (125 ns), wait_sel 16 (100 ns), wait_bias 320
+//   (2.0 us), wait_wake 24 (150 ns): above the settle times of the synthetic parameter files
+//   (tests/cases/plant_synthetic_*.json: code and z 80 ns, sense 60 ns, bias 1.5 us,
+//   wake 100 ns); to be checked against the characterisation's slowest corner. Time-outs:
+//   about four times each step's length at the default waits (zcal about 260 cycles, level
+//   trim about 950, tap 1, wake 25), bias 1024 against its 320.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tl_regs (
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        bus_sel,
+    input  wire        bus_we,
+    input  wire [4:0]  bus_addr,
+    input  wire [15:0] bus_wdata,
+    output reg  [15:0] bus_rdata,
+    input  wire [3:0]  state,
+    input  wire        trained,
+    input  wire [7:0]  flag_set,
+    input  wire [4:0]  z,
+    input  wire [5:0]  mc,
+    input  wire [5:0]  lc,
+    input  wire [3:0]  tc,
+    input  wire        chk_seeded,
+    input  wire [31:0] chk_errors,
+    output wire        run,
+    output wire        sleep_req,
+    output wire        zcal_en,
+    output wire        ltrim_en,
+    output reg         restart,
+    output reg         chk_clr,
+    output reg  [3:0]  tap_code,
+    output wire        ovr_z,
+    output wire        ovr_mc,
+    output wire        ovr_lc,
+    output reg  [4:0]  ovr_z_val,
+    output reg  [5:0]  ovr_mc_val,
+    output reg  [5:0]  ovr_lc_val,
+    output reg  [7:0]  wait_code,
+    output reg  [7:0]  wait_sel,
+    output reg  [15:0] wait_bias,
+    output reg  [15:0] wait_wake,
+    output reg  [15:0] to_bias,
+    output reg  [15:0] to_zcal,
+    output reg  [15:0] to_ltrim,
+    output reg  [15:0] to_tap,
+    output reg  [15:0] to_wake
+);
+
+    localparam [4:0] A_CTRL      = 5'h00;
+    localparam [4:0] A_STATUS    = 5'h01;
+    localparam [4:0] A_FLAGS     = 5'h02;
+    localparam [4:0] A_Z         = 5'h03;
+    localparam [4:0] A_MC        = 5'h04;
+    localparam [4:0] A_LC        = 5'h05;
+    localparam [4:0] A_TC        = 5'h06;
+    localparam [4:0] A_OVR       = 5'h07;
+    localparam [4:0] A_OVR_Z     = 5'h08;
+    localparam [4:0] A_OVR_MC    = 5'h09;
+    localparam [4:0] A_OVR_LC    = 5'h0A;
+    localparam [4:0] A_WAIT_CMP  = 5'h0B;
+    localparam [4:0] A_WAIT_BIAS = 5'h0C;
+    localparam [4:0] A_WAIT_WAKE = 5'h0D;
+    localparam [4:0] A_TO_BIAS   = 5'h0E;
+    localparam [4:0] A_TO_ZCAL   = 5'h0F;
+    localparam [4:0] A_TO_LTRIM  = 5'h10;
+    localparam [4:0] A_TO_TAP    = 5'h11;
+    localparam [4:0] A_TO_WAKE   = 5'h12;
+    localparam [4:0] A_CHK_LO    = 5'h13;
+    localparam [4:0] A_CHK_HI    = 5'h14;
+
+    reg [3:0] ctrl;                     // run, sleep, zcal_en, ltrim_en
+    reg [2:0] ovr;
+    reg [7:0] flags;
+
+    assign run       = ctrl[0];
+    assign sleep_req = ctrl[1];
+    assign zcal_en   = ctrl[2];
+    assign ltrim_en  = ctrl[3];
+    assign ovr_z     = ovr[0];
+    assign ovr_mc    = ovr[1];
+    assign ovr_lc    = ovr[2];
+
+    wire wr = bus_sel && bus_we;
+    wire rd = bus_sel && !bus_we;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ctrl       <= 4'b1101;
+            restart    <= 1'b0;
+            chk_clr    <= 1'b0;
+            flags      <= 8'd0;
+            tap_code   <= 4'd10;
+            ovr        <= 3'd0;
+            ovr_z_val  <= 5'd16;
+            ovr_mc_val <= 6'd32;
+            ovr_lc_val <= 6'd32;
+            wait_code  <= 8'd20;
+            wait_sel   <= 8'd16;
+            wait_bias  <= 16'd320;
+            wait_wake  <= 16'd24;
+            to_bias    <= 16'd1024;
+            to_zcal    <= 16'd1024;
+            to_ltrim   <= 16'd4096;
+            to_tap     <= 16'd16;
+            to_wake    <= 16'd256;
+            bus_rdata  <= 16'd0;
+        end else begin
+            restart <= wr && (bus_addr == A_CTRL) && bus_wdata[4];
+            chk_clr <= wr && (bus_addr == A_CTRL) && bus_wdata[5];
+            // sticky flags: set by the sequencer, cleared by a 1 written (setting wins)
+            flags <= (flags & ~((wr && bus_addr == A_FLAGS) ? bus_wdata[7:0] : 8'd0)) | flag_set;
+            if (wr) begin
+                case (bus_addr)
+                    A_CTRL:      ctrl       <= bus_wdata[3:0];
+                    A_TC:        tap_code   <= bus_wdata[3:0];
+                    A_OVR:       ovr        <= bus_wdata[2:0];
+                    A_OVR_Z:     ovr_z_val  <= bus_wdata[4:0];
+                    A_OVR_MC:    ovr_mc_val <= bus_wdata[5:0];
+                    A_OVR_LC:    ovr_lc_val <= bus_wdata[5:0];
+                    A_WAIT_CMP:  begin
+                                     wait_code <= bus_wdata[7:0];
+                                     wait_sel  <= bus_wdata[15:8];
+                                 end
+                    A_WAIT_BIAS: wait_bias  <= bus_wdata;
+                    A_WAIT_WAKE: wait_wake  <= bus_wdata;
+                    A_TO_BIAS:   to_bias    <= bus_wdata;
+                    A_TO_ZCAL:   to_zcal    <= bus_wdata;
+                    A_TO_LTRIM:  to_ltrim   <= bus_wdata;
+                    A_TO_TAP:    to_tap     <= bus_wdata;
+                    A_TO_WAKE:   to_wake    <= bus_wdata;
+                    default: ;
+                endcase
+            end
+            if (rd) begin
+                case (bus_addr)
+                    A_CTRL:      bus_rdata <= {12'd0, ctrl};
+                    A_STATUS:    bus_rdata <= {10'd0, chk_seeded, trained, state};
+                    A_FLAGS:     bus_rdata <= {8'd0, flags};
+                    A_Z:         bus_rdata <= {11'd0, z};
+                    A_MC:        bus_rdata <= {10'd0, mc};
+                    A_LC:        bus_rdata <= {10'd0, lc};
+                    A_TC:        bus_rdata <= {4'd0, tc, 4'd0, tap_code};
+                    A_OVR:       bus_rdata <= {13'd0, ovr};
+                    A_OVR_Z:     bus_rdata <= {11'd0, ovr_z_val};
+                    A_OVR_MC:    bus_rdata <= {10'd0, ovr_mc_val};
+                    A_OVR_LC:    bus_rdata <= {10'd0, ovr_lc_val};
+                    A_WAIT_CMP:  bus_rdata <= {wait_sel, wait_code};
+                    A_WAIT_BIAS: bus_rdata <= wait_bias;
+                    A_WAIT_WAKE: bus_rdata <= wait_wake;
+                    A_TO_BIAS:   bus_rdata <= to_bias;
+                    A_TO_ZCAL:   bus_rdata <= to_zcal;
+                    A_TO_LTRIM:  bus_rdata <= to_ltrim;
+                    A_TO_TAP:    bus_rdata <= to_tap;
+                    A_TO_WAKE:   bus_rdata <= to_wake;
+                    A_CHK_LO:    bus_rdata <= chk_errors[15:0];
+                    A_CHK_HI:    bus_rdata <= chk_errors[31:16];
+                    default:     bus_rdata <= 16'd0;
+                endcase
+            end
+        end
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,228 @@
+// tl_top: the logic of the trimlevel slice. PRBS13 words (tl_prbs) or a static level for the
+// level trim, Gray-mapped and split into the plane streams (tl_gray); the register block
+// (tl_regs); the termination and level-trim loops (tl_zcal, tl_ltrim) on one comparator
+// (tl_cmpctl); the bring-up sequencer (tl_seq).
+//
+// Ports
+//   clk160           in   160 MHz word and logic clock, rising edge; clk320 divided by two,
+//                         edge-aligned with it (as tl_gray expects)
+//   clk320           in   320 MHz plane clock, rising edge
+//   rst_n            in   reset, active low, asynchronous assertion; released inside through
+//                         two flops on each clock (release takes effect 2 to 3 cycles later)
+//   bus_sel          in   register bus (tl_regs): access on this clk160 edge
+//   bus_we           in   1 write, 0 read
+//   bus_addr[4:0]    in   register address
+//   bus_wdata[15:0]  in   write data
+//   bus_rdata[15:0]  out  read data, registered, valid from the edge after the read
+//   chk_en           in   PRBS checker: take chk_word on this clk160 edge
+//   chk_word[127:0]  in   PRBS checker input word (from a receiver or a loop-back), bit 0 first
+//   z[4:0]           out  termination code, to tx_drv's trim and tx_zrep (CMOS)
+//   mc[5:0]          out  MSB DAC code, to tx_idac (CMOS)
+//   lc[5:0]          out  LSB DAC code, to tx_idac (CMOS)
+//   tc[3:0]          out  tap DAC code, to tx_idac c0..c3 (CMOS); 0 from reset to the tap step
+//   sleep            out  tails and bias off (tx_bias sleep); high in reset and until the bias
+//                         step
+//   sel[2:0]         out  tx_sense select (0 idle, 1 replica, 2 + L pad_p against tap t_L)
+//   swap             out  tx_sense swap of in_p and in_n
+//   cmp_clk          out  tx_cmp clock: clk160 divided, high for 2 cycles per comparison,
+//                         low when no comparison is made
+//   cmp_out          in   tx_cmp out_p (1: in_p above in_n plus offset), held until the next
+//                         comparison and decided within 12.5 ns of cmp_clk rising
+//   m[31:0]          out  MSB plane streams to tx_sel8 (clk320), tl_gray
+//   l[31:0]          out  LSB plane streams to tx_sel8 (clk320), tl_gray
+//
+// Data path: in the data state the words are PRBS13 from reset of the generator's seed (the
+// generator runs only in the data state); during the level trim every symbol is the static
+// level L of tl_ltrim (Gray pair 01 for L = 1, 11 for L = 2); otherwise every symbol is level 0
+// (data path idle). The word is registered on clk160 and taken by tl_gray on the next two
+// clk320 edges (cycle index from a clk160 toggle seen on both clocks).
+//
+// Codes: z, mc, lc come from their loops unless overridden (tl_regs OVR); tc is the TC
+// register's value from the tap step on. Sleep keeps every code.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tl_top (
+    input  wire         clk160,
+    input  wire         clk320,
+    input  wire         rst_n,
+    input  wire         bus_sel,
+    input  wire         bus_we,
+    input  wire [4:0]   bus_addr,
+    input  wire [15:0]  bus_wdata,
+    output wire [15:0]  bus_rdata,
+    input  wire         chk_en,
+    input  wire [127:0] chk_word,
+    output wire [4:0]   z,
+    output wire [5:0]   mc,
+    output wire [5:0]   lc,
+    output reg  [3:0]   tc,
+    output wire         sleep,
+    output wire [2:0]   sel,
+    output wire         swap,
+    output wire         cmp_clk,
+    input  wire         cmp_out,
+    output wire [31:0]  m,
+    output wire [31:0]  l
+);
+
+    // ------------------------------------------------------------ reset release, per clock
+    reg [1:0] rst160_q;
+    reg [1:0] rst320_q;
+    wire      rst160_n = rst160_q[1];
+    wire      rst320_n = rst320_q[1];
+
+    always @(posedge clk160 or negedge rst_n) begin
+        if (!rst_n) rst160_q <= 2'b00;
+        else        rst160_q <= {rst160_q[0], 1'b1};
+    end
+
+    always @(posedge clk320 or negedge rst_n) begin
+        if (!rst_n) rst320_q <= 2'b00;
+        else        rst320_q <= {rst320_q[0], 1'b1};
+    end
+
+    // ------------------------------------------------------------ registers
+    wire        run, sleep_req, zcal_en, ltrim_en, restart, chk_clr;
+    wire [3:0]  tap_code;
+    wire        ovr_z, ovr_mc, ovr_lc;
+    wire [4:0]  ovr_z_val;
+    wire [5:0]  ovr_mc_val, ovr_lc_val;
+    wire [7:0]  wait_code, wait_sel;
+    wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
+    wire [3:0]  state;
+    wire        trained;
+    wire [7:0]  flag_set;
+    wire        chk_seeded;
+    wire [7:0]  chk_word_errors;
+    wire [31:0] chk_errors;
+
+    tl_regs u_regs (
+        .clk(clk160), .rst_n(rst160_n),
+        .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
+        .bus_rdata(bus_rdata),
+        .state(state), .trained(trained), .flag_set(flag_set),
+        .z(z), .mc(mc), .lc(lc), .tc(tc),
+        .chk_seeded(chk_seeded), .chk_errors(chk_errors),
+        .run(run), .sleep_req(sleep_req), .zcal_en(zcal_en), .ltrim_en(ltrim_en),
+        .restart(restart), .chk_clr(chk_clr), .tap_code(tap_code),
+        .ovr_z(ovr_z), .ovr_mc(ovr_mc), .ovr_lc(ovr_lc),
+        .ovr_z_val(ovr_z_val), .ovr_mc_val(ovr_mc_val), .ovr_lc_val(ovr_lc_val),
+        .wait_code(wait_code), .wait_sel(wait_sel), .wait_bias(wait_bias), .wait_wake(wait_wake),
+        .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
+        .to_wake(to_wake)
+    );
+
+    // ------------------------------------------------------------ sequencer and loops
+    wire       zcal_start, ltrim_start, loop_abort, tap_load, tap_clear, data_en;
+    wire       zcal_busy, zcal_done, zcal_reach, zcal_swap, zcal_req, zcal_long;
+    wire [4:0] zcal_z;
+    wire [2:0] zcal_sel;
+    wire       ltrim_busy, ltrim_done, ltrim_reach_mc, ltrim_reach_lc;
+    wire       ltrim_swap, ltrim_req, ltrim_long;
+    wire [5:0] ltrim_mc, ltrim_lc;
+    wire [1:0] ltrim_level;
+    wire [2:0] ltrim_sel;
+    wire       cmp_done, cmp_d;
+
+    tl_seq u_seq (
+        .clk(clk160), .rst_n(rst160_n),
+        .run(run), .sleep_req(sleep_req), .restart(restart),
+        .zcal_en(zcal_en), .ltrim_en(ltrim_en),
+        .wait_bias(wait_bias), .wait_wake(wait_wake),
+        .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
+        .to_wake(to_wake),
+        .zcal_done(zcal_done), .zcal_reach(zcal_reach),
+        .ltrim_done(ltrim_done), .ltrim_reach_mc(ltrim_reach_mc), .ltrim_reach_lc(ltrim_reach_lc),
+        .zcal_start(zcal_start), .ltrim_start(ltrim_start), .loop_abort(loop_abort),
+        .tap_load(tap_load), .tap_clear(tap_clear), .data_en(data_en), .sleep(sleep),
+        .trained(trained), .state(state), .flag_set(flag_set)
+    );
+
+    tl_zcal u_zcal (
+        .clk(clk160), .rst_n(rst160_n), .start(zcal_start), .abort(loop_abort),
+        .busy(zcal_busy), .done(zcal_done), .reach(zcal_reach),
+        .z(zcal_z), .sel(zcal_sel), .swap(zcal_swap),
+        .req(zcal_req), .long_wait(zcal_long), .cmp_done(cmp_done), .cmp_d(cmp_d)
+    );
+
+    tl_ltrim u_ltrim (
+        .clk(clk160), .rst_n(rst160_n), .start(ltrim_start), .abort(loop_abort),
+        .busy(ltrim_busy), .done(ltrim_done), .reach_mc(ltrim_reach_mc),
+        .reach_lc(ltrim_reach_lc), .mc(ltrim_mc), .lc(ltrim_lc), .level(ltrim_level),
+        .sel(ltrim_sel), .swap(ltrim_swap),
+        .req(ltrim_req), .long_wait(ltrim_long), .cmp_done(cmp_done), .cmp_d(cmp_d)
+    );
+
+    // one loop runs at a time (tl_seq): the idle one drives sel, swap, req at 0
+    assign sel  = zcal_sel | ltrim_sel;
+    assign swap = zcal_swap | ltrim_swap;
+
+    tl_cmpctl #(.HIGH_CYCLES(2)) u_cmp (
+        .clk(clk160), .rst_n(rst160_n),
+        .req(zcal_req | ltrim_req), .long_wait(zcal_long | ltrim_long),
+        .wait_code(wait_code), .wait_sel(wait_sel), .swap(swap), .cmp_out(cmp_out),
+        .cmp_clk(cmp_clk), .done(cmp_done), .d(cmp_d)
+    );
+
+    assign z  = ovr_z  ? ovr_z_val  : zcal_z;
+    assign mc = ovr_mc ? ovr_mc_val : ltrim_mc;
+    assign lc = ovr_lc ? ovr_lc_val : ltrim_lc;
+
+    always @(posedge clk160 or negedge rst160_n) begin
+        if (!rst160_n)      tc <= 4'd0;
+        else if (tap_clear) tc <= 4'd0;
+        else if (tap_load)  tc <= tap_code;
+    end
+
+    // ------------------------------------------------------------ data path
+    wire [127:0] prbs_word;
+
+    tl_prbs u_prbs (
+        .clk(clk160), .rst_n(rst160_n), .enable(data_en), .word(prbs_word),
+        .chk_en(chk_en), .chk_clr(chk_clr), .chk_word(chk_word), .chk_seeded(chk_seeded),
+        .chk_word_errors(chk_word_errors), .chk_errors(chk_errors)
+    );
+
+    // Gray pair of the static level: (g1, g0) = (L[1], L[1] ^ L[0])
+    wire [1:0]   gray_level  = {ltrim_level[1], ltrim_level[1] ^ ltrim_level[0]};
+    wire [127:0] static_word = {64{gray_level}};
+    reg  [127:0] word;
+    reg          data_q;                // data_en of the last cycle: the generator's word is new
+
+    always @(posedge clk160 or negedge rst160_n) begin
+        if (!rst160_n) begin
+            word   <= 128'd0;
+            data_q <= 1'b0;
+        end else begin
+            data_q <= data_en;
+            if (data_en && data_q) word <= prbs_word;
+            else if (ltrim_busy)   word <= static_word;
+            else                   word <= 128'd0;
+        end
+    end
+
+    // cycle index for tl_gray: t160 toggles on every clk160 edge; t320 follows it on clk320.
+    // Between a clk160 edge and the next clk320 edge they differ: that edge loads cycle 0.
+    reg  t160;
+    reg  t320;
+    wire cyc = ~(t160 ^ t320);
+
+    always @(posedge clk160 or negedge rst160_n) begin
+        if (!rst160_n) t160 <= 1'b0;
+        else           t160 <= ~t160;
+    end
+
+    always @(posedge clk320 or negedge rst320_n) begin
+        if (!rst320_n) t320 <= 1'b0;
+        else           t320 <= t160;
+    end
+
+    tl_gray u_gray (
+        .clk320(clk320), .rst_n(rst320_n), .cyc(cyc), .word(word), .m(m), .l(l)
+    );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,175 @@
+"""Training of the logic on the plant: tl_top in Icarus through cocotb, against tl.plant.
+
+train() builds the RTL (rtl/*.sv and the clock wrapper tb/logic/tb_logic.sv) into the run
+folder it is given, runs the cocotb test tl.train_cocotb there with cocotb's Python runner,
+and returns what the logic found. It needs no network and writes only into the run folder.
+
+| quantity                                   | symbol  | name in code    | unit   |
+|--------------------------------------------|---------|-----------------|--------|
+| logic clock                                | f_clk   | ``CLK_HZ``      | Hz     |
+| clk160 cycles from reset release to data   | N       | ``cycles``      | cycles |
+| training time                              | T_train | ``train_us``    | us     |
+
+    T_train = N / f_clk        (when the data state is reached)
+    T_train = N_max / f_clk    (not trained within the budget: max_cycles)
+"""
+
+import json
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Optional
+
+REPO = Path(__file__).resolve().parents[1]
+CLK_HZ = 160e6
+RTL_SOURCES = ("tl_prbs.sv", "tl_gray.sv", "tl_regs.sv", "tl_cmpctl.sv", "tl_zcal.sv",
+               "tl_ltrim.sv", "tl_seq.sv", "tl_top.sv")
+WRAPPER = REPO / "tb" / "logic" / "tb_logic.sv"
+TOPLEVEL = "tb_logic"
+DEFAULT_MAX_CYCLES = 8000       # 50 us at 160 MHz: well beyond a training at the default waits
+DEFAULT_SEED = 1                # the plant's noise seed
+
+
+@dataclass(frozen=True)
+class Codes:
+    """What tl_top drove at one comparison (level: the static level, None when not static)."""
+    z: int
+    mc: int
+    lc: int
+    tc: int
+    sel: int
+    swap: int
+    level: Optional[int]
+
+
+@dataclass(frozen=True)
+class TraceRecord:
+    """One comparison: clk160 cycle of the rising cmp_clk edge, sequencer step, codes,
+    the comparator's out_p and the decision d = out_p xor swap ("a is above b")."""
+    cycle: int
+    step: str
+    codes: Codes
+    out_p: int
+    decision: int
+
+
+@dataclass(frozen=True)
+class TrainResult:
+    """What the logic found.
+
+    z, mc, lc, tc:    codes on tl_top's ports at the end of the run
+    cycles:           clk160 cycles from reset release to the data state (cold training), or
+                      to the stop (safe state, or the budget)
+    train_us:         cycles / 160 MHz (us) when the data state was reached; max_cycles /
+                      160 MHz when not trained within the budget (stopped on a flag, or no
+                      data state within max_cycles)
+    reached_data:     the data state was reached (with wake: and reached again after the wake)
+    flags:            names of the FLAGS bits set at the end (to_bias, to_zcal, to_ltrim,
+                      to_tap, to_wake, reach_z, reach_mc, reach_lc)
+    state:            the sequencer's state at the end (idle, bias, zcal, ltrim, tap, data,
+                      sleep, wake, safe)
+    comparisons:      comparator clock edges in the whole run
+    trace:            one TraceRecord per comparison
+    sleep_codes:      with wake: the codes (z, mc, lc, tc) while asleep, else None
+    wake_cycles:      with wake: cycles from the wake request (CTRL.sleep written 0) to the
+                      data state, else None
+    wake_comparisons: with wake: comparisons made after the wake request (0: no retraining)
+    """
+    z: int
+    mc: int
+    lc: int
+    tc: int
+    cycles: int
+    train_us: float
+    reached_data: bool
+    flags: tuple
+    state: str
+    comparisons: int
+    trace: tuple
+    sleep_codes: Optional[dict]
+    wake_cycles: Optional[int]
+    wake_comparisons: Optional[int]
+
+
+def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
+          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), seed=DEFAULT_SEED):
+    """Run the logic from reset at 160 MHz against the plant of params_path; TrainResult.
+
+    params_path:     the plant's JSON parameter file (tl.plant, strict)
+    run_dir:         folder to build and run in (made if missing; nothing is written elsewhere)
+    offset_v:        comparator offset (V) replacing the file's cmp_offset_v (None: the file's)
+    lsb_scale:       the LSB pair's current scaled (1: as in the file; below 1 a weak tail)
+    wake:            after the cold training reaches data: sleep, hold, wake, and run to data
+                     again (warm wake, codes retained)
+    max_cycles:      budget of clk160 cycles for the cold training; when the sequencer stops on
+                     a flag, or does not reach data within it, reached_data is False and
+                     train_us = max_cycles / 160 MHz: not trained within the budget
+    register_writes: (address, value) bus writes made once the logic is out of reset (cycle 4
+                     on, one a cycle), during the bias step: they act on steps not yet begun
+    seed:            seed of the plant's comparator noise (fixed)
+
+    Raises RuntimeError when the simulator cannot build or run, or the run fails (an unknown
+    output, a plant input it does not model); PlantError for a bad parameter file."""
+    from tl import plant                        # the parameter file is checked before a build
+    plant.load_params(params_path)
+    if max_cycles < 1:
+        raise ValueError(f"max_cycles = {max_cycles} must be positive")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RuntimeError(f"{tool} is not on PATH: the logic cannot be simulated")
+    from cocotb_tools.runner import get_runner, get_results
+
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    request_path = run_dir / "train_request.json"
+    result_path = run_dir / "train_result.json"
+    if result_path.exists():
+        result_path.unlink()
+    request = {"params_path": str(Path(params_path).resolve()), "offset_v": offset_v,
+               "lsb_scale": float(lsb_scale), "wake": bool(wake), "max_cycles": int(max_cycles),
+               "register_writes": [[int(a), int(v)] for a, v in register_writes],
+               "seed": int(seed), "result_path": str(result_path)}
+    request_path.write_text(json.dumps(request, indent=1))
+
+    runner = get_runner("icarus")
+    sources = [REPO / "rtl" / name for name in RTL_SOURCES] + [WRAPPER]
+    log_build = run_dir / "build.log"
+    log_test = run_dir / "sim.log"
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=run_dir / "sim_build",
+                     always=True, timescale=("1ns", "100fs"), log_file=log_build)
+        # the runner hands the simulator's Python this process's sys.path: the repository
+        # must be on it for tl.train_cocotb (restored afterwards)
+        saved_path = list(sys.path)
+        sys.path.insert(0, str(REPO))
+        try:
+            results_xml = runner.test(test_module="tl.train_cocotb", hdl_toplevel=TOPLEVEL,
+                                      build_dir=run_dir / "sim_build", test_dir=run_dir,
+                                      extra_env={"TL_TRAIN_REQUEST": str(request_path),
+                                                 "COCOTB_RANDOM_SEED": "1"},
+                                      results_xml=str(run_dir / "results.xml"),
+                                      log_file=log_test)
+        finally:
+            sys.path[:] = saved_path
+        tests, failed = get_results(Path(results_xml))
+    except (SystemExit, Exception) as err:      # the runner exits on a build failure
+        raise RuntimeError(f"logic simulation failed ({err}); see {log_build} and {log_test}") from err
+    if tests != 1 or failed != 0 or not result_path.exists():
+        tail = log_test.read_text()[-3000:] if log_test.exists() else ""
+        raise RuntimeError(f"logic simulation failed: {failed} of {tests} tests; {log_test}:\n{tail}")
+    return result_from_json(json.loads(result_path.read_text()), max_cycles)
+
+
+def result_from_json(data, max_cycles):
+    """TrainResult from the cocotb test's result file."""
+    trace = tuple(TraceRecord(cycle=r["cycle"], step=r["step"], codes=Codes(**r["codes"]),
+                              out_p=r["out_p"], decision=r["decision"]) for r in data["trace"])
+    reached = bool(data["reached_data"])
+    cycles = int(data["cycles"])
+    train_us = (cycles if reached else max_cycles) / CLK_HZ * 1e6
+    return TrainResult(z=data["z"], mc=data["mc"], lc=data["lc"], tc=data["tc"], cycles=cycles,
+                       train_us=train_us, reached_data=reached, flags=tuple(data["flags"]),
+                       state=data["state"], comparisons=data["comparisons"], trace=trace,
+                       sleep_codes=data["sleep_codes"], wake_cycles=data["wake_cycles"],
+                       wake_comparisons=data["wake_comparisons"])

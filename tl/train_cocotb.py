@@ -1,0 +1,173 @@
+"""cocotb test run by tl.train: tl_top (in tb/logic/tb_logic.sv) closes its loops on tl.plant.
+
+Not a pytest module: the simulator imports it. It reads its request (a JSON file named by
+the environment variable TL_TRAIN_REQUEST, written by tl.train.train) and writes its result
+as JSON where the request says. Every clk160 cycle, in the read-only phase after the rising
+edge, it reads tl_top's outputs (an unknown bit stops the run with an error), hands them to the
+plant with the simulation time, and on each rising edge of cmp_clk asks the plant for the
+decision, which it drives onto cmp_out cmp_decision_ns later.
+
+Reset: rst_n starts high, falls at 0.5 ns and is released at 10.3 ns (docs/failures.md, first
+note). Cycle 1 is the first rising clk160 edge after the release.
+"""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.simtime import get_sim_time
+
+from tl import plant as plant_mod
+
+STATE_NAMES = {0: "idle", 1: "bias", 2: "zcal", 3: "ltrim", 4: "tap", 5: "data", 6: "sleep",
+               7: "wake", 8: "safe"}
+FLAG_NAMES = ("to_bias", "to_zcal", "to_ltrim", "to_tap", "to_wake", "reach_z", "reach_mc",
+              "reach_lc")
+A_CTRL, A_STATUS, A_FLAGS = 0x00, 0x01, 0x02
+CTRL_RUN, CTRL_SLEEP, CTRL_ZCAL_EN, CTRL_LTRIM_EN = 0x1, 0x2, 0x4, 0x8
+FIRST_BUS_CYCLE = 4             # the logic's reset release takes 2 to 3 cycles
+DATA_HOLD_CYCLES = 16           # data cycles before a sleep request (wake runs)
+SLEEP_CYCLES = 32               # cycles held asleep (wake runs)
+WAKE_BUDGET_CYCLES = 2000       # a warm wake must reach data within this
+ALL_ONES_32 = 0xFFFF_FFFF
+
+
+def known(handle, name):
+    """Integer value of a signal; an unknown or floating bit is an error."""
+    value = handle.value
+    if not value.is_resolvable:
+        raise AssertionError(f"{name} is unknown ({value}) at {get_sim_time('ns')} ns")
+    return int(value)
+
+
+def static_level(m, l):
+    """L = 2 msb + lsb when every stream of both planes holds one value, else None."""
+    if m not in (0, ALL_ONES_32) or l not in (0, ALL_ONES_32):
+        return None
+    return 2 * (m != 0) + (l != 0)
+
+
+class Harness:
+    """The plant, the bus and the cycle loop around tl_top."""
+
+    def __init__(self, dut, the_plant):
+        self.dut = dut
+        self.top = dut.u_dut
+        self.plant = the_plant
+        self.cycle = 0
+        self.last_cmp_clk = 0
+        self.trace = []
+        self.state = 0
+        self.codes = None
+        self.comparisons = 0
+
+    async def set_cmp_out(self, value, delay_ps):
+        await Timer(max(1, delay_ps), unit="ps")
+        self.dut.cmp_out.value = value
+
+    async def step(self):
+        """One clk160 cycle: wait for the rising edge, read, feed the plant, answer cmp_clk."""
+        await RisingEdge(self.dut.clk160)
+        self.cycle += 1
+        await ReadOnly()
+        t_ns = get_sim_time("ns")
+        d = self.dut
+        z, mc, lc, tc = known(d.z, "z"), known(d.mc, "mc"), known(d.lc, "lc"), known(d.tc, "tc")
+        sel, swap, sleep = known(d.sel, "sel"), known(d.swap, "swap"), known(d.sleep, "sleep")
+        cmp_clk = known(d.cmp_clk, "cmp_clk")
+        level = static_level(known(d.m, "m"), known(d.l, "l"))
+        known(d.bus_rdata, "bus_rdata")
+        self.state = known(self.top.u_seq.st, "state")
+        self.codes = {"z": z, "mc": mc, "lc": lc, "tc": tc, "sel": sel, "swap": swap,
+                      "level": level}
+        self.plant.set_inputs(t_ns, z=z, mc=mc, lc=lc, tc=tc, sel=sel, swap=swap, level=level,
+                              sleep=sleep)
+        if cmp_clk and not self.last_cmp_clk:
+            out_p = self.plant.decide(t_ns)
+            self.comparisons += 1
+            self.trace.append({"cycle": self.cycle, "step": STATE_NAMES.get(self.state, "?"),
+                               "codes": dict(self.codes), "out_p": out_p,
+                               "decision": out_p ^ swap})
+            delay_ps = int(round(self.plant.p.cmp_decision_ns * 1000.0))
+            cocotb.start_soon(self.set_cmp_out(out_p, delay_ps))
+        self.last_cmp_clk = cmp_clk
+
+    async def bus(self, write, addr, data=0):
+        """One bus access, driven from the falling edge before the rising edge that takes it;
+        returns the read data (reads) after that edge."""
+        await FallingEdge(self.dut.clk160)
+        self.dut.bus_sel.value = 1
+        self.dut.bus_we.value = 1 if write else 0
+        self.dut.bus_addr.value = addr
+        self.dut.bus_wdata.value = data
+        await self.step()
+        value = known(self.dut.bus_rdata, "bus_rdata")
+        await FallingEdge(self.dut.clk160)
+        self.dut.bus_sel.value = 0
+        self.dut.bus_we.value = 0
+        return value
+
+    async def run_until(self, states, last_cycle):
+        """Cycles until the state is one of states or the cycle count reaches last_cycle."""
+        while self.state not in states and self.cycle < last_cycle:
+            await self.step()
+        return self.state in states
+
+
+def flag_names(value):
+    return [name for bit, name in enumerate(FLAG_NAMES) if value >> bit & 1]
+
+
+@cocotb.test()
+async def train_run(dut):
+    request = json.loads(Path(os.environ["TL_TRAIN_REQUEST"]).read_text())
+    params = plant_mod.load_params(request["params_path"])
+    the_plant = plant_mod.Plant(params, offset_v=request["offset_v"],
+                                lsb_scale=request["lsb_scale"], seed=request["seed"])
+    h = Harness(dut, the_plant)
+    max_cycles = request["max_cycles"]
+
+    # reset: a real falling edge, then the release between clock edges
+    dut.rst_n.value = 1
+    await Timer(500, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(9800, unit="ps")
+    dut.rst_n.value = 1
+
+    while h.cycle < FIRST_BUS_CYCLE:
+        await h.step()
+    for addr, value in request["register_writes"]:
+        await h.bus(True, addr, value)
+
+    reached = await h.run_until({5, 8}, max_cycles)      # data, or stopped in safe
+    cold_cycles = h.cycle
+    result = {"cycles": cold_cycles, "reached_data": h.state == 5 and reached,
+              "sleep_codes": None, "wake_cycles": None, "wake_comparisons": None}
+
+    if request["wake"] and result["reached_data"]:
+        for _ in range(DATA_HOLD_CYCLES):
+            await h.step()
+        ctrl = await h.bus(False, A_CTRL)
+        await h.bus(True, A_CTRL, ctrl | CTRL_SLEEP)
+        await h.run_until({6}, h.cycle + 64)
+        for _ in range(SLEEP_CYCLES):
+            await h.step()
+        result["sleep_codes"] = {k: h.codes[k] for k in ("z", "mc", "lc", "tc")}
+        before = h.comparisons
+        await h.bus(True, A_CTRL, ctrl & ~CTRL_SLEEP)
+        wake_start = h.cycle
+        back = await h.run_until({5, 8}, h.cycle + WAKE_BUDGET_CYCLES)
+        result["wake_cycles"] = h.cycle - wake_start
+        result["wake_comparisons"] = h.comparisons - before
+        result["reached_data"] = back and h.state == 5
+
+    flags = await h.bus(False, A_FLAGS)
+    status = await h.bus(False, A_STATUS)
+    result.update({
+        "z": h.codes["z"], "mc": h.codes["mc"], "lc": h.codes["lc"], "tc": h.codes["tc"],
+        "flags": flag_names(flags), "state": STATE_NAMES.get(h.state, "?"),
+        "status": status, "comparisons": h.comparisons, "trace": h.trace,
+    })
+    Path(request["result_path"]).write_text(json.dumps(result))
