@@ -196,7 +196,7 @@ module tl_regs (
                 case (bus_addr)
                     A_CTRL:      bus_rdata <= {12'd0, ctrl};
                     A_STATUS:    bus_rdata <= {10'd0, chk_seeded, trained, state};
-                    A_FLAGS:     bus_rdata <= {8'd0, flags};
+                    A_FLAGS:     bus_rdata <= {8'd0, flags | flag_set};   // a flag set this cycle too
                     A_Z:         bus_rdata <= {11'd0, z};
                     A_MC:        bus_rdata <= {10'd0, mc};
                     A_LC:        bus_rdata <= {10'd0, lc};

@@ -31,6 +31,16 @@ DEFAULT_MAX_CYCLES = 8000       # 50 us at 160 MHz: well beyond a training at th
 DEFAULT_SEED = 1                # the plant's noise seed
 
 
+class SimulationError(RuntimeError):
+    """The logic could not be simulated: a missing simulator, a build that fails, a run that
+    ends without its result."""
+
+
+class TrainFailure(RuntimeError):
+    """The simulation ran but the training run failed: an output of tl_top was unknown, or the
+    plant refused an input it does not model (the message says which)."""
+
+
 @dataclass(frozen=True)
 class Codes:
     """What tl_top drove at one comparison (level: the static level, None when not static)."""
@@ -109,15 +119,16 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
                      on, one a cycle), during the bias step: they act on steps not yet begun
     seed:            seed of the plant's comparator noise (fixed)
 
-    Raises RuntimeError when the simulator cannot build or run, or the run fails (an unknown
-    output, a plant input it does not model); PlantError for a bad parameter file."""
+    Raises SimulationError when the simulator cannot build or run, TrainFailure when the run
+    failed (an unknown output, a plant input it does not model), PlantError for a bad
+    parameter file."""
     from tl import plant                        # the parameter file is checked before a build
     plant.load_params(params_path)
     if max_cycles < 1:
         raise ValueError(f"max_cycles = {max_cycles} must be positive")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not on PATH: the logic cannot be simulated")
+            raise SimulationError(f"{tool} is not on PATH: the logic cannot be simulated")
     from cocotb_tools.runner import get_runner, get_results
 
     run_dir = Path(run_dir).resolve()
@@ -154,10 +165,12 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
             sys.path[:] = saved_path
         tests, failed = get_results(Path(results_xml))
     except (SystemExit, Exception) as err:      # the runner exits on a build failure
-        raise RuntimeError(f"logic simulation failed ({err}); see {log_build} and {log_test}") from err
-    if tests != 1 or failed != 0 or not result_path.exists():
-        tail = log_test.read_text()[-3000:] if log_test.exists() else ""
-        raise RuntimeError(f"logic simulation failed: {failed} of {tests} tests; {log_test}:\n{tail}")
+        raise SimulationError(f"logic simulation failed ({err}); see {log_build} and {log_test}") from err
+    tail = log_test.read_text()[-3000:] if log_test.exists() else ""
+    if tests != 1:
+        raise SimulationError(f"logic simulation ran {tests} tests, expected 1; {log_test}:\n{tail}")
+    if failed != 0 or not result_path.exists():
+        raise TrainFailure(f"training run failed; {log_test}:\n{tail}")
     return result_from_json(json.loads(result_path.read_text()), max_cycles)
 
 

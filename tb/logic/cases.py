@@ -1,0 +1,177 @@
+"""The logic bench's cases: tl_top closes its loops around tl.plant (cocotb on Icarus, by
+tl.train.train), and each case checks its own expectations.
+
+Parameter files: PARAMETER_FILES below is the one place that names them. Until the block
+characterisation writes tests/cases/plant_{tt,ss,ff,ss_cold}.json, the synthetic files
+tests/cases/plant_synthetic_*.json (tl/plant_synthetic.py, idealised linear levels) stand in.
+
+Ideal codes come from the parameter file alone (tl.plant.ideal_codes: the crossing code of
+each curve against its target, no offset, no noise, in the order of the trim). A trained code
+passes when it is within CODE_TOLERANCE of its ideal: the search settles on the code below
+the crossing, the mean of the two swapped searches is rounded up, and the offset is cancelled
+to within a code, so the result may sit one code either side.
+
+| case               | file | inputs                                  | expected                                  |
+|--------------------|------|-----------------------------------------|-------------------------------------------|
+| cold_tt            | tt   | from reset                              | data, no flag, codes within 1, tc = 10    |
+| cold_ss            | ss   | from reset                              | likewise                                  |
+| cold_ff            | ff   | from reset                              | likewise                                  |
+| cold_ss_cold       | ss_cold | from reset                           | likewise                                  |
+| offset_plus_3sigma | tt   | offset = file's + 3 sigma               | likewise                                  |
+| offset_minus_3sigma| tt   | offset = file's - 3 sigma               | likewise                                  |
+| warm_wake          | tt   | train, sleep, wake                      | data again, no comparison after the wake, |
+|                    |      |                                         | codes unchanged, back within WAKE_MAX     |
+| lsb_tail           | tt   | LSB pair's current x 0.5                | stops in safe with reach_lc only, lc = 63,|
+|                    |      |                                         | no data, train_us = the budget            |
+| zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~260)  | stops in safe with to_zcal only, no       |
+|                    |      |                                         | level comparison made                     |
+| short_waits        | tt   | WAIT_CMP = 1 cycle (below the settles)  | data, but some code off by more than 1:   |
+|                    |      |                                         | the plant's settling makes early          |
+|                    |      |                                         | comparisons wrong, as the waits must stop |
+
+Every trained case also checks each comparison's inputs: sel 1 in zcal; sel 3 at static level
+1 or sel 4 at static level 2 in the level trim; tap code 0 throughout; 46 comparisons (5 x 2
+for z, 6 x 2 x 3 for mc, lc, mc).
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tl import plant
+from tl.train import CLK_HZ, DEFAULT_MAX_CYCLES, TrainFailure, train
+
+REPO = Path(__file__).resolve().parents[2]
+
+# The one place that names the parameter files (swap in the characterised ones here).
+PARAMETER_FILES = {
+    "tt": REPO / "tests/cases/plant_synthetic_tt.json",
+    "ss": REPO / "tests/cases/plant_synthetic_ss.json",
+    "ff": REPO / "tests/cases/plant_synthetic_ff.json",
+    "ss_cold": REPO / "tests/cases/plant_synthetic_ss_cold.json",
+}
+
+CODE_TOLERANCE = 1              # codes either side of the ideal
+TAP_CODE_DEFAULT = 10           # TC register's reset value (tl_regs)
+TRAIN_US_MAX = 20.0             # cold training budget of the specification (us)
+COMPARISONS = 5 * 2 + 6 * 2 * 3
+WAKE_MAX_CYCLES = 40            # wait_wake 24 cycles (150 ns) and the bus and state latency
+A_WAIT_CMP = 0x0B
+A_TO_ZCAL = 0x0F
+LSB_TAIL_SCALE = 0.5
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    corner: str
+    kind: str                   # cold, wake, unreachable, timeout, short_waits
+    offset_sigmas: float = 0.0
+    lsb_scale: float = 1.0
+    register_writes: tuple = field(default_factory=tuple)
+
+
+CASES = (
+    Case("cold_tt", "tt", "cold"),
+    Case("cold_ss", "ss", "cold"),
+    Case("cold_ff", "ff", "cold"),
+    Case("cold_ss_cold", "ss_cold", "cold"),
+    Case("offset_plus_3sigma", "tt", "cold", offset_sigmas=3.0),
+    Case("offset_minus_3sigma", "tt", "cold", offset_sigmas=-3.0),
+    Case("warm_wake", "tt", "wake"),
+    Case("lsb_tail", "tt", "unreachable", lsb_scale=LSB_TAIL_SCALE),
+    Case("zcal_timeout", "tt", "timeout", register_writes=((A_TO_ZCAL, 100),)),
+    Case("short_waits", "tt", "short_waits", register_writes=((A_WAIT_CMP, 0x0101),)),
+)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    case: Case
+    passed: bool
+    problems: tuple
+    result: object              # TrainResult, or None when the run failed
+    ideal: object               # plant.IdealCodes
+
+
+def check_trace(result):
+    """Problems with the comparisons' inputs of a finished training."""
+    problems = []
+    if result.comparisons != COMPARISONS:
+        problems.append(f"{result.comparisons} comparisons, expected {COMPARISONS}")
+    for r in result.trace:
+        c = r.codes
+        if c.tc != 0:
+            problems.append(f"cycle {r.cycle}: comparison with tap code {c.tc}")
+        if r.step == "zcal" and c.sel != 1:
+            problems.append(f"cycle {r.cycle}: zcal with sel {c.sel}")
+        if r.step == "ltrim" and (c.sel, c.level) not in ((3, 1), (4, 2)):
+            problems.append(f"cycle {r.cycle}: level trim with sel {c.sel} at level {c.level}")
+        if r.step not in ("zcal", "ltrim"):
+            problems.append(f"cycle {r.cycle}: comparison in step {r.step}")
+    return problems[:5]
+
+
+def code_errors(result, ideal):
+    """(name, found, ideal) of each code beyond CODE_TOLERANCE."""
+    return [(n, getattr(result, n), getattr(ideal, n)) for n in ("z", "mc", "lc")
+            if abs(getattr(result, n) - getattr(ideal, n)) > CODE_TOLERANCE]
+
+
+def check(case, result, ideal, max_cycles):
+    """Problems of a case's result against its expectations (empty: passed)."""
+    problems = []
+    budget_us = max_cycles / CLK_HZ * 1e6
+
+    def expect(condition, text):
+        if not condition:
+            problems.append(text)
+
+    if case.kind in ("cold", "wake"):
+        expect(result.reached_data, f"data not reached (state {result.state})")
+        expect(result.flags == (), f"flags {result.flags}")
+        for name, found, want in code_errors(result, ideal):
+            problems.append(f"{name} = {found}, ideal {want} (tolerance {CODE_TOLERANCE})")
+        expect(result.tc == TAP_CODE_DEFAULT, f"tc = {result.tc}, expected {TAP_CODE_DEFAULT}")
+        expect(result.train_us < TRAIN_US_MAX, f"train_us = {result.train_us:.2f} us")
+        problems += check_trace(result)
+    if case.kind == "wake":
+        codes_now = {"z": result.z, "mc": result.mc, "lc": result.lc, "tc": result.tc}
+        expect(result.sleep_codes == codes_now,
+               f"codes changed across sleep: {result.sleep_codes} then {codes_now}")
+        expect(result.wake_comparisons == 0, f"{result.wake_comparisons} comparisons after the wake")
+        expect(result.wake_cycles is not None and result.wake_cycles <= WAKE_MAX_CYCLES,
+               f"wake took {result.wake_cycles} cycles (at most {WAKE_MAX_CYCLES})")
+    if case.kind == "unreachable":
+        expect(not result.reached_data, "data reached")
+        expect(result.state == "safe", f"state {result.state}, expected safe")
+        expect(result.flags == ("reach_lc",), f"flags {result.flags}, expected reach_lc only")
+        expect(result.lc == 63, f"lc = {result.lc}, expected 63 (full scale, not reached)")
+        expect(result.train_us == budget_us, f"train_us = {result.train_us}, expected the budget")
+    if case.kind == "timeout":
+        expect(not result.reached_data, "data reached")
+        expect(result.state == "safe", f"state {result.state}, expected safe")
+        expect(result.flags == ("to_zcal",), f"flags {result.flags}, expected to_zcal only")
+        expect(all(r.step == "zcal" for r in result.trace), "comparisons after the zcal time-out")
+        expect(result.train_us == budget_us, f"train_us = {result.train_us}, expected the budget")
+    if case.kind == "short_waits":
+        expect(result.reached_data, f"data not reached (state {result.state})")
+        expect(code_errors(result, ideal) != [],
+               "every code within tolerance although the waits are below the settle times")
+    return problems
+
+
+def run_case(case, run_root, max_cycles=DEFAULT_MAX_CYCLES):
+    """Outcome of one case, run in run_root/case.name. A training run that fails (TrainFailure)
+    is a failed case; a simulator that cannot run raises (SimulationError)."""
+    params_path = PARAMETER_FILES[case.corner]
+    params = plant.load_params(params_path)
+    ideal = plant.ideal_codes(params, lsb_scale=case.lsb_scale)
+    offset = params.cmp_offset_v + case.offset_sigmas * params.cmp_offset_sigma_v
+    try:
+        result = train(params_path, Path(run_root) / case.name, offset_v=offset,
+                       lsb_scale=case.lsb_scale, wake=(case.kind == "wake"),
+                       max_cycles=max_cycles, register_writes=case.register_writes)
+    except TrainFailure as err:
+        return Outcome(case, False, (f"run failed: {err}",), None, ideal)
+    problems = tuple(check(case, result, ideal, max_cycles))
+    return Outcome(case, not problems, problems, result, ideal)
