@@ -54,3 +54,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
+# (benches/logic.py, the command bench logic); logic-synthetic remakes the synthetic plant files.
+.PHONY: logic logic-synthetic
+logic: venv
+	signoff sim signoff/trimlevel.toml logic --corner tt
+
+logic-synthetic: venv
+	$(PY) -m tl.plant_synthetic tests/cases

@@ -1,0 +1,106 @@
+"""The logic bench's case checks (tb/logic/cases.py) on made-up results: a good training
+passes, and each slip the checks are there for is reported."""
+
+import dataclasses
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb" / "logic"))
+
+import cases  # noqa: E402
+from tl.plant import IdealCodes  # noqa: E402
+from tl.train import CLK_HZ, Codes, TraceRecord, TrainResult  # noqa: E402
+
+IDEAL = IdealCodes(z=16, mc=47, lc=47)
+MAX_CYCLES = 8000
+BY_NAME = {c.name: c for c in cases.CASES}
+
+
+def trace():
+    recs = [TraceRecord(400 + i, "zcal", Codes(16, 32, 32, 0, 1, i // 5, 0), 0, 0)
+            for i in range(10)]
+    for i in range(36):
+        level = 2 if 12 <= i < 24 else 1
+        recs.append(TraceRecord(700 + i, "ltrim", Codes(16, 47, 47, 0, 2 + level, 0, level), 0, 0))
+    return tuple(recs)
+
+
+def good():
+    return TrainResult(z=16, mc=48, lc=46, tc=10, cycles=1435, train_us=1435 / CLK_HZ * 1e6,
+                       reached_data=True, flags=(), state="data", comparisons=46, trace=trace(),
+                       sleep_codes=None, wake_cycles=None, wake_comparisons=None)
+
+
+def problems(name, result):
+    return cases.check(BY_NAME[name], result, IDEAL, MAX_CYCLES)
+
+
+def test_good_cold_training_passes():
+    assert problems("cold_tt", good()) == []
+
+
+@pytest.mark.parametrize("change,text", [
+    (dict(mc=49), "mc = 49, ideal 47"),                 # two codes above
+    (dict(z=14), "z = 14, ideal 16"),                   # two codes below
+    (dict(tc=0), "tc = 0"),
+    (dict(flags=("to_ltrim",)), "flags"),
+    (dict(reached_data=False, state="safe"), "data not reached"),
+    (dict(cycles=3300, train_us=20.625), "train_us"),
+    (dict(comparisons=45), "45 comparisons"),
+])
+def test_cold_training_slips_are_reported(change, text):
+    found = problems("cold_tt", dataclasses.replace(good(), **change))
+    assert any(text in p for p in found), found
+
+
+def test_comparison_with_a_tap_code_or_wrong_select_is_reported():
+    bad = list(trace())
+    bad[3] = dataclasses.replace(bad[3], codes=Codes(16, 32, 32, 4, 1, 0, 0))
+    bad[20] = dataclasses.replace(bad[20], codes=Codes(16, 47, 47, 0, 3, 0, 2))
+    found = problems("cold_tt", dataclasses.replace(good(), trace=tuple(bad)))
+    assert any("tap code 4" in p for p in found)
+    assert any("sel 3 at level 2" in p for p in found)
+
+
+def test_warm_wake_checks_codes_comparisons_and_time():
+    woke = dataclasses.replace(good(), sleep_codes={"z": 16, "mc": 48, "lc": 46, "tc": 10},
+                               wake_cycles=26, wake_comparisons=0)
+    assert problems("warm_wake", woke) == []
+    assert problems("warm_wake", dataclasses.replace(woke, wake_comparisons=46))
+    assert problems("warm_wake", dataclasses.replace(woke, wake_cycles=41))
+    assert problems("warm_wake", dataclasses.replace(woke, sleep_codes={"z": 16, "mc": 47, "lc": 46, "tc": 10}))
+
+
+def stopped(flags):
+    return dataclasses.replace(good(), reached_data=False, state="safe", flags=flags, lc=63,
+                               train_us=MAX_CYCLES / CLK_HZ * 1e6, trace=trace()[:10])
+
+
+def test_unreachable_case_needs_reach_lc_and_safe_state():
+    assert problems("lsb_tail", stopped(("reach_lc",))) == []
+    assert problems("lsb_tail", stopped(()))                        # no flag
+    assert problems("lsb_tail", stopped(("reach_mc",)))             # the wrong flag
+    assert problems("lsb_tail", good())                             # trained anyway
+
+
+def test_timeout_case_needs_to_zcal_only():
+    assert problems("zcal_timeout", stopped(("to_zcal",))) == []
+    assert problems("zcal_timeout", stopped(("to_zcal", "to_ltrim")))
+    assert problems("zcal_timeout", good())
+
+
+def test_short_waits_case_needs_a_wrong_code():
+    assert problems("short_waits", dataclasses.replace(good(), z=9)) == []
+    assert problems("short_waits", good())
+
+
+def test_case_list_covers_the_required_cases():
+    kinds = [c.kind for c in cases.CASES]
+    assert len(cases.CASES) >= 6
+    assert {c.corner for c in cases.CASES if c.kind == "cold"} == {"tt", "ss", "ff", "ss_cold"}
+    assert kinds.count("wake") == 1 and kinds.count("unreachable") == 1
+    assert {c.offset_sigmas for c in cases.CASES} >= {3.0, -3.0}
+    assert all(Path(p).is_file() for p in cases.PARAMETER_FILES.values())

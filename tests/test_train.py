@@ -1,0 +1,63 @@
+"""tl.train: a cold training of tl_top on the synthetic tt parameter file (cocotb on Icarus),
+the budget when it does not reach data, and a bad parameter file refused before a build."""
+
+import json
+
+import pytest
+
+from tl import plant
+from tl.train import CLK_HZ, train
+
+TT = "tests/cases/plant_synthetic_tt.json"
+
+
+@pytest.fixture(scope="module")
+def trained(tmp_path_factory):
+    return train(TT, tmp_path_factory.mktemp("train_tt"))
+
+
+def test_cold_training_reaches_data_with_ideal_codes(trained):
+    ideal = plant.ideal_codes(plant.load_params(TT))
+    assert trained.reached_data
+    assert trained.state == "data"
+    assert trained.flags == ()
+    for name in ("z", "mc", "lc"):
+        assert abs(getattr(trained, name) - getattr(ideal, name)) <= 1, name
+    assert trained.tc == 10                         # TC register's reset value
+
+
+def test_train_us_is_cycles_at_160_mhz(trained):
+    assert trained.train_us == pytest.approx(trained.cycles / CLK_HZ * 1e6)
+    # bias 320 cycles + 46 comparisons of about 24 cycles: about 1400 cycles, 9 us
+    assert 1200 < trained.cycles < 1700
+    assert trained.train_us < 20.0
+
+
+def test_trace_has_every_comparison_in_order(trained):
+    steps = [r.step for r in trained.trace]
+    assert steps == ["zcal"] * 10 + ["ltrim"] * 36
+    assert [r.codes.sel for r in trained.trace[10:22]] == [3] * 12          # mc at level 1
+    assert [r.codes.level for r in trained.trace[22:34]] == [2] * 12        # lc at level 2
+    assert all(r.decision == r.out_p ^ r.codes.swap for r in trained.trace)
+    assert [r.codes.swap for r in trained.trace[:10]] == [0] * 5 + [1] * 5
+    cycles = [r.cycle for r in trained.trace]
+    assert cycles == sorted(cycles) and cycles[0] > 320                     # after the bias step
+    # the first trial of every search is the MSB
+    assert trained.trace[0].codes.z == 16 and trained.trace[10].codes.mc == 32
+
+
+def test_not_trained_within_the_budget(tmp_path):
+    result = train(TT, tmp_path, max_cycles=600)
+    assert not result.reached_data
+    assert result.cycles == 600
+    assert result.train_us == pytest.approx(600 / CLK_HZ * 1e6)
+
+
+def test_bad_parameter_file_fails_before_a_build(tmp_path):
+    data = json.loads(open(TT).read())
+    del data["ladder_v"]
+    bad = tmp_path / "bad.json"
+    bad.write_text(json.dumps(data))
+    with pytest.raises(plant.PlantError, match="missing key"):
+        train(bad, tmp_path / "run")
+    assert not (tmp_path / "run").exists()
