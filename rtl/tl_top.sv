@@ -95,7 +95,6 @@ module tl_top (
     wire        trained;
     wire [7:0]  flag_set;
     wire        chk_seeded;
-    wire [7:0]  chk_word_errors;
     wire [31:0] chk_errors;
 
     tl_regs u_regs (
@@ -116,7 +115,7 @@ module tl_top (
 
     // ------------------------------------------------------------ sequencer and loops
     wire       zcal_start, ltrim_start, loop_abort, tap_load, tap_clear, data_en;
-    wire       zcal_busy, zcal_done, zcal_reach, zcal_swap, zcal_req, zcal_long;
+    wire       zcal_done, zcal_reach, zcal_swap, zcal_req, zcal_long;
     wire [4:0] zcal_z;
     wire [2:0] zcal_sel;
     wire       ltrim_busy, ltrim_done, ltrim_reach_mc, ltrim_reach_lc;
@@ -142,7 +141,7 @@ module tl_top (
 
     tl_zcal u_zcal (
         .clk(clk160), .rst_n(rst160_n), .start(zcal_start), .abort(loop_abort),
-        .busy(zcal_busy), .done(zcal_done), .reach(zcal_reach),
+        .busy(), .done(zcal_done), .reach(zcal_reach),
         .z(zcal_z), .sel(zcal_sel), .swap(zcal_swap),
         .req(zcal_req), .long_wait(zcal_long), .cmp_done(cmp_done), .cmp_d(cmp_d)
     );
@@ -182,7 +181,7 @@ module tl_top (
     tl_prbs u_prbs (
         .clk(clk160), .rst_n(rst160_n), .enable(data_en), .word(prbs_word),
         .chk_en(chk_en), .chk_clr(chk_clr), .chk_word(chk_word), .chk_seeded(chk_seeded),
-        .chk_word_errors(chk_word_errors), .chk_errors(chk_errors)
+        .chk_word_errors(), .chk_errors(chk_errors)
     );
 
     // Gray pair of the static level: (g1, g0) = (L[1], L[1] ^ L[0])

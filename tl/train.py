@@ -158,7 +158,8 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
             results_xml = runner.test(test_module="tl.train_cocotb", hdl_toplevel=TOPLEVEL,
                                       build_dir=run_dir / "sim_build", test_dir=run_dir,
                                       extra_env={"TL_TRAIN_REQUEST": str(request_path),
-                                                 "COCOTB_RANDOM_SEED": "1"},
+                                                 "COCOTB_RANDOM_SEED": "1",
+                                                 "PYTHONDONTWRITEBYTECODE": "1"},
                                       results_xml=str(run_dir / "results.xml"),
                                       log_file=log_test)
         finally:
