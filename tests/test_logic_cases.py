@@ -97,6 +97,12 @@ def test_short_waits_case_needs_a_wrong_code():
     assert problems("short_waits", good())
 
 
+def test_prbs_case_needs_exactly_five_errors():
+    assert problems("prbs_loopback", dataclasses.replace(good(), prbs_errors=5)) == []
+    for count in (0, 1, 10, None):
+        assert problems("prbs_loopback", dataclasses.replace(good(), prbs_errors=count))
+
+
 def test_case_list_covers_the_required_cases():
     kinds = [c.kind for c in cases.CASES]
     assert len(cases.CASES) >= 6

@@ -85,6 +85,8 @@ class TrainResult:
     wake_cycles:      with wake: cycles from the wake request (CTRL.sleep written 0) to the
                       data state, else None
     wake_comparisons: with wake: comparisons made after the wake request (0: no retraining)
+    prbs_errors:      with prbs_words: the checker's error count (CHK_HI, CHK_LO) after the
+                      loop-back, else None
     """
     z: int
     mc: int
@@ -100,10 +102,12 @@ class TrainResult:
     sleep_codes: Optional[dict]
     wake_cycles: Optional[int]
     wake_comparisons: Optional[int]
+    prbs_errors: Optional[int] = None
 
 
 def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
-          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), seed=DEFAULT_SEED):
+          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), seed=DEFAULT_SEED,
+          prbs_words=0, prbs_flip=None):
     """Run the logic from reset at 160 MHz against the plant of params_path; TrainResult.
 
     params_path:     the plant's JSON parameter file (tl.plant, strict)
@@ -118,6 +122,9 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
     register_writes: (address, value) bus writes made once the logic is out of reset (cycle 4
                      on, one a cycle), during the bias step: they act on steps not yet begun
     seed:            seed of the plant's comparator noise (fixed)
+    prbs_words:      after the cold training reaches data, loop this many data words back
+                     into tl_top's PRBS checker (chk_word, chk_en) and read its error count
+    prbs_flip:       (word, bit): invert that bit of that looped-back word (None: no flip)
 
     Raises SimulationError when the simulator cannot build or run, TrainFailure when the run
     failed (an unknown output, a plant input it does not model), PlantError for a bad
@@ -140,7 +147,9 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
     request = {"params_path": str(Path(params_path).resolve()), "offset_v": offset_v,
                "lsb_scale": float(lsb_scale), "wake": bool(wake), "max_cycles": int(max_cycles),
                "register_writes": [[int(a), int(v)] for a, v in register_writes],
-               "seed": int(seed), "result_path": str(result_path)}
+               "seed": int(seed), "prbs_words": int(prbs_words),
+               "prbs_flip": list(prbs_flip) if prbs_flip is not None else None,
+               "result_path": str(result_path)}
     request_path.write_text(json.dumps(request, indent=1))
 
     runner = get_runner("icarus")
@@ -186,4 +195,5 @@ def result_from_json(data, max_cycles):
                        train_us=train_us, reached_data=reached, flags=tuple(data["flags"]),
                        state=data["state"], comparisons=data["comparisons"], trace=trace,
                        sleep_codes=data["sleep_codes"], wake_cycles=data["wake_cycles"],
-                       wake_comparisons=data["wake_comparisons"])
+                       wake_comparisons=data["wake_comparisons"],
+                       prbs_errors=data["prbs_errors"])

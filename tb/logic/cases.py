@@ -28,6 +28,10 @@ to within a code, so the result may sit one code either side.
 | short_waits        | tt   | WAIT_CMP = 1 cycle (below the settles)  | data, but some code off by more than 1:   |
 |                    |      |                                         | the plant's settling makes early          |
 |                    |      |                                         | comparisons wrong, as the waits must stop |
+| prbs_loopback      | tt   | train, then 40 data words looped back   | as cold_tt, and the checker (CHK_LO, HI)  |
+|                    |      | into the checker, bit 70 of word 10     | counts 5: the bit itself and the four     |
+|                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
+|                    |      |                                         | bits later)                               |
 
 Every trained case also checks each comparison's inputs: sel 1 in zcal; sel 3 at static level
 1 or sel 4 at static level 2 in the level trim; tap code 0 throughout; 46 comparisons (5 x 2
@@ -58,13 +62,16 @@ WAKE_MAX_CYCLES = 40            # wait_wake 24 cycles (150 ns) and the bus and s
 A_WAIT_CMP = 0x0B
 A_TO_ZCAL = 0x0F
 LSB_TAIL_SCALE = 0.5
+LOOPBACK_WORDS = 40
+LOOPBACK_FLIP = (10, 70)        # (word, bit) inverted in the loop-back
+FLIP_ERRORS = 5                 # x^13 + x^12 + x^2 + x + 1 has five terms
 
 
 @dataclass(frozen=True)
 class Case:
     name: str
     corner: str
-    kind: str                   # cold, wake, unreachable, timeout, short_waits
+    kind: str                   # cold, wake, unreachable, timeout, short_waits, prbs
     offset_sigmas: float = 0.0
     lsb_scale: float = 1.0
     register_writes: tuple = field(default_factory=tuple)
@@ -81,6 +88,7 @@ CASES = (
     Case("lsb_tail", "tt", "unreachable", lsb_scale=LSB_TAIL_SCALE),
     Case("zcal_timeout", "tt", "timeout", register_writes=((A_TO_ZCAL, 100),)),
     Case("short_waits", "tt", "short_waits", register_writes=((A_WAIT_CMP, 0x0101),)),
+    Case("prbs_loopback", "tt", "prbs"),
 )
 
 
@@ -126,7 +134,7 @@ def check(case, result, ideal, max_cycles):
         if not condition:
             problems.append(text)
 
-    if case.kind in ("cold", "wake"):
+    if case.kind in ("cold", "wake", "prbs"):
         expect(result.reached_data, f"data not reached (state {result.state})")
         expect(result.flags == (), f"flags {result.flags}")
         for name, found, want in code_errors(result, ideal):
@@ -141,6 +149,9 @@ def check(case, result, ideal, max_cycles):
         expect(result.wake_comparisons == 0, f"{result.wake_comparisons} comparisons after the wake")
         expect(result.wake_cycles is not None and result.wake_cycles <= WAKE_MAX_CYCLES,
                f"wake took {result.wake_cycles} cycles (at most {WAKE_MAX_CYCLES})")
+    if case.kind == "prbs":
+        expect(result.prbs_errors == FLIP_ERRORS,
+               f"checker counted {result.prbs_errors} errors, expected {FLIP_ERRORS}")
     if case.kind == "unreachable":
         expect(not result.reached_data, "data reached")
         expect(result.state == "safe", f"state {result.state}, expected safe")
@@ -170,7 +181,9 @@ def run_case(case, run_root, max_cycles=DEFAULT_MAX_CYCLES):
     try:
         result = train(params_path, Path(run_root) / case.name, offset_v=offset,
                        lsb_scale=case.lsb_scale, wake=(case.kind == "wake"),
-                       max_cycles=max_cycles, register_writes=case.register_writes)
+                       max_cycles=max_cycles, register_writes=case.register_writes,
+                       prbs_words=LOOPBACK_WORDS if case.kind == "prbs" else 0,
+                       prbs_flip=LOOPBACK_FLIP if case.kind == "prbs" else None)
     except TrainFailure as err:
         return Outcome(case, False, (f"run failed: {err}",), None, ideal)
     problems = tuple(check(case, result, ideal, max_cycles))
