@@ -1,0 +1,110 @@
+// tb_regs: Icarus bench of tl_regs alone, for tests/test_rtl_regs.py. It reads every address
+// after reset, after writing all ones and after writing all zeros, and exercises the sticky
+// flags and the one-cycle pulses; it prints one line per read for the test to compare with the
+// register map in tl_regs's header:
+//   reset ADDR VALUE | ones ADDR VALUE | zeros ADDR VALUE | flags STEP VALUE | pulse NAME N
+// (ADDR and VALUE in hex). Status inputs are fixed: state 5, trained 1, chk_seeded 1,
+// z 0x15, mc 0x2A, lc 0x15, tc 9, chk_errors 0x12345678.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tb_regs;
+
+    reg clk = 1'b0;
+    reg rst_n = 1'b1;
+    reg bus_sel = 1'b0;
+    reg bus_we = 1'b0;
+    reg [4:0] bus_addr = 5'd0;
+    reg [15:0] bus_wdata = 16'd0;
+    reg [7:0] flag_set = 8'd0;
+    wire [15:0] bus_rdata;
+    wire run, sleep_req, zcal_en, ltrim_en, restart, chk_clr, ovr_z, ovr_mc, ovr_lc;
+    wire [3:0] tap_code;
+    wire [4:0] ovr_z_val;
+    wire [5:0] ovr_mc_val, ovr_lc_val;
+    wire [7:0] wait_code, wait_sel;
+    wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
+
+    tl_regs u_regs (
+        .clk(clk), .rst_n(rst_n), .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr),
+        .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+        .state(4'd5), .trained(1'b1), .flag_set(flag_set),
+        .z(5'h15), .mc(6'h2A), .lc(6'h15), .tc(4'd9),
+        .chk_seeded(1'b1), .chk_errors(32'h1234_5678),
+        .run(run), .sleep_req(sleep_req), .zcal_en(zcal_en), .ltrim_en(ltrim_en),
+        .restart(restart), .chk_clr(chk_clr), .tap_code(tap_code),
+        .ovr_z(ovr_z), .ovr_mc(ovr_mc), .ovr_lc(ovr_lc),
+        .ovr_z_val(ovr_z_val), .ovr_mc_val(ovr_mc_val), .ovr_lc_val(ovr_lc_val),
+        .wait_code(wait_code), .wait_sel(wait_sel), .wait_bias(wait_bias), .wait_wake(wait_wake),
+        .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
+        .to_wake(to_wake)
+    );
+
+    always #3.125 clk = ~clk;
+
+    integer restarts = 0;
+    integer clears = 0;
+    always @(posedge clk) begin
+        if (restart) restarts = restarts + 1;
+        if (chk_clr) clears = clears + 1;
+    end
+
+    task automatic access(input we, input [4:0] addr, input [15:0] data);
+        begin
+            @(negedge clk);
+            bus_sel = 1'b1; bus_we = we; bus_addr = addr; bus_wdata = data;
+            @(negedge clk);
+            bus_sel = 1'b0; bus_we = 1'b0;
+        end
+    endtask
+
+    task automatic read_print(input string tag, input [4:0] addr);
+        begin
+            access(1'b0, addr, 16'd0);
+            $display("%s %02h %04h", tag, addr, bus_rdata);
+        end
+    endtask
+
+    integer a;
+    initial begin
+        #1 rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        for (a = 0; a < 32; a = a + 1) read_print("reset", a[4:0]);
+        for (a = 0; a < 32; a = a + 1) begin
+            access(1'b1, a[4:0], 16'hFFFF);
+            read_print("ones", a[4:0]);
+        end
+        for (a = 0; a < 32; a = a + 1) begin
+            access(1'b1, a[4:0], 16'h0000);
+            read_print("zeros", a[4:0]);
+        end
+        // sticky flags: set by pulses, cleared by ones written, setting wins over clearing
+        @(negedge clk) flag_set = 8'h81;
+        @(negedge clk) flag_set = 8'h00;
+        read_print("flags", 5'h02);                 // 0081
+        access(1'b1, 5'h02, 16'h0001);
+        read_print("flags", 5'h02);                 // 0080
+        @(negedge clk);
+        flag_set = 8'h02; bus_sel = 1'b1; bus_we = 1'b1; bus_addr = 5'h02; bus_wdata = 16'h0002;
+        @(negedge clk);
+        flag_set = 8'h00; bus_sel = 1'b0; bus_we = 1'b0;
+        read_print("flags", 5'h02);                 // 0082
+        // a pulse seen by a read on the cycle it arrives
+        @(negedge clk);
+        flag_set = 8'h10; bus_sel = 1'b1; bus_we = 1'b0; bus_addr = 5'h02;
+        @(negedge clk);
+        flag_set = 8'h00; bus_sel = 1'b0;
+        $display("flags %02h %04h", 5'h1F, bus_rdata);   // 0092
+        // one-cycle pulses: one write of 0x30 to CTRL gives one restart and one chk_clr
+        restarts = 0; clears = 0;
+        access(1'b1, 5'h00, 16'h0030);
+        repeat (3) @(negedge clk);
+        $display("pulse restart %0d", restarts);
+        $display("pulse chk_clr %0d", clears);
+        $finish;
+    end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,101 @@
+"""tl_regs in Icarus (tb/regs/tb_regs.sv) against the register map in its own header: reset
+values, what each register keeps of a write of all ones and of all zeros, read-only fields,
+sticky flags cleared by a 1 written, and the one-cycle restart and chk_clr pulses."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+SOURCES = ["rtl/tl_regs.sv", "tb/regs/tb_regs.sv"]
+
+# values of the bench's fixed status inputs, as the read-only registers show them
+READ_ONLY = {"STATUS": 0x0035, "Z": 0x0015, "MC": 0x002A, "LC": 0x0015,
+             "CHK_LO": 0x5678, "CHK_HI": 0x1234}
+TC_DRIVEN = 0x0900              # tc = 9 in bits 11:8 of TC
+# bits kept of a write of all ones, from the map's bits column
+WRITE_MASK = {"CTRL": 0x000F, "TC": 0x000F, "OVR": 0x0007, "OVR_Z": 0x001F,
+              "OVR_MC": 0x003F, "OVR_LC": 0x003F}
+
+
+def register_map():
+    """{address: (name, access, reset or None)} from the table in tl_regs.sv's header."""
+    text = (REPO / "rtl" / "tl_regs.sv").read_text()
+    rows = re.findall(r"^//\s+\| 0x([0-9A-F]{2}) \| (\w+)\s*\| (\w+)\s*\|.*\| ([0-9A-Fx-]+)\s*\|$",
+                      text, re.M)
+    table = {}
+    for addr, name, access, reset in rows:
+        table[int(addr, 16)] = (name, access, None if reset == "-" else int(reset, 16))
+    return table
+
+
+@pytest.fixture(scope="module")
+def reads(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not on PATH"
+    out = tmp_path_factory.mktemp("regs") / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out)] + SOURCES, cwd=REPO,
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = {}
+    for line in done.stdout.splitlines():
+        m = re.fullmatch(r"(reset|ones|zeros|flags) ([0-9a-f]{2}) ([0-9a-f]{4})", line)
+        if m:
+            found.setdefault(m.group(1), []).append((int(m.group(2), 16), int(m.group(3), 16)))
+        m = re.fullmatch(r"pulse (\w+) (\d+)", line)
+        if m:
+            found[m.group(1)] = int(m.group(2))
+    return found
+
+
+def test_map_has_every_register():
+    table = register_map()
+    assert sorted(table) == list(range(0x15))
+    assert table[0x00] == ("CTRL", "rw", 0x000D)
+    assert table[0x02] == ("FLAGS", "rw1c", 0x0000)
+
+
+def expected_reset(name, access, reset):
+    if access == "ro":
+        return READ_ONLY[name]
+    return reset | (TC_DRIVEN if name == "TC" else 0)
+
+
+def test_reset_values_match_the_map(reads):
+    table = register_map()
+    got = dict(reads["reset"])
+    assert len(got) == 32
+    for addr in range(32):
+        if addr in table:
+            assert got[addr] == expected_reset(*table[addr]), table[addr][0]
+        else:
+            assert got[addr] == 0, f"unused address {addr:#x}"
+
+
+def test_writes_of_ones_and_zeros(reads):
+    table = register_map()
+    ones, zeros = dict(reads["ones"]), dict(reads["zeros"])
+    for addr in range(32):
+        if addr not in table:
+            assert ones[addr] == zeros[addr] == 0
+            continue
+        name, access, _ = table[addr]
+        if access == "ro":
+            assert ones[addr] == zeros[addr] == READ_ONLY[name], name
+        elif access == "rw1c":
+            assert ones[addr] == zeros[addr] == 0, name
+        else:
+            driven = TC_DRIVEN if name == "TC" else 0
+            assert ones[addr] == WRITE_MASK.get(name, 0xFFFF) | driven, name
+            assert zeros[addr] == driven, name
+
+
+def test_sticky_flags_and_pulses(reads):
+    # set 0x81; clear bit 0; set and clear bit 1 at once (set wins); a pulse read as it comes
+    assert [v for _, v in reads["flags"]] == [0x0081, 0x0080, 0x0082, 0x0092]
+    assert reads["restart"] == 1
+    assert reads["chk_clr"] == 1
