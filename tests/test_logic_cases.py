@@ -67,8 +67,9 @@ def test_comparison_with_a_tap_code_or_wrong_select_is_reported():
 
 def test_warm_wake_checks_codes_comparisons_and_time():
     woke = dataclasses.replace(good(), sleep_codes={"z": 16, "mc": 48, "lc": 46, "tc": 10},
-                               wake_cycles=26, wake_comparisons=0)
+                               wake_cycles=26, wake_comparisons=0, slept=True)
     assert problems("warm_wake", woke) == []
+    assert problems("warm_wake", dataclasses.replace(woke, slept=False))
     assert problems("warm_wake", dataclasses.replace(woke, wake_comparisons=46))
     assert problems("warm_wake", dataclasses.replace(woke, wake_cycles=41))
     assert problems("warm_wake", dataclasses.replace(woke, sleep_codes={"z": 16, "mc": 47, "lc": 46, "tc": 10}))

@@ -85,6 +85,8 @@ class TrainResult:
     wake_cycles:      with wake: cycles from the wake request (CTRL.sleep written 0) to the
                       data state, else None
     wake_comparisons: with wake: comparisons made after the wake request (0: no retraining)
+    slept:            with wake: the sleep output was high and the state sleep on every cycle
+                      held asleep, else None
     prbs_errors:      with prbs_words: the checker's error count (CHK_HI, CHK_LO) after the
                       loop-back, else None
     """
@@ -103,6 +105,7 @@ class TrainResult:
     wake_cycles: Optional[int]
     wake_comparisons: Optional[int]
     prbs_errors: Optional[int] = None
+    slept: Optional[bool] = None
 
 
 def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
@@ -196,4 +199,4 @@ def result_from_json(data, max_cycles):
                        state=data["state"], comparisons=data["comparisons"], trace=trace,
                        sleep_codes=data["sleep_codes"], wake_cycles=data["wake_cycles"],
                        wake_comparisons=data["wake_comparisons"],
-                       prbs_errors=data["prbs_errors"])
+                       prbs_errors=data["prbs_errors"], slept=data["slept"])

@@ -163,7 +163,7 @@ async def train_run(dut):
     cold_cycles = h.cycle
     result = {"cycles": cold_cycles, "reached_data": h.state == 5 and reached,
               "sleep_codes": None, "wake_cycles": None, "wake_comparisons": None,
-              "prbs_errors": None}
+              "prbs_errors": None, "slept": None}
 
     if request["prbs_words"] > 0 and result["reached_data"]:
         for _ in range(LOOPBACK_START_CYCLES):
@@ -184,8 +184,11 @@ async def train_run(dut):
         ctrl = await h.bus(False, A_CTRL)
         await h.bus(True, A_CTRL, ctrl | CTRL_SLEEP)
         await h.run_until({6}, h.cycle + 64)
+        slept = True
         for _ in range(SLEEP_CYCLES):
             await h.step()
+            slept = slept and h.state == 6 and known(dut.sleep, "sleep") == 1
+        result["slept"] = slept
         result["sleep_codes"] = {k: h.codes[k] for k in ("z", "mc", "lc", "tc")}
         before = h.comparisons
         await h.bus(True, A_CTRL, ctrl & ~CTRL_SLEEP)

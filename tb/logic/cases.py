@@ -146,6 +146,7 @@ def check(case, result, ideal, max_cycles):
         codes_now = {"z": result.z, "mc": result.mc, "lc": result.lc, "tc": result.tc}
         expect(result.sleep_codes == codes_now,
                f"codes changed across sleep: {result.sleep_codes} then {codes_now}")
+        expect(result.slept is True, "sleep output not high (or state not sleep) while asleep")
         expect(result.wake_comparisons == 0, f"{result.wake_comparisons} comparisons after the wake")
         expect(result.wake_cycles is not None and result.wake_cycles <= WAKE_MAX_CYCLES,
                f"wake took {result.wake_cycles} cycles (at most {WAKE_MAX_CYCLES})")
