@@ -60,8 +60,9 @@
 //   (2.0 us), wait_wake 24 (150 ns): above the settle times of the synthetic parameter files
 //   (tests/cases/plant_synthetic_*.json: code and z 80 ns, sense 60 ns, bias 1.5 us,
 //   wake 100 ns); to be checked against the characterisation's slowest corner. Time-outs:
-//   about four times each step's length at the default waits (zcal about 260 cycles, level
-//   trim about 950, tap 1, wake 25), bias 1024 against its 320.
+//   about four times each step's length at the default waits (in the logic bench's cold_tt
+//   case zcal takes about 250 cycles, the level trim about 870, tap 1, a warm wake 25), bias
+//   1024 against its 320. A comparison takes about 24 cycles at the default wait_code.
 
 `timescale 1ns / 1ps
 `default_nettype none
