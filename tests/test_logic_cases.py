@@ -111,3 +111,16 @@ def test_case_list_covers_the_required_cases():
     assert kinds.count("wake") == 1 and kinds.count("unreachable") == 1
     assert {c.offset_sigmas for c in cases.CASES} >= {3.0, -3.0}
     assert all(Path(p).is_file() for p in cases.PARAMETER_FILES.values())
+
+
+def test_settle_times_above_the_default_waits_are_reported():
+    from tl import plant
+    params = plant.load_params(ROOT / "tests/cases/plant_synthetic_ss.json")
+    assert cases.settle_problems(params) == []
+    slow = dataclasses.replace(params, code_settle_ns=130.0, wake_settle_ns=150.0,
+                               cmp_decision_ns=12.5)
+    found = cases.settle_problems(slow)
+    assert len(found) == 3
+    assert any("code_settle_ns 130" in p for p in found)
+    assert any("wake_settle_ns 150" in p for p in found)
+    assert any("cmp_decision_ns" in p for p in found)

@@ -99,3 +99,16 @@ def test_sticky_flags_and_pulses(reads):
     assert [v for _, v in reads["flags"]] == [0x0081, 0x0080, 0x0082, 0x0092]
     assert reads["restart"] == 1
     assert reads["chk_clr"] == 1
+
+
+def test_logic_bench_knows_the_default_waits():
+    import sys
+    sys.path.insert(0, str(REPO / "tb" / "logic"))
+    import cases
+    table = {name: reset for name, _, reset in register_map().values()}
+    assert cases.DEFAULT_WAITS == {"wait_code": table["WAIT_CMP"] & 0xFF,
+                                   "wait_sel": table["WAIT_CMP"] >> 8,
+                                   "wait_bias": table["WAIT_BIAS"],
+                                   "wait_wake": table["WAIT_WAKE"]}
+    top = (REPO / "rtl" / "tl_top.sv").read_text()
+    assert f"tl_cmpctl #(.HIGH_CYCLES({cases.CMP_HIGH_CYCLES}))" in top

@@ -33,7 +33,10 @@ to within a code, so the result may sit one code either side.
 |                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
 |                    |      |                                         | bits later)                               |
 
-Every trained case also checks each comparison's inputs: sel 1 in zcal; sel 3 at static level
+Every trained case also checks that tl_regs's default waits exceed the parameter file's
+settle times (wait_code above code and z settling, wait_sel above sense settling, wait_bias
+above bias settling, wait_wake above wake settling, cmp_clk's high time above the decision
+time), and each comparison's inputs: sel 1 in zcal; sel 3 at static level
 1 or sel 4 at static level 2 in the level trim; tap code 0 throughout; 46 comparisons (5 x 2
 for z, 6 x 2 x 3 for mc, lc, mc).
 """
@@ -59,6 +62,11 @@ TAP_CODE_DEFAULT = 10           # TC register's reset value (tl_regs)
 TRAIN_US_MAX = 20.0             # cold training budget of the specification (us)
 COMPARISONS = 5 * 2 + 6 * 2 * 3
 WAKE_MAX_CYCLES = 40            # wait_wake 24 cycles (150 ns) and the bus and state latency
+CYCLE_NS = 6.25
+# tl_regs reset values (cycles) and tl_cmpctl's high time; tests/test_rtl_regs.py holds them
+# to the register map
+DEFAULT_WAITS = {"wait_code": 20, "wait_sel": 16, "wait_bias": 320, "wait_wake": 24}
+CMP_HIGH_CYCLES = 2
 A_WAIT_CMP = 0x0B
 A_TO_ZCAL = 0x0F
 LSB_TAIL_SCALE = 0.5
@@ -117,6 +125,20 @@ def check_trace(result):
         if r.step not in ("zcal", "ltrim"):
             problems.append(f"cycle {r.cycle}: comparison in step {r.step}")
     return problems[:5]
+
+
+def settle_problems(params):
+    """Default waits that are not above the settle times of a parameter file."""
+    waits_ns = {k: v * CYCLE_NS for k, v in DEFAULT_WAITS.items()}
+    pairs = (("wait_code", "code_settle_ns"), ("wait_code", "z_settle_ns"),
+             ("wait_sel", "sense_settle_ns"), ("wait_bias", "bias_settle_ns"),
+             ("wait_wake", "wake_settle_ns"))
+    problems = [f"{w} {waits_ns[w]:g} ns not above {t} {getattr(params, t):g} ns"
+                for w, t in pairs if not waits_ns[w] > getattr(params, t)]
+    if not CMP_HIGH_CYCLES * CYCLE_NS > params.cmp_decision_ns:
+        problems.append(f"cmp_clk high {CMP_HIGH_CYCLES * CYCLE_NS:g} ns not above "
+                        f"cmp_decision_ns {params.cmp_decision_ns:g} ns")
+    return problems
 
 
 def code_errors(result, ideal):
@@ -187,5 +209,8 @@ def run_case(case, run_root, max_cycles=DEFAULT_MAX_CYCLES):
                        prbs_flip=LOOPBACK_FLIP if case.kind == "prbs" else None)
     except TrainFailure as err:
         return Outcome(case, False, (f"run failed: {err}",), None, ideal)
-    problems = tuple(check(case, result, ideal, max_cycles))
+    problems = check(case, result, ideal, max_cycles)
+    if case.kind in ("cold", "wake", "prbs"):
+        problems += settle_problems(params)
+    problems = tuple(problems)
     return Outcome(case, not problems, problems, result, ideal)
