@@ -1,0 +1,41 @@
+"""tl_seq in Icarus (tb/seq/tb_seq.sv, self-checking): the time-outs of the bias, level trim
+and wake steps, out-of-reach stops, sleep during a training, restart, skipped loops and the
+warm wake's wait. The bench must pass clean, and fail its level-trim time-out check with the
+logic fault (the sequencer ignoring the loops' time-outs) applied to a copy."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+FAULT = REPO / "tests" / "faults" / "logic_loop_timeout_ignored.patch"
+
+
+def run_bench(root, work):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not on PATH"
+    out = work / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out), "rtl/tl_seq.sv",
+                    "tb/seq/tb_seq.sv"], cwd=root, check=True, capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True)
+
+
+def test_sequencer_bench_passes(tmp_path):
+    done = run_bench(REPO, tmp_path)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert re.search(r"^checks 16 failed 0$", done.stdout, re.M), done.stdout
+    assert len(re.findall(r"^CHECK \w+: ok$", done.stdout, re.M)) == 16
+
+
+def test_sequencer_bench_catches_ignored_loop_time_out(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(REPO / "rtl", copy / "rtl")
+    shutil.copytree(REPO / "tb" / "seq", copy / "tb" / "seq")
+    patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True,
+                             text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    done = run_bench(copy, tmp_path)
+    assert done.returncode != 0
+    assert "CHECK ltrim_time_out: FAILED" in done.stdout
+    assert "CHECK bias_time_out: ok" in done.stdout      # the steps it still checks
