@@ -20,10 +20,11 @@ to within a code, so the result may sit one code either side.
 | offset_plus_3sigma | tt   | offset = file's + 3 sigma               | likewise                                  |
 | offset_minus_3sigma| tt   | offset = file's - 3 sigma               | likewise                                  |
 | warm_wake          | tt   | train, sleep, wake                      | data again, no comparison after the wake, |
-|                    |      |                                         | codes unchanged, back within WAKE_MAX     |
+|                    |      |                                         | codes unchanged, sleep high while asleep, |
+|                    |      |                                         | back within WAKE_MAX_CYCLES (40)          |
 | lsb_tail           | tt   | LSB pair's current x 0.5                | stops in safe with reach_lc only, lc = 63,|
 |                    |      |                                         | no data, train_us = the budget            |
-| zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~260)  | stops in safe with to_zcal only, no       |
+| zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~250)  | stops in safe with to_zcal only, no       |
 |                    |      |                                         | level comparison made                     |
 | short_waits        | tt   | WAIT_CMP = 1 cycle (below the settles)  | data, but some code off by more than 1:   |
 |                    |      |                                         | the plant's settling makes early          |
