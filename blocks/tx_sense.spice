@@ -1,0 +1,336 @@
+* tx_sense: routes the two nodes a, b that tx_cmp compares (sel table of the calibration contract), swap, and
+* divides them by 0.4 into the comparator's input range
+*
+* Ports
+*   pad_p         in     analog   vcc - 0.9 .. vcc    tx_drv's pad (node a of sel 2 .. 5)
+*   rep, ext      in     analog   vcc - 0.5 .. vcc    tx_zrep's replica and precision-resistor nodes (sel 1)
+*   t0..t3        in     analog   vcc - 0.7 .. vcc    tx_ladder taps (node b of sel 2 + k)
+*   sel0..sel2    in     CMOS     0 / vdd             select code (sel0 the LSB): 0 idle, 1 rep / ext,
+*                                                     2 + k pad_p / t_k; 6, 7 idle
+*   swap          in     CMOS     0 / vdd             1: a goes to in_n and b to in_p
+*   in_p, in_n    out    analog   0.4 x (a or b)      to tx_cmp in_p, in_n: 0.6 .. 1.05 V when reading,
+*                                                     0 V (both on vss) when idle; 240 kohm source
+*   vcc           supply          2.375 .. 2.625 V   switch bodies, level shifters
+*   vdd           supply          1.14 .. 1.26 V     decoder
+*   vss           supply          0 V
+*
+* Topology
+*
+*   rep   --sw(eza)--+                    +--sw(ezb)-- rep
+*   ext   --sw(ezb)--+                    +--sw(eza)-- ext
+*   pad_p --sw(epa)--+-- hp        hn   --+--sw(epb)-- pad_p
+*   t_k   --sw(etkb)-+   |          |     +--sw(etka)- t_k       (k = 0..3)
+*                      [600 k]    [600 k]
+*                        +- in_p    +- in_n
+*                      [400 k]    [400 k]
+*                       vss        vss
+*   eza = (sel = 1) & !swap, ezb = (sel = 1) & swap, epa = (sel in 2..5) & !swap, epb = the same & swap,
+*   etka = (sel = 2 + k) & !swap, etkb = the same & swap: CMOS NAND decoder at vdd, then one level
+*   shifter per enable (tx_drv's: hv NMOS pull-downs, cross-coupled hv PMOS) whose output g_e swings
+*   vcc (off) .. 0 (on) onto the hv PMOS switch gates.
+*   Idle (sel 0, 6, 7): every switch is off and both dividers pull in_p and in_n to vss, one node.
+*
+* How the read reaches the comparator. a and b sit at 1.7 .. 2.6 V, out of reach of sg13_lv gates
+*   (1.2 V) and above vdd. Each is taken by an sg13_hv PMOS switch (gate 0 V: |VGS| >= 1.7 V; gate
+*   vcc: off, since no node is above vcc), and one matched pair of rhigh dividers (k = 8/20 = 0.4,
+*   equal 50 kohm units, so k holds at every resistor corner) brings both into 0.6 .. 1.05 V, where
+*   tx_cmp's NMOS pair works. swap is applied at the high side, ahead of the dividers: in a swapped twin
+*   the same signal goes through the other divider and switch, so the dividers' mismatch and the
+*   comparator's offset both change sign with swap and the loops' mean cancels them together.
+*   The gain to the comparator is 0.4 (a - b), so 1 mV at a - b is 0.4 mV at the comparator.
+* Loading. Each divider is 1 Mohm: the node read gives 1.7 .. 2.6 uA. At pad_p (37.5 ohm source) that
+*   is 0.1 mV; at the ladder taps (0.65 .. 1.0 kohm) 0.9 .. 1.8 mV (ladder bench); at rep and ext both
+*   sides take the same current at balance, so it cancels. The sense bench prints what it measures.
+* Sizes
+*   switches  sg13_hv_pmos w=2u l=0.45u: on-resistance a few kohm against the 1 Mohm divider; the same
+*             device on each side, so it adds only a matched share of the ratio.
+*   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), 12 above and 8 below each output: the
+*             output's 240 kohm with tx_cmp's 54 fF hold caps gives about a 17 ns time constant (settle
+*             below 1 mV in about 150 ns), and 1 Mohm keeps the taps' loading near a millivolt.
+*   decoder   NAND at vdd: PMOS w=0.5u, NMOS w=1u in series, inverters 1u / 0.5u, all l=0.13u (static).
+*   level shifters  tx_drv's sizes (each drives one or two 2 um switch gates).
+*   wire loads  cparasitic 10 fF on hp, hn (the high-side bus), 5 fF on in_p, in_n, 2 fF on each g_e.
+*
+* Figures: sense bench (benches/blocks/sense.sp), for each corner it is run at.
+.subckt tx_sense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
+* ---- input inverters (complements of sel0..sel2, swap)
+xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_isel0 sel0b sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_isel1 sel1b sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_isel1 sel1b sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_isel2 sel2b sel2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_isel2 sel2b sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_iswap swapb swap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iswap swapb swap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- decoder: each enable e as NAND (gives eb) then an inverter (e)
+* eza: sel = 1, swap = 0
+xmp_nd_eza0 ezab sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_eza1 ezab sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_eza2 ezab sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_eza3 ezab swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_eza0 ezab sel2b nd_eza_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_eza1 nd_eza_s0 sel1b nd_eza_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_eza2 nd_eza_s1 sel0 nd_eza_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_eza3 nd_eza_s2 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_eza eza ezab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_eza eza ezab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ezb: sel = 1, swap = 1
+xmp_nd_ezb0 ezbb sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_ezb1 ezbb sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_ezb2 ezbb sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_ezb3 ezbb swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_ezb0 ezbb sel2b nd_ezb_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_ezb1 nd_ezb_s0 sel1b nd_ezb_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_ezb2 nd_ezb_s1 sel0 nd_ezb_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_ezb3 nd_ezb_s2 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_ezb ezb ezbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_ezb ezb ezbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* epa: sel = 2 .. 5 (sel2 xor sel1), swap = 0
+xmp_nx_epa0 epax sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nx_epa1 epax sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nx_epa2 epax swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nx_epa0 epax sel2 nx_epa_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nx_epa1 nx_epa_s0 sel1b nx_epa_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nx_epa2 nx_epa_s1 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_ny_epa0 epay sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_ny_epa1 epay sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_ny_epa2 epay swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_ny_epa0 epay sel2b ny_epa_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_ny_epa1 ny_epa_s0 sel1 ny_epa_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_ny_epa2 ny_epa_s1 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_nd_epa0 epa epax vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_epa1 epa epay vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_epa0 epa epax nd_epa_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_epa1 nd_epa_s0 epay vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_epa epab epa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_epa epab epa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* epb: sel = 2 .. 5 (sel2 xor sel1), swap = 1
+xmp_nx_epb0 epbx sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nx_epb1 epbx sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nx_epb2 epbx swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nx_epb0 epbx sel2 nx_epb_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nx_epb1 nx_epb_s0 sel1b nx_epb_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nx_epb2 nx_epb_s1 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_ny_epb0 epby sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_ny_epb1 epby sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_ny_epb2 epby swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_ny_epb0 epby sel2b ny_epb_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_ny_epb1 ny_epb_s0 sel1 ny_epb_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_ny_epb2 ny_epb_s1 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_nd_epb0 epb epbx vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_epb1 epb epby vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_epb0 epb epbx nd_epb_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_epb1 nd_epb_s0 epby vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_epb epbb epb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_epb epbb epb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et0a: sel = 2, swap = 0
+xmp_nd_et0a0 et0ab sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et0a1 et0ab sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et0a2 et0ab sel0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et0a3 et0ab swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et0a0 et0ab sel2b nd_et0a_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et0a1 nd_et0a_s0 sel1 nd_et0a_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et0a2 nd_et0a_s1 sel0b nd_et0a_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et0a3 nd_et0a_s2 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et0a et0a et0ab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et0a et0a et0ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et0b: sel = 2, swap = 1
+xmp_nd_et0b0 et0bb sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et0b1 et0bb sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et0b2 et0bb sel0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et0b3 et0bb swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et0b0 et0bb sel2b nd_et0b_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et0b1 nd_et0b_s0 sel1 nd_et0b_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et0b2 nd_et0b_s1 sel0b nd_et0b_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et0b3 nd_et0b_s2 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et0b et0b et0bb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et0b et0b et0bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et1a: sel = 3, swap = 0
+xmp_nd_et1a0 et1ab sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et1a1 et1ab sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et1a2 et1ab sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et1a3 et1ab swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et1a0 et1ab sel2b nd_et1a_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et1a1 nd_et1a_s0 sel1 nd_et1a_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et1a2 nd_et1a_s1 sel0 nd_et1a_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et1a3 nd_et1a_s2 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et1a et1a et1ab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et1a et1a et1ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et1b: sel = 3, swap = 1
+xmp_nd_et1b0 et1bb sel2b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et1b1 et1bb sel1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et1b2 et1bb sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et1b3 et1bb swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et1b0 et1bb sel2b nd_et1b_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et1b1 nd_et1b_s0 sel1 nd_et1b_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et1b2 nd_et1b_s1 sel0 nd_et1b_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et1b3 nd_et1b_s2 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et1b et1b et1bb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et1b et1b et1bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et2a: sel = 4, swap = 0
+xmp_nd_et2a0 et2ab sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et2a1 et2ab sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et2a2 et2ab sel0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et2a3 et2ab swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et2a0 et2ab sel2 nd_et2a_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et2a1 nd_et2a_s0 sel1b nd_et2a_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et2a2 nd_et2a_s1 sel0b nd_et2a_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et2a3 nd_et2a_s2 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et2a et2a et2ab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et2a et2a et2ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et2b: sel = 4, swap = 1
+xmp_nd_et2b0 et2bb sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et2b1 et2bb sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et2b2 et2bb sel0b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et2b3 et2bb swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et2b0 et2bb sel2 nd_et2b_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et2b1 nd_et2b_s0 sel1b nd_et2b_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et2b2 nd_et2b_s1 sel0b nd_et2b_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et2b3 nd_et2b_s2 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et2b et2b et2bb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et2b et2b et2bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et3a: sel = 5, swap = 0
+xmp_nd_et3a0 et3ab sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et3a1 et3ab sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et3a2 et3ab sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et3a3 et3ab swapb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et3a0 et3ab sel2 nd_et3a_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et3a1 nd_et3a_s0 sel1b nd_et3a_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et3a2 nd_et3a_s1 sel0 nd_et3a_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et3a3 nd_et3a_s2 swapb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et3a et3a et3ab vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et3a et3a et3ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* et3b: sel = 5, swap = 1
+xmp_nd_et3b0 et3bb sel2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et3b1 et3bb sel1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et3b2 et3bb sel0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_nd_et3b3 et3bb swap vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn_nd_et3b0 et3bb sel2 nd_et3b_s0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et3b1 nd_et3b_s0 sel1b nd_et3b_s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et3b2 nd_et3b_s1 sel0 nd_et3b_s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nd_et3b3 nd_et3b_s2 swap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_iv_et3b et3b et3bb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_iv_et3b et3b et3bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- level shifters (tx_drv's): g_e = 0 (switch on) when e = 1, g_e = vcc otherwise
+xln_ezaa g_eza eza vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_ezab h_eza ezab vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_ezaa g_eza h_eza vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_ezab h_eza g_eza vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_ezba g_ezb ezb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_ezbb h_ezb ezbb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_ezba g_ezb h_ezb vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_ezbb h_ezb g_ezb vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_epaa g_epa epa vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_epab h_epa epab vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_epaa g_epa h_epa vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_epab h_epa g_epa vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_epba g_epb epb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_epbb h_epb epbb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_epba g_epb h_epb vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_epbb h_epb g_epb vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et0aa g_et0a et0a vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et0ab h_et0a et0ab vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et0aa g_et0a h_et0a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et0ab h_et0a g_et0a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et0ba g_et0b et0b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et0bb h_et0b et0bb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et0ba g_et0b h_et0b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et0bb h_et0b g_et0b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et1aa g_et1a et1a vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et1ab h_et1a et1ab vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et1aa g_et1a h_et1a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et1ab h_et1a g_et1a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et1ba g_et1b et1b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et1bb h_et1b et1bb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et1ba g_et1b h_et1b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et1bb h_et1b g_et1b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et2aa g_et2a et2a vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et2ab h_et2a et2ab vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et2aa g_et2a h_et2a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et2ab h_et2a g_et2a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et2ba g_et2b et2b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et2bb h_et2b et2bb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et2ba g_et2b h_et2b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et2bb h_et2b g_et2b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et3aa g_et3a et3a vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et3ab h_et3a et3ab vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et3aa g_et3a h_et3a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et3ab h_et3a g_et3a vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xln_et3ba g_et3b et3b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xln_et3bb h_et3b et3bb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp_et3ba g_et3b h_et3b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xlp_et3bb h_et3b g_et3b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* ---- high-side hv PMOS switches onto hp (divider to in_p) and hn (divider to in_n)
+xsw_rep_p rep g_eza hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_n ext g_eza hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_n rep g_ezb hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_p ext g_ezb hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_p pad_p g_epa hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_n pad_p g_epb hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_n t0 g_et0a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_p t0 g_et0b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_n t1 g_et1a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_p t1 g_et1b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_n t2 g_et2a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_p t2 g_et2b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_n t3 g_et3a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_p t3 g_et3b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- matched dividers: 12 units hp..in_p, 8 units in_p..vss (and the same for n), rhigh 50 kohm units
+xrdp00 hp dp1 vss rhigh w=1u l=35.2u
+xrdp01 dp1 dp2 vss rhigh w=1u l=35.2u
+xrdp02 dp2 dp3 vss rhigh w=1u l=35.2u
+xrdp03 dp3 dp4 vss rhigh w=1u l=35.2u
+xrdp04 dp4 dp5 vss rhigh w=1u l=35.2u
+xrdp05 dp5 dp6 vss rhigh w=1u l=35.2u
+xrdp06 dp6 dp7 vss rhigh w=1u l=35.2u
+xrdp07 dp7 dp8 vss rhigh w=1u l=35.2u
+xrdp08 dp8 dp9 vss rhigh w=1u l=35.2u
+xrdp09 dp9 dp10 vss rhigh w=1u l=35.2u
+xrdp10 dp10 dp11 vss rhigh w=1u l=35.2u
+xrdp11 dp11 in_p vss rhigh w=1u l=35.2u
+xrdp12 in_p ep1 vss rhigh w=1u l=35.2u
+xrdp13 ep1 ep2 vss rhigh w=1u l=35.2u
+xrdp14 ep2 ep3 vss rhigh w=1u l=35.2u
+xrdp15 ep3 ep4 vss rhigh w=1u l=35.2u
+xrdp16 ep4 ep5 vss rhigh w=1u l=35.2u
+xrdp17 ep5 ep6 vss rhigh w=1u l=35.2u
+xrdp18 ep6 ep7 vss rhigh w=1u l=35.2u
+xrdp19 ep7 vss vss rhigh w=1u l=35.2u
+xrdn00 hn dn1 vss rhigh w=1u l=35.2u
+xrdn01 dn1 dn2 vss rhigh w=1u l=35.2u
+xrdn02 dn2 dn3 vss rhigh w=1u l=35.2u
+xrdn03 dn3 dn4 vss rhigh w=1u l=35.2u
+xrdn04 dn4 dn5 vss rhigh w=1u l=35.2u
+xrdn05 dn5 dn6 vss rhigh w=1u l=35.2u
+xrdn06 dn6 dn7 vss rhigh w=1u l=35.2u
+xrdn07 dn7 dn8 vss rhigh w=1u l=35.2u
+xrdn08 dn8 dn9 vss rhigh w=1u l=35.2u
+xrdn09 dn9 dn10 vss rhigh w=1u l=35.2u
+xrdn10 dn10 dn11 vss rhigh w=1u l=35.2u
+xrdn11 dn11 in_n vss rhigh w=1u l=35.2u
+xrdn12 in_n en1 vss rhigh w=1u l=35.2u
+xrdn13 en1 en2 vss rhigh w=1u l=35.2u
+xrdn14 en2 en3 vss rhigh w=1u l=35.2u
+xrdn15 en3 en4 vss rhigh w=1u l=35.2u
+xrdn16 en4 en5 vss rhigh w=1u l=35.2u
+xrdn17 en5 en6 vss rhigh w=1u l=35.2u
+xrdn18 en6 en7 vss rhigh w=1u l=35.2u
+xrdn19 en7 vss vss rhigh w=1u l=35.2u
+* ---- estimated wire loads
+xcw_hp hp vss cparasitic c=10f
+xcw_hn hn vss cparasitic c=10f
+xcw_in_p in_p vss cparasitic c=5f
+xcw_in_n in_n vss cparasitic c=5f
+xcw_g_eza g_eza vss cparasitic c=2f
+xcw_g_ezb g_ezb vss cparasitic c=2f
+xcw_g_epa g_epa vss cparasitic c=2f
+xcw_g_epb g_epb vss cparasitic c=2f
+xcw_g_et0a g_et0a vss cparasitic c=2f
+xcw_g_et0b g_et0b vss cparasitic c=2f
+xcw_g_et1a g_et1a vss cparasitic c=2f
+xcw_g_et1b g_et1b vss cparasitic c=2f
+xcw_g_et2a g_et2a vss cparasitic c=2f
+xcw_g_et2b g_et2b vss cparasitic c=2f
+xcw_g_et3a g_et3a vss cparasitic c=2f
+xcw_g_et3b g_et3b vss cparasitic c=2f
+.ends tx_sense
