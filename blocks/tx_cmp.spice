@@ -1,55 +1,78 @@
-* tx_cmp: untrimmed StrongARM comparator of the calibration, with an SR latch that holds each decision
+* tx_cmp: untrimmed comparator of the calibration: static preamplifier, StrongARM latch, SR latch that holds
+* each decision
 *
 * Ports
-*   in_p, in_n    in     analog   0.55 .. 1.0 V      from tx_sense's divider outputs (about 240 kohm
-*                                                    source); out_p = 1 when in_p > in_n (plus offset)
+*   in_p, in_n    in     analog   0.6 .. 1.0 V       from tx_sense's divider outputs (240 kohm source);
+*                                                    out_p = 1 when in_p > in_n (plus offset)
 *   clk           in     CMOS     0 / vdd            cmp_clk from the logic, 80 MHz (160 MHz / 2);
 *                                                    low: reset, high: decide
 *   out_p, out_n  out    CMOS     0 / vdd            decision of the last clk high phase, held by the
 *                                                    SR latch through the next reset; out_p = 1: in_p won
-*   vdd           supply          1.14 .. 1.26 V
+*   vdd           supply          1.14 .. 1.26 V     about 45 uA static (preamplifier and its bias)
 *   vss           supply          0 V
 *
 * Topology
 *
+*   preamplifier (always on):  vdd --[R_L]-- pn    vdd --[R_L]-- pp
+*                               in_p -> mpa1 (drain pn)   in_n -> mpa2 (drain pp), tail mpt 20 uA
+*                               bias: vdd --[R_B]-- nb (NMOS diode mb), mpt mirrors it 1 : 1
+*   StrongARM (on pp, pn):
 *   vdd --+-------+------------+-------+--        reset PMOS (clk low) on on, op, xp, xn
-*         |       |            |       |
 *        mp5     mp6  (cross-coupled PMOS)
-*   on ---+---+   +---+--- op                     on falls first when in_p > in_n
+*   on ---+---+   +---+--- op                     on falls first when pp > pn (in_p > in_n)
 *            mn3 (g op)   mn4 (g on)
 *   xp ------+             +------ xn
-*       mn1 (g in_p)   mn2 (g in_n)
+*       mn1 (g pp)     mn2 (g pn)
 *              \___ tail ___/
 *                   mnt (g clk)
 *   on -> inverter -> dp,  op -> inverter -> dn;  NOR SR latch: out_p = NOR(dn, out_n),
 *   out_n = NOR(dp, out_p). During reset dp = dn = 0 and the latch holds.
-*   in_p, in_n each carry a MIM hold capacitor to vss against the kickback of the input pair.
+*
+* Why a preamplifier. A StrongARM alone, sized as below, showed offsets of -17 .. +11 mV over six
+*   mismatch samples (cmp bench, tt), dominated by its cross-coupled NMOS; making those longer slowed
+*   the regeneration until both latch nodes sat below the inverters' threshold for nanoseconds
+*   (failure notes). The preamplifier's gain of about 5 divides the latch's offset; what remains is
+*   its own pair (16 um^2 a device: 1.0 mV sigma each from the kit's 3.9 mV um), its loads (rhigh,
+*   22 um^2: about 1 % each, 0.3 mV at the input) and a fifth of the latch's. It also keeps the
+*   latch's kickback off the 240 kohm inputs. The offset matters because the sense path divides a - b
+*   by 0.4 before this block: 2 mV here is 5 mV at a - b, half a code step of the level trim; the
+*   swapped twin of every search cancels it, but a large offset would cost codes at the ends of a
+*   search and widen the mean's rounding.
 *
 * Devices
-*   xmn1, xmn2  input pair w=8u l=0.5u (ng 4): 4 um^2 each, so that the pair's threshold mismatch
-*               stays near a millivolt (offset is the one figure of this block that the loops see;
-*               the swapped twin of every search cancels it, but an offset of tens of mV would eat
-*               codes at the ends of a search); l = 0.5 um also keeps the pair's gm/I high at the
-*               low common mode (0.55 V at ss, vdd 1.14 V).
-*   xmn3, xmn4, xmp5, xmp6  latch w=2u l=0.26u: twice minimum length, so that their mismatch,
-*               divided by the input pair's gain in the first phase, adds little to the offset.
-*   xmnt        tail w=4u l=0.13u (ng 2): a switch, as large as the pair needs at the lowest gate drive.
+*   xmpa1, xmpa2  preamplifier pair w=16u l=1u (ng 4), 10 uA each, moderate inversion (gm about
+*               0.17 mS); works down to 0.6 V common mode at ss, -20 C (tail VDS about 0.1 V).
+*   xrlp, xrln  rhigh w=1u l=22u, 31 kohm: 0.31 V drop, so pp, pn sit near vdd - 0.3 V, in the
+*               StrongARM pair's range; gain gm x R_L about 5, bandwidth 31 kohm x 50 fF, 1.5 ns.
+*   xrb, xmb, xmpt  rhigh 31 kohm into an NMOS diode w=4u l=1u: 20 uA at tt. R_B and R_L are the same
+*               rhigh, so the load drop (vdd - VGS) x R_L / (2 R_B) holds over the resistor corners.
+*   xmn1, xmn2  StrongARM pair w=8u l=0.5u (ng 4).
+*   xmn3, xmn4, xmp5, xmp6  latch w=2u l=0.26u: short, so that it regenerates in a few hundred ps.
+*   xmnt        tail w=4u l=0.13u (ng 2).
 *   xmr1..4     reset PMOS w=1u l=0.13u: resets 10 fF nodes in well under a clock half period.
 *   inverters   w 1u / 0.5u l=0.13u, NOR gates PMOS w=2u (two in series), NMOS w=0.5u: logic only.
-*   xcip, xcin  cap_cmim 6 x 6 um (about 54 fF): with the source's 240 kohm (tx_sense) a 13 ns time
-*               constant, and they divide the kickback charge of the pair's gate-drain capacitance.
-*   wire loads  cparasitic 2 fF on on, op, xp, xn, tail; 3 fF on out_p, out_n; 5 fF on each input.
+*   xcpp, xcpn  cap_cmim 5 x 5 um (about 37 fF) on pp, pn: hold them against the latch's kickback
+*               (which the preamplifier's gate-drain capacitance would pass to the inputs); 1.2 ns more
+*               of preamplifier time constant.
+*   wire loads  cparasitic 5 fF on each input, 3 fF on pp, pn, out_p, out_n, 2 fF on the inner nodes.
 *
-* Figures (cmp bench, 240 kohm sources, clk 80 MHz with 50 ps edges): see the cmp bench's print
-*   lines; the values quoted in the report of this block's bench runs are in benches/blocks/cmp.sp.
+* Figures: cmp bench (benches/blocks/cmp.sp): offset, decision time and kickback at 0.6, 0.75, 0.85,
+*   1.0 V common mode; the values of each run are in the README's calibration table.
 .subckt tx_cmp in_p in_n clk out_p out_n vdd vss
-* ---- input hold capacitors
-xcip in_p vss cap_cmim w=6u l=6u
-xcin in_n vss cap_cmim w=6u l=6u
+* ---- preamplifier: resistor-loaded NMOS pair, self-biased tail (20 uA)
+xrb vdd nb vss rhigh w=1u l=22u
+xmb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt ptail nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpa1 pn in_p ptail vss sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+xmpa2 pp in_n ptail vss sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+xrlp vdd pn vss rhigh w=1u l=22u
+xrln vdd pp vss rhigh w=1u l=22u
+xcpp pp vss cap_cmim w=5u l=5u
+xcpn pn vss cap_cmim w=5u l=5u
 * ---- StrongARM core
 xmnt tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-xmn1 xp in_p tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-xmn2 xn in_n tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmn1 xp pp tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmn2 xn pn tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 xmn3 on op xp vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn4 op on xn vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp5 on op vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -75,6 +98,9 @@ xmsn4 out_n out_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * ---- estimated wire loads
 xcw_inp in_p vss cparasitic c=5f
 xcw_inn in_n vss cparasitic c=5f
+xcw_pp pp vss cparasitic c=3f
+xcw_pn pn vss cparasitic c=3f
+xcw_ptail ptail vss cparasitic c=2f
 xcw_on on vss cparasitic c=2f
 xcw_op op vss cparasitic c=2f
 xcw_xp xp vss cparasitic c=2f

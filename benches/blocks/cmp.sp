@@ -6,7 +6,7 @@
 *   clk         80 MHz (160 MHz / 2), 0 .. vdd, 50 ps edges, through 200 ohm (a logic output); low
 *               0 .. 5 ns (reset), then high for 6.2 ns of each 12.5 ns period.
 * Load: out_p, out_n 5 fF each (a flip-flop input of the logic).
-* Method: for each vcm (0.55, 0.70, 0.85, 1.00 V) a bisection on vid over +-40 mV, 12 steps
+* Method: for each vcm (0.60, 0.75, 0.85, 1.00 V) a bisection on vid over +-40 mV, 12 steps
 *   (20 uV), each step an operating point and three clock periods (alterparam, reset, tran); the
 *   decision read is out_p after the third decision (36 ns). Both ends of the range are run first
 *   and must decide 0 at -40 mV and 1 at +40 mV (else the offset is out of the range and the run stops).
@@ -43,7 +43,7 @@ destroy all
 set worst_td = 0
 set umv = _mv
 set uns = _ns
-foreach tag 550 700 850 1000
+foreach tag 600 750 850 1000
   let cmvv = $tag/1000
   set cmv = "$&cmvv"
   alterparam vcm = $cmv
