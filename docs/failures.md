@@ -73,3 +73,11 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Lane bench at ss: a warning taken for a failure
 - Cause: the bench stopped on any "singular matrix" line; at ss the seed deck's true gmin stepping printed that warning on its way (at a channel node) and then converged.
 - Fix: the bench stops on an aborted analysis, a time step too small, an error line, or a missing or garbled record, not on a warning that the solver recovered from.
+
+## tx_cmp: StrongARM offset from its cross-coupled NMOS
+- Cause: the first comparator (a StrongARM alone, pair w=8u l=0.5u, latch w=2u l=0.26u) showed offsets of -16.8 .. +10.8 mV over six mismatch samples (cmp bench, tt). With the latch NMOS drawn without mismatch, the worst sample fell from -11 to -1 mV: their threshold mismatch dominates, and it barely shrank with area (4u/0.5u -12.4 mV, 8u/1u -11.2 mV in the same sample). Longer latch devices (NMOS 16u/2u, PMOS 8u/2u) slowed the regeneration so much that both latch nodes sat near 0.4 V for nanoseconds, both buffered outputs were high and the NOR latch read 0: a systematic +5 .. +21 mV with no mismatch at all.
+- Fix: a static resistor-loaded preamplifier (pair w=16u l=1u, gain about 5) ahead of the StrongARM with its short latch; 37 fF on the preamplifier outputs keep the latch's kickback off the 240 kohm inputs.
+
+## Block benches: ngspice control variables and plots
+- Cause: `echo name_$tag_mv` reads a variable called `tag_mv` (ngspice has no `${tag}`); and a vector measured after one `tran` is not visible after the next `tran` (a new current plot), so a check placed after the second run failed with "vector not available".
+- Fix: the unit suffix is a variable of its own (`$tag$umv`, `umv = _mv`); each check follows its own run; results kept across runs sit in the const plot or in variables.
