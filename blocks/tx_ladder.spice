@@ -39,7 +39,17 @@
 *           about 0.24 % a unit, 0.1 % on a six-unit step (0.1 mV).
 *   wire loads  cparasitic 5 fF on each tap (about 50 um of wire to tx_sense).
 *
-* Figures: ladder bench (benches/blocks/ladder.sp), printed for each corner it is run at.
+* Figures (ladder bench; drops below vcc, open / while read through tx_sense's 1 Mohm; d1/d2 loaded;
+*   IM, IL and the outer level are what the loop trims to with ideal 50 ohm terminations)
+*   tt      (2.5 V, 27 C):     675.0 525.0 375.0 225.0 mV / 676.8 526.7 376.4 226.0 mV; d1/d2 1.3993;
+*                             IM 12.04 mA, IL 6.02 mA, levels +-451.5, +-150.3 mV; 490 uA
+*   ss_cold (2.375 V, -20 C):  641.3 498.8 356.3 213.8 mV / 643.7 500.9 358.1 215.0 mV; d1/d2 1.3990;
+*                             IM 11.45 mA, IL 5.73 mA, levels +-429.5, +-142.9 mV; 337 uA
+*   ss      (2.375 V, 100 C):  as ss_cold open / 643.1 500.4 357.6 214.7 mV; d1/d2 1.3993; 444 uA
+*   ff      (2.625 V, -20 C):  708.8 551.3 393.8 236.3 mV / 710.4 552.7 395.0 237.1 mV; d1/d2 1.3994;
+*                             IM 12.63 mA, IL 6.32 mA, levels +-473.9, +-157.8 mV; 611 uA
+*   The ratio (9 : 7 : 5 : 3 of 0.03 vcc) holds to 0.1 % at every corner; the scale is 0.03 vcc a unit
+*   step (75 mV at 2.5 V) and follows vcc; the loading by the read adds 0.8 .. 2.4 mV to a drop.
 .subckt tx_ladder top bot t0 t1 t2 t3
 * top .. t3: 9 units
 xr000 top n1 bot rhigh w=4u l=4u m=28
