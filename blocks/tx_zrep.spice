@@ -38,7 +38,15 @@
 *   level shifters and code inverters: tx_drv's sizes (each drives one 0.5 um switch here).
 *   wire loads: cparasitic 10 fF on rep and ext (wire to tx_sense), 2 fF on each shifter output.
 *
-* Figures: zrep bench (benches/blocks/zrep.sp), for each corner it is run at.
+* Figures (zrep bench; R_rep / 40 at codes 0, 16, 31; code50 where rep crosses ext, interpolated, and the
+*   first code with rep above ext, where zcal's decision turns)
+*   tt       59.20, 49.69, 43.19 ohm; code50 15.39 (turns at 16); ext 403.5 mV below vcc, 201.7 uA
+*   ss_cold  64.50, 54.19, 47.12 ohm; code50 24.38 (25); 200.9 uA
+*   ss       65.69, 55.33, 48.21 ohm; code50 26.83 (27); 200.2 uA
+*   ff       53.22, 44.56, 38.67 ohm; code50 5.31 (6); 203.3 uA
+*   tx_drv's own pad (drv bench, z = 16): 50.2 ohm at tt, 54.7 ohm at ss_cold, against 49.7 and 54.2 ohm
+*   here: the replica reads about 1 % (half a code) below the pad, which also carries its HBT collectors
+*   and ESD.
 .subckt tx_zrep rep ext z0 z1 z2 z3 z4 ib vcc vdd vss
 * ---- current mirror: ib into the diode, two sinks x 4
 xmd ib ib vss vss sg13_hv_nmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
