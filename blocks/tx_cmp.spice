@@ -56,8 +56,18 @@
 *               of preamplifier time constant.
 *   wire loads  cparasitic 5 fF on each input, 3 fF on pp, pn, out_p, out_n, 2 fF on the inner nodes.
 *
-* Figures: cmp bench (benches/blocks/cmp.sp): offset, decision time and kickback at 0.6, 0.75, 0.85,
-*   1.0 V common mode; the values of each run are in the README's calibration table.
+* Figures (cmp bench: 240 kohm sources, clk 80 MHz with 50 ps edges, 5 fF loads; offset = in_p - in_n
+*   at which out_p flips, out_p = 1 above it; decision time = clk rising to dp or dn at 1 mV overdrive)
+*   input common-mode range 0.6 .. 1.0 V: every corner run decides at 0.60, 0.75, 0.85 and 1.00 V.
+*   offset, tt, 8 mismatch samples (--samples 8), vcm 0.85 V: -1.12, 1.26, 2.12, -3.12, -2.98, -1.22,
+*           -0.09, 1.51 mV; sigma 2.0 mV (the same to 0.03 mV at 0.6 and 1.0 V); 0.01 mV with no
+*           mismatch at tt, ss, ss_cold and ff (the bisection's step is 0.02 mV).
+*   decision time (worst of the four common modes): tt 0.27 ns (0.25 .. 0.28 over the samples),
+*           ss 0.41 ns, ss_cold 0.39 ns, ff 0.19 ns: far inside the 6.25 ns high phase at 80 MHz.
+*   kickback at the pins behind 240 kohm (vcm 0.85 V, at the offset): differential 1.1 mV tt
+*           (0.9 .. 1.3 mV over the samples), 1.0 ss, 0.9 ss_cold, 1.3 ff; common mode 84 mV tt,
+*           67 ss, 58 ss_cold, 109 ff, recovering within the period (it is the same on both inputs).
+*   vdd current (average over a period): 61 uA tt, 53 uA ss, 39 uA ss_cold, 77 uA ff.
 .subckt tx_cmp in_p in_n clk out_p out_n vdd vss
 * ---- preamplifier: resistor-loaded NMOS pair, self-biased tail (20 uA)
 xrb vdd nb vss rhigh w=1u l=22u
