@@ -8,8 +8,9 @@
 *   sel0..sel2    in     CMOS     0 / vdd             select code (sel0 the LSB): 0 idle, 1 rep / ext,
 *                                                     2 + k pad_p / t_k; 6, 7 idle
 *   swap          in     CMOS     0 / vdd             1: a goes to in_n and b to in_p
-*   in_p, in_n    out    analog   0.4 x (a or b)      to tx_cmp in_p, in_n: 0.6 .. 1.05 V when reading,
-*                                                     0 V (both on vss) when idle; 240 kohm source
+*   in_p, in_n    out    analog   0.4 x (a or b)      to tx_cmp in_p, in_n: 0.67 .. 1.05 V when reading
+*                                                     (a at vcc - 0.7 V .. vcc), 0 V (both on vss) when
+*                                                     idle; 240 kohm source
 *   vcc           supply          2.375 .. 2.625 V   switch bodies, level shifters
 *   vdd           supply          1.14 .. 1.26 V     decoder
 *   vss           supply          0 V
@@ -45,13 +46,29 @@
 *   switches  sg13_hv_pmos w=2u l=0.45u: on-resistance a few kohm against the 1 Mohm divider; the same
 *             device on each side, so it adds only a matched share of the ratio.
 *   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), 12 above and 8 below each output: the
-*             output's 240 kohm with tx_cmp's 54 fF hold caps gives about a 17 ns time constant (settle
-*             below 1 mV in about 150 ns), and 1 Mohm keeps the taps' loading near a millivolt.
+*             output's 240 kohm with tx_cmp's preamplifier input (gate and Miller capacitance, tens of
+*             fF) settles within 1 mV at a - b in 65 .. 225 ns (sense bench), and 1 Mohm keeps the
+*             taps' loading near a millivolt.
 *   decoder   NAND at vdd: PMOS w=0.5u, NMOS w=1u in series, inverters 1u / 0.5u, all l=0.13u (static).
 *   level shifters  tx_drv's sizes (each drives one or two 2 um switch gates).
 *   wire loads  cparasitic 10 fF on hp, hn (the high-side bus), 5 fF on in_p, in_n, 2 fF on each g_e.
 *
-* Figures: sense bench (benches/blocks/sense.sp), for each corner it is run at.
+* Figures (sense bench: real tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p through
+*   37.5 ohm and 200 fF, tx_cmp as the load with its clock held low; gain d(in_p - in_n)/d(a - b))
+*   gain, sel 3 (pad_p / t1): +0.4019 (swap 0), -0.4019 (swap 1) at tt; 0.4018 ss_cold, 0.4017 ff;
+*           sel 1 (rep / ext): 0.4014 tt, 0.4012 ss_cold, 0.4012 ff. (Above 8/20 by 0.4 %: rhigh's
+*           resistance depends on its voltage to the body, and the upper units sit higher.)
+*   offset referred to a - b, no mismatch: under 0.01 mV at tt, ss_cold and ff (both selects).
+*   offset with mismatch (tt, 4 samples, the divider pair and switches; tx_cmp's own offset is not in
+*           it): sel 3 swap 0: -13.06, -1.49, -6.88, -1.23 mV; swap 1: +13.01, +1.04, +6.70, +1.26 mV;
+*           sel 1: -14.06, -1.20, -7.32, -1.16 mV. It changes sign with swap, as the loops' mean needs.
+*   loading while read: t1 falls by 1.59 mV tt (1.51 ss_cold, 1.69 ff), pad_p by 0.07 mV (0.05,
+*           0.09), rep by 3.95 mV (2.87, 4.57), ext by the same at balance.
+*   comparator common mode: 0.787 V (sel 3) and 0.836 V (sel 1) at tt; 0.748 / 0.780 V ss_cold;
+*           0.827 / 0.893 V ff.
+*   settling within 1 mV at a - b (0.4 mV at the comparator) after the edge: idle -> sel 3 74 ns,
+*           swap 118 ns, sel 3 -> sel 1 65 ns at tt; 104 / 158 / 225 ns at ss_cold; 64 / 110 / 153 ns
+*           at ff (115 .. 130 ns worst over the 4 tt samples). The logic's waits need 250 ns or more.
 .subckt tx_sense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

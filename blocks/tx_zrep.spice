@@ -44,6 +44,9 @@
 *   ss_cold  64.50, 54.19, 47.12 ohm; code50 24.38 (25); 200.9 uA
 *   ss       65.69, 55.33, 48.21 ohm; code50 26.83 (27); 200.2 uA
 *   ff       53.22, 44.56, 38.67 ohm; code50 5.31 (6); 203.3 uA
+*   tt, 8 mismatch samples: code50 15.96, 16.59, 14.86, 15.48, 14.82, 14.88, 15.94, 15.47 (decision
+*   turns at 15 .. 17); R_rep / 40 at z = 16: 49.40 .. 50.29 ohm. This is the replica against the
+*   precision resistor; the pads' own termination mismatch is not in it.
 *   tx_drv's own pad (drv bench, z = 16): 50.2 ohm at tt, 54.7 ohm at ss_cold, against 49.7 and 54.2 ohm
 *   here: the replica reads about 1 % (half a code) below the pad, which also carries its HBT collectors
 *   and ESD.
