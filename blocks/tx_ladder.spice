@@ -7,7 +7,7 @@
 *   t1            out    analog   vcc - 0.21 vcc          target of level 1 (msb 0, lsb 1): sets the MSB code
 *   t2            out    analog   vcc - 0.15 vcc          target of level 2 (msb 1, lsb 0): sets the LSB code
 *   t3            out    analog   vcc - 0.09 vcc          target of level 3 (msb 1, lsb 1)
-*                 (at vcc = 2.5 V: drops of 675, 525, 375, 225 mV; source resistance 0.65 .. 1.0 kohm)
+*                 (at vcc = 2.5 V: drops of 675, 525, 375, 225 mV; source resistance 1.0, 0.84, 0.64, 0.41 kohm)
 *
 * Topology: 100 equal rhigh units in series, top to bot (their body terminal on bot); from the top 9 units to t3, then 6, 6, 6
 *   units to t2, t1, t0, then 73 units to bot.

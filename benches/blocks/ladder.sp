@@ -4,7 +4,8 @@
 * Load: each tap in turn carries 1 Mohm to vss, the DC load of tx_sense's divider while that tap is read
 *   (its hv switch's resistance is under 1 % of it); the others carry none (rload = 1 Tohm).
 * Figures
-*   lad_dK_mv       drop of tap tK below vcc, unloaded (K = 0..3)
+*   lad_tK_v        tap tK, unloaded (K = 0..3)
+*   lad_dK_mv       drop of tap tK below vcc, unloaded
 *   lad_dK_load_mv  the same while tK is read (1 Mohm on it)
 *   lad_load_shift_tK_mv  loaded minus unloaded drop
 *   lad_rK3         drop K over drop 3, loaded (ideal 3, 7/3, 5/3)
@@ -35,6 +36,14 @@ let tmp0 = (v(vcc) - v(t0))*1000
 let tmp1 = (v(vcc) - v(t1))*1000
 let tmp2 = (v(vcc) - v(t2))*1000
 let tmp3 = (v(vcc) - v(t3))*1000
+let a0 = v(t0)
+let a1 = v(t1)
+let a2 = v(t2)
+let a3 = v(t3)
+echo "lad_t0_v = $&a0"
+echo "lad_t1_v = $&a1"
+echo "lad_t2_v = $&a2"
+echo "lad_t3_v = $&a3"
 let itmp = -i(vcc)*1e6
 setplot const
 let dop[0] = op.tmp0
