@@ -55,10 +55,11 @@ pending:
 clean:
 	rm -rf build
 
-# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense at one corner
+# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, and the read path
+# (tx_sense into tx_cmp), at one corner
 # (CORNER=tt by default; e.g. make blocks-cal CORNER=ss_cold).
 CORNER ?= tt
-CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense
+CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath
 .PHONY: blocks-cal
 blocks-cal:
 	@set -e; for b in $(CAL_BENCHES); do \
