@@ -3,7 +3,7 @@
 *
 * Ports
 *   pad_p         in     analog   vcc - 0.9 .. vcc    tx_drv's pad (node a of sel 2 .. 5)
-*   rep, ext      in     analog   vcc - 0.5 .. vcc    tx_zrep's replica and precision-resistor nodes (sel 1)
+*   rep, ext      in     analog   vcc - 0.55 .. vcc   tx_zrep's replica and precision-resistor nodes (sel 1)
 *   t0..t3        in     analog   vcc - 0.7 .. vcc    tx_ladder taps (node b of sel 2 + k)
 *   sel0..sel2    in     CMOS     0 / vdd             select code (sel0 the LSB): 0 idle, 1 rep / ext,
 *                                                     2 + k pad_p / t_k; 6, 7 idle

@@ -1,13 +1,13 @@
 * tx_zrep: replica termination leg (tx_drv's termination scaled 40 x in resistance) and a matched current into ext
 *
 * Ports
-*   rep           out    analog   vcc - 0.45 .. vcc - 0.35 V  replica node: vcc -- replica(z) -- rep, 200 uA
+*   rep           out    analog   vcc - 0.53 .. vcc - 0.31 V  replica node: vcc -- replica(z) -- rep, 200 uA
 *                                                     sunk from it (read by tx_sense, sel 1, node a)
 *   ext           out    analog   vcc - 0.4 V         the same current sunk from the bench precision resistor
 *                                                     (2.000 kohm, 0.1 %, from ext to vcc, outside the IP;
 *                                                     read by tx_sense, sel 1, node b)
 *   z0..z4        in     CMOS     0 / vdd             termination code, as at tx_drv (z0 the LSB)
-*   ib            in     current  50 uA into the block, port 0.9 .. 1.2 V: for now sourced by the bench at
+*   ib            in     current  50 uA into the block, port 1.04 .. 1.17 V: for now sourced by the bench at
 *                                                     its nominal value; the slice needs a tx_bias output
 *                                                     ib_zr of 50 uA for it
 *   vcc           supply          2.375 .. 2.625 V   replica top, level shifters
@@ -43,6 +43,7 @@
 *   tt       59.20, 49.69, 43.19 ohm; code50 15.39 (turns at 16); ext 403.5 mV below vcc, 201.7 uA
 *   ss_cold  64.50, 54.19, 47.12 ohm; code50 24.38 (25); 200.9 uA
 *   ss       65.69, 55.33, 48.21 ohm; code50 26.83 (27); 200.2 uA
+*   ib port: 1.10 V tt, 1.15 V ss_cold, 1.16 V ss, 1.04 V ff
 *   ff       53.22, 44.56, 38.67 ohm; code50 5.31 (6); 203.3 uA
 *   tt, 8 mismatch samples: code50 15.96, 16.59, 14.86, 15.48, 14.82, 14.88, 15.94, 15.47 (decision
 *   turns at 15 .. 17); R_rep / 40 at z = 16: 49.40 .. 50.29 ohm. This is the replica against the

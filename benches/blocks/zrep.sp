@@ -12,6 +12,7 @@
 *   zrep_code50       the code, interpolated, at which rep crosses ext (R_rep = 2 kohm, 50 ohm equivalent)
 *   zrep_dec_code     the first code at which rep is above ext (where zcal's decision turns to 1)
 *   zrep_i_ua         the current in the precision resistor
+*   zrep_ib_v         the ib port's voltage (code 0)
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -36,6 +37,8 @@ rle ext 0 1meg
 set noaskquit
 op
 let vtmp = v(vdd)
+let vib = v(ib)
+echo "zrep_ib_v = $&vib"
 setplot const
 let vh = op.vtmp
 let drep = vector(32)
