@@ -8,7 +8,8 @@
 *                                                    low: reset, high: decide
 *   out_p, out_n  out    CMOS     0 / vdd            decision of the last clk high phase, held by the
 *                                                    SR latch through the next reset; out_p = 1: in_p won
-*   vdd           supply          1.14 .. 1.26 V     about 45 uA static (preamplifier and its bias)
+*   vdd           supply          1.14 .. 1.26 V     61 uA average at tt (cmp bench), about 40 uA of it
+*                                                    static (preamplifier and its bias)
 *   vss           supply          0 V
 *
 * Topology
@@ -31,7 +32,8 @@
 * Why a preamplifier. A StrongARM alone, sized as below, showed offsets of -17 .. +11 mV over six
 *   mismatch samples (cmp bench, tt), dominated by its cross-coupled NMOS; making those longer slowed
 *   the regeneration until both latch nodes sat below the inverters' threshold for nanoseconds
-*   (failure notes). The preamplifier's gain of about 5 divides the latch's offset; what remains is
+*   (failure notes). The preamplifier's gain (designed for about 5, gm x R_L; not measured alone)
+*   divides the latch's offset; what remains is
 *   its own pair (16 um^2 a device: 1.0 mV sigma each from the kit's 3.9 mV um), its loads (rhigh,
 *   22 um^2: about 1 % each, 0.3 mV at the input) and a fifth of the latch's. It also keeps the
 *   latch's kickback off the 240 kohm inputs. The offset matters because the sense path divides a - b
