@@ -72,3 +72,15 @@ logic: venv
 
 logic-synthetic: venv
 	$(PY) -m tl.plant_synthetic tests/cases
+
+# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, and the read path
+# (tx_sense into tx_cmp), at one corner
+# (CORNER=tt by default; e.g. make blocks-cal CORNER=ss_cold).
+CORNER ?= tt
+CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath
+.PHONY: blocks-cal
+blocks-cal:
+	@set -e; for b in $(CAL_BENCHES); do \
+	  echo "== $$b at $(CORNER)"; \
+	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
+	done
