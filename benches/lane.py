@@ -15,6 +15,13 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     decided and compared with the level that the words' Gray map sent.
  4. Prints the figures as ``name = number`` and writes the eye plot.
 
+With trained codes (the default of stage full), before step 2 the bench finds its own codes:
+tl.characterise simulates the blocks at this corner and writes the plant parameter file, and
+the logic (tl_top in Icarus, tl.train) trains on it from reset; the lane then runs with the
+codes that the logic drives in data. After step 3 the link model (tl.model), with parameters
+made at this corner and these codes, predicts the sub-eyes on the same symbols, and the bench
+prints model_error_pct, the worst of the three |model - transistors| / transistors.
+
 Stage ``full`` is the transistor lane (every block of the data path in transistors). Stage
 ``ideal`` swaps the whole slice for the behavioural stand-in of benches/behavioural (an ideal
 current-mode PAM4 source behind its terminations): it closes the channel, receiver and
@@ -32,6 +39,7 @@ Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ES
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -568,9 +576,65 @@ def commit_id() -> str:
         return "unknown"
 
 
+# ---------------------------------------------------------------- codes from the logic, and the model
+
+def model_error_pct(model_v, lane_v) -> float | None:
+    """Worst of the three sub-eyes of |model - transistors| / transistors x 100 (%).
+
+    A sub-eye that the transistor lane leaves closed (height at or below zero) has no ratio to
+    speak of: the figure is then None, and the bench prints no value (the row is unmeasured)."""
+    model_v, lane_v = np.asarray(model_v, dtype=float), np.asarray(lane_v, dtype=float)
+    if model_v.shape != (3,) or lane_v.shape != (3,) or not np.all(np.isfinite(model_v)) \
+            or not np.all(np.isfinite(lane_v)):
+        raise ValueError("model_error_pct: three finite sub-eye heights from each are needed")
+    if np.any(lane_v <= 0):
+        return None
+    return float(np.max(np.abs(model_v - lane_v) / lane_v) * 100)
+
+
+TRAIN_MAX_CYCLES = 8000              # the logic's budget on the plant, clk160 cycles (50 us)
+
+
+def trained_codes(run_dir: Path, header: Path, netlist: Path, c: Corner):
+    """The codes that the logic finds on the model at this corner.
+
+    tl.characterise simulates the blocks at the corner (this run's header and cells) and writes
+    the plant parameter file; tl.train runs the logic (tl_top in Icarus) from reset on that
+    plant. Returns (codes, the training result, CPU seconds of the characterisation). The tap
+    code is the one the logic drives in data: its register's reset value."""
+    from tl import characterise, train
+    char_dir = run_dir / "char_plant"
+    char_dir.mkdir(exist_ok=True)
+    plant, _, cpu_s = characterise.characterise(char_dir, header, netlist, c)
+    plant_path = char_dir / "plant.json"
+    plant_path.write_text(json.dumps(plant, indent=1) + "\n")
+    res = train.train(plant_path, run_dir / "train", max_cycles=TRAIN_MAX_CYCLES)
+    if not res.reached_data:
+        raise SystemExit(f"lane: the logic did not reach data on the plant at {c.name} "
+                         f"(flags {res.flags}, state {res.state}): no trained codes to run")
+    return Codes(z=res.z, mc=res.mc, lc=res.lc, tc=res.tc), res, cpu_s
+
+
+def model_subeyes(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: Codes, sent):
+    """The link model's sub-eyes on the symbols that this lane sends, with its parameters made
+    at this corner and these codes (tl.characterise.characterise_model). Returns (sub-eyes,
+    CPU seconds)."""
+    from tl import characterise, model
+    char_dir = run_dir / "char_model"
+    char_dir.mkdir(exist_ok=True)
+    ccodes = characterise.Codes(mc=codes.mc, lc=codes.lc, z=codes.z, tc=codes.tc)
+    params, cpu_s = characterise.characterise_model(char_dir, header, netlist, c, ccodes, bench="lane")
+    params_path = char_dir / "model_params.json"
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    return model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS), cpu_s
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--stage", choices=("full", "mux", "drv", "ideal"), default="full")
+    ap.add_argument("--codes", choices=("trained", "design"), default=None,
+                    help="codes on the slice's pins: those the logic finds on the model at the "
+                         "corner (default for stage full), or the design codes (default otherwise)")
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     ap.add_argument("--plot", type=Path, help="eye plot to write (default docs/eye_<corner>.png at tt)")
     args = ap.parse_args(argv)
@@ -596,14 +660,23 @@ def main(argv=None) -> int:
     t_stop_s = (2 * UI_S + STREAM_LEAD_UI * UI_S
                 + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + COMPARE_SYMBOLS + STOP_MARGIN_UI) * UI_S)
     wall = time.time()
+    use_trained = (args.codes or ("trained" if args.stage == "full" else "design")) == "trained"
+    if use_trained and args.stage == "ideal":
+        raise SystemExit("lane: the stand-in of stage ideal has no code pins")
+    codes, cpu_char_s, training = DESIGN_CODES, 0.0, None
+    if use_trained:
+        codes, training, cpu_char_s = trained_codes(run_dir, header, netlist, c)
     seed, cpu_seed_s = ({}, 0.0)
     if args.stage == "full":
-        seed, cpu_seed_s = seed_nodes(run_dir, header, netlist, planes, sent, c)
+        seed, cpu_seed_s = seed_nodes(run_dir, header, netlist, planes, sent, c, codes)
     deck, t_first_s = write_deck(run_dir, args.stage, header, netlist, planes, sent, c, t_stop_s,
-                                 nodeset=seed)
+                                 nodeset=seed, codes=codes)
     cpu_s = run_ngspice(deck) + cpu_seed_s
     rec = read_wrdata(run_dir / "lane.dat")
     res, g, t0 = measure(rec, sent, t_first_s)
+    model_se, cpu_model_s = (None, 0.0)
+    if use_trained:
+        model_se, cpu_model_s = model_subeyes(run_dir, header, netlist, c, codes, sent)
 
     # energy over the compared symbols, in transmitter time (latency of the channel aside)
     t_a = t_first_s + SKIP_SYMBOLS * UI_S
@@ -617,6 +690,24 @@ def main(argv=None) -> int:
     print(f"subeye_width_ui = {res.subeye_width_min_ui:.4f}")
     print(f"energy_pj_per_bit = {p_w / BIT_RATE * 1e12:.3f}")
     print(f"cpu_s_per_bit = {cpu_s / bits:.4f}")
+    print(f"code_z = {codes.z}")
+    print(f"code_mc = {codes.mc}")
+    print(f"code_lc = {codes.lc}")
+    print(f"code_tc = {codes.tc}")
+    if model_se is not None:
+        lane_v = np.array(res.subeye_heights_v)
+        model_v = np.array([model_se.subeye0_v, model_se.subeye1_v, model_se.subeye2_v])
+        err_pct = model_error_pct(model_v, lane_v)
+        if err_pct is None:
+            sys.stderr.write(f"lane {c.name}: a transistor sub-eye is closed, so model_error_pct "
+                             f"has no value and is not printed\n")
+        else:
+            print(f"model_error_pct = {err_pct:.2f}")
+        print(f"cpu_s_model = {cpu_char_s + cpu_model_s:.1f}")
+        sys.stderr.write(f"lane {c.name}: codes z {codes.z} mc {codes.mc} lc {codes.lc} tc {codes.tc} "
+                         f"from the logic on the model ({training.cycles} cycles, {training.train_us:.2f} us); "
+                         f"model sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in model_v)
+                         + f"; characterisation and model {cpu_char_s + cpu_model_s:.0f} s CPU\n")
     sys.stderr.write(f"lane {args.stage} {c.name}: latency {res.latency_ui} UI, phase {res.phase}/"
                      f"{POINTS_PER_UI}, sub-eyes (mV) "
                      + ", ".join(f"{h * 1e3:.1f}" for h in res.subeye_heights_v)
