@@ -1,95 +1,192 @@
 // tl_cmpctl: comparator timing of the calibration loops. It waits for the sense inputs to
-// settle, gives tx_cmp one clock pulse, samples its decision and hands the loop d = out_p ^ swap
-// ("a is above b", trimlevel: architecture, Calibration and trim).
+// settle after whatever changed, gives tx_cmp one clock pulse, samples its decision and hands
+// the loop d = out_p ^ swap ("a is above b", trimlevel: architecture, Calibration and trim).
 //
 // Ports
-//   clk            in   160 MHz logic clock, rising edge
-//   rst_n          in   reset, active low, asynchronous assertion, release synchronised to clk
-//   req            in   a comparison is wanted; held high by the loop until done, and lowered
-//                       or kept high (for the next comparison) on the cycle after done
-//   long_wait      in   with req: sel, swap or the static level changed since the last
-//                       comparison, so the wait is max(wait_code, wait_sel) instead of wait_code
-//   wait_code[7:0] in   cycles (6.25 ns) from a change of a code to the comparator clock (0 is
-//                       taken as 1)
-//   wait_sel[7:0]  in   cycles from a change of select, swap or level to the comparator clock
-//   swap           in   the swap bit the comparison is made with
-//   cmp_out        in   tx_cmp out_p, decided within HIGH_CYCLES x 6.25 ns of cmp_clk rising
-//   cmp_clk        out  comparator clock, registered; low when idle, high for HIGH_CYCLES
-//                       cycles per comparison (clk160 divided, only while a loop compares)
-//   done           out  one-cycle pulse: d holds the new decision
-//   d              out  decision of the last comparison, out_p ^ swap
+//   clk             in   160 MHz logic clock, rising edge
+//   rst_n           in   reset, active low, asynchronous assertion, release synchronised to clk
+//   req             in   a comparison is wanted; held high by the loop until done, and lowered
+//                        or kept high (for the next comparison) on the cycle after done
+//   z[4:0]          in   termination code driven to the analog side
+//   mc[5:0]         in   MSB DAC code driven
+//   lc[5:0]         in   LSB DAC code driven
+//   sel[2:0]        in   tx_sense select driven
+//   swap            in   tx_sense swap driven; also the swap the decision is made with
+//   level[1:0]      in   static level the data path is asked for (the plane streams follow
+//                        LEVEL_LATENCY cycles later at most)
+//   wait_code[7:0]  in   cycles (6.25 ns) a comparison waits after a step of mc or lc by 16
+//                        codes or more
+//   wait_z[7:0]     in   cycles it waits after a step of z by 16 codes or more
+//   wait_halve[7:0] in   cycles taken off wait_code and wait_z for each halving of the step
+//                        below 16 codes (8 to 15 codes: one, 4 to 7: two, 2 to 3: three,
+//                        1: four), never below 0
+//   wait_sel[7:0]   in   cycles it waits after a change of sel
+//   wait_swap[7:0]  in   cycles it waits after a change of swap
+//   wait_level[7:0] in   cycles it waits after the plane streams change static level
+//   cmp_out         in   tx_cmp out_p, decided within HIGH_CYCLES x 6.25 ns of cmp_clk rising
+//   cmp_clk         out  comparator clock, registered; low when idle, high for HIGH_CYCLES
+//                        cycles per comparison (clk160 divided, only while a loop compares)
+//   done            out  one-cycle pulse: d holds the new decision
+//   d               out  decision of the last comparison, out_p ^ swap
 //
-// Timing: the loop changes a code on the edge where it raises req (or keeps it high after
-// done); the first edge that sees req loads the wait counter, so cmp_clk rises at least
-// wait + 1 cycles after the change. cmp_out is sampled on the edge that lowers cmp_clk,
-// HIGH_CYCLES cycles after it rose, while the comparator still holds its decision.
+// Waits: each of the five causes (code, z, sel, swap, level) has an age, the cycles since its
+// input last changed (seen on an edge by comparing with the value of the edge before,
+// saturating at 511). cmp_clk rises on the first edge with req high where no input changed and
+// every age has reached its wait (the level's wait plus LEVEL_LATENCY), so the comparison
+// waits for the slowest of the causes that changed, and a cause that did not change costs no
+// time. A code step settles through the sense path as a first-order step does, in a time that
+// grows with the log of the step: the wait of a code (mc, lc taken together, or z) is its
+// full wait less wait_halve per halving of the step (the larger of the mc step and half the
+// lc step, the LSB pair carrying half the MSB pair's current), and a second step before the
+// first has settled keeps the first's remaining wait if longer. A change on an edge is seen on
+// the next edge, so cmp_clk rises wait + 2 cycles after
+// the change of a code, sel or swap (wait 0 still gives 2), and wait + LEVEL_LATENCY + 2 cycles
+// after the loop asks for a new level, which is at least wait + 2 after the plane streams
+// change. From reset the ages start at 0 and the code and z waits at 0 (the sequencer's bias
+// step comes before any comparison).
+// cmp_out is sampled on the edge that lowers cmp_clk, HIGH_CYCLES cycles after it rose, while
+// the comparator still holds its decision.
 
 `timescale 1ns / 1ps
 `default_nettype none
 
 module tl_cmpctl #(
-    parameter integer HIGH_CYCLES = 2   // cycles cmp_clk stays high; legal 2..15
+    parameter integer HIGH_CYCLES   = 2,    // cycles cmp_clk stays high; legal 2..15
+    parameter integer LEVEL_LATENCY = 2     // cycles from a change of level to the plane
+                                            // streams' change, at most; legal 0..255
 ) (
     input  wire       clk,
     input  wire       rst_n,
     input  wire       req,
-    input  wire       long_wait,
-    input  wire [7:0] wait_code,
-    input  wire [7:0] wait_sel,
+    input  wire [4:0] z,
+    input  wire [5:0] mc,
+    input  wire [5:0] lc,
+    input  wire [2:0] sel,
     input  wire       swap,
+    input  wire [1:0] level,
+    input  wire [7:0] wait_code,
+    input  wire [7:0] wait_z,
+    input  wire [7:0] wait_halve,
+    input  wire [7:0] wait_sel,
+    input  wire [7:0] wait_swap,
+    input  wire [7:0] wait_level,
     input  wire       cmp_out,
     output reg        cmp_clk,
     output reg        done,
     output reg        d
 );
 
-    localparam [1:0] S_IDLE = 2'd0;
-    localparam [1:0] S_WAIT = 2'd1;
-    localparam [1:0] S_HIGH = 2'd2;
+    localparam [8:0] AGE_MAX = 9'd511;
 
-    reg [1:0] state;
-    reg [7:0] cnt;
+    reg [4:0] z_q;
+    reg [5:0] mc_q;
+    reg [5:0] lc_q;
+    reg [2:0] sel_q;
+    reg       swap_q;
+    reg [1:0] level_q;
+    reg [8:0] age_code, age_z, age_sel, age_swap, age_level;
+    reg [8:0] need_code, need_z;        // waits of the last code and z steps (cycles)
+    reg       high;                     // cmp_clk is high: a comparison under way
+    reg [3:0] cnt;
 
-    wire [7:0] wait_long = (wait_sel > wait_code) ? wait_sel : wait_code;
+    wire chg_code  = (mc != mc_q) || (lc != lc_q);
+    wire chg_z     = (z != z_q);
+    wire chg_sel   = (sel != sel_q);
+    wire chg_swap  = (swap != swap_q);
+    wire chg_level = (level != level_q);
+
+    wire [8:0] need_level = {1'b0, wait_level} + LEVEL_LATENCY[8:0];
+
+    // halvings of a step below 16 codes: 0 for 16 or more, 4 for one code
+    function automatic [2:0] halvings(input [5:0] step);
+        halvings = (step >= 6'd16) ? 3'd0 : (step >= 6'd8) ? 3'd1 : (step >= 6'd4) ? 3'd2 :
+                   (step >= 6'd2) ? 3'd3 : 3'd4;
+    endfunction
+
+    function automatic [5:0] distance(input [5:0] a, input [5:0] b);
+        distance = (a > b) ? a - b : b - a;
+    endfunction
+
+    // full wait less wait_halve per halving, not below 0; or the earlier step's remaining wait
+    function automatic [8:0] step_need(input [7:0] full, input [5:0] step, input [8:0] need,
+                                       input [8:0] age);
+        reg [10:0] cut;
+        reg [8:0]  fresh;
+        reg [8:0]  left;
+        begin
+            cut   = {3'd0, wait_halve} * halvings(step);
+            fresh = ({3'd0, full} > cut) ? full - cut[7:0] : 9'd0;
+            left  = (need > age) ? need - age : 9'd0;
+            step_need = (left > fresh) ? left : fresh;
+        end
+    endfunction
+
+    wire [5:0] step_mc  = distance(mc, mc_q);
+    wire [5:0] step_lc  = distance(lc, lc_q);
+    // the LSB pair carries half the MSB pair's current: an lc step moves pad_p half as far as
+    // the same mc step, so it counts as half as many codes
+    wire [5:0] step_dac = (step_mc > {1'b0, step_lc[5:1]}) ? step_mc : {1'b0, step_lc[5:1]};
+    wire [5:0] step_z   = distance({1'b0, z}, {1'b0, z_q});
+
+    wire settled = !chg_code && !chg_z && !chg_sel && !chg_swap && !chg_level &&
+                   (age_code >= need_code) && (age_z >= need_z) &&
+                   (age_sel >= {1'b0, wait_sel}) && (age_swap >= {1'b0, wait_swap}) &&
+                   (age_level >= need_level);
+
+    function automatic [8:0] aged(input changed, input [8:0] age);
+        aged = changed ? 9'd0 : ((age == AGE_MAX) ? AGE_MAX : age + 9'd1);
+    endfunction
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state   <= S_IDLE;
-            cnt     <= 8'd0;
-            cmp_clk <= 1'b0;
-            done    <= 1'b0;
-            d       <= 1'b0;
+            z_q       <= 5'd0;
+            mc_q      <= 6'd0;
+            lc_q      <= 6'd0;
+            sel_q     <= 3'd0;
+            swap_q    <= 1'b0;
+            level_q   <= 2'd0;
+            age_code  <= 9'd0;
+            age_z     <= 9'd0;
+            age_sel   <= 9'd0;
+            age_swap  <= 9'd0;
+            age_level <= 9'd0;
+            need_code <= 9'd0;
+            need_z    <= 9'd0;
+            high      <= 1'b0;
+            cnt       <= 4'd0;
+            cmp_clk   <= 1'b0;
+            done      <= 1'b0;
+            d         <= 1'b0;
         end else begin
-            done <= 1'b0;
-            case (state)
-                S_IDLE: begin
-                    // the cycle after done the loop updates its code: not yet a new request
-                    if (req && !done) begin
-                        cnt   <= long_wait ? wait_long : wait_code;
-                        state <= S_WAIT;
-                    end
+            z_q       <= z;
+            mc_q      <= mc;
+            lc_q      <= lc;
+            sel_q     <= sel;
+            swap_q    <= swap;
+            level_q   <= level;
+            age_code  <= aged(chg_code, age_code);
+            age_z     <= aged(chg_z, age_z);
+            age_sel   <= aged(chg_sel, age_sel);
+            age_swap  <= aged(chg_swap, age_swap);
+            age_level <= aged(chg_level, age_level);
+            if (chg_code) need_code <= step_need(wait_code, step_dac, need_code, age_code);
+            if (chg_z)    need_z    <= step_need(wait_z, step_z, need_z, age_z);
+            done      <= 1'b0;
+            if (!high) begin
+                // the cycle after done the loop updates its code: not yet a new request
+                if (req && !done && settled) begin
+                    cmp_clk <= 1'b1;
+                    high    <= 1'b1;
+                    cnt     <= HIGH_CYCLES[3:0];
                 end
-                S_WAIT: begin
-                    if (cnt <= 8'd1) begin
-                        cmp_clk <= 1'b1;
-                        cnt     <= HIGH_CYCLES[7:0];
-                        state   <= S_HIGH;
-                    end else begin
-                        cnt <= cnt - 8'd1;
-                    end
-                end
-                S_HIGH: begin
-                    if (cnt <= 8'd1) begin
-                        d       <= cmp_out ^ swap;
-                        cmp_clk <= 1'b0;
-                        done    <= 1'b1;
-                        state   <= S_IDLE;
-                    end else begin
-                        cnt <= cnt - 8'd1;
-                    end
-                end
-                default: state <= S_IDLE;
-            endcase
+            end else if (cnt <= 4'd1) begin
+                d       <= cmp_out ^ swap;
+                cmp_clk <= 1'b0;
+                high    <= 1'b0;
+                done    <= 1'b1;
+            end else begin
+                cnt <= cnt - 4'd1;
+            end
         end
     end
 

@@ -17,7 +17,6 @@
 //   sel[2:0]    out  sense select: 2 + L while busy (pad_p against ladder tap t_L), else 0
 //   swap        out  comparator input swap of the search under way, 0 when idle
 //   req         out  comparison request to tl_cmpctl
-//   long_wait   out  with req: select, swap or level changed since the last comparison
 //   cmp_done    in   tl_cmpctl: decision ready (one-cycle pulse)
 //   cmp_d       in   tl_cmpctl: d = out_p ^ swap, 1 when pad_p is above its tap
 //
@@ -46,7 +45,6 @@ module tl_ltrim (
     output wire [2:0] sel,
     output reg        swap,
     output reg        req,
-    output reg        long_wait,
     input  wire       cmp_done,
     input  wire       cmp_d
 );
@@ -90,7 +88,6 @@ module tl_ltrim (
             lc_r      <= MID;
             swap      <= 1'b0;
             req       <= 1'b0;
-            long_wait <= 1'b0;
         end else begin
             done <= 1'b0;
             if (abort) begin
@@ -101,7 +98,6 @@ module tl_ltrim (
                 busy      <= 1'b0;
                 swap      <= 1'b0;
                 req       <= 1'b0;
-                long_wait <= 1'b0;
             end else if (!busy) begin
                 if (start) begin
                     busy      <= 1'b1;
@@ -113,19 +109,16 @@ module tl_ltrim (
                     lc_r      <= MID;
                     swap      <= 1'b0;
                     req       <= 1'b1;
-                    long_wait <= 1'b1;
                 end
             end else if (cmp_done) begin
                 if (!mask[0]) begin                     // next bit of this search
                     code      <= decided | (mask >> 1);
                     mask      <= mask >> 1;
-                    long_wait <= 1'b0;
                 end else if (!swap) begin               // swap 0 done: again, swapped
                     c0        <= decided;
                     code      <= MID;
                     mask      <= MID;
                     swap      <= 1'b1;
-                    long_wait <= 1'b1;
                 end else begin                          // pair done: the mean
                     if (on_lc) lc_r <= mean;
                     else       mc_r <= mean;
@@ -136,14 +129,12 @@ module tl_ltrim (
                         done      <= 1'b1;
                         swap      <= 1'b0;
                         req       <= 1'b0;
-                        long_wait <= 1'b0;
                         srch      <= SRCH_MC1;
                     end else begin                      // next search, at its level
                         srch      <= srch + 2'd1;
                         code      <= MID;
                         mask      <= MID;
                         swap      <= 1'b0;
-                        long_wait <= 1'b1;
                     end
                 end
             end

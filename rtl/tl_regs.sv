@@ -22,7 +22,10 @@
 //   ovr_z, ovr_mc, ovr_lc                out  OVR fields: drive the OVR_* value instead of the
 //                         loop's code (also while that loop runs: disable it first)
 //   ovr_z_val[4:0], ovr_mc_val[5:0], ovr_lc_val[5:0]   out  override values
-//   wait_code[7:0], wait_sel[7:0], wait_bias[15:0], wait_wake[15:0]   out  waits (cycles)
+//   wait_code[7:0], wait_z[7:0], wait_sel[7:0], wait_swap[7:0], wait_level[7:0], wait_halve[7:0]
+//                    out  comparison waits (cycles) after a change of mc or lc, of z, of sel,
+//                         of swap, of the static level (tl_cmpctl)
+//   wait_bias[15:0], wait_wake[15:0]   out  bias settle and warm wake waits (cycles)
 //   to_bias, to_zcal, to_ltrim, to_tap, to_wake [15:0]                out  time-outs (cycles)
 //
 // Register map (16-bit registers; a cycle is 6.25 ns at 160 MHz)
@@ -43,16 +46,18 @@
 //   | 0x08 | OVR_Z     | rw     | 4:0                                         | 0x0010 |
 //   | 0x09 | OVR_MC    | rw     | 5:0                                         | 0x0020 |
 //   | 0x0A | OVR_LC    | rw     | 5:0                                         | 0x0020 |
-//   | 0x0B | WAIT_CMP  | rw     | 7:0 wait_code, 15:8 wait_sel                | 0x1014 |
-//   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0140 |
-//   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x0018 |
+//   | 0x0B | WAIT_CODE | rw     | 7:0 wait_code, 15:8 wait_z                  | 0x4747 |
+//   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0040 |
+//   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x001C |
 //   | 0x0E | TO_BIAS   | rw     | 15:0                                        | 0x0400 |
-//   | 0x0F | TO_ZCAL   | rw     | 15:0                                        | 0x0400 |
-//   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x1000 |
+//   | 0x0F | TO_ZCAL   | rw     | 15:0                                        | 0x0800 |
+//   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x2000 |
 //   | 0x11 | TO_TAP    | rw     | 15:0                                        | 0x0010 |
 //   | 0x12 | TO_WAKE   | rw     | 15:0                                        | 0x0100 |
 //   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count           | -      |
 //   | 0x14 | CHK_HI    | ro     | 31:16 of the checker's error count          | -      |
+//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4646 |
+//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x0947 |
 //
 // Reset values and their reasons
 //   run 1: train from reset without a bus access. TC 10: the tap code of the first transistor
@@ -98,7 +103,11 @@ module tl_regs (
     output reg  [5:0]  ovr_mc_val,
     output reg  [5:0]  ovr_lc_val,
     output reg  [7:0]  wait_code,
+    output reg  [7:0]  wait_z,
     output reg  [7:0]  wait_sel,
+    output reg  [7:0]  wait_swap,
+    output reg  [7:0]  wait_level,
+    output reg  [7:0]  wait_halve,
     output reg  [15:0] wait_bias,
     output reg  [15:0] wait_wake,
     output reg  [15:0] to_bias,
@@ -107,6 +116,14 @@ module tl_regs (
     output reg  [15:0] to_tap,
     output reg  [15:0] to_wake
 );
+
+    // reset values of the comparison waits (cycles; reasons in the header)
+    localparam [7:0] WCODE_CODE = 8'd71;
+    localparam [7:0] WCODE_Z = 8'd71;
+    localparam [7:0] WSENSE_SEL = 8'd70;
+    localparam [7:0] WSENSE_SWAP = 8'd70;
+    localparam [7:0] WLEVEL_LEVEL = 8'd71;
+    localparam [7:0] WLEVEL_HALVE = 8'd9;
 
     localparam [4:0] A_CTRL      = 5'h00;
     localparam [4:0] A_STATUS    = 5'h01;
@@ -119,7 +136,7 @@ module tl_regs (
     localparam [4:0] A_OVR_Z     = 5'h08;
     localparam [4:0] A_OVR_MC    = 5'h09;
     localparam [4:0] A_OVR_LC    = 5'h0A;
-    localparam [4:0] A_WAIT_CMP  = 5'h0B;
+    localparam [4:0] A_WAIT_CODE = 5'h0B;
     localparam [4:0] A_WAIT_BIAS = 5'h0C;
     localparam [4:0] A_WAIT_WAKE = 5'h0D;
     localparam [4:0] A_TO_BIAS   = 5'h0E;
@@ -129,6 +146,8 @@ module tl_regs (
     localparam [4:0] A_TO_WAKE   = 5'h12;
     localparam [4:0] A_CHK_LO    = 5'h13;
     localparam [4:0] A_CHK_HI    = 5'h14;
+    localparam [4:0] A_WAIT_SENSE= 5'h15;
+    localparam [4:0] A_WAIT_LEVEL= 5'h16;
 
     reg [3:0] ctrl;                     // run, sleep, zcal_en, ltrim_en
     reg [2:0] ovr;
@@ -156,13 +175,17 @@ module tl_regs (
             ovr_z_val  <= 5'd16;
             ovr_mc_val <= 6'd32;
             ovr_lc_val <= 6'd32;
-            wait_code  <= 8'd20;
-            wait_sel   <= 8'd16;
-            wait_bias  <= 16'd320;
-            wait_wake  <= 16'd24;
+            wait_code  <= WCODE_CODE;
+            wait_z     <= WCODE_Z;
+            wait_sel   <= WSENSE_SEL;
+            wait_swap  <= WSENSE_SWAP;
+            wait_level <= WLEVEL_LEVEL;
+            wait_halve <= WLEVEL_HALVE;
+            wait_bias  <= 16'd64;
+            wait_wake  <= 16'd28;
             to_bias    <= 16'd1024;
-            to_zcal    <= 16'd1024;
-            to_ltrim   <= 16'd4096;
+            to_zcal    <= 16'd2048;
+            to_ltrim   <= 16'd8192;
             to_tap     <= 16'd16;
             to_wake    <= 16'd256;
             bus_rdata  <= 16'd0;
@@ -179,9 +202,17 @@ module tl_regs (
                     A_OVR_Z:     ovr_z_val  <= bus_wdata[4:0];
                     A_OVR_MC:    ovr_mc_val <= bus_wdata[5:0];
                     A_OVR_LC:    ovr_lc_val <= bus_wdata[5:0];
-                    A_WAIT_CMP:  begin
+                    A_WAIT_CODE: begin
                                      wait_code <= bus_wdata[7:0];
-                                     wait_sel  <= bus_wdata[15:8];
+                                     wait_z    <= bus_wdata[15:8];
+                                 end
+                    A_WAIT_SENSE: begin
+                                     wait_sel  <= bus_wdata[7:0];
+                                     wait_swap <= bus_wdata[15:8];
+                                 end
+                    A_WAIT_LEVEL: begin
+                                     wait_level <= bus_wdata[7:0];
+                                     wait_halve <= bus_wdata[15:8];
                                  end
                     A_WAIT_BIAS: wait_bias  <= bus_wdata;
                     A_WAIT_WAKE: wait_wake  <= bus_wdata;
@@ -206,7 +237,9 @@ module tl_regs (
                     A_OVR_Z:     bus_rdata <= {11'd0, ovr_z_val};
                     A_OVR_MC:    bus_rdata <= {10'd0, ovr_mc_val};
                     A_OVR_LC:    bus_rdata <= {10'd0, ovr_lc_val};
-                    A_WAIT_CMP:  bus_rdata <= {wait_sel, wait_code};
+                    A_WAIT_CODE: bus_rdata <= {wait_z, wait_code};
+                    A_WAIT_SENSE: bus_rdata <= {wait_swap, wait_sel};
+                    A_WAIT_LEVEL: bus_rdata <= {wait_halve, wait_level};
                     A_WAIT_BIAS: bus_rdata <= wait_bias;
                     A_WAIT_WAKE: bus_rdata <= wait_wake;
                     A_TO_BIAS:   bus_rdata <= to_bias;

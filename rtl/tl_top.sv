@@ -89,7 +89,7 @@ module tl_top (
     wire        ovr_z, ovr_mc, ovr_lc;
     wire [4:0]  ovr_z_val;
     wire [5:0]  ovr_mc_val, ovr_lc_val;
-    wire [7:0]  wait_code, wait_sel;
+    wire [7:0]  wait_code, wait_z, wait_sel, wait_swap, wait_level, wait_halve;
     wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
     wire [3:0]  state;
     wire        trained;
@@ -108,18 +108,20 @@ module tl_top (
         .restart(restart), .chk_clr(chk_clr), .tap_code(tap_code),
         .ovr_z(ovr_z), .ovr_mc(ovr_mc), .ovr_lc(ovr_lc),
         .ovr_z_val(ovr_z_val), .ovr_mc_val(ovr_mc_val), .ovr_lc_val(ovr_lc_val),
-        .wait_code(wait_code), .wait_sel(wait_sel), .wait_bias(wait_bias), .wait_wake(wait_wake),
+        .wait_code(wait_code), .wait_z(wait_z), .wait_sel(wait_sel), .wait_swap(wait_swap),
+        .wait_level(wait_level), .wait_halve(wait_halve), .wait_bias(wait_bias),
+        .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
         .to_wake(to_wake)
     );
 
     // ------------------------------------------------------------ sequencer and loops
     wire       zcal_start, ltrim_start, loop_abort, tap_load, tap_clear, data_en;
-    wire       zcal_done, zcal_reach, zcal_swap, zcal_req, zcal_long;
+    wire       zcal_done, zcal_reach, zcal_swap, zcal_req;
     wire [4:0] zcal_z;
     wire [2:0] zcal_sel;
     wire       ltrim_busy, ltrim_done, ltrim_reach_mc, ltrim_reach_lc;
-    wire       ltrim_swap, ltrim_req, ltrim_long;
+    wire       ltrim_swap, ltrim_req;
     wire [5:0] ltrim_mc, ltrim_lc;
     wire [1:0] ltrim_level;
     wire [2:0] ltrim_sel;
@@ -143,7 +145,7 @@ module tl_top (
         .clk(clk160), .rst_n(rst160_n), .start(zcal_start), .abort(loop_abort),
         .busy(), .done(zcal_done), .reach(zcal_reach),
         .z(zcal_z), .sel(zcal_sel), .swap(zcal_swap),
-        .req(zcal_req), .long_wait(zcal_long), .cmp_done(cmp_done), .cmp_d(cmp_d)
+        .req(zcal_req), .cmp_done(cmp_done), .cmp_d(cmp_d)
     );
 
     tl_ltrim u_ltrim (
@@ -151,17 +153,22 @@ module tl_top (
         .busy(ltrim_busy), .done(ltrim_done), .reach_mc(ltrim_reach_mc),
         .reach_lc(ltrim_reach_lc), .mc(ltrim_mc), .lc(ltrim_lc), .level(ltrim_level),
         .sel(ltrim_sel), .swap(ltrim_swap),
-        .req(ltrim_req), .long_wait(ltrim_long), .cmp_done(cmp_done), .cmp_d(cmp_d)
+        .req(ltrim_req), .cmp_done(cmp_done), .cmp_d(cmp_d)
     );
 
     // one loop runs at a time (tl_seq): the idle one drives sel, swap, req at 0
     assign sel  = zcal_sel | ltrim_sel;
     assign swap = zcal_swap | ltrim_swap;
 
-    tl_cmpctl #(.HIGH_CYCLES(2)) u_cmp (
-        .clk(clk160), .rst_n(rst160_n),
-        .req(zcal_req | ltrim_req), .long_wait(zcal_long | ltrim_long),
-        .wait_code(wait_code), .wait_sel(wait_sel), .swap(swap), .cmp_out(cmp_out),
+    // the static level the data path is asked for: the trim's level while it runs, else 0
+    // (the word register, then tl_gray, bring it to the plane streams within 2 cycles)
+    wire [1:0] level_req = ltrim_busy ? ltrim_level : 2'd0;
+
+    tl_cmpctl #(.HIGH_CYCLES(2), .LEVEL_LATENCY(2)) u_cmp (
+        .clk(clk160), .rst_n(rst160_n), .req(zcal_req | ltrim_req),
+        .z(z), .mc(mc), .lc(lc), .sel(sel), .swap(swap), .level(level_req),
+        .wait_code(wait_code), .wait_z(wait_z), .wait_sel(wait_sel), .wait_swap(wait_swap),
+        .wait_level(wait_level), .wait_halve(wait_halve), .cmp_out(cmp_out),
         .cmp_clk(cmp_clk), .done(cmp_done), .d(cmp_d)
     );
 

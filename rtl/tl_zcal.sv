@@ -15,7 +15,6 @@
 //   sel[2:0]    out  sense select: 1 (replica against the precision resistor) while busy, else 0
 //   swap        out  comparator input swap of the search under way, 0 when idle
 //   req         out  comparison request to tl_cmpctl
-//   long_wait   out  with req: select or swap changed since the last comparison
 //   cmp_done    in   tl_cmpctl: decision ready (one-cycle pulse)
 //   cmp_d       in   tl_cmpctl: d = out_p ^ swap, 1 when rep is above ext
 //
@@ -41,7 +40,6 @@ module tl_zcal (
     output wire [2:0] sel,
     output reg        swap,
     output reg        req,
-    output reg        long_wait,
     input  wire       cmp_done,
     input  wire       cmp_d
 );
@@ -65,7 +63,6 @@ module tl_zcal (
             z         <= MID;
             swap      <= 1'b0;
             req       <= 1'b0;
-            long_wait <= 1'b0;
             mask      <= MID;
             c0        <= 5'd0;
         end else begin
@@ -74,7 +71,6 @@ module tl_zcal (
                 busy      <= 1'b0;
                 swap      <= 1'b0;
                 req       <= 1'b0;
-                long_wait <= 1'b0;
             end else if (!busy) begin
                 if (start) begin
                     busy      <= 1'b1;
@@ -83,19 +79,16 @@ module tl_zcal (
                     mask      <= MID;
                     swap      <= 1'b0;
                     req       <= 1'b1;
-                    long_wait <= 1'b1;
                 end
             end else if (cmp_done) begin
                 if (!mask[0]) begin                     // next bit of this search
                     z         <= decided | (mask >> 1);
                     mask      <= mask >> 1;
-                    long_wait <= 1'b0;
                 end else if (!swap) begin               // first search done: again, swapped
                     c0        <= decided;
                     z         <= MID;
                     mask      <= MID;
                     swap      <= 1'b1;
-                    long_wait <= 1'b1;
                 end else begin                          // both done: the mean
                     z         <= sum[5:1];
                     reach     <= (c0 == decided) && (c0 == 5'd0 || c0 == TOP);
@@ -103,7 +96,6 @@ module tl_zcal (
                     done      <= 1'b1;
                     swap      <= 1'b0;
                     req       <= 1'b0;
-                    long_wait <= 1'b0;
                 end
             end
         end

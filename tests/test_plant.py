@@ -163,13 +163,19 @@ def test_z_settle_and_sense_settle():
     assert pl.decide(2031.0) == 0
 
 
-def test_level_change_settles_like_a_code():
-    pl = awake_plant()
+@pytest.mark.parametrize("sense_ns,level_ns", [(30.0, 50.0), (80.0, 80.0)])
+def test_level_change_settles_at_the_longer_of_code_and_sense(sense_ns, level_ns):
+    # code settles in 50 ns; the level takes the longer of that and the sense settle
+    data = linear_params()
+    data["sense_settle_ns"] = sense_ns
+    pl = awake_plant(data)
     pl.set_inputs(0.0, sel=4, level=2, lc=0)            # pad 1.6 above tap 1.501
     assert pl.decide(500.0) == 1
     pl.set_inputs(1000.0, level=1)                      # pad 1.3 (level 1 at lc 0) below
-    assert pl.decide(1049.0) == 1
-    assert pl.decide(1051.0) == 0
+    assert pl.decide(1000.0 + level_ns - 1.0) == 1
+    assert pl.decide(1000.0 + level_ns + 1.0) == 0
+    assert pl.settle_ns("level") == level_ns
+    assert pl.settle_ns("mc") == 50.0 and pl.settle_ns("sel") == sense_ns
 
 
 def test_analog_side_off_until_bias_settles_then_wake_settle():

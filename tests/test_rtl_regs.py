@@ -18,7 +18,7 @@ READ_ONLY = {"STATUS": 0x0035, "Z": 0x0015, "MC": 0x002A, "LC": 0x0015,
 TC_DRIVEN = 0x0900              # tc = 9 in bits 11:8 of TC
 # bits kept of a write of all ones, from the map's bits column
 WRITE_MASK = {"CTRL": 0x000F, "TC": 0x000F, "OVR": 0x0007, "OVR_Z": 0x001F,
-              "OVR_MC": 0x003F, "OVR_LC": 0x003F}
+              "OVR_MC": 0x003F, "OVR_LC": 0x003F, "WAIT_LEVEL": 0x00FF}
 
 
 def register_map():
@@ -54,7 +54,7 @@ def reads(tmp_path_factory):
 
 def test_map_has_every_register():
     table = register_map()
-    assert sorted(table) == list(range(0x15))
+    assert sorted(table) == list(range(0x17))
     assert table[0x00] == ("CTRL", "rw", 0x000D)
     assert table[0x02] == ("FLAGS", "rw1c", 0x0000)
 
@@ -106,9 +106,13 @@ def test_logic_bench_knows_the_default_waits():
     sys.path.insert(0, str(REPO / "tb" / "logic"))
     import cases
     table = {name: reset for name, _, reset in register_map().values()}
-    assert cases.DEFAULT_WAITS == {"wait_code": table["WAIT_CMP"] & 0xFF,
-                                   "wait_sel": table["WAIT_CMP"] >> 8,
+    assert cases.DEFAULT_WAITS == {"wait_code": table["WAIT_CODE"] & 0xFF,
+                                   "wait_z": table["WAIT_CODE"] >> 8,
+                                   "wait_sel": table["WAIT_SENSE"] & 0xFF,
+                                   "wait_swap": table["WAIT_SENSE"] >> 8,
+                                   "wait_level": table["WAIT_LEVEL"],
                                    "wait_bias": table["WAIT_BIAS"],
                                    "wait_wake": table["WAIT_WAKE"]}
     top = (REPO / "rtl" / "tl_top.sv").read_text()
-    assert f"tl_cmpctl #(.HIGH_CYCLES({cases.CMP_HIGH_CYCLES}))" in top
+    assert (f"tl_cmpctl #(.HIGH_CYCLES({cases.CMP_HIGH_CYCLES}), "
+            f".LEVEL_LATENCY({cases.LEVEL_LATENCY_CYCLES}))") in top

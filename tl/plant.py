@@ -17,7 +17,7 @@ decision that tx_cmp would give for the codes, select, swap and static level pre
 | spread of that offset (one sigma)               | sigma_os      | ``cmp_offset_sigma_v``      | V    |
 | comparator input noise, rms                     | sigma_n       | ``cmp_noise_v_rms``         | V    |
 | settle of the bias after the first wake-up      | T_bias        | ``bias_settle_ns``          | ns   |
-| settle after a change of mc, lc or static level | T_code        | ``code_settle_ns``          | ns   |
+| settle after a change of mc or lc               | T_code        | ``code_settle_ns``          | ns   |
 | settle after a change of z                      | T_z           | ``z_settle_ns``             | ns   |
 | settle after a change of sel or swap            | T_sense       | ``sense_settle_ns``         | ns   |
 | settle of the bias after a later wake-up        | T_wake        | ``wake_settle_ns``          | ns   |
@@ -47,11 +47,23 @@ scaled by s (s = 1: the file as it is; s < 1: a weak LSB tail).
 
     out_p = 1  if  in_p - in_n + V_os + n > 0,  n ~ N(0, sigma_n^2)  (seeded generator)
 
-**Settling** (simplification): each input is delayed by its settle time. A comparison made
-less than T_code after a change of mc, lc or static level, less than T_z after a change of z,
-or less than T_sense after a change of sel or swap decides on the value before that change.
-The sense path has no intermediate values: before the settle time the old value holds in
-full, after it the new one. While sleep is high, and for T_bias after sleep first falls
+**Settling** (simplification): each input is delayed by its settle time, one per cause as the
+logic's waits are (tl_cmpctl):
+
+    | what changed                  | settle time                 | the logic's wait     |
+    |-------------------------------|-----------------------------|----------------------|
+    | mc or lc                      | T_code                      | wait_code            |
+    | z                             | T_z                         | wait_z               |
+    | sel                           | T_sense                     | wait_sel             |
+    | swap                          | T_sense                     | wait_swap            |
+    | static level L                | T_level = max(T_code, T_sense) | wait_level        |
+
+A comparison made less than that time after a change decides on the value before that change.
+A change of static level moves pad_p by a whole level step (about a tenth of a volt) with the
+sense path connected, so it must settle through tx_sense as a select change does, besides the
+output stage's own settle: T_level is the longer of the two (the file has no figure of its
+own for it). The sense path has no intermediate values: before the settle time the old value
+holds in full, after it the new one. While sleep is high, and for T_bias after sleep first falls
 (T_wake after any later fall), the analog side is off and a = b. The tap code must be 0
 during a level comparison (the curves are at tap 0); the plant refuses otherwise.
 """
@@ -274,9 +286,10 @@ class Plant:
     seed:      seed of the comparator noise (fixed by default)
     """
 
-    SETTLE_KEYS = {"z": "z_settle_ns", "mc": "code_settle_ns", "lc": "code_settle_ns",
-                   "level": "code_settle_ns", "sel": "sense_settle_ns",
-                   "swap": "sense_settle_ns"}
+    # input: the parameter file's settle times that delay it (the longest of them)
+    SETTLE_KEYS = {"z": ("z_settle_ns",), "mc": ("code_settle_ns",), "lc": ("code_settle_ns",),
+                   "level": ("code_settle_ns", "sense_settle_ns"), "sel": ("sense_settle_ns",),
+                   "swap": ("sense_settle_ns",)}
 
     def __init__(self, params, *, offset_v=None, lsb_scale=1.0, seed=DEFAULT_SEED):
         self.p = params
@@ -309,10 +322,14 @@ class Plant:
             else:
                 raise PlantError(f"unknown plant input {name}")
 
+    def settle_ns(self, name):
+        """Settle time (ns) of input name: the longest of its SETTLE_KEYS (0 for tc)."""
+        return max((getattr(self.p, k) for k in self.SETTLE_KEYS.get(name, ())), default=0.0)
+
     def settled(self, name, t_ns):
         """Value of input name that a comparison at t_ns sees (ns): the one set at least its
         settle time before."""
-        delay = getattr(self.p, self.SETTLE_KEYS[name]) if name in self.SETTLE_KEYS else 0.0
+        delay = self.settle_ns(name)
         return self.inputs[name].value_at(t_ns - delay)
 
     def analog_on(self, t_ns):

@@ -89,6 +89,9 @@ class TrainResult:
                       held asleep, else None
     prbs_errors:      with prbs_words: the checker's error count (CHK_HI, CHK_LO) after the
                       loop-back, else None
+    status:           the STATUS register read at the end (3:0 state, 4 trained, 5 chk_seeded)
+    planes_idle:      every plane stream (m, l) was 0 at the end: the data path idle (level 0)
+    sleep:            tl_top's sleep output at the end (0: tails and bias on)
     """
     z: int
     mc: int
@@ -106,6 +109,9 @@ class TrainResult:
     wake_comparisons: Optional[int]
     prbs_errors: Optional[int] = None
     slept: Optional[bool] = None
+    status: Optional[int] = None
+    planes_idle: Optional[bool] = None
+    sleep: Optional[int] = None
 
 
 def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
@@ -199,4 +205,6 @@ def result_from_json(data, max_cycles):
                        state=data["state"], comparisons=data["comparisons"], trace=trace,
                        sleep_codes=data["sleep_codes"], wake_cycles=data["wake_cycles"],
                        wake_comparisons=data["wake_comparisons"],
-                       prbs_errors=data["prbs_errors"], slept=data["slept"])
+                       prbs_errors=data["prbs_errors"], slept=data["slept"],
+                       status=data["status"], planes_idle=data["planes_idle"],
+                       sleep=data["sleep"])

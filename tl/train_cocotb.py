@@ -204,5 +204,7 @@ async def train_run(dut):
         "z": h.codes["z"], "mc": h.codes["mc"], "lc": h.codes["lc"], "tc": h.codes["tc"],
         "flags": flag_names(flags), "state": STATE_NAMES.get(h.state, "?"),
         "status": status, "comparisons": h.comparisons, "trace": h.trace,
+        "planes_idle": known(dut.m, "m") == 0 and known(dut.l, "l") == 0,
+        "sleep": known(dut.sleep, "sleep"),
     })
     Path(request["result_path"]).write_text(json.dumps(result))

@@ -66,9 +66,22 @@ WAKE_MAX_CYCLES = 40            # wait_wake 24 cycles (150 ns) and the bus and s
 CYCLE_NS = 6.25
 # tl_regs reset values (cycles) and tl_cmpctl's high time; tests/test_rtl_regs.py holds them
 # to the register map
-DEFAULT_WAITS = {"wait_code": 20, "wait_sel": 16, "wait_bias": 320, "wait_wake": 24}
+DEFAULT_WAITS = {"wait_code": 71, "wait_z": 71, "wait_sel": 70, "wait_swap": 70,
+                 "wait_level": 71, "wait_halve": 9, "wait_bias": 64, "wait_wake": 28}
 CMP_HIGH_CYCLES = 2
-A_WAIT_CMP = 0x0B
+LEVEL_LATENCY_CYCLES = 2        # tl_cmpctl: cycles from the trim's level to the plane streams
+WAIT_MARGIN = 1.5               # each default wait is at least this times its settle time
+# the parameter file's settle times each wait must cover (the longest of them)
+WAIT_SETTLES = {"wait_code": ("code_settle_ns",), "wait_z": ("z_settle_ns",),
+                "wait_sel": ("sense_settle_ns",), "wait_swap": ("sense_settle_ns",),
+                "wait_level": ("code_settle_ns", "sense_settle_ns"),
+                "wait_bias": ("bias_settle_ns",), "wait_wake": ("wake_settle_ns",)}
+A_WAIT_CODE = 0x0B
+A_WAIT_SENSE = 0x15
+A_WAIT_LEVEL = 0x16
+TO_LTRIM_DEFAULT = 0x2000       # tl_regs TO_LTRIM reset value (cycles)
+STATUS_SAFE_UNTRAINED = 0x08    # STATUS 3:0 state 8 (safe), 4 trained 0
+UNREACHABLE_COMPARISONS = 5 * 2 + 6 * 2 * 2     # zcal, mc, then the lc pair that stops it
 A_TO_ZCAL = 0x0F
 LSB_TAIL_SCALE = 0.5
 LOOPBACK_WORDS = 40
@@ -96,7 +109,8 @@ CASES = (
     Case("warm_wake", "tt", "wake"),
     Case("lsb_tail", "tt", "unreachable", lsb_scale=LSB_TAIL_SCALE),
     Case("zcal_timeout", "tt", "timeout", register_writes=((A_TO_ZCAL, 100),)),
-    Case("short_waits", "tt", "short_waits", register_writes=((A_WAIT_CMP, 0x0101),)),
+    Case("short_waits", "tt", "short_waits",
+         register_writes=((A_WAIT_CODE, 0x0101), (A_WAIT_SENSE, 0x0101), (A_WAIT_LEVEL, 0x0001))),
     Case("prbs_loopback", "tt", "prbs"),
 )
 
@@ -129,13 +143,15 @@ def check_trace(result):
 
 
 def settle_problems(params):
-    """Default waits that are not above the settle times of a parameter file."""
-    waits_ns = {k: v * CYCLE_NS for k, v in DEFAULT_WAITS.items()}
-    pairs = (("wait_code", "code_settle_ns"), ("wait_code", "z_settle_ns"),
-             ("wait_sel", "sense_settle_ns"), ("wait_bias", "bias_settle_ns"),
-             ("wait_wake", "wake_settle_ns"))
-    problems = [f"{w} {waits_ns[w]:g} ns not above {t} {getattr(params, t):g} ns"
-                for w, t in pairs if not waits_ns[w] > getattr(params, t)]
+    """Default waits that are not WAIT_MARGIN times the settle times of a parameter file."""
+    problems = []
+    for wait, keys in WAIT_SETTLES.items():
+        wait_ns = DEFAULT_WAITS[wait] * CYCLE_NS
+        key = max(keys, key=lambda k: getattr(params, k))
+        settle_ns = getattr(params, key)
+        if not wait_ns >= WAIT_MARGIN * settle_ns:
+            problems.append(f"{wait} {wait_ns:g} ns below {WAIT_MARGIN:g} x {key} "
+                            f"{settle_ns:g} ns")
     if not CMP_HIGH_CYCLES * CYCLE_NS > params.cmp_decision_ns:
         problems.append(f"cmp_clk high {CMP_HIGH_CYCLES * CYCLE_NS:g} ns not above "
                         f"cmp_decision_ns {params.cmp_decision_ns:g} ns")
@@ -180,7 +196,17 @@ def check(case, result, ideal, max_cycles):
         expect(not result.reached_data, "data reached")
         expect(result.state == "safe", f"state {result.state}, expected safe")
         expect(result.flags == ("reach_lc",), f"flags {result.flags}, expected reach_lc only")
+        expect(result.status is not None and result.status & 0x1F == STATUS_SAFE_UNTRAINED,
+               f"STATUS {result.status}, expected state 8 (safe) and trained 0")
         expect(result.lc == 63, f"lc = {result.lc}, expected 63 (full scale, not reached)")
+        expect(result.tc == 0, f"tc = {result.tc}, expected 0 (the tap step not reached)")
+        expect(result.planes_idle is True, "plane streams not idle in the safe state")
+        expect(result.sleep == 0, f"sleep = {result.sleep}, expected 0 (codes held, tails on)")
+        expect(result.comparisons == UNREACHABLE_COMPARISONS,
+               f"{result.comparisons} comparisons, expected {UNREACHABLE_COMPARISONS} "
+               "(zcal, mc, the lc pair, no second mc search)")
+        expect(result.cycles < TO_LTRIM_DEFAULT,
+               f"stopped at cycle {result.cycles}, not before the level trim's time-out")
         expect(result.train_us == budget_us, f"train_us = {result.train_us}, expected the budget")
     if case.kind == "timeout":
         expect(not result.reached_data, "data reached")

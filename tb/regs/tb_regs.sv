@@ -23,7 +23,7 @@ module tb_regs;
     wire [3:0] tap_code;
     wire [4:0] ovr_z_val;
     wire [5:0] ovr_mc_val, ovr_lc_val;
-    wire [7:0] wait_code, wait_sel;
+    wire [7:0] wait_code, wait_z, wait_sel, wait_swap, wait_level, wait_halve;
     wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
 
     tl_regs u_regs (
@@ -36,7 +36,8 @@ module tb_regs;
         .restart(restart), .chk_clr(chk_clr), .tap_code(tap_code),
         .ovr_z(ovr_z), .ovr_mc(ovr_mc), .ovr_lc(ovr_lc),
         .ovr_z_val(ovr_z_val), .ovr_mc_val(ovr_mc_val), .ovr_lc_val(ovr_lc_val),
-        .wait_code(wait_code), .wait_sel(wait_sel), .wait_bias(wait_bias), .wait_wake(wait_wake),
+        .wait_code(wait_code), .wait_z(wait_z), .wait_sel(wait_sel), .wait_swap(wait_swap),
+        .wait_level(wait_level), .wait_halve(wait_halve), .wait_bias(wait_bias), .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
         .to_wake(to_wake)
     );
