@@ -348,6 +348,16 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
     return lines
 
 
+def channel_receiver_lines() -> list[str]:
+    """The channel from pad_p, pad_n to the bench receiver at rx_p, rx_n (100 ohm, 200 fF a side)."""
+    return [f".include {ROOT / 'channel/channel.spice'}",
+            "* --- channel and bench receiver",
+            "xch pad_p pad_n rx_p rx_n channel",
+            "Crx_p rx_p 0 200f $ receiver pad and ESD",
+            "Crx_n rx_n 0 200f",
+            "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential"]
+
+
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane") -> tuple[Path, float]:
@@ -375,13 +385,8 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:
         raise SystemExit(f"lane: unknown stage {stage}")
-    lines += [f".include {ROOT / 'channel/channel.spice'}",
-              "* --- channel and bench receiver",
-              "xch pad_p pad_n rx_p rx_n channel",
-              "Crx_p rx_p 0 200f $ receiver pad and ESD",
-              "Crx_n rx_n 0 200f",
-              "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential",
-              ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes"]
+    lines += channel_receiver_lines()
+    lines.append(".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes")
     if nodeset:
         lines.append(f"* --- operating-point seed: the nodes of the two seed decks ({name}_seed_*.txt)")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]

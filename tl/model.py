@@ -1,0 +1,390 @@
+"""The link model: the far-end PAM4 eye from the characterised blocks at one corner.
+
+The output stage sums currents, so the far-end voltage is the superposition of the four
+paths' responses (MSB, LSB, and the two tap pairs), each path switching when its own mux
+output does, with the static levels' nonlinearity put back in the levels. Every parameter
+comes from tl/characterise.py at the same corner (the model parameter file).
+
+| quantity                                         | symbol        | name in code          | unit |
+|--------------------------------------------------|---------------|-----------------------|------|
+| unit interval                                    | T             | ``ui_s``              | s    |
+| grid samples a UI                                | P             | ``points_per_ui``     | -    |
+| path (m, l, tm, tl)                              | X             | ``path``              | -    |
+| far-end pulse response of path X (one UI, 0 -> 1) | p_X(t)       | ``pulse_v[X]``        | V    |
+| far-end step response of path X                  | s_X(t) = sum_{j>=0} p_X(t - jT) | ``step[X]`` | V |
+| bit of path X in UI n                            | b_X[n]        | m: msb[n], l: lsb[n], tm: msb[n-1], tl: lsb[n-1] | - |
+| transition delay of path X in UI n               | d_X[n]        | ``delay_s``           | s    |
+| far-end level of a long run of level L           | V_L           | ``static_far_v[L]``   | V    |
+| level 0 baseline                                 | v_0           | ``pulse_baseline_v``  | V    |
+| level correction of level L                      | c_L = V_L - (v_0 + msb(L) (S_m + S_tm) + lsb(L) (S_l + S_tl)), S_X = s_X(inf) | ``level_corr_v`` | V |
+| far-end voltage                                  | v(t) = v_0 + sum_X sum_n (b_X[n] - b_X[n-1]) s_X(t - nT - d_X[n]) + sum_n (c_{L[n]} - c_{L[n-1]}) s_m(t - nT) / S_m | ``waveform`` | V |
+| contribution of a symbol of level L, k UI before the sample | f_k(L) = msb(L) (p_m(kT+phi) + p_tm((k-1)T+phi)) + lsb(L) (p_l(kT+phi) + p_tl((k-1)T+phi)) | ``contributions`` | V |
+| peak-distortion sub-eye i                        | h_i^PD = f_c(i+1) + c_{i+1} - f_c(i) - c_i - sum_{k != c} (max_L f_k - min_L f_k) | ``peak_distortion`` | V |
+| random noise at the far end                      | sigma_n       | ``noise_v_rms``       | V rms |
+| random jitter (assumed)                          | sigma_j       | ``rj_s_rms``          | s rms |
+| total random spread at a sample                  | sigma = sqrt(sigma_n^2 + (slope_rms sigma_j)^2) | ``sigma_v`` | V rms |
+| sub-eye i at a symbol error rate                 | h_i(SER) = q^-_{i+1}(SER) - q^+_i(SER): the quantiles of levels i+1 (low tail) and i (high tail) | ``statistical_margin`` | V |
+
+The delay d_X[n] is the mux's measured delay of slot (n mod 4) for that transition's
+direction (the tap's table for tm, tl, whose UI n carries symbol n - 1), taken relative to
+the main mux's mean. The sub-eyes on a symbol sequence use the bench receiver of tl.eye on
+v(t), so model and transistor lane are measured alike. The peak-distortion and statistical
+figures are taken at that sampling phase, each at the worst of the mux's transition delays
+(a phase offset), with every other symbol's level independent and equally likely.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tl import eye
+
+PATHS = ("m", "l", "tm", "tl")
+RJ_S_RMS = 0.5e-12        # assumed random jitter of the quarter-rate clock source (s rms): not simulated
+TARGET_SER = 1e-6         # symbol error rate of the statistical margin
+MAX_LATENCY_UI = 40       # latency searched by the receiver (as the lane)
+BIN_V = 5e-5              # voltage grid of the ISI distributions (V)
+
+
+class ModelError(ValueError):
+    """The model parameter file is missing, garbled or inconsistent."""
+
+
+@dataclass(frozen=True)
+class ModelParams:
+    ui_s: float
+    points_per_ui: int
+    pulse_pre_ui: int
+    pulse_v: dict                 # path -> np.ndarray, from pulse_pre_ui before the edge (V)
+    baseline_v: float
+    static_far_v: np.ndarray      # V_0 .. V_3 (V)
+    main_delay_s: np.ndarray      # [slot][0 rise, 1 fall] (s)
+    tap_delay_s: np.ndarray       # [slot][0 rise, 1 fall] (s)
+    dj_pp_s: float
+    noise_v_rms: float
+
+
+def _num(d, key, lo=-math.inf, hi=math.inf):
+    v = d.get(key)
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or not (lo <= v <= hi):
+        raise ModelError(f"{key}: not a number in [{lo}, {hi}]: {v!r}")
+    return float(v)
+
+
+def _array(v, shape, key):
+    try:
+        a = np.asarray(v, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{key}: not an array of numbers")
+    if a.shape != shape or not np.all(np.isfinite(a)):
+        raise ModelError(f"{key}: shape {a.shape}, {shape} needed, or a value not finite")
+    return a
+
+
+def params_from_dict(d: dict) -> ModelParams:
+    if not isinstance(d, dict):
+        raise ModelError("the parameter file is not a JSON object")
+    ui = _num(d, "ui_s", 1e-12, 1e-9)
+    P = d.get("points_per_ui")
+    if not isinstance(P, int) or P < 4:
+        raise ModelError(f"points_per_ui: {P!r}")
+    pre = d.get("pulse_pre_ui")
+    if not isinstance(pre, int) or pre < 0:
+        raise ModelError(f"pulse_pre_ui: {pre!r}")
+    pv = d.get("pulse_v")
+    if not isinstance(pv, dict) or sorted(pv) != sorted(PATHS):
+        raise ModelError("pulse_v: needs exactly the paths " + ", ".join(PATHS))
+    n = len(pv["m"]) if isinstance(pv["m"], list) else -1
+    if n < (pre + 4) * P or n % P:
+        raise ModelError(f"pulse_v: {n} samples is not a whole number of UI past the pre-cursors")
+    pulses = {p: _array(pv[p], (n,), f"pulse_v.{p}") for p in PATHS}
+    return ModelParams(ui_s=ui, points_per_ui=P, pulse_pre_ui=pre, pulse_v=pulses,
+                       baseline_v=_num(d, "pulse_baseline_v", -2, 2),
+                       static_far_v=_array(d.get("static_far_v"), (4,), "static_far_v"),
+                       main_delay_s=_array(d.get("mux_main_delay_ps"), (4, 2), "mux_main_delay_ps") * 1e-12,
+                       tap_delay_s=_array(d.get("mux_tap_delay_ps"), (4, 2), "mux_tap_delay_ps") * 1e-12,
+                       dj_pp_s=_num(d, "mux_dj_pp_ps", 0, 100) * 1e-12,
+                       noise_v_rms=_num(d, "noise_v_rms", 0, 1))
+
+
+def load_params(path) -> ModelParams:
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no model parameter file")
+    try:
+        d = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise ModelError(f"{path}: not JSON ({err})")
+    return params_from_dict(d)
+
+
+# ---------------------------------------------------------------- responses
+
+def step_response(pulse: np.ndarray, points_per_ui: int) -> np.ndarray:
+    """s(t) = sum_{j>=0} p(t - jT) on the pulse's grid."""
+    s = np.array(pulse, dtype=float)
+    for j in range(1, pulse.size // points_per_ui + 1):
+        s[j * points_per_ui:] += pulse[:pulse.size - j * points_per_ui]
+    return s
+
+
+def level_bits(levels: np.ndarray):
+    levels = np.asarray(levels)
+    return levels >> 1, levels & 1
+
+
+def path_bits(levels: np.ndarray) -> dict:
+    """b_X[n]: the main paths carry symbol n, the taps symbol n - 1 (level 0 before symbol 0)."""
+    msb, lsb = level_bits(levels)
+    prev = lambda b: np.concatenate([[0], b[:-1]])
+    return {"m": msb, "l": lsb, "tm": prev(msb), "tl": prev(lsb)}
+
+
+def level_correction(mp: ModelParams) -> np.ndarray:
+    """c_L = V_L - (v_0 + msb(L) (S_m + S_tm) + lsb(L) (S_l + S_tl))."""
+    S = {p: step_response(mp.pulse_v[p], mp.points_per_ui)[-1] for p in PATHS}
+    out = np.empty(4)
+    for L in range(4):
+        msb, lsb = L >> 1, L & 1
+        out[L] = mp.static_far_v[L] - (mp.baseline_v + msb * (S["m"] + S["tm"]) + lsb * (S["l"] + S["tl"]))
+    return out
+
+
+def transition_delays(mp: ModelParams, bits: np.ndarray, tap: bool) -> np.ndarray:
+    """d_X[n] for every UI n (s): slot n mod 4 (the tap's UI n carries symbol n - 1), rise or fall."""
+    n = np.arange(bits.size)
+    prev = np.concatenate([[0], bits[:-1]])
+    direction = np.where(bits > prev, 0, 1)
+    if tap:
+        return mp.tap_delay_s[(n - 1) % 4, direction]
+    return mp.main_delay_s[n % 4, direction]
+
+
+def _add_shifted(v: np.ndarray, step: np.ndarray, start: float, scale: float) -> None:
+    """v[i] += scale * s(i - start) for the step s sampled at integers (linear interpolation),
+    0 before its start and its final value past its end."""
+    n = step.size
+    lo = max(int(math.floor(start)), 0)
+    hi = min(int(math.ceil(start)) + n, v.size)
+    if hi > lo:
+        x = np.arange(lo, hi) - start
+        v[lo:hi] += scale * np.interp(x, np.arange(n), step, left=0.0, right=step[-1])
+    v[max(hi, 0):] += scale * step[-1]
+
+
+def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: bool = True) -> np.ndarray:
+    """v(t) on the grid t = i T / P, i = 0 .. (N + tail) P - 1, with symbol n's edge at n T.
+
+    levels       level index sent in UI n (0..3)
+    with_timing  apply the mux's measured transition delays d_X[n]
+    with_levels  apply the static levels' correction c_L
+    """
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or levels.size < 16 or not np.all(np.isin(levels, (0, 1, 2, 3))):
+        raise ModelError("levels must be at least 16 level indices 0..3")
+    P, pre = mp.points_per_ui, mp.pulse_pre_ui
+    tail_ui = mp.pulse_v["m"].size // P
+    v = np.full((levels.size + tail_ui) * P, mp.baseline_v)
+    bits = path_bits(levels)
+    steps = {p: step_response(mp.pulse_v[p], P) for p in PATHS}
+    for p in PATHS:
+        b = bits[p]
+        change = np.diff(np.concatenate([[0], b]))
+        d = transition_delays(mp, b, tap=p in ("tm", "tl")) if with_timing else np.zeros(b.size)
+        for n in np.nonzero(change)[0]:
+            _add_shifted(v, steps[p], (n - pre) * P + d[n] / mp.ui_s * P, float(change[n]))
+    if with_levels:
+        c = level_correction(mp)
+        unit = steps["m"] / steps["m"][-1]
+        dc = np.diff(np.concatenate([[c[0]], c[levels]]))
+        v += c[0]
+        for n in np.nonzero(np.abs(dc) > 0)[0]:
+            _add_shifted(v, unit, (n - pre) * P, float(dc[n]))
+    return v
+
+
+# ---------------------------------------------------------------- the eye on a symbol sequence
+
+@dataclass(frozen=True)
+class SubEyes:
+    """Predicted far-end sub-eye heights (V), lowest first, and the receiver's placement."""
+    subeye0_v: float
+    subeye1_v: float
+    subeye2_v: float
+    latency_ui: int
+    phase: int                 # sampling phase (grid samples from the UI's start)
+    symbol_errors: int
+
+    @property
+    def subeye_min_v(self) -> float:
+        return min(self.subeye0_v, self.subeye1_v, self.subeye2_v)
+
+
+def subeyes_from_params(mp: ModelParams, levels, skip_symbols: int, symbols: int) -> SubEyes:
+    v = waveform(mp, levels)
+    res = eye.measure_eye(v, np.asarray(levels), mp.points_per_ui, MAX_LATENCY_UI, skip_symbols, symbols)
+    h = res.subeye_heights_v
+    return SubEyes(subeye0_v=h[0], subeye1_v=h[1], subeye2_v=h[2], latency_ui=res.latency_ui,
+                   phase=res.phase, symbol_errors=res.symbol_errors)
+
+
+def predict_subeyes(params_path, levels, skip_symbols: int, symbols: int) -> SubEyes:
+    """The lane bench's entry: the model parameter file (made at the lane's corner) and the
+    level indices that the transistor lane sends; the same receiver, skip and count."""
+    return subeyes_from_params(load_params(params_path), levels, skip_symbols, symbols)
+
+
+def error_pct(model: SubEyes, lane_heights_v) -> float:
+    """Worst of the three sub-eyes' |model - lane| / lane (%)."""
+    lane = np.asarray(lane_heights_v, dtype=float)
+    if lane.shape != (3,) or np.any(lane <= 0):
+        raise ModelError("lane sub-eyes must be three open heights")
+    m = np.array([model.subeye0_v, model.subeye1_v, model.subeye2_v])
+    return float(np.max(np.abs(m - lane) / lane) * 100)
+
+
+# ---------------------------------------------------------------- peak distortion and statistics
+
+def sample_pulses(mp: ModelParams, phase_s: float, cursor_ui: int) -> dict:
+    """p_X(kT + phi) for k = -pre .. end, as arrays indexed k + pre; phase_s = phi in s."""
+    P, pre = mp.points_per_ui, mp.pulse_pre_ui
+    out = {}
+    for p in PATHS:
+        pulse = mp.pulse_v[p]
+        n_ui = pulse.size // P
+        t = (np.arange(n_ui) * P + phase_s / mp.ui_s * P)
+        out[p] = np.interp(t, np.arange(pulse.size), pulse, left=0.0, right=0.0)
+    return out
+
+
+def contributions(mp: ModelParams, phase_s: float) -> np.ndarray:
+    """f_k(L) for every k of the pulse window (rows, k = -pre ..) and L = 0..3 (columns)."""
+    sp = sample_pulses(mp, phase_s, 0)
+    n = sp["m"].size
+    shift = lambda a: np.concatenate([[0.0], a[:-1]])   # p_tap((k-1)T + phi)
+    f = np.zeros((n, 4))
+    for L in range(4):
+        msb, lsb = L >> 1, L & 1
+        f[:, L] = msb * (sp["m"] + shift(sp["tm"])) + lsb * (sp["l"] + shift(sp["tl"]))
+    return f
+
+
+def peak_distortion(mp: ModelParams, phase_s: float, cursor: int) -> np.ndarray:
+    """h_i^PD for i = 0, 1, 2 at sampling phase phase_s (s from the edge of the cursor's UI),
+    with row ``cursor`` of contributions() the cursor."""
+    f = contributions(mp, phase_s)
+    c = level_correction(mp)
+    main = f[cursor] + c
+    isi = np.delete(f, cursor, axis=0)
+    spread = float(np.sum(isi.max(axis=1) - isi.min(axis=1)))
+    return np.array([main[i + 1] - main[i] - spread for i in range(3)])
+
+
+def _isi_pmf(isi: np.ndarray):
+    """Distribution of sum_k f_k(L_k), each L_k uniform in 0..3, on a grid of BIN_V: (v0, pmf)."""
+    lo = float(np.sum(isi.min(axis=1)))
+    hi = float(np.sum(isi.max(axis=1)))
+    nb = int(math.ceil((hi - lo) / BIN_V)) + isi.shape[0] + 2   # each row rounds by half a bin at most
+    pmf = np.zeros(nb)
+    pmf[0] = 1.0
+    offset = 0.0
+    for row in isi:
+        base = row.min()
+        offset += base
+        new = np.zeros(nb)
+        for val in row:
+            j = int(round((val - base) / BIN_V))
+            new[j:] += 0.25 * pmf[:nb - j]
+        pmf = new
+    return offset, pmf
+
+
+def _tail_quantiles(offset: float, pmf: np.ndarray, sigma: float, p_target: float) -> tuple[float, float]:
+    """(x_lo, x_hi) with P(X < x_lo) = P(X > x_hi) = p_target, X = ISI + N(0, sigma^2)."""
+    half = int(math.ceil(8 * sigma / BIN_V))
+    if half > 0:
+        xk = np.arange(-half, half + 1) * BIN_V
+        kern = np.exp(-0.5 * (xk / sigma) ** 2)
+        dens = np.convolve(pmf, kern / kern.sum())
+    else:
+        dens = pmf.copy()
+    x = offset + (np.arange(dens.size) - half) * BIN_V
+    cdf = np.cumsum(dens)
+    upper = cdf[-1] - cdf                     # P(X > x_j)
+    lower = np.concatenate([[0.0], cdf[:-1]])  # P(X < x_j)
+    j_hi = np.nonzero(upper <= p_target)[0]
+    j_lo = np.nonzero(lower <= p_target)[0]
+    return float(x[j_lo[-1]]), float(x[j_hi[0]])
+
+
+def statistical_margin(mp: ModelParams, phase_s: float, cursor: int, sigma_v: float,
+                       ser: float = TARGET_SER) -> np.ndarray:
+    """h_i(SER) for i = 0, 1, 2: the opening between the quantiles of the two levels' tails."""
+    f = contributions(mp, phase_s)
+    c = level_correction(mp)
+    main = f[cursor] + c
+    offset, pmf = _isi_pmf(np.delete(f, cursor, axis=0))
+    out = []
+    x_lo, x_hi = _tail_quantiles(offset, pmf, sigma_v, ser)
+    for i in range(3):
+        out.append((main[i + 1] + x_lo) - (main[i] + x_hi))
+    return np.array(out)
+
+
+def timing_offsets_s(mp: ModelParams) -> np.ndarray:
+    """Every measured transition delay (main and tap tables), as phase offsets (s)."""
+    return np.concatenate([mp.main_delay_s.ravel(), mp.tap_delay_s.ravel()])
+
+
+def slope_rms(mp: ModelParams, levels, latency_ui: int, phase: int) -> float:
+    """rms of dv/dt at the sampling instants of the model waveform (V/s)."""
+    v = waveform(mp, levels)
+    P = mp.points_per_ui
+    dv = np.gradient(v) * P / mp.ui_s
+    idx = (np.arange(len(levels)) + latency_ui) * P + phase
+    idx = idx[idx < v.size]
+    return float(np.sqrt(np.mean(dv[idx] ** 2)))
+
+
+@dataclass(frozen=True)
+class Margins:
+    subeyes: SubEyes
+    pd_subeyes_v: tuple           # peak-distortion worst case, worst transition delay (V)
+    stat_subeyes_v: tuple         # at TARGET_SER with noise and random jitter (V)
+    vmargin_v: float              # smallest of stat_subeyes_v
+    sigma_v: float                # total random spread assumed (V rms)
+    noise_v_rms: float
+    rj_s_rms: float
+    dj_pp_s: float
+    bathtub_phase_ui: tuple       # sampling phase (UI from the cursor UI's start)
+    bathtub_margin_v: tuple       # vmargin at each phase
+
+
+def margins(mp: ModelParams, levels, skip_symbols: int, symbols: int, rj_s_rms: float = RJ_S_RMS,
+            bathtub_points: int = 32) -> Margins:
+    se = subeyes_from_params(mp, levels, skip_symbols, symbols)
+    P = mp.points_per_ui
+    cursor = se.latency_ui + mp.pulse_pre_ui
+    slope = slope_rms(mp, levels, se.latency_ui, se.phase)
+    sigma = math.sqrt(mp.noise_v_rms ** 2 + (slope * rj_s_rms) ** 2)
+    offs = timing_offsets_s(mp)
+
+    def worst(fn, phase_s):
+        return np.min(np.array([fn(phase_s - d) for d in offs]), axis=0)
+    phase_s = se.phase / P * mp.ui_s
+    pd = worst(lambda ph: peak_distortion(mp, ph, cursor), phase_s)
+    st = worst(lambda ph: statistical_margin(mp, ph, cursor, sigma), phase_s)
+    bt_ph, bt_m = [], []
+    for k in range(bathtub_points):
+        ph = k / bathtub_points * mp.ui_s
+        bt_ph.append(k / bathtub_points)
+        bt_m.append(float(np.min(worst(lambda x: statistical_margin(mp, x, cursor, sigma), ph))))
+    return Margins(subeyes=se, pd_subeyes_v=tuple(float(x) for x in pd),
+                   stat_subeyes_v=tuple(float(x) for x in st), vmargin_v=float(np.min(st)),
+                   sigma_v=sigma, noise_v_rms=mp.noise_v_rms, rj_s_rms=rj_s_rms, dj_pp_s=mp.dj_pp_s,
+                   bathtub_phase_ui=tuple(bt_ph), bathtub_margin_v=tuple(bt_m))
