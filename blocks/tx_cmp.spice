@@ -1,0 +1,111 @@
+* tx_cmp: untrimmed comparator of the calibration: static preamplifier, StrongARM latch, SR latch that holds
+* each decision
+*
+* Ports
+*   in_p, in_n    in     analog   0.6 .. 1.0 V       from tx_sense's divider outputs (240 kohm source);
+*                                                    out_p = 1 when in_p > in_n (plus offset)
+*   clk           in     CMOS     0 / vdd            cmp_clk from the logic, 80 MHz (160 MHz / 2);
+*                                                    low: reset, high: decide
+*   out_p, out_n  out    CMOS     0 / vdd            decision of the last clk high phase, held by the
+*                                                    SR latch through the next reset; out_p = 1: in_p won
+*   vdd           supply          1.14 .. 1.26 V     about 45 uA static (preamplifier and its bias)
+*   vss           supply          0 V
+*
+* Topology
+*
+*   preamplifier (always on):  vdd --[R_L]-- pn    vdd --[R_L]-- pp
+*                               in_p -> mpa1 (drain pn)   in_n -> mpa2 (drain pp), tail mpt 20 uA
+*                               bias: vdd --[R_B]-- nb (NMOS diode mb), mpt mirrors it 1 : 1
+*   StrongARM (on pp, pn):
+*   vdd --+-------+------------+-------+--        reset PMOS (clk low) on on, op, xp, xn
+*        mp5     mp6  (cross-coupled PMOS)
+*   on ---+---+   +---+--- op                     on falls first when pp > pn (in_p > in_n)
+*            mn3 (g op)   mn4 (g on)
+*   xp ------+             +------ xn
+*       mn1 (g pp)     mn2 (g pn)
+*              \___ tail ___/
+*                   mnt (g clk)
+*   on -> inverter -> dp,  op -> inverter -> dn;  NOR SR latch: out_p = NOR(dn, out_n),
+*   out_n = NOR(dp, out_p). During reset dp = dn = 0 and the latch holds.
+*
+* Why a preamplifier. A StrongARM alone, sized as below, showed offsets of -17 .. +11 mV over six
+*   mismatch samples (cmp bench, tt), dominated by its cross-coupled NMOS; making those longer slowed
+*   the regeneration until both latch nodes sat below the inverters' threshold for nanoseconds
+*   (failure notes). The preamplifier's gain of about 5 divides the latch's offset; what remains is
+*   its own pair (16 um^2 a device: 1.0 mV sigma each from the kit's 3.9 mV um), its loads (rhigh,
+*   22 um^2: about 1 % each, 0.3 mV at the input) and a fifth of the latch's. It also keeps the
+*   latch's kickback off the 240 kohm inputs. The offset matters because the sense path divides a - b
+*   by 0.4 before this block: 2 mV here is 5 mV at a - b, half a code step of the level trim; the
+*   swapped twin of every search cancels it, but a large offset would cost codes at the ends of a
+*   search and widen the mean's rounding.
+*
+* Devices
+*   xmpa1, xmpa2  preamplifier pair w=16u l=1u (ng 4), 10 uA each, moderate inversion (gm about
+*               0.17 mS); works down to 0.6 V common mode at ss, -20 C (tail VDS about 0.1 V).
+*   xrlp, xrln  rhigh w=1u l=22u, 31 kohm: 0.31 V drop, so pp, pn sit near vdd - 0.3 V, in the
+*               StrongARM pair's range; gain gm x R_L about 5, bandwidth 31 kohm x 50 fF, 1.5 ns.
+*   xrb, xmb, xmpt  rhigh 31 kohm into an NMOS diode w=4u l=1u: 20 uA at tt. R_B and R_L are the same
+*               rhigh, so the load drop (vdd - VGS) x R_L / (2 R_B) holds over the resistor corners.
+*   xmn1, xmn2  StrongARM pair w=8u l=0.5u (ng 4).
+*   xmn3, xmn4, xmp5, xmp6  latch w=2u l=0.26u: short, so that it regenerates in a few hundred ps.
+*   xmnt        tail w=4u l=0.13u (ng 2).
+*   xmr1..4     reset PMOS w=1u l=0.13u: resets 10 fF nodes in well under a clock half period.
+*   inverters   w 1u / 0.5u l=0.13u, NOR gates PMOS w=2u (two in series), NMOS w=0.5u: logic only.
+*   xcpp, xcpn  cap_cmim 5 x 5 um (about 37 fF) on pp, pn: hold them against the latch's kickback
+*               (which the preamplifier's gate-drain capacitance would pass to the inputs); 1.2 ns more
+*               of preamplifier time constant.
+*   wire loads  cparasitic 5 fF on each input, 3 fF on pp, pn, out_p, out_n, 2 fF on the inner nodes.
+*
+* Figures: cmp bench (benches/blocks/cmp.sp): offset, decision time and kickback at 0.6, 0.75, 0.85,
+*   1.0 V common mode; the values of each run are in the README's calibration table.
+.subckt tx_cmp in_p in_n clk out_p out_n vdd vss
+* ---- preamplifier: resistor-loaded NMOS pair, self-biased tail (20 uA)
+xrb vdd nb vss rhigh w=1u l=22u
+xmb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpt ptail nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpa1 pn in_p ptail vss sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+xmpa2 pp in_n ptail vss sg13_lv_nmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+xrlp vdd pn vss rhigh w=1u l=22u
+xrln vdd pp vss rhigh w=1u l=22u
+xcpp pp vss cap_cmim w=5u l=5u
+xcpn pn vss cap_cmim w=5u l=5u
+* ---- StrongARM core
+xmnt tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xmn1 xp pp tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmn2 xn pn tail vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+xmn3 on op xp vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn4 op on xn vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp5 on op vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp6 op on vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr1 on clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr2 op clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr3 xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr4 xn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- buffers: dp rises when in_p wins
+xmip dp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmin dp on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmjp dn op vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmjn dn op vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- NOR SR latch: out_p = NOR(dn, out_n), out_n = NOR(dp, out_p)
+xmsp1 sp1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsp2 out_p out_n sp1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn1 out_p dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsn2 out_p out_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp3 sn1 dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsp4 out_n out_p sn1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsn3 out_n dp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsn4 out_n out_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- estimated wire loads
+xcw_inp in_p vss cparasitic c=5f
+xcw_inn in_n vss cparasitic c=5f
+xcw_pp pp vss cparasitic c=3f
+xcw_pn pn vss cparasitic c=3f
+xcw_ptail ptail vss cparasitic c=2f
+xcw_on on vss cparasitic c=2f
+xcw_op op vss cparasitic c=2f
+xcw_xp xp vss cparasitic c=2f
+xcw_xn xn vss cparasitic c=2f
+xcw_tail tail vss cparasitic c=2f
+xcw_outp out_p vss cparasitic c=3f
+xcw_outn out_n vss cparasitic c=3f
+.ends tx_cmp
