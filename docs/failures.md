@@ -81,3 +81,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Block benches: ngspice control variables and plots
 - Cause: `echo name_$tag_mv` reads a variable called `tag_mv` (ngspice has no `${tag}`); and a vector measured after one `tran` is not visible after the next `tran` (a new current plot), so a check placed after the second run failed with "vector not available".
 - Fix: the unit suffix is a variable of its own (`$tag$umv`, `umv = _mv`); each check follows its own run; results kept across runs sit in the const plot or in variables.
+
+## Logic: a flag read on the cycle after the stop read zero
+- Cause: the sequencer's flag pulses are registered, and the sticky FLAGS bits take them one cycle later; a bus read of FLAGS on the first cycle that STATUS shows the safe state returned 0 (the logic bench's lsb_tail and zcal_timeout cases caught it: state safe, no flag).
+- Fix: a read of FLAGS returns the sticky bits or the pulses of that cycle, so a flag reads as set from the cycle the state shows the stop.
