@@ -54,9 +54,10 @@ UI_S = lane.UI_S
 D_SWING_V = 0.3                      # D-level swing below vcc (architecture: signal levels)
 POINTS_PER_UI = lane.POINTS_PER_UI   # grid of the pulse responses (64 a UI, 1.5 ps)
 PULSE_PRE_UI = 2                     # UI kept before each pulse's start
-PULSE_LEN_UI = 22                    # UI kept from each pulse's start (channel delay ~7 UI plus tail)
-PULSE_GAP_UI = 26                    # UI between pulses in the pulse deck
-PULSE_MAX_STEP_S = 2e-12             # transient step ceiling of the pulse deck
+PULSE_LEN_UI = 60                    # UI kept from each pulse's start: channel delay ~7 UI and the
+                                     # skin-effect tail (a 22 UI window left 8 % of the MSB step out)
+PULSE_GAP_UI = 64                    # UI between pulses in the pulse deck
+PULSE_MAX_STEP_S = 5e-12             # transient step ceiling of the pulse deck (the lane's)
 MUX_SYMBOLS = 48                     # symbols through the mux deck
 MUX_SKIP_UI = 12                     # first UI left out of the mux timing (clock and latch start-up)
 MUX_MAX_STEP_S = 2e-12
@@ -190,16 +191,12 @@ class StaticPoint:
 def static_points(model_codes: Codes) -> list[StaticPoint]:
     r = REF_CODES
     pts = []
-    # each sweep in Gray order (one bit a step): fewer points need gmin stepping (tt, 64 mc codes
-    # at level 0: 25 against 37 in counting order)
-    gray64 = [k ^ (k >> 1) for k in range(64)]
-    gray32 = [k ^ (k >> 1) for k in range(32)]
     for L in range(4):
-        pts += [StaticPoint("mc", L, Codes(k, r["lc"], r["z"], 0)) for k in gray64]
+        pts += [StaticPoint("mc", L, Codes(k, r["lc"], r["z"], 0)) for k in range(64)]
     for L in range(4):
-        pts += [StaticPoint("lc", L, Codes(r["mc"], k, r["z"], 0)) for k in gray64]
+        pts += [StaticPoint("lc", L, Codes(r["mc"], k, r["z"], 0)) for k in range(64)]
     for L in range(4):
-        pts += [StaticPoint("z", L, Codes(r["mc"], r["lc"], k, 0)) for k in gray32]
+        pts += [StaticPoint("z", L, Codes(r["mc"], r["lc"], k, 0)) for k in range(32)]
     for mc, lc, z in MIXED_CODES:
         pts += [StaticPoint("mixed", L, Codes(mc, lc, z, 0)) for L in range(4)]
     pts += [StaticPoint("model", L, model_codes) for L in range(4)]
@@ -264,23 +261,7 @@ def read_static(path: Path, n_points: int) -> np.ndarray:
     """The static deck's record: one row a point, ``k pad_p pad_n rx_p rx_n`` (V), k = 0 ..
     n_points - 1 in order. Returns an (n_points, 4) array. A missing or extra row, a row out
     of order, a field that is not a number or a value that is not finite fails."""
-    if not path.is_file():
-        raise CharacteriseError(f"{path.name}: no record")
-    rows = []
-    for ln in path.read_text().splitlines():
-        if not ln.strip():
-            continue
-        parts = ln.split()
-        if len(parts) != 1 + len(STATIC_NODES) or not all(re.fullmatch(_NUM, x) for x in parts):
-            raise CharacteriseError(f"{path.name}: not a row of the record: {ln!r}")
-        vals = [float(x) for x in parts]
-        if abs(vals[0] - len(rows)) > 1e-6:
-            raise CharacteriseError(f"{path.name}: point {vals[0]:g} out of order")
-        rows.append(vals[1:])
-    out = np.array(rows, dtype=float)
-    if out.shape != (n_points, len(STATIC_NODES)) or not np.all(np.isfinite(out)):
-        raise CharacteriseError(f"{path.name}: {len(rows)} of {n_points} points, or a value not finite")
-    return out
+    return read_table(path, n_points, len(STATIC_NODES))
 
 
 @dataclass(frozen=True)
@@ -334,6 +315,127 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
                         pad_p_z_v=[[float(x) for x in row] for row in zz],
                         additive_error_v=float(worst), mixed=mixed, far_levels_v=far,
                         far_levels_tap0_v=far0, pad_p_levels_design_v=padd, term_ohm=term)
+
+
+# ---------------------------------------------------------------- calibration blocks
+
+EXT_OHM = 2000.0                     # bench precision resistor at ext (tx_zrep header: 40 x 50 ohm)
+ZREP_IB_A = 50e-6                    # tx_zrep's ib, from the bench (tx_zrep header: no tx_bias output yet)
+SENSE_PAD_V_DROP = 0.4               # bench stand-in of pad_p in the calibration decks, below vcc
+T_SEL_S = 20e-9                      # sense deck: sel 1 -> 2 (rep / ext to pad_p / t0)
+T_SWAP_S = 420e-9                    # sense deck: swap 0 -> 1
+T_SENSE_STOP_S = 820e-9
+SENSE_TOL_V = 1e-3                   # settled: in_p - in_n within 1 mV of a - b, referred to a - b
+SENSE_GAIN = 0.4                     # tx_sense's divider (tx_sense header)
+
+
+def cal_side(c, title: str, header: Path, netlist: Path) -> list[str]:
+    """tx_ladder, tx_zrep with the bench precision resistor, tx_sense and tx_cmp (clock low),
+    with pad_p held by a bench source through 37.5 ohm (the pad's DC source resistance)."""
+    return [title, f".include {header}", f".include {netlist}",
+            "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
+            "xlad vcc 0 t0 t1 t2 t3 tx_ladder",
+            f"Rext vcc ext {EXT_OHM:g} $ bench precision resistor",
+            f"Iib 0 ib {ZREP_IB_A:g}", "Rib ib 0 1meg",
+            "xzrep rep ext z0 z1 z2 z3 z4 ib vcc vdd 0 tx_zrep",
+            f"Vpad padv 0 {c.vcc - SENSE_PAD_V_DROP:.4f}", "Rpad padv pad_p 37.5",
+            "xsense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd 0 tx_sense",
+            "Vclk cclk 0 0", "Rclk cclk clk 1k",
+            "xcmp in_p in_n clk out_p out_n vdd 0 tx_cmp"]
+
+
+def cal_points() -> list[tuple[int, int]]:
+    """(sel, z): the replica against z (sel 1), then each ladder tap read (sel 2 + k, z 16)."""
+    return [(1, z) for z in range(32)] + [(2 + k, REF_CODES["z"]) for k in range(4)]
+
+
+def write_cal_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
+    pts = cal_points()
+    lines = cal_side(c, f"trimlevel characterisation: calibration blocks, corner {c.name}", header, netlist)
+    lines.append("Vkidx kidx 0 DC 0 $ point index, swept")
+    for b in range(5):
+        vals = [c.vdd * ((z >> b) & 1) for _, z in pts]
+        lines.append(f"Bz{b} cz{b} 0 V = pwl(v(kidx), {pwl_table(vals)})")
+        lines.append(f"Rz{b} cz{b} z{b} 1k")
+    for b in range(3):
+        vals = [c.vdd * ((sel >> b) & 1) for sel, _ in pts]
+        lines.append(f"Bsel{b} csel{b} 0 V = pwl(v(kidx), {pwl_table(vals)})")
+        lines.append(f"Rsel{b} csel{b} sel{b} 1k")
+    lines += ["Vswap cswap 0 0", "Rswap cswap swap 1k",
+              ".control", f"dc vkidx 0 {len(pts) - 1} 1", "set wr_singlescale",
+              "wrdata char_cal.txt v(rep) v(ext) v(t0) v(t1) v(t2) v(t3)",
+              "quit", ".endc", ".end"]
+    deck = run_dir / "char_cal.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+@dataclass(frozen=True)
+class Cal:
+    rep_v: list
+    ext_v: float
+    ladder_v: list
+
+
+def cal_values(rec: np.ndarray) -> Cal:
+    """rec: rows of read_table (rep, ext, t0..t3) for cal_points()."""
+    pts = cal_points()
+    if rec.shape != (len(pts), 6):
+        raise CharacteriseError("calibration record of the wrong size")
+    rep = [float(rec[i, 0]) for i, (sel, _) in enumerate(pts) if sel == 1]
+    ext = [float(rec[i, 1]) for i, (sel, _) in enumerate(pts) if sel == 1]
+    if max(ext) - min(ext) > 2e-3:
+        raise CharacteriseError(f"ext moves by {(max(ext) - min(ext)) * 1e3:.1f} mV with z")
+    ladder = [float(rec[i, 2 + (sel - 2)]) for i, (sel, _) in enumerate(pts) if sel >= 2]
+    return Cal(rep_v=rep, ext_v=float(np.mean(ext)), ladder_v=ladder)
+
+
+def write_sense_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
+    """sel steps 1 -> 2 at T_SEL_S, swap 0 -> 1 at T_SWAP_S; z at 16."""
+    lines = cal_side(c, f"trimlevel characterisation: sense settling, corner {c.name}", header, netlist)
+    for b in range(5):
+        lines += [f"Vz{b} cz{b} 0 DC {c.vdd * ((REF_CODES['z'] >> b) & 1):.4f}", f"Rz{b} cz{b} z{b} 1k"]
+    def step(v0, v1, t):
+        return f"PWL(0 {v0:.4f} {t * 1e9:.3f}n {v0:.4f} {t * 1e9 + 1:.3f}n {v1:.4f})"
+    lines += [f"Vsel0 csel0 0 {step(c.vdd, 0, T_SEL_S)}", "Rsel0 csel0 sel0 1k",
+              f"Vsel1 csel1 0 {step(0, c.vdd, T_SEL_S)}", "Rsel1 csel1 sel1 1k",
+              "Vsel2 csel2 0 0", "Rsel2 csel2 sel2 1k",
+              f"Vswap cswap 0 {step(0, c.vdd, T_SWAP_S)}", "Rswap cswap swap 1k",
+              ".control", f"tran 0.1n {T_SENSE_STOP_S * 1e9:.0f}n 0 0.5n", "set wr_singlescale",
+              "set wr_vecnames", "wrdata char_sense.dat v(in_p)-v(in_n)", "quit", ".endc", ".end"]
+    deck = run_dir / "char_sense.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def sense_settle_ns(data: np.ndarray) -> float:
+    """Longest of the settle times after the sel and the swap change: in_p - in_n within
+    SENSE_TOL_V x SENSE_GAIN of its final value."""
+    t, y = data[:, 0], data[:, 1]
+    tol = SENSE_TOL_V * SENSE_GAIN
+    return max(settle_time_s(t, y, T_SEL_S, T_SWAP_S, tol),
+               settle_time_s(t, y, T_SWAP_S, T_SENSE_STOP_S, tol)) * 1e9
+
+
+def read_table(path: Path, n_points: int, n_cols: int) -> np.ndarray:
+    """A dc sweep's wrdata record of the point index: rows ``k v1 .. vn``, k = 0 .. n_points - 1."""
+    if not path.is_file():
+        raise CharacteriseError(f"{path.name}: no record")
+    rows = []
+    for ln in path.read_text().splitlines():
+        if not ln.strip():
+            continue
+        parts = ln.split()
+        if len(parts) != 1 + n_cols or not all(re.fullmatch(_NUM, x) for x in parts):
+            raise CharacteriseError(f"{path.name}: not a row of the record: {ln!r}")
+        vals = [float(x) for x in parts]
+        if abs(vals[0] - len(rows)) > 1e-6:
+            raise CharacteriseError(f"{path.name}: point {vals[0]:g} out of order")
+        rows.append(vals[1:])
+    out = np.array(rows, dtype=float)
+    if out.shape != (n_points, n_cols) or not np.all(np.isfinite(out)):
+        raise CharacteriseError(f"{path.name}: {len(rows)} of {n_points} points, or a value not finite")
+    return out
 
 
 # ---------------------------------------------------------------- settle (wake, code step, z step)
@@ -668,6 +770,14 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
     cpu["static"] = run_deck(deck, "char_static.txt")
     st = static_tables(pts, read_static(run_dir / "char_static.txt", len(pts)), c.vcc)
 
+    deck = write_cal_deck(run_dir, header, netlist, c)
+    cpu["cal"] = run_deck(deck, "char_cal.txt")
+    cal = cal_values(read_table(run_dir / "char_cal.txt", len(cal_points()), 6))
+
+    deck = write_sense_deck(run_dir, header, netlist, c)
+    cpu["sense"] = run_deck(deck, "char_sense.dat")
+    sense_ns = sense_settle_ns(read_wrdata(run_dir / "char_sense.dat", 1))
+
     deck = write_settle_deck(run_dir, header, netlist, c, codes)
     cpu["settle"] = run_deck(deck, "char_settle.dat")
     se = settle_times(read_wrdata(run_dir / "char_settle.dat", 3), c.vcc)
@@ -689,10 +799,12 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
     total = sum(cpu.values())
     log.write("characterise " + c.name + ": CPU " + ", ".join(f"{k} {v:.1f} s" for k, v in cpu.items())
               + f"; additive model error {st.additive_error_v * 1e3:.2f} mV\n")
-    plant, sources = plant_parameters(st, se, c)
+    plant, sources = plant_parameters(st, se, cal, sense_ns, c)
     gen = (f"generated by tl/characterise.py (bench model: signoff sim signoff/trimlevel.toml model "
            f"--corner {c.name}), corner {c.name}, commit {commit_id()}; do not edit")
-    plant = {"generated": gen, **plant, "sources": sources}
+    holders = sorted(k for k, v in sources.items() if v.startswith("placeholder"))
+    note = gen + ("; placeholders (not simulated): " + ", ".join(holders) if holders else "")
+    plant = {"note": note, **plant}
     model = {"generated": gen,
              "corner": c.name,
              "codes": {"mc": codes.mc, "lc": codes.lc, "z": codes.z, "tc": codes.tc},
@@ -710,24 +822,22 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
              "noise_v_rms_by_level": noise,
              "noise_band_hz": [NOISE_F_START_HZ, NOISE_F_STOP_HZ],
              "additive_error_v": st.additive_error_v,
+             "additive_mixed": st.mixed,
+             "term_ohm": st.term_ohm,
+             "plant_sources": sources,
              "cpu_s": cpu}
     return plant, model, total
 
 
-def plant_parameters(st: StaticTables, se: Settle, c) -> tuple[dict, dict]:
+def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c) -> tuple[dict, dict]:
     """The contract's fields, and for each the deck or the placeholder it comes from."""
     p, src = {}, {}
-    # ---- calibration blocks not in the cells yet: placeholders that say what they stand on
-    lv = st.pad_p_levels_design_v
-    p["ladder_v"] = [lv[0] + (lv[3] - lv[0]) * L / 3.0 for L in range(4)]
-    src["ladder_v"] = ("placeholder: tx_ladder is not built; pad_p levels 0 and 3 at the design codes "
-                       "(char_static.sp) and levels 1, 2 evenly between them")
-    p["ext_v"] = c.vcc - TERM_TEST_A * EXT_TARGET_OHM
-    src["ext_v"] = (f"placeholder: tx_zrep is not built; vcc less {TERM_TEST_A * 1e3:g} mA through "
-                    f"{EXT_TARGET_OHM:g} ohm")
-    p["rep_v"] = [c.vcc - TERM_TEST_A * r for r in st.term_ohm]
-    src["rep_v"] = (f"placeholder: tx_zrep is not built; vcc less {TERM_TEST_A * 1e3:g} mA through tx_drv's "
-                    f"own termination against z (char_static.sp: test current from pad_p, tails asleep)")
+    p["ladder_v"] = cal.ladder_v
+    src["ladder_v"] = "char_cal.sp: tx_ladder from vcc, each tap read through tx_sense (sel 2 + k)"
+    p["ext_v"] = cal.ext_v
+    src["ext_v"] = f"char_cal.sp: tx_zrep's ext with the bench's {EXT_OHM:g} ohm precision resistor"
+    p["rep_v"] = cal.rep_v
+    src["rep_v"] = "char_cal.sp: tx_zrep's rep against z, read through tx_sense (sel 1)"
     p["pad_p_ref_v"] = st.pad_p_ref_v
     p["pad_p_mc_v"] = st.pad_p_mc_v
     p["pad_p_lc_v"] = st.pad_p_lc_v
@@ -735,15 +845,13 @@ def plant_parameters(st: StaticTables, se: Settle, c) -> tuple[dict, dict]:
     for k in ("pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v"):
         src[k] = ("char_static.sp: tx_bias, tx_idac x3, tx_drv, tx_esd x2, channel DC path and the "
                   "100 ohm receiver; tap code 0; one ngspice session of alter and op")
-    p["additive_error_v"] = st.additive_error_v
-    src["additive_error_v"] = ("char_static.sp: worst |reference + three one-at-a-time deviations - "
-                               "simulation| at the mixed codes " + str(MIXED_CODES))
     p["cmp_offset_v"] = 0.0
-    src["cmp_offset_v"] = "placeholder: tx_cmp is not built (the offset without mismatch is 0 by symmetry)"
+    src["cmp_offset_v"] = "tx_cmp without mismatch: 0 by symmetry of its schematic (not simulated here)"
     p["cmp_offset_sigma_v"] = 0.005
-    src["cmp_offset_sigma_v"] = "placeholder: tx_cmp is not built; an assumed 5 mV, not a simulation"
+    src["cmp_offset_sigma_v"] = ("placeholder: an assumed 5 mV, not a simulation (no mismatch samples of "
+                                 "tx_cmp are run here, and no block bench figure of it is recorded)")
     p["cmp_noise_v_rms"] = 0.0005
-    src["cmp_noise_v_rms"] = "placeholder: tx_cmp is not built; an assumed 0.5 mV rms, not a simulation"
+    src["cmp_noise_v_rms"] = "placeholder: an assumed 0.5 mV rms, not a simulation"
     p["bias_settle_ns"] = se.wake_ns
     src["bias_settle_ns"] = "char_settle.sp: the wake from sleep (tx_bias, tx_idac, tx_drv): bias and tails start together"
     p["code_settle_ns"] = se.code_ns
@@ -752,13 +860,14 @@ def plant_parameters(st: StaticTables, se: Settle, c) -> tuple[dict, dict]:
     p["z_settle_ns"] = se.z_ns
     src["z_settle_ns"] = (f"char_settle.sp: pad_p within {CODE_TOL * 100:g} % of the step after z "
                           f"{Z_STEP[0]} -> {Z_STEP[1]} (level 1)")
-    p["sense_settle_ns"] = 20.0
-    src["sense_settle_ns"] = "placeholder: tx_sense is not built; an assumed 20 ns, not a simulation"
+    p["sense_settle_ns"] = sense_ns
+    src["sense_settle_ns"] = (f"char_sense.sp: in_p - in_n within {SENSE_TOL_V * 1e3:g} mV (at a - b) of its "
+                              f"final value after sel 1 -> 2 and after swap 0 -> 1")
     p["wake_settle_ns"] = se.wake_ns
     src["wake_settle_ns"] = (f"char_settle.sp: sleep high -> low, both pads' drops (the MSB and LSB "
                              f"currents at level 1) within {WAKE_TOL * 100:g} % of their final values")
     p["cmp_decision_ns"] = 1.0
-    src["cmp_decision_ns"] = "placeholder: tx_cmp is not built; an assumed 1 ns, not a simulation"
+    src["cmp_decision_ns"] = "placeholder: an assumed 1 ns, not a simulation"
     return p, src
 
 

@@ -16,15 +16,21 @@ comes from tl/characterise.py at the same corner (the model parameter file).
 | transition delay of path X in UI n               | d_X[n]        | ``delay_s``           | s    |
 | far-end level of a long run of level L           | V_L           | ``static_far_v[L]``   | V    |
 | level 0 baseline                                 | v_0           | ``pulse_baseline_v``  | V    |
-| level correction of level L                      | c_L = V_L - (v_0 + msb(L) (S_m + S_tm) + lsb(L) (S_l + S_tl)), S_X = s_X(inf) | ``level_corr_v`` | V |
-| far-end voltage                                  | v(t) = v_0 + sum_X sum_n (b_X[n] - b_X[n-1]) s_X(t - nT - d_X[n]) + sum_n (c_{L[n]} - c_{L[n-1]}) s_m(t - nT) / S_m | ``waveform`` | V |
+| level nonlinearity of level L                    | n_L = V_L - (V_0 + msb(L) (V_2 - V_0) + lsb(L) (V_1 - V_0)) | ``level_nonlinearity`` | V |
+| step of path X at the window's end               | S_X = s_X(T_w), T_w = the pulse window's length | ``step[X][-1]`` | V |
+| tail past the window, MSB and LSB bits           | r_msb = V_2 - V_0 - S_m - S_tm, r_lsb = V_1 - V_0 - S_l - S_tl | ``tail_beyond_window`` | V |
+| far-end voltage                                  | v(t) = v_0 + sum_X sum_n (b_X[n] - b_X[n-1]) s_X(t - nT - d_X[n]) + sum_n (n_{L[n]} - n_{L[n-1]}) s_m(t - nT) / S_m + sum_n [(msb[n] - msb[n-1]) r_msb + (lsb[n] - lsb[n-1]) r_lsb] u_w(t - nT) | ``waveform`` | V |
+| shape of the tail past the window                | u_w(t) = 0 for t < T_w, (t - T_w) / T_w up to 2 T_w, then 1 | ``tail_step`` | - |
 | contribution of a symbol of level L, k UI before the sample | f_k(L) = msb(L) (p_m(kT+phi) + p_tm((k-1)T+phi)) + lsb(L) (p_l(kT+phi) + p_tl((k-1)T+phi)) | ``contributions`` | V |
-| peak-distortion sub-eye i                        | h_i^PD = f_c(i+1) + c_{i+1} - f_c(i) - c_i - sum_{k != c} (max_L f_k - min_L f_k) | ``peak_distortion`` | V |
+| peak-distortion sub-eye i                        | h_i^PD = f_c(i+1) + n_{i+1} - f_c(i) - n_i - sum_{k != c} (max_L f_k - min_L f_k), the tail a row of its own | ``peak_distortion`` | V |
 | random noise at the far end                      | sigma_n       | ``noise_v_rms``       | V rms |
 | random jitter (assumed)                          | sigma_j       | ``rj_s_rms``          | s rms |
 | total random spread at a sample                  | sigma = sqrt(sigma_n^2 + (slope_rms sigma_j)^2) | ``sigma_v`` | V rms |
 | sub-eye i at a symbol error rate                 | h_i(SER) = q^-_{i+1}(SER) - q^+_i(SER): the quantiles of levels i+1 (low tail) and i (high tail) | ``statistical_margin`` | V |
 
+The static levels V_L come from operating points (the true DC); the pulse window (tens of UI)
+misses the slowest part of the channel's skin-effect tail, which the model puts back spread
+evenly over as long again as the window (u_w), so that a long run of level L reaches V_L.
 The delay d_X[n] is the mux's measured delay of slot (n mod 4) for that transition's
 direction (the tap's table for tm, tl, whose UI n carries symbol n - 1), taken relative to
 the main mux's mean. The sub-eyes on a symbol sequence use the bench receiver of tl.eye on
@@ -145,14 +151,25 @@ def path_bits(levels: np.ndarray) -> dict:
     return {"m": msb, "l": lsb, "tm": prev(msb), "tl": prev(lsb)}
 
 
-def level_correction(mp: ModelParams) -> np.ndarray:
-    """c_L = V_L - (v_0 + msb(L) (S_m + S_tm) + lsb(L) (S_l + S_tl))."""
+def level_nonlinearity(mp: ModelParams) -> np.ndarray:
+    """n_L = V_L - (V_0 + msb(L) (V_2 - V_0) + lsb(L) (V_1 - V_0)): zero but for L = 3."""
+    V = mp.static_far_v
+    return np.array([V[L] - (V[0] + (L >> 1) * (V[2] - V[0]) + (L & 1) * (V[1] - V[0])) for L in range(4)])
+
+
+def tail_step(mp: ModelParams) -> np.ndarray:
+    """u_w(t): 0 over the pulse window, then rising evenly to 1 over as long again (the
+    shape given to the tail past the window; the skin-effect tail is slower still)."""
+    n = mp.pulse_v["m"].size
+    return np.concatenate([np.zeros(n), np.arange(1, n + 1) / n])
+
+
+def tail_beyond_window(mp: ModelParams) -> tuple[float, float]:
+    """(r_msb, r_lsb): the part of each bit's far-end DC step that the pulse window misses,
+    r_msb = (V_2 - V_0) - (S_m + S_tm), r_lsb = (V_1 - V_0) - (S_l + S_tl), S_X = s_X(window end)."""
     S = {p: step_response(mp.pulse_v[p], mp.points_per_ui)[-1] for p in PATHS}
-    out = np.empty(4)
-    for L in range(4):
-        msb, lsb = L >> 1, L & 1
-        out[L] = mp.static_far_v[L] - (mp.baseline_v + msb * (S["m"] + S["tm"]) + lsb * (S["l"] + S["tl"]))
-    return out
+    V = mp.static_far_v
+    return float((V[2] - V[0]) - (S["m"] + S["tm"])), float((V[1] - V[0]) - (S["l"] + S["tl"]))
 
 
 def transition_delays(mp: ModelParams, bits: np.ndarray, tap: bool) -> np.ndarray:
@@ -199,12 +216,19 @@ def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: boo
         for n in np.nonzero(change)[0]:
             _add_shifted(v, steps[p], (n - pre) * P + d[n] / mp.ui_s * P, float(change[n]))
     if with_levels:
-        c = level_correction(mp)
+        # the level nonlinearity at the cursor, shaped by the MSB path's step
+        nl = level_nonlinearity(mp)
         unit = steps["m"] / steps["m"][-1]
-        dc = np.diff(np.concatenate([[c[0]], c[levels]]))
-        v += c[0]
-        for n in np.nonzero(np.abs(dc) > 0)[0]:
-            _add_shifted(v, unit, (n - pre) * P, float(dc[n]))
+        dn = np.diff(np.concatenate([[0.0], nl[levels]]))
+        for n in np.nonzero(np.abs(dn) > 0)[0]:
+            _add_shifted(v, unit, (n - pre) * P, float(dn[n]))
+        # the tail past the pulse window, spread evenly over as long again
+        r_msb, r_lsb = tail_beyond_window(mp)
+        late = tail_step(mp)
+        for b, r in ((bits["m"], r_msb), (bits["l"], r_lsb)):
+            change = np.diff(np.concatenate([[0], b]))
+            for n in np.nonzero(change)[0]:
+                _add_shifted(v, late, (n - pre) * P, float(change[n]) * r)
     return v
 
 
@@ -263,14 +287,18 @@ def sample_pulses(mp: ModelParams, phase_s: float, cursor_ui: int) -> dict:
 
 
 def contributions(mp: ModelParams, phase_s: float) -> np.ndarray:
-    """f_k(L) for every k of the pulse window (rows, k = -pre ..) and L = 0..3 (columns)."""
+    """f_k(L) for every k of the pulse window (rows, k = -pre ..) and L = 0..3 (columns), then
+    the tail past the window: as many rows again, each (msb(L) r_msb + lsb(L) r_lsb) / rows."""
     sp = sample_pulses(mp, phase_s, 0)
     n = sp["m"].size
     shift = lambda a: np.concatenate([[0.0], a[:-1]])   # p_tap((k-1)T + phi)
-    f = np.zeros((n, 4))
+    r_msb, r_lsb = tail_beyond_window(mp)
+    k_tail = n                                      # as many UI as the window
+    f = np.zeros((n + k_tail, 4))
     for L in range(4):
         msb, lsb = L >> 1, L & 1
-        f[:, L] = msb * (sp["m"] + shift(sp["tm"])) + lsb * (sp["l"] + shift(sp["tl"]))
+        f[:n, L] = msb * (sp["m"] + shift(sp["tm"])) + lsb * (sp["l"] + shift(sp["tl"]))
+        f[n:, L] = (msb * r_msb + lsb * r_lsb) / k_tail
     return f
 
 
@@ -278,8 +306,7 @@ def peak_distortion(mp: ModelParams, phase_s: float, cursor: int) -> np.ndarray:
     """h_i^PD for i = 0, 1, 2 at sampling phase phase_s (s from the edge of the cursor's UI),
     with row ``cursor`` of contributions() the cursor."""
     f = contributions(mp, phase_s)
-    c = level_correction(mp)
-    main = f[cursor] + c
+    main = f[cursor] + level_nonlinearity(mp)
     isi = np.delete(f, cursor, axis=0)
     spread = float(np.sum(isi.max(axis=1) - isi.min(axis=1)))
     return np.array([main[i + 1] - main[i] - spread for i in range(3)])
@@ -326,8 +353,7 @@ def statistical_margin(mp: ModelParams, phase_s: float, cursor: int, sigma_v: fl
                        ser: float = TARGET_SER) -> np.ndarray:
     """h_i(SER) for i = 0, 1, 2: the opening between the quantiles of the two levels' tails."""
     f = contributions(mp, phase_s)
-    c = level_correction(mp)
-    main = f[cursor] + c
+    main = f[cursor] + level_nonlinearity(mp)
     offset, pmf = _isi_pmf(np.delete(f, cursor, axis=0))
     out = []
     x_lo, x_hi = _tail_quantiles(offset, pmf, sigma_v, ser)

@@ -1,0 +1,154 @@
+"""The model bench: block characterisation at the corner, training of the logic on the plant,
+and the link model's eye, margin and noise.
+
+Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the run folder
+($SIGNOFF_DIR):
+ 1. tl/characterise.py simulates the blocks at signoff's corner through $SIGNOFF_HEADER and
+    $SIGNOFF_NETLIST and writes plant.json (the calibration contract's plant parameter file)
+    and model_params.json (pulse responses, mux timing, static far-end levels, noise).
+ 2. tl/train.py runs the logic (tl_top in Icarus through cocotb) from reset on the plant of
+    plant.json, at 160 MHz, to data or to its budget.
+ 3. tl/model.py predicts the far-end eye for the symbols that the transistor lane sends
+    (Gray-mapped PRBS13, the lane's skip and count) at the lane's fixed codes (MSB and LSB DACs
+    48, tap 10, z 16), the codes at which the characterisation measured the pulse responses.
+Prints train_us, vmargin_mv, noise_mv_rms, rj_ps_rms, subeye0_mv .. subeye2_mv, subeye_min_mv;
+more to stderr. At tt it writes docs/training_tt.png and docs/bathtub_tt.png.
+
+With TRIMLEVEL_PLANT_CASES=1 in the environment it also copies plant.json to
+tests/cases/plant_<corner>.json (make plant-cases).
+"""
+
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane  # noqa: E402
+from tl import characterise, model, prbs  # noqa: E402
+
+
+def lane_symbols() -> np.ndarray:
+    """The level indices that the lane bench sends: Gray-mapped PRBS13 of lane.WORDS words."""
+    return np.array(prbs.symbols_from_words(prbs.words(lane.WORDS)))
+
+
+def plot_training(path: Path, res, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    tr = res.trace
+    if not tr:
+        raise SystemExit("model: the training trace is empty")
+    t_us = np.array([r.cycle for r in tr]) / 160e6 * 1e6
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True,
+                                 gridspec_kw={"height_ratios": [3, 1]})
+    for name, color in (("z", "tab:green"), ("mc", "tab:blue"), ("lc", "tab:orange")):
+        a1.step(t_us, [getattr(r.codes, name) for r in tr], where="post", label=name, color=color)
+    a1.set_ylabel("code")
+    a1.legend(fontsize=8, loc="upper right")
+    a1.set_title(title, fontsize=8)
+    a2.plot(t_us, [r.decision for r in tr], ".", ms=2, color="k")
+    a2.set_ylabel("decision d")
+    a2.set_yticks([0, 1])
+    a2.set_xlabel("time from reset release (us)")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_bathtub(path: Path, mg, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(mg.bathtub_phase_ui, np.array(mg.bathtub_margin_v) * 1e3, "o-", ms=3)
+    ax.axhline(0, color="grey", lw=0.5)
+    ax.axvline(mg.subeyes.phase / 64, color="tab:red", lw=0.8, ls=":", label="receiver's phase")
+    ax.set_xlabel("sampling phase in the UI (UI)")
+    ax.set_ylabel("smallest sub-eye at SER 1e-6 (mV)")
+    ax.set_title(title, fontsize=8)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main() -> int:
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(run_dir):
+        raise SystemExit("model: no run folder ($SIGNOFF_DIR)")
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not header.is_file() or not netlist.is_file():
+        raise SystemExit("model: $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be files")
+    c = lane.corner_from_env()
+
+    try:
+        plant, params, cpu_s = characterise.characterise(run_dir, header, netlist, c)
+    except characterise.CharacteriseError as err:
+        sys.stderr.write(f"model: characterisation failed: {err}\n")
+        return 1
+    plant_path = run_dir / "plant.json"
+    plant_path.write_text(json.dumps(plant, indent=1) + "\n")
+    params_path = run_dir / "model_params.json"
+    params_path.write_text(json.dumps(params, indent=1) + "\n")
+    if os.environ.get("TRIMLEVEL_PLANT_CASES") == "1":
+        shutil.copy(plant_path, ROOT / "tests/cases" / f"plant_{c.name}.json")
+
+    from tl import train as tl_train
+    try:
+        res = tl_train.train(plant_path, run_dir / "train")
+    except (tl_train.SimulationError, tl_train.TrainFailure) as err:
+        sys.stderr.write(f"model: training failed: {err}\n")
+        return 1
+
+    try:
+        mp = model.load_params(params_path)
+        mg = model.margins(mp, lane_symbols(), lane.SKIP_SYMBOLS, lane.COMPARE_SYMBOLS)
+    except (model.ModelError, ValueError) as err:
+        sys.stderr.write(f"model: the link model failed: {err}\n")
+        return 1
+    se = mg.subeyes
+    print(f"train_us = {res.train_us:.3f}")
+    print(f"vmargin_mv = {mg.vmargin_v * 1e3:.2f}")
+    print(f"noise_mv_rms = {mg.noise_v_rms * 1e3:.4f}")
+    print(f"rj_ps_rms = {mg.rj_s_rms * 1e12:.3f}")
+    print(f"subeye0_mv = {se.subeye0_v * 1e3:.2f}")
+    print(f"subeye1_mv = {se.subeye1_v * 1e3:.2f}")
+    print(f"subeye2_mv = {se.subeye2_v * 1e3:.2f}")
+    print(f"subeye_min_mv = {se.subeye_min_v * 1e3:.2f}")
+    sys.stderr.write(
+        f"model {c.name}: training {'reached data' if res.reached_data else 'did NOT reach data'} "
+        f"in {res.cycles} cycles, codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}, flags {res.flags}; "
+        f"eye at codes {params['codes']}: latency {se.latency_ui} UI, phase {se.phase}/64, "
+        f"{se.symbol_errors} symbol errors in {lane.COMPARE_SYMBOLS}; peak distortion (mV) "
+        + ", ".join(f"{h * 1e3:.1f}" for h in mg.pd_subeyes_v)
+        + "; at SER 1e-6 (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in mg.stat_subeyes_v)
+        + f"; sigma {mg.sigma_v * 1e3:.3f} mV (noise {mg.noise_v_rms * 1e3:.3f} mV, RJ "
+        f"{mg.rj_s_rms * 1e12:.2f} ps assumed), DJ {mg.dj_pp_s * 1e12:.1f} ps pp; "
+        f"additive model error {params['additive_error_v'] * 1e3:.2f} mV; characterisation CPU "
+        f"{cpu_s:.1f} s ({', '.join(f'{k} {v:.1f}' for k, v in params['cpu_s'].items())})\n")
+    if c.name == "tt":
+        cid = characterise.commit_id()
+        plot_training(ROOT / "docs/training_tt.png", res,
+                      f"bench model, corner tt, commit {cid}: training on the plant, "
+                      f"{res.train_us:.2f} us, codes z {res.z}, mc {res.mc}, lc {res.lc}")
+        plot_bathtub(ROOT / "docs/bathtub_tt.png", mg,
+                     f"bench model, corner tt, commit {cid}: noise {mg.noise_v_rms * 1e3:.2f} mV rms, "
+                     f"RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), DJ {mg.dj_pp_s * 1e12:.1f} ps pp")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
