@@ -74,3 +74,16 @@ logic: venv
 
 logic-synthetic: venv
 	$(PY) -m tl.plant_synthetic tests/cases
+
+# The link model: the model bench at the typical corner, and the plant parameter files of the
+# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
+PLANT_CORNERS := tt ss ff ss_cold
+.PHONY: model plant-cases
+model: venv
+	signoff sim signoff/trimlevel.toml model --corner tt
+
+plant-cases: venv
+	@set -e; for c in $(PLANT_CORNERS); do \
+	  echo "== model at $$c"; \
+	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c; \
+	done

@@ -113,6 +113,12 @@ def main() -> int:
         sys.stderr.write(f"model: training failed: {err}\n")
         return 1
 
+    from tl import plant as tl_plant
+    ideal = tl_plant.ideal_codes(tl_plant.load_params(plant_path))
+    if res.reached_data and max(abs(res.z - ideal.z), abs(res.mc - ideal.mc), abs(res.lc - ideal.lc)) > 2:
+        sys.stderr.write(f"model {c.name}: NOTE: the trained codes z {res.z} mc {res.mc} lc {res.lc} are more "
+                         f"than 2 codes from the plant's noiseless crossings z {ideal.z} mc {ideal.mc} "
+                         f"lc {ideal.lc}; compare the logic's waits with the settle times in plant.json\n")
     try:
         mp = model.load_params(params_path)
         mg = model.margins(mp, lane_symbols(), lane.SKIP_SYMBOLS, lane.COMPARE_SYMBOLS)

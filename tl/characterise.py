@@ -10,7 +10,9 @@ tx_idac, tx_drv and both tx_esd, with the channel and the bench receiver of benc
 
 | deck              | analysis                   | gives                                              |
 |-------------------|----------------------------|----------------------------------------------------|
-| char_static.sp    | one session, a loop of ``alter`` and ``op`` | static pad_p levels against mc, lc, z (``pad_p_*_v``), the additive model's error at mixed codes, far-end static levels at the model's codes, the termination against z (replica stand-in) |
+| char_static.sp    | one dc sweep of a point index (every code bit and data input a bench source of it) | static pad_p levels against mc, lc, z (``pad_p_*_v``), the additive model's error at mixed codes, far-end static levels at the model's codes |
+| char_cal.sp       | dc sweep                   | tx_ladder taps and tx_zrep's rep (against z) and ext, each read through tx_sense |
+| char_sense.sp     | transient, 820 ns          | the sense path's settling after a change of sel and of swap, into tx_cmp |
 | char_settle.sp    | transient, 600 ns          | wake (sleep high -> low), a DAC code step, a z step |
 | char_pulse.sp     | transient, 12 ns           | single-UI pulse responses of the MSB, LSB, MSB-tap and LSB-tap paths at the far end |
 | char_mux.sp       | transient, tx_ckbuf + tx_mux4 (main and tap) | each slot's and each transition's delay |
@@ -24,9 +26,9 @@ streams through 500 ohm, 40 ps edges).
 The static tables are the pad_p level with the far-end load of the specification: the channel's
 DC path and the bench receiver's 100 ohm (the lane's own load), with the tap DAC at 0.
 
-Parts of the calibration (tx_ladder, tx_zrep, tx_cmp, tx_sense) are filled in from their own
-decks once those blocks exist; until then the plant file says, field by field under
-``sources``, which values are placeholders and what they stand on.
+The comparator's offset spread, noise and decision time are not simulated here: the plant
+file's note names them as placeholders, and the model parameter file's ``plant_sources`` says
+what every field of the plant file stands on.
 """
 
 from __future__ import annotations
@@ -63,8 +65,6 @@ MUX_SKIP_UI = 12                     # first UI left out of the mux timing (cloc
 MUX_MAX_STEP_S = 2e-12
 REF_CODES = {"mc": 32, "lc": 32, "z": 16, "tc": 0}      # the contract's reference point
 MIXED_CODES = [(20, 44, 8), (56, 24, 26), (40, 60, 4), (10, 12, 30), (48, 48, 16)]
-TERM_TEST_A = 1e-3                   # test current into the termination (replica stand-in)
-EXT_TARGET_OHM = 50.0                # termination target (the specification's 45 .. 55 ohm)
 CODE_STEP = (21, 42)                 # mc step of the settle deck (every bit changes)
 Z_STEP = (5, 26)                     # z step of the settle deck (every bit changes)
 CODE_TOL = 0.005                     # settled: within 0.5 % of the step of its final value
@@ -181,11 +181,10 @@ def code_sources(c, codes: Codes, sleep: int = 0, steps: dict | None = None) -> 
 @dataclass(frozen=True)
 class StaticPoint:
     """One operating point of the static deck."""
-    tag: str          # mc, lc, z, mixed, model, model_tap0, term
+    tag: str          # mc, lc, z, mixed, model, model_tap0
     level: int        # static level held (0..3)
     codes: Codes
     sleep: int = 0
-    test_a: float = 0.0      # test current sunk from pad_p (A)
 
 
 def static_points(model_codes: Codes) -> list[StaticPoint]:
@@ -202,9 +201,6 @@ def static_points(model_codes: Codes) -> list[StaticPoint]:
     pts += [StaticPoint("model", L, model_codes) for L in range(4)]
     pts += [StaticPoint("model_tap0", L, Codes(model_codes.mc, model_codes.lc, model_codes.z, 0))
             for L in range(4)]
-    # the terminations alone: tails asleep, a test current sunk from pad_p
-    pts += [StaticPoint("term", 3, Codes(r["mc"], r["lc"], k, 0), sleep=1, test_a=TERM_TEST_A)
-            for k in range(32)]
     return pts
 
 
@@ -223,9 +219,9 @@ def pwl_table(values) -> str:
 
 
 def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint]) -> Path:
-    """One dc sweep of a point index kidx = 0 .. N-1: every code bit, data input, sleep and
-    the test current are bench sources that take point k's value at kidx = k (B-source pwl
-    tables), so each point starts from its neighbour's solution."""
+    """One dc sweep of a point index kidx = 0 .. N-1: every code bit, data input and sleep are
+    bench sources that take point k's value at kidx = k (B-source pwl tables), so each point
+    starts from its neighbour's solution."""
     lines = output_side(run_dir, header, netlist, c, f"trimlevel characterisation: static levels, corner {c.name}")
     lines.append("Vkidx kidx 0 DC 0 $ point index, swept")
     lo, hi = c.vcc - D_SWING_V, c.vcc
@@ -242,7 +238,6 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
             lines.append(f"Rc{name}{b} c{name}{b} {name}{b} 1k")
     lines.append(f"Bcsleep csleep 0 V = pwl(v(kidx), {pwl_table([c.vdd * p.sleep for p in pts])})")
     lines.append("Rcsleep csleep sleep 1k")
-    lines.append(f"Btest pad_p 0 I = pwl(v(kidx), {pwl_table([p.test_a for p in pts])}) $ test current")
     lines += [".options method=gear reltol=1e-3", ".control",
               f"dc vkidx 0 {len(pts) - 1} 1",
               "set wr_singlescale",
@@ -275,7 +270,6 @@ class StaticTables:
     far_levels_v: list               # far-end differential static level at the model's codes, L = 0..3
     far_levels_tap0_v: list          # the same with the tap at 0
     pad_p_levels_design_v: list      # pad_p at the model's codes with the tap at 0
-    term_ohm: list                   # termination of pad_p against z (far end open, tails asleep)
 
 
 def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> StaticTables:
@@ -305,16 +299,12 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
     far = [float(r[2] - r[3]) for _, r in sorted(pick("model"), key=lambda x: x[0].level)]
     far0 = [float(r[2] - r[3]) for _, r in sorted(pick("model_tap0"), key=lambda x: x[0].level)]
     padd = [float(r[0]) for _, r in sorted(pick("model_tap0"), key=lambda x: x[0].level)]
-    # both pads' terminations carry the same code: the test current splits between pad_p's own
-    # and the path through the far end and pad_n's, so R = (drop_p + drop_n) / I
-    term = [float((2 * vcc - r[0] - r[1]) / TERM_TEST_A)
-            for _, r in sorted(pick("term"), key=lambda x: x[0].codes.z)]
     return StaticTables(pad_p_ref_v=[float(x) for x in ref],
                         pad_p_mc_v=[[float(x) for x in row] for row in mc],
                         pad_p_lc_v=[[float(x) for x in row] for row in lc],
                         pad_p_z_v=[[float(x) for x in row] for row in zz],
                         additive_error_v=float(worst), mixed=mixed, far_levels_v=far,
-                        far_levels_tap0_v=far0, pad_p_levels_design_v=padd, term_ohm=term)
+                        far_levels_tap0_v=far0, pad_p_levels_design_v=padd)
 
 
 # ---------------------------------------------------------------- calibration blocks
@@ -391,17 +381,25 @@ def cal_values(rec: np.ndarray) -> Cal:
 
 
 def write_sense_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
-    """sel steps 1 -> 2 at T_SEL_S, swap 0 -> 1 at T_SWAP_S; z at 16."""
+    """sel steps 1 -> 2 at T_SEL_S, swap 0 -> 1 at T_SWAP_S. tx_zrep's rep and ext are stood in
+    for by their Thevenin equivalents (2 kohm from vcc, 0.4 V down): its 1240 kit resistors
+    would cost more CPU than the rest of the characterisation; its DC values are char_cal's."""
     lines = cal_side(c, f"trimlevel characterisation: sense settling, corner {c.name}", header, netlist)
-    for b in range(5):
-        lines += [f"Vz{b} cz{b} 0 DC {c.vdd * ((REF_CODES['z'] >> b) & 1):.4f}", f"Rz{b} cz{b} z{b} 1k"]
+    drop = ZREP_IB_A * 4 * EXT_OHM              # 200 uA through 2 kohm
+    out = []
+    for ln in lines:
+        if ln.startswith(("xzrep ", "Iib ", "Rib ", "Rext ")):
+            continue
+        out.append(ln)
+    lines = out + [f"Vrep repv 0 {c.vcc - drop:.4f}", f"Rrep repv rep {EXT_OHM:g} $ replica stand-in",
+                   f"Vext extv 0 {c.vcc - drop:.4f}", f"Rext2 extv ext {EXT_OHM:g} $ ext stand-in"]
     def step(v0, v1, t):
         return f"PWL(0 {v0:.4f} {t * 1e9:.3f}n {v0:.4f} {t * 1e9 + 1:.3f}n {v1:.4f})"
     lines += [f"Vsel0 csel0 0 {step(c.vdd, 0, T_SEL_S)}", "Rsel0 csel0 sel0 1k",
               f"Vsel1 csel1 0 {step(0, c.vdd, T_SEL_S)}", "Rsel1 csel1 sel1 1k",
               "Vsel2 csel2 0 0", "Rsel2 csel2 sel2 1k",
               f"Vswap cswap 0 {step(0, c.vdd, T_SWAP_S)}", "Rswap cswap swap 1k",
-              ".control", f"tran 0.1n {T_SENSE_STOP_S * 1e9:.0f}n 0 0.5n", "set wr_singlescale",
+              ".control", f"tran 0.1n {T_SENSE_STOP_S * 1e9:.0f}n 0 1n $ 1 ns ceiling: settle to 1 ns", "set wr_singlescale",
               "set wr_vecnames", "wrdata char_sense.dat v(in_p)-v(in_n)", "quit", ".endc", ".end"]
     deck = run_dir / "char_sense.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -823,7 +821,6 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
              "noise_band_hz": [NOISE_F_START_HZ, NOISE_F_STOP_HZ],
              "additive_error_v": st.additive_error_v,
              "additive_mixed": st.mixed,
-             "term_ohm": st.term_ohm,
              "plant_sources": sources,
              "cpu_s": cpu}
     return plant, model, total

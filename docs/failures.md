@@ -85,3 +85,15 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Logic: a flag read on the cycle after the stop read zero
 - Cause: the sequencer's flag pulses are registered, and the sticky FLAGS bits take them one cycle later; a bus read of FLAGS on the first cycle that STATUS shows the safe state returned 0 (the logic bench's lsb_tail and zcal_timeout cases caught it: state safe, no flag).
 - Fix: a read of FLAGS returns the sticky bits or the pulses of that cycle, so a flag reads as set from the cycle the state shows the stop.
+
+## Characterisation: an operating point a code costs gmin stepping
+- Cause: the static tables (640 points of pad_p against mc, lc and z) first ran as a loop of `alter` and `op`: every op started from nothing and went through gmin stepping, about 0.5 s each (6 minutes at tt). As one dc sweep of a point index (the code bits as bench pwl sources of it), each point starts from its neighbour's solution, yet a change of a DAC code still leaves Newton short in about half the points (37 of 64 mc codes at level 0, tt; Gray order 25 of 64 but no faster over the whole sweep; more iterations, itl2 = 400, were slower; a transient sweep cannot hold each code long enough, since the DAC's diode node settles slowly at low codes).
+- Fix: none found yet; the dc sweep takes about 3 minutes of CPU at tt, over the aim of well under 2 minutes for the whole characterisation.
+
+## Model: pulse window shorter than the channel's tail
+- Cause: a 22 UI window of the pulse responses left 8 % of the MSB path's step (its DC level from the operating points) outside it, the skin-effect tail; put back as a level correction of the current symbol it moved the middle sub-eye by 13 mV.
+- Fix: pulses 64 UI apart with a 60 UI window; what the window still misses (about 4 %) is spread evenly over as long again, so that a long run reaches its static level.
+
+## Characterisation: .noise needs an AC input source
+- Cause: `noise v(rx_p,rx_n) vd_m_p ...` on a DC source aborted ("no AC value") and left no onoise_total; the reader caught the missing record.
+- Fix: the input source gets `AC 1` (its input-referred figure is not used).
