@@ -85,5 +85,5 @@ model: venv
 plant-cases: venv
 	@set -e; for c in $(PLANT_CORNERS); do \
 	  echo "== model at $$c"; \
-	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c; \
+	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
 	done

@@ -55,7 +55,7 @@ def plot_training(path: Path, res, title: str) -> None:
         a1.step(t_us, [getattr(r.codes, name) for r in tr], where="post", label=name, color=color)
     a1.set_ylabel("code")
     a1.legend(fontsize=8, loc="upper right")
-    a1.set_title(title, fontsize=8)
+    a1.set_title(title, fontsize=7)
     a2.plot(t_us, [r.decision for r in tr], ".", ms=2, color="k")
     a2.set_ylabel("decision d")
     a2.set_yticks([0, 1])
@@ -70,12 +70,14 @@ def plot_bathtub(path: Path, mg, title: str) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.plot(mg.bathtub_phase_ui, np.array(mg.bathtub_margin_v) * 1e3, "o-", ms=3)
+    m_mv = np.array(mg.bathtub_margin_v) * 1e3
+    ax.plot(mg.bathtub_phase_ui, m_mv, "o-", ms=3)
     ax.axhline(0, color="grey", lw=0.5)
-    ax.axvline(mg.subeyes.phase / 64, color="tab:red", lw=0.8, ls=":", label="receiver's phase")
-    ax.set_xlabel("sampling phase in the UI (UI)")
+    ax.axvline(0, color="tab:red", lw=0.8, ls=":", label="receiver's phase")
+    ax.set_ylim(max(m_mv.min(), -60), m_mv.max() + 10)
+    ax.set_xlabel("sampling phase from the receiver's (UI)")
     ax.set_ylabel("smallest sub-eye at SER 1e-6 (mV)")
-    ax.set_title(title, fontsize=8)
+    ax.set_title(title, fontsize=7)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
@@ -147,12 +149,15 @@ def main() -> int:
         f"{cpu_s:.1f} s ({', '.join(f'{k} {v:.1f}' for k, v in params['cpu_s'].items())})\n")
     if c.name == "tt":
         cid = characterise.commit_id()
+        cd = params["codes"]
         plot_training(ROOT / "docs/training_tt.png", res,
-                      f"bench model, corner tt, commit {cid}: training on the plant, "
+                      f"bench model, corner tt, commit {cid}: training on the plant\n"
                       f"{res.train_us:.2f} us, codes z {res.z}, mc {res.mc}, lc {res.lc}")
         plot_bathtub(ROOT / "docs/bathtub_tt.png", mg,
-                     f"bench model, corner tt, commit {cid}: noise {mg.noise_v_rms * 1e3:.2f} mV rms, "
-                     f"RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), DJ {mg.dj_pp_s * 1e12:.1f} ps pp")
+                     f"bench model, corner tt, commit {cid}: model at codes mc {cd['mc']}, lc {cd['lc']}, "
+                     f"tc {cd['tc']}, z {cd['z']}\n"
+                     f"noise {mg.noise_v_rms * 1e3:.2f} mV rms, RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), "
+                     f"DJ {mg.dj_pp_s * 1e12:.1f} ps pp (mux timing)")
     return 0
 
 

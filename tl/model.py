@@ -274,14 +274,14 @@ def error_pct(model: SubEyes, lane_heights_v) -> float:
 
 # ---------------------------------------------------------------- peak distortion and statistics
 
-def sample_pulses(mp: ModelParams, phase_s: float, cursor_ui: int) -> dict:
+def sample_pulses(mp: ModelParams, phase_s: float) -> dict:
     """p_X(kT + phi) for k = -pre .. end, as arrays indexed k + pre; phase_s = phi in s."""
     P, pre = mp.points_per_ui, mp.pulse_pre_ui
     out = {}
     for p in PATHS:
         pulse = mp.pulse_v[p]
         n_ui = pulse.size // P
-        t = (np.arange(n_ui) * P + phase_s / mp.ui_s * P)
+        t = np.arange(n_ui) * P + phase_s / mp.ui_s * P
         out[p] = np.interp(t, np.arange(pulse.size), pulse, left=0.0, right=0.0)
     return out
 
@@ -289,7 +289,7 @@ def sample_pulses(mp: ModelParams, phase_s: float, cursor_ui: int) -> dict:
 def contributions(mp: ModelParams, phase_s: float) -> np.ndarray:
     """f_k(L) for every k of the pulse window (rows, k = -pre ..) and L = 0..3 (columns), then
     the tail past the window: as many rows again, each (msb(L) r_msb + lsb(L) r_lsb) / rows."""
-    sp = sample_pulses(mp, phase_s, 0)
+    sp = sample_pulses(mp, phase_s)
     n = sp["m"].size
     shift = lambda a: np.concatenate([[0.0], a[:-1]])   # p_tap((k-1)T + phi)
     r_msb, r_lsb = tail_beyond_window(mp)
@@ -387,7 +387,7 @@ class Margins:
     noise_v_rms: float
     rj_s_rms: float
     dj_pp_s: float
-    bathtub_phase_ui: tuple       # sampling phase (UI from the cursor UI's start)
+    bathtub_phase_ui: tuple       # sampling phase, UI from the receiver's
     bathtub_margin_v: tuple       # vmargin at each phase
 
 
@@ -406,10 +406,11 @@ def margins(mp: ModelParams, levels, skip_symbols: int, symbols: int, rj_s_rms: 
     pd = worst(lambda ph: peak_distortion(mp, ph, cursor), phase_s)
     st = worst(lambda ph: statistical_margin(mp, ph, cursor, sigma), phase_s)
     bt_ph, bt_m = [], []
-    for k in range(bathtub_points):
-        ph = k / bathtub_points * mp.ui_s
-        bt_ph.append(k / bathtub_points)
-        bt_m.append(float(np.min(worst(lambda x: statistical_margin(mp, x, cursor, sigma), ph))))
+    for k in range(bathtub_points + 1):           # -0.5 .. +0.5 UI about the receiver's phase
+        u = k / bathtub_points - 0.5
+        bt_ph.append(u)
+        bt_m.append(float(np.min(worst(lambda x: statistical_margin(mp, x, cursor, sigma),
+                                       phase_s + u * mp.ui_s))))
     return Margins(subeyes=se, pd_subeyes_v=tuple(float(x) for x in pd),
                    stat_subeyes_v=tuple(float(x) for x in st), vmargin_v=float(np.min(st)),
                    sigma_v=sigma, noise_v_rms=mp.noise_v_rms, rj_s_rms=rj_s_rms, dj_pp_s=mp.dj_pp_s,
