@@ -35,6 +35,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 from tl import characterise, model, prbs  # noqa: E402
 
+CODE_TOLERANCE = 2        # trained codes within this many of the plant's noiseless crossings
+MAX_CYCLES = 8000         # training budget, clk160 cycles (50 us; tl.train's default)
+
 
 def lane_symbols() -> np.ndarray:
     """The level indices that the lane bench sends: Gray-mapped PRBS13 of lane.WORDS words."""
@@ -110,17 +113,23 @@ def main() -> int:
 
     from tl import train as tl_train
     try:
-        res = tl_train.train(plant_path, run_dir / "train")
+        res = tl_train.train(plant_path, run_dir / "train", max_cycles=MAX_CYCLES)
     except (tl_train.SimulationError, tl_train.TrainFailure) as err:
         sys.stderr.write(f"model: training failed: {err}\n")
         return 1
 
+    # A training that reaches data with codes away from the plant's noiseless crossings has not
+    # trained: its time is the budget, as for one that stops short of data.
     from tl import plant as tl_plant
     ideal = tl_plant.ideal_codes(tl_plant.load_params(plant_path))
-    if res.reached_data and max(abs(res.z - ideal.z), abs(res.mc - ideal.mc), abs(res.lc - ideal.lc)) > 2:
-        sys.stderr.write(f"model {c.name}: NOTE: the trained codes z {res.z} mc {res.mc} lc {res.lc} are more "
-                         f"than 2 codes from the plant's noiseless crossings z {ideal.z} mc {ideal.mc} "
-                         f"lc {ideal.lc}; compare the logic's waits with the settle times in plant.json\n")
+    off = max(abs(res.z - ideal.z), abs(res.mc - ideal.mc), abs(res.lc - ideal.lc))
+    trained = res.reached_data and off <= CODE_TOLERANCE
+    train_us = res.train_us if trained else MAX_CYCLES / tl_train.CLK_HZ * 1e6
+    if res.reached_data and not trained:
+        sys.stderr.write(f"model {c.name}: training reached data with codes z {res.z} mc {res.mc} lc {res.lc}, "
+                         f"{off} codes from the plant's noiseless crossings z {ideal.z} mc {ideal.mc} "
+                         f"lc {ideal.lc}: not trained, train_us is the budget; compare the logic's waits "
+                         f"with the settle times in plant.json\n")
     try:
         mp = model.load_params(params_path)
         mg = model.margins(mp, lane_symbols(), lane.SKIP_SYMBOLS, lane.COMPARE_SYMBOLS)
@@ -128,7 +137,7 @@ def main() -> int:
         sys.stderr.write(f"model: the link model failed: {err}\n")
         return 1
     se = mg.subeyes
-    print(f"train_us = {res.train_us:.3f}")
+    print(f"train_us = {train_us:.3f}")
     print(f"vmargin_mv = {mg.vmargin_v * 1e3:.2f}")
     print(f"noise_mv_rms = {mg.noise_v_rms * 1e3:.4f}")
     print(f"rj_ps_rms = {mg.rj_s_rms * 1e12:.3f}")
@@ -137,7 +146,8 @@ def main() -> int:
     print(f"subeye2_mv = {se.subeye2_v * 1e3:.2f}")
     print(f"subeye_min_mv = {se.subeye_min_v * 1e3:.2f}")
     sys.stderr.write(
-        f"model {c.name}: training {'reached data' if res.reached_data else 'did NOT reach data'} "
+        f"model {c.name}: training {'reached data' if res.reached_data else 'did NOT reach data'}"
+        f"{'' if trained else ' (not trained)'} "
         f"in {res.cycles} cycles, codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}, flags {res.flags}; "
         f"eye at codes {params['codes']}: latency {se.latency_ui} UI, phase {se.phase}/64, "
         f"{se.symbol_errors} symbol errors in {lane.COMPARE_SYMBOLS}; peak distortion (mV) "
@@ -152,7 +162,9 @@ def main() -> int:
         cd = params["codes"]
         plot_training(ROOT / "docs/training_tt.png", res,
                       f"bench model, corner tt, commit {cid}: training on the plant\n"
-                      f"{res.train_us:.2f} us, codes z {res.z}, mc {res.mc}, lc {res.lc}")
+                      f"{res.train_us:.2f} us to data, codes z {res.z}, mc {res.mc}, lc {res.lc}"
+                      + ("" if trained else f" (not trained: the plant's crossings are z {ideal.z}, "
+                                            f"mc {ideal.mc}, lc {ideal.lc})"))
         plot_bathtub(ROOT / "docs/bathtub_tt.png", mg,
                      f"bench model, corner tt, commit {cid}: model at codes mc {cd['mc']}, lc {cd['lc']}, "
                      f"tc {cd['tc']}, z {cd['z']}\n"
