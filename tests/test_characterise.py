@@ -45,6 +45,15 @@ def test_read_table_garbled_fails(tmp_path, text):
         ch.read_table(path, 2, 2)
 
 
+def test_read_table_keeps_the_whole_points_of_a_quarter_step_sweep(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(table_text([[k / 4, 2.0 + k / 4, 1.0] for k in range(9)]))   # k = 0 .. 2
+    assert ch.read_table(path, 3, 2, substeps=4).tolist() == [[2.0, 1.0], [3.0, 1.0], [4.0, 1.0]]
+    path.write_text(table_text([[k / 4, 2.0, 1.0] for k in range(9) if k != 6]))  # a substep lost
+    with pytest.raises(ch.CharacteriseError):
+        ch.read_table(path, 3, 2, substeps=4)
+
+
 def test_read_table_missing_fails(tmp_path):
     with pytest.raises(ch.CharacteriseError):
         ch.read_table(tmp_path / "absent.txt", 2, 2)

@@ -76,6 +76,10 @@ T_SETTLE_STOP_S = 550e-9
 NOISE_F_START_HZ = 1e6
 NOISE_F_STOP_HZ = 20e9               # twice the symbol rate: above it the channel and pads leave nothing
 CODE_WIDTHS = (("z", 5), ("mc", 6), ("lc", 6), ("tc", 4))
+# The static sweep steps its point index by a quarter: the bench sources' bits ramp between
+# points, and Newton follows (tt, 64 mc codes: 8.4 s in quarter steps against 18 s in whole
+# ones, which need gmin stepping at 37 of them; halves and eighths were slower).
+STATIC_SUBSTEPS = 4
 
 
 class CharacteriseError(RuntimeError):
@@ -239,7 +243,7 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
     lines.append(f"Bcsleep csleep 0 V = pwl(v(kidx), {pwl_table([c.vdd * p.sleep for p in pts])})")
     lines.append("Rcsleep csleep sleep 1k")
     lines += [".options method=gear reltol=1e-3", ".control",
-              f"dc vkidx 0 {len(pts) - 1} 1",
+              f"dc vkidx 0 {len(pts) - 1} {1 / STATIC_SUBSTEPS:g} $ substeps: the bits ramp between points",
               "set wr_singlescale",
               "wrdata char_static.txt v(pad_p) v(pad_n) v(rx_p) v(rx_n)",
               "quit", ".endc", ".end"]
@@ -253,10 +257,11 @@ _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def read_static(path: Path, n_points: int) -> np.ndarray:
-    """The static deck's record: one row a point, ``k pad_p pad_n rx_p rx_n`` (V), k = 0 ..
-    n_points - 1 in order. Returns an (n_points, 4) array. A missing or extra row, a row out
-    of order, a field that is not a number or a value that is not finite fails."""
-    return read_table(path, n_points, len(STATIC_NODES))
+    """The static deck's record: rows ``k pad_p pad_n rx_p rx_n`` (V), k = 0 .. n_points - 1 in
+    steps of 1 / STATIC_SUBSTEPS; the points are the rows at whole k. Returns (n_points, 4).
+    A missing or extra row, a row out of order, a field that is not a number or a value that
+    is not finite fails."""
+    return read_table(path, n_points, len(STATIC_NODES), substeps=STATIC_SUBSTEPS)
 
 
 @dataclass(frozen=True)
@@ -415,11 +420,12 @@ def sense_settle_ns(data: np.ndarray) -> float:
                settle_time_s(t, y, T_SWAP_S, T_SENSE_STOP_S, tol)) * 1e9
 
 
-def read_table(path: Path, n_points: int, n_cols: int) -> np.ndarray:
-    """A dc sweep's wrdata record of the point index: rows ``k v1 .. vn``, k = 0 .. n_points - 1."""
+def read_table(path: Path, n_points: int, n_cols: int, substeps: int = 1) -> np.ndarray:
+    """A dc sweep's wrdata record of the point index: rows ``k v1 .. vn``, k = 0 .. n_points - 1
+    in steps of 1 / substeps; returns the rows at whole k."""
     if not path.is_file():
         raise CharacteriseError(f"{path.name}: no record")
-    rows = []
+    rows, n_seen = [], 0
     for ln in path.read_text().splitlines():
         if not ln.strip():
             continue
@@ -427,9 +433,13 @@ def read_table(path: Path, n_points: int, n_cols: int) -> np.ndarray:
         if len(parts) != 1 + n_cols or not all(re.fullmatch(_NUM, x) for x in parts):
             raise CharacteriseError(f"{path.name}: not a row of the record: {ln!r}")
         vals = [float(x) for x in parts]
-        if abs(vals[0] - len(rows)) > 1e-6:
+        if abs(vals[0] * substeps - n_seen) > 1e-6:
             raise CharacteriseError(f"{path.name}: point {vals[0]:g} out of order")
-        rows.append(vals[1:])
+        n_seen += 1
+        if n_seen % substeps == 1 or substeps == 1:
+            rows.append(vals[1:])
+    if n_seen != (n_points - 1) * substeps + 1:
+        raise CharacteriseError(f"{path.name}: {n_seen} rows, {(n_points - 1) * substeps + 1} expected")
     out = np.array(rows, dtype=float)
     if out.shape != (n_points, n_cols) or not np.all(np.isfinite(out)):
         raise CharacteriseError(f"{path.name}: {len(rows)} of {n_points} points, or a value not finite")
