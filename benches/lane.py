@@ -552,6 +552,29 @@ def commit_id() -> str:
         return "unknown"
 
 
+def model_comparison(run_dir: Path, header: Path, netlist: Path, c: Corner, sent, res) -> None:
+    """The link model at this corner (its own block characterisation, at the lane's codes) on
+    the symbols sent: prints model_error_pct, the worst of the three sub-eyes' |model - lane| /
+    lane. A closed transistor sub-eye leaves no ratio: the figure is then not printed."""
+    import json
+    from tl import characterise, model
+    codes = characterise.Codes(mc=MSB_CODE, lc=LSB_CODE, z=Z_CODE, tc=TAP_CODE)
+    try:
+        params, cpu = characterise.characterise_model(run_dir, header, netlist, c, codes)
+    except characterise.CharacteriseError as err:
+        sys.stderr.write(f"lane: the model's characterisation failed: {err}\n")
+        raise SystemExit(1)
+    path = run_dir / "model_params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    se = model.predict_subeyes(path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS)
+    sys.stderr.write(f"lane {c.name}: model sub-eyes (mV) {se.subeye0_v * 1e3:.1f}, {se.subeye1_v * 1e3:.1f}, "
+                     f"{se.subeye2_v * 1e3:.1f}; its characterisation {cpu:.0f} s CPU\n")
+    if min(res.subeye_heights_v) <= 0:
+        sys.stderr.write(f"lane {c.name}: a transistor sub-eye is closed: no model_error_pct\n")
+        return
+    print(f"model_error_pct = {model.error_pct(se, res.subeye_heights_v):.2f}")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--stage", choices=("full", "mux", "drv", "ideal"), default="full")
@@ -601,6 +624,8 @@ def main(argv=None) -> int:
     print(f"subeye_width_ui = {res.subeye_width_min_ui:.4f}")
     print(f"energy_pj_per_bit = {p_w / BIT_RATE * 1e12:.3f}")
     print(f"cpu_s_per_bit = {cpu_s / bits:.4f}")
+    if args.stage == "full":
+        model_comparison(run_dir, header, netlist, c, sent, res)
     sys.stderr.write(f"lane {args.stage} {c.name}: latency {res.latency_ui} UI, phase {res.phase}/"
                      f"{POINTS_PER_UI}, sub-eyes (mV) "
                      + ", ".join(f"{h * 1e3:.1f}" for h in res.subeye_heights_v)

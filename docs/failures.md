@@ -97,3 +97,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Characterisation: .noise needs an AC input source
 - Cause: `noise v(rx_p,rx_n) vd_m_p ...` on a DC source aborted ("no AC value") and left no onoise_total; the reader caught the missing record.
 - Fix: the input source gets `AC 1` (its input-referred figure is not used).
+
+## Model bench: training reached data with codes far from the plant's crossings
+- Cause: with the plant file of the real calibration blocks (tt), the logic at its register defaults reached data in 8.97 us with z 16, mc 15, lc 15, where the plant's noiseless crossings are z 15, mc 47, lc 46. The sense path (tx_sense into tx_cmp) settles in about 282 ns after a change of sel or swap (char_sense.sp, tt: a time constant near 50 ns), and the logic's default wait after one is 16 cycles (100 ns), so the comparisons read the value from before the change. On the ff plant file, the same training with wait_sel written to 60 cycles (375 ns) found z 5, mc 45, lc 45, the crossings exactly, in 10.97 us.
+- Fix: in the model bench, a training whose codes end more than 2 from the plant's crossings counts as not trained (train_us is the budget). The logic's default wait_sel must be raised above the slowest corner's sense settle time; not done here.
