@@ -59,12 +59,16 @@ def test_read_table_missing_fails(tmp_path):
         ch.read_table(tmp_path / "absent.txt", 2, 2)
 
 
-def test_pwl_table_takes_each_value_at_its_index():
+@pytest.mark.parametrize("ramp", [True, False])
+def test_pwl_table_takes_each_value_at_its_index(ramp):
     vals = [0, 0, 1.2, 1.2, 0, 1.2, 1.2, 1.2]
-    pts = [float(x) for x in ch.pwl_table(vals).split(",")]
+    pts = [float(x) for x in ch.pwl_table(vals, ramp=ramp).split(",")]
     xs, ys = np.array(pts[0::2]), np.array(pts[1::2])
     assert np.all(np.diff(xs) > 0)                         # ngspice needs a rising abscissa
     assert np.interp(np.arange(len(vals)), xs, ys).tolist() == vals
+    quarter = np.interp(np.arange(len(vals) - 1) + 0.75, xs, ys)   # just before each point
+    stepped = [vals[k] for k in range(len(vals) - 1)]
+    assert (quarter.tolist() == stepped) != ramp
 
 
 # ---------------------------------------------------------------- transient records

@@ -76,9 +76,9 @@ T_SETTLE_STOP_S = 550e-9
 NOISE_F_START_HZ = 1e6
 NOISE_F_STOP_HZ = 20e9               # twice the symbol rate: above it the channel and pads leave nothing
 CODE_WIDTHS = (("z", 5), ("mc", 6), ("lc", 6), ("tc", 4))
-# The static sweep steps its point index by a quarter: the bench sources' bits ramp between
-# points, and Newton follows (tt, 64 mc codes: 8.4 s in quarter steps against 18 s in whole
-# ones, which need gmin stepping at 37 of them; halves and eighths were slower).
+# The static sweep steps its point index by a quarter: the DAC code bits ramp between points,
+# and Newton follows (tt, 64 mc codes: 8.4 s in quarter steps against 18 s in whole ones, which
+# need gmin stepping at 37 of them; halves and eighths were slower). z bits and data step.
 STATIC_SUBSTEPS = 4
 
 
@@ -208,12 +208,13 @@ def static_points(model_codes: Codes) -> list[StaticPoint]:
     return pts
 
 
-def pwl_table(values) -> str:
-    """pwl() breakpoints of a B-source that takes values[k] at index k (exact at integers)."""
+def pwl_table(values, ramp: bool = True) -> str:
+    """pwl() breakpoints of a B-source that takes values[k] at index k (exact at integers):
+    ramping from values[k-1] over (k-1, k) (ramp), or stepping just before k."""
     pts = [(0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            pts += [(k - 1, values[k - 1]), (k, values[k])]
+            pts += [(k - 1 if ramp else k - 0.01, values[k - 1]), (k, values[k])]
     pts.append((len(values) - 1, values[-1]))
     out = [pts[0]]
     for k, v in pts[1:]:
@@ -233,14 +234,16 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
         bits = [level_bits(p.level)[bit_of] for p in pts]
         for side, pol in (("p", 1), ("n", 0)):
             vals = [hi if b == pol else lo for b in bits]
-            lines.append(f"Bd_{name}_{side} d_{name}_{side} 0 V = pwl(v(kidx), {pwl_table(vals)})")
+            lines.append(f"Bd_{name}_{side} d_{name}_{side} 0 V = pwl(v(kidx), {pwl_table(vals, ramp=False)})")
             lines.append(f"Rd_{name}_{side} d_{name}_{side} {name}_{side} {lane.FULLRATE_SOURCE_OHM}")
     for name, n in CODE_WIDTHS:
         for b in range(n):
             vals = [c.vdd * ((getattr(p.codes, name) >> b) & 1) for p in pts]
-            lines.append(f"Bc{name}{b} c{name}{b} 0 V = pwl(v(kidx), {pwl_table(vals)})")
+            # the DAC bits ramp (Newton follows them); z's level shifters are latches, which a
+            # ramp would hold near their trip point (ss_cold: no convergence there), so z steps
+            lines.append(f"Bc{name}{b} c{name}{b} 0 V = pwl(v(kidx), {pwl_table(vals, ramp=name != 'z')})")
             lines.append(f"Rc{name}{b} c{name}{b} {name}{b} 1k")
-    lines.append(f"Bcsleep csleep 0 V = pwl(v(kidx), {pwl_table([c.vdd * p.sleep for p in pts])})")
+    lines.append(f"Bcsleep csleep 0 V = pwl(v(kidx), {pwl_table([c.vdd * p.sleep for p in pts], ramp=False)})")
     lines.append("Rcsleep csleep sleep 1k")
     lines += [".options method=gear reltol=1e-3", ".control",
               f"dc vkidx 0 {len(pts) - 1} {1 / STATIC_SUBSTEPS:g} $ substeps: the bits ramp between points",
