@@ -98,9 +98,10 @@ def main() -> int:
     if not header.is_file() or not netlist.is_file():
         raise SystemExit("model: $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be files")
     c = lane.corner_from_env()
+    cid = characterise.commit_id()          # the commit this run starts from
 
     try:
-        plant, params, cpu_s = characterise.characterise(run_dir, header, netlist, c)
+        plant, params, cpu_s = characterise.characterise(run_dir, header, netlist, c, commit=cid)
     except characterise.CharacteriseError as err:
         sys.stderr.write(f"model: characterisation failed: {err}\n")
         return 1
@@ -158,7 +159,6 @@ def main() -> int:
         f"additive model error {params['additive_error_v'] * 1e3:.2f} mV; characterisation CPU "
         f"{cpu_s:.1f} s ({', '.join(f'{k} {v:.1f}' for k, v in params['cpu_s'].items())})\n")
     if c.name == "tt":
-        cid = characterise.commit_id()
         cd = params["codes"]
         plot_training(ROOT / "docs/training_tt.png", res,
                       f"bench model, corner tt, commit {cid}: training on the plant\n"
