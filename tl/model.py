@@ -22,11 +22,13 @@ comes from tl/characterise.py at the same corner (the model parameter file).
 | far-end voltage                                  | v(t) = v_0 + sum_X sum_n (b_X[n] - b_X[n-1]) s_X(t - nT - d_X[n]) + sum_n (n_{L[n]} - n_{L[n-1]}) s_m(t - nT) / S_m + sum_n [(msb[n] - msb[n-1]) r_msb + (lsb[n] - lsb[n-1]) r_lsb] u_w(t - nT) | ``waveform`` | V |
 | shape of the tail past the window                | u_w(t) = 0 for t < T_w, (t - T_w) / T_w up to 2 T_w, then 1 | ``tail_step`` | - |
 | contribution of a symbol of level L, k UI before the sample | f_k(L) = msb(L) (p_m(kT+phi) + p_tm((k-1)T+phi)) + lsb(L) (p_l(kT+phi) + p_tl((k-1)T+phi)) | ``contributions`` | V |
-| peak-distortion sub-eye i                        | h_i^PD = f_c(i+1) + n_{i+1} - f_c(i) - n_i - sum_{k != c} (max_L f_k - min_L f_k), the tail a row of its own | ``peak_distortion`` | V |
+| peak-distortion sub-eye i                        | h_i^PD = f_c(i+1) + n_{i+1} - f_c(i) - n_i - sum_{k != c} (max_L f_k - min_L f_k); the tail past the window as T_w / T rows of (msb(L) r_msb + lsb(L) r_lsb) T / T_w each | ``peak_distortion`` | V |
 | random noise at the far end                      | sigma_n       | ``noise_v_rms``       | V rms |
 | random jitter (assumed)                          | sigma_j       | ``rj_s_rms``          | s rms |
+| rms slope of v(t) at the sampling instants        | slope_rms     | ``slope_rms``         | V/s  |
 | total random spread at a sample                  | sigma = sqrt(sigma_n^2 + (slope_rms sigma_j)^2) | ``sigma_v`` | V rms |
 | sub-eye i at a symbol error rate                 | h_i(SER) = q^-_{i+1}(SER) - q^+_i(SER): the quantiles of levels i+1 (low tail) and i (high tail) | ``statistical_margin`` | V |
+| vertical margin at SER 1e-6                      | min_i h_i(1e-6), at the worst transition delay | ``vmargin_v`` | V |
 
 The static levels V_L come from operating points (the true DC); the pulse window (tens of UI)
 misses the slowest part of the channel's skin-effect tail, which the model puts back spread
@@ -37,6 +39,11 @@ the main mux's mean. The sub-eyes on a symbol sequence use the bench receiver of
 v(t), so model and transistor lane are measured alike. The peak-distortion and statistical
 figures are taken at that sampling phase, each at the worst of the mux's transition delays
 (a phase offset), with every other symbol's level independent and equally likely.
+
+Left out: the timing of tx_sel8 and tx_c2c (the mux deck's streams come from bench sources at
+the contract's 2.5 UI), device noise in the time domain (ngspice's transient is silent: the
+noise is the .noise figure, the random jitter an assumption), and any code other than the
+one set the pulse responses were measured at.
 """
 
 from __future__ import annotations
