@@ -64,15 +64,6 @@ pending:
 clean:
 	rm -rf build
 
-# The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
-# (benches/logic.py, the command bench logic); logic-synthetic remakes the synthetic plant files.
-.PHONY: logic logic-synthetic
-logic: venv
-	signoff sim signoff/trimlevel.toml logic --corner tt
-
-logic-synthetic: venv
-	$(PY) -m tl.plant_synthetic tests/cases
-
 # Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, and the read path
 # (tx_sense into tx_cmp), at one corner
 # (CORNER=tt by default; e.g. make blocks-cal CORNER=ss_cold).
@@ -83,4 +74,26 @@ blocks-cal:
 	@set -e; for b in $(CAL_BENCHES); do \
 	  echo "== $$b at $(CORNER)"; \
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
+	done
+
+# The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
+# (benches/logic.py, the command bench logic); logic-synthetic remakes the synthetic plant files.
+.PHONY: logic logic-synthetic
+logic: venv
+	signoff sim signoff/trimlevel.toml logic --corner tt
+
+logic-synthetic: venv
+	$(PY) -m tl.plant_synthetic tests/cases
+
+# The link model: the model bench at the typical corner, and the plant parameter files of the
+# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
+PLANT_CORNERS := tt ss ff ss_cold
+.PHONY: model plant-cases
+model: venv
+	signoff sim signoff/trimlevel.toml model --corner tt
+
+plant-cases: venv
+	@set -e; for c in $(PLANT_CORNERS); do \
+	  echo "== model at $$c"; \
+	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
 	done
