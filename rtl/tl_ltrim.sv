@@ -26,6 +26,12 @@
 // and swap 1 (c1) and takes (c0 + c1 + 1) / 2, the mean rounded up. A pair with c0 = c1 = 63
 // (the target not reached at full scale) or c0 = c1 = 0 is out of reach: the trim stops there
 // with done and the reach flag of that code.
+// The first two searches are full 6-bit searches (6 comparisons each way). The third, which
+// only corrects mc for the lc just found, is a 4-bit search over the 16 codes from 8 below the
+// first mc result (the window moved inside 0 .. 63), whose first trial is that result itself
+// (4 comparisons each way). When either of its swapped results ends at an edge of the window
+// that is not an end of the code range, the target may lie outside it, and the third search
+// starts again as a full 6-bit search (both swaps).
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -56,18 +62,34 @@ module tl_ltrim (
     localparam [1:0] SRCH_LC  = 2'd1;   // lc at level 2
     localparam [1:0] SRCH_MC2 = 2'd2;   // mc at level 1 again
 
+    localparam [5:0] WIN_MID  = 6'd8;   // first trial of the window search (its MSB)
+    localparam [5:0] WIN_TOP  = 6'd15;  // last offset of the window
+    localparam [5:0] WIN_HALF = 6'd8;   // the window starts this far below the first result
+    localparam [5:0] BASE_TOP = 6'd48;  // highest window start: the window ends at 63
+
     reg [1:0] srch;                     // search under way
-    reg [5:0] code;                     // trial code of the search under way
-    reg [5:0] mask;                     // bit under trial, one-hot
-    reg [5:0] c0;                       // result of the swap 0 search
+    reg       win;                      // the search under way is the window search
+    reg [5:0] base;                     // first code of the window (0 in a full search)
+    reg [5:0] off;                      // trial offset from base (the trial code in a full search)
+    reg [5:0] mask;                     // bit of off under trial, one-hot
+    reg [5:0] c0;                       // result (code) of the swap 0 search
     reg [5:0] mc_r;
     reg [5:0] lc_r;
 
     wire       on_lc   = (srch == SRCH_LC);
-    wire [5:0] decided = cmp_d ? code : (code & ~mask);     // keep the trial bit when d = 1
+    wire [5:0] code    = base + off;                       // trial code (never above 63)
+    wire [5:0] dec_off = cmp_d ? off : (off & ~mask);      // keep the trial bit when d = 1
+    wire [5:0] decided = base + dec_off;                   // this search's result, as a code
     wire [6:0] sum     = {1'b0, c0} + {1'b0, decided} + 7'd1;
     wire [5:0] mean    = sum[6:1];
     wire       out     = (c0 == decided) && (c0 == 6'd0 || c0 == TOP);
+    // a window result at an edge of the window that is not an end of the code range: the
+    // target may lie outside the window
+    wire       at_edge = win && ((dec_off == 6'd0 && base != 6'd0) ||
+                                 (dec_off == WIN_TOP && base != BASE_TOP));
+    // window start for the third search: WIN_HALF below the first result, within 0 .. BASE_TOP
+    wire [5:0] win_base = (mc_r < WIN_HALF) ? 6'd0 :
+                          (mc_r - WIN_HALF > BASE_TOP) ? BASE_TOP : mc_r - WIN_HALF;
 
     assign mc    = (busy && !on_lc) ? code : mc_r;
     assign lc    = (busy && on_lc) ? code : lc_r;
@@ -81,7 +103,9 @@ module tl_ltrim (
             reach_mc  <= 1'b0;
             reach_lc  <= 1'b0;
             srch      <= SRCH_MC1;
-            code      <= MID;
+            win       <= 1'b0;
+            base      <= 6'd0;
+            off       <= MID;
             mask      <= MID;
             c0        <= 6'd0;
             mc_r      <= MID;
@@ -96,6 +120,9 @@ module tl_ltrim (
                     else       mc_r <= code;
                 end
                 busy      <= 1'b0;
+                win       <= 1'b0;
+                base      <= 6'd0;
+                off       <= MID;
                 swap      <= 1'b0;
                 req       <= 1'b0;
             end else if (!busy) begin
@@ -104,7 +131,9 @@ module tl_ltrim (
                     reach_mc  <= 1'b0;
                     reach_lc  <= 1'b0;
                     srch      <= SRCH_MC1;
-                    code      <= MID;
+                    win       <= 1'b0;
+                    base      <= 6'd0;
+                    off       <= MID;
                     mask      <= MID;
                     lc_r      <= MID;
                     swap      <= 1'b0;
@@ -112,12 +141,18 @@ module tl_ltrim (
                 end
             end else if (cmp_done) begin
                 if (!mask[0]) begin                     // next bit of this search
-                    code      <= decided | (mask >> 1);
+                    off       <= dec_off | (mask >> 1);
                     mask      <= mask >> 1;
+                end else if (at_edge) begin             // window too narrow: a full search
+                    win       <= 1'b0;
+                    base      <= 6'd0;
+                    off       <= MID;
+                    mask      <= MID;
+                    swap      <= 1'b0;
                 end else if (!swap) begin               // swap 0 done: again, swapped
                     c0        <= decided;
-                    code      <= MID;
-                    mask      <= MID;
+                    off       <= win ? WIN_MID : MID;
+                    mask      <= win ? WIN_MID : MID;
                     swap      <= 1'b1;
                 end else begin                          // pair done: the mean
                     if (on_lc) lc_r <= mean;
@@ -130,9 +165,20 @@ module tl_ltrim (
                         swap      <= 1'b0;
                         req       <= 1'b0;
                         srch      <= SRCH_MC1;
-                    end else begin                      // next search, at its level
-                        srch      <= srch + 2'd1;
-                        code      <= MID;
+                        win       <= 1'b0;
+                        base      <= 6'd0;
+                        off       <= MID;
+                    end else if (srch == SRCH_LC) begin // the third search: the window
+                        srch      <= SRCH_MC2;
+                        win       <= 1'b1;
+                        base      <= win_base;
+                        off       <= WIN_MID;
+                        mask      <= WIN_MID;
+                        swap      <= 1'b0;
+                    end else begin                      // the lc search, at level 2
+                        srch      <= SRCH_LC;
+                        base      <= 6'd0;
+                        off       <= MID;
                         mask      <= MID;
                         swap      <= 1'b0;
                     end

@@ -56,18 +56,45 @@
 //   | 0x12 | TO_WAKE   | rw     | 15:0                                        | 0x0100 |
 //   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count           | -      |
 //   | 0x14 | CHK_HI    | ro     | 31:16 of the checker's error count          | -      |
-//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4646 |
-//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x0947 |
+//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4A4A |
+//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x094A |
 //
 // Reset values and their reasons
 //   run 1: train from reset without a bus access. TC 10: the tap code of the first transistor
-//   lane. OVR_* at mid-scale. wait_code 20 (125 ns), wait_sel 16 (100 ns), wait_bias 320
-//   (2.0 us), wait_wake 24 (150 ns): above the settle times of the synthetic parameter files
-//   (tests/cases/plant_synthetic_*.json: code and z 80 ns, sense 60 ns, bias 1.5 us,
-//   wake 100 ns); to be checked against the characterisation's slowest corner. Time-outs:
-//   about four times each step's length at the default waits (in the logic bench's cold_tt
-//   case zcal takes about 250 cycles, the level trim about 870, tap 1, a warm wake 25), bias
-//   1024 against its 320. A comparison takes about 24 cycles at the default wait_code.
+//   lane. OVR_* at mid-scale.
+//   Comparison waits (tl_cmpctl counts each from the change of its own cause; a cause that did
+//   not change costs nothing): each is at least 1.5 times the slowest corner's settle time
+//   that it covers, rounded up to whole cycles, and tl_cmpctl adds 2 cycles to each.
+//     wait_code 71 (443.75 ns) for a step of mc by 16 codes or more (an lc step counts half):
+//       the sense path following a 146 mV step of pad_p with sel held, within 1 mV at a - b,
+//       takes 220 ns tt, 211 ss, 204 ff, 295 ss_cold (sense_follow bench), far above the output
+//       stage's own code settle at pad_p (code_settle_ns of the plant files: 18 tt, 24 ss,
+//       15 ff, 16 ss_cold); 1.5 x 295 = 443 ns.
+//     wait_halve 9 (56.25 ns) off per halving of the step: the same bench's 73 mV step takes
+//       254 ns at ss_cold, 41 ns less than 146 mV (tt 190, 30 less), as a first-order settle
+//       does (tau ln 2 a halving); 1.5 x 41 = 61.5 ns is more than 9 cycles, so each smaller
+//       step keeps 1.5 x its settle time (a step of one mc code waits 35 cycles, 219 ns,
+//       against 1.5 x 131 ns by that law).
+//     wait_z 71 (443.75 ns), with the same halving: z_settle_ns (87 tt, 122 ss, 68 ff, 79
+//       ss_cold, at pad_p) through the same sense path; the replica's steps (about 4.2 mV a code) are
+//       smaller than the pad's mc steps, so the mc figure bounds them (not measured alone).
+//     wait_sel 74 and wait_swap 74 (462.5 ns): sense_settle_ns of the plant files, the longer
+//       of a sel and a swap change (282 tt, 250 ss, 291 ff, 306 ss_cold); 1.5 x 306 = 460 ns.
+//       The sense bench, with its own sources, gives 225 ns (sel 3 -> 1) and 158 ns (swap) at
+//       ss_cold.
+//     wait_level 74 (462.5 ns): a level step (about 108 mV at pad_p) through the connected
+//       sense path, bounded by the 146 mV step above (295 ns) and by sense_settle_ns (306 ns),
+//       the longer taken; tl_cmpctl adds the data path's 2 cycles to the plane streams.
+//   wait_bias 64 (400 ns) and wait_wake 28 (175 ns): bias_settle_ns and wake_settle_ns of the
+//   plant files (the same wake from sleep: 104 tt, 116 ss, 94 ff, 102 ss_cold); 1.5 x 116 =
+//   174 ns, and
+//   the bias step, once per cold training, takes more than three times that.
+//   A comparison takes its wait plus 5 cycles (40 to 81 here). Cold training (logic bench, on
+//   each corner's plant file alike, since the waits do not depend on the plant): bias 65
+//   cycles, zcal about 585 (10 comparisons), the level trim about 1865 (32), tap 1: 2523
+//   cycles, 15.8 us at 160 MHz against the specification's 20 us. Time-outs: about four times
+//   each step's length at the default waits: to_zcal 2048, to_ltrim 8192, to_tap 16 (the step
+//   takes 1), to_wake 256 (a warm wake takes about 30), to_bias 1024 against its 64.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -120,9 +147,9 @@ module tl_regs (
     // reset values of the comparison waits (cycles; reasons in the header)
     localparam [7:0] WCODE_CODE = 8'd71;
     localparam [7:0] WCODE_Z = 8'd71;
-    localparam [7:0] WSENSE_SEL = 8'd70;
-    localparam [7:0] WSENSE_SWAP = 8'd70;
-    localparam [7:0] WLEVEL_LEVEL = 8'd71;
+    localparam [7:0] WSENSE_SEL = 8'd74;
+    localparam [7:0] WSENSE_SWAP = 8'd74;
+    localparam [7:0] WLEVEL_LEVEL = 8'd74;
     localparam [7:0] WLEVEL_HALVE = 8'd9;
 
     localparam [4:0] A_CTRL      = 5'h00;

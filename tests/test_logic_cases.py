@@ -22,15 +22,15 @@ BY_NAME = {c.name: c for c in cases.CASES}
 def trace():
     recs = [TraceRecord(400 + i, "zcal", Codes(16, 32, 32, 0, 1, i // 5, 0), 0, 0)
             for i in range(10)]
-    for i in range(36):
+    for i in range(32):
         level = 2 if 12 <= i < 24 else 1
         recs.append(TraceRecord(700 + i, "ltrim", Codes(16, 47, 47, 0, 2 + level, 0, level), 0, 0))
     return tuple(recs)
 
 
 def good():
-    return TrainResult(z=16, mc=48, lc=46, tc=10, cycles=1435, train_us=1435 / CLK_HZ * 1e6,
-                       reached_data=True, flags=(), state="data", comparisons=46, trace=trace(),
+    return TrainResult(z=16, mc=48, lc=46, tc=10, cycles=2495, train_us=2495 / CLK_HZ * 1e6,
+                       reached_data=True, flags=(), state="data", comparisons=42, trace=trace(),
                        sleep_codes=None, wake_cycles=None, wake_comparisons=None)
 
 
@@ -49,7 +49,7 @@ def test_good_cold_training_passes():
     (dict(flags=("to_ltrim",)), "flags"),
     (dict(reached_data=False, state="safe"), "data not reached"),
     (dict(cycles=3300, train_us=20.625), "train_us"),
-    (dict(comparisons=45), "45 comparisons"),
+    (dict(comparisons=46), "46 comparisons"),
 ])
 def test_cold_training_slips_are_reported(change, text):
     found = problems("cold_tt", dataclasses.replace(good(), **change))
@@ -67,17 +67,19 @@ def test_comparison_with_a_tap_code_or_wrong_select_is_reported():
 
 def test_warm_wake_checks_codes_comparisons_and_time():
     woke = dataclasses.replace(good(), sleep_codes={"z": 16, "mc": 48, "lc": 46, "tc": 10},
-                               wake_cycles=26, wake_comparisons=0, slept=True)
+                               wake_cycles=30, wake_comparisons=0, slept=True)
     assert problems("warm_wake", woke) == []
     assert problems("warm_wake", dataclasses.replace(woke, slept=False))
-    assert problems("warm_wake", dataclasses.replace(woke, wake_comparisons=46))
-    assert problems("warm_wake", dataclasses.replace(woke, wake_cycles=41))
+    assert problems("warm_wake", dataclasses.replace(woke, wake_comparisons=42))
+    assert problems("warm_wake", dataclasses.replace(woke, wake_cycles=45))
     assert problems("warm_wake", dataclasses.replace(woke, sleep_codes={"z": 16, "mc": 47, "lc": 46, "tc": 10}))
 
 
 def stopped(flags):
     return dataclasses.replace(good(), reached_data=False, state="safe", flags=flags, lc=63,
-                               train_us=MAX_CYCLES / CLK_HZ * 1e6, trace=trace()[:10])
+                               tc=0, cycles=2047, train_us=MAX_CYCLES / CLK_HZ * 1e6,
+                               trace=trace()[:10], comparisons=34, status=0x08,
+                               planes_idle=True, sleep=0)
 
 
 def test_unreachable_case_needs_reach_lc_and_safe_state():
@@ -85,6 +87,21 @@ def test_unreachable_case_needs_reach_lc_and_safe_state():
     assert problems("lsb_tail", stopped(()))                        # no flag
     assert problems("lsb_tail", stopped(("reach_mc",)))             # the wrong flag
     assert problems("lsb_tail", good())                             # trained anyway
+
+
+@pytest.mark.parametrize("change,text", [
+    (dict(status=0x05), "STATUS"),                      # the register shows data
+    (dict(status=0x18), "STATUS"),                      # safe, but trained set
+    (dict(status=None), "STATUS"),                      # not read
+    (dict(planes_idle=False), "plane streams"),
+    (dict(sleep=1), "sleep = 1"),
+    (dict(tc=10), "tc = 10"),
+    (dict(comparisons=42), "42 comparisons"),           # the third search ran
+    (dict(cycles=cases.TO_LTRIM_DEFAULT), "time-out"),  # stopped by the time-out instead
+])
+def test_unreachable_case_slips_are_reported(change, text):
+    found = problems("lsb_tail", dataclasses.replace(stopped(("reach_lc",)), **change))
+    assert any(text in p for p in found), found
 
 
 def test_timeout_case_needs_to_zcal_only():
@@ -115,12 +132,18 @@ def test_case_list_covers_the_required_cases():
 
 def test_settle_times_above_the_default_waits_are_reported():
     from tl import plant
-    params = plant.load_params(ROOT / "tests/cases/plant_synthetic_ss.json")
+    params = plant.load_params(ROOT / "tests/cases/plant_ss.json")
     assert cases.settle_problems(params) == []
-    slow = dataclasses.replace(params, code_settle_ns=130.0, wake_settle_ns=150.0,
+    # 300 ns of code settling: above 443.75 / 1.5 for wait_code, and for wait_level too
+    slow = dataclasses.replace(params, code_settle_ns=300.0, wake_settle_ns=150.0,
                                cmp_decision_ns=12.5)
     found = cases.settle_problems(slow)
-    assert len(found) == 3
-    assert any("code_settle_ns 130" in p for p in found)
+    assert len(found) == 4
+    assert any(p.startswith("wait_code") and "code_settle_ns 300" in p for p in found)
+    assert any(p.startswith("wait_level") and "code_settle_ns 300" in p for p in found)
     assert any("wake_settle_ns 150" in p for p in found)
     assert any("cmp_decision_ns" in p for p in found)
+    # a wait just above its settle time but below the margin is reported
+    tight = dataclasses.replace(params, sense_settle_ns=300.0)
+    found = cases.settle_problems(tight)
+    assert sorted(p.split()[0] for p in found) == ["wait_level", "wait_sel", "wait_swap"]

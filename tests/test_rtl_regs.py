@@ -18,7 +18,7 @@ READ_ONLY = {"STATUS": 0x0035, "Z": 0x0015, "MC": 0x002A, "LC": 0x0015,
 TC_DRIVEN = 0x0900              # tc = 9 in bits 11:8 of TC
 # bits kept of a write of all ones, from the map's bits column
 WRITE_MASK = {"CTRL": 0x000F, "TC": 0x000F, "OVR": 0x0007, "OVR_Z": 0x001F,
-              "OVR_MC": 0x003F, "OVR_LC": 0x003F, "WAIT_LEVEL": 0x00FF}
+              "OVR_MC": 0x003F, "OVR_LC": 0x003F}
 
 
 def register_map():
@@ -110,7 +110,8 @@ def test_logic_bench_knows_the_default_waits():
                                    "wait_z": table["WAIT_CODE"] >> 8,
                                    "wait_sel": table["WAIT_SENSE"] & 0xFF,
                                    "wait_swap": table["WAIT_SENSE"] >> 8,
-                                   "wait_level": table["WAIT_LEVEL"],
+                                   "wait_level": table["WAIT_LEVEL"] & 0xFF,
+                                   "wait_halve": table["WAIT_LEVEL"] >> 8,
                                    "wait_bias": table["WAIT_BIAS"],
                                    "wait_wake": table["WAIT_WAKE"]}
     top = (REPO / "rtl" / "tl_top.sv").read_text()

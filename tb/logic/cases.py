@@ -1,9 +1,11 @@
 """The logic bench's cases: tl_top closes its loops around tl.plant (cocotb on Icarus, by
 tl.train.train), and each case checks its own expectations.
 
-Parameter files: PARAMETER_FILES below is the one place that names them. Until the block
-characterisation writes tests/cases/plant_{tt,ss,ff,ss_cold}.json, the synthetic files
-tests/cases/plant_synthetic_*.json (tl/plant_synthetic.py, idealised linear levels) stand in.
+Parameter files: PARAMETER_FILES below is the one place that names them: the plant files of
+the block characterisation (tests/cases/plant_{tt,ss,ff}.json, made by the model bench's
+characterisation, `make plant-cases`). The ss_cold file has not been made yet: its case runs
+on the synthetic stand-in tests/cases/plant_synthetic_ss_cold.json (tl/plant_synthetic.py,
+idealised linear levels) until it is.
 
 Ideal codes come from the parameter file alone (tl.plant.ideal_codes: the crossing code of
 each curve against its target, no offset, no noise, in the order of the trim). A trained code
@@ -21,25 +23,42 @@ to within a code, so the result may sit one code either side.
 | offset_minus_3sigma| tt   | offset = file's - 3 sigma               | likewise                                  |
 | warm_wake          | tt   | train, sleep, wake                      | data again, no comparison after the wake, |
 |                    |      |                                         | codes unchanged, sleep high while asleep, |
-|                    |      |                                         | back within WAKE_MAX_CYCLES (40)          |
-| lsb_tail           | tt   | LSB pair's current x 0.5                | stops in safe with reach_lc only, lc = 63,|
-|                    |      |                                         | no data, train_us = the budget            |
-| zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~250)  | stops in safe with to_zcal only, no       |
+|                    |      |                                         | back within WAKE_MAX_CYCLES (44)          |
+| lsb_tail           | tt   | LSB pair's current x 0.5 (the file's    | stops in safe, flagged reach_lc only, as  |
+|                    |      | LSB drop on pad_p scaled)               | below                                     |
+| zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~580)  | stops in safe with to_zcal only, no       |
 |                    |      |                                         | level comparison made                     |
-| short_waits        | tt   | WAIT_CMP = 1 cycle (below the settles)  | data, but some code off by more than 1:   |
-|                    |      |                                         | the plant's settling makes early          |
+| short_waits        | tt   | comparison waits 1 cycle (WAIT_CODE,    | data, but some code off by more than 1:   |
+|                    |      | WAIT_SENSE, WAIT_LEVEL; below settles)  | the plant's settling makes early          |
 |                    |      |                                         | comparisons wrong, as the waits must stop |
 | prbs_loopback      | tt   | train, then 40 data words looped back   | as cold_tt, and the checker (CHK_LO, HI)  |
 |                    |      | into the checker, bit 70 of word 10     | counts 5: the bit itself and the four     |
 |                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
 |                    |      |                                         | bits later)                               |
 
-Every trained case also checks that tl_regs's default waits exceed the parameter file's
-settle times (wait_code above code and z settling, wait_sel above sense settling, wait_bias
-above bias settling, wait_wake above wake settling, cmp_clk's high time above the decision
-time), and each comparison's inputs: sel 1 in zcal; sel 3 at static level
-1 or sel 4 at static level 2 in the level trim; tap code 0 throughout; 46 comparisons (5 x 2
-for z, 6 x 2 x 3 for mc, lc, mc).
+lsb_tail, exactly what happens: with half the LSB pair's current, level 2 on pad_p cannot
+fall to its ladder tap at any lc. The termination calibration and the first mc search run as
+usual (10 + 12 comparisons). Both lc searches (swap 0 and 1) then end at 63, the target not
+reached at full scale; tl_ltrim ends the trim there with done and reach_lc, without the third
+search (12 more comparisons, 34 in all). tl_seq sets the FLAGS bit reach_lc and goes to its
+safe state at once, long before the level trim's time-out (TO_LTRIM, 8192 cycles) would fire:
+the to_ltrim flag stays 0. The stop is the specification's "time out and flag it": the step
+ends by itself on the flag, and the time-out stays behind it for a step that never ends. The
+case checks, through the registers as software would read them: FLAGS = reach_lc alone,
+STATUS = state 8 (safe) with trained 0; and on tl_top's ports: lc held at 63, mc at its first
+search's result, tc 0 (the tap step not reached), sleep 0 and every plane stream 0 (codes
+held, tails on, data path idle: the safe state); 34 comparisons; the stop before TO_LTRIM;
+and train_us = the budget (not trained).
+
+Every trained case also checks that tl_regs's default waits are at least WAIT_MARGIN (1.5)
+times the parameter file's settle times they cover (wait_code: code_settle_ns, wait_z:
+z_settle_ns, wait_sel and wait_swap: sense_settle_ns, wait_level: the longer of code and sense
+settling, wait_bias: bias_settle_ns, wait_wake: wake_settle_ns) and cmp_clk's high time above
+the decision time, and each comparison's inputs: sel 1 in zcal; sel 3 at static level 1 or
+sel 4 at static level 2 in the level trim; tap code 0 throughout; 42 comparisons (5 x 2 for
+z, 6 x 2 for mc and for lc, 4 x 2 for the third search, mc in its window). The waits'
+figures from the sense path's own benches (sense, sense_follow), which the parameter files do
+not carry, are in tl_regs's header.
 """
 
 from dataclasses import dataclass, field
@@ -50,24 +69,24 @@ from tl.train import CLK_HZ, DEFAULT_MAX_CYCLES, TrainFailure, train
 
 REPO = Path(__file__).resolve().parents[2]
 
-# The one place that names the parameter files (swap in the characterised ones here).
+# The one place that names the parameter files.
 PARAMETER_FILES = {
-    "tt": REPO / "tests/cases/plant_synthetic_tt.json",
-    "ss": REPO / "tests/cases/plant_synthetic_ss.json",
-    "ff": REPO / "tests/cases/plant_synthetic_ff.json",
-    "ss_cold": REPO / "tests/cases/plant_synthetic_ss_cold.json",
+    "tt": REPO / "tests/cases/plant_tt.json",
+    "ss": REPO / "tests/cases/plant_ss.json",
+    "ff": REPO / "tests/cases/plant_ff.json",
+    "ss_cold": REPO / "tests/cases/plant_synthetic_ss_cold.json",   # until plant_ss_cold.json
 }
 
 CODE_TOLERANCE = 1              # codes either side of the ideal
 TAP_CODE_DEFAULT = 10           # TC register's reset value (tl_regs)
 TRAIN_US_MAX = 20.0             # cold training budget of the specification (us)
-COMPARISONS = 5 * 2 + 6 * 2 * 3
-WAKE_MAX_CYCLES = 40            # wait_wake 24 cycles (150 ns) and the bus and state latency
+COMPARISONS = 5 * 2 + 6 * 2 * 2 + 4 * 2    # z, mc and lc in full, the mc window
+WAKE_MAX_CYCLES = 44            # wait_wake 28 cycles (175 ns) and the bus and state latency
 CYCLE_NS = 6.25
 # tl_regs reset values (cycles) and tl_cmpctl's high time; tests/test_rtl_regs.py holds them
 # to the register map
-DEFAULT_WAITS = {"wait_code": 71, "wait_z": 71, "wait_sel": 70, "wait_swap": 70,
-                 "wait_level": 71, "wait_halve": 9, "wait_bias": 64, "wait_wake": 28}
+DEFAULT_WAITS = {"wait_code": 71, "wait_z": 71, "wait_sel": 74, "wait_swap": 74,
+                 "wait_level": 74, "wait_halve": 9, "wait_bias": 64, "wait_wake": 28}
 CMP_HIGH_CYCLES = 2
 LEVEL_LATENCY_CYCLES = 2        # tl_cmpctl: cycles from the trim's level to the plane streams
 WAIT_MARGIN = 1.5               # each default wait is at least this times its settle time

@@ -1,0 +1,108 @@
+// tb_ltrim: self-checking Icarus bench of tl_ltrim alone, for tests/test_rtl_ltrim.py. The
+// bench plays the comparator: d = 1 (pad above its tap, code too low) while the code under
+// trial is below the target of its level, with no offset; the mc target may depend on lc, so
+// that the third search (mc in a window around the first result) can find its target inside
+// the window, beyond either edge of it (the full search must follow), or at the end of the
+// code range (out of reach). Prints "CHECK name: ok" or "CHECK name: FAILED ..." per check,
+// then "checks N failed M"; ends with $fatal when a check failed.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+module tb_ltrim;
+
+    reg clk = 1'b0;
+    reg rst_n = 1'b1;
+    reg start = 1'b0, abort = 1'b0;
+    reg cmp_done = 1'b0, cmp_d = 1'b0;
+    wire busy, done, reach_mc, reach_lc, swap, req;
+    wire [5:0] mc, lc;
+    wire [1:0] level;
+    wire [2:0] sel;
+
+    tl_ltrim u_dut (
+        .clk(clk), .rst_n(rst_n), .start(start), .abort(abort), .busy(busy), .done(done),
+        .reach_mc(reach_mc), .reach_lc(reach_lc), .mc(mc), .lc(lc), .level(level), .sel(sel),
+        .swap(swap), .req(req), .cmp_done(cmp_done), .cmp_d(cmp_d)
+    );
+
+    always #3.125 clk = ~clk;
+
+    // targets: mc at level 1 is mc_lo while lc < lc_split, else mc_hi; lc at level 2 is lc_t
+    integer mc_lo, mc_hi, lc_split, lc_t;
+    integer comparisons;
+    integer checks = 0;
+    integer failed = 0;
+
+    task automatic check(input string name, input ok, input string detail);
+        begin
+            checks = checks + 1;
+            if (ok) $display("CHECK %s: ok", name);
+            else begin
+                failed = failed + 1;
+                $display("CHECK %s: FAILED %s", name, detail);
+            end
+        end
+    endtask
+
+    // the comparator: three cycles after a request, one done pulse; a cycle off after it
+    always @(posedge clk) begin : comparator
+        integer target;
+        cmp_done <= 1'b0;
+        if (req && !cmp_done) begin
+            repeat (3) @(posedge clk);
+            target = (level == 2'd2) ? lc_t : ((lc < lc_split) ? mc_lo : mc_hi);
+            cmp_d       <= (level == 2'd2) ? (lc < target) : (mc < target);
+            cmp_done    <= 1'b1;
+            comparisons = comparisons + 1;
+            @(posedge clk);
+            cmp_done <= 1'b0;
+        end
+    end
+
+    task automatic trim(input integer lo, input integer hi, input integer split, input integer t);
+        begin
+            mc_lo = lo; mc_hi = hi; lc_split = split; lc_t = t;
+            comparisons = 0;
+            @(negedge clk) start = 1'b1;
+            @(negedge clk) start = 1'b0;
+            while (!done) @(posedge clk);
+            @(negedge clk);
+        end
+    endtask
+
+    initial begin
+        #1 rst_n = 1'b0;
+        #10 rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+
+        // mc target 40 at every lc: the window (31 .. 46) holds it; 12 + 12 + 8 comparisons
+        trim(40, 40, 64, 50);
+        check("window_inside", mc == 6'd39 && lc == 6'd49 && comparisons == 32 &&
+              !reach_mc && !reach_lc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc,
+              comparisons));
+
+        // mc target 40 at lc 32, 20 once lc is 49: below the window, the full search follows
+        trim(40, 20, 40, 50);
+        check("window_below_edge", mc == 6'd19 && lc == 6'd49 && comparisons == 40 &&
+              !reach_mc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc, comparisons));
+
+        // mc target 40, then 60: above the window, the full search follows
+        trim(40, 60, 40, 50);
+        check("window_above_edge", mc == 6'd59 && comparisons == 40 && !reach_mc,
+              $sformatf("mc %0d, %0d comparisons", mc, comparisons));
+
+        // mc target 3, then 0 (unreachable): the window starts at code 0, whose edge is the
+        // end of the range: out of reach, no full search
+        trim(3, 0, 40, 50);
+        check("window_at_range_end", mc == 6'd0 && reach_mc && !reach_lc && comparisons == 32,
+              $sformatf("mc %0d reach_mc %0d, %0d comparisons", mc, reach_mc, comparisons));
+
+        $display("checks %0d failed %0d", checks, failed);
+        if (failed != 0) $fatal(1, "tb_ltrim: %0d checks failed", failed);
+        $finish;
+    end
+
+endmodule
+
+`default_nettype wire

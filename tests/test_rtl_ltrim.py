@@ -1,0 +1,26 @@
+"""tl_ltrim in Icarus (tb/ltrim/tb_ltrim.sv, self-checking): the third search, mc in a 16-code
+window around the first result, finds a target inside the window in 4 comparisons each way,
+falls back to a full 6-bit search when its result sits at a window edge inside the code range
+(target below or above the window), and flags mc out of reach at the end of the range."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+def test_level_trim_bench_passes(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} not on PATH"
+    out = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(out), "rtl/tl_ltrim.sv",
+                    "tb/ltrim/tb_ltrim.sv"], cwd=REPO, check=True, capture_output=True,
+                   text=True)
+    done = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert re.search(r"^checks 4 failed 0$", done.stdout, re.M), done.stdout
+    for name in ("window_inside", "window_below_edge", "window_above_edge",
+                 "window_at_range_end"):
+        assert f"CHECK {name}: ok" in done.stdout

@@ -112,13 +112,26 @@ tap `t_L` is the target of static level L on `pad_p` (with the specification's f
 `d` = 1 (pad above its tap) means the pad's drop is too small, so the DAC code is too low:
 successive approximation from the MSB, keep the trial bit when `d` = 1. Order: `mc` at level 1
 (with `lc` at mid-scale 32), `lc` at level 2, then `mc` again; each search twice (swap) and
-averaged. A code that ends at 0 or 63 with the target not reached is out of reach: the loop
-flags it and the sequencer stops in its safe state. Since the ladder's taps are in a fixed
+averaged. The third search only corrects `mc` for the `lc` just found: it is a 4-bit search over
+the 16 codes from 8 below the first `mc` result (moved inside 0 .. 63), whose first trial is that
+result; when either of its swapped results ends at an edge of that window that is not an end of
+the code range, it starts again as a full 6-bit search. A code that ends at 0 or 63 with the
+target not reached is out of reach: the loop flags it and the sequencer stops in its safe state
+(that stop is the out-of-reach flag's, before the step's time-out). Since the ladder's taps are in a fixed
 ratio, the trimmed levels stand in that ratio, whatever the absolute scale.
 
-**Settling.** Each comparison waits for the sense inputs to settle after a change of code,
-select or static level; the waits are register fields of tl_regs, with defaults above the
-settle times that the characterisation measures at the slowest corner.
+**Settling.** Each comparison waits for the sense inputs to settle after whatever changed since
+the one before: a DAC code (`mc`, `lc`), `z`, `sel`, `swap` or the static level, each with its
+own wait (register fields of tl_regs), the longest of those that changed; what did not change
+costs nothing. A code step settles through tx_sense in a time that grows with the log of the
+step, so a code's wait is set for a step of 16 codes and shortened by a fixed amount per halving
+of the step (an `lc` step counts as half as many codes, the LSB pair carrying half the current).
+The defaults are at least 1.5 times the slowest corner's settle times: those of the
+characterisation (the plant files' `code_settle_ns`, `z_settle_ns`, `sense_settle_ns`,
+`bias_settle_ns`, `wake_settle_ns`) and the sense path's following of a code step at `pad_p`
+with the select held (sense_follow bench), which the plant files do not carry and which is
+far longer than `code_settle_ns` (the output stage alone). tl_regs's header gives each default
+and its figures.
 
 **Sequence (tl_seq).** Reset -> bias settle -> zcal -> level trim -> tap code from its register
 -> data. Each step has a time-out that sets its flag in tl_regs and stops in a safe state
