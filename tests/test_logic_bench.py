@@ -34,7 +34,7 @@ def test_rtl_that_does_not_build_is_a_simulation_error(tmp_path, monkeypatch):
     broken.write_text("module tb_logic; this is not verilog\n")
     monkeypatch.setattr("tl.train.WRAPPER", broken)
     with pytest.raises(SimulationError):
-        train(ROOT / "tests/cases/plant_synthetic_tt.json", tmp_path / "run")
+        train(ROOT / "tests/cases/plant_tt.json", tmp_path / "run")
 
 
 def test_reset_test_that_cannot_build_raises(tmp_path):

@@ -134,16 +134,17 @@ def test_settle_times_above_the_default_waits_are_reported():
     from tl import plant
     params = plant.load_params(ROOT / "tests/cases/plant_ss.json")
     assert cases.settle_problems(params) == []
-    # 300 ns of code settling: above 443.75 / 1.5 for wait_code, and for wait_level too
-    slow = dataclasses.replace(params, code_settle_ns=300.0, wake_settle_ns=150.0,
+    # 320 ns of code settling: 1.5 x 320 = 480 ns is above wait_code (443.75 ns) and
+    # wait_level (462.5 ns)
+    slow = dataclasses.replace(params, code_settle_ns=320.0, wake_settle_ns=150.0,
                                cmp_decision_ns=12.5)
     found = cases.settle_problems(slow)
     assert len(found) == 4
-    assert any(p.startswith("wait_code") and "code_settle_ns 300" in p for p in found)
-    assert any(p.startswith("wait_level") and "code_settle_ns 300" in p for p in found)
+    assert any(p.startswith("wait_code") and "code_settle_ns 320" in p for p in found)
+    assert any(p.startswith("wait_level") and "code_settle_ns 320" in p for p in found)
     assert any("wake_settle_ns 150" in p for p in found)
     assert any("cmp_decision_ns" in p for p in found)
-    # a wait just above its settle time but below the margin is reported
-    tight = dataclasses.replace(params, sense_settle_ns=300.0)
+    # a wait above its settle time but below the margin is reported: 462.5 ns < 1.5 x 310
+    tight = dataclasses.replace(params, sense_settle_ns=310.0)
     found = cases.settle_problems(tight)
     assert sorted(p.split()[0] for p in found) == ["wait_level", "wait_sel", "wait_swap"]

@@ -1,4 +1,4 @@
-"""tl.train: a cold training of tl_top on the synthetic tt parameter file (cocotb on Icarus),
+"""tl.train: a cold training of tl_top on the tt plant file (cocotb on Icarus),
 the budget when it does not reach data, and a bad parameter file refused before a build."""
 
 import json
@@ -8,7 +8,7 @@ import pytest
 from tl import plant
 from tl.train import CLK_HZ, train
 
-TT = "tests/cases/plant_synthetic_tt.json"
+TT = "tests/cases/plant_tt.json"
 
 
 @pytest.fixture(scope="module")
@@ -28,22 +28,25 @@ def test_cold_training_reaches_data_with_ideal_codes(trained):
 
 def test_train_us_is_cycles_at_160_mhz(trained):
     assert trained.train_us == pytest.approx(trained.cycles / CLK_HZ * 1e6)
-    # bias 320 cycles + 46 comparisons of about 24 cycles: about 1400 cycles, 9 us
-    assert 1200 < trained.cycles < 1700
+    # bias 64 cycles + 42 comparisons of 40 to 81 cycles (tl_regs's header): 2523 cycles
+    assert 2300 < trained.cycles < 2800
     assert trained.train_us < 20.0
 
 
 def test_trace_has_every_comparison_in_order(trained):
     steps = [r.step for r in trained.trace]
-    assert steps == ["zcal"] * 10 + ["ltrim"] * 36
+    assert steps == ["zcal"] * 10 + ["ltrim"] * 32
     assert [r.codes.sel for r in trained.trace[10:22]] == [3] * 12          # mc at level 1
     assert [r.codes.level for r in trained.trace[22:34]] == [2] * 12        # lc at level 2
+    assert [r.codes.sel for r in trained.trace[34:]] == [3] * 8             # mc's window
     assert all(r.decision == r.out_p ^ r.codes.swap for r in trained.trace)
     assert [r.codes.swap for r in trained.trace[:10]] == [0] * 5 + [1] * 5
     cycles = [r.cycle for r in trained.trace]
-    assert cycles == sorted(cycles) and cycles[0] > 320                     # after the bias step
+    assert cycles == sorted(cycles) and cycles[0] > 64                      # after the bias step
     # the first trial of every search is the MSB
     assert trained.trace[0].codes.z == 16 and trained.trace[10].codes.mc == 32
+    # the window's first trial is the first mc search's result, held through the lc search
+    assert trained.trace[34].codes.mc == trained.trace[22].codes.mc
 
 
 def test_not_trained_within_the_budget(tmp_path):
