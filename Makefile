@@ -77,13 +77,10 @@ blocks-cal:
 	done
 
 # The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
-# (benches/logic.py, the command bench logic); logic-synthetic remakes the synthetic plant files.
-.PHONY: logic logic-synthetic
+# (benches/logic.py, the command bench logic), on the plant files of make plant-cases.
+.PHONY: logic
 logic: venv
 	signoff sim signoff/trimlevel.toml logic --corner tt
-
-logic-synthetic: venv
-	$(PY) -m tl.plant_synthetic tests/cases
 
 # The link model: the model bench at the typical corner, and the plant parameter files of the
 # logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).

@@ -2,10 +2,8 @@
 tl.train.train), and each case checks its own expectations.
 
 Parameter files: PARAMETER_FILES below is the one place that names them: the plant files of
-the block characterisation (tests/cases/plant_{tt,ss,ff}.json, made by the model bench's
-characterisation, `make plant-cases`). The ss_cold file has not been made yet: its case runs
-on the synthetic stand-in tests/cases/plant_synthetic_ss_cold.json (tl/plant_synthetic.py,
-idealised linear levels) until it is.
+the block characterisation, tests/cases/plant_{tt,ss,ff,ss_cold}.json, made by the model
+bench's characterisation at each corner (`make plant-cases`).
 
 Ideal codes come from the parameter file alone (tl.plant.ideal_codes: the crossing code of
 each curve against its target, no offset, no noise, in the order of the trim). A trained code
@@ -74,7 +72,7 @@ PARAMETER_FILES = {
     "tt": REPO / "tests/cases/plant_tt.json",
     "ss": REPO / "tests/cases/plant_ss.json",
     "ff": REPO / "tests/cases/plant_ff.json",
-    "ss_cold": REPO / "tests/cases/plant_synthetic_ss_cold.json",   # until plant_ss_cold.json
+    "ss_cold": REPO / "tests/cases/plant_ss_cold.json",
 }
 
 CODE_TOLERANCE = 1              # codes either side of the ideal
