@@ -86,8 +86,9 @@ def describe(outcome):
     head = f"case {outcome.case.name}: {'pass' if outcome.passed else 'FAIL'}"
     if r is None:
         return f"{head}; {'; '.join(outcome.problems)}"
-    text = (f"{head}; state {r.state}, flags {','.join(r.flags) or 'none'}, z {r.z} (ideal "
-            f"{ideal.z}), mc {r.mc} ({ideal.mc}), lc {r.lc} ({ideal.lc}), tc {r.tc}, "
+    status = "unread" if r.status is None else f"0x{r.status:02x}"
+    text = (f"{head}; state {r.state}, flags {','.join(r.flags) or 'none'}, STATUS {status}, "
+            f"z {r.z} (ideal {ideal.z}), mc {r.mc} ({ideal.mc}), lc {r.lc} ({ideal.lc}), tc {r.tc}, "
             f"{r.cycles} cycles, train {r.train_us:.3f} us, {r.comparisons} comparisons")
     if r.wake_cycles is not None:
         text += f", wake {r.wake_cycles} cycles with {r.wake_comparisons} comparisons"
