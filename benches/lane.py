@@ -375,6 +375,16 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
     return lines
 
 
+def channel_receiver_lines() -> list[str]:
+    """The channel from pad_p, pad_n to the bench receiver at rx_p, rx_n (100 ohm, 200 fF a side)."""
+    return [f".include {ROOT / 'channel/channel.spice'}",
+            "* --- channel and bench receiver",
+            "xch pad_p pad_n rx_p rx_n channel",
+            "Crx_p rx_p 0 200f $ receiver pad and ESD",
+            "Crx_n rx_n 0 200f",
+            "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential"]
+
+
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
@@ -403,13 +413,8 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:
         raise SystemExit(f"lane: unknown stage {stage}")
-    lines += [f".include {ROOT / 'channel/channel.spice'}",
-              "* --- channel and bench receiver",
-              "xch pad_p pad_n rx_p rx_n channel",
-              "Crx_p rx_p 0 200f $ receiver pad and ESD",
-              "Crx_n rx_n 0 200f",
-              "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential",
-              ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes"]
+    lines += channel_receiver_lines()
+    lines.append(".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes")
     if nodeset:
         lines.append(f"* --- operating-point seed: the nodes of the two seed decks ({name}_seed_*.txt)")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
@@ -578,20 +583,6 @@ def commit_id() -> str:
 
 # ---------------------------------------------------------------- codes from the logic, and the model
 
-def model_error_pct(model_v, lane_v) -> float | None:
-    """Worst of the three sub-eyes of |model - transistors| / transistors x 100 (%).
-
-    A sub-eye that the transistor lane leaves closed (height at or below zero) has no ratio to
-    speak of: the figure is then None, and the bench prints no value (the row is unmeasured)."""
-    model_v, lane_v = np.asarray(model_v, dtype=float), np.asarray(lane_v, dtype=float)
-    if model_v.shape != (3,) or lane_v.shape != (3,) or not np.all(np.isfinite(model_v)) \
-            or not np.all(np.isfinite(lane_v)):
-        raise ValueError("model_error_pct: three finite sub-eye heights from each are needed")
-    if np.any(lane_v <= 0):
-        return None
-    return float(np.max(np.abs(model_v - lane_v) / lane_v) * 100)
-
-
 TRAIN_MAX_CYCLES = 8000              # the logic's budget on the plant, clk160 cycles (50 us)
 
 
@@ -695,14 +686,14 @@ def main(argv=None) -> int:
     print(f"code_lc = {codes.lc}")
     print(f"code_tc = {codes.tc}")
     if model_se is not None:
-        lane_v = np.array(res.subeye_heights_v)
+        from tl import model
         model_v = np.array([model_se.subeye0_v, model_se.subeye1_v, model_se.subeye2_v])
-        err_pct = model_error_pct(model_v, lane_v)
-        if err_pct is None:
+        if min(res.subeye_heights_v) <= 0:
+            # a closed transistor sub-eye leaves no ratio: the row is then unmeasured
             sys.stderr.write(f"lane {c.name}: a transistor sub-eye is closed, so model_error_pct "
                              f"has no value and is not printed\n")
         else:
-            print(f"model_error_pct = {err_pct:.2f}")
+            print(f"model_error_pct = {model.error_pct(model_se, res.subeye_heights_v):.2f}")
         print(f"cpu_s_model = {cpu_char_s + cpu_model_s:.1f}")
         sys.stderr.write(f"lane {c.name}: codes z {codes.z} mc {codes.mc} lc {codes.lc} tc {codes.tc} "
                          f"from the logic on the model ({training.cycles} cycles, {training.train_us:.2f} us); "

@@ -22,7 +22,10 @@
 //   ovr_z, ovr_mc, ovr_lc                out  OVR fields: drive the OVR_* value instead of the
 //                         loop's code (also while that loop runs: disable it first)
 //   ovr_z_val[4:0], ovr_mc_val[5:0], ovr_lc_val[5:0]   out  override values
-//   wait_code[7:0], wait_sel[7:0], wait_bias[15:0], wait_wake[15:0]   out  waits (cycles)
+//   wait_code[7:0], wait_z[7:0], wait_sel[7:0], wait_swap[7:0], wait_level[7:0], wait_halve[7:0]
+//                    out  comparison waits (cycles) after a change of mc or lc, of z, of sel,
+//                         of swap, of the static level (tl_cmpctl)
+//   wait_bias[15:0], wait_wake[15:0]   out  bias settle and warm wake waits (cycles)
 //   to_bias, to_zcal, to_ltrim, to_tap, to_wake [15:0]                out  time-outs (cycles)
 //
 // Register map (16-bit registers; a cycle is 6.25 ns at 160 MHz)
@@ -43,26 +46,55 @@
 //   | 0x08 | OVR_Z     | rw     | 4:0                                         | 0x0010 |
 //   | 0x09 | OVR_MC    | rw     | 5:0                                         | 0x0020 |
 //   | 0x0A | OVR_LC    | rw     | 5:0                                         | 0x0020 |
-//   | 0x0B | WAIT_CMP  | rw     | 7:0 wait_code, 15:8 wait_sel                | 0x1014 |
-//   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0140 |
-//   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x0018 |
+//   | 0x0B | WAIT_CODE | rw     | 7:0 wait_code, 15:8 wait_z                  | 0x4747 |
+//   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0040 |
+//   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x001C |
 //   | 0x0E | TO_BIAS   | rw     | 15:0                                        | 0x0400 |
-//   | 0x0F | TO_ZCAL   | rw     | 15:0                                        | 0x0400 |
-//   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x1000 |
+//   | 0x0F | TO_ZCAL   | rw     | 15:0                                        | 0x0800 |
+//   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x2000 |
 //   | 0x11 | TO_TAP    | rw     | 15:0                                        | 0x0010 |
 //   | 0x12 | TO_WAKE   | rw     | 15:0                                        | 0x0100 |
 //   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count           | -      |
 //   | 0x14 | CHK_HI    | ro     | 31:16 of the checker's error count          | -      |
+//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4A4A |
+//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x094A |
 //
 // Reset values and their reasons
 //   run 1: train from reset without a bus access. TC 10: the tap code of the first transistor
-//   lane. OVR_* at mid-scale. wait_code 20 (125 ns), wait_sel 16 (100 ns), wait_bias 320
-//   (2.0 us), wait_wake 24 (150 ns): above the settle times of the synthetic parameter files
-//   (tests/cases/plant_synthetic_*.json: code and z 80 ns, sense 60 ns, bias 1.5 us,
-//   wake 100 ns); to be checked against the characterisation's slowest corner. Time-outs:
-//   about four times each step's length at the default waits (in the logic bench's cold_tt
-//   case zcal takes about 250 cycles, the level trim about 870, tap 1, a warm wake 25), bias
-//   1024 against its 320. A comparison takes about 24 cycles at the default wait_code.
+//   lane. OVR_* at mid-scale.
+//   Comparison waits (tl_cmpctl counts each from the change of its own cause; a cause that did
+//   not change costs nothing): each is at least 1.5 times the slowest corner's settle time
+//   that it covers, rounded up to whole cycles, and tl_cmpctl adds 2 cycles to each.
+//     wait_code 71 (443.75 ns) for a step of mc by 16 codes or more (an lc step counts half):
+//       the sense path following a 146 mV step of pad_p with sel held, within 1 mV at a - b,
+//       takes 220 ns tt, 211 ss, 204 ff, 295 ss_cold (sense_follow bench), far above the output
+//       stage's own code settle at pad_p (code_settle_ns of the plant files: 18 tt, 24 ss,
+//       15 ff, 16 ss_cold); 1.5 x 295 = 443 ns.
+//     wait_halve 9 (56.25 ns) off per halving of the step: the same bench's 73 mV step takes
+//       254 ns at ss_cold, 41 ns less than 146 mV (tt 190, 30 less), as a first-order settle
+//       does (tau ln 2 a halving); 1.5 x 41 = 61.5 ns is more than 9 cycles, so each smaller
+//       step keeps 1.5 x its settle time (a step of one mc code waits 35 cycles, 219 ns,
+//       against 1.5 x 131 ns by that law).
+//     wait_z 71 (443.75 ns), with the same halving: z_settle_ns (87 tt, 122 ss, 68 ff, 79
+//       ss_cold, at pad_p) through the same sense path; the replica's steps (about 4.2 mV a code) are
+//       smaller than the pad's mc steps, so the mc figure bounds them (not measured alone).
+//     wait_sel 74 and wait_swap 74 (462.5 ns): sense_settle_ns of the plant files, the longer
+//       of a sel and a swap change (282 tt, 250 ss, 291 ff, 306 ss_cold); 1.5 x 306 = 460 ns.
+//       The sense bench, with its own sources, gives 225 ns (sel 3 -> 1) and 158 ns (swap) at
+//       ss_cold.
+//     wait_level 74 (462.5 ns): a level step (about 108 mV at pad_p) through the connected
+//       sense path, bounded by the 146 mV step above (295 ns) and by sense_settle_ns (306 ns),
+//       the longer taken; tl_cmpctl adds the data path's 2 cycles to the plane streams.
+//   wait_bias 64 (400 ns) and wait_wake 28 (175 ns): bias_settle_ns and wake_settle_ns of the
+//   plant files (the same wake from sleep: 104 tt, 116 ss, 94 ff, 102 ss_cold); 1.5 x 116 =
+//   174 ns, and
+//   the bias step, once per cold training, takes more than three times that.
+//   A comparison takes its wait plus 5 cycles (40 to 81 here). Cold training (logic bench, on
+//   each corner's plant file alike, since the waits do not depend on the plant): bias 65
+//   cycles, zcal about 585 (10 comparisons), the level trim about 1865 (32), tap 1: 2523
+//   cycles, 15.8 us at 160 MHz against the specification's 20 us. Time-outs: about four times
+//   each step's length at the default waits: to_zcal 2048, to_ltrim 8192, to_tap 16 (the step
+//   takes 1), to_wake 256 (a warm wake takes about 30), to_bias 1024 against its 64.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -98,7 +130,11 @@ module tl_regs (
     output reg  [5:0]  ovr_mc_val,
     output reg  [5:0]  ovr_lc_val,
     output reg  [7:0]  wait_code,
+    output reg  [7:0]  wait_z,
     output reg  [7:0]  wait_sel,
+    output reg  [7:0]  wait_swap,
+    output reg  [7:0]  wait_level,
+    output reg  [7:0]  wait_halve,
     output reg  [15:0] wait_bias,
     output reg  [15:0] wait_wake,
     output reg  [15:0] to_bias,
@@ -107,6 +143,14 @@ module tl_regs (
     output reg  [15:0] to_tap,
     output reg  [15:0] to_wake
 );
+
+    // reset values of the comparison waits (cycles; reasons in the header)
+    localparam [7:0] WCODE_CODE = 8'd71;
+    localparam [7:0] WCODE_Z = 8'd71;
+    localparam [7:0] WSENSE_SEL = 8'd74;
+    localparam [7:0] WSENSE_SWAP = 8'd74;
+    localparam [7:0] WLEVEL_LEVEL = 8'd74;
+    localparam [7:0] WLEVEL_HALVE = 8'd9;
 
     localparam [4:0] A_CTRL      = 5'h00;
     localparam [4:0] A_STATUS    = 5'h01;
@@ -119,7 +163,7 @@ module tl_regs (
     localparam [4:0] A_OVR_Z     = 5'h08;
     localparam [4:0] A_OVR_MC    = 5'h09;
     localparam [4:0] A_OVR_LC    = 5'h0A;
-    localparam [4:0] A_WAIT_CMP  = 5'h0B;
+    localparam [4:0] A_WAIT_CODE = 5'h0B;
     localparam [4:0] A_WAIT_BIAS = 5'h0C;
     localparam [4:0] A_WAIT_WAKE = 5'h0D;
     localparam [4:0] A_TO_BIAS   = 5'h0E;
@@ -129,6 +173,8 @@ module tl_regs (
     localparam [4:0] A_TO_WAKE   = 5'h12;
     localparam [4:0] A_CHK_LO    = 5'h13;
     localparam [4:0] A_CHK_HI    = 5'h14;
+    localparam [4:0] A_WAIT_SENSE= 5'h15;
+    localparam [4:0] A_WAIT_LEVEL= 5'h16;
 
     reg [3:0] ctrl;                     // run, sleep, zcal_en, ltrim_en
     reg [2:0] ovr;
@@ -156,13 +202,17 @@ module tl_regs (
             ovr_z_val  <= 5'd16;
             ovr_mc_val <= 6'd32;
             ovr_lc_val <= 6'd32;
-            wait_code  <= 8'd20;
-            wait_sel   <= 8'd16;
-            wait_bias  <= 16'd320;
-            wait_wake  <= 16'd24;
+            wait_code  <= WCODE_CODE;
+            wait_z     <= WCODE_Z;
+            wait_sel   <= WSENSE_SEL;
+            wait_swap  <= WSENSE_SWAP;
+            wait_level <= WLEVEL_LEVEL;
+            wait_halve <= WLEVEL_HALVE;
+            wait_bias  <= 16'd64;
+            wait_wake  <= 16'd28;
             to_bias    <= 16'd1024;
-            to_zcal    <= 16'd1024;
-            to_ltrim   <= 16'd4096;
+            to_zcal    <= 16'd2048;
+            to_ltrim   <= 16'd8192;
             to_tap     <= 16'd16;
             to_wake    <= 16'd256;
             bus_rdata  <= 16'd0;
@@ -179,9 +229,17 @@ module tl_regs (
                     A_OVR_Z:     ovr_z_val  <= bus_wdata[4:0];
                     A_OVR_MC:    ovr_mc_val <= bus_wdata[5:0];
                     A_OVR_LC:    ovr_lc_val <= bus_wdata[5:0];
-                    A_WAIT_CMP:  begin
+                    A_WAIT_CODE: begin
                                      wait_code <= bus_wdata[7:0];
-                                     wait_sel  <= bus_wdata[15:8];
+                                     wait_z    <= bus_wdata[15:8];
+                                 end
+                    A_WAIT_SENSE: begin
+                                     wait_sel  <= bus_wdata[7:0];
+                                     wait_swap <= bus_wdata[15:8];
+                                 end
+                    A_WAIT_LEVEL: begin
+                                     wait_level <= bus_wdata[7:0];
+                                     wait_halve <= bus_wdata[15:8];
                                  end
                     A_WAIT_BIAS: wait_bias  <= bus_wdata;
                     A_WAIT_WAKE: wait_wake  <= bus_wdata;
@@ -206,7 +264,9 @@ module tl_regs (
                     A_OVR_Z:     bus_rdata <= {11'd0, ovr_z_val};
                     A_OVR_MC:    bus_rdata <= {10'd0, ovr_mc_val};
                     A_OVR_LC:    bus_rdata <= {10'd0, ovr_lc_val};
-                    A_WAIT_CMP:  bus_rdata <= {wait_sel, wait_code};
+                    A_WAIT_CODE: bus_rdata <= {wait_z, wait_code};
+                    A_WAIT_SENSE: bus_rdata <= {wait_swap, wait_sel};
+                    A_WAIT_LEVEL: bus_rdata <= {wait_halve, wait_level};
                     A_WAIT_BIAS: bus_rdata <= wait_bias;
                     A_WAIT_WAKE: bus_rdata <= wait_wake;
                     A_TO_BIAS:   bus_rdata <= to_bias;

@@ -54,7 +54,7 @@ def reads(tmp_path_factory):
 
 def test_map_has_every_register():
     table = register_map()
-    assert sorted(table) == list(range(0x15))
+    assert sorted(table) == list(range(0x17))
     assert table[0x00] == ("CTRL", "rw", 0x000D)
     assert table[0x02] == ("FLAGS", "rw1c", 0x0000)
 
@@ -106,9 +106,14 @@ def test_logic_bench_knows_the_default_waits():
     sys.path.insert(0, str(REPO / "tb" / "logic"))
     import cases
     table = {name: reset for name, _, reset in register_map().values()}
-    assert cases.DEFAULT_WAITS == {"wait_code": table["WAIT_CMP"] & 0xFF,
-                                   "wait_sel": table["WAIT_CMP"] >> 8,
+    assert cases.DEFAULT_WAITS == {"wait_code": table["WAIT_CODE"] & 0xFF,
+                                   "wait_z": table["WAIT_CODE"] >> 8,
+                                   "wait_sel": table["WAIT_SENSE"] & 0xFF,
+                                   "wait_swap": table["WAIT_SENSE"] >> 8,
+                                   "wait_level": table["WAIT_LEVEL"] & 0xFF,
+                                   "wait_halve": table["WAIT_LEVEL"] >> 8,
                                    "wait_bias": table["WAIT_BIAS"],
                                    "wait_wake": table["WAIT_WAKE"]}
     top = (REPO / "rtl" / "tl_top.sv").read_text()
-    assert f"tl_cmpctl #(.HIGH_CYCLES({cases.CMP_HIGH_CYCLES}))" in top
+    assert (f"tl_cmpctl #(.HIGH_CYCLES({cases.CMP_HIGH_CYCLES}), "
+            f".LEVEL_LATENCY({cases.LEVEL_LATENCY_CYCLES}))") in top

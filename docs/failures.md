@@ -74,10 +74,6 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Cause: the bench stopped on any "singular matrix" line; at ss the seed deck's true gmin stepping printed that warning on its way (at a channel node) and then converged.
 - Fix: the bench stops on an aborted analysis, a time step too small, an error line, or a missing or garbled record, not on a warning that the solver recovered from.
 
-## Logic: a flag read on the cycle after the stop read zero
-- Cause: the sequencer's flag pulses are registered, and the sticky FLAGS bits take them one cycle later; a bus read of FLAGS on the first cycle that STATUS shows the safe state returned 0 (the logic bench's lsb_tail and zcal_timeout cases caught it: state safe, no flag).
-- Fix: a read of FLAGS returns the sticky bits or the pulses of that cycle, so a flag reads as set from the cycle the state shows the stop.
-
 ## tx_cmp: StrongARM offset from its cross-coupled NMOS
 - Cause: the first comparator (a StrongARM alone, pair w=8u l=0.5u, latch w=2u l=0.26u) showed offsets of -16.8 .. +10.8 mV over six mismatch samples (cmp bench, tt). With the latch NMOS drawn without mismatch, the worst sample fell from -11 to -1 mV: their threshold mismatch dominates, and it barely shrank with area (4u/0.5u -12.4 mV, 8u/1u -11.2 mV in the same sample). Longer latch devices (NMOS 16u/2u, PMOS 8u/2u) slowed the regeneration so much that both latch nodes sat near 0.4 V for nanoseconds, both buffered outputs were high and the NOR latch read 0: a systematic +5 .. +21 mV with no mismatch at all.
 - Fix: a static resistor-loaded preamplifier (pair w=16u l=1u, gain about 5) ahead of the StrongARM with its short latch; 37 fF on the preamplifier outputs keep the latch's kickback off the 240 kohm inputs.
@@ -85,3 +81,27 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Block benches: ngspice control variables and plots
 - Cause: `echo name_$tag_mv` reads a variable called `tag_mv` (ngspice has no `${tag}`); and a vector measured after one `tran` is not visible after the next `tran` (a new current plot), so a check placed after the second run failed with "vector not available".
 - Fix: the unit suffix is a variable of its own (`$tag$umv`, `umv = _mv`); each check follows its own run; results kept across runs sit in the const plot or in variables.
+
+## Logic: a flag read on the cycle after the stop read zero
+- Cause: the sequencer's flag pulses are registered, and the sticky FLAGS bits take them one cycle later; a bus read of FLAGS on the first cycle that STATUS shows the safe state returned 0 (the logic bench's lsb_tail and zcal_timeout cases caught it: state safe, no flag).
+- Fix: a read of FLAGS returns the sticky bits or the pulses of that cycle, so a flag reads as set from the cycle the state shows the stop.
+
+## Characterisation: an operating point a code costs gmin stepping
+- Cause: the static tables (640 points of pad_p against mc, lc and z) first ran as a loop of `alter` and `op`: every op started from nothing and went through gmin stepping, about 0.5 s each (6 minutes at tt). As one dc sweep of a point index (the code bits as bench pwl sources of it), each point starts from its neighbour's solution, yet a change of a DAC code still leaves Newton short in about half the points (37 of 64 mc codes at level 0, tt; Gray order 25 of 64 but no faster over the whole sweep; more iterations, itl2 = 400, were slower; a transient sweep cannot hold each code long enough, since the DAC's diode node settles slowly at low codes).
+- Fix: none found yet; the dc sweep takes about 3 minutes of CPU at tt, over the aim of well under 2 minutes for the whole characterisation.
+
+## Model: pulse window shorter than the channel's tail
+- Cause: a 22 UI window of the pulse responses left 8 % of the MSB path's step (its DC level from the operating points) outside it, the skin-effect tail; put back as a level correction of the current symbol it moved the middle sub-eye by 13 mV.
+- Fix: pulses 64 UI apart with a 60 UI window; what the window still misses (about 4 %) is spread evenly over as long again, so that a long run reaches its static level.
+
+## Characterisation: .noise needs an AC input source
+- Cause: `noise v(rx_p,rx_n) vd_m_p ...` on a DC source aborted ("no AC value") and left no onoise_total; the reader caught the missing record.
+- Fix: the input source gets `AC 1` (its input-referred figure is not used).
+
+## Model bench: training reached data with codes far from the plant's crossings
+- Cause: with the plant file of the real calibration blocks (tt), the logic at its register defaults reached data in 8.97 us with z 16, mc 15, lc 15, where the plant's noiseless crossings are z 15, mc 47, lc 46. The sense path (tx_sense into tx_cmp) settles in about 282 ns after a change of sel or swap (char_sense.sp, tt: a time constant near 50 ns), and the logic's default wait after one is 16 cycles (100 ns), so the comparisons read the value from before the change. On the ff plant file, the same training with wait_sel written to 60 cycles (375 ns) found z 5, mc 45, lc 45, the crossings exactly, in 10.97 us.
+- Fix: in the model bench, a training whose codes end more than 2 from the plant's crossings counts as not trained (train_us is the budget). The logic's default wait_sel must be raised above the slowest corner's sense settle time; not done here.
+
+## Logic: comparison waits below the sense path's settling
+- Cause: the logic's default waits (wait_code 20 cycles, 125 ns; wait_sel 16, 100 ns) were set against the synthetic plant files. With the calibration blocks, a sel or swap change takes 250 .. 306 ns to settle within 1 mV at a - b (the plant files' sense_settle_ns), and a code step of pad_p with the select held takes 204 .. 295 ns to reach the comparator (sense_follow bench, 146 mV, the ss_cold corner the slowest), far longer than the output stage's own code settle at pad_p (15 .. 24 ns, code_settle_ns). Waits of 1.5 times those figures, one wait for every comparison, made 46 comparisons of about 76 cycles: about 22 us, over the specification's 20 us.
+- Fix: tl_cmpctl waits for each cause that changed (mc or lc, z, sel, swap, static level) with its own wait, and shortens a code's wait by 9 cycles per halving of the step (the sense path settles as a first-order step, 41 ns less for half the step at ss_cold); the third level-trim search is a 4-bit search in a 16-code window around the first mc result, with a full search when it ends at a window edge. Defaults at 1.5 times the slowest corner: cold training 2523 cycles, 15.8 us, 42 comparisons (logic bench on the tt plant file).
