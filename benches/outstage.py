@@ -1,0 +1,193 @@
+"""The output-stage bench: termination calibration, output impedance and return loss.
+
+Serves the command bench ``outstage`` of signoff/trimlevel.toml, at each corner and mismatch
+sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
+ 1. Characterisation (ngspice session ``outstage_char``): tx_zrep's rep and ext against the
+    termination code z = 0..31 (a dc sweep of the code source), and the static levels on
+    pad_p (pad_p_ref_v at mc = lc = 32, z = 16; pad_p_z_v against z), with the drv, its ESD
+    and the DACs in the same deck.
+ 2. The plant file ``plant_sample.json`` for this sample (tl/plant.py's parameter file): the
+    fields characterised in step 1 come from this sample; every other field from the nominal
+    plant of the same corner (tl.plant), and the file lists which in ``from_nominal``.
+ 3. The logic's zcal: tl.train.train() on that plant file; its code z is the one measured.
+ 4. Final session ``outstage_final`` (the same devices in the same order, so the same draws):
+    at the code found, for each static level L = 0..3, two .ac runs (1 A into bench pad p,
+    then into bench pad n; far end open through its choke) at 10 MHz and 5.12 GHz. From them:
+      zout_p_ohm, zout_n_ohm  abs(Z11), abs(Z22) at 10 MHz, the one farthest from 50 ohm over
+                              the four levels; zout_ohm the worse of the two (tl.outstage)
+      rl_diff_db              -20 log10 abs(Sdd11) at 5.12 GHz, Z0 = 50 ohm a side (100 ohm
+                              differential), pads and ESD in, the worst of the four levels
+    and the output HBTs' VCE and VBE over the four static levels at the DAC codes of the
+    design (48), and at 0 and 63 (``vce_min_v`` ... and ``_c0``, ``_c63``).
+
+The termination calibration trims the replica leg (tx_zrep), not the drv's own terminations:
+a slip in the drv's legs is not corrected and shows in zout.
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ostage  # noqa: E402
+from ostage import BenchError  # noqa: E402
+from tl import outstage as meas  # noqa: E402
+
+ZOUT_LOW, ZOUT_HIGH = 45.0, 55.0     # the window that "farthest from 50 ohm" is judged in
+F_ZOUT_HZ = 10e6
+F_RL_HZ = 5.12e9
+HOLDS = ostage.Holds(zrep=True)
+
+
+def characterise(run_dir: Path) -> tuple[dict, list[str], float]:
+    """Step 1: this sample's rep and ext against z, and pad_p against z. Returns the fields,
+    the names of the fields characterised, and ngspice's CPU seconds."""
+    ctl = list(ostage.CONTROL_PRELUDE)
+    ctl += ostage.set_codes({"mc": ostage.MID_CODE, "lc": ostage.MID_CODE, "tc": 0, "z": 16})
+    ctl += ["dc vcode_z 0 31 1 $ the 32 termination codes, one operating point each",
+            ostage.wrdata("char_z.dat", ["v(zcode)", "v(rep)", "v(ext)"]),
+            "dc vlev 0 3 1 vcode_z 0 31 1 $ pad_p at each static level against z",
+            ostage.wrdata("char_padz.dat", ["v(lev)", "v(zcode)", "v(pad_p)"])]
+    text = ostage.deck_text("outstage characterisation", HOLDS, ctl)
+    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_padz.dat")
+    rz = ostage.read_table(run_dir / "char_z.dat", ["v(zcode)", "v(rep)", "v(ext)"], 32)
+    pz = ostage.read_table(run_dir / "char_padz.dat", ["v(lev)", "v(zcode)", "v(pad_p)"], 128)
+    codes = np.rint(rz["v(zcode)"]).astype(int)
+    if list(codes) != list(range(32)):
+        raise BenchError(f"outstage: the z sweep gave codes {codes}")
+    pad_z = np.full((4, 32), np.nan)
+    for lev, z, v in zip(np.rint(pz["v(lev)"]).astype(int), np.rint(pz["v(zcode)"]).astype(int),
+                         pz["v(pad_p)"]):
+        pad_z[lev, z] = v
+    if not np.all(np.isfinite(pad_z)):
+        raise BenchError("outstage: the pad_p sweep against z left gaps")
+    fields = {"rep_v": [float(x) for x in rz["v(rep)"]],
+              "ext_v": float(np.mean(rz["v(ext)"])),
+              "pad_p_z_v": pad_z.tolist(),
+              "pad_p_ref_v": pad_z[:, 16].tolist()}
+    return fields, sorted(fields), cpu
+
+
+def zcal(run_dir: Path, fields: dict, characterised: list[str], corner: str) -> tuple[int, list[str]]:
+    """Steps 2 and 3: the plant file and the logic's zcal on it. Returns z and the fields that
+    came from the nominal plant."""
+    try:
+        from tl import plant, train
+    except ImportError as err:
+        raise BenchError(f"outstage: the logic's training is not built ({err})")
+    params, from_nominal = plant.sample_params(corner, fields)
+    params_path = run_dir / "plant_sample.json"
+    ostage.write_json(params_path, {**params, "from_nominal": from_nominal,
+                                    "characterised": characterised})
+    res = train.train(params_path, run_dir / "train")
+    if res.z is None or not (0 <= int(res.z) <= 31):
+        raise BenchError(f"outstage: zcal returned no code ({res.z!r}, flags {res.flags})")
+    return int(res.z), from_nominal
+
+
+def final(run_dir: Path, z: int) -> tuple[dict, float]:
+    """Step 4: impedances, return loss and headroom at code z. Returns figures and CPU s."""
+    ctl = list(ostage.CONTROL_PRELUDE)
+    ctl += ostage.set_codes({"z": z, "mc": ostage.DESIGN["mc"], "lc": ostage.DESIGN["lc"], "tc": 0})
+    acs = []
+    for lev in range(4):
+        ctl.append(f"alter vlev dc = {lev}")
+        for side, (on, off) in (("p", ("iinjp", "iinjn")), ("n", ("iinjn", "iinjp"))):
+            ctl += [f"alter {on} acmag = 1", f"alter {off} acmag = 0"]
+            for band, f_hz in (("lo", F_ZOUT_HZ), ("hi", F_RL_HZ)):
+                ctl += [f"ac lin 1 {f_hz:g} {f_hz:g}",
+                        "let vpr = real(v(padb_p))", "let vpi = imag(v(padb_p))",
+                        "let vnr = real(v(padb_n))", "let vni = imag(v(padb_n))",
+                        ostage.wrdata(f"ac_l{lev}_{side}_{band}.dat", ["vpr", "vpi", "vnr", "vni"])]
+            acs.append((lev, side))
+    hbt_vecs = [f"v({n})" for n in ostage.HBT_NODES]
+    for tag, code in (("", ostage.DESIGN["mc"]), ("_c0", 0), ("_c63", 63)):
+        ctl += ostage.set_codes({"mc": code, "lc": code})
+        ctl += ["dc vlev 0 3 1 $ the four static levels", ostage.wrdata(f"hbt{tag}.dat", hbt_vecs)]
+    text = ostage.deck_text("outstage final", HOLDS, ctl)
+    cpu = ostage.write_and_run(run_dir, "outstage_final", text, "hbt_c63.dat")
+
+    cols = ["vpr", "vpi", "vnr", "vni"]
+    zp, zn, rl = {}, {}, {}
+    inj = {}
+    for lev, side in acs:
+        vp, vn = [], []
+        for band, f_hz in (("lo", F_ZOUT_HZ), ("hi", F_RL_HZ)):
+            name = f"ac_l{lev}_{side}_{band}.dat"
+            rec = ostage.read_table(run_dir / name, cols, 1)
+            if rec["scale"].size != 1 or not np.isclose(rec["scale"][0], f_hz):
+                raise BenchError(f"outstage: {name} holds frequencies {rec['scale']}, not {f_hz:g}")
+            vp.append(rec["vpr"][0] + 1j * rec["vpi"][0])
+            vn.append(rec["vnr"][0] + 1j * rec["vni"][0])
+        inj[(lev, side)] = (vp, vn)
+    for lev in range(4):
+        (vp_p, vn_p), (vp_n, vn_n) = inj[(lev, "p")], inj[(lev, "n")]
+        z_lo = meas.z_matrix(vp_p[0], vn_p[0], vp_n[0], vn_n[0])
+        z_hi = meas.z_matrix(vp_p[-1], vn_p[-1], vp_n[-1], vn_n[-1])
+        zp[f"L{lev}"] = abs(z_lo[0, 0])
+        zn[f"L{lev}"] = abs(z_lo[1, 1])
+        rl[f"L{lev}"] = meas.return_loss_db(meas.sdd11(z_hi, 50.0))
+    _, zout_p = meas.worst_in_window(zp, ZOUT_LOW, ZOUT_HIGH)
+    _, zout_n = meas.worst_in_window(zn, ZOUT_LOW, ZOUT_HIGH)
+    _, zout = meas.worst_in_window({"pad_p": zout_p, "pad_n": zout_n}, ZOUT_LOW, ZOUT_HIGH)
+    figs = {"zout_ohm": zout, "zout_p_ohm": zout_p, "zout_n_ohm": zout_n,
+            "rl_diff_db": min(rl.values())}
+    for tag in ("", "_c0", "_c63"):
+        rec = ostage.read_table(run_dir / f"hbt{tag}.dat", hbt_vecs, 4)
+        for k, v in ostage.hbt_ranges(rec).items():
+            figs[k.replace("_v", f"{tag}_v")] = v
+    detail = {"zp": zp, "zn": zn, "rl": rl}
+    return figs, cpu, detail
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--design-z", action="store_true",
+                    help="development only (signoff never passes it): skip steps 1-3 and "
+                         "measure at the design code z = 16; prints no row's figure")
+    args = ap.parse_args(argv)
+    run_dir = args.out or Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(run_dir):
+        raise BenchError("outstage: no run folder ($SIGNOFF_DIR or --out)")
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    wall = time.time()
+    cpu = 0.0
+    global HOLDS
+    if args.design_z:
+        HOLDS = ostage.Holds(zrep=False)
+        z, from_nominal = ostage.DESIGN["z"], []
+    else:
+        fields, characterised, cpu = characterise(run_dir)
+        z, from_nominal = zcal(run_dir, fields, characterised, corner)
+    figs, cpu_f, detail = final(run_dir, z)
+    cpu += cpu_f
+    if args.design_z:
+        figs = {("design_" + k): v for k, v in figs.items()}
+    print(f"z_code = {z}")
+    for k, v in figs.items():
+        print(f"{k} = {v:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    sys.stderr.write(
+        f"outstage {corner} seed {os.environ.get('SIGNOFF_SEED', '-')}: z = {z}; zout pad_p by level "
+        + ", ".join(f"{k} {v:.2f}" for k, v in detail["zp"].items()) + "; pad_n "
+        + ", ".join(f"{k} {v:.2f}" for k, v in detail["zn"].items()) + "; RL (dB) "
+        + ", ".join(f"{k} {v:.2f}" for k, v in detail["rl"].items())
+        + (f"; from the nominal plant: {', '.join(from_nominal)}" if from_nominal else "")
+        + f"; ngspice {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
