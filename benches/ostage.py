@@ -19,8 +19,9 @@ Bench sources (outside the IP, each through a real source impedance):
                         mismatch), or tx_bias's outputs (wake)
   sleep                 ``vsleep`` through 1 kohm
 Far end: each drv pad through its tx_esd to a bench pad; the bench pads joined by 100 ohm (the
-far-end receiver's differential termination, as in the drv bench), in series with a 1 H bench
-choke so that an .ac run sees the far end open while the operating point keeps the load.
+far-end receiver's differential termination, as in the drv bench); in a deck with .ac runs, in
+series with a 1 H bench choke so that the .ac sees the far end open while the operating point
+keeps the load.
 """
 
 from __future__ import annotations
@@ -177,7 +178,11 @@ def supplies_and_refs(h: Holds, sleep_source: str = "dc 0") -> list[str]:
     return out
 
 
-def far_end() -> list[str]:
+def far_end(choke: bool) -> list[str]:
+    """The far-end load; with ``choke`` (decks with .ac only) behind a 1 H bench choke, which
+    a transient must not have (its L/R of 5 ms would hold the load current through a sleep)."""
+    if not choke:
+        return ["* --- far end: 100 ohm across the bench pads", f"Rload padb_p padb_n {FAR_END_OHM}"]
     return ["* --- far end: 100 ohm across the bench pads behind a 1 H bench choke (open in .ac)",
             f"Rload padb_p lmid {FAR_END_OHM}", "Lload lmid padb_n 1",
             "* ac test currents into the bench pads (zero except in .ac)",
@@ -185,7 +190,7 @@ def far_end() -> list[str]:
 
 
 def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 0",
-              extra: list[str] = ()) -> str:
+              choke: bool = False, extra: list[str] = ()) -> str:
     header = os.environ.get("SIGNOFF_HEADER", "")
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     if not header or not Path(header).is_file():
@@ -194,7 +199,7 @@ def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 
         raise BenchError("ostage: $SIGNOFF_NETLIST is not a file (run under signoff)")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += devices(h)
-    lines += supplies_and_refs(h, sleep_source) + code_sources(h) + level_sources() + far_end()
+    lines += supplies_and_refs(h, sleep_source) + code_sources(h) + level_sources() + far_end(choke)
     lines += list(extra)
     lines += [".options method=gear", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

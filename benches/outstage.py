@@ -113,7 +113,7 @@ def final(run_dir: Path, z: int) -> tuple[dict, float]:
     for tag, code in (("", ostage.DESIGN["mc"]), ("_c0", 0), ("_c63", 63)):
         ctl += ostage.set_codes({"mc": code, "lc": code})
         ctl += ["dc vlev 0 3 1 $ the four static levels", ostage.wrdata(f"hbt{tag}.dat", hbt_vecs)]
-    text = ostage.deck_text("outstage final", HOLDS, ctl)
+    text = ostage.deck_text("outstage final", HOLDS, ctl, choke=True)
     cpu = ostage.write_and_run(run_dir, "outstage_final", text, "hbt_c63.dat")
 
     cols = ["vpr", "vpi", "vnr", "vni"]
