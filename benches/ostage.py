@@ -110,6 +110,7 @@ def dac_nets(code: str, iref: str, iout: str) -> dict:
 class Holds:
     """Which blocks a bench's decks hold (fixes the device section)."""
     zrep: bool = False
+    ladder: bool = False
     bias: bool = False
 
 
@@ -127,7 +128,18 @@ def devices(h: Holds) -> list[str]:
     out.append(instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}))
     if h.zrep:
         out += zrep_devices()
+    if h.ladder:
+        out += ladder_devices()
     return out
+
+
+LADDER_TAPS = ["t0", "t1", "t2", "t3"]     # bench names of the targets of levels 0..3
+
+
+def ladder_devices() -> list[str]:
+    """tx_ladder, its taps on the bench nets t0..t3 (targets of static levels 0..3)."""
+    ports = subckt_ports("tx_ladder")
+    raise BenchError(f"ostage: tx_ladder's ports {ports} are not wired by this bench yet")
 
 
 def zrep_devices() -> list[str]:
@@ -267,3 +279,74 @@ def hbt_ranges(rec: dict) -> dict:
 
 def write_json(path: Path, obj: dict) -> None:
     path.write_text(json.dumps(obj, indent=1) + "\n")
+
+
+# ---------------------------------------------------------------- the plant file
+
+def plant_file(run_dir: Path, corner: str, fields: dict, bench: str) -> tuple[Path, list[str]]:
+    """tl.plant's parameter file for this sample: ``fields`` from this run's simulation, every
+    other field from the nominal plant of the corner that the logic's own bench uses
+    (tl.plant_synthetic: stated assumptions, not simulation results). Returns the path and
+    the names of the fields that are not this sample's."""
+    from tl import plant, plant_synthetic
+    if corner not in plant_synthetic.CORNERS:
+        raise BenchError(f"{bench}: no nominal plant for corner {corner}")
+    params = plant_synthetic.corner_params(corner)
+    unknown = sorted(set(fields) - set(params))
+    if unknown:
+        raise BenchError(f"{bench}: fields {unknown} are not the plant's")
+    params.update(fields)
+    nominal = sorted(k for k in params if k not in fields and k != "note")
+    params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
+                      f"{os.environ.get('SIGNOFF_SEED', 'none')}: {', '.join(sorted(fields))} from this "
+                      f"sample's simulation; {', '.join(nominal)} from tl/plant_synthetic.py "
+                      f"(synthetic, not simulated)")
+    path = run_dir / "plant_sample.json"
+    write_json(path, params)
+    plant.load_params(path)                     # strict: a file the logic refuses stops here
+    return path, nominal
+
+
+def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:
+    """Control lines of the contract's pad_p curves: at each static level against mc
+    (lc = 32, z = 16), against lc (mc = 32, z = 16) and against z (mc = lc = 32), tap 0."""
+    ref = {"mc": MID_CODE, "lc": MID_CODE, "z": 16, "tc": 0}
+    ctl, sweeps = [], []
+    for code, n in (("mc", 64), ("lc", 64), ("z", 32)):
+        name = f"{prefix}_{code}.dat"
+        ctl += set_codes(ref)
+        ctl += [f"dc vlev 0 3 1 vcode_{code} 0 {n - 1} 1 $ pad_p at each level against {code}",
+                wrdata(name, ["v(lev)", f"v({code}code)", "v(pad_p)"])]
+        sweeps.append((code, n, name))
+    return ctl, sweeps
+
+
+def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> dict:
+    """The pad_p curves (fields pad_p_mc_v, pad_p_lc_v, pad_p_z_v, pad_p_ref_v) in V."""
+    fields = {}
+    for code, n, name in sweeps:
+        rec = read_table(run_dir / name, ["v(lev)", f"v({code}code)", "v(pad_p)"], 4 * n)
+        grid = np.full((4, n), np.nan)
+        for lev, c, v in zip(np.rint(rec["v(lev)"]).astype(int),
+                             np.rint(rec[f"v({code}code)"]).astype(int), rec["v(pad_p)"]):
+            if not (0 <= lev < 4 and 0 <= c < n):
+                raise BenchError(f"ostage: {name} holds level {lev}, code {c}")
+            grid[lev, c] = v
+        if not np.all(np.isfinite(grid)):
+            raise BenchError(f"ostage: {name} left gaps")
+        fields[f"pad_p_{code}_v"] = grid.tolist()
+    fields["pad_p_ref_v"] = [row[MID_CODE] for row in fields["pad_p_mc_v"]]
+    return fields
+
+
+def rep_control(name: str) -> list[str]:
+    return [*set_codes({"mc": MID_CODE, "lc": MID_CODE, "z": 16, "tc": 0}),
+            "dc vcode_z 0 31 1 $ the replica and the precision resistor, the 32 termination codes",
+            wrdata(name, ["v(zcode)", "v(rep)", "v(ext)"])]
+
+
+def read_rep(run_dir: Path, name: str) -> dict:
+    rz = read_table(run_dir / name, ["v(zcode)", "v(rep)", "v(ext)"], 32)
+    if list(np.rint(rz["v(zcode)"]).astype(int)) != list(range(32)):
+        raise BenchError(f"ostage: {name} holds codes {rz['v(zcode)']}")
+    return {"rep_v": [float(x) for x in rz["v(rep)"]], "ext_v": float(np.mean(rz["v(ext)"]))}

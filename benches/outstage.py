@@ -2,14 +2,16 @@
 
 Serves the command bench ``outstage`` of signoff/trimlevel.toml, at each corner and mismatch
 sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
- 1. Characterisation (ngspice session ``outstage_char``): tx_zrep's rep and ext against the
-    termination code z = 0..31 (a dc sweep of the code source), and the static levels on
-    pad_p (pad_p_ref_v at mc = lc = 32, z = 16; pad_p_z_v against z), with the drv, its ESD
-    and the DACs in the same deck.
- 2. The plant file ``plant_sample.json`` for this sample (tl/plant.py's parameter file): the
-    fields characterised in step 1 come from this sample; every other field from the nominal
-    plant of the same corner (tl.plant), and the file lists which in ``from_nominal``.
- 3. The logic's zcal: tl.train.train() on that plant file; its code z is the one measured.
+ 1. Characterisation (ngspice session ``outstage_char``), this sample's own: tx_zrep's rep and
+    ext against the termination code z = 0..31 (a dc sweep of the code source), with the drv,
+    its ESD and the DACs in the same deck.
+ 2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v
+    and ext_v from this sample; every other field (the pad_p curves and ladder taps of the
+    level trim, the comparator's offset and noise, the settle times) from the nominal plant of
+    the same corner (tl.plant_synthetic), named in the file's note and on stderr. The pad_p
+    curves cost about 0.2 s of CPU an operating point (some 640 of them) and do not bear on
+    z, so this bench leaves them to the mismatch bench.
+ 3. The logic's training (tl.train.train()) on that plant file; its zcal gives the code z.
  4. Final session ``outstage_final`` (the same devices in the same order, so the same draws):
     at the code found, for each static level L = 0..3, two .ac runs (1 A into bench pad p,
     then into bench pad n; far end open through its choke) at 10 MHz and 5.12 GHz. From them:
@@ -48,50 +50,28 @@ F_RL_HZ = 5.12e9
 HOLDS = ostage.Holds(zrep=True)
 
 
-def characterise(run_dir: Path) -> tuple[dict, list[str], float]:
-    """Step 1: this sample's rep and ext against z, and pad_p against z. Returns the fields,
-    the names of the fields characterised, and ngspice's CPU seconds."""
-    ctl = list(ostage.CONTROL_PRELUDE)
-    ctl += ostage.set_codes({"mc": ostage.MID_CODE, "lc": ostage.MID_CODE, "tc": 0, "z": 16})
-    ctl += ["dc vcode_z 0 31 1 $ the 32 termination codes, one operating point each",
-            ostage.wrdata("char_z.dat", ["v(zcode)", "v(rep)", "v(ext)"]),
-            "dc vlev 0 3 1 vcode_z 0 31 1 $ pad_p at each static level against z",
-            ostage.wrdata("char_padz.dat", ["v(lev)", "v(zcode)", "v(pad_p)"])]
+def characterise(run_dir: Path) -> tuple[dict, float]:
+    """Step 1: this sample's rep and ext against z. Returns the plant fields and ngspice's
+    CPU seconds."""
+    ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
     text = ostage.deck_text("outstage characterisation", HOLDS, ctl)
-    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_padz.dat")
-    rz = ostage.read_table(run_dir / "char_z.dat", ["v(zcode)", "v(rep)", "v(ext)"], 32)
-    pz = ostage.read_table(run_dir / "char_padz.dat", ["v(lev)", "v(zcode)", "v(pad_p)"], 128)
-    codes = np.rint(rz["v(zcode)"]).astype(int)
-    if list(codes) != list(range(32)):
-        raise BenchError(f"outstage: the z sweep gave codes {codes}")
-    pad_z = np.full((4, 32), np.nan)
-    for lev, z, v in zip(np.rint(pz["v(lev)"]).astype(int), np.rint(pz["v(zcode)"]).astype(int),
-                         pz["v(pad_p)"]):
-        pad_z[lev, z] = v
-    if not np.all(np.isfinite(pad_z)):
-        raise BenchError("outstage: the pad_p sweep against z left gaps")
-    fields = {"rep_v": [float(x) for x in rz["v(rep)"]],
-              "ext_v": float(np.mean(rz["v(ext)"])),
-              "pad_p_z_v": pad_z.tolist(),
-              "pad_p_ref_v": pad_z[:, 16].tolist()}
-    return fields, sorted(fields), cpu
+    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_rep.dat")
+    return ostage.read_rep(run_dir, "char_rep.dat"), cpu
 
 
-def zcal(run_dir: Path, fields: dict, characterised: list[str], corner: str) -> tuple[int, list[str]]:
-    """Steps 2 and 3: the plant file and the logic's zcal on it. Returns z and the fields that
-    came from the nominal plant."""
+def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object]:
+    """Steps 2 and 3: the plant file and the logic's training on it. Returns z, the fields
+    that came from the nominal plant, and the training's result. The training runs its whole
+    sequence; z is set by zcal, before the level trim, whose outcome does not bear on z."""
     try:
-        from tl import plant, train
+        from tl import train
     except ImportError as err:
         raise BenchError(f"outstage: the logic's training is not built ({err})")
-    params, from_nominal = plant.sample_params(corner, fields)
-    params_path = run_dir / "plant_sample.json"
-    ostage.write_json(params_path, {**params, "from_nominal": from_nominal,
-                                    "characterised": characterised})
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage")
     res = train.train(params_path, run_dir / "train")
-    if res.z is None or not (0 <= int(res.z) <= 31):
-        raise BenchError(f"outstage: zcal returned no code ({res.z!r}, flags {res.flags})")
-    return int(res.z), from_nominal
+    if {"to_zcal", "reach_z", "to_bias"} & set(res.flags) or not (0 <= int(res.z) <= 31):
+        raise BenchError(f"outstage: zcal found no code (z {res.z}, flags {res.flags}, state {res.state})")
+    return int(res.z), from_nominal, res
 
 
 def final(run_dir: Path, z: int) -> tuple[dict, float]:
@@ -169,8 +149,10 @@ def main(argv=None) -> int:
         HOLDS = ostage.Holds(zrep=False)
         z, from_nominal = ostage.DESIGN["z"], []
     else:
-        fields, characterised, cpu = characterise(run_dir)
-        z, from_nominal = zcal(run_dir, fields, characterised, corner)
+        fields, cpu = characterise(run_dir)
+        z, from_nominal, res = zcal(run_dir, fields, corner)
+        sys.stderr.write(f"outstage: training ended in state {res.state}, flags {list(res.flags)}, "
+                         f"codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}\n")
     figs, cpu_f, detail = final(run_dir, z)
     cpu += cpu_f
     if args.design_z:

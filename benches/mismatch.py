@@ -1,0 +1,129 @@
+"""The output-stage mismatch bench: static PAM4 levels before and after the logic's level trim.
+
+Serves the command bench ``mismatch`` of signoff/trimlevel.toml, at each corner and mismatch
+sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
+ 1. Characterisation (ngspice session ``mismatch_char``), this sample's own: pad_p at each
+    static level L = 0..3 against mc (lc = 32, z = 16), against lc (mc = 32, z = 16) and
+    against z (mc = lc = 32), all with the tap at 0; tx_zrep's rep and ext against z; the
+    ladder taps. Then the untrimmed static levels at the design codes (z = 16, mc = lc = 48).
+ 2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
+    fields of step 1 from this sample; every other field (the comparator's offset and noise,
+    the settle times) from the nominal plant of the same corner (tl.plant_synthetic), named
+    in the file's note and on stderr.
+ 3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
+ 4. Final session ``mismatch_final`` (the same devices in the same order, so the same draws):
+    the static levels at the trained codes.
+Static levels are differential, v(bench pad p) - v(bench pad n), into the specification's
+far-end load (100 ohm between the bench pads; the channel's few ohms of dc resistance are left
+out). Figures:
+  rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2) of the four levels (tl.outstage.rlm)
+  lev0_mv .. lev3_mv           the trimmed levels; ulev0_mv .. the untrimmed ones
+  mc_code, lc_code, z_code     what the training found
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ostage  # noqa: E402
+from ostage import BenchError  # noqa: E402
+from tl import outstage as meas  # noqa: E402
+
+HOLDS = ostage.Holds(zrep=True, ladder=True)
+LEVEL_VECS = ["v(lev)", "v(padb_p)", "v(padb_n)"]
+
+
+def levels_of(rec: dict) -> list[float]:
+    """The four differential levels of a ``dc vlev 0 3 1`` record (V), in order of L."""
+    lev = np.rint(rec["v(lev)"]).astype(int)
+    if list(lev) != [0, 1, 2, 3]:
+        raise BenchError(f"mismatch: the level sweep gave levels {lev}")
+    return [float(x) for x in rec["v(padb_p)"] - rec["v(padb_n)"]]
+
+
+def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
+    """Step 1: the plant fields of this sample and its untrimmed levels; CPU seconds."""
+    pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
+    ladder = [f"v({t})" for t in ostage.LADDER_TAPS]
+    ctl = list(ostage.CONTROL_PRELUDE) + pad_ctl + ostage.rep_control("char_rep.dat")
+    ctl += ["op $ the ladder taps", ostage.wrdata("char_ladder.dat", ladder)]
+    ctl += ostage.set_codes({k: ostage.DESIGN[k] for k in ("z", "mc", "lc", "tc")})
+    ctl += ["dc vlev 0 3 1 $ untrimmed levels, design codes", ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
+    text = ostage.deck_text("mismatch characterisation", HOLDS, ctl)
+    cpu = ostage.write_and_run(run_dir, "mismatch_char", text, "untrimmed.dat")
+    fields = ostage.read_pad_sweeps(run_dir, sweeps)
+    fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
+    lad = ostage.read_table(run_dir / "char_ladder.dat", ladder, 1)
+    fields["ladder_v"] = [float(lad[v][0]) for v in ladder]
+    untrimmed = levels_of(ostage.read_table(run_dir / "untrimmed.dat", LEVEL_VECS, 4))
+    return fields, untrimmed, cpu
+
+
+def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[str]]:
+    """Steps 2 and 3: the plant file and the logic's training; the codes it found."""
+    try:
+        from tl import train
+    except ImportError as err:
+        raise BenchError(f"mismatch: the logic's training is not built ({err})")
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "mismatch")
+    res = train.train(params_path, run_dir / "train")
+    codes = {"z": res.z, "mc": res.mc, "lc": res.lc}
+    if not res.reached_data:
+        raise BenchError(f"mismatch: the training did not reach data (codes {codes}, flags "
+                         f"{list(res.flags)}, state {res.state})")
+    return {k: int(v) for k, v in codes.items()}, from_nominal
+
+
+def final(run_dir: Path, codes: dict) -> tuple[list[float], float]:
+    ctl = list(ostage.CONTROL_PRELUDE) + ostage.set_codes({**codes, "tc": 0})
+    ctl += ["dc vlev 0 3 1 $ trimmed levels", ostage.wrdata("trimmed.dat", LEVEL_VECS)]
+    text = ostage.deck_text("mismatch final", HOLDS, ctl)
+    cpu = ostage.write_and_run(run_dir, "mismatch_final", text, "trimmed.dat")
+    return levels_of(ostage.read_table(run_dir / "trimmed.dat", LEVEL_VECS, 4)), cpu
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    args = ap.parse_args(argv)
+    run_dir = args.out or Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(run_dir):
+        raise BenchError("mismatch: no run folder ($SIGNOFF_DIR or --out)")
+    run_dir = run_dir.resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    wall = time.time()
+    fields, untrimmed, cpu = characterise(run_dir)
+    r_u = meas.rlm(untrimmed)
+    codes, from_nominal = train_codes(run_dir, fields, corner)
+    trimmed, cpu_f = final(run_dir, codes)
+    r_t = meas.rlm(trimmed)
+    cpu += cpu_f
+    print(f"rlm_untrimmed = {r_u.rlm:.4f}")
+    print(f"rlm_trimmed = {r_t.rlm:.4f}")
+    for k in range(4):
+        print(f"ulev{k}_mv = {untrimmed[k] * 1e3:.2f}")
+    for k in range(4):
+        print(f"lev{k}_mv = {trimmed[k] * 1e3:.2f}")
+    for k in ("z", "mc", "lc"):
+        print(f"{k}_code = {codes[k]}")
+    print(f"cpu_s = {cpu:.1f}")
+    sys.stderr.write(f"mismatch {corner} seed {os.environ.get('SIGNOFF_SEED', '-')}: untrimmed ES1 "
+                     f"{r_u.es1:.4f} ES2 {r_u.es2:.4f}; trimmed ES1 {r_t.es1:.4f} ES2 {r_t.es2:.4f}; "
+                     f"from the nominal plant: {', '.join(from_nominal) or 'none'}; ngspice {cpu:.0f} s "
+                     f"CPU, {time.time() - wall:.0f} s wall\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
