@@ -2,17 +2,20 @@
 
 Serves the command bench ``mismatch`` of signoff/trimlevel.toml, at each corner and mismatch
 sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
- 1. Characterisation (ngspice session ``mismatch_char``), this sample's own: pad_p at each
-    static level L = 0..3 against mc (lc = 32, z = 16), against lc (mc = 32, z = 16) and
-    against z (mc = lc = 32), all with the tap at 0; tx_zrep's rep and ext against z; the
-    ladder taps. Then the untrimmed static levels at the design codes (z = 16, mc = lc = 48).
+ 1. Characterisation, this sample's own: in session ``mismatch_char`` (the output stage: DACs,
+    drv, ESD) pad_p at each static level L = 0..3 against mc (lc = 32, z = 16), against lc
+    (mc = 32, z = 16) and against z (mc = lc = 32), all with the tap at 0, and the untrimmed
+    static levels at the design codes (z = 16, mc = lc = 48); in session ``mismatch_cal`` (the
+    output stage, then the calibration path: its devices follow, so the output stage draws the
+    same) tx_zrep's rep and ext against z and the ladder taps, each as tx_sense loads it.
+    pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
     fields of step 1 from this sample; every other field (the comparator's offset and noise,
     the settle times) from the nominal plant of the same corner (tl.plant_synthetic), named
     in the file's note and on stderr.
  3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
- 4. Final session ``mismatch_final`` (the same devices in the same order, so the same draws):
-    the static levels at the trained codes.
+ 4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
+    in ``mismatch_char``, so the same draws): the static levels at the trained codes.
 Static levels are differential, v(bench pad p) - v(bench pad n), into the specification's
 far-end load (100 ohm between the bench pads; the channel's few ohms of dc resistance are left
 out). Figures:
@@ -39,7 +42,7 @@ import ostage  # noqa: E402
 from ostage import BenchError  # noqa: E402
 from tl import outstage as meas  # noqa: E402
 
-HOLDS = ostage.Holds(zrep=True, ladder=True)
+HOLDS = ostage.Holds()            # the output stage: the prefix of the calibration deck
 LEVEL_VECS = ["v(lev)", "v(padb_p)", "v(padb_n)"]
 
 
@@ -52,19 +55,22 @@ def levels_of(rec: dict) -> list[float]:
 
 
 def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
-    """Step 1: the plant fields of this sample and its untrimmed levels; CPU seconds."""
+    """Step 1: the plant fields of this sample and its untrimmed levels; CPU seconds. The
+    pad_p curves and untrimmed levels in a deck of the output stage alone; the replica and the
+    ladder taps (as tx_sense loads them) in one with the calibration path after it."""
     pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
-    ladder = [f"v({t})" for t in ostage.LADDER_TAPS]
-    ctl = list(ostage.CONTROL_PRELUDE) + pad_ctl + ostage.rep_control("char_rep.dat")
-    ctl += ["op $ the ladder taps", ostage.wrdata("char_ladder.dat", ladder)]
+    ctl = list(ostage.CONTROL_PRELUDE) + pad_ctl
     ctl += ostage.set_codes({k: ostage.DESIGN[k] for k in ("z", "mc", "lc", "tc")})
     ctl += ["dc vlev 0 3 1 $ untrimmed levels, design codes", ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
-    text = ostage.deck_text("mismatch characterisation", HOLDS, ctl)
-    cpu = ostage.write_and_run(run_dir, "mismatch_char", text, "untrimmed.dat")
+    cpu = ostage.write_and_run(run_dir, "mismatch_char", ostage.deck_text("mismatch characterisation",
+                               HOLDS, ctl), "untrimmed.dat")
+    ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
+    ctl += ostage.ladder_control("char_ladder.dat")
+    cpu += ostage.write_and_run(run_dir, "mismatch_cal", ostage.deck_text(
+        "mismatch characterisation, calibration path", ostage.Holds(cal=True), ctl), "char_ladder.dat")
     fields = ostage.read_pad_sweeps(run_dir, sweeps)
     fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
-    lad = ostage.read_table(run_dir / "char_ladder.dat", ladder, 1)
-    fields["ladder_v"] = [float(lad[v][0]) for v in ladder]
+    fields.update(ostage.read_ladder(run_dir, "char_ladder.dat"))
     untrimmed = levels_of(ostage.read_table(run_dir / "untrimmed.dat", LEVEL_VECS, 4))
     return fields, untrimmed, cpu
 

@@ -46,8 +46,8 @@ DATA_SOURCE_OHM = 150      # tx_sel4 output resistance
 CODE_SOURCE_OHM = 1000     # static CMOS code lines
 DAC_REF_A = 50e-6          # DAC reference (architecture: bias)
 FAR_END_OHM = 100          # far-end receiver's differential termination
-DESIGN = {"z": 16, "mc": 48, "lc": 48, "tc": 0}   # design codes; tap 0 in every static level
-CODE_BITS = {"z": 5, "mc": 6, "lc": 6, "tc": 4}
+DESIGN = {"z": 16, "mc": 48, "lc": 48, "tc": 0, "sel": 0, "swap": 0}   # tap 0 in every static level
+CODE_BITS = {"z": 5, "mc": 6, "lc": 6, "tc": 4, "sel": 3, "swap": 1}
 MID_CODE = 32              # the contract's mid-scale DAC code (pad_p_ref_v, pad_p_z_v)
 
 
@@ -108,16 +108,23 @@ def dac_nets(code: str, iref: str, iout: str) -> dict:
 
 @dataclass(frozen=True)
 class Holds:
-    """Which blocks a bench's decks hold (fixes the device section)."""
-    zrep: bool = False
-    ladder: bool = False
+    """Which blocks a bench's decks hold (fixes the device section). Every deck holds the
+    output stage (the DACs, tx_drv, both tx_esd); ``cal`` adds the calibration path after it
+    (tx_zrep with its bench precision resistor, tx_sense, tx_cmp, tx_ladder); ``bias`` puts
+    tx_bias ahead of it (the wake bench)."""
+    cal: bool = False
     bias: bool = False
+    sense_on_pad: bool = False  # tx_sense with the output stage (it loads pad_p), not with the path
 
 
 def devices(h: Holds) -> list[str]:
-    """The kit devices of every deck of a bench, in one fixed order."""
+    """The kit devices of a bench's decks, in one fixed order: the output stage first, then the
+    calibration path. A deck without the calibration path is then the prefix of one with it: a
+    kit device added after another leaves that one's draw as it was (shared facts of the kit:
+    mismatch draws), so the output stage draws the same in both, and the calibration path's
+    devices draw numbers of their own."""
     out = ["* --- the IP's blocks (kit devices; the same section, in the same order, in every"
-           " deck of this bench)"]
+           " deck of this bench, the calibration path last)"]
     if h.bias:
         out.append(instance("xbias", "tx_bias", BIAS_NETS))
     out.append(instance("xdacm", "tx_idac", dac_nets("mc", "irm", "ibm")))
@@ -126,32 +133,65 @@ def devices(h: Holds) -> list[str]:
     out.append(instance("xdrv", "tx_drv", DRV_NETS))
     out.append(instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "pad_p", "vcc": "vcc", "vss": "vss"}))
     out.append(instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}))
-    if h.zrep:
-        out += zrep_devices()
-    if h.ladder:
-        out += ladder_devices()
+    if h.sense_on_pad:
+        out.append(sense_device())
+    if h.cal:
+        out += cal_devices(with_sense=not h.sense_on_pad)
     return out
 
 
-LADDER_TAPS = ["t0", "t1", "t2", "t3"]     # bench names of the targets of levels 0..3
+LADDER_TAPS = ["t0", "t1", "t2", "t3"]     # targets of static levels 0..3 (tx_ladder's taps)
+EXT_OHM = 2000.0           # bench precision resistor, ext to vcc (tx_zrep's header: 40 x 50 ohm)
+ZREP_IB_A = 50e-6          # tx_zrep's ib, from the bench for now (its header)
+CMP_CLK_PERIOD_S = 12.5e-9  # cmp_clk, 160 MHz / 2 (tx_cmp's header)
+CMP_CLK_HIGH_S = 6.2e-9
 
 
-def ladder_devices() -> list[str]:
-    """tx_ladder, its taps on the bench nets t0..t3 (targets of static levels 0..3)."""
-    ports = subckt_ports("tx_ladder")
-    raise BenchError(f"ostage: tx_ladder's ports {ports} are not wired by this bench yet")
+def sense_device() -> str:
+    taps = {t: t for t in LADDER_TAPS}
+    return instance("xsense", "tx_sense", {"pad_p": "pad_p", "rep": "rep", "ext": "ext", **taps,
+                                           "sel0": "sel0", "sel1": "sel1", "sel2": "sel2",
+                                           "swap": "swap0", "in_p": "cin_p", "in_n": "cin_n",
+                                           "vcc": "vcc", "vdd": "vdd", "vss": "vss"})
 
 
-def zrep_devices() -> list[str]:
-    """tx_zrep with its bench precision resistor; its ports come from its own header."""
-    nets = {"rep": "rep", "ext": "ext", "ib": "ibz", "vcc": "vcc", "vdd": "vdd", "vss": "vss",
-            **{f"z{b}": f"z{b}" for b in range(5)}}
-    return [instance("xzrep", "tx_zrep", nets)]
+def cal_devices(with_sense: bool = True) -> list[str]:
+    """tx_zrep, tx_sense, tx_cmp and tx_ladder, wired as the calibration contract says: tx_sense
+    reads pad_p, rep, ext and the taps; its outputs feed tx_cmp."""
+    z = {f"z{b}": f"z{b}" for b in range(5)}
+    taps = {t: t for t in LADDER_TAPS}
+    sup = {"vcc": "vcc", "vdd": "vdd", "vss": "vss"}
+    out = [instance("xzrep", "tx_zrep", {"rep": "rep", "ext": "ext", "ib": "ibz", **z, **sup})]
+    if with_sense:
+        out.append(sense_device())
+    out += [instance("xcmp", "tx_cmp", {"in_p": "cin_p", "in_n": "cin_n", "clk": "cclk",
+                                        "out_p": "cout_p", "out_n": "cout_n", "vdd": "vdd", "vss": "vss"}),
+            instance("xlad", "tx_ladder", {"top": "vcc", "bot": "vss", **taps})]
+    return out
+
+
+def cal_sources() -> list[str]:
+    """Bench side of the calibration path: the precision resistor (with a bench offset source
+    ``vextos`` in series, zero except in the comparator's offset search), tx_zrep's ib, the
+    comparator clock (low at the operating point) and the loads of its outputs."""
+    h = CMP_CLK_HIGH_S
+    return ["* --- calibration path, bench side",
+            "Vextos extt vcc dc 0 $ bench offset (ext raised by its value) in series with the precision resistor",
+            f"Rext extt ext {EXT_OHM:g} $ bench precision resistor",
+            "Vbvcc bvcc 0 {vcc}",
+            f"Iibz bvcc ibz {ZREP_IB_A:g} $ tx_zrep's ib, from a bench supply",
+            "Ribz bvcc ibz 1Meg",
+            f"Vcclk cclks 0 pulse(0 {{vdd}} 5n 50p 50p {h * 1e9:.2f}n {CMP_CLK_PERIOD_S * 1e9:.2f}n)",
+            "Rcclk cclks cclk 200 $ a logic output",
+            "Ccop cout_p 0 5f $ a flip-flop input of the logic",
+            "Ccon cout_n 0 5f"]
 
 
 def code_sources(h: Holds) -> list[str]:
     out = ["* --- codes: a source per code word, decoded by bench gates into bits at 0 / vdd"]
     for code, n in CODE_BITS.items():
+        if code in ("sel", "swap") and not (h.cal or h.sense_on_pad):
+            continue
         out.append(f"Vcode_{code} {code}code 0 dc {DESIGN[code]}")
         for b in range(n):
             # bit b of round(code): floor(c / 2^b) - 2 floor(c / 2^(b+1)), c offset by 0.25
@@ -212,6 +252,13 @@ def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += devices(h)
     lines += supplies_and_refs(h, sleep_source) + code_sources(h) + level_sources() + far_end(choke)
+    if h.cal:
+        lines += cal_sources()
+    elif h.sense_on_pad:
+        lines += ["* --- tx_sense's other inputs and outputs, with the calibration path not in this deck"
+                  " (sel 0: every switch off)"]
+        lines += [f"Rst_{n} vcc {n} 2k" for n in ["rep", "ext"] + LADDER_TAPS]
+        lines += ["Rst_cin_p cin_p 0 1Meg", "Rst_cin_n cin_n 0 1Meg"]
     lines += list(extra)
     lines += [".options method=gear", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -340,7 +387,8 @@ def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> dict:
 
 
 def rep_control(name: str) -> list[str]:
-    return [*set_codes({"mc": MID_CODE, "lc": MID_CODE, "z": 16, "tc": 0}),
+    """The replica against z, read as tx_sense reads it (sel 1, swap 0)."""
+    return [*set_codes({"z": 16, "sel": 1, "swap": 0}),
             "dc vcode_z 0 31 1 $ the replica and the precision resistor, the 32 termination codes",
             wrdata(name, ["v(zcode)", "v(rep)", "v(ext)"])]
 
@@ -350,3 +398,55 @@ def read_rep(run_dir: Path, name: str) -> dict:
     if list(np.rint(rz["v(zcode)"]).astype(int)) != list(range(32)):
         raise BenchError(f"ostage: {name} holds codes {rz['v(zcode)']}")
     return {"rep_v": [float(x) for x in rz["v(rep)"]], "ext_v": float(np.mean(rz["v(ext)"]))}
+
+
+def ladder_control(name: str) -> list[str]:
+    """The ladder taps as tx_sense loads them: sel = 2 + k reads t_k (a dc sweep of sel)."""
+    return ["dc vcode_sel 2 5 1 $ each tap while tx_sense reads it",
+            wrdata(name, ["v(selcode)"] + [f"v({t})" for t in LADDER_TAPS])]
+
+
+def read_ladder(run_dir: Path, name: str) -> dict:
+    rec = read_table(run_dir / name, ["v(selcode)"] + [f"v({t})" for t in LADDER_TAPS], 4)
+    if list(np.rint(rec["v(selcode)"]).astype(int)) != [2, 3, 4, 5]:
+        raise BenchError(f"ostage: {name} holds select codes {rec['v(selcode)']}")
+    return {"ladder_v": [float(rec[f"v({t})"][k]) for k, t in enumerate(LADDER_TAPS)]}
+
+
+CMP_SEARCH_V = 0.04        # bisection range of the bench offset at ext (V): +-40 mV at a - b
+CMP_SEARCH_STEPS = 10      # 78 uV at the end, a twentieth of a termination code's step at rep
+CMP_READ_S = 24e-9         # out_p read after the second decision (the first one's kickback in)
+
+
+def cmp_offset_control(name: str, z: int = 16) -> list[str]:
+    """The comparator path's offset referred to a - b at swap 0, through tx_sense (sel 1) and
+    tx_cmp: a bisection on the bench offset in series with the precision resistor, each step an
+    operating point and two comparator clock periods; the ends of the range must decide 1
+    and 0, else the deck quits with an error. The record holds rep and ext at the flip."""
+    half = "vdd_half"
+    read = f"{CMP_READ_S * 1e9:.1f}n"
+    stop = f"{CMP_READ_S * 1e9 + 1:.1f}n"
+    return [*set_codes({"z": z, "sel": 1, "swap": 0}),
+            "op", f"let {half} = 0.5*v(vdd)", f"set vh = \"$&{half}\"",
+            f"alter vextos dc = {-CMP_SEARCH_V}", f"tran 20p {stop} 0 100p",
+            f"meas tran dlo find v(cout_p) at={read}",
+            "if dlo lt $vh", "  echo cmp offset search: out_p = 0 with ext lowered by the range", "  quit 1", "end",
+            f"alter vextos dc = {CMP_SEARCH_V}", f"tran 20p {stop} 0 100p",
+            f"meas tran dhi find v(cout_p) at={read}",
+            "if dhi gt $vh", "  echo cmp offset search: out_p = 1 with ext raised by the range", "  quit 1", "end",
+            f"set lo = {-CMP_SEARCH_V}", f"set hi = {CMP_SEARCH_V}",
+            f"repeat {CMP_SEARCH_STEPS}",
+            "  let mid = ($lo + $hi)/2", "  set mids = \"$&mid\"",
+            "  alter vextos dc = $mids", f"  tran 20p {stop} 0 100p",
+            f"  meas tran dec find v(cout_p) at={read}",
+            "  if dec gt $vh", "    set lo = $mids", "  else", "    set hi = $mids", "  end",
+            "end",
+            "let xflip = ($lo + $hi)/2", "set xs = \"$&xflip\"", "alter vextos dc = $xs",
+            "op", wrdata(name, ["v(rep)", "v(ext)"]),
+            "alter vextos dc = 0"]
+
+
+def read_cmp_offset(run_dir: Path, name: str) -> dict:
+    """cmp_offset_v = ext - rep at the flip (out_p = 1 when a - b + V_os > 0 at swap 0)."""
+    rec = read_table(run_dir / name, ["v(rep)", "v(ext)"], 1)
+    return {"cmp_offset_v": float(rec["v(ext)"][0] - rec["v(rep)"][0])}

@@ -3,22 +3,26 @@
 Serves the command bench ``outstage`` of signoff/trimlevel.toml, at each corner and mismatch
 sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. Characterisation (ngspice session ``outstage_char``), this sample's own: tx_zrep's rep and
-    ext against the termination code z = 0..31 (a dc sweep of the code source), with the drv,
-    its ESD and the DACs in the same deck.
- 2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v
-    and ext_v from this sample; every other field (the pad_p curves and ladder taps of the
-    level trim, the comparator's offset and noise, the settle times) from the nominal plant of
-    the same corner (tl.plant_synthetic), named in the file's note and on stderr. The pad_p
-    curves cost about 0.2 s of CPU an operating point (some 640 of them) and do not bear on
-    z, so this bench leaves them to the mismatch bench.
+    ext against the termination code z = 0..31 (a dc sweep of the code source, read as
+    tx_sense reads them, sel 1), and the comparator path's offset referred to a - b (tx_sense
+    and tx_cmp, a bisection on a bench offset in series with the precision resistor), in a
+    deck of the output stage (DACs, drv, ESD) with tx_sense on its pad, and then the rest of
+    the calibration path (tx_zrep, tx_cmp, tx_ladder).
+ 2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
+    ext_v and cmp_offset_v from this sample; every other field (the pad_p curves and ladder
+    taps of the level trim, the offset's spread, the comparator noise, the settle times) from
+    the nominal plant of the same corner (tl.plant_synthetic), named in the file's note and on
+    stderr. The pad_p curves cost about 0.2 s of CPU an operating point (some 640 of them) and
+    do not bear on z, so this bench leaves them to the mismatch bench.
  3. The logic's training (tl.train.train()) on that plant file; its zcal gives the code z.
- 4. Final session ``outstage_final`` (the same devices in the same order, so the same draws):
-    at the code found, for each static level L = 0..3, two .ac runs (1 A into bench pad p,
-    then into bench pad n; far end open through its choke) at 10 MHz and 5.12 GHz. From them:
+ 4. Final session ``outstage_final``, a deck of the output stage and tx_sense (which hangs on
+    pad_p): the prefix of step 1's devices, so the same draws for them. At the code found, for the static levels L = 0 and 3
+    (each pad carrying all of the current, or none), two .ac runs (1 A into bench pad p, then
+    into bench pad n; far end open through its choke) at 10 MHz and 5.12 GHz. From them:
       zout_p_ohm, zout_n_ohm  abs(Z11), abs(Z22) at 10 MHz, the one farthest from 50 ohm over
-                              the four levels; zout_ohm the worse of the two (tl.outstage)
+                              the two levels; zout_ohm the worse of the two (tl.outstage)
       rl_diff_db              -20 log10 abs(Sdd11) at 5.12 GHz, Z0 = 50 ohm a side (100 ohm
-                              differential), pads and ESD in, the worst of the four levels
+                              differential), pads and ESD in, the worse of the two levels
     and the output HBTs' VCE and VBE over the four static levels at the DAC codes of the
     design (48), and at 0 and 63 (``vce_min_v`` ... and ``_c0``, ``_c63``).
 
@@ -47,16 +51,22 @@ from tl import outstage as meas  # noqa: E402
 ZOUT_LOW, ZOUT_HIGH = 45.0, 55.0     # the window that "farthest from 50 ohm" is judged in
 F_ZOUT_HZ = 10e6
 F_RL_HZ = 5.12e9
-HOLDS = ostage.Holds(zrep=True)
+HOLDS = ostage.Holds(sense_on_pad=True)   # the final deck: the output stage and tx_sense on its pad
+CHAR_HOLDS = ostage.Holds(sense_on_pad=True, cal=True)   # step 1: the same, then the rest of the path
+LEVELS = (0, 3)                    # zout and return loss at the two outer static levels
 
 
 def characterise(run_dir: Path) -> tuple[dict, float]:
-    """Step 1: this sample's rep and ext against z. Returns the plant fields and ngspice's
+    """Step 1: this sample's rep and ext against z, and its comparator path's offset, in the
+    deck of the output stage and the calibration path. Returns the plant fields and ngspice's
     CPU seconds."""
     ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
-    text = ostage.deck_text("outstage characterisation", HOLDS, ctl)
-    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_rep.dat")
-    return ostage.read_rep(run_dir, "char_rep.dat"), cpu
+    ctl += ostage.cmp_offset_control("char_cmp.dat")
+    text = ostage.deck_text("outstage characterisation", CHAR_HOLDS, ctl)
+    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_cmp.dat")
+    fields = ostage.read_rep(run_dir, "char_rep.dat")
+    fields.update(ostage.read_cmp_offset(run_dir, "char_cmp.dat"))
+    return fields, cpu
 
 
 def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object]:
@@ -79,7 +89,7 @@ def final(run_dir: Path, z: int) -> tuple[dict, float]:
     ctl = list(ostage.CONTROL_PRELUDE)
     ctl += ostage.set_codes({"z": z, "mc": ostage.DESIGN["mc"], "lc": ostage.DESIGN["lc"], "tc": 0})
     acs = []
-    for lev in range(4):
+    for lev in LEVELS:
         ctl.append(f"alter vlev dc = {lev}")
         for side, (on, off) in (("p", ("iinjp", "iinjn")), ("n", ("iinjn", "iinjp"))):
             ctl += [f"alter {on} acmag = 1", f"alter {off} acmag = 0"]
@@ -109,7 +119,7 @@ def final(run_dir: Path, z: int) -> tuple[dict, float]:
             vp.append(rec["vpr"][0] + 1j * rec["vpi"][0])
             vn.append(rec["vnr"][0] + 1j * rec["vni"][0])
         inj[(lev, side)] = (vp, vn)
-    for lev in range(4):
+    for lev in LEVELS:
         (vp_p, vn_p), (vp_n, vn_n) = inj[(lev, "p")], inj[(lev, "n")]
         z_lo = meas.z_matrix(vp_p[0], vn_p[0], vp_n[0], vn_n[0])
         z_hi = meas.z_matrix(vp_p[-1], vn_p[-1], vp_n[-1], vn_n[-1])
@@ -144,9 +154,7 @@ def main(argv=None) -> int:
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     wall = time.time()
     cpu = 0.0
-    global HOLDS
     if args.design_z:
-        HOLDS = ostage.Holds(zrep=False)
         z, from_nominal = ostage.DESIGN["z"], []
     else:
         fields, cpu = characterise(run_dir)
@@ -154,6 +162,7 @@ def main(argv=None) -> int:
         sys.stderr.write(f"outstage: training ended in state {res.state}, flags {list(res.flags)}, "
                          f"codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}\n")
     figs, cpu_f, detail = final(run_dir, z)
+    cpu_c = cpu
     cpu += cpu_f
     if args.design_z:
         figs = {("design_" + k): v for k, v in figs.items()}
@@ -167,7 +176,8 @@ def main(argv=None) -> int:
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["zn"].items()) + "; RL (dB) "
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["rl"].items())
         + (f"; from the nominal plant: {', '.join(from_nominal)}" if from_nominal else "")
-        + f"; ngspice {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall\n")
+        + f"; ngspice {cpu:.0f} s CPU ({cpu_c:.0f} s characterisation, {cpu_f:.0f} s final), "
+        f"{time.time() - wall:.0f} s wall\n")
     return 0
 
 
