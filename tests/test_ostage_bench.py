@@ -1,0 +1,141 @@
+"""The output-stage benches' deck parts and readers (benches/ostage.py, benches/mismatch.py).
+
+Records here are written in the test in ngspice's wrdata layout (wr_singlescale,
+wr_vecnames: a header line of names, then one row a point), with values chosen by hand.
+"""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import mismatch  # noqa: E402
+import ostage  # noqa: E402
+
+
+def write_record(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{x:.10e}" for x in r) for r in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_reads_named_columns(tmp_path):
+    p = tmp_path / "r.dat"
+    write_record(p, ["v-sweep", "v(lev)", "v(padb_p)", "v(padb_n)"],
+                 [[0, 0, 2.0, 2.4], [1, 1, 2.1, 2.3], [2, 2, 2.3, 2.1], [3, 3, 2.4, 2.0]])
+    rec = ostage.read_table(p, ["v(lev)", "v(padb_p)", "v(padb_n)"], 4)
+    assert list(rec["v(padb_p)"]) == [2.0, 2.1, 2.3, 2.4]
+    # the differential levels, in order of L: pad p minus pad n
+    assert mismatch.levels_of(rec) == pytest.approx([-0.4, -0.2, 0.2, 0.4])
+
+
+@pytest.mark.parametrize("names,rows,min_rows", [
+    (["v-sweep", "v(lev)"], [[0, 0]], 1),                       # a column missing
+    (["v-sweep", "v(lev)", "v(padb_p)", "v(padb_n)"], [[0, 0, 2.0, 2.4]], 4),   # too few rows
+    (["v-sweep", "v(lev)", "v(padb_p)", "v(padb_n)"], [[0, 0, float("nan"), 2.4]], 1),
+])
+def test_garbled_record_stops(tmp_path, names, rows, min_rows):
+    p = tmp_path / "r.dat"
+    write_record(p, names, rows)
+    with pytest.raises(SystemExit):
+        ostage.read_table(p, ["v(lev)", "v(padb_p)", "v(padb_n)"], min_rows)
+
+
+def test_text_in_a_record_stops(tmp_path):
+    p = tmp_path / "r.dat"
+    p.write_text("v-sweep v(lev)\n0 zero\n")
+    with pytest.raises(SystemExit):
+        ostage.read_table(p, ["v(lev)"], 1)
+
+
+def test_missing_record_stops(tmp_path):
+    with pytest.raises(SystemExit):
+        ostage.read_table(tmp_path / "absent.dat", ["v(lev)"], 1)
+
+
+def test_levels_out_of_order_stop(tmp_path):
+    # a sweep that did not visit the levels 0..3 in order is not read as levels
+    p = tmp_path / "r.dat"
+    write_record(p, ["v-sweep", "v(lev)", "v(padb_p)", "v(padb_n)"],
+                 [[0, 0, 2.0, 2.4], [1, 2, 2.1, 2.3], [2, 1, 2.3, 2.1], [3, 3, 2.4, 2.0]])
+    with pytest.raises(SystemExit):
+        mismatch.levels_of(ostage.read_table(p, ["v(lev)", "v(padb_p)", "v(padb_n)"], 4))
+
+
+def test_pad_sweep_grid_and_gap(tmp_path):
+    # pad_p = 2.5 - 0.01 (L + 1) code_mc / 63 over a full mc sweep at each level
+    rows = [[k, lev, c, 2.5 - 0.01 * (lev + 1) * c / 63] for k, (c, lev) in
+            enumerate((c, lev) for c in range(64) for lev in range(4))]
+    p = tmp_path / "char_pad_mc.dat"
+    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows)
+    for code, n in (("lc", 64), ("z", 32)):
+        rr = [[k, lev, c, 2.4] for k, (c, lev) in enumerate((c, lev) for c in range(n) for lev in range(4))]
+        write_record(tmp_path / f"char_pad_{code}.dat", ["v-sweep", "v(lev)", f"v({code}code)", "v(pad_p)"], rr)
+    sweeps = [("mc", 64, "char_pad_mc.dat"), ("lc", 64, "char_pad_lc.dat"), ("z", 32, "char_pad_z.dat")]
+    f = ostage.read_pad_sweeps(tmp_path, sweeps)
+    assert f["pad_p_mc_v"][2][63] == pytest.approx(2.47)
+    assert f["pad_p_ref_v"][0] == pytest.approx(2.5 - 0.01 * 32 / 63)
+    # drop one point: the grid has a gap and the bench stops
+    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows[:-1])
+    with pytest.raises(SystemExit):
+        ostage.read_pad_sweeps(tmp_path, sweeps)
+
+
+def test_cmp_offset_sign(tmp_path):
+    # at the flip, ext is 3 mV above rep: a - b = -3 mV there, so the offset (out_p = 1 when
+    # a - b + V_os > 0) is +3 mV
+    p = tmp_path / "c.dat"
+    write_record(p, ["v-sweep", "v(rep)", "v(ext)"], [[0, 2.100, 2.103]])
+    assert ostage.read_cmp_offset(tmp_path, "c.dat")["cmp_offset_v"] == pytest.approx(0.003)
+
+
+def test_hbt_ranges_take_every_transistor():
+    rec = {f"v({n})": np.array([1.0, 1.0]) for n in ostage.HBT_NODES}
+    rec["v(pad_p)"] = np.array([2.0, 2.4])
+    rec["v(pad_n)"] = np.array([2.2, 1.5])
+    rec["v(xdrv.eom)"] = np.array([1.1, 1.1])
+    rec["v(xdrv.ypm)"] = np.array([1.95, 1.2])
+    r = ostage.hbt_ranges(rec)
+    assert r["vce_min_v"] == pytest.approx(0.4)      # pad_n 1.5 over eom 1.1 (qomp)
+    assert r["vce_max_v"] == pytest.approx(1.4)      # pad_p 2.4 over the 1.0 V emitters
+    assert r["vbe_max_v"] == pytest.approx(0.85)     # ypm 1.95 over eom 1.1
+    assert r["vbe_min_v"] == pytest.approx(-0.1)     # ynm 1.0 under eom 1.1 (qomn, off)
+
+
+def test_instance_follows_the_block_ports_and_refuses_an_unknown_one():
+    line = ostage.instance("xdrv", "tx_drv", ostage.DRV_NETS)
+    ports = ostage.subckt_ports("tx_drv")
+    assert line.split()[1:-1] == [ostage.DRV_NETS[p] for p in ports]
+    nets = dict(ostage.DRV_NETS)
+    del nets["sleep"]
+    with pytest.raises(SystemExit):
+        ostage.instance("xdrv", "tx_drv", nets)
+    with pytest.raises(SystemExit):
+        ostage.subckt_ports("nokit_block")
+
+
+def test_prefix_deck_holds_the_same_devices_first(monkeypatch, tmp_path):
+    """The output stage's deck is the start of the calibration deck, line for line."""
+    short = ostage.devices(ostage.Holds())
+    full = ostage.devices(ostage.Holds(cal=True))
+    assert full[:len(short)] == short and len(full) > len(short)
+    short = ostage.devices(ostage.Holds(sense_on_pad=True))
+    full = ostage.devices(ostage.Holds(sense_on_pad=True, cal=True))
+    assert full[:len(short)] == short
+    assert sum("tx_sense" in ln for ln in full) == 1
+
+
+def test_plant_file_is_the_logic_s_and_names_what_is_nominal(tmp_path):
+    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)]}
+    path, nominal = ostage.plant_file(tmp_path, "tt", fields, "outstage")
+    data = json.loads(path.read_text())
+    assert data["rep_v"][31] == pytest.approx(2.155) and data["ext_v"] == 2.1
+    assert "rep_v" not in nominal and "ladder_v" in nominal and "note" not in nominal
+    assert "ladder_v" in data["note"] and "synthetic" in data["note"]
+    with pytest.raises(SystemExit):
+        ostage.plant_file(tmp_path, "nokit_corner", fields, "outstage")
+    with pytest.raises(SystemExit):
+        ostage.plant_file(tmp_path, "tt", {"rep_volts": [0.0]}, "outstage")
