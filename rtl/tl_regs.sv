@@ -60,8 +60,9 @@
 //   (2.0 us), wait_wake 24 (150 ns): above the settle times of the synthetic parameter files
 //   (tests/cases/plant_synthetic_*.json: code and z 80 ns, sense 60 ns, bias 1.5 us,
 //   wake 100 ns); to be checked against the characterisation's slowest corner. Time-outs:
-//   about four times each step's length at the default waits (zcal about 260 cycles, level
-//   trim about 950, tap 1, wake 25), bias 1024 against its 320.
+//   about four times each step's length at the default waits (in the logic bench's cold_tt
+//   case zcal takes about 250 cycles, the level trim about 870, tap 1, a warm wake 25), bias
+//   1024 against its 320. A comparison takes about 24 cycles at the default wait_code.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -196,7 +197,7 @@ module tl_regs (
                 case (bus_addr)
                     A_CTRL:      bus_rdata <= {12'd0, ctrl};
                     A_STATUS:    bus_rdata <= {10'd0, chk_seeded, trained, state};
-                    A_FLAGS:     bus_rdata <= {8'd0, flags};
+                    A_FLAGS:     bus_rdata <= {8'd0, flags | flag_set};   // a flag set this cycle too
                     A_Z:         bus_rdata <= {11'd0, z};
                     A_MC:        bus_rdata <= {10'd0, mc};
                     A_LC:        bus_rdata <= {10'd0, lc};

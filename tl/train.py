@@ -31,6 +31,16 @@ DEFAULT_MAX_CYCLES = 8000       # 50 us at 160 MHz: well beyond a training at th
 DEFAULT_SEED = 1                # the plant's noise seed
 
 
+class SimulationError(RuntimeError):
+    """The logic could not be simulated: a missing simulator, a build that fails, a run that
+    ends without its result."""
+
+
+class TrainFailure(RuntimeError):
+    """The simulation ran but the training run failed: an output of tl_top was unknown, or the
+    plant refused an input it does not model (the message says which)."""
+
+
 @dataclass(frozen=True)
 class Codes:
     """What tl_top drove at one comparison (level: the static level, None when not static)."""
@@ -75,6 +85,10 @@ class TrainResult:
     wake_cycles:      with wake: cycles from the wake request (CTRL.sleep written 0) to the
                       data state, else None
     wake_comparisons: with wake: comparisons made after the wake request (0: no retraining)
+    slept:            with wake: the sleep output was high and the state sleep on every cycle
+                      held asleep, else None
+    prbs_errors:      with prbs_words: the checker's error count (CHK_HI, CHK_LO) after the
+                      loop-back, else None
     """
     z: int
     mc: int
@@ -90,10 +104,13 @@ class TrainResult:
     sleep_codes: Optional[dict]
     wake_cycles: Optional[int]
     wake_comparisons: Optional[int]
+    prbs_errors: Optional[int] = None
+    slept: Optional[bool] = None
 
 
 def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
-          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), seed=DEFAULT_SEED):
+          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), seed=DEFAULT_SEED,
+          prbs_words=0, prbs_flip=None):
     """Run the logic from reset at 160 MHz against the plant of params_path; TrainResult.
 
     params_path:     the plant's JSON parameter file (tl.plant, strict)
@@ -108,16 +125,20 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
     register_writes: (address, value) bus writes made once the logic is out of reset (cycle 4
                      on, one a cycle), during the bias step: they act on steps not yet begun
     seed:            seed of the plant's comparator noise (fixed)
+    prbs_words:      after the cold training reaches data, loop this many data words back
+                     into tl_top's PRBS checker (chk_word, chk_en) and read its error count
+    prbs_flip:       (word, bit): invert that bit of that looped-back word (None: no flip)
 
-    Raises RuntimeError when the simulator cannot build or run, or the run fails (an unknown
-    output, a plant input it does not model); PlantError for a bad parameter file."""
+    Raises SimulationError when the simulator cannot build or run, TrainFailure when the run
+    failed (an unknown output, a plant input it does not model), PlantError for a bad
+    parameter file."""
     from tl import plant                        # the parameter file is checked before a build
     plant.load_params(params_path)
     if max_cycles < 1:
         raise ValueError(f"max_cycles = {max_cycles} must be positive")
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            raise RuntimeError(f"{tool} is not on PATH: the logic cannot be simulated")
+            raise SimulationError(f"{tool} is not on PATH: the logic cannot be simulated")
     from cocotb_tools.runner import get_runner, get_results
 
     run_dir = Path(run_dir).resolve()
@@ -129,7 +150,9 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
     request = {"params_path": str(Path(params_path).resolve()), "offset_v": offset_v,
                "lsb_scale": float(lsb_scale), "wake": bool(wake), "max_cycles": int(max_cycles),
                "register_writes": [[int(a), int(v)] for a, v in register_writes],
-               "seed": int(seed), "result_path": str(result_path)}
+               "seed": int(seed), "prbs_words": int(prbs_words),
+               "prbs_flip": list(prbs_flip) if prbs_flip is not None else None,
+               "result_path": str(result_path)}
     request_path.write_text(json.dumps(request, indent=1))
 
     runner = get_runner("icarus")
@@ -147,17 +170,20 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
             results_xml = runner.test(test_module="tl.train_cocotb", hdl_toplevel=TOPLEVEL,
                                       build_dir=run_dir / "sim_build", test_dir=run_dir,
                                       extra_env={"TL_TRAIN_REQUEST": str(request_path),
-                                                 "COCOTB_RANDOM_SEED": "1"},
+                                                 "COCOTB_RANDOM_SEED": "1",
+                                                 "PYTHONDONTWRITEBYTECODE": "1"},
                                       results_xml=str(run_dir / "results.xml"),
                                       log_file=log_test)
         finally:
             sys.path[:] = saved_path
         tests, failed = get_results(Path(results_xml))
     except (SystemExit, Exception) as err:      # the runner exits on a build failure
-        raise RuntimeError(f"logic simulation failed ({err}); see {log_build} and {log_test}") from err
-    if tests != 1 or failed != 0 or not result_path.exists():
-        tail = log_test.read_text()[-3000:] if log_test.exists() else ""
-        raise RuntimeError(f"logic simulation failed: {failed} of {tests} tests; {log_test}:\n{tail}")
+        raise SimulationError(f"logic simulation failed ({err}); see {log_build} and {log_test}") from err
+    tail = log_test.read_text()[-3000:] if log_test.exists() else ""
+    if tests != 1:
+        raise SimulationError(f"logic simulation ran {tests} tests, expected 1; {log_test}:\n{tail}")
+    if failed != 0 or not result_path.exists():
+        raise TrainFailure(f"training run failed; {log_test}:\n{tail}")
     return result_from_json(json.loads(result_path.read_text()), max_cycles)
 
 
@@ -172,4 +198,5 @@ def result_from_json(data, max_cycles):
                        train_us=train_us, reached_data=reached, flags=tuple(data["flags"]),
                        state=data["state"], comparisons=data["comparisons"], trace=trace,
                        sleep_codes=data["sleep_codes"], wake_cycles=data["wake_cycles"],
-                       wake_comparisons=data["wake_comparisons"])
+                       wake_comparisons=data["wake_comparisons"],
+                       prbs_errors=data["prbs_errors"], slept=data["slept"])
