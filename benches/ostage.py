@@ -242,7 +242,10 @@ def far_end(choke: bool) -> list[str]:
 
 
 def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 0",
-              choke: bool = False, extra: list[str] = ()) -> str:
+              choke: bool = False, method: str = "gear", extra: list[str] = ()) -> str:
+    """The deck: models, cells, the device section of ``h``, the bench sources and loads, and
+    the control lines. ``method``: the integration method of its transients (gear for the
+    stiff HBT and pad nodes; trap where gear stalled, docs/failures.md)."""
     header = os.environ.get("SIGNOFF_HEADER", "")
     netlist = os.environ.get("SIGNOFF_NETLIST", "")
     if not header or not Path(header).is_file():
@@ -260,7 +263,7 @@ def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 
         lines += [f"Rst_{n} vcc {n} 2k" for n in ["rep", "ext"] + LADDER_TAPS]
         lines += ["Rst_cin_p cin_p 0 1Meg", "Rst_cin_n cin_n 0 1Meg"]
     lines += list(extra)
-    lines += [".options method=gear", ".control"] + control + ["quit", ".endc", ".end"]
+    lines += [f".options method={method}", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -420,24 +423,27 @@ CMP_READ_S = 24e-9         # out_p read after the second decision (the first one
 
 def cmp_offset_control(name: str, z: int = 16) -> list[str]:
     """The comparator path's offset referred to a - b at swap 0, through tx_sense (sel 1) and
-    tx_cmp: a bisection on the bench offset in series with the precision resistor, each step an
-    operating point and two comparator clock periods; the ends of the range must decide 1
-    and 0, else the deck quits with an error. The record holds rep and ext at the flip."""
-    half = "vdd_half"
+    tx_cmp: a bisection on the bench offset in series with the precision resistor, over
+    CMP_SEARCH_V either side of the point where a - b = 0 (rep and ext of the operating point
+    at code z); each step an operating point and two comparator clock periods. The ends of the
+    range must decide 1 and 0, else the deck quits with an error. The record holds rep and ext
+    at the flip."""
     read = f"{CMP_READ_S * 1e9:.1f}n"
     stop = f"{CMP_READ_S * 1e9 + 1:.1f}n"
+    tran = f"tran 20p {stop} 0 100p"
     return [*set_codes({"z": z, "sel": 1, "swap": 0}),
-            "op", f"let {half} = 0.5*v(vdd)", f"set vh = \"$&{half}\"",
-            f"alter vextos dc = {-CMP_SEARCH_V}", f"tran 20p {stop} 0 100p",
-            f"meas tran dlo find v(cout_p) at={read}",
-            "if dlo lt $vh", "  echo cmp offset search: out_p = 0 with ext lowered by the range", "  quit 1", "end",
-            f"alter vextos dc = {CMP_SEARCH_V}", f"tran 20p {stop} 0 100p",
-            f"meas tran dhi find v(cout_p) at={read}",
-            "if dhi gt $vh", "  echo cmp offset search: out_p = 1 with ext raised by the range", "  quit 1", "end",
-            f"set lo = {-CMP_SEARCH_V}", f"set hi = {CMP_SEARCH_V}",
+            "alter vextos dc = 0", "op",
+            "let vdd_half = 0.5*v(vdd)", "set vh = \"$&vdd_half\"",
+            "let x0 = v(rep) - v(ext) $ the bench offset that makes a - b = 0",
+            f"let xlo = x0 - {CMP_SEARCH_V}", f"let xhi = x0 + {CMP_SEARCH_V}",
+            "set lo = \"$&xlo\"", "set hi = \"$&xhi\"",
+            "alter vextos dc = $lo", tran, f"meas tran dlo find v(cout_p) at={read}",
+            "if dlo lt $vh", "  echo cmp offset search: out_p = 0 with a - b at +range", "  quit 1", "end",
+            "alter vextos dc = $hi", tran, f"meas tran dhi find v(cout_p) at={read}",
+            "if dhi gt $vh", "  echo cmp offset search: out_p = 1 with a - b at -range", "  quit 1", "end",
             f"repeat {CMP_SEARCH_STEPS}",
             "  let mid = ($lo + $hi)/2", "  set mids = \"$&mid\"",
-            "  alter vextos dc = $mids", f"  tran 20p {stop} 0 100p",
+            "  alter vextos dc = $mids", "  " + tran,
             f"  meas tran dec find v(cout_p) at={read}",
             "  if dec gt $vh", "    set lo = $mids", "  else", "    set hi = $mids", "  end",
             "end",

@@ -62,7 +62,9 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
     CPU seconds."""
     ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
     ctl += ostage.cmp_offset_control("char_cmp.dat")
-    text = ostage.deck_text("outstage characterisation", CHAR_HOLDS, ctl)
+    # trap: with gear one step of the comparator search stopped with a time step too small
+    # (docs/failures.md)
+    text = ostage.deck_text("outstage characterisation", CHAR_HOLDS, ctl, method="trap")
     cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_cmp.dat")
     fields = ostage.read_rep(run_dir, "char_rep.dat")
     fields.update(ostage.read_cmp_offset(run_dir, "char_cmp.dat"))

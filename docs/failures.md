@@ -85,3 +85,16 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Logic: a flag read on the cycle after the stop read zero
 - Cause: the sequencer's flag pulses are registered, and the sticky FLAGS bits take them one cycle later; a bus read of FLAGS on the first cycle that STATUS shows the safe state returned 0 (the logic bench's lsb_tail and zcal_timeout cases caught it: state safe, no flag).
 - Fix: a read of FLAGS returns the sticky bits or the pulses of that cycle, so a flag reads as set from the cycle the state shows the stop.
+
+## Wake bench: the levels inverted while asleep
+- Cause: the far-end load of the first wake deck sat behind the 1 H bench choke that the .ac decks use to open the far end; its L/R of about 5 ms held the load current through the sleep, so with every tail off the bench pads showed the awake levels with their sign turned (+450 mV at level 0).
+- Fix: the choke is only in decks with .ac runs; the wake transient has the plain 100 ohm.
+
+## Output-stage benches: operating points at 0.2 s of CPU each
+- Cause: in a dc sweep of the output stage, about a third of the points (a code, a level, or even vcc moved by 5 mV) fail Newton from the previous point and need dynamic gmin stepping, some 300 iterations (ngspice reports the VBIC self-heating's temperature limiter receiving NaN); 640 points of pad_p curves took 145 s of CPU at tt. Raising itl2, gmin or rshunt did not help; a transient sweep of the code is faster but its settling has a tail of several ns (the HBTs' thermal time constant), so it would need long holds.
+- Fix: the pad_p curves are made once, in the mismatch bench, which needs them; outstage takes only the replica and the comparator path from its sample. Each bench orders its decks' devices as the output stage first and the calibration path after, so a deck of the output stage alone (the final measurements) is the prefix of the characterisation deck and draws the same for it.
+
+## outstage: comparator offset search
+- Cause: `meas ... at=` at the transient's stop time fails (out of interval); and the bench offset source in series with the precision resistor was written with its nodes the other way round, so the search's ends decided the opposite of what it expected and it stopped. A search range centred on zero left one sample's a - b at one end of the range, since rep and ext differ by up to a code at z = 16.
+- Fix: the transient runs 1 ns past the read; the source raises ext by its value; the range is centred where a - b = 0 at the operating point.
+- Then: with the fault patch of tx_drv applied, at tt, one step of the search (a - b about 2.5 mV) stopped with "Timestep too small" at the comparator's second decision (ngspice named the code line sel2), with gear and with gear at maxord 2; trap and gear at reltol 1e-4 both ran it (6.8 s and 10.5 s of CPU). The characterisation deck of outstage integrates with trap.
