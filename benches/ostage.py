@@ -348,7 +348,7 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str) -> tuple[Pa
     params.update(fields)
     nominal = sorted(k for k in params if k not in fields and k != "note")
     params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
-                      f"{os.environ.get('SIGNOFF_SEED', 'none')}: {', '.join(sorted(fields))} from this "
+                      f"{os.environ.get('SIGNOFF_SEED') or 'none'}: {', '.join(sorted(fields))} from this "
                       f"sample's simulation; {', '.join(nominal)} from tl/plant_synthetic.py "
                       f"(synthetic, not simulated)")
     path = run_dir / "plant_sample.json"
