@@ -74,3 +74,9 @@ logic: venv
 
 logic-synthetic: venv
 	$(PY) -m tl.plant_synthetic tests/cases
+
+# Output-stage benches (outstage, mismatch, wake) at the typical corner with two mismatch
+# samples, two runs at a time; the sign-off run takes every corner and eight samples.
+.PHONY: outstage-benches
+outstage-benches: venv
+	signoff sim -j 2 signoff/trimlevel.toml outstage mismatch wake --corner tt --samples 2 --out build/sim/outstage_benches
