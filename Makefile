@@ -54,3 +54,13 @@ pending:
 
 clean:
 	rm -rf build
+
+# Output-stage and bias block benches (tx_drv, tx_bias, tx_idac, tx_esd) at one corner, e.g.
+# `make blocks-drv CORNER=ss_cold`; each run in its own folder, so corners may run side by side.
+CORNER ?= tt
+BLOCKS_DRV := blk_drv blk_bias blk_idac blk_esd
+.PHONY: blocks-drv
+blocks-drv:
+	@set -e; for b in $(BLOCKS_DRV); do \
+	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
+	done

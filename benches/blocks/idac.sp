@@ -75,8 +75,8 @@ echo idac_zero_ua = $&idac_zero_ua
 echo idac_inl_lsb = $&idac_inl_lsb
 echo idac_dnl_lsb = $&idac_dnl_lsb
 echo idac_port_max_v = $&port_max
-let code48_ua = iv[48]*1e6
-echo idac_code48_ua = $&code48_ua
+let code32_ua = iv[32]*1e6
+echo idac_code32_ua = $&code32_ua
 quit
 .endc
 .end
