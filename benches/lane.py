@@ -69,9 +69,10 @@ CKBUF_DELAY_S = 15e-12               # bench clock pin to tx_mux4 clock pins (mu
 SEL8_C2C_DELAY_S = 200e-12           # s_k rising at tx_sel8 to its stream at tx_mux4 (sel8 bench, tt: 198-204 ps)
 STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 rises
 
-# Codes fixed in the first transistor lane (design values; the calibration logic finds them later)
-MSB_CODE = 48
-LSB_CODE = 48
+# Codes fixed in the first transistor lane (design values; the calibration logic finds them later).
+# MSB and LSB at 32, mid-scale: 12 mA and 6 mA (tx_drv: a fixed 70 % plus the DAC's code x 1/32 of 30 %)
+MSB_CODE = 32
+LSB_CODE = 32
 TAP_CODE = 10
 Z_CODE = 16
 IDEAL_TAP = 0.15                     # stand-in's post-cursor weight (h1/h0 of the channel is 0.17)

@@ -9,6 +9,8 @@
 *   ib_dm   out    bias  sources 50 uA (MSB tx_idac reference)
 *   ib_dl   out    bias  sources 50 uA (LSB tx_idac reference)
 *   ib_dt   out    bias  sources 50 uA (tap tx_idac reference)
+*   ib_drv  out    bias  sources 150 uA (tx_drv ibd: followers, pre-drivers, rail and the tails'
+*                        fixed part; untrimmed) into an NMOS diode at 0.45..0.7 V
 *   vcc     supply 2.5 V (not used by this first cut; kept for the port list)
 *   vdd     supply 1.2 V (1.14 .. 1.26)
 *   vss     supply 0 V
@@ -20,8 +22,9 @@
 *   sleep -- inv -- slb                                  +-- mpo_ck  (2)  -> ib_ck
 *   slb low (asleep): mpu pulls pg to vdd, msw opens     +-- mpo_mux (36) -> ib_mux
 *                                                        +-- mpo_dm, mpo_dl, mpo_dt (1 each)
+*                                                        +-- mpo_drv (3) -> ib_drv
 *
-* Sizes (paper arithmetic; char bench at tt / ss / ff / ss_cold)
+* Sizes (paper arithmetic; blk_bias bench at tt / ss / ff / ss_cold)
 *   NMOS unit W/L = 4u/1u: VGS = 0.51 V at 50 uA (tt), 0.47 (ff) .. 0.57 (ss); L = 1 um for
 *     output resistance. mn0 = mn1 = 2 units (100 uA). mn1's drain sits at pg (~0.58 V) less
 *     msw's ~50 mV, close to mn0's VGS (0.51 V), so the 1:1 copy has little VDS error.
@@ -30,14 +33,17 @@
 *     VSD = vdd - Vout = 0.44 V (ss: 1.14 - 0.70) .. 0.81 V (ff: 1.26 - 0.45), always above
 *     VSDsat, but within only -0.14 .. +0.21 V of the diode's own VSD (vdd - VGSn - VSGp:
 *     1.14 - 0.61 - 0.67 at ss_cold, 1.26 - 0.47 - 0.58 at ff). With L = 1 um that leaves
-*     the whole set +5.4 % (ff) .. -4.8 % (ss_cold) off, +0.6 % at tt (bias bench); L = 2 um
-*     on mn0/mn1 did not help (PMOS dominated). Ratios by unit count: 8, 2, 36, 1, 1, 1
-*     against mp0's 2 (100 uA).
-*   Unit count 2 + 2 + 48 -> vdd draws 100 uA (mp0 branch) + 2.45 mA (outputs).
+*     the whole set off by +5.4 % (ff) .. -4.8 % (ss_cold), +0.6 % at tt (ib_mux, blk_bias bench);
+*     ib_drv, into tx_drv's smaller diode (0.58 .. 0.70 V), by +4.8 % (ff) .. -5.9 % (ss_cold),
+*     -0.2 % at tt (blk_bias). L = 2 um on mn0/mn1 did not help (PMOS dominated); L = 2 um PMOS
+*     at the same overdrive would take 4 x the gate area on pg and about 4 x the wake time.
+*     Ratios by unit count: 8, 2, 36, 1, 1, 1, 3 against mp0's 2 (100 uA).
+*   Unit count 2 + 2 + 51 -> vdd draws 100 uA (mp0 branch) + 2.6 mA (outputs).
 *   msw W/L = 4u/0.13u: ~0.5 kohm, ~50 mV at 100 uA; opens the mp0 branch in sleep so that
 *     mpu does not fight mn1.
-*   mpu W/L = 2u/0.13u: pulls pg (about 10 pF of PMOS gate: 48 units x 20 um^2) to vdd in
-*     sleep. Wake: mn1 discharges pg by 0.62 V at 100 uA: ~60 ns, inside the 200 ns warm wake.
+*   mpu W/L = 2u/0.13u: pulls pg (about 11 pF of PMOS gate: 53 units x 20 um^2) to vdd in
+*     sleep. Wake: mn1 discharges pg by 0.62 V at 100 uA: ~65 ns on paper; 76 ns to 98 % of
+*     ib_mux (blk_bias, tt), 85 ns (ss), inside the 200 ns warm wake.
 *   Sleep inverter Wn/Wp = 0.5u/1u: drives two small gates.
 *   Wire loads (cparasitic): pg 20 fF (bias bus ~100 um along the mirror array), iref 2 fF,
 *     nsw 1 fF, slb 2 fF.
@@ -45,7 +51,7 @@
 *     in the middle, as in the kit's own formulas: ad = W x 0.19 um, pd = W + 0.76 um,
 *     as = W x 0.34 um, ps = 2 W + 1.36 um.
 
-.subckt tx_bias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt vcc vdd vss
+.subckt tx_bias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv vcc vdd vss
 * reference side
 xmn0 iref iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn1 nsw iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -58,6 +64,7 @@ xmomux ib_mux pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=36 as=6.8p ad=3.8p ps=41
 xmodm ib_dm pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmodl ib_dl pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmodt ib_dt pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xmodrv ib_drv pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=3 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * sleep
 xpsl slb sleep vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsl slb sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

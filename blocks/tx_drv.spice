@@ -1,87 +1,123 @@
-* tx_drv: current-mode PAM4 output stage (MSB 12 mA, LSB 6 mA, post-cursor tap up to 4 mA, subtracted)
+* tx_drv: current-mode PAM4 output stage (MSB 12 mA, LSB 6 mA at mid-scale, post-cursor tap up to 4 mA, subtracted)
 *
 * Ports
-*   pad_p, pad_n  out    analog   vcc - 0.9 .. vcc   collectors summed, each terminated to vcc (~50 ohm)
+*   pad_p, pad_n  out    analog   vcc - 1.1 .. vcc   collectors summed, each terminated to vcc (~50 ohm)
 *   m_p, m_n      in     D        vcc / vcc - 0.3    MSB data (from tx_mux4, ~150 ohm source)
 *   l_p, l_n      in     D        vcc / vcc - 0.3    LSB data
 *   tm_p, tm_n    in     D        vcc / vcc - 0.3    MSB-tap data (the MSB stream one UI later)
 *   tl_p, tl_n    in     D        vcc / vcc - 0.3    LSB-tap data
 *   ibm, ibl, ibt in     current  0 .. 197 uA        tx_idac outputs sourced into NMOS diodes here;
-*                                                    0.45 .. 0.7 V; nominal ibm = ibl = 150 uA (code 48),
+*                                                    0.45 .. 0.7 V; nominal ibm = ibl = 100 uA (code 32),
 *                                                    ibt = 46.9 uA (tap code 15)
+*   ibd           in     current  150 uA             tx_bias ib_drv, untrimmed, sourced into an NMOS diode
+*                                                    here (0.58 .. 0.70 V, bias bench): followers,
+*                                                    pre-drivers, the rail and the main tails' fixed part
 *   z0..z4        in     CMOS     0 / vdd            termination trim code, z0 the LSB; design code 16
-*   sleep         in     CMOS     0 / vdd            high: every tail off (shorts the three diodes)
+*   sleep         in     CMOS     0 / vdd            high: every tail off (shorts the four diodes)
 *   vcc           supply          2.375 .. 2.625 V   HBTs, terminations
 *   vdd           supply          1.14 .. 1.26 V     code inverters
 *   vss           supply          0 V
 *
 * Topology (one of four identical input chains: MSB shown; LSB, MSB-tap, LSB-tap alike)
 *
-*   vcc --[Rs 136]-- rail (vcc - X, X ~ 0.54 V, decoupled to vcc by 0.9 pF)
+*   vcc --[Rs 99]-- rail (vcc - X, X ~ 0.67 V, decoupled to vcc by 0.9 pF)
 *                     |        |
 *                   [RL]     [RL]
 *   m_p -> EF -> Qa  ynm      ypm  Qb <- EF <- m_n         pre-driver, inverting, swing 0.3 V
 *          |        \__ epm __/       |
-*        R_ef+NMOS     NMOS          R_ef+NMOS
+*        R_ef+NMOS     NMOS          R_ef+NMOS             (followers and pre-driver tails from ibd)
 *                                                          output pair:
 *   pad_n --- Q1 (base ypm)   Q2 (base ynm) --- pad_p      m_p high: ypm high, Q1 pulls pad_n down
 *                 \____ eom ____/
-*                       |  Rd 10 ohm, NMOS tail 12 mA (mirror of ibm)
-*   taps: the same, collectors crossed (tm_p high pulls pad_p down), tails mirror ibt.
+*                       |  Rd 10 ohm, NMOS tail: fixed part (mirror of ibd) + trimmed part (of ibm)
+*   taps: the same, collectors crossed (tm_p high pulls pad_p down), tails mirror ibt alone.
 *   each pad: vcc --[R0 59.5]-- pad, plus 5 binary legs vcc --hvPMOS--[5 kohm / 2^k]-- pad
 *
 * Polarity: v(pad_p) - v(pad_n) rises with m_p - m_n and l_p - l_n, falls with tm and tl
-* (architecture page, output stage polarity). Currents: MSB 12, LSB 6, MSB-tap 2.67, LSB-tap 1.33 mA.
+* (architecture page, output stage polarity). Currents: MSB 12, LSB 6 (codes 32), MSB-tap 2.67,
+* LSB-tap 1.33 mA (tap code 15).
+*
+* Level-trim scale (DAC codes mc, lc, 0 .. 63). Each main tail is a fixed 70 % of its nominal
+* current, mirrored from the untrimmed ibd, plus the trimmed part, code x 1/32 of 30 %, mirrored
+* from the DAC (3.125 uA a code):
+*   MSB  I = 8.4 mA + code x 0.1125 mA: 8.4 (code 0), 12.0 (32), 15.49 mA (63)
+*   LSB  I = 4.2 mA + code x 0.0563 mA: 4.2 (code 0),  6.0 (32),  7.74 mA (63)
+* So the nominal sits at mid-scale (the contract's lc = 32 start and the model's reference
+* point), the loop has -30 .. +29 % of range about it, and one code is 0.94 % of the nominal.
+* Why not a pure DAC mirror with the nominal at code ~40 (0 .. 18.9 mA): a code would be 2.5 %,
+* the range -100 .. +58 %, and code 63 would put 28 mA into the output pairs (32 mA on one pad with
+* the tap), 1.2 V of pad drop, out of any VCE range; the errors to be trimmed out (bias block
+* -5.9 .. +4.8 % over the corners, bias bench; DAC reference copy -3.7 .. +3.1 %, idac bench;
+* rppd and termination code steps, mirror channel-length gain, mismatch) add to well under 30 %.
+* The tap scale is unchanged (tap code 0 .. 15, 0 .. 4 mA, no fixed part: code 0 turns it off).
+*
+* Why the followers, pre-drivers and rail take an untrimmed bias. Biased from the DAC outputs,
+* their currents, the pre-driver swing and the rail drop all scaled with the code, and the trim
+* drives the codes wherever each corner needs them (0 .. 63): with both DACs at 63 the pre-drivers'
+* VCE fell to 0.459 V (ss) and the output pair's VBE reached 0.969 V (ss_cold); at code 24 the
+* VCE reached 1.583 V (ss_cold). From ibd they do not move with the code.
+*
+* What tx_bias's own error does here. ib_drv tracks vdd by -5.9 % (ss_cold) .. +4.8 % (ff) (bias
+* bench), and every current that ibd sets follows it: the pre-driver swing is 0.3 V x (1 - 0.059 ..
+* 1 + 0.048) = 0.28 .. 0.31 V (e^(0.28/VT) > 1e4 at 100 C: still fully switched); the rail drop X
+* moves by -40 .. +32 mV, which moves the output pairs' VCE by the same, the pre-drivers' VCE by the
+* opposite; the fixed 70 % of the main tails moves by -4.1 .. +3.4 % and the level trim takes it up.
+* The drv bench feeds ibd and the DAC references from a tx_bias, so its figures include this error.
+* A cure (a low-voltage cascode or a longer PMOS) is not cheap here: the bias outputs have 0.44 V of
+* source-drain voltage at vdd = 1.14 V, too little for a cascode, and L = 2 um PMOS with the same
+* overdrive takes 4 x the gate area on the shared gate line, about 4 x the 76 ns warm wake.
 *
 * Why a pre-driver after the followers (and not followers alone). The output pair's base high level
-* sits S below vcc; its VCE then spans S + VBE - 0.85 V (its pad down by 0.85 V) to S + VBE (pad at
-* vcc), and must stay in 0.4 .. 1.6 V, so S + VBE must lie in 1.25 .. 1.6 V at every corner. With a
-* follower alone S = VBE(EF): 2 VBE = 1.87 V at ss, -20 C (VBE 0.93 V each at 1 to 1.2 mA per
-* emitter), over 1.6 V. So the followers drive an inverting pre-driver whose loads hang from a rail
-* X = 0.54 V below vcc (a resistor drop of a constant current, no VBE in it): S = X, S + VBE =
-* 0.54 + 0.85 .. 0.94 V.
+* sits S below vcc; its VCE then spans S + VBE - (pad drop) to S + VBE (pad at vcc), and must stay
+* in 0.4 .. 1.6 V. With a follower alone S = VBE(EF): 2 VBE = 1.87 V at ss, -20 C (VBE 0.93 V each
+* at 1 to 1.2 mA per emitter), over 1.6 V. So the followers drive an inverting pre-driver whose
+* loads hang from a rail X below vcc (a resistor drop of a constant current, no VBE in it): S = X.
+* X is 0.67 V (0.54 V before the trim range was widened): at code 63 the pad falls by up to 1.0 V
+* (main 23.2 mA and tap 4 mA on one pad, 37.5 ohm to vcc), and with X = 0.54 V the output VCE
+* reached 0.361 V at tt; X + VBE at ss_cold stays 0.15 V under 1.6 V with the pad at vcc.
 *
-* Headroom (VBE from the kit at 1.2 mA per emitter: 0.89 V tt, 0.94 V ss/-20 C,
-* 0.91 V ff/-20 C, 0.85 V ss/100 C; X from Rs +-10 % with the resistor corner; pads vcc .. vcc - 0.85)
-*   output pairs  emitter node eo = vcc - X - VBE:
-*     2.375 V, -20 C (ss): eo = 2.375 - 0.59 - 0.94 = 0.85 V (op 0.91); VCE 0.62 .. 1.47 V
-*     2.625 V, -20 C (ff): eo = 2.625 - 0.49 - 0.91 = 1.23 V (op 1.20); VCE 0.57 .. 1.42 V
-*     2.375 V, 100 C (ss): eo = 2.375 - 0.59 - 0.85 = 0.94 V (op 0.96); VCE 0.57 .. 1.42 V
-*     tt 2.5 V, 27 C:      eo = 2.5 - 0.54 - 0.89 = 1.07 V; VCE 0.58 .. 1.43 V
-*     tail NMOS VDS = eo - 12 mA x 10 ohm: 0.73 .. 1.11 V (op 0.79 ss/-20 C, 1.08 ff)
-*   emitter followers  VCE = vcc - (vin - VBE) = VBE(EF) .. VBE + 0.3 = 0.79 .. 1.19 V (all corners);
-*     their NMOS sinks sit below R_ef (0.75 V drop), VDS = vin - VBE - 0.75: 0.43 V (ss, -20 C,
-*     input low) .. 1.0 V (ff, input high)
-*   pre-drivers  emitter ep = vcc - 2 VBE: 0.55 V (ss, -20 C) .. 0.85 V (ff); collectors
-*     rail - 0.33 .. rail: VCE 0.95 .. 1.28 V (ss, -20 C), 0.99 .. 1.27 V (ff), 0.73 .. 1.06 V
-*     (ss, 100 C); tail VDS = ep, 0.55 V at the least
-*   VBE of every HBT below 0.96 V (ss, -20 C): each runs at 0.5 .. 1.2 mA per emitter.
+* Headroom and ranges: the drv bench judges every HBT at codes 0, 32 and 63 with the tap at 15
+* (its top) at tt, ss, ff and ss_cold; see Figures. VCE is judged on every device at every instant
+* (0.4 .. 1.6 V). VBE (0.65 .. 0.96 V) is judged on the conducting side of each pair, the device
+* with the larger VBE at each instant, which carries at least half its tail (0.3 mA an emitter for
+* the MSB pair at code 0); the other side's VBE is only held under 0.96 V, since its current falls
+* to nothing when the pair is switched. Followers always carry their sink, so both VBE bounds hold.
+* Code 0 turns no main pair off (8.4 / 4.2 mA stay); the tap pairs at tap code 0 carry nothing and
+* only their VCE is judged (that case is not in the bench: at code 15 they carry the most).
 *
 * Devices
-*   xq?o?  output pairs Nx = 10 (MSB), 5 (LSB), 3 (MSB-tap), 2 (LSB-tap): 1.2 mA per emitter in the
-*          main pairs, 0.67 .. 0.89 mA in the taps, well under 3 mA; VBE under 0.96 V at ss/-20 C
-*          including the edges (with Nx = 2 / 1 the taps peaked at 0.962 V in the drv bench, ss_cold).
-*   xqp??  pre-drivers Nx = 3 (MSB, 2 mA), 2 (LSB 1 mA), 1 (taps 0.5 mA): the output pair's base charge
-*          (tau_F x 12 mA ~ 5 fC) is small against 2 mA, RL x Cin sets the edge.
-*   xrl??  rppd pre-driver loads 150 / 300 / 600 / 600 ohm (w 4 / 2 / 1 / 1 um, l 2.04 um):
+*   xq?o?  output pairs, sized for code 63: MSB 2 x Nx = 7 a side (14 emitters: 0.6, 0.86, 1.1 mA an
+*          emitter at codes 0, 32, 63), LSB Nx = 7 (the same densities, so the two pairs' VBE and
+*          alpha match and the LSB/MSB ratio holds over the codes), MSB-tap Nx = 3, LSB-tap Nx = 2
+*          (0.89 / 0.67 mA an emitter at tap code 15; with Nx = 2 / 1 the taps peaked at 0.962 V in
+*          the drv bench, ss_cold). With Nx = 10 / 5 the MSB pair reached VBE 0.969 V at code 63
+*          (ss_cold).
+*   xqp??  pre-drivers Nx = 4 (MSB, 4 mA), 2 (LSB, 2 mA), 1 (taps 0.5 mA): 1 mA an emitter in the
+*          main chains. The larger output pairs load them with 40 % more base capacitance; at the
+*          first cut's 2 / 1 mA with 150 / 300 ohm the 20-80 % rise at code 32 rose to 20.0 ps (tt)
+*          and 25.2 ps (ss); at 3 / 1.5 mA 19.2 ps (ss); at 4 / 2 mA 17.2 ps (ss). One drv-bench
+*          experiment deck each (code 32, ss); the final figures are in Figures.
+*   xrl??  rppd pre-driver loads 75 / 150 / 600 / 600 ohm (w 8 / 4 / 1 / 1 um, l 2.04 um):
 *          I x RL = 0.3 V, the D-level swing, switching the output pairs fully (e^(0.3/VT) > 1e4).
-*   xrs    rppd 136 ohm (w 8 um): carries the four pre-driver tails, 4.0 mA, so X = 0.54 V.
+*   xrs    rppd 99 ohm (w 14 um, l 5.09 um): carries the four pre-driver tails, 7.0 mA, so X = 0.67 V
+*          (drv bench, tt).
 *   xcrail cap_cmim 25 x 25 um (~0.9 pF): holds the rail during crossings.
 *   xqef?? emitter followers Nx = 1 at 0.5 mA (MSB, LSB) and 0.3 mA (taps): input load under 30 fF
 *          per side; xref?? rppd 1.5 kohm / 2.5 kohm in series with their NMOS sinks take 0.75 V so
 *          the sinks' VDS stays under 1.1 V at ff.
-*   xdb?   NMOS diodes w=1u l=0.5u, m = 4 (ibm, ibl: 37.5 uA a unit) and 3 (ibt: 15.6 uA a unit at
-*          code 15): port voltage 0.45 .. 0.7 V, in the DAC's 0.4 .. 0.95 V.
-*   tails  same unit, mirrors by m: MSB 300, LSB 150 (80 and 40 x the DAC current less the
-*          channel-length gain of ~7 % at VDS 0.95 V against 0.64 V), MSB-tap 160, LSB-tap 80
-*          (ibt x 57 and x 28.5); pre-driver tails 50 / 25 / 12 / 12, followers 12 (MSB, LSB) and
-*          8 (taps) from ibm (MSB chains) and ibl (LSB chains), never from ibt, whose code may be 0.
+*   xdb?   NMOS diodes w=1u l=0.5u, m = 4 (ibm, ibl: 25 uA a unit at code 32; ibd: 37.5 uA a unit)
+*          and 3 (ibt: 15.6 uA a unit at code 15): port voltage 0.45 .. 0.7 V, in the DAC's
+*          0.4 .. 0.95 V.
+*   tails  same unit, mirrors by m, with a channel-length gain of ~7 % (VDS ~0.9 V against the
+*          diode's 0.64 V): MSB 210 from ibd (8.4 mA) + 136 from ibm (36.3 x ibm, 0.1134 mA a code),
+*          LSB 105 + 68 (half of each); MSB-tap 160, LSB-tap 80 from ibt (x 57 and x 28.5);
+*          pre-driver tails 100 / 50 / 12 / 12, followers 12 (MSB, LSB) and 8 (taps), all from ibd.
 *   Tap DAC scale: tap code 15 -> ibt = 15 x 50 uA / 16 = 46.9 uA -> 2.67 + 1.33 = 4.0 mA
 *          (ratio 85 in all, split 2:1 by m = 160 : 80); one tap code step is 0.27 mA.
-*   xrd??  rppd 10 / 20 / 45 / 91 ohm in series with the tails' drains: 0.12 V drop keeps the tail
-*          NMOS VDS under 1.2 V at ff (eo = 1.2 V) without touching the mirror ratio.
+*   xrd??  rppd 10 / 20 / 45 / 91 ohm in series with the tails' drains: 0.08 .. 0.15 V of drop keeps
+*          the tail NMOS VDS under 1.2 V at ff without touching the mirror ratio.
 *   xsb?   sleep switches w=2u l=0.13u: short each diode, so every mirror turns off.
-*   Termination per pad: xrtf? rppd 59.5 ohm (w 40 um, l 8.88 um: 0.45 mA/um at 18 mA) in parallel
+*   Termination per pad: xrtf? rppd 59.5 ohm (w 40 um, l 8.88 um: 0.68 mA/um at 27 mA, code 63 and tap 15 on one pad) in parallel
 *          with bit k = 2^k unit legs (m = 2^k) of rppd 4.68 kohm (w 1 um, l 17.73 um) plus an
 *          sg13_hv_pmos switch (w 20 um, l 0.45 um, ~0.3 kohm on): unit leg 5 kohm = 0.2 mS.
 *          G(z) = 16.8 mS + z x 0.2 mS: z = 16 gives 20 mS = 50 ohm at tt (drv bench, tt: 50.2 ohm);
@@ -100,65 +136,69 @@
 *          tail nodes 3 .. 5 fF, pre-driver outputs 3 .. 6 fF, follower outputs 3 fF, pre-driver
 *          emitters 2 fF (each ~30 .. 60 um of wire at ~0.1 fF/um).
 *
-* Figures (drv bench, tt, codes 48 / 48 / 15, z = 16, 100 ohm far end): differential levels -340, -114, +114,
-*   +340 mV; LSB/MSB step 0.4999; 20-80 % rise 16.9 ps;
-*   zout 50.2 ohm; vcc 29.0 mA, vdd 0.74 mA; output HBTs VCE 0.55 .. 1.25 V, VBE <= 0.904 V.
-*   ss_cold: VCE 0.59 .. 1.28 V, VBE <= 0.951 V, tail VDS 0.68 .. 0.82 V, zout 54.7 ohm at z = 16.
-.subckt tx_drv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt z0 z1 z2 z3 z4 sleep vcc vdd vss
-* ---- bias: DAC current into NMOS diodes (unit w=1u l=0.5u), sleep shorts them to vss
+* Figures: see below (blk_drv bench, being re-run on this circuit).
+.subckt tx_drv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd z0 z1 z2 z3 z4 sleep vcc vdd vss
+* ---- bias: DAC and tx_bias currents into NMOS diodes (unit w=1u l=0.5u), sleep shorts them to vss
 xdbm ibm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdbl ibl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdbt ibt ibt vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=3 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbm ibm sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsbl ibl sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsbt ibt sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- shared pre-driver load rail: vcc - X, X = 4 mA x 136 ohm = 0.54 V
-xrs vcc rail vss rppd w=8u l=3.92u
+* untrimmed bias (tx_bias ib_drv, 150 uA): followers, pre-drivers, the rail and the tails' fixed part
+xdbd ibd ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsbd ibd sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- shared pre-driver load rail: vcc - X, X = 7 mA x 99 ohm = 0.67 V
+xrs vcc rail vss rppd w=14u l=5.09u
 xcrail rail vcc cap_cmim w=25u l=25u
-* ---- MSB: emitter followers, pre-driver, output pair (12 mA)
+* ---- MSB: emitter followers, pre-driver, output pair (8.4 mA fixed + code x 0.1125 mA)
 xqefmp vcc m_p efmp vss npn13G2 Nx=1
 xqefmn vcc m_n efmn vss npn13G2 Nx=1
 xrefmp efmp efmpr vss rppd w=1u l=5.5u
 xrefmn efmn efmnr vss rppd w=1u l=5.5u
-xtefmp efmpr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtefmn efmnr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqpmp ynm efmp epm vss npn13G2 Nx=3
-xqpmn ypm efmn epm vss npn13G2 Nx=3
-xrlmp rail ypm vss rppd w=4u l=2.04u
-xrlmn rail ynm vss rppd w=4u l=2.04u
-xtpm epm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqomp pad_n ypm eom vss npn13G2 Nx=10
-xqomn pad_p ynm eom vss npn13G2 Nx=10
+xtefmp efmpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtefmn efmnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqpmp ynm efmp epm vss npn13G2 Nx=4
+xqpmn ypm efmn epm vss npn13G2 Nx=4
+xrlmp rail ypm vss rppd w=8u l=2.04u
+xrlmn rail ynm vss rppd w=8u l=2.04u
+xtpm epm ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqomp pad_n ypm eom vss npn13G2 Nx=7
+xqomp2 pad_n ypm eom vss npn13G2 Nx=7
+xqomn pad_p ynm eom vss npn13G2 Nx=7
+xqomn2 pad_p ynm eom vss npn13G2 Nx=7
 xrdm eom tdm vss rppd w=20u l=0.5u
-xtom tdm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=300 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ---- LSB (6 mA)
+xtomf tdm ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=210 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtom tdm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=136 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---- LSB (4.2 mA fixed + code x 0.0563 mA)
 xqeflp vcc l_p eflp vss npn13G2 Nx=1
 xqefln vcc l_n efln vss npn13G2 Nx=1
 xreflp eflp eflpr vss rppd w=1u l=5.5u
 xrefln efln eflnr vss rppd w=1u l=5.5u
-xteflp eflpr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtefln eflnr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteflp eflpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtefln eflnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqplp ynl eflp epl vss npn13G2 Nx=2
 xqpln ypl efln epl vss npn13G2 Nx=2
-xrllp rail ypl vss rppd w=2u l=2.04u
-xrlln rail ynl vss rppd w=2u l=2.04u
-xtpl epl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=25 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqolp pad_n ypl eol vss npn13G2 Nx=5
-xqoln pad_p ynl eol vss npn13G2 Nx=5
+xrllp rail ypl vss rppd w=4u l=2.04u
+xrlln rail ynl vss rppd w=4u l=2.04u
+xtpl epl ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqolp pad_n ypl eol vss npn13G2 Nx=7
+xqoln pad_p ynl eol vss npn13G2 Nx=7
 xrdl eol tdl vss rppd w=10u l=0.5u
-xtol tdl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=150 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtolf tdl ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=105 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtol tdl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=68 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- MSB tap (2/3 of the tap current, subtracted: collectors crossed)
 xqeftmp vcc tm_p eftmp vss npn13G2 Nx=1
 xqeftmn vcc tm_n eftmn vss npn13G2 Nx=1
 xreftmp eftmp eftmpr vss rppd w=1u l=9.35u
 xreftmn eftmn eftmnr vss rppd w=1u l=9.35u
-xteftmp eftmpr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xteftmn eftmnr ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftmp eftmpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftmn eftmnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqptmp yntm eftmp eptm vss npn13G2 Nx=1
 xqptmn yptm eftmn eptm vss npn13G2 Nx=1
 xrltmp rail yptm vss rppd w=1u l=2.04u
 xrltmn rail yntm vss rppd w=1u l=2.04u
-xtptm eptm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtptm eptm ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqotmp pad_p yptm eotm vss npn13G2 Nx=3
 xqotmn pad_n yntm eotm vss npn13G2 Nx=3
 xrdtm eotm tdtm vss rppd w=4.4u l=0.5u
@@ -168,13 +208,13 @@ xqeftlp vcc tl_p eftlp vss npn13G2 Nx=1
 xqeftln vcc tl_n eftln vss npn13G2 Nx=1
 xreftlp eftlp eftlpr vss rppd w=1u l=9.35u
 xreftln eftln eftlnr vss rppd w=1u l=9.35u
-xteftlp eftlpr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xteftln eftlnr ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftlp eftlpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftln eftlnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqptlp yntl eftlp eptl vss npn13G2 Nx=1
 xqptln yptl eftln eptl vss npn13G2 Nx=1
 xrltlp rail yptl vss rppd w=1u l=2.04u
 xrltln rail yntl vss rppd w=1u l=2.04u
-xtptl eptl ibl vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtptl eptl ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqotlp pad_p yptl eotl vss npn13G2 Nx=2
 xqotln pad_n yntl eotl vss npn13G2 Nx=2
 xrdtl eotl tdtl vss rppd w=2.2u l=0.5u
@@ -249,6 +289,7 @@ xcw_ypm ypm vss cparasitic c=6f
 xcw_ynm ynm vss cparasitic c=6f
 xcw_ypl ypl vss cparasitic c=4f
 xcw_ynl ynl vss cparasitic c=4f
+xcw_ibd ibd vss cparasitic c=5f
 xcw_yptm yptm vss cparasitic c=3f
 xcw_yntm yntm vss cparasitic c=3f
 xcw_yptl yptl vss cparasitic c=3f

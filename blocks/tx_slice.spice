@@ -46,7 +46,7 @@
 + sleep vcc vdd vss
 
 * --- bias
-xbias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt vcc vdd vss tx_bias
+xbias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv vcc vdd vss tx_bias
 
 * --- CMOS 8:1 selectors, MSB plane (selector j takes m[8j .. 8j+7])
 xselm0 m0 m1 m2 m3 m4 m5 m6 m7 s0 s1 s2 s3 s4 s5 s6 s7 ym0 vdd vss tx_sel8
@@ -85,7 +85,7 @@ xdacl lc0 lc1 lc2 lc3 lc4 lc5 ib_dl ibl vdd vss tx_idac
 xdact tc0 tc1 tc2 tc3 vss vss ib_dt ibt vdd vss tx_idac
 
 * --- output stage and ESD
-xdrv drv_p drv_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt z0 z1 z2 z3 z4 sleep vcc vdd vss tx_drv
+xdrv drv_p drv_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ib_drv z0 z1 z2 z3 z4 sleep vcc vdd vss tx_drv
 xesdp pad_p drv_p vcc vss tx_esd
 xesdn pad_n drv_n vcc vss tx_esd
 
@@ -129,6 +129,7 @@ xcw_ibdt ib_dt vss cparasitic c=10f
 xcw_ibm ibm vss cparasitic c=10f
 xcw_ibl ibl vss cparasitic c=10f
 xcw_ibt ibt vss cparasitic c=10f
+xcw_ibdrv ib_drv vss cparasitic c=30f
 xcw_ym0 ym0 vss cparasitic c=5f
 xcw_ym1 ym1 vss cparasitic c=5f
 xcw_ym2 ym2 vss cparasitic c=5f

@@ -7,7 +7,7 @@ rref vdd iref 1meg
 * sleep: low, high from 1 us to 2 us, low again; 1 ns edges through 1 kohm
 vsl slg 0 PULSE(0 {vdd} 1u 1n 1n 1u 10u)
 rsl slg sleep 1k
-xdut iref sleep oc2c ock omux odm odl odt vcc vdd 0 tx_bias
+xdut iref sleep oc2c ock omux odm odl odt odrv vcc vdd 0 tx_bias
 * ammeters, then stand-in user diodes (diode-connected sg13_lv NMOS, as in the users):
 *   ib_c2c: 8 x tx_c2c diode (2u/0.5u); the others: 4u/1u units (tx_latch's diode), one per
 *   50 uA leaf: ib_ck 2, ib_mux 36 (4 x 9 leaves), DAC references 1 each
@@ -17,12 +17,15 @@ va3 omux lmux 0
 va4 odm ldm 0
 va5 odl ldl 0
 va6 odt ldt 0
+va7 odrv ldrv 0
 xl1 lc2c lc2c 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xl2 lck lck 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl3 lmux lmux 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=36 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl4 ldm ldm 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl5 ldl ldl 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl6 ldt ldt 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ib_drv: tx_drv's ibd diode (w=1u l=0.5u, m = 4)
+xl7 ldrv ldrv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * bias-bus wire at each output (user side, ~200 um): 40 fF
 cw1 oc2c 0 40f
 cw2 ock 0 40f
@@ -30,6 +33,7 @@ cw3 omux 0 40f
 cw4 odm 0 40f
 cw5 odl 0 40f
 cw6 odt 0 40f
+cw7 odrv 0 40f
 .control
 op
 let i_c2c = i(va1)
@@ -38,18 +42,22 @@ let i_mux = i(va3)
 let i_dm = i(va4)
 let i_dl = i(va5)
 let i_dt = i(va6)
+let i_drv = i(va7)
 let bias_ib_c2c_ua = 1e6*i_c2c
 let bias_ib_ck_ua = 1e6*i_ck
 let bias_ib_mux_ua = 1e6*i_mux
 let bias_ib_dm_ua = 1e6*i_dm
 let bias_ib_dl_ua = 1e6*i_dl
 let bias_ib_dt_ua = 1e6*i_dt
+let bias_ib_drv_ua = 1e6*i_drv
 let bias_err_c2c_pct = 100*(i_c2c/400u - 1)
 let bias_err_ck_pct = 100*(i_ck/100u - 1)
 let bias_err_mux_pct = 100*(i_mux/1.8m - 1)
 let bias_err_dm_pct = 100*(i_dm/50u - 1)
 let bias_err_dl_pct = 100*(i_dl/50u - 1)
 let bias_err_dt_pct = 100*(i_dt/50u - 1)
+let bias_err_drv_pct = 100*(i_drv/150u - 1)
+let bias_v_drv_mv = 1000*v(odrv)
 let bias_ivdd_ma = -1e3*i(vvdd)
 let bias_v_c2c_mv = 1000*v(oc2c)
 let bias_v_mux_mv = 1000*v(omux)
@@ -61,12 +69,15 @@ echo bias_ib_mux_ua = $&bias_ib_mux_ua
 echo bias_ib_dm_ua = $&bias_ib_dm_ua
 echo bias_ib_dl_ua = $&bias_ib_dl_ua
 echo bias_ib_dt_ua = $&bias_ib_dt_ua
+echo bias_ib_drv_ua = $&bias_ib_drv_ua
 echo bias_err_c2c_pct = $&bias_err_c2c_pct
 echo bias_err_ck_pct = $&bias_err_ck_pct
 echo bias_err_mux_pct = $&bias_err_mux_pct
 echo bias_err_dm_pct = $&bias_err_dm_pct
 echo bias_err_dl_pct = $&bias_err_dl_pct
 echo bias_err_dt_pct = $&bias_err_dt_pct
+echo bias_err_drv_pct = $&bias_err_drv_pct
+echo bias_v_drv_mv = $&bias_v_drv_mv
 echo bias_ivdd_ma = $&bias_ivdd_ma
 echo bias_v_c2c_mv = $&bias_v_c2c_mv
 echo bias_v_mux_mv = $&bias_v_mux_mv

@@ -73,3 +73,15 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Lane bench at ss: a warning taken for a failure
 - Cause: the bench stopped on any "singular matrix" line; at ss the seed deck's true gmin stepping printed that warning on its way (at a channel node) and then converged.
 - Fix: the bench stops on an aborted analysis, a time step too small, an error line, or a missing or garbled record, not on a warning that the solver recovered from.
+
+## tx_drv: headroom moved with the level-trim code
+- Cause: the followers, the pre-drivers and the pre-driver rail were biased from the trimmed DAC outputs, so the pre-driver swing, the rail drop and every current scaled with the code. The trim may drive the codes anywhere in 0 .. 63: with both DACs at 63 the pre-drivers' VCE fell to 0.459 V (ss) and the output pair's VBE reached 0.969 V (ss_cold); at code 24 the VCE reached 1.583 V (ss_cold).
+- Fix: an untrimmed input ibd (tx_bias's new output ib_drv, 150 uA) biases the followers, the pre-drivers and the rail, and a fixed 70 % of each main tail; the DAC trims the other 30 % (code 32 is the nominal: 8.4 .. 12.0 .. 15.5 mA for the MSB pair). Output pairs sized for code 63 (14 and 7 emitters). The drv bench now judges every HBT at codes 0, 32 and 63 at every corner.
+
+## tx_drv: output VCE at code 63 (first cut of the fix)
+- Cause: at code 63 the main and tap currents on one pad (27 mA) drop it by about 1 V; with the rail 0.54 V below vcc the output pair's VCE fell to 0.361 V at tt and 0.406 V at ss_cold (drv bench, first cut).
+- Fix: the rail 0.67 V below vcc (drv bench, tt): VCE at least 0.52 V at code 63 over the corners run; VCE at most 1.45 V (ss_cold, code 0).
+
+## tx_drv: slower edges with the larger output pairs
+- Cause: the 14- and 7-emitter output pairs (for code 63) put 40 % more base capacitance on the pre-driver loads: the 20-80 % rise at code 32 went from 16.9 ps to 20.0 ps at tt and 25.2 ps at ss (drv bench, first cut).
+- Fix: the main pre-drivers at twice the current and half the load (MSB 4 mA and 75 ohm, Nx 4; LSB 2 mA and 150 ohm), the swing kept at 0.3 V: 17.2 ps at ss in a one-code experiment deck (3 mA / 100 ohm gave 19.2 ps); about 7.5 mW more from vcc. The final figures are in the tx_drv header (drv bench, every corner).
