@@ -80,3 +80,13 @@ logic-synthetic: venv
 .PHONY: outstage-benches
 outstage-benches: venv
 	signoff sim -j 2 signoff/trimlevel.toml outstage mismatch wake --corner tt --samples 2 --out build/sim/outstage_benches
+
+# Output-stage and bias block benches (tx_drv, tx_bias, tx_idac, tx_esd) at one corner, e.g.
+# `make blocks-drv CORNER=ss_cold`; each run in its own folder, so corners may run side by side.
+CORNER ?= tt
+BLOCKS_DRV := blk_drv blk_bias blk_idac blk_esd
+.PHONY: blocks-drv
+blocks-drv:
+	@set -e; for b in $(BLOCKS_DRV); do \
+	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
+	done
