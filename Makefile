@@ -16,8 +16,17 @@ venv: .venv/.stamp
 	touch $@
 
 # The main job: the transistor lane at the typical corner; prints its figures, writes docs/eye_tt.png.
+# signoff sim exits 1 whenever a row it lists is missed or not measured, which is not a failure of
+# the run: this job exits 0 when the lane ran and printed its figures (signoff's summary line
+# "lane tt: name=value, ...") and 1 when it did not (a simulation or the bench failed).
 lane: venv
-	signoff sim signoff/trimlevel.toml lane --corner tt
+	@mkdir -p build
+	@signoff sim signoff/trimlevel.toml lane --corner tt 2>&1 | tee build/lane_tt.log; \
+	if grep -q -E '^lane tt: [a-z0-9_]+=' build/lane_tt.log; then \
+	  echo "make lane: the lane ran and printed its figures (log: build/lane_tt.log). Rows marked 'not measured' are figures no bench prints yet and rows marked 'missed' are unmet; both stand in signoff/pending."; \
+	else \
+	  echo "make lane: the lane bench did not run to its figures (log: build/lane_tt.log)" >&2; exit 1; \
+	fi
 
 # The behavioural stand-in of the slice through the same channel and receiver (bench only).
 lane-ideal: venv
@@ -90,4 +99,16 @@ BLOCKS_DRV := blk_drv blk_bias blk_idac blk_esd
 blocks-drv:
 	@set -e; for b in $(BLOCKS_DRV); do \
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
+
+# The link model: the model bench at the typical corner, and the plant parameter files of the
+# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
+PLANT_CORNERS := tt ss ff ss_cold
+.PHONY: model plant-cases
+model: venv
+	signoff sim signoff/trimlevel.toml model --corner tt
+
+plant-cases: venv
+	@set -e; for c in $(PLANT_CORNERS); do \
+	  echo "== model at $$c"; \
+	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
 	done

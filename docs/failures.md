@@ -110,3 +110,19 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## tx_drv: slower edges with the larger output pairs
 - Cause: the 14- and 7-emitter output pairs (for code 63) put 40 % more base capacitance on the pre-driver loads: the 20-80 % rise at code 32 went from 16.9 ps to 20.0 ps at tt and 25.2 ps at ss (drv bench, first cut).
 - Fix: the main pre-drivers at twice the current and half the load (MSB 4 mA and 75 ohm, Nx 4; LSB 2 mA and 150 ohm), the swing kept at 0.3 V: 17.2 ps at ss in a one-code experiment deck (3 mA / 100 ohm gave 19.2 ps); about 7.5 mW more from vcc. The final figures are in the tx_drv header (drv bench, every corner).
+
+## Characterisation: an operating point a code costs gmin stepping
+- Cause: the static tables (640 points of pad_p against mc, lc and z) first ran as a loop of `alter` and `op`: every op started from nothing and went through gmin stepping, about 0.5 s each (6 minutes at tt). As one dc sweep of a point index (the code bits as bench pwl sources of it), each point starts from its neighbour's solution, yet a change of a DAC code still leaves Newton short in about half the points (37 of 64 mc codes at level 0, tt; Gray order 25 of 64 but no faster over the whole sweep; more iterations, itl2 = 400, were slower; a transient sweep cannot hold each code long enough, since the DAC's diode node settles slowly at low codes).
+- Fix: none found yet; the dc sweep takes about 3 minutes of CPU at tt, over the aim of well under 2 minutes for the whole characterisation.
+
+## Model: pulse window shorter than the channel's tail
+- Cause: a 22 UI window of the pulse responses left 8 % of the MSB path's step (its DC level from the operating points) outside it, the skin-effect tail; put back as a level correction of the current symbol it moved the middle sub-eye by 13 mV.
+- Fix: pulses 64 UI apart with a 60 UI window; what the window still misses (about 4 %) is spread evenly over as long again, so that a long run reaches its static level.
+
+## Characterisation: .noise needs an AC input source
+- Cause: `noise v(rx_p,rx_n) vd_m_p ...` on a DC source aborted ("no AC value") and left no onoise_total; the reader caught the missing record.
+- Fix: the input source gets `AC 1` (its input-referred figure is not used).
+
+## Model bench: training reached data with codes far from the plant's crossings
+- Cause: with the plant file of the real calibration blocks (tt), the logic at its register defaults reached data in 8.97 us with z 16, mc 15, lc 15, where the plant's noiseless crossings are z 15, mc 47, lc 46. The sense path (tx_sense into tx_cmp) settles in about 282 ns after a change of sel or swap (char_sense.sp, tt: a time constant near 50 ns), and the logic's default wait after one is 16 cycles (100 ns), so the comparisons read the value from before the change. On the ff plant file, the same training with wait_sel written to 60 cycles (375 ns) found z 5, mc 45, lc 45, the crossings exactly, in 10.97 us.
+- Fix: in the model bench, a training whose codes end more than 2 from the plant's crossings counts as not trained (train_us is the budget). The logic's default wait_sel must be raised above the slowest corner's sense settle time; not done here.
