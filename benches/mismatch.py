@@ -5,7 +5,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. Characterisation, this sample's own: in session ``mismatch_char`` (the output stage: DACs,
     drv, ESD) pad_p at each static level L = 0..3 against mc (lc = 32, z = 16), against lc
     (mc = 32, z = 16) and against z (mc = lc = 32), all with the tap at 0, and the untrimmed
-    static levels at the design codes (z = 16, mc = lc = 48); in session ``mismatch_cal`` (the
+    static levels at the design codes (z = 16, mc = lc = 32); in session ``mismatch_cal`` (the
     output stage, then the calibration path: its devices follow, so the output stage draws the
     same) tx_zrep's rep and ext against z and the ladder taps, each as tx_sense loads it.
     pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).

@@ -46,7 +46,8 @@ DATA_SOURCE_OHM = 150      # tx_sel4 output resistance
 CODE_SOURCE_OHM = 1000     # static CMOS code lines
 DAC_REF_A = 50e-6          # DAC reference (architecture: bias)
 FAR_END_OHM = 100          # far-end receiver's differential termination
-DESIGN = {"z": 16, "mc": 48, "lc": 48, "tc": 0, "sel": 0, "swap": 0}   # tap 0 in every static level
+DESIGN = {"z": 16, "mc": 32, "lc": 32, "tc": 0, "sel": 0, "swap": 0}   # tap 0 in every static level
+DRV_BIAS_A = 150e-6        # tx_drv's ibd: tx_bias's untrimmed ib_drv (tx_drv's header)
 CODE_BITS = {"z": 5, "mc": 6, "lc": 6, "tc": 4, "sel": 3, "swap": 1}
 MID_CODE = 32              # the contract's mid-scale DAC code (pad_p_ref_v, pad_p_z_v)
 
@@ -92,10 +93,10 @@ def block_exists(block: str) -> bool:
 
 DRV_NETS = {"pad_p": "pad_p", "pad_n": "pad_n", "m_p": "m_p", "m_n": "m_n", "l_p": "l_p",
             "l_n": "l_n", "tm_p": "tm_p", "tm_n": "tm_n", "tl_p": "tl_p", "tl_n": "tl_n",
-            "ibm": "ibm", "ibl": "ibl", "ibt": "ibt", "sleep": "sleep", "vcc": "vcc",
+            "ibm": "ibm", "ibl": "ibl", "ibt": "ibt", "ibd": "ibd", "sleep": "sleep", "vcc": "vcc",
             "vdd": "vdd", "vss": "vss", **{f"z{b}": f"z{b}" for b in range(5)}}
 BIAS_NETS = {"iref": "iref", "sleep": "sleep", "ib_c2c": "ib_c2c", "ib_ck": "ib_ck",
-             "ib_mux": "ib_mux", "ib_dm": "irm", "ib_dl": "irl", "ib_dt": "irt",
+             "ib_mux": "ib_mux", "ib_dm": "irm", "ib_dl": "irl", "ib_dt": "irt", "ib_drv": "ibd",
              "vcc": "vcc", "vdd": "vdd", "vss": "vss"}
 
 
@@ -227,6 +228,8 @@ def supplies_and_refs(h: Holds, sleep_source: str = "dc 0") -> list[str]:
         out.append("* --- DAC references: 50 uA bench sources, 1 Mohm across each")
         for ref in ("irm", "irl", "irt"):
             out += [f"I{ref} 0 {ref}b {DAC_REF_A}", f"R{ref} {ref}b 0 1meg", f"R{ref}w {ref}b {ref} 1"]
+        out += ["* --- tx_drv's untrimmed bias (tx_bias's ib_drv in the slice): a bench source, 1 Mohm across it",
+                f"Iibd 0 ibdb {DRV_BIAS_A}", "Ribd ibdb 0 1meg", "Ribdw ibdb ibd 1"]
     return out
 
 

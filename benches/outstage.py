@@ -24,7 +24,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
       rl_diff_db              -20 log10 abs(Sdd11) at 5.12 GHz, Z0 = 50 ohm a side (100 ohm
                               differential), pads and ESD in, the worse of the two levels
     and the output HBTs' VCE and VBE over the four static levels at the DAC codes of the
-    design (48), and at 0 and 63 (``vce_min_v`` ... and ``_c0``, ``_c63``).
+    design (32), and at 0 and 63 (``vce_min_v`` ... and ``_c0``, ``_c63``).
 
 The termination calibration trims the replica leg (tx_zrep), not the drv's own terminations:
 a slip in the drv's legs is not corrected and shows in zout.

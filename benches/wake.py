@@ -4,7 +4,7 @@ Serves the command bench ``wake`` of signoff/trimlevel.toml. The deck holds tx_b
 reference 100 uA from a bench source; its outputs for the converters, clock buffers and muxes
 into stand-in loads, its three DAC references into the DACs), the three tx_idac, tx_drv and
 both tx_esd, into the far-end load of the shared deck parts (benches/ostage.py). Codes are the
-design codes, not trained ones (z = 16, MSB and LSB DACs 48, tap 0): a warm wake keeps the
+design codes, not trained ones (z = 16, MSB and LSB DACs 32, tap 0): a warm wake keeps the
 codes it had, and which codes those are does not change how the bias comes back.
 
 One ngspice session, four transients (one a static level L = 0..3, by ``alter``):
@@ -95,7 +95,7 @@ def main(argv=None) -> int:
             + [f"asleep_l{k}_mv" for k in range(4)]:
         print(f"{k} = {figs[k]:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    sys.stderr.write(f"wake {os.environ.get('SIGNOFF_CORNER', '-')}: design codes z 16, mc 48, lc 48, "
+    sys.stderr.write(f"wake {os.environ.get('SIGNOFF_CORNER', '-')}: design codes z {ostage.DESIGN['z']}, mc {ostage.DESIGN['mc']}, lc {ostage.DESIGN['lc']}, "
                      f"tap 0; ngspice {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall\n")
     return 0
 
