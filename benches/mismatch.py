@@ -10,9 +10,11 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     same) tx_zrep's rep and ext against z and the ladder taps, each as tx_sense loads it.
     pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
-    fields of step 1 from this sample; every other field (the comparator's offset and noise,
-    the settle times) from the nominal plant of the same corner (tl.plant_synthetic), named
-    in the file's note and on stderr.
+    fields of step 1 from this sample; the settle times from the model's own timing decks
+    (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
+    offset, its spread, noise and decision time from the nominal plant of the corner that the
+    logic's bench uses (tl.plant_synthetic, stated assumptions), named in the file's note and
+    on stderr.
  3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
     in ``mismatch_char``, so the same draws): the static levels at the trained codes.
@@ -75,19 +77,20 @@ def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
     return fields, untrimmed, cpu
 
 
-def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[str]]:
+def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[str], float]:
     """Steps 2 and 3: the plant file and the logic's training; the codes it found."""
     try:
         from tl import train
     except ImportError as err:
         raise BenchError(f"mismatch: the logic's training is not built ({err})")
-    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "mismatch")
+    timing, cpu_t = ostage.nominal_timing(run_dir)
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "mismatch", timing)
     res = train.train(params_path, run_dir / "train")
     codes = {"z": res.z, "mc": res.mc, "lc": res.lc}
     if not res.reached_data:
         raise BenchError(f"mismatch: the training did not reach data (codes {codes}, flags "
                          f"{list(res.flags)}, state {res.state})")
-    return {k: int(v) for k, v in codes.items()}, from_nominal
+    return {k: int(v) for k, v in codes.items()}, from_nominal, cpu_t
 
 
 def final(run_dir: Path, codes: dict) -> tuple[list[float], float]:
@@ -111,7 +114,8 @@ def main(argv=None) -> int:
     wall = time.time()
     fields, untrimmed, cpu = characterise(run_dir)
     r_u = meas.rlm(untrimmed)
-    codes, from_nominal = train_codes(run_dir, fields, corner)
+    codes, from_nominal, cpu_t = train_codes(run_dir, fields, corner)
+    cpu += cpu_t
     trimmed, cpu_f = final(run_dir, codes)
     r_t = meas.rlm(trimmed)
     cpu += cpu_f

@@ -336,28 +336,58 @@ def write_json(path: Path, obj: dict) -> None:
 
 # ---------------------------------------------------------------- the plant file
 
-def plant_file(run_dir: Path, corner: str, fields: dict, bench: str) -> tuple[Path, list[str]]:
-    """tl.plant's parameter file for this sample: ``fields`` from this run's simulation, every
-    other field from the nominal plant of the corner that the logic's own bench uses
-    (tl.plant_synthetic: stated assumptions, not simulation results). Returns the path and
-    the names of the fields that are not this sample's."""
+def nominal_timing(run_dir: Path) -> tuple[dict, float]:
+    """The plant's settle times, characterised in this run by the model's own characterisation
+    decks (tl.characterise: char_sense.sp, the sense path after a change of sel and of swap;
+    char_settle.sp, the output stage through a wake, a code step and a z step). Those decks
+    hold their own devices, not this bench's, so under a mismatch sample they give a draw of
+    their own: they stand for the corner, not for the sample. Returns the fields and CPU s."""
+    from tl import characterise as ch
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    c = lane.corner_from_env()
+    try:
+        deck = ch.write_sense_deck(run_dir, header, netlist, c)
+        cpu = ch.run_deck(deck, "char_sense.dat")
+        sense_ns = ch.sense_settle_ns(ch.read_wrdata(run_dir / "char_sense.dat", 1))
+        deck = ch.write_settle_deck(run_dir, header, netlist, c, ch.DESIGN_CODES)
+        cpu += ch.run_deck(deck, "char_settle.dat")
+        se = ch.settle_times(ch.read_wrdata(run_dir / "char_settle.dat", 3), c.vcc)
+    except ch.CharacteriseError as err:
+        raise BenchError(f"ostage: the nominal timing characterisation failed: {err}")
+    return {"sense_settle_ns": sense_ns, "bias_settle_ns": se.wake_ns, "wake_settle_ns": se.wake_ns,
+            "code_settle_ns": se.code_ns, "z_settle_ns": se.z_ns}, cpu
+
+
+def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
+               nominal: dict | None = None) -> tuple[Path, list[str]]:
+    """tl.plant's parameter file for this sample: ``fields`` from this sample's simulation;
+    ``nominal`` (the settle times of nominal_timing) characterised in this run for the corner;
+    every other field from the nominal plant that the logic's own bench uses
+    (tl.plant_synthetic: stated assumptions, not simulation results). Returns the path and the
+    names of the fields that are not this sample's."""
     from tl import plant, plant_synthetic
+    nominal = nominal or {}
     if corner not in plant_synthetic.CORNERS:
         raise BenchError(f"{bench}: no nominal plant for corner {corner}")
     params = plant_synthetic.corner_params(corner)
-    unknown = sorted(set(fields) - set(params))
+    unknown = sorted((set(fields) | set(nominal)) - set(params))
     if unknown:
         raise BenchError(f"{bench}: fields {unknown} are not the plant's")
+    params.update(nominal)
     params.update(fields)
-    nominal = sorted(k for k in params if k not in fields and k != "note")
+    timed = sorted(k for k in nominal if k not in fields)
+    synthetic = sorted(k for k in params if k not in fields and k not in nominal and k != "note")
     params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
                       f"{os.environ.get('SIGNOFF_SEED') or 'none'}: {', '.join(sorted(fields))} from this "
-                      f"sample's simulation; {', '.join(nominal)} from tl/plant_synthetic.py "
-                      f"(synthetic, not simulated)")
+                      f"sample's simulation; "
+                      + (f"{', '.join(timed)} from tl/characterise.py's decks in this run (the corner, "
+                         f"not the sample); " if timed else "")
+                      + f"{', '.join(synthetic)} from tl/plant_synthetic.py (synthetic, not simulated)")
     path = run_dir / "plant_sample.json"
     write_json(path, params)
     plant.load_params(path)                     # strict: a file the logic refuses stops here
-    return path, nominal
+    return path, timed + synthetic
 
 
 def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:

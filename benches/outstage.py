@@ -9,10 +9,11 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     deck of the output stage (DACs, drv, ESD) with tx_sense on its pad, and then the rest of
     the calibration path (tx_zrep, tx_cmp, tx_ladder).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
-    ext_v and cmp_offset_v from this sample; every other field (the pad_p curves and ladder
-    taps of the level trim, the offset's spread, the comparator noise, the settle times) from
-    the nominal plant of the same corner (tl.plant_synthetic), named in the file's note and on
-    stderr. The pad_p curves cost about 0.2 s of CPU an operating point (some 640 of them) and
+    ext_v and cmp_offset_v from this sample; the settle times from the model's own timing
+    decks (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; every
+    other field (the pad_p curves and ladder taps of the level trim, the offset's spread, the
+    comparator noise and decision time) from the nominal plant of the corner that the logic's
+    bench uses (tl.plant_synthetic, stated assumptions), named in the file's note and on stderr. The pad_p curves cost about 0.2 s of CPU an operating point (some 640 of them) and
     do not bear on z, so this bench leaves them to the mismatch bench.
  3. The logic's training (tl.train.train()) on that plant file; its zcal gives the code z.
  4. Final session ``outstage_final``, a deck of the output stage and tx_sense (which hangs on
@@ -71,19 +72,21 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
     return fields, cpu
 
 
-def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object]:
+def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object, float]:
     """Steps 2 and 3: the plant file and the logic's training on it. Returns z, the fields
-    that came from the nominal plant, and the training's result. The training runs its whole
+    that came from the nominal plant, the training's result and the CPU seconds of the nominal
+    timing decks. The training runs its whole
     sequence; z is set by zcal, before the level trim, whose outcome does not bear on z."""
     try:
         from tl import train
     except ImportError as err:
         raise BenchError(f"outstage: the logic's training is not built ({err})")
-    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage")
+    timing, cpu_t = ostage.nominal_timing(run_dir)
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage", timing)
     res = train.train(params_path, run_dir / "train")
     if {"to_zcal", "reach_z", "to_bias"} & set(res.flags) or not (0 <= int(res.z) <= 31):
         raise BenchError(f"outstage: zcal found no code (z {res.z}, flags {res.flags}, state {res.state})")
-    return int(res.z), from_nominal, res
+    return int(res.z), from_nominal, res, cpu_t
 
 
 def final(run_dir: Path, z: int) -> tuple[dict, float]:
@@ -160,7 +163,8 @@ def main(argv=None) -> int:
         z, from_nominal = ostage.DESIGN["z"], []
     else:
         fields, cpu = characterise(run_dir)
-        z, from_nominal, res = zcal(run_dir, fields, corner)
+        z, from_nominal, res, cpu_t = zcal(run_dir, fields, corner)
+        cpu += cpu_t
         sys.stderr.write(f"outstage: training ended in state {res.state}, flags {list(res.flags)}, "
                          f"codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}\n")
     figs, cpu_f, detail = final(run_dir, z)
