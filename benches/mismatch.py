@@ -24,7 +24,6 @@ out). Figures:
   rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2) of the four levels (tl.outstage.rlm)
   lev0_mv .. lev3_mv           the trimmed levels; ulev0_mv .. the untrimmed ones
   mc_code, lc_code, z_code     what the training found
-  dac_superpos_err_mv          the DAC curves' largest error at the check codes (mV)
 """
 
 from __future__ import annotations
@@ -57,9 +56,8 @@ def levels_of(rec: dict) -> list[float]:
     return [float(x) for x in rec["v(padb_p)"] - rec["v(padb_n)"]]
 
 
-def characterise(run_dir: Path) -> tuple[dict, list[float], float, float]:
-    """Step 1: the plant fields of this sample, its untrimmed levels, the largest error of the
-    DAC curves' superposition (V) and the CPU seconds. The
+def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
+    """Step 1: the plant fields of this sample and its untrimmed levels; CPU seconds. The
     pad_p curves and untrimmed levels in a deck of the output stage alone; the replica and the
     ladder taps (as tx_sense loads them) in one with the calibration path after it."""
     pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
@@ -72,11 +70,11 @@ def characterise(run_dir: Path) -> tuple[dict, list[float], float, float]:
     ctl += ostage.ladder_control("char_ladder.dat")
     cpu += ostage.write_and_run(run_dir, "mismatch_cal", ostage.deck_text(
         "mismatch characterisation, calibration path", ostage.Holds(cal=True), ctl), "char_ladder.dat")
-    fields, superpos_err_v = ostage.read_pad_sweeps(run_dir, sweeps)
+    fields = ostage.read_pad_sweeps(run_dir, sweeps)
     fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
     fields.update(ostage.read_ladder(run_dir, "char_ladder.dat"))
     untrimmed = levels_of(ostage.read_table(run_dir / "untrimmed.dat", LEVEL_VECS, 4))
-    return fields, untrimmed, superpos_err_v, cpu
+    return fields, untrimmed, cpu
 
 
 def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[str], float]:
@@ -114,7 +112,7 @@ def main(argv=None) -> int:
     run_dir.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     wall = time.time()
-    fields, untrimmed, superpos_err_v, cpu = characterise(run_dir)
+    fields, untrimmed, cpu = characterise(run_dir)
     r_u = meas.rlm(untrimmed)
     codes, from_nominal, cpu_t = train_codes(run_dir, fields, corner)
     cpu += cpu_t
@@ -129,7 +127,6 @@ def main(argv=None) -> int:
         print(f"lev{k}_mv = {trimmed[k] * 1e3:.2f}")
     for k in ("z", "mc", "lc"):
         print(f"{k}_code = {codes[k]}")
-    print(f"dac_superpos_err_mv = {superpos_err_v * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
     sys.stderr.write(f"mismatch {corner} seed {os.environ.get('SIGNOFF_SEED', '-')}: untrimmed ES1 "
                      f"{r_u.es1:.4f} ES2 {r_u.es2:.4f}; trimmed ES1 {r_t.es1:.4f} ES2 {r_t.es2:.4f}; "

@@ -390,66 +390,24 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
     return path, timed + synthetic
 
 
-DAC_BIT_CODES = [0, 1, 2, 4, 8, 16, 32]     # code 0 and each bit alone
-DAC_CHECK_CODES = [31, 63]                # mixed codes where the superposition is checked
-
-
 def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:
-    """Control lines of the contract's pad_p curves, tap 0. Against z (mc = lc = 32): a nested
-    dc sweep, every code. Against mc (lc = 32, z = 16) and lc (mc = 32, z = 16): one operating
-    point at each static level for code 0, each bit alone and the check codes 31 and 63; the
-    curve is built from the bits (read_pad_sweeps). The DAC steers binary-weighted unit
-    currents into a tail mirror and the pad drop is a resistor's, so the bits add; the check
-    codes measure how well, and a sweep of every code would cost some 0.3 s of CPU a point."""
+    """Control lines of the contract's pad_p curves: at each static level against mc
+    (lc = 32, z = 16), against lc (mc = 32, z = 16) and against z (mc = lc = 32), tap 0."""
     ref = {"mc": MID_CODE, "lc": MID_CODE, "z": 16, "tc": 0}
     ctl, sweeps = [], []
-    for code in ("mc", "lc"):
+    for code, n in (("mc", 64), ("lc", 64), ("z", 32)):
+        name = f"{prefix}_{code}.dat"
         ctl += set_codes(ref)
-        for lev in range(4):
-            ctl.append(f"alter vlev dc = {lev}")
-            for c in DAC_BIT_CODES + DAC_CHECK_CODES:
-                ctl += [f"alter vcode_{code} dc = {c}", "op",
-                        wrdata(f"{prefix}_{code}_l{lev}_c{c}.dat", ["v(pad_p)"])]
-        sweeps.append((code, 64, prefix))
-    ctl += set_codes(ref)
-    name = f"{prefix}_z.dat"
-    ctl += ["dc vlev 0 3 1 vcode_z 0 31 1 $ pad_p at each level against z",
-            wrdata(name, ["v(lev)", "v(zcode)", "v(pad_p)"])]
-    sweeps.append(("z", 32, name))
+        ctl += [f"dc vlev 0 3 1 vcode_{code} 0 {n - 1} 1 $ pad_p at each level against {code}",
+                wrdata(name, ["v(lev)", f"v({code}code)", "v(pad_p)"])]
+        sweeps.append((code, n, name))
     return ctl, sweeps
 
 
-def dac_curve(points: dict) -> tuple[list[float], float]:
-    """pad_p against a 6-bit code from its value at code 0 and at each bit alone (V):
-    v(c) = v(0) + sum over the bits b set in c of (v(2^b) - v(0)). ``points`` maps code to
-    value and must hold 0, the six bits and the check codes. Returns the 64 values and the
-    largest error at the check codes (V)."""
-    missing = [c for c in DAC_BIT_CODES + DAC_CHECK_CODES if c not in points]
-    if missing:
-        raise BenchError(f"ostage: DAC points {missing} missing")
-    v0 = points[0]
-    curve = [v0 + sum(points[1 << b] - v0 for b in range(6) if (c >> b) & 1) for c in range(64)]
-    err = max(abs(curve[c] - points[c]) for c in DAC_CHECK_CODES)
-    return curve, err
-
-
-def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> tuple[dict, float]:
-    """The pad_p curves (fields pad_p_mc_v, pad_p_lc_v, pad_p_z_v, pad_p_ref_v) in V, and the
-    largest error of the DAC curves' superposition at the check codes (V)."""
-    fields, worst = {}, 0.0
+def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> dict:
+    """The pad_p curves (fields pad_p_mc_v, pad_p_lc_v, pad_p_z_v, pad_p_ref_v) in V."""
+    fields = {}
     for code, n, name in sweeps:
-        if code in ("mc", "lc"):
-            grid = []
-            for lev in range(4):
-                pts = {}
-                for c in DAC_BIT_CODES + DAC_CHECK_CODES:
-                    rec = read_table(run_dir / f"{name}_{code}_l{lev}_c{c}.dat", ["v(pad_p)"], 1)
-                    pts[c] = float(rec["v(pad_p)"][0])
-                curve, err = dac_curve(pts)
-                grid.append(curve)
-                worst = max(worst, err)
-            fields[f"pad_p_{code}_v"] = grid
-            continue
         rec = read_table(run_dir / name, ["v(lev)", f"v({code}code)", "v(pad_p)"], 4 * n)
         grid = np.full((4, n), np.nan)
         for lev, c, v in zip(np.rint(rec["v(lev)"]).astype(int),
@@ -461,7 +419,7 @@ def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> tuple[dict, float]:
             raise BenchError(f"ostage: {name} left gaps")
         fields[f"pad_p_{code}_v"] = grid.tolist()
     fields["pad_p_ref_v"] = [row[MID_CODE] for row in fields["pad_p_mc_v"]]
-    return fields, worst
+    return fields
 
 
 def rep_control(name: str) -> list[str]:

@@ -65,48 +65,21 @@ def test_levels_out_of_order_stop(tmp_path):
         mismatch.levels_of(ostage.read_table(p, ["v(lev)", "v(padb_p)", "v(padb_n)"], 4))
 
 
-def test_dac_curve_adds_the_bits():
-    # bit b alone drops pad_p by (b + 1) mV from 2.5 V (unequal weights, so a swapped bit shows);
-    # code 63 measured 0.5 mV above the sum, code 31 on it
-    pts = {0: 2.5}
-    for b in range(6):
-        pts[1 << b] = 2.5 - (b + 1) * 1e-3
-    pts[31] = 2.5 - 15e-3
-    pts[63] = 2.5 - 21e-3 + 0.5e-3
-    curve, err = ostage.dac_curve(pts)
-    assert curve[0] == 2.5 and curve[5] == pytest.approx(2.5 - 4e-3)    # bits 0 and 2: 1 + 3 mV
-    assert curve[48] == pytest.approx(2.5 - 11e-3)                    # bits 4 and 5: 5 + 6 mV
-    assert err == pytest.approx(0.5e-3)
-    del pts[16]
-    with pytest.raises(SystemExit):
-        ostage.dac_curve(pts)
-
-
-def test_pad_sweeps_read_back_and_a_gap_stops(tmp_path):
-    ctl, sweeps = ostage.pad_sweeps_control("char_pad")
-    # every DAC point: pad_p = 2.5 - 0.001 (L + 1) x code / 63 (linear: no superposition error)
-    for code in ("mc", "lc"):
-        for lev in range(4):
-            for c in ostage.DAC_BIT_CODES + ostage.DAC_CHECK_CODES:
-                # after an op, ngspice's wrdata writes a vector of the plot as the scale first
-                write_record(tmp_path / f"char_pad_{code}_l{lev}_c{c}.dat", ["irm", "v(pad_p)"],
-                             [[0.6, 2.5 - 1e-3 * (lev + 1) * c / 63]])
-    rows = [[k, lev, z, 2.4 - 1e-3 * z] for k, (z, lev) in
-            enumerate((z, lev) for z in range(32) for lev in range(4))]
-    write_record(tmp_path / "char_pad_z.dat", ["v-sweep", "v(lev)", "v(zcode)", "v(pad_p)"], rows)
-    f, err = ostage.read_pad_sweeps(tmp_path, sweeps)
-    assert f["pad_p_mc_v"][2][63] == pytest.approx(2.497)
-    assert f["pad_p_lc_v"][0][21] == pytest.approx(2.5 - 1e-3 * 21 / 63)
-    assert f["pad_p_z_v"][3][31] == pytest.approx(2.369)
-    assert f["pad_p_ref_v"][1] == pytest.approx(2.5 - 2e-3 * 32 / 63)
-    assert err == pytest.approx(0.0, abs=1e-12)
-    # a z point missing: the grid has a gap and the bench stops
-    write_record(tmp_path / "char_pad_z.dat", ["v-sweep", "v(lev)", "v(zcode)", "v(pad_p)"], rows[:-1])
-    with pytest.raises(SystemExit):
-        ostage.read_pad_sweeps(tmp_path, sweeps)
-    # a DAC point missing stops too
-    write_record(tmp_path / "char_pad_z.dat", ["v-sweep", "v(lev)", "v(zcode)", "v(pad_p)"], rows)
-    (tmp_path / "char_pad_lc_l2_c8.dat").unlink()
+def test_pad_sweep_grid_and_gap(tmp_path):
+    # pad_p = 2.5 - 0.01 (L + 1) code_mc / 63 over a full mc sweep at each level
+    rows = [[k, lev, c, 2.5 - 0.01 * (lev + 1) * c / 63] for k, (c, lev) in
+            enumerate((c, lev) for c in range(64) for lev in range(4))]
+    p = tmp_path / "char_pad_mc.dat"
+    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows)
+    for code, n in (("lc", 64), ("z", 32)):
+        rr = [[k, lev, c, 2.4] for k, (c, lev) in enumerate((c, lev) for c in range(n) for lev in range(4))]
+        write_record(tmp_path / f"char_pad_{code}.dat", ["v-sweep", "v(lev)", f"v({code}code)", "v(pad_p)"], rr)
+    sweeps = [("mc", 64, "char_pad_mc.dat"), ("lc", 64, "char_pad_lc.dat"), ("z", 32, "char_pad_z.dat")]
+    f = ostage.read_pad_sweeps(tmp_path, sweeps)
+    assert f["pad_p_mc_v"][2][63] == pytest.approx(2.47)
+    assert f["pad_p_ref_v"][0] == pytest.approx(2.5 - 0.01 * 32 / 63)
+    # drop one point: the grid has a gap and the bench stops
+    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows[:-1])
     with pytest.raises(SystemExit):
         ostage.read_pad_sweeps(tmp_path, sweeps)
 
