@@ -126,3 +126,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Model bench: training reached data with codes far from the plant's crossings
 - Cause: with the plant file of the real calibration blocks (tt), the logic at its register defaults reached data in 8.97 us with z 16, mc 15, lc 15, where the plant's noiseless crossings are z 15, mc 47, lc 46. The sense path (tx_sense into tx_cmp) settles in about 282 ns after a change of sel or swap (char_sense.sp, tt: a time constant near 50 ns), and the logic's default wait after one is 16 cycles (100 ns), so the comparisons read the value from before the change. On the ff plant file, the same training with wait_sel written to 60 cycles (375 ns) found z 5, mc 45, lc 45, the crossings exactly, in 10.97 us.
 - Fix: in the model bench, a training whose codes end more than 2 from the plant's crossings counts as not trained (train_us is the budget). The logic's default wait_sel must be raised above the slowest corner's sense settle time; not done here.
+
+## mismatch: the DAC curves do not add bit by bit
+- Cause: to save CPU the pad_p curves against mc and lc were built from code 0 and each bit alone; at tt the drop per code falls from 6.0 mV (code 0 to 1) to 4.2 mV (bit 5 alone, per code), so the sum of the bits missed code 63 by 27.6 and 30.5 mV (two samples) and the trimmed RLM fell to 0.97 and 0.99.
+- Fix: back to a dc sweep of every code at each level; the mismatch bench costs the CPU that this takes.
