@@ -82,6 +82,25 @@ blocks-cal:
 logic: venv
 	signoff sim signoff/trimlevel.toml logic --corner tt
 
+
+logic-synthetic: venv
+	$(PY) -m tl.plant_synthetic tests/cases
+
+# Output-stage benches (outstage, mismatch, wake) at the typical corner with two mismatch
+# samples, two runs at a time; the sign-off run takes every corner and eight samples.
+.PHONY: outstage-benches
+outstage-benches: venv
+	signoff sim -j 2 signoff/trimlevel.toml outstage mismatch wake --corner tt --samples 2 --out build/sim/outstage_benches
+
+# Output-stage and bias block benches (tx_drv, tx_bias, tx_idac, tx_esd) at one corner, e.g.
+# `make blocks-drv CORNER=ss_cold`; each run in its own folder, so corners may run side by side.
+CORNER ?= tt
+BLOCKS_DRV := blk_drv blk_bias blk_idac blk_esd
+.PHONY: blocks-drv
+blocks-drv:
+	@set -e; for b in $(BLOCKS_DRV); do \
+	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
+
 # The link model: the model bench at the typical corner, and the plant parameter files of the
 # logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
 PLANT_CORNERS := tt ss ff ss_cold

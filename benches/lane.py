@@ -79,8 +79,9 @@ STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 
 
 # Design codes: the codes of the first transistor lane, fixed by hand. The stages drv and mux
 # use them; stage full uses the codes that the logic finds on the model at the corner.
-MSB_CODE = 48
-LSB_CODE = 48
+# MSB and LSB at 32, mid-scale: 12 mA and 6 mA (tx_drv: a fixed 70 % plus the DAC's code x 1/32 of 30 %)
+MSB_CODE = 32
+LSB_CODE = 32
 TAP_CODE = 10
 Z_CODE = 16
 

@@ -86,6 +86,31 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Cause: the sequencer's flag pulses are registered, and the sticky FLAGS bits take them one cycle later; a bus read of FLAGS on the first cycle that STATUS shows the safe state returned 0 (the logic bench's lsb_tail and zcal_timeout cases caught it: state safe, no flag).
 - Fix: a read of FLAGS returns the sticky bits or the pulses of that cycle, so a flag reads as set from the cycle the state shows the stop.
 
+## Wake bench: the levels inverted while asleep
+- Cause: the far-end load of the first wake deck sat behind the 1 H bench choke that the .ac decks use to open the far end; its L/R of about 5 ms held the load current through the sleep, so with every tail off the bench pads showed the awake levels with their sign turned (+450 mV at level 0).
+- Fix: the choke is only in decks with .ac runs; the wake transient has the plain 100 ohm.
+
+## Output-stage benches: operating points at 0.2 s of CPU each
+- Cause: in a dc sweep of the output stage, about a third of the points (a code, a level, or even vcc moved by 5 mV) fail Newton from the previous point and need dynamic gmin stepping, some 300 iterations (ngspice reports the VBIC self-heating's temperature limiter receiving NaN); 640 points of pad_p curves took 145 s of CPU at tt. Raising itl2, gmin or rshunt did not help; a transient sweep of the code is faster but its settling has a tail of several ns (the HBTs' thermal time constant), so it would need long holds.
+- Fix: the pad_p curves are made once, in the mismatch bench, which needs them; outstage takes only the replica and the comparator path from its sample. Each bench orders its decks' devices as the output stage first and the calibration path after, so a deck of the output stage alone (the final measurements) is the prefix of the characterisation deck and draws the same for it.
+
+## outstage: comparator offset search
+- Cause: `meas ... at=` at the transient's stop time fails (out of interval); and the bench offset source in series with the precision resistor was written with its nodes the other way round, so the search's ends decided the opposite of what it expected and it stopped. A search range centred on zero left one sample's a - b at one end of the range, since rep and ext differ by up to a code at z = 16.
+- Fix: the transient runs 1 ns past the read; the source raises ext by its value; the range is centred where a - b = 0 at the operating point.
+- Then: with the fault patch of tx_drv applied, at tt, one step of the search (a - b about 2.5 mV) stopped with "Timestep too small" at the comparator's second decision (ngspice named the code line sel2), with gear and with gear at maxord 2; trap and gear at reltol 1e-4 both ran it (6.8 s and 10.5 s of CPU). The characterisation deck of outstage integrates with trap.
+
+## tx_drv: headroom moved with the level-trim code
+- Cause: the followers, the pre-drivers and the pre-driver rail were biased from the trimmed DAC outputs, so the pre-driver swing, the rail drop and every current scaled with the code. The trim may drive the codes anywhere in 0 .. 63: with both DACs at 63 the pre-drivers' VCE fell to 0.459 V (ss) and the output pair's VBE reached 0.969 V (ss_cold); at code 24 the VCE reached 1.583 V (ss_cold).
+- Fix: an untrimmed input ibd (tx_bias's new output ib_drv, 150 uA) biases the followers, the pre-drivers and the rail, and a fixed 70 % of each main tail; the DAC trims the other 30 % (code 32 is the nominal: 8.4 .. 12.0 .. 15.5 mA for the MSB pair). Output pairs sized for code 63 (14 and 7 emitters). The drv bench now judges every HBT at codes 0, 32 and 63 at every corner.
+
+## tx_drv: output VCE at code 63 (first cut of the fix)
+- Cause: at code 63 the main and tap currents on one pad (27 mA) drop it by about 1 V; with the rail 0.54 V below vcc the output pair's VCE fell to 0.361 V at tt and 0.406 V at ss_cold (drv bench, first cut).
+- Fix: the rail 0.67 V below vcc (drv bench, tt): VCE at least 0.52 V at code 63 over the corners run; VCE at most 1.45 V (ss_cold, code 0).
+
+## tx_drv: slower edges with the larger output pairs
+- Cause: the 14- and 7-emitter output pairs (for code 63) put 40 % more base capacitance on the pre-driver loads: the 20-80 % rise at code 32 went from 16.9 ps to 20.0 ps at tt and 25.2 ps at ss (drv bench, first cut).
+- Fix: the main pre-drivers at twice the current and half the load (MSB 4 mA and 75 ohm, Nx 4; LSB 2 mA and 150 ohm), the swing kept at 0.3 V: 17.2 ps at ss in a one-code experiment deck (3 mA / 100 ohm gave 19.2 ps); about 7.5 mW more from vcc. The final figures are in the tx_drv header (drv bench, every corner).
+
 ## Characterisation: an operating point a code costs gmin stepping
 - Cause: the static tables (640 points of pad_p against mc, lc and z) first ran as a loop of `alter` and `op`: every op started from nothing and went through gmin stepping, about 0.5 s each (6 minutes at tt). As one dc sweep of a point index (the code bits as bench pwl sources of it), each point starts from its neighbour's solution, yet a change of a DAC code still leaves Newton short in about half the points (37 of 64 mc codes at level 0, tt; Gray order 25 of 64 but no faster over the whole sweep; more iterations, itl2 = 400, were slower; a transient sweep cannot hold each code long enough, since the DAC's diode node settles slowly at low codes).
 - Fix: none found yet; the dc sweep takes about 3 minutes of CPU at tt, over the aim of well under 2 minutes for the whole characterisation.
@@ -105,3 +130,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Logic: comparison waits below the sense path's settling
 - Cause: the logic's default waits (wait_code 20 cycles, 125 ns; wait_sel 16, 100 ns) were set against the synthetic plant files. With the calibration blocks, a sel or swap change takes 250 .. 306 ns to settle within 1 mV at a - b (the plant files' sense_settle_ns), and a code step of pad_p with the select held takes 204 .. 295 ns to reach the comparator (sense_follow bench, 146 mV, the ss_cold corner the slowest), far longer than the output stage's own code settle at pad_p (15 .. 24 ns, code_settle_ns). Waits of 1.5 times those figures, one wait for every comparison, made 46 comparisons of about 76 cycles: about 22 us, over the specification's 20 us.
 - Fix: tl_cmpctl waits for each cause that changed (mc or lc, z, sel, swap, static level) with its own wait, and shortens a code's wait by 9 cycles per halving of the step (the sense path settles as a first-order step, 41 ns less for half the step at ss_cold); the third level-trim search is a 4-bit search in a 16-code window around the first mc result, with a full search when it ends at a window edge. Defaults at 1.5 times the slowest corner: cold training 2523 cycles, 15.8 us, 42 comparisons (logic bench on the tt plant file).
+
+## mismatch: the DAC curves do not add bit by bit
+- Cause: to save CPU the pad_p curves against mc and lc were built from code 0 and each bit alone; at tt the drop per code falls from 6.0 mV (code 0 to 1) to 4.2 mV (bit 5 alone, per code), so the sum of the bits missed code 63 by 27.6 and 30.5 mV (two samples) and the trimmed RLM fell to 0.97 and 0.99.
+- Fix: back to a dc sweep of every code at each level; the mismatch bench costs the CPU that this takes.
