@@ -10,7 +10,7 @@
 *                                                    0.45 .. 0.7 V; nominal ibm = ibl = 100 uA (code 32),
 *                                                    ibt = 46.9 uA (tap code 15)
 *   ibd           in     current  150 uA             tx_bias ib_drv, untrimmed, sourced into an NMOS diode
-*                                                    here (0.58 .. 0.70 V, bias bench): followers,
+*                                                    here (0.58 .. 0.70 V, blk_bias bench): followers,
 *                                                    pre-drivers, the rail and the main tails' fixed part
 *   z0..z4        in     CMOS     0 / vdd            termination trim code, z0 the LSB; design code 16
 *   sleep         in     CMOS     0 / vdd            high: every tail off (shorts the four diodes)
@@ -47,7 +47,7 @@
 * Why not a pure DAC mirror with the nominal at code ~40 (0 .. 18.9 mA): a code would be 2.5 %,
 * the range -100 .. +58 %, and code 63 would put 28 mA into the output pairs (32 mA on one pad with
 * the tap), 1.2 V of pad drop, out of any VCE range; the errors to be trimmed out (bias block
-* -5.9 .. +4.8 % over the corners, bias bench; DAC reference copy -3.7 .. +3.1 %, idac bench;
+* -5.9 .. +4.8 % over the corners, blk_bias bench; DAC LSB -3.7 .. +3.1 %, blk_idac bench;
 * rppd and termination code steps, mirror channel-length gain, mismatch) add to well under 30 %.
 * The tap scale is unchanged (tap code 0 .. 15, 0 .. 4 mA, no fixed part: code 0 turns it off).
 *
@@ -57,12 +57,13 @@
 * VCE fell to 0.459 V (ss) and the output pair's VBE reached 0.969 V (ss_cold); at code 24 the
 * VCE reached 1.583 V (ss_cold). From ibd they do not move with the code.
 *
-* What tx_bias's own error does here. ib_drv tracks vdd by -5.9 % (ss_cold) .. +4.8 % (ff) (bias
-* bench), and every current that ibd sets follows it: the pre-driver swing is 0.3 V x (1 - 0.059 ..
-* 1 + 0.048) = 0.28 .. 0.31 V (e^(0.28/VT) > 1e4 at 100 C: still fully switched); the rail drop X
+* What tx_bias's own error does here. ib_drv tracks vdd by -5.9 % (ss_cold) .. +4.8 % (ff)
+* (blk_bias bench), and every current that ibd sets follows it: the pre-driver swing is
+* 0.3 V x (1 - 0.059 .. 1 + 0.048) = 0.28 .. 0.31 V (e^(0.28/VT) > 1e4 at 100 C: still fully switched); the rail drop X
 * moves by -40 .. +32 mV, which moves the output pairs' VCE by the same, the pre-drivers' VCE by the
 * opposite; the fixed 70 % of the main tails moves by -4.1 .. +3.4 % and the level trim takes it up.
-* The drv bench feeds ibd and the DAC references from a tx_bias, so its figures include this error.
+* The blk_drv bench feeds ibd and the DAC references from a tx_bias, so its figures include this
+* error.
 * A cure (a low-voltage cascode or a longer PMOS) is not cheap here: the bias outputs have 0.44 V of
 * source-drain voltage at vdd = 1.14 V, too little for a cascode, and L = 2 um PMOS with the same
 * overdrive takes 4 x the gate area on the shared gate line, about 4 x the 76 ns warm wake.
@@ -74,9 +75,10 @@
 * loads hang from a rail X below vcc (a resistor drop of a constant current, no VBE in it): S = X.
 * X is 0.67 V (0.54 V before the trim range was widened): at code 63 the pad falls by up to 1.0 V
 * (main 23.2 mA and tap 4 mA on one pad, 37.5 ohm to vcc), and with X = 0.54 V the output VCE
-* reached 0.361 V at tt; X + VBE at ss_cold stays 0.15 V under 1.6 V with the pad at vcc.
+* reached 0.361 V at tt; with X = 0.67 V the output VCE with the pad at vcc stays 0.14 V under 1.6 V
+* (1.462 V, ff, code 0).
 *
-* Headroom and ranges: the drv bench judges every HBT at codes 0, 32 and 63 with the tap at 15
+* Headroom and ranges: the blk_drv bench judges every HBT at codes 0, 32 and 63 with the tap at 15
 * (its top) at tt, ss, ff and ss_cold; see Figures. VCE is judged on every device at every instant
 * (0.4 .. 1.6 V). VBE (0.65 .. 0.96 V) is judged on the conducting side of each pair, the device
 * with the larger VBE at each instant, which carries at least half its tail (0.3 mA an emitter for
@@ -90,7 +92,7 @@
 *          emitter at codes 0, 32, 63), LSB Nx = 7 (the same densities, so the two pairs' VBE and
 *          alpha match and the LSB/MSB ratio holds over the codes), MSB-tap Nx = 3, LSB-tap Nx = 2
 *          (0.89 / 0.67 mA an emitter at tap code 15; with Nx = 2 / 1 the taps peaked at 0.962 V in
-*          the drv bench, ss_cold). With Nx = 10 / 5 the MSB pair reached VBE 0.969 V at code 63
+*          the blk_drv bench, ss_cold). With Nx = 10 / 5 the MSB pair reached VBE 0.969 V at code 63
 *          (ss_cold).
 *   xqp??  pre-drivers Nx = 4 (MSB, 4 mA), 2 (LSB, 2 mA), 1 (taps 0.5 mA): 1 mA an emitter in the
 *          main chains. The larger output pairs load them with 40 % more base capacitance; at the
@@ -99,8 +101,8 @@
 *          experiment deck each (code 32, ss); the final figures are in Figures.
 *   xrl??  rppd pre-driver loads 75 / 150 / 600 / 600 ohm (w 8 / 4 / 1 / 1 um, l 2.04 um):
 *          I x RL = 0.3 V, the D-level swing, switching the output pairs fully (e^(0.3/VT) > 1e4).
-*   xrs    rppd 99 ohm (w 14 um, l 5.09 um): carries the four pre-driver tails, 7.0 mA, so X = 0.67 V
-*          (drv bench, tt).
+*   xrs    rppd about 99 ohm (w 14 um, l 5.09 um): carries the four pre-driver tails, about 6.8 mA,
+*          so X = 0.668 V (blk_drv bench, tt; 0.648 ff and ss_cold, 0.696 ss).
 *   xcrail cap_cmim 25 x 25 um (~0.9 pF): holds the rail during crossings.
 *   xqef?? emitter followers Nx = 1 at 0.5 mA (MSB, LSB) and 0.3 mA (taps): input load under 30 fF
 *          per side; xref?? rppd 1.5 kohm / 2.5 kohm in series with their NMOS sinks take 0.75 V so
@@ -120,7 +122,7 @@
 *   Termination per pad: xrtf? rppd 59.5 ohm (w 40 um, l 8.88 um: 0.68 mA/um at 27 mA, code 63 and tap 15 on one pad) in parallel
 *          with bit k = 2^k unit legs (m = 2^k) of rppd 4.68 kohm (w 1 um, l 17.73 um) plus an
 *          sg13_hv_pmos switch (w 20 um, l 0.45 um, ~0.3 kohm on): unit leg 5 kohm = 0.2 mS.
-*          G(z) = 16.8 mS + z x 0.2 mS: z = 16 gives 20 mS = 50 ohm at tt (drv bench, tt: 50.2 ohm);
+*          G(z) = 16.8 mS + z x 0.2 mS: z = 16 gives 20 mS = 50 ohm at tt (blk_drv bench, tt: 50.2 ohm; ss 55.9, ff 44.9, ss_cold 54.7);
 *          z = 0 gives 59.5 ohm and z = 31 43.5 ohm, so rppd at +-10 % (wcs 55, bcs 45 ohm at
 *          z = 16) is met by z ~ 26 and ~ 6. One step is 1 %, 0.5 ohm.
 *   Why hv switches: a switch at the pad end would need its gate above pad + VT (~2.3 .. 3 V), out
@@ -136,7 +138,56 @@
 *          tail nodes 3 .. 5 fF, pre-driver outputs 3 .. 6 fF, follower outputs 3 fF, pre-driver
 *          emitters 2 fF (each ~30 .. 60 um of wire at ~0.1 fF/um).
 *
-* Figures: see below (blk_drv bench, being re-run on this circuit).
+* Figures (blk_drv bench; tap code 15, z = 16, 100 ohm far end; both level DACs at codes 0 / 32 / 63;
+* ibd and the DAC references from a tx_bias; voltages in V, over the whole run; VBE of a pair from
+* its conducting side's least (out_vbe_on_min, pre_vbe_on_min) to the largest of any device):
+*   tt: levels +-68.6, +-205.1 / +-113.2, +-338.8 / +-152.2, +-455.9 mV; LSB/MSB 0.4999 .. 0.4999;
+*     rise 13.1 / 14.3 / 15.2 ps; zout 50.2 ohm (code 32); vcc 26.3 / 31.6 / 36.3 mA; X 0.668
+*     code  0: output   VCE 0.897 .. 1.435, VBE 0.796 .. 0.886; MSB tail VDS 0.80 .. 0.92
+*              pre-drv  VCE 0.700 .. 1.157, VBE 0.808 .. 0.906
+*              follower VCE 0.826 .. 1.141, VBE 0.755 .. 0.885
+*     code 32: output   VCE 0.703 .. 1.373, VBE 0.803 .. 0.889; MSB tail VDS 0.75 .. 0.87
+*              pre-drv  VCE 0.689 .. 1.156, VBE 0.808 .. 0.906
+*              follower VCE 0.825 .. 1.142, VBE 0.756 .. 0.885
+*     code 63: output   VCE 0.529 .. 1.324, VBE 0.804 .. 0.899; MSB tail VDS 0.70 .. 0.82
+*              pre-drv  VCE 0.680 .. 1.155, VBE 0.808 .. 0.906
+*              follower VCE 0.825 .. 1.142, VBE 0.757 .. 0.885
+*   ss: levels +-67.8, +-202.4 / +-109.6, +-328.0 / +-146.3, +-438.1 mV; LSB/MSB 0.4999 .. 0.5000;
+*     rise 15.7 / 17.3 / 18.9 ps; zout 55.9 ohm (code 32); vcc 24.2 / 29.0 / 33.2 mA; X 0.696
+*     code  0: output   VCE 0.870 .. 1.392, VBE 0.734 .. 0.836; MSB tail VDS 0.70 .. 0.82
+*              pre-drv  VCE 0.555 .. 1.017, VBE 0.745 .. 0.863
+*              follower VCE 0.768 .. 1.088, VBE 0.688 .. 0.846
+*     code 32: output   VCE 0.682 .. 1.330, VBE 0.740 .. 0.839; MSB tail VDS 0.64 .. 0.76
+*              pre-drv  VCE 0.544 .. 1.014, VBE 0.745 .. 0.863
+*              follower VCE 0.768 .. 1.088, VBE 0.689 .. 0.846
+*     code 63: output   VCE 0.515 .. 1.281, VBE 0.741 .. 0.852; MSB tail VDS 0.59 .. 0.72
+*              pre-drv  VCE 0.535 .. 1.011, VBE 0.745 .. 0.863
+*              follower VCE 0.768 .. 1.088, VBE 0.689 .. 0.845
+*   ff: levels +-69.2, +-207.1 / +-116.7, +-349.5 / +-157.9, +-473.1 mV; LSB/MSB 0.4999 .. 0.4999;
+*     rise 11.3 / 12.2 / 12.8 ps; zout 44.9 ohm (code 32); vcc 28.7 / 34.7 / 40.0 mA; X 0.648
+*     code  0: output   VCE 0.905 .. 1.462, VBE 0.834 .. 0.914; MSB tail VDS 0.92 .. 1.03
+*              pre-drv  VCE 0.792 .. 1.242, VBE 0.848 .. 0.927
+*              follower VCE 0.860 .. 1.174, VBE 0.801 .. 0.907
+*     code 32: output   VCE 0.706 .. 1.401, VBE 0.842 .. 0.917; MSB tail VDS 0.86 .. 0.98
+*              pre-drv  VCE 0.781 .. 1.242, VBE 0.848 .. 0.927
+*              follower VCE 0.860 .. 1.174, VBE 0.802 .. 0.907
+*     code 63: output   VCE 0.529 .. 1.354, VBE 0.842 .. 0.924; MSB tail VDS 0.81 .. 0.94
+*              pre-drv  VCE 0.771 .. 1.242, VBE 0.848 .. 0.926
+*              follower VCE 0.860 .. 1.174, VBE 0.804 .. 0.907
+*   ss_cold: levels +-66.5, +-198.7 / +-107.3, +-321.1 / +-143.6, +-430.2 mV; LSB/MSB 0.4999 .. 0.4999;
+*     rise 14.5 / 15.7 / 16.7 ps; zout 54.7 ohm (code 32); vcc 23.6 / 28.3 / 32.5 mA; X 0.648
+*     code  0: output   VCE 0.938 .. 1.454, VBE 0.840 .. 0.929; MSB tail VDS 0.66 .. 0.77
+*              pre-drv  VCE 0.820 .. 1.269, VBE 0.850 .. 0.954
+*              follower VCE 0.872 .. 1.186, VBE 0.797 .. 0.935
+*     code 32: output   VCE 0.753 .. 1.392, VBE 0.845 .. 0.932; MSB tail VDS 0.60 .. 0.72
+*              pre-drv  VCE 0.810 .. 1.268, VBE 0.850 .. 0.954
+*              follower VCE 0.871 .. 1.187, VBE 0.798 .. 0.935
+*     code 63: output   VCE 0.586 .. 1.342, VBE 0.845 .. 0.942; MSB tail VDS 0.56 .. 0.68
+*              pre-drv  VCE 0.800 .. 1.267, VBE 0.850 .. 0.954
+*              follower VCE 0.871 .. 1.187, VBE 0.798 .. 0.935
+* The MSB tail NMOS stays under 1.2 V (ff, code 0: 1.03 V). Every HBT holds VCE 0.4 .. 1.6 V and VBE
+* 0.65 .. 0.96 V at every code and corner run; the closest are the pre-drivers' VBE at ss_cold
+* (0.954 V) and the output VCE at code 63 (0.515 V, ss).
 .subckt tx_drv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd z0 z1 z2 z3 z4 sleep vcc vdd vss
 * ---- bias: DAC and tx_bias currents into NMOS diodes (unit w=1u l=0.5u), sleep shorts them to vss
 xdbm ibm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -148,7 +199,7 @@ xsbt ibt sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * untrimmed bias (tx_bias ib_drv, 150 uA): followers, pre-drivers, the rail and the tails' fixed part
 xdbd ibd ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbd ibd sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- shared pre-driver load rail: vcc - X, X = 7 mA x 99 ohm = 0.67 V
+* ---- shared pre-driver load rail: vcc - X, X = 6.8 mA x 99 ohm = 0.67 V
 xrs vcc rail vss rppd w=14u l=5.09u
 xcrail rail vcc cap_cmim w=25u l=25u
 * ---- MSB: emitter followers, pre-driver, output pair (8.4 mA fixed + code x 0.1125 mA)

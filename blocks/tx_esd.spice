@@ -1,7 +1,7 @@
 * tx_esd: kit ESD diodes plus the pad's plate capacitance, one per pad
 *
 * Ports
-*   pad   inout  analog   vcc-0.9 .. vcc (output pad; operating bias about vcc - 0.4 V)
+*   pad   inout  analog   vcc-1.1 .. vcc (output pad; operating bias about vcc - 0.4 V)
 *   core  inout  analog   joined to pad by a short strap (to tx_drv pad_p or pad_n)
 *   vcc   supply          2.375 .. 2.625 V (cathode of the up diode)
 *   vss   supply          0 V (anode of the down diode)
@@ -25,8 +25,8 @@
 *   xcpad  cparasitic c=151f: the bond pad's plate to substrate. The kit's bondpad model is an empty
 *          placeholder, so the plate is added here as a named capacitor: 200 - 47.6 = 152 fF on paper;
 *          the esd bench (tt) read 201.0 fF with 152 fF (the diodes give 49 fF in the model), so 151 fF
-*          makes the pad 200 fF in all at its operating bias. cparasitic follows the cap corner
-*          (+-10 %): esd bench 217 fF (ss), 214 fF (ss_cold), 183 fF (ff).
+*          makes the pad 200 fF in all at its operating bias: blk_esd bench 200.0 fF (tt). cparasitic
+*          follows the cap corner (+-10 %): blk_esd bench 217.4 fF (ss), 213.8 fF (ss_cold), 183.0 fF (ff).
 *   xstrap Rparasitic r=0.2: the short top-metal strap from the pad to the core (about 4 squares of
 *          thick metal at 0.05 ohm/sq). A resistor is needed because two subcircuit ports cannot be
 *          joined directly; 0.2 ohm is negligible against the 50 ohm termination.

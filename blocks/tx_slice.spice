@@ -10,8 +10,8 @@
 *   ckq_p ckq_n      in   quarter-rate clock Q (90/270 deg), as I, one UI later
 *   iref             in   bias reference current, 100 uA sunk
 *   z0..z4           in   termination trim code, CMOS
-*   mc0..mc5         in   MSB level-trim DAC code, CMOS
-*   lc0..lc5         in   LSB level-trim DAC code, CMOS
+*   mc0..mc5         in   MSB level-trim DAC code, CMOS (32 nominal: 12 mA; 0 .. 63: 8.4 .. 15.5 mA)
+*   lc0..lc5         in   LSB level-trim DAC code, CMOS (32 nominal: 6 mA; 0 .. 63: 4.2 .. 7.7 mA)
 *   tc0..tc3         in   tap DAC code, CMOS
 *   sleep            in   CMOS, high turns bias and tails off
 *   vcc vdd vss      supply 2.5 V, 1.2 V, 0 V
@@ -22,8 +22,8 @@
 *   l[8j+k] --> tx_sel8 j+4         --> tx_c2c --> dl_j --+--> tx_mux4 lsb                       --> l
 *                                                        +--> tx_mux4 lsb-tap                   --> tl
 *   cki --> tx_ckbuf --> ci ;  ckq --> tx_ckbuf --> cq
-*   m, l, tm, tl --> tx_drv (tails from tx_idac x3) --> tx_esd x2 --> pad_p, pad_n
-*   iref --> tx_bias --> every ib and the three DAC references
+*   m, l, tm, tl --> tx_drv (tails from tx_idac x3 and ib_drv) --> tx_esd x2 --> pad_p, pad_n
+*   iref --> tx_bias --> every ib, the three DAC references and tx_drv's untrimmed ibd (ib_drv)
 * The tap muxes take the same four streams as the main ones, with their quarter-rate clocks
 * rotated by one phase (their ci is cq, their cq is ci inverted): each of their latches and
 * selections happens one UI later, so in UI n they send symbol n - 1.

@@ -76,12 +76,16 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## tx_drv: headroom moved with the level-trim code
 - Cause: the followers, the pre-drivers and the pre-driver rail were biased from the trimmed DAC outputs, so the pre-driver swing, the rail drop and every current scaled with the code. The trim may drive the codes anywhere in 0 .. 63: with both DACs at 63 the pre-drivers' VCE fell to 0.459 V (ss) and the output pair's VBE reached 0.969 V (ss_cold); at code 24 the VCE reached 1.583 V (ss_cold).
-- Fix: an untrimmed input ibd (tx_bias's new output ib_drv, 150 uA) biases the followers, the pre-drivers and the rail, and a fixed 70 % of each main tail; the DAC trims the other 30 % (code 32 is the nominal: 8.4 .. 12.0 .. 15.5 mA for the MSB pair). Output pairs sized for code 63 (14 and 7 emitters). The drv bench now judges every HBT at codes 0, 32 and 63 at every corner.
+- Fix: an untrimmed input ibd (tx_bias's new output ib_drv, 150 uA) biases the followers, the pre-drivers and the rail, and a fixed 70 % of each main tail; the DAC trims the other 30 % (code 32 is the nominal: 8.4 .. 12.0 .. 15.5 mA for the MSB pair). Output pairs sized for code 63 (14 and 7 emitters). The blk_drv bench now judges every HBT at codes 0, 32 and 63 at every corner.
 
 ## tx_drv: output VCE at code 63 (first cut of the fix)
-- Cause: at code 63 the main and tap currents on one pad (27 mA) drop it by about 1 V; with the rail 0.54 V below vcc the output pair's VCE fell to 0.361 V at tt and 0.406 V at ss_cold (drv bench, first cut).
-- Fix: the rail 0.67 V below vcc (drv bench, tt): VCE at least 0.52 V at code 63 over the corners run; VCE at most 1.45 V (ss_cold, code 0).
+- Cause: at code 63 the main and tap currents on one pad (27 mA) drop it by about 1 V; with the rail 0.54 V below vcc the output pair's VCE fell to 0.361 V at tt and 0.406 V at ss_cold (blk_drv bench, first cut).
+- Fix: the rail 0.67 V below vcc (blk_drv bench, tt; 0.648 .. 0.696 V over the corners): output VCE at least 0.515 V (ss, code 63) and at most 1.462 V (ff, code 0) over tt, ss, ff and ss_cold (blk_drv bench, each corner).
 
 ## tx_drv: slower edges with the larger output pairs
-- Cause: the 14- and 7-emitter output pairs (for code 63) put 40 % more base capacitance on the pre-driver loads: the 20-80 % rise at code 32 went from 16.9 ps to 20.0 ps at tt and 25.2 ps at ss (drv bench, first cut).
-- Fix: the main pre-drivers at twice the current and half the load (MSB 4 mA and 75 ohm, Nx 4; LSB 2 mA and 150 ohm), the swing kept at 0.3 V: 17.2 ps at ss in a one-code experiment deck (3 mA / 100 ohm gave 19.2 ps); about 7.5 mW more from vcc. The final figures are in the tx_drv header (drv bench, every corner).
+- Cause: the 14- and 7-emitter output pairs (for code 63) put 40 % more base capacitance on the pre-driver loads: the 20-80 % rise at code 32 went from 16.9 ps to 20.0 ps at tt and 25.2 ps at ss (blk_drv bench, first cut).
+- Fix: the main pre-drivers at twice the current and half the load (MSB 4 mA and 75 ohm, Nx 4; LSB 2 mA and 150 ohm), the swing kept at 0.3 V: 17.2 ps at ss in a one-code experiment deck (3 mA / 100 ohm gave 19.2 ps); about 7.5 mW more from vcc. Final rise at code 32 (blk_drv bench): 14.3 ps tt, 17.3 ps ss, 12.2 ps ff, 15.7 ps ss_cold.
+
+## Lane after the output-stage change (codes 32 / 32, tap 10, z 16)
+- Attempt 1, commit 7ba6ced, `signoff sim signoff/trimlevel.toml lane`: tt 0 errors in 520 symbols, sub-eyes 78.0, 72.0, 91.7 mVppd (71.1 before), smallest width 0.297 UI, 10.25 pJ/bit (9.95 before: the faster pre-drivers' 7.5 mW), 861 s of ngspice CPU. ss_cold 0 errors, sub-eyes 62.2, 55.8, 74.8 mVppd (58.4 smallest before, at 4a9f417), 0.266 UI, 8.87 pJ/bit, 983 s.
+- Cause of the lower ss_cold figure, not yet checked: the fixed 70 % of each main tail now follows tx_bias's ib_drv, which is 5.9 % low at ss_cold against 4.8 % for the DAC references (blk_bias bench), so the untrimmed levels there sit about 1 % lower (level means -250.4, -79.4, 92.6, 265.1 mV); the lane runs fixed codes, where the level trim would take this up.
