@@ -89,3 +89,4 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Lane after the output-stage change (codes 32 / 32, tap 10, z 16)
 - Attempt 1, commit 7ba6ced, `signoff sim signoff/trimlevel.toml lane`: tt 0 errors in 520 symbols, sub-eyes 78.0, 72.0, 91.7 mVppd (71.1 before), smallest width 0.297 UI, 10.25 pJ/bit (9.95 before: the faster pre-drivers' 7.5 mW), 861 s of ngspice CPU. ss_cold 0 errors, sub-eyes 62.2, 55.8, 74.8 mVppd (58.4 smallest before, at 4a9f417), 0.266 UI, 8.87 pJ/bit, 983 s.
 - Cause of the lower ss_cold figure, not yet checked: the fixed 70 % of each main tail now follows tx_bias's ib_drv, which is 5.9 % low at ss_cold against 4.8 % for the DAC references (blk_bias bench), so the untrimmed levels there sit about 1 % lower (level means -250.4, -79.4, 92.6, 265.1 mV); the lane runs fixed codes, where the level trim would take this up.
+- The same commit at ss: 0 errors, sub-eyes 58.3, 52.3, 70.8 mVppd (59.5, 52.5, 70.3 at 4a9f417), 0.234 UI, 9.00 pJ/bit, 1126 s; at ff: 12 symbol errors (11 at 4a9f417), sub-eyes closed (-3.6, -55.2, -34.4 mVppd) with the level means in place (-271.6, -84.3, 98.8, 284.0 mV), 11.69 pJ/bit, 1091 s. The ff closure is the one already open (selector phases placed for tt), not moved by this change.
