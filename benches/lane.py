@@ -272,12 +272,12 @@ STAGE_CUT_NETS = {
     "drv": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
     "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c"],
     "full": [],
-    "seed_core": SELECTOR_OUTPUTS + ["ib_dm", "ib_dl", "ib_dt"],
+    "seed_core": SELECTOR_OUTPUTS + ["ib_dm", "ib_dl", "ib_dt", "ib_drv"],
     "seed_out": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
 }
 # stand-in loads for bias outputs whose users are taken out: about 0.6 V at the nominal current
 BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 6000, "ib_mux": 330,
-                     "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000}
+                     "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000, "ib_drv": 4000}
 FULLRATE_SOURCE_OHM = 150            # a tx_sel4 output stage (its load resistor)
 STREAM_SOURCE_OHM = 500              # a tx_c2c output (its load resistor)
 
@@ -490,7 +490,7 @@ def read_op_print(path: Path) -> dict:
 
 
 SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm", "xtx.ibl",
-                     "xtx.ibt", "pad_", "rx_", "xch.")
+                     "xtx.ibt", "xtx.ib_drv", "pad_", "rx_", "xch.")
 
 
 def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner,
