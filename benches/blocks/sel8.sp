@@ -3,12 +3,18 @@
 *   1 ns + k x 390.625 ps, period 3.125 ns; high 340.625 ps flat, so the 50 % points of
 *   s_(k-1) falling and s_k rising are 20 ps apart (non-overlapping).
 * Data: PWL 0..vdd, 50 ps edges (0-100 %), through 200 ohm; edges centred 1.25 UI before the
-*   50 % point of s0 rising; PRBS7 (x^7 + x^6 + 1, state 0x7f), 5 cycles after one held one.
+*   50 % point of s0 rising (inside slot 7, as the logic's streams change); d0..d6 carry a
+*   PRBS7 (x^7 + x^6 + 1, state 0x7f), 5 cycles after one held one; d7 toggles every cycle
+*   (1, 0, 1, 0, 1), so that slot 7 sees its input change while its gate is open.
 * Load: one tx_c2c (ib 50 uA from vdd with 200 kohm parallel), its outputs loaded by 15 fF each
 *   (tx_latch data-pair stand-in: 10 fF base plus 5 fF wire).
-* Figures: sel8_delay_ps = worst s_k 50 %% rising -> y 50 %%; sel8_errors = slots whose y or
-*   tx_c2c output (y_p - y_n) is wrong 1.5 UI after s_k's 50 %% point; sel8_errors_2p5ui the
-*   same 2.5 UI into the slot; sel8_chain_delay = s_k -> tx_c2c output crossing.
+* Figures: sel8_delay_ps = worst s_k 50 % rising -> y 50 % (rise, fall, least, mean too);
+*   sel8_c2c_delay = y 50 % -> tx_c2c output crossing; sel8_chain_delay = s_k -> tx_c2c output
+*   crossing; sel8_window_errors = slots whose tx_c2c output (y_p - y_n) is of the wrong sign
+*   anywhere in [s_k + 200 ps + 1.5 UI - 10 ps, s_k + 200 ps + 2.5 UI + 10 ps]: the lane places
+*   the stream 200 ps after s_k (SEL8_C2C_DELAY_S), and the main and tap muxes' P ranks close
+*   1.5 and 2.5 UI after that; sel8_window_margin_mv = the least correct-sign output over those
+*   windows; sel8_ivdd_ua = mean vdd current of selector and converter inverter.
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
 vs0 sg0 0 PULSE(0 {vdd} 1000p 30p 30p 340.625p 3125p)
@@ -41,7 +47,7 @@ vd5 dg5 0 PWL(0 {0} 867.93p 0 917.93p {vdd} 3992.93p {vdd} 4042.93p 0 10242.9p 0
 rd5 dg5 d5 200
 vd6 dg6 0 PWL(0 {vdd} 867.93p {vdd} 917.93p 0 7117.93p 0 7167.93p {vdd} 10242.9p {vdd} 10292.9p 0 13367.9p 0 13417.9p {vdd})
 rd6 dg6 d6 200
-vd7 dg7 0 PWL(0 {0})
+vd7 dg7 0 PWL(0 {vdd} 3992.93p {vdd} 4042.93p 0 7117.93p 0 7167.93p {vdd} 10242.9p {vdd} 10292.9p 0 13367.9p 0 13417.9p {vdd})
 rd7 dg7 d7 200
 xdut d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 s4 s5 s6 s7 y vdd 0 tx_sel8
 iib vdd ib 50u
@@ -54,15 +60,16 @@ tran 0.5p 16.925n                    $ 0.5 ps step: 1/200 UI
 let vd = v(y_p) - v(y_n)
 let vm = 0.5*v(vdd)
 meas tran vmid find vm at=0.5n
-compose bits values 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0   $ expected slot bits, slot order
-compose prevb values 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1   $ node value before each slot opens
+compose bits values 0 0 0 0 1 1 0 1 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 1 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 1   $ expected slot bits, slot order
+compose prevb values 0 0 0 0 0 1 1 0 1 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 1 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1   $ node value before each slot opens
 let nbits = 40
 let t50 = 1.015e-09                    $ 50 % point of s0 rising, cycle 0
 let tslot = 3.90625e-10
 let ui = 9.765625e-11
 let i = 0
 let nerr = 0
-let nerl = 0
+let wmarg = 1
+let tlane = 200e-12                     $ the lane's placement of the stream (SEL8_C2C_DELAY_S)
 let nd = 0
 let dsum = 0
 let dmax = 0
@@ -77,21 +84,16 @@ let tmax = 0
 let tmin = 1
 while i < nbits
   let ts = t50 + i*tslot
-  let tsa = ts + 1.5*ui
-  meas tran vys find v(y) at=$&tsa
-  meas tran vds find vd at=$&tsa
-  let gy = vys gt vmid
-  let gc = vds gt 0
-  if (gy ne bits[i]) or (gc ne bits[i])
+  let tw1 = ts + tlane + 1.5*ui - 10e-12
+  let tw2 = ts + tlane + 2.5*ui + 10e-12
+  meas tran wmin min vd from=$&tw1 to=$&tw2
+  meas tran wmax max vd from=$&tw1 to=$&tw2
+  let wm = wmin*(bits[i] eq 1) - wmax*(bits[i] eq 0)
+  if wm le 0
     let nerr = nerr + 1
   end
-  let tsl = ts + 2.5*ui
-  meas tran vyl find v(y) at=$&tsl
-  meas tran vdl find vd at=$&tsl
-  let gyl = vyl gt vmid
-  let gcl = vdl gt 0
-  if (gyl ne bits[i]) or (gcl ne bits[i])
-    let nerl = nerl + 1
+  if wm lt wmarg
+    let wmarg = wm
   end
   if bits[i] ne prevb[i]
     let ty = 0
@@ -146,8 +148,8 @@ let sel8_c2c_delay_min_ps = 1e12*cmin
 let sel8_chain_delay_max_ps = 1e12*tmax
 let sel8_chain_delay_min_ps = 1e12*tmin
 let sel8_edges = nd
-let sel8_errors = nerr
-let sel8_errors_2p5ui = nerl
+let sel8_window_errors = nerr
+let sel8_window_margin_mv = 1000*wmarg
 let sel8_bits = nbits
 let sel8_ivdd_ua = -1e6*ivdd
 echo sel8_delay_ps = $&sel8_delay_ps
@@ -160,8 +162,8 @@ echo sel8_c2c_delay_min_ps = $&sel8_c2c_delay_min_ps
 echo sel8_chain_delay_max_ps = $&sel8_chain_delay_max_ps
 echo sel8_chain_delay_min_ps = $&sel8_chain_delay_min_ps
 echo sel8_edges = $&sel8_edges
-echo sel8_errors = $&sel8_errors
-echo sel8_errors_2p5ui = $&sel8_errors_2p5ui
+echo sel8_window_errors = $&sel8_window_errors
+echo sel8_window_margin_mv = $&sel8_window_margin_mv
 echo sel8_bits = $&sel8_bits
 echo sel8_ivdd_ua = $&sel8_ivdd_ua
 quit
