@@ -12,19 +12,22 @@
 * vcc          supply       2.375 .. 2.625 V
 * vss          ground       0 V (also the substrate of every device)
 *
-* Topology (three two-level CML 2:1 muxes, no three-level stack):
+* Topology (three two-level CML 2:1 muxes and a clock buffer, no three-level stack):
 *
 *   stage A: a = cq ? d1 : d0      upper pairs d0, d1 (D-level), select pair cq (C-level)
 *   stage B: b = cq ? d2 : d3      upper pairs d3, d2 (D-level), select pair cq (C-level)
-*   stage Y: y = ci ? a : b        upper pairs a, b (D-level, straight from the rppd loads
-*                                  of A and B), select pair ci (C-level)
+*   stage C: cd = ci               one pair on ci, loads hung from a level-shift resistor
+*                                  (bypassed), so cd is C-level: a delay matched to A and B
+*   stage Y: y = cd ? a : b        upper pairs a, b (D-level, straight from the rppd loads
+*                                  of A and B), select pair cd (C-level)
 *
-*   vcc --rl-- a_n/a_p             vcc --rl-- y_n/y_p
-*     [d0 pair]  [d1 pair]           [a pair]  [b pair]
-*         |          |                  |         |
-*   cq_n--qas0  qas1--cq_p        ci_p--qys0  qys1--ci_n
-*            \  /                           \  /
-*             ta -- mta (20 units)           ty -- mty (40 units)
+*   vcc --rl-- a_n/a_p             vcc --rl-- y_n/y_p          vcc --rlsc-- topc --rl-- cd_n/cd_p
+*     [d0 pair]  [d1 pair]           [a pair]  [b pair]                      |  (ctopc to vcc)
+*         |          |                  |         |             ci_p--qc1  qc2--ci_n
+*   cq_n--qas0  qas1--cq_p        cd_p--qysa  qysb--cd_n                \  /
+*            \  /                           \  /                        tc -- mtc (11 units)
+*             ta -- mta (10 units)           ty -- mty (20 units)
+*   (a unit here is a folded pair of the ib diode md: w = 4u, ng = 2, 100 uA)
 *
 * Glitch-free order: a takes d0 at cq falling (UI 3 mod 4), one UI before ci rising selects it
 * (UI 0), and d1 at cq rising (UI 1), which is the slot 0 -> 1 edge; b takes d2 at cq rising
@@ -32,27 +35,55 @@
 * 2 -> 3 edge. The A and B outputs are D-level already (loads to vcc), so stage Y needs no
 * level shift and the selector has no emitter followers.
 *
+* Balance of the two clock paths: the slot 1 and 3 edges are made by cq through stage A or B
+* and then stage Y's upper pairs (two stages), the slot 0 and 2 edges by ci through stage Y's
+* select pair (one stage). Without stage C they reached y at 13.5 ps (cq) and 7.7 ps (ci),
+* bench blk_sel4, tt: every UI that began on a ci edge was 5.8 ps long and every other one
+* 5.8 ps short, in the main muxes and (clocks rotated) the tap muxes alike. Stage C is one
+* CML pair of the same kind of HBT as stages A and B, so its delay tracks theirs over the
+* corners, and its load resistor sets the match (see sizes).
+*
 * Paper arithmetic (vcc = 2.5 V / 27 C typical; vcc = 2.375 V / -20 C for headroom):
-* - Bias: one diode md (1 unit, sg13_lv_nmos W/L = 2u/1u, 50 uA); mta, mtb 20 units = 1.0 mA
-*   each, mty 40 units = 2.0 mA; 4.14 mA from vcc in all (sel4 bench, tt).
+* - Bias: one diode md (sg13_lv_nmos W/L = 2u/1u, 50 uA); the tails are folded units of the
+*   same finger (w = 4u, ng = 2, 100 uA each): mta, mtb 10 units = 1.0 mA each, mty 20 units
+*   = 2.0 mA, mtc 11 units = 1.1 mA. Folding (two fingers on a shared drain) takes the tail
+*   nodes' drain junction from W x 0.34 um to W x 0.19 um: the held-output dip at a ci edge
+*   (see below) rose from 184 to 197 mV of 300 mV on stage Y's tail alone (bench blk_sel4, tt).
 * - Stage A/B loads: rppd w = 1 um, l = 0.78 um: 203 + 64 = 267 ohm; 1.04 mA x 267 = 0.28 V,
 *   a little under the D-level 0.3 V: still 0.56 V differential (21 kT/q) into stage Y, and
 *   20 mV more VCE for stage A, whose bases are latch outputs (see headroom).
-*   Load on a_p: stage-Y upper-pair bases (Nx = 2, about 8 fF), own collectors 3 fF,
-*   wire 3 fF: 267 ohm x 14 fF = 4 ps, so the cq-timed output edges lag the ci-timed ones
-*   by one fast stage: cq to y 13.5 ps, ci to y 7.7 ps (sel4 bench, tt).
+*   Load on a_p: stage-Y upper-pair bases (Nx = 3, about 11 fF), own collectors 3 fF,
+*   wire 3 fF: 267 ohm x 17 fF = 4.5 ps.
+* - Stage C: 1.1 mA; loads rppd w = 2u, l = 1.85u: 240 + 32 = 273 ohm, swing 0.30 V; rlsc
+*   w = 2u, l = 3.95u: 513 + 32 = 545 ohm, 0.6 V, so cd is C-level; ctopc cap_cmim 12 x 12 um
+*   (about 0.2 pF) holds topc for the common mode (without it (rlsc + rl/2) x 2 x 25 fF = 34 ps).
+*   Load on cd: stage Y's select bases (Nx = 3, about 20 fF), own collectors, wire 2 fF:
+*   273 ohm x 25 fF = 7 ps. The load resistor was set by the match: at 1.5 mA / 200 ohm the
+*   ci edges came 1.2 ps early, at 1.0 mA / 300 ohm 0.15 ps late (stage Y at Nx = 2); with
+*   stage Y at Nx = 3, 1.1 mA / 273 ohm.
+*   Nx = 2: 1.1 mA is 0.55 mA a unit at full steer, VBE well under the limit.
 * - Stage Y loads: rppd w = 2 um, l = 0.85 um: 110 + 32 = 142 ohm; 2.1 mA x 142 = 0.30 V.
-*   Load per side: tx_drv input 30 fF + route 10 fF + own four collectors 6 fF + wire 3 fF
-*   = 49 fF: 142 ohm x 49 fF = 7 ps, 20-80 % edge 1.4 RC = 10 ps (sel4 bench, tt: 10 ps).
-* - HBTs: A/B stages Nx = 1 (1.04 mA, 0.35 of the limit, fT about 305 GHz); stage Y Nx = 2
-*   (2.1 mA = 1.05 mA per unit, the same current density, 0.35 of the 6 mA limit).
+*   Load per side: tx_drv input 30 fF + route 10 fF + own four collectors 8 fF + wire 3 fF
+*   = 51 fF: 142 ohm x 51 fF = 7 ps, 20-80 % edge about 10 ps.
+* - HBTs: A/B stages Nx = 1 (1.04 mA, 0.35 of the limit, fT about 305 GHz); stage Y Nx = 3
+*   (2.1 mA, 0.7 mA per unit). At Nx = 2 the sharper select edges from stage C drove stage Y's
+*   VBE to 0.962 V in switching at ss_cold (bench blk_mux4), over the 0.96 V limit; Nx = 3
+*   takes 9 mV off (0.952 V, the largest of the mux4 bench at ss_cold, is now the I buffer's).
 * - Headroom: upper pairs' on-side VCE = VBE - swing = 0.6 V (tt, VBE 0.90 V), 0.65 V at
-*   -20 C; select pairs VCE about 0.6 V; tails at vcc - 0.6 - VBE = 1.0 V (tt), 0.83 V (ss,
-*   vcc = 2.375 V, -20 C). Stage A's bases are latch outputs, whose clock-edge bumps rise
-*   above vcc by about 25 mV: its VCE has the least transient margin, 0.42 V (mux4 bench, tt).
-* - Held-output dips: at each select crossing the tails' capacitance takes charge from the
-*   load current as in tx_latch; a held 1 -> 1 output dips to 200 mV (ci edge) and 280 mV
-*   (cq edge) of its 600 mV differential (sel4 bench, tt), inside the crossing region.
+*   -20 C; select pairs VCE about 0.6 V; stage C's on side VCE = VBE - 0.3 V = 0.6 V; tails at
+*   vcc - 0.6 - VBE = 1.0 V (tt), 0.83 V (ss, vcc = 2.375 V, -20 C). Stage A's bases are latch
+*   outputs, whose clock-edge bumps rise above vcc by about 25 mV: its VCE has the least
+*   transient margin, 0.42 V (bench blk_mux4, tt and ss_cold).
+* - Held-output dips, what is left of the jitter: at each select crossing both select bases
+*   sit half a swing low, so the tail node drops about 0.13 V, and the emitter node of the
+*   upper pair being switched on must fall about 0.3 V (it floats up while its pair is off);
+*   both charges come out of the load current, so a held 1 -> 1 output dips at the crossing,
+*   then overshoots. Stage Y's dip (ci edges) is the deep one, stage A/B's (cq edges) small;
+*   figures in the bench list below. A bleed on stage Y's emitter nodes (rhigh, about 50 uA
+*   each) raised the ci-edge dip from 197 to 228 mV but let the unselected slot through at
+*   +-7 mV of 300 mV (bench blk_sel4, tt): not kept. Emitter followers on stage C would put the
+*   select crossing above mid-swing (make before break) and shrink the tail dip; not tried,
+*   for the headroom they take at ss_cold.
 .subckt tx_sel4 d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n ci_p ci_n cq_p cq_n y_p y_n ib vcc vss
 * ---- stage A: a = cq ? d1 : d0
 xrla1 vcc a_n vss rppd w=1u l=0.78u b=0
@@ -63,7 +94,7 @@ xqa11 a_n d1_p ea1 vss npn13G2 Nx=1
 xqa12 a_p d1_n ea1 vss npn13G2 Nx=1
 xqas0 ea0 cq_n ta vss npn13G2 Nx=1
 xqas1 ea1 cq_p ta vss npn13G2 Nx=1
-xmta ta ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=20
+xmta ta ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=10
 * ---- stage B: b = cq ? d2 : d3
 xrlb1 vcc b_n vss rppd w=1u l=0.78u b=0
 xrlb2 vcc b_p vss rppd w=1u l=0.78u b=0
@@ -73,17 +104,25 @@ xqb21 b_n d2_p eb2 vss npn13G2 Nx=1
 xqb22 b_p d2_n eb2 vss npn13G2 Nx=1
 xqbs3 eb3 cq_n tb vss npn13G2 Nx=1
 xqbs2 eb2 cq_p tb vss npn13G2 Nx=1
-xmtb tb ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=20
+xmtb tb ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=10
 * ---- stage Y: y = ci ? a : b
 xrly1 vcc y_n vss rppd w=2u l=0.85u b=0
 xrly2 vcc y_p vss rppd w=2u l=0.85u b=0
-xqya1 y_n a_p eya vss npn13G2 Nx=2
-xqya2 y_p a_n eya vss npn13G2 Nx=2
-xqyb1 y_n b_p eyb vss npn13G2 Nx=2
-xqyb2 y_p b_n eyb vss npn13G2 Nx=2
-xqysa eya ci_p ty vss npn13G2 Nx=2
-xqysb eyb ci_n ty vss npn13G2 Nx=2
-xmty ty ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=40
+xqya1 y_n a_p eya vss npn13G2 Nx=3
+xqya2 y_p a_n eya vss npn13G2 Nx=3
+xqyb1 y_n b_p eyb vss npn13G2 Nx=3
+xqyb2 y_p b_n eyb vss npn13G2 Nx=3
+xqysa eya cd_p ty vss npn13G2 Nx=3
+xqysb eyb cd_n ty vss npn13G2 Nx=3
+xmty ty ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=20
+* ---- stage C: ci buffered to cd at C-level, matching stage A/B's select-to-output delay
+xrlsc vcc topc vss rppd w=2u l=3.95u b=0
+xrlc1 topc cd_n vss rppd w=2u l=1.85u b=0
+xrlc2 topc cd_p vss rppd w=2u l=1.85u b=0
+xctopc vcc topc cap_cmim w=12u l=12u
+xqc1 cd_n ci_p tc vss npn13G2 Nx=2
+xqc2 cd_p ci_n tc vss npn13G2 Nx=2
+xmtc tc ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=11
 * ---- bias diode (one for the whole selector)
 xmd ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
 * ---- wire loads (estimates, metal 1-2 at 0.1 fF/um): a and b nets run about 30 um from
@@ -104,4 +143,8 @@ xcweyb eyb vss cparasitic c=1f
 xcwta ta vss cparasitic c=1f
 xcwtb tb vss cparasitic c=1f
 xcwty ty vss cparasitic c=1f
+xcwcdp cd_p vss cparasitic c=2f
+xcwcdn cd_n vss cparasitic c=2f
+xcwtopc topc vss cparasitic c=2f
+xcwtc tc vss cparasitic c=1f
 .ends tx_sel4

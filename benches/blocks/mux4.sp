@@ -28,7 +28,7 @@
 * held at the inputs over [4n - 1.5, 4n + 2.5) UI and sent in UI 4n + j, 1.5 to 4.5 UI after it
 * arrives) and the tap UI k + 1 the same bit, for k = 8 .. 159 (152 bits each, every bit after
 * the first two words).
-.include ../../blocks/tx_mux4.spice
+.include blocks/tx_mux4.spice
 .param tui = 97.65625p
 .param ti = 0.5n
 .param ch = {vcc-0.6}
@@ -184,7 +184,7 @@ rusage trantime tranpoints traniter
 * headroom: least VCE of probed HBTs while they conduct (VBE above 0.75 V; an off device's
 * floating emitter is not held to the range), and the largest VBE
 * (collector base emitter): P0 data, hold and clock pairs; sel4 stage A data and select,
-* stage Y data and select; the I buffer's pair
+* stage Y data and select, stage C (the ci buffer); the I buffer's pair
 let vcemin = 9
 let vbemax = 0
 let vce_ = v(xmain.p0_n) - v(xmain.xp0.ed)
@@ -287,14 +287,23 @@ let vbemax = vbemax*(vbemax ge m) + m*(vbemax lt m)
 let m2 = vecmin(vcec)
 echo probe c ym_p b xmain.xsel.a_n e xmain.xsel.eya vce_on_min $&m2 vbe_max $&m
 let vce_ = v(xmain.xsel.eya) - v(xmain.xsel.ty)
-let vbe_ = v(ci_p) - v(xmain.xsel.ty)
+let vbe_ = v(xmain.xsel.cd_p) - v(xmain.xsel.ty)
 let vcec = vce_ + 9*(vbe_ lt 0.75)
 let m = vecmin(vcec)
 let vcemin = vcemin*(vcemin le m) + m*(vcemin gt m)
 let m = vecmax(vbe_)
 let vbemax = vbemax*(vbemax ge m) + m*(vbemax lt m)
 let m2 = vecmin(vcec)
-echo probe c xmain.xsel.eya b ci_p e xmain.xsel.ty vce_on_min $&m2 vbe_max $&m
+echo probe c xmain.xsel.eya b xmain.xsel.cd_p e xmain.xsel.ty vce_on_min $&m2 vbe_max $&m
+let vce_ = v(xmain.xsel.cd_n) - v(xmain.xsel.tc)
+let vbe_ = v(ci_p) - v(xmain.xsel.tc)
+let vcec = vce_ + 9*(vbe_ lt 0.75)
+let m = vecmin(vcec)
+let vcemin = vcemin*(vcemin le m) + m*(vcemin gt m)
+let m = vecmax(vbe_)
+let vbemax = vbemax*(vbemax ge m) + m*(vbemax lt m)
+let m2 = vecmin(vcec)
+echo probe c xmain.xsel.cd_n b ci_p e xmain.xsel.tc vce_on_min $&m2 vbe_max $&m
 let vce_ = v(ci_n) - v(xcki.tl)
 let vbe_ = v(cki_p) - v(xcki.tl)
 let vcec = vce_ + 9*(vbe_ lt 0.75)

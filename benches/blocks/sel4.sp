@@ -87,10 +87,14 @@ echo sel4_swing_mv = $&sw
 let a = (yh - yl)
 let y20 = -0.6*a
 let y80 = 0.6*a
-meas tran tr1 when vy=$&y20 rise=4
-meas tran tr2 when vy=$&y80 rise=4
-meas tran tf1 when vy=$&y80 fall=4
-meas tran tf2 when vy=$&y20 fall=4
+* (anchored 20 ps before the clock crossings that make them: the held-output dips may cross
+* the 20 % level elsewhere)
+let tfa = tci - 20e-12
+let tfb = tcq - 20e-12
+meas tran tr1 when vy=$&y20 rise=1 from=$&tfa
+meas tran tr2 when vy=$&y80 rise=1 from=$&tfa
+meas tran tf1 when vy=$&y80 fall=1 from=$&tfb
+meas tran tf2 when vy=$&y20 fall=1 from=$&tfb
 let trise = (tr2 - tr1)*1e12
 let tfall = (tf2 - tf1)*1e12
 echo sel4_y_rise_ps = $&trise
