@@ -54,3 +54,14 @@ pending:
 
 clean:
 	rm -rf build
+
+# Block benches of the mux path (tx_sel8, tx_c2c, tx_latch, tx_sel4, tx_mux4, tx_ckbuf), one
+# after another at one corner: make blocks-mux CORNER=ff (default tt).
+CORNER ?= tt
+MUX_BENCHES := blk_sel8 blk_c2c blk_latch blk_sel4 blk_mux4 blk_ckbuf
+.PHONY: blocks-mux
+blocks-mux:
+	@set -e; for b in $(MUX_BENCHES); do \
+	  echo "== $$b $(CORNER)"; \
+	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
+	done

@@ -9,6 +9,7 @@
 * Load: one tx_c2c (ib 50 uA from vdd with 200 kohm parallel), its outputs loaded by 15 fF each
 *   (tx_latch data-pair stand-in: 10 fF base plus 5 fF wire).
 * Figures: sel8_delay_ps = worst s_k 50 % rising -> y 50 % (rise, fall, least, mean too);
+*   sel8_cn_delay_max_ps = worst s_k 50 % -> common node cn 50 %;
 *   sel8_c2c_delay = y 50 % -> tx_c2c output crossing; sel8_chain_delay = s_k -> tx_c2c output
 *   crossing; sel8_window_errors = slots whose tx_c2c output (y_p - y_n) is of the wrong sign
 *   anywhere in [s_k + 200 ps + 1.5 UI - 10 ps, s_k + 200 ps + 2.5 UI + 10 ps]: the lane places
@@ -82,6 +83,7 @@ let cmin = 1
 let tsum = 0
 let tmax = 0
 let tmin = 1
+let nmax = 0
 while i < nbits
   let ts = t50 + i*tslot
   let tw1 = ts + tlane + 1.5*ui - 10e-12
@@ -99,6 +101,11 @@ while i < nbits
     let ty = 0
     let tc = 0
     meas tran ty when v(y)=$&vmid td=$&ts cross=1
+    meas tran tn when v(xdut.cn)=$&vmid td=$&ts cross=1
+    let dn = tn - ts
+    if dn gt nmax
+      let nmax = dn
+    end
     meas tran tc when vd=0 td=$&ts cross=1
     let dy = ty - ts
     let dc = tc - ty
@@ -137,6 +144,13 @@ while i < nbits
   end
   let i = i + 1
 end
+* slot 7 input path: d7 50 % -> h7 50 % (inside tx_sel8), d7's first fall (4.018 ns) and rise (7.143 ns)
+meas tran th7f when v(xdut.h7)=$&vmid fall=1
+meas tran th7r when v(xdut.h7)=$&vmid rise=1
+let sel8_d7_delay_fall_ps = 1e12*(th7f - 4.01793e-9)
+let sel8_d7_delay_rise_ps = 1e12*(th7r - 7.14293e-9)
+echo sel8_d7_delay_fall_ps = $&sel8_d7_delay_fall_ps
+echo sel8_d7_delay_rise_ps = $&sel8_d7_delay_rise_ps
 meas tran ivdd avg i(vvdd) from=1n to=16.625n   $ whole cycles
 let sel8_delay_ps = 1e12*dmax
 let sel8_delay_min_ps = 1e12*dmin
@@ -147,6 +161,7 @@ let sel8_c2c_delay_max_ps = 1e12*cmax
 let sel8_c2c_delay_min_ps = 1e12*cmin
 let sel8_chain_delay_max_ps = 1e12*tmax
 let sel8_chain_delay_min_ps = 1e12*tmin
+let sel8_cn_delay_max_ps = 1e12*nmax
 let sel8_edges = nd
 let sel8_window_errors = nerr
 let sel8_window_margin_mv = 1000*wmarg
@@ -161,6 +176,7 @@ echo sel8_c2c_delay_max_ps = $&sel8_c2c_delay_max_ps
 echo sel8_c2c_delay_min_ps = $&sel8_c2c_delay_min_ps
 echo sel8_chain_delay_max_ps = $&sel8_chain_delay_max_ps
 echo sel8_chain_delay_min_ps = $&sel8_chain_delay_min_ps
+echo sel8_cn_delay_max_ps = $&sel8_cn_delay_max_ps
 echo sel8_edges = $&sel8_edges
 echo sel8_window_errors = $&sel8_window_errors
 echo sel8_window_margin_mv = $&sel8_window_margin_mv

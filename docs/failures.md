@@ -73,3 +73,11 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Lane bench at ss: a warning taken for a failure
 - Cause: the bench stopped on any "singular matrix" line; at ss the seed deck's true gmin stepping printed that warning on its way (at a channel node) and then converged.
 - Fix: the bench stops on an aborted analysis, a time step too small, an error line, or a missing or garbled record, not on a warning that the solver recovered from.
+
+## Lane at ff: the tap muxes took the next cycle's slot 7
+- Cause: the plane streams change 1.25 UI before s0 rises, 2.75 UI into slot 7, while tx_sel8's gate 7 is still open. The new d7 ran through the open gate (d -> y is faster than s -> y) and reached the converter output 143 to 150 ps after it changed at ff (194 ps at tt), until gate 0's bit arrived. The lane places the streams 200 ps after s_k, so the tap muxes' P ranks close on slot 7 at 2.75 UI + 54 ps after d7 moved: at ff they took the next cycle's bit for every slot 7 (4 streams of 32 symbols), which is the tap's wrong first post-cursor seen in the fit, and the sub-eyes closed (11 errors in 520). At tt the output was half-way there at the tap's closing edge. The sel8 bench missed it: its d7 was held at 0 and it looked at y 1.5 and 2.5 UI after s_k only. With d7 toggling and the output checked over both P ranks' closing edges (+-10 ps), the first-cut selector gives 4 window errors at ff (least margin -330 mV) and 2 at tt (-13 mV) (bench blk_sel8).
+- Fix: a hold latch on d7 inside tx_sel8, transparent while s7 is low and holding while s7 is high; it opens again only after s7 has fallen, and its new value takes two inverters more, so gate 7 is shut before h7 moves. Its output inverter is about as strong as the bench's stream driver, so slot 7's s -> y delay is the others' (156.6 ps at tt). Window errors 0 at tt, ff, ss_cold (least margin 290 mV, ff). Lane at ff, commit 4cda02c: 0 errors in 520 symbols, sub-eyes 95.6, 88.6, 109.4 mVppd, width 0.344 UI, 11.41 pJ/bit. The selector and converter delay still spreads 151 to 288 ps over the corners (bench blk_sel8); with the stream placed 200 ps after s_k, the P ranks close 346 ps and 444 ps after s_k, so the slot's value must arrive before 346 ps less the latch setup and stay past 444 ps: about 50 ps of margin at ss_cold and 95 ps at ff.
+
+## tx_sel4: ci- and cq-timed edges 5.8 ps apart
+- Cause: the slot 1 and 3 edges come from cq through stage A or B and then stage Y's upper pairs, the slot 0 and 2 edges from ci through stage Y's select pair alone: 13.5 ps against 7.7 ps (bench blk_sel4, tt), so every other UI was 5.8 ps short, in the main and the tap muxes.
+- Fix: stage C, one CML pair of the same HBTs that buffers ci to C-level (loads from a bypassed level-shift resistor) ahead of stage Y's select pair; its load resistor sets the match. Stage Y went to Nx 3, since the sharper select edges drove its VBE to 0.962 V at ss_cold at Nx 2 (bench blk_mux4). Costs 1.1 mA a selector.
