@@ -2,7 +2,7 @@
 *
 * Ports
 *   d0..d7  in   CMOS 0..vdd  320 Mb/s plane streams; all change 1.25 UI before s0 rises
-*                            (d7 inside slot 7: it reaches gate 7 through a delay)
+*                            (d7 inside slot 7: it reaches gate 7 through a low-pass)
 *   s0..s7  in   CMOS 0..vdd  320 MHz phases, s_k high for one 2.56 Gb/s bit (390.625 ps),
 *                            non-overlapping, opened in turn; s_k high opens gate k
 *   y       out  CMOS 0..vdd  2.56 Gb/s stream, same polarity as d_k, buffered (one tx_c2c)
@@ -14,27 +14,27 @@
 *         +--[inv xip_k/xin_k]-- sb_k gate of mp_k
 *   d_k ---[ mn_k || mp_k ]---+      (eight gates, k = 0..7, drains on cn; gate 7 takes h7)
 *                             cn --[inv1]-- yb --[inv2]-- y
-*   d7 --[inv]-- hd1 --[inv]-- hd2 --[inv]-- hd3 --[inv]-- h7     slot 7 input delay
+*   d7 --[rd]-- h7 --[cd]-- vss      slot 7 input low-pass (gate 7 passes h7)
 *
-* Why the delay on d7: the plane streams change 1.25 UI before s0 rises, i.e. 2.75 UI into
-* slot 7, while gate 7 is still open. Without the delay the new d7 ran through the open gate
+* Why the low-pass on d7: the plane streams change 1.25 UI before s0 rises, i.e. 2.75 UI into
+* slot 7, while gate 7 is still open. Without it the new d7 ran through the open gate
 * (d -> y is faster than s -> y) and reached the converter output 143 .. 150 ps after it
 * changed at ff, 194 ps at tt: before the tap muxes' P ranks close on slot 7 (200 ps + 2.5 UI
 * after s7 in the lane's placement, 2.75 UI + 54 ps after d7 moved), so they took the next
 * cycle's bit (bench blk_sel8 on the first-cut selector: 4 window errors at ff, margin
 * -330 mV; 2 at tt, -13 mV). The other slots' inputs are steady while their gates are open.
-* The delay holds d7's change back until gate 7 has shut (s7 falls 122 ps after d7 moves,
-* and sb7 follows within about 25 ps); it must also settle before s7 rises again, 26.75 UI
-* (2.6 ns) after d7 moved. Measured d7 -> h7: 229 .. 356 ps ff, 314 .. 475 ps tt,
-* 377 .. 568 ps ss_cold (bench blk_sel8): at least 107 ps after gate 7 shuts, and 2 ns short
-* of the upper bound. A hold latch on d7 (transparent while s7 is low) did the same in the
-* sel8 bench, and the lane at ff ran clean with it, but the lane at tt (with the latch and
-* the balanced tx_sel4) found no operating point from its seed (a converter cascode went to
-* NaN); the latch is bistable while s7 is high, as it is at t = 0, and its state is the one
-* the seed does not set, so the combinational delay replaced it.
-* When h7 moves, gate 7 is off; its overlap capacitance (about 2 fF against cn's 45 fF)
-* kicks cn by about 50 mV while another gate drives it: it moved the earliest slot edge by
-* 3 ps at ff (sel8_delay_min_ps 113.3 -> 110.5), and at ss_cold it may fall on slot 1's edge.
+* rd and cd (tau about 0.58 ns) let h7 move only about 15 % of the swing in the 92 ps before
+* gate 7 shuts, below inv1's switching point, and settle (98 %) in the 2.6 ns before s7 rises
+* again. At slot 7's opening cd (0.48 pF) shares its charge with cn (45 fF) and takes cn
+* most of the way at once, so slot 7 opens no slower than the others.
+* Measured d7 50 % -> h7 50 %: 366 .. 405 ps ff, 442 .. 484 ps tt, 521 .. 561 ps ss_cold
+* (bench blk_sel8). Two other fixes were tried: a hold latch on d7 (transparent while s7 is
+* low) and a four-inverter delay. Both cleared the sel8 bench, and the lane at ff ran clean
+* with the latch, but the lane at tt found no operating point from its seed (a converter
+* cascode went to NaN): with either in front of gate 7 ngspice found no whole-slice operating
+* point at tt within minutes, while with the gate fed straight from d7 (the delay left
+* hanging), or with rd and cd, it did in under half a minute. A passive path keeps gate 7's
+* input tied to d7 at DC, as the first cut had it.
 *
 * Sizes (paper arithmetic; bench blk_sel8, tt unless stated)
 *   sg13_lv is slow here, and a gate
@@ -51,21 +51,18 @@
 *     edge of cn is caught early and the strong falling one a little later; ~2.5 fF on cn.
 *   inv2 Wn=3u Wp=6u: drives tx_c2c's input (~20 fF: its inverter and 8 um pair gate) plus
 *     3 fF of wire.
-*   Slot 7 delay: hd1 inverter Wp=1u Wn=0.5u at L=1u (the slow stage, about 12 fF of the next
-*     gate and wire), hd2 1u/0.5u and hd3 2u/1u at L=0.13u; output inverter h7 Wp=12u Wn=6u
-*     (two fingers), about the 200 ohm of the bench's stream driver, so that slot 7's s -> y
-*     delay equals the others' (156.6 ps rise at tt, as slots 0..6; a 6u/3u output made slot
-*     7 rise 8 ps later, 165 ps). With hd1 and hd2 both at L=1u the delay was 641 .. 771 ps at
-*     ff, too long for ss_cold's margin; with one, the figures above.
-*   Delay s_k 50 % -> y 50 % (bench blk_sel8, worst of 21 edges): 156.6 ps tt, 116.8 ps ff,
-*     231.7 ps ss_cold; s_k -> converter output 197.6 .. 203.6 ps tt, 150.7 .. 155.5 ps ff,
-*     264.9 .. 288.7 ps ss_cold. This misses the 80 ps target: see the block's notes. The
-*     lane places the streams at the tt figure (200 ps); the P ranks then sample at 200 ps +
-*     1.5 UI and + 2.5 UI after s_k, and the output holds the right value over both closing
-*     edges (+-10 ps) at every corner run (sel8_window_errors 0, least margin 290 mV ff).
+*   rd rppd w=1u l=4.4u: 260 x 4.4 + 64 = 1.21 kohm; cd cap_cmim 18 x 18 um, about 0.48 pF:
+*     tau 0.58 ns, corner spread only that of rppd and the MIM (d7 -> h7 above).
+*   Delay s_k 50 % -> y 50 % (bench blk_sel8, 21 edges, least .. worst): 143.3 .. 156.6 ps
+*     tt, 108.2 .. 116.0 ps ff, 191.9 .. 234.1 ps ss_cold; s_k -> converter output 189.4 ..
+*     203.6 ps tt, 142.9 .. 152.2 ps ff, 255.6 .. 291.3 ps ss_cold (the least is a slot 7 edge,
+*     opened from cd's charge). This misses the 80 ps target: see the block's notes. The lane
+*     places the streams at the tt figure (200 ps); the P ranks then sample at 200 ps + 1.5 UI
+*     and + 2.5 UI after s_k, and the output holds the right value over both closing edges
+*     (+-10 ps) at tt, ff and ss_cold (sel8_window_errors 0, least margin 290 mV at ff).
 *   Wire loads (cparasitic): cn 5 fF (trunk ~25 um past eight gates at ~2.5 um pitch,
 *     ~0.2 fF/um), sb_k 1 fF (~5 um local), yb 1 fF (~5 um), y 3 fF (~15 um to tx_c2c);
-*     slot 7 delay: hd1..hd3 1 fF (~5 um local), h7 2 fF (~10 um to gate 7).
+*     h7 2 fF (~10 um to gate 7).
 *   as/ad, ps/pd: single finger W x 0.34 um, 2 (W + 0.34 um); two fingers as the kit's own
 *     formulas: ad = W x 0.19 um, pd = W + 0.76 um, as = W x 0.34 um, ps = 2 W + 1.36 um.
 
@@ -87,15 +84,9 @@ xip6 sb6 s6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xin6 sb6 s6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xip7 sb7 s7 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin7 sb7 s7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* slot 7 input delay: d7 -> four inverters -> h7, so that d7's change reaches gate 7 after it shuts
-xpd1 hd1 d7 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnd1 hd1 d7 vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpd2 hd2 hd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnd2 hd2 hd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpd3 hd3 hd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnd3 hd3 hd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpl2 h7 hd3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xnl2 h7 hd3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* slot 7 input low-pass: d7 -> rd -> h7, cd from h7 to vss (tau 0.58 ns)
+xrd d7 h7 vss rppd w=1u l=4.4u b=0
+xcd h7 vss cap_cmim w=18u l=18u
 * transmission gates d_k -> cn (gate 7 takes the held h7)
 xmn0 cn s0 d0 vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmp0 cn sb0 d0 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -130,8 +121,5 @@ xcws4 sb4 vss cparasitic c=1f
 xcws5 sb5 vss cparasitic c=1f
 xcws6 sb6 vss cparasitic c=1f
 xcws7 sb7 vss cparasitic c=1f
-xcwhd1 hd1 vss cparasitic c=1f
-xcwhd2 hd2 vss cparasitic c=1f
-xcwhd3 hd3 vss cparasitic c=1f
 xcwh7 h7 vss cparasitic c=2f
 .ends tx_sel8

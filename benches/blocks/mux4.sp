@@ -386,6 +386,67 @@ let trise = trsum/nr*1e12
 let tfall = tfsum/nf*1e12
 echo mux4_y_rise_ps = $&trise
 echo mux4_y_fall_ps = $&tfall
+* edge timing: zero crossings of every real transition of UI 9 .. 159, against the UI grid
+* (t0 + k UI), split by the clock that makes them: in the main mux, boundaries 0 and 2 mod 4
+* come from ci through stage Y's select (via stage C), 1 and 3 from cq through stage A or B;
+* in the tap mux (bit k sent in UI k + 1, clocks rotated) the roles are swapped. The offset of
+* the two means is the selector's imbalance in place; pp is the spread of all crossings.
+let eymin = 1
+let eymax = -1
+let sy = 0
+let ny = 0
+let sab = 0
+let nab = 0
+let tymin = 1
+let tymax = -1
+let tsy = 0
+let tny = 0
+let tsab = 0
+let tnab = 0
+let kk = 9
+while kk lt 159
+  if expv[kk] ne expv[kk - 1]
+    let tb = t0 + kk*uis - 10e-12
+    meas tran tx when vym=0 cross=1 from=$&tb
+    let e = tx - t0 - kk*uis
+    let eymin = eymin*(eymin le e) + e*(eymin gt e)
+    let eymax = eymax*(eymax ge e) + e*(eymax lt e)
+    let j = kk - 4*floor(kk/4)
+    if (j eq 0) or (j eq 2)
+      let sy = sy + e
+      let ny = ny + 1
+    else
+      let sab = sab + e
+      let nab = nab + 1
+    end
+    let tb2 = tb + uis
+    meas tran tx2 when vyt=0 cross=1 from=$&tb2
+    let e2 = tx2 - t0 - (kk + 1)*uis
+    let tymin = tymin*(tymin le e2) + e2*(tymin gt e2)
+    let tymax = tymax*(tymax ge e2) + e2*(tymax lt e2)
+    let j2 = kk + 1 - 4*floor((kk + 1)/4)
+    if (j2 eq 1) or (j2 eq 3)
+      let tsy = tsy + e2
+      let tny = tny + 1
+    else
+      let tsab = tsab + e2
+      let tnab = tnab + 1
+    end
+  end
+  let kk = kk + 1
+end
+let ey_ = sy/ny*1e12
+let eab_ = sab/nab*1e12
+let epp_ = (eymax - eymin)*1e12
+let tey_ = tsy/tny*1e12
+let teab_ = tsab/tnab*1e12
+let tepp_ = (tymax - tymin)*1e12
+echo mux4_edge_ci_mean_ps = $&ey_
+echo mux4_edge_cq_mean_ps = $&eab_
+echo mux4_edge_pp_ps = $&epp_
+echo mux4_tap_edge_stage_y_mean_ps = $&tey_
+echo mux4_tap_edge_stage_ab_mean_ps = $&teab_
+echo mux4_tap_edge_pp_ps = $&tepp_
 * eye: sample once per UI on a 1 ps grid at 40 phases (2.5 ps apart) over the UI
 linearize vym vyt vymp
 compose expv values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1

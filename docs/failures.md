@@ -76,7 +76,9 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## Lane at ff: the tap muxes took the next cycle's slot 7
 - Cause: the plane streams change 1.25 UI before s0 rises, 2.75 UI into slot 7, while tx_sel8's gate 7 is still open. The new d7 ran through the open gate (d -> y is faster than s -> y) and reached the converter output 143 to 150 ps after it changed at ff (194 ps at tt), until gate 0's bit arrived. The lane places the streams 200 ps after s_k, so the tap muxes' P ranks close on slot 7 at 2.75 UI + 54 ps after d7 moved: at ff they took the next cycle's bit for every slot 7 (4 streams of 32 symbols), which is the tap's wrong first post-cursor seen in the fit, and the sub-eyes closed (11 errors in 520). At tt the output was half-way there at the tap's closing edge. The sel8 bench missed it: its d7 was held at 0 and it looked at y 1.5 and 2.5 UI after s_k only. With d7 toggling and the output checked over both P ranks' closing edges (+-10 ps), the first-cut selector gives 4 window errors at ff (least margin -330 mV) and 2 at tt (-13 mV) (bench blk_sel8).
-- Fix: a hold latch on d7 inside tx_sel8, transparent while s7 is low and holding while s7 is high; it opens again only after s7 has fallen, and its new value takes two inverters more, so gate 7 is shut before h7 moves. Its output inverter is about as strong as the bench's stream driver, so slot 7's s -> y delay is the others' (156.6 ps at tt). Window errors 0 at tt, ff, ss_cold (least margin 290 mV, ff). Lane at ff, commit 4cda02c: 0 errors in 520 symbols, sub-eyes 95.6, 88.6, 109.4 mVppd, width 0.344 UI, 11.41 pJ/bit. The selector and converter delay still spreads 151 to 288 ps over the corners (bench blk_sel8); with the stream placed 200 ps after s_k, the P ranks close 346 ps and 444 ps after s_k, so the slot's value must arrive before 346 ps less the latch setup and stay past 444 ps: about 50 ps of margin at ss_cold and 95 ps at ff.
+- First fix: a hold latch on d7 inside tx_sel8, transparent while s7 is low and holding while s7 is high (window errors 0 at tt, ff, ss_cold, bench blk_sel8). Lane at ff, commit 4cda02c: 0 errors in 520 symbols, sub-eyes 95.6, 88.6, 109.4 mVppd, width 0.344 UI, 11.41 pJ/bit, 1189 s CPU. But the lane at tt on commit 37c7f2e (the latch and the balanced tx_sel4) found no operating point from its seed (timestep too small at a converter cascode, NaN); the latch is bistable while s7 is high, as it is at t = 0, and the seed does not set its state.
+- Second try: a four-inverter delay on d7 (d7 -> h7 229 to 568 ps over ff, tt, ss_cold; window errors 0, bench blk_sel8). The lane at tt on commit 152fed0 found no operating point either (dynamic gmin, true gmin and source stepping failed; stopped after 13 minutes). Operating-point decks of the whole slice from the lane's seed, at tt: the first-cut selectors with either tx_sel4 converged in 23 to 27 s; the four-inverter delay failed (no answer in minutes) with either tx_sel4, and so did a two-inverter one behind an RC; the same delay left hanging, with gate 7 fed from d7, converged (54 s). So an active stage in front of gate 7 is what the whole-slice operating point does not survive, not the balanced tx_sel4.
+- Fix: a passive low-pass on d7, rppd 1.21 kohm and a 0.48 pF MIM (tau 0.58 ns): h7 moves about 15 % of the swing before gate 7 shuts, under the output inverter's switching point, and settles long before slot 7 opens again; at the opening the MIM's charge takes cn most of the way at once. d7 -> h7 366 to 561 ps over ff, tt, ss_cold; window errors 0, least margin 290 mV (ff) (bench blk_sel8). The whole-slice operating point converges at tt (26 s) and ff (24 s). The selector and converter delay spreads 143 to 291 ps over the corners (bench blk_sel8); with the stream placed 200 ps after s_k, the P ranks close 346 ps and 444 ps after s_k, so the slot's value must arrive before 346 ps less the latch setup and stay past 444 ps: about 50 ps of margin at ss_cold and 90 ps at ff.
 
 ## tx_sel4: ci- and cq-timed edges 5.8 ps apart
 - Cause: the slot 1 and 3 edges come from cq through stage A or B and then stage Y's upper pairs, the slot 0 and 2 edges from ci through stage Y's select pair alone: 13.5 ps against 7.7 ps (bench blk_sel4, tt), so every other UI was 5.8 ps short, in the main and the tap muxes.
