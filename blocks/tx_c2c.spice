@@ -5,7 +5,7 @@
 *   y_p   out    D     vcc-0.3 .. vcc high while a is high (drives a tx_latch data input,
 *                                     ~10 fF per side plus wire)
 *   y_n   out    D     vcc-0.3 .. vcc complement
-*   ib    in     bias  50 uA sourced by tx_bias into the diode md (node ~0.57 V tt)
+*   ib    in     bias  50 uA sourced by tx_bias into the diode md (node 0.573 V, bench blk_c2c, tt)
 *   vdd   supply 1.2 V (1.14 .. 1.26)
 *   vcc   supply 2.5 V (2.375 .. 2.625)
 *   vss   supply 0 V (also the substrate of every device)
@@ -56,6 +56,17 @@
 *     nbd 1 fF, ib 2 fF, y_p/y_n 3 fF (~15 um to the latch inputs).
 *   as/ad = W x 0.34 um, ps/pd = 2 (W + 0.34 um): single finger; bulk of every HBT at vss.
 
+* Measured (bench blk_c2c: one converter, 500 ohm CMOS source, 15 fF per output side;
+*   tt / ff / ss_cold):
+*   output high vcc - 20.8 / 20.1 / 20.5 mV, low vcc - 325 / 311 / 330 mV, swing 304 / 291 /
+*     310 mV; delay a -> output crossing 44.8 / 39.8 / 51.0 ps rising, 42.8 / 34.4 / 55.3 ps
+*     falling; 10-90 % edges 37.9 / 32.4 / 44.1 ps rising, 56.4 / 47.3 / 71.5 ps falling;
+*   cascode VCE on 1.19 / 1.20 / 1.25 V, off 1.40 / 1.41 / 1.47 V (limit 1.6 V); VBE on 0.842 /
+*     0.874 / 0.889 V, off 0.749 / 0.795 / 0.804 V; NMOS drain (emitter) at most 1.08 / 1.19 /
+*     0.88 V; tail 0.476 / 0.561 / 0.362 V; vb sink drain 0.837 / 1.035 / 0.667 V;
+*   vcc current 524 / 554 / 488 uA, vdd 60.5 / 61.2 / 59.8 uA.
+*   In the lane the converter's timing is set with tx_sel8's: see that block (s_k -> converter
+*   output 143 to 291 ps over the corners, bench blk_sel8).
 .subckt tx_c2c a y_p y_n ib vdd vcc vss
 * complement of a
 xpi ab a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u

@@ -5,7 +5,7 @@
 * a_n    in   C       vcc-0.9 .. vcc-0.6  clock in, complement
 * y_p    out  C       vcc-0.9 .. vcc-0.6  follows a_p; drives about 22 clock-pair bases per side
 * y_n    out  C       vcc-0.9 .. vcc-0.6  complement
-* ib     in   bias    50 uA into the diode, node at about 0.63 V (tt)
+* ib     in   bias    50 uA into the diode (tx_latch's diode size: 0.628 V, bench blk_latch, tt)
 * vcc    supply       2.375 .. 2.625 V
 * vss    ground       0 V (also the substrate of every device)
 *
@@ -19,20 +19,23 @@
 *
 * Paper arithmetic (vcc = 2.5 V / 27 C typical; vcc = 2.375 V / -20 C for headroom):
 * - Tail: mt 100 units of sg13_lv_nmos W/L = 2u/1u: 100 x 50 uA = 5.0 mA (5.21 mA from vcc,
-*   ckbuf bench, tt).
+*   bench blk_ckbuf, tt).
 * - rls: rppd w = 4 um, l = 1.5 um: 97 + 18 = 115 ohm; 5.2 mA x 115 = 0.6 V, so the output
 *   high sits at vcc - 0.6 V whatever the state (the total current is constant).
 * - rl1, rl2: rppd w = 4 um, l = 0.62 um: 40 + 18 = 58 ohm; 5.2 mA x 58 = 0.30 V swing.
 * - ctop: cap_cmim 26 x 26 um, 1.0 pF across rls. Without it the shared rls is in series for
-*   the common mode, (rls + rl/2) x 2 C_load = 90 ps, and a rising (turning-off) side edge
-*   took 39 ps; with it top moves by about 20 mV in an edge.
-* - Load per side (four tx_mux4): 22 clock-pair bases, 6.5 fF a latch and 14.3 fF a sel4
-*   select input (ckbuf bench, tt, charge per edge over swing): 2 x (6 x 6.5 + 14.3) +
-*   2 x (2 x 6.5 + 14.3) = 161 fF, plus wire 4 x 10 fF in the muxes + 40 fF of spine =
-*   241 fF: 58 ohm x 241 fF = 14 ps, 20-80 % rising edge about 1.4 RC + the input edge's
-*   share; 28.6 ps rising, 9.9 ps falling (slewed by the 5.2 mA), ckbuf bench, tt.
+*   the common mode, (rls + rl/2) x 2 C_load = 90 ps, which slows the rising (turning-off)
+*   side's edge; with it top moves by about 20 mV in an edge.
+* - Load per side (four tx_mux4): 22 clock-pair bases, 6.46 fF a latch, 14.73 fF a sel4 ci
+*   input (its stage C pair) and 14.34 fF a sel4 cq input (bench blk_ckbuf, tt, charge per
+*   edge over swing): 2 x (6 x 6.46 + 14.73) + 2 x (2 x 6.46 + 14.34) = 161 fF, plus wire
+*   4 x 10 fF in the muxes + 40 fF of spine = 241 fF: 58 ohm x 241 fF = 14 ps, 20-80 % rising
+*   edge about 1.4 RC + the input edge's share; 28.5 ps rising, 10.0 ps falling (slewed by
+*   the 5.2 mA), delay input to output crossing 9.2 ps (bench blk_ckbuf, tt); 24.8 / 8.9 ps,
+*   8.0 ps at ff; 30.8 / 11.1 ps, 10.1 ps at ss_cold; levels vcc - 0.599 / - 0.898 V (tt).
 * - HBTs Nx = 6: 5.2 mA is 0.87 mA per unit at full steer, 0.29 of the limit, so VBE stays
-*   under 0.96 V at -20 C (0.95 V, mux4 bench, ss_cold); fT about 300 GHz there.
+*   under 0.96 V at -20 C (0.952 V, the largest VBE of bench blk_mux4 at ss_cold; 0.923 V
+*   ff).
 * - Headroom: on-side VCE = (vcc - 0.9) - (vcc - 0.6 - VBE) = VBE - 0.3 V = 0.58 V (tt);
 *   tail node vcc - 0.6 - VBE = 1.0 V (tt), 0.83 V (ss, vcc = 2.375 V, -20 C).
 .subckt tx_ckbuf a_p a_n y_p y_n ib vcc vss

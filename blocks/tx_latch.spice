@@ -7,7 +7,7 @@
 * ck_n  in    C       vcc-0.9 .. vcc-0.6  clock complement
 * q_p   out   D       vcc-0.3 .. vcc      follows d_p while ck_p is high, holds while low
 * q_n   out   D       vcc-0.3 .. vcc      complement
-* ib    in    bias    50 uA into the diode, node at about 0.63 V (tt)
+* ib    in    bias    50 uA into the diode, node at 0.628 V (bench blk_latch, tt)
 * vcc   supply        2.375 .. 2.625 V
 * vss   ground        0 V (also the substrate of every device)
 *
@@ -25,25 +25,34 @@
 *
 * Paper arithmetic (vcc = 2.5 V / 27 C typical; vcc = 2.375 V / -20 C for headroom):
 * - Tail: md is 1 unit (sg13_lv_nmos W/L = 2u/1u, 0.63 V at 50 uA, tt), mt is 12 units:
-*   12 x 50 uA = 0.60 mA, 0.625 mA at the tail's VDS of about 0.9 V (latch bench, tt).
+*   12 x 50 uA = 0.60 mA, 0.625 mA at the tail's VDS of about 0.9 V (bench blk_latch, tt).
 *   L = 1 um for output resistance. W = 2 um units rather than 4 um: the tail node follows the
 *   higher clock base and dips about 0.13 V at each clock crossing, and the charge of its
 *   capacitance (mostly mt's drain) is a gap in the load current; halving mt's drain area
-*   raised the least held output at the closing edge from 53 % to 63 % of the swing.
+*   raised the least held output at the closing edge to 192 mV of 302 mV (63 %, bench
+*   blk_latch, tt).
 * - Loads rl1, rl2: rppd w = 1 um, l = 1.6 um: 260 ohm/sq x 1.6 + 64 ohm of heads = 480 ohm;
 *   swing 0.625 mA x 480 ohm = 0.30 V single-ended (D-level), 0.6 Vppd, about 11 kT/q.
-* - Every HBT Nx = 1: 0.625 mA is 0.21 of the 3 mA limit; fT about 270 GHz there (233 GHz
-*   at 0.45 mA, 276 GHz at 0.72 mA, VCE = 1 V, tt); a larger Nx only adds capacitance.
+* - Every HBT Nx = 1: 0.625 mA is 0.21 of the 3 mA limit; a larger Nx only adds capacitance.
 * - Headroom: upper pairs' on-side VCE = VBE - swing = 0.87 - 0.30 = 0.57 V (tt), 0.62 V at
 *   -20 C (VBE 0.92 V); clock pair VCE = 0.6 V + VBE(clock) - VBE(upper) = 0.6 V; tail node
 *   vcc - 0.6 - VBE = 1.03 V (tt), 2.375 - 0.6 - 0.92 = 0.86 V (ss, -20 C), 0.70 V at the
-*   crossing dip: mt keeps VDS well above its VDSsat of about 0.15 V.
+*   crossing dip (least latch tail 0.701 V, bench blk_mux4, ss_cold): mt keeps VDS well above
+*   its VDSsat of about 0.15 V.
 *   At 100 C (ss) VBE is 0.82 V and the swing 0.32 V: on-side VCE 0.50 V static; the least
-*   VCE of a conducting HBT in the mux4 bench is 0.42 V (tt), 0.42 V (ss_cold), 0.44 V (ff),
-*   0.46 V (ss), counting transients.
+*   VCE of a conducting probed HBT of bench blk_mux4 (latches, sel4, I buffer), counting
+*   transients: 0.428 V tt, 0.439 V ff, 0.424 V ss_cold, SSVCE V ss; largest VBE 0.901 V tt,
+*   0.923 V ff, 0.952 V ss_cold, SSVBE V ss.
 * - Output time constant: 480 ohm x about 20 fF per side (own hold pair and data-pair
 *   collectors 6 fF, the next latch or a sel4 input 5 fF, rl 1 fF, wire 2 + 6 fF) = 10 ps;
-*   clock-to-q 10.8 ps, setup about 8 ps (latch bench, tt).
+*   clock-to-q 10.8 ps (rise 10.84, fall 10.82), least setup that captures 8 ps of the list
+*   tried (bench blk_latch, tt); 8.7 ps and 8 ps at ff, 12.0 ps and 10 ps at ss_cold; swing
+*   302 mV tt, 286 mV ff, 320 mV ss_cold; least held output at the close 192, 180, 205 mV.
+* - In tx_mux4 every retimed slot settles at least 1 UI before tx_sel4 selects it, so the
+*   latches' clock-to-q sets setup margins only, not the output's edge timing; a latch's held
+*   output dips at its own closing edge, which is where its slot's selection begins, but the
+*   dip (63 % of the swing left) still switches tx_sel4's stage A or B fully (bench blk_mux4:
+*   the output crossings spread over 1.7 ps, see tx_mux4).
 .subckt tx_latch d_p d_n ck_p ck_n q_p q_n ib vcc vss
 * loads
 xrl1 vcc q_n vss rppd w=1u l=1.6u b=0

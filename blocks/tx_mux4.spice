@@ -24,8 +24,26 @@
 *   setup and 1 UI of hold before and after its selection window.
 * A tap mux is the same assembly with ci <- cq and cq <- ci inverted: everything one UI later.
 *
-* Currents: 8 x 0.625 mA (tx_latch) + 4.14 mA (tx_sel4) = 9.1 mA from vcc on paper, 9.25 mA
-* in the mux4 bench (tt); 450 uA into ib.
+* Currents: 8 x 0.625 mA (tx_latch) + 5.29 mA (tx_sel4, bench blk_sel4, tt) = 10.3 mA from
+* vcc on paper, 10.41 mA in bench blk_mux4 (tt); 450 uA into ib.
+*
+* Output timing, and what is left of its jitter (bench blk_mux4: zero crossings of every real
+* transition against the UI grid, by the clock that makes them):
+* - Every output edge is made by a select clock in tx_sel4: 0 and 2 mod 4 by ci (through its
+*   stage C and stage Y's select pair), 1 and 3 by cq (stage A or B, then stage Y's upper
+*   pairs); in the tap mux the roles swap. With stage C the two kinds land together: main
+*   ci 12.03 ps, cq 12.09 ps after the grid; tap 12.03 and 12.07 ps; all crossings within
+*   1.7 ps (main) and 1.5 ps (tap), tt; ff: 7.48 / 7.60 ps, within 1.5 ps; ss_cold: 14.65 /
+*   14.77 ps, within 1.9 ps. Before stage C the two kinds were 5.8 ps apart (tx_sel4's ci and
+*   cq delays, bench blk_sel4, tt). 0 errors in 152 bits, main and tap, at tt, ff, ss_cold;
+*   eye above 300 mV 80 ps tt, 85 ps ff, 77.5 ps ss_cold.
+* - The latches do not time the output: each slot settles at least 1 UI before its
+*   selection, so their clock-to-q (10.8 ps) and setup set margins only.
+* - Left: the held-output dips at tx_sel4's select crossings (a held 1 -> 1 output falls to
+*   190 mV of 300 mV at a ci edge, 276 mV at a cq edge, bench blk_sel4, tt) and the
+*   overshoot after them; they narrow the eye at its edges (eye above 300 mV 80 ps wide of
+*   97.7, bench blk_mux4, tt). They come from the charge of stage Y's tail and emitter nodes
+*   at the crossing (see tx_sel4); the crossing spread of 1.7 ps is what the pattern leaves.
 *
 * Wire loads (estimates before layout, about 0.1 fF/um in Metal2-3 over substrate):
 *   P, R nets: latch to latch or latch to selector, about 60 um: 6 fF per side

@@ -73,7 +73,7 @@
 *   -20 C; select pairs VCE about 0.6 V; stage C's on side VCE = VBE - 0.3 V = 0.6 V; tails at
 *   vcc - 0.6 - VBE = 1.0 V (tt), 0.83 V (ss, vcc = 2.375 V, -20 C). Stage A's bases are latch
 *   outputs, whose clock-edge bumps rise above vcc by about 25 mV: its VCE has the least
-*   transient margin, 0.42 V (bench blk_mux4, tt and ss_cold).
+*   transient margin: 0.428 V tt, 0.424 V ss_cold (the least VCE of bench blk_mux4).
 * - Held-output dips, what is left of the jitter: at each select crossing both select bases
 *   sit half a swing low, so the tail node drops about 0.13 V, and the emitter node of the
 *   upper pair being switched on must fall about 0.3 V (it floats up while its pair is off);
@@ -84,6 +84,13 @@
 *   +-7 mV of 300 mV (bench blk_sel4, tt): not kept. Emitter followers on stage C would put the
 *   select crossing above mid-swing (make before break) and shrink the tail dip; not tried,
 *   for the headroom they take at ss_cold.
+* - Bench blk_sel4 (tt / ff / ss_cold): slot errors 0 / 0 / 0; cq -> y 14.59 / 11.92 /
+*   16.11 ps, ci -> y 14.81 / 11.90 / 16.37 ps; swing 299 / 290 / 312 mV; 20-80 % edges
+*   9.8 / 8.3 / 10.8 ps rising, 11.0 / 9.7 / 11.9 ps falling; held 1 -> 1 output's least
+*   value at a ci edge 190 / 185 / 195 mV, at a cq edge 276 / 266 / 288 mV (of the swing
+*   above); 5.29 / 5.47 / 5.13 mA from vcc. In place (bench blk_mux4) the ci- and cq-made
+*   output crossings land within 0.15 ps of each other on average at tt, ff and ss_cold (see
+*   tx_mux4).
 .subckt tx_sel4 d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n ci_p ci_n cq_p cq_n y_p y_n ib vcc vss
 * ---- stage A: a = cq ? d1 : d0
 xrla1 vcc a_n vss rppd w=1u l=0.78u b=0
