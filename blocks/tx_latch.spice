@@ -41,8 +41,8 @@
 *   its VDSsat of about 0.15 V.
 *   At 100 C (ss) VBE is 0.82 V and the swing 0.32 V: on-side VCE 0.50 V static; the least
 *   VCE of a conducting probed HBT of bench blk_mux4 (latches, sel4, I buffer), counting
-*   transients: 0.428 V tt, 0.439 V ff, 0.424 V ss_cold, SSVCE V ss; largest VBE 0.901 V tt,
-*   0.923 V ff, 0.952 V ss_cold, SSVBE V ss.
+*   transients: 0.428 V tt, 0.439 V ff, 0.424 V ss_cold, 0.412 V ss; largest VBE 0.901 V tt,
+*   0.923 V ff, 0.952 V ss_cold, 0.861 V ss.
 * - Output time constant: 480 ohm x about 20 fF per side (own hold pair and data-pair
 *   collectors 6 fF, the next latch or a sel4 input 5 fF, rl 1 fF, wire 2 + 6 fF) = 10 ps;
 *   clock-to-q 10.8 ps (rise 10.84, fall 10.82), least setup that captures 8 ps of the list

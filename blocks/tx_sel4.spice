@@ -74,6 +74,10 @@
 *   vcc - 0.6 - VBE = 1.0 V (tt), 0.83 V (ss, vcc = 2.375 V, -20 C). Stage A's bases are latch
 *   outputs, whose clock-edge bumps rise above vcc by about 25 mV: its VCE has the least
 *   transient margin: 0.428 V tt, 0.424 V ss_cold (the least VCE of bench blk_mux4).
+*   At ss (100 C, VBE 0.82 V, rppd high) stage C's on side is the least: 0.412 V, 12 mV
+*   over the limit (bench blk_mux4, ss); rlsc at about 500 ohm (cd high at vcc - 0.55 V)
+*   would give it about 50 mV more and leave stage Y's select VCE at 0.55 V: not made, for
+*   want of time to run the lane again.
 * - Held-output dips, what is left of the jitter: at each select crossing both select bases
 *   sit half a swing low, so the tail node drops about 0.13 V, and the emitter node of the
 *   upper pair being switched on must fall about 0.3 V (it floats up while its pair is off);

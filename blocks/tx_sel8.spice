@@ -55,8 +55,9 @@
 *     tau 0.58 ns, corner spread only that of rppd and the MIM (d7 -> h7 above).
 *   Delay s_k 50 % -> y 50 % (bench blk_sel8, 21 edges, least .. worst): 143.3 .. 156.6 ps
 *     tt, 108.2 .. 116.0 ps ff, 191.9 .. 234.1 ps ss_cold; s_k -> converter output 189.4 ..
-*     203.6 ps tt, 142.9 .. 152.2 ps ff, 255.6 .. 291.3 ps ss_cold (the least is a slot 7 edge,
-*     opened from cd's charge). This misses the 80 ps target: see the block's notes. The lane
+*     203.6 ps tt, 142.9 .. 152.2 ps ff, 255.6 .. 291.3 ps ss_cold. The least came with the
+*     low-pass (151.6 ps at tt without it): likely a slot 7 edge opened from cd's charge, not
+*     checked edge by edge; the muxes retime the stream, so it moves margins only. This misses the 80 ps target: see the block's notes. The lane
 *     places the streams at the tt figure (200 ps); the P ranks then sample at 200 ps + 1.5 UI
 *     and + 2.5 UI after s_k, and the output holds the right value over both closing edges
 *     (+-10 ps) at tt, ff and ss_cold (sel8_window_errors 0, least margin 290 mV at ff).
