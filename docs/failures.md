@@ -82,4 +82,17 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## tx_sel4: ci- and cq-timed edges 5.8 ps apart
 - Cause: the slot 1 and 3 edges come from cq through stage A or B and then stage Y's upper pairs, the slot 0 and 2 edges from ci through stage Y's select pair alone: 13.5 ps against 7.7 ps (bench blk_sel4, tt), so every other UI was 5.8 ps short, in the main and the tap muxes.
-- Fix: stage C, one CML pair of the same HBTs that buffers ci to C-level (loads from a bypassed level-shift resistor) ahead of stage Y's select pair; its load resistor sets the match. Stage Y went to Nx 3, since the sharper select edges drove its VBE to 0.962 V at ss_cold at Nx 2 (bench blk_mux4). Costs 1.1 mA a selector.
+- Fix: stage C, one CML pair of the same HBTs that buffers ci to C-level (loads from a bypassed level-shift resistor) ahead of stage Y's select pair; its load resistor sets the match. Stage Y went to Nx 3, since the sharper select edges drove its VBE to 0.962 V at ss_cold at Nx 2 (bench blk_mux4). Costs 1.1 mA a selector. In place (bench blk_mux4) the ci- and cq-made output crossings now land within 0.15 ps of each other on average at tt, ff, ss and ss_cold, and all crossings within 1.9 ps. Left: the held-output dips at stage Y's select crossings (a held 1 falls to about 190 mV of 300 mV, bench blk_sel4), from the charge of its tail and emitter nodes; a bleed on the emitter nodes let the unselected slot through (+-7 mV) and was not kept.
+
+## Lane runs of this work (stage full, 520 symbols compared)
+| corner | commit | circuit | errors | sub-eyes (mVppd) | width (UI) | energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ff | 4cda02c | tx_sel8 hold latch | 0 | 95.6, 88.6, 109.4 | 0.344 | 11.41 | 1189 |
+| tt | 37c7f2e | hold latch, balanced tx_sel4 | no operating point | | | | |
+| ff | 37c7f2e | hold latch, balanced tx_sel4 | 0 | 108.6, 101.7, 114.8 | 0.375 | 12.06 | 1402 |
+| tt | 152fed0 | inverter delay, balanced tx_sel4 | no operating point (stopped after 13 min) | | | | |
+| ff | 152fed0 | inverter delay, balanced tx_sel4 | stopped by hand after its operating point, to free the core | | | | |
+| tt | f620b0d | low-pass, balanced tx_sel4 | 0 | 91.7, 87.5, 99.4 | 0.359 | 10.51 | 964 |
+| ff | f620b0d | low-pass, balanced tx_sel4 | 0 | 109.0, 102.1, 115.1 | 0.375 | 12.05 | 1125 |
+| ss_cold | f620b0d | low-pass, balanced tx_sel4 | 0 | 79.4, 75.6, 90.1 | 0.344 | 9.08 | 877 |
+
