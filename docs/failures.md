@@ -95,4 +95,5 @@ One short note per failure met while designing: what went wrong, why, and the fi
 | tt | f620b0d | low-pass, balanced tx_sel4 | 0 | 91.7, 87.5, 99.4 | 0.359 | 10.51 | 964 |
 | ff | f620b0d | low-pass, balanced tx_sel4 | 0 | 109.0, 102.1, 115.1 | 0.375 | 12.05 | 1125 |
 | ss_cold | f620b0d | low-pass, balanced tx_sel4 | 0 | 79.4, 75.6, 90.1 | 0.344 | 9.08 | 877 |
+| ss | 1a143cc (circuits of f620b0d; headers only since) | low-pass, balanced tx_sel4 | 0 | 74.8, 74.4, 89.4 | 0.344 | 9.18 | 1031 |
 
