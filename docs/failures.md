@@ -142,3 +142,27 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Attempt 1, commit 7ba6ced, `signoff sim signoff/trimlevel.toml lane`: tt 0 errors in 520 symbols, sub-eyes 78.0, 72.0, 91.7 mVppd (71.1 before), smallest width 0.297 UI, 10.25 pJ/bit (9.95 before: the faster pre-drivers' 7.5 mW), 861 s of ngspice CPU. ss_cold 0 errors, sub-eyes 62.2, 55.8, 74.8 mVppd (58.4 smallest before, at 4a9f417), 0.266 UI, 8.87 pJ/bit, 983 s.
 - Cause of the lower ss_cold figure, not yet checked: the fixed 70 % of each main tail now follows tx_bias's ib_drv, which is 5.9 % low at ss_cold against 4.8 % for the DAC references (blk_bias bench), so the untrimmed levels there sit about 1 % lower (level means -250.4, -79.4, 92.6, 265.1 mV); the lane runs fixed codes, where the level trim would take this up.
 - The same commit at ss: 0 errors, sub-eyes 58.3, 52.3, 70.8 mVppd (59.5, 52.5, 70.3 at 4a9f417), 0.234 UI, 9.00 pJ/bit, 1126 s; at ff: 12 symbol errors (11 at 4a9f417), sub-eyes closed (-3.6, -55.2, -34.4 mVppd) with the level means in place (-271.6, -84.3, 98.8, 284.0 mV), 11.69 pJ/bit, 1091 s. The ff closure is the one already open (selector phases placed for tt), not moved by this change.
+
+## Lane at ff: the tap muxes took the next cycle's slot 7
+- Cause: the plane streams change 1.25 UI before s0 rises, 2.75 UI into slot 7, while tx_sel8's gate 7 is still open. The new d7 ran through the open gate (d -> y is faster than s -> y) and reached the converter output 143 to 150 ps after it changed at ff (194 ps at tt), until gate 0's bit arrived. The lane places the streams 200 ps after s_k, so the tap muxes' P ranks close on slot 7 at 2.75 UI + 54 ps after d7 moved: at ff they took the next cycle's bit for every slot 7 (4 streams of 32 symbols), which is the tap's wrong first post-cursor seen in the fit, and the sub-eyes closed (11 errors in 520). At tt the output was half-way there at the tap's closing edge. The sel8 bench missed it: its d7 was held at 0 and it looked at y 1.5 and 2.5 UI after s_k only. With d7 toggling and the output checked over both P ranks' closing edges (+-10 ps), the first-cut selector gives 4 window errors at ff (least margin -330 mV) and 2 at tt (-13 mV) (bench blk_sel8).
+- First fix: a hold latch on d7 inside tx_sel8, transparent while s7 is low and holding while s7 is high (window errors 0 at tt, ff, ss_cold, bench blk_sel8). Lane at ff, commit 4cda02c: 0 errors in 520 symbols, sub-eyes 95.6, 88.6, 109.4 mVppd, width 0.344 UI, 11.41 pJ/bit, 1189 s CPU. But the lane at tt on commit 37c7f2e (the latch and the balanced tx_sel4) found no operating point from its seed (timestep too small at a converter cascode, NaN); the latch is bistable while s7 is high, as it is at t = 0, and the seed does not set its state.
+- Second try: a four-inverter delay on d7 (d7 -> h7 229 to 568 ps over ff, tt, ss_cold; window errors 0, bench blk_sel8). The lane at tt on commit 152fed0 found no operating point either (dynamic gmin, true gmin and source stepping failed; stopped after 13 minutes). Operating-point decks of the whole slice from the lane's seed, at tt: the first-cut selectors with either tx_sel4 converged in 23 to 27 s; the four-inverter delay failed (no answer in minutes) with either tx_sel4, and so did a two-inverter one behind an RC; the same delay left hanging, with gate 7 fed from d7, converged (54 s). So an active stage in front of gate 7 is what the whole-slice operating point does not survive, not the balanced tx_sel4.
+- Fix: a passive low-pass on d7, rppd 1.21 kohm and a 0.48 pF MIM (tau 0.58 ns): h7 moves about 15 % of the swing before gate 7 shuts, under the output inverter's switching point, and settles long before slot 7 opens again; at the opening the MIM's charge takes cn most of the way at once. d7 -> h7 366 to 561 ps over ff, tt, ss_cold; window errors 0, least margin 290 mV (ff) (bench blk_sel8). The whole-slice operating point converges at tt (26 s) and ff (24 s). The selector and converter delay spreads 143 to 291 ps over the corners (bench blk_sel8); with the stream placed 200 ps after s_k, the P ranks close 346 ps and 444 ps after s_k, so the slot's value must arrive before 346 ps less the latch setup and stay past 444 ps: about 50 ps of margin at ss_cold and 90 ps at ff.
+
+## tx_sel4: ci- and cq-timed edges 5.8 ps apart
+- Cause: the slot 1 and 3 edges come from cq through stage A or B and then stage Y's upper pairs, the slot 0 and 2 edges from ci through stage Y's select pair alone: 13.5 ps against 7.7 ps (bench blk_sel4, tt), so every other UI was 5.8 ps short, in the main and the tap muxes.
+- Fix: stage C, one CML pair of the same HBTs that buffers ci to C-level (loads from a bypassed level-shift resistor) ahead of stage Y's select pair; its load resistor sets the match. Stage Y went to Nx 3, since the sharper select edges drove its VBE to 0.962 V at ss_cold at Nx 2 (bench blk_mux4). Costs 1.1 mA a selector. In place (bench blk_mux4) the ci- and cq-made output crossings now land within 0.15 ps of each other on average at tt, ff, ss and ss_cold, and all crossings within 1.9 ps. Left: the held-output dips at stage Y's select crossings (a held 1 falls to about 190 mV of 300 mV, bench blk_sel4), from the charge of its tail and emitter nodes; a bleed on the emitter nodes let the unselected slot through (+-7 mV) and was not kept.
+
+## Lane runs of this work (stage full, 520 symbols compared)
+| corner | commit | circuit | errors | sub-eyes (mVppd) | width (UI) | energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| ff | 4cda02c | tx_sel8 hold latch | 0 | 95.6, 88.6, 109.4 | 0.344 | 11.41 | 1189 |
+| tt | 37c7f2e | hold latch, balanced tx_sel4 | no operating point | | | | |
+| ff | 37c7f2e | hold latch, balanced tx_sel4 | 0 | 108.6, 101.7, 114.8 | 0.375 | 12.06 | 1402 |
+| tt | 152fed0 | inverter delay, balanced tx_sel4 | no operating point (stopped after 13 min) | | | | |
+| ff | 152fed0 | inverter delay, balanced tx_sel4 | stopped by hand after its operating point, to free the core | | | | |
+| tt | f620b0d | low-pass, balanced tx_sel4 | 0 | 91.7, 87.5, 99.4 | 0.359 | 10.51 | 964 |
+| ff | f620b0d | low-pass, balanced tx_sel4 | 0 | 109.0, 102.1, 115.1 | 0.375 | 12.05 | 1125 |
+| ss_cold | f620b0d | low-pass, balanced tx_sel4 | 0 | 79.4, 75.6, 90.1 | 0.344 | 9.08 | 877 |
+| ss | 1a143cc (circuits of f620b0d; headers only since) | low-pass, balanced tx_sel4 | 0 | 74.8, 74.4, 89.4 | 0.344 | 9.18 | 1031 |
+
