@@ -83,9 +83,6 @@ logic: venv
 	signoff sim signoff/trimlevel.toml logic --corner tt
 
 
-logic-synthetic: venv
-	$(PY) -m tl.plant_synthetic tests/cases
-
 # Output-stage benches (outstage, mismatch, wake) at the typical corner with two mismatch
 # samples, two runs at a time; the sign-off run takes every corner and eight samples.
 .PHONY: outstage-benches

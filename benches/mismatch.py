@@ -12,9 +12,9 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
     fields of step 1 from this sample; the settle times from the model's own timing decks
     (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
-    offset, its spread, noise and decision time from the nominal plant of the corner that the
-    logic's bench uses (tl.plant_synthetic, stated assumptions), named in the file's note and
-    on stderr.
+    offset (none: its decks hold no comparator, and the loops' swapped searches cancel a
+    sample's own), its spread, noise and decision time as the characterisation assumes them
+    (ostage.CMP_ASSUMED), named in the file's note and on stderr.
  3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
     in ``mismatch_char``, so the same draws): the static levels at the trained codes.

@@ -359,35 +359,65 @@ def nominal_timing(run_dir: Path) -> tuple[dict, float]:
             "code_settle_ns": se.code_ns, "z_settle_ns": se.z_ns}, cpu
 
 
+# The comparator's figures that a bench does not simulate: the same stated assumptions as the
+# model's characterisation (tl.characterise.plant_parameters names each one's source): no offset
+# without mismatch (the loops' swapped searches cancel a sample's own), a 5 mV spread at a - b,
+# 0.5 mV rms of noise, 1 ns to decide.
+CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_offset_sigma_v": 0.005, "cmp_noise_v_rms": 0.0005,
+               "cmp_decision_ns": 1.0}
+
+
 def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
-               nominal: dict | None = None) -> tuple[Path, list[str]]:
+               nominal: dict | None = None, unused: tuple = ()) -> tuple[Path, list[str]]:
     """tl.plant's parameter file for this sample: ``fields`` from this sample's simulation;
     ``nominal`` (the settle times of nominal_timing) characterised in this run for the corner;
-    every other field from the nominal plant that the logic's own bench uses
-    (tl.plant_synthetic: stated assumptions, not simulation results). Returns the path and the
-    names of the fields that are not this sample's."""
-    from tl import plant, plant_synthetic
-    nominal = nominal or {}
-    if corner not in plant_synthetic.CORNERS:
-        raise BenchError(f"{bench}: no nominal plant for corner {corner}")
-    params = plant_synthetic.corner_params(corner)
-    unknown = sorted((set(fields) | set(nominal)) - set(params))
-    if unknown:
-        raise BenchError(f"{bench}: fields {unknown} are not the plant's")
+    the comparator's spread, noise and decision time as the characterisation assumes them
+    (CMP_ASSUMED); and the fields named in ``unused``, which the bench's training never reads
+    (it switches off the step that would), from the committed characterised plant file of the
+    corner (tests/cases/plant_<corner>.json), only to complete the file's format. Any other
+    field missing is an error. Returns the path and the names of the fields that are not this
+    sample's."""
+    from tl import plant
+    nominal = dict(nominal or {})
+    params = {}
+    if unused:
+        committed = ROOT / "tests" / "cases" / f"plant_{corner}.json"
+        if not committed.is_file():
+            raise BenchError(f"{bench}: no characterised plant file for corner {corner} ({committed.name})")
+        base = json.loads(committed.read_text())
+        missing = [k for k in unused if k not in base]
+        if missing:
+            raise BenchError(f"{bench}: {committed.name} lacks {missing}")
+        params.update({k: base[k] for k in unused})
+    assumed = {k: v for k, v in CMP_ASSUMED.items() if k not in fields}
+    params.update(assumed)
     params.update(nominal)
     params.update(fields)
+    required = set(plant.FIELDS)
+    unknown = sorted(set(params) - required)
+    if unknown:
+        raise BenchError(f"{bench}: fields {unknown} are not the plant's")
+    lacking = sorted(required - set(params))
+    if lacking:
+        raise BenchError(f"{bench}: no source for the plant's fields {lacking}")
     timed = sorted(k for k in nominal if k not in fields)
-    synthetic = sorted(k for k in params if k not in fields and k not in nominal and k != "note")
     params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
                       f"{os.environ.get('SIGNOFF_SEED') or 'none'}: {', '.join(sorted(fields))} from this "
                       f"sample's simulation; "
                       + (f"{', '.join(timed)} from tl/characterise.py's decks in this run (the corner, "
                          f"not the sample); " if timed else "")
-                      + f"{', '.join(synthetic)} from tl/plant_synthetic.py (synthetic, not simulated)")
+                      + (f"{', '.join(sorted(assumed))} assumed as the characterisation states them "
+                         f"(not simulated); " if assumed else "")
+                      + (f"{', '.join(sorted(unused))} not read by this bench's training (their step is "
+                         f"switched off), taken from the committed plant_{corner}.json to complete the format"
+                         if unused else ""))
     path = run_dir / "plant_sample.json"
     write_json(path, params)
-    plant.load_params(path)                     # strict: a file the logic refuses stops here
-    return path, timed + synthetic
+    try:
+        plant.load_params(path)                 # strict: a file the logic refuses stops here
+    except (plant.PlantError, SystemExit) as err:
+        raise BenchError(f"{bench}: the plant file is refused: {err}")
+    return path, timed + sorted(assumed) + sorted(unused)
 
 
 def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:

@@ -10,11 +10,13 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     the calibration path (tx_zrep, tx_cmp, tx_ladder).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
     ext_v and cmp_offset_v from this sample; the settle times from the model's own timing
-    decks (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; every
-    other field (the pad_p curves and ladder taps of the level trim, the offset's spread, the
-    comparator noise and decision time) from the nominal plant of the corner that the logic's
-    bench uses (tl.plant_synthetic, stated assumptions), named in the file's note and on stderr. The pad_p curves cost about 0.2 s of CPU an operating point (some 640 of them) and
-    do not bear on z, so this bench leaves them to the mismatch bench.
+    decks (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; the
+    comparator's spread, noise and decision time as the characterisation assumes them
+    (ostage.CMP_ASSUMED). The level trim's fields (the pad_p curves and ladder taps) are not
+    read here: the training runs zcal alone, and those fields only complete the file's format,
+    from the committed characterised plant file of the corner. The pad_p curves cost about
+    0.2 s of CPU an operating point (some 640 of them) and do not bear on z, so this bench
+    leaves them to the mismatch bench.
  3. The logic's training (tl.train.train()) on that plant file; its zcal gives the code z.
  4. Final session ``outstage_final``, a deck of the output stage and tx_sense (which hangs on
     pad_p): the prefix of step 1's devices, so the same draws for them. At the code found, for the static levels L = 0 and 3
@@ -72,18 +74,24 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
     return fields, cpu
 
 
+# The training here is zcal alone: CTRL (address 0) written to run with zcal_en and without
+# ltrim_en (tl_regs: bit 0 run, 2 zcal_en, 3 ltrim_en), so the plant's level fields are never read.
+ZCAL_ONLY = ((0x00, 0x0005),)
+LEVEL_FIELDS = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v")
+
+
 def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object, float]:
     """Steps 2 and 3: the plant file and the logic's training on it. Returns z, the fields
     that came from the nominal plant, the training's result and the CPU seconds of the nominal
-    timing decks. The training runs its whole
-    sequence; z is set by zcal, before the level trim, whose outcome does not bear on z."""
+    timing decks. The logic runs zcal alone (ZCAL_ONLY): the level trim does not bear on z."""
     try:
         from tl import train
     except ImportError as err:
         raise BenchError(f"outstage: the logic's training is not built ({err})")
     timing, cpu_t = ostage.nominal_timing(run_dir)
-    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage", timing)
-    res = train.train(params_path, run_dir / "train")
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage", timing,
+                                                  unused=LEVEL_FIELDS)
+    res = train.train(params_path, run_dir / "train", register_writes=ZCAL_ONLY)
     if {"to_zcal", "reach_z", "to_bias"} & set(res.flags) or not (0 <= int(res.z) <= 31):
         raise BenchError(f"outstage: zcal found no code (z {res.z}, flags {res.flags}, state {res.state})")
     return int(res.z), from_nominal, res, cpu_t

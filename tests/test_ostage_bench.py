@@ -128,14 +128,24 @@ def test_prefix_deck_holds_the_same_devices_first(monkeypatch, tmp_path):
     assert sum("tx_sense" in ln for ln in full) == 1
 
 
-def test_plant_file_is_the_logic_s_and_names_what_is_nominal(tmp_path):
-    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)]}
-    path, nominal = ostage.plant_file(tmp_path, "tt", fields, "outstage")
+def test_plant_file_is_the_logic_s_and_names_what_is_not_the_sample_s(tmp_path):
+    # a sample's replica; the level fields completed from the committed file (unused); the rest
+    # assumed or from the run's timing decks: every field of the plant accounted for
+    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.003}
+    timing = {"sense_settle_ns": 300.0, "bias_settle_ns": 100.0, "wake_settle_ns": 100.0,
+              "code_settle_ns": 20.0, "z_settle_ns": 90.0}
+    unused = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v")
+    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", timing, unused=unused)
     data = json.loads(path.read_text())
     assert data["rep_v"][31] == pytest.approx(2.155) and data["ext_v"] == 2.1
-    assert "rep_v" not in nominal and "ladder_v" in nominal and "note" not in nominal
-    assert "ladder_v" in data["note"] and "synthetic" in data["note"]
+    assert data["cmp_offset_v"] == 0.003                 # the sample's, not the assumed 0
+    assert "rep_v" not in other and "ladder_v" in other and "cmp_noise_v_rms" in other
+    assert "ladder_v" in data["note"] and "not read" in data["note"]
+    # a field with no source, a field that is not the plant's, a corner with no file: each fails
     with pytest.raises(SystemExit):
-        ostage.plant_file(tmp_path, "nokit_corner", fields, "outstage")
+        ostage.plant_file(tmp_path, "tt", fields, "outstage", timing)           # no level fields
     with pytest.raises(SystemExit):
-        ostage.plant_file(tmp_path, "tt", {"rep_volts": [0.0]}, "outstage")
+        ostage.plant_file(tmp_path, "tt", dict(fields, rep_volts=[0.0]), "outstage", timing,
+                          unused=unused)
+    with pytest.raises(SystemExit):
+        ostage.plant_file(tmp_path, "nokit_corner", fields, "outstage", timing, unused=unused)

@@ -103,6 +103,7 @@ _SHAPES = {
 }
 _NON_NEGATIVE = ("cmp_offset_sigma_v", "cmp_noise_v_rms", "bias_settle_ns", "code_settle_ns",
                  "z_settle_ns", "sense_settle_ns", "wake_settle_ns", "cmp_decision_ns")
+FIELDS = tuple(_SHAPES)                  # every field a parameter file must hold
 OPTIONAL_KEYS = ("note",)
 
 
