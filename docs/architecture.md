@@ -33,9 +33,11 @@ Time is counted in UI from a rising edge of `ci_p` at the clock pins of the main
   latch and every selection happens one UI later: in UI n it sends symbol n - 1. (Rotating the
   data wiring instead would send the wrapped stream 3 a word early.)
 - **tx_sel8 timing.** Gate k is open while s_k is high, for slot k of the 320 MHz cycle; the
-  plane streams change 1.25 UI before s0 rises, after the last sample of slot 7 and before
-  slot 0 is sampled. The bench places the phases so that the selector output, through tx_c2c,
-  changes at 2.5 UI mod 4 at the tx_mux4 inputs.
+  plane streams change 1.25 UI before s0 rises, before slot 0 is sampled but while gate 7 is
+  still open: the tap muxes' P ranks close on slot 7 2.75 UI after that change, so input 7
+  reaches its gate through a passive low-pass (tx_sel8's header) that holds slot 7's bit past
+  both P ranks' closing edges at every corner. The bench places the phases so that the
+  selector output, through tx_c2c, changes at 2.5 UI mod 4 at the tx_mux4 inputs.
 
 ## Signal levels (single-ended)
 
@@ -57,23 +59,28 @@ ic below 3 mA per emitter at every corner (vcc 2.375 .. 2.625 V, -20 .. 100 C).
   into it from a PMOS mirror, and the leaf sinks it into a diode-connected sg13_lv NMOS that
   its tails mirror. Each leaf takes 50 uA. Leaves of an assembly share one `ib` node, so an
   assembly takes 50 uA times its leaves (tx_mux4: 8 latches + 1 selector = 450 uA).
-- tx_bias: `iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt vcc vdd vss`, from a bench
+- tx_bias: `iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv vcc vdd vss`, from a bench
   reference of 100 uA into `iref`: ib_c2c 8 x 50 uA, ib_ck 2 x 50 uA, ib_mux 4 x 450 uA,
-  ib_dm, ib_dl, ib_dt 50 uA each (the three DAC references). `sleep` high turns every output off.
+  ib_dm, ib_dl, ib_dt 50 uA each (the three DAC references), ib_drv 150 uA (tx_drv's `ibd`: its
+  followers, pre-drivers and the fixed 70 % of its main tails, untrimmed). `sleep` high turns
+  every output off.
 - tx_idac: `iout` sources current into a diode-connected device in tx_drv (port voltage
   0.4 .. 0.95 V); iout = code x iref / 16 (code 0..63, binary; the tap DAC uses c0..c3 and
   ties c4, c5 low).
 
 ## Output stage polarity and weights
 
-v(pad_p) - v(pad_n) rises with m_p - m_n and with l_p - l_n (MSB pair 12 mA, LSB pair 6 mA),
+v(pad_p) - v(pad_n) rises with m_p - m_n and with l_p - l_n (MSB pair 12 mA, LSB pair 6 mA at
+DAC code 32: a fixed 70 % from `ibd` plus the trimmed 30 %, 8.4 + 0.1125 x code mA for the MSB),
 and falls with tm and tl (the tap, up to 4 mA split 2:1). PAM4 level index L = 2 msb + lsb
 (Gray 00, 01, 11, 10 give L = 0, 1, 2, 3) is sent as amplitude 2L - 3.
 
-## Codes fixed in the first transistor lane
+## Design codes and trained codes
 
-Design values, stated in the lane deck and found by the calibration logic later: MSB DAC 48,
-LSB DAC 48, tap DAC (stated in the deck), termination code (stated in tx_drv's header).
+Design codes (the lane deck's DESIGN_CODES, used by its stages drv and mux and by the benches
+that say so): MSB DAC 32, LSB DAC 32, tap DAC 10, termination 16. The whole lane (stage full)
+runs with the codes that the logic finds on the model at its corner; the tap code is the tap
+register's reset value (10).
 
 ## Calibration and trim (the contract between the calibration blocks, the logic and the model)
 
