@@ -88,7 +88,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## Characterisation: an operating point a code costs gmin stepping
 - Cause: the static tables (640 points of pad_p against mc, lc and z) first ran as a loop of `alter` and `op`: every op started from nothing and went through gmin stepping, about 0.5 s each (6 minutes at tt). As one dc sweep of a point index (the code bits as bench pwl sources of it), each point starts from its neighbour's solution, yet a change of a DAC code still leaves Newton short in about half the points (37 of 64 mc codes at level 0, tt; Gray order 25 of 64 but no faster over the whole sweep; more iterations, itl2 = 400, were slower; a transient sweep cannot hold each code long enough, since the DAC's diode node settles slowly at low codes).
-- Fix: none found yet; the dc sweep takes about 3 minutes of CPU at tt, over the aim of well under 2 minutes for the whole characterisation.
+- Fix, in part: the point index steps by a quarter and only the DAC bits ramp between points (z's level shifters are latches and did not converge mid-ramp at ss_cold, so z and the data step). The static deck then took 89 to 111 s at tt, 155 s at ss, 154 s at ss_cold and 223 s at ff (180 s in whole steps there): the characterisation's 197 to 298 s of CPU a corner stay over the aim of well under 120 s. Open.
 
 ## Model: pulse window shorter than the channel's tail
 - Cause: a 22 UI window of the pulse responses left 8 % of the MSB path's step (its DC level from the operating points) outside it, the skin-effect tail; put back as a level correction of the current symbol it moved the middle sub-eye by 13 mV.
