@@ -894,8 +894,8 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c)
     p["cmp_offset_v"] = 0.0
     src["cmp_offset_v"] = "tx_cmp without mismatch: 0 by symmetry of its schematic (not simulated here)"
     p["cmp_offset_sigma_v"] = 0.005
-    src["cmp_offset_sigma_v"] = ("placeholder: an assumed 5 mV, not a simulation (no mismatch samples of "
-                                 "tx_cmp are run here, and no block bench figure of it is recorded)")
+    src["cmp_offset_sigma_v"] = ("placeholder: 5 mV at a - b, not simulated in this bench: the tx_cmp header's "
+                                 "2.0 mV (cmp bench, tt, 8 mismatch samples) through tx_sense's gain of 0.4")
     p["cmp_noise_v_rms"] = 0.0005
     src["cmp_noise_v_rms"] = "placeholder: an assumed 0.5 mV rms, not a simulation"
     p["bias_settle_ns"] = se.wake_ns
@@ -913,7 +913,8 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c)
     src["wake_settle_ns"] = (f"char_settle.sp: sleep high -> low, both pads' drops (the MSB and LSB "
                              f"currents at level 1) within {WAKE_TOL * 100:g} % of their final values")
     p["cmp_decision_ns"] = 1.0
-    src["cmp_decision_ns"] = "placeholder: an assumed 1 ns, not a simulation"
+    src["cmp_decision_ns"] = ("placeholder: 1 ns, not simulated in this bench; above the tx_cmp header's "
+                              "worst 0.41 ns (cmp bench, ss)")
     return p, src
 
 
