@@ -100,7 +100,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## Model bench: training reached data with codes far from the plant's crossings
 - Cause: with the plant file of the real calibration blocks (tt), the logic at its register defaults reached data in 8.97 us with z 16, mc 15, lc 15, where the plant's noiseless crossings are z 15, mc 47, lc 46. The sense path (tx_sense into tx_cmp) settles in about 282 ns after a change of sel or swap (char_sense.sp, tt: a time constant near 50 ns), and the logic's default wait after one is 16 cycles (100 ns), so the comparisons read the value from before the change. On the ff plant file, the same training with wait_sel written to 60 cycles (375 ns) found z 5, mc 45, lc 45, the crossings exactly, in 10.97 us.
-- Fix: in the model bench, a training whose codes end more than 2 from the plant's crossings counts as not trained (train_us is the budget). The logic's default wait_sel must be raised above the slowest corner's sense settle time; not done here.
+- Fix: in the model bench, a training whose codes end more than 2 from the plant's crossings counts as not trained (train_us is the budget). The logic's waits were then set from the sense path's settling (merged from the logic's work); the model bench at tt then trained to z 15, mc 47, lc 46, the plant's crossings, in 15.77 us.
 
 ## Logic: comparison waits below the sense path's settling
 - Cause: the logic's default waits (wait_code 20 cycles, 125 ns; wait_sel 16, 100 ns) were set against the synthetic plant files. With the calibration blocks, a sel or swap change takes 250 .. 306 ns to settle within 1 mV at a - b (the plant files' sense_settle_ns), and a code step of pad_p with the select held takes 204 .. 295 ns to reach the comparator (sense_follow bench, 146 mV, the ss_cold corner the slowest), far longer than the output stage's own code settle at pad_p (15 .. 24 ns, code_settle_ns). Waits of 1.5 times those figures, one wait for every comparison, made 46 comparisons of about 76 cycles: about 22 us, over the specification's 20 us.
