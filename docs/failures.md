@@ -174,6 +174,3 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Sign-off run: mismatch samples at ss past their time limit
 - Cause: a mismatch sample at ss takes 740 to 839 s of CPU (its pad_p sweeps converge slowly at 100 C), three to seven times the other corners; with the lanes and 32 samples sharing eight cores, three ss samples ran past the bench's 15 minutes and gave no value (signoff run, 23c12e7).
 - Fix: the time limits (`minutes`) of the lane, mismatch, outstage, model and wake benches raised to 60, 60, 30, 30 and 20; the bench is unchanged. The slow sweep itself is open (signoff/pending, model_characterise_cpu names the same slow dc sweeps in the characterisation).
-
-## Lane with trained codes: the first run over the corners
-- Result, not a failure: with the codes that the logic found on the model (z 15 / 26 / 5 / 24, mc 32 / 36 / 27 / 39, lc 33 / 36 / 28 / 38 at tt / ss / ff / ss_cold), every corner carried 520 symbols with no error, smallest sub-eyes 84.5, 88.3, 85.0 and 84.6 mVppd, where the hand-fixed codes had given 52.5 mVppd at ss (signoff run, 23c12e7). The trim raises the levels where the corner lowers them (the ladder is referred to vcc, not to the process).
