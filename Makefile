@@ -53,7 +53,7 @@ test: venv
 signoff-run:
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log; \
+	  signoff run -j $$(nproc) $$c | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -1 build/signoff-$$(basename $$c .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
