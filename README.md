@@ -67,6 +67,13 @@ codes that the logic drives in data (the tap code is its register's reset value,
 | logic outputs unknown after reset (2000 cycles, Icarus) | 0 of 11 ports | at most 0 | logic, signoff run, 23c12e7 | RTL |
 | flow slack, violations, derate | not built | | | pending |
 
+Faults (`[[fault]]`, patches under tests/faults/ applied to a copy): a time-out the sequencer
+ignores is caught by logic_bench (1 failed case); a DAC bit of a quarter of its weight is caught
+by training (the trim stops out of reach at 2 of 4 corners, train_us 50 us, the budget); a
+termination leg of the wrong size makes zout read 42.8 to 44.6 ohm on 29 of 32 runs, but three
+runs found no operating point, so signoff does not count it as caught (signoff/pending). All
+from the run "signoff run, 23c12e7".
+
 A rate from the lane is no error rate: 520 symbols (1040 bits) a corner were simulated and
 compared, with ngspice's devices silent in transient. The model's margin at 1e-6 is an
 estimate with the noise and random jitter that it states.

@@ -174,3 +174,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 ## Sign-off run: mismatch samples at ss past their time limit
 - Cause: a mismatch sample at ss takes 740 to 839 s of CPU (its pad_p sweeps converge slowly at 100 C), three to seven times the other corners; with the lanes and 32 samples sharing eight cores, three ss samples ran past the bench's 15 minutes and gave no value (signoff run, 23c12e7).
 - Fix: the time limits (`minutes`) of the lane, mismatch, outstage, model and wake benches raised to 60, 60, 30, 30 and 20; the bench is unchanged. The slow sweep itself is open (signoff/pending, model_characterise_cpu names the same slow dc sweeps in the characterisation).
+
+## The termination-leg fault: three runs with no operating point
+- Cause: with the fault's patch (tx_drv's fixed leg on pad_p sized for the whole 50 ohm) the outstage bench read 42.8 to 44.6 ohm on 29 of 32 runs, under the zout limit, but at ss sample 8 and ff samples 3 and 8 one of its transients found no operating point ("timestep too small" at an emitter follower); a run that gives no value is no catch, so signoff did not count the fault as caught (signoff run, 23c12e7). The clean design gave a value on all 32 runs.
+- Fix: open (signoff/pending): the bench's operating point under that slip, for instance by seeding the transient from an operating point of its own.
