@@ -54,8 +54,8 @@ codes that the logic drives in data (the tap code is its register's reset value,
 | energy per bit at tt (vcc and vdd of the slice, 221.6 mW over 20.48 Gb/s) | 10.82 pJ/bit | at most 16 | lane, tt, signoff run, 23c12e7 | schematic |
 | model against transistor sub-eyes, worst of three | 3.70 % tt, 2.08 % ss, 7.36 % ff, 1.27 % ss_cold | at most 20 | lane, signoff run, 23c12e7 | model against schematic |
 | IBIS-AMI against transistor sub-eyes | not built | at most 20 | | pending |
-| level mismatch ratio after trim (IEEE 802.3 form, static levels into 100 ohm), 8 samples a corner | 0.9858 .. 1.0064 tt, 0.9940 .. 1.0065 ss (5 of 8 samples: 3 ran past the bench's time limit), 0.9872 .. 1.0045 ff, 0.9910 .. 1.0068 ss_cold | at least 0.95 | mismatch, signoff run, 23c12e7 | schematic |
-| level mismatch ratio before trim (design codes) | 0.9795 .. 1.0192 tt, 0.9848 .. 1.0177 ss (5 of 8), 0.9754 .. 1.0202 ff, 0.9771 .. 1.0222 ss_cold | printed (stretch) | mismatch, signoff run, 23c12e7 | schematic |
+| level mismatch ratio after trim (IEEE 802.3 form, static levels into 100 ohm), 8 samples a corner | 0.9858 .. 1.0064 tt, 0.9940 .. 1.0106 ss, 0.9872 .. 1.0045 ff, 0.9910 .. 1.0068 ss_cold | at least 0.95 | mismatch, signoff run, 23c12e7; ss from the `.ci/run` of a clean clone of 0d4aee0 (in the run of 23c12e7 three ss samples ran past the old 15-minute limit) | schematic |
+| level mismatch ratio before trim (design codes) | 0.9795 .. 1.0192 tt, 0.9846 .. 1.0177 ss, 0.9754 .. 1.0202 ff, 0.9771 .. 1.0222 ss_cold | printed (stretch) | mismatch, as the row above | schematic |
 | single-ended output impedance after the logic's zcal, each pad, 8 samples a corner | 50.22 .. 50.76 ohm tt (z 15, 16), 50.07 .. 50.99 ss (z 26 .. 28), 50.07 .. 50.67 ff (z 5, 6), 50.23 .. 50.73 ss_cold (z 24, 25) | 45 .. 55 | outstage, signoff run, 23c12e7 | schematic |
 | differential return loss at 5.12 GHz with pad and ESD | 10.34 .. 10.84 dB over corners and samples (nominal: 10.65 tt) | at least 10 | outstage, signoff run, 23c12e7 | schematic (the drawn, extracted stage is not built) |
 | warm wake with retained codes: every static level within 2 % | 90.8 ns tt, 100.4 ss, 83.8 ff, 88.1 ss_cold | at most 200 | wake, signoff run, 23c12e7 | schematic (design codes) |
@@ -110,7 +110,7 @@ of 23c12e7.
 | lane | 933 s lane deck (0.83 s a bit simulated) + 196 s characterisation and model | the whole slice, channel and receiver; blocks for the plant and the model |
 | model | 116 s characterisation, then the logic (a few seconds of Icarus) and the model | output side, calibration path, pulses, mux timing, noise |
 | outstage | 89 .. 131 s a sample | replica, comparator path, .ac of the pads |
-| mismatch | 95 .. 129 s a sample (740 .. 839 s at ss) | pad_p against every code, replica, ladder, trimmed levels |
+| mismatch | 95 .. 129 s a sample (740 .. 880 s at ss) | pad_p against every code, replica, ladder, trimmed levels |
 | wake | 39 s | four sleep-to-wake transients |
 | logic | under a minute | 11 cocotb cases and the reset test in Icarus |
 
