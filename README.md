@@ -234,8 +234,10 @@ pending list (`signoff/pending`), which is not a sign-off.
 - `signoff/pending`: every row not met and every part not built yet, with its reason.
 - `docs/failures.md`: each design failure met, with its cause and fix.
 - What was run for the figures above: `signoff run signoff/trimlevel.toml` whole on the working
-  tree of commit 23c12e7 (its rows in 54 minutes, then its faults); the whole of `.ci/run` was
-  not run on a clean clone of the final commit in the session that made these figures (its
-  fast part was: a clean clone with an empty HOME made the venv and passed the channel check
-  and pytest). After that run the benches' time limits were raised (`minutes`), since three
-  mismatch samples at ss (740 to 839 s of CPU each) ran past 15 minutes.
+  tree of commit 23c12e7 (its rows in 54 minutes, then its faults in 54 minutes, with another
+  run sharing the cores). `.ci/run` on a clean clone of 0d4aee0 (same sources; later commits
+  change only text, plots, the benches' time limits and `-j` of make check) reproduced the lane
+  figures to the digit and its mismatch samples at ss, but had not finished when these records
+  were written, so its verdict is not recorded here. After the run of 23c12e7 the benches' time
+  limits were raised (`minutes`), since three mismatch samples at ss (740 to 880 s of CPU each)
+  ran past 15 minutes there.
