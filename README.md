@@ -237,7 +237,8 @@ pending list (`signoff/pending`), which is not a sign-off.
   tree of commit 23c12e7 (its rows in 54 minutes, then its faults in 54 minutes, with another
   run sharing the cores). `.ci/run` on a clean clone of 0d4aee0 (the sources of 23c12e7 with the
   longer time limits; later commits change only text, signoff/pending and `-j` of make check) reproduced the lane
-  figures to the digit and its mismatch samples at ss, but had not finished when these records
-  were written, so its verdict is not recorded here. After the run of 23c12e7 the benches' time
+  figures to the digit; its spec group ended OPEN (15 of 20 items, every failure on the pending
+  list, all 32 mismatch samples in time), and its faults group had not finished when these
+  records were written, so its whole verdict is not recorded here. After the run of 23c12e7 the benches' time
   limits were raised (`minutes`), since three mismatch samples at ss (740 to 880 s of CPU each)
   ran past 15 minutes there.
