@@ -21,7 +21,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
 Static levels are differential, v(bench pad p) - v(bench pad n), into the specification's
 far-end load (100 ohm between the bench pads; the channel's few ohms of dc resistance are left
 out). Figures:
-  rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2) of the four levels (tl.outstage.rlm)
+  rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of the four levels (IEEE 802.3 form, tl.outstage.rlm)
   lev0_mv .. lev3_mv           the trimmed levels; ulev0_mv .. the untrimmed ones
   mc_code, lc_code, z_code     what the training found
 """

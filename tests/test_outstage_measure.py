@@ -40,6 +40,25 @@ def test_worse_of_the_two_is_taken_either_side(levels, es1, es2, expected):
     assert r.rlm == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("levels,expected", [
+    # inner level 1 pushed outwards by 30 mV: ES1 = 0.13/0.3, 3 ES1 = 1.3 but 2 - 3 ES1 = 0.7
+    ((-0.3, -0.13, 0.1, 0.3), 0.7),
+    # the same push on level 2
+    ((-0.3, -0.1, 0.13, 0.3), 0.7),
+    # level 1 pushed out (ES1 = 0.4: 2 - 1.2 = 0.8) and level 2 pulled in (ES2 = 0.3: 0.9):
+    # the push outwards is the worse
+    ((-0.3, -0.12, 0.09, 0.3), 0.8),
+    # the same two moves on the other sides: still the push outwards, now of level 2
+    ((-0.3, -0.09, 0.12, 0.3), 0.8),
+])
+def test_inner_level_pushed_outwards_reads_below_one(levels, expected):
+    # IEEE 802.3 form: min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2); the one-sided min(3 ES1, 3 ES2)
+    # would read 1.0 for the first two and 0.9 for the last two
+    r = m.rlm(levels)
+    assert r.rlm == pytest.approx(expected)
+    assert r.rlm < 1
+
+
 def test_lsb_ratio_off_by_two_percent():
     # differential levels -(Im + Il), -(Im - Il), Im - Il, Im + Il with Il = 0.51 Im:
     # RLM = 3 (Im - Il)/(Im + Il) = 3 x 0.49/1.51

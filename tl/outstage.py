@@ -11,7 +11,7 @@ figure that its docstring states. Anything missing, not finite or out of order r
 | mid level                                        | Vmid          | (V0 + V3) / 2        | V    |
 | effective symbol levels                          | ES1, ES2      | ``es1``, ``es2``     | -    |
 |   ES1 = (V1 - Vmid) / (V0 - Vmid),  ES2 = (V2 - Vmid) / (V3 - Vmid)                  |      |
-| level mismatch ratio                             | RLM           | min(3 ES1, 3 ES2)    | -    |
+| level mismatch ratio                             | RLM           | min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) | - |
 | two-port impedance matrix at the pads            | Z = [[Z11, Z12], [Z21, Z22]] | ``z`` | ohm |
 |   Zij = v(pad i) / i(into pad j), the other pad's current zero                       |      |
 | single-ended output impedance of pad i           | Zii           | ``z[i][i]``          | ohm  |
@@ -22,7 +22,9 @@ figure that its docstring states. Anything missing, not finite or out of order r
 | settle time after t0 into a band                 | first t - t0 after which abs(v - v_final) <= tol abs(v_final) | | s |
 
 The RLM is the form of IEEE 802.3 (level separation mismatch ratio, clause 120D): an evenly
-spaced set of levels gives 1. The levels must rise with L (L = 0 the lowest), which is the
+spaced set of levels gives 1, and an inner level moved either way, towards the mid level or
+towards its outer level, gives less than 1 (the terms 2 - 3 ES catch a level pushed outwards;
+min(3 ES1, 3 ES2) alone would read above 1 there and pass any such push). The levels must rise with L (L = 0 the lowest), which is the
 output stage's polarity; a set out of that order is refused rather than measured.
 """
 
@@ -57,19 +59,19 @@ def _finite(values, what: str, n: int | None = None) -> np.ndarray:
 class Rlm:
     es1: float          # (V1 - Vmid) / (V0 - Vmid)
     es2: float          # (V2 - Vmid) / (V3 - Vmid)
-    rlm: float          # min(3 es1, 3 es2)
+    rlm: float          # min(3 es1, 3 es2, 2 - 3 es1, 2 - 3 es2)
     vmid_v: float       # (V0 + V3) / 2 (V)
 
 
 def rlm(levels_v: Sequence[float]) -> Rlm:
-    """RLM = min(3 ES1, 3 ES2) of four static levels V0 < V1 < V2 < V3 (V)."""
+    """RLM = min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of four static levels V0 < V1 < V2 < V3 (V)."""
     v = _finite(levels_v, "rlm levels", 4)
     if not (v[0] < v[1] < v[2] < v[3]):
         raise MeasureError(f"rlm: levels must rise with L (V0 < V1 < V2 < V3): {v}")
     vmid = (v[0] + v[3]) / 2
     es1 = (v[1] - vmid) / (v[0] - vmid)
     es2 = (v[2] - vmid) / (v[3] - vmid)
-    return Rlm(es1=float(es1), es2=float(es2), rlm=float(min(3 * es1, 3 * es2)), vmid_v=float(vmid))
+    return Rlm(es1=float(es1), es2=float(es2), rlm=float(min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)), vmid_v=float(vmid))
 
 
 # ---------------------------------------------------------------- impedances and return loss
