@@ -56,17 +56,20 @@ check: venv channel-check test extracted signoff-run pending
 test: venv
 	$(PY) -m pytest -q tests
 
-# The IBIS-AMI transmitter model: ami/trimlevel_tx.cpp compiled with the tables header AMI_TABLES
-# (ami/tl_tables.h, from `make ami-tables`; the tests use tests/cases/ami_tables_standin.h) into
-# $(AMI_DIR)/trimlevel_tx.so, with its parameter file trimlevel_tx.ami beside it. Always rebuilt
-# (under a second): the tables file may change with AMI_TABLES and no newer date.
+# The IBIS-AMI transmitter model: AMI_SOURCES (the generic entry points ami_entry.cpp and
+# parameter reader ami_params.cpp, the device's model trimlevel_model.cpp) compiled with the
+# tables header AMI_TABLES (ami/tl_tables.h, from `make ami-tables`; the tests use
+# tests/cases/ami_tables_standin.h) into $(AMI_DIR)/trimlevel_tx.so, with its parameter file
+# trimlevel_tx.ami beside it. Always rebuilt (under a second): the tables file may change with
+# AMI_TABLES and no newer date.
 AMI_TABLES ?= ami/tl_tables.h
 AMI_DIR    ?= build/ami
+AMI_SOURCES := ami/ami_entry.cpp ami/ami_params.cpp ami/trimlevel_model.cpp
 AMI_CXXFLAGS := -O2 -fPIC -shared -std=c++17 -Wall -Wextra -Werror
 ami:
 	@test -f $(AMI_TABLES) || { echo "make ami: no tables header $(AMI_TABLES) (make ami-tables writes ami/tl_tables.h)" >&2; exit 1; }
 	@mkdir -p $(AMI_DIR)
-	g++ $(AMI_CXXFLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' ami/trimlevel_tx.cpp -o $(AMI_DIR)/trimlevel_tx.so.tmp
+	g++ $(AMI_CXXFLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) -o $(AMI_DIR)/trimlevel_tx.so.tmp
 	mv $(AMI_DIR)/trimlevel_tx.so.tmp $(AMI_DIR)/trimlevel_tx.so
 	cp ami/trimlevel_tx.ami $(AMI_DIR)/trimlevel_tx.ami
 

@@ -1,4 +1,5 @@
-"""The IBIS-AMI transmitter model (ami/trimlevel_tx.cpp) and its host (tl/ami.py).
+"""The IBIS-AMI transmitter model (ami/ami_entry.cpp, ami/ami_params.cpp, ami/trimlevel_model.cpp)
+and its host (tl/ami.py).
 
 The library is built by make against the hand-written stand-in tables
 (tests/cases/ami_tables_standin.h, made by tests/cases/make_standin_tables.py), and run through

@@ -1,0 +1,293 @@
+// trimlevel_model.cpp: the device's model of the IBIS-AMI transmitter trimlevel_tx: its
+// parameters, the tables' lookup (levels, tap), the edges, the wake envelope. The equations are
+// in trimlevel_model.h.
+#include "trimlevel_model.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "ami_params.h"
+
+#ifndef TL_TABLES_HEADER
+#define TL_TABLES_HEADER "tl_tables.h"
+#endif
+#include TL_TABLES_HEADER
+
+namespace ami {
+const char *const ROOT_NAME = "trimlevel_tx";
+}
+
+namespace trimlevel {
+
+namespace {
+
+using namespace tl_tables;
+using ami::Refusal;
+
+// ------------------------------------------------------------------ the tables' contract, checked when compiled
+
+constexpr bool ascending(const int *a, int n) {
+    for (int i = 1; i < n; ++i)
+        if (a[i] <= a[i - 1]) return false;
+    return true;
+}
+constexpr bool holds(const int *a, int n, int v) {
+    for (int i = 0; i < n; ++i)
+        if (a[i] == v) return true;
+    return false;
+}
+constexpr bool taps_zero_at_code_0() {
+    for (int c = 0; c < N_CORNER; ++c)
+        for (int L = 0; L < 4; ++L)
+            if (TAP_V[c][0][L] != 0.0) return false;
+    return true;
+}
+constexpr bool wake_ends_awake() {
+    for (int c = 0; c < N_CORNER; ++c)
+        if (WAKE_ENV[c][N_WAKE - 1] < 0.98 || WAKE_ENV[c][N_WAKE - 1] > 1.02) return false;
+    return true;
+}
+constexpr bool edges_positive() {
+    for (int c = 0; c < N_CORNER; ++c)
+        if (!(MAIN_EDGE_S[c] > 0) || !(TAP_EDGE_S[c] > 0)) return false;
+    return true;
+}
+static_assert(N_CORNER == 3, "tables: three corner columns (typ, min, max)");
+static_assert(N_TC == 16, "tables: tap codes 0..15, every one");
+static_assert(N_MC >= 1 && N_LC >= 1 && N_WAKE >= 2, "tables: empty grid");
+static_assert(ascending(MC_CODE, N_MC) && ascending(LC_CODE, N_LC), "tables: code grids must ascend");
+static_assert(holds(MC_CODE, N_MC, REF_MC) && holds(LC_CODE, N_LC, REF_LC), "tables: reference codes not in the grids");
+static_assert(taps_zero_at_code_0(), "tables: TAP_V[c][0][L] must be 0");
+static_assert(wake_ends_awake(), "tables: the wake envelope's last sample must be within 2 % of 1");
+static_assert(edges_positive(), "tables: edges must be positive");
+static_assert(WAKE_DT_S > 0, "tables: wake step must be positive");
+
+constexpr double EDGE_TO_BOX = 1.0 / 0.6;   // box length W over its 20-80 % time
+
+constexpr const char *WAKE_NAME[3] = {"asleep", "waking", "awake"};
+
+// ------------------------------------------------------------------ the parameters
+
+bool parse_integer(const std::string &v, long lo, long hi, long &out) {
+    if (v.empty()) return false;
+    size_t k = (v[0] == '+' || v[0] == '-') ? 1 : 0;
+    if (k == v.size()) return false;
+    for (size_t j = k; j < v.size(); ++j)
+        if (!std::isdigit(static_cast<unsigned char>(v[j]))) return false;
+    if (v.size() > 12) return false;
+    out = std::strtol(v.c_str(), nullptr, 10);
+    return out >= lo && out <= hi;
+}
+
+int pick(const std::string &v, const char *const *names, int n) {
+    for (int k = 0; k < n; ++k)
+        if (v == names[k]) return k;
+    return -1;
+}
+
+// Reads (trimlevel_tx (name value) ...): every name known, each at most once, one value each.
+Params read_params(const char *text) {
+    Params p;
+    p.msb_code = REF_MC;
+    p.lsb_code = REF_LC;
+    const ami::ParamNode root = ami::parse_param_tree(text);
+    if (root.name != ami::ROOT_NAME)
+        throw Refusal("the root is '" + root.name + "', not " + ami::ROOT_NAME);
+    if (!root.atoms.empty()) throw Refusal("a value '" + root.atoms[0] + "' directly under the root");
+    std::vector<std::string> seen;
+    for (const ami::ParamNode &n : root.children) {
+        for (const std::string &s : seen)
+            if (s == n.name) throw Refusal("parameter " + n.name + " is given twice");
+        seen.push_back(n.name);
+        if (!n.children.empty() || n.atoms.size() != 1) throw Refusal("parameter " + n.name + " must have one value");
+        const std::string &v = n.atoms[0];
+        if (n.name == "tap_code") {
+            if (!parse_integer(v, 0, N_TC - 1, p.tap_code)) throw Refusal("tap_code '" + v + "' is not an integer in 0..15");
+        } else if (n.name == "msb_code") {
+            if (!parse_integer(v, 0, 63, p.msb_code)) throw Refusal("msb_code '" + v + "' is not an integer in 0..63");
+        } else if (n.name == "lsb_code") {
+            if (!parse_integer(v, 0, 63, p.lsb_code)) throw Refusal("lsb_code '" + v + "' is not an integer in 0..63");
+        } else if (n.name == "wake_state") {
+            p.wake = pick(v, WAKE_NAME, 3);
+            if (p.wake < 0) throw Refusal("wake_state '" + v + "' is not asleep, waking or awake");
+        } else if (n.name == "corner") {
+            p.corner = pick(v, CORNER_NAME, N_CORNER);
+            if (p.corner < 0) throw Refusal("corner '" + v + "' is not typ, min or max");
+        } else {
+            throw Refusal("unknown parameter '" + n.name +
+                          "' (known: tap_code, msb_code, lsb_code, wake_state, corner)");
+        }
+    }
+    return p;
+}
+
+// ------------------------------------------------------------------ the tables
+
+// Bracketing grid index i (grid[i] <= code <= grid[i+1]) and weight; false outside the grid.
+bool bracket(const int *grid, int n, long code, int &i, double &w) {
+    if (code < grid[0] || code > grid[n - 1]) return false;
+    if (n == 1) { i = 0; w = 0.0; return true; }
+    i = 0;
+    while (i < n - 2 && code > grid[i + 1]) ++i;
+    w = double(code - grid[i]) / double(grid[i + 1] - grid[i]);
+    return true;
+}
+
+void levels_at(int c, int i, double wi, int j, double wj, double out[4]) {
+    const int i1 = (N_MC == 1) ? i : i + 1, j1 = (N_LC == 1) ? j : j + 1;
+    for (int L = 0; L < 4; ++L)
+        out[L] = (1 - wi) * (1 - wj) * LEVEL_V[c][i][j][L] + wi * (1 - wj) * LEVEL_V[c][i1][j][L]
+               + (1 - wi) * wj * LEVEL_V[c][i][j1][L] + wi * wj * LEVEL_V[c][i1][j1][L];
+}
+
+int grid_index(const int *grid, int n, int code) {
+    for (int k = 0; k < n; ++k)
+        if (grid[k] == code) return k;
+    return -1;
+}
+
+double slope(const double v[4]) {
+    // least-squares slope of v against s_L = (2L - 3) / 6
+    double mean = (v[0] + v[1] + v[2] + v[3]) / 4, num = 0, den = 0;
+    for (int L = 0; L < 4; ++L) {
+        const double s = (2.0 * L - 3.0) / 6.0;
+        num += s * (v[L] - mean);
+        den += s * s;
+    }
+    return num / den;
+}
+
+// ------------------------------------------------------------------ the edges: the box filter
+
+// (1 / W) int_{a}^{b} x, with a, b in samples and x(j) the sample-and-hold of sample j.
+template <class X>
+double box(const X &x, double a, double b) {
+    const double w = b - a;
+    const long ja = long(std::floor(a)), jb = long(std::floor(b));
+    if (ja == jb) return x(ja);
+    double sum = (double(ja + 1) - a) * x(ja) + (b - double(jb)) * x(jb);
+    for (long j = ja + 1; j < jb; ++j) sum += x(j);
+    return sum / w;
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------ the model
+
+TxModel::TxModel(const Params &p, const ami::InitArgs &args) : p_(p) {
+    const double dt = args.sample_interval, ui = args.bit_time;
+    if (!(dt > 0) || !std::isfinite(dt)) throw Refusal("sample_interval must be positive");
+    if (!(ui > 0) || !std::isfinite(ui)) throw Refusal("bit_time must be positive");
+    if (ui < 4 * dt) throw Refusal("bit_time must hold at least 4 samples");
+    if (args.row_size < 1) throw Refusal("row_size must be at least 1");
+    const int c = p_.corner;
+    int i, j;
+    double wi, wj;
+    if (!bracket(MC_CODE, N_MC, p_.msb_code, i, wi))
+        throw Refusal("msb_code " + std::to_string(p_.msb_code) + " is outside the tables' grid " +
+                      std::to_string(MC_CODE[0]) + ".." + std::to_string(MC_CODE[N_MC - 1]) +
+                      " (refused, not extrapolated)");
+    if (!bracket(LC_CODE, N_LC, p_.lsb_code, j, wj))
+        throw Refusal("lsb_code " + std::to_string(p_.lsb_code) + " is outside the tables' grid " +
+                      std::to_string(LC_CODE[0]) + ".." + std::to_string(LC_CODE[N_LC - 1]) +
+                      " (refused, not extrapolated)");
+    levels_at(c, i, wi, j, wj, v_);
+    const int ri = grid_index(MC_CODE, N_MC, REF_MC), rj = grid_index(LC_CODE, N_LC, REF_LC);
+    s_ref_ = LEVEL_V[c][ri][rj][3] - LEVEL_V[c][ri][rj][0];
+    if (!(s_ref_ > 0)) throw Refusal("the tables' reference swing is not positive");
+    for (int L = 0; L < 4; ++L) tap_[L] = TAP_V[c][p_.tap_code][L];
+    g_m_ = slope(v_) / s_ref_;
+    g_t_ = slope(tap_) / s_ref_;
+    dt_ = dt;
+    ui_ = ui;
+    w_m_ = MAIN_EDGE_S[c] * EDGE_TO_BOX / dt;
+    w_t_ = TAP_EDGE_S[c] * EDGE_TO_BOX / dt;
+    d_m_ = 0.0;
+    d_t_ = w_m_ / 2 + (ui + TAP_DELAY_S[c]) / dt - w_t_ / 2;
+    if (d_t_ < 0) throw Refusal("the tap's delay comes out negative");
+    keep_ = long(std::ceil(std::max(d_m_ + w_m_, d_t_ + w_t_))) + 4;
+    char buf[600];
+    std::snprintf(buf, sizeof buf,
+                  "%s: corner %s (column of signoff corner %s), msb_code %ld, lsb_code %ld, tap_code %ld, %s; "
+                  "levels %.4f %.4f %.4f %.4f V at the pads, tap part %.4f %.4f %.4f %.4f V, reference swing %.4f V; "
+                  "linear gains main %.4f tap %.4f; input: IBIS PAM4 stimulus -1/2 -1/6 +1/6 +1/2; "
+                  "output: pad volts / reference swing",
+                  ami::ROOT_NAME, CORNER_NAME[c], CORNER_RUN[c], p_.msb_code, p_.lsb_code, p_.tap_code,
+                  WAKE_NAME[p_.wake], v_[0], v_[1], v_[2], v_[3], tap_[0], tap_[1], tap_[2], tap_[3],
+                  s_ref_, g_m_, g_t_);
+    msg_ = buf;
+}
+
+int TxModel::level_of(double w) const { return (w > -1.0 / 3) + (w > 0.0) + (w > 1.0 / 3); }
+
+// ------------------------------------------------------------------ the wake envelope
+
+double TxModel::env(long k) const {
+    if (p_.wake == ASLEEP) return 0.0;
+    if (p_.wake == AWAKE) return 1.0;
+    const double u = double(k) * dt_ / WAKE_DT_S;
+    if (u >= N_WAKE - 1) return 1.0;
+    const long j = long(std::floor(u));
+    const double f = u - double(j);
+    return (1 - f) * WAKE_ENV[p_.corner][j] + f * WAKE_ENV[p_.corner][j + 1];
+}
+
+// ------------------------------------------------------------------ AMI_GetWave and AMI_Init's filter
+
+void TxModel::get_wave(double *wave, long n) {
+    for (long i = 0; i < n; ++i)
+        if (!std::isfinite(wave[i]))
+            throw Refusal("AMI_GetWave: input sample " + std::to_string(done_ + i) + " is not finite");
+    if (done_ == 0 && n > 0) {
+        const int L0 = level_of(wave[0]);
+        pre_m_ = v_[L0] / s_ref_;
+        pre_t_ = tap_[L0] / s_ref_;
+    }
+    for (long i = 0; i < n; ++i) {
+        const int L = level_of(wave[i]);
+        hm_.push_back(v_[L] / s_ref_);
+        ht_.push_back(tap_[L] / s_ref_);
+    }
+    auto xm = [this](long j) { return j < 0 ? pre_m_ : hm_[size_t(j - base_)]; };
+    auto xt = [this](long j) { return j < 0 ? pre_t_ : ht_[size_t(j - base_)]; };
+    for (long i = 0; i < n; ++i) {
+        const double k = double(done_ + i);
+        const double main = box(xm, k - d_m_ - w_m_, k - d_m_);
+        const double tp = box(xt, k - d_t_ - w_t_, k - d_t_);
+        wave[i] = env(done_ + i) * (main + tp);
+    }
+    done_ += n;
+    // keep the samples that later outputs reach back to
+    const long first_needed = done_ - keep_;
+    if (first_needed > base_) {
+        const size_t drop = size_t(first_needed - base_);
+        hm_.erase(hm_.begin(), hm_.begin() + long(drop));
+        ht_.erase(ht_.begin(), ht_.begin() + long(drop));
+        base_ = first_needed;
+    }
+}
+
+void TxModel::filter_impulse(double *h, long n) const {
+    if (p_.wake == ASLEEP) {
+        for (long i = 0; i < n; ++i) h[i] = 0.0;
+        return;
+    }
+    std::vector<double> x(h, h + n);
+    auto xa = [&x](long j) { return (j < 0 || j >= long(x.size())) ? 0.0 : x[size_t(j)]; };
+    for (long i = 0; i < n; ++i) {
+        const double k = double(i);
+        h[i] = g_m_ * box(xa, k - d_m_ - w_m_, k - d_m_) + g_t_ * box(xa, k - d_t_ - w_t_, k - d_t_);
+    }
+}
+
+}  // namespace trimlevel
+
+std::unique_ptr<ami::Model> ami::make_model(const ami::InitArgs &args) {
+    return std::unique_ptr<ami::Model>(new trimlevel::TxModel(trimlevel::read_params(args.parameters), args));
+}

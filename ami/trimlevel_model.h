@@ -1,0 +1,102 @@
+// trimlevel_model.h: the device's model in the IBIS-AMI transmitter trimlevel_tx (the trimlevel
+// PAM4 slice, 10.24 GBd). The exported entry points are generic (ami_entry.cpp, through
+// ami_model.h); the parameter string is read into a tree by ami_params.cpp.
+//
+// Built by `make ami` (g++ -std=c++17 -O2 -fPIC -shared, the sources AMI_SOURCES) into
+// build/ami/trimlevel_tx.so, beside its parameter file trimlevel_tx.ami. The numbers come from
+// the tables header (ami/tl_tables.h, written by ami/make_tables.py from transistor runs; the
+// tests build against the generated stand-in tests/cases/ami_tables_standin.h): make passes its
+// path as TL_TABLES_HEADER, which only trimlevel_model.cpp includes.
+//
+// What it models, where a generic AMI transmitter has evenly spaced levels, ideal FFE taps and
+// no wake-up: the measured static levels at the trim codes, the post-cursor tap with its own
+// edge and delay, and the wake envelope after sleep falls.
+//
+// Input (AMI_GetWave's wave): the PAM4 stimulus of IBIS 7 (Tx stimulus levels -1/2, -1/6, +1/6,
+// +1/2 for level L = 0, 1, 2, 3), sampled every dt = sample_interval. Each sample is decided by
+// the thresholds -1/3, 0, +1/3: L[i] = number of thresholds below wave[i]. The level L is the
+// Gray-decoded symbol value, L = 2 msb + lsb, as in the tables.
+//
+// Output convention: the differential voltage at the pads (pad_p - pad_n), into 100 ohm, divided
+// by the reference swing
+//     S_ref = LEVEL_V(c, REF_MC, REF_LC)[3] - LEVEL_V(c, REF_MC, REF_LC)[0]            (V)
+// so that the analog channel (the IBIS buffer, whose swing is S_ref, and the channel) turns it
+// into volts: at the reference codes, awake, with no tap, the output steps from
+// LEVEL_V[0] / S_ref to LEVEL_V[3] / S_ref, 1.0 apart.
+//
+// Equations (c: corner column; mc, lc, tc: codes; t_k = k dt from the first sample, sleep's
+// 50 % falling edge at t = 0 for wake_state waking):
+//   V_L      = bilinear interpolation of LEVEL_V(c, ., .)[L] between the grid codes around
+//              (mc, lc); a code outside [MC_CODE[0], MC_CODE[N_MC-1]] or the LC grid is refused
+//   T_L      = TAP_V(c, tc)[L]                                   (tap's part, previous level L)
+//   x_m(t)   = V_{L(t)} / S_ref,  x_t(t) = T_{L(t)} / S_ref     (sample-and-hold of each sample)
+//   B_E,d[x](t) = (1 / W) int_{t-d-W}^{t-d} x(s) ds,  W = E / 0.6
+//              (a box filter: a step comes out as a linear ramp of length W, whose 20-80 % time
+//              is 0.6 W = E, with its 50 % point d + W/2 after the input step)
+//   main     = B_{E_m, d_m}[x_m],  E_m = MAIN_EDGE_S[c],  d_m = 0
+//   tap      = B_{E_t, d_t}[x_t],  E_t = TAP_EDGE_S[c],
+//              d_t = W_m/2 + UI + TAP_DELAY_S[c] - W_t/2   (its 50 % point one UI plus the
+//              tap's measured delay after the main path's, for one and the same data edge)
+//   env(t)   = 0 (asleep); 1 (awake); waking: WAKE_ENV[c] interpolated linearly at t / WAKE_DT_S,
+//              1 past its last sample (within 2 % of 1 by the tables' contract)
+//   out(t_k) = env(t_k) (main(t_k) + tap(t_k))
+// Before the first sample the input is taken as having held the first sample's level. A sample
+// that is not finite makes AMI_GetWave return 0 (the wave left as it came).
+//
+// AMI_Init (Init_Returns_Impulse True) applies the linear part to the impulse response h (first
+// row; aggressor rows are left as they are):
+//   s_L      = (2 L - 3) / 6                                     (stimulus value of level L)
+//   g_m      = sum_L s_L (V_L - mean V) / sum_L s_L^2 / S_ref    (least-squares slope of the levels)
+//   g_t      = sum_L s_L (T_L - mean T) / sum_L s_L^2 / S_ref    (of the tap's part)
+//   h_out    = g_m B_{E_m, d_m}[h] + g_t B_{E_t, d_t}[h]         (0 if asleep; awake if waking)
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "ami_model.h"
+
+namespace trimlevel {
+
+enum Wake { ASLEEP = 0, WAKING = 1, AWAKE = 2 };
+
+// The model-specific parameters (trimlevel_tx.ami's Model_Specific branch).
+struct Params {
+    // defaults: those of trimlevel_tx.ami (read_params starts msb_code and lsb_code at the
+    // tables' reference codes)
+    long tap_code = 0;
+    long msb_code = 0;
+    long lsb_code = 0;
+    int wake = AWAKE;
+    int corner = 0;             // column of the tables: 0 typ, 1 min, 2 max
+};
+
+class TxModel : public ami::Model {
+public:
+    TxModel(const Params &p, const ami::InitArgs &args);    // throws ami::Refusal
+
+    void filter_impulse(double *h, long n) const override;
+    void get_wave(double *wave, long n) override;
+    const std::string &message() const override { return msg_; }
+
+private:
+    int level_of(double w) const;
+    double env(long k) const;
+
+    Params p_;
+    double dt_ = 0, ui_ = 0;
+    double v_[4] = {0, 0, 0, 0};     // V_L (V)
+    double tap_[4] = {0, 0, 0, 0};   // T_L (V)
+    double s_ref_ = 0;               // reference swing (V)
+    double g_m_ = 0, g_t_ = 0;       // linear gains (1)
+    double w_m_ = 0, w_t_ = 0;       // box lengths (samples)
+    double d_m_ = 0, d_t_ = 0;       // delays (samples)
+    long keep_ = 0;                  // history samples kept between calls
+    // history of the held targets x_m, x_t: hm_[k - base_] is sample k
+    std::vector<double> hm_, ht_;
+    long base_ = 0, done_ = 0;
+    double pre_m_ = 0, pre_t_ = 0;
+    std::string msg_;
+};
+
+}  // namespace trimlevel
