@@ -73,6 +73,18 @@ ami:
 	mv $(AMI_DIR)/trimlevel_tx.so.tmp $(AMI_DIR)/trimlevel_tx.so
 	cp ami/trimlevel_tx.ami $(AMI_DIR)/trimlevel_tx.ami
 
+# The same sources under AddressSanitizer and UndefinedBehaviorSanitizer, linked with the test
+# driver tests/cases/ami_bad_inputs.cpp (the bad inputs) into $(AMI_DIR)/ami_bad_inputs; built
+# and run by tests/test_ami.py. Any sanitizer finding stops the program (no recovery).
+AMI_SANITIZE_FLAGS := -O1 -g -fno-omit-frame-pointer -fsanitize=address,undefined -fno-sanitize-recover=all \
+                      -std=c++17 -Wall -Wextra -Werror -pthread
+.PHONY: ami-asan
+ami-asan:
+	@test -f $(AMI_TABLES) || { echo "make ami-asan: no tables header $(AMI_TABLES)" >&2; exit 1; }
+	@mkdir -p $(AMI_DIR)
+	g++ $(AMI_SANITIZE_FLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) \
+	  tests/cases/ami_bad_inputs.cpp -o $(AMI_DIR)/ami_bad_inputs
+
 # The drawn output stage: layout/tx_drv.py places the kit's devices and writes build/layout/tx_drv.gds
 # (`make layout PNG=docs/layout_tx_drv.png` writes the picture too).
 .PHONY: layout

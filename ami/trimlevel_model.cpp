@@ -69,20 +69,34 @@ static_assert(edges_positive(), "tables: edges must be positive");
 static_assert(WAKE_DT_S > 0, "tables: wake step must be positive");
 
 constexpr double EDGE_TO_BOX = 1.0 / 0.6;   // box length W over its 20-80 % time
+// The IBIS PAM4 stimulus: level L is s_L = (2 L - 3) / 6, levels 1/3 apart. A sample is taken as
+// level L only within STIMULUS_TOLERANCE of s_L: a quarter of the spacing, far above rounding
+// (a float's 1e-7) and far below the nearest wrong convention (symbol values 0..3, an NRZ +-1,
+// levels twice as far apart: each puts some level 1/6 or more from every s_L).
+constexpr double STIMULUS_TOLERANCE = 1.0 / 12;
+// Samples a UI accepted (bit_time / sample_interval): at least 4 (an edge needs samples), at most
+// 4096 (the box filters loop over an edge's samples, so a finer grid only slows every call; it
+// also keeps every sample count far inside a long).
+constexpr double MIN_SAMPLES_PER_UI = 4, MAX_SAMPLES_PER_UI = 4096;
+constexpr size_t QUOTE_MAX_CHARS = 40;      // of a refused value quoted in a message
 
 constexpr const char *WAKE_NAME[3] = {"asleep", "waking", "awake"};
 
 // ------------------------------------------------------------------ the parameters
 
-bool parse_integer(const std::string &v, long lo, long hi, long &out) {
-    if (v.empty()) return false;
+std::string quote(const std::string &v) {
+    return "'" + (v.size() <= QUOTE_MAX_CHARS ? v : v.substr(0, QUOTE_MAX_CHARS) + "...") + "'";
+}
+
+// An optionally signed decimal integer of at most 12 characters (no 1e3, no 2.0, no spaces).
+bool parse_integer(const std::string &v, long &out) {
+    if (v.empty() || v.size() > 12) return false;
     size_t k = (v[0] == '+' || v[0] == '-') ? 1 : 0;
     if (k == v.size()) return false;
     for (size_t j = k; j < v.size(); ++j)
         if (!std::isdigit(static_cast<unsigned char>(v[j]))) return false;
-    if (v.size() > 12) return false;
     out = std::strtol(v.c_str(), nullptr, 10);
-    return out >= lo && out <= hi;
+    return true;
 }
 
 int pick(const std::string &v, const char *const *names, int n) {
@@ -92,36 +106,38 @@ int pick(const std::string &v, const char *const *names, int n) {
 }
 
 // Reads (trimlevel_tx (name value) ...): every name known, each at most once, one value each.
+// The level codes' range is checked against the tables' grid when the model is set up.
 Params read_params(const char *text) {
     Params p;
     p.msb_code = REF_MC;
     p.lsb_code = REF_LC;
     const ami::ParamNode root = ami::parse_param_tree(text);
     if (root.name != ami::ROOT_NAME)
-        throw Refusal("the root is '" + root.name + "', not " + ami::ROOT_NAME);
-    if (!root.atoms.empty()) throw Refusal("a value '" + root.atoms[0] + "' directly under the root");
+        throw Refusal("the root is " + quote(root.name) + ", not " + ami::ROOT_NAME);
+    if (!root.atoms.empty()) throw Refusal("a value " + quote(root.atoms[0]) + " directly under the root");
     std::vector<std::string> seen;
     for (const ami::ParamNode &n : root.children) {
         for (const std::string &s : seen)
-            if (s == n.name) throw Refusal("parameter " + n.name + " is given twice");
+            if (s == n.name) throw Refusal("parameter " + quote(n.name) + " is given twice");
         seen.push_back(n.name);
-        if (!n.children.empty() || n.atoms.size() != 1) throw Refusal("parameter " + n.name + " must have one value");
+        if (!n.children.empty() || n.atoms.size() != 1) throw Refusal("parameter " + quote(n.name) + " must have one value");
         const std::string &v = n.atoms[0];
         if (n.name == "tap_code") {
-            if (!parse_integer(v, 0, N_TC - 1, p.tap_code)) throw Refusal("tap_code '" + v + "' is not an integer in 0..15");
+            if (!parse_integer(v, p.tap_code) || p.tap_code < 0 || p.tap_code > N_TC - 1)
+                throw Refusal("tap_code " + quote(v) + " is not an integer in 0.." + std::to_string(N_TC - 1));
         } else if (n.name == "msb_code") {
-            if (!parse_integer(v, 0, 63, p.msb_code)) throw Refusal("msb_code '" + v + "' is not an integer in 0..63");
+            if (!parse_integer(v, p.msb_code)) throw Refusal("msb_code " + quote(v) + " is not an integer");
         } else if (n.name == "lsb_code") {
-            if (!parse_integer(v, 0, 63, p.lsb_code)) throw Refusal("lsb_code '" + v + "' is not an integer in 0..63");
+            if (!parse_integer(v, p.lsb_code)) throw Refusal("lsb_code " + quote(v) + " is not an integer");
         } else if (n.name == "wake_state") {
             p.wake = pick(v, WAKE_NAME, 3);
-            if (p.wake < 0) throw Refusal("wake_state '" + v + "' is not asleep, waking or awake");
+            if (p.wake < 0) throw Refusal("wake_state " + quote(v) + " is not asleep, waking or awake");
         } else if (n.name == "corner") {
             p.corner = pick(v, CORNER_NAME, N_CORNER);
-            if (p.corner < 0) throw Refusal("corner '" + v + "' is not typ, min or max");
+            if (p.corner < 0) throw Refusal("corner " + quote(v) + " is not typ, min or max");
         } else {
-            throw Refusal("unknown parameter '" + n.name +
-                          "' (known: tap_code, msb_code, lsb_code, wake_state, corner)");
+            throw Refusal("unknown parameter " + quote(n.name) +
+                          " (known: tap_code, msb_code, lsb_code, wake_state, corner)");
         }
     }
     return p;
@@ -184,7 +200,9 @@ TxModel::TxModel(const Params &p, const ami::InitArgs &args) : p_(p) {
     const double dt = args.sample_interval, ui = args.bit_time;
     if (!(dt > 0) || !std::isfinite(dt)) throw Refusal("sample_interval must be positive");
     if (!(ui > 0) || !std::isfinite(ui)) throw Refusal("bit_time must be positive");
-    if (ui < 4 * dt) throw Refusal("bit_time must hold at least 4 samples");
+    if (!(ui >= MIN_SAMPLES_PER_UI * dt && ui <= MAX_SAMPLES_PER_UI * dt))
+        throw Refusal("bit_time / sample_interval must be " + std::to_string(int(MIN_SAMPLES_PER_UI)) + " to " +
+                      std::to_string(int(MAX_SAMPLES_PER_UI)) + " samples a UI");
     if (args.row_size < 1) throw Refusal("row_size must be at least 1");
     const int c = p_.corner;
     int i, j;
@@ -241,9 +259,18 @@ double TxModel::env(long k) const {
 // ------------------------------------------------------------------ AMI_GetWave and AMI_Init's filter
 
 void TxModel::get_wave(double *wave, long n) {
-    for (long i = 0; i < n; ++i)
+    for (long i = 0; i < n; ++i) {
         if (!std::isfinite(wave[i]))
             throw Refusal("AMI_GetWave: input sample " + std::to_string(done_ + i) + " is not finite");
+        const double s_L = (2.0 * level_of(wave[i]) - 3.0) / 6.0;
+        if (!(std::fabs(wave[i] - s_L) <= STIMULUS_TOLERANCE)) {
+            char buf[200];
+            std::snprintf(buf, sizeof buf,
+                          "AMI_GetWave: input sample %ld is %.6g, not within 1/12 of a PAM4 stimulus level "
+                          "(-1/2, -1/6, +1/6, +1/2)", done_ + i, wave[i]);
+            throw Refusal(buf);
+        }
+    }
     if (done_ == 0 && n > 0) {
         const int L0 = level_of(wave[0]);
         pre_m_ = v_[L0] / s_ref_;

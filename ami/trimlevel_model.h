@@ -14,8 +14,9 @@
 //
 // Input (AMI_GetWave's wave): the PAM4 stimulus of IBIS 7 (Tx stimulus levels -1/2, -1/6, +1/6,
 // +1/2 for level L = 0, 1, 2, 3), sampled every dt = sample_interval. Each sample is decided by
-// the thresholds -1/3, 0, +1/3: L[i] = number of thresholds below wave[i]. The level L is the
-// Gray-decoded symbol value, L = 2 msb + lsb, as in the tables.
+// the thresholds -1/3, 0, +1/3: L[i] = number of thresholds below wave[i]; a sample farther than
+// STIMULUS_TOLERANCE = 1/12 from its level's value (2 L - 3) / 6, or not finite, is refused. The
+// level L is the Gray-decoded symbol value, L = 2 msb + lsb, as in the tables.
 //
 // Output convention: the differential voltage at the pads (pad_p - pad_n), into 100 ohm, divided
 // by the reference swing
@@ -40,11 +41,12 @@
 //   env(t)   = 0 (asleep); 1 (awake); waking: WAKE_ENV[c] interpolated linearly at t / WAKE_DT_S,
 //              1 past its last sample (within 2 % of 1 by the tables' contract)
 //   out(t_k) = env(t_k) (main(t_k) + tap(t_k))
-// Before the first sample the input is taken as having held the first sample's level. A sample
-// that is not finite makes AMI_GetWave return 0 (the wave left as it came).
+// Before the first sample the input is taken as having held the first sample's level. A refused
+// block (a sample off the stimulus levels or not finite) makes AMI_GetWave return 0, the wave
+// left as it came and the model's state as before the call.
 //
-// AMI_Init (Init_Returns_Impulse True) applies the linear part to the impulse response h (first
-// row; aggressor rows are left as they are):
+// AMI_Init (Init_Returns_Impulse True) applies the linear part to the impulse response h, and the
+// same to each aggressor column of the impulse matrix (ami_entry.cpp calls filter_impulse on each):
 //   s_L      = (2 L - 3) / 6                                     (stimulus value of level L)
 //   g_m      = sum_L s_L (V_L - mean V) / sum_L s_L^2 / S_ref    (least-squares slope of the levels)
 //   g_t      = sum_L s_L (T_L - mean T) / sum_L s_L^2 / S_ref    (of the tap's part)

@@ -1,25 +1,31 @@
 (trimlevel_tx
-    (Description "trimlevel PAM4 transmitter slice, 10.24 GBd: measured static levels at the level trim codes, a post-cursor tap with its own edge and delay, and the wake-up envelope. Input: the IBIS PAM4 stimulus, levels -1/2, -1/6, +1/6, +1/2 for level 0..3 (Gray-decoded symbol value 2 msb + lsb). Output: the differential pad voltage into 100 ohm divided by the reference swing (the level 3 - level 0 swing at msb_code = lsb_code = the tables' reference codes, tap code 0, at the corner's column), so that the analog channel, whose IBIS buffer has that reference swing, turns it into volts. Codes outside the tables' code grid are refused, not extrapolated.")
+    (Description "trimlevel PAM4 transmitter slice, 10.24 GBd: measured static levels at the level trim codes, a post-cursor tap with its own edge and delay, and the wake-up envelope. Input: the IBIS PAM4 stimulus, levels -1/2, -1/6, +1/6, +1/2 for level 0..3 (Gray-decoded symbol value 2 msb + lsb); a sample farther than 1/12 from every level (a quarter of their spacing) or not finite is refused. Output: the differential pad voltage into 100 ohm divided by the reference swing (the level 3 - level 0 swing at msb_code = lsb_code = the tables' reference codes, tap code 0, at the corner's column), so that the analog channel, whose IBIS buffer has that reference swing, turns it into volts. The tables' columns follow the IBIS file's corners through the parameter corner: typ (made at signoff corner tt), min (made at ss) and max (made at ff); the min column also stands for ss_cold, which has no column of its own. Codes are accepted over the tables' whole code grid (0..52, the logic's ceiling of the level codes) and refused outside it, never extrapolated.")
     (Reserved_Parameters
-        (AMI_Version (Usage Info) (Type String) (Value "7.1")
-            (Description "IBIS-AMI version of this file."))
+        (AMI_Version (Usage Info) (Type String) (Value "7.0")
+            (Description "IBIS-AMI version of this file: that of the IBIS file's [IBIS Ver] 7.0."))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True)
-            (Description "AMI_Init applies the linear part: the straight-line fit of the levels and of the tap, each through its own edge and delay."))
+            (Description "AMI_Init applies the linear part: the straight-line fit of the levels and of the tap, each through its own edge and delay, to the impulse response and to every aggressor column alike."))
         (GetWave_Exists (Usage Info) (Type Boolean) (Value True)
             (Description "AMI_GetWave applies the whole model: the measured levels, the tap and the wake envelope."))
         (Modulation (Usage Info) (Type String) (Value "PAM4")
             (Description "Four-level signalling."))
+        (Tx_Rj (Usage Info) (Type Float) (Value 0.5e-12)
+            (Description "Random jitter of the transmitter, s rms: the link model's assumed 0.5 ps rms of the quarter-rate clock source (not simulated). GetWave's edges carry none, so the simulator adds it."))
+        (Tx_DCD (Usage Info) (Type Float) (Value 0)
+            (Description "Duty-cycle distortion of the transmitter, s: the link model assumes none (it takes the mux's measured delay of each slot and edge direction from the characterisation instead, which this model does not carry; its edges sit on the UI grid)."))
     )
     (Model_Specific
         (tap_code (Usage In) (Type Integer) (Range 0 0 15)
             (Description "Post-cursor tap DAC code; the tap subtracts about 1.5 % of the swing a code (the tables' TAP_V)."))
-        (msb_code (Usage In) (Type Integer) (Range 32 0 63)
-            (Description "MSB level DAC code: a higher code widens the MSB step, so the outer levels move out."))
-        (lsb_code (Usage In) (Type Integer) (Range 32 0 63)
-            (Description "LSB level DAC code: a higher code widens the LSB step."))
+        (msb_code (Usage In) (Type Integer) (Range 32 0 52)
+            (Description "MSB level DAC code, 0..52 (the logic's ceiling of the level codes); between the tables' grid codes (every 4th) the levels are interpolated bilinearly. A higher code widens the MSB step, so the outer levels move out."))
+        (lsb_code (Usage In) (Type Integer) (Range 32 0 52)
+            (Description "LSB level DAC code, 0..52, as msb_code: a higher code widens the LSB step."))
         (wake_state (Usage In) (Type String) (List "awake" "waking" "asleep") (Default "awake")
             (Description "awake: full output; asleep: no output; waking: the output follows the measured wake envelope from the start of the waveform, sleep's 50 % falling edge at t = 0."))
-        (corner (Usage In) (Type String) (List "typ" "min" "max") (Default "typ")
-            (Description "Column of the tables: typ (signoff corner tt), min (ss, the slow column), max (ff)."))
+        (corner (Usage In) (Type String) (Format Corner "typ" "min" "max")
+            (Description "Column of the tables, set by the simulation's IBIS corner: typ (made at signoff corner tt), min (slow: made at ss; it also stands for ss_cold) and max (fast: made at ff)."))
+        (status (Usage Out) (Type String) (Value "ok")
+            (Description "Returned by AMI_Init and every AMI_GetWave in AMI_parameters_out: ok, or why the call was refused (AMI_GetWave then returns 0 and leaves the block as it came)."))
     )
 )

@@ -101,6 +101,21 @@ class Session:
     model: object
     init_out: np.ndarray             # AMI_Init's impulse response (V/s)
     message: str
+    getwave_codes: list              # AMI_GetWave's return values, one a block (see get_wave)
+
+
+def _recording(fn, restype, codes: list):
+    """A ctypes entry point that records each call's return value in codes: pyibis-ami's
+    AMIModel calls AMI_Init and AMI_GetWave and drops what they return, so that a refusal (0)
+    would otherwise pass unseen (a refused AMI_Init then leaves GetWave returning its stimulus
+    unchanged, with no error)."""
+    fn.restype = restype
+
+    def call(*args):
+        rc = fn(*args)
+        codes.append(int(rc))
+        return rc
+    return call
 
 
 def initialise(lib: Path, h: np.ndarray, dt_s: float, *, tap_code: int, msb_code: int, lsb_code: int,
@@ -108,7 +123,11 @@ def initialise(lib: Path, h: np.ndarray, dt_s: float, *, tap_code: int, msb_code
                extra: dict | None = None) -> Session:
     """AMI_Init through pyibisami: the parameters from the .ami file beside the library, set to
     these values (pyibisami's configurator checks them against the .ami's ranges and lists first;
-    ``extra`` adds raw parameters past it, for the library's own checks)."""
+    ``extra`` adds raw parameters past it, for the library's own checks). corner is the IBIS
+    simulation corner (typ, min, max), which picks the .ami's Corner parameter ``corner`` as a
+    simulator does. AMI_Init's return value, its handle and its message are all checked: any of
+    them saying refused raises AmiError."""
+    import ctypes
     from pyibisami.ami.configurator import AMIParamConfigurator
     from pyibisami.ami.model import AMIModel
 
@@ -119,8 +138,11 @@ def initialise(lib: Path, h: np.ndarray, dt_s: float, *, tap_code: int, msb_code
     cfg = AMIParamConfigurator(ami_file.read_text())
     if cfg.ami_parsing_errors:      # errors and warnings both (a property in pyibisami 10.1.0)
         raise AmiError(f"{ami_file}: pyibisami reports " + "; ".join(cfg.ami_parsing_errors))
-    values = {"tap_code": tap_code, "msb_code": msb_code, "lsb_code": lsb_code,
-              "wake_state": wake_state, "corner": corner}
+    try:
+        cfg.sim_corner = corner
+    except Exception as err:      # traits' TraitError: not typ, min or max
+        raise AmiError(f"pyibisami refuses the simulation corner {corner!r}: {err}") from err
+    values = {"tap_code": tap_code, "msb_code": msb_code, "lsb_code": lsb_code, "wake_state": wake_state}
     try:
         for name, v in values.items():
             cfg.set_param_val(["Model_Specific", name], v)
@@ -132,18 +154,32 @@ def initialise(lib: Path, h: np.ndarray, dt_s: float, *, tap_code: int, msb_code
         model = AMIModel(str(lib))
     except OSError as err:
         raise AmiError(f"{lib}: does not load ({err})") from err
+    init_codes: list = []
+    getwave_codes: list = []
+    model._amiInit = _recording(model._amiInit, ctypes.c_long, init_codes)
+    if model._amiGetWave is not None:
+        model._amiGetWave = _recording(model._amiGetWave, ctypes.c_long, getwave_codes)
     init = cfg.get_init(ui_s, dt_s, np.asarray(h, dtype=float), ami_params=params)
     model.initialize(init)
     msg = (model.msg or b"").decode(errors="replace")
-    # pyibisami does not look at AMI_Init's return value: a refusal leaves no memory handle and
-    # an error message
-    if not model._ami_mem_handle or msg.startswith(f"{ROOT_NAME}: error"):
-        raise AmiError(f"AMI_Init refused: {msg or '(no message)'}")
-    return Session(model=model, init_out=np.array(model.initOut), message=msg)
+    if init_codes != [1] or not model._ami_mem_handle or msg.startswith(f"{ROOT_NAME}: error"):
+        rc = init_codes[-1] if init_codes else "nothing (not called)"
+        raise AmiError(f"AMI_Init refused (returned {rc}): {msg or '(no message)'}")
+    return Session(model=model, init_out=np.array(model.initOut), message=msg, getwave_codes=getwave_codes)
 
 
 def get_wave(session: Session, wave_in: np.ndarray, bits_per_call: int = 0) -> np.ndarray:
-    out, _, _ = session.model.getWave(np.asarray(wave_in, dtype=float), bits_per_call=bits_per_call)
+    """AMI_GetWave through pyibisami, in blocks of bits_per_call UI (0: the impulse's length);
+    a block that AMI_GetWave refuses (its return value 0, or its status not ok) raises AmiError
+    with the model's status."""
+    codes = session.getwave_codes
+    del codes[:]
+    out, _, params_out = session.model.getWave(np.asarray(wave_in, dtype=float), bits_per_call=bits_per_call)
+    for k, (rc, p) in enumerate(zip(codes, params_out)):
+        if rc != 1 or p != f'({ROOT_NAME} (status "ok"))':
+            raise AmiError(f"AMI_GetWave refused block {k} (returned {rc}): {p}")
+    if len(codes) != len(params_out):
+        raise AmiError(f"AMI_GetWave: {len(codes)} return values for {len(params_out)} blocks")
     out = np.asarray(out)
     if out.shape != np.shape(wave_in) or not np.all(np.isfinite(out)):
         raise AmiError("AMI_GetWave returned a waveform of another length or not finite")
