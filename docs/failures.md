@@ -244,3 +244,37 @@ One short note per failure met while designing: what went wrong, why, and the fi
   tt`, branch slice).
 - Fix: the calibration blocks' nodes seeded from seed_out and the latch seeded in one state
   (out_p low); the rerun found its operating point directly (0 errors in 520 at tt).
+
+## The AMI library: a refused AMI_Init passed the stimulus through
+
+- Cause: the .ami declared `msb_code` and `lsb_code` as Range 32 0 63, but the library refused
+  every code off its tables' grid 16..48; pyibis-ami's AMIModel calls AMI_Init and drops its
+  return value, and AMI_GetWave on the null handle returned 0 and left the wave as it came. So a
+  host through pyibis-ami alone got its own stimulus back as the transmitter's output, with no
+  error: at msb_code 0, 63 and 12 (pyibis-ami 10.1.0 on the library of f6ca1a2 with its
+  ami/tl_tables.h, 16 UI of stimulus; msb_code 32 came out processed).
+- Fix: the tables' code grids run 0..52 in steps of 4 (the logic's ceiling of the level codes)
+  and the .ami says Range 32 0 52, the span the library accepts; a code outside the tables'
+  grid is still refused with a message. tl.ami's host records AMI_Init's and AMI_GetWave's
+  return values (pyibis-ami drops them) and raises on a 0, on a missing handle or on an error
+  message; each GetWave reports a refusal in its status out-parameter too. Tests: the library
+  refusing code 53 and 63 through pyibis-ami, and stand-in libraries that give each sign of a
+  refusal alone.
+
+## The AMI library: use after free on refused Inits and closed handles
+
+- Cause: a refused AMI_Init (no handle to own its message) returned a pointer into one global
+  string, which the next refusal rewrote: the first message's pointer then pointed at freed
+  memory, and two instances refused at once raced on the string. AMI_GetWave and AMI_Close took
+  the memory handle as the model's address, so GetWave after Close and Close twice used freed
+  memory (each of the three a heap use after free under -fsanitize=address on the single-file
+  library of f6ca1a2). The parameter reader recursed once a '(' and overflowed its stack on a
+  300,000-deep nesting (the driver tests/cases/ami_bad_inputs.cpp under
+  -fsanitize=address,undefined on that library stops there with a stack overflow).
+- Fix: the entry points (ami/ami_entry.cpp) hand out tokens from a counter never reused, kept in
+  a registry of live instances under a mutex: a null, closed or unknown handle is refused
+  without a dereference. A live instance owns its messages; a refused Init's message goes into a
+  table that is never freed (one copy a distinct message, at most 256, each cut at 1000
+  characters), so its pointer stays valid. The reader is iterative and refuses a tree deeper than
+  16 branches. The same driver runs clean under both sanitizers (tests/test_ami.py builds it with
+  `make ami-asan`).
