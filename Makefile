@@ -40,11 +40,14 @@ channel: venv
 channel-check: venv
 	$(PY) -m tl.channel --check channel/params.toml channel/channel.spice
 
-# The 64 plane streams from the logic, for a look (the lane bench makes its own).
+# The 64 plane streams from the logic, for a look (the lane bench runs Icarus on the same bench
+# itself): tl_prbs into tl_gray from reset, WORDS 128-bit words (12 by default) into
+# build/streams/planes.txt and words.txt.
+WORDS ?= 12
 streams:
 	mkdir -p build/streams
-	iverilog -g2012 -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
-	cd build/streams && vvp -n tb.vvp +words=12 +out=planes.txt +words_out=words.txt > /dev/null
+	iverilog -g2012 -Wall -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
+	cd build/streams && vvp -n tb.vvp +words=$(WORDS) +out=planes.txt +words_out=words.txt > /dev/null
 
 # The tests: pytest, the drawn stage's GDS and merged extraction, then signoff on every
 # configuration, then the open items.

@@ -1,5 +1,7 @@
 // tb_streams: Icarus bench that runs tl_prbs into tl_gray from reset and writes the plane
-// streams and the generator words as text, for the Python checks (tl.prbs).
+// streams and the generator words as text, for the Python checks (tl.prbs). It is run by
+// tests/test_rtl_streams.py, by the lane bench (which builds it with Icarus in its run folder)
+// and by `make streams`.
 //
 // Plusargs
 //   +words=N          words to write (default 12); the planes file then has 2N lines
