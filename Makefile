@@ -103,11 +103,12 @@ pending:
 clean:
 	rm -rf build
 
-# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, and the read path
-# (tx_sense into tx_cmp), at one corner
+# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, the read path
+# (tx_sense into tx_cmp), and blk_sense_follow (a code step at pad_p through tx_sense to the
+# comparator, against which the logic's code wait is set), at one corner
 # (CORNER=tt by default; e.g. make blocks-cal CORNER=ss_cold).
 CORNER ?= tt
-CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath
+CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath blk_sense_follow
 .PHONY: blocks-cal
 blocks-cal: extracted
 	@set -e; for b in $(CAL_BENCHES); do \
