@@ -1,9 +1,12 @@
-* tx_mux4 bench: retiming and 4:1 selection at 10.24 GBd, main and tap (rotated clocks)
+* tx_mux4 bench, its data sources and expected bits generated: retiming and 4:1 selection at 10.24 GBd
+* `.venv/bin/python benches/blocks/make_mux4_pwl.py benches/blocks/mux4.sp` writes them (between the
+* 'begin generated' and 'end generated' lines, and the two 'compose expv' lines); edit the
+* generator, not them. Main and tap mux (rotated clocks).
 *
 * Pattern: a PRBS7 (x^7 + x^6 + 1, register seeded all ones, output = bit 6) of 160 bits,
-* written out by a short generator into the data PWL sources and, once more, into the expected
-* bits of the .control block; stream j carries bits 4n + j, n = 0 .. 39, so the full-rate
-* output must be the PRBS7 itself.
+* written by benches/blocks/make_mux4_pwl.py into the data PWL sources and, once more, into the
+* expected bits of the .control block; stream j carries bits 4n + j, n = 0 .. 39, so the
+* full-rate output must be the PRBS7 itself.
 * Time reference: UI 0 (ci_p rising at the tx_mux4 clock pins) is t0 = 0.515 ns: the I clock
 * crosses at the tx_ckbuf input at tI = 0.5 ns, plus an estimated 15 ps of buffer delay (the
 * bench prints the measured one, mux4_ckbuf_delay_ps: 10 ps at tt; the data keep about 1 UI
@@ -65,6 +68,7 @@ cwcqp cq_p 0 135f
 cwcqn cq_n 0 135f
 
 * 2.56 Gb/s streams
+* begin generated: the four data streams, by benches/blocks/make_mux4_pwl.py; do not edit
 vd0p d0ps 0 pwl(
 + 0 {vcc} 1134.7656p {vcc} 1164.7656p {vcc-0.3} 2306.6406p {vcc-0.3} 2336.6406p {vcc}
 + 2697.2656p {vcc} 2727.2656p {vcc-0.3} 3478.5156p {vcc-0.3} 3508.5156p {vcc} 3869.1406p {vcc}
@@ -161,6 +165,7 @@ vd3n d3ns 0 pwl(
 + 13244.1406p {vcc-0.3} 13274.1406p {vcc} 14416.0156p {vcc} 14446.0156p {vcc-0.3}
 + 14806.6406p {vcc-0.3} 14836.6406p {vcc} 15587.8906p {vcc} 15617.8906p {vcc-0.3} )
 rd3n d3ns d3_n 50
+* end generated
 cwd0p d0_p 0 15f
 cwd0n d0_n 0 15f
 cwd1p d1_p 0 15f
