@@ -32,8 +32,13 @@ NP_TO_DB = 20 / math.log(10)  # 8.686 dB per neper
 LOSS_TARGET_DB = 7.0
 LOSS_TOL_DB = 0.3
 
-have_ngspice = shutil.which("ngspice") is not None
-needs_ngspice = pytest.mark.skipif(not have_ngspice, reason="ngspice is not on PATH")
+@pytest.fixture
+def ngspice_on_path() -> None:
+    """A test that runs ngspice fails without it; it never skips."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH: this test runs it"
+
+
+needs_ngspice = pytest.mark.usefixtures("ngspice_on_path")
 
 
 def run_cli(*args: str) -> subprocess.CompletedProcess:
