@@ -1,0 +1,45 @@
+# Blocks
+
+Leaf blocks are the cells that signoff lists; assemblies only instantiate leaves. Where a port
+list differs from the block table of the specification's blocks and ports, it is marked.
+
+| block | file | ports |
+|---|---|---|
+| tx_sel8 | blocks/tx_sel8.spice | `d0..d7 s0..s7 y vdd vss` |
+| tx_c2c | blocks/tx_c2c.spice | `a y_p y_n ib vdd vcc vss` |
+| tx_ckbuf | blocks/tx_ckbuf.spice | `a_p a_n y_p y_n ib vcc vss` |
+| tx_latch | blocks/tx_latch.spice | `d_p d_n ck_p ck_n q_p q_n ib vcc vss` |
+| tx_sel4 | blocks/tx_sel4.spice | `d0_p d0_n .. d3_p d3_n ci_p ci_n cq_p cq_n y_p y_n ib vcc vss` |
+| tx_mux4 (assembly) | blocks/tx_mux4.spice | `d0_p .. d3_n ci_p ci_n cq_p cq_n y_p y_n ib vcc vss` |
+| tx_drv | blocks/tx_drv.spice | `pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd z0..z4 sleep vcc vdd vss` (adds `ibd`, its untrimmed bias, after `ibt`) |
+| tx_idac | blocks/tx_idac.spice | `c0..c5 iref iout vdd vss` |
+| tx_bias | blocks/tx_bias.spice | `iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss` (`ib_zr`: tx_zrep's ib, from vcc) |
+| tx_esd | blocks/tx_esd.spice | `pad core vcc vss` |
+| tx_cmp | blocks/tx_cmp.spice | `in_p in_n clk out_p out_n vdd vss` |
+| tx_ladder | blocks/tx_ladder.spice | `top bot t0 t1 t2 t3` |
+| tx_zrep | blocks/tx_zrep.spice | `rep ext z0..z4 ib vcc vdd vss` |
+| tx_sense | blocks/tx_sense.spice | `pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss` |
+| tx_slice (assembly) | blocks/tx_slice.spice | `pad_p pad_n m0..m31 l0..l31 s0..s7 cki_p cki_n ckq_p ckq_n iref z0..z4 mc0..mc5 lc0..lc5 tc0..tc3 sel0 sel1 sel2 swap cmp_clk cmp_out ext sleep vcc vdd vss` (the data path and the calibration blocks; see its header) |
+
+Each block's header gives its figures with the bench and corner that made them; the block
+benches are `[[bench]]` decks of signoff/trimlevel.toml (`blk_*`), run by `make blocks-mux`,
+`make blocks-drv` and `make blocks-cal` (the calibration blocks, the read path and
+`blk_sense_follow`, the code step through tx_sense that the logic's code wait is set against)
+at `CORNER=tt` (or ss, ff, ss_cold). No row uses them, so `signoff run` does not run them.
+The tx_mux4 bench's data sources and expected bits are written by
+`benches/blocks/make_mux4_pwl.py` (its first lines say so; `tests/test_mux4_pwl.py` holds the
+committed deck to it).
+
+## The calibration
+
+One untrimmed comparator serves every comparison, so its offset is common to all, and each
+search runs twice with the comparator's inputs swapped and takes the mean (docs/architecture.md,
+Calibration and trim). tx_sense reaches the pads, the ladder and the replica, all near vcc, with
+sg13_hv switches, then one matched pair of rhigh dividers (0.4) into tx_cmp's range.
+tx_ladder's taps fall 0.27, 0.21, 0.15 and 0.09 of vcc below vcc, so their ratio (9:7:5:3), not
+their absolute value, sets the level spacing. tx_zrep is tx_drv's termination scaled 40 times
+in resistance, 200 uA into it and into the bench's 2 kohm precision resistor (0.1 %, outside the
+IP, at the slice's pin `ext`), four times its `ib` (tx_bias's `ib_zr`, from vcc). All four sit in
+tx_slice; in the lane they are static, as in data (sel 0, swap 0, cmp_clk low). Figures of the blocks (their headers): comparator offset sigma 2.0 mV over 8 samples at tt
+(`blk_cmp`), decision 0.27 ns tt and 0.41 ns ss; the swapped pair of searches leaves 0.3 mV of
+the path's offset at most over 4 samples (`blk_calpath`).

@@ -1,0 +1,60 @@
+# CPU time of each bench (a record, not a limit)
+
+| bench (one corner and sample) | extracted tx_drv (clean clone, 717f54b) | schematic (signoff run, 23c12e7) | what it simulates |
+|---|---|---|---|
+| lane | 1261 s lane deck at tt (1.11 s a bit simulated; 1512 .. 1721 s at the other corners; clean clone, e652028) + 107 .. 136 s characterisation and model + 11 to 12 s for the AMI | 933 s (0.83 s a bit) + 196 s at tt | the whole slice with its calibration blocks, channel and receiver; blocks for the plant and the model; the AMI library through the lane's channel |
+| model | 235 s of characterisation at tt, then the logic (a few seconds of Icarus) and the model | 116 s | output side, calibration path, pulses, mux timing, noise |
+| outstage | 213 .. 234 s a sample at tt (247 .. 304 ss, 241 .. 292 ff, 382 .. 432 ss_cold) | 89 .. 131 s | replica, comparator path, .ac of the pads |
+| mismatch | 152 .. 184 s a sample at tt (228 .. 280 ss, 187 .. 228 ff, 198 .. 279 ss_cold) | 95 .. 129 s (740 .. 880 s at ss) | pad_p against every code, replica, ladder, trimmed levels |
+| wake | 89 s at tt | 39 s | four sleep-to-wake transients |
+| logic | under a minute | under a minute | 11 cocotb cases and the reset test in Icarus |
+| flow | 2072 s of CPU, 1156 s wall on two threads (clean clone, e652028) | - | the stock OpenROAD flow, RTL to routed and filled layout |
+
+The clean-clone run's `signoff run signoff/trimlevel.toml` took 59 minutes for its rows (3527 s)
+and 8 minutes for its faults (474 s) on the eight cores of this machine, and `.ci/run` to that
+point 68 minutes; its signoff/tx_drv.toml run did not start (docs/records.md, What was run). The whole run of
+23c12e7 took 54 minutes for its rows, before its faults.
+
+Since then the output-stage benches and the characterisation sweep their codes and static
+levels in quarter steps with the DAC bits and the data inputs ramping between whole values (so
+that a point starts from its neighbour's operating point rather than through gmin stepping), and
+outstage reads both frequencies from one .ac. At ss, sample 1 (seed 1), each bench run alone on
+the schematic with tx_drv of 368d555 (before: that commit; after: branch h_speed), the figures
+the same to the printed digit and the plant files' pad_p tables within 1.1 nV:
+
+| bench at ss, sample 1 | CPU before | CPU after |
+|---|---|---|
+| mismatch (`signoff sim ... mismatch --corner ss --samples 2`, sample 1) | 777 s (pad_p sweeps about 700 s) | 98 s (pad_p sweeps 53 s, calibration path 21 s, timing decks 23 s) |
+| outstage (benches/outstage.py with that run's header and cells) | 199 s (final .ac and levels 43 s) | 144 s (final 12 s; the comparator search, 12 transients from their own operating points, 113 s) |
+| model (`signoff sim ... model --corner ss`): characterisation | 151 s (static deck 88 s) | 111 s (static deck 47 s) |
+
+After only (`signoff sim` of one bench at one corner, two samples): mismatch at ss_cold 78 and
+81 s, at ff 82 and 83 s; outstage at tt 118 and 121 s (106 s without mismatch), at ff 141 and
+155 s (142 s without); the model's characterisation at ss_cold 133 s (static deck 67 s). At ff
+the level sweeps in quarter steps do not pay: most substeps there still go through gmin stepping,
+so outstage's final deck took 28 to 38 s (in whole steps, an experiment deck of sample 1: 15 s),
+against 9 s at tt and 12 s at ss.
+
+Then (branch charcpu) the characterisation's static deck has the channel's DC resistances in
+the channel's place (1.4 ohm a side, read by an operating point of the channel alone) and runs
+under KLU, the settle and pulse decks run under KLU, the settle deck with a 0.4 ns step
+ceiling, and the lane's training asks for the plant alone (no eye decks at the design codes,
+no mixed or model points in the static deck). `tl/characterise.py --compare-static` (now benches/characterise.py) at tt
+(extracted tx_drv; the header and cells of `signoff sim ... model --corner tt`): the static
+deck with the channel under Sparse 1.3 took 125.8 s of CPU, with its DC path under KLU 44.1 s,
+the plant's tables and far-end levels the same to 2 nV. The comparator deck (char_cmp.sp) is
+new in both rows below:
+
+| extracted tx_drv, tt | before | after (branch charcpu) |
+|---|---|---|
+| model bench's characterisation (`signoff sim ... model --corner tt`) | 221.9 s at 8c4f519 (static 114.0, cal 4.3, sense 6.7, settle 30.5, pulse 44.0, mux 16.8, noise 5.7) | 132.4 s at 487829d (static 42.7, cal 4.4, sense 6.4, settle 11.3, cmp 6.7, pulse 32.7, mux 21.6, noise 6.5) |
+| lane's characterisation and model (`signoff sim ... lane --corner tt`, cpu_s_model) | 355.6 s (clean clone of 717f54b; lane deck 1275 s) | 107.6 s at 487829d (plant 60.3 s, model at the trained codes 47.3 s; lane deck 1053 s) |
+
+Both benches trained as before: 15.769 us to codes z 15, mc 32, lc 33, tc 10; the model
+bench's vmargin 53.47 mV before and 53.52 after (its pulse responses under KLU within 0.83 uV);
+the lane's 0 errors in 520, smallest sub-eye 86.30 mVppd and model_error_pct 4.00 as in the
+clean clone. The plant files' pad_p tables moved by
+1.2 nV at most, the settle times by 0.21 ns (the step ceiling). In an experiment run of the
+branch's decks at ss, ff and ss_cold (the corners' headers of the clean-clone lane run, the
+cells of the tt model run), the static, settle, pulse and comparator decks converged under KLU
+too (static deck 34.8, 60.1 and 80.1 s).
