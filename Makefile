@@ -117,7 +117,7 @@ blocks-cal: extracted
 	done
 
 # The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
-# (benches/logic.py, the command bench logic), on the plant files of make plant-cases.
+# (benches/logic.py, the command bench logic), on the plant files of make plots.
 .PHONY: logic
 logic: venv extracted
 	signoff sim signoff/trimlevel.toml logic --corner tt
@@ -147,18 +147,10 @@ blocks-drv: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
 	done
 
-# The link model: the model bench at the typical corner, and the plant parameter files of the
-# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
-PLANT_CORNERS := tt ss ff ss_cold
-.PHONY: model plant-cases
+# The link model: the model bench at the typical corner.
+.PHONY: model
 model: venv extracted
 	signoff sim signoff/trimlevel.toml model --corner tt
-
-plant-cases: venv extracted
-	@set -e; for c in $(PLANT_CORNERS); do \
-	  echo "== model at $$c"; \
-	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
-	done
 
 # Block benches of the mux path (tx_sel8, tx_c2c, tx_latch, tx_sel4, tx_mux4, tx_ckbuf), one
 # after another at one corner: make blocks-mux CORNER=ff (default tt).
@@ -171,14 +163,24 @@ blocks-mux: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
 	done
 
-# The datasheet: docs/datasheet.md from the signoff run made in the clone RUN (default: this
-# checkout, after `make check`), with docs/eye_worst.png copied from the run's lane folder of
-# the worst sub-eye corner. DRAFT=1 lets the .ami file, that eye.png and the run of
-# signoff/tx_drv.toml be absent (the first line says so).
+# The datasheet: docs/datasheet.md and the README's table of results (between its results
+# markers) from the signoff run made in the clone RUN (default: this checkout, after `make
+# check`), with docs/eye_tt.png, training_tt.png and bathtub_tt.png copied from the run's lane
+# and model folders at tt and docs/eye_worst.png from its lane folder of the worst sub-eye
+# corner. DRAFT=1 lets the .ami file, that eye.png and the run of signoff/tx_drv.toml be absent
+# (the first line says so).
 RUN ?= .
-.PHONY: datasheet
+.PHONY: datasheet plots
 datasheet: venv
 	$(PY) docs/make_datasheet.py --run $(RUN) $(if $(DRAFT),--draft) --command "make datasheet$(if $(filter-out .,$(RUN)), RUN=<clone>)$(if $(DRAFT), DRAFT=1)"
+
+# The plots and plant cases that the docs and tests keep, copied from the signoff run made in the
+# clone RUN (its folders build/signoff/trimlevel/spec/BENCH/CORNER): docs/eye_tt.png (lane/tt/
+# eye.png), docs/training_tt.png and docs/bathtub_tt.png (model/tt/training.png, bathtub.png), and
+# the logic bench's plant files tests/cases/plant_CORNER.json (model/CORNER/plant.json) at every
+# corner. A file the run did not write stops it before anything is copied.
+plots: venv
+	$(PY) docs/make_datasheet.py --run $(RUN) --plots-only
 
 # The IBIS file: the command bench ibis (benches/ibis.py) at tt, ss and ff, one corner after
 # another, each in its own folder (signoff sim empties its --out folder at every run), each

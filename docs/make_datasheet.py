@@ -1,18 +1,21 @@
 #!/usr/bin/env python3
-"""Write docs/datasheet.md from a signoff run's own outputs and the project's sources.
+"""Write docs/datasheet.md and the README's table of results from a signoff run's own outputs and
+the project's sources, and copy the plots and plant cases that the docs and tests keep.
 
     .venv/bin/python docs/make_datasheet.py [--run CLONE] [--out docs/datasheet.md] [--draft]
-    make datasheet [RUN=CLONE] [DRAFT=1]
+    .venv/bin/python docs/make_datasheet.py --plots-only [--run CLONE]
+    make datasheet [RUN=CLONE] [DRAFT=1]       # datasheet, README's table of results, plots
+    make plots [RUN=CLONE]                     # plots and plant cases only
 
-What comes from where:
+What comes from where (SPEC = CLONE/build/signoff/NAME/spec):
 
 | part of the datasheet | input |
 |---|---|
-| first line: commit and date of the run | `git` of CLONE (HEAD, its working tree), mtime of values.csv |
+| first line: commit and date of the run, its verdicts | `git` of CLONE (HEAD, its working tree), mtime of values.csv, CLONE/build/signoff/NAME/report.json |
 | specification table: limit, unit, corners, about | CLONE/signoff/NAME.toml and the limits file it includes, NAME = trimlevel, tx_drv |
-| value at each corner (worst over samples, sample named) | CLONE/build/signoff/NAME/spec/values.csv |
-| status | CLONE/build/signoff/NAME/spec/table.md (signoff's own status) and CLONE/signoff/pending |
-| source (model, extracted, schematic, logic, flow) | the row's bench (its figure's prefix) and that bench's cells in CLONE/signoff/NAME.toml |
+| value at each corner (worst over samples, sample named) | SPEC/values.csv |
+| status | SPEC/table.md (signoff's own status) and CLONE/signoff/pending |
+| source (model, extracted, schematic, logic, flow; not built) | the row's bench (its figure's prefix) and that bench's cells in CLONE/signoff/NAME.toml |
 | operating range | the corners of CLONE/signoff/trimlevel.toml (its limits file) |
 | not met | every row of CLONE/signoff/pending, key and reason |
 | block diagram | the README's block diagram |
@@ -20,18 +23,28 @@ What comes from where:
 | training: states and registers | headers of rtl/tl_seq.sv and rtl/tl_regs.sv |
 | IBIS-AMI parameters | ami/trimlevel_tx.ami, read by pyibis-ami's parser |
 | logic flow: area, cells, power | rows of bench flow in values.csv, else the flow bench's own log in the run |
-| plots | docs/*.png; docs/eye_worst.png copied from the run's lane folder of the worst sub-eye corner |
+| plots | docs/*.png; RUN_FILES below copied from the run's bench folders; docs/eye_worst.png from the run's lane folder of the worst sub-eye corner |
 | prose | docs/datasheet_intro.md (words only: no bench figure is typed there) |
 
-CLONE (default: the project itself) is the clone in which `signoff run` was made; the sources
-(rtl, blocks, ami, prose, plots) are the project's own (this file's checkout). When CLONE is not
-the project, the plots that the run writes (docs/eye_tt.png, bathtub_tt.png, training_tt.png)
-are copied from CLONE/docs so that the datasheet shows the run's own.
+The README's table of results (between the lines README_BEGIN and README_END) is the same
+specification table in short, from the same run, its first line naming the run and its verdicts.
 
-A missing, garbled or inconsistent input stops the generator with a message and exit code 1.
---draft lets three inputs that later work adds be absent, and says so in the datasheet and in
-its first line: the .ami file, the lane's eye.png at the worst corner, and the run of
-signoff/tx_drv.toml. Without --draft each of them must be there.
+A row that the run did not measure is shown as not measured, or as not built where the open
+items (signoff/pending) say so; never as met. A row whose bench is not in the configuration must
+stand in the open items. signoff's status and values.csv must agree: a status with no value, or
+a value under "not measured", stops the generator.
+
+The plots and plant cases that the docs and tests keep (RUN_FILES, PLANT_CASES) are copied from
+the run's bench folders: the benches write only into their run folders. `--plots-only` copies
+them and writes nothing else; the datasheet copies the plots (not the plant cases).
+
+CLONE (default: the project itself) is the clone in which `signoff run` was made; the sources
+(rtl, blocks, ami, prose) are the project's own (this file's checkout).
+
+A missing, garbled or inconsistent input stops the generator with a message and exit code 1,
+before it writes anything. --draft lets three inputs that later work adds be absent, and says
+so in the datasheet and in its first line: the .ami file, the lane's eye.png at the worst
+corner, and the run of signoff/tx_drv.toml. Without --draft each of them must be there.
 """
 
 from __future__ import annotations
@@ -40,6 +53,7 @@ import argparse
 import csv
 import datetime as dt
 import fnmatch
+import json
 import math
 import re
 import shutil
@@ -55,8 +69,32 @@ MAIN_CONFIG = "trimlevel"                  # its corners are the datasheet's col
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = 8                          # signoff's table.md: Row Limit Worst Unit Where Least Greatest Status
 WORST_EYE_ROW = "subeye_height"            # the row whose worst corner gives docs/eye_worst.png
-RUN_PLOTS = ("eye_tt.png", "bathtub_tt.png", "training_tt.png")   # written by the run's benches at tt
-OWN_OUTPUTS = ("docs/datasheet.md", "docs/eye_worst.png")          # this generator's
+VERDICTS = ("PASS", "OPEN", "PARTIAL", "FAIL")   # signoff's last line, SIGNOFF VERDICT, in report.json
+README_BEGIN = "<!-- results: begin"          # the README's generated table of results lies between
+README_END = "<!-- results: end -->"          # a line starting with README_BEGIN and this line
+NOT_BUILT = "not built"                       # a pending reason that starts so: the row's part is not built
+
+
+@dataclass
+class RunFile:
+    """A file that the docs or tests keep, copied from a bench's folder of the run."""
+    dest: str        # in the project
+    src: str         # in the run's spec folder, SPEC/BENCH/CORNER/FILE
+
+
+# Written by the run's benches at tt, shown in the README and the datasheet.
+RUN_FILES = (RunFile("docs/eye_tt.png", "lane/tt/eye.png"),
+             RunFile("docs/training_tt.png", "model/tt/training.png"),
+             RunFile("docs/bathtub_tt.png", "model/tt/bathtub.png"))
+
+
+def plant_cases(corners: list[str]) -> tuple[RunFile, ...]:
+    """The logic bench's plant files: the model bench's characterisation at each corner."""
+    return tuple(RunFile(f"tests/cases/plant_{c}.json", f"model/{c}/plant.json") for c in corners)
+
+
+# This generator's outputs (and make plots'), which a run's clone may hold changed.
+OWN_OUTPUTS = ("docs/datasheet.md", "docs/eye_worst.png", "README.md")
 # Benches with no cells: what simulates their rows.
 BENCH_KINDS = {"logic": "logic (RTL in Icarus)", "flow": "flow (OpenROAD)"}
 # The flow bench's informative figures (no limit), shown in the logic-flow section.
@@ -142,12 +180,13 @@ def load_config(root: Path, name: str) -> Config:
                   cells={c["name"]: c for c in merged["cell"]})
 
 
-def source_of(row: Row, config: Config) -> str:
+def source_of(row: Row, config: Config, pending: Pending | None) -> str:
     """What simulates the row, from its bench (the figure's prefix) and that bench's cells.
 
     signoff's netlist column reads "schematic" for every row of a models-kind configuration,
     while a bench that holds a drawn cell (one with a layout key) simulates its extracted
-    netlist; this follows the configuration instead.
+    netlist; this follows the configuration instead. A row whose bench is not in the
+    configuration is not built, and must stand in the open items (`pending`, its row there).
     """
     bench = config.benches.get(row.bench)
     if row.bench in BENCH_KINDS:
@@ -156,8 +195,10 @@ def source_of(row: Row, config: Config) -> str:
                                  f"takes it for {BENCH_KINDS[row.bench]}")
         return BENCH_KINDS[row.bench]
     if bench is None:
-        raise DatasheetError(f"{config.path}: row {row.name}'s bench {row.bench} is not in the "
-                             "configuration")
+        if pending is None:
+            raise DatasheetError(f"{config.path}: row {row.name}'s bench {row.bench} is not in "
+                                 "the configuration, and the row is not in signoff/pending")
+        return f"not built (no bench {row.bench})"
     cells = bench.get("cell", [])
     cells = [cells] if isinstance(cells, str) else list(cells)
     if not cells:
@@ -289,7 +330,7 @@ def corner_cell(row: Row, entries: list[Entry], corner: str) -> str:
         low = min(here, key=lambda e: e.value)
         high = max(here, key=lambda e: e.value)
         return (f"{fmt(low.value)} (sample {low.sample}) .. {fmt(high.value)} "
-                f"(sample {high.sample}), {len(here)} samples")
+                f"(sample {high.sample}), {len(here)} sample{'s' if len(here) > 1 else ''}")
     w = worst(row, here)
     return f"{fmt(w.value)} (sample {w.sample} of {len(here)})"
 
@@ -339,6 +380,29 @@ def pending_of(row: Row, pending: list[Pending]) -> Pending | None:
                 and fnmatch.fnmatchcase(row.name, parts[2]):
             return p
     return None
+
+
+NOT_MEASURED = "not measured"     # signoff's status of a row with no value
+
+
+def status_text(status: str, pending: Pending | None) -> str:
+    """signoff's status of a row, with "pending" where the row stands in the open items, and
+    "not built" for "not measured" where the open item's reason says that its part is not built."""
+    if pending is None:
+        return status
+    if status.startswith(NOT_MEASURED) and pending.reason.startswith(NOT_BUILT):
+        status = NOT_BUILT + status[len(NOT_MEASURED):]
+    return status + "; pending"
+
+
+def check_agreement(table: Path, rows: list[Row], values: dict[str, list[Entry]],
+                    status: dict[str, str]) -> None:
+    """signoff's status says "not measured" exactly where values.csv holds no value of the row."""
+    for row in rows:
+        silent = status[row.name].startswith(NOT_MEASURED)
+        if silent == bool(values[row.name]):
+            raise DatasheetError(f"{table}: row {row.name} is {status[row.name]!r}, but values.csv "
+                                 f"holds {len(values[row.name])} values of it")
 
 
 # ---------------------------------------------------------------- source headers
@@ -521,15 +585,53 @@ def provenance(root: Path, values: list[Path], commit: str | None, date: str | N
             raise DatasheetError(f"{path} ({mtime(path):%Y-%m-%d %H:%M} UTC) is older than the "
                                  f"clone's HEAD {head[:12]} ({head_time:%Y-%m-%d %H:%M} UTC): "
                                  "the run was not made on this commit")
-    changed = []
+    ours = set(OWN_OUTPUTS) | {f.dest for f in RUN_FILES} | {
+        f.dest for f in plant_cases([c["name"] for c in load_config(root, MAIN_CONFIG).corners])}
+    changed, written = [], []
     for line in git(root, "status", "--porcelain", "--untracked-files=no").splitlines():
         name = line[3:]
-        if name in OWN_OUTPUTS or name in [f"docs/{p}" for p in RUN_PLOTS]:
-            continue
-        changed.append(name)
+        (written if name in ours else changed).append(name)
     tree = (f", with uncommitted changes in {', '.join(changed)}" if changed
-            else ", its working tree clean but for the plots that the run writes")
+            else ", its working tree clean but for files that this generator writes" if written
+            else ", its working tree clean")
     return f"commit {head[:12]}{tree}; values of {date}"
+
+
+def read_verdict(path: Path, name: str) -> str:
+    """signoff's verdict of the run of configuration NAME, from its report.json."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing (signoff writes it at the end of every run)")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as err:
+        raise DatasheetError(f"{path}: not JSON: {err}") from err
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path}: not signoff's report (no object at its top)")
+    if report.get("name") != name:
+        raise DatasheetError(f"{path}: the report of {report.get('name')!r}, not of {name!r}")
+    verdict = report.get("verdict")
+    if verdict not in VERDICTS:
+        raise DatasheetError(f"{path}: verdict {verdict!r} is not one of {', '.join(VERDICTS)}")
+    return verdict
+
+
+# ---------------------------------------------------------------- files kept from the run
+
+def copy_run_files(root: Path, project: Path, files: tuple[RunFile, ...]) -> list[Path]:
+    """Copy each file from the run's bench folders into the project; every source is checked
+    first, so that a missing one stops the copy before any file is written."""
+    spec = root / "build" / "signoff" / MAIN_CONFIG / "spec"
+    missing = [str(spec / f.src) for f in files if not (spec / f.src).is_file()]
+    if missing:
+        raise DatasheetError("the run did not write " + ", ".join(missing)
+                             + " (was `signoff run signoff/trimlevel.toml` made in that clone?)")
+    out = []
+    for f in files:
+        dest = project / f.dest
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(spec / f.src, dest)
+        out.append(dest)
+    return out
 
 
 # ---------------------------------------------------------------- the document
@@ -547,6 +649,7 @@ class RunData:
     configs: dict[str, Config]
     values: dict[str, dict[str, list[Entry]]]      # config -> row -> entries
     status: dict[str, dict[str, str]]               # config -> row -> signoff's status
+    verdicts: dict[str, str] = field(default_factory=dict)  # config -> signoff's verdict
     missing_runs: list[str] = field(default_factory=list)   # configs with no run (draft only)
 
 
@@ -563,6 +666,8 @@ def load_run(root: Path, draft: bool) -> RunData:
             continue
         data.values[name] = read_values(spec / "values.csv", cfg.rows)
         data.status[name] = read_status(spec / "table.md", cfg.rows)
+        check_agreement(spec / "table.md", cfg.rows, data.values[name], data.status[name])
+        data.verdicts[name] = read_verdict(spec.parent / "report.json", name)
     main_corners = [c["name"] for c in data.configs[MAIN_CONFIG].corners]
     for name, cfg in data.configs.items():
         extra = [c["name"] for c in cfg.corners if c["name"] not in main_corners]
@@ -572,9 +677,88 @@ def load_run(root: Path, draft: bool) -> RunData:
     return data
 
 
+@dataclass
+class Outputs:
+    """What a run gives, every input checked: nothing is written until all of it is made."""
+    datasheet: str                      # docs/datasheet.md's text
+    results: list[str]                  # the README's table of results, its marker lines aside
+    copies: list[tuple[Path, Path]]     # (source in the run, destination), the plots
+
+
+def spec_rows(run: RunData, pending: list[Pending], corners: list[str],
+              with_source: bool) -> list[list[str]]:
+    """Every row of every configuration: label and about, limit, each corner, unit, (source),
+    status."""
+    body = []
+    for name in CONFIGS:
+        cfg = run.configs[name]
+        for row in cfg.rows:
+            entries = run.values[name][row.name]
+            held = pending_of(row, pending)
+            label = row.name if name == MAIN_CONFIG else f"{name}: {row.name}"
+            body.append([f"**{label}**: {row.about}", limit_text(row)]
+                        + [corner_cell(row, entries, c) for c in corners] + [row.unit]
+                        + ([source_of(row, cfg, held)] if with_source else [])
+                        + [status_text(run.status[name][row.name], held)])
+    return body
+
+
+def error_rate_note(run: RunData) -> list[str]:
+    """What a count of symbol errors from the lane is, from the run's row prbs_symbols."""
+    sym = run.values[MAIN_CONFIG].get("prbs_symbols", [])
+    if not sym:
+        return []
+    counts = sorted({fmt(e.value) for e in sym})
+    return [f"A count of errors from the lane is no error rate: {' and '.join(counts)} "
+            "PRBS13 symbols a corner were simulated and compared (row prbs_symbols), with "
+            "ngspice's devices silent in transient. The vertical margin at a symbol error "
+            "rate of 1e-6 (row vmargin) is the model's estimate, with the noise and random "
+            "jitter that it assumes (rows noise and jitter)."]
+
+
+def verdict_text(run: RunData) -> str:
+    """Each configuration's verdict, as signoff's last line gives it."""
+    parts = []
+    for name in CONFIGS:
+        if name in run.missing_runs:
+            parts.append(f"signoff/{name}.toml not run")
+        else:
+            parts.append(f"`signoff run signoff/{name}.toml` ended SIGNOFF {run.verdicts[name]}")
+    return ", ".join(parts)
+
+
+def readme_results(run: RunData, pending: list[Pending], corners: list[str], prov: str,
+                   command: str) -> list[str]:
+    """The README's table of results: its first line names the run, then the table."""
+    L = [f"From the signoff run made in a clone of {prov} ({verdict_text(run)}); written by "
+         f"`{command}` (docs/make_datasheet.py), do not edit by hand. A corner's value is the "
+         "bench's figure there, the worst sample (nearest the limit) where the row has mismatch "
+         "samples; \"–\": the row is not held at that corner; \"pending\": the row stands in "
+         "signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open "
+         "items.", ""]
+    L += md_table(["row", "limit"] + corners + ["unit", "status"],
+                  spec_rows(run, pending, corners, with_source=False))
+    note = error_rate_note(run)
+    return L + ([""] + note if note else [])
+
+
+def replace_results(readme: Path, results: list[str]) -> str:
+    """The README's text with the lines between its results markers replaced by `results`."""
+    if not readme.is_file():
+        raise DatasheetError(f"{readme}: missing")
+    lines = readme.read_text().splitlines()
+    begins = [i for i, ln in enumerate(lines) if ln.startswith(README_BEGIN)]
+    ends = [i for i, ln in enumerate(lines) if ln.strip() == README_END]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise DatasheetError(f"{readme}: needs one line starting {README_BEGIN!r} and one "
+                             f"{README_END!r} after it (found {len(begins)} and {len(ends)})")
+    lines[begins[0] + 1:ends[0]] = results
+    return "\n".join(lines) + "\n"
+
+
 def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
-          date: str | None, command: str) -> str:
-    """Check every input, copy the plots, and return the datasheet's text."""
+          date: str | None, command: str) -> Outputs:
+    """Check every input and make the datasheet, the README's table and the list of plots."""
     run = load_run(root, draft)
     main = run.configs[MAIN_CONFIG]
     corners = [c["name"] for c in main.corners]
@@ -592,23 +776,21 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
 
     notes: list[str] = []             # what this draft lacks, for the first line
     docs = out.parent
-    docs.mkdir(parents=True, exist_ok=True)
-    if root.resolve() != project.resolve() or docs.resolve() != (root / "docs").resolve():
-        for plot in RUN_PLOTS:
-            src = root / "docs" / plot
-            if not src.is_file():
-                raise DatasheetError(f"{src}: missing (the run writes it at tt)")
-            shutil.copyfile(src, docs / plot)
-    for plot in ("channel_loss.png", "layout_tx_drv.png") + RUN_PLOTS:
+    spec = root / "build" / "signoff" / MAIN_CONFIG / "spec"
+    missing = [str(spec / f.src) for f in RUN_FILES if not (spec / f.src).is_file()]
+    if missing:
+        raise DatasheetError("the run did not write " + ", ".join(missing))
+    copies = [(spec / f.src, docs / Path(f.dest).name) for f in RUN_FILES]
+    for plot in ("channel_loss.png", "layout_tx_drv.png"):
         if not (docs / plot).is_file():
             raise DatasheetError(f"{docs / plot}: missing")
     eye_row = next((r for r in main.rows if r.name == WORST_EYE_ROW), None)
     if eye_row is None:
         raise DatasheetError(f"{main.path}: no row {WORST_EYE_ROW}")
     eye_corner = worst_corner(eye_row, run.values[MAIN_CONFIG][WORST_EYE_ROW])
-    eye_src = root / "build" / "signoff" / MAIN_CONFIG / "spec" / "lane" / eye_corner / "eye.png"
+    eye_src = spec / "lane" / eye_corner / "eye.png"
     if eye_src.is_file():
-        shutil.copyfile(eye_src, docs / "eye_worst.png")
+        copies.append((eye_src, docs / "eye_worst.png"))
         eye_worst = True
     elif draft:
         eye_worst = False
@@ -624,9 +806,10 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
     prov = provenance(root, [root / "build" / "signoff" / name / "spec" / "values.csv"
                              for name in CONFIGS if name not in run.missing_runs], commit, date)
     first = (f"Generated by `{command}` (docs/make_datasheet.py) from the signoff run made in a "
-             f"clone of {prov}; do not edit by hand.")
+             f"clone of {prov} ({verdict_text(run)}); do not edit by hand.")
     if draft:
         first = f"DRAFT ({'; '.join(notes) or 'nothing missing'}). " + first
+    results = readme_results(run, pending, corners, prov, command)
     L: list[str] = [first, "", "# trimlevel: PAM4 transmitter slice, datasheet", ""]
 
     L += ["## What it is", "", intro["What it is"], "", "```", diagram, "```", ""]
@@ -662,30 +845,14 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
           "samples. \"–\": the row is not held at that corner. Source: what the row's bench "
           "simulates (signoff's own netlist column reads \"schematic\" for every row of this "
           "configuration; the benches that hold the drawn tx_drv simulate its extracted "
-          "netlist). Status: signoff's, and \"pending\" where the row stands in the list of "
-          "open items below.", ""]
-    head = ["row", "limit"] + corners + ["unit", "source", "status"]
-    body = []
-    for name in CONFIGS:
-        cfg = run.configs[name]
-        for row in cfg.rows:
-            entries = run.values[name][row.name]
-            status = run.status[name][row.name]
-            if pending_of(row, pending):
-                status += "; pending"
-            label = row.name if name == MAIN_CONFIG else f"{name}: {row.name}"
-            body.append([f"**{label}**: {row.about}", limit_text(row)]
-                        + [corner_cell(row, entries, c) for c in corners]
-                        + [row.unit, source_of(row, cfg), status])
-    L += md_table(head, body)
-    sym = run.values[MAIN_CONFIG].get("prbs_symbols", [])
-    if sym:
-        counts = sorted({fmt(e.value) for e in sym})
-        L += ["", f"A count of errors from the lane is no error rate: {' and '.join(counts)} "
-              "PRBS13 symbols a corner were simulated and compared (row prbs_symbols), with "
-              "ngspice's devices silent in transient. The vertical margin at a symbol error "
-              "rate of 1e-6 (row vmargin) is the model's estimate, with the noise and random "
-              "jitter that it assumes (rows noise and jitter)."]
+          "netlist). Status: signoff's (\"not measured\": the run has no value of the row), "
+          "\"not built\" in its place where the row's open item below says that its part is "
+          "not built yet, and \"pending\" where the row stands in the list of open items "
+          "below.", ""]
+    L += md_table(["row", "limit"] + corners + ["unit", "source", "status"],
+                  spec_rows(run, pending, corners, with_source=True))
+    note = error_rate_note(run)
+    L += [""] + note if note else []
     for name in run.missing_runs:
         L += ["", f"signoff/{name}.toml was not run in this run: its rows have no value here "
               "(their best figures, where recorded, stand in the open items below)."]
@@ -764,7 +931,7 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
           "![training at tt](training_tt.png)", "",
           "The drawn output stage tx_drv (`make layout PNG=docs/layout_tx_drv.png`, not part of "
           "the signoff run):", "", "![tx_drv layout](layout_tx_drv.png)", ""]
-    return "\n".join(L)
+    return Outputs(datasheet="\n".join(L), results=results, copies=copies)
 
 
 NUMBER_LINE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
@@ -804,7 +971,11 @@ def main(argv: list[str] | None = None) -> int:
                     help="the clone in which `signoff run` was made (default: this project)")
     ap.add_argument("--out", type=Path, default=PROJECT / "docs" / "datasheet.md")
     ap.add_argument("--project", type=Path, default=PROJECT,
-                    help="the checkout whose sources and prose are read (default: this one)")
+                    help="the checkout whose sources and prose are read, and whose README's "
+                         "table of results is written (default: this one)")
+    ap.add_argument("--plots-only", action="store_true",
+                    help="copy the plots and plant cases from the run into the project, and "
+                         "write nothing else")
     ap.add_argument("--draft", action="store_true",
                     help="allow the .ami file, the worst corner's eye.png and the run of "
                          "signoff/tx_drv.toml to be absent; the first line says what is")
@@ -816,13 +987,25 @@ def main(argv: list[str] | None = None) -> int:
     if args.date and not args.commit:
         ap.error("--date goes with --commit")
     try:
-        text = build(args.run, args.out, args.project, args.draft, args.commit, args.date,
+        if args.plots_only:
+            corners = [c["name"] for c in load_config(args.run, MAIN_CONFIG).corners]
+            for dest in copy_run_files(args.run, args.project,
+                                       RUN_FILES + plant_cases(corners)):
+                print(f"make_datasheet: copied {dest}")
+            return 0
+        made = build(args.run, args.out, args.project, args.draft, args.commit, args.date,
                      args.command)
+        readme = args.project / "README.md"
+        readme_text = replace_results(readme, made.results)
     except DatasheetError as err:
         print(f"make_datasheet: {err}", file=sys.stderr)
         return 1
-    args.out.write_text(text)
-    print(f"make_datasheet: wrote {args.out}")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    for src, dest in made.copies:
+        shutil.copyfile(src, dest)
+    args.out.write_text(made.datasheet)
+    readme.write_text(readme_text)
+    print(f"make_datasheet: wrote {args.out} and the table of results in {readme}")
     return 0
 
 

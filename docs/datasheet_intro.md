@@ -44,4 +44,6 @@ The transmitter's AMI library (C++, built with g++, loaded by pyibis-ami) is hel
 transistor lane at each corner (row ami_agreement). Generic AMI transmitters space the four
 levels evenly, treat the tap as an ideal FIR tap and ignore wake-up; this one carries the
 measured level mismatch, the trim and the wake state, and exposes the tap and trim codes as
-its parameters.
+its parameters. The specification holds the committed IBIS file and AMI tables to fresh
+transistor runs of them at tt, ss and ff (rows ibis_current and ami_tables_current; the
+specification table above says whether this run measured them).

@@ -4,14 +4,32 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
 
 - `trimlevel/values.csv`: 40 of the 142 value lines of `signoff run signoff/trimlevel.toml` in a
   clean clone of commit 717f54b (build/signoff/trimlevel/spec/values.csv there); rlm_trimmed
-  and zout cut to samples 1 to 3 and 1 to 2 at tt and ss. `trimlevel/table.md`: that run's
-  table, whole (the generator reads one status a row of the configuration).
+  and zout cut to samples 1 to 3 and 1 to 2 at tt and ss. Five lines follow them, one for each
+  row that the excerpt had left out and that the run measured (subeye_width, rlm_untrimmed,
+  vmargin, noise, jitter): the value that the run's table.md gives as that row's worst, at its
+  place, to table.md's five digits, so that every row the table calls measured has a value.
+- `trimlevel/table.md`: that run's table, whole (the generator reads one status a row of the
+  configuration), then the ten rows that the specification gained after that run (subeye_period
+  to xtalk_penalty), written for these tests in the form signoff gives a row with no value
+  (status "not measured", "not measured (stretch)" for a stretch row; limits as signoff words
+  them): no run has made them yet.
 - `tx_drv/values.csv`, `tx_drv/table.md`: `signoff run signoff/tx_drv.toml` on the working tree
   of commit 8225870, whole.
+- `trimlevel/report.json`, `tx_drv/report.json`: stand-ins written for these tests, holding only
+  the keys that the generator reads (`name`, `verdict`), with the verdicts those two runs ended
+  with (SIGNOFF FAIL for trimlevel at 717f54b, SIGNOFF OPEN for tx_drv at 8225870); signoff's
+  own report.json holds more.
 - `pending`: signoff/pending's header comment and three of its rows (two as at commit 717f54b,
-  and return_loss_drawn as it stands since commit 875a56d).
+  and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
+  built yet, as signoff/pending holds them.
 - `trimlevel_tx.ami`: a stand-in parameter file written for these tests only (not the
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
+- `readme_results.md`: the README's table of results that the generator writes from these
+  inputs (the lines between the README's results markers; `--commit 0123456789ab --date
+  "2026-12-19 12:59 UTC"`), written by the generator and then compared, cell by cell, with
+  values.csv, table.md and pending above; the test holds the generator to it.
 
 The tests copy them into a temporary clone layout, change values where a case needs it, and
-write small stand-in PNG files; the plots are not committed here.
+write small stand-in files into the run's bench folders (the lane's eye.png at each corner, the
+model's training.png and bathtub.png at tt and plant.json at each corner), whose bytes name
+the file and its corner; no plot is committed here.

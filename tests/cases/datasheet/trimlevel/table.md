@@ -25,3 +25,13 @@
 | Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Routing and design-rule violations after detailed routing (OpenROAD) | at most 0 |  | violations |  |  |  | not measured |
 | Timing derate that the flow applied, early and late | at least 5 |  | % |  |  |  | not measured |
+| Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | at least 60 |  | mVppd |  |  |  | not measured |
+| Change of the output stage's far-end sub-eyes between the lane's step ceiling and a quarter of it (transistors, worst of three) | at most 2 |  | % |  |  |  | not measured |
+| Largest difference between the committed IBIS tables and a fresh transistor run of them, in % of the column's swing | at most 1 |  | % |  |  |  | not measured |
+| Largest difference between the committed AMI tables and a fresh transistor run of them, in % of the reference swing | at most 1 |  | % |  |  |  | not measured |
+| Largest voltage between any two terminals of any sg13_lv device of the slice, awake in data and asleep (transistor operating points); 1.32 V is the device's 1.2 V plus 10 % | at most 1.32 |  | V |  |  |  | not measured |
+| Victim lane's PRBS13 PAM4 symbol errors with the neighbouring aggressor lane sending (transistors, both lanes) | at most 0 |  | symbols |  |  |  | not measured |
+| Victim lane's PRBS13 symbols simulated and compared with the aggressor sending | at least 512 |  | symbols |  |  |  | not measured |
+| Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | at least 60 |  | mVppd |  |  |  | not measured |
+| Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | at most 20 |  | % |  |  |  | not measured |
+| Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | no limit |  | mV |  |  |  | not measured (stretch) |
