@@ -244,27 +244,34 @@ def test_a_pending_row_appears(tmp_path):
     assert table_row(text, "subeye_height")["status"] == "met"     # not in the case's pending
 
 
-@pytest.mark.parametrize("name, source", [
-    ("subeye_period", "extracted tx_drv + schematic of the other blocks"),   # bench lane is there
-    ("step_convergence", "not built (no bench convergence)"),
-    ("ibis_current", "extracted tx_drv + schematic of the other blocks"),
-    ("ami_tables_current", "extracted tx_drv + schematic of the other blocks"),
-    ("lv_stress", "not built (no bench stress)"),
-    ("xtalk_prbs", "not built (no bench xtalk)"),
-    ("xtalk_symbols", "not built (no bench xtalk)"),
-    ("xtalk_subeye", "not built (no bench xtalk)"),
-    ("xtalk_model_agreement", "not built (no bench xtalk)"),
-])
-def test_rows_not_built_are_shown_not_built_never_met(tmp_path, name, source):
-    """The rows the run does not measure yet, each in the case's pending as not built."""
+@pytest.mark.parametrize("name", ["subeye_period", "step_convergence", "ibis_current",
+                                  "ami_tables_current", "lv_stress", "xtalk_prbs", "xtalk_symbols",
+                                  "xtalk_subeye", "xtalk_model_agreement"])
+def test_rows_not_built_are_shown_not_built_never_met(tmp_path, name):
+    """The rows the run does not measure yet, each in the case's pending as not built. Their
+    source: the bench's cells where the configuration has the bench (lane, ibis, ami_tables
+    today), else "not built" with the bench's name (convergence, stress, xtalk today)."""
     paths = make_layout(tmp_path)
     assert generate(paths) == 0
     row = table_row(paths["out"].read_text(), name)
     assert row["status"] == "not built; pending"
-    assert row["source"] == source
+    cfg = ds.load_config(paths["run"], "trimlevel")
+    bench = next(r.bench for r in cfg.rows if r.name == name)
+    if bench in cfg.benches:
+        assert row["source"] == "extracted tx_drv + schematic of the other blocks"
+    else:
+        assert row["source"] == f"not built (no bench {bench})"
     held = [c for c in CORNERS if row[c] != "–"]
     assert held and all(row[c] == "not measured" for c in held)
     assert results_row(paths["readme"].read_text(), name)["status"] == "not built; pending"
+
+
+def test_a_row_whose_bench_is_missing_reads_not_built(tmp_path):
+    """lv_stress's bench stress is in no configuration yet (so too in the case's run)."""
+    paths = make_layout(tmp_path)
+    assert "stress" not in ds.load_config(paths["run"], "trimlevel").benches
+    assert generate(paths) == 0
+    assert table_row(paths["out"].read_text(), "lv_stress")["source"] == "not built (no bench stress)"
 
 
 def test_a_stretch_row_not_built_keeps_its_stretch(tmp_path):
