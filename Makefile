@@ -40,11 +40,14 @@ channel: venv
 channel-check: venv
 	$(PY) -m tl.channel --check channel/params.toml channel/channel.spice
 
-# The 64 plane streams from the logic, for a look (the lane bench makes its own).
+# The 64 plane streams from the logic, for a look (the lane bench runs Icarus on the same bench
+# itself): tl_prbs into tl_gray from reset, WORDS 128-bit words (12 by default) into
+# build/streams/planes.txt and words.txt.
+WORDS ?= 12
 streams:
 	mkdir -p build/streams
-	iverilog -g2012 -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
-	cd build/streams && vvp -n tb.vvp +words=12 +out=planes.txt +words_out=words.txt > /dev/null
+	iverilog -g2012 -Wall -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
+	cd build/streams && vvp -n tb.vvp +words=$(WORDS) +out=planes.txt +words_out=words.txt > /dev/null
 
 # The tests: pytest, the drawn stage's GDS and merged extraction, then signoff on every
 # configuration, then the open items.
@@ -103,11 +106,12 @@ pending:
 clean:
 	rm -rf build
 
-# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, and the read path
-# (tx_sense into tx_cmp), at one corner
+# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, the read path
+# (tx_sense into tx_cmp), and blk_sense_follow (a code step at pad_p through tx_sense to the
+# comparator, against which the logic's code wait is set), at one corner
 # (CORNER=tt by default; e.g. make blocks-cal CORNER=ss_cold).
 CORNER ?= tt
-CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath
+CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath blk_sense_follow
 .PHONY: blocks-cal
 blocks-cal: extracted
 	@set -e; for b in $(CAL_BENCHES); do \
@@ -116,7 +120,7 @@ blocks-cal: extracted
 	done
 
 # The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
-# (benches/logic.py, the command bench logic), on the plant files of make plant-cases.
+# (benches/logic.py, the command bench logic), on the plant files of make plots.
 .PHONY: logic
 logic: venv extracted
 	signoff sim signoff/trimlevel.toml logic --corner tt
@@ -146,18 +150,10 @@ blocks-drv: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
 	done
 
-# The link model: the model bench at the typical corner, and the plant parameter files of the
-# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
-PLANT_CORNERS := tt ss ff ss_cold
-.PHONY: model plant-cases
+# The link model: the model bench at the typical corner.
+.PHONY: model
 model: venv extracted
 	signoff sim signoff/trimlevel.toml model --corner tt
-
-plant-cases: venv extracted
-	@set -e; for c in $(PLANT_CORNERS); do \
-	  echo "== model at $$c"; \
-	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
-	done
 
 # Block benches of the mux path (tx_sel8, tx_c2c, tx_latch, tx_sel4, tx_mux4, tx_ckbuf), one
 # after another at one corner: make blocks-mux CORNER=ff (default tt).
@@ -170,14 +166,24 @@ blocks-mux: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
 	done
 
-# The datasheet: docs/datasheet.md from the signoff run made in the clone RUN (default: this
-# checkout, after `make check`), with docs/eye_worst.png copied from the run's lane folder of
-# the worst sub-eye corner. DRAFT=1 lets the .ami file, that eye.png and the run of
-# signoff/tx_drv.toml be absent (the first line says so).
+# The datasheet: docs/datasheet.md and the README's table of results (between its results
+# markers) from the signoff run made in the clone RUN (default: this checkout, after `make
+# check`), with docs/eye_tt.png, training_tt.png and bathtub_tt.png copied from the run's lane
+# and model folders at tt and docs/eye_worst.png from its lane folder of the worst sub-eye
+# corner. DRAFT=1 lets the .ami file, that eye.png and the run of signoff/tx_drv.toml be absent
+# (the first line says so).
 RUN ?= .
-.PHONY: datasheet
+.PHONY: datasheet plots
 datasheet: venv
 	$(PY) docs/make_datasheet.py --run $(RUN) $(if $(DRAFT),--draft) --command "make datasheet$(if $(filter-out .,$(RUN)), RUN=<clone>)$(if $(DRAFT), DRAFT=1)"
+
+# The plots and plant cases that the docs and tests keep, copied from the signoff run made in the
+# clone RUN (its folders build/signoff/trimlevel/spec/BENCH/CORNER): docs/eye_tt.png (lane/tt/
+# eye.png), docs/training_tt.png and docs/bathtub_tt.png (model/tt/training.png, bathtub.png), and
+# the logic bench's plant files tests/cases/plant_CORNER.json (model/CORNER/plant.json) at every
+# corner. A file the run did not write stops it before anything is copied.
+plots: venv
+	$(PY) docs/make_datasheet.py --run $(RUN) --plots-only
 
 # The IBIS file: the command bench ibis (benches/ibis.py) at tt, ss and ff, one corner after
 # another, each in its own folder (signoff sim empties its --out folder at every run), each
