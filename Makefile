@@ -88,6 +88,16 @@ ami-asan:
 	g++ $(AMI_SANITIZE_FLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) \
 	  tests/cases/ami_bad_inputs.cpp -o $(AMI_DIR)/ami_bad_inputs
 
+# The same driver under ThreadSanitizer (which cannot share a build with AddressSanitizer), run
+# by tests/test_ami.py on its case of calls from threads at once.
+AMI_TSAN_FLAGS := -O1 -g -fno-omit-frame-pointer -fsanitize=thread -std=c++17 -Wall -Wextra -Werror -pthread
+.PHONY: ami-tsan
+ami-tsan:
+	@test -f $(AMI_TABLES) || { echo "make ami-tsan: no tables header $(AMI_TABLES)" >&2; exit 1; }
+	@mkdir -p $(AMI_DIR)
+	g++ $(AMI_TSAN_FLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) \
+	  tests/cases/ami_bad_inputs.cpp -o $(AMI_DIR)/ami_bad_inputs_tsan
+
 # The drawn output stage: layout/tx_drv.py places the kit's devices and writes build/layout/tx_drv.gds
 # (`make layout PNG=docs/layout_tx_drv.png` writes the picture too).
 .PHONY: layout

@@ -712,6 +712,20 @@ def test_library_under_address_and_undefined_sanitizers_on_bad_inputs(tmp_path):
             assert got[name][1].startswith("trimlevel_tx: error: "), name
 
 
+def test_library_under_thread_sanitizer_on_calls_from_threads(tmp_path):
+    """`make ami-tsan`: four threads at once refuse, initialise, run and close instances (200
+    rounds each); every message is its own thread's and ThreadSanitizer reports no race."""
+    out_dir = tmp_path / "tsan"
+    build = subprocess.run(["make", "-s", "-C", str(ROOT), "ami-tsan", f"AMI_TABLES={ami.STANDIN_TABLES}",
+                            f"AMI_DIR={out_dir}"], capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    env = {"PATH": "/usr/bin:/bin", "TSAN_OPTIONS": "halt_on_error=1"}
+    proc = subprocess.run([str(out_dir / "ami_bad_inputs_tsan"), "threads"], capture_output=True, text=True,
+                          env=env, timeout=600)
+    assert proc.returncode == 0 and "ThreadSanitizer" not in proc.stderr, proc.stderr[-4000:]
+    assert proc.stdout.splitlines() == ["threads\t1\t0 wrong of 800", "done"]
+
+
 def test_committed_standin_tables_are_their_generators_output():
     for args, path in (([], ami.STANDIN_TABLES), (["--ideal"], ROOT / "tests/cases/ami_tables_ideal.h")):
         made = subprocess.run([sys.executable, str(ROOT / "tests/cases/make_standin_tables.py"), *args],

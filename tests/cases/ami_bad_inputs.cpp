@@ -4,7 +4,8 @@
 //     NAME <tab> RETURN VALUE <tab> TEXT
 // TEXT being AMI_Init's message, GetWave's AMI_parameters_out, or what the case checked; the
 // test holds each line to its expected return value and words. A sanitizer report or a crash
-// fails the test by itself.
+// fails the test by itself. With the argument "threads" only the case of calls from threads at
+// once runs (the ThreadSanitizer build, `make ami-tsan`).
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -105,7 +106,14 @@ std::string nested(size_t depth) {
 
 }  // namespace
 
-int main() {
+void threads_case();
+
+int main(int argc, char **argv) {
+    if (argc == 2 && std::strcmp(argv[1], "threads") == 0) {
+        threads_case();
+        std::printf("done\n");
+        return 0;
+    }
     // ---- garbled parameter strings
     init_case("garbled_unclosed", "(trimlevel_tx (tap_code 3)");
     init_case("garbled_unterminated_string", "(trimlevel_tx (corner \"typ))");
@@ -256,36 +264,38 @@ int main() {
         const long rc = rc_wave == 1 && AMI_Close(b.handle) == 1 ? 1 : 0;
         line("two_instances", rc, a.msg.substr(0, 30) + " | " + b.msg.substr(0, 30) + " | " + out);
     }
-    // ---- refusals and instances in threads at once
-    {
-        const int n_threads = 4, n_calls = 200;
-        std::vector<int> wrong(n_threads, 0);
-        std::vector<std::thread> ts;
-        for (int t = 0; t < n_threads; ++t)
-            ts.emplace_back([t, &wrong]() {
-                std::vector<double> h(4 * P, 0.0);
-                h[0] = 1.0 / DT;
-                for (int k = 0; k < n_calls; ++k) {
-                    char *out = nullptr, *msg = nullptr;
-                    void *handle = nullptr;
-                    const std::string name = "bad_" + std::to_string(t) + "_" + std::to_string(k % 7);
-                    std::string p = "(trimlevel_tx (" + name + " 1))";
-                    AMI_Init(h.data(), 4 * P, 0, DT, UI, &p[0], &out, &handle, &msg);
-                    if (!msg || !std::strstr(msg, ("'" + name + "'").c_str())) ++wrong[t];
-                    std::string q = GOOD;
-                    if (AMI_Init(h.data(), 4 * P, 0, DT, UI, &q[0], &out, &handle, &msg) != 1) ++wrong[t];
-                    std::vector<double> w = stimulus(4);
-                    char *po = nullptr;
-                    if (AMI_GetWave(w.data(), long(w.size()), nullptr, &po, handle) != 1) ++wrong[t];
-                    if (AMI_Close(handle) != 1 || AMI_Close(handle) != 0) ++wrong[t];
-                }
-            });
-        for (auto &th : ts) th.join();
-        int total = 0;
-        for (int x : wrong) total += x;
-        line("threads", total == 0 ? 1 : 0, std::to_string(total) + " wrong of " +
-                                                std::to_string(n_threads * n_calls));
-    }
+    threads_case();
     std::printf("done\n");
     return 0;
+}
+
+// Refusals and instances in threads at once: each thread's messages its own, every call's result right.
+void threads_case() {
+    const int n_threads = 4, n_calls = 200;
+    std::vector<int> wrong(n_threads, 0);
+    std::vector<std::thread> ts;
+    for (int t = 0; t < n_threads; ++t)
+        ts.emplace_back([t, &wrong]() {
+            std::vector<double> h(4 * P, 0.0);
+            h[0] = 1.0 / DT;
+            for (int k = 0; k < n_calls; ++k) {
+                char *out = nullptr, *msg = nullptr;
+                void *handle = nullptr;
+                const std::string name = "bad_" + std::to_string(t) + "_" + std::to_string(k % 7);
+                std::string p = "(trimlevel_tx (" + name + " 1))";
+                AMI_Init(h.data(), 4 * P, 0, DT, UI, &p[0], &out, &handle, &msg);
+                if (!msg || !std::strstr(msg, ("'" + name + "'").c_str())) ++wrong[t];
+                std::string q = GOOD;
+                if (AMI_Init(h.data(), 4 * P, 0, DT, UI, &q[0], &out, &handle, &msg) != 1) ++wrong[t];
+                std::vector<double> w = stimulus(4);
+                char *po = nullptr;
+                if (AMI_GetWave(w.data(), long(w.size()), nullptr, &po, handle) != 1) ++wrong[t];
+                if (AMI_Close(handle) != 1 || AMI_Close(handle) != 0) ++wrong[t];
+            }
+        });
+    for (auto &th : ts) th.join();
+    int total = 0;
+    for (int x : wrong) total += x;
+    line("threads", total == 0 ? 1 : 0, std::to_string(total) + " wrong of " +
+                                            std::to_string(n_threads * n_calls));
 }

@@ -277,4 +277,5 @@ One short note per failure met while designing: what went wrong, why, and the fi
   table that is never freed (one copy a distinct message, at most 256, each cut at 1000
   characters), so its pointer stays valid. The reader is iterative and refuses a tree deeper than
   16 branches. The same driver runs clean under both sanitizers (tests/test_ami.py builds it with
-  `make ami-asan`).
+  `make ami-asan`), and its case of four threads calling at once runs clean under
+  -fsanitize=thread (`make ami-tsan`), where the single-file library of f6ca1a2 shows a data race.
