@@ -256,9 +256,9 @@ double TxModel::env(long k) const {
     return (1 - f) * WAKE_ENV[p_.corner][j] + f * WAKE_ENV[p_.corner][j + 1];
 }
 
-// ------------------------------------------------------------------ AMI_GetWave and AMI_Init's filter
+// ------------------------------------------------------------------ the stimulus, AMI_GetWave and AMI_Init's filter
 
-void TxModel::get_wave(double *wave, long n) {
+void TxModel::check_stimulus(const double *wave, long n) const {
     for (long i = 0; i < n; ++i) {
         if (!std::isfinite(wave[i]))
             throw Refusal("AMI_GetWave: input sample " + std::to_string(done_ + i) + " is not finite");
@@ -271,6 +271,10 @@ void TxModel::get_wave(double *wave, long n) {
             throw Refusal(buf);
         }
     }
+}
+
+void TxModel::get_wave(double *wave, long n) {
+    check_stimulus(wave, n);
     if (done_ == 0 && n > 0) {
         const int L0 = level_of(wave[0]);
         pre_m_ = v_[L0] / s_ref_;

@@ -83,6 +83,7 @@ public:
 
 private:
     int level_of(double w) const;
+    void check_stimulus(const double *wave, long n) const;   // throws Refusal before any state changes
     double env(long k) const;
 
     Params p_;
