@@ -32,7 +32,7 @@ lane: venv extracted
 # the AMI model on the tables AMI_TABLES (default ami/tl_tables.h; e.g.
 # make lane-ideal AMI_TABLES=tests/cases/ami_tables_standin.h).
 lane-ideal: venv
-	$(PY) benches/lane.py --stage ideal --out build/lane_ideal --ami-tables $(AMI_TABLES)
+	$(PY) -m benches.lane --stage ideal --out build/lane_ideal --ami-tables $(AMI_TABLES)
 
 # The channel netlist is generated; CI regenerates it and compares.
 channel: venv
@@ -113,14 +113,14 @@ blocks-cal: extracted
 	done
 
 # The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
-# (benches/logic.py, the command bench logic), on the plant files of make plant-cases.
+# (python -m benches.logic, the command bench logic), on the plant files of make plant-cases.
 .PHONY: logic
 logic: venv extracted
 	signoff sim signoff/trimlevel.toml logic --corner tt
 
 
 # The logic through the kit's stock OpenROAD flow: flow/run.sh writes build/flow (results, logs,
-# reports under ihp-sg13g2/tl_top/base); `.venv/bin/python benches/flow.py --reuse build/flow`
+# reports under ihp-sg13g2/tl_top/base); `.venv/bin/python -m benches.flow --reuse build/flow`
 # reads its figures. Not part of check: signoff runs the flow bench itself.
 .PHONY: flow
 flow:

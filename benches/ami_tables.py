@@ -24,7 +24,7 @@ Sessions (ngspice, one after another, each in the run folder):
   ami_edge     a transient at the reference codes and tap code 15: the main inputs (m, l) step
                from level 0 to 3 at T_MAIN_STEP_S with the tap inputs at level 0, then the tap
                inputs (tm, tl) step from level 0 to 3 at T_TAP_STEP_S; D levels vcc / vcc - 0.3 V
-               through 150 ohm with 25 ps edges, as the lane's stage drv and tl.characterise
+               through 150 ohm with 25 ps edges, as the lane's stage drv and benches.characterise
                drive these inputs (a tx_sel4 output). Read at the bench pads differentially:
                20-80 % time of each step, 50 % crossing of each against its own input edge.
   ami_wake     the wake bench's deck and sleep waveform (benches/wake.py: tx_bias ahead of the
@@ -41,22 +41,15 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import lane  # noqa: E402
-import ostage  # noqa: E402
-import wake  # noqa: E402
-from ostage import BenchError  # noqa: E402
-from tl import outstage as meas  # noqa: E402
+from benches import lib, ostage, wake
+from benches.lib import BenchError
+from tl import outstage as meas
 
 # The termination code that the lane's training found at each corner (lane bench, clean clone of
 # 717f54b); every run of this bench at that corner holds it.
@@ -74,7 +67,7 @@ TC_SUBSTEPS = 4              # substeps a tap code in the tap sweeps
 T_MAIN_STEP_S = 0.8e-9       # 50 % of the main inputs' step
 T_TAP_STEP_S = 2.3e-9        # 50 % of the tap inputs' step (the main step long settled)
 T_EDGE_STOP_S = 3.4e-9
-EDGE_S = 25e-12              # data edge at the stage's inputs (lane stage drv, tl.characterise)
+EDGE_S = 25e-12              # data edge at the stage's inputs (lane stage drv, benches.characterise)
 EDGE_MAX_STEP_S = 2e-12      # transient step ceiling of the edge deck
 SETTLE_WINDOW_S = 1.0e-9     # the step's initial and final values: means over 0.5 ns before the
                              # step, and over the last 0.5 ns of SETTLE_WINDOW_S after it
@@ -178,7 +171,7 @@ def superposition_error(tap_main0, tap_main3) -> float:
 # and the main and tap-input levels are bench sources of kidx (B-source pwl tables, linear
 # between waypoints), so that each point starts from its neighbour's solution. A code word moves
 # from one grid code to the next in one move (its bits ramp together from the one code's to the
-# other's, as tl.characterise's static deck ramps them); a level moves one whole level a move
+# other's, as benches.characterise's static deck ramps them); a level moves one whole level a move
 # (ostage.level_bit_expr ramps between neighbouring levels). Each move is one index unit, swept
 # in PATH_SUBSTEPS. The level is the outermost loop: a level move costs dynamic gmin stepping
 # (about 1 s of CPU each at tt, against some 30 ms a code substep), and in the nested dc sweeps
@@ -318,7 +311,7 @@ def step_data_sources() -> list[str]:
     for name, t50 in (("m", T_MAIN_STEP_S), ("l", T_MAIN_STEP_S), ("tm", T_TAP_STEP_S), ("tl", T_TAP_STEP_S)):
         # level 0: p low (vcc - 0.3), n high (vcc); level 3: p high, n low
         for side, (a, b) in (("p", (-sw, 0.0)), ("n", (0.0, -sw))):
-            pw = lane.pwl([0.0, t50], [a, b], EDGE_S)
+            pw = lib.pwl([0.0, t50], [a, b], EDGE_S)
             out.append(f"Vd{name}{side} {name}_{side}s vcc PWL({pw})")
             out.append(f"Rd{name}{side} {name}_{side}s {name}_{side} {ostage.DATA_SOURCE_OHM}")
     return out
@@ -329,7 +322,8 @@ def deck_text(title: str, data: list[str], control: list[str], method: str = "ge
     """Models, cells, the output stage (ostage.devices), bench supplies and references, the
     code sources (unless ``codes`` is false: ``data`` holds its own), ``data`` and the far-end
     load (no choke: no .ac here)."""
-    header, netlist = ostage.signoff_files("ami_tables")
+    files = lib.signoff_files("ami_tables")
+    header, netlist = files.header, files.netlist
     h = ostage.Holds()
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += ostage.devices(h)
@@ -394,10 +388,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("ami_tables", args.out)
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+    run_dir = lib.run_folder("ami_tables", args.out)
+    c = lib.corner_from_env()
+    corner = c.name
     z, z_source = corner_z(corner)
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = c.vdd
     wall = time.time()
     cpu = {}
     states, tags = static_path()
@@ -430,9 +425,8 @@ def main(argv=None) -> int:
     r = meas.rlm(ref)
     sup = superposition_error(tap0, tap3)
     out = {
-        "bench": "ami_tables", "corner": corner, "commit": lane.commit_id(),
-        "process": os.environ.get("SIGNOFF_PROCESS", ""), "vdd": vdd,
-        "vcc": float(os.environ.get("SIGNOFF_VCC", "nan")), "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+        "bench": "ami_tables", "corner": corner, "commit": lib.commit_id(),
+        "process": lib.env("SIGNOFF_PROCESS"), "vdd": vdd, "vcc": c.vcc, "temp": c.temp,
         "z_code": z, "z_source": z_source, "mc_codes": MC_CODES, "lc_codes": LC_CODES, "ref_mc": REF_MC, "ref_lc": REF_LC,
         "level_v": levels, "tap_v": tap.tolist(), "tap_v_main0": tap0.tolist(), "tap_v_main3": tap3.tolist(),
         "tap_superposition_v": sup,

@@ -48,6 +48,8 @@ import sys
 import time
 from pathlib import Path
 
+from benches import lib
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN_SH = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
@@ -292,7 +294,7 @@ def run_flow(work, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=None,
-                        help="run folder (default: $SIGNOFF_DIR, else build/flow_bench)")
+                        help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--reuse", type=Path, default=None,
                         help="read this finished WORK_HOME (e.g. build/flow) instead of running")
     args = parser.parse_args(argv)
@@ -301,8 +303,7 @@ def main(argv=None):
         if args.reuse:
             work = args.reuse
         else:
-            out = args.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow_bench"))
-            out.mkdir(parents=True, exist_ok=True)
+            out = lib.run_folder("flow", args.out)
             work = out / "flow"
             wall, cpu = run_flow(work, out / "flow.log")
             timing = {"flow_wall_s": wall, "flow_cpu_s": cpu}

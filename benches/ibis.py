@@ -38,22 +38,15 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "ibis"))
-
-import lane  # noqa: E402  (commit id, corner)
-import ostage  # noqa: E402
-from ostage import BenchError  # noqa: E402
-import make_ibis as mi  # noqa: E402  (the tables' definitions)
+from benches import lib, ostage
+from benches.lib import BenchError
+from ibis import make_ibis as mi  # the tables' definitions
 
 # The corner's calibrated termination code: the code that the logic's zcal drives in data at
 # that corner (README, the lane at every corner, extracted tx_drv, run "clean clone, 717f54b").
@@ -88,7 +81,8 @@ def data_sources() -> list[str]:
 
 
 def deck_text(vcc: float, z: int) -> str:
-    header, netlist = ostage.signoff_files("ibis")
+    files = lib.signoff_files("ibis")
+    header, netlist = files.header, files.netlist
     h = ostage.Holds()
     lines = ["ibis: I-V, C_comp and V-t of pad_p", f".include {header}", f".include {netlist}",
              "* --- the output stage: the DACs, tx_drv, a tx_esd at each pad (pad_p's with 0 V bench"
@@ -160,8 +154,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("ibis", args.out)
-    c = lane.corner_from_env()
+    run_dir = lib.run_folder("ibis", args.out)
+    c = lib.corner_from_env()
     if c.name not in CAL_Z:
         raise BenchError(f"ibis: no calibrated termination code for corner {c.name}")
     z = CAL_Z[c.name]
@@ -178,7 +172,7 @@ def main(argv=None) -> int:
     except mi.IbisError as err:
         raise BenchError(f"ibis: {err}")
     tables.update({"corner": c.name, "vcc": c.vcc, "vdd": c.vdd, "temp": c.temp,
-                   "codes": {**CODES, "z": z}, "commit": lane.commit_id(),
+                   "codes": {**CODES, "z": z}, "commit": lib.commit_id(),
                    "bench": "benches/ibis.py (signoff command bench ibis)", "cpu_s": round(cpu, 1)})
     mi.check_tables(tables)              # the assembler's own reader: what it refuses stops here
     (run_dir / "ibis_tables.json").write_text(json.dumps(tables, indent=1) + "\n")

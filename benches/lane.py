@@ -16,7 +16,7 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  4. Prints the figures as ``name = number`` and writes the eye plot.
 
 With trained codes (the default of stage full), before step 2 the bench finds its own codes:
-tl.characterise simulates the blocks at this corner and writes the plant parameter file, and
+benches.characterise simulates the blocks at this corner and writes the plant parameter file, and
 the logic (tl_top in Icarus, tl.train) trains on it from reset; the lane then runs with the
 codes that the logic drives in data. After step 3 the link model (tl.model), with parameters
 made at this corner and these codes, predicts the sub-eyes on the same symbols, and the bench
@@ -67,83 +67,32 @@ import resource
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+from benches.lib import (BIAS_STAND_IN_OHM, BIT_RATE, CAL_STATIC_INPUTS, CKBUF_DELAY_S,
+                         COMPARE_SYMBOLS, DESIGN_CODES, EXT_OHM, FULLRATE_SOURCE_OHM,
+                         MAX_LATENCY_UI, MAX_STEP_S, MUX_OUTPUTS, POINTS_PER_UI, ROOT,
+                         SKIP_SYMBOLS, STAGE_CUT_NETS, STAGE_REMOVED, STREAM_SOURCE_OHM, T4_S,
+                         T32_S, UI_S, WORDS, BenchError, Codes, Corner, channel_receiver_lines,
+                         code_bits, commit_id, corner_from_env, partial_slice, pulse, pwl,
+                         run_ngspice, slice_instance)
+from benches import lib
+from tl import eye, prbs
 
-from tl import eye, prbs  # noqa: E402
-
-UI_S = 1.0 / 10.24e9                 # unit interval (s)
-T4_S = 4 * UI_S                      # quarter-rate period (s)
-T32_S = 32 * UI_S                    # 320 MHz period (s)
-BIT_RATE = 20.48e9                   # bits a second (two a symbol)
-WORDS = 10                           # 128-bit words sent: 640 symbols
-SKIP_SYMBOLS = 16                    # symbols left out at the start: bias and pipeline settling
-COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run was looked at)
-MAX_LATENCY_UI = 40                  # latency searched: pipeline plus channel delay (11 UI at tt)
-POINTS_PER_UI = 64                   # receiver grid (1.5 ps)
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
-# Transient step ceiling. ngspice's truncation-error control sets the step on the edges; the
-# ceiling holds between them. Over the first 6 ns of the tt lane, 5 ps against 2 ps moved the
-# far-end waveform by 3.4 mV rms (15.8 mV at most, mostly a 1 ps shift) and cut the CPU time
-# by 43 %; 10 ps stopped ngspice with a time step too small 66 ps in (docs/failures.md).
-MAX_STEP_S = 5e-12
 LANE_OPTIONS = ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes"
 
 # Design timing at the typical corner, from the block benches (trimlevel: architecture and
-# block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4.
-CKBUF_DELAY_S = 15e-12               # bench clock pin to tx_mux4 clock pins (mux4 bench, tt: 10 ps, plus the spine)
+# block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4
+# (CKBUF_DELAY_S: benches/lib.py).
 SEL8_C2C_DELAY_S = 200e-12           # s_k rising at tx_sel8 to its stream at tx_mux4 (sel8 bench, tt: 198-204 ps)
 STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 rises
 
-# Design codes: the codes of the first transistor lane, fixed by hand. The stages drv and mux
-# use them; stage full uses the codes that the logic finds on the model at the corner.
-# MSB and LSB at 32, mid-scale: 12 mA and 6 mA (tx_drv: a fixed 70 % plus the DAC's code x 1/32 of 30 %)
-MSB_CODE = 32
-LSB_CODE = 32
-TAP_CODE = 10
-Z_CODE = 16
-
-
-@dataclass(frozen=True)
-class Codes:
-    """Trim codes that the bench holds on the slice's code pins."""
-    z: int                           # termination, 0..31
-    mc: int                          # MSB level DAC, 0..63
-    lc: int                          # LSB level DAC, 0..63
-    tc: int                          # tap DAC, 0..15
-
-    def __post_init__(self):
-        for name, top in (("z", 31), ("mc", 63), ("lc", 63), ("tc", 15)):
-            v = getattr(self, name)
-            if not isinstance(v, int) or not 0 <= v <= top:
-                raise ValueError(f"code {name} = {v!r} is not an integer in 0..{top}")
-
-
-DESIGN_CODES = Codes(z=Z_CODE, mc=MSB_CODE, lc=LSB_CODE, tc=TAP_CODE)
+# Design codes (lib.DESIGN_CODES): the codes of the first transistor lane, fixed by hand. The
+# stages drv and mux use them; stage full uses the codes that the logic finds on the model at the corner.
 IDEAL_TAP = 0.15                     # stand-in's post-cursor weight (h1/h0 of the channel is 0.17)
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    vcc: float
-    temp: float
-
-
-def corner_from_env() -> Corner:
-    try:
-        return Corner(name=os.environ.get("SIGNOFF_CORNER", "tt"),
-                      vdd=float(os.environ["SIGNOFF_VDD"]),
-                      vcc=float(os.environ["SIGNOFF_VCC"]),
-                      temp=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    except KeyError as err:
-        raise SystemExit(f"lane: {err.args[0]} is not set (run under signoff, or give --header)")
 
 
 # ---------------------------------------------------------------- stimulus
@@ -161,30 +110,9 @@ def run_logic(run_dir: Path, words: int) -> tuple[list[int], list[tuple[int, int
     w = prbs.read_words(words_path)
     p = prbs.read_planes(planes_path)
     if len(w) < words or len(p) < 2 * words:
-        raise SystemExit(f"lane: logic wrote {len(w)} words and {len(p)} plane cycles, "
+        raise BenchError(f"lane: logic wrote {len(w)} words and {len(p)} plane cycles, "
                          f"{words} and {2 * words} needed")
     return w[:words], p[:2 * words]
-
-
-def pwl(times_s, values, edge_s) -> str:
-    """PWL points of a stepped waveform: value k from times_s[k], edges of edge_s."""
-    pts = [(0.0, values[0])]
-    for t, v_prev, v in zip(times_s[1:], values[:-1], values[1:]):
-        if v != v_prev:
-            pts.append((t - edge_s / 2, v_prev))
-            pts.append((t + edge_s / 2, v))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in pts)
-
-
-def pulse(low, high, t50_s, edge_s, width_s, period_s) -> str:
-    """PULSE source whose first rising 50 % crossing is at t50_s; width_s between 50 % points."""
-    td = t50_s - edge_s / 2
-    return (f"PULSE({low} {high} {td * 1e12:.3f}p {edge_s * 1e12:.1f}p {edge_s * 1e12:.1f}p "
-            f"{(width_s - edge_s) * 1e12:.3f}p {period_s * 1e12:.3f}p)")
-
-
-def code_bits(code: int, n: int) -> list[int]:
-    return [(code >> b) & 1 for b in range(n)]
 
 
 # ---------------------------------------------------------------- deck
@@ -246,27 +174,6 @@ def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CO
     return lines, t_ci_s
 
 
-CAL_STATIC_INPUTS = ["sel0", "sel1", "sel2", "swap", "cmp_clk"]   # held low in data
-CAL_PORTS = CAL_STATIC_INPUTS + ["cmp_out", "ext"]                  # tx_slice's calibration pins
-EXT_OHM = 2000.0                     # bench precision resistor, ext to vcc (tx_zrep: 40 x 50 ohm)
-
-
-def slice_instance(extra_ports=(), cell="tx_slice") -> str:
-    ports = (["pad_p", "pad_n"] + [f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
-             + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref"]
-             + [f"z{b}" for b in range(5)] + [f"mc{b}" for b in range(6)]
-             + [f"lc{b}" for b in range(6)] + [f"tc{b}" for b in range(4)]
-             + CAL_PORTS + ["sleep", "vcc_ip", "vdd_ip", "0"] + list(extra_ports))
-    out, line = [], "xtx"
-    for p in ports:
-        if len(line) > 90:
-            out.append(line)
-            line = "+"
-        line += " " + p
-    out.append(line + " " + cell)
-    return "\n".join(out)
-
-
 def ideal_stand_in(symbols_sent, c: Corner, t_first_s: float) -> list[str]:
     """Behavioural stand-in for the slice: a PAM4 source behind 50 ohm per side, with the
     transistor slice's weights: 3 mA a unit of amplitude about 11 mA a side, and a post-cursor
@@ -286,77 +193,8 @@ def ideal_stand_in(symbols_sent, c: Corner, t_first_s: float) -> list[str]:
     return lines
 
 
-# Stages that swap the slice's blocks in one group at a time: the blocks named are taken out of
-# tx_slice and the nets they drove are driven by bench stand-ins (ideal sources through the
-# output resistance of the block they stand for).
-# The two seed stages serve the operating point of stage full only (see seed_nodes): "core" is
-# the slice less its output stage, DACs and ESD, with the selectors' outputs held at what the
-# open gate passes at t = 0; "out" is the output stage, DACs, ESD and channel, driven at the
-# core's mux outputs, with the calibration blocks (tx_sense reads the output stage's pad).
-# The calibration blocks, static in data, are in stage full and seed_out only: the stages
-# drv and mux (and the model's characterisation, which uses stage drv) leave them out, with a
-# stand-in load on ib_zr.
-MUX_OUTPUTS = ["m_p", "m_n", "l_p", "l_n", "tm_p", "tm_n", "tl_p", "tl_n"]
-SELECTOR_OUTPUTS = [f"y{pl}{j}" for pl in "ml" for j in range(4)]
-CAL_BLOCKS = ("tx_zrep", "tx_ladder", "tx_sense", "tx_cmp")
-STAGE_REMOVED = {
-    "drv": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4") + CAL_BLOCKS,   # full-rate streams from the bench
-    "mux": ("tx_sel8", "tx_c2c") + CAL_BLOCKS,                           # 2.56 Gb/s CML streams from the bench
-    "full": (),
-    "seed_core": ("tx_sel8", "tx_drv", "tx_idac", "tx_esd") + CAL_BLOCKS,
-    "seed_out": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),
-}
-STAGE_CUT_NETS = {
-    "drv": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux", "ib_zr"],
-    "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c", "ib_zr"],
-    "full": [],
-    "seed_core": SELECTOR_OUTPUTS + ["ib_dm", "ib_dl", "ib_dt", "ib_drv", "ib_zr"],
-    "seed_out": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
-}
-# stand-in loads for bias outputs whose users are taken out: about 0.6 V at the nominal current
-# (ib_zr: 1.1 V, where tx_zrep's hv NMOS diode sits)
-BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 6000, "ib_mux": 330,
-                     "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000, "ib_drv": 4000, "ib_zr": 22000}
-FULLRATE_SOURCE_OHM = 150            # a tx_sel4 output stage (its load resistor)
-STREAM_SOURCE_OHM = 500              # a tx_c2c output (its load resistor)
-
-
-def partial_slice(stage: str, run_dir: Path) -> Path:
-    """tx_slice with STAGE_REMOVED's instances taken out and the cut nets made ports."""
-    text = (ROOT / "blocks/tx_slice.spice").read_text().splitlines()
-    out, header_done = [], False
-    removed = STAGE_REMOVED[stage]
-    for line in text:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            out.append(line)
-            continue
-        if words[0].lower() == ".subckt":
-            out.append(line.replace("tx_slice", "tx_slice_part", 1))
-            continue
-        if words[0] == "+" and not header_done:
-            out.append(line)
-            if "vss" in words:
-                out.append("+ " + " ".join(STAGE_CUT_NETS[stage]))
-                header_done = True
-            continue
-        if words[0].lower().startswith("x") and words[-1] in removed:
-            out.append("* taken out for stage " + stage + ": " + line)
-            continue
-        out.append(line.replace(".ends tx_slice", ".ends tx_slice_part"))
-    # a wire load on a net that no block is left on would float: drop it with its block
-    used = set()
-    for line in out:
-        w = line.split()
-        if w and w[0].lower().startswith("x") and w[-1] != "cparasitic" and "cparasitic" not in w:
-            used.update(w[1:-1])
-    used.update(STAGE_CUT_NETS[stage])
-    out = [("* no block left on this net: " + line) if (line.split()[:1] and line.split()[0].lower().startswith("x")
-           and "cparasitic" in line.split() and line.split()[1] not in used) else line for line in out]
-    path = run_dir / f"tx_slice_{stage}.spice"
-    path.write_text("* tx_slice less " + ", ".join(removed) + " (written by benches/lane.py)\n"
-                    + "\n".join(out) + "\n")
-    return path
+# The stages (STAGE_REMOVED, STAGE_CUT_NETS), the partial slice and the stand-in loads are the
+# library's (benches/lib.py), shared with the characterisation.
 
 
 def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=None,
@@ -415,16 +253,6 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
     return lines
 
 
-def channel_receiver_lines() -> list[str]:
-    """The channel from pad_p, pad_n to the bench receiver at rx_p, rx_n (100 ohm, 200 fF a side)."""
-    return [f".include {ROOT / 'channel/channel.spice'}",
-            "* --- channel and bench receiver",
-            "xch pad_p pad_n rx_p rx_n channel",
-            "Crx_p rx_p 0 200f $ receiver pad and ESD",
-            "Crx_n rx_n 0 200f",
-            "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential"]
-
-
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
@@ -435,7 +263,7 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
     if stage in STAGE_REMOVED:
         if netlist is None:
-            raise SystemExit(f"lane: stage {stage} needs the cells ($SIGNOFF_NETLIST)")
+            raise BenchError(f"lane: stage {stage} needs the cells ($SIGNOFF_NETLIST)")
         lines += [f".include {netlist}", f".include {ROOT / 'blocks/tx_mux4.spice'}"]
         if stage == "full":
             lines.append(f".include {ROOT / 'blocks/tx_slice.spice'}")
@@ -452,7 +280,7 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:
-        raise SystemExit(f"lane: unknown stage {stage}")
+        raise BenchError(f"lane: unknown stage {stage}")
     lines += channel_receiver_lines()
     lines.append(LANE_OPTIONS)
     if nodeset:
@@ -474,31 +302,6 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
 
 # ---------------------------------------------------------------- run and measure
 
-def run_ngspice(deck: Path, product: str = "lane.dat") -> float:
-    """Runs the deck; returns ngspice's CPU seconds. Any ngspice failure stops the bench."""
-    # a record left by an earlier run in the same folder must not pass for this run's
-    (deck.parent / product).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = deck.with_suffix(".log")
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
-                              stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    # "Warning: singular matrix" on the way through gmin stepping is not a failure by itself:
-    # an analysis that gives up says "aborted", and an operating point that fails leaves no
-    # record, which the readers reject.
-    bad = [ln for ln in text.splitlines()
-           if ln.lower().startswith(("error", "fatal")) or "timestep too small" in ln.lower()
-           or "simulation(s) aborted" in ln.lower() or "analysis failed" in ln.lower()]
-    if proc.returncode != 0 or bad or not (deck.parent / product).exists():
-        sys.stderr.write(f"lane: ngspice failed (exit {proc.returncode}); see {log}\n")
-        for ln in bad[:10]:
-            sys.stderr.write("  " + ln + "\n")
-        raise SystemExit(1)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
 def read_op_print(path: Path) -> dict:
     """Node voltages of an ngspice ``print all`` after ``op``: lines ``name = value``.
 
@@ -512,19 +315,19 @@ def read_op_print(path: Path) -> dict:
             continue
         parts = ln.split(" = ")
         if len(parts) != 2 or not parts[0].strip() or " " in parts[0].strip():
-            raise SystemExit(f"lane: {path}: not a line of an operating point: {ln!r}")
+            raise BenchError(f"lane: {path}: not a line of an operating point: {ln!r}")
         name = parts[0].strip()
         try:
             value = float(parts[1])
         except ValueError:
-            raise SystemExit(f"lane: {path}: not a number: {ln!r}")
+            raise BenchError(f"lane: {path}: not a number: {ln!r}")
         if not np.isfinite(value):
-            raise SystemExit(f"lane: {path}: {name} is not finite")
+            raise BenchError(f"lane: {path}: {name} is not finite")
         if "#" in name or name.startswith(("n.", "i(")) or name.endswith("branch"):
             continue
         out[name] = value
     if not out:
-        raise SystemExit(f"lane: {path} holds no node voltage")
+        raise BenchError(f"lane: {path} holds no node voltage")
     return out
 
 
@@ -572,18 +375,11 @@ def hold_cmp_latch(seed: dict, vdd: float) -> dict:
 
 
 def read_wrdata(path: Path) -> dict:
-    with open(path) as fh:
-        names = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
-        raise SystemExit(f"lane: {path} is not a readable ngspice record")
-    cols = {}
-    for k, name in enumerate(names):
-        cols[name] = data[:, k]
-    t = data[:, 0]
-    keep = np.concatenate([[True], np.diff(t) > 0])
-    return {"t": t[keep], "v": data[keep, 1], "i_vcc": data[keep, 2], "i_vdd": data[keep, 3],
-            "v_near": data[keep, 4]}
+    """The lane's record (lane.dat: far end, the two supply currents, near end), through
+    lib.read_wrdata: t, v (far end), i_vcc, i_vdd, v_near."""
+    data = lib.read_wrdata(path, 4, min_rows=100, time_scale=True)
+    return {"t": data[:, 0], "v": data[:, 1], "i_vcc": data[:, 2], "i_vdd": data[:, 3],
+            "v_near": data[:, 4]}
 
 
 def measure(rec: dict, symbols_sent, t_first_s: float):
@@ -626,17 +422,6 @@ def plot_eye(path: Path, g, res, title: str) -> None:
     plt.close(fig)
 
 
-def commit_id() -> str:
-    try:
-        out = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-        return out + ("+changes" if dirty else "")
-    except (subprocess.CalledProcessError, FileNotFoundError):
-        return "unknown"
-
-
 # ---------------------------------------------------------------- codes from the logic, and the model
 
 TRAIN_MAX_CYCLES = 8000              # the logic's budget on the plant, clk160 cycles (50 us)
@@ -645,11 +430,12 @@ TRAIN_MAX_CYCLES = 8000              # the logic's budget on the plant, clk160 c
 def trained_codes(run_dir: Path, header: Path, netlist: Path, c: Corner):
     """The codes that the logic finds on the model at this corner.
 
-    tl.characterise simulates the blocks at the corner (this run's header and cells) and writes
+    benches.characterise simulates the blocks at the corner (this run's header and cells) and writes
     the plant parameter file; tl.train runs the logic (tl_top in Icarus) from reset on that
     plant. Returns (codes, the training result, CPU seconds of the characterisation). The tap
     code is the one the logic drives in data: its register's reset value."""
-    from tl import characterise, train
+    from benches import characterise
+    from tl import train
     char_dir = run_dir / "char_plant"
     char_dir.mkdir(exist_ok=True)
     # the plant alone: the model's eye decks run at the trained codes (model_subeyes)
@@ -658,20 +444,20 @@ def trained_codes(run_dir: Path, header: Path, netlist: Path, c: Corner):
     plant_path.write_text(json.dumps(plant, indent=1) + "\n")
     res = train.train(plant_path, run_dir / "train", max_cycles=TRAIN_MAX_CYCLES)
     if not res.reached_data:
-        raise SystemExit(f"lane: the logic did not reach data on the plant at {c.name} "
+        raise BenchError(f"lane: the logic did not reach data on the plant at {c.name} "
                          f"(flags {res.flags}, state {res.state}): no trained codes to run")
     return Codes(z=res.z, mc=res.mc, lc=res.lc, tc=res.tc), res, cpu_s
 
 
 def model_subeyes(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: Codes, sent):
     """The link model's sub-eyes on the symbols that this lane sends, with its parameters made
-    at this corner and these codes (tl.characterise.characterise_model). Returns (sub-eyes,
+    at this corner and these codes (benches.characterise.characterise_model). Returns (sub-eyes,
     CPU seconds)."""
-    from tl import characterise, model
+    from benches import characterise
+    from tl import model
     char_dir = run_dir / "char_model"
     char_dir.mkdir(exist_ok=True)
-    ccodes = characterise.Codes(mc=codes.mc, lc=codes.lc, z=codes.z, tc=codes.tc)
-    params, cpu_s = characterise.characterise_model(char_dir, header, netlist, c, ccodes, bench="lane")
+    params, cpu_s = characterise.characterise_model(char_dir, header, netlist, c, codes, bench="lane")
     params_path = char_dir / "model_params.json"
     params_path.write_text(json.dumps(params, indent=1) + "\n")
     return model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS), cpu_s
@@ -752,7 +538,7 @@ def run_codes(run_dir: Path) -> Codes:
             if len(parts) == 2 and parts[0] in CODE_LINE:
                 found[CODE_LINE[parts[0]]] = int(parts[1])
     if sorted(found) != sorted(CODE_LINE.values()):
-        raise SystemExit(f"lane: {run_dir} holds no codes.json and no command.log with the four code_ lines")
+        raise BenchError(f"lane: {run_dir} holds no codes.json and no command.log with the four code_ lines")
     return Codes(**found)
 
 
@@ -761,7 +547,7 @@ def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
     other tables: no simulation. Prints ami_error_pct only; the AMI runs in run_dir/ami_reuse."""
     words = prbs.read_words(run_dir / "words.txt")
     if len(words) < WORDS:
-        raise SystemExit(f"lane: {run_dir}/words.txt holds {len(words)} words, {WORDS} needed")
+        raise BenchError(f"lane: {run_dir}/words.txt holds {len(words)} words, {WORDS} needed")
     sent = np.array(prbs.symbols_from_words(words[:WORDS]))
     codes = run_codes(run_dir)
     c = Corner(name=corner, vdd=float("nan"), vcc=float("nan"), temp=float("nan"))
@@ -794,23 +580,24 @@ def main(argv=None) -> int:
     ami_tables = args.ami_tables or Path(os.environ.get("TRIMLEVEL_AMI_TABLES") or ROOT / "ami/tl_tables.h")
     if args.reuse:
         if not args.reuse_corner:
-            raise SystemExit("lane: --reuse needs --reuse-corner")
+            raise BenchError("lane: --reuse needs --reuse-corner")
         return reuse_run(args.reuse.resolve(), args.reuse_corner, ami_tables)
-    run_dir = args.out or Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(run_dir):
-        raise SystemExit("lane: no run folder ($SIGNOFF_DIR or --out)")
-    run_dir = run_dir.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else None
+    run_dir = lib.run_folder("lane", args.out)
+    netlist = None
     if args.stage == "ideal" and "SIGNOFF_HEADER" not in os.environ:
         # the stand-in and the channel hold no kit device: a header of parameters serves
         header = run_dir / "header_ideal.spice"
         header.write_text("* stand-in lane: no kit models needed\n.param vdd=1.2\n.param vcc=2.5\n")
         c = Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
-    else:
-        header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    elif args.stage == "ideal":
+        # the stand-in holds no cell: the corner's header alone
+        header = Path(lib.env("SIGNOFF_HEADER"))
         if not header.is_file():
-            raise SystemExit("lane: $SIGNOFF_HEADER is not a file")
+            raise BenchError("lane: $SIGNOFF_HEADER is not a file")
+        c = corner_from_env()
+    else:
+        files = lib.signoff_files("lane")
+        header, netlist = files.header, files.netlist
         c = corner_from_env()
 
     words, planes = run_logic(run_dir, WORDS)
@@ -820,7 +607,7 @@ def main(argv=None) -> int:
     wall = time.time()
     use_trained = (args.codes or ("trained" if args.stage == "full" else "design")) == "trained"
     if use_trained and args.stage == "ideal":
-        raise SystemExit("lane: the stand-in of stage ideal has no code pins")
+        raise BenchError("lane: the stand-in of stage ideal has no code pins")
     codes, cpu_char_s, training = DESIGN_CODES, 0.0, None
     if use_trained:
         codes, training, cpu_char_s = trained_codes(run_dir, header, netlist, c)
@@ -833,7 +620,7 @@ def main(argv=None) -> int:
         seed, cpu_seed_s = seed_nodes(run_dir, header, netlist, planes, sent, c, codes)
     deck, t_first_s = write_deck(run_dir, args.stage, header, netlist, planes, sent, c, t_stop_s,
                                  nodeset=seed, codes=codes)
-    cpu_s = run_ngspice(deck) + cpu_seed_s
+    cpu_s = run_ngspice(deck, "lane.dat") + cpu_seed_s
     rec = read_wrdata(run_dir / "lane.dat")
     res, g, t0 = measure(rec, sent, t_first_s)
     model_se, cpu_model_s = (None, 0.0)

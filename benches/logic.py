@@ -22,26 +22,19 @@ without its result), or the reset test prints no count.
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tb" / "logic"))
-
-import cases  # noqa: E402
-from tl.train import RTL_SOURCES, SimulationError  # noqa: E402
+from benches import lib
+from benches.lib import ROOT, BenchError
+from tb.logic import cases
+from tl.train import RTL_SOURCES, SimulationError
 
 RESET_BENCH = ROOT / "tb" / "reset" / "tb_reset.sv"
 RESET_CYCLES = 2000
-
-
-class BenchError(Exception):
-    """The bench could not run."""
 
 
 def run_reset_test(work, repo=ROOT, cycles=RESET_CYCLES):
@@ -100,10 +93,9 @@ def describe(outcome):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=None,
-                        help="run folder (default: $SIGNOFF_DIR, else build/logic)")
+                        help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    out = args.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
-    out.mkdir(parents=True, exist_ok=True)
+    out = lib.run_folder("logic", args.out)
 
     try:
         outcomes = [cases.run_case(case, out / "cases") for case in cases.CASES]

@@ -11,7 +11,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
     fields of step 1 from this sample; the settle times from the model's own timing decks
-    (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
+    (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
     offset (none: its decks hold no comparator, and the loops' swapped searches cancel a
     sample's own), its spread, noise and decision time as the characterisation assumes them
     (ostage.CMP_ASSUMED), named in the file's note and on stderr.
@@ -29,20 +29,15 @@ out). Figures:
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import ostage  # noqa: E402
-from ostage import BenchError  # noqa: E402
-from tl import outstage as meas  # noqa: E402
+from benches import lib, ostage
+from benches.lib import BenchError
+from tl import outstage as meas
 
 HOLDS = ostage.Holds()            # the output stage: the prefix of the calibration deck
 LEVEL_VECS = ["v(lev)", "v(padb_p)", "v(padb_n)"]
@@ -110,8 +105,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("mismatch", args.out)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = lib.run_folder("mismatch", args.out)
+    corner = lib.env("SIGNOFF_CORNER")
+    seed = lib.seed_from_env()
     wall = time.time()
     fields, untrimmed, cpu = characterise(run_dir)
     r_u = meas.rlm(untrimmed)
@@ -129,7 +125,7 @@ def main(argv=None) -> int:
     for k in ("z", "mc", "lc"):
         print(f"{k}_code = {codes[k]}")
     print(f"cpu_s = {cpu:.1f}")
-    sys.stderr.write(f"mismatch {corner} seed {os.environ.get('SIGNOFF_SEED', '-')}: untrimmed ES1 "
+    sys.stderr.write(f"mismatch {corner} seed {'-' if seed is None else seed}: untrimmed ES1 "
                      f"{r_u.es1:.4f} ES2 {r_u.es2:.4f}; trimmed ES1 {r_t.es1:.4f} ES2 {r_t.es2:.4f}; "
                      f"from the nominal plant: {', '.join(from_nominal) or 'none'}; ngspice {cpu:.0f} s "
                      f"CPU (" + ", ".join(f"{k} {v:.1f} s" for k, v in SESSION_CPU.items())

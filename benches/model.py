@@ -3,7 +3,7 @@ and the link model's eye, margin and noise.
 
 Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the run folder
 ($SIGNOFF_DIR):
- 1. tl/characterise.py simulates the blocks at signoff's corner through $SIGNOFF_HEADER and
+ 1. benches/characterise.py simulates the blocks at signoff's corner through $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST and writes plant.json (the calibration contract's plant parameter file)
     and model_params.json (pulse responses, mux timing, static far-end levels, noise).
  2. tl/train.py runs the logic (tl_top in Icarus through cocotb) from reset on the plant of
@@ -28,20 +28,17 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import lane  # noqa: E402
-from tl import characterise, model, prbs  # noqa: E402
+from benches import characterise, lib
+from benches.lib import COMPARE_SYMBOLS, ROOT, SKIP_SYMBOLS, WORDS
+from tl import model, prbs
 
 CODE_TOLERANCE = 2        # trained codes within this many of the plant's noiseless crossings
 MAX_CYCLES = 8000         # training budget, clk160 cycles (50 us; tl.train's default)
 
 
 def lane_symbols() -> np.ndarray:
-    """The level indices that the lane bench sends: Gray-mapped PRBS13 of lane.WORDS words."""
-    return np.array(prbs.symbols_from_words(prbs.words(lane.WORDS)))
+    """The level indices that the lane bench sends: Gray-mapped PRBS13 of lib.WORDS words."""
+    return np.array(prbs.symbols_from_words(prbs.words(WORDS)))
 
 
 def plot_training(path: Path, res, title: str) -> None:
@@ -88,21 +85,15 @@ def plot_bathtub(path: Path, mg, title: str) -> None:
 
 
 def main() -> int:
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(run_dir):
-        raise SystemExit("model: no run folder ($SIGNOFF_DIR)")
-    run_dir = run_dir.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not header.is_file() or not netlist.is_file():
-        raise SystemExit("model: $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be files")
-    c = lane.corner_from_env()
-    cid = characterise.commit_id()          # the commit this run starts from
+    run_dir = lib.run_folder("model", None)
+    files = lib.signoff_files("model")
+    header, netlist = files.header, files.netlist
+    c = lib.corner_from_env()
+    cid = lib.commit_id()                   # the commit this run starts from
 
     try:
         plant, params, cpu_s = characterise.characterise(run_dir, header, netlist, c, commit=cid)
-    except characterise.CharacteriseError as err:
+    except lib.BenchError as err:
         sys.stderr.write(f"model: characterisation failed: {err}\n")
         return 1
     plant_path = run_dir / "plant.json"
@@ -133,7 +124,7 @@ def main() -> int:
                          f"with the settle times in plant.json\n")
     try:
         mp = model.load_params(params_path)
-        mg = model.margins(mp, lane_symbols(), lane.SKIP_SYMBOLS, lane.COMPARE_SYMBOLS)
+        mg = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS)
     except (model.ModelError, ValueError) as err:
         sys.stderr.write(f"model: the link model failed: {err}\n")
         return 1
@@ -151,7 +142,7 @@ def main() -> int:
         f"{'' if trained else ' (not trained)'} "
         f"in {res.cycles} cycles, codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}, flags {res.flags}; "
         f"eye at codes {params['codes']}: latency {se.latency_ui} UI, phase {se.phase}/64, "
-        f"{se.symbol_errors} symbol errors in {lane.COMPARE_SYMBOLS}; peak distortion (mV) "
+        f"{se.symbol_errors} symbol errors in {COMPARE_SYMBOLS}; peak distortion (mV) "
         + ", ".join(f"{h * 1e3:.1f}" for h in mg.pd_subeyes_v)
         + "; at SER 1e-6 (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in mg.stat_subeyes_v)
         + f"; sigma {mg.sigma_v * 1e3:.3f} mV (noise {mg.noise_v_rms * 1e3:.3f} mV, RJ "

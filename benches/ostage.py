@@ -30,33 +30,21 @@ keeps the load.
 from __future__ import annotations
 
 import json
-import os
-import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import lib
+from benches.lib import (CMP_CLK_HIGH_S, CMP_CLK_PERIOD_S, CODE_SOURCE_OHM, D_SWING_V, DAC_REF_A,
+                         DESIGN_CODES, EXT_OHM, FAR_END_OHM, ROOT, ZREP_IB_A, BenchError)
+from benches.lib import FULLRATE_SOURCE_OHM as DATA_SOURCE_OHM   # tx_sel4 output resistance
 
-import lane  # noqa: E402  (corner, ngspice runner, commit id, bias stand-in loads)
-
-D_SWING_V = 0.3            # D-level swing of the data inputs (architecture: signal levels)
-DATA_SOURCE_OHM = 150      # tx_sel4 output resistance
-CODE_SOURCE_OHM = 1000     # static CMOS code lines
-DAC_REF_A = 50e-6          # DAC reference (architecture: bias)
-FAR_END_OHM = 100          # far-end receiver's differential termination
-DESIGN = {"z": 16, "mc": 32, "lc": 32, "tc": 0, "sel": 0, "swap": 0}   # tap 0 in every static level
+# the design codes (lib.DESIGN_CODES) with the tap at 0 in every static level, sel 0 and swap 0
+DESIGN = {"z": DESIGN_CODES.z, "mc": DESIGN_CODES.mc, "lc": DESIGN_CODES.lc, "tc": 0, "sel": 0, "swap": 0}
 DRV_BIAS_A = 150e-6        # tx_drv's ibd: tx_bias's untrimmed ib_drv (tx_drv's header)
 CODE_BITS = {"z": 5, "mc": 6, "lc": 6, "tc": 4, "sel": 3, "swap": 1}
 MID_CODE = 32              # the contract's mid-scale DAC code (pad_p_ref_v, pad_p_z_v)
-
-
-class BenchError(SystemExit):
-    """A bench that cannot run: a block, a port or a record is missing or garbled."""
 
 
 # ---------------------------------------------------------------- blocks and instances
@@ -145,10 +133,6 @@ def devices(h: Holds) -> list[str]:
 
 
 LADDER_TAPS = ["t0", "t1", "t2", "t3"]     # targets of static levels 0..3 (tx_ladder's taps)
-EXT_OHM = 2000.0           # bench precision resistor, ext to vcc (tx_zrep's header: 40 x 50 ohm)
-ZREP_IB_A = 50e-6          # tx_zrep's ib from the bench in a deck without tx_bias (tx_bias's ib_zr in the slice)
-CMP_CLK_PERIOD_S = 12.5e-9  # cmp_clk, 160 MHz / 2 (tx_cmp's header)
-CMP_CLK_HIGH_S = 6.2e-9
 
 
 def sense_device() -> str:
@@ -193,7 +177,7 @@ def cal_sources(ib_from_bench: bool = True) -> list[str]:
 
 
 # The DAC codes whose bits ramp between whole codes (so that a dc sweep of the code in
-# substeps lets Newton follow from point to point, as tl.characterise's static deck does); at a
+# substeps lets Newton follow from point to point, as benches.characterise's static deck does); at a
 # whole code every bit is at 0 or vdd exactly, as a stepped decode gives. z's level shifters
 # are latches, which a ramp would hold near their trip point (docs/failures.md), so z, sel and
 # swap step.
@@ -290,9 +274,9 @@ def supplies_and_refs(h: Holds, sleep_source: str = "dc 0") -> list[str]:
         out += ["* --- bias reference: 100 uA from a bench supply, 1 Mohm across it",
                 "Vbvdd bvdd 0 {vdd}", "Iref bvdd iref 100u", "Rref bvdd iref 1Meg"]
         for net in ("ib_c2c", "ib_ck", "ib_mux"):
-            out.append(f"Rsi_{net} {net} 0 {lane.BIAS_STAND_IN_OHM[net]} $ stand-in load of its users")
+            out.append(f"Rsi_{net} {net} 0 {lib.BIAS_STAND_IN_OHM[net]} $ stand-in load of its users")
         if not h.cal:
-            out.append(f"Rsi_ibz ibz 0 {lane.BIAS_STAND_IN_OHM['ib_zr']} $ stand-in load of tx_zrep's ib"
+            out.append(f"Rsi_ibz ibz 0 {lib.BIAS_STAND_IN_OHM['ib_zr']} $ stand-in load of tx_zrep's ib"
                        " (ib_zr), with no tx_zrep in this deck")
     else:
         out.append("* --- DAC references: 50 uA bench sources, 1 Mohm across each")
@@ -314,36 +298,13 @@ def far_end(choke: bool) -> list[str]:
             "Iinjp 0 padb_p dc 0 ac 1", "Iinjn 0 padb_n dc 0 ac 0"]
 
 
-def run_folder(bench: str, out: Path | None) -> Path:
-    """The bench's run folder: --out, else $SIGNOFF_DIR (made if missing); neither is an error."""
-    if out is None:
-        env = os.environ.get("SIGNOFF_DIR", "")
-        if not env:
-            raise BenchError(f"{bench}: no run folder ($SIGNOFF_DIR or --out)")
-        out = Path(env)
-    run_dir = out.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    return run_dir
-
-
-def signoff_files(bench: str) -> tuple[str, str]:
-    """$SIGNOFF_HEADER (the corner's models) and $SIGNOFF_NETLIST (the cells), both files."""
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not header or not Path(header).is_file():
-        raise BenchError(f"{bench}: $SIGNOFF_HEADER is not a file (run under signoff)")
-    if not netlist or not Path(netlist).is_file():
-        raise BenchError(f"{bench}: $SIGNOFF_NETLIST is not a file (run under signoff)")
-    return header, netlist
-
-
 def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 0",
               choke: bool = False, method: str = "gear", extra: list[str] = ()) -> str:
     """The deck: models, cells, the device section of ``h``, the bench sources and loads, and
     the control lines. ``method``: the integration method of its transients (gear for the
     stiff HBT and pad nodes; trap where gear stalled, docs/failures.md)."""
-    header, netlist = signoff_files("ostage")
-    lines = [title, f".include {header}", f".include {netlist}"]
+    files = lib.signoff_files("ostage")
+    lines = [title, f".include {files.header}", f".include {files.netlist}"]
     lines += devices(h)
     lines += supplies_and_refs(h, sleep_source) + code_sources(h) + level_sources() + far_end(choke)
     if h.cal:
@@ -361,27 +322,15 @@ def deck_text(title: str, h: Holds, control: list[str], sleep_source: str = "dc 
 def write_and_run(run_dir: Path, name: str, text: str, product: str) -> float:
     deck = run_dir / f"{name}.sp"
     deck.write_text(text)
-    return lane.run_ngspice(deck, product)
+    return lib.run_ngspice(deck, product)
 
 
 # ---------------------------------------------------------------- records
 
 def read_table(path: Path, columns: list[str], min_rows: int = 1) -> dict:
-    """An ngspice ``wrdata`` record (wr_singlescale, wr_vecnames): the scale and the named
-    columns, strictly: a missing or garbled record stops the bench."""
-    if not path.is_file():
-        raise BenchError(f"ostage: record {path.name} is missing")
-    with open(path) as fh:
-        names = fh.readline().split()
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as err:
-        raise BenchError(f"ostage: {path.name} is garbled: {err}")
-    if data.shape[1] != len(names) or data.shape[0] < min_rows or len(names) != len(columns) + 1:
-        raise BenchError(f"ostage: {path.name}: {data.shape} for columns {names}, "
-                         f"{len(columns)} asked, {min_rows} rows at least")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"ostage: {path.name} holds values that are not finite")
+    """An ngspice ``wrdata`` record (wr_singlescale, wr_vecnames) through lib.read_wrdata: the
+    scale and the named columns, strictly: a missing or garbled record stops the bench."""
+    data = lib.read_wrdata(path, len(columns), min_rows=min_rows)
     out = {"scale": data[:, 0]}
     for k, col in enumerate(columns):
         out[col] = data[:, k + 1]
@@ -426,23 +375,23 @@ def write_json(path: Path, obj: dict) -> None:
 
 def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict, float]:
     """The plant's settle times, characterised in this run by the model's own characterisation
-    decks (tl.characterise: char_sense.sp, the sense path after a change of sel and of swap;
+    decks (benches.characterise: char_sense.sp, the sense path after a change of sel and of swap;
     char_settle.sp, the output stage through a wake, a code step and a z step). Those decks
     hold their own devices, not this bench's, so under a mismatch sample they give a draw of
     their own: they stand for the corner, not for the sample. Returns the fields and CPU s;
     ``session_cpu`` (if given) gets each deck's CPU s."""
-    from tl import characterise as ch
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    c = lane.corner_from_env()
+    from benches import characterise as ch
+    files = lib.signoff_files("ostage")
+    header, netlist = files.header, files.netlist
+    c = lib.corner_from_env()
     try:
         deck = ch.write_sense_deck(run_dir, header, netlist, c)
         cpu_sense = ch.run_deck(deck, "char_sense.dat")
-        sense_ns = ch.sense_settle_ns(ch.read_wrdata(run_dir / "char_sense.dat", 1))
-        deck = ch.write_settle_deck(run_dir, header, netlist, c, ch.DESIGN_CODES)
+        sense_ns = ch.sense_settle_ns(lib.read_wrdata(run_dir / "char_sense.dat", 1, min_rows=50, time_scale=True))
+        deck = ch.write_settle_deck(run_dir, header, netlist, c, DESIGN_CODES)
         cpu_settle = ch.run_deck(deck, "char_settle.dat")
-        se = ch.settle_times(ch.read_wrdata(run_dir / "char_settle.dat", 3), c.vcc)
-    except ch.CharacteriseError as err:
+        se = ch.settle_times(lib.read_wrdata(run_dir / "char_settle.dat", 3, min_rows=50, time_scale=True), c.vcc)
+    except BenchError as err:
         raise BenchError(f"ostage: the nominal timing characterisation failed: {err}")
     if session_cpu is not None:
         session_cpu.update(char_sense=cpu_sense, char_settle=cpu_settle)
@@ -452,7 +401,7 @@ def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict
 
 
 # The comparator's figures that a bench does not simulate: the same stated assumptions as the
-# model's characterisation (tl.characterise.plant_parameters names each one's source): no offset
+# model's characterisation (benches.characterise.plant_parameters names each one's source): no offset
 # without mismatch (the loops' swapped searches cancel a sample's own), a 5 mV spread at a - b,
 # 0.5 mV rms of noise, 1 ns to decide.
 CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_offset_sigma_v": 0.005, "cmp_noise_v_rms": 0.0005,
@@ -493,10 +442,11 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
     if lacking:
         raise BenchError(f"{bench}: no source for the plant's fields {lacking}")
     timed = sorted(k for k in nominal if k not in fields)
+    seed = lib.seed_from_env()
     params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
-                      f"{os.environ.get('SIGNOFF_SEED') or 'none'}: {', '.join(sorted(fields))} from this "
+                      f"{'none' if seed is None else seed}: {', '.join(sorted(fields))} from this "
                       f"sample's simulation; "
-                      + (f"{', '.join(timed)} from tl/characterise.py's decks in this run (the corner, "
+                      + (f"{', '.join(timed)} from benches/characterise.py's decks in this run (the corner, "
                          f"not the sample); " if timed else "")
                       + (f"{', '.join(sorted(assumed))} assumed as the characterisation states them "
                          f"(not simulated); " if assumed else "")

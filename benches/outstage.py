@@ -10,7 +10,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     the calibration path (tx_zrep, tx_cmp, tx_ladder).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
     ext_v and cmp_offset_v from this sample; the settle times from the model's own timing
-    decks (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; the
+    decks (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the
     comparator's spread, noise and decision time as the characterisation assumes them
     (ostage.CMP_ASSUMED). The level trim's fields (the pad_p curves and ladder taps) are not
     read here: the training runs zcal alone, and those fields only complete the file's format,
@@ -39,21 +39,16 @@ a slip in the drv's legs is not corrected and shows in zout.
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import ostage  # noqa: E402
-from ostage import BenchError  # noqa: E402
-from tl import outstage as meas  # noqa: E402
-from tl import plant  # noqa: E402  (LEVEL_CODE_MAX, the logic's ceiling of mc and lc)
+from benches import lib, ostage
+from benches.lib import BenchError
+from tl import outstage as meas
+from tl import plant  # LEVEL_CODE_MAX, the logic's ceiling of mc and lc
 
 ZOUT_LOW, ZOUT_HIGH = 45.0, 55.0     # the window that "farthest from 50 ohm" is judged in
 F_ZOUT_HZ = 10e6
@@ -179,8 +174,9 @@ def main(argv=None) -> int:
                     help="development only (signoff never passes it): skip steps 1-3 and "
                          "measure at the design code z = 16; prints no row's figure")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("outstage", args.out)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = lib.run_folder("outstage", args.out)
+    corner = lib.env("SIGNOFF_CORNER")
+    seed = lib.seed_from_env()
     wall = time.time()
     cpu = 0.0
     if args.design_z:
@@ -201,7 +197,7 @@ def main(argv=None) -> int:
         print(f"{k} = {v:.4f}")
     print(f"cpu_s = {cpu:.1f}")
     sys.stderr.write(
-        f"outstage {corner} seed {os.environ.get('SIGNOFF_SEED', '-')}: z = {z}; zout pad_p by level "
+        f"outstage {corner} seed {'-' if seed is None else seed}: z = {z}; zout pad_p by level "
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["zp"].items()) + "; pad_n "
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["zn"].items()) + "; RL (dB) "
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["rl"].items())

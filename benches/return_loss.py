@@ -41,19 +41,14 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import ostage  # noqa: E402
-from ostage import BenchError  # noqa: E402
-import outstage  # noqa: E402  (the zout and return-loss definitions: frequencies, window, levels)
-from tl import outstage as meas  # noqa: E402
+from benches import lib, ostage
+from benches import outstage  # the zout and return-loss definitions: frequencies, window, levels
+from benches.lib import ROOT, BenchError
+from tl import outstage as meas
 
 N_CODES = 32                       # termination code z0..z4
 TARGET_OHM = 50.0                  # the single-ended impedance aimed at
@@ -75,7 +70,8 @@ def record_name(lev: int | str, side: str, code: int | str) -> str:
 def deck_text() -> str:
     """The bench deck: header, the stage's netlist, tx_esd, the fixture and one control
     section that sweeps the levels and the codes."""
-    header, netlist = ostage.signoff_files("return_loss")
+    files = lib.signoff_files("return_loss")
+    header, netlist = files.header, files.netlist
     esd = ROOT / "blocks" / "tx_esd.spice"
     if not esd.is_file():
         raise BenchError(f"return_loss: {esd.relative_to(ROOT)} is missing")
@@ -162,8 +158,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("return_loss", args.out)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = lib.run_folder("return_loss", args.out)
+    corner = lib.env("SIGNOFF_CORNER")
     wall = time.time()
     for old in run_dir.glob("rl_l*_z*.dat"):
         old.unlink()                     # an earlier run's record must not pass for this run's

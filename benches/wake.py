@@ -24,20 +24,15 @@ Figures:
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import ostage  # noqa: E402
-from ostage import BenchError  # noqa: E402
-from tl import outstage as meas  # noqa: E402
+from benches import lib, ostage
+from benches.lib import BenchError
+from tl import outstage as meas
 
 T_SLEEP_ON_S = 20e-9
 T_WAKE_S = 320e-9        # 300 ns asleep
@@ -59,7 +54,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("wake", args.out)
+    run_dir = lib.run_folder("wake", args.out)
+    corner = lib.env("SIGNOFF_CORNER")
     wall = time.time()
     ctl = list(ostage.CONTROL_PRELUDE)
     ctl += ostage.set_codes({k: ostage.DESIGN[k] for k in ("z", "mc", "lc", "tc")})
@@ -69,7 +65,7 @@ def main(argv=None) -> int:
                 "let vd = v(padb_p) - v(padb_n)",
                 ostage.wrdata(f"wake_l{lev}.dat", ["vd"])]
     text = ostage.deck_text("wake: output stage and bias through sleep", HOLDS, ctl,
-                            sleep_source=sleep_pwl(float(os.environ["SIGNOFF_VDD"])))
+                            sleep_source=sleep_pwl(lib.env_float("SIGNOFF_VDD")))
     cpu = ostage.write_and_run(run_dir, "wake", text, "wake_l3.dat")
     figs = {}
     t_wake50 = T_WAKE_S
@@ -91,7 +87,7 @@ def main(argv=None) -> int:
             + [f"asleep_l{k}_mv" for k in range(4)]:
         print(f"{k} = {figs[k]:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    sys.stderr.write(f"wake {os.environ.get('SIGNOFF_CORNER', '-')}: design codes z {ostage.DESIGN['z']}, mc {ostage.DESIGN['mc']}, lc {ostage.DESIGN['lc']}, "
+    sys.stderr.write(f"wake {corner}: design codes z {ostage.DESIGN['z']}, mc {ostage.DESIGN['mc']}, lc {ostage.DESIGN['lc']}, "
                      f"tap 0; ngspice {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall\n")
     return 0
 

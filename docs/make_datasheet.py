@@ -747,7 +747,7 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
 
     # ---- plots
     L += ["", "## Plots", "",
-          "The channel's loss and 1-UI pulse response (`python -m tl.channel --plot "
+          "The channel's loss and 1-UI pulse response (`python -m benches.channel --plot "
           "docs/channel_loss.png channel/params.toml`, not part of the signoff run):", "",
           "![channel loss](channel_loss.png)", "",
           "The far-end eye of the transistor lane at tt (the lane bench, this run):", "",

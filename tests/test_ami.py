@@ -12,16 +12,13 @@ pyibis-ami. Known answers come from the stand-in's formulas:
 import ctypes
 import math
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tl import ami  # noqa: E402
+from tl import ami
 
 UI = ami.UI_S
 P = 64
@@ -373,8 +370,7 @@ def test_error_pct_picks_the_worst_in_either_order():
 # ---------------------------------------------------------------- the lane bench's AMI step
 
 def lane_bench():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import lane
+    from benches import lane
     return lane
 
 

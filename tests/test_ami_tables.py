@@ -8,18 +8,14 @@ and tap_v[k][L] = 0.001 k (1.5 - L) (1 + c) for corner number c (tt 0, ss 1, ff 
 import json
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "ami"))
-
-import ami_tables as bench  # noqa: E402
-import make_tables  # noqa: E402
+from ami import make_tables
+from benches import ami_tables as bench
 
 CASES = ROOT / "tests" / "cases" / "ami_tables"
 

@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import channel as bch   # the ngspice runs (a test without ngspice fails)
 from tl import channel as ch
 
 REPO = Path(__file__).resolve().parent.parent
@@ -31,10 +32,6 @@ NP_TO_DB = 20 / math.log(10)  # 8.686 dB per neper
 # The specification's channel paragraph: 7 dB of loss at 5.12 GHz; the accepted band.
 LOSS_TARGET_DB = 7.0
 LOSS_TOL_DB = 0.3
-
-have_ngspice = shutil.which("ngspice") is not None
-needs_ngspice = pytest.mark.skipif(not have_ngspice, reason="ngspice is not on PATH")
-
 
 def run_cli(*args: str) -> subprocess.CompletedProcess:
     return subprocess.run([sys.executable, "-m", "tl.channel", *args], cwd=REPO,
@@ -104,11 +101,10 @@ def test_abcd_against_scikit_rf(params):
 # --------------------------------------------------------------------------------------
 
 
-@needs_ngspice
 def test_ngspice_ac_matches_generator(params, netlist_copy):
     """Differential drive, 50 ohm a side, 50 ohm loads: within 0.2 dB (and 0.02 rad) from
     10 MHz to 10 GHz. Both describe the same circuit, so the error is ngspice's numerics."""
-    ac = ch.run_ac(netlist_copy, netlist_copy.parent, 1e7, 1e10, 20)
+    ac = bch.run_ac(netlist_copy, netlist_copy.parent, 1e7, 1e10, 20)
     assert ac.f_hz[0] == pytest.approx(1e7) and ac.f_hz[-1] == pytest.approx(1e10)
     gen = ch.model_s21(ac.f_hz, params)
     err_db = np.abs(ch.db(ac.sdd21) - ch.db(gen))
@@ -133,7 +129,6 @@ def _peak(t_s: np.ndarray, v: np.ndarray) -> tuple[float, float]:
     return float(t_s[i] + shift * dt), float(y1 - 0.25 * (y0 - y2) * shift)
 
 
-@needs_ngspice
 def test_pulse_response_matches_fft(params, netlist_copy):
     """Tolerances and their reasons:
     - peak within 3 %: ngspice's trapezoidal integration at a 1 ps step and the PWL edge
@@ -143,7 +138,7 @@ def test_pulse_response_matches_fft(params, netlist_copy):
     - peak time within 2 ps, both measured from the pulse centre less the channel's phase
       delay at 5.12 GHz: the 1 ps output grid, refined by a parabola.
     """
-    pulse = ch.run_pulse(netlist_copy, netlist_copy.parent, t_stop_s=4e-9, t_step_s=1e-12)
+    pulse = bch.run_pulse(netlist_copy, netlist_copy.parent, t_stop_s=4e-9, t_step_s=1e-12)
     fft_v = ch.pulse_response_fft(params, pulse.t_s)
     t_sim, v_sim = _peak(pulse.t_s, pulse.v_diff)
     t_fft, v_fft = _peak(pulse.t_s, fft_v)

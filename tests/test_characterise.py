@@ -1,16 +1,14 @@
-"""The characterisation's readers and measurements (tl/characterise.py) on records with a known
+"""The characterisation's readers and measurements (benches/characterise.py) on records with a known
 answer, and on garbled ngspice output, which must fail."""
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tl import characterise as ch  # noqa: E402
+from benches import characterise as ch
+from benches import lib
 
 UI = ch.UI_S
 
@@ -41,7 +39,7 @@ def test_read_table_reads_rows_in_order(tmp_path):
 def test_read_table_garbled_fails(tmp_path, text):
     path = tmp_path / "t.txt"
     path.write_text(text)
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.read_table(path, 2, 2)
 
 
@@ -50,12 +48,12 @@ def test_read_table_keeps_the_whole_points_of_a_quarter_step_sweep(tmp_path):
     path.write_text(table_text([[k / 4, 2.0 + k / 4, 1.0] for k in range(9)]))   # k = 0 .. 2
     assert ch.read_table(path, 3, 2, substeps=4).tolist() == [[2.0, 1.0], [3.0, 1.0], [4.0, 1.0]]
     path.write_text(table_text([[k / 4, 2.0, 1.0] for k in range(9) if k != 6]))  # a substep lost
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.read_table(path, 3, 2, substeps=4)
 
 
 def test_read_table_missing_fails(tmp_path):
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.read_table(tmp_path / "absent.txt", 2, 2)
 
 
@@ -73,20 +71,6 @@ def test_pwl_table_takes_each_value_at_its_index(ramp):
 
 # ---------------------------------------------------------------- transient records
 
-def test_read_wrdata_garbled_fails(tmp_path):
-    path = tmp_path / "w.dat"
-    rows = "\n".join(f"{k * 1e-12:.6e} {k * 1e-3:.6e}" for k in range(100))
-    path.write_text("time v(a) v(b)\n" + rows + "\n")        # header of 3, rows of 2
-    with pytest.raises(ch.CharacteriseError):
-        ch.read_wrdata(path, 2)
-    path.write_text("time v(a)\n" + rows + "\nsimulation aborted\n")
-    with pytest.raises(ch.CharacteriseError):
-        ch.read_wrdata(path, 1)
-    path.write_text("time v(a)\n" + "\n".join(rows.splitlines()[:10]) + "\n")   # too short
-    with pytest.raises(ch.CharacteriseError):
-        ch.read_wrdata(path, 1)
-
-
 def test_settle_time_of_an_exponential():
     """y = 1 - exp(-(t - t0)/tau): within tol of its final value after tau ln(1/tol)."""
     tau, t0 = 10e-9, 5e-9
@@ -99,7 +83,7 @@ def test_settle_time_of_an_exponential():
 def test_settle_time_that_never_settles_fails():
     t = np.linspace(0, 100e-9, 1001)
     y = t / 100e-9                                   # still moving at the end
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.settle_time_s(t, y, 0.0, 100e-9, 1e-4)
 
 
@@ -142,7 +126,7 @@ def test_mux_timing_with_a_missing_transition_fails():
     wrong = list(bits)
     wrong[30] = 1 - wrong[30]                    # the record does not carry what was sent
     _, yt = mux_record(bits, 1e-9, 1, lambda n, r: 10e-12)
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.mux_timing(np.column_stack([t, ym, yt]), wrong, 1e-9)
 
 
@@ -170,7 +154,7 @@ def test_read_noise_reads_four_levels(tmp_path):
 def test_read_noise_garbled_fails(tmp_path, text):
     path = tmp_path / "n.txt"
     path.write_text(text)
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.read_noise(path)
 
 
@@ -212,7 +196,7 @@ def test_static_tables_with_sweeps_that_disagree_fail():
     rec = synthetic_static(pts)
     k = next(i for i, p in enumerate(pts) if p.tag == "lc" and p.codes.lc == 32 and p.level == 2)
     rec[k, 0] += 0.01                       # the same circuit read 10 mV apart
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.static_tables(pts, rec, 2.5)
 
 
@@ -238,7 +222,7 @@ def test_noise_rms_of_a_single_pole_spectrum():
     ([1e4, 1e5, 1e6], [1e-9, 1e-9]),                 # columns of unequal length
 ])
 def test_noise_rms_garbled_fails(f, s):
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.noise_rms(f, s)
 
 
@@ -278,13 +262,13 @@ def test_cmp_decision_adds_the_latch_node_and_the_sr_latch(out_rising):
 
 def test_cmp_decision_wrong_or_missing_fails():
     t, clk, d, out = cmp_record([0.3e-9] * 3, 0.1e-9, True)
-    with pytest.raises(ch.CharacteriseError):        # out_p rises where it should fall
+    with pytest.raises(lib.BenchError):        # out_p rises where it should fall
         ch.cmp_decision(t, clk, d, out, 0.6, out_rising=False)
-    with pytest.raises(ch.CharacteriseError):        # no latch-node rise in the third period
+    with pytest.raises(lib.BenchError):        # no latch-node rise in the third period
         ch.cmp_decision(t, clk, np.where(t > 29e-9, 0.0, d), out, 0.6, out_rising=True)
-    with pytest.raises(ch.CharacteriseError):        # out_p never moves
+    with pytest.raises(lib.BenchError):        # out_p never moves
         ch.cmp_decision(t, clk, d, np.zeros_like(t), 0.6, out_rising=True)
-    with pytest.raises(ch.CharacteriseError):        # two clock periods only
+    with pytest.raises(lib.BenchError):        # two clock periods only
         ch.cmp_decision(t, np.where(t > 28e-9, 0.0, clk), d, out, 0.6, out_rising=True)
 
 
@@ -298,9 +282,9 @@ def test_read_cmp_gain(tmp_path):
                 text.split("@cm1000")[0],                      # a common mode missing
                 text.replace("gain = 5.0", "gain = 0.5")):     # no gain: not a preamplifier
         path.write_text(bad)
-        with pytest.raises(ch.CharacteriseError):
+        with pytest.raises(lib.BenchError):
             ch.read_cmp_gain(path)
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.read_cmp_gain(tmp_path / "absent.txt")
 
 
@@ -316,15 +300,14 @@ def test_read_channel_dc(tmp_path):
                 good.replace("1.3000000000e+00", "one"),                           # not a number
                 good + "Error: no such vector\n"):
         path.write_text(bad)
-        with pytest.raises(ch.CharacteriseError):
+        with pytest.raises(lib.BenchError):
             ch.read_channel_dc(path)
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(lib.BenchError):
         ch.read_channel_dc(tmp_path / "absent.txt")
 
 
 def test_static_deck_with_the_channel_dc_path_has_no_channel(tmp_path):
-    import lane
-    c = lane.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
     pts = ch.static_points(ch.DESIGN_CODES)[:8]
     text = ch.write_static_deck(tmp_path, Path("h.spice"), Path("n.spice"), c, pts,
                                 channel_dc_ohm=(1.4, 1.3)).read_text()

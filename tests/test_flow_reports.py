@@ -11,10 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "flow"
-sys.path.insert(0, str(ROOT / "benches"))
-
-import flow  # noqa: E402
-from flow import FlowReportError  # noqa: E402
+from benches import flow
+from benches.flow import FlowReportError
 
 
 def text(name):
@@ -123,7 +121,7 @@ def test_missing_report_fails_and_bench_prints_no_figure(tmp_path):
     (work / "reports" / flow.STAGE / "6_finish_corners.rpt").unlink()
     with pytest.raises(FlowReportError, match="missing report"):
         flow.read_build(work)
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "flow.py"), "--reuse", str(work)],
+    done = subprocess.run([sys.executable, "-m", "benches.flow", "--reuse", str(work)],
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "missing report" in done.stderr

@@ -16,18 +16,15 @@ import copy
 import json
 import math
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "ibis"))
-
-import make_ibis as mi  # noqa: E402
-from pyibisami.ibis.file import IBISModel  # noqa: E402
-from pyibisami.ibis.parser import parse_ibis_file  # noqa: E402
+from ibis import make_ibis as mi
+from pyibisami.ibis.file import IBISModel
+from pyibisami.ibis.parser import parse_ibis_file
 
 CASES = ROOT / "tests" / "cases" / "ibis"
 IBS = ROOT / "ibis" / "trimlevel.ibs"

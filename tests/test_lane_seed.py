@@ -1,13 +1,11 @@
-"""The lane bench's reader of an operating point (the seed of stage full's .nodeset)."""
-import sys
+"""The lane bench's reader of an operating point (the seed of stage full's .nodeset), and the
+library's ngspice runner on the seed decks."""
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import lane  # noqa: E402
+from benches import lane, lib
 
 CASES = ROOT / "tests/cases"
 
@@ -42,7 +40,7 @@ def test_run_that_writes_no_record_stops_despite_a_stale_one(tmp_path):
     deck.write_text("a clean run that prints nothing\n"
                     "V1 a 0 1\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
     with pytest.raises(SystemExit):
-        lane.run_ngspice(deck, "seed.txt")
+        lib.run_ngspice(deck, "seed.txt")
 
 
 def test_deck_that_cannot_run_stops(tmp_path):
@@ -53,4 +51,4 @@ def test_deck_that_cannot_run_stops(tmp_path):
     deck.write_text("a device with no model\n"
                     "R1 a 0 1k\nQ1 a a 0 nomodel_npn\n.control\nop\nprint all > seed.txt\nquit\n.endc\n.end\n")
     with pytest.raises(SystemExit):
-        lane.run_ngspice(deck, "seed.txt")
+        lib.run_ngspice(deck, "seed.txt")

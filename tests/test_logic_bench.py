@@ -10,10 +10,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import logic  # noqa: E402
-from tl.train import SimulationError, train  # noqa: E402
+from benches import logic
+from tl.train import SimulationError, train
 
 
 def test_no_simulator_on_path_exits_non_zero(tmp_path):
@@ -22,7 +20,7 @@ def test_no_simulator_on_path_exits_non_zero(tmp_path):
     path = [p for p in os.environ["PATH"].split(os.pathsep)
             if not (Path(p) / "iverilog").exists() and not (Path(p) / "vvp").exists()]
     env = dict(os.environ, PATH=os.pathsep.join(path), SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], env=env,
+    done = subprocess.run([sys.executable, "-m", "benches.logic"], env=env,
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode != 0
     assert "cannot run" in done.stderr

@@ -2,18 +2,15 @@
 passes, and each slip the checks are there for is reported."""
 
 import dataclasses
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tb" / "logic"))
-
-import cases  # noqa: E402
-from tl import plant  # noqa: E402
-from tl.plant import IdealCodes  # noqa: E402
-from tl.train import CLK_HZ, Codes, TraceRecord, TrainResult  # noqa: E402
+from tb.logic import cases
+from tl import plant
+from tl.plant import IdealCodes
+from tl.train import CLK_HZ, Codes, TraceRecord, TrainResult
 
 IDEAL = IdealCodes(z=16, mc=47, lc=47)
 MAX_CYCLES = 8000

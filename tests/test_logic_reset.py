@@ -5,15 +5,12 @@ port of tl_top; a garbled report is refused."""
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import logic  # noqa: E402
+from benches import logic
 
 FAULT = ROOT / "tests" / "faults" / "reset_rdata_unreset.patch"
 

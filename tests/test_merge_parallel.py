@@ -1,12 +1,8 @@
 """layout/merge_parallel.py: parallel copies of an extracted device become one line with m = N."""
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
-import merge_parallel as mp  # noqa: E402
+from layout import merge_parallel as mp
 
 NETLIST = """* cell, extracted by Magic
 .subckt cell d g s b c e

@@ -4,16 +4,13 @@ Every case builds a model parameter file by hand: rectangular one-UI pulse respo
 model's grid, static levels that agree with them, no mux delay unless the case says so."""
 import json
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-
-from tl import model, prbs  # noqa: E402
+from tl import model, prbs
 
 P = 16                        # grid samples a UI (small: the cases are exact at any P)
 PRE = 2                       # UI of the window before each pulse's edge

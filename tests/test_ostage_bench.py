@@ -4,17 +4,13 @@ Records here are written in the test in ngspice's wrdata layout (wr_singlescale,
 wr_vecnames: a header line of names, then one row a point), with values chosen by hand.
 """
 import json
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import mismatch  # noqa: E402
-import ostage  # noqa: E402
+from benches import mismatch, ostage
 
 
 def write_record(path, names, rows):
@@ -169,7 +165,8 @@ def test_prefix_deck_holds_the_same_devices_first(monkeypatch, tmp_path):
     assert sum("tx_sense" in ln for ln in full) == 1
 
 
-def test_plant_file_is_the_logic_s_and_names_what_is_not_the_sample_s(tmp_path):
+def test_plant_file_is_the_logic_s_and_names_what_is_not_the_sample_s(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")               # the run without mismatch
     # a sample's replica; the level fields completed from the committed file (unused); the rest
     # assumed or from the run's timing decks: every field of the plant accounted for
     fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.003}
@@ -193,7 +190,7 @@ def test_plant_file_is_the_logic_s_and_names_what_is_not_the_sample_s(tmp_path):
 
 
 def test_ac_record_of_two_frequencies(tmp_path):
-    import outstage
+    from benches import outstage
     p = tmp_path / "ac_l0_p.dat"
     names = ["frequency", "vpr", "vpi", "vnr", "vni"]
     lo, mid, hi = [10e6, 50.0, 0.5, 1.0, -0.1], [2.565e9, 9, 9, 9, 9], [5.12e9, 30.0, -12.0, 2.0, 3.0]
@@ -220,28 +217,10 @@ def test_whole_levels_of_a_substep_sweep():
         ostage.whole_levels({"v(lev)": np.array([0.0, 2, 1, 3])})
 
 
-def test_run_folder_needs_signoff_dir_or_out(tmp_path, monkeypatch):
-    """No --out and no $SIGNOFF_DIR is an error, not the current folder."""
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(ostage.BenchError):
-        ostage.run_folder("bench", None)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    assert ostage.run_folder("bench", None) == (tmp_path / "run").resolve()
-    assert (tmp_path / "run").is_dir()
-    assert ostage.run_folder("bench", tmp_path / "other") == (tmp_path / "other").resolve()
-
-
-def test_signoff_files_missing_fail(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
-    with pytest.raises(ostage.BenchError):
-        ostage.signoff_files("bench")
-
-
 def test_outstage_headroom_point_is_the_logic_s_ceiling():
     # the VCE figure _cmax is taken at the highest code the logic drives (tl_ltrim's ceiling),
     # and no headroom point lies above it (a code the logic never drives)
-    import outstage
+    from benches import outstage
     from tl import plant
     codes = dict(outstage.HBT_CODES)
     assert codes["_cmax"] == plant.LEVEL_CODE_MAX

@@ -7,17 +7,14 @@ R(z) = 1 / (16.8 mS + z x 0.2 mS) to ac ground (tx_drv's termination on paper), 
 capacitor at 5.12 GHz; no coupling between the pads, so Z is diagonal and Sdd11 = S11.
 """
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import ostage  # noqa: E402
-import return_loss as rl  # noqa: E402
+from benches import ostage
+from benches import return_loss as rl
 
 F_MID = (rl.outstage.F_ZOUT_HZ + rl.outstage.F_RL_HZ) / 2
 W_HI = 2 * math.pi * rl.outstage.F_RL_HZ

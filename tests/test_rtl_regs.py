@@ -102,9 +102,7 @@ def test_sticky_flags_and_pulses(reads):
 
 
 def test_logic_bench_knows_the_default_waits():
-    import sys
-    sys.path.insert(0, str(REPO / "tb" / "logic"))
-    import cases
+    from tb.logic import cases
     table = {name: reset for name, _, reset in register_map().values()}
     assert cases.DEFAULT_WAITS == {"wait_code": table["WAIT_CODE"] & 0xFF,
                                    "wait_z": table["WAIT_CODE"] >> 8,

@@ -7,16 +7,12 @@ the slice must hold the same four instances with the same nets, each bench net r
 slice's by SLICE_NET (the only nets whose names differ). A slice text with one net swapped, or
 with an instance missing, must fail the comparison.
 """
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-
-import lane  # noqa: E402
-import ostage  # noqa: E402
+from benches import lane, ostage
 
 SLICE = ROOT / "blocks" / "tx_slice.spice"
 CAL_BLOCKS = ("tx_zrep", "tx_sense", "tx_cmp", "tx_ladder")

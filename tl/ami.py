@@ -52,10 +52,9 @@ from pathlib import Path
 import numpy as np
 
 from tl import channel, eye
+from tl.link import POINTS_PER_UI, UI_S   # the unit interval, the lane's receiver grid
 
 ROOT = Path(__file__).resolve().parents[1]
-UI_S = 1.0 / 10.24e9                 # unit interval (s)
-POINTS_PER_UI = 64                   # the lane's receiver grid
 R_SOURCE_OHM = 100.0                 # IBIS buffer: differential source resistance (the slice's termination)
 C_PAD_F = 200e-15                    # pad and ESD a side (specification)
 R_LOAD_OHM = 100.0                   # bench receiver: differential termination

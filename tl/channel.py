@@ -7,7 +7,11 @@ Commands, from the repository root::
 
     python -m tl.channel channel/params.toml channel/channel.spice          # regenerate
     python -m tl.channel --check channel/params.toml channel/channel.spice  # exit 1 if stale
-    python -m tl.channel --plot docs/channel_loss.png channel/params.toml    # figure (runs ngspice)
+
+The figure of the channel's SDD21 and 1-UI pulse response, and the ngspice runs that check the
+netlist against these equations, are the bench's (benches/channel.py, which runs ngspice)::
+
+    python -m benches.channel --plot docs/channel_loss.png channel/params.toml
 
 Simplification: each side of the differential pair is a single-ended 50 ohm line to ground,
 and the two sides are uncoupled. Driven differentially between 50 ohm terminations, two
@@ -87,10 +91,7 @@ import argparse
 import dataclasses
 import math
 import os
-import subprocess
 import sys
-import tempfile
-import time
 import tomllib
 from pathlib import Path
 
@@ -675,90 +676,12 @@ def netlist_node_count(text: str) -> int:
 
 
 # --------------------------------------------------------------------------------------
-# ngspice benches (used by the tests and the figure)
+# The 1-UI pulse of the channel's check (benches/channel.py runs it through ngspice)
 # --------------------------------------------------------------------------------------
 
 UI_S = 97.65625e-12  # unit interval at 10.24 GBd (s)
-
-
-def _run_ngspice(deck: str, workdir: Path, name: str) -> float:
-    """Run `ngspice -b` on a deck in workdir; return wall time (s); raise on failure."""
-    deck_path = workdir / f"{name}.sp"
-    deck_path.write_text(deck, encoding="utf-8")
-    start = time.perf_counter()
-    proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                          capture_output=True, text=True, check=False)
-    elapsed = time.perf_counter() - start
-    (workdir / f"{name}.log").write_text(proc.stdout + proc.stderr, encoding="utf-8")
-    if proc.returncode != 0 or not (workdir / f"{name}.txt").exists():
-        raise RuntimeError(f"ngspice failed on {name}.sp (exit {proc.returncode}):\n"
-                           f"{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
-    return elapsed
-
-
-def _differential_drive(source: str) -> str:
-    """50 ohm per side source, emf +/- so that the incident differential wave is 1 V."""
-    return (f"vp sp 0 {source}\n"
-            "en sn 0 sp 0 -1\n"
-            "rsp sp in_p 50\nrsn sn in_n 50\n"
-            "xch in_p in_n out_p out_n channel\n"
-            "rlp out_p 0 50\nrln out_n 0 50\n")
-
-
-@dataclasses.dataclass(frozen=True)
-class AcResult:
-    f_hz: np.ndarray  # frequencies (Hz)
-    sdd21: np.ndarray  # (v(out_p) - v(out_n)) / (emf_diff / 2) (1)
-
-
-def run_ac(netlist: Path, workdir: Path, f_start_hz: float = 1e7, f_stop_hz: float = 2e10,
-           points: int = 20, spacing: str = "dec") -> AcResult:
-    """ngspice .ac of the netlist, driven differentially: emf +/-1 V through 50 ohm a side
-    into 50 ohm loads, so SDD21 = v(out_p) - v(out_n) (incident wave 1 V differential).
-    spacing "dec": `points` a decade; "lin": `points` in all."""
-    if spacing not in ("dec", "lin"):
-        raise ValueError(f"spacing must be 'dec' or 'lin', got {spacing!r}")
-    deck = ("channel ac: differential drive, 50 ohm per side\n"
-            f".include {Path(netlist).resolve()}\n"
-            + _differential_drive("dc 0 ac 1") +
-            ".control\nset num_threads=1\n"
-            f"ac {spacing} {points} {f_start_hz:g} {f_stop_hz:g}\n"
-            "let sdd21 = v(out_p) - v(out_n)\n"
-            "wrdata ac.txt sdd21\nquit\n.endc\n.end\n")
-    _run_ngspice(deck, workdir, "ac")
-    data = np.loadtxt(workdir / "ac.txt")
-    return AcResult(f_hz=data[:, 0], sdd21=data[:, 1] + 1j * data[:, 2])
-
-
-@dataclasses.dataclass(frozen=True)
-class PulseResult:
-    t_s: np.ndarray  # time (s)
-    v_diff: np.ndarray  # v(out_p) - v(out_n) for a 1 V incident differential pulse (V)
-    wall_s: float  # ngspice wall time (s)
-
-
 PULSE_T0_S = 50e-12  # start of the pulse's rising edge (s)
 PULSE_EDGE_S = 10e-12  # 0-100 % edge time (s)
-
-
-def run_pulse(netlist: Path, workdir: Path, t_stop_s: float = 4e-9,
-              t_step_s: float = 1e-12) -> PulseResult:
-    """ngspice transient of a 1-UI pulse (UI at the 50 % points, 10 ps edges), emf +/-1 V
-    through 50 ohm a side into 50 ohm loads: the incident differential pulse is 1 V."""
-    width = UI_S - PULSE_EDGE_S  # pulse's flat top: 50 % width is then one UI
-    src = (f"pulse(0 1 {PULSE_T0_S:.9g} {PULSE_EDGE_S:.9g} {PULSE_EDGE_S:.9g}"
-           f" {width:.9g} 1)")
-    deck = ("channel 1-UI pulse: differential drive, 50 ohm per side\n"
-            f".include {Path(netlist).resolve()}\n"
-            + _differential_drive(src) +
-            ".control\nset num_threads=1\n"
-            f"tran {t_step_s:.9g} {t_stop_s:.9g} 0 {t_step_s:.9g}\n"
-            "linearize\n"
-            "let vd = v(out_p) - v(out_n)\n"
-            "wrdata tran.txt vd\nquit\n.endc\n.end\n")
-    wall = _run_ngspice(deck, workdir, "tran")
-    data = np.loadtxt(workdir / "tran.txt")
-    return PulseResult(t_s=data[:, 0], v_diff=data[:, 1], wall_s=wall)
 
 
 def pulse_spectrum(f_hz: np.ndarray) -> np.ndarray:
@@ -781,62 +704,6 @@ def pulse_response_fft(params: ChannelParams, t_s: np.ndarray, dt_s: float = 0.2
 
 
 # --------------------------------------------------------------------------------------
-# Figure
-# --------------------------------------------------------------------------------------
-
-
-def make_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> None:
-    """SDD21 (generator and ngspice .ac) and the 1-UI pulse response (ngspice, FFT)."""
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    params = load_params(params_path)
-    params_name = _repo_relative(params_path)
-    with tempfile.TemporaryDirectory() as tmp:
-        work = Path(tmp)
-        netlist = work / "channel.spice"
-        netlist.write_text(netlist_text(params, params_name, "channel.spice"), encoding="utf-8")
-        ac = run_ac(netlist, work, 0.25e9, 20e9, 80, "lin")
-        pulse = run_pulse(netlist, work)
-    f_hz = np.linspace(1e7, 2e10, 2000)
-    fft_v = pulse_response_fft(params, pulse.t_s)
-    loss_db = -db(model_s21(np.array([5.12e9]), params))[0]
-
-    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7.5, 7.0), dpi=80)
-    ax1.plot(f_hz / 1e9, db(target_s21(f_hz, params)), color="0.6", lw=2.5,
-             label="target trace + connector (distributed)")
-    ax1.plot(f_hz / 1e9, db(model_s21(f_hz, params)), color="C0", lw=1.2,
-             label="generator: ladder + T line + connector (ABCD)")
-    ax1.plot(ac.f_hz / 1e9, db(ac.sdd21), "o", ms=3.5, mfc="none", color="C3",
-             label="ngspice .ac of the netlist")
-    ax1.axvline(5.12, color="0.4", ls=":", lw=1)
-    ax1.annotate(f"{loss_db:.2f} dB at 5.12 GHz", (5.12, -loss_db), xytext=(7, -3),
-                 arrowprops=dict(arrowstyle="->", lw=0.8))
-    ax1.set_xlabel("frequency (GHz)")
-    ax1.set_ylabel("SDD21 (dB)")
-    ax1.set_xlim(0, 20)
-    ax1.grid(True, lw=0.3)
-    ax1.legend(fontsize=8, loc="lower left")
-
-    t_ns = pulse.t_s * 1e9
-    ax2.plot(t_ns, pulse.v_diff * 1e3, color="C3", lw=1.5, label="ngspice transient")
-    ax2.plot(t_ns, fft_v * 1e3, "--", color="C0", lw=1.2, label="inverse FFT of S21 x pulse")
-    ax2.set_xlabel("time (ns)")
-    ax2.set_ylabel("differential output (mV per V)")
-    ax2.set_xlim(0, 2.5)
-    ax2.grid(True, lw=0.3)
-    ax2.legend(fontsize=8)
-    ax2.set_title("1-UI pulse (97.66 ps, 10 ps edges), 50 ohm per side", fontsize=9)
-    fig.suptitle(f"python -m tl.channel --plot {_repo_relative(png_path)} {params_name}",
-                 fontsize=9)
-    fig.tight_layout()
-    fig.savefig(png_path, dpi=80)
-    plt.close(fig)
-
-
-# --------------------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------------------
 
@@ -847,19 +714,11 @@ def main(argv: list[str] | None = None) -> int:
         description="Generate the channel subcircuit from its parameter file.")
     parser.add_argument("--check", action="store_true",
                         help="compare the generated text with NETLIST; exit 1 if it differs")
-    parser.add_argument("--plot", metavar="PNG", help="write the SDD21 and pulse figure")
     parser.add_argument("params", help="parameter file (TOML)")
-    parser.add_argument("netlist", nargs="?", help="subcircuit file to write or check")
+    parser.add_argument("netlist", help="subcircuit file to write or check")
     args = parser.parse_args(argv)
     try:
         params = load_params(args.params)
-        if args.plot:
-            make_plot(args.params, args.plot)
-            print(f"wrote {args.plot}")
-        if args.netlist is None:
-            if not args.plot:
-                parser.error("NETLIST is required unless --plot is given")
-            return 0
         text = netlist_text(params, _repo_relative(args.params), _repo_relative(args.netlist))
     except ParamError as err:
         print(f"tl.channel: {args.params}: {err}", file=sys.stderr)

@@ -3,7 +3,7 @@
 The output stage sums currents, so the far-end voltage is the superposition of the four
 paths' responses (MSB, LSB, and the two tap pairs), each path switching when its own mux
 output does, with the static levels' nonlinearity put back in the levels. Every parameter
-comes from tl/characterise.py at the same corner (the model parameter file).
+comes from benches/characterise.py at the same corner (the model parameter file).
 
 | quantity                                         | symbol        | name in code          | unit |
 |--------------------------------------------------|---------------|-----------------------|------|
@@ -56,11 +56,11 @@ from pathlib import Path
 import numpy as np
 
 from tl import eye
+from tl.link import MAX_LATENCY_UI       # latency searched by the receiver (as the lane)
 
 PATHS = ("m", "l", "tm", "tl")
 RJ_S_RMS = 0.5e-12        # assumed random jitter of the quarter-rate clock source (s rms): not simulated
 TARGET_SER = 1e-6         # symbol error rate of the statistical margin
-MAX_LATENCY_UI = 40       # latency searched by the receiver (as the lane)
 BIN_V = 5e-5              # voltage grid of the ISI distributions (V)
 
 

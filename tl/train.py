@@ -165,23 +165,23 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
     sources = [REPO / "rtl" / name for name in RTL_SOURCES] + [WRAPPER]
     log_build = run_dir / "build.log"
     log_test = run_dir / "sim.log"
+    # the runner hands the simulator's Python this process's sys.path (cocotb_tools.runner sets
+    # PYTHONPATH from it): the repository's root must be on it for tl.train_cocotb, as it is
+    # under `python -m benches.NAME` from the root and under pytest (pyproject.toml's pythonpath)
+    if not any(p and Path(p).resolve() == REPO for p in sys.path):
+        raise SimulationError(f"the repository's root {REPO} is not on sys.path: run from the root "
+                              f"as python -m benches.NAME (or under pytest), so that the "
+                              f"simulator's Python finds tl.train_cocotb")
     try:
         runner.build(sources=sources, hdl_toplevel=TOPLEVEL, build_dir=run_dir / "sim_build",
                      always=True, timescale=("1ns", "100fs"), log_file=log_build)
-        # the runner hands the simulator's Python this process's sys.path: the repository
-        # must be on it for tl.train_cocotb (restored afterwards)
-        saved_path = list(sys.path)
-        sys.path.insert(0, str(REPO))
-        try:
-            results_xml = runner.test(test_module="tl.train_cocotb", hdl_toplevel=TOPLEVEL,
-                                      build_dir=run_dir / "sim_build", test_dir=run_dir,
-                                      extra_env={"TL_TRAIN_REQUEST": str(request_path),
-                                                 "COCOTB_RANDOM_SEED": "1",
-                                                 "PYTHONDONTWRITEBYTECODE": "1"},
-                                      results_xml=str(run_dir / "results.xml"),
-                                      log_file=log_test)
-        finally:
-            sys.path[:] = saved_path
+        results_xml = runner.test(test_module="tl.train_cocotb", hdl_toplevel=TOPLEVEL,
+                                  build_dir=run_dir / "sim_build", test_dir=run_dir,
+                                  extra_env={"TL_TRAIN_REQUEST": str(request_path),
+                                             "COCOTB_RANDOM_SEED": "1",
+                                             "PYTHONDONTWRITEBYTECODE": "1"},
+                                  results_xml=str(run_dir / "results.xml"),
+                                  log_file=log_test)
         tests, failed = get_results(Path(results_xml))
     except (SystemExit, Exception) as err:      # the runner exits on a build failure
         raise SimulationError(f"logic simulation failed ({err}); see {log_build} and {log_test}") from err

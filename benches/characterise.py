@@ -6,7 +6,7 @@ signoff gives: every deck includes ``$SIGNOFF_HEADER`` (the corner's models) and
 result is shared between benches.
 
 Decks (each small; the output side is the lane's stage ``drv`` of tx_slice: tx_bias, the three
-tx_idac, tx_drv and both tx_esd, with the channel and the bench receiver of benches/lane.py):
+tx_idac, tx_drv and both tx_esd, with the channel and the bench receiver of benches/lib.py):
 
 | deck              | analysis                   | gives                                              |
 |-------------------|----------------------------|----------------------------------------------------|
@@ -42,31 +42,25 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT))
+from benches import lib
+from benches.lib import (CKBUF_DELAY_S, CMP_CLK_HIGH_S, CMP_CLK_PERIOD_S, D_SWING_V,
+                         DESIGN_CODES, EXT_OHM, FULLRATE_SOURCE_OHM, POINTS_PER_UI, ROOT,
+                         STREAM_SOURCE_OHM, T4_S, UI_S, ZREP_IB_A, BenchError, Codes, commit_id,
+                         pulse, pwl)
 
-import lane  # noqa: E402  (benches/lane.py: deck parts shared with the lane)
-
-UI_S = lane.UI_S
-D_SWING_V = 0.3                      # D-level swing below vcc (architecture: signal levels)
-POINTS_PER_UI = lane.POINTS_PER_UI   # grid of the pulse responses (64 a UI, 1.5 ps)
+# POINTS_PER_UI (benches/lib.py) is also the grid of the pulse responses (64 a UI, 1.5 ps).
 PULSE_PRE_UI = 2                     # UI kept before each pulse's start
 PULSE_LEN_UI = 60                    # UI kept from each pulse's start: channel delay ~7 UI and the
                                      # skin-effect tail (a 22 UI window left 8 % of the MSB step out)
 PULSE_GAP_UI = 64                    # UI between pulses in the pulse deck
-PULSE_MAX_STEP_S = 5e-12             # transient step ceiling of the pulse deck (the lane's)
+PULSE_MAX_STEP_S = lib.MAX_STEP_S    # transient step ceiling of the pulse deck (the lane's)
 MUX_SYMBOLS = 48                     # symbols through the mux deck
 MUX_SKIP_UI = 12                     # first UI left out of the mux timing (clock and latch start-up)
 MUX_MAX_STEP_S = 2e-12
@@ -87,35 +81,13 @@ SETTLE_MAX_STEP_S = 0.4e-9           # settle deck's step ceiling (records every
                                      # in 11.8 s of CPU against 20.7
 NOISE_F_START_HZ = 1e6
 NOISE_F_STOP_HZ = 20e9               # twice the symbol rate: above it the channel and pads leave nothing
-CODE_WIDTHS = (("z", 5), ("mc", 6), ("lc", 6), ("tc", 4))
+CODE_WIDTHS = lib.CODE_WIDTHS
 # The static sweep steps its point index by a quarter: the DAC code bits and the data inputs
 # ramp between points, and Newton follows (tt, 64 mc codes: 8.4 s in quarter steps against 18 s
 # in whole ones, which need gmin stepping at 37 of them; halves and eighths were slower; ss,
 # the whole static deck: 74 s of CPU with the data stepping, 55 points through gmin stepping,
 # 37 s with it ramping, 16 of them, the same levels to 2 nV). z bits step.
 STATIC_SUBSTEPS = 4
-
-
-class CharacteriseError(RuntimeError):
-    """A deck failed, or what ngspice wrote cannot be read as the record it should be."""
-
-
-@dataclass(frozen=True)
-class Codes:
-    mc: int
-    lc: int
-    z: int
-    tc: int
-
-    def check(self) -> "Codes":
-        for name, n in CODE_WIDTHS:
-            v = getattr(self, name)
-            if not (isinstance(v, int) and 0 <= v < 2 ** n):
-                raise CharacteriseError(f"code {name} = {v!r} is not a {n}-bit code")
-        return self
-
-
-DESIGN_CODES = Codes(mc=lane.MSB_CODE, lc=lane.LSB_CODE, z=lane.Z_CODE, tc=lane.TAP_CODE)
 
 
 def level_bits(level: int) -> tuple[int, int]:
@@ -129,7 +101,7 @@ def _unused_port_ties() -> list[str]:
     """The slice's data, phase and clock ports and its calibration pins, which stage drv leaves
     unconnected inside (it holds no selector, converter, mux or calibration block)."""
     ports = ([f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
-             + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n"] + lane.CAL_PORTS)
+             + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n"] + lib.CAL_PORTS)
     return [f"Rtie_{p} {p} 0 1meg" for p in ports]
 
 
@@ -139,21 +111,21 @@ def output_side(run_dir: Path, header: Path, netlist: Path, c, title: str,
     reference current, channel and receiver. Data, code and sleep sources are the caller's.
     channel_dc_ohm: (p, n) the channel's DC resistances (read_channel_dc), which then stand for
     it: a deck of operating points only sees its DC path."""
-    part = lane.partial_slice("drv", run_dir)
+    part = lib.partial_slice("drv", run_dir)
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT / 'blocks/tx_mux4.spice'}", f".include {part}",
              "* --- supplies of the IP", "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}",
              "* --- bench reference current (100 uA, 1 Mohm source impedance)",
              f"Vbvdd bvdd 0 {c.vdd}", "Iref bvdd iref 100u", "Rref bvdd iref 1Meg"]
     lines += _unused_port_ties()
-    for net in lane.STAGE_CUT_NETS["drv"]:
-        if net in lane.BIAS_STAND_IN_OHM:
-            lines.append(f"Rsi_{net} {net} 0 {lane.BIAS_STAND_IN_OHM[net]}")
-    lines.append(lane.slice_instance(lane.STAGE_CUT_NETS["drv"], "tx_slice_part"))
-    rx = lane.channel_receiver_lines()
+    for net in lib.STAGE_CUT_NETS["drv"]:
+        if net in lib.BIAS_STAND_IN_OHM:
+            lines.append(f"Rsi_{net} {net} 0 {lib.BIAS_STAND_IN_OHM[net]}")
+    lines.append(lib.slice_instance(lib.STAGE_CUT_NETS["drv"], "tx_slice_part"))
+    rx = lib.channel_receiver_lines()
     if channel_dc_ohm is not None:
         if [ln.split()[0] for ln in rx[:3]] != [".include", "*", "xch"]:
-            raise CharacteriseError("lane.channel_receiver_lines is not include, comment, channel: "
+            raise BenchError("lib.channel_receiver_lines is not include, comment, channel: "
                                     "its DC path cannot stand in")
         rp, rn = channel_dc_ohm
         rx = [f"* --- the channel's DC path (char_chdc.sp: its inductors short, its capacitors open, "
@@ -176,7 +148,7 @@ def static_data_sources(c, level: int) -> list[str]:
     for name, bit in (("m", msb), ("l", lsb), ("tm", msb), ("tl", lsb)):
         for side, v in zip("pn", data_levels(c, bit)):
             out.append(f"Vd_{name}_{side} d_{name}_{side} 0 DC {v:.4f}")
-            out.append(f"Rd_{name}_{side} d_{name}_{side} {name}_{side} {lane.FULLRATE_SOURCE_OHM}")
+            out.append(f"Rd_{name}_{side} d_{name}_{side} {name}_{side} {FULLRATE_SOURCE_OHM}")
     return out
 
 
@@ -224,20 +196,20 @@ def static_points(model_codes: Codes, plant_only: bool = False) -> list[StaticPo
     r = REF_CODES
     pts = []
     for L in range(4):
-        pts += [StaticPoint("mc", L, Codes(k, r["lc"], r["z"], 0)) for k in range(64)]
+        pts += [StaticPoint("mc", L, Codes(mc=k, lc=r["lc"], z=r["z"], tc=0)) for k in range(64)]
     for L in range(4):
-        pts += [StaticPoint("lc", L, Codes(r["mc"], k, r["z"], 0)) for k in range(64)]
+        pts += [StaticPoint("lc", L, Codes(mc=r["mc"], lc=k, z=r["z"], tc=0)) for k in range(64)]
     for L in range(4):
-        pts += [StaticPoint("z", L, Codes(r["mc"], r["lc"], k, 0)) for k in range(32)]
+        pts += [StaticPoint("z", L, Codes(mc=r["mc"], lc=r["lc"], z=k, tc=0)) for k in range(32)]
     if plant_only:
         return pts
     # the level outer, the codes inner: every tail switches pads four times, not at each point
     # (tt, an experiment deck of these 28 points alone, the DC path under KLU, branch charcpu:
     # 9.3 s of CPU against 14.5 s with the codes outer)
     for L in range(4):
-        pts += [StaticPoint("mixed", L, Codes(mc, lc, z, 0)) for mc, lc, z in MIXED_CODES]
+        pts += [StaticPoint("mixed", L, Codes(mc=mc, lc=lc, z=z, tc=0)) for mc, lc, z in MIXED_CODES]
     pts += [StaticPoint("model", L, model_codes) for L in range(4)]
-    pts += [StaticPoint("model_tap0", L, Codes(model_codes.mc, model_codes.lc, model_codes.z, 0))
+    pts += [StaticPoint("model_tap0", L, Codes(mc=model_codes.mc, lc=model_codes.lc, z=model_codes.z, tc=0))
             for L in range(4)]
     return pts
 
@@ -274,7 +246,7 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
             vals = [hi if b == pol else lo for b in bits]
             # the data ramp (a level change moves every tail between the pads at once)
             lines.append(f"Bd_{name}_{side} d_{name}_{side} 0 V = pwl(v(kidx), {pwl_table(vals)})")
-            lines.append(f"Rd_{name}_{side} d_{name}_{side} {name}_{side} {lane.FULLRATE_SOURCE_OHM}")
+            lines.append(f"Rd_{name}_{side} d_{name}_{side} {name}_{side} {FULLRATE_SOURCE_OHM}")
     for name, n in CODE_WIDTHS:
         for b in range(n):
             vals = [c.vdd * ((getattr(p.codes, name) >> b) & 1) for p in pts]
@@ -308,7 +280,7 @@ def write_channel_dc_deck(run_dir: Path) -> Path:
     """The channel alone at DC: 1 A into each input, each output held at 0 V by a source;
     v(in) is then the side's DC resistance, and the current out of each output must be the 1 A
     put in (no DC path to ground)."""
-    rx = lane.channel_receiver_lines()
+    rx = lib.channel_receiver_lines()
     lines = ["trimlevel characterisation: the channel's DC resistance", rx[0],
              "xch ip in op on channel", "Iip 0 ip 1", "Iin 0 in 1", "Vop op 0 0", "Von on 0 0",
              ".control", "op", "print v(ip) v(in) i(vop) i(von) > char_chdc.txt", "quit",
@@ -323,25 +295,25 @@ def read_channel_dc(path: Path) -> tuple[float, float]:
     the 1 A put in, to 1 ppm (else the channel leaks to ground at DC and no resistor can
     stand for it)."""
     if not path.is_file():
-        raise CharacteriseError(f"{path.name}: no record")
+        raise BenchError(f"{path.name}: no record")
     vals = {}
     for ln in path.read_text().splitlines():
         if not ln.strip():
             continue
         m = re.fullmatch(r"\s*(v\(ip\)|v\(in\)|i\(vop\)|i\(von\)|vop#branch|von#branch)\s*=\s*(" + _NUM + r")\s*", ln)
         if not m:
-            raise CharacteriseError(f"{path.name}: not a line of the record: {ln!r}")
+            raise BenchError(f"{path.name}: not a line of the record: {ln!r}")
         key = m.group(1).replace("vop#branch", "i(vop)").replace("von#branch", "i(von)")
         vals[key] = float(m.group(2))
     if sorted(vals) != ["i(von)", "i(vop)", "v(in)", "v(ip)"]:
-        raise CharacteriseError(f"{path.name}: {sorted(vals)}, not v(ip), v(in), i(vop), i(von)")
+        raise BenchError(f"{path.name}: {sorted(vals)}, not v(ip), v(in), i(vop), i(von)")
     for k in ("i(vop)", "i(von)"):
         if not abs(abs(vals[k]) - 1.0) < 1e-6:
-            raise CharacteriseError(f"{path.name}: {k} = {vals[k]:g} A of the 1 A put in: the "
+            raise BenchError(f"{path.name}: {k} = {vals[k]:g} A of the 1 A put in: the "
                                     f"channel has a DC path to ground")
     r = (vals["v(ip)"], vals["v(in)"])
     if not all(np.isfinite(x) and 0 < x < 1e3 for x in r):
-        raise CharacteriseError(f"{path.name}: DC resistances {r} ohm")
+        raise BenchError(f"{path.name}: DC resistances {r} ohm")
     return r
 
 
@@ -381,7 +353,7 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
         for L in range(4):
             row = {getattr(p.codes, tag): r[0] for p, r in pick(tag, L)}
             if sorted(row) != list(range(n)):
-                raise CharacteriseError(f"static sweep of {tag} at level {L} incomplete")
+                raise BenchError(f"static sweep of {tag} at level {L} incomplete")
             out.append([row[k] for k in range(n)])
         return out
     mc, lc, zz = table("mc", 64), table("lc", 64), table("z", 32)
@@ -389,7 +361,7 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
     for L in range(4):   # the three sweeps meet at the reference point: the same circuit
         for other in (lc[L][REF_CODES["lc"]], zz[L][REF_CODES["z"]]):
             if abs(other - ref[L]) > 1e-4:
-                raise CharacteriseError(f"sweeps disagree at the reference point, level {L}: "
+                raise BenchError(f"sweeps disagree at the reference point, level {L}: "
                                         f"{ref[L]:.6f} V against {other:.6f} V")
     mixed, worst = [], 0.0
     for p, r in pick("mixed"):
@@ -410,8 +382,8 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
 
 # ---------------------------------------------------------------- calibration blocks
 
-EXT_OHM = 2000.0                     # bench precision resistor at ext (tx_zrep header: 40 x 50 ohm)
-ZREP_IB_A = 50e-6                    # tx_zrep's ib from the bench: these decks hold no tx_bias (its ib_zr in the slice)
+# EXT_OHM, the bench precision resistor at ext, and ZREP_IB_A, tx_zrep's ib from the bench (these
+# decks hold no tx_bias, whose ib_zr feeds it in the slice): benches/lib.py.
 SENSE_PAD_V_DROP = 0.4               # bench stand-in of pad_p in the calibration decks, below vcc
 T_SEL_S = 20e-9                      # sense deck: sel 1 -> 2 (rep / ext to pad_p / t0)
 T_SWAP_S = 420e-9                    # sense deck: swap 0 -> 1
@@ -472,11 +444,11 @@ def cal_values(rec: np.ndarray) -> Cal:
     """rec: rows of read_table (rep, ext, t0..t3) for cal_points()."""
     pts = cal_points()
     if rec.shape != (len(pts), 6):
-        raise CharacteriseError("calibration record of the wrong size")
+        raise BenchError("calibration record of the wrong size")
     rep = [float(rec[i, 0]) for i, (sel, _) in enumerate(pts) if sel == 1]
     ext = [float(rec[i, 1]) for i, (sel, _) in enumerate(pts) if sel == 1]
     if max(ext) - min(ext) > 2e-3:
-        raise CharacteriseError(f"ext moves by {(max(ext) - min(ext)) * 1e3:.1f} mV with z")
+        raise BenchError(f"ext moves by {(max(ext) - min(ext)) * 1e3:.1f} mV with z")
     ladder = [float(rec[i, 2 + (sel - 2)]) for i, (sel, _) in enumerate(pts) if sel >= 2]
     return Cal(rep_v=rep, ext_v=float(np.mean(ext)), ladder_v=ladder)
 
@@ -520,25 +492,25 @@ def read_table(path: Path, n_points: int, n_cols: int, substeps: int = 1) -> np.
     """A dc sweep's wrdata record of the point index: rows ``k v1 .. vn``, k = 0 .. n_points - 1
     in steps of 1 / substeps; returns the rows at whole k."""
     if not path.is_file():
-        raise CharacteriseError(f"{path.name}: no record")
+        raise BenchError(f"{path.name}: no record")
     rows, n_seen = [], 0
     for ln in path.read_text().splitlines():
         if not ln.strip():
             continue
         parts = ln.split()
         if len(parts) != 1 + n_cols or not all(re.fullmatch(_NUM, x) for x in parts):
-            raise CharacteriseError(f"{path.name}: not a row of the record: {ln!r}")
+            raise BenchError(f"{path.name}: not a row of the record: {ln!r}")
         vals = [float(x) for x in parts]
         if abs(vals[0] * substeps - n_seen) > 1e-6:
-            raise CharacteriseError(f"{path.name}: point {vals[0]:g} out of order")
+            raise BenchError(f"{path.name}: point {vals[0]:g} out of order")
         n_seen += 1
         if n_seen % substeps == 1 or substeps == 1:
             rows.append(vals[1:])
     if n_seen != (n_points - 1) * substeps + 1:
-        raise CharacteriseError(f"{path.name}: {n_seen} rows, {(n_points - 1) * substeps + 1} expected")
+        raise BenchError(f"{path.name}: {n_seen} rows, {(n_points - 1) * substeps + 1} expected")
     out = np.array(rows, dtype=float)
     if out.shape != (n_points, n_cols) or not np.all(np.isfinite(out)):
-        raise CharacteriseError(f"{path.name}: {len(rows)} of {n_points} points, or a value not finite")
+        raise BenchError(f"{path.name}: {len(rows)} of {n_points} points, or a value not finite")
     return out
 
 
@@ -549,7 +521,7 @@ def write_settle_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Code
     mc steps at T_CODE_S, z steps at T_Z_S."""
     lines = output_side(run_dir, header, netlist, c, f"trimlevel characterisation: settling, corner {c.name}")
     lines += static_data_sources(c, 1)
-    start = Codes(CODE_STEP[0], codes.lc, Z_STEP[0], 0)
+    start = Codes(mc=CODE_STEP[0], lc=codes.lc, z=Z_STEP[0], tc=0)
     lines += code_sources(c, start, sleep=1, steps={"sleep": [(T_WAKE_S, 0)],
                                                     "mc": [(T_CODE_S, CODE_STEP[1])],
                                                     "z": [(T_Z_S, Z_STEP[1])]})
@@ -571,47 +543,20 @@ def write_settle_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Code
 TRAN_KLU_NOTE = "KLU: the output-stage transients in about 0.6 of their CPU under Sparse 1.3"
 
 
-def read_wrdata(path: Path, columns: int, min_rows: int = 50) -> np.ndarray:
-    """A wrdata record (wr_singlescale, wr_vecnames): a header line of names, then rows of
-    numbers. Returns (rows, columns + 1) with time first, repeated time points dropped."""
-    if not path.is_file():
-        raise CharacteriseError(f"{path.name}: no record")
-    text = path.read_text().splitlines()
-    if not text or len(text[0].split()) != columns + 1:
-        raise CharacteriseError(f"{path.name}: header is not {columns + 1} names")
-    rows = []
-    for ln in text[1:]:
-        parts = ln.split()
-        if len(parts) != columns + 1:
-            raise CharacteriseError(f"{path.name}: row of {len(parts)} fields: {ln!r}")
-        try:
-            rows.append([float(x) for x in parts])
-        except ValueError:
-            raise CharacteriseError(f"{path.name}: not a number in {ln!r}")
-    data = np.array(rows)
-    if data.shape[0] < min_rows or not np.all(np.isfinite(data)):
-        raise CharacteriseError(f"{path.name}: {data.shape[0]} rows, or a value not finite")
-    t = data[:, 0]
-    keep = np.concatenate([[True], np.diff(t) > 0])
-    if np.any(np.diff(t[keep]) <= 0):
-        raise CharacteriseError(f"{path.name}: time is not increasing")
-    return data[keep]
-
-
 def settle_time_s(t, y, t_event: float, t_end: float, tol_abs: float) -> float:
     """Time after t_event until y stays within tol_abs of its value at t_end (s).
     Fails if it never settles before t_end."""
     sel = (t >= t_event) & (t <= t_end)
     ts, ys = t[sel], y[sel]
     if ts.size < 3:
-        raise CharacteriseError("settle window holds no samples")
+        raise BenchError("settle window holds no samples")
     final = ys[-1]
     out = np.nonzero(np.abs(ys - final) > tol_abs)[0]
     if out.size == 0:
         return 0.0
     last = out[-1]
     if last >= ts.size - 2:
-        raise CharacteriseError("never settles inside its window")
+        raise BenchError("never settles inside its window")
     return float(ts[last + 1] - t_event)
 
 
@@ -657,9 +602,9 @@ def write_pulse_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Codes
         t0 = starts[p]
         for side, (a, b) in (("p", (lo, hi)), ("n", (hi, lo))):
             # a = level 0 value, b = level 1 value of this side
-            pw = lane.pwl([0.0, t0, t0 + UI_S], [a, b, a], 25e-12)
+            pw = pwl([0.0, t0, t0 + UI_S], [a, b, a], 25e-12)
             lines.append(f"Vd_{p}_{side} d_{p}_{side} 0 PWL({pw})")
-            lines.append(f"Rd_{p}_{side} d_{p}_{side} {p}_{side} {lane.FULLRATE_SOURCE_OHM}")
+            lines.append(f"Rd_{p}_{side} d_{p}_{side} {p}_{side} {FULLRATE_SOURCE_OHM}")
     lines += code_sources(c, codes)
     t_stop = starts[PATHS[-1]] + (PULSE_LEN_UI + 1) * UI_S
     lines += [".options method=gear reltol=1e-3 klu $ " + TRAN_KLU_NOTE, ".control",
@@ -678,14 +623,14 @@ def pulse_responses(data: np.ndarray, starts: dict, t_first: float) -> dict:
     t, v = data[:, 0], data[:, 1]
     base_sel = (t > 0.2e-9) & (t < t_first - 0.1e-9)
     if not np.any(base_sel):
-        raise CharacteriseError("pulse record holds no baseline")
+        raise BenchError("pulse record holds no baseline")
     base = float(np.mean(v[base_sel]))
     n = (PULSE_PRE_UI + PULSE_LEN_UI) * POINTS_PER_UI
     out = {"baseline_v": base}
     for p, t0 in starts.items():
         grid = t0 - PULSE_PRE_UI * UI_S + np.arange(n) * UI_S / POINTS_PER_UI
         if grid[-1] > t[-1]:
-            raise CharacteriseError("pulse record ends early")
+            raise BenchError("pulse record ends early")
         out[p] = (np.interp(grid, t, v) - base).tolist()
     return out
 
@@ -710,12 +655,12 @@ def write_mux_deck(run_dir: Path, header: Path, netlist: Path, c, msb) -> tuple[
              "* bias currents of a tx_mux4 (450 uA) and a tx_ckbuf (50 uA), 1 Mohm source impedance"]
     for name, cur in (("ibm", "450u"), ("ibt", "450u"), ("ibi", "50u"), ("ibq", "50u")):
         lines += [f"I{name} 0 {name} {cur}", f"R{name} {name} 0 1meg"]
-    t_ci = 4 * lane.T4_S + 0.25 * UI_S        # bench clock I rises here
-    t_mux = t_ci + lane.CKBUF_DELAY_S          # at the mux pins
+    t_ci = 4 * T4_S + 0.25 * UI_S        # bench clock I rises here
+    t_mux = t_ci + CKBUF_DELAY_S          # at the mux pins
     hi, lo = f"{c.vcc - 0.6:.4f}", f"{c.vcc - 0.9:.4f}"
     for name, t0 in (("cki", t_ci), ("ckq", t_ci + UI_S)):
-        lines.append(f"V{name}_p {name}_sp 0 {lane.pulse(lo, hi, t0 - 4 * lane.T4_S, 25e-12, 2 * UI_S, lane.T4_S)}")
-        lines.append(f"V{name}_n {name}_sn 0 {lane.pulse(hi, lo, t0 - 4 * lane.T4_S, 25e-12, 2 * UI_S, lane.T4_S)}")
+        lines.append(f"V{name}_p {name}_sp 0 {pulse(lo, hi, t0 - 4 * T4_S, 25e-12, 2 * UI_S, T4_S)}")
+        lines.append(f"V{name}_n {name}_sn 0 {pulse(hi, lo, t0 - 4 * T4_S, 25e-12, 2 * UI_S, T4_S)}")
         lines.append(f"R{name}_p {name}_sp {name}_p 50")
         lines.append(f"R{name}_n {name}_sn {name}_n 50")
     lines += ["xcki cki_p cki_n ci_p ci_n ibi vcc 0 tx_ckbuf",
@@ -726,15 +671,15 @@ def write_mux_deck(run_dir: Path, header: Path, netlist: Path, c, msb) -> tuple[
     # stream j carries symbols 4n + j, changing at 2.5 UI (mod 4) after ci_p at the mux pins,
     # so that the main mux sends symbol n in UI n after ci_p at its pins, the tap in UI n + 1
     nq = len(msb) // 4
-    t_change = t_mux + 2.5 * UI_S - lane.T4_S
-    times = [0.0] + [t_change + k * lane.T4_S for k in range(1, nq)]
+    t_change = t_mux + 2.5 * UI_S - T4_S
+    times = [0.0] + [t_change + k * T4_S for k in range(1, nq)]
     dhi, dlo = c.vcc, c.vcc - D_SWING_V
     for j in range(4):
         b = msb[j::4][:nq]
         for side, pol in (("p", 1), ("n", 0)):
             vals = [dhi if x == pol else dlo for x in b]
-            lines.append(f"Vs{j}{side} s{j}{side} 0 PWL({lane.pwl(times, vals, 40e-12)})")
-            lines.append(f"Rs{j}{side} s{j}{side} d{j}_{side} {lane.STREAM_SOURCE_OHM}")
+            lines.append(f"Vs{j}{side} s{j}{side} 0 PWL({pwl(times, vals, 40e-12)})")
+            lines.append(f"Rs{j}{side} s{j}{side} d{j}_{side} {STREAM_SOURCE_OHM}")
             lines.append(f"Cw_d{j}{side} d{j}_{side} 0 15f $ converter-to-mux route (slice estimate)")
     ports = " ".join(f"d{j}_{s}" for j in range(4) for s in "pn")
     lines += [f"xmain {ports} ci_p ci_n cq_p cq_n m_p m_n ibm vcc 0 tx_mux4",
@@ -790,16 +735,16 @@ def mux_timing(data: np.ndarray, bits, t_mux: float) -> MuxTiming:
             near = np.nonzero(np.abs(tc - t_ideal - bulk) < UI_S / 2)[0]
             want = bits[n] != bits[n - 1]
             if want != (near.size == 1) or near.size > 1:
-                raise CharacteriseError(f"mux {name}: bit {n} expects {'one' if want else 'no'} "
+                raise BenchError(f"mux {name}: bit {n} expects {'one' if want else 'no'} "
                                         f"transition, found {near.size}")
             if want:
                 d = dirs[near[0]]
                 if d != (1 if bits[n] else -1):
-                    raise CharacteriseError(f"mux {name}: bit {n} crosses the wrong way")
+                    raise BenchError(f"mux {name}: bit {n} crosses the wrong way")
                 delays[(n % 4, 0 if d > 0 else 1)].append(tc[near[0]] - t_ideal)
                 allv.append(tc[near[0]] - t_ideal)
         if any(len(v) == 0 for v in delays.values()):
-            raise CharacteriseError(f"mux {name}: some slot has no rise or no fall")
+            raise BenchError(f"mux {name}: some slot has no rise or no fall")
         out[name] = (delays, allv)
     mean_main = float(np.mean(out["main"][1]))
     tables = {}
@@ -839,7 +784,7 @@ def write_noise_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Codes
 def read_noise(path: Path) -> list[float]:
     """``@level L`` then ``onoise_total = x`` (V rms integrated over the band) for L = 0..3."""
     if not path.is_file():
-        raise CharacteriseError(f"{path.name}: no record")
+        raise BenchError(f"{path.name}: no record")
     vals, level = {}, None
     for ln in path.read_text().splitlines():
         s = ln.strip()
@@ -851,10 +796,10 @@ def read_noise(path: Path) -> list[float]:
             continue
         m = re.fullmatch(r"(?:onoise_total\s*=\s*)?(" + _NUM + ")", s)
         if not m or level is None or level in vals:
-            raise CharacteriseError(f"{path.name}: not a line of the record: {ln!r}")
+            raise BenchError(f"{path.name}: not a line of the record: {ln!r}")
         vals[level] = float(m.group(1))
     if sorted(vals) != [0, 1, 2, 3] or not all(np.isfinite(v) and v > 0 for v in vals.values()):
-        raise CharacteriseError(f"{path.name}: levels {sorted(vals)} of 0..3, or a value not positive")
+        raise BenchError(f"{path.name}: levels {sorted(vals)} of 0..3, or a value not positive")
     return [vals[L] for L in range(4)]
 
 
@@ -866,8 +811,6 @@ def read_noise(path: Path) -> list[float]:
 # each output (a flip-flop input of the logic).
 CMP_SOURCE_OHM = 240e3
 CMP_CLK_DELAY_S = 5e-9               # clk low (reset) until here, then its first rise
-CMP_CLK_HIGH_S = 6.2e-9
-CMP_CLK_PERIOD_S = 12.5e-9
 CMP_CLK_EDGE_S = 50e-12
 CMP_VCM_MV = (600, 750, 850, 1000)   # the input common modes of the cmp bench (tx_sense's range)
 CMP_OVERDRIVE_V = 1e-3               # decision time at 1 mV beyond the offset (cmp bench)
@@ -941,7 +884,7 @@ def write_cmp_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
 def read_cmp_gain(path: Path) -> dict:
     """``@cmNNN`` then ``gain = x`` for each common mode of CMP_VCM_MV: {vcm_mv: gain}."""
     if not path.is_file():
-        raise CharacteriseError(f"{path.name}: no record")
+        raise BenchError(f"{path.name}: no record")
     vals, tag = {}, None
     tags = {cmp_tag(v): v for v in CMP_VCM_MV}
     for ln in path.read_text().splitlines():
@@ -950,15 +893,15 @@ def read_cmp_gain(path: Path) -> dict:
             continue
         if s.startswith("@"):
             if s[1:] not in tags or tags[s[1:]] in vals:
-                raise CharacteriseError(f"{path.name}: not a common mode of the deck: {ln!r}")
+                raise BenchError(f"{path.name}: not a common mode of the deck: {ln!r}")
             tag = tags[s[1:]]
             continue
         m = re.fullmatch(r"gain\s*=\s*(" + _NUM + ")", s)
         if not m or tag is None or tag in vals:
-            raise CharacteriseError(f"{path.name}: not a line of the record: {ln!r}")
+            raise BenchError(f"{path.name}: not a line of the record: {ln!r}")
         vals[tag] = float(m.group(1))
     if sorted(vals) != sorted(CMP_VCM_MV) or not all(np.isfinite(v) and v > 1 for v in vals.values()):
-        raise CharacteriseError(f"{path.name}: common modes {sorted(vals)} of {list(CMP_VCM_MV)}, "
+        raise BenchError(f"{path.name}: common modes {sorted(vals)} of {list(CMP_VCM_MV)}, "
                                 f"or a gain not above 1")
     return vals
 
@@ -969,16 +912,16 @@ def noise_rms(f_hz, density) -> float:
     not rising, or a density that is negative or not finite."""
     f, s = np.asarray(f_hz, dtype=float), np.asarray(density, dtype=float)
     if f.ndim != 1 or f.shape != s.shape or f.size < 2:
-        raise CharacteriseError("noise spectrum: fewer than two points, or columns of unequal length")
+        raise BenchError("noise spectrum: fewer than two points, or columns of unequal length")
     if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(s < 0) or np.any(np.diff(f) <= 0):
-        raise CharacteriseError("noise spectrum: frequencies not rising, or a density not finite and >= 0")
+        raise BenchError("noise spectrum: frequencies not rising, or a density not finite and >= 0")
     p = s ** 2
     return float(np.sqrt(np.sum(np.diff(f) * (p[1:] + p[:-1]) / 2)))
 
 
 def read_noise_spectrum(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """A wrdata record of ``onoise_spectrum`` (header of two names, rows f density)."""
-    data = read_wrdata(path, 1, min_rows=20)
+    data = lib.read_wrdata(path, 1, min_rows=20, time_scale=True)
     return data[:, 0], data[:, 1]
 
 
@@ -999,7 +942,7 @@ def cmp_decision(t, clk, d, out, vhalf: float, out_rising: bool) -> CmpDecision:
     rc, dirs = crossings(t, np.asarray(clk, dtype=float) - vhalf)
     rises, falls = rc[dirs > 0], rc[dirs < 0]
     if rises.size < 3:
-        raise CharacteriseError(f"comparator: {rises.size} clock rises, 3 expected")
+        raise BenchError(f"comparator: {rises.size} clock rises, 3 expected")
     def high_end(t_rise):
         after = falls[falls > t_rise]
         return after[0] if after.size else t[-1]
@@ -1009,16 +952,16 @@ def cmp_decision(t, clk, d, out, vhalf: float, out_rising: bool) -> CmpDecision:
         r = rises[k]
         hit = d_rises[(d_rises > r) & (d_rises < high_end(r))]
         if hit.size != 1:
-            raise CharacteriseError(f"comparator: {hit.size} rises of the latch node in clock period {k + 1}")
+            raise BenchError(f"comparator: {hit.size} rises of the latch node in clock period {k + 1}")
         return hit[0]
     d1, d3 = d_after(0), d_after(2)
     oc, odir = crossings(t, np.asarray(out, dtype=float) - vhalf)
     want = 1 if out_rising else -1
     first = oc[(oc > d1) & (oc < rises[1])]
     if first.size != 1 or odir[(oc > d1) & (oc < rises[1])][0] != want:
-        raise CharacteriseError("comparator: out_p does not move once, the decided way, after the first decision")
+        raise BenchError("comparator: out_p does not move once, the decided way, after the first decision")
     if oc[oc >= rises[1]].size:
-        raise CharacteriseError("comparator: out_p moves after the first decision at a constant input")
+        raise BenchError("comparator: out_p moves after the first decision at a constant input")
     return CmpDecision(clk_to_d_s=float(d3 - rises[2]), d_to_out_s=float(first[0] - d1),
                        total_s=float(d3 - rises[2] + first[0] - d1))
 
@@ -1040,9 +983,9 @@ def cmp_figures(run_dir: Path, vdd: float) -> CmpFigures:
         tag = cmp_tag(vcm)
         f, s = read_noise_spectrum(run_dir / f"char_cmp_noise_{tag}.txt")
         if f[0] > CMP_NOISE_F_START_HZ * 1.001 or f[-1] < CMP_NOISE_F_STOP_HZ * 0.999:
-            raise CharacteriseError(f"char_cmp_noise_{tag}.txt: spectrum does not span the band")
+            raise BenchError(f"char_cmp_noise_{tag}.txt: spectrum does not span the band")
         n_pins = noise_rms(f, s) / gain[vcm]
-        data = read_wrdata(run_dir / f"char_cmp_tran_{tag}.dat", 6)
+        data = lib.read_wrdata(run_dir / f"char_cmp_tran_{tag}.dat", 6, min_rows=50, time_scale=True)
         t = data[:, 0]
         dp = cmp_decision(t, data[:, 1], data[:, 2], data[:, 3], vdd / 2, out_rising=True)
         dn = cmp_decision(t, data[:, 4], data[:, 5], data[:, 6], vdd / 2, out_rising=False)
@@ -1057,15 +1000,8 @@ def cmp_figures(run_dir: Path, vdd: float) -> CmpFigures:
 # ---------------------------------------------------------------- run
 
 def run_deck(deck: Path, product: str) -> float:
-    """ngspice on one deck (lane.run_ngspice: any failure stops); CPU seconds."""
-    try:
-        return lane.run_ngspice(deck, product)
-    except SystemExit as err:
-        raise CharacteriseError(f"{deck.name}: ngspice failed ({err})") from None
-
-
-def commit_id() -> str:
-    return lane.commit_id()
+    """ngspice on one deck (lib.run_ngspice: any failure stops, BenchError); CPU seconds."""
+    return lib.run_ngspice(deck, product)
 
 
 def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: dict):
@@ -1073,11 +1009,11 @@ def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: 
     noise. Adds each deck's CPU seconds to ``cpu``; returns (pulses, mux timing, noise)."""
     deck, starts, t_first = write_pulse_deck(run_dir, header, netlist, c, codes)
     cpu["pulse"] = run_deck(deck, "char_pulse.dat")
-    pr = pulse_responses(read_wrdata(run_dir / "char_pulse.dat", 2), starts, t_first)
+    pr = pulse_responses(lib.read_wrdata(run_dir / "char_pulse.dat", 2, min_rows=50, time_scale=True), starts, t_first)
     bits = mux_bits(MUX_SYMBOLS)
     deck, t_mux = write_mux_deck(run_dir, header, netlist, c, bits)
     cpu["mux"] = run_deck(deck, "char_mux.dat")
-    mt = mux_timing(read_wrdata(run_dir / "char_mux.dat", 2), bits, t_mux)
+    mt = mux_timing(lib.read_wrdata(run_dir / "char_mux.dat", 2, min_rows=50, time_scale=True), bits, t_mux)
     deck = write_noise_deck(run_dir, header, netlist, c, codes)
     (run_dir / "char_noise.txt").unlink(missing_ok=True)
     cpu["noise"] = run_deck(deck, "char_noise.txt")
@@ -1093,7 +1029,6 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
     eye: run the model's eye decks (pulse, mux, noise) at ``codes``; without them (a bench that
     needs the plant alone, as the lane's training does) the model parameters are None."""
     commit = commit or commit_id()
-    codes.check()
     cpu = {}
     pts = static_points(codes, plant_only=not eye)   # the mixed and model points serve the model
     rdc = channel_dc(run_dir, cpu)
@@ -1107,11 +1042,11 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
 
     deck = write_sense_deck(run_dir, header, netlist, c)
     cpu["sense"] = run_deck(deck, "char_sense.dat")
-    sense_ns = sense_settle_ns(read_wrdata(run_dir / "char_sense.dat", 1))
+    sense_ns = sense_settle_ns(lib.read_wrdata(run_dir / "char_sense.dat", 1, min_rows=50, time_scale=True))
 
     deck = write_settle_deck(run_dir, header, netlist, c, codes)
     cpu["settle"] = run_deck(deck, "char_settle.dat")
-    se = settle_times(read_wrdata(run_dir / "char_settle.dat", 3), c.vcc)
+    se = settle_times(lib.read_wrdata(run_dir / "char_settle.dat", 3, min_rows=50, time_scale=True), c.vcc)
 
     deck = write_cmp_deck(run_dir, header, netlist, c)
     cpu["cmp"] = run_deck(deck, "char_cmp_gain.txt")
@@ -1128,7 +1063,7 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
               f"{cmpf.decision_ns:.3f} ns (clk to dp/dn {cmpf.decision_clk_to_d_ns:.3f} ns), noise "
               f"{cmpf.noise_pins_v_rms * 1e3:.3f} mV rms at its pins, {cmpf.noise_v_rms * 1e3:.3f} mV at a - b\n")
     plant, sources = plant_parameters(st, se, cal, sense_ns, c, cmpf)
-    gen = (f"generated by tl/characterise.py (bench model: signoff sim signoff/trimlevel.toml model "
+    gen = (f"generated by benches/characterise.py (bench model: signoff sim signoff/trimlevel.toml model "
            f"--corner {c.name}), corner {c.name}, commit {commit}; do not edit")
     holders = sorted(k for k, v in sources.items() if v.startswith(("placeholder", "assumption")))
     note = gen + ("; stated assumptions (not simulated): " + ", ".join(holders) if holders else "")
@@ -1167,7 +1102,6 @@ def characterise_model(run_dir: Path, header: Path, netlist: Path, c, codes: Cod
     lane: the far-end static levels at ``codes`` (8 operating points), the pulse responses, the
     mux timing and the noise; none of the plant's tables. Returns (parameters, CPU seconds)."""
     commit = commit or commit_id()
-    codes.check()
     cpu = {}
     pts = [p for p in static_points(codes) if p.tag in ("model", "model_tap0")]
     rdc = channel_dc(run_dir, cpu)
@@ -1176,9 +1110,9 @@ def characterise_model(run_dir: Path, header: Path, netlist: Path, c, codes: Cod
     rec = read_static(run_dir / "char_static.txt", len(pts))
     far = [float(rec[i, 2] - rec[i, 3]) for i, p in enumerate(pts) if p.tag == "model"]
     if [p.level for p in pts if p.tag == "model"] != [0, 1, 2, 3]:
-        raise CharacteriseError("model points out of order")
+        raise BenchError("model points out of order")
     pr, mt, noise = eye_decks(run_dir, header, netlist, c, codes, cpu)
-    gen = (f"generated by tl/characterise.py (characterise_model, bench {bench}), corner {c.name}, "
+    gen = (f"generated by benches/characterise.py (characterise_model, bench {bench}), corner {c.name}, "
            f"commit {commit}; do not edit")
     return model_dict(gen, c, codes, pr, far, mt, noise, cpu), sum(cpu.values())
 
@@ -1284,22 +1218,20 @@ def main(argv=None) -> int:
     ap.add_argument("--compare-static", action="store_true",
                     help="only the static deck, with the channel and with its DC path (compare_static)")
     args = ap.parse_args(argv)
-    run_dir = (args.out or Path(os.environ.get("SIGNOFF_DIR", ""))).resolve()
-    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not header.is_file() or not netlist.is_file():
-        raise SystemExit("characterise: $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be files")
-    c = lane.corner_from_env()
+    run_dir = lib.run_folder("characterise", args.out)
+    files = lib.signoff_files("characterise")
+    header, netlist = files.header, files.netlist
+    c = lib.corner_from_env()
     if args.compare_static:
         try:
             compare_static(run_dir, header, netlist, c)
-        except CharacteriseError as err:
+        except BenchError as err:
             sys.stderr.write(f"characterise: {err}\n")
             return 1
         return 0
     try:
         plant, model, cpu = characterise(run_dir, header, netlist, c)
-    except CharacteriseError as err:
+    except BenchError as err:
         sys.stderr.write(f"characterise: {err}\n")
         return 1
     (run_dir / "plant.json").write_text(json.dumps(plant, indent=1) + "\n")

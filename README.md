@@ -51,7 +51,7 @@ parameters from block simulations at the same corner. Two runs made the figures:
 - "signoff run, 23c12e7": `signoff run signoff/trimlevel.toml` on the working tree of commit
   23c12e7, before the drawing (output pairs 14 / 7, wide terminations, tx_drv from its schematic).
 
-Each lane bench finds its own codes first: `tl/characterise.py` simulates the blocks at the
+Each lane bench finds its own codes first: `benches/characterise.py` simulates the blocks at the
 corner and writes the plant parameter file, the logic (`tl_top` in Icarus, `tl/train.py`)
 trains on it from reset at 160 MHz, and the whole transistor lane then carries PRBS13 with the
 codes that the logic drives in data (the tap code is its register's reset value, 10).
@@ -185,7 +185,7 @@ Then (branch charcpu) the characterisation's static deck has the channel's DC re
 the channel's place (1.4 ohm a side, read by an operating point of the channel alone) and runs
 under KLU, the settle and pulse decks run under KLU, the settle deck with a 0.4 ns step
 ceiling, and the lane's training asks for the plant alone (no eye decks at the design codes,
-no mixed or model points in the static deck). `tl/characterise.py --compare-static` at tt
+no mixed or model points in the static deck). `python -m benches.characterise --compare-static` at tt
 (extracted tx_drv; the header and cells of `signoff sim ... model --corner tt`): the static
 deck with the channel under Sparse 1.3 took 125.8 s of CPU, with its DC path under KLU 44.1 s,
 the plant's tables and far-end levels the same to 2 nV. The comparator deck (char_cmp.sp) is
@@ -338,7 +338,7 @@ stages (its outputs one cycle later).
 
 ## The link model
 
-`tl/characterise.py` simulates the blocks at the bench's corner (static pad levels against each
+`benches/characterise.py` simulates the blocks at the bench's corner (static pad levels against each
 code, the ladder and replica through tx_sense, the settle times, the single-UI pulse responses
 of the MSB, LSB and tap paths through pads, channel and receiver, each slot's and transition's
 delay through the muxes, an ngspice `.noise` of the output stage and receiver termination, and
