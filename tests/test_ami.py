@@ -15,6 +15,7 @@ AddressSanitizer and UndefinedBehaviorSanitizer with the driver of bad inputs
 import ctypes
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
