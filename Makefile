@@ -15,7 +15,8 @@ venv: .venv/.stamp
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The main job: the transistor lane at the typical corner; prints its figures, writes docs/eye_tt.png.
+# The main job: the transistor lane at the typical corner; prints its figures, writes eye.png in its
+# run folder (build/signoff/trimlevel/spec/lane/tt).
 # signoff sim exits 1 whenever a row it lists is missed or not measured, which is not a failure of
 # the run: this job exits 0 when the lane ran and printed its figures (signoff's summary line
 # "lane tt: name=value, ...") and 1 when it did not (a simulation or the bench failed).
@@ -143,8 +144,10 @@ blocks-drv: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
 	done
 
-# The link model: the model bench at the typical corner, and the plant parameter files of the
-# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
+# The link model: the model bench at the typical corner, and at each corner the plant parameter
+# file that its characterisation writes (plant.json, with training.png and bathtub.png, in each
+# corner's run folder build/signoff/model_<corner>/spec/model/<corner>; the bench writes nothing
+# outside it: the plant files of the tests, tests/cases/plant_*.json, are copied from a named run).
 PLANT_CORNERS := tt ss ff ss_cold
 .PHONY: model plant-cases
 model: venv extracted
@@ -153,7 +156,7 @@ model: venv extracted
 plant-cases: venv extracted
 	@set -e; for c in $(PLANT_CORNERS); do \
 	  echo "== model at $$c"; \
-	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
+	  signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
 	done
 
 # Block benches of the mux path (tx_sel8, tx_c2c, tx_latch, tx_sel4, tx_mux4, tx_ckbuf), one

@@ -5,7 +5,7 @@ gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER ...) it runs the outpu
 tx_idac, tx_drv as signoff gives it, i.e. extracted where drawn, both tx_esd; the DAC references
 and tx_drv's ibd from bench sources, as the mismatch bench does; tx_bias ahead of it in the wake
 deck, as the wake bench has it), into the far-end load of the output-stage benches (100 ohm
-between the bench pads, benches/ostage.py), and writes the corner's part of the AMI tables
+between the bench pads, benches/lib.py's output side), and writes the corner's part of the AMI tables
 (``ami_tables_<corner>.json`` in the run folder; ami/make_tables.py assembles tt, ss and ff
 into ami/tl_tables.h, the format of the AMI table contract). Every run holds the termination
 code that the lane's training found at the corner (Z_CODES); at a corner outside the tables
@@ -172,7 +172,7 @@ def superposition_error(tap_main0, tap_main3) -> float:
 # between waypoints), so that each point starts from its neighbour's solution. A code word moves
 # from one grid code to the next in one move (its bits ramp together from the one code's to the
 # other's, as benches.characterise's static deck ramps them); a level moves one whole level a move
-# (ostage.level_bit_expr ramps between neighbouring levels). Each move is one index unit, swept
+# (lib.level_bit_expr ramps between neighbouring levels). Each move is one index unit, swept
 # in PATH_SUBSTEPS. The level is the outermost loop: a level move costs dynamic gmin stepping
 # (about 1 s of CPU each at tt, against some 30 ms a code substep), and in the nested dc sweeps
 # tried first (level inner, LSB code outer) the level moves took 361 s of CPU at tt.
@@ -237,32 +237,32 @@ def _pwl_of(vals: list[float]) -> str:
 
 def static_sources(z: int, states: list[dict]) -> list[str]:
     """Code bits and levels as functions of the path index; the termination code z held (its
-    bits stepped, as ostage.code_sources has them: z's level shifters are latches)."""
+    bits stepped, as lib.code_sources has them: z's level shifters are latches)."""
     out = ["* --- the path index, swept; code bits and levels are its functions (pwl tables)",
            "Vkidx kidx 0 dc 0",
            "* --- codes: bench gates at 0 / vdd, each bit through 1 kohm (mc, lc, tc ramp between waypoints)",
            f"Vcode_z zcode 0 dc {z}"]
-    for b in range(ostage.CODE_BITS["z"]):
-        out.append(f"Bz{b} z{b}s 0 V = {ostage.code_bit_expr('z', b)}")
-        out.append(f"Rz{b} z{b}s z{b} {ostage.CODE_SOURCE_OHM}")
+    for b in range(lib.CODE_BITS["z"]):
+        out.append(f"Bz{b} z{b}s 0 V = {lib.code_bit_expr('z', b)}")
+        out.append(f"Rz{b} z{b}s z{b} {lib.CODE_SOURCE_OHM}")
     for code in ("mc", "lc", "tc"):
         vals = [st[code] for st in states]
         out.append(f"Bcode_{code} {code}code 0 V = pwl(v(kidx), {_pwl_of(vals)}) $ the code, read back only")
-        for b in range(ostage.CODE_BITS[code]):
+        for b in range(lib.CODE_BITS[code]):
             bits = [(c >> b) & 1 for c in vals]
             out.append(f"B{code}{b} {code}{b}s 0 V = {{vdd}}*pwl(v(kidx), {_pwl_of(bits)})")
-            out.append(f"R{code}{b} {code}{b}s {code}{b} {ostage.CODE_SOURCE_OHM}")
+            out.append(f"R{code}{b} {code}{b}s {code}{b} {lib.CODE_SOURCE_OHM}")
     out += ["* --- static levels: main L on m, l from lev; tap inputs tm, tl from tlev (D levels referred to vcc)",
             f"Blev lev 0 V = pwl(v(kidx), {_pwl_of([st['lev'] for st in states])})",
             f"Btlev tlev 0 V = pwl(v(kidx), {_pwl_of([st['tlev'] for st in states])})"]
-    bits = {"m": ostage.level_bit_expr(1), "l": ostage.level_bit_expr(0),
-            "tm": ostage.level_bit_expr(1).replace("v(lev)", "v(tlev)"),
-            "tl": ostage.level_bit_expr(0).replace("v(lev)", "v(tlev)")}
+    bits = {"m": lib.level_bit_expr(1), "l": lib.level_bit_expr(0),
+            "tm": lib.level_bit_expr(1).replace("v(lev)", "v(tlev)"),
+            "tl": lib.level_bit_expr(0).replace("v(lev)", "v(tlev)")}
     for name, bit in bits.items():
-        out.append(f"B{name}p {name}_ps vcc V = -{ostage.D_SWING_V}*(1-{bit})")
-        out.append(f"B{name}n {name}_ns vcc V = -{ostage.D_SWING_V}*{bit}")
-        out.append(f"R{name}p {name}_ps {name}_p {ostage.DATA_SOURCE_OHM}")
-        out.append(f"R{name}n {name}_ns {name}_n {ostage.DATA_SOURCE_OHM}")
+        out.append(f"B{name}p {name}_ps vcc V = -{lib.D_SWING_V}*(1-{bit})")
+        out.append(f"B{name}n {name}_ns vcc V = -{lib.D_SWING_V}*{bit}")
+        out.append(f"R{name}p {name}_ps {name}_p {lib.FULLRATE_SOURCE_OHM}")
+        out.append(f"R{name}n {name}_ns {name}_n {lib.FULLRATE_SOURCE_OHM}")
     return out
 
 
@@ -307,28 +307,28 @@ def step_data_sources() -> list[str]:
     """Main inputs step from level 0 to 3 at T_MAIN_STEP_S, tap inputs at T_TAP_STEP_S (50 %
     points), 25 ps edges; each side a PWL source referred to vcc (0 or -0.3 V) through 150 ohm."""
     out = ["* --- data steps: main (m, l) level 0 -> 3, then tap (tm, tl) level 0 -> 3, 25 ps edges"]
-    sw = ostage.D_SWING_V
+    sw = lib.D_SWING_V
     for name, t50 in (("m", T_MAIN_STEP_S), ("l", T_MAIN_STEP_S), ("tm", T_TAP_STEP_S), ("tl", T_TAP_STEP_S)):
         # level 0: p low (vcc - 0.3), n high (vcc); level 3: p high, n low
         for side, (a, b) in (("p", (-sw, 0.0)), ("n", (0.0, -sw))):
             pw = lib.pwl([0.0, t50], [a, b], EDGE_S)
             out.append(f"Vd{name}{side} {name}_{side}s vcc PWL({pw})")
-            out.append(f"Rd{name}{side} {name}_{side}s {name}_{side} {ostage.DATA_SOURCE_OHM}")
+            out.append(f"Rd{name}{side} {name}_{side}s {name}_{side} {lib.FULLRATE_SOURCE_OHM}")
     return out
 
 
 def deck_text(title: str, data: list[str], control: list[str], method: str = "gear",
               codes: bool = True) -> str:
-    """Models, cells, the output stage (ostage.devices), bench supplies and references, the
+    """Models, cells, the output stage (lib.devices), bench supplies and references, the
     code sources (unless ``codes`` is false: ``data`` holds its own), ``data`` and the far-end
     load (no choke: no .ac here)."""
     files = lib.signoff_files("ami_tables")
     header, netlist = files.header, files.netlist
-    h = ostage.Holds()
+    h = lib.Holds()
     lines = [title, f".include {header}", f".include {netlist}"]
-    lines += ostage.devices(h)
-    lines += ostage.supplies_and_refs(h) + (ostage.code_sources(h) if codes else []) + data
-    lines += ostage.far_end(False)
+    lines += lib.devices(h)
+    lines += lib.supplies_and_refs(h) + (lib.code_sources(h) if codes else []) + data
+    lines += lib.far_end(False)
     lines += [f".options method={method}", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -348,7 +348,7 @@ def wake_deck(z: int, vdd: float) -> str:
     ctl += [f"alter vlev dc = {WAKE_LEVEL}",
             f"tran 0.1n {wake.T_STOP_S * 1e9:.1f}n 0 {wake.MAX_STEP_S * 1e9:.2f}n $ the wake bench's transient",
             "let vd = v(padb_p) - v(padb_n)", ostage.wrdata("ami_wake.dat", ["vd"])]
-    return ostage.deck_text("ami_tables: wake, output stage and bias through sleep (level 3)",
+    return lib.deck_text("ami_tables: wake, output stage and bias through sleep (level 3)",
                             wake.HOLDS, ctl, sleep_source=wake.sleep_pwl(vdd))
 
 
@@ -374,13 +374,13 @@ def wake_figures(run_dir: Path) -> dict:
 def corner_z(corner: str) -> tuple[int, str]:
     """The termination code held at ``corner`` and where it comes from: the lane's trained code
     at the corners of the tables (Z_CODES); at any other corner that signoff runs this bench at
-    (ss_cold), whose runs the tables do not hold, the design code (ostage.DESIGN), said so in the
+    (ss_cold), whose runs the tables do not hold, the design code (lib.STATIC_CODES), said so in the
     corner file and on stderr."""
     if not corner:
         raise BenchError("ami_tables: $SIGNOFF_CORNER is not set (run under signoff)")
     if corner in Z_CODES:
         return Z_CODES[corner], "the lane's trained termination code at this corner (clean clone of 717f54b)"
-    return ostage.DESIGN["z"], (f"the design code: no trained termination code is recorded for corner "
+    return lib.STATIC_CODES["z"], (f"the design code: no trained termination code is recorded for corner "
                                 f"{corner}, whose runs the AMI tables do not hold")
 
 

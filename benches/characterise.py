@@ -97,44 +97,6 @@ def level_bits(level: int) -> tuple[int, int]:
 
 # ---------------------------------------------------------------- decks
 
-def _unused_port_ties() -> list[str]:
-    """The slice's data, phase and clock ports and its calibration pins, which stage drv leaves
-    unconnected inside (it holds no selector, converter, mux or calibration block)."""
-    ports = ([f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
-             + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n"] + lib.CAL_PORTS)
-    return [f"Rtie_{p} {p} 0 1meg" for p in ports]
-
-
-def output_side(run_dir: Path, header: Path, netlist: Path, c, title: str,
-                channel_dc_ohm: tuple[float, float] | None = None) -> list[str]:
-    """Header, cells, the slice's stage drv (bias, DACs, output stage, ESD), supplies, the
-    reference current, channel and receiver. Data, code and sleep sources are the caller's.
-    channel_dc_ohm: (p, n) the channel's DC resistances (read_channel_dc), which then stand for
-    it: a deck of operating points only sees its DC path."""
-    part = lib.partial_slice("drv", run_dir)
-    lines = [title, f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'blocks/tx_mux4.spice'}", f".include {part}",
-             "* --- supplies of the IP", "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}",
-             "* --- bench reference current (100 uA, 1 Mohm source impedance)",
-             f"Vbvdd bvdd 0 {c.vdd}", "Iref bvdd iref 100u", "Rref bvdd iref 1Meg"]
-    lines += _unused_port_ties()
-    for net in lib.STAGE_CUT_NETS["drv"]:
-        if net in lib.BIAS_STAND_IN_OHM:
-            lines.append(f"Rsi_{net} {net} 0 {lib.BIAS_STAND_IN_OHM[net]}")
-    lines.append(lib.slice_instance(lib.STAGE_CUT_NETS["drv"], "tx_slice_part"))
-    rx = lib.channel_receiver_lines()
-    if channel_dc_ohm is not None:
-        if [ln.split()[0] for ln in rx[:3]] != [".include", "*", "xch"]:
-            raise BenchError("lib.channel_receiver_lines is not include, comment, channel: "
-                                    "its DC path cannot stand in")
-        rp, rn = channel_dc_ohm
-        rx = [f"* --- the channel's DC path (char_chdc.sp: its inductors short, its capacitors open, "
-              f"its lossless line a through path) and the bench receiver",
-              f"Rchdc_p pad_p rx_p {rp:.9g}", f"Rchdc_n pad_n rx_n {rn:.9g}"] + rx[3:]
-    lines += rx
-    return lines
-
-
 def data_levels(c, bit: int) -> tuple[float, float]:
     """(v_p, v_n) of a D-level pair carrying ``bit``."""
     hi, lo = c.vcc, c.vcc - D_SWING_V
@@ -236,8 +198,9 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
     starts from its neighbour's solution. With channel_dc_ohm the channel's DC resistances
     stand for it (the same operating points) and the deck runs under KLU; without, the channel
     itself under Sparse 1.3 (the deck that compare_static checks the other against)."""
-    lines = output_side(run_dir, header, netlist, c, f"trimlevel characterisation: static levels, corner {c.name}",
-                        channel_dc_ohm=channel_dc_ohm)
+    lines = lib.slice_output_side(run_dir, header, netlist, c,
+                                  f"trimlevel characterisation: static levels, corner {c.name}",
+                                  channel_dc_ohm=channel_dc_ohm)
     lines.append("Vkidx kidx 0 DC 0 $ point index, swept")
     lo, hi = c.vcc - D_SWING_V, c.vcc
     for name, bit_of in (("m", 0), ("l", 1), ("tm", 0), ("tl", 1)):
@@ -519,7 +482,8 @@ def read_table(path: Path, n_points: int, n_cols: int, substeps: int = 1) -> np.
 def write_settle_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Codes) -> Path:
     """Level 1 held (MSB current on pad_p, LSB current on pad_n): sleep falls at T_WAKE_S,
     mc steps at T_CODE_S, z steps at T_Z_S."""
-    lines = output_side(run_dir, header, netlist, c, f"trimlevel characterisation: settling, corner {c.name}")
+    lines = lib.slice_output_side(run_dir, header, netlist, c,
+                                  f"trimlevel characterisation: settling, corner {c.name}")
     lines += static_data_sources(c, 1)
     start = Codes(mc=CODE_STEP[0], lc=codes.lc, z=Z_STEP[0], tc=0)
     lines += code_sources(c, start, sleep=1, steps={"sleep": [(T_WAKE_S, 0)],
@@ -594,7 +558,8 @@ def pulse_times(start_s: float) -> dict:
 
 def write_pulse_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Codes) -> tuple[Path, dict, float]:
     """Level 0 held; each path in turn carries a one-UI pulse to its high state."""
-    lines = output_side(run_dir, header, netlist, c, f"trimlevel characterisation: pulse responses, corner {c.name}")
+    lines = lib.slice_output_side(run_dir, header, netlist, c,
+                                  f"trimlevel characterisation: pulse responses, corner {c.name}")
     t_start = 1e-9
     starts = pulse_times(t_start)
     hi, lo = data_levels(c, 1)
@@ -760,7 +725,8 @@ def mux_timing(data: np.ndarray, bits, t_mux: float) -> MuxTiming:
 # ---------------------------------------------------------------- noise
 
 def write_noise_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Codes) -> Path:
-    lines = output_side(run_dir, header, netlist, c, f"trimlevel characterisation: noise, corner {c.name}")
+    lines = lib.slice_output_side(run_dir, header, netlist, c,
+                                  f"trimlevel characterisation: noise, corner {c.name}")
     # .noise needs an input source with an AC value; the input-referred figure is not used
     lines += [ln + " AC 1" if ln.startswith("Vd_m_p ") else ln for ln in static_data_sources(c, 0)]
     lines += code_sources(c, codes)

@@ -13,7 +13,8 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  3. The far-end differential voltage goes to the receiver of tl.eye: latency by correlation,
     sampling phase and three slicers from the eye; every symbol in the compared window is
     decided and compared with the level that the words' Gray map sent.
- 4. Prints the figures as ``name = number`` and writes the eye plot.
+ 4. Prints the figures as ``name = number`` and writes the eye plot, eye.png, in the run folder
+    (the bench writes nothing outside it).
 
 With trained codes (the default of stage full), before step 2 the bench finds its own codes:
 benches.characterise simulates the blocks at this corner and writes the plant parameter file, and
@@ -36,9 +37,10 @@ drives it in ngspice with this bench's own solver settings (tl.ami.far_end_spice
 figure compares the model and not the solvers (the 5 ps step ceiling under gear damps the
 channel: on the behavioural stand-in, 105.8 mV of smallest sub-eye against 114.9 mV at 1 ps);
 ami_error_exact_pct, printed beside it, takes the exact channel (frequency domain) instead.
-The tables are ami/tl_tables.h (--ami-tables, or
-$TRIMLEVEL_AMI_TABLES, names another header of the same format, e.g. the stand-in
-tests/cases/ami_tables_standin.h; then the figure compares made-up tables and says so).
+The tables are the committed ami/tl_tables.h, always. Only with --stage ideal or --reuse, and
+never under signoff, may --ami-tables name another header of the same format (e.g. the stand-in
+tests/cases/ami_tables_standin.h); the bench then says on stderr that the figure compares other
+tables.
 
 Stage ``full`` is the transistor lane (every block of the data path in transistors). Stage
 ``ideal`` swaps the whole slice for the behavioural stand-in of benches/behavioural (an ideal
@@ -71,7 +73,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.lib import (BIAS_STAND_IN_OHM, BIT_RATE, CAL_STATIC_INPUTS, CKBUF_DELAY_S,
+from benches.lib import (BIT_RATE, CAL_STATIC_INPUTS, CKBUF_DELAY_S,
                          COMPARE_SYMBOLS, DESIGN_CODES, EXT_OHM, FULLRATE_SOURCE_OHM,
                          MAX_LATENCY_UI, MAX_STEP_S, MUX_OUTPUTS, POINTS_PER_UI, ROOT,
                          SKIP_SYMBOLS, STAGE_CUT_NETS, STAGE_REMOVED, STREAM_SOURCE_OHM, T4_S,
@@ -247,9 +249,7 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
             v = core_op[f"xtx.{net}"]
             lines.append(f"Vsi_{net} si_{net} 0 {v:.6g}")
             lines.append(f"Rsi_{net} si_{net} {net} {FULLRATE_SOURCE_OHM}")
-    for net in STAGE_CUT_NETS[stage]:
-        if net in BIAS_STAND_IN_OHM:
-            lines.append(f"Rsi_{net} {net} 0 {BIAS_STAND_IN_OHM[net]}")
+    lines += lib.bias_stand_in_loads(stage)
     return lines
 
 
@@ -567,17 +567,24 @@ def main(argv=None) -> int:
                     help="codes on the slice's pins: those the logic finds on the model at the "
                          "corner (default for stage full), or the design codes (default otherwise)")
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
-    ap.add_argument("--plot", type=Path, help="eye plot to write besides the run folder's eye.png "
-                    "(default docs/eye_tt.png at tt, stage full)")
     ap.add_argument("--ami-tables", type=Path, default=None,
-                    help="tables header of the AMI library (default $TRIMLEVEL_AMI_TABLES, else ami/tl_tables.h)")
+                    help="another tables header for the AMI library, only with --stage ideal or "
+                         "--reuse and never under signoff (default and always else: ami/tl_tables.h)")
     ap.add_argument("--reuse", type=Path, metavar="RUN_DIR",
                     help="no simulation: the AMI's ami_error_pct against this finished lane run "
                          "(its words.txt, lane.dat and codes.json or command.log); needs --reuse-corner")
     ap.add_argument("--reuse-corner", choices=("tt", "ss", "ss_cold", "ff"),
                     help="the corner the reused run was simulated at")
     args = ap.parse_args(argv)
-    ami_tables = args.ami_tables or Path(os.environ.get("TRIMLEVEL_AMI_TABLES") or ROOT / "ami/tl_tables.h")
+    ami_tables = ROOT / "ami/tl_tables.h"
+    if args.ami_tables is not None:
+        if "SIGNOFF_DIR" in os.environ or not (args.reuse or args.stage == "ideal"):
+            raise BenchError("lane: --ami-tables is for --stage ideal and --reuse only, never under "
+                             "signoff: the lane's AMI figure compares the committed ami/tl_tables.h")
+        ami_tables = args.ami_tables
+        if ami_tables.resolve() != (ROOT / "ami/tl_tables.h").resolve():
+            sys.stderr.write(f"lane: the AMI runs on {ami_tables}, not the committed ami/tl_tables.h: "
+                             f"its figure compares other tables\n")
     if args.reuse:
         if not args.reuse_corner:
             raise BenchError("lane: --reuse needs --reuse-corner")
@@ -665,14 +672,8 @@ def main(argv=None) -> int:
                      + f"; power {p_w * 1e3:.1f} mW; ngspice {cpu_s:.0f} s CPU, "
                      f"{time.time() - wall:.0f} s wall; {bits:.0f} bits simulated; settling "
                      f"excluded: the first {SKIP_SYMBOLS} symbols ({SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
-    plots = [run_dir / "eye.png"]
-    if args.plot is not None:
-        plots.append(args.plot)
-    elif c.name == "tt" and args.stage == "full":
-        plots.append(ROOT / "docs/eye_tt.png")
-    for plot in plots:
-        plot_eye(plot, g, res, f"bench lane ({args.stage}), corner {c.name}, commit {commit_id()}: "
-                 f"{res.symbols} symbols, {res.symbol_errors} errors")
+    plot_eye(run_dir / "eye.png", g, res, f"bench lane ({args.stage}), corner {c.name}, commit {commit_id()}: "
+             f"{res.symbols} symbols, {res.symbol_errors} errors")
     return 0
 
 

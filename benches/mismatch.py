@@ -39,7 +39,7 @@ from benches import lib, ostage
 from benches.lib import BenchError
 from tl import outstage as meas
 
-HOLDS = ostage.Holds()            # the output stage: the prefix of the calibration deck
+HOLDS = lib.Holds()            # the output stage: the prefix of the calibration deck
 LEVEL_VECS = ["v(lev)", "v(padb_p)", "v(padb_n)"]
 
 
@@ -59,15 +59,15 @@ def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
     ladder taps (as tx_sense loads them) in one with the calibration path after it."""
     pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
     ctl = list(ostage.CONTROL_PRELUDE) + pad_ctl
-    ctl += ostage.set_codes({k: ostage.DESIGN[k] for k in ("z", "mc", "lc", "tc")})
+    ctl += ostage.set_codes({k: lib.STATIC_CODES[k] for k in ("z", "mc", "lc", "tc")})
     ctl += [ostage.level_sweep("untrimmed levels, design codes"), ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
-    cpu = ostage.write_and_run(run_dir, "mismatch_char", ostage.deck_text("mismatch characterisation",
+    cpu = ostage.write_and_run(run_dir, "mismatch_char", lib.deck_text("mismatch characterisation",
                                HOLDS, ctl), "untrimmed.dat")
     SESSION_CPU["mismatch_char"] = cpu
     ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
     ctl += ostage.ladder_control("char_ladder.dat")
-    SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", ostage.deck_text(
-        "mismatch characterisation, calibration path", ostage.Holds(cal=True), ctl), "char_ladder.dat")
+    SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", lib.deck_text(
+        "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl), "char_ladder.dat")
     cpu += SESSION_CPU["mismatch_cal"]
     fields = ostage.read_pad_sweeps(run_dir, sweeps)
     fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
@@ -95,7 +95,7 @@ def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[st
 def final(run_dir: Path, codes: dict) -> tuple[list[float], float]:
     ctl = list(ostage.CONTROL_PRELUDE) + ostage.set_codes({**codes, "tc": 0})
     ctl += [ostage.level_sweep("trimmed levels"), ostage.wrdata("trimmed.dat", LEVEL_VECS)]
-    text = ostage.deck_text("mismatch final", HOLDS, ctl)
+    text = lib.deck_text("mismatch final", HOLDS, ctl)
     cpu = ostage.write_and_run(run_dir, "mismatch_final", text, "trimmed.dat")
     SESSION_CPU["mismatch_final"] = cpu
     return levels_of(ostage.read_table(run_dir / "trimmed.dat", LEVEL_VECS, 4)), cpu

@@ -12,24 +12,21 @@ Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the
     (Gray-mapped PRBS13, the lane's skip and count) at the lane's fixed codes (MSB and LSB DACs
     48, tap 10, z 16), the codes at which the characterisation measured the pulse responses.
 Prints train_us, vmargin_mv, noise_mv_rms, rj_ps_rms, subeye0_mv .. subeye2_mv, subeye_min_mv;
-more to stderr. At tt it writes docs/training_tt.png and docs/bathtub_tt.png.
-
-With TRIMLEVEL_PLANT_CASES=1 in the environment it also copies plant.json to
-tests/cases/plant_<corner>.json (make plant-cases).
+more to stderr. Writes training.png and bathtub.png beside plant.json in the run folder, and
+nothing outside it (`make plots RUN=...` copies them, and the plant files of the tests, from a
+named run).
 """
 
 from __future__ import annotations
 
 import json
-import os
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from benches import characterise, lib
-from benches.lib import COMPARE_SYMBOLS, ROOT, SKIP_SYMBOLS, WORDS
+from benches.lib import COMPARE_SYMBOLS, SKIP_SYMBOLS, WORDS
 from tl import model, prbs
 
 CODE_TOLERANCE = 2        # trained codes within this many of the plant's noiseless crossings
@@ -100,8 +97,6 @@ def main() -> int:
     plant_path.write_text(json.dumps(plant, indent=1) + "\n")
     params_path = run_dir / "model_params.json"
     params_path.write_text(json.dumps(params, indent=1) + "\n")
-    if os.environ.get("TRIMLEVEL_PLANT_CASES") == "1":
-        shutil.copy(plant_path, ROOT / "tests/cases" / f"plant_{c.name}.json")
 
     from tl import train as tl_train
     try:
@@ -149,18 +144,17 @@ def main() -> int:
         f"{mg.rj_s_rms * 1e12:.2f} ps assumed), DJ {mg.dj_pp_s * 1e12:.1f} ps pp; "
         f"additive model error {params['additive_error_v'] * 1e3:.2f} mV; characterisation CPU "
         f"{cpu_s:.1f} s ({', '.join(f'{k} {v:.1f}' for k, v in params['cpu_s'].items())})\n")
-    if c.name == "tt":
-        cd = params["codes"]
-        plot_training(ROOT / "docs/training_tt.png", res,
-                      f"bench model, corner tt, commit {cid}: training on the plant\n"
-                      f"{res.train_us:.2f} us to data, codes z {res.z}, mc {res.mc}, lc {res.lc}"
-                      + ("" if trained else f" (not trained: the plant's crossings are z {ideal.z}, "
-                                            f"mc {ideal.mc}, lc {ideal.lc})"))
-        plot_bathtub(ROOT / "docs/bathtub_tt.png", mg,
-                     f"bench model, corner tt, commit {cid}: model at codes mc {cd['mc']}, lc {cd['lc']}, "
-                     f"tc {cd['tc']}, z {cd['z']}\n"
-                     f"noise {mg.noise_v_rms * 1e3:.2f} mV rms, RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), "
-                     f"DJ {mg.dj_pp_s * 1e12:.1f} ps pp (mux timing)")
+    cd = params["codes"]
+    plot_training(run_dir / "training.png", res,
+                  f"bench model, corner {c.name}, commit {cid}: training on the plant\n"
+                  f"{res.train_us:.2f} us to data, codes z {res.z}, mc {res.mc}, lc {res.lc}"
+                  + ("" if trained else f" (not trained: the plant's crossings are z {ideal.z}, "
+                                        f"mc {ideal.mc}, lc {ideal.lc})"))
+    plot_bathtub(run_dir / "bathtub.png", mg,
+                 f"bench model, corner {c.name}, commit {cid}: model at codes mc {cd['mc']}, lc {cd['lc']}, "
+                 f"tc {cd['tc']}, z {cd['z']}\n"
+                 f"noise {mg.noise_v_rms * 1e3:.2f} mV rms, RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), "
+                 f"DJ {mg.dj_pp_s * 1e12:.1f} ps pp (mux timing)")
     return 0
 
 

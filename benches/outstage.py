@@ -53,11 +53,11 @@ from tl import plant  # LEVEL_CODE_MAX, the logic's ceiling of mc and lc
 ZOUT_LOW, ZOUT_HIGH = 45.0, 55.0     # the window that "farthest from 50 ohm" is judged in
 F_ZOUT_HZ = 10e6
 F_RL_HZ = 5.12e9
-HOLDS = ostage.Holds(sense_on_pad=True)   # the final deck: the output stage and tx_sense on its pad
-CHAR_HOLDS = ostage.Holds(sense_on_pad=True, cal=True)   # step 1: the same, then the rest of the path
+HOLDS = lib.Holds(sense_on_pad=True)   # the final deck: the output stage and tx_sense on its pad
+CHAR_HOLDS = lib.Holds(sense_on_pad=True, cal=True)   # step 1: the same, then the rest of the path
 LEVELS = (0, 3)                    # zout and return loss at the two outer static levels
 # the output HBTs' headroom at the design codes, at 0, and at the highest code the logic drives
-HBT_CODES = (("", ostage.DESIGN["mc"]), ("_c0", 0), ("_cmax", plant.LEVEL_CODE_MAX))
+HBT_CODES = (("", lib.STATIC_CODES["mc"]), ("_c0", 0), ("_cmax", plant.LEVEL_CODE_MAX))
 
 
 SESSION_CPU: dict = {}            # CPU seconds of each ngspice session, for the bench's log line
@@ -72,7 +72,7 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
     # trap: with gear one step of the comparator search stopped with a time step too small
     # (docs/failures.md); rshunt (1e12 ohm from every node to ground, 1 pA a volt): with the
     # extracted output stage, trap alone stopped the same way at ff (node xsense.dp7)
-    text = ostage.deck_text("outstage characterisation", CHAR_HOLDS, ctl, method="trap",
+    text = lib.deck_text("outstage characterisation", CHAR_HOLDS, ctl, method="trap",
                             extra=[".options rshunt=1e12"])
     cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_cmp.dat")
     SESSION_CPU["outstage_char"] = cpu
@@ -120,7 +120,7 @@ def read_ac(path: Path) -> tuple[list, list]:
 def final(run_dir: Path, z: int) -> tuple[dict, float]:
     """Step 4: impedances, return loss and headroom at code z. Returns figures and CPU s."""
     ctl = list(ostage.CONTROL_PRELUDE)
-    ctl += ostage.set_codes({"z": z, "mc": ostage.DESIGN["mc"], "lc": ostage.DESIGN["lc"], "tc": 0})
+    ctl += ostage.set_codes({"z": z, "mc": lib.STATIC_CODES["mc"], "lc": lib.STATIC_CODES["lc"], "tc": 0})
     acs = []
     for lev in LEVELS:
         ctl.append(f"alter vlev dc = {lev}")
@@ -138,7 +138,7 @@ def final(run_dir: Path, z: int) -> tuple[dict, float]:
     for tag, code in HBT_CODES:
         ctl += ostage.set_codes({"mc": code, "lc": code})
         ctl += [ostage.level_sweep("the four static levels"), ostage.wrdata(f"hbt{tag}.dat", ["v(lev)"] + hbt_vecs)]
-    text = ostage.deck_text("outstage final", HOLDS, ctl, choke=True)
+    text = lib.deck_text("outstage final", HOLDS, ctl, choke=True)
     cpu = ostage.write_and_run(run_dir, "outstage_final", text, f"hbt{HBT_CODES[-1][0]}.dat")
     SESSION_CPU["outstage_final"] = cpu
 
@@ -180,7 +180,7 @@ def main(argv=None) -> int:
     wall = time.time()
     cpu = 0.0
     if args.design_z:
-        z, from_nominal = ostage.DESIGN["z"], []
+        z, from_nominal = lib.STATIC_CODES["z"], []
     else:
         fields, cpu = characterise(run_dir)
         z, from_nominal, res, cpu_t = zcal(run_dir, fields, corner)

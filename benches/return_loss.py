@@ -9,12 +9,12 @@ as schematic: the kit's ESD devices need an extraction of their own. The rest is
                 ibd = 150 uA (tx_bias's untrimmed ib_drv): the nominal values of tx_drv's
                 header, each from a bench current source with 1 Mohm across it (the DACs and
                 the bias block are not cells of this configuration)
-  data          a static level L (ostage.level_sources: m, l, tm, tl at their D levels,
+  data          a static level L (lib.level_sources: m, l, tm, tl at their D levels,
                 150 ohm sources, the tap holding the same bits as a long run of one symbol)
-  codes         the termination code z (ostage.code_sources, bits at 0 / vdd through 1 kohm)
+  codes         the termination code z (lib.code_sources, bits at 0 / vdd through 1 kohm)
   far end       each bench pad behind its tx_esd, the two joined by 100 ohm behind a 1 H
                 bench choke (open in .ac), ac test currents into the bench pads
-                (ostage.far_end)
+                (lib.far_end)
 
 One ngspice session (``return_loss``): at each of the levels L = 0 and 3 and each code
 z = 0 .. 31, two .ac runs (1 A into bench pad p, then into bench pad n) at 10 MHz and
@@ -56,7 +56,7 @@ TARGET_OHM = 50.0                  # the single-ended impedance aimed at
 BIAS_A = {"ibm": 100e-6,           # MSB DAC at code 32 (2 x its 50 uA reference)
           "ibl": 100e-6,           # LSB DAC at code 32
           "ibt": 15 * 50e-6 / 16,  # tap DAC at code 15: 46.9 uA
-          "ibd": ostage.DRV_BIAS_A}   # tx_bias's untrimmed ib_drv, 150 uA
+          "ibd": lib.DRV_BIAS_A}   # tx_bias's untrimmed ib_drv, 150 uA
 BIAS_SOURCE_OHM = 1e6              # across each bias source: a real source impedance
 COLS = ["vpr", "vpi", "vnr", "vni"]
 SIDES = {"p": ("iinjp", "iinjn"), "n": ("iinjn", "iinjp")}   # side: (injected, not injected)
@@ -79,18 +79,18 @@ def deck_text() -> str:
              "* the ESD and pad as schematic (the kit's ESD devices are not extracted with the stage)",
              f".include {esd}",
              "* --- the cell, and its pads through tx_esd to the bench pads",
-             ostage.instance("xdrv", "tx_drv", ostage.DRV_NETS),
-             ostage.instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "pad_p", "vcc": "vcc", "vss": "vss"}),
-             ostage.instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}),
+             lib.instance("xdrv", "tx_drv", lib.DRV_NETS),
+             lib.instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "pad_p", "vcc": "vcc", "vss": "vss"}),
+             lib.instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}),
              "* --- supplies",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0",
-             "Vsleep sleeps 0 dc 0", f"Rsleep sleeps sleep {ostage.CODE_SOURCE_OHM}",
+             "Vsleep sleeps 0 dc 0", f"Rsleep sleeps sleep {lib.CODE_SOURCE_OHM}",
              "* --- bias inputs at tx_drv's nominal currents, bench sources with 1 Mohm across each"]
     for net, amps in BIAS_A.items():
         lines += [f"I{net} 0 {net}b {amps:.6g}", f"R{net} {net}b 0 {BIAS_SOURCE_OHM:g}",
                   f"R{net}w {net}b {net} 1"]
-    lines += ostage.code_sources(ostage.Holds(), only=("z",))
-    lines += ostage.level_sources() + ostage.far_end(choke=True)
+    lines += lib.code_sources(lib.Holds(), only=("z",))
+    lines += lib.level_sources() + lib.far_end(choke=True)
     f_lo, f_hi = outstage.F_ZOUT_HZ, outstage.F_RL_HZ
     # ac lin 3: ngspice's lin 2 gives one point; the middle point is not read
     ac = f"ac lin 3 {f_lo:g} {f_hi:g} $ 10 MHz (zse) and 5.12 GHz (return loss)"

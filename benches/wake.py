@@ -3,7 +3,7 @@
 Serves the command bench ``wake`` of signoff/trimlevel.toml. The deck holds tx_bias (its
 reference 100 uA from a bench source; its outputs for the converters, clock buffers and muxes
 into stand-in loads, its three DAC references into the DACs), the three tx_idac, tx_drv and
-both tx_esd, into the far-end load of the shared deck parts (benches/ostage.py). Codes are the
+both tx_esd, into the far-end load of the output side's deck parts (benches/lib.py). Codes are the
 design codes, not trained ones (z = 16, MSB and LSB DACs 32, tap 0): a warm wake keeps the
 codes it had, and which codes those are does not change how the bias comes back.
 
@@ -40,7 +40,7 @@ T_STOP_S = 920e-9        # 600 ns awake after the wake: three times the limit
 EDGE_S = 200e-12
 MAX_STEP_S = 0.5e-9      # step ceiling: the bias settles over tens of ns
 TOL = 0.02               # the specification's 2 % of the trained level
-HOLDS = ostage.Holds(bias=True)
+HOLDS = lib.Holds(bias=True)
 
 
 def sleep_pwl(vdd: float) -> str:
@@ -58,13 +58,13 @@ def main(argv=None) -> int:
     corner = lib.env("SIGNOFF_CORNER")
     wall = time.time()
     ctl = list(ostage.CONTROL_PRELUDE)
-    ctl += ostage.set_codes({k: ostage.DESIGN[k] for k in ("z", "mc", "lc", "tc")})
+    ctl += ostage.set_codes({k: lib.STATIC_CODES[k] for k in ("z", "mc", "lc", "tc")})
     for lev in range(4):
         ctl += [f"alter vlev dc = {lev}",
                 f"tran 0.1n {T_STOP_S * 1e9:.1f}n 0 {MAX_STEP_S * 1e9:.2f}n $ ceiling MAX_STEP_S",
                 "let vd = v(padb_p) - v(padb_n)",
                 ostage.wrdata(f"wake_l{lev}.dat", ["vd"])]
-    text = ostage.deck_text("wake: output stage and bias through sleep", HOLDS, ctl,
+    text = lib.deck_text("wake: output stage and bias through sleep", HOLDS, ctl,
                             sleep_source=sleep_pwl(lib.env_float("SIGNOFF_VDD")))
     cpu = ostage.write_and_run(run_dir, "wake", text, "wake_l3.dat")
     figs = {}
@@ -87,7 +87,7 @@ def main(argv=None) -> int:
             + [f"asleep_l{k}_mv" for k in range(4)]:
         print(f"{k} = {figs[k]:.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    sys.stderr.write(f"wake {corner}: design codes z {ostage.DESIGN['z']}, mc {ostage.DESIGN['mc']}, lc {ostage.DESIGN['lc']}, "
+    sys.stderr.write(f"wake {corner}: design codes z {lib.STATIC_CODES['z']}, mc {lib.STATIC_CODES['mc']}, lc {lib.STATIC_CODES['lc']}, "
                      f"tap 0; ngspice {cpu:.0f} s CPU, {time.time() - wall:.0f} s wall\n")
     return 0
 

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-from benches import mismatch, ostage
+from benches import lib, mismatch, ostage
 
 
 def write_record(path, names, rows):
@@ -108,7 +108,7 @@ def test_ramped_code_bits():
     # z steps (its decode rounds), as before
     import math
     def value(code, b, x):
-        e = ostage.code_bit_expr(code, b).replace("{vdd}", "1.2").replace(f"v({code}code)", repr(x))
+        e = lib.code_bit_expr(code, b).replace("{vdd}", "1.2").replace(f"v({code}code)", repr(x))
         return eval(e, {"floor": math.floor, "max": max})
     for b in range(6):
         for k in range(64):
@@ -143,24 +143,24 @@ def test_hbt_ranges_take_every_transistor():
 
 
 def test_instance_follows_the_block_ports_and_refuses_an_unknown_one():
-    line = ostage.instance("xdrv", "tx_drv", ostage.DRV_NETS)
-    ports = ostage.subckt_ports("tx_drv")
-    assert line.split()[1:-1] == [ostage.DRV_NETS[p] for p in ports]
-    nets = dict(ostage.DRV_NETS)
+    line = lib.instance("xdrv", "tx_drv", lib.DRV_NETS)
+    ports = lib.subckt_ports("tx_drv")
+    assert line.split()[1:-1] == [lib.DRV_NETS[p] for p in ports]
+    nets = dict(lib.DRV_NETS)
     del nets["sleep"]
     with pytest.raises(SystemExit):
-        ostage.instance("xdrv", "tx_drv", nets)
+        lib.instance("xdrv", "tx_drv", nets)
     with pytest.raises(SystemExit):
-        ostage.subckt_ports("nokit_block")
+        lib.subckt_ports("nokit_block")
 
 
 def test_prefix_deck_holds_the_same_devices_first(monkeypatch, tmp_path):
     """The output stage's deck is the start of the calibration deck, line for line."""
-    short = ostage.devices(ostage.Holds())
-    full = ostage.devices(ostage.Holds(cal=True))
+    short = lib.devices(lib.Holds())
+    full = lib.devices(lib.Holds(cal=True))
     assert full[:len(short)] == short and len(full) > len(short)
-    short = ostage.devices(ostage.Holds(sense_on_pad=True))
-    full = ostage.devices(ostage.Holds(sense_on_pad=True, cal=True))
+    short = lib.devices(lib.Holds(sense_on_pad=True))
+    full = lib.devices(lib.Holds(sense_on_pad=True, cal=True))
     assert full[:len(short)] == short
     assert sum("tx_sense" in ln for ln in full) == 1
 
@@ -225,4 +225,4 @@ def test_outstage_headroom_point_is_the_logic_s_ceiling():
     codes = dict(outstage.HBT_CODES)
     assert codes["_cmax"] == plant.LEVEL_CODE_MAX
     assert max(codes.values()) == plant.LEVEL_CODE_MAX
-    assert codes[""] == ostage.DESIGN["mc"] and codes["_c0"] == 0
+    assert codes[""] == lib.STATIC_CODES["mc"] and codes["_c0"] == 0

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-from benches import ostage
+from benches import lib
 from benches import return_loss as rl
 
 F_MID = (rl.outstage.F_ZOUT_HZ + rl.outstage.F_RL_HZ) / 2
@@ -141,10 +141,10 @@ def test_deck_without_the_header_stops(monkeypatch):
 
 
 def test_code_sources_only_and_unknown_code():
-    lines = ostage.code_sources(ostage.Holds(), only=("z",))
+    lines = lib.code_sources(lib.Holds(), only=("z",))
     assert sum(ln.startswith("Bz") for ln in lines) == 5
     assert not any(ln.startswith(("Vcode_mc", "Vcode_lc", "Vcode_tc")) for ln in lines)
     # the default is unchanged: every DAC code of the output-stage decks
-    assert any(ln.startswith("Vcode_mc") for ln in ostage.code_sources(ostage.Holds()))
+    assert any(ln.startswith("Vcode_mc") for ln in lib.code_sources(lib.Holds()))
     with pytest.raises(SystemExit):
-        ostage.code_sources(ostage.Holds(), only=("zz",))
+        lib.code_sources(lib.Holds(), only=("zz",))

@@ -2,7 +2,7 @@
 instance of tx_slice against its port list (blocks/tx_slice.spice, benches/ostage.py,
 benches/lane.py).
 
-The benches' wiring is ostage.cal_devices (tx_zrep, tx_sense, tx_cmp, tx_ladder around tx_drv);
+The benches' wiring is lib.cal_devices (tx_zrep, tx_sense, tx_cmp, tx_ladder around tx_drv);
 the slice must hold the same four instances with the same nets, each bench net renamed to the
 slice's by SLICE_NET (the only nets whose names differ). A slice text with one net swapped, or
 with an instance missing, must fail the comparison.
@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-from benches import lane, ostage
+from benches import lane, lib
 
 SLICE = ROOT / "blocks" / "tx_slice.spice"
 CAL_BLOCKS = ("tx_zrep", "tx_sense", "tx_cmp", "tx_ladder")
@@ -44,7 +44,7 @@ def instances(text: str, blocks=CAL_BLOCKS) -> dict:
 
 def compare_wiring(slice_text: str) -> None:
     """Raises WiringError unless the slice's calibration instances are the benches', net by net."""
-    bench = instances("\n".join(ostage.cal_devices(with_sense=True)))
+    bench = instances("\n".join(lib.cal_devices(with_sense=True)))
     held = instances(slice_text)
     for block in CAL_BLOCKS:
         want = [SLICE_NET.get(n, n) for n in bench[block]]
@@ -95,18 +95,18 @@ def test_slice_ports_and_bias_instance():
     for p in ("sel0", "sel1", "sel2", "swap", "cmp_clk", "cmp_out", "ext"):
         assert ports.count(p) == 1
     # tx_bias's instance names every port of tx_bias, ib_zr into tx_zrep's ib
-    bias_ports = ostage.subckt_ports("tx_bias")
+    bias_ports = lib.subckt_ports("tx_bias")
     assert "ib_zr" in bias_ports
     xbias = instances(text, ("tx_bias",))["tx_bias"]
     assert len(xbias) == len(bias_ports)
     assert xbias[bias_ports.index("ib_zr")] == "ib_zr"
-    assert instances(text)["tx_zrep"][ostage.subckt_ports("tx_zrep").index("ib")] == "ib_zr"
+    assert instances(text)["tx_zrep"][lib.subckt_ports("tx_zrep").index("ib")] == "ib_zr"
 
 
 def test_lane_instance_matches_the_slice_ports():
     """The lane's X line maps every port of tx_slice in order (its supplies renamed)."""
     ports = subckt_ports(SLICE.read_text(), "tx_slice")
-    words = lane.slice_instance().replace("\n+", " ").split()
+    words = lib.slice_instance().replace("\n+", " ").split()
     assert words[0] == "xtx" and words[-1] == "tx_slice"
     top = {"vcc_ip": "vcc", "vdd_ip": "vdd", "0": "vss"}
     assert [top.get(n, n) for n in words[1:-1]] == ports
@@ -116,18 +116,18 @@ def test_lane_instance_matches_the_slice_ports():
 def test_stages_without_the_calibration_blocks(tmp_path, stage):
     """The stages that leave the calibration blocks out keep the port order of the lane's
     instance, and cut ib_zr with a stand-in load."""
-    part = lane.partial_slice(stage, tmp_path).read_text()
+    part = lib.partial_slice(stage, tmp_path).read_text()
     live = [ln for ln in part.splitlines() if ln.split()[:1] and ln.split()[0].lower().startswith("x")]
     assert not any(ln.split()[-1] in CAL_BLOCKS for ln in live)
-    assert "ib_zr" in lane.STAGE_CUT_NETS[stage] and "ib_zr" in lane.BIAS_STAND_IN_OHM
+    assert "ib_zr" in lib.STAGE_CUT_NETS[stage] and "ib_zr" in lib.BIAS_STAND_IN_OHM
     ports = subckt_ports(part, "tx_slice_part")
-    words = lane.slice_instance(lane.STAGE_CUT_NETS[stage], "tx_slice_part").replace("\n+", " ").split()
+    words = lib.slice_instance(lib.STAGE_CUT_NETS[stage], "tx_slice_part").replace("\n+", " ").split()
     top = {"vcc_ip": "vcc", "vdd_ip": "vdd", "0": "vss"}
     assert [top.get(n, n) for n in words[1:-1]] == ports
 
 
 def test_stage_seed_out_keeps_them(tmp_path):
-    part = lane.partial_slice("seed_out", tmp_path).read_text()
+    part = lib.partial_slice("seed_out", tmp_path).read_text()
     live = [ln.split()[-1] for ln in part.splitlines()
             if ln.split()[:1] and ln.split()[0].lower().startswith("x")]
     assert all(b in live for b in CAL_BLOCKS)
@@ -135,7 +135,7 @@ def test_stage_seed_out_keeps_them(tmp_path):
 
 def test_lane_bench_holds_the_calibration_pins_static():
     planes = [(0, 0)] * 4
-    c = lane.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27.0)
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27.0)
     src, _ = lane.bench_sources(planes, c, 2e-10)
     for name in ("sel0", "sel1", "sel2", "swap", "cmp_clk"):
         assert f"R{name} {name} 0 1k" in src          # low through 1 kohm, as in data
@@ -144,13 +144,13 @@ def test_lane_bench_holds_the_calibration_pins_static():
 
 
 def test_ib_zr_from_tx_bias_only_in_a_deck_with_it():
-    with_bench = ostage.cal_sources()
+    with_bench = lib.cal_sources()
     assert any(ln.startswith("Iibz ") for ln in with_bench)
-    from_bias = ostage.cal_sources(ib_from_bench=False)
+    from_bias = lib.cal_sources(ib_from_bench=False)
     assert not any(ln.startswith("Iibz ") for ln in from_bias)
-    assert ostage.BIAS_NETS["ib_zr"] == "ibz"
-    line = ostage.instance("xbias", "tx_bias", ostage.BIAS_NETS)
-    assert line.split()[1:-1][ostage.subckt_ports("tx_bias").index("ib_zr")] == "ibz"
+    assert lib.BIAS_NETS["ib_zr"] == "ibz"
+    line = lib.instance("xbias", "tx_bias", lib.BIAS_NETS)
+    assert line.split()[1:-1][lib.subckt_ports("tx_bias").index("ib_zr")] == "ibz"
 
 
 def test_seed_holds_the_comparator_latch_in_one_state():

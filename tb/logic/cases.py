@@ -3,7 +3,8 @@ tl.train.train), and each case checks its own expectations.
 
 Parameter files: PARAMETER_FILES below is the one place that names them: the plant files of
 the block characterisation, tests/cases/plant_{tt,ss,ff,ss_cold}.json, made by the model
-bench's characterisation at each corner (`make plant-cases`).
+bench's characterisation at each corner (its run folder's plant.json, copied from a named run
+by `make plots RUN=...`).
 
 Ideal codes come from the parameter file alone (tl.plant.ideal_codes: the crossing code of
 each curve against its target, no offset, no noise, in the order of the trim). A trained code
