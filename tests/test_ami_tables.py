@@ -46,9 +46,10 @@ def test_header_known_answer():
     assert "#include" not in text
 
 
-@pytest.mark.skipif(shutil.which("g++") is None, reason="no g++ on this machine")
 def test_header_compiles_and_reads_back(tmp_path):
-    """The header as C++17: values read back at unequal indices (a swapped index is caught)."""
+    """The header as C++17: values read back at unequal indices (a swapped index is caught).
+    Needs g++: without it the test fails, never skips."""
+    assert shutil.which("g++"), "g++ is not on PATH"
     h = tmp_path / "tl_tables.h"
     h.write_text(make_tables.assemble(CASES))
     src = tmp_path / "t.cpp"
