@@ -15,7 +15,8 @@ venv: .venv/.stamp
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The main job: the transistor lane at the typical corner; prints its figures, writes docs/eye_tt.png.
+# The main job: the transistor lane at the typical corner; prints its figures, writes eye.png in its
+# run folder (build/signoff/trimlevel/spec/lane/tt).
 # signoff sim exits 1 whenever a row it lists is missed or not measured, which is not a failure of
 # the run: this job exits 0 when the lane ran and printed its figures (signoff's summary line
 # "lane tt: name=value, ...") and 1 when it did not (a simulation or the bench failed).
