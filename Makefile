@@ -15,7 +15,8 @@ venv: .venv/.stamp
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The main job: the transistor lane at the typical corner; prints its figures, writes docs/eye_tt.png.
+# The main job: the transistor lane at the typical corner; prints its figures, writes eye.png in its
+# run folder (build/signoff/trimlevel/spec/lane/tt).
 # signoff sim exits 1 whenever a row it lists is missed or not measured, which is not a failure of
 # the run: this job exits 0 when the lane ran and printed its figures (signoff's summary line
 # "lane tt: name=value, ...") and 1 when it did not (a simulation or the bench failed).
@@ -32,7 +33,7 @@ lane: venv extracted
 # the AMI model on the tables AMI_TABLES (default ami/tl_tables.h; e.g.
 # make lane-ideal AMI_TABLES=tests/cases/ami_tables_standin.h).
 lane-ideal: venv
-	$(PY) benches/lane.py --stage ideal --out build/lane_ideal --ami-tables $(AMI_TABLES)
+	$(PY) -m benches.lane --stage ideal --out build/lane_ideal --ami-tables $(AMI_TABLES)
 
 # The channel netlist is generated; CI regenerates it and compares.
 channel: venv
@@ -40,11 +41,14 @@ channel: venv
 channel-check: venv
 	$(PY) -m tl.channel --check channel/params.toml channel/channel.spice
 
-# The 64 plane streams from the logic, for a look (the lane bench makes its own).
+# The 64 plane streams from the logic, for a look (the lane bench runs Icarus on the same bench
+# itself): tl_prbs into tl_gray from reset, WORDS 128-bit words (12 by default) into
+# build/streams/planes.txt and words.txt.
+WORDS ?= 12
 streams:
 	mkdir -p build/streams
-	iverilog -g2012 -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
-	cd build/streams && vvp -n tb.vvp +words=12 +out=planes.txt +words_out=words.txt > /dev/null
+	iverilog -g2012 -Wall -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
+	cd build/streams && vvp -n tb.vvp +words=$(WORDS) +out=planes.txt +words_out=words.txt > /dev/null
 
 # The tests: pytest, the drawn stage's GDS and merged extraction, then signoff on every
 # configuration, then the open items.
@@ -56,19 +60,44 @@ check: venv channel-check test extracted signoff-run pending
 test: venv
 	$(PY) -m pytest -q tests
 
-# The IBIS-AMI transmitter model: ami/trimlevel_tx.cpp compiled with the tables header AMI_TABLES
-# (ami/tl_tables.h, from `make ami-tables`; the tests use tests/cases/ami_tables_standin.h) into
-# $(AMI_DIR)/trimlevel_tx.so, with its parameter file trimlevel_tx.ami beside it. Always rebuilt
-# (under a second): the tables file may change with AMI_TABLES and no newer date.
+# The IBIS-AMI transmitter model: AMI_SOURCES (the generic entry points ami_entry.cpp and
+# parameter reader ami_params.cpp, the device's model trimlevel_model.cpp) compiled with the
+# tables header AMI_TABLES (ami/tl_tables.h, from `make ami-tables`; the tests use
+# tests/cases/ami_tables_standin.h) into $(AMI_DIR)/trimlevel_tx.so, with its parameter file
+# trimlevel_tx.ami beside it. Always rebuilt (under a second): the tables file may change with
+# AMI_TABLES and no newer date.
 AMI_TABLES ?= ami/tl_tables.h
 AMI_DIR    ?= build/ami
+AMI_SOURCES := ami/ami_entry.cpp ami/ami_params.cpp ami/trimlevel_model.cpp
 AMI_CXXFLAGS := -O2 -fPIC -shared -std=c++17 -Wall -Wextra -Werror
 ami:
 	@test -f $(AMI_TABLES) || { echo "make ami: no tables header $(AMI_TABLES) (make ami-tables writes ami/tl_tables.h)" >&2; exit 1; }
 	@mkdir -p $(AMI_DIR)
-	g++ $(AMI_CXXFLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' ami/trimlevel_tx.cpp -o $(AMI_DIR)/trimlevel_tx.so.tmp
+	g++ $(AMI_CXXFLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) -o $(AMI_DIR)/trimlevel_tx.so.tmp
 	mv $(AMI_DIR)/trimlevel_tx.so.tmp $(AMI_DIR)/trimlevel_tx.so
 	cp ami/trimlevel_tx.ami $(AMI_DIR)/trimlevel_tx.ami
+
+# The same sources under AddressSanitizer and UndefinedBehaviorSanitizer, linked with the test
+# driver tests/cases/ami_bad_inputs.cpp (the bad inputs) into $(AMI_DIR)/ami_bad_inputs; built
+# and run by tests/test_ami.py. Any sanitizer finding stops the program (no recovery).
+AMI_SANITIZE_FLAGS := -O1 -g -fno-omit-frame-pointer -fsanitize=address,undefined -fno-sanitize-recover=all \
+                      -std=c++17 -Wall -Wextra -Werror -pthread
+.PHONY: ami-asan
+ami-asan:
+	@test -f $(AMI_TABLES) || { echo "make ami-asan: no tables header $(AMI_TABLES)" >&2; exit 1; }
+	@mkdir -p $(AMI_DIR)
+	g++ $(AMI_SANITIZE_FLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) \
+	  tests/cases/ami_bad_inputs.cpp -o $(AMI_DIR)/ami_bad_inputs
+
+# The same driver under ThreadSanitizer (which cannot share a build with AddressSanitizer), run
+# by tests/test_ami.py on its case of calls from threads at once.
+AMI_TSAN_FLAGS := -O1 -g -fno-omit-frame-pointer -fsanitize=thread -std=c++17 -Wall -Wextra -Werror -pthread
+.PHONY: ami-tsan
+ami-tsan:
+	@test -f $(AMI_TABLES) || { echo "make ami-tsan: no tables header $(AMI_TABLES)" >&2; exit 1; }
+	@mkdir -p $(AMI_DIR)
+	g++ $(AMI_TSAN_FLAGS) -DTL_TABLES_HEADER='"$(abspath $(AMI_TABLES))"' $(AMI_SOURCES) \
+	  tests/cases/ami_bad_inputs.cpp -o $(AMI_DIR)/ami_bad_inputs_tsan
 
 # The drawn output stage: layout/tx_drv.py places the kit's devices and writes build/layout/tx_drv.gds
 # (`make layout PNG=docs/layout_tx_drv.png` writes the picture too).
@@ -100,11 +129,12 @@ pending:
 clean:
 	rm -rf build
 
-# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, and the read path
-# (tx_sense into tx_cmp), at one corner
+# Calibration blocks: the block benches of tx_cmp, tx_ladder, tx_zrep and tx_sense, the read path
+# (tx_sense into tx_cmp), and blk_sense_follow (a code step at pad_p through tx_sense to the
+# comparator, against which the logic's code wait is set), at one corner
 # (CORNER=tt by default; e.g. make blocks-cal CORNER=ss_cold).
 CORNER ?= tt
-CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath
+CAL_BENCHES := blk_cmp blk_ladder blk_zrep blk_sense blk_calpath blk_sense_follow
 .PHONY: blocks-cal
 blocks-cal: extracted
 	@set -e; for b in $(CAL_BENCHES); do \
@@ -113,14 +143,14 @@ blocks-cal: extracted
 	done
 
 # The logic bench: the cocotb cases of tl_top around the plant and the Icarus reset test
-# (benches/logic.py, the command bench logic), on the plant files of make plant-cases.
+# (python -m benches.logic, the command bench logic), on the plant files that make plots copies.
 .PHONY: logic
 logic: venv extracted
 	signoff sim signoff/trimlevel.toml logic --corner tt
 
 
 # The logic through the kit's stock OpenROAD flow: flow/run.sh writes build/flow (results, logs,
-# reports under ihp-sg13g2/tl_top/base); `.venv/bin/python benches/flow.py --reuse build/flow`
+# reports under ihp-sg13g2/tl_top/base); `.venv/bin/python -m benches.flow --reuse build/flow`
 # reads its figures. Not part of check: signoff runs the flow bench itself.
 .PHONY: flow
 flow:
@@ -143,18 +173,10 @@ blocks-drv: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER) --out build/signoff/sim_$${b}_$(CORNER); \
 	done
 
-# The link model: the model bench at the typical corner, and the plant parameter files of the
-# logic bench made by the model bench's characterisation at each corner (tests/cases/plant_*.json).
-PLANT_CORNERS := tt ss ff ss_cold
-.PHONY: model plant-cases
+# The link model: the model bench at the typical corner.
+.PHONY: model
 model: venv extracted
 	signoff sim signoff/trimlevel.toml model --corner tt
-
-plant-cases: venv extracted
-	@set -e; for c in $(PLANT_CORNERS); do \
-	  echo "== model at $$c"; \
-	  TRIMLEVEL_PLANT_CASES=1 signoff sim signoff/trimlevel.toml model --corner $$c --out build/signoff/model_$$c; \
-	done
 
 # Block benches of the mux path (tx_sel8, tx_c2c, tx_latch, tx_sel4, tx_mux4, tx_ckbuf), one
 # after another at one corner: make blocks-mux CORNER=ff (default tt).
@@ -167,14 +189,24 @@ blocks-mux: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
 	done
 
-# The datasheet: docs/datasheet.md from the signoff run made in the clone RUN (default: this
-# checkout, after `make check`), with docs/eye_worst.png copied from the run's lane folder of
-# the worst sub-eye corner. DRAFT=1 lets the .ami file, that eye.png and the run of
-# signoff/tx_drv.toml be absent (the first line says so).
+# The datasheet: docs/datasheet.md and the README's table of results (between its results
+# markers) from the signoff run made in the clone RUN (default: this checkout, after `make
+# check`), with docs/eye_tt.png, training_tt.png and bathtub_tt.png copied from the run's lane
+# and model folders at tt and docs/eye_worst.png from its lane folder of the worst sub-eye
+# corner. DRAFT=1 lets the .ami file, that eye.png and the run of signoff/tx_drv.toml be absent
+# (the first line says so).
 RUN ?= .
-.PHONY: datasheet
+.PHONY: datasheet plots
 datasheet: venv
 	$(PY) docs/make_datasheet.py --run $(RUN) $(if $(DRAFT),--draft) --command "make datasheet$(if $(filter-out .,$(RUN)), RUN=<clone>)$(if $(DRAFT), DRAFT=1)"
+
+# The plots and plant cases that the docs and tests keep, copied from the signoff run made in the
+# clone RUN (its folders build/signoff/trimlevel/spec/BENCH/CORNER): docs/eye_tt.png (lane/tt/
+# eye.png), docs/training_tt.png and docs/bathtub_tt.png (model/tt/training.png, bathtub.png), and
+# the logic bench's plant files tests/cases/plant_CORNER.json (model/CORNER/plant.json) at every
+# corner. A file the run did not write stops it before anything is copied.
+plots: venv
+	$(PY) docs/make_datasheet.py --run $(RUN) --plots-only
 
 # The IBIS file: the command bench ibis (benches/ibis.py) at tt, ss and ff, one corner after
 # another, each in its own folder (signoff sim empties its --out folder at every run), each

@@ -11,7 +11,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
     fields of step 1 from this sample; the settle times from the model's own timing decks
-    (tl.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
+    (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
     offset (none: its decks hold no comparator, and the loops' swapped searches cancel a
     sample's own), its spread, noise and decision time as the characterisation assumes them
     (ostage.CMP_ASSUMED), named in the file's note and on stderr.
@@ -29,22 +29,17 @@ out). Figures:
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import lib, ostage
+from benches.lib import BenchError
+from tl import outstage as meas
 
-import ostage  # noqa: E402
-from ostage import BenchError  # noqa: E402
-from tl import outstage as meas  # noqa: E402
-
-HOLDS = ostage.Holds()            # the output stage: the prefix of the calibration deck
+HOLDS = lib.Holds()            # the output stage: the prefix of the calibration deck
 LEVEL_VECS = ["v(lev)", "v(padb_p)", "v(padb_n)"]
 
 
@@ -64,15 +59,15 @@ def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
     ladder taps (as tx_sense loads them) in one with the calibration path after it."""
     pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
     ctl = list(ostage.CONTROL_PRELUDE) + pad_ctl
-    ctl += ostage.set_codes({k: ostage.DESIGN[k] for k in ("z", "mc", "lc", "tc")})
+    ctl += ostage.set_codes({k: lib.STATIC_CODES[k] for k in ("z", "mc", "lc", "tc")})
     ctl += [ostage.level_sweep("untrimmed levels, design codes"), ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
-    cpu = ostage.write_and_run(run_dir, "mismatch_char", ostage.deck_text("mismatch characterisation",
+    cpu = ostage.write_and_run(run_dir, "mismatch_char", lib.deck_text("mismatch characterisation",
                                HOLDS, ctl), "untrimmed.dat")
     SESSION_CPU["mismatch_char"] = cpu
     ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
     ctl += ostage.ladder_control("char_ladder.dat")
-    SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", ostage.deck_text(
-        "mismatch characterisation, calibration path", ostage.Holds(cal=True), ctl), "char_ladder.dat")
+    SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", lib.deck_text(
+        "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl), "char_ladder.dat")
     cpu += SESSION_CPU["mismatch_cal"]
     fields = ostage.read_pad_sweeps(run_dir, sweeps)
     fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
@@ -100,7 +95,7 @@ def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[st
 def final(run_dir: Path, codes: dict) -> tuple[list[float], float]:
     ctl = list(ostage.CONTROL_PRELUDE) + ostage.set_codes({**codes, "tc": 0})
     ctl += [ostage.level_sweep("trimmed levels"), ostage.wrdata("trimmed.dat", LEVEL_VECS)]
-    text = ostage.deck_text("mismatch final", HOLDS, ctl)
+    text = lib.deck_text("mismatch final", HOLDS, ctl)
     cpu = ostage.write_and_run(run_dir, "mismatch_final", text, "trimmed.dat")
     SESSION_CPU["mismatch_final"] = cpu
     return levels_of(ostage.read_table(run_dir / "trimmed.dat", LEVEL_VECS, 4)), cpu
@@ -110,8 +105,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
-    run_dir = ostage.run_folder("mismatch", args.out)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    run_dir = lib.run_folder("mismatch", args.out)
+    corner = lib.env("SIGNOFF_CORNER")
+    seed = lib.seed_from_env()
     wall = time.time()
     fields, untrimmed, cpu = characterise(run_dir)
     r_u = meas.rlm(untrimmed)
@@ -129,7 +125,7 @@ def main(argv=None) -> int:
     for k in ("z", "mc", "lc"):
         print(f"{k}_code = {codes[k]}")
     print(f"cpu_s = {cpu:.1f}")
-    sys.stderr.write(f"mismatch {corner} seed {os.environ.get('SIGNOFF_SEED', '-')}: untrimmed ES1 "
+    sys.stderr.write(f"mismatch {corner} seed {'-' if seed is None else seed}: untrimmed ES1 "
                      f"{r_u.es1:.4f} ES2 {r_u.es2:.4f}; trimmed ES1 {r_t.es1:.4f} ES2 {r_t.es2:.4f}; "
                      f"from the nominal plant: {', '.join(from_nominal) or 'none'}; ngspice {cpu:.0f} s "
                      f"CPU (" + ", ".join(f"{k} {v:.1f} s" for k, v in SESSION_CPU.items())
