@@ -16,7 +16,8 @@ tx_idac, tx_drv and both tx_esd, with the channel and the bench receiver of benc
 | char_sense.sp     | transient, 820 ns          | the sense path's settling after a change of sel and of swap, into tx_cmp |
 | char_settle.sp    | transient, 550 ns (KLU)    | wake (sleep high -> low), a DAC code step, a z step |
 | char_cmp.sp       | ``.noise``, ``.ac`` and a transient of tx_cmp at four common modes | the comparator's decision time and input noise (``cmp_decision_ns``, ``cmp_noise_v_rms``) |
-| char_pulse.sp     | transient, 26 ns (KLU)     | single-UI pulse responses of the MSB, LSB, MSB-tap and LSB-tap paths at the far end |
+| char_pulse.sp     | transient, 26 ns (KLU)     | single-UI pulse responses of the MSB, LSB, MSB-tap and LSB-tap paths at the pads |
+| char_transfer.sp  | op and ``.ac`` of the channel and bench receiver, ideal sources at the pads | the channel's exact transfer T(f) = V_rx / V_pad, which takes the pulses at the pads to the far end (the model's input; lib.exact_far_end) |
 | char_mux.sp       | transient, tx_ckbuf + tx_mux4 (main and tap) | each slot's and each transition's delay |
 | char_noise.sp     | ``.noise`` (Sparse 1.3)    | far-end noise of the output stage and the receiver termination |
 
@@ -582,6 +583,16 @@ def write_pulse_deck(run_dir: Path, header: Path, netlist: Path, c, codes: Codes
     return deck, starts, t_start
 
 
+def pulse_far_end(run_dir: Path, data: np.ndarray, cpu: dict) -> np.ndarray:
+    """The pulse deck's far end from its near end (its record's column v(pad_p) - v(pad_n))
+    through the channel's exact transfer (lib.exact_far_end: char_transfer.sp in this folder),
+    as rows t, v_far on the receiver's grid; the transient's own far end (damped by its solver)
+    is not used. The deck of T's CPU seconds go to cpu["transfer"]."""
+    exact = lib.exact_far_end(run_dir, data[:, 0], data[:, 2], name="char_transfer")
+    cpu["transfer"] = exact.cpu_s
+    return np.column_stack([exact.record.t_s, exact.record.v_far_v])
+
+
 def pulse_responses(data: np.ndarray, starts: dict, t_first: float) -> dict:
     """Far-end pulse response of each path on a grid of POINTS_PER_UI a UI, from PULSE_PRE_UI
     before the pulse's start; the level-0 baseline (mean before the first pulse) taken out."""
@@ -975,7 +986,8 @@ def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: 
     noise. Adds each deck's CPU seconds to ``cpu``; returns (pulses, mux timing, noise)."""
     deck, starts, t_first = write_pulse_deck(run_dir, header, netlist, c, codes)
     cpu["pulse"] = run_deck(deck, "char_pulse.dat")
-    pr = pulse_responses(lib.read_wrdata(run_dir / "char_pulse.dat", 2, min_rows=50, time_scale=True), starts, t_first)
+    pulses = lib.read_wrdata(run_dir / "char_pulse.dat", 2, min_rows=50, time_scale=True)
+    pr = pulse_responses(pulse_far_end(run_dir, pulses, cpu), starts, t_first)
     bits = mux_bits(MUX_SYMBOLS)
     deck, t_mux = write_mux_deck(run_dir, header, netlist, c, bits)
     cpu["mux"] = run_deck(deck, "char_mux.dat")

@@ -10,9 +10,14 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     and the bench receiver; ngspice runs it (one thread). For stage full, two operating-point
     decks of the slice's halves run first and seed the whole deck's operating point
     (seed_nodes).
- 3. The far-end differential voltage goes to the receiver of tl.eye: latency by correlation,
-    sampling phase and three slicers from the eye; every symbol in the compared window is
-    decided and compared with the level that the words' Gray map sent.
+ 3. The far end is computed from the record's near end, v(pad_p) - v(pad_n), through the
+    channel's exact transfer T(f) = V_rx / V_pad (lib.exact_far_end: one `.ac` of the channel
+    and the bench receiver with ideal sources at the pads, transfer.sp, in this run folder):
+    v_far = IFFT(FFT(v_near) T). The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
+    at the step ceiling damps the channel's lumped networks) and is measured beside it for the
+    record (subeye_min_solver_mv). The far end goes to the receiver of tl.eye: latency by
+    correlation, sampling phase and three slicers from the eye; every symbol in the compared
+    window is decided and compared with the level that the words' Gray map sent.
  4. Prints the figures as ``name = number`` and writes the eye plot, eye.png, in the run folder
     (the bench writes nothing outside it).
 
@@ -382,11 +387,18 @@ def read_wrdata(path: Path) -> dict:
             "v_near": data[:, 4]}
 
 
-def measure(rec: dict, symbols_sent, t_first_s: float):
-    """Two passes: the first finds the eye's phase, the second centres the grid on it."""
+def exact_record(exact: lib.ExactFarEnd) -> dict:
+    """The far end through the channel's exact transfer as a record that measure reads."""
+    return {"t": exact.record.t_s, "v": exact.record.v_far_v}
+
+
+def measure(rec: dict, symbols_sent, t_first_s: float, symbols: int = COMPARE_SYMBOLS):
+    """The receiver on the record's far end rec["v"] (V) at times rec["t"] (s), over
+    ``symbols`` compared symbols after SKIP_SYMBOLS. Two passes: the first finds the eye's
+    phase, the second centres the grid on it."""
     n_ui = int((rec["t"][-1] - t_first_s) / UI_S) - 1
     args = dict(points_per_ui=POINTS_PER_UI, max_latency_ui=MAX_LATENCY_UI,
-                skip_symbols=SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS)
+                skip_symbols=SKIP_SYMBOLS, symbols=symbols)
     g = eye.resample_uniform(rec["t"], rec["v"], t_first_s, UI_S, POINTS_PER_UI, n_ui)
     first = eye.measure_eye(g, symbols_sent, **args)
     shift_s = (first.phase - POINTS_PER_UI // 2) * UI_S / POINTS_PER_UI
@@ -552,7 +564,9 @@ def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
     codes = run_codes(run_dir)
     c = Corner(name=corner, vdd=float("nan"), vcc=float("nan"), temp=float("nan"))
     rec = read_wrdata(run_dir / "lane.dat")
-    res, _, _ = measure(rec, sent, 2 * UI_S + STREAM_LEAD_UI * UI_S)
+    (run_dir / "ami_reuse").mkdir(exist_ok=True)
+    exact = lib.exact_far_end(run_dir / "ami_reuse", rec["t"], rec["v_near"])
+    res, _, _ = measure(exact_record(exact), sent, 2 * UI_S + STREAM_LEAD_UI * UI_S)
     ami_eye, cpu = ami_subeyes(run_dir / "ami_reuse", ami_tables, c, codes, sent)
     ami_report(c, ami_tables, ami_eye, cpu, codes, res)
     sys.stderr.write(f"lane {corner}: transistor sub-eyes of {run_dir / 'lane.dat'} (mV) "
@@ -629,7 +643,9 @@ def main(argv=None) -> int:
                                  nodeset=seed, codes=codes)
     cpu_s = run_ngspice(deck, "lane.dat") + cpu_seed_s
     rec = read_wrdata(run_dir / "lane.dat")
-    res, g, t0 = measure(rec, sent, t_first_s)
+    exact = lib.exact_far_end(run_dir, rec["t"], rec["v_near"])
+    res, g, t0 = measure(exact_record(exact), sent, t_first_s)
+    solver, _, _ = measure(rec, sent, t_first_s)
     model_se, cpu_model_s = (None, 0.0)
     if use_trained:
         model_se, cpu_model_s = model_subeyes(run_dir, header, netlist, c, codes, sent)
@@ -643,6 +659,7 @@ def main(argv=None) -> int:
     print(f"symbols = {res.symbols}")
     print(f"symbol_errors = {res.symbol_errors}")
     print(f"subeye_min_mv = {res.subeye_min_v * 1e3:.2f}")
+    print(f"subeye_min_solver_mv = {solver.subeye_min_v * 1e3:.2f}")
     print(f"subeye_width_ui = {res.subeye_width_min_ui:.4f}")
     print(f"energy_pj_per_bit = {p_w / BIT_RATE * 1e12:.3f}")
     print(f"cpu_s_per_bit = {cpu_s / bits:.4f}")
@@ -672,6 +689,11 @@ def main(argv=None) -> int:
                      + f"; power {p_w * 1e3:.1f} mW; ngspice {cpu_s:.0f} s CPU, "
                      f"{time.time() - wall:.0f} s wall; {bits:.0f} bits simulated; settling "
                      f"excluded: the first {SKIP_SYMBOLS} symbols ({SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
+    sys.stderr.write(f"lane {args.stage} {c.name}: far end through the channel's exact transfer "
+                     f"(transfer.sp, .ac {exact.cpu_s:.1f} s CPU); the transient's own far end: "
+                     f"sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in solver.subeye_heights_v)
+                     + f", {solver.symbol_errors} errors, latency {solver.latency_ui} UI, phase "
+                     f"{solver.phase}/{POINTS_PER_UI}\n")
     plot_eye(run_dir / "eye.png", g, res, f"bench lane ({args.stage}), corner {c.name}, commit {commit_id()}: "
              f"{res.symbols} symbols, {res.symbol_errors} errors")
     return 0

@@ -1,4 +1,4 @@
-"""The far end from the near end through the channel's transfer (benches/farend.py).
+"""The far end from the near end through the channel's exact transfer (benches/lib.py).
 
 Known answers: a channel whose T is unity gives the input back; a pure delay moves a waveform;
 a one-pole channel gives the step response worked on paper; a value held from long before
@@ -19,18 +19,18 @@ import numpy as np
 import pytest
 from scipy.special import log_ndtr, ndtr
 
-from benches import farend as fe
 from benches import lane
+from benches import lib
 from tl import channel as ch
 
-UI = fe.UI_S
+UI = lib.UI_S
 PARAMS = ch.load_params(ch.REPO_ROOT / "channel" / "params.toml")
 NETLIST = ch.REPO_ROOT / "channel" / "channel.spice"
 
 
-def small_grid(record_s: float) -> fe.FftGrid:
+def small_grid(record_s: float) -> lib.FftGrid:
     """A grid with 300 UI of padding: enough for the tests' one-pole and delay, and cheap."""
-    return fe.fft_grid(record_s, pad_s=300 * UI)
+    return lib.fft_grid(record_s, pad_s=300 * UI)
 
 
 def rx_half_load(f_hz):
@@ -58,12 +58,12 @@ def test_unity_channel_gives_the_input_back():
     t = np.cumsum(np.r_[0.0, np.random.default_rng(3).uniform(0.2e-12, 5e-12, 4000)])
     v = 0.4 + 0.3 * (1 - np.cos(2 * np.pi * 0.7e9 * t)) * np.exp(-t / 3e-9)   # smooth from its start
     g = small_grid(t[-1])
-    unity = fe.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2 + 1, dtype=complex))
-    out = fe.far_end(t, v, unity)
+    unity = lib.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2 + 1, dtype=complex))
+    out = lib.far_end_from_near_end(t, v, unity)
     assert out.v0_v == v[0]
     assert out.t_s[0] == t[0] and out.t_s[-1] <= t[-1]
     np.testing.assert_allclose(out.v_far_v, np.interp(out.t_s, t, v), rtol=0, atol=1e-12)
-    up = fe.far_end(t, v, unity, upsample=2)
+    up = lib.far_end_from_near_end(t, v, unity, upsample=2)
     np.testing.assert_allclose(up.v_far_v[::2], out.v_far_v, rtol=0, atol=1e-12)
     np.testing.assert_allclose(up.v_far_v, np.interp(up.t_s, t, v), rtol=0, atol=2e-5)
 
@@ -78,7 +78,7 @@ def test_pure_delay_moves_a_waveform_by_its_delay():
     v = (0.3 + 0.4 * np.exp(-0.5 * ((t - 50 * UI) / sig) ** 2)
          - 0.2 * np.exp(-0.5 * ((t - 80 * UI) / (2 * sig)) ** 2))
     g = small_grid(t[-1])
-    out = fe.far_end(t, v, fe.ChannelTransfer(grid=g, t_of_f=np.exp(-2j * np.pi * g.f_hz * tau)),
+    out = lib.far_end_from_near_end(t, v, lib.ChannelTransfer(grid=g, t_of_f=np.exp(-2j * np.pi * g.f_hz * tau)),
                      upsample=2)
     np.testing.assert_allclose(out.v_far_v, np.interp(out.t_s - tau, t, v), rtol=0, atol=1e-6)
     i_peak = np.argmax(out.v_far_v)
@@ -97,7 +97,7 @@ def test_one_pole_gives_the_step_response_on_paper():
     t = np.arange(0, 200 * UI, 0.05e-12)
     v = v0 + a * ndtr((t - t_step) / sig)
     g = small_grid(t[-1])
-    out = fe.far_end(t, v, fe.ChannelTransfer(grid=g, t_of_f=1 / (1 + 1j * g.f_hz / fc)), upsample=2)
+    out = lib.far_end_from_near_end(t, v, lib.ChannelTransfer(grid=g, t_of_f=1 / (1 + 1j * g.f_hz / fc)), upsample=2)
     u = out.t_s - t_step
     paper = v0 + a * (ndtr(u / sig) - np.exp(-u / rc + sig ** 2 / (2 * rc ** 2) + log_ndtr(u / sig - sig / rc)))
     np.testing.assert_allclose(out.v_far_v, paper, rtol=0, atol=1e-6 * a)
@@ -114,32 +114,32 @@ def test_a_value_held_from_long_before_gives_no_step():
     at the start, on the project's channel (tl.channel's equations, T(0) = 0.973); a later
     edge reaches the far end after the channel's delay, not before (the default padding: the
     channel's tail is long)."""
-    g = fe.fft_grid(100 * UI)
-    transfer = fe.ChannelTransfer(grid=g, t_of_f=model_transfer(g.f_hz))
+    g = lib.fft_grid(100 * UI)
+    transfer = lib.ChannelTransfer(grid=g, t_of_f=model_transfer(g.f_hz))
     t0 = transfer.t_of_f[0].real
     assert t0 == pytest.approx(50 / 51.4, rel=1e-9)
     t = np.array([0.0, 100 * UI])
-    flat = fe.far_end(t, np.array([0.7, 0.7]), transfer)
+    flat = lib.far_end_from_near_end(t, np.array([0.7, 0.7]), transfer)
     np.testing.assert_allclose(flat.v_far_v, t0 * 0.7, rtol=0, atol=1e-12)
     # held at -0.3 V, then a 20 ps edge to +0.3 V at 50 UI: nothing moves at the far end before
     # 50 UI plus the channel's delay (665 ps, 6.8 UI)
     t = np.array([0.0, 50 * UI, 50 * UI + 20e-12, 100 * UI])
-    out = fe.far_end(t, np.array([-0.3, -0.3, 0.3, 0.3]), transfer)
+    out = lib.far_end_from_near_end(t, np.array([-0.3, -0.3, 0.3, 0.3]), transfer)
     before = out.t_s < 50 * UI + 0.6e-9
     np.testing.assert_allclose(out.v_far_v[before], -0.3 * t0, rtol=0, atol=1e-6)
     assert out.v_far_v[-1] > 0.2
 
 
 def test_channel_step_settles_within_the_padding():
-    """The bound behind PAD_UI: the project's channel with its receiver (tl.channel's
-    equations), its step response PAD_UI after the step within 2e-4 of T(0), though it is
+    """The bound behind FFT_PAD_UI: the project's channel with its receiver (tl.channel's
+    equations), its step response FFT_PAD_UI after the step within 2e-4 of T(0), though it is
     still 6 % short of it 60 UI after."""
-    g = fe.FftGrid(dt_s=UI / fe.FFT_POINTS_PER_UI, n=1 << 20, taper_s=0.0, pad_s=0.0)
+    g = lib.FftGrid(dt_s=UI / lib.FFT_POINTS_PER_UI, n=1 << 18, taper_s=0.0, pad_s=0.0)
     step = np.cumsum(np.fft.irfft(model_transfer(g.f_hz), g.n))
     t0 = step[-1]
-    at = lambda ui: 1 - step[int(ui * fe.FFT_POINTS_PER_UI)] / t0
+    at = lambda ui: 1 - step[int(ui * lib.FFT_POINTS_PER_UI)] / t0
     assert at(60) > 0.05
-    assert abs(at(fe.PAD_UI)) < 2e-4
+    assert abs(at(lib.FFT_PAD_UI)) < 2e-4
 
 
 def test_record_far_from_its_start_wraps_nothing_onto_itself():
@@ -152,17 +152,17 @@ def test_record_far_from_its_start_wraps_nothing_onto_itself():
     t = np.concatenate([[0.0], np.repeat(t_edges, 2) + np.tile([-8e-12, 8e-12], 560), [565 * UI]])
     levels = 0.3 + 0.1 * (2 * sym - 3)
     v = np.concatenate([[0.0, 0.0], np.repeat(levels, 2)[:-1], [levels[-1]]])
-    g = fe.fft_grid(t[-1])
-    long = fe.FftGrid(dt_s=g.dt_s, n=4 * g.n, taper_s=g.taper_s, pad_s=g.pad_s)
-    a = fe.far_end(t, v, fe.ChannelTransfer(grid=g, t_of_f=model_transfer(g.f_hz)))
-    b = fe.far_end(t, v, fe.ChannelTransfer(grid=long, t_of_f=model_transfer(long.f_hz)))
+    g = lib.fft_grid(t[-1])
+    long = lib.FftGrid(dt_s=g.dt_s, n=4 * g.n, taper_s=g.taper_s, pad_s=g.pad_s)
+    a = lib.far_end_from_near_end(t, v, lib.ChannelTransfer(grid=g, t_of_f=model_transfer(g.f_hz)))
+    b = lib.far_end_from_near_end(t, v, lib.ChannelTransfer(grid=long, t_of_f=model_transfer(long.f_hz)))
     np.testing.assert_allclose(a.v_far_v, b.v_far_v, rtol=0, atol=1e-5)
 
 
 @pytest.mark.parametrize("case", ["unequal", "decreasing", "nan", "short"])
 def test_garbled_near_end_record_fails(case):
     g = small_grid(10 * UI)
-    unity = fe.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2 + 1, dtype=complex))
+    unity = lib.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2 + 1, dtype=complex))
     t, v = np.linspace(0, 10 * UI, 50), np.zeros(50)
     if case == "unequal":
         v = v[:-1]
@@ -172,24 +172,24 @@ def test_garbled_near_end_record_fails(case):
         v[7] = np.nan
     else:
         t, v = t[:1], v[:1]
-    with pytest.raises(fe.FarEndError):
-        fe.far_end(t, v, unity)
+    with pytest.raises(lib.BenchError):
+        lib.far_end_from_near_end(t, v, unity)
 
 
 def test_record_longer_than_its_grid_fails():
     g = small_grid(10 * UI)
-    unity = fe.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2 + 1, dtype=complex))
+    unity = lib.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2 + 1, dtype=complex))
     t = np.array([0.0, g.n * g.dt_s - g.pad_s])      # leaves no room for taper and padding
-    with pytest.raises(fe.FarEndError):
-        fe.far_end(t, np.zeros(2), unity)
+    with pytest.raises(lib.BenchError):
+        lib.far_end_from_near_end(t, np.zeros(2), unity)
 
 
 def test_transfer_on_another_grid_fails():
     g = small_grid(10 * UI)
-    with pytest.raises(fe.FarEndError):
-        fe.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2, dtype=complex))
-    with pytest.raises(fe.FarEndError):
-        fe.ChannelTransfer(grid=g, t_of_f=np.r_[1 + 0.1j, np.ones(g.n // 2)])   # T(0) not real
+    with pytest.raises(lib.BenchError):
+        lib.ChannelTransfer(grid=g, t_of_f=np.ones(g.n // 2, dtype=complex))
+    with pytest.raises(lib.BenchError):
+        lib.ChannelTransfer(grid=g, t_of_f=np.r_[1 + 0.1j, np.ones(g.n // 2)])   # T(0) not real
 
 
 # ---------------------------------------------------------------- ngspice
@@ -204,8 +204,8 @@ def test_ac_of_the_netlist_is_the_channel_equations_transfer(tmp_path):
     against tl.channel's ABCD with that load, at every bin up to 163.84 GHz: within 2e-5 (the
     netlist's values have six digits). A conjugated T (a far end reversed in time) or a T of
     the wrong sign would miss by up to 2."""
-    g = fe.fft_grid(4e-9, pad_s=0.0)
-    run = fe.channel_transfer(tmp_path, g, lane.channel_receiver_lines())
+    g = lib.fft_grid(4e-9, pad_s=0.0)
+    run = lib.channel_transfer(tmp_path, g, lib.channel_receiver_lines())
     t = run.transfer.t_of_f
     assert t[0].real == pytest.approx(50 / 51.4, rel=1e-6)
     np.testing.assert_allclose(t, model_transfer(g.f_hz), rtol=0, atol=2e-5)
@@ -247,8 +247,8 @@ def test_stand_in_pulse_far_end_within_half_a_percent_of_the_s21_fft(tmp_path):
     g = small_grid(data[-1, 0])
     loads = ["* --- channel and 50 ohm loads", f".include {NETLIST}",
              "xch pad_p pad_n rx_p rx_n channel", "rlp rx_p 0 50", "rln rx_n 0 50"]
-    transfer = fe.channel_transfer(tmp_path, g, loads).transfer
-    out = fe.far_end(data[:, 0], data[:, 1], transfer, upsample=2)
+    transfer = lib.channel_transfer(tmp_path, g, loads).transfer
+    out = lib.far_end_from_near_end(data[:, 0], data[:, 1], transfer, upsample=2)
     ref = ch.pulse_response_fft(PARAMS, out.t_s)
     main = ref.max()
     assert main > 0.3                                  # the main cursor of a 1 V incident pulse
@@ -258,15 +258,32 @@ def test_stand_in_pulse_far_end_within_half_a_percent_of_the_s21_fft(tmp_path):
     assert abs(solver[i] - ref[i]) > 0.005 * main
 
 
+def test_exact_far_end_on_the_receivers_grid(tmp_path):
+    """The benches' call (T from channel_receiver_lines in the run folder): the far end on the
+    receiver's grid, 64 points a UI, T(0) times the held value at the start, and an edge at
+    the near end arriving after the channel's delay (665 ps) with half its step by 750 ps."""
+    t = np.array([0.0, 10 * UI, 10 * UI + 20e-12, 40 * UI])
+    out = lib.exact_far_end(tmp_path, t, np.array([-0.2, -0.2, 0.2, 0.2]))
+    rec = out.record
+    assert np.diff(rec.t_s) == pytest.approx(UI / lib.POINTS_PER_UI, rel=1e-9)
+    assert rec.t_s[-1] == pytest.approx(40 * UI, abs=UI / lib.POINTS_PER_UI)
+    assert rec.v_far_v[0] == pytest.approx(-0.2 * 50 / 51.4, abs=1e-5)    # the tail past the padding: 0.4 uV
+    arrival = rec.t_s[np.argmax(rec.v_far_v > rec.v_far_v[0] + 0.01)] - 10 * UI
+    assert 0.60e-9 < arrival < 0.70e-9
+    half = rec.t_s[np.argmax(rec.v_far_v > 0)] - 10 * UI
+    assert 0.66e-9 < half < 0.75e-9
+    assert out.cpu_s > 0
+
+
 # ---------------------------------------------------------------- records
 
 @pytest.fixture(scope="module")
 def records(tmp_path_factory):
     """The two records of a deck of T on a small grid (32 bins), as ngspice writes them."""
     d = tmp_path_factory.mktemp("transfer")
-    g = fe.FftGrid(dt_s=UI / fe.FFT_POINTS_PER_UI, n=64, taper_s=0.0, pad_s=0.0)
-    fe.channel_transfer(d, g, lane.channel_receiver_lines())
-    dc, ac = fe.records("transfer")
+    g = lib.FftGrid(dt_s=UI / lib.FFT_POINTS_PER_UI, n=64, taper_s=0.0, pad_s=0.0)
+    lib.channel_transfer(d, g, lib.channel_receiver_lines())
+    dc, ac = lib.transfer_records("transfer")
     return g, (d / dc).read_text(), (d / ac).read_text()
 
 
@@ -274,7 +291,7 @@ def test_records_read_back(tmp_path, records):
     g, dc, ac = records
     (tmp_path / "transfer_dc.txt").write_text(dc)
     (tmp_path / "transfer_ac.txt").write_text(ac)
-    t = fe.read_transfer(tmp_path, g).t_of_f
+    t = lib.read_transfer(tmp_path, g).t_of_f
     assert t.shape == (33,) and t[0].real == pytest.approx(50 / 51.4, rel=1e-6)
 
 
@@ -312,8 +329,8 @@ def test_garbled_record_fails(tmp_path, records, case):
     dc, ac = _garble(case, dc, ac)
     (tmp_path / "transfer_dc.txt").write_text(dc)
     (tmp_path / "transfer_ac.txt").write_text(ac)
-    with pytest.raises(fe.FarEndError):
-        fe.read_transfer(tmp_path, g)
+    with pytest.raises(lib.BenchError):
+        lib.read_transfer(tmp_path, g)
 
 
 @pytest.mark.parametrize("missing", ["transfer_dc.txt", "transfer_ac.txt"])
@@ -322,8 +339,8 @@ def test_missing_record_fails(tmp_path, records, missing):
     (tmp_path / "transfer_dc.txt").write_text(dc)
     (tmp_path / "transfer_ac.txt").write_text(ac)
     (tmp_path / missing).unlink()
-    with pytest.raises(fe.FarEndError):
-        fe.read_transfer(tmp_path, g)
+    with pytest.raises(lib.BenchError):
+        lib.read_transfer(tmp_path, g)
 
 
 def test_deck_that_fails_fails(tmp_path):
@@ -331,8 +348,8 @@ def test_deck_that_fails_fails(tmp_path):
     earlier run's records left in the folder."""
     (tmp_path / "transfer_dc.txt").write_text("v(rx_p)-v(rx_n) = 9.7e-01\n")
     (tmp_path / "transfer_ac.txt").write_text("")
-    g = fe.FftGrid(dt_s=UI / fe.FFT_POINTS_PER_UI, n=64, taper_s=0.0, pad_s=0.0)
+    g = lib.FftGrid(dt_s=UI / lib.FFT_POINTS_PER_UI, n=64, taper_s=0.0, pad_s=0.0)
     lines = [f".include {tmp_path / 'no_channel.spice'}", "xch pad_p pad_n rx_p rx_n channel",
              "Rrx rx_p rx_n 100"]
-    with pytest.raises(fe.FarEndError):
-        fe.channel_transfer(tmp_path, g, lines)
+    with pytest.raises(lib.BenchError):
+        lib.channel_transfer(tmp_path, g, lines)
