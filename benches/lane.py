@@ -261,8 +261,9 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
-               codes: Codes = DESIGN_CODES) -> tuple[Path, float]:
-    """The lane deck (a transient), or with stage seed_* an operating-point deck."""
+               codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S) -> tuple[Path, float]:
+    """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
+    operating-point deck."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -295,7 +296,7 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
     if stage.startswith("seed_"):
         lines += ["op", f"print all > {name}.txt"]
     else:
-        lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:.0f}p $ step ceiling MAX_STEP_S",
+        lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {max_step_s * 1e12:g}p $ step ceiling",
                   "set wr_singlescale",
                   "set wr_vecnames",
                   "wrdata lane.dat v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p)-v(pad_n)"]

@@ -1,0 +1,166 @@
+"""The convergence bench: what the transmit side's own integration costs.
+
+Serves the command bench ``convergence`` of signoff/trimlevel.toml (row step_convergence, at
+tt). The lane's far end is computed through the channel's exact transfer (lib.exact_far_end),
+so the channel's own integration is out of it; what the lane's transient still integrates at
+its step ceiling is the transmit side: the output stage's HBTs, its DACs and bias, the pads and
+ESD. This bench states what that costs. In the run folder ($SIGNOFF_DIR):
+ 1. The output stage with bench streams (the lane's stage drv: tx_bias, the three tx_idac,
+    tx_drv and both tx_esd of tx_slice, fed by full-rate D-level streams through 150 ohm) at
+    the design codes, with the channel and bench receiver, runs twice under the lane's solver
+    settings (LANE_OPTIONS): at the lane's step ceiling (lib.MAX_STEP_S, 5 ps) and at a quarter
+    of it (1.25 ps), each in its own folder (ceiling_5ps, ceiling_1.25ps).
+ 2. Both near ends, v(pad_p) - v(pad_n), go through the channel's exact transfer T (one `.ac`
+    of the channel and bench receiver in this run, transfer.sp) to the far end.
+ 3. The lane's receiver (benches.lane.measure, tl.eye) measures the three sub-eyes of each on
+    the same symbols: Gray-mapped PRBS13 from the generator's reset state (tl.prbs), the first
+    SKIP_SYMBOLS left out, the next CONVERGENCE_SYMBOLS compared.
+ 4. Prints subeye_change_pct, the worst of the three |a_i - b_i| / b_i x 100 (a at the lane's
+    ceiling, b at a quarter of it), and cpu_s (both transients and the .ac); each run's
+    sub-eyes on stderr.
+
+| quantity                                   | symbol        | name in code              | unit |
+|--------------------------------------------|---------------|---------------------------|------|
+| the lane's step ceiling                    | h             | ``lib.MAX_STEP_S``        | s    |
+| the reference ceiling                      | h / 4         | ``CEILINGS_S[1]``         | s    |
+| sub-eye i at h, at h / 4 (i = 0, 1, 2)     | a_i, b_i      | ``coarse_v``, ``fine_v``  | V    |
+| change of sub-eye i                        | c_i = abs(a_i - b_i) / b_i x 100 | ``SubeyeChange.change_pct`` | % |
+| the figure                                 | max_i c_i     | ``SubeyeChange.worst_pct`` | %   |
+| symbols compared                           | N             | ``CONVERGENCE_SYMBOLS``   | 1    |
+
+The symbol count. The stage drv over the lane's 640 symbols took 466 s of ngspice CPU at 5 ps
+(tt, the lane's full window; an experiment run of this bench's decks with the header and cells
+of `signoff sim signoff/trimlevel.toml lane --corner tt` on 8710bb6), and 1.25 ps costs about
+2.4 times as much a UI, so the lane's full window would cost about 1600 s. The figure is the
+change between two integrations of one stimulus, set at each sub-eye by the stage's edges in
+its worst pattern of that window; CONVERGENCE_SYMBOLS symbols hold every one of the 16 symbol
+pairs at least five times, and the stage's memory (its own settling, a few UI) is far shorter
+than the window.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import resource
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches import lane, lib
+from benches.lib import MAX_LATENCY_UI, MAX_STEP_S, SKIP_SYMBOLS, UI_S, BenchError
+from tl import prbs
+
+CONVERGENCE_SYMBOLS = 300            # symbols compared (module docstring: the symbol count)
+CEILINGS_S = (MAX_STEP_S, MAX_STEP_S / 4)   # the lane's step ceiling and a quarter of it (s)
+
+
+@dataclass(frozen=True)
+class SubeyeChange:
+    """How the three sub-eyes move from the reference run (b) to the run at the lane's ceiling (a)."""
+    change_pct: tuple                # c_i = abs(a_i - b_i) / b_i x 100, i = 0, 1, 2 (%)
+
+    @property
+    def worst_pct(self) -> float:
+        """max_i c_i (%)."""
+        return max(self.change_pct)
+
+    @property
+    def worst_index(self) -> int:
+        """The sub-eye of the largest change (0, 1, 2)."""
+        return int(np.argmax(self.change_pct))
+
+
+def subeye_change(coarse_v, fine_v) -> SubeyeChange:
+    """c_i = abs(a_i - b_i) / b_i x 100 for a = coarse_v (the lane's ceiling) and b = fine_v (a
+    quarter of it), three sub-eye heights each (V). A sub-eye of b that is closed (b_i <= 0)
+    leaves no ratio, and a count other than three or a value not finite is garbled: each a
+    BenchError."""
+    a = np.asarray(coarse_v, dtype=float)
+    b = np.asarray(fine_v, dtype=float)
+    if a.shape != (3,) or b.shape != (3,):
+        raise BenchError(f"convergence: {a.size} and {b.size} sub-eyes, three of each expected")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise BenchError("convergence: a sub-eye that is not finite")
+    if np.any(b <= 0):
+        raise BenchError(f"convergence: a sub-eye of the reference run is closed "
+                         f"({', '.join(f'{x * 1e3:.1f}' for x in b)} mV): no change can be stated")
+    return SubeyeChange(change_pct=tuple(float(x) for x in np.abs(a - b) / b * 100.0))
+
+
+def ceiling_tag(h_s: float) -> str:
+    """Folder name of the run at ceiling h_s (s): ceiling_5ps, ceiling_1.25ps."""
+    return f"ceiling_{h_s * 1e12:g}ps"
+
+
+def words_needed(symbols: int) -> int:
+    """128-bit words to send: the skipped and compared symbols, the latency searched and the
+    margin simulated past the last compared symbol."""
+    return math.ceil((SKIP_SYMBOLS + symbols + MAX_LATENCY_UI // 2 + lane.STOP_MARGIN_UI)
+                     / prbs.SYMBOLS_PER_WORD)
+
+
+@dataclass(frozen=True)
+class CeilingRun:
+    ceiling_s: float                 # step ceiling (s)
+    eye: object                      # tl.eye.EyeResult of the far end through T
+    cpu_s: float                     # ngspice's CPU seconds of the transient (s)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--symbols", type=int, default=CONVERGENCE_SYMBOLS,
+                    help=f"symbols compared (default and under signoff: {CONVERGENCE_SYMBOLS}; "
+                         f"another count is for the record of the count's choice)")
+    args = ap.parse_args(argv)
+    if args.symbols < 16:
+        raise BenchError(f"convergence: {args.symbols} symbols, 16 at least")
+    n_sym = args.symbols
+    run_dir = lib.run_folder("convergence", args.out)
+    files = lib.signoff_files("convergence")
+    c = lib.corner_from_env()
+    t_start = time.process_time()
+    words = prbs.words(words_needed(n_sym))
+    planes = prbs.planes_from_words(words)
+    sent = np.array(prbs.symbols_from_words(words))
+    t_stop_s = (2 * UI_S + lane.STREAM_LEAD_UI * UI_S
+                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + n_sym + lane.STOP_MARGIN_UI) * UI_S)
+    transfer = lib.channel_transfer(run_dir, lib.fft_grid(t_stop_s), lib.channel_receiver_lines())
+    upsample = lib.POINTS_PER_UI // lib.FFT_POINTS_PER_UI
+    runs = []
+    for h_s in CEILINGS_S:
+        folder = run_dir / ceiling_tag(h_s)
+        folder.mkdir(exist_ok=True)
+        deck, t_first_s = lane.write_deck(folder, "drv", files.header, files.netlist, planes, sent, c,
+                                          t_stop_s, max_step_s=h_s)
+        cpu_s = lib.run_ngspice(deck, "lane.dat")
+        rec = lane.read_wrdata(folder / "lane.dat")
+        far = lib.far_end_from_near_end(rec["t"], rec["v_near"], transfer.transfer, upsample=upsample)
+        res, _, _ = lane.measure({"t": far.t_s, "v": far.v_far_v}, sent, t_first_s,
+                                 symbols=n_sym)
+        runs.append(CeilingRun(ceiling_s=h_s, eye=res, cpu_s=cpu_s))
+    change = subeye_change(runs[0].eye.subeye_heights_v, runs[1].eye.subeye_heights_v)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_total_s = time.process_time() - t_start + children.ru_utime + children.ru_stime
+    print(f"subeye_change_pct = {change.worst_pct:.3f}")
+    print(f"cpu_s = {cpu_total_s:.1f}")
+    for r in runs:
+        e = r.eye
+        sys.stderr.write(f"convergence {c.name}: stage drv, design codes, step ceiling "
+                         f"{r.ceiling_s * 1e12:g} ps: sub-eyes (mV) "
+                         + ", ".join(f"{h * 1e3:.2f}" for h in e.subeye_heights_v)
+                         + f", {e.symbol_errors} errors in {e.symbols}, latency {e.latency_ui} UI, "
+                         f"phase {e.phase}/{lib.POINTS_PER_UI}; ngspice {r.cpu_s:.0f} s CPU\n")
+    sys.stderr.write(f"convergence {c.name}: change of sub-eyes 0, 1, 2 (%) "
+                     + ", ".join(f"{x:.3f}" for x in change.change_pct)
+                     + f", worst sub-eye {change.worst_index}; .ac of T {transfer.cpu_s:.1f} s CPU; "
+                     f"all {cpu_total_s:.0f} s CPU\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

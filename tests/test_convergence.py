@@ -1,0 +1,72 @@
+"""The convergence bench's measure (benches/convergence.py): the change of the sub-eyes from the
+run at a quarter of the lane's step ceiling (the reference, b) to the run at the ceiling (a),
+c_i = |a_i - b_i| / b_i x 100, and the worst of the three."""
+
+import numpy as np
+import pytest
+
+from benches import convergence as cv
+from benches import lib
+
+
+def test_known_changes_and_the_worst_of_three():
+    """a = 100, 90, 110 mV against b = 101, 91.8, 110 mV: 0.990 %, 1.961 %, 0 %; the worst is
+    the middle sub-eye's."""
+    ch = cv.subeye_change([0.100, 0.090, 0.110], [0.101, 0.0918, 0.110])
+    assert ch.change_pct == pytest.approx((100 / 101, 180 / 91.8, 0.0), abs=1e-9)
+    assert ch.worst_pct == pytest.approx(180 / 91.8, abs=1e-9)
+    assert ch.worst_index == 1
+
+
+@pytest.mark.parametrize("worst", [0, 1, 2])
+def test_the_worst_is_found_wherever_it_is(worst):
+    """Unequal changes 0.5 %, 1 % and 3 %, the 3 % one in each place in turn."""
+    b = np.array([0.100, 0.100, 0.100])
+    changes = [0.005, 0.010]
+    changes.insert(worst, 0.030)
+    a = b * (1 - np.array(changes))
+    ch = cv.subeye_change(a, b)
+    assert ch.worst_index == worst
+    assert ch.worst_pct == pytest.approx(3.0, abs=1e-9)
+
+
+def test_the_reference_is_the_quarter_step_run_in_both_orders():
+    """a = 98 mV, b = 100 mV: 2.000 %; swapped (a = 100, b = 98): 2.041 %. A measure that
+    divided by the other run would give the other figure; a sign error would give 0."""
+    lo, hi = [0.098, 0.1, 0.1], [0.100, 0.1, 0.1]
+    assert cv.subeye_change(lo, hi).worst_pct == pytest.approx(2.0, abs=1e-9)
+    assert cv.subeye_change(hi, lo).worst_pct == pytest.approx(200 / 98, abs=1e-9)
+    # a larger sub-eye at the coarse ceiling is a change too, not a negative one
+    assert cv.subeye_change([0.102, 0.1, 0.1], hi).worst_pct == pytest.approx(2.0, abs=1e-9)
+
+
+def test_a_closed_sub_eye_at_the_lanes_ceiling_reads_as_more_than_a_hundred_percent():
+    assert cv.subeye_change([-0.010, 0.1, 0.1], [0.020, 0.1, 0.1]).worst_pct == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("a, b", [
+    ([0.1, 0.1, 0.1], [0.1, 0.0, 0.1]),              # the reference's sub-eye closed: no ratio
+    ([0.1, 0.1, 0.1], [0.1, -0.01, 0.1]),
+    ([0.1, 0.1], [0.1, 0.1, 0.1]),                   # two sub-eyes
+    ([0.1, 0.1, 0.1], [0.1, 0.1, 0.1, 0.1]),         # four
+    ([0.1, np.nan, 0.1], [0.1, 0.1, 0.1]),           # not finite
+    ([0.1, 0.1, 0.1], [0.1, np.inf, 0.1]),
+])
+def test_garbled_or_closed_input_fails(a, b):
+    with pytest.raises(lib.BenchError):
+        cv.subeye_change(a, b)
+
+
+def test_the_two_ceilings_are_the_lanes_and_a_quarter_of_it():
+    assert cv.CEILINGS_S == (lib.MAX_STEP_S, lib.MAX_STEP_S / 4)
+    assert cv.CEILINGS_S[0] == pytest.approx(5e-12)
+    assert [cv.ceiling_tag(h) for h in cv.CEILINGS_S] == ["ceiling_5ps", "ceiling_1.25ps"]
+
+
+def test_the_words_hold_every_symbol_the_receiver_reads():
+    """Skipped and compared symbols, half the latency searched and the margin: 16 + 200 + 20 +
+    6 = 242 symbols, four words of 64."""
+    assert cv.words_needed(200) == 4
+    n = cv.words_needed(cv.CONVERGENCE_SYMBOLS)
+    assert n * 64 >= lib.SKIP_SYMBOLS + cv.CONVERGENCE_SYMBOLS + lib.MAX_LATENCY_UI // 2 + 6
+    assert (n - 1) * 64 < lib.SKIP_SYMBOLS + cv.CONVERGENCE_SYMBOLS + lib.MAX_LATENCY_UI // 2 + 6
