@@ -28,14 +28,25 @@ ESD. This bench states what that costs. In the run folder ($SIGNOFF_DIR):
 | the figure                                 | max_i c_i     | ``SubeyeChange.worst_pct`` | %   |
 | symbols compared                           | N             | ``CONVERGENCE_SYMBOLS``   | 1    |
 
-The symbol count. The stage drv over the lane's 640 symbols took 466 s of ngspice CPU at 5 ps
-(tt, the lane's full window; an experiment run of this bench's decks with the header and cells
-of `signoff sim signoff/trimlevel.toml lane --corner tt` on 8710bb6), and 1.25 ps costs about
-2.4 times as much a UI, so the lane's full window would cost about 1600 s. The figure is the
-change between two integrations of one stimulus, set at each sub-eye by the stage's edges in
-its worst pattern of that window; CONVERGENCE_SYMBOLS symbols hold every one of the 16 symbol
-pairs at least five times, and the stage's memory (its own settling, a few UI) is far shorter
-than the window.
+The symbol count. The figure is the change between two integrations of one stimulus; at each
+sub-eye it is set by the stage's edges in the pattern that closes that sub-eye most, so the
+window must hold the patterns that set the sub-eyes of a long one. From the reset state, the
+middle sub-eye of the lane's 520 compared symbols is set between the 200th and the 300th
+(sub-eyes at 5 ps, then at 1.25 ps, at tt):
+
+| compared symbols | sub-eyes at 5 ps (mV)  | at 1.25 ps (mV)        | subeye_change_pct | CPU    |
+|------------------|------------------------|------------------------|-------------------|--------|
+| 200              | 108.80, 130.90, 109.59 | 109.48, 131.65, 110.16 | 0.620             | 539 s  |
+| 300 (this count) | 98.74, 98.02, 110.37   | 99.45, 99.06, 110.91   | 1.046             | 843 s  |
+| 520 (the lane's) | 98.74, 98.02, 109.85   | 99.45, 99.06, 110.23   | 1.046             | 1265 s |
+
+Runs: 300, `signoff sim signoff/trimlevel.toml convergence --corner tt` on e10351d; 520,
+`.venv/bin/python -m benches.convergence --symbols 520` with that command's header and cells on
+e10351d; 200, the same signoff command on the working tree of a39fbac, whose count was 200.
+So 300 symbols give the figure of the lane's whole window at two thirds of its CPU, where 200
+state 0.6 of it. The figure is the transmit side's integration on the patterns of PRBS13's first
+300 symbols from the reset state, at the design codes: the bench does not search the period for
+the patterns whose integration errs most.
 """
 
 from __future__ import annotations
