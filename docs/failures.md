@@ -287,18 +287,17 @@ One short note per failure met while designing: what went wrong, why, and the fi
   w (1 + (w h)^2 / 3) at step h, with some damping), and the channel model is a ladder of
   lumped sections, so the far end read low whatever the channel's netlist form. At tt the
   lane's smallest sub-eye was 86.65 mVppd (`signoff sim signoff/trimlevel.toml lane --corner
-  tt` on f6ca1a2); that run's own near end through the channel's exact transfer gives 94.48
-  (sub-eyes 98.59, 94.48, 113.06 against 91.44, 86.65, 104.82 mV). The characterisation's
-  pulse deck, the model's input, carried the same damping.
+  tt` on f6ca1a2). The characterisation's pulse deck, the model's input, carried the same
+  damping.
 - Fix: the far end is the near end, v(pad_p) - v(pad_n), through the channel's exact transfer
   T(f) = V_rx / V_pad, from one `.ac` of the channel and the bench receiver (ideal sources at
   the pads, T(0) from its operating point) that each bench makes in its own run folder
   (benches/lib.py, exact_far_end); the lane measures that far end and prints the transient's
   own beside it as subeye_min_solver_mv; the characterisation's pulse responses are taken the
   same way. `signoff sim signoff/trimlevel.toml lane --corner tt` on e10351d: subeye_min_mv
-  94.48, subeye_min_solver_mv 86.65, model_error_pct 4.47 (model sub-eyes 98.7, 96.7, 108.0
-  against 98.6, 94.5, 113.1 mV), 6.5 s of CPU for the `.ac` (and 7.5 s in the
-  characterisation). What the transient still integrates at the ceiling is the transmit side:
+  94.48, subeye_min_solver_mv 86.65 (sub-eyes 98.6, 94.5, 113.1 against the transient's 91.4,
+  86.7, 104.8 mV: 8.3 % on the smallest), model_error_pct 4.47 (model sub-eyes 98.7, 96.7,
+  108.0 mV), 6.5 s of CPU for the `.ac` (and 7.5 s in the characterisation). What the transient still integrates at the ceiling is the transmit side:
   the convergence bench (row step_convergence) puts it at 1.046 % of the middle sub-eye, 5 ps
   against 1.25 ps (`signoff sim signoff/trimlevel.toml convergence --corner tt` on e10351d).
   The channel's step response settles slowly (6 % short of T(0) 60 UI after the step, 0.56 %
