@@ -473,17 +473,17 @@ def channel_receiver_lines() -> list[str]:
 # its own run folder (benches share no results).
 
 FFT_POINTS_PER_UI = 32               # transform grid: 3.05 ps, Nyquist 163.84 GHz, where the
-                                     # channel with the bench receiver passes 4e-12
+                                     # channel with the bench receiver passes under 1e-9 (tests)
 # Least zero padding after the taper. The channel's skin branches reach down to about 3 MHz
 # (tl.channel: BRANCH_SPAN beyond the fit band's 10 MHz), so its step response settles slowly:
-# 6.2 % short of T(0) 60 UI after the step, 0.56 % at 1000 UI, 0.011 % at 3000 UI (tl.channel's
-# equations of the generated netlist with the bench receiver; tests/test_farend.py holds the
-# bound). With 3000 UI a PAM4 record 565 UI long, 0.3 V from its held value on average, wraps
-# less than 0.01 mV onto itself (the same test file).
+# more than 5 % short of T(0) 60 UI after the step, within 2e-4 of it 3000 UI after
+# (tl.channel's equations of the generated netlist with the bench receiver). With 3000 UI a
+# PAM4 record 565 UI long, 0.3 V from its held value on average, wraps less than 0.01 mV onto
+# itself. tests/test_farend.py holds all three.
 FFT_PAD_UI = 3000
-# The end's taper back to the held value. A jump to zero at the end instead rang 1.1e-3 of the
-# step back onto the record through a one-pole of 1 GHz (whose T at the grid's Nyquist is not
-# small; the tests' one-pole), 4e-8 with this taper.
+# The end's taper back to the held value. A jump to zero at the end rings back onto the record
+# through a channel whose T at the grid's Nyquist is not small (the tests' one-pole of 1 GHz:
+# with the taper its step response is held to 1e-6 of the step).
 FFT_TAPER_UI = 16
 
 

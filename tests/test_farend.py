@@ -210,6 +210,7 @@ def test_ac_of_the_netlist_is_the_channel_equations_transfer(tmp_path):
     assert t[0].real == pytest.approx(50 / 51.4, rel=1e-6)
     np.testing.assert_allclose(t, model_transfer(g.f_hz), rtol=0, atol=2e-5)
     assert np.max(np.abs(np.conj(t) - model_transfer(g.f_hz))) > 0.5
+    assert abs(t[-1]) < 1e-9                       # at the grid's Nyquist: nothing left to cut
     assert run.cpu_s > 0
 
 

@@ -300,5 +300,6 @@ One short note per failure met while designing: what went wrong, why, and the fi
   108.0 mV), 6.5 s of CPU for the `.ac` (and 7.5 s in the characterisation). What the transient still integrates at the ceiling is the transmit side:
   the convergence bench (row step_convergence) puts it at 1.046 % of the middle sub-eye, 5 ps
   against 1.25 ps (`signoff sim signoff/trimlevel.toml convergence --corner tt` on e10351d).
-  The channel's step response settles slowly (6 % short of T(0) 60 UI after the step, 0.56 %
-  at 1000 UI: skin branches down to about 3 MHz), so the transform pads 3000 UI of zeros.
+  The channel's step response settles slowly (skin branches down to about 3 MHz: more than 5 %
+  short of its final value 60 UI after the step), so the transform pads 3000 UI of zeros
+  (tests/test_farend.py).
