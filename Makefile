@@ -179,8 +179,11 @@ datasheet: venv
 # The IBIS file: the command bench ibis (benches/ibis.py) at tt, ss and ff, one corner after
 # another, each in its own folder (signoff sim empties its --out folder at every run), each
 # corner's tables copied to build/ibis/ before the next; then ibis/make_ibis.py assembles
-# ibis/trimlevel.ibs from the three (typ, min, max). A corner whose bench did not print its
-# figures or write its tables stops the job.
+# ibis/trimlevel.ibs from the three (typ, min, max). The bench writes its tables before it
+# compares them with the committed file (row ibis_current), so a committed file of an older
+# form, which the comparison refuses, does not stop its regeneration; a corner whose bench did
+# not write its tables (a failed simulation, a saturated fixture, a waveform not settled) stops
+# the job. Run it on a clean checkout: the file's first lines name the commit.
 IBIS_CORNERS := tt ss ff
 .PHONY: ibis
 ibis: venv extracted
@@ -188,8 +191,9 @@ ibis: venv extracted
 	  echo "== ibis at $$c"; \
 	  rm -f build/ibis/ibis_tables_$$c.json; \
 	  signoff sim signoff/trimlevel.toml ibis --corner $$c --out build/signoff/ibis_$$c 2>&1 | tee build/ibis/sim_$$c.log || true; \
-	  grep -q -E "^ibis $$c: c_comp_ff=" build/ibis/sim_$$c.log || { echo "make ibis: the bench did not run to its figures at $$c (log: build/ibis/sim_$$c.log)" >&2; exit 1; }; \
-	  cp build/signoff/ibis_$$c/spec/ibis/$$c/ibis_tables.json build/ibis/ibis_tables_$$c.json; \
+	  t=build/signoff/ibis_$$c/spec/ibis/$$c/ibis_tables.json; \
+	  test -f $$t || { echo "make ibis: the bench wrote no tables at $$c (log: build/ibis/sim_$$c.log)" >&2; exit 1; }; \
+	  cp $$t build/ibis/ibis_tables_$$c.json; \
 	done
 	$(PY) ibis/make_ibis.py build/ibis/ibis_tables_tt.json build/ibis/ibis_tables_ss.json build/ibis/ibis_tables_ff.json ibis/trimlevel.ibs
 
