@@ -42,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-import make_ibis as mi
+from ibis import make_ibis as mi
 
 SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 UNITS = ("", "V", "A", "F", "s", "ohm", "Ohm", "H")

@@ -1,7 +1,7 @@
 """Assembles ibis/trimlevel.ibs from the IBIS bench's tables at tt, ss and ff.
 
 Usage (what `make ibis` runs after the three bench runs):
-    .venv/bin/python ibis/make_ibis.py build/ibis/ibis_tables_tt.json build/ibis/ibis_tables_ss.json \
+    .venv/bin/python -m ibis.make_ibis build/ibis/ibis_tables_tt.json build/ibis/ibis_tables_ss.json \
         build/ibis/ibis_tables_ff.json ibis/trimlevel.ibs
 The three files are the IBIS typ, min and max columns, in that order (min: the slow corner, max:
 the fast one). Each is the ``ibis_tables.json`` that benches/ibis.py wrote at its corner.

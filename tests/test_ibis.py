@@ -23,19 +23,16 @@ from __future__ import annotations
 import copy
 import json
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "ibis"))
-
-import ibs_file  # noqa: E402
-import make_ibis as mi  # noqa: E402
-from pyibisami.ibis.file import IBISModel  # noqa: E402
-from pyibisami.ibis.parser import parse_ibis_file  # noqa: E402
+from ibis import ibs_file
+from ibis import make_ibis as mi
+from pyibisami.ibis.file import IBISModel
+from pyibisami.ibis.parser import parse_ibis_file
 
 CASES = ROOT / "tests" / "cases" / "ibis"
 IBS = ROOT / "ibis" / "trimlevel.ibs"
