@@ -32,10 +32,13 @@ a tx_esd at each pad, the codes from bench code sources (ostage.code_sources). C
 switch together from one bench source ``vsw`` (0: every bit 0, static level 0; 1: every bit 1,
 static level 3) at the D levels, through 150 ohm (the tx_sel4 output resistance), with 25 ps
 edges (those of the drv bench). The model is of one pin, pad_p; pad_n is its mirror, and its
-bench pad is loaded through ``rpinn`` from ``vpinn``: 50 ohm to vcc in the sweeps and the .ac,
-the same fixture as pad_p's in the waveforms (open, its tap pair fell to VCE 0.34 V with pad_p
-in 50 ohm to vcc). The pin is pad_p's bench pad (outside its tx_esd), fed from the bench source
-``vpin`` through ``rpin``:
+bench pad is loaded through ``rpinn`` from ``vpinn``: 50 ohm to vcc in the .ac and the same
+fixture as pad_p's in the waveforms (left open there, it would hold pad_n's side of the stage
+far from its operating point, as no use does); open (1e12) in the I-V sweeps, which cover pin
+voltages no use reaches either (with 50 ohm to vcc there, the level 3 sweep at ss_cold found no
+operating point towards the pin's low end; over the fixtures' range pad_n's load leaves pad_p's
+I-V as it is, since in each state one of the two sides is off). The pin is pad_p's bench pad (outside its tx_esd), fed from the
+bench source ``vpin`` through ``rpin``:
   I-V      rpin = 1 mohm; dc sweeps of vpin from vcc down to PIN_LO_V and from vcc up to
            PIN_HI_V in PIN_STEP_V, at level 0 (pad_p carries the tails) and at level 3 (pad_p
            carries none). Recorded: the pin voltage, vpin's current and the currents of pad_p's
@@ -138,9 +141,9 @@ def deck_text(vcc: float, z: int) -> str:
               " fixture, and in .ac to vcc); 1 A ac into it (zero except in .ac)",
               f"Vpin pinv 0 dc {vcc:g}", "Rpin pinv padb_p 1e-3",
               "Iac 0 padb_p dc 0 ac 1",
-              "* --- pad_n's bench pad: 50 ohm to vpinn (vcc in the sweeps and .ac, pad_p's V_fixture in"
-              " the waveforms)",
-              f"Vpinn pinvn 0 dc {vcc:g}", f"Rpinn pinvn padb_n {r_fix:g}"]
+              "* --- pad_n's bench pad: open in the sweeps; 50 ohm to vpinn in the .ac (vcc) and the"
+              " waveforms (pad_p's V_fixture)",
+              f"Vpinn pinvn 0 dc {vcc:g}", "Rpinn pinvn padb_n 1e12"]
     ctl = list(ostage.CONTROL_PRELUDE)
     ctl += ostage.set_codes({**CODES, "z": z})
     for lev, sw in ((0, 0), (3, 1)):
@@ -150,7 +153,8 @@ def deck_text(vcc: float, z: int) -> str:
                 f"dc vpin {vcc:g} {PIN_HI_V:g} {PIN_STEP_V:g}",
                 ostage.wrdata(f"iv_l{lev}_up.dat", IV_COLS),
                 "destroy all"]
-    ctl += [f"alter vpin dc = {vcc:g}", f"alter rpin = {r_fix:g} $ the pin in 50 ohm to vcc"]
+    ctl += [f"alter vpin dc = {vcc:g}", f"alter rpin = {r_fix:g} $ the pin in 50 ohm to vcc",
+            f"alter rpinn = {r_fix:g} $ pad_n too"]
     for lev, sw in ((0, 0), (3, 1)):
         ctl += [f"alter vsw dc = {sw}",
                 f"ac lin 3 10meg {F_CCOMP_HZ:g} $ the last point is read",

@@ -52,7 +52,8 @@ AMI model carries the levels at the codes, their mismatch, the tap and the wake 
 
 The V-t fixtures (FIXTURE_OFFSET_V: 50 ohm to vcc and to vcc - 0.5 V) hold the stage near its
 operating point: neither lets any output HBT's VCE fall under VCE_MIN_V (into 50 ohm to 0 V the
-output pair saturated and its waveforms ended 16 to 36 mV off the I-V's dc level). Every table
+output pair saturated and its waveforms did not end at the I-V's dc level: docs/failures.md, the
+saturated V-t fixture). Every table
 must be settled as above (0.1 % of its swing over the last 0.5 ns of its 2 ns), else IbisError.
 """
 
@@ -420,9 +421,9 @@ def _end_line(c: dict, fix: str) -> str:
 
 def _settle_line(c: dict) -> str:
     f = c["figures"]
-    parts = [f"to {FIXTURE_TEXT[fix]} rise {f[f'rising_{fix}_settle_ps']:.0f} ps, fall {f[f'falling_{fix}_settle_ps']:.0f} ps"
+    parts = [f"to {FIXTURE_TEXT[fix]}, rise {f[f'rising_{fix}_settle_ps']:.0f} ps, fall {f[f'falling_{fix}_settle_ps']:.0f} ps"
              for fix in FIXTURES]
-    return "settled from " + "; ".join(parts)
+    return "settled from: " + "; ".join(parts)
 
 
 def _vce_line(c: dict) -> str:
@@ -505,7 +506,9 @@ def assemble(corners: dict, provenance: dict) -> str:
         + ", ".join(f"{c['corner']} z = {c['codes'].get('z')}" for c in cs) + ".",
         "| The rest of the deck: the DAC references (50 uA) and tx_drv's untrimmed bias (150 uA)",
         "| from bench sources; data at the D levels through 150 ohm, 25 ps edges; pad_n's bench pad",
-        "| in the same load as pad_p's in the waveforms, 50 ohm to vcc in the I-V sweeps and C_comp.",
+        "| in the same load as pad_p's in the waveforms, 50 ohm to vcc for C_comp, open in the I-V",
+        "| sweeps (over the fixtures' range its load leaves pad_p's I-V as it is: in each state one",
+        "| of the two sides is off).",
         "| C_comp: Im(Y) / (2 pi 5.12 GHz) of the pin's admittance Y, the pin in 50 ohm to vcc (whose",
         "| 1/50 S is real), the stage biased in each state, the mean of the two states; the pad and",
         "| ESD part: a tx_esd alone held at the pin's voltage, the same way:",
