@@ -47,3 +47,14 @@ measured level mismatch, the trim and the wake state, and exposes the tap and tr
 its parameters. The specification holds the committed IBIS file and AMI tables to fresh
 transistor runs of them at tt, ss and ff (rows ibis_current and ami_tables_current; the
 specification table above says whether this run measured them).
+
+The IBIS file (ibis/trimlevel.ibs) carries the analog edge, its V-t tables and [Ramp], taken
+into fixtures near the stage's operating point (to vcc and half a volt under it, with no output
+transistor saturated) and run until settled, and the pad, its C_comp; the AMI model carries the
+levels at the codes, their measured mismatch, the tap and the wake envelope, so a flow that
+builds its analog channel from the IBIS buffer and convolves the AMI's output with it counts the
+edge and the pad once each. C_comp is about twice the pad and ESD capacitance of the
+specification: besides the pad plate and the ESD diodes, the pin carries the output stage's own
+capacitance (the output transistors' collectors, the terminations and the drawn wiring), about
+as much again. The file's notes give C_comp and that split at each corner, from the runs its
+first lines name (`make ibis`, with its commit and corners).

@@ -244,3 +244,22 @@ One short note per failure met while designing: what went wrong, why, and the fi
   tt`, branch slice).
 - Fix: the calibration blocks' nodes seeded from seed_out and the latch seeded in one state
   (out_p low); the rerun found its operating point directly (0 errors in 520 at tt).
+
+## The IBIS waveforms into 50 ohm to 0 V: the output pair saturated
+
+- Cause: the IBIS bench took its V-t tables into 50 ohm to 0 V and into 50 ohm to vcc, with
+  pad_n's bench pad open. Into 0 V the low state pulls the pin to about 0.86 V, under the output
+  pair's bases: the pair saturated, a state the stage never sees in use, and its waveform did
+  not reach the level that the pin's own I-V gives in that fixture: at tt it ended at 0.8623 V
+  against 0.8366 V, 25.7 mV off (`signoff sim signoff/trimlevel.toml ibis --corner tt` at
+  f6ca1a2), and the file of `make ibis` at 3a61166 quoted 16.5 mV at ss and 37.0 mV at ff. A
+  simulator that fits its switching to those tables and to the I-V tables builds an edge that
+  holds neither.
+- Fix: the fixtures are 50 ohm to vcc and 50 ohm to vcc - 0.5 V, with pad_n in the same
+  fixture; the bench records every output HBT's VCE and refuses a fixture under 0.4 V (the
+  kit's model range starts there), and refuses a table that is not settled within 0.1 % of its
+  swing of the I-V's dc level over its last 0.5 ns (each table now 2 ns, 721 rows, 1 ps over the
+  edge). `make ibis` at 968367f: smallest VCE 0.781 V into vcc and 0.530 V into vcc - 0.5 V at
+  tt (0.781 / 0.531 V at ss, 0.790 / 0.539 V at ff); the last rows within 0.24 mV of the I-V's
+  dc level at every corner and fixture, and the file's test solves the file's own I-V tables at
+  each fixture against them (within 0.5 mV).

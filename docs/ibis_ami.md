@@ -11,9 +11,17 @@ from `ami/trimlevel_tx.cpp`, into build/ami). Both are held to transistor runs:
   outer static levels (level 3 high, level 0 low, reference codes msb = lsb = 32, tap 0, the
   corner's calibrated termination code), each the pin's whole I-V in that state less the ESD
   clamps' currents, so the 50 ohm termination is in both; the clamp tables from tx_esd;
-  rising and falling V-t tables into 50 ohm to 0 and to vcc; [Ramp]; C_comp from the pin's
-  admittance at 5.12 GHz (pad, ESD and the extracted stage). The file's first lines name the
-  command and the commit of its runs.
+  rising and falling V-t tables into 50 ohm to vcc and to vcc - 0.5 V (pad_n in the same
+  fixture; near the stage's operating point, no output HBT under VCE 0.4 V), 2 ns each on 721
+  rows (1 ps over the edge), each settled within 0.1 % of its swing of the I-V's dc level over
+  its last 0.5 ns; [Ramp] from those into 50 ohm to vcc; C_comp from the pin's admittance at
+  5.12 GHz with the pin in 50 ohm to vcc (pad, ESD and the extracted stage), split into the pad
+  and ESD (a tx_esd alone) and the stage. The file carries the analog edge and the pad; the AMI
+  carries the levels, their mismatch, the tap and the wake. The file's first lines name the
+  command and the commit of its runs. The bench then compares its fresh tables with the
+  committed file's column of its corner (ibis/ibs_file.py) and prints table_change_pct (row
+  ibis_current, at tt, ss and ff; at ss_cold it compares nothing, the file having no column
+  of it).
 - AMI tables: `make ami-tables` runs the command bench `ami_tables` (benches/ami_tables.py) at
   tt, ss and ff and `ami/make_tables.py` writes `ami/tl_tables.h`: the four static differential
   levels at the pads on an MSB x LSB code grid (16 to 48 in steps of 4), the tap's contribution
@@ -50,4 +58,5 @@ its sub-eyes stand 7 to 17 % above the transistors'. The tables of `ami/tl_table
 reference swing 888.1, 839.4 and 941.8 mV differential at the pads into 100 ohm; the tap at
 code 10 takes 0.163, 0.158 and 0.170 of that swing; main and tap edges 15.2 and 17.2 ps (20-80
 %, tt), the tap 3.6 ps after the main path; wake 90.3, 99.7 and 83.3 ns to 2 %. The IBIS file's
-C_comp: 415.8 fF typ, 408.1 min, 431.5 max (`make ibis` at 3a61166).
+C_comp: 412.1 fF typ, 403.5 min, 428.2 max, of which the pad and ESD are 200.2, 217.9 and
+183.1 fF and the stage the rest (`make ibis` at 968367f).
