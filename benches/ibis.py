@@ -80,7 +80,7 @@ from ibis import ibs_file  # the committed file, read back and compared
 from ibis import make_ibis as mi  # the tables' definitions
 
 # The corner's calibrated termination code: the code that the logic's zcal drives in data at
-# that corner (README, the lane at every corner, extracted tx_drv, run "clean clone, 717f54b").
+# that corner (records of the runs, the lane at every corner, extracted tx_drv, run "clean clone, 717f54b").
 CAL_Z = {"tt": 15, "ss": 26, "ff": 5, "ss_cold": 24}
 CODES = {"mc": 32, "lc": 32, "tc": 0}        # the reference codes, tap 0
 PIN_LO_V = -3.0          # pin sweep ends: the tables' grid (mi.GRID_V) and the pullup's

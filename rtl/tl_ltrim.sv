@@ -49,7 +49,7 @@
 //   | ss_cold, z 23      |         |       | 0.533 |       |       | 0.475 |
 //   | ss_cold, z 25      |         |       | 0.544 |       |       | 0.488 |
 // (z: the termination codes that the outstage bench's training took over its 8 samples,
-// 14 .. 16 tt, 25 .. 27 ss, 4 .. 6 ff, 23 .. 25 ss_cold, as the README's results give them;
+// 14 .. 16 tt, 25 .. 27 ss, 4 .. 6 ff, 23 .. 25 ss_cold, as the records of the runs give them;
 // a lower z leaves less VCE). VCE falls about 6 mV a code, and the 8 samples at code 63
 // spread about 20 mV. At 52 the worst (ff, z 4) is 0.432 V, 32 mV above the limit, more than
 // that spread; at 54 it would be 0.420 V, only the spread. The trained codes (26 .. 38 in the

@@ -68,7 +68,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## Lane, stage full: 35 minutes of CPU at tt
 - Cause: the first whole transistor lane (0 errors in 520 symbols) took 2087 s of ngspice CPU, 1.70 s a bit: the 2 ps step ceiling held most steps between edges, and the latency search asked for 70 UI more than the 11 UI that the lane has.
-- Fix: a 5 ps ceiling (the far end moved by 3.4 mV rms over the first 6 ns; 10 ps stopped ngspice with a time step too small 66 ps in, at a tap output transistor) and a 40 UI latency search, of which 20 UI are simulated. The whole tt lane then took 1134 s (1.00 s a bit, commit 893bc32), still 0 errors in 520 symbols, and the smallest sub-eye fell from 78.3 mV (2 ps) to 71.1 mV (5 ps), the middle one in both: the worst-sample figure is the one most moved by the step, and in this pair of runs the coarser step gave the lower figure. Both runs are recorded in the README.
+- Fix: a 5 ps ceiling (the far end moved by 3.4 mV rms over the first 6 ns; 10 ps stopped ngspice with a time step too small 66 ps in, at a tap output transistor) and a 40 UI latency search, of which 20 UI are simulated. The whole tt lane then took 1134 s (1.00 s a bit, commit 893bc32), still 0 errors in 520 symbols, and the smallest sub-eye fell from 78.3 mV (2 ps) to 71.1 mV (5 ps), the middle one in both: the worst-sample figure is the one most moved by the step, and in this pair of runs the coarser step gave the lower figure. Both runs are recorded in the records of the runs (docs/records.md).
 
 ## Lane bench at ss: a warning taken for a failure
 - Cause: the bench stopped on any "singular matrix" line; at ss the seed deck's true gmin stepping printed that warning on its way (at a channel node) and then converged.
@@ -195,7 +195,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Cause: Magic writes one device per MOS finger, per fixed npn cell and per resistor: 544 device lines against the schematic's 130 or so, and the lane's transistor deck at tt went from 0.80 to 1.04 s of CPU a bit (1.77 at ss, 1.58 at ff), its characterisation and model from 134 to 526 s (signoff sim lane, tt, ss, ff, on commit f867616 and before); the return-loss bench took 745 s at ss. Fix: layout/merge_parallel.py merges each device's parallel copies (same model, nets and sizes) into one line of m copies (ad/as/pd/ps averaged), every capacitor kept; `make extracted` runs it on `signoff extract`'s netlist and both configurations give it to signoff as tx_drv's `extracted` netlist, which signoff matches against the schematic again. 544 device lines to 133; return_loss_drawn at tt 8.9225 dB both ways, 72 s of CPU against about 150 (commit f867616's layout).
 
 ## outstage at ff: the comparator search stopped on the extracted stage
-- Cause: in the run "clean clone, 717f54b" (`.ci/run`), the outstage bench at ff without mismatch stopped in its comparator offset search: one of its transients (trap, the method chosen earlier because gear stopped there on the schematic) ended with "Timestep too small ... trouble with node xsense.dp7" at 17.8 ns, so the return_loss row had no value at ff and signoff's spec group ended in ERROR; the eight ff samples and every other corner ran. Fix: `.options rshunt=1e12` in that deck (1 pA a volt from every node to ground). The failing deck, copied from that run, ran through with it and with gear alike (ngspice alone, ff); the bench was then run again at every corner and sample (`signoff sim signoff/trimlevel.toml outstage -j 4`), see README for its figures.
+- Cause: in the run "clean clone, 717f54b" (`.ci/run`), the outstage bench at ff without mismatch stopped in its comparator offset search: one of its transients (trap, the method chosen earlier because gear stopped there on the schematic) ended with "Timestep too small ... trouble with node xsense.dp7" at 17.8 ns, so the return_loss row had no value at ff and signoff's spec group ended in ERROR; the eight ff samples and every other corner ran. Fix: `.options rshunt=1e12` in that deck (1 pA a volt from every node to ground). The failing deck, copied from that run, ran through with it and with gear alike (ngspice alone, ff); the bench was then run again at every corner and sample (`signoff sim signoff/trimlevel.toml outstage -j 4`), see the records of the runs (docs/records.md) for its figures.
 
 ## IBIS bench: the ff transient from the low state into 50 ohm to 0 V
 - Cause: the ibis bench's first form started each fixture's transient at static level 0; into 50 ohm to 0 V the output pair sits saturated there (pin about 0.9 V at ff, its base about 2.0 V: vcc less the rail drop X of 0.65 V, tx_drv header), and at ff the transient stopped at its first step ("Timestep too small; initial timepoint", an output HBT of the extracted tx_drv) after a converged operating point; gear, trap, `rshunt=1e12` and `itl4=100` stopped alike (copies of the deck run with ngspice alone, ff).
