@@ -11,13 +11,13 @@ pyibis-ami. Known answers come from the stand-in's formulas:
 
 import ctypes
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+from benches import lib as bench_lib   # the benches' runner (the fixture lib is the AMI library)
 from tl import ami
 
 UI = ami.UI_S
@@ -328,6 +328,8 @@ rrx rx_p rx_n 100
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.5p 3n 0 1p
 linearize
 let vd = v(rx_p)-v(rx_n)
@@ -336,8 +338,8 @@ quit
 .endc
 .end
 """)
-    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
-    d = np.loadtxt(tmp_path / "p.txt")
+    bench_lib.run_ngspice(deck, "p.txt")            # the benches' runner and failure rule
+    d = bench_lib.read_wrdata(tmp_path / "p.txt", 1, min_rows=100, time_scale=True)
     h = ami.analog_impulse(1.0, DT, n=1 << 12)     # emf 2 V a unit of x
     t = np.arange(h.size) * DT
     x = np.interp(t, [0, 100e-12, 125e-12, 100e-12 + UI, 125e-12 + UI, 1], [0, 0, 1, 1, 0, 0])
