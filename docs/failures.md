@@ -316,9 +316,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
   same way. `signoff sim signoff/trimlevel.toml lane --corner tt` on e10351d: subeye_min_mv
   94.48, subeye_min_solver_mv 86.65 (sub-eyes 98.6, 94.5, 113.1 against the transient's 91.4,
   86.7, 104.8 mV: 8.3 % on the smallest), model_error_pct 4.47 (model sub-eyes 98.7, 96.7,
-  108.0 mV), 6.5 s of CPU for the `.ac` (and 7.5 s in the characterisation). What the transient still integrates at the ceiling is the transmit side:
-  the convergence bench (row step_convergence) puts it at 1.046 % of the middle sub-eye, 5 ps
-  against 1.25 ps (`signoff sim signoff/trimlevel.toml convergence --corner tt` on e10351d).
+  108.0 mV), 6.5 s of CPU for the `.ac` (and 7.5 s in the characterisation). What the
+  transient still integrates at the ceiling is the transmit side: the convergence bench (row
+  step_convergence) puts it at 1.046 % of the middle sub-eye, 5 ps against 1.25 ps (`signoff
+  sim signoff/trimlevel.toml convergence --corner tt` on e10351d).
   The channel's step response settles slowly (skin branches down to about 3 MHz: more than 5 %
   short of its final value 60 UI after the step), so the transform pads 3000 UI of zeros
   (tests/test_farend.py).
