@@ -5,6 +5,9 @@
 //   rst_n              in   reset, active low, asynchronous assertion; its release must be
 //                           synchronised to clk by the caller (tl_seq / tl_top)
 //   enable             in   generator: one new word on every rising clk edge while high
+//   seed[12:0]         in   generator: its 13-bit state at the start of data, loaded on every
+//                           rising clk edge while enable is low (non-zero: tl_regs' SEED
+//                           register refuses zero; an all-zero state would lock the generator)
 //   word[127:0]        out  generator word, registered; word[0] is the first bit in time
 //   chk_en             in   checker: chk_word is taken on every rising clk edge while high
 //   chk_clr            in   checker: synchronous clear of chk_errors and of the seeding
@@ -29,10 +32,14 @@
 // n is made, so the taps are state[12], state[11], state[1], state[0]. The output bit is the
 // feedback bit itself (the new bit), then the register shifts toward state[0].
 //
-// Seed and reset: the state resets to all ones (13'h1FFF), read as the 13 bits b[-13..-1],
-// which are not sent; word resets to zero. The first enabled rising clk edge after reset
-// loads word = b[0..127] (word[i] = b[i]), with b[0] = 1^1^1^1 = 0; word t after reset is
-// b[128t .. 128t+127]. After each word the state is word[127:115], the last 13 bits sent.
+// Seed and reset: the state resets to all ones (13'h1FFF); word resets to zero. While enable
+// is low the state takes the seed input on every rising clk edge, so the generator starts
+// every run of enabled edges (each start of data) from the seed: the 13 bits b[-13..-1],
+// state[i] = b[-13+i], which are not sent. The first enabled rising clk edge of the run loads
+// word = b[0..127] (word[i] = b[i]); word t of the run is b[128t .. 128t+127]. After each
+// word the state is word[127:115], the last 13 bits sent. With the seed at tl_regs' reset
+// value 13'h1FFF, the words from reset are those of the all-ones state, b[0] = 1^1^1^1 = 0
+// (an enable held high from reset loads no seed: the reset state is all ones too).
 //
 // Generator logic: each of the 128 output bits is a fixed linear function of the 13 state
 // bits. The function word_of_state below finds, for every bit, the mask of state bits whose
@@ -55,6 +62,7 @@ module tl_prbs (
     input  wire         clk,
     input  wire         rst_n,
     input  wire         enable,
+    input  wire [12:0]  seed,
     output reg  [127:0] word,
     input  wire         chk_en,
     input  wire         chk_clr,
@@ -64,7 +72,7 @@ module tl_prbs (
     output reg  [31:0]  chk_errors
 );
 
-    localparam [12:0] SEED = 13'h1FFF;   // reset state: all ones, any non-zero value is legal
+    localparam [12:0] RESET_STATE = 13'h1FFF;   // reset state: all ones (tl_regs' SEED reset value)
 
     // ---------------------------------------------------------------- generator
     // Bit t of the extended sequence x = {word, state} (t = 0..140, x[t] = b[n-13+t]) is the
@@ -89,11 +97,13 @@ module tl_prbs (
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= SEED;
+            state <= RESET_STATE;
             word  <= 128'd0;
         end else if (enable) begin
             state <= word_next[127:115];
             word  <= word_next;
+        end else begin
+            state <= seed;                      // the next start of data begins at the seed
         end
     end
 

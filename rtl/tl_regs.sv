@@ -29,6 +29,8 @@
 //                         of swap, of the static level (tl_cmpctl)
 //   wait_bias[15:0], wait_wake[15:0]   out  bias settle and warm wake waits (cycles)
 //   to_bias, to_zcal, to_ltrim, to_tap, to_wake [15:0]                out  time-outs (cycles)
+//   seed[12:0]       out  SEED register: tl_prbs's generator state at the start of data
+//                         (never zero)
 //
 // Register map (16-bit registers; a cycle is 6.25 ns at 160 MHz)
 //   | addr | name      | access | bits                                        | reset  |
@@ -39,7 +41,8 @@
 //   | 0x01 | STATUS    | ro     | 3:0 state (tl_seq), 4 trained, 5 chk_seeded | -      |
 //   | 0x02 | FLAGS     | rw1c   | 0 to_bias, 1 to_zcal, 2 to_ltrim, 3 to_tap, | 0x0000 |
 //   |      |           |        | 4 to_wake, 5 reach_z, 6 reach_mc,           |        |
-//   |      |           |        | 7 reach_lc; sticky, a 1 written clears      |        |
+//   |      |           |        | 7 reach_lc, 8 seed_zero (a zero SEED write  |        |
+//   |      |           |        | refused); sticky, a 1 written clears        |        |
 //   | 0x03 | Z         | ro     | 4:0 z driven                                | -      |
 //   | 0x04 | MC        | ro     | 5:0 mc driven                               | -      |
 //   | 0x05 | LC        | ro     | 5:0 lc driven                               | -      |
@@ -60,10 +63,24 @@
 //   | 0x14 | CHK_HI    | ro     | 31:16 of the checker's error count          | -      |
 //   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4A4A |
 //   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x094A |
+//   | 0x17 | SEED      | rw     | 12:0 PRBS13 state at the start of data; a   | 0x1FFF |
+//   |      |           |        | write with 12:0 all zero is refused (the    |        |
+//   |      |           |        | register keeps its value, FLAGS seed_zero)  |        |
+//
+// SEED (tl_prbs's header has the bit order: bit i is b[-13+i], the bit 13 - i places before
+// the first bit of data). The generator takes it while it is not enabled, so every start of
+// the data state (from reset, after a warm wake or a restart) begins at it; a write during
+// data acts at the next start. A write whose bits 12:0 are all zero is refused and the
+// register keeps its value: an all-zero state is the one state the PRBS13 recurrence never
+// leaves, so the generator would send zeros for ever and the far end could never lock. The
+// refusal sets the sticky FLAGS bit seed_zero, so that software which wrote a seed can see
+// that it did not take (a write of 1 to that bit clears it); the flag is a report only: the
+// sequencer does not see it and nothing stops. Bits 15:13 are ignored and read 0.
 //
 // Reset values and their reasons
 //   run 1: train from reset without a bus access. TC 10: the tap code of the first transistor
-//   lane. OVR_* at mid-scale.
+//   lane. OVR_* at mid-scale. SEED 0x1FFF: the all-ones state, tl_prbs's reset state, so a
+//   start of data from reset with no SEED write sends the words of that state.
 //   Comparison waits (tl_cmpctl counts each from the change of its own cause; a cause that did
 //   not change costs nothing): each is at least 1.5 times the slowest corner's settle time
 //   that it covers, rounded up to whole cycles, and tl_cmpctl adds 2 cycles to each.
@@ -143,7 +160,8 @@ module tl_regs (
     output reg  [15:0] to_zcal,
     output reg  [15:0] to_ltrim,
     output reg  [15:0] to_tap,
-    output reg  [15:0] to_wake
+    output reg  [15:0] to_wake,
+    output reg  [12:0] seed
 );
 
     // reset values of the comparison waits (cycles; reasons in the header)
@@ -177,10 +195,13 @@ module tl_regs (
     localparam [4:0] A_CHK_HI    = 5'h14;
     localparam [4:0] A_WAIT_SENSE= 5'h15;
     localparam [4:0] A_WAIT_LEVEL= 5'h16;
+    localparam [4:0] A_SEED      = 5'h17;
+
+    localparam [12:0] SEED_RESET = 13'h1FFF;   // the generator's state from reset: all ones
 
     reg [3:0] ctrl;                     // run, sleep, zcal_en, ltrim_en
     reg [2:0] ovr;
-    reg [7:0] flags;
+    reg [8:0] flags;                    // 7:0 tl_seq's flags, 8 seed_zero
 
     assign run       = ctrl[0];
     assign sleep_req = ctrl[1];
@@ -192,18 +213,22 @@ module tl_regs (
 
     wire wr = bus_sel && bus_we;
     wire rd = bus_sel && !bus_we;
+    // a write of zero to SEED: refused (the register keeps its value), flagged
+    wire seed_refused = wr && (bus_addr == A_SEED) && (bus_wdata[12:0] == 13'd0);
+    wire [8:0] flag_in = {seed_refused, flag_set};
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ctrl       <= 4'b1101;
             restart    <= 1'b0;
             chk_clr    <= 1'b0;
-            flags      <= 8'd0;
+            flags      <= 9'd0;
             tap_code   <= 4'd10;
             ovr        <= 3'd0;
             ovr_z_val  <= 5'd16;
             ovr_mc_val <= 6'd32;
             ovr_lc_val <= 6'd32;
+            seed       <= SEED_RESET;
             wait_code  <= WCODE_CODE;
             wait_z     <= WCODE_Z;
             wait_sel   <= WSENSE_SEL;
@@ -221,8 +246,9 @@ module tl_regs (
         end else begin
             restart <= wr && (bus_addr == A_CTRL) && bus_wdata[4];
             chk_clr <= wr && (bus_addr == A_CTRL) && bus_wdata[5];
-            // sticky flags: set by the sequencer, cleared by a 1 written (setting wins)
-            flags <= (flags & ~((wr && bus_addr == A_FLAGS) ? bus_wdata[7:0] : 8'd0)) | flag_set;
+            // sticky flags: set by the sequencer (and a refused seed), cleared by a 1 written
+            // (setting wins)
+            flags <= (flags & ~((wr && bus_addr == A_FLAGS) ? bus_wdata[8:0] : 9'd0)) | flag_in;
             if (wr) begin
                 case (bus_addr)
                     A_CTRL:      ctrl       <= bus_wdata[3:0];
@@ -250,6 +276,7 @@ module tl_regs (
                     A_TO_LTRIM:  to_ltrim   <= bus_wdata;
                     A_TO_TAP:    to_tap     <= bus_wdata;
                     A_TO_WAKE:   to_wake    <= bus_wdata;
+                    A_SEED:      if (!seed_refused) seed <= bus_wdata[12:0];
                     default: ;
                 endcase
             end
@@ -257,7 +284,7 @@ module tl_regs (
                 case (bus_addr)
                     A_CTRL:      bus_rdata <= {12'd0, ctrl};
                     A_STATUS:    bus_rdata <= {10'd0, chk_seeded, trained, state};
-                    A_FLAGS:     bus_rdata <= {8'd0, flags | flag_set};   // a flag set this cycle too
+                    A_FLAGS:     bus_rdata <= {7'd0, flags | flag_in};    // a flag set this cycle too
                     A_Z:         bus_rdata <= {11'd0, z};
                     A_MC:        bus_rdata <= {10'd0, mc};
                     A_LC:        bus_rdata <= {10'd0, lc};
@@ -278,6 +305,7 @@ module tl_regs (
                     A_TO_WAKE:   bus_rdata <= to_wake;
                     A_CHK_LO:    bus_rdata <= chk_errors[15:0];
                     A_CHK_HI:    bus_rdata <= chk_errors[31:16];
+                    A_SEED:      bus_rdata <= {3'd0, seed};
                     default:     bus_rdata <= 16'd0;
                 endcase
             end

@@ -31,10 +31,11 @@
 //   m[31:0]          out  MSB plane streams to tx_sel8 (clk320), tl_gray
 //   l[31:0]          out  LSB plane streams to tx_sel8 (clk320), tl_gray
 //
-// Data path: in the data state the words are PRBS13 from reset of the generator's seed (the
-// generator runs only in the data state); during the level trim every symbol is the static
-// level L of tl_ltrim (Gray pair 01 for L = 1, 11 for L = 2); otherwise every symbol is level 0
-// (data path idle). The word is registered on clk160 and taken by tl_gray on the next two
+// Data path: in the data state the words are PRBS13 from the state in tl_regs' SEED register
+// (reset value 13'h1FFF; the generator runs only in the data state and takes SEED while it
+// does not, so each entry into the data state starts again from it); during the level trim
+// every symbol is the static level L of tl_ltrim (Gray pair 01 for L = 1, 11 for L = 2);
+// otherwise every symbol is level 0 (data path idle). The word is registered on clk160 and taken by tl_gray on the next two
 // clk320 edges (cycle index from a clk160 toggle seen on both clocks).
 //
 // Codes: z, mc, lc come from their loops unless overridden (tl_regs OVR); tc is the TC
@@ -101,6 +102,7 @@ module tl_top #(
     wire [7:0]  flag_set;
     wire        chk_seeded;
     wire [31:0] chk_errors;
+    wire [12:0] seed;
 
     tl_regs u_regs (
         .clk(clk160), .rst_n(rst160_n),
@@ -117,7 +119,7 @@ module tl_top #(
         .wait_level(wait_level), .wait_halve(wait_halve), .wait_bias(wait_bias),
         .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
-        .to_wake(to_wake)
+        .to_wake(to_wake), .seed(seed)
     );
 
     // ------------------------------------------------------------ sequencer and loops
@@ -195,7 +197,7 @@ module tl_top #(
     wire [127:0] prbs_word;
 
     tl_prbs u_prbs (
-        .clk(clk160), .rst_n(rst160_n), .enable(data_en), .word(prbs_word),
+        .clk(clk160), .rst_n(rst160_n), .enable(data_en), .seed(seed), .word(prbs_word),
         .chk_en(chk_en), .chk_clr(chk_clr), .chk_word(chk_word), .chk_seeded(chk_seeded),
         .chk_word_errors(), .chk_errors(chk_errors)
     );

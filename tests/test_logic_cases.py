@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb" / "logic"))
 
 import cases  # noqa: E402
-from tl import plant  # noqa: E402
+from tl import plant, prbs  # noqa: E402
 from tl.plant import IdealCodes  # noqa: E402
 from tl.train import CLK_HZ, Codes, TraceRecord, TrainResult  # noqa: E402
 
@@ -118,10 +118,64 @@ def test_short_waits_case_needs_a_wrong_code():
     assert problems("short_waits", good())
 
 
+def looped(**change):
+    base = dict(prbs_errors=5, data_words=tuple(prbs.words(cases.LOOPBACK_WORDS)))
+    base.update(change)
+    return dataclasses.replace(good(), **base)
+
+
 def test_prbs_case_needs_exactly_five_errors():
-    assert problems("prbs_loopback", dataclasses.replace(good(), prbs_errors=5)) == []
+    assert problems("prbs_loopback", looped()) == []
     for count in (0, 1, 10, None):
-        assert problems("prbs_loopback", dataclasses.replace(good(), prbs_errors=count))
+        assert problems("prbs_loopback", looped(prbs_errors=count))
+
+
+def test_prbs_case_needs_the_reset_state_words_from_word_0():
+    words = prbs.words(cases.LOOPBACK_WORDS + 1)
+    assert problems("prbs_loopback", looped(data_words=tuple(words[1:])))      # word 0 missed
+    assert problems("prbs_loopback", looped(data_words=None))
+    other = tuple(prbs.words(cases.LOOPBACK_WORDS, seed=cases.CASE_SEED))
+    assert problems("prbs_loopback", looped(data_words=other))
+
+
+def seeded(**change):
+    base = dict(flags=("seed_zero",), prbs_errors=0, status=0x35,
+                register_reads=((cases.A_SEED, cases.CASE_SEED), (cases.A_FLAGS, 0x0100)),
+                data_words=tuple(prbs.words(cases.LOOPBACK_WORDS, seed=cases.CASE_SEED)))
+    base.update(change)
+    return dataclasses.replace(good(), **base)
+
+
+def test_seed_case_passes_on_the_continuation_of_its_seed():
+    assert problems("seed_register", seeded()) == []
+
+
+@pytest.mark.parametrize("change,text", [
+    # the generator ignored the register: the reset state's words
+    (dict(data_words=tuple(prbs.words(cases.LOOPBACK_WORDS))), "not PRBS13 from 0x1357"),
+    # one word off: the continuation from the state after word 0
+    (dict(data_words=tuple(prbs.words(cases.LOOPBACK_WORDS + 1, seed=cases.CASE_SEED)[1:])),
+     "first difference at word 0"),
+    (dict(data_words=tuple(prbs.words(10, seed=cases.CASE_SEED))), "10 words"),
+    (dict(data_words=None), "0 words"),
+    # the zero write taken (SEED reads 0) or refused silently (no flag)
+    (dict(register_reads=((cases.A_SEED, 0), (cases.A_FLAGS, 0x0100))), "reads after the writes"),
+    (dict(register_reads=((cases.A_SEED, cases.CASE_SEED), (cases.A_FLAGS, 0))), "reads after"),
+    (dict(flags=()), "flags ()"),
+    (dict(flags=("seed_zero", "to_tap")), "flags"),
+    (dict(prbs_errors=5), "counted 5 errors"),
+    (dict(prbs_errors=None), "counted None errors"),
+    (dict(status=0x15), "not seeded"),
+])
+def test_seed_case_slips_are_reported(change, text):
+    found = problems("seed_register", seeded(**change))
+    assert any(text in p for p in found), found
+
+
+def test_seed_case_writes_the_seed_then_zero():
+    case = BY_NAME["seed_register"]
+    assert case.register_writes == ((cases.A_SEED, cases.CASE_SEED), (cases.A_SEED, 0))
+    assert cases.CASE_SEED not in (0, prbs.SEED_ALL_ONES)
 
 
 def test_case_list_covers_the_required_cases():

@@ -1,6 +1,7 @@
 """tl_regs in Icarus (tb/regs/tb_regs.sv) against the register map in its own header: reset
 values, what each register keeps of a write of all ones and of all zeros, read-only fields,
-sticky flags cleared by a 1 written, and the one-cycle restart and chk_clr pulses."""
+sticky flags cleared by a 1 written, the one-cycle restart and chk_clr pulses, and the SEED
+register's refusal of a zero write (it keeps its value and sets FLAGS seed_zero)."""
 
 import re
 import shutil
@@ -18,7 +19,10 @@ READ_ONLY = {"STATUS": 0x0035, "Z": 0x0015, "MC": 0x002A, "LC": 0x0015,
 TC_DRIVEN = 0x0900              # tc = 9 in bits 11:8 of TC
 # bits kept of a write of all ones, from the map's bits column
 WRITE_MASK = {"CTRL": 0x000F, "TC": 0x000F, "OVR": 0x0007, "OVR_Z": 0x001F,
-              "OVR_MC": 0x003F, "OVR_LC": 0x003F}
+              "OVR_MC": 0x003F, "OVR_LC": 0x003F, "SEED": 0x1FFF}
+# registers that refuse a write of zero: they keep what the write of all ones left
+ZERO_REFUSED = {"SEED"}
+SEED_ZERO_FLAG = 0x0100         # FLAGS bit 8
 
 
 def register_map():
@@ -43,20 +47,24 @@ def reads(tmp_path_factory):
     assert done.returncode == 0, done.stdout + done.stderr
     found = {}
     for line in done.stdout.splitlines():
-        m = re.fullmatch(r"(reset|ones|zeros|flags) ([0-9a-f]{2}) ([0-9a-f]{4})", line)
+        m = re.fullmatch(r"(reset|ones|zeros|flags|seed) ([0-9a-f]{2}) ([0-9a-f]{4})", line)
         if m:
             found.setdefault(m.group(1), []).append((int(m.group(2), 16), int(m.group(3), 16)))
         m = re.fullmatch(r"pulse (\w+) (\d+)", line)
         if m:
             found[m.group(1)] = int(m.group(2))
+        m = re.fullmatch(r"seed_port ([0-9a-f]{4})", line)
+        if m:
+            found.setdefault("seed_port", []).append(int(m.group(1), 16))
     return found
 
 
 def test_map_has_every_register():
     table = register_map()
-    assert sorted(table) == list(range(0x17))
+    assert sorted(table) == list(range(0x18))
     assert table[0x00] == ("CTRL", "rw", 0x000D)
     assert table[0x02] == ("FLAGS", "rw1c", 0x0000)
+    assert table[0x17] == ("SEED", "rw", 0x1FFF)     # the generator's all-ones reset state
 
 
 def expected_reset(name, access, reset):
@@ -91,7 +99,10 @@ def test_writes_of_ones_and_zeros(reads):
         else:
             driven = TC_DRIVEN if name == "TC" else 0
             assert ones[addr] == WRITE_MASK.get(name, 0xFFFF) | driven, name
-            assert zeros[addr] == driven, name
+            if name in ZERO_REFUSED:
+                assert zeros[addr] == ones[addr], name
+            else:
+                assert zeros[addr] == driven, name
 
 
 def test_sticky_flags_and_pulses(reads):
@@ -117,3 +128,19 @@ def test_logic_bench_knows_the_default_waits():
     top = (REPO / "rtl" / "tl_top.sv").read_text()
     assert (f"tl_cmpctl #(.HIGH_CYCLES({cases.CMP_HIGH_CYCLES}), "
             f".LEVEL_LATENCY({cases.LEVEL_LATENCY_CYCLES}))") in top
+
+
+def test_seed_refuses_zero_and_flags_it(reads):
+    """Steps of tb_regs: the zeros pass's refused write left seed_zero set; cleared by a 1;
+    0x0ABC taken; 0xE000 (bits 12:0 zero) refused, 0x0ABC kept and the flag set again;
+    0x0001 taken, and the port drives it."""
+    assert reads["seed"] == [(0x02, SEED_ZERO_FLAG), (0x02, 0x0000), (0x17, 0x0ABC),
+                             (0x02, 0x0000), (0x17, 0x0ABC), (0x02, SEED_ZERO_FLAG),
+                             (0x17, 0x0001)]
+    assert reads["seed_port"] == [0x1FFF, 0x0001]
+
+
+def test_map_says_why_zero_is_refused():
+    text = (REPO / "rtl" / "tl_regs.sv").read_text()
+    assert "8 seed_zero" in text
+    assert "all-zero state" in text

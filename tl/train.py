@@ -76,7 +76,7 @@ class TrainResult:
                       data state within max_cycles)
     reached_data:     the data state was reached (with wake: and reached again after the wake)
     flags:            names of the FLAGS bits set at the end (to_bias, to_zcal, to_ltrim,
-                      to_tap, to_wake, reach_z, reach_mc, reach_lc)
+                      to_tap, to_wake, reach_z, reach_mc, reach_lc, seed_zero)
     state:            the sequencer's state at the end (idle, bias, zcal, ltrim, tap, data,
                       sleep, wake, safe)
     comparisons:      comparator clock edges in the whole run
@@ -92,6 +92,9 @@ class TrainResult:
     status:           the STATUS register read at the end (3:0 state, 4 trained, 5 chk_seeded)
     planes_idle:      every plane stream (m, l) was 0 at the end: the data path idle (level 0)
     sleep:            tl_top's sleep output at the end (0: tails and bias on)
+    register_reads:   (address, value) of each read of register_reads, after the writes
+    data_words:       with prbs_words: the data words looped back (tl_top's word register,
+                      first word first), else None
     """
     z: int
     mc: int
@@ -112,11 +115,13 @@ class TrainResult:
     status: Optional[int] = None
     planes_idle: Optional[bool] = None
     sleep: Optional[int] = None
+    register_reads: tuple = ()
+    data_words: Optional[tuple] = None
 
 
 def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
-          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), seed=DEFAULT_SEED,
-          prbs_words=0, prbs_flip=None):
+          max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), register_reads=(),
+          seed=DEFAULT_SEED, prbs_words=0, prbs_flip=None):
     """Run the logic from reset at 160 MHz against the plant of params_path; TrainResult.
 
     params_path:     the plant's JSON parameter file (tl.plant, strict)
@@ -130,9 +135,12 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
                      train_us = max_cycles / 160 MHz: not trained within the budget
     register_writes: (address, value) bus writes made once the logic is out of reset (cycle 4
                      on, one a cycle), during the bias step: they act on steps not yet begun
+    register_reads:  addresses read once, in order, right after register_writes (still in the
+                     bias step); their values are the result's register_reads
     seed:            seed of the plant's comparator noise (fixed)
     prbs_words:      after the cold training reaches data, loop this many data words back
-                     into tl_top's PRBS checker (chk_word, chk_en) and read its error count
+                     into tl_top's PRBS checker (chk_word, chk_en) and read its error count;
+                     the words are the result's data_words
     prbs_flip:       (word, bit): invert that bit of that looped-back word (None: no flip)
 
     Raises SimulationError when the simulator cannot build or run, TrainFailure when the run
@@ -156,6 +164,7 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
     request = {"params_path": str(Path(params_path).resolve()), "offset_v": offset_v,
                "lsb_scale": float(lsb_scale), "wake": bool(wake), "max_cycles": int(max_cycles),
                "register_writes": [[int(a), int(v)] for a, v in register_writes],
+               "register_reads": [int(a) for a in register_reads],
                "seed": int(seed), "prbs_words": int(prbs_words),
                "prbs_flip": list(prbs_flip) if prbs_flip is not None else None,
                "result_path": str(result_path)}
@@ -207,4 +216,7 @@ def result_from_json(data, max_cycles):
                        wake_comparisons=data["wake_comparisons"],
                        prbs_errors=data["prbs_errors"], slept=data["slept"],
                        status=data["status"], planes_idle=data["planes_idle"],
-                       sleep=data["sleep"])
+                       sleep=data["sleep"],
+                       register_reads=tuple((int(a), int(v)) for a, v in data["register_reads"]),
+                       data_words=(tuple(int(w, 16) for w in data["data_words"])
+                                   if data["data_words"] is not None else None))

@@ -25,7 +25,7 @@ from tl import plant as plant_mod
 STATE_NAMES = {0: "idle", 1: "bias", 2: "zcal", 3: "ltrim", 4: "tap", 5: "data", 6: "sleep",
                7: "wake", 8: "safe"}
 FLAG_NAMES = ("to_bias", "to_zcal", "to_ltrim", "to_tap", "to_wake", "reach_z", "reach_mc",
-              "reach_lc")
+              "reach_lc", "seed_zero")
 A_CTRL, A_STATUS, A_FLAGS = 0x00, 0x01, 0x02
 A_CHK_LO, A_CHK_HI = 0x13, 0x14
 CTRL_RUN, CTRL_SLEEP, CTRL_ZCAL_EN, CTRL_LTRIM_EN = 0x1, 0x2, 0x4, 0x8
@@ -33,7 +33,8 @@ FIRST_BUS_CYCLE = 4             # the logic's reset release takes 2 to 3 cycles
 DATA_HOLD_CYCLES = 16           # data cycles before a sleep request (wake runs)
 SLEEP_CYCLES = 32               # cycles held asleep (wake runs)
 WAKE_BUDGET_CYCLES = 2000       # a warm wake must reach data within this
-LOOPBACK_START_CYCLES = 2       # data cycles before the loop-back: the first data word is 0
+LOOPBACK_START_CYCLES = 1       # data cycles before the loop-back: tl_top's word register holds
+                                # 0 on the first (data_q) and word 0 of the seed on the next
 CHECKER_LATENCY_CYCLES = 4      # a word taken to its errors in the count (tl_prbs: 2 edges)
 ALL_ONES_32 = 0xFFFF_FFFF
 
@@ -116,13 +117,15 @@ class Harness:
         self.dut.bus_we.value = 0
         return value
 
-    async def loopback(self, n_words, flip):
+    async def loopback(self, n_words, flip, seen):
         """Loop the data words (tl_top's word register, a cycle late) back into the checker for
-        n_words cycles, with bit flip[1] of word flip[0] inverted (flip None: no bit)."""
+        n_words cycles, with bit flip[1] of word flip[0] inverted (flip None: no bit); each
+        word as sent is appended to seen."""
         for i in range(n_words):
             await RisingEdge(self.dut.clk160)
             await ReadOnly()
             word = known(self.top.word, "word")
+            seen.append(word)
             await FallingEdge(self.dut.clk160)
             if flip is not None and i == flip[0]:
                 word ^= 1 << flip[1]
@@ -162,18 +165,23 @@ async def train_run(dut):
         await h.step()
     for addr, value in request["register_writes"]:
         await h.bus(True, addr, value)
+    reads = []
+    for addr in request["register_reads"]:
+        reads.append([addr, await h.bus(False, addr)])
 
     reached = await h.run_until({5, 8}, max_cycles)      # data, or stopped in safe
     cold_cycles = h.cycle
     result = {"cycles": cold_cycles, "reached_data": h.state == 5 and reached,
               "sleep_codes": None, "wake_cycles": None, "wake_comparisons": None,
-              "prbs_errors": None, "slept": None}
+              "prbs_errors": None, "slept": None, "register_reads": reads, "data_words": None}
 
     if request["prbs_words"] > 0 and result["reached_data"]:
         for _ in range(LOOPBACK_START_CYCLES):
             await h.step()
         flip = request["prbs_flip"]
-        task = cocotb.start_soon(h.loopback(request["prbs_words"], tuple(flip) if flip else None))
+        seen = []
+        task = cocotb.start_soon(h.loopback(request["prbs_words"], tuple(flip) if flip else None,
+                                            seen))
         while not task.done():
             await h.step()
         for _ in range(CHECKER_LATENCY_CYCLES):
@@ -181,6 +189,7 @@ async def train_run(dut):
         low = await h.bus(False, A_CHK_LO)
         high = await h.bus(False, A_CHK_HI)
         result["prbs_errors"] = high << 16 | low
+        result["data_words"] = [f"{w:032x}" for w in seen]
 
     if request["wake"] and result["reached_data"]:
         for _ in range(DATA_HOLD_CYCLES):

@@ -32,7 +32,14 @@ to within a code, so the result may sit one code either side.
 | prbs_loopback      | tt   | train, then 40 data words looped back   | as cold_tt, and the checker (CHK_LO, HI)  |
 |                    |      | into the checker, bit 70 of word 10     | counts 5: the bit itself and the four     |
 |                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
-|                    |      |                                         | bits later)                               |
+|                    |      |                                         | bits later); the words as sent are PRBS13 |
+|                    |      |                                         | from the reset state 0x1FFF (tl.prbs)     |
+| seed_register      | tt   | SEED written 0x1357, then 0 (refused);  | as cold_tt but FLAGS = seed_zero alone;   |
+|                    |      | SEED and FLAGS read back; train, then   | SEED reads 0x1357 and FLAGS seed_zero;    |
+|                    |      | 40 data words looped back, no flip      | the data words are PRBS13 from the state  |
+|                    |      |                                         | 0x1357 (tl.prbs), word 0 first; the       |
+|                    |      |                                         | checker locks (STATUS chk_seeded) and     |
+|                    |      |                                         | counts 0 errors                           |
 
 lsb_tail, exactly what happens: with half the LSB pair's current, level 2 on pad_p cannot
 fall to its ladder tap at any lc. The termination calibration and the first mc search run as
@@ -64,7 +71,7 @@ not carry, are in tl_regs's header.
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tl import plant
+from tl import plant, prbs
 from tl.train import CLK_HZ, DEFAULT_MAX_CYCLES, TrainFailure, train
 
 REPO = Path(__file__).resolve().parents[2]
@@ -106,6 +113,11 @@ LSB_TAIL_SCALE = 0.5
 LOOPBACK_WORDS = 40
 LOOPBACK_FLIP = (10, 70)        # (word, bit) inverted in the loop-back
 FLIP_ERRORS = 5                 # x^13 + x^12 + x^2 + x + 1 has five terms
+A_FLAGS = 0x02
+A_SEED = 0x17
+CASE_SEED = 0x1357              # a non-zero generator state other than the reset value 0x1FFF
+SEED_ZERO_FLAG = 0x0100         # FLAGS bit 8: a zero write to SEED refused
+STATUS_CHK_SEEDED = 0x20        # STATUS bit 5
 
 
 @dataclass(frozen=True)
@@ -116,6 +128,7 @@ class Case:
     offset_sigmas: float = 0.0
     lsb_scale: float = 1.0
     register_writes: tuple = field(default_factory=tuple)
+    register_reads: tuple = field(default_factory=tuple)
 
 
 CASES = (
@@ -131,6 +144,8 @@ CASES = (
     Case("short_waits", "tt", "short_waits",
          register_writes=((A_WAIT_CODE, 0x0101), (A_WAIT_SENSE, 0x0101), (A_WAIT_LEVEL, 0x0001))),
     Case("prbs_loopback", "tt", "prbs"),
+    Case("seed_register", "tt", "seed",
+         register_writes=((A_SEED, CASE_SEED), (A_SEED, 0)), register_reads=(A_SEED, A_FLAGS)),
 )
 
 
@@ -192,9 +207,10 @@ def check(case, result, ideal, max_cycles):
         if not condition:
             problems.append(text)
 
-    if case.kind in ("cold", "wake", "prbs"):
+    if case.kind in ("cold", "wake", "prbs", "seed"):
         expect(result.reached_data, f"data not reached (state {result.state})")
-        expect(result.flags == (), f"flags {result.flags}")
+        want_flags = ("seed_zero",) if case.kind == "seed" else ()
+        expect(result.flags == want_flags, f"flags {result.flags}, expected {want_flags}")
         for name, found, want in code_errors(result, ideal):
             problems.append(f"{name} = {found}, ideal {want} (tolerance {CODE_TOLERANCE})")
         expect(result.tc == TAP_CODE_DEFAULT, f"tc = {result.tc}, expected {TAP_CODE_DEFAULT}")
@@ -211,6 +227,21 @@ def check(case, result, ideal, max_cycles):
     if case.kind == "prbs":
         expect(result.prbs_errors == FLIP_ERRORS,
                f"checker counted {result.prbs_errors} errors, expected {FLIP_ERRORS}")
+        expect(result.data_words == tuple(prbs.words(LOOPBACK_WORDS)),
+               "data words not PRBS13 from the reset state 0x1FFF, word 0 first")
+    if case.kind == "seed":
+        expect(result.register_reads == ((A_SEED, CASE_SEED), (A_FLAGS, SEED_ZERO_FLAG)),
+               f"reads after the writes {result.register_reads}: SEED must keep "
+               f"{CASE_SEED:#06x} through the zero write, FLAGS show seed_zero")
+        golden = tuple(prbs.words(LOOPBACK_WORDS, seed=CASE_SEED))
+        words = result.data_words or ()
+        first_bad = next((i for i, (a, b) in enumerate(zip(words, golden)) if a != b), None)
+        expect(len(words) == LOOPBACK_WORDS and first_bad is None,
+               f"data words not PRBS13 from {CASE_SEED:#06x}: {len(words)} words, "
+               f"first difference at word {first_bad}")
+        expect(result.prbs_errors == 0, f"checker counted {result.prbs_errors} errors, expected 0")
+        expect(result.status is not None and result.status & STATUS_CHK_SEEDED,
+               f"STATUS {result.status}: the checker is not seeded")
     if case.kind == "unreachable":
         expect(not result.reached_data, "data reached")
         expect(result.state == "safe", f"state {result.state}, expected safe")
@@ -252,12 +283,13 @@ def run_case(case, run_root, max_cycles=DEFAULT_MAX_CYCLES):
         result = train(params_path, Path(run_root) / case.name, offset_v=offset,
                        lsb_scale=case.lsb_scale, wake=(case.kind == "wake"),
                        max_cycles=max_cycles, register_writes=case.register_writes,
-                       prbs_words=LOOPBACK_WORDS if case.kind == "prbs" else 0,
+                       register_reads=case.register_reads,
+                       prbs_words=LOOPBACK_WORDS if case.kind in ("prbs", "seed") else 0,
                        prbs_flip=LOOPBACK_FLIP if case.kind == "prbs" else None)
     except TrainFailure as err:
         return Outcome(case, False, (f"run failed: {err}",), None, ideal)
     problems = check(case, result, ideal, max_cycles)
-    if case.kind in ("cold", "wake", "prbs"):
+    if case.kind in ("cold", "wake", "prbs", "seed"):
         problems += settle_problems(params)
     problems = tuple(problems)
     return Outcome(case, not problems, problems, result, ideal)

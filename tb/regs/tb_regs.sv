@@ -1,8 +1,10 @@
 // tb_regs: Icarus bench of tl_regs alone, for tests/test_rtl_regs.py. It reads every address
 // after reset, after writing all ones and after writing all zeros, and exercises the sticky
-// flags and the one-cycle pulses; it prints one line per read for the test to compare with the
-// register map in tl_regs's header:
+// flags and the one-cycle pulses, and the SEED register's refusal of zero; it prints one line
+// per read for the test to compare with the register map in tl_regs's header:
 //   reset ADDR VALUE | ones ADDR VALUE | zeros ADDR VALUE | flags STEP VALUE | pulse NAME N
+//   | seed ADDR VALUE (reads of FLAGS and SEED in the order of the steps below)
+//   | seed_port VALUE (tl_regs' seed output)
 // (ADDR and VALUE in hex). Status inputs are fixed: state 5, trained 1, chk_seeded 1,
 // z 0x15, mc 0x2A, lc 0x15, tc 9, chk_errors 0x12345678.
 
@@ -25,6 +27,7 @@ module tb_regs;
     wire [5:0] ovr_mc_val, ovr_lc_val;
     wire [7:0] wait_code, wait_z, wait_sel, wait_swap, wait_level, wait_halve;
     wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
+    wire [12:0] seed;
 
     tl_regs u_regs (
         .clk(clk), .rst_n(rst_n), .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr),
@@ -39,7 +42,7 @@ module tb_regs;
         .wait_code(wait_code), .wait_z(wait_z), .wait_sel(wait_sel), .wait_swap(wait_swap),
         .wait_level(wait_level), .wait_halve(wait_halve), .wait_bias(wait_bias), .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
-        .to_wake(to_wake)
+        .to_wake(to_wake), .seed(seed)
     );
 
     always #3.125 clk = ~clk;
@@ -71,6 +74,7 @@ module tb_regs;
     initial begin
         #1 rst_n = 1'b0;
         #10 rst_n = 1'b1;
+        $display("seed_port %04h", {3'd0, seed});   // from reset: 1fff
         for (a = 0; a < 32; a = a + 1) read_print("reset", a[4:0]);
         for (a = 0; a < 32; a = a + 1) begin
             access(1'b1, a[4:0], 16'hFFFF);
@@ -80,6 +84,20 @@ module tb_regs;
             access(1'b1, a[4:0], 16'h0000);
             read_print("zeros", a[4:0]);
         end
+        // SEED: the zeros pass above wrote 0 to it (refused: it kept the ones pass's 1fff)
+        read_print("seed", 5'h02);                  // FLAGS 0100, seed_zero
+        access(1'b1, 5'h02, 16'h0100);
+        read_print("seed", 5'h02);                  // FLAGS 0000, cleared
+        access(1'b1, 5'h17, 16'h0ABC);
+        read_print("seed", 5'h17);                  // SEED 0abc
+        read_print("seed", 5'h02);                  // FLAGS 0000, no refusal
+        access(1'b1, 5'h17, 16'hE000);              // bits 12:0 zero, 15:13 set
+        read_print("seed", 5'h17);                  // SEED 0abc, kept
+        read_print("seed", 5'h02);                  // FLAGS 0100
+        access(1'b1, 5'h17, 16'h0001);
+        read_print("seed", 5'h17);                  // SEED 0001, the least accepted
+        $display("seed_port %04h", {3'd0, seed});   // 0001
+        access(1'b1, 5'h02, 16'h01FF);              // every flag cleared for the steps below
         // sticky flags: set by pulses, cleared by ones written, setting wins over clearing
         @(negedge clk) flag_set = 8'h81;
         @(negedge clk) flag_set = 8'h00;

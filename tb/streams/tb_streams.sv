@@ -76,6 +76,7 @@ module tb_streams;
         .clk             (clk160),
         .rst_n           (rst_n),
         .enable          (enable),
+        .seed            (13'h1FFF),        // the SEED register's reset value: all ones
         .word            (word),
         .chk_en          (chk_en),
         .chk_clr         (1'b0),

@@ -150,6 +150,14 @@ and its figures.
 (codes held, data path idle). Sleep turns the tails and bias off with every code retained; a
 warm wake waits the wake settle and returns to data without training.
 
+**Data and its seed (tl_prbs, tl_regs).** In the data state the words are PRBS13
+(x^13 + x^12 + x^2 + x + 1) from the generator state in the register SEED (0x17, bits 12:0,
+reset value 0x1FFF, all ones); the generator takes SEED whenever it is not running, so each
+entry into data starts from it. A write whose bits 12:0 are all zero is refused (SEED keeps
+its value), since the all-zero state never leaves itself and would send zeros for ever; the
+refusal sets the sticky FLAGS bit 8, seed_zero (rw1c), which stops nothing. tl_regs's header
+holds the whole register map.
+
 **The logic's ports to the analog side** (tl_top): `z[4:0]`, `mc[5:0]`, `lc[5:0]`, `tc[3:0]`,
 `sleep`, `sel[2:0]`, `swap`, `cmp_clk` (the comparator's clock, 160 MHz divided), `cmp_out`
 (tx_cmp's `out_p`, in), and the plane streams `m[31:0]`, `l[31:0]`.
