@@ -115,6 +115,15 @@ def test_first_words_after_reset_match_golden_case(long_run):
     assert prbs.words(len(golden)) == golden
 
 
+def test_rtl_symbols_from_reset_are_the_period(long_run):
+    # 130 words (8320 symbols): one whole period of symbols and its first 129 again
+    rtl_words, rtl_planes = long_run
+    sent = prbs.symbols_from_planes(rtl_planes)
+    period = prbs.period_symbols()
+    assert len(sent) > prbs.PERIOD
+    assert sent == [period[k % prbs.PERIOD] for k in range(len(sent))]
+
+
 def test_first_bits_by_hand():
     # seed b[-13..-1] = 1: b0 = 1^1^1^1 = 0; b1 = b0^b-1^b-11^b-12 = 0^1^1^1 = 1;
     # b2 = b1^b0^b-10^b-11 = 1^0^1^1 = 1; b3 = b2^b1^b-9^b-10 = 1^1^1^1 = 0

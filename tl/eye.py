@@ -19,6 +19,8 @@ Everything here works on a waveform that has already been put on a uniform grid 
 | mean of level i at phi                     | m_i(phi)   | mean x over s = i  | V    |
 | slicer i threshold                         | t_i        | (m_i + m_{i+1})/2  | V    |
 | sub-eye i width                            | w_i        | phases around phi with hi_i < t_i < lo_{i+1} | UI |
+| window length (symbols)                    | W          | ``window``         | symbols |
+| smallest sub-eye of the window from j      | e_j        | ``window_subeye_minima(...)[j]`` | V |
 
 Latency is found by correlation: the lag that maximises sum_n x[n+L] a[n] over all
 phases.  The sampling phase is the one whose smallest sub-eye height is largest, and the
@@ -26,6 +28,16 @@ three slicers sit at the mid-levels of the eye there (half-way between adjacent 
 as an adapted receiver would settle;
 the symbol decision is the number of thresholds below the sample, and a symbol error is any
 decision that differs from the level sent.
+
+**Windows.** On M symbols (samples x_n(phi) of each), the window from symbol j holds symbols
+j .. j + W - 1, j = 0 .. M - W. Its smallest sub-eye as the receiver measures it, at the
+window's own sampling phase, is
+
+    e_j = max_phi min_i [ min{x_n(phi) : s[n] = i+1} - max{x_n(phi) : s[n] = i} ]   (n in the window)
+
+and the worst window is the j of least e_j (the first such j if several tie). The maxima and
+minima over the windows are sliding ones, made by doubling (about log2 W passes). For the
+windows of a sequence that repeats after N symbols, the caller hands over N + W - 1 symbols.
 """
 
 from __future__ import annotations
@@ -217,3 +229,79 @@ def average_power_w(t, i_supply, volts: float, t_start: float, t_stop: float) ->
         raise EyeError("averaging window outside the simulated time")
     grid = np.linspace(t_start, t_stop, 20001)
     return float(volts * np.trapezoid(np.interp(grid, t, i), grid) / (t_stop - t_start))
+
+
+# ---------------------------------------------------------------- windows of a periodic sequence
+
+@dataclass(frozen=True)
+class WorstWindow:
+    """The window of least smallest sub-eye."""
+
+    start: int                      # j: first symbol of the window (0 .. M-W)
+    symbols: int                    # W: symbols in the window
+    subeye_min_v: float             # e_j at the window's own sampling phase (V)
+    best_start: int                 # the window of largest e_j, for the record
+    best_subeye_min_v: float        # its e_j (V)
+
+
+def _sliding(a: np.ndarray, width: int, op) -> np.ndarray:
+    """op (np.maximum or np.minimum) over a[..., j : j + width] for every j that fits."""
+    n_out = a.shape[-1] - width + 1
+    result, offset, span, cur, rest = None, 0, 1, a, width
+    while rest:
+        if rest & 1:
+            seg = cur[..., offset:offset + n_out]
+            result = seg if result is None else op(result, seg)
+            offset += span
+        rest >>= 1
+        if rest:
+            cur = op(cur[..., :-span], cur[..., span:])   # now over 2 span
+            span *= 2
+    return result
+
+
+def window_subeye_minima(frames, sent, window: int) -> np.ndarray:
+    """e_j for every start j = 0 .. M - W (V).
+
+    frames   samples x_n(phi), shape (M, P): row n is symbol n's UI at every phase (V)
+    sent     level index of symbol n (0..3), M of them
+    window   W, symbols a window (16 .. M)
+    """
+    x = np.asarray(frames, dtype=float)
+    s = np.asarray(sent)
+    if x.ndim != 2 or s.ndim != 1 or x.shape[0] != s.size:
+        raise EyeError("frames must be (symbols, phases) with one level a symbol")
+    if not np.all(np.isfinite(x)):
+        raise EyeError("frames hold a value that is not finite")
+    if not np.all(np.isin(s, (0, 1, 2, 3))):
+        raise EyeError("symbols sent must be level indices 0..3")
+    if not 16 <= window <= s.size:
+        raise EyeError(f"window of {window} symbols on a period of {s.size}")
+    xt = x.T                                        # (P, M)
+    st = s
+    hi, lo = [], []
+    for level in range(4):
+        mask = st == level
+        count = np.convolve(mask.astype(np.int64), np.ones(window, dtype=np.int64), "valid")
+        if np.any(count == 0):
+            raise EyeError(f"a window of {window} symbols holds no symbol of level {level}")
+        hi.append(_sliding(np.where(mask, xt, -np.inf), window, np.maximum))
+        lo.append(_sliding(np.where(mask, xt, np.inf), window, np.minimum))
+    heights = np.stack([lo[i + 1] - hi[i] for i in range(3)])   # (3, P, N)
+    return heights.min(axis=0).max(axis=0)          # M - W + 1 values, j = 0 .. M - W
+
+
+def worst_window(frames, sent, window: int) -> WorstWindow:
+    """The window of least e_j (window_subeye_minima's arguments)."""
+    return window_of_minima(window_subeye_minima(frames, sent, window), window)
+
+
+def window_of_minima(e, window: int) -> WorstWindow:
+    """The worst (and the best) of the windows whose e_j are given, j = 0, 1, ..."""
+    e = np.asarray(e, dtype=float)
+    if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)):
+        raise EyeError("window minima must be finite numbers, one a start")
+    j = int(np.argmin(e))
+    b = int(np.argmax(e))
+    return WorstWindow(start=j, symbols=int(window), subeye_min_v=float(e[j]),
+                       best_start=b, best_subeye_min_v=float(e[b]))

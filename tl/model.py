@@ -29,6 +29,9 @@ comes from tl/characterise.py at the same corner (the model parameter file).
 | total random spread at a sample                  | sigma = sqrt(sigma_n^2 + (slope_rms sigma_j)^2) | ``sigma_v`` | V rms |
 | sub-eye i at a symbol error rate                 | h_i(SER) = q^-_{i+1}(SER) - q^+_i(SER): the quantiles of levels i+1 (low tail) and i (high tail) | ``statistical_margin`` | V |
 | vertical margin at SER 1e-6                      | min_i h_i(1e-6), at the worst transition delay | ``vmargin_v`` | V |
+| symbols of one PRBS13 period                     | N = 8191      | ``prbs.PERIOD``       | symbols |
+| lead-in before the period (steady state)         | U = 2 T_w / T + pre + 4 | ``steady_lead_ui`` | UI |
+| smallest sub-eye of the window from period symbol j | e_j        | ``tl.eye.window_subeye_minima`` | V |
 
 The static levels V_L come from operating points (the true DC); the pulse window (tens of UI)
 misses the slowest part of the channel's skin-effect tail, which the model puts back spread
@@ -39,6 +42,25 @@ the main mux's mean. The sub-eyes on a symbol sequence use the bench receiver of
 v(t), so model and transistor lane are measured alike. The peak-distortion and statistical
 figures are taken at that sampling phase, each at the worst of the mux's transition delays
 (a phase offset), with every other symbol's level independent and equally likely.
+
+**One whole period.** The sub-eyes over one PRBS13 period (``period_subeyes``) are those of
+the steady state: the waveform of the period's N symbols (tl.prbs.period_symbols, from the
+reset state) after a lead-in of its own last U symbols. Every response of v(t) reaches its
+final value 2 T_w after its edge (u_w), plus the pre-cursor window and the mux delays, so
+after U UI the waveform is that of the sequence repeated for ever. The receiver of tl.eye on
+that record, with its latency, phase and slicers over the N symbols, gives the period's
+sub-eyes. The mux delay d_X[n] depends on the slot n mod 4, and N = 8191 is not a multiple
+of 4, so the period is sent in four slot alignments r (period symbol j in slot j - r mod 4)
+over four periods: each gets its own record, and the period's sub-eyes are those of the
+alignment of least smallest sub-eye. Over the same steady state, every window of W symbols
+(the lane's compared symbols) from each period symbol j, wrapping round the period's end, in
+the record that puts j in slot 0 (the lane's first compared symbol, symbol SKIP_SYMBOLS = 16
+of its run, is in slot 0), has its smallest sub-eye e_j at its own sampling phase
+(tl.eye.window_subeye_minima); the worst window is the j of least e_j. The records hold
+MAX_LATENCY_UI + pre + 4 symbols past the last window (the receiver's latency, and the
+pre-cursors of the symbols after it). The worst window's sub-eyes are measured again by
+tl.eye.measure_eye on a record of its own (a lead-in of U, a multiple of 4, the W symbols and
+that tail), which must give e_j (a check of the two computations).
 
 Left out: the timing of tx_sel8 and tx_c2c (the mux deck's streams come from bench sources at
 the contract's 2.5 UI), device noise in the time domain (ngspice's transient is silent: the
@@ -55,7 +77,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tl import eye
+from tl import eye, prbs
 
 PATHS = ("m", "l", "tm", "tl")
 RJ_S_RMS = 0.5e-12        # assumed random jitter of the quarter-rate clock source (s rms): not simulated
@@ -268,6 +290,114 @@ def predict_subeyes(params_path, levels, skip_symbols: int, symbols: int) -> Sub
     """The lane bench's entry: the model parameter file (made at the lane's corner) and the
     level indices that the transistor lane sends; the same receiver, skip and count."""
     return subeyes_from_params(load_params(params_path), levels, skip_symbols, symbols)
+
+
+@dataclass(frozen=True)
+class PeriodEyes:
+    """Sub-eyes over one whole PRBS13 period of the Gray-mapped symbols, and its worst window.
+
+    The mux's slot of a symbol is its UI mod 4, and the period (8191 symbols) is not a
+    multiple of 4, so a period can be sent in four slot alignments; the lane's window always
+    starts in slot 0 (its first SKIP_SYMBOLS, a multiple of 4, after the seed's first symbol).
+    """
+    period: SubEyes               # over the N symbols, the alignment of least smallest sub-eye
+    period_alignment: int         # r: that alignment (period symbol j in slot (j - r) mod 4)
+    period_min_by_alignment_v: tuple   # the period's smallest sub-eye in each alignment r (V)
+    window_start: int             # j: period symbol at which the worst window starts (slot 0)
+    window_symbols: int           # W
+    window: SubEyes               # the worst window, measured on its own record
+    best_window_start: int        # the window of largest smallest sub-eye, for the record
+    best_window_min_v: float      # its smallest sub-eye (V)
+    lead_ui: int                  # U
+
+
+def steady_lead_ui(mp: ModelParams) -> int:
+    """U: UI after which every response of v(t) holds its final value (2 T_w of the pulse
+    window and the tail past it, the pre-cursors, and 4 UI for the mux delays)."""
+    return 2 * (mp.pulse_v["m"].size // mp.points_per_ui) + mp.pulse_pre_ui + 4
+
+
+def steady_trail_ui(mp: ModelParams) -> int:
+    """UI of symbols kept after the last one measured: the receiver samples it up to
+    MAX_LATENCY_UI later, and the pre-cursors and mux delays of the symbols after it reach
+    back into that sample."""
+    return MAX_LATENCY_UI + mp.pulse_pre_ui + 4
+
+
+def _cyclic(symbols: np.ndarray, first: int, count: int) -> np.ndarray:
+    """symbols[first .. first + count - 1], indices mod the period."""
+    return symbols[(first + np.arange(count)) % symbols.size]
+
+
+def _subeyes(res: eye.EyeResult) -> SubEyes:
+    h = res.subeye_heights_v
+    return SubEyes(subeye0_v=h[0], subeye1_v=h[1], subeye2_v=h[2], latency_ui=res.latency_ui,
+                   phase=res.phase, symbol_errors=res.symbol_errors)
+
+
+def period_subeyes(mp: ModelParams, window_symbols: int, symbols=None) -> PeriodEyes:
+    """The sub-eyes over one whole period and the window of window_symbols symbols, starting
+    in slot 0 as the lane's does, whose smallest sub-eye is least.
+
+    mp              model parameters (one corner, one set of codes)
+    window_symbols  W, symbols a window (the lane's compared symbols)
+    symbols         level indices of one period (default tl.prbs.period_symbols(): PRBS13
+                    from the reset state); a test passes a made-up period
+
+    For each alignment r = 0..3 one record: a lead-in of U_r >= U symbols (U_r = -r mod 4, so
+    that period symbols j = r mod 4 fall in slot 0), the period, W - 1 symbols more, so that
+    every window from a period symbol j = r mod 4 lies in it whole, and steady_trail_ui
+    symbols after the last window (their pre-cursors reach back into it).
+    """
+    per = np.asarray(prbs.period_symbols() if symbols is None else symbols)
+    n = per.size
+    if per.ndim != 1 or not 16 <= window_symbols <= n:
+        raise ModelError(f"a window of {window_symbols} symbols on a period of {per.size}")
+    lead = steady_lead_ui(mp)
+    trail = steady_trail_ui(mp)
+    P = mp.points_per_ui
+    e = np.full(n, np.nan)
+    by_alignment = []
+    latencies = set()
+    for r in range(4):
+        lead_r = lead + (-r - lead) % 4
+        count = n + window_symbols - 1
+        levels = _cyclic(per, -lead_r, lead_r + count + trail)
+        v = waveform(mp, levels)
+        whole = eye.measure_eye(v, levels, P, MAX_LATENCY_UI, lead_r, n)
+        by_alignment.append(_subeyes(whole))
+        latencies.add(whole.latency_ui)
+        first = (whole.latency_ui + lead_r) * P
+        if v.size < first + count * P:
+            raise ModelError("the record is too short for its windows")
+        frames = v[first:first + count * P].reshape(count, P)
+        e_r = eye.window_subeye_minima(frames, levels[lead_r:lead_r + count], window_symbols)
+        e[r::4] = e_r[r::4]
+    if len(latencies) != 1:
+        raise ModelError(f"the four alignments found latencies {sorted(latencies)} UI")
+    mins = [se.subeye_min_v for se in by_alignment]
+    r_worst = int(np.argmin(mins))
+    worst = eye.window_of_minima(e, window_symbols)
+    # the worst window on its own record, by the receiver itself: its first symbol in slot 0
+    lead_0 = lead + (-lead) % 4
+    own = _cyclic(per, worst.start - lead_0, lead_0 + window_symbols + trail)
+    window = subeyes_from_params(mp, own, lead_0, window_symbols)
+    if window.latency_ui not in latencies or not math.isclose(
+            window.subeye_min_v, worst.subeye_min_v, rel_tol=0, abs_tol=1e-9):
+        raise ModelError(f"the worst window measured alone (latency {window.latency_ui} UI, "
+                         f"{window.subeye_min_v * 1e3:.4f} mV) differs from the period's "
+                         f"(latency {min(latencies)} UI, {worst.subeye_min_v * 1e3:.4f} mV)")
+    return PeriodEyes(period=by_alignment[r_worst], period_alignment=r_worst,
+                      period_min_by_alignment_v=tuple(float(m) for m in mins),
+                      window_start=worst.start, window_symbols=int(window_symbols),
+                      window=window, best_window_start=worst.best_start,
+                      best_window_min_v=worst.best_subeye_min_v, lead_ui=lead)
+
+
+def predict_period_subeyes(params_path, window_symbols: int) -> PeriodEyes:
+    """The lane bench's entry: period_subeyes on the model parameter file of the lane's
+    corner and codes."""
+    return period_subeyes(load_params(params_path), window_symbols)
 
 
 def error_pct(model: SubEyes, lane_heights_v) -> float:

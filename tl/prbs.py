@@ -15,6 +15,10 @@ the SystemVerilog.
 | amplitude sent                                | 2L - 3      | -                     | -         |
 | 320 MHz cycle of word t (c = 0, 1)            | c           | ``cycle``             | -         |
 | stream i = 8j + k (selector j, input k)       | m[i], l[i]  | ``Planes.m``, ``.l``  | bit i     |
+| symbol j of the period (from the reset state)  | p[j]        | ``period_symbols()[j]`` | level   |
+| symbols of one period                          | N = 8191    | ``PERIOD``            | symbols   |
+| first symbol of a run from a state             | k           | ``start``             | period symbol |
+| symbols a run leaves out before its window     | K           | ``skip_symbols``      | symbols   |
 
 **PRBS13.** The polynomial x^13 + x^12 + x^2 + x + 1 is read in the delay convention of PRBS
 tables: a term x^d is the bit d places earlier, so with D the one-bit delay the sequence obeys
@@ -32,9 +36,21 @@ primitive, so the period is 2^13 - 1 = 8191 bits with 4096 ones; the tests check
 **Planes.** Cycle c of word t carries symbols 32c .. 32c+31 of the word; symbol s of the
 word (s = 32c + 4k + j, j = s mod 4, k = (s mod 32) div 4) goes to stream i = 8j + k.
 Plane p = 2t + c, in time order, is one line of the bench's planes file.
+
+**The period of symbols.** Symbol j takes bits 2j and 2j + 1. The bit period 8191 is odd, so
+bit n comes back as the first bit of a symbol after 8191 symbols (2 x 8191 bits) and not
+before: the symbol sequence has period N = 8191 too, p[j] = (g1, g0) = (b[2j+1], b[2j]) with
+indices mod 8191, each bit once as a symbol's first and once as its second (the tests find
+the least period of the symbols). ``period_symbols`` gives p[0 .. N-1] from the reset state
+(all ones): the symbols that the logic sends from reset. A run of the generator from the
+state S sends p[k], p[k+1], ... when S holds the 13 bits before bit 2k, S bit i =
+b[(2k - 13 + i) mod 8191] (``seed_for_start``); a bench that leaves out its first K symbols
+compares from p[k + K] (``seed_for_window``). ``seed_of_symbols`` inverts it: the recurrence
+run backwards from the first 13 bits sent, b[n-13] = b[n] ^ b[n-1] ^ b[n-2] ^ b[n-12].
 """
 
 import re
+from functools import lru_cache
 from typing import NamedTuple
 
 ORDER = 13                      # register length (bits)
@@ -73,6 +89,81 @@ def prbs13_bits(n, seed=SEED_ALL_ONES):
             new_bit ^= history[-d]
         history.append(new_bit)
     return history[ORDER:]
+
+
+def period_symbols(seed=SEED_ALL_ONES):
+    """Level indices p[0 .. PERIOD-1] of one whole period of the Gray-mapped symbols: symbol j
+    has Gray bits (b[2j+1], b[2j]), bit indices mod PERIOD.
+
+    seed: register content before b[0], as in prbs13_bits (13 bits, non-zero; default the
+        reset state, so that p is what the logic sends from reset).
+    """
+    bits = prbs13_bits(2 * PERIOD, seed)
+    return [GRAY_TO_LEVEL[2 * bits[2 * j + 1] + bits[2 * j]] for j in range(PERIOD)]
+
+
+def seed_for_start(start):
+    """Generator state S (13 bits) whose first symbol is period symbol ``start``: the
+    symbols sent from S are p[start], p[start + 1], ... (indices mod PERIOD).
+
+    start: period symbol (any integer; taken mod PERIOD).
+    """
+    if not isinstance(start, int) or isinstance(start, bool):
+        raise ValueError(f"start {start!r}: not an integer")
+    bits = _period_bits()                           # b[0 .. 8190] from the reset state
+    first = 2 * (start % PERIOD)
+    state = 0
+    for i in range(ORDER):
+        state |= bits[(first - ORDER + i) % PERIOD] << i
+    return state
+
+
+@lru_cache(maxsize=1)
+def _period_bits():
+    """b[0 .. PERIOD-1] from the reset state (a tuple, made once)."""
+    return tuple(prbs13_bits(PERIOD))
+
+
+def seed_for_window(start, skip_symbols):
+    """Generator state S that makes a window begin at period symbol ``start`` in a bench
+    that leaves out its first ``skip_symbols`` symbols: symbol skip_symbols sent from S is
+    p[start].
+
+    start: period symbol of the window's first symbol (taken mod PERIOD).
+    skip_symbols: symbols sent before the window (>= 0).
+    """
+    if not isinstance(skip_symbols, int) or skip_symbols < 0:
+        raise ValueError(f"skip_symbols {skip_symbols!r}: not an integer >= 0")
+    return seed_for_start(start - skip_symbols)
+
+
+def seed_of_symbols(levels, gray_to_level=GRAY_TO_LEVEL):
+    """The generator state that sent these level indices as its first symbols (inverse of
+    symbols_from_words(words(n, seed))): at least 7 symbols, whose 14 bits must obey the
+    recurrence.
+
+    levels: level indices 0..3 in UI order, symbol 0 the first sent by the state.
+    gray_to_level: the Gray map, as in symbols_from_words.
+    """
+    level_to_gray = {v: k for k, v in gray_to_level.items()}
+    if len(levels) < 7:
+        raise ValueError(f"{len(levels)} symbols: 7 or more are needed (13 bits)")
+    bits = []
+    for level in levels:
+        if level not in level_to_gray:
+            raise ValueError(f"level {level!r}: not a level index 0..3")
+        g = level_to_gray[level]
+        bits += [g & 1, g >> 1]                     # (w[2s], w[2s+1]) = (g0, g1)
+    for n in range(ORDER, len(bits)):
+        if bits[n] != bits[n - 1] ^ bits[n - 2] ^ bits[n - 12] ^ bits[n - 13]:
+            raise ValueError(f"bit {n} breaks the PRBS13 recurrence: not PRBS13 symbols")
+    history = bits[:ORDER]                          # b[0 .. 12]
+    for _ in range(ORDER):                          # b[n-13] = b[n] ^ b[n-1] ^ b[n-2] ^ b[n-12]
+        history.insert(0, history[12] ^ history[11] ^ history[10] ^ history[0])
+    state = sum(history[i] << i for i in range(ORDER))
+    if state == 0:
+        raise ValueError("the symbols give the all-zero state: not PRBS13 symbols")
+    return state
 
 
 def words(n, seed=SEED_ALL_ONES):
