@@ -248,6 +248,58 @@ def test_period_subeyes_refuse_a_window_longer_than_the_period():
         model.period_subeyes(two_tap_params(), levels.size + 1, symbols=levels)
 
 
+def direct_waveform(mp, levels):
+    """The model's v(t) written out edge by edge (each step added at its fractional start,
+    np.interp with 0 before it and its final value past it): the reference for the
+    convolution form of tl.model.waveform."""
+    def add(v, step, start, scale):
+        n = step.size
+        lo, hi = max(int(np.floor(start)), 0), min(int(np.ceil(start)) + n, v.size)
+        if hi > lo:
+            v[lo:hi] += scale * np.interp(np.arange(lo, hi) - start, np.arange(n), step,
+                                          left=0.0, right=step[-1])
+        v[max(hi, 0):] += scale * step[-1]
+    P, pre = mp.points_per_ui, mp.pulse_pre_ui
+    v = np.full((levels.size + mp.pulse_v["m"].size // P) * P, mp.baseline_v)
+    bits = model.path_bits(levels)
+    steps = {p: model.step_response(mp.pulse_v[p], P) for p in model.PATHS}
+    for p in model.PATHS:
+        change = np.diff(np.concatenate([[0], bits[p]]))
+        d = model.transition_delays(mp, bits[p], tap=p in ("tm", "tl"))
+        for k in np.nonzero(change)[0]:
+            add(v, steps[p], (k - pre) * P + d[k] / mp.ui_s * P, float(change[k]))
+    nl = model.level_nonlinearity(mp)
+    dn = np.diff(np.concatenate([[0.0], nl[levels]]))
+    for k in np.nonzero(dn)[0]:
+        add(v, steps["m"] / steps["m"][-1], (k - pre) * P, float(dn[k]))
+    r_msb, r_lsb = model.tail_beyond_window(mp)
+    for b, r in ((bits["m"], r_msb), (bits["l"], r_lsb)):
+        change = np.diff(np.concatenate([[0], b]))
+        for k in np.nonzero(change)[0]:
+            add(v, model.tail_step(mp), (k - pre) * P, float(change[k]) * r)
+    return v
+
+
+def test_waveform_equals_the_edge_by_edge_sum():
+    """Smooth pulses that start off zero (the sample before a late edge's start), delays of
+    both signs and of whole samples, a level nonlinearity and a tail past the window."""
+    rng = np.random.default_rng(11)
+    t = np.arange(WIN * PM) / PM - PRE
+    def pulse(a):
+        return a * (np.exp(-((t - 3.2) / 0.8) ** 2) + 0.05 * np.exp(-np.abs(t) / 4) + 0.01)
+    base = -0.3
+    mp = model.params_from_dict({
+        "ui_s": 1 / 10.24e9, "points_per_ui": PM, "pulse_pre_ui": PRE, "pulse_baseline_v": base,
+        "pulse_v": {"m": pulse(A).tolist(), "l": pulse(A / 2).tolist(),
+                    "tm": pulse(-0.2 * A).tolist(), "tl": pulse(-0.1 * A).tolist()},
+        "static_far_v": [base, base + 0.11, base + 0.23, base + 0.31],
+        "mux_main_delay_ps": [[3.1, -2.7], [0.0, 6.103515625], [-9.4, 1.2], [0.5, -0.5]],
+        "mux_tap_delay_ps": [[-1.5, 2.5], [4.0, -4.0], [0.0, 0.0], [7.7, -3.3]],
+        "mux_dj_pp_ps": 1.0, "noise_v_rms": 0.0})
+    for levels in (rng.integers(0, 4, 300), np.array(prbs.period_symbols()[:500])):
+        assert np.max(np.abs(model.waveform(mp, levels) - direct_waveform(mp, levels))) < 1e-12
+
+
 # ------------------------------------------------------------------ the seed of a window
 
 def lane_symbols(state, words=10):

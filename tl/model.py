@@ -211,16 +211,35 @@ def transition_delays(mp: ModelParams, bits: np.ndarray, tap: bool) -> np.ndarra
     return mp.main_delay_s[n % 4, direction]
 
 
-def _add_shifted(v: np.ndarray, step: np.ndarray, start: float, scale: float) -> None:
-    """v[i] += scale * s(i - start) for the step s sampled at integers (linear interpolation),
-    0 before its start and its final value past its end."""
+def _add_edges(v: np.ndarray, step: np.ndarray, edges: np.ndarray, shifts: np.ndarray,
+               scales: np.ndarray, mp: ModelParams) -> None:
+    """v[i] += sum_k scales[k] s(i - start_k), start_k = (edges[k] - pre) P + shifts[k]: the
+    step s sampled at integers, linearly interpolated, 0 before its start and its final value
+    past its end (shifts in grid samples).
+
+    Linear interpolation at x = j - f (f the fraction of start_k) is (1 - f) s[j] + f s[j-1],
+    so each edge is two impulses at the floor of start_k and the sample after it, and the sum
+    of every edge is one convolution with s (by FFT), plus the final value held from each
+    edge's end (a running sum). An edge whose start is not on a sample is 0, not (1 - f) s[0],
+    at the sample just before its start: that term is taken off again."""
+    P, pre = mp.points_per_ui, mp.pulse_pre_ui
     n = step.size
-    lo = max(int(math.floor(start)), 0)
-    hi = min(int(math.ceil(start)) + n, v.size)
-    if hi > lo:
-        x = np.arange(lo, hi) - start
-        v[lo:hi] += scale * np.interp(x, np.arange(n), step, left=0.0, right=step[-1])
-    v[max(hi, 0):] += scale * step[-1]
+    start = (edges - pre) * P + shifts
+    base = np.floor(start).astype(np.int64)
+    frac = start - base
+    lo = min(int(base.min()), 0)                    # grid index of the train's first sample
+    size = v.size - lo
+    train = np.zeros(size + 2)
+    np.add.at(train, base - lo, scales * (1.0 - frac))
+    np.add.at(train, base - lo + 1, scales * frac)
+    train = train[:size]                            # impulses past the record add nothing
+    nfft = 1 << (size + n - 2).bit_length()
+    body = np.fft.irfft(np.fft.rfft(train, nfft) * np.fft.rfft(step, nfft), nfft)[:size]
+    held = np.concatenate([np.zeros(n), np.cumsum(train)[:size - n]]) if size > n else np.zeros(size)
+    total = body + step[-1] * held
+    cut = (frac > 0) & (base - lo < size)
+    np.add.at(total, base[cut] - lo, -scales[cut] * (1.0 - frac[cut]) * step[0])
+    v += total[-lo:]
 
 
 def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: bool = True) -> np.ndarray:
@@ -233,7 +252,7 @@ def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: boo
     levels = np.asarray(levels)
     if levels.ndim != 1 or levels.size < 16 or not np.all(np.isin(levels, (0, 1, 2, 3))):
         raise ModelError("levels must be at least 16 level indices 0..3")
-    P, pre = mp.points_per_ui, mp.pulse_pre_ui
+    P = mp.points_per_ui
     tail_ui = mp.pulse_v["m"].size // P
     v = np.full((levels.size + tail_ui) * P, mp.baseline_v)
     bits = path_bits(levels)
@@ -242,22 +261,25 @@ def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: boo
         b = bits[p]
         change = np.diff(np.concatenate([[0], b]))
         d = transition_delays(mp, b, tap=p in ("tm", "tl")) if with_timing else np.zeros(b.size)
-        for n in np.nonzero(change)[0]:
-            _add_shifted(v, steps[p], (n - pre) * P + d[n] / mp.ui_s * P, float(change[n]))
+        edges = np.nonzero(change)[0]
+        if edges.size:
+            _add_edges(v, steps[p], edges, d[edges] / mp.ui_s * P, change[edges].astype(float), mp)
     if with_levels:
         # the level nonlinearity at the cursor, shaped by the MSB path's step
         nl = level_nonlinearity(mp)
         unit = steps["m"] / steps["m"][-1]
         dn = np.diff(np.concatenate([[0.0], nl[levels]]))
-        for n in np.nonzero(np.abs(dn) > 0)[0]:
-            _add_shifted(v, unit, (n - pre) * P, float(dn[n]))
+        edges = np.nonzero(np.abs(dn) > 0)[0]
+        if edges.size:
+            _add_edges(v, unit, edges, np.zeros(edges.size), dn[edges], mp)
         # the tail past the pulse window, spread evenly over as long again
         r_msb, r_lsb = tail_beyond_window(mp)
         late = tail_step(mp)
         for b, r in ((bits["m"], r_msb), (bits["l"], r_lsb)):
             change = np.diff(np.concatenate([[0], b]))
-            for n in np.nonzero(change)[0]:
-                _add_shifted(v, late, (n - pre) * P, float(change[n]) * r)
+            edges = np.nonzero(change)[0]
+            if edges.size:
+                _add_edges(v, late, edges, np.zeros(edges.size), change[edges] * r, mp)
     return v
 
 
