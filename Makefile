@@ -47,7 +47,7 @@ channel-check: venv
 WORDS ?= 12
 streams:
 	mkdir -p build/streams
-	iverilog -g2012 -Wall -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv tb/streams/tb_streams.sv
+	iverilog -g2012 -Wall -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv rtl/tl_regs.sv tb/streams/tb_streams.sv
 	cd build/streams && vvp -n tb.vvp +words=$(WORDS) +out=planes.txt +words_out=words.txt > /dev/null
 
 # The tests: pytest, the drawn stage's GDS and merged extraction, then signoff on every

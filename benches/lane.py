@@ -3,8 +3,9 @@
 Serves the command bench ``lane`` of signoff/trimlevel.toml, and ``make lane``.
 
 Steps, each in the run folder ($SIGNOFF_DIR, or --out):
- 1. Icarus runs the logic (tl_prbs, tl_gray) from reset and writes the 128-bit words and the
-    64 plane streams at 320 MHz.
+ 1. Icarus runs the logic (tl_regs, tl_prbs, tl_gray; tb/streams/tb_streams.sv) from reset:
+    the generator's seed is written to tl_regs' SEED register through the register bus and
+    read back, then the logic writes the 128-bit words and the 64 plane streams at 320 MHz.
  2. This script writes the deck: the corner's models ($SIGNOFF_HEADER), the leaf cells
     ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the channel, the bench sources
     and the bench receiver; ngspice runs it (one thread). For stage full, two operating-point
@@ -16,12 +17,19 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  4. Prints the figures as ``name = number`` and writes the eye plot, eye.png, in the run folder
     (the bench writes nothing outside it).
 
-With trained codes (the default of stage full), before step 2 the bench finds its own codes:
+With trained codes (the default of stage full), before step 1 the bench finds its own codes:
 benches.characterise simulates the blocks at this corner and writes the plant parameter file, and
 the logic (tl_top in Icarus, tl.train) trains on it from reset; the lane then runs with the
-codes that the logic drives in data. After step 3 the link model (tl.model), with parameters
-made at this corner and these codes, predicts the sub-eyes on the same symbols, and the bench
-prints model_error_pct, the worst of the three |model - transistors| / transistors.
+codes that the logic drives in data. The link model's parameters are then made at this corner
+and these codes (benches.characterise.characterise_model), and the model (tl.model.period_subeyes)
+finds the sub-eyes over one whole PRBS13 period of the Gray-mapped symbols, printed as
+model_subeye_period_mv (the smallest), and the window of COMPARE_SYMBOLS symbols whose smallest
+sub-eye is least. The seed of step 1 is the generator state that makes the compared symbols
+(the SKIP_SYMBOLS-th on) that window (tl.prbs.seed_for_window); the bench checks that the
+logic's symbols are that window. With design codes there is no model, and the seed is SEED's
+reset value (all ones). After step 3 the model predicts the sub-eyes on the symbols the lane
+sent (the same window, after the same SKIP_SYMBOLS), and the bench prints model_error_pct, the
+worst of the three |model - transistors| / transistors.
 
 At every stage and corner the IBIS-AMI model (ami/trimlevel_tx.cpp, built by `make ami` into
 the run folder, run by tl.ami through pyibis-ami) predicts the sub-eyes on the same symbols,
@@ -99,16 +107,25 @@ IDEAL_TAP = 0.15                     # stand-in's post-cursor weight (h1/h0 of t
 
 # ---------------------------------------------------------------- stimulus
 
-def run_logic(run_dir: Path, words: int) -> tuple[list[int], list[tuple[int, int]]]:
-    """Icarus: words and plane streams from the logic, read back strictly."""
+def run_logic(run_dir: Path, words: int, seed: int) -> tuple[list[int], list[tuple[int, int]]]:
+    """Icarus: words and plane streams from the logic, read back strictly. The seed is written
+    to tl_regs' SEED through the register bus before data (tb_streams), and SEED must read it
+    back."""
+    if not 0 < seed < (1 << prbs.ORDER):
+        raise BenchError(f"lane: seed {seed:#x} is not a non-zero 13-bit state")
     vvp = run_dir / "streams.vvp"
     planes_path, words_path = run_dir / "planes.txt", run_dir / "words.txt"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp),
                     str(ROOT / "rtl/tl_prbs.sv"), str(ROOT / "rtl/tl_gray.sv"),
-                    str(ROOT / "tb/streams/tb_streams.sv")], check=True)
-    subprocess.run(["vvp", "-n", str(vvp), f"+words={words}", f"+out={planes_path}",
-                    f"+words_out={words_path}"], check=True, cwd=run_dir,
-                   stdout=subprocess.DEVNULL)
+                    str(ROOT / "rtl/tl_regs.sv"), str(ROOT / "tb/streams/tb_streams.sv")],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+words={words}", f"+out={planes_path}",
+                           f"+words_out={words_path}", f"+seed={seed:x}"], check=True,
+                          cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "streams.log").write_text(done.stdout + done.stderr)
+    if f"SEED written {seed:04x}, reads {seed:04x}" not in done.stdout:
+        raise BenchError(f"lane: the logic's SEED register did not take {seed:#06x} "
+                         f"(see {run_dir / 'streams.log'})")
     w = prbs.read_words(words_path)
     p = prbs.read_planes(planes_path)
     if len(w) < words or len(p) < 2 * words:
@@ -449,18 +466,62 @@ def trained_codes(run_dir: Path, header: Path, netlist: Path, c: Corner):
     return Codes(z=res.z, mc=res.mc, lc=res.lc, tc=res.tc), res, cpu_s
 
 
-def model_subeyes(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: Codes, sent):
-    """The link model's sub-eyes on the symbols that this lane sends, with its parameters made
-    at this corner and these codes (benches.characterise.characterise_model). Returns (sub-eyes,
-    CPU seconds)."""
+def model_params(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: Codes):
+    """The link model's parameter file, made at this corner and these codes
+    (benches.characterise.characterise_model). Returns (its path, CPU seconds)."""
     from benches import characterise
-    from tl import model
     char_dir = run_dir / "char_model"
     char_dir.mkdir(exist_ok=True)
     params, cpu_s = characterise.characterise_model(char_dir, header, netlist, c, codes, bench="lane")
     params_path = char_dir / "model_params.json"
     params_path.write_text(json.dumps(params, indent=1) + "\n")
-    return model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS), cpu_s
+    return params_path, cpu_s
+
+
+def model_window(params_path: Path):
+    """The model's sub-eyes over one whole PRBS13 period and its worst window of
+    COMPARE_SYMBOLS symbols (tl.model.period_subeyes). Returns (tl.model.PeriodEyes, the
+    generator state that sends that window after SKIP_SYMBOLS, CPU seconds)."""
+    from tl import model
+    t0 = time.process_time()
+    period = model.predict_period_subeyes(params_path, COMPARE_SYMBOLS)
+    seed = prbs.seed_for_window(period.window_start, SKIP_SYMBOLS)
+    return period, seed, time.process_time() - t0
+
+
+def check_window(sent, start: int) -> None:
+    """The compared symbols that the logic sent must be the period's window from start."""
+    period = prbs.period_symbols()
+    want = [period[(start + k) % prbs.PERIOD] for k in range(COMPARE_SYMBOLS)]
+    if list(sent[SKIP_SYMBOLS:SKIP_SYMBOLS + COMPARE_SYMBOLS]) != want:
+        raise BenchError(f"lane: the logic's compared symbols are not the period's window from "
+                         f"symbol {start}")
+
+
+def model_subeyes(params_path: Path, sent):
+    """The link model's sub-eyes on the symbols that this lane sends (its window after
+    SKIP_SYMBOLS). Returns (sub-eyes, CPU seconds)."""
+    from tl import model
+    t0 = time.process_time()
+    return (model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS),
+            time.process_time() - t0)
+
+
+def window_report(c: Corner, period, seed: int, cpu_s: float) -> None:
+    """model_subeye_period_mv, and on stderr the period's sub-eyes and the worst window."""
+    print(f"model_subeye_period_mv = {period.period.subeye_min_v * 1e3:.2f}")
+    pe, w = period.period, period.window
+    sys.stderr.write(
+        f"lane {c.name}: model over one PRBS13 period ({prbs.PERIOD} symbols, the worst of its "
+        f"four mux-slot alignments, {period.period_alignment}): sub-eyes (mV) "
+        + ", ".join(f"{h * 1e3:.1f}" for h in (pe.subeye0_v, pe.subeye1_v, pe.subeye2_v))
+        + f" (smallest in each alignment "
+        + ", ".join(f"{h * 1e3:.1f}" for h in period.period_min_by_alignment_v)
+        + f"); worst window of {period.window_symbols} symbols from period symbol "
+        f"{period.window_start}, smallest sub-eye {w.subeye_min_v * 1e3:.2f} mV (sub-eyes "
+        + ", ".join(f"{h * 1e3:.1f}" for h in (w.subeye0_v, w.subeye1_v, w.subeye2_v))
+        + f"), seed {seed:#06x}; kindest window from {period.best_window_start}, "
+        f"{period.best_window_min_v * 1e3:.2f} mV; {cpu_s:.1f} s CPU\n")
 
 
 def ami_eye_column(c: Corner) -> str:
@@ -607,8 +668,6 @@ def main(argv=None) -> int:
         header, netlist = files.header, files.netlist
         c = corner_from_env()
 
-    words, planes = run_logic(run_dir, WORDS)
-    sent = np.array(prbs.symbols_from_words(words))
     t_stop_s = (2 * UI_S + STREAM_LEAD_UI * UI_S
                 + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + COMPARE_SYMBOLS + STOP_MARGIN_UI) * UI_S)
     wall = time.time()
@@ -619,6 +678,22 @@ def main(argv=None) -> int:
     if use_trained:
         codes, training, cpu_char_s = trained_codes(run_dir, header, netlist, c)
     (run_dir / "codes.json").write_text(json.dumps(vars(codes)) + "\n")
+    # the model first, at the trained codes: the period's sub-eyes and its worst window, which
+    # the logic then sends (the seed through SEED); with design codes the reset state's window
+    params_path, period, cpu_window_s = None, None, 0.0
+    prbs_seed = prbs.SEED_ALL_ONES
+    if use_trained:
+        params_path, cpu_params_s = model_params(run_dir, header, netlist, c, codes)
+        cpu_char_s += cpu_params_s
+        period, prbs_seed, cpu_window_s = model_window(params_path)
+        (run_dir / "window.json").write_text(json.dumps(
+            {"window_start": period.window_start, "seed": prbs_seed,
+             "window_subeye_min_v": period.window.subeye_min_v,
+             "period_subeye_min_v": period.period.subeye_min_v}) + "\n")
+    words, planes = run_logic(run_dir, WORDS, prbs_seed)
+    sent = np.array(prbs.symbols_from_words(words))
+    if period is not None:
+        check_window(sent, period.window_start)
     # the AMI model first: it needs only the codes, and a library that fails stops the bench
     # before the transistor run
     ami_eye, cpu_ami_s = ami_subeyes(run_dir, ami_tables, c, codes, sent)
@@ -632,7 +707,8 @@ def main(argv=None) -> int:
     res, g, t0 = measure(rec, sent, t_first_s)
     model_se, cpu_model_s = (None, 0.0)
     if use_trained:
-        model_se, cpu_model_s = model_subeyes(run_dir, header, netlist, c, codes, sent)
+        model_se, cpu_model_s = model_subeyes(params_path, sent)
+        cpu_model_s += cpu_window_s
 
     # energy over the compared symbols, in transmitter time (latency of the channel aside)
     t_a = t_first_s + SKIP_SYMBOLS * UI_S
@@ -660,6 +736,7 @@ def main(argv=None) -> int:
         else:
             print(f"model_error_pct = {model.error_pct(model_se, res.subeye_heights_v):.2f}")
         print(f"cpu_s_model = {cpu_char_s + cpu_model_s:.1f}")
+        window_report(c, period, prbs_seed, cpu_window_s)
         sys.stderr.write(f"lane {c.name}: codes z {codes.z} mc {codes.mc} lc {codes.lc} tc {codes.tc} "
                          f"from the logic on the model ({training.cycles} cycles, {training.train_us:.2f} us); "
                          f"model sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in model_v)

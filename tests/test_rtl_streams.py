@@ -3,7 +3,8 @@
 tl.prbs is an independent Python reference: the PRBS13 recurrence run on a list of bits and a
 table Gray map, with the plane split written from the symbol side (the RTL writes it from the
 stream side). The bench tb/streams/tb_streams.sv is built and run here into a temporary
-folder; its files are compared bit for bit with tl.prbs. The polynomial itself is checked
+folder; its files are compared bit for bit with tl.prbs. A seed written through tl_regs'
+bus gives the continuation from that state. The polynomial itself is checked
 without either implementation's help: Berlekamp-Massey on the RTL's bits must give linear
 complexity 13 and the taps of x^13 + x^12 + x^2 + x + 1.
 """
@@ -18,7 +19,7 @@ import pytest
 from tl import prbs
 
 REPO = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/tl_prbs.sv", "rtl/tl_gray.sv", "tb/streams/tb_streams.sv"]
+SOURCES = ["rtl/tl_prbs.sv", "rtl/tl_gray.sv", "rtl/tl_regs.sv", "tb/streams/tb_streams.sv"]
 LONG_WORDS = 130                # 16640 bits: more than two PRBS13 periods
 GOLDEN = REPO / "tests" / "cases" / "prbs13_seed1fff_words4.txt"
 
@@ -122,6 +123,40 @@ def test_rtl_symbols_from_reset_are_the_period(long_run):
     period = prbs.period_symbols()
     assert len(sent) > prbs.PERIOD
     assert sent == [period[k % prbs.PERIOD] for k in range(len(sent))]
+
+
+@pytest.mark.parametrize("seed", [0x1357, 0x0001, 0x1FFE])
+def test_seed_written_through_the_bus_gives_its_continuation(bench, tmp_path, seed):
+    done, planes_path, words_path = run_bench(bench, tmp_path, ["+words=20", f"+seed={seed:x}"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert f"SEED written {seed:04x}, reads {seed:04x}" in done.stdout
+    assert prbs.read_words(words_path) == prbs.words(20, seed=seed)
+    assert prbs.read_planes(planes_path) == prbs.planes_from_words(prbs.words(20, seed=seed))
+    assert prbs.seed_of_symbols(prbs.symbols_from_planes(prbs.read_planes(planes_path))) == seed
+
+
+def test_seed_of_a_window_sends_that_window(bench, tmp_path):
+    # the lane's pipeline: symbol 16 of the run is period symbol 5000
+    seed = prbs.seed_for_window(5000, 16)
+    done, planes_path, _ = run_bench(bench, tmp_path, ["+words=10", f"+seed={seed:x}"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    sent = prbs.symbols_from_planes(prbs.read_planes(planes_path))
+    period = prbs.period_symbols()
+    assert sent[16:16 + 520] == period[5000:5520]
+
+
+def test_zero_seed_is_refused_and_the_reset_state_sent(bench, tmp_path):
+    done, _, words_path = run_bench(bench, tmp_path, ["+words=12", "+seed=0"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "SEED written 0000, reads 1fff" in done.stdout
+    assert prbs.read_words(words_path) == prbs.words(12)
+
+
+def test_no_seed_written_reads_the_reset_value(bench, tmp_path):
+    done, _, words_path = run_bench(bench, tmp_path, ["+words=12"])
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "SEED not written, reads 1fff" in done.stdout
+    assert "# SEED 1fff" in words_path.read_text()
 
 
 def test_first_bits_by_hand():

@@ -1,9 +1,14 @@
 // tb_streams: Icarus bench that runs tl_prbs into tl_gray from reset and writes the plane
 // streams and the generator words as text, for the Python checks (tl.prbs). It is run by
 // tests/test_rtl_streams.py, by the lane bench (which builds it with Icarus in its run folder)
-// and by `make streams`.
+// and by `make streams`. The generator's seed comes from tl_regs' SEED register, written
+// through the register bus before data as software would write it.
 //
 // Plusargs
+//   +seed=HEX         written to SEED (0x17) through tl_regs' bus after reset, before the
+//                     generator is enabled, and read back (default: no write, the reset value
+//                     1fff); the bench prints `tb_streams: SEED written HEX, reads HEX` (a zero
+//                     write is refused: it reads the value it had)
 //   +words=N          words to write (default 12); the planes file then has 2N lines
 //   +out=FILE         planes file (default planes.txt): one line per 320 MHz cycle,
 //                     `m_hex l_hex`, 8 hex digits each, bit i of the value = stream i
@@ -16,9 +21,13 @@
 //   +chk_expect=E     checker errors expected (default 5 with a flip, 0 without); a wrong
 //                     value must make the bench fail, which the tests use
 //
-// Line 0 of both files is word 0, the first word after reset: the word that the first enabled
-// rising clk160 edge after rst_n's release loads, PRBS13 bits 0..127 after the all-ones seed.
-// Line 2t + c of the planes file is 320 MHz cycle c of word t.
+// Line 0 of both files is word 0, the first word of data: the word that the first enabled
+// rising clk160 edge loads, PRBS13 bits 0..127 after the state in SEED (all ones unless
+// written). Line 2t + c of the planes file is 320 MHz cycle c of word t.
+//
+// Sequence: reset (rst_n low from 0.5 to 10.3 ns, as a synchroniser releases it), two idle
+// clk160 cycles, the SEED write and its read-back (one access a cycle, each driven from the
+// falling clk160 edge), one more cycle, then enable high from a falling edge.
 //
 // Clocks: clk320 has a 3.125 ns period; clk160 is clk320 divided by two by a flop (div) in
 // the bench, and cyc = ~div is the cycle index tl_gray loads next (tl_top must give tl_gray
@@ -43,7 +52,7 @@ module tb_streams;
     reg div;                                // clk160, from clk320 by two
     wire clk160 = div;
     wire cyc    = ~div;                     // tl_gray: cycle index the next clk320 edge loads
-    reg enable  = 1'b1;
+    reg enable  = 1'b0;                     // high once the seed is in
 
     wire [127:0] word;
     wire [31:0]  m;
@@ -74,11 +83,33 @@ module tb_streams;
         planes_on   = 1'b0;
     end
 
+    // the register block: only its bus and its seed output are used here
+    reg         bus_sel   = 1'b0;
+    reg         bus_we    = 1'b0;
+    reg  [4:0]  bus_addr  = 5'd0;
+    reg  [15:0] bus_wdata = 16'd0;
+    wire [15:0] bus_rdata;
+    wire [12:0] seed;
+
+    tl_regs u_regs (
+        .clk(clk160), .rst_n(rst_n),
+        .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
+        .bus_rdata(bus_rdata),
+        .state(4'd5), .trained(1'b1), .flag_set(8'd0),
+        .z(5'd0), .mc(6'd0), .lc(6'd0), .tc(4'd0),
+        .chk_seeded(chk_seeded), .chk_errors(chk_errors),
+        .run(), .sleep_req(), .zcal_en(), .ltrim_en(), .restart(), .chk_clr(), .tap_code(),
+        .ovr_z(), .ovr_mc(), .ovr_lc(), .ovr_z_val(), .ovr_mc_val(), .ovr_lc_val(),
+        .wait_code(), .wait_z(), .wait_sel(), .wait_swap(), .wait_level(), .wait_halve(),
+        .wait_bias(), .wait_wake(), .to_bias(), .to_zcal(), .to_ltrim(), .to_tap(), .to_wake(),
+        .seed(seed)
+    );
+
     tl_prbs u_prbs (
         .clk             (clk160),
         .rst_n           (rst_n),
         .enable          (enable),
-        .seed            (13'h1FFF),        // the SEED register's reset value: all ones
+        .seed            (seed),
         .word            (word),
         .chk_en          (chk_en),
         .chk_clr         (1'b0),
@@ -141,6 +172,18 @@ module tb_streams;
 
     integer expect_errors;
     string  vcd_path;
+    reg [15:0] seed_arg;
+    reg        seed_given;
+
+    // one bus access, driven from the falling clk160 edge before the rising edge that takes it
+    task automatic bus_access(input we, input [4:0] addr, input [15:0] data);
+        begin
+            @(negedge clk160);
+            bus_sel = 1'b1; bus_we = we; bus_addr = addr; bus_wdata = data;
+            @(negedge clk160);
+            bus_sel = 1'b0; bus_we = 1'b0;
+        end
+    endtask
 
     initial begin
         if (!$value$plusargs("words=%d", n_words))      n_words = 12;
@@ -156,6 +199,7 @@ module tb_streams;
             $fatal(1, "tb_streams: +flip_bit=%0d, must be 0..127", flip_bit);
         if (!$value$plusargs("chk_expect=%d", expect_errors))
             expect_errors = (flip_word == -1) ? 0 : 5;
+        seed_given = $value$plusargs("seed=%h", seed_arg);
 
         if ($value$plusargs("vcd=%s", vcd_path)) begin
             $dumpfile(vcd_path);
@@ -166,19 +210,33 @@ module tb_streams;
         words_fd  = $fopen(words_path, "w");
         if (planes_fd == 0) $fatal(1, "tb_streams: cannot open %s", planes_path);
         if (words_fd == 0)  $fatal(1, "tb_streams: cannot open %s", words_path);
-        $fdisplay(planes_fd, "# tb_streams: tl_prbs (PRBS13, x^13 + x^12 + x^2 + x + 1, seed all ones) into tl_gray");
+        $fdisplay(planes_fd, "# tb_streams: tl_prbs (PRBS13, x^13 + x^12 + x^2 + x + 1, seed from tl_regs SEED) into tl_gray");
         $fdisplay(planes_fd, "# one line per 320 MHz cycle: m_hex l_hex, 8 hex digits each, bit i = stream m[i], l[i]");
-        $fdisplay(planes_fd, "# line 2t + c = cycle c of word t; word 0 = first word after reset");
+        $fdisplay(planes_fd, "# line 2t + c = cycle c of word t; word 0 = first word of data");
         $fdisplay(planes_fd, "# words: %0d, lines: %0d", n_words, 2 * n_words);
-        $fdisplay(words_fd, "# tb_streams: tl_prbs words (PRBS13, x^13 + x^12 + x^2 + x + 1, seed all ones)");
+        $fdisplay(words_fd, "# tb_streams: tl_prbs words (PRBS13, x^13 + x^12 + x^2 + x + 1, seed from tl_regs SEED)");
         $fdisplay(words_fd, "# one word a line: word[127:0], 32 hex digits, word[0] first in time");
-        $fdisplay(words_fd, "# line t = word t; word 0 = first word after reset");
+        $fdisplay(words_fd, "# line t = word t; word 0 = first word of data");
         $fdisplay(words_fd, "# words: %0d", n_words);
 
         // reset asserted before the first clk320 edge, released between clk320 edges as a
         // synchroniser would release it
         #(0.5) rst_n = 1'b0;
         #(9.8) rst_n = 1'b1;
+
+        // the seed through the register bus, then data
+        repeat (2) @(negedge clk160);
+        if (seed_given)
+            bus_access(1'b1, 5'h17, seed_arg);
+        bus_access(1'b0, 5'h17, 16'd0);
+        if (seed_given)
+            $display("tb_streams: SEED written %04h, reads %04h", seed_arg, bus_rdata);
+        else
+            $display("tb_streams: SEED not written, reads %04h", bus_rdata);
+        $fdisplay(planes_fd, "# SEED %04h", bus_rdata);
+        $fdisplay(words_fd, "# SEED %04h", bus_rdata);
+        @(negedge clk160);
+        enable = 1'b1;
 
         wait (planes_done == 2 * n_words && words_done == n_words);
         // drain: the checker takes each word one clk160 cycle late and counts four cycles on
