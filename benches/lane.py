@@ -26,7 +26,8 @@ finds the sub-eyes over one whole PRBS13 period of the Gray-mapped symbols, prin
 model_subeye_period_mv (the smallest), and the window of COMPARE_SYMBOLS symbols whose smallest
 sub-eye is least. The seed of step 1 is the generator state that makes the compared symbols
 (the SKIP_SYMBOLS-th on) that window (tl.prbs.seed_for_window); the bench checks that the
-logic's symbols are that window. With design codes there is no model, and the seed is SEED's
+logic's symbols are that window; it also gives, on stderr for the record, the model's sub-eyes
+on the reset state's window. With design codes there is no model, and the seed is SEED's
 reset value (all ones). After step 3 the model predicts the sub-eyes on the symbols the lane
 sent (the same window, after the same SKIP_SYMBOLS), and the bench prints model_error_pct, the
 worst of the three |model - transistors| / transistors.
@@ -77,6 +78,7 @@ import resource
 import subprocess
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -89,7 +91,7 @@ from benches.lib import (BIT_RATE, CAL_STATIC_INPUTS, CKBUF_DELAY_S,
                          code_bits, commit_id, corner_from_env, partial_slice, pulse, pwl,
                          run_ngspice, slice_instance)
 from benches import lib
-from tl import eye, prbs
+from tl import eye, model, prbs
 
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
 LANE_OPTIONS = ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes"
@@ -478,15 +480,29 @@ def model_params(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: C
     return params_path, cpu_s
 
 
-def model_window(params_path: Path):
+@dataclass(frozen=True)
+class ModelWindow:
+    """What the model chose: the period's sub-eyes and worst window, the seed that sends it,
+    and for the record the model's sub-eyes on the reset state's window (the lane's symbols
+    with SEED at its reset value: period symbols 16 on)."""
+    period: model.PeriodEyes
+    seed: int                     # the generator state that sends the worst window
+    reset_window: model.SubEyes
+    cpu_s: float                  # CPU seconds of the period, the window and the reset window
+
+
+def model_window(params_path: Path) -> ModelWindow:
     """The model's sub-eyes over one whole PRBS13 period and its worst window of
-    COMPARE_SYMBOLS symbols (tl.model.period_subeyes). Returns (tl.model.PeriodEyes, the
-    generator state that sends that window after SKIP_SYMBOLS, CPU seconds)."""
-    from tl import model
+    COMPARE_SYMBOLS symbols (tl.model.period_subeyes), and the generator state that sends that
+    window after SKIP_SYMBOLS."""
     t0 = time.process_time()
-    period = model.predict_period_subeyes(params_path, COMPARE_SYMBOLS)
+    mp = model.load_params(params_path)
+    period = model.period_subeyes(mp, COMPARE_SYMBOLS)
     seed = prbs.seed_for_window(period.window_start, SKIP_SYMBOLS)
-    return period, seed, time.process_time() - t0
+    reset_sent = np.array(prbs.symbols_from_words(prbs.words(WORDS)))
+    reset_window = model.subeyes_from_params(mp, reset_sent, SKIP_SYMBOLS, COMPARE_SYMBOLS)
+    return ModelWindow(period=period, seed=seed, reset_window=reset_window,
+                       cpu_s=time.process_time() - t0)
 
 
 def check_window(sent, start: int) -> None:
@@ -501,14 +517,14 @@ def check_window(sent, start: int) -> None:
 def model_subeyes(params_path: Path, sent):
     """The link model's sub-eyes on the symbols that this lane sends (its window after
     SKIP_SYMBOLS). Returns (sub-eyes, CPU seconds)."""
-    from tl import model
     t0 = time.process_time()
     return (model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS),
             time.process_time() - t0)
 
 
-def window_report(c: Corner, period, seed: int, cpu_s: float) -> None:
+def window_report(c: Corner, chosen: ModelWindow) -> None:
     """model_subeye_period_mv, and on stderr the period's sub-eyes and the worst window."""
+    period, seed, cpu_s = chosen.period, chosen.seed, chosen.cpu_s
     print(f"model_subeye_period_mv = {period.period.subeye_min_v * 1e3:.2f}")
     pe, w = period.period, period.window
     sys.stderr.write(
@@ -521,7 +537,9 @@ def window_report(c: Corner, period, seed: int, cpu_s: float) -> None:
         f"{period.window_start}, smallest sub-eye {w.subeye_min_v * 1e3:.2f} mV (sub-eyes "
         + ", ".join(f"{h * 1e3:.1f}" for h in (w.subeye0_v, w.subeye1_v, w.subeye2_v))
         + f"), seed {seed:#06x}; kindest window from {period.best_window_start}, "
-        f"{period.best_window_min_v * 1e3:.2f} mV; {cpu_s:.1f} s CPU\n")
+        f"{period.best_window_min_v * 1e3:.2f} mV; the reset state's window (period symbols "
+        f"{SKIP_SYMBOLS} on, as the lane sends it) {chosen.reset_window.subeye_min_v * 1e3:.2f} mV; "
+        f"{cpu_s:.1f} s CPU\n")
 
 
 def ami_eye_column(c: Corner) -> str:
@@ -680,20 +698,21 @@ def main(argv=None) -> int:
     (run_dir / "codes.json").write_text(json.dumps(vars(codes)) + "\n")
     # the model first, at the trained codes: the period's sub-eyes and its worst window, which
     # the logic then sends (the seed through SEED); with design codes the reset state's window
-    params_path, period, cpu_window_s = None, None, 0.0
+    params_path, chosen = None, None
     prbs_seed = prbs.SEED_ALL_ONES
     if use_trained:
         params_path, cpu_params_s = model_params(run_dir, header, netlist, c, codes)
         cpu_char_s += cpu_params_s
-        period, prbs_seed, cpu_window_s = model_window(params_path)
+        chosen = model_window(params_path)
+        prbs_seed = chosen.seed
         (run_dir / "window.json").write_text(json.dumps(
-            {"window_start": period.window_start, "seed": prbs_seed,
-             "window_subeye_min_v": period.window.subeye_min_v,
-             "period_subeye_min_v": period.period.subeye_min_v}) + "\n")
+            {"window_start": chosen.period.window_start, "seed": prbs_seed,
+             "window_subeye_min_v": chosen.period.window.subeye_min_v,
+             "period_subeye_min_v": chosen.period.period.subeye_min_v}) + "\n")
     words, planes = run_logic(run_dir, WORDS, prbs_seed)
     sent = np.array(prbs.symbols_from_words(words))
-    if period is not None:
-        check_window(sent, period.window_start)
+    if chosen is not None:
+        check_window(sent, chosen.period.window_start)
     # the AMI model first: it needs only the codes, and a library that fails stops the bench
     # before the transistor run
     ami_eye, cpu_ami_s = ami_subeyes(run_dir, ami_tables, c, codes, sent)
@@ -708,7 +727,7 @@ def main(argv=None) -> int:
     model_se, cpu_model_s = (None, 0.0)
     if use_trained:
         model_se, cpu_model_s = model_subeyes(params_path, sent)
-        cpu_model_s += cpu_window_s
+        cpu_model_s += chosen.cpu_s
 
     # energy over the compared symbols, in transmitter time (latency of the channel aside)
     t_a = t_first_s + SKIP_SYMBOLS * UI_S
@@ -727,7 +746,6 @@ def main(argv=None) -> int:
     print(f"code_lc = {codes.lc}")
     print(f"code_tc = {codes.tc}")
     if model_se is not None:
-        from tl import model
         model_v = np.array([model_se.subeye0_v, model_se.subeye1_v, model_se.subeye2_v])
         if min(res.subeye_heights_v) <= 0:
             # a closed transistor sub-eye leaves no ratio: the row is then unmeasured
@@ -736,7 +754,7 @@ def main(argv=None) -> int:
         else:
             print(f"model_error_pct = {model.error_pct(model_se, res.subeye_heights_v):.2f}")
         print(f"cpu_s_model = {cpu_char_s + cpu_model_s:.1f}")
-        window_report(c, period, prbs_seed, cpu_window_s)
+        window_report(c, chosen)
         sys.stderr.write(f"lane {c.name}: codes z {codes.z} mc {codes.mc} lc {codes.lc} tc {codes.tc} "
                          f"from the logic on the model ({training.cycles} cycles, {training.train_us:.2f} us); "
                          f"model sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in model_v)

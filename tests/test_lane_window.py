@@ -62,22 +62,24 @@ def test_logic_that_ignores_the_seed_stops_the_bench(tmp_path, monkeypatch):
 
 # ------------------------------------------------------------------ the model's window
 
-PM, PRE, WIN = 8, 2, 10
+PM, PRE, WIN = 8, 2, 14
 
 
 def small_params(tmp_path):
-    """A made-up channel on a coarse grid: cursor 3 UI after the edge, a post-cursor of a tenth
-    and a pre-cursor of a twentieth, so that windows differ."""
+    """A made-up channel on a coarse grid: cursor 3 UI after the edge, a pre-cursor and five
+    post-cursors of both signs, so that the worst pattern (seven symbols) is in few windows."""
     def rect(taps):
         p = np.zeros(WIN * PM)
         for k, a in taps.items():
             p[(PRE + k) * PM:(PRE + k + 1) * PM] = a
         return p.tolist()
-    m, l = {2: 0.01, 3: 0.2, 4: 0.02}, {2: 0.005, 3: 0.1, 4: 0.01}
+    m = {2: 0.005, 3: 0.2, 4: 0.015, 5: -0.01, 6: 0.008, 7: -0.005, 8: 0.005}
+    l = {k: a / 2 for k, a in m.items()}
+    s = sum(m.values())
     base = -0.3
     d = {"ui_s": 1 / 10.24e9, "points_per_ui": PM, "pulse_pre_ui": PRE, "pulse_baseline_v": base,
          "pulse_v": {"m": rect(m), "l": rect(l), "tm": rect({}), "tl": rect({})},
-         "static_far_v": [base, base + 0.115, base + 0.23, base + 0.345],
+         "static_far_v": [base, base + s / 2, base + s, base + 1.5 * s],
          "mux_main_delay_ps": [[0, 0]] * 4, "mux_tap_delay_ps": [[0, 0]] * 4,
          "mux_dj_pp_ps": 0.0, "noise_v_rms": 0.0}
     path = tmp_path / "model_params.json"
@@ -87,8 +89,9 @@ def small_params(tmp_path):
 
 def test_model_window_gives_the_seed_of_its_worst_window(tmp_path):
     params = small_params(tmp_path)
-    period, seed, cpu_s = lane.model_window(params)
-    assert cpu_s >= 0
+    chosen = lane.model_window(params)
+    period, seed = chosen.period, chosen.seed
+    assert chosen.cpu_s >= 0
     assert seed == prbs.seed_for_window(period.window_start, lane.SKIP_SYMBOLS)
     words, _ = lane.run_logic(tmp_path, lane.WORDS, seed)
     sent = np.array(prbs.symbols_from_words(words))
@@ -97,14 +100,20 @@ def test_model_window_gives_the_seed_of_its_worst_window(tmp_path):
     on_lane, _ = lane.model_subeyes(params, sent)
     assert on_lane.subeye_min_v == pytest.approx(period.window.subeye_min_v, abs=2e-3)
     assert period.period.subeye_min_v <= period.window.subeye_min_v < period.best_window_min_v
+    # the reset state's window, on the lane's own symbols from reset
+    reset_sent = np.array(prbs.symbols_from_words(prbs.words(lane.WORDS)))
+    assert chosen.reset_window == lane.model_subeyes(params, reset_sent)[0]
+    assert chosen.reset_window.subeye_min_v > period.window.subeye_min_v
 
 
 def test_window_report_prints_the_period_figure_and_the_window(tmp_path, capsys):
-    period, seed, _ = lane.model_window(small_params(tmp_path))
+    chosen = lane.model_window(small_params(tmp_path))
+    period, seed = chosen.period, chosen.seed
     c = lane.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
-    lane.window_report(c, period, seed, 1.5)
+    lane.window_report(c, chosen)
     out, err = capsys.readouterr()
     assert out == f"model_subeye_period_mv = {period.period.subeye_min_v * 1e3:.2f}\n"
     assert f"from period symbol {period.window_start}," in err
     assert f"smallest sub-eye {period.window.subeye_min_v * 1e3:.2f} mV" in err
     assert f"seed {seed:#06x}" in err
+    assert f"as the lane sends it) {chosen.reset_window.subeye_min_v * 1e3:.2f} mV" in err
