@@ -298,3 +298,28 @@ One short note per failure met while designing: what went wrong, why, and the fi
   tt (0.781 / 0.531 V at ss, 0.790 / 0.539 V at ff); the last rows within 0.24 mV of the I-V's
   dc level at every corner and fixture, and the file's test solves the file's own I-V tables at
   each fixture against them (within 0.5 mV).
+
+## The kind window
+
+- Cause: the lane compared the 520 symbols after the 16 it leaves out, sent from the PRBS13
+  generator's reset state (all ones): one window of the 8191-symbol period, and a kind one.
+  The design review's AMI figures over one whole period were 17 to 19 % below those on that
+  window (80.3 against 97.0 mVppd at tt), so the lane's sub-eye, and the margin to 60 mVppd,
+  stood on a window a board's PRBS13 would not keep to. At tt and the trained codes (z 15,
+  mc 32, lc 33) the link model gives 89.63 mV of smallest sub-eye on that window, 72.66 mV over
+  the whole period (the worst of its four mux-slot alignments), 74.94 mV on its worst
+  520-symbol window (from period symbol 1860) and 110.24 mV on its kindest (from 3726); the
+  reset state's window is 23 % above the period's figure (`signoff sim signoff/trimlevel.toml
+  lane --corner tt` at 0ea58f1).
+- Fix: tl_regs holds the generator's state at the start of data (SEED, 0x17, reset 0x1FFF; a
+  write of zero is refused and sets the sticky FLAGS bit seed_zero). The lane makes the
+  model's parameters at the trained codes before the transistor deck; tl.model.period_subeyes
+  gives the period's sub-eyes (model_subeye_period_mv, row subeye_period) and the worst window
+  that starts in mux slot 0, as the lane's does; the lane writes the state that sends it
+  (tl.prbs.seed_for_window) into SEED through tl_regs' bus, checks that the logic's compared
+  symbols are that window, and measures subeye_height, model_error_pct and the AMI's figure on
+  it. On the same run: the transistors' smallest sub-eye 68.96 mV on the worst window (86.65 mV
+  on the reset state's window in the datasheet's run, a clean clone of e652028; both on the
+  lane's own far end), model_error_pct 10.77 (3.44 on the reset state's window there),
+  ami_error_pct 13.55, and the smallest sub-eye width 0.3281 UI, below the stretch 0.35 UI at
+  tt as well now. The period's four records cost 8.3 s of CPU a corner.
