@@ -68,8 +68,21 @@ there.
 
 ### How the far end is computed
 
-<!-- to be written with the run that the table names: how the lane's far end is computed, and what subeye_min_solver_mv is -->
-PLACEHOLDER: how the lane computes its far end, and what it prints as `subeye_min_solver_mv`.
+The lane's transient computes the near end, v(pad_p) - v(pad_n), at its 5 ps step ceiling
+under gear. The far end is taken from it through the channel's exact transfer T(f) = V_rx /
+V_pad, which the same bench makes in its own run folder from one `.ac` of `channel/channel.spice`
+with the bench receiver (100 ohm differential, 200 fF a side) and ideal sources at the pads,
+T(0) from that deck's operating point: v_far = T(0) v0 + IFFT(FFT(v_near - v0) T), v0 the
+operating point held before the record, whose end is tapered back and padded with 3000 UI of
+zeros (`benches/lib.py`, `exact_far_end`). The characterisation's pulse responses, the model's
+input, are taken the same way. The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
+at a fixed step evaluates every lumped network of the channel at a warped frequency): the lane
+prints its smallest sub-eye as `subeye_min_solver_mv` for the record, and no row reads it.
+What is left of the solver's error, on the transmit side, is stated by the convergence bench
+(row `step_convergence`). The lane sends the worst 520-symbol window of PRBS13 that the model
+finds over one whole period at the corner's trained codes (the seed register of `tl_prbs`,
+written through the register bus), and `model_subeye_period_mv` is the model's smallest
+sub-eye over that whole period.
 
 ![Far-end eye at tt](docs/eye_tt.png)
 ![Training at tt: codes and comparator decisions](docs/training_tt.png)
