@@ -53,9 +53,14 @@ constexpr bool wake_ends_awake() {
         if (WAKE_ENV[c][N_WAKE - 1] < 0.98 || WAKE_ENV[c][N_WAKE - 1] > 1.02) return false;
     return true;
 }
-constexpr bool edges_positive() {
+constexpr bool steps_end_at_one() {
     for (int c = 0; c < N_CORNER; ++c)
-        if (!(MAIN_EDGE_S[c] > 0) || !(TAP_EDGE_S[c] > 0)) return false;
+        if (MAIN_STEP[c][N_STEP - 1] != 1.0 || TAP_STEP[c][N_STEP - 1] != 1.0) return false;
+    return true;
+}
+constexpr bool swings_positive() {
+    for (int c = 0; c < N_CORNER; ++c)
+        if (!(BUFFER_SWING_V[c] > 0)) return false;
     return true;
 }
 static_assert(N_CORNER == 3, "tables: three corner columns (typ, min, max)");
@@ -65,10 +70,10 @@ static_assert(ascending(MC_CODE, N_MC) && ascending(LC_CODE, N_LC), "tables: cod
 static_assert(holds(MC_CODE, N_MC, REF_MC) && holds(LC_CODE, N_LC, REF_LC), "tables: reference codes not in the grids");
 static_assert(taps_zero_at_code_0(), "tables: TAP_V[c][0][L] must be 0");
 static_assert(wake_ends_awake(), "tables: the wake envelope's last sample must be within 2 % of 1");
-static_assert(edges_positive(), "tables: edges must be positive");
+static_assert(N_STEP >= 2 && STEP_DT_S > 0, "tables: the residual filters' steps need two samples and a positive step");
+static_assert(steps_end_at_one(), "tables: MAIN_STEP and TAP_STEP must end at 1 (the levels carry the dc)");
+static_assert(swings_positive(), "tables: BUFFER_SWING_V must be positive");
 static_assert(WAKE_DT_S > 0, "tables: wake step must be positive");
-
-constexpr double EDGE_TO_BOX = 1.0 / 0.6;   // box length W over its 20-80 % time
 
 constexpr const char *WAKE_NAME[3] = {"asleep", "waking", "awake"};
 
@@ -146,12 +151,6 @@ void levels_at(int c, int i, double wi, int j, double wj, double out[4]) {
                + (1 - wi) * wj * LEVEL_V[c][i][j1][L] + wi * wj * LEVEL_V[c][i1][j1][L];
 }
 
-int grid_index(const int *grid, int n, int code) {
-    for (int k = 0; k < n; ++k)
-        if (grid[k] == code) return k;
-    return -1;
-}
-
 double slope(const double v[4]) {
     // least-squares slope of v against s_L = (2L - 3) / 6
     double mean = (v[0] + v[1] + v[2] + v[3]) / 4, num = 0, den = 0;
@@ -163,17 +162,32 @@ double slope(const double v[4]) {
     return num / den;
 }
 
-// ------------------------------------------------------------------ the edges: the box filter
+// ------------------------------------------------------------------ the edges: the residual filters
 
-// (1 / W) int_{a}^{b} x, with a, b in samples and x(j) the sample-and-hold of sample j.
+// R(t): a step table read linearly between its samples, 0 before t = 0, its last sample after its end.
+double step_at(const double *r, double t) {
+    if (t <= 0) return 0.0;
+    const double u = t / STEP_DT_S;
+    if (u >= N_STEP - 1) return r[N_STEP - 1];
+    const long j = long(std::floor(u));
+    const double f = u - double(j);
+    return (1 - f) * r[j] + f * r[j + 1];
+}
+
+// g[m] = R(m dt - d) - R((m - 1) dt - d), m = 0 .. M, for a path delayed by d (s); past M, R is settled.
+std::vector<double> fir_taps(const double *r, double dt, double d) {
+    const long m_last = long(std::ceil((d + (N_STEP - 1) * STEP_DT_S) / dt)) + 1;
+    std::vector<double> g(size_t(m_last + 1));
+    for (long m = 0; m <= m_last; ++m) g[size_t(m)] = step_at(r, m * dt - d) - step_at(r, (m - 1) * dt - d);
+    return g;
+}
+
+// sum_m g[m] x(k - m), x(j) the held sample j.
 template <class X>
-double box(const X &x, double a, double b) {
-    const double w = b - a;
-    const long ja = long(std::floor(a)), jb = long(std::floor(b));
-    if (ja == jb) return x(ja);
-    double sum = (double(ja + 1) - a) * x(ja) + (b - double(jb)) * x(jb);
-    for (long j = ja + 1; j < jb; ++j) sum += x(j);
-    return sum / w;
+double fir(const std::vector<double> &g, const X &x, long k) {
+    double sum = 0.0;
+    for (size_t m = 0; m < g.size(); ++m) sum += g[m] * x(k - long(m));
+    return sum;
 }
 
 }  // namespace
@@ -198,24 +212,19 @@ TxModel::TxModel(const Params &p, const ami::InitArgs &args) : p_(p) {
                       std::to_string(LC_CODE[0]) + ".." + std::to_string(LC_CODE[N_LC - 1]) +
                       " (refused, not extrapolated)");
     levels_at(c, i, wi, j, wj, v_);
-    const int ri = grid_index(MC_CODE, N_MC, REF_MC), rj = grid_index(LC_CODE, N_LC, REF_LC);
-    s_ref_ = LEVEL_V[c][ri][rj][3] - LEVEL_V[c][ri][rj][0];
-    if (!(s_ref_ > 0)) throw Refusal("the tables' reference swing is not positive");
+    s_ref_ = BUFFER_SWING_V[c];
     for (int L = 0; L < 4; ++L) tap_[L] = TAP_V[c][p_.tap_code][L];
     g_m_ = slope(v_) / s_ref_;
     g_t_ = slope(tap_) / s_ref_;
     dt_ = dt;
     ui_ = ui;
-    w_m_ = MAIN_EDGE_S[c] * EDGE_TO_BOX / dt;
-    w_t_ = TAP_EDGE_S[c] * EDGE_TO_BOX / dt;
-    d_m_ = 0.0;
-    d_t_ = w_m_ / 2 + (ui + TAP_DELAY_S[c]) / dt - w_t_ / 2;
-    if (d_t_ < 0) throw Refusal("the tap's delay comes out negative");
-    keep_ = long(std::ceil(std::max(d_m_ + w_m_, d_t_ + w_t_))) + 4;
+    g_main_ = fir_taps(MAIN_STEP[c], dt, 0.0);
+    g_tap_ = fir_taps(TAP_STEP[c], dt, ui);
+    keep_ = long(std::max(g_main_.size(), g_tap_.size())) + 4;
     char buf[600];
     std::snprintf(buf, sizeof buf,
                   "%s: corner %s (column of signoff corner %s), msb_code %ld, lsb_code %ld, tap_code %ld, %s; "
-                  "levels %.4f %.4f %.4f %.4f V at the pads, tap part %.4f %.4f %.4f %.4f V, reference swing %.4f V; "
+                  "levels %.4f %.4f %.4f %.4f V at the pads, tap part %.4f %.4f %.4f %.4f V, reference swing %.4f V (the IBIS buffer's, into 100 ohm); "
                   "linear gains main %.4f tap %.4f; input: IBIS PAM4 stimulus -1/2 -1/6 +1/6 +1/2; "
                   "output: pad volts / reference swing",
                   ami::ROOT_NAME, CORNER_NAME[c], CORNER_RUN[c], p_.msb_code, p_.lsb_code, p_.tap_code,
@@ -257,10 +266,8 @@ void TxModel::get_wave(double *wave, long n) {
     auto xm = [this](long j) { return j < 0 ? pre_m_ : hm_[size_t(j - base_)]; };
     auto xt = [this](long j) { return j < 0 ? pre_t_ : ht_[size_t(j - base_)]; };
     for (long i = 0; i < n; ++i) {
-        const double k = double(done_ + i);
-        const double main = box(xm, k - d_m_ - w_m_, k - d_m_);
-        const double tp = box(xt, k - d_t_ - w_t_, k - d_t_);
-        wave[i] = env(done_ + i) * (main + tp);
+        const long k = done_ + i;
+        wave[i] = env(k) * (fir(g_main_, xm, k) + fir(g_tap_, xt, k));
     }
     done_ += n;
     // keep the samples that later outputs reach back to
@@ -280,10 +287,7 @@ void TxModel::filter_impulse(double *h, long n) const {
     }
     std::vector<double> x(h, h + n);
     auto xa = [&x](long j) { return (j < 0 || j >= long(x.size())) ? 0.0 : x[size_t(j)]; };
-    for (long i = 0; i < n; ++i) {
-        const double k = double(i);
-        h[i] = g_m_ * box(xa, k - d_m_ - w_m_, k - d_m_) + g_t_ * box(xa, k - d_t_ - w_t_, k - d_t_);
-    }
+    for (long i = 0; i < n; ++i) h[i] = g_m_ * fir(g_main_, xa, i) + g_t_ * fir(g_tap_, xa, i);
 }
 
 }  // namespace trimlevel

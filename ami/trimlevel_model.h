@@ -87,10 +87,9 @@ private:
     double dt_ = 0, ui_ = 0;
     double v_[4] = {0, 0, 0, 0};     // V_L (V)
     double tap_[4] = {0, 0, 0, 0};   // T_L (V)
-    double s_ref_ = 0;               // reference swing (V)
+    double s_ref_ = 0;               // reference swing: the IBIS buffer's, BUFFER_SWING_V (V)
     double g_m_ = 0, g_t_ = 0;       // linear gains (1)
-    double w_m_ = 0, w_t_ = 0;       // box lengths (samples)
-    double d_m_ = 0, d_t_ = 0;       // delays (samples)
+    std::vector<double> g_main_, g_tap_;   // the residual filters' taps at dt (1)
     long keep_ = 0;                  // history samples kept between calls
     // history of the held targets x_m, x_t: hm_[k - base_] is sample k
     std::vector<double> hm_, ht_;

@@ -12,36 +12,51 @@ code that the lane's training found at the corner (Z_CODES); at a corner outside
 (ss_cold, where signoff runs every bench too) the design code 16, said so in the corner file.
 
 Sessions (ngspice, one after another, each in the run folder):
-  ami_static   dc sweeps at the corner's z, tap input levels from their own source:
-               * the static differential level v(padb_p) - v(padb_n) at each level L = 0..3
-                 on the MSB x LSB code grid (MC_CODES x LC_CODES), tap code 0, the tap inputs
-                 carrying the main symbol (a long run, as in the mismatch bench): for each MSB
-                 code (alter), a dc sweep of the level in substeps (inner) and of the LSB code
-                 over the grid (outer);
-               * the tap's static contribution at the reference codes (32, 32): for the main
-                 level 0 and 3 (alter), a dc sweep of the tap code 0..15 in substeps (inner)
-                 and of the tap-input level 0..3 (outer).
+  ami_static   one dc sweep of a path index through every static point at the corner's z (the
+               code bits and the main and tap-input levels are bench sources of the index,
+               static_path): the static differential level v(padb_p) - v(padb_n) at each level
+               L = 0..3 on the MSB x LSB code grid (MC_CODES x LC_CODES, 0..52 step 4: every
+               code the logic can train), tap code 0, the tap inputs carrying the main symbol (a
+               long run, as in the mismatch bench); then the tap's static contribution at the
+               reference codes (32, 32), tap code 0..15 and tap-input level 0..3, under main
+               level 0 and 3.
   ami_edge     a transient at the reference codes and tap code 15: the main inputs (m, l) step
                from level 0 to 3 at T_MAIN_STEP_S with the tap inputs at level 0, then the tap
                inputs (tm, tl) step from level 0 to 3 at T_TAP_STEP_S; D levels vcc / vcc - 0.3 V
                through 150 ohm with 25 ps edges, as the lane's stage drv and tl.characterise
                drive these inputs (a tx_sel4 output). Read at the bench pads differentially:
-               20-80 % time of each step, 50 % crossing of each against its own input edge.
+               each step's response on a 1 ps grid from 0.3 ns before its input edge to 1.05 ns
+               after it, over its height (step_response: the whole response with its tail, from
+               which ami/make_tables.py makes the residual filter against the IBIS buffer's own
+               step into the same 100 ohm); and the 20-80 % time of each step and the 50 %
+               crossing of each against its own input edge, as figures.
   ami_wake     the wake bench's deck and sleep waveform (benches/wake.py: tx_bias ahead of the
                stage), level 3 alone, at the reference codes and the corner's z, tap 0: the
                envelope sampled every WAKE_DT_S from sleep's 50 % falling edge, over its awake
                value; settle time to 2 % (tl.outstage.settle_time_s).
+Then the fresh tables of the corner's column (typ tt, min ss, max ff; the residual filters made
+against the committed IBIS file) are compared with the committed ami/tl_tables.h's column
+(ami/make_tables.py: table_change, a strict reader of the header): table_change_pct, the largest
+difference in % of the reference swing, the worst table and entry on stderr. A missing or
+garbled header, or one whose grids differ, is not a figure: the bench says so and exits 1 (after
+writing its corner file, so that `make ami-tables` can still assemble the header from it).
 Figures printed: swing_ref_mv (level 3 - level 0 at the reference codes), rlm_ref, tap5_mv,
 tap10_mv, tap15_mv (tap at level 3 against level 0, at codes 5, 10, 15), tap_superpos_mv (the
 largest difference between the tap's contribution under main level 0 and 3), main_edge_ps,
-tap_edge_ps, tap_delay_ps, wake_settle_ns, cpu_s.
+tap_edge_ps, tap_delay_ps, wake_settle_ns, table_change_pct (not at a corner without a column),
+cpu_s (ngspice's and this script's own CPU seconds).
 """
 
 from __future__ import annotations
 
+import os
+
+# one BLAS thread (before numpy loads it): the residual filter's least squares is small, and the
+# machine's cores run the other benches
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import argparse
 import json
-import os
 import sys
 import time
 from pathlib import Path
@@ -55,16 +70,18 @@ sys.path.insert(0, str(ROOT / "benches"))
 import lane  # noqa: E402
 import ostage  # noqa: E402
 import wake  # noqa: E402
+from ami import make_tables  # noqa: E402
 from ostage import BenchError  # noqa: E402
+from tl import ami as host  # noqa: E402
 from tl import outstage as meas  # noqa: E402
 
 # The termination code that the lane's training found at each corner (lane bench, clean clone of
 # 717f54b); every run of this bench at that corner holds it.
 Z_CODES = {"tt": 15, "ss": 26, "ff": 5}
-# The MSB and LSB code grid: it covers the trained codes of every corner (lane bench, clean clone
-# of 717f54b: mc / lc tt 32 / 33, ss 36 / 36, ff 26 / 28, ss_cold 38 / 38) with margin.
-MC_CODES = list(range(16, 49, 4))
-LC_CODES = list(range(16, 49, 4))
+# The MSB and LSB code grid: every code the logic can train, 0 to its ceiling 52 (rtl: the level
+# trim's code ceiling), in steps of 4.
+MC_CODES = list(range(0, 53, 4))
+LC_CODES = list(range(0, 53, 4))
 REF_MC = REF_LC = 32
 N_TC = 16
 TAP_EDGE_CODE = 15           # tap code of the edge transient (the largest tap: the clearest step)
@@ -78,6 +95,11 @@ EDGE_S = 25e-12              # data edge at the stage's inputs (lane stage drv, 
 EDGE_MAX_STEP_S = 2e-12      # transient step ceiling of the edge deck
 SETTLE_WINDOW_S = 1.0e-9     # the step's initial and final values: means over 0.5 ns before the
                              # step, and over the last 0.5 ns of SETTLE_WINDOW_S after it
+STEP_DT_S = make_tables.STEP_DT_S   # grid of the recorded step responses (s)
+STEP_PRE_S = 0.3e-9          # each step recorded from 0.3 ns before its input edge (50 %) ...
+STEP_POST_S = 1.05e-9        # ... to 1.05 ns after it (the tap's record ends 1.1 ns after its step)
+STEP_V0_S = (0.3e-9, 0.1e-9)  # the step's start value: the mean from 0.3 to 0.1 ns before its input edge
+STEP_V1_S = 0.1e-9           # its end value: the mean over the record's last 0.1 ns
 
 WAKE_DT_S = 1e-9             # wake envelope sampling step
 N_WAKE = 301                 # 0 .. 300 ns after sleep falls (the wake bench's settle: about 90 ns)
@@ -140,6 +162,29 @@ def edge_figures(t, v, t_main: float, t_tap: float) -> dict:
     return {"main_edge_s": m["edge_s"], "tap_edge_s": tp["edge_s"],
             "tap_delay_s": (tp["t50_s"] - t_tap) - (m["t50_s"] - t_main),
             "main_step_v": m["v1"] - m["v0"], "tap_step_v": tp["v1"] - tp["v0"]}
+
+
+def step_response(t, v, t_step: float) -> np.ndarray:
+    """The step at t_step on the grid t_step - STEP_PRE_S + k STEP_DT_S up to t_step + STEP_POST_S
+    (linear interpolation of the record), over its height: (v - v0) / (v1 - v0), v0 the mean
+    over STEP_V0_S before t_step, v1 the mean over the last STEP_V1_S of the grid; 0 -> 1 for a
+    rising and a falling step alike."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size != v.size or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise MeasureError("step response: garbled record")
+    n = int(round((STEP_PRE_S + STEP_POST_S) / STEP_DT_S)) + 1
+    grid = t_step - STEP_PRE_S + STEP_DT_S * np.arange(n)
+    if grid[0] < t[0] or grid[-1] > t[-1] + 1e-15:
+        raise MeasureError(f"step response: the grid {grid[0]:.4g} .. {grid[-1]:.4g} s is outside the record "
+                           f"{t[0]:.4g} .. {t[-1]:.4g} s")
+    y = np.interp(grid, t, v)
+    pre = (grid >= t_step - STEP_V0_S[0] - 1e-15) & (grid <= t_step - STEP_V0_S[1] + 1e-15)
+    post = grid >= grid[-1] - STEP_V1_S - 1e-15
+    v0, v1 = float(np.mean(y[pre])), float(np.mean(y[post]))
+    if abs(v1 - v0) < 1e-6:
+        raise MeasureError(f"step response at {t_step:.4g} s: no step")
+    return (y - v0) / (v1 - v0)
 
 
 def wake_envelope(t, v, t_wake: float, awake_v: float, dt: float, n: int) -> list[float]:
@@ -390,10 +435,25 @@ def corner_z(corner: str) -> tuple[int, str]:
                                 f"{corner}, whose runs the AMI tables do not hold")
 
 
+COMMITTED_TABLES = ROOT / "ami" / "tl_tables.h"
+
+
+def compare_with_committed(out: dict, corner: str, header: Path = COMMITTED_TABLES,
+                           ibs: Path = make_tables.IBIS_FILE) -> make_tables.Change | None:
+    """The fresh tables of this corner against the committed header's column
+    (make_tables.table_change); None at a corner that has no column (ss_cold)."""
+    column = dict((run, name) for name, run in make_tables.CORNERS).get(corner)
+    if column is None:
+        return None
+    fresh = make_tables.column_tables(make_tables.load_corner_dict(out, corner), column, ibs)
+    return make_tables.table_change(fresh, make_tables.read_header(header), ibs)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
+    cpu_start = time.process_time()
     run_dir = ostage.run_folder("ami_tables", args.out)
     corner = os.environ.get("SIGNOFF_CORNER", "")
     z, z_source = corner_z(corner)
@@ -416,6 +476,8 @@ def main(argv=None) -> int:
     keep = np.concatenate([[True], np.diff(t) > 0])
     try:
         edges = edge_figures(t[keep], v[keep], T_MAIN_STEP_S, T_TAP_STEP_S)
+        main_step = step_response(t[keep], v[keep], T_MAIN_STEP_S)
+        tap_step = step_response(t[keep], v[keep], T_TAP_STEP_S)
     except MeasureError as err:
         raise BenchError(f"ami_tables: edge transient: {err}")
     if not (edges["main_step_v"] > 0 and edges["tap_step_v"] < 0):
@@ -437,23 +499,42 @@ def main(argv=None) -> int:
         "level_v": levels, "tap_v": tap.tolist(), "tap_v_main0": tap0.tolist(), "tap_v_main3": tap3.tolist(),
         "tap_superposition_v": sup,
         "tap_edge_code": TAP_EDGE_CODE, **edges,
+        "step_dt_s": STEP_DT_S, "step_pre_s": STEP_PRE_S,
+        "main_step_norm": main_step.tolist(), "tap_step_norm": tap_step.tolist(),
         "wake_dt_s": WAKE_DT_S, "n_wake": N_WAKE, "wake_env": wk["wake_env"],
         "wake_settle_s": wk["wake_settle_s"], "wake_awake_v": wk["wake_awake_v"], "wake_level": WAKE_LEVEL,
         "cpu_s": cpu,
     }
     ostage.write_json(run_dir / f"ami_tables_{corner}.json", out)
+    change, change_err = None, ""
+    try:
+        change = compare_with_committed(out, corner)
+    except make_tables.TablesError as err:      # a missing or garbled header, or tables not comparable
+        change_err = str(err.code)
+    cpu["python"] = time.process_time() - cpu_start
     figs = {"swing_ref_mv": swing * 1e3, "rlm_ref": r.rlm,
             **{f"tap{k}_mv": (tap[k][3] - tap[k][0]) * 1e3 for k in (5, 10, 15)},
             "tap_superpos_mv": sup * 1e3,
             "main_edge_ps": edges["main_edge_s"] * 1e12, "tap_edge_ps": edges["tap_edge_s"] * 1e12,
-            "tap_delay_ps": edges["tap_delay_s"] * 1e12, "wake_settle_ns": wk["wake_settle_s"] * 1e9,
-            "cpu_s": sum(cpu.values())}
+            "tap_delay_ps": edges["tap_delay_s"] * 1e12, "wake_settle_ns": wk["wake_settle_s"] * 1e9}
+    if change is not None:
+        figs["table_change_pct"] = change.pct
+    figs["cpu_s"] = sum(cpu.values())
     for k, val in figs.items():
         print(f"{k} = {val:.4f}")
-    sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); ngspice {sum(cpu.values()):.0f} s CPU ("
+    if change_err:
+        sys.stderr.write(f"ami_tables {corner}: the fresh tables cannot be compared with the committed "
+                         f"{COMMITTED_TABLES.name}: {change_err}\n")
+    elif change is None:
+        sys.stderr.write(f"ami_tables {corner}: no column of the committed tables is made at this corner: "
+                         "table_change_pct is not printed\n")
+    else:
+        sys.stderr.write(f"ami_tables {corner}: against the committed {COMMITTED_TABLES.name}: largest change "
+                         f"{change.pct:.3f} % of the reference swing, in {change.table} at {change.entry}\n")
+    sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); CPU {sum(cpu.values()):.0f} s ("
                      + ", ".join(f"{k} {s:.1f} s" for k, s in cpu.items())
                      + f"), {time.time() - wall:.0f} s wall; tables in {run_dir / f'ami_tables_{corner}.json'}\n")
-    return 0
+    return 1 if change_err else 0
 
 
 if __name__ == "__main__":

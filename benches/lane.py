@@ -22,23 +22,20 @@ codes that the logic drives in data. After step 3 the link model (tl.model), wit
 made at this corner and these codes, predicts the sub-eyes on the same symbols, and the bench
 prints model_error_pct, the worst of the three |model - transistors| / transistors.
 
-At every stage and corner the IBIS-AMI model (ami/trimlevel_tx.cpp, built by `make ami` into
-the run folder, run by tl.ami through pyibis-ami) predicts the sub-eyes on the same symbols,
-with the codes this lane runs (trained or design) and the tables' column of the corner: tt typ,
-ss and ss_cold min (the tables' slow column, made at ss: ss_cold has no column of its own), ff
-max. It runs once the codes are known, before step 2, so that a library that does not build,
-load or initialise stops the bench (exit 1) before the transistor run. After step 3 the bench
-prints ami_error_pct, the worst of the three |AMI - transistors| / transistors (as
-model_error_pct, through tl.model.error_pct), and the AMI's sub-eyes on stderr. The analog
-channel is the IBIS buffer (ibis/trimlevel.ibs: 100 ohm differential, its C_comp of the
-column a side) into this bench's own channel and receiver; for ami_error_pct GetWave's output
-drives it in ngspice with this bench's own solver settings (tl.ami.far_end_spice), so that the
-figure compares the model and not the solvers (the 5 ps step ceiling under gear damps the
-channel: on the behavioural stand-in, 105.8 mV of smallest sub-eye against 114.9 mV at 1 ps);
-ami_error_exact_pct, printed beside it, takes the exact channel (frequency domain) instead.
-The tables are ami/tl_tables.h (--ami-tables, or
-$TRIMLEVEL_AMI_TABLES, names another header of the same format, e.g. the stand-in
-tests/cases/ami_tables_standin.h; then the figure compares made-up tables and says so).
+At every stage and corner the IBIS-AMI model (ami/, built by `make ami` into the run folder,
+run by tl.ami through pyibis-ami) predicts the sub-eyes on the same symbols, with the codes this
+lane runs (trained or design) and the tables' column of the corner: tt typ, ss and ss_cold min
+(the tables' slow column, made at ss: ss_cold has no column of its own), ff max. It runs once the
+codes are known, before step 2, so that a library that does not build, load or initialise stops
+the bench (exit 1) before the transistor run. The analog channel is the one a standard IBIS-AMI
+flow builds from the IBIS file (ibis/trimlevel.ibs): the buffer of the corner's column (its I-V
+tables, the switching of its V-t tables and its C_comp) into the channel's exact transfer and
+this bench's receiver; GetWave's output is convolved with it (tl.ami). After step 3 the bench
+prints ami_error_pct, the worst of the three |AMI - transistors| / transistors over this lane's
+own transistor sub-eyes (as model_error_pct, through tl.model.error_pct), and the AMI's
+sub-eyes on stderr. The tables are ami/tl_tables.h (--ami-tables names another header of the
+same format, e.g. the stand-in tests/cases/ami_tables_standin.h; then the figure compares
+made-up tables and says so).
 
 Stage ``full`` is the transistor lane (every block of the data path in transistors). Stage
 ``ideal`` swaps the whole slice for the behavioural stand-in of benches/behavioural (an ideal
@@ -682,58 +679,59 @@ def ami_eye_column(c: Corner) -> str:
     return ami.column_of(c.name)
 
 
-def ami_subeyes(run_dir: Path, tables: Path, c: Corner, codes: Codes, sent):
+# The behavioural stand-in's buffer (stage ideal, benches/behavioural/ideal_tx.spice): 50 ohm and
+# 200 fF a side, 25 ps straight edges, 0.15 V a unit of amplitude at the pads into 100 ohm (0.9 V
+# from level 0 to level 3); its AMI tables are tests/cases/ami_tables_ideal.h.
+IDEAL_BUFFER = dict(swing_v=0.9, r_out_ohm=50.0, c_comp_f=200e-15, edge_s=25e-12)
+
+
+def ami_subeyes(run_dir: Path, tables: Path, c: Corner, codes: Codes, sent, stage: str = "full"):
     """The IBIS-AMI model's sub-eyes on the symbols that this lane sends, with these codes and
-    the corner's column (tl.ami: `make ami` with these tables into the run folder, then
-    pyibis-ami). Returns (tl.ami.AmiEye, CPU seconds). Any failure stops the bench."""
+    the corner's column, as a standard IBIS-AMI flow gets them (tl.ami: `make ami` with these
+    tables into the run folder; the analog channel from the IBIS file's buffer, its V-t tables
+    and C_comp, into the exact channel and receiver; pyibis-ami runs AMI_Init and GetWave).
+    Stage ideal takes the behavioural stand-in's buffer (IDEAL_BUFFER) instead of the IBIS file's.
+    Returns (tl.ami.AmiEye, CPU seconds). Any failure stops the bench."""
     from tl import ami
     t0 = time.process_time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         lib = ami.build_library(Path(tables), run_dir / "ami")
         column = ami.column_of(c.name)
-        c_comp = ami.ibis_c_comp(column)
-
-        def lane_numerics(x, swing_v, dt_s):
-            return ami.far_end_spice(x, swing_v, dt_s, run_dir / "ami", c_tx_f=c_comp,
-                                     channel_lines=channel_receiver_lines(),
-                                     options_line=LANE_OPTIONS, max_step_s=MAX_STEP_S)
-
-        kw = dict(tap_code=codes.tc, msb_code=codes.mc, lsb_code=codes.lc, corner=column,
-                  skip_symbols=SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS, max_latency_ui=MAX_LATENCY_UI,
-                  points_per_ui=POINTS_PER_UI, c_tx_f=c_comp)
-        out = ami.lane_subeyes(lib, sent, far=lane_numerics, **kw)
-        out_exact = ami.lane_subeyes(lib, sent, **kw)
+        buffer = ami.ideal_buffer(**IDEAL_BUFFER) if stage == "ideal" else ami.ibis_buffer(column)
+        out = ami.lane_subeyes(lib, sent, tap_code=codes.tc, msb_code=codes.mc, lsb_code=codes.lc,
+                               corner=column, skip_symbols=SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS,
+                               max_latency_ui=MAX_LATENCY_UI, points_per_ui=POINTS_PER_UI, buffer=buffer)
     except (ami.AmiError, eye.EyeError) as err:
         sys.stderr.write(f"lane {c.name}: the AMI model failed: {err}\n")
         raise SystemExit(1)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (time.process_time() - t0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return (out, out_exact, c_comp), cpu
+    return out, cpu
 
 
-def ami_report(c: Corner, ami_tables: Path, ami_eyes, cpu_ami_s: float, codes: Codes, res) -> None:
-    """Prints ami_error_pct (the AMI through the analog channel as ngspice computes it with the
-    lane's own solver settings) and ami_error_exact_pct (the same channel computed exactly, in
-    the frequency domain), unless a transistor sub-eye is closed, and the AMI's sub-eyes on stderr."""
+def ami_report(c: Corner, ami_tables: Path, ami_eye, cpu_ami_s: float, codes: Codes, res) -> None:
+    """Prints ami_error_pct (the AMI through the analog channel that a standard flow builds from
+    the IBIS file, against this lane's transistor sub-eyes on the same symbols), unless a
+    transistor sub-eye is closed, and the AMI's sub-eyes and its buffer on stderr."""
     from tl import ami
-    ami_eye, ami_exact, c_comp = ami_eyes
     if min(res.subeye_heights_v) <= 0:
         sys.stderr.write(f"lane {c.name}: a transistor sub-eye is closed, so ami_error_pct "
                          f"has no value and is not printed\n")
     else:
         print(f"ami_error_pct = {ami.error_pct(ami_eye.subeyes_v, res.subeye_heights_v):.2f}")
-        print(f"ami_error_exact_pct = {ami.error_pct(ami_exact.subeyes_v, res.subeye_heights_v):.2f}")
     standin = Path(ami_tables).resolve() != (ROOT / "ami/tl_tables.h").resolve()
-    for tag, e in (("lane's solver", ami_eye), ("exact channel", ami_exact)):
-        sys.stderr.write(f"lane {c.name}: AMI ({Path(ami_tables).name}"
-                         + (", NOT the generated tables: the figure compares other numbers" if standin else "")
-                         + f", column {ami_eye_column(c)}, codes mc {codes.mc} lc {codes.lc} tc {codes.tc}, "
-                         f"C_comp {c_comp * 1e15:.1f} fF, {tag}) "
-                         f"sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in e.subeyes_v)
-                         + f", level means (mV) " + ", ".join(f"{m * 1e3:.1f}" for m in e.result.level_means_v)
-                         + f", latency {e.result.latency_ui} UI, {e.result.symbol_errors} errors\n")
-    sys.stderr.write(f"lane {c.name}: AMI {cpu_ami_s:.1f} s CPU (build, init, GetWave, channels, eyes)\n")
+    b = ami_eye.buffer
+    sys.stderr.write(f"lane {c.name}: AMI ({Path(ami_tables).name}"
+                     + (", NOT the generated tables: the figure compares other numbers" if standin else "")
+                     + f", column {ami_eye_column(c)}, codes mc {codes.mc} lc {codes.lc} tc {codes.tc}; buffer "
+                     f"{b.edge_source}, R_o {b.r_out_ohm:.2f} ohm, C_comp {b.c_comp_f * 1e15:.1f} fF, swing "
+                     f"{b.swing_v * 1e3:.1f} mV into 100 ohm against the library's reference swing "
+                     f"{ami.swing_from_message(ami_eye.message) * 1e3:.1f} mV) "
+                     f"sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in ami_eye.subeyes_v)
+                     + f", level means (mV) " + ", ".join(f"{m * 1e3:.1f}" for m in ami_eye.result.level_means_v)
+                     + f", latency {ami_eye.result.latency_ui} UI, {ami_eye.result.symbol_errors} errors\n")
+    sys.stderr.write(f"lane {c.name}: AMI {cpu_ami_s:.1f} s CPU (build, IBIS buffer, channel, init, GetWave, eyes)\n")
 
 
 CODE_LINE = {"code_z": "z", "code_mc": "mc", "code_lc": "lc", "code_tc": "tc"}
@@ -783,15 +781,15 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     ap.add_argument("--plot", type=Path, help="eye plot to write besides the run folder's eye.png "
                     "(default docs/eye_tt.png at tt, stage full)")
-    ap.add_argument("--ami-tables", type=Path, default=None,
-                    help="tables header of the AMI library (default $TRIMLEVEL_AMI_TABLES, else ami/tl_tables.h)")
+    ap.add_argument("--ami-tables", type=Path, default=ROOT / "ami/tl_tables.h",
+                    help="tables header of the AMI library (default ami/tl_tables.h)")
     ap.add_argument("--reuse", type=Path, metavar="RUN_DIR",
                     help="no simulation: the AMI's ami_error_pct against this finished lane run "
                          "(its words.txt, lane.dat and codes.json or command.log); needs --reuse-corner")
     ap.add_argument("--reuse-corner", choices=("tt", "ss", "ss_cold", "ff"),
                     help="the corner the reused run was simulated at")
     args = ap.parse_args(argv)
-    ami_tables = args.ami_tables or Path(os.environ.get("TRIMLEVEL_AMI_TABLES") or ROOT / "ami/tl_tables.h")
+    ami_tables = args.ami_tables
     if args.reuse:
         if not args.reuse_corner:
             raise SystemExit("lane: --reuse needs --reuse-corner")
@@ -827,7 +825,7 @@ def main(argv=None) -> int:
     (run_dir / "codes.json").write_text(json.dumps(vars(codes)) + "\n")
     # the AMI model first: it needs only the codes, and a library that fails stops the bench
     # before the transistor run
-    ami_eye, cpu_ami_s = ami_subeyes(run_dir, ami_tables, c, codes, sent)
+    ami_eye, cpu_ami_s = ami_subeyes(run_dir, ami_tables, c, codes, sent, args.stage)
     seed, cpu_seed_s = ({}, 0.0)
     if args.stage == "full":
         seed, cpu_seed_s = seed_nodes(run_dir, header, netlist, planes, sent, c, codes)

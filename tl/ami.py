@@ -2,49 +2,77 @@
 
 The library is loaded and run through pyibis-ami (pyibisami.ami.model.AMIModel and
 AMIModelInitializer, the parameters from its .ami file through pyibisami's
-AMIParamConfigurator), as an IBIS-AMI simulator would:
+AMIParamConfigurator), and the analog channel is built from the IBIS file (ibis/trimlevel.ibs)
+as a standard IBIS-AMI flow builds it: the IBIS buffer carries the analog edge and the pad
+(its V-t tables or [Ramp], and C_comp: pad, ESD and the stage), the AMI's GetWave the levels at
+the codes, the tap, the wake envelope and the stage's step response less what the buffer gives.
 
- 1. the analog channel's impulse response h(t): the IBIS buffer (a Thevenin source of 100 ohm
-    differential whose emf steps by twice the reference swing, so that a 100 ohm load at the pads
-    sees the reference swing; its edge ideal, a step in one sample, since the AMI model carries
-    the measured edges) with its C_comp a side at the pads (the IBIS file's, ibis_c_comp: pad,
-    ESD and the extracted stage; the tests' default is the specification's 200 fF of pad and
-    ESD), the project's channel model (tl.channel: the ABCD of the generated netlist), and the
-    bench receiver (100 ohm differential, 200 fF a side);
- 2. AMI_Init with h (the library returns h through its linear part) and the parameters;
- 3. AMI_GetWave on the PAM4 stimulus of the lane's symbols (IBIS 7's Tx levels -1/2, -1/6,
-    +1/6, +1/2), which returns the pad voltage over the reference swing;
- 4. the far-end waveform, GetWave's output convolved with h, on the lane's grid (POINTS_PER_UI
+ 1. the IBIS buffer of the corner's column (typ tt, min ss and ss_cold, max ff), linearised: the
+    pins' operating point into 100 ohm differential from the I-V tables (pyibis-ami's parser),
+    R_o from the slopes there, the switching waveform k(t) from the V-t tables whose fixture is
+    nearest that operating point, extracted with C_comp in the fixture (read here: pyibis-ami
+    10.1.0's parser skips [Rising Waveform] and [Falling Waveform]);
+ 2. the analog channel's impulse response h(t): the emf of R_o switching by k(t), C_comp a side,
+    the project's channel (tl.channel: the ABCD of the generated netlist, exact in frequency)
+    and the bench receiver (100 ohm differential, 200 fF a side);
+ 3. AMI_Init with h and the parameters;
+ 4. AMI_GetWave on the PAM4 stimulus of the lane's symbols (IBIS 7's Tx levels -1/2, -1/6,
+    +1/6, +1/2), which returns the pad voltage over the buffer's swing S_b;
+ 5. the far-end waveform, GetWave's output convolved with h, on the lane's grid (POINTS_PER_UI
     samples a UI); the sub-eyes measured by tl.eye with the lane's receiver, skip and count.
-    The lane bench also runs GetWave's output as the buffer's emf through its own channel deck
-    in ngspice with its own solver settings (far_end_spice), which is the figure it holds to the
-    row: the transistor lane's 5 ps step ceiling under gear damps the channel's response (on the
-    behavioural stand-in, 105.8 mV of smallest sub-eye at 5 ps against 114.9 mV at 1 ps), and the
-    comparison is then of the model, not of the two solvers; the exact channel's figure is
-    printed beside it.
+
+What a standard flow does and what is emulated here:
+
+| step of a standard flow                                  | here                                                        |
+|----------------------------------------------------------|-------------------------------------------------------------|
+| the buffer's I-V tables, min / max columns with their    | the same; [Pullup] and [POWER Clamp] against the column's   |
+| own [Voltage Range]                                      | vcc (pyibis-ami re-references with the typical rail only)   |
+| ku(t), kd(t) from two V-t tables of each edge in two     | one k(t) from the pair of V-t tables whose fixture is       |
+| fixtures (two equations, two unknowns), C_comp's         | nearest the pins' common mode in use, ku = 1 - k, kd = k    |
+| current taken out                                        | (the termination is in both states); C_comp taken out       |
+| [Ramp] when there are no V-t tables                      | edge_source "ramp": k a straight ramp, 0-100 % in           |
+|                                                          | 20-80 % / 0.6, no C_comp taken out                          |
+| the nonlinear buffer in a transient into the channel     | linearised at the pins' operating point into 100 ohm: R_o   |
+|                                                          | (mean of both states' slopes) and emf steps dE, so that the |
+|                                                          | static swing into 100 ohm is exactly the tables' S_b        |
+| pad_n as pad_p inverted ([Diff Pin], vdiff, tdelay)      | the pair's differential mode, a side each: the rising and   |
+|                                                          | the falling table averaged, s = (u_rise + u_fall) / 2;      |
+|                                                          | tdelay 0 (the file's)                                       |
+| the channel as a netlist or S-parameters                 | the netlist's exact ABCD (no time-step damping)             |
+| the step response differentiated into h                  | the switching's increments through H in frequency           |
+| package (R_pkg, L_pkg, C_pkg)                            | none (the file's die pads: all 0)                           |
 
 Equations (each side of the pair is a single-ended 50 ohm line to ground, uncoupled, as in
 tl.channel; for a differential drive each side sees half of every differential element):
 
-| quantity                                   | equation                                          | name in code     | unit |
-|--------------------------------------------|---------------------------------------------------|------------------|------|
-| source, a side                             | R_s = 100 ohm / 2                                  | R_SOURCE_OHM / 2 | ohm  |
-| pad and ESD, a side                        | C_pad = 200 fF                                     | C_PAD_F          | F    |
-| receiver load, a side                      | R_L = 100 ohm / 2, C_rx = 200 fF                   | R_LOAD_OHM / 2   | ohm  |
-| chain, a side                              | [[1, R_s],[0, 1]] [[1, 0],[jwC_pad, 1]] ABCD_ch    | chain_abcd       | -    |
-|                                            | [[1, 0],[jwC_rx, 1]]                              |                  |      |
-| emf to far-end voltage, a side             | H(f) = 1 / (A + B / R_L)                           | side_transfer    | 1    |
-| IBIS buffer emf (differential)             | e(t) = 2 S_ref x(t), x the AMI output              |                  | V    |
-| far-end differential voltage               | v(t) = 2 S_ref (H * x)(t)                          |                  | V    |
-| analog impulse response                    | h(t) = 2 S_ref IFFT[H](t)                          | analog_impulse   | V/s  |
-| far-end waveform                           | v[k] = x[0] sum h dt + sum_j (x[j] - x[0]) h[k-j] dt | far_end        | V    |
+| quantity                                   | equation                                              | name in code        | unit |
+|--------------------------------------------|-------------------------------------------------------|---------------------|------|
+| pin current, high / low state              | I_h(V) = I_pu(vcc - V) + I_gc(V) + I_pc(vcc - V)      | PinCurrents.high    | A    |
+|                                            | I_l(V) = I_pd(V) + I_gc(V) + I_pc(vcc - V)            | PinCurrents.low     | A    |
+| operating point in use (R_L = 100 ohm)     | I_h(V_h) + (V_h - V_l) / R_L = 0,                     | dc_in_use           | V    |
+|                                            | I_l(V_l) + (V_l - V_h) / R_L = 0                      |                     |      |
+| buffer's swing into R_L                    | S_b = 2 (V_h - V_l)                                   | IbisBuffer.swing_v  | V    |
+| output resistance                          | R_o = (1 / I_h'(V_h) + 1 / I_l'(V_l)) / 2             | IbisBuffer.r_out_ohm| ohm  |
+| emf step a side                            | dE = S_b (R_o + R_L / 2) / R_L                        | emf_step_v          | V    |
+| switching from a V-t table V(t) into R_f   | k = ((V_f - V) / R_f - C_comp dV/dt - I_h(V))         | switching_coefficient | 1  |
+| to V_f                                     |     / (I_l(V) - I_h(V))                               |                     |      |
+| differential switching, 0 -> 1             | s = (u_rise + u_fall) / 2, u_rise = (k(0) - k) /      | IbisBuffer.switch   | 1    |
+|                                            | (k(0) - k(end)), u_fall = (k - k(0)) / (k(end) - k(0))|                     |      |
+| chain, a side                              | [[1, R_o],[0, 1]] [[1, 0],[jwC_comp, 1]] ABCD_ch      | chain_abcd          | -    |
+|                                            | [[1, 0],[jwC_rx, 1]]                                  |                     |      |
+| emf to far-end voltage, a side             | H(f) = 1 / (A + B / (R_L / 2))                        | side_transfer       | 1    |
+| analog impulse response                    | h = 2 dE IFFT[H FFT[ds]] / dt, ds[k] = s(k dt) -      | analog_impulse      | V/s  |
+|                                            | s((k - 1) dt)                                         |                     |      |
+| far-end waveform                           | v[k] = x[0] sum h dt + sum_j (x[j] - x[0]) h[k-j] dt  | far_end             | V    |
 
-(x[0], the output's value before the waveform starts, is taken as held since long before, so
-that the start carries no step from 0.)
+(x, GetWave's output, is pad volts over S_b: a unit step of x through h gives the buffer's
+differential step at the far end. x[0], the output's value before the waveform starts, is
+taken as held since long before, so that the start carries no step from 0.)
 """
 
 from __future__ import annotations
 
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -56,8 +84,7 @@ from tl import channel, eye
 ROOT = Path(__file__).resolve().parents[1]
 UI_S = 1.0 / 10.24e9                 # unit interval (s)
 POINTS_PER_UI = 64                   # the lane's receiver grid
-R_SOURCE_OHM = 100.0                 # IBIS buffer: differential source resistance (the slice's termination)
-C_PAD_F = 200e-15                    # pad and ESD a side (specification)
+R_SOURCE_OHM = 100.0                 # an ideal buffer's differential source resistance (tests)
 R_LOAD_OHM = 100.0                   # bench receiver: differential termination
 C_RX_F = 200e-15                     # bench receiver: pad and ESD a side
 IMPULSE_SAMPLES = 1 << 16            # h(t) length: 1024 UI at 64 a UI (100 ns), past the lane's record
@@ -150,118 +177,416 @@ def get_wave(session: Session, wave_in: np.ndarray, bits_per_call: int = 0) -> n
     return out
 
 
-# ---------------------------------------------------------------- the analog channel
+# ---------------------------------------------------------------- the IBIS buffer
 
 IBIS_FILE = ROOT / "ibis/trimlevel.ibs"
 IBIS_MODEL = "trimlevel_tx"
 IBIS_COLUMN = {"typ": 0, "min": 1, "max": 2}
+EDGE_SOURCES = ("waveforms", "ramp")
+K_END_TOL = 0.02                     # k(t) at a table's ends within 2 % of its states' 0 and 1
+RAMP_FULL_OVER_20_80 = 1.0 / 0.6     # [Ramp]: the 0-100 % time of a straight ramp over its 20-80 % time
+DV_PROBE_V = 1e-3                    # half-width of the central difference of an I-V slope (V)
+IBIS_SCALE = {"T": 1e12, "G": 1e9, "M": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+              "p": 1e-12, "f": 1e-15}
+WAVEFORM_PARAMS = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max", "L_fixture",
+                   "C_fixture", "R_dut", "L_dut", "C_dut")
+# keywords that end a [Model]'s section
+TOP_KEYWORDS = {"model", "end", "component", "model selector", "submodel", "define package model",
+                "external circuit", "circuit call", "interconnect model", "end interconnect model"}
 
 
-def ibis_c_comp(column: str, ibs: Path = IBIS_FILE) -> float:
-    """The IBIS buffer's C_comp (F) of the tables' column (typ, min, max), read from the project's
-    IBIS file by pyibis-ami's parser: the transmitter's own capacitance at each pad (pad, ESD and
-    the extracted stage), which an IBIS-AMI simulator puts in the analog channel."""
+@dataclass(frozen=True)
+class Waveform:
+    """One [Rising Waveform] or [Falling Waveform] table of the model, one column of it."""
+    edge: str                        # "rising" or "falling"
+    r_fixture_ohm: float             # R_fixture
+    v_fixture_v: float               # V_fixture of the column
+    t_s: np.ndarray                  # time (s), ascending
+    v_v: np.ndarray                  # pin voltage (V)
+
+
+@dataclass(frozen=True)
+class IbisBuffer:
+    """The IBIS buffer of one column, linearised about its operating point in use."""
+    column: str                      # typ, min or max
+    vcc_v: float                     # [Voltage Range] (V)
+    c_comp_f: float                  # C_comp (F)
+    r_high_ohm: float                # 1 / dI_high/dV at the high pin's voltage in use (ohm)
+    r_low_ohm: float                 # 1 / dI_low/dV at the low pin's voltage in use (ohm)
+    r_out_ohm: float                 # R_o, their mean (ohm)
+    v_high_v: float                  # pin voltage in use, high state (V)
+    v_low_v: float                   # pin voltage in use, low state (V)
+    swing_v: float                   # S_b = 2 (V_high - V_low): the differential swing into 100 ohm (V)
+    emf_step_v: float                # dE: a side's Thevenin emf, high less low (V)
+    edge_source: str                 # where s(t) comes from (the tables and fixture, or [Ramp])
+    t_s: np.ndarray                  # grid of the switching waveform (s)
+    switch: np.ndarray               # s(t): 0 before, 1 after a rising differential edge
+    k_end_error: float               # largest |k - state| at the V-t tables' ends (1; 0 for [Ramp])
+
+
+def _ibis_number(tok: str, what: str) -> float:
+    """An IBIS number: a decimal with an optional exponent, scale letter and unit letters."""
+    m = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([TGMkmunpf]?)([A-Za-z]*)", tok)
+    if not m:
+        raise AmiError(f"{what}: {tok!r} is not a number")
+    return float(m.group(1)) * IBIS_SCALE.get(m.group(2), 1.0)
+
+
+def _model_lines(text: str, model: str, where: str) -> list[tuple[int, str]]:
+    """(line number, line) of the [Model] ``model`` section, comments ('|' on) cut off."""
+    out, inside, found = [], False, False
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("|", 1)[0].rstrip()
+        kw = re.match(r"\s*\[([^\]]+)\]\s*(.*)", line)
+        if kw and kw.group(1).strip().lower() == "comment char":
+            raise AmiError(f"{where}:{n}: [Comment Char] is not read here")
+        if kw and kw.group(1).strip().lower() in TOP_KEYWORDS:
+            inside = kw.group(1).strip().lower() == "model" and kw.group(2).split()[:1] == [model]
+            found = found or inside
+            continue
+        if inside and line.strip():
+            out.append((n, line))
+    if not found:
+        raise AmiError(f"{where}: no [Model] {model}")
+    return out
+
+
+def _keyword_blocks(lines: list[tuple[int, str]], name: str) -> list[list[tuple[int, str]]]:
+    """The lines under each [name] keyword of a section, up to the next keyword."""
+    blocks, cur = [], None
+    for n, line in lines:
+        kw = re.match(r"\s*\[([^\]]+)\]", line)
+        if kw:
+            cur = [] if kw.group(1).strip().lower() == name.lower() else None
+            if cur is not None:
+                blocks.append(cur)
+            continue
+        if cur is not None:
+            cur.append((n, line))
+    return blocks
+
+
+def read_waveforms(ibs: Path = IBIS_FILE, model: str = IBIS_MODEL) -> list[dict]:
+    """The model's V-t tables, read strictly (pyibis-ami 10.1.0's parser skips them): for each
+    [Rising Waveform] and [Falling Waveform], its fixture parameters (SI units; V_fixture_min and
+    _max default to V_fixture, the others to 0) and its rows (time, typ, min, max; NA in min or
+    max is typ, as IBIS has it). A table with an unknown parameter, a short or garbled row, fewer
+    than 10 rows or time not ascending fails."""
+    ibs = Path(ibs)
+    if not ibs.is_file():
+        raise AmiError(f"{ibs}: no IBIS file (make ibis)")
+    lines = _model_lines(ibs.read_text(errors="replace"), model, str(ibs))
+    out = []
+    for edge in ("rising", "falling"):
+        for block in _keyword_blocks(lines, f"{edge} waveform"):
+            params, rows = {}, []
+            for n, line in block:
+                where = f"{ibs}:{n}"
+                if "=" in line:
+                    key, _, val = (x.strip() for x in line.partition("="))
+                    if key not in WAVEFORM_PARAMS or key in params:
+                        raise AmiError(f"{where}: [{edge.title()} Waveform] parameter {key!r} unknown or twice")
+                    params[key] = _ibis_number(val, where)
+                    continue
+                tok = line.split()
+                if len(tok) != 4:
+                    raise AmiError(f"{where}: a V-t row needs time, typ, min and max: {line.strip()!r}")
+                typ = _ibis_number(tok[1], where)
+                rows.append([_ibis_number(tok[0], where), typ]
+                            + [typ if x.upper() == "NA" else _ibis_number(x, where) for x in tok[2:]])
+            if "R_fixture" not in params or "V_fixture" not in params:
+                raise AmiError(f"{ibs}: a [{edge.title()} Waveform] of {model} lacks R_fixture or V_fixture")
+            a = np.array(rows, dtype=float)
+            if a.shape[0] < 10 or not np.all(np.isfinite(a)) or np.any(np.diff(a[:, 0]) <= 0):
+                raise AmiError(f"{ibs}: a [{edge.title()} Waveform] of {model} has {a.shape[0]} rows, "
+                               "fewer than 10, or its time does not ascend")
+            fix = {k: params.get(k, 0.0) for k in WAVEFORM_PARAMS}
+            fix["V_fixture_min"] = params.get("V_fixture_min", params["V_fixture"])
+            fix["V_fixture_max"] = params.get("V_fixture_max", params["V_fixture"])
+            out.append({"edge": edge, "params": fix, "rows": a})
+    return out
+
+
+def waveform_column(table: dict, column: str) -> Waveform:
+    """One column of a table of read_waveforms, its fixture voltage that column's."""
+    k = IBIS_COLUMN[column]
+    vf = table["params"][("V_fixture", "V_fixture_min", "V_fixture_max")[k]]
+    return Waveform(edge=table["edge"], r_fixture_ohm=table["params"]["R_fixture"], v_fixture_v=vf,
+                    t_s=table["rows"][:, 0], v_v=table["rows"][:, 1 + k])
+
+
+def read_ramp(ibs: Path = IBIS_FILE, model: str = IBIS_MODEL) -> dict:
+    """[Ramp] of the model: {"rising"|"falling": [(dV, dt) typ, min, max]} (V, s), and R_load."""
+    lines = _model_lines(Path(ibs).read_text(errors="replace"), model, str(ibs))
+    blocks = _keyword_blocks(lines, "ramp")
+    if len(blocks) != 1:
+        raise AmiError(f"{ibs}: [Model] {model} has {len(blocks)} [Ramp] keywords, not one")
+    out = {"R_load": 50.0}
+    for n, line in blocks[0]:
+        tok = line.split()
+        if tok[0] == "R_load" and len(tok) == 3 and tok[1] == "=":
+            out["R_load"] = _ibis_number(tok[2], f"{ibs}:{n}")
+        elif tok[0] in ("dV/dt_r", "dV/dt_f") and len(tok) == 4:
+            pairs = []
+            for x in tok[1:]:
+                dv, _, dt = x.partition("/")
+                pairs.append((_ibis_number(dv, f"{ibs}:{n}"), _ibis_number(dt, f"{ibs}:{n}")))
+            out["rising" if tok[0].endswith("r") else "falling"] = pairs
+        else:
+            raise AmiError(f"{ibs}:{n}: [Ramp] line not read: {line.strip()!r}")
+    if "rising" not in out or "falling" not in out:
+        raise AmiError(f"{ibs}: [Ramp] of {model} lacks dV/dt_r or dV/dt_f")
+    return out
+
+
+def ibis_model(ibs: Path = IBIS_FILE, model: str = IBIS_MODEL):
+    """The [Model] as pyibis-ami's parser reads it (its I-V tables, C_comp, [Voltage Range])."""
     from pyibisami.ibis.parser import parse_ibis_file
-    if column not in IBIS_COLUMN:
-        raise AmiError(f"column {column!r} is not one of {', '.join(IBIS_COLUMN)}")
     if not Path(ibs).is_file():
         raise AmiError(f"{ibs}: no IBIS file (make ibis)")
     err, d = parse_ibis_file(Path(ibs).read_text())
     if err != "Success!":
         raise AmiError(f"{ibs}: pyibis-ami does not read it: {err}")
+    if model not in d.get("models", {}):
+        raise AmiError(f"{ibs}: no [Model] {model}")
+    return d["models"][model]
+
+
+def _column_value(x, column: str, what: str) -> float:
     try:
-        c = float(d["models"][IBIS_MODEL]._subDict["c_comp"][IBIS_COLUMN[column]])
+        v = float(x[IBIS_COLUMN[column]])
     except (KeyError, IndexError, TypeError, ValueError) as e:
-        raise AmiError(f"{ibs}: model {IBIS_MODEL} has no C_comp {column} ({e})") from e
+        raise AmiError(f"{what} has no {column} value ({e})") from e
+    if not np.isfinite(v):
+        raise AmiError(f"{what} {column} is not finite")
+    return v
+
+
+def ibis_c_comp(column: str, ibs: Path = IBIS_FILE) -> float:
+    """The IBIS buffer's C_comp (F) of the column (typ, min, max), read by pyibis-ami's parser: the
+    transmitter's own capacitance at each pad (pad, ESD and the stage)."""
+    if column not in IBIS_COLUMN:
+        raise AmiError(f"column {column!r} is not one of {', '.join(IBIS_COLUMN)}")
+    c = _column_value(ibis_model(ibs)._ccomp, column, f"{ibs}: C_comp")
     if not 10e-15 < c < 5e-12:
         raise AmiError(f"{ibs}: C_comp {column} = {c:g} F is not a pad's capacitance")
     return c
 
 
-def pwl_corners(x: np.ndarray, tol: float = 1e-9) -> np.ndarray:
-    """Indices of the samples where the piecewise-linear x changes slope (its first and last
-    sample included): GetWave's output is levels joined by ramps (box-filtered edges), so these
-    few points give it exactly as a PWL source."""
-    x = np.asarray(x, dtype=float)
-    if x.size < 3:
-        return np.arange(x.size)
-    bend = np.abs(np.diff(x, 2)) > tol * max(1.0, float(np.max(np.abs(x))))
-    idx = np.concatenate([[0], np.flatnonzero(bend) + 1, [x.size - 1]])
-    return np.unique(idx)
+@dataclass(frozen=True)
+class PinCurrents:
+    """The pin's static current into the component against the pin voltage (A), each state:
+    I_high(V) = I_pu(vcc - V) + I_gc(V) + I_pc(vcc - V), I_low(V) = I_pd(V) + I_gc(V) + I_pc(vcc - V)."""
+    v_pu: np.ndarray                 # the tables' own voltage axes (V)
+    i_pu: np.ndarray
+    v_pd: np.ndarray
+    i_pd: np.ndarray
+    v_gc: np.ndarray
+    i_gc: np.ndarray
+    v_pc: np.ndarray
+    i_pc: np.ndarray
+    vcc_v: float
+
+    def _clamps(self, v):
+        return np.interp(v, self.v_gc, self.i_gc) + np.interp(self.vcc_v - v, self.v_pc, self.i_pc)
+
+    def high(self, v):
+        return np.interp(self.vcc_v - np.asarray(v, float), self.v_pu, self.i_pu) + self._clamps(np.asarray(v, float))
+
+    def low(self, v):
+        return np.interp(np.asarray(v, float), self.v_pd, self.i_pd) + self._clamps(np.asarray(v, float))
 
 
-def far_end_spice(x: np.ndarray, swing_v: float, dt_s: float, run_dir: Path, *, c_tx_f: float,
-                  channel_lines: list[str], options_line: str, max_step_s: float) -> np.ndarray:
-    """The far-end differential voltage (V) on x's grid: GetWave's output x (pad volts over S_ref)
-    as the IBIS buffer's emf, 2 S_ref x(t) (S_ref x a side, opposite signs), through 50 ohm and
-    C_comp a side, into the transistor lane's own channel and receiver lines, simulated by
-    ngspice with the lane's own solver settings (options_line, max_step_s), so that the AMI is
-    compared with the transistors through the same numerics. x's slope corners are the PWL
-    source's points (pwl_corners); x[0] is held before t = 0 (the operating point)."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    x = np.asarray(x, dtype=float)
-    idx = pwl_corners(x)
-    t_stop = (x.size - 1) * dt_s
-
-    def pwl(sign):
-        pts = " ".join(f"{k * dt_s:.6e} {sign * swing_v * x[k]:.9g}" for k in idx)
-        return f"pwl({pts})"
-
-    lines = ["trimlevel AMI output through the lane's channel, receiver and solver",
-             f"Ves_p es_p 0 {pwl(+1)}", f"Ves_n es_n 0 {pwl(-1)}",
-             f"Rs_p es_p pad_p {R_SOURCE_OHM / 2:g}", f"Rs_n es_n pad_n {R_SOURCE_OHM / 2:g}",
-             f"Cc_p pad_p 0 {c_tx_f:.6g} $ IBIS C_comp", f"Cc_n pad_n 0 {c_tx_f:.6g}"]
-    lines += list(channel_lines) + [options_line, ".control",
-              f"tran 0.5p {t_stop * 1e12:.1f}p 0 {max_step_s * 1e12:.6g}p",
-              "set wr_singlescale", "set wr_vecnames", "wrdata ami_far.dat v(rx_p)-v(rx_n)",
-              "quit", ".endc", ".end"]
-    deck = run_dir / "ami_far.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    dat = run_dir / "ami_far.dat"
-    dat.unlink(missing_ok=True)
-    with open(run_dir / "ami_far.log", "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=fh, stderr=subprocess.STDOUT)
-    log = (run_dir / "ami_far.log").read_text(errors="replace").lower()
-    if proc.returncode != 0 or not dat.is_file() or "timestep too small" in log or "aborted" in log:
-        raise AmiError(f"ngspice did not run the AMI's far end (see {run_dir / 'ami_far.log'})")
-    try:
-        rec = np.loadtxt(dat, skiprows=1)
-    except ValueError as e:
-        raise AmiError(f"{dat}: unreadable ({e})") from e
-    if rec.ndim != 2 or rec.shape[1] < 2 or rec[-1, 0] < 0.999 * t_stop:
-        raise AmiError(f"{dat}: the record does not reach {t_stop:g} s")
-    return np.interp(np.arange(x.size) * dt_s, rec[:, 0], rec[:, 1])
+def pin_currents(mdl, column: str, vcc_v: float, where: str) -> PinCurrents:
+    """The column's I-V tables of a pyibis-ami Model, [Pullup] and [POWER Clamp] against the
+    column's vcc - V (pyibis-ami re-references with the typical rail only)."""
+    iv = mdl.iv_data
+    if iv is None or any(k not in iv.curves for k in ("pullup", "pulldown")):
+        raise AmiError(f"{where}: the model lacks [Pullup] or [Pulldown]")
+    if iv.refs.given:
+        raise AmiError(f"{where}: [... Reference] keywords are not emulated here")
+    arrays = {}
+    for kw, key in (("pullup", "pu"), ("pulldown", "pd"), ("gnd_clamp", "gc"), ("power_clamp", "pc")):
+        if kw in iv.curves:
+            c = iv.curves[kw]
+            arrays[f"v_{key}"], arrays[f"i_{key}"] = np.asarray(c.v, float), np.asarray(c.current(column), float)
+        else:                                    # no clamp: no current
+            arrays[f"v_{key}"], arrays[f"i_{key}"] = np.array([-1e3, 1e3]), np.zeros(2)
+        if not np.all(np.isfinite(arrays[f"i_{key}"])):
+            raise AmiError(f"{where}: [{kw}] {column} is not finite")
+    return PinCurrents(vcc_v=vcc_v, **arrays)
 
 
-def chain_abcd(f_hz: np.ndarray, params, c_tx_f: float = C_PAD_F) -> np.ndarray:
-    """One side: source resistance, pad capacitance (the IBIS buffer's C_comp, or the
-    specification's 200 fF), channel, receiver capacitance."""
+def slope_ohm(f, v: float) -> float:
+    """1 / dI/dV of a current function at v, by central difference (ohm)."""
+    g = (float(f(v + DV_PROBE_V)) - float(f(v - DV_PROBE_V))) / (2 * DV_PROBE_V)
+    if not g > 0:
+        raise AmiError(f"the I-V slope at {v:.4g} V is {g:g} S, not a resistance")
+    return 1.0 / g
+
+
+def dc_in_use(cur: PinCurrents, r_load_ohm: float = R_LOAD_OHM) -> tuple[float, float]:
+    """The pins' static voltages (V_high, V_low) with R_L across them, one pin high and the
+    other low: I_high(V_h) + (V_h - V_l) / R_L = 0 and I_low(V_l) + (V_l - V_h) / R_L = 0."""
+    from scipy.optimize import fsolve
+
+    def res(x):
+        vh, vl = x
+        return [float(cur.high(vh)) + (vh - vl) / r_load_ohm, float(cur.low(vl)) + (vl - vh) / r_load_ohm]
+
+    x, _, ok, msg = fsolve(res, [cur.vcc_v - 0.1, cur.vcc_v - 0.5], full_output=True, xtol=1e-12)
+    if ok != 1 or max(abs(r) for r in res(x)) > 1e-9:
+        raise AmiError(f"the pins' operating point into {r_load_ohm:g} ohm does not solve: {msg}")
+    return float(x[0]), float(x[1])
+
+
+def switching_coefficient(wf: Waveform, cur: PinCurrents, c_comp_f: float) -> np.ndarray:
+    """k(t) of one V-t table: the low state's share of the buffer current, as a simulator extracts
+    it with C_comp in the fixture:
+    k = ((V_f - V) / R_f - C_comp dV/dt - I_high(V)) / (I_low(V) - I_high(V))."""
+    dvdt = np.gradient(wf.v_v, wf.t_s)
+    i_fix = (wf.v_fixture_v - wf.v_v) / wf.r_fixture_ohm - c_comp_f * dvdt
+    den = cur.low(wf.v_v) - cur.high(wf.v_v)
+    if np.any(np.abs(den) < 1e-6):
+        raise AmiError("the high and low I-V tables carry the same current: no switching to extract")
+    return (i_fix - cur.high(wf.v_v)) / den
+
+
+def _rising(u_t: np.ndarray, u: np.ndarray, t: np.ndarray) -> np.ndarray:
+    return np.interp(t, u_t, u, left=0.0, right=1.0)
+
+
+def ibis_buffer(column: str, ibs: Path = IBIS_FILE, edge_source: str = "waveforms",
+                model: str = IBIS_MODEL) -> IbisBuffer:
+    """The IBIS buffer of the column, as a standard flow builds it (see the module's docstring):
+    R_o from the I-V slopes at the pins' operating point into 100 ohm, the switching from the V-t
+    tables whose fixture is nearest that operating point (edge_source "waveforms") or from [Ramp]
+    ("ramp"), C_comp."""
+    if column not in IBIS_COLUMN:
+        raise AmiError(f"column {column!r} is not one of {', '.join(IBIS_COLUMN)}")
+    if edge_source not in EDGE_SOURCES:
+        raise AmiError(f"edge source {edge_source!r} is not one of {', '.join(EDGE_SOURCES)}")
+    mdl = ibis_model(ibs, model)
+    where = f"{ibs}: [Model] {model}"
+    vcc = _column_value(mdl._vrange, column, f"{where}: [Voltage Range]")
+    c_comp = ibis_c_comp(column, ibs)
+    cur = pin_currents(mdl, column, vcc, where)
+    vh, vl = dc_in_use(cur)
+    r_hi, r_lo = slope_ohm(cur.high, vh), slope_ohm(cur.low, vl)
+    r_out = 0.5 * (r_hi + r_lo)
+    swing = 2.0 * (vh - vl)
+    if not swing > 0:
+        raise AmiError(f"{where}: the high state is not above the low one in use")
+    emf = swing * (r_out + R_LOAD_OHM / 2) / R_LOAD_OHM
+    if edge_source == "waveforms":
+        tables = read_waveforms(ibs, model)
+        v_cm = 0.5 * (vh + vl)
+        best = None
+        for rise in (t for t in tables if t["edge"] == "rising"):
+            fix = rise["params"]
+            if any(fix[k] != 0 for k in ("L_fixture", "C_fixture", "R_dut", "L_dut", "C_dut")):
+                continue                         # a fixture with L or C, or a DUT package: not emulated
+            fall = [t for t in tables if t["edge"] == "falling" and t["params"] == fix]
+            if len(fall) != 1:
+                continue
+            wr, wf = waveform_column(rise, column), waveform_column(fall[0], column)
+            if best is None or abs(wr.v_fixture_v - v_cm) < abs(best[0].v_fixture_v - v_cm):
+                best = (wr, wf)
+        if best is None:
+            raise AmiError(f"{where}: no [Rising Waveform] and [Falling Waveform] pair in one fixture "
+                           "(R_fixture, V_fixture, no L, C or DUT parts)")
+        wr, wf = best
+        k_r, k_f = switching_coefficient(wr, cur, c_comp), switching_coefficient(wf, cur, c_comp)
+        err = max(abs(k_r[0] - 1), abs(k_r[-1]), abs(k_f[0]), abs(k_f[-1] - 1))
+        if err > K_END_TOL:
+            raise AmiError(f"{where}: the V-t tables' ends lie {err * 100:.1f} % of the switching away from "
+                           f"the I-V tables' states (fixture {wr.r_fixture_ohm:g} ohm to {wr.v_fixture_v:g} V)")
+        u_r = (k_r[0] - k_r) / (k_r[0] - k_r[-1])        # rising pin: k 1 -> 0
+        u_f = (k_f - k_f[0]) / (k_f[-1] - k_f[0])        # falling pin: k 0 -> 1
+        t = np.union1d(wr.t_s, wf.t_s)
+        s = 0.5 * (_rising(wr.t_s, u_r, t) + _rising(wf.t_s, u_f, t))
+        source = (f"V-t tables into {wr.r_fixture_ohm:g} ohm to {wr.v_fixture_v:g} V "
+                  f"(the pins' common mode in use {v_cm:.3f} V)")
+    else:
+        ramp = read_ramp(ibs, model)
+        k = IBIS_COLUMN[column]
+        t_r = ramp["rising"][k][1] * RAMP_FULL_OVER_20_80
+        t_f = ramp["falling"][k][1] * RAMP_FULL_OVER_20_80
+        if not (t_r > 0 and t_f > 0):
+            raise AmiError(f"{where}: [Ramp] times must be positive")
+        t = np.union1d([0.0, t_r], [0.0, t_f])
+        s = 0.5 * (np.interp(t, [0, t_r], [0, 1]) + np.interp(t, [0, t_f], [0, 1]))
+        err = 0.0
+        source = "[Ramp] (straight ramps, 0-100 % = 20-80 % / 0.6)"
+    return IbisBuffer(column=column, vcc_v=vcc, c_comp_f=c_comp, r_high_ohm=r_hi, r_low_ohm=r_lo,
+                      r_out_ohm=r_out, v_high_v=vh, v_low_v=vl, swing_v=swing, emf_step_v=emf,
+                      edge_source=source, t_s=np.asarray(t, float), switch=np.asarray(s, float),
+                      k_end_error=float(err))
+
+
+def ideal_buffer(swing_v: float, r_out_ohm: float = R_SOURCE_OHM / 2, c_comp_f: float = 0.0,
+                 edge_s: float = 0.0, column: str = "typ") -> IbisBuffer:
+    """A buffer of R_o and C_comp whose switching is a straight ramp from t = 0 over edge_s (0-100 %),
+    or a step at t = 0 if edge_s is 0 (tests, and the lane's behavioural stand-in)."""
+    t = np.array([0.0, max(edge_s, 1e-15)])
+    s = np.array([0.0 if edge_s > 0 else 1.0, 1.0])
+    return IbisBuffer(column=column, vcc_v=float("nan"), c_comp_f=c_comp_f, r_high_ohm=r_out_ohm,
+                      r_low_ohm=r_out_ohm, r_out_ohm=r_out_ohm, v_high_v=float("nan"), v_low_v=float("nan"),
+                      swing_v=swing_v, emf_step_v=swing_v * (r_out_ohm + R_LOAD_OHM / 2) / R_LOAD_OHM,
+                      edge_source=f"ideal, {edge_s * 1e12:g} ps straight edges" if edge_s else "ideal step",
+                      t_s=t, switch=s, k_end_error=0.0)
+
+
+# ---------------------------------------------------------------- the analog channel
+
+def chain_abcd(f_hz: np.ndarray, params, buf: IbisBuffer, channel_abcd=None,
+               c_rx_f: float = C_RX_F) -> np.ndarray:
+    """One side: R_o, C_comp, the channel (tl.channel's ABCD of the netlist, or channel_abcd(f)),
+    the receiver's pad capacitance."""
     w = 2 * np.pi * f_hz
-    return channel.cascade(channel.series_abcd(np.full(f_hz.shape, R_SOURCE_OHM / 2, dtype=complex)),
-                           channel.shunt_abcd(1j * w * c_tx_f),
-                           channel.model_abcd(f_hz, params),
-                           channel.shunt_abcd(1j * w * C_RX_F))
+    ch = channel_abcd(f_hz) if channel_abcd is not None else channel.model_abcd(f_hz, params)
+    return channel.cascade(channel.series_abcd(np.full(f_hz.shape, buf.r_out_ohm, dtype=complex)),
+                           channel.shunt_abcd(1j * w * buf.c_comp_f), ch,
+                           channel.shunt_abcd(1j * w * c_rx_f))
 
 
-def side_transfer(f_hz: np.ndarray, params, c_tx_f: float = C_PAD_F) -> np.ndarray:
-    """H(f) = v_out / emf of one side into R_L = 100 ohm / 2: 1 / (A + B / R_L)."""
-    abcd = chain_abcd(f_hz, params, c_tx_f)
+def side_transfer(f_hz: np.ndarray, params, buf: IbisBuffer, channel_abcd=None,
+                  c_rx_f: float = C_RX_F) -> np.ndarray:
+    """H(f) = v_out / emf of one side into R_L / 2: 1 / (A + B / (R_L / 2))."""
+    abcd = chain_abcd(f_hz, params, buf, channel_abcd, c_rx_f)
     return 1.0 / (abcd[..., 0, 0] + abcd[..., 0, 1] / (R_LOAD_OHM / 2))
 
 
-def analog_impulse(swing_v: float, dt_s: float, n: int = IMPULSE_SAMPLES, params=None,
-                   c_tx_f: float = C_PAD_F) -> np.ndarray:
-    """h[k] = 2 S_ref IFFT[H](k dt) (V/s): the far-end differential response to a unit impulse of
-    the AMI output (pad volts over S_ref). The FFT runs over 4 n samples, kept causal by the
-    channel's delay and truncated to n."""
-    if params is None:
+def switch_increments(buf: IbisBuffer, dt_s: float, n: int) -> np.ndarray:
+    """ds[k] = s(k dt) - s((k - 1) dt), s = 0 before t = 0, on n samples."""
+    s = np.interp(np.arange(n) * dt_s, buf.t_s, buf.switch, left=0.0, right=float(buf.switch[-1]))
+    return np.diff(np.concatenate([[0.0], s]))
+
+
+def analog_impulse(buf: IbisBuffer, dt_s: float, n: int = IMPULSE_SAMPLES, params=None,
+                   channel_abcd=None, c_rx_f: float = C_RX_F) -> np.ndarray:
+    """h[k] = 2 dE IFFT[H FFT[ds]](k dt) / dt (V/s): the far-end differential response to a unit
+    impulse of the AMI output (pad volts over the buffer's swing). The FFT runs over 4 n samples,
+    kept causal by the delays, and is truncated to n."""
+    if params is None and channel_abcd is None:
         params = channel.load_params(ROOT / "channel/params.toml")
     n_fft = 4 * n
     f = np.fft.rfftfreq(n_fft, dt_s)
     f[0] = 1.0                                   # the ladder's DC: 1 Hz
-    h = np.fft.irfft(side_transfer(f, params, c_tx_f), n_fft) / dt_s
-    return 2 * swing_v * h[:n]
+    ds = switch_increments(buf, dt_s, n_fft)
+    h = np.fft.irfft(side_transfer(f, params, buf, channel_abcd, c_rx_f) * np.fft.rfft(ds), n_fft) / dt_s
+    return 2 * buf.emf_step_v * h[:n]
+
+
+def wire_abcd(f_hz: np.ndarray) -> np.ndarray:
+    """A channel of no length: the identity two-port."""
+    return channel.series_abcd(np.zeros(np.shape(f_hz), dtype=complex))
+
+
+def buffer_step(buf: IbisBuffer, dt_s: float, n: int, c_rx_f: float = 0.0) -> np.ndarray:
+    """The buffer's differential step (V) into R_L alone (no channel): the bench's far-end load of
+    the AMI tables; sum of analog_impulse over a wire, times dt."""
+    return np.cumsum(analog_impulse(buf, dt_s, n, channel_abcd=wire_abcd, c_rx_f=c_rx_f)) * dt_s
 
 
 def far_end(x: np.ndarray, h: np.ndarray, dt_s: float) -> np.ndarray:
@@ -287,11 +612,11 @@ class AmiEye:
     result: object                   # tl.eye.EyeResult
     v: np.ndarray                    # far-end waveform on the grid (V)
     message: str                     # AMI_Init's message
+    buffer: IbisBuffer | None        # the IBIS buffer of the analog channel (None: a test's channel)
 
 
 def swing_from_message(msg: str) -> float:
     """The reference swing that AMI_Init reports ('reference swing 0.5000 V')."""
-    import re
     m = re.search(r"reference swing ([-+0-9.eE]+) V", msg)
     if not m:
         raise AmiError(f"AMI_Init's message names no reference swing: {msg!r}")
@@ -301,30 +626,30 @@ def swing_from_message(msg: str) -> float:
 def lane_subeyes(lib: Path, levels, *, tap_code: int, msb_code: int, lsb_code: int, corner: str,
                  skip_symbols: int, symbols: int, max_latency_ui: int, wake_state: str = "awake",
                  points_per_ui: int = POINTS_PER_UI, params=None, tail_ui: int = 8,
-                 analog=None, c_tx_f: float = C_PAD_F, far=None) -> AmiEye:
+                 buffer: IbisBuffer | None = None, analog=None) -> AmiEye:
     """The AMI's far-end sub-eyes on the lane's symbols (level indices), with the lane's receiver.
 
-    corner is the tables' column (typ, min, max); the reference swing comes from a first AMI_Init
-    (an ideal channel), then the analog channel is built for it and the model initialised again.
-    analog(swing_v, dt_s) -> h replaces the analog channel (tests: an ideal one); c_tx_f is the
-    pad capacitance a side of the analog channel (the IBIS buffer's C_comp in the lane);
-    far(x, swing_v, dt_s) -> v replaces the convolution of GetWave's output with h (the lane:
-    far_end_spice, the lane's own channel deck and solver)."""
+    corner is the tables' and the IBIS file's column (typ, min, max). The analog channel is the
+    IBIS buffer (``buffer``; default ibis_buffer(corner) of the project's IBIS file) into the
+    channel and receiver; analog(swing_v, dt_s) -> h replaces it (tests: an ideal one; swing_v
+    the reference swing that a first AMI_Init reports)."""
     dt = UI_S / points_per_ui
     kw = dict(tap_code=tap_code, msb_code=msb_code, lsb_code=lsb_code, wake_state=wake_state, corner=corner)
-    probe = np.zeros(points_per_ui * 4)
-    probe[0] = 1.0 / dt
-    first = initialise(lib, probe, dt, **kw)
-    swing = swing_from_message(first.message)
-    del first
-    h = analog(swing, dt) if analog is not None else analog_impulse(swing, dt, params=params, c_tx_f=c_tx_f)
+    if analog is not None:
+        probe = np.zeros(points_per_ui * 4)
+        probe[0] = 1.0 / dt
+        swing = swing_from_message(initialise(lib, probe, dt, **kw).message)
+        h, buffer = analog(swing, dt), None
+    else:
+        buffer = buffer if buffer is not None else ibis_buffer(corner)
+        h = analog_impulse(buffer, dt, params=params)
     sess = initialise(lib, h, dt, **kw)
     levels = np.asarray(levels)
     sent = np.concatenate([levels, np.full(tail_ui, levels[-1])])
     x = get_wave(sess, stimulus(sent, points_per_ui))
-    v = far(x, swing, dt) if far is not None else far_end(x, h, dt)
+    v = far_end(x, h, dt)
     res = eye.measure_eye(v, levels, points_per_ui, max_latency_ui, skip_symbols, symbols)
-    return AmiEye(subeyes_v=tuple(res.subeye_heights_v), result=res, v=v, message=sess.message)
+    return AmiEye(subeyes_v=tuple(res.subeye_heights_v), result=res, v=v, message=sess.message, buffer=buffer)
 
 
 def error_pct(ami_heights_v, lane_heights_v) -> float:

@@ -9,7 +9,8 @@ library and its tests can be built before ami/make_tables.py writes ami/tl_table
 benches/behavioural/ideal_tx.spice) instead: an emf of 0.3 V a unit of amplitude a = 2L - 3 behind
 50 ohm a side, so 0.15 a V at the pads into 100 ohm at every code and corner; a post-cursor of
 IDEAL_TAP = 0.15 of the main at tap code 10 (0.015 a code), fed one UI later with no delay of its
-own; PWL edges of 25 ps (0-100 %), 15 ps 20-80 %; awake from the start. Through tl.ami its sub-eyes
+own; PWL edges of 25 ps (0-100 %), 15 ps 20-80 %, which the analog channel's buffer carries
+(the residual filters MAIN_STEP and TAP_STEP are unit steps at t = 0); awake from the start. Through tl.ami its sub-eyes
 should be those of the ideal lane, which simulates the same source and channel in ngspice.
 
 Made-up model (per corner c: typ, min, max):
@@ -22,6 +23,10 @@ Made-up model (per corner c: typ, min, max):
   tap: TAP_V[c][k][L] = -0.015 k S_c (2L - 3) / 6, S_c = swing at the reference codes
       (1.5 % of the swing a code, a de-emphasis: previous level 3 pulls down)
   wake: WAKE_ENV = 1 - exp(-t / tau_c), tau_c = settle_c / ln 50 (within 2 % at settle_c)
+  buffer swing: BUFFER_SWING_V = S_c (the IBIS buffer's swing equals the levels' at the reference codes)
+  residual filters: MAIN_STEP a straight ramp from 0 over W_m = EDGE / 0.6 (its 20-80 % time EDGE),
+      TAP_STEP one over W_t = TAP_EDGE / 0.6 from W_m / 2 + TAP_DELAY - W_t / 2 (so that its 50 %
+      point is TAP_DELAY after the main's), on STEP_DT = 1 ps, N_STEP samples
 """
 import math
 
@@ -30,11 +35,12 @@ RUNS = ("tt", "ss", "ff")
 SCALE = {"typ": 1.0, "min": 0.92, "max": 1.06}      # swing against typ
 EDGE = {"typ": 25e-12, "min": 30e-12, "max": 21e-12}
 TAP_EDGE = {"typ": 28e-12, "min": 33e-12, "max": 24e-12}
-TAP_DELAY = {"typ": 3e-12, "min": 4e-12, "max": 2e-12}
+TAP_DELAY = {"typ": 3e-12, "min": 4e-12, "max": 3e-12}
 SETTLE = {"typ": 90e-9, "min": 110e-9, "max": 75e-9}
 MC = (0, 16, 32, 48, 63)
 LC = (0, 16, 32, 48, 63)
 N_WAKE, WAKE_DT = 80, 2e-9
+N_STEP, STEP_DT = 64, 1e-12
 # typ at the reference codes: V2 - V0, V1 - V0, and level 3's excess over V0 + dM + dL
 DM, DL = 0.0787 + 0.250, -0.083 + 0.250
 N3 = 0.500 - DM - DL
@@ -60,6 +66,18 @@ IDEAL = False
 
 def ideal_levels(c, mc, lc):
     return [0.15 * (2 * L - 3) for L in range(4)]
+
+
+def ramp(start, width):
+    """A straight ramp from 0 at start to 1 at start + width (s) on the step grid; a unit step at
+    start if width is 0."""
+    ts = [k * STEP_DT for k in range(N_STEP)]
+    if width == 0:
+        out = [1.0 if t >= start else 0.0 for t in ts]
+    else:
+        out = [min(1.0, max(0.0, (t - start) / width)) for t in ts]
+    out[-1] = 1.0
+    return out
 
 
 def main():
@@ -97,6 +115,21 @@ def main():
         rows = [arr([0.0 if k == 0 else -0.015 * k * sw * (2 * L - 3) / 6 for L in range(4)]) for k in range(16)]
         out.append("  {" + ", ".join(rows) + "},")
     out.append("};")
+    out.append(f"constexpr double BUFFER_SWING_V[N_CORNER] = "
+               f"{arr([levels(c, 32, 32)[3] - levels(c, 32, 32)[0] for c in CORNERS], '{:.10g}')};")
+    out.append(f"constexpr int N_STEP = {N_STEP}; constexpr double STEP_DT_S = {STEP_DT:g};")
+    for name in ("MAIN_STEP", "TAP_STEP"):
+        out.append(f"constexpr double {name}[N_CORNER][N_STEP] = {{")
+        for c in CORNERS:
+            w_m, w_t = EDGE[c] / 0.6, TAP_EDGE[c] / 0.6
+            if IDEAL:
+                r = ramp(0.0, 0.0)
+            elif name == "MAIN_STEP":
+                r = ramp(0.0, w_m)
+            else:
+                r = ramp(w_m / 2 + TAP_DELAY[c] - w_t / 2, w_t)
+            out.append("  " + arr(r, "{:.10g}") + ",")
+        out.append("};")
     out.append(f"constexpr double MAIN_EDGE_S[N_CORNER] = {arr([EDGE[c] for c in CORNERS])};")
     out.append(f"constexpr double TAP_EDGE_S[N_CORNER] = {arr([TAP_EDGE[c] for c in CORNERS])};")
     out.append(f"constexpr double TAP_DELAY_S[N_CORNER] = {arr([TAP_DELAY[c] for c in CORNERS])};")
