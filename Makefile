@@ -198,7 +198,11 @@ ibis: venv extracted
 
 # The IBIS-AMI model's tables: the ami_tables bench (benches/ami_tables.py) at tt, ss and ff in
 # one signoff sim (--corner takes a list; two corners at a time, one ngspice thread each), each
-# corner's JSON copied to build/ami_tables/, then ami/make_tables.py writes ami/tl_tables.h.
+# corner's JSON copied to build/ami_tables/, then ami/make_tables.py writes ami/tl_tables.h with
+# the residual filters made against the committed ibis/trimlevel.ibs (regenerate after `make ibis`).
+# Each bench run also compares its fresh tables with the committed header (table_change_pct) and
+# exits 1 when it cannot (an older header's format): its corner file is written first, so this
+# target goes on and assembles the header from the three corner files.
 AMI_CORNERS := tt ss ff
 comma := ,
 empty :=
@@ -211,4 +215,4 @@ ami-tables: venv extracted
 	for c in $(AMI_CORNERS); do \
 	  cp build/signoff/ami_tables/spec/ami_tables/$$c/ami_tables_$$c.json build/ami_tables/; \
 	done; \
-	$(PY) ami/make_tables.py --dir build/ami_tables --out ami/tl_tables.h
+	$(PY) -m ami.make_tables --dir build/ami_tables --out ami/tl_tables.h

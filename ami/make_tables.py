@@ -72,7 +72,7 @@ LAMBDA = 1e-4                # weight of R's second differences in the fit (1)
 FIT_TOL = 0.005              # largest |A R - m| allowed (fraction of the step)
 
 FORMAT = """\
-// Format (read by ami/trimlevel_tx.cpp, and strictly by ami/make_tables.py's read_header): C++17,
+// Format (read by ami/trimlevel_model.cpp, and strictly by ami/make_tables.py's read_header): C++17,
 // namespace tl_tables, one constexpr declaration a line or a brace initialiser over lines, corners in
 // the order of CORNER_NAME (the IBIS file's typ, min, max columns; each made at the signoff corner
 // CORNER_RUN).

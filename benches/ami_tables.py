@@ -380,7 +380,10 @@ def deck_text(title: str, data: list[str], control: list[str], method: str = "ge
     lines += ostage.devices(h)
     lines += ostage.supplies_and_refs(h) + (ostage.code_sources(h) if codes else []) + data
     lines += ostage.far_end(False)
-    lines += [f".options method={method}", ".control"] + control + ["quit", ".endc", ".end"]
+    # KLU: the same solutions as Sparse 1.3 (the static deck's first 43 waypoints at ff: 0.2 nV
+    # apart at the pads) in a third of the CPU (3.6 s against 10.9 s there; about 28 Newton
+    # iterations a point, the factorisation most of it)
+    lines += [f".options method={method} klu", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -45,3 +45,16 @@ transistor lane at each corner (row ami_agreement). Generic AMI transmitters spa
 levels evenly, treat the tap as an ideal FIR tap and ignore wake-up; this one carries the
 measured level mismatch, the trim and the wake state, and exposes the tap and trim codes as
 its parameters.
+
+Each part is carried once, so that a standard IBIS-AMI flow, which builds the analog channel
+from the IBIS buffer and convolves the AMI's output with it, counts it once. The IBIS file
+carries the analog edge (its V-t tables, and [Ramp]) and the pad (C_comp: the pad and its ESD
+and the output stage's own capacitance at each pad, not the pad and ESD alone). The AMI's
+GetWave carries the static levels at the trim codes with their measured mismatch, the tap as
+the transistors make it, the wake envelope, and what is left of the stage's measured step
+response at the pads once the IBIS buffer's own step into the same 100 ohm is taken out (a
+residual filter, tail included); its output is the pad voltage over the IBIS buffer's swing
+into 100 ohm, so that the analog channel turns it into volts. Use the V-t tables: a flow that
+takes the edge from [Ramp] gets straight edges without their tail. The lane's ami_error_pct
+is this flow (the IBIS file's buffer into the channel's exact transfer and the bench receiver)
+against the transistors' far end on the same symbols.
