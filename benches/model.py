@@ -3,7 +3,7 @@ and the link model's eye, margin and noise.
 
 Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the run folder
 ($SIGNOFF_DIR):
- 1. tl/characterise.py simulates the blocks at signoff's corner through $SIGNOFF_HEADER and
+ 1. benches/characterise.py simulates the blocks at signoff's corner through $SIGNOFF_HEADER and
     $SIGNOFF_NETLIST and writes plant.json (the calibration contract's plant parameter file)
     and model_params.json (pulse responses, mux timing, static far-end levels, noise).
  2. tl/train.py runs the logic (tl_top in Icarus through cocotb) from reset on the plant of
@@ -12,36 +12,30 @@ Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the
     (Gray-mapped PRBS13, the lane's skip and count) at the lane's fixed codes (MSB and LSB DACs
     48, tap 10, z 16), the codes at which the characterisation measured the pulse responses.
 Prints train_us, vmargin_mv, noise_mv_rms, rj_ps_rms, subeye0_mv .. subeye2_mv, subeye_min_mv;
-more to stderr. At tt it writes docs/training_tt.png and docs/bathtub_tt.png.
-
-With TRIMLEVEL_PLANT_CASES=1 in the environment it also copies plant.json to
-tests/cases/plant_<corner>.json (make plant-cases).
+more to stderr. Writes training.png and bathtub.png beside plant.json in the run folder, and
+nothing outside it (`make plots RUN=...` copies them, and the plant files of the tests, from a
+named run).
 """
 
 from __future__ import annotations
 
 import json
-import os
-import shutil
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-
-import lane  # noqa: E402
-from tl import characterise, model, prbs  # noqa: E402
+from benches import characterise, lib
+from benches.lib import COMPARE_SYMBOLS, SKIP_SYMBOLS, WORDS
+from tl import model, prbs
 
 CODE_TOLERANCE = 2        # trained codes within this many of the plant's noiseless crossings
 MAX_CYCLES = 8000         # training budget, clk160 cycles (50 us; tl.train's default)
 
 
 def lane_symbols() -> np.ndarray:
-    """The level indices that the lane bench sends: Gray-mapped PRBS13 of lane.WORDS words."""
-    return np.array(prbs.symbols_from_words(prbs.words(lane.WORDS)))
+    """The level indices that the lane bench sends: Gray-mapped PRBS13 of lib.WORDS words."""
+    return np.array(prbs.symbols_from_words(prbs.words(WORDS)))
 
 
 def plot_training(path: Path, res, title: str) -> None:
@@ -88,29 +82,21 @@ def plot_bathtub(path: Path, mg, title: str) -> None:
 
 
 def main() -> int:
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(run_dir):
-        raise SystemExit("model: no run folder ($SIGNOFF_DIR)")
-    run_dir = run_dir.resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
-    if not header.is_file() or not netlist.is_file():
-        raise SystemExit("model: $SIGNOFF_HEADER and $SIGNOFF_NETLIST must be files")
-    c = lane.corner_from_env()
-    cid = characterise.commit_id()          # the commit this run starts from
+    run_dir = lib.run_folder("model", None)
+    files = lib.signoff_files("model")
+    header, netlist = files.header, files.netlist
+    c = lib.corner_from_env()
+    cid = lib.commit_id()                   # the commit this run starts from
 
     try:
         plant, params, cpu_s = characterise.characterise(run_dir, header, netlist, c, commit=cid)
-    except characterise.CharacteriseError as err:
+    except lib.BenchError as err:
         sys.stderr.write(f"model: characterisation failed: {err}\n")
         return 1
     plant_path = run_dir / "plant.json"
     plant_path.write_text(json.dumps(plant, indent=1) + "\n")
     params_path = run_dir / "model_params.json"
     params_path.write_text(json.dumps(params, indent=1) + "\n")
-    if os.environ.get("TRIMLEVEL_PLANT_CASES") == "1":
-        shutil.copy(plant_path, ROOT / "tests/cases" / f"plant_{c.name}.json")
 
     from tl import train as tl_train
     try:
@@ -133,7 +119,7 @@ def main() -> int:
                          f"with the settle times in plant.json\n")
     try:
         mp = model.load_params(params_path)
-        mg = model.margins(mp, lane_symbols(), lane.SKIP_SYMBOLS, lane.COMPARE_SYMBOLS)
+        mg = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS)
     except (model.ModelError, ValueError) as err:
         sys.stderr.write(f"model: the link model failed: {err}\n")
         return 1
@@ -151,25 +137,24 @@ def main() -> int:
         f"{'' if trained else ' (not trained)'} "
         f"in {res.cycles} cycles, codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}, flags {res.flags}; "
         f"eye at codes {params['codes']}: latency {se.latency_ui} UI, phase {se.phase}/64, "
-        f"{se.symbol_errors} symbol errors in {lane.COMPARE_SYMBOLS}; peak distortion (mV) "
+        f"{se.symbol_errors} symbol errors in {COMPARE_SYMBOLS}; peak distortion (mV) "
         + ", ".join(f"{h * 1e3:.1f}" for h in mg.pd_subeyes_v)
         + "; at SER 1e-6 (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in mg.stat_subeyes_v)
         + f"; sigma {mg.sigma_v * 1e3:.3f} mV (noise {mg.noise_v_rms * 1e3:.3f} mV, RJ "
         f"{mg.rj_s_rms * 1e12:.2f} ps assumed), DJ {mg.dj_pp_s * 1e12:.1f} ps pp; "
         f"additive model error {params['additive_error_v'] * 1e3:.2f} mV; characterisation CPU "
         f"{cpu_s:.1f} s ({', '.join(f'{k} {v:.1f}' for k, v in params['cpu_s'].items())})\n")
-    if c.name == "tt":
-        cd = params["codes"]
-        plot_training(ROOT / "docs/training_tt.png", res,
-                      f"bench model, corner tt, commit {cid}: training on the plant\n"
-                      f"{res.train_us:.2f} us to data, codes z {res.z}, mc {res.mc}, lc {res.lc}"
-                      + ("" if trained else f" (not trained: the plant's crossings are z {ideal.z}, "
-                                            f"mc {ideal.mc}, lc {ideal.lc})"))
-        plot_bathtub(ROOT / "docs/bathtub_tt.png", mg,
-                     f"bench model, corner tt, commit {cid}: model at codes mc {cd['mc']}, lc {cd['lc']}, "
-                     f"tc {cd['tc']}, z {cd['z']}\n"
-                     f"noise {mg.noise_v_rms * 1e3:.2f} mV rms, RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), "
-                     f"DJ {mg.dj_pp_s * 1e12:.1f} ps pp (mux timing)")
+    cd = params["codes"]
+    plot_training(run_dir / "training.png", res,
+                  f"bench model, corner {c.name}, commit {cid}: training on the plant\n"
+                  f"{res.train_us:.2f} us to data, codes z {res.z}, mc {res.mc}, lc {res.lc}"
+                  + ("" if trained else f" (not trained: the plant's crossings are z {ideal.z}, "
+                                        f"mc {ideal.mc}, lc {ideal.lc})"))
+    plot_bathtub(run_dir / "bathtub.png", mg,
+                 f"bench model, corner {c.name}, commit {cid}: model at codes mc {cd['mc']}, lc {cd['lc']}, "
+                 f"tc {cd['tc']}, z {cd['z']}\n"
+                 f"noise {mg.noise_v_rms * 1e3:.2f} mV rms, RJ {mg.rj_s_rms * 1e12:.1f} ps rms (assumed), "
+                 f"DJ {mg.dj_pp_s * 1e12:.1f} ps pp (mux timing)")
     return 0
 
 

@@ -116,6 +116,7 @@ def test_header_residuals_are_the_buffers_identity_delayed(header):
 
 def test_header_compiles_and_reads_back(tmp_path, header):
     """The header as C++17: values read back at unequal indices (a swapped index is caught)."""
+    assert shutil.which("g++"), "g++ is not on PATH: this test compiles with it (it never skips)"
     src = tmp_path / "t.cpp"
     src.write_text(f'#include "{header}"\n#include <cstdio>\nusing namespace tl_tables;\n'
                    'int main() { std::printf("%.6f %.6f %.6f %.6f %d %.6f\\n", LEVEL_V[1][0][1][2], '
