@@ -9,8 +9,13 @@
 // path as TL_TABLES_HEADER, which only trimlevel_model.cpp includes.
 //
 // What it models, where a generic AMI transmitter has evenly spaced levels, ideal FFE taps and
-// no wake-up: the measured static levels at the trim codes, the post-cursor tap with its own
-// edge and delay, and the wake envelope after sleep falls.
+// no wake-up: the measured static levels at the trim codes, the post-cursor tap as the
+// transistors make it, and the wake envelope after sleep falls. Which part carries what: the
+// IBIS file's buffer carries the analog edge (its V-t tables, and [Ramp]) and the pad (C_comp),
+// which a simulator puts in the analog channel; this model carries the rest of the stage's
+// measured step response at the pads, the residual filters MAIN_STEP and TAP_STEP (the measured
+// step over the IBIS buffer's own step into 100 ohm, ami/make_tables.py), so that the edge and
+// the pad are counted once.
 //
 // Input (AMI_GetWave's wave): the PAM4 stimulus of IBIS 7 (Tx stimulus levels -1/2, -1/6, +1/6,
 // +1/2 for level L = 0, 1, 2, 3), sampled every dt = sample_interval. Each sample is decided by
@@ -19,11 +24,13 @@
 // level L is the Gray-decoded symbol value, L = 2 msb + lsb, as in the tables.
 //
 // Output convention: the differential voltage at the pads (pad_p - pad_n), into 100 ohm, divided
-// by the reference swing
-//     S_ref = LEVEL_V(c, REF_MC, REF_LC)[3] - LEVEL_V(c, REF_MC, REF_LC)[0]            (V)
+// by the reference swing, the IBIS buffer's own static differential swing into 100 ohm
+//     S_ref = BUFFER_SWING_V[c]                                                       (V)
 // so that the analog channel (the IBIS buffer, whose swing is S_ref, and the channel) turns it
 // into volts: at the reference codes, awake, with no tap, the output steps from
-// LEVEL_V[0] / S_ref to LEVEL_V[3] / S_ref, 1.0 apart.
+// LEVEL_V[0] / S_ref to LEVEL_V[3] / S_ref, LEVEL_V's own swing at the reference codes over
+// S_ref apart (1 when the tables and the IBIS file come from the same circuit: the tables'
+// header says which IBIS file they were made against).
 //
 // Equations (c: corner column; mc, lc, tc: codes; t_k = k dt from the first sample, sleep's
 // 50 % falling edge at t = 0 for wake_state waking):
@@ -31,13 +38,14 @@
 //              (mc, lc); a code outside [MC_CODE[0], MC_CODE[N_MC-1]] or the LC grid is refused
 //   T_L      = TAP_V(c, tc)[L]                                   (tap's part, previous level L)
 //   x_m(t)   = V_{L(t)} / S_ref,  x_t(t) = T_{L(t)} / S_ref     (sample-and-hold of each sample)
-//   B_E,d[x](t) = (1 / W) int_{t-d-W}^{t-d} x(s) ds,  W = E / 0.6
-//              (a box filter: a step comes out as a linear ramp of length W, whose 20-80 % time
-//              is 0.6 W = E, with its 50 % point d + W/2 after the input step)
-//   main     = B_{E_m, d_m}[x_m],  E_m = MAIN_EDGE_S[c],  d_m = 0
-//   tap      = B_{E_t, d_t}[x_t],  E_t = TAP_EDGE_S[c],
-//              d_t = W_m/2 + UI + TAP_DELAY_S[c] - W_t/2   (its 50 % point one UI plus the
-//              tap's measured delay after the main path's, for one and the same data edge)
+//   R_P(t)   = the residual filter's step table P = MAIN_STEP[c] or TAP_STEP[c], read linearly
+//              between its samples (i STEP_DT_S), 0 before t = 0, its last sample (1) past its end
+//   F_{P,d}[x](t_k) = sum_n r_n x(t_k - n dt),  r_n = R_P(n dt - d) - R_P((n - 1) dt - d)
+//              (for a held x exactly the sum of R_P's steps: a step of x at t_j comes out as
+//              R_P(t - t_j - d))
+//   main     = F_{MAIN_STEP, 0}[x_m]
+//   tap      = F_{TAP_STEP, UI}[x_t]   (the tap pair is fed one UI later by the mux; its own
+//              delay against the main's, for one and the same data edge, is in TAP_STEP)
 //   env(t)   = 0 (asleep); 1 (awake); waking: WAKE_ENV[c] interpolated linearly at t / WAKE_DT_S,
 //              1 past its last sample (within 2 % of 1 by the tables' contract)
 //   out(t_k) = env(t_k) (main(t_k) + tap(t_k))
@@ -50,7 +58,7 @@
 //   s_L      = (2 L - 3) / 6                                     (stimulus value of level L)
 //   g_m      = sum_L s_L (V_L - mean V) / sum_L s_L^2 / S_ref    (least-squares slope of the levels)
 //   g_t      = sum_L s_L (T_L - mean T) / sum_L s_L^2 / S_ref    (of the tap's part)
-//   h_out    = g_m B_{E_m, d_m}[h] + g_t B_{E_t, d_t}[h]         (0 if asleep; awake if waking)
+//   h_out    = g_m F_{MAIN_STEP, 0}[h] + g_t F_{TAP_STEP, UI}[h]  (0 if asleep; awake if waking)
 #pragma once
 
 #include <string>

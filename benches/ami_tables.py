@@ -374,8 +374,9 @@ def deck_text(title: str, data: list[str], control: list[str], method: str = "ge
     lines += lib.devices(h)
     lines += lib.supplies_and_refs(h) + (lib.code_sources(h) if codes else []) + data
     lines += lib.far_end(False)
-    # KLU: the same solutions as Sparse 1.3 in a third of the CPU (about 28 Newton iterations a
-    # point in the static deck, the factorisation most of each)
+    # KLU: the static deck's CPU at ff 123.8 s against 377.0 s with Sparse 1.3, the tables the
+    # same (table_change_pct 0.000 against those made with Sparse 1.3; signoff sim
+    # signoff/trimlevel.toml ami_tables --corner ff on d5facd0, and make ami-tables on df8bdf5)
     lines += [f".options method={method} klu", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -526,7 +527,7 @@ def main(argv=None) -> int:
                          "table_change_pct is not printed\n")
     else:
         sys.stderr.write(f"ami_tables {corner}: against the committed {COMMITTED_TABLES.name}: largest change "
-                         f"{change.pct:.3f} % of the reference swing, in {change.table} at {change.entry}\n")
+                         f"{change.pct:.3g} % of the reference swing, in {change.table} at {change.entry}\n")
     sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); CPU {sum(cpu.values()):.0f} s ("
                      + ", ".join(f"{k} {s:.1f} s" for k, s in cpu.items())
                      + f"), {time.time() - wall:.0f} s wall; tables in {run_dir / f'ami_tables_{corner}.json'}\n")
