@@ -279,3 +279,34 @@ One short note per failure met while designing: what went wrong, why, and the fi
   16 branches. The same driver runs clean under both sanitizers (tests/test_ami.py builds it with
   `make ami-asan`), and its case of four threads calling at once runs clean under
   -fsanitize=thread (`make ami-tsan`), where the single-file library of f6ca1a2 shows a data race.
+
+## The pad counted twice
+
+- Cause: the AMI's edge (one 20-80 % time, 15.2 ps at tt) was measured at the pads, so it
+  already held the pad's pole (25 ohm x 416 fF = 10.4 ps: the 50 ohm termination beside the
+  far end's 50 ohm a side, and the IBIS file's C_comp), and the analog channel, the IBIS buffer
+  with its C_comp, added that pole again. A simulator builds the analog channel from the IBIS
+  buffer (its V-t tables or [Ramp], and C_comp) and convolves the AMI's output with it; depending
+  on which of those and of the AMI it takes the edge from, the same package's sub-eyes moved by
+  -27 % to +47 % against the transistors (a design review's checks on the clean clone of
+  8710bb6, run apart from the project's benches).
+- Fix: one part carries each: the IBIS file the analog edge (its V-t tables, and [Ramp]) and
+  the pad (C_comp: pad, ESD and the stage), the AMI's GetWave the levels, the tap, the wake
+  envelope and the rest of the stage's measured step response, a residual filter made against
+  the IBIS buffer's own step into the same 100 ohm (ami/make_tables.py); GetWave's output is
+  over the IBIS buffer's swing into 100 ohm. The lane's AMI figure builds the analog channel
+  from the IBIS file as a standard flow does (tl.ami: the buffer's I-V, its V-t switching with
+  C_comp taken out, C_comp, into the channel's exact transfer), and the .ami's description and
+  the datasheet say which part carries what.
+
+## The edge's tail
+
+- Cause: the AMI made each edge a straight ramp from one 20-80 % time, which drops the step's
+  slow tail (at tt the transistor stage's step at the pads is at 97.5 % 50 ps after its 50 %
+  point and at 98.7 % one UI after it, in the step responses that the ami_tables bench now
+  records: `signoff sim signoff/trimlevel.toml ami_tables --corner tt` on d5facd0); edges 1.5
+  times slower moved the sub-eyes 12 to 18 % (the same design review's checks).
+- Fix: the ami_tables bench records the main and tap paths' whole step responses at the pads
+  (1 ps grid, 0.3 ns before to 1.05 ns after the input edge), and the model applies the
+  residual filters MAIN_STEP and TAP_STEP (0.512 ns long, the tail in them) in place of the
+  ramps.

@@ -3,7 +3,13 @@
 For board and package teams: `ibis/trimlevel.ibs` (IBIS 7.0, component trimlevel, model
 trimlevel_tx of type Output, pins pad_p and pad_n as a differential pair) and the AMI library
 `trimlevel_tx.so` with its parameter file `ami/trimlevel_tx.ami` (built by `make ami` with g++
-from `ami/trimlevel_tx.cpp`, into build/ami). Both are held to transistor runs:
+from `ami/`: the generic entry points `ami_entry.cpp` and the device's model
+`trimlevel_model.cpp`, into build/ami). Each part is carried once: the IBIS file carries the
+analog edge (its V-t tables, and [Ramp]) and the pad (C_comp: pad, ESD and the stage), the
+AMI's GetWave the levels at the codes with their measured mismatch, the tap as the transistors
+make it, the wake envelope and the rest of the stage's measured step response (a residual
+filter), so that a standard IBIS-AMI flow, which builds the analog channel from the IBIS buffer,
+counts the edge and the pad once. Both are held to transistor runs:
 
 - IBIS: `make ibis` runs the command bench `ibis` (benches/ibis.py: the extracted tx_drv, the
   three tx_idac and a tx_esd at each pad) at tt, ss and ff, then `ibis/make_ibis.py` assembles
@@ -15,39 +21,38 @@ from `ami/trimlevel_tx.cpp`, into build/ami). Both are held to transistor runs:
   admittance at 5.12 GHz (pad, ESD and the extracted stage). The file's first lines name the
   command and the commit of its runs.
 - AMI tables: `make ami-tables` runs the command bench `ami_tables` (benches/ami_tables.py) at
-  tt, ss and ff and `ami/make_tables.py` writes `ami/tl_tables.h`: the four static differential
-  levels at the pads on an MSB x LSB code grid (16 to 48 in steps of 4), the tap's contribution
-  at every tap code for each previous level, the main and tap paths' own edges (20-80 %) and
-  the tap's delay, and the wake envelope after sleep with its settle time.
-- The model (ami/trimlevel_tx.cpp, AMI_Init, AMI_GetWave, AMI_Close): the IBIS PAM4 stimulus in;
-  each symbol's level from the measured table at the codes (bilinear between grid codes; codes
-  off the grid refused), plus the tap's measured contribution for the previous symbol through
-  its own edge and delay, times the wake envelope; out, the pad voltage over the reference swing
-  (level 3 - level 0 at the reference codes), which the analog channel (the IBIS buffer, of
-  that swing) turns into volts. AMI_Init returns the impulse response through the model's
-  linear part; the level mismatch and the wake envelope are GetWave's. Parameters: tap_code
-  (0 to 15), msb_code and lsb_code (the tables' grid), wake_state (awake, waking, asleep) and
-  corner (typ, min, max). An unknown parameter or value is refused with a message.
+  tt, ss and ff and `ami/make_tables.py` writes `ami/tl_tables.h` (its format in its first
+  lines): the four static differential levels at the pads on an MSB x LSB code grid (0 to 52 in
+  steps of 4: every code the logic can train), the tap's contribution at every tap code for each
+  previous level, the IBIS buffer's swing into 100 ohm (from the committed IBIS file's I-V
+  tables), the residual filters of the main and tap paths (each path's measured step response at
+  the pads, 1 ps grid, tail included, over the IBIS buffer's own step into the same 100 ohm: a
+  regularised least-squares deconvolution, equations in make_tables.py), and the wake envelope
+  after sleep with its settle time. The header names the IBIS file it was made against: after
+  `make ibis`, run `make ami-tables` again. The bench also compares its fresh column with the
+  committed header's (table_change_pct, row ami_tables_current).
+- The model (ami/trimlevel_model.cpp behind AMI_Init, AMI_GetWave, AMI_Close): the IBIS PAM4
+  stimulus in; each symbol's level from the measured table at the codes (bilinear between grid
+  codes; codes off the grid refused) through the main path's residual filter, plus the tap's
+  measured contribution for the previous symbol through the tap path's, times the wake
+  envelope; out, the pad voltage over the IBIS buffer's swing into 100 ohm, which the analog
+  channel (the IBIS buffer and the channel) turns into volts. AMI_Init returns the impulse
+  response through the model's linear part; the level mismatch and the wake envelope are
+  GetWave's. Parameters: in the .ami file (tap_code, msb_code, lsb_code, wake_state, corner,
+  Tx_Rj, Tx_DCD).
 - Held to the transistors: the lane bench loads the library with pyibis-ami (AMIModel and its
   initializer) at every corner, with the codes the logic trained and the corner's column (tt
   typ, ss and ss_cold min, ff max), runs the lane's own symbols, and prints ami_error_pct, the
-  worst of the three sub-eyes' |AMI - transistors| / transistors. The analog channel is the IBIS
-  buffer (100 ohm differential, its C_comp a side) into the lane's own channel and receiver,
-  run in ngspice with the lane's own solver settings, so that the comparison is of the model
-  and not of two solvers: the lane's 5 ps step ceiling under gear damps the channel (on the
-  behavioural stand-in, 105.8 mV of the lower sub-eye against 114.9 mV at 1 ps). The same
-  channel computed exactly in the frequency domain gives ami_error_exact_pct, printed beside it.
+  worst of the three sub-eyes' |AMI - transistors| / transistors. The analog channel is built
+  from the IBIS file as a standard flow builds it (tl/ami.py, whose docstring tables the steps
+  it emulates and those it simplifies): the buffer of the corner's column, linearised at the
+  pins' operating point into 100 ohm (R_o from the I-V tables, the switching waveform from the
+  V-t tables nearest that point with C_comp's current taken out), C_comp a side, the channel's
+  exact transfer (the ABCD of the channel netlist, in frequency) and the bench receiver.
 
-In the run "clean clone, e652028", at the codes the logic trained: ami_error_pct 10.28 % at tt,
-7.40 at ss, 16.59 at ff and 4.30 at ss_cold (ami_error_exact_pct 16.33, 5.84, 23.22 and 11.28
-%); the table "The lane at every corner" of [the records](records.md) gives each sub-eye. The
-AMI carries the systematic levels of the corner (its tables are made without mismatch; the
-level mismatch ratio at the reference codes is 1.000 in them), the trained codes' levels and
-the tap as measured; what it leaves out against the transistor lane is the mux path's timing
-(under 0.5 ps a slot in the model's mux deck) and any dynamic nonlinearity of the stage. At ff
-its sub-eyes stand 7 to 17 % above the transistors'. The tables of `ami/tl_tables.h` (made by
-`make ami-tables` at 812bd91, extracted tx_drv, termination codes 15 / 26 / 5 at tt / ss / ff):
-reference swing 888.1, 839.4 and 941.8 mV differential at the pads into 100 ohm; the tap at
-code 10 takes 0.163, 0.158 and 0.170 of that swing; main and tap edges 15.2 and 17.2 ps (20-80
-%, tt), the tap 3.6 ps after the main path; wake 90.3, 99.7 and 83.3 ns to 2 %. The IBIS file's
-C_comp: 415.8 fF typ, 408.1 min, 431.5 max (`make ibis` at 3a61166).
+The figures of that comparison and of the tables are the final run's, in [the records](records.md)
+and the datasheet. The AMI carries the systematic levels of the corner (its tables are made
+without mismatch; the level mismatch ratio at the reference codes is 1.000 in them), the trained
+codes' levels and the tap as measured; what it leaves out against the transistor lane is the
+mux path's timing (under 0.5 ps a slot in the model's mux deck) and any dynamic nonlinearity of
+the stage.
