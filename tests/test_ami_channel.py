@@ -141,8 +141,13 @@ def test_switching_of_a_synthetic_linear_buffer_is_recovered():
 def test_the_project_ibis_buffer():
     bufs = {c: ami.ibis_buffer(c) for c in ("typ", "min", "max")}
     for c, b in bufs.items():
-        # the file's fixtures: 50 ohm to 0 V and to vcc; the nearer to the pins' common mode in use is vcc
-        assert "to " + f"{b.vcc_v:g} V" in b.edge_source
+        # the pair of V-t tables taken is the one whose fixture is nearest the pins' common mode in use
+        v_cm = 0.5 * (b.v_high_v + b.v_low_v)
+        k = ami.IBIS_COLUMN[c]
+        cols = {t["params"]["V_fixture"]: t["params"][("V_fixture", "V_fixture_min", "V_fixture_max")[k]]
+                for t in ami.read_waveforms()}
+        nearest = min(cols.values(), key=lambda v: abs(v - v_cm))
+        assert f"to {nearest:g} V" in b.edge_source
         assert b.k_end_error < 0.005
         assert 45 < b.r_out_ohm < 56 and abs(b.r_high_ohm - b.r_low_ohm) < 1.0
         assert b.c_comp_f == ami.ibis_c_comp(c)
@@ -156,12 +161,31 @@ def test_the_project_ibis_buffer():
     assert bufs["min"].swing_v < bufs["typ"].swing_v < bufs["max"].swing_v
 
 
+def test_both_fixtures_give_the_same_switching():
+    """The buffer is near-linear in use: the switching waveform k(t) from each fixture's V-t table
+    (each with C_comp taken out) agrees within 2 % of the switching, edge by edge (1.1 % at most
+    in the file of `make ibis` at 968367f, max column, falling edge)."""
+    mdl = ami.ibis_model()
+    for c in ("typ", "min", "max"):
+        vcc = float(mdl._vrange[ami.IBIS_COLUMN[c]])
+        cur = ami.pin_currents(mdl, c, vcc, "test")
+        k = {}
+        for t in ami.read_waveforms():
+            w = ami.waveform_column(t, c)
+            k.setdefault(t["edge"], []).append((w.t_s, ami.switching_coefficient(w, cur, ami.ibis_c_comp(c))))
+        for edge, pair in k.items():
+            assert len(pair) == 2, edge
+            (t1, k1), (t2, k2) = pair
+            assert np.max(np.abs(np.interp(t1, t2, k2) - k1)) < 0.02, (c, edge)
+
+
 def test_ramp_gives_straight_edges_of_the_ramps_times():
     b = ami.ibis_buffer("typ", edge_source="ramp")
     ramp = ami.read_ramp()
     t_r = ramp["rising"][0][1] / 0.6
     t_f = ramp["falling"][0][1] / 0.6
-    assert ramp["rising"][0][1] == pytest.approx(15.915e-12, rel=1e-4)   # the file's dV/dt_r typ
+    line = next(ln for ln in ami.IBIS_FILE.read_text().splitlines() if ln.startswith("dV/dt_r"))
+    assert ramp["rising"][0][1] == pytest.approx(float(line.split()[1].split("/")[1].rstrip("p")) * 1e-12)
     s = lambda x: np.interp(x, b.t_s, b.switch)
     assert s(0.0) == 0.0 and s(max(t_r, t_f)) == pytest.approx(1.0)
     assert s(min(t_r, t_f)) == pytest.approx(0.5 + 0.5 * min(t_r, t_f) / max(t_r, t_f))
@@ -189,8 +213,10 @@ def test_waveforms_are_read_in_si_units():
     tables = ami.read_waveforms()
     assert sorted(t["edge"] for t in tables) == ["falling", "falling", "rising", "rising"]
     for t in tables:
-        assert t["params"]["R_fixture"] == 50.0
-        assert t["rows"].shape[1] == 4 and t["rows"][0, 0] == 0.0 and t["rows"][-1, 0] == pytest.approx(1e-9)
+        assert t["params"]["R_fixture"] == 50.0                 # ohm, not kohm or mohm
+        assert 0 < t["params"]["V_fixture"] <= 2.625            # V
+        assert t["rows"].shape[1] == 4 and t["rows"][0, 0] == 0.0
+        assert 0.5e-9 < t["rows"][-1, 0] < 10e-9                # s: a table of a few ns
     assert ami._ibis_number("15.915p", "x") == pytest.approx(15.915e-12)
     assert ami._ibis_number("2.5V", "x") == 2.5
     assert ami._ibis_number("1.5m", "x") == pytest.approx(1.5e-3)

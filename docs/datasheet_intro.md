@@ -48,15 +48,21 @@ its parameters. The specification holds the committed IBIS file and AMI tables t
 transistor runs of them at tt, ss and ff (rows ibis_current and ami_tables_current; the
 specification table above says whether this run measured them).
 
-Each part is carried once, so that a standard IBIS-AMI flow, which builds the analog channel
-from the IBIS buffer and convolves the AMI's output with it, counts it once. The IBIS file
-carries the analog edge (its V-t tables, and [Ramp]) and the pad (C_comp: the pad and its ESD
-and the output stage's own capacitance at each pad, not the pad and ESD alone). The AMI's
-GetWave carries the static levels at the trim codes with their measured mismatch, the tap as
-the transistors make it, the wake envelope, and what is left of the stage's measured step
-response at the pads once the IBIS buffer's own step into the same 100 ohm is taken out (a
-residual filter, tail included); its output is the pad voltage over the IBIS buffer's swing
-into 100 ohm, so that the analog channel turns it into volts. Use the V-t tables: a flow that
-takes the edge from [Ramp] gets straight edges without their tail. The lane's ami_error_pct
-is this flow (the IBIS file's buffer into the channel's exact transfer and the bench receiver)
-against the transistors' far end on the same symbols.
+The IBIS file (ibis/trimlevel.ibs) carries the analog edge, its V-t tables and [Ramp], taken
+into fixtures near the stage's operating point (to vcc and half a volt under it, with no output
+transistor saturated) and run until settled, and the pad, its C_comp; the AMI model carries the
+levels at the codes, their measured mismatch, the tap and the wake envelope, so a flow that
+builds its analog channel from the IBIS buffer and convolves the AMI's output with it counts the
+edge and the pad once each. C_comp is about twice the pad and ESD capacitance of the
+specification: besides the pad plate and the ESD diodes, the pin carries the output stage's own
+capacitance (the output transistors' collectors, the terminations and the drawn wiring), about
+as much again. The file's notes give C_comp and that split at each corner, from the runs its
+first lines name (`make ibis`, with its commit and corners).
+
+The AMI's GetWave carries, besides, what is left of the stage's measured step response at the
+pads once the IBIS buffer's own step into the same 100 ohm is taken out (a residual filter,
+tail included); its output is the pad voltage over the IBIS buffer's swing into 100 ohm, so
+that the analog channel turns it into volts. Use the V-t tables: a flow that takes the edge
+from [Ramp] gets straight edges without their tail. The lane's ami_error_pct is this flow (the
+IBIS file's buffer into the channel's exact transfer and the bench receiver) against the
+transistors' far end on the same symbols.

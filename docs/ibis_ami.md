@@ -17,9 +17,17 @@ counts the edge and the pad once. Both are held to transistor runs:
   outer static levels (level 3 high, level 0 low, reference codes msb = lsb = 32, tap 0, the
   corner's calibrated termination code), each the pin's whole I-V in that state less the ESD
   clamps' currents, so the 50 ohm termination is in both; the clamp tables from tx_esd;
-  rising and falling V-t tables into 50 ohm to 0 and to vcc; [Ramp]; C_comp from the pin's
-  admittance at 5.12 GHz (pad, ESD and the extracted stage). The file's first lines name the
-  command and the commit of its runs.
+  rising and falling V-t tables into 50 ohm to vcc and to vcc - 0.5 V (pad_n in the same
+  fixture; near the stage's operating point, no output HBT under VCE 0.4 V), 2 ns each on 721
+  rows (1 ps over the edge), each settled within 0.1 % of its swing of the I-V's dc level over
+  its last 0.5 ns; [Ramp] from those into 50 ohm to vcc; C_comp from the pin's admittance at
+  5.12 GHz with the pin in 50 ohm to vcc (pad, ESD and the extracted stage), split into the pad
+  and ESD (a tx_esd alone) and the stage. The file carries the analog edge and the pad; the AMI
+  carries the levels, their mismatch, the tap and the wake. The file's first lines name the
+  command and the commit of its runs. The bench then compares its fresh tables with the
+  committed file's column of its corner (ibis/ibs_file.py) and prints table_change_pct (row
+  ibis_current, at tt, ss and ff; at ss_cold it compares nothing, the file having no column
+  of it).
 - AMI tables: `make ami-tables` runs the command bench `ami_tables` (benches/ami_tables.py) at
   tt, ss and ff and `ami/make_tables.py` writes `ami/tl_tables.h` (its format in its first
   lines): the four static differential levels at the pads on an MSB x LSB code grid (0 to 52 in
@@ -55,4 +63,6 @@ and the datasheet. The AMI carries the systematic levels of the corner (its tabl
 without mismatch; the level mismatch ratio at the reference codes is 1.000 in them), the trained
 codes' levels and the tap as measured; what it leaves out against the transistor lane is the
 mux path's timing (under 0.5 ps a slot in the model's mux deck) and any dynamic nonlinearity of
-the stage.
+the stage. The IBIS file's
+C_comp: 412.1 fF typ, 403.5 min, 428.2 max, of which the pad and ESD are 200.2, 217.9 and
+183.1 fF and the stage the rest (`make ibis` at 968367f).
