@@ -57,6 +57,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import argparse
 import json
+import resource
 import sys
 import time
 from pathlib import Path
@@ -216,12 +217,16 @@ def superposition_error(tap_main0, tap_main3) -> float:
 # and the main and tap-input levels are bench sources of kidx (B-source pwl tables, linear
 # between waypoints), so that each point starts from its neighbour's solution. A code word moves
 # from one grid code to the next in one move (its bits ramp together from the one code's to the
-# other's, as benches.characterise's static deck ramps them); a level moves one whole level a move
-# (lib.level_bit_expr ramps between neighbouring levels). Each move is one index unit, swept
-# in PATH_SUBSTEPS. The level is the outermost loop: a level move costs dynamic gmin stepping
-# (about 1 s of CPU each at tt, against some 30 ms a code substep), and in the nested dc sweeps
-# tried first (level inner, LSB code outer) the level moves took 361 s of CPU at tt.
+# other's, as benches.characterise's static deck ramps them); a level moves a quarter of a level
+# a move, LEVEL_MOVE (lib.level_bit_expr ramps between neighbouring levels): under KLU, whole
+# levels a move left the ss deck without a solution in the tap codes' part, its main level going
+# from 1 to 0 (`signoff sim signoff/trimlevel.toml ami_tables --corner ss` on 18d9d06: "Timestep
+# too small" at vkidx 851.75). Each move is one index unit, swept in PATH_SUBSTEPS. The level is
+# the outermost loop: a level move costs dynamic gmin stepping (about 1 s of CPU each at tt,
+# against some 30 ms a code substep), and in the nested dc sweeps tried first (level inner, LSB
+# code outer) the level moves took 361 s of CPU at tt.
 PATH_SUBSTEPS = 4
+LEVEL_MOVE = 0.25
 PATH_KEYS = ("mc", "lc", "tc", "lev", "tlev")
 LEVEL_KEYS = ("lev", "tlev")
 
@@ -241,7 +246,7 @@ def static_path() -> tuple[list[dict], dict]:
         while cur != target:
             for k in PATH_KEYS:
                 if k in LEVEL_KEYS and cur[k] != target[k]:
-                    cur[k] += 1 if target[k] > cur[k] else -1
+                    cur[k] += LEVEL_MOVE if target[k] > cur[k] else -LEVEL_MOVE
                 else:
                     cur[k] = target[k]
             states.append(dict(cur))
@@ -258,7 +263,11 @@ def static_path() -> tuple[list[dict], dict]:
             lc_order = lc_order[::-1]
         mc_order = mc_order[::-1]
     tc_order = list(range(N_TC))
-    move({**states[-1], "mc": REF_MC, "lc": REF_LC})
+    # to the reference codes one grid step a move (MSB, then LSB), as in the grid
+    for key, grid, ref in (("mc", MC_CODES, REF_MC), ("lc", LC_CODES, REF_LC)):
+        k = grid.index(states[-1][key])
+        for kk in (range(k + 1, grid.index(ref) + 1) if grid.index(ref) > k else range(k - 1, grid.index(ref) - 1, -1)):
+            move({**states[-1], key: grid[kk]})
     for lm in (3, 0):                   # the grid ends at level 3
         t_order = [3, 2, 1, 0] if states[-1]["tlev"] == 3 else [0, 1, 2, 3]
         move({**states[-1], "lev": lm})
@@ -314,37 +323,59 @@ def static_sources(z: int, states: list[dict]) -> list[str]:
 STATIC_VECS = ["v(kidx)", "v(mccode)", "v(lccode)", "v(tccode)", "v(lev)", "v(tlev)"] + VECS
 
 
-def static_control(states: list[dict]) -> list[str]:
+def static_segments(tags: dict) -> list[tuple[str, int, int]]:
+    """The static path cut into sessions of their own, (name, first waypoint, last waypoint): the
+    level grid's rows of each level L (lev0 .. lev3) and the tap codes' part (tap), each from
+    its first tagged point to its last; the moves between them are not simulated (each session
+    starts from its own operating point). Shorter sessions: a session that does not solve under
+    KLU is run again under Sparse 1.3 alone (run_with_solvers)."""
+    groups = {}
+    for tag, w in tags.items():
+        name = f"lev{tag[3]}" if tag[0] == "lev" else "tap"
+        lo, hi = groups.get(name, (w, w))
+        groups[name] = (min(lo, w), max(hi, w))
+    out = sorted(((name, lo, hi) for name, (lo, hi) in groups.items()), key=lambda x: x[1])
+    for (_, _, hi), (name, lo, _) in zip(out, out[1:]):
+        if lo <= hi:
+            raise BenchError(f"ami_tables: static session {name} overlaps the one before it")
+    return out
+
+
+def static_control(segment: tuple[str, int, int]) -> list[str]:
+    name, lo, hi = segment
     return list(ostage.CONTROL_PRELUDE) + [
-        f"dc vkidx 0 {len(states) - 1} {1 / PATH_SUBSTEPS:g} $ the static path: level grid, then the tap codes",
-        ostage.wrdata("ami_static.dat", STATIC_VECS)]
+        f"dc vkidx {lo} {hi} {1 / PATH_SUBSTEPS:g} $ the static path's waypoints {lo} .. {hi} ({name})",
+        ostage.wrdata(f"ami_static_{name}.dat", STATIC_VECS)]
 
 
-def read_static(path: Path, states: list[dict], tags: dict) -> tuple[list, np.ndarray, np.ndarray]:
+def read_static(paths, states: list[dict], tags: dict) -> tuple[list, np.ndarray, np.ndarray]:
     """LEVEL_V[i][j][L], and the tap's contribution under main level 0 and 3 ([k][L], V), from
-    the rows of the static path at its tagged points; each row's codes and levels must be the
-    point's own."""
-    rec = ostage.read_table(path, STATIC_VECS, (len(states) - 1) * PATH_SUBSTEPS + 1)
+    the rows of the static path's records (one path or a list, one a session) at its tagged
+    points: each tagged point in exactly one row, and each row's codes and levels the point's own."""
+    paths = [Path(paths)] if isinstance(paths, (str, Path)) else [Path(x) for x in paths]
+    recs = [ostage.read_table(x, STATIC_VECS, 2) for x in paths]
+    rec = {k: np.concatenate([r[k] for r in recs]) for k in recs[0]}
+    names = ", ".join(x.name for x in paths)
     kidx = rec["v(kidx)"]
     lev = np.full((len(MC_CODES), len(LC_CODES), 4), np.nan)
     tap = {0: np.full((N_TC, 4), np.nan), 3: np.full((N_TC, 4), np.nan)}
     for tag, w in tags.items():
         rows = np.nonzero(np.abs(kidx - w) < 1e-4)[0]
         if rows.size != 1:
-            raise BenchError(f"ami_tables: {path.name} holds {rows.size} rows at path point {w}")
+            raise BenchError(f"ami_tables: {names} hold {rows.size} rows at path point {w}")
         r = rows[0]
         st = states[w]
         for key, vec in (("mc", "v(mccode)"), ("lc", "v(lccode)"), ("tc", "v(tccode)"), ("lev", "v(lev)"),
                          ("tlev", "v(tlev)")):
             if abs(rec[vec][r] - st[key]) > 1e-4:
-                raise BenchError(f"ami_tables: {path.name} row {r}: {vec} = {rec[vec][r]:g}, not {st[key]}")
+                raise BenchError(f"ami_tables: {names} row {r}: {vec} = {rec[vec][r]:g}, not {st[key]}")
         vd = rec["v(padb_p)"][r] - rec["v(padb_n)"][r]
         if tag[0] == "lev":
             lev[tag[1], tag[2], tag[3]] = vd
         else:
             tap[tag[1]][tag[2], tag[3]] = vd
     if not (np.all(np.isfinite(lev)) and all(np.all(np.isfinite(x)) for x in tap.values())):
-        raise BenchError(f"ami_tables: {path.name} left gaps in the tables")
+        raise BenchError(f"ami_tables: {names} left gaps in the tables")
     return lev.tolist(), tap[0] - tap[0][0], tap[3] - tap[3][0]
 
 
@@ -362,11 +393,16 @@ def step_data_sources() -> list[str]:
     return out
 
 
+SOLVERS = ("klu", "sparse")   # KLU first; Sparse 1.3 (the kit's default) if ngspice fails under KLU
+
+
 def deck_text(title: str, data: list[str], control: list[str], method: str = "gear",
-              codes: bool = True) -> str:
+              codes: bool = True, solver: str = "klu") -> str:
     """Models, cells, the output stage (lib.devices), bench supplies and references, the
     code sources (unless ``codes`` is false: ``data`` holds its own), ``data`` and the far-end
-    load (no choke: no .ac here)."""
+    load (no choke: no .ac here), solved by ``solver`` (klu or sparse)."""
+    if solver not in SOLVERS:
+        raise BenchError(f"ami_tables: solver {solver!r} is not one of {SOLVERS}")
     files = lib.signoff_files("ami_tables")
     header, netlist = files.header, files.netlist
     h = lib.Holds()
@@ -374,11 +410,32 @@ def deck_text(title: str, data: list[str], control: list[str], method: str = "ge
     lines += lib.devices(h)
     lines += lib.supplies_and_refs(h) + (lib.code_sources(h) if codes else []) + data
     lines += lib.far_end(False)
-    # KLU: the static deck's CPU at ff 123.8 s against 377.0 s with Sparse 1.3, the tables the
-    # same (table_change_pct 0.000 against those made with Sparse 1.3; signoff sim
-    # signoff/trimlevel.toml ami_tables --corner ff on d5facd0, and make ami-tables on df8bdf5)
-    lines += [f".options method={method} klu", ".control"] + control + ["quit", ".endc", ".end"]
+    lines += [f".options method={method} {solver}", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_with_solvers(run_dir: Path, name: str, text_of, product: str) -> tuple[float, str, str]:
+    """The deck text_of(solver) under KLU, and if ngspice fails under it the same deck under
+    Sparse 1.3 (deck name_sparse.sp): KLU gives the same tables as Sparse 1.3 in a third of the
+    CPU (the static deck at ff: 123.8 s against 377.0 s, table_change_pct 0.000 between the two;
+    `signoff sim signoff/trimlevel.toml ami_tables --corner ff` on d5facd0 and `make ami-tables`
+    on df8bdf5), but at ss it left the static deck without a solution at an HBT of tx_drv
+    ("Timestep too small" at vkidx 793.75, the same command at ss on 18d9d06), as the kit's
+    start-up file warns it can. Returns (CPU seconds of every attempt, the solver that ran, why
+    KLU was left or "")."""
+    spent, why = 0.0, ""
+    for solver in SOLVERS:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        deck_name = name if solver == SOLVERS[0] else f"{name}_{solver}"
+        try:
+            return spent + ostage.write_and_run(run_dir, deck_name, text_of(solver), product), solver, why
+        except BenchError as err:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            if solver == SOLVERS[-1]:
+                raise
+            why = str(err)
+    raise BenchError(f"ami_tables: {name}: no solver ran")
 
 
 def edge_control() -> list[str]:
@@ -459,16 +516,28 @@ def main(argv=None) -> int:
     wall = time.time()
     cpu = {}
     states, tags = static_path()
-    cpu["ami_static"] = ostage.write_and_run(run_dir, "ami_static", deck_text(
-        f"ami_tables: static levels and tap, corner {corner}, z {z}", static_sources(z, states),
-        static_control(states), codes=False), "ami_static.dat")
-    levels, tap0, tap3 = read_static(run_dir / "ami_static.dat", states, tags)
+    solvers = {}
+    cpu["ami_static"] = 0.0
+    for seg in static_segments(tags):
+        name = f"ami_static_{seg[0]}"
+        spent, solvers[name], klu_failed = run_with_solvers(run_dir, name, lambda solver: deck_text(
+            f"ami_tables: static levels and tap, corner {corner}, z {z}, {seg[0]}", static_sources(z, states),
+            static_control(seg), codes=False, solver=solver), f"{name}.dat")
+        cpu["ami_static"] += spent
+        if klu_failed:
+            sys.stderr.write(f"ami_tables {corner}: {name} did not solve under KLU ({name}.log), "
+                             "run again under Sparse 1.3\n")
+    levels, tap0, tap3 = read_static([run_dir / f"ami_static_{seg[0]}.dat" for seg in static_segments(tags)],
+                                     states, tags)
     tap = (tap0 + tap3) / 2
     tap[0] = 0.0
-    cpu["ami_edge"] = ostage.write_and_run(run_dir, "ami_edge", deck_text(
+    cpu["ami_edge"], solvers["ami_edge"], klu_failed = run_with_solvers(run_dir, "ami_edge", lambda solver: deck_text(
         f"ami_tables: main and tap steps, corner {corner}, z {z}", step_data_sources(),
-        ostage.set_codes({"z": z, "mc": REF_MC, "lc": REF_LC, "tc": TAP_EDGE_CODE}) + edge_control()),
-        "ami_edge.dat")
+        ostage.set_codes({"z": z, "mc": REF_MC, "lc": REF_LC, "tc": TAP_EDGE_CODE}) + edge_control(),
+        solver=solver), "ami_edge.dat")
+    if klu_failed:
+        sys.stderr.write(f"ami_tables {corner}: ami_edge did not solve under KLU (ami_edge.log), "
+                         "run again under Sparse 1.3\n")
     rec = ostage.read_table(run_dir / "ami_edge.dat", ["vd"], 100)
     t, v = rec["scale"], rec["vd"]
     keep = np.concatenate([[True], np.diff(t) > 0])
@@ -500,7 +569,7 @@ def main(argv=None) -> int:
         "main_step_norm": main_step.tolist(), "tap_step_norm": tap_step.tolist(),
         "wake_dt_s": WAKE_DT_S, "n_wake": N_WAKE, "wake_env": wk["wake_env"],
         "wake_settle_s": wk["wake_settle_s"], "wake_awake_v": wk["wake_awake_v"], "wake_level": WAKE_LEVEL,
-        "cpu_s": cpu,
+        "cpu_s": cpu, "solvers": solvers,
     }
     ostage.write_json(run_dir / f"ami_tables_{corner}.json", out)
     change, change_err = None, ""
@@ -528,7 +597,8 @@ def main(argv=None) -> int:
     else:
         sys.stderr.write(f"ami_tables {corner}: against the committed {COMMITTED_TABLES.name}: largest change "
                          f"{change.pct:.3g} % of the reference swing, in {change.table} at {change.entry}\n")
-    sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); CPU {sum(cpu.values()):.0f} s ("
+    sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); solvers " + ", ".join(f"{k} {v}" for k, v in solvers.items())
+                     + f"; CPU {sum(cpu.values()):.0f} s ("
                      + ", ".join(f"{k} {s:.1f} s" for k, s in cpu.items())
                      + f"), {time.time() - wall:.0f} s wall; tables in {run_dir / f'ami_tables_{corner}.json'}\n")
     return 1 if change_err else 0

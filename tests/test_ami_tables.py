@@ -454,14 +454,46 @@ def test_static_path_covers_every_point_once():
         else:
             _, lm, k, L = tag
             assert (st["mc"], st["lc"], st["tc"], st["lev"], st["tlev"]) == (32, 32, k, lm, L)
-    # levels move one whole level a waypoint
-    for a, b in zip(states, states[1:]):
-        assert abs(a["lev"] - b["lev"]) <= 1 and abs(a["tlev"] - b["tlev"]) <= 1
+    # levels move a quarter of a level a waypoint, and every level is crossed
+    steps = {abs(b[k] - a[k]) for a, b in zip(states, states[1:]) for k in ("lev", "tlev")}
+    assert steps == {0.0, 0.25}
 
 
-def _write_static(path, states, value):
-    """A wrdata record of the static path: at each substep the waypoint values (linear between
-    waypoints), padb_p = 2.0 + value / 2, padb_n = 2.0 - value / 2."""
+def test_static_sessions_hold_every_tagged_point_once():
+    states, tags = bench.static_path()
+    segs = bench.static_segments(tags)
+    assert [n for n, _, _ in segs] == ["lev0", "lev1", "lev2", "lev3", "tap"]
+    for tag, w in tags.items():
+        holding = [n for n, lo, hi in segs if lo <= w <= hi]
+        assert holding == [f"lev{tag[3]}" if tag[0] == "lev" else "tap"], tag
+    # each session starts and ends on a tagged point, and they do not overlap
+    ws = set(tags.values())
+    assert all(lo in ws and hi in ws for _, lo, hi in segs)
+    assert all(a[2] < b[1] for a, b in zip(segs, segs[1:]))
+
+
+def test_read_static_of_sessions_equals_one_record(tmp_path):
+    states, tags = bench.static_path()
+
+    def value(st):
+        return -0.45 + 0.3 * st["lev"] + 0.002 * st["mc"] + 0.0005 * st["lc"] - 0.003 * st["tc"] * st["tlev"]
+    one = tmp_path / "one.dat"
+    _write_static(one, states, value)
+    parts = []
+    for name, lo, hi in bench.static_segments(tags):
+        p = tmp_path / f"ami_static_{name}.dat"
+        _write_static(p, states[lo:hi + 1], value, first=lo)
+        parts.append(p)
+    a, b = bench.read_static(one, states, tags), bench.read_static(parts, states, tags)
+    assert np.allclose(a[0], b[0]) and np.allclose(a[1], b[1]) and np.allclose(a[2], b[2])
+    with pytest.raises(SystemExit, match="rows at path point"):       # a session missing
+        bench.read_static(parts[:-1], states, tags)
+
+
+def _write_static(path, states, value, first=0):
+    """A wrdata record of the static path (states, the first at path index ``first``): at each
+    substep the waypoint values (linear between waypoints), padb_p = 2.0 + value / 2, padb_n =
+    2.0 - value / 2."""
     rows = []
     n = bench.PATH_SUBSTEPS
     for s in range((len(states) - 1) * n + 1):
@@ -470,7 +502,8 @@ def _write_static(path, states, value):
         b = states[min(w + 1, len(states) - 1)]
         st = {k: a[k] + (b[k] - a[k]) * f / n for k in bench.PATH_KEYS}
         x = value(st)
-        rows.append([s / n, s / n, st["mc"], st["lc"], st["tc"], st["lev"], st["tlev"], 2.0 + x / 2, 2.0 - x / 2])
+        k = first + s / n
+        rows.append([k, k, st["mc"], st["lc"], st["tc"], st["lev"], st["tlev"], 2.0 + x / 2, 2.0 - x / 2])
     names = ["v-sweep"] + bench.STATIC_VECS
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in r) for r in rows) + "\n")
 
@@ -509,6 +542,34 @@ def test_read_static_short_record_fails(tmp_path):
     _write_static(p, states[:100], lambda st: 0.1)
     with pytest.raises(SystemExit):
         bench.read_static(p, states, tags)
+
+
+def test_a_deck_that_fails_under_klu_runs_again_under_sparse(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(run_dir, name, text, product):
+        runs.append((name, text))
+        if "klu" in text:
+            raise bench.BenchError(f"{name}.sp: ngspice failed (Timestep too small)")
+        return 7.0
+
+    monkeypatch.setattr(bench.ostage, "write_and_run", fake_run)
+    cpu, solver, why = bench.run_with_solvers(tmp_path, "ami_static", lambda s: f".options method=gear {s}\n",
+                                              "ami_static.dat")
+    assert solver == "sparse" and cpu >= 7.0 and "Timestep too small" in why
+    assert [n for n, _ in runs] == ["ami_static", "ami_static_sparse"]
+    # under KLU alone when it runs; a deck that fails under both stops the bench
+    monkeypatch.setattr(bench.ostage, "write_and_run", lambda *a: 3.0)
+    assert bench.run_with_solvers(tmp_path, "ami_edge", lambda s: s, "x.dat") == (3.0, "klu", "")
+
+    def always_fails(run_dir, name, text, product):
+        raise bench.BenchError("no")
+
+    monkeypatch.setattr(bench.ostage, "write_and_run", always_fails)
+    with pytest.raises(bench.BenchError):
+        bench.run_with_solvers(tmp_path, "ami_edge", lambda s: s, "x.dat")
+    with pytest.raises(bench.BenchError, match="solver"):
+        bench.deck_text("t", [], [], solver="gauss")
 
 
 def test_termination_code_of_each_corner():
