@@ -6,11 +6,11 @@ Known answers: an ideal step with no C_comp through the channel netlist as ngspi
 V-t table is integrated here with a known switching waveform; garbled or missing tables fail.
 """
 import re
-import subprocess
 
 import numpy as np
 import pytest
 
+from benches import lib as bench_lib
 from tl import ami
 
 UI = ami.UI_S
@@ -47,6 +47,8 @@ rrx rx_p rx_n 100
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.1p 3n 0 1p
 linearize
 let vd = v(rx_p)-v(rx_n)
@@ -55,8 +57,8 @@ quit
 .endc
 .end
 """)
-    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
-    d = np.loadtxt(tmp_path / "s.txt")
+    bench_lib.run_ngspice(deck, "s.txt")            # the benches' runner and failure rule
+    d = bench_lib.read_wrdata(tmp_path / "s.txt", 1, min_rows=100, time_scale=True)
     # the buffer: R_o 50 ohm, an emf of 1 V a side (2 V differential), the same 10 ps edge
     buf = ami.ideal_buffer(swing_v=1.0, r_out_ohm=50.0, edge_s=10e-12)
     assert buf.emf_step_v == pytest.approx(1.0)
