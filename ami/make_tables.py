@@ -278,14 +278,16 @@ class Column:
 
 
 def ibis_id(ibs: Path = IBIS_FILE) -> str:
-    """The IBIS file's name, its second line (the run that made it) and the first 12 hex digits of its sha256."""
+    """The IBIS file's name, the commit its first lines name (the run that made it: "commit X")
+    and the first 12 hex digits of its sha256."""
     ibs = Path(ibs)
     if not ibs.is_file():
         raise TablesError(f"no IBIS file {ibs}")
     data = ibs.read_bytes()
-    lines = data.decode(errors="replace").splitlines()
-    run = lines[1].lstrip("| ").strip() if len(lines) > 1 else ""
-    return f"{ibs.name} (sha256 {hashlib.sha256(data).hexdigest()[:12]}; {run})"
+    head = " ".join(ln.lstrip("| ").strip() for ln in data.decode(errors="replace").splitlines()[:5])
+    m = re.search(r"commit ([0-9a-f]{7,40}\S*?)[.;,)]?(\s|$)", head)
+    run = f"made at commit {m.group(1)}" if m else "no commit named in its first lines"
+    return f"{ibs.name} (sha256 {hashlib.sha256(data).hexdigest()[:12]}, {run})"
 
 
 def column_tables(run: dict, column: str, ibs: Path = IBIS_FILE) -> Column:
@@ -358,16 +360,23 @@ def header_text(cols: list[Column]) -> str:
             cond = f" (process {r['process']}, vdd {r['vdd']:g} V, vcc {r['vcc']:g} V, {r['temp']:g} C)"
         cpu = r.get("cpu_s")
         cpu_text = f", CPU {sum(cpu.values()):.0f} s" if isinstance(cpu, dict) else ""
+        solvers = r.get("solvers")
+        solver_text = ""
+        if isinstance(solvers, dict):
+            sparse = [k for k, v in solvers.items() if v != "klu"]
+            solver_text = (f", {', '.join(sparse)} under Sparse 1.3 (not solved under KLU)" if sparse
+                           else ", every session under KLU")
         sup = r.get("tap_superposition_v")
         sup_text = (f", tap superposition error (main level 0 against 3) {sup * 1e3:.3f} mV at most"
                     if isinstance(sup, (int, float)) else "")
         lines.append(f"//   bench {r['bench']}, corner {r['corner']}{cond}: z code {r['z_code']}, MSB codes "
                      f"{_grid_text(r['mc_codes'])}, LSB codes {_grid_text(r['lc_codes'])}, reference "
                      f"{REF_MC} / {REF_LC}, edge run at tap code {r.get('tap_edge_code', '?')}, wake at level "
-                     f"{r.get('wake_level', '?')}; commit {r['commit']}{cpu_text}{sup_text}; residual filters: "
+                     f"{r.get('wake_level', '?')}; commit {r['commit']}{cpu_text}{solver_text}{sup_text}; residual filters: "
                      f"lag {c.main.lag_s * 1e12:.0f} ps, fit within {c.main.fit_error * 100:.3f} % (main) and "
                      f"{c.tap.fit_error * 100:.3f} % (tap) of the step")
-    lines += ["// Each run: LEVEL_V and TAP_V from one dc sweep through every static point (session ami_static);",
+    lines += ["// Each run: LEVEL_V and TAP_V from dc sweeps through every static point (sessions ami_static_lev0 ..",
+              "// ami_static_lev3 and ami_static_tap, under KLU, or Sparse 1.3 where a session did not solve under KLU);",
               "// the steps from one transient at the reference codes (main inputs, then tap inputs, level 0 -> 3,",
               "// 25 ps edges through 150 ohm, the tap at the edge run's code; ami_edge), MAIN_STEP and TAP_STEP",
               "// the residual filters that make the IBIS buffer's step into 100 ohm the measured one (the least",
