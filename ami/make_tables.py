@@ -359,7 +359,7 @@ def header_text(cols: list[Column]) -> str:
         if all(k in r for k in ("process", "vdd", "vcc", "temp")):
             cond = f" (process {r['process']}, vdd {r['vdd']:g} V, vcc {r['vcc']:g} V, {r['temp']:g} C)"
         cpu = r.get("cpu_s")
-        cpu_text = f", CPU {sum(cpu.values()):.0f} s" if isinstance(cpu, dict) else ""
+        cpu_text = f", ngspice CPU {sum(cpu.values()):.0f} s" if isinstance(cpu, dict) else ""
         solvers = r.get("solvers")
         solver_text = ""
         if isinstance(solvers, dict):
