@@ -1,4 +1,4 @@
-"""Host of the IBIS-AMI transmitter model (ami/trimlevel_tx.cpp) for the lane's comparison.
+"""Host of the IBIS-AMI transmitter model (the library trimlevel_tx of ami/) for the lane's comparison.
 
 The library is loaded and run through pyibis-ami (pyibisami.ami.model.AMIModel and
 AMIModelInitializer, the parameters from its .ami file through pyibisami's
@@ -34,7 +34,7 @@ What a standard flow does and what is emulated here:
 |                                                          | 20-80 % / 0.6, no C_comp taken out                          |
 | the nonlinear buffer in a transient into the channel     | linearised at the pins' operating point into 100 ohm: R_o   |
 |                                                          | (mean of both states' slopes) and emf steps dE, so that the |
-|                                                          | static swing into 100 ohm is exactly the tables' S_b        |
+|                                                          | static swing into 100 ohm is exactly that of the I-V tables |
 | pad_n as pad_p inverted ([Diff Pin], vdiff, tdelay)      | the pair's differential mode, a side each: the rising and   |
 |                                                          | the falling table averaged, s = (u_rise + u_fall) / 2;      |
 |                                                          | tdelay 0 (the file's)                                       |
