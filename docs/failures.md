@@ -366,7 +366,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
   over the IBIS buffer's swing into 100 ohm. The lane's AMI figure builds the analog channel
   from the IBIS file as a standard flow does (tl.ami: the buffer's I-V, its V-t switching with
   C_comp taken out, C_comp, into the channel's exact transfer), and the .ami's description and
-  the datasheet say which part carries what.
+  the datasheet say which part carries what. ami_error_pct 3.90 % at tt against the transistors'
+  exact far end of the worst window (AMI sub-eyes 112.0, 92.6, 81.5 mV against 111.6, 89.1,
+  78.8 mV; `signoff sim signoff/trimlevel.toml lane --corner tt` on dfee936); the other corners
+  were not run here.
 
 ## The edge's tail
 
