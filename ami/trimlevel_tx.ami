@@ -1,5 +1,5 @@
 (trimlevel_tx
-    (Description "trimlevel PAM4 transmitter slice, 10.24 GBd: measured static levels at the level trim codes, a post-cursor tap with its own edge and delay, and the wake-up envelope. Input: the IBIS PAM4 stimulus, levels -1/2, -1/6, +1/6, +1/2 for level 0..3 (Gray-decoded symbol value 2 msb + lsb); a sample farther than 1/12 from every level (a quarter of their spacing) or not finite is refused. Output: the differential pad voltage into 100 ohm divided by the reference swing (the level 3 - level 0 swing at msb_code = lsb_code = the tables' reference codes, tap code 0, at the corner's column), so that the analog channel, whose IBIS buffer has that reference swing, turns it into volts. The tables' columns follow the IBIS file's corners through the parameter corner: typ (made at signoff corner tt), min (made at ss) and max (made at ff); the min column also stands for ss_cold, which has no column of its own. Codes are accepted over the tables' whole code grid (0..52, the logic's ceiling of the level codes) and refused outside it, never extrapolated.")
+    (Description "trimlevel PAM4 transmitter slice, 10.24 GBd. The IBIS file's buffer carries the analog edge (its V-t tables, and [Ramp]) and the pad (C_comp: the pad, its ESD and the output stage); this model carries the measured static levels at the level trim codes, a post-cursor tap as the transistors make it, the wake-up envelope, and the rest of the stage's measured step response at the pads (a residual filter: the measured step over the IBIS buffer's own step into 100 ohm, tail included), so that a simulator that builds the analog channel from the IBIS buffer counts the edge and the pad once. Input: the IBIS PAM4 stimulus, levels -1/2, -1/6, +1/6, +1/2 for level 0..3 (Gray-decoded symbol value 2 msb + lsb); a sample farther than 1/12 from every level (a quarter of their spacing) or not finite is refused. Output: the differential pad voltage into 100 ohm divided by the IBIS buffer's own static differential swing into 100 ohm at the corner's column (from the IBIS file's I-V tables; it equals the level 3 - level 0 swing at the tables' reference codes 32 / 32, tap code 0), so that the analog channel built from that buffer turns it into volts. The tables' columns follow the IBIS file's corners through the parameter corner: typ (made at signoff corner tt), min (made at ss) and max (made at ff); the min column also stands for ss_cold, which has no column of its own. Codes are accepted over the tables' whole code grid (0..52, the logic's ceiling of the level codes) and refused outside it, never extrapolated.")
     (Reserved_Parameters
         (AMI_Version (Usage Info) (Type String) (Value "7.0")
             (Description "IBIS-AMI version of this file: that of the IBIS file's [IBIS Ver] 7.0."))

@@ -12,41 +12,58 @@ code that the lane's training found at the corner (Z_CODES); at a corner outside
 (ss_cold, where signoff runs every bench too) the design code 16, said so in the corner file.
 
 Sessions (ngspice, one after another, each in the run folder):
-  ami_static   dc sweeps at the corner's z, tap input levels from their own source:
-               * the static differential level v(padb_p) - v(padb_n) at each level L = 0..3
-                 on the MSB x LSB code grid (MC_CODES x LC_CODES), tap code 0, the tap inputs
-                 carrying the main symbol (a long run, as in the mismatch bench): for each MSB
-                 code (alter), a dc sweep of the level in substeps (inner) and of the LSB code
-                 over the grid (outer);
-               * the tap's static contribution at the reference codes (32, 32): for the main
-                 level 0 and 3 (alter), a dc sweep of the tap code 0..15 in substeps (inner)
-                 and of the tap-input level 0..3 (outer).
+  ami_static   one dc sweep of a path index through every static point at the corner's z (the
+               code bits and the main and tap-input levels are bench sources of the index,
+               static_path): the static differential level v(padb_p) - v(padb_n) at each level
+               L = 0..3 on the MSB x LSB code grid (MC_CODES x LC_CODES, 0..52 step 4: every
+               code the logic can train), tap code 0, the tap inputs carrying the main symbol (a
+               long run, as in the mismatch bench); then the tap's static contribution at the
+               reference codes (32, 32), tap code 0..15 and tap-input level 0..3, under main
+               level 0 and 3.
   ami_edge     a transient at the reference codes and tap code 15: the main inputs (m, l) step
                from level 0 to 3 at T_MAIN_STEP_S with the tap inputs at level 0, then the tap
                inputs (tm, tl) step from level 0 to 3 at T_TAP_STEP_S; D levels vcc / vcc - 0.3 V
                through 150 ohm with 25 ps edges, as the lane's stage drv and benches.characterise
                drive these inputs (a tx_sel4 output). Read at the bench pads differentially:
-               20-80 % time of each step, 50 % crossing of each against its own input edge.
+               each step's response on a 1 ps grid from 0.3 ns before its input edge to 1.05 ns
+               after it, over its height (step_response: the whole response with its tail, from
+               which ami/make_tables.py makes the residual filter against the IBIS buffer's own
+               step into the same 100 ohm); and the 20-80 % time of each step and the 50 %
+               crossing of each against its own input edge, as figures.
   ami_wake     the wake bench's deck and sleep waveform (benches/wake.py: tx_bias ahead of the
                stage), level 3 alone, at the reference codes and the corner's z, tap 0: the
                envelope sampled every WAKE_DT_S from sleep's 50 % falling edge, over its awake
                value; settle time to 2 % (tl.outstage.settle_time_s).
+Then the fresh tables of the corner's column (typ tt, min ss, max ff; the residual filters made
+against the committed IBIS file) are compared with the committed ami/tl_tables.h's column
+(ami/make_tables.py: table_change, a strict reader of the header): table_change_pct, the largest
+difference in % of the reference swing, the worst table and entry on stderr. A missing or
+garbled header, or one whose grids differ, is not a figure: the bench says so and exits 1 (after
+writing its corner file, so that `make ami-tables` can still assemble the header from it).
 Figures printed: swing_ref_mv (level 3 - level 0 at the reference codes), rlm_ref, tap5_mv,
 tap10_mv, tap15_mv (tap at level 3 against level 0, at codes 5, 10, 15), tap_superpos_mv (the
 largest difference between the tap's contribution under main level 0 and 3), main_edge_ps,
-tap_edge_ps, tap_delay_ps, wake_settle_ns, cpu_s.
+tap_edge_ps, tap_delay_ps, wake_settle_ns, table_change_pct (not at a corner without a column),
+cpu_s (ngspice's and this script's own CPU seconds).
 """
 
 from __future__ import annotations
 
+import os
+
+# one BLAS thread (before numpy loads it): the residual filter's least squares is small, and the
+# machine's cores run the other benches
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import argparse
-import json
+import resource
 import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
+from ami import make_tables
 from benches import lib, ostage, wake
 from benches.lib import BenchError
 from tl import outstage as meas
@@ -54,10 +71,10 @@ from tl import outstage as meas
 # The termination code that the lane's training found at each corner (lane bench, clean clone of
 # 717f54b); every run of this bench at that corner holds it.
 Z_CODES = {"tt": 15, "ss": 26, "ff": 5}
-# The MSB and LSB code grid: it covers the trained codes of every corner (lane bench, clean clone
-# of 717f54b: mc / lc tt 32 / 33, ss 36 / 36, ff 26 / 28, ss_cold 38 / 38) with margin.
-MC_CODES = list(range(16, 49, 4))
-LC_CODES = list(range(16, 49, 4))
+# The MSB and LSB code grid: every code the logic can train, 0 to its ceiling 52 (rtl: the level
+# trim's code ceiling), in steps of 4.
+MC_CODES = list(range(0, 53, 4))
+LC_CODES = list(range(0, 53, 4))
 REF_MC = REF_LC = 32
 N_TC = 16
 TAP_EDGE_CODE = 15           # tap code of the edge transient (the largest tap: the clearest step)
@@ -71,6 +88,11 @@ EDGE_S = 25e-12              # data edge at the stage's inputs (lane stage drv, 
 EDGE_MAX_STEP_S = 2e-12      # transient step ceiling of the edge deck
 SETTLE_WINDOW_S = 1.0e-9     # the step's initial and final values: means over 0.5 ns before the
                              # step, and over the last 0.5 ns of SETTLE_WINDOW_S after it
+STEP_DT_S = make_tables.STEP_DT_S   # grid of the recorded step responses (s)
+STEP_PRE_S = 0.3e-9          # each step recorded from 0.3 ns before its input edge (50 %) ...
+STEP_POST_S = 1.05e-9        # ... to 1.05 ns after it (the tap's record ends 1.1 ns after its step)
+STEP_V0_S = (0.3e-9, 0.1e-9)  # the step's start value: the mean from 0.3 to 0.1 ns before its input edge
+STEP_V1_S = 0.1e-9           # its end value: the mean over the record's last 0.1 ns
 
 WAKE_DT_S = 1e-9             # wake envelope sampling step
 N_WAKE = 301                 # 0 .. 300 ns after sleep falls (the wake bench's settle: about 90 ns)
@@ -135,6 +157,29 @@ def edge_figures(t, v, t_main: float, t_tap: float) -> dict:
             "main_step_v": m["v1"] - m["v0"], "tap_step_v": tp["v1"] - tp["v0"]}
 
 
+def step_response(t, v, t_step: float) -> np.ndarray:
+    """The step at t_step on the grid t_step - STEP_PRE_S + k STEP_DT_S up to t_step + STEP_POST_S
+    (linear interpolation of the record), over its height: (v - v0) / (v1 - v0), v0 the mean
+    over STEP_V0_S before t_step, v1 the mean over the last STEP_V1_S of the grid; 0 -> 1 for a
+    rising and a falling step alike."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size != v.size or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise MeasureError("step response: garbled record")
+    n = int(round((STEP_PRE_S + STEP_POST_S) / STEP_DT_S)) + 1
+    grid = t_step - STEP_PRE_S + STEP_DT_S * np.arange(n)
+    if grid[0] < t[0] or grid[-1] > t[-1] + 1e-15:
+        raise MeasureError(f"step response: the grid {grid[0]:.4g} .. {grid[-1]:.4g} s is outside the record "
+                           f"{t[0]:.4g} .. {t[-1]:.4g} s")
+    y = np.interp(grid, t, v)
+    pre = (grid >= t_step - STEP_V0_S[0] - 1e-15) & (grid <= t_step - STEP_V0_S[1] + 1e-15)
+    post = grid >= grid[-1] - STEP_V1_S - 1e-15
+    v0, v1 = float(np.mean(y[pre])), float(np.mean(y[post]))
+    if abs(v1 - v0) < 1e-6:
+        raise MeasureError(f"step response at {t_step:.4g} s: no step")
+    return (y - v0) / (v1 - v0)
+
+
 def wake_envelope(t, v, t_wake: float, awake_v: float, dt: float, n: int) -> list[float]:
     """v / awake_v at t_wake + k dt, k = 0 .. n-1 (linear interpolation); the record must
     reach the last sample, and the last sample must be within WAKE_TOL of 1."""
@@ -171,12 +216,16 @@ def superposition_error(tap_main0, tap_main3) -> float:
 # and the main and tap-input levels are bench sources of kidx (B-source pwl tables, linear
 # between waypoints), so that each point starts from its neighbour's solution. A code word moves
 # from one grid code to the next in one move (its bits ramp together from the one code's to the
-# other's, as benches.characterise's static deck ramps them); a level moves one whole level a move
-# (lib.level_bit_expr ramps between neighbouring levels). Each move is one index unit, swept
-# in PATH_SUBSTEPS. The level is the outermost loop: a level move costs dynamic gmin stepping
-# (about 1 s of CPU each at tt, against some 30 ms a code substep), and in the nested dc sweeps
-# tried first (level inner, LSB code outer) the level moves took 361 s of CPU at tt.
+# other's, as benches.characterise's static deck ramps them); a level moves a quarter of a level
+# a move, LEVEL_MOVE (lib.level_bit_expr ramps between neighbouring levels): under KLU, whole
+# levels a move left the ss deck without a solution in the tap codes' part, its main level going
+# from 1 to 0 (`signoff sim signoff/trimlevel.toml ami_tables --corner ss` on 18d9d06: "Timestep
+# too small" at vkidx 851.75). Each move is one index unit, swept in PATH_SUBSTEPS. The level is
+# the outermost loop: a level move costs dynamic gmin stepping (about 1 s of CPU each at tt,
+# against some 30 ms a code substep), and in the nested dc sweeps tried first (level inner, LSB
+# code outer) the level moves took 361 s of CPU at tt.
 PATH_SUBSTEPS = 4
+LEVEL_MOVE = 0.25
 PATH_KEYS = ("mc", "lc", "tc", "lev", "tlev")
 LEVEL_KEYS = ("lev", "tlev")
 
@@ -196,7 +245,7 @@ def static_path() -> tuple[list[dict], dict]:
         while cur != target:
             for k in PATH_KEYS:
                 if k in LEVEL_KEYS and cur[k] != target[k]:
-                    cur[k] += 1 if target[k] > cur[k] else -1
+                    cur[k] += LEVEL_MOVE if target[k] > cur[k] else -LEVEL_MOVE
                 else:
                     cur[k] = target[k]
             states.append(dict(cur))
@@ -213,7 +262,11 @@ def static_path() -> tuple[list[dict], dict]:
             lc_order = lc_order[::-1]
         mc_order = mc_order[::-1]
     tc_order = list(range(N_TC))
-    move({**states[-1], "mc": REF_MC, "lc": REF_LC})
+    # to the reference codes one grid step a move (MSB, then LSB), as in the grid
+    for key, grid, ref in (("mc", MC_CODES, REF_MC), ("lc", LC_CODES, REF_LC)):
+        k = grid.index(states[-1][key])
+        for kk in (range(k + 1, grid.index(ref) + 1) if grid.index(ref) > k else range(k - 1, grid.index(ref) - 1, -1)):
+            move({**states[-1], key: grid[kk]})
     for lm in (3, 0):                   # the grid ends at level 3
         t_order = [3, 2, 1, 0] if states[-1]["tlev"] == 3 else [0, 1, 2, 3]
         move({**states[-1], "lev": lm})
@@ -269,37 +322,59 @@ def static_sources(z: int, states: list[dict]) -> list[str]:
 STATIC_VECS = ["v(kidx)", "v(mccode)", "v(lccode)", "v(tccode)", "v(lev)", "v(tlev)"] + VECS
 
 
-def static_control(states: list[dict]) -> list[str]:
+def static_segments(tags: dict) -> list[tuple[str, int, int]]:
+    """The static path cut into sessions of their own, (name, first waypoint, last waypoint): the
+    level grid's rows of each level L (lev0 .. lev3) and the tap codes' part (tap), each from
+    its first tagged point to its last; the moves between them are not simulated (each session
+    starts from its own operating point). Shorter sessions: a session that does not solve under
+    KLU is run again under Sparse 1.3 alone (run_with_solvers)."""
+    groups = {}
+    for tag, w in tags.items():
+        name = f"lev{tag[3]}" if tag[0] == "lev" else "tap"
+        lo, hi = groups.get(name, (w, w))
+        groups[name] = (min(lo, w), max(hi, w))
+    out = sorted(((name, lo, hi) for name, (lo, hi) in groups.items()), key=lambda x: x[1])
+    for (_, _, hi), (name, lo, _) in zip(out, out[1:]):
+        if lo <= hi:
+            raise BenchError(f"ami_tables: static session {name} overlaps the one before it")
+    return out
+
+
+def static_control(segment: tuple[str, int, int]) -> list[str]:
+    name, lo, hi = segment
     return list(ostage.CONTROL_PRELUDE) + [
-        f"dc vkidx 0 {len(states) - 1} {1 / PATH_SUBSTEPS:g} $ the static path: level grid, then the tap codes",
-        ostage.wrdata("ami_static.dat", STATIC_VECS)]
+        f"dc vkidx {lo} {hi} {1 / PATH_SUBSTEPS:g} $ the static path's waypoints {lo} .. {hi} ({name})",
+        ostage.wrdata(f"ami_static_{name}.dat", STATIC_VECS)]
 
 
-def read_static(path: Path, states: list[dict], tags: dict) -> tuple[list, np.ndarray, np.ndarray]:
+def read_static(paths, states: list[dict], tags: dict) -> tuple[list, np.ndarray, np.ndarray]:
     """LEVEL_V[i][j][L], and the tap's contribution under main level 0 and 3 ([k][L], V), from
-    the rows of the static path at its tagged points; each row's codes and levels must be the
-    point's own."""
-    rec = ostage.read_table(path, STATIC_VECS, (len(states) - 1) * PATH_SUBSTEPS + 1)
+    the rows of the static path's records (one path or a list, one a session) at its tagged
+    points: each tagged point in exactly one row, and each row's codes and levels the point's own."""
+    paths = [Path(paths)] if isinstance(paths, (str, Path)) else [Path(x) for x in paths]
+    recs = [ostage.read_table(x, STATIC_VECS, 2) for x in paths]
+    rec = {k: np.concatenate([r[k] for r in recs]) for k in recs[0]}
+    names = ", ".join(x.name for x in paths)
     kidx = rec["v(kidx)"]
     lev = np.full((len(MC_CODES), len(LC_CODES), 4), np.nan)
     tap = {0: np.full((N_TC, 4), np.nan), 3: np.full((N_TC, 4), np.nan)}
     for tag, w in tags.items():
         rows = np.nonzero(np.abs(kidx - w) < 1e-4)[0]
         if rows.size != 1:
-            raise BenchError(f"ami_tables: {path.name} holds {rows.size} rows at path point {w}")
+            raise BenchError(f"ami_tables: {names} hold {rows.size} rows at path point {w}")
         r = rows[0]
         st = states[w]
         for key, vec in (("mc", "v(mccode)"), ("lc", "v(lccode)"), ("tc", "v(tccode)"), ("lev", "v(lev)"),
                          ("tlev", "v(tlev)")):
             if abs(rec[vec][r] - st[key]) > 1e-4:
-                raise BenchError(f"ami_tables: {path.name} row {r}: {vec} = {rec[vec][r]:g}, not {st[key]}")
+                raise BenchError(f"ami_tables: {names} row {r}: {vec} = {rec[vec][r]:g}, not {st[key]}")
         vd = rec["v(padb_p)"][r] - rec["v(padb_n)"][r]
         if tag[0] == "lev":
             lev[tag[1], tag[2], tag[3]] = vd
         else:
             tap[tag[1]][tag[2], tag[3]] = vd
     if not (np.all(np.isfinite(lev)) and all(np.all(np.isfinite(x)) for x in tap.values())):
-        raise BenchError(f"ami_tables: {path.name} left gaps in the tables")
+        raise BenchError(f"ami_tables: {names} left gaps in the tables")
     return lev.tolist(), tap[0] - tap[0][0], tap[3] - tap[3][0]
 
 
@@ -317,11 +392,16 @@ def step_data_sources() -> list[str]:
     return out
 
 
+SOLVERS = ("klu", "sparse")   # KLU first; Sparse 1.3 (the kit's default) if ngspice fails under KLU
+
+
 def deck_text(title: str, data: list[str], control: list[str], method: str = "gear",
-              codes: bool = True) -> str:
+              codes: bool = True, solver: str = "klu") -> str:
     """Models, cells, the output stage (lib.devices), bench supplies and references, the
     code sources (unless ``codes`` is false: ``data`` holds its own), ``data`` and the far-end
-    load (no choke: no .ac here)."""
+    load (no choke: no .ac here), solved by ``solver`` (klu or sparse)."""
+    if solver not in SOLVERS:
+        raise BenchError(f"ami_tables: solver {solver!r} is not one of {SOLVERS}")
     files = lib.signoff_files("ami_tables")
     header, netlist = files.header, files.netlist
     h = lib.Holds()
@@ -329,8 +409,32 @@ def deck_text(title: str, data: list[str], control: list[str], method: str = "ge
     lines += lib.devices(h)
     lines += lib.supplies_and_refs(h) + (lib.code_sources(h) if codes else []) + data
     lines += lib.far_end(False)
-    lines += [f".options method={method}", ".control"] + control + ["quit", ".endc", ".end"]
+    lines += [f".options method={method} {solver}", ".control"] + control + ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_with_solvers(run_dir: Path, name: str, text_of, product: str) -> tuple[float, str, str]:
+    """The deck text_of(solver) under KLU, and if ngspice fails under it the same deck under
+    Sparse 1.3 (deck name_sparse.sp): KLU gives the same tables as Sparse 1.3 in a third of the
+    CPU (the static deck at ff: 123.8 s against 377.0 s, table_change_pct 0.000 between the two;
+    `signoff sim signoff/trimlevel.toml ami_tables --corner ff` on d5facd0 and `make ami-tables`
+    on df8bdf5), but at ss it left the static deck without a solution at an HBT of tx_drv
+    ("Timestep too small" at vkidx 793.75, the same command at ss on 18d9d06), as the kit's
+    start-up file warns it can. Returns (CPU seconds of every attempt, the solver that ran, why
+    KLU was left or "")."""
+    spent, why = 0.0, ""
+    for solver in SOLVERS:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        deck_name = name if solver == SOLVERS[0] else f"{name}_{solver}"
+        try:
+            return spent + ostage.write_and_run(run_dir, deck_name, text_of(solver), product), solver, why
+        except BenchError as err:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            spent += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            if solver == SOLVERS[-1]:
+                raise
+            why = str(err)
+    raise BenchError(f"ami_tables: {name}: no solver ran")
 
 
 def edge_control() -> list[str]:
@@ -384,10 +488,25 @@ def corner_z(corner: str) -> tuple[int, str]:
                                 f"{corner}, whose runs the AMI tables do not hold")
 
 
+COMMITTED_TABLES = lib.ROOT / "ami" / "tl_tables.h"
+
+
+def compare_with_committed(out: dict, corner: str, header: Path = COMMITTED_TABLES,
+                           ibs: Path = make_tables.IBIS_FILE) -> make_tables.Change | None:
+    """The fresh tables of this corner against the committed header's column
+    (make_tables.table_change); None at a corner that has no column (ss_cold)."""
+    column = dict((run, name) for name, run in make_tables.CORNERS).get(corner)
+    if column is None:
+        return None
+    fresh = make_tables.column_tables(make_tables.load_corner_dict(out, corner), column, ibs)
+    return make_tables.table_change(fresh, make_tables.read_header(header), ibs)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
+    cpu_start = time.process_time()
     run_dir = lib.run_folder("ami_tables", args.out)
     c = lib.corner_from_env()
     corner = c.name
@@ -396,21 +515,35 @@ def main(argv=None) -> int:
     wall = time.time()
     cpu = {}
     states, tags = static_path()
-    cpu["ami_static"] = ostage.write_and_run(run_dir, "ami_static", deck_text(
-        f"ami_tables: static levels and tap, corner {corner}, z {z}", static_sources(z, states),
-        static_control(states), codes=False), "ami_static.dat")
-    levels, tap0, tap3 = read_static(run_dir / "ami_static.dat", states, tags)
+    solvers = {}
+    cpu["ami_static"] = 0.0
+    for seg in static_segments(tags):
+        name = f"ami_static_{seg[0]}"
+        spent, solvers[name], klu_failed = run_with_solvers(run_dir, name, lambda solver: deck_text(
+            f"ami_tables: static levels and tap, corner {corner}, z {z}, {seg[0]}", static_sources(z, states),
+            static_control(seg), codes=False, solver=solver), f"{name}.dat")
+        cpu["ami_static"] += spent
+        if klu_failed:
+            sys.stderr.write(f"ami_tables {corner}: {name} did not solve under KLU ({name}.log), "
+                             "run again under Sparse 1.3\n")
+    levels, tap0, tap3 = read_static([run_dir / f"ami_static_{seg[0]}.dat" for seg in static_segments(tags)],
+                                     states, tags)
     tap = (tap0 + tap3) / 2
     tap[0] = 0.0
-    cpu["ami_edge"] = ostage.write_and_run(run_dir, "ami_edge", deck_text(
+    cpu["ami_edge"], solvers["ami_edge"], klu_failed = run_with_solvers(run_dir, "ami_edge", lambda solver: deck_text(
         f"ami_tables: main and tap steps, corner {corner}, z {z}", step_data_sources(),
-        ostage.set_codes({"z": z, "mc": REF_MC, "lc": REF_LC, "tc": TAP_EDGE_CODE}) + edge_control()),
-        "ami_edge.dat")
+        ostage.set_codes({"z": z, "mc": REF_MC, "lc": REF_LC, "tc": TAP_EDGE_CODE}) + edge_control(),
+        solver=solver), "ami_edge.dat")
+    if klu_failed:
+        sys.stderr.write(f"ami_tables {corner}: ami_edge did not solve under KLU (ami_edge.log), "
+                         "run again under Sparse 1.3\n")
     rec = ostage.read_table(run_dir / "ami_edge.dat", ["vd"], 100)
     t, v = rec["scale"], rec["vd"]
     keep = np.concatenate([[True], np.diff(t) > 0])
     try:
         edges = edge_figures(t[keep], v[keep], T_MAIN_STEP_S, T_TAP_STEP_S)
+        main_step = step_response(t[keep], v[keep], T_MAIN_STEP_S)
+        tap_step = step_response(t[keep], v[keep], T_TAP_STEP_S)
     except MeasureError as err:
         raise BenchError(f"ami_tables: edge transient: {err}")
     if not (edges["main_step_v"] > 0 and edges["tap_step_v"] < 0):
@@ -431,23 +564,43 @@ def main(argv=None) -> int:
         "level_v": levels, "tap_v": tap.tolist(), "tap_v_main0": tap0.tolist(), "tap_v_main3": tap3.tolist(),
         "tap_superposition_v": sup,
         "tap_edge_code": TAP_EDGE_CODE, **edges,
+        "step_dt_s": STEP_DT_S, "step_pre_s": STEP_PRE_S,
+        "main_step_norm": main_step.tolist(), "tap_step_norm": tap_step.tolist(),
         "wake_dt_s": WAKE_DT_S, "n_wake": N_WAKE, "wake_env": wk["wake_env"],
         "wake_settle_s": wk["wake_settle_s"], "wake_awake_v": wk["wake_awake_v"], "wake_level": WAKE_LEVEL,
-        "cpu_s": cpu,
+        "cpu_s": cpu, "solvers": solvers,
     }
     ostage.write_json(run_dir / f"ami_tables_{corner}.json", out)
+    change, change_err = None, ""
+    try:
+        change = compare_with_committed(out, corner)
+    except make_tables.TablesError as err:      # a missing or garbled header, or tables not comparable
+        change_err = str(err.code)
+    cpu["python"] = time.process_time() - cpu_start
     figs = {"swing_ref_mv": swing * 1e3, "rlm_ref": r.rlm,
             **{f"tap{k}_mv": (tap[k][3] - tap[k][0]) * 1e3 for k in (5, 10, 15)},
             "tap_superpos_mv": sup * 1e3,
             "main_edge_ps": edges["main_edge_s"] * 1e12, "tap_edge_ps": edges["tap_edge_s"] * 1e12,
-            "tap_delay_ps": edges["tap_delay_s"] * 1e12, "wake_settle_ns": wk["wake_settle_s"] * 1e9,
-            "cpu_s": sum(cpu.values())}
+            "tap_delay_ps": edges["tap_delay_s"] * 1e12, "wake_settle_ns": wk["wake_settle_s"] * 1e9}
+    if change is not None:
+        figs["table_change_pct"] = change.pct
+    figs["cpu_s"] = sum(cpu.values())
     for k, val in figs.items():
         print(f"{k} = {val:.4f}")
-    sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); ngspice {sum(cpu.values()):.0f} s CPU ("
+    if change_err:
+        sys.stderr.write(f"ami_tables {corner}: the fresh tables cannot be compared with the committed "
+                         f"{COMMITTED_TABLES.name}: {change_err}\n")
+    elif change is None:
+        sys.stderr.write(f"ami_tables {corner}: no column of the committed tables is made at this corner: "
+                         "table_change_pct is not printed\n")
+    else:
+        sys.stderr.write(f"ami_tables {corner}: against the committed {COMMITTED_TABLES.name}: largest change "
+                         f"{change.pct:.3g} % of the reference swing, in {change.table} at {change.entry}\n")
+    sys.stderr.write(f"ami_tables {corner}: z {z} ({z_source}); solvers " + ", ".join(f"{k} {v}" for k, v in solvers.items())
+                     + f"; CPU {sum(cpu.values()):.0f} s ("
                      + ", ".join(f"{k} {s:.1f} s" for k, s in cpu.items())
                      + f"), {time.time() - wall:.0f} s wall; tables in {run_dir / f'ami_tables_{corner}.json'}\n")
-    return 0
+    return 1 if change_err else 0
 
 
 if __name__ == "__main__":

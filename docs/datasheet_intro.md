@@ -58,3 +58,11 @@ specification: besides the pad plate and the ESD diodes, the pin carries the out
 capacitance (the output transistors' collectors, the terminations and the drawn wiring), about
 as much again. The file's notes give C_comp and that split at each corner, from the runs its
 first lines name (`make ibis`, with its commit and corners).
+
+The AMI's GetWave carries, besides, what is left of the stage's measured step response at the
+pads once the IBIS buffer's own step into the same 100 ohm is taken out (a residual filter,
+tail included); its output is the pad voltage over the IBIS buffer's swing into 100 ohm, so
+that the analog channel turns it into volts. Use the V-t tables: a flow that takes the edge
+from [Ramp] gets straight edges without their tail. The lane's ami_error_pct is this flow (the
+IBIS file's buffer into the channel's exact transfer and the bench receiver) against the
+transistors' far end on the same symbols.
