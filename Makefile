@@ -30,10 +30,12 @@ lane: venv extracted
 	fi
 
 # The behavioural stand-in of the slice through the same channel and receiver (bench only), and
-# the AMI model on the tables AMI_TABLES (default ami/tl_tables.h; e.g.
-# make lane-ideal AMI_TABLES=tests/cases/ami_tables_standin.h).
+# the AMI model on the tables IDEAL_TABLES (default tests/cases/ami_tables_ideal.h, the ideal
+# stand-in's own, since stage ideal drives the AMI through an ideal buffer; e.g.
+# make lane-ideal IDEAL_TABLES=tests/cases/ami_tables_standin.h).
+IDEAL_TABLES ?= tests/cases/ami_tables_ideal.h
 lane-ideal: venv
-	$(PY) -m benches.lane --stage ideal --out build/lane_ideal --ami-tables $(AMI_TABLES)
+	$(PY) -m benches.lane --stage ideal --out build/lane_ideal --ami-tables $(IDEAL_TABLES)
 
 # The channel netlist is generated; CI regenerates it and compares.
 channel: venv

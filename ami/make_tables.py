@@ -32,7 +32,7 @@ The residual filter (the stage's measured step response less what the IBIS buffe
 | dc gain                                       | R scaled to end at exactly 1 (the levels carry the dc) |                 |      |
 | check                                         | max |A R - m| <= FIT_TOL                               | FIT_TOL         | 1    |
 
-The model (ami/trimlevel_tx.cpp) applies R at its own sample interval dt to each held target x:
+The model (ami/trimlevel_model.cpp) applies R at its own sample interval dt to each held target x:
 y[k] = sum_j (x[j] - x[j-1]) R((k - j) dt), R read linearly between its samples; the result is
 R's lag T0 later than the transistors' response, the same for the main and the tap path.
 """

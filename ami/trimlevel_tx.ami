@@ -4,7 +4,7 @@
         (AMI_Version (Usage Info) (Type String) (Value "7.0")
             (Description "IBIS-AMI version of this file: that of the IBIS file's [IBIS Ver] 7.0."))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True)
-            (Description "AMI_Init applies the linear part: the straight-line fit of the levels and of the tap, each through its own edge and delay, to the impulse response and to every aggressor column alike."))
+            (Description "AMI_Init applies the linear part: the straight-line fit of the levels and of the tap, each through its residual filter (MAIN_STEP, TAP_STEP: the stage's measured step response less the IBIS buffer's), to the impulse response and to every aggressor column alike."))
         (GetWave_Exists (Usage Info) (Type Boolean) (Value True)
             (Description "AMI_GetWave applies the whole model: the measured levels, the tap and the wake envelope."))
         (Modulation (Usage Info) (Type String) (Value "PAM4")

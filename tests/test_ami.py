@@ -121,6 +121,18 @@ def test_code_ranges_are_the_tables_grid_and_the_logics_ceiling():
         assert p.pmax == plant.LEVEL_CODE_MAX and p.pmin == 0
 
 
+def test_the_committed_tables_grid_is_the_ami_files_range():
+    """The committed ami/tl_tables.h (the lane's library, `make ami-tables`) spans the .ami's
+    Range of msb_code and lsb_code: 0 .. 52 in steps of 4, so the library accepts every code the
+    .ami allows."""
+    import re
+    text = (ami.ROOT / "ami" / "tl_tables.h").read_text()
+    for grid in ("MC_CODE", "LC_CODE"):
+        m = re.search(grid + r"\[N_\w+\] = \{([^}]*)\}", text)
+        assert m, f"{grid} is not in ami/tl_tables.h"
+        assert [int(x) for x in m.group(1).split(",")] == list(range(0, 53, 4))
+
+
 def test_every_code_the_ami_file_allows_is_accepted_and_one_past_it_refused(lib):
     for code in range(0, 53):
         init(lib, msb_code=code)

@@ -14,7 +14,7 @@ training. The waits are register fields whose defaults stand at least 1.5 times 
 slowest corner's settle times (tl_regs' header). The logic bench (`make logic`, cocotb on
 Icarus, tb/logic/) closes the loops around tl/plant.py on the plant files of each corner
 (tests/cases/plant_*.json, copied by `make plots RUN=<clone>` from the model bench's
-characterisation in a signoff run, each naming its commit) with 11 cases, among them a comparator offset at
+characterisation in a signoff run, each naming its commit) with 12 cases, among them a comparator offset at
 +-3 sigma, a warm wake and an LSB tail at half its reach, where the trim must stop and flag it.
 
 ## Through the stock OpenROAD flow
