@@ -14,7 +14,9 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  3. The far end is computed from the record's near end, v(pad_p) - v(pad_n), through the
     channel's exact transfer T(f) = V_rx / V_pad (lib.exact_far_end: one `.ac` of the channel
     and the bench receiver with ideal sources at the pads, transfer.sp, in this run folder):
-    v_far = IFFT(FFT(v_near) T). The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
+    v_far = IFFT(FFT(v_near) T), with the near end's mean over the data held before the record
+    (held_mean_v; not the operating point's level: see there); the link model and the AMI hold
+    their own waveform's mean before theirs alike. The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
     at the step ceiling damps the channel's lumped networks) and is measured beside it for the
     record (subeye_min_solver_mv). The far end goes to the receiver of tl.eye: latency by
     correlation, sampling phase and three slicers from the eye; every symbol in the compared
@@ -404,6 +406,21 @@ def read_wrdata(path: Path) -> dict:
             "v_near": data[:, 4]}
 
 
+def held_mean_v(rec: dict, t_first_s: float) -> float:
+    """The value that the lane's far end holds before its record (V): the near end's mean over
+    time from the first symbol on, as if balanced data had been sent long before. The
+    operating point's own level (the slice starts from whatever static level its operating
+    point found: level 0 at ss, level 3 at ss_cold, the balance point at tt in the run of
+    docs/failures.md, "The operating point's level held before the record") is a disparity no
+    data stream has, and the channel's slow tail carries it across the whole window."""
+    t, v = np.asarray(rec["t"], dtype=float), np.asarray(rec["v_near"], dtype=float)
+    keep = t >= t_first_s
+    if np.count_nonzero(keep) < 2 or t[-1] <= t_first_s:
+        raise BenchError("lane: the near-end record holds no data after its first symbol")
+    tk, vk = t[keep], v[keep]
+    return float(np.sum(0.5 * (vk[1:] + vk[:-1]) * np.diff(tk)) / (tk[-1] - tk[0]))
+
+
 def exact_record(exact: lib.ExactFarEnd) -> dict:
     """The far end through the channel's exact transfer as a record that measure reads."""
     return {"t": exact.record.t_s, "v": exact.record.v_far_v}
@@ -510,7 +527,7 @@ def model_window(params_path: Path) -> ModelWindow:
     period = model.period_subeyes(mp, COMPARE_SYMBOLS)
     seed = prbs.seed_for_window(period.window_start, SKIP_SYMBOLS)
     reset_sent = np.array(prbs.symbols_from_words(prbs.words(WORDS)))
-    reset_window = model.subeyes_from_params(mp, reset_sent, SKIP_SYMBOLS, COMPARE_SYMBOLS)
+    reset_window = model.subeyes_from_params(mp, reset_sent, SKIP_SYMBOLS, COMPARE_SYMBOLS, held_mean=True)
     return ModelWindow(period=period, seed=seed, reset_window=reset_window,
                        cpu_s=time.process_time() - t0)
 
@@ -528,7 +545,7 @@ def model_subeyes(params_path: Path, sent):
     """The link model's sub-eyes on the symbols that this lane sends (its window after
     SKIP_SYMBOLS). Returns (sub-eyes, CPU seconds)."""
     t0 = time.process_time()
-    return (model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS),
+    return (model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS, held_mean=True),
             time.process_time() - t0)
 
 
@@ -579,7 +596,8 @@ def ami_subeyes(run_dir: Path, tables: Path, c: Corner, codes: Codes, sent, stag
         buffer = ami.ideal_buffer(**IDEAL_BUFFER) if stage == "ideal" else ami.ibis_buffer(column)
         out = ami.lane_subeyes(library, sent, tap_code=codes.tc, msb_code=codes.mc, lsb_code=codes.lc,
                                corner=column, skip_symbols=SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS,
-                               max_latency_ui=MAX_LATENCY_UI, points_per_ui=POINTS_PER_UI, buffer=buffer)
+                               max_latency_ui=MAX_LATENCY_UI, points_per_ui=POINTS_PER_UI, buffer=buffer,
+                               held_mean=True)
     except (ami.AmiError, eye.EyeError) as err:
         sys.stderr.write(f"lane {c.name}: the AMI model failed: {err}\n")
         raise SystemExit(1)
@@ -643,8 +661,10 @@ def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
     c = Corner(name=corner, vdd=float("nan"), vcc=float("nan"), temp=float("nan"))
     rec = read_wrdata(run_dir / "lane.dat")
     (run_dir / "ami_reuse").mkdir(exist_ok=True)
-    exact = lib.exact_far_end(run_dir / "ami_reuse", rec["t"], rec["v_near"])
-    res, _, _ = measure(exact_record(exact), sent, 2 * UI_S + STREAM_LEAD_UI * UI_S)
+    t_first_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
+    exact = lib.exact_far_end(run_dir / "ami_reuse", rec["t"], rec["v_near"],
+                              v_held_v=held_mean_v(rec, t_first_s))
+    res, _, _ = measure(exact_record(exact), sent, t_first_s)
     ami_eye, cpu = ami_subeyes(run_dir / "ami_reuse", ami_tables, c, codes, sent)
     ami_report(c, ami_tables, ami_eye, cpu, codes, res)
     sys.stderr.write(f"lane {corner}: transistor sub-eyes of {run_dir / 'lane.dat'} (mV) "
@@ -736,7 +756,8 @@ def main(argv=None) -> int:
                                  nodeset=seed, codes=codes)
     cpu_s = run_ngspice(deck, "lane.dat") + cpu_seed_s
     rec = read_wrdata(run_dir / "lane.dat")
-    exact = lib.exact_far_end(run_dir, rec["t"], rec["v_near"])
+    v_held = held_mean_v(rec, t_first_s)
+    exact = lib.exact_far_end(run_dir, rec["t"], rec["v_near"], v_held_v=v_held)
     res, g, t0 = measure(exact_record(exact), sent, t_first_s)
     solver, _, _ = measure(rec, sent, t_first_s)
     model_se, cpu_model_s = (None, 0.0)
@@ -784,7 +805,9 @@ def main(argv=None) -> int:
                      f"{time.time() - wall:.0f} s wall; {bits:.0f} bits simulated; settling "
                      f"excluded: the first {SKIP_SYMBOLS} symbols ({SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
     sys.stderr.write(f"lane {args.stage} {c.name}: far end through the channel's exact transfer "
-                     f"(transfer.sp, .ac {exact.cpu_s:.1f} s CPU); the transient's own far end: "
+                     f"(transfer.sp, .ac {exact.cpu_s:.1f} s CPU), the near end's mean "
+                     f"{v_held * 1e3:.1f} mV held before the record (its operating point "
+                     f"{rec['v_near'][0] * 1e3:.1f} mV); the transient's own far end: "
                      f"sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in solver.subeye_heights_v)
                      + f", {solver.symbol_errors} errors, latency {solver.latency_ui} UI, phase "
                      f"{solver.phase}/{POINTS_PER_UI}\n")

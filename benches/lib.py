@@ -443,7 +443,7 @@ def channel_receiver_lines() -> list[str]:
 # | least zero padding after the taper         | P                               | ``FftGrid.pad_s``         | s    |
 # | channel's transfer, ideal sources at pads  | T(f) = V_rx / V_pad             | ``ChannelTransfer.t_of_f``| 1    |
 # | transfer at DC (the channel's DC path)     | T(0)                            | ``t_of_f[0]``             | 1    |
-# | held initial value (operating point)       | v0 = v_near(t_0)                | ``FarEndRecord.v0_v``     | V    |
+# | value held before the record               | v0 = v_near(t_0), or v_held     | ``FarEndRecord.v0_v``     | V    |
 # | samples of the record on the grid          | M = floor((t_end - t_0) / dt) + 1 | ``m``                   | 1    |
 # | departure from the held value              | x[k] = v_near(t_0 + k dt) - v0, k < M | ``x``               | V    |
 # | the taper                                  | x[M-1+i] = x[M-1] (1 + cos(pi i / (K+1))) / 2, i = 1..K; then 0 | ``x`` | V |
@@ -451,9 +451,13 @@ def channel_receiver_lines() -> list[str]:
 # | output samples a transform step            | U (band-limited interpolation)  | ``upsample``              | 1    |
 #
 # How each edge of the record is handled:
-# - Start: the record starts at an operating point, held from long before. Its value v0 is taken
-#   out and comes back through T(0), the channel's DC transfer: a record that stays at v0 gives
-#   T(0) v0 with no step, and x starts from 0, as the FFT's periodic record needs.
+# - Start: the record starts at an operating point, held from long before (v0 = v_near(t_0)),
+#   unless the caller names another value held before it (v_held: the lane holds its record's
+#   mean, as if balanced data had been sent long before, since the operating point's level held
+#   for ever is a disparity no data stream has and the channel remembers it for thousands of UI).
+#   v0 is taken out and comes back through T(0), the channel's DC transfer: a record that stays
+#   at v0 gives T(0) v0 with no step; with v_held the record starts with a step from v_held to
+#   v_near(t_0), which the FFT's periodic record carries as it does any other edge.
 # - End: after its last sample x goes back to 0 along a raised cosine (K samples), then stays 0
 #   for at least P. What follows the record acts only after its end (the channel is causal); the
 #   taper, being smooth, leaves no ringing of a jump before it; and the circular convolution
@@ -563,14 +567,16 @@ class FarEndRecord:
     v0_v: float                      # held initial value of the near end (V)
 
 
-def far_end_from_near_end(t_s, v_near_v, transfer: ChannelTransfer, upsample: int = 1) -> FarEndRecord:
+def far_end_from_near_end(t_s, v_near_v, transfer: ChannelTransfer, upsample: int = 1,
+                          v_held_v: float | None = None) -> FarEndRecord:
     """v_far = T(0) v0 + IFFT(FFT(v_near - v0) T) on the record's span (the section's table).
 
     t_s        times of the near-end record, strictly increasing (s); ngspice's own steps
-    v_near_v   near-end differential voltage at those times (V); v_near_v[0] is taken as held
-               from long before (an operating point)
+    v_near_v   near-end differential voltage at those times (V)
     transfer   T on the grid the transform runs on
     upsample   output samples a grid step, U >= 1 (band-limited interpolation)
+    v_held_v   the value held from long before the record (V); None: v_near_v[0] (an
+               operating point)
     """
     t = np.asarray(t_s, dtype=float)
     v = np.asarray(v_near_v, dtype=float)
@@ -588,7 +594,9 @@ def far_end_from_near_end(t_s, v_near_v, transfer: ChannelTransfer, upsample: in
     if g.n - m - k_taper < g.pad_samples:
         raise BenchError(f"a record of {m} samples leaves {g.n - m} of the {g.n}-point grid, "
                          f"{k_taper} for the taper and {g.pad_samples} of zeros needed")
-    v0 = float(v[0])
+    v0 = float(v[0]) if v_held_v is None else float(v_held_v)
+    if not np.isfinite(v0):
+        raise BenchError(f"the value held before the record is not finite: {v_held_v!r}")
     x = np.zeros(g.n)
     x[:m] = np.interp(t[0] + np.arange(m) * g.dt_s, t, v) - v0
     # the end: a raised cosine from the last sample back to 0 (the held value), then zeros
@@ -692,10 +700,12 @@ class ExactFarEnd:
     cpu_s: float                     # ngspice's CPU seconds for the deck of T (s)
 
 
-def exact_far_end(run_dir: Path, t_s, v_near_v, name: str = "transfer") -> ExactFarEnd:
+def exact_far_end(run_dir: Path, t_s, v_near_v, name: str = "transfer",
+                  v_held_v: float | None = None) -> ExactFarEnd:
     """The far end of a bench's near-end record (v(pad_p) - v(pad_n) at ngspice's steps)
     through the channel and bench receiver of channel_receiver_lines: T from the deck ``name``
-    made and run in run_dir, the far end on the receiver's grid (POINTS_PER_UI a UI)."""
+    made and run in run_dir, the far end on the receiver's grid (POINTS_PER_UI a UI); v_held_v
+    the value held before the record (None: its first value, the operating point)."""
     if POINTS_PER_UI % FFT_POINTS_PER_UI:
         raise BenchError(f"the receiver's {POINTS_PER_UI} points a UI are not a multiple of the "
                          f"transform's {FFT_POINTS_PER_UI}")
@@ -704,7 +714,8 @@ def exact_far_end(run_dir: Path, t_s, v_near_v, name: str = "transfer") -> Exact
         raise BenchError("the near-end record holds no time column")
     run = channel_transfer(run_dir, fft_grid(t[-1] - t[0]), channel_receiver_lines(), name)
     return ExactFarEnd(record=far_end_from_near_end(t, v_near_v, run.transfer,
-                                                    upsample=POINTS_PER_UI // FFT_POINTS_PER_UI),
+                                                    upsample=POINTS_PER_UI // FFT_POINTS_PER_UI,
+                                                    v_held_v=v_held_v),
                        cpu_s=run.cpu_s)
 
 

@@ -109,6 +109,33 @@ def test_one_pole_gives_the_step_response_on_paper():
     assert (out.v_far_v[i] - v0) / a == pytest.approx(1 - np.exp(-1), abs=1e-3)
 
 
+def test_a_value_named_as_held_before_the_record_relaxes_on_paper():
+    """v_held names what was held before the record: 0.2 V held, then the record at 0.7 V from
+    its first sample, through the one-pole T = 1 / (1 + j f / fc) (fc = 1 GHz, RC = 159 ps):
+    on paper y(t) = 0.7 - 0.5 exp(-t / RC). Held at its own first value instead (the default,
+    an operating point), the same record gives 0.7 with no step; the two swapped (held 0.7, the
+    record at 0.2) relax the other way."""
+    fc = 1e9
+    rc = 1 / (2 * np.pi * fc)
+    t = np.arange(0, 200 * UI, 0.05e-12)
+    g = small_grid(t[-1])
+    transfer = lib.ChannelTransfer(grid=g, t_of_f=1 / (1 + 1j * g.f_hz / fc))
+    for held, level in ((0.2, 0.7), (0.7, 0.2)):
+        out = lib.far_end_from_near_end(t, np.full(t.size, level), transfer, upsample=2, v_held_v=held)
+        assert out.v0_v == held
+        u = out.t_s - t[0]
+        late = u > 3 * rc
+        paper = level + (held - level) * np.exp(-u[late] / rc)
+        np.testing.assert_allclose(out.v_far_v[late], paper, rtol=0, atol=2e-3 * abs(level - held))
+        # a factor of 2 in RC, or the step's sign, is caught: one RC in, 37 % of the step is left
+        i = np.argmin(np.abs(u - rc))
+        assert (out.v_far_v[i] - level) / (held - level) == pytest.approx(np.exp(-1), abs=0.01)
+    same = lib.far_end_from_near_end(t, np.full(t.size, 0.7), transfer, upsample=2)
+    np.testing.assert_allclose(same.v_far_v, 0.7, rtol=0, atol=1e-9)
+    with pytest.raises(lib.BenchError):
+        lib.far_end_from_near_end(t, np.full(t.size, 0.7), transfer, v_held_v=float("nan"))
+
+
 def test_a_value_held_from_long_before_gives_no_step():
     """A record that starts at an operating point held from long before: T(0) v0 and no step
     at the start, on the project's channel (tl.channel's equations, T(0) = 0.973); a later

@@ -164,3 +164,36 @@ def test_garbled_params_fail(tmp_path, change):
     change(d)
     with pytest.raises(model.ModelError):
         model.load_params(write(tmp_path, d))
+
+
+def test_held_mean_starts_a_constant_sequence_settled():
+    """held_mean: what was sent before UI 0 is the record's own mean. A record of one level
+    sent throughout (level 3 here, and level 1) then has no edge at all: v(t) is that level's
+    static far-end value V_L from the first sample, where the default (level 0 held before)
+    rises to it over the pulse window. A two-UI tail past the window (pulse cursors that do not
+    sum to V_L - V_0) is held too."""
+    d = params({3: A, 4: 0.1 * A}, {3: A / 2}, v3_extra=0.004)
+    d["static_far_v"][2] += 0.01          # a tail past the window on the MSB: V_2 - V_0 > S_m
+    d["static_far_v"][3] += 0.01
+    mp = model.params_from_dict(d)
+    for level in (3, 1):
+        v = model.waveform(mp, np.full(64, level), held_mean=True)
+        np.testing.assert_allclose(v, mp.static_far_v[level], rtol=0, atol=1e-12)
+        v0 = model.waveform(mp, np.full(64, level))
+        assert v0[0] == pytest.approx(mp.static_far_v[0], abs=1e-12)
+        assert v0[-1] == pytest.approx(mp.static_far_v[level], abs=1e-12)
+
+
+def test_held_mean_is_the_default_plus_the_held_step():
+    """By superposition: held_mean's waveform less the default's is the response to each
+    path's bit held at its mean q before UI 0 and released there, q (s(end) - s(t)) for a path
+    without tap or tail; on a pulse {3: A} (MSB), {3: A/2} (LSB) that is q_m A + q_l A/2 until
+    the cursor at UI 3 and 0 after it."""
+    mp = model.params_from_dict(params({3: A}, {3: A / 2}))
+    levels = SYMBOLS[:200]
+    q_m, q_l = np.mean(levels >> 1), np.mean(levels & 1)
+    diff = model.waveform(mp, levels, held_mean=True) - model.waveform(mp, levels)
+    k = np.arange(diff.size) // P              # the UI of each sample after symbol 0's edge
+    np.testing.assert_allclose(diff[k < 3], q_m * A + q_l * A / 2, rtol=0, atol=1e-12)
+    np.testing.assert_allclose(diff[k >= 3], 0.0, rtol=0, atol=1e-12)
+    assert q_m != q_l                           # unequal means: a swapped plane is caught

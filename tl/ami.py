@@ -63,11 +63,12 @@ tl.channel; for a differential drive each side sees half of every differential e
 | emf to far-end voltage, a side             | H(f) = 1 / (A + B / (R_L / 2))                        | side_transfer       | 1    |
 | analog impulse response                    | h = 2 dE IFFT[H FFT[ds]] / dt, ds[k] = s(k dt) -      | analog_impulse      | V/s  |
 |                                            | s((k - 1) dt)                                         |                     |      |
-| far-end waveform                           | v[k] = x[0] sum h dt + sum_j (x[j] - x[0]) h[k-j] dt  | far_end             | V    |
+| far-end waveform                           | v[k] = x_h sum h dt + sum_j (x[j] - x_h) h[k-j] dt    | far_end             | V    |
 
 (x, GetWave's output, is pad volts over S_b: a unit step of x through h gives the buffer's
-differential step at the far end. x[0], the output's value before the waveform starts, is
-taken as held since long before, so that the start carries no step from 0.)
+differential step at the far end. x_h, the output's value before the waveform starts, is
+taken as held since long before: x[0], or, for the lane's comparison, x's mean over the
+waveform, as the lane holds its transistor record's mean before it (benches/lib.py).)
 """
 
 from __future__ import annotations
@@ -624,11 +625,15 @@ def buffer_step(buf: IbisBuffer, dt_s: float, n: int, c_rx_f: float = 0.0) -> np
     return np.cumsum(analog_impulse(buf, dt_s, n, channel_abcd=wire_abcd, c_rx_f=c_rx_f)) * dt_s
 
 
-def far_end(x: np.ndarray, h: np.ndarray, dt_s: float) -> np.ndarray:
-    """v[k] = x[0] sum h dt + sum_j (x[j] - x[0]) h[k - j] dt, on x's grid (V)."""
+def far_end(x: np.ndarray, h: np.ndarray, dt_s: float, x_held: float | None = None) -> np.ndarray:
+    """v[k] = x_h sum h dt + sum_j (x[j] - x_h) h[k - j] dt, on x's grid (V); x_h the value held
+    from long before the waveform: x_held, or None for x[0]."""
     from scipy.signal import fftconvolve
     x = np.asarray(x, dtype=float)
-    return x[0] * float(np.sum(h)) * dt_s + fftconvolve(x - x[0], h)[:x.size] * dt_s
+    xh = float(x[0]) if x_held is None else float(x_held)
+    if not np.isfinite(xh):
+        raise AmiError(f"the value held before the waveform is not finite: {x_held!r}")
+    return xh * float(np.sum(h)) * dt_s + fftconvolve(x - xh, h)[:x.size] * dt_s
 
 
 def stimulus(levels, points_per_ui: int = POINTS_PER_UI) -> np.ndarray:
@@ -661,8 +666,11 @@ def swing_from_message(msg: str) -> float:
 def lane_subeyes(lib: Path, levels, *, tap_code: int, msb_code: int, lsb_code: int, corner: str,
                  skip_symbols: int, symbols: int, max_latency_ui: int, wake_state: str = "awake",
                  points_per_ui: int = POINTS_PER_UI, params=None, tail_ui: int = 8,
-                 buffer: IbisBuffer | None = None, analog=None) -> AmiEye:
+                 buffer: IbisBuffer | None = None, analog=None, held_mean: bool = False) -> AmiEye:
     """The AMI's far-end sub-eyes on the lane's symbols (level indices), with the lane's receiver.
+
+    held_mean: the value held before GetWave's output is its mean over the waveform (as the
+    lane's transistor far end holds its record's mean), not its first sample.
 
     corner is the tables' and the IBIS file's column (typ, min, max). The analog channel is the
     IBIS buffer (``buffer``; default ibis_buffer(corner) of the project's IBIS file) into the
@@ -682,7 +690,7 @@ def lane_subeyes(lib: Path, levels, *, tap_code: int, msb_code: int, lsb_code: i
     levels = np.asarray(levels)
     sent = np.concatenate([levels, np.full(tail_ui, levels[-1])])
     x = get_wave(sess, stimulus(sent, points_per_ui))
-    v = far_end(x, h, dt)
+    v = far_end(x, h, dt, x_held=float(np.mean(x)) if held_mean else None)
     res = eye.measure_eye(v, levels, points_per_ui, max_latency_ui, skip_symbols, symbols)
     return AmiEye(subeyes_v=tuple(res.subeye_heights_v), result=res, v=v, message=sess.message, buffer=buffer)
 

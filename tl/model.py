@@ -242,12 +242,20 @@ def _add_edges(v: np.ndarray, step: np.ndarray, edges: np.ndarray, shifts: np.nd
     v += total[-lo:]
 
 
-def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: bool = True) -> np.ndarray:
+def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: bool = True,
+             held_mean: bool = False) -> np.ndarray:
     """v(t) on the grid t = i T / P, i = 0 .. (N + tail) P - 1, with symbol n's edge at n T.
 
     levels       level index sent in UI n (0..3)
     with_timing  apply the mux's measured transition delays d_X[n]
     with_levels  apply the static levels' correction c_L
+    held_mean    what was sent before UI 0: False, level 0 held since long before (each path's
+                 bit q_X = 0); True, the record's mean held since long before (q_X the mean of
+                 the path's bits over the record, and the level nonlinearity at its mean), as
+                 the lane bench takes its transistor far end (benches/lib.py, held value)
+
+    Each path X adds sum_n (b_X[n] - b_X[n-1]) s_X(t - nT - d_X[n]) with b_X[-1] = q_X, and the
+    held q_X adds q_X s_X(end) (and its share of the tail past the window) at every t.
     """
     levels = np.asarray(levels)
     if levels.ndim != 1 or levels.size < 16 or not np.all(np.isin(levels, (0, 1, 2, 3))):
@@ -256,28 +264,37 @@ def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: boo
     tail_ui = mp.pulse_v["m"].size // P
     v = np.full((levels.size + tail_ui) * P, mp.baseline_v)
     bits = path_bits(levels)
+    msb, lsb = level_bits(levels)
+    q_main = {"m": float(np.mean(msb)), "l": float(np.mean(lsb))} if held_mean else {"m": 0.0, "l": 0.0}
+    q = {"m": q_main["m"], "l": q_main["l"], "tm": q_main["m"], "tl": q_main["l"]}
     steps = {p: step_response(mp.pulse_v[p], P) for p in PATHS}
     for p in PATHS:
-        b = bits[p]
-        change = np.diff(np.concatenate([[0], b]))
-        d = transition_delays(mp, b, tap=p in ("tm", "tl")) if with_timing else np.zeros(b.size)
+        b = bits[p].astype(float)
+        if p in ("tm", "tl"):
+            b[0] = q[p]                      # the tap's UI 0 carries symbol -1: the held value
+        change = np.diff(np.concatenate([[q[p]], b]))
+        d = transition_delays(mp, bits[p], tap=p in ("tm", "tl")) if with_timing else np.zeros(b.size)
         edges = np.nonzero(change)[0]
+        v += q[p] * steps[p][-1]
         if edges.size:
-            _add_edges(v, steps[p], edges, d[edges] / mp.ui_s * P, change[edges].astype(float), mp)
+            _add_edges(v, steps[p], edges, d[edges] / mp.ui_s * P, change[edges], mp)
     if with_levels:
         # the level nonlinearity at the cursor, shaped by the MSB path's step
         nl = level_nonlinearity(mp)
         unit = steps["m"] / steps["m"][-1]
-        dn = np.diff(np.concatenate([[0.0], nl[levels]]))
+        nl_held = float(np.mean(nl[levels])) if held_mean else 0.0
+        dn = np.diff(np.concatenate([[nl_held], nl[levels]]))
         edges = np.nonzero(np.abs(dn) > 0)[0]
+        v += nl_held
         if edges.size:
             _add_edges(v, unit, edges, np.zeros(edges.size), dn[edges], mp)
         # the tail past the pulse window, spread evenly over as long again
         r_msb, r_lsb = tail_beyond_window(mp)
         late = tail_step(mp)
-        for b, r in ((bits["m"], r_msb), (bits["l"], r_lsb)):
-            change = np.diff(np.concatenate([[0], b]))
+        for b, r, qb in ((msb, r_msb, q["m"]), (lsb, r_lsb, q["l"])):
+            change = np.diff(np.concatenate([[qb], b.astype(float)]))
             edges = np.nonzero(change)[0]
+            v += qb * r
             if edges.size:
                 _add_edges(v, late, edges, np.zeros(edges.size), change[edges] * r, mp)
     return v
@@ -300,18 +317,21 @@ class SubEyes:
         return min(self.subeye0_v, self.subeye1_v, self.subeye2_v)
 
 
-def subeyes_from_params(mp: ModelParams, levels, skip_symbols: int, symbols: int) -> SubEyes:
-    v = waveform(mp, levels)
+def subeyes_from_params(mp: ModelParams, levels, skip_symbols: int, symbols: int,
+                        held_mean: bool = False) -> SubEyes:
+    v = waveform(mp, levels, held_mean=held_mean)
     res = eye.measure_eye(v, np.asarray(levels), mp.points_per_ui, MAX_LATENCY_UI, skip_symbols, symbols)
     h = res.subeye_heights_v
     return SubEyes(subeye0_v=h[0], subeye1_v=h[1], subeye2_v=h[2], latency_ui=res.latency_ui,
                    phase=res.phase, symbol_errors=res.symbol_errors)
 
 
-def predict_subeyes(params_path, levels, skip_symbols: int, symbols: int) -> SubEyes:
+def predict_subeyes(params_path, levels, skip_symbols: int, symbols: int,
+                    held_mean: bool = False) -> SubEyes:
     """The lane bench's entry: the model parameter file (made at the lane's corner) and the
-    level indices that the transistor lane sends; the same receiver, skip and count."""
-    return subeyes_from_params(load_params(params_path), levels, skip_symbols, symbols)
+    level indices that the transistor lane sends; the same receiver, skip and count, and the
+    same value held before the record (held_mean: the record's mean, as the lane's far end)."""
+    return subeyes_from_params(load_params(params_path), levels, skip_symbols, symbols, held_mean)
 
 
 @dataclass(frozen=True)

@@ -72,10 +72,15 @@ The lane's transient computes the near end, v(pad_p) - v(pad_n), at its 5 ps ste
 under gear. The far end is taken from it through the channel's exact transfer T(f) = V_rx /
 V_pad, which the same bench makes in its own run folder from one `.ac` of `channel/channel.spice`
 with the bench receiver (100 ohm differential, 200 fF a side) and ideal sources at the pads,
-T(0) from that deck's operating point: v_far = T(0) v0 + IFFT(FFT(v_near - v0) T), v0 the
-operating point held before the record, whose end is tapered back and padded with 3000 UI of
-zeros (`benches/lib.py`, `exact_far_end`). The characterisation's pulse responses, the model's
-input, are taken the same way. The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
+T(0) from that deck's operating point: v_far = T(0) v0 + IFFT(FFT(v_near - v0) T), whose end
+is tapered back and padded with 3000 UI of zeros (`benches/lib.py`, `exact_far_end`). v0, the
+value held before the record, is the near end's mean over the data sent (`benches/lane.py`,
+`held_mean_v`), as if balanced data had run long before: the operating point's own static level
+is a disparity no data stream has, and the channel's slow tail carries it across the whole
+window. The link model and the AMI hold their own waveform's mean before the record alike. The
+characterisation's pulse responses, the model's input, are taken through T the same way, with
+the pulse deck's static level held before its record: that deck does sit at one level before its
+first pulse, and the level is taken out as the pulses' baseline. The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
 at a fixed step evaluates every lumped network of the channel at a warped frequency): the lane
 prints its smallest sub-eye as `subeye_min_solver_mv` for the record, and no row reads it.
 What is left of the solver's error, on the transmit side, is stated by the convergence bench

@@ -382,3 +382,27 @@ One short note per failure met while designing: what went wrong, why, and the fi
   (1 ps grid, 0.3 ns before to 1.05 ns after the input edge), and the model applies the
   residual filters MAIN_STEP and TAP_STEP (0.512 ns long, the tail in them) in place of the
   ramps.
+
+## The operating point's level held before the record
+
+- Cause: the exact far end held v0, the near end at the record's first sample, from long
+  before the record, and the channel's slow tail (about 3000 UI to settle) carried it across the
+  whole window. The slice starts from whatever static level its operating point finds (v0 of
+  -493 mV, level 0, at ss; +493 mV, level 3, at ss_cold; about 0 at tt; -390 mV at ff), a
+  disparity no data stream has; the link model held level 0 before its record and the AMI its
+  first sample, each a different start. On the CI run of a clean clone of 7a3b540, the lane's AMI
+  figure was 23.51 % at ss (above 20 %; 3.90 tt, 8.15 ff, 7.90 ss_cold), the model's 10.36 /
+  10.01 / 0.98 / 13.35 % (tt / ss / ff / ss_cold), and the transistors' smallest sub-eyes read
+  78.76 / 75.87 / 82.19 / 74.76 mVppd.
+- Fix: the lane holds the near end's mean over the data sent (`held_mean_v`, the time-weighted
+  mean from the first symbol), as if balanced data had run long before; the link model holds
+  each path's bits and its nonlinear term at their means, and the AMI's far end its own
+  stimulus's mean, alike. The same records of that CI run taken again this way
+  (`python -m benches.lane --reuse RUN_DIR --reuse-corner C`, no new simulation): transistor
+  sub-eyes 111.5, 89.1, 78.8 mV (tt), 110.4, 90.9, 77.3 (ss), 118.7, 89.8, 83.3 (ff), 96.5,
+  85.8, 73.3 (ss_cold); ami_error_pct 4.22 / 5.07 / 5.14 / 16.61 %. The characterisation's pulse
+  deck keeps its own static level held, since it does sit at that level before its first
+  pulse. The convergence bench keeps the first sample held in both of its runs (one convention
+  on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
+  outer sub-eye is 14 mV under ss's in the transistors and not in the AMI, which covers ss_cold
+  with its min (ss) column.
