@@ -15,6 +15,23 @@ and 8 minutes for its faults (474 s) on the eight cores of this machine, and `.c
 point 68 minutes; its signoff/tx_drv.toml run did not start (docs/records.md, What was run). The whole run of
 23c12e7 took 54 minutes for its rows, before its faults.
 
+The clean-clone run of 310e49d (`.ci/run` with ../shared beside it, an empty HOME and CI=true,
+eight cores) took 6862 s (114 minutes) in all: 5728 s for the rows of `signoff run
+signoff/trimlevel.toml`, 499 s for its faults, about 5 minutes for signoff/tx_drv.toml, the rest
+the tests and the build. Its lane decks took 2589 (tt), 2978 (ss), 2570 (ff) and 2488 (ss_cold)
+s of ngspice CPU, and the characterisation and model 192 to 232 s a corner; a mismatch or
+output-stage sample at tt 268 and 280 s, a wake run 131 s, the ibis bench 203 s, the convergence
+bench 837 s wall at tt. The same lane deck of e652028 took 2040 s here against 1261 s on the
+machine of that run's table above: this machine is the slower. signoff starts the benches in the
+order in which the rows of the locked limits name them (lane, mismatch, outstage, wake, model,
+logic, then flow), not in the configuration's; the flow started 62 minutes into the rows and was
+the last bench running, 1984 s wall on its two threads then, 1370 s of it detailed routing. It
+now runs its multi-threaded steps on 8 threads, a fixed count (flow/config.mk): 887 s wall
+alone on this machine (`python -m benches.flow --out DIR` on the working tree of 310e49d with
+that change), with the same slacks, cell count and areas as the two-thread run. The aim of 75
+minutes for `.ci/run` on eight cores is missed on this machine; the run of 7a3b540 on the CI's
+own machine took 5557 s (93 minutes, 4788 s for the rows).
+
 Since then the output-stage benches and the characterisation sweep their codes and static
 levels in quarter steps with the DAC bits and the data inputs ramping between whole values (so
 that a point starts from its neighbour's operating point rather than through gmin stepping), and
