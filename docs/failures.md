@@ -400,7 +400,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
   stimulus's mean, alike. The same records of that CI run taken again this way
   (`python -m benches.lane --reuse RUN_DIR --reuse-corner C`, no new simulation): transistor
   sub-eyes 111.5, 89.1, 78.8 mV (tt), 110.4, 90.9, 77.3 (ss), 118.7, 89.8, 83.3 (ff), 96.5,
-  85.8, 73.3 (ss_cold); ami_error_pct 4.22 / 5.07 / 5.14 / 16.61 %. The characterisation's pulse
+  85.8, 73.3 (ss_cold); ami_error_pct 4.22 / 5.07 / 5.14 / 16.61 %. The clean-clone CI run of
+  310e49d, which simulated them again, gave the same: smallest sub-eyes 78.75 / 77.33 / 83.34 /
+  73.29 mVppd, model_error_pct 4.46 / 7.93 / 2.35 / 15.72 %, ami_error_pct 4.22 / 5.07 / 5.14 /
+  16.61 %, 0 errors at every corner. The characterisation's pulse
   deck keeps its own static level held, since it does sit at that level before its first
   pulse. The convergence bench keeps the first sample held in both of its runs (one convention
   on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
