@@ -60,7 +60,7 @@ the characterisation (`benches/characterise.py`) writes the plant file at the co
 codes that the logic drives in data.
 
 <!-- results: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit 310e49db0bb1, its working tree clean; values of 2026-12-20 06:48 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF OPEN); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit 870194e779ae, its working tree clean; values of 2026-12-20 08:56 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF OPEN); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|

@@ -30,7 +30,10 @@ now runs its multi-threaded steps on 8 threads, a fixed count (flow/config.mk): 
 alone on this machine (`python -m benches.flow --out DIR` on the working tree of 310e49d with
 that change), with the same slacks, cell count and areas as the two-thread run. The aim of 75
 minutes for `.ci/run` on eight cores is missed on this machine; the run of 7a3b540 on the CI's
-own machine took 5557 s (93 minutes, 4788 s for the rows).
+own machine took 5557 s (93 minutes, 4788 s for the rows). The next clean-clone run, of 870194e
+(the flow on 8 threads, and docs), took 6257 s (104 minutes) in all on this machine, 5062 s for
+the rows and 493 s for the faults; its flow started 73 minutes into the rows and took 1099 s
+wall beside the last benches, with the same slacks.
 
 Since then the output-stage benches and the characterisation sweep their codes and static
 levels in quarter steps with the DAC bits and the data inputs ramping between whole values (so
