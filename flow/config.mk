@@ -42,10 +42,11 @@ export POST_CTS_TCL = $(TL_ROOT)/flow/post_cts.tcl
 # Fill without decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Threads of the multi-threaded steps (global and detailed routing above all), a fixed count so
-# that a run routes alike on any machine: 8, the cores of the CI machine. signoff starts the
-# flow after the lanes, mismatch and output-stage samples, so it runs alone at the end; on two
-# threads its detailed routing took 1370 s of its 1984 s of wall time (clean clone of 310e49d).
+# Threads of the multi-threaded steps (global and detailed routing above all): a fixed count,
+# not the machine's, so that every run routes on the same threads; 8, the cores of the CI
+# machine. signoff starts the flow after the lanes, mismatch and output-stage samples, so it
+# runs beside the last few benches or alone; on two threads its detailed routing took 1370 s
+# of its 1984 s of wall time (clean clone of 310e49d).
 export NUM_CORES = 8
 
 # The worst slack at each corner, written by the final report step (6_finish_corners.rpt).
