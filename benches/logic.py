@@ -8,11 +8,15 @@ read: this bench simulates no analog cell.
 Steps
  1. Each case of tb/logic/cases.py: tl.train.train runs tl_top in Icarus through cocotb
     against tl.plant, in its own folder; the case checks its own expectations.
- 2. The reset test: tb/reset/tb_reset.sv with tl_top in Icarus, 2000 clk160 cycles after the
-    release; it counts the output ports with an unknown bit after reset.
+ 2. The reset test: tb/reset/tb_reset.sv with tl_top in Icarus, from reset through every
+    state of the sequencer (at most RESET_CYCLES clk160 cycles after the release); it counts
+    the output ports with an unknown bit after reset, the states it visited and the value
+    checks of the states that failed. It is one more line of the case list (``reset_walk``):
+    it fails unless all nine states were visited with no wrong value.
  3. Prints, as ``name = number``:
-      failures       cases that failed their checks (or whose training run failed)
-      cases          cases run
+      failures       cases that failed their checks (or whose training run failed), the
+                     reset walk among them
+      cases          cases run (the reset walk among them)
       reset_unknown  output ports of tl_top unknown after reset
 
 Exits 1 when the simulator cannot run (a missing iverilog or vvp, a build that fails, a run
@@ -22,6 +26,7 @@ without its result), or the reset test prints no count.
 from __future__ import annotations
 
 import argparse
+from dataclasses import dataclass
 import re
 import shutil
 import subprocess
@@ -34,12 +39,13 @@ from tb.logic import cases
 from tl.train import RTL_SOURCES, SimulationError
 
 RESET_BENCH = ROOT / "tb" / "reset" / "tb_reset.sv"
-RESET_CYCLES = 2000
+RESET_CYCLES = 12000             # the most cycles of the walk (it ends after about 4900)
+RESET_STATES = 9                # IDLE, BIAS, ZCAL, LTRIM, TAP, DATA, SLEEP, WAKE, SAFE
 
 
 def run_reset_test(work, repo=ROOT, cycles=RESET_CYCLES):
-    """(unknown output ports, cycles checked) of the reset test, built from repo's sources in
-    work. BenchError when it cannot build or run, or prints no count."""
+    """ResetReport of the reset test, built from repo's sources in work. BenchError when it
+    cannot build or run, or prints no count."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -61,16 +67,32 @@ def run_reset_test(work, repo=ROOT, cycles=RESET_CYCLES):
     return parse_reset_output(ran.stdout, cycles)
 
 
+@dataclass(frozen=True)
+class ResetReport:
+    """The reset test's counts: unknown output ports, cycles run, states visited (of 9),
+    value checks failed."""
+    unknown: int
+    cycles: int
+    states: int
+    wrong: int
+
+    @property
+    def passed(self):
+        return self.states == RESET_STATES and self.wrong == 0
+
+
 def parse_reset_output(text, cycles):
-    """(unknown ports, cycles) from the reset bench's output; BenchError if either count is
-    missing, repeated or the cycles differ from those asked for."""
-    unknown = re.findall(r"^reset_unknown = (\d+)$", text, re.M)
-    checked = re.findall(r"^reset_cycles = (\d+)$", text, re.M)
-    if len(unknown) != 1 or len(checked) != 1:
-        raise BenchError(f"reset test printed no single count:\n{text}")
-    if int(checked[0]) != cycles:
-        raise BenchError(f"reset test checked {checked[0]} cycles, asked for {cycles}")
-    return int(unknown[0]), int(checked[0])
+    """ResetReport from the reset bench's output; BenchError if a count is missing,
+    repeated, or the cycles run exceed those allowed."""
+    found = {}
+    for name in ("unknown", "cycles", "states", "wrong"):
+        values = re.findall(rf"^reset_{name} = (\d+)$", text, re.M)
+        if len(values) != 1:
+            raise BenchError(f"reset test printed no single reset_{name}:\n{text}")
+        found[name] = int(values[0])
+    if found["cycles"] > cycles:
+        raise BenchError(f"reset test ran {found['cycles']} cycles, allowed {cycles}")
+    return ResetReport(**found)
 
 
 def describe(outcome):
@@ -99,17 +121,20 @@ def main(argv=None):
 
     try:
         outcomes = [cases.run_case(case, out / "cases") for case in cases.CASES]
-        unknown, checked = run_reset_test(out / "reset")
+        reset = run_reset_test(out / "reset")
     except (SimulationError, BenchError) as err:
         print(f"logic bench cannot run: {err}", file=sys.stderr)
         return 1
 
     for outcome in outcomes:
         print(describe(outcome))
-    print(f"reset test: {unknown} output ports unknown in {checked} cycles after the release")
-    print(f"failures = {sum(not o.passed for o in outcomes)}")
-    print(f"cases = {len(outcomes)}")
-    print(f"reset_unknown = {unknown}")
+    print(f"case reset_walk: {'pass' if reset.passed else 'FAIL'}; {reset.states} of "
+          f"{RESET_STATES} states visited, {reset.wrong} value checks failed, "
+          f"{reset.unknown} output ports unknown, in {reset.cycles} cycles after the release")
+    failed = sum(not o.passed for o in outcomes) + (not reset.passed)
+    print(f"failures = {failed}")
+    print(f"cases = {len(outcomes) + 1}")
+    print(f"reset_unknown = {reset.unknown}")
     return 0
 
 

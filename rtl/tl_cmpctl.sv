@@ -24,10 +24,16 @@
 //   wait_swap[7:0]  in   cycles it waits after a change of swap
 //   wait_level[7:0] in   cycles it waits after the plane streams change static level
 //   cmp_out         in   tx_cmp out_p, decided within HIGH_CYCLES x 6.25 ns of cmp_clk rising
+//   cmp_dec         in   tx_cmp dec: high once the latch has regenerated (its two internal
+//                        outputs differ), low while cmp_clk is low (reset)
 //   cmp_clk         out  comparator clock, registered; low when idle, high for HIGH_CYCLES
 //                        cycles per comparison (clk160 divided, only while a loop compares)
 //   done            out  one-cycle pulse: d holds the new decision
 //   d               out  decision of the last comparison, out_p ^ swap
+//   nodec           out  no decision: a comparison is waiting for cmp_dec (cmp_clk held high
+//                        past HIGH_CYCLES with cmp_dec low), or cmp_dec is high with cmp_clk
+//                        low when a comparison is due (a decision that never resets); cleared
+//                        by the next decision or when req falls
 //
 // Waits: each of the five causes (code, z, sel, swap, level) has an age, the cycles since its
 // input last changed (seen on an edge by comparing with the value of the edge before,
@@ -45,7 +51,12 @@
 // change. From reset the ages start at 0 and the code and z waits at 0 (the sequencer's bias
 // step comes before any comparison).
 // cmp_out is sampled on the edge that lowers cmp_clk, HIGH_CYCLES cycles after it rose, while
-// the comparator still holds its decision.
+// the comparator still holds its decision, and only when cmp_dec is high on that edge: with
+// cmp_dec low, cmp_clk stays high and the comparison waits for it (nodec high) for as long as
+// the loop asks (the sequencer's time-out ends the step, tl_seq). A comparison starts only
+// with cmp_dec low (the comparator in reset): a dec that never falls is no decision either.
+// A request withdrawn while cmp_clk is high (the loop aborted) ends the comparison without
+// done.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -71,9 +82,11 @@ module tl_cmpctl #(
     input  wire [7:0] wait_swap,
     input  wire [7:0] wait_level,
     input  wire       cmp_out,
+    input  wire       cmp_dec,
     output reg        cmp_clk,
     output reg        done,
-    output reg        d
+    output reg        d,
+    output reg        nodec
 );
 
     localparam [8:0] AGE_MAX = 9'd511;
@@ -184,6 +197,7 @@ module tl_cmpctl #(
             cmp_clk   <= 1'b0;
             done      <= 1'b0;
             d         <= 1'b0;
+            nodec     <= 1'b0;
         end else begin
             z_q       <= z;
             mc_q      <= mc;
@@ -202,18 +216,31 @@ module tl_cmpctl #(
                                                  step_z >= 6'd4, step_z >= 6'd2,
                                                  z_n0, z_n1, z_n2, z_n3, z_n4);
             done      <= 1'b0;
+            if (!req) nodec <= 1'b0;
             if (!high) begin
                 // the cycle after done the loop updates its code: not yet a new request
                 if (req && !done && settled) begin
-                    cmp_clk <= 1'b1;
-                    high    <= 1'b1;
-                    cnt     <= HIGH_CYCLES[3:0];
+                    if (cmp_dec) begin          // not in reset: no comparison can start
+                        nodec   <= 1'b1;
+                    end else begin
+                        cmp_clk <= 1'b1;
+                        high    <= 1'b1;
+                        cnt     <= HIGH_CYCLES[3:0];
+                    end
                 end
-            end else if (cnt <= 4'd1) begin
-                d       <= cmp_out ^ swap;
+            end else if (!req) begin            // the loop aborted: end it, no decision
                 cmp_clk <= 1'b0;
                 high    <= 1'b0;
-                done    <= 1'b1;
+            end else if (cnt <= 4'd1) begin
+                if (cmp_dec) begin
+                    d       <= cmp_out ^ swap;
+                    cmp_clk <= 1'b0;
+                    high    <= 1'b0;
+                    done    <= 1'b1;
+                    nodec   <= 1'b0;
+                end else begin                  // not decided yet: keep the clock high, wait
+                    nodec   <= 1'b1;
+                end
             end else begin
                 cnt <= cnt - 4'd1;
             end

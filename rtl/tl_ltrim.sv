@@ -6,12 +6,18 @@
 //   rst_n       in   reset, active low, asynchronous assertion, release synchronised to clk;
 //                    mc and lc reset to mid-scale 32
 //   start       in   one-cycle pulse: begin a trim (ignored while busy)
-//   abort       in   one-cycle pulse: stop at once, keep mc and lc as they stand
+//   abort       in   one-cycle pulse: stop at once; mc and lc go to the results of their last
+//                    finished pairs (mid-scale 32 for a code whose search has not finished one)
+//   tol_mc[7:0] in   swap tolerance of an mc pair (codes, tl_regs SWAP_TOL): a pair converges
+//                    when its two results differ by at most this
+//   tol_lc[7:0] in   swap tolerance of an lc pair (codes, tl_regs SWAP_TOL_LC)
 //   busy        out  high from start to done or abort
-//   done        out  one-cycle pulse: mc, lc hold the results, reach_mc and reach_lc are valid
-//   reach_mc    out  mc out of reach: both searches of an mc pair ended at 0 or both at the
-//                    ceiling LEVEL_CODE_MAX (the target not reached there)
-//   reach_lc    out  lc out of reach, likewise
+//   done        out  one-cycle pulse: every search converged, mc and lc hold the results
+//   reach_mc    out  sticky from start: an mc pair ended with both searches at 0 or both at
+//                    the ceiling LEVEL_CODE_MAX (the target not reached there)
+//   reach_lc    out  sticky from start: an lc pair likewise
+//   swap_mc     out  sticky from start: an mc pair's two results differed by more than tol_mc
+//   swap_lc     out  sticky from start: an lc pair's two results differed by more than tol_lc
 //   mc[5:0]     out  MSB DAC code: the trial code while its search runs (at most
 //                    LEVEL_CODE_MAX), else the result; 0 .. LEVEL_CODE_MAX
 //   lc[5:0]     out  LSB DAC code: likewise
@@ -67,9 +73,14 @@
 // driven, and compared, as the ceiling itself, and a result above it counts as the ceiling:
 // the searches keep their comparison counts, and a target not reached at the ceiling ends the
 // search there. Each search runs with swap 0 (c0) and swap 1 (c1) and takes
-// (c0 + c1 + 1) / 2, the mean rounded up. A pair with c0 = c1 = LEVEL_CODE_MAX (the target
-// not reached at the ceiling) or c0 = c1 = 0 is out of reach: the trim stops there with done
-// and the reach flag of that code.
+// (c0 + c1 + 1) / 2, the mean rounded up, as the code's result. A pair converges when c0 and
+// c1 are within the code's tolerance of each other and not both at one end of the range
+// (c0 = c1 = LEVEL_CODE_MAX, the target not reached at the ceiling, or c0 = c1 = 0: out of
+// reach). A pair that has not converged sets its cause (reach_mc or reach_lc, swap_mc or
+// swap_lc), keeps its mean as the code's result and runs again as a full 6-bit search (both
+// swaps): the trim ends when the last search converges, or on the sequencer's time-out, which
+// reads the causes (tl_seq). A comparator stuck at one output ends the searches of a pair at 0
+// and at the ceiling: swap_mc on the first search.
 // The first two searches are full 6-bit searches (6 comparisons each way). The third, which
 // only corrects mc for the lc just found, is a 4-bit search over the 16 codes from 8 below the
 // first mc result (the window moved inside 0 .. LEVEL_CODE_MAX), whose first trial is that
@@ -87,10 +98,14 @@ module tl_ltrim #(
     input  wire       rst_n,
     input  wire       start,
     input  wire       abort,
+    input  wire [7:0] tol_mc,
+    input  wire [7:0] tol_lc,
     output reg        busy,
     output reg        done,
     output reg        reach_mc,
     output reg        reach_lc,
+    output reg        swap_mc,
+    output reg        swap_lc,
     output wire [5:0] mc,
     output wire [5:0] lc,
     output wire [1:0] level,
@@ -131,6 +146,8 @@ module tl_ltrim #(
     wire [6:0] sum     = {1'b0, c0} + {1'b0, decided} + 7'd1;
     wire [5:0] mean    = sum[6:1];                         // never above CEIL
     wire       out     = (c0 == decided) && (c0 == 6'd0 || c0 == CEIL);
+    wire [5:0] apart   = (c0 > decided) ? c0 - decided : decided - c0;
+    wire       too_far = {2'd0, apart} > (on_lc ? tol_lc : tol_mc);
     // a window result at an edge of the window that is not an end of the code range: the
     // target may lie outside the window
     wire       at_edge = win && ((dec_off == 6'd0 && base != 6'd0) ||
@@ -150,6 +167,8 @@ module tl_ltrim #(
             done      <= 1'b0;
             reach_mc  <= 1'b0;
             reach_lc  <= 1'b0;
+            swap_mc   <= 1'b0;
+            swap_lc   <= 1'b0;
             srch      <= SRCH_MC1;
             win       <= 1'b0;
             base      <= 6'd0;
@@ -162,11 +181,7 @@ module tl_ltrim #(
             req       <= 1'b0;
         end else begin
             done <= 1'b0;
-            if (abort) begin
-                if (busy) begin                         // keep the code as it stands
-                    if (on_lc) lc_r <= code;
-                    else       mc_r <= code;
-                end
+            if (abort) begin                            // the results of the last pairs
                 busy      <= 1'b0;
                 win       <= 1'b0;
                 base      <= 6'd0;
@@ -178,6 +193,8 @@ module tl_ltrim #(
                     busy      <= 1'b1;
                     reach_mc  <= 1'b0;
                     reach_lc  <= 1'b0;
+                    swap_mc   <= 1'b0;
+                    swap_lc   <= 1'b0;
                     srch      <= SRCH_MC1;
                     win       <= 1'b0;
                     base      <= 6'd0;
@@ -205,9 +222,20 @@ module tl_ltrim #(
                 end else begin                          // pair done: the mean
                     if (on_lc) lc_r <= mean;
                     else       mc_r <= mean;
-                    if (out || srch == SRCH_MC2) begin  // out of reach, or the last search
-                        reach_mc  <= out && !on_lc;
-                        reach_lc  <= out && on_lc;
+                    if (out || too_far) begin           // not converged: the causes, again
+                        if (on_lc) begin
+                            reach_lc  <= reach_lc | out;
+                            swap_lc   <= swap_lc | too_far;
+                        end else begin
+                            reach_mc  <= reach_mc | out;
+                            swap_mc   <= swap_mc | too_far;
+                        end
+                        win       <= 1'b0;
+                        base      <= 6'd0;
+                        off       <= MID;
+                        mask      <= MID;
+                        swap      <= 1'b0;
+                    end else if (srch == SRCH_MC2) begin // the last search converged
                         busy      <= 1'b0;
                         done      <= 1'b1;
                         swap      <= 1'b0;

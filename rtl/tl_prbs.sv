@@ -5,14 +5,24 @@
 //   rst_n              in   reset, active low, asynchronous assertion; its release must be
 //                           synchronised to clk by the caller (tl_seq / tl_top)
 //   enable             in   generator: one new word on every rising clk edge while high
+//   load               in   generator: take seed on every rising clk edge while high and
+//                           enable is low; with both low the generator holds its state and
+//                           its word (tl_top: the stream continues across a warm wake)
 //   seed[12:0]         in   generator: its 13-bit state at the start of data, loaded on every
-//                           rising clk edge while enable is low (non-zero: tl_regs' SEED
-//                           register refuses zero; an all-zero state would lock the generator)
+//                           rising clk edge with load high and enable low (non-zero: tl_regs'
+//                           SEED register refuses zero; an all-zero state would lock the
+//                           generator)
 //   word[127:0]        out  generator word, registered; word[0] is the first bit in time
 //   chk_en             in   checker: chk_word is taken on every rising clk edge while high
 //   chk_clr            in   checker: synchronous clear of chk_errors and of the seeding
 //   chk_word[127:0]    in   checker: received word, chk_word[0] first in time
 //   chk_seeded         out  checker: high once a word has seeded the history
+//   chk_lock           out  checker: the last word checked after the seeding one had no
+//                           error and was neither all zeros nor all ones (updated with
+//                           chk_errors); low from reset and chk_clr
+//   chk_dead           out  checker, sticky until reset or chk_clr: a word taken was all
+//                           zeros or all ones (PRBS13's longest run is 13 bits, so no 128-bit
+//                           word of it is constant; an all-zero stream counts no error)
 //   chk_word_errors[7:0] out checker: bit errors in the last word checked (0..128),
 //                           updated on the second rising clk edge after the one that takes it
 //   chk_errors[31:0]   out  checker: bit errors since reset or chk_clr, saturating at
@@ -33,8 +43,8 @@
 // feedback bit itself (the new bit), then the register shifts toward state[0].
 //
 // Seed and reset: the state resets to all ones (13'h1FFF); word resets to zero. While enable
-// is low the state takes the seed input on every rising clk edge, so the generator starts
-// every run of enabled edges (each start of data) from the seed: the 13 bits b[-13..-1],
+// is low and load high the state takes the seed input on every rising clk edge, so the
+// generator starts every run of enabled edges that follows a load from the seed: the 13 bits b[-13..-1],
 // state[i] = b[-13+i], which are not sent. The first enabled rising clk edge of the run loads
 // word = b[0..127] (word[i] = b[i]); word t of the run is b[128t .. 128t+127]. After each
 // word the state is word[127:115], the last 13 bits sent. With the seed at tl_regs' reset
@@ -62,12 +72,15 @@ module tl_prbs (
     input  wire         clk,
     input  wire         rst_n,
     input  wire         enable,
+    input  wire         load,
     input  wire [12:0]  seed,
     output reg  [127:0] word,
     input  wire         chk_en,
     input  wire         chk_clr,
     input  wire [127:0] chk_word,
     output reg          chk_seeded,
+    output reg          chk_lock,
+    output reg          chk_dead,
     output reg  [7:0]   chk_word_errors,
     output reg  [31:0]  chk_errors
 );
@@ -102,7 +115,7 @@ module tl_prbs (
         end else if (enable) begin
             state <= word_next[127:115];
             word  <= word_next;
-        end else begin
+        end else if (load) begin
             state <= seed;                      // the next start of data begins at the seed
         end
     end
@@ -119,6 +132,9 @@ module tl_prbs (
     reg          err_valid;
     reg          part_valid;
     reg          cnt_valid;
+    reg  [2:0]   full_q;                    // per stage: the word was checked in full
+    reg  [2:0]   const_q;                   // per stage: the word was all zeros or all ones
+    wire         word_const = (chk_word == {128{1'b0}}) || (chk_word == {128{1'b1}});
 
     // ones in v, as a balanced tree of adders: pairs, then pairs of pair counts (four levels);
     // a word's count is eight of these, registered, then summed in the next cycle (timing: a
@@ -167,6 +183,10 @@ module tl_prbs (
             cnt_valid       <= 1'b0;
             chk_word_errors <= 8'd0;
             chk_errors      <= 32'd0;
+            chk_lock        <= 1'b0;
+            chk_dead        <= 1'b0;
+            full_q          <= 3'd0;
+            const_q         <= 3'd0;
         end else if (chk_clr) begin
             hist            <= 13'd0;
             chk_seeded      <= 1'b0;
@@ -177,6 +197,10 @@ module tl_prbs (
             cnt_valid       <= 1'b0;
             chk_word_errors <= 8'd0;
             chk_errors      <= 32'd0;
+            chk_lock        <= 1'b0;
+            chk_dead        <= 1'b0;
+            full_q          <= 3'd0;
+            const_q         <= 3'd0;
         end else begin
             // stage 1: error flags, history
             err_valid <= chk_en;
@@ -184,18 +208,28 @@ module tl_prbs (
                 err_bits   <= counted;
                 hist       <= chk_word[127:115];
                 chk_seeded <= 1'b1;
+                full_q[0]  <= chk_seeded;
+                const_q[0] <= word_const;
+                if (word_const) chk_dead <= 1'b1;
             end
             // stage 2: errors in each 16 bits of the word
             part_valid <= err_valid;
-            if (err_valid)
+            if (err_valid) begin
                 for (g = 0; g < 8; g = g + 1)
                     err_part[5*g +: 5] <= popcount16(err_bits[16*g +: 16]);
+                full_q[1]  <= full_q[0];
+                const_q[1] <= const_q[0];
+            end
             // stage 3: errors in the word
             cnt_valid <= part_valid;
-            if (part_valid)
+            if (part_valid) begin
                 chk_word_errors <= sum8x5(err_part);
+                full_q[2]       <= full_q[1];
+                const_q[2]      <= const_q[1];
+            end
             // stage 4: running count, saturating
             if (cnt_valid) begin
+                chk_lock <= full_q[2] && !const_q[2] && (chk_word_errors == 8'd0);
                 if (chk_errors > 32'hFFFF_FFFF - {24'd0, chk_word_errors})
                     chk_errors <= 32'hFFFF_FFFF;
                 else

@@ -12,12 +12,16 @@
 //                         until the next read; 0 for an unused address
 //   state[3:0]       in   tl_seq state (STATUS)
 //   trained          in   tl_seq (STATUS)
-//   flag_set[7:0]    in   tl_seq: one-cycle pulses that set the sticky FLAGS bits
+//   flag_set[12:0]   in   tl_seq: one-cycle pulses that set the sticky FLAGS bits (bit 8 is
+//                         this block's own seed_zero: tl_seq leaves it 0)
 //   z[4:0], mc[5:0], lc[5:0], tc[3:0]   in   codes driven to the analog side (read only)
 //   chk_seeded       in   tl_prbs checker (STATUS)
+//   chk_lock         in   tl_prbs checker: the last word checked was clean and not constant
+//   chk_dead         in   tl_prbs checker, sticky: a word all zeros or all ones was checked
 //   chk_errors[31:0] in   tl_prbs checker error count
 //   run, sleep_req, zcal_en, ltrim_en   out  CTRL fields
-//   restart, chk_clr out  one-cycle pulses on a write of 1 to their CTRL bits
+//   restart, chk_clr out  one-cycle pulses on a write of 1 to their CTRL bits (such a write
+//                         leaves the CTRL fields as they are)
 //   tap_code[3:0]    out  TC register: the tap code the TAP step loads
 //   ovr_z, ovr_mc, ovr_lc                out  OVR fields: drive the OVR_* value instead of the
 //                         loop's code (also while that loop runs: disable it first)
@@ -31,18 +35,24 @@
 //   to_bias, to_zcal, to_ltrim, to_tap, to_wake [15:0]                out  time-outs (cycles)
 //   seed[12:0]       out  SEED register: tl_prbs's generator state at the start of data
 //                         (never zero)
+//   tol_z[7:0], tol_mc[7:0], tol_lc[7:0]   out  swap tolerances of the loops (codes; tl_zcal,
+//                         tl_ltrim)
 //
 // Register map (16-bit registers; a cycle is 6.25 ns at 160 MHz)
 //   | addr | name      | access | bits                                        | reset  |
 //   |------|-----------|--------|---------------------------------------------|--------|
 //   | 0x00 | CTRL      | rw     | 0 run, 1 sleep, 2 zcal_en, 3 ltrim_en,      | 0x000D |
 //   |      |           |        | 4 restart (write 1, reads 0),               |        |
-//   |      |           |        | 5 chk_clr (write 1, reads 0)                |        |
+//   |      |           |        | 5 chk_clr (write 1, reads 0); a write with  |        |
+//   |      |           |        | bit 4 or 5 set acts and leaves 3:0 as they  |        |
+//   |      |           |        | are                                         |        |
 //   | 0x01 | STATUS    | ro     | 3:0 state (tl_seq), 4 trained, 5 chk_seeded | -      |
+//   |      |           |        | 6 chk_lock, 7 chk_dead                      |        |
 //   | 0x02 | FLAGS     | rw1c   | 0 to_bias, 1 to_zcal, 2 to_ltrim, 3 to_tap, | 0x0000 |
 //   |      |           |        | 4 to_wake, 5 reach_z, 6 reach_mc,           |        |
 //   |      |           |        | 7 reach_lc, 8 seed_zero (a zero SEED write  |        |
-//   |      |           |        | refused); sticky, a 1 written clears        |        |
+//   |      |           |        | refused), 9 swap_z, 10 swap_mc, 11 swap_lc, |        |
+//   |      |           |        | 12 no_dec; sticky, a 1 written clears       |        |
 //   | 0x03 | Z         | ro     | 4:0 z driven                                | -      |
 //   | 0x04 | MC        | ro     | 5:0 mc driven                               | -      |
 //   | 0x05 | LC        | ro     | 5:0 lc driven                               | -      |
@@ -59,13 +69,37 @@
 //   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x2000 |
 //   | 0x11 | TO_TAP    | rw     | 15:0                                        | 0x0010 |
 //   | 0x12 | TO_WAKE   | rw     | 15:0                                        | 0x0100 |
-//   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count           | -      |
-//   | 0x14 | CHK_HI    | ro     | 31:16 of the checker's error count          | -      |
+//   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count; the read | -      |
+//   |      |           |        | takes 31:16 into CHK_HI's snapshot          |        |
+//   | 0x14 | CHK_HI    | ro     | 31:16 of the count at the last CHK_LO read  | -      |
 //   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4A4A |
 //   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x094A |
 //   | 0x17 | SEED      | rw     | 12:0 PRBS13 state at the start of data; a   | 0x1FFF |
 //   |      |           |        | write with 12:0 all zero is refused (the    |        |
 //   |      |           |        | register keeps its value, FLAGS seed_zero)  |        |
+//   | 0x18 | SWAP_TOL  | rw     | 7:0 tol_z, 15:8 tol_mc                      | 0x1212 |
+//   | 0x19 | SWAP_TOL_LC| rw    | 7:0 tol_lc                                  | 0x0024 |
+//
+// STATUS's checker bits: chk_seeded, a word has seeded the checker's history since reset or
+// chk_clr; chk_lock, the last word checked after the seeding one had no error and was neither
+// all zeros nor all ones; chk_dead, sticky until chk_clr, a word checked was all zeros or all
+// ones (a dead or stuck link: an all-zero stream satisfies the PRBS13 recurrence and counts no
+// error, but PRBS13 has no run longer than 13 bits, so no 128-bit word of it is constant).
+// CHK_LO and CHK_HI: read CHK_LO first; its read takes the count's upper half at the same
+// edge, so that the pair is one count even while the checker counts.
+// CTRL: a write with restart or chk_clr set (bit 4 or 5) is an action: it leaves run, sleep,
+// zcal_en and ltrim_en as they are, so CTRL = 0x0010 restarts the training and nothing else;
+// a write with both clear writes the four fields.
+// SWAP_TOL, SWAP_TOL_LC: a loop's pair (swap 0, swap 1) converges when its two results are at
+// most this many codes apart (tl_zcal, tl_ltrim). Reset values: an offset V_os at a - b moves
+// the two results 2 V_os / step apart; the path's sigma at a - b is about 8.2 mV (the
+// comparator's 2.0 mV at its pins through tx_sense's 0.4, 5 mV, with the sense dividers' 6.5
+// mV, as issue 13 records them), and the tolerances hold |V_os| up to 33 mV (4 sigma) at the
+// smallest code steps of the four plant files (tests/cases/plant_*.json, from tl.plant's
+// curves at the ideal codes: z 3.57 mV ss, mc 3.70 and lc 1.85 mV ss_cold): 2 x 33 / 3.57 =
+// 18.5, 2 x 33 / 3.70 = 17.8, 2 x 33 / 1.85 = 35.7 codes, so tol_z 18, tol_mc 18, tol_lc 36.
+// A comparator stuck at one output ends a pair 31 (z) or LEVEL_CODE_MAX (mc, lc: 52) codes
+// apart, beyond each.
 //
 // SEED (tl_prbs's header has the bit order: bit i is b[-13+i], the bit 13 - i places before
 // the first bit of data). The generator takes it while it is not enabled, so every start of
@@ -111,9 +145,15 @@
 //   A comparison takes its wait plus 5 cycles (40 to 81 here). Cold training (logic bench, on
 //   each corner's plant file alike, since the waits do not depend on the plant): bias 65
 //   cycles, zcal about 585 (10 comparisons), the level trim about 1865 (32), tap 1: 2523
-//   cycles, 15.8 us at 160 MHz against the specification's 20 us. Time-outs: about four times
-//   each step's length at the default waits: to_zcal 2048, to_ltrim 8192, to_tap 16 (the step
-//   takes 1), to_wake 256 (a warm wake takes about 30), to_bias 1024 against its 64.
+//   cycles, 15.8 us at 160 MHz against the specification's 20 us. Time-outs: a loop step
+//   that has not converged runs its loop again until its time-out (tl_zcal, tl_ltrim), so a
+//   stuck step always reaches it; each is well above the step's longest healthy length at the
+//   default waits: to_zcal 2048 against at most about 810 cycles (10 comparisons of at most
+//   81), to_ltrim 8192 against at most about 3600 (44 comparisons, the third search run in
+//   full after its window), about 2.5 and 2.3 times. Longer waits written to the registers
+//   need longer time-outs (a comparison takes its wait plus 5 cycles). The bias, tap and
+//   wake steps have fixed lengths (wait_bias, 1, wait_wake cycles): to_bias 1024, to_tap 16
+//   and to_wake 256 catch a wait set at or above them, nothing else can hold those steps.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -128,12 +168,14 @@ module tl_regs (
     output reg  [15:0] bus_rdata,
     input  wire [3:0]  state,
     input  wire        trained,
-    input  wire [7:0]  flag_set,
+    input  wire [12:0] flag_set,
     input  wire [4:0]  z,
     input  wire [5:0]  mc,
     input  wire [5:0]  lc,
     input  wire [3:0]  tc,
     input  wire        chk_seeded,
+    input  wire        chk_lock,
+    input  wire        chk_dead,
     input  wire [31:0] chk_errors,
     output wire        run,
     output wire        sleep_req,
@@ -161,7 +203,10 @@ module tl_regs (
     output reg  [15:0] to_ltrim,
     output reg  [15:0] to_tap,
     output reg  [15:0] to_wake,
-    output reg  [12:0] seed
+    output reg  [12:0] seed,
+    output reg  [7:0]  tol_z,
+    output reg  [7:0]  tol_mc,
+    output reg  [7:0]  tol_lc
 );
 
     // reset values of the comparison waits (cycles; reasons in the header)
@@ -196,12 +241,20 @@ module tl_regs (
     localparam [4:0] A_WAIT_SENSE= 5'h15;
     localparam [4:0] A_WAIT_LEVEL= 5'h16;
     localparam [4:0] A_SEED      = 5'h17;
+    localparam [4:0] A_SWAP_TOL  = 5'h18;
+    localparam [4:0] A_SWAP_TOL_LC = 5'h19;
+
+    // reset values of the swap tolerances (codes; reasons in the header)
+    localparam [7:0] TOL_Z  = 8'd18;
+    localparam [7:0] TOL_MC = 8'd18;
+    localparam [7:0] TOL_LC = 8'd36;
 
     localparam [12:0] SEED_RESET = 13'h1FFF;   // the generator's state from reset: all ones
 
     reg [3:0] ctrl;                     // run, sleep, zcal_en, ltrim_en
     reg [2:0] ovr;
-    reg [8:0] flags;                    // 7:0 tl_seq's flags, 8 seed_zero
+    reg [12:0] flags;                   // tl_seq's flags, 8 seed_zero
+    reg [15:0] chk_hi;                  // CHK_HI: the count's upper half at the last CHK_LO read
 
     assign run       = ctrl[0];
     assign sleep_req = ctrl[1];
@@ -215,14 +268,20 @@ module tl_regs (
     wire rd = bus_sel && !bus_we;
     // a write of zero to SEED: refused (the register keeps its value), flagged
     wire seed_refused = wr && (bus_addr == A_SEED) && (bus_wdata[12:0] == 13'd0);
-    wire [8:0] flag_in = {seed_refused, flag_set};
+    wire [12:0] flag_in = {flag_set[12:9], seed_refused, flag_set[7:0]};
+    // a write to CTRL with an action bit set acts only (the fields keep their values)
+    wire ctrl_action = bus_wdata[4] || bus_wdata[5];
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ctrl       <= 4'b1101;
             restart    <= 1'b0;
             chk_clr    <= 1'b0;
-            flags      <= 9'd0;
+            flags      <= 13'd0;
+            chk_hi     <= 16'd0;
+            tol_z      <= TOL_Z;
+            tol_mc     <= TOL_MC;
+            tol_lc     <= TOL_LC;
             tap_code   <= 4'd10;
             ovr        <= 3'd0;
             ovr_z_val  <= 5'd16;
@@ -248,10 +307,10 @@ module tl_regs (
             chk_clr <= wr && (bus_addr == A_CTRL) && bus_wdata[5];
             // sticky flags: set by the sequencer (and a refused seed), cleared by a 1 written
             // (setting wins)
-            flags <= (flags & ~((wr && bus_addr == A_FLAGS) ? bus_wdata[8:0] : 9'd0)) | flag_in;
+            flags <= (flags & ~((wr && bus_addr == A_FLAGS) ? bus_wdata[12:0] : 13'd0)) | flag_in;
             if (wr) begin
                 case (bus_addr)
-                    A_CTRL:      ctrl       <= bus_wdata[3:0];
+                    A_CTRL:      if (!ctrl_action) ctrl <= bus_wdata[3:0];
                     A_TC:        tap_code   <= bus_wdata[3:0];
                     A_OVR:       ovr        <= bus_wdata[2:0];
                     A_OVR_Z:     ovr_z_val  <= bus_wdata[4:0];
@@ -277,14 +336,20 @@ module tl_regs (
                     A_TO_TAP:    to_tap     <= bus_wdata;
                     A_TO_WAKE:   to_wake    <= bus_wdata;
                     A_SEED:      if (!seed_refused) seed <= bus_wdata[12:0];
+                    A_SWAP_TOL:  begin
+                                     tol_z  <= bus_wdata[7:0];
+                                     tol_mc <= bus_wdata[15:8];
+                                 end
+                    A_SWAP_TOL_LC: tol_lc <= bus_wdata[7:0];
                     default: ;
                 endcase
             end
             if (rd) begin
                 case (bus_addr)
                     A_CTRL:      bus_rdata <= {12'd0, ctrl};
-                    A_STATUS:    bus_rdata <= {10'd0, chk_seeded, trained, state};
-                    A_FLAGS:     bus_rdata <= {7'd0, flags | flag_in};    // a flag set this cycle too
+                    A_STATUS:    bus_rdata <= {8'd0, chk_dead, chk_lock, chk_seeded, trained,
+                                               state};
+                    A_FLAGS:     bus_rdata <= {3'd0, flags | flag_in};    // a flag set this cycle too
                     A_Z:         bus_rdata <= {11'd0, z};
                     A_MC:        bus_rdata <= {10'd0, mc};
                     A_LC:        bus_rdata <= {10'd0, lc};
@@ -303,9 +368,14 @@ module tl_regs (
                     A_TO_LTRIM:  bus_rdata <= to_ltrim;
                     A_TO_TAP:    bus_rdata <= to_tap;
                     A_TO_WAKE:   bus_rdata <= to_wake;
-                    A_CHK_LO:    bus_rdata <= chk_errors[15:0];
-                    A_CHK_HI:    bus_rdata <= chk_errors[31:16];
+                    A_CHK_LO:    begin
+                                     bus_rdata <= chk_errors[15:0];
+                                     chk_hi    <= chk_errors[31:16];
+                                 end
+                    A_CHK_HI:    bus_rdata <= chk_hi;
                     A_SEED:      bus_rdata <= {3'd0, seed};
+                    A_SWAP_TOL:  bus_rdata <= {tol_mc, tol_z};
+                    A_SWAP_TOL_LC: bus_rdata <= {8'd0, tol_lc};
                     default:     bus_rdata <= 16'd0;
                 endcase
             end

@@ -28,12 +28,21 @@
 //                         low when no comparison is made
 //   cmp_out          in   tx_cmp out_p (1: in_p above in_n plus offset), held until the next
 //                         comparison and decided within 12.5 ns of cmp_clk rising
+//   cmp_dec          in   tx_cmp dec: high once its latch has decided (its two latch outputs
+//                         differ), low while cmp_clk is low; tl_cmpctl waits for it, and a
+//                         step that waits too long times out with FLAGS no_dec (tl_seq)
 //   m[31:0]          out  MSB plane streams to tx_sel8 (clk320), tl_gray
 //   l[31:0]          out  LSB plane streams to tx_sel8 (clk320), tl_gray
 //
 // Data path: in the data state the words are PRBS13 from the state in tl_regs' SEED register
-// (reset value 13'h1FFF; the generator runs only in the data state and takes SEED while it
-// does not, so each entry into the data state starts again from it); during the level trim
+// (reset value 13'h1FFF). The generator runs only in the data state; it takes SEED in every
+// state of a training (idle, bias, zcal, ltrim, tap) and in safe, so each cold entry into the
+// data state starts again from it, and it holds its state in sleep and wake, so that after a
+// warm wake the stream continues with the word after the last one sent: the generator's word
+// is one ahead of the word register, the word it made on the last data cycle before sleep is
+// the first one sent after the wake, and no word is lost or repeated. On a cold entry the
+// first data cycle's word is 0 (the generator's first word is made on that cycle), then word 0
+// of the seed follows; during the level trim
 // every symbol is the static level L of tl_ltrim (Gray pair 01 for L = 1, 11 for L = 2);
 // otherwise every symbol is level 0 (data path idle). The word is registered on clk160 and taken by tl_gray on the next two
 // clk320 edges (cycle index from a clk160 toggle seen on both clocks).
@@ -69,6 +78,7 @@ module tl_top #(
     output wire         swap,
     output wire         cmp_clk,
     input  wire         cmp_out,
+    input  wire         cmp_dec,
     output wire [31:0]  m,
     output wire [31:0]  l
 );
@@ -99,8 +109,9 @@ module tl_top #(
     wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
     wire [3:0]  state;
     wire        trained;
-    wire [7:0]  flag_set;
-    wire        chk_seeded;
+    wire [12:0] flag_set;
+    wire        chk_seeded, chk_lock, chk_dead;
+    wire [7:0]  tol_z, tol_mc, tol_lc;
     wire [31:0] chk_errors;
     wire [12:0] seed;
 
@@ -110,7 +121,8 @@ module tl_top #(
         .bus_rdata(bus_rdata),
         .state(state), .trained(trained), .flag_set(flag_set),
         .z(z), .mc(mc), .lc(lc), .tc(tc),
-        .chk_seeded(chk_seeded), .chk_errors(chk_errors),
+        .chk_seeded(chk_seeded), .chk_lock(chk_lock), .chk_dead(chk_dead),
+        .chk_errors(chk_errors),
         .run(run), .sleep_req(sleep_req), .zcal_en(zcal_en), .ltrim_en(ltrim_en),
         .restart(restart), .chk_clr(chk_clr), .tap_code(tap_code),
         .ovr_z(ovr_z), .ovr_mc(ovr_mc), .ovr_lc(ovr_lc),
@@ -119,20 +131,21 @@ module tl_top #(
         .wait_level(wait_level), .wait_halve(wait_halve), .wait_bias(wait_bias),
         .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
-        .to_wake(to_wake), .seed(seed)
+        .to_wake(to_wake), .seed(seed), .tol_z(tol_z), .tol_mc(tol_mc), .tol_lc(tol_lc)
     );
 
     // ------------------------------------------------------------ sequencer and loops
     wire       zcal_start, ltrim_start, loop_abort, tap_load, tap_clear, data_en;
-    wire       zcal_done, zcal_reach, zcal_swap, zcal_req;
+    wire       zcal_done, zcal_reach, zcal_swap_bad, zcal_swap, zcal_req;
     wire [4:0] zcal_z;
     wire [2:0] zcal_sel;
     wire       ltrim_busy, ltrim_done, ltrim_reach_mc, ltrim_reach_lc;
+    wire       ltrim_swap_mc, ltrim_swap_lc;
     wire       ltrim_swap, ltrim_req;
     wire [5:0] ltrim_mc, ltrim_lc;
     wire [1:0] ltrim_level;
     wire [2:0] ltrim_sel;
-    wire       cmp_done, cmp_d;
+    wire       cmp_done, cmp_d, cmp_nodec;
 
     tl_seq u_seq (
         .clk(clk160), .rst_n(rst160_n),
@@ -141,24 +154,27 @@ module tl_top #(
         .wait_bias(wait_bias), .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
         .to_wake(to_wake),
-        .zcal_done(zcal_done), .zcal_reach(zcal_reach),
+        .zcal_done(zcal_done), .zcal_reach(zcal_reach), .zcal_swap_bad(zcal_swap_bad),
         .ltrim_done(ltrim_done), .ltrim_reach_mc(ltrim_reach_mc), .ltrim_reach_lc(ltrim_reach_lc),
+        .ltrim_swap_mc(ltrim_swap_mc), .ltrim_swap_lc(ltrim_swap_lc), .cmp_nodec(cmp_nodec),
         .zcal_start(zcal_start), .ltrim_start(ltrim_start), .loop_abort(loop_abort),
         .tap_load(tap_load), .tap_clear(tap_clear), .data_en(data_en), .sleep(sleep),
         .trained(trained), .state(state), .flag_set(flag_set)
     );
 
     tl_zcal u_zcal (
-        .clk(clk160), .rst_n(rst160_n), .start(zcal_start), .abort(loop_abort),
-        .busy(), .done(zcal_done), .reach(zcal_reach),
+        .clk(clk160), .rst_n(rst160_n), .start(zcal_start), .abort(loop_abort), .tol(tol_z),
+        .busy(), .done(zcal_done), .reach(zcal_reach), .swap_bad(zcal_swap_bad),
         .z(zcal_z), .sel(zcal_sel), .swap(zcal_swap),
         .req(zcal_req), .cmp_done(cmp_done), .cmp_d(cmp_d)
     );
 
     tl_ltrim #(.LEVEL_CODE_MAX(LEVEL_CODE_MAX)) u_ltrim (
         .clk(clk160), .rst_n(rst160_n), .start(ltrim_start), .abort(loop_abort),
+        .tol_mc(tol_mc), .tol_lc(tol_lc),
         .busy(ltrim_busy), .done(ltrim_done), .reach_mc(ltrim_reach_mc),
-        .reach_lc(ltrim_reach_lc), .mc(ltrim_mc), .lc(ltrim_lc), .level(ltrim_level),
+        .reach_lc(ltrim_reach_lc), .swap_mc(ltrim_swap_mc), .swap_lc(ltrim_swap_lc),
+        .mc(ltrim_mc), .lc(ltrim_lc), .level(ltrim_level),
         .sel(ltrim_sel), .swap(ltrim_swap),
         .req(ltrim_req), .cmp_done(cmp_done), .cmp_d(cmp_d)
     );
@@ -176,7 +192,7 @@ module tl_top #(
         .z(z), .mc(mc), .lc(lc), .sel(sel), .swap(swap), .level(level_req),
         .wait_code(wait_code), .wait_z(wait_z), .wait_sel(wait_sel), .wait_swap(wait_swap),
         .wait_level(wait_level), .wait_halve(wait_halve), .cmp_out(cmp_out),
-        .cmp_clk(cmp_clk), .done(cmp_done), .d(cmp_d)
+        .cmp_dec(cmp_dec), .cmp_clk(cmp_clk), .done(cmp_done), .d(cmp_d), .nodec(cmp_nodec)
     );
 
     // an override above the ceiling is driven as the ceiling (tl_ltrim's codes never exceed it)
@@ -195,28 +211,33 @@ module tl_top #(
 
     // ------------------------------------------------------------ data path
     wire [127:0] prbs_word;
+    // the generator takes SEED outside data, sleep and wake (a cold start), holds in sleep
+    // and wake (a warm wake continues the stream)
+    wire         prbs_load = !(state == 4'd5 || state == 4'd6 || state == 4'd7);
 
     tl_prbs u_prbs (
-        .clk(clk160), .rst_n(rst160_n), .enable(data_en), .seed(seed), .word(prbs_word),
+        .clk(clk160), .rst_n(rst160_n), .enable(data_en), .load(prbs_load), .seed(seed),
+        .word(prbs_word),
         .chk_en(chk_en), .chk_clr(chk_clr), .chk_word(chk_word), .chk_seeded(chk_seeded),
-        .chk_word_errors(), .chk_errors(chk_errors)
+        .chk_lock(chk_lock), .chk_dead(chk_dead), .chk_word_errors(), .chk_errors(chk_errors)
     );
 
     // Gray pair of the static level: (g1, g0) = (L[1], L[1] ^ L[0])
     wire [1:0]   gray_level  = {ltrim_level[1], ltrim_level[1] ^ ltrim_level[0]};
     wire [127:0] static_word = {64{gray_level}};
     reg  [127:0] word;
-    reg          data_q;                // data_en of the last cycle: the generator's word is new
+    reg          gen_ahead;             // the generator's word is made and not yet sent
 
     always @(posedge clk160 or negedge rst160_n) begin
         if (!rst160_n) begin
-            word   <= 128'd0;
-            data_q <= 1'b0;
+            word      <= 128'd0;
+            gen_ahead <= 1'b0;
         end else begin
-            data_q <= data_en;
-            if (data_en && data_q) word <= prbs_word;
-            else if (ltrim_busy)   word <= static_word;
-            else                   word <= 128'd0;
+            if (data_en)        gen_ahead <= 1'b1;
+            else if (prbs_load) gen_ahead <= 1'b0;
+            if (data_en && gen_ahead) word <= prbs_word;
+            else if (ltrim_busy)      word <= static_word;
+            else                      word <= 128'd0;
         end
     end
 

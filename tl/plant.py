@@ -66,6 +66,16 @@ own for it). The sense path has no intermediate values: before the settle time t
 holds in full, after it the new one. While sleep is high, and for T_bias after sleep first falls
 (T_wake after any later fall), the analog side is off and a = b. The tap code must be 0
 during a level comparison (the curves are at tap 0); the plant refuses otherwise.
+
+**Decided** (tx_cmp's dec output): low while the comparator's clock is low (its latch in
+reset), high from T_dec after the clock rises until the clock falls:
+
+    dec(t) = 1  if  cmp_clk has been high since t_rise and t >= t_rise + T_dec,  else 0
+
+``decision_ns()`` gives T_dec. A comparator fault, a case input that no parameter file
+carries (``fault``): ``"stuck0"`` or ``"stuck1"``, out_p held at 0 or 1 whatever its inputs
+(it still decides: dec as above); ``"no_decision"``, the latch never regenerates: dec stays 0
+and ``decision_ns()`` is None (out_p is then the last value it held, 0 from reset).
 """
 
 import json
@@ -85,6 +95,7 @@ LEVELS = 4
 Z_REF = 16                      # z of the reference curves
 DAC_REF = 32                    # mc, lc of the reference curves
 DEFAULT_SEED = 1                # fixed seed of the comparator noise
+FAULTS = (None, "stuck0", "stuck1", "no_decision")      # comparator faults (case inputs)
 
 # key: shape (None: a scalar)
 _SHAPES = {
@@ -294,6 +305,7 @@ class Plant:
     offset_v:  comparator offset in V replacing the file's cmp_offset_v (None: the file's)
     lsb_scale: s, the LSB pair's current scaled (1: as in the file)
     seed:      seed of the comparator noise (fixed by default)
+    fault:     comparator fault (FAULTS): None, "stuck0", "stuck1", "no_decision"
     """
 
     # input: the parameter file's settle times that delay it (the longest of them)
@@ -301,7 +313,10 @@ class Plant:
                    "level": ("code_settle_ns", "sense_settle_ns"), "sel": ("sense_settle_ns",),
                    "swap": ("sense_settle_ns",)}
 
-    def __init__(self, params, *, offset_v=None, lsb_scale=1.0, seed=DEFAULT_SEED):
+    def __init__(self, params, *, offset_v=None, lsb_scale=1.0, seed=DEFAULT_SEED, fault=None):
+        if fault not in FAULTS:
+            raise PlantError(f"comparator fault {fault!r} is not one of {FAULTS}")
+        self.fault = fault
         self.p = params
         self.offset_v = params.cmp_offset_v if offset_v is None else float(offset_v)
         self.lsb_scale = float(lsb_scale)
@@ -360,7 +375,22 @@ class Plant:
         return -a_minus_b if swap else a_minus_b
 
     def decide(self, t_ns):
-        """out_p of the comparison clocked at t_ns: 1 when in_p - in_n + V_os + n > 0."""
+        """out_p of the comparison clocked at t_ns: 1 when in_p - in_n + V_os + n > 0
+        (stuck0, stuck1: 0, 1; no_decision: None, out_p keeps its last value)."""
         noise = self.rng.normal(0.0, self.p.cmp_noise_v_rms) if self.p.cmp_noise_v_rms > 0 else 0.0
         self.decisions += 1
-        return 1 if self.diff_v(t_ns) + self.offset_v + noise > 0 else 0
+        decided = 1 if self.diff_v(t_ns) + self.offset_v + noise > 0 else 0
+        if self.fault == "no_decision":
+            return None
+        if self.fault in ("stuck0", "stuck1"):
+            return int(self.fault[-1])
+        return decided
+
+    def decision_ns(self):
+        """T_dec: from the clock's rising edge to dec high (ns); None when it never decides."""
+        return None if self.fault == "no_decision" else self.p.cmp_decision_ns
+
+    def decided(self, t_ns, clk_rise_ns):
+        """dec at t_ns for a clock high since clk_rise_ns (None: the clock is low)."""
+        delay = self.decision_ns()
+        return int(clk_rise_ns is not None and delay is not None and t_ns >= clk_rise_ns + delay)

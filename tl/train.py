@@ -29,6 +29,7 @@ WRAPPER = REPO / "tb" / "logic" / "tb_logic.sv"
 TOPLEVEL = "tb_logic"
 DEFAULT_MAX_CYCLES = 8000       # 50 us at 160 MHz: well beyond a training at the default waits
 DEFAULT_SEED = 1                # the plant's noise seed
+LOOP_SOURCES = ("data", "zeros", "torn")
 
 
 class SimulationError(RuntimeError):
@@ -94,7 +95,19 @@ class TrainResult:
     sleep:            tl_top's sleep output at the end (0: tails and bias on)
     register_reads:   (address, value) of each read of register_reads, after the writes
     data_words:       with prbs_words: the data words looped back (tl_top's word register,
-                      first word first), else None
+                      first word first, or the constant words of a dead or torn loop-back),
+                      else None
+    stream_words:     with wake: tl_top's word register after every clk160 edge taken in
+                      the data state, from the cold entry to DATA_HOLD_CYCLES after the wake
+                      (the first is the cold entry's 0), else None
+    status_loop:      with prbs_words: STATUS read after the loop-back, else None
+    torn_lo, torn_hi: with loop_source "torn": CHK_LO read part-way through the all-one
+                      stream and CHK_HI read after it, else None
+    restart:          with restart: {left_data, reached_data, comparisons (after the write),
+                      ctrl (CTRL read after)}, else None
+    safe_sleep:       with safe_sleep and a stop in safe: {asleep (sleep high and state safe
+                      on every cycle with CTRL.sleep 1), awake_after (sleep low again once
+                      it is cleared), state}, else None
     """
     z: int
     mc: int
@@ -117,11 +130,18 @@ class TrainResult:
     sleep: Optional[int] = None
     register_reads: tuple = ()
     data_words: Optional[tuple] = None
+    stream_words: Optional[tuple] = None
+    status_loop: Optional[int] = None
+    torn_lo: Optional[int] = None
+    torn_hi: Optional[int] = None
+    restart: Optional[dict] = None
+    safe_sleep: Optional[dict] = None
 
 
 def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
           max_cycles=DEFAULT_MAX_CYCLES, register_writes=(), register_reads=(),
-          seed=DEFAULT_SEED, prbs_words=0, prbs_flip=None):
+          seed=DEFAULT_SEED, prbs_words=0, prbs_flip=None, fault=None, loop_source="data",
+          restart=False, safe_sleep=False):
     """Run the logic from reset at 160 MHz against the plant of params_path; TrainResult.
 
     params_path:     the plant's JSON parameter file (tl.plant, strict)
@@ -142,12 +162,23 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
                      into tl_top's PRBS checker (chk_word, chk_en) and read its error count;
                      the words are the result's data_words
     prbs_flip:       (word, bit): invert that bit of that looped-back word (None: no flip)
+    fault:           comparator fault of the plant (tl.plant.FAULTS; None: healthy)
+    loop_source:     with prbs_words: "data" (the words sent), "zeros" (all-zero words: a
+                     dead link) or "torn" (tl.train_cocotb.TORN_WORDS all-one words, CHK_LO
+                     read part-way and CHK_HI after)
+    restart:         after the cold training reaches data: write CTRL = restart alone and
+                     run to data (or safe) again
+    safe_sleep:      after a stop in the safe state: CTRL.sleep set, held, cleared
 
     Raises SimulationError when the simulator cannot build or run, TrainFailure when the run
     failed (an unknown output, a plant input it does not model), PlantError for a bad
     parameter file."""
     from tl import plant                        # the parameter file is checked before a build
     plant.load_params(params_path)
+    if fault not in plant.FAULTS:
+        raise ValueError(f"fault {fault!r} is not one of {plant.FAULTS}")
+    if loop_source not in LOOP_SOURCES:
+        raise ValueError(f"loop_source {loop_source!r} is not one of {LOOP_SOURCES}")
     if max_cycles < 1:
         raise ValueError(f"max_cycles = {max_cycles} must be positive")
     for tool in ("iverilog", "vvp"):
@@ -167,6 +198,8 @@ def train(params_path, run_dir, *, offset_v=None, lsb_scale=1.0, wake=False,
                "register_reads": [int(a) for a in register_reads],
                "seed": int(seed), "prbs_words": int(prbs_words),
                "prbs_flip": list(prbs_flip) if prbs_flip is not None else None,
+               "fault": fault, "loop_source": str(loop_source), "restart": bool(restart),
+               "safe_sleep": bool(safe_sleep),
                "result_path": str(result_path)}
     request_path.write_text(json.dumps(request, indent=1))
 
@@ -219,4 +252,9 @@ def result_from_json(data, max_cycles):
                        sleep=data["sleep"],
                        register_reads=tuple((int(a), int(v)) for a, v in data["register_reads"]),
                        data_words=(tuple(int(w, 16) for w in data["data_words"])
-                                   if data["data_words"] is not None else None))
+                                   if data["data_words"] is not None else None),
+                       stream_words=(tuple(int(w, 16) for w in data["stream_words"])
+                                     if data["stream_words"] is not None else None),
+                       status_loop=data["status_loop"], torn_lo=data["torn_lo"],
+                       torn_hi=data["torn_hi"], restart=data["restart"],
+                       safe_sleep=data["safe_sleep"])

@@ -6,7 +6,14 @@ as JSON where the request says. Every clk160 cycle, in the read-only phase after
 edge, it reads tl_top's outputs (an unknown bit, or an mc or lc above the logic's ceiling
 plant.LEVEL_CODE_MAX, stops the run with an error), hands them to the
 plant with the simulation time, and on each rising edge of cmp_clk asks the plant for the
-decision, which it drives onto cmp_out cmp_decision_ns later.
+decision, which it drives onto cmp_out and raises cmp_dec (tx_cmp's decided output) the
+plant's decision time later (never, for a comparator that does not decide); cmp_dec falls
+CMP_RESET_PS after cmp_clk falls.
+
+After the cold training (the request says which): the loop-back into the checker of data
+words, of all-zero words (a dead link) or of all-one words with CHK_LO read part-way and
+CHK_HI at the end (a torn read); a warm wake, with the words sent in data before the sleep
+and after the wake recorded; CTRL.restart alone; CTRL.sleep in the safe state.
 
 Reset: rst_n starts high, falls at 0.5 ns and is released at 10.3 ns (docs/failures.md, first
 note). Cycle 1 is the first rising clk160 edge after the release.
@@ -25,10 +32,16 @@ from tl import plant as plant_mod
 STATE_NAMES = {0: "idle", 1: "bias", 2: "zcal", 3: "ltrim", 4: "tap", 5: "data", 6: "sleep",
                7: "wake", 8: "safe"}
 FLAG_NAMES = ("to_bias", "to_zcal", "to_ltrim", "to_tap", "to_wake", "reach_z", "reach_mc",
-              "reach_lc", "seed_zero")
+              "reach_lc", "seed_zero", "swap_z", "swap_mc", "swap_lc", "no_dec")
+CMP_RESET_PS = 100              # cmp_dec falls this long after cmp_clk falls (tx_cmp's reset)
+SAFE_SLEEP_CYCLES = 16          # cycles held with CTRL.sleep in the safe state
+TORN_LO_WORD = 100              # all-one words looped back before the CHK_LO read
+TORN_WORDS = 700                # all-one words in all: 115 + 128 x 699 errors, past 2^16
+RESTART_BUDGET_CYCLES = 6000    # a restart must reach data (or safe) within this
 A_CTRL, A_STATUS, A_FLAGS = 0x00, 0x01, 0x02
 A_CHK_LO, A_CHK_HI = 0x13, 0x14
 CTRL_RUN, CTRL_SLEEP, CTRL_ZCAL_EN, CTRL_LTRIM_EN = 0x1, 0x2, 0x4, 0x8
+CTRL_RESTART = 0x10             # an action: the configuration bits stay as they are
 FIRST_BUS_CYCLE = 4             # the logic's reset release takes 2 to 3 cycles
 DATA_HOLD_CYCLES = 16           # data cycles before a sleep request (wake runs)
 SLEEP_CYCLES = 32               # cycles held asleep (wake runs)
@@ -65,12 +78,25 @@ class Harness:
         self.last_cmp_clk = 0
         self.trace = []
         self.state = 0
+        self.prev_state = 0
         self.codes = None
         self.comparisons = 0
+        self.clk_rise_ns = None
+        self.recorded = None            # words sent in data (a list while recording)
 
-    async def set_cmp_out(self, value, delay_ps):
+    async def set_cmp_out(self, value, delay_ps, rise_ns):
+        """out_p (None: kept) and dec high delay_ps after the clock rose at rise_ns, if the
+        clock is still high from that rise."""
         await Timer(max(1, delay_ps), unit="ps")
-        self.dut.cmp_out.value = value
+        if self.clk_rise_ns != rise_ns:
+            return
+        if value is not None:
+            self.dut.cmp_out.value = value
+        self.dut.cmp_dec.value = 1
+
+    async def reset_dec(self):
+        await Timer(CMP_RESET_PS, unit="ps")
+        self.dut.cmp_dec.value = 0
 
     async def step(self):
         """One clk160 cycle: wait for the rising edge, read, feed the plant, answer cmp_clk."""
@@ -84,7 +110,10 @@ class Harness:
         cmp_clk = known(d.cmp_clk, "cmp_clk")
         level = static_level(known(d.m, "m"), known(d.l, "l"))
         known(d.bus_rdata, "bus_rdata")
+        self.prev_state = self.state
         self.state = known(self.top.u_seq.st, "state")
+        if self.recorded is not None and self.prev_state == 5:
+            self.recorded.append(known(self.top.word, "word"))
         if mc > plant_mod.LEVEL_CODE_MAX or lc > plant_mod.LEVEL_CODE_MAX:
             raise AssertionError(f"mc {mc}, lc {lc} above the ceiling {plant_mod.LEVEL_CODE_MAX}"
                                  f" at {t_ns} ns")
@@ -95,17 +124,26 @@ class Harness:
         if cmp_clk and not self.last_cmp_clk:
             out_p = self.plant.decide(t_ns)
             self.comparisons += 1
+            shown = out_p if out_p is not None else known(d.cmp_out, "cmp_out")
             self.trace.append({"cycle": self.cycle, "step": STATE_NAMES.get(self.state, "?"),
-                               "codes": dict(self.codes), "out_p": out_p,
-                               "decision": out_p ^ swap})
-            delay_ps = int(round(self.plant.p.cmp_decision_ns * 1000.0))
-            cocotb.start_soon(self.set_cmp_out(out_p, delay_ps))
+                               "codes": dict(self.codes), "out_p": shown,
+                               "decision": shown ^ swap})
+            self.clk_rise_ns = t_ns
+            delay_ns = self.plant.decision_ns()
+            if delay_ns is not None:
+                cocotb.start_soon(self.set_cmp_out(out_p, int(round(delay_ns * 1000.0)), t_ns))
+        elif not cmp_clk and self.last_cmp_clk:
+            self.clk_rise_ns = None
+            cocotb.start_soon(self.reset_dec())
         self.last_cmp_clk = cmp_clk
 
     async def bus(self, write, addr, data=0):
         """One bus access, driven from the falling edge before the rising edge that takes it;
-        returns the read data (reads) after that edge."""
-        await FallingEdge(self.dut.clk160)
+        returns the read data (reads) after that edge. Accesses back to back take one cycle
+        each: one that starts in the clock's low phase (after the last access's falling edge)
+        drives at once, so that no rising edge passes without step()."""
+        if self.dut.clk160.value == 1:
+            await FallingEdge(self.dut.clk160)
         self.dut.bus_sel.value = 1
         self.dut.bus_we.value = 1 if write else 0
         self.dut.bus_addr.value = addr
@@ -117,14 +155,19 @@ class Harness:
         self.dut.bus_we.value = 0
         return value
 
-    async def loopback(self, n_words, flip, seen):
+    async def loopback(self, n_words, flip, seen, source="data"):
         """Loop the data words (tl_top's word register, a cycle late) back into the checker for
         n_words cycles, with bit flip[1] of word flip[0] inverted (flip None: no bit); each
-        word as sent is appended to seen."""
+        word as sent is appended to seen. source "zeros" or "ones": that constant word in
+        place of the data (a dead or stuck link)."""
         for i in range(n_words):
             await RisingEdge(self.dut.clk160)
             await ReadOnly()
             word = known(self.top.word, "word")
+            if source == "zeros":
+                word = 0
+            elif source == "ones":
+                word = (1 << 128) - 1
             seen.append(word)
             await FallingEdge(self.dut.clk160)
             if flip is not None and i == flip[0]:
@@ -150,7 +193,8 @@ async def train_run(dut):
     request = json.loads(Path(os.environ["TL_TRAIN_REQUEST"]).read_text())
     params = plant_mod.load_params(request["params_path"])
     the_plant = plant_mod.Plant(params, offset_v=request["offset_v"],
-                                lsb_scale=request["lsb_scale"], seed=request["seed"])
+                                lsb_scale=request["lsb_scale"], seed=request["seed"],
+                                fault=request["fault"])
     h = Harness(dut, the_plant)
     max_cycles = request["max_cycles"]
 
@@ -173,25 +217,50 @@ async def train_run(dut):
     cold_cycles = h.cycle
     result = {"cycles": cold_cycles, "reached_data": h.state == 5 and reached,
               "sleep_codes": None, "wake_cycles": None, "wake_comparisons": None,
-              "prbs_errors": None, "slept": None, "register_reads": reads, "data_words": None}
+              "prbs_errors": None, "slept": None, "register_reads": reads, "data_words": None,
+              "stream_words": None, "status_loop": None, "torn_hi": None, "torn_lo": None,
+              "restart": None, "safe_sleep": None}
 
     if request["prbs_words"] > 0 and result["reached_data"]:
+        source = request["loop_source"]
+        n_words = TORN_WORDS if source == "torn" else request["prbs_words"]
         for _ in range(LOOPBACK_START_CYCLES):
             await h.step()
         flip = request["prbs_flip"]
         seen = []
-        task = cocotb.start_soon(h.loopback(request["prbs_words"], tuple(flip) if flip else None,
-                                            seen))
+        task = cocotb.start_soon(h.loopback(n_words, tuple(flip) if flip else None, seen,
+                                            "ones" if source == "torn" else source))
+        if source == "torn":                    # CHK_LO part-way, CHK_HI after the stream
+            while len(seen) < TORN_LO_WORD:
+                await h.step()
+            result["torn_lo"] = await h.bus(False, A_CHK_LO)
         while not task.done():
             await h.step()
         for _ in range(CHECKER_LATENCY_CYCLES):
             await h.step()
+        if source == "torn":
+            result["torn_hi"] = await h.bus(False, A_CHK_HI)
         low = await h.bus(False, A_CHK_LO)
         high = await h.bus(False, A_CHK_HI)
         result["prbs_errors"] = high << 16 | low
+        result["status_loop"] = await h.bus(False, A_STATUS)
         result["data_words"] = [f"{w:032x}" for w in seen]
 
+    if request["restart"] and result["reached_data"]:
+        before = h.comparisons
+        start = h.cycle
+        await h.bus(True, A_CTRL, CTRL_RESTART)
+        while h.state == 5 and h.cycle < start + 8:
+            await h.step()
+        back = await h.run_until({5, 8}, h.cycle + RESTART_BUDGET_CYCLES)
+        result["restart"] = {"left_data": h.cycle < start + 8 + RESTART_BUDGET_CYCLES,
+                             "reached_data": back and h.state == 5,
+                             "comparisons": h.comparisons - before,
+                             "ctrl": await h.bus(False, A_CTRL)}
+        result["reached_data"] = result["restart"]["reached_data"]
+
     if request["wake"] and result["reached_data"]:
+        h.recorded = []                 # data words from the cycle after reaching data
         for _ in range(DATA_HOLD_CYCLES):
             await h.step()
         ctrl = await h.bus(False, A_CTRL)
@@ -210,6 +279,23 @@ async def train_run(dut):
         result["wake_cycles"] = h.cycle - wake_start
         result["wake_comparisons"] = h.comparisons - before
         result["reached_data"] = back and h.state == 5
+        for _ in range(DATA_HOLD_CYCLES):
+            await h.step()
+        result["stream_words"] = [f"{w:032x}" for w in h.recorded]
+        h.recorded = None
+
+    if request["safe_sleep"] and h.state == 8:
+        ctrl = await h.bus(False, A_CTRL)
+        await h.bus(True, A_CTRL, ctrl | CTRL_SLEEP)
+        asleep = True
+        for _ in range(SAFE_SLEEP_CYCLES):
+            await h.step()
+            asleep = asleep and h.state == 8 and known(dut.sleep, "sleep") == 1
+        await h.bus(True, A_CTRL, ctrl & ~CTRL_SLEEP)
+        for _ in range(4):
+            await h.step()
+        result["safe_sleep"] = {"asleep": asleep, "awake_after": known(dut.sleep, "sleep") == 0,
+                                "state": STATE_NAMES.get(h.state, "?")}
 
     flags = await h.bus(False, A_FLAGS)
     status = await h.bus(False, A_STATUS)

@@ -20,13 +20,30 @@ to within a code, so the result may sit one code either side.
 | cold_ss_cold       | ss_cold | from reset                           | likewise                                  |
 | offset_plus_3sigma | tt   | offset = file's + 3 sigma               | likewise                                  |
 | offset_minus_3sigma| tt   | offset = file's - 3 sigma               | likewise                                  |
+| offset_{plus,minus}_3sigma_{ss,ff,ss_cold} | each | likewise, on that corner's file (its own sigma) | likewise           |
 | warm_wake          | tt   | train, sleep, wake                      | data again, no comparison after the wake, |
 |                    |      |                                         | codes unchanged, sleep high while asleep, |
 |                    |      |                                         | back within WAKE_MAX_CYCLES (44)          |
-| lsb_tail           | tt   | LSB pair's current x 0.5 (the file's    | stops in safe, flagged reach_lc only, as  |
-|                    |      | LSB drop on pad_p scaled)               | below                                     |
+| wake_stream        | tt   | train, 16 data cycles, sleep, wake, 16  | the words sent in data are one PRBS13     |
+|                    |      | data cycles                             | stream from 0x1FFF across the wake: the   |
+|                    |      |                                         | cold entry's one zero word, then words    |
+|                    |      |                                         | 0, 1, ... with none lost, repeated or 0   |
+| lsb_tail           | tt   | LSB pair's current x 0.5 (the file's    | the level trim runs to TO_LTRIM (8192,    |
+|                    |      | LSB drop on pad_p scaled)               | its reset value): safe, flags to_ltrim    |
+|                    |      |                                         | and reach_lc only, as below               |
 | zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~580)  | stops in safe with to_zcal only, no       |
 |                    |      |                                         | level comparison made                     |
+| stuck_0, stuck_1   | tt   | comparator out_p stuck at 0 (1); it     | zcal's pairs end 31 codes apart (0, 31)   |
+|                    |      | still decides (dec)                     | until TO_ZCAL (2048): safe, flags to_zcal |
+|                    |      |                                         | and swap_z only, untrained, tails on,     |
+|                    |      |                                         | planes idle, tc 0, no level comparison    |
+| no_decision        | tt   | the comparator never decides (dec low)  | one comparison, held until TO_ZCAL: safe, |
+|                    |      |                                         | flags to_zcal and no_dec only             |
+| inconsistent_swap  | tt   | offset 45 mV at a - b (beyond the       | zcal's pairs about 22 codes apart, above  |
+|                    |      | tolerances' 33 mV)                      | SWAP_TOL's 18, until TO_ZCAL: safe, flags |
+|                    |      |                                         | to_zcal and swap_z only                   |
+| sleep_in_safe      | tt   | stuck at 0, then CTRL.sleep 1 in safe,  | sleep high in safe, state kept; low again |
+|                    |      | then 0                                  | when CTRL.sleep is cleared                |
 | short_waits        | tt   | comparison waits 1 cycle (WAIT_CODE,    | data, but some code off by more than 1:   |
 |                    |      | WAIT_SENSE, WAIT_LEVEL; below settles)  | the plant's settling makes early          |
 |                    |      |                                         | comparisons wrong, as the waits must stop |
@@ -34,39 +51,39 @@ to within a code, so the result may sit one code either side.
 |                    |      | into the checker, bit 70 of word 10     | counts 5: the bit itself and the four     |
 |                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
 |                    |      |                                         | bits later); the words as sent are PRBS13 |
-|                    |      |                                         | from the reset state 0x1FFF (tl.prbs)     |
+|                    |      |                                         | from the reset state 0x1FFF (tl.prbs);    |
+|                    |      |                                         | STATUS after it: chk_lock (the last word  |
+|                    |      |                                         | clean), not chk_dead                      |
 | seed_register      | tt   | SEED written 0x1357, then 0 (refused);  | as cold_tt but FLAGS = seed_zero alone;   |
 |                    |      | SEED and FLAGS read back; train, then   | SEED reads 0x1357 and FLAGS seed_zero;    |
 |                    |      | 40 data words looped back, no flip      | the data words are PRBS13 from the state  |
 |                    |      |                                         | 0x1357 (tl.prbs), word 0 first; the       |
-|                    |      |                                         | checker locks (STATUS chk_seeded) and     |
-|                    |      |                                         | counts 0 errors                           |
+|                    |      |                                         | checker locks (STATUS chk_seeded,         |
+|                    |      |                                         | chk_lock, not chk_dead), 0 errors         |
+| dead_link          | tt   | train, then 20 all-zero words looped    | the checker counts 0 errors, and STATUS   |
+|                    |      | back (a dead link)                      | says so: chk_dead set, chk_lock clear     |
+| torn_read          | tt   | train, then 700 all-one words looped    | CHK_HI read after the stream is the upper |
+|                    |      | back; CHK_LO read after word 100,       | half at the CHK_LO read (0): the pair is  |
+|                    |      | CHK_HI after the stream (count past     | one count, 115 + 128 n; the final count   |
+|                    |      | 2^16 between them)                      | 115 + 128 x 699 = 89587                   |
+| restart_alone      | tt   | train, then CTRL = 0x0010 (restart      | a second training (42 comparisons) to     |
+|                    |      | alone)                                  | data, CTRL still 0x000D, codes within 1   |
 
 lsb_tail, exactly what happens: with half the LSB pair's current, level 2 on pad_p cannot
 fall to its ladder tap at any lc. The termination calibration and the first mc search run as
 usual (10 + 12 comparisons). Both lc searches (swap 0 and 1) then end at the logic's ceiling
 LEVEL_CODE_MAX (tl.plant, tl_ltrim), the target not reached there: every trial above the
-ceiling is driven and compared at the ceiling, so the comparison count is that of a full
-search; tl_ltrim ends the trim there with done and reach_lc, without the third
-search (12 more comparisons, 34 in all). tl_seq sets the FLAGS bit reach_lc and goes to its
-safe state at once, long before the level trim's time-out (TO_LTRIM, 8192 cycles) would fire:
-the to_ltrim flag stays 0. The stop is the specification's "time out and flag it": the step
-ends by itself on the flag, and the time-out stays behind it for a step that never ends. The
-case checks, through the registers as software would read them: FLAGS = reach_lc alone,
-STATUS = state 8 (safe) with trained 0; and on tl_top's ports: lc held at the ceiling, mc at
-its first search's result, tc 0 (the tap step not reached), sleep 0 and every plane stream 0 (codes
-held, tails on, data path idle: the safe state); 34 comparisons; the stop before TO_LTRIM;
-and train_us = the budget (not trained).
-
-Every trained case also checks that tl_regs's default waits are at least WAIT_MARGIN (1.5)
-times the parameter file's settle times they cover (wait_code: code_settle_ns, wait_z:
-z_settle_ns, wait_sel and wait_swap: sense_settle_ns, wait_level: the longer of code and sense
-settling, wait_bias: bias_settle_ns, wait_wake: wake_settle_ns) and cmp_clk's high time above
-the decision time, and each comparison's inputs: sel 1 in zcal; sel 3 at static level 1 or
-sel 4 at static level 2 in the level trim; tap code 0 throughout; 42 comparisons (5 x 2 for
-z, 6 x 2 for mc and for lc, 4 x 2 for the third search, mc in its window). The waits'
-figures from the sense path's own benches (sense, sense_follow), which the parameter files do
-not carry, are in tl_regs's header.
+ceiling is driven and compared at the ceiling. The pair has not converged (reach_lc), so
+tl_ltrim runs the lc search again, and again, until the level trim's time-out TO_LTRIM (8192
+cycles at reset) fires: tl_seq sets to_ltrim and, beside it, the cause the trim reported,
+reach_lc, and goes to its safe state. The case checks, through the registers as software
+would read them: FLAGS = to_ltrim and reach_lc alone, STATUS = state 8 (safe) with trained 0;
+and on tl_top's ports: lc held at the ceiling (the last pair's mean), mc at its first
+search's result, tc 0 (the tap step not reached), sleep 0 and every plane stream 0 (codes
+held, tails on, data path idle: the safe state); more comparisons than the 34 of one lc
+pair (the search ran again); the stop after TO_LTRIM cycles (the time-out, not an earlier
+stop); and train_us = the budget (not trained). The budget of the cases that run to a
+level-trim time-out is LONG_MAX_CYCLES.
 """
 
 from dataclasses import dataclass, field
@@ -106,30 +123,57 @@ WAIT_SETTLES = {"wait_code": ("code_settle_ns",), "wait_z": ("z_settle_ns",),
 A_WAIT_CODE = 0x0B
 A_WAIT_SENSE = 0x15
 A_WAIT_LEVEL = 0x16
+TO_ZCAL_DEFAULT = 0x0800        # tl_regs TO_ZCAL reset value (cycles)
 TO_LTRIM_DEFAULT = 0x2000       # tl_regs TO_LTRIM reset value (cycles)
+LONG_MAX_CYCLES = 12000         # budget of the cases that run to TO_LTRIM (entry ~650 + 8192)
 STATUS_SAFE_UNTRAINED = 0x08    # STATUS 3:0 state 8 (safe), 4 trained 0
-UNREACHABLE_COMPARISONS = 5 * 2 + 6 * 2 * 2     # zcal, mc, then the lc pair that stops it
+UNREACHABLE_COMPARISONS = 5 * 2 + 6 * 2 * 2     # zcal, mc, then the first lc pair
 A_TO_ZCAL = 0x0F
 LSB_TAIL_SCALE = 0.5
 LOOPBACK_WORDS = 40
 LOOPBACK_FLIP = (10, 70)        # (word, bit) inverted in the loop-back
 FLIP_ERRORS = 5                 # x^13 + x^12 + x^2 + x + 1 has five terms
+DEAD_WORDS = 20                 # all-zero words of the dead link
+TORN_LO_WORD = 100              # tl.train_cocotb: all-one words before the CHK_LO read
+TORN_WORDS = 700                # tl.train_cocotb: all-one words in all
+TORN_FIRST_ERRORS = 115         # the seeding word: bits 13..127 counted, each mispredicted
+WORD_ERRORS_ONES = 128          # an all-one word after an all-one history: every bit wrong
+A_CTRL_RESET = 0x000D           # CTRL's reset value: run, zcal_en, ltrim_en
 A_FLAGS = 0x02
 A_SEED = 0x17
 CASE_SEED = 0x1357              # a non-zero generator state other than the reset value 0x1FFF
 SEED_ZERO_FLAG = 0x0100         # FLAGS bit 8: a zero write to SEED refused
 STATUS_CHK_SEEDED = 0x20        # STATUS bit 5
+STATUS_CHK_LOCK = 0x40          # STATUS bit 6
+STATUS_CHK_DEAD = 0x80          # STATUS bit 7
+SWAP_OFFSET_V = 0.045           # inconsistent_swap: beyond the tolerances' 33 mV (tl_regs)
 
 
 @dataclass(frozen=True)
 class Case:
     name: str
     corner: str
-    kind: str                   # cold, wake, unreachable, timeout, short_waits, prbs
+    kind: str                   # cold, wake, wake_stream, unreachable, timeout, short_waits,
+                                # prbs, seed, stuck, no_decision, swap, safe_sleep, dead_link,
+                                # torn, restart
     offset_sigmas: float = 0.0
+    offset_v: float = None      # absolute offset (V), replacing the file's and the sigmas
     lsb_scale: float = 1.0
+    fault: str = None           # comparator fault of the plant (tl.plant.FAULTS)
+    max_cycles: int = DEFAULT_MAX_CYCLES
     register_writes: tuple = field(default_factory=tuple)
     register_reads: tuple = field(default_factory=tuple)
+
+
+def _offset_cases():
+    """The +-3 sigma cases on every corner's plant, each with its own file's sigma (the tt
+    pair keeps its original names)."""
+    out = []
+    for corner in PARAMETER_FILES:
+        for sign, word in ((3.0, "plus"), (-3.0, "minus")):
+            suffix = "" if corner == "tt" else f"_{corner}"
+            out.append(Case(f"offset_{word}_3sigma{suffix}", corner, "cold", offset_sigmas=sign))
+    return tuple(out)
 
 
 CASES = (
@@ -137,17 +181,31 @@ CASES = (
     Case("cold_ss", "ss", "cold"),
     Case("cold_ff", "ff", "cold"),
     Case("cold_ss_cold", "ss_cold", "cold"),
-    Case("offset_plus_3sigma", "tt", "cold", offset_sigmas=3.0),
-    Case("offset_minus_3sigma", "tt", "cold", offset_sigmas=-3.0),
+) + _offset_cases() + (
     Case("warm_wake", "tt", "wake"),
-    Case("lsb_tail", "tt", "unreachable", lsb_scale=LSB_TAIL_SCALE),
+    Case("wake_stream", "tt", "wake_stream"),
+    Case("lsb_tail", "tt", "unreachable", lsb_scale=LSB_TAIL_SCALE, max_cycles=LONG_MAX_CYCLES),
     Case("zcal_timeout", "tt", "timeout", register_writes=((A_TO_ZCAL, 100),)),
+    Case("stuck_0", "tt", "stuck", fault="stuck0"),
+    Case("stuck_1", "tt", "stuck", fault="stuck1"),
+    Case("no_decision", "tt", "no_decision", fault="no_decision"),
+    Case("inconsistent_swap", "tt", "swap", offset_v=SWAP_OFFSET_V),
+    Case("sleep_in_safe", "tt", "safe_sleep", fault="stuck0"),
     Case("short_waits", "tt", "short_waits",
          register_writes=((A_WAIT_CODE, 0x0101), (A_WAIT_SENSE, 0x0101), (A_WAIT_LEVEL, 0x0001))),
     Case("prbs_loopback", "tt", "prbs"),
     Case("seed_register", "tt", "seed",
          register_writes=((A_SEED, CASE_SEED), (A_SEED, 0)), register_reads=(A_SEED, A_FLAGS)),
+    Case("dead_link", "tt", "dead_link"),
+    Case("torn_read", "tt", "torn"),
+    Case("restart_alone", "tt", "restart"),
 )
+
+# the kinds that train to data first and are judged as a cold training
+TRAINED_KINDS = ("cold", "wake", "wake_stream", "prbs", "seed", "dead_link", "torn", "restart")
+# the kinds that stop in the safe state on a zcal time-out, and the flags they must show
+ZCAL_STOPS = {"stuck": ("to_zcal", "swap_z"), "safe_sleep": ("to_zcal", "swap_z"),
+              "no_decision": ("to_zcal", "no_dec"), "swap": ("to_zcal", "swap_z")}
 
 
 @dataclass(frozen=True)
@@ -199,6 +257,37 @@ def code_errors(result, ideal):
             if abs(getattr(result, n) - getattr(ideal, n)) > CODE_TOLERANCE]
 
 
+def only_in(trace, steps):
+    """Every comparison of trace made in one of steps, except that the last may carry "safe":
+    a comparison clocked on the edge where the time-out fires, ended by the loop's abort on
+    the next (tl_cmpctl)."""
+    records = list(trace)
+    if records and records[-1].step == "safe":
+        records = records[:-1]
+    return all(r.step in steps for r in records)
+
+
+def stopped_problems(result, budget_us, flags):
+    """Problems of a run that must stop in the safe state with exactly flags set, the codes
+    held, the tails on and the data path idle, untrained."""
+    problems = []
+
+    def expect(condition, text):
+        if not condition:
+            problems.append(text)
+
+    expect(not result.reached_data, "data reached")
+    expect(result.state == "safe", f"state {result.state}, expected safe")
+    expect(result.flags == flags, f"flags {result.flags}, expected {flags}")
+    expect(result.status is not None and result.status & 0x1F == STATUS_SAFE_UNTRAINED,
+           f"STATUS {result.status}, expected state 8 (safe) and trained 0")
+    expect(result.tc == 0, f"tc = {result.tc}, expected 0 (the tap step not reached)")
+    expect(result.planes_idle is True, "plane streams not idle in the safe state")
+    expect(result.sleep == 0, f"sleep = {result.sleep}, expected 0 (codes held, tails on)")
+    expect(result.train_us == budget_us, f"train_us = {result.train_us}, expected the budget")
+    return problems
+
+
 def check(case, result, ideal, max_cycles):
     """Problems of a case's result against its expectations (empty: passed)."""
     problems = []
@@ -208,7 +297,7 @@ def check(case, result, ideal, max_cycles):
         if not condition:
             problems.append(text)
 
-    if case.kind in ("cold", "wake", "prbs", "seed"):
+    if case.kind in TRAINED_KINDS:
         expect(result.reached_data, f"data not reached (state {result.state})")
         want_flags = ("seed_zero",) if case.kind == "seed" else ()
         expect(result.flags == want_flags, f"flags {result.flags}, expected {want_flags}")
@@ -216,7 +305,8 @@ def check(case, result, ideal, max_cycles):
             problems.append(f"{name} = {found}, ideal {want} (tolerance {CODE_TOLERANCE})")
         expect(result.tc == TAP_CODE_DEFAULT, f"tc = {result.tc}, expected {TAP_CODE_DEFAULT}")
         expect(result.train_us < TRAIN_US_MAX, f"train_us = {result.train_us:.2f} us")
-        problems += check_trace(result)
+        if case.kind != "restart":
+            problems += check_trace(result)
     if case.kind == "wake":
         codes_now = {"z": result.z, "mc": result.mc, "lc": result.lc, "tc": result.tc}
         expect(result.sleep_codes == codes_now,
@@ -225,11 +315,24 @@ def check(case, result, ideal, max_cycles):
         expect(result.wake_comparisons == 0, f"{result.wake_comparisons} comparisons after the wake")
         expect(result.wake_cycles is not None and result.wake_cycles <= WAKE_MAX_CYCLES,
                f"wake took {result.wake_cycles} cycles (at most {WAKE_MAX_CYCLES})")
+    if case.kind == "wake_stream":
+        words = result.stream_words or ()
+        golden = tuple(prbs.words(max(len(words) - 1, 0)))
+        first_bad = next((i for i, (a, b) in enumerate(zip(words[1:], golden)) if a != b), None)
+        expect(len(words) > 2 * 16 and words[0] == 0 and first_bad is None,
+               f"the words sent in data are not one PRBS13 stream across the wake: "
+               f"{len(words)} words, first word {words[0] if words else None}, first "
+               f"difference at word {first_bad}")
+        expect(result.wake_comparisons == 0, f"{result.wake_comparisons} comparisons after the wake")
     if case.kind == "prbs":
         expect(result.prbs_errors == FLIP_ERRORS,
                f"checker counted {result.prbs_errors} errors, expected {FLIP_ERRORS}")
         expect(result.data_words == tuple(prbs.words(LOOPBACK_WORDS)),
                "data words not PRBS13 from the reset state 0x1FFF, word 0 first")
+    if case.kind in ("prbs", "seed"):
+        st = result.status_loop
+        expect(st is not None and st & STATUS_CHK_LOCK and not st & STATUS_CHK_DEAD,
+               f"STATUS after the loop-back {st}: expected chk_lock and not chk_dead")
     if case.kind == "seed":
         expect(result.register_reads == ((A_SEED, CASE_SEED), (A_FLAGS, SEED_ZERO_FLAG)),
                f"reads after the writes {result.register_reads}: SEED must keep "
@@ -243,29 +346,61 @@ def check(case, result, ideal, max_cycles):
         expect(result.prbs_errors == 0, f"checker counted {result.prbs_errors} errors, expected 0")
         expect(result.status is not None and result.status & STATUS_CHK_SEEDED,
                f"STATUS {result.status}: the checker is not seeded")
+    if case.kind == "dead_link":
+        st = result.status_loop
+        expect(result.prbs_errors == 0,
+               f"checker counted {result.prbs_errors} errors on all-zero words, expected 0")
+        expect(st is not None and st & STATUS_CHK_DEAD and not st & STATUS_CHK_LOCK,
+               f"STATUS after the dead link {st}: expected chk_dead set and chk_lock clear")
+    if case.kind == "torn":
+        final = TORN_FIRST_ERRORS + WORD_ERRORS_ONES * (TORN_WORDS - 1)
+        expect(result.prbs_errors == final,
+               f"checker counted {result.prbs_errors} errors, expected {final}")
+        lo, hi = result.torn_lo, result.torn_hi
+        pair = None if lo is None or hi is None else hi << 16 | lo
+        expect(pair is not None and pair < 1 << 16
+               and (pair - TORN_FIRST_ERRORS) % WORD_ERRORS_ONES == 0,
+               f"CHK_LO {lo} then CHK_HI {hi} after the stream: {pair}, not a count the "
+               f"checker held at the CHK_LO read (115 + 128 n, below 2^16)")
+        st = result.status_loop
+        expect(st is not None and st & STATUS_CHK_DEAD, f"STATUS {st}: all-one words not dead")
+    if case.kind == "restart":
+        r = result.restart or {}
+        expect(r.get("left_data") is True, "the restart did not leave data")
+        expect(r.get("reached_data") is True, "no data after the restart")
+        expect(r.get("comparisons") == COMPARISONS,
+               f"{r.get('comparisons')} comparisons after the restart, expected {COMPARISONS}")
+        expect(r.get("ctrl") == A_CTRL_RESET,
+               f"CTRL reads {r.get('ctrl')} after the restart, expected {A_CTRL_RESET:#06x}")
     if case.kind == "unreachable":
-        expect(not result.reached_data, "data reached")
-        expect(result.state == "safe", f"state {result.state}, expected safe")
-        expect(result.flags == ("reach_lc",), f"flags {result.flags}, expected reach_lc only")
-        expect(result.status is not None and result.status & 0x1F == STATUS_SAFE_UNTRAINED,
-               f"STATUS {result.status}, expected state 8 (safe) and trained 0")
+        problems += stopped_problems(result, budget_us, ("to_ltrim", "reach_lc"))
         expect(result.lc == plant.LEVEL_CODE_MAX,
                f"lc = {result.lc}, expected {plant.LEVEL_CODE_MAX} (the ceiling, not reached)")
-        expect(result.tc == 0, f"tc = {result.tc}, expected 0 (the tap step not reached)")
-        expect(result.planes_idle is True, "plane streams not idle in the safe state")
-        expect(result.sleep == 0, f"sleep = {result.sleep}, expected 0 (codes held, tails on)")
-        expect(result.comparisons == UNREACHABLE_COMPARISONS,
-               f"{result.comparisons} comparisons, expected {UNREACHABLE_COMPARISONS} "
-               "(zcal, mc, the lc pair, no second mc search)")
-        expect(result.cycles < TO_LTRIM_DEFAULT,
-               f"stopped at cycle {result.cycles}, not before the level trim's time-out")
-        expect(result.train_us == budget_us, f"train_us = {result.train_us}, expected the budget")
+        expect(result.comparisons > UNREACHABLE_COMPARISONS,
+               f"{result.comparisons} comparisons, expected more than "
+               f"{UNREACHABLE_COMPARISONS} (the lc search run again)")
+        expect(only_in(result.trace, ("zcal", "ltrim")), "comparisons outside the loops")
+        expect(result.cycles > TO_LTRIM_DEFAULT,
+               f"stopped at cycle {result.cycles}, before the level trim's time-out")
+    if case.kind in ZCAL_STOPS:
+        problems += stopped_problems(result, budget_us, ZCAL_STOPS[case.kind])
+        expect(only_in(result.trace, ("zcal",)), "comparisons outside zcal")
+        expect(result.cycles > TO_ZCAL_DEFAULT,
+               f"stopped at cycle {result.cycles}, before zcal's time-out")
+        if case.kind == "no_decision":
+            expect(result.comparisons == 1,
+                   f"{result.comparisons} comparisons, expected 1 (held, never decided)")
+        else:
+            expect(result.comparisons > 10,
+                   f"{result.comparisons} comparisons, expected more than one zcal pair")
+    if case.kind == "safe_sleep":
+        r = result.safe_sleep or {}
+        expect(r.get("asleep") is True, "sleep not high (or state not safe) with CTRL.sleep in safe")
+        expect(r.get("awake_after") is True, "sleep not low again once CTRL.sleep is cleared")
+        expect(r.get("state") == "safe", f"state {r.get('state')} after the sleep, expected safe")
     if case.kind == "timeout":
-        expect(not result.reached_data, "data reached")
-        expect(result.state == "safe", f"state {result.state}, expected safe")
-        expect(result.flags == ("to_zcal",), f"flags {result.flags}, expected to_zcal only")
-        expect(all(r.step == "zcal" for r in result.trace), "comparisons after the zcal time-out")
-        expect(result.train_us == budget_us, f"train_us = {result.train_us}, expected the budget")
+        problems += stopped_problems(result, budget_us, ("to_zcal",))
+        expect(only_in(result.trace, ("zcal",)), "comparisons after the zcal time-out")
     if case.kind == "short_waits":
         expect(result.reached_data, f"data not reached (state {result.state})")
         expect(code_errors(result, ideal) != [],
@@ -273,24 +408,34 @@ def check(case, result, ideal, max_cycles):
     return problems
 
 
-def run_case(case, run_root, max_cycles=DEFAULT_MAX_CYCLES):
+LOOP_SOURCES = {"prbs": "data", "seed": "data", "dead_link": "zeros", "torn": "torn"}
+LOOP_WORDS = {"prbs": LOOPBACK_WORDS, "seed": LOOPBACK_WORDS, "dead_link": DEAD_WORDS,
+              "torn": TORN_WORDS}
+
+
+def run_case(case, run_root):
     """Outcome of one case, run in run_root/case.name. A training run that fails (TrainFailure)
     is a failed case; a simulator that cannot run raises (SimulationError)."""
     params_path = PARAMETER_FILES[case.corner]
     params = plant.load_params(params_path)
     ideal = plant.ideal_codes(params, lsb_scale=case.lsb_scale)
-    offset = params.cmp_offset_v + case.offset_sigmas * params.cmp_offset_sigma_v
+    if case.offset_v is not None:
+        offset = case.offset_v
+    else:
+        offset = params.cmp_offset_v + case.offset_sigmas * params.cmp_offset_sigma_v
     try:
         result = train(params_path, Path(run_root) / case.name, offset_v=offset,
-                       lsb_scale=case.lsb_scale, wake=(case.kind == "wake"),
-                       max_cycles=max_cycles, register_writes=case.register_writes,
+                       lsb_scale=case.lsb_scale, wake=case.kind in ("wake", "wake_stream"),
+                       max_cycles=case.max_cycles, register_writes=case.register_writes,
                        register_reads=case.register_reads,
-                       prbs_words=LOOPBACK_WORDS if case.kind in ("prbs", "seed") else 0,
-                       prbs_flip=LOOPBACK_FLIP if case.kind == "prbs" else None)
+                       prbs_words=LOOP_WORDS.get(case.kind, 0),
+                       prbs_flip=LOOPBACK_FLIP if case.kind == "prbs" else None,
+                       loop_source=LOOP_SOURCES.get(case.kind, "data"), fault=case.fault,
+                       restart=case.kind == "restart", safe_sleep=case.kind == "safe_sleep")
     except TrainFailure as err:
         return Outcome(case, False, (f"run failed: {err}",), None, ideal)
-    problems = check(case, result, ideal, max_cycles)
-    if case.kind in ("cold", "wake", "prbs", "seed"):
+    problems = check(case, result, ideal, case.max_cycles)
+    if case.kind in TRAINED_KINDS:
         problems += settle_problems(params)
     problems = tuple(problems)
     return Outcome(case, not problems, problems, result, ideal)

@@ -4,7 +4,7 @@
 // so that every rising clk160 edge falls in the same simulation step as a rising clk320 edge,
 // edge-aligned as tl_gray expects, with no delta-cycle order between them. Every other input
 // of tl_top is a variable here, set by the cocotb test: rst_n starts high (the test lowers it
-// and releases it), the bus idle, the checker off, cmp_out low.
+// and releases it), the bus idle, the checker off, cmp_out and cmp_dec low.
 
 `timescale 1ns / 100fs
 `default_nettype none
@@ -23,6 +23,7 @@ module tb_logic;
     reg chk_en = 1'b0;
     reg [127:0] chk_word = 128'd0;
     reg cmp_out = 1'b0;
+    reg cmp_dec = 1'b0;
 
     wire [15:0] bus_rdata;
     wire [4:0]  z;
@@ -52,7 +53,7 @@ module tb_logic;
         .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
         .bus_rdata(bus_rdata), .chk_en(chk_en), .chk_word(chk_word),
         .z(z), .mc(mc), .lc(lc), .tc(tc), .sleep(sleep), .sel(sel), .swap(swap),
-        .cmp_clk(cmp_clk), .cmp_out(cmp_out), .m(m), .l(l)
+        .cmp_clk(cmp_clk), .cmp_out(cmp_out), .cmp_dec(cmp_dec), .m(m), .l(l)
     );
 
 endmodule

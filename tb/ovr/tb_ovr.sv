@@ -3,8 +3,8 @@
 // writes OVR_MC and OVR_LC at, below and above the ceiling and sets OVR, then checks the mc and
 // lc ports (the code driven: never above the ceiling), the MC and LC registers (the code
 // driven) and the OVR_MC register (the value written, kept). With OVR cleared, mc and lc are
-// the level trim's again (mid-scale 32: with cmp_out held low the sequencer stops after zcal
-// and the level trim never runs). Prints "CHECK name: ok" or "CHECK name: FAILED ..." per
+// the level trim's again (mid-scale 32: with cmp_dec held low the comparator never decides,
+// the sequencer waits in zcal until its time-out and the level trim never runs). Prints "CHECK name: ok" or "CHECK name: FAILED ..." per
 // check, then "checks N failed M"; ends with $fatal when a check failed.
 //
 // Reset: rst_n starts high, falls at 0.5 ns and is released at 10.3 ns, between clock edges,
@@ -41,7 +41,7 @@ module tb_ovr;
         .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
         .bus_rdata(bus_rdata), .chk_en(1'b0), .chk_word(128'd0),
         .z(z), .mc(mc), .lc(lc), .tc(tc), .sleep(sleep), .sel(sel), .swap(swap),
-        .cmp_clk(cmp_clk), .cmp_out(1'b0), .m(m), .l(l)
+        .cmp_clk(cmp_clk), .cmp_out(1'b0), .cmp_dec(1'b0), .m(m), .l(l)
     );
 
     integer k = 0;
