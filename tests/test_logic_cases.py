@@ -73,19 +73,36 @@ def test_warm_wake_checks_codes_comparisons_and_time():
     assert problems("warm_wake", dataclasses.replace(woke, sleep_codes={"z": 16, "mc": 47, "lc": 46, "tc": 10}))
 
 
-def stopped(flags):
-    return dataclasses.replace(good(), reached_data=False, state="safe", flags=flags,
-                               lc=plant.LEVEL_CODE_MAX,
-                               tc=0, cycles=2047, train_us=MAX_CYCLES / CLK_HZ * 1e6,
-                               trace=trace()[:10], comparisons=34, status=0x08,
-                               planes_idle=True, sleep=0)
+def stopped(flags, max_cycles=MAX_CYCLES, **change):
+    base = dict(reached_data=False, state="safe", flags=flags, lc=plant.LEVEL_CODE_MAX,
+                tc=0, cycles=2047, train_us=max_cycles / CLK_HZ * 1e6,
+                trace=trace()[:10], comparisons=34, status=0x08, planes_idle=True, sleep=0)
+    base.update(change)
+    return dataclasses.replace(good(), **base)
 
 
-def test_unreachable_case_needs_reach_lc_and_safe_state():
-    assert problems("lsb_tail", stopped(("reach_lc",))) == []
-    assert problems("lsb_tail", stopped(()))                        # no flag
-    assert problems("lsb_tail", stopped(("reach_mc",)))             # the wrong flag
-    assert problems("lsb_tail", good())                             # trained anyway
+LONG = cases.LONG_MAX_CYCLES
+
+
+def tail(flags=("to_ltrim", "reach_lc"), **change):
+    """lsb_tail's result: the trim ran to TO_LTRIM (8192) with the lc pair again and again."""
+    base = dict(cycles=8850, comparisons=238, trace=trace())
+    base.update(change)
+    return stopped(flags, LONG, **base)
+
+
+def lproblems(name, result):
+    return cases.check(BY_NAME[name], result, IDEAL, LONG)
+
+
+def test_unreachable_case_needs_to_ltrim_reach_lc_and_safe_state():
+    assert BY_NAME["lsb_tail"].max_cycles == LONG
+    assert lproblems("lsb_tail", tail()) == []
+    assert lproblems("lsb_tail", tail(()))                          # no flag
+    assert lproblems("lsb_tail", tail(("reach_lc",)))               # not the time-out's
+    assert lproblems("lsb_tail", tail(("to_ltrim",)))               # no cause beside it
+    assert lproblems("lsb_tail", tail(("to_ltrim", "reach_mc")))    # the wrong cause
+    assert lproblems("lsb_tail", good())                            # trained anyway
 
 
 @pytest.mark.parametrize("change,text", [
@@ -95,12 +112,13 @@ def test_unreachable_case_needs_reach_lc_and_safe_state():
     (dict(planes_idle=False), "plane streams"),
     (dict(sleep=1), "sleep = 1"),
     (dict(tc=10), "tc = 10"),
-    (dict(comparisons=42), "42 comparisons"),           # the third search ran
+    (dict(comparisons=34), "34 comparisons"),           # one lc pair only: not run again
     (dict(lc=63), "lc = 63"),                           # full scale: past the ceiling
-    (dict(cycles=cases.TO_LTRIM_DEFAULT), "time-out"),  # stopped by the time-out instead
+    (dict(cycles=2047), "before the level trim's time-out"),    # an earlier stop
+    (dict(train_us=MAX_CYCLES / CLK_HZ * 1e6), "train_us"),     # not the long budget
 ])
 def test_unreachable_case_slips_are_reported(change, text):
-    found = problems("lsb_tail", dataclasses.replace(stopped(("reach_lc",)), **change))
+    found = lproblems("lsb_tail", dataclasses.replace(tail(), **change))
     assert any(text in p for p in found), found
 
 
@@ -110,13 +128,104 @@ def test_timeout_case_needs_to_zcal_only():
     assert problems("zcal_timeout", good())
 
 
+def zcal_trace(n=35, last_safe=True):
+    recs = [TraceRecord(100 + 60 * i, "zcal", Codes(16, 32, 32, 0, 1, (i // 5) % 2, 0), 0, 0)
+            for i in range(n)]
+    if last_safe:
+        recs[-1] = dataclasses.replace(recs[-1], step="safe")
+    return tuple(recs)
+
+
+def zstop(flags, **change):
+    base = dict(cycles=2117, comparisons=35, trace=zcal_trace(), lc=33, z=16)
+    base.update(change)
+    return stopped(flags, **base)
+
+
+@pytest.mark.parametrize("name", ["stuck_0", "stuck_1", "inconsistent_swap"])
+def test_zcal_stop_cases_need_to_zcal_and_swap_z(name):
+    assert problems(name, zstop(("to_zcal", "swap_z"))) == []
+    assert problems(name, zstop(("to_zcal",)))                      # no cause
+    assert problems(name, zstop(("to_zcal", "reach_z")))            # the wrong cause
+    assert problems(name, zstop(("swap_z",)))                       # no time-out
+    assert problems(name, zstop(("to_zcal", "swap_z"), cycles=900))     # before TO_ZCAL
+    assert problems(name, zstop(("to_zcal", "swap_z"), sleep=1))
+    assert problems(name, zstop(("to_zcal", "swap_z"), status=0x18))   # trained
+    assert problems(name, zstop(("to_zcal", "swap_z"), planes_idle=False))
+    assert problems(name, good())                                   # trained "successfully"
+    bad = list(zcal_trace())
+    bad[20] = dataclasses.replace(bad[20], step="ltrim")
+    assert problems(name, zstop(("to_zcal", "swap_z"), trace=tuple(bad)))
+
+
+def test_no_decision_case_needs_no_dec_and_one_comparison():
+    one = zstop(("to_zcal", "no_dec"), comparisons=1, trace=zcal_trace(1, last_safe=False))
+    assert problems("no_decision", one) == []
+    assert problems("no_decision", dataclasses.replace(one, flags=("to_zcal",)))
+    assert problems("no_decision", dataclasses.replace(one, flags=("to_zcal", "swap_z")))
+    assert problems("no_decision", dataclasses.replace(one, comparisons=2))
+
+
+def test_sleep_in_safe_case_needs_sleep_high_then_low():
+    ok = zstop(("to_zcal", "swap_z"),
+               safe_sleep={"asleep": True, "awake_after": True, "state": "safe"})
+    assert problems("sleep_in_safe", ok) == []
+    for change in ({"asleep": False}, {"awake_after": False}, {"state": "sleep"}):
+        r = dataclasses.replace(ok, safe_sleep={**ok.safe_sleep, **change})
+        assert problems("sleep_in_safe", r), change
+    assert problems("sleep_in_safe", dataclasses.replace(ok, safe_sleep=None))
+
+
+def test_wake_stream_case_needs_one_stream_across_the_wake():
+    words = (0,) + tuple(prbs.words(40))
+    ok = dataclasses.replace(good(), stream_words=words, wake_comparisons=0)
+    assert problems("wake_stream", ok) == []
+    lost = words[:17] + words[18:]                                  # a word lost at the wake
+    assert problems("wake_stream", dataclasses.replace(ok, stream_words=lost))
+    zeros = words[:17] + (0, 0) + words[17:]                        # zero words at the wake
+    assert problems("wake_stream", dataclasses.replace(ok, stream_words=zeros))
+    again = words[:17] + (0,) + tuple(prbs.words(23))               # started from the seed
+    assert problems("wake_stream", dataclasses.replace(ok, stream_words=again))
+    assert problems("wake_stream", dataclasses.replace(ok, stream_words=None))
+
+
+def test_dead_link_case_needs_chk_dead():
+    ok = dataclasses.replace(good(), prbs_errors=0, status_loop=0x95)
+    assert problems("dead_link", ok) == []
+    assert problems("dead_link", dataclasses.replace(ok, status_loop=0x35))    # looks clean
+    assert problems("dead_link", dataclasses.replace(ok, status_loop=0xD5))    # lock too
+    assert problems("dead_link", dataclasses.replace(ok, status_loop=None))
+
+
+def test_torn_read_case_needs_the_snapshot():
+    final = 115 + 128 * 699
+    lo = (115 + 128 * 99) & 0xFFFF
+    ok = dataclasses.replace(good(), prbs_errors=final, torn_lo=lo, torn_hi=0, status_loop=0x95)
+    assert problems("torn_read", ok) == []
+    assert problems("torn_read", dataclasses.replace(ok, torn_hi=1))        # torn: 0x1_xxxx
+    assert problems("torn_read", dataclasses.replace(ok, torn_lo=lo + 1))   # never a count
+    assert problems("torn_read", dataclasses.replace(ok, prbs_errors=final - 128))
+    assert problems("torn_read", dataclasses.replace(ok, torn_hi=None))
+
+
+def test_restart_alone_case_needs_a_second_training_and_ctrl_kept():
+    ok = dataclasses.replace(good(), comparisons=84, restart={
+        "left_data": True, "reached_data": True, "comparisons": 42, "ctrl": 0x000D})
+    assert problems("restart_alone", ok) == []
+    for change in ({"ctrl": 0x0000}, {"comparisons": 0}, {"left_data": False},
+                   {"reached_data": False}):
+        r = dataclasses.replace(ok, restart={**ok.restart, **change})
+        assert problems("restart_alone", r), change
+
+
 def test_short_waits_case_needs_a_wrong_code():
     assert problems("short_waits", dataclasses.replace(good(), z=9)) == []
     assert problems("short_waits", good())
 
 
 def looped(**change):
-    base = dict(prbs_errors=5, data_words=tuple(prbs.words(cases.LOOPBACK_WORDS)))
+    base = dict(prbs_errors=5, data_words=tuple(prbs.words(cases.LOOPBACK_WORDS)),
+                status_loop=0x75)
     base.update(change)
     return dataclasses.replace(good(), **base)
 
@@ -125,6 +234,8 @@ def test_prbs_case_needs_exactly_five_errors():
     assert problems("prbs_loopback", looped()) == []
     for count in (0, 1, 10, None):
         assert problems("prbs_loopback", looped(prbs_errors=count))
+    assert problems("prbs_loopback", looped(status_loop=0x35))      # no lock
+    assert problems("prbs_loopback", looped(status_loop=0xF5))      # dead
 
 
 def test_prbs_case_needs_the_reset_state_words_from_word_0():
@@ -136,7 +247,7 @@ def test_prbs_case_needs_the_reset_state_words_from_word_0():
 
 
 def seeded(**change):
-    base = dict(flags=("seed_zero",), prbs_errors=0, status=0x35,
+    base = dict(flags=("seed_zero",), prbs_errors=0, status=0x35, status_loop=0x75,
                 register_reads=((cases.A_SEED, cases.CASE_SEED), (cases.A_FLAGS, 0x0100)),
                 data_words=tuple(prbs.words(cases.LOOPBACK_WORDS, seed=cases.CASE_SEED)))
     base.update(change)
@@ -181,6 +292,12 @@ def test_case_list_covers_the_required_cases():
     assert {c.corner for c in cases.CASES if c.kind == "cold"} == {"tt", "ss", "ff", "ss_cold"}
     assert kinds.count("wake") == 1 and kinds.count("unreachable") == 1
     assert {c.offset_sigmas for c in cases.CASES} >= {3.0, -3.0}
+    for sign in (3.0, -3.0):                    # the offset cases on every corner's plant
+        assert {c.corner for c in cases.CASES if c.offset_sigmas == sign} == set(cases.PARAMETER_FILES)
+    for kind in ("stuck", "no_decision", "swap", "safe_sleep", "dead_link", "torn", "restart",
+                 "wake_stream"):
+        assert kind in kinds, kind
+    assert {c.fault for c in cases.CASES if c.kind == "stuck"} == {"stuck0", "stuck1"}
     assert all(Path(p).is_file() for p in cases.PARAMETER_FILES.values())
 
 

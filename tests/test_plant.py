@@ -314,3 +314,33 @@ def test_not_json_missing_file_and_not_an_object(tmp_path):
         plant.load_params(tmp_path / "absent.json")
     with pytest.raises(plant.PlantError, match="top level"):
         plant.load_params(write(tmp_path, [1, 2]))
+
+
+# ------------------------------------------------------------------ comparator faults, dec
+
+@pytest.mark.parametrize("fault,want", [("stuck0", 0), ("stuck1", 1)])
+def test_stuck_comparator_ignores_its_inputs(fault, want):
+    pl = awake_plant(fault=fault)
+    # z 13 (rep below ext: out_p 0 when healthy) and z 14 (above: 1), both swaps
+    for z in (13, 14):
+        for swap in (0, 1):
+            assert decide_at(pl, 0.0 + 3000 * (2 * z + swap), sel=1, z=z, swap=swap) == want
+    assert pl.decision_ns() == 2.0
+    healthy = awake_plant()
+    assert decide_at(healthy, 0.0, sel=1, z=13) == 0 and decide_at(healthy, 3000.0, sel=1, z=14) == 1
+
+
+def test_decided_rises_after_the_decision_time_and_never_without_a_decision():
+    pl = awake_plant()
+    assert pl.decided(101.9, clk_rise_ns=100.0) == 0        # 2.0 ns decision time
+    assert pl.decided(102.0, clk_rise_ns=100.0) == 1
+    assert pl.decided(150.0, clk_rise_ns=None) == 0         # clock low: in reset
+    dead = awake_plant(fault="no_decision")
+    assert dead.decision_ns() is None
+    assert dead.decided(1e6, clk_rise_ns=100.0) == 0
+    assert decide_at(dead, 0.0, sel=1, z=14) is None        # out_p keeps its last value
+
+
+def test_unknown_fault_is_refused():
+    with pytest.raises(plant.PlantError):
+        awake_plant(fault="stuck2")

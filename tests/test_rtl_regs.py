@@ -1,7 +1,8 @@
 """tl_regs in Icarus (tb/regs/tb_regs.sv) against the register map in its own header: reset
 values, what each register keeps of a write of all ones and of all zeros, read-only fields,
-sticky flags cleared by a 1 written, the one-cycle restart and chk_clr pulses, and the SEED
-register's refusal of a zero write (it keeps its value and sets FLAGS seed_zero)."""
+sticky flags cleared by a 1 written, the one-cycle restart and chk_clr pulses, the SEED
+register's refusal of a zero write (it keeps its value and sets FLAGS seed_zero), CTRL's action
+writes that keep its fields, and CHK_HI's snapshot at the CHK_LO read."""
 
 import re
 import shutil
@@ -14,12 +15,14 @@ REPO = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/tl_regs.sv", "tb/regs/tb_regs.sv"]
 
 # values of the bench's fixed status inputs, as the read-only registers show them
-READ_ONLY = {"STATUS": 0x0035, "Z": 0x0015, "MC": 0x002A, "LC": 0x0015,
+READ_ONLY = {"STATUS": 0x0075, "Z": 0x0015, "MC": 0x002A, "LC": 0x0015,
              "CHK_LO": 0x5678, "CHK_HI": 0x1234}
 TC_DRIVEN = 0x0900              # tc = 9 in bits 11:8 of TC
 # bits kept of a write of all ones, from the map's bits column
 WRITE_MASK = {"CTRL": 0x000F, "TC": 0x000F, "OVR": 0x0007, "OVR_Z": 0x001F,
-              "OVR_MC": 0x003F, "OVR_LC": 0x003F, "SEED": 0x1FFF}
+              "OVR_MC": 0x003F, "OVR_LC": 0x003F, "SEED": 0x1FFF, "SWAP_TOL_LC": 0x00FF}
+# registers whose write of all ones is an action that keeps the fields (CTRL: bits 4 and 5)
+ACTION_ON_ONES = {"CTRL"}
 # registers that refuse a write of zero: they keep what the write of all ones left
 ZERO_REFUSED = {"SEED"}
 SEED_ZERO_FLAG = 0x0100         # FLAGS bit 8
@@ -47,7 +50,8 @@ def reads(tmp_path_factory):
     assert done.returncode == 0, done.stdout + done.stderr
     found = {}
     for line in done.stdout.splitlines():
-        m = re.fullmatch(r"(reset|ones|zeros|flags|seed) ([0-9a-f]{2}) ([0-9a-f]{4})", line)
+        m = re.fullmatch(r"(reset|ones|zeros|flags|seed|ctrl|chk) ([0-9a-f]{2}) ([0-9a-f]{4})",
+                         line)
         if m:
             found.setdefault(m.group(1), []).append((int(m.group(2), 16), int(m.group(3), 16)))
         m = re.fullmatch(r"pulse (\w+) (\d+)", line)
@@ -61,7 +65,7 @@ def reads(tmp_path_factory):
 
 def test_map_has_every_register():
     table = register_map()
-    assert sorted(table) == list(range(0x18))
+    assert sorted(table) == list(range(0x1A))
     assert table[0x00] == ("CTRL", "rw", 0x000D)
     assert table[0x02] == ("FLAGS", "rw1c", 0x0000)
     assert table[0x17] == ("SEED", "rw", 0x1FFF)     # the generator's all-ones reset state
@@ -98,6 +102,10 @@ def test_writes_of_ones_and_zeros(reads):
             assert ones[addr] == zeros[addr] == 0, name
         else:
             driven = TC_DRIVEN if name == "TC" else 0
+            if name in ACTION_ON_ONES:                  # kept its reset value
+                assert ones[addr] == table[addr][2], name
+                assert zeros[addr] == 0, name
+                continue
             assert ones[addr] == WRITE_MASK.get(name, 0xFFFF) | driven, name
             if name in ZERO_REFUSED:
                 assert zeros[addr] == ones[addr], name
@@ -106,8 +114,9 @@ def test_writes_of_ones_and_zeros(reads):
 
 
 def test_sticky_flags_and_pulses(reads):
-    # set 0x81; clear bit 0; set and clear bit 1 at once (set wins); a pulse read as it comes
-    assert [v for _, v in reads["flags"]] == [0x0081, 0x0080, 0x0082, 0x0092]
+    # set 0x1381 (bit 8 ignored: seed_zero is the block's own); clear bit 0; set and clear
+    # bit 1 at once (set wins); a pulse read as it comes
+    assert [v for _, v in reads["flags"]] == [0x1281, 0x1280, 0x1282, 0x1292]
     assert reads["restart"] == 1
     assert reads["chk_clr"] == 1
 
@@ -142,3 +151,21 @@ def test_map_says_why_zero_is_refused():
     text = (REPO / "rtl" / "tl_regs.sv").read_text()
     assert "8 seed_zero" in text
     assert "all-zero state" in text
+
+
+def test_ctrl_action_writes_keep_the_fields(reads):
+    # 0x000F written; restart alone (0x0010) and chk_clr with other bits (0x0023) keep it;
+    # 0x0000 written clears it
+    assert [v for _, v in reads["ctrl"]] == [0x000F, 0x000F, 0x000F, 0x0000]
+
+
+def test_chk_hi_is_the_snapshot_of_the_chk_lo_read(reads):
+    # CHK_LO at 0x12345678, the count changed to 0xABCD0001, CHK_HI still 0x1234; again
+    assert reads["chk"] == [(0x13, 0x5678), (0x14, 0x1234), (0x13, 0x0001), (0x14, 0xABCD)]
+
+
+def test_swap_tolerances_reset_values():
+    table = {name: reset for name, _, reset in register_map().values()}
+    assert table["SWAP_TOL"] == 0x1212 and table["SWAP_TOL_LC"] == 0x0024
+    regs = (REPO / "rtl" / "tl_regs.sv").read_text()
+    assert "localparam [7:0] TOL_Z  = 8'd18;" in regs and "TOL_LC = 8'd36;" in regs

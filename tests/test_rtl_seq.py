@@ -1,5 +1,6 @@
 """tl_seq in Icarus (tb/seq/tb_seq.sv, self-checking): the time-outs of the bias, level trim
-and wake steps, out-of-reach stops, sleep during a training, restart, skipped loops and the
+and wake steps, the loop steps' time-outs with their causes, a converged step that flags
+nothing, sleep in the safe state, sleep during a training, restart, skipped loops and the
 warm wake's wait. The bench must pass clean, and fail its level-trim time-out check with the
 logic fault (the sequencer ignoring the loops' time-outs) applied to a copy."""
 
@@ -24,8 +25,8 @@ def run_bench(root, work):
 def test_sequencer_bench_passes(tmp_path):
     done = run_bench(REPO, tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert re.search(r"^checks 16 failed 0$", done.stdout, re.M), done.stdout
-    assert len(re.findall(r"^CHECK \w+: ok$", done.stdout, re.M)) == 16
+    assert re.search(r"^checks 20 failed 0$", done.stdout, re.M), done.stdout
+    assert len(re.findall(r"^CHECK \w+: ok$", done.stdout, re.M)) == 20
 
 
 def test_sequencer_bench_catches_ignored_loop_time_out(tmp_path):
@@ -38,4 +39,5 @@ def test_sequencer_bench_catches_ignored_loop_time_out(tmp_path):
     done = run_bench(copy, tmp_path)
     assert done.returncode != 0
     assert "CHECK ltrim_time_out: FAILED" in done.stdout
+    assert "CHECK zcal_time_out_with_causes: FAILED" in done.stdout
     assert "CHECK bias_time_out: ok" in done.stdout      # the steps it still checks

@@ -4,9 +4,11 @@
 // per read for the test to compare with the register map in tl_regs's header:
 //   reset ADDR VALUE | ones ADDR VALUE | zeros ADDR VALUE | flags STEP VALUE | pulse NAME N
 //   | seed ADDR VALUE (reads of FLAGS and SEED in the order of the steps below)
-//   | seed_port VALUE (tl_regs' seed output)
+//   | seed_port VALUE (tl_regs' seed output) | ctrl ADDR VALUE (CTRL after action writes)
+//   | chk ADDR VALUE (CHK_LO, CHK_HI reads around a change of the count)
 // (ADDR and VALUE in hex). Status inputs are fixed: state 5, trained 1, chk_seeded 1,
-// z 0x15, mc 0x2A, lc 0x15, tc 9, chk_errors 0x12345678.
+// chk_lock 1, chk_dead 0, z 0x15, mc 0x2A, lc 0x15, tc 9; chk_errors 0x12345678 until the
+// chk step changes it.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -19,7 +21,8 @@ module tb_regs;
     reg bus_we = 1'b0;
     reg [4:0] bus_addr = 5'd0;
     reg [15:0] bus_wdata = 16'd0;
-    reg [7:0] flag_set = 8'd0;
+    reg [12:0] flag_set = 13'd0;
+    reg [31:0] chk_errors = 32'h1234_5678;
     wire [15:0] bus_rdata;
     wire run, sleep_req, zcal_en, ltrim_en, restart, chk_clr, ovr_z, ovr_mc, ovr_lc;
     wire [3:0] tap_code;
@@ -28,13 +31,14 @@ module tb_regs;
     wire [7:0] wait_code, wait_z, wait_sel, wait_swap, wait_level, wait_halve;
     wire [15:0] wait_bias, wait_wake, to_bias, to_zcal, to_ltrim, to_tap, to_wake;
     wire [12:0] seed;
+    wire [7:0] tol_z, tol_mc, tol_lc;
 
     tl_regs u_regs (
         .clk(clk), .rst_n(rst_n), .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
         .state(4'd5), .trained(1'b1), .flag_set(flag_set),
         .z(5'h15), .mc(6'h2A), .lc(6'h15), .tc(4'd9),
-        .chk_seeded(1'b1), .chk_errors(32'h1234_5678),
+        .chk_seeded(1'b1), .chk_lock(1'b1), .chk_dead(1'b0), .chk_errors(chk_errors),
         .run(run), .sleep_req(sleep_req), .zcal_en(zcal_en), .ltrim_en(ltrim_en),
         .restart(restart), .chk_clr(chk_clr), .tap_code(tap_code),
         .ovr_z(ovr_z), .ovr_mc(ovr_mc), .ovr_lc(ovr_lc),
@@ -42,7 +46,7 @@ module tb_regs;
         .wait_code(wait_code), .wait_z(wait_z), .wait_sel(wait_sel), .wait_swap(wait_swap),
         .wait_level(wait_level), .wait_halve(wait_halve), .wait_bias(wait_bias), .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
-        .to_wake(to_wake), .seed(seed)
+        .to_wake(to_wake), .seed(seed), .tol_z(tol_z), .tol_mc(tol_mc), .tol_lc(tol_lc)
     );
 
     always #3.125 clk = ~clk;
@@ -97,24 +101,41 @@ module tb_regs;
         access(1'b1, 5'h17, 16'h0001);
         read_print("seed", 5'h17);                  // SEED 0001, the least accepted
         $display("seed_port %04h", {3'd0, seed});   // 0001
-        access(1'b1, 5'h02, 16'h01FF);              // every flag cleared for the steps below
-        // sticky flags: set by pulses, cleared by ones written, setting wins over clearing
-        @(negedge clk) flag_set = 8'h81;
-        @(negedge clk) flag_set = 8'h00;
-        read_print("flags", 5'h02);                 // 0081
+        access(1'b1, 5'h02, 16'h1FFF);              // every flag cleared for the steps below
+        // sticky flags: set by pulses, cleared by ones written, setting wins over clearing;
+        // bit 8 of flag_set is not tl_seq's (seed_zero is this block's own): ignored
+        @(negedge clk) flag_set = 13'h1381;
+        @(negedge clk) flag_set = 13'h0000;
+        read_print("flags", 5'h02);                 // 1281
         access(1'b1, 5'h02, 16'h0001);
-        read_print("flags", 5'h02);                 // 0080
+        read_print("flags", 5'h02);                 // 1280
         @(negedge clk);
-        flag_set = 8'h02; bus_sel = 1'b1; bus_we = 1'b1; bus_addr = 5'h02; bus_wdata = 16'h0002;
+        flag_set = 13'h0002; bus_sel = 1'b1; bus_we = 1'b1; bus_addr = 5'h02; bus_wdata = 16'h0002;
         @(negedge clk);
-        flag_set = 8'h00; bus_sel = 1'b0; bus_we = 1'b0;
-        read_print("flags", 5'h02);                 // 0082
+        flag_set = 13'h0000; bus_sel = 1'b0; bus_we = 1'b0;
+        read_print("flags", 5'h02);                 // 1282
         // a pulse seen by a read on the cycle it arrives
         @(negedge clk);
-        flag_set = 8'h10; bus_sel = 1'b1; bus_we = 1'b0; bus_addr = 5'h02;
+        flag_set = 13'h0010; bus_sel = 1'b1; bus_we = 1'b0; bus_addr = 5'h02;
         @(negedge clk);
-        flag_set = 8'h00; bus_sel = 1'b0;
-        $display("flags %02h %04h", 5'h1F, bus_rdata);   // 0092
+        flag_set = 13'h0000; bus_sel = 1'b0;
+        $display("flags %02h %04h", 5'h1F, bus_rdata);   // 1292
+        // CTRL: an action write (bit 4 or 5 set) keeps the four fields
+        access(1'b1, 5'h00, 16'h000F);
+        read_print("ctrl", 5'h00);                  // 000f
+        access(1'b1, 5'h00, 16'h0010);
+        read_print("ctrl", 5'h00);                  // 000f: restart alone
+        access(1'b1, 5'h00, 16'h0023);
+        read_print("ctrl", 5'h00);                  // 000f: chk_clr, the fields not written
+        access(1'b1, 5'h00, 16'h0000);
+        read_print("ctrl", 5'h00);                  // 0000
+        // CHK_HI: the upper half at the last CHK_LO read
+        read_print("chk", 5'h13);                   // 5678
+        chk_errors = 32'hABCD_0001;
+        read_print("chk", 5'h14);                   // 1234: the snapshot, not abcd
+        read_print("chk", 5'h13);                   // 0001
+        read_print("chk", 5'h14);                   // abcd
+        chk_errors = 32'h1234_5678;
         // one-cycle pulses: one write of 0x30 to CTRL gives one restart and one chk_clr
         restarts = 0; clears = 0;
         access(1'b1, 5'h00, 16'h0030);

@@ -1,9 +1,11 @@
 // tb_seq: self-checking Icarus bench of tl_seq alone, for tests/test_rtl_seq.py. The bench
-// plays the loops (done pulses with their reach flags) and the register fields, and checks the
+// plays the loops (done pulses, their sticky causes) and the register fields, and checks the
 // paths that the logic bench around the plant does not take: a time-out in the bias, level
-// trim and wake steps, each with its own flag; sleep requested during a training (loops
-// aborted, untrained, a cold training after the wake); restart from the safe state; skipped
-// loops (zcal_en, ltrim_en low); a warm wake that waits wait_wake cycles.
+// trim and wake steps, each with its own flag; the loop steps' time-outs with each cause
+// beside them (reach, swap, no decision), and a converged step that flags nothing; sleep in
+// the safe state; sleep requested during a training (loops aborted, untrained, a cold
+// training after the wake); restart from the safe state; skipped loops (zcal_en, ltrim_en
+// low); a warm wake that waits wait_wake cycles.
 // Prints "CHECK name: ok" or "CHECK name: FAILED ..." per check, then "checks N failed M";
 // ends with $fatal when a check failed.
 
@@ -18,19 +20,21 @@ module tb_seq;
     reg [15:0] wait_bias = 16'd20, wait_wake = 16'd10;
     reg [15:0] to_bias = 16'd100, to_zcal = 16'd100, to_ltrim = 16'd100, to_tap = 16'd4,
                to_wake = 16'd100;
-    reg zcal_done = 1'b0, zcal_reach = 1'b0, ltrim_done = 1'b0;
-    reg ltrim_reach_mc = 1'b0, ltrim_reach_lc = 1'b0;
+    reg zcal_done = 1'b0, zcal_reach = 1'b0, zcal_swap_bad = 1'b0, ltrim_done = 1'b0;
+    reg ltrim_reach_mc = 1'b0, ltrim_reach_lc = 1'b0, ltrim_swap_mc = 1'b0, ltrim_swap_lc = 1'b0;
+    reg cmp_nodec = 1'b0;
     wire zcal_start, ltrim_start, loop_abort, tap_load, tap_clear, data_en, sleep, trained;
     wire [3:0] state;
-    wire [7:0] flag_set;
+    wire [12:0] flag_set;
 
     tl_seq u_seq (
         .clk(clk), .rst_n(rst_n), .run(run), .sleep_req(sleep_req), .restart(restart),
         .zcal_en(zcal_en), .ltrim_en(ltrim_en), .wait_bias(wait_bias), .wait_wake(wait_wake),
         .to_bias(to_bias), .to_zcal(to_zcal), .to_ltrim(to_ltrim), .to_tap(to_tap),
         .to_wake(to_wake), .zcal_done(zcal_done), .zcal_reach(zcal_reach),
-        .ltrim_done(ltrim_done), .ltrim_reach_mc(ltrim_reach_mc),
-        .ltrim_reach_lc(ltrim_reach_lc), .zcal_start(zcal_start), .ltrim_start(ltrim_start),
+        .zcal_swap_bad(zcal_swap_bad), .ltrim_done(ltrim_done), .ltrim_reach_mc(ltrim_reach_mc),
+        .ltrim_reach_lc(ltrim_reach_lc), .ltrim_swap_mc(ltrim_swap_mc),
+        .ltrim_swap_lc(ltrim_swap_lc), .cmp_nodec(cmp_nodec), .zcal_start(zcal_start), .ltrim_start(ltrim_start),
         .loop_abort(loop_abort), .tap_load(tap_load), .tap_clear(tap_clear), .data_en(data_en),
         .sleep(sleep), .trained(trained), .state(state), .flag_set(flag_set)
     );
@@ -41,7 +45,7 @@ module tb_seq;
     always #3.125 clk = ~clk;
 
     // what the outputs did since the last clear
-    reg [7:0] flags_seen = 8'd0;
+    reg [12:0] flags_seen = 13'd0;
     integer aborts = 0, zstarts = 0, lstarts = 0, loads = 0, clears = 0;
     always @(posedge clk) begin
         flags_seen = flags_seen | flag_set;
@@ -54,7 +58,7 @@ module tb_seq;
 
     task automatic clear_seen;
         begin
-            flags_seen = 8'd0; aborts = 0; zstarts = 0; lstarts = 0; loads = 0; clears = 0;
+            flags_seen = 13'd0; aborts = 0; zstarts = 0; lstarts = 0; loads = 0; clears = 0;
         end
     endtask
 
@@ -151,7 +155,7 @@ module tb_seq;
         clear_seen;
         @(negedge clk) sleep_req = 1'b0;
         wait_state(S_SAFE, 20, t);
-        check("wake_time_out", t > 0 && flags_seen == 8'b0001_0000, "no to_wake");
+        check("wake_time_out", t > 0 && flags_seen == 13'h0010, "no to_wake");
         to_wake = 16'd100;
 
         // 3. restart from safe: a cold training, tc cleared
@@ -167,7 +171,7 @@ module tb_seq;
         clear_seen;
         do_restart;
         wait_state(S_SAFE, 40, t);
-        check("bias_time_out", t > 0 && flags_seen == 8'b0000_0001 && zstarts == 0,
+        check("bias_time_out", t > 0 && flags_seen == 13'h0001 && zstarts == 0,
               "no to_bias");
         to_bias = 16'd100;
 
@@ -180,27 +184,59 @@ module tb_seq;
         pulse_zcal_done;
         wait_state(S_LTRIM, 5, t);
         wait_state(S_SAFE, 40, t);
-        check("ltrim_time_out", t > 0 && flags_seen == 8'b0000_0100 && aborts == 1
+        check("ltrim_time_out", t > 0 && flags_seen == 13'h0004 && aborts == 1
               && !data_en, "no to_ltrim");
         to_ltrim = 16'd100;
 
-        // 6. out of reach flags of both loops
+        // 6. the loop steps' time-outs with their causes; a converged step flags nothing
+        to_zcal = 16'd30;
         clear_seen;
         do_restart;
         wait_state(S_ZCAL, 200, t);
-        @(negedge clk) begin zcal_done = 1'b1; zcal_reach = 1'b1; end
-        @(negedge clk) begin zcal_done = 1'b0; zcal_reach = 1'b0; end
-        wait_state(S_SAFE, 4, t);
-        check("reach_z_stops", t > 0 && flags_seen == 8'b0010_0000 && lstarts == 0, "no reach_z");
+        zcal_reach = 1'b1; zcal_swap_bad = 1'b1; cmp_nodec = 1'b1;
+        wait_state(S_SAFE, 40, t);
+        check("zcal_time_out_with_causes", t > 0 && flags_seen == 13'h1222 && lstarts == 0,
+              "not to_zcal, reach_z, swap_z and no_dec");
+        zcal_reach = 1'b0; zcal_swap_bad = 1'b0; cmp_nodec = 1'b0;
+        to_zcal = 16'd100;
+        to_ltrim = 16'd30;
         clear_seen;
         do_restart;
         wait_state(S_ZCAL, 200, t);
         pulse_zcal_done;
         wait_state(S_LTRIM, 5, t);
-        @(negedge clk) begin ltrim_done = 1'b1; ltrim_reach_mc = 1'b1; end
-        @(negedge clk) begin ltrim_done = 1'b0; ltrim_reach_mc = 1'b0; end
-        wait_state(S_SAFE, 4, t);
-        check("reach_mc_stops", t > 0 && flags_seen == 8'b0100_0000 && loads == 0, "no reach_mc");
+        ltrim_reach_lc = 1'b1; ltrim_swap_mc = 1'b1;
+        wait_state(S_SAFE, 40, t);
+        check("ltrim_time_out_with_causes", t > 0 && flags_seen == 13'h0484 && loads == 0,
+              "not to_ltrim, reach_lc and swap_mc");
+        ltrim_reach_lc = 1'b0; ltrim_swap_mc = 1'b0;
+        to_ltrim = 16'd100;
+        clear_seen;
+        do_restart;
+        wait_state(S_ZCAL, 200, t);
+        zcal_reach = 1'b1;                          // reported by an earlier pair, then done
+        pulse_zcal_done;
+        zcal_reach = 1'b0;
+        wait_state(S_LTRIM, 5, t);
+        check("converged_step_flags_nothing", t > 0 && flags_seen == 13'h0000, "flagged");
+        ltrim_swap_lc = 1'b1;
+        pulse_ltrim_done;
+        ltrim_swap_lc = 1'b0;
+        wait_state(S_DATA, 5, t);
+        check("converged_trim_flags_nothing", t > 0 && flags_seen == 13'h0000 && trained,
+              "flagged, or no data");
+
+        // 6b. sleep in the safe state: sleep follows sleep_req, the state stays
+        to_bias = 16'd10;
+        do_restart;
+        wait_state(S_SAFE, 40, t);
+        to_bias = 16'd100;
+        @(negedge clk) sleep_req = 1'b1;
+        cycles(3);
+        check("safe_honours_sleep", state == S_SAFE && sleep, "sleep low in safe");
+        @(negedge clk) sleep_req = 1'b0;
+        cycles(3);
+        check("safe_wakes", state == S_SAFE && !sleep, "sleep high in safe");
 
         // 7. sleep during the termination calibration: abort, untrained, cold after the wake
         do_restart;

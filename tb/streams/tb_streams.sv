@@ -95,26 +95,29 @@ module tb_streams;
         .clk(clk160), .rst_n(rst_n),
         .bus_sel(bus_sel), .bus_we(bus_we), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
         .bus_rdata(bus_rdata),
-        .state(4'd5), .trained(1'b1), .flag_set(8'd0),
+        .state(4'd5), .trained(1'b1), .flag_set(13'd0),
         .z(5'd0), .mc(6'd0), .lc(6'd0), .tc(4'd0),
-        .chk_seeded(chk_seeded), .chk_errors(chk_errors),
+        .chk_seeded(chk_seeded), .chk_lock(1'b0), .chk_dead(1'b0), .chk_errors(chk_errors),
         .run(), .sleep_req(), .zcal_en(), .ltrim_en(), .restart(), .chk_clr(), .tap_code(),
         .ovr_z(), .ovr_mc(), .ovr_lc(), .ovr_z_val(), .ovr_mc_val(), .ovr_lc_val(),
         .wait_code(), .wait_z(), .wait_sel(), .wait_swap(), .wait_level(), .wait_halve(),
         .wait_bias(), .wait_wake(), .to_bias(), .to_zcal(), .to_ltrim(), .to_tap(), .to_wake(),
-        .seed(seed)
+        .seed(seed), .tol_z(), .tol_mc(), .tol_lc()
     );
 
     tl_prbs u_prbs (
         .clk             (clk160),
         .rst_n           (rst_n),
         .enable          (enable),
+        .load            (1'b1),                // the seed on every edge before the enable
         .seed            (seed),
         .word            (word),
         .chk_en          (chk_en),
         .chk_clr         (1'b0),
         .chk_word        (chk_word),
         .chk_seeded      (chk_seeded),
+        .chk_lock        (),
+        .chk_dead        (),
         .chk_word_errors (chk_word_errors),
         .chk_errors      (chk_errors)
     );
