@@ -368,7 +368,7 @@ def cal_side(c, title: str, header: Path, netlist: Path) -> list[str]:
             f"Vpad padv 0 {c.vcc - SENSE_PAD_V_DROP:.4f}", "Rpad padv pad_p 37.5",
             "xsense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd 0 tx_sense",
             "Vclk cclk 0 0", "Rclk cclk clk 1k",
-            "xcmp in_p in_n clk out_p out_n vdd 0 tx_cmp"]
+            "xcmp in_p in_n clk out_p out_n dec vdd 0 tx_cmp", "Cdec dec 0 5f"]
 
 
 def cal_points() -> list[tuple[int, int]]:
@@ -833,8 +833,9 @@ def write_cmp_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
                   f"Rsp_{x} sp_{x} ip_{x} {CMP_SOURCE_OHM:g} $ tx_sense's divider output",
                   f"Rsn_{x} sn_{x} in_{x} {CMP_SOURCE_OHM:g}",
                   f"Vclk_{x} cks_{x} 0 {clk}", f"Rclk_{x} cks_{x} clk_{x} 200 $ a logic output",
-                  f"xc{x} ip_{x} in_{x} clk_{x} op_{x} on_{x} vdd 0 tx_cmp",
-                  f"Cop_{x} op_{x} 0 5f $ a flip-flop input", f"Con_{x} on_{x} 0 5f"]
+                  f"xc{x} ip_{x} in_{x} clk_{x} op_{x} on_{x} dec_{x} vdd 0 tx_cmp",
+                  f"Cop_{x} op_{x} 0 5f $ a flip-flop input", f"Con_{x} on_{x} 0 5f",
+                  f"Cdec_{x} dec_{x} 0 5f"]
     # the SR latches start against the decision each must make
     lines.append(f".ic v(op_p)=0 v(on_p)={c.vdd:g} v(op_n)={c.vdd:g} v(on_n)=0")
     lines += [".options sparse $ Sparse 1.3: KLU breaks .noise", ".control",

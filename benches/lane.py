@@ -196,6 +196,8 @@ def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CO
     lines.append(f"Rext vcc_ip ext {EXT_OHM:g} $ bench precision resistor, ext to the IP's vcc")
     lines.append("Ccmp_out cmp_out 0 5f $ a flip-flop input of the logic")
     lines.append("Rcmp_out cmp_out 0 1Meg $ its leakage; a DC path where the comparator is taken out")
+    lines.append("Ccmp_dec cmp_dec 0 5f $ the comparator's decided output, a flip-flop input too")
+    lines.append("Rcmp_dec cmp_dec 0 1Meg $ likewise a DC path where the comparator is taken out")
     return lines, t_ci_s
 
 

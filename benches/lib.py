@@ -316,7 +316,7 @@ def pulse(low, high, t50_s, edge_s, width_s, period_s) -> str:
 # ---------------------------------------------------------------- the slice and its stages
 
 CAL_STATIC_INPUTS = ["sel0", "sel1", "sel2", "swap", "cmp_clk"]   # held low in data
-CAL_PORTS = CAL_STATIC_INPUTS + ["cmp_out", "ext"]                  # tx_slice's calibration pins
+CAL_PORTS = CAL_STATIC_INPUTS + ["cmp_out", "cmp_dec", "ext"]       # tx_slice's calibration pins
 
 
 def slice_instance(extra_ports=(), cell="tx_slice") -> str:
@@ -900,7 +900,8 @@ def cal_devices(with_sense: bool = True) -> list[str]:
     if with_sense:
         out.append(sense_device())
     out += [instance("xcmp", "tx_cmp", {"in_p": "cin_p", "in_n": "cin_n", "clk": "cclk",
-                                        "out_p": "cout_p", "out_n": "cout_n", "vdd": "vdd", "vss": "vss"}),
+                                        "out_p": "cout_p", "out_n": "cout_n", "dec": "cout_dec",
+                                        "vdd": "vdd", "vss": "vss"}),
             instance("xlad", "tx_ladder", {"top": "vcc", "bot": "vss", **taps})]
     return out
 
@@ -920,7 +921,7 @@ def cal_sources(ib_from_bench: bool = True) -> list[str]:
             f"Vcclk cclks 0 pulse(0 {{vdd}} 5n 50p 50p {h * 1e9:.2f}n {CMP_CLK_PERIOD_S * 1e9:.2f}n)",
             "Rcclk cclks cclk 200 $ a logic output",
             "Ccop cout_p 0 5f $ a flip-flop input of the logic",
-            "Ccon cout_n 0 5f"]
+            "Ccon cout_n 0 5f", "Ccod cout_dec 0 5f $ the decided output, a flip-flop input too"]
 
 
 # The DAC codes whose bits ramp between whole codes (so that a dc sweep of the code in

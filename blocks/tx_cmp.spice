@@ -8,6 +8,11 @@
 *                                                    low: reset, high: decide
 *   out_p, out_n  out    CMOS     0 / vdd            decision of the last clk high phase, held by the
 *                                                    SR latch through the next reset; out_p = 1: in_p won
+*   dec           out    CMOS     0 / vdd            decided: high once the StrongARM has regenerated
+*                                                    (its two buffered outputs dp, dn differ), low while
+*                                                    clk is low (reset: dp = dn = 0) and while the latch
+*                                                    has not decided (dp = dn); to the logic, which waits
+*                                                    for it before it reads out_p (tl_cmpctl)
 *   vdd           supply          1.14 .. 1.26 V     61 uA average at tt (cmp bench), about 40 uA of it
 *                                                    static (preamplifier and its bias)
 *   vss           supply          0 V
@@ -28,6 +33,10 @@
 *                   mnt (g clk)
 *   on -> inverter -> dp,  op -> inverter -> dn;  NOR SR latch: out_p = NOR(dn, out_n),
 *   out_n = NOR(dp, out_p). During reset dp = dn = 0 and the latch holds.
+*   decided: dec = dp XOR dn, as a NOR and an AOI21: dnor = NOR(dp, dn) (high in reset),
+*   dec = NOT(dp.dn + dnor): low in reset (dp = dn = 0), low if both rose (dp = dn = 1, a
+*   latch that cannot happen healthy), high when exactly one has risen. An XOR and not an OR:
+*   "the two outputs differ" is what a decision is; both up or both down is none.
 *
 * Why a preamplifier. A StrongARM alone, sized as below, showed offsets of -17 .. +11 mV over six
 *   mismatch samples (cmp bench, tt), dominated by its cross-coupled NMOS; making those longer slowed
@@ -35,11 +44,16 @@
 *   (failure notes). The preamplifier's gain (designed for about 5, gm x R_L; not measured alone)
 *   divides the latch's offset; what remains is
 *   its own pair (16 um^2 a device: 1.0 mV sigma each from the kit's 3.9 mV um), its loads (rhigh,
-*   22 um^2: about 1 % each, 0.3 mV at the input) and a fifth of the latch's. It also keeps the
-*   latch's kickback off the 240 kohm inputs. The offset matters because the sense path divides a - b
-*   by 0.4 before this block: 2 mV here is 5 mV at a - b, half a code step of the level trim; the
-*   swapped twin of every search cancels it, but a large offset would cost codes at the ends of a
-*   search and widen the mean's rounding.
+*   22 um^2: about 1 % each, 3.1 mV of the 0.31 V drop on each load, about 0.9 mV at the input
+*   for the two through the gain of about 5: an estimate, as issue 13 records it, not simulated
+*   alone) and a fifth of the latch's. It also keeps the latch's kickback off the 240 kohm inputs.
+*   The offset matters because the sense path divides a - b by 0.4 before this block: 2 mV here is
+*   5 mV at a - b, more than a code step there: on the tt plant file (tests/cases/plant_tt.json,
+*   tl.plant's curves at its ideal codes; working tree of e989ce1) a code moves a - b by 3.89 mV
+*   (mc), 1.94 mV (lc) and 4.06 mV (z); issue 13 gives 3.85, 1.92 and 4.0 mV. The swapped twin of
+*   every search cancels it, but a large offset would clip one search of a pair near the ends of a
+*   code range and widen the mean's rounding; the logic flags a pair whose two results lie farther
+*   apart than its swap tolerance (tl_regs SWAP_TOL).
 *
 * Devices
 *   xmpa1, xmpa2  preamplifier pair w=16u l=1u (ng 4), 10 uA each, moderate inversion (gm about
@@ -53,6 +67,10 @@
 *   xmnt        tail w=4u l=0.13u (ng 2).
 *   xmr1..4     reset PMOS w=1u l=0.13u: resets 10 fF nodes in well under a clock half period.
 *   inverters   w 1u / 0.5u l=0.13u, NOR gates PMOS w=2u (two in series), NMOS w=0.5u: logic only.
+*   xmx*        the decided gate: NOR (PMOS w=2u two in series, NMOS w=0.5u) and AOI21 (PMOS
+*               w=2u, two levels in series; NMOS w=1u for the two in series, 0.5u alone), l=0.13u:
+*               logic only, into a flip-flop input of the logic (5 fF); it adds three small gates
+*               (about 1 fF each) to each of dp and dn, beside the SR latch's two.
 *   xcpp, xcpn  cap_cmim 5 x 5 um (about 37 fF) on pp, pn: hold them against the latch's kickback
 *               (which the preamplifier's gate-drain capacitance would pass to the inputs); 1.2 ns more
 *               of preamplifier time constant.
@@ -70,7 +88,7 @@
 *           (0.9 .. 1.3 mV over the samples), 1.0 ss, 0.9 ss_cold, 1.3 ff; common mode 84 mV tt,
 *           67 ss, 58 ss_cold, 109 ff, recovering within the period (it is the same on both inputs).
 *   vdd current (average over a period): 61 uA tt, 53 uA ss, 39 uA ss_cold, 77 uA ff.
-.subckt tx_cmp in_p in_n clk out_p out_n vdd vss
+.subckt tx_cmp in_p in_n clk out_p out_n dec vdd vss
 * ---- preamplifier: resistor-loaded NMOS pair, self-biased tail (20 uA)
 xrb vdd nb vss rhigh w=1u l=22u
 xmb nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -107,6 +125,17 @@ xmsp3 sn1 dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xmsp4 out_n out_p sn1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsn3 out_n dp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsn4 out_n out_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* ---- decided: dnor = NOR(dp, dn); dec = NOT(dp.dn + dnor) = dp XOR dn
+xmxp1 xs1 dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxp2 dnor dn xs1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxn1 dnor dp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxn2 dnor dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxp3 xs2 dp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxp4 xs2 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxp5 dec dnor xs2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxn3 dec dp xs3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxn4 xs3 dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxn5 dec dnor vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * ---- estimated wire loads
 xcw_inp in_p vss cparasitic c=5f
 xcw_inn in_n vss cparasitic c=5f
@@ -120,4 +149,6 @@ xcw_xn xn vss cparasitic c=2f
 xcw_tail tail vss cparasitic c=2f
 xcw_outp out_p vss cparasitic c=3f
 xcw_outn out_n vss cparasitic c=3f
+xcw_dec dec vss cparasitic c=3f
+xcw_dnor dnor vss cparasitic c=1f
 .ends tx_cmp

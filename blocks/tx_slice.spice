@@ -19,6 +19,8 @@
 *   cmp_clk          in   tx_cmp clock, CMOS, 80 MHz while comparing, low otherwise (low in data)
 *   cmp_out          out  tx_cmp out_p, CMOS: 1 when tx_sense's a is above b (plus offset), held
 *                         from one comparison to the next; to the logic (a flip-flop input)
+*   cmp_dec          out  tx_cmp dec, CMOS: high once the comparator has decided in a cmp_clk high
+*                         phase, low while cmp_clk is low; to the logic (tl_top cmp_dec)
 *   ext              inout analog, vcc - 0.4 V: the precision resistor's pin (2.000 kohm, 0.1 %,
 *                         from ext to vcc, outside the IP); tx_zrep sinks its replica current from it
 *   sleep            in   CMOS, high turns bias and tails off
@@ -37,10 +39,11 @@
 *     z --> tx_zrep --> rep, ext (ext: the pin of the bench precision resistor)
 *     vcc, vss --> tx_ladder --> t0..t3
 *     drv_p (tx_drv's pad_p, the ESD's core side), rep, ext, t0..t3 --> tx_sense (sel, swap)
-*       --> cin_p, cin_n --> tx_cmp (cmp_clk) --> cmp_out (out_p); out_n stays inside (cmp_out_n)
+*       --> cin_p, cin_n --> tx_cmp (cmp_clk) --> cmp_out (out_p), cmp_dec (dec); out_n stays
+*       inside (cmp_out_n)
 *   The calibration benches assemble the same four blocks around tx_drv (benches/ostage.py,
 *   cal_devices and sense_device), net by net as here: tx_zrep rep ext z0..z4 ib; tx_sense pad_p
-*   (tx_drv's pad_p) rep ext t0..t3 sel0..sel2 swap in_p in_n; tx_cmp in_p in_n clk out_p out_n;
+*   (tx_drv's pad_p) rep ext t0..t3 sel0..sel2 swap in_p in_n; tx_cmp in_p in_n clk out_p out_n dec;
 *   tx_ladder top = vcc, bot = vss, t0..t3. Only ib differs: the benches without tx_bias feed it
 *   from a bench source (50 uA), the slice from tx_bias's ib_zr. tests/test_slice_cal.py holds
 *   the two wirings against each other.
@@ -66,7 +69,7 @@
 + l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31
 + s0 s1 s2 s3 s4 s5 s6 s7 cki_p cki_n ckq_p ckq_n iref
 + z0 z1 z2 z3 z4 mc0 mc1 mc2 mc3 mc4 mc5 lc0 lc1 lc2 lc3 lc4 lc5 tc0 tc1 tc2 tc3
-+ sel0 sel1 sel2 swap cmp_clk cmp_out ext
++ sel0 sel1 sel2 swap cmp_clk cmp_out cmp_dec ext
 + sleep vcc vdd vss
 
 * --- bias
@@ -117,7 +120,7 @@ xesdn pad_n drv_n vcc vss tx_esd
 xzrep rep ext z0 z1 z2 z3 z4 ib_zr vcc vdd vss tx_zrep
 xlad vcc vss t0 t1 t2 t3 tx_ladder
 xsense drv_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap cin_p cin_n vcc vdd vss tx_sense
-xcmp cin_p cin_n cmp_clk cmp_out cmp_out_n vdd vss tx_cmp
+xcmp cin_p cin_n cmp_clk cmp_out cmp_out_n cmp_dec vdd vss tx_cmp
 
 * --- estimated wire loads (see the header)
 xcw_dm0p dm0_p vss cparasitic c=15f

@@ -27,7 +27,8 @@
 //   cmp_dec         in   tx_cmp dec: high once the latch has regenerated (its two internal
 //                        outputs differ), low while cmp_clk is low (reset)
 //   cmp_clk         out  comparator clock, registered; low when idle, high for HIGH_CYCLES
-//                        cycles per comparison (clk160 divided, only while a loop compares)
+//                        cycles per comparison (clk160 divided, only while a loop compares),
+//                        longer while it waits for cmp_dec
 //   done            out  one-cycle pulse: d holds the new decision
 //   d               out  decision of the last comparison, out_p ^ swap
 //   nodec           out  no decision: a comparison is waiting for cmp_dec (cmp_clk held high

@@ -60,8 +60,11 @@
 // spread about 20 mV. At 52 the worst (ff, z 4) is 0.432 V, 32 mV above the limit, more than
 // that spread; at 54 it would be 0.420 V, only the spread. The trained codes (26 .. 38 in the
 // logic bench and the lane) lie well below 52. The outstage bench prints the headroom at the
-// ceiling (vce_min_cmax_v) at each corner and sample (signoff sim signoff/trimlevel.toml
-// outstage --corner C, commit c6de0c9, 8 samples and the corner without mismatch):
+// ceiling as its figure vce_min_cmax_v (benches/outstage.py: the output HBTs' VCE range at
+// mc = lc = LEVEL_CODE_MAX, tap 0, key vce_min_v of ostage.hbt_ranges tagged _cmax; it is a
+// printed figure of the bench, not a row of the specification) at each corner and sample
+// (signoff sim signoff/trimlevel.toml outstage --corner C, commit c6de0c9, 8 samples and the
+// corner without mismatch; not re-run here):
 //   tt 0.4424 .. 0.4614 V (z 14 .. 16), nominal 0.4533 V
 //   ff 0.4283 .. 0.4457 V (z 4 .. 6), nominal 0.4401 V
 //   ss 0.4712 .. 0.5025 V (z 25 .. 27), nominal 0.4863 V

@@ -24,8 +24,9 @@
 //                         step
 //   sel[2:0]         out  tx_sense select (0 idle, 1 replica, 2 + L pad_p against tap t_L)
 //   swap             out  tx_sense swap of in_p and in_n
-//   cmp_clk          out  tx_cmp clock: clk160 divided, high for 2 cycles per comparison,
-//                         low when no comparison is made
+//   cmp_clk          out  tx_cmp clock: clk160 divided, high for 2 cycles per comparison
+//                         (longer while tl_cmpctl waits for cmp_dec), low when no comparison
+//                         is made
 //   cmp_out          in   tx_cmp out_p (1: in_p above in_n plus offset), held until the next
 //                         comparison and decided within 12.5 ns of cmp_clk rising
 //   cmp_dec          in   tx_cmp dec: high once its latch has decided (its two latch outputs

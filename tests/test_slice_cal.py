@@ -19,7 +19,7 @@ CAL_BLOCKS = ("tx_zrep", "tx_sense", "tx_cmp", "tx_ladder")
 # bench net -> slice net, where the names differ: tx_sense reads tx_drv's pad node (drv_p in the
 # slice, ahead of the ESD strap; pad_p in the benches); the comparator's nets; tx_zrep's ib
 SLICE_NET = {"pad_p": "drv_p", "cclk": "cmp_clk", "cout_p": "cmp_out", "cout_n": "cmp_out_n",
-             "swap0": "swap", "ibz": "ib_zr"}
+             "cout_dec": "cmp_dec", "swap0": "swap", "ibz": "ib_zr"}
 
 
 class WiringError(Exception):
@@ -92,7 +92,7 @@ def test_a_swapped_net_or_a_missing_block_fails():
 def test_slice_ports_and_bias_instance():
     text = SLICE.read_text()
     ports = subckt_ports(text, "tx_slice")
-    for p in ("sel0", "sel1", "sel2", "swap", "cmp_clk", "cmp_out", "ext"):
+    for p in ("sel0", "sel1", "sel2", "swap", "cmp_clk", "cmp_out", "cmp_dec", "ext"):
         assert ports.count(p) == 1
     # tx_bias's instance names every port of tx_bias, ib_zr into tx_zrep's ib
     bias_ports = lib.subckt_ports("tx_bias")

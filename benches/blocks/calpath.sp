@@ -39,9 +39,10 @@ rswap swaps swap 100
 xdut pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss tx_sense
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)
 rclk clks clk 200
-xcmp in_p in_n clk out_p out_n vdd vss tx_cmp
+xcmp in_p in_n clk out_p out_n dec vdd vss tx_cmp
 cop out_p 0 5f
 con out_n 0 5f
+cdec dec 0 5f
 .control
 set noaskquit
 op

@@ -5,7 +5,7 @@
 *               (1 Mohm split 0.6 : 0.4), so kickback and its recovery are those of the real path.
 *   clk         80 MHz (160 MHz / 2), 0 .. vdd, 50 ps edges, through 200 ohm (a logic output); low
 *               0 .. 5 ns (reset), then high for 6.2 ns of each 12.5 ns period.
-* Load: out_p, out_n 5 fF each (a flip-flop input of the logic).
+* Load: out_p, out_n, dec 5 fF each (a flip-flop input of the logic).
 * Method: for each vcm (0.60, 0.75, 0.85, 1.00 V) a bisection on vid over +-40 mV, 12 steps
 *   (20 uV), each step an operating point and three clock periods (alterparam, reset, tran); the
 *   decision read is out_p after the third decision (36 ns). Both ends of the range are run first
@@ -20,6 +20,13 @@
 *                        over the third period, at the comparator pins behind 240 kohm
 *   cmp_kick_cm_mv       the same for (in_p + in_n) / 2 against vcm
 *   cmp_ivdd_ua          mean vdd current over the third period at vid = offset, vcm 0.85 V
+*   cmp_dec_delay_ns     clk rising (vdd/2) to dec rising (vdd/2) in the third period, at 1 mV beyond the
+*                        offset, vcm 0.85 V, the slower of the two signs (the decided output, tx_cmp's dec)
+*   cmp_dec_reset_v      dec at 29.9 ns (clk low: the latch in reset, before the third period), the
+*                        larger of the two signs: must be near 0
+*   cmp_dec_high_v       dec at 36.0 ns (clk high, decided), the smaller of the two signs: near vdd
+*   cmp_dec_fall_ns      clk falling (vdd/2, end of the third period) to dec falling (vdd/2), the
+*                        slower of the two signs: dec returns low in reset
 .param vcm=0.85 vid=0
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -29,9 +36,10 @@ rip ips in_p 240k
 rin ins in_n 240k
 vclk clks 0 pulse(0 {vdd} 5n 50p 50p 6.2n 12.5n)
 rclk clks clk 200
-xdut in_p in_n clk out_p out_n vdd vss tx_cmp
+xdut in_p in_n clk out_p out_n dec vdd vss tx_cmp
 cop out_p 0 5f
 con out_n 0 5f
+cdec dec 0 5f
 .control
 set noaskquit
 op
@@ -95,6 +103,18 @@ foreach tag 600 750 850 1000
   meas tran tdp trig v(clk) val=$vhalf rise=3 targ v(xdut.dp) val=$vhalf rise=3
   let tdpn = tdp*1e9
   set tdps = "$&tdpn"
+  if $tag eq 850
+    meas tran ddp trig v(clk) val=$vhalf rise=3 targ v(dec) val=$vhalf rise=3
+    meas tran dfp trig v(clk) val=$vhalf fall=3 targ v(dec) val=$vhalf fall=3
+    meas tran drp find v(dec) at=29.9n
+    meas tran dhp find v(dec) at=36.0n
+    let ddpn = ddp*1e9
+    let dfpn = dfp*1e9
+    set ddps = "$&ddpn"
+    set dfps = "$&dfpn"
+    set drps = "$&drp"
+    set dhps = "$&dhp"
+  end
   destroy all
   let vn = off - 0.001
   set vns = "$&vn"
@@ -103,6 +123,32 @@ foreach tag 600 750 850 1000
   tran 5p 37n
   meas tran tdn trig v(clk) val=$vhalf rise=3 targ v(xdut.dn) val=$vhalf rise=3
   let tdnn = tdn*1e9
+  if $tag eq 850
+    meas tran ddn trig v(clk) val=$vhalf rise=3 targ v(dec) val=$vhalf rise=3
+    meas tran dfn trig v(clk) val=$vhalf fall=3 targ v(dec) val=$vhalf fall=3
+    meas tran drn find v(dec) at=29.9n
+    meas tran dhn find v(dec) at=36.0n
+    let ddw = ddn*1e9
+    if $ddps gt ddw
+      let ddw = $ddps
+    end
+    let dfw = dfn*1e9
+    if $dfps gt dfw
+      let dfw = $dfps
+    end
+    let drw = drn
+    if $drps gt drw
+      let drw = $drps
+    end
+    let dhw = dhn
+    if $dhps lt dhw
+      let dhw = $dhps
+    end
+    echo "cmp_dec_delay_ns = $&ddw"
+    echo "cmp_dec_fall_ns = $&dfw"
+    echo "cmp_dec_reset_v = $&drw"
+    echo "cmp_dec_high_v = $&dhw"
+  end
   let tdw = tdnn
   if $tdps gt tdnn
     let tdw = $tdps

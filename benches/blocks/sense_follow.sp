@@ -12,10 +12,13 @@
 *             1's target plus 5 mV and steps with 1 ns edges (faster than the output stage itself)
 *   in_p, in_n  tx_cmp, its clock held low (reset) through 200 ohm
 *   sel0..2, swap  sel 3 (pad_p against t1), swap 0, held: logic outputs at vdd / 0 through 100 ohm
-* Steps of pad_p (the largest code steps a search makes with the select held: the second trial
-* moves a code by 16, about 9.1 mV a code of mc and 4.6 mV of lc at pad_p in the plant files):
-*   at 20 ns down by 146 mV (mc up 16 codes), at 1020 ns back up (mc down 16), at 2020 ns down by 73 mV
-*   (lc up 16 codes).
+* Steps of pad_p (for the largest code steps a search makes with the select held: the second trial
+* moves a code by 16). The plant files give 3.89 mV a code of mc and 1.94 mV of lc at a - b on the tt
+* file at its ideal codes (tl.plant's curves, working tree of e989ce1; issue 13: 3.85 and 1.92 mV), so
+* 16 codes are about 62 mV (mc) and 31 mV (lc); the steps below, 146 and 73 mV (once written as 9.1 and
+* 4.6 mV a code), are 2.3 times larger and bound them from above (a first-order settle of a larger
+* step takes longer):
+*   at 20 ns down by 146 mV, at 1020 ns back up, at 2020 ns down by 73 mV.
 * Figures (transient): sense_follow_ns, the longest time from a step's middle until in_p - in_n stays
 * within 0.4 mV (1 mV at a - b) of its value 990 ns later, over the three steps; sense_follow_mc_dn_ns,
 * sense_follow_mc_up_ns, sense_follow_lc_ns each step alone.
@@ -51,9 +54,10 @@ xdut pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss tx_sens
 * ---- the comparator as load, clock low
 vclk clks 0 0
 rclk clks clk 200
-xcmp in_p in_n clk out_p out_n vdd vss tx_cmp
+xcmp in_p in_n clk out_p out_n dec vdd vss tx_cmp
 cop out_p 0 5f
 con out_n 0 5f
+cdec dec 0 5f
 .control
 set noaskquit
 tran 0.5n 3020n $ 0.5 ns: the settle times to 1 ns

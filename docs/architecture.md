@@ -99,13 +99,26 @@ sequencer tl_seq and the model's stand-in for the analog side (tl/plant.py) all 
 
 tx_cmp's `out_p` is 1 when `in_p` is above `in_n` (plus its offset). The logic works with the
 decision `d = out_p xor swap`, "a is above b", so that a comparison and its swapped twin agree
-on the signal and disagree on the offset.
+on the signal and disagree on the offset. tx_cmp's `dec` says that it has decided: high once its
+latch has regenerated in a clock-high phase (its two buffered latch outputs differ), low while
+the clock is low (reset, both equal). The logic reads `out_p` only with `dec` high, starts a
+comparison only with `dec` low, and otherwise keeps the clock high and waits (tl_cmpctl): a
+comparator that never decides holds its step until the step's time-out, flagged `no_dec`.
 
 **Offset.** The one comparator and the one sense path serve every comparison, so their offset
 is common to all. Each loop runs its search twice, with `swap` = 0 and 1, and takes the mean
 of the two codes (rounded up): the offset moves the two results apart by the same amount, so
 the mean cancels it to within a code.
 
+**Convergence.** A pair of searches has converged when its two results lie within the loop's
+swap tolerance of each other (tl_regs SWAP_TOL, SWAP_TOL_LC: 18 codes for `z` and `mc`, 36 for
+`lc` at reset, an offset of about 33 mV at `a - b` at the smallest code steps of the plant
+files) and are not both at the same end of the code range (out of reach). A pair that has not
+converged records its cause (reach or swap) and runs again; a step ends when its loop has
+converged, or at its time-out, which sets the step's flag and, beside it, each cause the loop
+reported and `no_dec` if the comparator is being waited for. A comparator stuck at one output
+ends the two searches of a pair at opposite ends of the range (31 codes apart for `z`, 52 for
+`mc` and `lc`): swap.
 **Termination calibration (tl_zcal, 5-bit `z`).** The replica leg (the termination's trim
 switches and legs, scaled) carries a known current from vcc; the precision resistor at `ext`
 carries the same current. `d` = 1 (rep above ext) means the replica's resistance is below the
@@ -128,8 +141,9 @@ above it is driven and compared as the ceiling, so the code range of every searc
 `mc` result (moved inside 0 .. 52), whose first trial is that result; when either of its
 swapped results ends at an edge of that window that is not an end of the code range, it starts
 again as a full 6-bit search. A code that ends at 0 or at the ceiling with the
-target not reached is out of reach: the loop flags it and the sequencer stops in its safe state
-(that stop is the out-of-reach flag's, before the step's time-out). Since the ladder's taps are in a fixed
+target not reached is out of reach: the loop reports it and runs the search again, until the
+level trim's time-out stops the sequencer in its safe state with `to_ltrim` and the reach flag
+beside it (the specification's "time out and flag it"). Since the ladder's taps are in a fixed
 ratio, the trimmed levels stand in that ratio, whatever the absolute scale.
 
 **Settling.** Each comparison waits for the sense inputs to settle after whatever changed since
@@ -147,20 +161,46 @@ and its figures.
 
 **Sequence (tl_seq).** Reset -> bias settle -> zcal -> level trim -> tap code from its register
 -> data. Each step has a time-out that sets its flag in tl_regs and stops in a safe state
-(codes held, data path idle). Sleep turns the tails and bias off with every code retained; a
-warm wake waits the wake settle and returns to data without training.
+(codes held at the last pairs' means, data path idle, trained 0); the loop steps end only on
+convergence, so a stuck loop always reaches its time-out (TO_ZCAL 2048 cycles against at most
+about 810 healthy, TO_LTRIM 8192 against at most about 3600). The bias, tap and wake steps
+have fixed lengths; their time-outs catch a wait set at or above them. Sleep turns the tails
+and bias off with every code retained, in the safe state too (CTRL.sleep); a warm wake waits
+the wake settle and returns to data without training, the PRBS stream continuing with the word
+after the last one sent.
+
+**Register map (tl_regs; its header has every field and reset value).**
+
+| addr | name | access | what |
+|---|---|---|---|
+| 0x00 | CTRL | rw | 0 run, 1 sleep, 2 zcal_en, 3 ltrim_en; 4 restart, 5 chk_clr (write 1, read 0): a write with bit 4 or 5 set is an action and leaves bits 3:0 as they are |
+| 0x01 | STATUS | ro | 3:0 state, 4 trained, 5 chk_seeded, 6 chk_lock (the last word checked clean and not constant), 7 chk_dead (sticky: an all-zero or all-one word checked) |
+| 0x02 | FLAGS | rw1c | 0 to_bias, 1 to_zcal, 2 to_ltrim, 3 to_tap, 4 to_wake, 5 reach_z, 6 reach_mc, 7 reach_lc, 8 seed_zero, 9 swap_z, 10 swap_mc, 11 swap_lc, 12 no_dec |
+| 0x03 .. 0x05 | Z, MC, LC | ro | codes driven |
+| 0x06 | TC | rw | 3:0 tap code register, 11:8 tc driven |
+| 0x07 .. 0x0A | OVR, OVR_Z, OVR_MC, OVR_LC | rw | code overrides |
+| 0x0B, 0x15, 0x16 | WAIT_CODE, WAIT_SENSE, WAIT_LEVEL | rw | comparison waits |
+| 0x0C, 0x0D | WAIT_BIAS, WAIT_WAKE | rw | step waits |
+| 0x0E .. 0x12 | TO_BIAS, TO_ZCAL, TO_LTRIM, TO_TAP, TO_WAKE | rw | time-outs (cycles) |
+| 0x13 | CHK_LO | ro | 15:0 of the checker's count; the read takes 31:16 into CHK_HI |
+| 0x14 | CHK_HI | ro | 31:16 of the count at the last CHK_LO read (read CHK_LO first) |
+| 0x17 | SEED | rw | PRBS13 state at a cold start of data; a zero write refused |
+| 0x18 | SWAP_TOL | rw | 7:0 z, 15:8 mc swap tolerance (codes), reset 18, 18 |
+| 0x19 | SWAP_TOL_LC | rw | 7:0 lc swap tolerance, reset 36 |
 
 **Data and its seed (tl_prbs, tl_regs).** In the data state the words are PRBS13
 (x^13 + x^12 + x^2 + x + 1) from the generator state in the register SEED (0x17, bits 12:0,
-reset value 0x1FFF, all ones); the generator takes SEED whenever it is not running, so each
-entry into data starts from it. A write whose bits 12:0 are all zero is refused (SEED keeps
+reset value 0x1FFF, all ones); the generator takes SEED in every state but data, sleep and
+wake, so each cold entry into data starts from it, and it holds its state in sleep and wake, so
+a warm wake continues the stream (no word lost, none repeated). A write whose bits 12:0 are all zero is refused (SEED keeps
 its value), since the all-zero state never leaves itself and would send zeros for ever; the
 refusal sets the sticky FLAGS bit 8, seed_zero (rw1c), which stops nothing. tl_regs's header
 holds the whole register map.
 
 **The logic's ports to the analog side** (tl_top): `z[4:0]`, `mc[5:0]`, `lc[5:0]`, `tc[3:0]`,
 `sleep`, `sel[2:0]`, `swap`, `cmp_clk` (the comparator's clock, 160 MHz divided), `cmp_out`
-(tx_cmp's `out_p`, in), and the plane streams `m[31:0]`, `l[31:0]`.
+(tx_cmp's `out_p`, in), `cmp_dec` (tx_cmp's `dec`, in), and the plane streams `m[31:0]`,
+`l[31:0]`.
 
 **The model's stand-in for the analog side** (tl/plant.py) takes the block characterisation
 at one corner as a parameter file (JSON, every voltage in V at the sense inputs `a`, `b`
@@ -170,6 +210,7 @@ mc = lc = 32, z = 16, tap 0), `pad_p_mc_v[4][64]` (against `mc` at lc = 32, z = 
 `pad_p_lc_v[4][64]` (against `lc` at mc = 32, z = 16), `pad_p_z_v[4][32]` (against `z` at
 mc = lc = 32), `cmp_offset_v` (referred to `a - b`), `cmp_offset_sigma_v`, `cmp_noise_v_rms`,
 `bias_settle_ns`, `code_settle_ns`, `z_settle_ns`, `sense_settle_ns`, `wake_settle_ns`,
-`cmp_decision_ns`. The static level at other codes is the reference plus the three
+`cmp_decision_ns` (also the plant's `dec`: high that long after the clock rises, low while it is
+low). The static level at other codes is the reference plus the three
 deviations (mc, lc and z taken one at a time), which the characterisation shows is within
 its stated error.
