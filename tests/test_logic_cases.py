@@ -218,8 +218,9 @@ def test_restart_alone_case_needs_a_second_training_and_ctrl_kept():
         assert problems("restart_alone", r), change
 
 
-def test_short_waits_case_needs_a_wrong_code():
-    assert problems("short_waits", dataclasses.replace(good(), z=9)) == []
+def test_short_waits_case_needs_the_flagged_stop():
+    assert problems("short_waits", zstop(("to_zcal", "swap_z"), comparisons=394)) == []
+    assert problems("short_waits", dataclasses.replace(good(), z=9))     # data, a wrong code
     assert problems("short_waits", good())
 
 

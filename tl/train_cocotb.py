@@ -38,6 +38,9 @@ SAFE_SLEEP_CYCLES = 16          # cycles held with CTRL.sleep in the safe state
 TORN_LO_WORD = 100              # all-one words looped back before the CHK_LO read
 TORN_WORDS = 700                # all-one words in all: 115 + 128 x 699 errors, past 2^16
 RESTART_BUDGET_CYCLES = 6000    # a restart must reach data (or safe) within this
+SAFE_SETTLE_CYCLES = 8          # cycles in the safe state before its outputs are read: the
+                                # loops' abort (1 cycle), the word register (1) and tl_gray (1
+                                # to 2) bring the planes to idle within 4 after the entry
 A_CTRL, A_STATUS, A_FLAGS = 0x00, 0x01, 0x02
 A_CHK_LO, A_CHK_HI = 0x13, 0x14
 CTRL_RUN, CTRL_SLEEP, CTRL_ZCAL_EN, CTRL_LTRIM_EN = 0x1, 0x2, 0x4, 0x8
@@ -215,6 +218,9 @@ async def train_run(dut):
 
     reached = await h.run_until({5, 8}, max_cycles)      # data, or stopped in safe
     cold_cycles = h.cycle
+    if h.state == 8:
+        for _ in range(SAFE_SETTLE_CYCLES):
+            await h.step()
     result = {"cycles": cold_cycles, "reached_data": h.state == 5 and reached,
               "sleep_codes": None, "wake_cycles": None, "wake_comparisons": None,
               "prbs_errors": None, "slept": None, "register_reads": reads, "data_words": None,

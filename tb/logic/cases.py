@@ -44,9 +44,13 @@ to within a code, so the result may sit one code either side.
 |                    |      |                                         | to_zcal and swap_z only                   |
 | sleep_in_safe      | tt   | stuck at 0, then CTRL.sleep 1 in safe,  | sleep high in safe, state kept; low again |
 |                    |      | then 0                                  | when CTRL.sleep is cleared                |
-| short_waits        | tt   | comparison waits 1 cycle (WAIT_CODE,    | data, but some code off by more than 1:   |
-|                    |      | WAIT_SENSE, WAIT_LEVEL; below settles)  | the plant's settling makes early          |
-|                    |      |                                         | comparisons wrong, as the waits must stop |
+| short_waits        | tt   | comparison waits 1 cycle (WAIT_CODE,    | the plant's settling makes early          |
+|                    |      | WAIT_SENSE, WAIT_LEVEL; below settles)  | comparisons wrong, as the waits must stop:|
+|                    |      |                                         | zcal's swapped results disagree beyond    |
+|                    |      |                                         | SWAP_TOL until TO_ZCAL: safe, flags       |
+|                    |      |                                         | to_zcal and swap_z only (before the swap  |
+|                    |      |                                         | tolerance it reached data with a wrong    |
+|                    |      |                                         | code: docs/failures.md)                   |
 | prbs_loopback      | tt   | train, then 40 data words looped back   | as cold_tt, and the checker (CHK_LO, HI)  |
 |                    |      | into the checker, bit 70 of word 10     | counts 5: the bit itself and the four     |
 |                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
@@ -205,7 +209,8 @@ CASES = (
 TRAINED_KINDS = ("cold", "wake", "wake_stream", "prbs", "seed", "dead_link", "torn", "restart")
 # the kinds that stop in the safe state on a zcal time-out, and the flags they must show
 ZCAL_STOPS = {"stuck": ("to_zcal", "swap_z"), "safe_sleep": ("to_zcal", "swap_z"),
-              "no_decision": ("to_zcal", "no_dec"), "swap": ("to_zcal", "swap_z")}
+              "no_decision": ("to_zcal", "no_dec"), "swap": ("to_zcal", "swap_z"),
+              "short_waits": ("to_zcal", "swap_z")}
 
 
 @dataclass(frozen=True)
@@ -401,10 +406,6 @@ def check(case, result, ideal, max_cycles):
     if case.kind == "timeout":
         problems += stopped_problems(result, budget_us, ("to_zcal",))
         expect(only_in(result.trace, ("zcal",)), "comparisons after the zcal time-out")
-    if case.kind == "short_waits":
-        expect(result.reached_data, f"data not reached (state {result.state})")
-        expect(code_errors(result, ideal) != [],
-               "every code within tolerance although the waits are below the settle times")
     return problems
 
 
