@@ -409,3 +409,54 @@ One short note per failure met while designing: what went wrong, why, and the fi
   on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
   outer sub-eye is 14 mV under ss's in the transistors and not in the AMI, which covers ss_cold
   with its min (ss) column.
+
+## The stuck comparator: trained "successfully" to mid-scale codes
+
+- Cause: each loop took the mean of its two swapped searches with no check of how far apart
+  they ended, and the out-of-reach flag needed both to end at the same rail. A comparator stuck
+  at one output ends the swap 0 and swap 1 searches at opposite rails (z 31 and 0; mc and lc 0
+  and the ceiling 52), whose mean is mid-scale: issue 13 measured, with a bench written apart
+  from the project, data with trained = 1 and FLAGS 0x0000 (z 16, mc 26, lc 26, about 2600
+  cycles). Nothing saw whether the comparator decided at all.
+- Fix: a pair converges only when its results lie within a swap tolerance (new registers
+  SWAP_TOL, SWAP_TOL_LC: 18 codes for z and mc, 36 for lc at reset, an offset of about 33 mV at
+  a - b at the plant files' smallest code steps) and not both at one end; a pair that has not
+  converged records its cause (swap_* or reach_*) and runs again until the step's time-out,
+  which sets to_zcal or to_ltrim and the causes beside it (FLAGS bits 9 .. 12: swap_z, swap_mc,
+  swap_lc, no_dec). tx_cmp has a decided output `dec` (dp xor dn: low in reset, high once the
+  latch has regenerated), a new port of tx_cmp and tx_slice (cmp_dec) and an input of tl_top;
+  tl_cmpctl reads out_p only with dec high and otherwise holds cmp_clk high and waits.
+- Figures: `signoff sim signoff/trimlevel.toml logic` (working tree of b5ea4e5, see the report
+  of branch h_logic): stuck_0 and stuck_1 stop in safe at cycle 2117 (TO_ZCAL 2048 after the
+  bias step) with FLAGS to_zcal and swap_z, 35 comparisons, z held at 16; no_decision stops at
+  2117 with to_zcal and no_dec after one comparison; an offset of 45 mV at a - b
+  (inconsistent_swap) stops with to_zcal and swap_z. The cmp bench at tt (`signoff sim
+  signoff/trimlevel.toml blk_cmp --corner tt`, working tree of e989ce1 with dec): dec rises
+  0.50 ns after clk (the latch's buffered outputs 0.34 ns; 0.27 ns before the gate's load was
+  added), falls 0.33 ns after clk falls, 0.15 uV in reset and 1.2 V decided.
+- Attempt with a side effect: the short_waits case (every comparison wait 1 cycle) used to
+  reach data with a wrong code; with the tolerance its early comparisons give swapped results
+  too far apart, and it stops with to_zcal and swap_z (394 comparisons). Its expectation was
+  changed to that stop.
+
+## The time-outs that could not fire
+
+- Cause: every step had a bounded length (bias 64 cycles against TO_BIAS 1024, zcal at most
+  about 810 against 2048, the level trim about 3600 against 8192, tap 1 against 16, wake 28
+  against 256), and an out-of-reach loop ended itself on its flag: with the LSB tail beyond
+  reach the sequencer stopped in SAFE at cycle 1817 with reach_lc only, TO_LTRIM never firing
+  (issue 13's figures).
+- Fix: a loop step ends only on a converged loop; a loop that has not converged runs its pair
+  again, so a stuck step always reaches its time-out, which sets the step's flag with its
+  causes. The reset values stay (each about 2.3 to 2.5 times the longest healthy step at the
+  default waits); the fixed-length steps (bias, tap, wake) are documented as such: their
+  time-outs catch only a wait set at or above them.
+- Figures (the same logic run): lsb_tail stops at cycle 8850 (the level trim entered at about
+  650, TO_LTRIM 8192) with FLAGS to_ltrim and reach_lc, 238 comparisons (the lc pair run again
+  and again), lc held at the ceiling 52. The reset test now walks through all nine states
+  (data, sleep, a warm wake, a restart with a stuck comparator into SAFE, sleep in SAFE) in
+  4923 cycles with no unknown output and no wrong value.
+- Side note, the cocotb harness: two bus accesses back to back skipped a rising edge between
+  them (each waited for the next falling edge), so the cycle counts left out one edge per such
+  pair and the warm-wake stream looked one word short; each access now drives at once when it
+  starts in the clock's low phase.
