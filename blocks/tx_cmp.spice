@@ -83,7 +83,14 @@
 *           -0.09, 1.51 mV; sigma 2.0 mV (the same to 0.03 mV at 0.6 and 1.0 V); 0.01 mV with no
 *           mismatch at tt, ss, ss_cold and ff (the bisection's step is 0.02 mV).
 *   decision time (worst of the four common modes): tt 0.27 ns (0.25 .. 0.28 over the samples),
-*           ss 0.41 ns, ss_cold 0.39 ns, ff 0.19 ns: far inside the 6.25 ns high phase at 80 MHz.
+*           ss 0.41 ns, ss_cold 0.39 ns, ff 0.19 ns: far inside the 6.25 ns high phase at 80 MHz
+*           (before the decided gate). With the decided gate on dp and dn (signoff sim
+*           signoff/trimlevel.toml blk_cmp --corner tt, no mismatch, working tree of e989ce1):
+*           tt 0.340 .. 0.350 ns over the four common modes (cmp_decision_ns 0.350); dec rises
+*           0.50 ns after clk (cmp_dec_delay_ns, vcm 0.85 V, 1 mV beyond the offset), falls 0.33 ns
+*           after clk falls (cmp_dec_fall_ns), reads 0.15 uV in reset and 1.20 V decided; vdd
+*           current 62.5 uA, kickback 1.13 mV differential, 83.5 mV common mode. The other
+*           corners and the mismatch samples were not run again with the gate.
 *   kickback at the pins behind 240 kohm (vcm 0.85 V, at the offset): differential 1.1 mV tt
 *           (0.9 .. 1.3 mV over the samples), 1.0 ss, 0.9 ss_cold, 1.3 ff; common mode 84 mV tt,
 *           67 ss, 58 ss_cold, 109 ff, recovering within the period (it is the same on both inputs).
