@@ -426,8 +426,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   swap_lc, no_dec). tx_cmp has a decided output `dec` (dp xor dn: low in reset, high once the
   latch has regenerated), a new port of tx_cmp and tx_slice (cmp_dec) and an input of tl_top;
   tl_cmpctl reads out_p only with dec high and otherwise holds cmp_clk high and waits.
-- Figures: `signoff sim signoff/trimlevel.toml logic` (working tree of b5ea4e5, see the report
-  of branch h_logic): stuck_0 and stuck_1 stop in safe at cycle 2117 (TO_ZCAL 2048 after the
+- Figures: `signoff sim signoff/trimlevel.toml logic` (commit fe97ebc; 28 cases, 0 failed):
+  stuck_0 and stuck_1 stop in safe at cycle 2117 (TO_ZCAL 2048 after the
   bias step) with FLAGS to_zcal and swap_z, 35 comparisons, z held at 16; no_decision stops at
   2117 with to_zcal and no_dec after one comparison; an offset of 45 mV at a - b
   (inconsistent_swap) stops with to_zcal and swap_z. The cmp bench at tt (`signoff sim
@@ -451,7 +451,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   causes. The reset values stay (each about 2.3 to 2.5 times the longest healthy step at the
   default waits); the fixed-length steps (bias, tap, wake) are documented as such: their
   time-outs catch only a wait set at or above them.
-- Figures (the same logic run): lsb_tail stops at cycle 8850 (the level trim entered at about
+- Figures (the same logic run; `signoff sim signoff/trimlevel.toml model --corner tt` on fe97ebc:
+  the training reaches data in 2523 cycles, 15.769 us, codes z 15 mc 32 lc 33, no flag): lsb_tail stops at cycle 8850 (the level trim entered at about
   650, TO_LTRIM 8192) with FLAGS to_ltrim and reach_lc, 238 comparisons (the lc pair run again
   and again), lc held at the ceiling 52. The reset test now walks through all nine states
   (data, sleep, a warm wake, a restart with a stuck comparator into SAFE, sleep in SAFE) in
