@@ -20,15 +20,23 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     in ``mismatch_char``, so the same draws): the static levels at the trained codes.
 Static levels are differential, v(bench pad p) - v(bench pad n), into the specification's
 far-end load (100 ohm between the bench pads; the channel's few ohms of dc resistance are left
-out). Figures:
+out). The load check: with $SIGNOFF_FAR_END_OHM set (signoff sim signoff/trimlevel.toml mismatch
+--at far_end_ohm=90,110) every session of the bench (its characterisation, hence the plant the
+training trims on, and the final levels) has that far end in place of 100 ohm, by an ``alter`` of
+the bench load (no kit device changes, so the draws are the same). Figures:
   rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of the four levels (IEEE 802.3 form, tl.outstage.rlm)
+  rlm_trimmed_pad_p            the same of pad_p alone at the trimmed codes, v(pad_p) on the
+                               stage's side of tx_esd: the node that the level trim reads
   lev0_mv .. lev3_mv           the trimmed levels; ulev0_mv .. the untrimmed ones
+  plev0_mv .. plev3_mv         pad_p alone at the trimmed codes, below vcc (negative)
+  far_end_ohm                  the far end of this run
   mc_code, lc_code, z_code     what the training found
 """
 
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -41,6 +49,35 @@ from tl import outstage as meas
 
 HOLDS = lib.Holds()            # the output stage: the prefix of the calibration deck
 LEVEL_VECS = ["v(lev)", "v(padb_p)", "v(padb_n)"]
+FINAL_VECS = LEVEL_VECS + ["v(pad_p)", "v(vcc)"]
+
+
+def far_end_ohm() -> float:
+    """The far end's differential resistance: $SIGNOFF_FAR_END_OHM where it is set (signoff's
+    --at far_end_ohm=...), else the specification's lib.FAR_END_OHM. A value that is not a
+    positive number stops the bench."""
+    value = os.environ.get("SIGNOFF_FAR_END_OHM", "")
+    if not value:
+        return float(lib.FAR_END_OHM)
+    try:
+        ohm = float(value)
+    except ValueError:
+        raise BenchError(f"mismatch: $SIGNOFF_FAR_END_OHM = {value!r} is not a number") from None
+    if not (ohm > 0 and np.isfinite(ohm)):
+        raise BenchError(f"mismatch: $SIGNOFF_FAR_END_OHM = {value!r} is not a positive resistance")
+    return ohm
+
+
+def far_end_control(ohm: float) -> list[str]:
+    """The control line that sets the bench's far-end load (lib.far_end's Rload)."""
+    return [f"alter rload = {ohm:g} $ the far end of this run ({lib.FAR_END_OHM:g} ohm: the specification's)"]
+
+
+def pad_p_levels_of(rec: dict) -> list[float]:
+    """pad_p alone at the four whole levels of a level sweep's record, below vcc (V), in order
+    of L (the record must hold v(pad_p) and v(vcc))."""
+    rec = ostage.whole_levels(rec, "mismatch")
+    return [float(x) for x in rec["v(pad_p)"] - rec["v(vcc)"]]
 
 
 def levels_of(rec: dict) -> list[float]:
@@ -58,13 +95,13 @@ def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
     pad_p curves and untrimmed levels in a deck of the output stage alone; the replica and the
     ladder taps (as tx_sense loads them) in one with the calibration path after it."""
     pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
-    ctl = list(ostage.CONTROL_PRELUDE) + pad_ctl
+    ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + pad_ctl
     ctl += ostage.set_codes({k: lib.STATIC_CODES[k] for k in ("z", "mc", "lc", "tc")})
     ctl += [ostage.level_sweep("untrimmed levels, design codes"), ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
     cpu = ostage.write_and_run(run_dir, "mismatch_char", lib.deck_text("mismatch characterisation",
                                HOLDS, ctl), "untrimmed.dat")
     SESSION_CPU["mismatch_char"] = cpu
-    ctl = list(ostage.CONTROL_PRELUDE) + ostage.rep_control("char_rep.dat")
+    ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + ostage.rep_control("char_rep.dat")
     ctl += ostage.ladder_control("char_ladder.dat")
     SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", lib.deck_text(
         "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl), "char_ladder.dat")
@@ -92,13 +129,15 @@ def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[st
     return {k: int(v) for k, v in codes.items()}, from_nominal, cpu_t
 
 
-def final(run_dir: Path, codes: dict) -> tuple[list[float], float]:
-    ctl = list(ostage.CONTROL_PRELUDE) + ostage.set_codes({**codes, "tc": 0})
-    ctl += [ostage.level_sweep("trimmed levels"), ostage.wrdata("trimmed.dat", LEVEL_VECS)]
+def final(run_dir: Path, codes: dict) -> tuple[list[float], list[float], float]:
+    """Step 4: the differential levels and pad_p's alone at the trained codes; CPU s."""
+    ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + ostage.set_codes({**codes, "tc": 0})
+    ctl += [ostage.level_sweep("trimmed levels"), ostage.wrdata("trimmed.dat", FINAL_VECS)]
     text = lib.deck_text("mismatch final", HOLDS, ctl)
     cpu = ostage.write_and_run(run_dir, "mismatch_final", text, "trimmed.dat")
     SESSION_CPU["mismatch_final"] = cpu
-    return levels_of(ostage.read_table(run_dir / "trimmed.dat", LEVEL_VECS, 4)), cpu
+    rec = ostage.read_table(run_dir / "trimmed.dat", FINAL_VECS, 4)
+    return levels_of(rec), pad_p_levels_of(rec), cpu
 
 
 def main(argv=None) -> int:
@@ -113,15 +152,20 @@ def main(argv=None) -> int:
     r_u = meas.rlm(untrimmed)
     codes, from_nominal, cpu_t = train_codes(run_dir, fields, corner)
     cpu += cpu_t
-    trimmed, cpu_f = final(run_dir, codes)
+    trimmed, pad_p, cpu_f = final(run_dir, codes)
     r_t = meas.rlm(trimmed)
+    r_p = meas.rlm(pad_p)
     cpu += cpu_f
     print(f"rlm_untrimmed = {r_u.rlm:.4f}")
     print(f"rlm_trimmed = {r_t.rlm:.4f}")
+    print(f"rlm_trimmed_pad_p = {r_p.rlm:.4f}")
+    print(f"far_end_ohm = {far_end_ohm():g}")
     for k in range(4):
         print(f"ulev{k}_mv = {untrimmed[k] * 1e3:.2f}")
     for k in range(4):
         print(f"lev{k}_mv = {trimmed[k] * 1e3:.2f}")
+    for k in range(4):
+        print(f"plev{k}_mv = {pad_p[k] * 1e3:.2f}")
     for k in ("z", "mc", "lc"):
         print(f"{k}_code = {codes[k]}")
     print(f"cpu_s = {cpu:.1f}")

@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 from benches import lib, mismatch, ostage
+from benches.lib import BenchError
 
 
 def write_record(path, names, rows):
@@ -226,3 +227,30 @@ def test_outstage_headroom_point_is_the_logic_s_ceiling():
     assert codes["_cmax"] == plant.LEVEL_CODE_MAX
     assert max(codes.values()) == plant.LEVEL_CODE_MAX
     assert codes[""] == lib.STATIC_CODES["mc"] and codes["_c0"] == 0
+
+
+def test_far_end_of_the_load_check(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FAR_END_OHM", raising=False)
+    assert mismatch.far_end_ohm() == lib.FAR_END_OHM == 100            # the specification's load
+    monkeypatch.setenv("SIGNOFF_FAR_END_OHM", "")
+    assert mismatch.far_end_ohm() == 100
+    monkeypatch.setenv("SIGNOFF_FAR_END_OHM", "90")
+    assert mismatch.far_end_ohm() == 90
+    assert mismatch.far_end_control(110)[0].startswith("alter rload = 110 ")
+    for bad in ("ninety", "0", "-90", "nan"):
+        monkeypatch.setenv("SIGNOFF_FAR_END_OHM", bad)
+        with pytest.raises(BenchError):
+            mismatch.far_end_ohm()
+
+
+def test_pad_p_alone_below_vcc_in_order_of_level(tmp_path):
+    p = tmp_path / "r.dat"
+    names = ["v-sweep"] + mismatch.FINAL_VECS
+    assert names[1:] == ["v(lev)", "v(padb_p)", "v(padb_n)", "v(pad_p)", "v(vcc)"]
+    # pad_p rises with L (level 0 the largest drop); a substep between levels is left out
+    write_record(p, names, [[0, 0, 2.0, 2.4, 1.80, 2.5], [0.5, 0.5, 9, 9, 9, 2.5],
+                            [1, 1, 2.1, 2.3, 1.95, 2.5], [2, 2, 2.3, 2.1, 2.10, 2.5],
+                            [3, 3, 2.4, 2.0, 2.25, 2.5]])
+    rec = ostage.read_table(p, mismatch.FINAL_VECS, 4)
+    assert mismatch.pad_p_levels_of(rec) == pytest.approx([-0.70, -0.55, -0.40, -0.25])
+    assert mismatch.levels_of(rec) == pytest.approx([-0.4, -0.2, 0.2, 0.4])

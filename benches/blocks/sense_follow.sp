@@ -13,9 +13,15 @@
 *   in_p, in_n  tx_cmp, its clock held low (reset) through 200 ohm
 *   sel0..2, swap  sel 3 (pad_p against t1), swap 0, held: logic outputs at vdd / 0 through 100 ohm
 * Steps of pad_p (the largest code steps a search makes with the select held: the second trial
-* moves a code by 16, about 9.1 mV a code of mc and 4.6 mV of lc at pad_p in the plant files):
-*   at 20 ns down by 146 mV (mc up 16 codes), at 1020 ns back up (mc down 16), at 2020 ns down by 73 mV
-*   (lc up 16 codes).
+* moves a code by 16): at 20 ns down by 146 mV, at 1020 ns back up, at 2020 ns down by 73 mV
+*   (16 codes of an earlier estimate, 9.1 mV a code of mc and 4.6 mV of lc at pad_p). The
+*   characterised plant files (tests/cases/plant_<corner>.json, written by the model bench on
+*   870194e) step by less: at tt 3.89 mV a code of mc at pad_p (level 1) and 1.95 mV of lc (level 0)
+*   at code 32, 3.85 and 1.92 near code 40, up to 6.4 and 3.2 mV at code 0; the second trial moves
+*   pad_p by 61.5 .. 63.4 mV (mc, 32 to 48 or 16) and 30.7 .. 31.7 mV (lc) at tt, 59.1 .. 64.7 and
+*   29.5 .. 32.3 mV over tt, ss, ff and ss_cold (read from those files). The steps here are kept,
+*   2.3 times those: a linear path's time to an absolute band grows with the step, so the figures
+*   below are on the long side for the logic's code wait.
 * Figures (transient): sense_follow_ns, the longest time from a step's middle until in_p - in_n stays
 * within 0.4 mV (1 mV at a - b) of its value 990 ns later, over the three steps; sense_follow_mc_dn_ns,
 * sense_follow_mc_up_ns, sense_follow_lc_ns each step alone.
