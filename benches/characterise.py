@@ -31,9 +31,10 @@ DC path and the bench receiver's 100 ohm (the lane's own load), with the tap DAC
 static deck has the channel's DC resistances in its place (char_chdc.sp): the same operating
 points (compare_static, ``--compare-static``), a third of the CPU under KLU.
 
-The comparator's offset spread is not simulated here (no mismatch run at the corner): the
-plant file's note names it as a stated assumption, and the model parameter file's
-``plant_sources`` says what every field of the plant file stands on.
+The comparator's offset spread is not simulated here (no mismatch run at the corner): it is the
+calibration path's, from blk_calpath's mismatch samples at tt (CAL_PATH_OFFSET_SIGMA_V); at the
+other corners the plant file's note names it as a stated assumption, and the model parameter
+file's ``plant_sources`` says what every field of the plant file stands on.
 
 A bench that needs the plant alone (the lane's training) leaves the eye decks out
 (``characterise(..., eye=False)``).
@@ -803,8 +804,28 @@ CMP_NOISE_F_STOP_HZ = 1e10           # the preamplifier's output is 60 dB down o
                                      # density here (tt, a first experiment deck of tx_cmp, branch
                                      # charcpu: 0.86 nV/sqrt(Hz) against 584)
 CMP_GAIN_F_HZ = 1e4                  # the preamplifier's differential gain read here (flat below 1 MHz)
-# The tx_cmp header's mismatch figure (cmp bench, tt, 8 samples, vcm 0.85 V): one sigma at its pins.
-CMP_OFFSET_SIGMA_PINS_V = 2.0e-3
+# The calibration path's offset spread, one sigma at a - b: tx_sense's dividers and switches and
+# tx_cmp together (its own mismatch alone is 2.0 mV sigma at its pins, 5 mV at a - b: tx_cmp's
+# header). blk_calpath's calpath_offset_mv over 16 mismatch samples at tt (signoff sim
+# signoff/trimlevel.toml blk_calpath --corner tt --samples 16, seeds 1 .. 16, on the working tree
+# of 207e84c; python -m benches.offset_budget): sigma 7.03 mV, 95 % interval 5.20 .. 10.89 mV,
+# mean -0.88 mV, -13.44 .. +11.76 mV. Simulated at tt only: the other corners take it unchanged.
+CAL_PATH_OFFSET_SIGMA_V = 7.03e-3
+CAL_PATH_OFFSET_CORNER = "tt"
+CAL_PATH_OFFSET_RUN = ("blk_calpath (tx_sense, tx_cmp clocked at 80 MHz, tx_ladder), calpath_offset_mv "
+                       "over 16 mismatch samples at tt (signoff sim signoff/trimlevel.toml blk_calpath "
+                       "--corner tt --samples 16, working tree of 207e84c; benches/offset_budget.py): "
+                       "sigma 7.03 mV at a - b, 95 % interval 5.20 .. 10.89 mV")
+
+
+def cal_path_offset_source(corner: str) -> str:
+    """Where the plant's cmp_offset_sigma_v stands on, at ``corner``: the run at its own corner,
+    or an assumption (tt's sigma) at any other."""
+    if corner == CAL_PATH_OFFSET_CORNER:
+        return (f"{CAL_PATH_OFFSET_RUN}; the comparator and the sense dividers together, not run by "
+                f"this characterisation")
+    return (f"assumption: {CAL_PATH_OFFSET_SIGMA_V * 1e3:g} mV at a - b, the {CAL_PATH_OFFSET_CORNER} "
+            f"figure (not simulated at {corner}): {CAL_PATH_OFFSET_RUN}")
 
 
 def cmp_tag(vcm_mv: int) -> str:
@@ -1115,12 +1136,8 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c,
                   "path standing for it")
     p["cmp_offset_v"] = 0.0
     src["cmp_offset_v"] = "tx_cmp without mismatch: 0 by symmetry of its schematic (not simulated here)"
-    p["cmp_offset_sigma_v"] = CMP_OFFSET_SIGMA_PINS_V / SENSE_GAIN
-    src["cmp_offset_sigma_v"] = (f"assumption: {CMP_OFFSET_SIGMA_PINS_V / SENSE_GAIN * 1e3:g} mV at a - b, "
-                                 f"not simulated in this characterisation (no mismatch run at the corner): "
-                                 f"the tx_cmp header's {CMP_OFFSET_SIGMA_PINS_V * 1e3:g} mV sigma at its pins "
-                                 f"(cmp bench, tt, 8 mismatch samples, vcm 0.85 V) through tx_sense's gain "
-                                 f"of {SENSE_GAIN:g}")
+    p["cmp_offset_sigma_v"] = CAL_PATH_OFFSET_SIGMA_V
+    src["cmp_offset_sigma_v"] = cal_path_offset_source(c.name)
     p["cmp_noise_v_rms"] = cmpf.noise_v_rms
     src["cmp_noise_v_rms"] = (
         f"char_cmp.sp: .noise of tx_cmp's preamplifier output pp - pn with clk held low (the StrongARM "

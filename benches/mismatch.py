@@ -13,8 +13,9 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     fields of step 1 from this sample; the settle times from the model's own timing decks
     (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
     offset (none: its decks hold no comparator, and the loops' swapped searches cancel a
-    sample's own), its spread, noise and decision time as the characterisation assumes them
-    (ostage.CMP_ASSUMED), named in the file's note and on stderr.
+    sample's own), its spread as the characterisation takes it (blk_calpath at tt), its noise
+    and decision time as the characterisation assumes them (ostage.CMP_ASSUMED), named in the
+    file's note and on stderr.
  3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
     in ``mismatch_char``, so the same draws): the static levels at the trained codes.

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import lib
+from benches.characterise import CAL_PATH_OFFSET_SIGMA_V
 from benches.lib import (CODE_SUBSTEPS, DESIGN_CODES, LADDER_TAPS, LEVEL_SUBSTEPS, RAMP_CODES, ROOT,
                          BenchError)
 # The output side's deck parts are the library's (benches/lib.py); benches/ibis.py still takes
@@ -122,12 +123,14 @@ def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict
             "code_settle_ns": se.code_ns, "z_settle_ns": se.z_ns}, cpu
 
 
-# The comparator's figures that a bench does not simulate: the same stated assumptions as the
-# model's characterisation (benches.characterise.plant_parameters names each one's source): no offset
-# without mismatch (the loops' swapped searches cancel a sample's own), a 5 mV spread at a - b,
-# 0.5 mV rms of noise, 1 ns to decide.
-CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_offset_sigma_v": 0.005, "cmp_noise_v_rms": 0.0005,
-               "cmp_decision_ns": 1.0}
+# The comparator's figures that a bench does not simulate: no offset without mismatch (the loops'
+# swapped searches cancel a sample's own); the calibration path's spread at a - b as the model's
+# characterisation takes it (benches.characterise.CAL_PATH_OFFSET_SIGMA_V: blk_calpath, tt, 16
+# mismatch samples, 7.03 mV; the training of these benches does not read it); 0.5 mV rms of noise
+# and 1 ns to decide, assumed (the characterisation simulates both, char_cmp.sp; these benches do
+# not run it).
+CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_offset_sigma_v": CAL_PATH_OFFSET_SIGMA_V,
+               "cmp_noise_v_rms": 0.0005, "cmp_decision_ns": 1.0}
 
 
 def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
@@ -154,6 +157,9 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         params.update({k: base[k] for k in unused})
     assumed = {k: v for k, v in CMP_ASSUMED.items() if k not in fields}
     params.update(assumed)
+    # the spread is a simulated figure of the path (blk_calpath), not an assumption: named apart
+    spread = sorted(k for k in assumed if k == "cmp_offset_sigma_v")
+    assumed_only = sorted(k for k in assumed if k not in spread)
     params.update(nominal)
     params.update(fields)
     required = set(plant.FIELDS)
@@ -170,8 +176,11 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
                       f"sample's simulation; "
                       + (f"{', '.join(timed)} from benches/characterise.py's decks in this run (the corner, "
                          f"not the sample); " if timed else "")
-                      + (f"{', '.join(sorted(assumed))} assumed as the characterisation states them "
-                         f"(not simulated); " if assumed else "")
+                      + (f"cmp_offset_sigma_v {CAL_PATH_OFFSET_SIGMA_V * 1e3:g} mV, the calibration path's "
+                         f"spread as the characterisation takes it (blk_calpath, tt, 16 mismatch samples; "
+                         f"not this sample's); " if spread else "")
+                      + (f"{', '.join(assumed_only)} assumed as the characterisation states them "
+                         f"(not simulated); " if assumed_only else "")
                       + (f"{', '.join(sorted(unused))} not read by this bench's training (their step is "
                          f"switched off), taken from the committed plant_{corner}.json to complete the format"
                          if unused else ""))

@@ -11,8 +11,8 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
     ext_v and cmp_offset_v from this sample; the settle times from the model's own timing
     decks (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the
-    comparator's spread, noise and decision time as the characterisation assumes them
-    (ostage.CMP_ASSUMED). The level trim's fields (the pad_p curves and ladder taps) are not
+    comparator's spread as the characterisation takes it (blk_calpath at tt), its noise and
+    decision time as the characterisation assumes them (ostage.CMP_ASSUMED). The level trim's fields (the pad_p curves and ladder taps) are not
     read here: the training runs zcal alone, and those fields only complete the file's format,
     from the committed characterised plant file of the corner. The pad_p curves (some 2200
     operating points in substeps: 45 to 53 s of CPU a sample at ff and ss, mismatch bench on

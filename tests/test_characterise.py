@@ -316,3 +316,14 @@ def test_static_deck_with_the_channel_dc_path_has_no_channel(tmp_path):
     assert "Rrx rx_p rx_n 100" in text
     ref = ch.write_static_deck(tmp_path, Path("h.spice"), Path("n.spice"), c, pts).read_text()
     assert "xch pad_p pad_n rx_p rx_n channel" in ref and "Rchdc" not in ref
+
+
+def test_cal_path_spread_is_an_assumption_only_away_from_its_corner():
+    from benches import characterise as ch
+    assert ch.CAL_PATH_OFFSET_SIGMA_V == pytest.approx(7.03e-3)        # blk_calpath, tt, 16 samples
+    tt = ch.cal_path_offset_source("tt")
+    assert "blk_calpath" in tt and "16 mismatch samples" in tt
+    assert not tt.startswith(("placeholder", "assumption"))            # not in the note's list at tt
+    for corner in ("ss", "ff", "ss_cold"):
+        other = ch.cal_path_offset_source(corner)
+        assert other.startswith("assumption") and f"not simulated at {corner}" in other

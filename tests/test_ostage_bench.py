@@ -254,3 +254,20 @@ def test_pad_p_alone_below_vcc_in_order_of_level(tmp_path):
     rec = ostage.read_table(p, mismatch.FINAL_VECS, 4)
     assert mismatch.pad_p_levels_of(rec) == pytest.approx([-0.70, -0.55, -0.40, -0.25])
     assert mismatch.levels_of(rec) == pytest.approx([-0.4, -0.2, 0.2, 0.4])
+
+
+def test_plant_file_carries_the_calibration_path_s_spread(tmp_path, monkeypatch):
+    from benches import characterise
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.0}
+    timing = {"sense_settle_ns": 300.0, "bias_settle_ns": 100.0, "wake_settle_ns": 100.0,
+              "code_settle_ns": 20.0, "z_settle_ns": 90.0}
+    unused = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v")
+    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", timing, unused=unused)
+    data = json.loads(path.read_text())
+    # blk_calpath's 16 samples at tt: 7.03 mV at a - b (the former assumption was 5 mV)
+    assert data["cmp_offset_sigma_v"] == characterise.CAL_PATH_OFFSET_SIGMA_V == pytest.approx(7.03e-3)
+    assert "cmp_offset_sigma_v" in other                       # not this sample's
+    assert "blk_calpath" in data["note"]
+    assumed_part = data["note"].split("assumed as the characterisation")[0].split(";")[-1]
+    assert "cmp_offset_sigma_v" not in assumed_part and "cmp_noise_v_rms" in assumed_part
