@@ -71,8 +71,11 @@
 *           at ff (115 .. 130 ns worst over the 4 tt samples). The logic's waits need 250 ns or more.
 *   the whole read path, tx_cmp clocked at 80 MHz (calpath bench, pad_p against t1, flip point of d
 *           in pad_p - t1 at the pins): with no mismatch 0.02 mV tt, 0.01 mV ss_cold, -0.002 mV ff, the
-*           same for both swaps; tt, 4 mismatch samples: offset of path and comparator at a - b 0.43,
-*           4.22, 5.59, 3.28 mV, and the mean of the swapped pair 0.03, 0.11, -0.26, -0.003 mV.
+*           same for both swaps; tt, 16 mismatch samples (signoff sim signoff/trimlevel.toml
+*           blk_calpath --corner tt --samples 16, working tree of 207e84c): offset of path and
+*           comparator at a - b -13.44 .. +11.76 mV, sigma 7.03 mV (95 % interval 5.20 .. 10.89 mV,
+*           benches/offset_budget.py), the first four 0.43, 4.22, 5.59, 3.28 mV; the mean of the swapped
+*           pair -0.26 .. +0.19 mV (sigma 0.12 mV). The plant files' cmp_offset_sigma_v is this sigma.
 .subckt tx_sense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
