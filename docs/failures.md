@@ -409,3 +409,30 @@ One short note per failure met while designing: what went wrong, why, and the fi
   on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
   outer sub-eye is 14 mV under ss's in the transistors and not in the AMI, which covers ss_cold
   with its min (ss) column.
+
+## The offset budget: the plant's 5 mV against the read path's 7.03 mV
+
+- Cause: the plant files' `cmp_offset_sigma_v`, the spread that the logic's offset cases draw
+  on, was 5 mV at `a - b`: tx_cmp's own sigma (its header: 2.0 mV at its pins over 8 mismatch
+  samples at tt, whose 95 % interval is 1.3 to 4.1 mV) through tx_sense's gain of 0.4. tx_sense's
+  rhigh dividers (12 : 8 units a side) mismatch as well, and they were left out: the sense bench's
+  4 samples at tt (the dividers and switches alone) gave -13.06 .. +13.01 mV at `a - b`. The
+  swapped twin of every search cancels both to first order, but an offset beyond the budget
+  clips one search of a swapped pair near the end of a code range (issue 13, section 2: z at 26
+  to 31 at ss, 5 to 0 at ff, lc at 38 of 52 at ss_cold), so the cases must carry the path's
+  whole spread.
+- Measured: `blk_calpath` (tx_sense into tx_cmp clocked at 80 MHz, pad_p against t1, the flip
+  point for swap 0 and 1), 16 mismatch samples at tt (`signoff sim signoff/trimlevel.toml
+  blk_calpath --corner tt --samples 16`, seeds 1 to 16, working tree of 207e84c; 36 min wall on
+  two cores): the path's offset at `a - b` from -13.44 to +11.76 mV, sigma 7.03 mV, 95 %
+  interval 5.20 to 10.89 mV (`python -m benches.offset_budget`, chi-square with 15 degrees of
+  freedom), mean -0.88 mV; what the swapped pair leaves, -0.26 to +0.19 mV (sigma 0.12 mV).
+  Three sigma is 21 mV at `a - b`: about 5.5 codes of mc (3.85 mV a code on the tt plant),
+  11 of lc (1.92 mV) and 5 of z (4.0 mV).
+- Fix: the plant's `cmp_offset_sigma_v` is 7.03 mV, with its run named
+  (`benches.characterise.CAL_PATH_OFFSET_SIGMA_V`, its source in the model file's
+  `plant_sources`; the output-stage benches' per-sample plant files take the same). The logic
+  bench's +-3 sigma cases on every corner's plant are the logic part of the issue, not run here.
+- Still standing (signoff/pending, `plant_cmp_placeholders`): only tt was simulated, and the other
+  corners take its figure; the committed plant files carry the former 5 mV until the model bench
+  writes them again.
