@@ -6,8 +6,8 @@ import pytest
 
 from tl.spread import SpreadError, spread
 
-# tx_cmp's header: its offset over 8 mismatch samples (cmp bench, tt), sigma 2.0 mV; issue 13
-# quotes the interval 1.3 .. 4.1 mV for it.
+# tx_cmp's header: its offset over 8 mismatch samples (cmp bench, tt), sigma 2.0 mV, whose 95 %
+# interval is 1.3 .. 4.1 mV.
 CMP_8 = [-1.12, 1.26, 2.12, -3.12, -2.98, -1.22, -0.09, 1.51]
 
 

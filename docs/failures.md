@@ -418,8 +418,9 @@ One short note per failure met while designing: what went wrong, why, and the fi
   rhigh dividers (12 : 8 units a side) mismatch as well, and they were left out: the sense bench's
   4 samples at tt (the dividers and switches alone) gave -13.06 .. +13.01 mV at `a - b`. The
   swapped twin of every search cancels both to first order, but an offset beyond the budget
-  clips one search of a swapped pair near the end of a code range (issue 13, section 2: z at 26
-  to 31 at ss, 5 to 0 at ff, lc at 38 of 52 at ss_cold), so the cases must carry the path's
+  clips one search of a swapped pair near the end of a code range (where the trained codes sit
+  near an end: z at 26 to 31 at ss, 5 to 0 at ff, lc at 38 of 52 at ss_cold, as read from an
+  earlier training of the plants, not run again here), so the cases must carry the path's
   whole spread.
 - Measured: `blk_calpath` (tx_sense into tx_cmp clocked at 80 MHz, pad_p against t1, the flip
   point for swap 0 and 1), 16 mismatch samples at tt (`signoff sim signoff/trimlevel.toml
@@ -432,7 +433,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Fix: the plant's `cmp_offset_sigma_v` is 7.03 mV, with its run named
   (`benches.characterise.CAL_PATH_OFFSET_SIGMA_V`, its source in the model file's
   `plant_sources`; the output-stage benches' per-sample plant files take the same). The logic
-  bench's +-3 sigma cases on every corner's plant are the logic part of the issue, not run here.
+  bench's +-3 sigma cases on every corner's plant draw on it; they are not run here.
 - Still standing (signoff/pending, `plant_cmp_placeholders`): only tt was simulated, and the other
   corners take its figure; the committed plant files carry the former 5 mV until the model bench
   writes them again.
