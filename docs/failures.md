@@ -418,10 +418,9 @@ One short note per failure met while designing: what went wrong, why, and the fi
   rhigh dividers (12 : 8 units a side) mismatch as well, and they were left out: the sense bench's
   4 samples at tt (the dividers and switches alone) gave -13.06 .. +13.01 mV at `a - b`. The
   swapped twin of every search cancels both to first order, but an offset beyond the budget
-  clips one search of a swapped pair near the end of a code range (where the trained codes sit
-  near an end: z at 26 to 31 at ss, 5 to 0 at ff, lc at 38 of 52 at ss_cold, as read from an
-  earlier training of the plants, not run again here), so the cases must carry the path's
-  whole spread.
+  clips one search of a swapped pair where the trained code sits within a few codes of an end
+  of its range (z near 31 or 0, lc or mc near 52), so the logic's offset cases must carry the
+  path's whole spread.
 - Measured: `blk_calpath` (tx_sense into tx_cmp clocked at 80 MHz, pad_p against t1, the flip
   point for swap 0 and 1), 16 mismatch samples at tt (`signoff sim signoff/trimlevel.toml
   blk_calpath --corner tt --samples 16`, seeds 1 to 16, working tree of 207e84c; 36 min wall on
