@@ -39,21 +39,21 @@
 *   wire loads: cparasitic 10 fF on rep and ext (wire to tx_sense), 2 fF on each shifter output.
 *
 * The resistors follow tx_drv's narrower termination (fixed leg w 28 um, unit legs w 0.5 um, for the
-*   pads' return loss); the figures below are of the first cut (w 4 um and 1 um units) until the zrep
-*   bench is run again on this one.
-* Figures (zrep bench; R_rep / 40 at codes 0, 16, 31; code50 where rep crosses ext, interpolated, and the
+*   pads' return loss), and the figures below are of these resistors.
+* Figures (zrep bench, signoff sim signoff/trimlevel.toml blk_zrep --corner tt,ss,ff,ss_cold, working
+*   tree of 207e84c; R_rep / 40 at codes 0, 16, 31; code50 where rep crosses ext, interpolated, and the
 *   first code with rep above ext, where zcal's decision turns)
-*   tt       59.20, 49.69, 43.19 ohm; code50 15.39 (turns at 16); ext 403.5 mV below vcc, 201.7 uA
-*   ss_cold  64.50, 54.19, 47.12 ohm; code50 24.38 (25); 200.9 uA
-*   ss       65.69, 55.33, 48.21 ohm; code50 26.83 (27); 200.2 uA
+*   tt       59.18, 49.67, 43.17 ohm; code50 15.35 (turns at 16); ext 403.5 mV below vcc, 201.7 uA
+*   ss_cold  64.44, 54.14, 47.08 ohm; code50 24.28 (25); 200.9 uA
+*   ss       65.52, 55.19, 48.09 ohm; code50 26.54 (27); 200.2 uA
+*   ff       53.31, 44.64, 38.74 ohm; code50 5.46 (6); 203.3 uA
 *   ib port: 1.10 V tt, 1.15 V ss_cold, 1.16 V ss, 1.04 V ff
-*   ff       53.22, 44.56, 38.67 ohm; code50 5.31 (6); 203.3 uA
-*   tt, 8 mismatch samples: code50 15.96, 16.59, 14.86, 15.48, 14.82, 14.88, 15.94, 15.47 (decision
-*   turns at 15 .. 17); R_rep / 40 at z = 16: 49.40 .. 50.29 ohm. This is the replica against the
-*   precision resistor; the pads' own termination mismatch is not in it.
-*   tx_drv's own pad (drv bench, z = 16): 50.2 ohm at tt, 54.7 ohm at ss_cold, against 49.7 and 54.2 ohm
-*   here: the replica reads about 1 % (half a code) below the pad, which also carries its HBT collectors
-*   and ESD.
+*   tt, 8 mismatch samples (--samples 8, the same tree): code50 15.97, 16.63, 14.92, 15.55, 14.92,
+*   14.84, 15.98, 15.46 (decision turns at 15 .. 17); R_rep / 40 at z = 16: 49.41 .. 50.32 ohm. This
+*   is the replica against the precision resistor; the pads' own termination mismatch is not in it.
+*   tx_drv's own pad (drv bench, z = 16) read 50.2 ohm at tt and 54.7 ohm at ss_cold on an earlier
+*   tx_drv, against 49.7 and 54.1 ohm here (about 1 %, half a code, below the pad, which also carries
+*   its HBT collectors and ESD); the drv bench was not run again for this header.
 .subckt tx_zrep rep ext z0 z1 z2 z3 z4 ib vcc vdd vss
 * ---- current mirror: ib into the diode, two sinks x 4
 xmd ib ib vss vss sg13_hv_nmos w=4u l=2u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
