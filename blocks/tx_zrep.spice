@@ -41,7 +41,7 @@
 * The resistors follow tx_drv's narrower termination (fixed leg w 28 um, unit legs w 0.5 um, for the
 *   pads' return loss), and the figures below are of these resistors.
 * Figures (zrep bench, signoff sim signoff/trimlevel.toml blk_zrep --corner tt,ss,ff,ss_cold, working
-*   tree of 207e84c; R_rep / 40 at codes 0, 16, 31; code50 where rep crosses ext, interpolated, and the
+*   tree of 5334a28; R_rep / 40 at codes 0, 16, 31; code50 where rep crosses ext, interpolated, and the
 *   first code with rep above ext, where zcal's decision turns)
 *   tt       59.18, 49.67, 43.17 ohm; code50 15.35 (turns at 16); ext 403.5 mV below vcc, 201.7 uA
 *   ss_cold  64.44, 54.14, 47.08 ohm; code50 24.28 (25); 200.9 uA

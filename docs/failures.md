@@ -436,3 +436,35 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Still standing (signoff/pending, `plant_cmp_placeholders`): only tt was simulated, and the other
   corners take its figure; the committed plant files carry the former 5 mV until the model bench
   writes them again.
+
+## The level trim against the far end's resistance: RLM 0.946 at 90 ohm
+
+- Cause: the ladder's 9 : 7 : 5 : 3 targets are pad_p drops that give equal differential
+  levels only for a 100 ohm far end. With terminations R_t to vcc and a far end R_f across the
+  pads, a pad drops by a I_own + b I_other, a = R_t (R_t + R_f) / (2 R_t + R_f), b = R_t^2 /
+  (2 R_t + R_f) (37.5 and 12.5 ohm at 100 ohm). The loop sets d1 : d2 = 7 : 5, which sets
+  IM / IL = (7 a - 5 b) / (5 a - 7 b): 2 at 100 ohm, 2.086 at 90 ohm, 1.933 at 110 ohm; the
+  differential levels are -+(a - b)(IM + IL) and -+(a - b)(IM - IL), so by this arithmetic (ideal
+  terminations) RLM is 0.944 at 90 ohm and 0.954 at 110 ohm. The pads' common mode does not move
+  with the level (IM + IL always flows, into one pad or the other), so pad_p alone is spaced as
+  the difference is: what depends on the load is the targets' ratio, not the reading of one pad.
+- Measured (mismatch bench, tt, seeds 1 and 2: `signoff sim signoff/trimlevel.toml mismatch
+  --corner tt --samples 2 --at far_end_ohm=90,110`, working tree of 6088153, signoff takes no
+  single sample with --at; 100 ohm the same run without --at, working tree of 5334a28):
+  rlm_trimmed, pad_p - pad_n at the bench pads, 0.9465 / 0.9454 at 90 ohm, 0.9513 / 0.9623 at
+  110 ohm, 0.9974 / 0.9966 at 100 ohm; pad_p alone at the trimmed codes (rlm_trimmed_pad_p, the
+  node the trim reads) 0.9438 / 0.9474, 0.9508 / 0.9573, 0.9969 / 0.9914; untrimmed, at the
+  design codes, 0.9914 / 0.9907 at every load (the codes' own IM = 2 IL). Trained codes, sample
+  1: mc 32, lc 28 (90 ohm); mc 29, lc 34 (110 ohm); mc 31, lc 32 (100 ohm); z 15 at each.
+  At 90 ohm the trimmed figure is below the row's 0.95, which is judged at the specification's
+  100 ohm.
+- Fix, not made here (a change of the calibration path): trim the differential level. tx_sense
+  would take pad_n as well, each divider's top split into two equal halves, in_p from pad_p and
+  a ladder tap t_y, in_n from pad_n and a tap t_x, so that in_p - in_n = 0.2 ((pad_p - pad_n) -
+  (t_x - t_y)); the loop would trim at level 0 (the pads' difference -(a - b)(IM + IL)) and level
+  1 (-(a - b)(IM - IL)) against tap differences in a ratio of 3 : 1, which gives equal levels
+  at any far end, the amplitude then set at the far end's own load. It changes tx_sense (a pad_n
+  switch pair, split dividers, swap exchanging both pairs), tx_ladder (taps for the two
+  differences), the select table of the calibration contract, tl.plant and the
+  characterisation (curves of the pads' difference in place of pad_p's) and the logic's level
+  trim (which level sets which code).
