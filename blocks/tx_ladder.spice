@@ -21,6 +21,11 @@
 *   trimmed differential levels are -+(d1 + d2)/2 and -+(d1 - d2); they are equally spaced when
 *   d1 : d2 = 7 : 5, and then d0 : d1 : d2 : d3 = 9 : 7 : 5 : 3 (the drops of this ladder: 27, 21, 15,
 *   9 units). The loop trims at t1 and t2 only; t0 and t3 are the checks of the other two levels.
+*   The 7 : 5 holds for a 100 ohm far end only: at 90 or 110 ohm (37.5 / 12.5 ohm become 36.8 /
+*   13.2 or 38.1 / 11.9) the trim sets IM / IL to 2.09 or 1.93, and the trimmed RLM read 0.9465
+*   and 0.9513 (mismatch bench, tt, sample 1, against 0.9974 at 100 ohm; failure notes: the level
+*   trim against the far end's resistance). A far-end-independent trim needs the pads read
+*   differentially.
 * Why vcc to vss (and not a bias current into rhigh). rhigh's sheet resistance spans 1020 .. 1700
 *   ohm/sq over the resistor corners and falls 0.23 %/K: a current through rhigh would move the target
 *   scale by +-25 % and -17 .. +11 % over temperature. Referred to vcc and vss, every tap is a ratio of
