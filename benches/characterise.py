@@ -32,8 +32,8 @@ static deck has the channel's DC resistances in its place (char_chdc.sp): the sa
 points (compare_static, ``--compare-static``), a third of the CPU under KLU.
 
 The comparator's offset spread is not simulated here (no mismatch run at the corner): it is the
-calibration path's, from blk_calpath's mismatch samples at tt (CAL_PATH_OFFSET_SIGMA_V); at the
-other corners the plant file's note names it as a stated assumption, and the model parameter
+calibration path's, from blk_calpath's mismatch samples (CAL_PATH_OFFSET_RUNS); at a corner
+not simulated the plant file's note names it as a stated assumption, and the model parameter
 file's ``plant_sources`` says what every field of the plant file stands on.
 
 A bench that needs the plant alone (the lane's training) leaves the eye decks out
@@ -806,26 +806,36 @@ CMP_NOISE_F_STOP_HZ = 1e10           # the preamplifier's output is 60 dB down o
 CMP_GAIN_F_HZ = 1e4                  # the preamplifier's differential gain read here (flat below 1 MHz)
 # The calibration path's offset spread, one sigma at a - b: tx_sense's dividers and switches and
 # tx_cmp together (its own mismatch alone is 2.0 mV sigma at its pins, 5 mV at a - b: tx_cmp's
-# header). blk_calpath's calpath_offset_mv over 16 mismatch samples at tt (signoff sim
-# signoff/trimlevel.toml blk_calpath --corner tt --samples 16, seeds 1 .. 16, on the working tree
-# of 207e84c; python -m benches.offset_budget): sigma 7.03 mV, 95 % interval 5.20 .. 10.89 mV,
-# mean -0.88 mV, -13.44 .. +11.76 mV. Simulated at tt only: the other corners take it unchanged.
-CAL_PATH_OFFSET_SIGMA_V = 7.03e-3
-CAL_PATH_OFFSET_CORNER = "tt"
-CAL_PATH_OFFSET_RUN = ("blk_calpath (tx_sense, tx_cmp clocked at 80 MHz, tx_ladder), calpath_offset_mv "
-                       "over 16 mismatch samples at tt (signoff sim signoff/trimlevel.toml blk_calpath "
-                       "--corner tt --samples 16, working tree of 207e84c; benches/offset_budget.py): "
-                       "sigma 7.03 mV at a - b, 95 % interval 5.20 .. 10.89 mV")
+# header): blk_calpath's calpath_offset_mv over 16 mismatch samples, seeds 1 .. 16 (signoff sim
+# signoff/trimlevel.toml blk_calpath --corner C --samples 16; python -m benches.offset_budget),
+# each corner simulated: (sigma V, the run). A corner not simulated takes the largest of them, a
+# stated assumption.
+CAL_PATH_OFFSET_RUNS = {
+    "tt": (7.03e-3, "blk_calpath (tx_sense, tx_cmp clocked at 80 MHz, tx_ladder), calpath_offset_mv over "
+                    "16 mismatch samples at tt (signoff sim signoff/trimlevel.toml blk_calpath --corner tt "
+                    "--samples 16, working tree of 207e84c; benches/offset_budget.py): sigma 7.03 mV at "
+                    "a - b, 95 % interval 5.20 .. 10.89 mV, -13.44 .. +11.76 mV"),
+}
+
+
+def cal_path_offset_sigma_v(corner: str) -> float:
+    """The plant's cmp_offset_sigma_v at ``corner`` (V): its own run's sigma, or the largest of
+    the corners simulated."""
+    if corner in CAL_PATH_OFFSET_RUNS:
+        return CAL_PATH_OFFSET_RUNS[corner][0]
+    return max(sigma for sigma, _ in CAL_PATH_OFFSET_RUNS.values())
 
 
 def cal_path_offset_source(corner: str) -> str:
     """Where the plant's cmp_offset_sigma_v stands on, at ``corner``: the run at its own corner,
-    or an assumption (tt's sigma) at any other."""
-    if corner == CAL_PATH_OFFSET_CORNER:
-        return (f"{CAL_PATH_OFFSET_RUN}; the comparator and the sense dividers together, not run by "
-                f"this characterisation")
-    return (f"assumption: {CAL_PATH_OFFSET_SIGMA_V * 1e3:g} mV at a - b, the {CAL_PATH_OFFSET_CORNER} "
-            f"figure (not simulated at {corner}): {CAL_PATH_OFFSET_RUN}")
+    or an assumption (the largest sigma simulated) at any other."""
+    if corner in CAL_PATH_OFFSET_RUNS:
+        return (f"{CAL_PATH_OFFSET_RUNS[corner][1]}; the comparator and the sense dividers together, "
+                f"not run by this characterisation")
+    sigma = cal_path_offset_sigma_v(corner)
+    worst = [c for c, (v, _) in CAL_PATH_OFFSET_RUNS.items() if v == sigma][0]
+    return (f"assumption: {sigma * 1e3:g} mV at a - b, the largest of the corners simulated, "
+            f"{worst}'s (not simulated at {corner}): {CAL_PATH_OFFSET_RUNS[worst][1]}")
 
 
 def cmp_tag(vcm_mv: int) -> str:
@@ -1136,7 +1146,7 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c,
                   "path standing for it")
     p["cmp_offset_v"] = 0.0
     src["cmp_offset_v"] = "tx_cmp without mismatch: 0 by symmetry of its schematic (not simulated here)"
-    p["cmp_offset_sigma_v"] = CAL_PATH_OFFSET_SIGMA_V
+    p["cmp_offset_sigma_v"] = cal_path_offset_sigma_v(c.name)
     src["cmp_offset_sigma_v"] = cal_path_offset_source(c.name)
     p["cmp_noise_v_rms"] = cmpf.noise_v_rms
     src["cmp_noise_v_rms"] = (

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import lib
-from benches.characterise import CAL_PATH_OFFSET_SIGMA_V
+from benches.characterise import cal_path_offset_sigma_v
 from benches.lib import (CODE_SUBSTEPS, DESIGN_CODES, LADDER_TAPS, LEVEL_SUBSTEPS, RAMP_CODES, ROOT,
                          BenchError)
 # The output side's deck parts are the library's (benches/lib.py); benches/ibis.py still takes
@@ -124,13 +124,12 @@ def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict
 
 
 # The comparator's figures that a bench does not simulate: no offset without mismatch (the loops'
-# swapped searches cancel a sample's own); the calibration path's spread at a - b as the model's
-# characterisation takes it (benches.characterise.CAL_PATH_OFFSET_SIGMA_V: blk_calpath, tt, 16
-# mismatch samples, 7.03 mV; the training of these benches does not read it); 0.5 mV rms of noise
-# and 1 ns to decide, assumed (the characterisation simulates both, char_cmp.sp; these benches do
-# not run it).
-CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_offset_sigma_v": CAL_PATH_OFFSET_SIGMA_V,
-               "cmp_noise_v_rms": 0.0005, "cmp_decision_ns": 1.0}
+# swapped searches cancel a sample's own); 0.5 mV rms of noise and 1 ns to decide, assumed (the
+# characterisation simulates both, char_cmp.sp; these benches do not run it). The calibration
+# path's spread at a - b is the characterisation's at the corner (plant_file:
+# benches.characterise.cal_path_offset_sigma_v, from blk_calpath's mismatch samples; the training
+# of these benches does not read it).
+CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_noise_v_rms": 0.0005, "cmp_decision_ns": 1.0}
 
 
 def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
@@ -157,9 +156,10 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         params.update({k: base[k] for k in unused})
     assumed = {k: v for k, v in CMP_ASSUMED.items() if k not in fields}
     params.update(assumed)
-    # the spread is a simulated figure of the path (blk_calpath), not an assumption: named apart
-    spread = sorted(k for k in assumed if k == "cmp_offset_sigma_v")
-    assumed_only = sorted(k for k in assumed if k not in spread)
+    # the spread: the calibration path's, as the characterisation takes it at this corner
+    spread = "cmp_offset_sigma_v" not in fields
+    if spread:
+        params["cmp_offset_sigma_v"] = cal_path_offset_sigma_v(corner)
     params.update(nominal)
     params.update(fields)
     required = set(plant.FIELDS)
@@ -176,11 +176,11 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
                       f"sample's simulation; "
                       + (f"{', '.join(timed)} from benches/characterise.py's decks in this run (the corner, "
                          f"not the sample); " if timed else "")
-                      + (f"cmp_offset_sigma_v {CAL_PATH_OFFSET_SIGMA_V * 1e3:g} mV, the calibration path's "
-                         f"spread as the characterisation takes it (blk_calpath, tt, 16 mismatch samples; "
-                         f"not this sample's); " if spread else "")
-                      + (f"{', '.join(assumed_only)} assumed as the characterisation states them "
-                         f"(not simulated); " if assumed_only else "")
+                      + (f"cmp_offset_sigma_v {params['cmp_offset_sigma_v'] * 1e3:g} mV, the calibration "
+                         f"path's spread as the characterisation takes it at {corner} (blk_calpath's mismatch "
+                         f"samples; not this sample's); " if spread else "")
+                      + (f"{', '.join(sorted(assumed))} assumed as the characterisation states them "
+                         f"(not simulated); " if assumed else "")
                       + (f"{', '.join(sorted(unused))} not read by this bench's training (their step is "
                          f"switched off), taken from the committed plant_{corner}.json to complete the format"
                          if unused else ""))
@@ -190,7 +190,7 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         plant.load_params(path)                 # strict: a file the logic refuses stops here
     except (plant.PlantError, SystemExit) as err:
         raise BenchError(f"{bench}: the plant file is refused: {err}")
-    return path, timed + sorted(assumed) + sorted(unused)
+    return path, timed + sorted(assumed) + (["cmp_offset_sigma_v"] if spread else []) + sorted(unused)
 
 
 def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:

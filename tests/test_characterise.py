@@ -318,12 +318,20 @@ def test_static_deck_with_the_channel_dc_path_has_no_channel(tmp_path):
     assert "xch pad_p pad_n rx_p rx_n channel" in ref and "Rchdc" not in ref
 
 
-def test_cal_path_spread_is_an_assumption_only_away_from_its_corner():
+def test_cal_path_spread_is_an_assumption_only_away_from_its_corners(monkeypatch):
     from benches import characterise as ch
-    assert ch.CAL_PATH_OFFSET_SIGMA_V == pytest.approx(7.03e-3)        # blk_calpath, tt, 16 samples
-    tt = ch.cal_path_offset_source("tt")
-    assert "blk_calpath" in tt and "16 mismatch samples" in tt
-    assert not tt.startswith(("placeholder", "assumption"))            # not in the note's list at tt
-    for corner in ("ss", "ff", "ss_cold"):
+    assert ch.cal_path_offset_sigma_v("tt") == pytest.approx(7.03e-3)   # blk_calpath, tt, 16 samples
+    for corner in ch.CAL_PATH_OFFSET_RUNS:
+        own = ch.cal_path_offset_source(corner)
+        assert "blk_calpath" in own and "16 mismatch samples" in own
+        assert not own.startswith(("placeholder", "assumption"))       # not in the note's list
+    for corner in sorted({"tt", "ss", "ff", "ss_cold"} - set(ch.CAL_PATH_OFFSET_RUNS)):
         other = ch.cal_path_offset_source(corner)
         assert other.startswith("assumption") and f"not simulated at {corner}" in other
+    # a corner not simulated takes the largest sigma simulated, whichever order they come in
+    for runs in ({"tt": (7e-3, "run tt"), "ss_cold": (9e-3, "run ss_cold")},
+                 {"ss_cold": (9e-3, "run ss_cold"), "tt": (7e-3, "run tt")}):
+        monkeypatch.setattr(ch, "CAL_PATH_OFFSET_RUNS", runs)
+        assert ch.cal_path_offset_sigma_v("ff") == 9e-3
+        assert ch.cal_path_offset_sigma_v("tt") == 7e-3
+        assert "ss_cold's" in ch.cal_path_offset_source("ff") and "run ss_cold" in ch.cal_path_offset_source("ff")

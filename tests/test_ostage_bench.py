@@ -266,7 +266,7 @@ def test_plant_file_carries_the_calibration_path_s_spread(tmp_path, monkeypatch)
     path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", timing, unused=unused)
     data = json.loads(path.read_text())
     # blk_calpath's 16 samples at tt: 7.03 mV at a - b (the former assumption was 5 mV)
-    assert data["cmp_offset_sigma_v"] == characterise.CAL_PATH_OFFSET_SIGMA_V == pytest.approx(7.03e-3)
+    assert data["cmp_offset_sigma_v"] == characterise.cal_path_offset_sigma_v("tt") == pytest.approx(7.03e-3)
     assert "cmp_offset_sigma_v" in other                       # not this sample's
     assert "blk_calpath" in data["note"]
     assumed_part = data["note"].split("assumed as the characterisation")[0].split(";")[-1]
