@@ -815,6 +815,10 @@ CAL_PATH_OFFSET_RUNS = {
                     "16 mismatch samples at tt (signoff sim signoff/trimlevel.toml blk_calpath --corner tt "
                     "--samples 16, working tree of 207e84c; benches/offset_budget.py): sigma 7.03 mV at "
                     "a - b, 95 % interval 5.20 .. 10.89 mV, -13.44 .. +11.76 mV"),
+    "ss_cold": (6.93e-3, "blk_calpath (tx_sense, tx_cmp clocked at 80 MHz, tx_ladder), calpath_offset_mv "
+                         "over 16 mismatch samples at ss_cold (signoff sim signoff/trimlevel.toml blk_calpath "
+                         "--corner ss_cold --samples 16, working tree of 5334a28; benches/offset_budget.py): "
+                         "sigma 6.93 mV at a - b, 95 % interval 5.12 .. 10.73 mV, -13.95 .. +12.19 mV"),
 }
 
 

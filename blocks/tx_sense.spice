@@ -75,7 +75,9 @@
 *           blk_calpath --corner tt --samples 16, working tree of 207e84c): offset of path and
 *           comparator at a - b -13.44 .. +11.76 mV, sigma 7.03 mV (95 % interval 5.20 .. 10.89 mV,
 *           benches/offset_budget.py), the first four 0.43, 4.22, 5.59, 3.28 mV; the mean of the swapped
-*           pair -0.26 .. +0.19 mV (sigma 0.12 mV). The plant files' cmp_offset_sigma_v is this sigma.
+*           pair -0.26 .. +0.19 mV (sigma 0.12 mV). ss_cold, 16 samples (working tree of 5334a28):
+*           -13.95 .. +12.19 mV, sigma 6.93 mV (5.12 .. 10.73), swapped pair -0.21 .. +0.15 mV. The
+*           plant files' cmp_offset_sigma_v is the corner's sigma (ss and ff: tt's, the larger).
 .subckt tx_sense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -42,6 +42,6 @@ in resistance, 200 uA into it and into the bench's 2 kohm precision resistor (0.
 IP, at the slice's pin `ext`), four times its `ib` (tx_bias's `ib_zr`, from vcc). All four sit in
 tx_slice; in the lane they are static, as in data (sel 0, swap 0, cmp_clk low). Figures of the blocks (their headers): comparator offset sigma 2.0 mV over 8 samples at tt
 (`blk_cmp`), decision 0.27 ns tt and 0.41 ns ss; the whole read path (tx_sense's dividers and
-tx_cmp) 7.03 mV sigma at `a - b` over 16 samples at tt (95 % interval 5.20 to 10.89 mV), of which
-the swapped pair of searches leaves 0.26 mV at most (`blk_calpath`); the plant files'
-`cmp_offset_sigma_v` is that sigma.
+tx_cmp) 7.03 mV sigma at `a - b` over 16 samples at tt (95 % interval 5.20 to 10.89 mV) and
+6.93 mV at ss_cold, of which the swapped pair of searches leaves 0.26 mV at most (`blk_calpath`);
+the plant files' `cmp_offset_sigma_v` is that sigma (tt's at ss and ff).

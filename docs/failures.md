@@ -427,15 +427,18 @@ One short note per failure met while designing: what went wrong, why, and the fi
   two cores): the path's offset at `a - b` from -13.44 to +11.76 mV, sigma 7.03 mV, 95 %
   interval 5.20 to 10.89 mV (`python -m benches.offset_budget`, chi-square with 15 degrees of
   freedom), mean -0.88 mV; what the swapped pair leaves, -0.26 to +0.19 mV (sigma 0.12 mV).
+  At ss_cold, the same 16 seeds (working tree of 5334a28, 35 min wall): -13.95 to +12.19 mV,
+  sigma 6.93 mV, 95 % interval 5.12 to 10.73 mV; the swapped pair -0.21 to +0.15 mV.
   Three sigma is 21 mV at `a - b`: about 5.5 codes of mc (3.85 mV a code on the tt plant),
   11 of lc (1.92 mV) and 5 of z (4.0 mV).
-- Fix: the plant's `cmp_offset_sigma_v` is 7.03 mV, with its run named
-  (`benches.characterise.CAL_PATH_OFFSET_SIGMA_V`, its source in the model file's
-  `plant_sources`; the output-stage benches' per-sample plant files take the same). The logic
+- Fix: the plant's `cmp_offset_sigma_v` is the corner's sigma, 7.03 mV at tt and 6.93 mV at
+  ss_cold, with its run named (`benches.characterise.CAL_PATH_OFFSET_RUNS`, its source in the
+  model file's `plant_sources`; the output-stage benches' per-sample plant files take the same);
+  ss and ff, not simulated, take the larger, tt's. The logic
   bench's +-3 sigma cases on every corner's plant draw on it; they are not run here.
-- Still standing (signoff/pending, `plant_cmp_placeholders`): only tt was simulated, and the other
-  corners take its figure; the committed plant files carry the former 5 mV until the model bench
-  writes them again.
+- Still standing (signoff/pending, `plant_cmp_placeholders`): ss and ff were not simulated (16
+  samples take about 35 min of wall time on two cores a corner); the committed plant files
+  carry the former 5 mV until the model bench writes them again.
 
 ## The level trim against the far end's resistance: RLM 0.946 at 90 ohm
 
