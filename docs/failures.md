@@ -452,8 +452,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   with the level (IM + IL always flows, into one pad or the other), so pad_p alone is spaced as
   the difference is: what depends on the load is the targets' ratio, not the reading of one pad.
 - Measured (mismatch bench, tt, seeds 1 and 2: `signoff sim signoff/trimlevel.toml mismatch
-  --corner tt --samples 2 --at far_end_ohm=90,110`, working tree of 6088153, signoff takes no
-  single sample with --at; 100 ohm the same run without --at, working tree of 5334a28):
+  --corner tt --samples 2 --at far_end_ohm=90,110`, working tree of 6088153; signoff sim takes --samples 0 or 2 or more, no
+  single sample; 100 ohm the same run without --at, working tree of 5334a28):
   rlm_trimmed, pad_p - pad_n at the bench pads, 0.9465 / 0.9454 at 90 ohm, 0.9513 / 0.9623 at
   110 ohm, 0.9974 / 0.9966 at 100 ohm; pad_p alone at the trimmed codes (rlm_trimmed_pad_p, the
   node the trim reads) 0.9438 / 0.9474, 0.9508 / 0.9573, 0.9969 / 0.9914; untrimmed, at the
