@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import lib
+from benches.characterise import cal_path_offset_sigma_v
 from benches.lib import (CODE_SUBSTEPS, DESIGN_CODES, LADDER_TAPS, LEVEL_SUBSTEPS, RAMP_CODES, ROOT,
                          BenchError)
 # The output side's deck parts are the library's (benches/lib.py); benches/ibis.py still takes
@@ -122,12 +123,13 @@ def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict
             "code_settle_ns": se.code_ns, "z_settle_ns": se.z_ns}, cpu
 
 
-# The comparator's figures that a bench does not simulate: the same stated assumptions as the
-# model's characterisation (benches.characterise.plant_parameters names each one's source): no offset
-# without mismatch (the loops' swapped searches cancel a sample's own), a 5 mV spread at a - b,
-# 0.5 mV rms of noise, 1 ns to decide.
-CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_offset_sigma_v": 0.005, "cmp_noise_v_rms": 0.0005,
-               "cmp_decision_ns": 1.0}
+# The comparator's figures that a bench does not simulate: no offset without mismatch (the loops'
+# swapped searches cancel a sample's own); 0.5 mV rms of noise and 1 ns to decide, assumed (the
+# characterisation simulates both, char_cmp.sp; these benches do not run it). The calibration
+# path's spread at a - b is the characterisation's at the corner (plant_file:
+# benches.characterise.cal_path_offset_sigma_v, from blk_calpath's mismatch samples; the training
+# of these benches does not read it).
+CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_noise_v_rms": 0.0005, "cmp_decision_ns": 1.0}
 
 
 def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
@@ -154,6 +156,10 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         params.update({k: base[k] for k in unused})
     assumed = {k: v for k, v in CMP_ASSUMED.items() if k not in fields}
     params.update(assumed)
+    # the spread: the calibration path's, as the characterisation takes it at this corner
+    spread = "cmp_offset_sigma_v" not in fields
+    if spread:
+        params["cmp_offset_sigma_v"] = cal_path_offset_sigma_v(corner)
     params.update(nominal)
     params.update(fields)
     required = set(plant.FIELDS)
@@ -170,6 +176,9 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
                       f"sample's simulation; "
                       + (f"{', '.join(timed)} from benches/characterise.py's decks in this run (the corner, "
                          f"not the sample); " if timed else "")
+                      + (f"cmp_offset_sigma_v {params['cmp_offset_sigma_v'] * 1e3:g} mV, the calibration "
+                         f"path's spread as the characterisation takes it at {corner} (blk_calpath's mismatch "
+                         f"samples; not this sample's); " if spread else "")
                       + (f"{', '.join(sorted(assumed))} assumed as the characterisation states them "
                          f"(not simulated); " if assumed else "")
                       + (f"{', '.join(sorted(unused))} not read by this bench's training (their step is "
@@ -181,7 +190,7 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         plant.load_params(path)                 # strict: a file the logic refuses stops here
     except (plant.PlantError, SystemExit) as err:
         raise BenchError(f"{bench}: the plant file is refused: {err}")
-    return path, timed + sorted(assumed) + sorted(unused)
+    return path, timed + sorted(assumed) + (["cmp_offset_sigma_v"] if spread else []) + sorted(unused)
 
 
 def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:

@@ -461,3 +461,65 @@ One short note per failure met while designing: what went wrong, why, and the fi
   them (each waited for the next falling edge), so the cycle counts left out one edge per such
   pair and the warm-wake stream looked one word short; each access now drives at once when it
   starts in the clock's low phase.
+
+## The offset budget: the plant's 5 mV against the read path's 7.03 mV
+
+- Cause: the plant files' `cmp_offset_sigma_v`, the spread that the logic's offset cases draw
+  on, was 5 mV at `a - b`: tx_cmp's own sigma (its header: 2.0 mV at its pins over 8 mismatch
+  samples at tt, whose 95 % interval is 1.3 to 4.1 mV) through tx_sense's gain of 0.4. tx_sense's
+  rhigh dividers (12 : 8 units a side) mismatch as well, and they were left out: the sense bench's
+  4 samples at tt (the dividers and switches alone) gave -13.06 .. +13.01 mV at `a - b`. The
+  swapped twin of every search cancels both to first order, but an offset beyond the budget
+  clips one search of a swapped pair where the trained code sits within a few codes of an end
+  of its range (z near 31 or 0, lc or mc near 52), so the logic's offset cases must carry the
+  path's whole spread.
+- Measured: `blk_calpath` (tx_sense into tx_cmp clocked at 80 MHz, pad_p against t1, the flip
+  point for swap 0 and 1), 16 mismatch samples at tt (`signoff sim signoff/trimlevel.toml
+  blk_calpath --corner tt --samples 16`, seeds 1 to 16, working tree of 207e84c; 36 min wall on
+  two cores): the path's offset at `a - b` from -13.44 to +11.76 mV, sigma 7.03 mV, 95 %
+  interval 5.20 to 10.89 mV (`python -m benches.offset_budget`, chi-square with 15 degrees of
+  freedom), mean -0.88 mV; what the swapped pair leaves, -0.26 to +0.19 mV (sigma 0.12 mV).
+  At ss_cold, the same 16 seeds (working tree of 5334a28, 35 min wall): -13.95 to +12.19 mV,
+  sigma 6.93 mV, 95 % interval 5.12 to 10.73 mV; the swapped pair -0.21 to +0.15 mV.
+  Three sigma is 21 mV at `a - b`: about 5.5 codes of mc (3.85 mV a code on the tt plant),
+  11 of lc (1.92 mV) and 5 of z (4.0 mV).
+- Fix: the plant's `cmp_offset_sigma_v` is the corner's sigma, 7.03 mV at tt and 6.93 mV at
+  ss_cold, with its run named (`benches.characterise.CAL_PATH_OFFSET_RUNS`, its source in the
+  model file's `plant_sources`; the output-stage benches' per-sample plant files take the same);
+  ss and ff, not simulated, take the larger, tt's. The logic
+  bench's +-3 sigma cases on every corner's plant draw on it; they are not run here.
+- Still standing (signoff/pending, `plant_cmp_placeholders`): ss and ff were not simulated (16
+  samples take about 35 min of wall time on two cores a corner); the committed plant files
+  carry the former 5 mV until the model bench writes them again.
+
+## The level trim against the far end's resistance: RLM 0.946 at 90 ohm
+
+- Cause: the ladder's 9 : 7 : 5 : 3 targets are pad_p drops that give equal differential
+  levels only for a 100 ohm far end. With terminations R_t to vcc and a far end R_f across the
+  pads, a pad drops by a I_own + b I_other, a = R_t (R_t + R_f) / (2 R_t + R_f), b = R_t^2 /
+  (2 R_t + R_f) (37.5 and 12.5 ohm at 100 ohm). The loop sets d1 : d2 = 7 : 5, which sets
+  IM / IL = (7 a - 5 b) / (5 a - 7 b): 2 at 100 ohm, 2.086 at 90 ohm, 1.933 at 110 ohm; the
+  differential levels are -+(a - b)(IM + IL) and -+(a - b)(IM - IL), so by this arithmetic (ideal
+  terminations) RLM is 0.944 at 90 ohm and 0.954 at 110 ohm. The pads' common mode does not move
+  with the level (IM + IL always flows, into one pad or the other), so pad_p alone is spaced as
+  the difference is: what depends on the load is the targets' ratio, not the reading of one pad.
+- Measured (mismatch bench, tt, seeds 1 and 2: `signoff sim signoff/trimlevel.toml mismatch
+  --corner tt --samples 2 --at far_end_ohm=90,110`, working tree of 6088153; signoff sim takes --samples 0 or 2 or more, no
+  single sample; 100 ohm the same run without --at, working tree of 5334a28):
+  rlm_trimmed, pad_p - pad_n at the bench pads, 0.9465 / 0.9454 at 90 ohm, 0.9513 / 0.9623 at
+  110 ohm, 0.9974 / 0.9966 at 100 ohm; pad_p alone at the trimmed codes (rlm_trimmed_pad_p, the
+  node the trim reads) 0.9438 / 0.9474, 0.9508 / 0.9573, 0.9969 / 0.9914; untrimmed, at the
+  design codes, 0.9914 / 0.9907 at every load (the codes' own IM = 2 IL). Trained codes, sample
+  1: mc 32, lc 28 (90 ohm); mc 29, lc 34 (110 ohm); mc 31, lc 32 (100 ohm); z 15 at each.
+  At 90 ohm the trimmed figure is below the row's 0.95, which is judged at the specification's
+  100 ohm.
+- Fix, not made here (a change of the calibration path): trim the differential level. tx_sense
+  would take pad_n as well, each divider's top split into two equal halves, in_p from pad_p and
+  a ladder tap t_y, in_n from pad_n and a tap t_x, so that in_p - in_n = 0.2 ((pad_p - pad_n) -
+  (t_x - t_y)); the loop would trim at level 0 (the pads' difference -(a - b)(IM + IL)) and level
+  1 (-(a - b)(IM - IL)) against tap differences in a ratio of 3 : 1, which gives equal levels
+  at any far end, the amplitude then set at the far end's own load. It changes tx_sense (a pad_n
+  switch pair, split dividers, swap exchanging both pairs), tx_ladder (taps for the two
+  differences), the select table of the calibration contract, tl.plant and the
+  characterisation (curves of the pads' difference in place of pad_p's) and the logic's level
+  trim (which level sets which code).
