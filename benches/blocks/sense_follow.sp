@@ -57,9 +57,10 @@ xdut pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss tx_sens
 * ---- the comparator as load, clock low
 vclk clks 0 0
 rclk clks clk 200
-xcmp in_p in_n clk out_p out_n vdd vss tx_cmp
+xcmp in_p in_n clk out_p out_n dec vdd vss tx_cmp
 cop out_p 0 5f
 con out_n 0 5f
+cdec dec 0 5f
 .control
 set noaskquit
 tran 0.5n 3020n $ 0.5 ns: the settle times to 1 ns
