@@ -229,20 +229,29 @@ xsbt ibt sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xdbd ibd ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsbd ibd sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * ---- shared pre-driver load rail: vcc - X, X = 6.8 mA x 99 ohm = 0.67 V
-xrs vcc rail vss rppd w=14u l=5.09u
+xhdr rsv hg vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=100
+xrs rsv rail vss rppd w=14u l=4.1u
+xrhg vcc hg vss rhigh w=0.5u l=19u
+xthg hg ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xrpd rail vss vss rhigh w=0.5u l=19u
+xfbh fd ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrfd pb fd vss rppd w=1u l=10u
+xpbd pb pb rsv rsv sg13_hv_pmos w=4u l=1u ng=1 m=5
+xpbm ibh pb rsv rsv sg13_hv_pmos w=4u l=1u ng=1 m=5
+xdbh ibh ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=2
 xcrail rail vcc cap_cmim w=25u l=25u
 * ---- MSB: emitter followers, pre-driver, output pair (8.4 mA fixed + code x 0.1125 mA)
 xqefmp vcc m_p efmp vss npn13G2 Nx=1
 xqefmn vcc m_n efmn vss npn13G2 Nx=1
 xrefmp efmp efmpr vss rppd w=1u l=5.5u
 xrefmn efmn efmnr vss rppd w=1u l=5.5u
-xtefmp efmpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtefmn efmnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtefmp efmpr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=7
+xtefmn efmnr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=7
 xqpmp ynm efmp epm vss npn13G2 Nx=1 m=4
 xqpmn ypm efmn epm vss npn13G2 Nx=1 m=4
 xrlmp rail ypm vss rppd w=8u l=2.04u
 xrlmn rail ynm vss rppd w=8u l=2.04u
-xtpm epm ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=100 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtpm epm ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=52
 xqomp pad_n ypm eom vss npn13G2 Nx=1 m=6
 xqomp2 pad_n ypm eom vss npn13G2 Nx=1 m=6
 xqomn pad_p ynm eom vss npn13G2 Nx=1 m=6
@@ -255,13 +264,13 @@ xqeflp vcc l_p eflp vss npn13G2 Nx=1
 xqefln vcc l_n efln vss npn13G2 Nx=1
 xreflp eflp eflpr vss rppd w=1u l=5.5u
 xrefln efln eflnr vss rppd w=1u l=5.5u
-xteflp eflpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xtefln eflnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteflp eflpr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=7
+xtefln eflnr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=7
 xqplp ynl eflp epl vss npn13G2 Nx=1 m=2
 xqpln ypl efln epl vss npn13G2 Nx=1 m=2
 xrllp rail ypl vss rppd w=4u l=2.04u
 xrlln rail ynl vss rppd w=4u l=2.04u
-xtpl epl ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=50 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtpl epl ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=26
 xqolp pad_n ypl eol vss npn13G2 Nx=1 m=6
 xqoln pad_p ynl eol vss npn13G2 Nx=1 m=6
 xrdl eol tdl vss rppd w=10u l=0.5u
@@ -272,13 +281,13 @@ xqeftmp vcc tm_p eftmp vss npn13G2 Nx=1
 xqeftmn vcc tm_n eftmn vss npn13G2 Nx=1
 xreftmp eftmp eftmpr vss rppd w=1u l=9.35u
 xreftmn eftmn eftmnr vss rppd w=1u l=9.35u
-xteftmp eftmpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xteftmn eftmnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftmp eftmpr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=4
+xteftmn eftmnr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=4
 xqptmp yntm eftmp eptm vss npn13G2 Nx=1
 xqptmn yptm eftmn eptm vss npn13G2 Nx=1
 xrltmp rail yptm vss rppd w=1u l=2.04u
 xrltmn rail yntm vss rppd w=1u l=2.04u
-xtptm eptm ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtptm eptm ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=7
 xqotmp pad_p yptm eotm vss npn13G2 Nx=1 m=3
 xqotmn pad_n yntm eotm vss npn13G2 Nx=1 m=3
 xrdtm eotm tdtm vss rppd w=4.4u l=0.5u
@@ -288,13 +297,13 @@ xqeftlp vcc tl_p eftlp vss npn13G2 Nx=1
 xqeftln vcc tl_n eftln vss npn13G2 Nx=1
 xreftlp eftlp eftlpr vss rppd w=1u l=9.35u
 xreftln eftln eftlnr vss rppd w=1u l=9.35u
-xteftlp eftlpr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xteftln eftlnr ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xteftlp eftlpr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=4
+xteftln eftlnr ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=4
 xqptlp yntl eftlp eptl vss npn13G2 Nx=1
 xqptln yptl eftln eptl vss npn13G2 Nx=1
 xrltlp rail yptl vss rppd w=1u l=2.04u
 xrltln rail yntl vss rppd w=1u l=2.04u
-xtptl eptl ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=12 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtptl eptl ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=7
 xqotlp pad_p yptl eotl vss npn13G2 Nx=1 m=2
 xqotln pad_n yntl eotl vss npn13G2 Nx=1 m=2
 xrdtl eotl tdtl vss rppd w=2.2u l=0.5u

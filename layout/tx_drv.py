@@ -463,19 +463,74 @@ taps = [seg(N, 3, 0.5, 27, "ibt", "tdtm"), seg(N, 3, 0.5, 13, "ibt", "tdtl"),
         seg(N, 3, 0.5, 1, "ibt", "ibt"),
         seg(N, 3, 0.5, 13, "ibt", "tdtl"), seg(N, 2, 0.5, 1, "ibt", "tdtl"),
         seg(N, 1, 0.5, 1, "ibt", "tdtm"), seg(N, 3, 0.5, 26, "ibt", "tdtm")]
-# pre-driver and follower sinks from ibd (tpl 12 x 4 + 2 = 50 um), sleep switches
-small = [seg(N, 4, 0.5, 25, "ibd", "epm"), seg(N, 4, 0.5, 12, "ibd", "epl"), seg(N, 2, 0.5, 1, "ibd", "epl"),
-         seg(N, 4, 0.5, 3, "ibd", "eptm"), seg(N, 4, 0.5, 3, "ibd", "eptl")]
+# hv group: the pre-driver tails and follower sinks, sg13_hv NMOS mirrored from the hv diode ibh
+# (4 um fingers, the schematic's w = 4u units), and the header's gate pull-down xthg; they stand
+# between the lv mirrors and the lv feeder with the sleep switches, under one thick-oxide box.
+H = "nmosHV"
+small = [seg(H, 4, 0.5, 26, "ibh", "epm"), seg(H, 4, 0.5, 1, "ibh", "ibh"), seg(H, 4, 0.5, 26, "ibh", "epm"),
+         seg(H, 4, 0.5, 26, "ibh", "epl"), seg(H, 4, 0.5, 1, "ibh", "ibh"),
+         seg(H, 4, 0.5, 7, "ibh", "eptm"), seg(H, 4, 0.5, 7, "ibh", "eptl"), seg(H, 4, 0.5, 1, "ibh", "hg")]
 for ef in ("efmp", "efmn", "eflp", "efln"):
-    small.append(seg(N, 4, 0.5, 3, "ibd", ef + "r"))
+    small.append(seg(H, 4, 0.5, 7, "ibh", ef + "r"))
 for ef in ("eftmp", "eftmn", "eftlp", "eftln"):
-    small.append(seg(N, 4, 0.5, 2, "ibd", ef + "r"))
-sleep = [seg(N, 2, 0.13, 1, "sleep", d) for d in ("ibm", "ibl", "ibt", "ibd")]
+    small.append(seg(H, 4, 0.5, 4, "ibh", ef + "r"))
+# lv: the feeder of the hv line (ibd's mirror, drain fd) and the sleep switches
+lvend = [seg(N, 4, 0.5, 1, "ibd", "fd")] + [seg(N, 2, 0.13, 1, "sleep", d) for d in ("ibm", "ibl", "ibt", "ibd")]
 # one dummy finger (gate, source and drain on vss) at each end of the two matched groups
 dm4, dm3 = seg(N, 4, 0.5, 1, "vss", "vss"), seg(N, 3, 0.5, 1, "vss", "vss")
-segsT = [dm3] + taps + [dm3, dm4] + main + [dm4] + small + sleep
+segsT = [dm3] + taps + [dm3, dm4] + main + [dm4]
 xT = -165
-_, hT, bandT = mos_row(xT, 0.0, segsT, "vss", T_pins)   # the MSB/LSB group lands about x = 0, under rd
+xA2, hT, bandT = mos_row(xT, 0.0, segsT, "vss", T_pins)   # the MSB/LSB group lands about x = 0, under rd
+GAP_HV = 2.5                    # lv to hv rows, as for the level shifters
+xB0 = xA2 + GAP_HV
+xB2, _, _ = mos_row(xB0, 0.0, small, "vss", T_pins, hmin=hT)
+box("TGO", xB0 - 0.8, BAND + 0.1, xB2 + 0.8, hT - 0.1)   # thick oxide wholly round the hv NMOS
+xC0 = xB2 + GAP_HV
+xC2, _, _ = mos_row(xC0, 0.0, lvend, "vss", T_pins, hmin=hT)
+for m_ in ("M1", "M2", "M3"):                             # the three source bands joined
+    box(m_, xA2 - 0.5, 0.0, xB0 + 0.5, BAND)
+    box(m_, xB2 - 0.5, 0.0, xC0 + 0.5, BAND)
+bandT = (xT, 0.0, xC2, BAND)
+# risers from a band to the channel above (a band's net as a pin of the row)
+def band_riser(net, x2, pins, h):
+    """The band ending at x2 extended by 1.8 um, and a Metal4 riser on the extension."""
+    for m_ in ("M1", "M2", "M3"):
+        box(m_, x2 - 0.3, 0.0, x2 + 1.8, BAND)
+    stack(x2 + 0.3, 0.0, x2 + 1.8, BAND, "M3", "M4")
+    box("M4", x2 + 0.3, 0.0, x2 + 1.8, h)
+    pins.up.append((net, x2 + 0.3, x2 + 1.8, h, "M4"))
+
+
+band_riser("vss", xC2, T_pins, hT)
+# hv PMOS rows right of the NMOS: the rail's header xhdr (source vcc, 100 fingers of 4 um) and the
+# hv line's source mirror xpbd / xpbm (source rsv, the header's drain); each in its own n-well
+# tied to its source band, under one thick-oxide box
+xP0 = xC2 + 1.5 + 3.5
+xP1, _, _ = mos_row(xP0, 0.0, [seg("pmosHV", 4, 0.45, 100, "hg", "rsv", 6.8)], "vcc", T_pins,
+                    kind_well=True, tap="ntap1", hmin=hT)
+band_riser("vcc", xP1, T_pins, hT)
+xQ0 = xP1 + 1.0 + 4.0
+xQ1, _, _ = mos_row(xQ0, 0.0, [seg("pmosHV", 4, 1.0, 5, "pb", "pb", 0.2), seg("pmosHV", 4, 1.0, 5, "pb", "ibh", 0.2)],
+                    "rsv", T_pins, kind_well=True, tap="ntap1", hmin=hT)
+band_riser("rsv", xQ1, T_pins, hT)
+box("TGO", xP0 - 1.2, -0.4, xQ1 + 2.2, hT + 0.4)
+
+
+def res_up(x, kind, w, l, a, b, pins, h):
+    """A horizontal resistor in row T, both terminals rising on Metal1 to the row's top (h)."""
+    c = pcell(kind, w="%gu" % w, l="%gu" % l, b="0")
+    t = place(c, x + l + 0.61, BAND + 1.5, 90)
+    ts = sorted(shapes_of(c, "M1", t), key=lambda bb: bb.left)
+    for tb, net in zip(ts, (a, b)):
+        box("M1", tb.left, tb.bottom, tb.right, h)
+        pins.up.append((net, tb.left, tb.right, h, "M1"))
+    return x + l + 1.22 + 1.0
+
+
+xr = xQ1 + 2.2 + 2.0
+xr = res_up(xr, "rppd", 1, 10, "pb", "fd", T_pins, hT)
+xr = res_up(xr, "rhigh", 0.5, 19, "vcc", "hg", T_pins, hT)
+xr = res_up(xr, "rhigh", 0.5, 19, "rail", "vss", T_pins, hT)
 # vss: every tail's source current (up to about 36 mA at code 63: MSB 15.5, LSB 7.7, taps 4,
 # pre-drivers 6.8, followers 1.6) runs along the band under the row; TopMetal1 over the whole band
 # (3 um, 45 mA) joins it at every 20 um, on top of its Metal1..3 (15 mA each way).
@@ -491,8 +546,8 @@ label("vss", "TM1", bandT[0] + 1, bandT[1] + 0.5, bandT[0] + 4, bandT[3] - 0.5)
 # 15.5 mA at code 63), tdl 2.2 (4.0 of 7.7 on rd's far side); the tap tails all sit left, so
 # their tracks carry the whole: tdtm 1.5 (2.7 mA), tdtl 0.8 (1.3); rail 3.5 (6.8 mA, all of it
 # next to rs at the left end), epm 2 (4), epl 1 (2), the rest 0.5 um (0.5 mA or less)
-W = dict(rail=3.5, tdm=4, tdl=2.2, tdtm=1.5, tdtl=0.8, epm=2, epl=1, eptm=0.5, eptl=0.5)
-ch2_nets = ["rail", "tdm", "tdl", "tdtm", "tdtl", "epm", "epl", "eptm", "eptl"]
+W = dict(rail=3.5, tdm=4, tdl=2.2, tdtm=1.5, tdtl=0.8, epm=2, epl=1, eptm=0.5, eptl=0.5, vcc=3.5, rsv=3.5)
+ch2_nets = ["rail", "tdm", "tdl", "vcc", "rsv", "tdtm", "tdtl", "epm", "epl", "eptm", "eptl", "ibh", "hg", "pb", "fd", "vss"]
 EFS = ["efmp", "efmn", "eflp", "efln", "eftmp", "eftmn", "eftlp", "eftln"]
 ch2_nets += EFS + [e + "r" for e in EFS] + ["ibd", "ibm", "ibl", "ibt", "sleep"]
 ch2_tracks = [(n, W.get(n, 0.5), "M3") for n in ch2_nets]
@@ -533,7 +588,9 @@ side(wmid / 2 + 1.0, +1, yH2, right, H2, hH)
 
 XS = -200.0     # vcc spine on the left edge: TopMetal1 4 um, 60 mA (the block draws about 40 mA at ff, code 63)
 SPW = 4.0
-top2, tb2 = channel(hT, ch2_tracks, T_pins.up, H2.down)
+xrs = XS + SPW + 3.0            # rs, on the rail track at the left end (drawn below)
+top2, tb2 = channel(hT, ch2_tracks, T_pins.up, H2.down, extend={"vcc": XS, "rsv": xrs})
+stack(XS, tb2["vcc"][1], XS + SPW, tb2["vcc"][3], "M3", "TM1")   # the header's vcc from the spine
 assert abs(top2 - yH2) < 1e-6, (top2, yH2)
 
 # ================================================================ channel 1 and row H1: output pairs
@@ -731,14 +788,18 @@ stack(-0.6, bandA[1], 0.6, bandA[3], "M3", "M5")
 # vcc, between the spine and the tails' row, over rs; rs (rppd 14 x 5.09 um, 6.8 mA, 0.49 mA/um
 # of its width) sits on the rail track of ch2, its top on the capacitor's bottom plate.
 rl_ = tb2["rail"]
-c = pcell("rppd", w="14u", l="5.09u", b="0")
-xrs = XS + SPW + 3.0
+c = pcell("rppd", w="14u", l="4.1u", b="0")
 t = place(c, xrs, rl_[1] + 1.0)
 lo, hi = shapes_of(c, "M1", t)[0], shapes_of(c, "M1", t)[-1]
 box("M1", lo.left, rl_[1] + 0.2, lo.right, lo.top)
 stack(lo.left, rl_[1] + 0.2, lo.right, lo.bottom, "M1", "M3")
 box("M1", hi.left, hi.bottom, hi.right, hi.top + 1.0)
-stack(hi.left, hi.top, hi.right, hi.top + 1.0, "M1", "M5")
+# rs's top is the header's drain rsv: Metal4 up to the rsv track (under the capacitor's Metal5
+# plate, which stays vcc)
+stack(hi.left, hi.top, hi.right, hi.top + 1.0, "M1", "M4")
+rv = tb2["rsv"]
+box("M4", hi.left, hi.top, hi.right, rv[3])
+vias("V3", hi.left, rv[1], hi.right, rv[3], 0.19, 0.29, 0.06)
 box("M3", xrs, rl_[1], rl_[0] + 1, rl_[3])                  # the rail track, extended left
 ycap = hi.top - 0.6                                         # the plate's Metal5 over rs's top
 cm = pcell("cmim", w="25u", l="25u")

@@ -17,9 +17,12 @@
 * Figures (V), each for the run named by its suffix (_sleep, _awake):
 *   lv_max_v       the largest voltage between any two terminals (drain, gate, source, bulk) of any
 *                  sg13_lv device of tx_drv; the device's drain net and the terminal pair on stdout
-*   lv_<node>_v    the same for the tails and sinks named by their drain net (output pairs' tails
-*                  tdm, tdl, tdtm, tdtl; pre-driver tails epm, epl, eptm, eptl; follower sinks
-*                  ef*r, the largest of the eight as lv_efr_v)
+*   lv_<node>_v    the same for the lv tails named by their drain net (the output pairs' tails tdm,
+*                  tdl, tdtm, tdtl; the hv line's feeder fd)
+*   hv_<node>_v    the sg13_hv NMOS on the hv line ibh (pre-driver tails epm, epl, eptm, eptl; the
+*                  follower sinks ef*r, the largest of the eight as hv_efr_v): drain to gate and source
+*   rail_x_v       the pre-driver rail's drop below vcc; header_drop_v the rail header's (vcc - rsv)
+*   ivcc_ma        the current drawn from vcc
 *   hbt_vce_max_v  the largest VCE of any HBT of tx_drv; hbt_vbe_rev_max_v its largest reverse VBE
 *                  (emitter above base; 0 or less when no junction is reversed)
 *   out_vce_on_min_v (awake only) the smallest VCE of the conducting side of each output pair (the
@@ -123,7 +126,7 @@ while run < 3
   foreach gate ibd ibm ibl ibt
     let gi = gi + 1
     if gi = 1
-      set drains = ( tdm tdl epm epl eptm eptl efmpr efmnr eflpr eflnr eftmpr eftmnr eftlpr eftlnr )
+      set drains = ( tdm tdl fd )
     end
     if gi = 2
       set drains = ( tdm )
@@ -145,8 +148,15 @@ while run < 3
       let lv_$d = w
     end
   end
+* sg13_hv NMOS on the hv line ibh (pre-driver tails, follower sinks): drain to gate and source
+  let hvmax = 0
+  foreach d epm epl eptm eptl efmpr efmnr eflpr eflnr eftmpr eftmnr eftlpr eftlnr
+    let vd = v(xdrv.$d)
+    let vg = v(xdrv.ibh)
+    let hv_$d = max(max(abs(vd), abs(vg)), abs(vd - vg))
+  end
   foreach d efmpr efmnr eflpr eflnr eftmpr eftmnr eftlpr eftlnr
-    let efr = max(efr, lv_$d)
+    let efr = max(efr, hv_$d)
   end
 * the diodes (drain = gate) and their sleep switches (gate = sleep)
   foreach d ibm ibl ibt ibd
@@ -225,18 +235,26 @@ while run < 3
   end
   echo lv_max_v_$tag = $&lvmax
   echo "* run $&run ($tag): lv_max at $lvw; hbt_vce_max at $hw"
-  foreach d tdm tdl tdtm tdtl epm epl eptm eptl
+  foreach d tdm tdl tdtm tdtl fd
     let wd = lv_$d
     echo lv_$d$us$v$us$tag = $&wd
   end
-  echo lv_efr_v_$tag = $&efr
+  foreach d epm epl eptm eptl
+    let wd = hv_$d
+    echo hv_$d$us$v$us$tag = $&wd
+  end
+  echo hv_efr_v_$tag = $&efr
   echo hbt_vce_max_v_$tag = $&vcemax
   echo hbt_vbe_rev_max_v_$tag = $&vberev
   if run > 0
     echo out_vce_on_min_v_$tag = $&ocon
   end
   let rx = v(vcc) - v(xdrv.rail)
-  echo "* run $&run ($tag): rail drop below vcc $&rx V"
+  echo rail_x_v_$tag = $&rx
+  let hdr = v(vcc) - v(xdrv.rsv)
+  echo header_drop_v_$tag = $&hdr
+  let ivcc = -i(vcc)*1e3
+  echo ivcc_ma_$tag = $&ivcc
   let run = run + 1
 end
 quit
