@@ -13,19 +13,22 @@
 *                                                    here (0.58 .. 0.70 V, blk_bias bench): followers,
 *                                                    pre-drivers, the rail and the main tails' fixed part
 *   z0..z4        in     CMOS     0 / vdd            termination trim code, z0 the LSB; design code 16
-*   sleep         in     CMOS     0 / vdd            high: every tail off (shorts the four diodes)
+*   sleep         in     CMOS     0 / vdd            high: every tail off (shorts the four diodes), and with
+*                                                    them the hv bias line and the rail's header (Sleep)
 *   vcc           supply          2.375 .. 2.625 V   HBTs, terminations
 *   vdd           supply          1.14 .. 1.26 V     code inverters
 *   vss           supply          0 V
 *
 * Topology (one of four identical input chains: MSB shown; LSB, MSB-tap, LSB-tap alike)
 *
-*   vcc --[Rs 99]-- rail (vcc - X, X ~ 0.67 V, decoupled to vcc by 0.9 pF)
+*   vcc --[header]--rsv--[Rs 78]-- rail (vcc - X, X ~ 0.67 V, decoupled to vcc by 0.9 pF; in sleep
+*                                        the header opens and a 45 kohm pull-down takes the rail down)
 *                     |        |
 *                   [RL]     [RL]
 *   m_p -> EF -> Qa  ynm      ypm  Qb <- EF <- m_n         pre-driver, inverting, swing 0.3 V
 *          |        \__ epm __/       |
-*        R_ef+NMOS     NMOS          R_ef+NMOS             (followers and pre-driver tails from ibd)
+*        R_ef+NMOS     NMOS          R_ef+NMOS             (followers' sinks and pre-driver tails: sg13_hv
+*                                                           NMOS on the hv bias line ibh, from ibd)
 *                                                          output pair:
 *   pad_n --- Q1 (base ypm)   Q2 (base ynm) --- pad_p      m_p high: ypm high, Q1 pulls pad_n down
 *                 \____ eom ____/
@@ -232,7 +235,9 @@ xsbd ibd sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xhdr rsv hg vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 m=100
 xrs rsv rail vss rppd w=14u l=4.1u
 xrhg vcc hg vss rhigh w=0.5u l=19u
-xthg hg ibh vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xthg hg wk vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xrwk vcc wk vss rhigh w=0.5u l=19u
+xswk wk sleep vss vss sg13_hv_nmos w=4u l=0.5u ng=1 m=2
 xrpd rail vss vss rhigh w=0.5u l=19u
 xfbh fd ibd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrfd pb fd vss rppd w=1u l=10u

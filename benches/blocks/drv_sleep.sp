@@ -9,7 +9,7 @@
 *                 both sides of every input sit at vcc (a tx_sel4 with its tail off: its loads pull
 *                 both outputs up); awake, the static level L (m = L >> 1, l = L & 1, tm = m, tl = l:
 *                 a long run of one symbol).
-*   codes         z = 16 (z4 high) through 100 ohm; awake ibm = ibl = 100 uA (DAC code 32, 3.125 uA
+*   codes         z = 16 (z4 high) through 100 ohm (z = 4 in the ceiling's runs); awake ibm = ibl = 100 uA (DAC code 32, 3.125 uA
 *                 a code), ibt = 46.9 uA (tap code 15, its top), ibd = 150 uA (tx_bias ib_drv);
 *                 asleep all four 0 and sleep at vdd.
 * Runs: asleep; awake at levels 3 and 1 at code 32 (level 1 has the MSB and LSB pairs switched
@@ -26,7 +26,11 @@
 *   hbt_vce_max_v  the largest VCE of any HBT of tx_drv; hbt_vbe_rev_max_v its largest reverse VBE
 *                  (emitter above base; 0 or less when no junction is reversed)
 *   out_vce_on_min_v (awake only) the smallest VCE of the conducting side of each output pair (the
-*                  device with the larger VBE), at code 32
+*                  device with the larger VBE)
+* The ceiling's runs (suffix _c52, _c56, _c60, _c63): awake at level 3 (both main pairs into pad_n:
+*   its largest drop), mc = lc = code (ibm = ibl = code x 3.125 uA), tap 0 (ibt = 0: the tap pairs
+*   carry nothing and are judged by their stress alone), z = 4 (the lowest termination code that any
+*   corner trains, which leaves the least VCE); out_vce_on_min_v_cN is the figure of the ceiling.
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -42,9 +46,16 @@ ribd vdd ibd 1meg
 * ---- sleep and the termination code (z = 16) through 100 ohm
 vsleep sleeps 0 dc 0
 rsleep sleeps sleep 100
-vhi his 0 {vdd}
-rhi his hi 100
-rlo lo 0 100
+vz0 z0s 0 dc 0
+vz1 z1s 0 dc 0
+vz2 z2s 0 dc 0
+vz3 z3s 0 dc 0
+vz4 z4s 0 dc {vdd}
+rz0 z0s z0 100
+rz1 z1s z1 100
+rz2 z2s z2 100
+rz3 z3s z3 100
+rz4 z4s z4 100
 * ---- data inputs: D levels referred to vcc through 150 ohm (0 = vcc, -0.3 = vcc - 0.3 V)
 vmp m_ps vcc dc 0
 vmn m_ns vcc dc -0.3
@@ -63,7 +74,7 @@ rtmn tm_ns tm_n 150
 rtlp tl_ps tl_p 150
 rtln tl_ns tl_n 150
 * ---- the stage, its ESD and the far-end termination
-xdrv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd lo lo lo lo hi sleep vcc vdd vss tx_drv
+xdrv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd z0 z1 z2 z3 z4 sleep vcc vdd vss tx_drv
 xesdp padb_p pad_p vcc vss tx_esd
 xesdn padb_n pad_n vcc vss tx_esd
 rload padb_p padb_n 100
@@ -80,9 +91,10 @@ op
 let vhc = v(vdd)
 set vhs = "$&vhc"
 destroy all
-* runs: 0 asleep, 1 awake at level 3, 2 awake at level 1
+* runs: 0 asleep, 1 awake at level 3, 2 awake at level 1; 3 .. 6 the ceiling's runs (level 3,
+* z = 4, tap 0, mc = lc = 52, 56, 60, 63)
 let run = 0
-while run < 3
+while run < 7
   if run = 0
     set tag = sleep
     alter vsleep dc = $vhs
@@ -115,6 +127,27 @@ while run < 3
     foreach s vmn vtmn vlp vtlp
       alter $s dc = 0
     end
+  end
+  if run = 3
+    foreach s vmp vlp vtmp vtlp
+      alter $s dc = 0
+    end
+    foreach s vmn vln vtmn vtln
+      alter $s dc = -0.3
+    end
+    alter iibt dc = 0
+    alter vz4 dc = 0
+    alter vz2 dc = $vhs
+  end
+  if run > 2
+    let cd = 52 + 4*(run - 3)
+    if run = 6
+      let cd = 63
+    end
+    let icd = cd*3.125e-6
+    alter iibm dc = $&icd
+    alter iibl dc = $&icd
+    set tag = c$&cd
   end
   op
 * sg13_lv NMOS with source and bulk on vss: the largest of |vd|, |vg|, |vd - vg| (drain-source,
@@ -168,12 +201,9 @@ while run < 3
       set lvw = "$d (diode and sleep switch)"
     end
   end
-* the code inverters (lv NMOS on vss, lv PMOS on vdd), z0..z3 low and z4 high
+* the code inverters (lv NMOS on vss, lv PMOS on vdd)
   foreach k 0 1 2 3 4
-    let vz = v(lo)
-    if $k = 4
-      let vz = v(hi)
-    end
+    let vz = v(z$k)
     let vzb = v(xdrv.zb$k)
     let wn = max(max(abs(vzb), abs(vz)), abs(vzb - vz))
     let wp = max(max(abs(v(vdd) - vzb), abs(v(vdd) - vz)), abs(vzb - vz))
@@ -227,10 +257,19 @@ while run < 3
       set hw = "output eo$g"
     end
     let vberev = max(vberev, max(-ob1, -ob2))
-    if ob1 > ob2
-      let ocon = min(ocon, oc1)
-    else
-      let ocon = min(ocon, oc2)
+* the conducting side's VCE (in the ceiling's runs the tap pairs carry nothing: not judged here)
+    let judge = 1
+    if run > 2
+      if gi > 2
+        let judge = 0
+      end
+    end
+    if judge = 1
+      if ob1 > ob2
+        let ocon = min(ocon, oc1)
+      else
+        let ocon = min(ocon, oc2)
+      end
     end
   end
   echo lv_max_v_$tag = $&lvmax
