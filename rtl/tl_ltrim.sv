@@ -23,7 +23,15 @@
 //   cmp_d       in   tl_cmpctl: d = out_p ^ swap, 1 when pad_p is above its tap
 //
 // Parameter
-//   LEVEL_CODE_MAX  ceiling of mc and lc, 15 .. 63 (the window search needs 16 codes); 52.
+//   LEVEL_CODE_MAX  ceiling of mc and lc, 15 .. 63 (the window search needs 16 codes); 52. The
+//                   devices that conduct would allow 63: the conducting side of each main output
+//                   pair keeps VCE 0.596 V at code 63 (ss; 0.624 tt, 0.649 ff, 0.642 ss_cold; level
+//                   3, z 4, tap 0: blk_drv_sleep bench, out_vce_on_min_v_c63, extracted tx_drv of
+//                   commit b6c3f5f) against a floor of 0.44 V (the kit model's 0.4 V, the 8 samples'
+//                   20 mV spread and as much again); only the tap pair with its tail off, which
+//                   carries nothing, falls under 0.4 V (below). 52 stays for now: at 63 the
+//                   override test's case one above the ceiling (tb/ovr) would write 64, which the
+//                   6-bit field cannot hold, so that case must change with the ceiling.
 //                   No code above it is driven: the trim searches 0 .. LEVEL_CODE_MAX, and
 //                   tl_top clamps the OVR_MC and OVR_LC overrides to it.
 //
