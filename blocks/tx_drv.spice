@@ -40,6 +40,42 @@
 * (architecture page, output stage polarity). Currents: MSB 12, LSB 6 (codes 32), MSB-tap 2.67,
 * LSB-tap 1.33 mA (tap code 15).
 *
+* Sleep: every sg13_lv device stays within 1.32 V between any two terminals and to the bulk (the
+* kit's 1.2 V device plus 10 %), awake and asleep. With every tail off, the rail carried no current
+* and rose to vcc, the output pairs' bases with it, and their emitters floated to about vcc - 0.6 V
+* over the lv tails, whose gates sit at 0: 2.02 V drain to gate and source at ff (1.96 tt, 1.91 ss,
+* 1.83 ss_cold); the followers' bases are the data inputs, at vcc in sleep (tx_sel4's loads with its
+* tail off), so their sinks' drains stood at 2.03 V and the pre-driver tails at 1.44 / 1.46 V (epm /
+* eptm) at ff (blk_drv_sleep bench, sleep high, bias currents 0, extracted tx_drv of commit 3e99389).
+* The fix, in two parts:
+*   - the rail's header xhdr, an sg13_hv PMOS between vcc and rs, opens in sleep, and xrpd (rhigh
+*     about 45 kohm) pulls the rail down; the rail then settles where the pre-driver collectors'
+*     junctions, fed by the followers, meet the pull-down (vcc - 1.34 .. 1.64 V), and the output
+*     emitters with the lv tails under them at 0.27 .. 0.60 V. Its gate hg: pulled to vcc by xrhg
+*     (rhigh ~45 kohm), down by xthg (hv NMOS) whose gate wk is the sleep pin inverted at vcc level
+*     (xswk, hv NMOS on sleep, against xrwk, rhigh ~45 kohm): awake hg sits under 0.12 V, asleep at
+*     vcc. The header's gate does not come from the hv line below: with it, a state with the
+*     header off and the line dead held itself.
+*   - the followers' bases cannot be lowered from inside the block, so the follower sinks and the
+*     pre-driver tails (whose bases are the followers' emitters) are sg13_hv NMOS (3.3 V), on an hv
+*     bias line ibh: xfbh (lv, ibd's 1:1 mirror, 150 uA) draws through xrfd (rppd ~2.7 kohm) from
+*     xpbd, an hv PMOS diode whose source is rsv (the header's drain), and xpbm mirrors it into
+*     the hv diode xdbh. xrfd keeps the feeder's drain fd under 1.32 V awake (0.63 .. 0.86 V), and
+*     since rsv falls with the rail in sleep, fd stays at 0.43 .. 0.72 V there.
+* Asleep (blk_drv_sleep, extracted tx_drv of commit b6c3f5f): the largest lv voltage is the code
+* inverters' vdd (1.26 V ff, 1.20 tt, 1.14 ss and ss_cold); the output tails 0.41 / 0.47 / 0.60 /
+* 0.27 V (ff / tt / ss / ss_cold); vcc draws 74 / 59 / 57 / 38 uA. The HBTs out of conduction now
+* see the supply: largest VCE 2.22 V (ff, the MSB tap pair; 2.04 tt, 1.79 ss, 2.11 ss_cold), with
+* no current and no base-emitter junction reversed (largest VBE forward, -0.44 V at most as
+* "reverse"): above the 1.6 V the kit gives for a conducting device, printed by the bench.
+* Awake at code 32 the largest lv voltage is the same inverters'; the lv tails 0.66 .. 0.97 V.
+* Added devices (13): xhdr, xrhg, xthg, xrwk, xswk, xrpd, xfbh, xrfd, xpbd, xpbm, xdbh (and the 12
+* sinks and tails changed from lv to hv in place). Tried first, by arithmetic and one-off
+* operating points (docs/failures.md): an hv cascode over each lv tail with its gate at vdd needs
+* millimetres of width at the 15.5 mA of the MSB tail (24.6 uA/um at VGS 1.14 V, VDS 0.3 V,
+* ss_cold, source at 0); hv mirrors throughout put the diodes at 0.97 .. 1.16 V (25 uA/um), out
+* of the DACs' 0.95 V and tx_bias's 0.44 V of headroom.
+*
 * Level-trim scale (DAC codes mc, lc, 0 .. 63). Each main tail is a fixed 70 % of its nominal
 * current, mirrored from the untrimmed ibd, plus the trimmed part, code x 1/32 of 30 %, mirrored
 * from the DAC (3.125 uA a code):
@@ -115,24 +151,30 @@
 *          experiment deck each (code 32, ss); the final figures are in Figures.
 *   xrl??  rppd pre-driver loads 75 / 150 / 600 / 600 ohm (w 8 / 4 / 1 / 1 um, l 2.04 um):
 *          I x RL = 0.3 V, the D-level swing, switching the output pairs fully (e^(0.3/VT) > 1e4).
-*   xrs    rppd about 99 ohm (w 14 um, l 5.09 um): carries the four pre-driver tails, about 6.8 mA,
-*          so X = 0.668 V (blk_drv bench, tt; 0.648 ff and ss_cold, 0.696 ss).
+*   xrs    rppd about 78 ohm (w 14 um, l 4.1 um) in series with the header xhdr (hv PMOS, 100 fingers
+*          of 4 x 0.45 um, gate near 0: 0.09 .. 0.16 V at 6.8 mA): carries the four pre-driver tails,
+*          so X = 0.671 V at tt, 0.635 ff, 0.718 ss, 0.664 ss_cold (blk_drv_sleep bench, level 3,
+*          code 32, extracted tx_drv of commit b6c3f5f; the header's drop follows its corner, so X
+*          spreads 83 mV, against 48 mV with rs alone). 4.1 um and not 5.09: the header's drop.
 *   xcrail cap_cmim 25 x 25 um (~0.9 pF): holds the rail during crossings.
 *   xqef?? emitter followers Nx = 1 at 0.5 mA (MSB, LSB) and 0.3 mA (taps): input load under 30 fF
-*          per side; xref?? rppd 1.5 kohm / 2.5 kohm in series with their NMOS sinks take 0.75 V so
-*          the sinks' VDS stays under 1.1 V at ff.
+*          per side; xref?? rppd 1.5 kohm / 2.5 kohm in series with their sinks take 0.75 V (they
+*          kept the lv sinks' VDS under 1.1 V at ff; the sinks are hv now, see Sleep).
 *   xdb?   NMOS diodes w=1u l=0.5u, m = 4 (ibm, ibl: 25 uA a unit at code 32; ibd: 37.5 uA a unit)
 *          and 3 (ibt: 15.6 uA a unit at code 15): port voltage 0.45 .. 0.7 V, in the DAC's
 *          0.4 .. 0.95 V.
 *   tails  same unit, mirrors by m, with a channel-length gain of ~7 % (VDS ~0.9 V against the
 *          diode's 0.64 V): MSB 210 from ibd (8.4 mA) + 136 from ibm (36.3 x ibm, 0.1134 mA a code),
 *          LSB 105 + 68 (half of each); MSB-tap 160, LSB-tap 80 from ibt (x 57 and x 28.5);
-*          pre-driver tails 100 / 50 / 12 / 12, followers 12 (MSB, LSB) and 8 (taps), all from ibd.
+*          The pre-driver tails and follower sinks: sg13_hv NMOS w=4u l=0.5u on the hv line ibh,
+*          mirrors of its diode xdbh (m = 2, about 75 uA a finger): pre-driver tails m = 52 / 26 / 7
+*          / 7 (3.9 / 2.0 / 0.5 / 0.5 mA), followers 7 (MSB, LSB) and 4 (taps); xthg m = 1, xswk m = 2.
 *   Tap DAC scale: tap code 15 -> ibt = 15 x 50 uA / 16 = 46.9 uA -> 2.67 + 1.33 = 4.0 mA
 *          (ratio 85 in all, split 2:1 by m = 160 : 80); one tap code step is 0.27 mA.
 *   xrd??  rppd 10 / 20 / 45 / 91 ohm in series with the tails' drains: 0.08 .. 0.15 V of drop keeps
 *          the tail NMOS VDS under 1.2 V at ff without touching the mirror ratio.
-*   xsb?   sleep switches w=2u l=0.13u: short each diode, so every mirror turns off.
+*   xsb?   sleep switches w=2u l=0.13u: short each diode, so every mirror turns off (the hv line
+*          with them: its feeder xfbh is ibd's mirror).
 *   Termination per pad: xrtf? rppd 59.5 ohm (w 28 um, l 6.14 um: 0.96 mA/um at 27 mA, code 63 and
 *          tap 15 on one pad, under rppd's 1.2 mA/um of the SG13G2 Process Specification, section
 *          Rppd, maximum current density) in parallel
@@ -154,7 +196,11 @@
 *          of reach of vdd; at the vcc end a PMOS (source at vcc, off-state VDS = vcc - pad < 0.9 V)
 *          needs a gate about 1 V or more below vcc to turn on. There is no rail at vcc - 1.2 V, so
 *          the gate swings vss .. vcc, 2.625 V across the oxide at ff: beyond the lv device's 1.2 V,
-*          within sg13_hv's 3.3 V. The switch's drain cap hides behind its leg's resistor.
+*          within sg13_hv's 3.3 V. An off leg's switch still reaches the pad through its leg's
+*          4.6 kohm: at 5.12 GHz a drain capacitance C of some 20 fF has 1/(wC) = 1.6 kohm, so
+*          (wRC ~ 3) about C / (1 + (wRC)^2), some 2 fF of it, and the resistor's own body at the pad
+*          end stay on the pad for every off leg (about 3 fF a leg, 86 fF at ff's code 6, by the
+*          return-loss measurement of issue 13, section 3; not re-run here).
 *   Level shifter per bit (shared by both pads): lv inverter at vdd (zb), hv NMOS w=4u l=0.45u
 *          pull-downs driven by z and zb (56 uA at gate 1.14 V, ss), cross-coupled hv PMOS
 *          w=0.3u l=2u (~10 uA, so the pull-downs win): na = 0 when z = 1, switch on; static, no
@@ -168,7 +214,12 @@
 *          the ibt mirror: diode and tails alike, so the ratios hold), with one narrower finger where
 *          a total is no multiple of it (xtomf 52 x 4 + 2, xtolf 26 x 4 + 1, xtpl 12 x 4 + 2, xtotm
 *          53 x 3 + 1, xtotl 26 x 3 + 2 um); each leg switch k as 2^k fingers of 20 um. LVS merges
-*          parallel devices and compares total W, so the sizes here stand as written.
+*          parallel devices and compares total W, so the sizes here stand as written. The hv NMOS
+*          (fingers of 4 um) stand in row T between the lv mirrors and the lv feeder and sleep
+*          switches, under one thick-oxide box; the header and the hv PMOS mirror are two n-well rows
+*          right of them, and xrfd, xrhg, xrpd, xrwk lie horizontally beyond, all with pins into the
+*          tracks above (rsv and vcc there 3.5 um, 6.8 mA). The block grew from 371.7 x 194.8 um to
+*          636.7 x 210.4 um.
 *
 * Figures (blk_drv bench; tap code 15, z = 16, 100 ohm far end; both level DACs at codes 0 / 32 / 63;
 * ibd and the DAC references from a tx_bias; voltages in V, over the whole run; VBE of a pair from

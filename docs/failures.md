@@ -409,3 +409,41 @@ One short note per failure met while designing: what went wrong, why, and the fi
   on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
   outer sub-eye is 14 mV under ss's in the transistors and not in the AMI, which covers ss_cold
   with its min (ss) column.
+
+## The lv tails across 2 V asleep
+
+- Cause: in sleep every tail of tx_drv turned off, so the pre-driver rail carried no current and
+  rose to vcc, the output pairs' bases with it; their emitters floated to about vcc - 0.6 V over
+  the sg13_lv tails, whose gates sleep holds at 0. The followers' bases are the data inputs, which
+  tx_sel4's loads hold at vcc in sleep, so the follower sinks' drains and (one VBE lower) the
+  pre-driver tails floated up too. Measured (blk_drv_sleep bench: extracted tx_drv with two tx_esd
+  and a 100 ohm far end, sleep high, bias currents 0; commit 3e99389): output tails 2.02 V drain
+  to gate and source at ff, 1.96 tt, 1.91 ss, 1.83 ss_cold; follower sinks 2.03 V (ff); pre-driver
+  tails epm / eptm 1.44 / 1.46 V (ff), 1.44 / 1.47 (tt), 1.47 / 1.51 (ss), 1.32 / 1.34 (ss_cold).
+  Awake the largest was 1.08 V (a follower sink, ff) besides the code inverters' vdd. The limit is
+  1.32 V (the lv device's 1.2 V plus 10 %).
+- Attempts:
+  - An sg13_hv NMOS cascode over each lv tail, gate at vdd (by arithmetic from one-off operating
+    points of the kit's hv NMOS): 24.6 uA/um at VGS 1.14 V, VDS 0.3 V, ss_cold (31 tt, 46 ff)
+    with its source at 0, and less with the source at the lv drain; the MSB tail's 15.5 mA at code
+    63 would need several hundred um to millimetres of hv width a tail. Not drawn.
+  - Every mirror hv (diodes too): an hv diode at 25 uA/um sits at 1.057 V (tt), 1.110 (ss_cold),
+    1.156 (ss), 0.968 (ff), against the lv diode's 0.50 .. 0.61 V: out of tx_idac's 0.95 V and of
+    tx_bias's 0.44 V of headroom. Not drawn.
+  - The rail's header (hv PMOS) opened in sleep with a pull-down on the rail, and the follower
+    sinks and pre-driver tails as hv NMOS on an hv line, first with the line's diode fed by an lv
+    NMOS: both sink current, so the line sat at 0 V, the header (gated from the line) stayed off
+    and the rail dropped 1.41 V awake at ff (trial deck on the schematic). Then fed by an hv PMOS
+    mirror from the header's drain, through 2.7 kohm to the lv feeder: awake X = 0.636 .. 0.719 V,
+    asleep the output tails at 0.27 .. 0.60 V; but the header's gate still came from the hv
+    line, and the line's PMOS diode could only start once the header was on (its source is the
+    header's drain, 0.77 V at ss_cold with the header off): a state with both off could hold.
+- Fix: the header's gate from the sleep pin itself, inverted at vcc level by an hv NMOS against
+  45 kohm (xswk, xrwk), so that awake the header is on whatever the line does; a transient from
+  sleep (schematic, ss_cold and ff) had the rail at 1.5 V 1.4 to 2.4 ns after sleep fell and the
+  line at 1.05 V. Drawn in layout/tx_drv.py (DRC and LVS pass); on the extracted stage of commit
+  b6c3f5f (blk_drv_sleep): asleep the largest lv voltage is the code inverters' vdd (1.26 V ff,
+  1.20 tt, 1.14 ss and ss_cold), the output tails 0.41 / 0.47 / 0.60 / 0.27 V (ff / tt / ss /
+  ss_cold), vcc 38 .. 74 uA; the off HBTs see up to 2.22 V VCE (ff) with no junction reversed;
+  awake X = 0.635 (ff) .. 0.718 V (ss) at code 32. Cost: 13 devices, the block 636.7 x 210.4 um
+  (was 371.7 x 194.8).
