@@ -440,7 +440,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
     header's drain, 0.77 V at ss_cold with the header off): a state with both off could hold.
 - Fix: the header's gate from the sleep pin itself, inverted at vcc level by an hv NMOS against
   45 kohm (xswk, xrwk), so that awake the header is on whatever the line does; a transient from
-  sleep (schematic, ss_cold and ff) had the rail at 1.5 V 1.4 to 2.4 ns after sleep fell and the
+  sleep (schematic, ss_cold and ff) had the rail at 1.5 V 1.3 to 2.3 ns after sleep fell and the
   line at 1.05 V. Drawn in layout/tx_drv.py (DRC and LVS pass); on the extracted stage of commit
   b6c3f5f (blk_drv_sleep): asleep the largest lv voltage is the code inverters' vdd (1.26 V ff,
   1.20 tt, 1.14 ss and ss_cold), the output tails 0.41 / 0.47 / 0.60 / 0.27 V (ff / tt / ss /
