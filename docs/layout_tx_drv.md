@@ -52,3 +52,19 @@ sum of every extracted capacitor on the net):
   signoff sim, tt): 20-80 % rise of the L0 -> L3 step 17.26 ps extracted against 14.50 ps for
   the schematic with its estimated loads; L0 -340.4 against -338.8 mV; 141 s of analysis
   against 21 s.
+
+## The sleep fix (commit b6c3f5f)
+
+tx_drv fails safe asleep (its header, Sleep): the pre-driver tails and follower sinks are sg13_hv
+NMOS on an hv bias line, and a header switch cuts the pre-driver rail from vcc in sleep. Drawn:
+the hv NMOS (fingers of 4 um, under one thick-oxide box) stand in the bottom row between the lv
+mirrors and the lv feeder with the sleep switches; the header (hv PMOS, 100 fingers of 4 um,
+source band vcc) and the hv PMOS mirror (source band rsv, the header's drain) are two n-well rows
+to the right, and the four new resistors lie horizontally beyond them; every pin rises into the
+bottom channel, which gained the tracks vcc and rsv (3.5 um, 6.8 mA; vcc from the spine at the
+left edge, rsv to rs's top, which no longer touches the capacitor's vcc plate), ibh, hg, wk, pb,
+fd and vss. `signoff run signoff/tx_drv.toml --only lvs,drc` on b6c3f5f: LVS match, DRC no
+violation (antennas and density not run). Area 133974 um2 (636.7 x 210.4 um, was 371.7 x 194.8);
+signoff's extraction 730 device lines, 142 once merged (`make extracted`). The picture above was
+written again from this layout. Not re-run on it: the wiring capacitance list and return_loss_drawn
+above (the pads' rows did not change).
