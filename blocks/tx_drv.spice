@@ -221,7 +221,22 @@
 *          tracks above (rsv and vcc there 3.5 um, 6.8 mA). The block grew from 371.7 x 194.8 um to
 *          636.7 x 210.4 um.
 *
-* Figures (blk_drv bench; tap code 15, z = 16, 100 ohm far end; both level DACs at codes 0 / 32 / 63;
+* Figures on the drawn stage with the sleep fix (signoff sim signoff/trimlevel.toml blk_drv --corner
+* ss_cold, extracted tx_drv of commit b6c3f5f; code 0 only: the run was stopped after it for time,
+* about 28 minutes of CPU a code on the shared machine; same conditions as below):
+*   ss_cold code 0: levels -200.5, -67.0, +67.3, +199.5 mV; LSB/MSB 0.4997; rise 15.5 ps; vcc 24.0 mA;
+*     X 0.629 (ibd from tx_bias, 5.9 % low at ss_cold)
+*     output   VCE 0.909 .. 1.425, VBE 0.822 .. 0.930; MSB tail VDS 0.69 .. 0.77
+*     pre-drv  VCE 0.781 .. 1.271, VBE 0.806 .. 0.958
+*     follower VCE 0.859 .. 1.190, VBE 0.743 .. 0.957
+*   The pre-drivers' largest VBE at ss_cold is 0.958 V on this netlist (0.954 in the table below),
+*   2 mV under the model's 0.96 V; the followers' 0.957 V. Their currents do not move with the code.
+*   The ceiling's headroom at every corner (blk_drv_sleep, level 3, z 4, tap 0, the conducting side):
+*   out_vce_on_min 0.710 / 0.649 V at codes 52 / 63 (ff), 0.687 / 0.624 (tt), 0.659 / 0.596 (ss),
+*   0.707 / 0.642 (ss_cold).
+* Figures of the schematic before it was drawn and before the sleep fix (14 / 7 output cells and the
+* estimated wire loads, see Devices; not re-run at tt, ss, ff on the present netlist) (blk_drv bench;
+* tap code 15, z = 16, 100 ohm far end; both level DACs at codes 0 / 32 / 63;
 * ibd and the DAC references from a tx_bias; voltages in V, over the whole run; VBE of a pair from
 * its conducting side's least (out_vbe_on_min, pre_vbe_on_min) to the largest of any device):
 *   tt: levels +-68.6, +-205.1 / +-113.2, +-338.8 / +-152.2, +-455.9 mV; LSB/MSB 0.4999 .. 0.4999;
@@ -270,7 +285,8 @@
 *              follower VCE 0.871 .. 1.187, VBE 0.798 .. 0.935
 * The MSB tail NMOS stays under 1.2 V (ff, code 0: 1.03 V). Every HBT holds VCE 0.4 .. 1.6 V and VBE
 * 0.65 .. 0.96 V at every code and corner run; the closest are the pre-drivers' VBE at ss_cold
-* (0.954 V) and the output VCE at code 63 (0.515 V, ss).
+* (0.954 V; 0.958 on the drawn stage with the sleep fix, above) and the output VCE at code 63
+* (0.515 V, ss).
 .subckt tx_drv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd z0 z1 z2 z3 z4 sleep vcc vdd vss
 * ---- bias: DAC and tx_bias currents into NMOS diodes (unit w=1u l=0.5u), sleep shorts them to vss
 xdbm ibm ibm vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
