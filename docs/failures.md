@@ -446,4 +446,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
   1.20 tt, 1.14 ss and ss_cold), the output tails 0.41 / 0.47 / 0.60 / 0.27 V (ff / tt / ss /
   ss_cold), vcc 38 .. 74 uA; the off HBTs see up to 2.22 V VCE (ff) with no junction reversed;
   awake X = 0.635 (ff) .. 0.718 V (ss) at code 32. Cost: 13 devices, the block 636.7 x 210.4 um
-  (was 371.7 x 194.8).
+  (was 371.7 x 194.8). The warm wake on it (signoff sim signoff/trimlevel.toml wake --corner
+  ss_cold, commit 327d4cd): 87.38 ns (the README's run: 88.05 ns); the model bench at ss_cold
+  (same commit): training reached data in 2523 cycles, codes z 24 mc 37 lc 38 tc 10, no flag,
+  vmargin 47.02 mV, smallest sub-eye 83.7 mV.
