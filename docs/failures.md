@@ -447,6 +447,6 @@ One short note per failure met while designing: what went wrong, why, and the fi
   ss_cold), vcc 38 .. 74 uA; the off HBTs see up to 2.22 V VCE (ff) with no junction reversed;
   awake X = 0.635 (ff) .. 0.718 V (ss) at code 32. Cost: 13 devices, the block 636.7 x 210.4 um
   (was 371.7 x 194.8). The warm wake on it (signoff sim signoff/trimlevel.toml wake --corner
-  ss_cold, commit 327d4cd): 87.38 ns (the README's run: 88.05 ns); the model bench at ss_cold
-  (same commit): training reached data in 2523 cycles, codes z 24 mc 37 lc 38 tc 10, no flag,
+  ss_cold, the extracted stage of b6c3f5f): 87.38 ns (the README's run: 88.05 ns); the model
+  bench at ss_cold (the same netlist): training reached data in 2523 cycles, codes z 24 mc 37 lc 38 tc 10, no flag,
   vmargin 47.02 mV, smallest sub-eye 83.7 mV.
