@@ -8,7 +8,9 @@
 # has a p and an n side:
 #   T    NMOS mirrors: diodes, sleep switches and every tail in one row; the MSB and LSB tails
 #        with their three diodes form one common-centroid group, the taps with theirs another,
-#        each group with a dummy finger at both ends
+#        each group with a dummy finger at both ends; then (tx_drv.spice, Sleep) the hv NMOS on
+#        the hv line under thick oxide, the lv feeder with the sleep switches, the two hv PMOS
+#        n-well rows (the rail's header on vcc, the hv line's mirror on rsv) and four resistors
 #   ch2  tracks: rail, td*, ep*, ef*, ef*r, ibd/ibm/ibl/ibt, sleep
 #   H2   pre-drivers and followers (npn13G2 cells), loads rl, tail resistors rd, follower rref;
 #        each pre-driver under the output pair it drives, the rd in the middle
