@@ -449,4 +449,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   (was 371.7 x 194.8). The warm wake on it (signoff sim signoff/trimlevel.toml wake --corner
   ss_cold, the extracted stage of b6c3f5f): 87.38 ns (the README's run: 88.05 ns); the model
   bench at ss_cold (the same netlist): training reached data in 2523 cycles, codes z 24 mc 37 lc 38 tc 10, no flag,
-  vmargin 47.02 mV, smallest sub-eye 83.7 mV.
+  vmargin 47.02 mV, smallest sub-eye 83.7 mV. The lane at ss_cold on the same netlist (signoff
+  sim signoff/trimlevel.toml lane --corner ss_cold): 0 errors in 520 symbols, smallest sub-eye
+  74.86 mVppd (README's run 73.29), width 0.3438 UI (as before), model_error_pct 16.32 (15.72),
+  ami_error_pct 19.70 (16.61: the committed AMI tables are still the old stage's), ngspice 2468 s
+  of CPU for the lane deck (3363 s wall on the shared machine).
