@@ -1,0 +1,65 @@
+* tx_coil: a series coil at each pad, between tx_drv's pads and the pads with their ESD (drawn:
+* layout/tx_coil.py, two of the kit's inductor2 PCells)
+*
+* Ports
+*   drv_p, drv_n  inout  analog   the stage's side: tx_drv's pad_p, pad_n (collectors and terminations)
+*   pad_p, pad_n  inout  analog   the pad's side: the bond pads with their tx_esd
+*   sub           supply          the substrate under the coils (vss)
+*
+* Topology (one pad; a pi network: the stage's capacitance on one side, the pad's and ESD's on
+* the other, the coil between them)
+*
+*   tx_drv pad_p --- drv_p ---(LA  coil  LB)--- pad_p --- tx_esd (pad plate, ESD diodes) --- bond pad
+*        |                                          |
+*   collectors, terminations (~200 fF)         pad and ESD (181 .. 216 fF)
+*
+* Why a series coil. The drawn stage's pads each carried 404 to 438 fF at 5.12 GHz in one node
+* (issue 13: wiring 56 fF, collectors 77 .. 123 fF, the off termination legs 25 .. 104 fF, pad and
+* ESD 181 .. 216 fF); 10 dB of return loss allows 414 fF at one node, so the return loss missed
+* 10 dB at ss and ss_cold (return_loss bench, signoff/tx_drv.toml). A coil between the stage and
+* the pad splits that node into two, each about half of it, with the coil between them: a
+* third-order low-pass section (C - L - C) that the 50 ohm termination loads at one end and the
+* line at the other. A bridged T-coil cannot absorb the capacitance that sits at the pad's own end.
+*
+* Why this coil (the sizes; the model's figures from layout/coil_model.py, whose docstring gives
+* the closed forms; no bench of the slice ran with them when this was written):
+*   w 6 um, s 2.1 um, d 74 um, nr_r 2: L 0.632 nH (current-sheet expression), R 1.89 ohm at dc
+*   and 3.60 ohm at 5.12 GHz (skin), 57.3 fF to the substrate along the winding (half at each
+*   side), 5.2 fF across; 102 um across (the keep-out about 20,000 um2 a coil with the PCell's
+*   30 um leads). The coil is a trade of its self-resonance against the return loss:
+*   - the return loss wants about 0.6 to 0.8 nH (a hand estimate of the pi section at 5.12 GHz,
+*     stage side 200 .. 260 fF, pad side 230 .. 250 fF, 50 ohm: 15 to 17.7 dB at 0.6 nH, 18 to
+*     21.7 dB at 0.75 nH, 9 dB without a coil);
+*   - the self-resonance must stay at or over 30 GHz (row coil_srf). The issue's estimate,
+*     d 86 um (0.75 nH), gives 29.6 GHz in this model (its ground capacitance, 65 fF, is the
+*     line-over-plane form with the substrate as a plane: the model's low side of the
+*     resonance), under the limit, and 28.3 GHz with the capacitance corner's +10 %; d 74 um
+*     gives 34.4 GHz, 32.8 GHz at cap wcs. Narrower turns do not buy it back: the fringe term,
+*     2.80 (t/H)^0.222, which does not fall with w, is three quarters of the ground capacitance,
+*     while R rises as 1/w (w 5 um, d 74 um: 2.7 ohm); three turns shorten the winding but their
+*     neighbour coupling and the resistance rise (w 6, d 34, 3 turns: 0.61 nH, 36.6 GHz, 2.2 ohm).
+*   - s 2.1 um is the PCell's minimum (a wider space buys 1 GHz of resonance and costs L).
+*   The coil's dc resistance is in series with the termination as the pad sees it: tx_drv's
+*   fixed leg is re-centred for it (tx_drv's header).
+* Which end where: LA on the stage's side, LB on the pad's side (the PCell's two outer leads;
+* the model is symmetric).
+*
+* Charged-device event through the coil. tx_esd's diodes sit on the pad's side; a fast CDM edge
+* (a few hundred ps) sees the coil as a few tens of ohms at 1 GHz, so the stage's collectors
+* meet part of the edge before the pad's diodes have taken it. Chosen: no secondary clamp here.
+* A secondary clamp on the stage's side (two small kit diodes, diodevdd_2kv and diodevss_2kv at
+* area 35, about 48 fF together) would put back on the stage's node about a quarter of what the
+* coil was drawn to take off it, and the stage's side already holds a low-impedance path to vcc
+* through the 57.7 ohm termination and the collectors' substrate junctions; this is stated as an
+* open item for a CDM review with the kit's ESD guidance (not simulated: the kit gives no CDM
+* model).
+*
+* Devices
+*   xlp, xln  the kit's inductor2 (KLayout PCell of library SG13_dev; matched by the kit's LVS deck
+*             on w, s, d, nr_r as LA LB sub). Its simulation subcircuit is the project's
+*             models/inductor2.spice (the kit has none), through the configurations' [spice]
+*             include; the drawn block's extracted netlist is models/tx_coil_model.spice.
+.subckt tx_coil drv_p pad_p drv_n pad_n sub
+xlp drv_p pad_p sub inductor2 w=6u s=2.1u d=74u nr_r=2
+xln drv_n pad_n sub inductor2 w=6u s=2.1u d=74u nr_r=2
+.ends tx_coil

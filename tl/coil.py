@@ -1,0 +1,47 @@
+"""The pad coil's measurements (bench coil, benches/coil.py): the self-resonance of a one-port
+impedance Z(f), and the worst of several.
+
+Self-resonance: the lowest frequency at which the impedance's reactance crosses from inductive
+(Im Z > 0) to capacitive (Im Z < 0), the coil's other end grounded (C. P. Yue, S. S. Wong,
+"Physical Modeling of Spiral Inductors on Silicon", the section on the model's figures of merit:
+the self-resonant frequency, where the quality factor falls to zero). Between the two sweep
+points that bracket the sign change the crossing is interpolated linearly in Im Z against log f.
+"""
+
+from __future__ import annotations
+
+import math
+from typing import Mapping, Sequence
+
+
+class MeasureError(ValueError):
+    """A record from which the figure cannot be read."""
+
+
+def srf_hz(f_hz: Sequence[float], z_imag: Sequence[float]) -> float:
+    """The first + to - crossing of Im Z over the sweep f_hz (rising, positive, finite). The sweep
+    must start inductive; a sweep that never crosses, or starts capacitive, is refused."""
+    f, x = list(f_hz), list(z_imag)
+    if len(f) != len(x) or len(f) < 2:
+        raise MeasureError(f"srf: {len(f)} frequencies and {len(x)} values")
+    for k, (fk, xk) in enumerate(zip(f, x)):
+        if not (math.isfinite(fk) and math.isfinite(xk)) or fk <= 0:
+            raise MeasureError(f"srf: point {k} is not finite or not positive ({fk}, {xk})")
+        if k and fk <= f[k - 1]:
+            raise MeasureError(f"srf: frequencies do not rise at point {k}")
+    if not x[0] > 0:
+        raise MeasureError(f"srf: the sweep starts with Im Z = {x[0]:g} at {f[0]:g} Hz, not inductive")
+    for k in range(1, len(f)):
+        if x[k] < 0 <= x[k - 1]:
+            a, b = math.log(f[k - 1]), math.log(f[k])
+            t = x[k - 1] / (x[k - 1] - x[k])
+            return math.exp(a + t * (b - a))
+    raise MeasureError(f"srf: Im Z stays positive up to {f[-1]:g} Hz")
+
+
+def worst_srf(by_coil: Mapping[str, float]) -> tuple[str, float]:
+    """The coil with the lowest self-resonance (the worse coil), and its value."""
+    if not by_coil:
+        raise MeasureError("srf: no coils")
+    name = min(by_coil, key=lambda k: by_coil[k])
+    return name, by_coil[name]
