@@ -107,12 +107,27 @@ ami-tsan:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz $(if $(PNG),-rd png=$(PNG)) -r layout/tx_drv.py
 
+# The drawn pad coils: layout/tx_coil.py places the kit's inductor2 PCells and writes
+# build/layout/tx_coil.gds (`make layout-coil PNG=docs/layout_tx_coil.png` writes the picture too).
+.PHONY: layout-coil coil-model coil-model-check
+layout-coil:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz $(if $(PNG),-rd png=$(PNG)) -r layout/tx_coil.py
+
+# The coils' model (Magic cannot extract the kit's inductors): layout/coil_model.py writes the
+# block's extracted netlist models/tx_coil_model.spice and the inductor2 simulation subcircuit
+# models/inductor2.spice from the drawn geometry (layout/coil_geometry.py); both are committed,
+# and coil-model-check compares them with what the generator writes.
+coil-model: venv
+	$(PY) layout/coil_model.py
+coil-model-check: venv
+	$(PY) layout/coil_model.py --check
+
 # The netlist that signoff simulates for tx_drv (the `extracted` key of its [[cell]] in both
 # configurations): signoff's own extraction of the GDS (`signoff extract`, which matches it against
 # the schematic; -D drv_netlist= empties the configuration's own netlist, so Magic's is written),
 # with each device's parallel copies merged into m (layout/merge_parallel.py).
 .PHONY: extracted
-extracted: venv layout
+extracted: venv layout layout-coil coil-model-check
 	rm -f build/extracted/tx_drv_merged.spice
 	signoff extract -D drv_netlist= signoff/tx_drv.toml tx_drv --to build/extracted/magic
 	$(PY) layout/merge_parallel.py build/extracted/magic/tx_drv.spice build/extracted/tx_drv_merged.spice

@@ -8,7 +8,7 @@ stage's side driven with the pad's side grounded, then the other way about), an 
 test current into the driven side, 40 points a decade from 1 GHz to 200 GHz, the other coil's
 ports left open (an open coil is a small load on nothing: the two coils share only the
 substrate, which is ground here). From each record (tl.coil.srf_hz) the first frequency at which
-Im Z turns from inductive to capacitive; a coil's figure is the lower of its two sides, and
+the reactance turns from inductive to capacitive; a coil's figure is the lower of its two sides, and
   srf_ghz    the lower of the two coils' (tl.coil.worst_srf)
   l_nh       the worse coil's inductance at 1 GHz, Im Z / (2 pi f), its stage's side driven
 A missing or garbled record, a failed run or a sweep that never resonates stops the bench
@@ -62,8 +62,8 @@ def figures(records: dict) -> tuple[dict, dict]:
     by_side, by_coil = {}, {}
     for coil, ports in COILS.items():
         for driven in ports:
-            f, _, zi = records[(coil, driven)]
-            by_side[(coil, driven)] = meas.srf_hz(f, zi)
+            f, zr, zi = records[(coil, driven)]
+            by_side[(coil, driven)] = meas.srf_hz(f, zr, zi)
         by_coil[coil] = min(by_side[(coil, p)] for p in ports)
     worst, srf = meas.worst_srf(by_coil)
     f, _, zi = records[(worst, COILS[worst][0])]

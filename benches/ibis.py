@@ -120,14 +120,13 @@ def deck_text(vcc: float, z: int) -> str:
     h = ostage.Holds()
     r_fix = mi.R_FIXTURE_OHM
     lines = ["ibis: I-V, C_comp and V-t of pad_p", f".include {header}", f".include {netlist}",
-             "* --- the output stage: the DACs, tx_drv, a tx_esd at each pad (pad_p's with 0 V bench"
-             " sources in its vcc and vss legs, which read the clamp currents)",
+             "* --- the output stage: the DACs, tx_drv, the pads' coils (tx_coil), a tx_esd at each pad"
+             " (pad_p's with 0 V bench sources in its vcc and vss legs, which read the clamp currents)",
              ostage.instance("xdacm", "tx_idac", ostage.dac_nets("mc", "irm", "ibm")),
              ostage.instance("xdacl", "tx_idac", ostage.dac_nets("lc", "irl", "ibl")),
              ostage.instance("xdact", "tx_idac", ostage.dac_nets("tc", "irt", "ibt")),
              ostage.instance("xdrv", "tx_drv", ostage.DRV_NETS),
-             ostage.instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "pad_p", "vcc": "escv", "vss": "escg"}),
-             ostage.instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}),
+             *lib.coil_and_esd_devices(("escv", "escg")),
              "Vescv vcc escv dc 0 $ ammeter: pad_p's tx_esd, vcc leg",
              "Vescg escg vss dc 0 $ ammeter: pad_p's tx_esd, vss leg",
              "* --- the pad and ESD alone (C_comp's split): a third tx_esd on a bench pad of its own, held"

@@ -356,11 +356,12 @@ def read_op_print(path: Path) -> dict:
 
 
 SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm", "xtx.ibl",
+                     "xtx.xcoil.", "xtx.cpad_",                  # the pads' coils (tx_coil)
                      "xtx.ibt", "xtx.ib_drv", "pad_", "rx_", "xch.",
                      # the calibration blocks, in seed_out only (CAL_BLOCKS), and their nets
                      "xtx.xzrep.", "xtx.xlad.", "xtx.xsense.", "xtx.xcmp.", "xtx.rep",
                      "xtx.t0", "xtx.t1", "xtx.t2", "xtx.t3", "xtx.cin_", "xtx.cmp_out_n",
-                     "xtx.ib_zr", "xtx.xbias.nz", "xtx.xbias.pz", "ext", "cmp_out")
+                     "xtx.ib_zr", "xtx.xbias.nz", "xtx.xbias.pz", "ext", "xtx.ext_i", "cmp_out")
 
 
 def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner,

@@ -354,9 +354,12 @@ STAGE_REMOVED = {
     "drv": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4") + CAL_BLOCKS,   # full-rate streams from the bench
     "mux": ("tx_sel8", "tx_c2c") + CAL_BLOCKS,                           # 2.56 Gb/s CML streams from the bench
     "full": (),
-    "seed_core": ("tx_sel8", "tx_drv", "tx_idac", "tx_esd") + CAL_BLOCKS,
+    "seed_core": ("tx_sel8", "tx_drv", "tx_idac", "tx_coil", "tx_esd") + CAL_BLOCKS,
     "seed_out": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),
 }
+# The ESD of the slice's analog pins iref and ext stays with the block behind its pin (tx_bias,
+# tx_zrep): it is taken out when that block is, not with the output pads' tx_esd.
+PIN_ESD = {"xesdr": "tx_bias", "xesdx": "tx_zrep"}
 STAGE_CUT_NETS = {
     "drv": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux", "ib_zr"],
     "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c", "ib_zr"],
@@ -395,7 +398,8 @@ def partial_slice(stage: str, run_dir: Path) -> Path:
                 out.append("+ " + " ".join(STAGE_CUT_NETS[stage]))
                 header_done = True
             continue
-        if words[0].lower().startswith("x") and words[-1] in removed:
+        if words[0].lower().startswith("x") and (
+                PIN_ESD[words[0]] in removed if words[0] in PIN_ESD else words[-1] in removed):
             out.append("* taken out for stage " + stage + ": " + line)
             continue
         out.append(line.replace(".ends tx_slice", ".ends tx_slice_part"))
@@ -721,7 +725,7 @@ def exact_far_end(run_dir: Path, t_s, v_near_v, name: str = "transfer",
 
 # ---------------------------------------------------------------- the output side
 #
-# The output side of the slice (tx_bias, the three tx_idac, tx_drv, both tx_esd, and the
+# The output side of the slice (tx_bias, the three tx_idac, tx_drv, tx_coil, both tx_esd, and the
 # calibration path) in a bench deck, in two forms:
 #  - the slice's own stage drv (slice_output_side: tx_slice less its selectors, converters,
 #    clock buffers, muxes and calibration blocks, with the slice's wire loads; the lane's stage
@@ -750,7 +754,7 @@ def exact_far_end(run_dir: Path, t_s, v_near_v, name: str = "transfer",
 #                         tx_bias, so that the output stage's and replica's figures are of their own
 #                         blocks at the nominal currents), or tx_bias's ib_zr in a deck with tx_bias
 #   sleep                 ``vsleep`` through 1 kohm
-# Far end: each drv pad through its tx_esd to a bench pad; the bench pads joined by 100 ohm (the
+# Far end: each drv pad through its coil (tx_coil) and its tx_esd to a bench pad; the bench pads joined by 100 ohm (the
 # far-end receiver's differential termination, as in the drv bench); in a deck with .ac runs, in
 # series with a 1 H bench choke so that the .ac sees the far end open while the operating point
 # keeps the load.
@@ -848,7 +852,7 @@ def dac_nets(code: str, iref: str, iout: str) -> dict:
 @dataclass(frozen=True)
 class Holds:
     """Which blocks a bench's decks hold (fixes the device section). Every deck holds the
-    output stage (the DACs, tx_drv, both tx_esd); ``cal`` adds the calibration path after it
+    output stage (the DACs, tx_drv, tx_coil, both tx_esd); ``cal`` adds the calibration path after it
     (tx_zrep with its bench precision resistor, tx_sense, tx_cmp, tx_ladder); ``bias`` puts
     tx_bias ahead of it (the wake bench)."""
     cal: bool = False
@@ -870,8 +874,7 @@ def devices(h: Holds) -> list[str]:
     out.append(instance("xdacl", "tx_idac", dac_nets("lc", "irl", "ibl")))
     out.append(instance("xdact", "tx_idac", dac_nets("tc", "irt", "ibt")))
     out.append(instance("xdrv", "tx_drv", DRV_NETS))
-    out.append(instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "pad_p", "vcc": "vcc", "vss": "vss"}))
-    out.append(instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}))
+    out += coil_and_esd_devices()
     if h.sense_on_pad:
         out.append(sense_device())
     if h.cal:
@@ -880,6 +883,19 @@ def devices(h: Holds) -> list[str]:
 
 
 LADDER_TAPS = ["t0", "t1", "t2", "t3"]     # targets of static levels 0..3 (tx_ladder's taps)
+
+# The pads' series coils (tx_coil) between the stage's pads pad_p, pad_n and the coils' pad
+# sides padc_p, padc_n, where tx_esd's core sits; tx_esd's pad is the bench pad padb_p, padb_n.
+COIL_NETS = {"drv_p": "pad_p", "pad_p": "padc_p", "drv_n": "pad_n", "pad_n": "padc_n", "sub": "vss"}
+
+
+def coil_and_esd_devices(esd_p_supplies: tuple[str, str] = ("vcc", "vss")) -> list[str]:
+    """tx_coil and the two tx_esd of the output side (pad_p's tx_esd on the supplies given: the
+    IBIS bench puts ammeters in its legs)."""
+    vp, gp = esd_p_supplies
+    return [instance("xcoil", "tx_coil", COIL_NETS),
+            instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "padc_p", "vcc": vp, "vss": gp}),
+            instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "padc_n", "vcc": "vcc", "vss": "vss"})]
 
 
 def sense_device() -> str:

@@ -1,9 +1,12 @@
-"""The drawn output stage's return-loss bench: tx_drv alone, its pads through tx_esd.
+"""The drawn output stage's return-loss bench: tx_drv alone, its pads through tx_coil and tx_esd.
 
 Serves the command bench ``return_loss`` of signoff/tx_drv.toml (row return_loss_drawn), once
 a corner. The bench holds tx_drv as its one cell ($SIGNOFF_NETLIST: the extracted stage once it
 is drawn, its schematic until then). The ESD and pad (blocks/tx_esd.spice) are .included here
-as schematic: the kit's ESD devices need an extraction of their own. The rest is the fixture:
+as schematic: the kit's ESD devices need an extraction of their own; beside them the pads'
+series coils, tx_coil's extracted netlist (models/tx_coil_model.spice, the project's model of
+the drawn coils; their inductor2 subcircuit comes through the configuration's [spice] include),
+between each stage pad and its tx_esd's core. The rest is the fixture:
   supplies      vcc, vdd from the corner; sleep low through 1 kohm
   bias          ibm = ibl = 100 uA (the DAC's code 32), ibt = 46.9 uA (tap code 15) and
                 ibd = 150 uA (tx_bias's untrimmed ib_drv): the nominal values of tx_drv's
@@ -12,7 +15,7 @@ as schematic: the kit's ESD devices need an extraction of their own. The rest is
   data          a static level L (lib.level_sources: m, l, tm, tl at their D levels,
                 150 ohm sources, the tap holding the same bits as a long run of one symbol)
   codes         the termination code z (lib.code_sources, bits at 0 / vdd through 1 kohm)
-  far end       each bench pad behind its tx_esd, the two joined by 100 ohm behind a 1 H
+  far end       each bench pad behind its coil and tx_esd, the two joined by 100 ohm behind a 1 H
                 bench choke (open in .ac), ac test currents into the bench pads
                 (lib.far_end)
 
@@ -51,6 +54,7 @@ from benches.lib import ROOT, BenchError
 from tl import outstage as meas
 
 N_CODES = 32                       # termination code z0..z4
+COIL_NETLIST = "models/tx_coil_model.spice"   # tx_coil's extracted netlist (signoff/tx_coil.toml)
 TARGET_OHM = 50.0                  # the single-ended impedance aimed at
 # The stage's bias inputs at the nominal values of tx_drv's header (A)
 BIAS_A = {"ibm": 100e-6,           # MSB DAC at code 32 (2 x its 50 uA reference)
@@ -73,15 +77,18 @@ def deck_text() -> str:
     files = lib.signoff_files("return_loss")
     header, netlist = files.header, files.netlist
     esd = ROOT / "blocks" / "tx_esd.spice"
-    if not esd.is_file():
-        raise BenchError(f"return_loss: {esd.relative_to(ROOT)} is missing")
+    coil = ROOT / COIL_NETLIST
+    for f in (esd, coil):
+        if not f.is_file():
+            raise BenchError(f"return_loss: {f.relative_to(ROOT)} is missing")
     lines = ["return loss of the drawn output stage", f".include {header}", f".include {netlist}",
              "* the ESD and pad as schematic (the kit's ESD devices are not extracted with the stage)",
              f".include {esd}",
-             "* --- the cell, and its pads through tx_esd to the bench pads",
+             "* the pads' coils: tx_coil's extracted netlist (the project's model of the drawn coils)",
+             f".include {coil}",
+             "* --- the cell, and its pads through tx_coil and tx_esd to the bench pads",
              lib.instance("xdrv", "tx_drv", lib.DRV_NETS),
-             lib.instance("xesdp", "tx_esd", {"pad": "padb_p", "core": "pad_p", "vcc": "vcc", "vss": "vss"}),
-             lib.instance("xesdn", "tx_esd", {"pad": "padb_n", "core": "pad_n", "vcc": "vcc", "vss": "vss"}),
+             *lib.coil_and_esd_devices(),
              "* --- supplies",
              "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}", "Vvss vss 0 0",
              "Vsleep sleeps 0 dc 0", f"Rsleep sleeps sleep {lib.CODE_SOURCE_OHM}",

@@ -25,8 +25,9 @@
 * the closed forms; no bench of the slice ran with them when this was written):
 *   w 6 um, s 2.1 um, d 74 um, nr_r 2: L 0.632 nH (current-sheet expression), R 1.89 ohm at dc
 *   and 3.60 ohm at 5.12 GHz (skin), 57.3 fF to the substrate along the winding (half at each
-*   side), 5.2 fF across; 102 um across (the keep-out about 20,000 um2 a coil with the PCell's
-*   30 um leads). The coil is a trade of its self-resonance against the return loss:
+*   side), 5.2 fF across; the winding 102 um across, the PCell's keep-out octagon 162 um across
+*   (about 21,800 um2 a coil; the block 334.5 x 169.3 um, layout/tx_coil.py). The coil is a trade
+*   of its self-resonance against the return loss:
 *   - the return loss wants about 0.6 to 0.8 nH (a hand estimate of the pi section at 5.12 GHz,
 *     stage side 200 .. 260 fF, pad side 230 .. 250 fF, 50 ohm: 15 to 17.7 dB at 0.6 nH, 18 to
 *     21.7 dB at 0.75 nH, 9 dB without a coil);

@@ -31,7 +31,7 @@
 *                 \____ eom ____/
 *                       |  Rd 10 ohm, NMOS tail: fixed part (mirror of ibd) + trimmed part (of ibm)
 *   taps: the same, collectors crossed (tm_p high pulls pad_p down), tails mirror ibt alone.
-*   each pad: vcc --[R0 59.5]-- pad, plus 5 binary legs vcc --hvPMOS--[5 kohm / 2^k]-- pad
+*   each pad: vcc --[R0 56.8]-- pad, plus 5 binary legs vcc --hvPMOS--[5 kohm / 2^k]-- pad
 *
 * Polarity: v(pad_p) - v(pad_n) rises with m_p - m_n and l_p - l_n, falls with tm and tl
 * (architecture page, output stage polarity). Currents: MSB 12, LSB 6 (codes 32), MSB-tap 2.67,
@@ -130,14 +130,21 @@
 *   xrd??  rppd 10 / 20 / 45 / 91 ohm in series with the tails' drains: 0.08 .. 0.15 V of drop keeps
 *          the tail NMOS VDS under 1.2 V at ff without touching the mirror ratio.
 *   xsb?   sleep switches w=2u l=0.13u: short each diode, so every mirror turns off.
-*   Termination per pad: xrtf? rppd 59.5 ohm (w 28 um, l 6.14 um: 0.96 mA/um at 27 mA, code 63 and
+*   Termination per pad: xrtf? rppd 56.8 ohm (w 28 um, l 5.85 um: 0.96 mA/um at 27 mA, code 63 and
 *          tap 15 on one pad, under rppd's 1.2 mA/um of the SG13G2 Process Specification, section
 *          Rppd, maximum current density) in parallel
 *          with bit k = 2^k unit legs (m = 2^k) of rppd 4.62 kohm (w 0.5 um, l 8.83 um) plus an
 *          sg13_hv_pmos switch (w 20 um, l 0.45 um, ~0.3 kohm on): unit leg 5 kohm = 0.2 mS.
-*          G(z) = 16.8 mS + z x 0.2 mS: z = 16 gives 20 mS = 50 ohm at tt (blk_drv bench, tt: 50.2 ohm; ss 55.9, ff 44.9, ss_cold 54.7);
-*          z = 0 gives 59.5 ohm and z = 31 43.5 ohm, so rppd at +-10 % (wcs 55, bcs 45 ohm at
-*          z = 16) is met by z ~ 26 and ~ 6. One step is 1 %, 0.5 ohm.
+*          The fixed leg is re-centred for the pad's series coil (tx_coil): the pad sees the
+*          termination plus the coil's dc resistance, 1.89 ohm at 27 C (its model,
+*          layout/coil_model.py; 2.38 ohm at 100 C, 1.58 at -20 C), so the termination aims at
+*          48.1 ohm: G(z) = 17.6 mS + z x 0.2 mS, z = 16 gives 20.8 mS = 48.1 ohm at tt; rppd at
+*          +-10 % (wcs, bcs) with the coil at its corner temperature is met by z ~ 28 (ss) and
+*          ~ 5 (ff), by arithmetic (R = 260 ohm/sq x l / w + 2 x 35 ohm um / w, the kit's rppd
+*          model: 56.8 ohm at l 5.85 um). Before the coil the leg was 59.5 ohm (l 6.14 um), which
+*          with the coil in series put the code near 31 at ss. One step is about 1 %, 0.5 ohm.
+*          The figures quoted elsewhere in this header (blk_drv bench) were run with the 59.5 ohm
+*          leg and no coil: tt 50.2 ohm at z = 16; ss 55.9, ff 44.9, ss_cold 54.7.
 *   Why the termination resistors are narrow: at 5.12 GHz the pad's capacitance sets the return
 *          loss, and rppd carries its body's capacitance to the substrate at both ends (about 90 aF a
 *          um^2 and 25 aF a um of edge in the kit's model). The first cut (fixed leg w 40 um, l 8.88 um;
@@ -300,8 +307,8 @@ xqotln pad_n yntl eotl vss npn13G2 Nx=1 m=2
 xrdtl eotl tdtl vss rppd w=2.2u l=0.5u
 xtotl tdtl ibt vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- terminations: fixed leg plus five binary legs per pad, hv PMOS switch at the vcc end
-xrtfp vcc pad_p vss rppd w=28u l=6.14u
-xrtfn vcc pad_n vss rppd w=28u l=6.14u
+xrtfp vcc pad_p vss rppd w=28u l=5.85u
+xrtfn vcc pad_n vss rppd w=28u l=5.85u
 * bit 0: 1 unit legs of 5 kohm
 xsw0p t0p na0 vcc vcc sg13_hv_pmos w=20u l=0.45u ng=4 m=1 as=6.8p ad=6.8p ps=42.7u pd=42.7u
 xrt0p t0p pad_p vss rppd w=0.5u l=8.83u m=1

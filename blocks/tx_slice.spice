@@ -30,13 +30,15 @@
 *   l[8j+k] --> tx_sel8 j+4         --> tx_c2c --> dl_j --+--> tx_mux4 lsb                       --> l
 *                                                        +--> tx_mux4 lsb-tap                   --> tl
 *   cki --> tx_ckbuf --> ci ;  ckq --> tx_ckbuf --> cq
-*   m, l, tm, tl --> tx_drv (tails from tx_idac x3 and ib_drv) --> tx_esd x2 --> pad_p, pad_n
-*   iref --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
+*   m, l, tm, tl --> tx_drv (tails from tx_idac x3 and ib_drv) --> drv_p, drv_n --> tx_coil (a series
+*                    coil a pad) --> cpad_p, cpad_n --> tx_esd x2 --> pad_p, pad_n
+*   iref --> tx_esd --> iref_i ;  ext --> tx_esd --> ext_i (each analog pin has its pad's ESD too)
+*   iref_i --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
 *                        tx_zrep's ib (ib_zr, from vcc)
 *   calibration (static in data: sel 0, swap 0, cmp_clk low; the codes held):
-*     z --> tx_zrep --> rep, ext (ext: the pin of the bench precision resistor)
+*     z --> tx_zrep --> rep, ext_i (ext: the pin of the bench precision resistor)
 *     vcc, vss --> tx_ladder --> t0..t3
-*     drv_p (tx_drv's pad_p, the ESD's core side), rep, ext, t0..t3 --> tx_sense (sel, swap)
+*     drv_p (tx_drv's pad_p, the coil's stage side), rep, ext_i, t0..t3 --> tx_sense (sel, swap)
 *       --> cin_p, cin_n --> tx_cmp (cmp_clk) --> cmp_out (out_p); out_n stays inside (cmp_out_n)
 *   The calibration benches assemble the same four blocks around tx_drv (benches/ostage.py,
 *   cal_devices and sense_device), net by net as here: tx_zrep rep ext z0..z4 ib; tx_sense pad_p
@@ -70,7 +72,7 @@
 + sleep vcc vdd vss
 
 * --- bias
-xbias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss tx_bias
+xbias iref_i sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss tx_bias
 
 * --- CMOS 8:1 selectors, MSB plane (selector j takes m[8j .. 8j+7])
 xselm0 m0 m1 m2 m3 m4 m5 m6 m7 s0 s1 s2 s3 s4 s5 s6 s7 ym0 vdd vss tx_sel8
@@ -108,15 +110,20 @@ xdacm mc0 mc1 mc2 mc3 mc4 mc5 ib_dm ibm vdd vss tx_idac
 xdacl lc0 lc1 lc2 lc3 lc4 lc5 ib_dl ibl vdd vss tx_idac
 xdact tc0 tc1 tc2 tc3 vss vss ib_dt ibt vdd vss tx_idac
 
-* --- output stage and ESD
+* --- output stage, the pads' series coils and ESD (the coils' pad sides cpad_p, cpad_n)
 xdrv drv_p drv_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ib_drv z0 z1 z2 z3 z4 sleep vcc vdd vss tx_drv
-xesdp pad_p drv_p vcc vss tx_esd
-xesdn pad_n drv_n vcc vss tx_esd
+xcoil drv_p cpad_p drv_n cpad_n vss tx_coil
+xesdp pad_p cpad_p vcc vss tx_esd
+xesdn pad_n cpad_n vcc vss tx_esd
+* --- ESD on the analog pins iref and ext (their core sides iref_i, ext_i): iref reaches tx_bias's
+* mirror, ext tx_zrep's xme drain and two of tx_sense's switches directly
+xesdr iref iref_i vcc vss tx_esd
+xesdx ext ext_i vcc vss tx_esd
 
 * --- calibration: replica, ladder, sense switches, comparator (wired as ostage.cal_devices)
-xzrep rep ext z0 z1 z2 z3 z4 ib_zr vcc vdd vss tx_zrep
+xzrep rep ext_i z0 z1 z2 z3 z4 ib_zr vcc vdd vss tx_zrep
 xlad vcc vss t0 t1 t2 t3 tx_ladder
-xsense drv_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap cin_p cin_n vcc vdd vss tx_sense
+xsense drv_p rep ext_i t0 t1 t2 t3 sel0 sel1 sel2 swap cin_p cin_n vcc vdd vss tx_sense
 xcmp cin_p cin_n cmp_clk cmp_out cmp_out_n vdd vss tx_cmp
 
 * --- estimated wire loads (see the header)

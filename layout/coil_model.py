@@ -326,7 +326,7 @@ def main(argv=None) -> int:
     if args.check:
         stale = [p for p, t in want.items() if not p.is_file() or p.read_text() != t]
         for p in stale:
-            print(f"coil_model: {p.relative_to(ROOT)} is not what the generator writes", file=sys.stderr)
+            print(f"coil_model: {p} is not what the generator writes", file=sys.stderr)
         return 1 if stale else 0
     for p, t in want.items():
         p.parent.mkdir(parents=True, exist_ok=True)

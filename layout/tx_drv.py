@@ -593,12 +593,12 @@ G0L = 0.3       # under the bus: the collectors arrive on Metal4, stacked inside
 yTR = yH1 + hH + ch_height(ch0_tracks, gap=G0, gap_lo=G0L)
 
 # ================================================================ row TR: terminations, level-shifter NMOS
-# Each pad's termination sits over its own half and bus: the fixed leg (rppd 28 x 6.14 um, up
+# Each pad's termination sits over its own half and bus: the fixed leg (rppd 28 x 5.85 um, up
 # to 27 mA, 0.96 mA/um of its width) next to the middle, then the 31 unit legs (rppd 0.5 x
 # 8.83 um), bit 4 (16 legs) to bit 0 (1 leg) outwards; pad_n's side is the mirror image of
 # pad_p's. Legs fall to their pad bus and rise to their bit's node t<k><p|n>, which the switch
 # above joins to vcc. Narrow legs for the pads' return loss (tx_drv.spice header, terminations).
-WFIX, LFIX = 28.0, 6.14         # fixed leg
+WFIX, LFIX = 28.0, 5.85         # fixed leg (56.8 ohm, re-centred for the pad's coil: tx_drv.spice)
 WU, LU = 0.5, 8.83              # unit leg
 STRIP = True
 UGAP = 0.8                      # between two unit legs' bodies (0.4 um of implant round each)

@@ -17,9 +17,11 @@ from benches import lane, lib
 SLICE = ROOT / "blocks" / "tx_slice.spice"
 CAL_BLOCKS = ("tx_zrep", "tx_sense", "tx_cmp", "tx_ladder")
 # bench net -> slice net, where the names differ: tx_sense reads tx_drv's pad node (drv_p in the
-# slice, ahead of the ESD strap; pad_p in the benches); the comparator's nets; tx_zrep's ib
+# slice, ahead of the pad's coil; pad_p in the benches); the comparator's nets; tx_zrep's ib;
+# the precision resistor's pin ext, which in the slice reaches tx_zrep and tx_sense through the
+# pin's tx_esd (its core side ext_i; the benches hold no ESD on it)
 SLICE_NET = {"pad_p": "drv_p", "cclk": "cmp_clk", "cout_p": "cmp_out", "cout_n": "cmp_out_n",
-             "swap0": "swap", "ibz": "ib_zr"}
+             "swap0": "swap", "ibz": "ib_zr", "ext": "ext_i"}
 
 
 class WiringError(Exception):
