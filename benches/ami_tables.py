@@ -2,7 +2,7 @@
 
 Serves the command bench ``ami_tables`` of signoff/trimlevel.toml. At the corner that signoff
 gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER ...) it runs the output stage (the three
-tx_idac, tx_drv as signoff gives it, i.e. extracted where drawn, both tx_esd; the DAC references
+tx_idac, tx_drv and tx_coil as signoff gives them, i.e. extracted where drawn, both tx_esd; the DAC references
 and tx_drv's ibd from bench sources, as the mismatch bench does; tx_bias ahead of it in the wake
 deck, as the wake bench has it), into the far-end load of the output-stage benches (100 ohm
 between the bench pads, benches/lib.py's output side), and writes the corner's part of the AMI tables

@@ -6,7 +6,7 @@ signoff gives: every deck includes ``$SIGNOFF_HEADER`` (the corner's models) and
 result is shared between benches.
 
 Decks (each small; the output side is the lane's stage ``drv`` of tx_slice: tx_bias, the three
-tx_idac, tx_drv and both tx_esd, with the channel and the bench receiver of benches/lib.py):
+tx_idac, tx_drv, tx_coil and both tx_esd, with the channel and the bench receiver of benches/lib.py):
 
 | deck              | analysis                   | gives                                              |
 |-------------------|----------------------------|----------------------------------------------------|

@@ -6,7 +6,7 @@ so the channel's own integration is out of it; what the lane's transient still i
 its step ceiling is the transmit side: the output stage's HBTs, its DACs and bias, the pads and
 ESD. This bench states what that costs. In the run folder ($SIGNOFF_DIR):
  1. The output stage with bench streams (the lane's stage drv: tx_bias, the three tx_idac,
-    tx_drv and both tx_esd of tx_slice, fed by full-rate D-level streams through 150 ohm) at
+    tx_drv, tx_coil and both tx_esd of tx_slice, fed by full-rate D-level streams through 150 ohm) at
     the design codes, with the channel and bench receiver, runs twice under the lane's solver
     settings (LANE_OPTIONS): at the lane's step ceiling (lib.MAX_STEP_S, 5 ps) and at a quarter
     of it (1.25 ps), each in its own folder (ceiling_5ps, ceiling_1.25ps).

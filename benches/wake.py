@@ -3,7 +3,7 @@
 Serves the command bench ``wake`` of signoff/trimlevel.toml. The deck holds tx_bias (its
 reference 100 uA from a bench source; its outputs for the converters, clock buffers and muxes
 into stand-in loads, its three DAC references into the DACs), the three tx_idac, tx_drv and
-both tx_esd, into the far-end load of the output side's deck parts (benches/lib.py). Codes are the
+tx_coil and both tx_esd, into the far-end load of the output side's deck parts (benches/lib.py). Codes are the
 design codes, not trained ones (z = 16, MSB and LSB DACs 32, tap 0): a warm wake keeps the
 codes it had, and which codes those are does not change how the bias comes back.
 

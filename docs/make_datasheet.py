@@ -824,6 +824,13 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
         L += ["", "The calibration blocks (comparator, ladder, replica leg and sense switches) "
               "and the external precision resistor's pin are not in tx_slice yet (open item "
               "cal_in_slice below)."]
+    L += ["", "ESD and supply clamp: each of the slice's pads (`pad_p`, `pad_n`, `iref`, `ext`) has "
+          "its tx_esd, the kit's 2 kV HBM diodes (diodevdd_2kv from the pad to vcc, diodevss_2kv "
+          "from vss to the pad) and the pad's plate; `pad_p` and `pad_n` reach the output stage "
+          "through a series coil each (tx_coil, between the stage and the pad with its ESD). The "
+          "slice holds no clamp between vcc and vss: the chip provides the vcc-vss clamp, into "
+          "which those diodes discharge, and it must be placed and sized for the pads' 2 kV HBM "
+          "rating. No charged-device (CDM) figure has been simulated (the kit gives no CDM model)."]
     L += ["", "The logic, tl_top (SystemVerilog), as its header lists its ports:", ""]
     L += md_table(["port", "direction", "description"],
                   [[f"`{n}`", d, t] for n, d, t in top_ports])
@@ -845,7 +852,8 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
           "samples. \"–\": the row is not held at that corner. Source: what the row's bench "
           "simulates (signoff's own netlist column reads \"schematic\" for every row of this "
           "configuration; the benches that hold the drawn tx_drv simulate its extracted "
-          "netlist). Status: signoff's (\"not measured\": the run has no value of the row), "
+          "netlist, and those that hold the drawn tx_coil the project's model of the drawn "
+          "coils, its extracted netlist). Status: signoff's (\"not measured\": the run has no value of the row), "
           "\"not built\" in its place where the row's open item below says that its part is "
           "not built yet, and \"pending\" where the row stands in the list of open items "
           "below.", ""]

@@ -133,7 +133,7 @@ def test_values_land_in_their_corner_columns(tmp_path):
     row = table_row(text, "subeye_height")   # 717f54b: 86.3 tt, 89.08 ss, 86.51 ff, 85.18 ss_cold
     assert [row[c] for c in CORNERS] == ["86.3", "89.08", "86.51", "85.18"]
     assert row["limit"] == "≥ 60" and row["unit"] == "mVppd"
-    assert row["source"] == "extracted tx_drv + schematic of the other blocks"
+    assert row["source"] == "extracted tx_drv, tx_coil + schematic of the other blocks"
     assert row["status"] == "met"
     energy = table_row(text, "energy")        # held at tt alone
     assert [energy[c] for c in CORNERS] == ["10.835", "–", "–", "–"]
@@ -258,7 +258,7 @@ def test_rows_not_built_are_shown_not_built_never_met(tmp_path, name):
     cfg = ds.load_config(paths["run"], "trimlevel")
     bench = next(r.bench for r in cfg.rows if r.name == name)
     if bench in cfg.benches:
-        assert row["source"] == "extracted tx_drv + schematic of the other blocks"
+        assert row["source"] == "extracted tx_drv, tx_coil + schematic of the other blocks"
     else:
         assert row["source"] == f"not built (no bench {bench})"
     held = [c for c in CORNERS if row[c] != "–"]

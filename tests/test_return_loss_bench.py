@@ -112,7 +112,7 @@ def test_sides_swapped_do_not_pass(tmp_path):
         rl.figures(swapped)
 
 
-def test_deck_holds_the_cell_the_esd_and_one_sweep(tmp_path, monkeypatch):
+def test_deck_holds_the_cell_the_coils_the_esd_and_one_sweep(tmp_path, monkeypatch):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
@@ -123,6 +123,11 @@ def test_deck_holds_the_cell_the_esd_and_one_sweep(tmp_path, monkeypatch):
     assert f".include {ROOT / 'blocks' / 'tx_esd.spice'}" in lines
     assert sum(ln.startswith("xdrv ") and ln.endswith(" tx_drv") for ln in lines) == 1
     assert sum(ln.endswith(" tx_esd") for ln in lines) == 2
+    # the pads' coils: tx_coil's extracted netlist, between each stage pad and its tx_esd's core
+    assert f".include {ROOT / 'models' / 'tx_coil_model.spice'}" in lines
+    assert "xcoil pad_p padc_p pad_n padc_n vss tx_coil" in lines
+    assert any(ln.startswith("xesdp padb_p padc_p ") for ln in lines)
+    assert any(ln.startswith("xesdn padb_n padc_n ") for ln in lines)
     # the bias inputs at the header's nominal currents, and no DAC or bias block
     assert "Iibm 0 ibmb 0.0001" in lines and "Iibt 0 ibtb 4.6875e-05" in lines
     assert "Iibd 0 ibdb 0.00015" in lines
