@@ -44,6 +44,7 @@ from __future__ import annotations
 import argparse
 import json
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -976,9 +977,33 @@ def cmp_figures(run_dir: Path, vdd: float) -> CmpFigures:
 
 # ---------------------------------------------------------------- run
 
+# A deck's KLU option (".options ... klu $ reason"): the part a Sparse 1.3 rerun leaves out.
+KLU_OPTION = re.compile(r"^(\.options\b[^$\n]*?)\s+klu\b[^\n]*$", re.M)
+
+
 def run_deck(deck: Path, product: str) -> float:
-    """ngspice on one deck (lib.run_ngspice: any failure stops, BenchError); CPU seconds."""
-    return lib.run_ngspice(deck, product)
+    """ngspice on one deck (lib.run_ngspice: any failure stops, BenchError); CPU seconds. A deck
+    under KLU that fails is run once more under Sparse 1.3 (<deck>_sparse.sp, its failure then
+    stops the bench), as benches/ami_tables.py does, and the KLU failure goes to stderr; the CPU
+    of both attempts is counted. Why: KLU does not yet work for every simulation (the kit's own
+    start-up file says so), and with tx_esd on the slice's iref pin the static deck at ss found
+    no operating point under KLU ("Timestep too small" at an HBT of tx_drv; its up diode,
+    diodevdd_2kv, alone on iref gave the same, its down diode alone or the strap alone did not:
+    copies of the deck run with ngspice alone), while Sparse 1.3 solved it."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return lib.run_ngspice(deck, product)
+    except BenchError as err:
+        text = deck.read_text()
+        if not KLU_OPTION.search(text):
+            raise
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        klu_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        sys.stderr.write(f"characterise: {deck.name} failed under KLU ({klu_cpu:.1f} s of CPU), run "
+                         f"again under Sparse 1.3: {err}\n")
+    sparse = deck.with_name(deck.stem + "_sparse.sp")
+    sparse.write_text(KLU_OPTION.sub(r"\1 $ Sparse 1.3: this deck failed under KLU", text))
+    return lib.run_ngspice(sparse, product) + klu_cpu
 
 
 def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: dict):

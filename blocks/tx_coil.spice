@@ -21,8 +21,13 @@
 * third-order low-pass section (C - L - C) that the 50 ohm termination loads at one end and the
 * line at the other. A bridged T-coil cannot absorb the capacitance that sits at the pad's own end.
 *
+* Figures with this coil (tx_coil's extracted netlist, the project's model; the circuit of commit
+* 442a0eb): return_loss_drawn 18.67 dB tt (z 16), 17.21 ss (z 29), 18.17 ff (z 5), 17.07 ss_cold
+* (z 25) (signoff run signoff/tx_drv.toml; 9.94 .. 10.16 dB without the coil); coil_srf: see
+* signoff/tx_coil.toml's run (benches/coil.py), 34.5 GHz at ss.
+*
 * Why this coil (the sizes; the model's figures from layout/coil_model.py, whose docstring gives
-* the closed forms; no bench of the slice ran with them when this was written):
+* the closed forms):
 *   w 6 um, s 2.1 um, d 74 um, nr_r 2: L 0.632 nH (current-sheet expression), R 1.89 ohm at dc
 *   and 3.60 ohm at 5.12 GHz (skin), 57.3 fF to the substrate along the winding (half at each
 *   side), 5.2 fF across; the winding 102 um across, the PCell's keep-out octagon 162 um across

@@ -1,4 +1,4 @@
-* drv: tx_drv with its two tx_esd, three tx_idac tails and tx_bias, PAM4 staircase and a 10.24 GBd pattern, codes 0, 32, 63
+* drv: tx_drv with its pads' coils (tx_coil) and two tx_esd, three tx_idac tails and tx_bias, PAM4 staircase and a 10.24 GBd pattern, codes 0, 32, 63
 *
 * Sources
 *   m, l, tm, tl  PWL at D levels (vcc high, vcc - 0.3 V low), referred to vcc, 25 ps linear edges,
@@ -14,7 +14,7 @@
 *                 each, bits changed between runs); tap DAC 15 (its top code, the worst case for
 *                 headroom); termination z = 16 (z4 high); sleep low. Code bits are DC sources at
 *                 0 or vdd through 100 ohm.
-* Load: each drv pad through a tx_esd to a bench pad; the bench pads are joined by 100 ohm
+* Load: each drv pad through its coil (tx_coil) and a tx_esd to a bench pad; the bench pads are joined by 100 ohm
 *   (the far-end receiver's differential termination, no common-mode path: the drv's own
 *   terminations set the common mode).
 * Figures, each with the suffix _cN for code N (N = 0, 32, 63)
@@ -193,10 +193,11 @@ rtmp tm_ps tm_p 150
 rtmn tm_ns tm_n 150
 rtlp tl_ps tl_p 150
 rtln tl_ns tl_n 150
-* ---- the stage, its ESD and the far-end termination
+* ---- the stage, the pads' coils (their pad sides padc_p, padc_n), the ESD and the far-end termination
 xdrv pad_p pad_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ibd lo lo lo lo hi lo vcc vdd vss tx_drv
-xesdp padb_p pad_p vcc vss tx_esd
-xesdn padb_n pad_n vcc vss tx_esd
+xcoil pad_p padc_p pad_n padc_n vss tx_coil
+xesdp padb_p padc_p vcc vss tx_esd
+xesdn padb_n padc_n vcc vss tx_esd
 rload padb_p padb_n 100
 * zout test injection, zero except in the .ac run
 iinj 0 padb_p dc 0 ac 1

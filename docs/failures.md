@@ -409,3 +409,31 @@ One short note per failure met while designing: what went wrong, why, and the fi
   on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
   outer sub-eye is 14 mV under ss's in the transistors and not in the AMI, which covers ss_cold
   with its min (ss) column.
+
+## Drawn output stage: return loss under 10 dB, the fix by a series coil at each pad (issue 13)
+
+- Cause (the entry "Drawn output stage: return loss under 10 dB" above): each pad was one node of
+  404 to 438 fF at 5.12 GHz (wiring, collectors, the off termination legs, pad and ESD); 10 dB
+  allows 414 fF at one node, so ss and ss_cold missed (9.94 and 9.96 dB) with no room left in
+  the output row's floorplan.
+- Fix: a drawn block tx_coil, a coil in series at each pad (the kit's inductor2 PCell), between
+  tx_drv's pad node and the pad with its tx_esd: the node splits into the stage's side and the
+  pad's side with the coil between them (C - L - C). Its model is the project's (Magic cannot
+  extract the kit's inductors): layout/coil_model.py, closed forms from the drawn geometry.
+- Attempt 1, on paper (layout/coil_model.py, no bench): the issue's estimate, w 6 um, s 2.1 um,
+  d 86 um, two turns: 0.752 nH, 2.04 ohm at dc (the winding 1.22, the TopMetal1 leads 0.26, the
+  TopVia2 arrays 0.49), 65.1 fF to the substrate along the winding; self-resonance by the
+  model's arithmetic 29.6 GHz, 28.3 GHz with the capacitance at the kit's wcs factor, under the
+  30 GHz of row coil_srf. Not drawn.
+- Attempt 2, drawn: d 74 um (w 6 um, s 2.1 um, two turns): 0.632 nH, 1.89 ohm at dc, 3.60 ohm at
+  5.12 GHz, 57.3 fF to the substrate; coil_srf 34.49 GHz at ss (34.49 to 34.62 over the corners;
+  `signoff run signoff/tx_coil.toml`, working tree of 33aeb36, SIGNOFF PASS with DRC and LVS).
+  tx_drv's fixed termination leg re-centred for the coil's resistance in series: 59.5 -> 56.8
+  ohm (l 6.14 -> 5.85 um), else the code would have sat near 31 at ss.
+  return_loss_drawn (`signoff run signoff/tx_drv.toml`, the circuit of 442a0eb; DRC, LVS, pex
+  pass): tt 18.67 dB (z 16, 50.15 ohm), ss 17.21 (z 29, 50.18 ohm), ff 18.17 (z 5, 50.13 ohm),
+  ss_cold 17.07 (z 25, 49.94 ohm); 7 dB over the limit at the worst corner. The ss run took
+  264 s of ngspice CPU (745 s before the parallel devices were merged, 2 x 128 .ac points).
+  The row left signoff/pending.
+- Cost: two coils of 162 um keep-out each (the block 334.5 x 169.3 um, 56,617 um2); the coil's
+  dc resistance in series with each pad (a few mV of level at the far end's current).
