@@ -437,3 +437,20 @@ One short note per failure met while designing: what went wrong, why, and the fi
   The row left signoff/pending.
 - Cost: two coils of 162 um keep-out each (the block 334.5 x 169.3 um, 56,617 um2); the coil's
   dc resistance in series with each pad (a few mV of level at the far end's current).
+
+## The characterisation's static deck at ss: no operating point under KLU with tx_esd on iref
+
+- Cause: with tx_esd on the slice's iref and ext pins (issue 13), the model bench at ss stopped
+  in its first deck: char_static.sp found no operating point under KLU (gmin and source stepping
+  failed, then "Transient op failed, timestep too small ... trouble with xtx.xdrv.x108", an HBT
+  of the extracted tx_drv; `signoff sim signoff/trimlevel.toml model --corner ss`, working tree
+  of ae13033's parent). Copies of that deck run with ngspice alone (an op in place of the sweep):
+  under Sparse 1.3 it solved (pad_p 1.8595 V); under KLU with iref's tx_esd replaced by its strap
+  alone it solved, with the strap and the down diode (diodevss_2kv) it solved, with the strap and
+  the up diode (diodevdd_2kv) it failed. The same deck without iref's and ext's tx_esd (the
+  coils in) solved under KLU. ext's tx_esd is not in that deck (stage drv leaves tx_zrep out).
+- Fix: the characterisation runs a deck that fails under KLU once more under Sparse 1.3
+  (benches/characterise.py, run_deck), as the AMI tables' bench already did for its static deck
+  at ss; the KLU attempt's CPU is counted and its failure printed on stderr. The ESD stays.
+  The cost is the Sparse deck's CPU at the corners where KLU fails (the static deck took 107 s
+  under Sparse against 36 s under KLU at tt, the figures of that deck's note).
