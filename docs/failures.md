@@ -443,8 +443,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Cause: with tx_esd on the slice's iref and ext pins (issue 13), the model bench at ss stopped
   in its first deck: char_static.sp found no operating point under KLU (gmin and source stepping
   failed, then "Transient op failed, timestep too small ... trouble with xtx.xdrv.x108", an HBT
-  of the extracted tx_drv; `signoff sim signoff/trimlevel.toml model --corner ss`, working tree
-  of ae13033's parent). Copies of that deck run with ngspice alone (an op in place of the sweep):
+  of the extracted tx_drv; `signoff sim signoff/trimlevel.toml model --corner ss`, commit
+  8e51335). Copies of that deck run with ngspice alone (an op in place of the sweep):
   under Sparse 1.3 it solved (pad_p 1.8595 V); under KLU with iref's tx_esd replaced by its strap
   alone it solved, with the strap and the down diode (diodevss_2kv) it solved, with the strap and
   the up diode (diodevdd_2kv) it failed. The same deck without iref's and ext's tx_esd (the
