@@ -23,8 +23,10 @@
 *
 * Figures with this coil (tx_coil's extracted netlist, the project's model; the circuit of commit
 * 442a0eb): return_loss_drawn 18.67 dB tt (z 16), 17.21 ss (z 29), 18.17 ff (z 5), 17.07 ss_cold
-* (z 25) (signoff run signoff/tx_drv.toml; 9.94 .. 10.16 dB without the coil); coil_srf: see
-* signoff/tx_coil.toml's run (benches/coil.py), 34.5 GHz at ss.
+* (z 25) (signoff run signoff/tx_drv.toml; 9.94 .. 10.16 dB without the coil); coil_srf 34.16 GHz
+* at ss, 34.16 .. 34.25 over the corners (signoff run signoff/tx_coil.toml, commit 2091e69); the
+* outstage bench at ss (no mismatch sample): z 26, zout 51.4 ohm, return loss 17.68 dB (signoff
+* sim signoff/trimlevel.toml outstage --corner ss --samples 0, commit 8e51335).
 *
 * Why this coil (the sizes; the model's figures from layout/coil_model.py, whose docstring gives
 * the closed forms):

@@ -426,8 +426,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   model's arithmetic 29.6 GHz, 28.3 GHz with the capacitance at the kit's wcs factor, under the
   30 GHz of row coil_srf. Not drawn.
 - Attempt 2, drawn: d 74 um (w 6 um, s 2.1 um, two turns): 0.632 nH, 1.89 ohm at dc, 3.60 ohm at
-  5.12 GHz, 57.3 fF to the substrate; coil_srf 34.49 GHz at ss (34.49 to 34.62 over the corners;
-  `signoff run signoff/tx_coil.toml`, working tree of 33aeb36, SIGNOFF PASS with DRC and LVS).
+  5.12 GHz, 57.3 fF to the substrate; coil_srf 34.16 GHz at ss (34.16 to 34.25 over the corners;
+  `signoff run signoff/tx_coil.toml`, commit 2091e69, SIGNOFF PASS with DRC and LVS).
   tx_drv's fixed termination leg re-centred for the coil's resistance in series: 59.5 -> 56.8
   ohm (l 6.14 -> 5.85 um), else the code would have sat near 31 at ss.
   return_loss_drawn (`signoff run signoff/tx_drv.toml`, the circuit of 442a0eb; DRC, LVS, pex
