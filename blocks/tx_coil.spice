@@ -38,11 +38,14 @@
 *   - the return loss wants about 0.6 to 0.8 nH (a hand estimate of the pi section at 5.12 GHz,
 *     stage side 200 .. 260 fF, pad side 230 .. 250 fF, 50 ohm: 15 to 17.7 dB at 0.6 nH, 18 to
 *     21.7 dB at 0.75 nH, 9 dB without a coil);
-*   - the self-resonance must stay at or over 30 GHz (row coil_srf). The issue's estimate,
-*     d 86 um (0.75 nH), gives 29.6 GHz in this model (its ground capacitance, 65 fF, is the
+*   - the self-resonance must stay at or over 30 GHz (row coil_srf). By the model's estimate
+*     1/(2 pi sqrt(L C)) (layout/coil_model.py, with the dc inductance), the issue's geometry,
+*     d 86 um (0.75 nH), resonates at 29.6 GHz (its ground capacitance, 65 fF, is the
 *     line-over-plane form with the substrate as a plane: the model's low side of the
-*     resonance), under the limit, and 28.3 GHz with the capacitance corner's +10 %; d 74 um
-*     gives 34.4 GHz, 32.8 GHz at cap wcs. Narrower turns do not buy it back: the fringe term,
+*     resonance), under the limit, and at 28.3 GHz with the capacitance at the kit's wcs factor
+*     (+10 %, which the model's netlist carries at every corner); d 74 um at 34.4 GHz, 32.8 GHz
+*     at +10 %. The bench reads 34.16 GHz on the netlist (the skin ladder lowers the inductance
+*     above dc). Narrower turns do not buy it back: the fringe term,
 *     2.80 (t/H)^0.222, which does not fall with w, is three quarters of the ground capacitance,
 *     while R rises as 1/w (w 5 um, d 74 um: 2.7 ohm); three turns shorten the winding but their
 *     neighbour coupling and the resistance rise (w 6, d 34, 3 turns: 0.61 nH, 36.6 GHz, 2.2 ohm).
