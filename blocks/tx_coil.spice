@@ -55,15 +55,16 @@
 * Which end where: LA on the stage's side, LB on the pad's side (the PCell's two outer leads;
 * the model is symmetric).
 *
-* Charged-device event through the coil. tx_esd's diodes sit on the pad's side; a fast CDM edge
-* (a few hundred ps) sees the coil as a few tens of ohms at 1 GHz, so the stage's collectors
-* meet part of the edge before the pad's diodes have taken it. Chosen: no secondary clamp here.
-* A secondary clamp on the stage's side (two small kit diodes, diodevdd_2kv and diodevss_2kv at
-* area 35, about 48 fF together) would put back on the stage's node about a quarter of what the
-* coil was drawn to take off it, and the stage's side already holds a low-impedance path to vcc
-* through the 57.7 ohm termination and the collectors' substrate junctions; this is stated as an
-* open item for a CDM review with the kit's ESD guidance (not simulated: the kit gives no CDM
-* model).
+* Charged-device event through the coil. tx_esd's diodes sit on the pad's side; in a fast CDM
+* edge (a few hundred ps) the coil is tens of ohms (0.63 nH is 4 ohm at 1 GHz, 20 ohm at 5 GHz),
+* so it slows what reaches the stage's side rather than passing it, and the stage's side holds
+* no MOS gate: the output collectors (their collector-base and collector-substrate junctions),
+* the terminations' rppd to vcc (the fixed leg 56.8 ohm and the legs' hv PMOS drains behind their
+* resistors) and tx_sense's switch diffusions. Chosen: no secondary clamp on the stage's side. A
+* small one (diodevdd_2kv and diodevss_2kv, the kit's smallest ESD diodes, about 48 fF together
+* at the operating bias: tx_esd's header) would put back on the stage's node about a fifth of
+* what the coil takes off it. Not simulated: the kit gives no CDM model, so this stands as an
+* open item for an ESD review with the kit's ESD guidance.
 *
 * Devices
 *   xlp, xln  the kit's inductor2 (KLayout PCell of library SG13_dev; matched by the kit's LVS deck
