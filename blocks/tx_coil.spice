@@ -61,9 +61,9 @@
 * no MOS gate: the output collectors (their collector-base and collector-substrate junctions),
 * the terminations' rppd to vcc (the fixed leg 56.8 ohm and the legs' hv PMOS drains behind their
 * resistors) and tx_sense's switch diffusions. Chosen: no secondary clamp on the stage's side. A
-* small one (diodevdd_2kv and diodevss_2kv, the kit's smallest ESD diodes, about 48 fF together
-* at the operating bias: tx_esd's header) would put back on the stage's node about a fifth of
-* what the coil takes off it. Not simulated: the kit gives no CDM model, so this stands as an
+* pair of the kit's 2 kV diodes there (diodevdd_2kv and diodevss_2kv, the smaller of its two
+* ratings, about 48 fF together at the operating bias: tx_esd's header) would put back on the
+* stage's node about a quarter of the 181 .. 216 fF of pad and ESD that the coil takes off it. Not simulated: the kit gives no CDM model, so this stands as an
 * open item for an ESD review with the kit's ESD guidance.
 *
 * Devices
