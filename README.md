@@ -28,8 +28,9 @@ Both set up what they use on first run (a venv with the pinned packages of `requ
   (signoff sim names it; eye.png there), and exits 0 when the lane printed its figures, 1 when a
   simulation or the bench failed (a row listed as "missed" stands in `signoff/pending`).
 - `make check`: the tests. The channel netlist compared with its generator, pytest, the drawn
-  stage's GDS and merged extraction (`make extracted`), then `signoff run` on every
-  configuration in `signoff/` (trimlevel.toml, tx_drv.toml), then `signoff/pending` printed.
+  stage's GDS and merged extraction (`make extracted`, which also draws the pad coils and checks
+  their model against its generator), then `signoff run` on every configuration in `signoff/`
+  (trimlevel.toml, tx_drv.toml, tx_coil.toml), then `signoff/pending` printed.
 
 Neither writes a tracked file: `git status` stays clean. `.ci/run` installs everything (apt
 packages too), builds from source and calls `make check`.
@@ -41,7 +42,7 @@ packages too), builds from source and calls `make check`.
   -> m[31:0], l[31:0] @320 MHz
   per plane: 4 x tx_sel8 (8:1 TG, phases s0..s7) -> 4 x tx_c2c -> 4 streams @2.56 Gb/s, CML
   tx_mux4 msb, tx_mux4 lsb         (ci, cq from tx_ckbuf)              --\
-  tx_mux4 msb-tap, tx_mux4 lsb-tap (same streams, clocks one phase on) --> tx_drv -> tx_esd x2 -> pads -> channel
+  tx_mux4 msb-tap, tx_mux4 lsb-tap (same streams, clocks one phase on) --> tx_drv -> tx_coil (a coil a pad) -> tx_esd x2 -> pads -> channel
   tx_idac x3 -> tx_drv tails;  tx_bias -> every CML tail, the DAC references, tx_drv's untrimmed bias, tx_zrep's ib
   calibration: pad_p, tx_ladder taps, tx_zrep rep/ext -> tx_sense (sel, swap) -> tx_cmp -> cmp_out -> tl_top
 ```
@@ -53,7 +54,8 @@ between the calibration blocks, the logic and the model) are in
 ## Results
 
 Every row of the specification from one signoff run; the datasheet gives each row's source
-(the drawn tx_drv extracted, every other block from its schematic; or the link model, its
+(the drawn tx_drv extracted and the drawn tx_coil as the project's model of its coils, every
+other block from its schematic; or the link model, its
 parameters from block simulations at the corner). Each lane bench finds its own codes first:
 the characterisation (`benches/characterise.py`) writes the plant file at the corner, the logic
 (`tl_top` in Icarus) trains on it from reset, and the transistor lane carries PRBS13 with the
@@ -148,6 +150,8 @@ Icarus fails without it; none skips.
 
 ## Other targets and documents
 
+`make layout-coil` (the pad coils' GDS; `PNG=docs/layout_tx_coil.png` for the picture), `make
+coil-model` (their model's netlists in models/, from layout/coil_model.py),
 `make model` and `make logic` (one bench each at tt), `make outstage-benches`, `make
 blocks-mux`, `make blocks-drv` and `make blocks-cal` (block benches at `CORNER`, tt by default;
 blocks-cal with `blk_sense_follow`), `make flow` (the stock OpenROAD flow), `make ibis`, `make
