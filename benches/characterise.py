@@ -984,8 +984,8 @@ KLU_OPTION = re.compile(r"^(\.options\b[^$\n]*?)\s+klu\b[^\n]*$", re.M)
 def run_deck(deck: Path, product: str) -> float:
     """ngspice on one deck (lib.run_ngspice: any failure stops, BenchError); CPU seconds. A deck
     under KLU that fails is run once more under Sparse 1.3 (<deck>_sparse.sp, its failure then
-    stops the bench), as benches/ami_tables.py does, and the KLU failure goes to stderr; the CPU
-    of both attempts is counted. Why: KLU does not yet work for every simulation (the kit's own
+    stops the bench), as benches/ami_tables.py does, and a line on stderr names the KLU run's
+    log; the CPU of both attempts is counted. Why: KLU does not yet work for every simulation (the kit's own
     start-up file says so), and with tx_esd on the slice's iref pin the static deck at ss found
     no operating point under KLU ("Timestep too small" at an HBT of tx_drv; its up diode,
     diodevdd_2kv, alone on iref gave the same, its down diode alone or the strap alone did not:
@@ -993,14 +993,14 @@ def run_deck(deck: Path, product: str) -> float:
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return lib.run_ngspice(deck, product)
-    except BenchError as err:
+    except BenchError:
         text = deck.read_text()
         if not KLU_OPTION.search(text):
             raise
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         klu_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        sys.stderr.write(f"characterise: {deck.name} failed under KLU ({klu_cpu:.1f} s of CPU), run "
-                         f"again under Sparse 1.3: {err}\n")
+        sys.stderr.write(f"characterise: {deck.name} did not solve under KLU ({deck.with_suffix('.log').name}, "
+                         f"{klu_cpu:.1f} s of CPU), run again under Sparse 1.3 ({deck.stem}_sparse.sp)\n")
     sparse = deck.with_name(deck.stem + "_sparse.sp")
     sparse.write_text(KLU_OPTION.sub(r"\1 $ Sparse 1.3: this deck failed under KLU", text))
     return lib.run_ngspice(sparse, product) + klu_cpu

@@ -35,7 +35,7 @@ def test_a_klu_failure_runs_again_under_sparse(tmp_path, monkeypatch, capsys):
     sparse = tmp_path / "char_static_sparse.sp"
     assert " klu " not in sparse.read_text() and ".options method=gear reltol=1e-3 $" in sparse.read_text()
     assert (tmp_path / "out.txt").exists()
-    assert "failed under KLU" in capsys.readouterr().err
+    assert "did not solve under KLU (char_static.log" in capsys.readouterr().err
 
 
 def test_a_deck_without_klu_is_not_run_again(tmp_path, monkeypatch):
