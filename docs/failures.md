@@ -434,7 +434,15 @@ One short note per failure met while designing: what went wrong, why, and the fi
   pass): tt 18.67 dB (z 16, 50.15 ohm), ss 17.21 (z 29, 50.18 ohm), ff 18.17 (z 5, 50.13 ohm),
   ss_cold 17.07 (z 25, 49.94 ohm); 7 dB over the limit at the worst corner. The ss run took
   264 s of ngspice CPU (745 s before the parallel devices were merged, 2 x 128 .ac points).
-  The row left signoff/pending.
+  The row left signoff/pending; `signoff run -j 1 signoff/tx_drv.toml` on commit f2db6a7 then
+  ended SIGNOFF PASS (the same return-loss figures; DRC, LVS, pex and the layout fault).
+  The outstage bench at ss (`signoff sim signoff/trimlevel.toml outstage --corner ss --samples
+  0`, commit 8e51335): the replica's code 26, zout 51.42 ohm, return loss 17.68 dB (9.94 dB
+  rows before the coil were the drawn stage's at ss). The model bench at ss (`signoff sim
+  signoff/trimlevel.toml model --corner ss`, commit ce27c70's parent with the KLU fallback's
+  first wording): training reached data in 2523 cycles (15.769 us; z 26, mc 41, lc 39, tc 10),
+  vmargin 52.58 mV (49.75 on the clean-clone CI run of 310e49d, without the coil), smallest
+  model sub-eye 88.00 mV, noise 0.1947 mV rms; 364.6 s of user CPU, 9 min 4 s wall.
 - Cost: two coils of 162 um keep-out each (the block 334.5 x 169.3 um, 56,617 um2); the coil's
   dc resistance in series with each pad (a few mV of level at the far end's current).
 
