@@ -437,8 +437,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   The row left signoff/pending; `signoff run -j 1 signoff/tx_drv.toml` on commit f2db6a7 then
   ended SIGNOFF PASS (the same return-loss figures; DRC, LVS, pex and the layout fault).
   The outstage bench at ss (`signoff sim signoff/trimlevel.toml outstage --corner ss --samples
-  0`, commit 8e51335): the replica's code 26, zout 51.42 ohm, return loss 17.68 dB (9.94 dB
-  rows before the coil were the drawn stage's at ss). The model bench at ss (`signoff sim
+  0`, commit 8e51335): the replica's code 26, zout 51.42 ohm, return loss 17.68 dB (10.18 dB at ss on the clean-clone CI
+  run of 310e49d, without the coil). The model bench at ss (`signoff sim
   signoff/trimlevel.toml model --corner ss`, commit ce27c70's parent with the KLU fallback's
   first wording): training reached data in 2523 cycles (15.769 us; z 26, mc 41, lc 39, tc 10),
   vmargin 52.58 mV (49.75 on the clean-clone CI run of 310e49d, without the coil), smallest
