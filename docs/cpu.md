@@ -83,7 +83,7 @@ Runs of the pad coils' work (issue 13; one corner each, on the working trees nam
 shared with other jobs): the coil bench (signoff/tx_coil.toml) 0.4 s of ngspice CPU a corner;
 the return-loss bench of signoff/tx_drv.toml with the coils 93 s (tt), 264 s (ss), 98 s (ff), 106
 s (ss_cold) of ngspice CPU (circuit of 442a0eb); outstage at ss without samples 305 s (8e51335);
-the ibis bench at tt 211 s (f2db6a7 and later, before ce27c70); the model bench at ss 364.6 s of
+the ibis bench at tt 211 s (ce27c70); the model bench at ss 364.6 s of
 user CPU, 9 min 4 s wall, its characterisation 337.5 s, of which the static deck 153.2 s under
 Sparse 1.3 after 7.3 s under KLU (it finds no operating point there under KLU with tx_esd on
 iref: docs/failures.md).
