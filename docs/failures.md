@@ -441,7 +441,9 @@ One short note per failure met while designing: what went wrong, why, and the fi
   run of 310e49d, without the coil). The model bench at ss (`signoff sim
   signoff/trimlevel.toml model --corner ss`, commit ae13033, whose KLU fallback's line on
   stderr quoted ngspice's error lines, so that signoff marked the rows "not measured" though the
-  bench printed every figure: the line names the log since ce27c70): training reached data in 2523 cycles (15.769 us; z 26, mc 41, lc 39, tc 10),
+  bench printed every figure: the line names the log since ce27c70; the same command on 879691d
+  gave the same figures with training and vmargin met, 305.4 s of user CPU, 5 min 55 s wall, the
+  static deck 138.8 s under Sparse 1.3): training reached data in 2523 cycles (15.769 us; z 26, mc 41, lc 39, tc 10),
   vmargin 52.58 mV (49.75 on the clean-clone CI run of 310e49d, without the coil), smallest
   model sub-eye 88.00 mV, noise 0.1947 mV rms; 364.6 s of user CPU, 9 min 4 s wall.
 - Cost: two coils of 162 um keep-out each (the block 334.5 x 169.3 um, 56,617 um2); the coil's
