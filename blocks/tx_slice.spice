@@ -32,8 +32,8 @@
 *   cki --> tx_ckbuf --> ci ;  ckq --> tx_ckbuf --> cq
 *   m, l, tm, tl --> tx_drv (tails from tx_idac x3 and ib_drv) --> drv_p, drv_n --> tx_coil (a series
 *                    coil a pad) --> cpad_p, cpad_n --> tx_esd x2 --> pad_p, pad_n
-*   iref --> tx_esd --> iref_i ;  ext --> tx_esd --> ext_i (each analog pin has its pad's ESD too)
-*   iref_i --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
+*   ext --> tx_esd --> ext_i (the analog pin's pad ESD; iref has none yet: open item iref_esd)
+*   iref --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
 *                        tx_zrep's ib (ib_zr, from vcc)
 *   calibration (static in data: sel 0, swap 0, cmp_clk low; the codes held):
 *     z --> tx_zrep --> rep, ext_i (ext: the pin of the bench precision resistor)
@@ -72,7 +72,7 @@
 + sleep vcc vdd vss
 
 * --- bias
-xbias iref_i sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss tx_bias
+xbias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss tx_bias
 
 * --- CMOS 8:1 selectors, MSB plane (selector j takes m[8j .. 8j+7])
 xselm0 m0 m1 m2 m3 m4 m5 m6 m7 s0 s1 s2 s3 s4 s5 s6 s7 ym0 vdd vss tx_sel8
@@ -115,9 +115,10 @@ xdrv drv_p drv_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ib_drv z0 z1 z2
 xcoil drv_p cpad_p drv_n cpad_n vss tx_coil
 xesdp pad_p cpad_p vcc vss tx_esd
 xesdn pad_n cpad_n vcc vss tx_esd
-* --- ESD on the analog pins iref and ext (their core sides iref_i, ext_i): iref reaches tx_bias's
-* mirror, ext tx_zrep's xme drain and two of tx_sense's switches directly
-xesdr iref iref_i vcc vss tx_esd
+* --- ESD on the analog pin ext (its core side ext_i): ext reaches tx_zrep's xme drain and two of
+* tx_sense's switches directly. iref (tx_bias's NMOS diode) has no tx_esd yet: with one on it, the
+* lane's seed_core operating point at ss and the characterisation's static deck at ss under KLU
+* found no solution (docs/failures.md; open item iref_esd in signoff/pending)
 xesdx ext ext_i vcc vss tx_esd
 
 * --- calibration: replica, ladder, sense switches, comparator (wired as ostage.cal_devices)

@@ -824,8 +824,8 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
         L += ["", "The calibration blocks (comparator, ladder, replica leg and sense switches) "
               "and the external precision resistor's pin are not in tx_slice yet (open item "
               "cal_in_slice below)."]
-    L += ["", "ESD and supply clamp: each of the slice's pads (`pad_p`, `pad_n`, `iref`, `ext`) has "
-          "its tx_esd, the kit's 2 kV HBM diodes (diodevdd_2kv from the pad to vcc, diodevss_2kv "
+    L += ["", "ESD and supply clamp: the slice's pads `pad_p`, `pad_n` and `ext` each have "
+          "their tx_esd (`iref` has none yet: open item iref_esd), the kit's 2 kV HBM diodes (diodevdd_2kv from the pad to vcc, diodevss_2kv "
           "from vss to the pad) and the pad's plate; `pad_p` and `pad_n` reach the output stage "
           "through a series coil each (tx_coil, between the stage and the pad with its ESD). The "
           "slice holds no clamp between vcc and vss: the chip provides the vcc-vss clamp, into "

@@ -465,3 +465,20 @@ One short note per failure met while designing: what went wrong, why, and the fi
   at ss; the KLU attempt's CPU is counted and its failure printed on stderr. The ESD stays.
   The cost is the Sparse deck's CPU at the corners where KLU fails (the static deck took 107 s
   under Sparse against 36 s under KLU at tt, the figures of that deck's note).
+
+## tx_esd on iref: no operating point of the lane's seed_core stage at ss
+
+- Cause: with tx_esd on the slice's iref pin (its core side into tx_bias's NMOS diode, fed by the
+  bench's 100 uA source with 1 Mohm across it), the lane bench at ss stopped at its seed_core
+  operating point (Sparse 1.3: gmin stepping, source stepping and the transient op failed;
+  `signoff sim signoff/trimlevel.toml lane --corner ss`, commit 879691d, after the
+  characterisation and the training had run). Copies of that deck run with ngspice alone: with
+  iref's tx_esd replaced by its 0.2 ohm strap the operating point solved (28 s of CPU); with a
+  bench clamp diode from iref to the source's supply (a compliance for the ideal current source)
+  it still failed (394 s). The characterisation's static deck had failed the same way under KLU
+  (the entry above), where the up diode alone was enough.
+- Fix, for now: iref's tx_esd taken out of tx_slice again (ext's stays: its pin is held by the
+  precision resistor to vcc, not by a current source); the open item iref_esd in
+  signoff/pending. Not tried for lack of time: the reference as the source it stands for (a
+  bench mirror with a finite compliance), a .nodeset of iref at tx_bias's diode voltage in the
+  seed decks, and the kit's smaller diodes.
