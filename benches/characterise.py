@@ -989,7 +989,8 @@ def run_deck(deck: Path, product: str) -> float:
     start-up file says so), and with tx_esd on the slice's iref pin the static deck at ss found
     no operating point under KLU ("Timestep too small" at an HBT of tx_drv; its up diode,
     diodevdd_2kv, alone on iref gave the same, its down diode alone or the strap alone did not:
-    copies of the deck run with ngspice alone), while Sparse 1.3 solved it."""
+    copies of the deck run with ngspice alone), while Sparse 1.3 solved it (iref's tx_esd is out
+    of tx_slice again: open item iref_esd in signoff/pending)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return lib.run_ngspice(deck, product)

@@ -462,7 +462,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   coils in) solved under KLU. ext's tx_esd is not in that deck (stage drv leaves tx_zrep out).
 - Fix: the characterisation runs a deck that fails under KLU once more under Sparse 1.3
   (benches/characterise.py, run_deck), as the AMI tables' bench already did for its static deck
-  at ss; the KLU attempt's CPU is counted and its failure printed on stderr. The ESD stays.
+  at ss; the KLU attempt's CPU is counted and a line on stderr names its log. The ESD stayed on
+  iref then; it is out again since 96c3ef6 (the next entry), and the fallback stays.
   The cost is the Sparse deck's CPU at the corners where KLU fails (the static deck took 107 s
   under Sparse against 36 s under KLU at tt, the figures of that deck's note).
 
