@@ -482,4 +482,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
   precision resistor to vcc, not by a current source); the open item iref_esd in
   signoff/pending. Not tried for lack of time: the reference as the source it stands for (a
   bench mirror with a finite compliance), a .nodeset of iref at tx_bias's diode voltage in the
-  seed decks, and the kit's smaller diodes.
+  seed decks, and the kit's smaller diodes. With it out, the same command on 96c3ef6 solved the
+  seed_core and seed_out operating points (the characterisation's static deck under KLU again,
+  55.4 s; training to data, codes z 26, mc 41, lc 39, tc 10) and went on into the lane's
+  transient; its figures were not in when this was written.
