@@ -476,13 +476,14 @@ One short note per failure met while designing: what went wrong, why, and the fi
   characterisation and the training had run). Copies of that deck run with ngspice alone: with
   iref's tx_esd replaced by its 0.2 ohm strap the operating point solved (28 s of CPU); with a
   bench clamp diode from iref to the source's supply (a compliance for the ideal current source)
-  it still failed (394 s). The characterisation's static deck had failed the same way under KLU
+  it still failed (394 s); with a .nodeset of iref and its core side at 0.6 V it failed too (390
+  s). The characterisation's static deck had failed the same way under KLU
   (the entry above), where the up diode alone was enough.
 - Fix, for now: iref's tx_esd taken out of tx_slice again (ext's stays: its pin is held by the
   precision resistor to vcc, not by a current source); the open item iref_esd in
   signoff/pending. Not tried for lack of time: the reference as the source it stands for (a
-  bench mirror with a finite compliance), a .nodeset of iref at tx_bias's diode voltage in the
-  seed decks, and the kit's smaller diodes. With it out, the same command on 96c3ef6 solved the
+  bench mirror with a finite compliance), an operating point of the seed_core stage stepped in
+  from the iref ESD's strap alone, and another of the kit's ESD devices on that pin. With it out, the same command on 96c3ef6 solved the
   seed_core and seed_out operating points (the characterisation's static deck under KLU again,
   55.4 s; training to data, codes z 26, mc 41, lc 39, tc 10) and went on into the lane's
   transient; its figures were not in when this was written.
