@@ -6,7 +6,7 @@ signoff gives: every deck includes ``$SIGNOFF_HEADER`` (the corner's models) and
 result is shared between benches.
 
 Decks (each small; the output side is the lane's stage ``drv`` of tx_slice: tx_bias, the three
-tx_idac, tx_drv and both tx_esd, with the channel and the bench receiver of benches/lib.py):
+tx_idac, tx_drv, tx_coil and both tx_esd, with the channel and the bench receiver of benches/lib.py):
 
 | deck              | analysis                   | gives                                              |
 |-------------------|----------------------------|----------------------------------------------------|
@@ -45,6 +45,7 @@ from __future__ import annotations
 import argparse
 import json
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -1012,9 +1013,34 @@ def cmp_figures(run_dir: Path, vdd: float) -> CmpFigures:
 
 # ---------------------------------------------------------------- run
 
+# A deck's KLU option (".options ... klu $ reason"): the part a Sparse 1.3 rerun leaves out.
+KLU_OPTION = re.compile(r"^(\.options\b[^$\n]*?)\s+klu\b[^\n]*$", re.M)
+
+
 def run_deck(deck: Path, product: str) -> float:
-    """ngspice on one deck (lib.run_ngspice: any failure stops, BenchError); CPU seconds."""
-    return lib.run_ngspice(deck, product)
+    """ngspice on one deck (lib.run_ngspice: any failure stops, BenchError); CPU seconds. A deck
+    under KLU that fails is run once more under Sparse 1.3 (<deck>_sparse.sp, its failure then
+    stops the bench), as benches/ami_tables.py does, and a line on stderr names the KLU run's
+    log; the CPU of both attempts is counted. Why: KLU does not yet work for every simulation (the kit's own
+    start-up file says so), and with tx_esd on the slice's iref pin the static deck at ss found
+    no operating point under KLU ("Timestep too small" at an HBT of tx_drv; its up diode,
+    diodevdd_2kv, alone on iref gave the same, its down diode alone or the strap alone did not:
+    copies of the deck run with ngspice alone), while Sparse 1.3 solved it (iref's tx_esd is out
+    of tx_slice again: open item iref_esd in signoff/pending)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return lib.run_ngspice(deck, product)
+    except BenchError:
+        text = deck.read_text()
+        if not KLU_OPTION.search(text):
+            raise
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        klu_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        sys.stderr.write(f"characterise: {deck.name} did not solve under KLU ({deck.with_suffix('.log').name}, "
+                         f"{klu_cpu:.1f} s of CPU), run again under Sparse 1.3 ({deck.stem}_sparse.sp)\n")
+    sparse = deck.with_name(deck.stem + "_sparse.sp")
+    sparse.write_text(KLU_OPTION.sub(r"\1 $ Sparse 1.3: this deck failed under KLU", text))
+    return lib.run_ngspice(sparse, product) + klu_cpu
 
 
 def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: dict):

@@ -568,3 +568,81 @@ One short note per failure met while designing: what went wrong, why, and the fi
   74.86 mVppd (README's run 73.29), width 0.3438 UI (as before), model_error_pct 16.32 (15.72),
   ami_error_pct 19.70 (16.61: the committed AMI tables are still the old stage's), ngspice 2468 s
   of CPU for the lane deck (3363 s wall on the shared machine).
+
+## Drawn output stage: return loss under 10 dB, the fix by a series coil at each pad (issue 13)
+
+- Cause (the entry "Drawn output stage: return loss under 10 dB" above): each pad was one node of
+  404 to 438 fF at 5.12 GHz (wiring, collectors, the off termination legs, pad and ESD); 10 dB
+  allows 414 fF at one node, so ss and ss_cold missed (9.94 and 9.96 dB) with no room left in
+  the output row's floorplan.
+- Fix: a drawn block tx_coil, a coil in series at each pad (the kit's inductor2 PCell), between
+  tx_drv's pad node and the pad with its tx_esd: the node splits into the stage's side and the
+  pad's side with the coil between them (C - L - C). Its model is the project's (Magic cannot
+  extract the kit's inductors): layout/coil_model.py, closed forms from the drawn geometry.
+- Attempt 1, on paper (layout/coil_model.py, no bench): the issue's estimate, w 6 um, s 2.1 um,
+  d 86 um, two turns: 0.752 nH, 2.04 ohm at dc (the winding 1.22, the TopMetal1 leads 0.26, the
+  TopVia2 arrays 0.49), 65.1 fF to the substrate along the winding; self-resonance by the
+  model's arithmetic 29.6 GHz, 28.3 GHz with the capacitance at the kit's wcs factor, under the
+  30 GHz of row coil_srf. Not drawn.
+- Attempt 2, drawn: d 74 um (w 6 um, s 2.1 um, two turns): 0.632 nH, 1.89 ohm at dc, 3.60 ohm at
+  5.12 GHz, 57.3 fF to the substrate; coil_srf 34.16 GHz at ss (34.16 to 34.25 over the corners;
+  `signoff run signoff/tx_coil.toml`, commit 2091e69, SIGNOFF PASS with DRC and LVS).
+  tx_drv's fixed termination leg re-centred for the coil's resistance in series: 59.5 -> 56.8
+  ohm (l 6.14 -> 5.85 um), else the code would have sat near 31 at ss.
+  return_loss_drawn (`signoff run signoff/tx_drv.toml`, the circuit of 442a0eb; DRC, LVS, pex
+  pass): tt 18.67 dB (z 16, 50.15 ohm), ss 17.21 (z 29, 50.18 ohm), ff 18.17 (z 5, 50.13 ohm),
+  ss_cold 17.07 (z 25, 49.94 ohm); 7 dB over the limit at the worst corner. The ss run took
+  264 s of ngspice CPU (745 s before the parallel devices were merged, 2 x 128 .ac points).
+  The row left signoff/pending; `signoff run -j 1 signoff/tx_drv.toml` on commit f2db6a7 then
+  ended SIGNOFF PASS (the same return-loss figures; DRC, LVS, pex and the layout fault).
+  The outstage bench at ss (`signoff sim signoff/trimlevel.toml outstage --corner ss --samples
+  0`, commit 8e51335): the replica's code 26, zout 51.42 ohm, return loss 17.68 dB (10.18 dB at ss on the clean-clone CI
+  run of 310e49d, without the coil). The model bench at ss (`signoff sim
+  signoff/trimlevel.toml model --corner ss`, commit ae13033, whose KLU fallback's line on
+  stderr quoted ngspice's error lines, so that signoff marked the rows "not measured" though the
+  bench printed every figure: the line names the log since ce27c70; the same command on 879691d
+  gave the same figures with training and vmargin met, 305.4 s of user CPU, 5 min 55 s wall, the
+  static deck 138.8 s under Sparse 1.3): training reached data in 2523 cycles (15.769 us; z 26, mc 41, lc 39, tc 10),
+  vmargin 52.58 mV (49.75 on the clean-clone CI run of 310e49d, without the coil), smallest
+  model sub-eye 88.00 mV, noise 0.1947 mV rms; 364.6 s of user CPU, 9 min 4 s wall.
+- Cost: two coils of 162 um keep-out each (the block 334.5 x 169.3 um, 56,617 um2); the coil's
+  dc resistance in series with each pad (a few mV of level at the far end's current).
+
+## The characterisation's static deck at ss: no operating point under KLU with tx_esd on iref
+
+- Cause: with tx_esd on the slice's iref and ext pins (issue 13), the model bench at ss stopped
+  in its first deck: char_static.sp found no operating point under KLU (gmin and source stepping
+  failed, then "Transient op failed, timestep too small ... trouble with xtx.xdrv.x108", an HBT
+  of the extracted tx_drv; `signoff sim signoff/trimlevel.toml model --corner ss`, commit
+  8e51335). Copies of that deck run with ngspice alone (an op in place of the sweep):
+  under Sparse 1.3 it solved (pad_p 1.8595 V); under KLU with iref's tx_esd replaced by its strap
+  alone it solved, with the strap and the down diode (diodevss_2kv) it solved, with the strap and
+  the up diode (diodevdd_2kv) it failed. The same deck without iref's and ext's tx_esd (the
+  coils in) solved under KLU. ext's tx_esd is not in that deck (stage drv leaves tx_zrep out).
+- Fix: the characterisation runs a deck that fails under KLU once more under Sparse 1.3
+  (benches/characterise.py, run_deck), as the AMI tables' bench already did for its static deck
+  at ss; the KLU attempt's CPU is counted and a line on stderr names its log. The ESD stayed on
+  iref then; it is out again since 96c3ef6 (the next entry), and the fallback stays.
+  The cost is the Sparse deck's CPU at the corners where KLU fails (the static deck took 107 s
+  under Sparse against 36 s under KLU at tt, the figures of that deck's note).
+
+## tx_esd on iref: no operating point of the lane's seed_core stage at ss
+
+- Cause: with tx_esd on the slice's iref pin (its core side into tx_bias's NMOS diode, fed by the
+  bench's 100 uA source with 1 Mohm across it), the lane bench at ss stopped at its seed_core
+  operating point (Sparse 1.3: gmin stepping, source stepping and the transient op failed;
+  `signoff sim signoff/trimlevel.toml lane --corner ss`, commit 879691d, after the
+  characterisation and the training had run). Copies of that deck run with ngspice alone: with
+  iref's tx_esd replaced by its 0.2 ohm strap the operating point solved (28 s of CPU); with a
+  bench clamp diode from iref to the source's supply (a compliance for the ideal current source)
+  it still failed (394 s); with a .nodeset of iref and its core side at 0.6 V it failed too (390
+  s). The characterisation's static deck had failed the same way under KLU
+  (the entry above), where the up diode alone was enough.
+- Fix, for now: iref's tx_esd taken out of tx_slice again (ext's stays: its pin is held by the
+  precision resistor to vcc, not by a current source); the open item iref_esd in
+  signoff/pending. Not tried for lack of time: the reference as the source it stands for (a
+  bench mirror with a finite compliance), an operating point of the seed_core stage stepped in
+  from the iref ESD's strap alone, and another of the kit's ESD devices on that pin. With it out, the same command on 96c3ef6 solved the
+  seed_core and seed_out operating points (the characterisation's static deck under KLU again,
+  55.4 s; training to data, codes z 26, mc 41, lc 39, tc 10) and went on into the lane's
+  transient; its figures were not in when this was written.
