@@ -1,0 +1,254 @@
+"""The stress bench: the largest voltage across any device of the whole slice, awake and asleep.
+
+Serves the command bench ``stress`` of signoff/trimlevel.toml (row lv_stress). Operating points
+only, of the whole slice: tx_slice as the lane deck holds it (blocks/tx_slice.spice, so that a
+block added to the slice is held too; signoff's cells, the extracted tx_drv among them), with
+the lane's bench sources, channel and bench receiver (benches/lane.py write_deck).
+
+Steps, each in the run folder ($SIGNOFF_DIR, or --out):
+ 1. The corner's trained codes, as the lane bench finds them (benches.lane.trained_codes: the
+    characterisation's plant at this corner, then the logic's training on it from reset).
+ 2. For each state, the lane's two seed decks (the core with the selectors' outputs held, then
+    the output side at the core's mux outputs; benches.lane.seed_nodes' method) and one
+    operating point of the whole slice seeded by them (.nodeset), written by benches.lane's
+    write_deck with its transient replaced by ``op`` and ``print all``. States:
+      awake_DM_DL   sleep low, iref 100 uA, in data (sel 0, swap 0, cmp_clk low: the lane's
+                    sources), the trained codes, every MSB plane stream held at DM and every
+                    LSB plane stream at DL (0 or vdd): the four static levels, taps alike
+      asleep_DM_DL  the same with sleep high and iref 0 (every bias current 0), the codes
+                    retained, the data held: asleep_00 and asleep_11 (STATES)
+    The lane's sources hold the selector phases and the quarter-rate clocks at their values at
+    t = 0 (slot 7 open, ci and cq low), so every mux passes the held streams.
+ 3. The devices: the deck read as ngspice expands it (its .include files but the corner's
+    header; tl.stress), every kit device with its terminals' nets; each state's voltages from
+    its ``print all``.
+Figures (the worst over every state):
+  lv_max_v            the largest voltage between any two terminals (g-d, g-s, d-s and each to
+                      the bulk) of any sg13_lv device (row lv_stress, 1.32 V)
+  lv_max_awake_v, lv_max_asleep_v   the same over the awake, the asleep states
+  lv_over_count       sg13_lv devices over LV_LIMIT_V in any state
+  hv_max_v            the HBTs' largest V_CE
+  hbt_vbe_rev_max_v   the HBTs' largest reverse base-emitter voltage V_EB (signed: below 0
+                      when every base-emitter junction is forward or zero biased)
+  cpu_s               CPU seconds of the training's characterisation and of every deck here
+On stderr: each state's worst sg13_lv device and pair, worst V_CE and V_EB with their devices
+and its differential pad level; every sg13_lv device over LV_LIMIT_V in each state (also in
+stress_over.txt in the run folder).
+"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import lane, lib
+from benches.lib import BenchError, Codes, Corner
+from tl import stress
+
+LV_LIMIT_V = 1.32                    # sg13_lv: 1.2 V plus 10 % (the row's limit, printed beside)
+ALL_ONES = (1 << 32) - 1
+
+
+class State:
+    def __init__(self, asleep: bool, msb: int, lsb: int):
+        self.asleep, self.msb, self.lsb = asleep, msb, lsb
+        self.name = f"{'asleep' if asleep else 'awake'}_{msb}{lsb}"
+
+    def planes(self) -> list[tuple[int, int]]:
+        """Two plane cycles, every MSB stream at msb and every LSB stream at lsb."""
+        word = (ALL_ONES * self.msb, ALL_ONES * self.lsb)
+        return [word, word]
+
+    def symbols(self) -> np.ndarray:
+        return np.full(8, 2 * self.msb + self.lsb)
+
+
+# Awake, the four static levels; asleep, every stream low and every stream high: with the
+# tails off the CML nodes do not depend on the data, and the CMOS selectors and the
+# converters' input switches see both values of every stream.
+STATES = ([State(False, msb, lsb) for msb in (0, 1) for lsb in (0, 1)]
+          + [State(True, 0, 0), State(True, 1, 1)])
+
+# The lane's bench-source lines that sleep changes (benches/lane.py bench_sources): sleep
+# through 1 kohm to 0, the reference current of 100 uA. Asleep: sleep through 1 kohm to vdd,
+# the reference current 0.
+SLEEP_LINE = "Rsleep sleep 0 1k"
+IREF_LINE = "Iref bvdd iref 100u"
+
+
+def control_op(text: str, record: str) -> str:
+    """The deck with its control section replaced by an operating point and ``print all``."""
+    a, b = text.find("\n.control\n"), text.find("\n.endc\n")
+    if a < 0 or b < a:
+        raise BenchError("stress: the lane's deck has no .control ... .endc section")
+    return text[:a] + f"\n.control\nset numdgt=10\nop\nprint all > {record}\nquit" + text[b:]
+
+
+def asleep_text(text: str) -> str:
+    """The deck with sleep high and the reference current 0 (SLEEP_LINE, IREF_LINE replaced)."""
+    lines = text.splitlines()
+    for old, new in ((SLEEP_LINE, "Rsleep sleep chi 1k $ stress: sleep high (chi is vdd)"),
+                     (IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")):
+        hits = [i for i, ln in enumerate(lines) if ln.strip() == old]
+        if len(hits) != 1:
+            raise BenchError(f"stress: the lane's deck holds {len(hits)} lines {old!r}, one expected")
+        lines[hits[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c: Corner,
+            codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None) -> Path:
+    """The lane's deck of ``stage`` for state st: an operating point that prints every node."""
+    deck, _ = lane.write_deck(run_dir, stage, header, netlist, st.planes(), st.symbols(), c, 0.0,
+                              nodeset=nodeset, core_op=core_op, name=name, codes=codes)
+    text = deck.read_text()
+    if stage == "full":
+        text = control_op(text, f"{name}.txt")
+    if st.asleep:
+        text = asleep_text(text)
+    deck.write_text(text)
+    return deck
+
+
+def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
+              codes: Codes) -> tuple[Path, dict, float]:
+    """Seeds and the whole slice's operating point of one state: (deck, voltages, CPU s)."""
+    name = f"stress_{st.name}"
+    core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
+    cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
+    core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
+    out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
+                       core_op=core)
+    cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")
+    out = lane.read_op_print(run_dir / f"{name}_seed_out.txt")
+    seed = {k: v for k, v in core.items()
+            if k.startswith(("xtx.", "pad_", "rx_", "xch.")) and not k.startswith(lane.SEED_OUT_PREFIXES)}
+    seed.update({k: v for k, v in out.items() if k.startswith(lane.SEED_OUT_PREFIXES)})
+    deck = op_deck(run_dir, "full", header, netlist, st, c, codes, name,
+                   nodeset=lane.hold_cmp_latch(seed, c.vdd))
+    cpu += lib.run_ngspice(deck, f"{name}.txt")
+    try:
+        volts = stress.read_op_file(run_dir / f"{name}.txt")
+    except stress.StressError as e:
+        raise BenchError(f"stress {st.name}: {e}") from None
+    return deck, volts, cpu
+
+
+def deck_files(deck: Path, header: Path) -> list[Path]:
+    """The files a deck includes, the corner's header (the kit's models) left out."""
+    out = []
+    for ln in deck.read_text().splitlines():
+        w = ln.split()
+        if len(w) == 2 and w[0].lower() == ".include":
+            p = Path(w[1])
+            if p.resolve() == header.resolve():
+                continue
+            if not p.is_file():
+                raise BenchError(f"stress: {deck.name} includes {p}, which is not a file")
+            out.append(p)
+    if not out:
+        raise BenchError(f"stress: {deck.name} includes no netlist")
+    return out
+
+
+def deck_devices(deck: Path, header: Path) -> list[stress.Device]:
+    """Every kit device of the deck, as ngspice expands it."""
+    texts = [p.read_text(errors="replace") for p in deck_files(deck, header)] + [deck.read_text()]
+    try:
+        return stress.flatten(stress.parse_netlist(texts))
+    except stress.StressError as e:
+        raise BenchError(f"stress: {deck.name}: {e}") from None
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--given-codes", metavar="Z,MC,LC,TC", default=None,
+                    help="working runs only, never under signoff: these codes in place of the "
+                         "corner's trained codes (e.g. a signoff run's, from its stderr)")
+    args = ap.parse_args(argv)
+    if args.given_codes is not None and "SIGNOFF_DIR" in os.environ:
+        raise BenchError("stress: --given-codes is for working runs, never under signoff: the row "
+                         "is judged at the corner's trained codes")
+    run_dir = lib.run_folder("stress", args.out)
+    files = lib.signoff_files("stress")
+    c = lib.corner_from_env()
+    wall = time.time()
+    if args.given_codes is None:
+        codes, training, cpu_train = lane.trained_codes(run_dir, files.header, files.netlist, c)
+        sys.stderr.write(f"stress {c.name}: trained codes z {codes.z} mc {codes.mc} lc {codes.lc} "
+                         f"tc {codes.tc} (benches.lane.trained_codes: characterisation "
+                         f"{cpu_train:.0f} s CPU, training {training.cycles} cycles)\n")
+    else:
+        try:
+            z, mc, lc, tc = (int(x) for x in args.given_codes.split(","))
+        except ValueError:
+            raise BenchError(f"stress: --given-codes {args.given_codes!r} is not Z,MC,LC,TC") from None
+        codes, cpu_train = Codes(z=z, mc=mc, lc=lc, tc=tc), 0.0
+        sys.stderr.write(f"stress {c.name}: GIVEN codes z {codes.z} mc {codes.mc} lc {codes.lc} "
+                         f"tc {codes.tc}, not the corner's trained codes (--given-codes)\n")
+    cpu_ops = 0.0
+    devices = None
+    results = {}
+    for st in STATES:
+        deck, volts, cpu = run_state(run_dir, files.header, files.netlist, st, c, codes)
+        cpu_ops += cpu
+        if devices is None:
+            devices = deck_devices(deck, files.header)
+        try:
+            lv = stress.lv_stresses(devices, volts)
+            hbt = stress.worst_hbt(devices, volts)
+            pad = stress.net_voltage(volts, "pad_p") - stress.net_voltage(volts, "pad_n")
+        except stress.StressError as e:
+            raise BenchError(f"stress {st.name}: {e}") from None
+        if not lv:
+            raise BenchError("stress: no sg13_lv device in the deck")
+        results[st.name] = (st, lv, hbt, pad, cpu)
+
+    over_lines = []
+    for name, (st, lv, hbt, pad, cpu) in results.items():
+        over = [p for p in lv if p.magnitude > LV_LIMIT_V]
+        sys.stderr.write(f"stress {c.name} {name}: pads {pad * 1e3:+.1f} mV; worst sg13_lv "
+                         f"{lv[0].describe()}; worst V_CE {hbt.vce.describe()}; worst V_EB "
+                         f"{hbt.veb.describe()}; {len(over)} sg13_lv devices over "
+                         f"{LV_LIMIT_V} V; ngspice {cpu:.1f} s CPU\n")
+        for p in over:
+            over_lines.append(f"{name} {abs(p.volts):.3f} {p.describe()}")
+    (run_dir / "stress_over.txt").write_text(
+        f"# stress bench, corner {c.name}, commit {lib.commit_id()}: every sg13_lv device over "
+        f"{LV_LIMIT_V} V, by state (state, |V|, device, pair)\n" + "".join(l + "\n" for l in over_lines))
+    for ln in over_lines:
+        sys.stderr.write(f"stress {c.name} over: {ln}\n")
+
+    def worst(states, pick):
+        return max((pick(results[s.name]) for s in states), key=lambda p: p.volts)
+
+    awake = [s for s in STATES if not s.asleep]
+    asleep = [s for s in STATES if s.asleep]
+    lv_all = max((r[1][0] for r in results.values()), key=lambda p: p.magnitude)
+    lv_awake = max((results[s.name][1][0] for s in awake), key=lambda p: p.magnitude)
+    lv_asleep = max((results[s.name][1][0] for s in asleep), key=lambda p: p.magnitude)
+    vce = worst(STATES, lambda r: r[2].vce)
+    veb = worst(STATES, lambda r: r[2].veb)
+    over_devices = {ln.split()[2] for ln in over_lines}
+    print(f"lv_max_v = {lv_all.magnitude:.4f}")
+    print(f"lv_max_awake_v = {lv_awake.magnitude:.4f}")
+    print(f"lv_max_asleep_v = {lv_asleep.magnitude:.4f}")
+    print(f"lv_over_count = {len(over_devices)}")
+    print(f"hv_max_v = {vce.volts:.4f}")
+    print(f"hbt_vbe_rev_max_v = {veb.volts:.4f}")
+    print(f"cpu_s = {cpu_train + cpu_ops:.1f}")
+    sys.stderr.write(f"stress {c.name}: lv_max_v {lv_all.describe()}; hv_max_v {vce.describe()}; "
+                     f"hbt_vbe_rev_max_v {veb.describe()}; {len(devices)} kit devices; CPU: "
+                     f"training's characterisation {cpu_train:.0f} s, operating points "
+                     f"{cpu_ops:.0f} s; {time.time() - wall:.0f} s wall\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
