@@ -20,6 +20,7 @@
 *   a ------- ma |                 | mb ---- ab = not a (inverter xpi/xni)
 *               +------- t -------+
 *                        mt (8 x md)     mbn on en, mbp on ep: 25 uA bleeds
+*   sleep clamp: ib --> inverter xnsd / xpsd (weak) --> asl --> msl: nbd to vss while ib is off
 *
 * Why this choice: the sg13_lv pair cannot sit under a collector at vcc - 0.3 V (its drain
 * must stay near 1.2 V at most), and an HBT pair driven straight from CMOS levels would put
@@ -56,6 +57,21 @@
 *     nbd 1 fF, ib 2 fF, y_p/y_n 3 fF (~15 um to the latch inputs).
 *   as/ad = W x 0.34 um, ps/pd = 2 (W + 0.34 um): single finger; bulk of every HBT at vss.
 
+*   Sleep clamp (asleep, ib 0: every NMOS of the block off). Without it nothing draws current
+*     through r1, so vb rises to vcc and the cascodes' emitters en, ep float to about vcc - 0.6 V:
+*     2.04 V across ma, mb, mbn, mbp from drain to bulk, and ms's drain (nbd) at vcc, 2.63 V
+*     (stress bench, ff, working tree of 207e84c), over the 1.32 V an sg13_lv device is taken
+*     to stand. The clamp pulls nbd to vss while ib is off, so r1 and r2 divide vcc:
+*     vb = vcc x 18 / (12 + 18) = 0.6 vcc (1.58 V at ff), and en, ep sit a leakage VBE under it,
+*     about 1.1 V: the NMOS stay under 1.32 V and the cascodes' VCE (collectors at vcc) under
+*     their 1.6 V. The emitters cannot go lower: vcc - 1.6 V is the least emitter that keeps
+*     VCE in range with the collectors at vcc, so the bases are divided down, not pulled to 0.
+*     The clamp senses sleep at ib itself (tx_c2c has no sleep port: no port changes): xnsd
+*     (1u/0.13u) has its gate on ib (0.52 .. 0.62 V awake), xpsd is a weak pull-up (0.15u/10u,
+*     about 1 uA), so asl is low awake and at vdd asleep; msl (1u/0.13u) then holds nbd at 0 V.
+*     Awake msl is off with its drain at nbd (at most 1.04 V, ff). Asleep the divider draws
+*     vcc / 30 kohm, 88 uA a converter at ff. Three devices a converter, 24 in the slice.
+
 * Measured (bench blk_c2c: one converter, 500 ohm CMOS source, 15 fF per output side;
 *   tt / ff / ss_cold):
 *   output high vcc - 20.8 / 20.1 / 20.5 mV, low vcc - 325 / 311 / 330 mV, swing 304 / 291 /
@@ -80,6 +96,10 @@ xms nbd ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 xr1 vcc vb vss rppd w=0.5u l=22.8u
 xr2 vb nbd vss rppd w=0.5u l=34.3u
 xcb vb vcc cap_cmim w=8u l=8u
+* sleep clamp: asl high while ib is off; msl then holds nbd at vss
+xnsd asl ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsd asl ib vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsl nbd asl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * switch pair
 xma en a t vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb ep ab t vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -96,6 +116,7 @@ xcwen en vss cparasitic c=2f
 xcwvb vb vss cparasitic c=2f
 xcwnbd nbd vss cparasitic c=1f
 xcwib ib vss cparasitic c=2f
+xcwasl asl vss cparasitic c=1f
 xcwyp y_p vss cparasitic c=3f
 xcwyn y_n vss cparasitic c=3f
 .ends tx_c2c

@@ -409,3 +409,48 @@ One short note per failure met while designing: what went wrong, why, and the fi
   on both sides of its comparison). ss_cold stays the worst of both models (AMI 16.61 %): its
   outer sub-eye is 14 mV under ss's in the transistors and not in the AMI, which covers ss_cold
   with its min (ss) column.
+
+## Thin oxide asleep: the CML leaves' sg13_lv tails at about 2 V (stress bench)
+
+- Cause: asleep (sleep high, iref 0, every bias current 0) every CML output of the slice sits
+  at vcc through its load, so every pair's bases are near vcc and the emitters with the tails'
+  drains beneath them float to about vcc - 0.6 V, with the tails' gates at 0 V. The stress bench
+  (benches/stress.py: operating points of the whole slice), run outside signoff on the header
+  and cells of a `signoff sim signoff/trimlevel.toml stress --corner ff` run with
+  `--given-codes 5,26,28,10` (the codes that run's training had found at ff), working tree of
+  207e84c, found 113 sg13_lv devices over 1.32 V in each of
+  the four asleep data states, none awake (lv_max_awake_v 1.26 V, vdd itself; lv_max_v 2.625 V):
+  every tx_latch tail mt (32, 1.98 V drain to gate, source and bulk), tx_sel4's mta, mtb, mtc,
+  mty (16, 1.97 to 1.99 V), both tx_ckbuf tails (1.37 V: their bases at the clock source's
+  C-levels), in each tx_c2c ms (nbd at vcc: 2.63 V), ma, mb, mbn, mbp (2.01 to 2.04 V from drain
+  to bulk; 40 in all), and 23 of tx_drv's (1.44 to 2.03 V, the drv helper's). None of tx_zrep,
+  tx_sense, tx_bias, tx_idac, tx_sel8, tx_cmp. The HBTs' largest VCE 1.41 V (awake, a tx_c2c
+  cascode), every base-emitter junction forward or zero biased (largest V_EB -0.28 V).
+- Attempts, the tail: an sg13_hv_nmos cascode over each lv tail with its gate at vdd, swept on a
+  working deck outside the project's benches (ngspice with signoff's start-up file and the
+  ss_cold header; not a committed bench): the cascode's source sat at 0.20 V (8u/0.45u a 50 uA
+  unit) to 0.24 V (16u/0.45u), the lv tail left saturation and gave 0.49 to 0.52 mA in place
+  of 0.60 mA at a tail node of 0.7 V; and a cascode needs a vdd port on tx_latch, tx_sel4,
+  tx_ckbuf and tx_mux4 and adds a device a tail (about 50 in the lane deck). Not taken. Pulling
+  the bases down was not taken either: the collectors stay at vcc through the loads, and an
+  emitter near 0 V puts the whole vcc across the HBT (over its 1.6 V VCE).
+- Fix, tx_latch, tx_sel4, tx_ckbuf: the tails and their ib diodes are sg13_hv_nmos (3.3 V),
+  no device added. Units tried on bench blk_latch at ss_cold (clock-to-q ps, least held output
+  at the close mV, least setup ps; the lv tail 12.0, 205, 10): 8u/1u x 12 12.0, 155, 14
+  (0.579 mA); 4u/0.45u x 12 12.5, 179, 11 (0.579 mA); 4u/0.45u x 13 12.4, 196, 11; 2u/0.45u
+  x 13 12.8, 218, 10, taken for the latches and tx_sel4 (tt: 11.5 ps against 10.8, 205 mV
+  against 192, 8 ps both). tx_ckbuf with that unit (folded, x 54) slowed its falling edge from
+  10.0 to 18.0 ps (blk_ckbuf, tt; 11.1 to 21.0 at ss_cold); 8u/1u x 106 gave 8.96 ps (9.90 at
+  ss_cold), taken. The hv diodes sit near 1 V, over what tx_bias's vdd mirror reaches at ss:
+  ib_mux and ib_ck come from vcc as copies of pz (ib_zr's line), whose wake then took 129 ns at
+  10u/2u and 35 ns at 5u/1u (blk_bias, tt), taken; ib_mux's error -2.6 % tt, -8.5 % ss_cold
+  (mnz's VDS, as ib_zr's), against +0.6 % and -4.8 % from pg; the unit counts are one in
+  twelve over (13, 11, 11, 22, 12, 106). blk_ckbuf's operating point then failed at tt (gmin
+  and source stepping, its sixteen latch and four selector loads on one shared bias node): the
+  bench seeds that node at 1.0 V (.nodeset).
+- Fix, tx_c2c: its NMOS switches sit under the cascodes' emitters, which no hv device of CMOS
+  gate drive can replace at ss_cold, so the bases are divided down instead: a sleep clamp
+  (xnsd, xpsd: an inverter on ib itself, no port added; msl) pulls nbd to vss while ib is off,
+  and r1, r2 divide vcc, vb = 0.6 vcc; the emitters sit a leakage VBE under it, about 1.1 V,
+  which keeps the cascodes' VCE (collectors at vcc) under 1.6 V. Three devices a converter, 24
+  in the lane deck. Awake blk_c2c read the same to 0.2 ps and 0.1 mV (tt and ss_cold).
