@@ -101,6 +101,23 @@ def asleep_text(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# Awake, the muxes' and clock buffers' bias lines sit on their sg13_hv_nmos diodes near 1 V
+# (tx_latch). The core's seed deck found no operating point in one awake state at ff without a
+# start there (gmin and source stepping both failed, then the transient op ran for minutes);
+# with it, source stepping converged. A .nodeset is only Newton's start.
+BIAS_NODESET = ".nodeset v(xtx.ib_mux)=1.0 v(xtx.ib_ck)=1.0 $ stress: the hv diodes' bias lines, near 1 V awake"
+
+
+def bias_nodeset(text: str) -> str:
+    """The core seed deck with BIAS_NODESET after its options line (benches.lane.LANE_OPTIONS)."""
+    lines = text.splitlines()
+    hits = [i for i, ln in enumerate(lines) if ln == lane.LANE_OPTIONS]
+    if len(hits) != 1:
+        raise BenchError(f"stress: the lane's deck holds {len(hits)} options lines, one expected")
+    lines.insert(hits[0] + 1, BIAS_NODESET)
+    return "\n".join(lines) + "\n"
+
+
 def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c: Corner,
             codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None) -> Path:
     """The lane's deck of ``stage`` for state st: an operating point that prints every node."""
@@ -109,6 +126,8 @@ def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c
     text = deck.read_text()
     if stage == "full":
         text = control_op(text, f"{name}.txt")
+    if stage == "seed_core" and not st.asleep:
+        text = bias_nodeset(text)
     if st.asleep:
         text = asleep_text(text)
     deck.write_text(text)
@@ -171,7 +190,18 @@ def main(argv=None) -> int:
     ap.add_argument("--given-codes", metavar="Z,MC,LC,TC", default=None,
                     help="working runs only, never under signoff: these codes in place of the "
                          "corner's trained codes (e.g. a signoff run's, from its stderr)")
+    ap.add_argument("--states", metavar="NAME,NAME", default=None,
+                    help="working runs only, never under signoff: these states of STATES alone")
     args = ap.parse_args(argv)
+    if args.states is not None and "SIGNOFF_DIR" in os.environ:
+        raise BenchError("stress: --states is for working runs, never under signoff: the row "
+                         "is judged over every state")
+    states = STATES
+    if args.states is not None:
+        states = [st for st in STATES if st.name in args.states.split(",")]
+        if not states or len(states) != len(args.states.split(",")):
+            raise BenchError(f"stress: --states {args.states!r}: not names of "
+                             f"{[st.name for st in STATES]}")
     if args.given_codes is not None and "SIGNOFF_DIR" in os.environ:
         raise BenchError("stress: --given-codes is for working runs, never under signoff: the row "
                          "is judged at the corner's trained codes")
@@ -195,7 +225,7 @@ def main(argv=None) -> int:
     cpu_ops = 0.0
     devices = None
     results = {}
-    for st in STATES:
+    for st in states:
         deck, volts, cpu = run_state(run_dir, files.header, files.netlist, st, c, codes)
         cpu_ops += cpu
         if devices is None:
@@ -228,17 +258,19 @@ def main(argv=None) -> int:
     def worst(states, pick):
         return max((pick(results[s.name]) for s in states), key=lambda p: p.volts)
 
-    awake = [s for s in STATES if not s.asleep]
-    asleep = [s for s in STATES if s.asleep]
+    awake = [s for s in states if not s.asleep]
+    asleep = [s for s in states if s.asleep]
     lv_all = max((r[1][0] for r in results.values()), key=lambda p: p.magnitude)
-    lv_awake = max((results[s.name][1][0] for s in awake), key=lambda p: p.magnitude)
-    lv_asleep = max((results[s.name][1][0] for s in asleep), key=lambda p: p.magnitude)
-    vce = worst(STATES, lambda r: r[2].vce)
-    veb = worst(STATES, lambda r: r[2].veb)
+    lv_awake = max((results[s.name][1][0] for s in awake), key=lambda p: p.magnitude) if awake else None
+    lv_asleep = max((results[s.name][1][0] for s in asleep), key=lambda p: p.magnitude) if asleep else None
+    vce = worst(states, lambda r: r[2].vce)
+    veb = worst(states, lambda r: r[2].veb)
     over_devices = {ln.split()[2] for ln in over_lines}
     print(f"lv_max_v = {lv_all.magnitude:.4f}")
-    print(f"lv_max_awake_v = {lv_awake.magnitude:.4f}")
-    print(f"lv_max_asleep_v = {lv_asleep.magnitude:.4f}")
+    if lv_awake is not None:
+        print(f"lv_max_awake_v = {lv_awake.magnitude:.4f}")
+    if lv_asleep is not None:
+        print(f"lv_max_asleep_v = {lv_asleep.magnitude:.4f}")
     print(f"lv_over_count = {len(over_devices)}")
     print(f"hv_max_v = {vce.volts:.4f}")
     print(f"hbt_vbe_rev_max_v = {veb.volts:.4f}")

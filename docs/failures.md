@@ -441,13 +441,20 @@ One short note per failure met while designing: what went wrong, why, and the fi
   x 13 12.8, 218, 10, taken for the latches and tx_sel4 (tt: 11.5 ps against 10.8, 205 mV
   against 192, 8 ps both). tx_ckbuf with that unit (folded, x 54) slowed its falling edge from
   10.0 to 18.0 ps (blk_ckbuf, tt; 11.1 to 21.0 at ss_cold); 8u/1u x 106 gave 8.96 ps (9.90 at
-  ss_cold), taken. The hv diodes sit near 1 V, over what tx_bias's vdd mirror reaches at ss:
+  ss_cold) but raised its input pair's VBE to 0.9605 V at ss_cold (blk_mux4; over the kit's
+  0.96 V; 0.9522 V with the lv tail); 4u/1u x 106, half that drain, gave 10.96 ps (12.1 at
+  ss_cold) and 0.9511 V, taken. blk_mux4 with every hv tail: 0 errors, least on-side VCE
+  0.416 V at ss_cold (0.424 V with the lv tails), least latch tail 0.698 V (0.701 V). The hv diodes sit near 1 V, over what tx_bias's vdd mirror reaches at ss:
   ib_mux and ib_ck come from vcc as copies of pz (ib_zr's line), whose wake then took 129 ns at
   10u/2u and 35 ns at 5u/1u (blk_bias, tt), taken; ib_mux's error -2.6 % tt, -8.5 % ss_cold
   (mnz's VDS, as ib_zr's), against +0.6 % and -4.8 % from pg; the unit counts are one in
   twelve over (13, 11, 11, 22, 12, 106). blk_ckbuf's operating point then failed at tt (gmin
   and source stepping, its sixteen latch and four selector loads on one shared bias node): the
-  bench seeds that node at 1.0 V (.nodeset).
+  bench seeds that node at 1.0 V (.nodeset). The stress bench's core seed deck at ff (awake,
+  MSB streams 0, LSB 1) failed alike (gmin and source stepping, then minutes in the transient
+  op, stopped by hand); a start of 1.0 V on ib_mux and ib_ck converged by source stepping in
+  49 s CPU; a start on tx_bias's pz as well did not converge at all (8 min). The lane's own
+  seed decks have no such start: not run here with the hv tails.
 - Fix, tx_c2c: its NMOS switches sit under the cascodes' emitters, which no hv device of CMOS
   gate drive can replace at ss_cold, so the bases are divided down instead: a sleep clamp
   (xnsd, xpsd: an inverter on ib itself, no port added; msl) pulls nbd to vss while ib is off,
