@@ -460,4 +460,13 @@ One short note per failure met while designing: what went wrong, why, and the fi
   (xnsd, xpsd: an inverter on ib itself, no port added; msl) pulls nbd to vss while ib is off,
   and r1, r2 divide vcc, vb = 0.6 vcc; the emitters sit a leakage VBE under it, about 1.1 V,
   which keeps the cascodes' VCE (collectors at vcc) under 1.6 V. Three devices a converter, 24
-  in the lane deck. Awake blk_c2c read the same to 0.2 ps and 0.1 mV (tt and ss_cold).
+  in the lane deck. With r2 as it was (34.3 um, vb = 0.6 vcc) the stress bench at ff (asleep,
+  streams 0) read vb 1.598 V, ep 0.984 V and qp's VCE 1.641 V, over 1.6 V; r2 at 44 um (vb =
+  0.656 vcc) gave vb 1.743 V, en 1.190 V, ep 1.128 V, VCE at most 1.497 V, ma's drain to bulk
+  1.19 V. Awake (blk_c2c, tt / ss_cold) swing 305 / 310 mV and delays within 0.3 ps of before;
+  the vb sink's drain sits lower, 0.642 / 0.483 V (0.837 / 0.667 V before), and the switches'
+  drain at most 1.11 V at tt (1.08 V before).
+- After (stress bench, ff, the same codes, the cells of c5dc951 with r2 at 44 um): asleep
+  (streams 0) 23 sg13_lv devices over 1.32 V, all tx_drv's (1.44 to 2.03 V); the largest
+  outside tx_drv 1.26 V (vdd across a DAC switch); the HBTs' largest VCE 1.497 V, no
+  base-emitter junction reverse biased (largest V_EB -0.18 V).
