@@ -81,6 +81,20 @@ SLEEP_LINE = "Rsleep sleep 0 1k"
 IREF_LINE = "Iref bvdd iref 100u"
 
 
+# Awake, a state's differential pad level must be the static level its streams send: the MSB
+# sets the sign (the lane's polarity: msb 1 above 0 V), and the level is at least
+# LEVEL_MIN_V from 0 (the inner levels sit near +-130 mV, the outer near +-390 mV at ff). An
+# operating point whose muxes stopped at a balanced point of their latches (both sides of an
+# output equal) is not that state, and its stress is not the state's.
+LEVEL_MIN_V = 0.06
+
+
+def level_matches(msb: int, lsb: int, pads_v: float) -> bool:
+    """Whether the pads' differential level pads_v (V) is a static level of MSB msb: sign from
+    msb, magnitude at least LEVEL_MIN_V."""
+    return abs(pads_v) >= LEVEL_MIN_V and (pads_v > 0) == bool(msb)
+
+
 def control_op(text: str, record: str) -> str:
     """The deck with its control section replaced by an operating point and ``print all``."""
     a, b = text.find("\n.control\n"), text.find("\n.endc\n")
@@ -238,6 +252,10 @@ def main(argv=None) -> int:
             raise BenchError(f"stress {st.name}: {e}") from None
         if not lv:
             raise BenchError("stress: no sg13_lv device in the deck")
+        if not st.asleep and not level_matches(st.msb, st.lsb, pad):
+            raise BenchError(f"stress {st.name}: the pads sit at {pad * 1e3:+.1f} mV, not the "
+                             f"static level of streams {st.msb}{st.lsb} (sign of the MSB, at least "
+                             f"{LEVEL_MIN_V * 1e3:.0f} mV): the operating point is not that state")
         results[st.name] = (st, lv, hbt, pad, cpu)
 
     over_lines = []

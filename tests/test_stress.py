@@ -174,3 +174,19 @@ def test_an_instance_with_the_wrong_net_count_fails():
     text = ".subckt a p q\nxm1 p q 0 0 sg13_lv_nmos w=1u l=1u\n.ends a\nx1 n1 a\n"
     with pytest.raises(stress.StressError, match="1 nets for the 2 ports"):
         stress.flatten(stress.parse_netlist([text]))
+
+
+# ---------------------------------------------------------------- the bench's level check
+
+@pytest.mark.parametrize("msb,lsb,pads,ok", [
+    # the four static levels at ff (stress bench, awake, before the hv tails): -390, -126,
+    # +126, +390 mV
+    (0, 0, -0.390, True), (0, 1, -0.126, True), (1, 0, 0.126, True), (1, 1, 0.390, True),
+    # the sign swapped: the other MSB
+    (1, 1, -0.390, False), (0, 0, 0.390, False),
+    # a balanced point of the muxes' latches (an operating point seen at ff): no level
+    (0, 0, -0.00005, False), (1, 0, 0.02, False),
+])
+def test_the_awake_state_must_sit_at_its_static_level(msb, lsb, pads, ok):
+    from benches import stress as bench
+    assert bench.level_matches(msb, lsb, pads) is ok
