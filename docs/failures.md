@@ -469,4 +469,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - After (stress bench, ff, the same codes, the cells of c5dc951 with r2 at 44 um): asleep
   (streams 0) 23 sg13_lv devices over 1.32 V, all tx_drv's (1.44 to 2.03 V); the largest
   outside tx_drv 1.26 V (vdd across a DAC switch); the HBTs' largest VCE 1.497 V, no
-  base-emitter junction reverse biased (largest V_EB -0.18 V).
+  base-emitter junction reverse biased (largest V_EB -0.18 V); streams 1 the same. Awake
+  (streams 01 at -126 mV, 11 at +390 mV) every sg13_lv device at most 1.26 V, VCE at most
+  1.385 V; streams 00 stopped at a balanced point of the muxes' latches (pads -0.05 mV, not
+  level 0: the bench now refuses such a point), and streams 10 found no operating point in
+  the core's seed deck (gmin and source stepping failed; the transient op was stopped by hand
+  after 8 min). Operating points' CPU: 54 to 60 s an asleep state, about 95 s an awake one
+  with the machine shared (the training's characterisation: 100 to 155 s at ff).
