@@ -115,23 +115,6 @@ def asleep_text(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-# Awake, the muxes' and clock buffers' bias lines sit on their sg13_hv_nmos diodes near 1 V
-# (tx_latch). The core's seed deck found no operating point in one awake state at ff without a
-# start there (gmin and source stepping both failed, then the transient op ran for minutes);
-# with it, source stepping converged. A .nodeset is only Newton's start.
-BIAS_NODESET = ".nodeset v(xtx.ib_mux)=1.0 v(xtx.ib_ck)=1.0 $ stress: the hv diodes' bias lines, near 1 V awake"
-
-
-def bias_nodeset(text: str) -> str:
-    """The core seed deck with BIAS_NODESET after its options line (benches.lane.LANE_OPTIONS)."""
-    lines = text.splitlines()
-    hits = [i for i, ln in enumerate(lines) if ln == lane.LANE_OPTIONS]
-    if len(hits) != 1:
-        raise BenchError(f"stress: the lane's deck holds {len(hits)} options lines, one expected")
-    lines.insert(hits[0] + 1, BIAS_NODESET)
-    return "\n".join(lines) + "\n"
-
-
 def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c: Corner,
             codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None) -> Path:
     """The lane's deck of ``stage`` for state st: an operating point that prints every node."""
@@ -140,8 +123,6 @@ def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c
     text = deck.read_text()
     if stage == "full":
         text = control_op(text, f"{name}.txt")
-    if stage == "seed_core" and not st.asleep:
-        text = bias_nodeset(text)
     if st.asleep:
         text = asleep_text(text)
     deck.write_text(text)
