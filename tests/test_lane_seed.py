@@ -52,3 +52,50 @@ def test_deck_that_cannot_run_stops(tmp_path):
                     "R1 a 0 1k\nQ1 a a 0 nomodel_npn\n.control\nop\nprint all > seed.txt\nquit\n.endc\n.end\n")
     with pytest.raises(SystemExit):
         lib.run_ngspice(deck, "seed.txt")
+
+
+# The core seed deck's starts (lane.core_seed_lines): every mux latch at the state of the stream
+# that reaches it, bit 8j + 7 of the first plane cycle (slot 7, as the seed_core stand-ins hold).
+SEED_CORNER = lib.Corner(name="ff", vdd=1.26, vcc=2.625, temp=-20.0)
+
+
+def seed_starts(planes) -> dict:
+    out = {}
+    for ln in lane.core_seed_lines(planes, SEED_CORNER):
+        if ln.startswith(".nodeset"):
+            for item in ln.split()[1:]:
+                name, value = item.split("=")
+                out[name] = float(value)
+    return out
+
+
+def test_latches_start_at_their_streams_state_with_the_p_side_high_for_a_one():
+    # MSB plane: stream 2 alone at 1 (bit 8*2 + 7); LSB plane: stream 3 alone at 1 (bit 31)
+    starts = seed_starts([(1 << 23, 1 << 31), (0, 0)])
+    hi, lo = 2.625, 2.625 - lib.D_SWING_V
+    for mux in ("xmuxm", "xmuxtm"):
+        assert starts[f"v(xtx.{mux}.r2_p)"] == pytest.approx(hi)
+        assert starts[f"v(xtx.{mux}.r2_n)"] == pytest.approx(lo)
+        assert starts[f"v(xtx.{mux}.p2_p)"] == pytest.approx(hi)
+        for latch in ("p0", "p1", "p3", "r1", "r3a", "r3"):
+            assert starts[f"v(xtx.{mux}.{latch}_p)"] == pytest.approx(lo)
+            assert starts[f"v(xtx.{mux}.{latch}_n)"] == pytest.approx(hi)
+    for mux in ("xmuxl", "xmuxtl"):
+        for latch in ("p3", "r3a", "r3"):
+            assert starts[f"v(xtx.{mux}.{latch}_p)"] == pytest.approx(hi)
+        for latch in ("p0", "p1", "p2", "r1", "r2"):
+            assert starts[f"v(xtx.{mux}.{latch}_p)"] == pytest.approx(lo)
+
+
+def test_other_slots_and_the_second_cycle_do_not_set_the_start():
+    # bit 8*2 + 6 (slot 6 of stream 2) and the second cycle's slot 7 are not what t = 0 holds
+    starts = seed_starts([(1 << 22, 0), ((1 << 32) - 1, (1 << 32) - 1)])
+    assert all(starts[f"v(xtx.xmuxm.{l}_p)"] < starts[f"v(xtx.xmuxm.{l}_n)"]
+               for l in lane.MUX_LATCH_SOURCES)
+
+
+def test_every_latch_of_every_mux_and_both_bias_lines_are_started():
+    starts = seed_starts([(0, 0), (0, 0)])
+    assert len(starts) == 4 * 8 * 2 + 2
+    assert starts["v(xtx.ib_mux)"] == pytest.approx(1.0)
+    assert starts["v(xtx.ib_ck)"] == pytest.approx(1.0)
