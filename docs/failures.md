@@ -476,3 +476,40 @@ One short note per failure met while designing: what went wrong, why, and the fi
   the core's seed deck (gmin and source stepping failed; the transient op was stopped by hand
   after 8 min). Operating points' CPU: 54 to 60 s an asleep state, about 95 s an awake one
   with the machine shared (the training's characterisation: 100 to 155 s at ff).
+
+## The slice's operating point with the hv tails: a holding latch's balanced solution (stress bench, lane seed)
+
+- Symptom: the stress bench at ff awake (808a571's cells, codes z 5 mc 26 lc 28 tc 10 given by
+  hand, run outside signoff) stopped in state awake_00 at pads -0.1 mV, and in awake_10 the
+  core's seed deck found no operating point (dynamic and true gmin stepping and source stepping
+  failed; the transient op stopped by hand after 8 min), even with a start of 1.0 V on ib_mux
+  and ib_ck. The lane's own seed decks had not been run with the hv tails.
+- Cause (the core seed deck's record of awake_00): with the lane's sources at t = 0, ci and cq
+  low, the retiming latches R2, R3a and R3 of every tx_mux4 hold (their clock ci_p or cq_p is
+  low) and are fed by P latches at a full level (p2, p3: 2.322 / 2.625 V). A holding CML latch
+  is bistable with a third, balanced solution between its states, and Newton landed there:
+  r2, r3a, r3 at 2.4733 V on both sides, tx_sel4 (which selects slot 2 or 3 with ci and cq
+  low) passed the balance and m, l, tm, tl sat at 2.4695 V both sides. The same deck on
+  c5dc951's tx_ckbuf (8u/1u tail; ib_ck 0.915 V in place of 1.015 V) had landed on a state
+  (pads -390 mV): which solution Newton finds from no start hangs on such small shifts; in
+  awake_10 it found none. Not a circuit fault: a holding latch at DC has both states and the
+  balance by design; the bench's start must choose one.
+- Fix (bench decks, benches/lane.py core_seed_lines, used by the lane's seed_nodes and the
+  stress bench alike): the core's seed deck starts (.nodeset) every latch of each mux at the
+  state of the stream that reaches it (P_j and R1 at stream j, R2 at stream 2, R3a and R3 at
+  stream 3, as if its clock had last opened it on the present input; vcc and vcc - 0.3 V), and
+  ib_mux and ib_ck at 1.0 V (moved from the stress bench, which had it alone). No gmin,
+  source-stepping or tolerance option changed; the seeds and the data are those of before.
+- After (the same working run, cells of 808a571 with the fix at f53ff92): awake_00 pads
+  -390.1 mV, awake_10 +126.2 mV; each core seed deck converged by source stepping after both
+  gmin steppings failed, the seed_out deck by dynamic gmin stepping and the whole slice's deck
+  at once from the seed; 217 and 244 s of ngspice CPU a state (92 s before, the machine shared
+  by five helpers). The lane at ff (`signoff sim signoff/trimlevel.toml lane --corner ff`,
+  f53ff92): seed core by source stepping, seed out by dynamic gmin stepping, the whole deck's
+  initial transient solution found; its core seed sat at the level of its first slot (m and l
+  at 2.314 / 2.625 V).
+- Also corrected: the stand-in loads of ib_mux and ib_ck in the decks that cut their users
+  (benches/lib.py BIAS_STAND_IN_OHM, seed_out and stage drv) assumed diodes at 0.6 V (330 and
+  6000 ohm); their users are now sg13_hv_nmos diodes near 1.0 and 1.1 V: 560 and 11000 ohm.
+  blk_bias's stand-in diodes for them (lv 4u/1u) are now the users' hv diodes (2u/0.45u ng 2
+  x 36, 4u/1u ng 2 x 2).
