@@ -288,6 +288,15 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 #   side and vcc - D_SWING_V for the low side (polarity: a stream at 1 sets its _p side high).
 # - The bias lines of the muxes and clock buffers: they sit on sg13_hv_nmos diodes near 1 V
 #   (0.90 and 0.92 to 1.02 V at ff; tx_latch, tx_ckbuf); started there.
+#   A .nodeset is Newton's start only: when the first Newton run fails, gmin and source
+#   stepping start from no state, and source stepping carries a symmetric latch up on its
+#   balance (the stress bench at ff under signoff, 94bd71d, awake_01: both gmin steppings
+#   failed, source stepping converged with the LSB mux's r2, r3a, r3 at 2.4731 V both sides).
+#   So the core seed deck also pulls each latch's low side down by LATCH_SEED_A, which source
+#   stepping scales with every source: the symmetry is broken all the way up. 10 uA is 1.7 %
+#   of a latch's 0.6 mA tail, about 3 mV on its 500 ohm loads, in the seed only; the whole
+#   slice's deck (stage full) holds no such source and is solved from the seed as it is.
+LATCH_SEED_A = 10e-6
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
 BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
@@ -305,6 +314,9 @@ def core_seed_lines(planes, c: Corner) -> list[str]:
             hi, lo = c.vcc, c.vcc - lib.D_SWING_V
             vp, vn = (hi, lo) if bit else (lo, hi)
             lines.append(f".nodeset v(xtx.{mux}.{latch}_p)={vp:.4g} v(xtx.{mux}.{latch}_n)={vn:.4g}")
+            low = "n" if bit else "p"
+            lines.append(f"Iseed_{mux}_{latch} xtx.{mux}.{latch}_{low} 0 dc {LATCH_SEED_A:g}"
+                         " $ core seed only: the latch's low side pulled down")
     lines.append(".nodeset " + " ".join(f"v(xtx.{n})={v:g}" for n, v in BIAS_START_V.items()))
     return lines
 

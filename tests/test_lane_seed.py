@@ -94,6 +94,15 @@ def test_other_slots_and_the_second_cycle_do_not_set_the_start():
                for l in lane.MUX_LATCH_SOURCES)
 
 
+def test_the_pull_down_is_on_the_low_side_of_each_latch():
+    lines = lane.core_seed_lines([(1 << 23, 0), (0, 0)], SEED_CORNER)
+    pulls = {ln.split()[0]: ln.split()[1] for ln in lines if ln.startswith("Iseed_")}
+    assert len(pulls) == 4 * 8
+    assert pulls["Iseed_xmuxm_r2"] == "xtx.xmuxm.r2_n"      # stream 2 at 1: n is the low side
+    assert pulls["Iseed_xmuxm_r3"] == "xtx.xmuxm.r3_p"      # stream 3 at 0: p is the low side
+    assert pulls["Iseed_xmuxl_r2"] == "xtx.xmuxl.r2_p"
+
+
 def test_every_latch_of_every_mux_and_both_bias_lines_are_started():
     starts = seed_starts([(0, 0), (0, 0)])
     assert len(starts) == 4 * 8 * 2 + 2
