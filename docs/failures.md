@@ -646,3 +646,107 @@ One short note per failure met while designing: what went wrong, why, and the fi
   seed_core and seed_out operating points (the characterisation's static deck under KLU again,
   55.4 s; training to data, codes z 26, mc 41, lc 39, tc 10) and went on into the lane's
   transient; its figures were not in when this was written.
+
+## Thin oxide asleep: the CML leaves' sg13_lv tails at about 2 V (stress bench)
+
+- Cause: asleep (sleep high, iref 0, every bias current 0) every CML output of the slice sits
+  at vcc through its load, so every pair's bases are near vcc and the emitters with the tails'
+  drains beneath them float to about vcc - 0.6 V, with the tails' gates at 0 V. The stress bench
+  (benches/stress.py: operating points of the whole slice), run outside signoff on the header
+  and cells of a `signoff sim signoff/trimlevel.toml stress --corner ff` run with
+  `--given-codes 5,26,28,10` (the codes that run's training had found at ff), working tree of
+  207e84c, found 113 sg13_lv devices over 1.32 V in each of
+  the four asleep data states, none awake (lv_max_awake_v 1.26 V, vdd itself; lv_max_v 2.625 V):
+  every tx_latch tail mt (32, 1.98 V drain to gate, source and bulk), tx_sel4's mta, mtb, mtc,
+  mty (16, 1.97 to 1.99 V), both tx_ckbuf tails (1.37 V: their bases at the clock source's
+  C-levels), in each tx_c2c ms (nbd at vcc: 2.63 V), ma, mb, mbn, mbp (2.01 to 2.04 V from drain
+  to bulk; 40 in all), and 23 of tx_drv's (1.44 to 2.03 V, the drv helper's). None of tx_zrep,
+  tx_sense, tx_bias, tx_idac, tx_sel8, tx_cmp. The HBTs' largest VCE 1.41 V (awake, a tx_c2c
+  cascode), every base-emitter junction forward or zero biased (largest V_EB -0.28 V).
+- Attempts, the tail: an sg13_hv_nmos cascode over each lv tail with its gate at vdd, swept on a
+  working deck outside the project's benches (ngspice with signoff's start-up file and the
+  ss_cold header; not a committed bench): the cascode's source sat at 0.20 V (8u/0.45u a 50 uA
+  unit) to 0.24 V (16u/0.45u), the lv tail left saturation and gave 0.49 to 0.52 mA in place
+  of 0.60 mA at a tail node of 0.7 V; and a cascode needs a vdd port on tx_latch, tx_sel4,
+  tx_ckbuf and tx_mux4 and adds a device a tail (about 50 in the lane deck). Not taken. Pulling
+  the bases down was not taken either: the collectors stay at vcc through the loads, and an
+  emitter near 0 V puts the whole vcc across the HBT (over its 1.6 V VCE).
+- Fix, tx_latch, tx_sel4, tx_ckbuf: the tails and their ib diodes are sg13_hv_nmos (3.3 V),
+  no device added. Units tried on bench blk_latch at ss_cold (clock-to-q ps, least held output
+  at the close mV, least setup ps; the lv tail 12.0, 205, 10): 8u/1u x 12 12.0, 155, 14
+  (0.579 mA); 4u/0.45u x 12 12.5, 179, 11 (0.579 mA); 4u/0.45u x 13 12.4, 196, 11; 2u/0.45u
+  x 13 12.8, 218, 10, taken for the latches and tx_sel4 (tt: 11.5 ps against 10.8, 205 mV
+  against 192, 8 ps both). tx_ckbuf with that unit (folded, x 54) slowed its falling edge from
+  10.0 to 18.0 ps (blk_ckbuf, tt; 11.1 to 21.0 at ss_cold); 8u/1u x 106 gave 8.96 ps (9.90 at
+  ss_cold) but raised its input pair's VBE to 0.9605 V at ss_cold (blk_mux4; over the kit's
+  0.96 V; 0.9522 V with the lv tail); 4u/1u x 106, half that drain, gave 10.96 ps (12.1 at
+  ss_cold) and 0.9511 V, taken. blk_mux4 with every hv tail: 0 errors, least on-side VCE
+  0.416 V at ss_cold (0.424 V with the lv tails), least latch tail 0.698 V (0.701 V). The hv diodes sit near 1 V, over what tx_bias's vdd mirror reaches at ss:
+  ib_mux and ib_ck come from vcc as copies of pz (ib_zr's line), whose wake then took 129 ns at
+  10u/2u and 35 ns at 5u/1u (blk_bias, tt), taken; ib_mux's error -2.6 % tt, -8.5 % ss_cold
+  (mnz's VDS, as ib_zr's), against +0.6 % and -4.8 % from pg; the unit counts are one in
+  twelve over (13, 11, 11, 22, 12, 106). blk_ckbuf's operating point then failed at tt (gmin
+  and source stepping, its sixteen latch and four selector loads on one shared bias node): the
+  bench seeds that node at 1.0 V (.nodeset). The stress bench's core seed deck at ff (awake,
+  MSB streams 0, LSB 1) failed alike (gmin and source stepping, then minutes in the transient
+  op, stopped by hand); a start of 1.0 V on ib_mux and ib_ck converged by source stepping in
+  49 s CPU; a start on tx_bias's pz as well did not converge at all (8 min). The lane's own
+  seed decks have no such start: not run here with the hv tails.
+- Fix, tx_c2c: its NMOS switches sit under the cascodes' emitters, which no hv device of CMOS
+  gate drive can replace at ss_cold, so the bases are divided down instead: a sleep clamp
+  (xnsd, xpsd: an inverter on ib itself, no port added; msl) pulls nbd to vss while ib is off,
+  and r1, r2 divide vcc, vb = 0.6 vcc; the emitters sit a leakage VBE under it, about 1.1 V,
+  which keeps the cascodes' VCE (collectors at vcc) under 1.6 V. Three devices a converter, 24
+  in the lane deck. With r2 as it was (34.3 um, vb = 0.6 vcc) the stress bench at ff (asleep,
+  streams 0) read vb 1.598 V, ep 0.984 V and qp's VCE 1.641 V, over 1.6 V; r2 at 44 um (vb =
+  0.656 vcc) gave vb 1.743 V, en 1.190 V, ep 1.128 V, VCE at most 1.497 V, ma's drain to bulk
+  1.19 V. Awake (blk_c2c, tt / ss_cold) swing 305 / 310 mV and delays within 0.3 ps of before;
+  the vb sink's drain sits lower, 0.642 / 0.483 V (0.837 / 0.667 V before), and the switches'
+  drain at most 1.11 V at tt (1.08 V before).
+- After (stress bench, ff, the same codes, the cells of c5dc951 with r2 at 44 um): asleep
+  (streams 0) 23 sg13_lv devices over 1.32 V, all tx_drv's (1.44 to 2.03 V); the largest
+  outside tx_drv 1.26 V (vdd across a DAC switch); the HBTs' largest VCE 1.497 V, no
+  base-emitter junction reverse biased (largest V_EB -0.18 V); streams 1 the same. Awake
+  (streams 01 at -126 mV, 11 at +390 mV) every sg13_lv device at most 1.26 V, VCE at most
+  1.385 V; streams 00 stopped at a balanced point of the muxes' latches (pads -0.05 mV, not
+  level 0: the bench now refuses such a point), and streams 10 found no operating point in
+  the core's seed deck (gmin and source stepping failed; the transient op was stopped by hand
+  after 8 min). Operating points' CPU: 54 to 60 s an asleep state, about 95 s an awake one
+  with the machine shared (the training's characterisation: 100 to 155 s at ff).
+
+## The slice's operating point with the hv tails: a holding latch's balanced solution (stress bench, lane seed)
+
+- Symptom: the stress bench at ff awake (808a571's cells, codes z 5 mc 26 lc 28 tc 10 given by
+  hand, run outside signoff) stopped in state awake_00 at pads -0.1 mV, and in awake_10 the
+  core's seed deck found no operating point (dynamic and true gmin stepping and source stepping
+  failed; the transient op stopped by hand after 8 min), even with a start of 1.0 V on ib_mux
+  and ib_ck. The lane's own seed decks had not been run with the hv tails.
+- Cause (the core seed deck's record of awake_00): with the lane's sources at t = 0, ci and cq
+  low, the retiming latches R2, R3a and R3 of every tx_mux4 hold (their clock ci_p or cq_p is
+  low) and are fed by P latches at a full level (p2, p3: 2.322 / 2.625 V). A holding CML latch
+  is bistable with a third, balanced solution between its states, and Newton landed there:
+  r2, r3a, r3 at 2.4733 V on both sides, tx_sel4 (which selects slot 2 or 3 with ci and cq
+  low) passed the balance and m, l, tm, tl sat at 2.4695 V both sides. The same deck on
+  c5dc951's tx_ckbuf (8u/1u tail; ib_ck 0.915 V in place of 1.015 V) had landed on a state
+  (pads -390 mV): which solution Newton finds from no start hangs on such small shifts; in
+  awake_10 it found none. Not a circuit fault: a holding latch at DC has both states and the
+  balance by design; the bench's start must choose one.
+- Fix (bench decks, benches/lane.py core_seed_lines, used by the lane's seed_nodes and the
+  stress bench alike): the core's seed deck starts (.nodeset) every latch of each mux at the
+  state of the stream that reaches it (P_j and R1 at stream j, R2 at stream 2, R3a and R3 at
+  stream 3, as if its clock had last opened it on the present input; vcc and vcc - 0.3 V), and
+  ib_mux and ib_ck at 1.0 V (moved from the stress bench, which had it alone). No gmin,
+  source-stepping or tolerance option changed; the seeds and the data are those of before.
+- After (the same working run, cells of 808a571 with the fix at f53ff92): awake_00 pads
+  -390.1 mV, awake_10 +126.2 mV; each core seed deck converged by source stepping after both
+  gmin steppings failed, the seed_out deck by dynamic gmin stepping and the whole slice's deck
+  at once from the seed; 217 and 244 s of ngspice CPU a state (92 s before, the machine shared
+  by five helpers). The lane at ff (`signoff sim signoff/trimlevel.toml lane --corner ff`,
+  f53ff92): seed core by source stepping, seed out by dynamic gmin stepping, the whole deck's
+  initial transient solution found; its core seed sat at the level of its first slot (m and l
+  at 2.314 / 2.625 V).
+- Also corrected: the stand-in loads of ib_mux and ib_ck in the decks that cut their users
+  (benches/lib.py BIAS_STAND_IN_OHM, seed_out and stage drv) assumed diodes at 0.6 V (330 and
+  6000 ohm); their users are now sg13_hv_nmos diodes near 1.0 and 1.1 V: 560 and 11000 ohm.
+  blk_bias's stand-in diodes for them (lv 4u/1u) are now the users' hv diodes (2u/0.45u ng 2
+  x 36, 4u/1u ng 2 x 2).
