@@ -409,7 +409,7 @@ def _per_corner(cs: list[dict], fmt) -> list[str]:
 
 def _c_line(c: dict) -> str:
     f = c["figures"]
-    return (f"C_comp {f['c_comp_ff']:.1f} fF = pad and ESD {f['c_pad_esd_ff']:.1f} fF + the stage "
+    return (f"C_comp {f['c_comp_ff']:.1f} fF = pad and ESD {f['c_pad_esd_ff']:.1f} fF + the coil and the stage "
             f"{f['c_stage_ff']:.1f} fF (low {f['c_comp_l0_ff']:.1f}, high {f['c_comp_l3_ff']:.1f} fF)")
 
 
@@ -465,11 +465,15 @@ def assemble(corners: dict, provenance: dict) -> str:
         "                flow that builds the analog channel from this buffer (its V-t tables or [Ramp],",
         "                and C_comp) and convolves the AMI's output with it counts the edge and the pad",
         "                once each.",
-        "                C_comp is the pin's whole capacitance, about twice the 200 fF of pad and ESD of",
-        f"                the specification: at tt {tf['c_comp_ff']:.1f} fF, of which the pad plate and its ESD diodes",
-        f"                (tx_esd) are {tf['c_pad_esd_ff']:.1f} fF and the stage itself (the output HBTs' collectors, the",
-        f"                terminations, the drawn wiring) {tf['c_stage_ff']:.1f} fF (the runs named in the first lines;",
-        "                each corner's split in the comments above the model).",
+        "                C_comp is the pin's admittance at 5.12 GHz read as one capacitance: the pad plate",
+        "                and its ESD diodes (tx_esd) at the pin, then the series pad coil (tx_coil), then the",
+        "                stage (the output HBTs' collectors, the terminations, the drawn wiring). The coil",
+        "                cancels part of the stage's capacitance at that frequency, so the figure is an",
+        f"                effective one: at tt {tf['c_comp_ff']:.1f} fF, of which the pad and ESD alone are {tf['c_pad_esd_ff']:.1f} fF",
+        f"                and the rest, coil and stage together, {tf['c_stage_ff']:.1f} fF (the runs named in the first",
+        "                lines; each corner's split in the comments above the model). One C_comp cannot",
+        "                hold the pad-coil-stage network over frequency: away from 5.12 GHz it is an",
+        "                approximation (an open item of the project).",
         "[Disclaimer]    Simulated, not measured. Two of the stage's four PAM4 levels only (the outer",
         "                ones); the inner levels and the post-cursor tap are the AMI model's.",
         "|",

@@ -468,14 +468,14 @@ def test_ibs_notes(ibs_text, strict):
     notes = ibs_text[ibs_text.index("[Notes]"):ibs_text.index("[Disclaimer]")]
     flat = " ".join(notes.split())
     assert "carries the analog edge (its V-t tables and [Ramp]) and the pad (C_comp)" in flat
-    assert "about twice the 200 fF of pad and ESD" in flat
-    m = re.search(r"at tt ([0-9.]+) fF, of which the pad plate and its ESD diodes \(tx_esd\) are ([0-9.]+) fF "
-                  r"and the stage itself .* ([0-9.]+) fF", flat)
+    assert "the series pad coil (tx_coil)" in flat and "an effective one" in flat
+    m = re.search(r"effective one: at tt (-?[0-9.]+) fF, of which the pad and ESD alone are (-?[0-9.]+) fF "
+                  r"and the rest, coil and stage together, (-?[0-9.]+) fF", flat)
     assert m, flat
-    total, pad, stage = (float(g) for g in m.groups())
+    total, pad, rest = (float(g) for g in m.groups())
     assert total == pytest.approx(strict.c_comp_f[0] * 1e15, abs=0.05)
-    assert pad + stage == pytest.approx(total, abs=0.15)
-    assert 180 < pad < 220 and stage > 150
+    assert pad + rest == pytest.approx(total, abs=0.15)
+    assert 180 < pad < 220
 
 
 def test_ibs_component_and_diff_pin(parsed, ibs_text):
