@@ -210,8 +210,10 @@ blocks-mux: extracted
 # markers) from the signoff run made in the clone RUN (default: this checkout, after `make
 # check`), with docs/eye_tt.png, training_tt.png and bathtub_tt.png copied from the run's lane
 # and model folders at tt and docs/eye_worst.png from its lane folder of the worst sub-eye
-# corner. DRAFT=1 lets the .ami file, that eye.png and the run of signoff/tx_drv.toml be absent
-# (the first line says so).
+# corner; the rows of signoff/trimlevel.toml, tx_drv.toml and tx_coil.toml, each run's verdict, and
+# the layout pictures docs/layout_tx_drv.png and layout_tx_coil.png that `make layout` and `make
+# layout-coil` commit (not copied from the run). DRAFT=1 lets the .ami file, that eye.png and the
+# runs of signoff/tx_drv.toml and signoff/tx_coil.toml be absent (the first line says so).
 RUN ?= .
 .PHONY: datasheet plots
 datasheet: venv

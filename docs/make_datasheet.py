@@ -12,10 +12,10 @@ What comes from where (SPEC = CLONE/build/signoff/NAME/spec):
 | part of the datasheet | input |
 |---|---|
 | first line: commit and date of the run, its verdicts | `git` of CLONE (HEAD, its working tree), mtime of values.csv, CLONE/build/signoff/NAME/report.json |
-| specification table: limit, unit, corners, about | CLONE/signoff/NAME.toml and the limits file it includes, NAME = trimlevel, tx_drv |
+| specification table: limit, unit, corners, about | CLONE/signoff/NAME.toml and the limits file it includes, NAME = trimlevel, tx_drv, tx_coil |
 | value at each corner (worst over samples, sample named) | SPEC/values.csv |
 | status | SPEC/table.md (signoff's own status) and CLONE/signoff/pending |
-| source (model, extracted, schematic, logic, flow; not built) | the row's bench (its figure's prefix) and that bench's cells in CLONE/signoff/NAME.toml |
+| source (model, extracted, schematic, logic, flow; not built) | the row's bench (its figure's prefix) and that bench's cells in CLONE/signoff/NAME.toml; MODELLED_EXTRACTION and CELLS_ALONE below |
 | operating range | the corners of CLONE/signoff/trimlevel.toml (its limits file) |
 | not met | every row of CLONE/signoff/pending, key and reason |
 | block diagram | the README's block diagram |
@@ -23,7 +23,7 @@ What comes from where (SPEC = CLONE/build/signoff/NAME/spec):
 | training: states and registers | headers of rtl/tl_seq.sv and rtl/tl_regs.sv |
 | IBIS-AMI parameters | ami/trimlevel_tx.ami, read by pyibis-ami's parser |
 | logic flow: area, cells, power | rows of bench flow in values.csv, else the flow bench's own log in the run |
-| plots | docs/*.png; RUN_FILES below copied from the run's bench folders; docs/eye_worst.png from the run's lane folder of the worst sub-eye corner |
+| plots | docs/*.png (channel_loss.png, layout_tx_drv.png and layout_tx_coil.png committed by their own commands); RUN_FILES below copied from the run's bench folders; docs/eye_worst.png from the run's lane folder of the worst sub-eye corner |
 | prose | docs/datasheet_intro.md (words only: no bench figure is typed there) |
 
 The README's table of results (between the lines README_BEGIN and README_END) is the same
@@ -44,7 +44,8 @@ CLONE (default: the project itself) is the clone in which `signoff run` was made
 A missing, garbled or inconsistent input stops the generator with a message and exit code 1,
 before it writes anything. --draft lets three inputs that later work adds be absent, and says
 so in the datasheet and in its first line: the .ami file, the lane's eye.png at the worst
-corner, and the run of signoff/tx_drv.toml. Without --draft each of them must be there.
+corner, and the runs of signoff/tx_drv.toml and signoff/tx_coil.toml. Without --draft each of
+them must be there.
 """
 
 from __future__ import annotations
@@ -64,7 +65,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parent.parent
-CONFIGS = ("trimlevel", "tx_drv")          # signoff configurations whose rows the datasheet lists
+CONFIGS = ("trimlevel", "tx_drv", "tx_coil")   # signoff configurations whose rows the datasheet lists
 MAIN_CONFIG = "trimlevel"                  # its corners are the datasheet's columns
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = 8                          # signoff's table.md: Row Limit Worst Unit Where Least Greatest Status
@@ -95,6 +96,20 @@ def plant_cases(corners: list[str]) -> tuple[RunFile, ...]:
 
 # This generator's outputs (and make plots'), which a run's clone may hold changed.
 OWN_OUTPUTS = ("docs/datasheet.md", "docs/eye_worst.png", "README.md")
+# Drawn cells whose extracted netlist is not Magic's extraction but the project's own model of the
+# drawing (Magic cannot extract the kit's inductors): the netlist each configuration must name, and
+# the words of the source column.
+MODELLED_EXTRACTION = {"tx_coil": ("models/tx_coil_model.spice",
+                                   "the project's model of the drawn coils, not Magic's extraction")}
+# Benches whose deck holds their cells and no other block (benches/coil.py: the netlist header and
+# tx_coil's extracted netlist alone): no "schematic of the other blocks" in their source.
+CELLS_ALONE = ("coil",)
+# Layout pictures that their own commands commit to docs/ (not copied from a run), shown in the
+# datasheet's plots: (file, cell, what it is, the command that writes it).
+LAYOUT_PICTURES = (("layout_tx_drv.png", "tx_drv", "The drawn output stage",
+                    "make layout PNG=docs/layout_tx_drv.png"),
+                   ("layout_tx_coil.png", "tx_coil", "The drawn pad coils",
+                    "make layout-coil PNG=docs/layout_tx_coil.png"))
 # Benches with no cells: what simulates their rows.
 BENCH_KINDS = {"logic": "logic (RTL in Icarus)", "flow": "flow (OpenROAD)"}
 # The flow bench's informative figures (no limit), shown in the logic-flow section.
@@ -207,8 +222,15 @@ def source_of(row: Row, config: Config, pending: Pending | None) -> str:
     if unknown:
         raise DatasheetError(f"{config.path}: bench {row.bench} holds unknown cells {unknown}")
     drawn = [c for c in cells if "layout" in config.cells[c]]
-    netlists = (f"extracted {', '.join(drawn)} + schematic of the other blocks" if drawn
-                else "schematic")
+    for c in drawn:
+        if c in MODELLED_EXTRACTION and config.cells[c].get("extracted") != MODELLED_EXTRACTION[c][0]:
+            raise DatasheetError(f"{config.path}: cell {c}'s extracted netlist is "
+                                 f"{config.cells[c].get('extracted')!r}, the datasheet takes it for "
+                                 f"{MODELLED_EXTRACTION[c][0]} ({MODELLED_EXTRACTION[c][1]})")
+    named = ", ".join(f"{c} ({MODELLED_EXTRACTION[c][1]})" if c in MODELLED_EXTRACTION else c
+                      for c in drawn)
+    others = "" if row.bench in CELLS_ALONE else " + schematic of the other blocks"
+    netlists = f"extracted {named}{others}" if drawn else "schematic"
     if row.bench == "model":
         return f"model (its parameters from block simulations: {netlists})"
     return netlists
@@ -781,7 +803,7 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
     if missing:
         raise DatasheetError("the run did not write " + ", ".join(missing))
     copies = [(spec / f.src, docs / Path(f.dest).name) for f in RUN_FILES]
-    for plot in ("channel_loss.png", "layout_tx_drv.png"):
+    for plot in ("channel_loss.png",) + tuple(p[0] for p in LAYOUT_PICTURES):
         if not (docs / plot).is_file():
             raise DatasheetError(f"{docs / plot}: missing")
     eye_row = next((r for r in main.rows if r.name == WORST_EYE_ROW), None)
@@ -936,9 +958,10 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
     L += ["The model's bathtub at tt (the model bench, this run):", "",
           "![bathtub at tt](bathtub_tt.png)", "",
           "The logic's training on the model at tt (the model bench, this run):", "",
-          "![training at tt](training_tt.png)", "",
-          "The drawn output stage tx_drv (`make layout PNG=docs/layout_tx_drv.png`, not part of "
-          "the signoff run):", "", "![tx_drv layout](layout_tx_drv.png)", ""]
+          "![training at tt](training_tt.png)", ""]
+    for png, cell, words, command in LAYOUT_PICTURES:
+        L += [f"{words} {cell} (`{command}`, not part of the signoff run):", "",
+              f"![{cell} layout]({png})", ""]
     return Outputs(datasheet="\n".join(L), results=results, copies=copies)
 
 
@@ -985,8 +1008,9 @@ def main(argv: list[str] | None = None) -> int:
                     help="copy the plots and plant cases from the run into the project, and "
                          "write nothing else")
     ap.add_argument("--draft", action="store_true",
-                    help="allow the .ami file, the worst corner's eye.png and the run of "
-                         "signoff/tx_drv.toml to be absent; the first line says what is")
+                    help="allow the .ami file, the worst corner's eye.png and the runs of "
+                         "signoff/tx_drv.toml and signoff/tx_coil.toml to be absent; the first "
+                         "line says what is")
     ap.add_argument("--commit", help="the run's commit, where git cannot tell it")
     ap.add_argument("--date", help="the run's date, with --commit")
     ap.add_argument("--command", default="make datasheet",

@@ -19,13 +19,24 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   the keys that the generator reads (`name`, `verdict`), with the verdicts those two runs ended
   with (SIGNOFF FAIL for trimlevel at 717f54b, SIGNOFF OPEN for tx_drv at 8225870); signoff's
   own report.json holds more.
+- `tx_coil/values.csv`, `tx_coil/table.md`, `tx_coil/report.json`: a hand-made case, written
+  for these tests in the shape of the tx_drv files above (no run of signoff/tx_coil.toml made
+  them, and none was run for them): row coil_srf at the four corners of
+  signoff/tx_coil.limits.toml, unequal stand-in values near the coil's recorded figure (34.21
+  tt, 34.16 ss, 34.25 ff, 34.18 ss_cold GHz; only ss's 34.16 GHz and the 34.16 to 34.25 span
+  are recorded, in docs/failures.md's entry on the drawn output stage's return loss), the
+  netlist column "layout" as in tx_drv's values.csv, the table's row in the form of tx_drv's
+  (limit "at least 30", its worst at ss, status "met": the words assumed for a met row of an
+  analog configuration, not read from a run), and a report holding only `name` and `verdict`
+  (PASS).
 - `pending`: signoff/pending's header comment and three of its rows (two as at commit 717f54b,
   and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
   built yet, as signoff/pending holds them.
 - `trimlevel_tx.ami`: a stand-in parameter file written for these tests only (not the
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
 - `readme_results.md`: the README's table of results that the generator writes from these
-  inputs (the lines between the README's results markers; `--commit 0123456789ab --date
+  inputs (its tx_coil line and the first line's tx_coil verdict added when tx_coil's case came
+  in; the generator wrote the whole block again and the rest of it was unchanged) (the lines between the README's results markers; `--commit 0123456789ab --date
   "2026-12-19 12:59 UTC"`), written by the generator and then compared, cell by cell, with
   values.csv, table.md and pending above; the test holds the generator to it.
 

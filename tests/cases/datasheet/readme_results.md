@@ -1,4 +1,4 @@
-From the signoff run made in a clone of commit 0123456789ab, values of 2026-12-19 12:59 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF FAIL, `signoff run signoff/tx_drv.toml` ended SIGNOFF OPEN); written by `make datasheet` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit 0123456789ab, values of 2026-12-19 12:59 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF FAIL, `signoff run signoff/tx_drv.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -38,5 +38,6 @@ From the signoff run made in a clone of commit 0123456789ab, values of 2026-12-1
 | **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
 | **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | not measured | not measured | not measured | not measured | mV | not built (stretch); pending |
 | **tx_drv: return_loss_drawn**: Differential return loss at 5.12 GHz of the drawn output stage, extracted, with the pad and ESD, at its calibrated termination code | ≥ 10 | 10.1598 | 9.9412 | 10.054 | 9.9616 | dB | missed; pending |
+| **tx_coil: coil_srf**: Self-resonant frequency of each drawn pad coil with its own capacitance (its extracted netlist) | ≥ 30 | 34.21 | 34.16 | 34.25 | 34.18 | GHz | met |
 
 A count of errors from the lane is no error rate: 520 PRBS13 symbols a corner were simulated and compared (row prbs_symbols), with ngspice's devices silent in transient. The vertical margin at a symbol error rate of 1e-6 (row vmargin) is the model's estimate, with the noise and random jitter that it assumes (rows noise and jitter).
