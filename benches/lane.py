@@ -293,10 +293,12 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 #   balance (the stress bench at ff under signoff, 94bd71d, awake_01: both gmin steppings
 #   failed, source stepping converged with the LSB mux's r2, r3a, r3 at 2.4731 V both sides).
 #   So the core seed deck also pulls each latch's low side down by LATCH_SEED_A, which source
-#   stepping scales with every source: the symmetry is broken all the way up. 10 uA is 1.7 %
-#   of a latch's 0.6 mA tail, about 3 mV on its 500 ohm loads, in the seed only; the whole
+#   stepping scales with every source. 10 uA (1.7 % of a latch's 0.6 mA tail) was not enough:
+#   the same state came up on a shifted balance (r3 of the LSB mux 2.4715 / 2.4704 V), since a
+#   small offset leaves a bistable's other solutions in place. 300 uA, half the tail, leaves one
+#   (the same run: r3 at 2.190 / 2.625 V, m and l at their levels). In the seed only; the whole
 #   slice's deck (stage full) holds no such source and is solved from the seed as it is.
-LATCH_SEED_A = 10e-6
+LATCH_SEED_A = 300e-6
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
 BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}

@@ -513,3 +513,15 @@ One short note per failure met while designing: what went wrong, why, and the fi
   6000 ohm); their users are now sg13_hv_nmos diodes near 1.0 and 1.1 V: 560 and 11000 ohm.
   blk_bias's stand-in diodes for them (lv 4u/1u) are now the users' hv diodes (2u/0.45u ng 2
   x 36, 4u/1u ng 2 x 2).
+- Attempt 2 (the starts alone were not enough): `signoff sim signoff/trimlevel.toml stress
+  --corner ff` on 94bd71d (trained codes z 5 mc 26 lc 28 tc 10, characterisation 132 s CPU,
+  2523 cycles) passed awake_00 and stopped in awake_01: pads -0.0 mV. Its core seed deck had
+  failed both gmin steppings and converged by source stepping, which starts from no state and
+  carried the LSB mux's holding latches up on their balance (r2, r3a, r3 at 2.4731 V both
+  sides): a .nodeset is Newton's first start only. The core seed deck now also pulls each mux
+  latch's low side down by a current source (lane.LATCH_SEED_A), which source stepping scales
+  with the supplies. A working run of awake_01 alone (the signoff run's header and cells, the
+  same codes): 10 uA left a shifted balance (r3 2.4715 / 2.4704 V; a small offset leaves a
+  bistable's other solutions in place); 300 uA, half a latch's tail, gave the state (r3 2.190 /
+  2.625 V, m 2.314 / 2.625 V, l 2.625 / 2.314 V in the core seed). The pull is in the core seed
+  only; the whole slice's deck holds none.
