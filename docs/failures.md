@@ -525,3 +525,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
   bistable's other solutions in place); 300 uA, half a latch's tail, gave the state (r3 2.190 /
   2.625 V, m 2.314 / 2.625 V, l 2.625 / 2.314 V in the core seed). The pull is in the core seed
   only; the whole slice's deck holds none.
+- blk_bias with the users' hv diodes as stand-ins (`signoff sim signoff/trimlevel.toml
+  blk_bias`, d32ad1c's working tree): ib_mux -2.94 % tt, -8.85 % ss_cold (-2.6 / -8.5 % with
+  the lv stand-ins), ib_ck -3.01 % tt, -8.91 % ss_cold; the ib_mux line at 996 mV tt, 1039 mV
+  ss_cold. ff and ss not run.
