@@ -286,8 +286,6 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 #   stream that reaches it (P_j and R1 of stream j, R2 of stream 2, R3a and R3 of stream 3), as
 #   if its clock had last opened it with the present input: the D levels, vcc for the high
 #   side and vcc - D_SWING_V for the low side (polarity: a stream at 1 sets its _p side high).
-# - The bias lines of the muxes and clock buffers: they sit on sg13_hv_nmos diodes near 1 V
-#   (0.90 and 0.92 to 1.02 V at ff; tx_latch, tx_ckbuf); started there.
 #   A .nodeset is Newton's start only: when the first Newton run fails, gmin and source
 #   stepping start from no state, and source stepping carries a symmetric latch up on its
 #   balance (the stress bench at ff under signoff, 94bd71d, awake_01: both gmin steppings
@@ -298,6 +296,8 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 #   small offset leaves a bistable's other solutions in place. 300 uA, half the tail, leaves one
 #   (the same run: r3 at 2.190 / 2.625 V, m and l at their levels). In the seed only; the whole
 #   slice's deck (stage full) holds no such source and is solved from the seed as it is.
+# - The bias lines of the muxes and clock buffers: they sit on sg13_hv_nmos diodes near 1 V
+#   (0.90 and 0.92 to 1.02 V at ff; tx_latch, tx_ckbuf); started there.
 LATCH_SEED_A = 300e-6
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
