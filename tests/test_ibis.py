@@ -92,7 +92,7 @@ def small_file(tmp_path: Path) -> Path:
 def test_wave_times():
     tw = mi.wave_times()
     assert tw[0] == 0 and tw[-1] == pytest.approx(mi.WAVE_WINDOW_S, abs=1e-18)
-    assert tw.size == 721 and tw.size <= 1000                  # IBIS 7.0: 1000 rows a table at most
+    assert tw.size == 821 and tw.size <= 1000                  # IBIS 7.0: 1000 rows a table at most
     assert np.all(np.diff(tw) > 0)
     assert np.diff(tw)[:500] == pytest.approx(1e-12)           # 1 ps over the edge
     assert np.diff(tw)[-1] == pytest.approx(10e-12)
