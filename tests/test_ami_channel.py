@@ -158,7 +158,7 @@ def test_the_project_ibis_buffer():
         cur = ami.pin_currents(ami.ibis_model(), c, b.vcc_v, "test")
         assert float(cur.high(b.v_high_v)) + (b.v_high_v - b.v_low_v) / 100 == pytest.approx(0, abs=1e-9)
         assert float(cur.low(b.v_low_v)) + (b.v_low_v - b.v_high_v) / 100 == pytest.approx(0, abs=1e-9)
-        step = ami.buffer_step(b, 1e-12, 2048)
+        step = ami.buffer_step(b, 1e-12, 4096)    # 4 ns: the V-t tables settle by 2.0 to 2.5 ns
         assert step[-1] == pytest.approx(b.swing_v, rel=1e-4)
     assert bufs["min"].swing_v < bufs["typ"].swing_v < bufs["max"].swing_v
 
