@@ -190,3 +190,17 @@ def test_an_instance_with_the_wrong_net_count_fails():
 def test_the_awake_state_must_sit_at_its_static_level(msb, lsb, pads, ok):
     from benches import stress as bench
     assert bench.level_matches(msb, lsb, pads) is ok
+
+
+def test_the_kit_inductor_is_known_and_not_measured():
+    # the pad coils (tx_coil) are inductor2 PCells whose simulation subcircuit the netlists read
+    # here do not define: known (no error), and no lv device or HBT is added by them
+    coil = ("* hand-made: a coil between two nets of the cell\n"
+            ".subckt coilcell a b sub\nxl a b sub inductor2 w=6u s=2.1u d=74u nr_r=2\n.ends\n"
+            "xc out_p out_n 0 coilcell\n")
+    base = devices()
+    both = stress.flatten(stress.parse_netlist([(CASES / "cell.spice").read_text(), coil]))
+    assert [d.path for d in both if d.model == "inductor2"] == ["xc.xl"]
+    assert sorted(d.path for d in both if d.model != "inductor2") == sorted(d.path for d in base)
+    w = stress.worst_lv(both, op())
+    assert (w.device, w.pair) == ("xtop.xa.xmt", ("d", "b"))

@@ -44,7 +44,7 @@ MOS_TERMINALS = ("d", "g", "s", "b")
 HBT_TERMINALS = ("c", "b", "e", "bn")
 # The kit's subcircuits this project instantiates, with their terminals in port order (the
 # kit's model files: sg13g2_moslv_mod.lib, sg13g2_moshv_mod.lib, sg13g2_hbt_mod.lib,
-# resistors_mod.lib, capacitors_mod.lib, sg13g2_esd.lib). Two-terminal passives are listed so
+# resistors_mod.lib, capacitors_mod.lib, sg13g2_esd.lib; the inductor2 PCell). Passives are listed so
 # that they are known, not measured.
 KIT_DEVICES = {
     **{m: MOS_TERMINALS for m in LV_MOS + HV_MOS},
@@ -52,6 +52,10 @@ KIT_DEVICES = {
     "rppd": ("1", "2", "bn"), "rhigh": ("1", "2", "bn"), "rsil": ("1", "2", "bn"),
     "cap_cmim": ("1", "2"), "cparasitic": ("1", "2"), "rparasitic": ("1", "2"),
     "diodevdd_2kv": ("vdd", "pad", "vss"), "diodevss_2kv": ("vdd", "pad", "vss"),
+    # the kit's spiral inductor (tx_coil; its simulation subcircuit is the project's model,
+    # models/inductor2.spice, which the bench's netlists reach through signoff's include, not
+    # through the texts read here): TopMetal wiring, no oxide to stress
+    "inductor2": ("la", "lb", "sub"),
 }
 GLOBAL_NETS = ("0", "gnd")
 LV_PAIRS = (("g", "d"), ("g", "s"), ("d", "s"), ("d", "b"), ("g", "b"), ("s", "b"))
