@@ -131,8 +131,8 @@ LANE_SOURCE = ("extracted tx_drv, tx_coil (the project's model of the drawn coil
                "extraction) + schematic of the other blocks")
 
 
-# The stress bench's cells in signoff/trimlevel.toml (commit 981ce60) hold tx_drv but not tx_coil.
-BENCH_SOURCE = {"stress": "extracted tx_drv + schematic of the other blocks"}
+# The stress bench's cells in signoff/trimlevel.toml hold tx_drv and tx_coil, as the lane's do.
+BENCH_SOURCE = {"stress": LANE_SOURCE}
 
 
 # ---------------------------------------------------------------- the whole document

@@ -158,13 +158,13 @@ def test_settling_known_answers():
 
 def test_slow_tail_fails():
     tw = mi.wave_times()
-    v = 2.0 + 0.5 * (1 - np.exp(-tw / 400e-12))      # 0.1 % at 2.76 ns: past the table's 2 ns
+    v = 2.0 + 0.5 * (1 - np.exp(-tw / 500e-12))      # 0.1 % at 3.45 ns: past the table's 3 ns
     with pytest.raises(mi.IbisError, match="not settled"):
         mi.settling(tw, v, 2.5, "slow tail")
-    # 250 ps: 0.1 % at 1.727 ns, inside the table but short of its last 0.5 ns; 200 ps: 1.382 ns
-    v = 2.0 + 0.5 * (1 - np.exp(-tw / 250e-12))
+    # 400 ps: 0.1 % at 2.763 ns, inside the table but short of its last 0.5 ns; 200 ps: 1.382 ns
+    v = 2.0 + 0.5 * (1 - np.exp(-tw / 400e-12))
     with pytest.raises(mi.IbisError, match="not settled"):
-        mi.settling(tw, v, 2.5, "tail of 250 ps")
+        mi.settling(tw, v, 2.5, "tail of 400 ps")
     assert mi.settling(tw, 2.0 + 0.5 * (1 - np.exp(-tw / 200e-12)), 2.5, "200 ps").settle_s == pytest.approx(1.39e-9)
     v = np.interp(tw, [0, 50e-12, 100e-12, 1], [2.0, 2.0, 2.498, 2.498])   # ends 2 mV (0.4 %) off
     with pytest.raises(mi.IbisError, match="not settled"):
@@ -516,7 +516,9 @@ def test_ibs_tables(parsed):
     assert all(np.interp(-1.5, v, pc[k]) > 1e-3 for k in range(3))       # the up diode, 1.5 V above vcc
     assert all(abs(np.interp(1.0, v, gc[k])) < 1e-6 for k in range(3))
     assert m.zout == pytest.approx(50.0, rel=0.2)
-    assert all(300e-15 < c < 600e-15 for c in m.ccomp)          # pad and ESD (200 fF) and the stage
+    # the pin's admittance at 5.12 GHz as one capacitance: the series pad coil cancels part of the
+    # stage's, so each column reads positive and under the pad and ESD's 200 fF alone
+    assert all(20e-15 < c < 230e-15 for c in m.ccomp)
     assert m._subDict["ramp"]["rising"][0] > 0 and m._subDict["ramp"]["falling"][0] > 0
 
 
