@@ -278,53 +278,6 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
     return lines
 
 
-# The core seed deck's starts (.nodeset: Newton's start only, released once it converges).
-# - The muxes' retiming latches. With the lane's sources at t = 0 (ci and cq low) R2, R3a and R3
-#   of every tx_mux4 hold (their clock ci_p or cq_p is low), and a holding CML latch is
-#   bistable with a third, balanced solution (both outputs equal) between its two states. From
-#   a start at no state Newton may land on that balance (the stress bench at ff, streams 00,
-#   hv tails: r2, r3a, r3 at 2.473 V both sides, the pads at -0.1 mV) or on neither (streams 10:
-#   gmin and source stepping failed). Every latch of each mux starts at the state of the
-#   stream that reaches it (P_j and R1 of stream j, R2 of stream 2, R3a and R3 of stream 3), as
-#   if its clock had last opened it with the present input: the D levels, vcc for the high
-#   side and vcc - D_SWING_V for the low side (polarity: a stream at 1 sets its _p side high).
-#   A .nodeset is Newton's start only: when the first Newton run fails, gmin and source
-#   stepping start from no state, and source stepping carries a symmetric latch up on its
-#   balance (the stress bench at ff under signoff, 94bd71d, awake_01: both gmin steppings
-#   failed, source stepping converged with the LSB mux's r2, r3a, r3 at 2.4731 V both sides).
-#   So the core seed deck also pulls each latch's low side down by LATCH_SEED_A, which source
-#   stepping scales with every source. 10 uA (1.7 % of a latch's 0.6 mA tail) was not enough:
-#   the same state came up on a shifted balance (r3 of the LSB mux 2.4715 / 2.4704 V), since a
-#   small offset leaves a bistable's other solutions in place. 300 uA, half the tail, leaves one
-#   (the same run: r3 at 2.190 / 2.625 V, m and l at their levels). In the seed only; the whole
-#   slice's deck (stage full) holds no such source and is solved from the seed as it is.
-# - The bias lines of the muxes and clock buffers: they sit on sg13_hv_nmos diodes near 1 V
-#   (0.90 and 0.92 to 1.02 V at ff; tx_latch, tx_ckbuf); started there.
-LATCH_SEED_A = 300e-6
-MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
-MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
-BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
-
-
-def core_seed_lines(planes, c: Corner) -> list[str]:
-    """The core seed deck's .nodeset lines: every mux latch at the state of its stream in the
-    first plane cycle (slot 7, as the seed_core stand-ins hold the selectors' outputs), and the
-    hv diodes' bias lines (BIAS_START_V)."""
-    lines = ["* --- starts of the core's operating point (benches/lane.py core_seed_lines)"]
-    for mux, plane in MUX_PLANES.items():
-        idx = 0 if plane == "m" else 1
-        for latch, j in MUX_LATCH_SOURCES.items():
-            bit = (planes[0][idx] >> (8 * j + 7)) & 1
-            hi, lo = c.vcc, c.vcc - lib.D_SWING_V
-            vp, vn = (hi, lo) if bit else (lo, hi)
-            lines.append(f".nodeset v(xtx.{mux}.{latch}_p)={vp:.4g} v(xtx.{mux}.{latch}_n)={vn:.4g}")
-            low = "n" if bit else "p"
-            lines.append(f"Iseed_{mux}_{latch} xtx.{mux}.{latch}_{low} 0 dc {LATCH_SEED_A:g}"
-                         " $ core seed only: the latch's low side pulled down")
-    lines.append(".nodeset " + " ".join(f"v(xtx.{n})={v:g}" for n, v in BIAS_START_V.items()))
-    return lines
-
-
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
@@ -356,8 +309,6 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         raise BenchError(f"lane: unknown stage {stage}")
     lines += channel_receiver_lines()
     lines.append(LANE_OPTIONS)
-    if stage == "seed_core":
-        lines += core_seed_lines(planes, c)
     if nodeset:
         lines.append(f"* --- operating-point seed: the nodes of the two seed decks ({name}_seed_*.txt)")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]

@@ -766,3 +766,25 @@ One short note per failure met while designing: what went wrong, why, and the fi
   blk_bias`, d32ad1c's working tree): ib_mux -2.94 % tt, -8.85 % ss_cold (-2.6 / -8.5 % with
   the lv stand-ins), ib_ck -3.01 % tt, -8.91 % ss_cold; the ib_mux line at 996 mV tt, 1039 mV
   ss_cold. ff and ss not run.
+
+## The hv leaves taken out again: the whole slice's operating point at tt and ss
+
+- Seen: with the leaves' fix of "Thin oxide asleep" and the core seed's latch starts and 300 uA
+  pull-downs of the entry above (main at 45cd4ff), the stress bench run under `signoff sim` at
+  tt, ss, ff and ss_cold at once (-j 4 on the shared machine): ss_cold's six states met the row
+  (lv_max_v 1.140 V, the vdd of the code inverters; hv_max_v 2.110 V, an off output HBT; 472 s
+  of CPU in all), ff's first awake state converged directly, but at tt and ss the whole slice's
+  deck (stage full, seeded by the two seed decks) failed Newton from its seed and dynamic gmin
+  stepping, and fell to true gmin stepping: tt's awake_00 converged after about 9 minutes, ss's
+  had not after 10. Four awake states at that rate are past the stress bench's 30 minutes, and
+  the lane's own full deck at t = 0 is the same kind of operating point inside its 60.
+- Cause (not found in full): the core seed's pull-downs (300 uA on a latch's low side, half its
+  tail) leave the seed's latch nodes some 150 mV from the deck without them, so Newton starts
+  far from the answer at the corners where the hv diodes' lines sit highest; a seed that is
+  both on the right state and close to the answer was not found in the time left.
+- What stands: the leaves (tx_latch, tx_sel4, tx_ckbuf, tx_c2c, tx_bias), their block benches,
+  the stand-ins of ib_mux and ib_ck and the lane's core seed are as on 207e84c; the stress bench
+  and its measurement stay (with tx_drv's fix and the coils). Row lv_stress stands in
+  signoff/pending with the leaves' figures. Next attempt: a seed that releases the pull-downs
+  in a second operating point of the core alone, or a short transient from the latches' states
+  (uic) as the seed.
