@@ -788,3 +788,20 @@ One short note per failure met while designing: what went wrong, why, and the fi
   signoff/pending with the leaves' figures. Next attempt: a seed that releases the pull-downs
   in a second operating point of the core alone, or a short transient from the latches' states
   (uic) as the seed.
+
+## The AMI model at ss_cold with the pad coils: 23.15 %
+
+- Seen: clean-clone CI run of 09ee6f8 (the coils, tx_drv's sleep fix, the new logic): the lane's
+  ami_error_pct 9.15 (tt), 8.22 (ss), 4.32 (ff), 23.15 (ss_cold) against the row's 20 %; the
+  model's model_error_pct 7.52, 10.61, 1.45, 19.68. Before the coils (clean clone of 310e49d):
+  AMI 4.22, 5.07, 5.14, 16.61; on the drv branch alone (sleep fix, no coils, the AMI tables of
+  before): 19.70 at ss_cold.
+- Where: at ss_cold the AMI model takes the tables' min column (ss, 100 C) and the IBIS file's
+  min column (C_comp 156.7 fF, the pin's admittance at 5.12 GHz with the coil, and ss's edge);
+  its sub-eyes 111.3 / 94.0 / 80.7 mV against the transistor lane's smallest 71.46 mV (ss_cold).
+  The coil's cancellation of the stage's capacitance and the edge depend on the corner, so the
+  hot column stands for the cold stage less well than before.
+- Not fixed in this session: ami_agreement stands in signoff/pending (missed at ss_cold). The
+  next attempt: a column of the AMI tables (and of the IBIS data the AMI reads) of its own for
+  ss_cold, or the pin's network held over frequency instead of one C_comp (open item
+  ibis_coil_network).
