@@ -87,3 +87,14 @@ the ibis bench at tt 211 s (ce27c70); the model bench at ss 364.6 s of
 user CPU, 9 min 4 s wall, its characterisation 337.5 s, of which the static deck 153.2 s under
 Sparse 1.3 after 7.3 s under KLU (it finds no operating point there under KLU with tx_esd on
 iref: docs/failures.md).
+
+Clean-clone CI run of 09ee6f8 (issue 13: the pad coils, tx_drv's sleep fix, the new logic, the
+stress bench; this machine, 8 cores, `signoff run -j 8`): TOTAL_LINE. The four lane decks took
+2168 (tt), 2205 (ss), 2198 (ff) and 2063 (ss_cold) s of ngspice CPU (2255 to 2402 s wall); the
+32 mismatch samples 8311 s of CPU in all (407 s at most), the 36 outstage runs 7946 s (266 s at
+most); wake 112 to 142 s a corner, convergence 835 s, ibis 274 to 280 s (its V-t tables now run
+over 3 ns), ami_tables 123 to 192 s; the stress bench 427 s at tt and 478 s at ff (six
+operating points and the training's characterisation), while at ss its whole-slice operating
+points fell to true gmin stepping (about 15 minutes each) and ran into its 30-minute time-out,
+and at ss_cold it stopped on a refused state (docs/failures.md). The aim of 75 minutes is
+missed again.

@@ -782,6 +782,14 @@ One short note per failure met while designing: what went wrong, why, and the fi
   tail) leave the seed's latch nodes some 150 mV from the deck without them, so Newton starts
   far from the answer at the corners where the hv diodes' lines sit highest; a seed that is
   both on the right state and close to the answer was not found in the time left.
+- Then, in the clean-clone CI run of 09ee6f8 (the lv leaves back): at tt the stress bench's six
+  states converged directly (427 s of CPU; lv_max_v 2.4999 V asleep, 90 devices over, all the
+  leaves'), at ff too (2.6248 V, 90 over); but at ss the whole slice's deck fell to true gmin
+  stepping with the lv leaves as well (awake_00 about 15 minutes of wall on the loaded machine),
+  and at ss_cold awake_00 landed on the other state (pads +492.8 mV for streams 00), which the
+  bench refuses. So the slow operating point at ss is not the hv leaves' alone (tt's was); the
+  stress bench's states need a seed that holds the latches' state at ss and ss_cold with any
+  leaves: that is the next attempt, before the hv leaves go back in.
 - What stands: the leaves (tx_latch, tx_sel4, tx_ckbuf, tx_c2c, tx_bias), their block benches,
   the stand-ins of ib_mux and ib_ck and the lane's core seed are as on 207e84c; the stress bench
   and its measurement stay (with tx_drv's fix and the coils). Row lv_stress stands in
@@ -805,3 +813,14 @@ One short note per failure met while designing: what went wrong, why, and the fi
   next attempt: a column of the AMI tables (and of the IBIS data the AMI reads) of its own for
   ss_cold, or the pin's network held over frequency instead of one C_comp (open item
   ibis_coil_network).
+
+## The step ceiling with the pad coils: step_convergence 2.663 %
+
+- Seen: clean-clone CI run of 09ee6f8, convergence bench at tt: sub-eyes 96.12 / 93.09 / 107.92
+  mV at the lane's 5 ps step ceiling against 97.75 / 95.64 / 109.69 mV at 1.25 ps, a change of
+  2.663 % (sub-eye 1) against the row's 2 %; 1.046 % before the coils (clean clone of 310e49d).
+- Cause (not shown by a separate run): the coils put a series inductance with the pad's
+  capacitance in the output network (a pi network resonant far above the band, but with edges
+  the 5 ps ceiling follows less well than the plain RC node before).
+- Not fixed in this session: step_convergence stands in signoff/pending. Next: a finer ceiling
+  where the edges are (or on the pad nodes only), with the lane's CPU measured.
