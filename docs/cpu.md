@@ -89,7 +89,7 @@ Sparse 1.3 after 7.3 s under KLU (it finds no operating point there under KLU wi
 iref: docs/failures.md).
 
 Clean-clone CI run of 09ee6f8 (issue 13: the pad coils, tx_drv's sleep fix, the new logic, the
-stress bench; this machine, 8 cores, `signoff run -j 8`): TOTAL_LINE. The four lane decks took
+stress bench; this machine, 8 cores, `signoff run -j 8`): `.ci/run` exited 2 after 6656 s (110 min 56 s), `signoff run signoff/trimlevel.toml` ending SIGNOFF FAIL (ami_agreement at ss_cold and step_convergence at tt, since put in signoff/pending), its rows 5612 s and its faults 725 s; tx_coil.toml and tx_drv.toml then run in the same clone (both PASS). The four lane decks took
 2168 (tt), 2205 (ss), 2198 (ff) and 2063 (ss_cold) s of ngspice CPU (2255 to 2402 s wall); the
 32 mismatch samples 8311 s of CPU in all (407 s at most), the 36 outstage runs 7946 s (266 s at
 most); wake 112 to 142 s a corner, convergence 835 s, ibis 274 to 280 s (its V-t tables now run
