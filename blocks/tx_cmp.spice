@@ -45,12 +45,12 @@
 *   divides the latch's offset; what remains is
 *   its own pair (16 um^2 a device: 1.0 mV sigma each from the kit's 3.9 mV um), its loads (rhigh,
 *   22 um^2: about 1 % each, 3.1 mV of the 0.31 V drop on each load, about 0.9 mV at the input
-*   for the two through the gain of about 5: an estimate, as issue 13 records it, not simulated
+*   for the two through the gain of about 5: an estimate, as the design review records it, not simulated
 *   alone) and a fifth of the latch's. It also keeps the latch's kickback off the 240 kohm inputs.
 *   The offset matters because the sense path divides a - b by 0.4 before this block: 2 mV here is
 *   5 mV at a - b, more than a code step there: on the tt plant file (tests/cases/plant_tt.json,
 *   tl.plant's curves at its ideal codes; working tree of e989ce1) a code moves a - b by 3.89 mV
-*   (mc), 1.94 mV (lc) and 4.06 mV (z); issue 13 gives 3.85, 1.92 and 4.0 mV. The swapped twin of
+*   (mc), 1.94 mV (lc) and 4.06 mV (z); the design review gives 3.85, 1.92 and 4.0 mV. The swapped twin of
 *   every search cancels it, but a large offset would clip one search of a pair near the ends of a
 *   code range and widen the mean's rounding; the logic flags a pair whose two results lie farther
 *   apart than its swap tolerance (tl_regs SWAP_TOL).

@@ -14,7 +14,7 @@
 *   collectors, terminations (~200 fF)         pad and ESD (181 .. 216 fF)
 *
 * Why a series coil. The drawn stage's pads each carried 404 to 438 fF at 5.12 GHz in one node
-* (issue 13: wiring 56 fF, collectors 77 .. 123 fF, the off termination legs 25 .. 104 fF, pad and
+* (the design review's measurement: wiring 56 fF, collectors 77 .. 123 fF, the off termination legs 25 .. 104 fF, pad and
 * ESD 181 .. 216 fF); 10 dB of return loss allows 414 fF at one node, so the return loss missed
 * 10 dB at ss and ss_cold (return_loss bench, signoff/tx_drv.toml). A coil between the stage and
 * the pad splits that node into two, each about half of it, with the coil between them: a

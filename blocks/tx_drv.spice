@@ -207,7 +207,7 @@
 *          4.6 kohm: at 5.12 GHz a drain capacitance C of some 20 fF has 1/(wC) = 1.6 kohm, so
 *          (wRC ~ 3) about C / (1 + (wRC)^2), some 2 fF of it, and the resistor's own body at the pad
 *          end stay on the pad for every off leg (about 3 fF a leg, 86 fF at ff's code 6, by the
-*          return-loss measurement of issue 13, section 3; not re-run here).
+*          design review's return-loss measurement; not re-run here).
 *   Level shifter per bit (shared by both pads): lv inverter at vdd (zb), hv NMOS w=4u l=0.45u
 *          pull-downs driven by z and zb (56 uA at gate 1.14 V, ss), cross-coupled hv PMOS
 *          w=0.3u l=2u (~10 uA, so the pull-downs win): na = 0 when z = 1, switch on; static, no

@@ -94,7 +94,7 @@
 // most this many codes apart (tl_zcal, tl_ltrim). Reset values: an offset V_os at a - b moves
 // the two results 2 V_os / step apart; the path's sigma at a - b is about 8.2 mV (the
 // comparator's 2.0 mV at its pins through tx_sense's 0.4, 5 mV, with the sense dividers' 6.5
-// mV, as issue 13 records them), and the tolerances hold |V_os| up to 33 mV (4 sigma) at the
+// mV, as the design review records them), and the tolerances hold |V_os| up to 33 mV (4 sigma) at the
 // smallest code steps of the four plant files (tests/cases/plant_*.json, from tl.plant's
 // curves at the ideal codes: z 3.57 mV ss, mc 3.70 and lc 1.85 mV ss_cold): 2 x 33 / 3.57 =
 // 18.5, 2 x 33 / 3.70 = 17.8, 2 x 33 / 1.85 = 35.7 codes, so tol_z 18, tol_mc 18, tol_lc 36.

@@ -79,7 +79,7 @@ branch's decks at ss, ff and ss_cold (the corners' headers of the clean-clone la
 cells of the tt model run), the static, settle, pulse and comparator decks converged under KLU
 too (static deck 34.8, 60.1 and 80.1 s).
 
-Runs of the pad coils' work (issue 13; one corner each, on the working trees named, this machine
+Runs of the pad coils' work (one corner each, on the working trees named, this machine
 shared with other jobs): the coil bench (signoff/tx_coil.toml) 0.4 s of ngspice CPU a corner;
 the return-loss bench of signoff/tx_drv.toml with the coils 93 s (tt), 264 s (ss), 98 s (ff), 106
 s (ss_cold) of ngspice CPU (circuit of 442a0eb); outstage at ss without samples 305 s (8e51335);
@@ -88,7 +88,7 @@ user CPU, 9 min 4 s wall, its characterisation 337.5 s, of which the static deck
 Sparse 1.3 after 7.3 s under KLU (it finds no operating point there under KLU with tx_esd on
 iref: docs/failures.md).
 
-Clean-clone CI run of 09ee6f8 (issue 13: the pad coils, tx_drv's sleep fix, the new logic, the
+Clean-clone CI run of 09ee6f8 (the pad coils, tx_drv's sleep fix, the new logic, the
 stress bench; this machine, 8 cores, `signoff run -j 8`): `.ci/run` exited 2 after 6656 s (110 min 56 s), `signoff run signoff/trimlevel.toml` ending SIGNOFF FAIL (ami_agreement at ss_cold and step_convergence at tt, since put in signoff/pending), its rows 5612 s and its faults 725 s; tx_coil.toml and tx_drv.toml then run in the same clone (both PASS). The four lane decks took
 2168 (tt), 2205 (ss), 2198 (ff) and 2063 (ss_cold) s of ngspice CPU (2255 to 2402 s wall); the
 32 mismatch samples 8311 s of CPU in all (407 s at most), the 36 outstage runs 7946 s (266 s at

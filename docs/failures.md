@@ -415,7 +415,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Cause: each loop took the mean of its two swapped searches with no check of how far apart
   they ended, and the out-of-reach flag needed both to end at the same rail. A comparator stuck
   at one output ends the swap 0 and swap 1 searches at opposite rails (z 31 and 0; mc and lc 0
-  and the ceiling 52), whose mean is mid-scale: issue 13 measured, with a bench written apart
+  and the ceiling 52), whose mean is mid-scale: the design review measured, with a bench written apart
   from the project, data with trained = 1 and FLAGS 0x0000 (z 16, mc 26, lc 26, about 2600
   cycles). Nothing saw whether the comparator decided at all.
 - Fix: a pair converges only when its results lie within a swap tolerance (new registers
@@ -445,7 +445,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
   about 810 against 2048, the level trim about 3600 against 8192, tap 1 against 16, wake 28
   against 256), and an out-of-reach loop ended itself on its flag: with the LSB tail beyond
   reach the sequencer stopped in SAFE at cycle 1817 with reach_lc only, TO_LTRIM never firing
-  (issue 13's figures).
+  (the design review's figures).
 - Fix: a loop step ends only on a converged loop; a loop that has not converged runs its pair
   again, so a stuck step always reaches its time-out, which sets the step's flag with its
   causes. The reset values stay (each about 2.3 to 2.5 times the longest healthy step at the
@@ -569,7 +569,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
   ami_error_pct 19.70 (16.61: the committed AMI tables are still the old stage's), ngspice 2468 s
   of CPU for the lane deck (3363 s wall on the shared machine).
 
-## Drawn output stage: return loss under 10 dB, the fix by a series coil at each pad (issue 13)
+## Drawn output stage: return loss under 10 dB, the fix by a series coil at each pad
 
 - Cause (the entry "Drawn output stage: return loss under 10 dB" above): each pad was one node of
   404 to 438 fF at 5.12 GHz (wiring, collectors, the off termination legs, pad and ESD); 10 dB
@@ -610,7 +610,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## The characterisation's static deck at ss: no operating point under KLU with tx_esd on iref
 
-- Cause: with tx_esd on the slice's iref and ext pins (issue 13), the model bench at ss stopped
+- Cause: with tx_esd on the slice's iref and ext pins, the model bench at ss stopped
   in its first deck: char_static.sp found no operating point under KLU (gmin and source stepping
   failed, then "Transient op failed, timestep too small ... trouble with xtx.xdrv.x108", an HBT
   of the extracted tx_drv; `signoff sim signoff/trimlevel.toml model --corner ss`, commit
