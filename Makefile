@@ -4,7 +4,7 @@ PY    := .venv/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv lane lane-ideal check test signoff-run pending channel channel-check streams clean ami
+.PHONY: all venv lane lane-ideal check check-parallel test signoff-run pending channel channel-check streams clean ami
 
 all: check
 
@@ -52,9 +52,31 @@ streams:
 	iverilog -g2012 -Wall -o build/streams/tb.vvp rtl/tl_prbs.sv rtl/tl_gray.sv rtl/tl_regs.sv tb/streams/tb_streams.sv
 	cd build/streams && vvp -n tb.vvp +words=$(WORDS) +out=planes.txt +words_out=words.txt > /dev/null
 
-# The tests: pytest, the drawn stage's GDS and merged extraction, then signoff on every
-# configuration, then the open items.
-check: venv channel-check test extracted signoff-run pending
+# The tests: the channel netlist against its generator, the drawn stage's GDS and merged
+# extraction, then pytest and signoff on every configuration side by side (check-parallel), then
+# the open items. pytest is one process for about ten minutes and the small configurations'
+# benches are few: beside trimlevel's signoff run they take cores that its longest benches and
+# its faults leave idle, rather than adding their own wall time after it.
+check: venv channel-check extracted check-parallel pending
+
+# pytest (build/check-test.log) and `signoff run -j <cores>` of each configuration
+# (build/signoff-NAME.log) started together; when all have ended, each log is printed whole in
+# that order, and the target fails if pytest failed or any configuration's last line is not
+# SIGNOFF PASS or SIGNOFF OPEN (a crash, an error or a missing log included).
+check-parallel: venv extracted
+	@set -u; mkdir -p build; \
+	$(MAKE) --no-print-directory test > build/check-test.log 2>&1 & test_pid=$$!; \
+	pids=""; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); rm -f build/signoff-$$n.log; \
+	  signoff run -j $$(nproc) $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	wait $$test_pid; test_rc=$$?; for p in $$pids; do wait $$p; done; \
+	echo "== make test (pytest), exit $$test_rc"; cat build/check-test.log; \
+	bad=$$test_rc; for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff-$$n.log 2>/dev/null; \
+	  tail -1 build/signoff-$$n.log 2>/dev/null | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "check: $$c did not end SIGNOFF PASS or OPEN" >&2; bad=1; }; \
+	done; \
+	exit $$bad
 
 # The tests build the AMI library themselves, against the stand-in tables (tests/test_ami.py runs
 # `make ami AMI_TABLES=tests/cases/ami_tables_standin.h AMI_DIR=build/ami_standin`); the library of the

@@ -27,10 +27,13 @@ Both set up what they use on first run (a venv with the pinned packages of `requ
   comparisons. It prints its figures (log: build/lane_tt.log), writes into its run folder
   (signoff sim names it; eye.png there), and exits 0 when the lane printed its figures, 1 when a
   simulation or the bench failed (a row listed as "missed" stands in `signoff/pending`).
-- `make check`: the tests. The channel netlist compared with its generator, pytest, the drawn
+- `make check`: the tests. The channel netlist compared with its generator, the drawn
   stage's GDS and merged extraction (`make extracted`, which also draws the pad coils and checks
-  their model against its generator), then `signoff run` on every configuration in `signoff/`
-  (trimlevel.toml, tx_drv.toml, tx_coil.toml), then `signoff/pending` printed.
+  their model against its generator), then pytest and `signoff run` on every configuration in
+  `signoff/` (trimlevel.toml, tx_drv.toml, tx_coil.toml) started side by side, each log printed
+  whole when all have ended (build/check-test.log, build/signoff-NAME.log), then
+  `signoff/pending` printed. It fails if pytest fails or a configuration's last line is not
+  SIGNOFF PASS or SIGNOFF OPEN.
 
 Neither writes a tracked file: `git status` stays clean. `.ci/run` installs everything (apt
 packages too), builds from source and calls `make check`.
