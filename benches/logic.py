@@ -102,8 +102,12 @@ def describe(outcome):
     if r is None:
         return f"{head}; {'; '.join(outcome.problems)}"
     status = "unread" if r.status is None else f"0x{r.status:02x}"
+    levels = outcome.levels or ideal
+    at_z = "" if levels.z == ideal.z else f" at z {levels.z}; {ideal.mc} at z {ideal.z}"
+    at_zl = "" if levels.z == ideal.z else f" at z {levels.z}; {ideal.lc} at z {ideal.z}"
     text = (f"{head}; state {r.state}, flags {','.join(r.flags) or 'none'}, STATUS {status}, "
-            f"z {r.z} (ideal {ideal.z}), mc {r.mc} ({ideal.mc}), lc {r.lc} ({ideal.lc}), tc {r.tc}, "
+            f"z {r.z} (ideal {ideal.z}), mc {r.mc} ({levels.mc}{at_z}), "
+            f"lc {r.lc} ({levels.lc}{at_zl}), tc {r.tc}, "
             f"{r.cycles} cycles, train {r.train_us:.3f} us, {r.comparisons} comparisons")
     if r.wake_cycles is not None:
         text += f", wake {r.wake_cycles} cycles with {r.wake_comparisons} comparisons"

@@ -93,11 +93,17 @@
 // reads the causes (tl_seq). A comparator stuck at one output ends the searches of a pair at 0
 // and at the ceiling: swap_mc on the first search.
 // The first two searches are full 6-bit searches (6 comparisons each way). The third, which
-// only corrects mc for the lc just found, is a 4-bit search over the 16 codes from 8 below the
-// first mc result (the window moved inside 0 .. LEVEL_CODE_MAX), whose first trial is that
-// result itself (4 comparisons each way). When either of its swapped results ends at an edge
-// of the window that is not an end of the code range, the target may lie outside it, and the
-// third search starts again as a full 6-bit search (both swaps).
+// only corrects mc for the lc just found, is a 4-bit search each way over 16 codes: the swap 0
+// search's window starts 8 below the first mc pair's swap 0 result, the swap 1 search's 8 below
+// its swap 1 result (each window moved inside 0 .. LEVEL_CODE_MAX), and the first trial of each
+// is that result itself (4 comparisons each way). Each swap has its own window because the
+// comparator's offset is common to both mc pairs: a swap's result in the third search differs
+// from its result in the first by the lc correction alone, while the two swaps' results lie
+// the offset apart either side of the mean (at 3 sigma, 21 mV at a - b, about 5.5 codes of mc
+// each way at 3.7 to 3.9 mV a code), so a window around the mean would spend most of its 16
+// codes on the offset. When either of its swapped results ends at an edge of its window that
+// is not an end of the code range, the target may lie outside it, and the third search starts
+// again as a full 6-bit search (both swaps).
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -145,6 +151,8 @@ module tl_ltrim #(
     reg [5:0] off;                      // trial offset from base (the trial code in a full search)
     reg [5:0] mask;                     // bit of off under trial, one-hot
     reg [5:0] c0;                       // result (code) of the swap 0 search
+    reg [5:0] r0;                       // the first mc pair's swap 0 result (its window's centre)
+    reg [5:0] r1;                       // the first mc pair's swap 1 result
     reg [5:0] mc_r;
     reg [5:0] lc_r;
 
@@ -163,9 +171,14 @@ module tl_ltrim #(
     // target may lie outside the window
     wire       at_edge = win && ((dec_off == 6'd0 && base != 6'd0) ||
                                  (dec_off == WIN_TOP && base != BASE_TOP));
-    // window start for the third search: WIN_HALF below the first result, within 0 .. BASE_TOP
-    wire [5:0] win_base = (mc_r < WIN_HALF) ? 6'd0 :
-                          (mc_r - WIN_HALF > BASE_TOP) ? BASE_TOP : mc_r - WIN_HALF;
+    // window start of a swap's third search: WIN_HALF below that swap's first mc result,
+    // within 0 .. BASE_TOP
+    function automatic [5:0] win_start(input [5:0] first);
+        win_start = (first < WIN_HALF) ? 6'd0 :
+                    (first - WIN_HALF > BASE_TOP) ? BASE_TOP : first - WIN_HALF;
+    endfunction
+    wire [5:0] win_base0 = win_start(r0);
+    wire [5:0] win_base1 = win_start(r1);
 
     assign mc    = (busy && !on_lc) ? code : mc_r;
     assign lc    = (busy && on_lc) ? code : lc_r;
@@ -186,6 +199,8 @@ module tl_ltrim #(
             off       <= MID;
             mask      <= MID;
             c0        <= 6'd0;
+            r0        <= MID;
+            r1        <= MID;
             mc_r      <= MID;
             lc_r      <= MID;
             swap      <= 1'b0;
@@ -227,6 +242,7 @@ module tl_ltrim #(
                     swap      <= 1'b0;
                 end else if (!swap) begin               // swap 0 done: again, swapped
                     c0        <= decided;
+                    if (win) base <= win_base1;         // the swap 1 search's own window
                     off       <= win ? WIN_MID : MID;
                     mask      <= win ? WIN_MID : MID;
                     swap      <= 1'b1;
@@ -258,11 +274,13 @@ module tl_ltrim #(
                     end else if (srch == SRCH_LC) begin // the third search: the window
                         srch      <= SRCH_MC2;
                         win       <= 1'b1;
-                        base      <= win_base;
+                        base      <= win_base0;         // the swap 0 search's own window
                         off       <= WIN_MID;
                         mask      <= WIN_MID;
                         swap      <= 1'b0;
                     end else begin                      // the lc search, at level 2
+                        r0        <= c0;                // the first mc pair's results
+                        r1        <= decided;
                         srch      <= SRCH_LC;
                         base      <= 6'd0;
                         off       <= MID;

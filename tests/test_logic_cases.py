@@ -32,12 +32,40 @@ def good():
                        sleep_codes=None, wake_cycles=None, wake_comparisons=None)
 
 
-def problems(name, result):
-    return cases.check(BY_NAME[name], result, IDEAL, MAX_CYCLES)
+def problems(name, result, levels=None):
+    """The case's problems; levels: the ideal codes at the result's z (default: IDEAL's level
+    codes, a made-up plant whose levels do not move with z)."""
+    if levels is None:
+        levels = dataclasses.replace(IDEAL, z=result.z)
+    return cases.check(BY_NAME[name], result, IDEAL, MAX_CYCLES, levels)
 
 
 def test_good_cold_training_passes():
     assert problems("cold_tt", good()) == []
+
+
+# a made-up plant where z 17 moves the levels: the trim's ideal codes there are mc 49, lc 45
+LEVELS_Z17 = IdealCodes(z=17, mc=49, lc=45)
+
+
+def test_level_codes_are_judged_at_the_z_found():
+    # z one above its ideal (within the tolerance) and mc, lc on the ideal codes at that z:
+    # passes, though mc is two above IDEAL's 47 and lc two below
+    at_17 = dataclasses.replace(good(), z=17, mc=49, lc=45)
+    assert problems("offset_plus_3sigma_ff", at_17, LEVELS_Z17) == []
+    # the ideal z's level codes at z 17: each two codes off, one above and one below
+    off = dataclasses.replace(good(), z=17, mc=47, lc=47)
+    found = problems("offset_plus_3sigma_ff", off, LEVELS_Z17)
+    assert any("mc = 47, ideal 49 at z 17" in p for p in found), found
+    assert any("lc = 47, ideal 45 at z 17" in p for p in found), found
+
+
+def test_level_codes_at_another_z_are_refused():
+    at_17 = dataclasses.replace(good(), z=17, mc=49, lc=45)
+    with pytest.raises(ValueError):
+        cases.check(BY_NAME["cold_tt"], at_17, IDEAL, MAX_CYCLES, IDEAL)      # levels at z 16
+    with pytest.raises(ValueError):
+        cases.check(BY_NAME["cold_tt"], at_17, IDEAL, MAX_CYCLES)             # none given
 
 
 @pytest.mark.parametrize("change,text", [

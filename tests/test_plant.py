@@ -68,6 +68,23 @@ def test_ideal_codes_by_hand():
     assert ideal == plant.IdealCodes(z=13, mc=47, lc=49)
 
 
+def test_ideal_level_codes_follow_the_z_given():
+    # pad_p at level 1 moved by z: V_z[1](z) = 1.3 + 0.008 (z - 16), so the level is 0.008 V
+    # higher a code of z. At z 13 (the ideal): pad(1, mc) = 1.4 - 0.024 - 0.004 mc, above the
+    # tap 1.21 for mc <= 41; at z 14 (0.008 V higher, two codes of mc) up to 43; at z 12 up
+    # to 39. Level 2 does not move with z here: lc 49 at every z.
+    data = linear_params()
+    data["pad_p_z_v"][1] = [1.3 + 0.008 * (z - 16) for z in range(32)]
+    p = plant.params_from_dict(data)
+    assert plant.ideal_codes(p) == plant.IdealCodes(z=13, mc=41, lc=49)
+    assert plant.ideal_codes(p, z=13) == plant.IdealCodes(z=13, mc=41, lc=49)
+    assert plant.ideal_codes(p, z=14) == plant.IdealCodes(z=14, mc=43, lc=49)
+    assert plant.ideal_codes(p, z=12) == plant.IdealCodes(z=12, mc=39, lc=49)
+    for bad in (-1, 32, 13.0, True, "13"):
+        with pytest.raises(plant.PlantError):
+            plant.ideal_codes(p, z=bad)
+
+
 def test_termination_decision_flips_between_13_and_14():
     pl = awake_plant()
     assert decide_at(pl, 0, sel=1, z=13) == 0           # rep 1.130 below ext 1.1305

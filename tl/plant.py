@@ -246,14 +246,23 @@ class IdealCodes:
     lc: int
 
 
-def ideal_codes(p, lsb_scale=1.0, code_max=LEVEL_CODE_MAX):
+def ideal_codes(p, lsb_scale=1.0, code_max=LEVEL_CODE_MAX, z=None):
     """Ideal z, then mc at level 1 (lc 32), lc at level 2, mc at level 1 again (the order of
     the trim), each the crossing code of its curve against its target; mc and lc over the
     codes the trim searches, 0 .. code_max (the logic's ceiling), so that a target not
-    reached at the ceiling gives code_max, as the logic ends there."""
+    reached at the ceiling gives code_max, as the logic ends there.
+
+    z: the termination code that the level trim runs at (None: the ideal z, the crossing of
+    rep against ext). The level codes depend on it: z moves pad_p at every level (V_z; at
+    level 1 by 5.6 mV from z 5 to 6, about 1.5 codes of mc, on the ff plant file of the model
+    bench, clean-clone CI run of 09ee6f8), so the level codes that put the levels on their
+    taps are those at the z that the slice holds; the returned z is that z."""
     if not 0 < code_max < DAC_CODES:
         raise PlantError(f"code_max {code_max} is not a DAC code above 0")
-    z = crossing_code(p.rep_v, p.ext_v, above_means_low=False)
+    if z is None:
+        z = crossing_code(p.rep_v, p.ext_v, above_means_low=False)
+    elif isinstance(z, bool) or not isinstance(z, int) or not 0 <= z < Z_CODES:
+        raise PlantError(f"z {z!r} is not a termination code (0 .. {Z_CODES - 1})")
     searched = range(code_max + 1)
 
     def mc_at(lc):

@@ -10,7 +10,13 @@ Ideal codes come from the parameter file alone (tl.plant.ideal_codes: the crossi
 each curve against its target, no offset, no noise, in the order of the trim). A trained code
 passes when it is within CODE_TOLERANCE of its ideal: the search settles on the code below
 the crossing, the mean of the two swapped searches is rounded up, and the offset is cancelled
-to within a code, so the result may sit one code either side.
+to within a code, so the result may sit one code either side. The ideal z is the file's
+crossing; the ideal mc and lc are those of the trim at the z that the logic found
+(plant.ideal_codes with that z): z moves pad_p at every level, so when z sits its one code
+from its crossing the codes that put the levels on their taps move with it (at ff, 5.6 mV at
+level 1 from z 5 to 6, 1.5 codes of mc: the model bench's ff plant file of the clean-clone CI
+run of 09ee6f8), and a level trim that ends on the crossing of the ideal z instead would
+leave its levels off their taps (docs/failures.md, the level trim under a 3-sigma offset).
 
 | case               | file | inputs                                  | expected                                  |
 |--------------------|------|-----------------------------------------|-------------------------------------------|
@@ -220,6 +226,8 @@ class Outcome:
     problems: tuple
     result: object              # TrainResult, or None when the run failed
     ideal: object               # plant.IdealCodes
+    levels: object = None       # plant.IdealCodes at the z the logic found (None: no result,
+                                # or a kind that does not train to data)
 
 
 def check_trace(result):
@@ -256,10 +264,21 @@ def settle_problems(params):
     return problems
 
 
-def code_errors(result, ideal):
-    """(name, found, ideal) of each code beyond CODE_TOLERANCE."""
-    return [(n, getattr(result, n), getattr(ideal, n)) for n in ("z", "mc", "lc")
-            if abs(getattr(result, n) - getattr(ideal, n)) > CODE_TOLERANCE]
+def code_errors(result, ideal, levels=None):
+    """(name, found, ideal) of each code beyond CODE_TOLERANCE: z against ideal's, mc and lc
+    against levels' (the ideal codes at the z that the logic found; None: ideal's, for a
+    result whose z is ideal's). ValueError when levels is not at the result's z, or levels
+    is None and the result's z is not ideal's."""
+    if levels is None:
+        if result.z != ideal.z:
+            raise ValueError(f"z = {result.z} is not the ideal {ideal.z}: the ideal level codes "
+                             f"at z {result.z} are needed")
+        levels = ideal
+    if levels.z != result.z:
+        raise ValueError(f"level codes at z {levels.z} for a result at z {result.z}")
+    want = {"z": ideal.z, "mc": levels.mc, "lc": levels.lc}
+    return [(n, getattr(result, n), want[n]) for n in ("z", "mc", "lc")
+            if abs(getattr(result, n) - want[n]) > CODE_TOLERANCE]
 
 
 def only_in(trace, steps):
@@ -293,8 +312,9 @@ def stopped_problems(result, budget_us, flags):
     return problems
 
 
-def check(case, result, ideal, max_cycles):
-    """Problems of a case's result against its expectations (empty: passed)."""
+def check(case, result, ideal, max_cycles, levels=None):
+    """Problems of a case's result against its expectations (empty: passed). levels: the
+    ideal codes at the z that the logic found (code_errors)."""
     problems = []
     budget_us = max_cycles / CLK_HZ * 1e6
 
@@ -306,8 +326,9 @@ def check(case, result, ideal, max_cycles):
         expect(result.reached_data, f"data not reached (state {result.state})")
         want_flags = ("seed_zero",) if case.kind == "seed" else ()
         expect(result.flags == want_flags, f"flags {result.flags}, expected {want_flags}")
-        for name, found, want in code_errors(result, ideal):
-            problems.append(f"{name} = {found}, ideal {want} (tolerance {CODE_TOLERANCE})")
+        for name, found, want in code_errors(result, ideal, levels):
+            at = f" at z {result.z}" if name != "z" and result.z != ideal.z else ""
+            problems.append(f"{name} = {found}, ideal {want}{at} (tolerance {CODE_TOLERANCE})")
         expect(result.tc == TAP_CODE_DEFAULT, f"tc = {result.tc}, expected {TAP_CODE_DEFAULT}")
         expect(result.train_us < TRAIN_US_MAX, f"train_us = {result.train_us:.2f} us")
         if case.kind != "restart":
@@ -435,8 +456,11 @@ def run_case(case, run_root):
                        restart=case.kind == "restart", safe_sleep=case.kind == "safe_sleep")
     except TrainFailure as err:
         return Outcome(case, False, (f"run failed: {err}",), None, ideal)
-    problems = check(case, result, ideal, case.max_cycles)
+    # the level codes are judged only in the kinds that train to data
+    levels = (plant.ideal_codes(params, lsb_scale=case.lsb_scale, z=result.z)
+              if case.kind in TRAINED_KINDS else None)
+    problems = check(case, result, ideal, case.max_cycles, levels)
     if case.kind in TRAINED_KINDS:
         problems += settle_problems(params)
     problems = tuple(problems)
-    return Outcome(case, not problems, problems, result, ideal)
+    return Outcome(case, not problems, problems, result, ideal, levels)

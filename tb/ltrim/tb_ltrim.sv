@@ -1,12 +1,13 @@
 // tb_ltrim: self-checking Icarus bench of tl_ltrim alone, for tests/test_rtl_ltrim.py. The
 // bench plays the comparator: d = 1 (pad above its tap, code too low) while the code under
 // trial is below the target of its level, with no offset; the mc target may depend on lc, so
-// that the third search (mc in a window around the first result) can find its target inside
-// the window, beyond either edge of it (the full search must follow), or at the end of the
+// that the third search (mc in a window around each swap's first result) can find its target
+// inside the window, beyond either edge of it (the full search must follow), or at the end of the
 // code range (out of reach), and it may offset its two swaps by +-k codes (the swap 0
 // search sees target + k, the swap 1 search target - k), so that a pair's results lie 2 k
 // apart: within the tolerance (18, as tl_regs' reset value) the pair converges, beyond it the
-// pair runs again with swap_mc. A pair that does not converge runs again until the bench
+// pair runs again with swap_mc; with 7 codes either side, each swap's third search stays in
+// its own window. A pair that does not converge runs again until the bench
 // aborts it after a set number of comparisons (as tl_seq's time-out would); the codes are
 // then the last pairs' means. The top of the code range is tl_ltrim's ceiling LEVEL_CODE_MAX
 // (read from the instance: its default): targets at and beyond it, a window that ends at it,
@@ -170,6 +171,17 @@ module tb_ltrim;
               lc <= 6'd50 && !swap_mc && !swap_lc && comparisons == 32,
               $sformatf("mc %0d lc %0d swap_mc %0d swap_lc %0d, %0d comparisons", mc, lc,
               swap_mc, swap_lc, comparisons));
+        // 7 codes either side (14 apart, within 18), as a 3 sigma offset at a - b makes them:
+        // the swap 0 results 46, the swap 1 results 32 (mean 39). Each swap's third search
+        // has its own window around its own first result (37 .. 52 and 24 .. 39), which holds
+        // it: 12 + 12 + 8 comparisons. One window around the mean (31 .. 46) would end the
+        // swap 0 search at its top edge and fall back to a full search (40 comparisons).
+        k_off = 7;
+        trim(40, 40, 64, 30);
+        check("window_per_swap", done_seen && mc == 6'd39 && lc == 6'd29 && !swap_mc &&
+              !swap_lc && !reach_mc && !reach_lc && comparisons == 32,
+              $sformatf("mc %0d lc %0d swap_mc %0d swap_lc %0d done %0d, %0d comparisons", mc,
+              lc, swap_mc, swap_lc, done_seen, comparisons));
         // 10 codes either side (20 apart, beyond 18): the mc pair runs again, swap_mc
         k_off = 10;
         trim_limit(30, 30, 64, 30, 24);

@@ -824,3 +824,42 @@ One short note per failure met while designing: what went wrong, why, and the fi
   the 5 ps ceiling follows less well than the plain RC node before).
 - Not fixed in this session: step_convergence stands in signoff/pending. Next: a finer ceiling
   where the edges are (or on the pad nodes only), with the lane's CPU measured.
+
+## The level trim under a 3-sigma offset on the plants of 09ee6f8
+
+- Seen: on the model bench's plant files of the clean-clone CI run of 09ee6f8 (the pad coils,
+  the sleep fix, cmp_offset_sigma_v 7.03 mV, 6.93 mV at ss_cold) the logic bench missed 3 of
+  its 28 cases (the cases through tb.logic.cases.run_case on those files, RTL and cases of
+  4a995bf): offset_plus_3sigma_ff and offset_minus_3sigma_ff ended in data with z 6 (ideal 5),
+  mc 33 (ideal 31) and lc 34 and 35 (ideal 33); offset_minus_3sigma_ss ended on the ideal
+  codes (z 26, mc 40, lc 39) but after 50 comparisons against 42 (2888 cycles, 18.05 us).
+- Where, from the cases' traces (train_result.json of each case): at ff the termination pair
+  ended at 1 and 10 (+3 sigma; 10 and 1 at -3 sigma): rep - ext bends (5.2 mV a code at z 1,
+  4.2 mV at z 10), so at +-21.1 mV the two swapped results sit 4.3 codes below and 4.8 above
+  the crossing (z 5.46 by interpolation) and their mean, rounded up, is 6: within the case's
+  tolerance. The level trim then ran at z 6 and found what is right there: the noiseless trim
+  at z 6 ends on mc 33, lc 34 (tl.plant.ideal_codes with z 6), and on the ff plant file at z 6
+  the codes 31 / 33 leave level 1 8.49 mV above its tap and level 2 5.63 mV above (2.2 codes of
+  mc, 2.9 of lc), while the slice's 33 / 34 leave +0.27 / +1.41 mV and 33 / 35 -0.30 / -0.49
+  mV. The case took its ideal mc and lc at the ideal z 5: z moves pad_p at every level (5.6 mV
+  at level 1 from z 5 to 6, 1.5 codes of mc), so that expectation was wrong for a z one code
+  off, which the same case accepts. At ss (-3 sigma) the first mc pair ended at 36 and 48
+  (mean 42: 21.1 mV is 5.7 codes of mc at 3.7 mV a code), the lc pair at 27 and 50 (39); the
+  third search's window was the 16 codes from 34, 8 below the mean, and its swap 0 search
+  ended at 34, the window's lower edge, so it ran again as a full search (34 and 46, mean 40):
+  8 comparisons more. The window around the pair's mean spent about 6 of its 8 codes each side
+  on the offset, which is the same in both mc pairs.
+- Fix: in tl_ltrim each swap of the third search has its own window, 16 codes from 8 below
+  that swap's result in the first mc pair (two 6-bit registers more; Yosys's generic synth of
+  tl_ltrim alone: 447 cells against 394), so the window holds the lc correction and not the
+  offset; a new check of tb/ltrim (window_per_swap: swaps 7 codes either side, 32
+  comparisons) passes on it and fails on the RTL of 4a995bf (40 comparisons). In the logic
+  bench's cases the ideal mc and lc are those of the trim at the z the logic found
+  (tl.plant.ideal_codes with z; z is still judged against its own crossing, tolerance 1 for
+  every code as before). With both and the plant files of 09ee6f8 in tests/cases,
+  `signoff sim signoff/trimlevel.toml logic` (working tree of 4a995bf): 28 of 28 cases,
+  failures 0; offset_minus_3sigma_ss 42 comparisons, 15.04 us, mc 41 (ideal 40; 41 is the
+  noiseless 3-sigma pair's mean, 35 and 46); offset_plus_3sigma_ff mc 33 lc 34,
+  offset_minus_3sigma_ff mc 33 lc 35 (ideal at z 6: 33, 34). The RTL of 4a995bf with the new
+  expectation still misses offset_minus_3sigma_ss (50 comparisons); the new RTL does not
+  change the ff cases' codes. The OpenROAD flow was not run on the new tl_ltrim.
