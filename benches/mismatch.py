@@ -2,10 +2,11 @@
 
 Serves the command bench ``mismatch`` of signoff/trimlevel.toml, at each corner and mismatch
 sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
- 1. Characterisation, this sample's own: in session ``mismatch_char`` (the output stage: DACs,
-    drv, ESD) pad_p at each static level L = 0..3 against mc (lc = 32, z = 16), against lc
-    (mc = 32, z = 16) and against z (mc = lc = 32), all with the tap at 0, and the untrimmed
-    static levels at the design codes (z = 16, mc = lc = 32); in session ``mismatch_cal`` (the
+ 1. Characterisation, this sample's own: in sessions ``mismatch_char_mc``, ``_lc`` and ``_z``
+    (the output stage: DACs, drv, ESD; one a sweep, characterise() says why) pad_p at each static
+    level L = 0..3 against mc (lc = 32, z = 16), against lc (mc = 32, z = 16) and against z
+    (mc = lc = 32), all with the tap at 0, and then the untrimmed static levels at the design
+    codes (z = 16, mc = lc = 32); in session ``mismatch_cal`` (the
     output stage, then the calibration path: its devices follow, so the output stage draws the
     same) tx_zrep's rep and ext against z and the ladder taps, each as tx_sense loads it.
     pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).
@@ -18,7 +19,9 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     file's note and on stderr.
  3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
-    in ``mismatch_char``, so the same draws): the static levels at the trained codes.
+    in ``mismatch_char_*``, so the same draws): the static levels at the trained codes.
+ Solvers: KLU, with Sparse 1.3 again for a deck that fails under it, except the decks of step 1
+ at ss (SPARSE_CORNERS); every deck with noopiter (ostage.NOOPITER).
 Static levels are differential, v(bench pad p) - v(bench pad n), into the specification's
 far-end load (100 ohm between the bench pads; the channel's few ohms of dc resistance are left
 out). The load check: with $SIGNOFF_FAR_END_OHM set (signoff sim signoff/trimlevel.toml mismatch
@@ -90,22 +93,50 @@ def levels_of(rec: dict) -> list[float]:
 
 SESSION_CPU: dict = {}            # CPU seconds of each ngspice session, for the bench's log line
 
+# The corners whose static decks from a cold start (the pad_p sweeps and the calibration path's)
+# run under Sparse 1.3 alone: at ss (100 C) KLU found no operating point at their first points or
+# stopped within them ("Timestep too small" at xdrv.x118, an HBT of the pre-driver, after gmin
+# stepping, source stepping and the transient operating point: sample 1's sweep against mc at
+# code 15.75 of level 1 and its calibration path's at z = 0, sample 2's sweeps against mc and lc
+# at their first points), where Sparse 1.3 went through; a KLU attempt there cost 4 to 30 s of
+# CPU before the Sparse 1.3 run. At tt, ff and ss_cold the same sweeps under KLU gave Sparse
+# 1.3's records within 5.2 nV at every whole code in 0.62, 0.29 and 0.25 of its CPU (sample 1;
+# docs/cpu.md, the output-stage benches under KLU). The final deck ran under KLU at ss too.
+SPARSE_CORNERS = ("ss",)
+NOOPITER = ostage.NOOPITER        # on every deck of this bench (ostage.NOOPITER: why)
 
-def characterise(run_dir: Path) -> tuple[dict, list[float], float]:
+
+def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
     """Step 1: the plant fields of this sample and its untrimmed levels; CPU seconds. The
-    pad_p curves and untrimmed levels in a deck of the output stage alone; the replica and the
-    ladder taps (as tx_sense loads them) in one with the calibration path after it."""
-    pad_ctl, sweeps = ostage.pad_sweeps_control("char_pad")
-    ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + pad_ctl
-    ctl += ostage.set_codes({k: lib.STATIC_CODES[k] for k in ("z", "mc", "lc", "tc")})
-    ctl += [ostage.level_sweep("untrimmed levels, design codes"), ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
-    cpu = ostage.write_and_run(run_dir, "mismatch_char", lib.deck_text("mismatch characterisation",
-                               HOLDS, ctl), "untrimmed.dat")
-    SESSION_CPU["mismatch_char"] = cpu
+    pad_p curves and untrimmed levels in decks of the output stage alone, one a code (against
+    mc, against lc, against z and then the untrimmed levels); the replica and the ladder taps
+    (as tx_sense loads them) in one with the calibration path after it. Each deck under KLU,
+    under Sparse 1.3 again if ngspice fails under KLU (ostage.write_and_run), except at the
+    corners of SPARSE_CORNERS, where they run under Sparse 1.3 alone. Why a deck a
+    code: each dc sweep starts from its own operating point as it did in the one deck of before
+    (the sweep against lc alone gave that deck's record within 5 nV, ss, sample 1), so a sweep
+    that fails under KLU runs again alone (the sweep against mc at ss, sample 1)."""
+    sweeps = []
+    cpu = 0.0
+    for code, _ in ostage.PAD_SWEEPS:
+        pad_ctl, these = ostage.pad_sweeps_control("char_pad", (code,))
+        sweeps += these
+        ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + pad_ctl
+        product = these[0][2]
+        if code == ostage.PAD_SWEEPS[-1][0]:
+            ctl += ostage.set_codes({k: lib.STATIC_CODES[k] for k in ("z", "mc", "lc", "tc")})
+            ctl += [ostage.level_sweep("untrimmed levels, design codes"), ostage.wrdata("untrimmed.dat", LEVEL_VECS)]
+            product = "untrimmed.dat"
+        name = f"mismatch_char_{code}"
+        SESSION_CPU[name] = ostage.write_and_run(run_dir, name, lib.deck_text(
+            f"mismatch characterisation, pad_p against {code}", HOLDS, ctl, extra=[NOOPITER]), product,
+            klu=corner not in SPARSE_CORNERS)
+        cpu += SESSION_CPU[name]
     ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + ostage.rep_control("char_rep.dat")
     ctl += ostage.ladder_control("char_ladder.dat")
     SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", lib.deck_text(
-        "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl), "char_ladder.dat")
+        "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl, extra=[NOOPITER]),
+        "char_ladder.dat", klu=corner not in SPARSE_CORNERS)
     cpu += SESSION_CPU["mismatch_cal"]
     fields = ostage.read_pad_sweeps(run_dir, sweeps)
     fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
@@ -134,8 +165,8 @@ def final(run_dir: Path, codes: dict) -> tuple[list[float], list[float], float]:
     """Step 4: the differential levels and pad_p's alone at the trained codes; CPU s."""
     ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + ostage.set_codes({**codes, "tc": 0})
     ctl += [ostage.level_sweep("trimmed levels"), ostage.wrdata("trimmed.dat", FINAL_VECS)]
-    text = lib.deck_text("mismatch final", HOLDS, ctl)
-    cpu = ostage.write_and_run(run_dir, "mismatch_final", text, "trimmed.dat")
+    text = lib.deck_text("mismatch final", HOLDS, ctl, extra=[NOOPITER])
+    cpu = ostage.write_and_run(run_dir, "mismatch_final", text, "trimmed.dat", klu=True)
     SESSION_CPU["mismatch_final"] = cpu
     rec = ostage.read_table(run_dir / "trimmed.dat", FINAL_VECS, 4)
     return levels_of(rec), pad_p_levels_of(rec), cpu
@@ -149,7 +180,7 @@ def main(argv=None) -> int:
     corner = lib.env("SIGNOFF_CORNER")
     seed = lib.seed_from_env()
     wall = time.time()
-    fields, untrimmed, cpu = characterise(run_dir)
+    fields, untrimmed, cpu = characterise(run_dir, corner)
     r_u = meas.rlm(untrimmed)
     codes, from_nominal, cpu_t = train_codes(run_dir, fields, corner)
     cpu += cpu_t

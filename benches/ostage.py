@@ -10,12 +10,13 @@ the bench sources are described.
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 
 from benches import lib
-from benches.characterise import cal_path_offset_sigma_v
+from benches.characterise import cal_path_offset_sigma_v, run_deck
 from benches.lib import (CODE_SUBSTEPS, DESIGN_CODES, LADDER_TAPS, LEVEL_SUBSTEPS, RAMP_CODES, ROOT,
                          BenchError)
 # The output side's deck parts are the library's (benches/lib.py); benches/ibis.py still takes
@@ -42,10 +43,46 @@ def whole_levels(rec: dict, name: str = "record") -> dict:
     return {k: v[keep] for k, v in rec.items()}
 
 
-def write_and_run(run_dir: Path, name: str, text: str, product: str) -> float:
+# KLU on a deck's .options line, in the form that benches.characterise.run_deck reads
+# (KLU_OPTION): a deck that ngspice fails under KLU runs once more under Sparse 1.3, the kit's
+# default. Why: KLU gives these decks' records within the records' printed digits of Sparse 1.3
+# in less CPU (docs/cpu.md, the output-stage benches under KLU), but not every simulation
+# converges under it (at ss, sample 1, the sweep of pad_p against mc stopped at code 15.75 of
+# level 1: "Timestep too small" at an HBT of tx_drv, where Sparse 1.3 went through).
+KLU_NOTE = "KLU: the output-stage benches' decks in less CPU than under Sparse 1.3, rerun under it on a failure"
+METHOD_LINE = re.compile(r"^(\.options method=\w+)$", re.M)
+
+
+# noopiter: an operating point that a static deck cannot reach by Newton's iteration from its
+# last solution (a point of a dc sweep whose iteration from its neighbour fails, the start of a
+# sweep, the operating point of an .ac) goes to gmin stepping at once, without first iterating
+# from the junctions' initial voltages, which in these decks did not converge: in the CI run of
+# 09ee6f8 every .ac of outstage_final went through gmin stepping; at ss, sample 1, the sweep of
+# pad_p against mc at level 0 took the same 8 gmin steppings and gave the same record to 0.5 nV
+# in 5786 iterations against 6594. Not on decks with transients: their operating points
+# converged at once (outstage_char's comparator search).
+NOOPITER = ".options noopiter $ gmin stepping at once where Newton's iteration fails (ostage.NOOPITER)"
+
+
+def under_klu(text: str) -> str:
+    """The deck ``text`` with KLU on its one ``.options method=...`` line (lib.deck_text's)."""
+    new, n = METHOD_LINE.subn(lambda m: f"{m.group(1)} klu $ {KLU_NOTE}", text)
+    if n != 1:
+        raise BenchError(f"ostage: {n} '.options method=' lines in the deck, one expected")
+    return new
+
+
+def write_and_run(run_dir: Path, name: str, text: str, product: str, klu: bool = False) -> float:
+    """Writes the deck ``name``.sp in the run folder and runs it (lib.run_ngspice); CPU s.
+    With ``klu`` under KLU first, and under Sparse 1.3 if ngspice fails under KLU
+    (benches.characterise.run_deck: the CPU of both runs counts, and stderr names the failed
+    run's log)."""
     deck = run_dir / f"{name}.sp"
-    deck.write_text(text)
-    return lib.run_ngspice(deck, product)
+    if not klu:
+        deck.write_text(text)
+        return lib.run_ngspice(deck, product)
+    deck.write_text(under_klu(text))
+    return run_deck(deck, product)
 
 
 # ---------------------------------------------------------------- records
@@ -193,8 +230,12 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
     return path, timed + sorted(assumed) + (["cmp_offset_sigma_v"] if spread else []) + sorted(unused)
 
 
-def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:
-    """Control lines of the contract's pad_p curves: at each static level against mc
+PAD_SWEEPS = (("mc", 64), ("lc", 64), ("z", 32))     # the contract's pad_p curves: code, count
+
+
+def pad_sweeps_control(prefix: str, codes: tuple[str, ...] = ("mc", "lc", "z")) -> tuple[list[str], list[tuple]]:
+    """Control lines of the contract's pad_p curves (those of ``codes``, in PAD_SWEEPS's
+    order): at each static level against mc
     (lc = 32, z = 16), against lc (mc = 32, z = 16) and against z (mc = lc = 32), tap 0.
     The code is the inner sweep and the level the outer one, so that the level (every tail
     switching pad) changes four times a sweep, not at every point; mc and lc step by
@@ -202,7 +243,12 @@ def pad_sweeps_control(prefix: str) -> tuple[list[str], list[tuple]]:
     that each point starts from its neighbour's solution; z steps by whole codes."""
     ref = {"mc": MID_CODE, "lc": MID_CODE, "z": 16, "tc": 0}
     ctl, sweeps = [], []
-    for code, n in (("mc", 64), ("lc", 64), ("z", 32)):
+    unknown = sorted(set(codes) - {c for c, _ in PAD_SWEEPS})
+    if unknown or not codes:
+        raise BenchError(f"ostage: no pad_p curve against {unknown or 'nothing'}")
+    for code, n in PAD_SWEEPS:
+        if code not in codes:
+            continue
         name = f"{prefix}_{code}.dat"
         step = 1 / CODE_SUBSTEPS if code in RAMP_CODES else 1
         ctl += set_codes(ref)

@@ -32,6 +32,9 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     ``code_max``), mc = lc = that code, tap code 0 (the worst static case: a tap current lifts
     every output VCE, tl_ltrim's header).
 
+Solvers: both sessions under KLU, with Sparse 1.3 again for a deck that fails under it
+(ostage.write_and_run); the final one with noopiter (ostage.NOOPITER).
+
 The termination calibration trims the replica leg (tx_zrep), not the drv's own terminations:
 a slip in the drv's legs is not corrected and shows in zout.
 """
@@ -74,7 +77,7 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
     # extracted output stage, trap alone stopped the same way at ff (node xsense.dp7)
     text = lib.deck_text("outstage characterisation", CHAR_HOLDS, ctl, method="trap",
                             extra=[".options rshunt=1e12"])
-    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_cmp.dat")
+    cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_cmp.dat", klu=True)
     SESSION_CPU["outstage_char"] = cpu
     fields = ostage.read_rep(run_dir, "char_rep.dat")
     fields.update(ostage.read_cmp_offset(run_dir, "char_cmp.dat"))
@@ -138,8 +141,8 @@ def final(run_dir: Path, z: int) -> tuple[dict, float]:
     for tag, code in HBT_CODES:
         ctl += ostage.set_codes({"mc": code, "lc": code})
         ctl += [ostage.level_sweep("the four static levels"), ostage.wrdata(f"hbt{tag}.dat", ["v(lev)"] + hbt_vecs)]
-    text = lib.deck_text("outstage final", HOLDS, ctl, choke=True)
-    cpu = ostage.write_and_run(run_dir, "outstage_final", text, f"hbt{HBT_CODES[-1][0]}.dat")
+    text = lib.deck_text("outstage final", HOLDS, ctl, choke=True, extra=[ostage.NOOPITER])
+    cpu = ostage.write_and_run(run_dir, "outstage_final", text, f"hbt{HBT_CODES[-1][0]}.dat", klu=True)
     SESSION_CPU["outstage_final"] = cpu
 
     zp, zn, rl = {}, {}, {}

@@ -271,3 +271,58 @@ def test_plant_file_carries_the_calibration_path_s_spread(tmp_path, monkeypatch)
     assert "blk_calpath" in data["note"]
     assumed_part = data["note"].split("assumed as the characterisation")[0].split(";")[-1]
     assert "cmp_offset_sigma_v" not in assumed_part and "cmp_noise_v_rms" in assumed_part
+
+
+def test_klu_goes_on_the_one_method_line_and_comes_off_for_sparse():
+    """under_klu puts KLU on the deck's .options method line in the form that
+    characterise.run_deck strips for its Sparse 1.3 rerun; no such line, or two, stops."""
+    from benches import characterise as ch
+    text = "t\n.options rshunt=1e12\n.options method=trap\n.control\nop\n.endc\n.end\n"
+    klu = ostage.under_klu(text)
+    assert ".options method=trap klu $ KLU:" in klu and ".options rshunt=1e12\n" in klu
+    assert ch.KLU_OPTION.search(klu) and not ch.KLU_OPTION.search(text)
+    sparse = ch.KLU_OPTION.sub(r"\1 $ Sparse 1.3", klu)
+    assert " klu" not in sparse and ".options method=trap $ Sparse 1.3" in sparse
+    for bad in ("t\n.options reltol=1e-3\n.end\n", "t\n.options method=gear\n.options method=trap\n.end\n"):
+        with pytest.raises(BenchError):
+            ostage.under_klu(bad)
+
+
+def test_write_and_run_under_klu_falls_back_to_sparse(tmp_path, monkeypatch, capsys):
+    """A deck that ngspice fails under KLU runs again under Sparse 1.3; without klu the deck
+    is run as written, once. Through a fake ngspice that fails whenever its deck holds klu."""
+    import os
+    import stat
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    script = bindir / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -q ' klu ' \"$2\"; then echo 'Error: Transient op failed, "
+                      "timestep too small'; exit 0; fi\necho \"$2\" >> runs.txt\necho '1 2' > out.txt\nexit 0\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    text = "t\n.options method=gear\n.control\nop\n.endc\n.end\n"
+    assert ostage.write_and_run(tmp_path, "d", text, "out.txt", klu=True) >= 0.0
+    assert (tmp_path / "runs.txt").read_text().split() == ["d_sparse.sp"]
+    assert "did not solve under KLU (d.log" in capsys.readouterr().err
+    assert " klu " in (tmp_path / "d.sp").read_text()
+    (tmp_path / "runs.txt").unlink()
+    ostage.write_and_run(tmp_path, "e", text, "out.txt")
+    assert (tmp_path / "runs.txt").read_text().split() == ["e.sp"]
+    assert (tmp_path / "e.sp").read_text() == text
+
+
+def test_pad_sweeps_of_some_codes_only():
+    """One deck a code: the control lines of one curve hold that sweep alone, with its own
+    count and step; an unknown code, or none, stops."""
+    ctl, sweeps = ostage.pad_sweeps_control("char_pad", ("lc",))
+    assert sweeps == [("lc", 64, "char_pad_lc.dat")]
+    dcs = [ln for ln in ctl if ln.startswith("dc ")]
+    assert dcs == [f"dc vcode_lc 0 63 {1 / lib.CODE_SUBSTEPS:g} vlev 0 3 1 $ pad_p at each level against lc"]
+    ctl, sweeps = ostage.pad_sweeps_control("char_pad", ("z",))
+    assert sweeps == [("z", 32, "char_pad_z.dat")] and any(ln.startswith("dc vcode_z 0 31 1 ") for ln in ctl)
+    whole, _ = ostage.pad_sweeps_control("char_pad")
+    parts = sum((ostage.pad_sweeps_control("char_pad", (c,))[0] for c, _ in ostage.PAD_SWEEPS), [])
+    assert parts == whole
+    for bad in (("tc",), ()):
+        with pytest.raises(BenchError):
+            ostage.pad_sweeps_control("char_pad", bad)
