@@ -59,8 +59,9 @@ METHOD_LINE = re.compile(r"^(\.options method=\w+)$", re.M)
 # from the junctions' initial voltages, which in these decks did not converge: in the CI run of
 # 09ee6f8 every .ac of outstage_final went through gmin stepping; at ss, sample 1, the sweep of
 # pad_p against mc at level 0 took the same 8 gmin steppings and gave the same record to 0.5 nV
-# in 5786 iterations against 6594. Not on decks with transients: their operating points
-# converged at once (outstage_char's comparator search).
+# in 5786 iterations against 6594; each transient's operating point in outstage's comparator
+# search (tt, sample 1) took 150 iterations against 251, with the same transient (807 iterations)
+# and the same decision, and the operating point after it the same to the printed 11 digits.
 NOOPITER = ".options noopiter $ gmin stepping at once where Newton's iteration fails (ostage.NOOPITER)"
 
 
@@ -321,7 +322,12 @@ def cmp_offset_control(name: str, z: int = 16) -> list[str]:
     tx_cmp: a bisection on the bench offset in series with the precision resistor, over
     CMP_SEARCH_V either side of the point where a - b = 0 (rep and ext of the operating point
     at code z); each step an operating point and two comparator clock periods. The ends of the
-    range must decide 1 and 0, else the deck quits with an error. The record holds rep and ext
+    range must decide 1 and 0, else the deck quits with an error: a bisection that has seen both
+    decisions has found a 1 below a 0 inside the range, which is what the ends would show, so
+    an end is simulated only when every step fell on the same side (its decision is then
+    needed: the flip may lie beyond that end). Before, both ends were simulated first, two of the
+    search's twelve transients; the steps are the same, and so is the result (outstage at tt and
+    ss, sample 1: cmp_offset_v the same to 0.01 nV; docs/cpu.md). The record holds rep and ext
     at the flip."""
     read = f"{CMP_READ_S * 1e9:.1f}n"
     stop = f"{CMP_READ_S * 1e9 + 1:.1f}n"
@@ -331,16 +337,24 @@ def cmp_offset_control(name: str, z: int = 16) -> list[str]:
             "let vdd_half = 0.5*v(vdd)", "set vh = \"$&vdd_half\"",
             "let x0 = v(rep) - v(ext) $ the bench offset that makes a - b = 0",
             f"let xlo = x0 - {CMP_SEARCH_V}", f"let xhi = x0 + {CMP_SEARCH_V}",
-            "set lo = \"$&xlo\"", "set hi = \"$&xhi\"",
-            "alter vextos dc = $lo", tran, f"meas tran dlo find v(cout_p) at={read}",
-            "if dlo lt $vh", "  echo cmp offset search: out_p = 0 with a - b at +range", "  quit 1", "end",
-            "alter vextos dc = $hi", tran, f"meas tran dhi find v(cout_p) at={read}",
-            "if dhi gt $vh", "  echo cmp offset search: out_p = 1 with a - b at -range", "  quit 1", "end",
+            "set lo = \"$&xlo\"", "set hi = \"$&xhi\"", "set elo = $lo", "set ehi = $hi",
+            "set seen1 = 0", "set seen0 = 0",
             f"repeat {CMP_SEARCH_STEPS}",
             "  let mid = ($lo + $hi)/2", "  set mids = \"$&mid\"",
             "  alter vextos dc = $mids", "  " + tran,
             f"  meas tran dec find v(cout_p) at={read}",
-            "  if dec gt $vh", "    set lo = $mids", "  else", "    set hi = $mids", "  end",
+            "  if dec gt $vh", "    set lo = $mids", "    set seen1 = 1",
+            "  else", "    set hi = $mids", "    set seen0 = 1", "  end",
+            "end",
+            "* every step decided 0: the end at +range must decide 1",
+            "if $seen1 eq 0",
+            "  alter vextos dc = $elo", "  " + tran, f"  meas tran dlo find v(cout_p) at={read}",
+            "  if dlo lt $vh", "    echo cmp offset search: out_p = 0 with a - b at +range", "    quit 1", "  end",
+            "end",
+            "* every step decided 1: the end at -range must decide 0",
+            "if $seen0 eq 0",
+            "  alter vextos dc = $ehi", "  " + tran, f"  meas tran dhi find v(cout_p) at={read}",
+            "  if dhi gt $vh", "    echo cmp offset search: out_p = 1 with a - b at -range", "    quit 1", "  end",
             "end",
             "let xflip = ($lo + $hi)/2", "set xs = \"$&xflip\"", "alter vextos dc = $xs",
             "op", wrdata(name, ["v(rep)", "v(ext)"]),

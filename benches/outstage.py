@@ -33,7 +33,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     every output VCE, tl_ltrim's header).
 
 Solvers: both sessions under KLU, with Sparse 1.3 again for a deck that fails under it
-(ostage.write_and_run); the final one with noopiter (ostage.NOOPITER).
+(ostage.write_and_run), and with noopiter (ostage.NOOPITER).
 
 The termination calibration trims the replica leg (tx_zrep), not the drv's own terminations:
 a slip in the drv's legs is not corrected and shows in zout.
@@ -76,7 +76,7 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
     # (docs/failures.md); rshunt (1e12 ohm from every node to ground, 1 pA a volt): with the
     # extracted output stage, trap alone stopped the same way at ff (node xsense.dp7)
     text = lib.deck_text("outstage characterisation", CHAR_HOLDS, ctl, method="trap",
-                            extra=[".options rshunt=1e12"])
+                            extra=[".options rshunt=1e12", ostage.NOOPITER])
     cpu = ostage.write_and_run(run_dir, "outstage_char", text, "char_cmp.dat", klu=True)
     SESSION_CPU["outstage_char"] = cpu
     fields = ostage.read_rep(run_dir, "char_rep.dat")

@@ -326,3 +326,41 @@ def test_pad_sweeps_of_some_codes_only():
     for bad in (("tc",), ()):
         with pytest.raises(BenchError):
             ostage.pad_sweeps_control("char_pad", bad)
+
+
+def cmp_search_deck(tmp_path, decide: str) -> Path:
+    """A behavioural comparator path under the search's control lines (real ngspice): ext is
+    raised by the bench offset vextos, and out_p goes to vdd through 1 ns of RC when ``decide``
+    (an expression of rep and ext) holds."""
+    deck = tmp_path / "cmp.sp"
+    lines = ["cmp search, behavioural", "Vvdd vdd 0 1.2", "Vcode_z zc 0 0", "Vcode_sel sc 0 0",
+             "Vcode_swap wc 0 0", "Vrep rep 0 1.9", "Vbase base 0 1.91", "Vextos extt base dc 0",
+             "Rext extt ext 1k", "Rextl ext 0 1e9",
+             f"Bcmp cr 0 V = ({decide}) ? 1.2 : 0", "Rc cr cout_p 1k", "Cc cout_p 0 1p",
+             ".control"] + ostage.CONTROL_PRELUDE + ostage.cmp_offset_control("char_cmp.dat") + [
+             "quit", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+@pytest.mark.parametrize("offset_v", [0.005, -0.0123, 0.0399, -0.0399])
+def test_cmp_search_finds_a_known_offset(tmp_path, offset_v):
+    """out_p = 1 when a - b + V_os > 0 (a - b as rep - ext here): the search's flip at
+    ext - rep = V_os, to its last step (80 mV / 2^10), on either side, and near either end of
+    the range (where every step falls on one side and that end is simulated)."""
+    deck = cmp_search_deck(tmp_path, f"v(rep) - v(ext) + {offset_v} > 0")
+    lib.run_ngspice(deck, "char_cmp.dat")
+    got = ostage.read_cmp_offset(tmp_path, "char_cmp.dat")["cmp_offset_v"]
+    assert abs(got - offset_v) < 2 * ostage.CMP_SEARCH_V / 2 ** ostage.CMP_SEARCH_STEPS
+
+
+@pytest.mark.parametrize("decide, end", [("0 > 1", "+range"), ("1 > 0", "-range"),
+                                         ("v(rep) - v(ext) + 0.05 > 0", "-range"),
+                                         ("v(rep) - v(ext) - 0.05 > 0", "+range")])
+def test_cmp_search_stops_on_a_stuck_comparator_or_a_flip_beyond_its_range(tmp_path, decide, end):
+    """A comparator stuck at 0 or 1, or one whose flip lies outside the range: the end on the
+    side every step fell to is simulated, decides the same, and the deck stops."""
+    deck = cmp_search_deck(tmp_path, decide)
+    with pytest.raises(BenchError):
+        lib.run_ngspice(deck, "char_cmp.dat")
+    assert f"a - b at {end}" in deck.with_suffix(".log").read_text()
