@@ -21,7 +21,7 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
     in ``mismatch_char_*``, so the same draws): the static levels at the trained codes.
  Solvers: KLU, with Sparse 1.3 again for a deck that fails under it, except the decks of step 1
- at ss (SPARSE_CORNERS); every deck with noopiter (ostage.NOOPITER).
+ at ss (SPARSE_CORNERS); noopiter (ostage.NOOPITER) on every deck but mismatch_cal.
 Static levels are differential, v(bench pad p) - v(bench pad n), into the specification's
 far-end load (100 ohm between the bench pads; the channel's few ohms of dc resistance are left
 out). The load check: with $SIGNOFF_FAR_END_OHM set (signoff sim signoff/trimlevel.toml mismatch
@@ -103,7 +103,11 @@ SESSION_CPU: dict = {}            # CPU seconds of each ngspice session, for the
 # 1.3's records within 5.2 nV at every whole code in 0.62, 0.29 and 0.25 of its CPU (sample 1;
 # docs/cpu.md, the output-stage benches under KLU). The final deck ran under KLU at ss too.
 SPARSE_CORNERS = ("ss",)
-NOOPITER = ostage.NOOPITER        # on every deck of this bench (ostage.NOOPITER: why)
+# noopiter (ostage.NOOPITER: why) on the pad_p sweeps and the final deck, not on the calibration
+# path's deck: there, at ss under Sparse 1.3 (sample 1), it took 3163 Newton iterations against
+# 3575 but 75.0 s of CPU against 40.3 (factor time 46.0 s against 12.5: Sparse 1.3 reordered
+# the matrix at other points, with more fill), for the same records.
+NOOPITER = ostage.NOOPITER
 
 
 def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
@@ -135,7 +139,7 @@ def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
     ctl = list(ostage.CONTROL_PRELUDE) + far_end_control(far_end_ohm()) + ostage.rep_control("char_rep.dat")
     ctl += ostage.ladder_control("char_ladder.dat")
     SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", lib.deck_text(
-        "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl, extra=[NOOPITER]),
+        "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl),
         "char_ladder.dat", klu=corner not in SPARSE_CORNERS)
     cpu += SESSION_CPU["mismatch_cal"]
     fields = ostage.read_pad_sweeps(run_dir, sweeps)

@@ -62,6 +62,8 @@ METHOD_LINE = re.compile(r"^(\.options method=\w+)$", re.M)
 # in 5786 iterations against 6594; each transient's operating point in outstage's comparator
 # search (tt, sample 1) took 150 iterations against 251, with the same transient (807 iterations)
 # and the same decision, and the operating point after it the same to the printed 11 digits.
+# Fewer iterations are not always less CPU: Sparse 1.3 reorders its matrix where a pivot fails,
+# and with noopiter that can happen at another point, with more fill (mismatch.NOOPITER).
 NOOPITER = ".options noopiter $ gmin stepping at once where Newton's iteration fails (ostage.NOOPITER)"
 
 

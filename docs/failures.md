@@ -824,3 +824,24 @@ One short note per failure met while designing: what went wrong, why, and the fi
   the 5 ps ceiling follows less well than the plain RC node before).
 - Not fixed in this session: step_convergence stands in signoff/pending. Next: a finer ceiling
   where the edges are (or on the pad nodes only), with the lane's CPU measured.
+
+## KLU at ss: no operating point of the output stage's static decks (mismatch bench)
+
+- Seen (branch s14_cpu, decks of the mismatch bench on the schematic with the extracted tx_drv
+  of 09ee6f8, sample 1 and 2 at ss, ngspice 45 under KLU): the sweep of pad_p against mc of
+  sample 1 stopped at code 15.75 of level 1, the calibration path's deck of sample 1 at z = 0,
+  the sweeps against mc and lc of sample 2 at their first point; each after dynamic gmin
+  stepping, source stepping and the transient operating point, "Timestep too small ... trouble
+  with xdrv.x118", an HBT of tx_drv's pre-driver (collector ypm). Under Sparse 1.3 the same decks
+  went through (gmin stepping at 51 points of the three sweeps). The same sweeps under KLU at tt,
+  ff and ss_cold (sample 1) ran through and gave Sparse 1.3's records within 5.2 nV at every
+  whole code.
+- Attempts on the sweep against mc of sample 2 (KLU): pivrel 0.1 stopped at code 0.75, pivrel 1
+  at code 15.75; rshunt 1e15, 1e14 and 1e13 stopped at code 0; rshunt 1e12 ran through in 32 s
+  of CPU but moved pad_p by up to 96 nV at whole codes of levels 0 and 1 (more than the 10 nV the
+  records are held to), so it is not used. Not tried: the pads' tx_esd out of a copy of the deck
+  (its up diode made the characterisation's static deck fail under KLU at ss before: the entry
+  on char_static.sp above).
+- What runs: the mismatch bench's decks from a cold start run under Sparse 1.3 alone at ss
+  (benches/mismatch.py, SPARSE_CORNERS), under KLU elsewhere with the Sparse 1.3 rerun on a
+  failure; so at ss its CPU is that of Sparse 1.3 (docs/cpu.md).
