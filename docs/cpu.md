@@ -98,3 +98,65 @@ operating points and the training's characterisation), while at ss its whole-sli
 points fell to true gmin stepping (about 15 minutes each) and ran into its 30-minute time-out,
 and at ss_cold it stopped on a refused state (docs/failures.md). The aim of 75 minutes is
 missed again.
+
+## The output-stage benches under KLU (branch s14_cpu)
+
+What changed (benches/ostage.py, mismatch.py, outstage.py; the tests in tests/test_ostage_bench.py):
+- KLU on the decks of both benches, through benches.characterise.run_deck: a deck that ngspice
+  fails under KLU runs once more under Sparse 1.3 (its CPU counted, a line on stderr naming the
+  failed log), and a failure there stops the bench. Exception: at ss the mismatch bench's decks
+  from a cold start (the pad_p sweeps, the calibration path) run under Sparse 1.3 alone, since
+  under KLU they found no operating point there (docs/failures.md, KLU at ss).
+- The mismatch characterisation is three decks, one a sweep (against mc, lc, z, then the
+  untrimmed levels), each with the same device section (the same draws). Each dc sweep starts
+  from its own operating point as it did inside the one deck of before: the sweep against lc
+  alone (ss, sample 1, Sparse 1.3) gave that deck's record within 5 nV. So a sweep that fails
+  under KLU runs again alone, not the whole characterisation.
+- noopiter (ngspice: an operating point that Newton's iteration from the last solution misses
+  goes to gmin stepping without first iterating from the junctions' initial voltages, which in
+  these decks never converged) on the pad_p sweeps, the final decks and outstage's
+  characterisation; not on mismatch_cal, where under Sparse 1.3 it doubled the factor time.
+- outstage's comparator search simulates an end of its range only when every bisection step fell
+  on one side (a search that has seen both decisions has found a 1 below a 0 inside the range,
+  which is what the ends show): ten transients, not twelve, the same steps.
+Nothing else: the same sweeps, substeps, codes, levels, samples, tolerances and transients.
+
+Same load, before and after side by side (two processes at once, nothing else of this session
+running; this machine shared with other jobs, load 4 to 14, so only the ratios of a pair compare):
+before is 4a995bf (the circuit of the clean-clone CI run of 09ee6f8, whose extracted tx_drv is
+byte for byte the one used here), after the branch; each bench run with `python -m
+benches.<bench>` in the environment that `signoff sim` gives it (sample 1's header, signoff's
+start-up file), ngspice CPU in s:
+
+| bench, corner, sample 1 | before | after | decks before -> after |
+|---|---|---|---|
+| mismatch tt (after: f083379) | 228 | 133 (0.58) | mismatch_char 175.1 -> 83.9 (mc 38.6, lc 34.9, z 10.4); cal 23.1 -> 19.1; final 4.4 -> 2.0; sense and settle 25.2 -> 28.2 (unchanged decks) |
+| mismatch ss (after: f083379; its cal deck with noopiter, since taken off) | 351 | 345 (0.98) | mismatch_char 275.0 -> 235.6 (mc 148.5, lc 65.5, z 21.6; Sparse 1.3 and noopiter); cal 45.6 -> 80.4 (noopiter; fa1e18f runs the deck of before again); final 4.8 -> 2.2; sense and settle 26.1 -> 27.0 |
+| outstage tt (after: fbcac38) | 159 | 121 (0.76) | outstage_char 116.6 -> 90.4; final 19.5 -> 9.6; sense and settle 22.8 -> 21.5 |
+| outstage ss (after: fbcac38) | 228 | 131 (0.57) | outstage_char 177.5 -> 94.4; final 31.3 -> 11.1; sense and settle 18.9 -> 25.2 |
+
+Figures: in all four after-runs every printed figure equals, to the printed digit, that of the
+CI run of 09ee6f8 (spec/<bench>/<corner>_sample_1) and of the before-run beside it (19 figures of
+mismatch, 18 of outstage); the plant_sample.json tables within 2.1 nV (mismatch tt: pad_p_z_v
+2.1, pad_p_lc_v 1.2, pad_p_mc_v 0.7 nV; ss 0.5 nV) and 0.00 nV (outstage, whose tables are
+rep_v, ext_v and cmp_offset_v of this sample and the committed level fields), the settle times
+equal. The pad_p sweeps under KLU alone at the other corners (the CI run's decks of sample 1,
+KLU in place of Sparse 1.3): ff 53.2 s against that run's 182.0 s, ss_cold 69.8 s against
+281.5 s (not the same load), records within 3.9 nV at every whole code (a substep between
+whole codes, not read, moved by 3.5 uV at ss_cold).
+
+The branch at fa1e18f, one bench at a time (not beside a before-run, so against the CI run of
+09ee6f8 on the same machine under its own load; sample 1): mismatch tt 95 s (CI 155 s), ff 96 s
+(245 s), ss_cold 101 s (366 s); outstage ff 153 s (208 s), ss_cold 113 s (236 s). Every printed
+figure the CI run's to the printed digit, the plant tables within 3.9 nV (mismatch ff:
+pad_p_z_v 3.9, ss_cold 3.5 nV) and 0.00 nV (outstage); no deck fell back to Sparse 1.3.
+
+Not reached: halving the mismatch bench at ss, where KLU fails and the decks run under Sparse 1.3
+as before (0.98 with the cal deck of f083379, about 0.88 with that of fa1e18f by the decks' figures
+above: not run as one bench); outstage at tt (0.76), where the comparator search's transients
+gain little from KLU (their device evaluation, 67 s of the 86 s of transient analysis at ss,
+is the same under either solver). Where the CPU at ss goes: 51 points of the three pad_p sweeps
+go through gmin stepping from a cold start, about 570 Newton iterations each against about 5
+for a point that follows its neighbour (level 0 against mc: 5786 iterations for 253 points, 8
+of them gmin steppings); whole codes in place of quarter steps took 22 gmin steppings and 14203
+iterations there and moved pad_p by up to 0.71 uV, so the substeps stay.
