@@ -151,6 +151,12 @@ The branch at fa1e18f, one bench at a time (not beside a before-run, so against 
 figure the CI run's to the printed digit, the plant tables within 3.9 nV (mismatch ff:
 pad_p_z_v 3.9, ss_cold 3.5 nV) and 0.00 nV (outstage); no deck fell back to Sparse 1.3.
 
+An estimate, not a run: scaling the CI run's CPU of each corner (mismatch 1406, 2411, 1938 and
+2556 s at tt, ss, ff, ss_cold; outstage 1733, 2206, 1839, 2166 s) by the ratios above (mismatch
+0.6, 0.88, 0.39, 0.28; outstage 0.76, 0.57, 0.74, 0.48) gives about 4400 s for the 32 mismatch
+samples (8311 s before) and 5000 s for the 36 outstage runs (7946 s), some 6800 s less CPU, about
+14 minutes of the eight cores if they stay busy; only a CI run can say what the wall time becomes.
+
 Not reached: halving the mismatch bench at ss, where KLU fails and the decks run under Sparse 1.3
 as before (0.98 with the cal deck of f083379, about 0.88 with that of fa1e18f by the decks' figures
 above: not run as one bench); outstage at tt (0.76), where the comparator search's transients
@@ -160,3 +166,14 @@ go through gmin stepping from a cold start, about 570 Newton iterations each aga
 for a point that follows its neighbour (level 0 against mc: 5786 iterations for 253 points, 8
 of them gmin steppings); whole codes in place of quarter steps took 22 gmin steppings and 14203
 iterations there and moved pad_p by up to 0.71 uV, so the substeps stay.
+
+Tried and not adopted (the same environment, one run each, nothing committed): the ibis bench at
+tt under KLU (its deck alone, HEAD's benches/ibis.py with klu on) took 96.0 s of CPU against the
+CI run's 273.7 s, and 33 of its 34 figures and table_change_pct (0.0162 %) were the same to the
+printed digit; c_comp_l0_ff was 131.8219 against 131.8220 (131.8219484 against 131.8219513 fF:
+2e-8 of it, on a rounding boundary), so it stays under Sparse 1.3 (a change for the lead to
+weigh). The wake bench under KLU at tt was still in its first of four transients after 3
+minutes of CPU (Sparse 1.3: 112 s for all four in the CI run) and was stopped. Not tried for lack
+of time: the model's characterisation (benches/characterise.py: noopiter on char_static.sp, whose
+sweep went through gmin stepping at 38 (tt) to 83 (ff) points in the CI run).
+
