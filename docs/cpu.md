@@ -173,7 +173,9 @@ CI run's 273.7 s, and 33 of its 34 figures and table_change_pct (0.0162 %) were 
 printed digit; c_comp_l0_ff was 131.8219 against 131.8220 (131.8219484 against 131.8219513 fF:
 2e-8 of it, on a rounding boundary), so it stays under Sparse 1.3 (a change for the lead to
 weigh). The wake bench under KLU at tt was still in its first of four transients after 3
-minutes of CPU (Sparse 1.3: 112 s for all four in the CI run) and was stopped. Not tried for lack
-of time: the model's characterisation (benches/characterise.py: noopiter on char_static.sp, whose
-sweep went through gmin stepping at 38 (tt) to 83 (ff) points in the CI run).
+minutes of CPU (Sparse 1.3: 112 s for all four in the CI run) and was stopped. The model's
+characterisation: the CI run's char_static.sp at ff (KLU) with noopiter beside it without gave
+the same record to the last printed digit and the same 83 gmin steppings in 41971 Newton
+iterations against 42057 (82.0 s of CPU against 91.1 s, within this machine's spread), so
+benches/characterise.py is unchanged.
 
