@@ -271,3 +271,96 @@ def test_plant_file_carries_the_calibration_path_s_spread(tmp_path, monkeypatch)
     assert "blk_calpath" in data["note"]
     assumed_part = data["note"].split("assumed as the characterisation")[0].split(";")[-1]
     assert "cmp_offset_sigma_v" not in assumed_part and "cmp_noise_v_rms" in assumed_part
+
+
+def test_klu_goes_on_the_one_method_line_and_comes_off_for_sparse():
+    """under_klu puts KLU on the deck's .options method line in the form that
+    characterise.run_deck strips for its Sparse 1.3 rerun; no such line, or two, stops."""
+    from benches import characterise as ch
+    text = "t\n.options rshunt=1e12\n.options method=trap\n.control\nop\n.endc\n.end\n"
+    klu = ostage.under_klu(text)
+    assert ".options method=trap klu $ KLU:" in klu and ".options rshunt=1e12\n" in klu
+    assert ch.KLU_OPTION.search(klu) and not ch.KLU_OPTION.search(text)
+    sparse = ch.KLU_OPTION.sub(r"\1 $ Sparse 1.3", klu)
+    assert " klu" not in sparse and ".options method=trap $ Sparse 1.3" in sparse
+    for bad in ("t\n.options reltol=1e-3\n.end\n", "t\n.options method=gear\n.options method=trap\n.end\n"):
+        with pytest.raises(BenchError):
+            ostage.under_klu(bad)
+
+
+def test_write_and_run_under_klu_falls_back_to_sparse(tmp_path, monkeypatch, capsys):
+    """A deck that ngspice fails under KLU runs again under Sparse 1.3; without klu the deck
+    is run as written, once. Through a fake ngspice that fails whenever its deck holds klu."""
+    import os
+    import stat
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    script = bindir / "ngspice"
+    script.write_text("#!/bin/sh\nif grep -q ' klu ' \"$2\"; then echo 'Error: Transient op failed, "
+                      "timestep too small'; exit 0; fi\necho \"$2\" >> runs.txt\necho '1 2' > out.txt\nexit 0\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    text = "t\n.options method=gear\n.control\nop\n.endc\n.end\n"
+    assert ostage.write_and_run(tmp_path, "d", text, "out.txt", klu=True) >= 0.0
+    assert (tmp_path / "runs.txt").read_text().split() == ["d_sparse.sp"]
+    assert "did not solve under KLU (d.log" in capsys.readouterr().err
+    assert " klu " in (tmp_path / "d.sp").read_text()
+    (tmp_path / "runs.txt").unlink()
+    ostage.write_and_run(tmp_path, "e", text, "out.txt")
+    assert (tmp_path / "runs.txt").read_text().split() == ["e.sp"]
+    assert (tmp_path / "e.sp").read_text() == text
+
+
+def test_pad_sweeps_of_some_codes_only():
+    """One deck a code: the control lines of one curve hold that sweep alone, with its own
+    count and step; an unknown code, or none, stops."""
+    ctl, sweeps = ostage.pad_sweeps_control("char_pad", ("lc",))
+    assert sweeps == [("lc", 64, "char_pad_lc.dat")]
+    dcs = [ln for ln in ctl if ln.startswith("dc ")]
+    assert dcs == [f"dc vcode_lc 0 63 {1 / lib.CODE_SUBSTEPS:g} vlev 0 3 1 $ pad_p at each level against lc"]
+    ctl, sweeps = ostage.pad_sweeps_control("char_pad", ("z",))
+    assert sweeps == [("z", 32, "char_pad_z.dat")] and any(ln.startswith("dc vcode_z 0 31 1 ") for ln in ctl)
+    whole, _ = ostage.pad_sweeps_control("char_pad")
+    parts = sum((ostage.pad_sweeps_control("char_pad", (c,))[0] for c, _ in ostage.PAD_SWEEPS), [])
+    assert parts == whole
+    for bad in (("tc",), ()):
+        with pytest.raises(BenchError):
+            ostage.pad_sweeps_control("char_pad", bad)
+
+
+def cmp_search_deck(tmp_path, decide: str) -> Path:
+    """A behavioural comparator path under the search's control lines (real ngspice): ext is
+    raised by the bench offset vextos, and out_p goes to vdd through 1 ns of RC when ``decide``
+    (an expression of rep and ext) holds."""
+    deck = tmp_path / "cmp.sp"
+    lines = ["cmp search, behavioural", "Vvdd vdd 0 1.2", "Vcode_z zc 0 0", "Vcode_sel sc 0 0",
+             "Vcode_swap wc 0 0", "Vrep rep 0 1.9", "Vbase base 0 1.91", "Vextos extt base dc 0",
+             "Rext extt ext 1k", "Rextl ext 0 1e9",
+             f"Bcmp cr 0 V = ({decide}) ? 1.2 : 0", "Rc cr cout_p 1k", "Cc cout_p 0 1p",
+             ".control"] + ostage.CONTROL_PRELUDE + ostage.cmp_offset_control("char_cmp.dat") + [
+             "quit", ".endc", ".end"]
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+@pytest.mark.parametrize("offset_v", [0.005, -0.0123, 0.0399, -0.0399])
+def test_cmp_search_finds_a_known_offset(tmp_path, offset_v):
+    """out_p = 1 when a - b + V_os > 0 (a - b as rep - ext here): the search's flip at
+    ext - rep = V_os, to its last step (80 mV / 2^10), on either side, and near either end of
+    the range (where every step falls on one side and that end is simulated)."""
+    deck = cmp_search_deck(tmp_path, f"v(rep) - v(ext) + {offset_v} > 0")
+    lib.run_ngspice(deck, "char_cmp.dat")
+    got = ostage.read_cmp_offset(tmp_path, "char_cmp.dat")["cmp_offset_v"]
+    assert abs(got - offset_v) < 2 * ostage.CMP_SEARCH_V / 2 ** ostage.CMP_SEARCH_STEPS
+
+
+@pytest.mark.parametrize("decide, end", [("0 > 1", "+range"), ("1 > 0", "-range"),
+                                         ("v(rep) - v(ext) + 0.05 > 0", "-range"),
+                                         ("v(rep) - v(ext) - 0.05 > 0", "+range")])
+def test_cmp_search_stops_on_a_stuck_comparator_or_a_flip_beyond_its_range(tmp_path, decide, end):
+    """A comparator stuck at 0 or 1, or one whose flip lies outside the range: the end on the
+    side every step fell to is simulated, decides the same, and the deck stops."""
+    deck = cmp_search_deck(tmp_path, decide)
+    with pytest.raises(BenchError):
+        lib.run_ngspice(deck, "char_cmp.dat")
+    assert f"a - b at {end}" in deck.with_suffix(".log").read_text()
