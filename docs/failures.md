@@ -862,7 +862,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
   noiseless 3-sigma pair's mean, 35 and 46); offset_plus_3sigma_ff mc 33 lc 34,
   offset_minus_3sigma_ff mc 33 lc 35 (ideal at z 6: 33, 34). The RTL of 4a995bf with the new
   expectation still misses offset_minus_3sigma_ss (50 comparisons); the new RTL does not
-  change the ff cases' codes. The OpenROAD flow was not run on the new tl_ltrim.
+  change the ff cases' codes. The OpenROAD flow was not run on the new tl_ltrim on that branch;
+  then on the merged tree (`python -m benches.flow --out DIR`, 1ac4409, the machine shared with
+  other runs): routed, setup slack 0.3226 ns (0.4131 in the clean-clone CI run of 09ee6f8), hold
+  0.0712 ns, 0 violations, 9047 cells, 1349 s wall and 4144 s of CPU.
 
 ## KLU at ss: no operating point of the output stage's static decks (mismatch bench)
 
