@@ -887,3 +887,50 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - What runs: the mismatch bench's decks from a cold start run under Sparse 1.3 alone at ss
   (benches/mismatch.py, SPARSE_CORNERS), under KLU elsewhere with the Sparse 1.3 rerun on a
   failure; so at ss its CPU is that of Sparse 1.3 (docs/cpu.md).
+
+## The AMI model at ss_cold: a column of its own, and what it does not hold
+
+- Tried, on a working branch that was not merged (it made the figure worse, below, and put a
+  second [Model] into the IBIS file and a fourth column into every table for no gain): an ss_cold column of the AMI tables (cold) and ss_cold's own IBIS data ([Model]
+  trimlevel_tx_cold, the ss_cold run in its three columns, offered beside trimlevel_tx by the
+  pins' [Model Selector]; the ami_tables bench at ss_cold's trained z 24). The ibis bench at
+  ss_cold (`make ibis` on that branch) gives C_comp 151.7 fF (ss: 156.7), 20-80 % edges 15.7 / 14.3
+  ps; its buffer as tl.ami linearises it: R_o 50.33 ohm (ss: 51.34), swing 813.0 mV into 100 ohm
+  (ss: 807.1 mV). The ami_tables bench at ss_cold (`make ami-tables` on that branch): 123 s of ngspice
+  CPU. The lane's AMI step alone, rerun with
+  `python -m benches.lane --reuse` on a copy of the ss_cold lane folder of the clean-clone CI run
+  of 09ee6f8 (its lane.dat, words.txt, codes; no new transistor simulation), with that branch's tables and
+  IBIS file: ami_error_pct 24.22 % (AMI sub-eyes 112.2 / 95.0 / 81.1 mV against the
+  transistors' 90.3 / 82.6 / 71.5 mV), against 23.15 % with the min column (111.3 / 94.0 / 80.7);
+  the same rerun on the tt, ss and ff records of that CI run gives 9.15, 8.22 and 4.32 %, as there.
+  The row stays missed.
+- Cause, from the runs' files (the ss_cold lane of the clean-clone CI run of 09ee6f8, its
+  lane.dat and words.txt; fits on the 520 compared symbols at the eye's phase, scripts in a run
+  folder, not committed):
+  1. The transistor record starts from the operating point's static level (near end +492.8 mV,
+     level 3, at ss_cold; -488.0 mV, level 0, at ss; -396.8 mV at ff; -0.1 mV at tt), and the
+     slice's output relaxes from it slowly: a least-squares fit of the far end's samples (27
+     symbol taps and a start-up term e^(-n / 100 UI)) puts the start-up at -12.3 mV at the
+     window's first symbol at ss_cold (+9.5 mV at ss, about -1 mV at tt). It is in the near end
+     itself (the means of 64-symbol windows of v(pad_p) - v(pad_n) move by the same amount), so
+     it is the slice's, not the channel's tail (the lane already holds the near end's mean before
+     its record). With that term taken out, the transistors' sub-eyes at ss_cold are 100.5 / 83.5
+     / 71.6 mV against 90.3 / 82.6 / 71.5 as recorded, and the AMI's error would be 13.8 % (cold
+     column) or 12.7 % (min column). The AMI and the link model hold a balanced history; neither
+     can carry a start-up that no data stream has. This is the larger part of the miss.
+  2. The levels: the AMI tables and the IBIS file come from the output stage with its DAC
+     references and ibd from bench sources (50 uA, 150 uA); the slice makes them in tx_bias.
+     The link model's static far-end levels (the characterisation's static deck of the slice's
+     output side, tx_bias in it) over the AMI tables' pad levels at the lane's codes: 0.835 (tt),
+     0.813 (ss), 0.855 (ff), 0.810 (ss_cold, cold column): the tables' swing stands about 3 % high
+     at ss and ss_cold and 2 % low at ff against tt. The stage alone is stronger cold than hot
+     (swing at the reference codes: IBIS 813.0 against 807.1 mV), the slice weaker, so the cold
+     column moves the AMI away from the lane: its sub-eyes 112.2 / 95.0 / 81.1 mV against the min
+     column's 111.3 / 94.0 / 80.7 (reuse of the same lane record).
+  3. The edge and C_comp are not the miss: the per-tap fit of the far end gives post-cursors
+     within 2 to 3 mV of the transistors' at ss_cold as at tt (where the row is met).
+- Not fixed: ami_agreement stays in signoff/pending. Next: (a) the lane's record from a
+  balanced start (a seed whose pads sit at the mean, or a longer lead-in before the compared
+  window: about 5 time constants, 500 UI, which costs lane CPU), the lane's part; (b) the
+  ami_tables and ibis benches with tx_bias making the DAC references and ibd as in the slice
+  (every column then regenerated), which takes out the 3 % at ss and ss_cold.
