@@ -27,6 +27,7 @@ ESD. This bench states what that costs. In the run folder ($SIGNOFF_DIR):
 | change of sub-eye i                        | c_i = abs(a_i - b_i) / b_i x 100 | ``SubeyeChange.change_pct`` | % |
 | the figure                                 | max_i c_i     | ``SubeyeChange.worst_pct`` | %   |
 | symbols compared                           | N             | ``CONVERGENCE_SYMBOLS``   | 1    |
+| symbol 0's sampling instant (on stderr)    | t_0 + (L + phi / P) UI | ``sampling_instant_s`` | s |
 
 The symbol count. The figure is the change between two integrations of one stimulus; at each
 sub-eye it is set by the stage's edges in the pattern that closes that sub-eye most, so the
@@ -102,6 +103,16 @@ def subeye_change(coarse_v, fine_v) -> SubeyeChange:
     return SubeyeChange(change_pct=tuple(float(x) for x in np.abs(a - b) / b * 100.0))
 
 
+def sampling_instant_s(t0_s: float, latency_ui: int, phase: int) -> float:
+    """t_0 + (L + phi / P) x UI: the time (s) at which the receiver samples symbol 0, from the
+    start t0_s (s) of its second pass's grid (lane.measure), its latency L (UI) and its phase phi
+    (samples of P = POINTS_PER_UI a UI). lane.measure centres its grid on the first pass's phase,
+    so a first pass that finds the eye at phase 63 of UI 8 and one that finds it at phase 0 of
+    UI 9 report latency 8, phase 33 and latency 9, phase 32 for the same instant; this time is
+    what two runs are compared by."""
+    return t0_s + (latency_ui + phase / lib.POINTS_PER_UI) * UI_S
+
+
 def ceiling_tag(h_s: float) -> str:
     """Folder name of the run at ceiling h_s (s): ceiling_5ps, ceiling_1.25ps."""
     return f"ceiling_{h_s * 1e12:g}ps"
@@ -118,6 +129,7 @@ def words_needed(symbols: int) -> int:
 class CeilingRun:
     ceiling_s: float                 # step ceiling (s)
     eye: object                      # tl.eye.EyeResult of the far end through T
+    sample_s: float                  # the instant at which symbol 0 is sampled (s)
     cpu_s: float                     # ngspice's CPU seconds of the transient (s)
 
 
@@ -151,9 +163,10 @@ def main(argv=None) -> int:
         cpu_s = lib.run_ngspice(deck, "lane.dat")
         rec = lane.read_wrdata(folder / "lane.dat")
         far = lib.far_end_from_near_end(rec["t"], rec["v_near"], transfer.transfer, upsample=upsample)
-        res, _, _ = lane.measure({"t": far.t_s, "v": far.v_far_v}, sent, t_first_s,
-                                 symbols=n_sym)
-        runs.append(CeilingRun(ceiling_s=h_s, eye=res, cpu_s=cpu_s))
+        res, _, t0_s = lane.measure({"t": far.t_s, "v": far.v_far_v}, sent, t_first_s,
+                                    symbols=n_sym)
+        runs.append(CeilingRun(ceiling_s=h_s, eye=res, cpu_s=cpu_s,
+                               sample_s=sampling_instant_s(t0_s, res.latency_ui, res.phase)))
     change = subeye_change(runs[0].eye.subeye_heights_v, runs[1].eye.subeye_heights_v)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_total_s = time.process_time() - t_start + children.ru_utime + children.ru_stime
@@ -165,7 +178,8 @@ def main(argv=None) -> int:
                          f"{r.ceiling_s * 1e12:g} ps: sub-eyes (mV) "
                          + ", ".join(f"{h * 1e3:.2f}" for h in e.subeye_heights_v)
                          + f", {e.symbol_errors} errors in {e.symbols}, latency {e.latency_ui} UI, "
-                         f"phase {e.phase}/{lib.POINTS_PER_UI}; ngspice {r.cpu_s:.0f} s CPU\n")
+                         f"phase {e.phase}/{lib.POINTS_PER_UI} (symbol 0 sampled at "
+                         f"{r.sample_s * 1e12:.2f} ps); ngspice {r.cpu_s:.0f} s CPU\n")
     sys.stderr.write(f"convergence {c.name}: change of sub-eyes 0, 1, 2 (%) "
                      + ", ".join(f"{x:.3f}" for x in change.change_pct)
                      + f", worst sub-eye {change.worst_index}; .ac of T {transfer.cpu_s:.1f} s CPU; "

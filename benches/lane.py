@@ -98,7 +98,7 @@ from benches import lib
 from tl import eye, model, prbs
 
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
-LANE_OPTIONS = ".options method=gear reltol=1e-3 $ gear: stiff HBT and pad nodes"
+LANE_OPTIONS = ".options method=trap reltol=1e-3 $ trap: gear at the 5 ps ceiling damped the pad coils' ring (step_convergence, docs/failures.md)"
 
 # Design timing at the typical corner, from the block benches (trimlevel: architecture and
 # block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4

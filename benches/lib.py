@@ -67,9 +67,14 @@ SKIP_SYMBOLS = 16                    # symbols left out at the start: bias and p
 COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run was looked at)
 # Transient step ceiling of the lane and of the characterisation's pulse deck. ngspice's
 # truncation-error control sets the step on the edges; the ceiling holds between them. Over the
-# first 6 ns of the tt lane, 5 ps against 2 ps moved the far-end waveform by 3.4 mV rms (15.8 mV
-# at most, mostly a 1 ps shift) and cut the CPU time by 43 %; 10 ps stopped ngspice with a time
-# step too small 66 ps in (docs/failures.md).
+# first 6 ns of the tt lane (gear, before the pad coils), 5 ps against 2 ps moved the far-end
+# waveform by 3.4 mV rms (15.8 mV at most, mostly a 1 ps shift) and cut the CPU time by 43 %;
+# 10 ps stopped ngspice with a time step too small 66 ps in (docs/failures.md). With the pad
+# coils (a ring near 13 GHz, about 15 steps a period at 5 ps) the ceiling stays 5 ps and the
+# lane integrates with trap (lane.LANE_OPTIONS): on the convergence bench's deck at tt (the CI
+# clone of 09ee6f8, by hand) 5 ps against 1.25 ps moved the sub-eyes by 1.327 % under trap and
+# 2.663 % under gear, at 281 s and 246 s of ngspice CPU (docs/failures.md, the step ceiling
+# with the pad coils). The pulse deck keeps its own gear (benches/characterise.py).
 MAX_STEP_S = 5e-12
 D_SWING_V = 0.3                      # D-level swing below vcc (architecture: signal levels)
 FULLRATE_SOURCE_OHM = 150            # a tx_sel4 output stage (its load resistor)

@@ -70,3 +70,22 @@ def test_the_words_hold_every_symbol_the_receiver_reads():
     n = cv.words_needed(cv.CONVERGENCE_SYMBOLS)
     assert n * 64 >= lib.SKIP_SYMBOLS + cv.CONVERGENCE_SYMBOLS + lib.MAX_LATENCY_UI // 2 + 6
     assert (n - 1) * 64 < lib.SKIP_SYMBOLS + cv.CONVERGENCE_SYMBOLS + lib.MAX_LATENCY_UI // 2 + 6
+
+
+def test_sampling_instant_is_the_same_across_the_grids_wrap():
+    """The CI run of 09ee6f8 at tt: the run at 5 ps reported latency 8 UI, phase 33/64, the run at
+    1.25 ps latency 9 UI, phase 32/64. Their first passes found the eye at phase 63 of UI 8 and at
+    phase 0 of UI 9, so lane.measure moved the second pass's grid start by +31/64 and -32/64 of a
+    UI from the first symbol's start t_f (3.25 UI): both sample symbol 0 at t_f + 9 UI. One UI
+    (or one sixty-fourth) more in either argument, or a phase read in UI rather than samples,
+    would move it."""
+    ui, p = lib.UI_S, lib.POINTS_PER_UI
+    t_f = 3.25 * ui
+    coarse = cv.sampling_instant_s(t_f + 31 / p * ui, 8, 33)
+    fine = cv.sampling_instant_s(t_f - 32 / p * ui, 9, 32)
+    assert coarse == pytest.approx(t_f + 9 * ui, abs=1e-16)
+    assert fine == pytest.approx(coarse, abs=1e-16)
+    assert coarse == pytest.approx(1196.29e-12, abs=0.01e-12)
+    assert cv.sampling_instant_s(0.0, 2, 32) == pytest.approx(2.5 * ui, abs=1e-16)
+    assert cv.sampling_instant_s(0.0, 3, 32) - cv.sampling_instant_s(0.0, 2, 32) == pytest.approx(ui, abs=1e-16)
+    assert cv.sampling_instant_s(0.0, 2, 33) - cv.sampling_instant_s(0.0, 2, 32) == pytest.approx(ui / p, abs=1e-16)

@@ -266,11 +266,14 @@ def pulse_deck(tmp_path, max_step_s: float) -> np.ndarray:
 
 
 def test_stand_in_pulse_far_end_within_half_a_percent_of_the_s21_fft(tmp_path):
-    """The stand-in pulse under the lane's gear at its 5 ps ceiling: the far end taken from the
-    transient's near end through the `.ac`'s T (50 ohm loads) is within 0.5 % of the main
-    cursor of the pulse from the FFT of tl.channel's S21 (pulse_response_fft) at every time;
-    the transient's own far end misses its main cursor by more than that (the solver's
-    damping that this transform takes out)."""
+    """The stand-in pulse under the lane's solver settings (lane.LANE_OPTIONS) at its 5 ps
+    ceiling: the far end taken from the transient's near end through the `.ac`'s T (50 ohm
+    loads) is within 0.5 % of the main cursor of the pulse from the FFT of tl.channel's S21
+    (pulse_response_fft) at every time; the transient's own far end misses its main cursor by
+    more than that (the solver's error on the channel's lumped ladder, which this transform takes
+    out). Run by hand on the working tree of 4a995bf: through T 0.081 % at worst under gear and
+    0.068 % under trap; the transient's own main cursor 1.019 % low under gear, 0.619 % low
+    under trap."""
     data = pulse_deck(tmp_path, 5e-12)
     g = small_grid(data[-1, 0])
     loads = ["* --- channel and 50 ohm loads", f".include {NETLIST}",
