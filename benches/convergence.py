@@ -33,7 +33,7 @@ The symbol count. The figure is the change between two integrations of one stimu
 sub-eye it is set by the stage's edges in the pattern that closes that sub-eye most, so the
 window must hold the patterns that set the sub-eyes of a long one. From the reset state, the
 middle sub-eye of the lane's 520 compared symbols is set between the 200th and the 300th
-(sub-eyes at 5 ps, then at 1.25 ps, at tt):
+(sub-eyes at 5 ps, then at 1.25 ps, at tt; under gear, before the pad coils):
 
 | compared symbols | sub-eyes at 5 ps (mV)  | at 1.25 ps (mV)        | subeye_change_pct | CPU    |
 |------------------|------------------------|------------------------|-------------------|--------|
@@ -48,6 +48,27 @@ So 300 symbols give the figure of the lane's whole window at two thirds of its C
 state 0.6 of it. The figure is the transmit side's integration on the patterns of PRBS13's first
 300 symbols from the reset state, at the design codes: the bench does not search the period for
 the patterns whose integration errs most.
+
+The solver settings. With the pad coils (tx_coil, about 0.7 nH against the pad's some 200 fF: a
+ring near 13 GHz, a period of some 75 ps, 15 steps at 5 ps) the lane's former gear missed the
+row, and the lane integrates with trap (lane.LANE_OPTIONS; docs/failures.md, the step ceiling
+with the pad coils). On the convergence deck of the clean-clone CI run of 09ee6f8 at tt (gear:
+that run's own two transients; trap: the same deck with its .options line changed, run with
+ngspice alone on this machine; all measured by this bench's code on the CI's transfer):
+
+| method | sub-eyes at 5 ps (mV)  | at 1.25 ps (mV)        | subeye_change_pct | ngspice CPU, 5 / 1.25 ps |
+|--------|------------------------|------------------------|-------------------|--------------------------|
+| gear   | 96.12, 93.09, 107.92   | 97.75, 95.64, 109.69   | 2.663             | 246 / 583 s (CI run)     |
+| trap   | 97.30, 94.61, 109.00   | 97.88, 95.88, 109.89   | 1.327             | 281 / 505 s              |
+
+`signoff sim signoff/trimlevel.toml convergence --corner tt` on 395c62e (trap) gave the trap row's
+sub-eyes and figure again, at 236 / 491 s of ngspice CPU (cpu_s 736.6 against the CI run's 835.4
+under gear). The two references agree within 0.259 % (trap's 1.25 ps run against gear's), and
+90 % of the energy of the difference between gear's two near ends lies from 10 to 25 GHz, where
+gear's run at 5 ps holds some 10 % less of the near end's amplitude (16 to 25 GHz) than either
+reference: gear's numerical damping of the output network's ring at 15 steps a period. Under trap the
+figure over the first 100, 200, 250 and 300 compared symbols is 0.958, 0.847, 0.910 and 1.327 %:
+300 still hold the patterns that set it.
 """
 
 from __future__ import annotations

@@ -71,10 +71,11 @@ COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run wa
 # waveform by 3.4 mV rms (15.8 mV at most, mostly a 1 ps shift) and cut the CPU time by 43 %;
 # 10 ps stopped ngspice with a time step too small 66 ps in (docs/failures.md). With the pad
 # coils (a ring near 13 GHz, about 15 steps a period at 5 ps) the ceiling stays 5 ps and the
-# lane integrates with trap (lane.LANE_OPTIONS): on the convergence bench's deck at tt (the CI
-# clone of 09ee6f8, by hand) 5 ps against 1.25 ps moved the sub-eyes by 1.327 % under trap and
-# 2.663 % under gear, at 281 s and 246 s of ngspice CPU (docs/failures.md, the step ceiling
-# with the pad coils). The pulse deck keeps its own gear (benches/characterise.py).
+# lane integrates with trap (lane.LANE_OPTIONS): 5 ps against 1.25 ps moved the sub-eyes by
+# 1.327 % under trap (convergence bench at tt, `signoff sim ... convergence` on 395c62e; 236 s of
+# ngspice CPU at 5 ps) and by 2.663 % under gear (the clean-clone CI run of 09ee6f8; 246 s): see
+# docs/failures.md, the step ceiling with the pad coils. The pulse deck keeps its own gear
+# (benches/characterise.py) at this ceiling.
 MAX_STEP_S = 5e-12
 D_SWING_V = 0.3                      # D-level swing below vcc (architecture: signal levels)
 FULLRATE_SOURCE_OHM = 150            # a tx_sel4 output stage (its load resistor)

@@ -98,3 +98,13 @@ operating points and the training's characterisation), while at ss its whole-sli
 points fell to true gmin stepping (about 15 minutes each) and ran into its 30-minute time-out,
 and at ss_cold it stopped on a refused state (docs/failures.md). The aim of 75 minutes is
 missed again.
+
+The lane's solver under trap (docs/failures.md, the step ceiling with the pad coils): the
+convergence bench at tt (`signoff sim signoff/trimlevel.toml convergence --corner tt` on 395c62e,
+this machine shared with the other jobs) took 736.6 s of CPU (ngspice 236 s at the 5 ps ceiling,
+491 s at 1.25 ps, the `.ac` of T 8.7 s) against 835.4 s under gear in the clean-clone CI run of
+09ee6f8 (246 and 583 s). The lane deck is not run in full under trap: on an 8 ns window of the
+tt lane deck of that CI run (ngspice alone), its transient took 265.6 s of CPU and 9610
+iterations under trap against 315.5 s and 9886 under gear, the operating point before it 385 to
+387 s under both; the lane deck is expected to cost under trap about what it did under gear
+(2063 to 2205 s a corner in that CI run), not measured.

@@ -824,3 +824,47 @@ One short note per failure met while designing: what went wrong, why, and the fi
   the 5 ps ceiling follows less well than the plain RC node before).
 - Not fixed in this session: step_convergence stands in signoff/pending. Next: a finer ceiling
   where the edges are (or on the pad nodes only), with the lane's CPU measured.
+
+## The step ceiling with the pad coils: the lane under trap (step_convergence met at 1.327 %)
+
+- Cause, now shown by runs: gear's numerical damping of the output network's ring, not the
+  ceiling's resolution of it. The coils (about 0.7 nH against the pad's some 200 fF: a ring near
+  13 GHz, some 75 ps a period, 15 steps at 5 ps) made the near end ring; 90 % of the energy of
+  the difference between gear's two near ends of the CI run of 09ee6f8 (6.81 mV rms, 30.9 mV at
+  most) lies from 10 to 25 GHz, and gear's run at 5 ps holds some 10 % less of the near end's
+  amplitude from 16 to 25 GHz (8.93 % of that from 0 to 5.12 GHz) than gear's run at 1.25 ps
+  (9.88 %), trap's at 5 ps (9.64 %) or trap's at 1.25 ps (9.95 %). With about the same steps
+  (12,079 under trap, 12,260 under gear at 5 ps), trap at 5 ps came within 1.072 % of gear's
+  1.25 ps sub-eyes (near-end difference 1.71 mV rms).
+- Attempt 1 (the CI run of 09ee6f8, gear at 5 ps against 1.25 ps): 2.663 %, 246 / 583 s of
+  ngspice CPU (the entry above).
+- Attempt 2, trap at 5 ps against trap at 1.25 ps (the row's definition: the reference a quarter
+  of the ceiling under the same method): the CI's convergence deck with its .options line
+  changed, run with ngspice alone on this machine, measured with the bench's code on the CI's
+  transfer: sub-eyes 97.30 / 94.61 / 109.00 mV against 97.88 / 95.88 / 109.89 mV, 1.327 %
+  (sub-eye 1), 281 / 505 s of ngspice CPU. The two references (trap's and gear's at 1.25 ps)
+  agree within 0.259 %. Over the first 100, 200, 250 and 300 compared symbols the figure is
+  0.958, 0.847, 0.910 and 1.327 % (under gear 2.220, 1.642, 1.642, 2.663 %).
+- Fix: LANE_OPTIONS is `.options method=trap reltol=1e-3` (benches/lane.py); the ceiling stays
+  5 ps (lib.MAX_STEP_S). `signoff sim signoff/trimlevel.toml convergence --corner tt` on
+  395c62e: subeye_change_pct 1.327 (row met; sub-eyes as in attempt 2), ngspice 236 s at 5 ps
+  and 491 s at 1.25 ps, cpu_s 736.6 (835.4 under gear in the CI run).
+- The lane's own cost under trap: the tt lane deck of the CI run of 09ee6f8 with an 8 ns window
+  (ngspice alone, `rusage all`), its operating point the same under both (2159 iterations):
+  transient 315.5 s of CPU, 9886 iterations, 2399 accepted and 70 rejected points under gear;
+  265.6 s, 9610 iterations, 2419 accepted and 0 rejected under trap. So trap costs the lane
+  about what gear did (some 3 % fewer iterations; the CPU seconds of two runs on the shared
+  machine differ by more than that). Over those 8 ns the two lanes' near ends differ by
+  12.1 mV rms (64.9 mV at most), 7.4 mV rms once a 1.06 ps shift is taken out: the core's
+  latches and selectors are integrated by the method too, and the convergence bench (stage drv,
+  bench streams) does not state that part.
+- The latencies one UI apart (8 UI, phase 33/64 at 5 ps; 9 UI, 32/64 at 1.25 ps, CI run of
+  09ee6f8) are the receiver's grid, not a delay: lane.measure's first pass found the eye at phase
+  63 of UI 8 in one run and phase 0 of UI 9 in the other, and its second pass centres its grid on
+  that phase (a start moved by +31/64 and -32/64 UI), so both sample symbol 0 at 1196.29 ps; the
+  two near ends' best alignment is 0.5 ps apart. The bench now prints that instant
+  (sampling_instant_s).
+- Not run: the lane bench in full at any corner under trap, and the convergence bench at ss,
+  ff, ss_cold (the row is at tt only). The characterisation's pulse deck keeps gear at
+  MAX_STEP_S (its own .options line, benches/characterise.py), so it is unchanged, and it still
+  carries gear's damping of the same ring into the model's pulse responses.
