@@ -89,3 +89,28 @@ def test_sampling_instant_is_the_same_across_the_grids_wrap():
     assert cv.sampling_instant_s(0.0, 2, 32) == pytest.approx(2.5 * ui, abs=1e-16)
     assert cv.sampling_instant_s(0.0, 3, 32) - cv.sampling_instant_s(0.0, 2, 32) == pytest.approx(ui, abs=1e-16)
     assert cv.sampling_instant_s(0.0, 2, 33) - cv.sampling_instant_s(0.0, 2, 32) == pytest.approx(ui / p, abs=1e-16)
+
+
+def test_both_runs_are_written_under_the_lanes_method_at_h_and_a_quarter_of_it(tmp_path):
+    """The row's definition: the reference is a quarter of the lane's ceiling under the same
+    solver settings. lane.write_deck (the ideal stage: no cells needed) at each of CEILINGS_S
+    writes LANE_OPTIONS once and the transient's ceiling at 5 ps and 1.25 ps; the decks differ in
+    that line alone."""
+    from benches import lane
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27.0)
+    sent = [0, 1, 2, 3] * 8
+    decks = []
+    for h_s in cv.CEILINGS_S:
+        folder = tmp_path / cv.ceiling_tag(h_s)
+        folder.mkdir()
+        deck, _ = lane.write_deck(folder, "ideal", tmp_path / "header.spice", None, None, sent, c,
+                                  4e-9, max_step_s=h_s)
+        decks.append(deck.read_text().splitlines())
+    for lines in decks:
+        options = [ln for ln in lines if ln.startswith(".options")]
+        assert options == [lane.LANE_OPTIONS]
+    tran = [[ln for ln in lines if ln.startswith("tran ")] for lines in decks]
+    assert tran[0] == ["tran 0.5p 4000.0p 0 5p $ step ceiling"]
+    assert tran[1] == ["tran 0.5p 4000.0p 0 1.25p $ step ceiling"]
+    differ = [(a, b) for a, b in zip(*decks) if a != b]
+    assert len(decks[0]) == len(decks[1]) and differ == [(tran[0][0], tran[1][0])]

@@ -845,6 +845,16 @@ One short note per failure met while designing: what went wrong, why, and the fi
   (sub-eye 1), 281 / 505 s of ngspice CPU. The two references (trap's and gear's at 1.25 ps)
   agree within 0.259 %. Over the first 100, 200, 250 and 300 compared symbols the figure is
   0.958, 0.847, 0.910 and 1.327 % (under gear 2.220, 1.642, 1.642, 2.663 %).
+- Attempts 3 and 4, gear kept (the same deck by hand, each set against gear's 1.25 ps run of the
+  CI, not against its own quarter-step run, which was not run: a proxy): gear at a 4 ps ceiling,
+  sub-eyes 96.55 / 93.58 / 108.33 mV, 2.151 % (2.404 % against trap's 1.25 ps run), 13,481
+  steps, 240 s of CPU: still over 2 %; gear at 5 ps with trtol=1 (the truncation error counted
+  seven times tighter than ngspice's default 7), 97.04 / 94.47 / 108.82 mV, 1.216 %, but 17,138
+  steps (2141 rejected, 55,627 iterations), 301 s of CPU, against trap's 12,079 steps at 5 ps.
+- Attempt 5, gear at a 2.5 ps ceiling (the same proxy; its own reference at 0.625 ps not run):
+  97.30 / 94.73 / 109.03 mV, 0.943 % against gear's 1.25 ps run (1.199 % against trap's), but
+  19,091 steps (53,311 iterations), 330 s of CPU: about 1.6 times trap's steps at 5 ps for a
+  like figure. So trap at the 5 ps ceiling is the setting of least CPU among those measured.
 - Fix: LANE_OPTIONS is `.options method=trap reltol=1e-3` (benches/lane.py); the ceiling stays
   5 ps (lib.MAX_STEP_S). `signoff sim signoff/trimlevel.toml convergence --corner tt` on
   395c62e: subeye_change_pct 1.327 (row met; sub-eyes as in attempt 2), ngspice 236 s at 5 ps
