@@ -9,8 +9,8 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  2. This script writes the deck: the corner's models ($SIGNOFF_HEADER), the leaf cells
     ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the channel, the bench sources
     and the bench receiver; ngspice runs it (one thread). For stage full, two operating-point
-    decks of the slice's halves run first and seed the whole deck's operating point
-    (seed_nodes).
+    decks of the slice's halves run first (the core's with its muxes' latches held at their
+    streams' state) and seed every node of the whole deck's operating point (seed_nodes).
  3. The far end is computed from the record's near end, v(pad_p) - v(pad_n), through the
     channel's exact transfer T(f) = V_rx / V_pad (lib.exact_far_end: one `.ac` of the channel
     and the bench receiver with ideal sources at the pads, transfer.sp, in this run folder):
@@ -278,6 +278,84 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
     return lines
 
 
+# The muxes' latches at t = 0. With the lane's sources at t = 0 (ci and cq low) some latches of
+# each tx_mux4 hold (tx_mux4 and tx_slice: in the data muxes R2, R3a and R3, whose clock ci_p or
+# cq_p is low; in the tap muxes, clocked with ci and cq swapped, R1, R2 and R3a), and a holding
+# CML latch is bistable with a third, balanced solution (both outputs equal) between its two
+# states. An operating point from no start lands on any of them: in the clean-clone CI run of
+# 09ee6f8 the lane's core seed deck at tt landed on states that were not those of its streams
+# (R2 of the data muxes high with P2 low), at ss on every holding latch's balance (r2, r3 of
+# the data muxes at 2.2214 V both sides, after true gmin stepping), the whole deck at tt on the
+# balance too (r2, r3a, r3 at 2.348 V both sides, the pads at -0.1 mV, true gmin stepping), and
+# at ss_cold the stress bench's awake_00 on the other state (pads +492.8 mV for streams 00). So
+# the core seed deck holds every latch at the state of the stream that reaches it
+# (MUX_LATCH_SOURCES: P_j and R1 of stream j, R2 of stream 2, R3a and R3 of stream 3), as if its
+# clock had last opened it on its present input (a stream at 1 sets its _p side high); the
+# transparent latches are at that state anyway. Its analysis is a sweep (core_pull_lines):
+#  - at its first point every latch is started (.nodeset) at that state, vcc on the high side
+#    and vcc - D_SWING_V on the low, and each latch's low side is pulled down by LATCH_SEED_A
+#    (a current source scaled by the bench source si_pull, 1 V there), which leaves the latch
+#    one solution, its state, whichever of gmin or source stepping ngspice needs (a .nodeset
+#    alone is Newton's first start only; gmin stepping starts from no state);
+#  - ngspice's dc sweep then takes si_pull to 0 in steps of a tenth, each point solved from the
+#    one before, so the latches stay on their states as the pull goes, and the last point is the
+#    core as it is, with no pull (read_sweep_end).
+# Releasing the pull in one step instead, a second operating point seeded with every node of
+# the first, failed Newton at tt (300 uA and 100 uA; it fell to gmin stepping and landed on the
+# balance; working runs outside signoff on 09ee6f8's cells, docs/failures.md). 100 uA is a sixth
+# of a latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
+# model's vmax (OSDI warnings) and 10 uA had left a shifted balance at ff (docs/failures.md, the
+# holding latch's balanced solution). check_latch_states stops the bench when the record is not
+# on the states, and the whole deck is seeded from it (whole_seed).
+MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
+MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
+LATCH_SEED_A = 100e-6                # a latch's low side pulled down at the sweep's first point (A)
+PULL_SWEEP_STEP = 0.1                # the sweep's step of si_pull, from 1 V to 0 (V)
+LATCH_STATE_MIN_V = 0.1              # a latch at a state: |v(_p) - v(_n)| at least this (V)
+
+
+def latch_bits(planes) -> dict:
+    """Each mux latch's wanted state at t = 0 (1: its _p side high), from the first plane cycle:
+    stream j of a plane is selector j's input 8 j + 7 (slot 7 open at t = 0)."""
+    out = {}
+    for mux, plane in MUX_PLANES.items():
+        word = planes[0][0 if plane == "m" else 1]
+        for latch, j in MUX_LATCH_SOURCES.items():
+            out[f"xtx.{mux}.{latch}"] = (word >> (8 * j + 7)) & 1
+    return out
+
+
+def core_pull_lines(planes, c: Corner) -> list[str]:
+    """The core seed deck's latch starts and pulls: a .nodeset of every mux latch at its wanted
+    state (latch_bits) and a pull-down of LATCH_SEED_A on its low side, scaled by si_pull."""
+    lines = ["* --- the core seed: each mux latch at the state of its stream, its low side pulled "
+             "down while si_pull is up (benches/lane.py core_pull_lines; not in the whole deck)",
+             "Vsi_pull si_pull 0 1"]
+    for latch, bit in latch_bits(planes).items():
+        hi, lo = c.vcc, c.vcc - lib.D_SWING_V
+        vp, vn = (hi, lo) if bit else (lo, hi)
+        low = "n" if bit else "p"
+        lines.append(f".nodeset v({latch}_p)={vp:.4g} v({latch}_n)={vn:.4g}")
+        lines.append(f"Gsi_{latch.replace('.', '_')} {latch}_{low} 0 si_pull 0 {LATCH_SEED_A:g}")
+    return lines
+
+
+def check_latch_states(core: dict, planes) -> None:
+    """Stops the bench unless every mux latch of the core seed deck's record sits at its wanted
+    state (latch_bits): v(_p) - v(_n) at least LATCH_STATE_MIN_V with the stream's sign."""
+    wrong = []
+    for latch, bit in latch_bits(planes).items():
+        try:
+            diff = core[f"{latch}_p"] - core[f"{latch}_n"]
+        except KeyError:
+            raise BenchError(f"lane: the core seed deck's record holds no {latch}_p or {latch}_n") from None
+        if abs(diff) < LATCH_STATE_MIN_V or (diff > 0) != bool(bit):
+            wrong.append(f"{latch} {diff * 1e3:+.1f} mV (stream {bit})")
+    if wrong:
+        raise BenchError("lane: the core seed deck's operating point is not on the latches' states: "
+                         + ", ".join(wrong))
+
+
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
@@ -309,11 +387,16 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         raise BenchError(f"lane: unknown stage {stage}")
     lines += channel_receiver_lines()
     lines.append(LANE_OPTIONS)
+    if stage == "seed_core":
+        lines += core_pull_lines(planes, c)
     if nodeset:
-        lines.append(f"* --- operating-point seed: the nodes of the two seed decks ({name}_seed_*.txt)")
+        lines.append(f"* --- operating-point seed: the nodes of the seed decks' records")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines.append(".control")
-    if stage.startswith("seed_"):
+    if stage == "seed_core":
+        lines += [f"dc vsi_pull 1 0 {-PULL_SWEEP_STEP:g} $ the latches' pulls released in steps "
+                  "(core_pull_lines)", "set filetype=ascii", f"write {name}.raw $ read_sweep_end"]
+    elif stage.startswith("seed_"):
         lines += ["op", f"print all > {name}.txt"]
     else:
         lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {max_step_s * 1e12:g}p $ step ceiling",
@@ -357,6 +440,60 @@ def read_op_print(path: Path) -> dict:
     return out
 
 
+def read_sweep_end(path: Path) -> dict:
+    """Node voltages at the last point of an ngspice sweep written as an ASCII raw file (``set
+    filetype=ascii``, ``write``; the core seed deck): ``No. Variables: N``, ``No. Points: P``,
+    ``Variables:`` with N lines ``k v(node) type`` (or ``i(source)``), then ``Values:`` with P
+    points of N values (the first with its point's index). ``print all`` would not serve: its tables cut each name to 15
+    characters. The names are left out as read_op_print leaves them out (model-internal nodes,
+    branch currents), and the sweep variable itself. A header or point that is missing or
+    garbled, a value that is not finite, or no node at all stops the bench."""
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    lines = text.splitlines()
+
+    def header(key):
+        for ln in lines:
+            if ln.startswith(key):
+                try:
+                    return int(ln.split(":", 1)[1])
+                except ValueError:
+                    break
+        raise BenchError(f"lane: {path}: no line {key!r} with a count")
+
+    n_vars, n_points = header("No. Variables:"), header("No. Points:")
+    try:
+        v0, d0 = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise BenchError(f"lane: {path}: no Variables: or Values: section") from None
+    names = []
+    for ln in lines[v0 + 1:v0 + 1 + n_vars]:
+        w = ln.split()
+        if len(w) < 2 or not w[0].isdigit() or int(w[0]) != len(names):
+            raise BenchError(f"lane: {path}: not a line of the variables: {ln!r}")
+        names.append(w[1][2:-1] if w[1].startswith("v(") and w[1].endswith(")") else w[1])
+    values = " ".join(lines[d0 + 1:]).split()
+    if n_points < 1 or len(names) != n_vars or len(values) != n_points * (n_vars + 1):
+        raise BenchError(f"lane: {path}: {len(values)} words of values, {n_points} points of "
+                         f"{n_vars} values and an index expected")
+    last = values[-(n_vars + 1):]
+    if last[0] != str(n_points - 1):
+        raise BenchError(f"lane: {path}: the last point is numbered {last[0]}, not {n_points - 1}")
+    out = {}
+    for name, word in zip(names[1:], last[2:]):
+        try:
+            v = float(word)
+        except ValueError:
+            raise BenchError(f"lane: {path}: not a number: {word!r} ({name})") from None
+        if not np.isfinite(v):
+            raise BenchError(f"lane: {path}: {name} is not finite")
+        if "#" in name or name.startswith(("n.", "i(")) or name.endswith("branch"):
+            continue
+        out[name] = v
+    if not out:
+        raise BenchError(f"lane: {path} holds no node voltage")
+    return out
+
+
 SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm", "xtx.ibl",
                      "xtx.xcoil.", "xtx.cpad_",                  # the pads' coils (tx_coil)
                      "xtx.ibt", "xtx.ib_drv", "pad_", "rx_", "xch.",
@@ -372,21 +509,100 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
 
     ngspice finds no operating point of the whole slice by itself at tt (gmin and source
     stepping both fail, docs/failures.md), though it finds one for each half. So the core
-    (selectors' outputs held) is solved first, then the output side driven at the core's mux
-    outputs, and their node voltages seed the whole deck as .nodeset: ngspice then solves the
-    whole circuit from there, and the seed itself is not the answer."""
+    (selectors' outputs held, its muxes' latches held at their streams' state and released in a
+    sweep: core_pull_lines) is solved first, then the output side driven at the core's mux
+    outputs, and every node of the two seeds the whole deck as .nodeset (whole_seed): ngspice
+    then solves the whole circuit from there by Newton, and the seed itself is not the answer.
+    With a seed that lacked the cut nets, the selectors and the bench's nodes (301 of the whole
+    deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
+    517 s of CPU (docs/cpu.md)."""
     core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
                               name="lane_seed_core", codes=codes)
-    cpu = run_ngspice(core_deck, "lane_seed_core.txt")
-    core = read_op_print(run_dir / "lane_seed_core.txt")
+    cpu = run_ngspice(core_deck, "lane_seed_core.raw")
+    core = read_sweep_end(run_dir / "lane_seed_core.raw")
+    check_latch_states(core, planes)
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
                              core_op=core, name="lane_seed_out", codes=codes)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")
     out = read_op_print(run_dir / "lane_seed_out.txt")
-    seed = {k: v for k, v in core.items()
-            if k.startswith(("xtx.", "pad_", "rx_", "xch.")) and not k.startswith(SEED_OUT_PREFIXES)}
-    seed.update({k: v for k, v in out.items() if k.startswith(SEED_OUT_PREFIXES)})
-    return hold_cmp_latch(seed, c.vdd), cpu
+    return whole_seed(core, out, c), cpu
+
+
+# The selectors (tx_sel8) are in neither seed deck: at t = 0 the bench holds slot 7 open (s7 at
+# vdd, the other phases at 0; bench_sources), so each passes its input 7 (d7 through its
+# low-pass rd, cd to h7) to cn and on through two inverters (yb, y).
+SELECTORS = {f"xsel{pl}{j}": (pl, j) for pl in "ml" for j in range(4)}
+
+
+def selector_seed(core: dict, vdd: float) -> dict:
+    """The selectors' nodes at t = 0, from their inputs as the core deck holds them: the phase
+    inverters' outputs sb_k at vdd - s_k, h7 and cn at d7 (gate 7 open), yb at vdd - d7 and y at
+    d7 (the selector's output, the net y<plane><j> of tx_slice)."""
+    missing = [n for n in [f"s{k}" for k in range(8)] + [f"{pl}{8 * j + 7}" for pl, j in SELECTORS.values()]
+               if n not in core]
+    if missing:
+        raise BenchError(f"lane: the core seed deck's record holds no {', '.join(missing)}")
+    out = {}
+    for inst, (pl, j) in SELECTORS.items():
+        d7 = core[f"{pl}{8 * j + 7}"]
+        for k in range(8):
+            out[f"xtx.{inst}.sb{k}"] = vdd - core[f"s{k}"]
+        out.update({f"xtx.{inst}.h7": d7, f"xtx.{inst}.cn": d7, f"xtx.{inst}.yb": vdd - d7,
+                    f"xtx.y{pl}{j}": d7})
+    return out
+
+
+# The kit's devices are subcircuits with nodes of their own (npn13G2: the VBIC's substrate node
+# s1 and its self-heating node t; rppd, rhigh, rsil: the r3_cmc thermal node dt; cap_cmim: 1,
+# behind its 55 mohm). A .nodeset on them stalls ngspice's Newton: with every node of a
+# converged record as its .nodeset, the core seed deck at tt (its 100 uA latch pulls, working
+# run outside signoff on 09ee6f8's cells) went 100 iterations without one node moving and fell
+# to gmin stepping, while the same record without these nodes converged in 12 iterations
+# (4.4 s of CPU); the whole deck at ss stalled alike (209 s for its 100 iterations). They are
+# left out of the seed: Newton takes them from the electrical nodes around them.
+KIT_INTERNAL_NODES = ("t", "s1", "dt", "1")
+
+
+def kit_internal(node: str) -> bool:
+    """Whether a node of a record is a kit device's own (KIT_INTERNAL_NODES, inside an instance)."""
+    parts = node.split(".")
+    return len(parts) >= 3 and parts[-1] in KIT_INTERNAL_NODES
+
+
+def whole_seed(core: dict, out: dict, c: Corner) -> dict:
+    """The whole deck's .nodeset from the two seed decks' records, every node of the whole deck
+    that either deck holds, under its name in the whole deck:
+      - the output side (SEED_OUT_PREFIXES: tx_drv, the DACs, ESD, coils, the calibration
+        blocks, the pads, channel and receiver) from seed_out, the rest of tx_slice from
+        seed_core;
+      - the bench's own nodes (sources, codes, phases, streams: the same lines in both decks)
+        from seed_core;
+      - each net that a seed deck cuts (lib.STAGE_CUT_NETS), a top-level net of that deck
+        (``ib_dm``) but a net inside tx_slice in the whole deck (``xtx.ib_dm``): from the other
+        deck, where it is a net of the slice with its real users, if it is there, else from the
+        cutting deck's stand-in (the selectors' outputs, held at what the open gate passes);
+      - the selectors' nodes (selector_seed), in neither deck;
+      - tx_cmp's output latch held in one state (hold_cmp_latch).
+    The stand-ins' own nodes (si_*) are not in the whole deck and are left out, and so are the
+    kit devices' own nodes (kit_internal)."""
+    core_cut = set(STAGE_CUT_NETS["seed_core"])
+    out_cut = set(STAGE_CUT_NETS["seed_out"])
+    seed = {}
+    for k, v in core.items():
+        if k.startswith("si_") or k in core_cut or k.startswith(SEED_OUT_PREFIXES):
+            continue
+        seed[k] = v
+    for k, v in out.items():
+        if k.startswith(SEED_OUT_PREFIXES) and not k.startswith("si_") and k not in out_cut:
+            seed[k] = v
+    for net in core_cut:
+        name = f"xtx.{net}"
+        if name in out:
+            seed[name] = out[name]
+        elif net in core:
+            seed[name] = core[net]
+    seed.update(selector_seed(core, c.vdd))
+    return hold_cmp_latch({k: v for k, v in seed.items() if not kit_internal(k)}, c.vdd)
 
 
 def hold_cmp_latch(seed: dict, vdd: float) -> dict:

@@ -8,10 +8,13 @@ the lane's bench sources, channel and bench receiver (benches/lane.py write_deck
 Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. The corner's trained codes, as the lane bench finds them (benches.lane.trained_codes: the
     characterisation's plant at this corner, then the logic's training on it from reset).
- 2. For each state, the lane's two seed decks (the core with the selectors' outputs held, then
-    the output side at the core's mux outputs; benches.lane.seed_nodes' method) and one
-    operating point of the whole slice seeded by them (.nodeset), written by benches.lane's
-    write_deck with its transient replaced by ``op`` and ``print all``. States:
+ 2. For each state, the lane's two seed decks (the core with the selectors' outputs held and
+    its muxes' latches held at the streams' state, benches.lane.core_pull_lines: awake it must
+    come up on them, benches.lane.check_latch_states; then the output side at the core's mux
+    outputs; benches.lane.seed_nodes' method) and one
+    operating point of the whole slice seeded by every node of them (.nodeset,
+    benches.lane.whole_seed), written by benches.lane's write_deck with its transient replaced
+    by ``op`` and ``print all``. States:
       awake_DM_DL   sleep low, iref 100 uA, in data (sel 0, swap 0, cmp_clk low: the lane's
                     sources), the trained codes, every MSB plane stream held at DM and every
                     LSB plane stream at DL (0 or vdd): the four static levels, taps alike
@@ -134,17 +137,17 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
     """Seeds and the whole slice's operating point of one state: (deck, voltages, CPU s)."""
     name = f"stress_{st.name}"
     core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
-    cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
-    core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
+    cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.raw")
+    core = lane.read_sweep_end(run_dir / f"{name}_seed_core.raw")
+    if not st.asleep:
+        # awake the muxes' latches hold the streams' state; asleep their tails are off (no state)
+        lane.check_latch_states(core, st.planes())
     out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
                        core_op=core)
     cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")
     out = lane.read_op_print(run_dir / f"{name}_seed_out.txt")
-    seed = {k: v for k, v in core.items()
-            if k.startswith(("xtx.", "pad_", "rx_", "xch.")) and not k.startswith(lane.SEED_OUT_PREFIXES)}
-    seed.update({k: v for k, v in out.items() if k.startswith(lane.SEED_OUT_PREFIXES)})
     deck = op_deck(run_dir, "full", header, netlist, st, c, codes, name,
-                   nodeset=lane.hold_cmp_latch(seed, c.vdd))
+                   nodeset=lane.whole_seed(core, out, c))
     cpu += lib.run_ngspice(deck, f"{name}.txt")
     try:
         volts = stress.read_op_file(run_dir / f"{name}.txt")

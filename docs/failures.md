@@ -824,3 +824,43 @@ One short note per failure met while designing: what went wrong, why, and the fi
   the 5 ps ceiling follows less well than the plain RC node before).
 - Not fixed in this session: step_convergence stands in signoff/pending. Next: a finer ceiling
   where the edges are (or on the pad nodes only), with the lane's CPU measured.
+
+## The whole slice's operating point: true gmin stepping from an incomplete seed
+
+- Seen: in the clean-clone CI run of 09ee6f8 the lane deck at tt (2922 .nodeset lines from the
+  two seed decks) found its operating point only by true gmin stepping (Newton and dynamic gmin
+  stepping failed): that deck with `op` in place of `tran`, run alone on its folder's header
+  and cells, took 372 to 398 s of CPU (runs of the lead) and 517 s here with `rusage` (2159
+  iterations; 493 s of it in device loads, 13 s in factoring: the iterations cost, not the
+  solver, so KLU would not have saved it). Its answer put every holding latch of the muxes on
+  its balance (r2, r3a, r3 at 2.348 V both sides) and the pads at -0.1 mV. At ss the lane's
+  core seed deck itself needed true gmin stepping and landed on the balance (r2 2.2214 V both
+  sides); the stress bench's awake core decks fell to true gmin or source stepping at every
+  corner, and at ss_cold its awake_00 landed on the other state.
+- Cause 1, the seed's gaps: 301 of the whole deck's 3223 nodes had no .nodeset: the seed kept
+  only names that begin with xtx., pad_, rx_ or xch., so it lost every net a seed deck cuts (a
+  top-level net there, ym0 or ib_dm, but xtx.ym0 and xtx.ib_dm in the whole deck: the
+  selectors' outputs and the DAC bias lines), the bench's own nodes, and tx_sel8's nodes (in
+  neither seed deck). With every one of them seeded (benches/lane.py whole_seed: the cut nets
+  from the deck that holds their users, the selectors' nodes from the inputs that slot 7 passes
+  at t = 0) the same tt deck converged by Newton in 13 iterations, 22.3 s of CPU (working run
+  outside signoff on the CI run's header, cells and seed records), on the states of its core
+  seed (pads -526 mV), not on the balance.
+- Cause 2, a .nodeset on the kit devices' own nodes (npn13G2's thermal node t and substrate node
+  s1, the resistors' thermal node dt): with them Newton stalls, 100 iterations without a node
+  moving (the core seed deck at tt seeded with every node of its own converged record: 101
+  iterations, 42.6 s, then gmin stepping; without them: 12 iterations, 4.4 s). The seed leaves
+  them out (kit_internal).
+- Cause 3, the latches' state: at t = 0 (ci and cq low) three latches of each mux hold, each with
+  two states and a balance between them; from no start ngspice lands on any of them. Attempts
+  in the core seed deck (tt, CI run's cells and streams): a .nodeset of every latch at its
+  stream's state alone failed Newton and dynamic gmin stepping landed on the balance; a pull-down
+  of 300 uA on each latch's low side held the states (dynamic gmin stepping) but a second
+  operating point without the pull, seeded with every node of the first, fell to gmin stepping
+  and landed on the balance again (100 uA the same; the first of them stalled as cause 2 says,
+  which was not known then); 300 uA also took tx_sel4's rppd loads past their model's vmax.
+  Taken: the pull of 100 uA scaled by a bench source, released by ngspice's dc sweep in tenths
+  from 1 to 0, each point from the one before (benches/lane.py core_pull_lines): at tt the
+  latches came out on their streams' states (r2 2.1965 / 2.4996 V at the sweep's end), 98.5 s
+  of CPU for the sweep with its first point's dynamic gmin stepping. check_latch_states stops
+  the bench when the core's record is not on the states.
