@@ -9,8 +9,8 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  2. This script writes the deck: the corner's models ($SIGNOFF_HEADER), the leaf cells
     ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the channel, the bench sources
     and the bench receiver; ngspice runs it (one thread). For stage full, two operating-point
-    decks of the slice's halves run first (the core's with its muxes' latches held at their
-    streams' state) and seed every node of the whole deck's operating point (seed_nodes).
+    decks of the slice's halves run first and seed every node of the whole deck's operating
+    point (seed_nodes).
  3. The far end is computed from the record's near end, v(pad_p) - v(pad_n), through the
     channel's exact transfer T(f) = V_rx / V_pad (lib.exact_far_end: one `.ac` of the channel
     and the bench receiver with ideal sources at the pads, transfer.sp, in this run folder):
@@ -305,8 +305,9 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 # balance; working runs outside signoff on 09ee6f8's cells, docs/failures.md). 100 uA is a sixth
 # of a latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
 # model's vmax (OSDI warnings) and 10 uA had left a shifted balance at ff (docs/failures.md, the
-# holding latch's balanced solution). check_latch_states stops the bench when the record is not
-# on the states, and the whole deck is seeded from it (whole_seed).
+# holding latch's balanced solution). The stress bench (benches/stress.py) uses this deck when
+# the core's own operating point is not on the streams' states (check_latch_states), and seeds
+# the whole deck from its record (whole_seed); the lane does not (seed_nodes).
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
 LATCH_SEED_A = 100e-6                # a latch's low side pulled down at the sweep's first point (A)
@@ -359,9 +360,11 @@ def check_latch_states(core: dict, planes) -> None:
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
-               codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S) -> tuple[Path, float]:
+               codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
+               hold_latches: bool = False) -> tuple[Path, float]:
     """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
-    operating-point deck."""
+    operating-point deck; seed_core with hold_latches holds the muxes' latches at their
+    streams' state (core_pull_lines) and ends in a sweep (read_sweep_end)."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -387,13 +390,13 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         raise BenchError(f"lane: unknown stage {stage}")
     lines += channel_receiver_lines()
     lines.append(LANE_OPTIONS)
-    if stage == "seed_core":
+    if stage == "seed_core" and hold_latches:
         lines += core_pull_lines(planes, c)
     if nodeset:
         lines.append(f"* --- operating-point seed: the nodes of the seed decks' records")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines.append(".control")
-    if stage == "seed_core":
+    if stage == "seed_core" and hold_latches:
         lines += [f"dc vsi_pull 1 0 {-PULL_SWEEP_STEP:g} $ the latches' pulls released in steps "
                   "(core_pull_lines)", "set filetype=ascii", f"write {name}.raw $ read_sweep_end"]
     elif stage.startswith("seed_"):
@@ -509,18 +512,21 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
 
     ngspice finds no operating point of the whole slice by itself at tt (gmin and source
     stepping both fail, docs/failures.md), though it finds one for each half. So the core
-    (selectors' outputs held, its muxes' latches held at their streams' state and released in a
-    sweep: core_pull_lines) is solved first, then the output side driven at the core's mux
+    (selectors' outputs held) is solved first, then the output side driven at the core's mux
     outputs, and every node of the two seeds the whole deck as .nodeset (whole_seed): ngspice
     then solves the whole circuit from there by Newton, and the seed itself is not the answer.
+    The lane takes its muxes' latches in whatever state the core's operating point finds (the
+    stress bench, whose static levels need the streams' state, holds them: core_pull_lines):
+    the sweep that holds them took 63 s at tt against the core's own op, and at ff more than
+    5.9 min (docs/cpu.md), and the lane's first SKIP_SYMBOLS symbols, which clock every latch,
+    are not compared.
     With a seed that lacked the cut nets, the selectors and the bench's nodes (301 of the whole
     deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
     517 s of CPU (docs/cpu.md)."""
     core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
                               name="lane_seed_core", codes=codes)
-    cpu = run_ngspice(core_deck, "lane_seed_core.raw")
-    core = read_sweep_end(run_dir / "lane_seed_core.raw")
-    check_latch_states(core, planes)
+    cpu = run_ngspice(core_deck, "lane_seed_core.txt")
+    core = read_op_print(run_dir / "lane_seed_core.txt")
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
                              core_op=core, name="lane_seed_out", codes=codes)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")

@@ -8,10 +8,10 @@ the lane's bench sources, channel and bench receiver (benches/lane.py write_deck
 Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. The corner's trained codes, as the lane bench finds them (benches.lane.trained_codes: the
     characterisation's plant at this corner, then the logic's training on it from reset).
- 2. For each state, the lane's two seed decks (the core with the selectors' outputs held and
-    its muxes' latches held at the streams' state, benches.lane.core_pull_lines: awake it must
-    come up on them, benches.lane.check_latch_states; then the output side at the core's mux
-    outputs; benches.lane.seed_nodes' method) and one
+ 2. For each state, the lane's two seed decks (the core with the selectors' outputs held, then
+    the output side at the core's mux outputs; benches.lane.seed_nodes' method; awake, when the
+    core's latches are not on the streams' state, benches.lane.check_latch_states, the core
+    again with them held, benches.lane.core_pull_lines, which must bring them there) and one
     operating point of the whole slice seeded by every node of them (.nodeset,
     benches.lane.whole_seed), written by benches.lane's write_deck with its transient replaced
     by ``op`` and ``print all``. States:
@@ -119,10 +119,13 @@ def asleep_text(text: str) -> str:
 
 
 def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c: Corner,
-            codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None) -> Path:
-    """The lane's deck of ``stage`` for state st: an operating point that prints every node."""
+            codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None,
+            hold_latches: bool = False) -> Path:
+    """The lane's deck of ``stage`` for state st: an operating point that prints every node
+    (with hold_latches, the core seed deck's sweep: benches.lane.core_pull_lines)."""
     deck, _ = lane.write_deck(run_dir, stage, header, netlist, st.planes(), st.symbols(), c, 0.0,
-                              nodeset=nodeset, core_op=core_op, name=name, codes=codes)
+                              nodeset=nodeset, core_op=core_op, name=name, codes=codes,
+                              hold_latches=hold_latches)
     text = deck.read_text()
     if stage == "full":
         text = control_op(text, f"{name}.txt")
@@ -137,11 +140,20 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
     """Seeds and the whole slice's operating point of one state: (deck, voltages, CPU s)."""
     name = f"stress_{st.name}"
     core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
-    cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.raw")
-    core = lane.read_sweep_end(run_dir / f"{name}_seed_core.raw")
+    cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
+    core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
     if not st.asleep:
-        # awake the muxes' latches hold the streams' state; asleep their tails are off (no state)
-        lane.check_latch_states(core, st.planes())
+        # awake the muxes' latches must hold the streams' state (asleep their tails are off: no
+        # state); when the core's own operating point is not on it, the latch-holding sweep
+        try:
+            lane.check_latch_states(core, st.planes())
+        except BenchError as e:
+            sys.stderr.write(f"stress {c.name} {st.name}: {e}; the core again with its latches held\n")
+            hold_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes,
+                                f"{name}_seed_hold", hold_latches=True)
+            cpu += lib.run_ngspice(hold_deck, f"{name}_seed_hold.raw")
+            core = lane.read_sweep_end(run_dir / f"{name}_seed_hold.raw")
+            lane.check_latch_states(core, st.planes())
     out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
                        core_op=core)
     cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")

@@ -98,3 +98,23 @@ operating points and the training's characterisation), while at ss its whole-sli
 points fell to true gmin stepping (about 15 minutes each) and ran into its 30-minute time-out,
 and at ss_cold it stopped on a refused state (docs/failures.md). The aim of 75 minutes is
 missed again.
+
+The whole slice's operating point (branch s14_slice; docs/failures.md, the whole slice's
+operating point). Working runs outside signoff, one ngspice at a time on the shared machine
+(load 10 to 12 on 8 cores), each on the header, cells, streams and codes of the clean-clone CI
+run of 09ee6f8's lane folder at that corner (lv CML leaves), decks written by benches.lane's
+write_deck with `op` in place of `tran`; CPU of ngspice (wall time from the files' dates where
+marked, one ngspice at 99 % of a core). "Complete seed" is benches.lane.whole_seed; "sweep" is
+the core seed deck that holds the muxes' latches (core_pull_lines), which the stress bench uses
+only when the core's own operating point is not on the streams' state and the lane not at all:
+
+| corner | the whole deck's op, seed of before | the whole deck's op, complete seed | the sweep (core seed deck), wall |
+|---|---|---|---|
+| tt | 372 to 398 s (runs of the lead), 517 s here with `rusage`: true gmin stepping, 2159 iterations, 493 s of device loads | 22.3 s on the CI run's own seed records (13 iterations, Newton); 26.5 s on the sweep's seed | 63 s (first point by dynamic gmin stepping), seed_out 5 s |
+| ss_cold | not timed (it converged from its seed in the CI run) | 19.7 s on the sweep's seed (Newton) | 28.5 s, seed_out 5.7 s |
+| ss | true gmin stepping in the CI run; on the CI run's balanced core seed made complete, Newton had not converged after 6 min | not found: on the sweep's seed Newton failed (about 2 min), dynamic gmin stepping failed, true gmin stepping stopped after 6 min; with gminsteps=10 spice3 gmin stepping failed too (stopped in source stepping at 7 min) | 49.6 s, seed_out 7.5 s |
+| ff | not timed (it converged from its seed in the CI run) | not run on the CI run's seed records | stopped after 5.9 min (a point after the first fell to gmin and source stepping) |
+
+What stands: at tt the whole deck's operating point takes about 22 s in place of about 400 to
+520 s; at ss it still needs more than Newton from the seed; ff with the complete seed and the
+core of before was not run. The CPU of a CI run of this tree is not known yet.

@@ -859,8 +859,25 @@ One short note per failure met while designing: what went wrong, why, and the fi
   operating point without the pull, seeded with every node of the first, fell to gmin stepping
   and landed on the balance again (100 uA the same; the first of them stalled as cause 2 says,
   which was not known then); 300 uA also took tx_sel4's rppd loads past their model's vmax.
-  Taken: the pull of 100 uA scaled by a bench source, released by ngspice's dc sweep in tenths
+  Then the pull of 100 uA scaled by a bench source, released by ngspice's dc sweep in tenths
   from 1 to 0, each point from the one before (benches/lane.py core_pull_lines): at tt the
-  latches came out on their streams' states (r2 2.1965 / 2.4996 V at the sweep's end), 98.5 s
-  of CPU for the sweep with its first point's dynamic gmin stepping. check_latch_states stops
-  the bench when the core's record is not on the states.
+  latches came out on their streams' states (r2 2.1965 / 2.4996 V at the sweep's end; 98.5 s
+  of CPU in the first trial, 63 s in the seed of the run below), at ss_cold in 28.5 s, at ss
+  in 49.6 s (the core deck of before fell to true gmin stepping there and landed on the
+  balance), but at ff a point after the first failed Newton and fell to gmin and source
+  stepping again (stopped after 5.9 min). So only the stress bench, whose static levels need
+  the streams' state, uses the sweep, and only when the core's own operating point is not on
+  that state (check_latch_states); the lane takes the core's states as they come.
+- After (working runs, the CI run's header, cells, streams and codes; docs/cpu.md): the whole
+  deck's operating point from the complete seed by Newton at tt (26.5 s on the sweep's seed,
+  22.3 s on the CI run's own seed records) and ss_cold (19.7 s), against 372 to 517 s of true
+  gmin stepping at tt. Not fixed: at ss Newton still fails from the complete seed (on the
+  sweep's states too: about 2 min of Newton, then dynamic gmin stepping failed; true gmin
+  stepping was stopped after 6 min; spice3 gmin stepping, gminsteps=10, failed as well). The
+  ss deck's Newton shows the stall of cause 2 (100 iterations, 209 s, no node moving in the
+  last), so some other node or device holds it there; not found.
+- The answer is not today's at tt: today's whole deck sat on the latches' balance (pads
+  -0.1 mV), the complete seed's on the core's states (pads -526 mV on the CI run's seed, -383
+  mV on the streams' states). Both are solutions of the same deck at t = 0; a node-by-node
+  match with today's op (0.1 mV at the pads and far end) does not apply. The lane's figures
+  from the new start were not rerun (a whole lane run at tt is 40 minutes).
