@@ -108,13 +108,18 @@ marked, one ngspice at 99 % of a core). "Complete seed" is benches.lane.whole_se
 the core seed deck that holds the muxes' latches (core_pull_lines), which the stress bench uses
 only when the core's own operating point is not on the streams' state and the lane not at all:
 
-| corner | the whole deck's op, seed of before | the whole deck's op, complete seed | the sweep (core seed deck), wall |
-|---|---|---|---|
-| tt | 372 to 398 s (runs of the lead), 517 s here with `rusage`: true gmin stepping, 2159 iterations, 493 s of device loads | 22.3 s on the CI run's own seed records (13 iterations, Newton); 26.5 s on the sweep's seed | 63 s (first point by dynamic gmin stepping), seed_out 5 s |
-| ss_cold | not timed (it converged from its seed in the CI run) | 19.7 s on the sweep's seed (Newton) | 28.5 s, seed_out 5.7 s |
-| ss | true gmin stepping in the CI run; on the CI run's balanced core seed made complete, Newton had not converged after 6 min | not found: on the sweep's seed Newton failed (about 2 min), dynamic gmin stepping failed, true gmin stepping stopped after 6 min; with gminsteps=10 spice3 gmin stepping failed too (stopped in source stepping at 7 min) | 49.6 s, seed_out 7.5 s |
-| ff | not timed (it converged from its seed in the CI run) | not run on the CI run's seed records | stopped after 5.9 min (a point after the first fell to gmin and source stepping) |
+| corner | the whole deck's op, seed of before | the lane as committed (8e15170): seed decks, then the whole deck's op from the complete seed | the whole deck's op, other complete seeds | the sweep (core seed deck), wall |
+|---|---|---|---|---|
+| tt | 372 to 398 s (runs of the lead), 517 s here with `rusage`: true gmin stepping, 2159 iterations, 493 s of device loads | 16.9 s + 25.6 s, Newton | 22.3 s on the CI run's own seed records (13 iterations); 26.5 s on the sweep's seed | 63 s (first point by dynamic gmin stepping), seed_out 5 s |
+| ss_cold | not timed (it converged from its seed in the CI run) | 9.6 s + 27.7 s, Newton | 19.7 s on the sweep's seed | 28.5 s, seed_out 5.7 s |
+| ss | true gmin stepping in the CI run; on the CI run's balanced core seed made complete, Newton had not converged after 6 min | not run | not found on the sweep's seed: Newton failed (about 2 min), dynamic gmin stepping failed, true gmin stepping stopped after 6 min; with gminsteps=10 spice3 gmin stepping failed too (stopped in source stepping at 7 min) | 49.6 s, seed_out 7.5 s |
+| ff | not timed (it converged from its seed in the CI run) | 21.5 s (core by source stepping) + 28.8 s, Newton | - | stopped after 5.9 min (a point after the first fell to gmin and source stepping) |
 
-What stands: at tt the whole deck's operating point takes about 22 s in place of about 400 to
-520 s; at ss it still needs more than Newton from the seed; ff with the complete seed and the
-core of before was not run. The CPU of a CI run of this tree is not known yet.
+What stands: at tt the whole deck's operating point takes about 26 s in place of about 400 to
+520 s, at ff and ss_cold 28 s from the complete seed; at ss it still needs more than Newton from
+the seed (the lane at ss with the committed seed was not run: its core seed deck fell to true
+gmin stepping and the balance in the CI run). The stress bench at ss_cold (`signoff sim
+signoff/trimlevel.toml stress --corner ss_cold`, working tree of 8e15170): six states, 509 s of
+CPU (training's characterisation 100 s, operating points 409 s: 52 to 64 s an awake state, each
+with the sweep, 88 s an asleep one), where the CI run had stopped on a refused state. The CPU
+of a CI run of this tree is not known yet.
