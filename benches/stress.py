@@ -9,9 +9,12 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. The corner's trained codes, as the lane bench finds them (benches.lane.trained_codes: the
     characterisation's plant at this corner, then the logic's training on it from reset).
  2. For each state, the lane's two seed decks (the core with the selectors' outputs held, then
-    the output side at the core's mux outputs; benches.lane.seed_nodes' method) and one
-    operating point of the whole slice seeded by them (.nodeset), written by benches.lane's
-    write_deck with its transient replaced by ``op`` and ``print all``. States:
+    the output side at the core's mux outputs; benches.lane.seed_nodes' method; awake, when the
+    core's latches are not on the streams' state, benches.lane.check_latch_states, the core
+    again with them held, benches.lane.core_pull_lines, which must bring them there) and one
+    operating point of the whole slice seeded by every node of them (.nodeset,
+    benches.lane.whole_seed), written by benches.lane's write_deck with its transient replaced
+    by ``op`` and ``print all``. States:
       awake_DM_DL   sleep low, iref 100 uA, in data (sel 0, swap 0, cmp_clk low: the lane's
                     sources), the trained codes, every MSB plane stream held at DM and every
                     LSB plane stream at DL (0 or vdd): the four static levels, taps alike
@@ -116,10 +119,13 @@ def asleep_text(text: str) -> str:
 
 
 def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c: Corner,
-            codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None) -> Path:
-    """The lane's deck of ``stage`` for state st: an operating point that prints every node."""
+            codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None,
+            hold_latches: bool = False) -> Path:
+    """The lane's deck of ``stage`` for state st: an operating point that prints every node
+    (with hold_latches, the core seed deck's sweep: benches.lane.core_pull_lines)."""
     deck, _ = lane.write_deck(run_dir, stage, header, netlist, st.planes(), st.symbols(), c, 0.0,
-                              nodeset=nodeset, core_op=core_op, name=name, codes=codes)
+                              nodeset=nodeset, core_op=core_op, name=name, codes=codes,
+                              hold_latches=hold_latches)
     text = deck.read_text()
     if stage == "full":
         text = control_op(text, f"{name}.txt")
@@ -136,15 +142,24 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
     core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
     cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
     core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
+    if not st.asleep:
+        # awake the muxes' latches must hold the streams' state (asleep their tails are off: no
+        # state); when the core's own operating point is not on it, the latch-holding sweep
+        try:
+            lane.check_latch_states(core, st.planes())
+        except BenchError as e:
+            sys.stderr.write(f"stress {c.name} {st.name}: {e}; the core again with its latches held\n")
+            hold_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes,
+                                f"{name}_seed_hold", hold_latches=True)
+            cpu += lib.run_ngspice(hold_deck, f"{name}_seed_hold.raw")
+            core = lane.read_sweep_end(run_dir / f"{name}_seed_hold.raw")
+            lane.check_latch_states(core, st.planes())
     out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
                        core_op=core)
     cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")
     out = lane.read_op_print(run_dir / f"{name}_seed_out.txt")
-    seed = {k: v for k, v in core.items()
-            if k.startswith(("xtx.", "pad_", "rx_", "xch.")) and not k.startswith(lane.SEED_OUT_PREFIXES)}
-    seed.update({k: v for k, v in out.items() if k.startswith(lane.SEED_OUT_PREFIXES)})
     deck = op_deck(run_dir, "full", header, netlist, st, c, codes, name,
-                   nodeset=lane.hold_cmp_latch(seed, c.vdd))
+                   nodeset=lane.whole_seed(core, out, c))
     cpu += lib.run_ngspice(deck, f"{name}.txt")
     try:
         volts = stress.read_op_file(run_dir / f"{name}.txt")
