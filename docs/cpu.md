@@ -105,8 +105,9 @@ operating point). Working runs outside signoff, one ngspice at a time on the sha
 run of 09ee6f8's lane folder at that corner (lv CML leaves), decks written by benches.lane's
 write_deck with `op` in place of `tran`; CPU of ngspice (wall time from the files' dates where
 marked, one ngspice at 99 % of a core). "Complete seed" is benches.lane.whole_seed; "sweep" is
-the core seed deck that holds the muxes' latches (core_pull_lines), which the stress bench uses
-only when the core's own operating point is not on the streams' state and the lane not at all:
+the core seed deck that holds the muxes' latches (core_pull_lines), which the stress bench used
+only when the core's own operating point was not on the streams' state at 8e15170 and uses in
+every awake state since the hv leaves came back (docs/failures.md); the lane not at all:
 
 | corner | the whole deck's op, seed of before | the lane as committed (8e15170): seed decks, then the whole deck's op from the complete seed | the whole deck's op, other complete seeds | the sweep (core seed deck), wall |
 |---|---|---|---|---|

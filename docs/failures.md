@@ -881,3 +881,26 @@ One short note per failure met while designing: what went wrong, why, and the fi
   mV on the streams' states). Both are solutions of the same deck at t = 0; a node-by-node
   match with today's op (0.1 mV at the pads and far end) does not apply. The lane's figures
   from the new start were not rerun (a whole lane run at tt is 40 minutes).
+
+## The hv CML leaves back, with the complete seed (stress bench at ss_cold)
+
+- Done: the leaves' fix of "Thin oxide asleep" (sg13_hv tails and ib diodes in tx_latch,
+  tx_sel4, tx_ckbuf, ib_mux and ib_ck from vcc in tx_bias, the sleep clamp in tx_c2c), their block
+  benches' starts and the bias stand-ins (benches/lib.py) as on 45cd4ff, and the core seed's start
+  of 1.0 V on ib_mux and ib_ck (benches/lane.py BIAS_START_V).
+- Attempt 1 (working tree of 0e365dc with the leaves; `signoff sim signoff/trimlevel.toml stress
+  --corner ss_cold`): the core seed deck of awake_00 as the lane runs it (no latch hold) failed
+  dynamic and true gmin stepping and source stepping and ran 4.75 min of CPU in the transient op
+  before it was stopped by hand.
+- Attempt 2 (the same, the stress bench's awake core decks through the latch-holding sweep
+  first): all six states, lv_max_v 1.140 V (a DAC PMOS's drain to bulk, vdd; none of the 1829
+  kit devices over 1.32 V, awake or asleep), hv_max_v 2.110 V (an off output HBT, asleep),
+  hbt_vbe_rev_max_v -0.051 V, pads -367.1 / -122.6 / +122.6 / +367.1 mV awake; 616 s of CPU (the
+  training's characterisation 113 s; 65 to 69 s an awake state, 164 and 73 s the asleep ones).
+  The row is met at ss_cold.
+- The lane's operating point at tt with the leaves (working run outside signoff: the CI run's tt
+  header, streams and codes, the cells of attempt 2's run): core seed by true gmin stepping,
+  21.2 s for both seed decks, on the latches' balance (pads -0.16 mV); the whole deck from the
+  complete seed by Newton, 27.2 s.
+- Not run: the stress bench at tt and ss, the lane's operating point at ss, ff and ss_cold with the
+  leaves, the block benches of the changed leaves, a whole lane run.
