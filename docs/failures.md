@@ -902,5 +902,11 @@ One short note per failure met while designing: what went wrong, why, and the fi
   header, streams and codes, the cells of attempt 2's run): core seed by true gmin stepping,
   21.2 s for both seed decks, on the latches' balance (pads -0.16 mV); the whole deck from the
   complete seed by Newton, 27.2 s.
+- Attempt 3, the same bench at ff (`signoff sim ... stress --corner ff`, trained codes z 5 mc 31
+  lc 33 tc 10, characterisation 144 s): awake_00's latch-holding sweep went as with the lv leaves
+  at ff (its first point by source stepping after both gmin steppings failed, then a later
+  point failed Newton and fell to gmin stepping again); stopped by hand after 9.2 min of that
+  one deck. At this rate the bench at ff runs past its 30-minute time-out: the sweep's later
+  points at ff are the next thing to fix (a finer step, or a smaller pull, not tried).
 - Not run: the stress bench at tt and ss, the lane's operating point at ss, ff and ss_cold with the
   leaves, the block benches of the changed leaves, a whole lane run.
