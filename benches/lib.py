@@ -380,7 +380,10 @@ STAGE_CUT_NETS = {
 # header); the stress bench's core seed at ff on 808a571's cells had ib_mux 0.901 V and ib_ck
 # 1.015 V; ib_zr 1.1 V, where
 # tx_zrep's hv NMOS diode sits. They come from vcc (pz copies), so a stand-in at 0.6 V gave
-# them 0.4 V more V_DS than their users do.
+# them 0.4 V more V_DS than their users do. Not so for the DAC tails' lines: a run of the
+# lane's core seed deck at tt (the whole slice's operating point work, docs/failures.md) gave
+# ib_dm, ib_dl and ib_dt 0.305 V on their 6000 ohm against 0.603 V with their real users; the
+# values stand as they were (they seed, they are not the answer), to be set again.
 BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 11000, "ib_mux": 560,
                      "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000, "ib_drv": 4000, "ib_zr": 22000}
 
