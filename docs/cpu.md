@@ -107,4 +107,6 @@ this machine shared with the other jobs) took 736.6 s of CPU (ngspice 236 s at t
 tt lane deck of that CI run (ngspice alone), its transient took 265.6 s of CPU and 9610
 iterations under trap against 315.5 s and 9886 under gear, the operating point before it 385 to
 387 s under both; the lane deck is expected to cost under trap about what it did under gear
-(2063 to 2205 s a corner in that CI run), not measured.
+(2063 to 2205 s a corner in that CI run), not measured: a `signoff sim ... lane --corner tt`
+on fdc54b9 was ended from outside after some 35 minutes of wall time, its transient unfinished
+(docs/failures.md).

@@ -874,6 +874,12 @@ One short note per failure met while designing: what went wrong, why, and the fi
   that phase (a start moved by +31/64 and -32/64 UI), so both sample symbol 0 at 1196.29 ps; the
   two near ends' best alignment is 0.5 ps apart. The bench now prints that instant
   (sampling_instant_s).
+- The whole lane under trap: `signoff sim signoff/trimlevel.toml lane --corner tt` on fdc54b9
+  (its lane deck the CI's of 09ee6f8 but for the .options line; training to the same codes, z 15,
+  mc 37, lc 37, tc 10) was started at 19:19 UTC, finished its operating point at 19:29 and was
+  ended from outside this session at about 20:04 UTC, its transient not done after some 35
+  minutes of wall time on the loaded machine (the CI's gear deck: 2346 s of wall for op and
+  transient): no figures, and its CPU not known.
 - Not run: the lane bench in full at any corner under trap, and the convergence bench at ss,
   ff, ss_cold (the row is at tt only). The characterisation's pulse deck keeps gear at
   MAX_STEP_S (its own .options line, benches/characterise.py), so it is unchanged, and it still
