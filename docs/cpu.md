@@ -215,3 +215,7 @@ signoff/trimlevel.toml stress --corner ss_cold`, working tree of 8e15170): six s
 CPU (training's characterisation 100 s, operating points 409 s: 52 to 64 s an awake state, each
 with the sweep, 88 s an asleep one), where the CI run had stopped on a refused state. The CPU
 of a CI run of this tree is not known yet.
+
+(2063 to 2205 s a corner in that CI run), not measured: a `signoff sim ... lane --corner tt`
+on fdc54b9 was ended from outside after some 35 minutes of wall time, its transient unfinished
+(docs/failures.md).
