@@ -217,5 +217,5 @@ with the sweep, 88 s an asleep one), where the CI run had stopped on a refused s
 of a CI run of this tree is not known yet.
 
 (2063 to 2205 s a corner in that CI run), not measured: a `signoff sim ... lane --corner tt`
-on fdc54b9 was ended from outside after some 35 minutes of wall time, its transient unfinished
+on fdc54b9 was stopped by a kill of every ngspice on the machine (to free the cores for the clean-clone CI run) after some 35 minutes of wall time, its transient unfinished
 (docs/failures.md).

@@ -987,7 +987,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - The whole lane under trap: `signoff sim signoff/trimlevel.toml lane --corner tt` on fdc54b9
   (its lane deck the CI's of 09ee6f8 but for the .options line; training to the same codes, z 15,
   mc 37, lc 37, tc 10) was started at 19:19 UTC, finished its operating point at 19:29 and was
-  ended from outside this session at about 20:04 UTC, its transient not done after some 35
+  stopped at about 20:04 UTC by a kill of every ngspice on the machine (made to free the cores for the clean-clone CI run; not the bench), its transient not done after some 35
   minutes of wall time on the loaded machine (the CI's gear deck: 2346 s of wall for op and
   transient): no figures, and its CPU not known.
 - Not run: the lane bench in full at any corner under trap, and the convergence bench at ss,
