@@ -16,8 +16,9 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     and the bench receiver with ideal sources at the pads, transfer.sp, in this run folder):
     v_far = IFFT(FFT(v_near) T), with the near end's mean over the data held before the record
     (held_mean_v; not the operating point's level: see there); the link model and the AMI hold
-    their own waveform's mean before theirs alike. The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
-    at the step ceiling damps the channel's lumped networks) and is measured beside it for the
+    their own waveform's mean before theirs alike. The transient's own far end, v(rx_p) - v(rx_n), read low under gear
+    (gear at the step ceiling damps the channel's lumped networks; the lane now integrates under
+    trap, LANE_OPTIONS, where that reading is not compared yet) and is measured beside it for the
     record (subeye_min_solver_mv). The far end goes to the receiver of tl.eye: latency by
     correlation, sampling phase and three slicers from the eye; every symbol in the compared
     window is decided and compared with the level that the words' Gray map sent.

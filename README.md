@@ -113,7 +113,8 @@ A count of errors from the lane is no error rate: 520 PRBS13 symbols a corner we
 ### How the far end is computed
 
 The lane's transient computes the near end, v(pad_p) - v(pad_n), at its 5 ps step ceiling
-under gear. The far end is taken from it through the channel's exact transfer T(f) = V_rx /
+under trap (`LANE_OPTIONS`: gear at that ceiling damped the pad coils' ring, which the
+convergence bench's row caught; docs/failures.md). The far end is taken from it through the channel's exact transfer T(f) = V_rx /
 V_pad, which the same bench makes in its own run folder from one `.ac` of `channel/channel.spice`
 with the bench receiver (100 ohm differential, 200 fF a side) and ideal sources at the pads,
 T(0) from that deck's operating point: v_far = T(0) v0 + IFFT(FFT(v_near - v0) T), whose end
@@ -124,9 +125,9 @@ is a disparity no data stream has, and the channel's slow tail carries it across
 window. The link model and the AMI hold their own waveform's mean before the record alike. The
 characterisation's pulse responses, the model's input, are taken through T the same way, with
 the pulse deck's static level held before its record: that deck does sit at one level before its
-first pulse, and the level is taken out as the pulses' baseline. The transient's own far end, v(rx_p) - v(rx_n), reads low (gear
-at a fixed step evaluates every lumped network of the channel at a warped frequency): the lane
-prints its smallest sub-eye as `subeye_min_solver_mv` for the record, and no row reads it.
+first pulse, and the level is taken out as the pulses' baseline. The transient's own far end, v(rx_p) - v(rx_n), read low under gear
+(gear at a fixed step evaluates every lumped network of the channel at a warped frequency; under
+trap that reading has not been compared yet): the lane prints its smallest sub-eye as `subeye_min_solver_mv` for the record, and no row reads it.
 What is left of the solver's error, on the transmit side, is stated by the convergence bench
 (row `step_convergence`). The lane sends the worst 520-symbol window of PRBS13 that the model
 finds over one whole period at the corner's trained codes (the seed register of `tl_prbs`,
