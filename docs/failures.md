@@ -1080,3 +1080,13 @@ One short note per failure met while designing: what went wrong, why, and the fi
   points at ff are the next thing to fix (a finer step, or a smaller pull, not tried).
 - Not run: the stress bench at tt and ss, the lane's operating point at ss, ff and ss_cold with the
   leaves, the block benches of the changed leaves, a whole lane run.
+- Attempt 4, the whole lane with the leaves (clean-clone `.ci/run` of 68edfb3, the pad coils and
+  trap in it, started 20:02 UTC): the lane bench at ss_cold stopped in its core seed deck,
+  "Transient op failed, timestep too small" at tx_c2c's npn xc2cm0.xqn after both gmin
+  steppings and source stepping (the lane's core deck holds no latch: attempt 1's deck at
+  ss_cold, now in the lane), so the rows prbs and prbs_symbols had no figure at ss_cold; the
+  lanes at tt, ss and ff were in their transients (12 to 14 minutes) when that run was stopped to
+  take the leaves out. Fix for this tree: the leaves' hv fix taken out again (git revert of its
+  code, the lv leaves of 0e365dc with the complete seed), so lv_stress stays missed asleep; next:
+  the lane's core seed deck through the latch-holding sweep at ss_cold as the stress bench's
+  (attempt 2), with that sweep's slow later points at ff mended first.
