@@ -1096,7 +1096,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Seen (clean-clone `.ci/run` of c035baf: the lane under trap, the complete seed, the lv
   leaves): ami_error_pct 3.75 (tt), 3.84 (ss), 2.10 (ff), 19.49 % (ss_cold); model_error_pct
   0.64, 4.95, 3.47, 16.11 %. The transistor lane's sub-eyes at ss_cold 93.1 / 86.8 / 75.9 mV
-  (71.46 mV smallest under gear in the clean-clone run of 09ee6f8), the AMI's with the min column
+  (71.46 mV smallest under gear in the clean-clone run of 09ee6f8), the AMI's with the min column at 111.3 / 94.0 / 80.7 mV,
   unchanged. The row is met, by a small margin at ss_cold, so its pending row goes; the
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
