@@ -65,7 +65,7 @@ the characterisation (`benches/characterise.py`) writes the plant file at the co
 codes that the logic drives in data.
 
 <!-- results: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit 09ee6f8f0f3f, its working tree clean; values of 2026-12-20 15:21 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF FAIL, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit c035baf88ba8, its working tree clean; values of 2026-12-20 21:50 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -73,11 +73,11 @@ From the signoff run made in a clone of commit 09ee6f8f0f3f, its working tree cl
 | **prbs_symbols_tt**: PRBS13 PAM4 symbols simulated and compared, typical corner (transistor lane) | ≥ 512 | 520 | – | – | – | symbols | met |
 | **prbs**: PRBS13 PAM4 symbol errors at 10.24 GBd, every corner (transistor lane) | ≤ 0 | 0 | 0 | 0 | 0 | symbols | met |
 | **prbs_symbols**: PRBS13 PAM4 symbols simulated and compared, every corner (transistor lane) | ≥ 512 | 520 | 520 | 520 | 520 | symbols | met |
-| **subeye_height**: Smallest far-end sub-eye height (transistor lane) | ≥ 60 | 77.06 | 73.06 | 84.93 | 71.46 | mVppd | met |
-| **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.099 | – | – | – | pJ/bit | met |
+| **subeye_height**: Smallest far-end sub-eye height (transistor lane) | ≥ 60 | 82.32 | 76.99 | 87.5 | 75.88 | mVppd | met |
+| **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.088 | – | – | – | pJ/bit | met |
 | **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | 0.3281 | 0.3438 | 0.3281 | 0.375 | UI | missed (stretch) |
-| **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 7.52 | 10.61 | 1.45 | 19.68 | % | met |
-| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 9.15 | 8.22 | 4.32 | 23.15 | % | missed |
+| **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 0.64 | 4.95 | 3.47 | 16.11 | % | met |
+| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 3.75 | 3.84 | 2.1 | 19.49 | % | met; pending |
 | **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9623 (sample 8 of 8) | 0.9639 (sample 3 of 8) | 0.9656 (sample 5 of 8) | 0.9682 (sample 3 of 8) |  | met |
 | **rlm_untrimmed**: Level mismatch ratio before trim, printed (output-stage mismatch bench) | none (printed) | 0.9813 (sample 3) .. 0.9974 (sample 7), 8 samples | 0.9857 (sample 3) .. 0.9973 (sample 7), 8 samples | 0.9778 (sample 3) .. 0.9978 (sample 7), 8 samples | 0.9793 (sample 3) .. 0.9983 (sample 7), 8 samples |  | measured (stretch) |
 | **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 51.1847 (sample 8 of 8) | 51.5689 (sample 3 of 8) | 49.0508 (sample 7 of 8) | 50.567 (sample 3 of 8) | ohm | met |
@@ -90,12 +90,12 @@ From the signoff run made in a clone of commit 09ee6f8f0f3f, its working tree cl
 | **logic_bench**: Failed cases of the self-checking logic bench around the model (cocotb) | ≤ 0 | 0 | – | – | – | cases | met |
 | **logic_cases**: Cases run by the logic bench, the unreachable-trim case among them | ≥ 6 | 28 | – | – | – | cases | met |
 | **logic_reset**: Logic outputs unknown after reset (Icarus reset test) | ≤ 0 | 0 | – | – | – | outputs | met |
-| **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.4131 | – | – | – | ns | met |
-| **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.0654 | – | – | – | ns | met |
+| **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.3226 | – | – | – | ns | met |
+| **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.0712 | – | – | – | ns | met |
 | **flow_violations**: Routing and design-rule violations after detailed routing (OpenROAD) | ≤ 0 | 0 | – | – | – | violations | met |
 | **flow_derate**: Timing derate that the flow applied, early and late | ≥ 5 | 5 | – | – | – | % | met |
 | **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | 81.11 | 79.13 | 76.52 | 75.92 | mVppd | met |
-| **step_convergence**: Change of the output stage's far-end sub-eyes between the lane's step ceiling and a quarter of it (transistors, worst of three) | ≤ 2 | 2.663 | – | – | – | % | missed |
+| **step_convergence**: Change of the output stage's far-end sub-eyes between the lane's step ceiling and a quarter of it (transistors, worst of three) | ≤ 2 | 1.327 | – | – | – | % | met |
 | **ibis_current**: Largest difference between the committed IBIS tables and a fresh transistor run of them, in % of the column's swing | ≤ 1 | 0.0162 | 0.0056 | 0.0116 | – | % | met |
 | **ami_tables_current**: Largest difference between the committed AMI tables and a fresh transistor run of them, in % of the reference swing | ≤ 1 | 0 | 0 | 0 | – | % | met |
 | **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, awake in data and asleep (transistor operating points); 1.32 V is the device's 1.2 V plus 10 % | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not measured; pending |

@@ -219,3 +219,16 @@ of a CI run of this tree is not known yet.
 (2063 to 2205 s a corner in that CI run), not measured: a `signoff sim ... lane --corner tt`
 on fdc54b9 was stopped by a kill of every ngspice on the machine (to free the cores for the clean-clone CI run) after some 35 minutes of wall time, its transient unfinished
 (docs/failures.md).
+
+Clean-clone CI run of c035baf (the output-stage benches under KLU, the complete seed of the
+whole slice's operating point, the lane under trap, pytest and the three configurations' signoff
+runs side by side in `make check`; this machine, 8 cores): `.ci/run` exited 0 after 5829 s
+(97 min), `signoff run signoff/trimlevel.toml` SIGNOFF OPEN, its rows 4998 s and its faults
+756 s (the four faults side by side); tx_drv.toml and tx_coil.toml SIGNOFF PASS beside it; pytest
+918 passed in 501 s beside them. The four lane decks took 1877 (tt), 2446 (ss), 1976 (ff) and
+2182 (ss_cold) s of ngspice CPU; the 32 mismatch samples 4781 s of CPU in all (8311 s in the run
+of 09ee6f8), the 36 outstage runs 5875 s (7946 s); wake 512 s in all, ibis 876 s, ami_tables 545 s,
+convergence 943 s; the stress bench 615 s (ff), 734 s (ss_cold), 1126 s (tt), and at ss its
+whole-slice operating points again ran into its 30-minute time-out. The stress bench, last in
+the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
+the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
