@@ -65,7 +65,7 @@ the characterisation (`benches/characterise.py`) writes the plant file at the co
 codes that the logic drives in data.
 
 <!-- results: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit c035baf88ba8, its working tree clean; values of 2026-12-20 21:50 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit c035baf88ba8, with uncommitted changes in signoff/pending; values of 2026-12-20 21:50 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ From the signoff run made in a clone of commit c035baf88ba8, its working tree cl
 | **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.088 | – | – | – | pJ/bit | met |
 | **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | 0.3281 | 0.3438 | 0.3281 | 0.375 | UI | missed (stretch) |
 | **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 0.64 | 4.95 | 3.47 | 16.11 | % | met |
-| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 3.75 | 3.84 | 2.1 | 19.49 | % | met; pending |
+| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 3.75 | 3.84 | 2.1 | 19.49 | % | met |
 | **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9623 (sample 8 of 8) | 0.9639 (sample 3 of 8) | 0.9656 (sample 5 of 8) | 0.9682 (sample 3 of 8) |  | met |
 | **rlm_untrimmed**: Level mismatch ratio before trim, printed (output-stage mismatch bench) | none (printed) | 0.9813 (sample 3) .. 0.9974 (sample 7), 8 samples | 0.9857 (sample 3) .. 0.9973 (sample 7), 8 samples | 0.9778 (sample 3) .. 0.9978 (sample 7), 8 samples | 0.9793 (sample 3) .. 0.9983 (sample 7), 8 samples |  | measured (stretch) |
 | **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 51.1847 (sample 8 of 8) | 51.5689 (sample 3 of 8) | 49.0508 (sample 7 of 8) | 50.567 (sample 3 of 8) | ohm | met |
