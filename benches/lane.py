@@ -415,6 +415,13 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
 
 # ---------------------------------------------------------------- run and measure
 
+def is_netlist_node(name: str) -> bool:
+    """Whether a record's name is a node of the netlist, which a .nodeset can take: not a
+    model-internal node (``#`` in the name, or the ``n.`` prefix of OSDI devices), not a
+    branch current."""
+    return not ("#" in name or name.startswith(("n.", "i(")) or name.endswith("branch"))
+
+
 def read_op_print(path: Path) -> dict:
     """Node voltages of an ngspice ``print all`` after ``op``: lines ``name = value``.
 
@@ -436,7 +443,7 @@ def read_op_print(path: Path) -> dict:
             raise BenchError(f"lane: {path}: not a number: {ln!r}")
         if not np.isfinite(value):
             raise BenchError(f"lane: {path}: {name} is not finite")
-        if "#" in name or name.startswith(("n.", "i(")) or name.endswith("branch"):
+        if not is_netlist_node(name):
             continue
         out[name] = value
     if not out:
@@ -490,7 +497,7 @@ def read_sweep_end(path: Path) -> dict:
             raise BenchError(f"lane: {path}: not a number: {word!r} ({name})") from None
         if not np.isfinite(v):
             raise BenchError(f"lane: {path}: {name} is not finite")
-        if "#" in name or name.startswith(("n.", "i(")) or name.endswith("branch"):
+        if not is_netlist_node(name):
             continue
         out[name] = v
     if not out:

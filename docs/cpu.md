@@ -171,8 +171,8 @@ Tried and not adopted (the same environment, one run each, nothing committed): t
 tt under KLU (its deck alone, HEAD's benches/ibis.py with klu on) took 96.0 s of CPU against the
 CI run's 273.7 s, and 33 of its 34 figures and table_change_pct (0.0162 %) were the same to the
 printed digit; c_comp_l0_ff was 131.8219 against 131.8220 (131.8219484 against 131.8219513 fF:
-2e-8 of it, on a rounding boundary), so it stays under Sparse 1.3 (a change for the lead to
-weigh). The wake bench under KLU at tt was still in its first of four transients after 3
+2e-8 of it, on a rounding boundary), so it stays under Sparse 1.3 (a change not adopted:
+it moves a printed figure). The wake bench under KLU at tt was still in its first of four transients after 3
 minutes of CPU (Sparse 1.3: 112 s for all four in the CI run) and was stopped. The model's
 characterisation: the CI run's char_static.sp at ff (KLU) with noopiter beside it without gave
 the same record to the last printed digit and the same 83 gmin steppings in 41971 Newton
@@ -202,7 +202,7 @@ every awake state since the hv leaves came back (docs/failures.md); the lane not
 
 | corner | the whole deck's op, seed of before | the lane as committed (8e15170): seed decks, then the whole deck's op from the complete seed | the whole deck's op, other complete seeds | the sweep (core seed deck), wall |
 |---|---|---|---|---|
-| tt | 372 to 398 s (runs of the lead), 517 s here with `rusage`: true gmin stepping, 2159 iterations, 493 s of device loads | 16.9 s + 25.6 s, Newton | 22.3 s on the CI run's own seed records (13 iterations); 26.5 s on the sweep's seed | 63 s (first point by dynamic gmin stepping), seed_out 5 s |
+| tt | 372 to 398 s (op-only runs of the CI deck on this machine), 517 s here with `rusage`: true gmin stepping, 2159 iterations, 493 s of device loads | 16.9 s + 25.6 s, Newton | 22.3 s on the CI run's own seed records (13 iterations); 26.5 s on the sweep's seed | 63 s (first point by dynamic gmin stepping), seed_out 5 s |
 | ss_cold | not timed (it converged from its seed in the CI run) | 9.6 s + 27.7 s, Newton | 19.7 s on the sweep's seed | 28.5 s, seed_out 5.7 s |
 | ss | true gmin stepping in the CI run; on the CI run's balanced core seed made complete, Newton had not converged after 6 min | not run | not found on the sweep's seed: Newton failed (about 2 min), dynamic gmin stepping failed, true gmin stepping stopped after 6 min; with gminsteps=10 spice3 gmin stepping failed too (stopped in source stepping at 7 min) | 49.6 s, seed_out 7.5 s |
 | ff | not timed (it converged from its seed in the CI run) | 21.5 s (core by source stepping) + 28.8 s, Newton | - | stopped after 5.9 min (a point after the first fell to gmin and source stepping) |

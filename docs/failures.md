@@ -1000,7 +1000,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Seen: in the clean-clone CI run of 09ee6f8 the lane deck at tt (2922 .nodeset lines from the
   two seed decks) found its operating point only by true gmin stepping (Newton and dynamic gmin
   stepping failed): that deck with `op` in place of `tran`, run alone on its folder's header
-  and cells, took 372 to 398 s of CPU (runs of the lead) and 517 s here with `rusage` (2159
+  and cells, took 372 to 398 s of CPU (op-only runs of the CI deck on this machine) and 517 s here with `rusage` (2159
   iterations; 493 s of it in device loads, 13 s in factoring: the iterations cost, not the
   solver, so KLU would not have saved it). Its answer put every holding latch of the muxes on
   its balance (r2, r3a, r3 at 2.348 V both sides) and the pads at -0.1 mV. At ss the lane's
