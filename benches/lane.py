@@ -306,9 +306,14 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 # balance; working runs outside signoff on 09ee6f8's cells, docs/failures.md). 100 uA is a sixth
 # of a latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
 # model's vmax (OSDI warnings) and 10 uA had left a shifted balance at ff (docs/failures.md, the
-# holding latch's balanced solution). The stress bench (benches/stress.py) uses this deck when
-# the core's own operating point is not on the streams' states (check_latch_states), and seeds
-# the whole deck from its record (whole_seed); the lane does not (seed_nodes).
+# holding latch's balanced solution). The stress bench (benches/stress.py) uses this deck in
+# its awake states and checks its record (check_latch_states) before it seeds the whole deck
+# from it (whole_seed); the lane does not (seed_nodes).
+# The bias lines of the muxes and clock buffers sit on the sg13_hv_nmos diodes of tx_latch,
+# tx_sel4 and tx_ckbuf near 1 V (0.90 and 0.92 to 1.02 V at ff, docs/failures.md): the core seed
+# deck starts them there (a start of 1.0 V on both let its core converge at ff, the holding
+# latch's balanced solution).
+BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
 LATCH_SEED_A = 100e-6                # a latch's low side pulled down at the sweep's first point (A)
@@ -391,6 +396,9 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         raise BenchError(f"lane: unknown stage {stage}")
     lines += channel_receiver_lines()
     lines.append(LANE_OPTIONS)
+    if stage == "seed_core":
+        lines.append(".nodeset " + " ".join(f"v(xtx.{n})={v:g}" for n, v in BIAS_START_V.items())
+                     + " $ the hv diodes' bias lines (BIAS_START_V)")
     if stage == "seed_core" and hold_latches:
         lines += core_pull_lines(planes, c)
     if nodeset:

@@ -373,12 +373,18 @@ STAGE_CUT_NETS = {
     "seed_core": SELECTOR_OUTPUTS + ["ib_dm", "ib_dl", "ib_dt", "ib_drv", "ib_zr"],
     "seed_out": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
 }
-# stand-in loads for bias outputs whose users are taken out: about 0.6 V at the nominal current
-# (ib_zr: 1.1 V, where tx_zrep's hv NMOS diode sits). Not so for the DAC tails' lines: a run of
-# the lane's core seed deck at tt (the whole slice's operating point work, docs/failures.md) gave
+# stand-in loads for bias outputs whose users are taken out: where their users' diodes sit at
+# the nominal current. About 0.6 V for the lv NMOS diodes (ib_c2c, ib_dm, ib_dl, ib_dt,
+# ib_drv); the sg13_hv_nmos diodes of the muxes (ib_mux 1.8 mA at 1.0 V: tx_latch's ib node
+# 0.981 V tt, 1.035 V ss_cold) and of the clock buffers (ib_ck 100 uA at 1.1 V, tx_ckbuf's
+# header); the stress bench's core seed at ff on 808a571's cells had ib_mux 0.901 V and ib_ck
+# 1.015 V; ib_zr 1.1 V, where
+# tx_zrep's hv NMOS diode sits. They come from vcc (pz copies), so a stand-in at 0.6 V gave
+# them 0.4 V more V_DS than their users do. Not so for the DAC tails' lines: a run of the
+# lane's core seed deck at tt (the whole slice's operating point work, docs/failures.md) gave
 # ib_dm, ib_dl and ib_dt 0.305 V on their 6000 ohm against 0.603 V with their real users; the
 # values stand as they were (they seed, they are not the answer), to be set again.
-BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 6000, "ib_mux": 330,
+BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 11000, "ib_mux": 560,
                      "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000, "ib_drv": 4000, "ib_zr": 22000}
 
 

@@ -8,10 +8,10 @@ the lane's bench sources, channel and bench receiver (benches/lane.py write_deck
 Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. The corner's trained codes, as the lane bench finds them (benches.lane.trained_codes: the
     characterisation's plant at this corner, then the logic's training on it from reset).
- 2. For each state, the lane's two seed decks (the core with the selectors' outputs held, then
-    the output side at the core's mux outputs; benches.lane.seed_nodes' method; awake, when the
-    core's latches are not on the streams' state, benches.lane.check_latch_states, the core
-    again with them held, benches.lane.core_pull_lines, which must bring them there) and one
+ 2. For each state, the lane's two seed decks (the core with the selectors' outputs held, awake
+    with its muxes' latches held at the streams' state, benches.lane.core_pull_lines, which
+    must bring them there, benches.lane.check_latch_states; then the output side at the core's
+    mux outputs; benches.lane.seed_nodes' method) and one
     operating point of the whole slice seeded by every node of them (.nodeset,
     benches.lane.whole_seed), written by benches.lane's write_deck with its transient replaced
     by ``op`` and ``print all``. States:
@@ -139,21 +139,20 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
               codes: Codes) -> tuple[Path, dict, float]:
     """Seeds and the whole slice's operating point of one state: (deck, voltages, CPU s)."""
     name = f"stress_{st.name}"
-    core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
-    cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
-    core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
-    if not st.asleep:
-        # awake the muxes' latches must hold the streams' state (asleep their tails are off: no
-        # state); when the core's own operating point is not on it, the latch-holding sweep
-        try:
-            lane.check_latch_states(core, st.planes())
-        except BenchError as e:
-            sys.stderr.write(f"stress {c.name} {st.name}: {e}; the core again with its latches held\n")
-            hold_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes,
-                                f"{name}_seed_hold", hold_latches=True)
-            cpu += lib.run_ngspice(hold_deck, f"{name}_seed_hold.raw")
-            core = lane.read_sweep_end(run_dir / f"{name}_seed_hold.raw")
-            lane.check_latch_states(core, st.planes())
+    if st.asleep:
+        # asleep the tails are off: the latches have no state to hold
+        core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
+        cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
+        core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
+    else:
+        # awake the muxes' latches must hold the streams' state: the latch-holding sweep. With
+        # the hv leaves the core's own operating point at ss_cold failed gmin and source
+        # stepping and ran 4.75 min in the transient op (stopped; docs/failures.md)
+        core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core",
+                            hold_latches=True)
+        cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.raw")
+        core = lane.read_sweep_end(run_dir / f"{name}_seed_core.raw")
+        lane.check_latch_states(core, st.planes())
     out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
                        core_op=core)
     cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")

@@ -1,19 +1,20 @@
-* tx_bias: bias currents for every CML tail, converter and DAC reference (sg13_lv CMOS), and tx_zrep's ib
-* (from vcc, sg13_hv)
+* tx_bias: bias currents for every CML tail, converter and DAC reference (sg13_lv CMOS), and, from
+* vcc (sg13_hv), tx_zrep's ib and the muxes' and clock buffers' ib
 *
 * Ports
 *   iref    in     bias  100 uA sunk by the bench reference into this pin (diode node, ~0.51 V)
 *   sleep   in     CMOS  0..vdd; high turns every output off (the reference diode stays biased)
 *   ib_c2c  out    bias  sources 400 uA (8 x tx_c2c, 50 uA each) into diodes at 0.45..0.7 V
-*   ib_ck   out    bias  sources 100 uA (2 x tx_ckbuf)
-*   ib_mux  out    bias  sources 1.8 mA (4 x tx_mux4, 450 uA each)
+*   ib_ck   out    bias  sources 100 uA from vcc (2 x tx_ckbuf) into hv NMOS diodes near 1 V
+*   ib_mux  out    bias  sources 1.8 mA from vcc (4 x tx_mux4, 450 uA each) into hv NMOS diodes
+*                        near 1 V
 *   ib_dm   out    bias  sources 50 uA (MSB tx_idac reference)
 *   ib_dl   out    bias  sources 50 uA (LSB tx_idac reference)
 *   ib_dt   out    bias  sources 50 uA (tap tx_idac reference)
 *   ib_drv  out    bias  sources 150 uA (tx_drv ibd: followers, pre-drivers, rail and the tails'
 *                        fixed part; untrimmed) into an NMOS diode at 0.45..0.7 V
 *   ib_zr   out    bias  sources 50 uA from vcc (tx_zrep's ib) into its hv NMOS diode at 1.04..1.17 V
-*   vcc     supply 2.5 V (2.375 .. 2.625): the ib_zr branch only
+*   vcc     supply 2.5 V (2.375 .. 2.625): the pz branch (ib_zr, ib_mux, ib_ck)
 *   vdd     supply 1.2 V (1.14 .. 1.26)
 *   vss     supply 0 V
 *
@@ -22,11 +23,11 @@
 *          +-- gate of mn1 (2 units) -- msw (on while sleep low) -- pg     |
 *                                                   pg --+-- mpo_c2c (8 units) -> ib_c2c
 *   sleep -- inv -- slb                                  +-- mpo_ck  (2)  -> ib_ck
-*   slb low (asleep): mpu pulls pg to vdd, msw opens     +-- mpo_mux (36) -> ib_mux
-*                                                        +-- mpo_dm, mpo_dl, mpo_dt (1 each)
+*   slb low (asleep): mpu pulls pg to vdd, msw opens     +-- mpo_dm, mpo_dl, mpo_dt (1 each)
 *                                                        +-- mpo_drv (3) -> ib_drv
 *   iref -- gate of mnz (1 unit) -- mcz (hv cascode, gate slb) -- pz: hv PMOS diode mpz0 at vcc
 *                                                 pz -- mpz1 (hv PMOS, 1 : 1 from vcc) -> ib_zr
+*                                                    +-- mpzmux (36) -> ib_mux,  mpzck (2) -> ib_ck
 *
 * Sizes (paper arithmetic; blk_bias bench at tt / ss / ff / ss_cold)
 *   NMOS unit W/L = 4u/1u: VGS = 0.51 V at 50 uA (tt), 0.47 (ff) .. 0.57 (ss); L = 1 um for
@@ -41,8 +42,9 @@
 *     ib_drv, into tx_drv's smaller diode (0.58 .. 0.70 V), by +4.8 % (ff) .. -5.9 % (ss_cold),
 *     -0.2 % at tt (blk_bias). L = 2 um on mn0/mn1 did not help (PMOS dominated); L = 2 um PMOS
 *     at the same overdrive would take 4 x the gate area on pg and about 4 x the wake time.
-*     Ratios by unit count: 8, 2, 36, 1, 1, 1, 3 against mp0's 2 (100 uA).
-*   Unit count 2 + 2 + 51 -> vdd draws 100 uA (mp0 branch) + 2.6 mA (outputs).
+*     Ratios by unit count: 8, 1, 1, 1, 3 (ib_c2c, ib_dm, ib_dl, ib_dt, ib_drv) against mp0's 2 (100 uA).
+*   Unit count 2 + 2 + 14 -> vdd draws 100 uA (mp0 branch) + 0.7 mA (outputs); ib_mux and ib_ck
+*     (38 units, 1.9 mA) draw from vcc since they moved there (see below).
 *   ib_zr from vcc. tx_zrep's ib enters an sg13_hv_nmos diode (its sinks' drains sit at vcc - 0.4 V)
 *     at 1.04 (ff) .. 1.17 V (ss), which is at or above vdd - VSDsat (1.14 - 0.2 V at ss): a PMOS
 *     unit of pg, from vdd, leaves saturation: tried in place of mpz1, it gave 40.7 uA at tt
@@ -57,16 +59,29 @@
 *     -7.8 % ss, -8.9 % ss_cold, +1.2 % ff (blk_bias). tx_zrep
 *     compares rep and ext, which carry the same current, so its decision does not depend on it;
 *     the current sets only the replica's drop (0.40 V at 50 uA, 0.36 V at -9 %).
-*     mpz0, mpz1 W/L = 10u/2u: VSG 1.49 V at 50 uA (tt; 1.41 ff .. 1.57 ss); L = 2 um because
-*     mpz1's VSD (vcc - 1.1 V, 1.40 V tt) and the diode's (1.49 V) differ.
-*     vcc draws 2 x 50 uA (diode branch and output): 97 uA tt, 92 ss, 101 ff (blk_bias); in
-*     sleep ib_zr is under 0.02 uA.
+*     mpz0, mpz1 (and mpzmux, mpzck) W/L = 5u/1u: L = 1 um (2 um with ib_zr alone, for the
+*     match of mpz1's VSD, vcc - 1.1 V, with the diode's VSG of about 1.5 V), since pz now
+*     carries 40 units of gate: at 10u/2u its wake took 129 ns to 98 % of ib_mux (blk_bias,
+*     tt, working tree of 0da5a9c), at 5u/1u 35.0 ns (33.2 ns ss_cold). Output errors with the
+*     pz copies (blk_bias; stand-in diode loads): ib_mux and ib_ck -2.6 % tt, -8.5 % ss_cold
+*     (from pg before: +0.6 %, -4.8 %), ib_zr -3.0 %, -8.9 % (unchanged): mnz's VDS error
+*     above. The hv tails' unit counts (tx_latch) sit about 5 % over their nominal count.
+*     vcc draws 40 x 50 uA plus the diode branch: 1.95 mA tt (blk_bias). In sleep mcz opens
+*     and only the diode mpz0 holds pz near vcc: ib_mux leaks 0.81 uA (tt), 0.65 uA (ss_cold)
+*     asleep (0.07 uA from pg before).
+*   ib_mux and ib_ck from vcc: the muxes' and clock buffers' tails and their ib diodes are
+*     sg13_hv_nmos (tx_latch, tx_sel4, tx_ckbuf: asleep, their tail nodes float to about
+*     vcc - 0.6 V, which thin oxide does not stand), and an hv diode sits near 1 V at 50 uA,
+*     over what a vdd PMOS of pg reaches at ss (vdd 1.14 V less its VSDsat of about 0.2 V). So
+*     they are copies of pz, as ib_zr: mpzmux (36 units) and mpzck (2 units) of mpz0's size, each
+*     unit 50 uA with VSD = vcc - 1 V against mpz0's VSG of about 1.5 V; mcz turns them off in
+*     sleep with ib_zr. Figures: bench blk_bias (ib_mux, ib_ck and their wake).
 *   msw W/L = 4u/0.13u: ~0.5 kohm, ~50 mV at 100 uA; opens the mp0 branch in sleep so that
 *     mpu does not fight mn1.
-*   mpu W/L = 2u/0.13u: pulls pg (about 11 pF of PMOS gate: 53 units x 20 um^2) to vdd in
-*     sleep. Wake: mn1 discharges pg by 0.62 V at 100 uA: ~65 ns on paper; 76 ns to 98 % of
-*     ib_mux (blk_bias, tt), 85 ns (ss), inside the 200 ns warm wake. ib_zr adds no gate to pg;
-*     its own gate pz (two 20 um^2 hv PMOS gates) wakes in 8.5 ns to 98 % (blk_bias, tt; 9.8 ss).
+*   mpu W/L = 2u/0.13u: pulls pg (16 units x 20 um^2 of PMOS gate) to vdd in
+*     sleep. Wake: mn1 discharges pg by 0.62 V at 100 uA. With 53 units on pg it took 76 ns to
+*     98 % of ib_mux (blk_bias, tt), 85 ns (ss); pg now carries 16 units (ib_mux and ib_ck
+*     moved to pz), about 3.3 pF, and blk_bias's wake figure is ib_mux's, on pz (above).
 *   Sleep inverter Wn/Wp = 0.5u/1u: drives two small gates.
 *   Wire loads (cparasitic): pg 20 fF (bias bus ~100 um along the mirror array), iref 2 fF,
 *     nsw 1 fF, slb 2 fF, pz 2 fF, nz 1 fF.
@@ -82,8 +97,6 @@ xmsw pg slb nsw vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 xmp0 pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * outputs
 xmoc2c ib_c2c pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=8 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmock ib_ck pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmomux ib_mux pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=36 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmodm ib_dm pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmodl ib_dl pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xmodt ib_dt pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
@@ -91,8 +104,10 @@ xmodrv ib_drv pg vdd vdd sg13_lv_pmos w=20u l=1u ng=2 m=3 as=6.8p ad=3.8p ps=41.
 * ib_zr from vcc: mnz (one unit) -- hv cascode mcz (off in sleep) -- hv PMOS diode mpz0, copy mpz1
 xmnz nz iref vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcz pz slb nz vss sg13_hv_nmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmpz0 pz pz vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpz1 ib_zr pz vcc vcc sg13_hv_pmos w=10u l=2u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpz0 pz pz vcc vcc sg13_hv_pmos w=5u l=1u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpz1 ib_zr pz vcc vcc sg13_hv_pmos w=5u l=1u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpzmux ib_mux pz vcc vcc sg13_hv_pmos w=5u l=1u ng=1 m=36 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpzck ib_ck pz vcc vcc sg13_hv_pmos w=5u l=1u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * sleep
 xpsl slb sleep vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnsl slb sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -20,6 +20,7 @@
 *   a ------- ma |                 | mb ---- ab = not a (inverter xpi/xni)
 *               +------- t -------+
 *                        mt (8 x md)     mbn on en, mbp on ep: 25 uA bleeds
+*   sleep clamp: ib --> inverter xnsd / xpsd (weak) --> asl --> msl: nbd to vss while ib is off
 *
 * Why this choice: the sg13_lv pair cannot sit under a collector at vcc - 0.3 V (its drain
 * must stay near 1.2 V at most), and an HBT pair driven straight from CMOS levels would put
@@ -41,8 +42,9 @@
 *     NMOS drain (emitter) = vb - VBE: on side 2.5 - 0.60 - 0.84 = 1.06 V; worst at ff:
 *       2.625 - 0.54 - 0.87 = 1.22 V (vdd is 1.26 V there; model SOA 1.6 V); lowest at
 *       ss_cold 2.375 - 0.66 - 0.89 = 0.83 V.
-*     r2 (rppd 0.5u x 34.3u, ~18 kohm) drops 0.9 V more so ms's drain sits at vcc - 1.5 V
-*       = 1.0 V (tt), 0.64 V (ss) .. 1.04 V (ff): saturated and below 1.2 V.
+*     r2 (rppd 0.5u x 44u, ~22.9 kohm; 34.3u, ~18 kohm, before the sleep clamp set it) drops
+*       1.15 V more so ms's drain sits at vcc - 1.75 V = 0.75 V (tt), about 0.4 V (ss) .. 0.8 V
+*       (ff): saturated and below 1.2 V.
 *     cb cap_cmim 8u x 8u (~0.1 pF) holds vb to vcc against base-current steps (~1 uA).
 *   Bleeds mbn, mbp (1u/0.5u, half a unit: 25 uA): keep the off cascode conducting, so its
 *     emitter stays at vb - VBE(25 uA) = 1.15 V (tt) instead of floating up toward vb.
@@ -56,15 +58,35 @@
 *     nbd 1 fF, ib 2 fF, y_p/y_n 3 fF (~15 um to the latch inputs).
 *   as/ad = W x 0.34 um, ps/pd = 2 (W + 0.34 um): single finger; bulk of every HBT at vss.
 
+*   Sleep clamp (asleep, ib 0: every NMOS of the block off). Without it nothing draws current
+*     through r1, so vb rises to vcc and the cascodes' emitters en, ep float to about vcc - 0.6 V:
+*     2.04 V across ma, mb, mbn, mbp from drain to bulk, and ms's drain (nbd) at vcc, 2.63 V
+*     (stress bench, ff, working tree of 207e84c), over the 1.32 V an sg13_lv device is taken
+*     to stand. The clamp pulls nbd to vss while ib is off, so r1 and r2 divide vcc, and en, ep
+*     sit a leakage VBE under vb. The emitters cannot go low: the collectors stay at vcc, and
+*     vcc - 1.6 V is the least emitter that keeps VCE in range, so the bases are divided down,
+*     not pulled to 0. With r2 at 34.3 um (vb = 0.6 vcc) the stress bench at ff (asleep, MSB and
+*     LSB streams 0) read vb 1.598 V, en 1.048 V, ep 0.984 V: every NMOS under 1.32 V, but qp's
+*     VCE 1.641 V, over its 1.6 V. So r2 is 44 um (rppd 0.5u x 44u, ~22.9 kohm): vb = vcc x
+*     22.9 / (12.0 + 22.9) = 0.656 vcc (1.72 V at ff), 0.12 V higher.
+*     The clamp senses sleep at ib itself (tx_c2c has no sleep port: no port changes): xnsd
+*     (1u/0.13u) has its gate on ib (0.52 .. 0.62 V awake), xpsd is a weak pull-up (0.15u/10u,
+*     about 1 uA), so asl is low awake and at vdd asleep; msl (1u/0.13u) then holds nbd at 0 V.
+*     Awake msl is off with its drain at nbd (at most about 0.8 V, ff). Asleep the divider
+*     draws vcc / 35 kohm, 75 uA a converter at ff. Three devices a converter, 24 in the slice.
+
 * Measured (bench blk_c2c: one converter, 500 ohm CMOS source, 15 fF per output side;
-*   tt / ff / ss_cold):
-*   output high vcc - 20.8 / 20.1 / 20.5 mV, low vcc - 325 / 311 / 330 mV, swing 304 / 291 /
-*     310 mV; delay a -> output crossing 44.8 / 39.8 / 51.0 ps rising, 42.8 / 34.4 / 55.3 ps
-*     falling; 10-90 % edges 37.9 / 32.4 / 44.1 ps rising, 56.4 / 47.3 / 71.5 ps falling;
-*   cascode VCE on 1.19 / 1.20 / 1.25 V, off 1.40 / 1.41 / 1.47 V (limit 1.6 V); VBE on 0.842 /
-*     0.874 / 0.889 V, off 0.749 / 0.795 / 0.804 V; NMOS drain (emitter) at most 1.08 / 1.19 /
-*     0.88 V; tail 0.476 / 0.561 / 0.362 V; vb sink drain 0.837 / 1.035 / 0.667 V;
-*   vcc current 524 / 554 / 488 uA, vdd 60.5 / 61.2 / 59.8 uA.
+*   tt / ss_cold, working tree of c5dc951 with r2 at 44 um; ff not re-run):
+*   output high vcc - 20.9 / 20.7 mV, low vcc - 326 / 331 mV, swing 305 / 310 mV; delay a ->
+*     output crossing 44.8 / 51.0 ps rising, 42.6 / 55.0 ps falling; 10-90 % edges 37.7 / 43.9
+*     ps rising, 56.0 / 71.1 ps falling; cascode VCE on 1.16 / 1.21 V, off 1.37 / 1.44 V (limit
+*     1.6 V); VBE on 0.842 / 0.889 V, off 0.749 / 0.804 V; NMOS drain (emitter) at most 1.11 /
+*     0.92 V; tail 0.477 / 0.364 V; vb sink drain 0.642 / 0.483 V; vcc current 522 / 486 uA, vdd
+*     60.6 / 59.8 uA.
+*   Before the sleep clamp and r2's change (same bench, tt / ff / ss_cold): swing 304 / 291 /
+*     310 mV, delays 44.8 / 39.8 / 51.0 ps rising, 42.8 / 34.4 / 55.3 ps falling, VCE on 1.19 /
+*     1.20 / 1.25 V, NMOS drain at most 1.08 / 1.19 / 0.88 V, vb sink drain 0.837 / 1.035 /
+*     0.667 V, vcc 524 / 554 / 488 uA.
 *   In the lane the converter's timing is set with tx_sel8's: see that block (s_k -> converter
 *   output 143 to 291 ps over the corners, bench blk_sel8).
 .subckt tx_c2c a y_p y_n ib vdd vcc vss
@@ -78,8 +100,12 @@ xmbp ep ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xmbn en ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms nbd ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr1 vcc vb vss rppd w=0.5u l=22.8u
-xr2 vb nbd vss rppd w=0.5u l=34.3u
+xr2 vb nbd vss rppd w=0.5u l=44u
 xcb vb vcc cap_cmim w=8u l=8u
+* sleep clamp: asl high while ib is off; msl then holds nbd at vss
+xnsd asl ib vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsd asl ib vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsl nbd asl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * switch pair
 xma en a t vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb ep ab t vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -96,6 +122,7 @@ xcwen en vss cparasitic c=2f
 xcwvb vb vss cparasitic c=2f
 xcwnbd nbd vss cparasitic c=1f
 xcwib ib vss cparasitic c=2f
+xcwasl asl vss cparasitic c=1f
 xcwyp y_p vss cparasitic c=3f
 xcwyn y_n vss cparasitic c=3f
 .ends tx_c2c

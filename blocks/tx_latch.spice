@@ -7,7 +7,7 @@
 * ck_n  in    C       vcc-0.9 .. vcc-0.6  clock complement
 * q_p   out   D       vcc-0.3 .. vcc      follows d_p while ck_p is high, holds while low
 * q_n   out   D       vcc-0.3 .. vcc      complement
-* ib    in    bias    50 uA into the diode, node at 0.628 V (bench blk_latch, tt)
+* ib    in    bias    50 uA into the diode (an sg13_hv_nmos diode: node near 1 V, see the tail)
 * vcc   supply        2.375 .. 2.625 V
 * vss   ground        0 V (also the substrate of every device)
 *
@@ -21,33 +21,49 @@
 *          |     |
 *   ck_p--qc1   qc2--ck_n                      clock pair, bases at C-level
 *           \   /
-*            tl --- mt (sg13_lv_nmos tail, 12 x the ib diode md) --- vss
+*            tl --- mt (sg13_hv_nmos tail, 12 x the ib diode md) --- vss
 *
 * Paper arithmetic (vcc = 2.5 V / 27 C typical; vcc = 2.375 V / -20 C for headroom):
-* - Tail: md is 1 unit (sg13_lv_nmos W/L = 2u/1u, 0.63 V at 50 uA, tt), mt is 12 units:
-*   12 x 50 uA = 0.60 mA, 0.625 mA at the tail's VDS of about 0.9 V (bench blk_latch, tt).
-*   L = 1 um for output resistance. W = 2 um units rather than 4 um: the tail node follows the
-*   higher clock base and dips about 0.13 V at each clock crossing, and the charge of its
-*   capacitance (mostly mt's drain) is a gap in the load current; halving mt's drain area
-*   raised the least held output at the closing edge to 192 mV of 302 mV (63 %, bench
-*   blk_latch, tt).
+* - Tail: md is 1 unit, mt 13 units: 13 x 50 uA = 0.65 mA at the diode's VDS, 0.62 mA at the
+*   tail's (bench blk_latch: 0.615 mA ss_cold, 0.639 mA tt). Both are sg13_hv_nmos (thick oxide,
+*   3.3 V), not sg13_lv: in sleep (ib 0) the tail is off, every CML output in the slice sits at
+*   vcc through its load, so the clock bases are at vcc and the tail node floats to about
+*   vcc - 0.6 V with mt's gate at 0 V: 1.98 V across mt's drain to gate, source and bulk at ff
+*   (stress bench, ff, working tree of 207e84c, with the earlier sg13_lv tail, 2u/1u x 12),
+*   over the 1.32 V an sg13_lv device is taken to stand. A thick-oxide tail takes it, with no
+*   device added. An hv cascode over the lv tail, its gate at vdd, was weighed and not taken:
+*   at ss_cold (vdd 1.14 V) its source leaves the lv tail too little VDS to stay saturated
+*   (docs/failures.md), and it adds a device a latch; pulling the bases down in sleep would put
+*   the whole vcc across each HBT's collector and emitter (over its 1.6 V).
+*   Unit W/L = 2u/0.45u, ng = 2 (two 1 um fingers on a shared drain): the least drain area on
+*   the tail node, whose charge is a gap in the load current at each clock crossing (see
+*   below). Tried on bench blk_latch at ss_cold (clock-to-q ps, least held output at the
+*   close mV, least setup ps; the lv tail: 12.0, 205, 10): 8u/1u x 12 gave 12.0, 155, 14 with
+*   0.579 mA; 4u/0.45u x 12 12.5, 179, 11 with 0.579 mA; 4u/0.45u x 13 12.4, 196, 11;
+*   2u/0.45u x 13 12.8, 218, 10 (taken). 13 units, not 12: the hv unit's output conductance
+*   and the diode's higher VDS (near 1 V against the tail's 0.86 V) leave a unit about 5 %
+*   under 50 uA. The diode's node sits near 1 V (latch_ib_node_mv 1035 ss_cold, 981 tt),
+*   above what tx_bias's vdd mirror reaches: ib_mux comes from vcc (tx_bias).
+*   as, ad, ps, pd: the kit's own formulas (given as 0).
 * - Loads rl1, rl2: rppd w = 1 um, l = 1.6 um: 260 ohm/sq x 1.6 + 64 ohm of heads = 480 ohm;
 *   swing 0.625 mA x 480 ohm = 0.30 V single-ended (D-level), 0.6 Vppd, about 11 kT/q.
 * - Every HBT Nx = 1: 0.625 mA is 0.21 of the 3 mA limit; a larger Nx only adds capacitance.
 * - Headroom: upper pairs' on-side VCE = VBE - swing = 0.87 - 0.30 = 0.57 V (tt), 0.62 V at
 *   -20 C (VBE 0.92 V); clock pair VCE = 0.6 V + VBE(clock) - VBE(upper) = 0.6 V; tail node
 *   vcc - 0.6 - VBE = 1.03 V (tt), 2.375 - 0.6 - 0.92 = 0.86 V (ss, -20 C), 0.70 V at the
-*   crossing dip (least latch tail 0.701 V, bench blk_mux4, ss_cold): mt keeps VDS well above
-*   its VDSsat of about 0.15 V.
+*   crossing dip (least latch tail 0.701 V, bench blk_mux4, ss_cold, with the earlier lv
+*   tail): mt keeps VDS above its VDSsat of about 0.2 V.
 *   At 100 C (ss) VBE is 0.82 V and the swing 0.32 V: on-side VCE 0.50 V static; the least
 *   VCE of a conducting probed HBT of bench blk_mux4 (latches, sel4, I buffer), counting
 *   transients: 0.428 V tt, 0.439 V ff, 0.424 V ss_cold, 0.412 V ss; largest VBE 0.901 V tt,
 *   0.923 V ff, 0.952 V ss_cold, 0.861 V ss.
 * - Output time constant: 480 ohm x about 20 fF per side (own hold pair and data-pair
 *   collectors 6 fF, the next latch or a sel4 input 5 fF, rl 1 fF, wire 2 + 6 fF) = 10 ps;
-*   clock-to-q 10.8 ps (rise 10.84, fall 10.82), least setup that captures 8 ps of the list
-*   tried (bench blk_latch, tt); 8.7 ps and 8 ps at ff, 12.0 ps and 10 ps at ss_cold; swing
-*   302 mV tt, 286 mV ff, 320 mV ss_cold; least held output at the close 192, 180, 205 mV.
+*   clock-to-q 11.5 ps (rise 11.47, fall 11.46), least setup that captures 8 ps of the list
+*   tried (bench blk_latch, tt, working tree of 0da5a9c); 12.8 ps and 10 ps at ss_cold; swing
+*   310 mV tt, 325 mV ss_cold; least held output at the close 205, 218 mV. With the earlier
+*   lv tail (same bench): 10.8 / 12.0 ps, 8 / 10 ps, 302 / 320 mV, 192 / 205 mV; 8.7 ps,
+*   8 ps, 286 mV and 180 mV at ff (ff not re-run with the hv tail).
 * - In tx_mux4 every retimed slot settles at least 1 UI before tx_sel4 selects it, so the
 *   latches' clock-to-q sets setup margins only, not the output's edge timing; a latch's held
 *   output dips at its own closing edge, which is where its slot's selection begins, but the
@@ -67,8 +83,8 @@ xqh2 q_p q_n eh vss npn13G2 Nx=1
 xqc1 ed ck_p tl vss npn13G2 Nx=1
 xqc2 eh ck_n tl vss npn13G2 Nx=1
 * tail mirror
-xmd ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
-xmt tl ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=12
+xmd ib ib vss vss sg13_hv_nmos w=2u l=0.45u ng=2 m=1
+xmt tl ib vss vss sg13_hv_nmos w=2u l=0.45u ng=2 m=13
 * wire loads (estimates): q nets run rl -> two collectors -> cross-coupled bases, about
 * 20 um each in metal 1-2 at 0.1 fF/um: 2 fF; the short emitter and tail nets 1 fF each.
 xcwqp q_p vss cparasitic c=2f

@@ -25,7 +25,12 @@
 * A tap mux is the same assembly with ci <- cq and cq <- ci inverted: everything one UI later.
 *
 * Currents: 8 x 0.625 mA (tx_latch) + 5.29 mA (tx_sel4, bench blk_sel4, tt) = 10.3 mA from
-* vcc on paper, 10.41 mA in bench blk_mux4 (tt); 450 uA into ib.
+* vcc on paper, 10.41 mA in bench blk_mux4 (tt); 450 uA into ib. The figures of this header are
+* of the leaves' earlier sg13_lv tails. With their sg13_hv tails (tx_latch: sleep stress)
+* bench blk_mux4 (working tree of c5dc951) gave, tt / ss_cold: 10.78 / 10.31 mA, 0 errors,
+* least on-side VCE 0.427 / 0.416 V (0.428 / 0.424 before), largest VBE 0.900 / 0.951 V (0.901
+* / 0.952), least latch tail 0.924 / 0.698 V (0.916 / 0.701), edge spread 1.71 / 1.92 ps (1.71
+* / 1.94); the ss_cold run's tx_ckbuf was that of c5dc951, its tt run the same.
 *
 * Output timing, and what is left of its jitter (bench blk_mux4: zero crossings of every real
 * transition against the UI grid, by the clock that makes them):

@@ -8,7 +8,7 @@
 * ci_p ci_n    in   C       vcc-0.9 .. vcc-0.6  quarter-rate I clock (2.56 GHz)
 * cq_p cq_n    in   C       vcc-0.9 .. vcc-0.6  quarter-rate Q clock, one UI after ci
 * y_p y_n      out  D       vcc-0.3 .. vcc      full-rate output (10.24 GBd) to tx_drv
-* ib           in   bias    50 uA into the diode, node at about 0.63 V (tt)
+* ib           in   bias    50 uA into the diode (an sg13_hv_nmos diode: node near 1 V, see Bias)
 * vcc          supply       2.375 .. 2.625 V
 * vss          ground       0 V (also the substrate of every device)
 *
@@ -27,7 +27,7 @@
 *   cq_n--qas0  qas1--cq_p        cd_p--qysa  qysb--cd_n                \  /
 *            \  /                           \  /                        tc -- mtc (11 units)
 *             ta -- mta (10 units)           ty -- mty (20 units)
-*   (a unit here is a folded pair of the ib diode md: w = 4u, ng = 2, 100 uA)
+*   (a unit here is a folded pair of the ib diode md: w = 4u, ng = 4, 100 uA)
 *
 * Glitch-free order: a takes d0 at cq falling (UI 3 mod 4), one UI before ci rising selects it
 * (UI 0), and d1 at cq rising (UI 1), which is the slot 0 -> 1 edge; b takes d2 at cq rising
@@ -44,11 +44,25 @@
 * corners, and its load resistor sets the match (see sizes).
 *
 * Paper arithmetic (vcc = 2.5 V / 27 C typical; vcc = 2.375 V / -20 C for headroom):
-* - Bias: one diode md (sg13_lv_nmos W/L = 2u/1u, 50 uA); the tails are folded units of the
-*   same finger (w = 4u, ng = 2, 100 uA each): mta, mtb 10 units = 1.0 mA each, mty 20 units
-*   = 2.0 mA, mtc 11 units = 1.1 mA. Folding (two fingers on a shared drain) takes the tail
-*   nodes' drain junction from W x 0.34 um to W x 0.19 um: the held-output dip at a ci edge
-*   (see below) rose from 184 to 197 mV of 300 mV on stage Y's tail alone (bench blk_sel4, tt).
+* - Bias: one diode md (sg13_hv_nmos W/L = 2u/0.45u, ng = 2, 50 uA: tx_latch's unit); the tails
+*   are folded units of two such diodes (w = 4u, ng = 4, 100 uA each): mta, mtb 11 units =
+*   1.0 mA each, mty 22 units = 2.0 mA, mtc 12 units = 1.1 mA; one unit in ten more than the
+*   currents' count (10, 10, 20, 11 with the earlier lv units), since an hv unit gives about
+*   5 % under its diode's current at the tails' VDS (tx_latch). Folding (fingers on shared drains) keeps the tail
+*   nodes' drain junction small: with the earlier lv tails (w = 4u, ng = 2 against a single
+*   finger) the held-output dip at a ci edge (see below) rose from 184 to 197 mV of 300 mV on
+*   stage Y's tail alone (bench blk_sel4, tt).
+*   Thick oxide (sg13_hv, 3.3 V), not sg13_lv: in sleep (ib 0) every tail is off, the bases
+*   (latch outputs, clocks, cd) sit at vcc, and the tail nodes float to about vcc - 0.6 V with
+*   the tails' gates at 0 V: 1.97 .. 1.99 V across the earlier lv tails' drain and their gate,
+*   source and bulk (stress bench, ff, working tree of 207e84c), over the 1.32 V an sg13_lv
+*   device is taken to stand (tx_latch gives the reasons for an hv tail against a cascode).
+*   The diode's node sits near 1 V, so ib_mux comes from vcc (tx_bias).
+*   as, ad, ps, pd: the kit's own formulas (given as 0).
+*   With the hv tails (bench blk_sel4, working tree of 0da5a9c; the lv tails' figure after
+*   each): tt cq -> y 14.72 ps (14.59), ci -> y 14.98 (14.81), swing 311 mV (299), least held
+*   output at a cq edge 282 mV (276), at a ci edge 206 mV (190), vcc 5.47 mA (5.29); ss_cold
+*   16.27 (16.11), 16.56 (16.37), 321 mV (312), 290 (288), 209 (195), 5.24 mA (5.13).
 * - Stage A/B loads: rppd w = 1 um, l = 0.78 um: 203 + 64 = 267 ohm; 1.04 mA x 267 = 0.28 V,
 *   a little under the D-level 0.3 V: still 0.56 V differential (21 kT/q) into stage Y, and
 *   20 mV more VCE for stage A, whose bases are latch outputs (see headroom).
@@ -105,7 +119,7 @@ xqa11 a_n d1_p ea1 vss npn13G2 Nx=1
 xqa12 a_p d1_n ea1 vss npn13G2 Nx=1
 xqas0 ea0 cq_n ta vss npn13G2 Nx=1
 xqas1 ea1 cq_p ta vss npn13G2 Nx=1
-xmta ta ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=10
+xmta ta ib vss vss sg13_hv_nmos w=4u l=0.45u ng=4 m=11
 * ---- stage B: b = cq ? d2 : d3
 xrlb1 vcc b_n vss rppd w=1u l=0.78u b=0
 xrlb2 vcc b_p vss rppd w=1u l=0.78u b=0
@@ -115,7 +129,7 @@ xqb21 b_n d2_p eb2 vss npn13G2 Nx=1
 xqb22 b_p d2_n eb2 vss npn13G2 Nx=1
 xqbs3 eb3 cq_n tb vss npn13G2 Nx=1
 xqbs2 eb2 cq_p tb vss npn13G2 Nx=1
-xmtb tb ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=10
+xmtb tb ib vss vss sg13_hv_nmos w=4u l=0.45u ng=4 m=11
 * ---- stage Y: y = ci ? a : b
 xrly1 vcc y_n vss rppd w=2u l=0.85u b=0
 xrly2 vcc y_p vss rppd w=2u l=0.85u b=0
@@ -125,7 +139,7 @@ xqyb1 y_n b_p eyb vss npn13G2 Nx=3
 xqyb2 y_p b_n eyb vss npn13G2 Nx=3
 xqysa eya cd_p ty vss npn13G2 Nx=3
 xqysb eyb cd_n ty vss npn13G2 Nx=3
-xmty ty ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=20
+xmty ty ib vss vss sg13_hv_nmos w=4u l=0.45u ng=4 m=22
 * ---- stage C: ci buffered to cd at C-level, matching stage A/B's select-to-output delay
 xrlsc vcc topc vss rppd w=2u l=3.95u b=0
 xrlc1 topc cd_n vss rppd w=2u l=1.85u b=0
@@ -133,9 +147,9 @@ xrlc2 topc cd_p vss rppd w=2u l=1.85u b=0
 xctopc vcc topc cap_cmim w=12u l=12u
 xqc1 cd_n ci_p tc vss npn13G2 Nx=2
 xqc2 cd_p ci_n tc vss npn13G2 Nx=2
-xmtc tc ib vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u m=11
+xmtc tc ib vss vss sg13_hv_nmos w=4u l=0.45u ng=4 m=12
 * ---- bias diode (one for the whole selector)
-xmd ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=1
+xmd ib ib vss vss sg13_hv_nmos w=2u l=0.45u ng=2 m=1
 * ---- wire loads (estimates, metal 1-2 at 0.1 fF/um): a and b nets run about 30 um from
 * their loads to stage Y: 3 fF; y nets inside the cell about 30 um: 3 fF; emitter and
 * tail nets are short: 1 fF.

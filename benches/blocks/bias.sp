@@ -8,10 +8,12 @@ rref vdd iref 1meg
 vsl slg 0 PULSE(0 {vdd} 1u 1n 1n 1u 10u)
 rsl slg sleep 1k
 xdut iref sleep oc2c ock omux odm odl odt odrv ozr vcc vdd 0 tx_bias
-* ammeters, then stand-in user diodes (diode-connected sg13_lv NMOS, as in the users):
-*   ib_c2c: 8 x tx_c2c diode (2u/0.5u); the others: 4u/1u units (tx_latch's diode), one per
-*   50 uA leaf: ib_ck 2, ib_mux 36 (4 x 9 leaves), DAC references 1 each; ib_zr into tx_zrep's own
-*   diode (sg13_hv_nmos w=4u l=2u, m = 2), which sits at 1.04 .. 1.17 V
+* ammeters, then stand-in user diodes (diode-connected NMOS, as in the users):
+*   ib_c2c: 8 x tx_c2c diode (sg13_lv 2u/0.5u); DAC references: one sg13_lv 4u/1u unit each;
+*   ib_mux: 36 x the sg13_hv_nmos diode of tx_latch and tx_sel4 (2u/0.45u, ng 2; 4 x 9 leaves),
+*   ib_ck: 2 x tx_ckbuf's sg13_hv_nmos diode (4u/1u, ng 2), both near 1 V (the leaves' hv
+*   tails, sleep stress); ib_zr into tx_zrep's own diode (sg13_hv_nmos w=4u l=2u, m = 2), which
+*   sits at 1.04 .. 1.17 V
 va1 oc2c lc2c 0
 va2 ock lck 0
 va3 omux lmux 0
@@ -21,8 +23,8 @@ va6 odt ldt 0
 va7 odrv ldrv 0
 va8 ozr lzr 0
 xl1 lc2c lc2c 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xl2 lck lck 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl3 lmux lmux 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=36 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl2 lck lck 0 0 sg13_hv_nmos w=4u l=1u ng=2 m=2
+xl3 lmux lmux 0 0 sg13_hv_nmos w=2u l=0.45u ng=2 m=36
 xl4 ldm ldm 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl5 ldl ldl 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl6 ldt ldt 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

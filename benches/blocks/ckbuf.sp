@@ -26,6 +26,9 @@ ribb ibb 0 1meg
 * one shared bias node for the loads: 50 uA per leaf, 16 latches + 4 selectors
 ibl 0 ibl 1m
 ribl ibl 0 1meg
+* operating-point start for the bias nodes: the leaves' sg13_hv_nmos diodes sit near 1 V;
+* without it the operating point failed at tt (gmin and source stepping both gave up)
+.nodeset v(ibl)=1.0 v(ibb)=1.0
 * static data and Q clock for the loads
 vdh dh 0 {vh}
 vdl dl 0 {vl}

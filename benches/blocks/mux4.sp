@@ -50,6 +50,9 @@ ibi 0 ibi 50u
 ribi ibi 0 1meg
 ibq 0 ibq 50u
 ribq ibq 0 1meg
+* operating-point start for the bias nodes: the leaves' sg13_hv_nmos diodes sit near 1 V;
+* without it the operating point failed at tt (gmin and source stepping both gave up)
+.nodeset v(ibm)=1.0 v(ibt)=1.0 v(ibi)=1.1 v(ibq)=1.1
 
 * quarter-rate clocks at the buffer inputs
 vip ips 0 pulse({cl} {ch} {ti-12.5p} 25p 25p {2*tui-25p} {4*tui})
