@@ -292,32 +292,43 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 # the core seed deck holds every latch at the state of the stream that reaches it
 # (MUX_LATCH_SOURCES: P_j and R1 of stream j, R2 of stream 2, R3a and R3 of stream 3), as if its
 # clock had last opened it on its present input (a stream at 1 sets its _p side high); the
-# transparent latches are at that state anyway. Its analysis is a sweep (core_pull_lines):
-#  - at its first point every latch is started (.nodeset) at that state, vcc on the high side
-#    and vcc - D_SWING_V on the low, and each latch's low side is pulled down by LATCH_SEED_A
-#    (a current source scaled by the bench source si_pull, 1 V there), which leaves the latch
-#    one solution, its state, whichever of gmin or source stepping ngspice needs (a .nodeset
-#    alone is Newton's first start only; gmin stepping starts from no state);
-#  - ngspice's dc sweep then takes si_pull to 0 in steps of a tenth, each point solved from the
-#    one before, so the latches stay on their states as the pull goes, and the last point is the
-#    core as it is, with no pull (read_sweep_end).
-# Releasing the pull in one step instead, a second operating point seeded with every node of
-# the first, failed Newton at tt (300 uA and 100 uA; it fell to gmin stepping and landed on the
-# balance; working runs outside signoff on 09ee6f8's cells, docs/failures.md). 100 uA is a sixth
-# of a latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
+# transparent latches are at that state anyway. Its analysis (core_pull_lines, write_deck):
+#  - its operating point, at t = 0, has every latch started (.nodeset) at that state, vcc on the
+#    high side and vcc - D_SWING_V on the low, and each latch's low side pulled down by
+#    LATCH_SEED_A (a current source scaled by the bench source si_pull, 1 V there), which leaves
+#    the latch one solution, its state, whichever of gmin or source stepping ngspice needs (a
+#    .nodeset alone is Newton's first start only; gmin stepping starts from no state);
+#  - a short transient then releases the pull (si_pull from 1 V to 0 over PULL_RELEASE_S) and
+#    runs on to PULL_SEED_STOP_S, before the first edge of any bench source, so that every
+#    source holds its value at t = 0; a latch is stable in its state, so it stays there as the
+#    pull goes, and its last point is the core as it is, with no pull (read_sweep_end), within
+#    the settling of its nodes (a latch's output tau is about 16 ps; the release ends 140 ps
+#    before the record).
+# The release was first a dc sweep of si_pull from 1 to 0 in tenths, each point from the one
+# before: at tt, ss and ss_cold it held, but at ff its later points failed Newton (the latch
+# nodes moved 5 mV a step) and each fell to gmin and source stepping from no start again (more
+# than 9 minutes of one deck; docs/failures.md, the hv CML leaves back). A transient has a
+# capacitance on every node and cuts its own step, which a sweep point has not. Releasing the
+# pull in one step instead, a second operating point seeded with every node of the first,
+# failed Newton at tt (300 uA and 100 uA; it fell to gmin stepping and landed on the balance;
+# working runs outside signoff on 09ee6f8's cells, docs/failures.md). 100 uA is a sixth of a
+# latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
 # model's vmax (OSDI warnings) and 10 uA had left a shifted balance at ff (docs/failures.md, the
-# holding latch's balanced solution). The stress bench (benches/stress.py) uses this deck in
-# its awake states and checks its record (check_latch_states) before it seeds the whole deck
-# from it (whole_seed); the lane does not (seed_nodes).
-# The bias lines of the muxes and clock buffers sit on the sg13_hv_nmos diodes of tx_latch,
-# tx_sel4 and tx_ckbuf near 1 V (0.90 and 0.92 to 1.02 V at ff, docs/failures.md): the core seed
-# deck starts them there (a start of 1.0 V on both let its core converge at ff, the holding
-# latch's balanced solution).
+# holding latch's balanced solution).
+# Its operating point goes from Newton straight to source stepping (.options gminsteps=0,
+# PULL_SEED_OPTIONS): at ff with the hv leaves dynamic and true gmin stepping both failed on it
+# before source stepping converged (docs/failures.md), and with the pulls every latch has one
+# solution, which source stepping follows up from zero supplies.
+# The stress bench (benches/stress.py) and the lane (seed_nodes) use this deck in their awake
+# states and check its record (check_latch_states) before they seed the whole deck from it
+# (whole_seed).
 BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
 LATCH_SEED_A = 100e-6                # a latch's low side pulled down at the sweep's first point (A)
-PULL_SWEEP_STEP = 0.1                # the sweep's step of si_pull, from 1 V to 0 (V)
+PULL_RELEASE_S = (20e-12, 60e-12)    # si_pull falls from 1 V to 0 between these times (s)
+PULL_SEED_STOP_S = 200e-12           # the release's transient ends (and is recorded) here (s)
+PULL_SEED_OPTIONS = ".options gminsteps=0 $ the latch-holding op: Newton, then source stepping (core_pull_lines)"
 LATCH_STATE_MIN_V = 0.1              # a latch at a state: |v(_p) - v(_n)| at least this (V)
 
 
@@ -337,7 +348,8 @@ def core_pull_lines(planes, c: Corner) -> list[str]:
     state (latch_bits) and a pull-down of LATCH_SEED_A on its low side, scaled by si_pull."""
     lines = ["* --- the core seed: each mux latch at the state of its stream, its low side pulled "
              "down while si_pull is up (benches/lane.py core_pull_lines; not in the whole deck)",
-             "Vsi_pull si_pull 0 1"]
+             "Vsi_pull si_pull 0 PWL(0 1 {:g}p 1 {:g}p 0)".format(*(t * 1e12 for t in PULL_RELEASE_S)),
+             PULL_SEED_OPTIONS]
     for latch, bit in latch_bits(planes).items():
         hi, lo = c.vcc, c.vcc - lib.D_SWING_V
         vp, vn = (hi, lo) if bit else (lo, hi)
@@ -370,7 +382,8 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                hold_latches: bool = False) -> tuple[Path, float]:
     """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
     operating-point deck; seed_core with hold_latches holds the muxes' latches at their
-    streams' state (core_pull_lines) and ends in a sweep (read_sweep_end)."""
+    streams' state (core_pull_lines) and ends in a short transient that releases them
+    (read_sweep_end)."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -406,8 +419,15 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines.append(".control")
     if stage == "seed_core" and hold_latches:
-        lines += [f"dc vsi_pull 1 0 {-PULL_SWEEP_STEP:g} $ the latches' pulls released in steps "
-                  "(core_pull_lines)", "set filetype=ascii", f"write {name}.raw $ read_sweep_end"]
+        # the release's transient must end before the first edge of any bench source (ci's
+        # rise at t_ci_s, s7's fall 45 ps before t_phase0_s): its sources hold their t = 0 values
+        first_edge_s = min(t_ci_s, t_phase0_s - 45e-12)
+        if PULL_SEED_STOP_S >= first_edge_s:
+            raise BenchError(f"lane: the core seed's release ends at {PULL_SEED_STOP_S * 1e12:.0f} ps, "
+                             f"not before the bench sources' first edge at {first_edge_s * 1e12:.0f} ps")
+        lines += [f"tran 1p {PULL_SEED_STOP_S * 1e12:g}p {PULL_SEED_STOP_S * 1e12 - 1:g}p $ the "
+                  "latches' pulls released (core_pull_lines)", "set filetype=ascii",
+                  f"write {name}.raw $ read_sweep_end"]
     elif stage.startswith("seed_"):
         lines += ["op", f"print all > {name}.txt"]
     else:
@@ -531,18 +551,22 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
     (selectors' outputs held) is solved first, then the output side driven at the core's mux
     outputs, and every node of the two seeds the whole deck as .nodeset (whole_seed): ngspice
     then solves the whole circuit from there by Newton, and the seed itself is not the answer.
-    The lane takes its muxes' latches in whatever state the core's operating point finds (the
-    stress bench, whose static levels need the streams' state, holds them: core_pull_lines):
-    the sweep that holds them took 63 s at tt against the core's own op, and at ff more than
-    5.9 min (docs/cpu.md), and the lane's first SKIP_SYMBOLS symbols, which clock every latch,
-    are not compared.
+    The core deck holds its muxes' latches at the state of the streams that reach them and then
+    releases them (core_pull_lines), and its record must be on those states
+    (check_latch_states): with the hv leaves (sg13_hv tails and ib diodes in tx_latch, tx_sel4,
+    tx_ckbuf) the core's own operating point from no start at ss_cold failed gmin and source
+    stepping and the transient op (the clean-clone CI run of 68edfb3, docs/failures.md), and
+    at tt and ss it had landed on the holding latches' balance (r2 of the data muxes at
+    2.2214 V on both sides, ss), a point the whole deck then started from. The lane's first
+    SKIP_SYMBOLS symbols, which clock every latch, are not compared either way.
     With a seed that lacked the cut nets, the selectors and the bench's nodes (301 of the whole
     deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
     517 s of CPU (docs/cpu.md)."""
     core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
-                              name="lane_seed_core", codes=codes)
-    cpu = run_ngspice(core_deck, "lane_seed_core.txt")
-    core = read_op_print(run_dir / "lane_seed_core.txt")
+                              name="lane_seed_core", codes=codes, hold_latches=True)
+    cpu = run_ngspice(core_deck, "lane_seed_core.raw")
+    core = read_sweep_end(run_dir / "lane_seed_core.raw")
+    check_latch_states(core, planes)
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
                              core_op=core, name="lane_seed_out", codes=codes)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")

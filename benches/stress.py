@@ -122,7 +122,7 @@ def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c
             codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None,
             hold_latches: bool = False) -> Path:
     """The lane's deck of ``stage`` for state st: an operating point that prints every node
-    (with hold_latches, the core seed deck's sweep: benches.lane.core_pull_lines)."""
+    (with hold_latches, the core seed deck's latch hold and release: benches.lane.core_pull_lines)."""
     deck, _ = lane.write_deck(run_dir, stage, header, netlist, st.planes(), st.symbols(), c, 0.0,
                               nodeset=nodeset, core_op=core_op, name=name, codes=codes,
                               hold_latches=hold_latches)
@@ -145,8 +145,9 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
         cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
         core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
     else:
-        # awake the muxes' latches must hold the streams' state: the latch-holding sweep. With
-        # the hv leaves the core's own operating point at ss_cold failed gmin and source
+        # awake the muxes' latches must hold the streams' state: the latch-holding deck, its
+        # pulls released in a short transient (benches.lane.core_pull_lines), as the lane's.
+        # With the hv leaves the core's own operating point at ss_cold failed gmin and source
         # stepping and ran 4.75 min in the transient op (stopped; docs/failures.md)
         core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core",
                             hold_latches=True)
