@@ -315,20 +315,22 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 # latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
 # model's vmax (OSDI warnings) and 10 uA had left a shifted balance at ff (docs/failures.md, the
 # holding latch's balanced solution).
-# Its operating point goes from Newton straight to source stepping (.options gminsteps=0,
-# PULL_SEED_OPTIONS): at ff with the hv leaves dynamic and true gmin stepping both failed on it
-# before source stepping converged (docs/failures.md), and with the pulls every latch has one
-# solution, which source stepping follows up from zero supplies.
+# Its operating point is tried first from Newton straight to source stepping (.options
+# gminsteps=0, PULL_SEED_OPTIONS), then, if that fails, with ngspice's whole sequence (gmin
+# stepping first; hold_seed): with the hv leaves at ff dynamic and true gmin stepping both
+# failed on it, minutes each, before source stepping converged, while at ss_cold source
+# stepping alone failed (NaN from the HBTs' self-heating, then the transient op, 34 s) where
+# dynamic gmin stepping converged (docs/failures.md, the core seed's release).
 # The stress bench (benches/stress.py) and the lane (seed_nodes) use this deck in their awake
 # states and check its record (check_latch_states) before they seed the whole deck from it
 # (whole_seed).
 BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
-LATCH_SEED_A = 100e-6                # a latch's low side pulled down at the sweep's first point (A)
+LATCH_SEED_A = 100e-6                # a latch's low side pulled down in the held op, before the release (A)
 PULL_RELEASE_S = (20e-12, 60e-12)    # si_pull falls from 1 V to 0 between these times (s)
 PULL_SEED_STOP_S = 200e-12           # the release's transient ends (and is recorded) here (s)
-PULL_SEED_OPTIONS = ".options gminsteps=0 $ the latch-holding op: Newton, then source stepping (core_pull_lines)"
+PULL_SEED_OPTIONS = ".options gminsteps=0 $ the latch-holding op, first try: Newton, then source stepping (hold_seed)"
 LATCH_STATE_MIN_V = 0.1              # a latch at a state: |v(_p) - v(_n)| at least this (V)
 
 
@@ -348,8 +350,7 @@ def core_pull_lines(planes, c: Corner) -> list[str]:
     state (latch_bits) and a pull-down of LATCH_SEED_A on its low side, scaled by si_pull."""
     lines = ["* --- the core seed: each mux latch at the state of its stream, its low side pulled "
              "down while si_pull is up (benches/lane.py core_pull_lines; not in the whole deck)",
-             "Vsi_pull si_pull 0 PWL(0 1 {:g}p 1 {:g}p 0)".format(*(t * 1e12 for t in PULL_RELEASE_S)),
-             PULL_SEED_OPTIONS]
+             "Vsi_pull si_pull 0 PWL(0 1 {:g}p 1 {:g}p 0)".format(*(t * 1e12 for t in PULL_RELEASE_S))]
     for latch, bit in latch_bits(planes).items():
         hi, lo = c.vcc, c.vcc - lib.D_SWING_V
         vp, vn = (hi, lo) if bit else (lo, hi)
@@ -359,19 +360,45 @@ def core_pull_lines(planes, c: Corner) -> list[str]:
     return lines
 
 
-def check_latch_states(core: dict, planes) -> None:
-    """Stops the bench unless every mux latch of the core seed deck's record sits at its wanted
-    state (latch_bits): v(_p) - v(_n) at least LATCH_STATE_MIN_V with the stream's sign."""
+def hold_seed(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner, codes: Codes,
+              name: str) -> tuple[dict, float]:
+    """The core seed deck with its muxes' latches held and released (core_pull_lines), its
+    record checked (check_latch_states): (record, CPU s). Its operating point by Newton and
+    source stepping first (source_first); if that run fails, the deck again with ngspice's
+    whole sequence, and the CPU of both runs is counted. The first run's log is kept beside
+    (NAME_source_first.log)."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0, name=name,
+                         codes=codes, hold_latches=True, source_first=True)
+    try:
+        run_ngspice(deck, f"{name}.raw")
+    except BenchError as e:
+        sys.stderr.write(f"lane {c.name}: {name}: Newton and source stepping failed ({str(e)[:200]}); "
+                         "the deck again with gmin stepping first\n")
+        deck.with_suffix(".log").replace(run_dir / f"{name}_source_first.log")
+        deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0, name=name,
+                             codes=codes, hold_latches=True, source_first=False)
+        run_ngspice(deck, f"{name}.raw")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core = read_sweep_end(run_dir / f"{name}.raw")
+    check_latch_states(core, planes)
+    return core, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def check_latch_states(core: dict, planes, record: str = "the core seed deck's") -> None:
+    """Stops the bench unless every mux latch of a record (the core seed deck's, or the whole
+    slice's: ``record`` names it in the message) sits at its wanted state (latch_bits):
+    v(_p) - v(_n) at least LATCH_STATE_MIN_V with the stream's sign."""
     wrong = []
     for latch, bit in latch_bits(planes).items():
         try:
             diff = core[f"{latch}_p"] - core[f"{latch}_n"]
         except KeyError:
-            raise BenchError(f"lane: the core seed deck's record holds no {latch}_p or {latch}_n") from None
+            raise BenchError(f"lane: {record} record holds no {latch}_p or {latch}_n") from None
         if abs(diff) < LATCH_STATE_MIN_V or (diff > 0) != bool(bit):
             wrong.append(f"{latch} {diff * 1e3:+.1f} mV (stream {bit})")
     if wrong:
-        raise BenchError("lane: the core seed deck's operating point is not on the latches' states: "
+        raise BenchError(f"lane: {record} operating point is not on the latches' states: "
                          + ", ".join(wrong))
 
 
@@ -379,11 +406,11 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
                codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
-               hold_latches: bool = False) -> tuple[Path, float]:
+               hold_latches: bool = False, source_first: bool = False) -> tuple[Path, float]:
     """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
     operating-point deck; seed_core with hold_latches holds the muxes' latches at their
     streams' state (core_pull_lines) and ends in a short transient that releases them
-    (read_sweep_end)."""
+    (read_sweep_end); source_first then skips gmin stepping (PULL_SEED_OPTIONS, hold_seed)."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -414,6 +441,8 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                      + " $ the hv diodes' bias lines (BIAS_START_V)")
     if stage == "seed_core" and hold_latches:
         lines += core_pull_lines(planes, c)
+        if source_first:
+            lines.append(PULL_SEED_OPTIONS)
     if nodeset:
         lines.append(f"* --- operating-point seed: the nodes of the seed decks' records")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
@@ -480,12 +509,12 @@ def read_op_print(path: Path) -> dict:
 
 
 def read_sweep_end(path: Path) -> dict:
-    """Node voltages at the last point of an ngspice sweep written as an ASCII raw file (``set
-    filetype=ascii``, ``write``; the core seed deck): ``No. Variables: N``, ``No. Points: P``,
+    """Node voltages at the last point of an ngspice sweep or transient written as an ASCII raw
+    file (``set filetype=ascii``, ``write``; the core seed deck's release): ``No. Variables: N``, ``No. Points: P``,
     ``Variables:`` with N lines ``k v(node) type`` (or ``i(source)``), then ``Values:`` with P
     points of N values (the first with its point's index). ``print all`` would not serve: its tables cut each name to 15
     characters. The names are left out as read_op_print leaves them out (model-internal nodes,
-    branch currents), and the sweep variable itself. A header or point that is missing or
+    branch currents), and the sweep variable or time itself. A header or point that is missing or
     garbled, a value that is not finite, or no node at all stops the bench."""
     text = path.read_text(errors="replace") if path.is_file() else ""
     lines = text.splitlines()
@@ -562,11 +591,7 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
     With a seed that lacked the cut nets, the selectors and the bench's nodes (301 of the whole
     deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
     517 s of CPU (docs/cpu.md)."""
-    core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
-                              name="lane_seed_core", codes=codes, hold_latches=True)
-    cpu = run_ngspice(core_deck, "lane_seed_core.raw")
-    core = read_sweep_end(run_dir / "lane_seed_core.raw")
-    check_latch_states(core, planes)
+    core, cpu = hold_seed(run_dir, header, netlist, planes, sent, c, codes, "lane_seed_core")
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
                              core_op=core, name="lane_seed_out", codes=codes)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")

@@ -149,11 +149,8 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
         # pulls released in a short transient (benches.lane.core_pull_lines), as the lane's.
         # With the hv leaves the core's own operating point at ss_cold failed gmin and source
         # stepping and ran 4.75 min in the transient op (stopped; docs/failures.md)
-        core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core",
-                            hold_latches=True)
-        cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.raw")
-        core = lane.read_sweep_end(run_dir / f"{name}_seed_core.raw")
-        lane.check_latch_states(core, st.planes())
+        core, cpu = lane.hold_seed(run_dir, header, netlist, st.planes(), st.symbols(), c, codes,
+                                   f"{name}_seed_core")
     out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
                        core_op=core)
     cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")
@@ -165,6 +162,13 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
         volts = stress.read_op_file(run_dir / f"{name}.txt")
     except stress.StressError as e:
         raise BenchError(f"stress {st.name}: {e}") from None
+    if not st.asleep:
+        # the whole slice's answer must hold the streams' states too: at ss (working tree of
+        # 6f8e46c) its true gmin stepping, after Newton failed from the seed, put the tap muxes'
+        # holding latches and the data muxes' R2 and R3a in the other state (the taps' outputs
+        # flipped, pads -489 mV in place of the state's level), which the pads' sign and size
+        # alone (level_matches) let through
+        lane.check_latch_states(volts, st.planes(), "the whole slice's")
     return deck, volts, cpu
 
 

@@ -173,3 +173,10 @@ def test_whole_seed_leaves_out_the_kit_devices_own_nodes():
     assert not [k for k in seed if k.endswith((".t", ".s1", ".dt", ".1"))]
     assert "xtx.xdrv.x1.t" not in seed
     assert seed["xtx.t0"] == 2.3                     # a net of the slice named t0 stays
+
+
+def test_latch_check_names_the_record_it_stops_on():
+    bits = lane.latch_bits(PLANES_ONE)
+    rec = _core_at(bits, flip=("xtx.xmuxtm.r3a",))
+    with pytest.raises(SystemExit, match="the whole slice's operating point.*xtx.xmuxtm.r3a"):
+        lane.check_latch_states(rec, PLANES_ONE, "the whole slice's")
