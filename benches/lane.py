@@ -508,14 +508,15 @@ def read_op_print(path: Path) -> dict:
     return out
 
 
-def read_sweep_end(path: Path) -> dict:
+def read_sweep_end(path: Path, with_scale: bool = False):
     """Node voltages at the last point of an ngspice sweep or transient written as an ASCII raw
     file (``set filetype=ascii``, ``write``; the core seed deck's release): ``No. Variables: N``, ``No. Points: P``,
     ``Variables:`` with N lines ``k v(node) type`` (or ``i(source)``), then ``Values:`` with P
     points of N values (the first with its point's index). ``print all`` would not serve: its tables cut each name to 15
     characters. The names are left out as read_op_print leaves them out (model-internal nodes,
     branch currents), and the sweep variable or time itself. A header or point that is missing or
-    garbled, a value that is not finite, or no node at all stops the bench."""
+    garbled, a value that is not finite, or no node at all stops the bench. With with_scale,
+    (the last point's sweep value or time, the nodes)."""
     text = path.read_text(errors="replace") if path.is_file() else ""
     lines = text.splitlines()
 
@@ -559,6 +560,12 @@ def read_sweep_end(path: Path) -> dict:
         out[name] = v
     if not out:
         raise BenchError(f"lane: {path} holds no node voltage")
+    if with_scale:
+        try:
+            scale = float(last[1])
+        except ValueError:
+            raise BenchError(f"lane: {path}: not a number: {last[1]!r} ({names[0]})") from None
+        return scale, out
     return out
 
 

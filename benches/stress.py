@@ -106,6 +106,42 @@ def control_op(text: str, record: str) -> str:
     return text[:a] + f"\n.control\nset numdgt=10\nop\nprint all > {record}\nquit" + text[b:]
 
 
+# Above the kit's nominal temperature the whole slice's operating point is reached by a dc sweep
+# of temperature from TNOM_C to the corner's, in equal steps of at most TEMP_STEP_MAX_C, each
+# point by Newton from the one before; its last point, at the corner's temperature, is the
+# operating point (read_sweep_end; its temperature checked). From the complete seed (.nodeset)
+# Newton converged at tt (27 C), ff and ss_cold (-20 C) but not at ss (100 C): there it failed
+# from the seed, and from the deck's own converged answer too (a singular matrix at an output
+# HBT's internal collector node), dynamic gmin stepping failed and true gmin stepping took
+# about 10 minutes a state and put holding latches in the other state; the same deck with the
+# seed at 100 C and this sweep from 27 C converged by Newton at every point, 68 s of CPU, on
+# the streams' states (working run on the stress bench's ss deck of awake_00, working tree of
+# a2d453c; docs/failures.md, the whole slice's operating point at ss). The seed, made at the
+# corner's temperature, starts the first point; the seed decks themselves stay at the corner.
+TNOM_C = 27.0                        # the kit's models' nominal temperature (their tnom)
+TEMP_STEP_MAX_C = 10.0
+
+
+def temp_sweep(c: Corner) -> tuple[float, float, int] | None:
+    """(start, step, points) of the whole deck's temperature sweep at corner c, or None at or
+    below TNOM_C (an operating point at the corner's temperature)."""
+    if c.temp <= TNOM_C:
+        return None
+    n = int(np.ceil((c.temp - TNOM_C) / TEMP_STEP_MAX_C))
+    return TNOM_C, (c.temp - TNOM_C) / n, n + 1
+
+
+def control_temp_sweep(text: str, record: str, c: Corner) -> str:
+    """The deck with its control section replaced by the temperature sweep of temp_sweep,
+    written as an ASCII raw file (read_sweep_end)."""
+    start, step, _ = temp_sweep(c)
+    a, b = text.find("\n.control\n"), text.find("\n.endc\n")
+    if a < 0 or b < a:
+        raise BenchError("stress: the lane's deck has no .control ... .endc section")
+    return (text[:a] + f"\n.control\ndc temp {start:g} {c.temp:g} {step:.9g} $ from TNOM to the "
+            f"corner (benches/stress.py temp_sweep)\nset filetype=ascii\nwrite {record}\nquit" + text[b:])
+
+
 def asleep_text(text: str) -> str:
     """The deck with sleep high and the reference current 0 (SLEEP_LINE, IREF_LINE replaced)."""
     lines = text.splitlines()
@@ -127,7 +163,9 @@ def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c
                               nodeset=nodeset, core_op=core_op, name=name, codes=codes,
                               hold_latches=hold_latches)
     text = deck.read_text()
-    if stage == "full":
+    if stage == "full" and temp_sweep(c) is not None:
+        text = control_temp_sweep(text, f"{name}.raw", c)
+    elif stage == "full":
         text = control_op(text, f"{name}.txt")
     if st.asleep:
         text = asleep_text(text)
@@ -157,11 +195,20 @@ def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
     out = lane.read_op_print(run_dir / f"{name}_seed_out.txt")
     deck = op_deck(run_dir, "full", header, netlist, st, c, codes, name,
                    nodeset=lane.whole_seed(core, out, c))
-    cpu += lib.run_ngspice(deck, f"{name}.txt")
-    try:
-        volts = stress.read_op_file(run_dir / f"{name}.txt")
-    except stress.StressError as e:
-        raise BenchError(f"stress {st.name}: {e}") from None
+    if temp_sweep(c) is not None:
+        cpu += lib.run_ngspice(deck, f"{name}.raw")
+        temp, volts = lane.read_sweep_end(run_dir / f"{name}.raw", with_scale=True)
+        if abs(temp - c.temp) > 1e-6:
+            raise BenchError(f"stress {st.name}: the temperature sweep ended at {temp:g} C, not at "
+                             f"the corner's {c.temp:g} C")
+        if len(volts) < 2 or "pad_p" not in volts:
+            raise BenchError(f"stress {st.name}: {name}.raw holds no node of the slice")
+    else:
+        cpu += lib.run_ngspice(deck, f"{name}.txt")
+        try:
+            volts = stress.read_op_file(run_dir / f"{name}.txt")
+        except stress.StressError as e:
+            raise BenchError(f"stress {st.name}: {e}") from None
     if not st.asleep:
         # the whole slice's answer must hold the streams' states too: at ss (working tree of
         # 6f8e46c) its true gmin stepping, after Newton failed from the seed, put the tap muxes'

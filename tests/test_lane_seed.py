@@ -180,3 +180,29 @@ def test_latch_check_names_the_record_it_stops_on():
     rec = _core_at(bits, flip=("xtx.xmuxtm.r3a",))
     with pytest.raises(SystemExit, match="the whole slice's operating point.*xtx.xmuxtm.r3a"):
         lane.check_latch_states(rec, PLANES_ONE, "the whole slice's")
+
+
+# The last point's sweep value (read_sweep_end with_scale): the sweep ran 1, 0.5, 0 V, so the
+# last point's 0 is not the first point's 1.
+def test_sweep_end_with_its_scale():
+    scale, rec = lane.read_sweep_end(CASES / "sweep_small.raw", with_scale=True)
+    assert scale == 0.0 and rec["xtx.xmuxm.r2_p"] == pytest.approx(2.196507553510566)
+
+
+# The stress bench's temperature sweep (benches/stress.py temp_sweep): from TNOM (27 C) to the
+# corner's temperature in equal steps of at most 10 C, ending at the corner's; none at or below
+# TNOM.
+def test_temp_sweep_ends_at_the_corner():
+    from benches import stress as stress_bench
+    corner = lambda t: lib.Corner(name="x", vdd=1.14, vcc=2.375, temp=t)
+    assert stress_bench.temp_sweep(corner(100.0)) == (27.0, 9.125, 9)
+    assert stress_bench.temp_sweep(corner(37.0)) == (27.0, 10.0, 2)
+    start, step, n = stress_bench.temp_sweep(corner(47.5))
+    assert n == 4 and start + (n - 1) * step == pytest.approx(47.5) and step <= 10.0
+    assert stress_bench.temp_sweep(corner(27.0)) is None
+    assert stress_bench.temp_sweep(corner(-20.0)) is None
+    deck = "t\n.control\nop\nquit\n.endc\n.end\n"
+    text = stress_bench.control_temp_sweep(deck, "w.raw", corner(100.0))
+    assert "\ndc temp 27 100 9.125 " in text and "write w.raw" in text and "\nop\n" not in text
+    with pytest.raises(SystemExit):
+        stress_bench.control_temp_sweep("t\n.end\n", "w.raw", corner(100.0))
