@@ -330,6 +330,7 @@ MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
 LATCH_SEED_A = 100e-6                # a latch's low side pulled down in the held op, before the release (A)
 PULL_RELEASE_S = (20e-12, 60e-12)    # si_pull falls from 1 V to 0 between these times (s)
 PULL_SEED_STOP_S = 200e-12           # the release's transient ends (and is recorded) here (s)
+PULL_SEED_MAX_STEP_S = 2e-12         # its step ceiling, a twentieth of the 40 ps release (s)
 PULL_SEED_OPTIONS = ".options gminsteps=0 $ the latch-holding op, first try: Newton, then source stepping (hold_seed)"
 LATCH_STATE_MIN_V = 0.1              # a latch at a state: |v(_p) - v(_n)| at least this (V)
 
@@ -454,8 +455,11 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         if PULL_SEED_STOP_S >= first_edge_s:
             raise BenchError(f"lane: the core seed's release ends at {PULL_SEED_STOP_S * 1e12:.0f} ps, "
                              f"not before the bench sources' first edge at {first_edge_s * 1e12:.0f} ps")
-        lines += [f"tran 1p {PULL_SEED_STOP_S * 1e12:g}p {PULL_SEED_STOP_S * 1e12 - 1:g}p $ the "
-                  "latches' pulls released (core_pull_lines)", "set filetype=ascii",
+        # its step ceiling given: without it ngspice takes (tstop - tstart) / 50, 20 fs with the
+        # record's last picosecond only, and the release took about 3 minutes at ss_cold
+        lines += [f"tran 1p {PULL_SEED_STOP_S * 1e12:g}p {PULL_SEED_STOP_S * 1e12 - 1:g}p "
+                  f"{PULL_SEED_MAX_STEP_S * 1e12:g}p $ the latches' pulls released (core_pull_lines)",
+                  "set filetype=ascii",
                   f"write {name}.raw $ read_sweep_end"]
     elif stage.startswith("seed_"):
         lines += ["op", f"print all > {name}.txt"]
