@@ -1100,3 +1100,52 @@ One short note per failure met while designing: what went wrong, why, and the fi
   unchanged. The row is met, by a small margin at ss_cold, so its pending row goes; the
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
+
+## The hv CML leaves back, fifth attempt: the latch release and the whole slice's operating point at ss
+
+- Done: the hv leaves of 579bee8 back (revert of c035baf's code, the later lane and stress
+  changes of main kept). The core seed deck holding the muxes' latches (benches/lane.py
+  core_pull_lines, hold_seed) is now used by the lane as well as by the stress bench.
+- The release at ff. `signoff sim signoff/trimlevel.toml stress --corner ff` on 6f8e46c (the dc
+  sweep of the pulls from 1 to 0 in tenths): awake_00's first point by source stepping after
+  dynamic and true gmin stepping failed, then later points failed Newton and each fell to the
+  whole sequence again; stopped after 7.9 min of that one deck. A later point's latch nodes
+  moved 5 mV a step (the ss sweep of the same run: r3_p 2.0170 to 2.0223 V from point 0 to 1),
+  so the step was not the cause. Fix: the pull released in a short transient (si_pull 1 V to
+  0 from 20 to 60 ps, recorded at 200 ps, before the bench sources' first edge at 258 ps), and
+  the held op tried first by Newton and source stepping alone (.options gminsteps=0). A working
+  run of that deck at ff: 180 s of CPU, the latches on their states (r3 2.322 / 2.625 V, m
+  2.314 / 2.625 V). Then `signoff sim ... stress --corner ff` on 5efca68: all six states, row
+  met, lv_max_v 1.260 V (a DAC PMOS's drain to bulk, vdd), none of 1829 kit devices over
+  1.32 V, hv_max_v 2.224 V (an off output HBT, asleep), hbt_vbe_rev_max_v -0.176 V, pads
+  -396.8 / -128.6 / +128.6 / +396.8 mV; 1393 s of CPU (characterisation 143 s, 247 to 277 s an
+  awake state, 137 and 83 s asleep), 1468 s wall on the shared machine.
+- At ss_cold source stepping alone failed on the held op (NaN from the HBTs' self-heating, then
+  the transient op failed, "timestep too small" at tx_ckbuf's xckq.xq2), where dynamic gmin
+  stepping converges: hold_seed now runs the deck again with gmin stepping first when the first
+  run fails (`signoff sim ... stress --corner ss_cold`, a2d453c: so in every awake state, the
+  whole deck then by Newton). That run ran into the bench's 30 minutes in asleep_00, whose
+  whole deck failed Newton and dynamic gmin stepping from the seed (true gmin stepping). It
+  also showed the release's transient slow (about 4 minutes a deck): with the record's last
+  picosecond only, ngspice's step ceiling was (tstop - tstart) / 50 = 20 fs. The ceiling is now
+  2 ps (PULL_SEED_MAX_STEP_S).
+- The whole slice at ss. On 6f8e46c's stress bench at ss (awake_00): Newton failed from the
+  complete seed, dynamic gmin stepping failed, true gmin stepping converged after about 10
+  minutes with the tap muxes' holding latches and the data muxes' R2 and R3a in the other
+  state (pads -490 mV against -361 mV for the streams' state), which the pads' sign and size
+  let through. The stress bench now checks the whole slice's answer on the latches' states
+  too. Working runs on that deck (ngspice with signoff's start-up file; none is a bench):
+  Newton then source stepping (gminsteps=0): stopped after 4 min in source stepping; the
+  deck's own converged answer as its seed: "singular matrix" at an off output HBT's internal
+  collector node (tx_drv x123), then gmin stepping (stopped); gmin=1e-10: stopped in Newton;
+  the HBTs' thermal nodes seeded too: Newton failed after 4.5 min; the latch pulls in the
+  whole deck: Newton failed, dynamic gmin stepping converged on the streams' states, 573 s of
+  CPU. The output side alone (the seed_out deck at ss, seeded with its own converged record)
+  fails Newton as well (rshunt=1e12 too); a single npn13G2 at the ss header with VBE 0.8 V
+  fails Newton from no start ("The temperature limiting function received NaN") and converges
+  at once with a .nodeset on its thermal node (at 0, 1 or 14 K), at ff from no start. What
+  holds the whole deck at 100 C is not found.
+- Fix, the whole slice's operating point away from TNOM: a dc sweep of temperature from 27 C
+  to the corner's (benches/stress.py temp_sweep), each point by Newton from the one before: on
+  the same ss deck 27 to 97 C in 10 C steps took 68 s of CPU, every point by Newton, the
+  latches on the streams' states (pads -361.1 mV). Also below TNOM (asleep_00 at ss_cold).
