@@ -106,8 +106,8 @@ def control_op(text: str, record: str) -> str:
     return text[:a] + f"\n.control\nset numdgt=10\nop\nprint all > {record}\nquit" + text[b:]
 
 
-# Away from the kit's nominal temperature the whole slice's operating point is reached by a dc
-# sweep of temperature from TNOM_C to the corner's, in equal steps of at most TEMP_STEP_MAX_C, each
+# Above the kit's nominal temperature the whole slice's operating point is reached by a dc sweep
+# of temperature from TNOM_C to the corner's, in equal steps of at most TEMP_STEP_MAX_C, each
 # point by Newton from the one before; its last point, at the corner's temperature, is the
 # operating point (read_sweep_end; its temperature checked). From the complete seed (.nodeset)
 # Newton converged at tt (27 C), ff and ss_cold (-20 C) but not at ss (100 C): there it failed
@@ -118,19 +118,21 @@ def control_op(text: str, record: str) -> str:
 # the streams' states (working run on the stress bench's ss deck of awake_00, working tree of
 # a2d453c; docs/failures.md, the whole slice's operating point at ss). The seed, made at the
 # corner's temperature, starts the first point; the seed decks themselves stay at the corner.
-# At ss_cold (-20 C) Newton converged from the seed in the awake states, but in asleep_00 it
-# failed and dynamic gmin stepping too (true gmin stepping then ran into the bench's time-out;
-# `signoff sim ... stress --corner ss_cold`, a2d453c), so the sweep runs below TNOM as well.
+# Below TNOM it does not serve: at ss_cold (-20 C) the sweep's first point, at 27 C from the
+# seed made at -20 C, failed Newton and ran more than 4 minutes (`signoff sim ... stress
+# --corner ss_cold`, 4f5573b, awake_00; stopped), where the op at -20 C converged from the seed
+# by Newton in about a minute (a2d453c); in that run's asleep_00, though, Newton and dynamic gmin
+# stepping failed from the seed and true gmin stepping ran into the bench's time-out.
 TNOM_C = 27.0                        # the kit's models' nominal temperature (their tnom)
 TEMP_STEP_MAX_C = 10.0
 
 
 def temp_sweep(c: Corner) -> tuple[float, float, int] | None:
-    """(start, step, points) of the whole deck's temperature sweep at corner c (the step
-    negative below TNOM_C), or None at TNOM_C (an operating point there)."""
-    if c.temp == TNOM_C:
+    """(start, step, points) of the whole deck's temperature sweep at corner c, or None at or
+    below TNOM_C (an operating point at the corner's temperature)."""
+    if c.temp <= TNOM_C:
         return None
-    n = int(np.ceil(abs(c.temp - TNOM_C) / TEMP_STEP_MAX_C))
+    n = int(np.ceil((c.temp - TNOM_C) / TEMP_STEP_MAX_C))
     return TNOM_C, (c.temp - TNOM_C) / n, n + 1
 
 

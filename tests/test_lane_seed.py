@@ -190,8 +190,8 @@ def test_sweep_end_with_its_scale():
 
 
 # The stress bench's temperature sweep (benches/stress.py temp_sweep): from TNOM (27 C) to the
-# corner's temperature in equal steps of at most 10 C, ending at the corner's, downwards below
-# TNOM; none at TNOM.
+# corner's temperature in equal steps of at most 10 C, ending at the corner's; none at or below
+# TNOM.
 def test_temp_sweep_ends_at_the_corner():
     from benches import stress as stress_bench
     corner = lambda t: lib.Corner(name="x", vdd=1.14, vcc=2.375, temp=t)
@@ -200,9 +200,7 @@ def test_temp_sweep_ends_at_the_corner():
     start, step, n = stress_bench.temp_sweep(corner(47.5))
     assert n == 4 and start + (n - 1) * step == pytest.approx(47.5) and step <= 10.0
     assert stress_bench.temp_sweep(corner(27.0)) is None
-    start, step, n = stress_bench.temp_sweep(corner(-20.0))
-    assert (start, n) == (27.0, 6) and step == pytest.approx(-47.0 / 5)
-    assert start + (n - 1) * step == pytest.approx(-20.0)
+    assert stress_bench.temp_sweep(corner(-20.0)) is None
     deck = "t\n.control\nop\nquit\n.endc\n.end\n"
     text = stress_bench.control_temp_sweep(deck, "w.raw", corner(100.0))
     assert "\ndc temp 27 100 9.125 " in text and "write w.raw" in text and "\nop\n" not in text
