@@ -14,7 +14,9 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     mux outputs; benches.lane.seed_nodes' method) and one
     operating point of the whole slice seeded by every node of them (.nodeset,
     benches.lane.whole_seed), written by benches.lane's write_deck with its transient replaced
-    by ``op`` and ``print all``. States:
+    by ``op`` and ``print all`` (above the kit's nominal 27 C by a dc sweep of temperature from
+    27 C to the corner's, whose last point is the operating point: temp_sweep); awake, its
+    latches must be on the streams' states too. States:
       awake_DM_DL   sleep low, iref 100 uA, in data (sel 0, swap 0, cmp_clk low: the lane's
                     sources), the trained codes, every MSB plane stream held at DM and every
                     LSB plane stream at DL (0 or vdd): the four static levels, taps alike
