@@ -232,3 +232,22 @@ convergence 943 s; the stress bench 615 s (ff), 734 s (ss_cold), 1126 s (tt), an
 whole-slice operating points again ran into its 30-minute time-out. The stress bench, last in
 the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
 the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
+
+The stress bench with the hv CML leaves (fifth attempt, docs/failures.md; `signoff sim
+signoff/trimlevel.toml stress --corner C`, one corner a run, up to three side by side on the
+shared machine): tt 1524 s of CPU (4f5573b; characterisation 149 s, 221 to 253 s an awake
+state, 213 and 220 s asleep), ss 1609 s (4f5573b; 144 s, 193 to 354 s awake, 147 and 162 s
+asleep; the whole slice by the temperature sweep, about 2 minutes a state), ss_cold 1044 s
+(da53fd7; 165 s, 99 to 154 s awake, 251 and 126 s asleep), ff 1393 s (5efca68, the release
+with ngspice's 20 fs step ceiling, 1468 s wall; 143 s, 247 to 277 s awake, 137 and 83 s
+asleep). Against the clean-clone CI run of c035baf (lv leaves: tt 1126, ff 615, ss_cold 734 s,
+ss past its 30 minutes) that is about 400 s more at tt, 780 s more at ff and 310 s more at
+ss_cold, and ss now ends. Most of an awake state is the held core op (a failed first run by
+Newton and source stepping, seconds to 2 minutes, where it fails, then gmin stepping) and its
+release. Not measured in a CI run.
+The held core op's release, a 200 ps transient: with ngspice's default step ceiling
+((tstop - tstart) / 50 = 20 fs with the record's last picosecond only) about 3 to 4 minutes a
+deck at ss_cold; with the 2 ps ceiling of 4f5573b about 23 s at ss_cold in all for the deck.
+Working runs on the stress bench's ss deck of awake_00 (6f8e46c's run): its op from the seed
+by true gmin stepping about 10 minutes (the other latch states); with the latch pulls 573 s
+(dynamic gmin stepping); the temperature sweep from 27 to 97 C, 68 s.
