@@ -247,7 +247,7 @@ Newton and source stepping, seconds to 2 minutes, where it fails, then gmin step
 release. Not measured in a CI run.
 The held core op's release, a 200 ps transient: with ngspice's default step ceiling
 ((tstop - tstart) / 50 = 20 fs with the record's last picosecond only) about 3 to 4 minutes a
-deck at ss_cold; with the 2 ps ceiling of 4f5573b about 23 s at ss_cold in all for the deck.
+deck at ss_cold; with the 2 ps ceiling of 4f5573b the deck's second run (gmin stepping first, then the release) took 23 s of wall at ss_cold (awake_00).
 Working runs on the stress bench's ss deck of awake_00 (6f8e46c's run): its op from the seed
 by true gmin stepping about 10 minutes (the other latch states); with the latch pulls 573 s
 (dynamic gmin stepping); the temperature sweep from 27 to 97 C, 68 s.
