@@ -1149,3 +1149,20 @@ One short note per failure met while designing: what went wrong, why, and the fi
   to the corner's (benches/stress.py temp_sweep), each point by Newton from the one before: on
   the same ss deck 27 to 97 C in 10 C steps took 68 s of CPU, every point by Newton, the
   latches on the streams' states (pads -361.1 mV). Also below TNOM (asleep_00 at ss_cold).
+- After (`signoff sim signoff/trimlevel.toml stress --corner C`, one corner a run): the row is
+  met at every corner, none of 1829 kit devices over 1.32 V in any state: tt 1.202 V (4f5573b;
+  tx_c2c's bleed mbp from drain to source asleep, its drain at ep), ss 1.219 V (4f5573b; the
+  same device; the whole slice by the temperature sweep in all six states), ss_cold 1.140 V
+  (da53fd7; a DAC PMOS's drain to bulk, vdd; asleep_00's whole deck this time by dynamic gmin
+  stepping after Newton failed, 251 s), ff 1.260 V (5efca68, the release at the 20 fs ceiling;
+  FF_FINAL). hv_max_v 2.042 / 1.792 / 2.110 / 2.224 V (an off output HBT, asleep),
+  hbt_vbe_rev_max_v -0.084 / -0.023 / -0.051 / -0.176 V. Awake pads -382.9 / -127.8 / +127.8 /
+  +382.9 mV (tt), -361.1 / -123.5 (ss), -367.1 / -122.6 (ss_cold), -396.8 / -128.6 (ff), each
+  whole deck checked on the latches' states. CPU in docs/cpu.md (1044 to 1609 s a corner).
+- Block benches of the leaves (`signoff sim ... BENCH --corner tt` and `--corner ss_cold`,
+  b121907): blk_latch clock-to-q 11.46 / 12.77 ps, least held output at the close 205 / 218 mV,
+  least setup 8 / 10 ps; blk_sel4 0 slot errors, cq to y 14.7 / 16.3 ps; blk_ckbuf fall 10.96 /
+  12.09 ps, rise 27.5 / 29.6 ps; blk_c2c swing 304.7 / 310.1 mV, delays 44.8 and 42.6 / 51.0 and
+  55.0 ps; blk_mux4 0 errors and 0 tap errors, least on-side VCE 0.427 / 0.416 V, largest VBE
+  0.900 / 0.951 V, least latch tail 0.924 / 0.698 V; blk_bias ib_mux -2.94 / -8.85 %, ib_ck
+  -3.01 / -8.91 %. ss and ff not run.
