@@ -1154,8 +1154,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   tx_c2c's bleed mbp from drain to source asleep, its drain at ep), ss 1.219 V (4f5573b; the
   same device; the whole slice by the temperature sweep in all six states), ss_cold 1.140 V
   (da53fd7; a DAC PMOS's drain to bulk, vdd; asleep_00's whole deck this time by dynamic gmin
-  stepping after Newton failed, 251 s), ff 1.260 V (5efca68, the release at the 20 fs ceiling;
-  FF_FINAL). hv_max_v 2.042 / 1.792 / 2.110 / 2.224 V (an off output HBT, asleep),
+  stepping after Newton failed, 251 s), ff 1.260 V (b121907, 552 s of CPU; 5efca68, with the
+  release at the 20 fs ceiling, the same figures in 1393 s). The lv_stress pending row is out. hv_max_v 2.042 / 1.792 / 2.110 / 2.224 V (an off output HBT, asleep),
   hbt_vbe_rev_max_v -0.084 / -0.023 / -0.051 / -0.176 V. Awake pads -382.9 / -127.8 / +127.8 /
   +382.9 mV (tt), -361.1 / -123.5 (ss), -367.1 / -122.6 (ss_cold), -396.8 / -128.6 (ff), each
   whole deck checked on the latches' states. CPU in docs/cpu.md (1044 to 1609 s a corner).
