@@ -238,11 +238,11 @@ signoff/trimlevel.toml stress --corner C`, one corner a run, up to three side by
 shared machine): tt 1524 s of CPU (4f5573b; characterisation 149 s, 221 to 253 s an awake
 state, 213 and 220 s asleep), ss 1609 s (4f5573b; 144 s, 193 to 354 s awake, 147 and 162 s
 asleep; the whole slice by the temperature sweep, about 2 minutes a state), ss_cold 1044 s
-(da53fd7; 165 s, 99 to 154 s awake, 251 and 126 s asleep), ff 1393 s (5efca68, the release
-with ngspice's 20 fs step ceiling, 1468 s wall; 143 s, 247 to 277 s awake, 137 and 83 s
-asleep). Against the clean-clone CI run of c035baf (lv leaves: tt 1126, ff 615, ss_cold 734 s,
-ss past its 30 minutes) that is about 400 s more at tt, 780 s more at ff and 310 s more at
-ss_cold, and ss now ends. Most of an awake state is the held core op (a failed first run by
+(da53fd7; 165 s, 99 to 154 s awake, 251 and 126 s asleep), ff 552 s (b121907, 559 s wall;
+145 s, 57 to 66 s awake, 90 and 76 s asleep; 1393 s on 5efca68, with the release at ngspice's
+20 fs step ceiling). Against the clean-clone CI run of c035baf (lv leaves: tt 1126, ff 615,
+ss_cold 734 s, ss past its 30 minutes) that is about 400 s more at tt and 310 s more at
+ss_cold, 60 s less at ff, and ss now ends (1609 s). Most of an awake state is the held core op (a failed first run by
 Newton and source stepping, seconds to 2 minutes, where it fails, then gmin stepping) and its
 release. Not measured in a CI run.
 The held core op's release, a 200 ps transient: with ngspice's default step ceiling
