@@ -251,3 +251,6 @@ deck at ss_cold; with the 2 ps ceiling of 4f5573b the deck's second run (gmin st
 Working runs on the stress bench's ss deck of awake_00 (6f8e46c's run): its op from the seed
 by true gmin stepping about 10 minutes (the other latch states); with the latch pulls 573 s
 (dynamic gmin stepping); the temperature sweep from 27 to 97 C, 68 s.
+The lane's operating point with the hv leaves (working script, 862ea48; seed decks, then the
+whole deck's t = 0 op alone): tt 117 + 33 s, ss 119 + 712 s (true gmin stepping), ss_cold 90 +
+35 s, ff 14 + 31 s of CPU.
