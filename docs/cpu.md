@@ -253,4 +253,4 @@ by true gmin stepping about 10 minutes (the other latch states); with the latch 
 (dynamic gmin stepping); the temperature sweep from 27 to 97 C, 68 s.
 The lane's operating point with the hv leaves (working script, 862ea48; seed decks, then the
 whole deck's t = 0 op alone): tt 117 + 33 s, ss 119 + 712 s (true gmin stepping), ss_cold 90 +
-35 s, ff 14 + 31 s of CPU.
+35 s, ff 14 + 31 s of CPU; at ss the whole deck by the stress bench's temperature sweep 64 s.

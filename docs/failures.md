@@ -1174,7 +1174,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
   stepping and converged by true gmin stepping in 712 s (+208.1 mV), as it did with the lv
   leaves (the entry above). So the lane's operating point is found at every corner, at ss
   slowly; the temperature sweep is in the stress bench only (the lane's deck is a transient,
-  whose t = 0 op ngspice makes itself). The lane's transient was not run with the leaves.
+  whose t = 0 op ngspice makes itself). The same lane deck at ss with the stress bench's
+  temperature sweep in place of the op converged by Newton at every point in 64 s (+81.1 mV);
+  starting the lane's transient from such a point (for instance .ic with uic) was not tried.
+  The lane's transient was not run with the leaves.
 - Found on the way: with the lane's mixed streams (not the stress bench's equal ones) the core
   seed's holding latches came out of the release in the other state than latch_bits wants at
   tt (every R2, R3a, R3 of the data muxes and R1 to R3 of the tap muxes off by the stream, at
