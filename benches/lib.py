@@ -363,9 +363,9 @@ STAGE_REMOVED = {
     "seed_core": ("tx_sel8", "tx_drv", "tx_idac", "tx_coil", "tx_esd") + CAL_BLOCKS,
     "seed_out": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),
 }
-# The ESD of the slice's analog pin ext stays with the block behind the pin (tx_zrep): it is
-# taken out when that block is, not with the output pads' tx_esd.
-PIN_ESD = {"xesdx": "tx_zrep"}
+# The ESD of the slice's analog pins iref and ext stays with the block behind its pin (tx_bias,
+# tx_zrep): it is taken out when that block is, not with the output pads' tx_esd.
+PIN_ESD = {"xesdr": "tx_bias", "xesdx": "tx_zrep"}
 STAGE_CUT_NETS = {
     "drv": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux", "ib_zr"],
     "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c", "ib_zr"],

@@ -3,7 +3,10 @@
 * Ports
 *   pad   inout  analog   vcc-1.1 .. vcc (output pad; operating bias about vcc - 0.4 V)
 *   core  inout  analog   joined to pad by a short strap (to tx_drv pad_p or pad_n)
-*   vcc   supply          2.375 .. 2.625 V (cathode of the up diode)
+*   vcc   supply          the pin's domain supply, cathode of the up diode: vcc (2.375 .. 2.625 V)
+*                         on pad_p, pad_n and ext; vdd (1.14 .. 1.26 V) on iref, a vdd-domain pin
+*                         on thin-oxide gates (tx_slice's ESD lines say why). The capacitance
+*                         figures below are the output pads'.
 *   vss   supply          0 V (anode of the down diode)
 *
 * Topology

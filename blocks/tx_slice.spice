@@ -8,7 +8,7 @@
 *   s0..s7           in   selector phases, CMOS, 320 MHz, s_k high in slot k (4 UI)
 *   cki_p cki_n      in   quarter-rate clock I (0/180 deg), 2.56 GHz, C-levels (vcc-0.6 / vcc-0.9 V)
 *   ckq_p ckq_n      in   quarter-rate clock Q (90/270 deg), as I, one UI later
-*   iref             in   bias reference current, 100 uA sunk
+*   iref             in   bias reference current, 100 uA sunk; a vdd-domain pin (0 .. vdd)
 *   z0..z4           in   termination trim code, CMOS
 *   mc0..mc5         in   MSB level-trim DAC code, CMOS (32 nominal: 12 mA; 0 .. 63: 8.4 .. 15.5 mA)
 *   lc0..lc5         in   LSB level-trim DAC code, CMOS (32 nominal: 6 mA; 0 .. 63: 4.2 .. 7.7 mA)
@@ -34,8 +34,10 @@
 *   cki --> tx_ckbuf --> ci ;  ckq --> tx_ckbuf --> cq
 *   m, l, tm, tl --> tx_drv (tails from tx_idac x3 and ib_drv) --> drv_p, drv_n --> tx_coil (a series
 *                    coil a pad) --> cpad_p, cpad_n --> tx_esd x2 --> pad_p, pad_n
-*   ext --> tx_esd --> ext_i (the analog pin's pad ESD; iref has none yet: open item iref_esd)
-*   iref --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
+*   iref --> tx_esd (up diode to vdd) --> iref_i ;  ext --> tx_esd (up diode to vcc) --> ext_i
+*                        (each analog pin has its pad's ESD too, its up diode to the pin's own
+*                        supply: see the ESD lines below)
+*   iref_i --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
 *                        tx_zrep's ib (ib_zr, from vcc)
 *   calibration (static in data: sel 0, swap 0, cmp_clk low; the codes held):
 *     z --> tx_zrep --> rep, ext_i (ext: the pin of the bench precision resistor)
@@ -75,7 +77,7 @@
 + sleep vcc vdd vss
 
 * --- bias
-xbias iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss tx_bias
+xbias iref_i sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss tx_bias
 
 * --- CMOS 8:1 selectors, MSB plane (selector j takes m[8j .. 8j+7])
 xselm0 m0 m1 m2 m3 m4 m5 m6 m7 s0 s1 s2 s3 s4 s5 s6 s7 ym0 vdd vss tx_sel8
@@ -118,10 +120,23 @@ xdrv drv_p drv_n m_p m_n l_p l_n tm_p tm_n tl_p tl_n ibm ibl ibt ib_drv z0 z1 z2
 xcoil drv_p cpad_p drv_n cpad_n vss tx_coil
 xesdp pad_p cpad_p vcc vss tx_esd
 xesdn pad_n cpad_n vcc vss tx_esd
-* --- ESD on the analog pin ext (its core side ext_i): ext reaches tx_zrep's xme drain and two of
-* tx_sense's switches directly. iref (tx_bias's NMOS diode) has no tx_esd yet: with one on it, the
-* lane's seed_core operating point at ss and the characterisation's static deck at ss under KLU
-* found no solution (docs/failures.md; open item iref_esd in signoff/pending)
+* --- ESD on the analog pins iref and ext (their core sides iref_i, ext_i): iref reaches tx_bias's
+* mirror, ext tx_zrep's xme drain and two of tx_sense's switches directly. Each pin's up diode
+* (tx_esd's port vcc, the diode's cathode) goes to the supply of the pin's own domain:
+*  - ext sits at vcc - 0.4 V (the precision resistor from vcc): vcc.
+*  - iref is a vdd-domain pin: the reference's source is a vdd-domain circuit (the bench's
+*    100 uA from bvdd = vdd), and what the pin reaches are the thin-oxide gates of tx_bias's
+*    sg13_lv NMOS mn0, mn1 and mnz (rated 1.32 V). An up diode to vcc would let the pin rise
+*    to vcc + 0.7 V (about 3.2 V at ff) before it clamps; to vdd it clamps at vdd + 0.7 V, and
+*    the discharge of a positive zap goes into vdd, so the chip's vdd-vss clamp takes it. The
+*    solver met the same fault: with the cathode at vcc the lane's seed_core operating point
+*    at ss found no solution (Newton and dynamic gmin stepping fail there with or without the
+*    ESD; the true gmin stepping that then solves it raises the devices' own gmin, which the
+*    diode adds across its junction, and at its first steps that ties iref to the cathode:
+*    to vcc, the mirror overdriven, it failed; to vdd it solved, 16.5 s of CPU against 17.5 s
+*    with the strap alone; copies of the deck written by benches.lane at ss on the working
+*    tree of f071f03, docs/failures.md)
+xesdr iref iref_i vdd vss tx_esd
 xesdx ext ext_i vcc vss tx_esd
 
 * --- calibration: replica, ladder, sense switches, comparator (wired as ostage.cal_devices)

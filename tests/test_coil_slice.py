@@ -1,6 +1,6 @@
 """tx_coil's place in tx_slice and in the benches' output side (blocks/tx_slice.spice,
-benches/lib.py): between the stage's pads and each pad's tx_esd; ext's ESD kept or taken out
-with the block behind the pin, not with the output pads' ESD."""
+benches/lib.py): between the stage's pads and each pad's tx_esd; the pins' ESD (iref, ext) kept
+or taken out with the block behind the pin, not with the output pads' ESD."""
 from pathlib import Path
 
 from benches import lib
@@ -19,20 +19,23 @@ def test_slice_puts_the_coil_between_the_stage_and_the_esd():
     assert x["xesdp"] == ["pad_p", "cpad_p", "vcc", "vss", "tx_esd"]
     assert x["xesdn"] == ["pad_n", "cpad_n", "vcc", "vss", "tx_esd"]
     assert x["xdrv"][:2] == ["drv_p", "drv_n"]
-    # ext's ESD: the blocks behind the pin take its core side (iref has none yet: iref_esd)
+    # the pins' ESD: the blocks behind them take the core sides
+    # iref is a vdd-domain pin on thin-oxide gates: its up diode goes to vdd (tx_slice)
+    assert x["xesdr"] == ["iref", "iref_i", "vdd", "vss", "tx_esd"]
     assert x["xesdx"] == ["ext", "ext_i", "vcc", "vss", "tx_esd"]
-    assert "xesdr" not in x and x["xbias"][0] == "iref"
+    assert x["xbias"][0] == "iref_i"
     assert x["xzrep"][1] == "ext_i" and x["xsense"][2] == "ext_i"
 
 
 def test_stages_take_the_pins_esd_with_their_blocks(tmp_path):
     core = x_lines(lib.partial_slice("seed_core", tmp_path).read_text())
+    assert "xesdr" in core and "xbias" in core          # tx_bias stays: so does iref's ESD
     assert "xesdx" not in core and "xzrep" not in core  # tx_zrep out: ext's ESD with it
     assert "xcoil" not in core and "xesdp" not in core  # the output side out
     drv = x_lines(lib.partial_slice("drv", tmp_path).read_text())
-    assert "xcoil" in drv and "xesdp" in drv and "xesdx" not in drv
+    assert "xcoil" in drv and "xesdp" in drv and "xesdr" in drv and "xesdx" not in drv
     out = x_lines(lib.partial_slice("seed_out", tmp_path).read_text())
-    assert {"xcoil", "xesdp", "xesdn", "xesdx"} <= set(out)
+    assert {"xcoil", "xesdp", "xesdn", "xesdr", "xesdx"} <= set(out)
 
 
 def test_output_side_devices_hold_the_coil_between_stage_and_esd():
