@@ -1022,11 +1022,12 @@ def run_deck(deck: Path, product: str) -> float:
     under KLU that fails is run once more under Sparse 1.3 (<deck>_sparse.sp, its failure then
     stops the bench), as benches/ami_tables.py does, and a line on stderr names the KLU run's
     log; the CPU of both attempts is counted. Why: KLU does not yet work for every simulation (the kit's own
-    start-up file says so), and with tx_esd on the slice's iref pin the static deck at ss found
-    no operating point under KLU ("Timestep too small" at an HBT of tx_drv; its up diode,
-    diodevdd_2kv, alone on iref gave the same, its down diode alone or the strap alone did not:
-    copies of the deck run with ngspice alone), while Sparse 1.3 solved it (iref's tx_esd is out
-    of tx_slice again: open item iref_esd in signoff/pending)."""
+    start-up file says so), and with tx_esd on the slice's iref pin, its up diode to vcc, the
+    static deck at ss found no operating point under KLU at 8e51335 ("Timestep too small" at an
+    HBT of tx_drv; its up diode, diodevdd_2kv, alone on iref gave the same, its down diode alone
+    or the strap alone did not: copies of the deck run with ngspice alone), while Sparse 1.3
+    solved it. iref's up diode now goes to vdd (tx_slice: iref is a vdd-domain pin), and the
+    fallback stays for any deck that KLU cannot solve."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return lib.run_ngspice(deck, product)

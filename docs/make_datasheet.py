@@ -846,13 +846,15 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
         L += ["", "The calibration blocks (comparator, ladder, replica leg and sense switches) "
               "and the external precision resistor's pin are not in tx_slice yet (open item "
               "cal_in_slice below)."]
-    L += ["", "ESD and supply clamp: the slice's pads `pad_p`, `pad_n` and `ext` each have "
-          "their tx_esd (`iref` has none yet: open item iref_esd), the kit's 2 kV HBM diodes (diodevdd_2kv from the pad to vcc, diodevss_2kv "
-          "from vss to the pad) and the pad's plate; `pad_p` and `pad_n` reach the output stage "
-          "through a series coil each (tx_coil, between the stage and the pad with its ESD). The "
-          "slice holds no clamp between vcc and vss: the chip provides the vcc-vss clamp, into "
-          "which those diodes discharge, and it must be placed and sized for the pads' 2 kV HBM "
-          "rating. No charged-device (CDM) figure has been simulated (the kit gives no CDM model)."]
+    L += ["", "ESD and supply clamps: each of the slice's pads (`pad_p`, `pad_n`, `ext`, `iref`) has "
+          "its tx_esd, the kit's 2 kV HBM diodes (diodevdd_2kv from the pad up to the pin's own "
+          "supply: vcc on `pad_p`, `pad_n` and `ext`, vdd on `iref`, a vdd-domain pin on thin-oxide "
+          "gates; diodevss_2kv from vss to the pad) and the pad's plate; `pad_p` and `pad_n` reach "
+          "the output stage through a series coil each (tx_coil, between the stage and the pad with "
+          "its ESD). The slice holds no clamp between its supplies: the chip provides the vcc-vss "
+          "and vdd-vss clamps, into which those diodes discharge, and they must be placed and sized "
+          "for the pads' 2 kV HBM rating. No charged-device (CDM) figure has been simulated (the "
+          "kit gives no CDM model)."]
     L += ["", "The logic, tl_top (SystemVerilog), as its header lists its ports:", ""]
     L += md_table(["port", "direction", "description"],
                   [[f"`{n}`", d, t] for n, d, t in top_ports])

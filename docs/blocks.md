@@ -15,7 +15,7 @@ list differs from the block table of the specification's blocks and ports, it is
 | tx_idac | blocks/tx_idac.spice | `c0..c5 iref iout vdd vss` |
 | tx_bias | blocks/tx_bias.spice | `iref sleep ib_c2c ib_ck ib_mux ib_dm ib_dl ib_dt ib_drv ib_zr vcc vdd vss` (`ib_zr`: tx_zrep's ib, from vcc) |
 | tx_coil | blocks/tx_coil.spice | `drv_p pad_p drv_n pad_n sub` (the stage's side and the pad's side of each coil, and the substrate; drawn: layout/tx_coil.py, its extracted netlist the project's model, models/tx_coil_model.spice from layout/coil_model.py) |
-| tx_esd | blocks/tx_esd.spice | `pad core vcc vss` (in tx_slice on pad_p, pad_n behind the coils, and on ext; not yet on iref) |
+| tx_esd | blocks/tx_esd.spice | `pad core vcc vss` (in tx_slice on pad_p, pad_n behind the coils, and on ext, its vcc port on vcc; on iref with its vcc port, the up diode's cathode, on vdd) |
 | tx_cmp | blocks/tx_cmp.spice | `in_p in_n clk out_p out_n vdd vss` |
 | tx_ladder | blocks/tx_ladder.spice | `top bot t0 t1 t2 t3` |
 | tx_zrep | blocks/tx_zrep.spice | `rep ext z0..z4 ib vcc vdd vss` |
