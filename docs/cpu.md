@@ -232,3 +232,28 @@ convergence 943 s; the stress bench 615 s (ff), 734 s (ss_cold), 1126 s (tt), an
 whole-slice operating points again ran into its 30-minute time-out. The stress bench, last in
 the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
 the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
+
+## tx_esd on iref, its up diode to vdd (branch s15_iref)
+
+What was run: the lane's seed decks and the whole deck's t = 0 operating point, each written by
+benches.lane's write_deck and seed_nodes (the whole deck with `op` in place of its transient), by
+a working script outside signoff on the header of each corner and the cells of a `signoff sim
+signoff/trimlevel.toml lane --corner ss` run of this tree, at the codes that lane.trained_codes
+(the characterisation and tl.train) found at that corner, the streams from SEED's reset state;
+working tree of e3f777c; this machine shared (load about 7 on 8 cores); ngspice CPU:
+
+| corner | codes z mc lc tc | characterisation (static deck) | seed_core | seed_out | whole deck op | pads at t = 0 |
+|---|---|---|---|---|---|---|
+| tt | 15 37 37 10 | 131.7 s (64.0, KLU) | 21.4 s (true gmin stepping) | 5.9 s | 41.8 s (Newton) | 0.16 mV |
+| ss | 26 41 39 10 (given) | - | 19.1 s (true gmin stepping) | 7.1 s | 661.2 s (dynamic gmin failed, true gmin stepping) | 208.0 mV |
+| ff | 5 31 33 10 | 171.4 s (91.1, KLU) | 26.9 s (source stepping) | 7.3 s | 59.7 s (Newton) | 74.45 mV |
+| ss_cold | 24 42 42 10 | 137.7 s (75.5, KLU) | 27.5 s (source stepping) | 7.8 s | 46.9 s (Newton) | 0.02 mV |
+
+Against the same decks less iref's ESD (xbias on iref, f071f03's tx_slice), two at once: the
+whole deck op at ss 702 s (the same path and level); seed_core at ss_cold 29.3 s before, 28.3 s
+after, at ff 25.6 s before, 23.6 s after (both by source stepping); the characterisation's
+static deck at ss (the model bench's deck of that run) 81.1 s before, 77.0 s after, both under
+KLU, the records within 1.1 uV. The ESD adds no CPU that these pairs can tell apart. The model bench at ss (`signoff sim signoff/trimlevel.toml model --corner
+ss`): 295.7 s of user CPU, 5 min 7 s wall, its characterisation 267.6 s (static 70.2 s under
+KLU). The wake bench at ss (`signoff sim signoff/trimlevel.toml wake --corner ss`): cpu_s 136.8,
+2 min 31 s wall; its deck holds tx_bias on a bench reference without the pin's ESD, as before.

@@ -1100,3 +1100,46 @@ One short note per failure met while designing: what went wrong, why, and the fi
   unchanged. The row is met, by a small margin at ss_cold, so its pending row goes; the
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
+
+## tx_esd on iref: its up diode to vcc under true gmin stepping (the lane's seed_core at ss)
+
+- Cause (inferred from the attempts below, not traced through the iterations): the lane's core
+  seed deck at ss is solved neither by Newton nor by dynamic gmin stepping, with or without
+  tx_esd on iref; ngspice then runs true gmin stepping, which raises the devices' own gmin
+  (not the matrix diagonal that dynamic gmin stepping raises), and ngspice's diode adds that
+  gmin across its junction. At its first steps the up diode (diodevdd_2kv) then ties iref, the
+  gate of every tx_bias mirror, to its cathode: to vcc (2.375 V), the mirrors overdriven, and
+  true gmin stepping, source stepping and the transient op failed ("Timestep too small; trouble
+  with xtx.xc2cm0.xqn"). The down diode's gmin ties iref to vss (mirrors off), and it solved.
+- Attempts: copies of the core seed deck at ss written by benches.lane's write_deck (codes z 26
+  mc 41 lc 39 tc 10, the codes that `signoff sim signoff/trimlevel.toml lane --corner ss`
+  trained on this tree with the ESD on iref, its up diode to vcc; the streams from SEED's
+  reset state), working tree of f071f03 with tx_esd back on iref (e3f777c's parent):
+  1. tx_esd on iref as on ext (up diode to vcc): dynamic gmin, true gmin and source stepping
+     failed, then the transient op failed (about 270 s of wall, one core).
+  2. the strap alone in its place: solved by true gmin stepping, 17.5 s of CPU.
+  3. the bench reference as the source it stands for, a 1:1 sg13_lv_pmos mirror from bvdd
+     (20u/1u ng 2 m 2 each side, its diode fed by an ideal 100 uA sink) in place of the ideal
+     source and its 1 Mohm, up diode to vcc: failed the same way (stopped in its transient op
+     by hand): a mirror only sources and cannot hold iref down against the diode's gmin.
+  4. the up diode to vdd: solved by true gmin stepping, 16.5 s of CPU.
+- Fix, by design: iref's tx_esd takes vdd on its supply port (the up diode's cathode). iref is
+  a vdd-domain pin: its reference is a vdd-domain source, and the pin reaches the thin-oxide
+  gates of tx_bias's sg13_lv mn0, mn1 and mnz (1.32 V); an up diode to vcc would let the pin
+  rise to vcc + 0.7 V before it clamps, one to vdd clamps it at vdd + 0.7 V and discharges a
+  positive zap into vdd, where the chip's vdd-vss clamp takes it (the datasheet now names it
+  beside the vcc-vss clamp). tx_slice's header and its ESD lines say why.
+- Also seen: with the up diode to vcc the characterisation's static deck at ss solved under KLU
+  on this tree (37.2 s; the failure of 8e51335, the entry "The characterisation's static deck
+  at ss", did not come back), so the Sparse fallback there was not needed in that run.
+- The whole deck's t = 0 operating point at ss fails Newton from the complete seed with or
+  without iref's ESD: dynamic gmin stepping failed, true gmin stepping solved it, 661 s of CPU
+  with the fix against 702 s on f071f03's tx_slice (the same deck and seed less iref's ESD; both
+  on one machine at once), the pads at the same level (208.0 mV) within 0.1 uV. That cost was
+  there before; it is not mended here.
+- Run after the fix (docs/cpu.md, tx_esd on iref): the lane's seed decks and the whole deck's
+  t = 0 operating point solved at tt, ss, ff and ss_cold at each corner's trained codes; the
+  model bench at ss trained to data (2523 cycles, codes z 26 mc 41 lc 39 tc 10, no flag;
+  vmargin 47.43 mV); the wake bench at ss 99.6 ns. Not run: a whole lane transient, the
+  stress bench, the mismatch and outstage benches (their decks hold no tx_slice), a CI run.
+  The open item iref_esd leaves signoff/pending.
