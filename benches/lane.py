@@ -184,6 +184,10 @@ def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CO
             vals = [c.vdd * ((p[idx] >> i) & 1) for p in planes]
             lines.append(f"V{plane}{i} {plane}{i}_s 0 PWL({pwl(times, vals, 50e-12)})")
             lines.append(f"R{plane}{i} {plane}{i}_s {plane}{i} 200")
+    # the reference: 100 uA from the bench supply bvdd (vdd: the reference is a vdd-domain
+    # source, so tx_slice's ESD on iref has its up diode to vdd, not vcc; with it to vcc the
+    # core seed deck at ss found no operating point, and a bench PMOS mirror in place of this
+    # source did not help: docs/failures.md, tx_esd on iref)
     lines.append("Iref bvdd iref 100u")
     lines.append("Rref bvdd iref 1Meg")
     lines.append("Vchi chi 0 {vdd}")

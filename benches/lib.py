@@ -793,7 +793,8 @@ def slice_output_side(run_dir: Path, header: Path, netlist: Path, c: Corner, tit
     lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT / 'blocks/tx_mux4.spice'}", f".include {part}",
              "* --- supplies of the IP", "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}",
-             "* --- bench reference current (100 uA, 1 Mohm source impedance)",
+             "* --- bench reference current (100 uA, 1 Mohm source impedance), from a vdd-domain"
+             " bench supply: tx_slice's ESD on iref has its up diode to vdd",
              f"Vbvdd bvdd 0 {c.vdd}", "Iref bvdd iref 100u", "Rref bvdd iref 1Meg"]
     lines += unused_port_ties()
     lines += bias_stand_in_loads("drv")
