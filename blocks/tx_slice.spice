@@ -36,7 +36,10 @@
 *                    coil a pad) --> cpad_p, cpad_n --> tx_esd x2 --> pad_p, pad_n
 *   iref --> tx_esd (up diode to vdd) --> iref_i ;  ext --> tx_esd (up diode to vcc) --> ext_i
 *                        (each analog pin has its pad's ESD too, its up diode to the pin's own
-*                        supply: see the ESD lines below)
+*                        supply. iref is a vdd-domain pin on the thin-oxide gates of tx_bias's
+*                        mirror: to vdd the pin clamps at vdd + 0.7 V, not vcc + 0.7 V; with
+*                        the diode to vcc the lane's core seed operating point at ss found no
+*                        solution. The ESD lines below give the figures)
 *   iref_i --> tx_bias --> every ib, the three DAC references, tx_drv's untrimmed ibd (ib_drv) and
 *                        tx_zrep's ib (ib_zr, from vcc)
 *   calibration (static in data: sel 0, swap 0, cmp_clk low; the codes held):
