@@ -1110,7 +1110,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
   gmin across its junction. At its first steps the up diode (diodevdd_2kv) then ties iref, the
   gate of every tx_bias mirror, to its cathode: to vcc (2.375 V), the mirrors overdriven, and
   true gmin stepping, source stepping and the transient op failed ("Timestep too small; trouble
-  with xtx.xc2cm0.xqn"). The down diode's gmin ties iref to vss (mirrors off), and it solved.
+  with xtx.xc2cm0.xqn"). The down diode's gmin ties iref to vss (mirrors off): with it alone
+  the deck solved (attempt 5).
 - Attempts: copies of the core seed deck at ss written by benches.lane's write_deck (codes z 26
   mc 41 lc 39 tc 10, the codes that `signoff sim signoff/trimlevel.toml lane --corner ss`
   trained on this tree with the ESD on iref, its up diode to vcc; the streams from SEED's
@@ -1123,6 +1124,8 @@ One short note per failure met while designing: what went wrong, why, and the fi
      source and its 1 Mohm, up diode to vcc: failed the same way (stopped in its transient op
      by hand): a mirror only sources and cannot hold iref down against the diode's gmin.
   4. the up diode to vdd: solved by true gmin stepping, 16.5 s of CPU.
+  5. the down diode (diodevss_2kv), the plate and the strap alone, no up diode: solved by true
+     gmin stepping, 34.1 s of CPU (beside a pytest run).
 - Fix, by design: iref's tx_esd takes vdd on its supply port (the up diode's cathode). iref is
   a vdd-domain pin: its reference is a vdd-domain source, and the pin reaches the thin-oxide
   gates of tx_bias's sg13_lv mn0, mn1 and mnz (1.32 V); an up diode to vcc would let the pin
