@@ -40,8 +40,10 @@ lane-ideal: venv
 # The channel netlist is generated; CI regenerates it and compares.
 channel: venv
 	$(PY) -m tl.channel channel/params.toml channel/channel.spice
+	$(PY) -m tl.channel --coupled channel/params.toml channel/channel_xt.spice
 channel-check: venv
 	$(PY) -m tl.channel --check channel/params.toml channel/channel.spice
+	$(PY) -m tl.channel --check --coupled channel/params.toml channel/channel_xt.spice
 
 # The 64 plane streams from the logic, for a look (the lane bench runs Icarus on the same bench
 # itself): tl_prbs into tl_gray from reset, WORDS 128-bit words (12 by default) into

@@ -102,6 +102,98 @@ def run_pulse(netlist: Path, workdir: Path, t_stop_s: float = 4e-9,
 
 
 # --------------------------------------------------------------------------------------
+# The coupled form (channel_xt): differential transfers and the single-ended S matrix
+# --------------------------------------------------------------------------------------
+
+
+def _ac_control(spacing: str, points: int, f_start_hz: float, f_stop_hz: float,
+                lets: list[str], names: list[str], out: str) -> str:
+    if spacing not in ("dec", "lin"):
+        raise ValueError(f"spacing must be 'dec' or 'lin', got {spacing!r}")
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"ac {spacing} {points} {f_start_hz:g} {f_stop_hz:g}\n"
+            + "".join(f"let {ln}\n" for ln in lets)
+            + f"wrdata {out} {' '.join(names)}\nquit\n.endc\n.end\n")
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledAcResult:
+    f_hz: np.ndarray  # frequencies (Hz)
+    sdd21: np.ndarray  # victim driven: v(vout_p) - v(vout_n) (1)
+    fext: np.ndarray  # aggressor driven: v(vout_p) - v(vout_n) (1)
+    next: np.ndarray  # aggressor driven: v(vin_p) - v(vin_n) (1)
+
+
+def _xt_instance(tag: str, driven: dict[str, str]) -> str:
+    """One channel_xt with every port through 50 ohm to ground or to its source node."""
+    ports = " ".join(f"{tag}_{p}" for p in ch.XT_PORTS)
+    lines = [f"x{tag} {ports} {ch.XT_SUBCKT}"]
+    for port in ch.XT_PORTS:
+        far = driven.get(port, "0")
+        lines.append(f"r{tag}_{port} {tag}_{port} {far} 50")
+    return "\n".join(lines) + "\n"
+
+
+def run_ac_coupled(netlist: Path, workdir: Path, f_start_hz: float = 1e7,
+                   f_stop_hz: float = 2e10, points: int = 20,
+                   spacing: str = "dec") -> CoupledAcResult:
+    """ngspice .ac of the coupled netlist, two instances in one run, every port 50 ohm to
+    ground: one with the victim's pair driven differentially (emf +/-1 V through 50 ohm a
+    side, incident differential wave 1 V), SDD21 = v(vout_p) - v(vout_n); one with the
+    aggressor's pair so driven, FEXT = v(vout_p) - v(vout_n), NEXT = v(vin_p) - v(vin_n)."""
+    deck = ("coupled channel ac: differential drive, 50 ohm per port\n"
+            f".include {Path(netlist).resolve()}\n"
+            "vv sv 0 dc 0 ac 1\nevn svn 0 sv 0 -1\n"
+            "va sa 0 dc 0 ac 1\neav san 0 sa 0 -1\n"
+            + _xt_instance("v", {"vin_p": "sv", "vin_n": "svn"})
+            + _xt_instance("a", {"ain_p": "sa", "ain_n": "san"})
+            + _ac_control(spacing, points, f_start_hz, f_stop_hz,
+                          ["sdd21 = v(v_vout_p) - v(v_vout_n)",
+                           "fext = v(a_vout_p) - v(a_vout_n)",
+                           "next = v(a_vin_p) - v(a_vin_n)"],
+                          ["sdd21", "fext", "next"], "ac_xt.txt"))
+    path = Path(workdir) / "ac_xt.sp"
+    path.write_text(deck, encoding="utf-8")
+    lib.run_ngspice(path, "ac_xt.txt")
+    data = lib.read_wrdata(Path(workdir) / "ac_xt.txt", 6, min_rows=2)
+    return CoupledAcResult(f_hz=data[:, 0], sdd21=data[:, 1] + 1j * data[:, 2],
+                           fext=data[:, 3] + 1j * data[:, 4], next=data[:, 5] + 1j * data[:, 6])
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledSResult:
+    f_hz: np.ndarray  # frequencies (Hz)
+    s: np.ndarray  # single-ended S, 50 ohm a port, XT_PORTS order: shape (F, 8, 8) (1)
+
+
+def run_s_coupled(netlist: Path, workdir: Path, f_start_hz: float = 1e7,
+                  f_stop_hz: float = 2e10, points: int = 20,
+                  spacing: str = "dec") -> CoupledSResult:
+    """ngspice .ac of the coupled netlist's single-ended S matrix: eight instances in one run,
+    instance j driven at port j by an emf of 2 V through 50 ohm (incident wave 1 V), every
+    other port 50 ohm to ground; S_ij = v(port i), S_jj = v(port j) - 1."""
+    body, lets, names = [], [], []
+    for j, port in enumerate(ch.XT_PORTS):
+        body.append(f"vs{j} s{j} 0 dc 0 ac 2\n" + _xt_instance(f"i{j}", {port: f"s{j}"}))
+        for i, other in enumerate(ch.XT_PORTS):
+            name = f"s{i}_{j}"
+            lets.append(f"{name} = v(i{j}_{other})" + (" - 1" if i == j else ""))
+            names.append(name)
+    deck = ("coupled channel S matrix, 50 ohm per port\n"
+            f".include {Path(netlist).resolve()}\n" + "".join(body)
+            + _ac_control(spacing, points, f_start_hz, f_stop_hz, lets, names, "s_xt.txt"))
+    path = Path(workdir) / "s_xt.sp"
+    path.write_text(deck, encoding="utf-8")
+    lib.run_ngspice(path, "s_xt.txt")
+    data = lib.read_wrdata(Path(workdir) / "s_xt.txt", 128, min_rows=2)
+    s = np.empty((data.shape[0], 8, 8), dtype=complex)
+    for k, name in enumerate(names):
+        i, j = (int(x) for x in name[1:].split("_"))
+        s[:, i, j] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+    return CoupledSResult(f_hz=data[:, 0], s=s)
+
+
+# --------------------------------------------------------------------------------------
 # Figure
 # --------------------------------------------------------------------------------------
 
