@@ -17,6 +17,13 @@ and from an inverse FFT of S21 times the pulse), from the project's root:
 
     python -m benches.channel --plot docs/channel_loss.png channel/params.toml
 
+The coupled channel's figure (the victim's SDD21, FEXT and NEXT; generator and ngspice):
+
+    python -m benches.channel --plot-xtalk docs/channel_xtalk.png channel/params.toml
+
+Two more decks for the coupled form (tl.channel's channel_xt): run_ac_coupled (the victim's
+SDD21, FEXT and NEXT in one run) and run_s_coupled (its single-ended 8-port S).
+
 `make channel` and `make channel-check` (tl.channel: the netlist's generator and its check)
 run no ngspice.
 """
@@ -249,19 +256,75 @@ def make_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> No
     plt.close(fig)
 
 
+def make_xtalk_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> None:
+    """The coupled channel: the victim's SDD21, FEXT and NEXT against frequency, the
+    generator's equations (lines) and ngspice's .ac of the generated channel_xt (markers)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    params = ch.load_params(params_path)
+    params_name = ch._repo_relative(params_path)
+    with tempfile.TemporaryDirectory() as tmp:
+        work = Path(tmp)
+        netlist = work / "channel_xt.spice"
+        netlist.write_text(ch.coupled_netlist_text(params, params_name, "channel_xt.spice"),
+                           encoding="utf-8")
+        ac = run_ac_coupled(netlist, work, 0.25e9, 20e9, 80, "lin")
+    f_hz = np.linspace(1e7, 2e10, 4000)
+    gen = ch.coupled_transfers(f_hz, params)
+    fig_n = ch.coupled_figures(params)
+    cpl = params.coupling
+
+    fig, ax = plt.subplots(1, 1, figsize=(7.5, 4.8), dpi=80)
+    for name, colour, label in (("sdd21", "C0", "victim SDD21"),
+                                ("fext", "C3", "FEXT: aggressor near -> victim far"),
+                                ("next", "C2", "NEXT: aggressor near -> victim near")):
+        ax.plot(f_hz / 1e9, ch.db(getattr(gen, name)), color=colour, lw=1.2,
+                label=f"{label} (generator)")
+        ax.plot(ac.f_hz / 1e9, ch.db(getattr(ac, name)), "o", ms=3, mfc="none",
+                color=colour, label=f"{label} (ngspice .ac)")
+    ax.axvline(5.12, color="0.4", ls=":", lw=1)
+    ax.text(9.0, -0.5, f"at 5.12 GHz: SDD21 {fig_n.sdd21_db:.2f} dB, FEXT {fig_n.fext_db:.1f} dB,\n"
+            f"NEXT {fig_n.next_db:.1f} dB (mean over one ripple period"
+            f" {fig_n.next_ripple_db:.1f} dB)", fontsize=8, va="top")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("differential transfer (dB), 100 ohm")
+    ax.set_xlim(0, 20)
+    ax.set_ylim(-70, 2)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="lower left", ncol=2)
+    ax.set_title(f"coupled channel: Lm'/L' = {cpl.lm_over_l:g}, Cm'/C' = {cpl.cm_over_c:g},"
+                 " aggressor p beside victim n", fontsize=9)
+    fig.suptitle(f"python -m benches.channel --plot-xtalk {ch._repo_relative(png_path)}"
+                 f" {params_name}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=80)
+    plt.close(fig)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m benches.channel",
         description="The channel's figure: SDD21 and the 1-UI pulse response, ngspice against the equations.")
-    parser.add_argument("--plot", metavar="PNG", required=True, help="write the SDD21 and pulse figure")
+    parser.add_argument("--plot", metavar="PNG", help="write the SDD21 and pulse figure")
+    parser.add_argument("--plot-xtalk", metavar="PNG",
+                        help="write the coupled channel's SDD21, FEXT and NEXT figure")
     parser.add_argument("params", help="parameter file (TOML)")
     args = parser.parse_args(argv)
+    if not (args.plot or args.plot_xtalk):
+        parser.error("nothing to do: give --plot, --plot-xtalk or both")
     try:
-        make_plot(args.params, args.plot)
+        if args.plot:
+            make_plot(args.params, args.plot)
+            print(f"wrote {args.plot}")
+        if args.plot_xtalk:
+            make_xtalk_plot(args.params, args.plot_xtalk)
+            print(f"wrote {args.plot_xtalk}")
     except ch.ParamError as err:
         print(f"benches.channel: {args.params}: {err}", file=sys.stderr)
         return 2
-    print(f"wrote {args.plot}")
     return 0
 
 

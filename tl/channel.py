@@ -85,6 +85,39 @@ so that the phase at the match frequency is the target's.
 To first order in the loss this split leaves gamma * l unchanged (attenuation R/(2 Z0) +
 G Z0/2 does not depend on k); the second-order difference is reported as ladder against
 target.
+
+The coupled form (``--coupled``, subcircuit ``channel_xt``, table [coupling]): four traces,
+each the line above: the victim's pair (vp, vn) and the aggressor's pair (ap, an). Only the
+aggressor's p trace and the victim's n trace couple, over the whole trace and through the
+connector, with kl = Lm'/L' and kc = Cm'/C' (C' the Maxwell diagonal, kept, so a coupled
+trace's capacitance to ground is C' (1 - kc)). The pair is symmetric, so its even mode
+(equal voltages) and odd mode (opposite) are exact and independent:
+
+================================  =====================================  ====================  ====
+ladder section, mutual            M = kl k L' d on the main inductors,   CoupledElements       H, 1
+                                  K = M / (Lm' d)                        .m_ladder_h, k_ladder
+ladder section, mutual capacitor  Cmut = kc k C' d (halves at the ends), .c_mut_ladder_f,      F
+                                  ground capacitor Cm' d - Cmut          .c_gnd_ladder_f
+even / odd ladder section         main L + / - M, main C - / + Cmut      mode_abcd             H, F
+even / odd T line                 Z0 sqrt((1 +- kl) / (1 -+ kc)),        .z_even_ohm ...       ohm, s
+                                  Tt sqrt((1 +- kl) (1 -+ kc))
+connector, coupled                K = kl on each L/2, Cmut = kc C,       .c_mut_conn_f,        F
+                                  ground C (1 - kc)                      .c_gnd_conn_f
+single-ended S, 50 ohm a port     S(vn, vn) = (S^e + S^o) / 2,           coupled_s             1
+                                  S(vn, ap) = (S^e - S^o) / 2
+differential S, 100 ohm           SDD_ij = (S_pipj - S_pinj - S_nipj     mixed_mode_sdd        1
+                                  + S_ninj) / 2
+victim thru, FEXT, NEXT           SDD(vfar, vnear), SDD(vfar, anear),    coupled_transfers     1
+                                  SDD(vnear, anear); FEXT = -(S21^e -
+                                  S21^o) / 4, NEXT = -(S11^e - S11^o) / 4
+================================  =====================================  ====================  ====
+
+In the netlist the modal T lines sit between controlled-source transformations at each end
+(V_vn = v_e + v_o, V_ap = v_e - v_o; i_e = (I_vn + I_ap) / 2, i_o = (I_vn - I_ap) / 2), which
+is exact for a symmetric pair; the ladder's and connector's coupling are K elements and
+mutual capacitors. The mutual capacitor carries no dielectric loss (a simplification: its
+loss would be a fraction kc of the trace's). With kl = kc = 0 the victim's pair is the
+uncoupled channel and FEXT and NEXT vanish.
 """
 
 from __future__ import annotations
