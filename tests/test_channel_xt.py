@@ -300,7 +300,7 @@ def test_netlist_header_and_interface():
     assert all(ln.split()[3] == "0" for ln in body if ln[0] == "v")
     # What the coupling adds over four uncoupled traces (a long transient carries it):
     # 20 + 4 K on the ladder and connector, 21 + 2 mutual capacitors, 2 sets of 10
-    # controlled sources, one more T line.
+    # controlled sources and their current senses; four T lines as in two uncoupled channels.
     assert sum(ln[0] == "k" for ln in body) == 24
     assert sum(ln.startswith("cx") for ln in body) == 23
     assert sum(ln[0] in "vef" for ln in body) == 20
@@ -339,7 +339,7 @@ def test_coupled_form_needs_the_coupling_table(tmp_path):
     coupled form fails with a message: it has no default coupling."""
     text = PARAMS.read_text(encoding="utf-8")
     cut = tmp_path / "params.toml"
-    cut.write_text(text[:text.index("[coupling]")], encoding="utf-8")
+    cut.write_text(text[:text.index("\n[coupling]\n") + 1], encoding="utf-8")
     assert run_cli(str(cut), str(tmp_path / "channel.spice")).returncode == 0
     res = run_cli("--coupled", str(cut), str(tmp_path / "channel_xt.spice"))
     assert res.returncode != 0 and "missing table(s): coupling" in res.stderr

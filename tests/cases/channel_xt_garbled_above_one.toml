@@ -3,6 +3,8 @@
 # Parameters of the project's channel model: a 100 ohm differential board trace with one
 # connector (see the module tl/channel.py for the equations). Regenerate the netlist with
 #   python -m tl.channel channel/params.toml channel/channel.spice
+# and the coupled form (two pairs side by side, with [coupling] below) with
+#   python -m tl.channel --coupled channel/params.toml channel/channel_xt.spice
 # Each side is modelled as an uncoupled 50 ohm single-ended line to ground.
 
 [trace]
@@ -53,4 +55,4 @@ t_rel = 10.0                 # ngspice T element `rel`: fewer breakpoints, faste
 # half the pick-up). kl and kc below are the pair that meets both through tl.channel's own
 # coupled_transfers, rounded to 3 digits (figures: tl.channel.coupled_figures).
 lm_over_l = 1.2           # kl = Lm' / L' of the two neighbouring traces (1)
-cm_over_c = 0.0630           # kc = Cm' / C' (C': the Maxwell diagonal, kept at the uncoupled C') (1)
+cm_over_c = 0.0630           # kc = Cm' / C' (C': the Maxwell diagonal, kept) (1)

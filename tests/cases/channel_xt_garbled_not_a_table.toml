@@ -4,6 +4,8 @@ coupling = 0.07
 # Parameters of the project's channel model: a 100 ohm differential board trace with one
 # connector (see the module tl/channel.py for the equations). Regenerate the netlist with
 #   python -m tl.channel channel/params.toml channel/channel.spice
+# and the coupled form (two pairs side by side, with [coupling] below) with
+#   python -m tl.channel --coupled channel/params.toml channel/channel_xt.spice
 # Each side is modelled as an uncoupled 50 ohm single-ended line to ground.
 
 [trace]

@@ -232,3 +232,15 @@ convergence 943 s; the stress bench 615 s (ff), 734 s (ss_cold), 1126 s (tt), an
 whole-slice operating points again ran into its 30-minute time-out. The stress bench, last in
 the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
 the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
+
+## The coupled channel (branch s15_chan)
+
+- pytest tests/test_channel_xt.py: 24 tests, 7 ngspice runs of ideal elements, 17.5 s wall on
+  one core (working tree of 508329a); tests/test_channel.py beside it unchanged (16 s).
+- What channel/channel_xt.spice costs in a long transient, against two uncoupled
+  channel/channel.spice (victim and aggressor), both driven by 50 ohm a side into 50 ohm,
+  square waves, 200 ns, `tran 0.5p 200n 0 5p` under trap reltol=1e-3 (the lane's options), one
+  ngspice thread, by hand in a scratch folder (working tree of 508329a): 64.1 s of user CPU
+  against 59.3 s (8 % more), 110611 against 113177 iterations. The coupled netlist has 1508
+  nodes and 2963 elements against 1496 and 2896 for the two channels: 24 K, 23 mutual
+  capacitors, 8 E, 8 F and 4 0 V current senses more; four T lines in both.

@@ -1100,3 +1100,24 @@ One short note per failure met while designing: what went wrong, why, and the fi
   unchanged. The row is met, by a small margin at ss_cold, so its pending row goes; the
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
+
+## The coupled channel: NEXT at 5.12 GHz falls in a ripple null
+
+- Seen (tl.channel.coupled_figures, the generator's equations, working tree of 69624b6; the
+  ngspice `.ac` of channel/channel_xt.spice agrees within 0.001 dB): with Lm'/L' 0.08 and
+  Cm'/C' 0.065 (the first guess from the weak-coupling forms, differential NEXT about
+  (kl + kc) / 8, FEXT about w T (kl - kc) |SDD21| / 4), FEXT -29.27 dB but NEXT -38.49 dB at
+  5.12 GHz. Cause: the near-end crosstalk ripples with the round trip (period 1/(2 T),
+  0.75 GHz) by about +-3 dB, and 5.12 GHz sits near a minimum (-32.6 dB at 5.50 GHz,
+  -38.4 dB at 5.15 GHz). Sizing the point value to -35 dB would have put NEXT near -29 dB
+  half a ripple away.
+- Fix: NEXT sized on its power averaged over one ripple period centred on 5.12 GHz (201
+  points), FEXT on its value at 5.12 GHz; the pair solved through coupled_transfers and
+  rounded: Lm'/L' 0.0769, Cm'/C' 0.0630 give FEXT -29.94 dB, NEXT -35.00 dB (mean) and
+  -38.75 dB (at 5.12 GHz itself), the victim's SDD21 -7.06 dB (uncoupled -7.00 dB). Both
+  NEXT figures are printed (coupled_figures, docs/channel_xtalk.png).
+- Also met in the tests: FEXT's phase against SDD21 is +90 degrees only above about 1 GHz;
+  at 0.5 GHz it was 2.08 rad, because with kl - kc a fifth of kl + kc the second-order terms
+  (the modes' unequal attenuation, their reflections at the 42 ohm connector) are as large
+  as the first-order one there. The sign test runs at 2 GHz (0.23 and 0.16 rad off in the two
+  orders).
