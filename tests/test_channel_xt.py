@@ -305,6 +305,10 @@ def test_netlist_header_and_interface():
     assert sum(ln.startswith("cx") for ln in body) == 23
     assert sum(ln[0] in "vef" for ln in body) == 20
     assert sum(ln[0] == "t" for ln in body) == 4
+    # Nodes: two uncoupled channels' and six more at each end of the modal T lines (the two
+    # current senses' inner nodes, the two E chains' middles, the even and odd modal nodes).
+    uncoupled = ch.netlist_node_count((REPO / "channel" / "channel.spice").read_text())
+    assert ch.netlist_node_count(text) == 2 * uncoupled + 12
 
 
 def test_uncoupled_netlist_ignores_the_coupling(params):
