@@ -168,6 +168,44 @@ def run_ac_coupled(netlist: Path, workdir: Path, f_start_hz: float = 1e7,
 
 
 @dataclasses.dataclass(frozen=True)
+class CoupledPulseResult:
+    t_s: np.ndarray  # time (s)
+    sdd21: np.ndarray  # victim driven: v(vout_p) - v(vout_n) (V)
+    fext: np.ndarray  # aggressor driven: v(vout_p) - v(vout_n) (V)
+    next: np.ndarray  # aggressor driven: v(vin_p) - v(vin_n) (V)
+    cpu_s: float  # ngspice's CPU time (s)
+
+
+def run_pulse_coupled(netlist: Path, workdir: Path, t_stop_s: float = 4e-9,
+                      t_step_s: float = 1e-12) -> CoupledPulseResult:
+    """ngspice transient of a 1-UI pulse (as run_pulse's) through the coupled netlist, two
+    instances in one run as in run_ac_coupled: the victim's pair driven (SDD21's response),
+    the aggressor's pair driven (FEXT's and NEXT's); every port 50 ohm to ground."""
+    width = ch.UI_S - ch.PULSE_EDGE_S
+    src = (f"pulse(0 1 {ch.PULSE_T0_S:.9g} {ch.PULSE_EDGE_S:.9g} {ch.PULSE_EDGE_S:.9g}"
+           f" {width:.9g} 1)")
+    deck = ("coupled channel 1-UI pulse: differential drive, 50 ohm per port\n"
+            f".include {Path(netlist).resolve()}\n"
+            f"vv sv 0 {src}\nevn svn 0 sv 0 -1\n"
+            f"va sa 0 {src}\neav san 0 sa 0 -1\n"
+            + _xt_instance("v", {"vin_p": "sv", "vin_n": "svn"})
+            + _xt_instance("a", {"ain_p": "sa", "ain_n": "san"})
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {t_step_s:.9g} {t_stop_s:.9g} 0 {t_step_s:.9g}\n"
+            "linearize\n"
+            "let sdd21 = v(v_vout_p) - v(v_vout_n)\n"
+            "let fext = v(a_vout_p) - v(a_vout_n)\n"
+            "let next = v(a_vin_p) - v(a_vin_n)\n"
+            "wrdata tran_xt.txt sdd21 fext next\nquit\n.endc\n.end\n")
+    path = Path(workdir) / "tran_xt.sp"
+    path.write_text(deck, encoding="utf-8")
+    cpu = lib.run_ngspice(path, "tran_xt.txt")
+    data = lib.read_wrdata(Path(workdir) / "tran_xt.txt", 3, min_rows=2, time_scale=True)
+    return CoupledPulseResult(t_s=data[:, 0], sdd21=data[:, 1], fext=data[:, 2],
+                              next=data[:, 3], cpu_s=cpu)
+
+
+@dataclasses.dataclass(frozen=True)
 class CoupledSResult:
     f_hz: np.ndarray  # frequencies (Hz)
     s: np.ndarray  # single-ended S, 50 ohm a port, XT_PORTS order: shape (F, 8, 8) (1)
@@ -258,7 +296,8 @@ def make_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> No
 
 def make_xtalk_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> None:
     """The coupled channel: the victim's SDD21, FEXT and NEXT against frequency, the
-    generator's equations (lines) and ngspice's .ac of the generated channel_xt (markers)."""
+    generator's equations (lines) and ngspice's .ac of the generated channel_xt (markers);
+    the distributed coupled line's FEXT (target_coupled_transfers) dashed."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -285,6 +324,9 @@ def make_xtalk_plot(params_path: str | os.PathLike, png_path: str | os.PathLike)
                 label=f"{label} (generator)")
         ax.plot(ac.f_hz / 1e9, ch.db(getattr(ac, name)), "o", ms=3, mfc="none",
                 color=colour, label=f"{label} (ngspice .ac)")
+    target = ch.target_coupled_transfers(f_hz, params)
+    ax.plot(f_hz / 1e9, ch.db(target.fext), "--", color="0.5", lw=0.9,
+            label="FEXT of the distributed coupled line (same kl, kc)")
     ax.axvline(5.12, color="0.4", ls=":", lw=1)
     ax.text(9.0, -0.5, f"at 5.12 GHz: SDD21 {fig_n.sdd21_db:.2f} dB, FEXT {fig_n.fext_db:.1f} dB,\n"
             f"NEXT {fig_n.next_db:.1f} dB (mean over one ripple period"

@@ -86,34 +86,47 @@ def test_sizing_at_nyquist(params):
     assert fig.next_db < fig.next_ripple_db < fig.next_db + 6
 
 
+def kl_effective(params: ch.ChannelParams, f_hz: float) -> float:
+    """The inductive coupling of the whole series inductance: kl L' / (L' + Li), with the
+    internal inductance Li = Rs sqrt(f) / w, which does not couple (1)."""
+    tr = params.trace
+    l_int = tr.rs_ohm_per_m_rthz * math.sqrt(f_hz) / (2 * math.pi * f_hz)
+    l_ext = ch.l_h_per_m(tr)
+    return params.coupling.lm_over_l * l_ext / (l_ext + l_int)
+
+
 def test_weak_coupling_closed_forms(params):
     """Weak coupling, matched: differential NEXT about (kl + kc) / 8 (one trace of each pair
     couples: half the drive, half the pick-up, of the single-ended (kl + kc) / 4) and
-    differential FEXT about w T (kl - kc) |SDD21| / 4. Within 1.5 dB: a factor of 2 (6 dB)
-    misses. Then unequal couplings in both orders: swapping kl and kc keeps NEXT and flips
-    FEXT's sign."""
+    differential FEXT about w T (kl' - kc) |SDD21| / 4, kl' = kl L' / (L' + Li) (the internal
+    inductance, 5 % of L' at 5.12 GHz, does not couple; with kl instead of kl' the form is
+    2.1 dB high, since kl - kc is a fifth of kl). Within 1 dB (0.13 dB NEXT, 0.10 dB FEXT
+    seen): a factor of 2 (6 dB) misses. Then unequal couplings in both orders: swapping kl
+    and kc keeps NEXT and flips FEXT's sign."""
     cpl = params.coupling
     kl, kc = cpl.lm_over_l, cpl.cm_over_c
     fig = ch.coupled_figures(params)
-    assert fig.next_ripple_db == pytest.approx(ch.db(np.array([(kl + kc) / 8]))[0], abs=1.5)
+    assert fig.next_ripple_db == pytest.approx(ch.db(np.array([(kl + kc) / 8]))[0], abs=1.0)
     w_t = 2 * math.pi * F_NYQUIST_HZ * ch.total_delay_s(params)
-    fext_closed = w_t * (kl - kc) * 10 ** (fig.sdd21_db / 20) / 4
-    assert fig.fext_db == pytest.approx(ch.db(np.array([fext_closed]))[0], abs=1.5)
+    fext_closed = w_t * (kl_effective(params, F_NYQUIST_HZ) - kc) * 10 ** (fig.sdd21_db / 20) / 4
+    assert fig.fext_db == pytest.approx(ch.db(np.array([fext_closed]))[0], abs=1.0)
 
     # kl > kc (inductive ahead): the even mode is slower, FEXT / SDD21 is +j (w dT / 4).
     # At 2 GHz: below that, with kl - kc a fifth of kl + kc, the second-order terms (the
     # modes' unequal attenuation and their reflections at the 42 ohm connector) are as
-    # large as the first-order one (0.23 and 0.16 rad off +-90 degrees seen at 2 GHz, the
-    # magnitudes 0.95 and 1.14 of the closed form).
+    # large as the first-order one (0.23 and 0.11 rad off +-90 degrees seen at 2 GHz, the
+    # magnitudes 1.19 and 0.99 of the closed form).
     f = np.array([2e9])
     t = ch.coupled_transfers(f, params)
     swapped = ch.coupled_transfers(f, with_coupling(params, kc, kl))
     ratio, ratio_sw = (t.fext / t.sdd21)[0], (swapped.fext / swapped.sdd21)[0]
-    closed = w_t * f[0] / F_NYQUIST_HZ * (kl - kc) / 4
+    l_share = kl_effective(params, f[0]) / kl  # L' / (L' + Li) at 2 GHz
+    closed = w_t * f[0] / F_NYQUIST_HZ * (kl * l_share - kc) / 4
+    closed_sw = w_t * f[0] / F_NYQUIST_HZ * (kl - kc * l_share) / 4
     assert np.angle(ratio) == pytest.approx(math.pi / 2, abs=0.4)
     assert np.angle(ratio_sw) == pytest.approx(-math.pi / 2, abs=0.4)
     assert abs(ratio) == pytest.approx(closed, rel=0.25)
-    assert abs(ratio_sw) == pytest.approx(closed, rel=0.25)
+    assert abs(ratio_sw) == pytest.approx(closed_sw, rel=0.25)
     assert abs(swapped.next[0]) == pytest.approx(abs(t.next[0]), rel=0.1)
 
 
@@ -133,6 +146,33 @@ def test_each_coupling_term_has_its_sign(params):
         # Near end, single-ended: the backward coupling (kl + kc) / 4 is positive for both.
         near = ch.coupled_s(np.array([0.02e9]), with_coupling(params, kl, kc))[0, 1, 2]
         assert near.imag > 0
+
+
+def test_model_follows_the_distributed_coupled_line(params):
+    """The netlist's equations against the distributed coupled pair of the same kl and kc
+    (uniform even and odd lines, target_mode_z_y, and the coupled connector): FEXT within
+    0.2 dB at 5.12 GHz (0.03 dB seen) and 1 dB from 3 to 20 GHz (0.80 dB seen; below 3 GHz
+    FEXT dips where its first- and second-order terms cancel, 1.4 dB off at 2 GHz); NEXT's
+    ripple mean within 0.5 dB; the victim's SDD21 within 0.2 dB to 20 GHz. FEXT is a small
+    difference of the two modes: the modal T lines' delays from the distributed modes' phase
+    (not the uncoupled T line's scaled) is what holds it (2.3 dB off before, docs/failures.md)."""
+    f = np.linspace(3e9, 2e10, 300)
+    model = ch.coupled_transfers(f, params)
+    target = ch.target_coupled_transfers(f, params)
+    assert np.abs(ch.db(model.fext) - ch.db(target.fext)).max() < 1.0
+    assert np.abs(ch.db(model.sdd21) - ch.db(target.sdd21)).max() < 0.2
+    f5 = np.array([F_NYQUIST_HZ])
+    assert abs(ch.db(ch.coupled_transfers(f5, params).fext)[0]
+               - ch.db(ch.target_coupled_transfers(f5, params).fext)[0]) < 0.2
+    half = 1 / (4 * ch.total_delay_s(params))
+    band = np.linspace(F_NYQUIST_HZ - half, F_NYQUIST_HZ + half, 201)
+    mean_db = [10 * np.log10(np.mean(np.abs(t(band, params).next) ** 2))
+               for t in (ch.coupled_transfers, ch.target_coupled_transfers)]
+    assert abs(mean_db[0] - mean_db[1]) < 0.5
+    # The target's own algebra: with no coupling its victim is the uncoupled target trace.
+    zero = with_coupling(params, 0.0, 0.0)
+    np.testing.assert_allclose(ch.target_coupled_transfers(f, zero).sdd21,
+                               ch.target_s21(f, params), rtol=1e-12)
 
 
 def test_zero_coupling_is_the_uncoupled_channel(params):
@@ -191,6 +231,25 @@ def test_ngspice_fext_next_at_nyquist(params, work):
     assert -45 < ch.db(ac.next[i]) < -30
 
 
+def test_ngspice_pulse_through_the_coupled_netlist(params, work):
+    """The netlist in a transient (as the two-lane bench runs it): a 1-UI pulse at the
+    aggressor's pair, 2 ns at 1 ps, against the inverse FFT of the generator's FEXT and NEXT
+    times the pulse; and at the victim's pair against its SDD21. Within 1 mV per V at every
+    sample (0.16 mV seen for FEXT and NEXT, 0.56 mV for the thru): trapezoidal integration at
+    1 ps against exact spectra. Known answers: FEXT (kl > kc) is a positive lobe then a
+    negative one, about 30 mV per V each; NEXT starts negative at once at the near end."""
+    res = bch.run_pulse_coupled(work / "channel_xt.spice", work, t_stop_s=2e-9)
+    for name in ch.COUPLED_PATHS:
+        sim = getattr(res, name)
+        fft = ch.coupled_pulse_response_fft(params, name, res.t_s)
+        assert np.abs(sim - fft).max() < 1e-3, name
+    t_hi, t_lo = res.t_s[np.argmax(res.fext)], res.t_s[np.argmin(res.fext)]
+    assert 0.6e-9 < t_hi < t_lo < 0.9e-9
+    assert 0.02 < res.fext.max() < 0.045 and -0.045 < res.fext.min() < -0.02
+    assert res.t_s[np.argmin(res.next)] < ch.PULSE_T0_S + ch.UI_S
+    assert res.next.min() < -0.01
+
+
 def test_planted_sign_error_is_caught(params, tmp_path):
     """A planted fault in a copy of the netlist: one F source of the far-end odd-mode
     transformation with its sign flipped. The comparison of the test above must see it
@@ -241,7 +300,7 @@ def test_ngspice_zero_coupling_gives_the_uncoupled_channel(params, tmp_path):
 
 def test_ngspice_s_matrix_passive_reciprocal(params, work):
     """The netlist's 8-port single-ended S from ngspice (10 MHz to 20 GHz, 10 a decade):
-    no singular value above 1 + 1e-5 (0.99 seen; 1e-5 for ngspice's numerics, 2e-6 seen
+    no singular value above 1 + 1e-5 (0.999 seen; 1e-5 for ngspice's numerics, 4e-6 seen
     against the generator), reciprocal within 1e-5, and within 1e-4 of the generator's."""
     res = bch.run_s_coupled(work / "channel_xt.spice", work, 1e7, 2e10, 10)
     assert res.s.shape == (res.f_hz.size, 8, 8) and res.f_hz.size > 30

@@ -14,6 +14,7 @@ The figure of the channel's SDD21 and 1-UI pulse response, and the ngspice runs 
 netlist against these equations, are the bench's (benches/channel.py, which runs ngspice)::
 
     python -m benches.channel --plot docs/channel_loss.png channel/params.toml
+    python -m benches.channel --plot-xtalk docs/channel_xtalk.png channel/params.toml  # coupled
 
 Simplification: each side of the differential pair is a single-ended 50 ohm line to ground,
 and the two sides are uncoupled. Driven differentially between 50 ohm terminations, two
@@ -99,8 +100,11 @@ ladder section, mutual            M = kl k L' d on the main inductors,   Coupled
 ladder section, mutual capacitor  Cmut = kc k C' d (halves at the ends), .c_mut_ladder_f,      F
                                   ground capacitor Cm' d - Cmut          .c_gnd_ladder_f
 even / odd ladder section         main L + / - M, main C - / + Cmut      mode_abcd             H, F
-even / odd T line                 Z0 sqrt((1 +- kl) / (1 -+ kc)),        .z_even_ohm ...       ohm, s
-                                  Tt sqrt((1 +- kl) (1 -+ kc))
+even / odd T line                 Z0 sqrt((1 +- kl) / (1 -+ kc));        .z_even_ohm ...       ohm, s
+                                  delay: the distributed mode's phase
+                                  delay at match_hz less its ladder's
+distributed mode (target)         Z'_m = Z' +- j w kl L',                target_mode_z_y       ohm/m,
+                                  Y'_m = Y' -+ j w kc C'                                       S/m
 connector, coupled                K = kl on each L/2, Cmut = kc C,       .c_mut_conn_f,        F
                                   ground C (1 - kc)                      .c_gnd_conn_f
 single-ended S, 50 ohm a port     S(vn, vn) = (S^e + S^o) / 2,           coupled_s             1
@@ -117,7 +121,9 @@ In the netlist the modal T lines sit between controlled-source transformations a
 is exact for a symmetric pair; the ladder's and connector's coupling are K elements and
 mutual capacitors. The mutual capacitor carries no dielectric loss (a simplification: its
 loss would be a fraction kc of the trace's). With kl = kc = 0 the victim's pair is the
-uncoupled channel and FEXT and NEXT vanish.
+uncoupled channel and FEXT and NEXT vanish. The distributed coupled pair of the same kl and
+kc (target_coupled_transfers: uniform modal lines of Z'_m, Y'_m and the coupled connector) is
+the check of the ladder split for the crosstalk, as target_s21 is for the thru.
 """
 
 from __future__ import annotations
@@ -676,8 +682,8 @@ class CoupledElements:
     c_gnd_conn_f: float  # a coupled trace's connector ground capacitor: C - Cmut (F)
     z_even_ohm: float  # even-mode T line: Z0 sqrt((1 + kl) / (1 - kc)) (ohm)
     z_odd_ohm: float  # odd-mode T line: Z0 sqrt((1 - kl) / (1 + kc)) (ohm)
-    t_even_s: float  # even-mode T line delay: Tt sqrt((1 + kl) (1 - kc)) (s)
-    t_odd_s: float  # odd-mode T line delay: Tt sqrt((1 - kl) (1 + kc)) (s)
+    t_even_s: float  # even-mode T line delay: the even mode's phase delay less its ladder's (s)
+    t_odd_s: float  # odd-mode T line delay: the odd mode's phase delay less its ladder's (s)
 
 
 def coupled_elements(params: ChannelParams) -> CoupledElements:
@@ -696,8 +702,9 @@ def coupled_elements(params: ChannelParams) -> CoupledElements:
     if not c_mut_ladder_f < el.c_main_f:
         raise ParamError("[coupling] cm_over_c too large: the ladder's mutual capacitor "
                          "takes all of its main capacitor")
+    el_even = mode_ladder_elements(el, m_ladder_h, c_mut_ladder_f, +1)
+    el_odd = mode_ladder_elements(el, m_ladder_h, c_mut_ladder_f, -1)
     ce = connector_elements(params.connector)
-    t_line = el.t_line_delay_s
     return CoupledElements(
         m_ladder_h=m_ladder_h,
         k_ladder=m_ladder_h / el.l_main_h,
@@ -707,9 +714,44 @@ def coupled_elements(params: ChannelParams) -> CoupledElements:
         c_gnd_conn_f=(1 - kc) * ce.c_f,
         z_even_ohm=tr.z0_ohm * math.sqrt((1 + kl) / (1 - kc)),
         z_odd_ohm=tr.z0_ohm * math.sqrt((1 - kl) / (1 + kc)),
-        t_even_s=t_line * math.sqrt((1 + kl) * (1 - kc)),
-        t_odd_s=t_line * math.sqrt((1 - kl) * (1 + kc)),
+        t_even_s=_mode_t_line_delay_s(params, el_even, +1),
+        t_odd_s=_mode_t_line_delay_s(params, el_odd, -1),
     )
+
+
+def mode_ladder_elements(el: LadderElements, m_ladder_h: float, c_mut_ladder_f: float,
+                         sign: int) -> LadderElements:
+    """The ladder's even (+1) or odd (-1) mode: main L + sign M, main C - sign Cmut."""
+    return dataclasses.replace(el, l_main_h=el.l_main_h + sign * m_ladder_h,
+                               c_main_f=el.c_main_f - sign * c_mut_ladder_f)
+
+
+def target_mode_z_y(f_hz: np.ndarray, trace: TraceParams, cpl: CouplingParams,
+                    sign: int) -> tuple[np.ndarray, np.ndarray]:
+    """Per length, the distributed pair's even (+1) or odd (-1) mode:
+    Z'_m = Z' + sign j w kl L', Y'_m = Y' - sign j w kc C' (ohm/m, S/m); the internal
+    inductance and the dielectric loss do not couple."""
+    omega = 2 * np.pi * np.asarray(f_hz, dtype=float)
+    z = z_per_m(f_hz, trace) + sign * 1j * omega * cpl.lm_over_l * l_h_per_m(trace)
+    y = y_per_m(f_hz, trace) - sign * 1j * omega * cpl.cm_over_c * c_f_per_m(trace)
+    return z, y
+
+
+def _mode_t_line_delay_s(params: ChannelParams, el_mode: LadderElements, sign: int) -> float:
+    """The mode's T line delay: the distributed mode's phase delay at match_hz, less its
+    ladder's (Bloch phase of N pi sections), as for the uncoupled line (s)."""
+    lad = params.ladder
+    f_match = np.array([lad.match_hz])
+    w_match = 2 * np.pi * lad.match_hz
+    z_sec = section_z_ohm(f_match, el_mode)[0]
+    y_sec = section_y_s(f_match, el_mode)[0]
+    ladder_phase_delay_s = lad.sections * np.arccosh(1 + z_sec * y_sec / 2).imag / w_match
+    z, y = target_mode_z_y(f_match, params.trace, require_coupling(params), sign)
+    target_phase_delay_s = np.sqrt(z * y)[0].imag * length_m(params.trace) / w_match
+    t_s = float(target_phase_delay_s - ladder_phase_delay_s)
+    if t_s <= 0:
+        raise ParamError("[ladder] delay_fraction too large: no delay is left for a modal T line")
+    return t_s
 
 
 def mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
@@ -720,17 +762,30 @@ def mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
     if sign not in (1, -1):
         raise ValueError(f"sign must be +1 (even) or -1 (odd), got {sign!r}")
     f_hz = np.asarray(f_hz, dtype=float)
-    cpl = require_coupling(params)
     el = ladder_elements(params)
     xe = coupled_elements(params)
-    ce = connector_elements(params.connector)
-    el_m = dataclasses.replace(el, l_main_h=el.l_main_h + sign * xe.m_ladder_h,
-                               c_main_f=el.c_main_f - sign * xe.c_mut_ladder_f)
-    ce_m = dataclasses.replace(ce, l_half_h=ce.l_half_h * (1 + sign * cpl.lm_over_l),
-                               c_f=ce.c_f * (1 - sign * cpl.cm_over_c))
+    el_m = mode_ladder_elements(el, xe.m_ladder_h, xe.c_mut_ladder_f, sign)
     z_m, t_m = ((xe.z_even_ohm, xe.t_even_s) if sign > 0 else (xe.z_odd_ohm, xe.t_odd_s))
     return cascade(ladder_abcd(f_hz, el_m), lossless_line_abcd(f_hz, z_m, t_m),
-                   connector_elements_abcd(f_hz, ce_m))
+                   connector_mode_abcd(f_hz, params, sign))
+
+
+def connector_mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
+    """The coupled connector's even (+1) or odd (-1) mode: L/2 (1 + sign kl), C (1 - sign kc)."""
+    cpl = require_coupling(params)
+    ce = connector_elements(params.connector)
+    ce_m = dataclasses.replace(ce, l_half_h=ce.l_half_h * (1 + sign * cpl.lm_over_l),
+                               c_f=ce.c_f * (1 - sign * cpl.cm_over_c))
+    return connector_elements_abcd(f_hz, ce_m)
+
+
+def target_mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
+    """ABCD of the distributed coupled target's even (+1) or odd (-1) mode: the mode's
+    uniform line (target_mode_z_y) and the coupled connector."""
+    f_hz = np.maximum(np.asarray(f_hz, dtype=float), 1.0)  # Zc is 0/0 at DC: use 1 Hz
+    z, y = target_mode_z_y(f_hz, params.trace, require_coupling(params), sign)
+    line = line_abcd(np.sqrt(z * y) * length_m(params.trace), np.sqrt(z / y))
+    return cascade(line, connector_mode_abcd(f_hz, params, sign))
 
 
 def s2_from_abcd(abcd: np.ndarray, z_ref_ohm: float) -> np.ndarray:
@@ -751,10 +806,26 @@ def coupled_s(f_hz: np.ndarray, params: ChannelParams, z_ref_ohm: float = 50.0) 
     ports in XT_PORTS order. Traces vp and an: the uncoupled line; traces vn and ap: with
     the modes' S^e and S^o, S(vn, vn) = (S^e + S^o) / 2 and S(vn, ap) = (S^e - S^o) / 2."""
     f_hz = np.asarray(f_hz, dtype=float)
-    alone = s2_from_abcd(model_abcd(f_hz, params), z_ref_ohm)
-    even = s2_from_abcd(mode_abcd(f_hz, params, +1), z_ref_ohm)
-    odd = s2_from_abcd(mode_abcd(f_hz, params, -1), z_ref_ohm)
-    s = np.zeros(f_hz.shape + (8, 8), dtype=complex)
+    return _s_of_modes(model_abcd(f_hz, params), mode_abcd(f_hz, params, +1),
+                       mode_abcd(f_hz, params, -1), z_ref_ohm)
+
+
+def target_coupled_s(f_hz: np.ndarray, params: ChannelParams,
+                     z_ref_ohm: float = 50.0) -> np.ndarray:
+    """coupled_s of the distributed target: uniform lines and the coupled connector."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    alone = cascade(target_trace_abcd(f_hz, params.trace), connector_abcd(f_hz, params.connector))
+    return _s_of_modes(alone, target_mode_abcd(f_hz, params, +1),
+                       target_mode_abcd(f_hz, params, -1), z_ref_ohm)
+
+
+def _s_of_modes(alone_abcd: np.ndarray, even_abcd: np.ndarray, odd_abcd: np.ndarray,
+                z_ref_ohm: float) -> np.ndarray:
+    """The 8-port S (XT_PORTS order) from the uncoupled traces' and the two modes' ABCD."""
+    alone = s2_from_abcd(alone_abcd, z_ref_ohm)
+    even = s2_from_abcd(even_abcd, z_ref_ohm)
+    odd = s2_from_abcd(odd_abcd, z_ref_ohm)
+    s = np.zeros(alone.shape[:-2] + (8, 8), dtype=complex)
     ends = {"vp": (0, 4), "vn": (1, 5), "ap": (2, 6), "an": (3, 7)}
     for trace in ("vp", "an"):
         idx = ends[trace]
@@ -798,7 +869,16 @@ def coupled_transfers(f_hz: np.ndarray, params: ChannelParams) -> CoupledTransfe
     coupled_s). With only trace vn coupled to trace ap, FEXT = -(S21^e - S21^o) / 4 and
     NEXT = -(S11^e - S11^o) / 4."""
     f_hz = np.asarray(f_hz, dtype=float)
-    sdd = mixed_mode_sdd(coupled_s(f_hz, params))
+    return _transfers(f_hz, mixed_mode_sdd(coupled_s(f_hz, params)))
+
+
+def target_coupled_transfers(f_hz: np.ndarray, params: ChannelParams) -> CoupledTransfers:
+    """coupled_transfers of the distributed target (target_coupled_s)."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    return _transfers(f_hz, mixed_mode_sdd(target_coupled_s(f_hz, params)))
+
+
+def _transfers(f_hz: np.ndarray, sdd: np.ndarray) -> CoupledTransfers:
     return CoupledTransfers(f_hz=f_hz, sdd21=sdd[..., 2, 0], fext=sdd[..., 2, 1],
                             next=sdd[..., 0, 1])
 
@@ -1069,6 +1149,22 @@ def pulse_response_fft(params: ChannelParams, t_s: np.ndarray, dt_s: float = 0.2
     f_hz = np.fft.rfftfreq(n_fft, dt_s)
     spectrum = model_s21(f_hz, params) * pulse_spectrum(f_hz)
     y = np.fft.irfft(spectrum, n_fft) / dt_s
+    return np.interp(t_s, np.arange(n_fft) * dt_s, y)
+
+
+COUPLED_PATHS = ("sdd21", "fext", "next")  # the fields of CoupledTransfers, by name
+
+
+def coupled_pulse_response_fft(params: ChannelParams, path: str, t_s: np.ndarray,
+                               dt_s: float = 0.25e-12, n_fft: int = 1 << 16) -> np.ndarray:
+    """Inverse FFT of one coupled transfer (path: "sdd21", "fext" or "next" of
+    coupled_transfers) times the 1-UI pulse's spectrum, sampled at t_s: the differential
+    response to a 1 V incident differential pulse at the driven pair (V)."""
+    if path not in COUPLED_PATHS:
+        raise ValueError(f"path must be one of {', '.join(COUPLED_PATHS)}, got {path!r}")
+    f_hz = np.fft.rfftfreq(n_fft, dt_s)
+    h = getattr(coupled_transfers(f_hz, params), path)
+    y = np.fft.irfft(h * pulse_spectrum(f_hz), n_fft) / dt_s
     return np.interp(t_s, np.arange(n_fft) * dt_s, y)
 
 

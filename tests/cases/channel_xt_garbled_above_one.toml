@@ -53,6 +53,9 @@ t_rel = 10.0                 # ngspice T element `rel`: fewer breakpoints, faste
 # the differential NEXT is about (kl + kc) / 8 and the differential FEXT about
 # w T (kl - kc) |SDD21| / 4, since only one trace of each pair couples (half the drive,
 # half the pick-up). kl and kc below are the pair that meets both through tl.channel's own
-# coupled_transfers, rounded to 3 digits (figures: tl.channel.coupled_figures).
+# coupled_transfers, rounded to 3 significant digits. Figures (tl.channel.coupled_figures,
+# working tree of 97febe2): FEXT -30.04 dB, NEXT -35.00 dB (mean; -38.73 dB at 5.12 GHz
+# itself, near a ripple minimum), the victim's SDD21 -7.06 dB (uncoupled -7.00 dB); the
+# distributed coupled line of the same kl and kc (target_coupled_transfers) FEXT -30.00 dB.
 lm_over_l = 1.2           # kl = Lm' / L' of the two neighbouring traces (1)
-cm_over_c = 0.0630           # kc = Cm' / C' (C': the Maxwell diagonal, kept) (1)
+cm_over_c = 0.0616           # kc = Cm' / C' (C': the Maxwell diagonal, kept) (1)

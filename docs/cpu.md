@@ -235,8 +235,9 @@ the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is m
 
 ## The coupled channel (branch s15_chan)
 
-- pytest tests/test_channel_xt.py: 24 tests, 7 ngspice runs of ideal elements, 17.5 s wall on
-  one core (working tree of 508329a); tests/test_channel.py beside it unchanged (16 s).
+- pytest tests/test_channel_xt.py: 26 tests, 8 ngspice runs of ideal elements (the 2 ns
+  1-UI pulse transient of two instances 7.4 s of CPU, the rest about 1 s each), 36 s wall on
+  one core (working tree of 97febe2); tests/test_channel.py beside it unchanged (16 s).
 - What channel/channel_xt.spice costs in a long transient, against two uncoupled
   channel/channel.spice (victim and aggressor), both driven by 50 ohm a side into 50 ohm,
   square waves, 200 ns, `tran 0.5p 200n 0 5p` under trap reltol=1e-3 (the lane's options), one

@@ -1101,23 +1101,32 @@ One short note per failure met while designing: what went wrong, why, and the fi
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
 
-## The coupled channel: NEXT at 5.12 GHz falls in a ripple null
+## The coupled channel: NEXT at 5.12 GHz falls in a ripple null; FEXT 2.3 dB above the distributed line
 
-- Seen (tl.channel.coupled_figures, the generator's equations, working tree of 69624b6; the
+- Seen 1 (tl.channel.coupled_figures, the generator's equations, working tree of 69624b6; the
   ngspice `.ac` of channel/channel_xt.spice agrees within 0.001 dB): with Lm'/L' 0.08 and
   Cm'/C' 0.065 (the first guess from the weak-coupling forms, differential NEXT about
   (kl + kc) / 8, FEXT about w T (kl - kc) |SDD21| / 4), FEXT -29.27 dB but NEXT -38.49 dB at
   5.12 GHz. Cause: the near-end crosstalk ripples with the round trip (period 1/(2 T),
   0.75 GHz) by about +-3 dB, and 5.12 GHz sits near a minimum (-32.6 dB at 5.50 GHz,
   -38.4 dB at 5.15 GHz). Sizing the point value to -35 dB would have put NEXT near -29 dB
-  half a ripple away.
-- Fix: NEXT sized on its power averaged over one ripple period centred on 5.12 GHz (201
-  points), FEXT on its value at 5.12 GHz; the pair solved through coupled_transfers and
-  rounded: Lm'/L' 0.0769, Cm'/C' 0.0630 give FEXT -29.94 dB, NEXT -35.00 dB (mean) and
-  -38.75 dB (at 5.12 GHz itself), the victim's SDD21 -7.06 dB (uncoupled -7.00 dB). Both
-  NEXT figures are printed (coupled_figures, docs/channel_xtalk.png).
+  half a ripple away. Fix: NEXT sized on its power averaged over one ripple period centred
+  on 5.12 GHz (201 points), FEXT on its value at 5.12 GHz; both NEXT figures printed
+  (coupled_figures, docs/channel_xtalk.png). Attempt 1: Lm'/L' 0.0769, Cm'/C' 0.0630 (69624b6):
+  FEXT -29.94 dB, NEXT -35.00 dB (mean), -38.75 dB at 5.12 GHz.
+- Seen 2 (working tree of 97febe2, a distributed coupled pair of the same kl and kc written
+  beside the generator as a check, now target_coupled_transfers): its FEXT at 5.12 GHz was
+  -32.19 dB against the netlist's -29.94 dB (2.3 dB; 3.2 dB at 1 GHz), while NEXT's mean and
+  the lossless case agreed (0.01 dB). Cause: the modal T lines' delays were the uncoupled T
+  line's scaled by sqrt((1 +- kl) (1 -+ kc)); that T line's delay holds, by its phase match,
+  a share of the internal inductance's delay, which does not couple. FEXT is the modes'
+  small difference (kl - kc is a fifth of kl), so a 5 % share (Li / L' at 5.12 GHz) moved it by
+  2 dB. Fix (attempt 2): each modal T line's delay is the distributed mode's phase delay at
+  match_hz less its own ladder's, as the uncoupled line's is; the netlist then follows the
+  distributed pair within 0.03 dB at 5.12 GHz and 0.8 dB from 3 to 20 GHz. Re-sized:
+  Lm'/L' 0.0785, Cm'/C' 0.0616: FEXT -30.04 dB, NEXT -35.00 dB (mean), -38.73 dB at 5.12 GHz,
+  the victim's SDD21 -7.06 dB (uncoupled -7.00 dB).
 - Also met in the tests: FEXT's phase against SDD21 is +90 degrees only above about 1 GHz;
-  at 0.5 GHz it was 2.08 rad, because with kl - kc a fifth of kl + kc the second-order terms
-  (the modes' unequal attenuation, their reflections at the 42 ohm connector) are as large
-  as the first-order one there. The sign test runs at 2 GHz (0.23 and 0.16 rad off in the two
-  orders).
+  at 0.5 GHz it was 2.08 rad (attempt 1's values), because with kl - kc a fifth of kl + kc
+  the second-order terms (the modes' unequal attenuation, their reflections at the 42 ohm
+  connector) are as large as the first-order one there. The sign test runs at 2 GHz.
