@@ -17,6 +17,13 @@ and from an inverse FFT of S21 times the pulse), from the project's root:
 
     python -m benches.channel --plot docs/channel_loss.png channel/params.toml
 
+The coupled channel's figure (the victim's SDD21, FEXT and NEXT; generator and ngspice):
+
+    python -m benches.channel --plot-xtalk docs/channel_xtalk.png channel/params.toml
+
+Two more decks for the coupled form (tl.channel's channel_xt): run_ac_coupled (the victim's
+SDD21, FEXT and NEXT in one run) and run_s_coupled (its single-ended 8-port S).
+
 `make channel` and `make channel-check` (tl.channel: the netlist's generator and its check)
 run no ngspice.
 """
@@ -102,6 +109,136 @@ def run_pulse(netlist: Path, workdir: Path, t_stop_s: float = 4e-9,
 
 
 # --------------------------------------------------------------------------------------
+# The coupled form (channel_xt): differential transfers and the single-ended S matrix
+# --------------------------------------------------------------------------------------
+
+
+def _ac_control(spacing: str, points: int, f_start_hz: float, f_stop_hz: float,
+                lets: list[str], names: list[str], out: str) -> str:
+    if spacing not in ("dec", "lin"):
+        raise ValueError(f"spacing must be 'dec' or 'lin', got {spacing!r}")
+    return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"ac {spacing} {points} {f_start_hz:g} {f_stop_hz:g}\n"
+            + "".join(f"let {ln}\n" for ln in lets)
+            + f"wrdata {out} {' '.join(names)}\nquit\n.endc\n.end\n")
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledAcResult:
+    f_hz: np.ndarray  # frequencies (Hz)
+    sdd21: np.ndarray  # victim driven: v(vout_p) - v(vout_n) (1)
+    fext: np.ndarray  # aggressor driven: v(vout_p) - v(vout_n) (1)
+    next: np.ndarray  # aggressor driven: v(vin_p) - v(vin_n) (1)
+
+
+def _xt_instance(tag: str, driven: dict[str, str]) -> str:
+    """One channel_xt with every port through 50 ohm to ground or to its source node."""
+    ports = " ".join(f"{tag}_{p}" for p in ch.XT_PORTS)
+    lines = [f"x{tag} {ports} {ch.XT_SUBCKT}"]
+    for port in ch.XT_PORTS:
+        far = driven.get(port, "0")
+        lines.append(f"r{tag}_{port} {tag}_{port} {far} 50")
+    return "\n".join(lines) + "\n"
+
+
+def run_ac_coupled(netlist: Path, workdir: Path, f_start_hz: float = 1e7,
+                   f_stop_hz: float = 2e10, points: int = 20,
+                   spacing: str = "dec") -> CoupledAcResult:
+    """ngspice .ac of the coupled netlist, two instances in one run, every port 50 ohm to
+    ground: one with the victim's pair driven differentially (emf +/-1 V through 50 ohm a
+    side, incident differential wave 1 V), SDD21 = v(vout_p) - v(vout_n); one with the
+    aggressor's pair so driven, FEXT = v(vout_p) - v(vout_n), NEXT = v(vin_p) - v(vin_n)."""
+    deck = ("coupled channel ac: differential drive, 50 ohm per port\n"
+            f".include {Path(netlist).resolve()}\n"
+            "vv sv 0 dc 0 ac 1\nevn svn 0 sv 0 -1\n"
+            "va sa 0 dc 0 ac 1\neav san 0 sa 0 -1\n"
+            + _xt_instance("v", {"vin_p": "sv", "vin_n": "svn"})
+            + _xt_instance("a", {"ain_p": "sa", "ain_n": "san"})
+            + _ac_control(spacing, points, f_start_hz, f_stop_hz,
+                          ["sdd21 = v(v_vout_p) - v(v_vout_n)",
+                           "fext = v(a_vout_p) - v(a_vout_n)",
+                           "next = v(a_vin_p) - v(a_vin_n)"],
+                          ["sdd21", "fext", "next"], "ac_xt.txt"))
+    path = Path(workdir) / "ac_xt.sp"
+    path.write_text(deck, encoding="utf-8")
+    lib.run_ngspice(path, "ac_xt.txt")
+    data = lib.read_wrdata(Path(workdir) / "ac_xt.txt", 6, min_rows=2)
+    return CoupledAcResult(f_hz=data[:, 0], sdd21=data[:, 1] + 1j * data[:, 2],
+                           fext=data[:, 3] + 1j * data[:, 4], next=data[:, 5] + 1j * data[:, 6])
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledPulseResult:
+    t_s: np.ndarray  # time (s)
+    sdd21: np.ndarray  # victim driven: v(vout_p) - v(vout_n) (V)
+    fext: np.ndarray  # aggressor driven: v(vout_p) - v(vout_n) (V)
+    next: np.ndarray  # aggressor driven: v(vin_p) - v(vin_n) (V)
+    cpu_s: float  # ngspice's CPU time (s)
+
+
+def run_pulse_coupled(netlist: Path, workdir: Path, t_stop_s: float = 4e-9,
+                      t_step_s: float = 1e-12) -> CoupledPulseResult:
+    """ngspice transient of a 1-UI pulse (as run_pulse's) through the coupled netlist, two
+    instances in one run as in run_ac_coupled: the victim's pair driven (SDD21's response),
+    the aggressor's pair driven (FEXT's and NEXT's); every port 50 ohm to ground."""
+    width = ch.UI_S - ch.PULSE_EDGE_S
+    src = (f"pulse(0 1 {ch.PULSE_T0_S:.9g} {ch.PULSE_EDGE_S:.9g} {ch.PULSE_EDGE_S:.9g}"
+           f" {width:.9g} 1)")
+    deck = ("coupled channel 1-UI pulse: differential drive, 50 ohm per port\n"
+            f".include {Path(netlist).resolve()}\n"
+            f"vv sv 0 {src}\nevn svn 0 sv 0 -1\n"
+            f"va sa 0 {src}\neav san 0 sa 0 -1\n"
+            + _xt_instance("v", {"vin_p": "sv", "vin_n": "svn"})
+            + _xt_instance("a", {"ain_p": "sa", "ain_n": "san"})
+            + ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {t_step_s:.9g} {t_stop_s:.9g} 0 {t_step_s:.9g}\n"
+            "linearize\n"
+            "let sdd21 = v(v_vout_p) - v(v_vout_n)\n"
+            "let fext = v(a_vout_p) - v(a_vout_n)\n"
+            "let next = v(a_vin_p) - v(a_vin_n)\n"
+            "wrdata tran_xt.txt sdd21 fext next\nquit\n.endc\n.end\n")
+    path = Path(workdir) / "tran_xt.sp"
+    path.write_text(deck, encoding="utf-8")
+    cpu = lib.run_ngspice(path, "tran_xt.txt")
+    data = lib.read_wrdata(Path(workdir) / "tran_xt.txt", 3, min_rows=2, time_scale=True)
+    return CoupledPulseResult(t_s=data[:, 0], sdd21=data[:, 1], fext=data[:, 2],
+                              next=data[:, 3], cpu_s=cpu)
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledSResult:
+    f_hz: np.ndarray  # frequencies (Hz)
+    s: np.ndarray  # single-ended S, 50 ohm a port, XT_PORTS order: shape (F, 8, 8) (1)
+
+
+def run_s_coupled(netlist: Path, workdir: Path, f_start_hz: float = 1e7,
+                  f_stop_hz: float = 2e10, points: int = 20,
+                  spacing: str = "dec") -> CoupledSResult:
+    """ngspice .ac of the coupled netlist's single-ended S matrix: eight instances in one run,
+    instance j driven at port j by an emf of 2 V through 50 ohm (incident wave 1 V), every
+    other port 50 ohm to ground; S_ij = v(port i), S_jj = v(port j) - 1."""
+    body, lets, names = [], [], []
+    for j, port in enumerate(ch.XT_PORTS):
+        body.append(f"vs{j} s{j} 0 dc 0 ac 2\n" + _xt_instance(f"i{j}", {port: f"s{j}"}))
+        for i, other in enumerate(ch.XT_PORTS):
+            name = f"s{i}_{j}"
+            lets.append(f"{name} = v(i{j}_{other})" + (" - 1" if i == j else ""))
+            names.append(name)
+    deck = ("coupled channel S matrix, 50 ohm per port\n"
+            f".include {Path(netlist).resolve()}\n" + "".join(body)
+            + _ac_control(spacing, points, f_start_hz, f_stop_hz, lets, names, "s_xt.txt"))
+    path = Path(workdir) / "s_xt.sp"
+    path.write_text(deck, encoding="utf-8")
+    lib.run_ngspice(path, "s_xt.txt")
+    data = lib.read_wrdata(Path(workdir) / "s_xt.txt", 128, min_rows=2)
+    s = np.empty((data.shape[0], 8, 8), dtype=complex)
+    for k, name in enumerate(names):
+        i, j = (int(x) for x in name[1:].split("_"))
+        s[:, i, j] = data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k]
+    return CoupledSResult(f_hz=data[:, 0], s=s)
+
+
+# --------------------------------------------------------------------------------------
 # Figure
 # --------------------------------------------------------------------------------------
 
@@ -157,19 +294,79 @@ def make_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> No
     plt.close(fig)
 
 
+def make_xtalk_plot(params_path: str | os.PathLike, png_path: str | os.PathLike) -> None:
+    """The coupled channel: the victim's SDD21, FEXT and NEXT against frequency, the
+    generator's equations (lines) and ngspice's .ac of the generated channel_xt (markers);
+    the distributed coupled line's FEXT (target_coupled_transfers) dashed."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    params = ch.load_params(params_path)
+    params_name = ch._repo_relative(params_path)
+    with tempfile.TemporaryDirectory() as tmp:
+        work = Path(tmp)
+        netlist = work / "channel_xt.spice"
+        netlist.write_text(ch.coupled_netlist_text(params, params_name, "channel_xt.spice"),
+                           encoding="utf-8")
+        ac = run_ac_coupled(netlist, work, 0.25e9, 20e9, 80, "lin")
+    f_hz = np.linspace(1e7, 2e10, 4000)
+    gen = ch.coupled_transfers(f_hz, params)
+    fig_n = ch.coupled_figures(params)
+    cpl = params.coupling
+
+    fig, ax = plt.subplots(1, 1, figsize=(7.5, 4.8), dpi=80)
+    for name, colour, label in (("sdd21", "C0", "victim SDD21"),
+                                ("fext", "C3", "FEXT: aggressor near -> victim far"),
+                                ("next", "C2", "NEXT: aggressor near -> victim near")):
+        ax.plot(f_hz / 1e9, ch.db(getattr(gen, name)), color=colour, lw=1.2,
+                label=f"{label} (generator)")
+        ax.plot(ac.f_hz / 1e9, ch.db(getattr(ac, name)), "o", ms=3, mfc="none",
+                color=colour, label=f"{label} (ngspice .ac)")
+    target = ch.target_coupled_transfers(f_hz, params)
+    ax.plot(f_hz / 1e9, ch.db(target.fext), "--", color="0.5", lw=0.9,
+            label="FEXT of the distributed coupled line (same kl, kc)")
+    ax.axvline(5.12, color="0.4", ls=":", lw=1)
+    ax.text(9.0, -0.5, f"at 5.12 GHz: SDD21 {fig_n.sdd21_db:.2f} dB, FEXT {fig_n.fext_db:.1f} dB,\n"
+            f"NEXT {fig_n.next_db:.1f} dB (mean over one ripple period"
+            f" {fig_n.next_ripple_db:.1f} dB)", fontsize=8, va="top")
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("differential transfer (dB), 100 ohm")
+    ax.set_xlim(0, 20)
+    ax.set_ylim(-70, 2)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=7, loc="lower left", ncol=2)
+    ax.set_title(f"coupled channel: Lm'/L' = {cpl.lm_over_l:g}, Cm'/C' = {cpl.cm_over_c:g},"
+                 " aggressor p beside victim n", fontsize=9)
+    fig.suptitle(f"python -m benches.channel --plot-xtalk {ch._repo_relative(png_path)}"
+                 f" {params_name}", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png_path, dpi=80)
+    plt.close(fig)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m benches.channel",
         description="The channel's figure: SDD21 and the 1-UI pulse response, ngspice against the equations.")
-    parser.add_argument("--plot", metavar="PNG", required=True, help="write the SDD21 and pulse figure")
+    parser.add_argument("--plot", metavar="PNG", help="write the SDD21 and pulse figure")
+    parser.add_argument("--plot-xtalk", metavar="PNG",
+                        help="write the coupled channel's SDD21, FEXT and NEXT figure")
     parser.add_argument("params", help="parameter file (TOML)")
     args = parser.parse_args(argv)
+    if not (args.plot or args.plot_xtalk):
+        parser.error("nothing to do: give --plot, --plot-xtalk or both")
     try:
-        make_plot(args.params, args.plot)
+        if args.plot:
+            make_plot(args.params, args.plot)
+            print(f"wrote {args.plot}")
+        if args.plot_xtalk:
+            make_xtalk_plot(args.params, args.plot_xtalk)
+            print(f"wrote {args.plot_xtalk}")
     except ch.ParamError as err:
         print(f"benches.channel: {args.params}: {err}", file=sys.stderr)
         return 2
-    print(f"wrote {args.plot}")
     return 0
 
 

@@ -7,11 +7,14 @@ Commands, from the repository root::
 
     python -m tl.channel channel/params.toml channel/channel.spice          # regenerate
     python -m tl.channel --check channel/params.toml channel/channel.spice  # exit 1 if stale
+    python -m tl.channel --coupled channel/params.toml channel/channel_xt.spice          # coupled
+    python -m tl.channel --check --coupled channel/params.toml channel/channel_xt.spice  # form
 
 The figure of the channel's SDD21 and 1-UI pulse response, and the ngspice runs that check the
 netlist against these equations, are the bench's (benches/channel.py, which runs ngspice)::
 
     python -m benches.channel --plot docs/channel_loss.png channel/params.toml
+    python -m benches.channel --plot-xtalk docs/channel_xtalk.png channel/params.toml  # coupled
 
 Simplification: each side of the differential pair is a single-ended 50 ohm line to ground,
 and the two sides are uncoupled. Driven differentially between 50 ohm terminations, two
@@ -83,6 +86,44 @@ so that the phase at the match frequency is the target's.
 To first order in the loss this split leaves gamma * l unchanged (attenuation R/(2 Z0) +
 G Z0/2 does not depend on k); the second-order difference is reported as ladder against
 target.
+
+The coupled form (``--coupled``, subcircuit ``channel_xt``, table [coupling]): four traces,
+each the line above: the victim's pair (vp, vn) and the aggressor's pair (ap, an). Only the
+aggressor's p trace and the victim's n trace couple, over the whole trace and through the
+connector, with kl = Lm'/L' and kc = Cm'/C' (C' the Maxwell diagonal, kept, so a coupled
+trace's capacitance to ground is C' (1 - kc)). The pair is symmetric, so its even mode
+(equal voltages) and odd mode (opposite) are exact and independent:
+
+================================  =====================================  ====================  ====
+ladder section, mutual            M = kl k L' d on the main inductors,   CoupledElements       H, 1
+                                  K = M / (Lm' d)                        .m_ladder_h, k_ladder
+ladder section, mutual capacitor  Cmut = kc k C' d (halves at the ends), .c_mut_ladder_f,      F
+                                  ground capacitor Cm' d - Cmut          .c_gnd_ladder_f
+even / odd ladder section         main L + / - M, main C - / + Cmut      mode_abcd             H, F
+even / odd T line                 Z0 sqrt((1 +- kl) / (1 -+ kc));        .z_even_ohm ...       ohm, s
+                                  delay: the distributed mode's phase
+                                  delay at match_hz less its ladder's
+distributed mode (target)         Z'_m = Z' +- j w kl L',                target_mode_z_y       ohm/m,
+                                  Y'_m = Y' -+ j w kc C'                                       S/m
+connector, coupled                K = kl on each L/2, Cmut = kc C,       .c_mut_conn_f,        F
+                                  ground C (1 - kc)                      .c_gnd_conn_f
+single-ended S, 50 ohm a port     S(vn, vn) = (S^e + S^o) / 2,           coupled_s             1
+                                  S(vn, ap) = (S^e - S^o) / 2
+differential S, 100 ohm           SDD_ij = (S_pipj - S_pinj - S_nipj     mixed_mode_sdd        1
+                                  + S_ninj) / 2
+victim thru, FEXT, NEXT           SDD(vfar, vnear), SDD(vfar, anear),    coupled_transfers     1
+                                  SDD(vnear, anear); FEXT = -(S21^e -
+                                  S21^o) / 4, NEXT = -(S11^e - S11^o) / 4
+================================  =====================================  ====================  ====
+
+In the netlist the modal T lines sit between controlled-source transformations at each end
+(V_vn = v_e + v_o, V_ap = v_e - v_o; i_e = (I_vn + I_ap) / 2, i_o = (I_vn - I_ap) / 2), which
+is exact for a symmetric pair; the ladder's and connector's coupling are K elements and
+mutual capacitors. The mutual capacitor carries no dielectric loss (a simplification: its
+loss would be a fraction kc of the trace's). With kl = kc = 0 the victim's pair is the
+uncoupled channel and FEXT and NEXT vanish. The distributed coupled pair of the same kl and
+kc (target_coupled_transfers: uniform modal lines of Z'_m, Y'_m and the coupled connector) is
+the check of the ladder split for the crosstalk, as target_s21 is for the thru.
 """
 
 from __future__ import annotations
@@ -146,16 +187,30 @@ class LadderParams:
 
 
 @dataclasses.dataclass(frozen=True)
+class CouplingParams:
+    """The aggressor pair beside the victim: the aggressor's p trace beside the victim's n trace
+    over the trace's whole length and through the connector (the coupled form only)."""
+
+    lm_over_l: float  # inductive coupling Lm' / L' of the two neighbouring traces (1)
+    cm_over_c: float  # capacitive coupling Cm' / C' (C': the Maxwell diagonal, kept) (1)
+
+
+@dataclasses.dataclass(frozen=True)
 class ChannelParams:
     trace: TraceParams
     connector: ConnectorParams
     ladder: LadderParams
+    coupling: CouplingParams | None = None  # None: the file has no [coupling] table
 
 
 _SCHEMA = {
     "trace": TraceParams,
     "connector": ConnectorParams,
     "ladder": LadderParams,
+}
+# Tables that the uncoupled channel does not need; the coupled form requires [coupling].
+_OPTIONAL_SCHEMA = {
+    "coupling": CouplingParams,
 }
 
 # Keys that must be > 0; the rest must be >= 0.
@@ -201,14 +256,20 @@ def parse_params(text: str) -> ChannelParams:
         doc = tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise ParamError(f"not valid TOML: {err}") from err
-    unknown = sorted(set(doc) - set(_SCHEMA))
+    unknown = sorted(set(doc) - set(_SCHEMA) - set(_OPTIONAL_SCHEMA))
     if unknown:
         raise ParamError(f"unknown table(s): {', '.join(unknown)}")
     missing = sorted(set(_SCHEMA) - set(doc))
     if missing:
         raise ParamError(f"missing table(s): {', '.join(missing)}")
     params = ChannelParams(**{name: _check_section(name, doc[name], cls)
-                              for name, cls in _SCHEMA.items()})
+                              for name, cls in (_SCHEMA | _OPTIONAL_SCHEMA).items()
+                              if name in doc})
+    cpl = params.coupling
+    if cpl is not None:
+        for key in ("lm_over_l", "cm_over_c"):
+            if not getattr(cpl, key) < 1:
+                raise ParamError(f"[coupling] {key} must be in [0, 1), got {getattr(cpl, key)!r}")
     lad = params.ladder
     if not lad.delay_fraction < 1:
         raise ParamError(f"[ladder] delay_fraction must be in (0, 1), got {lad.delay_fraction!r}")
@@ -347,7 +408,11 @@ def connector_elements(conn: ConnectorParams) -> ConnectorElements:
 
 def connector_abcd(f_hz: np.ndarray, conn: ConnectorParams) -> np.ndarray:
     """ABCD of the connector's L/2 - C - L/2 sections."""
-    el = connector_elements(conn)
+    return connector_elements_abcd(f_hz, connector_elements(conn))
+
+
+def connector_elements_abcd(f_hz: np.ndarray, el: ConnectorElements) -> np.ndarray:
+    """ABCD of L/2 - C - L/2 sections of the given element values."""
     omega = 2 * np.pi * np.asarray(f_hz, dtype=float)
     half = series_abcd(1j * omega * el.l_half_h)
     one = cascade(half, shunt_abcd(1j * omega * el.c_f), half)
@@ -579,6 +644,272 @@ def db(x: np.ndarray) -> np.ndarray:
 
 
 # --------------------------------------------------------------------------------------
+# The coupled form: the victim's pair and the aggressor's pair side by side
+# --------------------------------------------------------------------------------------
+
+# The coupled netlist: `.subckt channel_xt vin_p vin_n ain_p ain_n vout_p vout_n aout_p aout_n`
+# (victim near end, aggressor near end, victim far end, aggressor far end; ground node 0),
+# generated by `python -m tl.channel --coupled channel/params.toml channel/channel_xt.spice`.
+XT_NETLIST = REPO_ROOT / "channel" / "channel_xt.spice"
+XT_SUBCKT = "channel_xt"
+XT_PORTS = ("vin_p", "vin_n", "ain_p", "ain_n", "vout_p", "vout_n", "aout_p", "aout_n")
+
+
+def coupled_netlist_path() -> Path:
+    """The netlist's path: channel/channel_xt.spice in the repository, the subcircuit
+    `channel_xt` with ports XT_PORTS (single-ended order of coupled_s), made by `make channel`
+    and compared by `make channel-check`. A bench includes it with `.include` and instantiates
+    `x... vin_p vin_n ain_p ain_n vout_p vout_n aout_p aout_n channel_xt`."""
+    return XT_NETLIST
+
+
+def require_coupling(params: ChannelParams) -> CouplingParams:
+    """The [coupling] table, or ParamError: the coupled form has no default coupling."""
+    if params.coupling is None:
+        raise ParamError("missing table(s): coupling (the coupled form needs it)")
+    return params.coupling
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledElements:
+    """Element values of the coupled pair (victim n trace, aggressor p trace)."""
+
+    m_ladder_h: float  # mutual inductance of one ladder section: (Lm'/L') k L' d (H)
+    k_ladder: float  # its coupling factor M / Lm d, on the main inductors (1)
+    c_mut_ladder_f: float  # mutual capacitor of one full section: (Cm'/C') k C' d (F)
+    c_gnd_ladder_f: float  # a coupled trace's main ground capacitor: Cm d - Cmut (F)
+    c_mut_conn_f: float  # mutual capacitor of one connector section: (Cm'/C') C (F)
+    c_gnd_conn_f: float  # a coupled trace's connector ground capacitor: C - Cmut (F)
+    z_even_ohm: float  # even-mode T line: Z0 sqrt((1 + kl) / (1 - kc)) (ohm)
+    z_odd_ohm: float  # odd-mode T line: Z0 sqrt((1 - kl) / (1 + kc)) (ohm)
+    t_even_s: float  # even-mode T line delay: the even mode's phase delay less its ladder's (s)
+    t_odd_s: float  # odd-mode T line delay: the odd mode's phase delay less its ladder's (s)
+
+
+def coupled_elements(params: ChannelParams) -> CoupledElements:
+    """The mutual elements from Lm'/L' = kl and Cm'/C' = kc (ParamError if unbuildable)."""
+    cpl = require_coupling(params)
+    tr, lad = params.trace, params.ladder
+    el = ladder_elements(params)
+    kl, kc = cpl.lm_over_l, cpl.cm_over_c
+    d_m = el.section_length_m
+    k = lad.delay_fraction
+    m_ladder_h = kl * k * l_h_per_m(tr) * d_m
+    c_mut_ladder_f = kc * k * c_f_per_m(tr) * d_m
+    if not m_ladder_h < el.l_main_h:
+        raise ParamError("[coupling] lm_over_l too large: the ladder's mutual inductance "
+                         "reaches its main inductance (K >= 1)")
+    if not c_mut_ladder_f < el.c_main_f:
+        raise ParamError("[coupling] cm_over_c too large: the ladder's mutual capacitor "
+                         "takes all of its main capacitor")
+    el_even = mode_ladder_elements(el, m_ladder_h, c_mut_ladder_f, +1)
+    el_odd = mode_ladder_elements(el, m_ladder_h, c_mut_ladder_f, -1)
+    ce = connector_elements(params.connector)
+    return CoupledElements(
+        m_ladder_h=m_ladder_h,
+        k_ladder=m_ladder_h / el.l_main_h,
+        c_mut_ladder_f=c_mut_ladder_f,
+        c_gnd_ladder_f=el.c_main_f - c_mut_ladder_f,
+        c_mut_conn_f=kc * ce.c_f,
+        c_gnd_conn_f=(1 - kc) * ce.c_f,
+        z_even_ohm=tr.z0_ohm * math.sqrt((1 + kl) / (1 - kc)),
+        z_odd_ohm=tr.z0_ohm * math.sqrt((1 - kl) / (1 + kc)),
+        t_even_s=_mode_t_line_delay_s(params, el_even, +1),
+        t_odd_s=_mode_t_line_delay_s(params, el_odd, -1),
+    )
+
+
+def mode_ladder_elements(el: LadderElements, m_ladder_h: float, c_mut_ladder_f: float,
+                         sign: int) -> LadderElements:
+    """The ladder's even (+1) or odd (-1) mode: main L + sign M, main C - sign Cmut."""
+    return dataclasses.replace(el, l_main_h=el.l_main_h + sign * m_ladder_h,
+                               c_main_f=el.c_main_f - sign * c_mut_ladder_f)
+
+
+def target_mode_z_y(f_hz: np.ndarray, trace: TraceParams, cpl: CouplingParams,
+                    sign: int) -> tuple[np.ndarray, np.ndarray]:
+    """Per length, the distributed pair's even (+1) or odd (-1) mode:
+    Z'_m = Z' + sign j w kl L', Y'_m = Y' - sign j w kc C' (ohm/m, S/m); the internal
+    inductance and the dielectric loss do not couple."""
+    omega = 2 * np.pi * np.asarray(f_hz, dtype=float)
+    z = z_per_m(f_hz, trace) + sign * 1j * omega * cpl.lm_over_l * l_h_per_m(trace)
+    y = y_per_m(f_hz, trace) - sign * 1j * omega * cpl.cm_over_c * c_f_per_m(trace)
+    return z, y
+
+
+def _mode_t_line_delay_s(params: ChannelParams, el_mode: LadderElements, sign: int) -> float:
+    """The mode's T line delay: the distributed mode's phase delay at match_hz, less its
+    ladder's (Bloch phase of N pi sections), as for the uncoupled line (s)."""
+    lad = params.ladder
+    f_match = np.array([lad.match_hz])
+    w_match = 2 * np.pi * lad.match_hz
+    z_sec = section_z_ohm(f_match, el_mode)[0]
+    y_sec = section_y_s(f_match, el_mode)[0]
+    ladder_phase_delay_s = lad.sections * np.arccosh(1 + z_sec * y_sec / 2).imag / w_match
+    z, y = target_mode_z_y(f_match, params.trace, require_coupling(params), sign)
+    target_phase_delay_s = np.sqrt(z * y)[0].imag * length_m(params.trace) / w_match
+    t_s = float(target_phase_delay_s - ladder_phase_delay_s)
+    if t_s <= 0:
+        raise ParamError("[ladder] delay_fraction too large: no delay is left for a modal T line")
+    return t_s
+
+
+def mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
+    """ABCD of the coupled pair's even (sign +1) or odd (sign -1) mode, one trace's view.
+
+    Ladder: main L + sign M, main ground C - sign Cmut; T line Z_e, t_e (Z_o, t_o);
+    connector: L/2 (1 + sign kl), C (1 - sign kc)."""
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be +1 (even) or -1 (odd), got {sign!r}")
+    f_hz = np.asarray(f_hz, dtype=float)
+    el = ladder_elements(params)
+    xe = coupled_elements(params)
+    el_m = mode_ladder_elements(el, xe.m_ladder_h, xe.c_mut_ladder_f, sign)
+    z_m, t_m = ((xe.z_even_ohm, xe.t_even_s) if sign > 0 else (xe.z_odd_ohm, xe.t_odd_s))
+    return cascade(ladder_abcd(f_hz, el_m), lossless_line_abcd(f_hz, z_m, t_m),
+                   connector_mode_abcd(f_hz, params, sign))
+
+
+def connector_mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
+    """The coupled connector's even (+1) or odd (-1) mode: L/2 (1 + sign kl), C (1 - sign kc)."""
+    cpl = require_coupling(params)
+    ce = connector_elements(params.connector)
+    ce_m = dataclasses.replace(ce, l_half_h=ce.l_half_h * (1 + sign * cpl.lm_over_l),
+                               c_f=ce.c_f * (1 - sign * cpl.cm_over_c))
+    return connector_elements_abcd(f_hz, ce_m)
+
+
+def target_mode_abcd(f_hz: np.ndarray, params: ChannelParams, sign: int) -> np.ndarray:
+    """ABCD of the distributed coupled target's even (+1) or odd (-1) mode: the mode's
+    uniform line (target_mode_z_y) and the coupled connector."""
+    f_hz = np.maximum(np.asarray(f_hz, dtype=float), 1.0)  # Zc is 0/0 at DC: use 1 Hz
+    z, y = target_mode_z_y(f_hz, params.trace, require_coupling(params), sign)
+    line = line_abcd(np.sqrt(z * y) * length_m(params.trace), np.sqrt(z / y))
+    return cascade(line, connector_mode_abcd(f_hz, params, sign))
+
+
+def s2_from_abcd(abcd: np.ndarray, z_ref_ohm: float) -> np.ndarray:
+    """2-port S of an ABCD, both ports referred to the real Zref: shape (F, 2, 2)."""
+    a, b = abcd[..., 0, 0], abcd[..., 0, 1] / z_ref_ohm
+    c, d = abcd[..., 1, 0] * z_ref_ohm, abcd[..., 1, 1]
+    den = a + b + c + d
+    s = np.empty(abcd.shape, dtype=complex)
+    s[..., 0, 0] = (a + b - c - d) / den
+    s[..., 0, 1] = 2 * (a * d - b * c) / den
+    s[..., 1, 0] = 2 / den
+    s[..., 1, 1] = (-a + b - c + d) / den
+    return s
+
+
+def coupled_s(f_hz: np.ndarray, params: ChannelParams, z_ref_ohm: float = 50.0) -> np.ndarray:
+    """Single-ended S of the coupled netlist, every port referred to Zref: shape (F, 8, 8),
+    ports in XT_PORTS order. Traces vp and an: the uncoupled line; traces vn and ap: with
+    the modes' S^e and S^o, S(vn, vn) = (S^e + S^o) / 2 and S(vn, ap) = (S^e - S^o) / 2."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    return _s_of_modes(model_abcd(f_hz, params), mode_abcd(f_hz, params, +1),
+                       mode_abcd(f_hz, params, -1), z_ref_ohm)
+
+
+def target_coupled_s(f_hz: np.ndarray, params: ChannelParams,
+                     z_ref_ohm: float = 50.0) -> np.ndarray:
+    """coupled_s of the distributed target: uniform lines and the coupled connector."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    alone = cascade(target_trace_abcd(f_hz, params.trace), connector_abcd(f_hz, params.connector))
+    return _s_of_modes(alone, target_mode_abcd(f_hz, params, +1),
+                       target_mode_abcd(f_hz, params, -1), z_ref_ohm)
+
+
+def _s_of_modes(alone_abcd: np.ndarray, even_abcd: np.ndarray, odd_abcd: np.ndarray,
+                z_ref_ohm: float) -> np.ndarray:
+    """The 8-port S (XT_PORTS order) from the uncoupled traces' and the two modes' ABCD."""
+    alone = s2_from_abcd(alone_abcd, z_ref_ohm)
+    even = s2_from_abcd(even_abcd, z_ref_ohm)
+    odd = s2_from_abcd(odd_abcd, z_ref_ohm)
+    s = np.zeros(alone.shape[:-2] + (8, 8), dtype=complex)
+    ends = {"vp": (0, 4), "vn": (1, 5), "ap": (2, 6), "an": (3, 7)}
+    for trace in ("vp", "an"):
+        idx = ends[trace]
+        for i in range(2):
+            for j in range(2):
+                s[..., idx[i], idx[j]] = alone[..., i, j]
+    for t1 in ("vn", "ap"):
+        for t2 in ("vn", "ap"):
+            sign = 1 if t1 == t2 else -1
+            for i in range(2):
+                for j in range(2):
+                    s[..., ends[t1][i], ends[t2][j]] = (even[..., i, j]
+                                                        + sign * odd[..., i, j]) / 2
+    return s
+
+
+def mixed_mode_sdd(s_se: np.ndarray) -> np.ndarray:
+    """Differential-to-differential S of an 8-port in XT_PORTS order (pairs 0-1, 2-3, 4-5,
+    6-7: victim near, aggressor near, victim far, aggressor far), 100 ohm differential
+    reference from 50 ohm a port: SDD_ij = (S_pipj - S_pinj - S_nipj + S_ninj) / 2,
+    shape (F, 4, 4)."""
+    p = np.array([0, 2, 4, 6])
+    n = p + 1
+    return (s_se[..., p[:, None], p[None, :]] - s_se[..., p[:, None], n[None, :]]
+            - s_se[..., n[:, None], p[None, :]] + s_se[..., n[:, None], n[None, :]]) / 2
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledTransfers:
+    """Differential transfers of the coupled channel, every port terminated in 50 ohm a side
+    (100 ohm differential); incident differential wave 1 V at the driven pair."""
+
+    f_hz: np.ndarray  # frequencies (Hz)
+    sdd21: np.ndarray  # victim near -> victim far (the victim's thru) (1)
+    fext: np.ndarray  # aggressor near -> victim far (far-end crosstalk) (1)
+    next: np.ndarray  # aggressor near -> victim near (near-end crosstalk) (1)
+
+
+def coupled_transfers(f_hz: np.ndarray, params: ChannelParams) -> CoupledTransfers:
+    """Victim SDD21, FEXT and NEXT from the generator's equations (mixed_mode_sdd of
+    coupled_s). With only trace vn coupled to trace ap, FEXT = -(S21^e - S21^o) / 4 and
+    NEXT = -(S11^e - S11^o) / 4."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    return _transfers(f_hz, mixed_mode_sdd(coupled_s(f_hz, params)))
+
+
+def target_coupled_transfers(f_hz: np.ndarray, params: ChannelParams) -> CoupledTransfers:
+    """coupled_transfers of the distributed target (target_coupled_s)."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    return _transfers(f_hz, mixed_mode_sdd(target_coupled_s(f_hz, params)))
+
+
+def _transfers(f_hz: np.ndarray, sdd: np.ndarray) -> CoupledTransfers:
+    return CoupledTransfers(f_hz=f_hz, sdd21=sdd[..., 2, 0], fext=sdd[..., 2, 1],
+                            next=sdd[..., 0, 1])
+
+
+F_NYQUIST_HZ = 5.12e9  # Nyquist frequency of 10.24 GBd, where the coupling is sized (Hz)
+
+
+@dataclasses.dataclass(frozen=True)
+class CoupledFigures:
+    """The coupled channel's figures at 5.12 GHz (generator's equations)."""
+
+    sdd21_db: float  # victim thru, 20 log10 |SDD21| (dB)
+    fext_db: float  # 20 log10 |FEXT| (dB)
+    next_db: float  # 20 log10 |NEXT| at 5.12 GHz itself (dB)
+    next_ripple_db: float  # NEXT's power averaged over one ripple period 1/(2 T) (dB)
+
+
+def coupled_figures(params: ChannelParams, f_hz: float = F_NYQUIST_HZ) -> CoupledFigures:
+    """SDD21, FEXT and NEXT at f_hz; NEXT also as its mean power over f_hz +- 1/(4 T) (T: the
+    nominal delay, total_delay_s), 201 points: the round trip makes NEXT ripple with period
+    1/(2 T), and the sizing in params.toml is on this mean."""
+    half = 1 / (4 * total_delay_s(params))
+    band = np.linspace(f_hz - half, f_hz + half, 201)
+    t = coupled_transfers(np.concatenate([[f_hz], band]), params)
+    return CoupledFigures(
+        sdd21_db=float(db(t.sdd21[0])), fext_db=float(db(t.fext[0])),
+        next_db=float(db(t.next[0])),
+        next_ripple_db=float(10 * np.log10(np.mean(np.abs(t.next[1:]) ** 2))))
+
+
+# --------------------------------------------------------------------------------------
 # Netlist
 # --------------------------------------------------------------------------------------
 
@@ -596,12 +927,71 @@ def _repo_relative(path: str | os.PathLike) -> str:
         return p.name
 
 
+def _ladder_lines(side: str, in_node: str, el: LadderElements,
+                  c_gnd_f: float) -> list[str]:
+    """One side's pi ladder from in_node to node f"{side}{N}"; c_gnd_f: its main ground
+    capacitor of a full section (Cm d, less the mutual capacitor on a coupled trace)."""
+    lines = []
+    n = el.sections
+    nodes = [in_node] + [f"{side}{i}" for i in range(1, n + 1)]
+    for i in range(n + 1):
+        # Pi sections: half shunts at both ends, full shunts between sections.
+        scale = 0.5 if i in (0, n) else 1.0
+        node = nodes[i]
+        tag = f"{side}{i}"
+        lines.append(f"cm{tag} {node} 0 {_v(c_gnd_f * scale)}")
+        for j, (r, c) in enumerate(zip(el.diel_r_ohm, el.diel_c_f)):
+            lines.append(f"rd{tag}_{j} {node} {tag}d{j} {_v(r / scale)}")
+            lines.append(f"cd{tag}_{j} {tag}d{j} 0 {_v(c * scale)}")
+        if i == n:
+            break
+        chain = [node] + [f"{tag}s{j}" for j in range(len(el.skin_r_ohm) + 1)]
+        lines.append(f"r{tag} {chain[0]} {chain[1]} {_v(el.r_dc_ohm)}")
+        for j, (r, l_h) in enumerate(zip(el.skin_r_ohm, el.skin_l_h)):
+            lines.append(f"rs{tag}_{j} {chain[j + 1]} {chain[j + 2]} {_v(r)}")
+            lines.append(f"ls{tag}_{j} {chain[j + 1]} {chain[j + 2]} {_v(l_h)}")
+        lines.append(f"l{tag} {chain[-1]} {nodes[i + 1]} {_v(el.l_main_h)}")
+    return lines
+
+
+def _connector_lines(side: str, in_node: str, out_node: str, ce: ConnectorElements,
+                     c_gnd_f: float) -> list[str]:
+    """One side's connector L/2-C-L/2 sections; c_gnd_f: each section's ground capacitor."""
+    lines = []
+    prev = in_node
+    for s in range(ce.sections):
+        last = s == ce.sections - 1
+        mid_a = f"{side}k{s}a"
+        nxt = out_node if last else f"{side}k{s}"
+        lines.append(f"lk{side}{s}a {prev} {mid_a} {_v(ce.l_half_h)}")
+        lines.append(f"ck{side}{s} {mid_a} 0 {_v(c_gnd_f)}")
+        lines.append(f"lk{side}{s}b {mid_a} {nxt} {_v(ce.l_half_h)}")
+        prev = nxt
+    return lines
+
+
+def _header_lines(params: ChannelParams, el: LadderElements) -> list[str]:
+    """The trace, ladder and connector lines of a netlist's header."""
+    tr, lad, cn = params.trace, params.ladder, params.connector
+    return [
+        f"* trace: {_v(tr.length_mm)} mm, Z0 {_v(tr.z0_ohm)} ohm, er_eff {_v(tr.er_eff)},"
+        f" tan_delta {_v(tr.tan_delta)}, Rdc {_v(tr.rdc_ohm_per_m)} ohm/m,"
+        f" Rs {_v(tr.rs_ohm_per_m_rthz)} ohm/(m sqrt(Hz))",
+        f"* trace delay {_v(delay_s(tr) * 1e12)} ps: ladder {_v(lad.delay_fraction)} of it in"
+        f" {el.sections} pi sections, T line {_v(el.t_line_delay_s * 1e12)} ps",
+        f"* skin: {len(el.skin_r_ohm)} R||L branches a section (fit error"
+        f" {100 * el.skin_fit_error:.2g} % over {_v(lad.fit_fmin_hz)}..{_v(lad.fit_fmax_hz)} Hz);"
+        f" dielectric: {len(el.diel_r_ohm)} R-C branches a shunt (fit error"
+        f" {100 * el.diel_fit_error:.2g} %)",
+        f"* connector: {_v(cn.z_ohm)} ohm, {_v(cn.delay_ps)} ps, {cn.sections} L-C-L sections",
+    ]
+
+
 def netlist_text(params: ChannelParams, params_name: str, out_name: str) -> str:
     """The subcircuit text; params_name and out_name are the names written in the header."""
     el = ladder_elements(params)
     ce = connector_elements(params.connector)
-    tr, lad, cn = params.trace, params.ladder, params.connector
-    n = el.sections
+    tr, lad = params.trace, params.ladder
     lines = [
         f"* Generated by `python -m tl.channel {params_name} {out_name}` from {params_name};"
         " do not edit.",
@@ -609,50 +999,107 @@ def netlist_text(params: ChannelParams, params_name: str, out_name: str) -> str:
         "* Each side is an uncoupled 50 ohm single-ended line to ground (node 0); driven",
         "* differentially between 50 ohm terminations its S21 is the channel's SDD21.",
         "* Per side: in -> RLGC loss ladder -> lossless T line -> connector L-C-L -> out.",
-        f"* trace: {_v(tr.length_mm)} mm, Z0 {_v(tr.z0_ohm)} ohm, er_eff {_v(tr.er_eff)},"
-        f" tan_delta {_v(tr.tan_delta)}, Rdc {_v(tr.rdc_ohm_per_m)} ohm/m,"
-        f" Rs {_v(tr.rs_ohm_per_m_rthz)} ohm/(m sqrt(Hz))",
-        f"* trace delay {_v(delay_s(tr) * 1e12)} ps: ladder {_v(lad.delay_fraction)} of it in"
-        f" {n} pi sections, T line {_v(el.t_line_delay_s * 1e12)} ps",
-        f"* skin: {len(el.skin_r_ohm)} R||L branches a section (fit error"
-        f" {100 * el.skin_fit_error:.2g} % over {_v(lad.fit_fmin_hz)}..{_v(lad.fit_fmax_hz)} Hz);"
-        f" dielectric: {len(el.diel_r_ohm)} R-C branches a shunt (fit error"
-        f" {100 * el.diel_fit_error:.2g} %)",
-        f"* connector: {_v(cn.z_ohm)} ohm, {_v(cn.delay_ps)} ps, {cn.sections} L-C-L sections",
+        *_header_lines(params, el),
         ".subckt channel in_p in_n out_p out_n",
     ]
     for side in ("p", "n"):
         lines.append(f"* side {side}")
-        nodes = [f"in_{side}"] + [f"{side}{i}" for i in range(1, n + 1)]
-        for i in range(n + 1):
-            # Pi sections: half shunts at both ends, full shunts between sections.
-            scale = 0.5 if i in (0, n) else 1.0
-            node = nodes[i]
-            tag = f"{side}{i}"
-            lines.append(f"cm{tag} {node} 0 {_v(el.c_main_f * scale)}")
-            for j, (r, c) in enumerate(zip(el.diel_r_ohm, el.diel_c_f)):
-                lines.append(f"rd{tag}_{j} {node} {tag}d{j} {_v(r / scale)}")
-                lines.append(f"cd{tag}_{j} {tag}d{j} 0 {_v(c * scale)}")
-            if i == n:
-                break
-            chain = [node] + [f"{tag}s{j}" for j in range(len(el.skin_r_ohm) + 1)]
-            lines.append(f"r{tag} {chain[0]} {chain[1]} {_v(el.r_dc_ohm)}")
-            for j, (r, l_h) in enumerate(zip(el.skin_r_ohm, el.skin_l_h)):
-                lines.append(f"rs{tag}_{j} {chain[j + 1]} {chain[j + 2]} {_v(r)}")
-                lines.append(f"ls{tag}_{j} {chain[j + 1]} {chain[j + 2]} {_v(l_h)}")
-            lines.append(f"l{tag} {chain[-1]} {nodes[i + 1]} {_v(el.l_main_h)}")
-        lines.append(f"t{side} {nodes[-1]} 0 {side}t 0 z0={_v(tr.z0_ohm)}"
+        lines += _ladder_lines(side, f"in_{side}", el, el.c_main_f)
+        lines.append(f"t{side} {side}{el.sections} 0 {side}t 0 z0={_v(tr.z0_ohm)}"
                      f" td={_v(el.t_line_delay_s)} rel={_v(lad.t_rel)}")
-        prev = f"{side}t"
-        for s in range(ce.sections):
-            last = s == ce.sections - 1
-            mid_a, mid_b = f"{side}k{s}a", f"{side}k{s}b"
-            nxt = f"out_{side}" if last else f"{side}k{s}"
-            lines.append(f"lk{side}{s}a {prev} {mid_a} {_v(ce.l_half_h)}")
-            lines.append(f"ck{side}{s} {mid_a} 0 {_v(ce.c_f)}")
-            lines.append(f"lk{side}{s}b {mid_a} {nxt} {_v(ce.l_half_h)}")
-            prev = nxt
+        lines += _connector_lines(side, f"{side}t", f"out_{side}", ce, ce.c_f)
     lines.append(".ends channel")
+    return "\n".join(lines) + "\n"
+
+
+def _modal_end_lines(end: str, a_node: str, b_node: str) -> list[str]:
+    """The even/odd transformation at one end of the coupled T lines (controlled sources).
+
+    Physical nodes a (victim n) and b (aggressor p), modal nodes xe{end}, xo{end}:
+    V_a = v_e + v_o and V_b = v_e - v_o (E sources in series), i_e = (I_a + I_b) / 2 and
+    i_o = (I_a - I_b) / 2 (F sources, I_a and I_b sensed by 0 V sources), so that a modal
+    line of impedance Z_e (Z_o) presents the physical even (odd) impedance Z_e (Z_o)."""
+    xa, xb, xe, xo = f"xa{end}", f"xb{end}", f"xe{end}", f"xo{end}"
+    return [
+        f"vxa{end} {a_node} {xa} 0",
+        f"exa{end}e {xa} {xa}m {xe} 0 1",
+        f"exa{end}o {xa}m 0 {xo} 0 1",
+        f"vxb{end} {b_node} {xb} 0",
+        f"exb{end}e {xb} {xb}m {xe} 0 1",
+        f"exb{end}o {xb}m 0 {xo} 0 -1",
+        f"fxe{end}a 0 {xe} vxa{end} 0.5",
+        f"fxe{end}b 0 {xe} vxb{end} 0.5",
+        f"fxo{end}a 0 {xo} vxa{end} 0.5",
+        f"fxo{end}b 0 {xo} vxb{end} -0.5",
+    ]
+
+
+def coupled_netlist_text(params: ChannelParams, params_name: str, out_name: str) -> str:
+    """The coupled subcircuit `channel_xt` (XT_PORTS); raises ParamError without [coupling]."""
+    el = ladder_elements(params)
+    ce = connector_elements(params.connector)
+    xe = coupled_elements(params)
+    cpl = require_coupling(params)
+    tr, lad = params.trace, params.ladder
+    n = el.sections
+    lines = [
+        f"* Generated by `python -m tl.channel --coupled {params_name} {out_name}` from"
+        f" {params_name}; do not edit.",
+        "* Coupled channel: the victim's pair (v) and the aggressor's pair (a) side by side,",
+        "* each 100 ohm differential with one connector (bench only). Every trace is the",
+        "* uncoupled channel's 50 ohm line to ground (node 0); the aggressor's p trace runs",
+        "* beside the victim's n trace over the whole length and through the connector, coupled",
+        f"* by Lm'/L' = {_v(cpl.lm_over_l)} and Cm'/C' = {_v(cpl.cm_over_c)}"
+        " (the Maxwell diagonal kept: the ground capacitor is C - Cm).",
+        "* Per trace: in -> RLGC loss ladder -> lossless T line -> connector L-C-L -> out.",
+        "* Coupled pair: each ladder section's main inductors coupled by K, a mutual capacitor",
+        "* between their nodes; the T lines as even and odd modal lines between controlled-",
+        "* source transformations at both ends (exact for a symmetric pair); the connector's",
+        "* inductors coupled by K, a mutual capacitor at each section's middle.",
+        *_header_lines(params, el),
+        f"* coupled ladder section: M {_v(xe.m_ladder_h)} H (K {_v(xe.k_ladder)}),"
+        f" Cmut {_v(xe.c_mut_ladder_f)} F",
+        f"* modal T lines: even {_v(xe.z_even_ohm)} ohm {_v(xe.t_even_s * 1e12)} ps,"
+        f" odd {_v(xe.z_odd_ohm)} ohm {_v(xe.t_odd_s * 1e12)} ps",
+        f"* coupled connector section: K {_v(cpl.lm_over_l)}, Cmut {_v(xe.c_mut_conn_f)} F",
+        ".subckt channel_xt " + " ".join(XT_PORTS),
+    ]
+    coupled = ("vn", "ap")
+    for side in ("vp", "vn", "ap", "an"):
+        lane, pol = side[0], side[1]
+        pin, pout = f"{lane}in_{pol}", f"{lane}out_{pol}"
+        lines.append(f"* trace {side}")
+        if side in coupled:
+            lines += _ladder_lines(side, pin, el, xe.c_gnd_ladder_f)
+            lines += _connector_lines(side, f"{side}t", pout, ce, xe.c_gnd_conn_f)
+        else:
+            lines += _ladder_lines(side, pin, el, el.c_main_f)
+            lines.append(f"t{side} {side}{n} 0 {side}t 0 z0={_v(tr.z0_ohm)}"
+                         f" td={_v(el.t_line_delay_s)} rel={_v(lad.t_rel)}")
+            lines += _connector_lines(side, f"{side}t", pout, ce, ce.c_f)
+    lines.append("* coupling of trace vn and trace ap: ladder")
+    if xe.k_ladder > 0:
+        lines += [f"kx{i} lvn{i} lap{i} {_v(xe.k_ladder)}" for i in range(n)]
+    if xe.c_mut_ladder_f > 0:
+        nodes = [("vin_n", "ain_p")] + [(f"vn{i}", f"ap{i}") for i in range(1, n + 1)]
+        for i, (a, b) in enumerate(nodes):
+            scale = 0.5 if i in (0, n) else 1.0
+            lines.append(f"cx{i} {a} {b} {_v(xe.c_mut_ladder_f * scale)}")
+    lines.append("* coupling of trace vn and trace ap: even and odd modal T lines")
+    lines += _modal_end_lines("1", f"vn{n}", f"ap{n}")
+    lines.append(f"txe xe1 0 xe2 0 z0={_v(xe.z_even_ohm)} td={_v(xe.t_even_s)}"
+                 f" rel={_v(lad.t_rel)}")
+    lines.append(f"txo xo1 0 xo2 0 z0={_v(xe.z_odd_ohm)} td={_v(xe.t_odd_s)}"
+                 f" rel={_v(lad.t_rel)}")
+    lines += _modal_end_lines("2", "vnt", "apt")
+    lines.append("* coupling of trace vn and trace ap: connector")
+    for s in range(ce.sections):
+        if cpl.lm_over_l > 0:
+            lines.append(f"kxk{s}a lkvn{s}a lkap{s}a {_v(cpl.lm_over_l)}")
+            lines.append(f"kxk{s}b lkvn{s}b lkap{s}b {_v(cpl.lm_over_l)}")
+        if xe.c_mut_conn_f > 0:
+            lines.append(f"cxk{s} vnk{s}a apk{s}a {_v(xe.c_mut_conn_f)}")
+    lines.append(".ends channel_xt")
     return "\n".join(lines) + "\n"
 
 
@@ -670,7 +1117,9 @@ def netlist_node_count(text: str) -> int:
         if not inside or not low or low.startswith("*"):
             continue
         words = low.split()
-        count = 4 if words[0].startswith("t") else 2
+        if words[0].startswith("k"):
+            continue  # a K element names two inductors, no node
+        count = 4 if words[0].startswith(("t", "e")) else 2
         nodes.update(w for w in words[1:1 + count] if w != "0")
     return len(nodes)
 
@@ -703,6 +1152,22 @@ def pulse_response_fft(params: ChannelParams, t_s: np.ndarray, dt_s: float = 0.2
     return np.interp(t_s, np.arange(n_fft) * dt_s, y)
 
 
+COUPLED_PATHS = ("sdd21", "fext", "next")  # the fields of CoupledTransfers, by name
+
+
+def coupled_pulse_response_fft(params: ChannelParams, path: str, t_s: np.ndarray,
+                               dt_s: float = 0.25e-12, n_fft: int = 1 << 16) -> np.ndarray:
+    """Inverse FFT of one coupled transfer (path: "sdd21", "fext" or "next" of
+    coupled_transfers) times the 1-UI pulse's spectrum, sampled at t_s: the differential
+    response to a 1 V incident differential pulse at the driven pair (V)."""
+    if path not in COUPLED_PATHS:
+        raise ValueError(f"path must be one of {', '.join(COUPLED_PATHS)}, got {path!r}")
+    f_hz = np.fft.rfftfreq(n_fft, dt_s)
+    h = getattr(coupled_transfers(f_hz, params), path)
+    y = np.fft.irfft(h * pulse_spectrum(f_hz), n_fft) / dt_s
+    return np.interp(t_s, np.arange(n_fft) * dt_s, y)
+
+
 # --------------------------------------------------------------------------------------
 # Command line
 # --------------------------------------------------------------------------------------
@@ -714,12 +1179,15 @@ def main(argv: list[str] | None = None) -> int:
         description="Generate the channel subcircuit from its parameter file.")
     parser.add_argument("--check", action="store_true",
                         help="compare the generated text with NETLIST; exit 1 if it differs")
+    parser.add_argument("--coupled", action="store_true",
+                        help="the coupled form (subcircuit channel_xt; needs [coupling])")
     parser.add_argument("params", help="parameter file (TOML)")
     parser.add_argument("netlist", help="subcircuit file to write or check")
     args = parser.parse_args(argv)
     try:
         params = load_params(args.params)
-        text = netlist_text(params, _repo_relative(args.params), _repo_relative(args.netlist))
+        write = coupled_netlist_text if args.coupled else netlist_text
+        text = write(params, _repo_relative(args.params), _repo_relative(args.netlist))
     except ParamError as err:
         print(f"tl.channel: {args.params}: {err}", file=sys.stderr)
         return 2

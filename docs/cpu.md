@@ -279,3 +279,16 @@ KLU, the records within 1.1 uV. The ESD adds no CPU that these pairs can tell ap
 ss`): 295.7 s of user CPU, 5 min 7 s wall, its characterisation 267.6 s (static 70.2 s under
 KLU). The wake bench at ss (`signoff sim signoff/trimlevel.toml wake --corner ss`): cpu_s 136.8,
 2 min 31 s wall; its deck holds tx_bias on a bench reference without the pin's ESD, as before.
+
+## The coupled channel (branch s15_chan)
+
+- pytest tests/test_channel_xt.py: 26 tests, 8 ngspice runs of ideal elements (the 2 ns
+  1-UI pulse transient of two instances 7.4 s of CPU, the rest about 1 s each), 36 s wall on
+  one core (working tree of 97febe2); tests/test_channel.py beside it unchanged (16 s).
+- What channel/channel_xt.spice costs in a long transient, against two uncoupled
+  channel/channel.spice (victim and aggressor), both driven by 50 ohm a side into 50 ohm,
+  square waves, 200 ns, `tran 0.5p 200n 0 5p` under trap reltol=1e-3 (the lane's options), one
+  ngspice thread, by hand in a scratch folder (working tree of 508329a): 64.1 s of user CPU
+  against 59.3 s (8 % more), 110611 against 113177 iterations. The coupled netlist has 1508
+  nodes and 2963 elements against 1496 and 2896 for the two channels: 24 K, 23 mutual
+  capacitors, 8 E, 8 F and 4 0 V current senses more; four T lines in both.
