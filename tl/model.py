@@ -102,6 +102,7 @@ class ModelParams:
     tap_delay_s: np.ndarray       # [slot][0 rise, 1 fall] (s)
     dj_pp_s: float
     noise_v_rms: float
+    near_pulse_v: dict | None = None   # path -> near-end (pad) pulse on the same grid (V), if characterised
 
 
 def _num(d, key, lo=-math.inf, hi=math.inf):
@@ -138,13 +139,18 @@ def params_from_dict(d: dict) -> ModelParams:
     if n < (pre + 4) * P or n % P:
         raise ModelError(f"pulse_v: {n} samples is not a whole number of UI past the pre-cursors")
     pulses = {p: _array(pv[p], (n,), f"pulse_v.{p}") for p in PATHS}
+    near = d.get("pulse_near_v")                  # optional: files made before the crosstalk term
+    if near is not None:
+        if not isinstance(near, dict) or sorted(near) != sorted(PATHS):
+            raise ModelError("pulse_near_v: needs exactly the paths " + ", ".join(PATHS))
+        near = {p: _array(near[p], (n,), f"pulse_near_v.{p}") for p in PATHS}
     return ModelParams(ui_s=ui, points_per_ui=P, pulse_pre_ui=pre, pulse_v=pulses,
                        baseline_v=_num(d, "pulse_baseline_v", -2, 2),
                        static_far_v=_array(d.get("static_far_v"), (4,), "static_far_v"),
                        main_delay_s=_array(d.get("mux_main_delay_ps"), (4, 2), "mux_main_delay_ps") * 1e-12,
                        tap_delay_s=_array(d.get("mux_tap_delay_ps"), (4, 2), "mux_tap_delay_ps") * 1e-12,
                        dj_pp_s=_num(d, "mux_dj_pp_ps", 0, 100) * 1e-12,
-                       noise_v_rms=_num(d, "noise_v_rms", 0, 1))
+                       noise_v_rms=_num(d, "noise_v_rms", 0, 1), near_pulse_v=near)
 
 
 def load_params(path) -> ModelParams:
@@ -257,6 +263,15 @@ def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: boo
     Each path X adds sum_n (b_X[n] - b_X[n-1]) s_X(t - nT - d_X[n]) with b_X[-1] = q_X, and the
     held q_X adds q_X s_X(end) (and its share of the tail past the window) at every t.
     """
+    return _superpose(mp, levels, level_nonlinearity(mp), None, with_timing, with_levels, held_mean)
+
+
+def _superpose(mp: ModelParams, levels, nl: np.ndarray, nl_step_v: float | None, with_timing: bool,
+               with_levels: bool, held_mean: bool) -> np.ndarray:
+    """v(t) of waveform(): the paths of mp, the level nonlinearity nl (n_L, V) shaped by the MSB
+    path's step over nl_step_v (None: that step's own end S_m, so that it ends at n_L), and the
+    tail past the window. The crosstalk term (coupled_waveform) passes the aggressor's paths at
+    the victim's far end and the victim's own n_L and S_m."""
     levels = np.asarray(levels)
     if levels.ndim != 1 or levels.size < 16 or not np.all(np.isin(levels, (0, 1, 2, 3))):
         raise ModelError("levels must be at least 16 level indices 0..3")
@@ -280,12 +295,11 @@ def waveform(mp: ModelParams, levels, with_timing: bool = True, with_levels: boo
             _add_edges(v, steps[p], edges, d[edges] / mp.ui_s * P, change[edges], mp)
     if with_levels:
         # the level nonlinearity at the cursor, shaped by the MSB path's step
-        nl = level_nonlinearity(mp)
-        unit = steps["m"] / steps["m"][-1]
+        unit = steps["m"] / (steps["m"][-1] if nl_step_v is None else nl_step_v)
         nl_held = float(np.mean(nl[levels])) if held_mean else 0.0
         dn = np.diff(np.concatenate([[nl_held], nl[levels]]))
         edges = np.nonzero(np.abs(dn) > 0)[0]
-        v += nl_held
+        v += nl_held * unit[-1]
         if edges.size:
             _add_edges(v, unit, edges, np.zeros(edges.size), dn[edges], mp)
         # the tail past the pulse window, spread evenly over as long again
@@ -481,12 +495,12 @@ def contributions(mp: ModelParams, phase_s: float) -> np.ndarray:
     return f
 
 
-def peak_distortion(mp: ModelParams, phase_s: float, cursor: int) -> np.ndarray:
+def peak_distortion(mp: ModelParams, phase_s: float, cursor: int,
+                    coupling: "Coupling | None" = None) -> np.ndarray:
     """h_i^PD for i = 0, 1, 2 at sampling phase phase_s (s from the edge of the cursor's UI),
-    with row ``cursor`` of contributions() the cursor."""
-    f = contributions(mp, phase_s)
-    main = f[cursor] + level_nonlinearity(mp)
-    isi = np.delete(f, cursor, axis=0)
+    with row ``cursor`` of contributions() the cursor; with ``coupling``, every row of the
+    aggressor's xtalk_contributions is ISI too (its symbols independent of the victim's)."""
+    main, isi = _isi_rows(mp, phase_s, cursor, coupling)
     spread = float(np.sum(isi.max(axis=1) - isi.min(axis=1)))
     return np.array([main[i + 1] - main[i] - spread for i in range(3)])
 
@@ -529,11 +543,11 @@ def _tail_quantiles(offset: float, pmf: np.ndarray, sigma: float, p_target: floa
 
 
 def statistical_margin(mp: ModelParams, phase_s: float, cursor: int, sigma_v: float,
-                       ser: float = TARGET_SER) -> np.ndarray:
-    """h_i(SER) for i = 0, 1, 2: the opening between the quantiles of the two levels' tails."""
-    f = contributions(mp, phase_s)
-    main = f[cursor] + level_nonlinearity(mp)
-    offset, pmf = _isi_pmf(np.delete(f, cursor, axis=0))
+                       ser: float = TARGET_SER, coupling: "Coupling | None" = None) -> np.ndarray:
+    """h_i(SER) for i = 0, 1, 2: the opening between the quantiles of the two levels' tails
+    (with ``coupling``, the aggressor's rows in the ISI distribution, as peak_distortion)."""
+    main, isi = _isi_rows(mp, phase_s, cursor, coupling)
+    offset, pmf = _isi_pmf(isi)
     out = []
     x_lo, x_hi = _tail_quantiles(offset, pmf, sigma_v, ser)
     for i in range(3):
@@ -546,9 +560,11 @@ def timing_offsets_s(mp: ModelParams) -> np.ndarray:
     return np.concatenate([mp.main_delay_s.ravel(), mp.tap_delay_s.ravel()])
 
 
-def slope_rms(mp: ModelParams, levels, latency_ui: int, phase: int) -> float:
-    """rms of dv/dt at the sampling instants of the model waveform (V/s)."""
-    v = waveform(mp, levels)
+def slope_rms(mp: ModelParams, levels, latency_ui: int, phase: int, coupling: "Coupling | None" = None,
+              aggressor_levels=None) -> float:
+    """rms of dv/dt at the sampling instants of the model waveform (V/s), with the aggressor's
+    x(t) if ``coupling`` is given."""
+    v = waveform(mp, levels) if coupling is None else xtalk_waveform(mp, coupling, levels, aggressor_levels)
     P = mp.points_per_ui
     dv = np.gradient(v) * P / mp.ui_s
     idx = (np.arange(len(levels)) + latency_ui) * P + phase
@@ -571,26 +587,225 @@ class Margins:
 
 
 def margins(mp: ModelParams, levels, skip_symbols: int, symbols: int, rj_s_rms: float = RJ_S_RMS,
-            bathtub_points: int = 32) -> Margins:
-    se = subeyes_from_params(mp, levels, skip_symbols, symbols)
+            bathtub_points: int = 32, coupling: "Coupling | None" = None, aggressor_levels=None) -> Margins:
+    """Sub-eyes on the symbols, peak distortion, the margin at TARGET_SER and its bathtub; with
+    ``coupling`` and the aggressor's symbols (aligned), all of them with the crosstalk."""
+    if coupling is None:
+        se = subeyes_from_params(mp, levels, skip_symbols, symbols)
+    else:
+        se = xtalk_subeyes_from_params(mp, coupling, levels, aggressor_levels, skip_symbols, symbols)
     P = mp.points_per_ui
     cursor = se.latency_ui + mp.pulse_pre_ui
-    slope = slope_rms(mp, levels, se.latency_ui, se.phase)
+    slope = slope_rms(mp, levels, se.latency_ui, se.phase, coupling, aggressor_levels)
     sigma = math.sqrt(mp.noise_v_rms ** 2 + (slope * rj_s_rms) ** 2)
     offs = timing_offsets_s(mp)
 
     def worst(fn, phase_s):
         return np.min(np.array([fn(phase_s - d) for d in offs]), axis=0)
     phase_s = se.phase / P * mp.ui_s
-    pd = worst(lambda ph: peak_distortion(mp, ph, cursor), phase_s)
-    st = worst(lambda ph: statistical_margin(mp, ph, cursor, sigma), phase_s)
+    pd = worst(lambda ph: peak_distortion(mp, ph, cursor, coupling), phase_s)
+    st = worst(lambda ph: statistical_margin(mp, ph, cursor, sigma, coupling=coupling), phase_s)
     bt_ph, bt_m = [], []
-    for k in range(bathtub_points + 1):           # -0.5 .. +0.5 UI about the receiver's phase
+    for k in range(bathtub_points + 1 if bathtub_points > 0 else 0):   # -0.5 .. +0.5 UI about the receiver's phase (none: 0)
         u = k / bathtub_points - 0.5
         bt_ph.append(u)
-        bt_m.append(float(np.min(worst(lambda x: statistical_margin(mp, x, cursor, sigma),
+        bt_m.append(float(np.min(worst(lambda x: statistical_margin(mp, x, cursor, sigma, coupling=coupling),
                                        phase_s + u * mp.ui_s))))
     return Margins(subeyes=se, pd_subeyes_v=tuple(float(x) for x in pd),
                    stat_subeyes_v=tuple(float(x) for x in st), vmargin_v=float(np.min(st)),
                    sigma_v=sigma, noise_v_rms=mp.noise_v_rms, rj_s_rms=rj_s_rms, dj_pp_s=mp.dj_pp_s,
                    bathtub_phase_ui=tuple(bt_ph), bathtub_margin_v=tuple(bt_m))
+
+
+# ---------------------------------------------------------------- the aggressor lane (crosstalk)
+#
+# | quantity                                                | symbol        | name in code            | unit |
+# |---------------------------------------------------------|---------------|-------------------------|------|
+# | near-end (pad) pulse response of path X, one UI 0 -> 1   | q_X(t)        | ``near_pulse_v[X]``     | V    |
+# | coupled channel: aggressor pads to victim's far end      | X(f) = V_rx,victim / V_pad,aggressor | ``x_of_f`` | 1 |
+# | the victim's through at DC (its own pads to its far end) | T(0)          | -                       | 1    |
+# | ratio of the two at DC                                   | k_0 = X(0) / T(0) | ``Coupling.dc_ratio`` | 1    |
+# | aggressor's path X at the victim's far end               | c_X(t) = IFFT[FFT[q_X] X](t) | ``Coupling.path.pulse_v[X]`` | V |
+# | its far-end levels (for the tail past the window)        | k_0 V_L       | ``Coupling.path.static_far_v`` | V |
+# | aggressor's level index in UI n                          | A[n]          | ``aggressor_levels``    | 0..3 |
+# | crosstalk at the victim's far end                        | x(t): v(t) of the waveform's equation with p_X -> c_X, V_L -> k_0 V_L, the symbols A[n], and the level nonlinearity n_L shaped by c_m's step over the victim's S_m | ``coupled_waveform`` | V |
+# | victim's far end with the aggressor sending              | v(t) + x(t)   | ``xtalk_waveform``      | V    |
+# | aggressor's contribution, symbol k UI before the sample  | g_k(L) = f_k(L) of c_X, plus n_L c_m(kT + phi) / S_m | ``xtalk_contributions`` | V |
+# | peak distortion with crosstalk                           | h_i^PD - sum_k (max_L g_k - min_L g_k) | ``peak_distortion(..., coupling)`` | V |
+# | aggressor's PRBS13, against the victim's                 | A[n] = p[j + K] when the victim sends p[j], K = 4096 | ``AGGRESSOR_OFFSET_SYMBOLS`` | symbols |
+# | penalty over one period                                  | min sub-eye alone - min sub-eye with x(t) | ``XtalkPeriod.penalty_v`` | V |
+#
+# The aggressor is the victim's transmitter at the same corner and codes (a lane of the same
+# transmitter, on the same clocks): its near-end pulses are the victim's own q_X, measured at the
+# pads with the transmitter's own output impedance into the channel, and its transition delays
+# are the victim's tables. Both lanes' symbols are aligned (symbol n of each has its edge at nT),
+# the worst case for far-end crosstalk. X(f) is the transfer from the aggressor's pad voltage
+# (an ideal source there) to the victim's far-end receiver, with the victim's pads terminated as
+# its transmitter terminates them (100 ohm differential: the z code trims it there); with that
+# termination X holds the far-end crosstalk and the near-end crosstalk that the victim's
+# transmitter reflects, so no separate NEXT term is added. The caller names the termination
+# (Coupling.note). The aggressor's pad voltage is taken as on the uncoupled channel (the
+# coupling's effect back on the aggressor's own pads is second order). X is evaluated on the
+# bins of an FFT of 4 windows or more; at 0 Hz on 1 Hz (a ladder's DC, as tl.ami does).
+
+AGGRESSOR_OFFSET_SYMBOLS = (prbs.PERIOD + 1) // 2   # K = 4096: half a period of 8191 symbols
+DC_PROBE_HZ = 1.0                                    # X at "0 Hz" is evaluated at this frequency
+
+
+@dataclass(frozen=True)
+class Coupling:
+    """The aggressor lane's paths at the victim's far end (one corner, one set of codes)."""
+    path: ModelParams             # c_X, k_0 V_L, the victim's mux tables; no noise
+    level_nl_v: np.ndarray        # n_L of the transmitter's levels at the victim's far end (V)
+    level_step_v: float           # S_m: the victim's far-end MSB step at the window's end (V)
+    dc_ratio: float               # k_0 = X(0) / T(0)
+    note: str                     # what X is (channel, terminations)
+
+
+def coupled_pulses(near: dict, x_of_f, points_per_ui: int, ui_s: float) -> dict:
+    """c_X = IFFT[FFT[q_X] X] on the pulse grid, for every path: the FFT over the smallest
+    power of two of at least 4 windows (the response past the window is the tail's), kept to
+    the window."""
+    n = near["m"].size
+    nfft = 1 << (4 * n - 1).bit_length()
+    f = np.fft.rfftfreq(nfft, ui_s / points_per_ui)
+    f[0] = DC_PROBE_HZ
+    x = np.asarray(x_of_f(f), dtype=complex)
+    if x.shape != f.shape or not np.all(np.isfinite(x)):
+        raise ModelError(f"the coupling's transfer gives {x.shape} values (or not finite) for {f.size} bins")
+    return {p: np.fft.irfft(np.fft.rfft(near[p], nfft) * x, nfft)[:n] for p in PATHS}
+
+
+def coupling_from_pulses(mp: ModelParams, pulses: dict, dc_ratio: float, note: str = "") -> Coupling:
+    """The coupling of the aggressor's far-end paths c_X (on mp's grid) and k_0."""
+    n = mp.pulse_v["m"].size
+    if sorted(pulses) != sorted(PATHS):
+        raise ModelError("coupling pulses: needs exactly the paths " + ", ".join(PATHS))
+    c = {p: _array(pulses[p], (n,), f"coupling pulse {p}") for p in PATHS}
+    if not (isinstance(dc_ratio, (int, float)) and math.isfinite(dc_ratio)):
+        raise ModelError(f"the coupling's DC ratio is not a number: {dc_ratio!r}")
+    path = ModelParams(ui_s=mp.ui_s, points_per_ui=mp.points_per_ui, pulse_pre_ui=mp.pulse_pre_ui,
+                       pulse_v=c, baseline_v=dc_ratio * mp.baseline_v,
+                       static_far_v=dc_ratio * np.asarray(mp.static_far_v),
+                       main_delay_s=mp.main_delay_s, tap_delay_s=mp.tap_delay_s, dj_pp_s=mp.dj_pp_s,
+                       noise_v_rms=0.0)
+    s_m = float(step_response(mp.pulse_v["m"], mp.points_per_ui)[-1])
+    return Coupling(path=path, level_nl_v=level_nonlinearity(mp), level_step_v=s_m,
+                    dc_ratio=float(dc_ratio), note=note)
+
+
+def coupling(mp: ModelParams, x_of_f, t_dc: float, note: str = "") -> Coupling:
+    """The coupling from the victim's near-end pulses (mp.near_pulse_v, the characterisation's)
+    through X(f) = x_of_f(f_hz), with k_0 = X(0) / t_dc (t_dc = T(0), the victim's through)."""
+    if mp.near_pulse_v is None:
+        raise ModelError("the model parameter file holds no near-end pulses (pulse_near_v): made "
+                         "before the crosstalk term; characterise again")
+    if not (isinstance(t_dc, (int, float)) and math.isfinite(t_dc) and t_dc > 0):
+        raise ModelError(f"T(0) must be a positive number: {t_dc!r}")
+    x0 = complex(np.asarray(x_of_f(np.array([DC_PROBE_HZ])), dtype=complex)[0])
+    pulses = coupled_pulses(mp.near_pulse_v, x_of_f, mp.points_per_ui, mp.ui_s)
+    return coupling_from_pulses(mp, pulses, x0.real / t_dc, note)
+
+
+def coupled_waveform(cp: Coupling, aggressor_levels, with_timing: bool = True, with_levels: bool = True,
+                     held_mean: bool = False) -> np.ndarray:
+    """x(t): the aggressor's symbols at the victim's far end, on the victim's grid and length
+    (waveform's arguments, for the aggressor's levels)."""
+    return _superpose(cp.path, aggressor_levels, cp.level_nl_v, cp.level_step_v, with_timing,
+                      with_levels, held_mean)
+
+
+def _pair(victim_levels, aggressor_levels):
+    v, a = np.asarray(victim_levels), np.asarray(aggressor_levels)
+    if v.shape != a.shape:
+        raise ModelError(f"victim and aggressor send {v.shape} and {a.shape} symbols: aligned "
+                         f"lanes send as many")
+    return v, a
+
+
+def xtalk_waveform(mp: ModelParams, cp: Coupling, victim_levels, aggressor_levels,
+                   held_mean: bool = False) -> np.ndarray:
+    """v(t) + x(t): the victim's far end with the aggressor sending, symbols aligned."""
+    v, a = _pair(victim_levels, aggressor_levels)
+    return waveform(mp, v, held_mean=held_mean) + coupled_waveform(cp, a, held_mean=held_mean)
+
+
+def xtalk_subeyes_from_params(mp: ModelParams, cp: Coupling, victim_levels, aggressor_levels,
+                              skip_symbols: int, symbols: int, held_mean: bool = False) -> SubEyes:
+    """The victim's sub-eyes with the aggressor sending, by the bench receiver of tl.eye."""
+    v, _ = _pair(victim_levels, aggressor_levels)
+    res = eye.measure_eye(xtalk_waveform(mp, cp, victim_levels, aggressor_levels, held_mean), v,
+                          mp.points_per_ui, MAX_LATENCY_UI, skip_symbols, symbols)
+    return _subeyes(res)
+
+
+def xtalk_contributions(cp: Coupling, phase_s: float) -> np.ndarray:
+    """g_k(L): rows as contributions() (the aggressor's symbol k UI before the sampled UI, then
+    the tail past the window), columns L = 0..3; every row is independent of the victim."""
+    g = contributions(cp.path, phase_s)
+    c_m = sample_pulses(cp.path, phase_s)["m"]
+    g[:c_m.size] += np.outer(c_m / cp.level_step_v, cp.level_nl_v)
+    return g
+
+
+def _isi_rows(mp: ModelParams, phase_s: float, cursor: int, coupling: Coupling | None):
+    f = contributions(mp, phase_s)
+    main = f[cursor] + level_nonlinearity(mp)
+    isi = np.delete(f, cursor, axis=0)
+    if coupling is not None:
+        isi = np.vstack([isi, xtalk_contributions(coupling, phase_s)])
+    return main, isi
+
+
+@dataclass(frozen=True)
+class XtalkPeriod:
+    """The victim's sub-eyes over one whole PRBS13 period alone and with the aggressor."""
+    alone: SubEyes                # the slot alignment of least smallest sub-eye, alone
+    with_aggressor: SubEyes       # the same with the aggressor (its own worst alignment)
+    alone_min_by_alignment_v: tuple
+    with_min_by_alignment_v: tuple
+    offset_symbols: int           # K
+    penalty_v: float              # alone.subeye_min_v - with_aggressor.subeye_min_v
+
+
+def period_xtalk(mp: ModelParams, cp: Coupling, offset_symbols: int = AGGRESSOR_OFFSET_SYMBOLS,
+                 symbols=None) -> XtalkPeriod:
+    """The penalty over one whole period: in each of the four slot alignments r (as
+    period_subeyes) one record of U_r lead-in symbols, the N period symbols and
+    steady_trail_ui more, the victim sending p[j] and the aggressor p[j + K] in the same UI;
+    the receiver measures the N symbols alone and with the aggressor; each takes its alignment
+    of least smallest sub-eye."""
+    per = np.asarray(prbs.period_symbols() if symbols is None else symbols)
+    n = per.size
+    if per.ndim != 1 or n < 16:
+        raise ModelError(f"a period of {per.size} symbols")
+    lead, trail, P = steady_lead_ui(mp), steady_trail_ui(mp), mp.points_per_ui
+    alone, both = [], []
+    for r in range(4):
+        lead_r = lead + (-r - lead) % 4
+        count = lead_r + n + trail
+        vic = _cyclic(per, -lead_r, count)
+        agg = _cyclic(per, offset_symbols - lead_r, count)
+        v = waveform(mp, vic)
+        alone.append(_subeyes(eye.measure_eye(v, vic, P, MAX_LATENCY_UI, lead_r, n)))
+        both.append(_subeyes(eye.measure_eye(v + coupled_waveform(cp, agg), vic, P, MAX_LATENCY_UI, lead_r, n)))
+    a_min = [se.subeye_min_v for se in alone]
+    b_min = [se.subeye_min_v for se in both]
+    a, b = alone[int(np.argmin(a_min))], both[int(np.argmin(b_min))]
+    return XtalkPeriod(alone=a, with_aggressor=b, alone_min_by_alignment_v=tuple(a_min),
+                       with_min_by_alignment_v=tuple(b_min), offset_symbols=int(offset_symbols),
+                       penalty_v=float(a.subeye_min_v - b.subeye_min_v))
+
+
+def predict_xtalk_subeyes(params_path, victim_levels, aggressor_levels, skip_symbols: int, symbols: int,
+                          x_of_f, t_dc: float, held_mean: bool = False, note: str = "") -> tuple:
+    """The two-lane bench's entry: the model parameter file (made at the bench's corner and
+    codes, with near-end pulses), the two streams that the bench's victim and aggressor send
+    (level indices, aligned), the bench's skip and count, the coupled channel's X(f) and the
+    victim's T(0), the value held before the record (held_mean: each lane's record's mean, as
+    the bench's far end). Returns (sub-eyes with the aggressor, sub-eyes of the victim alone,
+    the Coupling); error_pct(with, transistor heights) is the row's model_error_pct."""
+    mp = load_params(params_path)
+    cp = coupling(mp, x_of_f, t_dc, note)
+    return (xtalk_subeyes_from_params(mp, cp, victim_levels, aggressor_levels, skip_symbols, symbols, held_mean),
+            subeyes_from_params(mp, victim_levels, skip_symbols, symbols, held_mean), cp)
