@@ -16,7 +16,7 @@ tx_idac, tx_drv, tx_coil and both tx_esd, with the channel and the bench receive
 | char_sense.sp     | transient, 820 ns          | the sense path's settling after a change of sel and of swap, into tx_cmp |
 | char_settle.sp    | transient, 550 ns (KLU)    | wake (sleep high -> low), a DAC code step, a z step |
 | char_cmp.sp       | ``.noise``, ``.ac`` and a transient of tx_cmp at four common modes | the comparator's decision time and input noise (``cmp_decision_ns``, ``cmp_noise_v_rms``) |
-| char_pulse.sp     | transient, 26 ns (KLU)     | single-UI pulse responses of the MSB, LSB, MSB-tap and LSB-tap paths at the pads |
+| char_pulse.sp     | transient, 26 ns (KLU)     | single-UI pulse responses of the MSB, LSB, MSB-tap and LSB-tap paths at the pads (kept as ``pulse_near_v``: the aggressor lane's near end, for tl.model's crosstalk term) |
 | char_transfer.sp  | op and ``.ac`` of the channel and bench receiver, ideal sources at the pads | the channel's exact transfer T(f) = V_rx / V_pad, which takes the pulses at the pads to the far end (the model's input; lib.exact_far_end) |
 | char_mux.sp       | transient, tx_ckbuf + tx_mux4 (main and tap) | each slot's and each transition's delay |
 | char_noise.sp     | ``.noise`` (Sparse 1.3)    | far-end noise of the output stage and the receiver termination |
@@ -613,6 +613,16 @@ def pulse_responses(data: np.ndarray, starts: dict, t_first: float) -> dict:
     return out
 
 
+def near_end_pulses(data: np.ndarray, starts: dict, t_first: float) -> dict:
+    """The pulse deck's near-end pulses, v(pad_p) - v(pad_n) (its record's third column), on
+    the grid of pulse_responses: the transmitter's pulse at its pads, which tl.model takes
+    through the coupled channel to the victim's far end when the same transmitter is the
+    aggressor lane."""
+    if data.ndim != 2 or data.shape[1] < 3:
+        raise BenchError("pulse record holds no near-end column")
+    return pulse_responses(data[:, [0, 2]], starts, t_first)
+
+
 # ---------------------------------------------------------------- mux timing
 
 def mux_bits(n: int) -> list[int]:
@@ -1050,6 +1060,8 @@ def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: 
     cpu["pulse"] = run_deck(deck, "char_pulse.dat")
     pulses = lib.read_wrdata(run_dir / "char_pulse.dat", 2, min_rows=50, time_scale=True)
     pr = pulse_responses(pulse_far_end(run_dir, pulses, cpu), starts, t_first)
+    # the same pulses at the pads (the aggressor lane's near end, for tl.model's crosstalk term)
+    pr["near"] = near_end_pulses(pulses, starts, t_first)
     bits = mux_bits(MUX_SYMBOLS)
     deck, t_mux = write_mux_deck(run_dir, header, netlist, c, bits)
     cpu["mux"] = run_deck(deck, "char_mux.dat")
@@ -1125,6 +1137,8 @@ def model_dict(gen: str, c, codes: Codes, pr: dict, far_levels_v, mt: "MuxTiming
             "pulse_pre_ui": PULSE_PRE_UI,
             "pulse_baseline_v": pr["baseline_v"],
             "pulse_v": {p: pr[p] for p in PATHS},
+            "pulse_near_baseline_v": pr["near"]["baseline_v"],
+            "pulse_near_v": {p: pr["near"][p] for p in PATHS},
             "static_far_v": list(far_levels_v),
             "mux_main_delay_ps": mt.main_delay_ps,
             "mux_tap_delay_ps": mt.tap_delay_ps,

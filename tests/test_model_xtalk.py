@@ -198,3 +198,36 @@ def test_garbled_near_end_pulses_fail():
     for bad in ({"m": [0.0] * 5}, {p: rect({}).tolist()[:-1] for p in model.PATHS}, "pulses"):
         with pytest.raises(model.ModelError, match="pulse_near_v"):
             model.params_from_dict({**d, "pulse_near_v": bad})
+
+
+def test_characterisation_keeps_the_near_end_pulses():
+    """benches/characterise.py's near_end_pulses on a made-up pulse record (t, far end, near
+    end): each path's one-UI near-end pulse of 0.4, 0.2, 0.1, 0.05 V on a 0.01 V baseline comes
+    back as that rectangle on the model's grid, PULSE_PRE_UI after the window's start, the
+    baseline taken out; tl.model reads it as near_pulse_v. A record with no near-end column fails."""
+    from benches import characterise as ch
+    starts = ch.pulse_times(1e-9)
+    t = np.arange(0, starts["tl"] + (ch.PULSE_LEN_UI + 2) * ch.UI_S, ch.UI_S / 256)
+    near = np.full(t.size, 0.01)
+    for p, a in zip(ch.PATHS, (0.4, 0.2, 0.1, 0.05)):
+        near[(t >= starts[p]) & (t < starts[p] + ch.UI_S)] += a
+    data = np.column_stack([t, np.zeros(t.size), near])
+    got = ch.near_end_pulses(data, starts, 1e-9)
+    assert got["baseline_v"] == pytest.approx(0.01, abs=1e-12)
+    P_ = ch.POINTS_PER_UI
+    for p, a in zip(ch.PATHS, (0.4, 0.2, 0.1, 0.05)):
+        q = np.asarray(got[p])
+        assert q.size == (ch.PULSE_PRE_UI + ch.PULSE_LEN_UI) * P_
+        inside = q[ch.PULSE_PRE_UI * P_ + 2:(ch.PULSE_PRE_UI + 1) * P_ - 2]
+        assert inside == pytest.approx(a, abs=1e-12)
+        assert np.max(np.abs(q[:ch.PULSE_PRE_UI * P_ - 1])) < 1e-12
+        assert np.max(np.abs(q[(ch.PULSE_PRE_UI + 1) * P_ + 1:])) < 1e-12
+    far = {p: [0.0] * q.size for p in ch.PATHS}
+    mp = model.params_from_dict({"ui_s": ch.UI_S, "points_per_ui": P_, "pulse_pre_ui": ch.PULSE_PRE_UI,
+                                 "pulse_baseline_v": 0.0, "pulse_v": far,
+                                 "pulse_near_v": {p: got[p] for p in ch.PATHS},
+                                 "static_far_v": [0, 0.1, 0.2, 0.3], "mux_main_delay_ps": [[0, 0]] * 4,
+                                 "mux_tap_delay_ps": [[0, 0]] * 4, "mux_dj_pp_ps": 0.0, "noise_v_rms": 0.0})
+    assert mp.near_pulse_v["m"] == pytest.approx(got["m"], abs=0)
+    with pytest.raises(ch.BenchError, match="near-end column"):
+        ch.near_end_pulses(data[:, :2], starts, 1e-9)
