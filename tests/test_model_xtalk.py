@@ -231,3 +231,58 @@ def test_characterisation_keeps_the_near_end_pulses():
     assert mp.near_pulse_v["m"] == pytest.approx(got["m"], abs=0)
     with pytest.raises(ch.BenchError, match="near-end column"):
         ch.near_end_pulses(data[:, :2], starts, 1e-9)
+
+
+# ---------------------------------------------------------------- X(f) from tl.channel's coupled network
+
+F_CHECK = np.array([1e8, 1e9, 5.12e9, 10e9, 20e9])
+
+
+def test_admittance_with_every_port_matched_gives_the_channels_sdd():
+    """Every port 50 ohm to ground and a pair driven by +-1 V emfs through its 50 ohm (an
+    incident differential wave of 1 V): the differential voltages are tl.channel's own SDD21,
+    FEXT and NEXT, so Y and the port numbering are those of coupled_s."""
+    from tl import channel
+    par = channel.load_params(model.Path(model.__file__).resolve().parents[1] / "channel/params.toml")
+    f, y = model.coupled_admittance(F_CHECK, par)
+    load = np.broadcast_to(np.eye(8) / 50.0, y.shape)
+    ct = channel.coupled_transfers(f, par)
+    for pair, want in ((0, {4: ct.sdd21}), (2, {4: ct.fext, 0: ct.next})):
+        i = np.zeros((f.size, 8), dtype=complex)
+        i[:, pair], i[:, pair + 1] = 1 / 50.0, -1 / 50.0
+        v = np.linalg.solve(y + load, i[..., None])[..., 0]
+        for port, sdd in want.items():
+            assert v[:, port] - v[:, port + 1] == pytest.approx(sdd, rel=1e-9)
+
+
+def test_uncoupled_channel_gives_no_crosstalk_and_the_lanes_thru():
+    """Coupling set to 0: X = 0 both ways, and the thru is the uncoupled channel's, a side
+    1 / (A + B (1 / 50 ohm + j w 200 fF)) (the receiver's 100 ohm between the sides is 50 ohm a
+    side to the pair's midpoint)."""
+    import dataclasses
+    from tl import channel
+    par = channel.load_params(model.Path(model.__file__).resolve().parents[1] / "channel/params.toml")
+    zero = dataclasses.replace(par, coupling=dataclasses.replace(par.coupling, lm_over_l=0.0, cm_over_c=0.0))
+    t = model.channel_coupling_transfers(F_CHECK, zero)
+    assert np.max(np.abs(t.x_term)) < 1e-12 and np.max(np.abs(t.x_fext)) < 1e-12
+    abcd = channel.model_abcd(F_CHECK, zero)
+    side = 1 / (abcd[:, 0, 0] + abcd[:, 0, 1] * (1 / 50.0 + 2j * np.pi * F_CHECK * 200e-15))
+    assert t.thru == pytest.approx(side, rel=1e-9)
+
+
+def test_the_project_coupling_at_nyquist():
+    """At 5.12 GHz the model's X is within 1 dB of the channel's -30 dB FEXT (its ports are not
+    all matched), the NEXT path (x_term - x_fext) at least 15 dB under it, and the
+    coupling's pulse reaches the victim's far end with the thru's delay, about 7 UI (peak 6 to
+    8 UI after the aggressor's edge), at 2 to 5 % of the 0.4 V near-end pulse (3.1 % when
+    written: FEXT's -30 dB on the pulse's spectrum)."""
+    t = model.channel_coupling_transfers([5.12e9])
+    db = lambda x: float(20 * np.log10(np.abs(x[0])))
+    assert -31.0 < db(t.x_term) < -29.0
+    assert db(t.next_path) < db(t.x_term) - 15.0
+    assert np.all(np.abs(t.x_term) < 1) and np.all(np.abs(t.thru) < 1)
+    cp = model.channel_coupling(victim())
+    c = cp.path.pulse_v["m"]
+    assert 6.0 <= np.argmax(np.abs(c)) / P - PRE <= 8.0
+    assert 0.02 * 0.4 < np.max(np.abs(c)) < 0.05 * 0.4
+    assert abs(cp.dc_ratio) < 1e-9

@@ -809,3 +809,115 @@ def predict_xtalk_subeyes(params_path, victim_levels, aggressor_levels, skip_sym
     cp = coupling(mp, x_of_f, t_dc, note)
     return (xtalk_subeyes_from_params(mp, cp, victim_levels, aggressor_levels, skip_symbols, symbols, held_mean),
             subeyes_from_params(mp, victim_levels, skip_symbols, symbols, held_mean), cp)
+
+
+# ---------------------------------------------------------------- the coupled channel's X(f)
+#
+# X(f) from tl.channel's coupled network (coupled_s: the generator's equations, 50 ohm a port),
+# as admittances: Y = (I - S)(I + S)^-1 / 50 ohm, port currents I = Y V. Each port is either an
+# ideal source (its voltage given) or loaded (I_u = -Y_L V_u, Y_L the loads' admittance matrix),
+# so V_u = -(Y_uu + Y_L)^-1 Y_us V_s. Loads: each far end the bench receiver (RX_R_OHM between
+# its p and n, RX_C_F a side to ground, as benches/lib.py channel_receiver_lines); the victim's
+# pads, when loaded, TX_R_SIDE_OHM a side to ground (its transmitter, trimmed to 100 ohm
+# differential). Sources: 1 V differential (+1/2, -1/2) at the driven pair's pads.
+#
+# | transfer                                                                 | name          |
+# |--------------------------------------------------------------------------|---------------|
+# | aggressor's pads -> victim's receiver, victim's pads loaded (the model's X) | ``x_term``  |
+# | the same with the victim's pads held by ideal sources at 0 (the FEXT path; the two-lane bench's column) | ``x_fext`` |
+# | victim's pads -> victim's receiver, aggressor's pads held (the thru T)   | ``thru``      |
+# | victim's differential pad voltage in the loaded case (NEXT at its pads)   | ``n_pad``     |
+# | the NEXT path back to the victim's pads and on to its receiver            | ``next_path`` = x_term - x_fext |
+#
+# By substitution (the victim's loads replaced by sources of their own voltages) and
+# superposition, x_term - x_fext is the response at the victim's receiver to the victim's own
+# pad voltages in the loaded case (both sides: their common mode converts too, as only the n
+# trace couples), the aggressor's pads held: the NEXT path is the part of X that the victim's
+# pads carry.
+
+RX_R_OHM = 100.0          # bench receiver: differential termination
+RX_C_F = 200e-15          # bench receiver: pad and ESD a side
+TX_R_SIDE_OHM = 50.0      # the victim's transmitter at its pads, a side (100 ohm differential)
+
+
+@dataclass(frozen=True)
+class ChannelCoupling:
+    f_hz: np.ndarray
+    x_term: np.ndarray
+    x_fext: np.ndarray
+    thru: np.ndarray
+    n_pad: np.ndarray
+
+    @property
+    def next_path(self) -> np.ndarray:
+        return self.x_term - self.x_fext
+
+
+def _port_voltages(y: np.ndarray, y_load: np.ndarray, src: list, v_src: list) -> np.ndarray:
+    """V of every port (F, 8) with ports src held at v_src and the others loaded by y_load."""
+    n = y.shape[-1]
+    unk = [k for k in range(n) if k not in src]
+    a = y[:, unk][:, :, unk] + y_load[:, unk][:, :, unk]
+    b = -(y[:, unk][:, :, src] @ np.asarray(v_src, dtype=complex))
+    v = np.zeros(y.shape[:2], dtype=complex)
+    v[:, src] = v_src
+    v[:, unk] = np.linalg.solve(a, b[..., None])[..., 0]
+    return v
+
+
+def coupled_admittance(f_hz, params=None) -> tuple[np.ndarray, np.ndarray]:
+    """(f, Y): the coupled network's admittance matrix (F, 8, 8), ports in tl.channel's
+    XT_PORTS order, Y = (I - S)(I + S)^-1 / Z0 from coupled_s at Z0 = 50 ohm (params: its
+    ChannelParams, default channel/params.toml); f > 0 Hz."""
+    from tl import channel
+    if params is None:
+        params = channel.load_params(Path(__file__).resolve().parents[1] / "channel/params.toml")
+    f = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    if np.any(f <= 0):
+        raise ModelError("the coupled channel's transfers need frequencies above 0 Hz")
+    z0 = 50.0
+    s = channel.coupled_s(f, params, z0)
+    eye8 = np.eye(8)
+    # Y = (I - S)(I + S)^-1, i.e. Y^T = solve((I + S)^T, (I - S)^T)
+    y = np.linalg.solve((eye8 + s).transpose(0, 2, 1), (eye8 - s).transpose(0, 2, 1)).transpose(0, 2, 1) / z0
+    return f, y
+
+
+def channel_coupling_transfers(f_hz, params=None) -> ChannelCoupling:
+    """The transfers of the section's table at f_hz (Hz, > 0) from tl.channel's coupled network
+    (params: its ChannelParams, default channel/params.toml)."""
+    f, y = coupled_admittance(f_hz, params)
+    w = 2 * np.pi * f
+    rx = np.zeros((f.size, 8, 8), dtype=complex)
+    for p_, n_ in ((4, 5), (6, 7)):
+        g = 1.0 / RX_R_OHM
+        rx[:, p_, p_] += g + 1j * w * RX_C_F
+        rx[:, n_, n_] += g + 1j * w * RX_C_F
+        rx[:, p_, n_] -= g
+        rx[:, n_, p_] -= g
+    tx = rx.copy()
+    tx[:, 0, 0] += 1.0 / TX_R_SIDE_OHM
+    tx[:, 1, 1] += 1.0 / TX_R_SIDE_OHM
+    held = _port_voltages(y, rx, [0, 1, 2, 3], [0.0, 0.0, 0.5, -0.5])
+    thru = _port_voltages(y, rx, [0, 1, 2, 3], [0.5, -0.5, 0.0, 0.0])
+    term = _port_voltages(y, tx, [2, 3], [0.5, -0.5])
+    return ChannelCoupling(f_hz=f, x_term=term[:, 4] - term[:, 5], x_fext=held[:, 4] - held[:, 5],
+                           thru=thru[:, 4] - thru[:, 5], n_pad=term[:, 0] - term[:, 1])
+
+
+COUPLING_PATHS = ("both", "fext")   # X = x_term (FEXT and the NEXT path), or x_fext alone
+
+
+def channel_coupling(mp: ModelParams, params=None, paths: str = "both") -> Coupling:
+    """The Coupling of the project's coupled channel (tl.channel's equations): X = x_term
+    (paths "both": the FEXT path and the NEXT path back to the victim's pads) or x_fext
+    ("fext": the victim's pads held), k_0 = X / thru at DC_PROBE_HZ."""
+    if paths not in COUPLING_PATHS:
+        raise ModelError(f"paths {paths!r}: one of {', '.join(COUPLING_PATHS)}")
+    pick = (lambda t: t.x_term) if paths == "both" else (lambda t: t.x_fext)
+    t_dc = float(channel_coupling_transfers(DC_PROBE_HZ, params).thru[0].real)
+    note = ("tl.channel coupled_s (generator's equations); aggressor's pads an ideal source, "
+            + ("victim's pads 50 ohm a side (its transmitter)" if paths == "both" else
+               "victim's pads held at 0 (FEXT path only)")
+            + f"; receivers {RX_R_OHM:g} ohm differential, {RX_C_F * 1e15:g} fF a side")
+    return coupling(mp, lambda f: pick(channel_coupling_transfers(f, params)), t_dc, note)
