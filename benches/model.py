@@ -11,16 +11,33 @@ Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the
  3. tl/model.py predicts the far-end eye for the symbols that the transistor lane sends
     (Gray-mapped PRBS13, the lane's skip and count) at the lane's fixed codes (MSB and LSB DACs
     48, tap 10, z 16), the codes at which the characterisation measured the pulse responses.
-Prints train_us, vmargin_mv, noise_mv_rms, rj_ps_rms, subeye0_mv .. subeye2_mv, subeye_min_mv;
-more to stderr. Writes training.png and bathtub.png beside plant.json in the run folder, and
+ 4. tl/model.py's crosstalk term: the neighbouring aggressor lane, the same transmitter at the
+    same corner and codes, its near-end pulses through the coupled channel (tl.channel's
+    equations: model.channel_coupling) to the victim's far end, its PRBS13 half a period from
+    the victim's (model.AGGRESSOR_OFFSET_SYMBOLS), symbols aligned. ``xtalk_penalty_mv`` is
+    the smallest sub-eye over one whole period alone minus with the aggressor
+    (model.period_xtalk); to stderr, the same with the FEXT path alone (the victim's pads held,
+    no NEXT path back to them), and the lane's symbols' sub-eyes, peak distortion and margin at
+    SER 1e-6 with the aggressor. No simulation: numpy on the pulses (its CPU to stderr).
+Prints train_us, vmargin_mv, noise_mv_rms, rj_ps_rms, subeye0_mv .. subeye2_mv, subeye_min_mv,
+xtalk_penalty_mv; more to stderr. Writes training.png and bathtub.png beside plant.json in the run folder, and
 nothing outside it (`make plots RUN=...` copies them, and the plant files of the tests, from a
 named run).
 """
 
 from __future__ import annotations
 
+import os
+
+# numpy's BLAS on one thread, as every ngspice run is, set before numpy is first imported: on the
+# shared machine its threads spin, and the receiver's latency search (tl.eye.find_latency, one
+# matrix product a lag) over one PRBS13 period took 2.9 s of CPU on the default threads against
+# 0.022 s on one (a one-off timing on this machine, load average 10).
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 import json
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +53,27 @@ MAX_CYCLES = 8000         # training budget, clk160 cycles (50 us; tl.train's de
 def lane_symbols() -> np.ndarray:
     """The level indices that the lane bench sends: Gray-mapped PRBS13 of lib.WORDS words."""
     return np.array(prbs.symbols_from_words(prbs.words(WORDS)))
+
+
+def aggressor_symbols() -> np.ndarray:
+    """The aggressor lane's symbols beside lane_symbols(): PRBS13 from the state half a period
+    on (tl.prbs.seed_for_start of model.AGGRESSOR_OFFSET_SYMBOLS), as many."""
+    seed = prbs.seed_for_start(model.AGGRESSOR_OFFSET_SYMBOLS)
+    return np.array(prbs.symbols_from_words(prbs.words(WORDS, seed)))
+
+
+def xtalk_figures(mp) -> dict:
+    """The crosstalk term's figures (step 4): the period's penalty with both paths and with the
+    FEXT path alone, and the lane's symbols' margins with the aggressor; its process CPU (s)."""
+    cpu0 = time.process_time()
+    both = model.channel_coupling(mp)
+    fext = model.channel_coupling(mp, paths="fext")
+    per = model.period_xtalk(mp, both)
+    kw = dict(bathtub_points=0, aggressor_levels=aggressor_symbols())
+    mg = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS, coupling=both, **kw)
+    mg_fext = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS, coupling=fext, **kw)
+    return {"period": per, "margins": mg, "margins_fext": mg_fext, "coupling": both,
+            "cpu_s": time.process_time() - cpu0}
 
 
 def plot_training(path: Path, res, title: str) -> None:
@@ -123,6 +161,11 @@ def main() -> int:
     except (model.ModelError, ValueError) as err:
         sys.stderr.write(f"model: the link model failed: {err}\n")
         return 1
+    try:
+        xt = xtalk_figures(mp)
+    except (model.ModelError, ValueError) as err:
+        sys.stderr.write(f"model: the crosstalk term failed: {err}\n")
+        return 1
     se = mg.subeyes
     print(f"train_us = {train_us:.3f}")
     print(f"vmargin_mv = {mg.vmargin_v * 1e3:.2f}")
@@ -132,6 +175,18 @@ def main() -> int:
     print(f"subeye1_mv = {se.subeye1_v * 1e3:.2f}")
     print(f"subeye2_mv = {se.subeye2_v * 1e3:.2f}")
     print(f"subeye_min_mv = {se.subeye_min_v * 1e3:.2f}")
+    per, mgx, mgf = xt["period"], xt["margins"], xt["margins_fext"]
+    print(f"xtalk_penalty_mv = {per.penalty_v * 1e3:.2f}")
+    mv = lambda hs, d=1: ", ".join(f"{h * 1e3:.{d}f}" for h in hs)
+    sub = lambda m: (m.subeyes.subeye0_v, m.subeyes.subeye1_v, m.subeyes.subeye2_v)
+    sys.stderr.write(
+        f"model {c.name}: aggressor lane (PRBS13 {per.offset_symbols} symbols on, aligned; X: {xt['coupling'].note}): "
+        f"period smallest sub-eye {per.alone.subeye_min_v * 1e3:.2f} mV alone, "
+        f"{per.with_aggressor.subeye_min_v * 1e3:.2f} mV with it (penalty {per.penalty_v * 1e3:.2f} mV); "
+        f"lane's symbols with it: sub-eyes (mV) {mv(sub(mgx), 2)}, peak distortion {mv(mgx.pd_subeyes_v)}, "
+        f"at SER 1e-6 {mv(mgx.stat_subeyes_v)}; with the FEXT path alone (victim's pads held, no NEXT "
+        f"path): sub-eyes {mv(sub(mgf), 2)}, peak distortion {mv(mgf.pd_subeyes_v)}, at SER 1e-6 "
+        f"{mv(mgf.stat_subeyes_v)}; crosstalk term CPU {xt['cpu_s']:.1f} s\n")
     sys.stderr.write(
         f"model {c.name}: training {'reached data' if res.reached_data else 'did NOT reach data'}"
         f"{'' if trained else ' (not trained)'} "

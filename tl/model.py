@@ -76,6 +76,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.fft import next_fast_len
 
 from tl import eye, prbs
 from tl.link import MAX_LATENCY_UI       # latency searched by the receiver (as the lane)
@@ -239,7 +240,8 @@ def _add_edges(v: np.ndarray, step: np.ndarray, edges: np.ndarray, shifts: np.nd
     np.add.at(train, base - lo, scales * (1.0 - frac))
     np.add.at(train, base - lo + 1, scales * frac)
     train = train[:size]                            # impulses past the record add nothing
-    nfft = 1 << (size + n - 2).bit_length()
+    nfft = next_fast_len(size + n - 1, real=True)    # no wrap onto the record; 5-smooth, not 2^k:
+    # a record of one period (about 540 000 samples) would otherwise take 2^20, 4 times the time
     body = np.fft.irfft(np.fft.rfft(train, nfft) * np.fft.rfft(step, nfft), nfft)[:size]
     held = np.concatenate([np.zeros(n), np.cumsum(train)[:size - n]]) if size > n else np.zeros(size)
     total = body + step[-1] * held
