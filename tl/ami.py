@@ -69,6 +69,12 @@ tl.channel; for a differential drive each side sees half of every differential e
 differential step at the far end. x_h, the output's value before the waveform starts, is
 taken as held since long before: x[0], or, for the lane's comparison, x's mean over the
 waveform, as the lane holds its transistor record's mean before it (benches/lib.py).)
+
+The aggressor lane (lane_subeyes_with_aggressor): AMI_Init on the impulse matrix of the IBIS-AMI
+convention, column 0 the victim's h, column 1 the crosstalk impulse h_x (crosstalk_impulse: the
+same IBIS buffer's pad voltage through the coupled channel's transfer X(f) to the victim's
+receiver); the library filters every column alike (ami/ami_entry.cpp), and the aggressor's
+stimulus through AMI_Init's column 1 is added to the victim's far end.
 """
 
 from __future__ import annotations
@@ -147,13 +153,18 @@ def _recording(fn, restype, codes: list):
 
 def initialise(lib: Path, h: np.ndarray, dt_s: float, *, tap_code: int, msb_code: int, lsb_code: int,
                wake_state: str = "awake", corner: str = "typ", ui_s: float = UI_S,
-               extra: dict | None = None) -> Session:
+               extra: dict | None = None, aggressors=()) -> Session:
     """AMI_Init through pyibisami: the parameters from the .ami file beside the library, set to
     these values (pyibisami's configurator checks them against the .ami's ranges and lists first;
     ``extra`` adds raw parameters past it, for the library's own checks). corner is the IBIS
     simulation corner (typ, min, max), which picks the .ami's Corner parameter ``corner`` as a
     simulator does. AMI_Init's return value, its handle and its message are all checked: any of
-    them saying refused raises AmiError."""
+    them saying refused raises AmiError.
+
+    aggressors: impulse responses of the aggressors at the victim's far end, each as long as h:
+    the impulse matrix of the IBIS-AMI convention (column 0 the victim's h, then one column an
+    aggressor), row_size len(h) and num_aggressors len(aggressors) set on pyibisami's
+    initialiser; Session.init_out then holds every column, victim first (init_columns)."""
     import ctypes
     from pyibisami.ami.configurator import AMIParamConfigurator
     from pyibisami.ami.model import AMIModel
@@ -186,13 +197,27 @@ def initialise(lib: Path, h: np.ndarray, dt_s: float, *, tap_code: int, msb_code
     model._amiInit = _recording(model._amiInit, ctypes.c_long, init_codes)
     if model._amiGetWave is not None:
         model._amiGetWave = _recording(model._amiGetWave, ctypes.c_long, getwave_codes)
-    init = cfg.get_init(ui_s, dt_s, np.asarray(h, dtype=float), ami_params=params)
+    h = np.asarray(h, dtype=float)
+    cols = [np.asarray(c, dtype=float) for c in aggressors]
+    if h.ndim != 1 or any(c.shape != h.shape for c in cols):
+        raise AmiError(f"every aggressor column must be as long as the victim's ({h.size} samples)")
+    init = cfg.get_init(ui_s, dt_s, np.concatenate([h] + cols), ami_params=params)
+    init.row_size = h.size
+    init.num_aggressors = len(cols)
     model.initialize(init)
     msg = (model.msg or b"").decode(errors="replace")
     if init_codes != [1] or not model._ami_mem_handle or msg.startswith(f"{ROOT_NAME}: error"):
         rc = init_codes[-1] if init_codes else "nothing (not called)"
         raise AmiError(f"AMI_Init refused (returned {rc}): {msg or '(no message)'}")
     return Session(model=model, init_out=np.array(model.initOut), message=msg, getwave_codes=getwave_codes)
+
+
+def init_columns(session: Session, row_size: int) -> np.ndarray:
+    """AMI_Init's impulse matrix as rows: row 0 the victim's, row k aggressor k's (V/s)."""
+    out = np.asarray(session.init_out, dtype=float)
+    if row_size < 1 or out.size % row_size:
+        raise AmiError(f"AMI_Init returned {out.size} samples: not whole columns of {row_size}")
+    return out.reshape(out.size // row_size, row_size)
 
 
 def get_wave(session: Session, wave_in: np.ndarray, bits_per_call: int = 0) -> np.ndarray:
@@ -693,6 +718,108 @@ def lane_subeyes(lib: Path, levels, *, tap_code: int, msb_code: int, lsb_code: i
     v = far_end(x, h, dt, x_held=float(np.mean(x)) if held_mean else None)
     res = eye.measure_eye(v, levels, points_per_ui, max_latency_ui, skip_symbols, symbols)
     return AmiEye(subeyes_v=tuple(res.subeye_heights_v), result=res, v=v, message=sess.message, buffer=buffer)
+
+
+# ---------------------------------------------------------------- the aggressor lane
+
+XT_IMPULSE_SAMPLES = 1 << 13         # h_x's own length before it is padded to the victim's: 128 UI
+                                     # at 64 a UI, past the coupled channel's ~7 UI delay and its
+                                     # crosstalk's settling (the FEXT of a pulse is a few UI long)
+
+
+def crosstalk_impulse(buf: IbisBuffer, dt_s: float, n: int, x_of_f=None,
+                      n_own: int = XT_IMPULSE_SAMPLES) -> np.ndarray:
+    """h_x[k] (V/s): the aggressor's analog channel, the same IBIS buffer as the victim's, at the
+    victim's far end. The buffer's differential pad voltage into 100 ohm (buffer_step: its
+    switching through R_o and C_comp into the matched channel's input) through X(f) =
+    x_of_f(f_hz), the coupled channel's transfer from the aggressor's pads to the victim's
+    receiver (default tl.model.channel_coupling_transfers' x_term: tl.channel's coupled
+    network, the victim's pads loaded by its transmitter), differentiated:
+        h_x = IFFT[X FFT[d step]] / dt,  d step[k] = step(k dt) - step((k - 1) dt),
+    over 4 n_own samples (kept causal by the channel's delay), kept to n_own and padded with
+    zeros to n (the victim's row size). X at 0 Hz is taken at 1 Hz (tl.model.DC_PROBE_HZ)."""
+    from tl import model
+    if x_of_f is None:
+        x_of_f = lambda f: model.channel_coupling_transfers(f).x_term
+    n_own = min(n_own, n)
+    n_fft = 4 * n_own
+    f = np.fft.rfftfreq(n_fft, dt_s)
+    f[0] = model.DC_PROBE_HZ
+    x = np.asarray(x_of_f(f), dtype=complex)
+    if x.shape != f.shape or not np.all(np.isfinite(x)):
+        raise AmiError("the coupled channel's transfer is not one finite value a bin")
+    ds = np.diff(np.concatenate([[0.0], buffer_step(buf, dt_s, n_fft)]))
+    h = np.fft.irfft(x * np.fft.rfft(ds), n_fft)[:n_own] / dt_s
+    return np.concatenate([h, np.zeros(n - n_own)])
+
+
+@dataclass(frozen=True)
+class AmiXtalkEye:
+    subeyes_v: tuple                 # the victim's h_0, h_1, h_2 with the aggressor (V)
+    alone_subeyes_v: tuple           # the same without it (V)
+    result: object                   # tl.eye.EyeResult with the aggressor
+    v: np.ndarray                    # victim's far end with the aggressor (V)
+    v_alone: np.ndarray              # victim's far end alone (V)
+    columns: np.ndarray              # AMI_Init's impulse matrix, rows: victim, aggressor (V/s)
+    h_x: np.ndarray                  # the crosstalk impulse given to AMI_Init (V/s)
+    message: str
+
+
+def lane_subeyes_with_aggressor(lib: Path, levels, aggressor_levels, *, tap_code: int, msb_code: int,
+                                lsb_code: int, corner: str, skip_symbols: int, symbols: int,
+                                max_latency_ui: int, wake_state: str = "awake",
+                                points_per_ui: int = POINTS_PER_UI, params=None, tail_ui: int = 8,
+                                buffer: IbisBuffer | None = None, analog=None, crosstalk=None,
+                                x_of_f=None, held_mean: bool = False) -> AmiXtalkEye:
+    """The AMI's far-end sub-eyes of the victim with the neighbouring aggressor lane sending.
+
+    levels, aggressor_levels  the two lanes' level indices, aligned (symbol n of each in UI n)
+    crosstalk                 (swing_v, dt_s) -> h_x replaces crosstalk_impulse (tests)
+    x_of_f                    the coupled transfer for crosstalk_impulse (default tl.model's)
+    the rest                  as lane_subeyes (the victim's analog channel, codes, receiver)
+
+    The aggressor is the same transmitter at the same codes. One AMI_Init through pyibisami on
+    the impulse matrix [h, h_x] (column 0 the victim's analog channel h, column 1 the crosstalk
+    impulse h_x) returns both filtered by the transmitter's linear part (g_m F_main + g_t F_tap,
+    ami/trimlevel_model.h). The victim's far end is lane_subeyes': GetWave's output on its
+    stimulus through h. The aggressor's part is the statistical flow's: its stimulus through
+    AMI_Init's aggressor column, far_end(stimulus_a, column 1) (the level nonlinearity that
+    GetWave carries is left out of the crosstalk, a -30 dB term). held_mean holds each lane's
+    mean before its record, as the two-lane bench's far end."""
+    dt = UI_S / points_per_ui
+    kw = dict(tap_code=tap_code, msb_code=msb_code, lsb_code=lsb_code, wake_state=wake_state, corner=corner)
+    levels, agg = np.asarray(levels), np.asarray(aggressor_levels)
+    if levels.shape != agg.shape:
+        raise AmiError(f"victim and aggressor send {levels.shape} and {agg.shape} symbols: aligned "
+                       f"lanes send as many")
+    if analog is not None:
+        probe = np.zeros(points_per_ui * 4)
+        probe[0] = 1.0 / dt
+        swing = swing_from_message(initialise(lib, probe, dt, **kw).message)
+        h, buffer = analog(swing, dt), None
+    else:
+        buffer = buffer if buffer is not None else ibis_buffer(corner)
+        h = analog_impulse(buffer, dt, params=params)
+    if crosstalk is not None:
+        h_x = np.asarray(crosstalk(swing if analog is not None else buffer.swing_v, dt), dtype=float)
+    else:
+        if buffer is None:
+            raise AmiError("a test's analog channel needs its own crosstalk impulse")
+        h_x = crosstalk_impulse(buffer, dt, h.size, x_of_f)
+    sess = initialise(lib, h, dt, aggressors=[h_x], **kw)
+    cols = init_columns(sess, h.size)
+    if cols.shape[0] != 2:
+        raise AmiError(f"AMI_Init returned {cols.shape[0]} columns for a victim and one aggressor")
+    sent = np.concatenate([levels, np.full(tail_ui, levels[-1])])
+    sent_a = np.concatenate([agg, np.full(tail_ui, agg[-1])])
+    x = get_wave(sess, stimulus(sent, points_per_ui))
+    v_alone = far_end(x, h, dt, x_held=float(np.mean(x)) if held_mean else None)
+    u = stimulus(sent_a, points_per_ui)
+    v = v_alone + far_end(u, cols[1], dt, x_held=float(np.mean(u)) if held_mean else None)
+    res = eye.measure_eye(v, levels, points_per_ui, max_latency_ui, skip_symbols, symbols)
+    alone = eye.measure_eye(v_alone, levels, points_per_ui, max_latency_ui, skip_symbols, symbols)
+    return AmiXtalkEye(subeyes_v=tuple(res.subeye_heights_v), alone_subeyes_v=tuple(alone.subeye_heights_v),
+                       result=res, v=v, v_alone=v_alone, columns=cols, h_x=h_x, message=sess.message)
 
 
 def error_pct(ami_heights_v, lane_heights_v) -> float:
