@@ -286,3 +286,32 @@ def test_the_project_coupling_at_nyquist():
     assert 6.0 <= np.argmax(np.abs(c)) / P - PRE <= 8.0
     assert 0.02 * 0.4 < np.max(np.abs(c)) < 0.05 * 0.4
     assert abs(cp.dc_ratio) < 1e-9
+
+
+def test_the_two_lane_benches_entry(tmp_path):
+    """predict_xtalk_subeyes on a parameter file: the victim alone and with the paper coupling
+    (given as X(f) = g exp(-j 2 pi f 2 UI) on near-end pulses, so c_X = g q_X 2 UI later: the
+    MSB's 0.4 V near pulse gives 0.4 g in UI 2 after the aggressor's edge) and its penalty;
+    with g = 0.02 that is 8 mV at A[n-1] (the victim's cursor is UI 3), the LSB 4 mV: the
+    aggressor adds 4 A[n-1] mV, 12 mV of spread, sub-eyes 88 mV. T(0) = 0.5 (the victim's
+    near-end MSB pulse of 0.4 V against its far-end 0.2 V), so k_0 = g / T(0) = 0.04 agrees
+    with the pulses and nothing is left past the window."""
+    import json
+    mp = victim()
+    d = {"ui_s": UI_S, "points_per_ui": P, "pulse_pre_ui": PRE, "pulse_baseline_v": mp.baseline_v,
+         "pulse_v": {p: mp.pulse_v[p].tolist() for p in model.PATHS},
+         "pulse_near_v": {p: mp.near_pulse_v[p].tolist() for p in model.PATHS},
+         "static_far_v": list(mp.static_far_v), "mux_main_delay_ps": [[0, 0]] * 4,
+         "mux_tap_delay_ps": [[0, 0]] * 4, "mux_dj_pp_ps": 0.0, "noise_v_rms": 0.0}
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(d))
+    g = 0.02
+    pr = model.predict_xtalk_subeyes(path, VICTIM, AGGRESSOR, SKIP, COUNT, held_mean=True,
+                                     x_of_f=lambda f: g * np.exp(-2j * np.pi * f * 2 * UI_S), t_dc=0.5)
+    assert pr.alone.subeye_min_v == pytest.approx(0.100, abs=1e-9)
+    h = (pr.with_aggressor.subeye0_v, pr.with_aggressor.subeye1_v, pr.with_aggressor.subeye2_v)
+    assert h == pytest.approx((0.088,) * 3, abs=1e-6)
+    assert pr.penalty_v == pytest.approx(0.012, abs=1e-6)
+    assert model.error_pct(pr.with_aggressor, [0.088, 0.080, 0.088]) == pytest.approx(10.0, abs=1e-3)
+    with pytest.raises(model.ModelError, match="no model parameter file"):
+        model.predict_xtalk_subeyes(tmp_path / "none.json", VICTIM, AGGRESSOR, SKIP, COUNT)

@@ -799,18 +799,37 @@ def period_xtalk(mp: ModelParams, cp: Coupling, offset_symbols: int = AGGRESSOR_
                        penalty_v=float(a.subeye_min_v - b.subeye_min_v))
 
 
+@dataclass(frozen=True)
+class XtalkPrediction:
+    """The model's victim on the two-lane bench's streams."""
+    with_aggressor: SubEyes
+    alone: SubEyes
+    coupling: Coupling
+
+    @property
+    def penalty_v(self) -> float:
+        return self.alone.subeye_min_v - self.with_aggressor.subeye_min_v
+
+
 def predict_xtalk_subeyes(params_path, victim_levels, aggressor_levels, skip_symbols: int, symbols: int,
-                          x_of_f, t_dc: float, held_mean: bool = False, note: str = "") -> tuple:
+                          held_mean: bool = False, channel_params=None, x_of_f=None,
+                          t_dc: float | None = None) -> XtalkPrediction:
     """The two-lane bench's entry: the model parameter file (made at the bench's corner and
-    codes, with near-end pulses), the two streams that the bench's victim and aggressor send
-    (level indices, aligned), the bench's skip and count, the coupled channel's X(f) and the
-    victim's T(0), the value held before the record (held_mean: each lane's record's mean, as
-    the bench's far end). Returns (sub-eyes with the aggressor, sub-eyes of the victim alone,
-    the Coupling); error_pct(with, transistor heights) is the row's model_error_pct."""
+    codes, with near-end pulses: benches/characterise.py characterise_model), the streams that
+    the bench's victim and aggressor sent (level indices, aligned, as many), the bench's skip
+    and count, and the value held before the record (held_mean: each lane's record's mean, as
+    the bench's far end). The coupling is the project's coupled channel (channel_coupling on
+    channel_params, default channel/params.toml), or x_of_f with t_dc = T(0) if given.
+    model_error_pct is error_pct(prediction.with_aggressor, the transistors' three sub-eyes)."""
     mp = load_params(params_path)
-    cp = coupling(mp, x_of_f, t_dc, note)
-    return (xtalk_subeyes_from_params(mp, cp, victim_levels, aggressor_levels, skip_symbols, symbols, held_mean),
-            subeyes_from_params(mp, victim_levels, skip_symbols, symbols, held_mean), cp)
+    if x_of_f is None:
+        cp = channel_coupling(mp, channel_params)
+    else:
+        cp = coupling(mp, x_of_f, t_dc, "the caller's X(f)")
+    return XtalkPrediction(
+        with_aggressor=xtalk_subeyes_from_params(mp, cp, victim_levels, aggressor_levels, skip_symbols,
+                                                 symbols, held_mean),
+        alone=subeyes_from_params(mp, victim_levels, skip_symbols, symbols, held_mean), coupling=cp)
 
 
 # ---------------------------------------------------------------- the coupled channel's X(f)
