@@ -16,9 +16,10 @@ Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the
     equations: model.channel_coupling) to the victim's far end, its PRBS13 half a period from
     the victim's (model.AGGRESSOR_OFFSET_SYMBOLS), symbols aligned. ``xtalk_penalty_mv`` is
     the smallest sub-eye over one whole period alone minus with the aggressor
-    (model.period_xtalk); to stderr, the same with the FEXT path alone (the victim's pads held,
-    no NEXT path back to them), and the lane's symbols' sub-eyes, peak distortion and margin at
-    SER 1e-6 with the aggressor. No simulation: numpy on the pulses (its CPU to stderr).
+    (model.period_xtalk); to stderr, the lane's symbols' sub-eyes, peak distortion and margin at
+    SER 1e-6 with the aggressor, with the victim's pads loaded by its transmitter (the model's
+    X) and held at 0 (the near-end crosstalk's wave reflected whole at them: the NEXT path's
+    figure). No simulation: numpy on the pulses (its CPU to stderr).
 Prints train_us, vmargin_mv, noise_mv_rms, rj_ps_rms, subeye0_mv .. subeye2_mv, subeye_min_mv,
 xtalk_penalty_mv; more to stderr. Writes training.png and bathtub.png beside plant.json in the run folder, and
 nothing outside it (`make plots RUN=...` copies them, and the plant files of the tests, from a
@@ -63,16 +64,17 @@ def aggressor_symbols() -> np.ndarray:
 
 
 def xtalk_figures(mp) -> dict:
-    """The crosstalk term's figures (step 4): the period's penalty with both paths and with the
-    FEXT path alone, and the lane's symbols' margins with the aggressor; its process CPU (s)."""
+    """The crosstalk term's figures (step 4): the period's penalty with the victim's pads loaded
+    (the model's X), and the lane's symbols' margins with the aggressor, the pads loaded and
+    held; its process CPU (s)."""
     cpu0 = time.process_time()
-    both = model.channel_coupling(mp)
-    fext = model.channel_coupling(mp, paths="fext")
-    per = model.period_xtalk(mp, both)
+    loaded = model.channel_coupling(mp)
+    held = model.channel_coupling(mp, pads="held")
+    per = model.period_xtalk(mp, loaded)
     kw = dict(bathtub_points=0, aggressor_levels=aggressor_symbols())
-    mg = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS, coupling=both, **kw)
-    mg_fext = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS, coupling=fext, **kw)
-    return {"period": per, "margins": mg, "margins_fext": mg_fext, "coupling": both,
+    mg = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS, coupling=loaded, **kw)
+    mg_held = model.margins(mp, lane_symbols(), SKIP_SYMBOLS, COMPARE_SYMBOLS, coupling=held, **kw)
+    return {"period": per, "margins": mg, "margins_held": mg_held, "coupling": loaded,
             "cpu_s": time.process_time() - cpu0}
 
 
@@ -175,7 +177,7 @@ def main() -> int:
     print(f"subeye1_mv = {se.subeye1_v * 1e3:.2f}")
     print(f"subeye2_mv = {se.subeye2_v * 1e3:.2f}")
     print(f"subeye_min_mv = {se.subeye_min_v * 1e3:.2f}")
-    per, mgx, mgf = xt["period"], xt["margins"], xt["margins_fext"]
+    per, mgx, mgf = xt["period"], xt["margins"], xt["margins_held"]
     print(f"xtalk_penalty_mv = {per.penalty_v * 1e3:.2f}")
     mv = lambda hs, d=1: ", ".join(f"{h * 1e3:.{d}f}" for h in hs)
     sub = lambda m: (m.subeyes.subeye0_v, m.subeyes.subeye1_v, m.subeyes.subeye2_v)
@@ -184,8 +186,8 @@ def main() -> int:
         f"period smallest sub-eye {per.alone.subeye_min_v * 1e3:.2f} mV alone, "
         f"{per.with_aggressor.subeye_min_v * 1e3:.2f} mV with it (penalty {per.penalty_v * 1e3:.2f} mV); "
         f"lane's symbols with it: sub-eyes (mV) {mv(sub(mgx), 2)}, peak distortion {mv(mgx.pd_subeyes_v)}, "
-        f"at SER 1e-6 {mv(mgx.stat_subeyes_v)}; with the FEXT path alone (victim's pads held, no NEXT "
-        f"path): sub-eyes {mv(sub(mgf), 2)}, peak distortion {mv(mgf.pd_subeyes_v)}, at SER 1e-6 "
+        f"at SER 1e-6 {mv(mgx.stat_subeyes_v)}; with the victim's pads held at 0 (the NEXT wave "
+        f"reflected whole): sub-eyes {mv(sub(mgf), 2)}, peak distortion {mv(mgf.pd_subeyes_v)}, at SER 1e-6 "
         f"{mv(mgf.stat_subeyes_v)}; crosstalk term CPU {xt['cpu_s']:.1f} s\n")
     sys.stderr.write(
         f"model {c.name}: training {'reached data' if res.reached_data else 'did NOT reach data'}"

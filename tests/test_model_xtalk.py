@@ -264,7 +264,7 @@ def test_uncoupled_channel_gives_no_crosstalk_and_the_lanes_thru():
     par = channel.load_params(model.Path(model.__file__).resolve().parents[1] / "channel/params.toml")
     zero = dataclasses.replace(par, coupling=dataclasses.replace(par.coupling, lm_over_l=0.0, cm_over_c=0.0))
     t = model.channel_coupling_transfers(F_CHECK, zero)
-    assert np.max(np.abs(t.x_term)) < 1e-12 and np.max(np.abs(t.x_fext)) < 1e-12
+    assert np.max(np.abs(t.x_loaded)) < 1e-12 and np.max(np.abs(t.x_held)) < 1e-12
     abcd = channel.model_abcd(F_CHECK, zero)
     side = 1 / (abcd[:, 0, 0] + abcd[:, 0, 1] * (1 / 50.0 + 2j * np.pi * F_CHECK * 200e-15))
     assert t.thru == pytest.approx(side, rel=1e-9)
@@ -272,15 +272,15 @@ def test_uncoupled_channel_gives_no_crosstalk_and_the_lanes_thru():
 
 def test_the_project_coupling_at_nyquist():
     """At 5.12 GHz the model's X is within 1 dB of the channel's -30 dB FEXT (its ports are not
-    all matched), the NEXT path (x_term - x_fext) at least 15 dB under it, and the
+    all matched), the NEXT path (x_loaded - x_held) at least 15 dB under it, and the
     coupling's pulse reaches the victim's far end with the thru's delay, about 7 UI (peak 6 to
     8 UI after the aggressor's edge), at 2 to 5 % of the 0.4 V near-end pulse (3.1 % when
     written: FEXT's -30 dB on the pulse's spectrum)."""
     t = model.channel_coupling_transfers([5.12e9])
     db = lambda x: float(20 * np.log10(np.abs(x[0])))
-    assert -31.0 < db(t.x_term) < -29.0
-    assert db(t.next_path) < db(t.x_term) - 15.0
-    assert np.all(np.abs(t.x_term) < 1) and np.all(np.abs(t.thru) < 1)
+    assert -31.0 < db(t.x_loaded) < -29.0
+    assert db(t.next_path) < db(t.x_loaded) - 15.0
+    assert np.all(np.abs(t.x_loaded) < 1) and np.all(np.abs(t.thru) < 1)
     cp = model.channel_coupling(victim())
     c = cp.path.pulse_v["m"]
     assert 6.0 <= np.argmax(np.abs(c)) / P - PRE <= 8.0

@@ -733,14 +733,14 @@ def crosstalk_impulse(buf: IbisBuffer, dt_s: float, n: int, x_of_f=None,
     victim's far end. The buffer's differential pad voltage into 100 ohm (buffer_step: its
     switching through R_o and C_comp into the matched channel's input) through X(f) =
     x_of_f(f_hz), the coupled channel's transfer from the aggressor's pads to the victim's
-    receiver (default tl.model.channel_coupling_transfers' x_term: tl.channel's coupled
+    receiver (default tl.model.channel_coupling_transfers' x_loaded: tl.channel's coupled
     network, the victim's pads loaded by its transmitter), differentiated:
         h_x = IFFT[X FFT[d step]] / dt,  d step[k] = step(k dt) - step((k - 1) dt),
     over 4 n_own samples (kept causal by the channel's delay), kept to n_own and padded with
     zeros to n (the victim's row size). X at 0 Hz is taken at 1 Hz (tl.model.DC_PROBE_HZ)."""
     from tl import model
     if x_of_f is None:
-        x_of_f = lambda f: model.channel_coupling_transfers(f).x_term
+        x_of_f = lambda f: model.channel_coupling_transfers(f).x_loaded
     n_own = min(n_own, n)
     n_fft = 4 * n_own
     f = np.fft.rfftfreq(n_fft, dt_s)

@@ -642,11 +642,14 @@ def margins(mp: ModelParams, levels, skip_symbols: int, symbols: int, rj_s_rms: 
 # pads with the transmitter's own output impedance into the channel, and its transition delays
 # are the victim's tables. Both lanes' symbols are aligned (symbol n of each has its edge at nT),
 # the worst case for far-end crosstalk. X(f) is the transfer from the aggressor's pad voltage
-# (an ideal source there) to the victim's far-end receiver, with the victim's pads terminated as
-# its transmitter terminates them (100 ohm differential: the z code trims it there); with that
-# termination X holds the far-end crosstalk and the near-end crosstalk that the victim's
-# transmitter reflects, so no separate NEXT term is added. The caller names the termination
-# (Coupling.note). The aggressor's pad voltage is taken as on the uncoupled channel (the
+# (an ideal source there) to the victim's far-end receiver, with the victim's pads loaded as its
+# transmitter loads them (50 ohm a side, 100 ohm differential: the z code trims it there). The
+# near-end crosstalk is a wave back to the victim's pads: a matched transmitter absorbs it (it
+# is the voltage n_pad there) and sends none of it on to the far end, a mismatched one reflects
+# part of it forward. X with the pads loaded holds the FEXT and what the loads make of the NEXT
+# wave; with the pads held at 0 by ideal sources (the two-lane bench's transfer column) the NEXT
+# wave is reflected whole (-1). The model bench prints both (channel_coupling's "loaded" and
+# "held"): the NEXT path's figure. The caller names its X (Coupling.note). The aggressor's pad voltage is taken as on the uncoupled channel (the
 # coupling's effect back on the aggressor's own pads is second order). X is evaluated on the
 # bins of an FFT of 4 windows or more; at 0 Hz on 1 Hz (a ladder's DC, as tl.ami does).
 
@@ -844,17 +847,17 @@ def predict_xtalk_subeyes(params_path, victim_levels, aggressor_levels, skip_sym
 #
 # | transfer                                                                 | name          |
 # |--------------------------------------------------------------------------|---------------|
-# | aggressor's pads -> victim's receiver, victim's pads loaded (the model's X) | ``x_term``  |
-# | the same with the victim's pads held by ideal sources at 0 (the FEXT path; the two-lane bench's column) | ``x_fext`` |
+# | aggressor's pads -> victim's receiver, victim's pads loaded (the model's X) | ``x_loaded``|
+# | the same with the victim's pads held at 0 by ideal sources (the two-lane bench's column) | ``x_held`` |
 # | victim's pads -> victim's receiver, aggressor's pads held (the thru T)   | ``thru``      |
 # | victim's differential pad voltage in the loaded case (NEXT at its pads)   | ``n_pad``     |
-# | the NEXT path back to the victim's pads and on to its receiver            | ``next_path`` = x_term - x_fext |
+# | the NEXT path: what the victim's own pad voltages send on to its receiver | ``next_path`` = x_loaded - x_held |
 #
 # By substitution (the victim's loads replaced by sources of their own voltages) and
-# superposition, x_term - x_fext is the response at the victim's receiver to the victim's own
+# superposition, x_loaded - x_held is the response at the victim's receiver to the victim's own
 # pad voltages in the loaded case (both sides: their common mode converts too, as only the n
-# trace couples), the aggressor's pads held: the NEXT path is the part of X that the victim's
-# pads carry.
+# trace couples), the aggressor's pads held: the difference between the NEXT wave absorbed by
+# the victim's transmitter and reflected whole.
 
 RX_R_OHM = 100.0          # bench receiver: differential termination
 RX_C_F = 200e-15          # bench receiver: pad and ESD a side
@@ -864,14 +867,14 @@ TX_R_SIDE_OHM = 50.0      # the victim's transmitter at its pads, a side (100 oh
 @dataclass(frozen=True)
 class ChannelCoupling:
     f_hz: np.ndarray
-    x_term: np.ndarray
-    x_fext: np.ndarray
+    x_loaded: np.ndarray
+    x_held: np.ndarray
     thru: np.ndarray
     n_pad: np.ndarray
 
     @property
     def next_path(self) -> np.ndarray:
-        return self.x_term - self.x_fext
+        return self.x_loaded - self.x_held
 
 
 def _port_voltages(y: np.ndarray, y_load: np.ndarray, src: list, v_src: list) -> np.ndarray:
@@ -922,23 +925,23 @@ def channel_coupling_transfers(f_hz, params=None) -> ChannelCoupling:
     held = _port_voltages(y, rx, [0, 1, 2, 3], [0.0, 0.0, 0.5, -0.5])
     thru = _port_voltages(y, rx, [0, 1, 2, 3], [0.5, -0.5, 0.0, 0.0])
     term = _port_voltages(y, tx, [2, 3], [0.5, -0.5])
-    return ChannelCoupling(f_hz=f, x_term=term[:, 4] - term[:, 5], x_fext=held[:, 4] - held[:, 5],
+    return ChannelCoupling(f_hz=f, x_loaded=term[:, 4] - term[:, 5], x_held=held[:, 4] - held[:, 5],
                            thru=thru[:, 4] - thru[:, 5], n_pad=term[:, 0] - term[:, 1])
 
 
-COUPLING_PATHS = ("both", "fext")   # X = x_term (FEXT and the NEXT path), or x_fext alone
+COUPLING_PATHS = ("loaded", "held")   # the victim's pads: loaded by its transmitter, or held at 0
 
 
-def channel_coupling(mp: ModelParams, params=None, paths: str = "both") -> Coupling:
-    """The Coupling of the project's coupled channel (tl.channel's equations): X = x_term
-    (paths "both": the FEXT path and the NEXT path back to the victim's pads) or x_fext
-    ("fext": the victim's pads held), k_0 = X / thru at DC_PROBE_HZ."""
-    if paths not in COUPLING_PATHS:
-        raise ModelError(f"paths {paths!r}: one of {', '.join(COUPLING_PATHS)}")
-    pick = (lambda t: t.x_term) if paths == "both" else (lambda t: t.x_fext)
+def channel_coupling(mp: ModelParams, params=None, pads: str = "loaded") -> Coupling:
+    """The Coupling of the project's coupled channel (tl.channel's equations): X = x_loaded
+    (pads "loaded": the victim's pads loaded by its transmitter, the model's X) or x_held
+    ("held": held at 0, the NEXT wave reflected whole), k_0 = X / thru at DC_PROBE_HZ."""
+    if pads not in COUPLING_PATHS:
+        raise ModelError(f"pads {pads!r}: one of {', '.join(COUPLING_PATHS)}")
+    pick = (lambda t: t.x_loaded) if pads == "loaded" else (lambda t: t.x_held)
     t_dc = float(channel_coupling_transfers(DC_PROBE_HZ, params).thru[0].real)
     note = ("tl.channel coupled_s (generator's equations); aggressor's pads an ideal source, "
-            + ("victim's pads 50 ohm a side (its transmitter)" if paths == "both" else
-               "victim's pads held at 0 (FEXT path only)")
+            + (f"victim's pads {TX_R_SIDE_OHM:g} ohm a side (its transmitter)" if pads == "loaded" else
+               "victim's pads held at 0 (the NEXT wave reflected whole)")
             + f"; receivers {RX_R_OHM:g} ohm differential, {RX_C_F * 1e15:g} fF a side")
     return coupling(mp, lambda f: pick(channel_coupling_transfers(f, params)), t_dc, note)
