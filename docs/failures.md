@@ -1100,3 +1100,32 @@ One short note per failure met while designing: what went wrong, why, and the fi
   unchanged. The row is met, by a small margin at ss_cold, so its pending row goes; the
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
+
+## The model's crosstalk term: its CPU over one PRBS13 period (issue 14, section 3)
+
+- Seen: the first period_xtalk (four slot alignments, each the victim alone and with the
+  aggressor over 8191 symbols) took 25 s of process CPU, and the whole crosstalk term 57 s, on a
+  made-up parameter file of the model's real size (64 points a UI, 62-UI pulses; load average
+  10 on this machine): 9.4 s in tl.eye.find_latency and 10.4 s in 168 FFTs of 2^20 points.
+- Cause: find_latency's matrix products ran on numpy's BLAS threads, which spin on the shared
+  machine (one latency search over a period: 2.9 s of CPU on the default threads, 0.022 s on
+  one); and _add_edges took the next power of two above a record of about 540 000 samples,
+  2^20, whose FFT took 72 ms against 32 ms at the 5-smooth length just above the record.
+- Fix: the model bench sets OPENBLAS_NUM_THREADS=1 before numpy is imported, and _add_edges
+  takes scipy.fft.next_fast_len (no wrap onto the record, as before). The made-up file: 6.3 s
+  for the whole term; the model bench at tt (working tree of fb45ed5): 8.8 s.
+- Not done: the other benches that run tl.eye on long records (the lane's period sub-eyes) still
+  run with numpy's default threads; the setting is the model bench's alone.
+
+## The model's crosstalk term: a paper case the lane's window does not hold; the NEXT path
+
+- Seen (tests/test_model_xtalk.py, first version): a two-tap coupling 1 and 3 UI after the
+  victim's cursor (3 A[n-1] - 2 A[n-3] mV) closes every sub-eye by 15 mV on paper only if a
+  victim level and the aggressor's extreme pair (3 and 0, 0 and 3) meet in the lane's 520
+  compared symbols; with the aggressor half a period on they do not. Fix: the taps 2 and 3 UI
+  (3 A[n-2] - 2 A[n-3]), for which the test checks first that they meet; the period test keeps
+  every pair.
+- Seen: the NEXT path written as thru x n_pad (the victim's differential pad voltage through its
+  thru) differed from x_loaded - x_held by 6e-4 (absolute, FEXT about 0.03). Cause: only the
+  victim's n trace couples, so its pads' common mode converts to the receiver's differential
+  too. Fix: the NEXT path is x_loaded - x_held, the superposition of both pad voltages.
