@@ -91,7 +91,7 @@ def test_two_tap_coupling_over_the_period():
     assert per.with_aggressor.subeye_min_v == pytest.approx(0.085, abs=1e-9)
     assert per.penalty_v == pytest.approx(0.015, abs=1e-9)
     assert per.with_min_by_alignment_v == pytest.approx((0.085,) * 4, abs=1e-9)
-    assert per.offset_symbols == 4096
+    assert per.offset_symbols == 4095
 
 
 def test_statistical_margin_with_the_coupling_is_the_peak_distortion_without_noise():
@@ -290,10 +290,11 @@ def test_the_project_coupling_at_nyquist():
 
 def test_the_two_lane_benches_entry(tmp_path):
     """predict_xtalk_subeyes on a parameter file: the victim alone and with the paper coupling
-    (given as X(f) = g exp(-j 2 pi f 2 UI) on near-end pulses, so c_X = g q_X 2 UI later: the
-    MSB's 0.4 V near pulse gives 0.4 g in UI 2 after the aggressor's edge) and its penalty;
-    with g = 0.02 that is 8 mV at A[n-1] (the victim's cursor is UI 3), the LSB 4 mV: the
-    aggressor adds 4 A[n-1] mV, 12 mV of spread, sub-eyes 88 mV. T(0) = 0.5 (the victim's
+    (given as X(f) = g exp(-j 2 pi f 4 UI) on near-end pulses, so c_X = g q_X 4 UI later: the
+    MSB's 0.4 V near pulse gives 0.4 g in UI 4 after the aggressor's edge, on the victim's
+    cursor of the symbol after, as the victim's cursor is UI 3 after its edge) and its penalty;
+    with g = 0.02 that is 8 mV at A[n-1], the LSB 4 mV: the aggressor adds 4 A[n-1] mV, 12 mV
+    of spread, sub-eyes 88 mV (the extremes meet in the compared symbols: checked first). T(0) = 0.5 (the victim's
     near-end MSB pulse of 0.4 V against its far-end 0.2 V), so k_0 = g / T(0) = 0.04 agrees
     with the pulses and nothing is left past the window."""
     import json
@@ -305,9 +306,13 @@ def test_the_two_lane_benches_entry(tmp_path):
          "mux_tap_delay_ps": [[0, 0]] * 4, "mux_dj_pp_ps": 0.0, "noise_v_rms": 0.0}
     path = tmp_path / "model_params.json"
     path.write_text(json.dumps(d))
+    s = np.arange(SKIP, SKIP + COUNT)
+    for i in range(3):
+        assert np.any((VICTIM[s] == i + 1) & (AGGRESSOR[s - 1] == 0)), i
+        assert np.any((VICTIM[s] == i) & (AGGRESSOR[s - 1] == 3)), i
     g = 0.02
     pr = model.predict_xtalk_subeyes(path, VICTIM, AGGRESSOR, SKIP, COUNT, held_mean=True,
-                                     x_of_f=lambda f: g * np.exp(-2j * np.pi * f * 2 * UI_S), t_dc=0.5)
+                                     x_of_f=lambda f: g * np.exp(-2j * np.pi * f * 4 * UI_S), t_dc=0.5)
     assert pr.alone.subeye_min_v == pytest.approx(0.100, abs=1e-9)
     h = (pr.with_aggressor.subeye0_v, pr.with_aggressor.subeye1_v, pr.with_aggressor.subeye2_v)
     assert h == pytest.approx((0.088,) * 3, abs=1e-6)

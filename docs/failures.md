@@ -1129,3 +1129,10 @@ One short note per failure met while designing: what went wrong, why, and the fi
   thru) differed from x_loaded - x_held by 6e-4 (absolute, FEXT about 0.03). Cause: only the
   victim's n trace couples, so its pads' common mode converts to the receiver's differential
   too. Fix: the NEXT path is x_loaded - x_held, the superposition of both pad voltages.
+- Seen: the two-lane entry's test, with the aggressor 4095 symbols on (benches/xtalk.py's
+  offset; 4096 before), gave sub-eyes 88 / 92 / 96 mV against 88 mV on paper. Cause: the paper
+  was wrong, not the model: a near-end pulse 2 UI through X lands on the victim's cursor (3 UI
+  after its edge) of the symbol before the aggressor's, A[n+1], not A[n-1]; with 4096 the
+  extremes happened to meet. Fix: X delays 4 UI (A[n-1]), and the test checks first that the
+  extremes meet in the compared symbols. The model's offset is now benches/xtalk.py's,
+  PERIOD // 2 = 4095.
