@@ -232,3 +232,11 @@ convergence 943 s; the stress bench 615 s (ff), 734 s (ss_cold), 1126 s (tt), an
 whole-slice operating points again ran into its 30-minute time-out. The stress bench, last in
 the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
 the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
+
+The model bench's crosstalk term (issue 14, section 3; tl/model.py's aggressor lane, no
+simulation): the coupled channel's X on 8193 bins twice, the victim alone and with the
+aggressor over one PRBS13 period in four slot alignments, and the lane's symbols' margins with
+the aggressor twice: 8.8 s of process CPU at tt and 10.4 s at ss_cold (model bench,
+`signoff sim signoff/trimlevel.toml model --corner ...`, working tree of 328c344), against 233
+and 283 s of characterisation there. The same term took 57 s before numpy's BLAS was put on one
+thread in the model bench and the model's FFTs on 5-smooth lengths (docs/failures.md).
