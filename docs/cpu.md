@@ -238,5 +238,6 @@ simulation): the coupled channel's X on 8193 bins twice, the victim alone and wi
 aggressor over one PRBS13 period in four slot alignments, and the lane's symbols' margins with
 the aggressor twice: 8.8 s of process CPU at tt and 10.4 s at ss_cold (model bench,
 `signoff sim signoff/trimlevel.toml model --corner ...`, working tree of 328c344), against 233
-and 283 s of characterisation there. The same term took 57 s before numpy's BLAS was put on one
-thread in the model bench and the model's FFTs on 5-smooth lengths (docs/failures.md).
+and 283 s of characterisation there. On a made-up parameter file of the same size the term took
+57 s before numpy's BLAS was put on one thread in the model bench and the model's FFTs on
+5-smooth lengths, 6.3 s after (docs/failures.md).
