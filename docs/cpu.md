@@ -233,6 +233,19 @@ whole-slice operating points again ran into its 30-minute time-out. The stress b
 the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
 the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
 
+## The coupled channel (branch s15_chan)
+
+- pytest tests/test_channel_xt.py: 26 tests, 8 ngspice runs of ideal elements (the 2 ns
+  1-UI pulse transient of two instances 7.4 s of CPU, the rest about 1 s each), 36 s wall on
+  one core (working tree of 97febe2); tests/test_channel.py beside it unchanged (16 s).
+- What channel/channel_xt.spice costs in a long transient, against two uncoupled
+  channel/channel.spice (victim and aggressor), both driven by 50 ohm a side into 50 ohm,
+  square waves, 200 ns, `tran 0.5p 200n 0 5p` under trap reltol=1e-3 (the lane's options), one
+  ngspice thread, by hand in a scratch folder (working tree of 508329a): 64.1 s of user CPU
+  against 59.3 s (8 % more), 110611 against 113177 iterations. The coupled netlist has 1508
+  nodes and 2963 elements against 1496 and 2896 for the two channels: 24 K, 23 mutual
+  capacitors, 8 E, 8 F and 4 0 V current senses more; four T lines in both.
+
 The model bench's crosstalk term (issue 14, section 3; tl/model.py's aggressor lane, no
 simulation): the coupled channel's X on 8193 bins twice, the victim alone and with the
 aggressor over one PRBS13 period in four slot alignments, and the lane's symbols' margins with
