@@ -249,8 +249,8 @@ the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is m
 The model bench's crosstalk term (issue 14, section 3; tl/model.py's aggressor lane, no
 simulation): the coupled channel's X on 8193 bins twice, the victim alone and with the
 aggressor over one PRBS13 period in four slot alignments, and the lane's symbols' margins with
-the aggressor twice: 8.8 s of process CPU at tt and 10.4 s at ss_cold (model bench,
-`signoff sim signoff/trimlevel.toml model --corner ...`, working tree of 328c344), against 233
-and 283 s of characterisation there. On a made-up parameter file of the same size the term took
+the aggressor twice: 9.8 s of process CPU at tt, 10.0 s at ss_cold, 10.1 s at ss and 11.1 s at
+ff (model bench, `signoff sim signoff/trimlevel.toml model --corner ...`, one corner after the
+other, commit 2bf20fa), against 258, 315, 261 and 302 s of characterisation there. On a made-up parameter file of the same size the term took
 57 s before numpy's BLAS was put on one thread in the model bench and the model's FFTs on
 5-smooth lengths, 6.3 s after (docs/failures.md).
