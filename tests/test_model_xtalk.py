@@ -320,3 +320,17 @@ def test_the_two_lane_benches_entry(tmp_path):
     assert model.error_pct(pr.with_aggressor, [0.088, 0.080, 0.088]) == pytest.approx(10.0, abs=1e-3)
     with pytest.raises(model.ModelError, match="no model parameter file"):
         model.predict_xtalk_subeyes(tmp_path / "none.json", VICTIM, AGGRESSOR, SKIP, COUNT)
+
+
+def test_model_bench_aggressor_is_the_period_half_a_period_on_and_fails_without_near_pulses():
+    """benches/model.py: the aggressor's symbols are the victim's PRBS13 4095 symbols on, as
+    many as the lane's; a parameter file without near-end pulses stops the crosstalk term."""
+    from benches import model as bench
+    lane = bench.lane_symbols()
+    agg = bench.aggressor_symbols()
+    assert agg.shape == lane.shape
+    assert np.array_equal(lane, PERIOD[:lane.size])
+    assert np.array_equal(agg, np.roll(PERIOD, -4095)[:lane.size])
+    old = model.ModelParams(**{**victim().__dict__, "near_pulse_v": None})
+    with pytest.raises(model.ModelError, match="no near-end pulses"):
+        bench.xtalk_figures(old)
