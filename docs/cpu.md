@@ -292,3 +292,12 @@ KLU). The wake bench at ss (`signoff sim signoff/trimlevel.toml wake --corner ss
   against 59.3 s (8 % more), 110611 against 113177 iterations. The coupled netlist has 1508
   nodes and 2963 elements against 1496 and 2896 for the two channels: 24 K, 23 mutual
   capacitors, 8 E, 8 F and 4 0 V current senses more; four T lines in both.
+
+The model bench's crosstalk term (issue 14, section 3; tl/model.py's aggressor lane, no
+simulation): the coupled channel's X on 8193 bins twice, the victim alone and with the
+aggressor over one PRBS13 period in four slot alignments, and the lane's symbols' margins with
+the aggressor twice: 9.8 s of process CPU at tt, 10.0 s at ss_cold, 10.1 s at ss and 11.1 s at
+ff (model bench, `signoff sim signoff/trimlevel.toml model --corner ...`, one corner after the
+other, commit 2bf20fa), against 258, 315, 261 and 302 s of characterisation there. On a made-up parameter file of the same size the term took
+57 s before numpy's BLAS was put on one thread in the model bench and the model's FFTs on
+5-smooth lengths, 6.3 s after (docs/failures.md).
