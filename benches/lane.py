@@ -378,13 +378,12 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         else:
             lines.append(f".include {partial_slice(stage, run_dir)}")
         src, t_ci_s = bench_sources(planes, c, t_phase0_s, codes)
-        lines += ["* --- supplies of the IP: their power is the energy figure",
-                  "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
+        lines += lib.package_lines() + src
         if stage == "full":
-            lines.append(slice_instance())
+            lines.append(slice_instance(vss=lib.PACKAGE_VSS))
         else:
             lines += stand_in_sources(stage, symbols_sent, c, t_ci_s, planes, core_op)
-            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part"))
+            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part", vss=lib.PACKAGE_VSS))
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:

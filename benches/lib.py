@@ -325,14 +325,23 @@ CAL_STATIC_INPUTS = ["sel0", "sel1", "sel2", "swap", "cmp_clk"]   # held low in 
 CAL_PORTS = CAL_STATIC_INPUTS + ["cmp_out", "cmp_dec", "ext"]       # tx_slice's calibration pins
 
 
-def slice_instance(extra_ports=(), cell="tx_slice") -> str:
-    """The X line of tx_slice (or a part of it with the cut nets as extra ports)."""
-    ports = (["pad_p", "pad_n"] + [f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
-             + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref"]
-             + [f"z{b}" for b in range(5)] + [f"mc{b}" for b in range(6)]
-             + [f"lc{b}" for b in range(6)] + [f"tc{b}" for b in range(4)]
-             + CAL_PORTS + ["sleep", "vcc_ip", "vdd_ip", "0"] + list(extra_ports))
-    out, line = [], "xtx"
+def slice_ports(extra_ports=(), vss: str = "0") -> list[str]:
+    """The nets on tx_slice's ports, in its order, as the lane names them (vss the die's vss
+    net: 0 with ideal supplies, PACKAGE_VSS behind the package model)."""
+    return (["pad_p", "pad_n"] + [f"m{i}" for i in range(32)] + [f"l{i}" for i in range(32)]
+            + [f"s{k}" for k in range(8)] + ["cki_p", "cki_n", "ckq_p", "ckq_n", "iref"]
+            + [f"z{b}" for b in range(5)] + [f"mc{b}" for b in range(6)]
+            + [f"lc{b}" for b in range(6)] + [f"tc{b}" for b in range(4)]
+            + CAL_PORTS + ["sleep", "vcc_ip", "vdd_ip", vss] + list(extra_ports))
+
+
+def slice_instance(extra_ports=(), cell="tx_slice", vss: str = "0", name: str = "xtx",
+                   ports: list[str] | None = None) -> str:
+    """The X line of tx_slice (or a part of it with the cut nets as extra ports); ports, when
+    given, in place of slice_ports (another lane's nets: benches/xtalk.py)."""
+    if ports is None:
+        ports = slice_ports(extra_ports, vss)
+    out, line = [], name
     for p in ports:
         if len(line) > 90:
             out.append(line)
@@ -425,6 +434,21 @@ def partial_slice(stage: str, run_dir: Path) -> Path:
     path.write_text("* tx_slice less " + ", ".join(removed) + " (written by benches/lib.py)\n"
                     + "\n".join(out) + "\n")
     return path
+
+
+# The package model of the supplies (benches/package.spice): the bench's ideal sources Vvcc,
+# Vvdd (named as before the package, so that i(vvcc), i(vvdd) are still the IP's pin currents)
+# at the board's planes vcc_b, vdd_b and ground, the die's nets vcc_ip, vdd_ip, PACKAGE_VSS.
+PACKAGE_VSS = "vss_ip"
+
+
+def package_lines() -> list[str]:
+    """The IP's supplies through the package model: ideal bench sources on the board side."""
+    return [f".include {ROOT / 'benches/package.spice'}",
+            "* --- supplies of the IP through the package model (benches/package.spice); the "
+            "sources' currents are the IP's pin currents: their power is the energy figure",
+            "Vvcc vcc_b 0 {vcc}", "Vvdd vdd_b 0 {vdd}",
+            f"xpkg vcc_b vdd_b 0 vcc_ip vdd_ip {PACKAGE_VSS} package"]
 
 
 def channel_receiver_lines() -> list[str]:

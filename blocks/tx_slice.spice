@@ -64,6 +64,21 @@
 *   tx_sense's tap of tx_drv's pad node: a minimum wire, about 50 um: 5 fF (the calibration
 *     blocks carry their own wire loads to each other: rep, ext 10 fF in tx_zrep, the taps 5 fF
 *     in tx_ladder, cin_p, cin_n 5 fF in tx_sense and in tx_cmp)
+*
+* On-die supply decoupling (xdec_vcc, xdec_vdd): cap_cmim, 14 cells of 70 x 70 um from vcc to vss
+* and 14 from vdd to vss, 103 pF each (1.50 fF/um^2: an `.ac` of the kit's cap_cmim at tt, 7.36 pF
+* a cell); area 68600 um^2 each, 137200 um^2 in all, in the MIM layer between Metal5 and
+* TopMetal1 over the slice's circuits (no silicon of its own, but it takes TopMetal1 there; not
+* drawn: tx_slice is a schematic assembly). Reason: behind the package model's pins (benches/
+* package.spice: 2.4 nH vcc-vss loop, 2.8 nH vdd-vss) the slice's supply currents of the last CI
+* run's tt lane (i(vvcc), i(vvdd): 9.3 mA and 5.1 mA peak to peak about 88 mA and 4.1 mA) give, by
+* V = I / Y(f) over that record, about 165 mV and 285 mV peak to peak on vcc and vdd with 5 pF
+* (an assumed stand-in for the slice's own device and wire capacitance), 11 and 24 mV with 50 pF, 5 and 18 mV with 100 pF, 3 and 7 mV with
+* 200 pF (working script outside the project, the package's values, no transistor run). 100 pF
+* a supply holds both near 1 % of the level spacing (about 300 mV at the pads) at half the area
+* of 200 pF. The tank (2.4 nH, 103 pF: 310 MHz; 2.8 nH: 290 MHz) is damped by the pins' R and
+* the cells' 55 mohm only: no damping resistor, since in series with the MIM it would raise the
+* impedance above resonance, where the CML edges draw their current (not tried yet).
 .subckt tx_slice pad_p pad_n
 + m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15
 + m16 m17 m18 m19 m20 m21 m22 m23 m24 m25 m26 m27 m28 m29 m30 m31
@@ -181,4 +196,8 @@ xcw_yl0 yl0 vss cparasitic c=5f
 xcw_yl1 yl1 vss cparasitic c=5f
 xcw_yl2 yl2 vss cparasitic c=5f
 xcw_yl3 yl3 vss cparasitic c=5f
+
+* --- on-die supply decoupling (see the header): 103 pF a supply
+xdec_vcc vcc vss cap_cmim w=70u l=70u m=14
+xdec_vdd vdd vss cap_cmim w=70u l=70u m=14
 .ends tx_slice
