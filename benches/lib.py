@@ -649,19 +649,35 @@ def far_end_from_near_end(t_s, v_near_v, transfer: ChannelTransfer, upsample: in
                         v_far_v=float(transfer.t_of_f[0].real) * v0 + y[:k], v0_v=v0)
 
 
+# The lane's pad sources in the deck of T: 1 V between pad_p and pad_n, DC and AC.
+DIFFERENTIAL_PADS = (("pad_p", 0.5), ("pad_n", -0.5))
+
+
+def pad_source_lines(sources) -> list[str]:
+    """Ideal sources at the pads, (node, volts) each, DC and AC of that value (a negative one
+    as its magnitude at 180 degrees)."""
+    out = []
+    for node, v in sources:
+        ac = f"ac {abs(v):g}" + (" 180" if v < 0 else "")
+        out.append(f"V{node} {node} 0 dc {v:g} {ac}")
+    return out
+
+
 def write_transfer_deck(run_dir: Path, grid: FftGrid, channel_lines: list[str],
-                        name: str = "transfer") -> Path:
-    """The deck of T: channel_lines (the channel from pad_p, pad_n to rx_p, rx_n and the
-    receiver), ideal sources at the pads, an operating point for T(0) and an `.ac` at every
-    bin f_1 .. f_{N/2} of the grid."""
+                        name: str = "transfer", sources=DIFFERENTIAL_PADS) -> Path:
+    """The deck of T: channel_lines (the channel from the pads to rx_p, rx_n and the
+    receiver), ideal sources at the pads (sources: node and volts each; the lane's 1 V between
+    pad_p and pad_n by default, one pad at 1 V and the others at 0 for a column of a coupled
+    channel: benches/xtalk.py), an operating point for T(0) and an `.ac` at every bin
+    f_1 .. f_{N/2} of the grid."""
     n_ac = grid.n // 2
     dc_record, ac_record = transfer_records(name)
     lines = ["trimlevel: the channel's transfer T(f) = V_rx / V_pad, ideal sources at the pads"]
     lines += channel_lines
-    lines += ["* --- ideal sources at the pads: 1 V between them, DC and AC",
-              "Vpad_p pad_p 0 dc 0.5 ac 0.5",
-              "Vpad_n pad_n 0 dc -0.5 ac 0.5 180",
-              ".save v(rx_p) v(rx_n) $ the receiver only: the .ac keeps no other node",
+    lines += ["* --- ideal sources at the pads, DC and AC: "
+              + ", ".join(f"{node} {v:g} V" for node, v in sources)]
+    lines += pad_source_lines(sources)
+    lines += [".save v(rx_p) v(rx_n) $ the receiver only: the .ac keeps no other node",
               ".control",
               "set numdgt=12 $ 12 digits in both records",
               "op $ T(0): the channel's DC path (.ac cannot run at 0 Hz)",
@@ -724,9 +740,9 @@ class TransferRun:
 
 
 def channel_transfer(run_dir: Path, grid: FftGrid, channel_lines: list[str],
-                     name: str = "transfer") -> TransferRun:
+                     name: str = "transfer", sources=DIFFERENTIAL_PADS) -> TransferRun:
     """Writes and runs the deck of T in run_dir, and reads T back."""
-    deck = write_transfer_deck(run_dir, grid, channel_lines, name)
+    deck = write_transfer_deck(run_dir, grid, channel_lines, name, sources)
     cpu_s = run_ngspice(deck, transfer_records(name))
     return TransferRun(transfer=read_transfer(run_dir, grid, name), cpu_s=cpu_s)
 

@@ -1,0 +1,421 @@
+"""The two-lane bench: the victim slice beside its aggressor slice, on shared supplies and a coupled channel.
+
+Serves the command bench ``xtalk`` of signoff/trimlevel.toml. The lane bench's functions do the
+work (benches/lane.py: codes, model window, logic, seed decks, bench sources, receiver); this
+bench puts two lanes in one deck and reads the victim's far end from all four pads.
+
+Steps, each in the run folder ($SIGNOFF_DIR, or --out):
+ 1. Codes: benches.lane.trained_codes at this corner (the characterisation of one slice's blocks,
+    the logic trained on that plant). One training serves both slices: they are two instances
+    of one tx_slice netlist at one corner, and the plant the logic trains on is the slice's
+    blocks alone (ideal supplies, the uncoupled channel's load): the package and the neighbour
+    are not in it, so the two plants are the same.
+ 2. The victim's window: the link model's worst window of COMPARE_SYMBOLS symbols over one
+    PRBS13 period (benches.lane.model_window), sent from its seed as the lane sends it. The
+    aggressor's generator is seeded half a period (PERIOD // 2 symbols) after the victim's
+    (tl.prbs.seed_for_window of the window's start plus PERIOD // 2), written to its own
+    tl_regs' SEED register (benches.lane.run_logic, in the folders victim/ and aggressor/).
+ 3. The deck: the corner's models, the cells, tx_mux4 and tx_slice; the package model
+    (benches/package.spice, lib.package_lines) between the bench's ideal supplies and the die's
+    vcc_ip, vdd_ip, vss_ip, which both slices take; the victim xtx on the lane's nets, the
+    aggressor xag on the same nets renamed ag_* (aggressor_lines), except the nets the two lanes
+    share: the die's supplies, the bench's supplies and the ideal sources of the quarter-rate
+    clocks and of the selector phases (each lane through its own source resistors, so that the
+    symbols of both are aligned, as lanes of one transmitter on one clock); the coupled channel
+    from the four pads to the two bench receivers (channel_lines). The operating point is
+    seeded from each lane's own two seed decks (benches.lane.seed_nodes, in victim/ and
+    aggressor/), the aggressor's renamed (aggressor_seed). ngspice runs it (one thread).
+ 4. The far ends from the four near-end pad voltages through the coupled channel's exact
+    transfer: one `.ac` a column (one pad at 1 V, the other three at 0; lib.channel_transfer),
+    for the victim's receiver and for the aggressor's, in this run folder; each column's far
+    end by lib.far_end_from_near_end from its pad's record, with the pad's own mean over the
+    data held before the record (benches.lane.held_mean_v), and the far end their sum
+    (far_end_of_columns).
+ 5. Prints (``name = number``): symbols, symbol_errors, subeye_min_mv, subeye_width_ui (the
+    victim with the aggressor sending); subeye_alone_min_mv and penalty_mv (alone minus with
+    the aggressor; 'alone' is the victim's far end from its own two pads' columns only: the
+    far-end crosstalk taken out, while the shared supplies' noise and the near-end coupling
+    into the victim's pads, which move the victim's own pad voltages, stay in);
+    aggressor_subeye_min_mv (the aggressor's own far end, all four columns, its own symbols);
+    vcc_noise_pp_mv and vdd_noise_pp_mv (v(vcc_ip) - v(vss_ip) and v(vdd_ip) - v(vss_ip), peak
+    to peak over the compared symbols, in data); cpu_s_ngspice. The model's and the AMI's
+    crosstalk figures (model_error_pct, ami_error_pct) come with the model's crosstalk
+    functions (issue 14, section 3), which this tree does not hold yet: until then they are
+    not printed and the bench says so on stderr.
+
+Working options, never used by signoff (refused under $SIGNOFF_DIR): --check N, a short deck
+check with the design codes, no model, N compared symbols; --uncoupled, two copies of the
+uncoupled channel (channel/channel.spice) in place of the coupled channel_xt, for work before
+the coupled channel is in the tree. Without --uncoupled the coupled channel must be there.
+"""
+
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benches import lane, lib
+from benches.lib import (COMPARE_SYMBOLS, DESIGN_CODES, MAX_LATENCY_UI, MAX_STEP_S, POINTS_PER_UI,
+                         ROOT, SKIP_SYMBOLS, UI_S, WORDS, BenchError, Codes, Corner)
+from tl import eye, prbs
+
+AGGRESSOR_PREFIX = "ag_"             # the aggressor's nets and elements: the lane's names with this
+AGGRESSOR_INSTANCE = "xag"           # the aggressor's tx_slice (the victim's is the lane's xtx)
+VICTIM_INSTANCE = "xtx"
+AGGRESSOR_OFFSET_SYMBOLS = prbs.PERIOD // 2   # the aggressor's generator this far ahead of the victim's
+
+# Nets the two lanes share: ground, the bench's supplies, the die's supplies behind the package,
+# the code-high source, and the ideal sources of the quarter-rate clocks and the selector phases.
+SHARED_NETS = frozenset(["0", "bvdd", "bvcc", "chi", "vcc_ip", "vdd_ip", lib.PACKAGE_VSS,
+                         "vcc_b", "vdd_b", "cki_sp", "cki_sn", "ckq_sp", "ckq_sn"]
+                        + [f"s{k}_s" for k in range(8)])
+# Element letters of the lane's bench-source lines and their node counts.
+ELEMENT_NODES = {"V": 2, "R": 2, "I": 2, "C": 2, "L": 2, "E": 4, "G": 4}
+
+# The near-end pads, in the coupled channel's port order (channel_xt vin_p vin_n ain_p ain_n).
+VICTIM_PADS = ("pad_p", "pad_n")
+AGGRESSOR_PADS = (AGGRESSOR_PREFIX + "pad_p", AGGRESSOR_PREFIX + "pad_n")
+PADS = VICTIM_PADS + AGGRESSOR_PADS
+COUPLED_CHANNEL = ROOT / "channel/channel_xt.spice"
+CHECK_MIN_WORDS = 4                  # tb_streams' default +flip_word=3 needs four words
+
+
+def aggressor_net(net: str) -> str:
+    """The aggressor's name of a lane net: shared nets keep theirs (SHARED_NETS)."""
+    return net if net in SHARED_NETS else AGGRESSOR_PREFIX + net
+
+
+def aggressor_lines(aggressor_src: list[str], victim_src: list[str]) -> list[str]:
+    """The aggressor's bench-source lines from the lane's (benches.lane.bench_sources with the
+    aggressor's streams): each element renamed (its letter, then AGGRESSOR_PREFIX) and each net
+    by aggressor_net. An element all of whose nets are shared is an ideal source both lanes
+    take: it is left out, and it must be the same line as the victim's (the clocks and phases
+    are the same for both). A line that is not a comment and not a two- or four-node element of
+    ELEMENT_NODES stops the bench."""
+    victim = set(victim_src)
+    out = []
+    for ln in aggressor_src:
+        words = ln.split()
+        if not words or words[0].startswith("*"):
+            out.append(ln.replace("* ---", "* --- aggressor:", 1) if words else ln)
+            continue
+        n = ELEMENT_NODES.get(words[0][0].upper())
+        if n is None or len(words) < n + 2:
+            raise BenchError(f"xtalk: a bench-source line the aggressor cannot take: {ln!r}")
+        nets = words[1:1 + n]
+        if all(net in SHARED_NETS for net in nets):
+            if ln not in victim:
+                raise BenchError(f"xtalk: the aggressor's shared source differs from the victim's: {ln!r}")
+            continue
+        name = words[0][0] + AGGRESSOR_PREFIX + words[0][1:]
+        out.append(" ".join([name] + [aggressor_net(x) for x in nets] + words[1 + n:]))
+    return out
+
+
+def aggressor_seed(seed: dict) -> dict:
+    """The aggressor's .nodeset from its own lane seed (benches.lane.seed_nodes): the slice's
+    nodes under xag in place of xtx, the bench's nets by aggressor_net; the channel's nodes
+    (xch.*) are left out (the coupled channel is another netlist), and so are the shared nets
+    (the victim's seed holds them)."""
+    out = {}
+    for k, v in seed.items():
+        if k.startswith(VICTIM_INSTANCE + "."):
+            out[AGGRESSOR_INSTANCE + k[len(VICTIM_INSTANCE):]] = v
+        elif "." in k or k in SHARED_NETS:
+            continue
+        else:
+            out[aggressor_net(k)] = v
+    return out
+
+
+def victim_seed(seed: dict) -> dict:
+    """The victim's .nodeset: its lane seed less the channel's nodes (xch.*)."""
+    return {k: v for k, v in seed.items() if not k.startswith("xch.")}
+
+
+def channel_lines(uncoupled: bool, receiver: str = "victim") -> list[str]:
+    """The channel from the four pads to the two bench receivers (100 ohm and 200 fF a side,
+    as the lane's). With receiver victim (the transient's deck, and the victim's decks of T)
+    the victim's receiver is on rx_p, rx_n and the aggressor's on ag_rx_p, ag_rx_n; with
+    receiver aggressor (its decks of T, which read v(rx_p) - v(rx_n)) the aggressor's is on
+    rx_p, rx_n and the victim's on vi_rx_p, vi_rx_n. Coupled: channel_xt
+    (channel/channel_xt.spice); uncoupled (working option): two copies of the lane's channel."""
+    if receiver not in ("victim", "aggressor"):
+        raise BenchError(f"xtalk: no receiver {receiver!r}")
+    v_rx, a_rx = (("rx_p", "rx_n"), ("ag_rx_p", "ag_rx_n")) if receiver == "victim" else \
+        (("vi_rx_p", "vi_rx_n"), ("rx_p", "rx_n"))
+    if uncoupled:
+        lines = [f".include {ROOT / 'channel/channel.spice'}",
+                 "* --- two copies of the uncoupled channel (working option --uncoupled), receivers",
+                 f"xch pad_p pad_n {v_rx[0]} {v_rx[1]} channel",
+                 f"xchag {AGGRESSOR_PADS[0]} {AGGRESSOR_PADS[1]} {a_rx[0]} {a_rx[1]} channel"]
+    else:
+        if not COUPLED_CHANNEL.is_file():
+            raise BenchError(f"xtalk: no coupled channel {COUPLED_CHANNEL} (the working option "
+                             f"--uncoupled takes two uncoupled channels, never under signoff)")
+        lines = [f".include {COUPLED_CHANNEL}",
+                 "* --- the coupled channel (victim's pair, aggressor's pair), receivers",
+                 f"xchxt pad_p pad_n {AGGRESSOR_PADS[0]} {AGGRESSOR_PADS[1]} {v_rx[0]} {v_rx[1]} "
+                 f"{a_rx[0]} {a_rx[1]} channel_xt"]
+    for p, n in (v_rx, a_rx):
+        lines += [f"Crx_{p} {p} 0 200f $ receiver pad and ESD", f"Crx_{n} {n} 0 200f",
+                  f"Rrx_{p} {p} {n} 100 $ receiver termination, 100 ohm differential"]
+    return lines
+
+
+# ---------------------------------------------------------------- measurements
+
+def column_sources(pad: str) -> tuple[tuple[str, float], ...]:
+    """The deck of T's sources for the column of ``pad``: 1 V there, 0 at the other pads."""
+    if pad not in PADS:
+        raise BenchError(f"xtalk: {pad!r} is not one of the pads {PADS}")
+    return tuple((p, 1.0 if p == pad else 0.0) for p in PADS)
+
+
+def far_end_of_columns(t_s, pads_v: dict, transfers: dict, held_v: dict, upsample: int) -> lib.FarEndRecord:
+    """The far end as the sum of each pad's column: v_far = sum_k [T_k(0) v_k,held +
+    IFFT(FFT(v_k - v_k,held) T_k)] (lib.far_end_from_near_end for each column). pads_v, held_v
+    and transfers are keyed by pad; a pad in one and not in another stops the bench."""
+    if not pads_v or set(pads_v) != set(transfers) or set(pads_v) != set(held_v):
+        raise BenchError(f"xtalk: pads {sorted(pads_v)}, transfers {sorted(transfers)} and held "
+                         f"values {sorted(held_v)} are not the same pads")
+    total, t_out = None, None
+    for pad in sorted(pads_v):
+        rec = lib.far_end_from_near_end(t_s, pads_v[pad], transfers[pad], upsample=upsample,
+                                        v_held_v=held_v[pad])
+        total = rec.v_far_v if total is None else total + rec.v_far_v
+        t_out = rec.t_s
+    return lib.FarEndRecord(t_s=t_out, v_far_v=total, v0_v=float("nan"))
+
+
+def peak_to_peak_v(t_s, v, t_a_s: float, t_b_s: float) -> float:
+    """Peak to peak of v (V) over the samples with t_a_s <= t <= t_b_s. Fewer than two samples
+    there, unequal lengths, or a value that is not finite stops the bench."""
+    t, x = np.asarray(t_s, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape:
+        raise BenchError("xtalk: a supply record of unequal or missing columns")
+    keep = (t >= t_a_s) & (t <= t_b_s)
+    if np.count_nonzero(keep) < 2:
+        raise BenchError(f"xtalk: fewer than two samples of a supply record in "
+                         f"{t_a_s * 1e9:.3f} .. {t_b_s * 1e9:.3f} ns")
+    if not np.all(np.isfinite(x[keep])):
+        raise BenchError("xtalk: a supply record holds a value that is not finite")
+    return float(np.max(x[keep]) - np.min(x[keep]))
+
+
+def penalty_v(alone_min_v: float, with_min_v: float) -> float:
+    """The sub-eye lost to the aggressor: the smallest sub-eye alone minus with it (V)."""
+    if not (np.isfinite(alone_min_v) and np.isfinite(with_min_v)):
+        raise BenchError("xtalk: a sub-eye that is not finite")
+    return float(alone_min_v - with_min_v)
+
+
+RECORD_COLUMNS = ("v_rx", "i_vcc", "i_vdd", "v_pad_p", "v_pad_n", "v_ag_pad_p", "v_ag_pad_n",
+                  "v_vcc", "v_vdd")
+WRDATA = ("v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p) v(pad_n) "
+          f"v({AGGRESSOR_PADS[0]}) v({AGGRESSOR_PADS[1]}) "
+          f"v(vcc_ip)-v({lib.PACKAGE_VSS}) v(vdd_ip)-v({lib.PACKAGE_VSS})")
+
+
+def read_record(path: Path) -> dict:
+    """The bench's record (xtalk.dat, WRDATA), strictly through lib.read_wrdata: t and the
+    columns of RECORD_COLUMNS."""
+    data = lib.read_wrdata(path, len(RECORD_COLUMNS), min_rows=100, time_scale=True)
+    out = {"t": data[:, 0]}
+    out.update({name: data[:, 1 + k] for k, name in enumerate(RECORD_COLUMNS)})
+    return out
+
+
+# ---------------------------------------------------------------- deck
+
+@dataclass(frozen=True)
+class Lane:
+    """One lane's streams: its words' symbols, its plane cycles and its generator seed."""
+    sent: np.ndarray
+    planes: list
+    seed: int
+
+
+def write_deck(run_dir: Path, header: Path, netlist: Path, victim: Lane, aggressor: Lane,
+               c: Corner, t_stop_s: float, codes: Codes, nodeset: dict, uncoupled: bool) -> tuple[Path, float]:
+    """The two-lane transient deck. Returns it and the victim's first symbol time (s)."""
+    t_phase0_s = 2 * UI_S + lane.STREAM_LEAD_UI * UI_S
+    v_src, _ = lane.bench_sources(victim.planes, c, t_phase0_s, codes)
+    a_src, _ = lane.bench_sources(aggressor.planes, c, t_phase0_s, codes)
+    ports = lib.slice_ports(vss=lib.PACKAGE_VSS)
+    lines = [f"trimlevel xtalk: victim and aggressor slices, corner {c.name}",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'blocks/tx_mux4.spice'}", f".include {ROOT / 'blocks/tx_slice.spice'}"]
+    lines += lib.package_lines()
+    lines += ["* --- the victim's bench sources (the lane's)"] + v_src
+    lines += ["* --- the aggressor's bench sources: the lane's on its own nets (ag_*), the shared "
+              "ideal sources once"] + aggressor_lines(a_src, v_src)
+    lines.append("* --- the victim")
+    lines.append(lib.slice_instance(name=VICTIM_INSTANCE, ports=ports))
+    lines.append("* --- the aggressor")
+    lines.append(lib.slice_instance(name=AGGRESSOR_INSTANCE, ports=[aggressor_net(p) for p in ports]))
+    lines += channel_lines(uncoupled)
+    lines.append(lane.LANE_OPTIONS)
+    if nodeset:
+        lines.append("* --- operating-point seed: each lane's seed decks' records (the aggressor's renamed)")
+        lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
+    lines += [".control",
+              f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:g}p $ step ceiling",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata xtalk.dat {WRDATA}",
+              "quit", ".endc", ".end"]
+    deck = run_dir / "xtalk.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck, t_phase0_s
+
+
+def lane_streams(folder: Path, words: int, seed: int) -> Lane:
+    """A lane's words and planes from the logic (benches.lane.run_logic) in its own folder."""
+    folder.mkdir(exist_ok=True)
+    w, planes = lane.run_logic(folder, words, seed)
+    return Lane(sent=np.array(prbs.symbols_from_words(w)), planes=planes, seed=seed)
+
+
+def far_ends(run_dir: Path, rec: dict, t_first_s: float, uncoupled: bool):
+    """The victim's far end with the aggressor (four columns), alone (its two columns) and the
+    aggressor's (four columns, its receiver), and the .ac decks' CPU seconds."""
+    t = rec["t"]
+    grid = lib.fft_grid(t[-1] - t[0])
+    pads_v = {"pad_p": rec["v_pad_p"], "pad_n": rec["v_pad_n"],
+              AGGRESSOR_PADS[0]: rec["v_ag_pad_p"], AGGRESSOR_PADS[1]: rec["v_ag_pad_n"]}
+    held = {p: lane.held_mean_v({"t": t, "v_near": v}, t_first_s) for p, v in pads_v.items()}
+    cpu_s, transfers = 0.0, {"victim": {}, "aggressor": {}}
+    for receiver in transfers:
+        for pad in PADS:
+            run = lib.channel_transfer(run_dir, grid, channel_lines(uncoupled, receiver),
+                                       name=f"transfer_{receiver}_{pad}", sources=column_sources(pad))
+            transfers[receiver][pad] = run.transfer
+            cpu_s += run.cpu_s
+    up = POINTS_PER_UI // lib.FFT_POINTS_PER_UI
+    with_ag = far_end_of_columns(t, pads_v, transfers["victim"], held, up)
+    alone = far_end_of_columns(t, {p: pads_v[p] for p in VICTIM_PADS},
+                               {p: transfers["victim"][p] for p in VICTIM_PADS},
+                               {p: held[p] for p in VICTIM_PADS}, up)
+    ag = far_end_of_columns(t, pads_v, transfers["aggressor"], held, up)
+    return with_ag, alone, ag, cpu_s
+
+
+def as_record(fe: lib.FarEndRecord) -> dict:
+    return {"t": fe.t_s, "v": fe.v_far_v}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--check", type=int, metavar="N", default=None,
+                    help="working option, never under signoff: a short deck check with the design "
+                         "codes, no model, N compared symbols")
+    ap.add_argument("--uncoupled", action="store_true",
+                    help="working option, never under signoff: two uncoupled channels")
+    args = ap.parse_args(argv)
+    if (args.check is not None or args.uncoupled) and "SIGNOFF_DIR" in os.environ:
+        raise BenchError("xtalk: --check and --uncoupled are working options, never under signoff")
+    run_dir = lib.run_folder("xtalk", args.out)
+    files = lib.signoff_files("xtalk")
+    header, netlist = files.header, files.netlist
+    c = lib.corner_from_env()
+    wall = time.time()
+
+    compare = COMPARE_SYMBOLS if args.check is None else args.check
+    if not 8 <= compare <= COMPARE_SYMBOLS:
+        raise BenchError(f"xtalk: --check {compare}: 8 .. {COMPARE_SYMBOLS} symbols")
+    # the logic's bench (tb_streams) sends at least CHECK_MIN_WORDS words
+    words = WORDS if args.check is None else max(CHECK_MIN_WORDS, math.ceil(
+        (SKIP_SYMBOLS + compare + MAX_LATENCY_UI + lane.STOP_MARGIN_UI) / 64))
+    t_stop_s = (2 * UI_S + lane.STREAM_LEAD_UI * UI_S
+                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + compare + lane.STOP_MARGIN_UI) * UI_S)
+
+    # 1, 2: codes (one training for both slices) and the victim's window
+    cpu_char_s, start = 0.0, None
+    if args.check is None:
+        codes, training, cpu_char_s = lane.trained_codes(run_dir, header, netlist, c)
+        params_path, cpu_params_s = lane.model_params(run_dir, header, netlist, c, codes)
+        cpu_char_s += cpu_params_s
+        chosen = lane.model_window(params_path)
+        start = chosen.period.window_start
+        v_seed = chosen.seed
+        a_seed = prbs.seed_for_window(start + AGGRESSOR_OFFSET_SYMBOLS, SKIP_SYMBOLS)
+    else:
+        codes = DESIGN_CODES
+        v_seed = prbs.SEED_ALL_ONES
+        a_seed = prbs.seed_for_start(AGGRESSOR_OFFSET_SYMBOLS)
+    (run_dir / "codes.json").write_text(json.dumps(vars(codes)) + "\n")
+    victim = lane_streams(run_dir / "victim", words, v_seed)
+    aggressor = lane_streams(run_dir / "aggressor", words, a_seed)
+    if start is not None:
+        lane.check_window(victim.sent, start)
+        lane.check_window(aggressor.sent, (start + AGGRESSOR_OFFSET_SYMBOLS) % prbs.PERIOD)
+    (run_dir / "seeds.json").write_text(json.dumps({"victim_seed": v_seed, "aggressor_seed": a_seed,
+                                                    "window_start": start}) + "\n")
+
+    # 3: each lane's seed decks, then the two-lane transient
+    v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c, codes)
+    a_nodes, cpu_a = lane.seed_nodes(run_dir / "aggressor", header, netlist, aggressor.planes,
+                                     aggressor.sent, c, codes)
+    nodeset = victim_seed(v_nodes)
+    nodeset.update(aggressor_seed(a_nodes))
+    deck, t_first_s = write_deck(run_dir, header, netlist, victim, aggressor, c, t_stop_s, codes,
+                                 nodeset, args.uncoupled)
+    cpu_tran_s = lib.run_ngspice(deck, "xtalk.dat")
+    cpu_s = cpu_tran_s + cpu_v + cpu_a
+    rec = read_record(run_dir / "xtalk.dat")
+
+    # 4, 5: far ends through the exact transfer, the receiver, the supplies
+    with_ag, alone, ag, cpu_ac_s = far_ends(run_dir, rec, t_first_s, args.uncoupled)
+    res, g, _ = lane.measure(as_record(with_ag), victim.sent, t_first_s, symbols=compare)
+    res_alone, _, _ = lane.measure(as_record(alone), victim.sent, t_first_s, symbols=compare)
+    res_ag, _, _ = lane.measure(as_record(ag), aggressor.sent, t_first_s, symbols=compare)
+    solver, _, _ = lane.measure({"t": rec["t"], "v": rec["v_rx"]}, victim.sent, t_first_s, symbols=compare)
+    t_a = t_first_s + SKIP_SYMBOLS * UI_S
+    t_b = t_a + compare * UI_S
+    vcc_pp = peak_to_peak_v(rec["t"], rec["v_vcc"], t_a, t_b)
+    vdd_pp = peak_to_peak_v(rec["t"], rec["v_vdd"], t_a, t_b)
+    print(f"symbols = {res.symbols}")
+    print(f"symbol_errors = {res.symbol_errors}")
+    print(f"subeye_min_mv = {res.subeye_min_v * 1e3:.2f}")
+    print(f"subeye_width_ui = {res.subeye_width_min_ui:.4f}")
+    print(f"subeye_alone_min_mv = {res_alone.subeye_min_v * 1e3:.2f}")
+    print(f"penalty_mv = {penalty_v(res_alone.subeye_min_v, res.subeye_min_v) * 1e3:.2f}")
+    print(f"aggressor_subeye_min_mv = {res_ag.subeye_min_v * 1e3:.2f}")
+    print(f"aggressor_symbol_errors = {res_ag.symbol_errors}")
+    print(f"vcc_noise_pp_mv = {vcc_pp * 1e3:.2f}")
+    print(f"vdd_noise_pp_mv = {vdd_pp * 1e3:.2f}")
+    print(f"cpu_s_ngspice = {cpu_s + cpu_ac_s:.0f}")
+    print(f"code_z = {codes.z}")
+    print(f"code_mc = {codes.mc}")
+    print(f"code_lc = {codes.lc}")
+    print(f"code_tc = {codes.tc}")
+    sys.stderr.write(f"xtalk {c.name}: model_error_pct and ami_error_pct are not printed: the model's "
+                     f"and the AMI's crosstalk functions (issue 14, section 3) are not in this tree\n")
+    fmt = lambda r: ", ".join(f"{h * 1e3:.1f}" for h in r.subeye_heights_v)
+    sys.stderr.write(
+        f"xtalk {c.name}: channel {'two uncoupled copies (--uncoupled)' if args.uncoupled else 'coupled (channel_xt)'}; "
+        f"codes z {codes.z} mc {codes.mc} lc {codes.lc} tc {codes.tc} "
+        f"({'design codes, --check' if args.check is not None else 'trained once, both slices'}); "
+        f"seeds victim {v_seed:#06x} aggressor {a_seed:#06x}; victim sub-eyes (mV) with the "
+        f"aggressor {fmt(res)}, alone (its own columns) {fmt(res_alone)}, {res_alone.symbol_errors} "
+        f"errors alone; aggressor {fmt(res_ag)}; the transient's own far end {fmt(solver)}, "
+        f"{solver.symbol_errors} errors; supplies at the die, peak to peak over the compared "
+        f"symbols: vcc {vcc_pp * 1e3:.1f} mV, vdd {vdd_pp * 1e3:.1f} mV; ngspice: transient "
+        f"{cpu_tran_s:.0f} s, seed decks {cpu_v + cpu_a:.0f} s, 8 .ac columns {cpu_ac_s:.0f} s CPU; "
+        f"characterisation and model {cpu_char_s:.0f} s; {time.time() - wall:.0f} s wall\n")
+    lane.plot_eye(run_dir / "eye.png", g, res, f"bench xtalk, corner {c.name}, commit {lib.commit_id()}: "
+                  f"victim with its aggressor, {res.symbols} symbols, {res.symbol_errors} errors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
