@@ -55,6 +55,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -65,7 +66,7 @@ import numpy as np
 from benches import lane, lib
 from benches.lib import (COMPARE_SYMBOLS, DESIGN_CODES, MAX_LATENCY_UI, MAX_STEP_S, POINTS_PER_UI,
                          ROOT, SKIP_SYMBOLS, UI_S, WORDS, BenchError, Codes, Corner)
-from tl import eye, prbs
+from tl import ami, eye, model, prbs
 
 AGGRESSOR_PREFIX = "ag_"             # the aggressor's nets and elements: the lane's names with this
 AGGRESSOR_INSTANCE = "xag"           # the aggressor's tx_slice (the victim's is the lane's xtx)
@@ -312,6 +313,28 @@ def as_record(fe: lib.FarEndRecord) -> dict:
     return {"t": fe.t_s, "v": fe.v_far_v}
 
 
+def ami_xtalk(run_dir: Path, c: Corner, codes: Codes, victim: Lane, aggressor: Lane, compare: int):
+    """The IBIS-AMI model's victim with its aggressor on the two lanes' symbols (tl.ami
+    lane_subeyes_with_aggressor: `make ami` with the committed tables into the run folder; the
+    IBIS file's buffer of the corner's column into the exact channel and receiver; the coupled
+    channel's crosstalk impulse as AMI_Init's aggressor column). Returns (tl.ami.AmiXtalkEye,
+    CPU seconds). Any failure stops the bench."""
+    t0 = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        library = ami.build_library(ROOT / "ami/tl_tables.h", run_dir / "ami")
+        out = ami.lane_subeyes_with_aggressor(
+            library, victim.sent, aggressor.sent, tap_code=codes.tc, msb_code=codes.mc,
+            lsb_code=codes.lc, corner=ami.column_of(c.name), skip_symbols=SKIP_SYMBOLS,
+            symbols=compare, max_latency_ui=MAX_LATENCY_UI, points_per_ui=POINTS_PER_UI,
+            held_mean=True)
+    except (ami.AmiError, eye.EyeError) as err:
+        raise BenchError(f"xtalk {c.name}: the AMI model failed: {err}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (time.process_time() - t0) + (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return out, cpu
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
@@ -339,7 +362,7 @@ def main(argv=None) -> int:
                 + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + compare + lane.STOP_MARGIN_UI) * UI_S)
 
     # 1, 2: codes (one training for both slices) and the victim's window
-    cpu_char_s, start = 0.0, None
+    cpu_char_s, start, params_path = 0.0, None, None
     if args.check is None:
         codes, training, cpu_char_s = lane.trained_codes(run_dir, header, netlist, c)
         params_path, cpu_params_s = lane.model_params(run_dir, header, netlist, c, codes)
@@ -360,6 +383,9 @@ def main(argv=None) -> int:
         lane.check_window(aggressor.sent, (start + AGGRESSOR_OFFSET_SYMBOLS) % prbs.PERIOD)
     (run_dir / "seeds.json").write_text(json.dumps({"victim_seed": v_seed, "aggressor_seed": a_seed,
                                                     "window_start": start}) + "\n")
+    # the AMI first, as the lane's: it needs only the codes, and a library that fails stops the
+    # bench before the transistor run
+    ami_eye, cpu_ami_s = ami_xtalk(run_dir, c, codes, victim, aggressor, compare)
 
     # 3: each lane's seed decks, then the two-lane transient
     v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c, codes)
@@ -398,8 +424,32 @@ def main(argv=None) -> int:
     print(f"code_mc = {codes.mc}")
     print(f"code_lc = {codes.lc}")
     print(f"code_tc = {codes.tc}")
-    sys.stderr.write(f"xtalk {c.name}: model_error_pct and ami_error_pct are not printed: the model's "
-                     f"and the AMI's crosstalk functions (issue 14, section 3) are not in this tree\n")
+    open_eyes = min(res.subeye_heights_v) > 0
+    if not open_eyes:
+        sys.stderr.write(f"xtalk {c.name}: a transistor sub-eye is closed, so model_error_pct and "
+                         f"ami_error_pct have no value and are not printed\n")
+    if params_path is not None:
+        t0 = time.process_time()
+        pred = model.predict_xtalk_subeyes(params_path, victim.sent, aggressor.sent, SKIP_SYMBOLS,
+                                           compare, held_mean=True)
+        if open_eyes:
+            print(f"model_error_pct = {model.error_pct(pred.with_aggressor, res.subeye_heights_v):.2f}")
+        print(f"model_penalty_mv = {pred.penalty_v * 1e3:.2f}")
+        mw, ma = pred.with_aggressor, pred.alone
+        sys.stderr.write(f"xtalk {c.name}: model sub-eyes (mV) with the aggressor "
+                         + ", ".join(f"{h * 1e3:.1f}" for h in (mw.subeye0_v, mw.subeye1_v, mw.subeye2_v))
+                         + ", alone " + ", ".join(f"{h * 1e3:.1f}" for h in (ma.subeye0_v, ma.subeye1_v, ma.subeye2_v))
+                         + f" (tl.model.predict_xtalk_subeyes: {pred.coupling.note}); "
+                         f"{time.process_time() - t0:.1f} s CPU\n")
+    else:
+        sys.stderr.write(f"xtalk {c.name}: --check: no model, so no model_error_pct\n")
+    if open_eyes:
+        print(f"ami_error_pct = {ami.error_pct(ami_eye.subeyes_v, res.subeye_heights_v):.2f}")
+    sys.stderr.write(f"xtalk {c.name}: AMI (ami/tl_tables.h, column {ami.column_of(c.name)}, the crosstalk "
+                     f"impulse as AMI_Init's aggressor column) sub-eyes (mV) with the aggressor "
+                     + ", ".join(f"{h * 1e3:.1f}" for h in ami_eye.subeyes_v) + ", alone "
+                     + ", ".join(f"{h * 1e3:.1f}" for h in ami_eye.alone_subeyes_v)
+                     + f"; {cpu_ami_s:.1f} s CPU\n")
     fmt = lambda r: ", ".join(f"{h * 1e3:.1f}" for h in r.subeye_heights_v)
     sys.stderr.write(
         f"xtalk {c.name}: channel {'two uncoupled copies (--uncoupled)' if args.uncoupled else 'coupled (channel_xt)'}; "
