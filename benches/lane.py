@@ -72,6 +72,13 @@ Bench sources (each through a real source impedance with a real edge):
   precision resistor:        2.000 kohm from the IP's vcc to ext (its current is the IP's, and
                              counts in the energy figure); cmp_out loaded by 5 fF and 1 Mohm
 Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ESD).
+Supplies: the IP's vcc, vdd and vss through the package model (benches/package.spice,
+lib.package_lines: each supply its pins' series R and L) from the bench's ideal sources Vvcc, Vvdd
+and ground; the slice's on-die decoupling is its own (tx_slice). The xtalk bench takes the same
+package, so that the victim alone and with its aggressor differ by the aggressor only. The energy
+figure is the IP's own supply current, i(vvcc) and i(vvdd): the package is series elements only,
+so each source's current is the current into the IP's pins; it is counted at the supply's nominal
+voltage, as before the package (the pins' I^2 R, about 0.65 mW or 0.03 pJ/bit at tt, is in it).
 """
 
 from __future__ import annotations
