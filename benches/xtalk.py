@@ -335,72 +335,16 @@ def ami_xtalk(run_dir: Path, c: Corner, codes: Codes, victim: Lane, aggressor: L
     return out, cpu
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
-    ap.add_argument("--check", type=int, metavar="N", default=None,
-                    help="working option, never under signoff: a short deck check with the design "
-                         "codes, no model, N compared symbols")
-    ap.add_argument("--uncoupled", action="store_true",
-                    help="working option, never under signoff: two uncoupled channels")
-    args = ap.parse_args(argv)
-    if (args.check is not None or args.uncoupled) and "SIGNOFF_DIR" in os.environ:
-        raise BenchError("xtalk: --check and --uncoupled are working options, never under signoff")
-    run_dir = lib.run_folder("xtalk", args.out)
-    files = lib.signoff_files("xtalk")
-    header, netlist = files.header, files.netlist
-    c = lib.corner_from_env()
-    wall = time.time()
-
-    compare = COMPARE_SYMBOLS if args.check is None else args.check
-    if not 8 <= compare <= COMPARE_SYMBOLS:
-        raise BenchError(f"xtalk: --check {compare}: 8 .. {COMPARE_SYMBOLS} symbols")
-    # the logic's bench (tb_streams) sends at least CHECK_MIN_WORDS words
-    words = WORDS if args.check is None else max(CHECK_MIN_WORDS, math.ceil(
-        (SKIP_SYMBOLS + compare + MAX_LATENCY_UI + lane.STOP_MARGIN_UI) / 64))
-    t_stop_s = (2 * UI_S + lane.STREAM_LEAD_UI * UI_S
-                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + compare + lane.STOP_MARGIN_UI) * UI_S)
-
-    # 1, 2: codes (one training for both slices) and the victim's window
-    cpu_char_s, start, params_path = 0.0, None, None
-    if args.check is None:
-        codes, training, cpu_char_s = lane.trained_codes(run_dir, header, netlist, c)
-        params_path, cpu_params_s = lane.model_params(run_dir, header, netlist, c, codes)
-        cpu_char_s += cpu_params_s
-        chosen = lane.model_window(params_path)
-        start = chosen.period.window_start
-        v_seed = chosen.seed
-        a_seed = prbs.seed_for_window(start + AGGRESSOR_OFFSET_SYMBOLS, SKIP_SYMBOLS)
-    else:
-        codes = DESIGN_CODES
-        v_seed = prbs.SEED_ALL_ONES
-        a_seed = prbs.seed_for_start(AGGRESSOR_OFFSET_SYMBOLS)
-    (run_dir / "codes.json").write_text(json.dumps(vars(codes)) + "\n")
-    victim = lane_streams(run_dir / "victim", words, v_seed)
-    aggressor = lane_streams(run_dir / "aggressor", words, a_seed)
-    if start is not None:
-        lane.check_window(victim.sent, start)
-        lane.check_window(aggressor.sent, (start + AGGRESSOR_OFFSET_SYMBOLS) % prbs.PERIOD)
-    (run_dir / "seeds.json").write_text(json.dumps({"victim_seed": v_seed, "aggressor_seed": a_seed,
-                                                    "window_start": start}) + "\n")
-    # the AMI first, as the lane's: it needs only the codes, and a library that fails stops the
-    # bench before the transistor run
-    ami_eye, cpu_ami_s = ami_xtalk(run_dir, c, codes, victim, aggressor, compare)
-
-    # 3: each lane's seed decks, then the two-lane transient
-    v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c, codes)
-    a_nodes, cpu_a = lane.seed_nodes(run_dir / "aggressor", header, netlist, aggressor.planes,
-                                     aggressor.sent, c, codes)
-    nodeset = victim_seed(v_nodes)
-    nodeset.update(aggressor_seed(a_nodes))
-    deck, t_first_s = write_deck(run_dir, header, netlist, victim, aggressor, c, t_stop_s, codes,
-                                 nodeset, args.uncoupled)
-    cpu_tran_s = lib.run_ngspice(deck, "xtalk.dat")
-    cpu_s = cpu_tran_s + cpu_v + cpu_a
-    rec = read_record(run_dir / "xtalk.dat")
-
+def finish(run_dir: Path, rec: dict, t_first_s: float, c: Corner, codes: Codes, victim: Lane,
+           aggressor: Lane, compare: int, params_path: Path | None, ami_eye, cpu_ami_s: float,
+           uncoupled: bool, cpu: dict, wall: float, codes_note: str) -> None:
+    """Steps 4 and 5 on the transient's record: the far ends, the receiver, the supplies, the
+    model and the AMI against the transistors; prints the figures and writes eye.png."""
+    cpu_tran_s, cpu_char_s = cpu["tran"], cpu["char"]
+    cpu_s = cpu_tran_s + cpu["seeds"]
+    v_seed, a_seed = victim.seed, aggressor.seed
     # 4, 5: far ends through the exact transfer, the receiver, the supplies
-    with_ag, alone, ag, cpu_ac_s = far_ends(run_dir, rec, t_first_s, args.uncoupled)
+    with_ag, alone, ag, cpu_ac_s = far_ends(run_dir, rec, t_first_s, uncoupled)
     res, g, _ = lane.measure(as_record(with_ag), victim.sent, t_first_s, symbols=compare)
     res_alone, _, _ = lane.measure(as_record(alone), victim.sent, t_first_s, symbols=compare)
     res_ag, _, _ = lane.measure(as_record(ag), aggressor.sent, t_first_s, symbols=compare)
@@ -452,18 +396,118 @@ def main(argv=None) -> int:
                      + f"; {cpu_ami_s:.1f} s CPU\n")
     fmt = lambda r: ", ".join(f"{h * 1e3:.1f}" for h in r.subeye_heights_v)
     sys.stderr.write(
-        f"xtalk {c.name}: channel {'two uncoupled copies (--uncoupled)' if args.uncoupled else 'coupled (channel_xt)'}; "
+        f"xtalk {c.name}: channel {'two uncoupled copies (--uncoupled)' if uncoupled else 'coupled (channel_xt)'}; "
         f"codes z {codes.z} mc {codes.mc} lc {codes.lc} tc {codes.tc} "
-        f"({'design codes, --check' if args.check is not None else 'trained once, both slices'}); "
+        f"({codes_note}); "
         f"seeds victim {v_seed:#06x} aggressor {a_seed:#06x}; victim sub-eyes (mV) with the "
         f"aggressor {fmt(res)}, alone (its own columns) {fmt(res_alone)}, {res_alone.symbol_errors} "
         f"errors alone; aggressor {fmt(res_ag)}; the transient's own far end {fmt(solver)}, "
         f"{solver.symbol_errors} errors; supplies at the die, peak to peak over the compared "
         f"symbols: vcc {vcc_pp * 1e3:.1f} mV, vdd {vdd_pp * 1e3:.1f} mV; ngspice: transient "
-        f"{cpu_tran_s:.0f} s, seed decks {cpu_v + cpu_a:.0f} s, 8 .ac columns {cpu_ac_s:.0f} s CPU; "
+        f"{cpu_tran_s:.0f} s, seed decks {cpu['seeds']:.0f} s, 8 .ac columns {cpu_ac_s:.0f} s CPU; "
         f"characterisation and model {cpu_char_s:.0f} s; {time.time() - wall:.0f} s wall\n")
     lane.plot_eye(run_dir / "eye.png", g, res, f"bench xtalk, corner {c.name}, commit {lib.commit_id()}: "
                   f"victim with its aggressor, {res.symbols} symbols, {res.symbol_errors} errors")
+
+
+def reuse_run(src: Path, corner: str | None, check: int | None, uncoupled: bool) -> int:
+    """Steps 4 and 5 again on a finished run's files, in src/reuse (no transient)."""
+    if corner is None:
+        raise BenchError("xtalk: --reuse needs --reuse-corner")
+    compare = COMPARE_SYMBOLS if check is None else check
+    out = src / "reuse"
+    out.mkdir(exist_ok=True)
+    c = Corner(name=corner, vdd=float("nan"), vcc=float("nan"), temp=float("nan"))
+    codes = Codes(**json.loads((src / "codes.json").read_text()))
+    seeds = json.loads((src / "seeds.json").read_text())
+    lanes = []
+    for name, key in (("victim", "victim_seed"), ("aggressor", "aggressor_seed")):
+        w = prbs.read_words(src / name / "words.txt")
+        lanes.append(Lane(sent=np.array(prbs.symbols_from_words(w)), planes=[], seed=int(seeds[key])))
+    params = src / "char_model" / "model_params.json"
+    params_path = params if params.is_file() else None
+    ami_eye, cpu_ami_s = ami_xtalk(out, c, codes, lanes[0], lanes[1], compare)
+    rec = read_record(src / "xtalk.dat")
+    finish(out, rec, 2 * UI_S + lane.STREAM_LEAD_UI * UI_S, c, codes, lanes[0], lanes[1], compare,
+           params_path, ami_eye, cpu_ami_s, uncoupled, dict(tran=float("nan"), seeds=float("nan"),
+           char=float("nan")), time.time(), f"the codes of {src}")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
+    ap.add_argument("--check", type=int, metavar="N", default=None,
+                    help="working option, never under signoff: a short deck check with the design "
+                         "codes, no model, N compared symbols")
+    ap.add_argument("--uncoupled", action="store_true",
+                    help="working option, never under signoff: two uncoupled channels")
+    ap.add_argument("--reuse", type=Path, metavar="RUN_DIR",
+                    help="working option, never under signoff: steps 4 and 5 again on a finished "
+                         "run's record (its xtalk.dat, codes.json, seeds.json, victim/ and aggressor/ "
+                         "words, char_model/model_params.json if there); needs --reuse-corner, and "
+                         "--check N if that run was a check; the output goes to RUN_DIR/reuse")
+    ap.add_argument("--reuse-corner", choices=("tt", "ss", "ff", "ss_cold"))
+    args = ap.parse_args(argv)
+    if (args.check is not None or args.uncoupled or args.reuse) and "SIGNOFF_DIR" in os.environ:
+        raise BenchError("xtalk: --check, --uncoupled and --reuse are working options, never under signoff")
+    if args.reuse:
+        return reuse_run(args.reuse.resolve(), args.reuse_corner, args.check, args.uncoupled)
+    run_dir = lib.run_folder("xtalk", args.out)
+    files = lib.signoff_files("xtalk")
+    header, netlist = files.header, files.netlist
+    c = lib.corner_from_env()
+    wall = time.time()
+
+    compare = COMPARE_SYMBOLS if args.check is None else args.check
+    if not 8 <= compare <= COMPARE_SYMBOLS:
+        raise BenchError(f"xtalk: --check {compare}: 8 .. {COMPARE_SYMBOLS} symbols")
+    # the logic's bench (tb_streams) sends at least CHECK_MIN_WORDS words
+    words = WORDS if args.check is None else max(CHECK_MIN_WORDS, math.ceil(
+        (SKIP_SYMBOLS + compare + MAX_LATENCY_UI + lane.STOP_MARGIN_UI) / 64))
+    t_stop_s = (2 * UI_S + lane.STREAM_LEAD_UI * UI_S
+                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + compare + lane.STOP_MARGIN_UI) * UI_S)
+
+    # 1, 2: codes (one training for both slices) and the victim's window
+    cpu_char_s, start, params_path = 0.0, None, None
+    if args.check is None:
+        codes, training, cpu_char_s = lane.trained_codes(run_dir, header, netlist, c)
+        params_path, cpu_params_s = lane.model_params(run_dir, header, netlist, c, codes)
+        cpu_char_s += cpu_params_s
+        chosen = lane.model_window(params_path)
+        start = chosen.period.window_start
+        v_seed = chosen.seed
+        a_seed = prbs.seed_for_window(start + AGGRESSOR_OFFSET_SYMBOLS, SKIP_SYMBOLS)
+    else:
+        codes = DESIGN_CODES
+        v_seed = prbs.SEED_ALL_ONES
+        a_seed = prbs.seed_for_start(AGGRESSOR_OFFSET_SYMBOLS)
+    (run_dir / "codes.json").write_text(json.dumps(vars(codes)) + "\n")
+    victim = lane_streams(run_dir / "victim", words, v_seed)
+    aggressor = lane_streams(run_dir / "aggressor", words, a_seed)
+    if start is not None:
+        lane.check_window(victim.sent, start)
+        lane.check_window(aggressor.sent, (start + AGGRESSOR_OFFSET_SYMBOLS) % prbs.PERIOD)
+    (run_dir / "seeds.json").write_text(json.dumps({"victim_seed": v_seed, "aggressor_seed": a_seed,
+                                                    "window_start": start}) + "\n")
+    # the AMI first, as the lane's: it needs only the codes, and a library that fails stops the
+    # bench before the transistor run
+    ami_eye, cpu_ami_s = ami_xtalk(run_dir, c, codes, victim, aggressor, compare)
+
+    # 3: each lane's seed decks, then the two-lane transient
+    v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c, codes)
+    a_nodes, cpu_a = lane.seed_nodes(run_dir / "aggressor", header, netlist, aggressor.planes,
+                                     aggressor.sent, c, codes)
+    nodeset = victim_seed(v_nodes)
+    nodeset.update(aggressor_seed(a_nodes))
+    deck, t_first_s = write_deck(run_dir, header, netlist, victim, aggressor, c, t_stop_s, codes,
+                                 nodeset, args.uncoupled)
+    cpu_tran_s = lib.run_ngspice(deck, "xtalk.dat")
+    rec = read_record(run_dir / "xtalk.dat")
+
+    finish(run_dir, rec, t_first_s, c, codes, victim, aggressor, compare, params_path, ami_eye,
+           cpu_ami_s, args.uncoupled, dict(tran=cpu_tran_s, seeds=cpu_v + cpu_a, char=cpu_char_s),
+           wall, "design codes, --check" if args.check is not None else "trained once, both slices")
     return 0
 
 
