@@ -232,3 +232,18 @@ convergence 943 s; the stress bench 615 s (ff), 734 s (ss_cold), 1126 s (tt), an
 whole-slice operating points again ran into its 30-minute time-out. The stress bench, last in
 the rows' order, started about 53 minutes into the rows and its ss run was the last to end:
 the tail is its time-out. The aim of 75 minutes is missed; the limit of 120 is met here.
+
+## The package model and the two-lane bench (branch s15_xtalk)
+
+- The lane at tt with the package model and the slice's 2 x 103 pF of MIM decoupling (`signoff
+  sim signoff/trimlevel.toml lane --corner tt`, 271f607, 4 to 6 other ngspice runs on the
+  machine): ngspice 2694 s of CPU (3059 s wall for the lane deck, 1131 bits), against 1877 s in
+  the clean-clone CI run of c035baf (+44 %, not separated from the machine's load); the whole
+  deck's operating point 43 s wall; characterisation and model 178 s; the .ac of T 10.4 s.
+- The xtalk bench (two slices, 8 `.ac` columns): the two-lane operating point 5.1 to 5.4 min of
+  wall time under Sparse 1.3 (the lane's 43 s); the transient of a deck check of 85 UI more than
+  18 min (stopped). The column decks of T: 1.5 to 1.7 s each on an 8192-point grid (coupled
+  channel, outside the project), so about 25 s each on the bench's 131072-point grid. The full
+  run at tt (333e911, `signoff sim signoff/trimlevel.toml xtalk --corner tt`, started 01:00 UTC)
+  had not ended when this was written; its minutes are 300. The aim of twice the lane is not met
+  under Sparse 1.3 (docs/failures.md, the two-lane deck under Sparse 1.3).

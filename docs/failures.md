@@ -1100,3 +1100,27 @@ One short note per failure met while designing: what went wrong, why, and the fi
   unchanged. The row is met, by a small margin at ss_cold, so its pending row goes; the
   causes found in the entry above (the record's start from a static level, the tables' bench
   references) still stand and are not mended: the margin is the integration's, not a fix of them.
+
+## The two-lane deck under Sparse 1.3: far more than twice the lane's CPU (xtalk bench)
+
+- Seen (benches/xtalk.py, tt, the header and cells of `signoff sim signoff/trimlevel.toml lane
+  --corner tt` on 271f607, a deck check `--check 40 --uncoupled` outside signoff, working tree of
+  fb75d41; and the first `signoff sim ... xtalk --corner tt` on b2f3602, coupled channel): the
+  two-lane deck's operating point from the two lanes' seeds took 5.1 min (check) and 5.4 min
+  (signoff run) of wall time, one ngspice at a core, against the lane's own 43 s (the same
+  package, its lane.sp written at 00:01:50, its op printed at 00:02:33); the check's transient
+  (85 UI) had not ended after 18 minutes and was stopped, so the full run (591 UI) would have
+  run past the bench's 120 minutes: it was stopped too, in its transient, and started again with
+  300 minutes (333e911). A cost so far above twice the lane's points at the linear solver's
+  factorisation (Sparse 1.3's fill on the larger matrix), not at the devices; not measured
+  further.
+- Attempt (KLU, `.options klu`, the check's deck with an op only, outside the project): ngspice
+  refused the deck's .nodeset ("The needed element doesn't exist in the matrix, but KLU mode
+  cannot create a new element"; "doAnalyses: out of memory", no iteration), in 13 s. A search by
+  halves found one node it refuses, xag.xlad.n1 (a node between two rhigh instances of
+  tx_ladder, whose r3_cmc devices seem to leave no diagonal element there), and was stopped
+  before it had found all of them. Next: leave the refused nodes out of the seed and time the
+  op and the transient under KLU; not done.
+- Also met: the package model with the slice's decoupling made the lane's transient slower,
+  2694 s of ngspice CPU at tt against 1877 s in the clean-clone CI run of c035baf (one run each,
+  other loads on the machine: not separated from load).
