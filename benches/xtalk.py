@@ -386,7 +386,8 @@ def finish(run_dir: Path, rec: dict, t_first_s: float, c: Corner, codes: Codes, 
                          + f" (tl.model.predict_xtalk_subeyes: {pred.coupling.note}); "
                          f"{time.process_time() - t0:.1f} s CPU\n")
     else:
-        sys.stderr.write(f"xtalk {c.name}: --check: no model, so no model_error_pct\n")
+        sys.stderr.write(f"xtalk {c.name}: no model parameter file (--check, or a reused run without "
+                         f"one), so no model_error_pct\n")
     if open_eyes:
         print(f"ami_error_pct = {ami.error_pct(ami_eye.subeyes_v, res.subeye_heights_v):.2f}")
     sys.stderr.write(f"xtalk {c.name}: AMI (ami/tl_tables.h, column {ami.column_of(c.name)}, the crosstalk "
