@@ -1124,3 +1124,13 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Also met: the package model with the slice's decoupling made the lane's transient slower,
   2694 s of ngspice CPU at tt against 1877 s in the clean-clone CI run of c035baf (one run each,
   other loads on the machine: not separated from load).
+- The lane's seed decks and whole deck's operating point with the package (a working script
+  outside the project: benches.lane's seed_nodes and write_deck with `op` in place of `tran`, on
+  the header, codes, streams and words of the clean-clone CI run of c035baf's lane folder at the
+  corner, the cells of 271f607's tt lane run; working tree of 7e4f51c): ss_cold, seed decks
+  44.6 s of CPU (each by dynamic gmin stepping, as in that CI run), the whole deck by Newton from
+  the seed in 65.7 s, pads +61.4 mV, vcc_ip 2.37176 V, vss_ip 3.37 mV; ss, seed decks 63.5 s
+  (core by true gmin stepping, out by dynamic gmin stepping, as in that CI run), the whole deck
+  by true gmin stepping after dynamic gmin stepping failed, 1032 s of CPU (as that CI run's lane
+  log shows: its time was not recorded), pads -486.9 mV (level 0). The package is not what makes
+  ss slow: the whole deck's operating point at ss needed true gmin stepping before it too.
