@@ -72,13 +72,16 @@ Bench sources (each through a real source impedance with a real edge):
   precision resistor:        2.000 kohm from the IP's vcc to ext (its current is the IP's, and
                              counts in the energy figure); cmp_out loaded by 5 fF and 1 Mohm
 Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ESD).
-Supplies: the IP's vcc, vdd and vss through the package model (benches/package.spice,
-lib.package_lines: each supply its pins' series R and L) from the bench's ideal sources Vvcc, Vvdd
-and ground; the slice's on-die decoupling is its own (tx_slice). The xtalk bench takes the same
-package, so that the victim alone and with its aggressor differ by the aggressor only. The energy
-figure is the IP's own supply current, i(vvcc) and i(vvdd): the package is series elements only,
-so each source's current is the current into the IP's pins; it is counted at the supply's nominal
-voltage, as before the package (the pins' I^2 R, about 0.65 mW or 0.03 pJ/bit at tt, is in it).
+Supplies: the bench's ideal sources Vvcc and Vvdd at the IP's pins; the slice's on-die
+decoupling is its own (tx_slice). The package model (benches/package.spice, lib.package_lines:
+each supply its pins' series R and L) is written by write_deck with package=True, which the
+two-lane bench (benches/xtalk.py) uses for each lane's seed decks; the lane's own deck does not
+take it yet: with the package the lane at tt moved its model error from 0.64 to 4.56 % and its
+AMI error from 3.75 to 5.89 % (the characterisation and the AMI tables are made on ideal
+supplies), against 16.11 and 19.49 % at ss_cold under the rows' 20 % in the last clean-clone CI
+run, and took 2694 s of CPU against 1877 s (a working run of 271f607 at tt on a loaded machine;
+docs/cpu.md). With the package the energy figure is still the IP's own supply current,
+i(vvcc) and i(vvdd), at the supplies' nominal voltage: the package is series elements only.
 """
 
 from __future__ import annotations
@@ -369,10 +372,11 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
                codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
-               hold_latches: bool = False) -> tuple[Path, float]:
+               hold_latches: bool = False, package: bool = False) -> tuple[Path, float]:
     """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
     operating-point deck; seed_core with hold_latches holds the muxes' latches at their
-    streams' state (core_pull_lines) and ends in a sweep (read_sweep_end)."""
+    streams' state (core_pull_lines) and ends in a sweep (read_sweep_end). With package the
+    IP's supplies come through the package model (lib.package_lines), else from ideal sources."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -385,12 +389,17 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         else:
             lines.append(f".include {partial_slice(stage, run_dir)}")
         src, t_ci_s = bench_sources(planes, c, t_phase0_s, codes)
-        lines += lib.package_lines() + src
+        vss = lib.PACKAGE_VSS if package else "0"
+        if package:
+            lines += lib.package_lines() + src
+        else:
+            lines += ["* --- supplies of the IP: their power is the energy figure",
+                      "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
         if stage == "full":
-            lines.append(slice_instance(vss=lib.PACKAGE_VSS))
+            lines.append(slice_instance(vss=vss))
         else:
             lines += stand_in_sources(stage, symbols_sent, c, t_ci_s, planes, core_op)
-            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part", vss=lib.PACKAGE_VSS))
+            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part", vss=vss))
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:
@@ -521,7 +530,7 @@ SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm",
 
 
 def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner,
-               codes: Codes = DESIGN_CODES) -> tuple[dict, float]:
+               codes: Codes = DESIGN_CODES, package: bool = False) -> tuple[dict, float]:
     """Operating-point seed of stage full, and the CPU seconds that it took.
 
     ngspice finds no operating point of the whole slice by itself at tt (gmin and source
@@ -538,11 +547,11 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
     deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
     517 s of CPU (docs/cpu.md)."""
     core_deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0,
-                              name="lane_seed_core", codes=codes)
+                              name="lane_seed_core", codes=codes, package=package)
     cpu = run_ngspice(core_deck, "lane_seed_core.txt")
     core = read_op_print(run_dir / "lane_seed_core.txt")
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
-                             core_op=core, name="lane_seed_out", codes=codes)
+                             core_op=core, name="lane_seed_out", codes=codes, package=package)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")
     out = read_op_print(run_dir / "lane_seed_out.txt")
     return whole_seed(core, out, c), cpu

@@ -496,9 +496,10 @@ def main(argv=None) -> int:
     ami_eye, cpu_ami_s = ami_xtalk(run_dir, c, codes, victim, aggressor, compare)
 
     # 3: each lane's seed decks, then the two-lane transient
-    v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c, codes)
+    v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c,
+                                     codes, package=True)
     a_nodes, cpu_a = lane.seed_nodes(run_dir / "aggressor", header, netlist, aggressor.planes,
-                                     aggressor.sent, c, codes)
+                                     aggressor.sent, c, codes, package=True)
     nodeset = victim_seed(v_nodes)
     nodeset.update(aggressor_seed(a_nodes))
     deck, t_first_s = write_deck(run_dir, header, netlist, victim, aggressor, c, t_stop_s, codes,

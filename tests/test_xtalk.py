@@ -1,5 +1,5 @@
 """The two-lane bench's own parts (benches/xtalk.py): the aggressor's nets, the far end summed over
-the four pads' columns, the supplies' peak to peak, the penalty, and the package in the lane's deck."""
+the four pads' columns, the supplies' peak to peak, the penalty, and the package's lines."""
 
 import numpy as np
 import pytest
@@ -130,9 +130,10 @@ def test_channel_lines_need_the_coupled_channel(monkeypatch, tmp_path):
         xtalk.channel_lines(True, "both")
 
 
-def test_lane_deck_takes_the_package(tmp_path):
-    """The lane's supplies through the package: its ideal sources on the board side, the slice's
-    vss on the die's net, the package subcircuit's own values as its header gives them."""
+def test_package_lines(tmp_path):
+    """The supplies through the package (the xtalk bench's deck and its lanes' seed decks): the
+    ideal sources on the board side, the slice's vss on the die's net, the package subcircuit's
+    own values as its header gives them."""
     lines = lib.package_lines()
     assert "Vvcc vcc_b 0 {vcc}" in lines and "Vvdd vdd_b 0 {vdd}" in lines
     assert f"xpkg vcc_b vdd_b 0 vcc_ip vdd_ip {lib.PACKAGE_VSS} package" in lines
