@@ -72,6 +72,16 @@ Bench sources (each through a real source impedance with a real edge):
   precision resistor:        2.000 kohm from the IP's vcc to ext (its current is the IP's, and
                              counts in the energy figure); cmp_out loaded by 5 fF and 1 Mohm
 Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ESD).
+Supplies: the bench's ideal sources Vvcc and Vvdd at the IP's pins; the slice's on-die
+decoupling is its own (tx_slice). The package model (benches/package.spice, lib.package_lines:
+each supply its pins' series R and L) is written by write_deck with package=True, which the
+two-lane bench (benches/xtalk.py) uses for each lane's seed decks; the lane's own deck does not
+take it yet: with the package the lane at tt moved its model error from 0.64 to 4.56 % and its
+AMI error from 3.75 to 5.89 % (the characterisation and the AMI tables are made on ideal
+supplies), against 16.11 and 19.49 % at ss_cold under the rows' 20 % in the last clean-clone CI
+run, and took 2694 s of CPU against 1877 s (a working run of 271f607 at tt on a loaded machine;
+docs/cpu.md). With the package the energy figure is still the IP's own supply current,
+i(vvcc) and i(vvdd), at the supplies' nominal voltage: the package is series elements only.
 """
 
 from __future__ import annotations
@@ -366,7 +376,7 @@ def core_pull_lines(planes, c: Corner) -> list[str]:
 
 
 def hold_seed(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner, codes: Codes,
-              name: str, check: bool = True) -> tuple[dict, float]:
+              name: str, check: bool = True, package: bool = False) -> tuple[dict, float]:
     """The core seed deck with its muxes' latches held and released (core_pull_lines), its
     record checked (check_latch_states; not with check False): (record, CPU s). Its operating point by Newton and
     source stepping first (source_first); if that run fails, the deck again with ngspice's
@@ -374,7 +384,7 @@ def hold_seed(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corne
     (NAME_source_first.log)."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0, name=name,
-                         codes=codes, hold_latches=True, source_first=True)
+                         codes=codes, hold_latches=True, source_first=True, package=package)
     try:
         run_ngspice(deck, f"{name}.raw")
     except BenchError as e:
@@ -382,7 +392,7 @@ def hold_seed(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corne
                          "the deck again with gmin stepping first\n")
         deck.with_suffix(".log").replace(run_dir / f"{name}_source_first.log")
         deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0, name=name,
-                             codes=codes, hold_latches=True, source_first=False)
+                             codes=codes, hold_latches=True, source_first=False, package=package)
         run_ngspice(deck, f"{name}.raw")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     core = read_sweep_end(run_dir / f"{name}.raw")
@@ -412,11 +422,14 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
                core_op: dict | None = None, name: str = "lane",
                codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
-               hold_latches: bool = False, source_first: bool = False) -> tuple[Path, float]:
+               hold_latches: bool = False, source_first: bool = False,
+               package: bool = False) -> tuple[Path, float]:
     """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
     operating-point deck; seed_core with hold_latches holds the muxes' latches at their
     streams' state (core_pull_lines) and ends in a short transient that releases them
-    (read_sweep_end); source_first then skips gmin stepping (PULL_SEED_OPTIONS, hold_seed)."""
+    (read_sweep_end); source_first then skips gmin stepping (PULL_SEED_OPTIONS, hold_seed).
+    With package the IP's supplies come through the package model (lib.package_lines), else
+    from ideal sources."""
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -429,13 +442,17 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         else:
             lines.append(f".include {partial_slice(stage, run_dir)}")
         src, t_ci_s = bench_sources(planes, c, t_phase0_s, codes)
-        lines += ["* --- supplies of the IP: their power is the energy figure",
-                  "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
+        vss = lib.PACKAGE_VSS if package else "0"
+        if package:
+            lines += lib.package_lines() + src
+        else:
+            lines += ["* --- supplies of the IP: their power is the energy figure",
+                      "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
         if stage == "full":
-            lines.append(slice_instance())
+            lines.append(slice_instance(vss=vss))
         else:
             lines += stand_in_sources(stage, symbols_sent, c, t_ci_s, planes, core_op)
-            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part"))
+            lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part", vss=vss))
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
     else:
@@ -588,7 +605,7 @@ SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm",
 
 
 def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner,
-               codes: Codes = DESIGN_CODES) -> tuple[dict, float]:
+               codes: Codes = DESIGN_CODES, package: bool = False) -> tuple[dict, float]:
     """Operating-point seed of stage full, and the CPU seconds that it took.
 
     ngspice finds no operating point of the whole slice by itself at tt (gmin and source
@@ -610,9 +627,9 @@ def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corn
     deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
     517 s of CPU (docs/cpu.md)."""
     core, cpu = hold_seed(run_dir, header, netlist, planes, sent, c, codes, "lane_seed_core",
-                          check=False)
+                          check=False, package=package)
     out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
-                             core_op=core, name="lane_seed_out", codes=codes)
+                             core_op=core, name="lane_seed_out", codes=codes, package=package)
     cpu += run_ngspice(out_deck, "lane_seed_out.txt")
     out = read_op_print(run_dir / "lane_seed_out.txt")
     return whole_seed(core, out, c), cpu

@@ -301,3 +301,18 @@ ff (model bench, `signoff sim signoff/trimlevel.toml model --corner ...`, one co
 other, commit 2bf20fa), against 258, 315, 261 and 302 s of characterisation there. On a made-up parameter file of the same size the term took
 57 s before numpy's BLAS was put on one thread in the model bench and the model's FFTs on
 5-smooth lengths, 6.3 s after (docs/failures.md).
+
+## The package model and the two-lane bench (branch s15_xtalk)
+
+- The lane at tt with the package model and the slice's 2 x 103 pF of MIM decoupling (`signoff
+  sim signoff/trimlevel.toml lane --corner tt`, 271f607, 4 to 6 other ngspice runs on the
+  machine): ngspice 2694 s of CPU (3059 s wall for the lane deck, 1131 bits), against 1877 s in
+  the clean-clone CI run of c035baf (+44 %, not separated from the machine's load); the whole
+  deck's operating point 43 s wall; characterisation and model 178 s; the .ac of T 10.4 s.
+- The xtalk bench (two slices, 8 `.ac` columns): the two-lane operating point 5.1 to 5.4 min of
+  wall time under Sparse 1.3 (the lane's 43 s); the transient of a deck check of 85 UI more than
+  18 min (stopped). The column decks of T: 1.5 to 1.7 s each on an 8192-point grid (coupled
+  channel, outside the project), so about 25 s each on the bench's 131072-point grid. The full
+  run at tt (333e911, `signoff sim signoff/trimlevel.toml xtalk --corner tt`, started 01:00 UTC)
+  had not ended when this was written; its minutes are 300. The aim of twice the lane is not met
+  under Sparse 1.3 (docs/failures.md, the two-lane deck under Sparse 1.3).
