@@ -511,7 +511,7 @@ def read_block_diagram(path: Path) -> str:
     return m.group(1)
 
 
-INTRO_SECTIONS = ("What it is", "Training", "IBIS-AMI model")
+INTRO_SECTIONS = ("What it is", "Training", "IBIS-AMI model", "Crosstalk")
 
 
 def read_intro(path: Path) -> dict[str, str]:
@@ -531,6 +531,25 @@ def read_intro(path: Path) -> dict[str, str]:
     if missing:
         raise DatasheetError(f"{path}: sections {missing} missing")
     return {k: "\n".join(v).strip() for k, v in parts.items()}
+
+
+def coupled_channel_text(project: Path) -> str:
+    """The coupled channel's figures at 5.12 GHz, computed from the project's channel/params.toml
+    by tl.channel (this repository's) when the datasheet is made."""
+    params = project / "channel" / "params.toml"
+    if not params.is_file():
+        raise DatasheetError(f"{params}: missing")
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from tl import channel as tlc
+    try:
+        f = tlc.coupled_figures(tlc.load_params(params))
+    except tlc.ParamError as e:
+        raise DatasheetError(f"{params}: {e}") from None
+    return (f"The coupled channel at 5.12 GHz (tl.channel.coupled_figures on channel/params.toml, "
+            f"computed when this datasheet was made): the victim's SDD21 {f.sdd21_db:.2f} dB, the "
+            f"differential far-end crosstalk {f.fext_db:.2f} dB, the near-end crosstalk "
+            f"{f.next_ripple_db:.2f} dB over its round-trip ripple ({f.next_db:.2f} dB at 5.12 GHz "
+            f"itself); `docs/channel_xtalk.png` plots them against frequency.")
 
 
 def read_ami(path: Path) -> list[tuple[str, str, str, str, str, str]]:
@@ -922,6 +941,14 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
     for r in ami_rows:
         got = run.values[MAIN_CONFIG][r.name]
         L += ["", "Its agreement with the transistor sub-eye heights (row ami_agreement): "
+              + (", ".join(f"{fmt(e.value)} {r.unit} at {e.corner}" for e in got) if got
+                 else "not measured in this run") + "."]
+
+    # ---- crosstalk
+    L += ["", "## Crosstalk", "", intro["Crosstalk"], "", coupled_channel_text(project)]
+    for r in [r for r in main.rows if r.name.startswith("xtalk_")]:
+        got = run.values[MAIN_CONFIG].get(r.name, [])
+        L += ["", f"Row {r.name} ({r.about[0].lower() + r.about[1:]}): "
               + (", ".join(f"{fmt(e.value)} {r.unit} at {e.corner}" for e in got) if got
                  else "not measured in this run") + "."]
 

@@ -57,7 +57,7 @@ def make_layout(tmp: Path, *, ami: bool = True, eye: bool = True, tx_drv: bool =
     for plot in ("training", "bathtub"):
         (benches / "model" / "tt" / f"{plot}.png").write_bytes(f"{plot} at tt".encode())
     for f in ("rtl/tl_regs.sv", "rtl/tl_seq.sv", "rtl/tl_top.sv", "blocks/tx_slice.spice",
-              "docs/datasheet_intro.md", "README.md"):
+              "docs/datasheet_intro.md", "README.md", "channel/params.toml"):
         (proj / f).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(REPO / f, proj / f)
     if ami:
@@ -649,3 +649,36 @@ def test_a_draft_without_the_coil_run_shows_its_row_unrun(tmp_path):
     assert row["status"] == "no run of signoff/tx_coil.toml"
     assert "signoff/tx_coil.toml not run" in text.splitlines()[0]
     assert "signoff/tx_coil.toml was not run in this run" in text
+
+
+# ---------------------------------------------------------------- the crosstalk section
+
+def test_crosstalk_section_computes_the_coupled_channel(tmp_path):
+    """The section carries the coupled channel's figures as tl.channel computes them from the
+    project's params.toml (a FEXT near the -30 dB it is sized for, not its sign or a factor
+    off), and each xtalk row's value or 'not measured in this run'."""
+    paths = make_layout(tmp_path)
+    assert generate(paths) == 0
+    text = paths["out"].read_text()
+    sec = text[text.index("## Crosstalk"):text.index("## Logic implementation")]
+    m = re.search(r"far-end crosstalk (-?\d+\.\d\d) dB", sec)
+    assert m and -31.0 < float(m.group(1)) < -29.0, sec
+    assert re.search(r"SDD21 (-\d+\.\d\d) dB", sec)
+    assert "Row xtalk_prbs (" in sec
+
+
+def test_crosstalk_section_needs_the_channel_parameters(tmp_path, capsys):
+    paths = make_layout(tmp_path)
+    (paths["proj"] / "channel" / "params.toml").unlink()
+    assert generate(paths) != 0
+    assert "params.toml: missing" in capsys.readouterr().err
+
+
+def test_crosstalk_section_refuses_a_garbled_coupling(tmp_path, capsys):
+    paths = make_layout(tmp_path)
+    p = paths["proj"] / "channel" / "params.toml"
+    text = p.read_text()
+    assert "\n[coupling]\n" in text
+    p.write_text(text.replace("\n[coupling]\n", "\n[coupling]\nbogus_key = 1.0\n", 1))
+    assert generate(paths) != 0
+    assert "bogus_key" in capsys.readouterr().err
