@@ -38,10 +38,10 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     into the victim's pads, which move the victim's own pad voltages, stay in);
     aggressor_subeye_min_mv (the aggressor's own far end, all four columns, its own symbols);
     vcc_noise_pp_mv and vdd_noise_pp_mv (v(vcc_ip) - v(vss_ip) and v(vdd_ip) - v(vss_ip), peak
-    to peak over the compared symbols, in data); cpu_s_ngspice. The model's and the AMI's
-    crosstalk figures (model_error_pct, ami_error_pct) come with the model's crosstalk
-    functions (issue 14, section 3), which this tree does not hold yet: until then they are
-    not printed and the bench says so on stderr.
+    to peak over the compared symbols, in data); cpu_s_ngspice; the model's and the AMI's
+    figures with the aggressor against these transistor sub-eyes (model_error_pct from
+    tl.model.predict_xtalk_subeyes, ami_error_pct from tl.ami.lane_subeyes_with_aggressor),
+    not printed, with the reason on stderr, where a transistor sub-eye is closed.
 
 Working options, never used by signoff (refused under $SIGNOFF_DIR): --check N, a short deck
 check with the design codes, no model, N compared symbols; --uncoupled, two copies of the

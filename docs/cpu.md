@@ -255,7 +255,7 @@ The lane's operating point with the hv leaves (working script, 862ea48; seed dec
 whole deck's t = 0 op alone): tt 117 + 33 s, ss 119 + 712 s (true gmin stepping), ss_cold 90 +
 35 s, ff 14 + 31 s of CPU; at ss the whole deck by the stress bench's temperature sweep 64 s.
 
-## tx_esd on iref, its up diode to vdd (branch s15_iref)
+## tx_esd on iref, its up diode to vdd
 
 What was run: the lane's seed decks and the whole deck's t = 0 operating point, each written by
 benches.lane's write_deck and seed_nodes (the whole deck with `op` in place of its transient), by
@@ -280,7 +280,7 @@ ss`): 295.7 s of user CPU, 5 min 7 s wall, its characterisation 267.6 s (static 
 KLU). The wake bench at ss (`signoff sim signoff/trimlevel.toml wake --corner ss`): cpu_s 136.8,
 2 min 31 s wall; its deck holds tx_bias on a bench reference without the pin's ESD, as before.
 
-## The coupled channel (branch s15_chan)
+## The coupled channel
 
 - pytest tests/test_channel_xt.py: 26 tests, 8 ngspice runs of ideal elements (the 2 ns
   1-UI pulse transient of two instances 7.4 s of CPU, the rest about 1 s each), 36 s wall on
@@ -293,7 +293,7 @@ KLU). The wake bench at ss (`signoff sim signoff/trimlevel.toml wake --corner ss
   nodes and 2963 elements against 1496 and 2896 for the two channels: 24 K, 23 mutual
   capacitors, 8 E, 8 F and 4 0 V current senses more; four T lines in both.
 
-The model bench's crosstalk term (issue 14, section 3; tl/model.py's aggressor lane, no
+The model bench's crosstalk term (tl/model.py's aggressor lane, no
 simulation): the coupled channel's X on 8193 bins twice, the victim alone and with the
 aggressor over one PRBS13 period in four slot alignments, and the lane's symbols' margins with
 the aggressor twice: 9.8 s of process CPU at tt, 10.0 s at ss_cold, 10.1 s at ss and 11.1 s at
@@ -302,7 +302,7 @@ other, commit 2bf20fa), against 258, 315, 261 and 302 s of characterisation ther
 57 s before numpy's BLAS was put on one thread in the model bench and the model's FFTs on
 5-smooth lengths, 6.3 s after (docs/failures.md).
 
-## The package model and the two-lane bench (branch s15_xtalk)
+## The package model and the two-lane bench
 
 - The lane at tt with the package model and the slice's 2 x 103 pF of MIM decoupling (`signoff
   sim signoff/trimlevel.toml lane --corner tt`, 271f607, 4 to 6 other ngspice runs on the

@@ -1261,7 +1261,7 @@ One short note per failure met while designing: what went wrong, why, and the fi
   the second-order terms (the modes' unequal attenuation, their reflections at the 42 ohm
   connector) are as large as the first-order one there. The sign test runs at 2 GHz.
 
-## The model's crosstalk term: its CPU over one PRBS13 period (issue 14, section 3)
+## The model's crosstalk term: its CPU over one PRBS13 period
 
 - Seen: the first period_xtalk (four slot alignments, each the victim alone and with the
   aggressor over 8191 symbols) took 25 s of process CPU, and the whole crosstalk term 57 s, on a
