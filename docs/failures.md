@@ -1330,3 +1330,21 @@ One short note per failure met while designing: what went wrong, why, and the fi
   by true gmin stepping after dynamic gmin stepping failed, 1032 s of CPU (as that CI run's lane
   log shows: its time was not recorded), pads -486.9 mV (level 0). The package is not what makes
   ss slow: the whole deck's operating point at ss needed true gmin stepping before it too.
+
+## The two-lane bench at tt with the hv leaves: the aggressor's core seed deck found no operating point
+
+- Seen: a working run of the xtalk bench at tt on a clone of fbe1b29 (the hv CML leaves, iref's
+  ESD and the package model in; the bench's [[bench]] lines of signoff/trimlevel.toml put back
+  in that clone only; `signoff sim signoff/trimlevel.toml xtalk --corner tt`) ended with exit 1
+  after 981 s: the characterisation and the training ran (codes z 15, mc 37, lc 37, tc 10, as
+  the clean-clone CI run of the same commit found), the victim's core seed deck solved with gmin
+  stepping first (lane.hold_seed, after Newton and source stepping failed), and the aggressor's
+  (the same deck on the aggressor's streams, its PRBS13 4095 symbols on, the package model in)
+  failed both ways: "Transient op failed, timestep too small ... trouble with
+  xtx.xc2cm0.xqn", tx_c2c's npn, as the lane's core seed at ss_cold in the clean-clone run of
+  68edfb3.
+- Cause (not found): the latch-holding core seed solves for some streams' latch states and not
+  for others; the lanes' own streams in the clean-clone CI run of fbe1b29 solved at tt and ss
+  by gmin stepping first (ff and ss_cold by source stepping). Not tried: the aggressor's seed
+  without the package, or from the victim's answer with its latches flipped.
+- Fix: none yet; the two-lane rows stay pending with this run.
