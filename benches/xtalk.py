@@ -63,7 +63,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lane, lib
+from benches import characterise, lane, lib
 from benches.lib import (COMPARE_SYMBOLS, DESIGN_CODES, MAX_LATENCY_UI, MAX_STEP_S, POINTS_PER_UI,
                          ROOT, SKIP_SYMBOLS, UI_S, WORDS, BenchError, Codes, Corner)
 from tl import ami, eye, model, prbs
@@ -134,6 +134,166 @@ def aggressor_seed(seed: dict) -> dict:
             continue
         else:
             out[aggressor_net(k)] = v
+    return out
+
+
+# ---------------------------------------------------------------- the seed under KLU
+
+# ngspice under KLU refuses a .nodeset on a node whose diagonal no element of the deck stamps
+# ("The needed element doesn't exist in the matrix, but KLU mode cannot create a new element"),
+# and then runs no analysis: Sparse 1.3 creates that element, KLU cannot. Met on tiny decks
+# (ngspice 45, the kit's r3_cmc through OSDI, working runs by hand): a node between two kit
+# resistors (rhigh, rppd, rsil: the r3_cmc terminals stamp no diagonal), a node that only a
+# voltage source touches, a voltage source and an inductor: refused; the same node with a
+# capacitor or an ideal resistor on it, or an inductor and a resistor: taken. On the two-lane deck
+# (tt, its two lanes' seeds) the nodes this rule finds were 657 of 2567 .nodeset lines, the
+# chains of tx_ladder, tx_zrep and tx_sense in both slices and the bench's unused bvcc; with
+# them left out ngspice took the rest under KLU (docs/failures.md, the two-lane deck under Sparse 1.3).
+KLU_OPTIONS = (".options method=trap klu $ the two-lane deck under KLU, its seed less the nodes KLU refuses "
+               "(klu_seed); a run that fails under KLU runs again under Sparse 1.3 (characterise.run_deck)")
+KIT_RESISTORS = frozenset(["rppd", "rhigh", "rsil"])   # kit subcircuits whose ports are r3_cmc terminals
+NO_DIAGONAL = frozenset("VLEFHIK")     # element letters that stamp no diagonal on their nodes
+TWO_NODES = frozenset("RCLVIDFHB")     # element letters with two nodes (E and G: four, M: four)
+
+
+@dataclass(frozen=True)
+class Subckt:
+    """A subcircuit's ports and, for each node inside it, whether some element stamps a diagonal
+    there (an element of its own, or the port of an instance whose own diagonal is there)."""
+    ports: tuple
+    elements: tuple                  # (element name, nodes, subcircuit name or None)
+
+
+def spice_statements(text: str) -> list[str]:
+    """A netlist's statements: continuation lines (+) joined, comments (* lines, $ and ; to the
+    end of a line) left out, lower case (ngspice's names)."""
+    out = []
+    for ln in text.splitlines():
+        s = ln.split("$")[0].split(";")[0].rstrip()
+        if not s.strip() or s.lstrip().startswith("*"):
+            continue
+        if s.lstrip().startswith("+"):
+            if not out:
+                raise BenchError(f"xtalk: a continuation line with no statement before it: {ln!r}")
+            out[-1] += " " + s.lstrip()[1:]
+        else:
+            out.append(s.strip())
+    return [x.lower() for x in out]
+
+
+def element_nodes(words: list[str]) -> tuple[list[str], str | None]:
+    """The nodes of one element statement and, for an instance (X), its subcircuit's name.
+    An element of an unknown letter or with too few nodes stops the bench."""
+    letter = words[0][0]
+    plain = [w for w in words[1:] if "=" not in w]
+    if letter == "k":                # a coupling of two inductors: their names, no nodes
+        return [], None
+    if letter == "x":
+        if len(plain) < 2:
+            raise BenchError(f"xtalk: an instance with no subcircuit: {' '.join(words)!r}")
+        return plain[:-1], plain[-1]
+    n = 2 if letter.upper() in TWO_NODES else 4 if letter in "egmt" else None
+    if letter in "qn":               # nodes up to the model's name (the last plain word)
+        n = len(plain) - 1 if len(plain) >= 3 else None
+    if n is None or len(plain) < n:
+        raise BenchError(f"xtalk: an element the seed filter cannot read: {' '.join(words)!r}")
+    return plain[:n], None
+
+
+def read_subckts(texts: list[str]) -> dict:
+    """The subcircuits of the netlists (name: Subckt); the first definition of a name is the one
+    ngspice keeps. The statements outside any subcircuit are the top level, under the name ''."""
+    defs, top, cur = {}, [], None
+    for text in texts:
+        for st in spice_statements(text):
+            w = st.split()
+            if w[0] == ".subckt":
+                if cur is not None:
+                    raise BenchError(f"xtalk: .subckt {w[1]} inside .subckt {cur[0]}")
+                cur = (w[1], tuple(x for x in w[2:] if "=" not in x), [])
+            elif w[0] == ".ends":
+                if cur is None:
+                    raise BenchError("xtalk: .ends with no .subckt")
+                defs.setdefault(cur[0], Subckt(ports=cur[1], elements=tuple(cur[2])))
+                cur = None
+            elif not w[0].startswith("."):
+                nodes, sub = element_nodes(w)
+                (top if cur is None else cur[2]).append((w[0], tuple(nodes), sub))
+    if cur is not None:
+        raise BenchError(f"xtalk: .subckt {cur[0]} has no .ends")
+    defs[""] = Subckt(ports=(), elements=tuple(top))
+    return defs
+
+
+def diagonal_nodes(defs: dict, name: str, memo: dict | None = None) -> set:
+    """The nodes of subcircuit ``name`` (its ports among them) that some element stamps a diagonal
+    on: any element but those of NO_DIAGONAL, and an instance's nodes where its subcircuit's port
+    has one. A kit resistor's ports have none (KIT_RESISTORS); another subcircuit that the
+    netlists do not define (the kit's devices) has one at every port."""
+    memo = {} if memo is None else memo
+    if name in memo:
+        return memo[name]
+    memo[name] = set()               # a subcircuit inside itself is no netlist ngspice takes
+    out = set()
+    for element, nodes, sub in defs[name].elements:
+        letter = element[0]
+        if letter == "x":
+            if sub in KIT_RESISTORS:
+                continue
+            if sub not in defs:
+                out.update(nodes)
+                continue
+            inner = diagonal_nodes(defs, sub, memo)
+            out.update(n for n, p in zip(nodes, defs[sub].ports) if p in inner)
+        elif letter.upper() not in NO_DIAGONAL:
+            out.update(nodes)
+    memo[name] = out
+    return out
+
+
+def klu_refused(node: str, defs: dict, memo: dict | None = None) -> bool:
+    """Whether ngspice under KLU refuses a .nodeset on ``node`` (a name of the deck's op record,
+    instance path and node: xtx.xlad.n1): no element stamps its diagonal (diagonal_nodes of the
+    subcircuit that holds it, reached through the instances' subcircuits from the top level).
+    A node inside a subcircuit that the netlists do not define (a kit device's) is kept: the
+    rule cannot tell, and a deck that KLU then refuses runs again under Sparse 1.3 (run_deck).
+    A path through an instance that the netlists do not hold stops the bench."""
+    memo = {} if memo is None else memo
+    parts = node.lower().split(".")
+    sub = ""
+    for inst in parts[:-1]:
+        if sub not in defs:
+            return False
+        found = [s for element, _, s in defs[sub].elements if element == inst and s is not None]
+        if len(found) != 1:
+            raise BenchError(f"xtalk: no instance {inst} in {sub or 'the top level'} (node {node})")
+        sub = found[0]
+    if sub not in defs:
+        return False
+    return parts[-1] not in diagonal_nodes(defs, sub, memo)
+
+
+def klu_seed(seed: dict, defs: dict) -> dict:
+    """The seed less the nodes that ngspice under KLU refuses (klu_refused)."""
+    memo = {}
+    return {k: v for k, v in seed.items() if not klu_refused(k, defs, memo)}
+
+
+def included_texts(lines: list[str]) -> list[str]:
+    """The text of every file that the deck's .include lines name, and of the files that their
+    own .include lines name (the header's netlists; the kit's .lib sections are not read: their
+    subcircuits are the kit's devices). A file that is not there stops the bench."""
+    out, todo, seen = [], [ln for ln in lines if ln.lower().startswith(".include")], set()
+    while todo:
+        path = Path(todo.pop(0).split(None, 1)[1].strip().strip('"').strip("'"))
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise BenchError(f"xtalk: the deck includes {path}, which is not a file")
+        text = path.read_text(errors="replace")
+        out.append(text)
+        todo += [ln.strip() for ln in text.splitlines() if ln.strip().lower().startswith(".include")]
     return out
 
 
@@ -265,7 +425,10 @@ def write_deck(run_dir: Path, header: Path, netlist: Path, victim: Lane, aggress
     lines.append(lib.slice_instance(name=AGGRESSOR_INSTANCE, ports=[aggressor_net(p) for p in ports]))
     lines += channel_lines(uncoupled)
     lines.append(lane.LANE_OPTIONS)
+    lines.append(KLU_OPTIONS)
     if nodeset:
+        top = [ln for ln in lines if not ln.lower().startswith(".include")]
+        nodeset = klu_seed(nodeset, read_subckts(included_texts(lines) + ["\n".join(top)]))
         lines.append("* --- operating-point seed: each lane's seed decks' records (the aggressor's renamed)")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines += [".control",
@@ -504,7 +667,7 @@ def main(argv=None) -> int:
     nodeset.update(aggressor_seed(a_nodes))
     deck, t_first_s = write_deck(run_dir, header, netlist, victim, aggressor, c, t_stop_s, codes,
                                  nodeset, args.uncoupled)
-    cpu_tran_s = lib.run_ngspice(deck, "xtalk.dat")
+    cpu_tran_s = characterise.run_deck(deck, "xtalk.dat")
     rec = read_record(run_dir / "xtalk.dat")
 
     finish(run_dir, rec, t_first_s, c, codes, victim, aggressor, compare, params_path, ami_eye,

@@ -1,0 +1,73 @@
+"""The two-lane deck's seed under KLU (benches/xtalk.py klu_refused, klu_seed): the nodes that
+ngspice under KLU refuses a .nodeset on, on a netlist whose answer ngspice gave by hand
+(tests/cases/klu_seed.spice), and the netlists it cannot read."""
+
+from pathlib import Path
+
+import pytest
+
+from benches import xtalk
+from benches.lib import BenchError
+
+CASE = Path(__file__).parent / "cases/klu_seed.spice"
+
+
+def defs():
+    return xtalk.read_subckts([CASE.read_text()])
+
+
+def test_the_nodes_that_ngspice_refused_and_took():
+    d = defs()
+    refused = {n for n in ["top", "n1", "vb", "n2", "n3", "n4", "nl", "g1", "d1"] if xtalk.klu_refused(n, d)}
+    assert refused == {"top", "n1", "vb"}             # ngspice's own answer (the case's header)
+
+
+def test_inside_subcircuits():
+    d = defs()
+    assert xtalk.klu_refused("xa.xc1.m1", d) and xtalk.klu_refused("xa.xc2.m2", d)
+    assert not xtalk.klu_refused("x1", d)              # on port mid of two_chains, its capacitor
+    assert not xtalk.klu_refused("a1", d)              # Ra
+    assert xtalk.klu_refused("p1", d)                  # a source and chain ports only, two levels down
+    assert xtalk.klu_refused("XA.XC1.M1", d)           # ngspice's names are case-blind
+    assert not xtalk.klu_refused("xd.internal", d)     # inside a kit device: kept (cannot tell)
+
+
+def test_klu_seed_leaves_out_the_refused_nodes_only():
+    seed = {"n1": 0.66, "n2": 0.33, "xa.xc1.m1": 0.1, "x1": 0.2, "top": 1.0}
+    out = xtalk.klu_seed(seed, defs())
+    assert out == {"n2": 0.33, "x1": 0.2}
+
+
+def test_garbled_netlists_fail():
+    with pytest.raises(BenchError, match="no instance"):
+        xtalk.klu_refused("xnone.m1", defs())
+    with pytest.raises(BenchError, match="no .ends"):
+        xtalk.read_subckts([".subckt a x y\nR1 x y 1k\n"])
+    with pytest.raises(BenchError, match="cannot read"):
+        xtalk.read_subckts(["Q1 c\n"])
+    with pytest.raises(BenchError, match="no subcircuit"):
+        xtalk.read_subckts(["x1 a\n"])
+    with pytest.raises(BenchError, match="continuation"):
+        xtalk.read_subckts(["+ m=2\nR1 a b 1k\n"])
+
+
+def test_write_deck_runs_klu_on_the_seed_that_klu_takes(monkeypatch, tmp_path):
+    """The two-lane deck: KLU's options line, and its .nodeset less the ladder's inner nodes and
+    the bench's bvcc (a source only), on the slice's own tx_ladder (blocks/tx_ladder.spice) as the
+    cells' netlist."""
+    sources = ["* --- bench sources", "Vbvdd bvdd 0 1.2", "Vbvcc bvcc 0 2.5", "Rm0 m0_s m0 200"]
+    monkeypatch.setattr(xtalk.lane, "bench_sources", lambda planes, c, t, codes: (list(sources), 0.0))
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((xtalk.ROOT / "blocks/tx_ladder.spice").read_text())
+    lane_ = xtalk.Lane(sent=None, planes=None, seed=1)
+    seed = {"xtx.xlad.n1": 2.4, "xtx.xlad.t0": 1.8, "xag.xlad.n5": 2.2, "bvcc": 2.5, "m0": 0.0,
+            "xag.xlad.t3": 2.2}
+    c = xtalk.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27.0)
+    deck, _ = xtalk.write_deck(tmp_path, header, netlist, lane_, lane_, c, 1e-9, xtalk.DESIGN_CODES,
+                               seed, uncoupled=True)
+    text = deck.read_text().splitlines()
+    assert xtalk.KLU_OPTIONS in text
+    assert [ln for ln in text if ln.startswith(".nodeset")] == [
+        ".nodeset v(m0)=0", ".nodeset v(xag.xlad.t3)=2.2", ".nodeset v(xtx.xlad.t0)=1.8"]
