@@ -316,3 +316,38 @@ other, commit 2bf20fa), against 258, 315, 261 and 302 s of characterisation ther
   run at tt (333e911, `signoff sim signoff/trimlevel.toml xtalk --corner tt`, started 01:00 UTC)
   had not ended when this was written; its minutes are 300. The aim of twice the lane is not met
   under Sparse 1.3 (docs/failures.md, the two-lane deck under Sparse 1.3).
+
+## The two-lane bench's CPU: KLU (branch s15_xtcpu)
+
+What was run: working runs outside signoff, one ngspice at a time (other benches on the machine:
+a clean-clone CI run and a two-lane run), on the header and cells that `signoff sim
+signoff/trimlevel.toml` gives a bench of the slice's cells at tt (working tree of fbe1b29), the
+two-lane deck that benches/xtalk.py's write_deck wrote for the whole run at tt (the codes that
+lane.trained_codes found, 15 37 37 10; the victim's streams from seed 661, the aggressor's from
+1323), with the aggressor seeded from the victim's seed records under its own names (its own core
+seed deck finds no operating point at tt: docs/failures.md, the two-lane deck under KLU). CPU is
+ngspice's user time (/usr/bin/time), the split from ngspice's `rusage all`:
+
+| deck | solver | CPU | iterations | load | factor + solve | records |
+|---|---|---|---|---|---|---|
+| op from the lanes' seeds | Sparse 1.3 | stopped after 9.1 min, in dynamic gmin stepping | - | - | - | - |
+| op from the lanes' seeds less 659 nodes (klu_seed) | KLU | 185.6 s (again: 204.1 s) | 2183 (Newton failed, dynamic gmin failed, true gmin stepping) | 160.9 s | 13.4 s | pads 1.9830 / 1.9833 V |
+| op and 1.5 ns of transient from that op's whole record (4067 nodes) | Sparse 1.3 | 598.1 s: op about 390 s, transient 202.6 s | 26 + 1883, 443 time points | 81.3 s in the transient | 111.1 s in the transient, reorder 37.1 s | - |
+| the same, its seed less 673 nodes (klu_seed) | KLU | 256.9 s: op about 170 s, transient 77.0 s | 25 + 1769, 440 time points | 58.2 s in the transient | 12.3 s in the transient, reorder 0.1 s | pads within 0.31 mV of Sparse's after 400 ps (1 ps grid; spans 547 to 600 mV), 11.2 mV in the first 200 ps; vcc_ip, vdd_ip within 0.03 mV |
+
+So the linear solver is what made the two-lane transient cost far more than twice the lane's:
+under Sparse 1.3 the factor and solve took 111 of its 203 s, under KLU 12 of 77 s (2.6 times
+less CPU for the same 1.5 ns). Both operating points spent most of their load time in their
+first 25 or so iterations (the op's load, about 355 s under Sparse and 169 s under KLU for 25
+iterations, against 33 to 43 ms an iteration in the transient); that was not looked into.
+benches/xtalk.py now runs the two-lane deck under KLU with its seed less the nodes KLU refuses
+(klu_seed), and a deck that fails under KLU once more under Sparse 1.3.
+
+Estimate of the whole xtalk run at tt with it (not run: the aggressor's core seed deck fails at
+tt on this tree): characterisation and model 280 s (this run's decks: 145 + 135 s), the two
+lanes' seed decks about 660 s (the victim's 5.5 min of wall here), the two-lane op 190 to 205 s
+(true gmin stepping, above), its transient of 55.2 ns at 51 s a nanosecond about 2830 s (the
+rate of the first 1.5 ns, extrapolated), the eight `.ac` columns about 200 s: about 4200 s (70
+minutes), against the lane's 1877 to 2694 s of ngspice (docs above): 1.6 to 2.2 times the lane,
+where Sparse 1.3 at 135 s a nanosecond would give about 9000 s (2.5 hours). The lane's own deck
+runs under Sparse 1.3; KLU was not tried on it here.

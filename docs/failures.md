@@ -1330,3 +1330,37 @@ One short note per failure met while designing: what went wrong, why, and the fi
   by true gmin stepping after dynamic gmin stepping failed, 1032 s of CPU (as that CI run's lane
   log shows: its time was not recorded), pads -486.9 mV (level 0). The package is not what makes
   ss slow: the whole deck's operating point at ss needed true gmin stepping before it too.
+
+## The two-lane deck under KLU: the .nodeset lines that KLU refuses, and the aggressor's seed deck at tt
+
+- Seen (working runs outside signoff on the header and cells of a `signoff sim` of this tree at
+  tt, working tree of fbe1b29, the codes that lane.trained_codes found there, 15 37 37 10): ngspice
+  45 under KLU refused the two-lane deck's seed ("The needed element doesn't exist in the matrix,
+  but KLU mode cannot create a new element") and ran nothing, in 11 s.
+- Cause: a .nodeset needs the node's diagonal element, which Sparse 1.3 creates and KLU cannot;
+  no element stamps the diagonal of a node that only the kit resistors' r3_cmc terminals, voltage
+  sources or inductors touch. Tiny decks by hand under KLU (one .nodeset a run, the kit's rhigh):
+  a node between two rhigh, a source's node and a node of a source and an inductor refused; a
+  rhigh node with a capacitor or an ideal resistor on it, and an inductor and a resistor, taken
+  (tests/cases/klu_seed.spice). On the two-lane deck that rule (benches/xtalk.py klu_refused) finds
+  659 of its 2567 .nodeset lines: the rppd and rhigh chains of tx_zrep, tx_ladder and tx_sense in
+  both slices and the bench's bvcc (a source alone); with these 659 left out ngspice took the
+  rest of the seed under KLU (and with the complete seed of a converged record, 4067 nodes, the
+  rule left out 673 and ngspice took the rest). An ngspice `listing e` of the deck
+  had missed two of them (xtx.xzrep.s3_36 and s3_37: an OSDI warning printed inside their lines),
+  which is why the rule reads the netlists themselves.
+- Fix: the two-lane deck runs under KLU with its seed less those nodes (klu_seed), and a run that
+  fails under KLU runs again under Sparse 1.3 (characterise.run_deck). Figures: docs/cpu.md, the
+  two-lane bench's CPU.
+- Also met, not fixed (not this branch's part): at tt the aggressor's core seed deck
+  (benches/lane.py hold_seed, the aggressor's streams from seed 1323) found no operating point,
+  neither by Newton and source stepping nor with gmin stepping first ("Transient op failed,
+  timestep too small", trouble at xtx.xc2cm0.xqn; "The temperature limiting function received
+  NaN"), 9.5 min of CPU for both, so the xtalk bench stops there at tt on this tree. The
+  victim's (seed 661) failed Newton and source stepping and solved with gmin stepping first
+  (5.5 min of wall for the two). With the check's design codes (16 32 32 10) and its streams the
+  victim's core seed deck failed both ways too (7.8 min). The working runs below seed the
+  aggressor from the victim's seed records under its own names: from there, and with the
+  aggressor's streams, Newton failed at its first iterations (the same NaN) and true gmin stepping
+  found the two-lane operating point, on the holding latches' balance (pads 1.9830 and 1.9833 V,
+  the aggressor's 1.98268 and 1.98267 V).
