@@ -210,7 +210,8 @@ def read_subckts(texts: list[str]) -> dict:
             if w[0] == ".subckt":
                 if cur is not None:
                     raise BenchError(f"xtalk: .subckt {w[1]} inside .subckt {cur[0]}")
-                cur = (w[1], tuple(x for x in w[2:] if "=" not in x), [])
+                ports = w[2:w.index("params:")] if "params:" in w else w[2:]
+                cur = (w[1], tuple(x for x in ports if "=" not in x), [])
             elif w[0] == ".ends":
                 if cur is None:
                     raise BenchError("xtalk: .ends with no .subckt")

@@ -38,6 +38,11 @@ def test_klu_seed_leaves_out_the_refused_nodes_only():
     assert out == {"n2": 0.33, "x1": 0.2}
 
 
+def test_subckt_ports_stop_at_params():
+    d = xtalk.read_subckts([".subckt a x y params: w=1 m=2\nR1 x y {w}\n.ends a\n"])
+    assert d["a"].ports == ("x", "y")
+
+
 def test_garbled_netlists_fail():
     with pytest.raises(BenchError, match="no instance"):
         xtalk.klu_refused("xnone.m1", defs())
