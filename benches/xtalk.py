@@ -24,7 +24,11 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     symbols of both are aligned, as lanes of one transmitter on one clock); the coupled channel
     from the four pads to the two bench receivers (channel_lines). The operating point is
     seeded from each lane's own two seed decks (benches.lane.seed_nodes, in victim/ and
-    aggressor/), the aggressor's renamed (aggressor_seed). ngspice runs it (one thread).
+    aggressor/), the aggressor's renamed (aggressor_seed). ngspice runs it (one thread) under
+    KLU, the seed less the nodes that KLU refuses a .nodeset on (klu_seed); under Sparse 1.3 its
+    factor and solve had taken 111 of 203 s of CPU for 1.5 ns at tt, under KLU 12 of 77 s
+    (docs/cpu.md, the two-lane bench's CPU). A run that fails under KLU runs again under Sparse
+    1.3 (characterise.run_deck).
  4. The far ends from the four near-end pad voltages through the coupled channel's exact
     transfer: one `.ac` a column (one pad at 1 V, the other three at 0; lib.channel_transfer),
     for the victim's receiver and for the aggressor's, in this run folder; each column's far
@@ -430,7 +434,8 @@ def write_deck(run_dir: Path, header: Path, netlist: Path, victim: Lane, aggress
     if nodeset:
         top = [ln for ln in lines if not ln.lower().startswith(".include")]
         nodeset = klu_seed(nodeset, read_subckts(included_texts(lines) + ["\n".join(top)]))
-        lines.append("* --- operating-point seed: each lane's seed decks' records (the aggressor's renamed)")
+        lines.append("* --- operating-point seed: each lane's seed decks' records (the aggressor's renamed), "
+                     "less the nodes that KLU refuses a .nodeset on (klu_seed)")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines += [".control",
               f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:g}p $ step ceiling",
