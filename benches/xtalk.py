@@ -27,7 +27,8 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     aggressor/), the aggressor's renamed (aggressor_seed). ngspice runs it (one thread) under
     KLU, the seed less the nodes that KLU refuses a .nodeset on (klu_seed); under Sparse 1.3 its
     factor and solve had taken 111 of 203 s of CPU for 1.5 ns at tt, under KLU 12 of 77 s
-    (docs/cpu.md, the two-lane bench's CPU). A run that fails under KLU runs again under Sparse
+    (working runs of this deck at tt, working tree of fbe1b29: docs/cpu.md, the two-lane bench's
+    CPU). A run that fails under KLU runs again under Sparse
     1.3 (characterise.run_deck).
  4. The far ends from the four near-end pad voltages through the coupled channel's exact
     transfer: one `.ac` a column (one pad at 1 V, the other three at 0; lib.channel_transfer),
@@ -150,9 +151,10 @@ def aggressor_seed(seed: dict) -> dict:
 # resistors (rhigh, rppd, rsil: the r3_cmc terminals stamp no diagonal), a node that only a
 # voltage source touches, a voltage source and an inductor: refused; the same node with a
 # capacitor or an ideal resistor on it, or an inductor and a resistor: taken. On the two-lane deck
-# (tt, its two lanes' seeds) the nodes this rule finds were 657 of 2567 .nodeset lines, the
-# chains of tx_ladder, tx_zrep and tx_sense in both slices and the bench's unused bvcc; with
-# them left out ngspice took the rest under KLU (docs/failures.md, the two-lane deck under Sparse 1.3).
+# (tt, its two lanes' seeds, working tree of fbe1b29) the nodes this rule finds were 659 of 2567
+# .nodeset lines, the chains of tx_ladder, tx_zrep and tx_sense in both slices and the bench's
+# bvcc (a source alone); with them left out ngspice took the rest under KLU (docs/failures.md,
+# the two-lane deck under KLU).
 KLU_OPTIONS = (".options method=trap klu $ the two-lane deck under KLU, its seed less the nodes KLU refuses "
                "(klu_seed); a run that fails under KLU runs again under Sparse 1.3 (characterise.run_deck)")
 KIT_RESISTORS = frozenset(["rppd", "rhigh", "rsil"])   # kit subcircuits whose ports are r3_cmc terminals
