@@ -334,6 +334,7 @@ ngspice's user time (/usr/bin/time), the split from ngspice's `rusage all`:
 | op from the lanes' seeds less 659 nodes (klu_seed) | KLU | 185.6 s (again: 204.1 s) | 2183 (Newton failed, dynamic gmin failed, true gmin stepping) | 160.9 s | 13.4 s | pads 1.9830 / 1.9833 V |
 | op and 1.5 ns of transient from that op's whole record (4067 nodes) | Sparse 1.3 | 598.1 s: op about 390 s, transient 202.6 s | 26 + 1883, 443 time points | 81.3 s in the transient | 111.1 s in the transient, reorder 37.1 s | - |
 | the same, its seed less 673 nodes (klu_seed) | KLU | 256.9 s: op about 170 s, transient 77.0 s | 25 + 1769, 440 time points | 58.2 s in the transient | 12.3 s in the transient, reorder 0.1 s | pads within 0.31 mV of Sparse's after 400 ps (1 ps grid; spans 547 to 600 mV), 11.2 mV in the first 200 ps; vcc_ip, vdd_ip within 0.03 mV |
+| the same, 6 ns of transient | KLU | 444.0 s: op about 138 s, transient 308.3 s | 25 + 7261, 1769 time points | 233.2 s in the transient | 49.0 s in the transient | - |
 
 So the linear solver is what made the two-lane transient cost far more than twice the lane's:
 under Sparse 1.3 the factor and solve took 111 of its 203 s, under KLU 12 of 77 s (2.6 times
@@ -346,8 +347,8 @@ benches/xtalk.py now runs the two-lane deck under KLU with its seed less the nod
 Estimate of the whole xtalk run at tt with it (not run: the aggressor's core seed deck fails at
 tt on this tree): characterisation and model 280 s (this run's decks: 145 + 135 s), the two
 lanes' seed decks about 660 s (the victim's 5.5 min of wall here), the two-lane op 190 to 205 s
-(true gmin stepping, above), its transient of 55.2 ns at 51 s a nanosecond about 2830 s (the
-rate of the first 1.5 ns, extrapolated), the eight `.ac` columns about 200 s: about 4200 s (70
+(true gmin stepping, above), its transient of 55.2 ns at 51 s a nanosecond about 2840 s (the
+rate of the first 1.5 ns and of the first 6 ns, 51.3 and 51.4 s a nanosecond, extrapolated), the eight `.ac` columns about 200 s: about 4200 s (70
 minutes), against the lane's 1877 to 2694 s of ngspice (docs above): 1.6 to 2.2 times the lane,
 where Sparse 1.3 at 135 s a nanosecond would give about 9000 s (2.5 hours). The lane's own deck
 runs under Sparse 1.3; KLU was not tried on it here.
