@@ -342,7 +342,8 @@ less CPU for the same 1.5 ns). Both operating points spent most of their load ti
 first 25 or so iterations (the op's load, about 355 s under Sparse and 169 s under KLU for 25
 iterations, against 33 to 43 ms an iteration in the transient); that was not looked into.
 benches/xtalk.py now runs the two-lane deck under KLU with its seed less the nodes KLU refuses
-(klu_seed), and a deck that fails under KLU once more under Sparse 1.3.
+(klu_seed: 0.13 s of Python on this deck), and a deck that fails under KLU once more under
+Sparse 1.3.
 
 Estimate of the whole xtalk run at tt with it (not run: the aggressor's core seed deck fails at
 tt on this tree): characterisation and model 280 s (this run's decks: 145 + 135 s), the two
