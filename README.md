@@ -164,10 +164,11 @@ supply, over traces that couple. What is built of the specification's aggressor 
 - **The two-lane bench** (`benches/xtalk.py`): two tx_slice on that package and the coupled
   channel, trained on one slice's plant at the corner, the aggressor's PRBS13 seeded 4095
   symbols from the victim's, the victim's far end from the four pads' columns of the exact
-  transfer. It is not in the sign-off configuration yet: its two-lane deck under Sparse 1.3
-  costs far more than twice the lane (about 5 minutes for its operating point against the lane's
-  43 s), and signoff starts benches in the order of the locked limits' rows, where the xtalk
-  rows come last. Its four rows stand in `signoff/pending`, not measured.
+  transfer. It is not in the sign-off configuration yet: at tt the aggressor's core seed deck
+  found no operating point (docs/failures.md), its whole run has not been made (under KLU, as its
+  deck now runs, about 70 minutes at tt by an estimate from a 6 ns check, 2.6 times less CPU than
+  under Sparse 1.3), and signoff starts benches in the order of the locked limits' rows, where
+  the xtalk rows come last. Its four rows stand in `signoff/pending`, not measured.
 - **Not yet**: the lane bench on the same package (with it the lane at tt moved its model and
   AMI errors from 0.64 and 3.75 % to 4.56 and 5.89 %, working run of 271f607, while the
   characterisation and the AMI tables are made on ideal supplies), so the victim alone and the
