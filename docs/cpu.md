@@ -353,3 +353,14 @@ rate of the first 1.5 ns and of the first 6 ns, 51.3 and 51.4 s a nanosecond, ex
 minutes), against the lane's 1877 to 2694 s of ngspice (docs above): 1.6 to 2.2 times the lane,
 where Sparse 1.3 at 135 s a nanosecond would give about 9000 s (2.5 hours). The lane's own deck
 runs under Sparse 1.3; KLU was not tried on it here.
+
+## The clean-clone CI run of 8e1ce2f (the hv CML leaves, iref's ESD, the crosstalk model)
+
+`.ci/run` on a clean clone of 8e1ce2f here (../shared beside it, an empty HOME, CI=true, eight
+cores; one helper's ngspice check ran beside it for its first 30 minutes): the lanes' transients
+started about 13 minutes in and ended 55 to 67 minutes in (tt first, ss last), slower than in
+the run of c035baf with the lv leaves (tt's lane bench ended 38 minutes after its start there);
+the flow started about 60 minutes in, the stress bench, last, about 71 minutes in (53 in the
+run of c035baf), its ff corner done in 535.9 s of CPU; the faults run after the rows. The whole
+run's time is in the closing note of this work and in the next run's record; the lane's and the
+stress bench's time-outs are 90 and 45 minutes (signoff/trimlevel.toml).
