@@ -357,10 +357,11 @@ runs under Sparse 1.3; KLU was not tried on it here.
 ## The clean-clone CI run of 8e1ce2f (the hv CML leaves, iref's ESD, the crosstalk model)
 
 `.ci/run` on a clean clone of 8e1ce2f here (../shared beside it, an empty HOME, CI=true, eight
-cores; one helper's ngspice check ran beside it for its first 30 minutes): the lanes' transients
-started about 13 minutes in and ended 55 to 67 minutes in (tt first, ss last), slower than in
-the run of c035baf with the lv leaves (tt's lane bench ended 38 minutes after its start there);
-the flow started about 60 minutes in, the stress bench, last, about 71 minutes in (53 in the
-run of c035baf), its ff corner done in 535.9 s of CPU; the faults run after the rows. The whole
+cores; one helper's ngspice check ran beside it for its first 30 minutes; folder times): the
+lane benches started 2 minutes in and ended 49 (tt), 56 (ff), 57 (ss_cold) and 72 minutes (ss)
+in, 47 to 70 minutes each against 37 minutes for tt's in the run of c035baf with the lv leaves;
+the flow started 61 minutes in and ended 86 minutes in; the stress bench, last, started 71
+minutes in (53 in the run of c035baf), its ff corner done in 535.9 s of CPU; the faults run
+after the rows. The whole
 run's time is in the closing note of this work and in the next run's record; the lane's and the
 stress bench's time-outs are 90 and 45 minutes (signoff/trimlevel.toml).
