@@ -65,7 +65,7 @@ the characterisation (`benches/characterise.py`) writes the plant file at the co
 codes that the logic drives in data.
 
 <!-- results: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit c035baf88ba8, with uncommitted changes in signoff/pending; values of 2026-12-20 21:50 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit 8e1ce2f9a038, its working tree clean; values of 2026-12-21 04:25 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -73,19 +73,19 @@ From the signoff run made in a clone of commit c035baf88ba8, with uncommitted ch
 | **prbs_symbols_tt**: PRBS13 PAM4 symbols simulated and compared, typical corner (transistor lane) | ≥ 512 | 520 | – | – | – | symbols | met |
 | **prbs**: PRBS13 PAM4 symbol errors at 10.24 GBd, every corner (transistor lane) | ≤ 0 | 0 | 0 | 0 | 0 | symbols | met |
 | **prbs_symbols**: PRBS13 PAM4 symbols simulated and compared, every corner (transistor lane) | ≥ 512 | 520 | 520 | 520 | 520 | symbols | met |
-| **subeye_height**: Smallest far-end sub-eye height (transistor lane) | ≥ 60 | 82.32 | 76.99 | 87.5 | 75.88 | mVppd | met |
-| **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.088 | – | – | – | pJ/bit | met |
-| **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | 0.3281 | 0.3438 | 0.3281 | 0.375 | UI | missed (stretch) |
-| **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 0.64 | 4.95 | 3.47 | 16.11 | % | met |
-| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 3.75 | 3.84 | 2.1 | 19.49 | % | met |
+| **subeye_height**: Smallest far-end sub-eye height (transistor lane) | ≥ 60 | 82.63 | 77.24 | 87.74 | 77.16 | mVppd | met |
+| **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.222 | – | – | – | pJ/bit | met |
+| **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | 0.3281 | 0.3438 | 0.3281 | 0.3438 | UI | missed (stretch) |
+| **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 1.14 | 4.59 | 3.7 | 3.42 | % | met |
+| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 4.3 | 4.3 | 2.28 | 7 | % | met |
 | **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9623 (sample 8 of 8) | 0.9639 (sample 3 of 8) | 0.9656 (sample 5 of 8) | 0.9682 (sample 3 of 8) |  | met |
 | **rlm_untrimmed**: Level mismatch ratio before trim, printed (output-stage mismatch bench) | none (printed) | 0.9813 (sample 3) .. 0.9974 (sample 7), 8 samples | 0.9857 (sample 3) .. 0.9973 (sample 7), 8 samples | 0.9778 (sample 3) .. 0.9978 (sample 7), 8 samples | 0.9793 (sample 3) .. 0.9983 (sample 7), 8 samples |  | measured (stretch) |
 | **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 51.1847 (sample 8 of 8) | 51.5689 (sample 3 of 8) | 49.0508 (sample 7 of 8) | 50.567 (sample 3 of 8) | ohm | met |
 | **return_loss**: Differential return loss at 5.12 GHz with pad and ESD (output-stage bench; extracted once drawn) | ≥ 10 | 19.0572 | 17.735 | 18.5322 | 17.795 | dB | met |
-| **wake**: Warm wake with retained codes: time until every level is within 2 % of its trained value | ≤ 200 | 90.06 | 99.6 | 83.044 | 87.386 | ns | met |
+| **wake**: Warm wake with retained codes: time until every level is within 2 % of its trained value | ≤ 200 | 53.488 | 60.852 | 48.377 | 51.028 | ns | met |
 | **training**: Cold training from reset at 160 MHz (logic on the model) | ≤ 20 | 15.769 | 15.769 | 15.769 | 15.769 | us | met |
-| **vmargin**: Vertical margin at an estimated symbol error rate of 1e-6 (model), stretch | ≥ 30 | 61.34 | 47.43 | 70.38 | 52.06 | mV | met (stretch) |
-| **noise**: Random noise that the margin estimate assumes, referred to the far end (model) | none (printed) | 0.2087 | 0.211 | 0.2055 | 0.202 | mVrms | measured (stretch) |
+| **vmargin**: Vertical margin at an estimated symbol error rate of 1e-6 (model), stretch | ≥ 30 | 61.21 | 47.19 | 70.35 | 52.08 | mV | met (stretch) |
+| **noise**: Random noise that the margin estimate assumes, referred to the far end (model) | none (printed) | 0.2208 | 0.2217 | 0.2186 | 0.214 | mVrms | measured (stretch) |
 | **jitter**: Random jitter that the margin estimate assumes (model) | none (printed) | 0.5 | 0.5 | 0.5 | 0.5 | ps rms | measured (stretch) |
 | **logic_bench**: Failed cases of the self-checking logic bench around the model (cocotb) | ≤ 0 | 0 | – | – | – | cases | met |
 | **logic_cases**: Cases run by the logic bench, the unreachable-trim case among them | ≥ 6 | 28 | – | – | – | cases | met |
@@ -94,16 +94,16 @@ From the signoff run made in a clone of commit c035baf88ba8, with uncommitted ch
 | **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.0712 | – | – | – | ns | met |
 | **flow_violations**: Routing and design-rule violations after detailed routing (OpenROAD) | ≤ 0 | 0 | – | – | – | violations | met |
 | **flow_derate**: Timing derate that the flow applied, early and late | ≥ 5 | 5 | – | – | – | % | met |
-| **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | 81.11 | 79.13 | 76.52 | 75.92 | mVppd | met |
+| **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | 81.05 | 78.48 | 77.22 | 76.33 | mVppd | met |
 | **step_convergence**: Change of the output stage's far-end sub-eyes between the lane's step ceiling and a quarter of it (transistors, worst of three) | ≤ 2 | 1.327 | – | – | – | % | met |
 | **ibis_current**: Largest difference between the committed IBIS tables and a fresh transistor run of them, in % of the column's swing | ≤ 1 | 0.0162 | 0.0056 | 0.0116 | – | % | met |
 | **ami_tables_current**: Largest difference between the committed AMI tables and a fresh transistor run of them, in % of the reference swing | ≤ 1 | 0 | 0 | 0 | – | % | met |
-| **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, awake in data and asleep (transistor operating points); 1.32 V is the device's 1.2 V plus 10 % | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not measured; pending |
-| **xtalk_prbs**: Victim lane's PRBS13 PAM4 symbol errors with the neighbouring aggressor lane sending (transistors, both lanes) | ≤ 0 | not measured | – | – | not measured | symbols | not built; pending |
-| **xtalk_symbols**: Victim lane's PRBS13 symbols simulated and compared with the aggressor sending | ≥ 512 | not measured | – | – | not measured | symbols | not built; pending |
-| **xtalk_subeye**: Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | ≥ 60 | not measured | – | – | not measured | mVppd | not built; pending |
-| **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
-| **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | not measured | not measured | not measured | not measured | mV | not measured (stretch) |
+| **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, awake in data and asleep (transistor operating points); 1.32 V is the device's 1.2 V plus 10 % | ≤ 1.32 | 1.2019 | 1.2186 | 1.26 | 1.14 | V | met |
+| **xtalk_prbs**: Victim lane's PRBS13 PAM4 symbol errors with the neighbouring aggressor lane sending (transistors, both lanes) | ≤ 0 | not measured | – | – | not measured | symbols | not measured; pending |
+| **xtalk_symbols**: Victim lane's PRBS13 symbols simulated and compared with the aggressor sending | ≥ 512 | not measured | – | – | not measured | symbols | not measured; pending |
+| **xtalk_subeye**: Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | ≥ 60 | not measured | – | – | not measured | mVppd | not measured; pending |
+| **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | – | – | not measured | % | not measured; pending |
+| **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | 2.03 | 0.55 | 0.22 | 0.69 | mV | measured (stretch) |
 | **tx_drv: return_loss_drawn**: Differential return loss at 5.12 GHz of the drawn output stage, extracted, with the pad and ESD, at its calibrated termination code | ≥ 10 | 18.6296 | 17.2163 | 18.0825 | 17.0666 | dB | met |
 | **tx_coil: coil_srf**: Self-resonant frequency of each drawn pad coil with its own capacitance (its extracted netlist) | ≥ 30 | 34.2179 | 34.1624 | 34.2475 | 34.2475 | GHz | met |
 
