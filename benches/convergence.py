@@ -83,12 +83,16 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import lane, lib
+from benches import characterise, lane, lib
 from benches.lib import MAX_LATENCY_UI, MAX_STEP_S, SKIP_SYMBOLS, UI_S, BenchError
 from tl import prbs
 
 CONVERGENCE_SYMBOLS = 300            # symbols compared (module docstring: the symbol count)
 CEILINGS_S = (MAX_STEP_S, MAX_STEP_S / 4)   # the lane's step ceiling and a quarter of it (s)
+# KLU beside the lane's options, in the form that characterise.run_deck reads (KLU_OPTION): a
+# deck that ngspice fails under KLU runs once more under Sparse 1.3 (module docstring: the solver).
+KLU_OPTIONS = (".options method=trap klu $ the convergence decks under KLU; a run that fails under "
+               "KLU runs again under Sparse 1.3 (characterise.run_deck)")
 
 
 @dataclass(frozen=True)
@@ -139,6 +143,45 @@ def ceiling_tag(h_s: float) -> str:
     return f"ceiling_{h_s * 1e12:g}ps"
 
 
+def under_klu(text: str) -> str:
+    """The deck ``text`` (lane.write_deck's) with KLU_OPTIONS after its one lane.LANE_OPTIONS
+    line; a deck that already runs under KLU (characterise.KLU_OPTION) as it is. A deck with
+    another count of that line, or with a .nodeset or .ic line (ngspice under KLU refuses a
+    .nodeset on some nodes: xtalk.klu_refused, which these decks need not apply while they hold
+    none), is not what this bench writes: a BenchError."""
+    lines = text.splitlines()
+    if any(ln.lower().startswith((".nodeset", ".ic")) for ln in lines):
+        raise BenchError("convergence: a .nodeset or .ic line in the deck; KLU refuses some "
+                         "(xtalk.klu_refused), and this bench applies no such rule")
+    if characterise.KLU_OPTION.search(text):
+        return text
+    n = lines.count(lane.LANE_OPTIONS)
+    if n != 1:
+        raise BenchError(f"convergence: {n} lines of the lane's options in the deck, one expected")
+    k = lines.index(lane.LANE_OPTIONS)
+    return "\n".join(lines[:k + 1] + [KLU_OPTIONS] + lines[k + 1:]) + "\n"
+
+
+def write_deck(folder: Path, files, planes, sent, c, t_stop_s: float,
+               h_s: float) -> tuple[Path, float]:
+    """The stage drv's lane deck at step ceiling h_s (s) in ``folder``, under KLU (under_klu);
+    returns (deck, the first symbol's start s) as lane.write_deck."""
+    deck, t_first_s = lane.write_deck(folder, "drv", files.header, files.netlist, planes, sent, c,
+                                      t_stop_s, max_step_s=h_s)
+    deck.write_text(under_klu(deck.read_text()))
+    return deck, t_first_s
+
+
+def run_deck(deck: Path, product: str) -> tuple[float, str]:
+    """The deck under KLU, and under Sparse 1.3 if ngspice fails under KLU (characterise.run_deck,
+    the CPU of both attempts counted); returns (ngspice CPU s, the solver whose run gave the
+    record: "KLU", or "Sparse 1.3 (KLU failed)")."""
+    sparse = deck.with_name(deck.stem + "_sparse.sp")
+    sparse.unlink(missing_ok=True)
+    cpu_s = characterise.run_deck(deck, product)
+    return cpu_s, ("Sparse 1.3 (KLU failed)" if sparse.exists() else "KLU")
+
+
 def words_needed(symbols: int) -> int:
     """128-bit words to send: the skipped and compared symbols, the latency searched and the
     margin simulated past the last compared symbol."""
@@ -152,6 +195,7 @@ class CeilingRun:
     eye: object                      # tl.eye.EyeResult of the far end through T
     sample_s: float                  # the instant at which symbol 0 is sampled (s)
     cpu_s: float                     # ngspice's CPU seconds of the transient (s)
+    solver: str                      # the solver of the run that gave the record
 
 
 def main(argv=None) -> int:
@@ -179,14 +223,13 @@ def main(argv=None) -> int:
     for h_s in CEILINGS_S:
         folder = run_dir / ceiling_tag(h_s)
         folder.mkdir(exist_ok=True)
-        deck, t_first_s = lane.write_deck(folder, "drv", files.header, files.netlist, planes, sent, c,
-                                          t_stop_s, max_step_s=h_s)
-        cpu_s = lib.run_ngspice(deck, "lane.dat")
+        deck, t_first_s = write_deck(folder, files, planes, sent, c, t_stop_s, h_s)
+        cpu_s, solver = run_deck(deck, "lane.dat")
         rec = lane.read_wrdata(folder / "lane.dat")
         far = lib.far_end_from_near_end(rec["t"], rec["v_near"], transfer.transfer, upsample=upsample)
         res, _, t0_s = lane.measure({"t": far.t_s, "v": far.v_far_v}, sent, t_first_s,
                                     symbols=n_sym)
-        runs.append(CeilingRun(ceiling_s=h_s, eye=res, cpu_s=cpu_s,
+        runs.append(CeilingRun(ceiling_s=h_s, eye=res, cpu_s=cpu_s, solver=solver,
                                sample_s=sampling_instant_s(t0_s, res.latency_ui, res.phase)))
     change = subeye_change(runs[0].eye.subeye_heights_v, runs[1].eye.subeye_heights_v)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -200,7 +243,7 @@ def main(argv=None) -> int:
                          + ", ".join(f"{h * 1e3:.2f}" for h in e.subeye_heights_v)
                          + f", {e.symbol_errors} errors in {e.symbols}, latency {e.latency_ui} UI, "
                          f"phase {e.phase}/{lib.POINTS_PER_UI} (symbol 0 sampled at "
-                         f"{r.sample_s * 1e12:.2f} ps); ngspice {r.cpu_s:.0f} s CPU\n")
+                         f"{r.sample_s * 1e12:.2f} ps); ngspice {r.cpu_s:.0f} s CPU, {r.solver}\n")
     sys.stderr.write(f"convergence {c.name}: change of sub-eyes 0, 1, 2 (%) "
                      + ", ".join(f"{x:.3f}" for x in change.change_pct)
                      + f", worst sub-eye {change.worst_index}; .ac of T {transfer.cpu_s:.1f} s CPU; "
