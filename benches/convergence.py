@@ -7,9 +7,11 @@ its step ceiling is the transmit side: the output stage's HBTs, its DACs and bia
 ESD. This bench states what that costs. In the run folder ($SIGNOFF_DIR):
  1. The output stage with bench streams (the lane's stage drv: tx_bias, the three tx_idac,
     tx_drv, tx_coil and both tx_esd of tx_slice, fed by full-rate D-level streams through 150 ohm) at
-    the design codes, with the channel and bench receiver, runs twice under the lane's solver
-    settings (LANE_OPTIONS): at the lane's step ceiling (lib.MAX_STEP_S, 5 ps) and at a quarter
-    of it (1.25 ps), each in its own folder (ceiling_5ps, ceiling_1.25ps).
+    the design codes, with the channel and bench receiver, runs twice under the lane's
+    integration settings (LANE_OPTIONS: trap, reltol 1e-3) and KLU (KLU_OPTIONS; a run that fails
+    under KLU runs once more under Sparse 1.3, characterise.run_deck): at the lane's step ceiling
+    (lib.MAX_STEP_S, 5 ps) and at a quarter of it (1.25 ps), each in its own folder (ceiling_5ps,
+    ceiling_1.25ps).
  2. Both near ends, v(pad_p) - v(pad_n), go through the channel's exact transfer T (one `.ac`
     of the channel and bench receiver in this run, transfer.sp) to the far end.
  3. The lane's receiver (benches.lane.measure, tl.eye) measures the three sub-eyes of each on
@@ -17,7 +19,7 @@ ESD. This bench states what that costs. In the run folder ($SIGNOFF_DIR):
     SKIP_SYMBOLS left out, the next CONVERGENCE_SYMBOLS compared.
  4. Prints subeye_change_pct, the worst of the three |a_i - b_i| / b_i x 100 (a at the lane's
     ceiling, b at a quarter of it), and cpu_s (both transients and the .ac); each run's
-    sub-eyes on stderr.
+    sub-eyes and solver on stderr.
 
 | quantity                                   | symbol        | name in code              | unit |
 |--------------------------------------------|---------------|---------------------------|------|
@@ -69,6 +71,17 @@ gear's run at 5 ps holds some 10 % less of the near end's amplitude (16 to 25 GH
 reference: gear's numerical damping of the output network's ring at 15 steps a period. Under trap the
 figure over the first 100, 200, 250 and 300 compared symbols is 0.958, 0.847, 0.910 and 1.327 %:
 300 still hold the patterns that set it.
+
+The solver. Both transients run under KLU, with the Sparse 1.3 rerun of a deck that fails under
+it (characterise.run_deck; stderr names the solver of each record); the `.ac` of T
+(lib.channel_transfer, the channel alone) stays under Sparse 1.3. The decks hold no .nodeset or
+.ic line, so none of them is one that KLU refuses (xtalk.klu_refused); under_klu stops the bench
+on a deck that holds one. `signoff sim signoff/trimlevel.toml convergence --corner tt` on ea57752
+(KLU) and on its parent 908991c (Sparse 1.3), side by side on this machine: the same sub-eyes,
+errors, latency and phase at both ceilings and the same subeye_change_pct, 1.327, to their
+printed digits; ngspice 126 / 326 s against 237 / 579 s, cpu_s 461.1 against 823.9 (0.56). The
+same transient iterations and accepted time points, the near ends within 3.7 uV at 5 ps and
+0.05 uV at 1.25 ps (CPU time of each bench: the convergence bench under KLU).
 """
 
 from __future__ import annotations

@@ -365,3 +365,39 @@ minutes in (53 in the run of c035baf), its ff corner done in 535.9 s of CPU; the
 after the rows. The whole
 run's time is in the closing note of this work and in the next run's record; the lane's and the
 stress bench's time-outs are 90 and 45 minutes (signoff/trimlevel.toml).
+
+## The convergence bench under KLU (branch s19_conv)
+
+What was run: `signoff sim signoff/trimlevel.toml convergence --corner tt` twice, started two
+minutes apart and running side by side on this machine (other jobs' ngspice beside them, load
+about 2 to 5 on 8 cores): on ea57752 (`--out build/conv_klu`), both transients under KLU with the
+Sparse 1.3 rerun on a failure (none failed), and on its parent 908991c (`--out build/conv_sparse`),
+both under Sparse 1.3; the `.ac` of T under Sparse 1.3 in both. "Bench" CPU is what the bench
+prints: ngspice's user plus system time (getrusage of its child). Then copies of the four
+transient decks of those runs with `rusage all` before their `quit`, with ngspice alone under
+/usr/bin/time (user time), KLU and Sparse 1.3 of one ceiling side by side (at 1.25 ps overlapping
+for four of KLU's six minutes); their records equal the runs' own bit for bit.
+
+| | KLU (ea57752) | Sparse 1.3 (908991c) |
+|---|---|---|
+| sub-eyes at 5 ps (mV) | 97.30, 94.61, 109.00 | 97.30, 94.61, 109.00 |
+| sub-eyes at 1.25 ps (mV) | 97.88, 95.88, 109.89 | 97.88, 95.88, 109.89 |
+| change of sub-eyes 0, 1, 2 (%) | 0.591, 1.327, 0.812 | 0.591, 1.327, 0.812 |
+| subeye_change_pct | 1.327 | 1.327 |
+| both ceilings: errors, latency, phase, symbol 0 sampled at | 0 in 300, 9 UI, 32/64, 1196.29 ps | the same |
+| bench: ngspice at 5 / 1.25 ps, `.ac` of T, cpu_s | 126 / 326 s, 8.5 s, 461.1 s | 237 / 579 s, 6.8 s, 823.9 s |
+| by hand: user time at 5 / 1.25 ps | 141.65 / 361.63 s | 270.66 / 631.78 s |
+| by hand: load / factor / solve, 5 ps | 104.3 / 13.7 / 4.0 s of 141.5 | 126.0 / 107.1 / 17.6 s of 270.9 |
+| by hand: load / factor / solve, 1.25 ps | 261.9 / 33.6 / 9.9 s of 363.0 | 292.5 / 249.0 / 41.8 s of 634.9 |
+| transient iterations, accepted (rejected) time points, 5 ps | 37194, 12080 (20) | 37194, 12080 (20) |
+| the same at 1.25 ps | 82686, 31712 (0) | 82686, 31712 (0) |
+| operating point (dynamic gmin stepping in both) | 1545 iterations | 404 iterations |
+| matrix: 2866 equations, 14483 non-zeroes, fill-in | 3319 | 13096 |
+
+KLU took 0.53 (5 ps) and 0.56 (1.25 ps) of Sparse 1.3's ngspice CPU in the bench runs, 0.52 and
+0.57 of its user time by hand; cpu_s 0.56. On this deck (the output stage alone, 2866 equations)
+Sparse 1.3's factor took about 40 % of the transient, KLU's about 10 %. The near ends differ by at
+most 3.7 uV at 5 ps (time points moved by up to 1.1 fs after 2.49 ns) and 0.05 uV at 1.25 ps (the
+same time points); both operating points agree to ngspice's six printed digits at every node but
+the HBTs' thermal nodes (within 4e-5 of their printed values). Not run: the bench at another
+corner (its row is at tt only), a CI run of this tree.
