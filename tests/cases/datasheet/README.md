@@ -9,10 +9,13 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   vmargin, noise, jitter): the value that the run's table.md gives as that row's worst, at its
   place, to table.md's five digits, so that every row the table calls measured has a value.
 - `trimlevel/table.md`: that run's table, whole (the generator reads one status a row of the
-  configuration), then the ten rows that the specification gained after that run (subeye_period
-  to xtalk_penalty), written for these tests in the form signoff gives a row with no value
-  (status "not measured", "not measured (stretch)" for a stretch row; limits as signoff words
-  them): no run has made them yet.
+  configuration), and the thirteen rows that the specification gained after that run
+  (subeye_period to xtalk_penalty, then hbt_vce_on, hbt_vcb and rlm_trimmed_load), written for
+  these tests in the form signoff gives a row with no value (status "not measured", "not
+  measured (stretch)" for a stretch row; limits as signoff words them): no run has made them
+  yet. Its rows stand in the order of the specification's rows now (grouped by bench, the
+  two-lane rows first), each matched to that run's row by its text, and lv_stress's text is the
+  specification's present one (its other cells as they were).
 - `tx_drv/values.csv`, `tx_drv/table.md`: `signoff run signoff/tx_drv.toml` on the working tree
   of commit 8225870, whole.
 - `trimlevel/report.json`, `tx_drv/report.json`: stand-ins written for these tests, holding only
@@ -31,7 +34,8 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   (PASS).
 - `pending`: signoff/pending's header comment and three of its rows (two as at commit 717f54b,
   and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
-  built yet, as signoff/pending holds them.
+  built yet, as signoff/pending held them, and the rows hbt_vce_on, hbt_vcb and rlm_trimmed_load
+  as signoff/pending holds them now.
 - `trimlevel_tx.ami`: a stand-in parameter file written for these tests only (not the
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
 - `readme_results.md`: the README's table of results that the generator writes from these
