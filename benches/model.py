@@ -13,8 +13,8 @@ Serves the command bench ``model`` of signoff/trimlevel.toml. Steps, each in the
     48, tap 10, z 16), the codes at which the characterisation measured the pulse responses.
  4. tl/model.py's crosstalk term: the neighbouring aggressor lane, the same transmitter at the
     same corner and codes, its near-end pulses through the coupled channel (tl.channel's
-    equations: model.channel_coupling) to the victim's far end, its PRBS13 half a period from
-    the victim's (model.AGGRESSOR_OFFSET_SYMBOLS), symbols aligned. ``xtalk_penalty_mv`` is
+    equations: model.channel_coupling) to the victim's far end, its PRBS13 2048 symbols (half the
+    bit period) from the victim's (model.AGGRESSOR_OFFSET_SYMBOLS), symbols aligned. ``xtalk_penalty_mv`` is
     the smallest sub-eye over one whole period alone minus with the aggressor
     (model.period_xtalk); to stderr, the lane's symbols' sub-eyes, peak distortion and margin at
     SER 1e-6 with the aggressor, with the victim's pads loaded by its transmitter (the model's
@@ -57,7 +57,7 @@ def lane_symbols() -> np.ndarray:
 
 
 def aggressor_symbols() -> np.ndarray:
-    """The aggressor lane's symbols beside lane_symbols(): PRBS13 from the state half a period
+    """The aggressor lane's symbols beside lane_symbols(): PRBS13 from the state 2048 symbols
     on (tl.prbs.seed_for_start of model.AGGRESSOR_OFFSET_SYMBOLS), as many."""
     seed = prbs.seed_for_start(model.AGGRESSOR_OFFSET_SYMBOLS)
     return np.array(prbs.symbols_from_words(prbs.words(WORDS, seed)))

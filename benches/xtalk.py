@@ -12,8 +12,9 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     are not in it, so the two plants are the same.
  2. The victim's window: the link model's worst window of COMPARE_SYMBOLS symbols over one
     PRBS13 period (benches.lane.model_window), sent from its seed as the lane sends it. The
-    aggressor's generator is seeded half a period (PERIOD // 2 symbols) after the victim's
-    (tl.prbs.seed_for_window of the window's start plus PERIOD // 2), written to its own
+    aggressor's generator is seeded tl.model.AGGRESSOR_OFFSET_SYMBOLS (2048 symbols, half the bit
+    period) after the victim's (tl.prbs.seed_for_window of the window's start plus that), so
+    that the two lanes' levels are independent (tl.prbs.level_dependence), written to its own
     tl_regs' SEED register (benches.lane.run_logic, in the folders victim/ and aggressor/).
  3. The deck: the corner's models, the cells, tx_mux4 and tx_slice; the package model
     (benches/package.spice, lib.package_lines) between the bench's ideal supplies and the die's
@@ -76,7 +77,7 @@ from tl import ami, eye, model, prbs
 AGGRESSOR_PREFIX = "ag_"             # the aggressor's nets and elements: the lane's names with this
 AGGRESSOR_INSTANCE = "xag"           # the aggressor's tx_slice (the victim's is the lane's xtx)
 VICTIM_INSTANCE = "xtx"
-AGGRESSOR_OFFSET_SYMBOLS = prbs.PERIOD // 2   # the aggressor's generator this far ahead of the victim's
+AGGRESSOR_OFFSET_SYMBOLS = model.AGGRESSOR_OFFSET_SYMBOLS   # the aggressor's generator this far ahead of the victim's (the model's)
 
 # Nets the two lanes share: ground, the bench's supplies, the die's supplies behind the package,
 # the code-high source, and the ideal sources of the quarter-rate clocks and the selector phases.

@@ -20,7 +20,7 @@ A = 0.200                     # victim's MSB cursor (V)
 PERIOD = np.array(prbs.period_symbols())
 K = model.AGGRESSOR_OFFSET_SYMBOLS
 VICTIM = PERIOD[:640]                         # the lane's 640 symbols (PRBS13 from reset)
-AGGRESSOR = np.roll(PERIOD, -K)[:640]         # the aggressor's: half a period away
+AGGRESSOR = np.roll(PERIOD, -K)[:640]         # the aggressor's: 2048 symbols (half the bit period) on
 SKIP, COUNT = 16, 520
 TWO_TAPS = {5: 6e-3, 6: -4e-3}   # the aggressor's MSB path at the victim's far end (V), UI after its edge
 
@@ -91,7 +91,7 @@ def test_two_tap_coupling_over_the_period():
     assert per.with_aggressor.subeye_min_v == pytest.approx(0.085, abs=1e-9)
     assert per.penalty_v == pytest.approx(0.015, abs=1e-9)
     assert per.with_min_by_alignment_v == pytest.approx((0.085,) * 4, abs=1e-9)
-    assert per.offset_symbols == 4095
+    assert per.offset_symbols == 2048
 
 
 def test_statistical_margin_with_the_coupling_is_the_peak_distortion_without_noise():
@@ -322,15 +322,15 @@ def test_the_two_lane_benches_entry(tmp_path):
         model.predict_xtalk_subeyes(tmp_path / "none.json", VICTIM, AGGRESSOR, SKIP, COUNT)
 
 
-def test_model_bench_aggressor_is_the_period_half_a_period_on_and_fails_without_near_pulses():
-    """benches/model.py: the aggressor's symbols are the victim's PRBS13 4095 symbols on, as
+def test_model_bench_aggressor_is_the_period_2048_symbols_on_and_fails_without_near_pulses():
+    """benches/model.py: the aggressor's symbols are the victim's PRBS13 2048 symbols on, as
     many as the lane's; a parameter file without near-end pulses stops the crosstalk term."""
     from benches import model as bench
     lane = bench.lane_symbols()
     agg = bench.aggressor_symbols()
     assert agg.shape == lane.shape
     assert np.array_equal(lane, PERIOD[:lane.size])
-    assert np.array_equal(agg, np.roll(PERIOD, -4095)[:lane.size])
+    assert np.array_equal(agg, np.roll(PERIOD, -2048)[:lane.size])
     old = model.ModelParams(**{**victim().__dict__, "near_pulse_v": None})
     with pytest.raises(model.ModelError, match="no near-end pulses"):
         bench.xtalk_figures(old)

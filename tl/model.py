@@ -634,7 +634,7 @@ def margins(mp: ModelParams, levels, skip_symbols: int, symbols: int, rj_s_rms: 
 # | victim's far end with the aggressor sending              | v(t) + x(t)   | ``xtalk_waveform``      | V    |
 # | aggressor's contribution, symbol k UI before the sample  | g_k(L) = f_k(L) of c_X, plus n_L c_m(kT + phi) / S_m | ``xtalk_contributions`` | V |
 # | peak distortion with crosstalk                           | h_i^PD - sum_k (max_L g_k - min_L g_k) | ``peak_distortion(..., coupling)`` | V |
-# | aggressor's PRBS13, against the victim's                 | A[n] = p[j + K] when the victim sends p[j], K = 4095 | ``AGGRESSOR_OFFSET_SYMBOLS`` | symbols |
+# | aggressor's PRBS13, against the victim's                 | A[n] = p[j + K] when the victim sends p[j], K = 2048 | ``AGGRESSOR_OFFSET_SYMBOLS`` | symbols |
 # | penalty over one period                                  | min sub-eye alone - min sub-eye with x(t) | ``XtalkPeriod.penalty_v`` | V |
 #
 # The aggressor is the victim's transmitter at the same corner and codes (a lane of the same
@@ -653,7 +653,12 @@ def margins(mp: ModelParams, levels, skip_symbols: int, symbols: int, rj_s_rms: 
 # coupling's effect back on the aggressor's own pads is second order). X is evaluated on the
 # bins of an FFT of 4 windows or more; at 0 Hz on 1 Hz (a ladder's DC, as tl.ami does).
 
-AGGRESSOR_OFFSET_SYMBOLS = prbs.PERIOD // 2         # K = 4095: half a period of 8191 symbols, as benches/xtalk.py
+# K = 2048 symbols, 4096 bits: half the bit period, so that the two lanes' level pairs are as
+# independent as one period allows at every lag the channel reaches (tl.prbs.level_dependence:
+# under 0.2 % at +-24 UI). Half a period of symbols (4095) was the victim's own bits one bit on,
+# which made the aggressor's MSB the victim's LSB in the same UI (dependence 1.0): its crosstalk
+# moved the victim's sub-eyes by level (docs/failures.md, the aggressor one bit from the victim).
+AGGRESSOR_OFFSET_SYMBOLS = 2048
 DC_PROBE_HZ = 1.0                                    # X at "0 Hz" is evaluated at this frequency
 
 

@@ -47,6 +47,18 @@ state S sends p[k], p[k+1], ... when S holds the 13 bits before bit 2k, S bit i 
 b[(2k - 13 + i) mod 8191] (``seed_for_start``); a bench that leaves out its first K symbols
 compares from p[k + K] (``seed_for_window``). ``seed_of_symbols`` inverts it: the recurrence
 run backwards from the first 13 bits sent, b[n-13] = b[n] ^ b[n-1] ^ b[n-2] ^ b[n-12].
+
+**Two lanes of one PRBS13.** A second lane that sends the same period from K symbols on sends
+p[j + K] beside p[j]: the bits 2(j + K) and 2(j + K) + 1. Half a period of symbols, K = 4095
+(or 4096), is 8190 (8192) bits, one bit before (after) the victim's own bits mod 8191: then the
+aggressor's g1 is the victim's own g0 in the same UI (or its g0 the victim's g1 of the next), so
+which half of its range the aggressor sends is fixed by the victim's level, and a crosstalk term
+moves the victim's sub-eyes by level, not by chance. ``level_dependence`` measures it: over one
+whole period, for each lag d, the joint histogram of the victim's p[j] and the other lane's
+q[j + d]; its figure is the largest |16 H(a, b) - 1| over the 16 pairs and the lags asked (0 for
+lanes whose level pairs are as independent as a whole period allows, 1 when a pair never occurs
+or occurs twice as often as by chance). K = 2048 symbols (4096 bits, half the bit period)
+leaves every pair within 0.2 % of independent at every lag of +-24 UI.
 """
 
 import re
@@ -293,3 +305,30 @@ def _check_width(value, width, name):
     """Raise ValueError unless 0 <= value < 2**width."""
     if not 0 <= value < (1 << width):
         raise ValueError(f"{name} = {value:#x}: not a {width}-bit value")
+
+
+def level_dependence(victim, other, lags):
+    """The largest |16 H(a, b) - 1| over the 16 level pairs (a, b) and the lags d, where H is the
+    fraction of the period's symbols j with victim[j] = a and other[(j + d) mod N] = b.
+
+    victim, other: one whole period each (PERIOD level indices 0..3); lags: integers (UI).
+    Anything else (another length, a level outside 0..3, no lag) raises ValueError.
+    """
+    lags = list(lags)
+    if not lags or not all(isinstance(d, int) and not isinstance(d, bool) for d in lags):
+        raise ValueError(f"lags {lags!r}: a non-empty list of integers is needed")
+    seqs = []
+    for name, s in (("victim", victim), ("other", other)):
+        s = list(s)
+        if len(s) != PERIOD or any(x not in (0, 1, 2, 3) for x in s):
+            raise ValueError(f"{name}: {PERIOD} level indices 0..3 are needed")
+        seqs.append(s)
+    v, o = seqs
+    worst = 0.0
+    for d in lags:
+        counts = [[0] * 4 for _ in range(4)]
+        for j in range(PERIOD):
+            counts[v[j]][o[(j + d) % PERIOD]] += 1
+        worst = max(worst, max(abs(16 * c / PERIOD - 1) for row in counts for c in row))
+    return worst
+

@@ -151,7 +151,7 @@ supply, over traces that couple. What is built of the specification's aggressor 
   (`tl.channel.coupled_figures`, commit 6b6d1aa; tests/test_channel_xt.py). The lane's
   uncoupled `channel/channel.spice` is unchanged.
 - **The link model and the AMI**: the model adds the aggressor (the victim's own transmitter at
-  the same corner and codes, on the same clocks, its symbols aligned, its PRBS13 half a period
+  the same corner and codes, on the same clocks, its symbols aligned, its PRBS13 2048 symbols (half the bit period)
   on) through the coupled channel's transfer from the aggressor's pads to the victim's receiver
   (the victim's pads loaded by its transmitter); the model bench prints the penalty over one
   whole PRBS13 period, the smallest sub-eye alone minus with the aggressor: XTALK_PENALTY
@@ -162,7 +162,7 @@ supply, over traces that couple. What is built of the specification's aggressor 
   1.2 nH and 0.04 ohm; vdd one pin, 1.6 nH and 0.08 ohm, from the bond wires' geometry in its
   header), and tx_slice's own 103 pF of MIM decoupling on vcc and on vdd (its header).
 - **The two-lane bench** (`benches/xtalk.py`): two tx_slice on that package and the coupled
-  channel, trained on one slice's plant at the corner, the aggressor's PRBS13 seeded 4095
+  channel, trained on one slice's plant at the corner, the aggressor's PRBS13 seeded 2048
   symbols from the victim's, the victim's far end from the four pads' columns of the exact
   transfer. It is not in the sign-off configuration yet: at tt the aggressor's core seed deck
   found no operating point (docs/failures.md), its whole run has not been made (under KLU, as its

@@ -1382,3 +1382,17 @@ One short note per failure met while designing: what went wrong, why, and the fi
   aggressor's streams, Newton failed at its first iterations (the same NaN) and true gmin stepping
   found the two-lane operating point, on the holding latches' balance (pads 1.9830 and 1.9833 V,
   the aggressor's 1.98268 and 1.98267 V).
+
+## The aggressor one bit from the victim: a crosstalk that moved the sub-eyes by level
+
+- Seen: the two-lane bench's first whole run at tt (working run on the start-up branch, dc487c4
+  with the xtalk bench in the configuration): the victim's top sub-eye 108.9 mV with the
+  aggressor against 92.6 mV from its own pads' columns alone, the bottom one 79.1 against 81.5;
+  the model alike (its penalty -3.97 mV on those symbols: the aggressor "opened" the eye).
+- Cause: the aggressor's PRBS13 ran half a period of symbols (4095) from the victim's: 8190 bits,
+  one bit before the victim's own bits mod 8191, so its Gray MSB was the victim's LSB of the same
+  UI and the half of its range it sent was fixed by the victim's level. Not the specification's
+  uncorrelated neighbour (tl.prbs.level_dependence: 1.0 at some lag within +-24 UI).
+- Fix: the offset is 2048 symbols, 4096 bits, half the bit period (tl.model.AGGRESSOR_OFFSET_SYMBOLS,
+  which the two-lane bench takes): every level pair within 0.2 % of independent at every lag of
+  +-24 UI; tests/test_prbs_lanes.py holds both offsets.
