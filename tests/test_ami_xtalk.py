@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tl import ami, prbs
+from tl import ami, model, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 P = 64
@@ -21,7 +21,7 @@ STIM = np.array([-0.5, -1 / 6, 1 / 6, 0.5])
 SLOPE_V = float(np.sum(STIM * (REF_LEVELS - REF_LEVELS.mean())) / np.sum(STIM ** 2))   # 0.49851 V
 PERIOD = np.array(prbs.period_symbols())
 VICTIM = PERIOD[:480]
-AGGRESSOR = np.roll(PERIOD, -4095)[:480]
+AGGRESSOR = np.roll(PERIOD, -model.AGGRESSOR_OFFSET_SYMBOLS)[:480]   # the lanes' offset (tl.model)
 KW = dict(tap_code=0, msb_code=32, lsb_code=32, corner="typ", skip_symbols=16, symbols=400,
           max_latency_ui=10)
 
