@@ -4,7 +4,7 @@ PY    := .venv/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/mpl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv lane lane-ideal check check-parallel test signoff-run pending channel channel-check streams clean ami
+.PHONY: all venv lane startup lane-ideal check check-parallel test signoff-run pending channel channel-check streams clean ami
 
 all: check
 
@@ -28,6 +28,30 @@ lane: venv extracted
 	else \
 	  echo "make lane: the lane bench did not run to its figures (log: build/lane_tt.log)" >&2; exit 1; \
 	fi
+
+# The whole-slice start-up alone (benches/startup.py): the lane bench with LANE_STARTUP_CHECK set
+# (benches/lane.py startup_check) at each corner of STARTUP_CORNERS, side by side (one ngspice a
+# corner), each in its own folder build/startup/CORNER: the characterisation, the training and the
+# model window as the lane's, then the lane's deck from t = 0 to a little past the first compared
+# symbol for each of its stream seeds (the reset state's, two more fixed, the lane's own, which is
+# the two-lane bench's victim, and the two-lane bench's aggressor's), one ngspice after another.
+# One line a run (corner, seed, converged or not, every latch definite or not with the worst
+# latch, CPU) from each corner's startup.txt; the target fails if any run failed or a corner
+# wrote no line. About 25 minutes of wall on four cores; it prints none of the lane's figures.
+STARTUP_CORNERS ?= tt ss ff ss_cold
+.PHONY: startup
+startup: venv extracted
+	@set -u; mkdir -p build/startup; pids=""; \
+	for c in $(STARTUP_CORNERS); do \
+	  rm -rf build/startup/$$c; \
+	  LANE_STARTUP_CHECK=1 signoff sim signoff/trimlevel.toml lane --corner $$c --out build/startup/$$c \
+	    > build/startup/$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; for p in $$pids; do wait $$p; done; \
+	bad=0; for c in $(STARTUP_CORNERS); do \
+	  f=build/startup/$$c/spec/lane/$$c/startup.txt; \
+	  if [ -s $$f ]; then cat $$f; else echo "startup $$c: no run line (log: build/startup/$$c.log)"; bad=1; fi; \
+	  grep -q -v -E 'converged yes; every latch definite' $$f 2>/dev/null && bad=1; \
+	done; exit $$bad
 
 # The behavioural stand-in of the slice through the same channel and receiver (bench only), and
 # the AMI model on the tables IDEAL_TABLES (default tests/cases/ami_tables_ideal.h, the ideal

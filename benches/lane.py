@@ -7,10 +7,19 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     the generator's seed is written to tl_regs' SEED register through the register bus and
     read back, then the logic writes the 128-bit words and the 64 plane streams at 320 MHz.
  2. This script writes the deck: the corner's models ($SIGNOFF_HEADER), the leaf cells
-    ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the channel, the bench sources
-    and the bench receiver; ngspice runs it (one thread). For stage full, two operating-point
-    decks of the slice's halves run first and seed every node of the whole deck's operating
-    point (seed_nodes).
+    ($SIGNOFF_NETLIST), the assemblies tx_mux4 and tx_slice, the package model of the supplies
+    (stage full), the channel, the bench sources and the bench receiver; ngspice runs it (one
+    thread). Stage full starts from t = 0 with no operating point and no .nodeset, under uic,
+    with the start-up of benches/startup.py (its targets from one small operating point of the
+    bias path at the corner and codes, startup.bias_targets): the supplies and bench sources
+    ramped, the bias nodes held and released, the package's inductors damped and released, the
+    channel started at the pads' voltage; every start-up aid is zero from 8.0 ns on, before the
+    first compared symbol, and is never present while data is compared. It runs under KLU
+    (LANE_KLU_OPTIONS), again under Sparse 1.3 if KLU fails (characterise.run_deck), and the
+    bench stops (exit 1, no figure) unless every latch of the four tx_mux4 is definite before
+    the first compared symbol (check_latches, startup.latch_states). The first
+    SLICE_SKIP_SYMBOLS symbols (benches/lib.py: how the start's settling was measured) are not
+    compared.
  3. The far end is computed from the record's near end, v(pad_p) - v(pad_n), through the
     channel's exact transfer T(f) = V_rx / V_pad (lib.exact_far_end: one `.ac` of the channel
     and the bench receiver with ideal sources at the pads, transfer.sp, in this run folder):
@@ -72,16 +81,21 @@ Bench sources (each through a real source impedance with a real edge):
   precision resistor:        2.000 kohm from the IP's vcc to ext (its current is the IP's, and
                              counts in the energy figure); cmp_out loaded by 5 fF and 1 Mohm
 Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ESD).
-Supplies: the bench's ideal sources Vvcc and Vvdd at the IP's pins; the slice's on-die
-decoupling is its own (tx_slice). The package model (benches/package.spice, lib.package_lines:
-each supply its pins' series R and L) is written by write_deck with package=True, which the
-two-lane bench (benches/xtalk.py) uses for each lane's seed decks; the lane's own deck does not
-take it yet: with the package the lane at tt moved its model error from 0.64 to 4.56 % and its
-AMI error from 3.75 to 5.89 % (the characterisation and the AMI tables are made on ideal
-supplies), against 16.11 and 19.49 % at ss_cold under the rows' 20 % in the last clean-clone CI
-run, and took 2694 s of CPU against 1877 s (a working run of 271f607 at tt on a loaded machine;
-docs/cpu.md). With the package the energy figure is still the IP's own supply current,
-i(vvcc) and i(vvdd), at the supplies' nominal voltage: the package is series elements only.
+  (with the start-up, stage full: the bench's supplies bvdd, bvcc, the code high chi, the
+  phases and streams ramped with the supplies from 0, the clocks' common mode too)
+Bench receiver: 100 ohm differential termination and 200 fF per side (pad and ESD).
+Supplies (stage full): the bench's ideal sources Vvcc and Vvdd on the board's side of the
+package model (benches/package.spice, lib.package_lines: each supply its pins' series R and L;
+LANE_PACKAGE), the die's vcc_ip, vdd_ip, vss_ip on the slice; the slice's on-die decoupling is
+its own (tx_slice), so that this lane and the two-lane bench's victim differ by the aggressor
+only. The characterisation and the AMI tables are made on ideal supplies. The energy figure is
+the IP's own supply current, i(vvcc) and i(vvdd), at the supplies' nominal voltage: the package
+is series elements only. Stages drv and mux keep ideal supplies and start from their operating
+point, as the convergence bench's decks do.
+
+The seed decks (hold_seed, seed_nodes, whole_seed and the functions they use) are the stress
+bench's (benches/stress.py), which still starts its operating points from them; the lane uses
+them no more.
 """
 
 from __future__ import annotations
@@ -101,15 +115,24 @@ import numpy as np
 from benches.lib import (BIT_RATE, CAL_STATIC_INPUTS, CKBUF_DELAY_S,
                          COMPARE_SYMBOLS, DESIGN_CODES, EXT_OHM, FULLRATE_SOURCE_OHM,
                          MAX_LATENCY_UI, MAX_STEP_S, MUX_OUTPUTS, POINTS_PER_UI, ROOT,
-                         SKIP_SYMBOLS, STAGE_CUT_NETS, STAGE_REMOVED, STREAM_SOURCE_OHM, T4_S,
-                         T32_S, UI_S, WORDS, BenchError, Codes, Corner, channel_receiver_lines,
+                         SKIP_SYMBOLS, SLICE_SKIP_SYMBOLS, SLICE_WORDS, STAGE_CUT_NETS,
+                         STAGE_REMOVED, STREAM_SOURCE_OHM, T4_S, T32_S, UI_S, BenchError, Codes, Corner, channel_receiver_lines,
                          code_bits, commit_id, corner_from_env, partial_slice, pulse, pwl,
                          run_ngspice, slice_instance)
-from benches import lib
+from benches import characterise, lib, startup
 from tl import eye, model, prbs
 
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
+LANE_PACKAGE = True                  # the lane's supplies through the package model (benches/package.spice)
+LANE_RECORDS = ["lane.dat", "latches.dat", "supplies.dat"]   # the records of the deck with the start-up
 LANE_OPTIONS = ".options method=trap reltol=1e-3 $ trap: gear at the 5 ps ceiling damped the pad coils' ring (step_convergence, docs/failures.md)"
+# The lane's own deck (with the start-up) under KLU: its transient in 0.61 to 0.83 of Sparse
+# 1.3's CPU with the same time points and iterations (a 6 ns window of the tt lane deck,
+# docs/cpu.md); a run that fails under KLU runs again under Sparse 1.3 (characterise.run_deck,
+# which takes this option's klu out).
+LANE_KLU_OPTIONS = (".options method=trap reltol=1e-3 klu $ trap: gear at the 5 ps ceiling damped the "
+                    "pad coils' ring (step_convergence, docs/failures.md); KLU, with a Sparse 1.3 rerun "
+                    "on a failure (characterise.run_deck)")
 
 # Design timing at the typical corner, from the block benches (trimlevel: architecture and
 # block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4
@@ -153,20 +176,43 @@ def run_logic(run_dir: Path, words: int, seed: int) -> tuple[list[int], list[tup
 
 # ---------------------------------------------------------------- deck
 
-def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CODES) -> tuple[list[str], float]:
-    """Clocks, phases, plane streams, reference and codes. Returns lines and ci's first edge."""
-    lines = ["* --- bench sources (outside the IP); their supply is bvdd, not counted"]
-    lines.append(f"Vbvdd bvdd 0 {c.vdd}")
-    lines.append(f"Vbvcc bvcc 0 {c.vcc}")
-    # quarter-rate clocks: ci_p rises at the tx_mux4 pins 2.5 UI (mod 4) before the streams change
+def first_ci_edge_s(t_phase0_s: float) -> float:
+    """The first rising 50 % point of ci_p at the bench's clock pins (s): ci_p rises at the
+    tx_mux4 pins 2.5 UI (mod 4) before the streams change, and not before 2 UI."""
     t_stream_s = t_phase0_s + SEL8_C2C_DELAY_S
     t_ci_s = t_stream_s - 2.5 * UI_S - CKBUF_DELAY_S
     while t_ci_s < 2 * UI_S:
         t_ci_s += T4_S
+    return t_ci_s
+
+
+def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CODES,
+                  ramp: bool = False) -> tuple[list[str], float]:
+    """Clocks, phases, plane streams, reference and codes. Returns lines and ci's first edge.
+    With ramp (the start-up of benches/startup.py) the bench's supplies bvdd, bvcc and the code
+    high chi rise from 0 along the supplies' ramp, and so do the selector phases and plane
+    streams (each PWL times r(t), startup.ramped_points) and the clocks' common mode (su_ckcm,
+    the clocks' swing on it): the bench's logic and clock sources are powered as the slice is,
+    so that none drives a junction of the slice forward while its supplies are still low."""
+    from benches import startup
+    lines = ["* --- bench sources (outside the IP); their supply is bvdd, not counted"]
+    if ramp:
+        lines.append(f"Vbvdd bvdd 0 {startup.ramp_pwl(c.vdd)}")
+        lines.append(f"Vbvcc bvcc 0 {startup.ramp_pwl(c.vcc)}")
+    else:
+        lines.append(f"Vbvdd bvdd 0 {c.vdd}")
+        lines.append(f"Vbvcc bvcc 0 {c.vcc}")
+    t_ci_s = first_ci_edge_s(t_phase0_s)
     hi, lo = f"{c.vcc - 0.6:.4f}", f"{c.vcc - 0.9:.4f}"
+    ref = "0"
+    if ramp:
+        # the clocks' common mode vcc - 0.75 V ramped, their 0.3 V swing on it
+        hi, lo, ref = "0.15", "-0.15", startup.CLOCK_CM_NET
+        lines.append(f"Vsu_ckcm {ref} 0 {startup.ramp_pwl(c.vcc - 0.75)} $ the clocks' common mode, "
+                     f"ramped with the supplies")
     for name, t0 in (("cki", t_ci_s), ("ckq", t_ci_s + UI_S)):
-        lines.append(f"V{name}_p {name}_sp 0 {pulse(lo, hi, t0, 25e-12, 2 * UI_S, T4_S)}")
-        lines.append(f"V{name}_n {name}_sn 0 {pulse(hi, lo, t0, 25e-12, 2 * UI_S, T4_S)}")
+        lines.append(f"V{name}_p {name}_sp {ref} {pulse(lo, hi, t0, 25e-12, 2 * UI_S, T4_S)}")
+        lines.append(f"V{name}_n {name}_sn {ref} {pulse(hi, lo, t0, 25e-12, 2 * UI_S, T4_S)}")
         lines.append(f"R{name}_p {name}_sp {name}_p 50")
         lines.append(f"R{name}_n {name}_sn {name}_n 50")
     # selector phases: s_k high in slot k, 30 ps edges, a 30 ps gap between neighbours. Slot 7
@@ -184,23 +230,32 @@ def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CO
                     times.append(t)
                     vals.append(v)
         v0 = c.vdd if k == 7 else 0.0
-        pts = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in zip(times, vals))
-        lines.append(f"Vs{k} s{k}_s 0 PWL(0 {v0:.4g} {pts})")
+        if ramp:
+            pts = startup.ramped_points([(0.0, v0)] + list(zip(times, vals)))
+            lines.append(f"Vs{k} s{k}_s 0 PWL(" + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in pts) + ")")
+        else:
+            pts = " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in zip(times, vals))
+            lines.append(f"Vs{k} s{k}_s 0 PWL(0 {v0:.4g} {pts})")
         lines.append(f"Rs{k} s{k}_s s{k} 100")
     # plane streams: cycle c valid from t_phase0 + 32 c UI - 1.25 UI
     times = [0.0] + [t_phase0_s + cyc * T32_S - STREAM_LEAD_UI * UI_S for cyc in range(1, len(planes))]
     for plane, idx in (("m", 0), ("l", 1)):
         for i in range(32):
             vals = [c.vdd * ((p[idx] >> i) & 1) for p in planes]
-            lines.append(f"V{plane}{i} {plane}{i}_s 0 PWL({pwl(times, vals, 50e-12)})")
+            pts = lib.pwl_points(times, vals, 50e-12)
+            if ramp:
+                pts = startup.ramped_points(pts)
+            lines.append(f"V{plane}{i} {plane}{i}_s 0 PWL("
+                         + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in pts) + ")")
             lines.append(f"R{plane}{i} {plane}{i}_s {plane}{i} 200")
     # the reference: 100 uA from the bench supply bvdd (vdd: the reference is a vdd-domain
     # source, so tx_slice's ESD on iref has its up diode to vdd, not vcc; with it to vcc the
     # core seed deck at ss found no operating point, and a bench PMOS mirror in place of this
-    # source did not help: docs/failures.md, tx_esd on iref)
+    # source did not help: docs/failures.md, tx_esd on iref). From t = 0 also with ramp: the
+    # start-up holds iref's node (startup.BIAS_HOLD_NODES).
     lines.append("Iref bvdd iref 100u")
     lines.append("Rref bvdd iref 1Meg")
-    lines.append("Vchi chi 0 {vdd}")
+    lines.append(f"Vchi chi 0 {startup.ramp_pwl(c.vdd)}" if ramp else "Vchi chi 0 {vdd}")
     for name, code, n in (("z", codes.z, 5), ("mc", codes.mc, 6), ("lc", codes.lc, 6), ("tc", codes.tc, 4)):
         for b, bit in enumerate(code_bits(code, n)):
             lines.append(f"R{name}{b} {name}{b} {'chi' if bit else '0'} 1k")
@@ -335,9 +390,9 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
 # failed on it, minutes each, before source stepping converged, while at ss_cold source
 # stepping alone failed (NaN from the HBTs' self-heating, then the transient op, 34 s) where
 # dynamic gmin stepping converged (docs/failures.md, the core seed's release).
-# The stress bench (benches/stress.py) and the lane (seed_nodes) use this deck in their awake
-# states; the stress bench checks its record (check_latch_states) before it seeds the whole
-# deck from it (whole_seed), the lane takes the states as the release leaves them.
+# The stress bench (benches/stress.py) uses this deck in its awake states; it checks the record
+# (check_latch_states) before it seeds the whole deck from it (whole_seed). The lane's own deck
+# has no operating point: it starts from t = 0 (benches/startup.py).
 BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
 MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
 MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
@@ -423,13 +478,23 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                core_op: dict | None = None, name: str = "lane",
                codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
                hold_latches: bool = False, source_first: bool = False,
-               package: bool = False) -> tuple[Path, float]:
+               package: bool = False, start: "startup.Start | None" = None) -> tuple[Path, float]:
     """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
     operating-point deck; seed_core with hold_latches holds the muxes' latches at their
     streams' state (core_pull_lines) and ends in a short transient that releases them
     (read_sweep_end); source_first then skips gmin stepping (PULL_SEED_OPTIONS, hold_seed).
     With package the IP's supplies come through the package model (lib.package_lines), else
-    from ideal sources."""
+    from ideal sources. With start (stage full only: the lane's own deck) the transient starts
+    from t = 0 under uic with the start-up of benches/startup.py (its supplies and bench
+    sources ramped, the bias holds, the package aid with start.package, the channel's .ic),
+    runs under KLU (LANE_KLU_OPTIONS) and records the mux latches too (latches.dat); without
+    it (the stress bench's decks, stage drv and mux) the transient starts from the operating
+    point, as before."""
+    from benches import startup
+    if start is not None:
+        if stage != "full" or nodeset:
+            raise BenchError("lane: the start-up is for stage full, with no .nodeset")
+        package = start.package
     lines = [f"trimlevel lane, stage {stage}, corner {c.name}",
              f".include {header}"]
     t_phase0_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
@@ -441,13 +506,15 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
             lines.append(f".include {ROOT / 'blocks/tx_slice.spice'}")
         else:
             lines.append(f".include {partial_slice(stage, run_dir)}")
-        src, t_ci_s = bench_sources(planes, c, t_phase0_s, codes)
+        src, t_ci_s = bench_sources(planes, c, t_phase0_s, codes, ramp=start is not None)
         vss = lib.PACKAGE_VSS if package else "0"
+        sup = ((startup.ramp_pwl(c.vcc), startup.ramp_pwl(c.vdd)) if start is not None
+               else ("{vcc}", "{vdd}"))
         if package:
-            lines += lib.package_lines() + src
+            lines += lib.package_lines(*sup) + src
         else:
             lines += ["* --- supplies of the IP: their power is the energy figure",
-                      "Vvcc vcc_ip 0 {vcc}", "Vvdd vdd_ip 0 {vdd}"] + src
+                      f"Vvcc vcc_ip 0 {sup[0]}", f"Vvdd vdd_ip 0 {sup[1]}"] + src
         if stage == "full":
             lines.append(slice_instance(vss=vss))
         else:
@@ -458,7 +525,12 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
     else:
         raise BenchError(f"lane: unknown stage {stage}")
     lines += channel_receiver_lines()
-    lines.append(LANE_OPTIONS)
+    if start is not None:
+        lines += start.lines(("xtx",), vss, "vcc_ip", "vdd_ip")
+        lines += start.channel_lines()
+        lines.append(LANE_KLU_OPTIONS)
+    else:
+        lines.append(LANE_OPTIONS)
     if stage == "seed_core":
         lines.append(".nodeset " + " ".join(f"v(xtx.{n})={v:g}" for n, v in BIAS_START_V.items())
                      + " $ the hv diodes' bias lines (BIAS_START_V)")
@@ -485,12 +557,23 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
                   f"write {name}.raw $ read_sweep_end"]
     elif stage.startswith("seed_"):
         lines += ["op", f"print all > {name}.txt"]
+    elif start is not None:
+        lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {max_step_s * 1e12:g}p uic $ step ceiling; "
+                  f"uic: no operating point, the start-up of benches/startup.py",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  "wrdata lane.dat v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p)-v(pad_n)",
+                  "wrdata latches.dat " + " ".join(startup.latch_record_expr("xtx")),
+                  "wrdata supplies.dat " + (f"v(vcc_ip)-v({vss}) v(vdd_ip)-v({vss})" if vss != "0"
+                                            else "v(vcc_ip) v(vdd_ip)") + " v(pad_p) v(pad_n)"]
     else:
         lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {max_step_s * 1e12:g}p $ step ceiling",
                   "set wr_singlescale",
                   "set wr_vecnames",
                   "wrdata lane.dat v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p)-v(pad_n)"]
     lines += ["quit", ".endc", ".end"]
+    if start is not None:
+        startup.check_ic_under_klu(lines)
     deck = run_dir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, t_phase0_s
@@ -604,37 +687,6 @@ SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm",
                      "xtx.ib_zr", "xtx.xbias.nz", "xtx.xbias.pz", "ext", "xtx.ext_i", "cmp_out")
 
 
-def seed_nodes(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner,
-               codes: Codes = DESIGN_CODES, package: bool = False) -> tuple[dict, float]:
-    """Operating-point seed of stage full, and the CPU seconds that it took.
-
-    ngspice finds no operating point of the whole slice by itself at tt (gmin and source
-    stepping both fail, docs/failures.md), though it finds one for each half. So the core
-    (selectors' outputs held) is solved first, then the output side driven at the core's mux
-    outputs, and every node of the two seeds the whole deck as .nodeset (whole_seed): ngspice
-    then solves the whole circuit from there by Newton, and the seed itself is not the answer.
-    The core deck holds its muxes' latches at the state of the streams that reach them and then
-    releases them (core_pull_lines); the lane takes the states the release leaves (with the
-    lane's streams at tt the holding latches of every mux came out of it in the other state,
-    +-305 mV: latch_bits' states hold for the stress bench's equal streams, not shown for
-    mixed ones; a working run of this seed at tt, da53fd7): with the hv leaves (sg13_hv tails and ib diodes in tx_latch, tx_sel4,
-    tx_ckbuf) the core's own operating point from no start at ss_cold failed gmin and source
-    stepping and the transient op (the clean-clone CI run of 68edfb3, docs/failures.md), and
-    at tt and ss it had landed on the holding latches' balance (r2 of the data muxes at
-    2.2214 V on both sides, ss), a point the whole deck then started from. The lane's first
-    SKIP_SYMBOLS symbols, which clock every latch, are not compared either way.
-    With a seed that lacked the cut nets, the selectors and the bench's nodes (301 of the whole
-    deck's 3223 nodes) Newton failed from it at tt and ss and true gmin stepping took 372 to
-    517 s of CPU (docs/cpu.md)."""
-    core, cpu = hold_seed(run_dir, header, netlist, planes, sent, c, codes, "lane_seed_core",
-                          check=False, package=package)
-    out_deck, _ = write_deck(run_dir, "seed_out", header, netlist, planes, sent, c, 0.0,
-                             core_op=core, name="lane_seed_out", codes=codes, package=package)
-    cpu += run_ngspice(out_deck, "lane_seed_out.txt")
-    out = read_op_print(run_dir / "lane_seed_out.txt")
-    return whole_seed(core, out, c), cpu
-
-
 # The selectors (tx_sel8) are in neither seed deck: at t = 0 the bench holds slot 7 open (s7 at
 # vdd, the other phases at 0; bench_sources), so each passes its input 7 (d7 through its
 # low-pass rd, cd to h7) to cn and on through two inverters (yb, y).
@@ -724,6 +776,31 @@ def hold_cmp_latch(seed: dict, vdd: float) -> dict:
     return held
 
 
+def check_latches(path: Path, sent_by_instance: dict, t_first_s: float,
+                  skip_symbols: int = SLICE_SKIP_SYMBOLS) -> "startup.LatchState":
+    """Stops the bench (BenchError) unless every mux latch of each slice instance is definite
+    before the first compared symbol (benches/startup.py latch_states, at LATCH_STATE_MIN_V):
+    the record ``path`` holds each instance's 32 latch columns (startup.latch_record_expr) in the
+    order of sent_by_instance (instance name: the symbols it sent). Returns the worst latch."""
+    from benches import startup
+    names = [n for inst in sent_by_instance for n in startup.latch_names(inst)]
+    data = lib.read_wrdata(path, len(names), min_rows=100, time_scale=True)
+    t_check_s = t_first_s + skip_symbols * UI_S
+    t_ci_s = first_ci_edge_s(t_first_s)
+    states = []
+    for inst, sent in sent_by_instance.items():
+        cols = {n: data[:, 1 + names.index(n)] for n in startup.latch_names(inst)}
+        states += startup.latch_states(data[:, 0], cols, sent, t_ci_s, t_check_s, t_first_s,
+                                       LATCH_STATE_MIN_V)
+    bad = [s for s in states if not s.definite]
+    if bad:
+        raise BenchError(f"lane: {len(bad)} of {len(states)} mux latches are not definite before the "
+                         f"first compared symbol ({t_check_s * 1e9:.3f} ns): "
+                         + "; ".join(startup.latch_summary(s) for s in sorted(
+                             bad, key=lambda s: (s.shift is not None, s.min_mean_abs_v))[:8]))
+    return startup.worst_latch(states)
+
+
 def read_wrdata(path: Path) -> dict:
     """The lane's record (lane.dat: far end, the two supply currents, near end), through
     lib.read_wrdata: t, v (far end), i_vcc, i_vdd, v_near."""
@@ -752,13 +829,16 @@ def exact_record(exact: lib.ExactFarEnd) -> dict:
     return {"t": exact.record.t_s, "v": exact.record.v_far_v}
 
 
-def measure(rec: dict, symbols_sent, t_first_s: float, symbols: int = COMPARE_SYMBOLS):
+def measure(rec: dict, symbols_sent, t_first_s: float, symbols: int = COMPARE_SYMBOLS,
+            skip_symbols: int = SKIP_SYMBOLS):
     """The receiver on the record's far end rec["v"] (V) at times rec["t"] (s), over
-    ``symbols`` compared symbols after SKIP_SYMBOLS. Two passes: the first finds the eye's
-    phase, the second centres the grid on it."""
+    ``symbols`` compared symbols after skip_symbols (the lane and the two-lane bench pass
+    SLICE_SKIP_SYMBOLS; lib.SKIP_SYMBOLS by default, the records of the convergence bench's
+    operating-point decks). Two passes: the first finds the eye's phase, the second centres
+    the grid on it."""
     n_ui = int((rec["t"][-1] - t_first_s) / UI_S) - 1
     args = dict(points_per_ui=POINTS_PER_UI, max_latency_ui=MAX_LATENCY_UI,
-                skip_symbols=SKIP_SYMBOLS, symbols=symbols)
+                skip_symbols=skip_symbols, symbols=symbols)
     g = eye.resample_uniform(rec["t"], rec["v"], t_first_s, UI_S, POINTS_PER_UI, n_ui)
     first = eye.measure_eye(g, symbols_sent, **args)
     shift_s = (first.phase - POINTS_PER_UI // 2) * UI_S / POINTS_PER_UI
@@ -847,13 +927,13 @@ class ModelWindow:
 def model_window(params_path: Path) -> ModelWindow:
     """The model's sub-eyes over one whole PRBS13 period and its worst window of
     COMPARE_SYMBOLS symbols (tl.model.period_subeyes), and the generator state that sends that
-    window after SKIP_SYMBOLS."""
+    window after SLICE_SKIP_SYMBOLS."""
     t0 = time.process_time()
     mp = model.load_params(params_path)
     period = model.period_subeyes(mp, COMPARE_SYMBOLS)
-    seed = prbs.seed_for_window(period.window_start, SKIP_SYMBOLS)
-    reset_sent = np.array(prbs.symbols_from_words(prbs.words(WORDS)))
-    reset_window = model.subeyes_from_params(mp, reset_sent, SKIP_SYMBOLS, COMPARE_SYMBOLS, held_mean=True)
+    seed = prbs.seed_for_window(period.window_start, SLICE_SKIP_SYMBOLS)
+    reset_sent = np.array(prbs.symbols_from_words(prbs.words(SLICE_WORDS)))
+    reset_window = model.subeyes_from_params(mp, reset_sent, SLICE_SKIP_SYMBOLS, COMPARE_SYMBOLS, held_mean=True)
     return ModelWindow(period=period, seed=seed, reset_window=reset_window,
                        cpu_s=time.process_time() - t0)
 
@@ -862,16 +942,16 @@ def check_window(sent, start: int) -> None:
     """The compared symbols that the logic sent must be the period's window from start."""
     period = prbs.period_symbols()
     want = [period[(start + k) % prbs.PERIOD] for k in range(COMPARE_SYMBOLS)]
-    if list(sent[SKIP_SYMBOLS:SKIP_SYMBOLS + COMPARE_SYMBOLS]) != want:
+    if list(sent[SLICE_SKIP_SYMBOLS:SLICE_SKIP_SYMBOLS + COMPARE_SYMBOLS]) != want:
         raise BenchError(f"lane: the logic's compared symbols are not the period's window from "
                          f"symbol {start}")
 
 
 def model_subeyes(params_path: Path, sent):
     """The link model's sub-eyes on the symbols that this lane sends (its window after
-    SKIP_SYMBOLS). Returns (sub-eyes, CPU seconds)."""
+    SLICE_SKIP_SYMBOLS). Returns (sub-eyes, CPU seconds)."""
     t0 = time.process_time()
-    return (model.predict_subeyes(params_path, sent, SKIP_SYMBOLS, COMPARE_SYMBOLS, held_mean=True),
+    return (model.predict_subeyes(params_path, sent, SLICE_SKIP_SYMBOLS, COMPARE_SYMBOLS, held_mean=True),
             time.process_time() - t0)
 
 
@@ -891,7 +971,7 @@ def window_report(c: Corner, chosen: ModelWindow) -> None:
         + ", ".join(f"{h * 1e3:.1f}" for h in (w.subeye0_v, w.subeye1_v, w.subeye2_v))
         + f"), seed {seed:#06x}; kindest window from {period.best_window_start}, "
         f"{period.best_window_min_v * 1e3:.2f} mV; the reset state's window (period symbols "
-        f"{SKIP_SYMBOLS} on, as the lane sends it) {chosen.reset_window.subeye_min_v * 1e3:.2f} mV; "
+        f"{SLICE_SKIP_SYMBOLS} on, as the lane sends it) {chosen.reset_window.subeye_min_v * 1e3:.2f} mV; "
         f"{cpu_s:.1f} s CPU\n")
 
 
@@ -921,7 +1001,7 @@ def ami_subeyes(run_dir: Path, tables: Path, c: Corner, codes: Codes, sent, stag
         column = ami.column_of(c.name)
         buffer = ami.ideal_buffer(**IDEAL_BUFFER) if stage == "ideal" else ami.ibis_buffer(column)
         out = ami.lane_subeyes(library, sent, tap_code=codes.tc, msb_code=codes.mc, lsb_code=codes.lc,
-                               corner=column, skip_symbols=SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS,
+                               corner=column, skip_symbols=SLICE_SKIP_SYMBOLS, symbols=COMPARE_SYMBOLS,
                                max_latency_ui=MAX_LATENCY_UI, points_per_ui=POINTS_PER_UI, buffer=buffer,
                                held_mean=True)
     except (ami.AmiError, eye.EyeError) as err:
@@ -980,9 +1060,9 @@ def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
     """The AMI's figure against a finished lane run (its words.txt, lane.dat and codes), with
     other tables: no simulation. Prints ami_error_pct only; the AMI runs in run_dir/ami_reuse."""
     words = prbs.read_words(run_dir / "words.txt")
-    if len(words) < WORDS:
-        raise BenchError(f"lane: {run_dir}/words.txt holds {len(words)} words, {WORDS} needed")
-    sent = np.array(prbs.symbols_from_words(words[:WORDS]))
+    if len(words) < SLICE_WORDS:
+        raise BenchError(f"lane: {run_dir}/words.txt holds {len(words)} words, {SLICE_WORDS} needed")
+    sent = np.array(prbs.symbols_from_words(words[:SLICE_WORDS]))
     codes = run_codes(run_dir)
     c = Corner(name=corner, vdd=float("nan"), vcc=float("nan"), temp=float("nan"))
     rec = read_wrdata(run_dir / "lane.dat")
@@ -990,12 +1070,83 @@ def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
     t_first_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
     exact = lib.exact_far_end(run_dir / "ami_reuse", rec["t"], rec["v_near"],
                               v_held_v=held_mean_v(rec, t_first_s))
-    res, _, _ = measure(exact_record(exact), sent, t_first_s)
+    res, _, _ = measure(exact_record(exact), sent, t_first_s, skip_symbols=SLICE_SKIP_SYMBOLS)
     ami_eye, cpu = ami_subeyes(run_dir / "ami_reuse", ami_tables, c, codes, sent)
     ami_report(c, ami_tables, ami_eye, cpu, codes, res)
     sys.stderr.write(f"lane {corner}: transistor sub-eyes of {run_dir / 'lane.dat'} (mV) "
                      + ", ".join(f"{h * 1e3:.1f}" for h in res.subeye_heights_v) + "\n")
     return 0
+
+
+# The start-up alone (`make startup`): with this variable set in its environment the bench runs,
+# in place of the lane, the lane's deck from t = 0 to a little past the first compared symbol
+# (STARTUP_CHECK_PAST_UI) for each stream seed of startup_seeds, each in its own folder of the
+# run folder, and prints one line a run (startup_check); it prints none of the lane's figures.
+STARTUP_CHECK_ENV = "LANE_STARTUP_CHECK"
+STARTUP_CHECK_SEEDS = (prbs.SEED_ALL_ONES, 0x0001, 0x0aaa)   # the reset state and two more, fixed
+STARTUP_CHECK_PAST_UI = 8
+
+
+def startup_seeds(window_start: int) -> dict:
+    """The seeds of the start-up check: STARTUP_CHECK_SEEDS (the reset state's first), the
+    lane's own (the model's worst window after SLICE_SKIP_SYMBOLS, the two-lane bench's victim) and
+    the two-lane bench's aggressor's (that window benches.xtalk.AGGRESSOR_OFFSET_SYMBOLS on),
+    by name; a seed twice is run once."""
+    from benches import xtalk
+    out = {f"fixed_{s:04x}": s for s in STARTUP_CHECK_SEEDS}
+    out["victim"] = prbs.seed_for_window(window_start, SLICE_SKIP_SYMBOLS)
+    out["aggressor"] = prbs.seed_for_window(window_start + xtalk.AGGRESSOR_OFFSET_SYMBOLS, SLICE_SKIP_SYMBOLS)
+    seen, uniq = set(), {}
+    for k, v in out.items():
+        if v not in seen:
+            seen.add(v)
+            uniq[k] = v
+    return uniq
+
+
+def startup_check(run_dir: Path, header: Path, netlist: Path, c: Corner) -> int:
+    """The start-up alone at this corner: the trained codes and the model's window (as the lane
+    finds them), the targets once (startup.bias_targets), then for each seed of startup_seeds the
+    lane's deck with the start-up from t = 0 to STARTUP_CHECK_PAST_UI past the first compared
+    symbol (under KLU, Sparse 1.3 on a failure), in run_dir/startup_<name>, and its latch check.
+    One line a run on stdout and in run_dir/startup.txt: corner, seed, converged or not, every
+    latch definite or not with the worst latch, ngspice's CPU. Exit 1 if any run failed."""
+    codes, _, _ = trained_codes(run_dir, header, netlist, c)
+    params_path, _ = model_params(run_dir, header, netlist, c, codes)
+    chosen = model_window(params_path)
+    targets = startup.bias_targets(run_dir, header, netlist, c, codes)
+    start = startup.Start(targets=targets, package=LANE_PACKAGE)
+    t_first_s = 2 * UI_S + STREAM_LEAD_UI * UI_S
+    t_stop_s = t_first_s + (SLICE_SKIP_SYMBOLS + STARTUP_CHECK_PAST_UI) * UI_S
+    lines, ok = [], True
+    for name, seed in startup_seeds(chosen.period.window_start).items():
+        folder = run_dir / f"startup_{name}"
+        folder.mkdir(exist_ok=True)
+        words, planes = run_logic(folder, SLICE_WORDS, seed)
+        sent = np.array(prbs.symbols_from_words(words))
+        deck, _ = write_deck(folder, "full", header, netlist, planes, sent, c, t_stop_s, codes=codes,
+                             start=start)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        converged, latches = "no", "not judged"
+        try:
+            characterise.run_deck(deck, LANE_RECORDS)
+            converged = "yes"
+            worst = check_latches(folder / "latches.dat", {"xtx": sent}, t_first_s)
+            latches = f"every latch definite, worst {startup.latch_summary(worst)}"
+        except BenchError as e:
+            ok = False
+            if converged == "yes":
+                latches = f"NOT every latch definite: {str(e)[:400]}"
+            else:
+                latches = f"ngspice failed: {str(e)[:300]}"
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        line = (f"startup {c.name} {name} seed {seed:#06x}: converged {converged}; {latches}; "
+                f"{cpu:.0f} s CPU (commit {commit_id()})")
+        print(line, flush=True)
+        lines.append(line)
+        (run_dir / "startup.txt").write_text("\n".join(lines) + "\n")
+    return 0 if ok else 1
 
 
 def main(argv=None) -> int:
@@ -1044,9 +1195,13 @@ def main(argv=None) -> int:
         files = lib.signoff_files("lane")
         header, netlist = files.header, files.netlist
         c = corner_from_env()
+    if os.environ.get(STARTUP_CHECK_ENV):
+        if args.stage != "full" or args.codes == "design":
+            raise BenchError(f"lane: ${STARTUP_CHECK_ENV} runs stage full at the trained codes only")
+        return startup_check(run_dir, header, netlist, c)
 
     t_stop_s = (2 * UI_S + STREAM_LEAD_UI * UI_S
-                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + COMPARE_SYMBOLS + STOP_MARGIN_UI) * UI_S)
+                + (MAX_LATENCY_UI // 2 + SLICE_SKIP_SYMBOLS + COMPARE_SYMBOLS + STOP_MARGIN_UI) * UI_S)
     wall = time.time()
     use_trained = (args.codes or ("trained" if args.stage == "full" else "design")) == "trained"
     if use_trained and args.stage == "ideal":
@@ -1068,31 +1223,40 @@ def main(argv=None) -> int:
             {"window_start": chosen.period.window_start, "seed": prbs_seed,
              "window_subeye_min_v": chosen.period.window.subeye_min_v,
              "period_subeye_min_v": chosen.period.period.subeye_min_v}) + "\n")
-    words, planes = run_logic(run_dir, WORDS, prbs_seed)
+    words, planes = run_logic(run_dir, SLICE_WORDS, prbs_seed)
     sent = np.array(prbs.symbols_from_words(words))
     if chosen is not None:
         check_window(sent, chosen.period.window_start)
     # the AMI model first: it needs only the codes, and a library that fails stops the bench
     # before the transistor run
     ami_eye, cpu_ami_s = ami_subeyes(run_dir, ami_tables, c, codes, sent, args.stage)
-    seed, cpu_seed_s = ({}, 0.0)
+    start, cpu_start_s = None, 0.0
     if args.stage == "full":
-        seed, cpu_seed_s = seed_nodes(run_dir, header, netlist, planes, sent, c, codes)
+        # the start-up's targets: one operating point of the bias path alone (benches/startup.py)
+        targets = startup.bias_targets(run_dir, header, netlist, c, codes)
+        start, cpu_start_s = startup.Start(targets=targets, package=LANE_PACKAGE), targets.cpu_s
     deck, t_first_s = write_deck(run_dir, args.stage, header, netlist, planes, sent, c, t_stop_s,
-                                 nodeset=seed, codes=codes)
-    cpu_s = run_ngspice(deck, "lane.dat") + cpu_seed_s
+                                 codes=codes, start=start)
+    if start is not None:
+        cpu_s = characterise.run_deck(deck, LANE_RECORDS) + cpu_start_s
+        worst = check_latches(run_dir / "latches.dat", {"xtx": sent}, t_first_s)
+        sys.stderr.write(f"lane {c.name}: every mux latch definite before the first compared symbol "
+                         f"(worst {startup.latch_summary(worst)}); start-up targets "
+                         f"{cpu_start_s:.1f} s CPU\n")
+    else:
+        cpu_s = run_ngspice(deck, "lane.dat")
     rec = read_wrdata(run_dir / "lane.dat")
     v_held = held_mean_v(rec, t_first_s)
     exact = lib.exact_far_end(run_dir, rec["t"], rec["v_near"], v_held_v=v_held)
-    res, g, t0 = measure(exact_record(exact), sent, t_first_s)
-    solver, _, _ = measure(rec, sent, t_first_s)
+    res, g, t0 = measure(exact_record(exact), sent, t_first_s, skip_symbols=SLICE_SKIP_SYMBOLS)
+    solver, _, _ = measure(rec, sent, t_first_s, skip_symbols=SLICE_SKIP_SYMBOLS)
     model_se, cpu_model_s = (None, 0.0)
     if use_trained:
         model_se, cpu_model_s = model_subeyes(params_path, sent)
         cpu_model_s += chosen.cpu_s
 
     # energy over the compared symbols, in transmitter time (latency of the channel aside)
-    t_a = t_first_s + SKIP_SYMBOLS * UI_S
+    t_a = t_first_s + SLICE_SKIP_SYMBOLS * UI_S
     t_b = t_a + COMPARE_SYMBOLS * UI_S
     p_w = (eye.average_power_w(rec["t"], -rec["i_vcc"], c.vcc, t_a, t_b)
            + eye.average_power_w(rec["t"], -rec["i_vdd"], c.vdd, t_a, t_b))
@@ -1129,7 +1293,7 @@ def main(argv=None) -> int:
                      + f", level means (mV) " + ", ".join(f"{m * 1e3:.1f}" for m in res.level_means_v)
                      + f"; power {p_w * 1e3:.1f} mW; ngspice {cpu_s:.0f} s CPU, "
                      f"{time.time() - wall:.0f} s wall; {bits:.0f} bits simulated; settling "
-                     f"excluded: the first {SKIP_SYMBOLS} symbols ({SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
+                     f"excluded: the first {SLICE_SKIP_SYMBOLS} symbols ({SLICE_SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
     sys.stderr.write(f"lane {args.stage} {c.name}: far end through the channel's exact transfer "
                      f"(transfer.sp, .ac {exact.cpu_s:.1f} s CPU), the near end's mean "
                      f"{v_held * 1e3:.1f} mV held before the record (its operating point "

@@ -28,6 +28,8 @@ Constants (the link's own from tl.link):
 | latency searched by the receiver           | N_lat     | MAX_LATENCY_UI      | UI   |
 | 128-bit words the lane sends               | N_w       | WORDS               | 1    |
 | symbols left out at the start              | N_skip    | SKIP_SYMBOLS        | 1    |
+| the same, whole-slice decks (t = 0, uic)   | N_skip,s  | SLICE_SKIP_SYMBOLS  | 1    |
+| 128-bit words the whole-slice decks send   | N_w,s     | SLICE_WORDS         | 1    |
 | symbols compared                           | N_cmp     | COMPARE_SYMBOLS     | 1    |
 | the lane's transient step ceiling          | h_max     | MAX_STEP_S          | s    |
 | D-level swing below vcc                    | V_D       | D_SWING_V           | V    |
@@ -65,6 +67,21 @@ BIT_RATE = 20.48e9                   # bits a second (two a symbol)
 WORDS = 10                           # 128-bit words sent: 640 symbols
 SKIP_SYMBOLS = 16                    # symbols left out at the start: bias and pipeline settling
 COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run was looked at)
+# The whole-slice decks (the lane's stage full, the two-lane bench) start from t = 0 under uic
+# (benches/startup.py), not from an operating point, and skip more. 100 symbols (10.08 ns from the
+# first symbol's 0.32 ns; a multiple of 4, tl/model.py's slot alignment): measured at tt on the
+# lane's deck with the start-up, against the same deck sending the same symbols 64 symbols later
+# (its seed 64 symbols earlier in PRBS13, so that it had 6.25 ns more to settle), at the near
+# end's eye centre (one sample a UI): without the package the two agreed within 2 mV from symbol
+# 61, 1 mV from 67 and 0.5 mV from 97 (0.3 mV from 134); with the package within 2 mV from
+# symbol 63 and 1.0 mV from 112, within 0.8 mV over symbols 100 to 109, and 0.5 mV only from 180:
+# behind the package the difference that stays (its tank's ring at 320 MHz, time constant about
+# 57 ns) is the supplies' memory of the 64 symbols the later run sent first, which neither run's
+# record holds all of, not a residue of the start (working runs of 908991c's tree, docs/failures.md,
+# the whole slice's start-up). The last start-up aid is zero at 8.0 ns (benches/startup.py).
+SLICE_SKIP_SYMBOLS = 100
+SLICE_WORDS = 11                     # words the whole-slice decks send: 704 symbols, at least the
+                                     # skip, the compared symbols, half the latency search and the stop margin
 # Transient step ceiling of the lane and of the characterisation's pulse deck. ngspice's
 # truncation-error control sets the step on the edges; the ceiling holds between them. Over the
 # first 6 ns of the tt lane (gear, before the pad coils), 5 ps against 2 ps moved the far-end
@@ -302,14 +319,19 @@ def commit_id() -> str:
 
 # ---------------------------------------------------------------- bench stimulus
 
-def pwl(times_s, values, edge_s) -> str:
-    """PWL points of a stepped waveform: value k from times_s[k], edges of edge_s."""
+def pwl_points(times_s, values, edge_s) -> list[tuple[float, float]]:
+    """The (t s, v) corners of a stepped waveform: value k from times_s[k], edges of edge_s."""
     pts = [(0.0, values[0])]
     for t, v_prev, v in zip(times_s[1:], values[:-1], values[1:]):
         if v != v_prev:
             pts.append((t - edge_s / 2, v_prev))
             pts.append((t + edge_s / 2, v))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in pts)
+    return pts
+
+
+def pwl(times_s, values, edge_s) -> str:
+    """PWL points of a stepped waveform: value k from times_s[k], edges of edge_s."""
+    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in pwl_points(times_s, values, edge_s))
 
 
 def pulse(low, high, t50_s, edge_s, width_s, period_s) -> str:
@@ -354,11 +376,12 @@ def slice_instance(extra_ports=(), cell="tx_slice", vss: str = "0", name: str = 
 # Stages that swap the slice's blocks in one group at a time: the blocks named are taken out of
 # tx_slice and the nets they drove are driven by bench stand-ins (ideal sources through the
 # output resistance of the block they stand for).
-# The two seed stages serve the operating point of the lane's stage full only (benches/lane.py,
-# seed_nodes): "core" is the slice less its output stage, DACs and ESD, with the selectors'
-# outputs held at what the open gate passes at t = 0; "out" is the output stage, DACs, ESD and
-# channel, driven at the core's mux outputs, with the calibration blocks (tx_sense reads the
-# output stage's pad).
+# The two seed stages serve the whole slice's operating point in the stress bench only
+# (benches/stress.py, through benches/lane.py hold_seed and whole_seed): "core" is the slice less
+# its output stage, DACs and ESD, with the selectors' outputs held at what the open gate passes
+# at t = 0; "out" is the output stage, DACs, ESD and channel, driven at the core's mux outputs,
+# with the calibration blocks (tx_sense reads the output stage's pad). Stage drv also gives the
+# whole-slice start-up its bias deck (benches/startup.py bias_deck).
 # The calibration blocks, static in data, are in stage full and seed_out only: the stages
 # drv and mux (and the model's characterisation, which uses stage drv) leave them out, with a
 # stand-in load on ib_zr.
@@ -448,13 +471,18 @@ def partial_slice(stage: str, run_dir: Path) -> Path:
 PACKAGE_VSS = "vss_ip"
 
 
-def package_lines() -> list[str]:
-    """The IP's supplies through the package model: ideal bench sources on the board side."""
+PACKAGE_INSTANCE = "xpkg"
+PACKAGE_PORT_NETS = ["vcc_b", "vdd_b", "0", "vcc_ip", "vdd_ip", PACKAGE_VSS]   # its ports' nets, in order
+
+
+def package_lines(vcc_source: str = "{vcc}", vdd_source: str = "{vdd}") -> list[str]:
+    """The IP's supplies through the package model: ideal bench sources on the board side, of
+    the values vcc_source and vdd_source (a source's value: the corner's parameter, or a ramp)."""
     return [f".include {ROOT / 'benches/package.spice'}",
             "* --- supplies of the IP through the package model (benches/package.spice); the "
             "sources' currents are the IP's pin currents: their power is the energy figure",
-            "Vvcc vcc_b 0 {vcc}", "Vvdd vdd_b 0 {vdd}",
-            f"xpkg vcc_b vdd_b 0 vcc_ip vdd_ip {PACKAGE_VSS} package"]
+            f"Vvcc vcc_b 0 {vcc_source}", f"Vvdd vdd_b 0 {vdd_source}",
+            f"{PACKAGE_INSTANCE} " + " ".join(PACKAGE_PORT_NETS) + " package"]
 
 
 def channel_receiver_lines() -> list[str]:

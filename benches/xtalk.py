@@ -1,7 +1,8 @@
 """The two-lane bench: the victim slice beside its aggressor slice, on shared supplies and a coupled channel.
 
 Serves the command bench ``xtalk`` of signoff/trimlevel.toml. The lane bench's functions do the
-work (benches/lane.py: codes, model window, logic, seed decks, bench sources, receiver); this
+work (benches/lane.py: codes, model window, logic, bench sources, latch check, receiver;
+benches/startup.py: the start-up of a whole-slice deck); this
 bench puts two lanes in one deck and reads the victim's far end from all four pads.
 
 Steps, each in the run folder ($SIGNOFF_DIR, or --out):
@@ -22,14 +23,17 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     share: the die's supplies, the bench's supplies and the ideal sources of the quarter-rate
     clocks and of the selector phases (each lane through its own source resistors, so that the
     symbols of both are aligned, as lanes of one transmitter on one clock); the coupled channel
-    from the four pads to the two bench receivers (channel_lines). The operating point is
-    seeded from each lane's own two seed decks (benches.lane.seed_nodes, in victim/ and
-    aggressor/), the aggressor's renamed (aggressor_seed). ngspice runs it (one thread) under
-    KLU, the seed less the nodes that KLU refuses a .nodeset on (klu_seed); under Sparse 1.3 its
-    factor and solve had taken 111 of 203 s of CPU for 1.5 ns at tt, under KLU 12 of 77 s
-    (working runs of this deck at tt, working tree of fbe1b29: docs/cpu.md, the two-lane bench's
-    CPU). A run that fails under KLU runs again under Sparse
-    1.3 (characterise.run_deck).
+    from the four pads to the two bench receivers (channel_lines). No operating point: the
+    transient starts from t = 0 under uic with the start-up of benches/startup.py, one set of
+    bias holds a slice (its targets from one operating point of the bias path at the corner and
+    codes, which serves both slices), the package aid, the channel's capacitor nodes at the pads'
+    start voltage (channel_ic_lines); every start-up aid is zero before the first compared
+    symbol. ngspice runs it (one thread) under KLU (under Sparse 1.3 the two-lane deck's factor
+    and solve had taken 111 of 203 s of CPU for 1.5 ns at tt, under KLU 12 of 77 s: working runs
+    of this deck at tt, working tree of fbe1b29, docs/cpu.md, the two-lane bench's CPU); a run
+    that fails under KLU runs again under Sparse 1.3 (characterise.run_deck). The bench stops
+    unless every mux latch of both slices is definite before the first compared symbol
+    (benches.lane.check_latches).
  4. The far ends from the four near-end pad voltages through the coupled channel's exact
     transfer: one `.ac` a column (one pad at 1 V, the other three at 0; lib.channel_transfer),
     for the victim's receiver and for the aggressor's, in this run folder; each column's far
@@ -68,9 +72,9 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import characterise, lane, lib
+from benches import characterise, lane, lib, startup
 from benches.lib import (COMPARE_SYMBOLS, DESIGN_CODES, MAX_LATENCY_UI, MAX_STEP_S, POINTS_PER_UI,
-                         ROOT, SKIP_SYMBOLS, UI_S, WORDS, BenchError, Codes, Corner)
+                         ROOT, SLICE_SKIP_SYMBOLS, SLICE_WORDS, UI_S, BenchError, Codes, Corner)
 from tl import ami, eye, model, prbs
 
 AGGRESSOR_PREFIX = "ag_"             # the aggressor's nets and elements: the lane's names with this
@@ -82,7 +86,7 @@ AGGRESSOR_OFFSET_SYMBOLS = prbs.PERIOD // 2   # the aggressor's generator this f
 # the code-high source, and the ideal sources of the quarter-rate clocks and the selector phases.
 SHARED_NETS = frozenset(["0", "bvdd", "bvcc", "chi", "vcc_ip", "vdd_ip", lib.PACKAGE_VSS,
                          "vcc_b", "vdd_b", "cki_sp", "cki_sn", "ckq_sp", "ckq_sn"]
-                        + [f"s{k}_s" for k in range(8)])
+                        + [f"s{k}_s" for k in range(8)] + list(startup.CONTROL_NETS))
 # Element letters of the lane's bench-source lines and their node counts.
 ELEMENT_NODES = {"V": 2, "R": 2, "I": 2, "C": 2, "L": 2, "E": 4, "G": 4}
 
@@ -126,37 +130,22 @@ def aggressor_lines(aggressor_src: list[str], victim_src: list[str]) -> list[str
     return out
 
 
-def aggressor_seed(seed: dict) -> dict:
-    """The aggressor's .nodeset from its own lane seed (benches.lane.seed_nodes): the slice's
-    nodes under xag in place of xtx, the bench's nets by aggressor_net; the channel's nodes
-    (xch.*) are left out (the coupled channel is another netlist), and so are the shared nets
-    (the victim's seed holds them)."""
-    out = {}
-    for k, v in seed.items():
-        if k.startswith(VICTIM_INSTANCE + "."):
-            out[AGGRESSOR_INSTANCE + k[len(VICTIM_INSTANCE):]] = v
-        elif "." in k or k in SHARED_NETS:
-            continue
-        else:
-            out[aggressor_net(k)] = v
-    return out
-
-
-# ---------------------------------------------------------------- the seed under KLU
+# ---------------------------------------------------------------- what KLU refuses
 
 # ngspice under KLU refuses a .nodeset on a node whose diagonal no element of the deck stamps
 # ("The needed element doesn't exist in the matrix, but KLU mode cannot create a new element"),
-# and then runs no analysis: Sparse 1.3 creates that element, KLU cannot. Met on tiny decks
-# (ngspice 45, the kit's r3_cmc through OSDI, working runs by hand): a node between two kit
-# resistors (rhigh, rppd, rsil: the r3_cmc terminals stamp no diagonal), a node that only a
-# voltage source touches, a voltage source and an inductor: refused; the same node with a
-# capacitor or an ideal resistor on it, or an inductor and a resistor: taken. On the two-lane deck
-# (tt, its two lanes' seeds, working tree of fbe1b29) the nodes this rule finds were 659 of 2567
-# .nodeset lines, the chains of tx_ladder, tx_zrep and tx_sense in both slices and the bench's
-# bvcc (a source alone); with them left out ngspice took the rest under KLU (docs/failures.md,
-# the two-lane deck under KLU).
-KLU_OPTIONS = (".options method=trap klu $ the two-lane deck under KLU, its seed less the nodes KLU refuses "
-               "(klu_seed); a run that fails under KLU runs again under Sparse 1.3 (characterise.run_deck)")
+# and then runs no analysis: Sparse 1.3 creates that element, KLU cannot; it refuses an .ic on a
+# node that only a source touches alike. Met on tiny decks (ngspice 45, the kit's r3_cmc through
+# OSDI, working runs by hand): a node between two kit resistors (rhigh, rppd, rsil: the r3_cmc
+# terminals stamp no diagonal), a node that only a voltage source touches, a voltage source and an
+# inductor: refused; the same node with a capacitor or an ideal resistor on it, or an inductor and
+# a resistor: taken. On the two-lane deck with the seed it had then (tt, its two lanes' seeds,
+# working tree of fbe1b29) the nodes this rule finds were 659 of 2567 .nodeset lines, the chains
+# of tx_ladder, tx_zrep and tx_sense in both slices and the bench's bvcc (a source alone)
+# (docs/failures.md, the two-lane deck under KLU). The whole-slice decks now hold no .nodeset;
+# their .ic lines are checked by this rule (benches/startup.py check_ic_under_klu).
+KLU_OPTIONS = (".options method=trap klu $ the two-lane deck under KLU; a run that fails under KLU runs "
+               "again under Sparse 1.3 (characterise.run_deck)")
 KIT_RESISTORS = frozenset(["rppd", "rhigh", "rsil"])   # kit subcircuits whose ports are r3_cmc terminals
 NO_DIAGONAL = frozenset("VLEFHIK")     # element letters that stamp no diagonal on their nodes
 TWO_NODES = frozenset("RCLVIDFHB")     # element letters with two nodes (E and G: four, M: four)
@@ -202,7 +191,7 @@ def element_nodes(words: list[str]) -> tuple[list[str], str | None]:
     if letter in "qn":               # nodes up to the model's name (the last plain word)
         n = len(plain) - 1 if len(plain) >= 3 else None
     if n is None or len(plain) < n:
-        raise BenchError(f"xtalk: an element the seed filter cannot read: {' '.join(words)!r}")
+        raise BenchError(f"xtalk: an element the KLU rule cannot read: {' '.join(words)!r}")
     return plain[:n], None
 
 
@@ -280,12 +269,6 @@ def klu_refused(node: str, defs: dict, memo: dict | None = None) -> bool:
     return parts[-1] not in diagonal_nodes(defs, sub, memo)
 
 
-def klu_seed(seed: dict, defs: dict) -> dict:
-    """The seed less the nodes that ngspice under KLU refuses (klu_refused)."""
-    memo = {}
-    return {k: v for k, v in seed.items() if not klu_refused(k, defs, memo)}
-
-
 def included_texts(lines: list[str]) -> list[str]:
     """The text of every file that the deck's .include lines name, and of the files that their
     own .include lines name (the header's netlists; the kit's .lib sections are not read: their
@@ -304,9 +287,19 @@ def included_texts(lines: list[str]) -> list[str]:
     return out
 
 
-def victim_seed(seed: dict) -> dict:
-    """The victim's .nodeset: its lane seed less the channel's nodes (xch.*)."""
-    return {k: v for k, v in seed.items() if not k.startswith("xch.")}
+def channel_ic_lines(targets: "startup.Targets", uncoupled: bool) -> list[str]:
+    """The channel's capacitor nodes and both receivers' nodes at their pad's start voltage
+    (startup.channel_ic_lines; both slices' pads start alike): the coupled channel's traces vp,
+    vn (the victim's pads) and ap, an (the aggressor's), or with uncoupled the two channels xch
+    and xchag (side p, n)."""
+    vp, vn = targets.pads_v["pad_p"], targets.pads_v["pad_n"]
+    rx = {"rx_p": vp, "rx_n": vn, AGGRESSOR_PREFIX + "rx_p": vp, AGGRESSOR_PREFIX + "rx_n": vn}
+    if uncoupled:
+        path = ROOT / "channel/channel.spice"
+        return (startup.channel_ic_lines("xch", path, "channel", {"p": vp, "n": vn}, rx)
+                + startup.channel_ic_lines("xchag", path, "channel", {"p": vp, "n": vn}, {}))
+    return startup.channel_ic_lines("xchxt", COUPLED_CHANNEL, "channel_xt",
+                                    {"vp": vp, "vn": vn, "ap": vp, "an": vn}, rx)
 
 
 def channel_lines(uncoupled: bool, receiver: str = "victim") -> list[str]:
@@ -386,6 +379,7 @@ def penalty_v(alone_min_v: float, with_min_v: float) -> float:
     return float(alone_min_v - with_min_v)
 
 
+XTALK_RECORDS = ["xtalk.dat", "latches.dat"]   # the transient's records (latches.dat: both slices' mux latches)
 RECORD_COLUMNS = ("v_rx", "i_vcc", "i_vdd", "v_pad_p", "v_pad_n", "v_ag_pad_p", "v_ag_pad_n",
                   "v_vcc", "v_vdd")
 WRDATA = ("v(rx_p)-v(rx_n) i(vvcc) i(vvdd) v(pad_p) v(pad_n) "
@@ -413,16 +407,21 @@ class Lane:
 
 
 def write_deck(run_dir: Path, header: Path, netlist: Path, victim: Lane, aggressor: Lane,
-               c: Corner, t_stop_s: float, codes: Codes, nodeset: dict, uncoupled: bool) -> tuple[Path, float]:
-    """The two-lane transient deck. Returns it and the victim's first symbol time (s)."""
+               c: Corner, t_stop_s: float, codes: Codes, start: "startup.Start",
+               uncoupled: bool) -> tuple[Path, float]:
+    """The two-lane transient deck, from t = 0 with the start-up of benches/startup.py (the
+    supplies and bench sources ramped, each slice's bias holds, the package aid, the channel's
+    .ic from each pad's start voltage). Returns it and the victim's first symbol time (s)."""
+    if not start.package:
+        raise BenchError("xtalk: the two lanes share the die's supplies through the package model")
     t_phase0_s = 2 * UI_S + lane.STREAM_LEAD_UI * UI_S
-    v_src, _ = lane.bench_sources(victim.planes, c, t_phase0_s, codes)
-    a_src, _ = lane.bench_sources(aggressor.planes, c, t_phase0_s, codes)
+    v_src, _ = lane.bench_sources(victim.planes, c, t_phase0_s, codes, ramp=True)
+    a_src, _ = lane.bench_sources(aggressor.planes, c, t_phase0_s, codes, ramp=True)
     ports = lib.slice_ports(vss=lib.PACKAGE_VSS)
     lines = [f"trimlevel xtalk: victim and aggressor slices, corner {c.name}",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'blocks/tx_mux4.spice'}", f".include {ROOT / 'blocks/tx_slice.spice'}"]
-    lines += lib.package_lines()
+    lines += lib.package_lines(startup.ramp_pwl(c.vcc), startup.ramp_pwl(c.vdd))
     lines += ["* --- the victim's bench sources (the lane's)"] + v_src
     lines += ["* --- the aggressor's bench sources: the lane's on its own nets (ag_*), the shared "
               "ideal sources once"] + aggressor_lines(a_src, v_src)
@@ -431,19 +430,19 @@ def write_deck(run_dir: Path, header: Path, netlist: Path, victim: Lane, aggress
     lines.append("* --- the aggressor")
     lines.append(lib.slice_instance(name=AGGRESSOR_INSTANCE, ports=[aggressor_net(p) for p in ports]))
     lines += channel_lines(uncoupled)
+    lines += start.lines((VICTIM_INSTANCE, AGGRESSOR_INSTANCE), lib.PACKAGE_VSS, "vcc_ip", "vdd_ip")
+    lines += channel_ic_lines(start.targets, uncoupled)
     lines.append(lane.LANE_OPTIONS)
     lines.append(KLU_OPTIONS)
-    if nodeset:
-        top = [ln for ln in lines if not ln.lower().startswith(".include")]
-        nodeset = klu_seed(nodeset, read_subckts(included_texts(lines) + ["\n".join(top)]))
-        lines.append("* --- operating-point seed: each lane's seed decks' records (the aggressor's renamed), "
-                     "less the nodes that KLU refuses a .nodeset on (klu_seed)")
-        lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines += [".control",
-              f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:g}p $ step ceiling",
+              f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {MAX_STEP_S * 1e12:g}p uic $ step ceiling; uic: no "
+              f"operating point, the start-up of benches/startup.py",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata xtalk.dat {WRDATA}",
+              "wrdata latches.dat " + " ".join(startup.latch_record_expr(VICTIM_INSTANCE)
+                                               + startup.latch_record_expr(AGGRESSOR_INSTANCE)),
               "quit", ".endc", ".end"]
+    startup.check_ic_under_klu(lines)
     deck = run_dir / "xtalk.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck, t_phase0_s
@@ -496,7 +495,7 @@ def ami_xtalk(run_dir: Path, c: Corner, codes: Codes, victim: Lane, aggressor: L
         library = ami.build_library(ROOT / "ami/tl_tables.h", run_dir / "ami")
         out = ami.lane_subeyes_with_aggressor(
             library, victim.sent, aggressor.sent, tap_code=codes.tc, msb_code=codes.mc,
-            lsb_code=codes.lc, corner=ami.column_of(c.name), skip_symbols=SKIP_SYMBOLS,
+            lsb_code=codes.lc, corner=ami.column_of(c.name), skip_symbols=SLICE_SKIP_SYMBOLS,
             symbols=compare, max_latency_ui=MAX_LATENCY_UI, points_per_ui=POINTS_PER_UI,
             held_mean=True)
     except (ami.AmiError, eye.EyeError) as err:
@@ -512,15 +511,19 @@ def finish(run_dir: Path, rec: dict, t_first_s: float, c: Corner, codes: Codes, 
     """Steps 4 and 5 on the transient's record: the far ends, the receiver, the supplies, the
     model and the AMI against the transistors; prints the figures and writes eye.png."""
     cpu_tran_s, cpu_char_s = cpu["tran"], cpu["char"]
-    cpu_s = cpu_tran_s + cpu["seeds"]
+    cpu_s = cpu_tran_s + cpu["start"]
     v_seed, a_seed = victim.seed, aggressor.seed
     # 4, 5: far ends through the exact transfer, the receiver, the supplies
     with_ag, alone, ag, cpu_ac_s = far_ends(run_dir, rec, t_first_s, uncoupled)
-    res, g, _ = lane.measure(as_record(with_ag), victim.sent, t_first_s, symbols=compare)
-    res_alone, _, _ = lane.measure(as_record(alone), victim.sent, t_first_s, symbols=compare)
-    res_ag, _, _ = lane.measure(as_record(ag), aggressor.sent, t_first_s, symbols=compare)
-    solver, _, _ = lane.measure({"t": rec["t"], "v": rec["v_rx"]}, victim.sent, t_first_s, symbols=compare)
-    t_a = t_first_s + SKIP_SYMBOLS * UI_S
+    res, g, _ = lane.measure(as_record(with_ag), victim.sent, t_first_s, symbols=compare,
+                                   skip_symbols=SLICE_SKIP_SYMBOLS)
+    res_alone, _, _ = lane.measure(as_record(alone), victim.sent, t_first_s, symbols=compare,
+                                   skip_symbols=SLICE_SKIP_SYMBOLS)
+    res_ag, _, _ = lane.measure(as_record(ag), aggressor.sent, t_first_s, symbols=compare,
+                                   skip_symbols=SLICE_SKIP_SYMBOLS)
+    solver, _, _ = lane.measure({"t": rec["t"], "v": rec["v_rx"]}, victim.sent, t_first_s, symbols=compare,
+                                   skip_symbols=SLICE_SKIP_SYMBOLS)
+    t_a = t_first_s + SLICE_SKIP_SYMBOLS * UI_S
     t_b = t_a + compare * UI_S
     vcc_pp = peak_to_peak_v(rec["t"], rec["v_vcc"], t_a, t_b)
     vdd_pp = peak_to_peak_v(rec["t"], rec["v_vdd"], t_a, t_b)
@@ -545,7 +548,7 @@ def finish(run_dir: Path, rec: dict, t_first_s: float, c: Corner, codes: Codes, 
                          f"ami_error_pct have no value and are not printed\n")
     if params_path is not None:
         t0 = time.process_time()
-        pred = model.predict_xtalk_subeyes(params_path, victim.sent, aggressor.sent, SKIP_SYMBOLS,
+        pred = model.predict_xtalk_subeyes(params_path, victim.sent, aggressor.sent, SLICE_SKIP_SYMBOLS,
                                            compare, held_mean=True)
         if open_eyes:
             print(f"model_error_pct = {model.error_pct(pred.with_aggressor, res.subeye_heights_v):.2f}")
@@ -576,7 +579,7 @@ def finish(run_dir: Path, rec: dict, t_first_s: float, c: Corner, codes: Codes, 
         f"errors alone; aggressor {fmt(res_ag)}; the transient's own far end {fmt(solver)}, "
         f"{solver.symbol_errors} errors; supplies at the die, peak to peak over the compared "
         f"symbols: vcc {vcc_pp * 1e3:.1f} mV, vdd {vdd_pp * 1e3:.1f} mV; ngspice: transient "
-        f"{cpu_tran_s:.0f} s, seed decks {cpu['seeds']:.0f} s, 8 .ac columns {cpu_ac_s:.0f} s CPU; "
+        f"{cpu_tran_s:.0f} s, start-up targets {cpu['start']:.0f} s, 8 .ac columns {cpu_ac_s:.0f} s CPU; "
         f"characterisation and model {cpu_char_s:.0f} s; {time.time() - wall:.0f} s wall\n")
     lane.plot_eye(run_dir / "eye.png", g, res, f"bench xtalk, corner {c.name}, commit {lib.commit_id()}: "
                   f"victim with its aggressor, {res.symbols} symbols, {res.symbol_errors} errors")
@@ -601,7 +604,7 @@ def reuse_run(src: Path, corner: str | None, check: int | None, uncoupled: bool)
     ami_eye, cpu_ami_s = ami_xtalk(out, c, codes, lanes[0], lanes[1], compare)
     rec = read_record(src / "xtalk.dat")
     finish(out, rec, 2 * UI_S + lane.STREAM_LEAD_UI * UI_S, c, codes, lanes[0], lanes[1], compare,
-           params_path, ami_eye, cpu_ami_s, uncoupled, dict(tran=float("nan"), seeds=float("nan"),
+           params_path, ami_eye, cpu_ami_s, uncoupled, dict(tran=float("nan"), start=float("nan"),
            char=float("nan")), time.time(), f"the codes of {src}")
     return 0
 
@@ -635,10 +638,10 @@ def main(argv=None) -> int:
     if not 8 <= compare <= COMPARE_SYMBOLS:
         raise BenchError(f"xtalk: --check {compare}: 8 .. {COMPARE_SYMBOLS} symbols")
     # the logic's bench (tb_streams) sends at least CHECK_MIN_WORDS words
-    words = WORDS if args.check is None else max(CHECK_MIN_WORDS, math.ceil(
-        (SKIP_SYMBOLS + compare + MAX_LATENCY_UI + lane.STOP_MARGIN_UI) / 64))
+    words = SLICE_WORDS if args.check is None else max(CHECK_MIN_WORDS, math.ceil(
+        (SLICE_SKIP_SYMBOLS + compare + MAX_LATENCY_UI + lane.STOP_MARGIN_UI) / 64))
     t_stop_s = (2 * UI_S + lane.STREAM_LEAD_UI * UI_S
-                + (MAX_LATENCY_UI // 2 + SKIP_SYMBOLS + compare + lane.STOP_MARGIN_UI) * UI_S)
+                + (MAX_LATENCY_UI // 2 + SLICE_SKIP_SYMBOLS + compare + lane.STOP_MARGIN_UI) * UI_S)
 
     # 1, 2: codes (one training for both slices) and the victim's window
     cpu_char_s, start, params_path = 0.0, None, None
@@ -649,7 +652,7 @@ def main(argv=None) -> int:
         chosen = lane.model_window(params_path)
         start = chosen.period.window_start
         v_seed = chosen.seed
-        a_seed = prbs.seed_for_window(start + AGGRESSOR_OFFSET_SYMBOLS, SKIP_SYMBOLS)
+        a_seed = prbs.seed_for_window(start + AGGRESSOR_OFFSET_SYMBOLS, SLICE_SKIP_SYMBOLS)
     else:
         codes = DESIGN_CODES
         v_seed = prbs.SEED_ALL_ONES
@@ -666,20 +669,20 @@ def main(argv=None) -> int:
     # bench before the transistor run
     ami_eye, cpu_ami_s = ami_xtalk(run_dir, c, codes, victim, aggressor, compare)
 
-    # 3: each lane's seed decks, then the two-lane transient
-    v_nodes, cpu_v = lane.seed_nodes(run_dir / "victim", header, netlist, victim.planes, victim.sent, c,
-                                     codes, package=True)
-    a_nodes, cpu_a = lane.seed_nodes(run_dir / "aggressor", header, netlist, aggressor.planes,
-                                     aggressor.sent, c, codes, package=True)
-    nodeset = victim_seed(v_nodes)
-    nodeset.update(aggressor_seed(a_nodes))
+    # 3: the start-up's targets (one bias-path operating point serves both slices: one netlist,
+    # one corner, one set of codes), then the two-lane transient from t = 0
+    targets = startup.bias_targets(run_dir, header, netlist, c, codes)
     deck, t_first_s = write_deck(run_dir, header, netlist, victim, aggressor, c, t_stop_s, codes,
-                                 nodeset, args.uncoupled)
-    cpu_tran_s = characterise.run_deck(deck, "xtalk.dat")
+                                 startup.Start(targets=targets, package=True), args.uncoupled)
+    cpu_tran_s = characterise.run_deck(deck, XTALK_RECORDS)
+    worst = lane.check_latches(run_dir / "latches.dat", {VICTIM_INSTANCE: victim.sent,
+                                                         AGGRESSOR_INSTANCE: aggressor.sent}, t_first_s)
+    sys.stderr.write(f"xtalk {c.name}: every mux latch of both slices definite before the first "
+                     f"compared symbol (worst {startup.latch_summary(worst)})\n")
     rec = read_record(run_dir / "xtalk.dat")
 
     finish(run_dir, rec, t_first_s, c, codes, victim, aggressor, compare, params_path, ami_eye,
-           cpu_ami_s, args.uncoupled, dict(tran=cpu_tran_s, seeds=cpu_v + cpu_a, char=cpu_char_s),
+           cpu_ami_s, args.uncoupled, dict(tran=cpu_tran_s, start=targets.cpu_s, char=cpu_char_s),
            wall, "design codes, --check" if args.check is not None else "trained once, both slices")
     return 0
 

@@ -22,9 +22,9 @@ FAULT = ROOT / "tests" / "faults" / "regs_seed_write_ignored.patch"
 
 @pytest.mark.parametrize("start", [16, 1860, prbs.PERIOD - 100])
 def test_logic_sends_the_window_of_its_seed(tmp_path, start):
-    seed = prbs.seed_for_window(start, lane.SKIP_SYMBOLS)
-    words, planes = lane.run_logic(tmp_path, lane.WORDS, seed)
-    assert words == prbs.words(lane.WORDS, seed=seed)
+    seed = prbs.seed_for_window(start, lane.SLICE_SKIP_SYMBOLS)
+    words, planes = lane.run_logic(tmp_path, lane.SLICE_WORDS, seed)
+    assert words == prbs.words(lane.SLICE_WORDS, seed=seed)
     sent = np.array(prbs.symbols_from_words(words))
     assert prbs.symbols_from_planes(planes) == list(sent)
     lane.check_window(sent, start)
@@ -33,16 +33,16 @@ def test_logic_sends_the_window_of_its_seed(tmp_path, start):
     assert f"SEED written {seed:04x}, reads {seed:04x}" in (tmp_path / "streams.log").read_text()
 
 
-def test_reset_state_sends_the_window_from_symbol_16(tmp_path):
-    words, _ = lane.run_logic(tmp_path, lane.WORDS, prbs.SEED_ALL_ONES)
-    assert words == prbs.words(lane.WORDS)
-    lane.check_window(np.array(prbs.symbols_from_words(words)), lane.SKIP_SYMBOLS)
+def test_reset_state_sends_the_window_from_the_skip(tmp_path):
+    words, _ = lane.run_logic(tmp_path, lane.SLICE_WORDS, prbs.SEED_ALL_ONES)
+    assert words == prbs.words(lane.SLICE_WORDS)
+    lane.check_window(np.array(prbs.symbols_from_words(words)), lane.SLICE_SKIP_SYMBOLS)
 
 
 @pytest.mark.parametrize("seed", [0, 1 << 13, -1])
 def test_a_seed_that_is_no_state_is_refused(tmp_path, seed):
     with pytest.raises(lane.BenchError):
-        lane.run_logic(tmp_path, lane.WORDS, seed)
+        lane.run_logic(tmp_path, lane.SLICE_WORDS, seed)
 
 
 def test_logic_that_ignores_the_seed_stops_the_bench(tmp_path, monkeypatch):
@@ -56,7 +56,7 @@ def test_logic_that_ignores_the_seed_stops_the_bench(tmp_path, monkeypatch):
     run = tmp_path / "run"
     run.mkdir()
     with pytest.raises(lane.BenchError, match="did not take"):
-        lane.run_logic(run, lane.WORDS, 0x1357)
+        lane.run_logic(run, lane.SLICE_WORDS, 0x1357)
     assert "reads 1fff" in (run / "streams.log").read_text()
 
 
@@ -92,16 +92,16 @@ def test_model_window_gives_the_seed_of_its_worst_window(tmp_path):
     chosen = lane.model_window(params)
     period, seed = chosen.period, chosen.seed
     assert chosen.cpu_s >= 0
-    assert seed == prbs.seed_for_window(period.window_start, lane.SKIP_SYMBOLS)
-    words, _ = lane.run_logic(tmp_path, lane.WORDS, seed)
+    assert seed == prbs.seed_for_window(period.window_start, lane.SLICE_SKIP_SYMBOLS)
+    words, _ = lane.run_logic(tmp_path, lane.SLICE_WORDS, seed)
     sent = np.array(prbs.symbols_from_words(words))
     lane.check_window(sent, period.window_start)
-    # the lane's own record of that window (16 symbols of lead-in only) against the steady state
+    # the lane's own record of that window (SLICE_SKIP_SYMBOLS of lead-in only) against the steady state
     on_lane, _ = lane.model_subeyes(params, sent)
     assert on_lane.subeye_min_v == pytest.approx(period.window.subeye_min_v, abs=2e-3)
     assert period.period.subeye_min_v <= period.window.subeye_min_v < period.best_window_min_v
     # the reset state's window, on the lane's own symbols from reset
-    reset_sent = np.array(prbs.symbols_from_words(prbs.words(lane.WORDS)))
+    reset_sent = np.array(prbs.symbols_from_words(prbs.words(lane.SLICE_WORDS)))
     assert chosen.reset_window == lane.model_subeyes(params, reset_sent)[0]
     assert chosen.reset_window.subeye_min_v > period.window.subeye_min_v
 

@@ -29,12 +29,6 @@ def test_aggressor_lines_refuse_a_different_shared_source_and_an_unknown_element
         xtalk.aggressor_lines(["Gx a 0 b"], [])       # four nodes needed
 
 
-def test_aggressor_seed():
-    seed = {"xtx.xdrv.a": 1.0, "m0": 0.5, "vcc_ip": 2.49, "xch.n1": 0.3, "xpkg.vcc_m": 2.5, "rx_p": 2.1}
-    assert xtalk.aggressor_seed(seed) == {"xag.xdrv.a": 1.0, "ag_m0": 0.5, "ag_rx_p": 2.1}
-    assert xtalk.victim_seed(seed) == {k: v for k, v in seed.items() if k != "xch.n1"}
-
-
 def test_column_sources():
     src = dict(xtalk.column_sources("ag_pad_p"))
     assert src == {"pad_p": 0.0, "pad_n": 0.0, "ag_pad_p": 1.0, "ag_pad_n": 0.0}
