@@ -42,11 +42,11 @@ and these codes (benches.characterise.characterise_model), and the model (tl.mod
 finds the sub-eyes over one whole PRBS13 period of the Gray-mapped symbols, printed as
 model_subeye_period_mv (the smallest), and the window of COMPARE_SYMBOLS symbols whose smallest
 sub-eye is least. The seed of step 1 is the generator state that makes the compared symbols
-(the SKIP_SYMBOLS-th on) that window (tl.prbs.seed_for_window); the bench checks that the
+(the SLICE_SKIP_SYMBOLS-th on) that window (tl.prbs.seed_for_window); the bench checks that the
 logic's symbols are that window; it also gives, on stderr for the record, the model's sub-eyes
 on the reset state's window. With design codes there is no model, and the seed is SEED's
 reset value (all ones). After step 3 the model predicts the sub-eyes on the symbols the lane
-sent (the same window, after the same SKIP_SYMBOLS), and the bench prints model_error_pct, the
+sent (the same window, after the same SLICE_SKIP_SYMBOLS), and the bench prints model_error_pct, the
 worst of the three |model - transistors| / transistors.
 
 At every stage and corner the IBIS-AMI model (ami/, built by `make ami` into the run folder,
@@ -1057,8 +1057,12 @@ def run_codes(run_dir: Path) -> Codes:
 
 
 def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
-    """The AMI's figure against a finished lane run (its words.txt, lane.dat and codes), with
-    other tables: no simulation. Prints ami_error_pct only; the AMI runs in run_dir/ami_reuse."""
+    """The bench's measurement again on a finished lane run's record (its words.txt, lane.dat and
+    codes; no simulation): prints symbols, symbol_errors, subeye_min_mv, subeye_min_solver_mv,
+    subeye_width_ui, model_error_pct where the run holds the model's parameters
+    (char_model/model_params.json) and ami_error_pct (with ``ami_tables``); not the energy (the
+    corner's supplies are not in the record) nor the CPU. The AMI runs in run_dir/ami_reuse. Serves
+    a record made by hand from the bench's own deck (the same deck under Sparse 1.3, say)."""
     words = prbs.read_words(run_dir / "words.txt")
     if len(words) < SLICE_WORDS:
         raise BenchError(f"lane: {run_dir}/words.txt holds {len(words)} words, {SLICE_WORDS} needed")
@@ -1071,6 +1075,16 @@ def reuse_run(run_dir: Path, corner: str, ami_tables: Path) -> int:
     exact = lib.exact_far_end(run_dir / "ami_reuse", rec["t"], rec["v_near"],
                               v_held_v=held_mean_v(rec, t_first_s))
     res, _, _ = measure(exact_record(exact), sent, t_first_s, skip_symbols=SLICE_SKIP_SYMBOLS)
+    solver, _, _ = measure(rec, sent, t_first_s, skip_symbols=SLICE_SKIP_SYMBOLS)
+    print(f"symbols = {res.symbols}")
+    print(f"symbol_errors = {res.symbol_errors}")
+    print(f"subeye_min_mv = {res.subeye_min_v * 1e3:.2f}")
+    print(f"subeye_min_solver_mv = {solver.subeye_min_v * 1e3:.2f}")
+    print(f"subeye_width_ui = {res.subeye_width_min_ui:.4f}")
+    params = run_dir / "char_model" / "model_params.json"
+    if params.is_file() and min(res.subeye_heights_v) > 0:
+        model_se, _ = model_subeyes(params, sent)
+        print(f"model_error_pct = {model.error_pct(model_se, res.subeye_heights_v):.2f}")
     ami_eye, cpu = ami_subeyes(run_dir / "ami_reuse", ami_tables, c, codes, sent)
     ami_report(c, ami_tables, ami_eye, cpu, codes, res)
     sys.stderr.write(f"lane {corner}: transistor sub-eyes of {run_dir / 'lane.dat'} (mV) "
@@ -1141,8 +1155,8 @@ def startup_check(run_dir: Path, header: Path, netlist: Path, c: Corner) -> int:
                 latches = f"ngspice failed: {str(e)[:300]}"
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        line = (f"startup {c.name} {name} seed {seed:#06x}: converged {converged}; {latches}; "
-                f"{cpu:.0f} s CPU (commit {commit_id()})")
+        line = (f"startup {c.name} {name} seed {seed:#06x} (codes z {codes.z} mc {codes.mc} lc {codes.lc} "
+                f"tc {codes.tc}): converged {converged}; {latches}; {cpu:.0f} s CPU (commit {commit_id()})")
         print(line, flush=True)
         lines.append(line)
         (run_dir / "startup.txt").write_text("\n".join(lines) + "\n")
@@ -1160,8 +1174,9 @@ def main(argv=None) -> int:
                     help="another tables header for the AMI library, only with --stage ideal or "
                          "--reuse and never under signoff (default and always else: ami/tl_tables.h)")
     ap.add_argument("--reuse", type=Path, metavar="RUN_DIR",
-                    help="no simulation: the AMI's ami_error_pct against this finished lane run "
-                         "(its words.txt, lane.dat and codes.json or command.log); needs --reuse-corner")
+                    help="no simulation: the bench's measurement again on this finished lane run "
+                         "(its words.txt, lane.dat and codes.json or command.log; the model's figure "
+                         "if it holds char_model/model_params.json); needs --reuse-corner")
     ap.add_argument("--reuse-corner", choices=("tt", "ss", "ss_cold", "ff"),
                     help="the corner the reused run was simulated at")
     args = ap.parse_args(argv)

@@ -305,3 +305,15 @@ def test_latch_record_missing_short_or_garbled_fails():
                              SENT, T_CI, T_CHECK, T_FIRST, 0.1)
     with pytest.raises(BenchError):      # not a mux latch
         startup.latch_states(T, {"xtx.xmuxm.q9": diffs[NAMES[0]]}, SENT, T_CI, T_CHECK, T_FIRST, 0.1)
+
+
+def test_the_whole_slice_skip_and_words():
+    # a multiple of 4 (tl/model.py: the compared window starts in mux slot 0), after every
+    # start-up aid is zero, and the words hold the skip, the compared symbols, half the latency
+    # search and the lane's stop margin
+    from benches import lane
+    assert lib.SLICE_SKIP_SYMBOLS % 4 == 0
+    t_first = 2 * UI_S + lane.STREAM_LEAD_UI * UI_S
+    assert t_first + lib.SLICE_SKIP_SYMBOLS * UI_S > startup.released_by_s(package=True)
+    need = lib.SLICE_SKIP_SYMBOLS + lib.COMPARE_SYMBOLS + lib.MAX_LATENCY_UI // 2 + lane.STOP_MARGIN_UI
+    assert 64 * lib.SLICE_WORDS >= need > 64 * (lib.SLICE_WORDS - 1)

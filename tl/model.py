@@ -54,8 +54,9 @@ of 4, so the period is sent in four slot alignments r (period symbol j in slot j
 over four periods: each gets its own record, and the period's sub-eyes are those of the
 alignment of least smallest sub-eye. Over the same steady state, every window of W symbols
 (the lane's compared symbols) from each period symbol j, wrapping round the period's end, in
-the record that puts j in slot 0 (the lane's first compared symbol, symbol SKIP_SYMBOLS = 16
-of its run, is in slot 0), has its smallest sub-eye e_j at its own sampling phase
+the record that puts j in slot 0 (the lane's first compared symbol, symbol SLICE_SKIP_SYMBOLS
+= 100 of its run, benches/lib.py, a multiple of 4, is in slot 0), has its smallest sub-eye e_j at
+its own sampling phase
 (tl.eye.window_subeye_minima); the worst window is the j of least e_j. The records hold
 MAX_LATENCY_UI + pre + 4 symbols past the last window (the receiver's latency, and the
 pre-cursors of the symbols after it). The worst window's sub-eyes are measured again by
@@ -356,7 +357,7 @@ class PeriodEyes:
 
     The mux's slot of a symbol is its UI mod 4, and the period (8191 symbols) is not a
     multiple of 4, so a period can be sent in four slot alignments; the lane's window always
-    starts in slot 0 (its first SKIP_SYMBOLS, a multiple of 4, after the seed's first symbol).
+    starts in slot 0 (its first SLICE_SKIP_SYMBOLS, a multiple of 4, after the seed's first symbol).
     """
     period: SubEyes               # over the N symbols, the alignment of least smallest sub-eye
     period_alignment: int         # r: that alignment (period symbol j in slot (j - r) mod 4)
