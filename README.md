@@ -114,7 +114,14 @@ A count of errors from the lane is no error rate: 520 PRBS13 symbols a corner we
 
 The lane's transient computes the near end, v(pad_p) - v(pad_n), at its 5 ps step ceiling
 under trap (`LANE_OPTIONS`: gear at that ceiling damped the pad coils' ring, which the
-convergence bench's row caught; docs/failures.md). The far end is taken from it through the channel's exact transfer T(f) = V_rx /
+convergence bench's row caught; docs/failures.md), under KLU (a run that fails under KLU runs
+again under Sparse 1.3), with the supplies through the package model. It has no operating
+point: it starts from t = 0 under `uic` with the start-up of `benches/startup.py` (the supplies
+and bench sources ramped, the bias nodes held to one small operating point of the bias path and
+released, the package's inductors damped and released, the channel started at the pads'
+voltage; every aid zero from 8.0 ns on), the bench stops unless every latch of the four muxes is
+definite before the first compared symbol, and the first 100 symbols are not compared
+(`SLICE_SKIP_SYMBOLS`, with how that settling was measured). The far end is taken from it through the channel's exact transfer T(f) = V_rx /
 V_pad, which the same bench makes in its own run folder from one `.ac` of `channel/channel.spice`
 with the bench receiver (100 ohm differential, 200 fF a side) and ideal sources at the pads,
 T(0) from that deck's operating point: v_far = T(0) v0 + IFFT(FFT(v_near - v0) T), whose end
@@ -164,15 +171,14 @@ supply, over traces that couple. What is built of the specification's aggressor 
 - **The two-lane bench** (`benches/xtalk.py`): two tx_slice on that package and the coupled
   channel, trained on one slice's plant at the corner, the aggressor's PRBS13 seeded 4095
   symbols from the victim's, the victim's far end from the four pads' columns of the exact
-  transfer. It is not in the sign-off configuration yet: at tt the aggressor's core seed deck
-  found no operating point (docs/failures.md), its whole run has not been made (under KLU, as its
-  deck now runs, about 70 minutes at tt by an estimate from a 6 ns check, 2.6 times less CPU than
-  under Sparse 1.3), and signoff starts benches in the order of the locked limits' rows, where
-  the xtalk rows come last. Its four rows stand in `signoff/pending`, not measured.
-- **Not yet**: the lane bench on the same package (with it the lane at tt moved its model and
-  AMI errors from 0.64 and 3.75 % to 4.56 and 5.89 %, working run of 271f607, while the
-  characterisation and the AMI tables are made on ideal supplies), so the victim alone and the
-  victim with its aggressor do not yet differ by the aggressor only.
+  transfer. It starts from t = 0 with the lane's start-up (benches/startup.py: one set of bias
+  holds a slice), under KLU. It is not in the sign-off configuration yet: its whole run has not
+  been made with the start-up (under KLU about 70 minutes at tt by an estimate from a 6 ns check
+  of its earlier seeded deck), and signoff starts benches in the order of the locked limits'
+  rows, where the xtalk rows come last. Its four rows stand in `signoff/pending`, not measured.
+- **The lane bench on the same package**: the lane's own deck takes the package model too, so
+  that the victim alone and the victim with its aggressor differ by the aggressor only; the
+  characterisation and the AMI tables are made on ideal supplies.
 
 ![SDD21, FEXT and NEXT of the coupled channel](docs/channel_xtalk.png)
 

@@ -1382,3 +1382,62 @@ One short note per failure met while designing: what went wrong, why, and the fi
   aggressor's streams, Newton failed at its first iterations (the same NaN) and true gmin stepping
   found the two-lane operating point, on the holding latches' balance (pads 1.9830 and 1.9833 V,
   the aggressor's 1.98268 and 1.98267 V).
+
+## The whole slice's start-up: from t = 0, no operating point (the lane and the two-lane bench)
+
+- Seen: the whole slice's operating point came from seed decks that hold each CML latch, and
+  they found none for some streams and corners (the aggressor's core seed deck at tt, "timestep
+  too small" at tx_c2c's npn; ss only by minutes of true gmin stepping): the entries above.
+  Cause: an operating point of a deck full of bistable latches, found by Newton from seeds.
+- Fix: benches/startup.py. The transient starts from t = 0 under uic; the supplies and the
+  bench's sources ramp over 2.5 ns (raised cosine); 29 bias nodes and tx_cmp's output latch are
+  held by 0.1 S to targets that follow the die's supplies, from one operating point of the bias
+  path alone (4.7 s of CPU for its three points at tt); the package's inductors are damped; the
+  channel starts at the pads' voltage. Every aid is zero from 8.0 ns on. Working decks on the
+  working tree of 908991c (the header, cells, codes 15 37 37 10 and streams of `signoff sim
+  signoff/trimlevel.toml lane --corner tt` on 908991c): no Newton or gmin stepping, no error,
+  every mux latch definite (lane.check_latches) in the eight quarter-rate periods before
+  6.2 ns; 20 ns in 497 s of CPU with the package, 491 s without.
+- Against the seeded start on the same symbols (that run's record, ideal supplies): the pads'
+  eye centres differ by a fading offset, -10.7 mV at 6.2 ns, -8.2 mV at 10.1 ns, -6.0 mV at 17.9 ns,
+  the seeded record's own memory of its static t = 0 pattern in the channel's skin inductors.
+
+## The package's ring at the start
+
+- Seen (the first working deck with the package, 8 ns, tt, aid 0.7 S released 5 to 6 ns, bias
+  holds released 2.5 to 3.0 ns): the die's vcc overshot to 2.652 V at 3.25 ns, and at 7 to 8 ns
+  it was still up to 10 mV under its 2.493 V. Cause: the ramp's end. The package's inductors carry
+  the decoupling's charging current (about 160 mA at the ramp's steepest) and the slice's own
+  start current (190 mA at 1.5 ns, 91 mA from 6 ns on); with 0.7 S across an inductor its excess
+  current decays through the aid with L G, about 1 ns, and the release came before it had.
+- Paper runs (a deck of the package, 103 pF a supply and the slice's supply currents of a start
+  without the package as loads, smoothed over 0.8 ns; ngspice by hand): ring left after the
+  release 3.1 mV (0.8 S, released 6 to 7 ns), 1.7 mV (7 to 8 ns), 0.4 mV (8 to 9 ns); with five
+  times the aid through the ramp the overshoot fell from 147 mV to 25 mV and the ring after a
+  release at 7 to 8 ns to 0.6 mV.
+- Fix: 0.8 S across each inductor, five times that through the ramp, released 7.0 to 8.0 ns;
+  the bias holds released after the supplies had settled, 6.0 to 6.5 ns. The lane's deck then
+  (20 ns, tt): the die's vcc within -0.8 .. +1.0 mV of its final value from 6 to 10 ns, within
+  -2.6 .. +4.1 mV after (the data's own supply noise).
+
+## The start's settling: how many symbols the whole-slice decks skip
+
+- Measured (tt, the decks of the two entries above): the lane's deck with the start-up against
+  the same deck sending the same symbols 64 symbols later (its seed 64 symbols earlier in
+  PRBS13, 6.25 ns more to settle), the near end sampled at its eye centre once a UI. Without the
+  package: within 2 mV from symbol 61, 1 mV from 67, 0.5 mV from 97, 0.3 mV from 134. With it:
+  2 mV from 63, 1.0 mV from 112, 0.8 mV over symbols 100 to 109, 0.5 mV from 180; behind the
+  package the two decks' supplies differ by a ring of 1 to 2 mV at 320 MHz that does not fade in
+  20 ns (its time constant about 57 ns), the later deck's memory of its 64 first symbols.
+- Chosen: lib.SLICE_SKIP_SYMBOLS = 100 (10.08 ns after the first symbol, 2 ns after the last
+  aid's release) and lib.SLICE_WORDS = 11; the model and the AMI predict on the same symbols,
+  and the compared symbols are the model's worst window whatever the skip (its seed moves).
+  Not measured: the settling at ss, ff and ss_cold (make startup checks the latches there).
+
+## The lane's supply record: wrdata of v(0) wrote nothing
+
+- Seen: the lane's deck without the package wrote no supplies.dat, with no error in its log
+  (a working deck, working tree of 908991c). Cause: `v(vcc_ip)-v(0)` in wrdata; ngspice knows no
+  vector v(0) and skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip)
+  alone; every record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS),
+  so a missing one fails the run.
