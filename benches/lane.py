@@ -1302,6 +1302,13 @@ def main(argv=None) -> int:
                          f"model sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in model_v)
                          + f"; characterisation and model {cpu_char_s + cpu_model_s:.0f} s CPU\n")
     ami_report(c, ami_tables, ami_eye, cpu_ami_s, codes, res)
+    if start is not None:
+        sup = lib.read_wrdata(run_dir / "supplies.dat", 4, min_rows=100, time_scale=True)
+        keep = (sup[:, 0] >= t_a) & (sup[:, 0] <= t_b)
+        sys.stderr.write(f"lane {c.name}: the die's supplies over the compared symbols (supplies.dat): vcc "
+                         f"{sup[keep, 1].min():.4f} .. {sup[keep, 1].max():.4f} V, vdd {sup[keep, 2].min():.4f} .. "
+                         f"{sup[keep, 2].max():.4f} V" + (" behind the package model" if start.package else
+                                                           ", ideal sources") + "\n")
     sys.stderr.write(f"lane {args.stage} {c.name}: latency {res.latency_ui} UI, phase {res.phase}/"
                      f"{POINTS_PER_UI}, sub-eyes (mV) "
                      + ", ".join(f"{h * 1e3:.1f}" for h in res.subeye_heights_v)
@@ -1311,8 +1318,10 @@ def main(argv=None) -> int:
                      f"excluded: the first {SLICE_SKIP_SYMBOLS} symbols ({SLICE_SKIP_SYMBOLS * UI_S * 1e9:.2f} ns)\n")
     sys.stderr.write(f"lane {args.stage} {c.name}: far end through the channel's exact transfer "
                      f"(transfer.sp, .ac {exact.cpu_s:.1f} s CPU), the near end's mean "
-                     f"{v_held * 1e3:.1f} mV held before the record (its operating point "
-                     f"{rec['v_near'][0] * 1e3:.1f} mV); the transient's own far end: "
+                     f"{v_held * 1e3:.1f} mV held before the record ("
+                     + ("its start from 0 V at t = 0, no operating point" if start is not None else
+                        f"its operating point {rec['v_near'][0] * 1e3:.1f} mV")
+                     + "); the transient's own far end: "
                      f"sub-eyes (mV) " + ", ".join(f"{h * 1e3:.1f}" for h in solver.subeye_heights_v)
                      + f", {solver.symbol_errors} errors, latency {solver.latency_ui} UI, phase "
                      f"{solver.phase}/{POINTS_PER_UI}\n")

@@ -68,18 +68,20 @@ WORDS = 10                           # 128-bit words sent: 640 symbols
 SKIP_SYMBOLS = 16                    # symbols left out at the start: bias and pipeline settling
 COMPARE_SYMBOLS = 520                # symbols compared (fixed before any run was looked at)
 # The whole-slice decks (the lane's stage full, the two-lane bench) start from t = 0 under uic
-# (benches/startup.py), not from an operating point, and skip more. 100 symbols (10.08 ns from the
-# first symbol's 0.32 ns; a multiple of 4, tl/model.py's slot alignment): measured at tt on the
-# lane's deck with the start-up, against the same deck sending the same symbols 64 symbols later
-# (its seed 64 symbols earlier in PRBS13, so that it had 6.25 ns more to settle), at the near
-# end's eye centre (one sample a UI): without the package the two agreed within 2 mV from symbol
-# 61, 1 mV from 67 and 0.5 mV from 97 (0.3 mV from 134); with the package within 2 mV from
-# symbol 63 and 1.0 mV from 112, within 0.8 mV over symbols 100 to 109, and 0.5 mV only from 180:
-# behind the package the difference that stays (its tank's ring at 320 MHz, time constant about
-# 57 ns) is the supplies' memory of the 64 symbols the later run sent first, which neither run's
-# record holds all of, not a residue of the start (working runs of 908991c's tree, docs/failures.md,
-# the whole slice's start-up). The last start-up aid is zero at 8.0 ns (benches/startup.py).
-SLICE_SKIP_SYMBOLS = 100
+# (benches/startup.py), not from an operating point, and skip more: 112 symbols (10.9 ns after
+# the first symbol's 0.32 ns). Measured at tt on the lane's deck with the start-up, against the
+# same deck sending the same symbols 64 symbols later (its seed 64 symbols earlier in PRBS13, so
+# that it had 6.25 ns more to settle), at the near end's eye centre (one sample a UI): without the
+# package the two agreed within 2 mV from symbol 61, 1 mV from 67, 0.5 mV from 97 and 0.3 mV from
+# 134; with the package within 2 mV from symbol 63, 1.0 mV from 112 and 0.5 mV only from 180.
+# Behind the package the difference that stays (its tank's ring at 320 MHz, time constant about
+# 57 ns) is the supplies' memory of the 64 symbols the later deck sent first, which neither
+# deck's record holds all of, not a residue of the start (working runs of 908991c's tree,
+# docs/failures.md, the start's settling). The last start-up aid is zero at 8.0 ns. 112 is a
+# multiple of 4 (tl/model.py's mux slot alignment) and 16 + 3 x 32: every compared symbol takes the
+# same tx_sel8 input (its 320 MHz cycle's slot) as with the operating-point start's skip of 16,
+# since the selectors' inputs differ (input 7 has its own RC delay, tx_sel8).
+SLICE_SKIP_SYMBOLS = 112
 SLICE_WORDS = 11                     # words the whole-slice decks send: 704 symbols, at least the
                                      # skip, the compared symbols, half the latency search and the stop margin
 # Transient step ceiling of the lane and of the characterisation's pulse deck. ngspice's

@@ -313,6 +313,7 @@ def test_the_whole_slice_skip_and_words():
     # search and the lane's stop margin
     from benches import lane
     assert lib.SLICE_SKIP_SYMBOLS % 4 == 0
+    assert lib.SLICE_SKIP_SYMBOLS % 32 == lib.SKIP_SYMBOLS % 32   # the same tx_sel8 inputs
     t_first = 2 * UI_S + lane.STREAM_LEAD_UI * UI_S
     assert t_first + lib.SLICE_SKIP_SYMBOLS * UI_S > startup.released_by_s(package=True)
     need = lib.SLICE_SKIP_SYMBOLS + lib.COMPARE_SYMBOLS + lib.MAX_LATENCY_UI // 2 + lane.STOP_MARGIN_UI

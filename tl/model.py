@@ -55,7 +55,7 @@ over four periods: each gets its own record, and the period's sub-eyes are those
 alignment of least smallest sub-eye. Over the same steady state, every window of W symbols
 (the lane's compared symbols) from each period symbol j, wrapping round the period's end, in
 the record that puts j in slot 0 (the lane's first compared symbol, symbol SLICE_SKIP_SYMBOLS
-= 100 of its run, benches/lib.py, a multiple of 4, is in slot 0), has its smallest sub-eye e_j at
+= 112 of its run, benches/lib.py, a multiple of 4, is in slot 0), has its smallest sub-eye e_j at
 its own sampling phase
 (tl.eye.window_subeye_minima); the worst window is the j of least e_j. The records hold
 MAX_LATENCY_UI + pre + 4 symbols past the last window (the receiver's latency, and the

@@ -120,7 +120,7 @@ point: it starts from t = 0 under `uic` with the start-up of `benches/startup.py
 and bench sources ramped, the bias nodes held to one small operating point of the bias path and
 released, the package's inductors damped and released, the channel started at the pads'
 voltage; every aid zero from 8.0 ns on), the bench stops unless every latch of the four muxes is
-definite before the first compared symbol, and the first 100 symbols are not compared
+definite before the first compared symbol, and the first 112 symbols are not compared
 (`SLICE_SKIP_SYMBOLS`, with how that settling was measured). The far end is taken from it through the channel's exact transfer T(f) = V_rx /
 V_pad, which the same bench makes in its own run folder from one `.ac` of `channel/channel.spice`
 with the bench receiver (100 ohm differential, 200 fF a side) and ideal sources at the pads,

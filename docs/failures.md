@@ -1429,10 +1429,14 @@ One short note per failure met while designing: what went wrong, why, and the fi
   2 mV from 63, 1.0 mV from 112, 0.8 mV over symbols 100 to 109, 0.5 mV from 180; behind the
   package the two decks' supplies differ by a ring of 1 to 2 mV at 320 MHz that does not fade in
   20 ns (its time constant about 57 ns), the later deck's memory of its 64 first symbols.
-- Chosen: lib.SLICE_SKIP_SYMBOLS = 100 (10.08 ns after the first symbol, 2 ns after the last
-  aid's release) and lib.SLICE_WORDS = 11; the model and the AMI predict on the same symbols,
-  and the compared symbols are the model's worst window whatever the skip (its seed moves).
-  Not measured: the settling at ss, ff and ss_cold (make startup checks the latches there).
+- Chosen first: lib.SLICE_SKIP_SYMBOLS = 100 (10.08 ns, 2 ns after the last aid's release) and
+  lib.SLICE_WORDS = 11; the model and the AMI predict on the same symbols, and the compared
+  symbols are the model's worst window whatever the skip (its seed moves). Then 112 (runs on
+  d59a8ea, the entry on the package at ss_cold below): with 100 the compared symbols took other
+  tx_sel8 inputs than with the skip of 16 (100 - 16 is no multiple of 32), and input 7 has its
+  own path; 112 = 16 + 3 x 32 keeps every symbol on its earlier input, and with the package the
+  start's residue there is 1.0 mV.
+- Not measured: the settling at ss, ff and ss_cold (make startup checks the latches there).
 
 ## The lane's supply record: wrdata of v(0) wrote nothing
 
@@ -1441,3 +1445,38 @@ One short note per failure met while designing: what went wrong, why, and the fi
   vector v(0) and skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip)
   alone; every record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS),
   so a missing one fails the run.
+
+## The seeded start's drift: sub-eye 0 at tt 5 mV larger than the lane's own
+
+- Seen (tt, no package, the same compared symbols: `signoff sim signoff/trimlevel.toml lane
+  --corner tt` on 908991c with the seeded start against the start-up on a clone of d59a8ea with
+  LANE_PACKAGE False): sub-eyes 111.8 / 93.9 / 82.6 mV against 106.8 / 93.3 / 82.1 mV; model
+  error 1.14 % against 5.29 % (the model's 112.5 / 94.3 / 82.8 mV), AMI error 4.30 % against 7.35 %.
+- Cause: the seeded record's far end sits above the start-up's by an offset that fades through
+  the window, +10.5 mV over the first 52 compared symbols, +7.3 over the next 52, +2.7 mV over
+  the last 52 (one sample a symbol at the eye's phase; the near end alike, the entry on the
+  start-up above): the static pattern the seeded operating point held at t = 0, which the
+  channel's skin inductors and slow tail remember for tens of ns. Sub-eye 0's least upper level
+  is compared symbol 16 (-132.0 mV from the start-up, -121.0 mV seeded), its greatest lower level
+  symbol 352 (-238.9, -235.3 mV): the drift opened it by 7.5 mV in the seeded record.
+- Not a fault of the start-up: its record sent 64 symbols later agrees within 0.5 mV from symbol
+  97 on (the settling entry). The model's 112.5 mV is what the seeded record gave; why the model
+  sits 5 % above the transistors' sub-eye 0 without that drift is not looked into here.
+
+## The lane at ss_cold behind the package: 7 symbol errors, all in tx_sel8's slot 7
+
+- Seen (`signoff sim signoff/trimlevel.toml lane --corner ss_cold` on d59a8ea, the start-up,
+  KLU, the package; codes 24 42 42 10): symbol_errors 7 of 520, sub-eyes -76.5 / -239.0 /
+  -229.9 mV, so no model or AMI figure. The same deck without the package (a clone of d59a8ea
+  with LANE_PACKAGE False): 0 errors, smallest sub-eye 76.70 mV, model 5.88 %, AMI 9.64 %.
+- Where: every error is a symbol of a selector's slot 7 (symbols 188, 220, 252, 254, 348, 477,
+  508: 32 c + 28 .. 31, the cycle's inputs 7). In the latch record the main muxes' P latches
+  (xmuxm.p0 four times, xmuxl.p0, p1, p2 once each) held the wrong bit in those periods while
+  the tap muxes, which take the same streams one UI later, held the right one: the slot-7 data
+  reached the main muxes late. The die's vdd (behind the package 1.1365 V on average against the
+  bench's 1.14 V, 1.1306 .. 1.1414 V over the compared symbols) was at its lowest over slot 7 of
+  the failing cycles (1.1306 .. 1.1354 V; 1.1376 .. 1.1406 V over most cycles that passed).
+- Cause, as far as these runs show: tx_sel8's slot 7 (its input behind the RC of xrd and xcd)
+  meets the muxes' sampling with almost no margin at ss_cold, and some mV of vdd lost to the
+  package's resistance and noise close it. Not mended here: it is the selector's timing (the
+  datasheet's open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
