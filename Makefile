@@ -37,7 +37,7 @@ lane: venv extracted
 # the two-lane bench's victim, and the two-lane bench's aggressor's), one ngspice after another.
 # One line a run (corner, seed, converged or not, every latch definite or not with the worst
 # latch, CPU) from each corner's startup.txt; the target fails if any run failed or a corner
-# wrote no line. About 25 minutes of wall on four cores; it prints none of the lane's figures.
+# wrote no line. About 35 minutes of wall on four cores (dc487c4); it prints none of the lane's figures.
 STARTUP_CORNERS ?= tt ss ff ss_cold
 .PHONY: startup
 startup: venv extracted

@@ -93,9 +93,9 @@ the IP's own supply current, i(vvcc) and i(vvdd), at the supplies' nominal volta
 is series elements only. Stages drv and mux keep ideal supplies and start from their operating
 point, as the convergence bench's decks do.
 
-The seed decks (hold_seed, seed_nodes, whole_seed and the functions they use) are the stress
-bench's (benches/stress.py), which still starts its operating points from them; the lane uses
-them no more.
+The seed decks (hold_seed, whole_seed and the functions they use) are the stress bench's
+(benches/stress.py), which still starts its operating points from them; the lane uses them no
+more.
 """
 
 from __future__ import annotations
@@ -116,7 +116,8 @@ from benches.lib import (BIT_RATE, CAL_STATIC_INPUTS, CKBUF_DELAY_S,
                          COMPARE_SYMBOLS, DESIGN_CODES, EXT_OHM, FULLRATE_SOURCE_OHM,
                          MAX_LATENCY_UI, MAX_STEP_S, MUX_OUTPUTS, POINTS_PER_UI, ROOT,
                          SKIP_SYMBOLS, SLICE_SKIP_SYMBOLS, SLICE_WORDS, STAGE_CUT_NETS,
-                         STAGE_REMOVED, STREAM_SOURCE_OHM, T4_S, T32_S, UI_S, BenchError, Codes, Corner, channel_receiver_lines,
+                         STAGE_REMOVED, STREAM_SOURCE_OHM, T4_S, T32_S, UI_S, BenchError, Codes,
+                         Corner, channel_receiver_lines,
                          code_bits, commit_id, corner_from_env, partial_slice, pulse, pwl,
                          run_ngspice, slice_instance)
 from benches import characterise, lib, startup
@@ -126,10 +127,9 @@ STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
 LANE_PACKAGE = True                  # the lane's supplies through the package model (benches/package.spice)
 LANE_RECORDS = ["lane.dat", "latches.dat", "supplies.dat"]   # the records of the deck with the start-up
 LANE_OPTIONS = ".options method=trap reltol=1e-3 $ trap: gear at the 5 ps ceiling damped the pad coils' ring (step_convergence, docs/failures.md)"
-# The lane's own deck (with the start-up) under KLU: its transient in 0.61 to 0.83 of Sparse
-# 1.3's CPU with the same time points and iterations (a 6 ns window of the tt lane deck,
-# docs/cpu.md); a run that fails under KLU runs again under Sparse 1.3 (characterise.run_deck,
-# which takes this option's klu out).
+# The lane's own deck (with the start-up) under KLU: 0.69 of Sparse 1.3's CPU on the same whole
+# deck at tt, the figures equal to their printed digits (d59a8ea, docs/cpu.md); a run that fails
+# under KLU runs again under Sparse 1.3 (characterise.run_deck, which takes this option's klu out).
 LANE_KLU_OPTIONS = (".options method=trap reltol=1e-3 klu $ trap: gear at the 5 ps ceiling damped the "
                     "pad coils' ring (step_convergence, docs/failures.md); KLU, with a Sparse 1.3 rerun "
                     "on a failure (characterise.run_deck)")
@@ -194,7 +194,6 @@ def bench_sources(planes, c: Corner, t_phase0_s: float, codes: Codes = DESIGN_CO
     streams (each PWL times r(t), startup.ramped_points) and the clocks' common mode (su_ckcm,
     the clocks' swing on it): the bench's logic and clock sources are powered as the slice is,
     so that none drives a junction of the slice forward while its supplies are still low."""
-    from benches import startup
     lines = ["* --- bench sources (outside the IP); their supply is bvdd, not counted"]
     if ramp:
         lines.append(f"Vbvdd bvdd 0 {startup.ramp_pwl(c.vdd)}")
@@ -490,7 +489,6 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
     runs under KLU (LANE_KLU_OPTIONS) and records the mux latches too (latches.dat); without
     it (the stress bench's decks, stage drv and mux) the transient starts from the operating
     point, as before."""
-    from benches import startup
     if start is not None:
         if stage != "full" or nodeset:
             raise BenchError("lane: the start-up is for stage full, with no .nodeset")
@@ -782,7 +780,6 @@ def check_latches(path: Path, sent_by_instance: dict, t_first_s: float,
     before the first compared symbol (benches/startup.py latch_states, at LATCH_STATE_MIN_V):
     the record ``path`` holds each instance's 32 latch columns (startup.latch_record_expr) in the
     order of sent_by_instance (instance name: the symbols it sent). Returns the worst latch."""
-    from benches import startup
     names = [n for inst in sent_by_instance for n in startup.latch_names(inst)]
     data = lib.read_wrdata(path, len(names), min_rows=100, time_scale=True)
     t_check_s = t_first_s + skip_symbols * UI_S
@@ -797,7 +794,7 @@ def check_latches(path: Path, sent_by_instance: dict, t_first_s: float,
         raise BenchError(f"lane: {len(bad)} of {len(states)} mux latches are not definite before the "
                          f"first compared symbol ({t_check_s * 1e9:.3f} ns): "
                          + "; ".join(startup.latch_summary(s) for s in sorted(
-                             bad, key=lambda s: (s.shift is not None, s.min_mean_abs_v))[:8]))
+                             bad, key=lambda s: (s.agree - s.periods, s.min_mean_abs_v))[:8]))
     return startup.worst_latch(states)
 
 

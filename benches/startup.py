@@ -542,17 +542,21 @@ def check_ic_under_klu(lines: list[str]) -> None:
 
 # ---------------------------------------------------------------- the latch check
 
-# A CML latch of a mux is definite when its differential output holds a state: the mean of
-# |v(_p) - v(_n)| over the middle of each of its hold phases in the last LATCH_CHECK_PERIODS
-# quarter-rate periods before the first compared symbol is at least lane.LATCH_STATE_MIN_V in
-# every period (a balanced latch, or one whose tail is off, holds about 0), and the signs of those
-# means follow its stream's bits, with the stream's latency through the mux found among
-# LATCH_SHIFTS periods (a latch stuck in one state does not follow a stream that toggles in that
-# span; one with a swapped side follows the stream inverted). The hold phase: the half of the
-# quarter-rate period (2 UI) in which the latch's clock holds it, from HOLD_START_UI after ci_p
-# rises at the mux pins; the middle UI of it is read, so that the clock's delays at every corner
-# (tens of ps) stay outside.
-LATCH_CHECK_PERIODS = 8
+# A CML latch of a mux is definite when its differential output holds a state and keeps step
+# with its stream: over the middle of each of its hold phases in the last LATCH_CHECK_PERIODS
+# quarter-rate periods before the first compared symbol, the mean of |v(_p) - v(_n)| is at least
+# lane.LATCH_STATE_MIN_V in every period (a balanced latch, or one whose tail is off, holds about
+# 0), and the signs of those means agree with its stream's bits, at the stream's latency through
+# the mux that agrees best among LATCH_SHIFTS periods, in all but at most LATCH_MISSES_MAX
+# periods. A latch stuck in one state agrees only where its stream happens to hold that state
+# (over 16 periods of PRBS13 streams, far fewer than 15); one with its sides swapped agrees
+# nowhere; one that took a wrong bit once (a timing error upstream, which the compared symbols
+# would count as errors of their own) is still in step, and the bench goes on to count them.
+# The hold phase: the half of the quarter-rate period (2 UI) in which the latch's clock holds it,
+# from LATCH_HOLD's start after ci_p rises at the mux pins; its middle UI is read, so that the
+# clock's delays at every corner (tens of ps) stay outside.
+LATCH_CHECK_PERIODS = 16
+LATCH_MISSES_MAX = 1
 LATCH_SHIFTS = range(-2, 3)
 MUX_STREAMS = {"xmuxm": ("m", 0), "xmuxtm": ("m", 1), "xmuxl": ("l", 0), "xmuxtl": ("l", 1)}
 # each latch: its stream j and its hold phase's start in UI after ci_p rises (main muxes; the
@@ -575,8 +579,10 @@ def latch_record_expr(instance: str) -> list[str]:
 class LatchState:
     name: str
     min_mean_abs_v: float            # least mean |v(_p) - v(_n)| over the hold phases read (V)
-    shift: int | None                # the stream's latency (periods) whose bits the signs follow; None: none
-    toggles: bool                    # whether the stream's bits change in the span read
+    shift: int                       # the stream's latency (periods) that the signs agree with best
+    agree: int                       # hold phases whose sign is the stream's bit at that latency
+    periods: int                     # hold phases read
+    toggles: bool                    # whether the stream's bits at that latency change in the span read
     definite: bool
 
 
@@ -624,31 +630,34 @@ def latch_states(t_s, diffs: dict, sent, t_ci_s: float, t_check_s: float, t_firs
             # the stream's period of this hold: symbols 4 n + j sent from t_first_s + 4 n UI
             ns.append(int(math.floor((a - t_first_s) / (4 * UI_S))))
         stream = bits[plane][j::4]
-        shift = None
-        for s in LATCH_SHIFTS:
-            idx = [n - s for n in ns]
+        best = None
+        for sh in LATCH_SHIFTS:
+            idx = [n - sh for n in ns]
             if min(idx) < 0 or max(idx) >= len(stream):
                 continue
-            if [int(stream[i]) for i in idx] == signs:
-                shift = s
-                break
-        span = [int(stream[n - s]) for s in LATCH_SHIFTS for n in ns if 0 <= n - s < len(stream)]
-        toggles = len(set(span)) > 1
+            want = [int(stream[i]) for i in idx]
+            agree = sum(int(w == g) for w, g in zip(want, signs))
+            if best is None or agree > best[1]:
+                best = (sh, agree, len(set(want)) > 1)
+        if best is None:
+            raise BenchError(f"startup: the latch {name}'s hold phases are outside the symbols sent")
+        shift, agree, toggles = best
         m = min(means)
-        out.append(LatchState(name=name, min_mean_abs_v=m, shift=shift, toggles=toggles,
-                              definite=m >= min_v and shift is not None))
+        out.append(LatchState(name=name, min_mean_abs_v=m, shift=shift, agree=agree, periods=periods,
+                              toggles=toggles,
+                              definite=m >= min_v and agree >= periods - LATCH_MISSES_MAX))
     return out
 
 
 def worst_latch(states: list[LatchState]) -> LatchState:
-    """The latch nearest failing: a latch that does not follow its stream first, then the least
-    min_mean_abs_v (the first of equal ones)."""
+    """The latch nearest failing: the fewest hold phases in step with its stream first, then the
+    least min_mean_abs_v (the first of equal ones)."""
     if not states:
         raise BenchError("startup: no latch to judge")
-    return min(states, key=lambda s: (s.shift is not None, s.min_mean_abs_v))
+    return min(states, key=lambda s: (s.agree - s.periods, s.min_mean_abs_v))
 
 
 def latch_summary(s: LatchState) -> str:
-    follow = (f"follows its stream {s.shift:+d} periods" if s.shift is not None
-              else "follows no latency of its stream")
-    return f"{s.name} {s.min_mean_abs_v * 1e3:.1f} mV, {follow}"
+    return (f"{s.name} {s.min_mean_abs_v * 1e3:.1f} mV, {s.agree} of {s.periods} periods with its "
+            f"stream ({s.shift:+d} periods late" + ("" if s.toggles else "; the stream did not toggle")
+            + ")")

@@ -232,8 +232,9 @@ def test_latches_that_follow_their_streams_are_definite():
     assert len(states) == 32
     for s in states:
         assert s.definite and s.shift == 1
+        assert (s.agree, s.periods) == (startup.LATCH_CHECK_PERIODS, startup.LATCH_CHECK_PERIODS)
         assert s.min_mean_abs_v == pytest.approx(0.3, rel=1e-9)   # a factor of 2 would show
-    # every stream toggles over the eight periods read (else "stuck" could not be seen)
+    # every stream toggles over the periods read (else "stuck" could not be seen)
     assert all(s.toggles for s in states)
 
 
@@ -244,7 +245,7 @@ def test_swing_below_the_limit_fails_and_at_half_passes():
     states = {s.name: s for s in judge(diffs)}
     assert states[NAMES[5]].definite and states[NAMES[5]].min_mean_abs_v == pytest.approx(0.15)
     assert not states[NAMES[9]].definite and states[NAMES[9]].min_mean_abs_v == pytest.approx(0.05)
-    assert states[NAMES[9]].shift == 0             # it follows, but too weakly
+    assert states[NAMES[9]].agree == startup.LATCH_CHECK_PERIODS   # in step, but too weak
 
 
 def test_balanced_stuck_and_swapped_latches_fail():
@@ -255,9 +256,37 @@ def test_balanced_stuck_and_swapped_latches_fail():
     states = {s.name: s for s in judge(diffs)}
     assert states[NAMES[0]].min_mean_abs_v == 0.0 and not states[NAMES[0]].definite
     assert states[NAMES[1]].min_mean_abs_v == pytest.approx(0.3)
-    assert states[NAMES[1]].shift is None and not states[NAMES[1]].definite
-    assert states[NAMES[2]].shift is None and not states[NAMES[2]].definite
+    assert not states[NAMES[1]].definite
+    assert states[NAMES[1]].agree <= startup.LATCH_CHECK_PERIODS - 4    # its stream toggles
+    # swapped: in step nowhere at its own latency, and at the best of the others 11 of 16 here
+    assert not states[NAMES[2]].definite and states[NAMES[2]].agree <= startup.LATCH_CHECK_PERIODS - 3
     assert sum(s.definite for s in states.values()) == 29
+
+
+def flip_hold(diffs, name, k_back):
+    """The latch's sign swapped through its hold phase k_back periods before the last one read."""
+    mux, latch = name.split(".")[-2:]
+    h0 = startup.LATCH_HOLD[latch][1] + startup.MUX_STREAMS[mux][1]
+    t_mux = T_CI + lib.CKBUF_DELAY_S
+    k_last = math.floor((T_CHECK - t_mux - (h0 + 1.5) * UI_S) / (4 * UI_S))
+    a = t_mux + (4 * (k_last - k_back) + h0) * UI_S
+    y = diffs[name].copy()
+    m = (T >= a) & (T < a + 2 * UI_S)
+    y[m] = -y[m]
+    return y, a
+
+
+def test_one_wrong_bit_is_in_step_two_are_not():
+    diffs = {n: latch_wave(T, n, 0.3, 0) for n in NAMES}
+    diffs[NAMES[6]], _ = flip_hold(diffs, NAMES[6], 3)
+    y, _ = flip_hold(diffs, NAMES[7], 3)
+    diffs[NAMES[7]] = y
+    diffs[NAMES[7]], _ = flip_hold(diffs, NAMES[7], 9)
+    states = {s.name: s for s in judge(diffs)}
+    n = startup.LATCH_CHECK_PERIODS
+    assert states[NAMES[6]].definite and states[NAMES[6]].agree == n - 1
+    assert not states[NAMES[7]].definite and states[NAMES[7]].agree == n - 2
+    assert startup.worst_latch(list(states.values())) is states[NAMES[7]]
 
 
 def test_the_hold_phase_is_read_not_the_transparent_half():
@@ -267,23 +296,19 @@ def test_the_hold_phase_is_read_not_the_transparent_half():
     n = NAMES[3]
     states = {s.name: s for s in judge(diffs)}
     assert states[n].min_mean_abs_v == pytest.approx(0.3)
-    mux, latch = n.split(".")[-2:]
-    h0 = startup.LATCH_HOLD[latch][1] + startup.MUX_STREAMS[mux][1]
-    t_mux = T_CI + lib.CKBUF_DELAY_S
-    k_last = math.floor((T_CHECK - t_mux - (h0 + 1.5) * UI_S) / (4 * UI_S))
-    a = t_mux + (4 * (k_last - 2) + h0 + 0.5) * UI_S
+    _, a = flip_hold(diffs, n, 2)
     y = diffs[n].copy()
-    y[(T >= a) & (T <= a + UI_S)] = 0.0
+    y[(T >= a + 0.5 * UI_S) & (T <= a + 1.5 * UI_S)] = 0.0
     diffs[n] = y
     states = {s.name: s for s in judge(diffs)}
     assert states[n].min_mean_abs_v < 0.01 and not states[n].definite
 
 
 def test_worst_latch_in_both_orders():
-    a = startup.LatchState("xtx.xmuxm.p0", 0.20, 0, True, True)
-    b = startup.LatchState("xtx.xmuxm.p1", 0.12, 0, True, True)
+    a = startup.LatchState("xtx.xmuxm.p0", 0.20, 0, 16, 16, True, True)
+    b = startup.LatchState("xtx.xmuxm.p1", 0.12, 0, 16, 16, True, True)
     assert startup.worst_latch([a, b]) is b and startup.worst_latch([b, a]) is b
-    c = startup.LatchState("xtx.xmuxm.p2", 0.30, None, True, False)   # follows nothing: worst
+    c = startup.LatchState("xtx.xmuxm.p2", 0.30, 0, 15, 16, True, True)   # one period off: worse
     assert startup.worst_latch([a, c, b]) is c and startup.worst_latch([c, b, a]) is c
     with pytest.raises(BenchError):
         startup.worst_latch([])
