@@ -369,29 +369,38 @@ stress bench's time-outs are 90 and 45 minutes (signoff/trimlevel.toml).
 ## The whole-slice start-up and the lane under KLU (branch s19_start)
 
 What was run: one `signoff sim signoff/trimlevel.toml lane --corner C --out build/<folder>` a
-run, side by side on this machine (up to four of these ngspice at once, other helpers' benches
-beside them); CPU is what the bench prints (ngspice's children's user and system time, the
-start-up's bias deck included), wall the bench's own.
+run, side by side on this machine (up to four of these at once, other helpers' benches beside
+them: load average 5 to 9 on eight cores during the second set); CPU is what the bench prints
+(ngspice's children's user and system time of the lane deck and of the start-up's bias deck),
+wall the whole bench's own. The runs without the package ran in a clone of the commit with
+LANE_PACKAGE set False in its working copy.
 
-| run | commit | start, solver, supplies | lane deck | bench wall | bits | other |
+| run | commit | start, solver, supplies | lane deck CPU | bench wall | bits | other CPU |
 |---|---|---|---|---|---|---|
 | tt, seeded (before) | 908991c | seed decks and operating point, Sparse 1.3, ideal | 2029 s | 2282 s | 1131 | characterisation and model 223 s |
-| (a) tt | d59a8ea | start-up, KLU, package | 1601 s | 1964 s | 1298 | bias deck 6.0 s; characterisation and model 284 s; AMI 11.8 s |
-| (c) tt, (a)'s deck by hand | d59a8ea | the same deck under Sparse 1.3 | 2311 s (user) | 2353 s | 1298 | - |
-| (d) tt | d59a8ea with LANE_PACKAGE False (a clone) | start-up, KLU, ideal | 1538 s | 1902 s | 1298 | bias deck 5.9 s; characterisation and model 286 s |
-| (b) ss_cold | d59a8ea | start-up, KLU, package | 1856 s | 2227 s | 1298 | bias deck 7.9 s; characterisation and model 296 s |
+| tt | d59a8ea | start-up (skip 100), KLU, package | 1601 s | 1964 s | 1298 | bias deck 6.0 s; characterisation and model 284 s; AMI 11.8 s |
+| tt, the deck above by hand | d59a8ea | the same deck under Sparse 1.3 | 2311 s (user, /usr/bin/time) | 2353 s | 1298 | - |
+| tt | d59a8ea, LANE_PACKAGE False | start-up (skip 100), KLU, ideal | 1538 s | 1902 s | 1298 | bias deck 5.9 s; characterisation and model 286 s |
+| ss_cold | d59a8ea | start-up (skip 100), KLU, package | 1856 s | 2227 s | 1298 | bias deck 7.9 s; characterisation and model 296 s |
+| ss_cold | d59a8ea, LANE_PACKAGE False | start-up (skip 100), KLU, ideal | 1423 s | 1683 s | 1298 | characterisation and model 209 s |
+| (a) tt | c63d70b | start-up (skip 112), KLU, package | 1560 s | 2209 s | 1323 | bias deck 4.8 s; characterisation and model 177 s |
+| (d) tt | c63d70b, LANE_PACKAGE False | start-up (skip 112), KLU, ideal | 1473 s | 2129 s | 1323 | bias deck 4.5 s; characterisation and model 178 s |
+| (b) ss_cold | c63d70b | start-up (skip 112), KLU, package | not printed (the bench stopped at its latch check); the deck 37.2 min of wall | - | 1323 | - |
+| ss_cold | c63d70b, LANE_PACKAGE False | start-up (skip 112), KLU, ideal | not printed (as above); the deck 36.5 min of wall | - | 1323 | - |
 
-KLU took 0.69 of Sparse 1.3's CPU on the same deck ((a) against (c), 19149 time points each,
-the near end within 0.0003 mV). The lane now simulates 649 UI (its skip of 100 symbols) against
-565 UI, and its deck costs 0.79 of the seeded start's at tt (seed decks and operating point
-gone, KLU in their place) for 15 % more bits.
+KLU took 0.69 of Sparse 1.3's CPU on the same whole deck (tt, d59a8ea: 1595 s against 2311 s,
+19149 time points each, the near end within 0.0003 mV, every printed figure equal). The lane
+now simulates 661 UI (its skip of 112 symbols) against 565 UI, and its deck costs 0.77 of the
+seeded start's at tt (seed decks and operating point gone, KLU in their place) for 17 % more
+bits; with the package 6 % more than without.
 
-`make startup` on dc487c4 (its four corners side by side, five seeds a corner one after another,
-each deck to 8 UI past the first compared symbol, 11.1 ns): 275 to 293 s a deck at tt, 277 to
-292 s ss, 325 to 348 s ff, 319 to 345 s ss_cold, after the characterisation and model of each
-corner; about 33 minutes of wall for the whole target.
+`make startup`: on dc487c4 (skip 100) and on 2338c47 (skip 112), its four corners side by side,
+five seeds a corner one after another, each deck to 8 UI past the first compared symbol (its CPU
+in each run's line, docs/failures.md, the start-up at every corner): 275 to 348 s a deck on
+dc487c4 (11.1 ns), 281 to 399 s on 2338c47 (12.3 ns); 33 and 39 minutes of wall for the four
+corners, after the drawn stage's extraction that the target runs first.
 
-The two-lane deck with the start-up (benches/xtalk.py write_deck, written by hand on d59a8ea's
-code with the tt targets, codes 15 37 37 10, the victim's seed 0x1cbb and the aggressor's 0x1976,
+The two-lane deck with the start-up (benches/xtalk.py write_deck, written by hand with d59a8ea's
+code and the tt targets, codes 15 37 37 10, the victim's seed 0x1cbb and the aggressor's 0x1976,
 the coupled channel; 13 ns, under KLU): 618 s of CPU, 632 s wall, 935 MB, every mux latch of both
-slices definite before the first compared symbol. Not run: a whole two-lane run.
+slices definite before the first compared symbol (skip 100). Not run: a whole two-lane run.

@@ -1463,20 +1463,47 @@ One short note per failure met while designing: what went wrong, why, and the fi
   97 on (the settling entry). The model's 112.5 mV is what the seeded record gave; why the model
   sits 5 % above the transistors' sub-eye 0 without that drift is not looked into here.
 
-## The lane at ss_cold behind the package: 7 symbol errors, all in tx_sel8's slot 7
+## The lane at ss_cold behind the package: symbol errors, all in tx_sel8's slot 7
 
-- Seen (`signoff sim signoff/trimlevel.toml lane --corner ss_cold` on d59a8ea, the start-up,
-  KLU, the package; codes 24 42 42 10): symbol_errors 7 of 520, sub-eyes -76.5 / -239.0 /
-  -229.9 mV, so no model or AMI figure. The same deck without the package (a clone of d59a8ea
-  with LANE_PACKAGE False): 0 errors, smallest sub-eye 76.70 mV, model 5.88 %, AMI 9.64 %.
-- Where: every error is a symbol of a selector's slot 7 (symbols 188, 220, 252, 254, 348, 477,
-  508: 32 c + 28 .. 31, the cycle's inputs 7). In the latch record the main muxes' P latches
-  (xmuxm.p0 four times, xmuxl.p0, p1, p2 once each) held the wrong bit in those periods while
-  the tap muxes, which take the same streams one UI later, held the right one: the slot-7 data
-  reached the main muxes late. The die's vdd (behind the package 1.1365 V on average against the
-  bench's 1.14 V, 1.1306 .. 1.1414 V over the compared symbols) was at its lowest over slot 7 of
-  the failing cycles (1.1306 .. 1.1354 V; 1.1376 .. 1.1406 V over most cycles that passed).
+- Seen (`signoff sim signoff/trimlevel.toml lane --corner ss_cold`, the start-up, KLU, the
+  package; codes 24 42 42 10): on d59a8ea (skip 100) 7 symbol errors of 520, sub-eyes -76.5 /
+  -239.0 / -229.9 mV; on c63d70b (skip 112, every compared symbol on its earlier tx_sel8 input)
+  8 errors, sub-eyes -59.8 / -326.2 / -62.4 mV (the bench's measurement again on that run's
+  record, `python -m benches.lane --reuse`: the run itself stopped at its latch check, below).
+  No model or AMI figure: a sub-eye is closed. Without the package (a clone with LANE_PACKAGE
+  False): 0 errors on both, smallest sub-eye 76.70 and 76.69 mV, model 5.88 and 6.50 %, AMI 9.64
+  and 10.27 %.
+- Where: every error is a symbol of a selector's slot 7 (32 c + 28 .. 31: 188, 220, 252, 254,
+  348, 477, 508 on d59a8ea; 124, 125, 188, 220, 319, 413, 415, 542 on c63d70b). In the latch
+  record the main muxes' P latches held the wrong bit in those periods while the tap muxes, which
+  take the same streams one UI later, held the right one: the slot-7 data reached the main muxes
+  late. The die's vdd behind the package was 1.1365 V on average (the bench's 1.14 V), 1.1306 ..
+  1.1414 V over the compared symbols, and lowest over slot 7 of the failing cycles (1.1306 ..
+  1.1354 V on d59a8ea; 1.1376 .. 1.1406 V over most cycles that passed). Without the package one
+  slot-7 bit came wrong too, before the compared symbols (symbol 93, c63d70b).
 - Cause, as far as these runs show: tx_sel8's slot 7 (its input behind the RC of xrd and xcd)
-  meets the muxes' sampling with almost no margin at ss_cold, and some mV of vdd lost to the
-  package's resistance and noise close it. Not mended here: it is the selector's timing (the
-  datasheet's open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
+  meets the muxes' sampling with almost no margin at ss_cold, and the few mV of vdd that the
+  package's resistance and noise take close it. Not mended here: it is the selector's timing (the
+  open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
+- Also met: on c63d70b the bench stopped at its latch check at ss_cold, with and without the
+  package: one slot-7 bit wrong in the eight periods read before the first compared symbol, which
+  that check (every period in step) took for a stuck latch. Fix (2338c47): the check reads 16
+  periods and takes one wrong bit as in step; a stuck latch agrees with a PRBS13 stream in far
+  fewer of 16 (tests/test_startup.py), and the compared symbols count errors of their own.
+
+## The start-up at every corner (make startup)
+
+- Run: `make startup` on 2338c47 (the lane's deck with the start-up and the package, KLU, from
+  t = 0 to 8 UI past the first compared symbol, each corner's trained codes; seeds: the reset
+  state's 0x1fff, 0x0001 and 0x0aaa, the lane's own 0x0b9e, which is the two-lane bench's victim,
+  and its aggressor's 0x173d). All 20 runs converged under KLU (no Sparse 1.3 rerun) and every
+  mux latch was definite; the least mean |v(_p) - v(_n)| of any latch 297.2 mV (ss_cold), 301.2
+  mV (ff), 302.6 mV (tt), 305.5 mV (ss); at ss_cold the victim's and the aggressor's streams had
+  one latch each with a wrong bit in the 16 periods read (15 of 16 in step: slot 7, the entry
+  above). Codes z mc lc tc: tt 15 37 37 10, ss 26 41 39 10, ff 5 31 33 10, ss_cold 24 42 42 10.
+  CPU a deck: tt 281 to 330 s, ss 296 to 317 s, ff 341 to 383 s, ss_cold 342 to 399 s.
+- The same on dc487c4 (skip 100, the check's first rule: eight periods, every one in step;
+  seeds 0x1fff, 0x0001, 0x0aaa, 0x1cbb, 0x1976): all 20 converged, every latch definite, least
+  299.4 mV (ss_cold); each line is marked dc487c4+changes: files of the tree changed while it ran
+  (docs, the lane's --reuse, a test), not the code it had loaded at its start.
+- Not run: the start-up of the two-lane deck at ss, ff and ss_cold (at tt: docs/cpu.md).
