@@ -1396,3 +1396,128 @@ One short note per failure met while designing: what went wrong, why, and the fi
 - Fix: the offset is 2048 symbols, 4096 bits, half the bit period (tl.model.AGGRESSOR_OFFSET_SYMBOLS,
   which the two-lane bench takes): every level pair within 0.2 % of independent at every lag of
   +-24 UI; tests/test_prbs_lanes.py holds both offsets.
+
+## The whole slice's start-up: from t = 0, no operating point (the lane and the two-lane bench)
+
+- Seen: the whole slice's operating point came from seed decks that hold each CML latch, and
+  they found none for some streams and corners (the aggressor's core seed deck at tt, "timestep
+  too small" at tx_c2c's npn; ss only by minutes of true gmin stepping): the entries above.
+  Cause: an operating point of a deck full of bistable latches, found by Newton from seeds.
+- Fix: benches/startup.py. The transient starts from t = 0 under uic; the supplies and the
+  bench's sources ramp over 2.5 ns (raised cosine); 29 bias nodes and tx_cmp's output latch are
+  held by 0.1 S to targets that follow the die's supplies, from one operating point of the bias
+  path alone (4.7 s of CPU for its three points at tt); the package's inductors are damped; the
+  channel starts at the pads' voltage. Every aid is zero from 8.0 ns on. Working decks on the
+  working tree of 908991c (the header, cells, codes 15 37 37 10 and streams of `signoff sim
+  signoff/trimlevel.toml lane --corner tt` on 908991c): no Newton or gmin stepping, no error,
+  every mux latch definite (lane.check_latches) in the eight quarter-rate periods before
+  6.2 ns; 20 ns in 497 s of CPU with the package, 491 s without.
+- Against the seeded start on the same symbols (that run's record, ideal supplies): the pads'
+  eye centres differ by a fading offset, -10.7 mV at 6.2 ns, -8.2 mV at 10.1 ns, -6.0 mV at 17.9 ns,
+  the seeded record's own memory of its static t = 0 pattern in the channel's skin inductors.
+
+## The package's ring at the start
+
+- Seen (the first working deck with the package, 8 ns, tt, aid 0.7 S released 5 to 6 ns, bias
+  holds released 2.5 to 3.0 ns): the die's vcc overshot to 2.652 V at 3.25 ns, and at 7 to 8 ns
+  it was still up to 10 mV under its 2.493 V. Cause: the ramp's end. The package's inductors carry
+  the decoupling's charging current (about 160 mA at the ramp's steepest) and the slice's own
+  start current (190 mA at 1.5 ns, 91 mA from 6 ns on); with 0.7 S across an inductor its excess
+  current decays through the aid with L G, about 1 ns, and the release came before it had.
+- Paper runs (a deck of the package, 103 pF a supply and the slice's supply currents of a start
+  without the package as loads, smoothed over 0.8 ns; ngspice by hand): ring left after the
+  release 3.1 mV (0.8 S, released 6 to 7 ns), 1.7 mV (7 to 8 ns), 0.4 mV (8 to 9 ns); with five
+  times the aid through the ramp the overshoot fell from 147 mV to 25 mV and the ring after a
+  release at 7 to 8 ns to 0.6 mV.
+- Fix: 0.8 S across each inductor, five times that through the ramp, released 7.0 to 8.0 ns;
+  the bias holds released after the supplies had settled, 6.0 to 6.5 ns. The lane's deck then
+  (20 ns, tt): the die's vcc within -0.8 .. +1.0 mV of its final value from 6 to 10 ns, within
+  -2.6 .. +4.1 mV after (the data's own supply noise).
+
+## The start's settling: how many symbols the whole-slice decks skip
+
+- Measured (tt, the decks of the two entries above): the lane's deck with the start-up against
+  the same deck sending the same symbols 64 symbols later (its seed 64 symbols earlier in
+  PRBS13, 6.25 ns more to settle), the near end sampled at its eye centre once a UI. Without the
+  package: within 2 mV from symbol 61, 1 mV from 67, 0.5 mV from 97, 0.3 mV from 134. With it:
+  2 mV from 63, 1.0 mV from 112, 0.8 mV over symbols 100 to 109, 0.5 mV from 180; behind the
+  package the two decks' supplies differ by a ring of 1 to 2 mV at 320 MHz that does not fade in
+  20 ns (its time constant about 57 ns), the later deck's memory of its 64 first symbols.
+- Chosen first: lib.SLICE_SKIP_SYMBOLS = 100 (10.08 ns, 2 ns after the last aid's release) and
+  lib.SLICE_WORDS = 11; the model and the AMI predict on the same symbols, and the compared
+  symbols are the model's worst window whatever the skip (its seed moves). Then 112 (runs on
+  d59a8ea, the entry on the package at ss_cold below): with 100 the compared symbols took other
+  tx_sel8 inputs than with the skip of 16 (100 - 16 is no multiple of 32), and input 7 has its
+  own path; 112 = 16 + 3 x 32 keeps every symbol on its earlier input, and with the package the
+  start's residue there is 1.0 mV.
+- Not measured: the settling at ss, ff and ss_cold (make startup checks the latches there).
+
+## The lane's supply record: wrdata of v(0) wrote nothing
+
+- Seen: the lane's deck without the package wrote no supplies.dat, with no error in its log
+  (a working deck, working tree of 908991c). Cause: `v(vcc_ip)-v(0)` in wrdata; ngspice knows no
+  vector v(0) and skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip)
+  alone; every record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS),
+  so a missing one fails the run.
+
+## The seeded start's drift: sub-eye 0 at tt 5 mV larger than the lane's own
+
+- Seen (tt, no package, the same compared symbols: `signoff sim signoff/trimlevel.toml lane
+  --corner tt` on 908991c with the seeded start against the start-up on a clone of d59a8ea with
+  LANE_PACKAGE False): sub-eyes 111.8 / 93.9 / 82.6 mV against 106.8 / 93.3 / 82.1 mV; model
+  error 1.14 % against 5.29 % (the model's 112.5 / 94.3 / 82.8 mV), AMI error 4.30 % against 7.35 %.
+- Cause: the seeded record's far end sits above the start-up's by an offset that fades through
+  the window, +10.5 mV over the first 52 compared symbols, +7.3 over the next 52, +2.7 mV over
+  the last 52 (one sample a symbol at the eye's phase; the near end alike, the entry on the
+  start-up above): the static pattern the seeded operating point held at t = 0, which the
+  channel's skin inductors and slow tail remember for tens of ns. Sub-eye 0's least upper level
+  is compared symbol 16 (-132.0 mV from the start-up, -121.0 mV seeded), its greatest lower level
+  symbol 352 (-238.9, -235.3 mV): the drift opened it by 7.5 mV in the seeded record.
+- Not a fault of the start-up: its record sent 64 symbols later agrees within 0.5 mV from symbol
+  97 on (the settling entry). The model's 112.5 mV is what the seeded record gave; why the model
+  sits 5 % above the transistors' sub-eye 0 without that drift is not looked into here.
+
+## The lane at ss_cold behind the package: symbol errors, all in tx_sel8's slot 7
+
+- Seen (`signoff sim signoff/trimlevel.toml lane --corner ss_cold`, the start-up, KLU, the
+  package; codes 24 42 42 10): on d59a8ea (skip 100) 7 symbol errors of 520, sub-eyes -76.5 /
+  -239.0 / -229.9 mV; on c63d70b (skip 112, every compared symbol on its earlier tx_sel8 input)
+  8 errors, sub-eyes -59.8 / -326.2 / -62.4 mV (the bench's measurement again on that run's
+  record, `python -m benches.lane --reuse`: the run itself stopped at its latch check, below).
+  No model or AMI figure: a sub-eye is closed. Without the package (a clone with LANE_PACKAGE
+  False): 0 errors on both, smallest sub-eye 76.70 and 76.69 mV, model 5.88 and 6.50 %, AMI 9.64
+  and 10.27 %.
+- Where: every error is a symbol of a selector's slot 7 (32 c + 28 .. 31: 188, 220, 252, 254,
+  348, 477, 508 on d59a8ea; 124, 125, 188, 220, 319, 413, 415, 542 on c63d70b). In the latch
+  record the main muxes' P latches held the wrong bit in those periods while the tap muxes, which
+  take the same streams one UI later, held the right one: the slot-7 data reached the main muxes
+  late. The die's vdd behind the package was 1.1365 V on average (the bench's 1.14 V), 1.1306 ..
+  1.1414 V over the compared symbols, and lowest over slot 7 of the failing cycles (1.1306 ..
+  1.1354 V on d59a8ea; 1.1376 .. 1.1406 V over most cycles that passed). Without the package one
+  slot-7 bit came wrong too, before the compared symbols (symbol 93, c63d70b).
+- Cause, as far as these runs show: tx_sel8's slot 7 (its input behind the RC of xrd and xcd)
+  meets the muxes' sampling with almost no margin at ss_cold, and the few mV of vdd that the
+  package's resistance and noise take close it. Not mended here: it is the selector's timing (the
+  open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
+- Also met: on c63d70b the bench stopped at its latch check at ss_cold, with and without the
+  package: one slot-7 bit wrong in the eight periods read before the first compared symbol, which
+  that check (every period in step) took for a stuck latch. Fix (2338c47): the check reads 16
+  periods and takes one wrong bit as in step; a stuck latch agrees with a PRBS13 stream in far
+  fewer of 16 (tests/test_startup.py), and the compared symbols count errors of their own.
+
+## The start-up at every corner (make startup)
+
+- Run: `make startup` on 2338c47 (the lane's deck with the start-up and the package, KLU, from
+  t = 0 to 8 UI past the first compared symbol, each corner's trained codes; seeds: the reset
+  state's 0x1fff, 0x0001 and 0x0aaa, the lane's own 0x0b9e, which is the two-lane bench's victim,
+  and its aggressor's 0x173d). All 20 runs converged under KLU (no Sparse 1.3 rerun) and every
+  mux latch was definite; the least mean |v(_p) - v(_n)| of any latch 297.2 mV (ss_cold), 301.2
+  mV (ff), 302.6 mV (tt), 305.5 mV (ss); at ss_cold the victim's and the aggressor's streams had
+  one latch each with a wrong bit in the 16 periods read (15 of 16 in step: slot 7, the entry
+  above). Codes z mc lc tc: tt 15 37 37 10, ss 26 41 39 10, ff 5 31 33 10, ss_cold 24 42 42 10.
+  CPU a deck: tt 281 to 330 s, ss 296 to 317 s, ff 341 to 383 s, ss_cold 342 to 399 s.
+- The same on dc487c4 (skip 100, the check's first rule: eight periods, every one in step;
+  seeds 0x1fff, 0x0001, 0x0aaa, 0x1cbb, 0x1976): all 20 converged, every latch definite, least
+  299.4 mV (ss_cold); each line is marked dc487c4+changes: files of the tree changed while it ran
+  (docs, the lane's --reuse, a test), not the code it had loaded at its start.
+- Not run: the start-up of the two-lane deck at ss, ff and ss_cold (at tt: docs/cpu.md).
