@@ -1,35 +1,56 @@
 """The stress bench: the largest voltage across any device of the whole slice, awake and asleep.
 
-Serves the command bench ``stress`` of signoff/trimlevel.toml (row lv_stress). Operating points
+Serves the command bench ``stress`` of signoff/trimlevel.toml (row lv_stress). Static points
 only, of the whole slice: tx_slice as the lane deck holds it (blocks/tx_slice.spice, so that a
 block added to the slice is held too; signoff's cells, the extracted tx_drv among them), with
-the lane's bench sources, channel and bench receiver (benches/lane.py write_deck).
+the lane's bench sources and bench receiver (benches/lane.py write_deck), on ideal supplies
+(STRESS_PACKAGE: the die at the corner's supplies, no drop in a package), the channel's DC path
+in the channel's place (channel_dc). No seed deck and no seeded operating point of parts of
+the slice: every state starts as the lane does (benches/startup.py), and its operating point is
+found by Newton from where that start settles.
 
 Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. The corner's trained codes, as the lane bench finds them (benches.lane.trained_codes: the
     characterisation's plant at this corner, then the logic's training on it from reset).
- 2. For each state, the lane's two seed decks (the core with the selectors' outputs held, awake
-    with its muxes' latches held at the streams' state, benches.lane.core_pull_lines, which
-    must bring them there, benches.lane.check_latch_states; then the output side at the core's
-    mux outputs; benches.lane.seed_nodes' method) and one
-    operating point of the whole slice seeded by every node of them (.nodeset,
-    benches.lane.whole_seed), written by benches.lane's write_deck with its transient replaced
-    by ``op`` and ``print all`` (above the kit's nominal 27 C by a dc sweep of temperature from
-    27 C to the corner's, whose last point is the operating point: temp_sweep); awake, its
-    latches must be on the streams' states too. States:
+ 2. The start-up's targets at the corner and codes: awake, startup.bias_targets (the bias
+    path's operating point, sleep low and iref 100 uA); asleep, the same deck with sleep high
+    and iref 0 (asleep_targets): the holds then start every bias node where the asleep bias
+    path puts it (most at a rail, through the sleep switches) rather than pull it to an awake
+    value that the release would leave to drift back by leakage. The channel's DC resistance a
+    side (channel_dc: one op of the channel alone).
+ 3. For each state, the settle (settle_deck): the lane's deck with the start-up (supplies and
+    bench sources ramped, bias holds released by 6.5 ns; uic, no operating point), its bench
+    sources held static (the selector phases and plane streams at their t = 0 and state values,
+    the clocks at their t = 0 values but for CLOCK_PERIODS periods after the ramp, which write
+    the holding latches), sleep and iref as the state wants, run under gear and KLU to SETTLE_S,
+    its end recorded. Awake, every mux latch must be on its stream's state there
+    (check_latch_states).
+ 4. The state's point: the whole slice's DC operating point, by Newton from the settle's end
+    (op_deck: every node seeded; above 27 C by a temperature sweep from 27 C, temp_sweep); a
+    point that needs gmin or source stepping stops the bench. Awake, its latches must be on the
+    streams' states and its pads at the state's static level (level_matches). States:
       awake_DM_DL   sleep low, iref 100 uA, in data (sel 0, swap 0, cmp_clk low: the lane's
                     sources), the trained codes, every MSB plane stream held at DM and every
                     LSB plane stream at DL (0 or vdd): the four static levels, taps alike
       asleep_DM_DL  the same with sleep high and iref 0 (every bias current 0), the codes
                     retained, the data held: asleep_00 and asleep_11 (STATES)
-    The lane's sources hold the selector phases and the quarter-rate clocks at their values at
-    t = 0 (slot 7 open, ci and cq low), so every mux passes the held streams.
- 3. The devices: the deck read as ngspice expands it (its .include files but the corner's
+ 5. The devices: the deck read as ngspice expands it (its .include files but the corner's
     header; tl.stress), every kit device with its terminals' nets; each state's voltages from
-    its ``print all``.
+    its operating point.
+
+Why the operating point and not the settle's end: a node that only off devices hold reaches its
+DC value by leakage alone, over milliseconds to seconds at -20 C (asleep, tx_c2c's emitters on
+their off tails, the mux latches' and clock buffers' tails; awake, tx_sense's off switches'
+inner nodes), which no transient of the slice covers cheaply; from a settle long enough for its
+other nodes (the HBTs' self-heating settles in tens of ns), Newton finds them. How near the two
+are, for the record (working runs of dc487c4's tree; docs/failures.md, the stress bench on the
+start-up): the settle's end at 100 ms against the operating point on every measured device's
+terminal nets, stated on stderr for every state (describe_nearness).
+
 Figures (the worst over every state):
   lv_max_v            the largest voltage between any two terminals (g-d, g-s, d-s and each to
-                      the bulk) of any sg13_lv device (row lv_stress, 1.32 V)
+                      the bulk) of any sg13_lv device (row lv_stress, 1.32 V: a margin under the
+                      kit's 1.6 V limit for sg13_lv)
   lv_max_awake_v, lv_max_asleep_v   the same over the awake, the asleep states
   lv_over_count       sg13_lv devices over LV_LIMIT_V in any state
   hv_max_v            the HBTs' largest V_CE
@@ -37,26 +58,30 @@ Figures (the worst over every state):
                       when every base-emitter junction is forward or zero biased)
   cpu_s               CPU seconds of the training's characterisation and of every deck here
 On stderr: each state's worst sg13_lv device and pair, worst V_CE and V_EB with their devices
-and its differential pad level; every sg13_lv device over LV_LIMIT_V in each state (also in
-stress_over.txt in the run folder).
+and its differential pad level, its op's iterations and how near the settle's end was; every
+sg13_lv device over LV_LIMIT_V in each state (also in stress_over.txt in the run folder).
 """
 
 from __future__ import annotations
 
 import argparse
+import math
 import os
+import re
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from benches import lane, lib
-from benches.lib import BenchError, Codes, Corner
+from benches import characterise, lane, lib, startup
+from benches.lib import UI_S, BenchError, Codes, Corner
 from tl import stress
 
-LV_LIMIT_V = 1.32                    # sg13_lv: 1.2 V plus 10 % (the row's limit, printed beside)
+LV_LIMIT_V = 1.32                    # the row's limit: a margin under the kit's 1.6 V limit for sg13_lv
 ALL_ONES = (1 << 32) - 1
+STRESS_PACKAGE = False               # ideal supplies at the die (the corner's supplies), as before the start-up
 
 
 class State:
@@ -100,53 +125,48 @@ def level_matches(msb: int, lsb: int, pads_v: float) -> bool:
     return abs(pads_v) >= LEVEL_MIN_V and (pads_v > 0) == bool(msb)
 
 
+# Awake, every CML latch of the four tx_mux4 must hold its stream's state: the state's streams
+# are all at the plane's bit (every MSB stream at msb, every LSB one at lsb), so each latch of
+# the MSB muxes (xmuxm, xmuxtm) sits with its _p side high when msb is 1, and alike for the LSB
+# muxes. A latch at its balance (both sides equal), or in the other state, is not the state's
+# point, and its stress is not the state's.
+def wanted_latches(st: State, instance: str = "xtx") -> dict:
+    """Each mux latch's wanted state in state st (1: its _p side high), by its node prefix."""
+    out = {}
+    for name in startup.latch_names(instance):
+        plane, _ = startup.MUX_STREAMS[name.split(".")[-2]]
+        out[name] = st.msb if plane == "m" else st.lsb
+    return out
+
+
+def check_latch_states(volts: dict, st: State, record: str) -> None:
+    """Stops the bench unless every mux latch of ``volts`` (``record`` names it in the message)
+    sits at its wanted state (wanted_latches): v(_p) - v(_n) at least lane.LATCH_STATE_MIN_V with
+    the sign of its plane's bit."""
+    wrong = []
+    for latch, bit in wanted_latches(st).items():
+        try:
+            diff = volts[f"{latch}_p"] - volts[f"{latch}_n"]
+        except KeyError:
+            raise BenchError(f"stress {st.name}: {record} holds no {latch}_p or {latch}_n") from None
+        if abs(diff) < lane.LATCH_STATE_MIN_V or (diff > 0) != bool(bit):
+            wrong.append(f"{latch} {diff * 1e3:+.1f} mV (stream {bit})")
+    if wrong:
+        raise BenchError(f"stress {st.name}: {record} is not on the latches' states: "
+                         f"{len(wrong)} of {len(wanted_latches(st))} wrong: " + ", ".join(wrong[:12]))
+
+
+def control_section(text: str, commands: list[str]) -> str:
+    """The deck with its control section's commands replaced by ``commands`` (and ``quit``)."""
+    a, b = text.find("\n.control\n"), text.find("\n.endc\n")
+    if a < 0 or b < a:
+        raise BenchError("stress: the lane's deck has no .control ... .endc section")
+    return text[:a] + "\n.control\n" + "\n".join(commands + ["quit"]) + text[b:]
+
+
 def control_op(text: str, record: str) -> str:
     """The deck with its control section replaced by an operating point and ``print all``."""
-    a, b = text.find("\n.control\n"), text.find("\n.endc\n")
-    if a < 0 or b < a:
-        raise BenchError("stress: the lane's deck has no .control ... .endc section")
-    return text[:a] + f"\n.control\nset numdgt=10\nop\nprint all > {record}\nquit" + text[b:]
-
-
-# Above the kit's nominal temperature the whole slice's operating point is reached by a dc sweep
-# of temperature from TNOM_C to the corner's, in equal steps of at most TEMP_STEP_MAX_C, each
-# point by Newton from the one before; its last point, at the corner's temperature, is the
-# operating point (read_sweep_end; its temperature checked). From the complete seed (.nodeset)
-# Newton converged at tt (27 C), ff and ss_cold (-20 C) but not at ss (100 C): there it failed
-# from the seed, and from the deck's own converged answer too (a singular matrix at an output
-# HBT's internal collector node), dynamic gmin stepping failed and true gmin stepping took
-# about 10 minutes a state and put holding latches in the other state; the same deck with the
-# seed at 100 C and this sweep from 27 C converged by Newton at every point, 68 s of CPU, on
-# the streams' states (working run on the stress bench's ss deck of awake_00, working tree of
-# a2d453c; docs/failures.md, the whole slice's operating point at ss). The seed, made at the
-# corner's temperature, starts the first point; the seed decks themselves stay at the corner.
-# Below TNOM it does not serve: at ss_cold (-20 C) the sweep's first point, at 27 C from the
-# seed made at -20 C, failed Newton and ran more than 4 minutes (`signoff sim ... stress
-# --corner ss_cold`, 4f5573b, awake_00; stopped), where the op at -20 C converged from the seed
-# by Newton in about a minute (a2d453c); in that run's asleep_00, though, Newton and dynamic gmin
-# stepping failed from the seed and true gmin stepping ran into the bench's time-out.
-TNOM_C = 27.0                        # the kit's models' nominal temperature (their tnom)
-TEMP_STEP_MAX_C = 10.0
-
-
-def temp_sweep(c: Corner) -> tuple[float, float, int] | None:
-    """(start, step, points) of the whole deck's temperature sweep at corner c, or None at or
-    below TNOM_C (an operating point at the corner's temperature)."""
-    if c.temp <= TNOM_C:
-        return None
-    n = int(np.ceil((c.temp - TNOM_C) / TEMP_STEP_MAX_C))
-    return TNOM_C, (c.temp - TNOM_C) / n, n + 1
-
-
-def control_temp_sweep(text: str, record: str, c: Corner) -> str:
-    """The deck with its control section replaced by the temperature sweep of temp_sweep,
-    written as an ASCII raw file (read_sweep_end)."""
-    start, step, _ = temp_sweep(c)
-    a, b = text.find("\n.control\n"), text.find("\n.endc\n")
-    if a < 0 or b < a:
-        raise BenchError("stress: the lane's deck has no .control ... .endc section")
-    return (text[:a] + f"\n.control\ndc temp {start:g} {c.temp:g} {step:.9g} $ from TNOM to the "
-            f"corner (benches/stress.py temp_sweep)\nset filetype=ascii\nwrite {record}\nquit" + text[b:])
+    return control_section(text, ["set numdgt=10", "op", f"print all > {record}"])
 
 
 def asleep_text(text: str) -> str:
@@ -156,74 +176,400 @@ def asleep_text(text: str) -> str:
                      (IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")):
         hits = [i for i, ln in enumerate(lines) if ln.strip() == old]
         if len(hits) != 1:
-            raise BenchError(f"stress: the lane's deck holds {len(hits)} lines {old!r}, one expected")
+            raise BenchError(f"stress: the deck holds {len(hits)} lines {old!r}, one expected")
         lines[hits[0]] = new
     return "\n".join(lines) + "\n"
 
 
-def op_deck(run_dir: Path, stage: str, header: Path, netlist: Path, st: State, c: Corner,
-            codes: Codes, name: str, core_op: dict | None = None, nodeset: dict | None = None,
-            hold_latches: bool = False) -> Path:
-    """The lane's deck of ``stage`` for state st: an operating point that prints every node
-    (with hold_latches, the core seed deck's latch hold and release: benches.lane.core_pull_lines)."""
-    deck, _ = lane.write_deck(run_dir, stage, header, netlist, st.planes(), st.symbols(), c, 0.0,
-                              nodeset=nodeset, core_op=core_op, name=name, codes=codes,
-                              hold_latches=hold_latches)
-    text = deck.read_text()
-    if stage == "full" and temp_sweep(c) is not None:
-        text = control_temp_sweep(text, f"{name}.raw", c)
-    elif stage == "full":
-        text = control_op(text, f"{name}.txt")
+# ---------------------------------------------------------------- the start's targets asleep
+
+# startup.bias_deck's lines that sleep changes (its codes' source resistance is
+# lib.CODE_SOURCE_OHM): sleep through it to 0, the reference current of 100 uA.
+BIAS_SLEEP_LINE = f"Rsleep sleep 0 {lib.CODE_SOURCE_OHM}"
+BIAS_IREF_LINE = "Iref bvdd iref 100u"
+
+
+def asleep_bias_text(text: str) -> str:
+    """startup.bias_deck's deck asleep: sleep through its source resistance to chi (vdd), the
+    reference current 0."""
+    lines = text.splitlines()
+    for old, new in ((BIAS_SLEEP_LINE, f"Rsleep sleep chi {lib.CODE_SOURCE_OHM} $ stress: asleep"),
+                     (BIAS_IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")):
+        hits = [i for i, ln in enumerate(lines) if ln.strip() == old]
+        if len(hits) != 1:
+            raise BenchError(f"stress: the bias deck holds {len(hits)} lines {old!r}, one expected")
+        lines[hits[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def asleep_targets(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: Codes,
+                   name: str = "stress_bias_asleep") -> startup.Targets:
+    """The holds' targets asleep: startup.bias_deck (the bias path alone at the corner and
+    codes) with sleep high and iref 0 (asleep_bias_text), its three operating points read as
+    startup.bias_targets reads them."""
+    deck = startup.bias_deck(run_dir, header, netlist, c, codes, name)
+    deck.write_text(asleep_bias_text(deck.read_text()))
+    records = [f"{name}_0.txt", f"{name}_vcc.txt", f"{name}_vdd.txt"]
+    cpu = lib.run_ngspice(deck, records)
+    recs = [startup.read_print(run_dir / r) for r in records]
+    return startup.targets_from_records(*recs, c, cpu_s=cpu)
+
+
+# ---------------------------------------------------------------- the static deck
+
+# The state's static deck: the lane's deck with the start-up (lane.write_deck with start, on
+# ideal supplies), its bench sources held static. The selector phases at their t = 0 values
+# (slot 7 open: s7 at vdd, ramped with the supplies, the others at 0) and the plane streams at
+# the state's values (ramped: two equal plane cycles, so their PWL has no edge). The
+# quarter-rate clocks stay at their t = 0 values (ci and cq low) but for CLOCK_PERIODS periods
+# once the supplies' ramp has ended: a CML latch whose clock holds it from t = 0 (R2, R3a and R3
+# of the data muxes, R1, R2 and R3a of the tap muxes) has never been open and holds no state of
+# its stream, only its balance or whatever the ramp leaves; a few periods with the bias held at
+# its targets write every latch with its stream's bit (every stream of a plane is at the
+# plane's bit, so whichever slot a latch last took, its state is the plane's bit).
+CLOCK_PERIODS = 3                    # quarter-rate periods run after the ramp
+CLOCK_EDGE_S = 25e-12                # as the lane's clocks
+
+
+def clock_points(t_first_s: float, periods: int, low: float, high: float) -> list[tuple[float, float]]:
+    """A quarter-rate clock as PWL corners (t s, v): ``low`` from t = 0, then ``periods``
+    periods rising (50 % point) at t_first_s + k T4 and falling 2 UI later, edges CLOCK_EDGE_S,
+    then ``low`` again."""
+    h = CLOCK_EDGE_S / 2
+    if t_first_s - h <= 0 or periods < 1:
+        raise BenchError(f"stress: {periods} clock periods from {t_first_s * 1e12:.1f} ps")
+    pts = [(0.0, low)]
+    for k in range(periods):
+        t_r = t_first_s + k * lib.T4_S
+        t_f = t_r + 2 * UI_S
+        pts += [(t_r - h, low), (t_r + h, high), (t_f - h, high), (t_f + h, low)]
+    return pts
+
+
+def first_clock_edge_s(t_ci_s: float, after_s: float = startup.RAMP_S) -> float:
+    """ci's first rising edge (50 % point) of the lane's grid (t_ci_s + k T4) whose edge starts
+    after ``after_s`` (s): the clocks' first period once the supplies are up."""
+    k = max(0, math.ceil((after_s + CLOCK_EDGE_S / 2 - t_ci_s) / lib.T4_S))
+    return t_ci_s + k * lib.T4_S
+
+
+def static_clock_lines(t_ci_s: float, periods: int = CLOCK_PERIODS) -> list[str]:
+    """The four clock sources (on the start-up's ramped common mode, startup.CLOCK_CM_NET, with
+    the lane's 0.3 V swing on it: bench_sources with ramp): ci ``periods`` periods from the lane's
+    first edge after the ramp (first_clock_edge_s; t_ci_s is the lane's first ci edge), cq one
+    UI later, each at its t = 0 value (the _p side low) before and after."""
+    t0 = first_clock_edge_s(t_ci_s)
+    out = []
+    for name, t in (("cki", t0), ("ckq", t0 + UI_S)):
+        p = clock_points(t, periods, -0.15, 0.15)
+        for side, pts in (("p", p), ("n", [(t, -v) for t, v in p])):
+            out.append(f"V{name}_{side} {name}_s{side} {startup.CLOCK_CM_NET} {startup.pwl_text(pts)}"
+                       f" $ stress: {periods} periods, then held at its t = 0 value from "
+                       f"{pts[-1][0] * 1e9:.3f} ns")
+    return out
+
+
+def static_phase_lines(c: Corner) -> list[str]:
+    """The eight selector phases at their t = 0 values: s7 at vdd (ramped), the others 0."""
+    return [f"Vs{k} s{k}_s 0 " + (startup.ramp_pwl(c.vdd) if k == 7 else "0")
+            + " $ stress: held at its t = 0 value" for k in range(8)]
+
+
+def replace_sources(text: str, lines_by_name: dict) -> str:
+    """The deck with each source line named (its first word, e.g. Vcki_p) replaced by the given
+    line; a name that the deck holds other than once stops the bench."""
+    lines = text.splitlines()
+    for name, new in lines_by_name.items():
+        hits = [i for i, ln in enumerate(lines) if ln.split()[:1] == [name]]
+        if len(hits) != 1:
+            raise BenchError(f"stress: the deck holds {len(hits)} lines of source {name}, one expected")
+        lines[hits[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def static_sources(text: str, c: Corner, t_ci_s: float) -> str:
+    """The lane's deck with the start-up, its clocks and phases held (static_clock_lines,
+    static_phase_lines)."""
+    new = {ln.split()[0]: ln for ln in static_clock_lines(t_ci_s) + static_phase_lines(c)}
+    return replace_sources(text, new)
+
+
+# The channel at DC. Its lossless lines (channel/channel.spice: two T lines of td 0.6 ns) hold a
+# transient's step to about twice their delay, 1.2 ns, ringing by 11 mV from point to point
+# (a working settle of awake_00 at tt with the channel: 1.2 ns steps from 0.5 to 1 us), so a
+# settle of seconds could not take the steps it needs. At DC the channel is a series resistance
+# a side (its inductors short, its capacitors open, its lines a through path; no DC path to
+# ground, which characterise.read_channel_dc checks to 1 ppm), found by one op of the channel
+# alone (characterise.write_channel_dc_deck, as the characterisation's static deck uses it):
+# that resistance stands for it, with the bench receiver behind it, and the state's DC point is
+# the same. The start-up's .ic lines are on the channel's capacitor nodes and the receiver's
+# (startup.Start.channel_lines): the channel's nodes are gone, and the receiver now sits on the
+# pads through 1.4 ohm, so they go too (every node then starts at 0 V, the pads' too: with the
+# receiver's .ic at the pads' later voltage kept, 1.7 A through that 1.4 ohm at t = 0 cut
+# ngspice's first step below its least step at ss_cold, asleep_00, working run of dc487c4).
+def channel_dc(run_dir: Path) -> tuple[tuple[float, float], float]:
+    """The channel's DC resistance a side (ohm) and the CPU s of its op."""
+    deck = characterise.write_channel_dc_deck(run_dir)
+    cpu = lib.run_ngspice(deck, "char_chdc.txt")
+    return characterise.read_channel_dc(run_dir / "char_chdc.txt"), cpu
+
+
+def channel_dc_text(text: str, ohms: tuple[float, float]) -> str:
+    """The deck with the channel (lib.channel_receiver_lines: its .include and instance xch)
+    replaced by its DC resistances (pad_p to rx_p, pad_n to rx_n) and the start-up's .ic lines,
+    which name only the channel's and the receiver's nodes, left out. A deck without that
+    channel, or an .ic on any other node, stops the bench."""
+    rx = lib.channel_receiver_lines()
+    if [ln.split()[0] for ln in rx[:3]] != [".include", "*", "xch"]:
+        raise BenchError("stress: channel_receiver_lines is not include, comment, channel: its DC "
+                         "path cannot stand in")
+    lines = text.splitlines()
+    for old in (rx[0], rx[2]):
+        if sum(1 for ln in lines if ln == old) != 1:
+            raise BenchError(f"stress: the deck holds the line {old!r} other than once")
+    other = [n for n in startup.ic_nodes(lines) if not n.lower().startswith(("xch.", "rx_"))]
+    if other:
+        raise BenchError(f"stress: an .ic on a node that is neither the channel's nor the "
+                         f"receiver's: {', '.join(other[:4])}")
+    rp, rn = ohms
+    out = []
+    for ln in lines:
+        if ln == rx[0] or ln.split()[:1] == [".ic"]:
+            continue
+        if ln == rx[2]:
+            out += ["* --- the channel's DC path (benches/stress.py channel_dc: char_chdc.sp)",
+                    f"Rchdc_p pad_p rx_p {rp:.9g}", f"Rchdc_n pad_n rx_n {rn:.9g}"]
+            continue
+        out.append(ln)
+    if any("xch." in ln.lower() for ln in out if not ln.startswith("*")):
+        raise BenchError("stress: a line of the deck still names a node of the channel")
+    return "\n".join(out) + "\n"
+
+
+# The settle: after the start-up's aids are released (benches/startup.py released_by_s, 6.5 ns
+# without the package) and the clocks stopped, nothing in the deck switches, and the transient
+# runs on to SETTLE_S under gear (its damping is what a settle wants; no waveform is read) with a
+# step ceiling of SETTLE_MAX_STEP_S, writing every node from SETTLE_RECORD_S on (ASCII raw). Its
+# end seeds the operating point (op_deck), and Newton converges from it only once the nodes
+# held by off devices alone have come near their DC values by leakage: asleep_00 at tt (working
+# runs, dc487c4) had tx_c2c's emitters en at 1.707 V at 40 ns against 1.202 V at DC, and from
+# there the op failed Newton and fell to gmin stepping, while from the settle's end at 1 ms
+# (en at DC to 0.1 mV) it converged in 14 iterations; at ss_cold the mux latches' tails were
+# still 169 mV from DC at 100 ms, and from there Newton converged in 36 iterations. ngspice's
+# least step is 1e-11 of the ceiling: with 0.1 s it cut the start's steps below it at tt
+# (awake_01, 2.1 ns into the ramp), with 1 ms it did not.
+SETTLE_S = 100e-3
+SETTLE_RECORD_S = 95e-3
+SETTLE_MAX_STEP_S = 1e-3
+SETTLE_OPTIONS = (".options method=gear reltol=1e-3 klu $ the stress bench's settle: gear (no "
+                  "waveform is read), KLU with a Sparse 1.3 rerun on a failure (characterise.run_deck)")
+
+
+def control_settle(text: str, record: str) -> str:
+    """The control section of the settle: a transient from t = 0 under uic to SETTLE_S, its
+    points from SETTLE_RECORD_S on written to ``record`` (ASCII raw: tl.stress.read_raw)."""
+    return control_section(text, [
+        f"tran 1n {SETTLE_S:g} {SETTLE_RECORD_S:g} {SETTLE_MAX_STEP_S:g} uic "
+        f"$ the start-up of benches/startup.py, then the static slice settling",
+        "set filetype=ascii", f"write {record}"])
+
+
+def settle_deck(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner, codes: Codes,
+                start: startup.Start, ohms: tuple[float, float], name: str) -> Path:
+    """The state's static deck (lane.write_deck with the start-up; static_sources; the channel's
+    DC path, channel_dc_text; the settle's options and control; asleep_text when asleep)."""
+    deck, t_phase0_s = lane.write_deck(run_dir, "full", header, netlist, st.planes(), st.symbols(),
+                                       c, SETTLE_S, codes=codes, start=start, name=name)
+    text = static_sources(deck.read_text(), c, lane.first_ci_edge_s(t_phase0_s))
+    opts = [ln for ln in text.splitlines() if ln.strip() == lane.LANE_KLU_OPTIONS]
+    if len(opts) != 1:
+        raise BenchError(f"stress: {deck.name} holds {len(opts)} lines of the lane's options, one expected")
+    text = text.replace(lane.LANE_KLU_OPTIONS, SETTLE_OPTIONS)
+    text = control_settle(channel_dc_text(text, ohms), f"{name}.raw")
     if st.asleep:
         text = asleep_text(text)
     deck.write_text(text)
     return deck
 
 
-def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner,
-              codes: Codes) -> tuple[Path, dict, float]:
-    """Seeds and the whole slice's operating point of one state: (deck, voltages, CPU s)."""
-    name = f"stress_{st.name}"
+def read_settle(path: Path) -> tuple[float, dict, float, dict]:
+    """The settle's record (control_settle): (t of its first point, its nodes, t of its last
+    point, its nodes), the nodes as lane.is_netlist_node keeps them. A record that is missing,
+    garbled, holds no time scale or one point only stops the bench."""
+    if not Path(path).is_file():
+        raise BenchError(f"stress: no record {Path(path).name}")
+    try:
+        names, points = stress.read_raw(Path(path).read_text(errors="replace"))
+    except stress.StressError as e:
+        raise BenchError(f"stress: {Path(path).name}: {e}") from None
+    if names[0] != "time" or len(points) < 2:
+        raise BenchError(f"stress: {Path(path).name} is not a transient of two points or more")
+    keep = [i for i, n in enumerate(names) if i == 0 or lane.is_netlist_node(n)]
+    first = {names[i]: points[0][i] for i in keep[1:]}
+    last = {names[i]: points[-1][i] for i in keep[1:]}
+    return points[0][0], first, points[-1][0], last
+
+
+# The state's point: the whole slice's DC operating point at the corner, by Newton from the
+# settle's end. Its deck is lane.write_deck's without the start-up (ideal supplies, the bench
+# sources at their values at t = 0, which are the settle's static values once its clocks have
+# stopped; the channel's DC path as in the settle), seeded (.nodeset) with every node of the
+# settle's end, the kit devices' own nodes among them, but the start-up's control nets (su_*,
+# not in this deck). The kit devices' nodes are seeded although benches/lane.py kit_internal
+# found them to stall Newton in the seed decks of before: here, without them, the op of
+# asleep_00 at tt from the settle's end at 1 ms met "The temperature limiting function received
+# NaN" and fell to gmin stepping, and with them it converged in 14 iterations (working runs,
+# dc487c4; awake_00 at tt 12 iterations). At and below the kit's nominal temperature TNOM_C,
+# one `op`. Above it (ss, 100 C) Newton does not converge from the seed, complete or not (the
+# same NaN, then dynamic gmin stepping, awake_00 and asleep_00), so the point is reached by a dc
+# sweep of temperature from TNOM_C to the corner's in equal steps of at most TEMP_STEP_MAX_C,
+# its first point from the seed and each next one by Newton from the one before, its last point
+# the operating point (awake_00: 9 points, 71 iterations, 69 s), as the bench did before the
+# start-up. A point that Newton alone does not give (the log shows gmin or source stepping or
+# the transient op) stops the bench: stepping can land a holding latch, or the whole slice,
+# elsewhere (docs/failures.md, the whole slice's operating point).
+TNOM_C = 27.0                        # the kit's models' nominal temperature (their tnom)
+TEMP_STEP_MAX_C = 10.0
+
+
+def temp_sweep(c: Corner) -> tuple[float, float, int] | None:
+    """(start, step, points) of the temperature sweep at corner c, or None at or below TNOM_C
+    (an op at the corner's temperature)."""
+    if c.temp <= TNOM_C:
+        return None
+    n = int(math.ceil((c.temp - TNOM_C) / TEMP_STEP_MAX_C))
+    return TNOM_C, (c.temp - TNOM_C) / n, n + 1
+
+
+def op_seed(volts: dict) -> dict:
+    """The op's .nodeset from the settle's end: every node but the start-up's control nets."""
+    return {k: v for k, v in volts.items() if not k.startswith("su_")}
+
+
+def op_commands(c: Corner, name: str) -> list[str]:
+    """The op deck's control: an op printing every node to NAME.txt, or above TNOM_C the
+    temperature sweep written to NAME.raw (ASCII raw); the iterations counted either way."""
+    sweep = temp_sweep(c)
+    if sweep is None:
+        return ["set numdgt=10", "op", "rusage totiter", f"print all > {name}.txt"]
+    start, step, _ = sweep
+    return [f"dc temp {start:g} {c.temp:g} {step:.9g} $ from TNOM to the corner (benches/stress.py "
+            f"temp_sweep)", "rusage totiter", "set filetype=ascii", f"write {name}.raw"]
+
+
+def op_deck(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner, codes: Codes,
+            ohms: tuple[float, float], seed: dict, name: str) -> tuple[Path, str]:
+    """The state's operating-point deck (the channel's DC path in its place, as the settle's)
+    seeded with ``seed``: (deck, its record's name)."""
+    deck, _ = lane.write_deck(run_dir, "full", header, netlist, st.planes(), st.symbols(), c, 0.0,
+                              nodeset=seed, name=name, codes=codes)
+    text = control_section(channel_dc_text(deck.read_text(), ohms), op_commands(c, name))
     if st.asleep:
-        # asleep the tails are off: the latches have no state to hold
-        core_deck = op_deck(run_dir, "seed_core", header, netlist, st, c, codes, f"{name}_seed_core")
-        cpu = lib.run_ngspice(core_deck, f"{name}_seed_core.txt")
-        core = lane.read_op_print(run_dir / f"{name}_seed_core.txt")
-    else:
-        # awake the muxes' latches must hold the streams' state: the latch-holding deck, its
-        # pulls released in a short transient (benches.lane.core_pull_lines), as the lane's.
-        # With the hv leaves the core's own operating point at ss_cold failed gmin and source
-        # stepping and ran 4.75 min in the transient op (stopped; docs/failures.md)
-        core, cpu = lane.hold_seed(run_dir, header, netlist, st.planes(), st.symbols(), c, codes,
-                                   f"{name}_seed_core")
-    out_deck = op_deck(run_dir, "seed_out", header, netlist, st, c, codes, f"{name}_seed_out",
-                       core_op=core)
-    cpu += lib.run_ngspice(out_deck, f"{name}_seed_out.txt")
-    out = lane.read_op_print(run_dir / f"{name}_seed_out.txt")
-    deck = op_deck(run_dir, "full", header, netlist, st, c, codes, name,
-                   nodeset=lane.whole_seed(core, out, c))
-    if temp_sweep(c) is not None:
-        cpu += lib.run_ngspice(deck, f"{name}.raw")
-        temp, volts = lane.read_sweep_end(run_dir / f"{name}.raw", with_scale=True)
-        if abs(temp - c.temp) > 1e-6:
-            raise BenchError(f"stress {st.name}: the temperature sweep ended at {temp:g} C, not at "
-                             f"the corner's {c.temp:g} C")
-        if len(volts) < 2 or "pad_p" not in volts:
-            raise BenchError(f"stress {st.name}: {name}.raw holds no node of the slice")
-    else:
-        cpu += lib.run_ngspice(deck, f"{name}.txt")
-        try:
-            volts = stress.read_op_file(run_dir / f"{name}.txt")
-        except stress.StressError as e:
-            raise BenchError(f"stress {st.name}: {e}") from None
+        text = asleep_text(text)
+    deck.write_text(text)
+    return deck, f"{name}.txt" if temp_sweep(c) is None else f"{name}.raw"
+
+
+def op_iterations(log_text: str) -> int:
+    """The op's (or the sweep's) Newton iterations from its log: one line ``Total iterations = N``."""
+    hits = re.findall(r"^Total iterations = (\d+)\s*$", log_text, re.M)
+    if len(hits) != 1:
+        raise BenchError(f"stress: {len(hits)} lines 'Total iterations = N' in the op's log, one expected")
+    return int(hits[0])
+
+
+def stepping_lines(log_text: str) -> list[str]:
+    """The log's lines that say ngspice left Newton: gmin or source stepping, the transient op."""
+    return [ln.strip() for ln in log_text.splitlines()
+            if re.search(r"gmin stepping|source stepping|transient op", ln, re.I)]
+
+
+def read_op_record(path: Path, c: Corner) -> dict:
+    """The op deck's record: the op's print (tl.stress.read_op_file) or the sweep's last point,
+    which must be at the corner's temperature."""
+    try:
+        if temp_sweep(c) is None:
+            return stress.read_op_file(path)
+        if not Path(path).is_file():
+            raise stress.StressError(f"{Path(path).name}: no record")
+        names, points = stress.read_raw(Path(path).read_text(errors="replace"))
+    except stress.StressError as e:
+        raise BenchError(f"stress: {e}") from None
+    start, _, n = temp_sweep(c)
+    if names[0] != "temp-sweep" or len(points) != n or abs(points[-1][0] - c.temp) > 1e-6:
+        raise BenchError(f"stress: {Path(path).name} is not the sweep from {start:g} C to "
+                         f"{c.temp:g} C in {n} points ({names[0]}, {len(points)} points, the last "
+                         f"at {points[-1][0]:g})")
+    return stress.raw_point(names, points[-1])
+
+
+# ---------------------------------------------------------------- how near the settle's end is
+
+def terminal_nets(devices) -> set:
+    """Every net on a terminal of a measured device (sg13_lv MOS, HBT)."""
+    return {net for d in devices if d.model in stress.LV_MOS + stress.HBT for _, net in d.nets}
+
+
+@dataclass(frozen=True)
+class Nearness:
+    """The settle's end against the operating point, on the measured devices' terminal nets."""
+    worst_pair_v: float              # the op's worst sg13_lv pair, settle's end minus op (V)
+    net: str                         # the terminal net that moved most
+    net_v: float                     # its settle's end minus op (V)
+    thermal: str                     # the HBT whose thermal node moved most
+    thermal_k: float                 # its settle's end minus op (K)
+
+
+def nearness(devices, settle: dict, op: dict, worst: stress.PairStress) -> Nearness:
+    """How near the settle's end is to the operating point (Nearness). A net of the devices
+    missing from either record raises StressError."""
+    x, y = worst.nets
+    pair = ((stress.net_voltage(settle, x) - stress.net_voltage(settle, y))
+            - (stress.net_voltage(op, x) - stress.net_voltage(op, y)))
+    nets = sorted(terminal_nets(devices))
+    diffs = [(stress.net_voltage(settle, n) - stress.net_voltage(op, n), n) for n in nets]
+    dv, net = max(diffs, key=lambda p: abs(p[0]))
+    th = [(settle[f"{d.path}.t"] - op[f"{d.path}.t"], d.path) for d in devices
+          if d.model in stress.HBT and f"{d.path}.t" in settle and f"{d.path}.t" in op]
+    if not th:
+        raise stress.StressError("no HBT thermal node in both records")
+    dk, hbt = max(th, key=lambda p: abs(p[0]))
+    return Nearness(worst_pair_v=pair, net=net, net_v=dv, thermal=hbt, thermal_k=dk)
+
+
+def describe_nearness(n: Nearness) -> str:
+    return (f"the settle's end against the operating point: the worst pair {n.worst_pair_v * 1e3:+.2f} mV, "
+            f"most moved terminal net {n.net} {n.net_v * 1e3:+.1f} mV, thermal node {n.thermal}.t "
+            f"{n.thermal_k:+.3f} K")
+
+
+def run_state(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner, codes: Codes,
+              start: startup.Start, ohms: tuple[float, float]) -> tuple[Path, dict, dict, float, int]:
+    """One state: its settle (settle_deck), then its operating point by Newton from the settle's
+    end (op_deck), the latches checked on both awake. Returns (the settle's deck, the settle's
+    end, the operating point, CPU s of both, the op's iterations). An op that Newton alone does
+    not give stops the bench."""
+    name = f"stress_{st.name}"
+    deck = settle_deck(run_dir, header, netlist, st, c, codes, start, ohms, name)
+    cpu = characterise.run_deck(deck, f"{name}.raw")
+    t0, _, t1, settle = read_settle(run_dir / f"{name}.raw")
+    if abs(t1 - SETTLE_S) > 1e-9 * SETTLE_S or t0 < SETTLE_RECORD_S * (1 - 1e-9):
+        raise BenchError(f"stress {st.name}: the settle's record spans {t0:g} to {t1:g} s, not "
+                         f"{SETTLE_RECORD_S:g} to {SETTLE_S:g} s")
     if not st.asleep:
-        # the whole slice's answer must hold the streams' states too: at ss (working tree of
-        # 6f8e46c) its true gmin stepping, after Newton failed from the seed, put the tap muxes'
-        # holding latches and the data muxes' R2 and R3a in the other state (the taps' outputs
-        # flipped, pads -489 mV in place of the state's level), which the pads' sign and size
-        # alone (level_matches) let through
-        lane.check_latch_states(volts, st.planes(), "the whole slice's")
-    return deck, volts, cpu
+        check_latch_states(settle, st, "the settle's end")
+    op_name = f"{name}_op"
+    odeck, record = op_deck(run_dir, header, netlist, st, c, codes, ohms, op_seed(settle), op_name)
+    cpu += lib.run_ngspice(odeck, record)
+    log = odeck.with_suffix(".log").read_text(errors="replace")
+    left = stepping_lines(log)
+    if left:
+        raise BenchError(f"stress {st.name}: the operating point from the settle's end needed more "
+                         f"than Newton ({'; '.join(left[:3])}; {odeck.with_suffix('.log').name})")
+    volts = read_op_record(run_dir / record, c)
+    if not st.asleep:
+        check_latch_states(volts, st, "the operating point")
+    return deck, settle, volts, cpu, op_iterations(log)
 
 
 def deck_files(deck: Path, header: Path) -> list[Path]:
@@ -291,10 +637,22 @@ def main(argv=None) -> int:
         sys.stderr.write(f"stress {c.name}: GIVEN codes z {codes.z} mc {codes.mc} lc {codes.lc} "
                          f"tc {codes.tc}, not the corner's trained codes (--given-codes)\n")
     cpu_ops = 0.0
+    starts = {}
+    if any(not st.asleep for st in states):
+        t = startup.bias_targets(run_dir, files.header, files.netlist, c, codes)
+        starts[False] = startup.Start(targets=t, package=STRESS_PACKAGE)
+        cpu_ops += t.cpu_s
+    if any(st.asleep for st in states):
+        t = asleep_targets(run_dir, files.header, files.netlist, c, codes)
+        starts[True] = startup.Start(targets=t, package=STRESS_PACKAGE)
+        cpu_ops += t.cpu_s
+    ohms, cpu = channel_dc(run_dir)
+    cpu_ops += cpu
     devices = None
     results = {}
     for st in states:
-        deck, volts, cpu = run_state(run_dir, files.header, files.netlist, st, c, codes)
+        deck, settle, volts, cpu, iters = run_state(run_dir, files.header, files.netlist, st, c,
+                                                    codes, starts[st.asleep], ohms)
         cpu_ops += cpu
         if devices is None:
             devices = deck_devices(deck, files.header)
@@ -302,23 +660,28 @@ def main(argv=None) -> int:
             lv = stress.lv_stresses(devices, volts)
             hbt = stress.worst_hbt(devices, volts)
             pad = stress.net_voltage(volts, "pad_p") - stress.net_voltage(volts, "pad_n")
+            if not lv:
+                raise stress.StressError("no sg13_lv device in the deck")
+            near = nearness(devices, settle, volts, lv[0])
         except stress.StressError as e:
             raise BenchError(f"stress {st.name}: {e}") from None
-        if not lv:
-            raise BenchError("stress: no sg13_lv device in the deck")
         if not st.asleep and not level_matches(st.msb, st.lsb, pad):
             raise BenchError(f"stress {st.name}: the pads sit at {pad * 1e3:+.1f} mV, not the "
                              f"static level of streams {st.msb}{st.lsb} (sign of the MSB, at least "
                              f"{LEVEL_MIN_V * 1e3:.0f} mV): the operating point is not that state")
-        results[st.name] = (st, lv, hbt, pad, cpu)
+        note = (f"operating point by Newton from the settle's end at {SETTLE_S * 1e3:g} ms, "
+                f"{iters} iterations ({'op' if temp_sweep(c) is None else 'temperature sweep from TNOM'}); "
+                + describe_nearness(near))
+        results[st.name] = (st, lv, hbt, pad, cpu, note)
 
     over_lines = []
-    for name, (st, lv, hbt, pad, cpu) in results.items():
+    for name, (st, lv, hbt, pad, cpu, note) in results.items():
         over = [p for p in lv if p.magnitude > LV_LIMIT_V]
         sys.stderr.write(f"stress {c.name} {name}: pads {pad * 1e3:+.1f} mV; worst sg13_lv "
                          f"{lv[0].describe()}; worst V_CE {hbt.vce.describe()}; worst V_EB "
                          f"{hbt.veb.describe()}; {len(over)} sg13_lv devices over "
                          f"{LV_LIMIT_V} V; ngspice {cpu:.1f} s CPU\n")
+        sys.stderr.write(f"stress {c.name} {name}: {note}\n")
         for p in over:
             over_lines.append(f"{name} {abs(p.volts):.3f} {p.describe()}")
     (run_dir / "stress_over.txt").write_text(

@@ -204,3 +204,46 @@ def test_the_kit_inductor_is_known_and_not_measured():
     assert sorted(d.path for d in both if d.model != "inductor2") == sorted(d.path for d in base)
     w = stress.worst_lv(both, op())
     assert (w.device, w.pair) == ("xtop.xa.xmt", ("d", "b"))
+
+
+# ---------------------------------------------------------------- ngspice's ASCII raw file
+
+# settle_small.raw: three points of a hand-written transient, 50, 75 and 100 ms; pad_p 1.8000,
+# 1.8010, 1.8015 V; a latch output 2.50, 2.45, 2.40 V; an internal (#) node and a current.
+def test_raw_file_is_read_point_by_point():
+    names, points = stress.read_raw((CASES / "settle_small.raw").read_text())
+    assert names == ["time", "pad_p", "xtx.xmuxm.p0_p", "xtx.xmuxm.xp0.xqd1#dbg", "i(vvcc)"]
+    assert [p[0] for p in points] == [pytest.approx(0.05), pytest.approx(0.075), pytest.approx(0.1)]
+    assert [p[1] for p in points] == [pytest.approx(1.8), pytest.approx(1.801), pytest.approx(1.8015)]
+    last = stress.raw_point(names, points[-1])
+    assert last["xtx.xmuxm.p0_p"] == pytest.approx(2.40) and last["i(vvcc)"] == pytest.approx(-0.0659)
+    assert "time" not in last and stress.raw_point(names, points[0])["xtx.xmuxm.p0_p"] == pytest.approx(2.5)
+
+
+def _raw_garbled(how: str) -> str:
+    text = (CASES / "settle_small.raw").read_text()
+    lines = text.splitlines()
+    if how == "points":          # one point fewer than the header says
+        return text.replace("No. Points: 3", "No. Points: 4")
+    if how == "variables":       # a variable line missing
+        return "\n".join(ln for ln in lines if "i(vvcc)" not in ln or "current" not in ln)
+    if how == "index":           # the second point numbered out of order
+        return text.replace(" 1\t7.5", " 2\t7.5", 1)
+    if how == "nan":
+        return text.replace("2.400000000000000e+00", "nan")
+    if how == "word":
+        return text.replace("2.400000000000000e+00", "2.4V")
+    if how == "twice":
+        return text.replace("v(pad_p)", "v(xtx.xmuxm.p0_p)")
+    if how == "no_values":
+        return "\n".join(ln for ln in lines if ln != "Values:")
+    if how == "empty":
+        return ""
+    raise AssertionError(how)
+
+
+@pytest.mark.parametrize("how", ["points", "variables", "index", "nan", "word", "twice",
+                                 "no_values", "empty"])
+def test_garbled_raw_file_fails(how):
+    with pytest.raises(stress.StressError):
+        stress.read_raw(_raw_garbled(how))

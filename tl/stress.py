@@ -242,6 +242,67 @@ def read_op_file(path: Path) -> dict:
     return read_op_print(path.read_text(errors="replace"))
 
 
+def read_raw(text: str) -> tuple[list[str], list[list[float]]]:
+    """The points of an ngspice ASCII raw file (``set filetype=ascii``, ``write``): ``No.
+    Variables: N``, ``No. Points: P``, ``Variables:`` with N lines ``k name type``, then
+    ``Values:`` with P points, each its index and then N values (the first on the index's line).
+    Returns (names, points): names in lower case with ``v(...)`` unwrapped (``i(...)`` kept), the
+    first the scale (time, or a sweep's variable); points[p][k] the k-th name's value at point p.
+    A count, header, index or value that is missing, out of order, unparsed or not finite
+    raises StressError."""
+    lines = text.splitlines()
+
+    def count(key: str) -> int:
+        hits = [ln for ln in lines if ln.startswith(key)]
+        if len(hits) != 1:
+            raise StressError(f"{len(hits)} lines {key!r} in the raw file, one expected")
+        try:
+            return int(hits[0].split(":", 1)[1])
+        except ValueError:
+            raise StressError(f"not a count: {hits[0]!r}") from None
+
+    n_vars, n_points = count("No. Variables:"), count("No. Points:")
+    if n_vars < 2 or n_points < 1:
+        raise StressError(f"a raw file of {n_vars} variables and {n_points} points")
+    try:
+        v0, d0 = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise StressError("the raw file has no Variables: or Values: section") from None
+    if d0 != v0 + 1 + n_vars:
+        raise StressError(f"{d0 - v0 - 1} variable lines, {n_vars} expected")
+    names = []
+    for ln in lines[v0 + 1:d0]:
+        w = ln.split()
+        if len(w) != 3 or w[0] != str(len(names)):
+            raise StressError(f"not a line of the variables: {ln!r}")
+        name = w[1].lower()
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    if len(set(names)) != len(names):
+        raise StressError("a variable named twice in the raw file")
+    words = " ".join(lines[d0 + 1:]).split()
+    if len(words) != n_points * (n_vars + 1):
+        raise StressError(f"{len(words)} words of values, {n_points} points of {n_vars} values "
+                          f"and an index expected")
+    points = []
+    for p in range(n_points):
+        row = words[p * (n_vars + 1):(p + 1) * (n_vars + 1)]
+        if row[0] != str(p):
+            raise StressError(f"point {p} is numbered {row[0]!r}")
+        try:
+            vals = [float(x) for x in row[1:]]
+        except ValueError:
+            raise StressError(f"not a number at point {p}: {row[1:]!r}"[:200]) from None
+        if not all(math.isfinite(v) for v in vals):
+            raise StressError(f"a value at point {p} is not finite")
+        points.append(vals)
+    return names, points
+
+
+def raw_point(names: Sequence[str], point: Sequence[float]) -> dict:
+    """One point of read_raw as {name: value}, the scale (names[0]) left out."""
+    return dict(zip(names[1:], point[1:]))
+
+
 def net_voltage(volts: dict, net: str) -> float:
     """V(net): 0 for a global ground, else the operating point's; a net it does not hold
     raises StressError."""

@@ -1,0 +1,257 @@
+"""Known-answer tests of the stress bench's own steps (benches/stress.py): the static sources, the
+latches' wanted states, the channel's DC path, the asleep edits, the settle's record and drift,
+the temperature sweep and the op check's log. Each answer is worked out by hand from the lane's
+timing (benches/lane.py, benches/lib.py) or from the hand-made inputs here."""
+from pathlib import Path
+
+import pytest
+
+from benches import lane, lib, startup
+from benches import stress as bench
+from tl import stress
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/stress"
+TT = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27.0)
+SS = lib.Corner(name="ss", vdd=1.14, vcc=2.375, temp=100.0)
+UI = lib.UI_S
+
+
+# ---------------------------------------------------------------- the clocks
+
+def test_clock_runs_its_periods_then_stays_at_its_t0_value():
+    # first rise at 1000 ps, 2 periods of 4 UI (390.625 ps), high for 2 UI (195.3125 ps), 25 ps edges
+    pts = bench.clock_points(1000e-12, 2, -0.15, 0.15)
+    t = [round(p[0] * 1e12, 4) for p in pts]
+    v = [p[1] for p in pts]
+    assert t == [0.0, 987.5, 1012.5, 1182.8125, 1207.8125,
+                 1378.125, 1403.125, 1573.4375, 1598.4375]
+    assert v == [-0.15, -0.15, 0.15, 0.15, -0.15, -0.15, 0.15, 0.15, -0.15]
+
+
+@pytest.mark.parametrize("t_first,periods", [(10e-12, 1), (1e-9, 0)])
+def test_clock_without_room_or_periods_fails(t_first, periods):
+    with pytest.raises(SystemExit):
+        bench.clock_points(t_first, periods, -0.15, 0.15)
+
+
+def test_first_clock_edge_is_the_lanes_first_after_the_ramp():
+    # the lane's ci edge at 258.2421875 ps (t_phase0 3.25 UI): the first of its grid whose edge
+    # starts after the 2.5 ns ramp is 6 periods on, 2601.9921875 ps (5 periods, 2211.4 ps, is before)
+    t_ci = lane.first_ci_edge_s(2 * UI + lane.STREAM_LEAD_UI * UI)
+    assert t_ci == pytest.approx(258.2421875e-12)
+    assert bench.first_clock_edge_s(t_ci) == pytest.approx(2601.9921875e-12)
+    assert bench.first_clock_edge_s(t_ci, after_s=0.0) == pytest.approx(t_ci)
+
+
+def test_static_clocks_cq_a_ui_after_ci_and_the_n_sides_inverted():
+    t_ci = lane.first_ci_edge_s(2 * UI + lane.STREAM_LEAD_UI * UI)
+    lines = {ln.split()[0]: ln for ln in bench.static_clock_lines(t_ci)}
+    assert sorted(lines) == ["Vcki_n", "Vcki_p", "Vckq_n", "Vckq_p"]
+
+    def corners(name):
+        w = lines[name].split("PWL(")[1].split(")")[0].split()
+        return [(float(a[:-1]) * 1e-12, float(b)) for a, b in zip(w[::2], w[1::2])]
+    ci, cq, cin = corners("Vcki_p"), corners("Vckq_p"), corners("Vcki_n")
+    assert len(ci) == 1 + 4 * bench.CLOCK_PERIODS
+    assert ci[0] == (0.0, -0.15) and ci[-1][1] == -0.15          # ci_p low at t = 0 and after
+    assert cq[1][0] - ci[1][0] == pytest.approx(UI)              # cq one UI later
+    assert [v for _, v in cin] == [-v for _, v in ci]            # the n side inverted
+    assert all(ln.split()[2] == startup.CLOCK_CM_NET for ln in lines.values())
+
+
+def test_static_sources_replace_the_lanes_clocks_and_phases():
+    planes = [(0, (1 << 32) - 1)] * 2
+    src, t_ci = lane.bench_sources(planes, TT, 2 * UI + lane.STREAM_LEAD_UI * UI, ramp=True)
+    text = bench.static_sources("\n".join(src) + "\n", TT, t_ci)
+    by = {ln.split()[0]: ln for ln in text.splitlines() if ln.split()}
+    for k in range(7):
+        assert by[f"Vs{k}"].split()[3] == "0"                    # phases 0 .. 6 at 0 V
+    assert by["Vs7"].split()[3] == startup.ramp_pwl(TT.vdd).split()[0]   # s7 at vdd, ramped
+    assert "PULSE" not in text
+    # the streams keep their lines: every LSB stream ramps to vdd, every MSB one stays 0
+    assert by["Vl5"].split("PWL(")[1].split()[-1] == "1.2)"
+    assert by["Vm5"].split("PWL(")[1].split()[-1] == "0)"
+
+
+def test_a_source_missing_or_twice_fails():
+    with pytest.raises(SystemExit, match="0 lines of source Vs3"):
+        bench.replace_sources("Vs2 s2_s 0 0\n", {"Vs3": "Vs3 s3_s 0 0"})
+    with pytest.raises(SystemExit, match="2 lines of source Vs3"):
+        bench.replace_sources("Vs3 a 0 0\nVs3 b 0 0\n", {"Vs3": "Vs3 s3_s 0 0"})
+
+
+# ---------------------------------------------------------------- the latches
+
+def _latches_at(st, **moves):
+    rec = {}
+    for name, bit in bench.wanted_latches(st).items():
+        rec[f"{name}_p"], rec[f"{name}_n"] = (2.5, 2.2) if bit else (2.2, 2.5)
+    rec.update({k.replace("__", "."): v for k, v in moves.items()})
+    return rec
+
+
+def test_every_latch_wants_its_planes_bit():
+    st = bench.State(False, 1, 0)
+    want = bench.wanted_latches(st)
+    assert len(want) == 32
+    assert {want[f"xtx.{m}.{l}"] for m in ("xmuxm", "xmuxtm") for l in startup.LATCH_HOLD} == {1}
+    assert {want[f"xtx.{m}.{l}"] for m in ("xmuxl", "xmuxtl") for l in startup.LATCH_HOLD} == {0}
+    bench.check_latch_states(_latches_at(st), st, "a record")
+
+
+@pytest.mark.parametrize("node,value,why", [
+    ("xtx__xmuxm__r2_p", 1.9, "xtx.xmuxm.r2 -300.0 mV \\(stream 1\\)"),  # the other state
+    ("xtx__xmuxm__r2_n", 2.5, "xtx.xmuxm.r2 \\+0.0 mV \\(stream 1\\)"),   # its balance
+    ("xtx__xmuxtl__r3a_n", 2.205, "xtx.xmuxtl.r3a -5.0 mV \\(stream 0\\)"),  # under 0.1 V: no state
+])
+def test_a_latch_off_its_state_fails(node, value, why):
+    st = bench.State(False, 1, 0)
+    with pytest.raises(SystemExit, match=why):
+        bench.check_latch_states(_latches_at(st, **{node: value}), st, "a record")
+
+
+def test_a_latch_missing_from_the_record_fails():
+    st = bench.State(False, 0, 0)
+    rec = _latches_at(st)
+    del rec["xtx.xmuxl.p3_n"]
+    with pytest.raises(SystemExit, match="xtx.xmuxl.p3"):
+        bench.check_latch_states(rec, st, "a record")
+
+
+# ---------------------------------------------------------------- asleep
+
+def test_asleep_edits_sleep_and_iref():
+    text = "Iref bvdd iref 100u\nRsleep sleep 0 1k\nRz0 z0 chi 1k\n"
+    out = bench.asleep_text(text).splitlines()
+    assert out[0].split()[:4] == ["Iref", "bvdd", "iref", "0"]
+    assert out[1].split()[:4] == ["Rsleep", "sleep", "chi", "1k"]
+    assert out[2] == "Rz0 z0 chi 1k"
+    bias = bench.asleep_bias_text("Rsleep sleep 0 1000\nIref bvdd iref 100u\n").splitlines()
+    assert bias[0].split()[:4] == ["Rsleep", "sleep", "chi", "1000"]
+    assert bias[1].split()[:4] == ["Iref", "bvdd", "iref", "0"]
+
+
+@pytest.mark.parametrize("text", ["Iref bvdd iref 100u\n",                     # no sleep line
+                                  "Iref bvdd iref 100u\nRsleep sleep 0 1k\nRsleep sleep 0 1k\n"])
+def test_asleep_edit_of_a_deck_without_its_lines_fails(text):
+    with pytest.raises(SystemExit):
+        bench.asleep_text(text)
+
+
+# ---------------------------------------------------------------- the channel's DC path
+
+def _deck_with_channel(extra_ic: str = "") -> str:
+    rx = lib.channel_receiver_lines()
+    return "\n".join(["title", "Rx a 0 1"] + rx
+                     + [".ic v(rx_n)=2.2 v(rx_p)=1.8 v(xch.n1)=2.2 v(xch.p1)=1.8" + extra_ic,
+                        ".control", "quit", ".endc", ".end"]) + "\n"
+
+
+def test_channel_replaced_by_its_dc_path_and_its_ic_gone():
+    out = bench.channel_dc_text(_deck_with_channel(), (1.4, 1.5)).splitlines()
+    assert "Rchdc_p pad_p rx_p 1.4" in out and "Rchdc_n pad_n rx_n 1.5" in out
+    assert not any(ln.startswith((".ic", "xch ")) or "channel.spice" in ln for ln in out)
+    assert "Rrx rx_p rx_n 100 $ receiver termination, 100 ohm differential" in out   # the receiver kept
+    assert "Rx a 0 1" in out
+
+
+def test_an_ic_off_the_channel_or_no_channel_fails():
+    with pytest.raises(SystemExit, match="xtx.ib_ck"):
+        bench.channel_dc_text(_deck_with_channel(" v(xtx.ib_ck)=1.0"), (1.4, 1.4))
+    with pytest.raises(SystemExit, match="other than once"):
+        bench.channel_dc_text("title\nRx a 0 1\n.control\n.endc\n", (1.4, 1.4))
+
+
+# ---------------------------------------------------------------- the settle's record
+
+def test_settle_record_first_and_last_points():
+    t0, first, t1, last = bench.read_settle(CASES / "settle_small.raw")
+    assert (t0, t1) == (pytest.approx(0.05), pytest.approx(0.1))
+    assert first["pad_p"] == pytest.approx(1.8) and last["pad_p"] == pytest.approx(1.8015)
+    assert "xtx.xmuxm.xp0.xqd1#dbg" not in last and "i(vvcc)" not in last   # not nets
+
+
+def test_settle_record_missing_or_of_one_point_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no record"):
+        bench.read_settle(tmp_path / "absent.raw")
+    one = (CASES / "settle_small.raw").read_text().replace("No. Points: 3", "No. Points: 1")
+    one = one.split(" 1\t7.5")[0]
+    (tmp_path / "one.raw").write_text(one)
+    with pytest.raises(SystemExit, match="two points"):
+        bench.read_settle(tmp_path / "one.raw")
+
+
+def _devices():
+    return stress.flatten(stress.parse_netlist([(CASES / "cell.spice").read_text()]))
+
+
+def _op():
+    """op_base.txt with the four HBTs' thermal nodes at 5 K (op_base holds none)."""
+    op = stress.read_op_file(CASES / "op_base.txt")
+    op.update({f"xtop.{x}.{q}.t": 5.0 for x in ("xa", "xb") for q in ("xq1", "xq2")})
+    return op
+
+
+def test_nearness_of_the_settle_to_the_operating_point():
+    devs = _devices()
+    op = _op()
+    settle = dict(op)
+    settle["xtop.xb.tail"] += 0.004              # a tail 4 mV off: the most moved terminal net
+    settle["out_p"] -= 0.001
+    settle["xtop.xb.xq2.t"] = 4.7                # 0.3 K cooler
+    settle["xtop.xa.xq1.t"] = 5.1
+    worst = stress.worst_lv(devs, op)            # xtop.xa.xmt d-b, 1.1 V: its nets did not move
+    n = bench.nearness(devs, settle, op, worst)
+    assert (n.net, n.net_v) == ("xtop.xb.tail", pytest.approx(0.004))
+    assert n.worst_pair_v == pytest.approx(0.0)
+    assert (n.thermal, n.thermal_k) == ("xtop.xb.xq2", pytest.approx(-0.3))
+    settle["xtop.xa.e"] -= 0.002                 # the worst pair's drain 2 mV low in the settle
+    assert bench.nearness(devs, settle, op, worst).worst_pair_v == pytest.approx(-0.002)
+
+
+def test_nearness_without_a_thermal_node_or_a_net_fails():
+    devs = _devices()
+    op = _op()
+    no_t = {k: v for k, v in op.items() if not k.endswith(".t")}
+    with pytest.raises(stress.StressError, match="thermal"):
+        bench.nearness(devs, no_t, no_t, stress.worst_lv(devs, op))
+    short = dict(op)
+    del short["out_n"]
+    with pytest.raises(stress.StressError, match="out_n"):
+        bench.nearness(devs, short, op, stress.worst_lv(devs, op))
+
+
+# ---------------------------------------------------------------- the op check
+
+def test_temperature_sweep_above_tnom_only():
+    assert bench.temp_sweep(TT) is None
+    assert bench.temp_sweep(lib.Corner(name="ff", vdd=1.26, vcc=2.625, temp=-20.0)) is None
+    start, step, n = bench.temp_sweep(SS)       # 27 to 100 C: 73 C in 8 steps of 9.125 C
+    assert (start, n) == (27.0, 9) and step == pytest.approx(9.125)
+    assert bench.op_commands(SS, "x")[0].startswith("dc temp 27 100 9.125 ")
+    assert bench.op_commands(TT, "x")[1:4] == ["op", "rusage totiter", "print all > x.txt"]
+
+
+def test_sweep_record_must_end_at_the_corner(tmp_path):
+    text = (CASES / "settle_small.raw").read_text().replace("\ttime\ttime", "\ttemp-sweep\ttemp-sweep")
+    (tmp_path / "s.raw").write_text(text)
+    # three points from 0.05 to 0.1: not the sweep from 27 to 100 C in 9 points
+    with pytest.raises(SystemExit, match="not the sweep"):
+        bench.read_op_record(tmp_path / "s.raw", SS)
+
+
+def test_op_log_iterations_and_stepping():
+    log = "Doing analysis at TEMP = 27\nTotal iterations = 27\n"
+    assert bench.op_iterations(log) == 27 and bench.stepping_lines(log) == []
+    with pytest.raises(SystemExit):
+        bench.op_iterations("no count here\n")
+    stepped = log + "Note: Starting dynamic gmin stepping\nNote: Transient op started\n"
+    assert bench.stepping_lines(stepped) == ["Note: Starting dynamic gmin stepping",
+                                             "Note: Transient op started"]
+
+
+def test_op_seed_keeps_the_kit_devices_own_nodes_and_leaves_out_the_start_nets():
+    seed = bench.op_seed({"xtx.xdrv.x122.t": 9.7, "xtx.xlad.xr1.dt": 0.1, "xtx.ib_ck": 1.08,
+                          "su_hold": 0.0, "su_ramp": 1.0, "pad_p": 1.8})
+    assert seed == {"xtx.xdrv.x122.t": 9.7, "xtx.xlad.xr1.dt": 0.1, "xtx.ib_ck": 1.08, "pad_p": 1.8}
