@@ -93,9 +93,6 @@ the IP's own supply current, i(vvcc) and i(vvdd), at the supplies' nominal volta
 is series elements only. Stages drv and mux keep ideal supplies and start from their operating
 point, as the convergence bench's decks do.
 
-The seed decks (hold_seed, seed_nodes, whole_seed and the functions they use) are the stress
-bench's (benches/stress.py), which still starts its operating points from them; the lane uses
-them no more.
 """
 
 from __future__ import annotations
@@ -294,8 +291,7 @@ def ideal_stand_in(symbols_sent, c: Corner, t_first_s: float) -> list[str]:
 # library's (benches/lib.py), shared with the characterisation.
 
 
-def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=None,
-                     core_op: dict | None = None) -> list[str]:
+def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float) -> list[str]:
     """Bench stand-ins for the blocks taken out: D-level PWL streams and bias loads.
 
     No top-level node is named vdd or vcc: ngspice reads such a node in an instance line as
@@ -332,164 +328,28 @@ def stand_in_sources(stage: str, symbols_sent, c: Corner, t_ci_s: float, planes=
                                  f"PWL({pwl(times, vals, 40e-12)})")
                     lines.append(f"Rsi_d{plane}{j}_{side} si_d{plane}{j}_{side} d{plane}{j}_{side} "
                                  f"{STREAM_SOURCE_OHM}")
-    elif stage == "seed_core":
-        # slot 7 is open at t = 0: selector j passes its input 8j + 7 of the first cycle
-        for plane, idx in (("m", 0), ("l", 1)):
-            for j in range(4):
-                v = c.vdd * ((planes[0][idx] >> (8 * j + 7)) & 1)
-                lines.append(f"Vsi_y{plane}{j} si_y{plane}{j} 0 {v:.4g}")
-                lines.append(f"Rsi_y{plane}{j} si_y{plane}{j} y{plane}{j} 100")
-    elif stage == "seed_out":
-        for net in MUX_OUTPUTS:
-            v = core_op[f"xtx.{net}"]
-            lines.append(f"Vsi_{net} si_{net} 0 {v:.6g}")
-            lines.append(f"Rsi_{net} si_{net} {net} {FULLRATE_SOURCE_OHM}")
     lines += lib.bias_stand_in_loads(stage)
     return lines
 
 
-# The muxes' latches at t = 0. With the lane's sources at t = 0 (ci and cq low) some latches of
-# each tx_mux4 hold (tx_mux4 and tx_slice: in the data muxes R2, R3a and R3, whose clock ci_p or
-# cq_p is low; in the tap muxes, clocked with ci and cq swapped, R1, R2 and R3a), and a holding
-# CML latch is bistable with a third, balanced solution (both outputs equal) between its two
-# states. An operating point from no start lands on any of them: in the clean-clone CI run of
-# 09ee6f8 the lane's core seed deck at tt landed on states that were not those of its streams
-# (R2 of the data muxes high with P2 low), at ss on every holding latch's balance (r2, r3 of
-# the data muxes at 2.2214 V both sides, after true gmin stepping), the whole deck at tt on the
-# balance too (r2, r3a, r3 at 2.348 V both sides, the pads at -0.1 mV, true gmin stepping), and
-# at ss_cold the stress bench's awake_00 on the other state (pads +492.8 mV for streams 00). So
-# the core seed deck holds every latch at the state of the stream that reaches it
-# (MUX_LATCH_SOURCES: P_j and R1 of stream j, R2 of stream 2, R3a and R3 of stream 3), as if its
-# clock had last opened it on its present input (a stream at 1 sets its _p side high); the
-# transparent latches are at that state anyway. Its analysis (core_pull_lines, write_deck):
-#  - its operating point, at t = 0, has every latch started (.nodeset) at that state, vcc on the
-#    high side and vcc - D_SWING_V on the low, and each latch's low side pulled down by
-#    LATCH_SEED_A (a current source scaled by the bench source si_pull, 1 V there), which leaves
-#    the latch one solution, its state, whichever of gmin or source stepping ngspice needs (a
-#    .nodeset alone is Newton's first start only; gmin stepping starts from no state);
-#  - a short transient then releases the pull (si_pull from 1 V to 0 over PULL_RELEASE_S) and
-#    runs on to PULL_SEED_STOP_S, before the first edge of any bench source, so that every
-#    source holds its value at t = 0; a latch is stable in its state, so it stays there as the
-#    pull goes, and its last point is the core as it is, with no pull (read_sweep_end), within
-#    the settling of its nodes (a latch's output tau is about 16 ps; the release ends 140 ps
-#    before the record).
-# The release was first a dc sweep of si_pull from 1 to 0 in tenths, each point from the one
-# before: at tt, ss and ss_cold it held, but at ff its later points failed Newton (the latch
-# nodes moved 5 mV a step) and each fell to gmin and source stepping from no start again (more
-# than 9 minutes of one deck; docs/failures.md, the hv CML leaves back). A transient has a
-# capacitance on every node and cuts its own step, which a sweep point has not. Releasing the
-# pull in one step instead, a second operating point seeded with every node of the first,
-# failed Newton at tt (300 uA and 100 uA; it fell to gmin stepping and landed on the balance;
-# working runs outside signoff on 09ee6f8's cells, docs/failures.md). 100 uA is a sixth of a
-# latch's 0.6 mA tail (48 mV on its 480 ohm load); 300 uA took sel4's rppd loads past their
-# model's vmax (OSDI warnings) and 10 uA had left a shifted balance at ff (docs/failures.md, the
-# holding latch's balanced solution).
-# Its operating point is tried first from Newton straight to source stepping (.options
-# gminsteps=0, PULL_SEED_OPTIONS), then, if that fails, with ngspice's whole sequence (gmin
-# stepping first; hold_seed): with the hv leaves at ff dynamic and true gmin stepping both
-# failed on it, minutes each, before source stepping converged, while at ss_cold source
-# stepping alone failed (NaN from the HBTs' self-heating, then the transient op, 34 s) where
-# dynamic gmin stepping converged (docs/failures.md, the core seed's release).
-# The stress bench (benches/stress.py) uses this deck in its awake states; it checks the record
-# (check_latch_states) before it seeds the whole deck from it (whole_seed). The lane's own deck
-# has no operating point: it starts from t = 0 (benches/startup.py).
-BIAS_START_V = {"ib_mux": 1.0, "ib_ck": 1.0}
-MUX_LATCH_SOURCES = {"p0": 0, "p1": 1, "p2": 2, "p3": 3, "r1": 1, "r2": 2, "r3a": 3, "r3": 3}
-MUX_PLANES = {"xmuxm": "m", "xmuxtm": "m", "xmuxl": "l", "xmuxtl": "l"}
-LATCH_SEED_A = 100e-6                # a latch's low side pulled down in the held op, before the release (A)
-PULL_RELEASE_S = (20e-12, 60e-12)    # si_pull falls from 1 V to 0 between these times (s)
-PULL_SEED_STOP_S = 200e-12           # the release's transient ends (and is recorded) here (s)
-PULL_SEED_MAX_STEP_S = 2e-12         # its step ceiling, a twentieth of the 40 ps release (s)
-PULL_SEED_OPTIONS = ".options gminsteps=0 $ the latch-holding op, first try: Newton, then source stepping (hold_seed)"
-LATCH_STATE_MIN_V = 0.1              # a latch at a state: |v(_p) - v(_n)| at least this (V)
-
-
-def latch_bits(planes) -> dict:
-    """Each mux latch's wanted state at t = 0 (1: its _p side high), from the first plane cycle:
-    stream j of a plane is selector j's input 8 j + 7 (slot 7 open at t = 0)."""
-    out = {}
-    for mux, plane in MUX_PLANES.items():
-        word = planes[0][0 if plane == "m" else 1]
-        for latch, j in MUX_LATCH_SOURCES.items():
-            out[f"xtx.{mux}.{latch}"] = (word >> (8 * j + 7)) & 1
-    return out
-
-
-def core_pull_lines(planes, c: Corner) -> list[str]:
-    """The core seed deck's latch starts and pulls: a .nodeset of every mux latch at its wanted
-    state (latch_bits) and a pull-down of LATCH_SEED_A on its low side, scaled by si_pull."""
-    lines = ["* --- the core seed: each mux latch at the state of its stream, its low side pulled "
-             "down while si_pull is up (benches/lane.py core_pull_lines; not in the whole deck)",
-             "Vsi_pull si_pull 0 PWL(0 1 {:g}p 1 {:g}p 0)".format(*(t * 1e12 for t in PULL_RELEASE_S))]
-    for latch, bit in latch_bits(planes).items():
-        hi, lo = c.vcc, c.vcc - lib.D_SWING_V
-        vp, vn = (hi, lo) if bit else (lo, hi)
-        low = "n" if bit else "p"
-        lines.append(f".nodeset v({latch}_p)={vp:.4g} v({latch}_n)={vn:.4g}")
-        lines.append(f"Gsi_{latch.replace('.', '_')} {latch}_{low} 0 si_pull 0 {LATCH_SEED_A:g}")
-    return lines
-
-
-def hold_seed(run_dir: Path, header: Path, netlist: Path, planes, sent, c: Corner, codes: Codes,
-              name: str, check: bool = True, package: bool = False) -> tuple[dict, float]:
-    """The core seed deck with its muxes' latches held and released (core_pull_lines), its
-    record checked (check_latch_states; not with check False): (record, CPU s). Its operating point by Newton and
-    source stepping first (source_first); if that run fails, the deck again with ngspice's
-    whole sequence, and the CPU of both runs is counted. The first run's log is kept beside
-    (NAME_source_first.log)."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0, name=name,
-                         codes=codes, hold_latches=True, source_first=True, package=package)
-    try:
-        run_ngspice(deck, f"{name}.raw")
-    except BenchError as e:
-        sys.stderr.write(f"lane {c.name}: {name}: Newton and source stepping failed ({str(e)[:200]}); "
-                         "the deck again with gmin stepping first\n")
-        deck.with_suffix(".log").replace(run_dir / f"{name}_source_first.log")
-        deck, _ = write_deck(run_dir, "seed_core", header, netlist, planes, sent, c, 0.0, name=name,
-                             codes=codes, hold_latches=True, source_first=False, package=package)
-        run_ngspice(deck, f"{name}.raw")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    core = read_sweep_end(run_dir / f"{name}.raw")
-    if check:
-        check_latch_states(core, planes)
-    return core, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
-def check_latch_states(core: dict, planes, record: str = "the core seed deck's") -> None:
-    """Stops the bench unless every mux latch of a record (the core seed deck's, or the whole
-    slice's: ``record`` names it in the message) sits at its wanted state (latch_bits):
-    v(_p) - v(_n) at least LATCH_STATE_MIN_V with the stream's sign."""
-    wrong = []
-    for latch, bit in latch_bits(planes).items():
-        try:
-            diff = core[f"{latch}_p"] - core[f"{latch}_n"]
-        except KeyError:
-            raise BenchError(f"lane: {record} record holds no {latch}_p or {latch}_n") from None
-        if abs(diff) < LATCH_STATE_MIN_V or (diff > 0) != bool(bit):
-            wrong.append(f"{latch} {diff * 1e3:+.1f} mV (stream {bit})")
-    if wrong:
-        raise BenchError(f"lane: {record} operating point is not on the latches' states: "
-                         + ", ".join(wrong))
+# A mux latch at a state: |v(_p) - v(_n)| at least LATCH_STATE_MIN_V (check_latches, through
+# startup.latch_states; the stress bench's check of its static states, benches/stress.py).
+LATCH_STATE_MIN_V = 0.1              # (V)
 
 
 def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, planes,
                symbols_sent, c: Corner, t_stop_s: float, nodeset: dict | None = None,
-               core_op: dict | None = None, name: str = "lane",
-               codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
-               hold_latches: bool = False, source_first: bool = False,
+               name: str = "lane", codes: Codes = DESIGN_CODES, max_step_s: float = MAX_STEP_S,
                package: bool = False, start: "startup.Start | None" = None) -> tuple[Path, float]:
-    """The lane deck (a transient, at the step ceiling max_step_s, s), or with stage seed_* an
-    operating-point deck; seed_core with hold_latches holds the muxes' latches at their
-    streams' state (core_pull_lines) and ends in a short transient that releases them
-    (read_sweep_end); source_first then skips gmin stepping (PULL_SEED_OPTIONS, hold_seed).
-    With package the IP's supplies come through the package model (lib.package_lines), else
-    from ideal sources. With start (stage full only: the lane's own deck) the transient starts
-    from t = 0 under uic with the start-up of benches/startup.py (its supplies and bench
-    sources ramped, the bias holds, the package aid with start.package, the channel's .ic),
-    runs under KLU (LANE_KLU_OPTIONS) and records the mux latches too (latches.dat); without
-    it (the stress bench's decks, stage drv and mux) the transient starts from the operating
-    point, as before."""
+    """The lane deck (a transient, at the step ceiling max_step_s, s). With package the IP's
+    supplies come through the package model (lib.package_lines), else from ideal sources. With
+    start (stage full only: the lane's own deck, and the stress bench's settle, which edits its
+    sources and control) the transient starts from t = 0 under uic with the start-up of
+    benches/startup.py (its supplies and bench sources ramped, the bias holds, the package aid
+    with start.package, the channel's .ic), runs under KLU (LANE_KLU_OPTIONS) and records the
+    mux latches too (latches.dat); without it (stage drv and mux, and the stress bench's
+    operating point, which replaces its control and gives its .nodeset) the transient starts
+    from the operating point."""
     from benches import startup
     if start is not None:
         if stage != "full" or nodeset:
@@ -518,7 +378,7 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         if stage == "full":
             lines.append(slice_instance(vss=vss))
         else:
-            lines += stand_in_sources(stage, symbols_sent, c, t_ci_s, planes, core_op)
+            lines += stand_in_sources(stage, symbols_sent, c, t_ci_s)
             lines.append(slice_instance(STAGE_CUT_NETS[stage], "tx_slice_part", vss=vss))
     elif stage == "ideal":
         lines += ideal_stand_in(symbols_sent, c, t_phase0_s)
@@ -531,33 +391,11 @@ def write_deck(run_dir: Path, stage: str, header: Path, netlist: Path | None, pl
         lines.append(LANE_KLU_OPTIONS)
     else:
         lines.append(LANE_OPTIONS)
-    if stage == "seed_core":
-        lines.append(".nodeset " + " ".join(f"v(xtx.{n})={v:g}" for n, v in BIAS_START_V.items())
-                     + " $ the hv diodes' bias lines (BIAS_START_V)")
-    if stage == "seed_core" and hold_latches:
-        lines += core_pull_lines(planes, c)
-        if source_first:
-            lines.append(PULL_SEED_OPTIONS)
     if nodeset:
-        lines.append(f"* --- operating-point seed: the nodes of the seed decks' records")
+        lines.append(f"* --- operating-point seed (.nodeset)")
         lines += [f".nodeset v({k})={v:.6g}" for k, v in sorted(nodeset.items())]
     lines.append(".control")
-    if stage == "seed_core" and hold_latches:
-        # the release's transient must end before the first edge of any bench source (ci's
-        # rise at t_ci_s, s7's fall 45 ps before t_phase0_s): its sources hold their t = 0 values
-        first_edge_s = min(t_ci_s, t_phase0_s - 45e-12)
-        if PULL_SEED_STOP_S >= first_edge_s:
-            raise BenchError(f"lane: the core seed's release ends at {PULL_SEED_STOP_S * 1e12:.0f} ps, "
-                             f"not before the bench sources' first edge at {first_edge_s * 1e12:.0f} ps")
-        # its step ceiling given: without it ngspice takes (tstop - tstart) / 50, 20 fs with the
-        # record's last picosecond only, and the release took about 3 minutes at ss_cold
-        lines += [f"tran 1p {PULL_SEED_STOP_S * 1e12:g}p {PULL_SEED_STOP_S * 1e12 - 1:g}p "
-                  f"{PULL_SEED_MAX_STEP_S * 1e12:g}p $ the latches' pulls released (core_pull_lines)",
-                  "set filetype=ascii",
-                  f"write {name}.raw $ read_sweep_end"]
-    elif stage.startswith("seed_"):
-        lines += ["op", f"print all > {name}.txt"]
-    elif start is not None:
+    if start is not None:
         lines += [f"tran 0.5p {t_stop_s * 1e12:.1f}p 0 {max_step_s * 1e12:g}p uic $ step ceiling; "
                   f"uic: no operating point, the start-up of benches/startup.py",
                   "set wr_singlescale",
@@ -615,165 +453,6 @@ def read_op_print(path: Path) -> dict:
     if not out:
         raise BenchError(f"lane: {path} holds no node voltage")
     return out
-
-
-def read_sweep_end(path: Path, with_scale: bool = False):
-    """Node voltages at the last point of an ngspice sweep or transient written as an ASCII raw
-    file (``set filetype=ascii``, ``write``; the core seed deck's release): ``No. Variables: N``, ``No. Points: P``,
-    ``Variables:`` with N lines ``k v(node) type`` (or ``i(source)``), then ``Values:`` with P
-    points of N values (the first with its point's index). ``print all`` would not serve: its tables cut each name to 15
-    characters. The names are left out as read_op_print leaves them out (model-internal nodes,
-    branch currents), and the sweep variable or time itself. A header or point that is missing or
-    garbled, a value that is not finite, or no node at all stops the bench. With with_scale,
-    (the last point's sweep value or time, the nodes)."""
-    text = path.read_text(errors="replace") if path.is_file() else ""
-    lines = text.splitlines()
-
-    def header(key):
-        for ln in lines:
-            if ln.startswith(key):
-                try:
-                    return int(ln.split(":", 1)[1])
-                except ValueError:
-                    break
-        raise BenchError(f"lane: {path}: no line {key!r} with a count")
-
-    n_vars, n_points = header("No. Variables:"), header("No. Points:")
-    try:
-        v0, d0 = lines.index("Variables:"), lines.index("Values:")
-    except ValueError:
-        raise BenchError(f"lane: {path}: no Variables: or Values: section") from None
-    names = []
-    for ln in lines[v0 + 1:v0 + 1 + n_vars]:
-        w = ln.split()
-        if len(w) < 2 or not w[0].isdigit() or int(w[0]) != len(names):
-            raise BenchError(f"lane: {path}: not a line of the variables: {ln!r}")
-        names.append(w[1][2:-1] if w[1].startswith("v(") and w[1].endswith(")") else w[1])
-    values = " ".join(lines[d0 + 1:]).split()
-    if n_points < 1 or len(names) != n_vars or len(values) != n_points * (n_vars + 1):
-        raise BenchError(f"lane: {path}: {len(values)} words of values, {n_points} points of "
-                         f"{n_vars} values and an index expected")
-    last = values[-(n_vars + 1):]
-    if last[0] != str(n_points - 1):
-        raise BenchError(f"lane: {path}: the last point is numbered {last[0]}, not {n_points - 1}")
-    out = {}
-    for name, word in zip(names[1:], last[2:]):
-        try:
-            v = float(word)
-        except ValueError:
-            raise BenchError(f"lane: {path}: not a number: {word!r} ({name})") from None
-        if not np.isfinite(v):
-            raise BenchError(f"lane: {path}: {name} is not finite")
-        if not is_netlist_node(name):
-            continue
-        out[name] = v
-    if not out:
-        raise BenchError(f"lane: {path} holds no node voltage")
-    if with_scale:
-        try:
-            scale = float(last[1])
-        except ValueError:
-            raise BenchError(f"lane: {path}: not a number: {last[1]!r} ({names[0]})") from None
-        return scale, out
-    return out
-
-
-SEED_OUT_PREFIXES = ("xtx.xdrv.", "xtx.xdac", "xtx.xesd", "xtx.drv_", "xtx.ibm", "xtx.ibl",
-                     "xtx.xcoil.", "xtx.cpad_",                  # the pads' coils (tx_coil)
-                     "xtx.ibt", "xtx.ib_drv", "pad_", "rx_", "xch.",
-                     # the calibration blocks, in seed_out only (CAL_BLOCKS), and their nets
-                     "xtx.xzrep.", "xtx.xlad.", "xtx.xsense.", "xtx.xcmp.", "xtx.rep",
-                     "xtx.t0", "xtx.t1", "xtx.t2", "xtx.t3", "xtx.cin_", "xtx.cmp_out_n",
-                     "xtx.ib_zr", "xtx.xbias.nz", "xtx.xbias.pz", "ext", "xtx.ext_i", "cmp_out")
-
-
-# The selectors (tx_sel8) are in neither seed deck: at t = 0 the bench holds slot 7 open (s7 at
-# vdd, the other phases at 0; bench_sources), so each passes its input 7 (d7 through its
-# low-pass rd, cd to h7) to cn and on through two inverters (yb, y).
-SELECTORS = {f"xsel{pl}{j}": (pl, j) for pl in "ml" for j in range(4)}
-
-
-def selector_seed(core: dict, vdd: float) -> dict:
-    """The selectors' nodes at t = 0, from their inputs as the core deck holds them: the phase
-    inverters' outputs sb_k at vdd - s_k, h7 and cn at d7 (gate 7 open), yb at vdd - d7 and y at
-    d7 (the selector's output, the net y<plane><j> of tx_slice)."""
-    missing = [n for n in [f"s{k}" for k in range(8)] + [f"{pl}{8 * j + 7}" for pl, j in SELECTORS.values()]
-               if n not in core]
-    if missing:
-        raise BenchError(f"lane: the core seed deck's record holds no {', '.join(missing)}")
-    out = {}
-    for inst, (pl, j) in SELECTORS.items():
-        d7 = core[f"{pl}{8 * j + 7}"]
-        for k in range(8):
-            out[f"xtx.{inst}.sb{k}"] = vdd - core[f"s{k}"]
-        out.update({f"xtx.{inst}.h7": d7, f"xtx.{inst}.cn": d7, f"xtx.{inst}.yb": vdd - d7,
-                    f"xtx.y{pl}{j}": d7})
-    return out
-
-
-# The kit's devices are subcircuits with nodes of their own (npn13G2: the VBIC's substrate node
-# s1 and its self-heating node t; rppd, rhigh, rsil: the r3_cmc thermal node dt; cap_cmim: 1,
-# behind its 55 mohm). A .nodeset on them stalls ngspice's Newton: with every node of a
-# converged record as its .nodeset, the core seed deck at tt (its 100 uA latch pulls, working
-# run outside signoff on 09ee6f8's cells) went 100 iterations without one node moving and fell
-# to gmin stepping, while the same record without these nodes converged in 12 iterations
-# (4.4 s of CPU); the whole deck at ss stalled alike (209 s for its 100 iterations). They are
-# left out of the seed: Newton takes them from the electrical nodes around them.
-KIT_INTERNAL_NODES = ("t", "s1", "dt", "1")
-
-
-def kit_internal(node: str) -> bool:
-    """Whether a node of a record is a kit device's own (KIT_INTERNAL_NODES, inside an instance)."""
-    parts = node.split(".")
-    return len(parts) >= 3 and parts[-1] in KIT_INTERNAL_NODES
-
-
-def whole_seed(core: dict, out: dict, c: Corner) -> dict:
-    """The whole deck's .nodeset from the two seed decks' records, every node of the whole deck
-    that either deck holds, under its name in the whole deck:
-      - the output side (SEED_OUT_PREFIXES: tx_drv, the DACs, ESD, coils, the calibration
-        blocks, the pads, channel and receiver) from seed_out, the rest of tx_slice from
-        seed_core;
-      - the bench's own nodes (sources, codes, phases, streams: the same lines in both decks)
-        from seed_core;
-      - each net that a seed deck cuts (lib.STAGE_CUT_NETS), a top-level net of that deck
-        (``ib_dm``) but a net inside tx_slice in the whole deck (``xtx.ib_dm``): from the other
-        deck, where it is a net of the slice with its real users, if it is there, else from the
-        cutting deck's stand-in (the selectors' outputs, held at what the open gate passes);
-      - the selectors' nodes (selector_seed), in neither deck;
-      - tx_cmp's output latch held in one state (hold_cmp_latch).
-    The stand-ins' own nodes (si_*) are not in the whole deck and are left out, and so are the
-    kit devices' own nodes (kit_internal)."""
-    core_cut = set(STAGE_CUT_NETS["seed_core"])
-    out_cut = set(STAGE_CUT_NETS["seed_out"])
-    seed = {}
-    for k, v in core.items():
-        if k.startswith("si_") or k in core_cut or k.startswith(SEED_OUT_PREFIXES):
-            continue
-        seed[k] = v
-    for k, v in out.items():
-        if k.startswith(SEED_OUT_PREFIXES) and not k.startswith("si_") and k not in out_cut:
-            seed[k] = v
-    for net in core_cut:
-        name = f"xtx.{net}"
-        if name in out:
-            seed[name] = out[name]
-        elif net in core:
-            seed[name] = core[net]
-    seed.update(selector_seed(core, c.vdd))
-    return hold_cmp_latch({k: v for k, v in seed.items() if not kit_internal(k)}, c.vdd)
-
-
-def hold_cmp_latch(seed: dict, vdd: float) -> dict:
-    """The seed with tx_cmp's output latch in one of its two states (out_p low). With cmp_clk low
-    both inputs of its NOR latch are low and it holds either state; seed_out's operating point
-    stops at its balance point (both outputs near 0.65 V at tt), which is no state to seed the
-    whole deck with. A seed without the comparator is returned as it is."""
-    if "cmp_out" not in seed:
-        return dict(seed)
-    held = dict(seed)
-    held.update({"cmp_out": 0.0, "xtx.cmp_out_n": vdd, "xtx.xcmp.sp1": vdd, "xtx.xcmp.sn1": vdd})
-    return held
 
 
 def check_latches(path: Path, sent_by_instance: dict, t_first_s: float,

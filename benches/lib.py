@@ -375,25 +375,17 @@ def slice_instance(extra_ports=(), cell="tx_slice", vss: str = "0", name: str = 
 
 # Stages that swap the slice's blocks in one group at a time: the blocks named are taken out of
 # tx_slice and the nets they drove are driven by bench stand-ins (ideal sources through the
-# output resistance of the block they stand for).
-# The two seed stages serve the whole slice's operating point in the stress bench only
-# (benches/stress.py, through benches/lane.py hold_seed and whole_seed): "core" is the slice less
-# its output stage, DACs and ESD, with the selectors' outputs held at what the open gate passes
-# at t = 0; "out" is the output stage, DACs, ESD and channel, driven at the core's mux outputs,
-# with the calibration blocks (tx_sense reads the output stage's pad). Stage drv also gives the
-# whole-slice start-up its bias deck (benches/startup.py bias_deck).
-# The calibration blocks, static in data, are in stage full and seed_out only: the stages
-# drv and mux (and the model's characterisation, which uses stage drv) leave them out, with a
-# stand-in load on ib_zr.
+# output resistance of the block they stand for). Stage drv also gives the whole-slice start-up
+# its bias deck (benches/startup.py bias_deck).
+# The calibration blocks, static in data, are in stage full only: the stages drv and mux (and
+# the model's characterisation, which uses stage drv) leave them out, with a stand-in load on
+# ib_zr.
 MUX_OUTPUTS = ["m_p", "m_n", "l_p", "l_n", "tm_p", "tm_n", "tl_p", "tl_n"]
-SELECTOR_OUTPUTS = [f"y{pl}{j}" for pl in "ml" for j in range(4)]
 CAL_BLOCKS = ("tx_zrep", "tx_ladder", "tx_sense", "tx_cmp")
 STAGE_REMOVED = {
     "drv": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4") + CAL_BLOCKS,   # full-rate streams from the bench
     "mux": ("tx_sel8", "tx_c2c") + CAL_BLOCKS,                           # 2.56 Gb/s CML streams from the bench
     "full": (),
-    "seed_core": ("tx_sel8", "tx_drv", "tx_idac", "tx_coil", "tx_esd") + CAL_BLOCKS,
-    "seed_out": ("tx_sel8", "tx_c2c", "tx_ckbuf", "tx_mux4"),
 }
 # The ESD of the slice's analog pins iref and ext stays with the block behind its pin (tx_bias,
 # tx_zrep): it is taken out when that block is, not with the output pads' tx_esd.
@@ -402,22 +394,15 @@ STAGE_CUT_NETS = {
     "drv": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux", "ib_zr"],
     "mux": [f"d{pl}{j}_{s}" for pl in "ml" for j in range(4) for s in "pn"] + ["ib_c2c", "ib_zr"],
     "full": [],
-    "seed_core": SELECTOR_OUTPUTS + ["ib_dm", "ib_dl", "ib_dt", "ib_drv", "ib_zr"],
-    "seed_out": MUX_OUTPUTS + ["ib_c2c", "ib_ck", "ib_mux"],
 }
 # stand-in loads for bias outputs whose users are taken out: where their users' diodes sit at
-# the nominal current. About 0.6 V for the lv NMOS diodes (ib_c2c, ib_dm, ib_dl, ib_dt,
-# ib_drv); the sg13_hv_nmos diodes of the muxes (ib_mux 1.8 mA at 1.0 V: tx_latch's ib node
-# 0.981 V tt, 1.035 V ss_cold) and of the clock buffers (ib_ck 100 uA at 1.1 V, tx_ckbuf's
-# header); the stress bench's core seed at ff on 808a571's cells had ib_mux 0.901 V and ib_ck
-# 1.015 V; ib_zr 1.1 V, where
+# the nominal current. About 0.6 V for the lv NMOS diodes of tx_c2c (ib_c2c); the sg13_hv_nmos
+# diodes of the muxes (ib_mux 1.8 mA at 1.0 V: tx_latch's ib node 0.981 V tt, 1.035 V ss_cold)
+# and of the clock buffers (ib_ck 100 uA at 1.1 V, tx_ckbuf's header); the stress bench's core
+# seed at ff on 808a571's cells had ib_mux 0.901 V and ib_ck 1.015 V; ib_zr 1.1 V, where
 # tx_zrep's hv NMOS diode sits. They come from vcc (pz copies), so a stand-in at 0.6 V gave
-# them 0.4 V more V_DS than their users do. Not so for the DAC tails' lines: a run of the
-# lane's core seed deck at tt (the whole slice's operating point work, docs/failures.md) gave
-# ib_dm, ib_dl and ib_dt 0.305 V on their 6000 ohm against 0.603 V with their real users; the
-# values stand as they were (they seed, they are not the answer), to be set again.
-BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 11000, "ib_mux": 560,
-                     "ib_dm": 6000, "ib_dl": 6000, "ib_dt": 6000, "ib_drv": 4000, "ib_zr": 22000}
+# them 0.4 V more V_DS than their users do.
+BIAS_STAND_IN_OHM = {"ib_c2c": 1500, "ib_ck": 11000, "ib_mux": 560, "ib_zr": 22000}
 
 
 def bias_stand_in_loads(stage: str) -> list[str]:

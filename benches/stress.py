@@ -415,8 +415,9 @@ def read_settle(path: Path) -> tuple[float, dict, float, dict]:
 # sources at their values at t = 0, which are the settle's static values once its clocks have
 # stopped; the channel's DC path as in the settle), seeded (.nodeset) with every node of the
 # settle's end, the kit devices' own nodes among them, but the start-up's control nets (su_*,
-# not in this deck). The kit devices' nodes are seeded although benches/lane.py kit_internal
-# found them to stall Newton in the seed decks of before: here, without them, the op of
+# not in this deck). The kit devices' nodes are seeded although they stalled Newton in the seed
+# decks of before (docs/failures.md, the whole slice's operating point, cause 2): here, without
+# them, the op of
 # asleep_00 at tt from the settle's end at 1 ms met "The temperature limiting function received
 # NaN" and fell to gmin stepping, and with them it converged in 14 iterations (working runs,
 # dc487c4; awake_00 at tt 12 iterations). At and below the kit's nominal temperature TNOM_C,

@@ -28,14 +28,14 @@ def test_slice_puts_the_coil_between_the_stage_and_the_esd():
 
 
 def test_stages_take_the_pins_esd_with_their_blocks(tmp_path):
-    core = x_lines(lib.partial_slice("seed_core", tmp_path).read_text())
-    assert "xesdr" in core and "xbias" in core          # tx_bias stays: so does iref's ESD
-    assert "xesdx" not in core and "xzrep" not in core  # tx_zrep out: ext's ESD with it
-    assert "xcoil" not in core and "xesdp" not in core  # the output side out
+    mux = x_lines(lib.partial_slice("mux", tmp_path).read_text())
+    assert "xesdr" in mux and "xbias" in mux            # tx_bias stays: so does iref's ESD
+    assert "xesdx" not in mux and "xzrep" not in mux    # tx_zrep out: ext's ESD with it
+    assert "xcoil" in mux and "xesdp" in mux            # the output side stays
     drv = x_lines(lib.partial_slice("drv", tmp_path).read_text())
     assert "xcoil" in drv and "xesdp" in drv and "xesdr" in drv and "xesdx" not in drv
-    out = x_lines(lib.partial_slice("seed_out", tmp_path).read_text())
-    assert {"xcoil", "xesdp", "xesdn", "xesdr", "xesdx"} <= set(out)
+    full = x_lines(lib.partial_slice("full", tmp_path).read_text())
+    assert {"xcoil", "xesdp", "xesdn", "xesdr", "xesdx"} <= set(full)
 
 
 def test_output_side_devices_hold_the_coil_between_stage_and_esd():

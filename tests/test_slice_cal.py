@@ -114,7 +114,7 @@ def test_lane_instance_matches_the_slice_ports():
     assert [top.get(n, n) for n in words[1:-1]] == ports
 
 
-@pytest.mark.parametrize("stage", ["drv", "mux", "seed_core"])
+@pytest.mark.parametrize("stage", ["drv", "mux"])
 def test_stages_without_the_calibration_blocks(tmp_path, stage):
     """The stages that leave the calibration blocks out keep the port order of the lane's
     instance, and cut ib_zr with a stand-in load."""
@@ -128,8 +128,8 @@ def test_stages_without_the_calibration_blocks(tmp_path, stage):
     assert [top.get(n, n) for n in words[1:-1]] == ports
 
 
-def test_stage_seed_out_keeps_them(tmp_path):
-    part = lib.partial_slice("seed_out", tmp_path).read_text()
+def test_stage_full_keeps_them(tmp_path):
+    part = lib.partial_slice("full", tmp_path).read_text()
     live = [ln.split()[-1] for ln in part.splitlines()
             if ln.split()[:1] and ln.split()[0].lower().startswith("x")]
     assert all(b in live for b in CAL_BLOCKS)
@@ -153,21 +153,3 @@ def test_ib_zr_from_tx_bias_only_in_a_deck_with_it():
     assert lib.BIAS_NETS["ib_zr"] == "ibz"
     line = lib.instance("xbias", "tx_bias", lib.BIAS_NETS)
     assert line.split()[1:-1][lib.subckt_ports("tx_bias").index("ib_zr")] == "ibz"
-
-
-def test_seed_holds_the_comparator_latch_in_one_state():
-    seed = {"cmp_out": 0.647, "xtx.cmp_out_n": 0.644, "xtx.xcmp.sp1": 1.186, "xtx.xcmp.sn1": 1.187,
-            "xtx.rep": 2.10}
-    held = lane.hold_cmp_latch(seed, 1.2)
-    assert held["cmp_out"] == 0.0 and held["xtx.cmp_out_n"] == 1.2
-    assert held["xtx.xcmp.sp1"] == 1.2 and held["xtx.xcmp.sn1"] == 1.2
-    assert held["xtx.rep"] == 2.10 and seed["cmp_out"] == 0.647      # the rest kept, the input not changed
-    assert lane.hold_cmp_latch({"xtx.rep": 2.1}, 1.2) == {"xtx.rep": 2.1}   # no comparator: as it is
-
-
-def test_seed_takes_the_calibration_nodes_from_seed_out():
-    for node in ("ext", "cmp_out", "xtx.ib_zr", "xtx.rep", "xtx.t1", "xtx.cin_p", "xtx.xzrep.na0",
-                 "xtx.xlad.n1", "xtx.xsense.hp", "xtx.xcmp.pp"):
-        assert node.startswith(lane.SEED_OUT_PREFIXES), node
-    for node in ("xtx.tl_p", "xtx.tm_n", "xtx.ib_mux", "xtx.xbias.pg"):   # the core's
-        assert not node.startswith(lane.SEED_OUT_PREFIXES), node
