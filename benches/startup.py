@@ -189,7 +189,8 @@ BIAS_HOLD_NODES = (
 # tx_cmp's output latch (cmp_out, its out_p, a port; cmp_out_n inside): with cmp_clk low both
 # of its cross-coupled gates' other inputs are low and it holds either state, or, started
 # symmetric from 0 V, its balance. It is held with out_n high (out_p low), the state the seed of
-# the operating-point start gave it (lane.hold_cmp_latch); its target is the die's vdd.
+# the operating-point start gave it (its hold_cmp_latch, removed with the seed decks); its target
+# is the die's vdd.
 RAIL_HOLD_NODES = {"cmp_out_n": "vdd"}
 PAD_NODES = ("pad_p", "pad_n")       # the bias deck's pads: the channel's start values
 
