@@ -22,7 +22,7 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     bench sources ramped, bias holds released by 6.5 ns; uic, no operating point), its bench
     sources held static (the selector phases and plane streams at their t = 0 and state values,
     the clocks at their t = 0 values but for CLOCK_PERIODS periods after the ramp, which write
-    the holding latches), sleep and iref as the state wants, run under gear and KLU to SETTLE_S,
+    the holding latches), sleep and iref as the state wants, run under trap and KLU to SETTLE_S,
     its end recorded. Awake, every mux latch must be on its stream's state there
     (check_latch_states).
  4. The state's point: the whole slice's DC operating point, by Newton from the settle's end
@@ -348,21 +348,46 @@ def channel_dc_text(text: str, ohms: tuple[float, float]) -> str:
 
 # The settle: after the start-up's aids are released (benches/startup.py released_by_s, 6.5 ns
 # without the package) and the clocks stopped, nothing in the deck switches, and the transient
-# runs on to SETTLE_S under gear (its damping is what a settle wants; no waveform is read) with a
-# step ceiling of SETTLE_MAX_STEP_S, writing every node from SETTLE_RECORD_S on (ASCII raw). Its
-# end seeds the operating point (op_deck), and Newton converges from it only once the nodes
-# held by off devices alone have come near their DC values by leakage: asleep_00 at tt (working
-# runs, dc487c4) had tx_c2c's emitters en at 1.707 V at 40 ns against 1.202 V at DC, and from
-# there the op failed Newton and fell to gmin stepping, while from the settle's end at 1 ms
-# (en at DC to 0.1 mV) it converged in 14 iterations; at ss_cold the mux latches' tails were
-# still 169 mV from DC at 100 ms, and from there Newton converged in 36 iterations. ngspice's
-# least step is 1e-11 of the ceiling: with 0.1 s it cut the start's steps below it at tt
-# (awake_01, 2.1 ns into the ramp), with 1 ms it did not.
+# runs on to SETTLE_S under trap, as the lane's (SETTLE_OPTIONS), with a step ceiling of
+# SETTLE_MAX_STEP_S, writing every node from SETTLE_RECORD_S on (ASCII raw). Its end seeds the
+# operating point (op_deck), and Newton converges from it only once the nodes held by off
+# devices alone have come near their DC values by leakage: asleep_00 at tt (working runs,
+# dc487c4) had tx_c2c's emitters en at 1.707 V at 40 ns against 1.202 V at DC, and from there
+# the op failed Newton and fell to gmin stepping, while from the settle's end at 1 ms (en at DC
+# to 0.1 mV) it converged in 14 iterations; at ss_cold the mux latches' tails were still 169 mV
+# from DC at 100 ms, and from there Newton converged in 36 iterations. ngspice's least step is
+# 1e-11 of the ceiling: with 0.1 s it cut the start's steps below it, with 1 ms it did not.
+# The start itself wants small steps: with that ceiling awake_01 stopped 1.6 to 2.4 ns into the
+# ramp at every corner ("timestep too small" at tx_drv's x141, under gear and under trap, KLU
+# and Sparse 1.3; signoff sim runs of de1cd9d), while trap with steps of at most 20 ps went
+# through. A source of its own (step_grid_lines: on a node of its own, loading nothing) puts a
+# corner every START_GRID_S up to START_GRID_END_S, each a breakpoint that ngspice's step lands
+# on, so the step stays under START_GRID_S through the start and grows freely after it.
 SETTLE_S = 100e-3
 SETTLE_RECORD_S = 95e-3
 SETTLE_MAX_STEP_S = 1e-3
-SETTLE_OPTIONS = (".options method=gear reltol=1e-3 klu $ the stress bench's settle: gear (no "
-                  "waveform is read), KLU with a Sparse 1.3 rerun on a failure (characterise.run_deck)")
+START_GRID_S = 50e-12
+START_GRID_END_S = 8e-9
+SETTLE_OPTIONS = (".options method=trap reltol=1e-3 klu $ the stress bench's settle: trap, as the "
+                  "lane's; KLU with a Sparse 1.3 rerun on a failure (characterise.run_deck)")
+
+
+def step_grid_lines(grid_s: float = START_GRID_S, end_s: float = START_GRID_END_S) -> list[str]:
+    """A source on a node of its own (su_steps, through 1 kohm to 0: it loads nothing of the
+    slice) with a PWL corner every grid_s from 0 to end_s, alternately 0 and 1 V: ngspice's
+    breakpoints, which cap the step at grid_s through the start (the settle's comment)."""
+    if not (0 < grid_s < end_s):
+        raise BenchError(f"stress: a step grid of {grid_s!r} s to {end_s!r} s")
+    n = int(round(end_s / grid_s))
+    pts = [f"{k * grid_s * 1e12:.3f}p {k % 2}" for k in range(n + 1)]
+    out = [f"* --- the start's step grid (benches/stress.py step_grid_lines): a corner every "
+           f"{grid_s * 1e12:g} ps to {end_s * 1e9:g} ns, on a node of its own"]
+    rows = [" ".join(pts[i:i + 12]) for i in range(0, len(pts), 12)]
+    out.append(f"Vsu_steps su_steps 0 PWL({rows[0]}")
+    out += [f"+ {r}" for r in rows[1:]]
+    out[-1] += ")"
+    out.append("Rsu_steps su_steps 0 1k")
+    return out
 
 
 def control_settle(text: str, record: str) -> str:
@@ -377,7 +402,8 @@ def control_settle(text: str, record: str) -> str:
 def settle_deck(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner, codes: Codes,
                 start: startup.Start, ohms: tuple[float, float], name: str) -> Path:
     """The state's static deck (lane.write_deck with the start-up; static_sources; the channel's
-    DC path, channel_dc_text; the settle's options and control; asleep_text when asleep)."""
+    DC path, channel_dc_text; the settle's options, step grid and control; asleep_text when
+    asleep)."""
     deck, t_phase0_s = lane.write_deck(run_dir, "full", header, netlist, st.planes(), st.symbols(),
                                        c, SETTLE_S, codes=codes, start=start, name=name)
     text = static_sources(deck.read_text(), c, lane.first_ci_edge_s(t_phase0_s))
@@ -386,6 +412,8 @@ def settle_deck(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner
         raise BenchError(f"stress: {deck.name} holds {len(opts)} lines of the lane's options, one expected")
     text = text.replace(lane.LANE_KLU_OPTIONS, SETTLE_OPTIONS)
     text = control_settle(channel_dc_text(text, ohms), f"{name}.raw")
+    a = text.find("\n.control\n")
+    text = text[:a] + "\n" + "\n".join(step_grid_lines()) + text[a:]
     if st.asleep:
         text = asleep_text(text)
     deck.write_text(text)

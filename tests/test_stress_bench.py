@@ -255,3 +255,23 @@ def test_op_seed_keeps_the_kit_devices_own_nodes_and_leaves_out_the_start_nets()
     seed = bench.op_seed({"xtx.xdrv.x122.t": 9.7, "xtx.xlad.xr1.dt": 0.1, "xtx.ib_ck": 1.08,
                           "su_hold": 0.0, "su_ramp": 1.0, "pad_p": 1.8})
     assert seed == {"xtx.xdrv.x122.t": 9.7, "xtx.xlad.xr1.dt": 0.1, "xtx.ib_ck": 1.08, "pad_p": 1.8}
+
+
+# ---------------------------------------------------------------- the start's step grid
+
+def test_step_grid_puts_a_corner_every_grid_step_on_a_node_of_its_own():
+    lines = bench.step_grid_lines(1e-9, 3e-9)
+    src = [ln for ln in lines if not ln.startswith("*")]
+    assert src[0] == "Vsu_steps su_steps 0 PWL(0.000p 0 1000.000p 1 2000.000p 0 3000.000p 1)"
+    assert src[1] == "Rsu_steps su_steps 0 1k"
+    # the settle's own grid: 50 ps to 8 ns, 161 corners on continuation lines
+    words = " ".join(ln.lstrip("+") for ln in bench.step_grid_lines()[1:-1]).split("PWL(")[1]
+    corners = words.rstrip(")").split()
+    assert len(corners) == 2 * 161
+    assert corners[2] == "50.000p" and corners[-2] == "8000.000p"
+
+
+@pytest.mark.parametrize("grid,end", [(0.0, 8e-9), (1e-9, 1e-9), (-5e-11, 8e-9)])
+def test_a_step_grid_of_no_steps_fails(grid, end):
+    with pytest.raises(SystemExit):
+        bench.step_grid_lines(grid, end)
