@@ -22,7 +22,8 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     bench sources ramped, bias holds released by 6.5 ns; uic, no operating point), its bench
     sources held static (the selector phases and plane streams at their t = 0 and state values,
     the clocks at their t = 0 values but for CLOCK_PERIODS periods after the ramp, which write
-    the holding latches), sleep and iref as the state wants, run under trap and KLU to SETTLE_S,
+    the holding latches), sleep and iref as the state wants, run under trap and KLU to SETTLE_S (its step
+    capped through the start by a grid of breakpoints, step_grid_lines),
     its end recorded. Awake, every mux latch must be on its stream's state there
     (check_latch_states).
  4. The state's point: the whole slice's DC operating point, by Newton from the settle's end
@@ -358,30 +359,37 @@ def channel_dc_text(text: str, ohms: tuple[float, float]) -> str:
 # from DC at 100 ms, and from there Newton converged in 36 iterations. ngspice's least step is
 # 1e-11 of the ceiling: with 0.1 s it cut the start's steps below it, with 1 ms it did not.
 # The start itself wants small steps: with that ceiling awake_01 stopped 1.6 to 2.4 ns into the
-# ramp at every corner ("timestep too small" at tx_drv's x141, under gear and under trap, KLU
-# and Sparse 1.3; signoff sim runs of de1cd9d), while trap with steps of at most 20 ps went
-# through. A source of its own (step_grid_lines: on a node of its own, loading nothing) puts a
-# corner every START_GRID_S up to START_GRID_END_S, each a breakpoint that ngspice's step lands
-# on, so the step stays under START_GRID_S through the start and grows freely after it.
+# ramp at tt, ss and ff ("timestep too small" at tx_drv's x141, under gear and under trap, KLU
+# and Sparse 1.3; signoff sim runs of de1cd9d), and with steps held under 50 ps awake_00 at ss
+# stopped 2.6 ns in (adca323), while under 20 ps both went through. A source of its own
+# (step_grid_lines: on a node of its own, loading nothing) puts a PWL corner every step of
+# START_GRID, each a breakpoint that ngspice's step lands on, so the step stays under 20 ps
+# through the ramp and the first clocks, under 50 ps through the holds' release, and grows
+# freely after it.
 SETTLE_S = 100e-3
 SETTLE_RECORD_S = 95e-3
 SETTLE_MAX_STEP_S = 1e-3
-START_GRID_S = 50e-12
-START_GRID_END_S = 8e-9
+START_GRID = ((20e-12, 3e-9), (50e-12, 8e-9))   # (step, up to): the ramp's, then the release's
 SETTLE_OPTIONS = (".options method=trap reltol=1e-3 klu $ the stress bench's settle: trap, as the "
                   "lane's; KLU with a Sparse 1.3 rerun on a failure (characterise.run_deck)")
 
 
-def step_grid_lines(grid_s: float = START_GRID_S, end_s: float = START_GRID_END_S) -> list[str]:
+def step_grid_lines(grid=START_GRID) -> list[str]:
     """A source on a node of its own (su_steps, through 1 kohm to 0: it loads nothing of the
-    slice) with a PWL corner every grid_s from 0 to end_s, alternately 0 and 1 V: ngspice's
-    breakpoints, which cap the step at grid_s through the start (the settle's comment)."""
-    if not (0 < grid_s < end_s):
-        raise BenchError(f"stress: a step grid of {grid_s!r} s to {end_s!r} s")
-    n = int(round(end_s / grid_s))
-    pts = [f"{k * grid_s * 1e12:.3f}p {k % 2}" for k in range(n + 1)]
-    out = [f"* --- the start's step grid (benches/stress.py step_grid_lines): a corner every "
-           f"{grid_s * 1e12:g} ps to {end_s * 1e9:g} ns, on a node of its own"]
+    slice) with PWL corners every step of ``grid`` ((step s, up to s), ...: each step until its
+    end, from the end before, the first from 0), alternately 0 and 1 V: ngspice's breakpoints,
+    which cap the step through the start (the settle's comment)."""
+    times, t0 = [0.0], 0.0
+    for step, end in grid:
+        n = int(round((end - t0) / step)) if step > 0 else 0
+        if not (n >= 1 and abs(t0 + n * step - end) < 1e-6 * step):
+            raise BenchError(f"stress: a step grid of {step!r} s from {t0!r} s to {end!r} s")
+        times += [t0 + k * step for k in range(1, n + 1)]
+        t0 = end
+    pts = [f"{t * 1e12:.3f}p {k % 2}" for k, t in enumerate(times)]
+    out = ["* --- the start's step grid (benches/stress.py step_grid_lines): "
+           + ", ".join(f"a corner every {g * 1e12:g} ps to {e * 1e9:g} ns" for g, e in grid)
+           + ", on a node of its own"]
     rows = [" ".join(pts[i:i + 12]) for i in range(0, len(pts), 12)]
     out.append(f"Vsu_steps su_steps 0 PWL({rows[0]}")
     out += [f"+ {r}" for r in rows[1:]]
@@ -457,6 +465,11 @@ def read_settle(path: Path) -> tuple[float, dict, float, dict]:
 # start-up. A point that Newton alone does not give (the log shows gmin or source stepping or
 # the transient op) stops the bench: stepping can land a holding latch, or the whole slice,
 # elsewhere (docs/failures.md, the whole slice's operating point).
+# Newton's iteration limit for the op (ngspice's itl1, 100 by default): from the settle's end the
+# op took 12 to 16 iterations awake and asleep at tt and ff, 33 and 97 asleep at ss_cold
+# (signoff sim runs of adca323), the last near that default; a limit of three times the most
+# seen, so that a state a few iterations slower does not fall to gmin stepping and stop.
+OP_OPTIONS = ".options itl1=300 $ the stress bench's op: Newton's iteration limit (benches/stress.py OP_OPTIONS)"
 TNOM_C = 27.0                        # the kit's models' nominal temperature (their tnom)
 TEMP_STEP_MAX_C = 10.0
 
@@ -493,6 +506,8 @@ def op_deck(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner, co
     deck, _ = lane.write_deck(run_dir, "full", header, netlist, st.planes(), st.symbols(), c, 0.0,
                               nodeset=seed, name=name, codes=codes)
     text = control_section(channel_dc_text(deck.read_text(), ohms), op_commands(c, name))
+    a = text.find("\n.control\n")
+    text = text[:a] + "\n" + OP_OPTIONS + text[a:]
     if st.asleep:
         text = asleep_text(text)
     deck.write_text(text)

@@ -260,18 +260,24 @@ def test_op_seed_keeps_the_kit_devices_own_nodes_and_leaves_out_the_start_nets()
 # ---------------------------------------------------------------- the start's step grid
 
 def test_step_grid_puts_a_corner_every_grid_step_on_a_node_of_its_own():
-    lines = bench.step_grid_lines(1e-9, 3e-9)
+    lines = bench.step_grid_lines(((1e-9, 2e-9), (0.5e-9, 3e-9)))
     src = [ln for ln in lines if not ln.startswith("*")]
-    assert src[0] == "Vsu_steps su_steps 0 PWL(0.000p 0 1000.000p 1 2000.000p 0 3000.000p 1)"
+    assert src[0] == "Vsu_steps su_steps 0 PWL(0.000p 0 1000.000p 1 2000.000p 0 2500.000p 1 3000.000p 0)"
     assert src[1] == "Rsu_steps su_steps 0 1k"
-    # the settle's own grid: 50 ps to 8 ns, 161 corners on continuation lines
+    # the settle's own grid: 20 ps to 3 ns (150 steps), then 50 ps to 8 ns (100), on continuation lines
     words = " ".join(ln.lstrip("+") for ln in bench.step_grid_lines()[1:-1]).split("PWL(")[1]
-    corners = words.rstrip(")").split()
-    assert len(corners) == 2 * 161
-    assert corners[2] == "50.000p" and corners[-2] == "8000.000p"
+    corners = words.rstrip(")").split()[::2]
+    assert len(corners) == 1 + 150 + 100
+    assert corners[1] == "20.000p" and corners[150] == "3000.000p" and corners[151] == "3050.000p"
+    assert corners[-1] == "8000.000p"
 
 
-@pytest.mark.parametrize("grid,end", [(0.0, 8e-9), (1e-9, 1e-9), (-5e-11, 8e-9)])
-def test_a_step_grid_of_no_steps_fails(grid, end):
+@pytest.mark.parametrize("grid", [((0.0, 8e-9),), ((1e-9, 0.0),), ((-5e-11, 8e-9),),
+                                  ((3e-11, 1e-10),)])                       # 100 ps is no whole number of 30 ps
+def test_a_step_grid_of_no_whole_steps_fails(grid):
     with pytest.raises(SystemExit):
-        bench.step_grid_lines(grid, end)
+        bench.step_grid_lines(grid)
+
+
+def test_op_deck_options_raise_newtons_limit_only():
+    assert bench.OP_OPTIONS.split("$")[0].split() == [".options", "itl1=300"]
