@@ -360,16 +360,17 @@ def channel_dc_text(text: str, ohms: tuple[float, float]) -> str:
 # 1e-11 of the ceiling: with 0.1 s it cut the start's steps below it, with 1 ms it did not.
 # The start itself wants small steps: with that ceiling awake_01 stopped 1.6 to 2.4 ns into the
 # ramp at tt, ss and ff ("timestep too small" at tx_drv's x141, under gear and under trap, KLU
-# and Sparse 1.3; signoff sim runs of de1cd9d), and with steps held under 50 ps awake_00 at ss
-# stopped 2.6 ns in (adca323), while under 20 ps both went through. A source of its own
-# (step_grid_lines: on a node of its own, loading nothing) puts a PWL corner every step of
-# START_GRID, each a breakpoint that ngspice's step lands on, so the step stays under 20 ps
-# through the ramp and the first clocks, under 50 ps through the holds' release, and grows
+# and Sparse 1.3; signoff sim runs of de1cd9d); with steps held under 50 ps awake_00 at ss
+# stopped 2.6 ns in (adca323), under 20 ps to 3 ns awake_10 at ss 2.6 ns in (fe994db), under
+# 10 ps to 4 ns it went through (99 s of CPU for its settle; under 5 ps, 177 s). A source of its
+# own (step_grid_lines: on a node of its own, loading nothing) puts a PWL corner every step of
+# START_GRID, each a breakpoint that ngspice's step lands on, so the step stays under 10 ps
+# through the ramp and the clocks' periods, under 50 ps through the holds' release, and grows
 # freely after it.
 SETTLE_S = 100e-3
 SETTLE_RECORD_S = 95e-3
 SETTLE_MAX_STEP_S = 1e-3
-START_GRID = ((20e-12, 3e-9), (50e-12, 8e-9))   # (step, up to): the ramp's, then the release's
+START_GRID = ((10e-12, 4e-9), (50e-12, 8e-9))   # (step, up to): the ramp's and clocks', then the release's
 SETTLE_OPTIONS = (".options method=trap reltol=1e-3 klu $ the stress bench's settle: trap, as the "
                   "lane's; KLU with a Sparse 1.3 rerun on a failure (characterise.run_deck)")
 

@@ -264,11 +264,11 @@ def test_step_grid_puts_a_corner_every_grid_step_on_a_node_of_its_own():
     src = [ln for ln in lines if not ln.startswith("*")]
     assert src[0] == "Vsu_steps su_steps 0 PWL(0.000p 0 1000.000p 1 2000.000p 0 2500.000p 1 3000.000p 0)"
     assert src[1] == "Rsu_steps su_steps 0 1k"
-    # the settle's own grid: 20 ps to 3 ns (150 steps), then 50 ps to 8 ns (100), on continuation lines
+    # the settle's own grid: 10 ps to 4 ns (400 steps), then 50 ps to 8 ns (80), on continuation lines
     words = " ".join(ln.lstrip("+") for ln in bench.step_grid_lines()[1:-1]).split("PWL(")[1]
     corners = words.rstrip(")").split()[::2]
-    assert len(corners) == 1 + 150 + 100
-    assert corners[1] == "20.000p" and corners[150] == "3000.000p" and corners[151] == "3050.000p"
+    assert len(corners) == 1 + 400 + 80
+    assert corners[1] == "10.000p" and corners[400] == "4000.000p" and corners[401] == "4050.000p"
     assert corners[-1] == "8000.000p"
 
 
