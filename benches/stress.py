@@ -41,12 +41,17 @@ Steps, each in the run folder ($SIGNOFF_DIR, or --out):
 
 Why the operating point and not the settle's end: a node that only off devices hold reaches its
 DC value by leakage alone, over milliseconds to seconds at -20 C (asleep, tx_c2c's emitters on
-their off tails, the mux latches' and clock buffers' tails; awake, tx_sense's off switches'
-inner nodes), which no transient of the slice covers cheaply; from a settle long enough for its
-other nodes (the HBTs' self-heating settles in tens of ns), Newton finds them. How near the two
-are, for the record (working runs of dc487c4's tree; docs/failures.md, the stress bench on the
-start-up): the settle's end at 100 ms against the operating point on every measured device's
-terminal nets, stated on stderr for every state (describe_nearness).
+their off tails, the mux latches', tx_sel4's and the clock buffers' tails; awake, tx_sense's off
+switches' inner nodes), which no transient of the slice covers cheaply; from a settle long
+enough for its other nodes (the HBTs' self-heating settles in tens of ns), Newton finds them.
+How near the two are (stated on stderr for every state, describe_nearness; `signoff sim` runs of
+a9a7b35 at the four corners): awake, the worst pair's voltage equal to 0.01 mV, no terminal net of
+a measured device more than 0.3 mV apart, the HBTs' thermal nodes within 0.004 K; asleep, the
+worst pair 1.6 to 1.7 mV apart at tt and ss (tx_c2c's bleed on its tail, still settling), a
+terminal net up to 2.7 mV (tt) and 4.3 mV (ff) apart, and at ss_cold tx_sel4's off tails 225 to
+231 mV apart. Against the bench of before (seed decks, its op by Newton or gmin stepping) the
+operating points agree within 0.01 mV on every terminal net awake and asleep at tt, ss and ff;
+docs/cpu.md, the stress bench on the start-up, says where they do not.
 
 Figures (the worst over every state):
   lv_max_v            the largest voltage between any two terminals (g-d, g-s, d-s and each to

@@ -1,6 +1,7 @@
 """Device stress from an operating point: the voltages across the slice's kit devices.
 
-Each function takes netlist text and what an ngspice ``op`` wrote (``print all``), and returns
+Each function takes netlist text and what an ngspice ``op`` wrote (``print all``), or the points
+of an ASCII raw file (``read_raw``: a transient's settled end, a sweep's last point), and returns
 the figure that its docstring states. Anything missing, unparsed or not finite raises
 ``StressError``: a device whose voltages cannot be read is never counted as unstressed.
 
