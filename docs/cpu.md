@@ -365,3 +365,46 @@ minutes in (53 in the run of c035baf), its ff corner done in 535.9 s of CPU; the
 after the rows. The whole
 run's time is in the closing note of this work and in the next run's record; the lane's and the
 stress bench's time-outs are 90 and 45 minutes (signoff/trimlevel.toml).
+
+## The stress bench on the start-up (branch s19_stress)
+
+What was run: `signoff sim signoff/trimlevel.toml stress --corner C --out build/stress_C`, the four
+corners at once on this shared machine (other helpers' lanes and two-lane runs beside them:
+load about 6 for the before-runs and the runs of adca323 and fe994db, about 11 for those of
+a9a7b35), before on dc487c4 (the seed decks, the seeded whole-slice op, the temperature sweep
+at ss), after on the start-up of benches/startup.py (each state settled to 100 ms, then its op by
+Newton from the settle's end). cpu_s is the bench's figure (ngspice's and the training's CPU),
+wall the command's:
+
+| corner | before, dc487c4: cpu_s, wall | de1cd9d (gear) | adca323 (trap, 50 ps grid) | fe994db (20 ps grid to 3 ns) | after, a9a7b35 (10 ps grid to 4 ns): cpu_s, wall |
+|---|---|---|---|---|---|
+| tt | 1348.1 s, 25:38 | stopped: awake_01 | 567.2 s, 9:49 | 595.5 s, 10:17 | 966.9 s, 23:29 |
+| ss | 1356.7 s, 25:27 | stopped: awake_01 | stopped: awake_00 | stopped: awake_10 | 1137.1 s, 26:19 |
+| ff | 558.5 s, 10:22 | stopped: awake_01 | 598.5 s, 10:21 | 638.2 s, 10:56 | 1040.6 s, 24:57 |
+| ss_cold | 981.1 s, 17:29 | 420.2 s, 7:35 | 579.9 s, 10:03 | 615.4 s, 10:38 | 1011.2 s, 24:11 |
+
+Where it goes (a9a7b35): the training's characterisation 76 to 96 s; the bias path's targets
+twice and the channel's DC op, a few seconds; each state 115 to 208 s (its settle most of it,
+its op 10 to 25 s), rising from the first state to the last at every corner as the machine's
+load rose (tt 118, 117, 141, 158, 166, 178 s): the same deck's CPU here grows with the load, so
+the runs of fe994db at the lower load (70 to 85 s a state) are the better measure of the bench,
+and the ten-picosecond grid costs about 30 s a state more than the twenty-picosecond one (a
+working settle of awake_10 at ss: 99 s against 67 s; every 5 ps, 177 s). Before, a state took
+50 to 320 s (the seed decks' gmin and source stepping, the latch release, at ss the
+temperature sweep). Not run: a CI run of this tree.
+
+Figures (a9a7b35 against dc487c4, same corner, every printed figure): lv_max_v, lv_max_awake_v,
+lv_max_asleep_v, lv_over_count and hv_max_v equal to the printed digit at all four corners (tt
+1.2019, 1.2, 1.2019, 0, 2.042; ss 1.2186, 1.14, 1.2186, 0, 1.7925; ff 1.26, 1.26, 1.26, 0,
+2.2238; ss_cold 1.14, 1.14, 1.14, 0, 2.1098), and hbt_vbe_rev_max_v at tt, ss and ff (-0.0836,
+-0.0228, -0.1764); at ss_cold -0.0500 against -0.0521 (the clock buffers' off tails, held by
+leakage alone at -20 C, asleep: -0.0513, -0.0518 and -0.0487 V in the runs of de1cd9d, adca323
+and fe994db; Newton's tolerance leaves such a node a few mV). The awake pads' levels equal to
+0.01 mV. The worst devices are the same devices or their mirror twins at the same voltage. On
+every measured device's terminal nets the two operating points agree within 0.01 mV awake at
+all four corners and asleep at tt, ss and ff, but for tx_cmp's output latch asleep (tt
+asleep_11, ss_cold): before at
+its balance (cmp_out 0.600 V, 0.647 V at tt), now in the state that the start-up holds it in
+(cmp_out 0 V, cmp_out_n at vdd); both are DC solutions, and the balance, which true gmin stepping
+found, is not one a latch stays at. At ss_cold asleep, 54 of 690 nets differ by more than 1 mV,
+tx_sel4's off tails ty by up to 4.6 mV, the same kind of node.

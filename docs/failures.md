@@ -1441,3 +1441,44 @@ One short note per failure met while designing: what went wrong, why, and the fi
   vector v(0) and skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip)
   alone; every record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS),
   so a missing one fails the run.
+
+## The stress bench on the start-up: the settle's end is not the DC point
+
+- Seen (working runs of the stress bench on the start-up, dc487c4's tree, on the header, cells
+  and trained codes of `signoff sim ... stress` runs of dc487c4): asleep_00 at tt, from t = 0
+  with the bench sources held static, had tx_c2c's tails en at 1.707 V at 40 ns (a bleed device
+  at 1.707 V drain to source, over 1.32 V) against 1.202 V at DC; the clock buffers' tails 23 mV
+  from DC at 1 ms, 0.55 mV at 100 ms. At ss_cold the mux latches' tails were 169 mV from DC at
+  100 ms, the clock buffers' 5 mV at 10 s. Awake, tx_sense's off switches' inner nodes 240 mV
+  at 1 us.
+- Cause: a node held only by off devices reaches its DC value by leakage alone.
+- Fix: the figure is the DC operating point by Newton from the settle's end at 100 ms (op_deck).
+  The channel's lossless lines held a settle's step at 1.2 ns, so its DC path stands for it, and
+  the start-up's .ic on the channel and receiver goes (kept on the receiver, 2.375 V against
+  the pads' 0 V through 1.4 ohm, it cut the first step below ngspice's least step at ss_cold).
+
+## The stress bench on the start-up: Newton from the settle's end
+
+- Seen (the same working runs): the op seeded with every node of the settle's end but the kit
+  devices' own nodes (the rule of the seed decks of before) met "The temperature limiting
+  function received NaN" and fell to gmin stepping in asleep_00 at tt, from the settle's end at
+  40 ns and at 1 ms; at ss (100 C) also awake, from the complete seed too (4 min, then dynamic
+  gmin stepping). An op with reltol 1e-4 or 1e-5 (asleep_00, ss_cold) fell to gmin stepping too.
+- Fix: the kit devices' own nodes seeded as well (asleep_00 at tt then 14 iterations, awake_00
+  12); above 27 C the temperature sweep from 27 C of the bench of before, each point by Newton;
+  any stepping stops the bench. In the runs of a9a7b35: 12 awake and 14 to 16 asleep at tt and
+  ff, 12 and 56 to 82 at ss_cold, 58 to 60 for the sweep at ss. asleep_00 at ss_cold took 97 on
+  adca323, near ngspice's limit of 100: the op's limit is now 300 (OP_OPTIONS).
+
+## The stress bench on the start-up: awake_01 stopped in the supplies' ramp
+
+- Seen (`signoff sim ... stress --corner C` on de1cd9d: gear, a 1 ms step ceiling from t = 0):
+  awake_01 stopped 1.6 to 2.4 ns into the ramp at tt, ss and ff, "timestep too small" at tx_drv's
+  x141 (the tap-LSB predriver; its thermal node NaN), under KLU and Sparse 1.3. On that deck at
+  tt, runs to 5 ns (steps held to 20 ps): gear failed, trap went through.
+- Cause: not found in the device (there x141 sat with its base 0.19 V above its collector); the
+  start wants small steps, and gear fails there either way.
+- Fix: trap, as the lane, and PWL corners on a node of its own (step_grid_lines) whose breakpoints
+  cap the step through the start. Every 50 ps to 8 ns (adca323): awake_00 at ss stopped 2.6 ns
+  in; every 20 ps to 3 ns (fe994db): awake_10 at ss the same; every 10 ps to 4 ns, then 50 ps to
+  8 ns (a9a7b35): all four corners went through (that deck's settle 99 s; every 5 ps, 177 s).
