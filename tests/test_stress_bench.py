@@ -281,3 +281,19 @@ def test_a_step_grid_of_no_whole_steps_fails(grid):
 
 def test_op_deck_options_raise_newtons_limit_only():
     assert bench.OP_OPTIONS.split("$")[0].split() == [".options", "itl1=300"]
+
+
+# ---------------------------------------------------------------- the working options
+
+def test_working_options_are_refused_under_signoff(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="never under signoff"):
+        bench.main(["--states", "awake_00"])
+    with pytest.raises(SystemExit, match="never under signoff"):
+        bench.main(["--given-codes", "15,37,37,10"])
+
+
+def test_a_state_that_is_not_one_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="not names of"):
+        bench.main(["--out", str(tmp_path), "--states", "awake_00,awake_22"])
