@@ -76,7 +76,7 @@ pair beside the victim's over the whole trace and through the connector, the agg
 beside the victim's n trace, with unequal inductive and capacitive coupling (as on a microstrip
 breakout, so that far-end crosstalk does not cancel), sized for a noisy host board; its figures
 at the Nyquist frequency follow. The link model adds the aggressor, the victim's own transmitter
-at the same corner and codes on the same clocks with its PRBS13 2048 symbols (half the bit period) on, through the
+at the same corner and codes on the same clocks with its PRBS13 half the bit period on, through the
 far-end crosstalk path to the victim's eye; the model bench prints the penalty over one whole
 PRBS13 period (row xtalk_penalty). The AMI's Init filters aggressor columns of its impulse
 matrix as the victim's. In the two-lane bench both slices take their supplies through one
