@@ -131,10 +131,21 @@ LANE_KLU_OPTIONS = (".options method=trap reltol=1e-3 klu $ trap: gear at the 5 
                     "pad coils' ring (step_convergence, docs/failures.md); KLU, with a Sparse 1.3 rerun "
                     "on a failure (characterise.run_deck)")
 
-# Design timing at the typical corner, from the block benches (trimlevel: architecture and
-# block contracts, Timing): streams change at 2.5 UI mod 4 after ci_p rises at tx_mux4
-# (CKBUF_DELAY_S: benches/lib.py).
-SEL8_C2C_DELAY_S = 200e-12           # s_k rising at tx_sel8 to its stream at tx_mux4 (sel8 bench, tt: 198-204 ps)
+# The phases' placement against the quarter-rate clocks (trimlevel: architecture and block
+# contracts, Timing): a stream that reaches tx_mux4 SEL8_C2C_DELAY_S after s_k rises changes at
+# 2.5 UI mod 4 after ci_p rises there (CKBUF_DELAY_S: benches/lib.py); the main and tap muxes'
+# P ranks close 1.5 and 2.5 UI after that. The selector and converter (s_k to tx_c2c's output,
+# bench blk_sel8 on the tree of this change) take 142.7 .. 152.2 ps at ff, 189.1 .. 203.6 at tt,
+# 256.4 .. 281.3 at ss and 255.2 .. 291.2 at ss_cold: the main P rank's setup is tightest at
+# ss_cold (its slowest edge, slot 7's), the tap P rank's hold at ff (the next slot's earliest
+# edge, 390.6 + 142.7 ps after s_k, against its close at SEL8_C2C_DELAY_S + 2.5 UI). At 200 ps
+# (tt's own figure, the placement before) the lane at ss_cold behind the package sent 7 to 8
+# wrong symbols in 520, every one in slot 7, where the die's vdd dipped lowest (about 55 ps
+# between the slowest edge and the main rank's close; docs/failures.md, slot 7 at ss_cold); at
+# 240 ps the lane at ff and the two-lane bench at ss_cold sent none (working runs). 230 ps leaves
+# 85 ps from the slowest edge at ss_cold to the main rank's close (30 ps more than the failing
+# placement) and 59 ps from the tap rank's close to the earliest next edge at ff.
+SEL8_C2C_DELAY_S = 230e-12           # the streams' placement after s_k rises (above)
 STREAM_LEAD_UI = 1.25                # plane streams change this long before s0 rises
 
 # Design codes (lib.DESIGN_CODES): the codes of the first transistor lane, fixed by hand. The

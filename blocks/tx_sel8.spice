@@ -58,9 +58,11 @@
 *     203.6 ps tt, 142.9 .. 152.2 ps ff, 255.6 .. 291.3 ps ss_cold. The least came with the
 *     low-pass (151.6 ps at tt without it): likely a slot 7 edge opened from cd's charge, not
 *     checked edge by edge; the muxes retime the stream, so it moves margins only. This misses the 80 ps target: see the block's notes. The lane
-*     places the streams at the tt figure (200 ps); the P ranks then sample at 200 ps + 1.5 UI
-*     and + 2.5 UI after s_k, and the output holds the right value over both closing edges
-*     (+-10 ps) at tt, ff and ss_cold (sel8_window_errors 0, least margin 290 mV at ff).
+*     places the streams 230 ps after s_k (benches/lane.py SEL8_C2C_DELAY_S: between ss_cold's
+*     slowest edge and ff's earliest; at tt's own 200 ps slot 7 missed the main P rank at
+*     ss_cold behind the package); the P ranks then sample at 230 ps + 1.5 UI and + 2.5 UI
+*     after s_k, and the output holds the right value over both closing edges (+-10 ps) at
+*     every corner (bench blk_sel8: sel8_window_errors 0).
 *   Wire loads (cparasitic): cn 5 fF (trunk ~25 um past eight gates at ~2.5 um pitch,
 *     ~0.2 fF/um), sb_k 1 fF (~5 um local), yb 1 fF (~5 um), y 3 fF (~15 um to tx_c2c);
 *     h7 2 fF (~10 um to gate 7).

@@ -12,8 +12,8 @@
 *   sel8_cn_delay_max_ps = worst s_k 50 % -> common node cn 50 %;
 *   sel8_c2c_delay = y 50 % -> tx_c2c output crossing; sel8_chain_delay = s_k -> tx_c2c output
 *   crossing; sel8_window_errors = slots whose tx_c2c output (y_p - y_n) is of the wrong sign
-*   anywhere in [s_k + 200 ps + 1.5 UI - 10 ps, s_k + 200 ps + 2.5 UI + 10 ps]: the lane places
-*   the stream 200 ps after s_k (SEL8_C2C_DELAY_S), and the main and tap muxes' P ranks close
+*   anywhere in [s_k + 230 ps + 1.5 UI - 10 ps, s_k + 230 ps + 2.5 UI + 10 ps]: the lane places
+*   the stream 230 ps after s_k (SEL8_C2C_DELAY_S), and the main and tap muxes' P ranks close
 *   1.5 and 2.5 UI after that; sel8_window_margin_mv = the least correct-sign output over those
 *   windows; sel8_ivdd_ua = mean vdd current of selector and converter inverter.
 vvdd vdd 0 {vdd}
@@ -70,7 +70,7 @@ let ui = 9.765625e-11
 let i = 0
 let nerr = 0
 let wmarg = 1
-let tlane = 200e-12                     $ the lane's placement of the stream (SEL8_C2C_DELAY_S)
+let tlane = 230e-12                     $ the lane's placement of the stream (SEL8_C2C_DELAY_S)
 let nd = 0
 let dsum = 0
 let dmax = 0

@@ -36,8 +36,11 @@ Time is counted in UI from a rising edge of `ci_p` at the clock pins of the main
   plane streams change 1.25 UI before s0 rises, before slot 0 is sampled but while gate 7 is
   still open: the tap muxes' P ranks close on slot 7 2.75 UI after that change, so input 7
   reaches its gate through a passive low-pass (tx_sel8's header) that holds slot 7's bit past
-  both P ranks' closing edges at every corner. The bench places the phases so that the
-  selector output, through tx_c2c, changes at 2.5 UI mod 4 at the tx_mux4 inputs.
+  both P ranks' closing edges at every corner. The phases are placed against the clocks so
+  that a selector output reaching the tx_mux4 inputs 230 ps after s_k rises (through tx_c2c)
+  changes there at 2.5 UI mod 4: between the slowest edge (291 ps at ss_cold, slot 7) and the
+  earliest (143 ps at ff), not at the typical 200 ps, at which slot 7 missed the main P rank
+  at ss_cold with the package's supply noise.
 
 ## Signal levels (single-ended)
 

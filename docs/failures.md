@@ -1497,8 +1497,12 @@ One short note per failure met while designing: what went wrong, why, and the fi
   slot-7 bit came wrong too, before the compared symbols (symbol 93, c63d70b).
 - Cause, as far as these runs show: tx_sel8's slot 7 (its input behind the RC of xrd and xcd)
   meets the muxes' sampling with almost no margin at ss_cold, and the few mV of vdd that the
-  package's resistance and noise take close it. Not mended here: it is the selector's timing (the
-  open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
+  package's resistance and noise take close it: the streams were placed at tt's own delay (200 ps
+  after s_k), 55 ps before the main P rank's close from ss_cold's slowest edge (291 ps, bench
+  blk_sel8) and 89 ps of hold at ff. Fix: the placement between the corners' slowest and
+  earliest edges, 230 ps (benches/lane.py SEL8_C2C_DELAY_S, blk_sel8's window, tx_sel8's header):
+  85 ps of setup at ss_cold, 59 ps of hold at ff; at 240 ps the lane at ff and the two-lane bench
+  at ss_cold had sent no error (working runs on 923acc3).
 - Also met: on c63d70b the bench stopped at its latch check at ss_cold, with and without the
   package: one slot-7 bit wrong in the eight periods read before the first compared symbol, which
   that check (every period in step) took for a stuck latch. Fix (2338c47): the check reads 16
