@@ -36,11 +36,12 @@ def test_clock_without_room_or_periods_fails(t_first, periods):
 
 
 def test_first_clock_edge_is_the_lanes_first_after_the_ramp():
-    # the lane's ci edge at 258.2421875 ps (t_phase0 3.25 UI): the first of its grid whose edge
-    # starts after the 2.5 ns ramp is 6 periods on, 2601.9921875 ps (5 periods, 2211.4 ps, is before)
+    # the lane's ci edge at 288.2421875 ps (t_phase0 3.25 UI, the streams 230 ps after it, ci 2.5 UI
+    # and tx_ckbuf's 15 ps before them): the first of its grid whose edge
+    # starts after the 2.5 ns ramp is 6 periods on, 2631.9921875 ps (5 periods, 2241.4 ps, is before)
     t_ci = lane.first_ci_edge_s(2 * UI + lane.STREAM_LEAD_UI * UI)
-    assert t_ci == pytest.approx(258.2421875e-12)
-    assert bench.first_clock_edge_s(t_ci) == pytest.approx(2601.9921875e-12)
+    assert t_ci == pytest.approx(288.2421875e-12)
+    assert bench.first_clock_edge_s(t_ci) == pytest.approx(2631.9921875e-12)
     assert bench.first_clock_edge_s(t_ci, after_s=0.0) == pytest.approx(t_ci)
 
 
