@@ -12,7 +12,10 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   configuration), then the ten rows that the specification gained after that run (subeye_period
   to xtalk_penalty), written for these tests in the form signoff gives a row with no value
   (status "not measured", "not measured (stretch)" for a stretch row; limits as signoff words
-  them): no run has made them yet.
+  them): no run has made them yet. Its rows stand in the configuration's order of rows, which
+  the locked limits set (the two-lane rows first); lv_stress's row was written again with the
+  locked file's present wording, and hbt_vce_on, hbt_vcb and rlm_trimmed_load (rows that the
+  locked limits gained later) added in the same form of a row with no value.
 - `tx_drv/values.csv`, `tx_drv/table.md`: `signoff run signoff/tx_drv.toml` on the working tree
   of commit 8225870, whole.
 - `trimlevel/report.json`, `tx_drv/report.json`: stand-ins written for these tests, holding only
@@ -36,7 +39,9 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
 - `readme_results.md`: the README's table of results that the generator writes from these
   inputs (its tx_coil line and the first line's tx_coil verdict added when tx_coil's case came
-  in; the generator wrote the whole block again and the rest of it was unchanged) (the lines between the README's results markers; `--commit 0123456789ab --date
+  in; the generator wrote the whole block again and the rest of it was unchanged; written
+  again when table.md took the locked limits' present order of rows, every line as before but
+  in that order, lv_stress's in its present wording and the three rows gained added) (the lines between the README's results markers; `--commit 0123456789ab --date
   "2026-12-19 12:59 UTC"`), written by the generator and then compared, cell by cell, with
   values.csv, table.md and pending above; the test holds the generator to it.
 

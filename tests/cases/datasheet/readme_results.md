@@ -2,6 +2,10 @@ From the signoff run made in a clone of commit 0123456789ab, values of 2026-12-1
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
+| **xtalk_prbs**: Victim lane's PRBS13 PAM4 symbol errors with the neighbouring aggressor lane sending (transistors, both lanes) | ≤ 0 | not measured | – | – | not measured | symbols | not built; pending |
+| **xtalk_symbols**: Victim lane's PRBS13 symbols simulated and compared with the aggressor sending | ≥ 512 | not measured | – | – | not measured | symbols | not built; pending |
+| **xtalk_subeye**: Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | ≥ 60 | not measured | – | – | not measured | mVppd | not built; pending |
+| **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
 | **prbs_tt**: PRBS13 PAM4 symbol errors at 10.24 GBd, typical corner (transistor lane) | ≤ 0 | 0 | – | – | – | symbols | met |
 | **prbs_symbols_tt**: PRBS13 PAM4 symbols simulated and compared, typical corner (transistor lane) | ≥ 512 | 520 | – | – | – | symbols | met |
 | **prbs**: PRBS13 PAM4 symbol errors at 10.24 GBd, every corner (transistor lane) | ≤ 0 | 0 | 0 | 0 | 0 | symbols | met |
@@ -11,32 +15,31 @@ From the signoff run made in a clone of commit 0123456789ab, values of 2026-12-1
 | **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | not measured | not measured | 0.3438 | not measured | UI | missed (stretch) |
 | **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 4 | 3.57 | 2.6 | 4.43 | % | met |
 | **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | not measured | not measured | not measured | % | not measured; pending |
-| **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9966 (sample 2 of 3) | 1.0066 (sample 2 of 3) | not measured | not measured |  | met |
-| **rlm_untrimmed**: Level mismatch ratio before trim, printed (output-stage mismatch bench) | none (printed) | 1.0085 (sample 1) .. 1.0085 (sample 1), 1 sample | not measured | not measured | not measured |  | measured (stretch) |
-| **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 51.3747 (sample 2 of 2) | 51.438 (sample 2 of 2) | not measured | not measured | ohm | met |
-| **return_loss**: Differential return loss at 5.12 GHz with pad and ESD (output-stage bench; extracted once drawn) | ≥ 10 | not measured | not measured | not measured | not measured | dB | not measured |
-| **wake**: Warm wake with retained codes: time until every level is within 2 % of its trained value | ≤ 200 | 90.737 | 100.271 | 83.668 | 87.956 | ns | met |
-| **training**: Cold training from reset at 160 MHz (logic on the model) | ≤ 20 | 15.769 | 15.769 | 15.769 | 15.769 | us | met |
-| **vmargin**: Vertical margin at an estimated symbol error rate of 1e-6 (model), stretch | ≥ 30 | not measured | 42.59 | not measured | not measured | mV | met (stretch) |
-| **noise**: Random noise that the margin estimate assumes, referred to the far end (model) | none (printed) | 0.1945 | not measured | not measured | not measured | mVrms | measured (stretch) |
-| **jitter**: Random jitter that the margin estimate assumes (model) | none (printed) | 0.5 | not measured | not measured | not measured | ps rms | measured (stretch) |
-| **logic_bench**: Failed cases of the self-checking logic bench around the model (cocotb) | ≤ 0 | 0 | – | – | – | cases | met |
-| **logic_cases**: Cases run by the logic bench, the unreachable-trim case among them | ≥ 6 | 11 | – | – | – | cases | met |
-| **logic_reset**: Logic outputs unknown after reset (Icarus reset test) | ≤ 0 | 0 | – | – | – | outputs | met |
+| **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | not measured | not measured | not measured | not measured | mVppd | not built; pending |
+| **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, in every state of the stress bench: awake in data, asleep, and with a supply or the bias missing (transistor operating points); 1.32 V is a margin under the kit's 1.6 V limit for sg13_lv | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not built; pending |
+| **hbt_vce_on**: Largest collector-emitter voltage of any conducting npn13G2 (collector current at least 1 uA a device), in every state of the stress bench; 1.6 V is the kit's model-card limit for operation | ≤ 1.6 | not measured | not measured | not measured | not measured | V | not measured |
+| **hbt_vcb**: Largest collector-base voltage of any npn13G2 in every state of the stress bench; 3.0 V is the kit's minimum BVCBO of 3.8 V less a fifth | ≤ 3 | not measured | not measured | not measured | not measured | V | not measured |
 | **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | not measured | – | – | – | ns | not measured |
 | **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | not measured | – | – | – | ns | not measured |
 | **flow_violations**: Routing and design-rule violations after detailed routing (OpenROAD) | ≤ 0 | not measured | – | – | – | violations | not measured |
 | **flow_derate**: Timing derate that the flow applied, early and late | ≥ 5 | not measured | – | – | – | % | not measured |
-| **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | not measured | not measured | not measured | not measured | mVppd | not built; pending |
 | **step_convergence**: Change of the output stage's far-end sub-eyes between the lane's step ceiling and a quarter of it (transistors, worst of three) | ≤ 2 | not measured | – | – | – | % | not built; pending |
+| **training**: Cold training from reset at 160 MHz (logic on the model) | ≤ 20 | 15.769 | 15.769 | 15.769 | 15.769 | us | met |
+| **vmargin**: Vertical margin at an estimated symbol error rate of 1e-6 (model), stretch | ≥ 30 | not measured | 42.59 | not measured | not measured | mV | met (stretch) |
+| **noise**: Random noise that the margin estimate assumes, referred to the far end (model) | none (printed) | 0.1945 | not measured | not measured | not measured | mVrms | measured (stretch) |
+| **jitter**: Random jitter that the margin estimate assumes (model) | none (printed) | 0.5 | not measured | not measured | not measured | ps rms | measured (stretch) |
+| **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | not measured | not measured | not measured | not measured | mV | not built (stretch); pending |
+| **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9966 (sample 2 of 3) | 1.0066 (sample 2 of 3) | not measured | not measured |  | met |
+| **rlm_untrimmed**: Level mismatch ratio before trim, printed (output-stage mismatch bench) | none (printed) | 1.0085 (sample 1) .. 1.0085 (sample 1), 1 sample | not measured | not measured | not measured |  | measured (stretch) |
+| **rlm_trimmed_load**: Level mismatch ratio after trim with the far end at 90 and at 110 ohm, each trained at that load (output-stage mismatch bench) | ≥ 0.95 | not measured | – | – | not measured |  | not measured |
+| **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 51.3747 (sample 2 of 2) | 51.438 (sample 2 of 2) | not measured | not measured | ohm | met |
+| **return_loss**: Differential return loss at 5.12 GHz with pad and ESD (output-stage bench; extracted once drawn) | ≥ 10 | not measured | not measured | not measured | not measured | dB | not measured |
+| **wake**: Warm wake with retained codes: time until every level is within 2 % of its trained value | ≤ 200 | 90.737 | 100.271 | 83.668 | 87.956 | ns | met |
 | **ibis_current**: Largest difference between the committed IBIS tables and a fresh transistor run of them, in % of the column's swing | ≤ 1 | not measured | not measured | not measured | – | % | not built; pending |
 | **ami_tables_current**: Largest difference between the committed AMI tables and a fresh transistor run of them, in % of the reference swing | ≤ 1 | not measured | not measured | not measured | – | % | not built; pending |
-| **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, awake in data and asleep (transistor operating points); 1.32 V is the device's 1.2 V plus 10 % | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not built; pending |
-| **xtalk_prbs**: Victim lane's PRBS13 PAM4 symbol errors with the neighbouring aggressor lane sending (transistors, both lanes) | ≤ 0 | not measured | – | – | not measured | symbols | not built; pending |
-| **xtalk_symbols**: Victim lane's PRBS13 symbols simulated and compared with the aggressor sending | ≥ 512 | not measured | – | – | not measured | symbols | not built; pending |
-| **xtalk_subeye**: Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | ≥ 60 | not measured | – | – | not measured | mVppd | not built; pending |
-| **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
-| **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | not measured | not measured | not measured | not measured | mV | not built (stretch); pending |
+| **logic_bench**: Failed cases of the self-checking logic bench around the model (cocotb) | ≤ 0 | 0 | – | – | – | cases | met |
+| **logic_cases**: Cases run by the logic bench, the unreachable-trim case among them | ≥ 6 | 11 | – | – | – | cases | met |
+| **logic_reset**: Logic outputs unknown after reset (Icarus reset test) | ≤ 0 | 0 | – | – | – | outputs | met |
 | **tx_drv: return_loss_drawn**: Differential return loss at 5.12 GHz of the drawn output stage, extracted, with the pad and ESD, at its calibrated termination code | ≥ 10 | 10.1598 | 9.9412 | 10.054 | 9.9616 | dB | missed; pending |
 | **tx_coil: coil_srf**: Self-resonant frequency of each drawn pad coil with its own capacitance (its extracted netlist) | ≥ 30 | 34.21 | 34.16 | 34.25 | 34.18 | GHz | met |
 
