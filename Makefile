@@ -254,14 +254,16 @@ blocks-mux: extracted
 	  signoff sim signoff/trimlevel.toml $$b --corner $(CORNER); \
 	done
 
-# The datasheet: docs/datasheet.md and the README's table of results (between its results
-# markers) from the signoff run made in the clone RUN (default: this checkout, after `make
-# check`), with docs/eye_tt.png, training_tt.png and bathtub_tt.png copied from the run's lane
-# and model folders at tt and docs/eye_worst.png from its lane folder of the worst sub-eye
-# corner; the rows of signoff/trimlevel.toml, tx_drv.toml and tx_coil.toml, each run's verdict, and
-# the layout pictures docs/layout_tx_drv.png and layout_tx_coil.png that `make layout` and `make
-# layout-coil` commit (not copied from the run). DRAFT=1 lets the .ami file, that eye.png and the
-# runs of signoff/tx_drv.toml and signoff/tx_coil.toml be absent (the first line says so).
+# The datasheet: docs/datasheet.md, the README's table of results and its crosstalk figures
+# (each between its markers) from the signoff run made in the clone RUN (default: this checkout,
+# after `make check`), with docs/eye_tt.png, training_tt.png and bathtub_tt.png copied from the
+# run's lane and model folders at tt, docs/eye_worst.png from its lane folder of the worst
+# sub-eye corner and docs/eye_xtalk_tt.png from its two-lane bench's folder at tt; the rows of
+# signoff/trimlevel.toml, tx_drv.toml and tx_coil.toml, each run's verdict, the two-lane bench's
+# printed figures (xtalk/CORNER/command.log), and the layout pictures docs/layout_tx_drv.png and
+# layout_tx_coil.png that `make layout` and `make layout-coil` commit (not copied from the run).
+# DRAFT=1 lets the .ami file, the worst corner's eye.png, the runs of signoff/tx_drv.toml and
+# signoff/tx_coil.toml and the two-lane bench's eye and figures be absent (the first line says so).
 RUN ?= .
 .PHONY: datasheet plots
 datasheet: venv
@@ -269,7 +271,8 @@ datasheet: venv
 
 # The plots and plant cases that the docs and tests keep, copied from the signoff run made in the
 # clone RUN (its folders build/signoff/trimlevel/spec/BENCH/CORNER): docs/eye_tt.png (lane/tt/
-# eye.png), docs/training_tt.png and docs/bathtub_tt.png (model/tt/training.png, bathtub.png), and
+# eye.png), docs/eye_xtalk_tt.png (xtalk/tt/eye.png, where the configuration holds the two-lane
+# bench), docs/training_tt.png and docs/bathtub_tt.png (model/tt/training.png, bathtub.png), and
 # the logic bench's plant files tests/cases/plant_CORNER.json (model/CORNER/plant.json) at every
 # corner. A file the run did not write stops it before anything is copied.
 plots: venv

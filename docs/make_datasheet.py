@@ -23,11 +23,14 @@ What comes from where (SPEC = CLONE/build/signoff/NAME/spec):
 | training: states and registers | headers of rtl/tl_seq.sv and rtl/tl_regs.sv |
 | IBIS-AMI parameters | ami/trimlevel_tx.ami, read by pyibis-ami's parser |
 | logic flow: area, cells, power | rows of bench flow in values.csv, else the flow bench's own log in the run |
-| plots | docs/*.png (channel_loss.png, layout_tx_drv.png and layout_tx_coil.png committed by their own commands); RUN_FILES below copied from the run's bench folders; docs/eye_worst.png from the run's lane folder of the worst sub-eye corner |
+| crosstalk: the two-lane bench's transistor figures (XTALK_FIGURES) at the corners of its rows | SPEC/xtalk/CORNER/command.log, its `name = value` lines; the model's penalty at every corner from SPEC/values.csv (row xtalk_penalty) |
+| plots | docs/*.png (channel_loss.png, layout_tx_drv.png and layout_tx_coil.png committed by their own commands); RUN_FILES below copied from the run's bench folders; docs/eye_worst.png from the run's lane folder of the worst sub-eye corner; docs/eye_xtalk_tt.png from SPEC/xtalk/tt/eye.png where the configuration holds the two-lane bench |
 | prose | docs/datasheet_intro.md (words only: no bench figure is typed there) |
 
 The README's table of results (between the lines README_BEGIN and README_END) is the same
-specification table in short, from the same run, its first line naming the run and its verdicts.
+specification table in short, from the same run, its first line naming the run and its verdicts;
+its crosstalk figures (between XTALK_BEGIN and XTALK_END) are the datasheet's crosstalk table,
+from the same run, with the same first line.
 
 A row that the run did not measure is shown as not measured, or as not built where the open
 items (signoff/pending) say so; never as met. A row whose bench is not in the configuration must
@@ -44,8 +47,10 @@ CLONE (default: the project itself) is the clone in which `signoff run` was made
 A missing, garbled or inconsistent input stops the generator with a message and exit code 1,
 before it writes anything. --draft lets three inputs that later work adds be absent, and says
 so in the datasheet and in its first line: the .ami file, the lane's eye.png at the worst
-corner, and the runs of signoff/tx_drv.toml and signoff/tx_coil.toml. Without --draft each of
-them must be there.
+corner, the runs of signoff/tx_drv.toml and signoff/tx_coil.toml, and the two-lane bench's eye
+and figures. Without --draft each of them must be there. A two-lane figure is "no value" only
+where the bench itself prints none because a transistor sub-eye is closed (its subeye_min_mv at
+most 0: the model's and the AMI's errors).
 """
 
 from __future__ import annotations
@@ -89,13 +94,44 @@ RUN_FILES = (RunFile("docs/eye_tt.png", "lane/tt/eye.png"),
              RunFile("docs/bathtub_tt.png", "model/tt/bathtub.png"))
 
 
+# The two-lane bench (benches/xtalk.py), where the configuration holds it: its eye at tt, copied as
+# the lane's is, and its printed transistor figures (`name = value` lines of its command.log in
+# SPEC/xtalk/CORNER/) at each corner of its rows, for the crosstalk section of the datasheet and
+# of the README (between the README's crosstalk markers).
+XTALK_BENCH = "xtalk"
+XTALK_EYE = RunFile("docs/eye_xtalk_tt.png", "xtalk/tt/eye.png")
+XTALK_FIGURES = (
+    ("symbols", "victim's PRBS13 symbols compared", "symbols"),
+    ("symbol_errors", "victim's symbol errors, the aggressor sending", "symbols"),
+    ("subeye_alone_min_mv", "victim's smallest sub-eye alone (its own pads' columns of the "
+     "channel: the far-end crosstalk out; the shared supplies' noise and the near-end coupling "
+     "into its pads in)", "mVppd"),
+    ("subeye_min_mv", "victim's smallest sub-eye, the aggressor sending", "mVppd"),
+    ("penalty_mv", "penalty: alone minus with the aggressor", "mV"),
+    ("vcc_noise_pp_mv", "vcc at the die (vcc_ip - vss_ip), peak to peak over the compared "
+     "symbols", "mV"),
+    ("vdd_noise_pp_mv", "vdd at the die (vdd_ip - vss_ip), peak to peak over the compared "
+     "symbols", "mV"),
+    ("model_error_pct", "the model with crosstalk against these sub-eyes, worst of three "
+     "(row xtalk_model_agreement)", "%"),
+    ("ami_error_pct", "the AMI with the aggressor column against these sub-eyes, worst of "
+     "three (no row)", "%"),
+)
+# The bench prints these only where every transistor sub-eye is open (subeye_min_mv > 0), and
+# says why on stderr where one is closed.
+XTALK_OPEN_EYES_ONLY = ("model_error_pct", "ami_error_pct")
+XTALK_BEGIN = "<!-- crosstalk: begin"         # the README's generated crosstalk figures lie between
+XTALK_END = "<!-- crosstalk: end -->"         # a line starting with XTALK_BEGIN and this line
+XTALK_PENALTY_ROW = "xtalk_penalty"           # the model's penalty over one whole PRBS13 period
+
+
 def plant_cases(corners: list[str]) -> tuple[RunFile, ...]:
     """The logic bench's plant files: the model bench's characterisation at each corner."""
     return tuple(RunFile(f"tests/cases/plant_{c}.json", f"model/{c}/plant.json") for c in corners)
 
 
 # This generator's outputs (and make plots'), which a run's clone may hold changed.
-OWN_OUTPUTS = ("docs/datasheet.md", "docs/eye_worst.png", "README.md")
+OWN_OUTPUTS = ("docs/datasheet.md", "docs/eye_worst.png", "README.md", XTALK_EYE.dest)
 # Drawn cells whose extracted netlist is not Magic's extraction but the project's own model of the
 # drawing (Magic cannot extract the kit's inductors): the netlist each configuration must name, and
 # the words of the source column.
@@ -724,6 +760,7 @@ class Outputs:
     datasheet: str                      # docs/datasheet.md's text
     results: list[str]                  # the README's table of results, its marker lines aside
     copies: list[tuple[Path, Path]]     # (source in the run, destination), the plots
+    readme_xtalk: list[str]             # the README's crosstalk figures, its marker lines aside
 
 
 def spec_rows(run: RunData, pending: list[Pending], corners: list[str],
@@ -787,14 +824,7 @@ def replace_results(readme: Path, results: list[str]) -> str:
     """The README's text with the lines between its results markers replaced by `results`."""
     if not readme.is_file():
         raise DatasheetError(f"{readme}: missing")
-    lines = readme.read_text().splitlines()
-    begins = [i for i, ln in enumerate(lines) if ln.startswith(README_BEGIN)]
-    ends = [i for i, ln in enumerate(lines) if ln.strip() == README_END]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise DatasheetError(f"{readme}: needs one line starting {README_BEGIN!r} and one "
-                             f"{README_END!r} after it (found {len(begins)} and {len(ends)})")
-    lines[begins[0] + 1:ends[0]] = results
-    return "\n".join(lines) + "\n"
+    return replace_block(readme.read_text(), readme, README_BEGIN, README_END, results)
 
 
 def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
@@ -839,6 +869,25 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
     else:
         raise DatasheetError(f"{eye_src}: missing (the lane's eye at the worst sub-eye corner, "
                              f"{eye_corner})")
+    # the two-lane bench, where the configuration holds it: its eye at tt and its figures
+    xt_in = XTALK_BENCH in main.benches
+    xt_corners = xtalk_corners(main) if xt_in else []
+    xt_figures, xt_eye = None, False
+    if xt_in:
+        eye_xt = spec / XTALK_EYE.src
+        if eye_xt.is_file():
+            copies.append((eye_xt, docs / Path(XTALK_EYE.dest).name))
+            xt_eye = True
+        elif draft:
+            notes.append(f"the {XTALK_BENCH} bench wrote no eye.png at tt")
+        else:
+            raise DatasheetError(f"{eye_xt}: missing (the {XTALK_BENCH} bench's eye at tt)")
+        try:
+            xt_figures = xtalk_figures(spec, xt_corners)
+        except DatasheetError as err:
+            if not draft:
+                raise
+            notes.append(f"no figures of the {XTALK_BENCH} bench ({err})")
     if ami is None:
         notes.append("no .ami file")
     for name in run.missing_runs:
@@ -851,6 +900,24 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
     if draft:
         first = f"DRAFT ({'; '.join(notes) or 'nothing missing'}). " + first
     results = readme_results(run, pending, corners, prov, command)
+    penalty_row = next((r for r in main.rows if r.name == XTALK_PENALTY_ROW), None)
+    xt_table = xtalk_table(corners, xt_corners, xt_figures,
+                           run.values[MAIN_CONFIG].get(XTALK_PENALTY_ROW, []), penalty_row)
+    if not xt_in:
+        xt_words = (f"The two-lane bench ({XTALK_BENCH}) is not in this run's configuration: no "
+                    "transistor figure of crosstalk.")
+    elif xt_figures is None:
+        xt_words = (f"The two-lane bench's figures: not in this run (its folders "
+                    f"{XTALK_BENCH}/CORNER/ hold none; see the first line).")
+    else:
+        xt_words = (f"The two-lane bench ({XTALK_BENCH}: the victim and its aggressor tx_slice on "
+                    f"the package model of the shared supplies and the coupled channel, both "
+                    f"sending PRBS13) at {' and '.join(xt_corners)}, as it printed them in this "
+                    f"run (its folders {XTALK_BENCH}/CORNER/), and the model bench's penalty at "
+                    f"every corner (row {XTALK_PENALTY_ROW}):")
+    readme_xtalk = [f"From the signoff run made in a clone of {prov} ({verdict_text(run)}); written "
+                    f"by `{command}` (docs/make_datasheet.py), do not edit by hand. " + xt_words,
+                    ""] + (xt_table if (xt_figures is not None or penalty_row is not None) else [])
     L: list[str] = [first, "", "# trimlevel: PAM4 transmitter slice, datasheet", ""]
 
     L += ["## What it is", "", intro["What it is"], "", "```", diagram, "```", ""]
@@ -946,6 +1013,7 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
 
     # ---- crosstalk
     L += ["", "## Crosstalk", "", intro["Crosstalk"], "", coupled_channel_text(project)]
+    L += ["", xt_words, ""] + xt_table
     for r in [r for r in main.rows if r.name.startswith("xtalk_")]:
         got = run.values[MAIN_CONFIG].get(r.name, [])
         L += ["", f"Row {r.name} ({r.about[0].lower() + r.about[1:]}): "
@@ -988,10 +1056,17 @@ def build(root: Path, out: Path, project: Path, draft: bool, commit: str | None,
           "![bathtub at tt](bathtub_tt.png)", "",
           "The logic's training on the model at tt (the model bench, this run):", "",
           "![training at tt](training_tt.png)", ""]
+    if xt_eye:
+        L += ["The victim's far-end eye with its aggressor sending at tt (the two-lane bench, "
+              "this run):", "", f"![two-lane eye at tt]({Path(XTALK_EYE.dest).name})", ""]
+    elif xt_in:
+        L += ["The victim's far-end eye with its aggressor sending at tt: not in this run (the "
+              "two-lane bench wrote no eye.png there).", ""]
     for png, cell, words, command in LAYOUT_PICTURES:
         L += [f"{words} {cell} (`{command}`, not part of the signoff run):", "",
               f"![{cell} layout]({png})", ""]
-    return Outputs(datasheet="\n".join(L), results=results, copies=copies)
+    return Outputs(datasheet="\n".join(L), results=results, copies=copies,
+                   readme_xtalk=readme_xtalk)
 
 
 NUMBER_LINE = re.compile(r"^(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
@@ -1025,6 +1100,101 @@ def flow_figures(root: Path, main: Config, values: dict[str, list[Entry]]) -> li
     return out
 
 
+def read_printed(path: Path) -> dict[str, str]:
+    """A bench's printed figures, its command.log's `name = value` lines (the bench's other lines
+    aside); a name printed twice with two values stops the generator."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing (the bench's output in the run)")
+    out: dict[str, str] = {}
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        m = NUMBER_LINE.match(line.strip())
+        if not m:
+            continue
+        if m["name"] in out and out[m["name"]] != m["value"]:
+            raise DatasheetError(f"{path}:{n}: {m['name']} printed twice, {out[m['name']]} and "
+                                 f"{m['value']}")
+        out[m["name"]] = m["value"]
+    return out
+
+
+def xtalk_corners(main: Config) -> list[str]:
+    """The corners of the two-lane bench's rows, in the configuration's order of corners."""
+    held = {c for r in main.rows if r.bench == XTALK_BENCH for c in r.corners}
+    if not held:
+        raise DatasheetError(f"{main.path}: bench {XTALK_BENCH} has no row")
+    return [c["name"] for c in main.corners if c["name"] in held]
+
+
+def xtalk_figures(spec: Path, corners: list[str]) -> dict[str, dict[str, float | None]]:
+    """The two-lane bench's transistor figures (XTALK_FIGURES) at each corner, from
+    SPEC/xtalk/CORNER/command.log: a figure missing or not a finite number stops the generator,
+    except one of XTALK_OPEN_EYES_ONLY where the bench's own subeye_min_mv says that a sub-eye
+    is closed (at most 0), which is None then."""
+    out: dict[str, dict[str, float | None]] = {}
+    for corner in corners:
+        log = spec / XTALK_BENCH / corner / "command.log"
+        printed = read_printed(log)
+        got: dict[str, float | None] = {}
+        for name, _words, _unit in XTALK_FIGURES:
+            if name not in printed:
+                got[name] = None
+                continue
+            try:
+                value = float(printed[name])
+            except ValueError:
+                raise DatasheetError(f"{log}: {name} = {printed[name]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{log}: {name} = {printed[name]!r} is not finite")
+            got[name] = value
+        closed = got["subeye_min_mv"] is not None and got["subeye_min_mv"] <= 0
+        missing = [name for name, v in got.items() if v is None
+                   and not (closed and name in XTALK_OPEN_EYES_ONLY)]
+        if missing:
+            raise DatasheetError(f"{log}: the bench printed no {', '.join(missing)} (did its run "
+                                 f"end?)")
+        out[corner] = got
+    return out
+
+
+def xtalk_table(corners: list[str], xt_corners: list[str],
+                figures: dict[str, dict[str, float | None]] | None,
+                penalty: list[Entry], penalty_row: Row | None) -> list[str]:
+    """The crosstalk figures as a table, one column a corner: the two-lane bench's transistor
+    figures where its rows are held ("–" elsewhere), and the model's penalty over one whole
+    PRBS13 period (row xtalk_penalty) at every corner of that row."""
+    body = []
+    if figures is not None:
+        for name, words, unit in XTALK_FIGURES:
+            cells = []
+            for c in corners:
+                if c not in xt_corners:
+                    cells.append("–")
+                elif figures[c][name] is None:
+                    cells.append("no value (a transistor sub-eye is closed)")
+                else:
+                    cells.append(fmt(figures[c][name]))
+            body.append([f"{words} (`{XTALK_BENCH}.{name}`, transistors, both lanes)"] + cells
+                        + [unit])
+    if penalty_row is not None:
+        body.append([f"the model's penalty over one whole PRBS13 period (`{penalty_row.figure}`, "
+                     f"row {penalty_row.name}, model)"]
+                    + [corner_cell(penalty_row, penalty, c) for c in corners] + [penalty_row.unit])
+    return md_table(["figure"] + corners + ["unit"], body)
+
+
+def replace_block(text: str, path: Path, begin: str, end: str, block: list[str]) -> str:
+    """TEXT (the file PATH's) with the lines between a line starting with BEGIN and the line END
+    replaced by BLOCK; the file must hold each marker once, in that order."""
+    lines = text.splitlines()
+    begins = [i for i, ln in enumerate(lines) if ln.startswith(begin)]
+    ends = [i for i, ln in enumerate(lines) if ln.strip() == end]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise DatasheetError(f"{path}: needs one line starting {begin!r} and one {end!r} after "
+                             f"it (found {len(begins)} and {len(ends)})")
+    lines[begins[0] + 1:ends[0]] = block
+    return "\n".join(lines) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--run", type=Path, default=PROJECT,
@@ -1037,9 +1207,9 @@ def main(argv: list[str] | None = None) -> int:
                     help="copy the plots and plant cases from the run into the project, and "
                          "write nothing else")
     ap.add_argument("--draft", action="store_true",
-                    help="allow the .ami file, the worst corner's eye.png and the runs of "
-                         "signoff/tx_drv.toml and signoff/tx_coil.toml to be absent; the first "
-                         "line says what is")
+                    help="allow the .ami file, the worst corner's eye.png, the runs of "
+                         "signoff/tx_drv.toml and signoff/tx_coil.toml and the two-lane bench's "
+                         "eye and figures to be absent; the first line says what is")
     ap.add_argument("--commit", help="the run's commit, where git cannot tell it")
     ap.add_argument("--date", help="the run's date, with --commit")
     ap.add_argument("--command", default="make datasheet",
@@ -1049,15 +1219,18 @@ def main(argv: list[str] | None = None) -> int:
         ap.error("--date goes with --commit")
     try:
         if args.plots_only:
-            corners = [c["name"] for c in load_config(args.run, MAIN_CONFIG).corners]
+            cfg = load_config(args.run, MAIN_CONFIG)
+            corners = [c["name"] for c in cfg.corners]
+            xt_eye = (XTALK_EYE,) if XTALK_BENCH in cfg.benches else ()
             for dest in copy_run_files(args.run, args.project,
-                                       RUN_FILES + plant_cases(corners)):
+                                       RUN_FILES + xt_eye + plant_cases(corners)):
                 print(f"make_datasheet: copied {dest}")
             return 0
         made = build(args.run, args.out, args.project, args.draft, args.commit, args.date,
                      args.command)
         readme = args.project / "README.md"
-        readme_text = replace_results(readme, made.results)
+        readme_text = replace_block(replace_results(readme, made.results), readme,
+                                    XTALK_BEGIN, XTALK_END, made.readme_xtalk)
     except DatasheetError as err:
         print(f"make_datasheet: {err}", file=sys.stderr)
         return 1

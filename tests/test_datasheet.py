@@ -30,9 +30,14 @@ sys.modules["make_datasheet"] = ds      # dataclasses look their module up there
 _spec.loader.exec_module(ds)
 
 
+XTALK_CORNERS = ("tt", "ss_cold")     # the corners of the two-lane bench's rows
+
+
 def make_layout(tmp: Path, *, ami: bool = True, eye: bool = True, tx_drv: bool = True,
-                tx_coil: bool = True) -> dict:
-    """A clone with the case's run, a project with its sources, an output folder."""
+                tx_coil: bool = True, xtalk: bool = True) -> dict:
+    """A clone with the case's run, a project with its sources, an output folder. With xtalk,
+    the two-lane bench's folders hold the case's command.log at each corner of its rows and a
+    stand-in eye.png at tt."""
     run, proj, out = tmp / "run", tmp / "proj", tmp / "out"
     for name in ("trimlevel", "tx_drv", "tx_coil"):
         if (name == "tx_drv" and not tx_drv) or (name == "tx_coil" and not tx_coil):
@@ -56,6 +61,11 @@ def make_layout(tmp: Path, *, ami: bool = True, eye: bool = True, tx_drv: bool =
         (benches / "model" / c / "plant.json").write_text(f'{{"plant at": "{c}"}}\n')
     for plot in ("training", "bathtub"):
         (benches / "model" / "tt" / f"{plot}.png").write_bytes(f"{plot} at tt".encode())
+    if xtalk:
+        for c in XTALK_CORNERS:
+            (benches / "xtalk" / c).mkdir(parents=True)
+            shutil.copy(CASES / f"xtalk_{c}.log", benches / "xtalk" / c / "command.log")
+        (benches / "xtalk" / "tt" / "eye.png").write_bytes(b"xtalk eye at tt")
     for f in ("rtl/tl_regs.sv", "rtl/tl_seq.sv", "rtl/tl_top.sv", "blocks/tx_slice.spice",
               "docs/datasheet_intro.md", "README.md", "channel/params.toml"):
         (proj / f).parent.mkdir(parents=True, exist_ok=True)
@@ -68,6 +78,17 @@ def make_layout(tmp: Path, *, ami: bool = True, eye: bool = True, tx_drv: bool =
         (out / plot).write_bytes(plot.encode())
     return {"run": run, "proj": proj, "out": out / "datasheet.md",
             "readme": proj / "README.md", "benches": benches}
+
+
+def drop_bench(paths: dict, bench: str) -> None:
+    """Take the [[bench]] entry named BENCH out of the run's signoff/trimlevel.toml (its rows
+    stay in the locked limits)."""
+    p = paths["run"] / "signoff" / "trimlevel.toml"
+    text = p.read_text()
+    entry = re.search(rf'^\[\[bench\]\]\nname = "{bench}"\n(?:[a-z_]+ = .*\n)*', text, re.M)
+    assert entry, bench
+    p.write_text(text[:entry.start()] + text[entry.end():])
+    assert bench not in ds.load_config(paths["run"], "trimlevel").benches
 
 
 def generate(paths: dict, *extra: str) -> int:
@@ -286,9 +307,9 @@ def test_rows_not_built_are_shown_not_built_never_met(tmp_path, name):
 
 
 def test_a_row_whose_bench_is_missing_reads_not_built(tmp_path):
-    """xtalk_prbs's bench xtalk is in no configuration yet (so too in the case's run)."""
-    paths = make_layout(tmp_path)
-    assert "xtalk" not in ds.load_config(paths["run"], "trimlevel").benches
+    """xtalk_prbs's bench xtalk taken out of the run's configuration (its rows pending)."""
+    paths = make_layout(tmp_path, xtalk=False)
+    drop_bench(paths, "xtalk")
     assert generate(paths) == 0
     assert table_row(paths["out"].read_text(), "xtalk_prbs")["source"] == "not built (no bench xtalk)"
 
@@ -308,7 +329,8 @@ def test_a_row_not_measured_and_not_pending_reads_not_measured(tmp_path):
 
 
 def test_a_row_without_bench_or_open_item_fails(tmp_path, capsys):
-    paths = make_layout(tmp_path)
+    paths = make_layout(tmp_path, xtalk=False)
+    drop_bench(paths, "xtalk")
     p = paths["run"] / "signoff" / "pending"
     p.write_text("".join(ln for ln in p.read_text().splitlines(keepends=True)
                          if not ln.startswith("trimlevel:spec:xtalk_prbs ")))
@@ -435,7 +457,11 @@ def test_readme_results_block_known_answer(tmp_path):
         (CASES / "readme_results.md").read_text().splitlines()
     begin = next(i for i, ln in enumerate(before) if ln.startswith(ds.README_BEGIN))
     assert after[:begin + 1] == before[:begin + 1]
-    assert after[after.index(ds.README_END):] == before[before.index(ds.README_END):]
+    # between the two blocks, and after the crosstalk block, as it was
+    xt_a = next(i for i, ln in enumerate(after) if ln.startswith(ds.XTALK_BEGIN))
+    xt_b = next(i for i, ln in enumerate(before) if ln.startswith(ds.XTALK_BEGIN))
+    assert after[after.index(ds.README_END):xt_a + 1] == before[before.index(ds.README_END):xt_b + 1]
+    assert after[after.index(ds.XTALK_END):] == before[before.index(ds.XTALK_END):]
 
 
 def test_readme_results_first_line_names_the_run(tmp_path):
@@ -552,7 +578,7 @@ def test_plot_sources_are_the_folders_signoff_writes():
     """SPEC/BENCH/CORNER/FILE: the bench of each source is one of the configuration's."""
     cfg = ds.load_config(REPO, "trimlevel")
     corners = [c["name"] for c in cfg.corners]
-    for f in ds.RUN_FILES + ds.plant_cases(corners):
+    for f in ds.RUN_FILES + (ds.XTALK_EYE,) + ds.plant_cases(corners):
         bench, corner, _name = f.src.split("/")
         assert bench in cfg.benches and corner in corners, f
 
@@ -682,3 +708,208 @@ def test_crosstalk_section_refuses_a_garbled_coupling(tmp_path, capsys):
     p.write_text(text.replace("\n[coupling]\n", "\n[coupling]\nbogus_key = 1.0\n", 1))
     assert generate(paths) != 0
     assert "bogus_key" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the two-lane bench's figures
+
+def xtalk_log(paths: dict, corner: str) -> Path:
+    return paths["benches"] / "xtalk" / corner / "command.log"
+
+
+def edit_xtalk_log(paths: dict, corner: str, name: str, line: str | None) -> None:
+    """Replace the line `NAME = ...` of the corner's command.log by LINE (None: take it out);
+    the line must be there once."""
+    p = xtalk_log(paths, corner)
+    lines = p.read_text().splitlines()
+    hits = [i for i, ln in enumerate(lines) if ln.startswith(f"{name} = ")]
+    assert len(hits) == 1, (corner, name)
+    if line is None:
+        del lines[hits[0]]
+    else:
+        lines[hits[0]] = line
+    p.write_text("\n".join(lines) + "\n")
+
+
+def printed(corner: str) -> dict[str, str]:
+    """The case's printed figures at CORNER, read independently of the generator."""
+    out = {}
+    for ln in (CASES / f"xtalk_{corner}.log").read_text().splitlines():
+        m = re.fullmatch(r"([a-z0-9_]+) = (\S+)", ln)
+        if m:
+            out[m.group(1)] = m.group(2)
+    return out
+
+
+def xtalk_row(lines: list[str], figure: str) -> dict[str, str]:
+    """The crosstalk table's row of FIGURE (its `xtalk.NAME` or the penalty row's figure)."""
+    head_i = next(i for i, ln in enumerate(lines) if ln.startswith("| figure | tt |"))
+    head = [c.strip() for c in lines[head_i].strip("|").split("|")]
+    hits = [ln for ln in lines[head_i + 2:] if ln.startswith("|") and f"(`{figure}`" in ln]
+    assert len(hits) == 1, (figure, hits)
+    return dict(zip(head, [c.strip() for c in hits[0].strip("|").split("|")]))
+
+
+def crosstalk_section(paths: dict) -> list[str]:
+    text = paths["out"].read_text()
+    return text[text.index("## Crosstalk"):text.index("## Logic implementation")].splitlines()
+
+
+def readme_xtalk_block(paths: dict) -> list[str]:
+    lines = paths["readme"].read_text().splitlines()
+    begin = next(i for i, ln in enumerate(lines) if ln.startswith(ds.XTALK_BEGIN))
+    return lines[begin + 1:lines.index(ds.XTALK_END)]
+
+
+def test_xtalk_case_figures_differ_between_corners():
+    """The cases' figures must tell the two corners apart, or a swap of corners would pass."""
+    tt, sc = printed("tt"), printed("ss_cold")
+    for name, _w, _u in ds.XTALK_FIGURES:
+        if name not in ("symbols", "symbol_errors"):
+            assert tt[name] != sc[name], name
+
+
+def test_xtalk_figures_land_in_their_corner_columns(tmp_path):
+    """Each transistor figure of the case's logs in its corner's column, the same in the
+    datasheet's crosstalk section and in the README's block, "–" at the corners the two-lane
+    bench is not run at."""
+    paths = make_layout(tmp_path)
+    assert generate(paths) == 0
+    want = {c: printed(c) for c in XTALK_CORNERS}
+    for lines in (crosstalk_section(paths), readme_xtalk_block(paths)):
+        for name, _words, unit in ds.XTALK_FIGURES:
+            row = xtalk_row(lines, f"xtalk.{name}")
+            assert [row[c] for c in CORNERS] == [ds.fmt(float(want["tt"][name])), "–", "–",
+                                                 ds.fmt(float(want["ss_cold"][name]))], name
+            assert row["unit"] == unit
+    # the model's penalty: no value in the case's run (its row not measured), at every corner
+    pen = xtalk_row(crosstalk_section(paths), "model.xtalk_penalty_mv")
+    assert [pen[c] for c in CORNERS] == ["not measured"] * 4
+
+
+def test_xtalk_readme_block_names_the_run(tmp_path):
+    paths = make_layout(tmp_path)
+    assert generate(paths, "--command", "make datasheet RUN=<clone>") == 0
+    first = readme_xtalk_block(paths)[0]
+    assert first.startswith("From the signoff run made in a clone of commit 0123456789ab, "
+                            "values of 2026-12-19 12:59 UTC (")
+    assert "written by `make datasheet RUN=<clone>`" in first and "at tt and ss_cold" in first
+
+
+def test_xtalk_model_penalty_at_every_corner(tmp_path):
+    """Row xtalk_penalty's values (the model bench's, every corner) in their columns."""
+    paths = make_layout(tmp_path)
+    vals = {"tt": "1.25", "ss": "2.5", "ff": "0.75", "ss_cold": "3.125"}
+    with values_path(paths).open("a") as fh:
+        for c, v in vals.items():
+            fh.write(f"xtalk_penalty,{c},{v},mV,schematic\n")
+    table = values_path(paths).with_name("table.md")
+    text = table.read_text()
+    old = "| no limit |  | mV |  |  |  | not measured (stretch) |"
+    assert text.count(old) == 1
+    table.write_text(text.replace(old, "| no limit | 3.125 | mV | ss_cold | 0.75 | 3.125 | "
+                                       "measured on the schematic (stretch) |"))
+    assert generate(paths) == 0
+    for lines in (crosstalk_section(paths), readme_xtalk_block(paths)):
+        pen = xtalk_row(lines, "model.xtalk_penalty_mv")
+        assert [pen[c] for c in CORNERS] == ["1.25", "2.5", "0.75", "3.125"]
+
+
+@pytest.mark.parametrize("corner", XTALK_CORNERS)
+def test_xtalk_missing_log_fails(tmp_path, capsys, corner):
+    paths = make_layout(tmp_path)
+    xtalk_log(paths, corner).unlink()
+    before = paths["readme"].read_text()
+    assert generate(paths) == 1
+    assert f"xtalk/{corner}/command.log: missing" in capsys.readouterr().err
+    assert not paths["out"].exists() and paths["readme"].read_text() == before
+
+
+@pytest.mark.parametrize("name, line, message", [
+    ("penalty_mv", None, "printed no penalty_mv"),
+    ("vcc_noise_pp_mv", None, "printed no vcc_noise_pp_mv"),
+    ("subeye_alone_min_mv", None, "printed no subeye_alone_min_mv"),
+    ("ami_error_pct", None, "printed no ami_error_pct"),          # the sub-eyes are open
+    ("vdd_noise_pp_mv", "vdd_noise_pp_mv = 4.2mV", "vdd_noise_pp_mv = '4.2mV' is not a number"),
+    ("penalty_mv", "penalty_mv = nan", "penalty_mv = 'nan' is not finite"),
+    ("subeye_min_mv", "subeye_min_mv = ", "printed no subeye_min_mv"),
+])
+def test_xtalk_missing_or_garbled_figure_fails(tmp_path, capsys, name, line, message):
+    paths = make_layout(tmp_path)
+    edit_xtalk_log(paths, "ss_cold", name, line)
+    before = paths["readme"].read_text()
+    assert generate(paths) == 1
+    err = capsys.readouterr().err
+    assert message in err and "xtalk/ss_cold/command.log" in err
+    assert not paths["out"].exists() and paths["readme"].read_text() == before
+
+
+def test_xtalk_figure_printed_twice_with_two_values_fails(tmp_path, capsys):
+    paths = make_layout(tmp_path)
+    with xtalk_log(paths, "tt").open("a") as fh:
+        fh.write("penalty_mv = 99.00\n")
+    assert generate(paths) == 1
+    assert "penalty_mv printed twice" in capsys.readouterr().err
+
+
+def test_xtalk_closed_eye_leaves_the_errors_without_value(tmp_path):
+    """Where a transistor sub-eye is closed the bench prints no model or AMI error: the table
+    says so, and the other figures stand."""
+    paths = make_layout(tmp_path)
+    edit_xtalk_log(paths, "tt", "subeye_min_mv", "subeye_min_mv = -3.50")
+    edit_xtalk_log(paths, "tt", "model_error_pct", None)
+    edit_xtalk_log(paths, "tt", "ami_error_pct", None)
+    assert generate(paths) == 0
+    lines = crosstalk_section(paths)
+    for name in ("model_error_pct", "ami_error_pct"):
+        row = xtalk_row(lines, f"xtalk.{name}")
+        assert row["tt"] == "no value (a transistor sub-eye is closed)"
+        assert row["ss_cold"] == ds.fmt(float(printed("ss_cold")[name]))
+    assert xtalk_row(lines, "xtalk.subeye_min_mv")["tt"] == "-3.5"
+
+
+def test_xtalk_eye_is_copied_by_the_datasheet_and_by_plots(tmp_path):
+    paths = make_layout(tmp_path)
+    assert generate(paths) == 0
+    assert (paths["out"].parent / "eye_xtalk_tt.png").read_bytes() == b"xtalk eye at tt"
+    assert "![two-lane eye at tt](eye_xtalk_tt.png)" in paths["out"].read_text()
+    assert plots_only(paths) == 0
+    assert (paths["proj"] / "docs" / "eye_xtalk_tt.png").read_bytes() == b"xtalk eye at tt"
+
+
+def test_xtalk_missing_eye_fails_both_ways_and_a_draft_says_so(tmp_path, capsys):
+    paths = make_layout(tmp_path)
+    (paths["benches"] / "xtalk" / "tt" / "eye.png").unlink()
+    assert generate(paths) == 1
+    assert "xtalk/tt/eye.png: missing" in capsys.readouterr().err
+    assert not paths["out"].exists()
+    assert plots_only(paths) == 1
+    assert "xtalk/tt/eye.png" in capsys.readouterr().err
+    assert not (paths["proj"] / "docs" / "eye_xtalk_tt.png").exists()
+    assert generate(paths, "--draft") == 0
+    text = paths["out"].read_text()
+    assert "the xtalk bench wrote no eye.png at tt" in text.splitlines()[0]
+    assert "not in this run (the two-lane bench wrote no eye.png there)" in text
+
+
+def test_xtalk_bench_not_in_the_configuration_needs_no_folder(tmp_path):
+    paths = make_layout(tmp_path, xtalk=False)
+    drop_bench(paths, "xtalk")
+    assert generate(paths) == 0
+    assert any("is not in this run's configuration" in ln for ln in crosstalk_section(paths))
+    assert not (paths["out"].parent / "eye_xtalk_tt.png").exists()
+    assert plots_only(paths) == 0
+
+
+@pytest.mark.parametrize("damage, message", [("no_end", "found 1 and 0"), ("no_begin", "found 0 and 1")])
+def test_readme_without_its_crosstalk_markers_fails(tmp_path, capsys, damage, message):
+    paths = make_layout(tmp_path)
+    lines = paths["readme"].read_text().splitlines()
+    if damage == "no_end":
+        lines.remove(ds.XTALK_END)
+    else:
+        del lines[next(i for i, ln in enumerate(lines) if ln.startswith(ds.XTALK_BEGIN))]
+    paths["readme"].write_text("\n".join(lines) + "\n")
+    before = paths["readme"].read_text()
+    assert generate(paths) == 1
+    assert message in capsys.readouterr().err
+    assert paths["readme"].read_text() == before and not paths["out"].exists()

@@ -161,28 +161,33 @@ supply, over traces that couple. What is built of the specification's aggressor 
   series R and L to the bench's ideal sources (a wire-bonded package: vcc and vss two pins each,
   1.2 nH and 0.04 ohm; vdd one pin, 1.6 nH and 0.08 ohm, from the bond wires' geometry in its
   header), and tx_slice's own 103 pF of MIM decoupling on vcc and on vdd (its header).
-- **The two-lane bench** (`benches/xtalk.py`): two tx_slice on that package and the coupled
-  channel, trained on one slice's plant at the corner, the aggressor's PRBS13 seeded 4095
-  symbols from the victim's, the victim's far end from the four pads' columns of the exact
-  transfer. It is not in the sign-off configuration yet: at tt the aggressor's core seed deck
-  found no operating point (docs/failures.md), its whole run has not been made (under KLU, as its
-  deck now runs, about 70 minutes at tt by an estimate from a 6 ns check, 2.6 times less CPU than
-  under Sparse 1.3), and signoff starts benches in the order of the locked limits' rows, where
-  the xtalk rows come last. Its four rows stand in `signoff/pending`, not measured.
-- **Not yet**: the lane bench on the same package (with it the lane at tt moved its model and
-  AMI errors from 0.64 and 3.75 % to 4.56 and 5.89 %, working run of 271f607, while the
-  characterisation and the AMI tables are made on ideal supplies), so the victim alone and the
-  victim with its aggressor do not yet differ by the aggressor only.
+- **The two-lane bench** (`benches/xtalk.py`, bench `xtalk` of the sign-off configuration, rows
+  xtalk_prbs, xtalk_symbols, xtalk_subeye and xtalk_model_agreement at tt and ss_cold): two
+  tx_slice on that package and the coupled channel, trained on one slice's plant at the corner,
+  the aggressor's PRBS13 seeded 4095 symbols from the victim's, both started from t = 0 with the
+  whole-slice start-up (benches/startup.py) and every latch of both slices checked definite
+  before the first compared symbol, the victim's far end from the four pads' columns of the
+  exact transfer. "Alone" is the victim's far end from its own two pads' columns: the far-end
+  crosstalk out, while the shared supplies' noise and the near-end coupling into its pads stay
+  in. The lane bench takes the same package, so the lane and the victim differ by the aggressor.
+  Its figures, with the model bench's penalty at every corner, from the run that the first line
+  names (written by `make datasheet RUN=<clone>`):
+
+<!-- crosstalk: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
+Not written yet: `make datasheet RUN=<clone>` writes the two-lane bench's figures here from a
+signoff run.
+<!-- crosstalk: end -->
 
 ![SDD21, FEXT and NEXT of the coupled channel](docs/channel_xtalk.png)
 
 ![Far-end eye at tt](docs/eye_tt.png)
+![The victim's far-end eye at tt with its aggressor sending (two-lane bench)](docs/eye_xtalk_tt.png)
 ![Training at tt: codes and comparator decisions](docs/training_tt.png)
 ![Bathtub at tt: margin at SER 1e-6 against sampling phase](docs/bathtub_tt.png)
 
-The plots are copied from the lane's and the model bench's folders of a signoff run by `make
-plots RUN=<clone>` and `make datasheet RUN=<clone>` (the datasheet adds the eye at the worst
-corner); their titles name the commit that made them.
+The plots are copied from the lane's, the two-lane bench's and the model bench's folders of a
+signoff run by `make plots RUN=<clone>` and `make datasheet RUN=<clone>` (the datasheet adds the
+eye at the worst corner); their titles name the commit that made them.
 
 ## Tools the project needs
 

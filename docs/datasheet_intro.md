@@ -83,5 +83,9 @@ matrix as the victim's. In the two-lane bench both slices take their supplies th
 package model (`benches/package.spice`, a wire-bonded package; its header gives each pin's R
 and L and their reason), and each slice carries its own MIM decoupling on vcc and on vdd
 (tx_slice's header gives its value and reason). The two-lane transistor bench
-(`benches/xtalk.py`) is built but not in the sign-off configuration yet (its CPU), so its rows
-are not measured: see the pending list.
+(`benches/xtalk.py`) runs both slices as transistors from one start-up, trained on one slice's
+plant at the corner, the aggressor's PRBS13 half a period from the victim's; the victim "alone"
+is its far end from its own pads' columns of the coupled channel (the far-end crosstalk out,
+the shared supplies' noise and the near-end coupling into its pads in), and the lane bench
+takes the same package, so that the lane and the victim differ by the aggressor. Its figures,
+from the run that the first line names, follow.

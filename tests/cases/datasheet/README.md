@@ -35,6 +35,11 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
 - `pending`: signoff/pending's header comment and three of its rows (two as at commit 717f54b,
   and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
   built yet, as signoff/pending holds them.
+- `xtalk_tt.log`, `xtalk_ss_cold.log`: the two-lane bench's printed lines (`name = value`, as
+  benches/xtalk.py prints them to the command.log that signoff keeps in
+  build/signoff/trimlevel/spec/xtalk/CORNER/), hand-made for these tests: unequal stand-in
+  values at the two corners of the bench's rows, so that a swap of corners shows; no run of
+  the bench made them.
 - `trimlevel_tx.ami`: a stand-in parameter file written for these tests only (not the
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
 - `readme_results.md`: the README's table of results that the generator writes from these
@@ -47,5 +52,6 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
 
 The tests copy them into a temporary clone layout, change values where a case needs it, and
 write small stand-in files into the run's bench folders (the lane's eye.png at each corner, the
-model's training.png and bathtub.png at tt and plant.json at each corner), whose bytes name
-the file and its corner; no plot is committed here.
+model's training.png and bathtub.png at tt and plant.json at each corner, the two-lane bench's
+eye.png at tt, and the two xtalk logs above as its command.log), whose bytes name the file and
+its corner; no plot is committed here.
