@@ -760,27 +760,42 @@ def readme_xtalk_block(paths: dict) -> list[str]:
     return lines[begin + 1:lines.index(ds.XTALK_END)]
 
 
+CLOSED = "no value (a transistor sub-eye is closed)"
+
+
 def test_xtalk_case_figures_differ_between_corners():
-    """The cases' figures must tell the two corners apart, or a swap of corners would pass."""
+    """The cases' figures must tell the two corners apart, or a swap of corners would pass;
+    ss_cold's case has its sub-eyes closed, so it prints no model or AMI error."""
     tt, sc = printed("tt"), printed("ss_cold")
+    assert float(sc["subeye_min_mv"]) <= 0 < float(tt["subeye_min_mv"])
     for name, _w, _u in ds.XTALK_FIGURES:
-        if name not in ("symbols", "symbol_errors"):
+        if name in ds.XTALK_OPEN_EYES_ONLY:
+            assert name in tt and name not in sc, name
+        elif name != "symbols":
             assert tt[name] != sc[name], name
 
 
 def test_xtalk_figures_land_in_their_corner_columns(tmp_path):
     """Each transistor figure of the case's logs in its corner's column, the same in the
     datasheet's crosstalk section and in the README's block, "–" at the corners the two-lane
-    bench is not run at."""
+    bench is not run at, and the closed eye's missing errors said so."""
     paths = make_layout(tmp_path)
     assert generate(paths) == 0
     want = {c: printed(c) for c in XTALK_CORNERS}
     for lines in (crosstalk_section(paths), readme_xtalk_block(paths)):
         for name, _words, unit in ds.XTALK_FIGURES:
             row = xtalk_row(lines, f"xtalk.{name}")
-            assert [row[c] for c in CORNERS] == [ds.fmt(float(want["tt"][name])), "–", "–",
-                                                 ds.fmt(float(want["ss_cold"][name]))], name
+            got = [want[c].get(name) for c in XTALK_CORNERS]
+            cells = [ds.fmt(float(v)) if v is not None else CLOSED for v in got]
+            assert [row[c] for c in CORNERS] == [cells[0], "–", "–", cells[1]], name
             assert row["unit"] == unit
+    # the known answers of the case (its logs' numbers), in their columns
+    lines = crosstalk_section(paths)
+    assert (xtalk_row(lines, "xtalk.penalty_mv")["tt"], xtalk_row(lines, "xtalk.penalty_mv")["ss_cold"]) \
+        == ("2.37", "-4.07")
+    assert xtalk_row(lines, "xtalk.symbol_errors")["ss_cold"] == "34"
+    assert xtalk_row(lines, "xtalk.vdd_noise_pp_mv")["tt"] == "10.31"
+    assert xtalk_row(lines, "xtalk.ami_error_pct")["tt"] == "11.85"
     # the model's penalty: no value in the case's run (its row not measured), at every corner
     pen = xtalk_row(crosstalk_section(paths), "model.xtalk_penalty_mv")
     assert [pen[c] for c in CORNERS] == ["not measured"] * 4
@@ -835,11 +850,11 @@ def test_xtalk_missing_log_fails(tmp_path, capsys, corner):
 ])
 def test_xtalk_missing_or_garbled_figure_fails(tmp_path, capsys, name, line, message):
     paths = make_layout(tmp_path)
-    edit_xtalk_log(paths, "ss_cold", name, line)
+    edit_xtalk_log(paths, "tt", name, line)
     before = paths["readme"].read_text()
     assert generate(paths) == 1
     err = capsys.readouterr().err
-    assert message in err and "xtalk/ss_cold/command.log" in err
+    assert message in err and "xtalk/tt/command.log" in err
     assert not paths["out"].exists() and paths["readme"].read_text() == before
 
 
@@ -853,7 +868,7 @@ def test_xtalk_figure_printed_twice_with_two_values_fails(tmp_path, capsys):
 
 def test_xtalk_closed_eye_leaves_the_errors_without_value(tmp_path):
     """Where a transistor sub-eye is closed the bench prints no model or AMI error: the table
-    says so, and the other figures stand."""
+    says so, and the other figures stand (tt's case made closed here: both corners so)."""
     paths = make_layout(tmp_path)
     edit_xtalk_log(paths, "tt", "subeye_min_mv", "subeye_min_mv = -3.50")
     edit_xtalk_log(paths, "tt", "model_error_pct", None)
@@ -862,9 +877,17 @@ def test_xtalk_closed_eye_leaves_the_errors_without_value(tmp_path):
     lines = crosstalk_section(paths)
     for name in ("model_error_pct", "ami_error_pct"):
         row = xtalk_row(lines, f"xtalk.{name}")
-        assert row["tt"] == "no value (a transistor sub-eye is closed)"
-        assert row["ss_cold"] == ds.fmt(float(printed("ss_cold")[name]))
+        assert (row["tt"], row["ss_cold"]) == (CLOSED, CLOSED)
     assert xtalk_row(lines, "xtalk.subeye_min_mv")["tt"] == "-3.5"
+
+
+def test_xtalk_open_eye_without_its_errors_fails(tmp_path, capsys):
+    """ss_cold's case prints no model or AMI error because its sub-eyes are closed; with an
+    open sub-eye there, their absence is a run that did not end."""
+    paths = make_layout(tmp_path)
+    edit_xtalk_log(paths, "ss_cold", "subeye_min_mv", "subeye_min_mv = 5.00")
+    assert generate(paths) == 1
+    assert "printed no model_error_pct, ami_error_pct" in capsys.readouterr().err
 
 
 def test_xtalk_eye_is_copied_by_the_datasheet_and_by_plots(tmp_path):

@@ -35,11 +35,15 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
 - `pending`: signoff/pending's header comment and three of its rows (two as at commit 717f54b,
   and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
   built yet, as signoff/pending holds them.
-- `xtalk_tt.log`, `xtalk_ss_cold.log`: the two-lane bench's printed lines (`name = value`, as
-  benches/xtalk.py prints them to the command.log that signoff keeps in
-  build/signoff/trimlevel/spec/xtalk/CORNER/), hand-made for these tests: unequal stand-in
-  values at the two corners of the bench's rows, so that a swap of corners shows; no run of
-  the bench made them.
+- `xtalk_tt.log`: the command.log of `signoff sim signoff/trimlevel.toml xtalk --corner tt` on
+  commit 9849f01 (build/.../spec/xtalk/tt/command.log there), whole: the two-lane bench's
+  printed lines (`name = value`) among its other lines.
+- `xtalk_ss_cold.log`: the two-lane bench's lines at ss_cold on the same commit, where its
+  signoff run stopped at the latch check and printed no figure (docs/failures.md, the two-lane
+  bench at ss_cold): the printed lines of its working option `--reuse` on that run's record
+  (steps 4 and 5 again), then its lines that start "xtalk ss_cold:" (the one naming the run's
+  folder left out). Its sub-eyes are closed, so it holds no model_error_pct or ami_error_pct,
+  as the bench prints them then.
 - `trimlevel_tx.ami`: a stand-in parameter file written for these tests only (not the
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
 - `readme_results.md`: the README's table of results that the generator writes from these
