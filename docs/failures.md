@@ -1382,3 +1382,40 @@ One short note per failure met while designing: what went wrong, why, and the fi
   aggressor's streams, Newton failed at its first iterations (the same NaN) and true gmin stepping
   found the two-lane operating point, on the holding latches' balance (pads 1.9830 and 1.9833 V,
   the aggressor's 1.98268 and 1.98267 V).
+
+## The two-lane deck check under KLU: "timestep too small" at 1.03 ns, then Sparse 1.3
+
+- Seen: `python -m benches.xtalk --check 16` at tt (outside signoff, the header and cells of
+  `signoff sim signoff/trimlevel.toml xtalk --corner tt` on 9849f01, the design codes 16 32 32
+  10): under KLU the two-lane transient stopped at 1.027 ns ("Timestep too small ... trouble
+  with xag.xdrv.x141", after "The temperature limiting function received NaN"), 108 s of CPU,
+  and the bench ran the deck again under Sparse 1.3 (characterise.run_deck). The aggressor's and
+  the victim's nodes there were equal to 0.1 mV and smooth: no circuit event. The same deck to
+  1.2 ns: Sparse 1.3 went through (164 s); KLU with a first step twice as long (`tran 1p` in
+  place of `0.5p`) went through too (85 s).
+- Cause: ngspice 45's KLU refactors with the pivots of the first factorisation (at the first
+  time point under uic, every device off) and picks new ones only when a pivot is exactly zero;
+  Sparse 1.3 checks each pivot and reorders. So which two-lane deck KLU takes is a matter of
+  its numbers, not of the circuit.
+- Fix: none needed for the sign-off decks: the trained-code decks at tt and ss_cold ran under
+  KLU to their end. A deck that KLU refuses costs about 2.6 times the CPU under Sparse 1.3,
+  which in CI would run past the bench's minutes; left as it is.
+
+## The two-lane bench at ss_cold: slot 7 reaches the main muxes' P ranks too late (34 errors)
+
+- Seen (attempt 1): `signoff sim signoff/trimlevel.toml xtalk --corner ss_cold` on 9849f01 (codes
+  z 24, mc 42, lc 42, tc 10; seeds victim 0x1cbb, aggressor 0x1976) stopped after its transient:
+  "1 of 64 mux latches are not definite before the first compared symbol (10.083 ns):
+  xag.xmuxm.r3 301.0 mV, follows no latency of its stream". The same run's record through steps
+  4 and 5 (`--reuse`, working option): the victim 34 symbol errors in 520 (69 alone), sub-eyes
+  -149.7, -320.7, -371.5 mVppd; the aggressor 17 errors. tt on the same commit: 0 errors.
+- Cause: every wrong latch bit is a slot-7 bit (symbol 32 c + 28 .. 31) of 1 after a 0 in slot 6,
+  kept at slot 6's 0. In a 16 ns copy of the deck with probes, stream 3 of the victim (tx_c2c's
+  output) crossed 332 ps after s7 rose for symbol 127, and the main P rank closed 339 ps after s7
+  (ci_p rising): 6.7 ps of setup, and the latch missed. The same deck with the aggressor slice
+  left out (its pads terminated): 327 ps, 11.8 ps of setup, caught; the die's vdd 1.1397 V there
+  against 1.1343 V with two slices on the package (vss and vdd pins shared). So the slice at
+  ss_cold has about 10 ps of setup on slot 7, not the 50 ps the block benches gave (the
+  selector and converter's 291 ps at ss_cold), and the second slice's supply drop takes it.
+- Fix: not in this bench (its latch check is right to stop it): the selector path's speed at
+  ss_cold or the bench's phase placement (the lane's SEL8_C2C_DELAY_S, set at tt); open.
