@@ -365,3 +365,30 @@ minutes in (53 in the run of c035baf), its ff corner done in 535.9 s of CPU; the
 after the rows. The whole
 run's time is in the closing note of this work and in the next run's record; the lane's and the
 stress bench's time-outs are 90 and 45 minutes (signoff/trimlevel.toml).
+
+## The two-lane bench under signoff (commit 9849f01)
+
+`signoff sim signoff/trimlevel.toml xtalk --corner tt` and `--corner ss_cold`, side by side in a
+clone of 9849f01 (the bench in the configuration with 300 minutes), under `/usr/bin/time`,
+on this machine with 6 to 8 other ngspice runs of other work beside them (load 8 to 10 on eight
+cores; each run had 0.93 to 0.97 of a core). The bench's own split (its stderr line), CPU:
+
+| part | tt | ss_cold |
+|---|---|---|
+| characterisation, training and model parameters | 268 s | about 270 s (its plant decks 148 s, tt's 144 s) |
+| start-up's bias-path deck (three operating points) | 6 s | about 6 s |
+| two-lane transient, 63.4 ns under KLU (no Sparse rerun) | 3349 s (52.8 s a nanosecond) | about 3960 s (the run's CPU less its other parts) |
+| eight `.ac` columns of the coupled channel | 191 s | 163 s (in the `--reuse` of its record) |
+| the model's crosstalk term | 0.8 s | 0.5 s (in the `--reuse`) |
+| the AMI (library build and run) | 11.9 s | 13.5 s (in the `--reuse`) |
+| whole `signoff sim`: CPU (user + system), wall | 3869 s, 66.1 min | 4280 s, 72.9 min |
+| largest resident set of one process of the run | 3.35 GB | 3.41 GB |
+
+The ss_cold run stopped at the latch check after its transient (docs/failures.md, the two-lane
+bench at ss_cold), so it printed no split; its .ac columns, model term and AMI come from
+`python -m benches.xtalk --reuse` on its record (183 s of CPU, 3.1 min). The transient ran at
+about 0.95 of a core in both, so its wall time is about its CPU. The bench's `minutes` in
+signoff/trimlevel.toml follow from these runs (its comment there). In CI, beside the four lanes
+and the other benches on eight cores, the two corners add about 8150 s of CPU, about 17 minutes
+of the whole run's wall time if the eight cores stay busy; the whole run was 104 to 114 minutes
+before (this file, above), against CI's 120.
