@@ -114,7 +114,14 @@ A count of errors from the lane is no error rate: 520 PRBS13 symbols a corner we
 
 The lane's transient computes the near end, v(pad_p) - v(pad_n), at its 5 ps step ceiling
 under trap (`LANE_OPTIONS`: gear at that ceiling damped the pad coils' ring, which the
-convergence bench's row caught; docs/failures.md). The far end is taken from it through the channel's exact transfer T(f) = V_rx /
+convergence bench's row caught; docs/failures.md), under KLU (a run that fails under KLU runs
+again under Sparse 1.3), with the supplies through the package model. It has no operating
+point: it starts from t = 0 under `uic` with the start-up of `benches/startup.py` (the supplies
+and bench sources ramped, the bias nodes held to one small operating point of the bias path and
+released, the package's inductors damped and released, the channel started at the pads'
+voltage; every aid zero from 8.0 ns on), the bench stops unless every latch of the four muxes is
+definite before the first compared symbol, and the first 112 symbols are not compared
+(`SLICE_SKIP_SYMBOLS`, with how that settling was measured). The far end is taken from it through the channel's exact transfer T(f) = V_rx /
 V_pad, which the same bench makes in its own run folder from one `.ac` of `channel/channel.spice`
 with the bench receiver (100 ohm differential, 200 fF a side) and ideal sources at the pads,
 T(0) from that deck's operating point: v_far = T(0) v0 + IFFT(FFT(v_near - v0) T), whose end
@@ -161,6 +168,9 @@ supply, over traces that couple. What is built of the specification's aggressor 
   series R and L to the bench's ideal sources (a wire-bonded package: vcc and vss two pins each,
   1.2 nH and 0.04 ohm; vdd one pin, 1.6 nH and 0.08 ohm, from the bond wires' geometry in its
   header), and tx_slice's own 103 pF of MIM decoupling on vcc and on vdd (its header).
+- **The lane bench on the same package**: the lane's own deck takes the package model too, so
+  that the victim alone and the victim with its aggressor differ by the aggressor only; the
+  characterisation and the AMI tables are made on ideal supplies.
 - **The two-lane bench** (`benches/xtalk.py`, bench `xtalk` of the sign-off configuration, rows
   xtalk_prbs, xtalk_symbols, xtalk_subeye and xtalk_model_agreement at tt and ss_cold): two
   tx_slice on that package and the coupled channel, trained on one slice's plant at the corner,
@@ -169,9 +179,8 @@ supply, over traces that couple. What is built of the specification's aggressor 
   before the first compared symbol, the victim's far end from the four pads' columns of the
   exact transfer. "Alone" is the victim's far end from its own two pads' columns: the far-end
   crosstalk out, while the shared supplies' noise and the near-end coupling into its pads stay
-  in. The lane bench takes the same package, so the lane and the victim differ by the aggressor.
-  Its figures, with the model bench's penalty at every corner, from the run that the first line
-  names (written by `make datasheet RUN=<clone>`):
+  in. Its figures, with the model bench's penalty at every corner, from the run that the first
+  line names (written by `make datasheet RUN=<clone>`):
 
 <!-- crosstalk: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
 Not written yet: `make datasheet RUN=<clone>` writes the two-lane bench's figures here from a

@@ -1383,6 +1383,103 @@ One short note per failure met while designing: what went wrong, why, and the fi
   found the two-lane operating point, on the holding latches' balance (pads 1.9830 and 1.9833 V,
   the aggressor's 1.98268 and 1.98267 V).
 
+## The whole slice's start-up: from t = 0, no operating point (the lane and the two-lane bench)
+
+- Seen: the whole slice's operating point came from seed decks that hold each CML latch, and
+  they found none for some streams and corners (the aggressor's core seed deck at tt, "timestep
+  too small" at tx_c2c's npn; ss only by minutes of true gmin stepping): the entries above.
+  Cause: an operating point of a deck full of bistable latches, found by Newton from seeds.
+- Fix: benches/startup.py. The transient starts from t = 0 under uic; the supplies and the
+  bench's sources ramp over 2.5 ns (raised cosine); 29 bias nodes and tx_cmp's output latch are
+  held by 0.1 S to targets that follow the die's supplies, from one operating point of the bias
+  path alone (4.7 s of CPU for its three points at tt); the package's inductors are damped; the
+  channel starts at the pads' voltage. Every aid is zero from 8.0 ns on. Working decks on the
+  working tree of 908991c (the header, cells, codes 15 37 37 10 and streams of `signoff sim
+  signoff/trimlevel.toml lane --corner tt` on 908991c): no Newton or gmin stepping, no error,
+  every mux latch definite (lane.check_latches) in the eight quarter-rate periods before
+  6.2 ns; 20 ns in 497 s of CPU with the package, 491 s without.
+- Against the seeded start on the same symbols (that run's record, ideal supplies): the pads'
+  eye centres differ by a fading offset, -10.7 mV at 6.2 ns, -8.2 mV at 10.1 ns, -6.0 mV at 17.9 ns,
+  the seeded record's own memory of its static t = 0 pattern in the channel's skin inductors.
+
+## The package's ring at the start
+
+- Seen (the first working deck with the package, 8 ns, tt, aid 0.7 S released 5 to 6 ns, bias
+  holds released 2.5 to 3.0 ns): the die's vcc overshot to 2.652 V at 3.25 ns, and at 7 to 8 ns
+  it was still up to 10 mV under its 2.493 V. Cause: the ramp's end. The package's inductors carry
+  the decoupling's charging current (about 160 mA at the ramp's steepest) and the slice's own
+  start current (190 mA at 1.5 ns, 91 mA from 6 ns on); with 0.7 S across an inductor its excess
+  current decays through the aid with L G, about 1 ns, and the release came before it had.
+- Paper runs (a deck of the package, 103 pF a supply and the slice's supply currents of a start
+  without the package as loads, smoothed over 0.8 ns; ngspice by hand): ring left after the
+  release 3.1 mV (0.8 S, released 6 to 7 ns), 1.7 mV (7 to 8 ns), 0.4 mV (8 to 9 ns); with five
+  times the aid through the ramp the overshoot fell from 147 mV to 25 mV and the ring after a
+  release at 7 to 8 ns to 0.6 mV.
+- Fix: 0.8 S across each inductor, five times that through the ramp, released 7.0 to 8.0 ns;
+  the bias holds released after the supplies had settled, 6.0 to 6.5 ns. The lane's deck then
+  (20 ns, tt): the die's vcc within -0.8 .. +1.0 mV of its final value from 6 to 10 ns, within
+  -2.6 .. +4.1 mV after (the data's own supply noise).
+
+## The start's settling: how many symbols the whole-slice decks skip
+
+- Measured (tt, the decks of the two entries above): the lane's deck with the start-up against
+  the same deck sending the same symbols 64 symbols later (its seed 64 symbols earlier in
+  PRBS13, 6.25 ns more to settle), the near end sampled at its eye centre once a UI. Without the
+  package: within 2 mV from symbol 61, 1 mV from 67, 0.5 mV from 97, 0.3 mV from 134. With it:
+  2 mV from 63, 1.0 mV from 112, 0.8 mV over symbols 100 to 109, 0.5 mV from 180; behind the
+  package the two decks' supplies differ by a ring of 1 to 2 mV at 320 MHz that does not fade in
+  20 ns (its time constant about 57 ns), the later deck's memory of its 64 first symbols.
+- Chosen first: lib.SLICE_SKIP_SYMBOLS = 100 (10.08 ns, 2 ns after the last aid's release) and
+  lib.SLICE_WORDS = 11; the model and the AMI predict on the same symbols, and the compared
+  symbols are the model's worst window whatever the skip (its seed moves). Then 112 (runs on
+  d59a8ea, the entry on the package at ss_cold below): with 100 the compared symbols took other
+  tx_sel8 inputs than with the skip of 16 (100 - 16 is no multiple of 32), and input 7 has its
+  own path; 112 = 16 + 3 x 32 keeps every symbol on its earlier input, and with the package the
+  start's residue there is 1.0 mV.
+- Not measured: the settling at ss, ff and ss_cold (make startup checks the latches there).
+
+## The lane's supply record: wrdata of v(0) wrote nothing
+
+- Seen: the lane's deck without the package wrote no supplies.dat, with no error in its log
+  (a working deck, working tree of 908991c). Cause: `v(vcc_ip)-v(0)` in wrdata; ngspice knows no
+  vector v(0) and skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip)
+  alone; every record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS),
+  so a missing one fails the run.
+
+## The seeded start's drift: sub-eye 0 at tt 5 mV larger than the lane's own
+
+- Seen (tt, no package, the same compared symbols: `signoff sim signoff/trimlevel.toml lane
+  --corner tt` on 908991c with the seeded start against the start-up on a clone of d59a8ea with
+  LANE_PACKAGE False): sub-eyes 111.8 / 93.9 / 82.6 mV against 106.8 / 93.3 / 82.1 mV; model
+  error 1.14 % against 5.29 % (the model's 112.5 / 94.3 / 82.8 mV), AMI error 4.30 % against 7.35 %.
+- Cause: the seeded record's far end sits above the start-up's by an offset that fades through
+  the window, +10.5 mV over the first 52 compared symbols, +7.3 over the next 52, +2.7 mV over
+  the last 52 (one sample a symbol at the eye's phase; the near end alike, the entry on the
+  start-up above): the static pattern the seeded operating point held at t = 0, which the
+  channel's skin inductors and slow tail remember for tens of ns. Sub-eye 0's least upper level
+  is compared symbol 16 (-132.0 mV from the start-up, -121.0 mV seeded), its greatest lower level
+  symbol 352 (-238.9, -235.3 mV): the drift opened it by 7.5 mV in the seeded record.
+- Not a fault of the start-up: its record sent 64 symbols later agrees within 0.5 mV from symbol
+  97 on (the settling entry). The model's 112.5 mV is what the seeded record gave; why the model
+  sits 5 % above the transistors' sub-eye 0 without that drift is not looked into here.
+
+## The lane at ss_cold behind the package: 7 symbol errors, all in tx_sel8's slot 7
+
+- Seen (`signoff sim signoff/trimlevel.toml lane --corner ss_cold` on d59a8ea, the start-up,
+  KLU, the package; codes 24 42 42 10): symbol_errors 7 of 520, sub-eyes -76.5 / -239.0 /
+  -229.9 mV, so no model or AMI figure. The same deck without the package (a clone of d59a8ea
+  with LANE_PACKAGE False): 0 errors, smallest sub-eye 76.70 mV, model 5.88 %, AMI 9.64 %.
+- Where: every error is a symbol of a selector's slot 7 (symbols 188, 220, 252, 254, 348, 477,
+  508: 32 c + 28 .. 31, the cycle's inputs 7). In the latch record the main muxes' P latches
+  (xmuxm.p0 four times, xmuxl.p0, p1, p2 once each) held the wrong bit in those periods while
+  the tap muxes, which take the same streams one UI later, held the right one: the slot-7 data
+  reached the main muxes late. The die's vdd (behind the package 1.1365 V on average against the
+  bench's 1.14 V, 1.1306 .. 1.1414 V over the compared symbols) was at its lowest over slot 7 of
+  the failing cycles (1.1306 .. 1.1354 V; 1.1376 .. 1.1406 V over most cycles that passed).
+- Cause, as far as these runs show: tx_sel8's slot 7 (its input behind the RC of xrd and xcd)
+  meets the muxes' sampling with almost no margin at ss_cold, and some mV of vdd lost to the
+  package's resistance and noise close it. Not mended here: it is the selector's timing (the
+  datasheet's open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
 ## The two-lane deck check under KLU: "timestep too small" at 1.03 ns, then Sparse 1.3
 
 - Seen: `python -m benches.xtalk --check 16` at tt (outside signoff, the header and cells of
