@@ -395,29 +395,31 @@ The two-lane deck with the start-up (benches/xtalk.py write_deck, written by han
 code with the tt targets, codes 15 37 37 10, the victim's seed 0x1cbb and the aggressor's 0x1976,
 the coupled channel; 13 ns, under KLU): 618 s of CPU, 632 s wall, 935 MB, every mux latch of both
 slices definite before the first compared symbol. Not run: a whole two-lane run.
-## The two-lane bench under signoff (commit 9849f01)
+## The two-lane bench under signoff (commits 9849f01 and 923acc3)
 
-`signoff sim signoff/trimlevel.toml xtalk --corner tt` and `--corner ss_cold`, side by side in a
-clone of 9849f01 (the bench in the configuration with 300 minutes), under `/usr/bin/time`,
-on this machine with 6 to 8 other ngspice runs of other work beside them (load 8 to 10 on eight
-cores; each run had 0.93 to 0.97 of a core). The bench's own split (its stderr line), CPU:
+`signoff sim signoff/trimlevel.toml xtalk --corner CORNER` in clones of 9849f01 and of 923acc3 (the
+bench in the configuration; 923acc3 has the whole-slice skip of 112), two or three side by side
+under `/usr/bin/time`, with 5 to 8 other ngspice runs of other work on the eight cores (each run
+had 0.93 to 0.97 of a core). "what-if": 923acc3 with the working change of docs/failures.md (the
+two-lane bench at ss_cold, attempt 3), not in the tree. The bench's own split (its stderr line),
+CPU seconds:
 
-| part | tt | ss_cold |
-|---|---|---|
-| characterisation, training and model parameters | 268 s | about 270 s (its plant decks 148 s, tt's 144 s) |
-| start-up's bias-path deck (three operating points) | 6 s | about 6 s |
-| two-lane transient, 63.4 ns under KLU (no Sparse rerun) | 3349 s (52.8 s a nanosecond) | about 3960 s (the run's CPU less its other parts) |
-| eight `.ac` columns of the coupled channel | 191 s | 163 s (in the `--reuse` of its record) |
-| the model's crosstalk term | 0.8 s | 0.5 s (in the `--reuse`) |
-| the AMI (library build and run) | 11.9 s | 13.5 s (in the `--reuse`) |
-| whole `signoff sim`: CPU (user + system), wall | 3869 s, 66.1 min | 4280 s, 72.9 min |
-| largest resident set of one process of the run | 3.35 GB | 3.41 GB |
+| part | tt 9849f01 | ss_cold 9849f01 | tt 923acc3 | ss_cold 923acc3 | ss_cold what-if |
+|---|---|---|---|---|---|
+| characterisation, training, model parameters | 268 | about 270 | 171 | about 180 | 183 |
+| start-up's bias-path deck (three operating points) | 6 | about 6 | 5 | about 6 | 6 |
+| two-lane transient under KLU (no Sparse rerun) | 3349 (63.4 ns) | about 3960 | 3384 (64.6 ns) | about 3970 | 3899 (64.6 ns) |
+| eight `.ac` columns of the coupled channel | 191 | 163 (`--reuse`) | 195 | (`--reuse`) | 175 |
+| the model's crosstalk term | 0.8 | 0.5 (`--reuse`) | 0.8 | | 1.0 |
+| the AMI (library build and run) | 11.9 | 13.5 (`--reuse`) | 7.9 | 12.6 (`--reuse`) | 9.2 |
+| whole `signoff sim`: CPU (user + system); wall | 3869; 66.1 min | 4280; 72.9 min | 3797; 66.5 min | 4194; 73.1 min | 4306; 75.1 min |
+| largest resident set of one process | 3.35 GB | 3.41 GB | 3.40 GB | 3.47 GB | 3.36 GB |
 
-The ss_cold run stopped at the latch check after its transient (docs/failures.md, the two-lane
-bench at ss_cold), so it printed no split; its .ac columns, model term and AMI come from
-`python -m benches.xtalk --reuse` on its record (183 s of CPU, 3.1 min). The transient ran at
-about 0.95 of a core in both, so its wall time is about its CPU. The bench's `minutes` in
-signoff/trimlevel.toml follow from these runs (its comment there). In CI, beside the four lanes
-and the other benches on eight cores, the two corners add about 8150 s of CPU, about 17 minutes
-of the whole run's wall time if the eight cores stay busy; the whole run was 104 to 114 minutes
-before (this file, above), against CI's 120.
+The ss_cold runs without the working change stopped at the latch check after their transient
+(docs/failures.md, the two-lane bench at ss_cold), so they printed no split: "about" is the
+run's CPU less its other parts, and their .ac columns, model term and AMI come from `python -m
+benches.xtalk --reuse` on the record (183 s of CPU, 3.1 min, on 9849f01's). The bench's
+`minutes` in signoff/trimlevel.toml follow from these runs (its comment there). In CI, beside
+the four lanes and the other benches on eight cores, the two corners add about 8000 s of CPU,
+about 17 minutes of the whole run's wall time if the eight cores stay busy; the whole run was
+104 to 114 minutes before (this file, above), against CI's 120.

@@ -1498,21 +1498,19 @@ One short note per failure met while designing: what went wrong, why, and the fi
   KLU to their end. A deck that KLU refuses costs about 2.6 times the CPU under Sparse 1.3,
   which in CI would run past the bench's minutes; left as it is.
 
-## The two-lane bench at ss_cold: slot 7 reaches the main muxes' P ranks too late (34 errors)
+## The two-lane bench at ss_cold: slot 7 reaches the main muxes' P ranks too late
 
-- Seen (attempt 1): `signoff sim signoff/trimlevel.toml xtalk --corner ss_cold` on 9849f01 (codes
-  z 24, mc 42, lc 42, tc 10; seeds victim 0x1cbb, aggressor 0x1976) stopped after its transient:
-  "1 of 64 mux latches are not definite before the first compared symbol (10.083 ns):
-  xag.xmuxm.r3 301.0 mV, follows no latency of its stream". The same run's record through steps
-  4 and 5 (`--reuse`, working option): the victim 34 symbol errors in 520 (69 alone), sub-eyes
-  -149.7, -320.7, -371.5 mVppd; the aggressor 17 errors. tt on the same commit: 0 errors.
-- Cause: every wrong latch bit is a slot-7 bit (symbol 32 c + 28 .. 31) of 1 after a 0 in slot 6,
-  kept at slot 6's 0. In a 16 ns copy of the deck with probes, stream 3 of the victim (tx_c2c's
-  output) crossed 332 ps after s7 rose for symbol 127, and the main P rank closed 339 ps after s7
-  (ci_p rising): 6.7 ps of setup, and the latch missed. The same deck with the aggressor slice
-  left out (its pads terminated): 327 ps, 11.8 ps of setup, caught; the die's vdd 1.1397 V there
-  against 1.1343 V with two slices on the package (vss and vdd pins shared). So the slice at
-  ss_cold has about 10 ps of setup on slot 7, not the 50 ps the block benches gave (the
-  selector and converter's 291 ps at ss_cold), and the second slice's supply drop takes it.
-- Fix: not in this bench (its latch check is right to stop it): the selector path's speed at
-  ss_cold or the bench's phase placement (the lane's SEL8_C2C_DELAY_S, set at tt); open.
+- Seen: `signoff sim signoff/trimlevel.toml xtalk --corner ss_cold` stopped after its transient at
+  the latch check, on 9849f01 (attempt 1: "xag.xmuxm.r3 301.0 mV, follows no latency of its
+  stream") and on 923acc3 (attempt 2, the skip of 112: 4 latches). Their records through steps 4
+  and 5 (`--reuse`): the victim 34 and 119 symbol errors in 520, smallest sub-eye -371.5 and
+  -461.8 mVppd. tt on both commits: 0 errors.
+- Cause: as in the lane at ss_cold behind the package (above), every wrong bit is a slot-7 bit
+  (32 c + 28 .. 31), a 1 after slot 6's 0 that a main P latch kept at 0. In 16 ns copies of the
+  deck with probes (9849f01), the victim's stream 3 crossed 332 ps after s7 for symbol 127 and its
+  P rank closed at 339 ps: 6.7 ps of setup, missed; with the aggressor slice left out 327 ps,
+  11.8 ps, caught (the die's vdd 1.1397 V against 1.1343 V with both slices on the package).
+- Attempt 3 (working change on 923acc3, not in the tree): the quarter-rate clocks 40 ps later
+  against the phases and planes (benches/lane.py SEL8_C2C_DELAY_S 240 ps for tt's 200 ps, the
+  middle of the selector path's 143 .. 332 ps over the corners): ss_cold met every xtalk row, 0
+  errors, 73.76 mVppd, model 13.08 %, AMI 15.23 %. Its tt and the lane's hold at ff: see pending.
