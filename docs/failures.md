@@ -1570,3 +1570,39 @@ One short note per failure met while designing: what went wrong, why, and the fi
   cap the step through the start. Every 50 ps to 8 ns (adca323): awake_00 at ss stopped 2.6 ns
   in; every 20 ps to 3 ns (fe994db): awake_10 at ss the same; every 10 ps to 4 ns, then 50 ps to
   8 ns (a9a7b35): all four corners went through (that deck's settle 99 s; every 5 ps, 177 s).
+
+## The two-lane deck check under KLU: "timestep too small" at 1.03 ns, then Sparse 1.3
+
+- Seen: `python -m benches.xtalk --check 16` at tt (outside signoff, the header and cells of
+  `signoff sim signoff/trimlevel.toml xtalk --corner tt` on 9849f01, the design codes 16 32 32
+  10): under KLU the two-lane transient stopped at 1.027 ns ("Timestep too small ... trouble
+  with xag.xdrv.x141", after "The temperature limiting function received NaN"), 108 s of CPU,
+  and the bench ran the deck again under Sparse 1.3 (characterise.run_deck). The aggressor's and
+  the victim's nodes there were equal to 0.1 mV and smooth: no circuit event. The same deck to
+  1.2 ns: Sparse 1.3 went through (164 s); KLU with a first step twice as long (`tran 1p` in
+  place of `0.5p`) went through too (85 s).
+- Cause: ngspice 45's KLU refactors with the pivots of the first factorisation (at the first
+  time point under uic, every device off) and picks new ones only when a pivot is exactly zero;
+  Sparse 1.3 checks each pivot and reorders. So which two-lane deck KLU takes is a matter of
+  its numbers, not of the circuit.
+- Fix: none needed for the sign-off decks: the trained-code decks at tt and ss_cold ran under
+  KLU to their end. A deck that KLU refuses costs about 2.6 times the CPU under Sparse 1.3,
+  which in CI would run past the bench's minutes; left as it is.
+
+## The two-lane bench at ss_cold: slot 7 reaches the main muxes' P ranks too late
+
+- Seen: `signoff sim signoff/trimlevel.toml xtalk --corner ss_cold` stopped after its transient at
+  the latch check, on 9849f01 (attempt 1: "xag.xmuxm.r3 301.0 mV, follows no latency of its
+  stream") and on 923acc3 (attempt 2, the skip of 112: 4 latches). Their records through steps 4
+  and 5 (`--reuse`): the victim 34 and 119 symbol errors in 520, smallest sub-eye -371.5 and
+  -461.8 mVppd. tt on both commits: 0 errors.
+- Cause: as in the lane at ss_cold behind the package (above), every wrong bit is a slot-7 bit
+  (32 c + 28 .. 31), a 1 after slot 6's 0 that a main P latch kept at 0. In 16 ns copies of the
+  deck with probes (9849f01), the victim's stream 3 crossed 332 ps after s7 for symbol 127 and its
+  P rank closed at 339 ps: 6.7 ps of setup, missed; with the aggressor slice left out 327 ps,
+  11.8 ps, caught (the die's vdd 1.1397 V against 1.1343 V with both slices on the package).
+- Attempt 3 (working change on 923acc3, not in the tree): the streams placed 240 ps after s_k:
+  ss_cold met every xtalk row (0 errors, 73.76 mVppd; the aggressor then 4095 symbols from the
+  victim, above). Fix in the tree: the placement of 230 ps of the lane at ss_cold behind the
+  package (above), 36.7 ps of setup on that symbol by the probes' figures; the two-lane bench's
+  runs on it: README, crosstalk.

@@ -36,15 +36,27 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
   built yet, as signoff/pending held them, and the rows hbt_vce_on, hbt_vcb and rlm_trimmed_load
   as signoff/pending holds them now.
+- `xtalk_tt.log`: the command.log of `signoff sim signoff/trimlevel.toml xtalk --corner tt` on
+  commit 9849f01 (build/.../spec/xtalk/tt/command.log there), whole: the two-lane bench's
+  printed lines (`name = value`) among its other lines.
+- `xtalk_ss_cold.log`: the two-lane bench's lines at ss_cold on the same commit, where its
+  signoff run stopped at the latch check and printed no figure (docs/failures.md, the two-lane
+  bench at ss_cold): the printed lines of its working option `--reuse` on that run's record
+  (steps 4 and 5 again), then its lines that start "xtalk ss_cold:" (the one naming the run's
+  folder left out). Its sub-eyes are closed, so it holds no model_error_pct or ami_error_pct,
+  as the bench prints them then.
 - `trimlevel_tx.ami`: a stand-in parameter file written for these tests only (not the
   project's AMI model): a few parameters in IBIS-AMI syntax that pyibis-ami's parser reads.
 - `readme_results.md`: the README's table of results that the generator writes from these
   inputs (its tx_coil line and the first line's tx_coil verdict added when tx_coil's case came
-  in; the generator wrote the whole block again and the rest of it was unchanged) (the lines between the README's results markers; `--commit 0123456789ab --date
+  in; the generator wrote the whole block again and the rest of it was unchanged; written
+  again when table.md took the locked limits' present order of rows, every line as before but
+  in that order, lv_stress's in its present wording and the three rows gained added) (the lines between the README's results markers; `--commit 0123456789ab --date
   "2026-12-19 12:59 UTC"`), written by the generator and then compared, cell by cell, with
   values.csv, table.md and pending above; the test holds the generator to it.
 
 The tests copy them into a temporary clone layout, change values where a case needs it, and
 write small stand-in files into the run's bench folders (the lane's eye.png at each corner, the
-model's training.png and bathtub.png at tt and plant.json at each corner), whose bytes name
-the file and its corner; no plot is committed here.
+model's training.png and bathtub.png at tt and plant.json at each corner, the two-lane bench's
+eye.png at tt, and the two xtalk logs above as its command.log), whose bytes name the file and
+its corner; no plot is committed here.
