@@ -1385,224 +1385,164 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 ## The aggressor one bit from the victim: a crosstalk that moved the sub-eyes by level
 
-- Seen: the two-lane bench's first whole run at tt (working run on the start-up branch, dc487c4
-  with the xtalk bench in the configuration): the victim's top sub-eye 108.9 mV with the
-  aggressor against 92.6 mV from its own pads' columns alone, the bottom one 79.1 against 81.5;
-  the model alike (its penalty -3.97 mV on those symbols: the aggressor "opened" the eye).
-- Cause: the aggressor's PRBS13 ran half a period of symbols (4095) from the victim's: 8190 bits,
-  one bit before the victim's own bits mod 8191, so its Gray MSB was the victim's LSB of the same
-  UI and the half of its range it sent was fixed by the victim's level. Not the specification's
-  uncorrelated neighbour (tl.prbs.level_dependence: 1.0 at some lag within +-24 UI).
-- Fix: the offset is 2048 symbols, 4096 bits, half the bit period (tl.model.AGGRESSOR_OFFSET_SYMBOLS,
-  which the two-lane bench takes): every level pair within 0.2 % of independent at every lag of
-  +-24 UI; tests/test_prbs_lanes.py holds both offsets.
+- Seen: the two-lane bench's first whole run at tt (working run, dc487c4 with the xtalk bench in
+  the configuration): the victim's top sub-eye 108.9 mV with the aggressor against 92.6 mV
+  alone, the bottom one 79.1 against 81.5; the model alike (penalty -3.97 mV: the aggressor
+  "opened" the eye).
+- Cause: the aggressor's PRBS13 ran 4095 symbols (8190 bits) from the victim's, one bit before
+  the victim's own bits mod 8191, so its Gray MSB was the victim's LSB of the same UI: not the
+  specification's uncorrelated neighbour (tl.prbs.level_dependence 1.0 at some lag in +-24 UI).
+- Fix: 2048 symbols, 4096 bits, half the bit period (tl.model.AGGRESSOR_OFFSET_SYMBOLS, which
+  the two-lane bench takes): every level pair within 0.2 % of independent at every lag of +-24
+  UI; tests/test_prbs_lanes.py holds both offsets.
 
-## The whole slice's start-up: from t = 0, no operating point (the lane and the two-lane bench)
+## The whole slice's start-up: from t = 0, no operating point
 
-- Seen: the whole slice's operating point came from seed decks that hold each CML latch, and
-  they found none for some streams and corners (the aggressor's core seed deck at tt, "timestep
-  too small" at tx_c2c's npn; ss only by minutes of true gmin stepping): the entries above.
-  Cause: an operating point of a deck full of bistable latches, found by Newton from seeds.
-- Fix: benches/startup.py. The transient starts from t = 0 under uic; the supplies and the
-  bench's sources ramp over 2.5 ns (raised cosine); 29 bias nodes and tx_cmp's output latch are
-  held by 0.1 S to targets that follow the die's supplies, from one operating point of the bias
-  path alone (4.7 s of CPU for its three points at tt); the package's inductors are damped; the
-  channel starts at the pads' voltage. Every aid is zero from 8.0 ns on. Working decks on the
-  working tree of 908991c (the header, cells, codes 15 37 37 10 and streams of `signoff sim
-  signoff/trimlevel.toml lane --corner tt` on 908991c): no Newton or gmin stepping, no error,
-  every mux latch definite (lane.check_latches) in the eight quarter-rate periods before
-  6.2 ns; 20 ns in 497 s of CPU with the package, 491 s without.
-- Against the seeded start on the same symbols (that run's record, ideal supplies): the pads'
-  eye centres differ by a fading offset, -10.7 mV at 6.2 ns, -8.2 mV at 10.1 ns, -6.0 mV at 17.9 ns,
-  the seeded record's own memory of its static t = 0 pattern in the channel's skin inductors.
+- Seen: the seed decks that held each CML latch found no operating point for some streams and
+  corners (the aggressor's core seed deck at tt, "timestep too small" at tx_c2c's npn; ss only
+  by minutes of true gmin stepping; the entries above).
+- Cause: an operating point of a deck full of bistable latches, found by Newton from seeds.
+- Fix: benches/startup.py: uic from t = 0, the supplies and sources ramped over 2.5 ns, 29 bias
+  nodes and tx_cmp's output latch held by 0.1 S to targets from one operating point of the bias
+  path alone (4.7 s of CPU at tt), the package's inductors damped, the channel started at the
+  pads' voltage; every aid zero from 8.0 ns. Working decks on 908991c (tt, the header, cells and
+  codes of that commit's `signoff sim ... lane --corner tt`): no Newton or gmin stepping, every
+  mux latch definite before 6.2 ns, 20 ns in 497 s of CPU with the package. Against the seeded
+  start the pads' eye centres differed by an offset fading from -10.7 mV at 6.2 ns to -6.0 mV at
+  17.9 ns: the seeded record's memory of its static t = 0 pattern (the seeded start's drift, below).
 
 ## The package's ring at the start
 
-- Seen (the first working deck with the package, 8 ns, tt, aid 0.7 S released 5 to 6 ns, bias
-  holds released 2.5 to 3.0 ns): the die's vcc overshot to 2.652 V at 3.25 ns, and at 7 to 8 ns
-  it was still up to 10 mV under its 2.493 V. Cause: the ramp's end. The package's inductors carry
-  the decoupling's charging current (about 160 mA at the ramp's steepest) and the slice's own
-  start current (190 mA at 1.5 ns, 91 mA from 6 ns on); with 0.7 S across an inductor its excess
-  current decays through the aid with L G, about 1 ns, and the release came before it had.
-- Paper runs (a deck of the package, 103 pF a supply and the slice's supply currents of a start
-  without the package as loads, smoothed over 0.8 ns; ngspice by hand): ring left after the
-  release 3.1 mV (0.8 S, released 6 to 7 ns), 1.7 mV (7 to 8 ns), 0.4 mV (8 to 9 ns); with five
-  times the aid through the ramp the overshoot fell from 147 mV to 25 mV and the ring after a
-  release at 7 to 8 ns to 0.6 mV.
-- Fix: 0.8 S across each inductor, five times that through the ramp, released 7.0 to 8.0 ns;
-  the bias holds released after the supplies had settled, 6.0 to 6.5 ns. The lane's deck then
-  (20 ns, tt): the die's vcc within -0.8 .. +1.0 mV of its final value from 6 to 10 ns, within
-  -2.6 .. +4.1 mV after (the data's own supply noise).
+- Seen (first working deck with the package, tt, aid 0.7 S released 5 to 6 ns, bias holds
+  released 2.5 to 3.0 ns): the die's vcc overshot to 2.652 V at 3.25 ns and at 7 to 8 ns was
+  still up to 10 mV under its 2.493 V.
+- Cause: the package's inductors carry the decoupling's charging current (about 160 mA) and the
+  slice's start current (190 mA at 1.5 ns); with 0.7 S across an inductor its excess current
+  decays in L G, about 1 ns, and the release came before it had.
+- Fix (paper runs of the package with the slice's currents as loads: ring after release 3.1 mV
+  at 6 to 7 ns, 1.7 mV at 7 to 8 ns): 0.8 S across each inductor, five times that through the
+  ramp (overshoot 147 to 25 mV), released 7.0 to 8.0 ns; the bias holds released at 6.0 to 6.5
+  ns. The lane's deck then (20 ns, tt): the die's vcc within -0.8 .. +1.0 mV of its final value
+  from 6 to 10 ns.
 
 ## The start's settling: how many symbols the whole-slice decks skip
 
-- Measured (tt, the decks of the two entries above): the lane's deck with the start-up against
-  the same deck sending the same symbols 64 symbols later (its seed 64 symbols earlier in
-  PRBS13, 6.25 ns more to settle), the near end sampled at its eye centre once a UI. Without the
-  package: within 2 mV from symbol 61, 1 mV from 67, 0.5 mV from 97, 0.3 mV from 134. With it:
-  2 mV from 63, 1.0 mV from 112, 0.8 mV over symbols 100 to 109, 0.5 mV from 180; behind the
-  package the two decks' supplies differ by a ring of 1 to 2 mV at 320 MHz that does not fade in
-  20 ns (its time constant about 57 ns), the later deck's memory of its 64 first symbols.
-- Chosen first: lib.SLICE_SKIP_SYMBOLS = 100 (10.08 ns, 2 ns after the last aid's release) and
-  lib.SLICE_WORDS = 11; the model and the AMI predict on the same symbols, and the compared
-  symbols are the model's worst window whatever the skip (its seed moves). Then 112 (runs on
-  d59a8ea, the entry on the package at ss_cold below): with 100 the compared symbols took other
-  tx_sel8 inputs than with the skip of 16 (100 - 16 is no multiple of 32), and input 7 has its
-  own path; 112 = 16 + 3 x 32 keeps every symbol on its earlier input, and with the package the
-  start's residue there is 1.0 mV.
+- Seen (tt, the lane's deck with the start-up against the same deck sending the same symbols 64
+  symbols later, the near end at its eye centre): without the package within 1 mV from symbol 67,
+  0.5 mV from 97; with it 1.0 mV from 112, 0.5 mV from 180 (a 320 MHz supply ring of 1 to 2 mV,
+  time constant about 57 ns). A skip of 100 (d59a8ea) put the compared symbols on other tx_sel8
+  inputs than the skip of 16 (100 - 16 is no multiple of 32), and input 7 has its own path.
+- Fix: lib.SLICE_SKIP_SYMBOLS = 112 = 16 + 3 x 32 (every compared symbol on its earlier input,
+  the start's residue 1.0 mV behind the package), lib.SLICE_WORDS = 11; the model and the AMI
+  predict on the same symbols.
 - Not measured: the settling at ss, ff and ss_cold (make startup checks the latches there).
 
 ## The lane's supply record: wrdata of v(0) wrote nothing
 
 - Seen: the lane's deck without the package wrote no supplies.dat, with no error in its log
-  (a working deck, working tree of 908991c). Cause: `v(vcc_ip)-v(0)` in wrdata; ngspice knows no
-  vector v(0) and skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip)
-  alone; every record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS),
-  so a missing one fails the run.
+  (working deck, 908991c). Cause: `v(vcc_ip)-v(0)` in wrdata; ngspice knows no vector v(0) and
+  skipped the line silently. Fix: with ideal supplies the record names v(vcc_ip) alone; every
+  record of the deck is a product that lib.run_ngspice requires (lane.LANE_RECORDS), so a
+  missing one fails the run.
 
 ## The seeded start's drift: sub-eye 0 at tt 5 mV larger than the lane's own
 
-- Seen (tt, no package, the same compared symbols: `signoff sim signoff/trimlevel.toml lane
-  --corner tt` on 908991c with the seeded start against the start-up on a clone of d59a8ea with
-  LANE_PACKAGE False): sub-eyes 111.8 / 93.9 / 82.6 mV against 106.8 / 93.3 / 82.1 mV; model
-  error 1.14 % against 5.29 % (the model's 112.5 / 94.3 / 82.8 mV), AMI error 4.30 % against 7.35 %.
-- Cause: the seeded record's far end sits above the start-up's by an offset that fades through
-  the window, +10.5 mV over the first 52 compared symbols, +7.3 over the next 52, +2.7 mV over
-  the last 52 (one sample a symbol at the eye's phase; the near end alike, the entry on the
-  start-up above): the static pattern the seeded operating point held at t = 0, which the
-  channel's skin inductors and slow tail remember for tens of ns. Sub-eye 0's least upper level
-  is compared symbol 16 (-132.0 mV from the start-up, -121.0 mV seeded), its greatest lower level
-  symbol 352 (-238.9, -235.3 mV): the drift opened it by 7.5 mV in the seeded record.
+- Seen (tt, no package, the same compared symbols: the seeded start of 908991c against the
+  start-up on d59a8ea with LANE_PACKAGE False): sub-eyes 111.8 / 93.9 / 82.6 mV against
+  106.8 / 93.3 / 82.1 mV; model error 1.14 % against 5.29 %, AMI error 4.30 % against 7.35 %.
+- Cause: the seeded record's far end sits above the start-up's by an offset fading through the
+  window (+10.5, +7.3, +2.7 mV over three thirds of it): the static pattern the seeded operating
+  point held at t = 0, which the channel's skin inductors remember for tens of ns. It opened
+  sub-eye 0 by 7.5 mV at its two limiting symbols (16 and 352).
 - Not a fault of the start-up: its record sent 64 symbols later agrees within 0.5 mV from symbol
-  97 on (the settling entry). The model's 112.5 mV is what the seeded record gave; why the model
-  sits 5 % above the transistors' sub-eye 0 without that drift is not looked into here.
+  97 on (the settling entry). Why the model sits 5 % above the transistors' sub-eye 0 without
+  that drift is not looked into here.
 
 ## The lane at ss_cold behind the package: symbol errors, all in tx_sel8's slot 7
 
-- Seen (`signoff sim signoff/trimlevel.toml lane --corner ss_cold`, the start-up, KLU, the
-  package; codes 24 42 42 10): on d59a8ea (skip 100) 7 symbol errors of 520, sub-eyes -76.5 /
-  -239.0 / -229.9 mV; on c63d70b (skip 112, every compared symbol on its earlier tx_sel8 input)
-  8 errors, sub-eyes -59.8 / -326.2 / -62.4 mV (the bench's measurement again on that run's
-  record, `python -m benches.lane --reuse`: the run itself stopped at its latch check, below).
-  No model or AMI figure: a sub-eye is closed. Without the package (a clone with LANE_PACKAGE
-  False): 0 errors on both, smallest sub-eye 76.70 and 76.69 mV, model 5.88 and 6.50 %, AMI 9.64
-  and 10.27 %.
-- Where: every error is a symbol of a selector's slot 7 (32 c + 28 .. 31: 188, 220, 252, 254,
-  348, 477, 508 on d59a8ea; 124, 125, 188, 220, 319, 413, 415, 542 on c63d70b). In the latch
-  record the main muxes' P latches held the wrong bit in those periods while the tap muxes, which
-  take the same streams one UI later, held the right one: the slot-7 data reached the main muxes
-  late. The die's vdd behind the package was 1.1365 V on average (the bench's 1.14 V), 1.1306 ..
-  1.1414 V over the compared symbols, and lowest over slot 7 of the failing cycles (1.1306 ..
-  1.1354 V on d59a8ea; 1.1376 .. 1.1406 V over most cycles that passed). Without the package one
-  slot-7 bit came wrong too, before the compared symbols (symbol 93, c63d70b).
-- Cause, as far as these runs show: tx_sel8's slot 7 (its input behind the RC of xrd and xcd)
-  meets the muxes' sampling with almost no margin at ss_cold, and the few mV of vdd that the
-  package's resistance and noise take close it: the streams were placed at tt's own delay (200 ps
-  after s_k), 55 ps before the main P rank's close from ss_cold's slowest edge (291 ps, bench
-  blk_sel8) and 89 ps of hold at ff. Fix: the placement between the corners' slowest and
-  earliest edges, 230 ps (benches/lane.py SEL8_C2C_DELAY_S, blk_sel8's window, tx_sel8's header):
-  85 ps of setup at ss_cold, 59 ps of hold at ff; at 240 ps the lane at ff and the two-lane bench
-  at ss_cold had sent no error (working runs on 923acc3).
-- Also met: on c63d70b the bench stopped at its latch check at ss_cold, with and without the
-  package: one slot-7 bit wrong in the eight periods read before the first compared symbol, which
-  that check (every period in step) took for a stuck latch. Fix (2338c47): the check reads 16
-  periods and takes one wrong bit as in step; a stuck latch agrees with a PRBS13 stream in far
-  fewer of 16 (tests/test_startup.py), and the compared symbols count errors of their own.
+- Seen (`signoff sim ... lane --corner ss_cold`, start-up, KLU, package): 7 symbol errors of 520
+  on d59a8ea, 8 on c63d70b (there through `--reuse`: the run stopped at its latch check, below);
+  without the package 0 errors, smallest sub-eye 76.7 mV. Every error a slot-7 symbol (32 c + 28
+  .. 31), a main mux P latch holding the wrong bit while the tap muxes, one UI later, held the
+  right one; the die's vdd lowest (1.1306 .. 1.1354 V) over those cycles.
+- Cause: the streams were placed at tt's selector delay (200 ps after s_k), 55 ps of setup from
+  ss_cold's slowest edge (291 ps, bench blk_sel8); the package's few mV of vdd closed it.
+- Fix: the placement between the corners' slowest and earliest edges, 230 ps (benches/lane.py
+  SEL8_C2C_DELAY_S, blk_sel8's window, tx_sel8's header): 85 ps of setup at ss_cold, 59 ps of
+  hold at ff; the clean-clone CI run of 20e9489: every lane row met at the four corners.
+- Also met: the latch check (every one of eight periods in step) took one wrong slot-7 bit
+  before the compared symbols for a stuck latch. Fix (2338c47): 16 periods, one wrong bit
+  allowed; a stuck latch agrees with a PRBS13 stream in far fewer (tests/test_startup.py).
 
 ## The start-up at every corner (make startup)
 
-- Run: `make startup` on 2338c47 (the lane's deck with the start-up and the package, KLU, from
-  t = 0 to 8 UI past the first compared symbol, each corner's trained codes; seeds: the reset
-  state's 0x1fff, 0x0001 and 0x0aaa, the lane's own 0x0b9e, which is the two-lane bench's victim,
-  and its aggressor's 0x173d). All 20 runs converged under KLU (no Sparse 1.3 rerun) and every
-  mux latch was definite; the least mean |v(_p) - v(_n)| of any latch 297.2 mV (ss_cold), 301.2
-  mV (ff), 302.6 mV (tt), 305.5 mV (ss); at ss_cold the victim's and the aggressor's streams had
-  one latch each with a wrong bit in the 16 periods read (15 of 16 in step: slot 7, the entry
-  above). Codes z mc lc tc: tt 15 37 37 10, ss 26 41 39 10, ff 5 31 33 10, ss_cold 24 42 42 10.
-  CPU a deck: tt 281 to 330 s, ss 296 to 317 s, ff 341 to 383 s, ss_cold 342 to 399 s.
-- The same on dc487c4 (skip 100, the check's first rule: eight periods, every one in step;
-  seeds 0x1fff, 0x0001, 0x0aaa, 0x1cbb, 0x1976): all 20 converged, every latch definite, least
-  299.4 mV (ss_cold); each line is marked dc487c4+changes: files of the tree changed while it ran
-  (docs, the lane's --reuse, a test), not the code it had loaded at its start.
-- Not run: the start-up of the two-lane deck at ss, ff and ss_cold (at tt: docs/cpu.md).
-
-  meets the muxes' sampling with almost no margin at ss_cold, and some mV of vdd lost to the
-  package's resistance and noise close it. Not mended here: it is the selector's timing (the
-  datasheet's open item on tx_sel8's delay), not the start-up's; nothing is changed to hide it.
+- Run: `make startup` on 2338c47 (the lane's deck with the start-up and the package, KLU, each
+  corner's trained codes, seeds 0x1fff, 0x0001, 0x0aaa, the victim's 0x0b9e and the aggressor's
+  0x173d). All 20 converged under KLU (no Sparse 1.3 rerun) and every mux latch was definite;
+  least mean |v(_p) - v(_n)| of a latch 297.2 mV (ss_cold) to 305.5 mV (ss); at ss_cold the
+  victim's and the aggressor's streams had one latch each with one wrong bit in 16 periods
+  (slot 7, the entry above). CPU a deck 281 to 399 s. On dc487c4 (the check's first rule, other
+  seeds): all 20 converged, least 299.4 mV (ss_cold).
+- Not run: the start-up of the two-lane deck alone at ss and ff (the two-lane bench runs at tt
+  and ss_cold only, each with its own latch check).
 
 ## The stress bench on the start-up: the settle's end is not the DC point
 
-- Seen (working runs of the stress bench on the start-up, dc487c4's tree, on the header, cells
-  and trained codes of `signoff sim ... stress` runs of dc487c4): asleep_00 at tt, from t = 0
-  with the bench sources held static, had tx_c2c's tails en at 1.707 V at 40 ns (a bleed device
-  at 1.707 V drain to source, over 1.32 V) against 1.202 V at DC; the clock buffers' tails 23 mV
-  from DC at 1 ms, 0.55 mV at 100 ms. At ss_cold the mux latches' tails were 169 mV from DC at
-  100 ms, the clock buffers' 5 mV at 10 s. Awake, tx_sense's off switches' inner nodes 240 mV
-  at 1 us.
+- Seen (working runs of the stress bench on the start-up, dc487c4): asleep_00 at tt, settled
+  from t = 0 with static sources, had tx_c2c's tails at 1.707 V at 40 ns (a bleed device over
+  1.32 V) against 1.202 V at DC; the clock buffers' tails 23 mV from DC at 1 ms; at ss_cold the
+  mux latches' tails 169 mV from DC at 100 ms.
 - Cause: a node held only by off devices reaches its DC value by leakage alone.
 - Fix: the figure is the DC operating point by Newton from the settle's end at 100 ms (op_deck).
-  The channel's lossless lines held a settle's step at 1.2 ns, so its DC path stands for it, and
-  the start-up's .ic on the channel and receiver goes (kept on the receiver, 2.375 V against
-  the pads' 0 V through 1.4 ohm, it cut the first step below ngspice's least step at ss_cold).
+  The channel's lossless lines held a settle's step at 1.2 ns, so its DC path stands for it,
+  and the start-up's .ic on the channel and receiver goes (kept on the receiver it cut the first
+  step below ngspice's least step at ss_cold).
 
 ## The stress bench on the start-up: Newton from the settle's end
 
-- Seen (the same working runs): the op seeded with every node of the settle's end but the kit
-  devices' own nodes (the rule of the seed decks of before) met "The temperature limiting
-  function received NaN" and fell to gmin stepping in asleep_00 at tt, from the settle's end at
-  40 ns and at 1 ms; at ss (100 C) also awake, from the complete seed too (4 min, then dynamic
-  gmin stepping). An op with reltol 1e-4 or 1e-5 (asleep_00, ss_cold) fell to gmin stepping too.
-- Fix: the kit devices' own nodes seeded as well (asleep_00 at tt then 14 iterations, awake_00
-  12); above 27 C the temperature sweep from 27 C of the bench of before, each point by Newton;
-  any stepping stops the bench. In the runs of a9a7b35: 12 awake and 14 to 16 asleep at tt and
-  ff, 12 and 56 to 82 at ss_cold, 58 to 60 for the sweep at ss. asleep_00 at ss_cold took 97 on
-  adca323, near ngspice's limit of 100: the op's limit is now 300 (OP_OPTIONS).
+- Seen (the same working runs): the op seeded with every node but the kit devices' own nodes met
+  "The temperature limiting function received NaN" and fell to gmin stepping (asleep_00 at tt;
+  at ss, 100 C, awake too); reltol 1e-4 or 1e-5 did not help.
+- Fix: the kit devices' own nodes seeded as well (asleep_00 at tt then 14 iterations); above
+  27 C a temperature sweep from 27 C, each point by Newton; any stepping stops the bench. In the
+  runs of a9a7b35: 12 to 16 iterations at tt and ff, 56 to 82 asleep at ss_cold, 58 to 60 for
+  the sweep at ss; asleep_00 at ss_cold took 97 on adca323, near ngspice's 100, so the op's
+  limit is now 300 (OP_OPTIONS).
 
 ## The stress bench on the start-up: awake_01 stopped in the supplies' ramp
 
-- Seen (`signoff sim ... stress --corner C` on de1cd9d: gear, a 1 ms step ceiling from t = 0):
-  awake_01 stopped 1.6 to 2.4 ns into the ramp at tt, ss and ff, "timestep too small" at tx_drv's
-  x141 (the tap-LSB predriver; its thermal node NaN), under KLU and Sparse 1.3. On that deck at
-  tt, runs to 5 ns (steps held to 20 ps): gear failed, trap went through.
-- Cause: not found in the device (there x141 sat with its base 0.19 V above its collector); the
-  start wants small steps, and gear fails there either way.
-- Fix: trap, as the lane, and PWL corners on a node of its own (step_grid_lines) whose breakpoints
-  cap the step through the start. Every 50 ps to 8 ns (adca323): awake_00 at ss stopped 2.6 ns
-  in; every 20 ps to 3 ns (fe994db): awake_10 at ss the same; every 10 ps to 4 ns, then 50 ps to
-  8 ns (a9a7b35): all four corners went through (that deck's settle 99 s; every 5 ps, 177 s).
+- Seen (`signoff sim ... stress` on de1cd9d: gear, a 1 ms step ceiling from t = 0): awake_01
+  stopped 1.6 to 2.4 ns into the ramp at tt, ss and ff, "timestep too small" at tx_drv's x141
+  (its thermal node NaN), under KLU and Sparse 1.3; on that deck gear failed, trap went through.
+- Cause: not found in the device (x141 sat with its base 0.19 V above its collector); the start
+  wants small steps, and gear fails there either way.
+- Fix: trap, as the lane, and a PWL grid on a node of its own (step_grid_lines) whose
+  breakpoints cap the step: every 50 ps (adca323) and 20 ps to 3 ns (fe994db) still stopped a
+  state at ss; every 10 ps to 4 ns, then 50 ps to 8 ns (a9a7b35), all four corners went through.
 
 ## The two-lane deck check under KLU: "timestep too small" at 1.03 ns, then Sparse 1.3
 
-- Seen: `python -m benches.xtalk --check 16` at tt (outside signoff, the header and cells of
-  `signoff sim signoff/trimlevel.toml xtalk --corner tt` on 9849f01, the design codes 16 32 32
-  10): under KLU the two-lane transient stopped at 1.027 ns ("Timestep too small ... trouble
-  with xag.xdrv.x141", after "The temperature limiting function received NaN"), 108 s of CPU,
-  and the bench ran the deck again under Sparse 1.3 (characterise.run_deck). The aggressor's and
-  the victim's nodes there were equal to 0.1 mV and smooth: no circuit event. The same deck to
-  1.2 ns: Sparse 1.3 went through (164 s); KLU with a first step twice as long (`tran 1p` in
-  place of `0.5p`) went through too (85 s).
-- Cause: ngspice 45's KLU refactors with the pivots of the first factorisation (at the first
-  time point under uic, every device off) and picks new ones only when a pivot is exactly zero;
-  Sparse 1.3 checks each pivot and reorders. So which two-lane deck KLU takes is a matter of
-  its numbers, not of the circuit.
-- Fix: none needed for the sign-off decks: the trained-code decks at tt and ss_cold ran under
-  KLU to their end. A deck that KLU refuses costs about 2.6 times the CPU under Sparse 1.3,
-  which in CI would run past the bench's minutes; left as it is.
+- Seen: `python -m benches.xtalk --check 16` at tt (the header and cells of `signoff sim ...
+  xtalk --corner tt` on 9849f01, design codes): under KLU the transient stopped at 1.027 ns
+  ("Timestep too small ... xag.xdrv.x141", after a NaN in the temperature limiting), and the
+  bench ran it again under Sparse 1.3, which went through; the two slices' nodes there were
+  equal to 0.1 mV and smooth. KLU with a first step of 1 ps in place of 0.5 ps went through too.
+- Cause: ngspice 45's KLU refactors with the pivots of the first factorisation (under uic every
+  device off) and picks new ones only on an exactly zero pivot; Sparse 1.3 checks each pivot.
+  Which deck KLU takes is a matter of its numbers, not of the circuit.
+- Fix: none for the sign-off decks (the trained-code decks at tt and ss_cold ran under KLU to
+  their end); a deck that KLU refuses costs about 2.6 times the CPU under Sparse 1.3.
 
 ## The two-lane bench at ss_cold: slot 7 reaches the main muxes' P ranks too late
 
-- Seen: `signoff sim signoff/trimlevel.toml xtalk --corner ss_cold` stopped after its transient at
-  the latch check, on 9849f01 (attempt 1: "xag.xmuxm.r3 301.0 mV, follows no latency of its
-  stream") and on 923acc3 (attempt 2, the skip of 112: 4 latches). Their records through steps 4
-  and 5 (`--reuse`): the victim 34 and 119 symbol errors in 520, smallest sub-eye -371.5 and
-  -461.8 mVppd. tt on both commits: 0 errors.
-- Cause: as in the lane at ss_cold behind the package (above), every wrong bit is a slot-7 bit
-  (32 c + 28 .. 31), a 1 after slot 6's 0 that a main P latch kept at 0. In 16 ns copies of the
-  deck with probes (9849f01), the victim's stream 3 crossed 332 ps after s7 for symbol 127 and its
-  P rank closed at 339 ps: 6.7 ps of setup, missed; with the aggressor slice left out 327 ps,
-  11.8 ps, caught (the die's vdd 1.1397 V against 1.1343 V with both slices on the package).
-- Attempt 3 (working change on 923acc3, not in the tree): the streams placed 240 ps after s_k:
-  ss_cold met every xtalk row (0 errors, 73.76 mVppd; the aggressor then 4095 symbols from the
-  victim, above). Fix in the tree: the placement of 230 ps of the lane at ss_cold behind the
-  package (above), 36.7 ps of setup on that symbol by the probes' figures; the two-lane bench's
-  runs on it: README, crosstalk.
+- Seen: `signoff sim ... xtalk --corner ss_cold` stopped at the latch check after its transient
+  on 9849f01 (attempt 1) and on 923acc3 (attempt 2, skip 112); through `--reuse` the victim had
+  34 and 119 symbol errors in 520. tt on both: 0 errors.
+- Cause: as in the lane at ss_cold behind the package (above), every wrong bit a slot-7 bit. In
+  16 ns copies of the deck with probes (9849f01) the victim's stream 3 crossed 332 ps after s7
+  and its P rank closed at 339 ps: 6.7 ps of setup, missed; with the aggressor slice left out
+  11.8 ps, caught (the die's vdd 1.1397 V against 1.1343 V with both slices).
+- Attempt 3 (working change on 923acc3): the streams placed 240 ps after s_k, ss_cold met every
+  xtalk row (0 errors, 73.76 mVppd; the aggressor then 4095 symbols from the victim).
+- Fix in the tree: the lane's placement of 230 ps (above), 36.7 ps of setup on that symbol by
+  the probes' figures; the two-lane runs on it: the README's crosstalk figures.
