@@ -1,5 +1,36 @@
 # CPU time of each bench (a record, not a limit)
 
+## The clean-clone CI run of bedceac
+
+`.ci/run` on a clean clone of bedceac with ../shared beside it, an empty HOME and CI=true, alone
+on this eight-core machine (no other ngspice run or helper): 5423 s (90.4 minutes) in all, 654
+minutes of user CPU; `signoff run signoff/trimlevel.toml` 4811 s for its rows and 522 s for its
+faults; pytest 590 s beside them. Each bench a corner, as it printed its CPU (a bench's own
+line; ngspice's where it splits it) and the run's wall from its command's start to its end
+(the files' times in its folder); the cores were shared by 8 to 14 jobs, so a run's CPU is the
+better measure:
+
+| bench | tt | ss | ff | ss_cold | what it simulates |
+|---|---|---|---|---|---|
+| xtalk | transient 2737 s, bias-path targets 4 s, 8 .ac columns 171 s, characterisation and model 217 s; 3657 s wall | - | - | transient 3241 s, targets 7 s, .ac 147 s, characterisation and model 229 s; 4157 s wall | two tx_slice on the package and the coupled channel, from the start-up, under KLU |
+| lane | ngspice 1348 s (1771 s wall), characterisation and model 219 s | 1326 s (1734 s), 207 s | 1605 s (2123 s), 258 s | 1619 s (2118 s), 237 s | the whole slice on the package, channel and receiver, from the start-up, under KLU |
+| stress | 934.7 s (1100 s wall) | 1059.0 s (1245 s) | 963.5 s (1056 s) | 960.7 s (1126 s) | each supply state settled from the start-up, then its DC operating point |
+| convergence | 428.6 s (589 s wall) | - | - | - | the output stage at two step ceilings, under KLU |
+| model | 343 s wall | 339 s wall | 426 s wall | 353 s wall | characterisation, logic and link model (prints no CPU of its own) |
+| mismatch, 8 samples | 100.0 .. 115.1 s a sample | 198.1 .. 289.8 s | 89.8 .. 115.0 s | 106.4 .. 135.0 s | pad_p against every code, replica, ladder, trimmed levels |
+| mismatch at 90 and 110 ohm, 2 samples (row rlm_trimmed_load, not built) | 109.1 .. 136.3 s | - | - | 140.0 .. 162.1 s | the same bench at 100 ohm: it reads no far-end resistance yet |
+| outstage, 8 samples, and its nominal run | 130.9 .. 148.2 s; 140.6 s | 132.4 .. 348.0 s; 198.8 s | 134.9 .. 182.2 s; 153.9 s | 135.3 .. 157.6 s; 152.8 s | replica, comparator path, .ac of the pads |
+| wake | 114.0 s | 128.7 s | 118.7 s | 142.4 s | four sleep-to-wake transients |
+| ibis | 265.2 s | 250.6 s | 253.1 s | - | the IBIS tables again from transistors |
+| ami_tables | 122.4 s | 149.6 s | 169.0 s | - | the AMI tables again from transistors |
+| logic | 102 s wall | - | - | - | the cocotb cases and the reset test in Icarus |
+| flow | 1161 s wall (8 threads) | - | - | - | the stock OpenROAD flow, RTL to routed layout |
+
+The two-lane bench at ss_cold was the longest run, from 1.8 to 71 minutes; the rows ended 80
+minutes in, the output-stage, wake, ibis and AMI-table runs last (started 62 to 78 minutes in,
+behind the lanes on the busy cores). The aim of 75 minutes for the whole run is missed.
+
+
 | bench (one corner and sample) | extracted tx_drv (clean clone, 717f54b) | schematic (signoff run, 23c12e7) | what it simulates |
 |---|---|---|---|
 | lane | 1261 s lane deck at tt (1.11 s a bit simulated; 1512 .. 1721 s at the other corners; clean clone, e652028) + 107 .. 136 s characterisation and model + 11 to 12 s for the AMI | 933 s (0.83 s a bit) + 196 s at tt | the whole slice with its calibration blocks, channel and receiver; blocks for the plant and the model; the AMI library through the lane's channel |
