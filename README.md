@@ -174,7 +174,8 @@ supply, over traces that couple. What is built of the specification's aggressor 
 - **The lane bench on the same package**: the lane's own deck takes the package model too, so
   that the victim alone and the victim with its aggressor differ by the aggressor only; the
   characterisation and the AMI tables are made on ideal supplies (with the package the lane's
-  model and AMI errors at ss_cold are 6.49 and 10.26 %, the table above, under the rows' 20 %).
+  model and AMI errors at ss_cold are 6.49 and 10.26 %, the table above; without it 6.50 and
+  10.27 % in a working lane run of c63d70b: the package does not move them toward the 20 %).
 - **The two-lane bench** (`benches/xtalk.py`, bench `xtalk` of the sign-off configuration, rows
   xtalk_prbs, xtalk_symbols, xtalk_subeye and xtalk_model_agreement at tt and ss_cold): two
   tx_slice on that package and the coupled channel, trained on one slice's plant at the corner,
