@@ -1462,9 +1462,9 @@ One short note per failure met while designing: what went wrong, why, and the fi
 
 - Seen (`signoff sim ... lane --corner ss_cold`, start-up, KLU, package): 7 symbol errors of 520
   on d59a8ea, 8 on c63d70b (there through `--reuse`: the run stopped at its latch check, below);
-  without the package 0 errors, 76.7 mV, model 6.50 %, AMI 10.27 % (c63d70b). Every error a slot-7 symbol (32 c + 28
-  .. 31), a main mux P latch holding the wrong bit while the tap muxes, one UI later, held the
-  right one; the die's vdd lowest (1.1306 .. 1.1354 V) over those cycles.
+  without the package 0 errors, 76.7 mV, model 6.50 %, AMI 10.27 % (c63d70b). Every error a
+  slot-7 symbol (32 c + 28 .. 31), a main mux P latch holding the wrong bit while the tap muxes,
+  one UI later, held the right one; the die's vdd lowest (1.1306 .. 1.1354 V) over those cycles.
 - Cause: the streams were placed at tt's selector delay (200 ps after s_k), 55 ps of setup from
   ss_cold's slowest edge (291 ps, bench blk_sel8); the package's few mV of vdd closed it.
 - Fix: the placement between the corners' slowest and earliest edges, 230 ps (benches/lane.py
