@@ -175,16 +175,23 @@ def control_op(text: str, record: str) -> str:
     return control_section(text, ["set numdgt=10", "op", f"print all > {record}"])
 
 
-def asleep_text(text: str) -> str:
-    """The deck with sleep high and the reference current 0 (SLEEP_LINE, IREF_LINE replaced)."""
+def replace_lines(text: str, pairs, what: str) -> str:
+    """``text`` with the one line equal to ``old`` (stripped) replaced by ``new``, for each (old,
+    new) of ``pairs``; a line found other than once stops the bench (``what`` names the deck)."""
     lines = text.splitlines()
-    for old, new in ((SLEEP_LINE, "Rsleep sleep chi 1k $ stress: sleep high (chi is vdd)"),
-                     (IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")):
+    for old, new in pairs:
         hits = [i for i, ln in enumerate(lines) if ln.strip() == old]
         if len(hits) != 1:
-            raise BenchError(f"stress: the deck holds {len(hits)} lines {old!r}, one expected")
+            raise BenchError(f"stress: {what} holds {len(hits)} lines {old!r}, one expected")
         lines[hits[0]] = new
     return "\n".join(lines) + "\n"
+
+
+def asleep_text(text: str) -> str:
+    """The deck with sleep high and the reference current 0 (SLEEP_LINE, IREF_LINE replaced)."""
+    return replace_lines(text, ((SLEEP_LINE, "Rsleep sleep chi 1k $ stress: sleep high (chi is vdd)"),
+                                (IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")),
+                         "the deck")
 
 
 # ---------------------------------------------------------------- the start's targets asleep
@@ -198,14 +205,9 @@ BIAS_IREF_LINE = "Iref bvdd iref 100u"
 def asleep_bias_text(text: str) -> str:
     """startup.bias_deck's deck asleep: sleep through its source resistance to chi (vdd), the
     reference current 0."""
-    lines = text.splitlines()
-    for old, new in ((BIAS_SLEEP_LINE, f"Rsleep sleep chi {lib.CODE_SOURCE_OHM} $ stress: asleep"),
-                     (BIAS_IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")):
-        hits = [i for i, ln in enumerate(lines) if ln.strip() == old]
-        if len(hits) != 1:
-            raise BenchError(f"stress: the bias deck holds {len(hits)} lines {old!r}, one expected")
-        lines[hits[0]] = new
-    return "\n".join(lines) + "\n"
+    return replace_lines(text, ((BIAS_SLEEP_LINE, f"Rsleep sleep chi {lib.CODE_SOURCE_OHM} $ stress: asleep"),
+                                (BIAS_IREF_LINE, "Iref bvdd iref 0 $ stress: asleep, the reference current 0")),
+                         "the bias deck")
 
 
 def asleep_targets(run_dir: Path, header: Path, netlist: Path, c: Corner, codes: Codes,
