@@ -11,8 +11,8 @@ tx_idac, tx_drv, tx_coil and both tx_esd, with the channel and the bench receive
 | deck              | analysis                   | gives                                              |
 |-------------------|----------------------------|----------------------------------------------------|
 | char_chdc.sp      | op of the channel alone    | its DC resistance a side, which stands for it in char_static.sp |
-| char_static.sp    | one dc sweep of a point index (every code bit and data input a bench source of it; KLU) | static pad_p levels against mc, lc, z (``pad_p_*_v``), the additive model's error at mixed codes, far-end static levels at the model's codes |
-| char_cal.sp       | dc sweep                   | tx_ladder taps and tx_zrep's rep (against z) and ext, each read through tx_sense |
+| char_static.sp    | one dc sweep of a point index (every code bit and data input a bench source of it; KLU) | static levels of tx_drv's pads, drv_p and drv_n (the coils' stage side, the nodes tx_sense reads), against mc, lc, z (``pad_p_*_v``, ``pad_n_*_v``), the additive model's error at mixed codes, far-end static levels at the model's codes |
+| char_cal.sp       | dc sweep                   | tx_ladder's taps, tap k as tx_sense loads it while it reads level k (sel 2 + k), and tx_zrep's rep (against z) and ext read through tx_sense (sel 1) |
 | char_sense.sp     | transient, 820 ns          | the sense path's settling after a change of sel and of swap, into tx_cmp |
 | char_settle.sp    | transient, 550 ns (KLU)    | wake (sleep high -> low), a DAC code step, a z step |
 | char_cmp.sp       | ``.noise``, ``.ac`` and a transient of tx_cmp at four common modes | the comparator's decision time and input noise (``cmp_decision_ns``, ``cmp_noise_v_rms``) |
@@ -26,10 +26,16 @@ edges; codes and sleep 0 / vdd through 1 kohm; reference current 100 uA with 1 M
 the mux deck's clocks and streams as the lane's stage ``mux`` (C-levels, 25 ps, 50 ohm; D-level
 streams through 500 ohm, 40 ps edges).
 
-The static tables are the pad_p level with the far-end load of the specification: the channel's
+The static tables are the levels of tx_drv's pads on the coils' stage side (drv_p and drv_n in
+tx_slice: the two nodes that tx_sense reads at sel 2 + L; the plant's pad_p and pad_n fields),
+with the far-end load of the specification: the channel's
 DC path and the bench receiver's 100 ohm (the lane's own load), with the tap DAC at 0. The
 static deck has the channel's DC resistances in its place (char_chdc.sp): the same operating
 points (compare_static, ``--compare-static``), a third of the CPU under KLU.
+
+The comparator's noise is referred to a - b through tx_sense's gain at a level read, 0.3 (the
+pads' differential at sel 2 + L; rep - ext at sel 1 has 0.4): the smaller gain, the larger
+referred noise, one figure for both selects (tl.plant's approximation).
 
 The comparator's offset spread is not simulated here (no mismatch run at the corner): it is the
 calibration path's, from blk_calpath's mismatch samples (CAL_PATH_OFFSET_RUNS); at a corner
@@ -226,7 +232,7 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
     lines += [".options method=gear reltol=1e-3" + solver, ".control",
               f"dc vkidx 0 {len(pts) - 1} {1 / STATIC_SUBSTEPS:g} $ substeps: the bits ramp between points",
               "set wr_singlescale",
-              "wrdata char_static.txt v(pad_p) v(pad_n) v(rx_p) v(rx_n)",
+              "wrdata char_static.txt " + " ".join(STATIC_NODES),
               "quit", ".endc", ".end"]
     deck = run_dir / "char_static.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -239,7 +245,10 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
 STATIC_KLU_NOTE = ("KLU: the static deck in 36 s of CPU against 107 s under Sparse 1.3 (tt, extracted "
                    "tx_drv, the channel's DC path); with the channel's 1400 elements KLU took 122 s")
 
-STATIC_NODES = ("v(pad_p)", "v(pad_n)", "v(rx_p)", "v(rx_n)")
+# The static deck's record: tx_drv's pads on the coils' stage side (tx_slice's drv_p and drv_n, in
+# the slice instance xtx of lib.slice_output_side: the nodes that tx_sense reads; the slice's
+# ports pad_p and pad_n lie beyond the coils and tx_esd), then the receiver's.
+STATIC_NODES = ("v(xtx.drv_p)", "v(xtx.drv_n)", "v(rx_p)", "v(rx_n)")
 
 
 def write_channel_dc_deck(run_dir: Path) -> Path:
@@ -291,7 +300,7 @@ _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def read_static(path: Path, n_points: int) -> np.ndarray:
-    """The static deck's record: rows ``k pad_p pad_n rx_p rx_n`` (V), k = 0 .. n_points - 1 in
+    """The static deck's record: rows ``k drv_p drv_n rx_p rx_n`` (V, STATIC_NODES), k = 0 .. n_points - 1 in
     steps of 1 / STATIC_SUBSTEPS; the points are the rows at whole k. Returns (n_points, 4).
     A missing or extra row, a row out of order, a field that is not a number or a value that
     is not finite fails."""
@@ -300,10 +309,14 @@ def read_static(path: Path, n_points: int) -> np.ndarray:
 
 @dataclass(frozen=True)
 class StaticTables:
-    pad_p_ref_v: list
+    pad_p_ref_v: list                # tx_drv's pad_p (drv_p), [level], [level][code]
     pad_p_mc_v: list
     pad_p_lc_v: list
     pad_p_z_v: list
+    pad_n_ref_v: list                # tx_drv's pad_n (drv_n), the same shapes
+    pad_n_mc_v: list
+    pad_n_lc_v: list
+    pad_n_z_v: list
     additive_error_v: float          # worst |additive model - simulation| at the mixed codes (V)
     mixed: list                      # (mc, lc, z, level, simulated V, additive V)
     far_levels_v: list               # far-end differential static level at the model's codes, L = 0..3
@@ -314,21 +327,26 @@ class StaticTables:
 def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> StaticTables:
     def pick(tag, level=None):
         return [(p, rec[i]) for i, p in enumerate(pts) if p.tag == tag and (level is None or p.level == level)]
-    def table(tag, n):
+    def table(tag, n, col):
         out = []
         for L in range(4):
-            row = {getattr(p.codes, tag): r[0] for p, r in pick(tag, L)}
+            row = {getattr(p.codes, tag): r[col] for p, r in pick(tag, L)}
             if sorted(row) != list(range(n)):
                 raise BenchError(f"static sweep of {tag} at level {L} incomplete")
             out.append([row[k] for k in range(n)])
         return out
-    mc, lc, zz = table("mc", 64), table("lc", 64), table("z", 32)
-    ref = [mc[L][REF_CODES["mc"]] for L in range(4)]
-    for L in range(4):   # the three sweeps meet at the reference point: the same circuit
-        for other in (lc[L][REF_CODES["lc"]], zz[L][REF_CODES["z"]]):
-            if abs(other - ref[L]) > 1e-4:
-                raise BenchError(f"sweeps disagree at the reference point, level {L}: "
-                                        f"{ref[L]:.6f} V against {other:.6f} V")
+    tabs = {}
+    for col, pad in enumerate(("pad_p", "pad_n")):      # the record's columns 0 and 1
+        mc_, lc_, z_ = table("mc", 64, col), table("lc", 64, col), table("z", 32, col)
+        ref_ = [mc_[L][REF_CODES["mc"]] for L in range(4)]
+        for L in range(4):   # the three sweeps meet at the reference point: the same circuit
+            for other in (lc_[L][REF_CODES["lc"]], z_[L][REF_CODES["z"]]):
+                if abs(other - ref_[L]) > 1e-4:
+                    raise BenchError(f"sweeps disagree at the reference point, {pad}, level {L}: "
+                                     f"{ref_[L]:.6f} V against {other:.6f} V")
+        tabs[pad] = (ref_, mc_, lc_, z_)
+    ref, mc, lc, zz = tabs["pad_p"]
+    nref, nmc, nlc, nzz = tabs["pad_n"]
     mixed, worst = [], 0.0
     for p, r in pick("mixed"):
         L, cd = p.level, p.codes
@@ -338,10 +356,12 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
     far = [float(r[2] - r[3]) for _, r in sorted(pick("model"), key=lambda x: x[0].level)]
     far0 = [float(r[2] - r[3]) for _, r in sorted(pick("model_tap0"), key=lambda x: x[0].level)]
     padd = [float(r[0]) for _, r in sorted(pick("model_tap0"), key=lambda x: x[0].level)]
+    def rows(t):
+        return [[float(x) for x in row] for row in t]
     return StaticTables(pad_p_ref_v=[float(x) for x in ref],
-                        pad_p_mc_v=[[float(x) for x in row] for row in mc],
-                        pad_p_lc_v=[[float(x) for x in row] for row in lc],
-                        pad_p_z_v=[[float(x) for x in row] for row in zz],
+                        pad_p_mc_v=rows(mc), pad_p_lc_v=rows(lc), pad_p_z_v=rows(zz),
+                        pad_n_ref_v=[float(x) for x in nref],
+                        pad_n_mc_v=rows(nmc), pad_n_lc_v=rows(nlc), pad_n_z_v=rows(nzz),
                         additive_error_v=float(worst), mixed=mixed, far_levels_v=far,
                         far_levels_tap0_v=far0, pad_p_levels_design_v=padd)
 
@@ -350,37 +370,89 @@ def static_tables(pts: list[StaticPoint], rec: np.ndarray, vcc: float) -> Static
 
 # EXT_OHM, the bench precision resistor at ext, and ZREP_IB_A, tx_zrep's ib from the bench (these
 # decks hold no tx_bias, whose ib_zr feeds it in the slice): benches/lib.py.
-SENSE_PAD_V_DROP = 0.4               # bench stand-in of pad_p in the calibration decks, below vcc
-T_SEL_S = 20e-9                      # sense deck: sel 1 -> 2 (rep / ext to pad_p / t0)
+# The bench stand-ins of tx_drv's pads (drv_p, drv_n) in the calibration decks: each a source through
+# 37.5 ohm (a pad's DC source resistance), at the level's nominal trimmed values: the pads' common
+# drop R_t S / 2 = 0.18 vcc below vcc (R_t S = 2 k S = 0.36 vcc, k about R_t / 2 at the 100 ohm far
+# end) and their differential the level's target (t_L - t_(3-L)) / 3 (tx_ladder's taps: -0.18,
+# -0.06, +0.06, +0.18 vcc at L = 0..3; the differential read's interface). At sel 2 + L tx_sense's
+# tap legs load t_L and t_(3-L) from a summing node that the pad legs move, so the taps are read
+# with the pads where level L puts them.
+PAD_CM_DROP_VCC = 0.18
+LEVEL_TARGET_VCC = (-0.18, -0.06, 0.06, 0.18)
+PAD_SOURCE_OHM = 37.5
+T_SEL_S = 20e-9                      # sense deck: sel 1 -> 2 (rep / ext to level 0's read)
 T_SWAP_S = 420e-9                    # sense deck: swap 0 -> 1
 T_SENSE_STOP_S = 820e-9
 SENSE_TOL_V = 1e-3                   # settled: in_p - in_n within 1 mV of a - b, referred to a - b
-SENSE_GAIN = 0.4                     # tx_sense's divider (tx_sense header)
+# tx_sense's gains from a - b to in_p - in_n (its header; the interface of the differential read):
+# 0.3 at a level read (sel 2 + L: in_p - in_n = 0.3 (pad_p - pad_n) + 0.1 (t_(3-L) - t_L)
+# = 0.3 (a - b), b = (t_L - t_(3-L)) / 3), 0.4 at the replica's read (sel 1: 0.4 (rep - ext)).
+# The comparator's noise is referred to a - b through the level read's, the smaller gain (the
+# larger referred noise), one figure for both selects; the sense deck's settle tolerance too
+# (its two windows are level reads).
+SENSE_GAIN_LEVEL = 0.3
+SENSE_GAIN_Z = 0.4
 
 
-def cal_side(c, title: str, header: Path, netlist: Path) -> list[str]:
+def pad_stand_in_v(c, level: int) -> tuple[float, float]:
+    """(pad_p, pad_n) of the stand-in at static level ``level`` (V): PAD_CM_DROP_VCC below vcc,
+    the level's target LEVEL_TARGET_VCC between them (pad_p - pad_n)."""
+    cm = c.vcc * (1 - PAD_CM_DROP_VCC)
+    half = c.vcc * LEVEL_TARGET_VCC[level] / 2
+    return cm + half, cm - half
+
+
+def sense_instance() -> str:
+    """tx_sense of the calibration decks, wired by its port names (lib.instance: a port with no
+    net here stops the bench): pad_p and pad_n the stand-ins' nodes."""
+    taps = {t: t for t in lib.LADDER_TAPS}
+    return lib.instance("xsense", "tx_sense", {"pad_p": "pad_p", "pad_n": "pad_n", "rep": "rep", "ext": "ext",
+                                               **taps, "sel0": "sel0", "sel1": "sel1", "sel2": "sel2",
+                                               "swap": "swap", "in_p": "in_p", "in_n": "in_n",
+                                               "vcc": "vcc", "vdd": "vdd", "vss": "0"})
+
+
+def cal_side(c, title: str, header: Path, netlist: Path, level: int = 0) -> list[str]:
     """tx_ladder, tx_zrep with the bench precision resistor, tx_sense and tx_cmp (clock low),
-    with pad_p held by a bench source through 37.5 ohm (the pad's DC source resistance)."""
+    with tx_drv's pads stood in for by sources through PAD_SOURCE_OHM at static level ``level``
+    (pad_stand_in_v; write_cal_deck replaces them by one a point)."""
+    vp, vn = pad_stand_in_v(c, level)
     return [title, f".include {header}", f".include {netlist}",
             "Vvcc vcc 0 {vcc}", "Vvdd vdd 0 {vdd}",
             "xlad vcc 0 t0 t1 t2 t3 tx_ladder",
             f"Rext vcc ext {EXT_OHM:g} $ bench precision resistor",
             f"Iib 0 ib {ZREP_IB_A:g}", "Rib ib 0 1meg",
             "xzrep rep ext z0 z1 z2 z3 z4 ib vcc vdd 0 tx_zrep",
-            f"Vpad padv 0 {c.vcc - SENSE_PAD_V_DROP:.4f}", "Rpad padv pad_p 37.5",
-            "xsense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd 0 tx_sense",
+            f"Vpadp padpv 0 {vp:.4f} $ tx_drv's pad_p (drv_p) at level {level}",
+            f"Rpadp padpv pad_p {PAD_SOURCE_OHM:g}",
+            f"Vpadn padnv 0 {vn:.4f} $ tx_drv's pad_n (drv_n) at level {level}",
+            f"Rpadn padnv pad_n {PAD_SOURCE_OHM:g}",
+            sense_instance(),
             "Vclk cclk 0 0", "Rclk cclk clk 1k",
             "xcmp in_p in_n clk out_p out_n dec vdd 0 tx_cmp", "Cdec dec 0 5f"]
 
 
 def cal_points() -> list[tuple[int, int]]:
-    """(sel, z): the replica against z (sel 1), then each ladder tap read (sel 2 + k, z 16)."""
+    """(sel, z): the replica against z (sel 1), then each level's read (sel 2 + k, z 16), where
+    tap k is taken."""
     return [(1, z) for z in range(32)] + [(2 + k, REF_CODES["z"]) for k in range(4)]
+
+
+def cal_point_level(sel: int) -> int:
+    """The static level at which the pads' stand-ins sit at a point of select ``sel``: level k
+    at sel 2 + k (its read); level 0 at sel 1 (the replica's read does not see the pads)."""
+    return sel - 2 if sel >= 2 else 0
 
 
 def write_cal_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
     pts = cal_points()
     lines = cal_side(c, f"trimlevel characterisation: calibration blocks, corner {c.name}", header, netlist)
+    # the pads' stand-ins at each point's level (ramping between points, as the codes do)
+    lines = [ln for ln in lines if not ln.startswith(("Vpadp ", "Vpadn "))]
+    for k, side in ((0, "p"), (1, "n")):
+        vals = [pad_stand_in_v(c, cal_point_level(sel))[k] for sel, _ in pts]
+        lines.append(f"Bpad{side} pad{side}v 0 V = pwl(v(kidx), {pwl_table(vals)}) $ tx_drv's pad_{side} "
+                     f"at level k for sel 2 + k, level 0 at sel 1")
     lines.append("Vkidx kidx 0 DC 0 $ point index, swept")
     for b in range(5):
         vals = [c.vdd * ((z >> b) & 1) for _, z in pts]
@@ -407,7 +479,10 @@ class Cal:
 
 
 def cal_values(rec: np.ndarray) -> Cal:
-    """rec: rows of read_table (rep, ext, t0..t3) for cal_points()."""
+    """rec: rows of read_table (rep, ext, t0..t3) for cal_points(). ladder_v[k] is tap k at
+    sel 2 + k, level k's read, which loads t_k and t_(3-k) through tx_sense's tap legs (the
+    plant's b of level L, (ladder_v[L] - ladder_v[3 - L]) / 3, takes its two taps from sel 2 + L
+    and sel 5 - L, which load the same pair)."""
     pts = cal_points()
     if rec.shape != (len(pts), 6):
         raise BenchError("calibration record of the wrong size")
@@ -420,10 +495,12 @@ def cal_values(rec: np.ndarray) -> Cal:
 
 
 def write_sense_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
-    """sel steps 1 -> 2 at T_SEL_S, swap 0 -> 1 at T_SWAP_S. tx_zrep's rep and ext are stood in
-    for by their Thevenin equivalents (2 kohm from vcc, 0.4 V down): its 1240 kit resistors
-    would cost more CPU than the rest of the characterisation; its DC values are char_cal's."""
-    lines = cal_side(c, f"trimlevel characterisation: sense settling, corner {c.name}", header, netlist)
+    """sel steps 1 -> 2 at T_SEL_S (the replica's read to level 0's: pad_p and t3 on the p side,
+    pad_n and t0 on the n side), swap 0 -> 1 at T_SWAP_S; the pads' stand-ins at level 0.
+    tx_zrep's rep and ext are stood in for by their Thevenin equivalents (2 kohm from vcc, 0.4 V
+    down): its 1240 kit resistors would cost more CPU than the rest of the characterisation; its
+    DC values are char_cal's."""
+    lines = cal_side(c, f"trimlevel characterisation: sense settling, corner {c.name}", header, netlist, level=0)
     drop = ZREP_IB_A * 4 * EXT_OHM              # 200 uA through 2 kohm
     out = []
     for ln in lines:
@@ -447,9 +524,9 @@ def write_sense_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
 
 def sense_settle_ns(data: np.ndarray) -> float:
     """Longest of the settle times after the sel and the swap change: in_p - in_n within
-    SENSE_TOL_V x SENSE_GAIN of its final value."""
+    SENSE_TOL_V x SENSE_GAIN_LEVEL of its final value (both windows are level reads, sel 2)."""
     t, y = data[:, 0], data[:, 1]
-    tol = SENSE_TOL_V * SENSE_GAIN
+    tol = SENSE_TOL_V * SENSE_GAIN_LEVEL
     return max(settle_time_s(t, y, T_SEL_S, T_SWAP_S, tol),
                settle_time_s(t, y, T_SWAP_S, T_SENSE_STOP_S, tol)) * 1e9
 
@@ -995,7 +1072,7 @@ class CmpFigures:
     decision_ns: float       # worst over common modes and signs of CmpDecision.total_s
     decision_clk_to_d_ns: float   # worst of the cmp bench's own figure (clk to dp or dn)
     noise_pins_v_rms: float  # worst over common modes: rms of pp - pn / the differential gain
-    noise_v_rms: float       # the same referred to a - b (through tx_sense's gain)
+    noise_v_rms: float       # the same referred to a - b (through tx_sense's level-read gain, SENSE_GAIN_LEVEL)
     gain: dict               # preamplifier differential gain at each common mode
     by_vcm: dict             # vcm_mv: (decision + ns, decision - ns, noise at the pins V rms)
 
@@ -1018,7 +1095,7 @@ def cmp_figures(run_dir: Path, vdd: float) -> CmpFigures:
         worst_cd = max(worst_cd, dp.clk_to_d_s, dn.clk_to_d_s)
         worst_n = max(worst_n, n_pins)
     return CmpFigures(decision_ns=worst_dec * 1e9, decision_clk_to_d_ns=worst_cd * 1e9,
-                      noise_pins_v_rms=worst_n, noise_v_rms=worst_n / SENSE_GAIN, gain=gain, by_vcm=by)
+                      noise_pins_v_rms=worst_n, noise_v_rms=worst_n / SENSE_GAIN_LEVEL, gain=gain, by_vcm=by)
 
 
 # ---------------------------------------------------------------- run
@@ -1177,19 +1254,20 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c,
     """The contract's fields, and for each the deck or the placeholder it comes from."""
     p, src = {}, {}
     p["ladder_v"] = cal.ladder_v
-    src["ladder_v"] = "char_cal.sp: tx_ladder from vcc, each tap read through tx_sense (sel 2 + k)"
+    src["ladder_v"] = ("char_cal.sp: tx_ladder from vcc, tap k as tx_sense loads it while it reads level k "
+                       "(sel 2 + k: t_k and t_(3-k) on its tap legs), the pads' stand-ins at level k's nominal values")
     p["ext_v"] = cal.ext_v
     src["ext_v"] = f"char_cal.sp: tx_zrep's ext with the bench's {EXT_OHM:g} ohm precision resistor"
     p["rep_v"] = cal.rep_v
     src["rep_v"] = "char_cal.sp: tx_zrep's rep against z, read through tx_sense (sel 1)"
-    p["pad_p_ref_v"] = st.pad_p_ref_v
-    p["pad_p_mc_v"] = st.pad_p_mc_v
-    p["pad_p_lc_v"] = st.pad_p_lc_v
-    p["pad_p_z_v"] = st.pad_p_z_v
-    for k in ("pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v"):
-        src[k] = ("char_static.sp: tx_bias, tx_idac x3, tx_drv, tx_esd x2, channel DC path and the "
-                  "100 ohm receiver; tap code 0; one dc sweep of a point index, the channel's DC "
-                  "path standing for it")
+    for pad in ("pad_p", "pad_n"):
+        for part in ("ref", "mc", "lc", "z"):
+            k = f"{pad}_{part}_v"
+            p[k] = getattr(st, k)
+            src[k] = (f"char_static.sp: tx_drv's {pad} on the coils' stage side (tx_slice's drv_{pad[-1]}, "
+                      f"the node tx_sense reads); tx_bias, tx_idac x3, tx_drv, tx_coil, tx_esd x2, channel DC "
+                      f"path and the 100 ohm receiver; tap code 0; one dc sweep of a point index, the "
+                      f"channel's DC path standing for it")
     p["cmp_offset_v"] = 0.0
     src["cmp_offset_v"] = "tx_cmp without mismatch: 0 by symmetry of its schematic (not simulated here)"
     p["cmp_offset_sigma_v"] = cal_path_offset_sigma_v(c.name)
@@ -1201,7 +1279,9 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c,
         f"{CMP_NOISE_F_STOP_HZ:g} Hz, over its differential gain at {CMP_GAIN_F_HZ:g} Hz "
         f"({min(cmpf.gain.values()):.2f} .. {max(cmpf.gain.values()):.2f}), the worst of vcm "
         f"{', '.join(f'{v / 1000:g}' for v in CMP_VCM_MV)} V: {cmpf.noise_pins_v_rms * 1e3:.3f} mV rms "
-        f"at its pins, through tx_sense's gain of {SENSE_GAIN:g} to a - b; with the 240 kohm sources' "
+        f"at its pins, through tx_sense's gain of {SENSE_GAIN_LEVEL:g} at a level read to a - b (the pads' "
+        f"differential at sel 2 + L; sel 1's gain, {SENSE_GAIN_Z:g}, is larger: the level read's figure is the "
+        f"larger referred noise, one figure for both selects); with the {CMP_SOURCE_OHM / 1e3:g} kohm sources' "
         f"thermal noise (tx_sense's divider). Left out: the StrongARM's own noise while it regenerates, "
         f"the clocked sampling of the noise, tx_sense's switches, and noise below "
         f"{CMP_NOISE_F_START_HZ:g} Hz (an offset to a search)")
@@ -1249,8 +1329,8 @@ def compare_static(run_dir: Path, header: Path, netlist: Path, c, codes: Codes =
         cpu[name] = sum(cc.values())
         out[name] = static_tables(pts, read_static(d / "char_static.txt", len(pts)), c.vcc)
     worst = {}
-    for f in ("pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v", "far_levels_v",
-              "far_levels_tap0_v", "pad_p_levels_design_v"):
+    for f in ("pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v", "pad_n_ref_v", "pad_n_mc_v",
+              "pad_n_lc_v", "pad_n_z_v", "far_levels_v", "far_levels_tap0_v", "pad_p_levels_design_v"):
         a, b = np.array(getattr(out["ref"], f)), np.array(getattr(out["dc"], f))
         worst[f] = float(np.max(np.abs(a - b)))
     w = max(worst.values())

@@ -3,21 +3,29 @@
 Serves the command bench ``mismatch`` of signoff/trimlevel.toml, at each corner and mismatch
 sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
  1. Characterisation, this sample's own: in sessions ``mismatch_char_mc``, ``_lc`` and ``_z``
-    (the output stage: DACs, drv, ESD; one a sweep, characterise() says why) pad_p at each static
-    level L = 0..3 against mc (lc = 32, z = 16), against lc (mc = 32, z = 16) and against z
-    (mc = lc = 32), all with the tap at 0, and then the untrimmed static levels at the design
+    (the output stage: DACs, drv, coils, ESD; one a sweep, characterise() says why) pad_p and
+    pad_n, tx_drv's pads on the coils' stage side (drv_p and drv_n in tx_slice: the two nodes
+    that tx_sense reads), at each static level L = 0..3 against mc (lc = 32, z = 16), against lc
+    (mc = 32, z = 16) and against z (mc = lc = 32), all with the tap at 0, both pads in the same
+    sweeps (ostage.pad_sweeps_control), and then the untrimmed static levels at the design
     codes (z = 16, mc = lc = 32); in session ``mismatch_cal`` (the
     output stage, then the calibration path: its devices follow, so the output stage draws the
-    same) tx_zrep's rep and ext against z and the ladder taps, each as tx_sense loads it.
-    pad_p is read unloaded (tx_sense's 1 Mohm divider would move it by about 0.1 mV).
+    same) tx_zrep's rep and ext against z and the ladder taps, tap k as tx_sense loads it
+    while it reads level k (sel 2 + k, which loads t_k and t_(3-k); ostage.ladder_control).
+    The pads are read without tx_sense's load (its pad legs, which hang on both pads in
+    tx_slice, are not in these decks).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
     fields of step 1 from this sample; the settle times from the model's own timing decks
     (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
     offset (none: its decks hold no comparator, and the loops' swapped searches cancel a
-    sample's own), its spread as the characterisation takes it (blk_calpath at tt), its noise
-    and decision time as the characterisation assumes them (ostage.CMP_ASSUMED), named in the
-    file's note and on stderr.
+    sample's own), its spread as the characterisation takes it at the corner
+    (benches.characterise.cal_path_offset_sigma_v: blk_calpath's mismatch samples), its noise and
+    decision time from the model bench's characterisation of the corner (the committed
+    tests/cases/plant_<corner>.json, whose note names its run: ostage.cmp_characterised; a
+    missing or garbled file or field stops the bench), named in the file's note and on stderr.
  3. The logic's training (tl.train.train(), zcal and level trim) on that plant file: z, mc, lc.
+    The level trim reads the pads' differential, pad_p - pad_n, at levels 1 and 0 against the
+    ladder's differential targets (tl.plant; tx_sense's select table).
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
     in ``mismatch_char_*``, so the same draws): the static levels at the trained codes.
  Solvers: KLU, with Sparse 1.3 again for a deck that fails under it, except the decks of step 1
@@ -33,7 +41,9 @@ calibration runs with the load present, as in a module. The settle times of step
 model's timing decks', which hold their own 100 ohm load. Figures:
   rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of the four levels (IEEE 802.3 form, tl.outstage.rlm)
   rlm_trimmed_pad_p            the same of pad_p alone at the trimmed codes, v(pad_p) on the
-                               stage's side of tx_esd: the node that the level trim reads
+                               coils' stage side: one of the two nodes whose differential the
+                               level trim reads (a check of pad_p's own spacing, which the
+                               trim does not set by itself)
   lev0_mv .. lev3_mv           the trimmed levels; ulev0_mv .. the untrimmed ones
   plev0_mv .. plev3_mv         pad_p alone at the trimmed codes, below vcc (negative)
   rlm_trimmed_load             rlm_trimmed again, printed only where $SIGNOFF_RFAR is set (row
@@ -121,7 +131,7 @@ def levels_of(rec: dict) -> list[float]:
 
 SESSION_CPU: dict = {}            # CPU seconds of each ngspice session, for the bench's log line
 
-# The corners whose static decks from a cold start (the pad_p sweeps and the calibration path's)
+# The corners whose static decks from a cold start (the pad sweeps and the calibration path's)
 # run under Sparse 1.3 alone: at ss (100 C) KLU found no operating point at their first points or
 # stopped within them ("Timestep too small" at xdrv.x118, an HBT of the pre-driver, after gmin
 # stepping, source stepping and the transient operating point: sample 1's sweep against mc at
@@ -131,7 +141,7 @@ SESSION_CPU: dict = {}            # CPU seconds of each ngspice session, for the
 # 1.3's records within 5.2 nV at every whole code in 0.62, 0.29 and 0.25 of its CPU (sample 1;
 # docs/cpu.md, the output-stage benches under KLU). The final deck ran under KLU at ss too.
 SPARSE_CORNERS = ("ss",)
-# noopiter (ostage.NOOPITER: why) on the pad_p sweeps and the final deck, not on the calibration
+# noopiter (ostage.NOOPITER: why) on the pad sweeps and the final deck, not on the calibration
 # path's deck: there, at ss under Sparse 1.3 (sample 1), it took 3163 Newton iterations against
 # 3575 but 75.0 s of CPU against 40.3 (factor time 46.0 s against 12.5: Sparse 1.3 reordered
 # the matrix at other points, with more fill), for the same records.
@@ -140,7 +150,7 @@ NOOPITER = ostage.NOOPITER
 
 def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
     """Step 1: the plant fields of this sample and its untrimmed levels; CPU seconds. The
-    pad_p curves and untrimmed levels in decks of the output stage alone, one a code (against
+    pad_p and pad_n curves and untrimmed levels in decks of the output stage alone, one a code (against
     mc, against lc, against z and then the untrimmed levels); the replica and the ladder taps
     (as tx_sense loads them) in one with the calibration path after it. Each deck under KLU,
     under Sparse 1.3 again if ngspice fails under KLU (ostage.write_and_run), except at the
@@ -161,7 +171,7 @@ def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
             product = "untrimmed.dat"
         name = f"mismatch_char_{code}"
         SESSION_CPU[name] = ostage.write_and_run(run_dir, name, lib.deck_text(
-            f"mismatch characterisation, pad_p against {code}", HOLDS, ctl, extra=[NOOPITER]), product,
+            f"mismatch characterisation, pad_p and pad_n against {code}", HOLDS, ctl, extra=[NOOPITER]), product,
             klu=corner not in SPARSE_CORNERS)
         cpu += SESSION_CPU[name]
     ctl = list(ostage.CONTROL_PRELUDE) + load_control() + ostage.rep_control("char_rep.dat")

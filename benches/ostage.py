@@ -163,39 +163,91 @@ def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict
             "code_settle_ns": se.code_ns, "z_settle_ns": se.z_ns}, cpu
 
 
-# The comparator's figures that a bench does not simulate: no offset without mismatch (the loops'
-# swapped searches cancel a sample's own); 0.5 mV rms of noise and 1 ns to decide, assumed (the
-# characterisation simulates both, char_cmp.sp; these benches do not run it). The calibration
-# path's spread at a - b is the characterisation's at the corner (plant_file:
+# The comparator's figures of these benches' plant files. Its offset: this sample's where the
+# bench measures it (outstage: cmp_offset_v), else none (mismatch's decks hold no comparator, and
+# the loops' swapped searches cancel a sample's own). Its noise and decision time
+# (cmp_noise_v_rms, cmp_decision_ns): the model bench's characterisation of the corner
+# (benches.characterise: char_cmp.sp, tx_cmp's .noise, .ac and a transient of three decisions),
+# as committed in tests/cases/plant_<corner>.json, whose note names the run that made it; these
+# benches do not run char_cmp.sp, and the two figures are the corner's, not the sample's. The
+# note's commit also tells through which tx_sense gain the noise is referred to a - b: files
+# made before the differential read used sel 1's 0.4, not the level read's 0.3. A missing or
+# garbled file or field stops the bench (cmp_characterised). The calibration path's spread at
+# a - b is the characterisation's at the corner (plant_file:
 # benches.characterise.cal_path_offset_sigma_v, from blk_calpath's mismatch samples; the training
 # of these benches does not read it).
-CMP_ASSUMED = {"cmp_offset_v": 0.0, "cmp_noise_v_rms": 0.0005, "cmp_decision_ns": 1.0}
+CMP_NO_OFFSET = {"cmp_offset_v": 0.0}
+CMP_CHARACTERISED = ("cmp_noise_v_rms", "cmp_decision_ns")
+
+
+def committed_plant_path(corner: str) -> Path:
+    """The committed characterised plant file of ``corner`` (the model bench's plant.json of a
+    named run, copied into tests/cases)."""
+    return ROOT / "tests" / "cases" / f"plant_{corner}.json"
+
+
+def committed_plant(corner: str, bench: str) -> dict:
+    """The committed characterised plant file of ``corner`` as a dict; a missing file, one that
+    is not a JSON object, or one whose note does not name the corner (the run that made it)
+    stops the bench."""
+    path = committed_plant_path(corner)
+    if not path.is_file():
+        raise BenchError(f"{bench}: no characterised plant file for corner {corner} ({path.name})")
+    try:
+        base = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise BenchError(f"{bench}: {path.name} is not JSON ({err})") from None
+    if not isinstance(base, dict):
+        raise BenchError(f"{bench}: {path.name} holds no fields")
+    note = base.get("note")
+    if not isinstance(note, str) or f"corner {corner}" not in note:
+        raise BenchError(f"{bench}: {path.name}'s note does not name the run of corner {corner}: {note!r}")
+    return base
+
+
+def cmp_characterised(corner: str, bench: str) -> tuple[dict, str]:
+    """The comparator's noise (V rms at a - b) and decision time (ns) of ``corner`` from its
+    committed characterised plant file (CMP_CHARACTERISED), and the file's note (the run that
+    made it). A missing file or field, or a value that is not a positive finite number, stops
+    the bench."""
+    base = committed_plant(corner, bench)
+    name = committed_plant_path(corner).name
+    out = {}
+    for k in CMP_CHARACTERISED:
+        if k not in base:
+            raise BenchError(f"{bench}: {name} lacks {k}")
+        v = base[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not np.isfinite(v) or v <= 0:
+            raise BenchError(f"{bench}: {name}'s {k} = {v!r} is not a positive number")
+        out[k] = float(v)
+    return out, base["note"]
 
 
 def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
                nominal: dict | None = None, unused: tuple = ()) -> tuple[Path, list[str]]:
     """tl.plant's parameter file for this sample: ``fields`` from this sample's simulation;
     ``nominal`` (the settle times of nominal_timing) characterised in this run for the corner;
-    the comparator's spread, noise and decision time as the characterisation assumes them
-    (CMP_ASSUMED); and the fields named in ``unused``, which the bench's training never reads
-    (it switches off the step that would), from the committed characterised plant file of the
-    corner (tests/cases/plant_<corner>.json), only to complete the file's format. Any other
-    field missing is an error. Returns the path and the names of the fields that are not this
-    sample's."""
+    the comparator's spread as the characterisation takes it at the corner, its noise and
+    decision time from the model bench's characterisation of the corner (cmp_characterised:
+    the committed tests/cases/plant_<corner>.json), its offset none unless ``fields`` has one
+    (CMP_NO_OFFSET); and the fields named in ``unused``, which the bench's training never reads
+    (it switches off the step that would), from the same committed file, only to complete the
+    file's format. Any other field missing is an error. Returns the path and the names of the
+    fields that are not this sample's."""
     from tl import plant
     nominal = dict(nominal or {})
     params = {}
     if unused:
-        committed = ROOT / "tests" / "cases" / f"plant_{corner}.json"
-        if not committed.is_file():
-            raise BenchError(f"{bench}: no characterised plant file for corner {corner} ({committed.name})")
-        base = json.loads(committed.read_text())
+        base = committed_plant(corner, bench)
         missing = [k for k in unused if k not in base]
         if missing:
-            raise BenchError(f"{bench}: {committed.name} lacks {missing}")
+            raise BenchError(f"{bench}: {committed_plant_path(corner).name} lacks {missing}")
         params.update({k: base[k] for k in unused})
-    assumed = {k: v for k, v in CMP_ASSUMED.items() if k not in fields}
-    params.update(assumed)
+    cmp_fields, cmp_note = cmp_characterised(corner, bench)
+    cmp_char = {k: v for k, v in cmp_fields.items() if k not in fields}
+    params.update(cmp_char)
+    no_offset = {k: v for k, v in CMP_NO_OFFSET.items() if k not in fields}
+    params.update(no_offset)
     # the spread: the calibration path's, as the characterisation takes it at this corner
     spread = "cmp_offset_sigma_v" not in fields
     if spread:
@@ -211,6 +263,7 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         raise BenchError(f"{bench}: no source for the plant's fields {lacking}")
     timed = sorted(k for k in nominal if k not in fields)
     seed = lib.seed_from_env()
+    committed = committed_plant_path(corner).name
     params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
                       f"{'none' if seed is None else seed}: {', '.join(sorted(fields))} from this "
                       f"sample's simulation; "
@@ -219,10 +272,14 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
                       + (f"cmp_offset_sigma_v {params['cmp_offset_sigma_v'] * 1e3:g} mV, the calibration "
                          f"path's spread as the characterisation takes it at {corner} (blk_calpath's mismatch "
                          f"samples; not this sample's); " if spread else "")
-                      + (f"{', '.join(sorted(assumed))} assumed as the characterisation states them "
-                         f"(not simulated); " if assumed else "")
+                      + ("".join(f"{k} {v:.6g} " for k, v in sorted(cmp_char.items()))
+                         + f"from the model bench's characterisation of {corner} (char_cmp.sp), the committed "
+                           f"{committed} (its note: {cmp_note}; the corner's, not the sample's); "
+                         if cmp_char else "")
+                      + (f"{', '.join(sorted(no_offset))} 0 (no comparator mismatch in this bench's decks); "
+                         if no_offset else "")
                       + (f"{', '.join(sorted(unused))} not read by this bench's training (their step is "
-                         f"switched off), taken from the committed plant_{corner}.json to complete the format"
+                         f"switched off), taken from the committed {committed} to complete the format"
                          if unused else ""))
     path = run_dir / "plant_sample.json"
     write_json(path, params)
@@ -230,15 +287,24 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
         plant.load_params(path)                 # strict: a file the logic refuses stops here
     except (plant.PlantError, SystemExit) as err:
         raise BenchError(f"{bench}: the plant file is refused: {err}")
-    return path, timed + sorted(assumed) + (["cmp_offset_sigma_v"] if spread else []) + sorted(unused)
+    return path, (timed + sorted(cmp_char) + sorted(no_offset)
+                  + (["cmp_offset_sigma_v"] if spread else []) + sorted(unused))
 
 
-PAD_SWEEPS = (("mc", 64), ("lc", 64), ("z", 32))     # the contract's pad_p curves: code, count
+PAD_SWEEPS = (("mc", 64), ("lc", 64), ("z", 32))     # the contract's pad curves: code, count
+# The pads each curve records: tx_drv's pad_p and pad_n on the coils' stage side (the deck's
+# pad_p and pad_n; drv_p and drv_n in tx_slice), the two nodes that tx_sense reads at sel 2 + L.
+PADS = ("pad_p", "pad_n")
+
+
+def pad_columns(code: str) -> list[str]:
+    """The columns of a pad curve's record against ``code``, in order."""
+    return ["v(lev)", f"v({code}code)"] + [f"v({pad})" for pad in PADS]
 
 
 def pad_sweeps_control(prefix: str, codes: tuple[str, ...] = ("mc", "lc", "z")) -> tuple[list[str], list[tuple]]:
-    """Control lines of the contract's pad_p curves (those of ``codes``, in PAD_SWEEPS's
-    order): at each static level against mc
+    """Control lines of the contract's pad curves (those of ``codes``, in PAD_SWEEPS's order),
+    pad_p and pad_n in the same sweep: at each static level against mc
     (lc = 32, z = 16), against lc (mc = 32, z = 16) and against z (mc = lc = 32), tap 0.
     The code is the inner sweep and the level the outer one, so that the level (every tail
     switching pad) changes four times a sweep, not at every point; mc and lc step by
@@ -248,28 +314,43 @@ def pad_sweeps_control(prefix: str, codes: tuple[str, ...] = ("mc", "lc", "z")) 
     ctl, sweeps = [], []
     unknown = sorted(set(codes) - {c for c, _ in PAD_SWEEPS})
     if unknown or not codes:
-        raise BenchError(f"ostage: no pad_p curve against {unknown or 'nothing'}")
+        raise BenchError(f"ostage: no pad curve against {unknown or 'nothing'}")
     for code, n in PAD_SWEEPS:
         if code not in codes:
             continue
         name = f"{prefix}_{code}.dat"
         step = 1 / CODE_SUBSTEPS if code in RAMP_CODES else 1
         ctl += set_codes(ref)
-        ctl += [f"dc vcode_{code} 0 {n - 1} {step:g} vlev 0 3 1 $ pad_p at each level against {code}",
-                wrdata(name, ["v(lev)", f"v({code}code)", "v(pad_p)"])]
+        ctl += [f"dc vcode_{code} 0 {n - 1} {step:g} vlev 0 3 1 $ pad_p and pad_n at each level against {code}",
+                wrdata(name, pad_columns(code))]
         sweeps.append((code, n, name))
     return ctl, sweeps
 
 
+def record_names(path: Path) -> list[str]:
+    """The names of a wrdata record's header line (wr_vecnames), the scale's first."""
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError:
+        raise BenchError(f"ostage: {path.name}: no record") from None
+    return lines[0].split() if lines else []
+
+
 def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> dict:
-    """The pad_p curves (fields pad_p_mc_v, pad_p_lc_v, pad_p_z_v, pad_p_ref_v) in V: the rows
-    at whole codes and levels (a sweep in substeps holds others between them, which are left
-    out). Each level and code must be there exactly once."""
+    """The pad curves (fields pad_p_mc_v, pad_p_lc_v, pad_p_z_v, pad_p_ref_v and the same of
+    pad_n) in V: the rows at whole codes and levels (a sweep in substeps holds others between
+    them, which are left out), row L of each field the static level L. Each level and code
+    must be there exactly once, and the record's columns must be pad_columns' by name (a
+    record without pad_n, or with its columns in another order, stops the bench)."""
     fields = {}
     for code, n, name in sweeps:
-        rec = read_table(run_dir / name, ["v(lev)", f"v({code}code)", "v(pad_p)"], 4 * n)
-        grid = np.full((4, n), np.nan)
-        for lev_v, c_v, v in zip(rec["v(lev)"], rec[f"v({code}code)"], rec["v(pad_p)"]):
+        cols = pad_columns(code)
+        rec = read_table(run_dir / name, cols, 4 * n)
+        names = record_names(run_dir / name)
+        if [x.lower() for x in names[1:]] != [x.lower() for x in cols]:
+            raise BenchError(f"ostage: {name} holds columns {names[1:]}, not {cols}")
+        grids = {pad: np.full((4, n), np.nan) for pad in PADS}
+        for row, (lev_v, c_v) in enumerate(zip(rec["v(lev)"], rec[f"v({code}code)"])):
             lev, c = int(np.rint(lev_v)), int(np.rint(c_v))
             if abs(lev_v - lev) > 1e-6:
                 raise BenchError(f"ostage: {name} holds level {lev_v:g}")
@@ -277,13 +358,17 @@ def read_pad_sweeps(run_dir: Path, sweeps: list[tuple]) -> dict:
                 continue                     # a substep between whole codes
             if not (0 <= lev < 4 and 0 <= c < n):
                 raise BenchError(f"ostage: {name} holds level {lev}, code {c}")
-            if np.isfinite(grid[lev, c]):
+            if np.isfinite(grids[PADS[0]][lev, c]):
                 raise BenchError(f"ostage: {name} holds level {lev}, code {c} twice")
-            grid[lev, c] = v
-        if not np.all(np.isfinite(grid)):
+            for pad in PADS:
+                grids[pad][lev, c] = rec[f"v({pad})"][row]
+        if not np.all(np.isfinite(grids[PADS[0]])):
             raise BenchError(f"ostage: {name} left gaps")
-        fields[f"pad_p_{code}_v"] = grid.tolist()
-    fields["pad_p_ref_v"] = [row[MID_CODE] for row in fields["pad_p_mc_v"]]
+        for pad in PADS:
+            fields[f"{pad}_{code}_v"] = grids[pad].tolist()
+    for pad in PADS:
+        if f"{pad}_mc_v" in fields:
+            fields[f"{pad}_ref_v"] = [row[MID_CODE] for row in fields[f"{pad}_mc_v"]]
     return fields
 
 
@@ -302,12 +387,18 @@ def read_rep(run_dir: Path, name: str) -> dict:
 
 
 def ladder_control(name: str) -> list[str]:
-    """The ladder taps as tx_sense loads them: sel = 2 + k reads t_k (a dc sweep of sel)."""
-    return ["dc vcode_sel 2 5 1 $ each tap while tx_sense reads it",
+    """The ladder taps as tx_sense loads them while it reads each level: a dc sweep of sel
+    2 .. 5, every tap recorded at each. sel 2 + k (level k's read) loads t_k and t_(3-k) through
+    its two tap legs (q_n and q_p, tx_sense's select table) and the other two taps not at all;
+    read_ladder takes tap k from its own select, sel 2 + k."""
+    return ["dc vcode_sel 2 5 1 $ the taps at each level's read (sel 2 + k: t_k and t_(3-k) loaded)",
             wrdata(name, ["v(selcode)"] + [f"v({t})" for t in LADDER_TAPS])]
 
 
 def read_ladder(run_dir: Path, name: str) -> dict:
+    """ladder_v[k]: tap k at sel 2 + k, the read of level k, in which tx_sense loads t_k and
+    t_(3-k) (tl.plant's b = (ladder_v[L] - ladder_v[3 - L]) / 3 takes both of a level's taps
+    from reads that load the same pair: sel 2 + L and sel 5 - L)."""
     rec = read_table(run_dir / name, ["v(selcode)"] + [f"v({t})" for t in LADDER_TAPS], 4)
     if list(np.rint(rec["v(selcode)"]).astype(int)) != [2, 3, 4, 5]:
         raise BenchError(f"ostage: {name} holds select codes {rec['v(selcode)']}")

@@ -6,20 +6,26 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     ext against the termination code z = 0..31 (a dc sweep of the code source, read as
     tx_sense reads them, sel 1), and the comparator path's offset referred to a - b (tx_sense
     and tx_cmp, a bisection on a bench offset in series with the precision resistor), in a
-    deck of the output stage (DACs, drv, ESD) with tx_sense on its pad, and then the rest of
-    the calibration path (tx_zrep, tx_cmp, tx_ladder).
+    deck of the output stage (DACs, drv, coils, ESD) with tx_sense on its pads (both: its pad
+    legs hang on pad_p and pad_n, lib.Holds), and then the rest of the calibration path
+    (tx_zrep, tx_cmp, tx_ladder).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
     ext_v and cmp_offset_v from this sample; the settle times from the model's own timing
     decks (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the
-    comparator's spread as the characterisation takes it (blk_calpath at tt), its noise and
-    decision time as the characterisation assumes them (ostage.CMP_ASSUMED). The level trim's fields (the pad_p curves and ladder taps) are not
-    read here: the training runs zcal alone, and those fields only complete the file's format,
-    from the committed characterised plant file of the corner. The pad_p curves (some 2200
+    comparator's spread as the characterisation takes it at the corner
+    (benches.characterise.cal_path_offset_sigma_v: blk_calpath's mismatch samples), its noise and
+    decision time from the model bench's characterisation of the corner (the committed
+    tests/cases/plant_<corner>.json, whose note names its run: ostage.cmp_characterised; a
+    missing or garbled file or field stops the bench). The level trim's fields (the pad_p and
+    pad_n curves and the ladder taps) are not read here: the training runs zcal alone, and
+    those fields only complete the file's format, from the same committed file (which must
+    hold them: a file without the pad_n curves stops the bench). The pad curves (some 2200
     operating points in substeps: 45 to 53 s of CPU a sample at ff and ss, mismatch bench on
     branch h_speed) do not bear on z, so this bench leaves them to the mismatch bench.
  3. The logic's training (tl.train.train()) on that plant file; its zcal gives the code z.
  4. Final session ``outstage_final``, a deck of the output stage and tx_sense (which hangs on
-    pad_p): the prefix of step 1's devices, so the same draws for them. At the code found, for the static levels L = 0 and 3
+    both pads, pad_p and pad_n, through its pad legs; its selects at 0, every switch off): the
+    prefix of step 1's devices, so the same draws for them. At the code found, for the static levels L = 0 and 3
     (each pad carrying all of the current, or none), two .ac runs (1 A into bench pad p, then
     into bench pad n; far end open through its choke) at 10 MHz and 5.12 GHz. From them:
       zout_p_ohm, zout_n_ohm  abs(Z11), abs(Z22) at 10 MHz, the one farthest from 50 ohm over
@@ -56,7 +62,7 @@ from tl import plant  # LEVEL_CODE_MAX, the logic's ceiling of mc and lc
 ZOUT_LOW, ZOUT_HIGH = 45.0, 55.0     # the window that "farthest from 50 ohm" is judged in
 F_ZOUT_HZ = 10e6
 F_RL_HZ = 5.12e9
-HOLDS = lib.Holds(sense_on_pad=True)   # the final deck: the output stage and tx_sense on its pad
+HOLDS = lib.Holds(sense_on_pad=True)   # the final deck: the output stage and tx_sense on its pads
 CHAR_HOLDS = lib.Holds(sense_on_pad=True, cal=True)   # step 1: the same, then the rest of the path
 LEVELS = (0, 3)                    # zout and return loss at the two outer static levels
 # the output HBTs' headroom at the design codes, at 0, and at the highest code the logic drives
@@ -87,7 +93,8 @@ def characterise(run_dir: Path) -> tuple[dict, float]:
 # The training here is zcal alone: CTRL (address 0) written to run with zcal_en and without
 # ltrim_en (tl_regs: bit 0 run, 2 zcal_en, 3 ltrim_en), so the plant's level fields are never read.
 ZCAL_ONLY = ((0x00, 0x0005),)
-LEVEL_FIELDS = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v")
+LEVEL_FIELDS = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v",
+                "pad_n_ref_v", "pad_n_mc_v", "pad_n_lc_v", "pad_n_z_v")
 
 
 def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object, float]:

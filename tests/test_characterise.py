@@ -335,3 +335,138 @@ def test_cal_path_spread_is_an_assumption_only_away_from_its_corners(monkeypatch
         assert ch.cal_path_offset_sigma_v("ff") == 9e-3
         assert ch.cal_path_offset_sigma_v("tt") == 7e-3
         assert "ss_cold's" in ch.cal_path_offset_source("ff") and "run ss_cold" in ch.cal_path_offset_source("ff")
+
+
+# ---------------------------------------------------------------- the differential read's fields
+
+def synthetic_pads(pts, vcc=2.5):
+    """drv_p as synthetic_static's pad_p; drv_n its mirror (level 3 - L) 3 mV lower, so that the
+    two pads differ at every level and a swap of the pads' columns or of L and 3 - L shows."""
+    rec = synthetic_static(pts, vcc)
+    for i, p in enumerate(pts):
+        L, c = 3 - p.level, p.codes
+        rec[i, 1] = vcc - 2e-3 * c.mc * (L < 2) - 1e-3 * c.lc * (L % 2 == 0) - 0.5e-3 * c.z - 3e-3
+    return rec
+
+
+def test_static_tables_carry_pad_n_in_order_of_levels():
+    pts = ch.static_points(ch.DESIGN_CODES)
+    st = ch.static_tables(pts, synthetic_pads(pts), 2.5)
+    # level 0 puts no current on pad_n (both on pad_p): drv_n at level 0 is drv_p's at level 3,
+    # with no DAC current, whatever mc is
+    assert st.pad_n_mc_v[0][10] == pytest.approx(2.5 - 0.5e-3 * 16 - 3e-3)
+    assert st.pad_n_mc_v[3][10] == pytest.approx(2.5 - 2e-3 * 10 - 1e-3 * 32 - 0.5e-3 * 16 - 3e-3)
+    assert st.pad_n_lc_v[2][5] == pytest.approx(2.5 - 2e-3 * 32 - 0.5e-3 * 16 - 3e-3)   # MSB on pad_n, not lc
+    assert st.pad_n_z_v[1][31] == pytest.approx(2.5 - 1e-3 * 32 - 0.5e-3 * 31 - 3e-3)
+    assert st.pad_n_ref_v == pytest.approx([st.pad_n_mc_v[L][32] for L in range(4)])
+    assert st.pad_p_mc_v[0][10] == pytest.approx(2.5 - 2e-3 * 10 - 1e-3 * 32 - 0.5e-3 * 16)  # pad_p unchanged
+    assert np.array(st.pad_n_mc_v).shape == (4, 64) and np.array(st.pad_n_z_v).shape == (4, 32)
+
+
+def test_static_tables_with_pad_n_sweeps_that_disagree_fail():
+    pts = ch.static_points(ch.DESIGN_CODES)
+    rec = synthetic_pads(pts)
+    k = next(i for i, p in enumerate(pts) if p.tag == "z" and p.codes.z == 16 and p.level == 1)
+    rec[k, 1] += 0.01                       # pad_n of the same circuit read 10 mV apart
+    with pytest.raises(lib.BenchError, match="pad_n"):
+        ch.static_tables(pts, rec, 2.5)
+
+
+def test_static_deck_records_the_stage_side_pads(tmp_path):
+    """The plant's pads are tx_drv's, on the coils' stage side (drv_p, drv_n: what tx_sense
+    reads), not the slice's ports beyond the coils and tx_esd."""
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    pts = ch.static_points(ch.DESIGN_CODES)[:8]
+    text = ch.write_static_deck(tmp_path, Path("h.spice"), Path("n.spice"), c, pts,
+                                channel_dc_ohm=(1.4, 1.3)).read_text()
+    assert "wrdata char_static.txt v(xtx.drv_p) v(xtx.drv_n) v(rx_p) v(rx_n)\n" in text
+    assert lib.slice_instance(lib.STAGE_CUT_NETS["drv"], "tx_slice_part").startswith("xtx ")
+    part = (tmp_path / "tx_slice_drv.spice").read_text()
+    assert "xdrv drv_p drv_n " in part and "xcoil drv_p cpad_p drv_n cpad_n " in part
+
+
+def fake_static_tables():
+    pts = ch.static_points(ch.DESIGN_CODES)
+    return ch.static_tables(pts, synthetic_pads(pts), 2.5)
+
+
+def test_plant_parameters_carry_both_pads_and_say_where_from():
+    st = fake_static_tables()
+    se = ch.Settle(wake_ns=90.0, code_ns=7.0, z_ns=80.0)
+    cal = ch.Cal(rep_v=[2.0] * 32, ext_v=2.1, ladder_v=[0.925, 1.375, 1.825, 2.275])
+    cmpf = ch.CmpFigures(decision_ns=0.5, decision_clk_to_d_ns=0.4, noise_pins_v_rms=2e-4,
+                         noise_v_rms=2e-4 / ch.SENSE_GAIN_LEVEL, gain={600: 5.0, 1000: 6.0}, by_vcm={})
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    p, src = ch.plant_parameters(st, se, cal, 280.0, c, cmpf)
+    for part in ("ref", "mc", "lc", "z"):
+        assert p[f"pad_n_{part}_v"] == getattr(st, f"pad_n_{part}_v")
+        assert p[f"pad_p_{part}_v"] == getattr(st, f"pad_p_{part}_v")
+        assert "drv_n" in src[f"pad_n_{part}_v"] and "drv_p" in src[f"pad_p_{part}_v"]
+    assert "sel 2 + k" in src["ladder_v"]
+    assert "0.3 at a level read" in src["cmp_noise_v_rms"]
+    from tl import plant
+    assert set(p) == set(plant.FIELDS)                    # every field of the plant, no other
+
+
+# ---------------------------------------------------------------- the calibration deck
+
+def test_pad_stand_ins_at_each_level_s_target():
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    diffs = [a - b for a, b in (ch.pad_stand_in_v(c, L) for L in range(4))]
+    assert diffs == pytest.approx([-0.45, -0.15, 0.15, 0.45])        # the targets at 2.5 V
+    vp, vn = ch.pad_stand_in_v(c, 0)
+    assert vp == pytest.approx(2.5 - 0.675) and vn == pytest.approx(2.5 - 0.225)   # level 0: pad_p lower
+    assert [ch.cal_point_level(s) for s in (1, 2, 3, 4, 5)] == [0, 0, 1, 2, 3]
+
+
+def test_cal_deck_wires_tx_sense_by_its_ports_and_sets_the_pads_a_point(tmp_path):
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    text = ch.write_cal_deck(tmp_path, Path("h.spice"), Path("n.spice"), c).read_text()
+    sense = [ln for ln in text.splitlines() if ln.startswith("xsense ")]
+    assert len(sense) == 1
+    ports = lib.subckt_ports("tx_sense")
+    nets = dict(zip(ports, sense[0].split()[1:-1]))
+    assert nets["pad_p"] == "pad_p" and nets["rep"] == "rep" and nets["vss"] == "0"
+    if "pad_n" in ports:                                  # tx_sense of the differential read
+        assert ports.index("pad_n") == ports.index("pad_p") + 1 and nets["pad_n"] == "pad_n"
+    # the stand-ins: a source a pad, each taking the level of its point's read
+    import re
+    for side, k in (("p", 0), ("n", 1)):
+        m = re.search(rf"^Bpad{side} pad{side}v 0 V = pwl\(v\(kidx\), ([^)]*)\)", text, re.M)
+        vals = [float(x) for x in m.group(1).split(",")]
+        xs, ys = np.array(vals[0::2]), np.array(vals[1::2])
+        pts = ch.cal_points()
+        got = np.interp(np.arange(len(pts)), xs, ys)
+        want = [ch.pad_stand_in_v(c, ch.cal_point_level(sel))[k] for sel, _ in pts]
+        assert got == pytest.approx(want)
+        assert f"Rpad{side} pad{side}v pad_{side} 37.5" in text
+    assert "Vpadp " not in text and "Vpadn " not in text
+
+
+def test_cal_values_take_tap_k_from_its_own_select():
+    pts = ch.cal_points()
+    rec = np.zeros((len(pts), 6))
+    for i, (sel, z) in enumerate(pts):
+        rec[i] = [2.0 + 0.001 * z, 2.1, 0.9 + 0.01 * sel, 1.4 + 0.01 * sel, 1.8 + 0.01 * sel, 2.3 + 0.01 * sel]
+    cal = ch.cal_values(rec)
+    # tap k at sel 2 + k: t0 at sel 2, t1 at 3, t2 at 4, t3 at 5 (each select loads its taps otherwise)
+    assert cal.ladder_v == pytest.approx([0.92, 1.43, 1.84, 2.35])
+    assert cal.rep_v[31] == pytest.approx(2.031) and cal.ext_v == pytest.approx(2.1)
+
+
+# ---------------------------------------------------------------- the noise's gain
+
+def test_cmp_noise_is_referred_through_the_level_read_s_gain(tmp_path, monkeypatch):
+    """noise at a - b = noise at the pins / 0.3 (the level read's gain), not / 0.4 (sel 1's)."""
+    assert ch.SENSE_GAIN_LEVEL == 0.3 and ch.SENSE_GAIN_Z == 0.4
+    monkeypatch.setattr(ch, "read_cmp_gain", lambda path: {v: 10.0 for v in ch.CMP_VCM_MV})
+    f = np.linspace(ch.CMP_NOISE_F_START_HZ, ch.CMP_NOISE_F_STOP_HZ, 11)
+    dens = {v: 1e-8 * (1 + k) for k, v in enumerate(ch.CMP_VCM_MV)}       # the worst at 1000 mV
+    monkeypatch.setattr(ch, "read_noise_spectrum",
+                        lambda path: (f, np.full(11, dens[int(path.stem.rsplit("_cm", 1)[1])])))
+    monkeypatch.setattr(lib, "read_wrdata", lambda *a, **k: np.zeros((3, 7)))
+    monkeypatch.setattr(ch, "cmp_decision", lambda *a, **k: ch.CmpDecision(4e-10, 1e-10, 5e-10))
+    got = ch.cmp_figures(tmp_path, 1.2)
+    pins = 4e-8 * np.sqrt(f[-1] - f[0]) / 10.0
+    assert got.noise_pins_v_rms == pytest.approx(pins)
+    assert got.noise_v_rms == pytest.approx(pins / 0.3)

@@ -62,46 +62,106 @@ def test_levels_out_of_order_stop(tmp_path):
         mismatch.levels_of(ostage.read_table(p, ["v(lev)", "v(padb_p)", "v(padb_n)"], 4))
 
 
+PAD_NAMES = {code: ["v-sweep", "v(lev)", f"v({code}code)", "v(pad_p)", "v(pad_n)"] for code in ("mc", "lc", "z")}
+
+
+def pad_p_of(lev, c):
+    return 2.5 - 0.01 * (lev + 1) * c / 63
+
+
+def pad_n_of(lev, c):
+    # pad_n carries what pad_p carries at the mirror level 3 - L, plus a small side offset so
+    # that the two pads are not exact mirrors (a swap of pad_p and pad_n, or of L and 3 - L, shows)
+    return 2.5 - 0.01 * (4 - lev) * c / 63 - 0.002
+
+
 def test_pad_sweep_grid_and_gap(tmp_path):
-    # pad_p = 2.5 - 0.01 (L + 1) code_mc / 63 over a full mc sweep at each level
-    rows = [[k, lev, c, 2.5 - 0.01 * (lev + 1) * c / 63] for k, (c, lev) in
+    # pad_p = 2.5 - 0.01 (L + 1) code_mc / 63 over a full mc sweep at each level; pad_n its mirror
+    rows = [[k, lev, c, pad_p_of(lev, c), pad_n_of(lev, c)] for k, (c, lev) in
             enumerate((c, lev) for c in range(64) for lev in range(4))]
     p = tmp_path / "char_pad_mc.dat"
-    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows)
+    write_record(p, PAD_NAMES["mc"], rows)
     for code, n in (("lc", 64), ("z", 32)):
-        rr = [[k, lev, c, 2.4] for k, (c, lev) in enumerate((c, lev) for c in range(n) for lev in range(4))]
-        write_record(tmp_path / f"char_pad_{code}.dat", ["v-sweep", "v(lev)", f"v({code}code)", "v(pad_p)"], rr)
+        rr = [[k, lev, c, 2.4, 2.3] for k, (c, lev) in enumerate((c, lev) for c in range(n) for lev in range(4))]
+        write_record(tmp_path / f"char_pad_{code}.dat", PAD_NAMES[code], rr)
     sweeps = [("mc", 64, "char_pad_mc.dat"), ("lc", 64, "char_pad_lc.dat"), ("z", 32, "char_pad_z.dat")]
     f = ostage.read_pad_sweeps(tmp_path, sweeps)
     assert f["pad_p_mc_v"][2][63] == pytest.approx(2.47)
     assert f["pad_p_ref_v"][0] == pytest.approx(2.5 - 0.01 * 32 / 63)
+    # pad_n's curves in the same order of levels: level 0 carries pad_n's smallest drop
+    assert f["pad_n_mc_v"][0][63] == pytest.approx(2.5 - 0.04 - 0.002)
+    assert f["pad_n_mc_v"][3][63] == pytest.approx(2.5 - 0.01 - 0.002)
+    assert f["pad_n_ref_v"] == pytest.approx([pad_n_of(lev, 32) for lev in range(4)])
+    assert f["pad_n_lc_v"][1][5] == 2.3 and f["pad_n_z_v"][3][31] == 2.3 and f["pad_p_z_v"][3][31] == 2.4
+    assert sorted(f) == sorted(f"{pad}_{part}_v" for pad in ("pad_p", "pad_n") for part in ("ref", "mc", "lc", "z"))
     # drop one point: the grid has a gap and the bench stops
-    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows[:-1])
+    write_record(p, PAD_NAMES["mc"], rows[:-1])
     with pytest.raises(SystemExit):
         ostage.read_pad_sweeps(tmp_path, sweeps)
 
 
+def test_pad_sweep_without_pad_n_or_with_its_columns_swapped_stops(tmp_path):
+    rows = [[k, lev, c, pad_p_of(lev, c), pad_n_of(lev, c)] for k, (c, lev) in
+            enumerate((c, lev) for c in range(64) for lev in range(4))]
+    p = tmp_path / "char_pad_mc.dat"
+    sweeps = [("mc", 64, "char_pad_mc.dat")]
+    write_record(p, PAD_NAMES["mc"], rows)
+    assert ostage.read_pad_sweeps(tmp_path, sweeps)["pad_n_mc_v"][1][10] == pytest.approx(pad_n_of(1, 10))
+    # a record of pad_p alone (the sweep of before): the bench stops, it does not read pad_n as 0
+    write_record(p, PAD_NAMES["mc"][:-1], [r[:-1] for r in rows])
+    with pytest.raises(BenchError):
+        ostage.read_pad_sweeps(tmp_path, sweeps)
+    # pad_n's column before pad_p's: read by position it would swap the pads; the names stop it
+    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_n)", "v(pad_p)"],
+                 [[k, lev, c, n, pp] for k, lev, c, pp, n in rows])
+    with pytest.raises(BenchError):
+        ostage.read_pad_sweeps(tmp_path, sweeps)
+
+
+def test_pad_sweeps_record_both_pads():
+    ctl, sweeps = ostage.pad_sweeps_control("char_pad")
+    writes = [ln for ln in ctl if ln.startswith("wrdata ")]
+    assert writes == [f"wrdata char_pad_{c}.dat v(lev) v({c}code) v(pad_p) v(pad_n)" for c in ("mc", "lc", "z")]
+    # one sweep a code, as before: pad_n is one more vector of the same sweep, no extra simulation
+    assert sum(ln.startswith("dc ") for ln in ctl) == 3
+
+
 def test_pad_sweep_substeps(tmp_path):
     # the code inner in quarter steps, the level outer: only the rows at whole codes are read
-    rows = [[k, lev, c / 4, 2.5 - 0.01 * (lev + 1) * (c / 4) / 63] for k, (lev, c) in
+    rows = [[k, lev, c / 4, pad_p_of(lev, c / 4), pad_n_of(lev, c / 4)] for k, (lev, c) in
             enumerate((lev, c) for lev in range(4) for c in range(253))]
     p = tmp_path / "char_pad_mc.dat"
-    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows)
+    write_record(p, PAD_NAMES["mc"], rows)
     sweeps = [("mc", 64, "char_pad_mc.dat")]
     f = ostage.read_pad_sweeps(tmp_path, sweeps)
     assert f["pad_p_mc_v"][2][63] == pytest.approx(2.47)
     assert f["pad_p_mc_v"][0][1] == pytest.approx(2.5 - 0.01 / 63)     # code 1, not a substep
     assert f["pad_p_mc_v"][3][10] == pytest.approx(2.5 - 0.04 * 10 / 63)
+    assert f["pad_n_mc_v"][3][10] == pytest.approx(2.5 - 0.01 * 10 / 63 - 0.002)
     # a whole code twice (a sweep run over again into the same record) stops the bench
-    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], rows + [rows[4]])
+    write_record(p, PAD_NAMES["mc"], rows + [rows[4]])
     with pytest.raises(SystemExit):
         ostage.read_pad_sweeps(tmp_path, sweeps)
     # a level between whole levels stops it
     bad = [list(r) for r in rows]
     bad[8][1] = 0.5
-    write_record(p, ["v-sweep", "v(lev)", "v(mccode)", "v(pad_p)"], bad)
+    write_record(p, PAD_NAMES["mc"], bad)
     with pytest.raises(SystemExit):
         ostage.read_pad_sweeps(tmp_path, sweeps)
+
+
+def test_ladder_tap_k_from_its_own_select(tmp_path):
+    # each row a select (2..5), every tap recorded at each; the taps loaded differently at each
+    # select: tap k must come from row sel 2 + k, not from another select's row
+    names = ["v-sweep", "v(selcode)", "v(t0)", "v(t1)", "v(t2)", "v(t3)"]
+    rows = [[s, s, 1.0 + 0.1 * s, 1.5 + 0.1 * s, 2.0 + 0.1 * s, 2.3 + 0.1 * s] for s in (2, 3, 4, 5)]
+    write_record(tmp_path / "lad.dat", names, rows)
+    got = ostage.read_ladder(tmp_path, "lad.dat")["ladder_v"]
+    assert got == pytest.approx([1.2, 1.8, 2.4, 2.8])
+    write_record(tmp_path / "lad.dat", names, rows[::-1])          # selects out of order
+    with pytest.raises(BenchError):
+        ostage.read_ladder(tmp_path, "lad.dat")
+    assert ostage.ladder_control("lad.dat")[0].startswith("dc vcode_sel 2 5 1 ")
 
 
 def test_ramped_code_bits():
@@ -166,28 +226,125 @@ def test_prefix_deck_holds_the_same_devices_first(monkeypatch, tmp_path):
     assert sum("tx_sense" in ln for ln in full) == 1
 
 
+LEVEL_UNUSED = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v",
+                "pad_n_ref_v", "pad_n_mc_v", "pad_n_lc_v", "pad_n_z_v")
+TIMING = {"sense_settle_ns": 300.0, "bias_settle_ns": 100.0, "wake_settle_ns": 100.0,
+          "code_settle_ns": 20.0, "z_settle_ns": 90.0}
+CASE_NOTE = ("generated by benches/characterise.py (bench model: signoff sim signoff/trimlevel.toml model "
+             "--corner tt), corner tt, commit 0123abc; do not edit")
+
+
+def case_file(tmp_path, monkeypatch, **changes):
+    """A characterised plant file of corner tt written here (its comparator figures 0.8 mV rms and
+    0.6 ns, unlike any default), which ostage reads in place of the committed tests/cases one;
+    ``changes``: fields replaced, or removed where None."""
+    case = {"note": CASE_NOTE, "ladder_v": [1.6, 1.9, 2.1, 2.3], "ext_v": 2.1,
+            "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.0, "cmp_offset_sigma_v": 0.007,
+            "cmp_noise_v_rms": 0.0008, "cmp_decision_ns": 0.6, **TIMING}
+    for pad, sign in (("pad_p", 1), ("pad_n", -1)):
+        case[f"{pad}_ref_v"] = [2.0 + sign * 0.05 * L for L in range(4)]
+        for code, n in (("mc", 64), ("lc", 64), ("z", 32)):
+            case[f"{pad}_{code}_v"] = [[2.0 + sign * 0.05 * L - 1e-3 * c for c in range(n)] for L in range(4)]
+    for k, v in changes.items():
+        if v is None:
+            case.pop(k, None)
+        else:
+            case[k] = v
+    path = tmp_path / "cases" / "plant_tt.json"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(json.dumps(case))
+    monkeypatch.setattr(ostage, "committed_plant_path",
+                        lambda corner: path if corner == "tt" else tmp_path / "cases" / f"plant_{corner}.json")
+    return path
+
+
 def test_plant_file_is_the_logic_s_and_names_what_is_not_the_sample_s(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "")               # the run without mismatch
+    case_file(tmp_path, monkeypatch)
     # a sample's replica; the level fields completed from the committed file (unused); the rest
-    # assumed or from the run's timing decks: every field of the plant accounted for
+    # from the committed file's comparator or the run's timing decks: every field accounted for
     fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.003}
-    timing = {"sense_settle_ns": 300.0, "bias_settle_ns": 100.0, "wake_settle_ns": 100.0,
-              "code_settle_ns": 20.0, "z_settle_ns": 90.0}
-    unused = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v")
-    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", timing, unused=unused)
+    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", TIMING, unused=LEVEL_UNUSED)
     data = json.loads(path.read_text())
     assert data["rep_v"][31] == pytest.approx(2.155) and data["ext_v"] == 2.1
     assert data["cmp_offset_v"] == 0.003                 # the sample's, not the assumed 0
-    assert "rep_v" not in other and "ladder_v" in other and "cmp_noise_v_rms" in other
+    assert data["pad_n_mc_v"][1][3] == pytest.approx(2.0 - 0.05 - 3e-3)    # the committed file's
+    assert "rep_v" not in other and "ladder_v" in other and "pad_n_z_v" in other and "cmp_noise_v_rms" in other
     assert "ladder_v" in data["note"] and "not read" in data["note"]
     # a field with no source, a field that is not the plant's, a corner with no file: each fails
     with pytest.raises(SystemExit):
-        ostage.plant_file(tmp_path, "tt", fields, "outstage", timing)           # no level fields
+        ostage.plant_file(tmp_path, "tt", fields, "outstage", TIMING)           # no level fields
     with pytest.raises(SystemExit):
-        ostage.plant_file(tmp_path, "tt", dict(fields, rep_volts=[0.0]), "outstage", timing,
-                          unused=unused)
+        ostage.plant_file(tmp_path, "tt", dict(fields, rep_volts=[0.0]), "outstage", TIMING,
+                          unused=LEVEL_UNUSED)
     with pytest.raises(SystemExit):
-        ostage.plant_file(tmp_path, "nokit_corner", fields, "outstage", timing, unused=unused)
+        ostage.plant_file(tmp_path, "nokit_corner", fields, "outstage", TIMING, unused=LEVEL_UNUSED)
+
+
+def test_outstage_completes_the_pad_n_curves_from_the_committed_file(tmp_path, monkeypatch):
+    """outstage's unused level fields are the plant's pad_p and pad_n curves and the taps; a
+    committed file without the pad_n curves (one written before them) stops the bench."""
+    from benches import outstage
+    assert set(outstage.LEVEL_FIELDS) == set(LEVEL_UNUSED)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    case_file(tmp_path, monkeypatch, pad_n_lc_v=None)
+    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.0}
+    with pytest.raises(BenchError, match="pad_n_lc_v"):
+        ostage.plant_file(tmp_path, "tt", fields, "outstage", TIMING, unused=outstage.LEVEL_FIELDS)
+
+
+def test_plant_file_takes_the_comparator_s_noise_and_decision_from_the_case(tmp_path, monkeypatch):
+    """cmp_noise_v_rms and cmp_decision_ns are the committed characterisation's of the corner
+    (0.8 mV and 0.6 ns in this case file, neither the former assumed 0.5 mV nor 1 ns), and the
+    plant file's note names the case file's run."""
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    case_file(tmp_path, monkeypatch)
+    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.0}
+    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", TIMING, unused=LEVEL_UNUSED)
+    data = json.loads(path.read_text())
+    assert data["cmp_noise_v_rms"] == 0.0008 and data["cmp_decision_ns"] == 0.6
+    assert "cmp_noise_v_rms" in other and "cmp_decision_ns" in other
+    assert "commit 0123abc" in data["note"] and "plant_tt.json" in data["note"]
+    assert "assumed" not in data["note"]
+    assert ostage.cmp_characterised("tt", "x") == ({"cmp_noise_v_rms": 0.0008, "cmp_decision_ns": 0.6}, CASE_NOTE)
+
+
+@pytest.mark.parametrize("changes", [
+    {"cmp_noise_v_rms": None},                     # a field missing
+    {"cmp_decision_ns": None},
+    {"cmp_noise_v_rms": "0.8 mV"},                 # not a number
+    {"cmp_decision_ns": 0.0},                      # not positive
+    {"cmp_noise_v_rms": -0.0008},
+    {"cmp_decision_ns": True},
+    {"note": None},                                # no note: the run that made it unnamed
+    {"note": "generated by benches/characterise.py, corner ss, commit 0123abc"},   # another corner's
+])
+def test_a_garbled_comparator_figure_in_the_case_stops(tmp_path, monkeypatch, changes):
+    case_file(tmp_path, monkeypatch, **changes)
+    with pytest.raises(BenchError):
+        ostage.cmp_characterised("tt", "mismatch")
+    fields = {"ext_v": 2.1, "rep_v": [2.0] * 32, "cmp_offset_v": 0.0}
+    with pytest.raises(BenchError):
+        ostage.plant_file(tmp_path, "tt", fields, "mismatch", TIMING, unused=LEVEL_UNUSED)
+
+
+def test_a_missing_or_garbled_case_file_stops(tmp_path, monkeypatch):
+    path = case_file(tmp_path, monkeypatch)
+    with pytest.raises(BenchError, match="no characterised plant file"):
+        ostage.cmp_characterised("ss", "mismatch")               # no file of that corner
+    for text in ("{ not json", "[0.0008, 0.6]", ""):
+        path.write_text(text)
+        with pytest.raises(BenchError):
+            ostage.cmp_characterised("tt", "mismatch")
+
+
+def test_the_committed_cases_carry_the_comparator_figures():
+    """Each committed characterised plant file gives both figures, its note naming its corner
+    (their values are the model bench's run's, whichever it was)."""
+    for corner in ("tt", "ss", "ff", "ss_cold"):
+        got, note = ostage.cmp_characterised(corner, "test")
+        assert 0 < got["cmp_noise_v_rms"] < 0.01 and 0 < got["cmp_decision_ns"] < 12.5
+        assert f"corner {corner}" in note and "benches/characterise.py" in note
 
 
 def test_ac_record_of_two_frequencies(tmp_path):
@@ -245,18 +402,14 @@ def test_pad_p_alone_below_vcc_in_order_of_level(tmp_path):
 def test_plant_file_carries_the_calibration_path_s_spread(tmp_path, monkeypatch):
     from benches import characterise
     monkeypatch.setenv("SIGNOFF_SEED", "3")
+    case_file(tmp_path, monkeypatch, cmp_offset_sigma_v=0.5)     # the case's own spread is not taken
     fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.0}
-    timing = {"sense_settle_ns": 300.0, "bias_settle_ns": 100.0, "wake_settle_ns": 100.0,
-              "code_settle_ns": 20.0, "z_settle_ns": 90.0}
-    unused = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_v")
-    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", timing, unused=unused)
+    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", TIMING, unused=LEVEL_UNUSED)
     data = json.loads(path.read_text())
-    # blk_calpath's 16 samples at tt: 7.03 mV at a - b (the former assumption was 5 mV)
-    assert data["cmp_offset_sigma_v"] == characterise.cal_path_offset_sigma_v("tt") == pytest.approx(7.03e-3)
+    # the calibration path's spread as the characterisation takes it at tt (blk_calpath's samples)
+    assert data["cmp_offset_sigma_v"] == characterise.cal_path_offset_sigma_v("tt")
     assert "cmp_offset_sigma_v" in other                       # not this sample's
     assert "blk_calpath" in data["note"]
-    assumed_part = data["note"].split("assumed as the characterisation")[0].split(";")[-1]
-    assert "cmp_offset_sigma_v" not in assumed_part and "cmp_noise_v_rms" in assumed_part
 
 
 def test_klu_goes_on_the_one_method_line_and_comes_off_for_sparse():
@@ -303,7 +456,7 @@ def test_pad_sweeps_of_some_codes_only():
     ctl, sweeps = ostage.pad_sweeps_control("char_pad", ("lc",))
     assert sweeps == [("lc", 64, "char_pad_lc.dat")]
     dcs = [ln for ln in ctl if ln.startswith("dc ")]
-    assert dcs == [f"dc vcode_lc 0 63 {1 / lib.CODE_SUBSTEPS:g} vlev 0 3 1 $ pad_p at each level against lc"]
+    assert dcs == [f"dc vcode_lc 0 63 {1 / lib.CODE_SUBSTEPS:g} vlev 0 3 1 $ pad_p and pad_n at each level against lc"]
     ctl, sweeps = ostage.pad_sweeps_control("char_pad", ("z",))
     assert sweeps == [("z", 32, "char_pad_z.dat")] and any(ln.startswith("dc vcode_z 0 31 1 ") for ln in ctl)
     whole, _ = ostage.pad_sweeps_control("char_pad")
