@@ -394,11 +394,12 @@ SENSE_GAIN_LEVEL = 0.3
 SENSE_GAIN_Z = 0.4
 
 
-def pad_stand_in_v(c, level: int) -> tuple[float, float]:
+def pad_stand_in_v(c, level: int | None) -> tuple[float, float]:
     """(pad_p, pad_n) of the stand-in at static level ``level`` (V): PAD_CM_DROP_VCC below vcc,
-    the level's target LEVEL_TARGET_VCC between them (pad_p - pad_n)."""
+    the level's target LEVEL_TARGET_VCC between them (pad_p - pad_n); with ``level`` None both
+    at that common value (no differential: the sense deck's, see write_sense_deck)."""
     cm = c.vcc * (1 - PAD_CM_DROP_VCC)
-    half = c.vcc * LEVEL_TARGET_VCC[level] / 2
+    half = 0.0 if level is None else c.vcc * LEVEL_TARGET_VCC[level] / 2
     return cm + half, cm - half
 
 
@@ -412,7 +413,7 @@ def sense_instance() -> str:
                                                "vcc": "vcc", "vdd": "vdd", "vss": "0"})
 
 
-def cal_side(c, title: str, header: Path, netlist: Path, level: int = 0) -> list[str]:
+def cal_side(c, title: str, header: Path, netlist: Path, level: int | None = 0) -> list[str]:
     """tx_ladder, tx_zrep with the bench precision resistor, tx_sense and tx_cmp (clock low),
     with tx_drv's pads stood in for by sources through PAD_SOURCE_OHM at static level ``level``
     (pad_stand_in_v; write_cal_deck replaces them by one a point)."""
@@ -423,9 +424,11 @@ def cal_side(c, title: str, header: Path, netlist: Path, level: int = 0) -> list
             f"Rext vcc ext {EXT_OHM:g} $ bench precision resistor",
             f"Iib 0 ib {ZREP_IB_A:g}", "Rib ib 0 1meg",
             "xzrep rep ext z0 z1 z2 z3 z4 ib vcc vdd 0 tx_zrep",
-            f"Vpadp padpv 0 {vp:.4f} $ tx_drv's pad_p (drv_p) at level {level}",
+            f"Vpadp padpv 0 {vp:.4f} $ tx_drv's pad_p (drv_p) at level {level}"
+            + (" (None: at the levels' common value, no differential)" if level is None else ""),
             f"Rpadp padpv pad_p {PAD_SOURCE_OHM:g}",
-            f"Vpadn padnv 0 {vn:.4f} $ tx_drv's pad_n (drv_n) at level {level}",
+            f"Vpadn padnv 0 {vn:.4f} $ tx_drv's pad_n (drv_n) at level {level}"
+            + (" (None: at the levels' common value, no differential)" if level is None else ""),
             f"Rpadn padnv pad_n {PAD_SOURCE_OHM:g}",
             sense_instance(),
             "Vclk cclk 0 0", "Rclk cclk clk 1k",
@@ -496,11 +499,15 @@ def cal_values(rec: np.ndarray) -> Cal:
 
 def write_sense_deck(run_dir: Path, header: Path, netlist: Path, c) -> Path:
     """sel steps 1 -> 2 at T_SEL_S (the replica's read to level 0's: pad_p and t3 on the p side,
-    pad_n and t0 on the n side), swap 0 -> 1 at T_SWAP_S; the pads' stand-ins at level 0.
+    pad_n and t0 on the n side), swap 0 -> 1 at T_SWAP_S. The pads' stand-ins at their common
+    value with no differential between them, so that level 0's read sees a - b = 0.18 vcc, its
+    whole target (0.45 V at 2.5 V; at level 0's own nominal pads a - b would be about 0 and the
+    select's step would test the settling of the common mode alone): a large step, the settle
+    time of a read far from its target; the swap then steps in_p - in_n by twice that.
     tx_zrep's rep and ext are stood in for by their Thevenin equivalents (2 kohm from vcc, 0.4 V
     down): its 1240 kit resistors would cost more CPU than the rest of the characterisation; its
     DC values are char_cal's."""
-    lines = cal_side(c, f"trimlevel characterisation: sense settling, corner {c.name}", header, netlist, level=0)
+    lines = cal_side(c, f"trimlevel characterisation: sense settling, corner {c.name}", header, netlist, level=None)
     drop = ZREP_IB_A * 4 * EXT_OHM              # 200 uA through 2 kohm
     out = []
     for ln in lines:

@@ -417,6 +417,16 @@ def test_pad_stand_ins_at_each_level_s_target():
     vp, vn = ch.pad_stand_in_v(c, 0)
     assert vp == pytest.approx(2.5 - 0.675) and vn == pytest.approx(2.5 - 0.225)   # level 0: pad_p lower
     assert [ch.cal_point_level(s) for s in (1, 2, 3, 4, 5)] == [0, 0, 1, 2, 3]
+    # the sense deck's: both at the common value, level 0's read then a whole target from balance
+    vp, vn = ch.pad_stand_in_v(c, None)
+    assert vp == vn == pytest.approx(2.5 - 0.45)
+
+
+def test_sense_deck_steps_level_0_s_read_from_its_whole_target(tmp_path):
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
+    text = ch.write_sense_deck(tmp_path, Path("h.spice"), Path("n.spice"), c).read_text()
+    assert "Vpadp padpv 0 2.0500 " in text and "Vpadn padnv 0 2.0500 " in text
+    assert "xzrep " not in text and "Vrep repv 0 " in text
 
 
 def test_cal_deck_wires_tx_sense_by_its_ports_and_sets_the_pads_a_point(tmp_path):
