@@ -7,7 +7,8 @@
 //                    mc and lc reset to mid-scale 32
 //   start       in   one-cycle pulse: begin a trim (ignored while busy)
 //   abort       in   one-cycle pulse: stop at once; mc and lc go to the results of their last
-//                    finished pairs (mid-scale 32 for a code whose search has not finished one)
+//                    finished pairs (mid-scale 32 for a code whose search has not finished one;
+//                    after an lc pair, mc is the first mc pair's result tracked to that lc)
 //   tol_mc[7:0] in   swap tolerance of an mc pair (codes, tl_regs SWAP_TOL): a pair converges
 //                    when its two results differ by at most this
 //   tol_lc[7:0] in   swap tolerance of an lc pair (codes, tl_regs SWAP_TOL_LC)
@@ -19,14 +20,17 @@
 //   swap_mc     out  sticky from start: an mc pair's two results differed by more than tol_mc
 //   swap_lc     out  sticky from start: an lc pair's two results differed by more than tol_lc
 //   mc[5:0]     out  MSB DAC code: the trial code while its search runs (at most
-//                    LEVEL_CODE_MAX), else the result; 0 .. LEVEL_CODE_MAX
-//   lc[5:0]     out  LSB DAC code: likewise
-//   level[1:0]  out  static level L that the data path must hold while busy (1 or 2)
-//   sel[2:0]    out  sense select: 2 + L while busy (pad_p against ladder tap t_L), else 0
+//                    LEVEL_CODE_MAX), the tracked code m1 + floor((lc - 32) / 2) while the lc
+//                    search runs (clamped to 0 .. LEVEL_CODE_MAX), else the result
+//   lc[5:0]     out  LSB DAC code: the trial code while its search runs, else the result
+//   level[1:0]  out  static level L that the data path must hold while busy (1 or 0)
+//   sel[2:0]    out  sense select: 2 + L while busy (the pads' differential pad_p - pad_n
+//                    against level L's target (t_L - t_(3-L)) / 3), else 0
 //   swap        out  comparator input swap of the search under way, 0 when idle
 //   req         out  comparison request to tl_cmpctl
 //   cmp_done    in   tl_cmpctl: decision ready (one-cycle pulse)
-//   cmp_d       in   tl_cmpctl: d = out_p ^ swap, 1 when pad_p is above its tap
+//   cmp_d       in   tl_cmpctl: d = out_p ^ swap, 1 when the pads' differential level is
+//                    above its target
 //
 // Parameter
 //   LEVEL_CODE_MAX  ceiling of mc and lc, 15 .. 63 (the window search needs 16 codes); 63, the
@@ -77,9 +81,40 @@
 // 0.9968 (0.9682 at sample 3 also in the clean-clone CI run of bedceac, at the ceiling 52: the
 // README's results).
 //
-// Searches, in order: mc at level 1 (lc at mid-scale 32), lc at level 2, mc at level 1 again.
-// d = 1 (pad above its tap) means the pad's drop is too small, so the code is too low: from
-// the MSB, set the trial bit, compare, keep it when d = 1. A trial code above the ceiling is
+// What the trim sets. pad_p - pad_n at static level L is -k s_L (s_L = S, D, -D, -S for
+// L = 0 .. 3; S = IM + IL, D = IM - IL, the MSB and LSB pairs' currents; k = R_t R' / (2 R_t +
+// R'), R_t the 50 ohm termination, R' the far end plus both coils). tx_sense reads it against
+// the ladder's differential targets (t_L - t_(3-L)) / 3, -0.18 and -0.06 of vcc for levels 0
+// and 1: equal levels need S = 3 D, IM = 2 IL, whatever k is (trimlevel: architecture,
+// Calibration and trim). Level 1 (-k D) is set by mc, level 0 (-k S) by lc with mc tracking;
+// levels 2 and 3 are their mirror and are not trimmed.
+//
+// Searches, in order:
+//   1. mc at level 1, lc held at mid-scale 32: m1, the pair's result (mean, below).
+//   2. lc at level 0, mc tracking it at half rate: while lc's trial code is c, mc = clamp(m1 +
+//      floor((c - 32) / 2), 0, LEVEL_CODE_MAX). After the pair, lc is its mean and mc =
+//      clamp(m1 + floor((lc - 32) / 2)).
+//   3. mc at level 1 again (at that lc), a window search: each swap's window is centred on its
+//      own result of search 1 shifted by the same floor((lc - 32) / 2).
+// Why one pass converges: the MSB DAC's step bM is twice the LSB's bL (tx_drv's level-trim
+// scale), so one lc code with half an mc code moves D by bL - bM / 2 = 0 and S by bL + bM / 2
+// = 2 bL. Search 2 therefore moves level 0 alone, with level 1 held where search 1 put it:
+// both equations hold at once when it ends, and search 3 only takes up the floor's rounding
+// (at most half an mc code at level 1) and the curves' departure from that ratio. Searching
+// one code per read instead (lc alone at level 0, or mc at level 0 and lc at level 1) fails:
+// S and D both move by the same amount per unit of IL, so each search moves the other read's
+// error and the passes never settle (docs/failures.md, S24-RFAR).
+// Code per mV at the pads' differential (tl.plant's curves at the ideal codes): mc at level 1
+// 2.34 (ss, ss_cold) to 2.67 (ff) mV a code, 2.50 tt; lc in search 2, mc tracking, the same
+// 2.34 to 2.67 mV a code on average over two codes (one code moves lc alone, about 1.2 mV, the
+// next lc and mc, about 3.5 mV): about 0.4 codes per mV both. These are from PROVISIONAL plant
+// files (the model bench's plant files of commit c035baf, each corner, with the pad_n fields
+// taken as pad_p's mirror, pad_n[L] = pad_p[3 - L], and the new ladder taps) until the
+// characterisation writes the pad_n curves; they are to be taken again from its files.
+//
+// d = 1 (the pads' differential level above its target) means the level is too small (levels
+// 0 and 1 are negative), so the code is too low: from the MSB, set the trial bit, compare,
+// keep it when d = 1. A trial code above the ceiling is
 // driven, and compared, as the ceiling itself, and a result above it counts as the ceiling:
 // the searches keep their comparison counts, and a target not reached at the ceiling ends the
 // search there. Each search runs with swap 0 (c0) and swap 1 (c1) and takes
@@ -90,19 +125,21 @@
 // swap_lc), keeps its mean as the code's result and runs again as a full 6-bit search (both
 // swaps): the trim ends when the last search converges, or on the sequencer's time-out, which
 // reads the causes (tl_seq). A comparator stuck at one output ends the searches of a pair at 0
-// and at the ceiling: swap_mc on the first search.
+// and at the ceiling: swap_mc on the first search. A rerun of the lc pair tracks from the same
+// m1.
 // The first two searches are full 6-bit searches (6 comparisons each way). The third, which
 // only corrects mc for the lc just found, is a 4-bit search each way over 16 codes: the swap 0
-// search's window starts 8 below the first mc pair's swap 0 result, the swap 1 search's 8 below
-// its swap 1 result (each window moved inside 0 .. LEVEL_CODE_MAX), and the first trial of each
-// is that result itself (4 comparisons each way). Each swap has its own window because the
-// comparator's offset is common to both mc pairs: a swap's result in the third search differs
-// from its result in the first by the lc correction alone, while the two swaps' results lie
-// the offset apart either side of the mean (at 3 sigma, 21 mV at a - b, about 5.5 codes of mc
-// each way at 3.7 to 3.9 mV a code), so a window around the mean would spend most of its 16
-// codes on the offset. When either of its swapped results ends at an edge of its window that
-// is not an end of the code range, the target may lie outside it, and the third search starts
-// again as a full 6-bit search (both swaps).
+// search's window starts 8 below the first mc pair's swap 0 result shifted by floor((lc - 32)
+// / 2), the swap 1 search's 8 below its swap 1 result shifted likewise (each shifted result
+// clamped to 0 .. LEVEL_CODE_MAX, each window moved inside 0 .. LEVEL_CODE_MAX), and the first
+// trial of each is that shifted result itself (4 comparisons each way). Each swap has its own
+// window because the comparator's offset is common to both mc pairs: a swap's result in the
+// third search differs from its shifted result in the first by the rounding alone, while the
+// two swaps' results lie the offset apart either side of the mean (at 3 sigma, 30 mV at a - b
+// with the provisional 10 mV sigma of tl_regs' header, about 13 codes of mc each way at 2.34
+// mV a code), so a window around the mean would not hold them. When either of its swapped
+// results ends at an edge of its window that is not an end of the code range, the target may
+// lie outside it, and the third search starts again as a full 6-bit search (both swaps).
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -136,7 +173,7 @@ module tl_ltrim #(
     localparam [5:0] CEIL = LEVEL_CODE_MAX;
 
     localparam [1:0] SRCH_MC1 = 2'd0;   // mc at level 1
-    localparam [1:0] SRCH_LC  = 2'd1;   // lc at level 2
+    localparam [1:0] SRCH_LC  = 2'd1;   // lc at level 0, mc tracking
     localparam [1:0] SRCH_MC2 = 2'd2;   // mc at level 1 again
 
     localparam [5:0] WIN_MID  = 6'd8;   // first trial of the window search (its MSB)
@@ -152,6 +189,7 @@ module tl_ltrim #(
     reg [5:0] c0;                       // result (code) of the swap 0 search
     reg [5:0] r0;                       // the first mc pair's swap 0 result (its window's centre)
     reg [5:0] r1;                       // the first mc pair's swap 1 result
+    reg [5:0] m1;                       // the first mc pair's result (mean): tracking's origin
     reg [5:0] mc_r;
     reg [5:0] lc_r;
 
@@ -176,12 +214,21 @@ module tl_ltrim #(
         win_start = (first < WIN_HALF) ? 6'd0 :
                     (first - WIN_HALF > BASE_TOP) ? BASE_TOP : first - WIN_HALF;
     endfunction
-    wire [5:0] win_base0 = win_start(r0);
-    wire [5:0] win_base1 = win_start(r1);
+    // mc tracking lc: clamp(from + floor((c - 32) / 2), 0, CEIL); the MSB DAC's step is twice
+    // the LSB's, so level 1's differential level k (IM - IL) stays put
+    function automatic [5:0] track(input [5:0] from, input [5:0] c);
+        reg signed [7:0] t;
+        begin
+            t     = $signed({2'b00, from}) + ($signed({2'b00, c} - 8'sd32) >>> 1);
+            track = (t < 0) ? 6'd0 : (t > $signed({2'b00, CEIL})) ? CEIL : t[5:0];
+        end
+    endfunction
+    wire [5:0] win_base0 = win_start(track(r0, mean));  // at the lc pair's end: lc = mean
+    wire [5:0] win_base1 = win_start(track(r1, lc_r));  // in the third search: lc = lc_r
 
-    assign mc    = (busy && !on_lc) ? code : mc_r;
+    assign mc    = !busy ? mc_r : (on_lc ? track(m1, code) : code);
     assign lc    = (busy && on_lc) ? code : lc_r;
-    assign level = on_lc ? 2'd2 : 2'd1;
+    assign level = on_lc ? 2'd0 : 2'd1;
     assign sel   = busy ? {1'b0, level} + 3'd2 : 3'd0;
 
     always @(posedge clk or negedge rst_n) begin
@@ -200,6 +247,7 @@ module tl_ltrim #(
             c0        <= 6'd0;
             r0        <= MID;
             r1        <= MID;
+            m1        <= MID;
             mc_r      <= MID;
             lc_r      <= MID;
             swap      <= 1'b0;
@@ -246,8 +294,12 @@ module tl_ltrim #(
                     mask      <= win ? WIN_MID : MID;
                     swap      <= 1'b1;
                 end else begin                          // pair done: the mean
-                    if (on_lc) lc_r <= mean;
-                    else       mc_r <= mean;
+                    if (on_lc) begin
+                        lc_r <= mean;
+                        mc_r <= track(m1, mean);        // mc tracked to the lc found
+                    end else begin
+                        mc_r <= mean;
+                    end
                     if (out || too_far) begin           // not converged: the causes, again
                         if (on_lc) begin
                             reach_lc  <= reach_lc | out;
@@ -277,9 +329,10 @@ module tl_ltrim #(
                         off       <= WIN_MID;
                         mask      <= WIN_MID;
                         swap      <= 1'b0;
-                    end else begin                      // the lc search, at level 2
+                    end else begin                      // the lc search, at level 0
                         r0        <= c0;                // the first mc pair's results
                         r1        <= decided;
+                        m1        <= mean;
                         srch      <= SRCH_LC;
                         base      <= 6'd0;
                         off       <= MID;

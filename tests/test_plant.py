@@ -1,5 +1,7 @@
-"""tl.plant: decisions from a hand-made linear parameter set with known crossings, swap,
-offset, settling, the analog side's start-up, and the strict reader."""
+"""tl.plant: decisions from a hand-made linear parameter set with known crossings of the pads'
+differential levels (both pads read, their targets from the ladder's tap pairs), the trim's
+order with mc tracking lc, swap, offset, settling, the analog side's start-up, and the strict
+reader (a missing pad_n field fails as a pad_p one does)."""
 
 import copy
 import json
@@ -11,31 +13,50 @@ import pytest
 
 from tl import plant
 
-MC_STEP_V = 0.004               # pad_p per mc code
-LC_STEP_V = 0.002               # pad_p per lc code
 Z_STEP_V = 0.010                # rep per z code
+LADDER_V = [1.0, 1.3, 1.6165, 1.9615]
+TARGET_V = [-0.3205, -0.1055, 0.1055, 0.3205]      # (t_L - t_(3-L)) / 3, by hand
+
+
+def line(at32, slope, n):
+    """at32 + slope (code - 32) for code 0 .. n - 1."""
+    return [at32 + slope * (c - 32) for c in range(n)]
 
 
 def linear_params():
-    """Levels linear in every code, noise 0, offset 0. Crossings by hand:
-    z:  rep(z) = 1.0 + 0.010 z against ext 1.1305: rep above ext from z = 14 on, so the last
-        code not above is 13.
-    mc: pad(1, mc) = 1.4 - 0.004 mc against tap 1.21: above for mc <= 47 (1.212), below at 48.
-    lc: pad(2, lc) = 1.6 - 0.002 lc against tap 1.501: above for lc <= 49 (1.502), below at 50
-        (1.500), so 49."""
-    mc_curve = [1.4 - MC_STEP_V * c for c in range(64)]
-    lc_curve = [1.6 - LC_STEP_V * c for c in range(64)]
-    flat64 = [1.3] * 64
-    flat32 = [1.3] * 32
+    """Levels linear in every code, noise 0, offset 0; levels 2 and 3 the mirror of 1 and 0
+    (pad_n[L] = pad_p[3 - L]). Per code, at the pads:
+
+        | level | pad_p at 32 | pad_n at 32 | pad_p mc, lc   | pad_n mc, lc   | diff mc, lc    |
+        | 0     | 1.2         | 1.5         | -3.0, -1.5 mV  | -1.0, -0.5 mV  | -2.0, -1.0 mV  |
+        | 1     | 1.3         | 1.4         | -3.0, -0.5 mV  | -1.0, -1.5 mV  | -2.0, +1.0 mV  |
+
+    so diff1 = -0.1 - 0.002 (mc - 32) + 0.001 (lc - 32) and diff0 = -0.3 - 0.002 (mc - 32) -
+    0.001 (lc - 32) (V), as -k D and -k S move with IM = 2 IL steps. Targets (ladder 1.0, 1.3,
+    1.6165, 1.9615): level 0 (1.0 - 1.9615) / 3 = -0.3205, level 1 (1.3 - 1.6165) / 3 =
+    -0.1055. Crossings by hand:
+    z:  rep(z) = 1.0 + 0.010 z against ext 1.1305: the last code not above is 13.
+    m1: diff1 at lc 32 above -0.1055 while -0.002 (mc - 32) > -0.0055: mc <= 34 (-0.104; 35
+        gives -0.106, the target crossed by one code).
+    lc: mc = 34 + floor((lc - 32) / 2); diff0 = -0.304 - 0.002 floor(u / 2) - 0.001 u (u =
+        lc - 32) above -0.3205 while that sum > -0.0165: u = 8 (-0.016), not 9 (-0.017): lc 40,
+        mc tracked to 38. (lc alone, mc held at 34, would give u = 16: lc 48.)
+    mc: diff1 at lc 40 above -0.1055 while -0.002 (mc - 32) > -0.0135: mc 38."""
+    def curves(levels, n):
+        return [line(a, k, n) for a, k in levels]
     return {
         "note": "hand-made linear test set",
-        "ladder_v": [1.0, 1.21, 1.501, 1.7],
+        "ladder_v": list(LADDER_V),
         "ext_v": 1.1305,
         "rep_v": [1.0 + Z_STEP_V * z for z in range(32)],
-        "pad_p_ref_v": [1.3, mc_curve[32], lc_curve[32], 1.3],
-        "pad_p_mc_v": [flat64, mc_curve, flat64, flat64],
-        "pad_p_lc_v": [flat64, flat64, lc_curve, flat64],
-        "pad_p_z_v": [flat32, flat32, flat32, flat32],
+        "pad_p_ref_v": [1.2, 1.3, 1.4, 1.5],
+        "pad_p_mc_v": curves([(1.2, -0.003), (1.3, -0.003), (1.4, -0.001), (1.5, -0.001)], 64),
+        "pad_p_lc_v": curves([(1.2, -0.0015), (1.3, -0.0005), (1.4, -0.0015), (1.5, -0.0005)], 64),
+        "pad_p_z_v": curves([(1.2, 0.0), (1.3, 0.0), (1.4, 0.0), (1.5, 0.0)], 32),
+        "pad_n_ref_v": [1.5, 1.4, 1.3, 1.2],
+        "pad_n_mc_v": curves([(1.5, -0.001), (1.4, -0.001), (1.3, -0.003), (1.2, -0.003)], 64),
+        "pad_n_lc_v": curves([(1.5, -0.0005), (1.4, -0.0015), (1.3, -0.0005), (1.2, -0.0015)], 64),
+        "pad_n_z_v": curves([(1.5, 0.0), (1.4, 0.0), (1.3, 0.0), (1.2, 0.0)], 32),
         "cmp_offset_v": 0.0,
         "cmp_offset_sigma_v": 0.005,
         "cmp_noise_v_rms": 0.0,
@@ -63,23 +84,62 @@ def decide_at(pl, t, **inputs):
 
 # ------------------------------------------------------------------ known crossings
 
+def test_targets_and_differential_by_hand():
+    p = plant.params_from_dict(linear_params())
+    assert plant.TAP_LEG_RATIO == pytest.approx(1 / 3)
+    assert [plant.target_v(p, k) for k in range(4)] == pytest.approx(TARGET_V, abs=1e-12)
+    # level 1 at mc 34, lc 40: pad_p 1.3 - 0.006 - 0.004 = 1.290, pad_n 1.4 - 0.002 - 0.012 =
+    # 1.386; level 0 at mc 38, lc 40: pad_p 1.2 - 0.018 - 0.012 = 1.170, pad_n 1.5 - 0.006 -
+    # 0.004 = 1.490
+    assert plant.pad_v(p, 1, 34, 40, 16) == pytest.approx(1.290)
+    assert plant.pad_v(p, 1, 34, 40, 16, pad="n") == pytest.approx(1.386)
+    assert plant.pad_diff_v(p, 1, 34, 40, 16) == pytest.approx(-0.096)
+    assert plant.pad_diff_v(p, 0, 38, 40, 16) == pytest.approx(-0.320)
+    # sel 2 + k: a - b = diff - target_k
+    assert plant.sense_v(p, 2, 16, 38, 40, 0) == pytest.approx(-0.320 + 0.3205)
+    assert plant.sense_v(p, 3, 16, 34, 40, 1) == pytest.approx(-0.096 + 0.1055)
+    with pytest.raises(plant.PlantError):
+        plant.pad_v(p, 1, 32, 32, 16, pad="q")
+
+
+def test_tracked_mc_is_half_rate_with_floor_and_clamps():
+    assert plant.tracked_mc(34, 32) == 34
+    assert plant.tracked_mc(34, 40) == 38 and plant.tracked_mc(34, 41) == 38
+    assert plant.tracked_mc(34, 9) == 34 - 12          # floor(-23 / 2) = -12, not -11
+    assert plant.tracked_mc(34, 31) == 33
+    assert plant.tracked_mc(3, 0) == 0                  # 3 - 16: clamped at 0
+    assert plant.tracked_mc(60, 63) == 63               # 60 + 15: clamped at the ceiling
+    assert plant.tracked_mc(50, 48, code_max=52) == 52  # 50 + 8 at a ceiling of 52
+
+
 def test_ideal_codes_by_hand():
     ideal = plant.ideal_codes(plant.params_from_dict(linear_params()))
-    assert ideal == plant.IdealCodes(z=13, mc=47, lc=49)
+    assert ideal == plant.IdealCodes(z=13, mc=38, lc=40)
+
+
+def test_ideal_codes_read_pad_n():
+    # pad_n's level 1 0.010 V lower (pad_p unchanged): diff1 0.010 higher. m1: -0.002 (mc - 32)
+    # > -0.0155: 39. lc: diff0 = -0.314 - 0.002 floor(u / 2) - 0.001 u > -0.3205, the sum above
+    # -0.0065: u 3 (-0.005), not 4 (-0.008): lc 35. mc at lc 35: -0.002 (mc - 32) > -0.0185: 41.
+    # A plant that read pad_p alone would not see the change.
+    data = linear_params()
+    data["pad_n_ref_v"][1] -= 0.010
+    assert plant.ideal_codes(plant.params_from_dict(data)) == plant.IdealCodes(z=13, mc=41, lc=35)
 
 
 def test_ideal_level_codes_follow_the_z_given():
-    # pad_p at level 1 moved by z: V_z[1](z) = 1.3 + 0.008 (z - 16), so the level is 0.008 V
-    # higher a code of z. At z 13 (the ideal): pad(1, mc) = 1.4 - 0.024 - 0.004 mc, above the
-    # tap 1.21 for mc <= 41; at z 14 (0.008 V higher, two codes of mc) up to 43; at z 12 up
-    # to 39. Level 2 does not move with z here: lc 49 at every z.
+    # pad_n at level 1 moved by z: V_n,z[1](z) = 1.4 - 0.002 (z - 16), so diff1 is 0.002 V
+    # higher a code of z. At z 13 (the ideal): diff1 0.006 lower: m1 31, lc: diff0 = -0.298 -
+    # 0.002 floor(u / 2) - 0.001 u > -0.3205 up to u = 11: lc 43; mc at lc 43: -0.002 (mc - 32)
+    # > -0.0105: 37. At z 14 (0.004 lower): m1 32, lc 42, mc 37. At z 12 (0.008 lower): m1 30,
+    # lc 44, mc 36.
     data = linear_params()
-    data["pad_p_z_v"][1] = [1.3 + 0.008 * (z - 16) for z in range(32)]
+    data["pad_n_z_v"][1] = [1.4 - 0.002 * (z - 16) for z in range(32)]
     p = plant.params_from_dict(data)
-    assert plant.ideal_codes(p) == plant.IdealCodes(z=13, mc=41, lc=49)
-    assert plant.ideal_codes(p, z=13) == plant.IdealCodes(z=13, mc=41, lc=49)
-    assert plant.ideal_codes(p, z=14) == plant.IdealCodes(z=14, mc=43, lc=49)
-    assert plant.ideal_codes(p, z=12) == plant.IdealCodes(z=12, mc=39, lc=49)
+    assert plant.ideal_codes(p) == plant.IdealCodes(z=13, mc=37, lc=43)
+    assert plant.ideal_codes(p, z=13) == plant.IdealCodes(z=13, mc=37, lc=43)
+    assert plant.ideal_codes(p, z=14) == plant.IdealCodes(z=14, mc=37, lc=42)
+    assert plant.ideal_codes(p, z=12) == plant.IdealCodes(z=12, mc=36, lc=44)
     for bad in (-1, 32, 13.0, True, "13"):
         with pytest.raises(plant.PlantError):
             plant.ideal_codes(p, z=bad)
@@ -91,28 +151,44 @@ def test_termination_decision_flips_between_13_and_14():
     assert decide_at(pl, 2000, sel=1, z=14) == 1        # rep 1.140 above
 
 
-def test_level_decision_flips_between_47_and_48():
+def test_level_1_decision_flips_between_34_and_35_both_swaps():
+    # diff1 at lc 32: -0.104 at mc 34 (above -0.1055: d = 1), -0.106 at 35
     pl = awake_plant()
-    assert decide_at(pl, 0, sel=3, level=1, mc=47) == 1     # pad 1.212 above tap 1.21
-    assert decide_at(pl, 2000, sel=3, level=1, mc=48) == 0  # pad 1.208 below
+    assert decide_at(pl, 0, sel=3, level=1, mc=34) == 1
+    assert decide_at(pl, 2000, sel=3, level=1, mc=35) == 0
+    assert decide_at(pl, 4000, sel=3, level=1, mc=34, swap=1) == 0     # out_p inverted
+    assert decide_at(pl, 6000, sel=3, level=1, mc=35, swap=1) == 1
 
 
-def test_lc_decision_at_level_2():
+def test_level_0_decision_flips_between_lc_40_and_41_both_swaps():
+    # mc 38: diff0 = -0.312 - 0.001 (lc - 32): -0.320 at 40 (above -0.3205), -0.321 at 41
     pl = awake_plant()
-    assert decide_at(pl, 0, sel=4, level=2, lc=49) == 1
-    assert decide_at(pl, 2000, sel=4, level=2, lc=51) == 0
+    assert decide_at(pl, 0, sel=2, level=0, mc=38, lc=40) == 1
+    assert decide_at(pl, 2000, sel=2, level=0, mc=38, lc=41) == 0
+    assert decide_at(pl, 4000, sel=2, level=0, mc=38, lc=40, swap=1) == 0
+    assert decide_at(pl, 6000, sel=2, level=0, mc=38, lc=41, swap=1) == 1
+
+
+def test_mirror_levels_against_their_targets():
+    # level 2 is level 1's mirror: diff2 = +0.1 + 0.002 (mc - 32) - 0.001 (lc - 32) against
+    # +0.1055: below at mc 34 (0.104), above at 35 (0.106); level 3 likewise against +0.3205
+    pl = awake_plant()
+    assert decide_at(pl, 0, sel=4, level=2, mc=34) == 0
+    assert decide_at(pl, 2000, sel=4, level=2, mc=35) == 1
+    assert decide_at(pl, 4000, sel=5, level=3, mc=38, lc=40) == 0       # +0.320
+    assert decide_at(pl, 6000, sel=5, level=3, mc=38, lc=41) == 1       # +0.321
 
 
 def test_level_against_another_tap():
-    # level 1 held, compared with tap t_2 (sel 4): pad 1.272 at mc 32 is below 1.501
+    # level 1 held, compared with level 2's target (sel 4): diff1 -0.1 at mc 32 is below +0.1055
     pl = awake_plant()
     assert decide_at(pl, 0, sel=4, level=1, mc=32) == 0
 
 
 def test_swap_inverts_out_p():
     pl = awake_plant()
-    assert decide_at(pl, 0, sel=3, level=1, mc=40, swap=0) == 1
-    assert decide_at(pl, 2000, sel=3, level=1, mc=40, swap=1) == 0
+    assert decide_at(pl, 0, sel=3, level=1, mc=30, swap=0) == 1
+    assert decide_at(pl, 2000, sel=3, level=1, mc=30, swap=1) == 0
     assert decide_at(pl, 4000, sel=3, level=1, mc=55, swap=1) == 1
 
 
@@ -125,14 +201,14 @@ def test_offset_is_common_to_both_swaps():
 
 
 def test_offset_moves_the_crossing_by_offset_over_step():
-    # +10 mV on a - b at swap 0: out_p = 1 while pad > 1.200, i.e. mc < 50 (2.5 codes of 4 mV
-    # beyond the crossing at 47/48); with swap 1 the same offset works the other way
+    # +10 mV on a - b at swap 0: out_p = 1 while diff1 > -0.1155, i.e. mc <= 39 (5 codes of 2 mV
+    # beyond the crossing at 34/35); with swap 1 the same offset works the other way
     pl = awake_plant(offset_v=0.010)
-    assert decide_at(pl, 0, sel=3, level=1, mc=49) == 1      # pad 1.204
-    assert decide_at(pl, 2000, sel=3, level=1, mc=51) == 0   # pad 1.196
-    # swap 1: out_p = 1 when 1.21 - pad + 0.010 > 0, i.e. pad < 1.220: mc > 45
-    assert decide_at(pl, 4000, sel=3, level=1, mc=44, swap=1) == 0   # pad 1.224
-    assert decide_at(pl, 6000, sel=3, level=1, mc=46, swap=1) == 1   # pad 1.216
+    assert decide_at(pl, 0, sel=3, level=1, mc=39) == 1      # diff -0.114
+    assert decide_at(pl, 2000, sel=3, level=1, mc=40) == 0   # diff -0.116
+    # swap 1: out_p = 1 when -0.1055 - diff + 0.010 > 0, i.e. diff < -0.0955: mc >= 30
+    assert decide_at(pl, 4000, sel=3, level=1, mc=29, swap=1) == 0   # diff -0.094
+    assert decide_at(pl, 6000, sel=3, level=1, mc=30, swap=1) == 1   # diff -0.096
 
 
 def test_file_offset_is_used_when_none_given():
@@ -163,9 +239,9 @@ def test_noise_is_seeded_and_has_the_stated_rms():
 
 def test_code_change_seen_only_after_its_settle_time():
     pl = awake_plant()
-    pl.set_inputs(0.0, sel=3, level=1, mc=40)           # pad above its tap
+    pl.set_inputs(0.0, sel=3, level=1, mc=30)           # level 1 above its target
     assert pl.decide(500.0) == 1
-    pl.set_inputs(1000.0, mc=60)                        # pad below its tap, 50 ns to settle
+    pl.set_inputs(1000.0, mc=60)                        # below it, 50 ns to settle
     assert pl.decide(1049.0) == 1                       # the old code still decides
     assert pl.decide(1051.0) == 0
 
@@ -216,32 +292,41 @@ def test_analog_side_off_until_bias_settles_then_wake_settle():
 
 def test_lsb_scale_keeps_code_0_and_scales_the_drop():
     p = plant.params_from_dict(linear_params())
-    lc_curve = p.pad_p_lc_v[2]
-    assert plant.pad_v(p, 2, 32, 0, 16, 0.5) == pytest.approx(lc_curve[0])
-    assert plant.pad_v(p, 2, 32, 40, 16, 1.0) == pytest.approx(lc_curve[40])
-    # half the drop from code 0: 1.6 - 0.5 x 0.002 x 60
-    assert plant.pad_v(p, 2, 32, 60, 16, 0.5) == pytest.approx(1.6 - 0.5 * LC_STEP_V * 60)
+    for pad in plant.PADS:
+        lc_curve = (p.pad_p_lc_v if pad == "p" else p.pad_n_lc_v)[0]
+        assert plant.pad_v(p, 0, 32, 0, 16, 0.5, pad) == pytest.approx(lc_curve[0])
+        assert plant.pad_v(p, 0, 32, 40, 16, 1.0, pad) == pytest.approx(lc_curve[40])
+    # half the drop from code 0 on both pads: pad_p 1.248 - 0.5 x 0.0015 x 60, pad_n 1.516 -
+    # 0.5 x 0.0005 x 60
+    assert plant.pad_v(p, 0, 32, 60, 16, 0.5) == pytest.approx(1.248 - 0.5 * 0.0015 * 60)
+    assert plant.pad_v(p, 0, 32, 60, 16, 0.5, "n") == pytest.approx(1.516 - 0.5 * 0.0005 * 60)
 
 
 def test_lsb_scale_puts_lc_out_of_reach():
-    # half the LSB current: pad at lc 63 is 1.537, still above the tap 1.501, so at every
-    # code the trim searches: lc ends at the top of the search, the ceiling (63, the DAC's full
-    # scale; or a lower ceiling given)
+    # half the LSB current: the lc deviation is 0.032 - 0.0005 lc at level 0 and -0.016 +
+    # 0.0005 lc at level 1 (V, the pads' differential). m1: diff1 at lc 32 is -0.116 - 0.002
+    # (mc - 32) > -0.1055 for mc <= 26. Level 0 at lc 63, mc tracked to 26 + 15 = 41: -0.3 -
+    # 0.018 + 0.032 - 0.0315 = -0.3175, still above the target -0.3205, so at every code the
+    # trim searches: lc ends at the top of the search, the ceiling (63, the DAC's full scale; at
+    # a ceiling of 52, mc 36: -0.302)
     p = plant.params_from_dict(linear_params())
     assert plant.LEVEL_CODE_MAX == 63
     assert plant.ideal_codes(p, lsb_scale=0.5).lc == plant.LEVEL_CODE_MAX
     assert plant.ideal_codes(p, lsb_scale=0.5, code_max=52).lc == 52
+    assert plant.ideal_codes(p, lsb_scale=1.0).lc == 40
 
 
 # ------------------------------------------------------------------ the ceiling
 
 def test_ideal_codes_stop_at_the_ceiling():
-    # crossings by hand at mc 47, lc 49 (linear_params): a ceiling of 48 keeps mc and stops
-    # lc at 48 (pad 1.504 there, still above its tap); 45 stops both
+    # crossings by hand at m1 34, lc 40, mc 38 (linear_params). A ceiling of 39 stops lc at 39
+    # (diff0 -0.317 there with mc 37, above its target), mc at lc 39: 38; 37: lc 37, mc 37 (its
+    # crossing at lc 37); 33: m1 33, lc 33, mc 33 (its crossing at 35)
     p = plant.params_from_dict(linear_params())
-    assert plant.ideal_codes(p, code_max=48) == plant.IdealCodes(z=13, mc=47, lc=48)
-    assert plant.ideal_codes(p, code_max=45) == plant.IdealCodes(z=13, mc=45, lc=45)
-    assert plant.ideal_codes(p, code_max=63) == plant.IdealCodes(z=13, mc=47, lc=49)
+    assert plant.ideal_codes(p, code_max=39) == plant.IdealCodes(z=13, mc=38, lc=39)
+    assert plant.ideal_codes(p, code_max=37) == plant.IdealCodes(z=13, mc=37, lc=37)
+    assert plant.ideal_codes(p, code_max=33) == plant.IdealCodes(z=13, mc=33, lc=33)
+    assert plant.ideal_codes(p, code_max=63) == plant.IdealCodes(z=13, mc=38, lc=40)
     for bad in (0, 64, -1):
         with pytest.raises(plant.PlantError):
             plant.ideal_codes(p, code_max=bad)
@@ -293,7 +378,8 @@ def write(tmp_path, data, text=None):
 
 def test_reads_a_good_file_and_the_characterised_ones(tmp_path):
     p = plant.load_params(write(tmp_path, linear_params()))
-    assert p.ladder_v == (1.0, 1.21, 1.501, 1.7)
+    assert p.ladder_v == tuple(LADDER_V)
+    assert p.pad_n_ref_v == (1.5, 1.4, 1.3, 1.2)
     assert p.note == "hand-made linear test set"
     for corner in ("tt", "ss", "ff", "ss_cold"):
         q = plant.load_params(f"tests/cases/plant_{corner}.json")
@@ -306,6 +392,14 @@ def test_reads_a_good_file_and_the_characterised_ones(tmp_path):
 @pytest.mark.parametrize("change,message", [
     (lambda d: d.pop("ext_v"), "missing key"),
     (lambda d: d.pop("pad_p_z_v"), "missing key"),
+    (lambda d: d.pop("pad_n_ref_v"), "missing key.*pad_n_ref_v"),
+    (lambda d: d.pop("pad_n_mc_v"), "missing key.*pad_n_mc_v"),
+    (lambda d: d.pop("pad_n_lc_v"), "missing key.*pad_n_lc_v"),
+    (lambda d: d.pop("pad_n_z_v"), "missing key.*pad_n_z_v"),
+    (lambda d: d["pad_n_mc_v"][3].pop(), "pad_n_mc_v\\[3\\]: expected 64 entries, got 63"),
+    (lambda d: d["pad_n_z_v"].pop(), "pad_n_z_v: expected 4 entries"),
+    (lambda d: d["pad_n_lc_v"][0].__setitem__(7, math.inf), "not a finite number"),
+    (lambda d: d["pad_n_ref_v"].__setitem__(2, "1.3"), "not a number"),
     (lambda d: d.update(extra_v=1.0), "unknown key"),
     (lambda d: d["rep_v"].pop(), "expected 32 entries, got 31"),
     (lambda d: d["pad_p_mc_v"][2].append(1.0), "expected 64 entries, got 65"),

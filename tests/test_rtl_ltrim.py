@@ -1,15 +1,21 @@
-"""tl_ltrim in Icarus (tb/ltrim/tb_ltrim.sv, self-checking): the third search, mc in a 16-code
-window around each swap's first result, finds a target inside the window in 4 comparisons each way,
-falls back to a full 6-bit search when its result sits at a window edge inside the code range
-(target below or above the window), and flags mc out of reach at the end of the range, then
-runs the pair again until aborted; swapped results within the tolerance converge, beyond it
-they run again with swap_mc; swaps 7 codes either side of the target (a 3 sigma offset) keep
-each swap's third search inside its own window (no full search). The
-top of the range is the ceiling LEVEL_CODE_MAX: a target at it is found (the window ends
-there), one above it ends at it with the reach flag (mc, lc, and mc after the window), and no
-code above it is ever driven. The bench runs at the default ceiling (63) and at a ceiling of
-52 given as a parameter, where trials above the ceiling exist: there a copy whose trial code
-is not clamped (tests/faults/ltrim_trial_unclamped.patch) must fail."""
+"""tl_ltrim in Icarus (tb/ltrim/tb_ltrim.sv, self-checking). The lc search at level 0 with mc
+tracking it at half rate: at every comparison of that search mc equals clamp(m1 + floor((c -
+32) / 2), 0, LEVEL_CODE_MAX) for trial codes c at, above and below 32 (floor, not truncation,
+below), clamped at 0 and at the ceiling; after the lc pair (an abort in the third search) lc is
+the pair's mean and mc that mean's tracked code (the result pair, at lc 49 and 9). The third
+search, mc in a 16-code window around each swap's first result shifted by floor((lc - 32) / 2),
+finds a target inside the shifted window in 4 comparisons each way (above and below lc 32,
+where an unshifted window would miss it), falls back to a full 6-bit search when its result
+sits at a window edge inside the code range (target below or above the window), and flags mc
+out of reach at the end of the range, then runs the pair again until aborted; swapped results
+within the tolerance (35, tl_regs' reset value) converge, beyond it they run again with
+swap_mc; swaps 12 codes either side of the target (about a 3 sigma offset) keep each swap's
+third search inside its own window (no full search). Only levels 1 and 0 are held while busy,
+with sel 2 + level. The top of the range is the ceiling LEVEL_CODE_MAX: a target at it is found
+(the window ends there), one above it ends at it with the reach flag (mc, lc, and mc after the
+window), and no code above it is ever driven. The bench runs at the default ceiling (63) and
+at a ceiling of 52 given as a parameter, where trials above the ceiling exist: there a copy
+whose trial code is not clamped (tests/faults/ltrim_trial_unclamped.patch) must fail."""
 
 import re
 import shutil
@@ -20,10 +26,11 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 FAULT = REPO / "tests" / "faults" / "ltrim_trial_unclamped.patch"
-CHECKS = ("window_inside", "window_below_edge", "window_above_edge", "window_at_range_end",
-          "ceiling_reached", "mc_over_ceiling", "lc_over_ceiling", "window_then_over_ceiling",
-          "swap_within_tolerance", "window_per_swap", "swap_beyond_tolerance",
-          "never_above_ceiling")
+CHECKS = ("window_inside", "track_at_and_above_32", "window_shifted_down", "track_below_32",
+          "result_pair", "window_below_edge", "window_above_edge", "window_at_range_end",
+          "track_clamped_at_0", "ceiling_reached", "track_clamped_at_ceiling", "mc_over_ceiling",
+          "lc_over_ceiling", "window_then_over_ceiling", "swap_within_tolerance",
+          "window_per_swap", "swap_beyond_tolerance", "levels_0_and_1", "never_above_ceiling")
 
 
 def run_bench(root, work, ceiling):
@@ -41,7 +48,7 @@ def test_level_trim_bench_passes(tmp_path, ceiling, shown):
     done = run_bench(REPO, tmp_path, ceiling)
     assert done.returncode == 0, done.stdout + done.stderr
     assert f"tb_ltrim: ceiling {shown}" in done.stdout
-    assert re.search(r"^checks 12 failed 0$", done.stdout, re.M), done.stdout
+    assert re.search(rf"^checks {len(CHECKS)} failed 0$", done.stdout, re.M), done.stdout
     for name in CHECKS:
         assert f"CHECK {name}: ok" in done.stdout
 

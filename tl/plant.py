@@ -4,48 +4,69 @@ It reads the block characterisation at one corner from a parameter file (JSON, t
 architecture, "Calibration and trim") and answers each comparator clock edge with the
 decision that tx_cmp would give for the codes, select, swap and static level present.
 
-| quantity                                        | symbol        | name in code / file         | unit |
-|-------------------------------------------------|---------------|-----------------------------|------|
-| ladder tap k (target of static level k)         | V_t[k]        | ``ladder_v[k]``             | V    |
-| precision resistor node                         | V_ext         | ``ext_v``                   | V    |
-| replica node against the termination code z     | V_rep(z)      | ``rep_v[z]``                | V    |
-| pad_p at static level L, mc = lc = 32, z = 16   | V_ref[L]      | ``pad_p_ref_v[L]``          | V    |
-| pad_p against mc (lc = 32, z = 16)              | V_mc[L](mc)   | ``pad_p_mc_v[L][mc]``       | V    |
-| pad_p against lc (mc = 32, z = 16)              | V_lc[L](lc)   | ``pad_p_lc_v[L][lc]``       | V    |
-| pad_p against z (mc = lc = 32)                  | V_z[L](z)     | ``pad_p_z_v[L][z]``         | V    |
-| comparator offset, referred to a - b at swap 0  | V_os          | ``cmp_offset_v``            | V    |
-| spread of that offset (one sigma)               | sigma_os      | ``cmp_offset_sigma_v``      | V    |
-| comparator input noise, rms                     | sigma_n       | ``cmp_noise_v_rms``         | V    |
-| settle of the bias after the first wake-up      | T_bias        | ``bias_settle_ns``          | ns   |
-| settle after a change of mc or lc               | T_code        | ``code_settle_ns``          | ns   |
-| settle after a change of z                      | T_z           | ``z_settle_ns``             | ns   |
-| settle after a change of sel or swap            | T_sense       | ``sense_settle_ns``         | ns   |
-| settle of the bias after a later wake-up        | T_wake        | ``wake_settle_ns``          | ns   |
-| comparator decision time after its clock rises  | T_dec         | ``cmp_decision_ns``         | ns   |
-| LSB pair's current, scaled (case input)         | s             | ``lsb_scale``               | 1    |
+| quantity                                        | symbol         | name in code / file         | unit |
+|-------------------------------------------------|----------------|-----------------------------|------|
+| ladder tap k, as tx_sense loads it at sel 2 + k | V_t[k]         | ``ladder_v[k]``             | V    |
+| precision resistor node                         | V_ext          | ``ext_v``                   | V    |
+| replica node against the termination code z     | V_rep(z)       | ``rep_v[z]``                | V    |
+| pad_p at static level L, mc = lc = 32, z = 16   | V_p,ref[L]     | ``pad_p_ref_v[L]``          | V    |
+| pad_p against mc (lc = 32, z = 16)              | V_p,mc[L](mc)  | ``pad_p_mc_v[L][mc]``       | V    |
+| pad_p against lc (mc = 32, z = 16)              | V_p,lc[L](lc)  | ``pad_p_lc_v[L][lc]``       | V    |
+| pad_p against z (mc = lc = 32)                  | V_p,z[L](z)    | ``pad_p_z_v[L][z]``         | V    |
+| pad_n (tx_drv's, stage side) likewise           | V_n,...        | ``pad_n_ref_v``, ``pad_n_mc_v``, ``pad_n_lc_v``, ``pad_n_z_v`` | V |
+| tap-leg to pad-leg conductance of tx_sense      | g_q / g_h      | ``TAP_LEG_RATIO`` (1/3)     | 1    |
+| comparator offset, referred to a - b at swap 0  | V_os           | ``cmp_offset_v``            | V    |
+| spread of that offset (one sigma)               | sigma_os       | ``cmp_offset_sigma_v``      | V    |
+| comparator input noise, rms                     | sigma_n        | ``cmp_noise_v_rms``         | V    |
+| settle of the bias after the first wake-up      | T_bias         | ``bias_settle_ns``          | ns   |
+| settle after a change of mc or lc               | T_code         | ``code_settle_ns``          | ns   |
+| settle after a change of z                      | T_z            | ``z_settle_ns``             | ns   |
+| settle after a change of sel or swap            | T_sense        | ``sense_settle_ns``         | ns   |
+| settle of the bias after a later wake-up        | T_wake         | ``wake_settle_ns``          | ns   |
+| comparator decision time after its clock rises  | T_dec          | ``cmp_decision_ns``         | ns   |
+| LSB pair's current, scaled (case input)         | s              | ``lsb_scale``               | 1    |
 
-Every voltage is at the sense inputs ``a`` and ``b`` before tx_sense's level shift. The
-file may carry one more key, ``note`` (a string: how it was made); any other key, a missing
-key, a list of the wrong length or a value that is not a finite number fails with a message.
+The pad_n fields have the pad_p fields' shapes (4; 4 x 64; 4 x 64; 4 x 32) and meaning, for
+tx_drv's pad_n on the coil's stage side (drv_n, the node tx_sense reads, as pad_p is drv_p).
+The file may carry one more key, ``note`` (a string: how it was made); any other key, a missing
+key (a pad_n field as much as a pad_p one), a list of the wrong length or a value that is not a
+finite number fails with a message.
 
-**Sense inputs** (select code ``sel``; tx_sense's table):
+**Sense inputs** (select code ``sel``; tx_sense's table). tx_sense sums, on each side, its pad
+leg (bus h) and its tap leg (bus q) into its input through conductances 3 : 1 (with the ground
+leg, in = 0.3 v(h) + 0.1 v(q)); at sel 2 + k the p side takes pad_p and tap t_(3-k), the n side
+pad_n and tap t_k, so in_p - in_n = 0.3 ((V_p - V_n) - (V_t[k] - V_t[3-k]) / 3). The plant
+works in the pads' differential, a - b, the gain 0.3 divided out:
 
-    sel = 0:       a = b                           (nothing is decided: offset and noise only)
+    sel = 0:       a = b                              (nothing is decided: offset and noise only)
     sel = 1:       a = V_rep(z),  b = V_ext
-    sel = 2 + k:   a = V_pad(L),  b = V_t[k]       (L: the static level on the plane streams)
+    sel = 2 + k:   a = V_p(L) - V_n(L),
+                   b = TAP_LEG_RATIO (V_t[k] - V_t[3 - k])    (L: the static level on the planes)
 
-    V_pad(L) = V_ref[L] + (V_mc[L](mc) - V_mc[L](32))
-                        + (s (V_lc[L](lc) - V_lc[L](0)) - (V_lc[L](32) - V_lc[L](0)))
-                        + (V_z[L](z) - V_z[L](16))
+    V_p(L) = V_p,ref[L] + (V_p,mc[L](mc) - V_p,mc[L](32))
+                        + (s (V_p,lc[L](lc) - V_p,lc[L](0)) - (V_p,lc[L](32) - V_p,lc[L](0)))
+                        + (V_p,z[L](z) - V_p,z[L](16))
 
-The static level is the reference plus the three deviations taken one at a time (the
+and V_n(L) by the same formula from the pad_n fields (the same s on both). b is the target of
+level k's differential level: with tx_ladder's taps (drops below top 0.63, 0.45, 0.27, 0.09 of
+vcc for t0 .. t3) it is -0.18, -0.06, +0.06, +0.18 of vcc for k = 0 .. 3. ladder_v[3 - k] holds
+at sel 2 + k as at sel 2 + (3 - k): either select loads t_k and t_(3-k) through one tap leg each.
+Each pad's level is the reference plus the three deviations taken one at a time (the
 contract's approximation); each deviation is taken from its own curve's value at the
-reference code. The LSB pair's drop on pad_p, counted from lc = 0 (no DAC current), is
+reference code. The LSB pair's drop on a pad, counted from lc = 0 (no DAC current), is
 scaled by s (s = 1: the file as it is; s < 1: a weak LSB tail).
 
-**Decision**: in_p - in_n = (a - b) when swap = 0, (b - a) when swap = 1, and
+**Decision**: in_p - in_n = (a - b) when swap = 0, (b - a) when swap = 1 (in the pads'
+differential, as above), and
 
     out_p = 1  if  in_p - in_n + V_os + n > 0,  n ~ N(0, sigma_n^2)  (seeded generator)
+
+V_os and sigma_n are referred to a - b, one figure for both selects: an approximation. The
+level read's gain (0.3) is the smaller of the two (sel 1's is 0.4), so the comparator's own
+offset and noise referred through it is the larger; the file's figures are the level read's.
+d = out_p xor swap = 1 when the pads' differential level is above its target: for levels 0
+and 1 (negative differential levels, pad_p below pad_n) the level is too small, the code too
+low.
 
 **Settling** (simplification): each input is delayed by its settle time, one per cause as the
 logic's waits are (tl_cmpctl):
@@ -59,7 +80,7 @@ logic's waits are (tl_cmpctl):
     | static level L                | T_level = max(T_code, T_sense) | wait_level        |
 
 A comparison made less than that time after a change decides on the value before that change.
-A change of static level moves pad_p by a whole level step (about a tenth of a volt) with the
+A change of static level moves the pads by a whole level step (about a tenth of a volt) with the
 sense path connected, so it must settle through tx_sense as a select change does, besides the
 output stage's own settle: T_level is the longer of the two (the file has no figure of its
 own for it). The sense path has no intermediate values: before the settle time the old value
@@ -76,6 +97,10 @@ reset), high from T_dec after the clock rises until the clock falls:
 carries (``fault``): ``"stuck0"`` or ``"stuck1"``, out_p held at 0 or 1 whatever its inputs
 (it still decides: dec as above); ``"no_decision"``, the latch never regenerates: dec stays 0
 and ``decision_ns()`` is None (out_p is then the last value it held, 0 from reset).
+
+**The trim's order** (tl_ltrim's header; ``ideal_codes``): mc at level 1 (lc 32); lc at level
+0 with mc tracking it, mc = clamp(m1 + floor((lc - 32) / 2), 0, LEVEL_CODE_MAX) (``tracked_mc``,
+m1 the first mc result); mc at level 1 again at that lc.
 """
 
 import json
@@ -96,6 +121,10 @@ LEVELS = 4
 Z_REF = 16                      # z of the reference curves
 DAC_REF = 32                    # mc, lc of the reference curves
 DEFAULT_SEED = 1                # fixed seed of the comparator noise
+# tx_sense's tap leg to pad leg conductance, g_b / g_a = 1 / 3 (its header: R_b 30 units, R_a 10
+# units): at sel 2 + k the comparator balances when pad_p - pad_n = (t_k - t_(3-k)) / 3
+TAP_LEG_RATIO = 1.0 / 3.0
+TRIMMED_LEVELS = (1, 0)         # the levels tl_ltrim trims: mc at 1, lc at 0 (2 and 3 mirror)
 FAULTS = (None, "stuck0", "stuck1", "no_decision")      # comparator faults (case inputs)
 
 # key: shape (None: a scalar)
@@ -107,6 +136,10 @@ _SHAPES = {
     "pad_p_mc_v": (LEVELS, DAC_CODES),
     "pad_p_lc_v": (LEVELS, DAC_CODES),
     "pad_p_z_v": (LEVELS, Z_CODES),
+    "pad_n_ref_v": (LEVELS,),
+    "pad_n_mc_v": (LEVELS, DAC_CODES),
+    "pad_n_lc_v": (LEVELS, DAC_CODES),
+    "pad_n_z_v": (LEVELS, Z_CODES),
     "cmp_offset_v": None,
     "cmp_offset_sigma_v": None,
     "cmp_noise_v_rms": None,
@@ -137,6 +170,10 @@ class PlantParams:
     pad_p_mc_v: tuple
     pad_p_lc_v: tuple
     pad_p_z_v: tuple
+    pad_n_ref_v: tuple
+    pad_n_mc_v: tuple
+    pad_n_lc_v: tuple
+    pad_n_z_v: tuple
     cmp_offset_v: float
     cmp_offset_sigma_v: float
     cmp_noise_v_rms: float
@@ -203,13 +240,36 @@ def load_params(path):
 
 # ---------------------------------------------------------------------- static equations
 
-def pad_v(p, level, mc, lc, z, lsb_scale=1.0):
-    """V_pad(L) (V): reference plus the deviations of mc, lc (scaled by s) and z."""
-    lc_curve = p.pad_p_lc_v[level]
-    d_mc = p.pad_p_mc_v[level][mc] - p.pad_p_mc_v[level][DAC_REF]
+PADS = ("p", "n")
+
+
+def pad_v(p, level, mc, lc, z, lsb_scale=1.0, pad="p"):
+    """V_p(L) (pad "p") or V_n(L) (pad "n") in V: reference plus the deviations of mc, lc
+    (scaled by s) and z, from that pad's own curves."""
+    if pad not in PADS:
+        raise PlantError(f"pad {pad!r} is not one of {PADS}")
+    ref, mc_curves, lc_curves, z_curves = (
+        (p.pad_p_ref_v, p.pad_p_mc_v, p.pad_p_lc_v, p.pad_p_z_v) if pad == "p" else
+        (p.pad_n_ref_v, p.pad_n_mc_v, p.pad_n_lc_v, p.pad_n_z_v))
+    lc_curve = lc_curves[level]
+    d_mc = mc_curves[level][mc] - mc_curves[level][DAC_REF]
     d_lc = lsb_scale * (lc_curve[lc] - lc_curve[0]) - (lc_curve[DAC_REF] - lc_curve[0])
-    d_z = p.pad_p_z_v[level][z] - p.pad_p_z_v[level][Z_REF]
-    return p.pad_p_ref_v[level] + d_mc + d_lc + d_z
+    d_z = z_curves[level][z] - z_curves[level][Z_REF]
+    return ref[level] + d_mc + d_lc + d_z
+
+
+def pad_diff_v(p, level, mc, lc, z, lsb_scale=1.0):
+    """a = V_p(L) - V_n(L) (V): the pads' differential level L at these codes."""
+    return (pad_v(p, level, mc, lc, z, lsb_scale, "p")
+            - pad_v(p, level, mc, lc, z, lsb_scale, "n"))
+
+
+def target_v(p, k):
+    """b = TAP_LEG_RATIO (V_t[k] - V_t[3 - k]) (V): the target of level k's differential level,
+    what sel 2 + k compares the pads' differential with."""
+    if not 0 <= k < LEVELS:
+        raise PlantError(f"level {k} is not 0 .. {LEVELS - 1}")
+    return TAP_LEG_RATIO * (p.ladder_v[k] - p.ladder_v[LEVELS - 1 - k])
 
 
 def sense_v(p, sel, z, mc, lc, level, lsb_scale=1.0):
@@ -221,22 +281,29 @@ def sense_v(p, sel, z, mc, lc, level, lsb_scale=1.0):
     if 2 <= sel <= 5:
         if level is None:
             raise PlantError(f"sel = {sel}: a level comparison without a static level")
-        return pad_v(p, level, mc, lc, z, lsb_scale) - p.ladder_v[sel - 2]
+        return pad_diff_v(p, level, mc, lc, z, lsb_scale) - target_v(p, sel - 2)
     raise PlantError(f"sel = {sel} is not in tx_sense's table (0..5)")
 
 
 def crossing_code(values, target, above_means_low):
     """The code where the noiseless decision changes, counted from the bottom of the range.
 
-    For a level trim (above_means_low, pad above its tap = code too low): the last code whose
-    value is still above the target (0 when none is). For the termination (not
-    above_means_low: rep above ext = code too high): the last code whose value is not above
-    the target (0 when none is). A monotonic curve is assumed, as the search assumes it."""
+    For a level trim (above_means_low, the pads' differential above its target = code too low):
+    the last code whose value is still above the target (0 when none is). For the termination
+    (not above_means_low: rep above ext = code too high): the last code whose value is not
+    above the target (0 when none is). A monotonic curve is assumed, as the search assumes it."""
     if above_means_low:
         above = [c for c, v in enumerate(values) if v > target]
         return max(above) if above else 0
     below = [c for c, v in enumerate(values) if not v > target]
     return max(below) if below else 0
+
+
+def tracked_mc(m1, lc, code_max=LEVEL_CODE_MAX):
+    """mc while lc is c in tl_ltrim's second search, and after it: clamp(m1 + floor((c - 32) / 2),
+    0, code_max). The MSB DAC's step is twice the LSB's, so mc moving half as fast as lc keeps
+    IM - IL, level 1's differential level, where the first search put it."""
+    return min(max(m1 + (lc - DAC_REF) // 2, 0), code_max)
 
 
 @dataclass(frozen=True)
@@ -248,16 +315,16 @@ class IdealCodes:
 
 
 def ideal_codes(p, lsb_scale=1.0, code_max=LEVEL_CODE_MAX, z=None):
-    """Ideal z, then mc at level 1 (lc 32), lc at level 2, mc at level 1 again (the order of
-    the trim), each the crossing code of its curve against its target; mc and lc over the
-    codes the trim searches, 0 .. code_max (the logic's ceiling), so that a target not
-    reached at the ceiling gives code_max, as the logic ends there.
+    """Ideal z, then the level codes in the order of the trim (tl_ltrim): m1, mc at level 1
+    (lc 32); lc at level 0 with mc = tracked_mc(m1, lc); mc at level 1 again at that lc. Each is
+    the crossing code of the pads' differential level against its target, over the codes the
+    trim searches, 0 .. code_max (the logic's ceiling), so that a target not reached at the
+    ceiling gives code_max, as the logic ends there.
 
     z: the termination code that the level trim runs at (None: the ideal z, the crossing of
-    rep against ext). The level codes depend on it: z moves pad_p at every level (V_z; at
-    level 1 by 5.6 mV from z 5 to 6, about 1.5 codes of mc, on the ff plant file of the model
-    bench, clean-clone CI run of 09ee6f8), so the level codes that put the levels on their
-    taps are those at the z that the slice holds; the returned z is that z."""
+    rep against ext). The level codes depend on it: z moves both pads at every level, so the
+    level codes that put the levels on their targets are those at the z that the slice holds;
+    the returned z is that z."""
     if not 0 < code_max < DAC_CODES:
         raise PlantError(f"code_max {code_max} is not a DAC code above 0")
     if z is None:
@@ -267,15 +334,15 @@ def ideal_codes(p, lsb_scale=1.0, code_max=LEVEL_CODE_MAX, z=None):
     searched = range(code_max + 1)
 
     def mc_at(lc):
-        return crossing_code([pad_v(p, 1, c, lc, z, lsb_scale) for c in searched],
-                             p.ladder_v[1], above_means_low=True)
+        return crossing_code([pad_diff_v(p, 1, c, lc, z, lsb_scale) for c in searched],
+                             target_v(p, 1), above_means_low=True)
 
-    def lc_at(mc):
-        return crossing_code([pad_v(p, 2, mc, c, z, lsb_scale) for c in searched],
-                             p.ladder_v[2], above_means_low=True)
+    def lc_tracking(m1):
+        return crossing_code([pad_diff_v(p, 0, tracked_mc(m1, c, code_max), c, z, lsb_scale)
+                              for c in searched], target_v(p, 0), above_means_low=True)
 
-    mc1 = mc_at(DAC_REF)
-    lc = lc_at(mc1)
+    m1 = mc_at(DAC_REF)
+    lc = lc_tracking(m1)
     return IdealCodes(z=z, mc=mc_at(lc), lc=lc)
 
 

@@ -1,22 +1,27 @@
 // tb_ltrim: self-checking Icarus bench of tl_ltrim alone, for tests/test_rtl_ltrim.py. The
-// bench plays the comparator: d = 1 (pad above its tap, code too low) while the code under
-// trial is below the target of its level, with no offset; the mc target may depend on lc, so
-// that the third search (mc in a window around each swap's first result) can find its target
-// inside the window, beyond either edge of it (the full search must follow), or at the end of the
-// code range (out of reach), and it may offset its two swaps by +-k codes (the swap 0
-// search sees target + k, the swap 1 search target - k), so that a pair's results lie 2 k
-// apart: within the tolerance (18, as tl_regs' reset value) the pair converges, beyond it the
-// pair runs again with swap_mc; with 7 codes either side, each swap's third search stays in
-// its own window. A pair that does not converge runs again until the bench
-// aborts it after a set number of comparisons (as tl_seq's time-out would); the codes are
-// then the last pairs' means. The top of the code range is tl_ltrim's ceiling LEVEL_CODE_MAX
-// (read from the instance: its default): targets at and beyond it, a window that ends at it,
-// and no mc or lc above it at any cycle of the run. Parameter CEIL: 0 (default) runs tl_ltrim
-// with its own default ceiling (63: every trial and result lies at or below it); 15 .. 62 runs
-// it with LEVEL_CODE_MAX = CEIL (iverilog -Ptb_ltrim.CEIL=52), where trials above the ceiling
-// exist and must be driven as it. Prints "CHECK name: ok" or
-// "CHECK name: FAILED ..." per check, then "checks N failed M"; ends with $fatal when a check
-// failed.
+// bench plays the comparator: d = 1 (the pads' differential level above its target, code too
+// low) while the code under trial is below the target of its level, with no offset. lc's
+// target at level 0 is lc_t. mc's target at level 1 follows lc as the pads' differential does:
+// m_t + floor((lc - 32) / 2), where m_t is mc_lo until the bench has seen the lc search (level
+// 0) of the trim and mc_hi after it, so that a target at mc_hi = mc_lo is found inside the
+// third search's window shifted by floor((lc - 32) / 2), and another mc_hi puts it beyond
+// either edge of that window (the full search must follow) or at the end of the code range (out
+// of reach). It may offset its two swaps by +-k codes (the swap 0 search sees target + k, the
+// swap 1 search target - k), so that a pair's results lie 2 k apart: within the tolerance (35,
+// as tl_regs' reset value) the pair converges, beyond it the pair runs again with swap_mc; with
+// 12 codes either side (about 3 sigma), each swap's third search stays in its own window. A
+// pair that does not converge runs again until the bench aborts it after a set number of
+// comparisons (as tl_seq's time-out would); the codes are then the last pairs' means (mc
+// tracked to the last lc pair's mean). At every comparison of the lc search the bench checks
+// mc against clamp(m1 + floor((lc - 32) / 2), 0, ceiling), m1 the first mc pair's mean as the
+// case's targets give it, and counts the trial codes below, at and above 32 and the clamped
+// ones. The top of the code range is tl_ltrim's ceiling LEVEL_CODE_MAX (read from the
+// instance: its default): targets at and beyond it, a window that ends at it, and no mc or lc
+// above it at any cycle of the run. Parameter CEIL: 0 (default) runs tl_ltrim with its own
+// default ceiling (63: every trial and result lies at or below it); 15 .. 62 runs it with
+// LEVEL_CODE_MAX = CEIL (iverilog -Ptb_ltrim.CEIL=52), where trials above the ceiling exist and
+// must be driven as it. Prints "CHECK name: ok" or "CHECK name: FAILED ..." per check, then
+// "checks N failed M"; ends with $fatal when a check failed.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -28,7 +33,7 @@ module tb_ltrim #(parameter integer CEIL = 0);
     reg start = 1'b0, abort = 1'b0;
     reg cmp_done = 1'b0, cmp_d = 1'b0;
     wire busy, done, reach_mc, reach_lc, swap_mc, swap_lc, swap, req;
-    localparam [7:0] TOL = 8'd18;
+    localparam [7:0] TOL = 8'd35;
     integer k_off = 0;                  // the swaps' offset, codes
     reg done_seen = 1'b0;
     wire [5:0] mc, lc;
@@ -57,13 +62,21 @@ module tb_ltrim #(parameter integer CEIL = 0);
 
     always #3.125 clk = ~clk;
 
-    // targets: mc at level 1 is mc_lo while lc < lc_split, else mc_hi; lc at level 2 is lc_t
-    integer mc_lo, mc_hi, lc_split, lc_t;
+    // targets: mc at level 1 is mc_lo + floor((lc - 32) / 2) until the lc search is seen, then
+    // mc_hi + floor((lc - 32) / 2); lc at level 0 is lc_t
+    integer mc_lo, mc_hi, lc_t;
+    reg     lc_seen = 1'b0;             // the trim under way has reached its lc search
     integer ceil_code;                  // the instance's LEVEL_CODE_MAX
     integer code_max_seen = 0;          // highest mc or lc at any rising edge
+    integer bad_select = 0;             // busy cycles with a level other than 0, 1 or sel not 2 + level
     integer comparisons;
     integer checks = 0;
     integer failed = 0;
+    // the tracking monitor: comparisons of the lc search this trim, mismatches, trial codes
+    // below, at and above 32, and those whose tracked mc was clamped at 0 or at the ceiling
+    integer m1_exp = 0;                 // the case's first mc pair's mean
+    integer trk_n, trk_bad, trk_below, trk_at, trk_above, trk_clamp0, trk_clampc;
+    integer trk_first_bad_lc, trk_first_bad_mc;
 
     task automatic check(input string name, input ok, input string detail);
         begin
@@ -76,15 +89,44 @@ module tb_ltrim #(parameter integer CEIL = 0);
         end
     endtask
 
+    function automatic integer floor_half(input integer x);    // floor(x / 2), any sign
+        floor_half = (x >= 0) ? x / 2 : -((1 - x) / 2);
+    endfunction
+
+    function automatic integer tracked(input integer from, input integer c);
+        integer t;
+        begin
+            t = from + floor_half(c - 32);
+            tracked = (t < 0) ? 0 : (t > ceil_code) ? ceil_code : t;
+        end
+    endfunction
+
     // the comparator: three cycles after a request, one done pulse; a cycle off after it
     always @(posedge clk) begin : comparator
-        integer target;
+        integer target, raw;
         cmp_done <= 1'b0;
         if (req && !cmp_done) begin
             repeat (3) @(posedge clk);
-            target = (level == 2'd2) ? lc_t : ((lc < lc_split) ? mc_lo : mc_hi);
+            if (level == 2'd0) begin
+                lc_seen = 1'b1;
+                trk_n   = trk_n + 1;
+                if (mc != tracked(m1_exp, lc)) begin
+                    if (trk_bad == 0) begin
+                        trk_first_bad_lc = lc;
+                        trk_first_bad_mc = mc;
+                    end
+                    trk_bad = trk_bad + 1;
+                end
+                if (lc < 32) trk_below = trk_below + 1;
+                else if (lc == 32) trk_at = trk_at + 1;
+                else trk_above = trk_above + 1;
+                raw = m1_exp + floor_half(lc - 32);
+                if (raw < 0) trk_clamp0 = trk_clamp0 + 1;
+                if (raw > ceil_code) trk_clampc = trk_clampc + 1;
+            end
+            target = (level == 2'd0) ? lc_t : ((lc_seen ? mc_hi : mc_lo) + floor_half(lc - 32));
             target      = swap ? target - k_off : target + k_off;
-            cmp_d       <= (level == 2'd2) ? (lc < target) : (mc < target);
+            cmp_d       <= (level == 2'd0) ? (lc < target) : (mc < target);
             cmp_done    <= 1'b1;
             comparisons = comparisons + 1;
             @(posedge clk);
@@ -95,14 +137,20 @@ module tb_ltrim #(parameter integer CEIL = 0);
     always @(posedge clk) begin
         if (mc > code_max_seen) code_max_seen = mc;
         if (lc > code_max_seen) code_max_seen = lc;
+        if (busy && ((level != 2'd0 && level != 2'd1) || sel != {1'b0, level} + 3'd2))
+            bad_select = bad_select + 1;    // only levels 1 and 0 are trimmed, sel is 2 + level
     end
 
-    // a trim to done, or aborted once it has made `limit` comparisons without done
-    task automatic trim_limit(input integer lo, input integer hi, input integer split,
-                              input integer t, input integer limit);
+    // a trim to done, or aborted once it has made `limit` comparisons without done; m1: the
+    // first mc pair's mean that the case's targets give (the tracking monitor's origin)
+    task automatic trim_limit(input integer lo, input integer hi, input integer t,
+                              input integer m1, input integer limit);
         begin
-            mc_lo = lo; mc_hi = hi; lc_split = split; lc_t = t;
+            mc_lo = lo; mc_hi = hi; lc_t = t; m1_exp = m1;
             comparisons = 0;
+            lc_seen = 1'b0;
+            trk_n = 0; trk_bad = 0; trk_below = 0; trk_at = 0; trk_above = 0;
+            trk_clamp0 = 0; trk_clampc = 0;
             done_seen = 1'b0;
             @(negedge clk) start = 1'b1;
             @(negedge clk) start = 1'b0;
@@ -117,9 +165,15 @@ module tb_ltrim #(parameter integer CEIL = 0);
         end
     endtask
 
-    task automatic trim(input integer lo, input integer hi, input integer split, input integer t);
-        trim_limit(lo, hi, split, t, 1000);
+    task automatic trim(input integer lo, input integer hi, input integer t, input integer m1);
+        trim_limit(lo, hi, t, m1, 1000);
     endtask
+
+    function automatic string trk_text();
+        trk_text = $sformatf("lc search: %0d comparisons, %0d mismatched (first lc %0d mc %0d), below/at/above 32 %0d/%0d/%0d, clamped at 0 %0d, at the ceiling %0d",
+                             trk_n, trk_bad, trk_first_bad_lc, trk_first_bad_mc, trk_below,
+                             trk_at, trk_above, trk_clamp0, trk_clampc);
+    endfunction
 
     initial begin
         ceil_code = g_dut.u_dut.LEVEL_CODE_MAX;
@@ -128,85 +182,126 @@ module tb_ltrim #(parameter integer CEIL = 0);
         #10 rst_n = 1'b1;
         repeat (3) @(negedge clk);
 
-        // mc target 40 at every lc: the window (31 .. 46) holds it; 12 + 12 + 8 comparisons
-        trim(40, 40, 64, 50);
-        check("window_inside", mc == 6'd39 && lc == 6'd49 && comparisons == 32 &&
+        // mc target 40 at lc 32: m1 39; lc target 50: lc 49, mc tracked to 39 + 8 = 47, the
+        // level 1 target 48: found inside the window shifted by 8 (39 .. 54 at the ceiling 63,
+        // 37 .. 52 at 52): 12 + 12 + 8 comparisons. The lc trials are at and above 32.
+        trim(40, 40, 50, 39);
+        check("window_inside", mc == 6'd47 && lc == 6'd49 && comparisons == 32 &&
               !reach_mc && !reach_lc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc,
               comparisons));
+        check("track_at_and_above_32", trk_n == 12 && trk_bad == 0 && trk_at > 0 &&
+              trk_above > 0 && trk_below == 0, trk_text());
 
-        // mc target 40 at lc 32, 20 once lc is 49: below the window, the full search follows
-        trim(40, 20, 40, 50);
-        check("window_below_edge", mc == 6'd19 && lc == 6'd49 && comparisons == 40 &&
+        // lc target 10: lc 9, the shift floor(-23 / 2) = -12 (a truncation would give -11), mc
+        // tracked to 27, level 1's target 28: found in the window 19 .. 34 around the shifted
+        // result (one around the unshifted 39, 31 .. 46, would hold 27 below its edge and fall
+        // back to a full search: 40 comparisons). The lc trials are at and below 32.
+        trim(40, 40, 10, 39);
+        check("window_shifted_down", mc == 6'd27 && lc == 6'd9 && comparisons == 32 &&
+              !reach_mc && !reach_lc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc,
+              comparisons));
+        check("track_below_32", trk_n == 12 && trk_bad == 0 && trk_at > 0 && trk_below > 0 &&
+              trk_clamp0 == 0 && trk_clampc == 0, trk_text());
+
+        // the result pair: aborted in the third search's first comparison, mc and lc are the
+        // last pairs' results: lc the lc pair's mean, mc = clamp(m1 + floor((lc - 32) / 2))
+        // (39 + 8 = 47 at lc 49; 39 - 12 = 27 at lc 9, a truncation would give 28)
+        trim_limit(40, 40, 50, 39, 25);
+        begin : result_pair
+            reg ok_hi;
+            integer mc_hi_seen, lc_hi_seen;
+            ok_hi = !done_seen && mc == 6'd47 && lc == 6'd49;
+            mc_hi_seen = mc; lc_hi_seen = lc;
+            trim_limit(40, 40, 10, 39, 25);
+            check("result_pair", ok_hi && !done_seen && mc == 6'd27 && lc == 6'd9,
+                  $sformatf("lc 49: mc %0d lc %0d; lc 9: mc %0d lc %0d", mc_hi_seen,
+                  lc_hi_seen, mc, lc));
+        end
+
+        // mc target 40 at lc 32, 20 (+ 8) once lc is 49: 27, below the shifted window: the
+        // full search follows (12 + 12 + 4 + 12)
+        trim(40, 20, 50, 39);
+        check("window_below_edge", mc == 6'd27 && lc == 6'd49 && comparisons == 40 &&
               !reach_mc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc, comparisons));
 
-        // mc target 40, then 2 below the ceiling: above the window (31 .. 46), the full
-        // search follows
-        trim(40, ceil_code - 2, 40, 50);
-        check("window_above_edge", mc == ceil_code - 3 && comparisons == 40 && !reach_mc,
-              $sformatf("mc %0d, %0d comparisons", mc, comparisons));
+        // mc target 40 at lc 32, then 2 below the ceiling once lc is 39 (shift 3): above the
+        // shifted window (34 .. 49 at either ceiling), the full search follows
+        trim(40, ceil_code - 5, 40, 39);
+        check("window_above_edge", mc == ceil_code - 3 && lc == 6'd39 && comparisons == 40 &&
+              !reach_mc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc, comparisons));
 
-        // mc target 3, then 0 (unreachable): the window starts at code 0, whose edge is the
-        // end of the range: out of reach, and the search runs again in full (12 more), until
-        // the abort
-        trim_limit(3, 0, 40, 50, 44);
-        check("window_at_range_end", mc == 6'd0 && reach_mc && !reach_lc && !done_seen &&
-              comparisons == 44, $sformatf("mc %0d reach_mc %0d done %0d, %0d comparisons",
-              mc, reach_mc, done_seen, comparisons));
+        // mc target 3 at lc 32 (m1 2), lc 19 (shift -7): the shifted result is clamped to 0,
+        // the window starts at code 0, whose edge is the end of the range; level 1's target
+        // there is 7 - 7 = 0 (unreachable): out of reach, and the search runs again in full
+        // (12 more), until the abort. The lc search's trials below 32 clamp the tracked mc at 0.
+        trim_limit(3, 7, 20, 2, 44);
+        check("window_at_range_end", mc == 6'd0 && lc == 6'd19 && reach_mc && !reach_lc &&
+              !done_seen && comparisons == 44, $sformatf("mc %0d lc %0d reach_mc %0d done %0d, %0d comparisons",
+              mc, lc, reach_mc, done_seen, comparisons));
+        check("track_clamped_at_0", trk_n == 12 && trk_bad == 0 && trk_clamp0 > 0, trk_text());
 
-        // mc target at the ceiling: reached there (the code below it); the third search's
-        // window is the top one, ending at the ceiling, and finds it inside: 12 + 12 + 8
-        trim(ceil_code, ceil_code, 64, 50);
-        check("ceiling_reached", mc == ceil_code - 1 && lc == 6'd49 && comparisons == 32 &&
+        // mc target at the ceiling: reached there (the code below it, m1); lc target 33, lc 32
+        // (no shift); the third search's window is the top one, ending at the ceiling, and
+        // finds it inside: 12 + 12 + 8. The lc trials above 32 clamp the tracked mc at the
+        // ceiling.
+        trim(ceil_code, ceil_code, 33, ceil_code - 1);
+        check("ceiling_reached", mc == ceil_code - 1 && lc == 6'd32 && comparisons == 32 &&
               !reach_mc && !reach_lc, $sformatf("mc %0d lc %0d, %0d comparisons", mc, lc,
               comparisons));
+        check("track_clamped_at_ceiling", trk_n == 12 && trk_bad == 0 && trk_clampc > 0,
+              trk_text());
 
         // mc target one above the ceiling: not reached at the ceiling, the first search
         // sets reach_mc and runs again, mc the ceiling (12 comparisons a pair; aborted at 24)
-        trim_limit(ceil_code + 1, ceil_code + 1, 64, 50, 24);
+        trim_limit(ceil_code + 1, ceil_code + 1, 50, ceil_code, 24);
         check("mc_over_ceiling", mc == ceil_code && reach_mc && !reach_lc && !done_seen &&
               comparisons == 24, $sformatf("mc %0d reach_mc %0d done %0d, %0d comparisons",
               mc, reach_mc, done_seen, comparisons));
 
-        // lc target at full scale: not reached at the ceiling, reach_lc, lc at the ceiling
-        trim_limit(40, 40, 64, 64, 36);
-        check("lc_over_ceiling", lc == ceil_code && reach_lc && !reach_mc && !done_seen &&
-              comparisons == 36, $sformatf("lc %0d reach_lc %0d done %0d, %0d comparisons",
-              lc, reach_lc, done_seen, comparisons));
+        // lc target at full scale: not reached at the ceiling, reach_lc, lc at the ceiling and
+        // mc tracked to it (39 + floor((ceiling - 32) / 2), within the ceiling)
+        trim_limit(40, 40, 64, 39, 36);
+        check("lc_over_ceiling", lc == ceil_code && mc == tracked(39, ceil_code) && reach_lc &&
+              !reach_mc && !done_seen && comparisons == 36 && trk_bad == 0,
+              $sformatf("lc %0d mc %0d reach_lc %0d done %0d, %0d comparisons; %s", lc, mc,
+              reach_lc, done_seen, comparisons, trk_text()));
 
-        // mc target 40, then full scale once lc is 49: the window's top edge, the full search,
-        // not reached at the ceiling: reach_mc, mc at the ceiling (12 + 12, 4 in the window
-        // at swap 0, 12), and again (12) until the abort
-        trim_limit(40, 64, 40, 50, 52);
-        check("window_then_over_ceiling", mc == ceil_code && lc == 6'd49 && reach_mc &&
+        // mc target 40, then full scale once lc is 39: the shifted window's top edge, the full
+        // search, not reached at the ceiling: reach_mc, mc at the ceiling (12 + 12, 4 in the
+        // window at swap 0, 12), and again (12) until the abort
+        trim_limit(40, 64, 40, 39, 52);
+        check("window_then_over_ceiling", mc == ceil_code && lc == 6'd39 && reach_mc &&
               !done_seen && comparisons == 52, $sformatf("mc %0d lc %0d reach_mc %0d done %0d, %0d comparisons",
               mc, lc, reach_mc, done_seen, comparisons));
 
-        // the swaps 4 codes either side (8 apart, within 18): converged, the mean cancels it
+        // the swaps 4 codes either side (8 apart, within 35): converged, the mean cancels it
         k_off = 4;
-        trim(40, 40, 64, 50);
-        check("swap_within_tolerance", done_seen && mc >= 6'd38 && mc <= 6'd40 && lc >= 6'd48 &&
+        trim(40, 40, 50, 39);
+        check("swap_within_tolerance", done_seen && mc >= 6'd46 && mc <= 6'd48 && lc >= 6'd48 &&
               lc <= 6'd50 && !swap_mc && !swap_lc && comparisons == 32,
               $sformatf("mc %0d lc %0d swap_mc %0d swap_lc %0d, %0d comparisons", mc, lc,
               swap_mc, swap_lc, comparisons));
-        // 7 codes either side (14 apart, within 18), as a 3 sigma offset at a - b makes them:
-        // the swap 0 results 46, the swap 1 results 32 (mean 39). Each swap's third search
-        // has its own window around its own first result (37 .. 52 and 24 .. 39), which holds
-        // it: 12 + 12 + 8 comparisons. One window around the mean (31 .. 46) would end the
-        // swap 0 search at its top edge and fall back to a full search (40 comparisons).
-        k_off = 7;
-        trim(40, 40, 64, 30);
-        check("window_per_swap", done_seen && mc == 6'd39 && lc == 6'd29 && !swap_mc &&
-              !swap_lc && !reach_mc && !reach_lc && comparisons == 32,
-              $sformatf("mc %0d lc %0d swap_mc %0d swap_lc %0d done %0d, %0d comparisons", mc,
-              lc, swap_mc, swap_lc, done_seen, comparisons));
-        // 10 codes either side (20 apart, beyond 18): the mc pair runs again, swap_mc
-        k_off = 10;
-        trim_limit(30, 30, 64, 30, 24);
+        // 12 codes either side (24 apart, within 35), about a 3 sigma offset at a - b: the
+        // first swap 0 result 51, the swap 1 result 27 (mean 39); lc 41 and 17 (mean 29, shift
+        // -2). Each swap's third search has its own window around its own shifted first result
+        // (49: 41 .. 56, or 37 .. 52 at the ceiling 52; 25: 17 .. 32), which holds it (49 and
+        // 25, mean 37): 12 + 12 + 8 comparisons. One window around the mean (29 .. 44) would
+        // end the swap 0 search at its top edge and fall back to a full search.
+        k_off = 12;
+        trim(40, 40, 30, 39);
+        check("window_per_swap", done_seen && mc == 6'd37 && lc == 6'd29 && !swap_mc &&
+              !swap_lc && !reach_mc && !reach_lc && comparisons == 32 && trk_bad == 0,
+              $sformatf("mc %0d lc %0d swap_mc %0d swap_lc %0d done %0d, %0d comparisons; %s", mc,
+              lc, swap_mc, swap_lc, done_seen, comparisons, trk_text()));
+        // 18 codes either side (36 apart, beyond 35): the mc pair runs again, swap_mc
+        k_off = 18;
+        trim_limit(30, 30, 30, 29, 24);
         check("swap_beyond_tolerance", !done_seen && swap_mc && !swap_lc && !reach_mc &&
               comparisons == 24, $sformatf("swap_mc %0d swap_lc %0d done %0d, %0d comparisons",
               swap_mc, swap_lc, done_seen, comparisons));
         k_off = 0;
 
+        check("levels_0_and_1", bad_select == 0, $sformatf("%0d busy cycles with another level or sel", bad_select));
         check("never_above_ceiling", code_max_seen == ceil_code,
               $sformatf("highest code %0d, ceiling %0d", code_max_seen, ceil_code));
 
