@@ -928,7 +928,7 @@ class Holds:
     tx_bias ahead of it (the wake bench)."""
     cal: bool = False
     bias: bool = False
-    sense_on_pad: bool = False  # tx_sense with the output stage (it loads pad_p), not with the path
+    sense_on_pad: bool = False  # tx_sense with the output stage (it loads pad_p, pad_n), not with the path
 
 
 def devices(h: Holds) -> list[str]:
@@ -970,8 +970,11 @@ def coil_and_esd_devices(esd_p_supplies: tuple[str, str] = ("vcc", "vss")) -> li
 
 
 def sense_device() -> str:
+    """tx_sense as the calibration contract wires it: pad_p and pad_n are tx_drv's pads on the
+    coils' stage side (bench nets pad_p, pad_n; drv_p, drv_n in tx_slice), read differentially."""
     taps = {t: t for t in LADDER_TAPS}
-    return instance("xsense", "tx_sense", {"pad_p": "pad_p", "rep": "rep", "ext": "ext", **taps,
+    return instance("xsense", "tx_sense", {"pad_p": "pad_p", "pad_n": "pad_n", "rep": "rep",
+                                           "ext": "ext", **taps,
                                            "sel0": "sel0", "sel1": "sel1", "sel2": "sel2",
                                            "swap": "swap0", "in_p": "cin_p", "in_n": "cin_n",
                                            "vcc": "vcc", "vdd": "vdd", "vss": "vss"})
@@ -979,7 +982,7 @@ def sense_device() -> str:
 
 def cal_devices(with_sense: bool = True) -> list[str]:
     """tx_zrep, tx_sense, tx_cmp and tx_ladder, wired as the calibration contract says: tx_sense
-    reads pad_p, rep, ext and the taps; its outputs feed tx_cmp."""
+    reads pad_p, pad_n, rep, ext and the taps; its outputs feed tx_cmp."""
     z = {f"z{b}": f"z{b}" for b in range(5)}
     taps = {t: t for t in LADDER_TAPS}
     sup = {"vcc": "vcc", "vdd": "vdd", "vss": "vss"}

@@ -75,29 +75,27 @@ xr005 n5 n6 bot rhigh w=4u l=4u m=28
 xr006 n6 n7 bot rhigh w=4u l=4u m=28
 xr007 n7 n8 bot rhigh w=4u l=4u m=28
 xr008 n8 t3 bot rhigh w=4u l=4u m=28
-* t3 .. t2: 6 units
+* t3 .. t2: 18 units
 xr009 t3 n10 bot rhigh w=4u l=4u m=28
 xr010 n10 n11 bot rhigh w=4u l=4u m=28
 xr011 n11 n12 bot rhigh w=4u l=4u m=28
 xr012 n12 n13 bot rhigh w=4u l=4u m=28
 xr013 n13 n14 bot rhigh w=4u l=4u m=28
-xr014 n14 t2 bot rhigh w=4u l=4u m=28
-* t2 .. t1: 6 units
-xr015 t2 n16 bot rhigh w=4u l=4u m=28
+xr014 n14 n15 bot rhigh w=4u l=4u m=28
+xr015 n15 n16 bot rhigh w=4u l=4u m=28
 xr016 n16 n17 bot rhigh w=4u l=4u m=28
 xr017 n17 n18 bot rhigh w=4u l=4u m=28
 xr018 n18 n19 bot rhigh w=4u l=4u m=28
 xr019 n19 n20 bot rhigh w=4u l=4u m=28
-xr020 n20 t1 bot rhigh w=4u l=4u m=28
-* t1 .. t0: 6 units
-xr021 t1 n22 bot rhigh w=4u l=4u m=28
+xr020 n20 n21 bot rhigh w=4u l=4u m=28
+xr021 n21 n22 bot rhigh w=4u l=4u m=28
 xr022 n22 n23 bot rhigh w=4u l=4u m=28
 xr023 n23 n24 bot rhigh w=4u l=4u m=28
 xr024 n24 n25 bot rhigh w=4u l=4u m=28
 xr025 n25 n26 bot rhigh w=4u l=4u m=28
-xr026 n26 t0 bot rhigh w=4u l=4u m=28
-* t0 .. bot: 73 units
-xr027 t0 n28 bot rhigh w=4u l=4u m=28
+xr026 n26 t2 bot rhigh w=4u l=4u m=28
+* t2 .. t1: 18 units
+xr027 t2 n28 bot rhigh w=4u l=4u m=28
 xr028 n28 n29 bot rhigh w=4u l=4u m=28
 xr029 n29 n30 bot rhigh w=4u l=4u m=28
 xr030 n30 n31 bot rhigh w=4u l=4u m=28
@@ -114,8 +112,9 @@ xr040 n40 n41 bot rhigh w=4u l=4u m=28
 xr041 n41 n42 bot rhigh w=4u l=4u m=28
 xr042 n42 n43 bot rhigh w=4u l=4u m=28
 xr043 n43 n44 bot rhigh w=4u l=4u m=28
-xr044 n44 n45 bot rhigh w=4u l=4u m=28
-xr045 n45 n46 bot rhigh w=4u l=4u m=28
+xr044 n44 t1 bot rhigh w=4u l=4u m=28
+* t1 .. t0: 18 units
+xr045 t1 n46 bot rhigh w=4u l=4u m=28
 xr046 n46 n47 bot rhigh w=4u l=4u m=28
 xr047 n47 n48 bot rhigh w=4u l=4u m=28
 xr048 n48 n49 bot rhigh w=4u l=4u m=28
@@ -132,8 +131,9 @@ xr058 n58 n59 bot rhigh w=4u l=4u m=28
 xr059 n59 n60 bot rhigh w=4u l=4u m=28
 xr060 n60 n61 bot rhigh w=4u l=4u m=28
 xr061 n61 n62 bot rhigh w=4u l=4u m=28
-xr062 n62 n63 bot rhigh w=4u l=4u m=28
-xr063 n63 n64 bot rhigh w=4u l=4u m=28
+xr062 n62 t0 bot rhigh w=4u l=4u m=28
+* t0 .. bot: 37 units
+xr063 t0 n64 bot rhigh w=4u l=4u m=28
 xr064 n64 n65 bot rhigh w=4u l=4u m=28
 xr065 n65 n66 bot rhigh w=4u l=4u m=28
 xr066 n66 n67 bot rhigh w=4u l=4u m=28

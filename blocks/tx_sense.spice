@@ -78,7 +78,7 @@
 *           pair -0.26 .. +0.19 mV (sigma 0.12 mV). ss_cold, 16 samples (working tree of 5334a28):
 *           -13.95 .. +12.19 mV, sigma 6.93 mV (5.12 .. 10.73), swapped pair -0.21 .. +0.15 mV. The
 *           plant files' cmp_offset_sigma_v is the corner's sigma (ss and ff: tt's, the larger).
-.subckt tx_sense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
+.subckt tx_sense pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn_isel0 sel0b sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -286,65 +286,159 @@ xln_et3ba g_et3b et3b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 xln_et3bb h_et3b et3bb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlp_et3ba g_et3b h_et3b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xlp_et3bb h_et3b g_et3b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* ---- high-side hv PMOS switches onto hp (divider to in_p) and hn (divider to in_n)
-xsw_rep_p rep g_eza hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_ext_n ext g_eza hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_rep_n rep g_ezb hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_ext_p ext g_ezb hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_pad_p pad_p g_epa hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_pad_n pad_p g_epb hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t0_n t0 g_et0a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t0_p t0 g_et0b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t1_n t1 g_et1a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t1_p t1 g_et1b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t2_n t2 g_et2a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t2_p t2 g_et2b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t3_n t3 g_et3a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t3_p t3 g_et3b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- matched dividers: 12 units hp..in_p, 8 units in_p..vss (and the same for n), rhigh 50 kohm units
-xrdp00 hp dp1 vss rhigh w=1u l=35.2u
-xrdp01 dp1 dp2 vss rhigh w=1u l=35.2u
-xrdp02 dp2 dp3 vss rhigh w=1u l=35.2u
-xrdp03 dp3 dp4 vss rhigh w=1u l=35.2u
-xrdp04 dp4 dp5 vss rhigh w=1u l=35.2u
-xrdp05 dp5 dp6 vss rhigh w=1u l=35.2u
-xrdp06 dp6 dp7 vss rhigh w=1u l=35.2u
-xrdp07 dp7 dp8 vss rhigh w=1u l=35.2u
-xrdp08 dp8 dp9 vss rhigh w=1u l=35.2u
-xrdp09 dp9 dp10 vss rhigh w=1u l=35.2u
-xrdp10 dp10 dp11 vss rhigh w=1u l=35.2u
-xrdp11 dp11 in_p vss rhigh w=1u l=35.2u
-xrdp12 in_p ep1 vss rhigh w=1u l=35.2u
-xrdp13 ep1 ep2 vss rhigh w=1u l=35.2u
-xrdp14 ep2 ep3 vss rhigh w=1u l=35.2u
-xrdp15 ep3 ep4 vss rhigh w=1u l=35.2u
-xrdp16 ep4 ep5 vss rhigh w=1u l=35.2u
-xrdp17 ep5 ep6 vss rhigh w=1u l=35.2u
-xrdp18 ep6 ep7 vss rhigh w=1u l=35.2u
-xrdp19 ep7 vss vss rhigh w=1u l=35.2u
-xrdn00 hn dn1 vss rhigh w=1u l=35.2u
-xrdn01 dn1 dn2 vss rhigh w=1u l=35.2u
-xrdn02 dn2 dn3 vss rhigh w=1u l=35.2u
-xrdn03 dn3 dn4 vss rhigh w=1u l=35.2u
-xrdn04 dn4 dn5 vss rhigh w=1u l=35.2u
-xrdn05 dn5 dn6 vss rhigh w=1u l=35.2u
-xrdn06 dn6 dn7 vss rhigh w=1u l=35.2u
-xrdn07 dn7 dn8 vss rhigh w=1u l=35.2u
-xrdn08 dn8 dn9 vss rhigh w=1u l=35.2u
-xrdn09 dn9 dn10 vss rhigh w=1u l=35.2u
-xrdn10 dn10 dn11 vss rhigh w=1u l=35.2u
-xrdn11 dn11 in_n vss rhigh w=1u l=35.2u
-xrdn12 in_n en1 vss rhigh w=1u l=35.2u
-xrdn13 en1 en2 vss rhigh w=1u l=35.2u
-xrdn14 en2 en3 vss rhigh w=1u l=35.2u
-xrdn15 en3 en4 vss rhigh w=1u l=35.2u
-xrdn16 en4 en5 vss rhigh w=1u l=35.2u
-xrdn17 en5 en6 vss rhigh w=1u l=35.2u
-xrdn18 en6 en7 vss rhigh w=1u l=35.2u
-xrdn19 en7 vss vss rhigh w=1u l=35.2u
+* ---- high-side hv PMOS switches onto the pad buses h_p, h_n and the tap buses q_p, q_n
+* sel 1: rep on both buses of one side, ext on both of the other (eza: p side rep; ezb: swapped)
+xsw_rep_h_p rep g_eza h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_q_p rep g_eza q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_h_n ext g_eza h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_q_n ext g_eza q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_h_n rep g_ezb h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_q_n rep g_ezb q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_h_p ext g_ezb h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_q_p ext g_ezb q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sel 2 .. 5: pad_p on h_p and pad_n on h_n (epa), exchanged with swap (epb)
+xsw_pad_p_h_p pad_p g_epa h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_n_h_n pad_n g_epa h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_p_h_n pad_p g_epb h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_n_h_p pad_n g_epb h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sel 2 + L: t_L on q_n and t_(3-L) on q_p (etLa, swap 0); t_L on q_p and t_(3-L) on q_n (etLb, swap 1).
+* Each tap switch is a transmission gate: the hv PMOS (gate g_e, on at 0) and an hv NMOS (gate h_e, the level
+* shifter's other output, on at vcc), since t0 and t1 sit at 0.37 and 0.55 vcc, too low for the PMOS alone
+xsw_t0_q_n_et0a t0 g_et0a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_n_et0a t0 h_et0a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_q_p_et3a t0 g_et3a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_p_et3a t0 h_et3a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_q_p_et0b t0 g_et0b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_p_et0b t0 h_et0b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_q_n_et3b t0 g_et3b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_n_et3b t0 h_et3b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_n_et1a t1 g_et1a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_n_et1a t1 h_et1a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_p_et2a t1 g_et2a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_p_et2a t1 h_et2a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_p_et1b t1 g_et1b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_p_et1b t1 h_et1b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_n_et2b t1 g_et2b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_n_et2b t1 h_et2b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_n_et2a t2 g_et2a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_n_et2a t2 h_et2a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_p_et1a t2 g_et1a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_p_et1a t2 h_et1a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_p_et2b t2 g_et2b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_p_et2b t2 h_et2b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_n_et1b t2 g_et1b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_n_et1b t2 h_et1b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_n_et3a t3 g_et3a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_n_et3a t3 h_et3a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_p_et0a t3 g_et0a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_p_et0a t3 h_et0a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_p_et3b t3 g_et3b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_p_et3b t3 h_et3b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_n_et0b t3 g_et0b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_n_et0b t3 h_et0b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- summing dividers, rhigh 50 kohm units: R_a 10 units h..in, R_b 30 units q..in, R_g 5 units in..vss
+*      (the ground legs hard-wired to vss, never switched)
+* p side: R_a (h_p to in_p)
+xrap00 h_p ap1 vss rhigh w=1u l=35.2u
+xrap01 ap1 ap2 vss rhigh w=1u l=35.2u
+xrap02 ap2 ap3 vss rhigh w=1u l=35.2u
+xrap03 ap3 ap4 vss rhigh w=1u l=35.2u
+xrap04 ap4 ap5 vss rhigh w=1u l=35.2u
+xrap05 ap5 ap6 vss rhigh w=1u l=35.2u
+xrap06 ap6 ap7 vss rhigh w=1u l=35.2u
+xrap07 ap7 ap8 vss rhigh w=1u l=35.2u
+xrap08 ap8 ap9 vss rhigh w=1u l=35.2u
+xrap09 ap9 in_p vss rhigh w=1u l=35.2u
+* p side: R_b (q_p to in_p)
+xrbp00 q_p bp1 vss rhigh w=1u l=35.2u
+xrbp01 bp1 bp2 vss rhigh w=1u l=35.2u
+xrbp02 bp2 bp3 vss rhigh w=1u l=35.2u
+xrbp03 bp3 bp4 vss rhigh w=1u l=35.2u
+xrbp04 bp4 bp5 vss rhigh w=1u l=35.2u
+xrbp05 bp5 bp6 vss rhigh w=1u l=35.2u
+xrbp06 bp6 bp7 vss rhigh w=1u l=35.2u
+xrbp07 bp7 bp8 vss rhigh w=1u l=35.2u
+xrbp08 bp8 bp9 vss rhigh w=1u l=35.2u
+xrbp09 bp9 bp10 vss rhigh w=1u l=35.2u
+xrbp10 bp10 bp11 vss rhigh w=1u l=35.2u
+xrbp11 bp11 bp12 vss rhigh w=1u l=35.2u
+xrbp12 bp12 bp13 vss rhigh w=1u l=35.2u
+xrbp13 bp13 bp14 vss rhigh w=1u l=35.2u
+xrbp14 bp14 bp15 vss rhigh w=1u l=35.2u
+xrbp15 bp15 bp16 vss rhigh w=1u l=35.2u
+xrbp16 bp16 bp17 vss rhigh w=1u l=35.2u
+xrbp17 bp17 bp18 vss rhigh w=1u l=35.2u
+xrbp18 bp18 bp19 vss rhigh w=1u l=35.2u
+xrbp19 bp19 bp20 vss rhigh w=1u l=35.2u
+xrbp20 bp20 bp21 vss rhigh w=1u l=35.2u
+xrbp21 bp21 bp22 vss rhigh w=1u l=35.2u
+xrbp22 bp22 bp23 vss rhigh w=1u l=35.2u
+xrbp23 bp23 bp24 vss rhigh w=1u l=35.2u
+xrbp24 bp24 bp25 vss rhigh w=1u l=35.2u
+xrbp25 bp25 bp26 vss rhigh w=1u l=35.2u
+xrbp26 bp26 bp27 vss rhigh w=1u l=35.2u
+xrbp27 bp27 bp28 vss rhigh w=1u l=35.2u
+xrbp28 bp28 bp29 vss rhigh w=1u l=35.2u
+xrbp29 bp29 in_p vss rhigh w=1u l=35.2u
+* p side: R_g (in_p to vss)
+xrgp00 in_p gp1 vss rhigh w=1u l=35.2u
+xrgp01 gp1 gp2 vss rhigh w=1u l=35.2u
+xrgp02 gp2 gp3 vss rhigh w=1u l=35.2u
+xrgp03 gp3 gp4 vss rhigh w=1u l=35.2u
+xrgp04 gp4 vss vss rhigh w=1u l=35.2u
+* n side: R_a (h_n to in_n)
+xran00 h_n an1 vss rhigh w=1u l=35.2u
+xran01 an1 an2 vss rhigh w=1u l=35.2u
+xran02 an2 an3 vss rhigh w=1u l=35.2u
+xran03 an3 an4 vss rhigh w=1u l=35.2u
+xran04 an4 an5 vss rhigh w=1u l=35.2u
+xran05 an5 an6 vss rhigh w=1u l=35.2u
+xran06 an6 an7 vss rhigh w=1u l=35.2u
+xran07 an7 an8 vss rhigh w=1u l=35.2u
+xran08 an8 an9 vss rhigh w=1u l=35.2u
+xran09 an9 in_n vss rhigh w=1u l=35.2u
+* n side: R_b (q_n to in_n)
+xrbn00 q_n bn1 vss rhigh w=1u l=35.2u
+xrbn01 bn1 bn2 vss rhigh w=1u l=35.2u
+xrbn02 bn2 bn3 vss rhigh w=1u l=35.2u
+xrbn03 bn3 bn4 vss rhigh w=1u l=35.2u
+xrbn04 bn4 bn5 vss rhigh w=1u l=35.2u
+xrbn05 bn5 bn6 vss rhigh w=1u l=35.2u
+xrbn06 bn6 bn7 vss rhigh w=1u l=35.2u
+xrbn07 bn7 bn8 vss rhigh w=1u l=35.2u
+xrbn08 bn8 bn9 vss rhigh w=1u l=35.2u
+xrbn09 bn9 bn10 vss rhigh w=1u l=35.2u
+xrbn10 bn10 bn11 vss rhigh w=1u l=35.2u
+xrbn11 bn11 bn12 vss rhigh w=1u l=35.2u
+xrbn12 bn12 bn13 vss rhigh w=1u l=35.2u
+xrbn13 bn13 bn14 vss rhigh w=1u l=35.2u
+xrbn14 bn14 bn15 vss rhigh w=1u l=35.2u
+xrbn15 bn15 bn16 vss rhigh w=1u l=35.2u
+xrbn16 bn16 bn17 vss rhigh w=1u l=35.2u
+xrbn17 bn17 bn18 vss rhigh w=1u l=35.2u
+xrbn18 bn18 bn19 vss rhigh w=1u l=35.2u
+xrbn19 bn19 bn20 vss rhigh w=1u l=35.2u
+xrbn20 bn20 bn21 vss rhigh w=1u l=35.2u
+xrbn21 bn21 bn22 vss rhigh w=1u l=35.2u
+xrbn22 bn22 bn23 vss rhigh w=1u l=35.2u
+xrbn23 bn23 bn24 vss rhigh w=1u l=35.2u
+xrbn24 bn24 bn25 vss rhigh w=1u l=35.2u
+xrbn25 bn25 bn26 vss rhigh w=1u l=35.2u
+xrbn26 bn26 bn27 vss rhigh w=1u l=35.2u
+xrbn27 bn27 bn28 vss rhigh w=1u l=35.2u
+xrbn28 bn28 bn29 vss rhigh w=1u l=35.2u
+xrbn29 bn29 in_n vss rhigh w=1u l=35.2u
+* n side: R_g (in_n to vss)
+xrgn00 in_n gn1 vss rhigh w=1u l=35.2u
+xrgn01 gn1 gn2 vss rhigh w=1u l=35.2u
+xrgn02 gn2 gn3 vss rhigh w=1u l=35.2u
+xrgn03 gn3 gn4 vss rhigh w=1u l=35.2u
+xrgn04 gn4 vss vss rhigh w=1u l=35.2u
 * ---- estimated wire loads
-xcw_hp hp vss cparasitic c=10f
-xcw_hn hn vss cparasitic c=10f
+xcw_h_p h_p vss cparasitic c=10f
+xcw_h_n h_n vss cparasitic c=10f
+xcw_q_p q_p vss cparasitic c=10f
+xcw_q_n q_n vss cparasitic c=10f
 xcw_in_p in_p vss cparasitic c=5f
 xcw_in_n in_n vss cparasitic c=5f
 xcw_g_eza g_eza vss cparasitic c=2f

@@ -14,10 +14,11 @@
 *   lc0..lc5         in   LSB level-trim DAC code, CMOS (32 nominal: 6 mA; 0 .. 63: 4.2 .. 7.7 mA)
 *   tc0..tc3         in   tap DAC code, CMOS
 *   sel0..sel2       in   tx_sense select, CMOS (sel0 the LSB): 0 idle (in data), 1 replica / ext,
-*                         2 + k pad_p / ladder tap t_k
+*                         2 + L level L's differential read: pad_p - pad_n against (t_L - t_(3-L)) / 3
 *   swap             in   tx_sense swap of the comparator's inputs, CMOS (0 in data)
 *   cmp_clk          in   tx_cmp clock, CMOS, 80 MHz while comparing, low otherwise (low in data)
-*   cmp_out          out  tx_cmp out_p, CMOS: 1 when tx_sense's a is above b (plus offset), held
+*   cmp_out          out  tx_cmp out_p, CMOS: 1 when in_p is above in_n (tx_sense's a above b, swap 0,
+*                         plus offset), held
 *                         from one comparison to the next; to the logic (a flip-flop input)
 *   cmp_dec          out  tx_cmp dec, CMOS: high once the comparator has decided in a cmp_clk high
 *                         phase, low while cmp_clk is low; to the logic (tl_top cmp_dec)
@@ -45,12 +46,13 @@
 *   calibration (static in data: sel 0, swap 0, cmp_clk low; the codes held):
 *     z --> tx_zrep --> rep, ext_i (ext: the pin of the bench precision resistor)
 *     vcc, vss --> tx_ladder --> t0..t3
-*     drv_p (tx_drv's pad_p, the coil's stage side), rep, ext_i, t0..t3 --> tx_sense (sel, swap)
+*     drv_p, drv_n (tx_drv's pad_p, pad_n, the coils' stage side), rep, ext_i, t0..t3 --> tx_sense
+*       (sel, swap)
 *       --> cin_p, cin_n --> tx_cmp (cmp_clk) --> cmp_out (out_p), cmp_dec (dec); out_n stays
 *       inside (cmp_out_n)
 *   The calibration benches assemble the same four blocks around tx_drv (benches/ostage.py,
 *   cal_devices and sense_device), net by net as here: tx_zrep rep ext z0..z4 ib; tx_sense pad_p
-*   (tx_drv's pad_p) rep ext t0..t3 sel0..sel2 swap in_p in_n; tx_cmp in_p in_n clk out_p out_n dec;
+*   pad_n (tx_drv's pad_p, pad_n) rep ext t0..t3 sel0..sel2 swap in_p in_n; tx_cmp in_p in_n clk out_p out_n dec;
 *   tx_ladder top = vcc, bot = vss, t0..t3. Only ib differs: the benches without tx_bias feed it
 *   from a bench source (50 uA), the slice from tx_bias's ib_zr. tests/test_slice_cal.py holds
 *   the two wirings against each other.
@@ -68,7 +70,8 @@
 *     stage to the coil), 11 fF on cpad_p, cpad_n (the coil to the pad), 1 fF from each drv to
 *     its cpad where the two cross
 *   bias lines: about 300 um each, 30 fF (a bias line's cap only helps its noise); ib_zr too
-*   tx_sense's tap of tx_drv's pad node: a minimum wire, about 50 um: 5 fF (the calibration
+*   tx_sense's taps of tx_drv's pad nodes: a minimum wire each, about 50 um: 5 fF on drv_p and on
+*     drv_n (the calibration
 *     blocks carry their own wire loads to each other: rep, ext 10 fF in tx_zrep, the taps 5 fF
 *     in tx_ladder, cin_p, cin_n 5 fF in tx_sense and in tx_cmp)
 *
@@ -204,7 +207,7 @@ xesdx ext ext_i vcc vss tx_esd
 * --- calibration: replica, ladder, sense switches, comparator (wired as ostage.cal_devices)
 xzrep rep ext_i z0 z1 z2 z3 z4 ib_zr vcc vdd vss tx_zrep
 xlad vcc vss t0 t1 t2 t3 tx_ladder
-xsense drv_p rep ext_i t0 t1 t2 t3 sel0 sel1 sel2 swap cin_p cin_n vcc vdd vss tx_sense
+xsense drv_p drv_n rep ext_i t0 t1 t2 t3 sel0 sel1 sel2 swap cin_p cin_n vcc vdd vss tx_sense
 xcmp cin_p cin_n cmp_clk cmp_out cmp_out_n cmp_dec vdd vss tx_cmp
 
 * --- estimated wire loads (see the header)
@@ -254,6 +257,7 @@ xcw_ibt ibt vss cparasitic c=10f
 xcw_ibdrv ib_drv vss cparasitic c=30f
 xcw_ibzr ib_zr vss cparasitic c=30f
 xcw_sensep drv_p vss cparasitic c=5f
+xcw_sensen drv_n vss cparasitic c=5f
 xcw_ym0 ym0 vss cparasitic c=5f
 xcw_ym1 ym1 vss cparasitic c=5f
 xcw_ym2 ym2 vss cparasitic c=5f

@@ -16,11 +16,11 @@ from benches import lane, lib
 
 SLICE = ROOT / "blocks" / "tx_slice.spice"
 CAL_BLOCKS = ("tx_zrep", "tx_sense", "tx_cmp", "tx_ladder")
-# bench net -> slice net, where the names differ: tx_sense reads tx_drv's pad node (drv_p in the
-# slice, ahead of the pad's coil; pad_p in the benches); the comparator's nets; tx_zrep's ib;
+# bench net -> slice net, where the names differ: tx_sense reads tx_drv's pad nodes (drv_p, drv_n in
+# the slice, ahead of the pads' coils; pad_p, pad_n in the benches); the comparator's nets; tx_zrep's ib;
 # the precision resistor's pin ext, which in the slice reaches tx_zrep and tx_sense through the
 # pin's tx_esd (its core side ext_i; the benches hold no ESD on it)
-SLICE_NET = {"pad_p": "drv_p", "cclk": "cmp_clk", "cout_p": "cmp_out", "cout_n": "cmp_out_n",
+SLICE_NET = {"pad_p": "drv_p", "pad_n": "drv_n", "cclk": "cmp_clk", "cout_p": "cmp_out", "cout_n": "cmp_out_n",
              "cout_dec": "cmp_dec", "swap0": "swap", "ibz": "ib_zr", "ext": "ext_i"}
 
 

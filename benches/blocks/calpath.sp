@@ -1,18 +1,23 @@
-* calpath: the whole read path (tx_sense into a clocked tx_cmp) deciding pad_p against tap t1, with swap 0
-* and 1: the flip point of each, and what their mean leaves
+* calpath: the whole read path (tx_sense into a clocked tx_cmp) deciding level 1's differential read,
+* with swap 0 and 1: the flip point of each, referred to the pads' differential, and what their mean leaves
 *
-* Sources and loads: tx_ladder from vcc to vss, pad_p from a DC source through 37.5 ohm with 200 fF, rep
-*   and ext as bench stand-ins (not read here), sel = 3 (pad_p against t1) held; tx_cmp clocked at
-*   80 MHz (0 .. vdd, 50 ps edges, through 200 ohm; first rise at 1 ns), out_p loaded by 5 fF.
-* Method: pad_p's source is set to t1's unloaded target (vcc - 0.21 vcc) plus x; for swap 0 and 1 a
-*   bisection on x over +-40 mV, 10 steps (0.08 mV; a result at an end of the range stops the run), each an operating point and two clock periods
-*   (alterparam, reset, tran), reading out_p after the second decision; the logic's decision is
-*   d = out_p xor swap ("a above b").
+* Sources and loads: tx_ladder from vcc to vss; pad_p and pad_n (tx_drv's pads on the coils' stage
+*   side) from DC sources at the stage side's common mode, vcc - 0.18 vcc (R_t S / 2 below vcc with the
+*   trimmed S), plus and minus half the differential x_1 + x, x_1 = -0.06 vcc (level 1's target,
+*   (t1 - t2) / 3 of the unloaded ladder), each through 37.5 ohm with 200 fF; rep and ext as bench
+*   stand-ins (not read here); sel = 3 (level 1: pad_p, t2 on the p side, pad_n, t1 on the n side)
+*   held; tx_cmp clocked at 80 MHz (0 .. vdd, 50 ps edges, through 200 ohm; first rise at 1 ns),
+*   out_p loaded by 5 fF.
+* Method: for swap 0 and 1 a bisection on x over +-64 mV, 11 steps (0.0625 mV; a result at an end of
+*   the range stops the run), each an operating point and two clock periods (alterparam, reset, tran),
+*   reading out_p after the second decision; the logic's decision is d = out_p xor swap ("a above b":
+*   the pads' differential above its target).
 * Figures
-*   calpath_flip_s0_mv, calpath_flip_s1_mv  pad_p - t1, both measured at the pins while read, at
-*                       which d flips, for swap 0 and 1: minus the path's offset, referred to a - b
+*   calpath_flip_s0_mv, calpath_flip_s1_mv  (pad_p - pad_n) - (t1 - t2) / 3, all measured at the pins
+*                       while read, at which d flips, for swap 0 and 1: minus the path's offset,
+*                       referred to the pads' differential (a - b of the level read)
 *   calpath_offset_mv   half their difference (flip_s1 - flip_s0) / 2: the offset of sense path and
-*                       comparator together, referred to a - b
+*                       comparator together, referred to the pads' differential
 *   calpath_mean_mv     their mean: what the swapped pair of searches leaves (ideally 0)
 .param x=0 swv=0
 vcc vcc 0 {vcc}
@@ -25,9 +30,12 @@ rrep vcc rep 2000
 irep rep 0 200u
 rext vcc ext 2000
 iext ext 0 200u
-vpad pads vcc {-0.21*vcc+x}
-rpad pads pad_p 37.5
-cpad pad_p 0 200f
+vpadp padps vcc {-0.18*vcc+(-0.06*vcc+x)/2}
+vpadn padns vcc {-0.18*vcc-(-0.06*vcc+x)/2}
+rpadp padps pad_p 37.5
+rpadn padns pad_n 37.5
+cpadp pad_p 0 200f
+cpadn pad_n 0 200f
 vsel0 sel0s 0 {vdd}
 vsel1 sel1s 0 {vdd}
 vsel2 sel2s 0 0
@@ -36,7 +44,7 @@ rsel0 sel0s sel0 100
 rsel1 sel1s sel1 100
 rsel2 sel2s sel2 100
 rswap swaps swap 100
-xdut pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss tx_sense
+xdut pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss tx_sense
 vclk clks 0 pulse(0 {vdd} 1n 50p 50p 6.2n 12.5n)
 rclk clks clk 200
 xcmp in_p in_n clk out_p out_n dec vdd vss tx_cmp
@@ -53,9 +61,9 @@ destroy all
 set umv = _mv
 foreach sw 0 1
   alterparam swv = $sw
-  set lo = -0.04
-  set hi = 0.04
-  repeat 10
+  set lo = -0.064
+  set hi = 0.064
+  repeat 11
     let mid = ($lo + $hi)/2
     set mids = "$&mid"
     alterparam x = $mids
@@ -79,15 +87,15 @@ foreach sw 0 1
   end
   * the pins at the flip point: one operating point at the final x
   let xf = ($lo + $hi)/2
-  if abs(xf) gt 0.0398
-    echo "calpath bench: the flip point is at the end of the +-40 mV range (swap $sw)"
+  if abs(xf) gt 0.0637
+    echo "calpath bench: the flip point is at the end of the +-64 mV range (swap $sw)"
     quit 1
   end
   set xfs = "$&xf"
   alterparam x = $xfs
   reset
   op
-  let fl = (v(pad_p) - v(t1))*1000
+  let fl = (v(pad_p) - v(pad_n) - (v(t1) - v(t2))/3)*1000
   echo calpath_flip_s$sw$umv = $&fl
   set fl$sw = "$&fl"
   destroy all
