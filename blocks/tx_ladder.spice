@@ -1,69 +1,69 @@
-* tx_ladder: rhigh reference ladder from vcc to vss; taps t0..t3 are the targets of static levels 0..3 on pad_p
+* tx_ladder: rhigh reference ladder from vcc to vss; taps t0..t3 whose differences are the targets of the
+* level trim's differential read (tx_sense, sel 2 + L: pad_p - pad_n against (t_L - t_(3-L)) / 3)
 *
 * Ports
 *   top           in     supply   vcc, 2.375 .. 2.625 V   ladder top (tie to vcc, the pads' termination rail)
 *   bot           in     supply   vss, 0 V                ladder bottom (tie to vss)
-*   t0            out    analog   vcc - 0.27 vcc          target of static level 0 (msb 0, lsb 0) on pad_p
-*   t1            out    analog   vcc - 0.21 vcc          target of level 1 (msb 0, lsb 1): sets the MSB code
-*   t2            out    analog   vcc - 0.15 vcc          target of level 2 (msb 1, lsb 0): sets the LSB code
-*   t3            out    analog   vcc - 0.09 vcc          target of level 3 (msb 1, lsb 1)
-*                 (at vcc = 2.5 V: drops of 675, 525, 375, 225 mV; source resistance 1.0, 0.84, 0.64, 0.41 kohm)
+*   t0            out    analog   vcc - 0.63 vcc          with t3: level 0's target (t0 - t3) / 3 = -0.18 vcc
+*   t1            out    analog   vcc - 0.45 vcc          with t2: level 1's target (t1 - t2) / 3 = -0.06 vcc
+*   t2            out    analog   vcc - 0.27 vcc          with t1: level 2's check, +0.06 vcc
+*   t3            out    analog   vcc - 0.09 vcc          with t0: level 3's check, +0.18 vcc
+*                 (at vcc = 2.5 V: 0.925, 1.375, 1.825, 2.275 V; targets -450, -150, +150, +450 mV;
+*                 source resistance 1.18, 1.25, 1.00, 0.41 kohm)
 *
-* Topology: 100 equal rhigh units in series, top to bot (their body terminal on bot); from the top 9 units to t3, then 6, 6, 6
-*   units to t2, t1, t0, then 73 units to bot.
+* Topology: 100 equal rhigh units in series, top to bot (their body terminal on bot); from the top 9 units to t3, then 18, 18,
+*   18 units to t2, t1, t0, then 37 units to bot.
 *
-*   top --[9 U]-- t3 --[6 U]-- t2 --[6 U]-- t1 --[6 U]-- t0 --[73 U]-- bot
+*   top --[9 U]-- t3 --[18 U]-- t2 --[18 U]-- t1 --[18 U]-- t0 --[37 U]-- bot
 *
-* Why these ratios. With tap code 0, termination 50 ohm to vcc at each pad and 100 ohm across the far
-*   end, pad_p drops by 37.5 ohm x (its own current) + 12.5 ohm x (pad_n's current) below vcc. Level L
-*   puts the MSB current IM on pad_p when msb = 0 and the LSB current IL when lsb = 0, so the drops are
-*   d0 = 37.5 (IM + IL), d1 = 37.5 IM + 12.5 IL, d2 = 12.5 IM + 37.5 IL, d3 = 12.5 (IM + IL). The
-*   trimmed differential levels are -+(d1 + d2)/2 and -+(d1 - d2); they are equally spaced when
-*   d1 : d2 = 7 : 5, and then d0 : d1 : d2 : d3 = 9 : 7 : 5 : 3 (the drops of this ladder: 27, 21, 15,
-*   9 units). The loop trims at t1 and t2 only; t0 and t3 are the checks of the other two levels.
-*   The 7 : 5 holds for one far end only. Written with the pads' sum and difference: pad_p drops by
-*   R_t S / 2 + k s_L / 2 (S = IM + IL, D = IM - IL, s_L = S, D, -D, -S at L = 0..3), where R_t is
-*   the termination and k = R_t R' / (2 R_t + R'), R' the far end plus the series resistance of both
-*   pad coils (tx_coil: 1.89 ohm each at dc): the pads' summed drop, R_t S, does not depend on the
-*   load. t1 and t2 set d1 + d2 = R_t S = 0.36 vcc and d1 - d2 = k D = 0.06 vcc, so the trim gives
-*   S / D = 6 k / R_t, the 3 of equal levels only at R' = 2 R_t. With R_t 50 ohm, R' is 93.8, 103.8
-*   and 113.8 ohm at a 90, 100 and 110 ohm far end: S / D 2.904, 3.056, 3.193, RLM 0.967, 0.982,
-*   0.940 by this arithmetic. Measured (mismatch bench, tt, 8 samples: signoff sim
-*   signoff/trimlevel.toml mismatch --corner tt --at rfar=90, then rfar=110, commit e198fab):
-*   rlm_trimmed_load 0.9705 .. 0.9809 at 90 ohm, 0.9300 .. 0.9543 at 110 ohm (samples 1 and 2, the
-*   row's: 0.9731, 0.9809 and 0.9402, 0.9413, against 0.9833, 0.9745 at 100 ohm); ss_cold, samples 1
-*   and 2 (--corner ss_cold --at rfar=90,110 --samples 2, the same bench): 0.9617, 0.9787 at 90 ohm,
-*   0.9521, 0.9443 at 110 ohm. A far-end-independent trim needs the pads read differentially
-*   (failure notes: S24-RFAR, the level trim over the far end's load).
+* Why these ratios. tx_sense reads the pads differentially (its header; failure note S24-RFAR): with
+*   S = IM + IL and D = IM - IL, pad_p - pad_n = -k s_L at level L (s_L = S, D, -D, -S), k = R_t R' /
+*   (2 R_t + R'), R_t the termination and R' the far end plus both coils. Equal levels need S = 3 D at
+*   any k, i.e. level 0's and level 1's differential levels in the ratio 3 : 1. tx_sense's summing
+*   divider balances at level L when pad_p - pad_n = (t_L - t_(3-L)) / 3, so the targets of the
+*   differential read are a third of the tap pairs' differences: (t0 - t3) / 3 = -54 / 3 units and
+*   (t1 - t2) / 3 = -18 / 3 units, -0.18 vcc and -0.06 vcc (3 : 1), and +0.06, +0.18 vcc for the checks
+*   of levels 2 and 3. The pair t1, t2 and the pair t0, t3 are each centred on the ladder's 0.64 vcc
+*   point and spaced 18 and 54 units apart; 9 units at the top keep t3 0.09 vcc below vcc (its switch's
+*   headroom as before) and 37 at the bottom complete the 100. The trimmed levels are -+450 and -+150 mV
+*   at 2.5 V, the lane's amplitude as before (MSB 12 mA, LSB 6 mA at a 100 ohm far end, k 25 ohm with
+*   ideal terminations and no coils), and they hold at any far end: the currents follow 1 / k.
 * Why vcc to vss (and not a bias current into rhigh). rhigh's sheet resistance spans 1020 .. 1700
 *   ohm/sq over the resistor corners and falls 0.23 %/K: a current through rhigh would move the target
 *   scale by +-25 % and -17 .. +11 % over temperature. Referred to vcc and vss, every tap is a ratio of
-*   equal units, so the scale is 0.09 .. 0.27 of vcc at every process and temperature corner: the
-*   targets move with vcc only (+-5 %). The trimmed amplitude at vcc = 2.5 V is that of the present
-*   lane's currents (MSB 12 mA, LSB 6 mA: d1 = 525 mV, d2 = 375 mV, levels -+450 and -+150 mV
-*   differential with the tap at 0), and it scales with vcc. It needs no bias output.
+*   equal units, so the targets are 0.06 and 0.18 of vcc at every process and temperature corner: they
+*   move with vcc only (+-5 %), and the trimmed amplitude scales with vcc. It needs no bias output.
 * Sizes
 *   unit U  rhigh w=4u l=4u, m = 28 in parallel: 1414 ohm / 28 = 50.5 ohm at res_typ (1360 ohm/sq, two
-*           20 ohm heads), so the ladder is 5.05 kohm, 0.50 mA at vcc = 2.5 V (1.24 mW). The current is
-*           set by the loading of tx_sense: its 1 Mohm divider draws about 2 uA from the tap being read,
-*           which with t1's 0.84 kohm source resistance shifts t1 by 1.7 mV (t2: 1.3 mV); a ten times
-*           weaker ladder would shift them by 17 mV, a tenth of a level step.
+*           20 ohm heads), so the ladder is 5.05 kohm, 0.49 mA at vcc = 2.5 V (1.2 mW). The current is
+*           set by the loading of tx_sense: its tap leg (R_b 1.5 Mohm to a divider output near 0.77 V,
+*           1.667 Mohm to a third of its side's pad as seen from the tap) draws 0.1 uA (t0) .. 1.0 uA (t3)
+*           while read, two taps at once; at the taps' 0.41 .. 1.25 kohm that shifts them by 0.3 .. 1.0 mV
+*           and the targets by under 0.06 mV (ladder bench below); a ten times weaker ladder would shift
+*           them ten times as far.
 *           Equal units (same w, l, m) keep the ratios exact over the resistor corners (heads included);
 *           28 x 16 um^2 per unit is for matching: the kit's rhigh mismatch (5 % rsh for 1 um^2) is
-*           about 0.24 % a unit, 0.1 % on a six-unit step (0.1 mV).
+*           about 0.24 % a unit, 0.06 % on an 18-unit step (0.26 mV of 450 mV at 2.5 V, 0.09 mV on
+*           level 1's target; arithmetic).
 *   wire loads  cparasitic 5 fF on each tap (about 50 um of wire to tx_sense).
 *
-* Figures (ladder bench; drops below vcc, open / while read through tx_sense's 1 Mohm; d1/d2 loaded;
-*   IM, IL and the outer level are what the loop trims to with ideal 50 ohm terminations)
-*   tt      (2.5 V, 27 C):     675.0 525.0 375.0 225.0 mV / 676.8 526.7 376.4 226.0 mV; d1/d2 1.3993;
-*                             IM 12.04 mA, IL 6.02 mA, levels +-451.5, +-150.3 mV; 490 uA
-*   ss_cold (2.375 V, -20 C):  641.3 498.8 356.3 213.8 mV / 643.7 500.9 358.1 215.0 mV; d1/d2 1.3990;
-*                             IM 11.45 mA, IL 5.73 mA, levels +-429.5, +-142.9 mV; 337 uA
-*   ss      (2.375 V, 100 C):  as ss_cold open / 643.1 500.4 357.6 214.7 mV; d1/d2 1.3993; 444 uA
-*   ff      (2.625 V, -20 C):  708.8 551.3 393.8 236.3 mV / 710.4 552.7 395.0 237.1 mV; d1/d2 1.3994;
-*                             IM 12.63 mA, IL 6.32 mA, levels +-473.9, +-157.8 mV; 611 uA
-*   The ratio (9 : 7 : 5 : 3 of 0.03 vcc) holds to 0.1 % at every corner; the scale is 0.03 vcc a unit
-*   step (75 mV at 2.5 V) and follows vcc; the loading by the read adds 0.8 .. 2.4 mV to a drop.
+* Figures (ladder bench: signoff sim signoff/trimlevel.toml blk_ladder --corner C, ladder.sp of commit
+*   COMMIT_LADDER, the circuit of f72f87e; drops below vcc open / while read through tx_sense's tap leg,
+*   1.667 Mohm to a third of its side's pad; targets (t_L - t_(3-L)) / 3 while read; IM, IL what the trim
+*   gives at a 100 ohm far end with ideal 50 ohm terminations, k 25 ohm)
+*   tt      (2.5 V, 27 C):    1575.0 1125.0 675.0 225.0 mV / 1575.3 1126.0 676.0 225.4 mV; targets
+*                             -449.95, -150.01, +150.01, +449.95 mV (open -450, -150, +150, +450);
+*                             ratio 2.9995, RLM 0.9997; IM 12.00 mA, IL 6.00 mA; 490 uA
+*   ss_cold (2.375 V, -20 C): 1496.2 1068.8 641.3 213.8 mV / 1496.6 1070.1 642.6 214.3 mV; targets
+*                             -427.44, -142.51 mV (open -427.5, -142.5); ratio 2.9993, RLM 0.9997;
+*                             IM 11.40 mA, IL 5.70 mA; 337 uA
+*   ss      (2.375 V, 100 C): as ss_cold open / 1496.5 1069.8 642.3 214.2 mV; targets -427.45, -142.51 mV;
+*                             ratio 2.9995; 444 uA
+*   ff      (2.625 V, -20 C): 1653.8 1181.2 708.8 236.3 mV / 1654.0 1182.2 709.6 236.6 mV; targets
+*                             -472.46, -157.51 mV (open -472.5, -157.5); ratio 2.9996, RLM 0.9998;
+*                             IM 12.60 mA, IL 6.30 mA; 611 uA
+*   The targets' ratio holds to 0.03 % at every corner; the scale is 0.06 vcc for level 1 (150 mV at
+*   2.5 V) and follows vcc; the read's loading moves a target by at most 0.06 mV.
 .subckt tx_ladder top bot t0 t1 t2 t3
 * top .. t3: 9 units
 xr000 top n1 bot rhigh w=4u l=4u m=28

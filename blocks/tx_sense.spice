@@ -1,83 +1,113 @@
-* tx_sense: routes the two nodes a, b that tx_cmp compares (sel table of the calibration contract), swap, and
-* divides them by 0.4 into the comparator's input range
+* tx_sense: the level trim's differential read and the z-cal's read: routes the pads, rep / ext and the
+* ladder taps onto two three-leg summing dividers (one a side) whose outputs tx_cmp compares (sel table
+* below), and swap
 *
 * Ports
-*   pad_p         in     analog   vcc - 0.9 .. vcc    tx_drv's pad (node a of sel 2 .. 5)
+*   pad_p, pad_n  in     analog   vcc - 0.9 .. vcc    tx_drv's pads on the coils' stage side (drv_p, drv_n
+*                                                     in tx_slice): the pad leg's sources at sel 2 .. 5
 *   rep, ext      in     analog   vcc - 0.55 .. vcc   tx_zrep's replica and precision-resistor nodes (sel 1)
-*   t0..t3        in     analog   vcc - 0.7 .. vcc    tx_ladder taps (node b of sel 2 + k)
+*   t0..t3        in     analog   0.37 .. 0.91 vcc    tx_ladder taps: the tap leg's sources at sel 2 .. 5
 *   sel0..sel2    in     CMOS     0 / vdd             select code (sel0 the LSB): 0 idle, 1 rep / ext,
-*                                                     2 + k pad_p / t_k; 6, 7 idle
-*   swap          in     CMOS     0 / vdd             1: a goes to in_n and b to in_p
-*   in_p, in_n    out    analog   0.4 x (a or b)      to tx_cmp in_p, in_n: 0.67 .. 1.05 V when reading
-*                                                     (a at vcc - 0.7 V .. vcc), 0 V (both on vss) when
-*                                                     idle; 240 kohm source
+*                                                     2 + L level L's read; 6, 7 idle
+*   swap          in     CMOS     0 / vdd             1: the p side's and the n side's sources exchanged
+*   in_p, in_n    out    analog   0.3 v(h) + 0.1 v(q) to tx_cmp in_p, in_n: 0.77 V (level reads) and 0.84 V
+*                                                     (sel 1) at tt; 0 V (both on vss) when idle; 150 kohm
+*                                                     source (1 / (g_a + g_b + g_g))
 *   vcc           supply          2.375 .. 2.625 V   switch bodies, level shifters
 *   vdd           supply          1.14 .. 1.26 V     decoder
-*   vss           supply          0 V
+*   vss           supply          0 V                the ground legs
 *
-* Topology
+* Topology (one side shown; the n side is the same with h_n, q_n, in_n)
 *
-*   rep   --sw(eza)--+                    +--sw(ezb)-- rep
-*   ext   --sw(ezb)--+                    +--sw(eza)-- ext
-*   pad_p --sw(epa)--+-- hp        hn   --+--sw(epb)-- pad_p
-*   t_k   --sw(etkb)-+   |          |     +--sw(etka)- t_k       (k = 0..3)
-*                      [600 k]    [600 k]
-*                        +- in_p    +- in_n
-*                      [400 k]    [400 k]
-*                       vss        vss
-*   eza = (sel = 1) & !swap, ezb = (sel = 1) & swap, epa = (sel in 2..5) & !swap, epb = the same & swap,
-*   etka = (sel = 2 + k) & !swap, etkb = the same & swap: CMOS NAND decoder at vdd, then one level
-*   shifter per enable (tx_drv's: hv NMOS pull-downs, cross-coupled hv PMOS) whose output g_e swings
-*   vcc (off) .. 0 (on) onto the hv PMOS switch gates.
-*   Idle (sel 0, 6, 7): every switch is off and both dividers pull in_p and in_n to vss, one node.
+*   rep, ext, pad_p, pad_n --sw--+-- h_p --[R_a 10 U]--+
+*                                                      +-- in_p --[R_g 5 U]-- vss   (never switched)
+*   rep, ext, t0..t3 ---sw/tg----+-- q_p --[R_b 30 U]--+
 *
-* How the read reaches the comparator. a and b sit at 1.7 .. 2.6 V, out of reach of sg13_lv gates
-*   (1.2 V) and above vdd. Each is taken by an sg13_hv PMOS switch (gate 0 V: |VGS| >= 1.7 V; gate
-*   vcc: off, since no node is above vcc), and one matched pair of rhigh dividers (k = 8/20 = 0.4,
-*   equal 50 kohm units, so k holds at every resistor corner) brings both into 0.6 .. 1.05 V, where
-*   tx_cmp's NMOS pair works. swap is applied at the high side, ahead of the dividers: in a swapped twin
-*   the same signal goes through the other divider and switch, so the dividers' mismatch and the
-*   comparator's offset both change sign with swap and the loops' mean cancels them together.
-*   The gain to the comparator is 0.4 (a - b), so 1 mV at a - b is 0.4 mV at the comparator.
-* Loading. Each divider is 1 Mohm: the node read gives 1.7 .. 2.6 uA. At pad_p (37.5 ohm source) that
-*   is 0.1 mV; at the ladder taps (0.65 .. 1.0 kohm) 0.9 .. 1.8 mV (ladder bench); at rep and ext both
-*   sides take the same current at balance, so it cancels. The sense bench prints what it measures.
+*   U = rhigh 50 kohm (w=1u l=35.2u): R_a 500 kohm, R_b 1.5 Mohm, R_g 250 kohm; conductances
+*   g_a : g_b : g_g = 3 : 1 : 6 of the total, so in = 0.3 v(h) + 0.1 v(q) with no current drawn.
+*   Select table (swap 0; swap 1 exchanges the p side's and the n side's sources, both buses):
+*   | sel   | h_p    | q_p      | h_n    | q_n      | in_p - in_n (swap 0)                              |
+*   | 0,6,7 | off    | off      | off    | off      | 0 (both outputs at vss through the ground legs)   |
+*   | 1     | rep    | rep      | ext    | ext      | 0.4 (rep - ext)   (the same gain as before)       |
+*   | 2 + L | pad_p  | t_(3-L)  | pad_n  | t_L      | 0.3 (pad_p - pad_n) + 0.1 (t_(3-L) - t_L)         |
+*   The comparator balances at level L's read when pad_p - pad_n = (t_L - t_(3-L)) / 3, level L's target
+*   (-0.18, -0.06, +0.06, +0.18 vcc with tx_ladder's taps). Levels 0 and 1 are trimmed; 2, 3 are checks.
+*   Enables: eza = (sel = 1) & !swap, ezb = (sel = 1) & swap, epa = (sel in 2..5) & !swap, epb = the same
+*   & swap, etLa = (sel = 2 + L) & !swap, etLb = the same & swap: a CMOS NAND decoder at vdd, then one
+*   level shifter per enable (tx_drv's: hv NMOS pull-downs, cross-coupled hv PMOS) whose output g_e
+*   swings vcc (off) .. 0 (on) onto the hv PMOS switch gates and whose other output h_e (0 off, vcc on)
+*   drives the hv NMOS half of the tap switches. Switches: eza puts rep on h_p and q_p, ext on h_n and
+*   q_n (ezb the other way round); epa pad_p on h_p and pad_n on h_n (epb the other way round); etLa
+*   t_(3-L) on q_p and t_L on q_n, etLb t_L on q_p and t_(3-L) on q_n (each tap has four switches, each
+*   enable drives two).
+*   Idle (sel 0, 6, 7): every switch is off and both ground legs pull in_p and in_n to vss, one node.
+*
+* Why a differential read (failure note S24-RFAR; issue 21, section 1). With S = IM + IL, D = IM - IL and
+*   s_L = S, D, -D, -S for L = 0..3, pad_p drops below vcc by R_t S / 2 + k s_L / 2 and pad_n by
+*   R_t S / 2 - k s_L / 2, R_t the 50 ohm termination and k = R_t R' / (2 R_t + R'), R' the far end plus
+*   both coils. A read of pad_p alone against fixed taps sets R_t S and k D, so S / D = 6 k / R_t follows
+*   the far end (3 only at R' = 2 R_t). Read differentially, pad_p - pad_n = -k s_L: level 1 gives -k D,
+*   level 0 -k S. The targets -0.06 vcc and -0.18 vcc (ratio 1 : 3) set k D = 0.06 vcc and
+*   k S = 0.18 vcc, so S = 3 D (IM = 2 IL, equal levels) whatever k is; the differential levels are
+*   -+450, -+150 mV at 2.5 V at any far end, and the currents follow 1 / k (k = 24.2, 25.5, 26.6 ohm at a
+*   90, 100, 110 ohm far end with the coils' 1.89 ohm each: the currents 1.052 and 0.957 times those
+*   at 100 ohm; arithmetic). The summing divider forms the target from the taps on the same node as
+*   the pads: no subtractor, the same switches and level shifters, and a ground leg that is never
+*   switched, so no node of the path rises above 0.4 vcc in any supply or select state (in = 0.3 v(h)
+*   + 0.1 v(q) with h, q at most vcc; the stress bench covers tx_sense).
+* Gains. 0.3 on the pads' differential, 0.1 on the taps' (t_(3-L) - t_L), 0.4 on rep - ext (h and q in
+*   parallel from one source: g_a + g_b = 0.4 of the total). 1 mV of the pads' differential is 0.3 mV
+*   at the comparator; the offset and noise referred to the pads are the comparator's / 0.3.
+*   swap is applied at the high side, ahead of the dividers: in a swapped twin the same signal goes
+*   through the other side's legs and switches, so the dividers' mismatch and the comparator's offset
+*   both change sign with swap and the swapped pair's mean cancels them together. A ratio error of
+*   g_b / g_g against g_a / g_g that is the same on both sides does not change sign with swap: it moves
+*   the target itself (see the offset with no mismatch below).
+* Loading of each node read (sense bench, the figures below). Pad legs: (v(h) - v(in)) / 500 kohm,
+*   2.1 .. 3.0 uA, 0.07 .. 0.11 mV across a pad's 37.5 ohm. Tap legs: (v(t) - v(in)) / 1.5 Mohm, 0.1 uA
+*   (t0) .. 1.0 uA (t3), 0.3 .. 1.0 mV at the taps (tx_ladder's 0.41 .. 1.25 kohm source resistance, and
+*   each tap moved by the other read tap's current too); two taps are read at once, and the target
+*   (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench). rep and ext at sel 1: 625 kohm each to vss (375 kohm to in, then R_g),
+*   about 3.5 uA, 6.3 mV at tt; both sides take the same current at balance, so it cancels in rep - ext.
 * Sizes
-*   switches  sg13_hv_pmos w=2u l=0.45u: on-resistance a few kohm against the 1 Mohm divider; the same
-*             device on each side, so it adds only a matched share of the ratio.
-*   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), 12 above and 8 below each output: the
-*             output's 240 kohm with tx_cmp's preamplifier input (gate and Miller capacitance, tens of
-*             fF) settles within 1 mV at a - b in 65 .. 225 ns (sense bench), and 1 Mohm keeps the
-*             taps' loading near a millivolt.
+*   pad and rep / ext switches  sg13_hv_pmos w=2u l=0.45u (as before): gate 0 V, |VGS| = v(pad), 1.5 V or
+*             more; on-resistance a few kohm against the 500 kohm pad leg; the same device on each side.
+*   tap switches  transmission gates: the same hv PMOS and an sg13_hv_nmos w=2u l=0.45u (gate h_e, body
+*             vss). t0 and t1 sit at 0.37 and 0.55 vcc, where the PMOS alone (body at vcc) is off:
+*             with PMOS-only tap switches the sense bench read q_n at 0.755 V against t0 at 0.925 V at
+*             sel 2 (tt), gains 0.318 and 0.118, the flip point 51 mV from the target (failure note
+*             SENSE: tap switches). The NMOS passes t0 .. t1 (VGS 1.1 .. 1.6 V), the PMOS t2, t3.
+*   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), R_a 10, R_b 30, R_g 5 units a side (90
+*             units in all): the interface's 3 : 1 : 6 at the 1 Mohm scale of the old divider, so that
+*             the taps' loading stays near a millivolt and the units' matching (5 % rsh for 1 um^2 in
+*             the kit, about 0.85 % a unit) gives the offset spread below. A common factor of 0.4
+*             (4, 12, 2 units) would settle faster (R and C both scale) but load the taps 2.5 times as
+*             much and spread the offset about 1.6 times as wide (fewer units; arithmetic): not
+*             taken, since the settle times below fit the logic's 8-bit waits.
 *   decoder   NAND at vdd: PMOS w=0.5u, NMOS w=1u in series, inverters 1u / 0.5u, all l=0.13u (static).
-*   level shifters  tx_drv's sizes (each drives one or two 2 um switch gates).
-*   wire loads  cparasitic 10 fF on hp, hn (the high-side bus), 5 fF on in_p, in_n, 2 fF on each g_e.
+*   level shifters  tx_drv's sizes (each g_e drives two or four 2 um switch gates, each h_e up to two
+*             NMOS gates besides its latch).
+*   wire loads  cparasitic 10 fF on each bus h_p, h_n, q_p, q_n, 5 fF on in_p, in_n, 2 fF on each g_e.
 *
-* Figures (sense bench: real tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p through
-*   37.5 ohm and 200 fF, tx_cmp as the load with its clock held low; gain d(in_p - in_n)/d(a - b))
-*   gain, sel 3 (pad_p / t1): +0.4019 (swap 0), -0.4019 (swap 1) at tt; 0.4018 ss_cold, 0.4017 ff;
-*           sel 1 (rep / ext): 0.4014 tt, 0.4012 ss_cold, 0.4012 ff. (Above 8/20 by 0.4 %: rhigh's
-*           resistance depends on its voltage to the body, and the upper units sit higher.)
-*   offset referred to a - b, no mismatch: under 0.01 mV at tt, ss_cold and ff (both selects).
-*   offset with mismatch (tt, 4 samples, the divider pair and switches; tx_cmp's own offset is not in
-*           it): sel 3 swap 0: -13.06, -1.49, -6.88, -1.23 mV; swap 1: +13.01, +1.04, +6.70, +1.26 mV;
-*           sel 1: -14.06, -1.20, -7.32, -1.16 mV. It changes sign with swap, as the loops' mean needs.
-*   loading while read: t1 falls by 1.59 mV tt (1.51 ss_cold, 1.69 ff), pad_p by 0.07 mV (0.05,
-*           0.09), rep by 3.95 mV (2.87, 4.57), ext by the same at balance.
-*   comparator common mode: 0.787 V (sel 3) and 0.836 V (sel 1) at tt; 0.748 / 0.780 V ss_cold;
-*           0.827 / 0.893 V ff.
-*   settling within 1 mV at a - b (0.4 mV at the comparator) after the edge: idle -> sel 3 74 ns,
-*           swap 118 ns, sel 3 -> sel 1 65 ns at tt; 104 / 158 / 225 ns at ss_cold; 64 / 110 / 153 ns
-*           at ff (115 .. 130 ns worst over the 4 tt samples). The logic's waits need 250 ns or more.
-*   the whole read path, tx_cmp clocked at 80 MHz (calpath bench, pad_p against t1, flip point of d
-*           in pad_p - t1 at the pins): with no mismatch 0.02 mV tt, 0.01 mV ss_cold, -0.002 mV ff, the
-*           same for both swaps; tt, 16 mismatch samples (signoff sim signoff/trimlevel.toml
-*           blk_calpath --corner tt --samples 16, working tree of 207e84c): offset of path and
-*           comparator at a - b -13.44 .. +11.76 mV, sigma 7.03 mV (95 % interval 5.20 .. 10.89 mV,
-*           benches/offset_budget.py), the first four 0.43, 4.22, 5.59, 3.28 mV; the mean of the swapped
-*           pair -0.26 .. +0.19 mV (sigma 0.12 mV). ss_cold, 16 samples (working tree of 5334a28):
-*           -13.95 .. +12.19 mV, sigma 6.93 mV (5.12 .. 10.73), swapped pair -0.21 .. +0.15 mV. The
-*           plant files' cmp_offset_sigma_v is the corner's sigma (ss and ff: tt's, the larger).
+* Figures (sense bench, signoff sim signoff/trimlevel.toml blk_sense --corner C, commit f72f87e: real
+*   tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p and pad_n each through 37.5 ohm and
+*   200 fF at the stage side's common mode 0.82 vcc, tx_cmp as the load with its clock held low)
+*   gains at tt (pads' / taps' / swap 1's pads'): sel 3 (level 1) 0.3014 / 0.0998 / -0.3014; sel 2
+*           (level 0) 0.3016 / 0.1001 / -0.3016; sel 4, 5 as sel 3, 2; sel 1 0.4014 (swap 1 -0.4014).
+*   offset with no mismatch, referred to the pads' differential: level 1 -1.02 mV, level 0 -1.94 mV
+*           at tt, the same for both swaps (levels 2, 3: +1.02, +1.94 mV); sel 1 under 0.001 mV. It is
+*           the gains' ratio, 0.3311 (level 1) and 0.3319 (level 0) against 1/3: the targets are read
+*           0.68 % and 0.43 % small in magnitude (-148.98 and -448.06 mV at tt, the RLM of such levels
+*           0.996 by arithmetic); the swap does not cancel it (see Gains).
+*   loading while read (tt): level 1 t1 0.99 mV, t2 0.96 mV, pad_p 0.086 mV, pad_n 0.096 mV; level 0
+*           t0 0.28 mV, t3 0.42 mV, pad_p 0.075 mV, pad_n 0.107 mV; sel 1 rep 6.32 mV, ext 6.35 mV.
+*   comparator common mode (tt): 0.7715 V at level 1 and level 0, 0.8350 V at sel 1.
+*   settling within 0.3 mV at the comparator (1 mV of the pads' differential) after the edge (tt):
+*           idle -> sel 3 224 ns, swap 0 -> 1 259 ns, sel 3 -> sel 2 with the pads' step to level 0
+*           259 ns, swap 1 -> 0 303 ns, sel 2 -> sel 1 276 ns.
+*   following a step of the pads' differential with sel 3 held (sense_follow bench, the same commit,
+*           --corner tt): 176 ns (pad_p -146 mV, pad_n -48.7 mV), 177 ns (back), 149 ns (half the step).
+*   ss_cold, ff, and the offset spread with mismatch (calpath bench): not yet run on this circuit.
 .subckt tx_sense pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
