@@ -48,7 +48,7 @@
 *   wire loads  cparasitic 5 fF on each tap (about 50 um of wire to tx_sense).
 *
 * Figures (ladder bench: signoff sim signoff/trimlevel.toml blk_ladder --corner C, ladder.sp of commit
-*   COMMIT_LADDER, the circuit of f72f87e; drops below vcc open / while read through tx_sense's tap leg,
+*   5be78aa (the circuit of f72f87e); drops below vcc open / while read through tx_sense's tap leg,
 *   1.667 Mohm to a third of its side's pad; targets (t_L - t_(3-L)) / 3 while read; IM, IL what the trim
 *   gives at a 100 ohm far end with ideal 50 ohm terminations, k 25 ohm)
 *   tt      (2.5 V, 27 C):    1575.0 1125.0 675.0 225.0 mV / 1575.3 1126.0 676.0 225.4 mV; targets

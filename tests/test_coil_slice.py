@@ -24,7 +24,9 @@ def test_slice_puts_the_coil_between_the_stage_and_the_esd():
     assert x["xesdr"] == ["iref", "iref_i", "vdd", "vss", "tx_esd"]
     assert x["xesdx"] == ["ext", "ext_i", "vcc", "vss", "tx_esd"]
     assert x["xbias"][0] == "iref_i"
-    assert x["xzrep"][1] == "ext_i" and x["xsense"][2] == "ext_i"
+    assert x["xzrep"][1] == "ext_i" and x["xsense"][3] == "ext_i"
+    # tx_sense reads both stage-side pads (ahead of the coils): pad_p = drv_p, pad_n = drv_n
+    assert x["xsense"][:2] == ["drv_p", "drv_n"]
 
 
 def test_stages_take_the_pins_esd_with_their_blocks(tmp_path):

@@ -80,6 +80,12 @@ def test_a_swapped_net_or_a_missing_block_fails():
     assert bad != text
     with pytest.raises(WiringError, match="tx_sense"):
         compare_wiring(bad)
+    # tx_sense's pads exchanged (the differential read's sign), or pad_n left on pad_p's node
+    for wrong in ("xsense drv_n drv_p ", "xsense drv_p drv_p "):
+        bad = text.replace("xsense drv_p drv_n ", wrong)
+        assert bad != text
+        with pytest.raises(WiringError, match="tx_sense"):
+            compare_wiring(bad)
     # tx_zrep's ib from another net (the bench's name of it)
     bad = text.replace("z4 ib_zr vcc vdd vss tx_zrep", "z4 ibz vcc vdd vss tx_zrep")
     assert bad != text

@@ -19,7 +19,7 @@ list differs from the block table of the specification's blocks and ports, it is
 | tx_cmp | blocks/tx_cmp.spice | `in_p in_n clk out_p out_n vdd vss` |
 | tx_ladder | blocks/tx_ladder.spice | `top bot t0 t1 t2 t3` |
 | tx_zrep | blocks/tx_zrep.spice | `rep ext z0..z4 ib vcc vdd vss` |
-| tx_sense | blocks/tx_sense.spice | `pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss` |
+| tx_sense | blocks/tx_sense.spice | `pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss` (`pad_n`, tx_drv's pad_n on the coil's stage side, after `pad_p`: the level read is differential) |
 | tx_slice (assembly) | blocks/tx_slice.spice | `pad_p pad_n m0..m31 l0..l31 s0..s7 cki_p cki_n ckq_p ckq_n iref z0..z4 mc0..mc5 lc0..lc5 tc0..tc3 sel0 sel1 sel2 swap cmp_clk cmp_out ext sleep vcc vdd vss` (the data path and the calibration blocks; see its header) |
 
 Each block's header gives its figures with the bench and corner that made them; the block
@@ -35,10 +35,15 @@ committed deck to it).
 
 One untrimmed comparator serves every comparison, so its offset is common to all, and each
 search runs twice with the comparator's inputs swapped and takes the mean (docs/architecture.md,
-Calibration and trim). tx_sense reaches the pads, the ladder and the replica, all near vcc, with
-sg13_hv switches, then one matched pair of rhigh dividers (0.4) into tx_cmp's range.
-tx_ladder's taps fall 0.27, 0.21, 0.15 and 0.09 of vcc below vcc, so their ratio (9:7:5:3), not
-their absolute value, sets the level spacing. tx_zrep holds tx_drv's unit legs scaled 40 times
+Calibration and trim). tx_sense reaches the pads, the ladder and the replica with sg13_hv
+switches (transmission gates on the taps, which reach down to 0.37 vcc), onto one three-leg
+summing divider a side (a pad leg, a tap leg and a ground leg that is never switched; rhigh, 3 : 1 : 6
+in conductance), so that in_p - in_n = 0.3 (pad_p - pad_n) + 0.1 (t_(3-L) - t_L) at level L's read
+and 0.4 (rep - ext) at sel 1. The level read is differential, so the trimmed levels do not depend
+on the far end's resistance (failure note S24-RFAR). tx_ladder's taps fall 0.63, 0.45, 0.27 and
+0.09 of vcc below vcc; the targets are a third of the pairs' differences, (t0 - t3) / 3 = -0.18 vcc
+(level 0) and (t1 - t2) / 3 = -0.06 vcc (level 1), so their ratio (3 : 1), not their absolute value,
+sets the level spacing. tx_zrep holds tx_drv's unit legs scaled 40 times
 in resistance and a fixed leg 40 times the one tx_drv had before its pads' coils, so that zcal's
 balance leaves the termination short of 50 ohm by about the coil's resistance (tx_zrep's header,
 Offset; tests/test_zrep_offset.py), 200 uA into it and into the bench's 2 kohm precision resistor (0.1 %, outside the
