@@ -1137,3 +1137,15 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   after pg's became `xcwir ir ...`, so the patch's context no longer matched; the project's tests
   apply the logic patches, not the circuit ones, so only signoff's run met it.
 - Fix: the patch's hunk made again against the present tx_bias (same slip, 20f to 20p on xcwpg).
+
+## SENSE: the differential read's tap switches, hv PMOS alone off at the new lower taps
+
+- Seen (sense bench, `signoff sim signoff/trimlevel.toml blk_sense --corner tt`, the differential
+  tx_sense with hv PMOS tap switches, working tree of fb01048 before f72f87e): at sel 2 (level 0)
+  the tap bus q_n sat at 0.755 V against t0 at 0.925 V; the pads' gain 0.318 and the taps' 0.118
+  where 0.3 and 0.1 are meant, the flip point 51.5 mV from level 0's target.
+- Cause: tx_ladder's new taps reach down to 0.37 vcc (t0) and 0.55 vcc (t1); the hv PMOS, body on
+  vcc, has |VGS| = v(t) there and a reverse body bias of vcc - v(t), so it does not conduct at t0.
+- Fix (f72f87e): each tap switch is a transmission gate, an hv NMOS (w=2u l=0.45u) beside the hv
+  PMOS, its gate on the level shifter's other output (vcc when on). The same bench and corner:
+  gains 0.3016 / 0.1001 at sel 2 and 0.3014 / 0.0998 at sel 3.
