@@ -1,84 +1,114 @@
-* tx_sense: routes the two nodes a, b that tx_cmp compares (sel table of the calibration contract), swap, and
-* divides them by 0.4 into the comparator's input range
+* tx_sense: the level trim's differential read and the z-cal's read: routes the pads, rep / ext and the
+* ladder taps onto two three-leg summing dividers (one a side) whose outputs tx_cmp compares (sel table
+* below), and swap
 *
 * Ports
-*   pad_p         in     analog   vcc - 0.9 .. vcc    tx_drv's pad (node a of sel 2 .. 5)
+*   pad_p, pad_n  in     analog   vcc - 0.9 .. vcc    tx_drv's pads on the coils' stage side (drv_p, drv_n
+*                                                     in tx_slice): the pad leg's sources at sel 2 .. 5
 *   rep, ext      in     analog   vcc - 0.55 .. vcc   tx_zrep's replica and precision-resistor nodes (sel 1)
-*   t0..t3        in     analog   vcc - 0.7 .. vcc    tx_ladder taps (node b of sel 2 + k)
+*   t0..t3        in     analog   0.37 .. 0.91 vcc    tx_ladder taps: the tap leg's sources at sel 2 .. 5
 *   sel0..sel2    in     CMOS     0 / vdd             select code (sel0 the LSB): 0 idle, 1 rep / ext,
-*                                                     2 + k pad_p / t_k; 6, 7 idle
-*   swap          in     CMOS     0 / vdd             1: a goes to in_n and b to in_p
-*   in_p, in_n    out    analog   0.4 x (a or b)      to tx_cmp in_p, in_n: 0.67 .. 1.05 V when reading
-*                                                     (a at vcc - 0.7 V .. vcc), 0 V (both on vss) when
-*                                                     idle; 240 kohm source
+*                                                     2 + L level L's read; 6, 7 idle
+*   swap          in     CMOS     0 / vdd             1: the p side's and the n side's sources exchanged
+*   in_p, in_n    out    analog   0.3 v(h) + 0.1 v(q) to tx_cmp in_p, in_n: 0.77 V (level reads) and 0.84 V
+*                                                     (sel 1) at tt; 0 V (both on vss) when idle; 150 kohm
+*                                                     source (1 / (g_a + g_b + g_g))
 *   vcc           supply          2.375 .. 2.625 V   switch bodies, level shifters
 *   vdd           supply          1.14 .. 1.26 V     decoder
-*   vss           supply          0 V
+*   vss           supply          0 V                the ground legs
 *
-* Topology
+* Topology (one side shown; the n side is the same with h_n, q_n, in_n)
 *
-*   rep   --sw(eza)--+                    +--sw(ezb)-- rep
-*   ext   --sw(ezb)--+                    +--sw(eza)-- ext
-*   pad_p --sw(epa)--+-- hp        hn   --+--sw(epb)-- pad_p
-*   t_k   --sw(etkb)-+   |          |     +--sw(etka)- t_k       (k = 0..3)
-*                      [600 k]    [600 k]
-*                        +- in_p    +- in_n
-*                      [400 k]    [400 k]
-*                       vss        vss
-*   eza = (sel = 1) & !swap, ezb = (sel = 1) & swap, epa = (sel in 2..5) & !swap, epb = the same & swap,
-*   etka = (sel = 2 + k) & !swap, etkb = the same & swap: CMOS NAND decoder at vdd, then one level
-*   shifter per enable (tx_drv's: hv NMOS pull-downs, cross-coupled hv PMOS) whose output g_e swings
-*   vcc (off) .. 0 (on) onto the hv PMOS switch gates.
-*   Idle (sel 0, 6, 7): every switch is off and both dividers pull in_p and in_n to vss, one node.
+*   rep, ext, pad_p, pad_n --sw--+-- h_p --[R_a 10 U]--+
+*                                                      +-- in_p --[R_g 5 U]-- vss   (never switched)
+*   rep, ext, t0..t3 ---sw/tg----+-- q_p --[R_b 30 U]--+
 *
-* How the read reaches the comparator. a and b sit at 1.7 .. 2.6 V, out of reach of sg13_lv gates
-*   (1.2 V) and above vdd. Each is taken by an sg13_hv PMOS switch (gate 0 V: |VGS| >= 1.7 V; gate
-*   vcc: off, since no node is above vcc), and one matched pair of rhigh dividers (k = 8/20 = 0.4,
-*   equal 50 kohm units, so k holds at every resistor corner) brings both into 0.6 .. 1.05 V, where
-*   tx_cmp's NMOS pair works. swap is applied at the high side, ahead of the dividers: in a swapped twin
-*   the same signal goes through the other divider and switch, so the dividers' mismatch and the
-*   comparator's offset both change sign with swap and the loops' mean cancels them together.
-*   The gain to the comparator is 0.4 (a - b), so 1 mV at a - b is 0.4 mV at the comparator.
-* Loading. Each divider is 1 Mohm: the node read gives 1.7 .. 2.6 uA. At pad_p (37.5 ohm source) that
-*   is 0.1 mV; at the ladder taps (0.65 .. 1.0 kohm) 0.9 .. 1.8 mV (ladder bench); at rep and ext both
-*   sides take the same current at balance, so it cancels. The sense bench prints what it measures.
+*   U = rhigh 50 kohm (w=1u l=35.2u): R_a 500 kohm, R_b 1.5 Mohm, R_g 250 kohm; conductances
+*   g_a : g_b : g_g = 3 : 1 : 6 of the total, so in = 0.3 v(h) + 0.1 v(q) with no current drawn.
+*   Select table (swap 0; swap 1 exchanges the p side's and the n side's sources, both buses):
+*   | sel   | h_p    | q_p      | h_n    | q_n      | in_p - in_n (swap 0)                              |
+*   | 0,6,7 | off    | off      | off    | off      | 0 (both outputs at vss through the ground legs)   |
+*   | 1     | rep    | rep      | ext    | ext      | 0.4 (rep - ext)   (the same gain as before)       |
+*   | 2 + L | pad_p  | t_(3-L)  | pad_n  | t_L      | 0.3 (pad_p - pad_n) + 0.1 (t_(3-L) - t_L)         |
+*   The comparator balances at level L's read when pad_p - pad_n = (t_L - t_(3-L)) / 3, level L's target
+*   (-0.18, -0.06, +0.06, +0.18 vcc with tx_ladder's taps). Levels 0 and 1 are trimmed; 2, 3 are checks.
+*   Enables: eza = (sel = 1) & !swap, ezb = (sel = 1) & swap, epa = (sel in 2..5) & !swap, epb = the same
+*   & swap, etLa = (sel = 2 + L) & !swap, etLb = the same & swap: a CMOS NAND decoder at vdd, then one
+*   level shifter per enable (tx_drv's: hv NMOS pull-downs, cross-coupled hv PMOS) whose output g_e
+*   swings vcc (off) .. 0 (on) onto the hv PMOS switch gates and whose other output h_e (0 off, vcc on)
+*   drives the hv NMOS half of the tap switches. Switches: eza puts rep on h_p and q_p, ext on h_n and
+*   q_n (ezb the other way round); epa pad_p on h_p and pad_n on h_n (epb the other way round); etLa
+*   t_(3-L) on q_p and t_L on q_n, etLb t_L on q_p and t_(3-L) on q_n (each tap has four switches, each
+*   enable drives two).
+*   Idle (sel 0, 6, 7): every switch is off and both ground legs pull in_p and in_n to vss, one node.
+*
+* Why a differential read (failure note S24-RFAR; issue 21, section 1). With S = IM + IL, D = IM - IL and
+*   s_L = S, D, -D, -S for L = 0..3, pad_p drops below vcc by R_t S / 2 + k s_L / 2 and pad_n by
+*   R_t S / 2 - k s_L / 2, R_t the 50 ohm termination and k = R_t R' / (2 R_t + R'), R' the far end plus
+*   both coils. A read of pad_p alone against fixed taps sets R_t S and k D, so S / D = 6 k / R_t follows
+*   the far end (3 only at R' = 2 R_t). Read differentially, pad_p - pad_n = -k s_L: level 1 gives -k D,
+*   level 0 -k S. The targets -0.06 vcc and -0.18 vcc (ratio 1 : 3) set k D = 0.06 vcc and
+*   k S = 0.18 vcc, so S = 3 D (IM = 2 IL, equal levels) whatever k is; the differential levels are
+*   -+450, -+150 mV at 2.5 V at any far end, and the currents follow 1 / k (k = 24.2, 25.5, 26.6 ohm at a
+*   90, 100, 110 ohm far end with the coils' 1.89 ohm each: the currents 1.052 and 0.957 times those
+*   at 100 ohm; arithmetic). The summing divider forms the target from the taps on the same node as
+*   the pads: no subtractor, the same switches and level shifters, and a ground leg that is never
+*   switched, so no node of the path rises above 0.4 vcc in any supply or select state (in = 0.3 v(h)
+*   + 0.1 v(q) with h, q at most vcc; the stress bench covers tx_sense).
+* Gains. 0.3 on the pads' differential, 0.1 on the taps' (t_(3-L) - t_L), 0.4 on rep - ext (h and q in
+*   parallel from one source: g_a + g_b = 0.4 of the total). 1 mV of the pads' differential is 0.3 mV
+*   at the comparator; the offset and noise referred to the pads are the comparator's / 0.3.
+*   swap is applied at the high side, ahead of the dividers: in a swapped twin the same signal goes
+*   through the other side's legs and switches, so the dividers' mismatch and the comparator's offset
+*   both change sign with swap and the swapped pair's mean cancels them together. A ratio error of
+*   g_b / g_g against g_a / g_g that is the same on both sides does not change sign with swap: it moves
+*   the target itself (see the offset with no mismatch below).
+* Loading of each node read (sense bench, the figures below). Pad legs: (v(h) - v(in)) / 500 kohm,
+*   2.1 .. 3.0 uA, 0.07 .. 0.11 mV across a pad's 37.5 ohm. Tap legs: (v(t) - v(in)) / 1.5 Mohm, 0.1 uA
+*   (t0) .. 1.0 uA (t3), 0.3 .. 1.0 mV at the taps (tx_ladder's 0.41 .. 1.25 kohm source resistance, and
+*   each tap moved by the other read tap's current too); two taps are read at once, and the target
+*   (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench). rep and ext at sel 1: 625 kohm each to vss (375 kohm to in, then R_g),
+*   about 3.5 uA, 6.3 mV at tt; both sides take the same current at balance, so it cancels in rep - ext.
 * Sizes
-*   switches  sg13_hv_pmos w=2u l=0.45u: on-resistance a few kohm against the 1 Mohm divider; the same
-*             device on each side, so it adds only a matched share of the ratio.
-*   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), 12 above and 8 below each output: the
-*             output's 240 kohm with tx_cmp's preamplifier input (gate and Miller capacitance, tens of
-*             fF) settles within 1 mV at a - b in 65 .. 225 ns (sense bench), and 1 Mohm keeps the
-*             taps' loading near a millivolt.
+*   pad and rep / ext switches  sg13_hv_pmos w=2u l=0.45u (as before): gate 0 V, |VGS| = v(pad), 1.5 V or
+*             more; on-resistance a few kohm against the 500 kohm pad leg; the same device on each side.
+*   tap switches  transmission gates: the same hv PMOS and an sg13_hv_nmos w=2u l=0.45u (gate h_e, body
+*             vss). t0 and t1 sit at 0.37 and 0.55 vcc, where the PMOS alone (body at vcc) is off:
+*             with PMOS-only tap switches the sense bench read q_n at 0.755 V against t0 at 0.925 V at
+*             sel 2 (tt), gains 0.318 and 0.118, the flip point 51 mV from the target (failure note
+*             SENSE: tap switches). The NMOS passes t0 .. t1 (VGS 1.1 .. 1.6 V), the PMOS t2, t3.
+*   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), R_a 10, R_b 30, R_g 5 units a side (90
+*             units in all): the interface's 3 : 1 : 6 at the 1 Mohm scale of the old divider, so that
+*             the taps' loading stays near a millivolt and the units' matching (5 % rsh for 1 um^2 in
+*             the kit, about 0.85 % a unit) gives the offset spread below. A common factor of 0.4
+*             (4, 12, 2 units) would settle faster (R and C both scale) but load the taps 2.5 times as
+*             much and spread the offset about 1.6 times as wide (fewer units; arithmetic): not
+*             taken, since the settle times below fit the logic's 8-bit waits.
 *   decoder   NAND at vdd: PMOS w=0.5u, NMOS w=1u in series, inverters 1u / 0.5u, all l=0.13u (static).
-*   level shifters  tx_drv's sizes (each drives one or two 2 um switch gates).
-*   wire loads  cparasitic 10 fF on hp, hn (the high-side bus), 5 fF on in_p, in_n, 2 fF on each g_e.
+*   level shifters  tx_drv's sizes (each g_e drives two or four 2 um switch gates, each h_e up to two
+*             NMOS gates besides its latch).
+*   wire loads  cparasitic 10 fF on each bus h_p, h_n, q_p, q_n, 5 fF on in_p, in_n, 2 fF on each g_e.
 *
-* Figures (sense bench: real tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p through
-*   37.5 ohm and 200 fF, tx_cmp as the load with its clock held low; gain d(in_p - in_n)/d(a - b))
-*   gain, sel 3 (pad_p / t1): +0.4019 (swap 0), -0.4019 (swap 1) at tt; 0.4018 ss_cold, 0.4017 ff;
-*           sel 1 (rep / ext): 0.4014 tt, 0.4012 ss_cold, 0.4012 ff. (Above 8/20 by 0.4 %: rhigh's
-*           resistance depends on its voltage to the body, and the upper units sit higher.)
-*   offset referred to a - b, no mismatch: under 0.01 mV at tt, ss_cold and ff (both selects).
-*   offset with mismatch (tt, 4 samples, the divider pair and switches; tx_cmp's own offset is not in
-*           it): sel 3 swap 0: -13.06, -1.49, -6.88, -1.23 mV; swap 1: +13.01, +1.04, +6.70, +1.26 mV;
-*           sel 1: -14.06, -1.20, -7.32, -1.16 mV. It changes sign with swap, as the loops' mean needs.
-*   loading while read: t1 falls by 1.59 mV tt (1.51 ss_cold, 1.69 ff), pad_p by 0.07 mV (0.05,
-*           0.09), rep by 3.95 mV (2.87, 4.57), ext by the same at balance.
-*   comparator common mode: 0.787 V (sel 3) and 0.836 V (sel 1) at tt; 0.748 / 0.780 V ss_cold;
-*           0.827 / 0.893 V ff.
-*   settling within 1 mV at a - b (0.4 mV at the comparator) after the edge: idle -> sel 3 74 ns,
-*           swap 118 ns, sel 3 -> sel 1 65 ns at tt; 104 / 158 / 225 ns at ss_cold; 64 / 110 / 153 ns
-*           at ff (115 .. 130 ns worst over the 4 tt samples). The logic's waits need 250 ns or more.
-*   the whole read path, tx_cmp clocked at 80 MHz (calpath bench, pad_p against t1, flip point of d
-*           in pad_p - t1 at the pins): with no mismatch 0.02 mV tt, 0.01 mV ss_cold, -0.002 mV ff, the
-*           same for both swaps; tt, 16 mismatch samples (signoff sim signoff/trimlevel.toml
-*           blk_calpath --corner tt --samples 16, working tree of 207e84c): offset of path and
-*           comparator at a - b -13.44 .. +11.76 mV, sigma 7.03 mV (95 % interval 5.20 .. 10.89 mV,
-*           benches/offset_budget.py), the first four 0.43, 4.22, 5.59, 3.28 mV; the mean of the swapped
-*           pair -0.26 .. +0.19 mV (sigma 0.12 mV). ss_cold, 16 samples (working tree of 5334a28):
-*           -13.95 .. +12.19 mV, sigma 6.93 mV (5.12 .. 10.73), swapped pair -0.21 .. +0.15 mV. The
-*           plant files' cmp_offset_sigma_v is the corner's sigma (ss and ff: tt's, the larger).
-.subckt tx_sense pad_p rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
+* Figures (sense bench, signoff sim signoff/trimlevel.toml blk_sense --corner C, commit f72f87e: real
+*   tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p and pad_n each through 37.5 ohm and
+*   200 fF at the stage side's common mode 0.82 vcc, tx_cmp as the load with its clock held low)
+*   gains at tt (pads' / taps' / swap 1's pads'): sel 3 (level 1) 0.3014 / 0.0998 / -0.3014; sel 2
+*           (level 0) 0.3016 / 0.1001 / -0.3016; sel 4, 5 as sel 3, 2; sel 1 0.4014 (swap 1 -0.4014).
+*   offset with no mismatch, referred to the pads' differential: level 1 -1.02 mV, level 0 -1.94 mV
+*           at tt, the same for both swaps (levels 2, 3: +1.02, +1.94 mV); sel 1 under 0.001 mV. It is
+*           the gains' ratio, 0.3311 (level 1) and 0.3319 (level 0) against 1/3: the targets are read
+*           0.68 % and 0.43 % small in magnitude (-148.98 and -448.06 mV at tt, the RLM of such levels
+*           0.996 by arithmetic); the swap does not cancel it (see Gains).
+*   loading while read (tt): level 1 t1 0.99 mV, t2 0.96 mV, pad_p 0.086 mV, pad_n 0.096 mV; level 0
+*           t0 0.28 mV, t3 0.42 mV, pad_p 0.075 mV, pad_n 0.107 mV; sel 1 rep 6.32 mV, ext 6.35 mV.
+*   comparator common mode (tt): 0.7715 V at level 1 and level 0, 0.8350 V at sel 1.
+*   settling within 0.3 mV at the comparator (1 mV of the pads' differential) after the edge (tt):
+*           idle -> sel 3 224 ns, swap 0 -> 1 259 ns, sel 3 -> sel 2 with the pads' step to level 0
+*           259 ns, swap 1 -> 0 303 ns, sel 2 -> sel 1 276 ns.
+*   following a step of the pads' differential with sel 3 held (sense_follow bench, the same commit,
+*           --corner tt): 176 ns (pad_p -146 mV, pad_n -48.7 mV), 177 ns (back), 149 ns (half the step).
+*   ss_cold, ff, and the offset spread with mismatch (calpath bench): not yet run on this circuit.
+.subckt tx_sense pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn_isel0 sel0b sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -286,65 +316,159 @@ xln_et3ba g_et3b et3b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p p
 xln_et3bb h_et3b et3bb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xlp_et3ba g_et3b h_et3b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xlp_et3bb h_et3b g_et3b vcc vcc sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* ---- high-side hv PMOS switches onto hp (divider to in_p) and hn (divider to in_n)
-xsw_rep_p rep g_eza hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_ext_n ext g_eza hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_rep_n rep g_ezb hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_ext_p ext g_ezb hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_pad_p pad_p g_epa hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_pad_n pad_p g_epb hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t0_n t0 g_et0a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t0_p t0 g_et0b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t1_n t1 g_et1a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t1_p t1 g_et1b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t2_n t2 g_et2a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t2_p t2 g_et2b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t3_n t3 g_et3a hn vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw_t3_p t3 g_et3b hp vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- matched dividers: 12 units hp..in_p, 8 units in_p..vss (and the same for n), rhigh 50 kohm units
-xrdp00 hp dp1 vss rhigh w=1u l=35.2u
-xrdp01 dp1 dp2 vss rhigh w=1u l=35.2u
-xrdp02 dp2 dp3 vss rhigh w=1u l=35.2u
-xrdp03 dp3 dp4 vss rhigh w=1u l=35.2u
-xrdp04 dp4 dp5 vss rhigh w=1u l=35.2u
-xrdp05 dp5 dp6 vss rhigh w=1u l=35.2u
-xrdp06 dp6 dp7 vss rhigh w=1u l=35.2u
-xrdp07 dp7 dp8 vss rhigh w=1u l=35.2u
-xrdp08 dp8 dp9 vss rhigh w=1u l=35.2u
-xrdp09 dp9 dp10 vss rhigh w=1u l=35.2u
-xrdp10 dp10 dp11 vss rhigh w=1u l=35.2u
-xrdp11 dp11 in_p vss rhigh w=1u l=35.2u
-xrdp12 in_p ep1 vss rhigh w=1u l=35.2u
-xrdp13 ep1 ep2 vss rhigh w=1u l=35.2u
-xrdp14 ep2 ep3 vss rhigh w=1u l=35.2u
-xrdp15 ep3 ep4 vss rhigh w=1u l=35.2u
-xrdp16 ep4 ep5 vss rhigh w=1u l=35.2u
-xrdp17 ep5 ep6 vss rhigh w=1u l=35.2u
-xrdp18 ep6 ep7 vss rhigh w=1u l=35.2u
-xrdp19 ep7 vss vss rhigh w=1u l=35.2u
-xrdn00 hn dn1 vss rhigh w=1u l=35.2u
-xrdn01 dn1 dn2 vss rhigh w=1u l=35.2u
-xrdn02 dn2 dn3 vss rhigh w=1u l=35.2u
-xrdn03 dn3 dn4 vss rhigh w=1u l=35.2u
-xrdn04 dn4 dn5 vss rhigh w=1u l=35.2u
-xrdn05 dn5 dn6 vss rhigh w=1u l=35.2u
-xrdn06 dn6 dn7 vss rhigh w=1u l=35.2u
-xrdn07 dn7 dn8 vss rhigh w=1u l=35.2u
-xrdn08 dn8 dn9 vss rhigh w=1u l=35.2u
-xrdn09 dn9 dn10 vss rhigh w=1u l=35.2u
-xrdn10 dn10 dn11 vss rhigh w=1u l=35.2u
-xrdn11 dn11 in_n vss rhigh w=1u l=35.2u
-xrdn12 in_n en1 vss rhigh w=1u l=35.2u
-xrdn13 en1 en2 vss rhigh w=1u l=35.2u
-xrdn14 en2 en3 vss rhigh w=1u l=35.2u
-xrdn15 en3 en4 vss rhigh w=1u l=35.2u
-xrdn16 en4 en5 vss rhigh w=1u l=35.2u
-xrdn17 en5 en6 vss rhigh w=1u l=35.2u
-xrdn18 en6 en7 vss rhigh w=1u l=35.2u
-xrdn19 en7 vss vss rhigh w=1u l=35.2u
+* ---- high-side hv PMOS switches onto the pad buses h_p, h_n and the tap buses q_p, q_n
+* sel 1: rep on both buses of one side, ext on both of the other (eza: p side rep; ezb: swapped)
+xsw_rep_h_p rep g_eza h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_q_p rep g_eza q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_h_n ext g_eza h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_q_n ext g_eza q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_h_n rep g_ezb h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_rep_q_n rep g_ezb q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_h_p ext g_ezb h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_ext_q_p ext g_ezb q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sel 2 .. 5: pad_p on h_p and pad_n on h_n (epa), exchanged with swap (epb)
+xsw_pad_p_h_p pad_p g_epa h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_n_h_n pad_n g_epa h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_p_h_n pad_p g_epb h_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_pad_n_h_p pad_n g_epb h_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sel 2 + L: t_L on q_n and t_(3-L) on q_p (etLa, swap 0); t_L on q_p and t_(3-L) on q_n (etLb, swap 1).
+* Each tap switch is a transmission gate: the hv PMOS (gate g_e, on at 0) and an hv NMOS (gate h_e, the level
+* shifter's other output, on at vcc), since t0 and t1 sit at 0.37 and 0.55 vcc, too low for the PMOS alone
+xsw_t0_q_n_et0a t0 g_et0a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_n_et0a t0 h_et0a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_q_p_et3a t0 g_et3a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_p_et3a t0 h_et3a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_q_p_et0b t0 g_et0b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_p_et0b t0 h_et0b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t0_q_n_et3b t0 g_et3b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t0_q_n_et3b t0 h_et3b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_n_et1a t1 g_et1a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_n_et1a t1 h_et1a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_p_et2a t1 g_et2a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_p_et2a t1 h_et2a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_p_et1b t1 g_et1b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_p_et1b t1 h_et1b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t1_q_n_et2b t1 g_et2b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t1_q_n_et2b t1 h_et2b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_n_et2a t2 g_et2a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_n_et2a t2 h_et2a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_p_et1a t2 g_et1a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_p_et1a t2 h_et1a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_p_et2b t2 g_et2b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_p_et2b t2 h_et2b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t2_q_n_et1b t2 g_et1b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t2_q_n_et1b t2 h_et1b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_n_et3a t3 g_et3a q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_n_et3a t3 h_et3a q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_p_et0a t3 g_et0a q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_p_et0a t3 h_et0a q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_p_et3b t3 g_et3b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_p_et3b t3 h_et3b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw_t3_q_n_et0b t3 g_et0b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsn_t3_q_n_et0b t3 h_et0b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ---- summing dividers, rhigh 50 kohm units: R_a 10 units h..in, R_b 30 units q..in, R_g 5 units in..vss
+*      (the ground legs hard-wired to vss, never switched)
+* p side: R_a (h_p to in_p)
+xrap00 h_p ap1 vss rhigh w=1u l=35.2u
+xrap01 ap1 ap2 vss rhigh w=1u l=35.2u
+xrap02 ap2 ap3 vss rhigh w=1u l=35.2u
+xrap03 ap3 ap4 vss rhigh w=1u l=35.2u
+xrap04 ap4 ap5 vss rhigh w=1u l=35.2u
+xrap05 ap5 ap6 vss rhigh w=1u l=35.2u
+xrap06 ap6 ap7 vss rhigh w=1u l=35.2u
+xrap07 ap7 ap8 vss rhigh w=1u l=35.2u
+xrap08 ap8 ap9 vss rhigh w=1u l=35.2u
+xrap09 ap9 in_p vss rhigh w=1u l=35.2u
+* p side: R_b (q_p to in_p)
+xrbp00 q_p bp1 vss rhigh w=1u l=35.2u
+xrbp01 bp1 bp2 vss rhigh w=1u l=35.2u
+xrbp02 bp2 bp3 vss rhigh w=1u l=35.2u
+xrbp03 bp3 bp4 vss rhigh w=1u l=35.2u
+xrbp04 bp4 bp5 vss rhigh w=1u l=35.2u
+xrbp05 bp5 bp6 vss rhigh w=1u l=35.2u
+xrbp06 bp6 bp7 vss rhigh w=1u l=35.2u
+xrbp07 bp7 bp8 vss rhigh w=1u l=35.2u
+xrbp08 bp8 bp9 vss rhigh w=1u l=35.2u
+xrbp09 bp9 bp10 vss rhigh w=1u l=35.2u
+xrbp10 bp10 bp11 vss rhigh w=1u l=35.2u
+xrbp11 bp11 bp12 vss rhigh w=1u l=35.2u
+xrbp12 bp12 bp13 vss rhigh w=1u l=35.2u
+xrbp13 bp13 bp14 vss rhigh w=1u l=35.2u
+xrbp14 bp14 bp15 vss rhigh w=1u l=35.2u
+xrbp15 bp15 bp16 vss rhigh w=1u l=35.2u
+xrbp16 bp16 bp17 vss rhigh w=1u l=35.2u
+xrbp17 bp17 bp18 vss rhigh w=1u l=35.2u
+xrbp18 bp18 bp19 vss rhigh w=1u l=35.2u
+xrbp19 bp19 bp20 vss rhigh w=1u l=35.2u
+xrbp20 bp20 bp21 vss rhigh w=1u l=35.2u
+xrbp21 bp21 bp22 vss rhigh w=1u l=35.2u
+xrbp22 bp22 bp23 vss rhigh w=1u l=35.2u
+xrbp23 bp23 bp24 vss rhigh w=1u l=35.2u
+xrbp24 bp24 bp25 vss rhigh w=1u l=35.2u
+xrbp25 bp25 bp26 vss rhigh w=1u l=35.2u
+xrbp26 bp26 bp27 vss rhigh w=1u l=35.2u
+xrbp27 bp27 bp28 vss rhigh w=1u l=35.2u
+xrbp28 bp28 bp29 vss rhigh w=1u l=35.2u
+xrbp29 bp29 in_p vss rhigh w=1u l=35.2u
+* p side: R_g (in_p to vss)
+xrgp00 in_p gp1 vss rhigh w=1u l=35.2u
+xrgp01 gp1 gp2 vss rhigh w=1u l=35.2u
+xrgp02 gp2 gp3 vss rhigh w=1u l=35.2u
+xrgp03 gp3 gp4 vss rhigh w=1u l=35.2u
+xrgp04 gp4 vss vss rhigh w=1u l=35.2u
+* n side: R_a (h_n to in_n)
+xran00 h_n an1 vss rhigh w=1u l=35.2u
+xran01 an1 an2 vss rhigh w=1u l=35.2u
+xran02 an2 an3 vss rhigh w=1u l=35.2u
+xran03 an3 an4 vss rhigh w=1u l=35.2u
+xran04 an4 an5 vss rhigh w=1u l=35.2u
+xran05 an5 an6 vss rhigh w=1u l=35.2u
+xran06 an6 an7 vss rhigh w=1u l=35.2u
+xran07 an7 an8 vss rhigh w=1u l=35.2u
+xran08 an8 an9 vss rhigh w=1u l=35.2u
+xran09 an9 in_n vss rhigh w=1u l=35.2u
+* n side: R_b (q_n to in_n)
+xrbn00 q_n bn1 vss rhigh w=1u l=35.2u
+xrbn01 bn1 bn2 vss rhigh w=1u l=35.2u
+xrbn02 bn2 bn3 vss rhigh w=1u l=35.2u
+xrbn03 bn3 bn4 vss rhigh w=1u l=35.2u
+xrbn04 bn4 bn5 vss rhigh w=1u l=35.2u
+xrbn05 bn5 bn6 vss rhigh w=1u l=35.2u
+xrbn06 bn6 bn7 vss rhigh w=1u l=35.2u
+xrbn07 bn7 bn8 vss rhigh w=1u l=35.2u
+xrbn08 bn8 bn9 vss rhigh w=1u l=35.2u
+xrbn09 bn9 bn10 vss rhigh w=1u l=35.2u
+xrbn10 bn10 bn11 vss rhigh w=1u l=35.2u
+xrbn11 bn11 bn12 vss rhigh w=1u l=35.2u
+xrbn12 bn12 bn13 vss rhigh w=1u l=35.2u
+xrbn13 bn13 bn14 vss rhigh w=1u l=35.2u
+xrbn14 bn14 bn15 vss rhigh w=1u l=35.2u
+xrbn15 bn15 bn16 vss rhigh w=1u l=35.2u
+xrbn16 bn16 bn17 vss rhigh w=1u l=35.2u
+xrbn17 bn17 bn18 vss rhigh w=1u l=35.2u
+xrbn18 bn18 bn19 vss rhigh w=1u l=35.2u
+xrbn19 bn19 bn20 vss rhigh w=1u l=35.2u
+xrbn20 bn20 bn21 vss rhigh w=1u l=35.2u
+xrbn21 bn21 bn22 vss rhigh w=1u l=35.2u
+xrbn22 bn22 bn23 vss rhigh w=1u l=35.2u
+xrbn23 bn23 bn24 vss rhigh w=1u l=35.2u
+xrbn24 bn24 bn25 vss rhigh w=1u l=35.2u
+xrbn25 bn25 bn26 vss rhigh w=1u l=35.2u
+xrbn26 bn26 bn27 vss rhigh w=1u l=35.2u
+xrbn27 bn27 bn28 vss rhigh w=1u l=35.2u
+xrbn28 bn28 bn29 vss rhigh w=1u l=35.2u
+xrbn29 bn29 in_n vss rhigh w=1u l=35.2u
+* n side: R_g (in_n to vss)
+xrgn00 in_n gn1 vss rhigh w=1u l=35.2u
+xrgn01 gn1 gn2 vss rhigh w=1u l=35.2u
+xrgn02 gn2 gn3 vss rhigh w=1u l=35.2u
+xrgn03 gn3 gn4 vss rhigh w=1u l=35.2u
+xrgn04 gn4 vss vss rhigh w=1u l=35.2u
 * ---- estimated wire loads
-xcw_hp hp vss cparasitic c=10f
-xcw_hn hn vss cparasitic c=10f
+xcw_h_p h_p vss cparasitic c=10f
+xcw_h_n h_n vss cparasitic c=10f
+xcw_q_p q_p vss cparasitic c=10f
+xcw_q_n q_n vss cparasitic c=10f
 xcw_in_p in_p vss cparasitic c=5f
 xcw_in_n in_n vss cparasitic c=5f
 xcw_g_eza g_eza vss cparasitic c=2f
