@@ -43,8 +43,9 @@
 // waits for the slowest of the causes that changed, and a cause that did not change costs no
 // time. A code step settles through the sense path as a first-order step does, in a time that
 // grows with the log of the step: the wait of a code (mc, lc taken together, or z) is its
-// full wait less wait_halve per halving of the step (the larger of the mc step and half the
-// lc step, the LSB pair carrying half the MSB pair's current), and a second step before the
+// full wait less wait_halve per halving of the step (the mc step plus half the lc step, the
+// LSB pair carrying half the MSB pair's current; tl_ltrim's lc search moves both, mc half as
+// far as lc, and the pads move by the sum), and a second step before the
 // first has settled keeps the first's remaining wait if longer. A change on an edge is seen on
 // the next edge, so cmp_clk rises wait + 2 cycles after
 // the change of a code, sel or swap (wait 0 still gives 2), and wait + LEVEL_LATENCY + 2 cycles
@@ -148,14 +149,17 @@ module tl_cmpctl #(
 
     wire [5:0] step_mc  = distance(mc, mc_q);
     wire [5:0] step_lc  = distance(lc, lc_q);
-    // the LSB pair carries half the MSB pair's current: an lc step moves pad_p half as far as
-    // the same mc step, so it counts as half as many codes. The DAC step is the larger of the
-    // two: it reaches a threshold when either does.
+    // the LSB pair carries half the MSB pair's current: an lc step moves a pad half as far as
+    // the same mc step, so it counts as half as many codes. The DAC step is the sum of the
+    // two: tl_ltrim's lc search steps mc by half the lc step in the same direction (mc
+    // tracking lc), and the pads then move by both (at level 0, S = IM + IL), so the larger
+    // alone would take one halving too many; the sum is never below the pads' step.
     wire [5:0] lc_half  = {1'b0, step_lc[5:1]};
-    wire       dac_ge16 = (step_mc >= 6'd16) || (lc_half >= 6'd16);
-    wire       dac_ge8  = (step_mc >= 6'd8)  || (lc_half >= 6'd8);
-    wire       dac_ge4  = (step_mc >= 6'd4)  || (lc_half >= 6'd4);
-    wire       dac_ge2  = (step_mc >= 6'd2)  || (lc_half >= 6'd2);
+    wire [6:0] step_dac = {1'b0, step_mc} + {1'b0, lc_half};
+    wire       dac_ge16 = (step_dac >= 7'd16);
+    wire       dac_ge8  = (step_dac >= 7'd8);
+    wire       dac_ge4  = (step_dac >= 7'd4);
+    wire       dac_ge2  = (step_dac >= 7'd2);
     wire [5:0] step_z   = distance({1'b0, z}, {1'b0, z_q});
 
     wire [8:0] code_n0 = keep_longer(less_halves(wait_code, 3'd0), need_code, age_code);

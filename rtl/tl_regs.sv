@@ -77,8 +77,8 @@
 //   | 0x17 | SEED      | rw     | 12:0 PRBS13 state at the start of data; a   | 0x1FFF |
 //   |      |           |        | write with 12:0 all zero is refused (the    |        |
 //   |      |           |        | register keeps its value, FLAGS seed_zero)  |        |
-//   | 0x18 | SWAP_TOL  | rw     | 7:0 tol_z, 15:8 tol_mc                      | 0x1212 |
-//   | 0x19 | SWAP_TOL_LC| rw    | 7:0 tol_lc                                  | 0x0024 |
+//   | 0x18 | SWAP_TOL  | rw     | 7:0 tol_z, 15:8 tol_mc                      | 0x2312 |
+//   | 0x19 | SWAP_TOL_LC| rw    | 7:0 tol_lc                                  | 0x0023 |
 //
 // STATUS's checker bits: chk_seeded, a word has seeded the checker's history since reset or
 // chk_clr; chk_lock, the last word checked after the seeding one had no error and was neither
@@ -92,12 +92,27 @@
 // a write with both clear writes the four fields.
 // SWAP_TOL, SWAP_TOL_LC: a loop's pair (swap 0, swap 1) converges when its two results are at
 // most this many codes apart (tl_zcal, tl_ltrim). Reset values: an offset V_os at a - b moves
-// the two results 2 V_os / step apart; the path's sigma at a - b is about 8.2 mV (the
-// comparator's 2.0 mV at its pins through tx_sense's 0.4, 5 mV, with the sense dividers' 6.5
-// mV, as the design review records them), and the tolerances hold |V_os| up to 33 mV (4 sigma) at the
-// smallest code steps of the four plant files (tests/cases/plant_*.json, from tl.plant's
-// curves at the ideal codes: z 3.57 mV ss, mc 3.70 and lc 1.85 mV ss_cold): 2 x 33 / 3.57 =
-// 18.5, 2 x 33 / 3.70 = 17.8, 2 x 33 / 1.85 = 35.7 codes, so tol_z 18, tol_mc 18, tol_lc 36.
+// the two results 2 V_os / step apart, and each tolerance holds |V_os| up to 4 sigma at the
+// smallest code step of the four plant files (tests/cases/plant_*.json, from tl.plant's curves
+// at the ideal codes).
+//   tol_z (sel 1, rep against ext, its gain 0.4 as before): the path's sigma at a - b about 8.2
+//   mV (the comparator's 2.0 mV at its pins through tx_sense's 0.4, 5 mV, with the sense
+//   dividers' 6.5 mV, as the design review records them), 4 sigma 33 mV, the z step 3.57 mV at
+//   ss: 2 x 33 / 3.57 = 18.5, tol_z 18 (unchanged).
+//   tol_mc, tol_lc (sel 2 + L, the pads' differential pad_p - pad_n against (t_L - t_(3-L)) /
+//   3, gain 0.3): the offset referred to the pads' differential.
+//     >>> PROVISIONAL: sigma 10 mV at the pads' differential, 4 sigma 40 mV, until package
+//     >>> SENSE's offset budget of the new path (blk_calpath) gives its figure; the two
+//     >>> tolerances below are to be set again from it by the same rule.
+//   Code steps at the pads' differential, from PROVISIONAL plant files (the model bench's
+//   plant files of commit c035baf with pad_n[L] = pad_p[3 - L] and the new ladder taps, until
+//   the characterisation writes the pad_n curves): mc at level 1 2.340 mV ss_cold (2.344 ss,
+//   2.504 tt, 2.670 ff), about k x 0.1 mA; lc in tl_ltrim's second search, mc tracking it,
+//   2.335 mV ss_cold on average over two codes (2.336 ss, 2.501 tt, 2.668 ff; about k x 2 x
+//   0.05 mA: one code moves lc alone, about 1.17 mV, the next lc and mc, about 3.5 mV):
+//   2 x 40 / 2.340 = 34.2 and 2 x 40 / 2.335 = 34.3 codes, rounded up: tol_mc 35, tol_lc 35.
+//   On the same files a 40 mV offset at swap 0 and at swap 1 puts the noiseless crossings 35
+//   codes apart (mc, ss and ss_cold) and 34 (lc), within them.
 // A comparator stuck at one output ends a pair 31 (z) or LEVEL_CODE_MAX (mc, lc: 63) codes
 // apart, beyond each.
 //
@@ -246,8 +261,8 @@ module tl_regs (
 
     // reset values of the swap tolerances (codes; reasons in the header)
     localparam [7:0] TOL_Z  = 8'd18;
-    localparam [7:0] TOL_MC = 8'd18;
-    localparam [7:0] TOL_LC = 8'd36;
+    localparam [7:0] TOL_MC = 8'd35;
+    localparam [7:0] TOL_LC = 8'd35;
 
     localparam [12:0] SEED_RESET = 13'h1FFF;   // the generator's state from reset: all ones
 

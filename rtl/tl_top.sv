@@ -24,7 +24,8 @@
 //                         step; it rises 2 clk160 cycles after the sequencer's state asks for
 //                         it and falls on the edge where the state stops asking (Sleep and the
 //                         words, below)
-//   sel[2:0]         out  tx_sense select (0 idle, 1 replica, 2 + L pad_p against tap t_L)
+//   sel[2:0]         out  tx_sense select (0 idle, 1 replica, 2 + L the pads' differential
+//                         pad_p - pad_n against level L's target (t_L - t_(3-L)) / 3)
 //   swap             out  tx_sense swap of in_p and in_n
 //   cmp_clk          out  tx_cmp clock: clk160 divided, high for 2 cycles per comparison
 //                         (longer while tl_cmpctl waits for cmp_dec), low when no comparison
@@ -46,7 +47,7 @@
 // the first one sent after the wake, and no word is lost or repeated. On a cold entry the
 // first data cycle's word is 0 (the generator's first word is made on that cycle), then word 0
 // of the seed follows; during the level trim
-// every symbol is the static level L of tl_ltrim (Gray pair 01 for L = 1, 11 for L = 2);
+// every symbol is the static level L of tl_ltrim (Gray pair 01 for L = 1, 00 for L = 0);
 // otherwise every symbol is level 0 (data path idle). The word is registered on clk160 and taken by tl_gray on the next two
 // clk320 edges (cycle index from a clk160 toggle seen on both clocks).
 //

@@ -21,7 +21,7 @@ def trace():
     recs = [TraceRecord(400 + i, "zcal", Codes(16, 32, 32, 0, 1, i // 5, 0), 0, 0)
             for i in range(10)]
     for i in range(32):
-        level = 2 if 12 <= i < 24 else 1
+        level = 0 if 12 <= i < 24 else 1            # mc at level 1, lc at level 0, mc
         recs.append(TraceRecord(700 + i, "ltrim", Codes(16, 47, 47, 0, 2 + level, 0, level), 0, 0))
     return tuple(recs)
 
@@ -85,10 +85,12 @@ def test_cold_training_slips_are_reported(change, text):
 def test_comparison_with_a_tap_code_or_wrong_select_is_reported():
     bad = list(trace())
     bad[3] = dataclasses.replace(bad[3], codes=Codes(16, 32, 32, 4, 1, 0, 0))
-    bad[20] = dataclasses.replace(bad[20], codes=Codes(16, 47, 47, 0, 3, 0, 2))
+    bad[20] = dataclasses.replace(bad[20], codes=Codes(16, 47, 47, 0, 4, 0, 2))     # level 2
+    bad[30] = dataclasses.replace(bad[30], codes=Codes(16, 47, 47, 0, 3, 0, 0))     # sel 3 at 0
     found = problems("cold_tt", dataclasses.replace(good(), trace=tuple(bad)))
     assert any("tap code 4" in p for p in found)
-    assert any("sel 3 at level 2" in p for p in found)
+    assert any("sel 4 at level 2" in p for p in found)
+    assert any("sel 3 at level 0" in p for p in found)
 
 
 def test_warm_wake_checks_codes_comparisons_and_time():

@@ -15,7 +15,9 @@ with sel 2 + level. The top of the range is the ceiling LEVEL_CODE_MAX: a target
 (the window ends there), one above it ends at it with the reach flag (mc, lc, and mc after the
 window), and no code above it is ever driven. The bench runs at the default ceiling (63) and
 at a ceiling of 52 given as a parameter, where trials above the ceiling exist: there a copy
-whose trial code is not clamped (tests/faults/ltrim_trial_unclamped.patch) must fail."""
+whose trial code is not clamped (tests/faults/ltrim_trial_unclamped.patch) must fail. A copy
+whose tracking truncates (lc - 32) / 2 toward zero instead of taking its floor
+(tests/faults/ltrim_track_truncated.patch) must fail the tracking below 32 and the result pair."""
 
 import re
 import shutil
@@ -26,6 +28,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 FAULT = REPO / "tests" / "faults" / "ltrim_trial_unclamped.patch"
+TRUNCATED = REPO / "tests" / "faults" / "ltrim_track_truncated.patch"
 CHECKS = ("window_inside", "track_at_and_above_32", "window_shifted_down", "track_below_32",
           "result_pair", "window_below_edge", "window_above_edge", "window_at_range_end",
           "track_clamped_at_0", "ceiling_reached", "track_clamped_at_ceiling", "mc_over_ceiling",
@@ -64,3 +67,19 @@ def test_unclamped_trial_is_caught_at_a_lower_ceiling(tmp_path):
     done = run_bench(copy, tmp_path, 52)
     assert done.returncode != 0
     assert "CHECK never_above_ceiling: FAILED" in done.stdout
+
+
+@pytest.mark.parametrize("ceiling", [0, 52])
+def test_truncated_tracking_is_caught(tmp_path, ceiling):
+    copy = tmp_path / "copy"
+    shutil.copytree(REPO / "rtl", copy / "rtl")
+    shutil.copytree(REPO / "tb" / "ltrim", copy / "tb" / "ltrim")
+    assert TRUNCATED.read_text().startswith("Deliberate test bug:")
+    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(TRUNCATED)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    done = run_bench(copy, tmp_path, ceiling)
+    assert done.returncode != 0
+    assert "CHECK track_below_32: FAILED" in done.stdout
+    assert "CHECK result_pair: FAILED" in done.stdout
+    assert "CHECK track_at_and_above_32: ok" in done.stdout     # floor = truncation at and above

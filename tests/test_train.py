@@ -37,7 +37,9 @@ def test_trace_has_every_comparison_in_order(trained):
     steps = [r.step for r in trained.trace]
     assert steps == ["zcal"] * 10 + ["ltrim"] * 32
     assert [r.codes.sel for r in trained.trace[10:22]] == [3] * 12          # mc at level 1
-    assert [r.codes.level for r in trained.trace[22:34]] == [2] * 12        # lc at level 2
+    assert [r.codes.level for r in trained.trace[22:34]] == [0] * 12        # lc at level 0
+    assert [r.codes.sel for r in trained.trace[22:34]] == [2] * 12
+    assert [r.codes.level for r in trained.trace[34:]] == [1] * 8
     assert [r.codes.sel for r in trained.trace[34:]] == [3] * 8             # mc's window
     assert all(r.decision == r.out_p ^ r.codes.swap for r in trained.trace)
     assert [r.codes.swap for r in trained.trace[:10]] == [0] * 5 + [1] * 5
@@ -45,8 +47,19 @@ def test_trace_has_every_comparison_in_order(trained):
     assert cycles == sorted(cycles) and cycles[0] > 64                      # after the bias step
     # the first trial of every search is the MSB
     assert trained.trace[0].codes.z == 16 and trained.trace[10].codes.mc == 32
-    # the window's first trial is the first mc search's result, held through the lc search
-    assert trained.trace[34].codes.mc == trained.trace[22].codes.mc
+    # mc tracks lc through the lc search from the first mc pair's result m1 (lc's first trial
+    # is 32, where mc is m1 itself): mc = clamp(m1 + floor((lc - 32) / 2))
+    assert trained.trace[22].codes.lc == 32
+    m1 = trained.trace[22].codes.mc
+    assert [r.codes.mc for r in trained.trace[22:34]] == [
+        plant.tracked_mc(m1, r.codes.lc) for r in trained.trace[22:34]]
+    assert len({r.codes.mc for r in trained.trace[22:34]}) > 1              # it moved
+    # the window's first trial is the first mc search's swap 0 result (its last trial, less
+    # its trial bit when d = 0) shifted by floor((lc - 32) / 2), lc the trained lc
+    last = trained.trace[15]
+    assert last.codes.swap == 0 and trained.trace[16].codes.swap == 1
+    r0 = last.codes.mc if last.decision else last.codes.mc - 1
+    assert trained.trace[34].codes.mc == plant.tracked_mc(r0, trained.lc)
 
 
 def test_not_trained_within_the_budget(tmp_path):

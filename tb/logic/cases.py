@@ -12,11 +12,13 @@ passes when it is within CODE_TOLERANCE of its ideal: the search settles on the 
 the crossing, the mean of the two swapped searches is rounded up, and the offset is cancelled
 to within a code, so the result may sit one code either side. The ideal z is the file's
 crossing; the ideal mc and lc are those of the trim at the z that the logic found
-(plant.ideal_codes with that z): z moves pad_p at every level, so when z sits its one code
-from its crossing the codes that put the levels on their taps move with it (at ff, 5.6 mV at
-level 1 from z 5 to 6, 1.5 codes of mc: the model bench's ff plant file of the clean-clone CI
-run of 09ee6f8), and a level trim that ends on the crossing of the ideal z instead would
-leave its levels off their taps (docs/failures.md, the level trim under a 3-sigma offset).
+(plant.ideal_codes with that z): z moves the pads at every level, so when z sits its one code
+from its crossing the codes that put the levels on their targets move with it (at ff, 5.6 mV
+at pad_p's level 1 from z 5 to 6, 1.5 codes of mc: the model bench's ff plant file of the
+clean-clone CI run of 09ee6f8, read single-ended), and a level trim that ends on the crossing
+of the ideal z instead would leave its levels off their targets (docs/failures.md, the level
+trim under a 3-sigma offset). The level trim reads the pads' differential pad_p - pad_n against
+the ladder's tap-pair targets: mc at level 1, lc at level 0 with mc tracking it (tl_ltrim).
 
 | case               | file | inputs                                  | expected                                  |
 |--------------------|------|-----------------------------------------|-------------------------------------------|
@@ -48,8 +50,8 @@ leave its levels off their taps (docs/failures.md, the level trim under a 3-sigm
 |                    |      |                                         | with to_wake only, STATUS 0x08 (trained   |
 |                    |      |                                         | 0), every code held (tc 10), tails on,    |
 |                    |      |                                         | planes idle, no comparison after the wake |
-| lsb_tail           | tt   | LSB pair's current x 0.5 (the file's    | the level trim runs to TO_LTRIM (8192,    |
-|                    |      | LSB drop on pad_p scaled)               | its reset value): safe, flags to_ltrim    |
+| lsb_tail           | tt   | LSB pair's current x 0.25 (the file's   | the level trim runs to TO_LTRIM (8192,    |
+|                    |      | LSB drop on both pads scaled)           | its reset value): safe, flags to_ltrim    |
 |                    |      |                                         | and reach_lc only, as below               |
 | zcal_timeout       | tt   | TO_ZCAL = 100 cycles (zcal takes ~580)  | stops in safe with to_zcal only, 101      |
 |                    |      |                                         | cycles after zcal's entry, no level       |
@@ -61,8 +63,8 @@ leave its levels off their taps (docs/failures.md, the level trim under a 3-sigm
 |                    |      |                                         | no level comparison                       |
 | no_decision        | tt   | the comparator never decides (dec low)  | one comparison, held until TO_ZCAL: safe, |
 |                    |      |                                         | flags to_zcal and no_dec only             |
-| inconsistent_swap  | tt   | offset 45 mV at a - b (beyond the       | zcal's pairs about 22 codes apart, above  |
-|                    |      | tolerances' 33 mV)                      | SWAP_TOL's 18, until TO_ZCAL: safe, flags |
+| inconsistent_swap  | tt   | offset 45 mV at a - b (beyond tol_z's   | zcal's pairs about 22 codes apart, above  |
+|                    |      | 33 mV)                                  | SWAP_TOL's 18, until TO_ZCAL: safe, flags |
 |                    |      |                                         | to_zcal and swap_z only                   |
 | sleep_in_safe      | tt   | stuck at 0, then CTRL.sleep 1 in safe,  | sleep high in safe, state kept; low again |
 |                    |      | then 0                                  | when CTRL.sleep is cleared                |
@@ -99,17 +101,21 @@ leave its levels off their taps (docs/failures.md, the level trim under a 3-sigm
 |                    |      | alone)                                  | second training (42 comparisons) to data, |
 |                    |      |                                         | CTRL still 0x000D, codes within 1         |
 
-lsb_tail, exactly what happens: with half the LSB pair's current, level 2 on pad_p cannot
-fall to its ladder tap at any lc. The termination calibration and the first mc search run as
-usual (10 + 12 comparisons). Both lc searches (swap 0 and 1) then end at the logic's ceiling
-LEVEL_CODE_MAX (tl.plant, tl_ltrim; 63, the DAC's full scale), the target not reached
-there. The pair has not converged (reach_lc), so
+lsb_tail, exactly what happens: with a quarter of the LSB pair's current, level 0's
+differential (-k S) cannot reach its target at any lc, even with mc tracking lc at half rate
+(on the tt plant file with pad_n taken as pad_p's mirror, provisional until the
+characterisation writes pad_n: at lc 63 with mc tracked to 35, 29.6 mV short of it; a scale of 0.5, the
+case's value before the differential trim, now reaches it at lc 61, because mc's tracking adds
+the MSB pair's half step to S at every lc code: tl.plant.ideal_codes). The termination
+calibration and the first mc search run as usual (10 + 12 comparisons). Both lc searches
+(swap 0 and 1) then end at the logic's ceiling LEVEL_CODE_MAX (tl.plant, tl_ltrim; 63, the
+DAC's full scale), the target not reached there. The pair has not converged (reach_lc), so
 tl_ltrim runs the lc search again, and again, until the level trim's time-out TO_LTRIM (8192
 cycles at reset) fires: tl_seq sets to_ltrim and, beside it, the cause the trim reported,
 reach_lc, and goes to its safe state. The case checks, through the registers as software
 would read them: FLAGS = to_ltrim and reach_lc alone, STATUS = state 8 (safe) with trained 0;
 and on tl_top's ports: lc held at the ceiling (the last pair's mean), mc at its first
-search's result, tc 0 (the tap step not reached), sleep 0 and every plane stream 0 (codes
+search's result tracked to that lc (tl_ltrim), tc 0 (the tap step not reached), sleep 0 and every plane stream 0 (codes
 held, tails on, data path idle: the safe state); more comparisons than the 34 of one lc
 pair (the search ran again); the stop TO_LTRIM + 1 cycles after the level trim's own entry
 (tl_seq checks the count on the edge after it reaches the time-out: TIMEOUT_EXIT_CYCLES),
@@ -118,6 +124,18 @@ neither earlier nor later; and the stop made by the sequencer before the budget 
 reports train_us = the budget (not trained): that is tl.train's rule for a run that did not
 reach data (tests/test_logic_cases.py holds it), not a finding of the case. The budget of the
 cases that run to a level-trim time-out is LONG_MAX_CYCLES.
+
+Listed misses (cases that fail and stay in; docs/failures.md, "LOGIC: the level codes one
+search-1 code away"): offset_plus_3sigma (tt) and restart_alone (tt), on provisional plant files
+(pad_n taken as pad_p's mirror until the characterisation writes it). In both, the first mc
+search ends one code above the noiseless path's m1 (33 on the tt file: its crossing sits 0.45
+mV from the target at mc 34, within the comparator noise's 0.68 mV, and +3 sigma of offset
+gives a pair 42 / 25 whose mean rounds up to 34). lc, found with mc tracking from that m1,
+is then 35 where the noiseless path gives 37, and the window search puts mc at 35 (36): two lc
+codes from the ideal, beyond CODE_TOLERANCE. The pair (35, 35) has the same D as (36, 37) and an
+S one lc-search step away: level 0 within 2.6 mV of its target against the ideal pair's 2.4 mV
+the other side (tl.plant's curves), so the levels are not worse; the case's criterion, codes
+within a code of the noiseless path's, does not hold for this search order.
 
 Step lengths are read from the sequencer's state changes (TrainResult.transitions): a step
 lasts from its entry to the next state's, so that a time-out that fires early by fewer cycles
@@ -181,7 +199,7 @@ DATA_PLANES_MIN = 2 * 12        # data plane cycles each side of the sleep: 12 w
                                 # the last of them still in the word register and tl_gray)
 UNREACHABLE_COMPARISONS = 5 * 2 + 6 * 2 * 2     # zcal, mc, then the first lc pair
 A_TO_ZCAL = 0x0F
-LSB_TAIL_SCALE = 0.5
+LSB_TAIL_SCALE = 0.25          # out of reach with mc tracking (0.5 reaches lc 61 at tt)
 LOOPBACK_WORDS = 40
 LOOPBACK_FLIP = (10, 70)        # (word, bit) inverted in the loop-back
 FLIP_ERRORS = 5                 # x^13 + x^12 + x^2 + x + 1 has five terms
@@ -200,7 +218,7 @@ SEED_ZERO_FLAG = 0x0100         # FLAGS bit 8: a zero write to SEED refused
 STATUS_CHK_SEEDED = 0x20        # STATUS bit 5
 STATUS_CHK_LOCK = 0x40          # STATUS bit 6
 STATUS_CHK_DEAD = 0x80          # STATUS bit 7
-SWAP_OFFSET_V = 0.045           # inconsistent_swap: beyond the tolerances' 33 mV (tl_regs)
+SWAP_OFFSET_V = 0.045           # inconsistent_swap: beyond tol_z's 33 mV (tl_regs)
 
 
 @dataclass(frozen=True)
@@ -290,7 +308,7 @@ def check_trace(result):
             problems.append(f"cycle {r.cycle}: comparison with tap code {c.tc}")
         if r.step == "zcal" and c.sel != 1:
             problems.append(f"cycle {r.cycle}: zcal with sel {c.sel}")
-        if r.step == "ltrim" and (c.sel, c.level) not in ((3, 1), (4, 2)):
+        if r.step == "ltrim" and (c.sel, c.level) not in ((3, 1), (2, 0)):
             problems.append(f"cycle {r.cycle}: level trim with sel {c.sel} at level {c.level}")
         if r.step not in ("zcal", "ltrim"):
             problems.append(f"cycle {r.cycle}: comparison in step {r.step}")

@@ -91,17 +91,26 @@ register's reset value (10).
 The blocks tx_cmp, tx_ladder, tx_zrep and tx_sense, the loops tl_zcal and tl_ltrim, the
 sequencer tl_seq and the model's stand-in for the analog side (tl/plant.py) all keep to this.
 
-**What the comparator reads.** tx_sense picks two nodes `a` and `b` by the logic's select code
-`sel[2:0]` and hands them to tx_cmp as `in_p`, `in_n`; `swap` exchanges them.
+**What the comparator reads.** tx_sense sums, on each side, a pad leg (bus h) and a tap leg
+(bus q) into its output through conductances 3 : 1 with a ground leg that is never switched
+(in = 0.3 v(h) + 0.1 v(q)), by the logic's select code `sel[2:0]`, and hands the two sides to
+tx_cmp as `in_p`, `in_n`; `swap` exchanges the two sides' sources. The comparator decides on
+`a - b`:
 
-| sel | a | b | used for |
-|---|---|---|---|
-| 0 | (idle: both inputs on one node) | | nothing is decided |
-| 1 | tx_zrep `rep` | tx_zrep `ext` (bench precision resistor) | termination calibration |
-| 2 + k, k = 0..3 | `pad_p` (static level held) | tx_ladder tap `t_k` | level trim (k = L, the static level held) |
+| sel | p side (h, q) | n side (h, q) | in_p - in_n (swap 0) | a | b | used for |
+|---|---|---|---|---|---|---|
+| 0, 6, 7 | off | off | 0 | | | nothing is decided |
+| 1 | `rep`, `rep` | `ext`, `ext` | 0.4 (rep - ext) | tx_zrep `rep` | tx_zrep `ext` (bench precision resistor) | termination calibration |
+| 2 + L, L = 0..3 | `pad_p`, `t_(3-L)` | `pad_n`, `t_L` | 0.3 (pad_p - pad_n) + 0.1 (t_(3-L) - t_L) | `pad_p - pad_n` (static level L held) | (t_L - t_(3-L)) / 3 | level trim (L = 1 and 0; 2 and 3 are the mirror checks) |
+
+tx_ladder's taps sit 0.63, 0.45, 0.27 and 0.09 of vcc below its top (t0 .. t3), so the targets
+of the pads' differential levels are -0.18, -0.06, +0.06 and +0.18 of vcc for L = 0 .. 3
+(-450, -150, +150, +450 mV at 2.5 V). `pad_n` is tx_drv's, on the coil's stage side (drv_n), as
+`pad_p` is drv_p.
 
 tx_cmp's `out_p` is 1 when `in_p` is above `in_n` (plus its offset). The logic works with the
-decision `d = out_p xor swap`, "a is above b", so that a comparison and its swapped twin agree
+decision `d = out_p xor swap`, "a is above b" (for a level: the pads' differential level above
+its target), so that a comparison and its swapped twin agree
 on the signal and disagree on the offset. tx_cmp's `dec` says that it has decided: high once its
 latch has regenerated in a clock-high phase (its two buffered latch outputs differ), low while
 the clock is low (reset, both equal). The logic reads `out_p` only with `dec` high, starts a
@@ -114,9 +123,12 @@ of the two codes (rounded up): the offset moves the two results apart by the sam
 the mean cancels it to within a code.
 
 **Convergence.** A pair of searches has converged when its two results lie within the loop's
-swap tolerance of each other (tl_regs SWAP_TOL, SWAP_TOL_LC: 18 codes for `z` and `mc`, 36 for
-`lc` at reset, an offset of about 33 mV at `a - b` at the smallest code steps of the plant
-files) and are not both at the same end of the code range (out of reach). A pair that has not
+swap tolerance of each other (tl_regs SWAP_TOL, SWAP_TOL_LC at reset: 18 codes for `z`, an
+offset of about 33 mV at `a - b` at the smallest z step of the plant files; 35 for `mc` and 35
+for `lc`, an offset of 40 mV at the pads' differential, 4 times a provisional sigma of 10 mV,
+at the smallest steps there, 2.34 mV a code of `mc` at level 1 and of `lc` in the second search
+with `mc` tracking it, on provisional plant files whose `pad_n` curves are `pad_p`'s mirror:
+tl_regs's header) and are not both at the same end of the code range (out of reach). A pair that has not
 converged records its cause (reach or swap) and runs again; a step ends when its loop has
 converged, or at its time-out, which sets the step's flag and, beside it, each cause the loop
 reported and `no_dec` if the comparator is being waited for. A comparator stuck at one output
@@ -129,34 +141,49 @@ target, so `z` (conductance) is too high. Successive approximation from the MSB:
 bit, compare, clear it when `d` = 1.
 
 **Level trim (tl_ltrim, 6-bit `mc`, `lc`).** Run with the tap code at 0 and the termination
-code already calibrated. The logic's data path holds a static level L (every symbol L). On
-`pad_p` the MSB pair's current is steered to the pad when msb = 0 and the LSB pair's when
-lsb = 0, so level 1 (msb 0, lsb 1) sets `mc` and level 2 (msb 1, lsb 0) sets `lc`. The ladder
-tap `t_L` is the target of static level L on `pad_p` (with the specification's far-end load).
-`d` = 1 (pad above its tap) means the pad's drop is too small, so the DAC code is too low:
+code already calibrated. The logic's data path holds a static level L (every symbol L). The
+pads' differential at level L is `pad_p - pad_n = -k s_L`, s_L = S, D, -D, -S for L = 0 .. 3
+(S = IM + IL, D = IM - IL, the MSB and LSB pairs' currents; k = R_t R' / (2 R_t + R'), R_t the
+50 ohm termination, R' the far end plus both coils). Read single-ended, pad_p alone drops
+R_t S / 2 + k s_L / 2, so levels trimmed on it depend on the far end (docs/failures.md,
+S24-RFAR); read differentially against targets in the ratio 1 : 3 (levels 1 and 0), equal
+levels need S = 3 D (IM = 2 IL) whatever k is. `d` = 1 (the differential level above its
+target) means the level, negative at L = 0 and 1, is too small, so the DAC code is too low:
 successive approximation from the MSB, keep the trial bit when `d` = 1. Order: `mc` at level 1
-(with `lc` at mid-scale 32), `lc` at level 2, then `mc` again; each search twice (swap) and
-averaged. The codes never exceed a ceiling, LEVEL_CODE_MAX = 63, the DAC's full scale
+(with `lc` at mid-scale 32; its result m1); `lc` at level 0 with `mc` tracking it at half rate,
+`mc` = clamp(m1 + floor((`lc` - 32) / 2), 0, 63) at every trial and after the pair; then `mc`
+at level 1 again; each search twice (swap) and averaged. The MSB DAC's step is twice the LSB's,
+so one `lc` code with half an `mc` code leaves D where the first search put it and moves S by
+two LSB steps: the second search sets level 0 with level 1 held, both equations at once in one
+pass, and the third takes up the floor's rounding. Searching one code per read (lc alone at
+level 0, or mc at level 0 and lc at level 1) does not converge: S and D both move by the same
+amount per unit of IL, so each search moves the other read's error (S24-RFAR). A search-1
+result one code off (a near-tie under noise, or a pair mean rounded up) moves D during the
+second search by one `mc` step; the third search takes `mc` back and with it S, so the pair
+(`mc`, `lc`) can end one and two codes from the noiseless path's codes, on a neighbouring pair
+with the same D and S one `lc`-search step away (the logic bench's listed misses). The codes never exceed a ceiling, LEVEL_CODE_MAX = 63, the DAC's full scale
 (tl_ltrim and tl_top; the conducting side of each output pair keeps VCE 0.596 V or more at
 code 63, against a floor of 0.44 V: tx_drv's header, tl_ltrim's header): the code range of
 every search is 0 .. 63; a trial above a lower ceiling would be driven and compared as the
 ceiling, and the OVR_MC and OVR_LC overrides are clamped to it (both held by the RTL benches at
 a ceiling of 52 given as a parameter). The third search only corrects
-`mc` for the `lc` just found: it is a 4-bit search over the 16 codes from 8 below the first
-`mc` result (moved inside 0 .. 63), whose first trial is that result; when either of its
-swapped results ends at an edge of that window that is not an end of the code range, it starts
-again as a full 6-bit search. A code that ends at 0 or at the ceiling with the
+`mc` for the `lc` just found: it is a 4-bit search, each swap over the 16 codes from 8 below
+that swap's first `mc` result shifted by floor((`lc` - 32) / 2) (moved inside 0 .. 63), whose
+first trial is that shifted result; when either of its swapped results ends at an edge of that
+window that is not an end of the code range, it starts again as a full 6-bit search. A code that ends at 0 or at the ceiling with the
 target not reached is out of reach: the loop reports it and runs the search again, until the
 level trim's time-out stops the sequencer in its safe state with `to_ltrim` and the reach flag
-beside it (the specification's "time out and flag it"). Since the ladder's taps are in a fixed
-ratio, the trimmed levels stand in that ratio, whatever the absolute scale.
+beside it (the specification's "time out and flag it"). Since the ladder's targets are in a
+fixed ratio, the trimmed differential levels stand in that ratio, whatever the absolute scale
+and whatever the far end's resistance.
 
 **Settling.** Each comparison waits for the sense inputs to settle after whatever changed since
 the one before: a DAC code (`mc`, `lc`), `z`, `sel`, `swap` or the static level, each with its
 own wait (register fields of tl_regs), the longest of those that changed; what did not change
 costs nothing. A code step settles through tx_sense in a time that grows with the log of the
 step, so a code's wait is set for a step of 16 codes and shortened by a fixed amount per halving
-of the step (an `lc` step counts as half as many codes, the LSB pair carrying half the current).
+of the step (the `mc` step plus half the `lc` step, the LSB pair carrying half the current; in
+the second search both codes move together and the pads by the sum).
 The defaults are at least 1.5 times the slowest corner's settle times: those of the
 characterisation (the plant files' `code_settle_ns`, `z_settle_ns`, `sense_settle_ns`,
 `bias_settle_ns`, `wake_settle_ns`) and the sense path's following of a code step at `pad_p`
@@ -193,8 +220,8 @@ the state's change), and falls with the state (tl_top's header, Sleep and the wo
 | 0x13 | CHK_LO | ro | 15:0 of the checker's count; the read takes 31:16 into CHK_HI |
 | 0x14 | CHK_HI | ro | 31:16 of the count at the last CHK_LO read (read CHK_LO first) |
 | 0x17 | SEED | rw | PRBS13 state at a cold start of data; a zero write refused |
-| 0x18 | SWAP_TOL | rw | 7:0 z, 15:8 mc swap tolerance (codes), reset 18, 18 |
-| 0x19 | SWAP_TOL_LC | rw | 7:0 lc swap tolerance, reset 36 |
+| 0x18 | SWAP_TOL | rw | 7:0 z, 15:8 mc swap tolerance (codes), reset 18, 35 |
+| 0x19 | SWAP_TOL_LC | rw | 7:0 lc swap tolerance, reset 35 |
 
 **Data and its seed (tl_prbs, tl_regs).** In the data state the words are PRBS13
 (x^13 + x^12 + x^2 + x + 1) from the generator state in the register SEED (0x17, bits 12:0,
@@ -211,14 +238,17 @@ holds the whole register map.
 `l[31:0]`.
 
 **The model's stand-in for the analog side** (tl/plant.py) takes the block characterisation
-at one corner as a parameter file (JSON, every voltage in V at the sense inputs `a`, `b`
-before tx_sense's level shift, every time in ns):
-`ladder_v[4]`, `ext_v`, `rep_v[32]` (against `z`), `pad_p_ref_v[4]` (static levels at
-mc = lc = 32, z = 16, tap 0), `pad_p_mc_v[4][64]` (against `mc` at lc = 32, z = 16),
-`pad_p_lc_v[4][64]` (against `lc` at mc = 32, z = 16), `pad_p_z_v[4][32]` (against `z` at
-mc = lc = 32), `cmp_offset_v` (referred to `a - b`), `cmp_offset_sigma_v`, `cmp_noise_v_rms`,
+at one corner as a parameter file (JSON, every voltage in V, every time in ns):
+`ladder_v[4]` (tap k as tx_sense loads it at sel 2 + k), `ext_v`, `rep_v[32]` (against `z`),
+`pad_p_ref_v[4]` (static levels at mc = lc = 32, z = 16, tap 0), `pad_p_mc_v[4][64]` (against
+`mc` at lc = 32, z = 16), `pad_p_lc_v[4][64]` (against `lc` at mc = 32, z = 16),
+`pad_p_z_v[4][32]` (against `z` at mc = lc = 32), the same four for `pad_n` (`pad_n_ref_v`,
+`pad_n_mc_v`, `pad_n_lc_v`, `pad_n_z_v`: tx_drv's pad_n on the coil's stage side), `cmp_offset_v`
+(referred to `a - b`: for a level, the pads' differential less its target; one figure for both
+selects, the level read's, whose gain 0.3 is the smaller), `cmp_offset_sigma_v`, `cmp_noise_v_rms`,
 `bias_settle_ns`, `code_settle_ns`, `z_settle_ns`, `sense_settle_ns`, `wake_settle_ns`,
 `cmp_decision_ns` (also the plant's `dec`: high that long after the clock rises, low while it is
-low). The static level at other codes is the reference plus the three
+low). Each pad's static level at other codes is the reference plus the three
 deviations (mc, lc and z taken one at a time), which the characterisation shows is within
-its stated error.
+its stated error; at sel 2 + L the plant decides on `a = V_pad_p(L) - V_pad_n(L)` against
+`b = (ladder_v[L] - ladder_v[3 - L]) / 3`, at sel 1 on `rep` against `ext`.
