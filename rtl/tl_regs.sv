@@ -159,8 +159,11 @@
 //   the bias step, once per cold training, takes more than three times that.
 //   A comparison takes its wait plus 5 cycles (40 to 81 here). Cold training (logic bench, on
 //   each corner's plant file alike, since the waits do not depend on the plant): bias 65
-//   cycles, zcal about 585 (10 comparisons), the level trim about 1865 (32), tap 1: 2523
-//   cycles, 15.8 us at 160 MHz against the specification's 20 us. Time-outs: a loop step
+//   cycles, zcal about 589 (10 comparisons), the level trim about 1937 (32), tap 1: 2595
+//   cycles, 16.2 us at 160 MHz against the specification's 20 us (signoff sim
+//   signoff/trimlevel.toml logic, commit 57317c5, on provisional plant files with pad_n
+//   mirrored; 1865 and 2523 before tl_cmpctl's code wait took the sum of the mc step and half
+//   the lc step, which the lc search with mc tracking now moves together). Time-outs: a loop step
 //   that has not converged runs its loop again until its time-out (tl_zcal, tl_ltrim), so a
 //   stuck step always reaches it; each is well above the step's longest healthy length at the
 //   default waits: to_zcal 2048 against at most about 810 cycles (10 comparisons of at most

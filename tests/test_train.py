@@ -28,7 +28,7 @@ def test_cold_training_reaches_data_with_ideal_codes(trained):
 
 def test_train_us_is_cycles_at_160_mhz(trained):
     assert trained.train_us == pytest.approx(trained.cycles / CLK_HZ * 1e6)
-    # bias 64 cycles + 42 comparisons of 40 to 81 cycles (tl_regs's header): 2523 cycles
+    # bias 64 cycles + 42 comparisons of 40 to 81 cycles (tl_regs's header): 2595 cycles
     assert 2300 < trained.cycles < 2800
     assert trained.train_us < 20.0
 

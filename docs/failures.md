@@ -1137,3 +1137,20 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   after pg's became `xcwir ir ...`, so the patch's context no longer matched; the project's tests
   apply the logic patches, not the circuit ones, so only signoff's run met it.
 - Fix: the patch's hunk made again against the present tx_bias (same slip, 20f to 20p on xcwpg).
+
+## LOGIC: the level codes one search-1 code away (S25, the differential trim)
+- Seen: the logic bench (`signoff sim signoff/trimlevel.toml logic`, commit 57317c5, on
+  provisional plant files: the model bench's files of c035baf with pad_n[L] = pad_p[3 - L] and
+  the new ladder taps) missed 2 of 30 cases, offset_plus_3sigma and restart_alone at tt: z 15, mc
+  35, lc 35 against the noiseless path's 36, 37 (lc beyond the tolerance of one code). The other
+  28 passed; cold training 2595 cycles, 16.2 us.
+- Cause: the first mc search ended at 34, one above the noiseless m1 33 (restart_alone: the
+  crossing sits 0.45 mV from the target at mc 34, under the comparator noise's 0.68 mV;
+  offset_plus_3sigma: swaps 42 and 25, mean rounded up). The lc search, mc tracking from that m1,
+  then holds D one mc step high and ends at 35; the window search takes mc back to 35. (35, 35)
+  has the ideal pair's D and an S one lc-search step lower: level 0 2.6 mV from its target
+  against the ideal pair's 2.4 mV on the other side (tl.plant's curves), so the levels are not
+  worse, but the codes sit two lc codes from the noiseless path's.
+- Fix: none made; the two cases stay as listed misses (tb/logic/cases.py). Judging the level
+  codes by the levels they give, or lc at the m1 the logic found (as mc and lc are judged at the
+  z found), is a change of the cases' criterion, left to the main session.
