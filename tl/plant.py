@@ -124,7 +124,6 @@ DEFAULT_SEED = 1                # fixed seed of the comparator noise
 # tx_sense's tap leg to pad leg conductance, g_b / g_a = 1 / 3 (its header: R_b 30 units, R_a 10
 # units): at sel 2 + k the comparator balances when pad_p - pad_n = (t_k - t_(3-k)) / 3
 TAP_LEG_RATIO = 1.0 / 3.0
-TRIMMED_LEVELS = (1, 0)         # the levels tl_ltrim trims: mc at 1, lc at 0 (2 and 3 mirror)
 FAULTS = (None, "stuck0", "stuck1", "no_decision")      # comparator faults (case inputs)
 
 # key: shape (None: a scalar)
