@@ -878,11 +878,13 @@ def read_noise(path: Path) -> list[float]:
 
 # ---------------------------------------------------------------- comparator (tx_cmp)
 
-# tx_cmp as its block bench drives it (benches/blocks/cmp.sp): each input from a DC source
-# through 240 kohm (tx_sense's divider, 1 Mohm split 0.6 : 0.4, seen from its outputs), clk
-# 80 MHz (high 6.2 ns of each 12.5 ns, 50 ps edges) through 200 ohm (a logic output), 5 fF on
-# each output (a flip-flop input of the logic).
-CMP_SOURCE_OHM = 240e3
+# tx_cmp as its block bench drives it (benches/blocks/cmp.sp), but for its sources' resistance:
+# each input from a DC source through tx_sense's output resistance, 150 kohm (its summing
+# divider's three legs in parallel, R_a 500 k, R_b 1.5 M, R_g 250 kohm: 1 / (g_a + g_b + g_g),
+# tx_sense's header; the cmp bench and the divider before the differential read had 240 kohm,
+# 1 Mohm split 0.6 : 0.4), clk 80 MHz (high 6.2 ns of each 12.5 ns, 50 ps edges) through 200 ohm
+# (a logic output), 5 fF on each output (a flip-flop input of the logic).
+CMP_SOURCE_OHM = 150e3
 CMP_CLK_DELAY_S = 5e-9               # clk low (reset) until here, then its first rise
 CMP_CLK_EDGE_S = 50e-12
 CMP_VCM_MV = (600, 750, 850, 1000)   # the input common modes of the cmp bench (tx_sense's range)
@@ -1308,10 +1310,11 @@ def plant_parameters(st: StaticTables, se: Settle, cal: Cal, sense_ns: float, c,
                              f"currents at level 1) within {WAKE_TOL * 100:g} % of their final values")
     p["cmp_decision_ns"] = cmpf.decision_ns
     src["cmp_decision_ns"] = (
-        f"char_cmp.sp: tx_cmp as the cmp bench drives it (240 kohm sources, clk 80 MHz through 200 ohm, "
+        f"char_cmp.sp: tx_cmp as the cmp bench drives it but from tx_sense's {CMP_SOURCE_OHM / 1e3:g} kohm "
+        f"(the cmp bench's sources are 240 kohm; clk 80 MHz through 200 ohm, "
         f"5 fF loads), {CMP_OVERDRIVE_V * 1e3:g} mV beyond its offset ({CMP_OFFSET_V:g}: no mismatch), "
         f"the slower sign and the worst of vcm {', '.join(f'{v / 1000:g}' for v in CMP_VCM_MV)} V: "
-        f"clk rising to dp or dn in the third decision (the cmp bench's figure, "
+        f"clk rising to dp or dn in the third decision (the cmp bench's measure, "
         f"{cmpf.decision_clk_to_d_ns:.3f} ns) plus dp or dn to out_p in the first (the SR latch, whose "
         f"out_p the logic reads). tl.train drives cmp_out this long after cmp_clk rises; the logic "
         f"samples it on the edge that lowers cmp_clk, 2 cycles (12.5 ns) after")

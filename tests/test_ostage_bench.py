@@ -503,3 +503,14 @@ def test_cmp_search_stops_on_a_stuck_comparator_or_a_flip_beyond_its_range(tmp_p
     with pytest.raises(BenchError):
         lib.run_ngspice(deck, "char_cmp.dat")
     assert f"a - b at {end}" in deck.with_suffix(".log").read_text()
+
+
+def test_tx_sense_hangs_on_both_pads_in_outstage_s_decks():
+    """outstage's decks (lib.Holds(sense_on_pad)): tx_sense's pad_p and pad_n on the stage-side
+    pads pad_p and pad_n (what its header says), not both on one."""
+    from benches import outstage
+    for h in (outstage.HOLDS, outstage.CHAR_HOLDS):
+        sense = [ln for ln in lib.devices(h) if ln.startswith("xsense ")]
+        assert len(sense) == 1
+        nets = dict(zip(lib.subckt_ports("tx_sense"), sense[0].split()[1:-1]))
+        assert nets["pad_p"] == "pad_p" and nets["pad_n"] == "pad_n"
