@@ -107,7 +107,17 @@
 *           259 ns, swap 1 -> 0 303 ns, sel 2 -> sel 1 276 ns.
 *   following a step of the pads' differential with sel 3 held (sense_follow bench, the same commit,
 *           --corner tt): 176 ns (pad_p -146 mV, pad_n -48.7 mV), 177 ns (back), 149 ns (half the step).
-*   ss_cold, ff, and the offset spread with mismatch (calpath bench): not yet run on this circuit.
+*   the whole read path, tx_cmp clocked at 80 MHz (calpath bench, level 1's read held, the flip point
+*           of d in (pad_p - pad_n) - (t1 - t2) / 3 at the pins; signoff sim signoff/trimlevel.toml
+*           blk_calpath --corner tt, commit f72f87e): with no mismatch +0.99 mV (swap 0) and +1.05 mV
+*           (swap 1): offset 0.03 mV, mean 1.02 mV, the gains' ratio error above. 16 mismatch samples
+*           (the same with --samples 16, commit f72f87e): offset of path and comparator referred to
+*           the pads' differential -17.34 .. +23.50 mV, sigma 9.58 mV (95 % interval 7.08 .. 14.83 mV,
+*           benches/offset_budget.py; 2.9 mV at the comparator), the first four +3.28, +3.19, +0.19,
+*           -1.47 mV; the mean of the swapped pair +0.57 .. +1.70 mV (mean 1.11 mV, sigma 0.35 mV): the
+*           ratio error plus what the swap leaves of the mismatch. ss_cold, ss and ff: not run on this
+*           circuit (no time left in session 25); the spread at those corners is open.
+*   The figures of the single-ended tx_sense (pad_p against one tap, 0.4 dividers) no longer apply.
 .subckt tx_sense pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)
 xmp_isel0 sel0b sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

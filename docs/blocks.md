@@ -49,7 +49,9 @@ balance leaves the termination short of 50 ohm by about the coil's resistance (t
 Offset; tests/test_zrep_offset.py), 200 uA into it and into the bench's 2 kohm precision resistor (0.1 %, outside the
 IP, at the slice's pin `ext`), four times its `ib` (tx_bias's `ib_zr`, from vcc). All four sit in
 tx_slice; in the lane they are static, as in data (sel 0, swap 0, cmp_clk low). Figures of the blocks (their headers): comparator offset sigma 2.0 mV over 8 samples at tt
-(`blk_cmp`), decision 0.35 ns tt and 0.53 ns ss with the decided gate (0.27 and 0.41 ns before it); the whole read path (tx_sense's dividers and
-tx_cmp) 7.03 mV sigma at `a - b` over 16 samples at tt (95 % interval 5.20 to 10.89 mV) and
-6.93 mV at ss_cold, of which the swapped pair of searches leaves 0.26 mV at most (`blk_calpath`);
-the plant files' `cmp_offset_sigma_v` is that sigma (tt's at ss and ff).
+(`blk_cmp`), decision 0.35 ns tt and 0.53 ns ss with the decided gate (0.27 and 0.41 ns before it); the whole read path (tx_sense's summing dividers and
+tx_cmp, the differential read of level 1) 9.58 mV sigma referred to the pads' differential over 16
+samples at tt (95 % interval 7.08 to 14.83 mV; `blk_calpath`, commit f72f87e), of which the swapped
+pair of searches leaves +0.57 to +1.70 mV (the gains' ratio error of about 1 mV, tx_sense's header,
+plus 0.35 mV sigma); ss_cold, ss and ff are not run on this circuit. The plant files'
+`cmp_offset_sigma_v` of the single-ended read (7.03 mV tt, 6.93 mV ss_cold) is of the old circuit.
