@@ -8,7 +8,7 @@
 //   start       in   one-cycle pulse: begin a trim (ignored while busy)
 //   abort       in   one-cycle pulse: stop at once; mc and lc go to the results of their last
 //                    finished pairs (mid-scale 32 for a code whose search has not finished one;
-//                    after an lc pair, mc is the first mc pair's result tracked to that lc)
+//                    after an lc pair, mc is its search's tracked code at that pair's lc)
 //   tol_mc[7:0] in   swap tolerance of an mc pair (codes, tl_regs SWAP_TOL): a pair converges
 //                    when its two results differ by at most this
 //   tol_lc[7:0] in   swap tolerance of an lc pair (codes, tl_regs SWAP_TOL_LC)
@@ -20,8 +20,9 @@
 //   swap_mc     out  sticky from start: an mc pair's two results differed by more than tol_mc
 //   swap_lc     out  sticky from start: an lc pair's two results differed by more than tol_lc
 //   mc[5:0]     out  MSB DAC code: the trial code while its search runs (at most
-//                    LEVEL_CODE_MAX), the tracked code m1 + floor((lc - 32) / 2) while the lc
-//                    search runs (clamped to 0 .. LEVEL_CODE_MAX), else the result
+//                    LEVEL_CODE_MAX), the tracked code while an lc search runs (search 2:
+//                    m1 + floor((lc - 32) / 2); search 4: m3 + floor((lc - 32) / 2) -
+//                    floor((q2 - 32) / 2); clamped to 0 .. LEVEL_CODE_MAX), else the result
 //   lc[5:0]     out  LSB DAC code: the trial code while its search runs, else the result
 //   level[1:0]  out  static level L that the data path must hold while busy (1 or 0)
 //   sel[2:0]    out  sense select: 2 + L while busy (the pads' differential pad_p - pad_n
@@ -92,25 +93,44 @@
 // Searches, in order:
 //   1. mc at level 1, lc held at mid-scale 32: m1, the pair's result (mean, below).
 //   2. lc at level 0, mc tracking it at half rate: while lc's trial code is c, mc = clamp(m1 +
-//      floor((c - 32) / 2), 0, LEVEL_CODE_MAX). After the pair, lc is its mean and mc =
-//      clamp(m1 + floor((lc - 32) / 2)).
-//   3. mc at level 1 again (at that lc), a window search: each swap's window is centred on its
-//      own result of search 1 shifted by the same floor((lc - 32) / 2).
-// Why one pass converges: the MSB DAC's step bM is twice the LSB's bL (tx_drv's level-trim
-// scale), so one lc code with half an mc code moves D by bL - bM / 2 = 0 and S by bL + bM / 2
-// = 2 bL. Search 2 therefore moves level 0 alone, with level 1 held where search 1 put it:
-// both equations hold at once when it ends, and search 3 only takes up the floor's rounding
-// (at most half an mc code at level 1) and the curves' departure from that ratio. Searching
-// one code per read instead (lc alone at level 0, or mc at level 0 and lc at level 1) fails:
-// S and D both move by the same amount per unit of IL, so each search moves the other read's
-// error and the passes never settle (docs/failures.md, S24-RFAR).
-// Code per mV at the pads' differential (tl.plant's curves at the ideal codes): mc at level 1
-// 2.34 (ss, ss_cold) to 2.67 (ff) mV a code, 2.50 tt; lc in search 2, mc tracking, the same
-// 2.34 to 2.67 mV a code on average over two codes (one code moves lc alone, about 1.2 mV, the
-// next lc and mc, about 3.5 mV): about 0.4 codes per mV both. These are from PROVISIONAL plant
-// files (the model bench's plant files of commit c035baf, each corner, with the pad_n fields
-// taken as pad_p's mirror, pad_n[L] = pad_p[3 - L], and the new ladder taps) until the
-// characterisation writes the pad_n curves; they are to be taken again from its files.
+//      floor((c - 32) / 2), 0, LEVEL_CODE_MAX). After the pair, lc is its mean q2 and mc =
+//      clamp(m1 + floor((q2 - 32) / 2)).
+//   3. mc at level 1 again (at lc q2), a window search: each swap's window is centred on its
+//      own result of search 1 shifted by the same floor((q2 - 32) / 2). Its result: m3.
+//   4. lc at level 0 again, a window search, mc tracking it at half rate from m3: while lc's
+//      trial code is c, mc = clamp(m3 + floor((c - 32) / 2) - floor((q2 - 32) / 2), 0,
+//      LEVEL_CODE_MAX) (mc = m3 at c = q2); each swap's window is centred on its own result
+//      of search 2. After the pair, lc is its mean and mc that mean's tracked code.
+// Why it converges: the MSB DAC's step bM is twice the LSB's bL (tx_drv's level-trim scale),
+// so one lc code with half an mc code moves D by bL - bM / 2 = 0 and S by bL + bM / 2 = 2 bL.
+// Search 2 therefore moves level 0 alone, with level 1 held where search 1 put it, and search
+// 3 takes up the floor's rounding (at most half an mc code at level 1), the curves' departure
+// from that ratio and an error of search 1 (noise, the offset pair's rounding: one code).
+// Search 3 moves mc alone, so it moves S with D by an MSB step a code: after it D is set by its own
+// last search but S carries search 3's correction (search 1's error ends up in S, lc two codes from
+// its noiseless value: docs/failures.md, "LOGIC: the level codes one search-1 code away"). Search 4
+// holds D as search 3 set it and sets S again: after it both D and S are set by their own last
+// search, and the correction that search 4 makes (about one lc code, with half an mc code, per mc
+// code that search 3 moved) leaves D where search 3 set it. Searching one code per read instead (lc
+// alone at level 0, or mc at level 0 and lc at level 1) fails: S and D both move by the same amount
+// per unit of IL, so each search moves the other read's error and the passes never settle
+// (docs/failures.md, S24-RFAR).
+// The fourth search's tracking reference: mc = m3 + floor((c - 32) / 2) - floor((q2 - 32) / 2) is
+// search 2's tracking from m1' = m3 - floor((q2 - 32) / 2): every (mc, lc) it drives lies on the
+// lattice of search 2's (mc - floor((lc - 32) / 2) constant), so mc steps at the same parity of lc,
+// and D, which a lone lc code lowers by bL, takes the same pattern along lc (at odd lc - 32 half an
+// mc step below its value at even). With m3 = search 2's tracked mc (search 3 changed nothing)
+// search 4 drives at every lc the mc that search 2 drove there, and with no noise it ends where
+// search 2 did. floor((c - q2) / 2) instead would, for odd q2 - 32, pair the codes the other way: a
+// lattice search 2 never drove, D half an mc step off at the other parity, and an lc one code from
+// search 2's with no correction to make. tl.plant.ideal_codes models it so (m1').
+// Code per mV at the pads' differential (tl.plant's curves at the ideal codes): mc at level 1 2.34
+// (ss, ss_cold) to 2.67 (ff) mV a code, 2.51 tt; lc in searches 2 and 4, mc tracking, the same 2.34
+// to 2.67 mV a code on average over two codes (one code moves lc alone, about 1.2 mV, the next lc
+// and mc, about 3.5 mV): about 0.4 codes per mV both. These are from PROVISIONAL plant files (the
+// model bench's plant files of commit c035baf, each corner, with the pad_n fields taken as pad_p's
+// mirror, pad_n[L] = pad_p[3 - L], and the new ladder taps) until the characterisation writes the
+// pad_n curves; they are to be taken again from its files.
 //
 // d = 1 (the pads' differential level above its target) means the level is too small (levels
 // 0 and 1 are negative), so the code is too low: from the MSB, set the trial bit, compare,
@@ -126,7 +146,7 @@
 // swaps): the trim ends when the last search converges, or on the sequencer's time-out, which
 // reads the causes (tl_seq). A comparator stuck at one output ends the searches of a pair at 0
 // and at the ceiling: swap_mc on the first search. A rerun of the lc pair tracks from the same
-// m1.
+// m1; a rerun of the fourth pair, from the same m3 and q2.
 // The first two searches are full 6-bit searches (6 comparisons each way). The third, which
 // only corrects mc for the lc just found, is a 4-bit search each way over 16 codes: the swap 0
 // search's window starts 8 below the first mc pair's swap 0 result shifted by floor((lc - 32)
@@ -140,6 +160,14 @@
 // mV a code), so a window around the mean would not hold them. When either of its swapped
 // results ends at an edge of its window that is not an end of the code range, the target may
 // lie outside it, and the third search starts again as a full 6-bit search (both swaps).
+// The fourth, which only corrects lc for the mc of the third, is likewise a 4-bit search each
+// way over 16 codes of lc: each swap's window starts 8 below that swap's lc result of search 2
+// (moved inside 0 .. LEVEL_CODE_MAX; no shift: lc itself is searched), its first trial that
+// result (4 comparisons each way; the offset puts the two swaps' lc results apart as it does
+// mc's, about 13 codes each way at 3 sigma); the same edge rule sends it to a full 6-bit
+// search with the same tracking (both swaps). A healthy trim: 12 + 12 + 8 + 8 = 40
+// comparisons; with both window searches sent to full searches at their swap 1 edge: 12 + 12
+// + (8 + 12) + (8 + 12) = 64.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -174,7 +202,8 @@ module tl_ltrim #(
 
     localparam [1:0] SRCH_MC1 = 2'd0;   // mc at level 1
     localparam [1:0] SRCH_LC  = 2'd1;   // lc at level 0, mc tracking
-    localparam [1:0] SRCH_MC2 = 2'd2;   // mc at level 1 again
+    localparam [1:0] SRCH_MC2 = 2'd2;   // mc at level 1 again, the window
+    localparam [1:0] SRCH_LC2 = 2'd3;   // lc at level 0 again, the window, mc tracking
 
     localparam [5:0] WIN_MID  = 6'd8;   // first trial of the window search (its MSB)
     localparam [5:0] WIN_TOP  = 6'd15;  // last offset of the window
@@ -189,11 +218,16 @@ module tl_ltrim #(
     reg [5:0] c0;                       // result (code) of the swap 0 search
     reg [5:0] r0;                       // the first mc pair's swap 0 result (its window's centre)
     reg [5:0] r1;                       // the first mc pair's swap 1 result
-    reg [5:0] m1;                       // the first mc pair's result (mean): tracking's origin
+    reg [5:0] m1;                       // the first mc pair's result (mean): search 2's origin
+    reg [5:0] l0;                       // the lc pair's swap 0 result (search 4's window centre)
+    reg [5:0] l1;                       // the lc pair's swap 1 result
+    reg [5:0] q2;                       // the lc pair's result (mean): search 4's reference
+    reg [5:0] m3;                       // the mc window pair's result: search 4's origin
     reg [5:0] mc_r;
     reg [5:0] lc_r;
 
-    wire       on_lc   = (srch == SRCH_LC);
+    wire       on_lc   = (srch == SRCH_LC) || (srch == SRCH_LC2);
+    wire       last    = (srch == SRCH_LC2);               // the fourth search
     wire [5:0] trial   = base + off;                       // trial code of the search (0 .. 63)
     wire [5:0] code    = (trial > CEIL) ? CEIL : trial;    // the code driven: never above CEIL
     wire [5:0] dec_off = cmp_d ? off : (off & ~mask);      // keep the trial bit when d = 1
@@ -214,19 +248,28 @@ module tl_ltrim #(
         win_start = (first < WIN_HALF) ? 6'd0 :
                     (first - WIN_HALF > BASE_TOP) ? BASE_TOP : first - WIN_HALF;
     endfunction
-    // mc tracking lc: clamp(from + floor((c - 32) / 2), 0, CEIL); the MSB DAC's step is twice
-    // the LSB's, so level 1's differential level k (IM - IL) stays put
-    function automatic [5:0] track(input [5:0] from, input [5:0] c);
+    // floor((c - 32) / 2), any c in 0 .. 63 (-16 .. 15)
+    function automatic signed [7:0] half(input [5:0] c);
+        half = $signed({2'b00, c} - 8'sd32) >>> 1;
+    endfunction
+    // mc tracking lc: clamp(from + floor((c - 32) / 2) - floor((at - 32) / 2), 0, CEIL), mc =
+    // from at lc = at; the MSB DAC's step is twice the LSB's, so level 1's differential level
+    // k (IM - IL) stays put. Search 2: from m1, ref 32; search 4: from m3, at q2 (header).
+    function automatic [5:0] track(input [5:0] from, input [5:0] c, input [5:0] at);
         reg signed [7:0] t;
         begin
-            t     = $signed({2'b00, from}) + ($signed({2'b00, c} - 8'sd32) >>> 1);
+            t     = $signed({2'b00, from}) + half(c) - half(at);
             track = (t < 0) ? 6'd0 : (t > $signed({2'b00, CEIL})) ? CEIL : t[5:0];
         end
     endfunction
-    wire [5:0] win_base0 = win_start(track(r0, mean));  // at the lc pair's end: lc = mean
-    wire [5:0] win_base1 = win_start(track(r1, lc_r));  // in the third search: lc = lc_r
+    wire [5:0] t_from    = last ? m3 : m1;              // the tracking of the search under way
+    wire [5:0] t_ref     = last ? q2 : MID;
+    wire [5:0] win_base0 = win_start(track(r0, mean, MID)); // at the lc pair's end: lc = mean
+    // the swap 1 search's window: in the third search around r1 shifted to lc_r (= q2), in the
+    // fourth around the lc pair's swap 1 result
+    wire [5:0] win_base1 = last ? win_start(l1) : win_start(track(r1, lc_r, MID));
 
-    assign mc    = !busy ? mc_r : (on_lc ? track(m1, code) : code);
+    assign mc    = !busy ? mc_r : (on_lc ? track(t_from, code, t_ref) : code);
     assign lc    = (busy && on_lc) ? code : lc_r;
     assign level = on_lc ? 2'd0 : 2'd1;
     assign sel   = busy ? {1'b0, level} + 3'd2 : 3'd0;
@@ -248,6 +291,10 @@ module tl_ltrim #(
             r0        <= MID;
             r1        <= MID;
             m1        <= MID;
+            l0        <= MID;
+            l1        <= MID;
+            q2        <= MID;
+            m3        <= MID;
             mc_r      <= MID;
             lc_r      <= MID;
             swap      <= 1'b0;
@@ -296,7 +343,7 @@ module tl_ltrim #(
                 end else begin                          // pair done: the mean
                     if (on_lc) begin
                         lc_r <= mean;
-                        mc_r <= track(m1, mean);        // mc tracked to the lc found
+                        mc_r <= track(t_from, mean, t_ref); // mc tracked to the lc found
                     end else begin
                         mc_r <= mean;
                     end
@@ -313,7 +360,7 @@ module tl_ltrim #(
                         off       <= MID;
                         mask      <= MID;
                         swap      <= 1'b0;
-                    end else if (srch == SRCH_MC2) begin // the last search converged
+                    end else if (last) begin    // the last search converged
                         busy      <= 1'b0;
                         done      <= 1'b1;
                         swap      <= 1'b0;
@@ -322,7 +369,18 @@ module tl_ltrim #(
                         win       <= 1'b0;
                         base      <= 6'd0;
                         off       <= MID;
+                    end else if (srch == SRCH_MC2) begin // the fourth search: lc's window
+                        m3        <= mean;              // its tracking's origin
+                        srch      <= SRCH_LC2;
+                        win       <= 1'b1;
+                        base      <= win_start(l0);     // the swap 0 search's own window
+                        off       <= WIN_MID;
+                        mask      <= WIN_MID;
+                        swap      <= 1'b0;
                     end else if (srch == SRCH_LC) begin // the third search: the window
+                        l0        <= c0;                // the lc pair's results
+                        l1        <= decided;
+                        q2        <= mean;
                         srch      <= SRCH_MC2;
                         win       <= 1'b1;
                         base      <= win_base0;         // the swap 0 search's own window

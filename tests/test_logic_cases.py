@@ -20,15 +20,15 @@ BY_NAME = {c.name: c for c in cases.CASES}
 def trace():
     recs = [TraceRecord(400 + i, "zcal", Codes(16, 32, 32, 0, 1, i // 5, 0), 0, 0)
             for i in range(10)]
-    for i in range(32):
-        level = 0 if 12 <= i < 24 else 1            # mc at level 1, lc at level 0, mc
+    for i in range(40):
+        level = 0 if 12 <= i < 24 or i >= 32 else 1     # mc at level 1, lc at level 0, mc, lc
         recs.append(TraceRecord(700 + i, "ltrim", Codes(16, 47, 47, 0, 2 + level, 0, level), 0, 0))
     return tuple(recs)
 
 
 def good():
     return TrainResult(z=16, mc=48, lc=46, tc=10, cycles=2495, train_us=2495 / CLK_HZ * 1e6,
-                       reached_data=True, flags=(), state="data", comparisons=42, trace=trace(),
+                       reached_data=True, flags=(), state="data", comparisons=50, trace=trace(),
                        sleep_codes=None, wake_cycles=None, wake_comparisons=None)
 
 
@@ -389,8 +389,8 @@ def test_torn_read_case_straddles_a_carry_of_the_upper_half():
 
 
 def test_restart_alone_case_needs_a_second_training_and_ctrl_kept():
-    ok = dataclasses.replace(good(), comparisons=84, restart={
-        "left_data": True, "reached_data": True, "comparisons": 42, "ctrl": 0x000D})
+    ok = dataclasses.replace(good(), comparisons=100, restart={
+        "left_data": True, "reached_data": True, "comparisons": 50, "ctrl": 0x000D})
     assert problems("restart_alone", ok) == []
     for change in ({"ctrl": 0x0000}, {"comparisons": 0}, {"left_data": False},
                    {"reached_data": False}):

@@ -41,7 +41,9 @@ def linear_params():
     lc: mc = 34 + floor((lc - 32) / 2); diff0 = -0.304 - 0.002 floor(u / 2) - 0.001 u (u =
         lc - 32) above -0.3205 while that sum > -0.0165: u = 8 (-0.016), not 9 (-0.017): lc 40,
         mc tracked to 38. (lc alone, mc held at 34, would give u = 16: lc 48.)
-    mc: diff1 at lc 40 above -0.1055 while -0.002 (mc - 32) > -0.0135: mc 38."""
+    mc: diff1 at lc 40 above -0.1055 while -0.002 (mc - 32) > -0.0135: mc 38 (m3), as tracked.
+    lc again: mc tracked from m3 38 at lc 40, m1' = 38 - floor(8 / 2) = 34 = m1: the same search
+        as the second, lc 40, mc 38."""
     def curves(levels, n):
         return [line(a, k, n) for a, k in levels]
     return {
@@ -120,24 +122,29 @@ def test_ideal_codes_by_hand():
 def test_ideal_codes_read_pad_n():
     # pad_n's level 1 0.010 V lower (pad_p unchanged): diff1 0.010 higher. m1: -0.002 (mc - 32)
     # > -0.0155: 39. lc: diff0 = -0.314 - 0.002 floor(u / 2) - 0.001 u > -0.3205, the sum above
-    # -0.0065: u 3 (-0.005), not 4 (-0.008): lc 35. mc at lc 35: -0.002 (mc - 32) > -0.0185: 41.
-    # A plant that read pad_p alone would not see the change.
+    # -0.0065: u 3 (-0.005), not 4 (-0.008): lc 35, mc tracked to 40. mc at lc 35: -0.002 (mc -
+    # 32) > -0.0185: m3 41. lc again from m1' = 41 - floor(3 / 2) = 40: diff0 = -0.316 - 0.002
+    # floor(u / 2) - 0.001 u > -0.3205, the sum above -0.0045: u 2 (-0.004), not 3 (-0.005): lc
+    # 34, mc 40 + 1 = 41. A plant that read pad_p alone would not see the change.
     data = linear_params()
     data["pad_n_ref_v"][1] -= 0.010
-    assert plant.ideal_codes(plant.params_from_dict(data)) == plant.IdealCodes(z=13, mc=41, lc=35)
+    assert plant.ideal_codes(plant.params_from_dict(data)) == plant.IdealCodes(z=13, mc=41, lc=34)
 
 
 def test_ideal_level_codes_follow_the_z_given():
     # pad_n at level 1 moved by z: V_n,z[1](z) = 1.4 - 0.002 (z - 16), so diff1 is 0.002 V
     # higher a code of z. At z 13 (the ideal): diff1 0.006 lower: m1 31, lc: diff0 = -0.298 -
-    # 0.002 floor(u / 2) - 0.001 u > -0.3205 up to u = 11: lc 43; mc at lc 43: -0.002 (mc - 32)
-    # > -0.0105: 37. At z 14 (0.004 lower): m1 32, lc 42, mc 37. At z 12 (0.008 lower): m1 30,
-    # lc 44, mc 36.
+    # 0.002 floor(u / 2) - 0.001 u > -0.3205 up to u = 11: lc 43, mc tracked to 36; mc at lc 43:
+    # -0.002 (mc - 32) > -0.0105: m3 37, one above the tracked 36. lc again from m1' = 37 -
+    # floor(11 / 2) = 32: diff0 = -0.3 - 0.002 floor(u / 2) - 0.001 u > -0.3205 up to u = 10:
+    # lc 42, mc 32 + 5 = 37 (three searches would leave lc 43). At z 14 (0.004 lower): m1 32,
+    # lc 42, m3 37 as tracked, lc 42 again, mc 37. At z 12 (0.008 lower): m1 30, lc 44, m3 36 as
+    # tracked, lc 44 again, mc 36.
     data = linear_params()
     data["pad_n_z_v"][1] = [1.4 - 0.002 * (z - 16) for z in range(32)]
     p = plant.params_from_dict(data)
-    assert plant.ideal_codes(p) == plant.IdealCodes(z=13, mc=37, lc=43)
-    assert plant.ideal_codes(p, z=13) == plant.IdealCodes(z=13, mc=37, lc=43)
+    assert plant.ideal_codes(p) == plant.IdealCodes(z=13, mc=37, lc=42)
+    assert plant.ideal_codes(p, z=13) == plant.IdealCodes(z=13, mc=37, lc=42)
     assert plant.ideal_codes(p, z=14) == plant.IdealCodes(z=14, mc=37, lc=42)
     assert plant.ideal_codes(p, z=12) == plant.IdealCodes(z=12, mc=36, lc=44)
     for bad in (-1, 32, 13.0, True, "13"):

@@ -10,14 +10,23 @@ sits at a window edge inside the code range (target below or above the window), 
 out of reach at the end of the range, then runs the pair again until aborted; swapped results
 within the tolerance (35, tl_regs' reset value) converge, beyond it they run again with
 swap_mc; swaps 12 codes either side of the target (about a 3 sigma offset) keep each swap's
-third search inside its own window (no full search). Only levels 1 and 0 are held while busy,
+third search, and each swap's fourth search, inside its own window (no full search). The fourth
+search, lc's 16-code window at level 0 around each swap's lc result, with mc tracking from the
+third search's result m3 at the lc pair's result q2: at every one of its comparisons mc equals
+clamp(m3 + floor((lc - 32) / 2) - floor((q2 - 32) / 2), 0, LEVEL_CODE_MAX), also at
+trials where floor((lc - q2) / 2), the other reference, gives another mc; a target inside the
+window is found in 4 comparisons each way, one above or below it sends the fourth search to a
+full tracked search, one beyond the ceiling ends it there with reach_lc (mc tracked to it,
+clamped at the ceiling). Only levels 1 and 0 are held while busy,
 with sel 2 + level. The top of the range is the ceiling LEVEL_CODE_MAX: a target at it is found
 (the window ends there), one above it ends at it with the reach flag (mc, lc, and mc after the
 window), and no code above it is ever driven. The bench runs at the default ceiling (63) and
 at a ceiling of 52 given as a parameter, where trials above the ceiling exist: there a copy
 whose trial code is not clamped (tests/faults/ltrim_trial_unclamped.patch) must fail. A copy
 whose tracking truncates (lc - 32) / 2 toward zero instead of taking its floor
-(tests/faults/ltrim_track_truncated.patch) must fail the tracking below 32 and the result pair."""
+(tests/faults/ltrim_track_truncated.patch) must fail the tracking below 32 and the result pair;
+a copy whose fourth search tracks by floor((lc - q2) / 2) (tests/faults/ltrim_track4_reference.patch)
+must fail track4_reference and leave the second search's tracking checks passing."""
 
 import re
 import shutil
@@ -29,11 +38,14 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 FAULT = REPO / "tests" / "faults" / "ltrim_trial_unclamped.patch"
 TRUNCATED = REPO / "tests" / "faults" / "ltrim_track_truncated.patch"
+REFERENCE = REPO / "tests" / "faults" / "ltrim_track4_reference.patch"
 CHECKS = ("window_inside", "track_at_and_above_32", "window_shifted_down", "track_below_32",
           "result_pair", "window_below_edge", "window_above_edge", "window_at_range_end",
           "track_clamped_at_0", "ceiling_reached", "track_clamped_at_ceiling", "mc_over_ceiling",
-          "lc_over_ceiling", "window_then_over_ceiling", "swap_within_tolerance",
-          "window_per_swap", "swap_beyond_tolerance", "levels_0_and_1", "never_above_ceiling")
+          "lc_over_ceiling", "window_then_over_ceiling", "lc_window_inside", "track4_reference",
+          "lc_window_above_edge", "lc_window_below_edge", "lc4_over_ceiling",
+          "swap_within_tolerance", "window_per_swap", "lc_window_per_swap",
+          "swap_beyond_tolerance", "levels_0_and_1", "never_above_ceiling")
 
 
 def run_bench(root, work, ceiling):
@@ -83,3 +95,19 @@ def test_truncated_tracking_is_caught(tmp_path, ceiling):
     assert "CHECK track_below_32: FAILED" in done.stdout
     assert "CHECK result_pair: FAILED" in done.stdout
     assert "CHECK track_at_and_above_32: ok" in done.stdout     # floor = truncation at and above
+
+
+@pytest.mark.parametrize("ceiling", [0, 52])
+def test_other_tracking_reference_is_caught(tmp_path, ceiling):
+    copy = tmp_path / "copy"
+    shutil.copytree(REPO / "rtl", copy / "rtl")
+    shutil.copytree(REPO / "tb" / "ltrim", copy / "tb" / "ltrim")
+    assert REFERENCE.read_text().startswith("Deliberate test bug:")
+    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(REFERENCE)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    done = run_bench(copy, tmp_path, ceiling)
+    assert done.returncode != 0
+    assert "CHECK track4_reference: FAILED" in done.stdout
+    for name in ("track_at_and_above_32", "track_below_32", "result_pair"):
+        assert f"CHECK {name}: ok" in done.stdout           # the second search is unchanged

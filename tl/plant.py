@@ -98,9 +98,11 @@ carries (``fault``): ``"stuck0"`` or ``"stuck1"``, out_p held at 0 or 1 whatever
 (it still decides: dec as above); ``"no_decision"``, the latch never regenerates: dec stays 0
 and ``decision_ns()`` is None (out_p is then the last value it held, 0 from reset).
 
-**The trim's order** (tl_ltrim's header; ``ideal_codes``): mc at level 1 (lc 32); lc at level
-0 with mc tracking it, mc = clamp(m1 + floor((lc - 32) / 2), 0, LEVEL_CODE_MAX) (``tracked_mc``,
-m1 the first mc result); mc at level 1 again at that lc.
+**The trim's order** (tl_ltrim's header; ``ideal_codes``): mc at level 1 (lc 32): m1; lc at
+level 0 with mc tracking it, mc = clamp(m1 + floor((lc - 32) / 2), 0, LEVEL_CODE_MAX)
+(``tracked_mc``): q2; mc at level 1 again at lc q2: m3; lc at level 0 again with mc tracking it
+from m3 at q2, mc = clamp(m3 + floor((lc - 32) / 2) - floor((q2 - 32) / 2)), which is
+``tracked_mc`` from m1' = m3 - floor((q2 - 32) / 2): the result lc and its tracked mc.
 """
 
 import json
@@ -315,10 +317,13 @@ class IdealCodes:
 
 def ideal_codes(p, lsb_scale=1.0, code_max=LEVEL_CODE_MAX, z=None):
     """Ideal z, then the level codes in the order of the trim (tl_ltrim): m1, mc at level 1
-    (lc 32); lc at level 0 with mc = tracked_mc(m1, lc); mc at level 1 again at that lc. Each is
-    the crossing code of the pads' differential level against its target, over the codes the
-    trim searches, 0 .. code_max (the logic's ceiling), so that a target not reached at the
-    ceiling gives code_max, as the logic ends there.
+    (lc 32); q2, lc at level 0 with mc = tracked_mc(m1, lc); m3, mc at level 1 again at lc q2;
+    lc at level 0 again with mc = tracked_mc(m1', lc), m1' = m3 - floor((q2 - 32) / 2), and
+    that mc. Each search's code is the crossing code of the pads' differential level against
+    its target, over the codes the trim searches, 0 .. code_max (the logic's ceiling), so that
+    a target not reached at the ceiling gives code_max, as the logic ends there. (The window
+    searches are modelled as full ones: a crossing outside a window sends the logic to a full
+    search, which finds the same code.)
 
     z: the termination code that the level trim runs at (None: the ideal z, the crossing of
     rep against ext). The level codes depend on it: z moves both pads at every level, so the
@@ -341,8 +346,13 @@ def ideal_codes(p, lsb_scale=1.0, code_max=LEVEL_CODE_MAX, z=None):
                               for c in searched], target_v(p, 0), above_means_low=True)
 
     m1 = mc_at(DAC_REF)
-    lc = lc_tracking(m1)
-    return IdealCodes(z=z, mc=mc_at(lc), lc=lc)
+    lc2 = lc_tracking(m1)
+    m3 = mc_at(lc2)
+    # the fourth search tracks from m3 at lc2: the second search's tracking from m1' = m3 -
+    # floor((lc2 - 32) / 2) (tracked_mc's clamp acts on the sum alone, as tl_ltrim's)
+    m1_again = m3 - (lc2 - DAC_REF) // 2
+    lc = lc_tracking(m1_again)
+    return IdealCodes(z=z, mc=tracked_mc(m1_again, lc, code_max), lc=lc)
 
 
 # ---------------------------------------------------------------------- the plant in time

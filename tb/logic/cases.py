@@ -98,7 +98,7 @@ the ladder's tap-pair targets: mc at level 1, lc at level 0 with mc tracking it 
 |                    |      |                                         | 8 words of the CHK_LO read; the final     |
 |                    |      |                                         | count 115 + 128 x 1099 = 140787           |
 | restart_alone      | tt   | train, then CTRL = 0x0010 (restart      | the state leaves data within 8 cycles, a  |
-|                    |      | alone)                                  | second training (42 comparisons) to data, |
+|                    |      | alone)                                  | second training (50 comparisons) to data, |
 |                    |      |                                         | CTRL still 0x000D, codes within 1         |
 
 lsb_tail, exactly what happens: with a quarter of the LSB pair's current, level 0's
@@ -125,17 +125,11 @@ reports train_us = the budget (not trained): that is tl.train's rule for a run t
 reach data (tests/test_logic_cases.py holds it), not a finding of the case. The budget of the
 cases that run to a level-trim time-out is LONG_MAX_CYCLES.
 
-Listed misses (cases that fail and stay in; docs/failures.md, "LOGIC: the level codes one
-search-1 code away"): offset_plus_3sigma (tt) and restart_alone (tt), on provisional plant files
-(pad_n taken as pad_p's mirror until the characterisation writes it). In both, the first mc
-search ends one code above the noiseless path's m1 (33 on the tt file: its crossing sits 0.45
-mV from the target at mc 34, within the comparator noise's 0.68 mV, and +3 sigma of offset
-gives a pair 42 / 25 whose mean rounds up to 34). lc, found with mc tracking from that m1,
-is then 35 where the noiseless path gives 37, and the window search puts mc at 35 (36): two lc
-codes from the ideal, beyond CODE_TOLERANCE. The pair (35, 35) has the same D as (36, 37) and an
-S one lc-search step away: level 0 within 2.6 mV of its target against the ideal pair's 2.4 mV
-the other side (tl.plant's curves), so the levels are not worse; the case's criterion, codes
-within a code of the noiseless path's, does not hold for this search order.
+Listed misses (cases that fail and stay in): none. offset_plus_3sigma (tt) and restart_alone
+(tt), listed while the level trim had three searches (docs/failures.md, "LOGIC: the level codes
+one search-1 code away"), pass with its fourth search (lc's window at level 0 again, mc tracking
+from the third search's result), on provisional plant files (pad_n taken as pad_p's mirror
+until the characterisation writes it).
 
 Step lengths are read from the sequencer's state changes (TrainResult.transitions): a step
 lasts from its entry to the next state's, so that a time-out that fires early by fewer cycles
@@ -167,7 +161,7 @@ PARAMETER_FILES = {
 CODE_TOLERANCE = 1              # codes either side of the ideal
 TAP_CODE_DEFAULT = 10           # TC register's reset value (tl_regs)
 TRAIN_US_MAX = 20.0             # cold training budget of the specification (us)
-COMPARISONS = 5 * 2 + 6 * 2 * 2 + 4 * 2    # z, mc and lc in full, the mc window
+COMPARISONS = 5 * 2 + 6 * 2 * 2 + 4 * 2 * 2    # z, mc and lc in full, the mc and lc windows
 WAKE_MAX_CYCLES = 44            # wait_wake 28 cycles (175 ns) and the bus and state latency
 CYCLE_NS = 6.25
 # tl_regs reset values (cycles) and tl_cmpctl's high time; tests/test_rtl_regs.py holds them

@@ -140,42 +140,50 @@ carries the same current. `d` = 1 (rep above ext) means the replica's resistance
 target, so `z` (conductance) is too high. Successive approximation from the MSB: set the trial
 bit, compare, clear it when `d` = 1.
 
-**Level trim (tl_ltrim, 6-bit `mc`, `lc`).** Run with the tap code at 0 and the termination
-code already calibrated. The logic's data path holds a static level L (every symbol L). The
-pads' differential at level L is `pad_p - pad_n = -k s_L`, s_L = S, D, -D, -S for L = 0 .. 3
-(S = IM + IL, D = IM - IL, the MSB and LSB pairs' currents; k = R_t R' / (2 R_t + R'), R_t the
-50 ohm termination, R' the far end plus both coils). Read single-ended, pad_p alone drops
-R_t S / 2 + k s_L / 2, so levels trimmed on it depend on the far end (docs/failures.md,
-S24-RFAR); read differentially against targets in the ratio 1 : 3 (levels 1 and 0), equal
-levels need S = 3 D (IM = 2 IL) whatever k is. `d` = 1 (the differential level above its
-target) means the level, negative at L = 0 and 1, is too small, so the DAC code is too low:
-successive approximation from the MSB, keep the trial bit when `d` = 1. Order: `mc` at level 1
-(with `lc` at mid-scale 32; its result m1); `lc` at level 0 with `mc` tracking it at half rate,
-`mc` = clamp(m1 + floor((`lc` - 32) / 2), 0, 63) at every trial and after the pair; then `mc`
-at level 1 again; each search twice (swap) and averaged. The MSB DAC's step is twice the LSB's,
-so one `lc` code with half an `mc` code leaves D where the first search put it and moves S by
-two LSB steps: the second search sets level 0 with level 1 held, both equations at once in one
-pass, and the third takes up the floor's rounding. Searching one code per read (lc alone at
-level 0, or mc at level 0 and lc at level 1) does not converge: S and D both move by the same
-amount per unit of IL, so each search moves the other read's error (S24-RFAR). A search-1
-result one code off (a near-tie under noise, or a pair mean rounded up) moves D during the
-second search by one `mc` step; the third search takes `mc` back and with it S, so the pair
-(`mc`, `lc`) can end one and two codes from the noiseless path's codes, on a neighbouring pair
-with the same D and S one `lc`-search step away (the logic bench's listed misses). The codes never exceed a ceiling, LEVEL_CODE_MAX = 63, the DAC's full scale
-(tl_ltrim and tl_top; the conducting side of each output pair keeps VCE 0.596 V or more at
-code 63, against a floor of 0.44 V: tx_drv's header, tl_ltrim's header): the code range of
-every search is 0 .. 63; a trial above a lower ceiling would be driven and compared as the
-ceiling, and the OVR_MC and OVR_LC overrides are clamped to it (both held by the RTL benches at
-a ceiling of 52 given as a parameter). The third search only corrects
-`mc` for the `lc` just found: it is a 4-bit search, each swap over the 16 codes from 8 below
-that swap's first `mc` result shifted by floor((`lc` - 32) / 2) (moved inside 0 .. 63), whose
-first trial is that shifted result; when either of its swapped results ends at an edge of that
-window that is not an end of the code range, it starts again as a full 6-bit search. A code that ends at 0 or at the ceiling with the
-target not reached is out of reach: the loop reports it and runs the search again, until the
-level trim's time-out stops the sequencer in its safe state with `to_ltrim` and the reach flag
-beside it (the specification's "time out and flag it"). Since the ladder's targets are in a
-fixed ratio, the trimmed differential levels stand in that ratio, whatever the absolute scale
-and whatever the far end's resistance.
+**Level trim (tl_ltrim, 6-bit `mc`, `lc`).** Run with the tap code at 0 and the termination code
+already calibrated. The logic's data path holds a static level L (every symbol L). The pads'
+differential at level L is `pad_p - pad_n = -k s_L`, s_L = S, D, -D, -S for L = 0 .. 3 (S = IM +
+IL, D = IM - IL, the MSB and LSB pairs' currents; k = R_t R' / (2 R_t + R'), R_t the 50 ohm
+termination, R' the far end plus both coils). Read single-ended, pad_p alone drops R_t S / 2 + k
+s_L / 2, so levels trimmed on it depend on the far end (docs/failures.md, S24-RFAR); read
+differentially against targets in the ratio 1 : 3 (levels 1 and 0), equal levels need S = 3 D (IM =
+2 IL) whatever k is. `d` = 1 (the differential level above its target) means the level, negative at
+L = 0 and 1, is too small, so the DAC code is too low: successive approximation from the MSB, keep
+the trial bit when `d` = 1. Order: `mc` at level 1 (with `lc` at mid-scale 32; its result m1); `lc`
+at level 0 with `mc` tracking it at half rate, `mc` = clamp(m1 + floor((`lc` - 32) / 2), 0, 63) at
+every trial and after the pair (its result q2); then `mc` at level 1 again (its result m3); then
+`lc` at level 0 again with `mc` tracking it from m3, `mc` = clamp(m3 + floor((`lc` - 32) / 2) -
+floor((q2 - 32) / 2), 0, 63); each search twice (swap) and averaged. The MSB DAC's step is twice
+the LSB's, so one `lc` code with half an `mc` code leaves D where the search before put it and
+moves S by two LSB steps: the second search sets level 0 with level 1 held, and the third takes up
+the floor's rounding and any error of the first (a near-tie under noise, or a pair mean rounded up:
+one code). The third moves `mc` alone, and so S with D: a first-search error of one code would end
+up in S, `lc` two codes from the noiseless path's (docs/failures.md, "LOGIC: the level codes one
+search-1 code away"). The fourth search holds D as the third set it and sets S again, so both end
+set by their own last search. Its tracking is the second search's from m1' = m3 - floor((q2 - 32) /
+2): every pair it drives lies on the second search's lattice (`mc` steps at the same parity of
+`lc`), so it drives at every `lc` the `mc` the second search drove there, and with nothing for it
+to correct (m3 as tracked) it ends where the second search did (tl_ltrim's header). Searching one
+code per read (lc alone at level 0, or mc at level 0 and lc at level 1) does not converge: S and D
+both move by the same amount per unit of IL, so each search moves the other read's error
+(S24-RFAR). The codes never exceed a ceiling, LEVEL_CODE_MAX = 63, the DAC's full scale (tl_ltrim
+and tl_top; the conducting side of each output pair keeps VCE 0.596 V or more at code 63, against a
+floor of 0.44 V: tx_drv's header, tl_ltrim's header): the code range of every search is 0 .. 63; a
+trial above a lower ceiling would be driven and compared as the ceiling, and the OVR_MC and OVR_LC
+overrides are clamped to it (both held by the RTL benches at a ceiling of 52 given as a parameter).
+The third search only corrects `mc` for the `lc` just found: it is a 4-bit search, each swap over
+the 16 codes from 8 below that swap's first `mc` result shifted by floor((`lc` - 32) / 2) (moved
+inside 0 .. 63), whose first trial is that shifted result; when either of its swapped results ends
+at an edge of that window that is not an end of the code range, it starts again as a full 6-bit
+search. The fourth search likewise only corrects `lc` for that `mc`: a 4-bit search, each swap over
+the 16 codes from 8 below that swap's `lc` result of the second search (moved inside 0 .. 63), its
+first trial that result, with the same edge rule and a full 6-bit search with the same tracking
+after it. A healthy trim takes 12 + 12 + 8 + 8 = 40 comparisons, 64 with both window searches sent
+to full ones. A code that ends at 0 or at the ceiling with the target not reached is out of reach:
+the loop reports it and runs the search again, until the level trim's time-out stops the sequencer
+in its safe state with `to_ltrim` and the reach flag beside it (the specification's "time out and
+flag it"). Since the ladder's targets are in a fixed ratio, the trimmed differential levels stand
+in that ratio, whatever the absolute scale and whatever the far end's resistance.
 
 **Settling.** Each comparison waits for the sense inputs to settle after whatever changed since
 the one before: a DAC code (`mc`, `lc`), `z`, `sel`, `swap` or the static level, each with its
@@ -183,7 +191,7 @@ own wait (register fields of tl_regs), the longest of those that changed; what d
 costs nothing. A code step settles through tx_sense in a time that grows with the log of the
 step, so a code's wait is set for a step of 16 codes and shortened by a fixed amount per halving
 of the step (the `mc` step plus half the `lc` step, the LSB pair carrying half the current; in
-the second search both codes move together and the pads by the sum).
+the `lc` searches both codes move together and the pads by the sum).
 The defaults are at least 1.5 times the slowest corner's settle times: those of the
 characterisation (the plant files' `code_settle_ns`, `z_settle_ns`, `sense_settle_ns`,
 `bias_settle_ns`, `wake_settle_ns`) and the sense path's following of a code step at `pad_p`
@@ -196,7 +204,8 @@ and its figures.
 (codes held at the last pairs' means, data path idle, trained 0, also after a wake's time-out,
 which holds the trained codes); the loop steps end only on
 convergence, so a stuck loop always reaches its time-out (TO_ZCAL 2048 cycles against at most
-about 810 healthy, TO_LTRIM 8192 against at most about 3600). The bias, tap and wake steps
+about 810 healthy, TO_LTRIM 8192 against at most about 5200: 64 comparisons of at most 81
+cycles, both window searches of the level trim sent to full ones). The bias, tap and wake steps
 have fixed lengths; their time-outs catch a wait set at or above them. Sleep turns the tails
 and bias off with every code retained, in the safe state too (CTRL.sleep); a warm wake waits
 the wake settle and returns to data without training, the PRBS stream continuing with the word
