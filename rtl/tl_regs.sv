@@ -106,9 +106,10 @@
 //     >>> tolerances below are to be set again from it by the same rule.
 //   Code steps at the pads' differential, from PROVISIONAL plant files (the model bench's
 //   plant files of commit c035baf with pad_n[L] = pad_p[3 - L] and the new ladder taps, until
-//   the characterisation writes the pad_n curves): mc at level 1 2.340 mV ss_cold (2.344 ss,
-//   2.504 tt, 2.670 ff), about k x 0.1 mA; lc in tl_ltrim's second search, mc tracking it,
-//   2.335 mV ss_cold on average over two codes (2.336 ss, 2.501 tt, 2.668 ff; about k x 2 x
+//   the characterisation writes the pad_n curves; at the ideal codes of the trim's four
+//   searches, tl.plant.ideal_codes): mc at level 1 2.340 mV ss_cold (2.344 ss, 2.509 tt,
+//   2.670 ff), about k x 0.1 mA; lc in tl_ltrim's second and fourth searches, mc tracking it,
+//   2.335 mV ss_cold on average over two codes (2.336 ss, 2.505 tt, 2.668 ff; about k x 2 x
 //   0.05 mA: one code moves lc alone, about 1.17 mV, the next lc and mc, about 3.5 mV):
 //   2 x 40 / 2.340 = 34.2 and 2 x 40 / 2.335 = 34.3 codes, rounded up: tol_mc 35, tol_lc 35.
 //   On the same files a 40 mV offset at swap 0 and at swap 1 puts the noiseless crossings 35
@@ -159,16 +160,20 @@
 //   the bias step, once per cold training, takes more than three times that.
 //   A comparison takes its wait plus 5 cycles (40 to 81 here). Cold training (logic bench, on
 //   each corner's plant file alike, since the waits do not depend on the plant): bias 65
-//   cycles, zcal about 589 (10 comparisons), the level trim about 1937 (32), tap 1: 2595
-//   cycles, 16.2 us at 160 MHz against the specification's 20 us (signoff sim
-//   signoff/trimlevel.toml logic, commit 57317c5, on provisional plant files with pad_n
-//   mirrored; 1865 and 2523 before tl_cmpctl's code wait took the sum of the mc step and half
-//   the lc step, which the lc search with mc tracking now moves together). Time-outs: a loop step
+//   cycles, zcal about 589 (10 comparisons), the level trim about 2391 (40, its four
+//   searches), tap 1: 3049 cycles, 19.1 us (19.056) at 160 MHz against the specification's
+//   20 us (signoff sim signoff/trimlevel.toml logic, commit c09f93f, on provisional plant files
+//   with pad_n mirrored; 1937 and 2595 cycles, 16.2 us, at commit 57317c5 with three searches,
+//   before tl_ltrim's fourth search, the lc window at level 0 again; 1865 and 2523 before
+//   tl_cmpctl's code wait took the sum of the mc step and half the lc step, which the lc
+//   searches with mc tracking move together). Time-outs: a loop step
 //   that has not converged runs its loop again until its time-out (tl_zcal, tl_ltrim), so a
 //   stuck step always reaches it; each is well above the step's longest healthy length at the
 //   default waits: to_zcal 2048 against at most about 810 cycles (10 comparisons of at most
-//   81), to_ltrim 8192 against at most about 3600 (44 comparisons, the third search run in
-//   full after its window), about 2.5 and 2.3 times. Longer waits written to the registers
+//   81), to_ltrim 8192 against at most about 5200 (64 comparisons of at most 81 cycles, the
+//   third and the fourth search each run in full after its window: 12 + 12 + 20 + 20), about
+//   2.5 and 1.6 times (to_ltrim kept: the healthy worst case stays well under it; the cold
+//   training's level trim above takes 2391 cycles). Longer waits written to the registers
 //   need longer time-outs (a comparison takes its wait plus 5 cycles). The bias, tap and
 //   wake steps have fixed lengths (wait_bias, 1, wait_wake cycles): to_bias 1024, to_tap 16
 //   and to_wake 256 catch a wait set at or above them, nothing else can hold those steps.

@@ -1154,3 +1154,19 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Fix: none made; the two cases stay as listed misses (tb/logic/cases.py). Judging the level
   codes by the levels they give, or lc at the m1 the logic found (as mc and lc are judged at the
   z found), is a change of the cases' criterion, left to the main session.
+
+## LOGIC: the level trim's fourth search (S25, the differential trim)
+- Seen: the logic bench's two listed misses of the note "LOGIC: the level codes one search-1
+  code away" (offset_plus_3sigma and restart_alone at tt, commit 57317c5, provisional plant
+  files): lc two codes from the noiseless path's, beyond the cases' tolerance of one code.
+- Cause: the third search corrects a one-code error of the first by moving mc alone, which
+  moves S with D by the MSB step; no search set S again after it, so the error ended in S.
+- Fix: tl_ltrim's fourth search, lc's 16-code window at level 0 again (each swap around its
+  own lc result of the second search, the same edge rule falling back to a full search), mc
+  tracking it from the third search's result m3 at the second's q2, mc = clamp(m3 +
+  floor((lc - 32) / 2) - floor((q2 - 32) / 2)): D held as the third search set it, S set again.
+  tl.plant.ideal_codes models the four searches (tt's noiseless codes move from mc 36, lc 37 to
+  35, 35). Logic bench, commit c09f93f, the same provisional files: 0 of 30 cases failed
+  (offset_plus_3sigma mc 36, lc 36 against 35, 35; restart_alone 35, 35). Cost: 8 comparisons;
+  cold training 3049 cycles, 19.06 us (was 2595, 16.2 us), 0.94 us under the 20 us of row
+  training.
