@@ -145,8 +145,8 @@
 // swap_lc), keeps its mean as the code's result and runs again as a full 6-bit search (both
 // swaps): the trim ends when the last search converges, or on the sequencer's time-out, which
 // reads the causes (tl_seq). A comparator stuck at one output ends the searches of a pair at 0
-// and at the ceiling: swap_mc on the first search. A rerun of the lc pair tracks from the same
-// m1; a rerun of the fourth pair, from the same m3 and q2.
+// and at the ceiling: swap_mc on the first search. A rerun of the second search tracks from
+// the same m1; a rerun of the fourth, from the same m3 and q2.
 // The first two searches are full 6-bit searches (6 comparisons each way). The third, which
 // only corrects mc for the lc just found, is a 4-bit search each way over 16 codes: the swap 0
 // search's window starts 8 below the first mc pair's swap 0 result shifted by floor((lc - 32)
