@@ -1182,3 +1182,16 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   (offset_plus_3sigma mc 36, lc 36 against 35, 35; restart_alone 35, 35). Cost: 8 comparisons;
   cold training 3049 cycles, 19.06 us (was 2595, 16.2 us), 0.94 us under the 20 us of row
   training.
+
+## BENCH: the characterisation's pad curves at the slice's ports, not at tx_drv's pads (S25)
+- Seen (read in benches/characterise.py, not measured): the model bench's static deck recorded
+  v(pad_p), the slice's port beyond tx_coil and tx_esd, as the plant's pad_p curves, while
+  tx_sense in tx_slice reads drv_p, the coils' stage side, and the output-stage benches' sweeps
+  read tx_drv's own pad_p. By arithmetic the two differ by the far-end current through a coil's
+  1.89 ohm, some 8 mV at level 0 at tt, of the order of three level-trim codes.
+- Cause: tx_coil (session 24) put the coils between drv_p, drv_n and the slice's pads; the static
+  deck's record kept the slice's ports.
+- Fix (this package): the static deck records v(xtx.drv_p) and v(xtx.drv_n) (STATIC_NODES), the
+  plant's pad_p and pad_n curves both; the model bench at tt on 47b638a: training reached data
+  in 3049 cycles (codes z 15, mc 31, lc 32), pads' differential at the reference codes -449.19,
+  -150.39, +150.39, +449.19 mV against the ladder's targets -449.95, -150.01, +150.01, +449.95 mV.
