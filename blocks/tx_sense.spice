@@ -89,24 +89,39 @@
 *             NMOS gates besides its latch).
 *   wire loads  cparasitic 10 fF on each bus h_p, h_n, q_p, q_n, 5 fF on in_p, in_n, 2 fF on each g_e.
 *
-* Figures (sense bench, signoff sim signoff/trimlevel.toml blk_sense --corner C, commit f72f87e: real
+* Figures (sense bench, signoff sim signoff/trimlevel.toml blk_sense --corner C, commit f72f87e at tt,
+*   the same circuit and bench at ss_cold and ff (run on 0363839): real
 *   tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p and pad_n each through 37.5 ohm and
 *   200 fF at the stage side's common mode 0.82 vcc, tx_cmp as the load with its clock held low)
-*   gains at tt (pads' / taps' / swap 1's pads'): sel 3 (level 1) 0.3014 / 0.0998 / -0.3014; sel 2
-*           (level 0) 0.3016 / 0.1001 / -0.3016; sel 4, 5 as sel 3, 2; sel 1 0.4014 (swap 1 -0.4014).
-*   offset with no mismatch, referred to the pads' differential: level 1 -1.02 mV, level 0 -1.94 mV
-*           at tt, the same for both swaps (levels 2, 3: +1.02, +1.94 mV); sel 1 under 0.001 mV. It is
-*           the gains' ratio, 0.3311 (level 1) and 0.3319 (level 0) against 1/3: the targets are read
-*           0.68 % and 0.43 % small in magnitude (-148.98 and -448.06 mV at tt, the RLM of such levels
-*           0.996 by arithmetic); the swap does not cancel it (see Gains).
-*   loading while read (tt): level 1 t1 0.99 mV, t2 0.96 mV, pad_p 0.086 mV, pad_n 0.096 mV; level 0
-*           t0 0.28 mV, t3 0.42 mV, pad_p 0.075 mV, pad_n 0.107 mV; sel 1 rep 6.32 mV, ext 6.35 mV.
-*   comparator common mode (tt): 0.7715 V at level 1 and level 0, 0.8350 V at sel 1.
-*   settling within 0.3 mV at the comparator (1 mV of the pads' differential) after the edge (tt):
-*           idle -> sel 3 224 ns, swap 0 -> 1 259 ns, sel 3 -> sel 2 with the pads' step to level 0
-*           259 ns, swap 1 -> 0 303 ns, sel 2 -> sel 1 276 ns.
-*   following a step of the pads' differential with sel 3 held (sense_follow bench, the same commit,
-*           --corner tt): 176 ns (pad_p -146 mV, pad_n -48.7 mV), 177 ns (back), 149 ns (half the step).
+*   gains (pads' / taps'; swap 1 gives the same with the sign turned at every corner): sel 3 (level 1)
+*           0.3014 / 0.0998 tt, 0.3012 / 0.0999 ss_cold, 0.3012 / 0.0997 ff; sel 2 (level 0) 0.3016 /
+*           0.1001 tt, 0.3015 / 0.1001 ss_cold, 0.3014 / 0.1001 ff; sel 4, 5 as sel 3, 2; sel 1 0.4014
+*           tt, 0.4012 ss_cold, 0.4012 ff.
+*   offset with no mismatch, referred to the pads' differential, the same for both swaps: level 1
+*           -1.02 mV tt, -0.67 mV ss_cold, -1.08 mV ff; level 0 -1.94, -1.70, -1.84 mV (levels 2, 3 the
+*           same with the sign turned); sel 1 under 0.01 mV. It is the gains' ratio, taps' over pads',
+*           0.3311 (level 1) and 0.3319 (level 0) at tt against 1/3 (0.3318 / 0.3320 ss_cold, 0.3310 /
+*           0.3320 ff): the targets are read 0.4 .. 0.7 % small in magnitude (-148.98 and -448.06 mV at
+*           tt; the RLM of such levels 0.996 by arithmetic), and the swap does not cancel it (see
+*           Gains). Likely rhigh's dependence on its voltage to the body (the tap legs sit lower than
+*           the pad legs), as in the old divider's 0.4 %; not isolated by a run.
+*   loading while read, tt / ss_cold / ff: level 1 t1 0.99 / 0.94 / 1.05 mV, t2 0.96 / 0.91 / 1.02 mV,
+*           pad_p 0.086 / 0.059 / 0.108 mV, pad_n 0.096 / 0.066 / 0.121 mV; level 0 t0 0.28 / 0.26 /
+*           0.30 mV, t3 0.42 / 0.39 / 0.44 mV, pad_p 0.075 / 0.051 / 0.094 mV, pad_n 0.107 / 0.073 /
+*           0.135 mV; sel 1 rep 6.32 / 4.58 / 7.32 mV, ext 6.35 / 4.30 / 8.04 mV (z = 16 in every
+*           corner, away from the balance code except at tt).
+*   comparator common mode: 0.7715 V at level 1 and level 0, 0.8350 V at sel 1 (tt); 0.7335 / 0.7799 V
+*           ss_cold; 0.8105 / 0.8916 V ff.
+*   settling within 0.3 mV at the comparator (1 mV of the pads' differential) after the edge, tt /
+*           ss_cold / ff: idle -> sel 3 224 / 305 / 198 ns; swap 0 -> 1 259 / 352 / 227 ns; sel 3 ->
+*           sel 2 with the pads' step to level 0 259 / 353 / 227 ns; swap 1 -> 0 303 / 411 / 266 ns;
+*           sel 2 -> sel 1 276 / 379 / 239 ns. The slowest, 411 ns at ss_cold: the logic's sel and swap
+*           waits need 1.5 x 411 = 617 ns or more (99 cycles at 160 MHz).
+*   following a step of the pads' differential with sel 3 held (sense_follow bench, signoff sim
+*           signoff/trimlevel.toml blk_sense_follow --corner C, commit f72f87e at tt, the same circuit
+*           and bench at ss_cold run on 0363839), tt / ss_cold: 176 / 239 ns (pad_p -146 mV, pad_n
+*           -48.7 mV), 177 / 241 ns (back), 149 / 202 ns (half the step). The slowest, 241 ns at
+*           ss_cold: the logic's code wait needs 1.5 x 241 = 362 ns or more for such a step.
 *   the whole read path, tx_cmp clocked at 80 MHz (calpath bench, level 1's read held, the flip point
 *           of d in (pad_p - pad_n) - (t1 - t2) / 3 at the pins; signoff sim signoff/trimlevel.toml
 *           blk_calpath --corner tt, commit f72f87e): with no mismatch +0.99 mV (swap 0) and +1.05 mV
