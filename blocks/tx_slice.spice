@@ -183,7 +183,7 @@ xcoil drv_p cpad_p drv_n cpad_n vss tx_coil
 xesdp pad_p cpad_p vcc vss tx_esd
 xesdn pad_n cpad_n vcc vss tx_esd
 * --- ESD on the analog pins iref and ext (their core sides iref_i, ext_i): iref reaches tx_bias's
-* mirror, ext tx_zrep's xme drain and two of tx_sense's switches directly. Each pin's up diode
+* mirror, ext tx_zrep's xme drain and four of tx_sense's switches directly. Each pin's up diode
 * (tx_esd's port vcc, the diode's cathode) goes to the supply of the pin's own domain:
 *  - ext sits at vcc - 0.4 V (the precision resistor from vcc): vcc.
 *  - iref is a vdd-domain pin: the reference's source is a vdd-domain circuit (the bench's
