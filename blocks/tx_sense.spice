@@ -11,7 +11,7 @@
 *                                                     2 + L level L's read; 6, 7 idle
 *   swap          in     CMOS     0 / vdd             1: the p side's and the n side's sources exchanged
 *   in_p, in_n    out    analog   0.3 v(h) + 0.1 v(q) to tx_cmp in_p, in_n: 0.77 V (level reads) and 0.84 V
-*                                                     (sel 1) at tt; 0 V (both on vss) when idle; 150 kohm
+*                                                     (sel 1) at tt; 0 V (both on vss) when idle; 75 kohm
 *                                                     source (1 / (g_a + g_b + g_g))
 *   vcc           supply          2.375 .. 2.625 V   switch bodies, level shifters
 *   vdd           supply          1.14 .. 1.26 V     decoder
@@ -23,7 +23,7 @@
 *                                                      +-- in_p --[R_g 5 U]-- vss   (never switched)
 *   rep, ext, t0..t3 ---sw/tg----+-- q_p --[R_b 30 U]--+
 *
-*   U = rhigh 50 kohm (w=1u l=35.2u): R_a 500 kohm, R_b 1.5 Mohm, R_g 250 kohm; conductances
+*   U = rhigh 25 kohm (w=1.41u l=24.9u): R_a 250 kohm, R_b 750 kohm, R_g 125 kohm; conductances
 *   g_a : g_b : g_g = 3 : 1 : 6 of the total, so in = 0.3 v(h) + 0.1 v(q) with no current drawn.
 *   Select table (swap 0; swap 1 exchanges the p side's and the n side's sources, both buses):
 *   | sel   | h_p    | q_p      | h_n    | q_n      | in_p - in_n (swap 0)                              |
@@ -63,32 +63,38 @@
 *   both change sign with swap and the swapped pair's mean cancels them together. A ratio error of
 *   g_b / g_g against g_a / g_g that is the same on both sides does not change sign with swap: it moves
 *   the target itself (see the offset with no mismatch below).
-* Loading of each node read (sense bench, the figures below). Pad legs: (v(h) - v(in)) / 500 kohm,
-*   2.1 .. 3.0 uA, 0.07 .. 0.11 mV across a pad's 37.5 ohm. Tap legs: (v(t) - v(in)) / 1.5 Mohm, 0.1 uA
+* Loading of each node read (sense bench, the figures below). Pad legs: (v(h) - v(in)) / 250 kohm,
+*   2.1 .. 3.0 uA, 0.07 .. 0.11 mV across a pad's 37.5 ohm. Tap legs: (v(t) - v(in)) / 750 kohm, 0.1 uA
 *   (t0) .. 1.0 uA (t3), 0.3 .. 1.0 mV at the taps (tx_ladder's 0.41 .. 1.25 kohm source resistance, and
 *   each tap moved by the other read tap's current too); two taps are read at once, and the target
 *   (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench). rep and ext at sel 1: 625 kohm each to vss (375 kohm to in, then R_g),
 *   about 3.5 uA, 6.3 mV at tt; both sides take the same current at balance, so it cancels in rep - ext.
 * Sizes
 *   pad and rep / ext switches  sg13_hv_pmos w=2u l=0.45u (as before): gate 0 V, |VGS| = v(pad), 1.5 V or
-*             more; on-resistance a few kohm against the 500 kohm pad leg; the same device on each side.
+*             more; on-resistance a few kohm against the 250 kohm pad leg; the same device on each side.
 *   tap switches  transmission gates: the same hv PMOS and an sg13_hv_nmos w=2u l=0.45u (gate h_e, body
 *             vss). t0 and t1 sit at 0.37 and 0.55 vcc, where the PMOS alone (body at vcc) is off:
 *             with PMOS-only tap switches the sense bench read q_n at 0.755 V against t0 at 0.925 V at
 *             sel 2 (tt), gains 0.318 and 0.118, the flip point 51 mV from the target (failure note
 *             SENSE: tap switches). The NMOS passes t0 .. t1 (VGS 1.1 .. 1.6 V), the PMOS t2, t3.
-*   dividers  rhigh w=1u l=35.2u units (50 kohm, 35 um^2 each), R_a 10, R_b 30, R_g 5 units a side (90
-*             units in all): the interface's 3 : 1 : 6 at the 1 Mohm scale of the old divider, so that
-*             the taps' loading stays near a millivolt and the units' matching (5 % rsh for 1 um^2 in
-*             the kit, about 0.85 % a unit) gives the offset spread below. A common factor of 0.4
-*             (4, 12, 2 units) would settle faster (R and C both scale) but load the taps 2.5 times as
-*             much and spread the offset about 1.6 times as wide (fewer units; arithmetic): not
-*             taken, since the settle times below fit the logic's 8-bit waits.
+*   dividers  rhigh w=1.41u l=24.9u units (25 kohm, 35 um^2 each), R_a 10, R_b 30, R_g 5 units a side
+*             (90 units in all): the interface's 3 : 1 : 6. The unit keeps the area (35 um^2) of the
+*             first cut's w=1u l=35.2u (50 kohm), so the units' matching (5 % rsh for 1 um^2 in the
+*             kit, about 0.85 % a unit) is the same, at half its resistance: a distributed rhigh
+*             leg's time constant is its R times its area's capacitance, so at the same area half the
+*             R settles in about half the time. The first cut (50 kohm units) settled within 1 mV of
+*             the pads' differential in 411 ns at ss_cold (swap 1 -> 0; blk_sense of f72f87e), which
+*             needs sel and swap waits of 617 ns and would put the cold training over the
+*             specification's 20 us; these units settle in 191 ns there (blk_sense --corner ss_cold on
+*             the working tree of 96db6b2 with these units). The price: twice the loading of each node
+*             read (taps about 2 mV, rep and ext about 12 mV, equal at balance), and a larger share of
+*             the switches' on-resistance in the legs (the gains' ratio below).
 *   decoder   NAND at vdd: PMOS w=0.5u, NMOS w=1u in series, inverters 1u / 0.5u, all l=0.13u (static).
 *   level shifters  tx_drv's sizes (each g_e drives two or four 2 um switch gates, each h_e up to two
 *             NMOS gates besides its latch).
 *   wire loads  cparasitic 10 fF on each bus h_p, h_n, q_p, q_n, 5 fF on in_p, in_n, 2 fF on each g_e.
 *
+* Figures below marked (first cut) are of the 50 kohm units of f72f87e and are not re-run on these;
 * Figures (sense bench, signoff sim signoff/trimlevel.toml blk_sense --corner C, commit f72f87e at tt,
 *   the same circuit and bench at ss_cold and ff (run on 0363839): real
 *   tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p and pad_n each through 37.5 ohm and
@@ -391,104 +397,104 @@ xsw_t3_q_p_et3b t3 g_et3b q_p vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.6
 xsn_t3_q_p_et3b t3 h_et3b q_p vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsw_t3_q_n_et0b t3 g_et0b q_n vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsn_t3_q_n_et0b t3 h_et0b q_n vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- summing dividers, rhigh 50 kohm units: R_a 10 units h..in, R_b 30 units q..in, R_g 5 units in..vss
+* ---- summing dividers, rhigh 25 kohm units: R_a 10 units h..in, R_b 30 units q..in, R_g 5 units in..vss
 *      (the ground legs hard-wired to vss, never switched)
 * p side: R_a (h_p to in_p)
-xrap00 h_p ap1 vss rhigh w=1u l=35.2u
-xrap01 ap1 ap2 vss rhigh w=1u l=35.2u
-xrap02 ap2 ap3 vss rhigh w=1u l=35.2u
-xrap03 ap3 ap4 vss rhigh w=1u l=35.2u
-xrap04 ap4 ap5 vss rhigh w=1u l=35.2u
-xrap05 ap5 ap6 vss rhigh w=1u l=35.2u
-xrap06 ap6 ap7 vss rhigh w=1u l=35.2u
-xrap07 ap7 ap8 vss rhigh w=1u l=35.2u
-xrap08 ap8 ap9 vss rhigh w=1u l=35.2u
-xrap09 ap9 in_p vss rhigh w=1u l=35.2u
+xrap00 h_p ap1 vss rhigh w=1.41u l=24.9u
+xrap01 ap1 ap2 vss rhigh w=1.41u l=24.9u
+xrap02 ap2 ap3 vss rhigh w=1.41u l=24.9u
+xrap03 ap3 ap4 vss rhigh w=1.41u l=24.9u
+xrap04 ap4 ap5 vss rhigh w=1.41u l=24.9u
+xrap05 ap5 ap6 vss rhigh w=1.41u l=24.9u
+xrap06 ap6 ap7 vss rhigh w=1.41u l=24.9u
+xrap07 ap7 ap8 vss rhigh w=1.41u l=24.9u
+xrap08 ap8 ap9 vss rhigh w=1.41u l=24.9u
+xrap09 ap9 in_p vss rhigh w=1.41u l=24.9u
 * p side: R_b (q_p to in_p)
-xrbp00 q_p bp1 vss rhigh w=1u l=35.2u
-xrbp01 bp1 bp2 vss rhigh w=1u l=35.2u
-xrbp02 bp2 bp3 vss rhigh w=1u l=35.2u
-xrbp03 bp3 bp4 vss rhigh w=1u l=35.2u
-xrbp04 bp4 bp5 vss rhigh w=1u l=35.2u
-xrbp05 bp5 bp6 vss rhigh w=1u l=35.2u
-xrbp06 bp6 bp7 vss rhigh w=1u l=35.2u
-xrbp07 bp7 bp8 vss rhigh w=1u l=35.2u
-xrbp08 bp8 bp9 vss rhigh w=1u l=35.2u
-xrbp09 bp9 bp10 vss rhigh w=1u l=35.2u
-xrbp10 bp10 bp11 vss rhigh w=1u l=35.2u
-xrbp11 bp11 bp12 vss rhigh w=1u l=35.2u
-xrbp12 bp12 bp13 vss rhigh w=1u l=35.2u
-xrbp13 bp13 bp14 vss rhigh w=1u l=35.2u
-xrbp14 bp14 bp15 vss rhigh w=1u l=35.2u
-xrbp15 bp15 bp16 vss rhigh w=1u l=35.2u
-xrbp16 bp16 bp17 vss rhigh w=1u l=35.2u
-xrbp17 bp17 bp18 vss rhigh w=1u l=35.2u
-xrbp18 bp18 bp19 vss rhigh w=1u l=35.2u
-xrbp19 bp19 bp20 vss rhigh w=1u l=35.2u
-xrbp20 bp20 bp21 vss rhigh w=1u l=35.2u
-xrbp21 bp21 bp22 vss rhigh w=1u l=35.2u
-xrbp22 bp22 bp23 vss rhigh w=1u l=35.2u
-xrbp23 bp23 bp24 vss rhigh w=1u l=35.2u
-xrbp24 bp24 bp25 vss rhigh w=1u l=35.2u
-xrbp25 bp25 bp26 vss rhigh w=1u l=35.2u
-xrbp26 bp26 bp27 vss rhigh w=1u l=35.2u
-xrbp27 bp27 bp28 vss rhigh w=1u l=35.2u
-xrbp28 bp28 bp29 vss rhigh w=1u l=35.2u
-xrbp29 bp29 in_p vss rhigh w=1u l=35.2u
+xrbp00 q_p bp1 vss rhigh w=1.41u l=24.9u
+xrbp01 bp1 bp2 vss rhigh w=1.41u l=24.9u
+xrbp02 bp2 bp3 vss rhigh w=1.41u l=24.9u
+xrbp03 bp3 bp4 vss rhigh w=1.41u l=24.9u
+xrbp04 bp4 bp5 vss rhigh w=1.41u l=24.9u
+xrbp05 bp5 bp6 vss rhigh w=1.41u l=24.9u
+xrbp06 bp6 bp7 vss rhigh w=1.41u l=24.9u
+xrbp07 bp7 bp8 vss rhigh w=1.41u l=24.9u
+xrbp08 bp8 bp9 vss rhigh w=1.41u l=24.9u
+xrbp09 bp9 bp10 vss rhigh w=1.41u l=24.9u
+xrbp10 bp10 bp11 vss rhigh w=1.41u l=24.9u
+xrbp11 bp11 bp12 vss rhigh w=1.41u l=24.9u
+xrbp12 bp12 bp13 vss rhigh w=1.41u l=24.9u
+xrbp13 bp13 bp14 vss rhigh w=1.41u l=24.9u
+xrbp14 bp14 bp15 vss rhigh w=1.41u l=24.9u
+xrbp15 bp15 bp16 vss rhigh w=1.41u l=24.9u
+xrbp16 bp16 bp17 vss rhigh w=1.41u l=24.9u
+xrbp17 bp17 bp18 vss rhigh w=1.41u l=24.9u
+xrbp18 bp18 bp19 vss rhigh w=1.41u l=24.9u
+xrbp19 bp19 bp20 vss rhigh w=1.41u l=24.9u
+xrbp20 bp20 bp21 vss rhigh w=1.41u l=24.9u
+xrbp21 bp21 bp22 vss rhigh w=1.41u l=24.9u
+xrbp22 bp22 bp23 vss rhigh w=1.41u l=24.9u
+xrbp23 bp23 bp24 vss rhigh w=1.41u l=24.9u
+xrbp24 bp24 bp25 vss rhigh w=1.41u l=24.9u
+xrbp25 bp25 bp26 vss rhigh w=1.41u l=24.9u
+xrbp26 bp26 bp27 vss rhigh w=1.41u l=24.9u
+xrbp27 bp27 bp28 vss rhigh w=1.41u l=24.9u
+xrbp28 bp28 bp29 vss rhigh w=1.41u l=24.9u
+xrbp29 bp29 in_p vss rhigh w=1.41u l=24.9u
 * p side: R_g (in_p to vss)
-xrgp00 in_p gp1 vss rhigh w=1u l=35.2u
-xrgp01 gp1 gp2 vss rhigh w=1u l=35.2u
-xrgp02 gp2 gp3 vss rhigh w=1u l=35.2u
-xrgp03 gp3 gp4 vss rhigh w=1u l=35.2u
-xrgp04 gp4 vss vss rhigh w=1u l=35.2u
+xrgp00 in_p gp1 vss rhigh w=1.41u l=24.9u
+xrgp01 gp1 gp2 vss rhigh w=1.41u l=24.9u
+xrgp02 gp2 gp3 vss rhigh w=1.41u l=24.9u
+xrgp03 gp3 gp4 vss rhigh w=1.41u l=24.9u
+xrgp04 gp4 vss vss rhigh w=1.41u l=24.9u
 * n side: R_a (h_n to in_n)
-xran00 h_n an1 vss rhigh w=1u l=35.2u
-xran01 an1 an2 vss rhigh w=1u l=35.2u
-xran02 an2 an3 vss rhigh w=1u l=35.2u
-xran03 an3 an4 vss rhigh w=1u l=35.2u
-xran04 an4 an5 vss rhigh w=1u l=35.2u
-xran05 an5 an6 vss rhigh w=1u l=35.2u
-xran06 an6 an7 vss rhigh w=1u l=35.2u
-xran07 an7 an8 vss rhigh w=1u l=35.2u
-xran08 an8 an9 vss rhigh w=1u l=35.2u
-xran09 an9 in_n vss rhigh w=1u l=35.2u
+xran00 h_n an1 vss rhigh w=1.41u l=24.9u
+xran01 an1 an2 vss rhigh w=1.41u l=24.9u
+xran02 an2 an3 vss rhigh w=1.41u l=24.9u
+xran03 an3 an4 vss rhigh w=1.41u l=24.9u
+xran04 an4 an5 vss rhigh w=1.41u l=24.9u
+xran05 an5 an6 vss rhigh w=1.41u l=24.9u
+xran06 an6 an7 vss rhigh w=1.41u l=24.9u
+xran07 an7 an8 vss rhigh w=1.41u l=24.9u
+xran08 an8 an9 vss rhigh w=1.41u l=24.9u
+xran09 an9 in_n vss rhigh w=1.41u l=24.9u
 * n side: R_b (q_n to in_n)
-xrbn00 q_n bn1 vss rhigh w=1u l=35.2u
-xrbn01 bn1 bn2 vss rhigh w=1u l=35.2u
-xrbn02 bn2 bn3 vss rhigh w=1u l=35.2u
-xrbn03 bn3 bn4 vss rhigh w=1u l=35.2u
-xrbn04 bn4 bn5 vss rhigh w=1u l=35.2u
-xrbn05 bn5 bn6 vss rhigh w=1u l=35.2u
-xrbn06 bn6 bn7 vss rhigh w=1u l=35.2u
-xrbn07 bn7 bn8 vss rhigh w=1u l=35.2u
-xrbn08 bn8 bn9 vss rhigh w=1u l=35.2u
-xrbn09 bn9 bn10 vss rhigh w=1u l=35.2u
-xrbn10 bn10 bn11 vss rhigh w=1u l=35.2u
-xrbn11 bn11 bn12 vss rhigh w=1u l=35.2u
-xrbn12 bn12 bn13 vss rhigh w=1u l=35.2u
-xrbn13 bn13 bn14 vss rhigh w=1u l=35.2u
-xrbn14 bn14 bn15 vss rhigh w=1u l=35.2u
-xrbn15 bn15 bn16 vss rhigh w=1u l=35.2u
-xrbn16 bn16 bn17 vss rhigh w=1u l=35.2u
-xrbn17 bn17 bn18 vss rhigh w=1u l=35.2u
-xrbn18 bn18 bn19 vss rhigh w=1u l=35.2u
-xrbn19 bn19 bn20 vss rhigh w=1u l=35.2u
-xrbn20 bn20 bn21 vss rhigh w=1u l=35.2u
-xrbn21 bn21 bn22 vss rhigh w=1u l=35.2u
-xrbn22 bn22 bn23 vss rhigh w=1u l=35.2u
-xrbn23 bn23 bn24 vss rhigh w=1u l=35.2u
-xrbn24 bn24 bn25 vss rhigh w=1u l=35.2u
-xrbn25 bn25 bn26 vss rhigh w=1u l=35.2u
-xrbn26 bn26 bn27 vss rhigh w=1u l=35.2u
-xrbn27 bn27 bn28 vss rhigh w=1u l=35.2u
-xrbn28 bn28 bn29 vss rhigh w=1u l=35.2u
-xrbn29 bn29 in_n vss rhigh w=1u l=35.2u
+xrbn00 q_n bn1 vss rhigh w=1.41u l=24.9u
+xrbn01 bn1 bn2 vss rhigh w=1.41u l=24.9u
+xrbn02 bn2 bn3 vss rhigh w=1.41u l=24.9u
+xrbn03 bn3 bn4 vss rhigh w=1.41u l=24.9u
+xrbn04 bn4 bn5 vss rhigh w=1.41u l=24.9u
+xrbn05 bn5 bn6 vss rhigh w=1.41u l=24.9u
+xrbn06 bn6 bn7 vss rhigh w=1.41u l=24.9u
+xrbn07 bn7 bn8 vss rhigh w=1.41u l=24.9u
+xrbn08 bn8 bn9 vss rhigh w=1.41u l=24.9u
+xrbn09 bn9 bn10 vss rhigh w=1.41u l=24.9u
+xrbn10 bn10 bn11 vss rhigh w=1.41u l=24.9u
+xrbn11 bn11 bn12 vss rhigh w=1.41u l=24.9u
+xrbn12 bn12 bn13 vss rhigh w=1.41u l=24.9u
+xrbn13 bn13 bn14 vss rhigh w=1.41u l=24.9u
+xrbn14 bn14 bn15 vss rhigh w=1.41u l=24.9u
+xrbn15 bn15 bn16 vss rhigh w=1.41u l=24.9u
+xrbn16 bn16 bn17 vss rhigh w=1.41u l=24.9u
+xrbn17 bn17 bn18 vss rhigh w=1.41u l=24.9u
+xrbn18 bn18 bn19 vss rhigh w=1.41u l=24.9u
+xrbn19 bn19 bn20 vss rhigh w=1.41u l=24.9u
+xrbn20 bn20 bn21 vss rhigh w=1.41u l=24.9u
+xrbn21 bn21 bn22 vss rhigh w=1.41u l=24.9u
+xrbn22 bn22 bn23 vss rhigh w=1.41u l=24.9u
+xrbn23 bn23 bn24 vss rhigh w=1.41u l=24.9u
+xrbn24 bn24 bn25 vss rhigh w=1.41u l=24.9u
+xrbn25 bn25 bn26 vss rhigh w=1.41u l=24.9u
+xrbn26 bn26 bn27 vss rhigh w=1.41u l=24.9u
+xrbn27 bn27 bn28 vss rhigh w=1.41u l=24.9u
+xrbn28 bn28 bn29 vss rhigh w=1.41u l=24.9u
+xrbn29 bn29 in_n vss rhigh w=1.41u l=24.9u
 * n side: R_g (in_n to vss)
-xrgn00 in_n gn1 vss rhigh w=1u l=35.2u
-xrgn01 gn1 gn2 vss rhigh w=1u l=35.2u
-xrgn02 gn2 gn3 vss rhigh w=1u l=35.2u
-xrgn03 gn3 gn4 vss rhigh w=1u l=35.2u
-xrgn04 gn4 vss vss rhigh w=1u l=35.2u
+xrgn00 in_n gn1 vss rhigh w=1.41u l=24.9u
+xrgn01 gn1 gn2 vss rhigh w=1.41u l=24.9u
+xrgn02 gn2 gn3 vss rhigh w=1.41u l=24.9u
+xrgn03 gn3 gn4 vss rhigh w=1.41u l=24.9u
+xrgn04 gn4 vss vss rhigh w=1.41u l=24.9u
 * ---- estimated wire loads
 xcw_h_p h_p vss cparasitic c=10f
 xcw_h_n h_n vss cparasitic c=10f
