@@ -879,12 +879,12 @@ def read_noise(path: Path) -> list[float]:
 # ---------------------------------------------------------------- comparator (tx_cmp)
 
 # tx_cmp as its block bench drives it (benches/blocks/cmp.sp), but for its sources' resistance:
-# each input from a DC source through tx_sense's output resistance, 150 kohm (its summing
-# divider's three legs in parallel, R_a 500 k, R_b 1.5 M, R_g 250 kohm: 1 / (g_a + g_b + g_g),
+# each input from a DC source through tx_sense's output resistance, 75 kohm (its summing
+# divider's three legs in parallel, R_a 250 k, R_b 750 k, R_g 125 kohm: 1 / (g_a + g_b + g_g),
 # tx_sense's header; the cmp bench and the divider before the differential read had 240 kohm,
 # 1 Mohm split 0.6 : 0.4), clk 80 MHz (high 6.2 ns of each 12.5 ns, 50 ps edges) through 200 ohm
 # (a logic output), 5 fF on each output (a flip-flop input of the logic).
-CMP_SOURCE_OHM = 150e3
+CMP_SOURCE_OHM = 75e3
 CMP_CLK_DELAY_S = 5e-9               # clk low (reset) until here, then its first rise
 CMP_CLK_EDGE_S = 50e-12
 CMP_VCM_MV = (600, 750, 850, 1000)   # the input common modes of the cmp bench (tx_sense's range)

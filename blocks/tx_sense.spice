@@ -67,7 +67,7 @@
 *   2.1 .. 3.0 uA, 0.07 .. 0.11 mV across a pad's 37.5 ohm. Tap legs: (v(t) - v(in)) / 750 kohm, 0.1 uA
 *   (t0) .. 1.0 uA (t3), 0.3 .. 1.0 mV at the taps (tx_ladder's 0.41 .. 1.25 kohm source resistance, and
 *   each tap moved by the other read tap's current too); two taps are read at once, and the target
-*   (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench). rep and ext at sel 1: 625 kohm each to vss (375 kohm to in, then R_g),
+*   (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench). rep and ext at sel 1: 312.5 kohm each to vss (187.5 kohm to in, then R_g),
 *   about 3.5 uA, 6.3 mV at tt; both sides take the same current at balance, so it cancels in rep - ext.
 * Sizes
 *   pad and rep / ext switches  sg13_hv_pmos w=2u l=0.45u (as before): gate 0 V, |VGS| = v(pad), 1.5 V or

@@ -483,8 +483,8 @@ def test_cmp_noise_is_referred_through_the_level_read_s_gain(tmp_path, monkeypat
 
 
 def test_cmp_deck_drives_tx_cmp_from_tx_sense_s_output_resistance(tmp_path):
-    # R_a || R_b || R_g of tx_sense's divider: 500 k || 1.5 M || 250 k = 150 kohm
-    assert 1 / (1 / 500e3 + 1 / 1.5e6 + 1 / 250e3) == pytest.approx(ch.CMP_SOURCE_OHM)
+    # R_a || R_b || R_g of tx_sense's divider: 250 k || 750 k || 125 k = 75 kohm
+    assert 1 / (1 / 250e3 + 1 / 750e3 + 1 / 125e3) == pytest.approx(ch.CMP_SOURCE_OHM)
     c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27)
     text = ch.write_cmp_deck(tmp_path, Path("h.spice"), Path("n.spice"), c).read_text()
-    assert "Rsp_p sp_p ip_p 150000 " in text and "Rsn_n sn_n in_n 150000" in text
+    assert "Rsp_p sp_p ip_p 75000 " in text and "Rsn_n sn_n in_n 75000" in text
