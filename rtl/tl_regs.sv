@@ -61,7 +61,7 @@
 //   | 0x08 | OVR_Z     | rw     | 4:0                                         | 0x0010 |
 //   | 0x09 | OVR_MC    | rw     | 5:0                                         | 0x0020 |
 //   | 0x0A | OVR_LC    | rw     | 5:0                                         | 0x0020 |
-//   | 0x0B | WAIT_CODE | rw     | 7:0 wait_code, 15:8 wait_z                  | 0x4747 |
+//   | 0x0B | WAIT_CODE | rw     | 7:0 wait_code, 15:8 wait_z                  | 0x1D1C |
 //   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0040 |
 //   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x001C |
 //   | 0x0E | TO_BIAS   | rw     | 15:0                                        | 0x0400 |
@@ -72,8 +72,8 @@
 //   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count; the read | -      |
 //   |      |           |        | takes 31:16 into CHK_HI's snapshot          |        |
 //   | 0x14 | CHK_HI    | ro     | 31:16 of the count at the last CHK_LO read  | -      |
-//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x4A4A |
-//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x094A |
+//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x2E2E |
+//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x042E |
 //   | 0x17 | SEED      | rw     | 12:0 PRBS13 state at the start of data; a   | 0x1FFF |
 //   |      |           |        | write with 12:0 all zero is refused (the    |        |
 //   |      |           |        | register keeps its value, FLAGS seed_zero)  |        |
@@ -134,26 +134,34 @@
 //   Comparison waits (tl_cmpctl counts each from the change of its own cause; a cause that did
 //   not change costs nothing): each is at least 1.5 times the slowest corner's settle time
 //   that it covers, rounded up to whole cycles, and tl_cmpctl adds 2 cycles to each.
-//     wait_code 71 (443.75 ns) for a step of mc by 16 codes or more (an lc step counts half):
-//       the sense path following a 146 mV step of pad_p with sel held, within 1 mV at a - b,
-//       takes 220 ns tt, 211 ss, 204 ff, 295 ss_cold (sense_follow bench), far above the output
-//       stage's own code settle at pad_p (code_settle_ns of the plant files: 18 tt, 24 ss,
-//       15 ff, 16 ss_cold); 1.5 x 295 = 443 ns.
-//     wait_halve 9 (56.25 ns) off per halving of the step: the same bench's 73 mV step takes
-//       254 ns at ss_cold, 41 ns less than 146 mV (tt 190, 30 less), as a first-order settle
-//       does (tau ln 2 a halving); 1.5 x 41 = 61.5 ns is more than 9 cycles, so each smaller
-//       step keeps 1.5 x its settle time (a step of one mc code waits 35 cycles, 219 ns,
-//       against 1.5 x 131 ns by that law).
-//     wait_z 71 (443.75 ns), with the same halving: z_settle_ns (87 tt, 122 ss, 68 ff, 79
-//       ss_cold, at pad_p) through the same sense path; the replica's steps (about 4.2 mV a code) are
-//       smaller than the pad's mc steps, so the mc figure bounds them (not measured alone).
-//     wait_sel 74 and wait_swap 74 (462.5 ns): sense_settle_ns of the plant files, the longer
-//       of a sel and a swap change (282 tt, 250 ss, 291 ff, 306 ss_cold); 1.5 x 306 = 460 ns.
-//       The sense bench, with its own sources, gives 225 ns (sel 3 -> 1) and 158 ns (swap) at
-//       ss_cold.
-//     wait_level 74 (462.5 ns): a level step (about 108 mV at pad_p) through the connected
-//       sense path, bounded by the 146 mV step above (295 ns) and by sense_settle_ns (306 ns),
-//       the longer taken; tl_cmpctl adds the data path's 2 cycles to the plane streams.
+//     The settle figures: the differential tx_sense's divider of 25 kohm units (blk_sense and
+//     blk_sense_follow, signoff sim signoff/trimlevel.toml ... --corner C, working tree of
+//     96db6b2 with those units, the netlist of 314f92a) and the model bench's plant files of
+//     the integration branch (signoff sim signoff/trimlevel.toml model --corner C, commit
+//     861bf1b: tests/cases/plant_*.json).
+//     wait_code 28 (175 ns) for a step of mc by 16 codes or more (an lc step counts half;
+//       tl_cmpctl: the mc step plus half the lc step): the sense path following a step of the
+//       pads' differential of 195 mV (pad_p 146 mV, pad_n 48.7 mV) with sel held, within 1 mV,
+//       takes 113.9 ns at ss_cold (sense_follow bench), above the output stage's own code
+//       settle (code_settle_ns of the plant files: 6.7 tt, 10.4 ss, 4.8 ff, 20.6 ss_cold);
+//       1.5 x 113.9 = 170.9 ns.
+//     wait_halve 4 (25 ns) off per halving of the step: the same bench's half step takes 95.7
+//       ns at ss_cold, 18.2 ns less, as a first-order settle does (tau ln 2 a halving);
+//       1.5 x 18.2 = 27.3 ns is more than 4 cycles, so each smaller step keeps 1.5 x its settle
+//       time (a step of one mc code, four halvings, waits 12 cycles, 75 ns, against 1.5 x 41 ns
+//       by that law).
+//     wait_z 29 (181.25 ns), with the same halving: z_settle_ns (82.7 tt, 117.5 ss, 63.5 ff,
+//       76.8 ss_cold, at the pads) through the same sense path; 1.5 x 117.5 = 176.3 ns, above
+//       the code wait; the replica's steps are smaller than the pads' first mc steps.
+//     wait_sel 46 and wait_swap 46 (287.5 ns): the longer of sense_settle_ns of the plant files
+//       (154.5 tt, 148.6 ss, 142.5 ff, 179.3 ss_cold) and the sense bench's slowest select or
+//       swap change, 191.0 ns (swap 1 -> 0 at ss_cold); 1.5 x 191.0 = 286.5 ns.
+//     wait_level 46 (287.5 ns): a level step through the connected sense path, bounded by the
+//       pads' step above (113.9 ns) and by the sense bench's level change with its select
+//       (164.4 ns) and the select and swap figure (191.0 ns), the longest taken; tl_cmpctl adds
+//       the data path's 2 cycles to the plane streams.
+//     (The first cut of the differential tx_sense, 50 kohm units, settled in 411 ns at
+//     ss_cold: sel and swap waits of 99 cycles, which put the cold training over 20 us.)
 //   wait_bias 64 (400 ns) and wait_wake 28 (175 ns): bias_settle_ns and wake_settle_ns of the
 //   plant files (the same wake from sleep: 104 tt, 116 ss, 94 ff, 102 ss_cold); 1.5 x 116 =
 //   174 ns, and
@@ -233,12 +241,12 @@ module tl_regs (
 );
 
     // reset values of the comparison waits (cycles; reasons in the header)
-    localparam [7:0] WCODE_CODE = 8'd71;
-    localparam [7:0] WCODE_Z = 8'd71;
-    localparam [7:0] WSENSE_SEL = 8'd74;
-    localparam [7:0] WSENSE_SWAP = 8'd74;
-    localparam [7:0] WLEVEL_LEVEL = 8'd74;
-    localparam [7:0] WLEVEL_HALVE = 8'd9;
+    localparam [7:0] WCODE_CODE = 8'd28;
+    localparam [7:0] WCODE_Z = 8'd29;
+    localparam [7:0] WSENSE_SEL = 8'd46;
+    localparam [7:0] WSENSE_SWAP = 8'd46;
+    localparam [7:0] WLEVEL_LEVEL = 8'd46;
+    localparam [7:0] WLEVEL_HALVE = 8'd4;
 
     localparam [4:0] A_CTRL      = 5'h00;
     localparam [4:0] A_STATUS    = 5'h01;

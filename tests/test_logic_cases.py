@@ -486,8 +486,8 @@ def test_settle_times_above_the_default_waits_are_reported():
     from tl import plant
     params = plant.load_params(ROOT / "tests/cases/plant_ss.json")
     assert cases.settle_problems(params) == []
-    # 320 ns of code settling: 1.5 x 320 = 480 ns is above wait_code (443.75 ns) and
-    # wait_level (462.5 ns)
+    # 320 ns of code settling: 1.5 x 320 = 480 ns is above wait_code (175 ns) and
+    # wait_level (287.5 ns)
     slow = dataclasses.replace(params, code_settle_ns=320.0, wake_settle_ns=150.0,
                                cmp_decision_ns=12.5)
     found = cases.settle_problems(slow)
@@ -496,7 +496,7 @@ def test_settle_times_above_the_default_waits_are_reported():
     assert any(p.startswith("wait_level") and "code_settle_ns 320" in p for p in found)
     assert any("wake_settle_ns 150" in p for p in found)
     assert any("cmp_decision_ns" in p for p in found)
-    # a wait above its settle time but below the margin is reported: 462.5 ns < 1.5 x 310
-    tight = dataclasses.replace(params, sense_settle_ns=310.0)
+    # a wait above its settle time but below the margin is reported: 287.5 ns < 1.5 x 200
+    tight = dataclasses.replace(params, sense_settle_ns=200.0)
     found = cases.settle_problems(tight)
     assert sorted(p.split()[0] for p in found) == ["wait_level", "wait_sel", "wait_swap"]

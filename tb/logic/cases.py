@@ -166,8 +166,8 @@ WAKE_MAX_CYCLES = 44            # wait_wake 28 cycles (175 ns) and the bus and s
 CYCLE_NS = 6.25
 # tl_regs reset values (cycles) and tl_cmpctl's high time; tests/test_rtl_regs.py holds them
 # to the register map
-DEFAULT_WAITS = {"wait_code": 71, "wait_z": 71, "wait_sel": 74, "wait_swap": 74,
-                 "wait_level": 74, "wait_halve": 9, "wait_bias": 64, "wait_wake": 28}
+DEFAULT_WAITS = {"wait_code": 28, "wait_z": 29, "wait_sel": 46, "wait_swap": 46,
+                 "wait_level": 46, "wait_halve": 4, "wait_bias": 64, "wait_wake": 28}
 CMP_HIGH_CYCLES = 2
 LEVEL_LATENCY_CYCLES = 2        # tl_cmpctl: cycles from the trim's level to the plane streams
 WAIT_MARGIN = 1.5               # each default wait is at least this times its settle time
