@@ -77,8 +77,8 @@
 //   | 0x17 | SEED      | rw     | 12:0 PRBS13 state at the start of data; a   | 0x1FFF |
 //   |      |           |        | write with 12:0 all zero is refused (the    |        |
 //   |      |           |        | register keeps its value, FLAGS seed_zero)  |        |
-//   | 0x18 | SWAP_TOL  | rw     | 7:0 tol_z, 15:8 tol_mc                      | 0x2312 |
-//   | 0x19 | SWAP_TOL_LC| rw    | 7:0 tol_lc                                  | 0x0023 |
+//   | 0x18 | SWAP_TOL  | rw     | 7:0 tol_z, 15:8 tol_mc                      | 0x2012 |
+//   | 0x19 | SWAP_TOL_LC| rw    | 7:0 tol_lc                                  | 0x0020 |
 //
 // STATUS's checker bits: chk_seeded, a word has seeded the checker's history since reset or
 // chk_clr; chk_lock, the last word checked after the seeding one had no error and was neither
@@ -101,19 +101,17 @@
 //   ss: 2 x 33 / 3.57 = 18.5, tol_z 18 (unchanged).
 //   tol_mc, tol_lc (sel 2 + L, the pads' differential pad_p - pad_n against (t_L - t_(3-L)) /
 //   3, gain 0.3): the offset referred to the pads' differential.
-//     >>> PROVISIONAL: sigma 10 mV at the pads' differential, 4 sigma 40 mV, until package
-//     >>> SENSE's offset budget of the new path (blk_calpath) gives its figure; the two
-//     >>> tolerances below are to be set again from it by the same rule.
-//   Code steps at the pads' differential, from PROVISIONAL plant files (the model bench's
-//   plant files of commit c035baf with pad_n[L] = pad_p[3 - L] and the new ladder taps, until
-//   the characterisation writes the pad_n curves; at the ideal codes of the trim's four
-//   searches, tl.plant.ideal_codes): mc at level 1 2.340 mV ss_cold (2.344 ss, 2.509 tt,
-//   2.670 ff), about k x 0.1 mA; lc in tl_ltrim's second and fourth searches, mc tracking it,
-//   2.335 mV ss_cold on average over two codes (2.336 ss, 2.505 tt, 2.668 ff; about k x 2 x
-//   0.05 mA: one code moves lc alone, about 1.17 mV, the next lc and mc, about 3.5 mV):
-//   2 x 40 / 2.340 = 34.2 and 2 x 40 / 2.335 = 34.3 codes, rounded up: tol_mc 35, tol_lc 35.
-//   On the same files a 40 mV offset at swap 0 and at swap 1 puts the noiseless crossings 35
-//   codes apart (mc, ss and ss_cold) and 34 (lc), within them.
+//     The sigma: 9.58 mV (blk_calpath --corner tt --samples 16, commit f72f87e: the read path of
+//     tx_sense's first cut, 50 kohm divider units, whose units had the area, 35 um^2, of the
+//     present 25 kohm ones; 95 % interval 7.08 .. 14.83 mV), 4 sigma 38.3 mV. Not measured at
+//     ss, ff and ss_cold on the present units (the plant files' cmp_offset_sigma_v says which).
+//   Code steps at the pads' differential, from the model bench's plant files of commit 861bf1b
+//   (tests/cases/plant_*.json), at the ideal codes of the trim's four searches
+//   (tl.plant.ideal_codes): mc at level 1 2.448 mV ss_cold (2.515 ss, 2.626 tt, 2.761 ff),
+//   about k x 0.1 mA; lc in tl_ltrim's second and fourth searches, mc tracking it, 2.444 mV
+//   ss_cold on average over two codes (2.513 ss, 2.624 tt, 2.760 ff; about k x 2 x 0.05 mA: one
+//   code moves lc alone, the next lc and mc): 2 x 38.3 / 2.448 = 31.3 and 2 x 38.3 / 2.444 =
+//   31.4 codes, rounded up: tol_mc 32, tol_lc 32.
 // A comparator stuck at one output ends a pair 31 (z) or LEVEL_CODE_MAX (mc, lc: 63) codes
 // apart, beyond each.
 //
@@ -277,8 +275,8 @@ module tl_regs (
 
     // reset values of the swap tolerances (codes; reasons in the header)
     localparam [7:0] TOL_Z  = 8'd18;
-    localparam [7:0] TOL_MC = 8'd35;
-    localparam [7:0] TOL_LC = 8'd35;
+    localparam [7:0] TOL_MC = 8'd32;
+    localparam [7:0] TOL_LC = 8'd32;
 
     localparam [12:0] SEED_RESET = 13'h1FFF;   // the generator's state from reset: all ones
 

@@ -166,10 +166,9 @@ def test_chk_hi_is_the_snapshot_of_the_chk_lo_read(reads):
 
 def test_swap_tolerances_reset_values():
     table = {name: reset for name, _, reset in register_map().values()}
-    # tol_z 18 (sel 1 unchanged); tol_mc and tol_lc 35 from the differential read's rule (the
-    # header, with its provisional 10 mV sigma at the pads' differential)
-    assert table["SWAP_TOL"] == 0x2312 and table["SWAP_TOL_LC"] == 0x0023
+    # tol_z 18 (sel 1 unchanged); tol_mc and tol_lc 32 from the differential read's rule (the
+    # header: 4 x 9.58 mV at the pads' differential over the smallest code steps, 2.448 and 2.444 mV)
+    assert table["SWAP_TOL"] == 0x2012 and table["SWAP_TOL_LC"] == 0x0020
     regs = (REPO / "rtl" / "tl_regs.sv").read_text()
     assert "localparam [7:0] TOL_Z  = 8'd18;" in regs
-    assert "localparam [7:0] TOL_MC = 8'd35;" in regs and "TOL_LC = 8'd35;" in regs
-    assert "PROVISIONAL: sigma 10 mV at the pads' differential" in regs
+    assert "localparam [7:0] TOL_MC = 8'd32;" in regs and "TOL_LC = 8'd32;" in regs

@@ -28,8 +28,8 @@ def test_cold_training_reaches_data_with_ideal_codes(trained):
 
 def test_train_us_is_cycles_at_160_mhz(trained):
     assert trained.train_us == pytest.approx(trained.cycles / CLK_HZ * 1e6)
-    # bias 64 cycles + 50 comparisons of 40 to 81 cycles (tl_regs's header): 3049 cycles
-    assert 2800 < trained.cycles < 3300
+    # bias 64 cycles + 50 comparisons of 17 to 51 cycles (tl_regs's header): 1537 cycles
+    assert 1400 < trained.cycles < 1700
     assert trained.train_us < 20.0
 
 

@@ -124,11 +124,10 @@ the mean cancels it to within a code.
 
 **Convergence.** A pair of searches has converged when its two results lie within the loop's
 swap tolerance of each other (tl_regs SWAP_TOL, SWAP_TOL_LC at reset: 18 codes for `z`, an
-offset of about 33 mV at `a - b` at the smallest z step of the plant files; 35 for `mc` and 35
-for `lc`, an offset of 40 mV at the pads' differential, 4 times a provisional sigma of 10 mV,
-at the smallest steps there, 2.34 mV a code of `mc` at level 1 and of `lc` in the second search
-with `mc` tracking it, on provisional plant files whose `pad_n` curves are `pad_p`'s mirror:
-tl_regs's header) and are not both at the same end of the code range (out of reach). A pair that has not
+offset of about 33 mV at `a - b` at the smallest z step of the plant files; 32 for `mc` and 32
+for `lc`, an offset of 38.3 mV at the pads' differential, 4 times the read path's sigma of 9.58
+mV at tt, at the smallest steps there, 2.45 mV a code of `mc` at level 1 and of `lc` in the
+second search with `mc` tracking it (ss_cold): tl_regs's header) and are not both at the same end of the code range (out of reach). A pair that has not
 converged records its cause (reach or swap) and runs again; a step ends when its loop has
 converged, or at its time-out, which sets the step's flag and, beside it, each cause the loop
 reported and `no_dec` if the comparator is being waited for. A comparator stuck at one output
@@ -229,8 +228,8 @@ the state's change), and falls with the state (tl_top's header, Sleep and the wo
 | 0x13 | CHK_LO | ro | 15:0 of the checker's count; the read takes 31:16 into CHK_HI |
 | 0x14 | CHK_HI | ro | 31:16 of the count at the last CHK_LO read (read CHK_LO first) |
 | 0x17 | SEED | rw | PRBS13 state at a cold start of data; a zero write refused |
-| 0x18 | SWAP_TOL | rw | 7:0 z, 15:8 mc swap tolerance (codes), reset 18, 35 |
-| 0x19 | SWAP_TOL_LC | rw | 7:0 lc swap tolerance, reset 35 |
+| 0x18 | SWAP_TOL | rw | 7:0 z, 15:8 mc swap tolerance (codes), reset 18, 32 |
+| 0x19 | SWAP_TOL_LC | rw | 7:0 lc swap tolerance, reset 32 |
 
 **Data and its seed (tl_prbs, tl_regs).** In the data state the words are PRBS13
 (x^13 + x^12 + x^2 + x + 1) from the generator state in the register SEED (0x17, bits 12:0,
