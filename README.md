@@ -6,8 +6,8 @@ in the fast path, sg13_lv CMOS for bias, trim and logic. SystemVerilog Gray-maps
 at 160 MHz into MSB and LSB planes; CMOS 8:1 selectors and HBT CML 4:1 muxes make full rate, a
 second mux a plane one UI later the post-cursor tap; the output stage sums an MSB pair (12 mA),
 an LSB pair (6 mA) and the tap into trimmable terminations, with CMOS current DACs on its tails.
-One comparator reads the pad levels against a ladder and a replica leg against a precision
-resistor; the logic's loops trim the termination and level codes from its decisions, and a link
+One comparator reads the pads' differential levels against a ladder (so the trimmed levels do
+not depend on the far end's resistance) and a replica leg against a precision resistor; the logic's loops trim the termination and level codes from its decisions, and a link
 model built from block simulations at each corner predicts the eye. The logic goes through the
 kit's stock OpenROAD flow; an IBIS file and a C++ IBIS-AMI model, both from transistor runs,
 serve board teams; `docs/datasheet.md` is the datasheet. No compliance with a standard is claimed.
@@ -35,7 +35,8 @@ stays clean). `.ci/run` installs everything (apt packages too), builds and calls
   tx_mux4 msb, tx_mux4 lsb         (ci, cq from tx_ckbuf)              --\
   tx_mux4 msb-tap, tx_mux4 lsb-tap (same streams, clocks one phase on) --> tx_drv -> tx_coil (a coil a pad) -> tx_esd x2 -> pads -> channel
   tx_idac x3 -> tx_drv tails;  tx_bias -> every CML tail, the DAC references, tx_drv's untrimmed bias, tx_zrep's ib
-  calibration: pad_p, tx_ladder taps, tx_zrep rep/ext -> tx_sense (sel, swap) -> tx_cmp -> cmp_out -> tl_top
+  calibration: pad_p - pad_n against a third of two tx_ladder taps' difference, tx_zrep rep/ext
+               -> tx_sense (sel, swap) -> tx_cmp -> cmp_out -> tl_top
 ```
 
 ## Results

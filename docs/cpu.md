@@ -137,6 +137,13 @@ measured side by side at one load compare exactly.
   clean-clone CI run of fc5bbd1, on the reading that 8 threads cost 5144 s of CPU in the run of
   2e442fa against 2072 s on two in the clean clone of e652028): 5028 s of CPU (0.98) and 3090 s
   of wall (1.78), within 9 minutes of the bench's time-out; so 8 again.
+- **The flow's floorplan at 30 % core utilisation and 0.50 placement density** in place of 40 % and
+  0.60 (`signoff sim signoff/trimlevel.toml flow` on three threads, working tree of fb01048,
+  against the clean-clone CI run of fc5bbd1): 3639 s of CPU against 5028 s (0.72), detailed
+  routing still starting from 3211 violations against 3568; setup / hold slacks 0.209 / 0.067 ns
+  (0.324 / 0.071 ns), cells 9232 (9151), but a core of 434411 um^2 against 326577 (+33 %): not
+  adopted, the logic's area is the product's and a third more of it for about 3 minutes of the CI's
+  wall is the wrong trade.
 
 ## S24-STRESS: the stress bench's CPU a corner, lever by lever
 

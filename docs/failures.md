@@ -1195,3 +1195,17 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   plant's pad_p and pad_n curves both; the model bench at tt on 47b638a: training reached data
   in 3049 cycles (codes z 15, mc 31, lc 32), pads' differential at the reference codes -449.19,
   -150.39, +150.39, +449.19 mV against the ladder's targets -449.95, -150.01, +150.01, +449.95 mV.
+
+## S25-INT: the differential read's first divider settled too slowly for the training's 20 us
+
+- Seen: tx_sense's first cut (50 kohm rhigh units, f72f87e) settled within 1 mV of the pads'
+  differential in 411 ns at ss_cold (blk_sense, swap 1 -> 0), so the sel and swap waits needed
+  617 ns (99 cycles); the cold training was 19.06 us at the old 74-cycle waits (logic bench on
+  provisional plant files, commit c09f93f) and would pass the specification's 20 us with them.
+- Cause: a distributed rhigh leg's time constant is its resistance times its area's
+  capacitance; the tap leg (30 units, 1.5 Mohm) was the slowest.
+- Fix (314f92a): units of 25 kohm at the same 35 um^2 (w=1.41u l=24.9u), so the matching is the
+  same: 191 ns at ss_cold (blk_sense --corner ss_cold); waits 46 cycles (sel, swap, level), 28
+  (code), 29 (z), 4 (halving); the cold training 1537 cycles, 9.61 us (test_train on the model
+  bench's plant files of 861bf1b). Narrowing only the tap leg's units (w=0.5u l=17.6u, same R
+  drawn) was tried and dropped: its gain read 0.092 against 0.100, the flip 39 mV off target.
