@@ -61,9 +61,10 @@
 //   | 0x08 | OVR_Z     | rw     | 4:0                                         | 0x0010 |
 //   | 0x09 | OVR_MC    | rw     | 5:0                                         | 0x0020 |
 //   | 0x0A | OVR_LC    | rw     | 5:0                                         | 0x0020 |
-//   | 0x0B | WAIT_CODE | rw     | 7:0 wait_code, 15:8 wait_z                  | 0x1D1C |
-//   | 0x0C | WAIT_BIAS | rw     | 15:0                                        | 0x0040 |
-//   | 0x0D | WAIT_WAKE | rw     | 15:0                                        | 0x001C |
+//   | 0x0B | WAIT_CODE | rw     | 7:0 wait_code, 15:8 wait_z; each field a    | 0x1D1C |
+//   |      |           |        | floor: stores max(written, reset)           |        |
+//   | 0x0C | WAIT_BIAS | rw     | 15:0, a floor: max(written, reset)          | 0x0040 |
+//   | 0x0D | WAIT_WAKE | rw     | 15:0, a floor: max(written, reset)          | 0x001C |
 //   | 0x0E | TO_BIAS   | rw     | 15:0                                        | 0x0400 |
 //   | 0x0F | TO_ZCAL   | rw     | 15:0                                        | 0x0800 |
 //   | 0x10 | TO_LTRIM  | rw     | 15:0                                        | 0x2000 |
@@ -72,8 +73,9 @@
 //   | 0x13 | CHK_LO    | ro     | 15:0 of the checker's error count; the read | -      |
 //   |      |           |        | takes 31:16 into CHK_HI's snapshot          |        |
 //   | 0x14 | CHK_HI    | ro     | 31:16 of the count at the last CHK_LO read  | -      |
-//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap                | 0x2E2E |
-//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level, 15:8 wait_halve             | 0x042E |
+//   | 0x15 | WAIT_SENSE| rw     | 7:0 wait_sel, 15:8 wait_swap; floors        | 0x2E2E |
+//   | 0x16 | WAIT_LEVEL| rw     | 7:0 wait_level (floor), 15:8 wait_halve, a  | 0x042E |
+//   |      |           |        | ceiling: stores min(written, reset)         |        |
 //   | 0x17 | SEED      | rw     | 12:0 PRBS13 state at the start of data; a   | 0x1FFF |
 //   |      |           |        | write with 12:0 all zero is refused (the    |        |
 //   |      |           |        | register keeps its value, FLAGS seed_zero)  |        |
@@ -160,6 +162,22 @@
 //       the data path's 2 cycles to the plane streams.
 //     (The first cut of the differential tx_sense, 50 kohm units, settled in 411 ns at
 //     ss_cold: sel and swap waits of 99 cycles, which put the cold training over 20 us.)
+//   These reset values are floors, wait_halve's a ceiling: a write to WAIT_CODE, WAIT_SENSE or
+//   WAIT_LEVEL stores each field as max(written, reset), wait_halve as min(written, reset) (a
+//   larger halving shortens the waits), and WAIT_BIAS and WAIT_WAKE likewise as max; a read
+//   returns what is stored. A write may lengthen a wait, never shorten it below the settle
+//   time it was characterised to cover (above). Why: a comparison made before its input has
+//   settled reads a stale value, and the loops' swapped pairs do not always disagree on it.
+//   The logic bench's case short_waits (waits of 1 cycle, no halving) stopped in the safe
+//   state with swap_z while sense_settle_ns at tt was 282 ns; with the differential tx_sense's
+//   sense_settle_ns of 154.5 ns at tt, the two swapped zcal searches' stale comparisons
+//   agreed and the training reached data with z 2, mc 0, lc 1 and no flag (signoff sim
+//   signoff/trimlevel.toml logic, working tree of 5185821 with the model bench's new plant
+//   files: 1 of 30 cases failed). The swap tolerance never guaranteed that detection; the
+//   floors do: short_waits now trains as cold_tt (z 15, mc 31, lc 32, 50 comparisons at the
+//   same cycles, 1537 cycles; WAIT_CODE and WAIT_SENSE read 0x1D1C and 0x2E2E, WAIT_LEVEL
+//   0x002E, wait_halve's 0 kept; the logic bench at tt on the working tree of 5185821 with
+//   this rule and the same plant files: 0 of 30 cases failed).
 //   wait_bias 64 (400 ns) and wait_wake 28 (175 ns): bias_settle_ns and wake_settle_ns of the
 //   plant files (the same wake from sleep: 104 tt, 116 ss, 94 ff, 102 ss_cold); 1.5 x 116 =
 //   174 ns, and
@@ -245,6 +263,19 @@ module tl_regs (
     localparam [7:0] WSENSE_SWAP = 8'd46;
     localparam [7:0] WLEVEL_LEVEL = 8'd46;
     localparam [7:0] WLEVEL_HALVE = 8'd4;
+    localparam [15:0] WBIAS = 16'd64;
+    localparam [15:0] WWAKE = 16'd28;
+
+    // a written wait, kept at or above its floor (wait_halve: at or below its ceiling)
+    function automatic [7:0] at_least8(input [7:0] written, input [7:0] floor_value);
+        at_least8 = (written < floor_value) ? floor_value : written;
+    endfunction
+    function automatic [7:0] at_most8(input [7:0] written, input [7:0] ceiling_value);
+        at_most8 = (written > ceiling_value) ? ceiling_value : written;
+    endfunction
+    function automatic [15:0] at_least16(input [15:0] written, input [15:0] floor_value);
+        at_least16 = (written < floor_value) ? floor_value : written;
+    endfunction
 
     localparam [4:0] A_CTRL      = 5'h00;
     localparam [4:0] A_STATUS    = 5'h01;
@@ -323,8 +354,8 @@ module tl_regs (
             wait_swap  <= WSENSE_SWAP;
             wait_level <= WLEVEL_LEVEL;
             wait_halve <= WLEVEL_HALVE;
-            wait_bias  <= 16'd64;
-            wait_wake  <= 16'd28;
+            wait_bias  <= WBIAS;
+            wait_wake  <= WWAKE;
             to_bias    <= 16'd1024;
             to_zcal    <= 16'd2048;
             to_ltrim   <= 16'd8192;
@@ -345,20 +376,22 @@ module tl_regs (
                     A_OVR_Z:     ovr_z_val  <= bus_wdata[4:0];
                     A_OVR_MC:    ovr_mc_val <= bus_wdata[5:0];
                     A_OVR_LC:    ovr_lc_val <= bus_wdata[5:0];
+                    // the waits are floors (wait_halve a ceiling): a write lengthens them,
+                    // never shortens them below their reset values (header)
                     A_WAIT_CODE: begin
-                                     wait_code <= bus_wdata[7:0];
-                                     wait_z    <= bus_wdata[15:8];
+                                     wait_code <= at_least8(bus_wdata[7:0], WCODE_CODE);
+                                     wait_z    <= at_least8(bus_wdata[15:8], WCODE_Z);
                                  end
                     A_WAIT_SENSE: begin
-                                     wait_sel  <= bus_wdata[7:0];
-                                     wait_swap <= bus_wdata[15:8];
+                                     wait_sel  <= at_least8(bus_wdata[7:0], WSENSE_SEL);
+                                     wait_swap <= at_least8(bus_wdata[15:8], WSENSE_SWAP);
                                  end
                     A_WAIT_LEVEL: begin
-                                     wait_level <= bus_wdata[7:0];
-                                     wait_halve <= bus_wdata[15:8];
+                                     wait_level <= at_least8(bus_wdata[7:0], WLEVEL_LEVEL);
+                                     wait_halve <= at_most8(bus_wdata[15:8], WLEVEL_HALVE);
                                  end
-                    A_WAIT_BIAS: wait_bias  <= bus_wdata;
-                    A_WAIT_WAKE: wait_wake  <= bus_wdata;
+                    A_WAIT_BIAS: wait_bias  <= at_least16(bus_wdata, WBIAS);
+                    A_WAIT_WAKE: wait_wake  <= at_least16(bus_wdata, WWAKE);
                     A_TO_BIAS:   to_bias    <= bus_wdata;
                     A_TO_ZCAL:   to_zcal    <= bus_wdata;
                     A_TO_LTRIM:  to_ltrim   <= bus_wdata;

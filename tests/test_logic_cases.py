@@ -398,10 +398,49 @@ def test_restart_alone_case_needs_a_second_training_and_ctrl_kept():
         assert problems("restart_alone", r), change
 
 
+def spaced_trace(gap):
+    """trace()'s 50 comparisons, gap cycles apart."""
+    return tuple(dataclasses.replace(r, cycle=100 + gap * i) for i, r in enumerate(trace()))
+
+
+def clamped_waits(**change):
+    """A short_waits result: the cold training at the reset waits (comparisons at least 17
+    cycles apart), the three registers reading their floors (wait_halve 0 as written)."""
+    base = dict(trace=spaced_trace(cases.SHORTEST_COMPARISON),
+                register_reads=cases.SHORT_WAITS_READS)
+    base.update(change)
+    return dataclasses.replace(good(), **base)
+
+
 def test_short_waits_case_needs_the_flagged_stop():
-    assert problems("short_waits", zstop(("to_zcal", "swap_z"), comparisons=394)) == []
-    assert problems("short_waits", dataclasses.replace(good(), z=9))     # data, a wrong code
-    assert problems("short_waits", good())
+    """The name is kept; the case now needs the cold training with the waits held at their
+    floors: data with the right codes passes; a wrong code, a stop in safe, a wait read back
+    below its floor (or wait_halve above its ceiling) or comparisons closer than the reset
+    waits give fail it (the shortest at the reset waits: 17 cycles)."""
+    case = BY_NAME["short_waits"]
+    assert case.register_writes == ((cases.A_WAIT_CODE, 0x0101), (cases.A_WAIT_SENSE, 0x0101),
+                                    (cases.A_WAIT_LEVEL, 0x0001))
+    assert case.register_reads == (cases.A_WAIT_CODE, cases.A_WAIT_SENSE, cases.A_WAIT_LEVEL)
+    # the floors 28, 29, 46, 46, 46; wait_halve 0 kept, below its ceiling 4
+    assert cases.SHORT_WAITS_READS == ((0x0B, 0x1D1C), (0x15, 0x2E2E), (0x16, 0x002E))
+    assert problems("short_waits", clamped_waits()) == []
+    assert problems("short_waits", clamped_waits(z=9))                  # data, a wrong code
+    assert problems("short_waits", clamped_waits(mc=44))                # 3 below the ideal 47
+    assert problems("short_waits", clamped_waits(flags=("swap_z",)))
+    assert problems("short_waits", zstop(("to_zcal", "swap_z"), comparisons=394,
+                                         register_reads=cases.SHORT_WAITS_READS))
+    for reads in (((0x0B, 0x0101), (0x15, 0x2E2E), (0x16, 0x002E)),   # taken as written
+                  ((0x0B, 0x1D1C), (0x15, 0x2E01), (0x16, 0x002E)),   # one field below
+                  ((0x0B, 0x1D1C), (0x15, 0x2E2E), (0x16, 0x0001)),   # wait_level below
+                  ((0x0B, 0x1D1C), (0x15, 0x2E2E), (0x16, 0x052E)),   # halve above 4
+                  ((0x0B, 0x1D1C), (0x15, 0x2E2E)), ()):              # a read missing
+        found = problems("short_waits", clamped_waits(register_reads=reads))
+        assert any("reads after the writes" in p for p in found), (reads, found)
+    # the waits taken short: comparisons 6 cycles apart (1 + 5)
+    found = problems("short_waits", clamped_waits(trace=spaced_trace(6)))
+    assert any("6 cycles after the one before" in p for p in found), found
+    found = problems("short_waits", clamped_waits(trace=spaced_trace(cases.SHORTEST_COMPARISON - 1)))
+    assert any("expected at least 17" in p for p in found), found
 
 
 def looped(**change):

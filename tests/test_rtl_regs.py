@@ -2,7 +2,8 @@
 values, what each register keeps of a write of all ones and of all zeros, read-only fields,
 sticky flags cleared by a 1 written, the one-cycle restart and chk_clr pulses, the SEED
 register's refusal of a zero write (it keeps its value and sets FLAGS seed_zero), CTRL's action
-writes that keep its fields, and CHK_HI's snapshot at the CHK_LO read."""
+writes that keep its fields, CHK_HI's snapshot at the CHK_LO read, and the waits' floors (a
+write below a wait's reset value stores the reset value; wait_halve's reset value a ceiling)."""
 
 import re
 import shutil
@@ -26,6 +27,12 @@ ACTION_ON_ONES = {"CTRL"}
 # registers that refuse a write of zero: they keep what the write of all ones left
 ZERO_REFUSED = {"SEED"}
 SEED_ZERO_FLAG = 0x0100         # FLAGS bit 8
+# the waits: (low field, high field) of each register; a write stores each field as
+# max(written, reset), wait_halve (WAIT_LEVEL's high byte) as min(written, reset)
+WAIT_FIELDS = {"WAIT_CODE": (("wait_code", max), ("wait_z", max)),
+               "WAIT_SENSE": (("wait_sel", max), ("wait_swap", max)),
+               "WAIT_LEVEL": (("wait_level", max), ("wait_halve", min))}
+WAIT_WORDS = {"WAIT_BIAS", "WAIT_WAKE"}          # one 16-bit field, max(written, reset)
 
 
 def register_map():
@@ -54,6 +61,9 @@ def reads(tmp_path_factory):
                          line)
         if m:
             found.setdefault(m.group(1), []).append((int(m.group(2), 16), int(m.group(3), 16)))
+        m = re.fullmatch(r"clamp ([0-9a-f]{2}) ([0-9a-f]{4}) ([0-9a-f]{4})", line)
+        if m:
+            found.setdefault("clamp", []).append(tuple(int(g, 16) for g in m.groups()))
         m = re.fullmatch(r"pulse (\w+) (\d+)", line)
         if m:
             found[m.group(1)] = int(m.group(2))
@@ -88,6 +98,27 @@ def test_reset_values_match_the_map(reads):
             assert got[addr] == 0, f"unused address {addr:#x}"
 
 
+def clamped(name, reset, written):
+    """What a wait register stores of a write (None: not a wait register)."""
+    if name in WAIT_WORDS:
+        return max(written, reset)
+    if name not in WAIT_FIELDS:
+        return None
+    (_, low), (_, high) = WAIT_FIELDS[name]
+    return high(written >> 8, reset >> 8) << 8 | low(written & 0xFF, reset & 0xFF)
+
+
+def test_clamp_rule_on_known_answers():
+    # the rule itself, on the reset values of the map: 0x1D1C, 0x2E2E, 0x042E
+    assert clamped("WAIT_CODE", 0x1D1C, 0x0101) == 0x1D1C
+    assert clamped("WAIT_CODE", 0x1D1C, 0xFF01) == 0xFF1C
+    assert clamped("WAIT_CODE", 0x1D1C, 0x01FF) == 0x1DFF
+    assert clamped("WAIT_LEVEL", 0x042E, 0xFF01) == 0x042E
+    assert clamped("WAIT_LEVEL", 0x042E, 0x01FF) == 0x01FF
+    assert clamped("WAIT_BIAS", 0x0040, 0x0001) == 0x0040
+    assert clamped("TO_ZCAL", 0x0800, 0x0001) is None
+
+
 def test_writes_of_ones_and_zeros(reads):
     table = register_map()
     ones, zeros = dict(reads["ones"]), dict(reads["zeros"])
@@ -105,6 +136,11 @@ def test_writes_of_ones_and_zeros(reads):
             if name in ACTION_ON_ONES:                  # kept its reset value
                 assert ones[addr] == table[addr][2], name
                 assert zeros[addr] == 0, name
+                continue
+            kept = clamped(name, table[addr][2], 0xFFFF)
+            if kept is not None:                        # a wait: its floor, its ceiling
+                assert ones[addr] == kept, name
+                assert zeros[addr] == clamped(name, table[addr][2], 0x0000), name
                 continue
             assert ones[addr] == WRITE_MASK.get(name, 0xFFFF) | driven, name
             if name in ZERO_REFUSED:
@@ -172,3 +208,29 @@ def test_swap_tolerances_reset_values():
     regs = (REPO / "rtl" / "tl_regs.sv").read_text()
     assert "localparam [7:0] TOL_Z  = 8'd18;" in regs
     assert "localparam [7:0] TOL_MC = 8'd32;" in regs and "TOL_LC = 8'd32;" in regs
+
+
+def test_waits_are_floors_and_wait_halve_a_ceiling(reads):
+    """tb_regs's clamp steps: each wait written below its reset value reads the reset value,
+    above it as written; wait_halve above its reset value reads the reset value, below it as
+    written; both orders of the two fields of one word (0x0101, 0xFF01, 0x01FF)."""
+    table = {addr: (name, reset) for addr, (name, _, reset) in register_map().items()}
+    steps = reads["clamp"]
+    assert len(steps) == 16
+    assert {table[a][0] for a, _, _ in steps} == set(WAIT_FIELDS) | WAIT_WORDS
+    for addr, written, got in steps:
+        name, reset = table[addr]
+        assert got == clamped(name, reset, written), (name, hex(written), hex(got))
+    # the known answers of the list, as the header's reset values give them
+    by_write = {(a, w): g for a, w, g in steps}
+    assert by_write[(0x0B, 0x0101)] == 0x1D1C and by_write[(0x0B, 0xFF01)] == 0xFF1C
+    assert by_write[(0x0B, 0x01FF)] == 0x1DFF and by_write[(0x0B, 0x1C1B)] == 0x1D1C
+    assert by_write[(0x15, 0x0101)] == 0x2E2E and by_write[(0x15, 0x2D2F)] == 0x2E2F
+    assert by_write[(0x16, 0x0001)] == 0x002E and by_write[(0x16, 0xFF01)] == 0x042E
+    assert by_write[(0x16, 0x01FF)] == 0x01FF and by_write[(0x16, 0x052F)] == 0x042F
+    assert by_write[(0x0C, 0x0001)] == 0x0040 and by_write[(0x0D, 0x001B)] == 0x001C
+
+
+def test_header_says_the_waits_are_floors():
+    text = (REPO / "rtl" / "tl_regs.sv").read_text()
+    assert "floors" in text and "short_waits" in text

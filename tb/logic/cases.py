@@ -68,13 +68,18 @@ the ladder's tap-pair targets: mc at level 1, lc at level 0 with mc tracking it 
 |                    |      |                                         | to_zcal and swap_z only                   |
 | sleep_in_safe      | tt   | stuck at 0, then CTRL.sleep 1 in safe,  | sleep high in safe, state kept; low again |
 |                    |      | then 0                                  | when CTRL.sleep is cleared                |
-| short_waits        | tt   | comparison waits 1 cycle (WAIT_CODE,    | the plant's settling makes early          |
-|                    |      | WAIT_SENSE, WAIT_LEVEL; below settles)  | comparisons wrong, as the waits must stop:|
-|                    |      |                                         | zcal's swapped results disagree beyond    |
-|                    |      |                                         | SWAP_TOL until TO_ZCAL: safe, flags       |
-|                    |      |                                         | to_zcal and swap_z only (before the swap  |
-|                    |      |                                         | tolerance it reached data with a wrong    |
-|                    |      |                                         | code: docs/failures.md)                   |
+| short_waits        | tt   | WAIT_CODE 0x0101, WAIT_SENSE 0x0101,    | the waits are floors (tl_regs): WAIT_CODE |
+|                    |      | WAIT_LEVEL 0x0001 written (waits of 1   | and WAIT_SENSE read back their reset      |
+|                    |      | cycle, no halving; below the settles),  | values 0x1D1C, 0x2E2E, WAIT_LEVEL 0x002E  |
+|                    |      | then read back                          | (wait_level's 46; wait_halve 0 as written,|
+|                    |      |                                         | below its ceiling 4); the training is the |
+|                    |      |                                         | cold one: data, no flag, codes            |
+|                    |      |                                         | within 1, tc = 10, its 50 comparisons,    |
+|                    |      |                                         | none sooner than SHORTEST_COMPARISON (17) |
+|                    |      |                                         | cycles after the one before (a wait taken |
+|                    |      |                                         | as written would spoil the trim silently: |
+|                    |      |                                         | the swap tolerance does not always catch  |
+|                    |      |                                         | the stale reads; docs/failures.md, CLAMP) |
 | prbs_loopback      | tt   | train, then 40 data words looped back   | as cold_tt, and the checker (CHK_LO, HI)  |
 |                    |      | into the checker, bit 70 of word 10     | counts 5: the bit itself and the four     |
 |                    |      | flipped                                 | predictions that use it (1, 2, 12 and 13  |
@@ -179,6 +184,13 @@ WAIT_SETTLES = {"wait_code": ("code_settle_ns",), "wait_z": ("z_settle_ns",),
 A_WAIT_CODE = 0x0B
 A_WAIT_SENSE = 0x15
 A_WAIT_LEVEL = 0x16
+# short_waits: what it writes, and what the registers must read back (the waits are floors at
+# their reset values, wait_halve's reset value 4 a ceiling; tl_regs): every wait at its reset
+# value, and wait_halve 0 as written (no halving: the code waits only longer)
+SHORT_WAITS_WRITES = ((A_WAIT_CODE, 0x0101), (A_WAIT_SENSE, 0x0101), (A_WAIT_LEVEL, 0x0001))
+SHORT_WAITS_READS = ((A_WAIT_CODE, 0x1D1C), (A_WAIT_SENSE, 0x2E2E), (A_WAIT_LEVEL, 0x002E))
+SHORTEST_COMPARISON = 17        # cycles: the shortest comparison at the reset waits (a step of
+                                # one code, four halvings: 28 - 16 = 12, plus 5; tl_regs)
 TO_ZCAL_DEFAULT = 0x0800        # tl_regs TO_ZCAL reset value (cycles)
 TO_LTRIM_DEFAULT = 0x2000       # tl_regs TO_LTRIM reset value (cycles)
 LONG_MAX_CYCLES = 12000         # budget of the cases that run to TO_LTRIM (entry ~650 + 8192)
@@ -260,8 +272,8 @@ CASES = (
     Case("no_decision", "tt", "no_decision", fault="no_decision"),
     Case("inconsistent_swap", "tt", "swap", offset_v=SWAP_OFFSET_V),
     Case("sleep_in_safe", "tt", "safe_sleep", fault="stuck0"),
-    Case("short_waits", "tt", "short_waits",
-         register_writes=((A_WAIT_CODE, 0x0101), (A_WAIT_SENSE, 0x0101), (A_WAIT_LEVEL, 0x0001))),
+    Case("short_waits", "tt", "short_waits", register_writes=SHORT_WAITS_WRITES,
+         register_reads=tuple(a for a, _ in SHORT_WAITS_WRITES)),
     Case("prbs_loopback", "tt", "prbs"),
     Case("seed_register", "tt", "seed",
          register_writes=((A_SEED, CASE_SEED), (A_SEED, 0)), register_reads=(A_SEED, A_FLAGS)),
@@ -272,12 +284,11 @@ CASES = (
 
 # the kinds that train to data first and are judged as a cold training
 TRAINED_KINDS = ("cold", "wake", "wake_stream", "wake_planes", "prbs", "seed", "dead_link", "torn",
-                 "restart")
+                 "restart", "short_waits")
 WAKE_KINDS = ("wake", "wake_stream", "wake_planes", "wake_timeout")
 # the kinds that stop in the safe state on a zcal time-out, and the flags they must show
 ZCAL_STOPS = {"stuck": ("to_zcal", "swap_z"), "safe_sleep": ("to_zcal", "swap_z"),
-              "no_decision": ("to_zcal", "no_dec"), "swap": ("to_zcal", "swap_z"),
-              "short_waits": ("to_zcal", "swap_z")}
+              "no_decision": ("to_zcal", "no_dec"), "swap": ("to_zcal", "swap_z")}
 
 
 @dataclass(frozen=True)
@@ -511,6 +522,15 @@ def check(case, result, ideal, max_cycles, levels=None):
         expect(result.prbs_errors == 0, f"checker counted {result.prbs_errors} errors, expected 0")
         expect(result.status is not None and result.status & STATUS_CHK_SEEDED,
                f"STATUS {result.status}: the checker is not seeded")
+    if case.kind == "short_waits":
+        expect(tuple(result.register_reads or ()) == SHORT_WAITS_READS,
+               f"reads after the writes {result.register_reads}: expected "
+               f"{SHORT_WAITS_READS} (the waits' floors; wait_halve 0 below its ceiling)")
+        cycles = [r.cycle for r in result.trace]
+        gaps = [b - a for a, b in zip(cycles, cycles[1:])]
+        expect(bool(gaps) and min(gaps) >= SHORTEST_COMPARISON,
+               f"a comparison {min(gaps) if gaps else None} cycles after the one before, "
+               f"expected at least {SHORTEST_COMPARISON} (the reset waits)")
     if case.kind == "dead_link":
         st = result.status_loop
         expect(result.prbs_errors == 0,

@@ -6,6 +6,8 @@
 //   | seed ADDR VALUE (reads of FLAGS and SEED in the order of the steps below)
 //   | seed_port VALUE (tl_regs' seed output) | ctrl ADDR VALUE (CTRL after action writes)
 //   | chk ADDR VALUE (CHK_LO, CHK_HI reads around a change of the count)
+//   | clamp ADDR WRITTEN VALUE (the waits' floors and wait_halve's ceiling: each write to
+//     WAIT_CODE, WAIT_SENSE, WAIT_LEVEL, WAIT_BIAS, WAIT_WAKE of the list below, then its read)
 // (ADDR and VALUE in hex). Status inputs are fixed: state 5, trained 1, chk_seeded 1,
 // chk_lock 1, chk_dead 0, z 0x15, mc 0x2A, lc 0x15, tc 9; chk_errors 0x12345678 until the
 // chk step changes it.
@@ -74,6 +76,29 @@ module tb_regs;
         end
     endtask
 
+    // the waits' clamp: each field below, at and above its floor (wait_halve below and above
+    // its ceiling), in both orders of the two fields of one word
+    localparam integer N_CLAMP = 16;
+    reg [20:0] clamp_list [0:N_CLAMP-1];    // {addr, written}
+    initial begin
+        clamp_list[0]  = {5'h0B, 16'h0101};  // code 1, z 1: both below (28, 29)
+        clamp_list[1]  = {5'h0B, 16'hFF01};  // z above, code below
+        clamp_list[2]  = {5'h0B, 16'h01FF};  // code above, z below
+        clamp_list[3]  = {5'h0B, 16'h1E1D};  // code 29, z 30: one above each floor
+        clamp_list[4]  = {5'h0B, 16'h1C1B};  // code 27, z 28: one below each floor
+        clamp_list[5]  = {5'h15, 16'h0101};  // sel 1, swap 1: both below (46, 46)
+        clamp_list[6]  = {5'h15, 16'hFF01};
+        clamp_list[7]  = {5'h15, 16'h01FF};
+        clamp_list[8]  = {5'h15, 16'h2D2F};  // sel 47 above, swap 45 below
+        clamp_list[9]  = {5'h16, 16'h0001};  // level 1 below (46), halve 0 below its ceiling 4
+        clamp_list[10] = {5'h16, 16'hFF01};  // halve 255 above its ceiling, level below
+        clamp_list[11] = {5'h16, 16'h01FF};  // level above, halve 1 below the ceiling
+        clamp_list[12] = {5'h16, 16'h052F};  // level 47 above, halve 5 one above the ceiling
+        clamp_list[13] = {5'h0C, 16'h0001};  // wait_bias 1 below (64)
+        clamp_list[14] = {5'h0C, 16'h0041};  // 65, one above
+        clamp_list[15] = {5'h0D, 16'h001B};  // wait_wake 27, one below (28)
+    end
+
     integer a;
     initial begin
         #1 rst_n = 1'b0;
@@ -136,6 +161,12 @@ module tb_regs;
         read_print("chk", 5'h13);                   // 0001
         read_print("chk", 5'h14);                   // abcd
         chk_errors = 32'h1234_5678;
+        // the waits' clamp (the list above): write, then read back
+        for (a = 0; a < N_CLAMP; a = a + 1) begin
+            access(1'b1, clamp_list[a][20:16], clamp_list[a][15:0]);
+            access(1'b0, clamp_list[a][20:16], 16'd0);
+            $display("clamp %02h %04h %04h", clamp_list[a][20:16], clamp_list[a][15:0], bus_rdata);
+        end
         // one-cycle pulses: one write of 0x30 to CTRL gives one restart and one chk_clr
         restarts = 0; clears = 0;
         access(1'b1, 5'h00, 16'h0030);

@@ -197,6 +197,10 @@ characterisation (the plant files' `code_settle_ns`, `z_settle_ns`, `sense_settl
 with the select held (sense_follow bench), which the plant files do not carry and which is
 far longer than `code_settle_ns` (the output stage alone). tl_regs's header gives each default
 and its figures.
+The defaults are also floors: a register write may lengthen a wait but never shorten it below
+its default (a write below stores the default; the halving's default is a ceiling), because a
+comparison made before its input settles can train silently to a wrong code that the swapped
+pairs do not catch (the logic bench's case short_waits, tl_regs's header).
 
 **Sequence (tl_seq).** Reset -> bias settle -> zcal -> level trim -> tap code from its register
 -> data. Each step has a time-out that sets its flag in tl_regs and stops in a safe state

@@ -1195,3 +1195,18 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   plant's pad_p and pad_n curves both; the model bench at tt on 47b638a: training reached data
   in 3049 cycles (codes z 15, mc 31, lc 32), pads' differential at the reference codes -449.19,
   -150.39, +150.39, +449.19 mV against the ladder's targets -449.95, -150.01, +150.01, +449.95 mV.
+
+## CLAMP: too-short waits trained silently to wrong codes
+- Seen: the logic bench (signoff sim signoff/trimlevel.toml logic, tt, working tree of 5185821
+  with the model bench's new plant files) failed 1 of 30 cases, short_waits (WAIT_CODE 0x0101,
+  WAIT_SENSE 0x0101, WAIT_LEVEL 0x0001): with the differential tx_sense's sense_settle_ns of
+  154.5 ns at tt (282 ns before), the training reached data with z 2, mc 0, lc 1 and no flag,
+  where the case expected a stop in safe with to_zcal and swap_z.
+- Cause: a comparison made before its input settles reads a stale value; the two swapped zcal
+  searches' stale comparisons happened to agree, so the swap tolerance did not catch them. It
+  never guaranteed that detection: a mis-programmed wait register could spoil the trim silently.
+- Fix: tl_regs keeps the comparison waits at or above their reset values, the characterised
+  minimums (a write stores max(written, reset); wait_halve min(written, reset); WAIT_BIAS and
+  WAIT_WAKE max as well). short_waits now expects the cold training: on the same tree with the
+  fix, z 15, mc 31, lc 32, 50 comparisons at cold_tt's cycles, 1537 cycles, WAIT_CODE 0x1D1C,
+  WAIT_SENSE 0x2E2E, WAIT_LEVEL 0x002E (wait_halve 0 as written); 0 of 30 cases failed.
