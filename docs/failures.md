@@ -1209,3 +1209,19 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   (code), 29 (z), 4 (halving); the cold training 1537 cycles, 9.61 us (test_train on the model
   bench's plant files of 861bf1b). Narrowing only the tap leg's units (w=0.5u l=17.6u, same R
   drawn) was tried and dropped: its gain read 0.092 against 0.100, the flip 39 mV off target.
+
+## CLAMP: too-short waits trained silently to wrong codes
+
+- Seen: the logic bench (signoff sim signoff/trimlevel.toml logic, tt, working tree of 5185821
+  with the model bench's new plant files) failed 1 of 30 cases, short_waits (WAIT_CODE 0x0101,
+  WAIT_SENSE 0x0101, WAIT_LEVEL 0x0001): with the differential tx_sense's sense_settle_ns of
+  154.5 ns at tt (282 ns before), the training reached data with z 2, mc 0, lc 1 and no flag,
+  where the case expected a stop in safe with to_zcal and swap_z.
+- Cause: a comparison made before its input settles reads a stale value; the two swapped zcal
+  searches' stale comparisons happened to agree, so the swap tolerance did not catch them. It
+  never guaranteed that detection: a mis-programmed wait register could spoil the trim silently.
+- Fix: tl_regs keeps the comparison waits at or above their reset values, the characterised
+  minimums (a write stores max(written, reset); wait_halve min(written, reset); WAIT_BIAS and
+  WAIT_WAKE max as well). short_waits now expects the cold training: on the same tree with the
+  fix, z 15, mc 31, lc 32, 50 comparisons at cold_tt's cycles, 1537 cycles, WAIT_CODE 0x1D1C,
+  WAIT_SENSE 0x2E2E, WAIT_LEVEL 0x002E (wait_halve 0 as written); 0 of 30 cases failed.
