@@ -908,14 +908,12 @@ CMP_GAIN_F_HZ = 1e4                  # the preamplifier's differential gain read
 # each corner simulated: (sigma V, the run). A corner not simulated takes the largest of them, a
 # stated assumption.
 CAL_PATH_OFFSET_RUNS = {
-    "tt": (7.03e-3, "blk_calpath (tx_sense, tx_cmp clocked at 80 MHz, tx_ladder), calpath_offset_mv over "
-                    "16 mismatch samples at tt (signoff sim signoff/trimlevel.toml blk_calpath --corner tt "
-                    "--samples 16, working tree of 207e84c; benches/offset_budget.py): sigma 7.03 mV at "
-                    "a - b, 95 % interval 5.20 .. 10.89 mV, -13.44 .. +11.76 mV"),
-    "ss_cold": (6.93e-3, "blk_calpath (tx_sense, tx_cmp clocked at 80 MHz, tx_ladder), calpath_offset_mv "
-                         "over 16 mismatch samples at ss_cold (signoff sim signoff/trimlevel.toml blk_calpath "
-                         "--corner ss_cold --samples 16, working tree of 5334a28; benches/offset_budget.py): "
-                         "sigma 6.93 mV at a - b, 95 % interval 5.12 .. 10.73 mV, -13.95 .. +12.19 mV"),
+    "tt": (9.54e-3, "blk_calpath (tx_sense's differential read of level 1, tx_cmp clocked at 80 MHz, "
+                    "tx_ladder), calpath_offset_mv over 16 mismatch samples at tt (signoff sim "
+                    "signoff/trimlevel.toml blk_calpath --corner tt --samples 16, working tree of 96db6b2 "
+                    "with tx_sense's 25 kohm divider units, the netlist of 314f92a; benches/offset_budget.py): "
+                    "sigma 9.54 mV referred to the pads' differential, 95 % interval 7.05 .. 14.77 mV, "
+                    "-17.31 .. +23.59 mV"),
 }
 
 

@@ -103,17 +103,17 @@
 //   ss: 2 x 33 / 3.57 = 18.5, tol_z 18 (unchanged).
 //   tol_mc, tol_lc (sel 2 + L, the pads' differential pad_p - pad_n against (t_L - t_(3-L)) /
 //   3, gain 0.3): the offset referred to the pads' differential.
-//     The sigma: 9.58 mV (blk_calpath --corner tt --samples 16, commit f72f87e: the read path of
-//     tx_sense's first cut, 50 kohm divider units, whose units had the area, 35 um^2, of the
-//     present 25 kohm ones; 95 % interval 7.08 .. 14.83 mV), 4 sigma 38.3 mV. Not measured at
-//     ss, ff and ss_cold on the present units (the plant files' cmp_offset_sigma_v says which).
+//     The sigma: 9.54 mV (blk_calpath --corner tt --samples 16, working tree of 96db6b2 with
+//     tx_sense's 25 kohm divider units, the netlist of 314f92a; 95 % interval 7.05 .. 14.77 mV;
+//     9.58 mV on the first cut's 50 kohm units of the same area, f72f87e), 4 sigma 38.2 mV. Not
+//     measured at ss, ff and ss_cold on the present units (the plant files take tt's there).
 //   Code steps at the pads' differential, from the model bench's plant files of commit 861bf1b
 //   (tests/cases/plant_*.json), at the ideal codes of the trim's four searches
 //   (tl.plant.ideal_codes): mc at level 1 2.448 mV ss_cold (2.515 ss, 2.626 tt, 2.761 ff),
 //   about k x 0.1 mA; lc in tl_ltrim's second and fourth searches, mc tracking it, 2.444 mV
 //   ss_cold on average over two codes (2.513 ss, 2.624 tt, 2.760 ff; about k x 2 x 0.05 mA: one
 //   code moves lc alone, the next lc and mc): 2 x 38.3 / 2.448 = 31.3 and 2 x 38.3 / 2.444 =
-//   31.4 codes, rounded up: tol_mc 32, tol_lc 32.
+//   31.4 codes (31.2 and 31.3 with 9.54 mV), rounded up: tol_mc 32, tol_lc 32.
 // A comparator stuck at one output ends a pair 31 (z) or LEVEL_CODE_MAX (mc, lc: 63) codes
 // apart, beyond each.
 //

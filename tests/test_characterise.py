@@ -320,7 +320,7 @@ def test_static_deck_with_the_channel_dc_path_has_no_channel(tmp_path):
 
 def test_cal_path_spread_is_an_assumption_only_away_from_its_corners(monkeypatch):
     from benches import characterise as ch
-    assert ch.cal_path_offset_sigma_v("tt") == pytest.approx(7.03e-3)   # blk_calpath, tt, 16 samples
+    assert ch.cal_path_offset_sigma_v("tt") == pytest.approx(9.54e-3)   # blk_calpath, tt, 16 samples
     for corner in ch.CAL_PATH_OFFSET_RUNS:
         own = ch.cal_path_offset_source(corner)
         assert "blk_calpath" in own and "16 mismatch samples" in own
