@@ -36,34 +36,38 @@
 * Sizes
 *   unit U  rhigh w=4u l=4u, m = 28 in parallel: 1414 ohm / 28 = 50.5 ohm at res_typ (1360 ohm/sq, two
 *           20 ohm heads), so the ladder is 5.05 kohm, 0.49 mA at vcc = 2.5 V (1.2 mW). The current is
-*           set by the loading of tx_sense: its tap leg (R_b 1.5 Mohm to a divider output near 0.77 V,
-*           1.667 Mohm to a third of its side's pad as seen from the tap) draws 0.1 uA (t0) .. 1.0 uA (t3)
-*           while read, two taps at once; at the taps' 0.41 .. 1.25 kohm that shifts them by 0.3 .. 1.0 mV
-*           and the targets by under 0.06 mV (ladder bench below); a ten times weaker ladder would shift
-*           them ten times as far.
+*           set by the loading of tx_sense: its tap leg (R_b 750 kohm to a divider output near 0.77 V,
+*           833.3 kohm to a third of its side's pad as seen from the tap; tx_sense's 25 kohm units) draws
+*           about 0.2 uA (t0) .. 2.0 uA (t3) while read, two taps at once; at the taps' 0.41 .. 1.25 kohm
+*           that shifts them by 0.6 .. 2.1 mV and the targets by at most 0.10 mV (ladder bench below, tt);
+*           a ten times weaker ladder would shift them ten times as far.
 *           Equal units (same w, l, m) keep the ratios exact over the resistor corners (heads included);
 *           28 x 16 um^2 per unit is for matching: the kit's rhigh mismatch (5 % rsh for 1 um^2) is
 *           about 0.24 % a unit, 0.06 % on an 18-unit step (0.26 mV of 450 mV at 2.5 V, 0.09 mV on
 *           level 1's target; arithmetic).
 *   wire loads  cparasitic 5 fF on each tap (about 50 um of wire to tx_sense).
 *
-* Figures (ladder bench: signoff sim signoff/trimlevel.toml blk_ladder --corner C, ladder.sp of commit
-*   5be78aa (the circuit of f72f87e); drops below vcc open / while read through tx_sense's tap leg,
-*   1.667 Mohm to a third of its side's pad; targets (t_L - t_(3-L)) / 3 while read; IM, IL what the trim
+* Figures (ladder bench: signoff sim signoff/trimlevel.toml blk_ladder --corner C; drops below vcc open /
+*   while read through tx_sense's tap leg; targets (t_L - t_(3-L)) / 3 while read; IM, IL what the trim
 *   gives at a 100 ohm far end with ideal 50 ohm terminations, k 25 ohm)
-*   tt      (2.5 V, 27 C):    1575.0 1125.0 675.0 225.0 mV / 1575.3 1126.0 676.0 225.4 mV; targets
-*                             -449.95, -150.01, +150.01, +449.95 mV (open -450, -150, +150, +450);
-*                             ratio 2.9995, RLM 0.9997; IM 12.00 mA, IL 6.00 mA; 490 uA
-*   ss_cold (2.375 V, -20 C): 1496.2 1068.8 641.3 213.8 mV / 1496.6 1070.1 642.6 214.3 mV; targets
-*                             -427.44, -142.51 mV (open -427.5, -142.5); ratio 2.9993, RLM 0.9997;
-*                             IM 11.40 mA, IL 5.70 mA; 337 uA
-*   ss      (2.375 V, 100 C): as ss_cold open / 1496.5 1069.8 642.3 214.2 mV; targets -427.45, -142.51 mV;
-*                             ratio 2.9995; 444 uA
-*   ff      (2.625 V, -20 C): 1653.8 1181.2 708.8 236.3 mV / 1654.0 1182.2 709.6 236.6 mV; targets
-*                             -472.46, -157.51 mV (open -472.5, -157.5); ratio 2.9996, RLM 0.9998;
-*                             IM 12.60 mA, IL 6.30 mA; 611 uA
-*   The targets' ratio holds to 0.03 % at every corner; the scale is 0.06 vcc for level 1 (150 mV at
-*   2.5 V) and follows vcc; the read's loading moves a target by at most 0.06 mV.
+*   tt      (2.5 V, 27 C; working tree of 314f92a, the tap leg 833.3 kohm to a third of its side's pad,
+*                             tx_sense's 25 kohm units): 1575.0 1125.0 675.0 225.0 mV / 1575.6 1127.1
+*                             677.0 225.9 mV; targets -449.90, -150.02, +150.02, +449.90 mV (open -450,
+*                             -150, +150, +450); ratio 2.9990, RLM 0.9995; IM 12.00 mA, IL 6.00 mA; 490 uA
+*   ss_cold, ss and ff: the open drops (ladder.sp of commit 5be78aa, the circuit of f72f87e; they do not
+*                             depend on the load) below; their figures while read are of the first cut's
+*                             1.667 Mohm tap leg (50 kohm units), not re-run with the 833.3 kohm leg
+*   ss_cold (2.375 V, -20 C): 1496.2 1068.8 641.3 213.8 mV open; targets open -427.5, -142.5 mV;
+*                             (first cut, 1.667 Mohm: read 1496.6 1070.1 642.6 214.3 mV; targets
+*                             -427.44, -142.51 mV; ratio 2.9993; IM 11.40 mA, IL 5.70 mA); 337 uA
+*   ss      (2.375 V, 100 C): open as ss_cold; (first cut, 1.667 Mohm: read 1496.5 1069.8 642.3 214.2 mV;
+*                             targets -427.45, -142.51 mV; ratio 2.9995); 444 uA
+*   ff      (2.625 V, -20 C): 1653.8 1181.2 708.8 236.3 mV open; targets open -472.5, -157.5 mV;
+*                             (first cut, 1.667 Mohm: read 1654.0 1182.2 709.6 236.6 mV; targets
+*                             -472.46, -157.51 mV; ratio 2.9996; IM 12.60 mA, IL 6.30 mA); 611 uA
+*   The open targets' ratio is 3 at every corner; the scale is 0.06 vcc for level 1 (150 mV at 2.5 V)
+*   and follows vcc; at tt the read's loading moves a target by at most 0.10 mV (level 0), the ratio
+*   to 2.9990.
 .subckt tx_ladder top bot t0 t1 t2 t3
 * top .. t3: 9 units
 xr000 top n1 bot rhigh w=4u l=4u m=28

@@ -64,11 +64,13 @@
 *   g_b / g_g against g_a / g_g that is the same on both sides does not change sign with swap: it moves
 *   the target itself (see the offset with no mismatch below).
 * Loading of each node read (sense bench, the figures below). Pad legs: (v(h) - v(in)) / 250 kohm,
-*   2.1 .. 3.0 uA, 0.07 .. 0.11 mV across a pad's 37.5 ohm. Tap legs: (v(t) - v(in)) / 750 kohm, 0.1 uA
-*   (t0) .. 1.0 uA (t3), 0.3 .. 1.0 mV at the taps (tx_ladder's 0.41 .. 1.25 kohm source resistance, and
-*   each tap moved by the other read tap's current too); two taps are read at once, and the target
-*   (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench). rep and ext at sel 1: 625 kohm each to vss (375 kohm to in, then R_g),
-*   about 3.5 uA, 6.3 mV at tt; both sides take the same current at balance, so it cancels in rep - ext.
+*   about 4 .. 6 uA, 0.15 .. 0.22 mV across a pad's 37.5 ohm at tt. Tap legs: (v(t) - v(in)) / 750 kohm,
+*   about 0.2 uA (t0) .. 2 uA (t3), 0.6 .. 2.0 mV at the taps at tt (tx_ladder's 0.41 .. 1.25 kohm source
+*   resistance, and each tap moved by the other read tap's current too); two taps are read at once, and
+*   the target (t_L - t_(3-L)) / 3 moves by a third of their shifts' difference (ladder bench: 0.10 mV
+*   at level 0, 0.02 mV at level 1). rep and ext at sel 1: 312.5 kohm each to vss (187.5 kohm to in,
+*   then R_g), about 6.7 uA, 12.8 mV at tt; both sides take the same current at balance, so it cancels
+*   in rep - ext.
 * Sizes
 *   pad and rep / ext switches  sg13_hv_pmos w=2u l=0.45u (as before): gate 0 V, |VGS| = v(pad), 1.5 V or
 *             more; on-resistance a few kohm against the 250 kohm pad leg; the same device on each side.
@@ -94,50 +96,57 @@
 *             NMOS gates besides its latch).
 *   wire loads  cparasitic 10 fF on each bus h_p, h_n, q_p, q_n, 5 fF on in_p, in_n, 2 fF on each g_e.
 *
-* Figures below marked (first cut) are of the 50 kohm units of f72f87e and are not re-run on these;
-* Figures (sense bench, signoff sim signoff/trimlevel.toml blk_sense --corner C, commit f72f87e at tt,
-*   the same circuit and bench at ss_cold and ff (run on 0363839): real
+* Figures (all of the 25 kohm units; the runs named with each; the first cut's figures, 50 kohm units of
+*   f72f87e, are in the commits 5be78aa .. 9a3b24e and no longer apply)
+*   sense bench (signoff sim signoff/trimlevel.toml blk_sense --corner C: at tt and ff on the working
+*   tree of 314f92a, at ss_cold on the working tree of 96db6b2 with these units, the same netlist; real
 *   tx_ladder, tx_zrep at z = 16 with the 2 kohm bench resistor, pad_p and pad_n each through 37.5 ohm and
 *   200 fF at the stage side's common mode 0.82 vcc, tx_cmp as the load with its clock held low)
 *   gains (pads' / taps'; swap 1 gives the same with the sign turned at every corner): sel 3 (level 1)
-*           0.3014 / 0.0998 tt, 0.3012 / 0.0999 ss_cold, 0.3012 / 0.0997 ff; sel 2 (level 0) 0.3016 /
-*           0.1001 tt, 0.3015 / 0.1001 ss_cold, 0.3014 / 0.1001 ff; sel 4, 5 as sel 3, 2; sel 1 0.4014
-*           tt, 0.4012 ss_cold, 0.4012 ff.
+*           0.3028 / 0.0995 tt, 0.3025 / 0.0999 ss_cold, 0.3025 / 0.0994 ff; sel 2 (level 0) 0.3032 /
+*           0.1002 tt, 0.3032 / 0.1002 ss_cold, 0.3028 / 0.1001 ff; sel 4, 5 as sel 3, 2; sel 1 0.4029
+*           tt, 0.4026 ss_cold, 0.4026 ff.
 *   offset with no mismatch, referred to the pads' differential, the same for both swaps: level 1
-*           -1.02 mV tt, -0.67 mV ss_cold, -1.08 mV ff; level 0 -1.94, -1.70, -1.84 mV (levels 2, 3 the
-*           same with the sign turned); sel 1 under 0.01 mV. It is the gains' ratio, taps' over pads',
-*           0.3311 (level 1) and 0.3319 (level 0) at tt against 1/3 (0.3318 / 0.3320 ss_cold, 0.3310 /
-*           0.3320 ff): the targets are read 0.4 .. 0.7 % small in magnitude (-148.98 and -448.06 mV at
-*           tt; the RLM of such levels 0.996 by arithmetic), and the swap does not cancel it (see
-*           Gains). Likely rhigh's dependence on its voltage to the body (the tap legs sit lower than
-*           the pad legs), as in the old divider's 0.4 %; not isolated by a run.
-*   loading while read, tt / ss_cold / ff: level 1 t1 0.99 / 0.94 / 1.05 mV, t2 0.96 / 0.91 / 1.02 mV,
-*           pad_p 0.086 / 0.059 / 0.108 mV, pad_n 0.096 / 0.066 / 0.121 mV; level 0 t0 0.28 / 0.26 /
-*           0.30 mV, t3 0.42 / 0.39 / 0.44 mV, pad_p 0.075 / 0.051 / 0.094 mV, pad_n 0.107 / 0.073 /
-*           0.135 mV; sel 1 rep 6.32 / 4.58 / 7.32 mV, ext 6.35 / 4.30 / 8.04 mV (z = 16 in every
+*           -2.10 mV tt, -1.40 mV ss_cold, -2.22 mV ff; level 0 -3.97, -3.50, -3.75 mV (levels 2, 3 the
+*           same with the sign turned; level 3 at ff +3.70 mV swap 0, +3.75 mV swap 1); sel 1 under
+*           0.02 mV. It is the gains' ratio, taps' over pads', 0.3287 (level 1) and 0.3304 (level 0) at
+*           tt against 1/3 (0.3301 / 0.3306 ss_cold, 0.3286 / 0.3307 ff): the targets are read 0.8 ..
+*           1.5 % small in magnitude (-147.90 and -446.03 mV at tt; the RLM of such levels 0.992 by
+*           arithmetic, against 0.996 with the first cut's 50 kohm units), and the swap does not cancel
+*           it (see Gains). It is about twice the first cut's (-1.02 and -1.94 mV at tt); likely the
+*           switches' on-resistance, a larger share of the halved legs (Sizes); not isolated by a run.
+*   loading while read, tt / ss_cold / ff: level 1 t1 2.02 / 1.91 / 2.14 mV, t2 1.97 / 1.86 / 2.08 mV,
+*           pad_p 0.174 / 0.119 / 0.219 mV, pad_n 0.196 / 0.134 / 0.246 mV; level 0 t0 0.57 / 0.54 /
+*           0.61 mV, t3 0.85 / 0.80 / 0.90 mV, pad_p 0.152 / 0.104 / 0.191 mV, pad_n 0.218 / 0.149 /
+*           0.274 mV; sel 1 rep 12.80 / 9.30 / 14.83 mV, ext 12.87 / 8.74 / 16.28 mV (z = 16 in every
 *           corner, away from the balance code except at tt).
-*   comparator common mode: 0.7715 V at level 1 and level 0, 0.8350 V at sel 1 (tt); 0.7335 / 0.7799 V
-*           ss_cold; 0.8105 / 0.8916 V ff.
+*   comparator common mode: 0.7680 V at level 0, 0.7678 V at level 1, 0.8289 V at sel 1 (tt); 0.7307 /
+*           0.7306 / 0.7754 V ss_cold; 0.8072 / 0.8070 / 0.8853 V ff.
 *   settling within 0.3 mV at the comparator (1 mV of the pads' differential) after the edge, tt /
-*           ss_cold / ff: idle -> sel 3 224 / 305 / 198 ns; swap 0 -> 1 259 / 352 / 227 ns; sel 3 ->
-*           sel 2 with the pads' step to level 0 259 / 353 / 227 ns; swap 1 -> 0 303 / 411 / 266 ns;
-*           sel 2 -> sel 1 276 / 379 / 239 ns. The slowest, 411 ns at ss_cold: the logic's sel and swap
-*           waits need 1.5 x 411 = 617 ns or more (99 cycles at 160 MHz).
+*           ss_cold / ff: idle -> sel 3 100.1 / 136.9 / 90.1 ns; swap 0 -> 1 120.3 / 163.6 / 105.7 ns;
+*           sel 3 -> sel 2 with the pads' step to level 0 121.4 / 164.4 / 106.3 ns; swap 1 -> 0 141.1 /
+*           191.0 / 124.3 ns; sel 2 -> sel 1 128.8 / 176.6 / 111.4 ns. The slowest, 191.0 ns at ss_cold
+*           (swap 1 -> 0): the logic's sel and swap waits need 1.5 x 191.0 = 287 ns or more (46 cycles
+*           at 160 MHz).
 *   following a step of the pads' differential with sel 3 held (sense_follow bench, signoff sim
-*           signoff/trimlevel.toml blk_sense_follow --corner C, commit f72f87e at tt, the same circuit
-*           and bench at ss_cold run on 0363839), tt / ss_cold: 176 / 239 ns (pad_p -146 mV, pad_n
-*           -48.7 mV), 177 / 241 ns (back), 149 / 202 ns (half the step). The slowest, 241 ns at
-*           ss_cold: the logic's code wait needs 1.5 x 241 = 362 ns or more for such a step.
+*           signoff/trimlevel.toml blk_sense_follow --corner C, tt on the working tree of 314f92a,
+*           ss_cold on the working tree of 96db6b2 with these units, the same netlist), tt /
+*           ss_cold: 83.3 / 112.9 ns (pad_p -146 mV, pad_n -48.7 mV), 83.8 / 113.9 ns (back), 70.5 /
+*           95.7 ns (half the step). The slowest, 113.9 ns at ss_cold: the logic's code wait needs
+*           1.5 x 113.9 = 171 ns or more (28 cycles at 160 MHz) for such a step, besides the output
+*           stage's own settle. ff: not run.
 *   the whole read path, tx_cmp clocked at 80 MHz (calpath bench, level 1's read held, the flip point
-*           of d in (pad_p - pad_n) - (t1 - t2) / 3 at the pins; signoff sim signoff/trimlevel.toml
-*           blk_calpath --corner tt, commit f72f87e): with no mismatch +0.99 mV (swap 0) and +1.05 mV
-*           (swap 1): offset 0.03 mV, mean 1.02 mV, the gains' ratio error above. 16 mismatch samples
-*           (the same with --samples 16, commit f72f87e): offset of path and comparator referred to
-*           the pads' differential -17.34 .. +23.50 mV, sigma 9.58 mV (95 % interval 7.08 .. 14.83 mV,
-*           benches/offset_budget.py; 2.9 mV at the comparator), the first four +3.28, +3.19, +0.19,
-*           -1.47 mV; the mean of the swapped pair +0.57 .. +1.70 mV (mean 1.11 mV, sigma 0.35 mV): the
-*           ratio error plus what the swap leaves of the mismatch. ss_cold, ss and ff: not run on this
-*           circuit (no time left in session 25); the spread at those corners is open.
+*           of d in (pad_p - pad_n) - (t1 - t2) / 3 at the pins, swap 0 and 1; offset = half their
+*           difference, mean = their mean): 16 mismatch samples at tt (signoff sim
+*           signoff/trimlevel.toml blk_calpath --corner tt --samples 16, working tree of 96db6b2 with
+*           these units, the netlist of 314f92a): offset of
+*           path and comparator referred to the pads' differential -17.31 .. +23.59 mV, sigma 9.54 mV
+*           (95 % interval 7.05 .. 14.77 mV, benches/offset_budget.py; 2.9 mV at the comparator), the
+*           first four +3.59, +3.19, +0.56, -1.15 mV; the mean of the swapped pair +1.53 .. +2.85 mV
+*           (mean 2.16 mV, sigma 0.37 mV): the gains' ratio error above (2.10 mV at tt) plus what the
+*           swap leaves of the mismatch.
+*           ss_cold, ss and ff with mismatch samples: not run on these units (session 25's time); the
+*           spread at those corners is open.
 *   The figures of the single-ended tx_sense (pad_p against one tap, 0.4 dividers) no longer apply.
 .subckt tx_sense pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)

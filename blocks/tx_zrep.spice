@@ -46,7 +46,10 @@
 * Current: 200 uA in each of rep and ext (ib x 4): the replica then drops about 0.4 V, in the middle of
 *   the 0.225 .. 0.675 V that a pad's termination carries at the trim levels, so the switch sits at the
 *   same small VDS and gate drive (vcc) as at the pads. At balance rep and ext are at the same voltage,
-*   so the sinks' output resistance and tx_sense's divider load (about 2 uA on each side) cancel.
+*   so the sinks' output resistance and tx_sense's divider load cancel: at sel 1 that load is about
+*   312.5 kohm to vss on each side (tx_sense's 25 kohm units: R_a || R_b 187.5 kohm, then R_g 125 kohm),
+*   about 6.7 uA at tt (ext 412.6 mV below vcc, 2.087 V / 312.5 kohm; blk_zrep --corner tt, working
+*   tree of 314f92a with the zrep bench's 312.5 kohm loads).
 * Sizes
 *   xmd, xmr, xme  sg13_hv_nmos (drains at vcc - 0.4 V, beyond an lv device) w=4u l=2u units: diode m=2,
 *          sinks m=8 each (64 um^2 a sink, for matching: their current ratio error is the zcal error).

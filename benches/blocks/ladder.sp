@@ -2,12 +2,13 @@
 *
 * Sources: top on vcc, bot on vss (the supplies, as in the slice).
 * Load: the read of level L (sel 2 + L, swap 0) puts tx_sense's tap leg on two taps at once, t_(3-L) on
-*   the p side (with pad_p) and t_L on the n side (with pad_n). Seen from its tap, a leg is R_b = 1.5 Mohm
-*   to the side's output, whose Thevenin source without R_b is 1 / (g_a + g_g) = 166.7 kohm at a third of
-*   that side's pad (g_a / (g_a + g_g) = 3 / 9): 1.667 Mohm to v(pad) / 3. The pads sit at the stage
+*   the p side (with pad_p) and t_L on the n side (with pad_n). Seen from its tap, a leg is R_b = 750 kohm
+*   (30 of tx_sense's 25 kohm units) to the side's output, whose Thevenin source without R_b is
+*   1 / (g_a + g_g) = R_a || R_g = 83.33 kohm at a third of that side's pad (g_a / (g_a + g_g) = 3 / 9):
+*   833.3 kohm to v(pad) / 3. The pads sit at the stage
 *   side's common mode 0.82 vcc plus and minus half level L's target x_L = -0.18, -0.06, +0.06, +0.18 vcc
 *   (pad_p 0.82 vcc + x_L / 2, pad_n 0.82 vcc - x_L / 2); the tap switch's resistance (a few kohm) is
-*   left out (under 0.3 % of the leg). Taps not read carry 1 Tohm.
+*   left out (under 1 % of the leg). Taps not read carry 1 Tohm.
 * Figures
 *   lad_tK_v          tap tK, unloaded (K = 0..3)
 *   lad_dK_mv         drop of tap tK below vcc, unloaded
@@ -27,7 +28,7 @@
 vcc vcc 0 {vcc}
 vss vss 0 0
 xdut vcc vss t0 t1 t2 t3 tx_ladder
-* the tap legs: 1.667 Mohm to a source at a third of the pad on the leg's side (values set per read)
+* the tap legs: 833.3 kohm to a source at a third of the pad on the leg's side (values set per read)
 vl0 s0 0 0
 vl1 s1 0 0
 vl2 s2 0 0
@@ -76,8 +77,8 @@ foreach lv 0 1 2 3
   let vpp = (0.82*vc + xl/2)/3
   alter vl$lv dc = $&vpn
   alter vl$ms dc = $&vpp
-  alter rl$lv = 1.667e6
-  alter rl$ms = 1.667e6
+  alter rl$lv = 833.33e3
+  alter rl$ms = 833.33e3
   op
   let tmpl = v(t$lv)
   let tmpm = v(t$ms)

@@ -15,8 +15,8 @@
 *            so its model (inductance, substrate and skin branches) is not needed here.
 * Sources
 *   tx_zrep  ib 50 uA with 1 Mohm in parallel (a bench source, as the zrep bench); ext carries the
-*            precision resistor, 2.000 kohm to vcc; rep and ext each 625 kohm to vss (tx_sense's
-*            divider load while sel 1 reads them: R_a || R_b = 375 kohm, then R_g 250 kohm)
+*            precision resistor, 2.000 kohm to vcc; rep and ext each 312.5 kohm to vss (tx_sense's
+*            divider load while sel 1 reads them: R_a || R_b = 187.5 kohm, then R_g 125 kohm)
 *   codes    z0..z4 DC at 0 or vdd through 100 ohm (register outputs), on tx_zrep and tx_drv alike
 *            (the slice's wiring); MSB and LSB DACs at the design code 32, tap DAC at 0; sleep low
 *   bias     tx_bias from a 100 uA bench reference (1 Mohm in parallel), its ib_dm, ib_dl, ib_dt
@@ -59,8 +59,8 @@ rib ibb 0 1meg
 ribw ibb ib 1
 xzrep rep ext z0 z1 z2 z3 z4 ib vcc vdd vss tx_zrep
 rext vcc ext 2000
-rlr rep 0 625k
-rle ext 0 625k
+rlr rep 0 312.5k
+rle ext 0 312.5k
 * ---- bias and DACs (MSB, LSB at 32: bit 5 high; tap at 0)
 iref vdd irefb 100u
 rref vdd irefb 1meg

@@ -4,9 +4,9 @@
 *   are of tx_zrep alone at its nominal current; in the slice tx_bias's ib_zr feeds it); codes z0..z4
 *   DC at 0 or vdd through 100 ohm (register outputs), changed between operating points.
 * Loads: ext carries the precision resistor, 2.000 kohm to vcc (bench side, 0.1 %); rep and ext each carry
-*   625 kohm to vss, tx_sense's divider load while sel 1 reads them (rep on the p side's pad and tap
-*   legs in parallel, R_a || R_b = 375 kohm, then R_g 250 kohm to vss; ext the same on the n side; the
-*   switches' few kohm are under 1 % of it).
+*   312.5 kohm to vss, tx_sense's divider load while sel 1 reads them (rep on the p side's pad and tap
+*   legs in parallel, R_a || R_b = 187.5 kohm, then R_g 125 kohm to vss, tx_sense's 25 kohm units; ext
+*   the same on the n side; the switches' few kohm are under 2 % of it).
 * Figures
 *   zrep_ext_mv       drop of ext below vcc (the current x 2 kohm, plus the divider's share)
 *   zrep_rep_mv_zK    drop of rep below vcc at code K (K = 0..31)
@@ -34,8 +34,8 @@ rz3 z3s z3 100
 rz4 z4s z4 100
 xdut rep ext z0 z1 z2 z3 z4 ib vcc vdd vss tx_zrep
 rext vcc ext 2000
-rlr rep 0 625k
-rle ext 0 625k
+rlr rep 0 312.5k
+rle ext 0 312.5k
 .control
 set noaskquit
 op

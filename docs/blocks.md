@@ -49,9 +49,13 @@ balance leaves the termination short of 50 ohm by about the coil's resistance (t
 Offset; tests/test_zrep_offset.py), 200 uA into it and into the bench's 2 kohm precision resistor (0.1 %, outside the
 IP, at the slice's pin `ext`), four times its `ib` (tx_bias's `ib_zr`, from vcc). All four sit in
 tx_slice; in the lane they are static, as in data (sel 0, swap 0, cmp_clk low). Figures of the blocks (their headers): comparator offset sigma 2.0 mV over 8 samples at tt
-(`blk_cmp`), decision 0.35 ns tt and 0.53 ns ss with the decided gate (0.27 and 0.41 ns before it); the whole read path (tx_sense's summing dividers and
-tx_cmp, the differential read of level 1) 9.58 mV sigma referred to the pads' differential over 16
-samples at tt (95 % interval 7.08 to 14.83 mV; `blk_calpath`, commit f72f87e), of which the swapped
-pair of searches leaves +0.57 to +1.70 mV (the gains' ratio error of about 1 mV, tx_sense's header,
-plus 0.35 mV sigma); ss_cold, ss and ff are not run on this circuit. The plant files'
-`cmp_offset_sigma_v` of the single-ended read (7.03 mV tt, 6.93 mV ss_cold) is of the old circuit.
+(`blk_cmp`), decision 0.35 ns tt and 0.53 ns ss with the decided gate (0.27 and 0.41 ns before it); the whole read path (tx_sense's summing dividers of 25 kohm
+rhigh units and tx_cmp, the differential read of level 1) 9.54 mV sigma referred to the pads'
+differential over 16 samples at tt (95 % interval 7.05 to 14.77 mV; `blk_calpath --samples 16`,
+the netlist of 314f92a), of which the swapped pair of searches leaves +1.53 to +2.85 mV (the
+gains' ratio error of about 2.1 mV, tx_sense's header, plus 0.37 mV sigma); ss_cold, ss and ff
+with mismatch samples are not run on this circuit. tx_sense settles within 1 mV of the pads'
+differential in 191.0 ns at ss_cold after a swap (the slowest select or swap change; 141.1 ns tt,
+124.3 ns ff, `blk_sense`) and follows a step of the pads' differential in 113.9 ns at ss_cold
+(83.8 ns tt, `blk_sense_follow`; both on the netlist of 314f92a). The plant files' `cmp_offset_sigma_v` of the single-ended read
+(7.03 mV tt, 6.93 mV ss_cold) is of the old circuit.

@@ -1149,3 +1149,18 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Fix (f72f87e): each tap switch is a transmission gate, an hv NMOS (w=2u l=0.45u) beside the hv
   PMOS, its gate on the level shifter's other output (vcc when on). The same bench and corner:
   gains 0.3016 / 0.1001 at sel 2 and 0.3014 / 0.0998 at sel 3.
+
+## SENSEFAST: tx_sense's 50 kohm divider units settled too slowly at ss_cold
+
+- Seen (sense bench, `signoff sim signoff/trimlevel.toml blk_sense --corner ss_cold`, the circuit of
+  f72f87e with 50 kohm rhigh units, w=1u l=35.2u): swap 1 -> 0 settled within 1 mV of the pads'
+  differential in 411 ns, sel and swap waits of 617 ns or more (1.5 x), too long for the logic's waits.
+- Cause: each distributed rhigh leg settles with its R times its area's capacitance; the 75 kohm
+  source of each divider output and the 35 um^2 units set it.
+- Fix (314f92a): 25 kohm units at the same area (w=1.41u l=24.9u, the same matching): 191.0 ns at
+  ss_cold (141.1 ns tt, 124.3 ns ff; blk_sense on the netlist of 314f92a), the pads' step 113.9 ns
+  at ss_cold. The price, in the same runs: twice the loading of the nodes read (taps up to 2.1 mV,
+  rep and ext 12.8 mV at tt) and about twice the offset with no mismatch (level 1 -2.10 mV, level 0
+  -3.97 mV at tt against -1.02 and -1.94 mV; the targets read 0.8 .. 1.5 % small, RLM 0.992 by
+  arithmetic); the read path's sigma at tt is unchanged (9.54 mV against 9.58 mV, blk_calpath
+  --samples 16).
