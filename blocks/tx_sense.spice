@@ -145,6 +145,10 @@
 *           first four +3.59, +3.19, +0.56, -1.15 mV; the mean of the swapped pair +1.53 .. +2.85 mV
 *           (mean 2.16 mV, sigma 0.37 mV): the gains' ratio error above (2.10 mV at tt) plus what the
 *           swap leaves of the mismatch.
+*           With no mismatch (the same bench without --samples, working tree of 314f92a; the search's
+*           step 0.0625 mV): tt +2.07 mV (swap 0), +2.13 mV (swap 1), offset 0.03 mV, mean 2.10 mV;
+*           ss_cold +1.44 mV both, offset 0.00 mV, mean 1.44 mV: the gains' ratio error of the sense
+*           bench at level 1 (2.10 mV tt, 1.40 mV ss_cold) with the sign of a flip point.
 *           ss_cold, ss and ff with mismatch samples: not run on these units (session 25's time); the
 *           spread at those corners is open.
 *   The figures of the single-ended tx_sense (pad_p against one tap, 0.4 dividers) no longer apply.
