@@ -16,7 +16,7 @@
 * Sources
 *   tx_zrep  ib 50 uA with 1 Mohm in parallel (a bench source, as the zrep bench); ext carries the
 *            precision resistor, 2.000 kohm to vcc; rep and ext each 312.5 kohm to vss (tx_sense's
-*            divider load while sel 1 reads them: R_a || R_b = 375 kohm, then R_g 250 kohm)
+*            divider load while sel 1 reads them: R_a || R_b = 187.5 kohm, then R_g 125 kohm)
 *   codes    z0..z4 DC at 0 or vdd through 100 ohm (register outputs), on tx_zrep and tx_drv alike
 *            (the slice's wiring); MSB and LSB DACs at the design code 32, tap DAC at 0; sleep low
 *   bias     tx_bias from a 100 uA bench reference (1 Mohm in parallel), its ib_dm, ib_dl, ib_dt

@@ -1196,20 +1196,6 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   in 3049 cycles (codes z 15, mc 31, lc 32), pads' differential at the reference codes -449.19,
   -150.39, +150.39, +449.19 mV against the ladder's targets -449.95, -150.01, +150.01, +449.95 mV.
 
-## S25-INT: the differential read's first divider settled too slowly for the training's 20 us
-
-- Seen: tx_sense's first cut (50 kohm rhigh units, f72f87e) settled within 1 mV of the pads'
-  differential in 411 ns at ss_cold (blk_sense, swap 1 -> 0), so the sel and swap waits needed
-  617 ns (99 cycles); the cold training was 19.06 us at the old 74-cycle waits (logic bench on
-  provisional plant files, commit c09f93f) and would pass the specification's 20 us with them.
-- Cause: a distributed rhigh leg's time constant is its resistance times its area's
-  capacitance; the tap leg (30 units, 1.5 Mohm) was the slowest.
-- Fix (314f92a): units of 25 kohm at the same 35 um^2 (w=1.41u l=24.9u), so the matching is the
-  same: 191 ns at ss_cold (blk_sense --corner ss_cold); waits 46 cycles (sel, swap, level), 28
-  (code), 29 (z), 4 (halving); the cold training 1537 cycles, 9.61 us (test_train on the model
-  bench's plant files of 861bf1b). Narrowing only the tap leg's units (w=0.5u l=17.6u, same R
-  drawn) was tried and dropped: its gain read 0.092 against 0.100, the flip 39 mV off target.
-
 ## CLAMP: too-short waits trained silently to wrong codes
 
 - Seen: the logic bench (signoff sim signoff/trimlevel.toml logic, tt, working tree of 5185821
@@ -1225,3 +1211,23 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   WAIT_WAKE max as well). short_waits now expects the cold training: on the same tree with the
   fix, z 15, mc 31, lc 32, 50 comparisons at cold_tt's cycles, 1537 cycles, WAIT_CODE 0x1D1C,
   WAIT_SENSE 0x2E2E, WAIT_LEVEL 0x002E (wait_halve 0 as written); 0 of 30 cases failed.
+
+## SENSEFAST: tx_sense's 50 kohm divider units settled too slowly at ss_cold
+
+- Seen (sense bench, `signoff sim signoff/trimlevel.toml blk_sense --corner ss_cold`, the circuit of
+  f72f87e with 50 kohm rhigh units, w=1u l=35.2u): swap 1 -> 0 settled within 1 mV of the pads'
+  differential in 411 ns, sel and swap waits of 617 ns or more (1.5 x), too long for the logic's waits.
+- Cause: each distributed rhigh leg settles with its R times its area's capacitance; the 75 kohm
+  source of each divider output and the 35 um^2 units set it.
+- Fix (314f92a): 25 kohm units at the same area (w=1.41u l=24.9u, the same matching): 191.0 ns at
+  ss_cold (141.1 ns tt, 124.3 ns ff; blk_sense on the netlist of 314f92a), the pads' step 113.9 ns
+  at ss_cold. The price, in the same runs: twice the loading of the nodes read (taps up to 2.1 mV,
+  rep and ext 12.8 mV at tt) and about twice the offset with no mismatch (level 1 -2.10 mV, level 0
+  -3.97 mV at tt against -1.02 and -1.94 mV; the targets read 0.8 .. 1.5 % small, RLM 0.992 by
+  arithmetic); the read path's sigma at tt is unchanged (9.54 mV against 9.58 mV, blk_calpath
+  --samples 16).
+- With them the logic's waits are 46 cycles (sel, swap, level), 28 (code), 29 (z), 4 (halving),
+  and the cold training 1537 cycles, 9.61 us (model bench at every corner, bf3b6c9), against
+  19.06 us at the old 74-cycle waits, which the 50 kohm units would have had to raise to 99.
+  Narrowing the tap leg's units alone (w=0.5u l=17.6u, the same R drawn) was tried and dropped:
+  blk_sense at ss_cold read its gain 0.092 against 0.100, the flip 39 mV off the target.
