@@ -42,7 +42,7 @@
 *   enable drives two).
 *   Idle (sel 0, 6, 7): every switch is off and both ground legs pull in_p and in_n to vss, one node.
 *
-* Why a differential read (failure note S24-RFAR; issue 21, section 1). With S = IM + IL, D = IM - IL and
+* Why a differential read (failure note S24-RFAR). With S = IM + IL, D = IM - IL and
 *   s_L = S, D, -D, -S for L = 0..3, pad_p drops below vcc by R_t S / 2 + k s_L / 2 and pad_n by
 *   R_t S / 2 - k s_L / 2, R_t the 50 ohm termination and k = R_t R' / (2 R_t + R'), R' the far end plus
 *   both coils. A read of pad_p alone against fixed taps sets R_t S and k D, so S / D = 6 k / R_t follows
