@@ -1231,3 +1231,15 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   19.06 us at the old 74-cycle waits, which the 50 kohm units would have had to raise to 99.
   Narrowing the tap leg's units alone (w=0.5u l=17.6u, the same R drawn) was tried and dropped:
   blk_sense at ss_cold read its gain 0.092 against 0.100, the flip 39 mV off the target.
+
+## S25-FAULT: the model's circuit fault trained around
+
+- Seen: with the planted bug of bit 5 of tx_idac weighing 8 units in place of 32 (the fault
+  that must move a row of the model), the model bench at tt (a patched copy of 9d2fe76's tree)
+  trained to data in 1537 cycles, codes z 15, mc 55, lc 55, row training met at 9.606 us.
+- Cause: the fault's premise, codes of 45 to 49 needed, was the design's of an earlier ladder;
+  the trim now needs 27 to 37, and above code 32 the faulty DAC still gives 8 + 0 .. 31 units,
+  so the successive approximation finds 55 (31 units): a weight slip of the MSB is trimmed around.
+- Fix: the fault is a slip the trim cannot trim around: tx_idac's reference diode mp0 given 64
+  units in place of 16 (tests/faults/circuit_idac_ref_count.patch), every DAC at a quarter
+  scale, 15.75 units at code 63 against 27 to 37 needed.
