@@ -1235,7 +1235,7 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 ## S25-FAULT: the model's circuit fault trained around
 
 - Seen: with the planted bug of bit 5 of tx_idac weighing 8 units in place of 32 (the fault
-  that must move a row of the model), the model bench at tt (a patched copy of 9d2fe76's tree)
+  that must move a row of the model), the model bench at tt (a patched copy of 366a414's tree)
   trained to data in 1537 cycles, codes z 15, mc 55, lc 55, row training met at 9.606 us.
 - Cause: the fault's premise, codes of 45 to 49 needed, was the design's of an earlier ladder;
   the trim now needs 27 to 37, and above code 32 the faulty DAC still gives 8 + 0 .. 31 units,
