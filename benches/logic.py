@@ -40,7 +40,7 @@ from tb.logic import cases
 from tl.train import RTL_SOURCES, SimulationError
 
 RESET_BENCH = ROOT / "tb" / "reset" / "tb_reset.sv"
-RESET_CYCLES = 12000             # the most cycles of the walk (it ends after about 4900)
+RESET_CYCLES = 12000             # the most cycles of the walk (it ends after about 3900: 3937 cycles with the waits of tl_regs at reset)
 RESET_STATES = 9                # IDLE, BIAS, ZCAL, LTRIM, TAP, DATA, SLEEP, WAKE, SAFE
 
 

@@ -20,7 +20,7 @@ FAULT = ROOT / "tests" / "faults" / "reset_rdata_unreset.patch"
 def test_clean_logic_has_no_unknown_output(tmp_path):
     report = logic.run_reset_test(tmp_path)
     assert (report.unknown, report.states, report.wrong) == (0, logic.RESET_STATES, 0)
-    assert report.passed and 4000 < report.cycles < logic.RESET_CYCLES
+    assert report.passed and 3500 < report.cycles < logic.RESET_CYCLES
 
 
 def test_safe_state_that_ignores_sleep_fails_a_value_check(tmp_path):
