@@ -101,6 +101,17 @@ module tl_cmpctl #(
     reg [1:0] level_q;
     reg [8:0] age_code, age_z, age_sel, age_swap, age_level;
     reg [8:0] need_code, need_z;        // waits of the last code and z steps (cycles)
+    // Timing (the flow's slow corner): a code step's wait is taken in two cycles. At the change
+    // the two steps' sizes and the earlier step's remaining wait are registered (step_mc_q,
+    // step_lc_q, left_q; pend set); the next cycle picks need_code from them. pend holds
+    // `settled` low for that cycle, and every code wait is 12 cycles or more, so no comparison
+    // starts sooner than before: the waits and the cycle counts are those of the one-cycle
+    // form. (In one cycle, tl_ltrim's trial, its mc tracking and the step's sum, thresholds and
+    // pick missed setup by 0.12 ns at the slow corner: flow bench of the clean-clone run of
+    // ffbc1a8.)
+    reg [5:0] step_mc_q, step_lc_q;     // the last code change's step sizes
+    reg [8:0] left_q;                   // the wait left of the step before it, at the change
+    reg       pend;                     // need_code is taken at the next edge
     reg       high;                     // cmp_clk is high: a comparison under way
     reg [3:0] cnt;
 
@@ -139,6 +150,10 @@ module tl_cmpctl #(
         end
     endfunction
 
+    function automatic [8:0] longer(input [8:0] fresh, input [8:0] left);
+        longer = (left > fresh) ? left : fresh;
+    endfunction
+
     // the step picks by its halvings below 16 codes (0 for 16 or more, 4 for one code), from
     // the thresholds it reaches (step >= 16, 8, 4, 2)
     function automatic [8:0] step_need(input ge16, input ge8, input ge4, input ge2,
@@ -149,31 +164,38 @@ module tl_cmpctl #(
 
     wire [5:0] step_mc  = distance(mc, mc_q);
     wire [5:0] step_lc  = distance(lc, lc_q);
+    // the wait the pending step leaves at the change (for a change that follows at once)
     // the LSB pair carries half the MSB pair's current: an lc step moves a pad half as far as
     // the same mc step, so it counts as half as many codes. The DAC step is the sum of the
     // two: tl_ltrim's lc search steps mc by half the lc step in the same direction (mc
     // tracking lc), and the pads then move by both (at level 0, S = IM + IL), so the larger
     // alone would take one halving too many; the sum is never below the pads' step.
-    wire [5:0] lc_half  = {1'b0, step_lc[5:1]};
-    wire [6:0] step_dac = {1'b0, step_mc} + {1'b0, lc_half};
+    wire [5:0] lc_half  = {1'b0, step_lc_q[5:1]};
+    wire [6:0] step_dac = {1'b0, step_mc_q} + {1'b0, lc_half};
     wire       dac_ge16 = (step_dac >= 7'd16);
     wire       dac_ge8  = (step_dac >= 7'd8);
     wire       dac_ge4  = (step_dac >= 7'd4);
     wire       dac_ge2  = (step_dac >= 7'd2);
     wire [5:0] step_z   = distance({1'b0, z}, {1'b0, z_q});
 
-    wire [8:0] code_n0 = keep_longer(less_halves(wait_code, 3'd0), need_code, age_code);
-    wire [8:0] code_n1 = keep_longer(less_halves(wait_code, 3'd1), need_code, age_code);
-    wire [8:0] code_n2 = keep_longer(less_halves(wait_code, 3'd2), need_code, age_code);
-    wire [8:0] code_n3 = keep_longer(less_halves(wait_code, 3'd3), need_code, age_code);
-    wire [8:0] code_n4 = keep_longer(less_halves(wait_code, 3'd4), need_code, age_code);
+    wire [8:0] code_n0 = longer(less_halves(wait_code, 3'd0), left_q);
+    wire [8:0] code_n1 = longer(less_halves(wait_code, 3'd1), left_q);
+    wire [8:0] code_n2 = longer(less_halves(wait_code, 3'd2), left_q);
+    wire [8:0] code_n3 = longer(less_halves(wait_code, 3'd3), left_q);
+    wire [8:0] code_n4 = longer(less_halves(wait_code, 3'd4), left_q);
+    wire [8:0] need_pick = step_need(dac_ge16, dac_ge8, dac_ge4, dac_ge2,
+                                     code_n0, code_n1, code_n2, code_n3, code_n4);
+    // what is left of the wait at a change: of the step pending (its wait is need_pick, from
+    // its change one cycle ago) or of the last step taken
+    wire [8:0] left_now  = pend ? ((need_pick > 9'd1) ? need_pick - 9'd1 : 9'd0)
+                                : ((need_code > age_code) ? need_code - age_code : 9'd0);
     wire [8:0] z_n0    = keep_longer(less_halves(wait_z, 3'd0), need_z, age_z);
     wire [8:0] z_n1    = keep_longer(less_halves(wait_z, 3'd1), need_z, age_z);
     wire [8:0] z_n2    = keep_longer(less_halves(wait_z, 3'd2), need_z, age_z);
     wire [8:0] z_n3    = keep_longer(less_halves(wait_z, 3'd3), need_z, age_z);
     wire [8:0] z_n4    = keep_longer(less_halves(wait_z, 3'd4), need_z, age_z);
 
-    wire settled = !chg_code && !chg_z && !chg_sel && !chg_swap && !chg_level &&
+    wire settled = !chg_code && !pend && !chg_z && !chg_sel && !chg_swap && !chg_level &&
                    (age_code >= need_code) && (age_z >= need_z) &&
                    (age_sel >= {1'b0, wait_sel}) && (age_swap >= {1'b0, wait_swap}) &&
                    (age_level >= need_level);
@@ -197,6 +219,10 @@ module tl_cmpctl #(
             age_level <= 9'd0;
             need_code <= 9'd0;
             need_z    <= 9'd0;
+            step_mc_q <= 6'd0;
+            step_lc_q <= 6'd0;
+            left_q    <= 9'd0;
+            pend      <= 1'b0;
             high      <= 1'b0;
             cnt       <= 4'd0;
             cmp_clk   <= 1'b0;
@@ -215,8 +241,15 @@ module tl_cmpctl #(
             age_sel   <= aged(chg_sel, age_sel);
             age_swap  <= aged(chg_swap, age_swap);
             age_level <= aged(chg_level, age_level);
-            if (chg_code) need_code <= step_need(dac_ge16, dac_ge8, dac_ge4, dac_ge2,
-                                                 code_n0, code_n1, code_n2, code_n3, code_n4);
+            if (chg_code) begin
+                step_mc_q <= step_mc;
+                step_lc_q <= step_lc;
+                left_q    <= left_now;
+                pend      <= 1'b1;
+            end else if (pend) begin
+                need_code <= need_pick;
+                pend      <= 1'b0;
+            end
             if (chg_z)    need_z    <= step_need(step_z >= 6'd16, step_z >= 6'd8,
                                                  step_z >= 6'd4, step_z >= 6'd2,
                                                  z_n0, z_n1, z_n2, z_n3, z_n4);

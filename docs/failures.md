@@ -1243,3 +1243,15 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Fix: the fault is a slip the trim cannot trim around: tx_idac's reference diode mp0 given 64
   units in place of 16 (tests/faults/circuit_idac_ref_count.patch), every DAC at a quarter
   scale, 15.75 units at code 63 against 27 to 37 needed.
+
+## S25-TIMING: the lc search's tracking put the code wait over a cycle at the slow corner
+
+- Seen: the flow bench in the clean-clone CI run of ffbc1a8: setup slack -0.1212 ns at the slow
+  corner (row flow_setup, min 0), the path from tl_ltrim's base through its trial code, the mc
+  tracking and tl_cmpctl's step (the sum of the mc step and half the lc step, its thresholds
+  and its pick) to need_code; the run was stopped there.
+- Cause: the tracking added an adder and a clamp to a path that the sum had lengthened too.
+- Fix: tl_cmpctl registers the two step sizes and the earlier step's remaining wait at the
+  change and picks need_code the cycle after, with `settled` held low for that cycle; every
+  code wait is 12 cycles or more, so the waits and cycle counts are unchanged (logic bench at
+  tt: 0 of 30 failed; the RTL benches as before).
