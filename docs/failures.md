@@ -1254,4 +1254,5 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Fix: tl_cmpctl registers the two step sizes and the earlier step's remaining wait at the
   change and picks need_code the cycle after, with `settled` held low for that cycle; every
   code wait is 12 cycles or more, so the waits and cycle counts are unchanged (logic bench at
-  tt: 0 of 30 failed; the RTL benches as before).
+  tt: 0 of 30 failed; the RTL benches as before). The flow bench alone on 51dc7c7: setup slack
+  0.3249 ns, hold 0.0485 ns, 0 violations, 9489 cells, 3773 s of CPU and 837 s of wall.
