@@ -9,9 +9,10 @@
 # Floorplan (tx_slice's header): the coil block above tx_drv, both centred on x = 0, the block's
 # lower edge CHANNEL_UM above tx_drv's upper edge; each bond pad (the kit's 80 um bondpad) PAD_GAP_UM
 # beside the coil block, level with the channel. Strap 1: TopMetal2, STRAP_W_UM wide, straight up
-# from pad_p's bus (TopMetal1, read from the GDS by its label) at the stage lead's x to the lead's
-# end. Strap 2: TopMetal1, STRAP_W_UM wide, from the pad lead's end down to the channel's middle
-# and along it to the pad's edge; where it leaves the lead it passes under strap 1.
+# from pad_p's bus (TopMetal1, read from the GDS by its label) at the coil's stage-side terminal's
+# x to that terminal's end. Strap 2: TopMetal1, STRAP_W_UM wide, from the pad-side terminal's end
+# down to the channel's middle and along it to the pad's edge; where it leaves the terminal it
+# passes under strap 1.
 # Capacitance: the kit's Magic technology file for SG13G2, its extract section, nominal
 # capacitances (variants ()): defaultoverlap / defaultareacap (aF/um2) and defaultsideoverlap /
 # defaultperimeter (aF/um an edge) of TopMetal2 (allm7) and TopMetal1 (allm6), read from the file.
