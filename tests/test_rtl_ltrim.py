@@ -58,6 +58,19 @@ def run_bench(root, work, ceiling):
     return subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True)
 
 
+def patched_copy(tmp_path, patch):
+    """A copy of rtl/ and tb/ltrim/ with the deliberate test bug ``patch`` applied (it must apply
+    exactly)."""
+    copy = tmp_path / "copy"
+    shutil.copytree(REPO / "rtl", copy / "rtl")
+    shutil.copytree(REPO / "tb" / "ltrim", copy / "tb" / "ltrim")
+    assert patch.read_text().startswith("Deliberate test bug:")
+    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    return copy
+
+
 @pytest.mark.parametrize("ceiling,shown", [(0, 63), (52, 52)])
 def test_level_trim_bench_passes(tmp_path, ceiling, shown):
     done = run_bench(REPO, tmp_path, ceiling)
@@ -69,13 +82,7 @@ def test_level_trim_bench_passes(tmp_path, ceiling, shown):
 
 
 def test_unclamped_trial_is_caught_at_a_lower_ceiling(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(REPO / "rtl", copy / "rtl")
-    shutil.copytree(REPO / "tb" / "ltrim", copy / "tb" / "ltrim")
-    assert FAULT.read_text().startswith("Deliberate test bug:")
-    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(FAULT)], cwd=copy,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    copy = patched_copy(tmp_path, FAULT)
     done = run_bench(copy, tmp_path, 52)
     assert done.returncode != 0
     assert "CHECK never_above_ceiling: FAILED" in done.stdout
@@ -83,13 +90,7 @@ def test_unclamped_trial_is_caught_at_a_lower_ceiling(tmp_path):
 
 @pytest.mark.parametrize("ceiling", [0, 52])
 def test_truncated_tracking_is_caught(tmp_path, ceiling):
-    copy = tmp_path / "copy"
-    shutil.copytree(REPO / "rtl", copy / "rtl")
-    shutil.copytree(REPO / "tb" / "ltrim", copy / "tb" / "ltrim")
-    assert TRUNCATED.read_text().startswith("Deliberate test bug:")
-    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(TRUNCATED)], cwd=copy,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    copy = patched_copy(tmp_path, TRUNCATED)
     done = run_bench(copy, tmp_path, ceiling)
     assert done.returncode != 0
     assert "CHECK track_below_32: FAILED" in done.stdout
@@ -99,13 +100,7 @@ def test_truncated_tracking_is_caught(tmp_path, ceiling):
 
 @pytest.mark.parametrize("ceiling", [0, 52])
 def test_other_tracking_reference_is_caught(tmp_path, ceiling):
-    copy = tmp_path / "copy"
-    shutil.copytree(REPO / "rtl", copy / "rtl")
-    shutil.copytree(REPO / "tb" / "ltrim", copy / "tb" / "ltrim")
-    assert REFERENCE.read_text().startswith("Deliberate test bug:")
-    patched = subprocess.run(["patch", "-p1", "-F0", "-i", str(REFERENCE)], cwd=copy,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
+    copy = patched_copy(tmp_path, REFERENCE)
     done = run_bench(copy, tmp_path, ceiling)
     assert done.returncode != 0
     assert "CHECK track4_reference: FAILED" in done.stdout
