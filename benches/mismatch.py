@@ -16,7 +16,8 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     tx_slice, are not in these decks).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): the
     fields of step 1 from this sample; the settle times from the model's own timing decks
-    (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the comparator's
+    (benches.characterise: char_sense.sp, char_settle.sp) as the model bench characterised the
+    corner (the committed tests/cases/plant_<corner>.json, ostage.TIMING_CHARACTERISED); the comparator's
     offset (none: its decks hold no comparator, and the loops' swapped searches cancel a
     sample's own), its spread as the characterisation takes it at the corner
     (benches.characterise.cal_path_offset_sigma_v: blk_calpath's mismatch samples), its noise and
@@ -28,8 +29,8 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     ladder's differential targets (tl.plant; tx_sense's select table).
  4. Final session ``mismatch_final`` (the output stage, the same devices in the same order as
     in ``mismatch_char_*``, so the same draws): the static levels at the trained codes.
- Solvers: KLU, with Sparse 1.3 again for a deck that fails under it, except the decks of step 1
- at ss (SPARSE_CORNERS); noopiter (ostage.NOOPITER) on every deck but mismatch_cal.
+ Solvers: KLU, with Sparse 1.3 again for a deck that fails under it, at every corner;
+ noopiter (ostage.NOOPITER) on every deck but mismatch_cal.
 Static levels are differential, v(bench pad p) - v(bench pad n), into the far-end load (the
 specification's 100 ohm between the bench pads; the channel's few ohms of dc resistance are left
 out). The far end's resistance: $SIGNOFF_RFAR (ohm, differential; signoff sets it from a row's
@@ -38,7 +39,7 @@ not a positive number stops the bench. Every session of the bench that holds the
 (its characterisation, hence the plant the training trims on, and the final levels) has that far
 end, by an ``alter`` of the bench load (no kit device changes, so the draws are the same): the
 calibration runs with the load present, as in a module. The settle times of step 2 are the
-model's timing decks', which hold their own 100 ohm load. Figures:
+model bench's timing decks', which hold their own 100 ohm load. Figures:
   rlm_untrimmed, rlm_trimmed   min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of the four levels (IEEE 802.3 form, tl.outstage.rlm)
   rlm_trimmed_pad_p            the same of pad_p alone at the trimmed codes, v(pad_p) on the
                                coils' stage side: one of the two nodes whose differential the
@@ -131,16 +132,19 @@ def levels_of(rec: dict) -> list[float]:
 
 SESSION_CPU: dict = {}            # CPU seconds of each ngspice session, for the bench's log line
 
-# The corners whose static decks from a cold start (the pad sweeps and the calibration path's)
-# run under Sparse 1.3 alone: at ss (100 C) KLU found no operating point at their first points or
-# stopped within them ("Timestep too small" at xdrv.x118, an HBT of the pre-driver, after gmin
-# stepping, source stepping and the transient operating point: sample 1's sweep against mc at
-# code 15.75 of level 1 and its calibration path's at z = 0, sample 2's sweeps against mc and lc
-# at their first points), where Sparse 1.3 went through; a KLU attempt there cost 4 to 30 s of
-# CPU before the Sparse 1.3 run. At tt, ff and ss_cold the same sweeps under KLU gave Sparse
-# 1.3's records within 5.2 nV at every whole code in 0.62, 0.29 and 0.25 of its CPU (sample 1;
-# docs/cpu.md, the output-stage benches under KLU). The final deck ran under KLU at ss too.
-SPARSE_CORNERS = ("ss",)
+# Every deck of this bench runs under KLU first, with Sparse 1.3 again for a deck that fails
+# under it (ostage.write_and_run), at every corner. Until session 26 the static decks from a cold
+# start (the pad sweeps and the calibration path's) ran under Sparse 1.3 alone at ss, where KLU had
+# found no operating point at some first points (an HBT of the pre-driver, "Timestep too small",
+# samples 1 and 2 of an earlier tx_drv). In the clean-clone CI run of 371c5eb, sample 7's
+# calibration deck at ss under Sparse 1.3 alone went through Newton, gmin stepping and source
+# stepping into the transient operating point and was still there after 1235 s of CPU, where the
+# run was stopped; that deck under KLU: 8.8 s, its records within 0.1 nV of Sparse 1.3's on the
+# same deck with its z sweep started at 16 (39 s). Of that run's 32 static decks at ss (its 8
+# samples) KLU ran 28 to the end, each record within 1.9 uV of Sparse 1.3's, in 0.15 to 0.75 of
+# its CPU; the other 4 (a pad sweep against mc of samples 5, 6 and 7, against lc of sample 5)
+# stopped with "dc simulation(s) aborted" after 5 to 10 s, so they run again under Sparse 1.3
+# (working runs of that run's decks, docs/cpu.md).
 # noopiter (ostage.NOOPITER: why) on the pad sweeps and the final deck, not on the calibration
 # path's deck: there, at ss under Sparse 1.3 (sample 1), it took 3163 Newton iterations against
 # 3575 but 75.0 s of CPU against 40.3 (factor time 46.0 s against 12.5: Sparse 1.3 reordered
@@ -153,8 +157,7 @@ def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
     pad_p and pad_n curves and untrimmed levels in decks of the output stage alone, one a code (against
     mc, against lc, against z and then the untrimmed levels); the replica and the ladder taps
     (as tx_sense loads them) in one with the calibration path after it. Each deck under KLU,
-    under Sparse 1.3 again if ngspice fails under KLU (ostage.write_and_run), except at the
-    corners of SPARSE_CORNERS, where they run under Sparse 1.3 alone. Why a deck a
+    under Sparse 1.3 again if ngspice fails under KLU (ostage.write_and_run). Why a deck a
     code: each dc sweep starts from its own operating point as it did in the one deck of before
     (the sweep against lc alone gave that deck's record within 5 nV, ss, sample 1), so a sweep
     that fails under KLU runs again alone (the sweep against mc at ss, sample 1)."""
@@ -172,13 +175,13 @@ def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
         name = f"mismatch_char_{code}"
         SESSION_CPU[name] = ostage.write_and_run(run_dir, name, lib.deck_text(
             f"mismatch characterisation, pad_p and pad_n against {code}", HOLDS, ctl, extra=[NOOPITER]), product,
-            klu=corner not in SPARSE_CORNERS)
+            klu=True)
         cpu += SESSION_CPU[name]
     ctl = list(ostage.CONTROL_PRELUDE) + load_control() + ostage.rep_control("char_rep.dat")
     ctl += ostage.ladder_control("char_ladder.dat")
     SESSION_CPU["mismatch_cal"] = ostage.write_and_run(run_dir, "mismatch_cal", lib.deck_text(
         "mismatch characterisation, calibration path", lib.Holds(cal=True), ctl),
-        "char_ladder.dat", klu=corner not in SPARSE_CORNERS)
+        "char_ladder.dat", klu=True)
     cpu += SESSION_CPU["mismatch_cal"]
     fields = ostage.read_pad_sweeps(run_dir, sweeps)
     fields.update(ostage.read_rep(run_dir, "char_rep.dat"))
@@ -187,20 +190,19 @@ def characterise(run_dir: Path, corner: str) -> tuple[dict, list[float], float]:
     return fields, untrimmed, cpu
 
 
-def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[str], float]:
+def train_codes(run_dir: Path, fields: dict, corner: str) -> tuple[dict, list[str]]:
     """Steps 2 and 3: the plant file and the logic's training; the codes it found."""
     try:
         from tl import train
     except ImportError as err:
         raise BenchError(f"mismatch: the logic's training is not built ({err})")
-    timing, cpu_t = ostage.nominal_timing(run_dir, SESSION_CPU)
-    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "mismatch", timing)
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "mismatch")
     res = train.train(params_path, run_dir / "train")
     codes = {"z": res.z, "mc": res.mc, "lc": res.lc}
     if not res.reached_data:
         raise BenchError(f"mismatch: the training did not reach data (codes {codes}, flags "
                          f"{list(res.flags)}, state {res.state})")
-    return {k: int(v) for k, v in codes.items()}, from_nominal, cpu_t
+    return {k: int(v) for k, v in codes.items()}, from_nominal
 
 
 def final(run_dir: Path, codes: dict) -> tuple[list[float], list[float], float]:
@@ -225,8 +227,7 @@ def main(argv=None) -> int:
     wall = time.time()
     fields, untrimmed, cpu = characterise(run_dir, corner)
     r_u = meas.rlm(untrimmed)
-    codes, from_nominal, cpu_t = train_codes(run_dir, fields, corner)
-    cpu += cpu_t
+    codes, from_nominal = train_codes(run_dir, fields, corner)
     trimmed, pad_p, cpu_f = final(run_dir, codes)
     r_t = meas.rlm(trimmed)
     r_p = meas.rlm(pad_p)
@@ -247,7 +248,7 @@ def main(argv=None) -> int:
     print(f"cpu_s = {cpu:.1f}")
     sys.stderr.write(f"mismatch {corner} seed {'-' if seed is None else seed} far end {rfar:g} ohm: untrimmed ES1 "
                      f"{r_u.es1:.4f} ES2 {r_u.es2:.4f}; trimmed ES1 {r_t.es1:.4f} ES2 {r_t.es2:.4f}; "
-                     f"from the nominal plant: {', '.join(from_nominal) or 'none'}; ngspice {cpu:.0f} s "
+                     f"not this sample's: {', '.join(from_nominal) or 'none'}; ngspice {cpu:.0f} s "
                      f"CPU (" + ", ".join(f"{k} {v:.1f} s" for k, v in SESSION_CPU.items())
                      + f"), {time.time() - wall:.0f} s wall\n")
     return 0

@@ -136,31 +136,17 @@ def write_json(path: Path, obj: dict) -> None:
 
 # ---------------------------------------------------------------- the plant file
 
-def nominal_timing(run_dir: Path, session_cpu: dict | None = None) -> tuple[dict, float]:
-    """The plant's settle times, characterised in this run by the model's own characterisation
-    decks (benches.characterise: char_sense.sp, the sense path after a change of sel and of swap;
-    char_settle.sp, the output stage through a wake, a code step and a z step). Those decks
-    hold their own devices, not this bench's, so under a mismatch sample they give a draw of
-    their own: they stand for the corner, not for the sample. Returns the fields and CPU s;
-    ``session_cpu`` (if given) gets each deck's CPU s."""
-    from benches import characterise as ch
-    files = lib.signoff_files("ostage")
-    header, netlist = files.header, files.netlist
-    c = lib.corner_from_env()
-    try:
-        deck = ch.write_sense_deck(run_dir, header, netlist, c)
-        cpu_sense = ch.run_deck(deck, "char_sense.dat")
-        sense_ns = ch.sense_settle_ns(lib.read_wrdata(run_dir / "char_sense.dat", 1, min_rows=50, time_scale=True))
-        deck = ch.write_settle_deck(run_dir, header, netlist, c, DESIGN_CODES)
-        cpu_settle = ch.run_deck(deck, "char_settle.dat")
-        se = ch.settle_times(lib.read_wrdata(run_dir / "char_settle.dat", 3, min_rows=50, time_scale=True), c.vcc)
-    except BenchError as err:
-        raise BenchError(f"ostage: the nominal timing characterisation failed: {err}")
-    if session_cpu is not None:
-        session_cpu.update(char_sense=cpu_sense, char_settle=cpu_settle)
-    cpu = cpu_sense + cpu_settle
-    return {"sense_settle_ns": sense_ns, "bias_settle_ns": se.wake_ns, "wake_settle_ns": se.wake_ns,
-            "code_settle_ns": se.code_ns, "z_settle_ns": se.z_ns}, cpu
+# The plant's settle times (sense_settle_ns, bias_settle_ns, wake_settle_ns, code_settle_ns,
+# z_settle_ns) of these benches' plant files: the model bench's characterisation of the corner
+# (benches.characterise: char_sense.sp, the sense path after a change of sel and of swap;
+# char_settle.sp, the output stage through a wake, a code step and a z step), as committed in
+# tests/cases/plant_<corner>.json (timing_characterised). Those decks hold their own devices, not
+# these benches', so they stand for the corner, not for a sample: these benches ran them again in
+# every run until session 26 (about 12 s of CPU of the 60 to 140 of a mismatch or outstage run
+# here, 76 runs in a CI run), each giving a draw of its own; the committed file's are the
+# corner's without mismatch (ss: within 1.3 to 3.2 % of sample 1's, docs/cpu.md).
+TIMING_CHARACTERISED = ("sense_settle_ns", "bias_settle_ns", "wake_settle_ns", "code_settle_ns",
+                        "z_settle_ns")
 
 
 # The comparator's figures of these benches' plant files. Its offset: this sample's where the
@@ -205,15 +191,14 @@ def committed_plant(corner: str, bench: str) -> dict:
     return base
 
 
-def cmp_characterised(corner: str, bench: str) -> tuple[dict, str]:
-    """The comparator's noise (V rms at a - b) and decision time (ns) of ``corner`` from its
-    committed characterised plant file (CMP_CHARACTERISED), and the file's note (the run that
-    made it). A missing file or field, or a value that is not a positive finite number, stops
-    the bench."""
+def characterised(corner: str, bench: str, keys: tuple) -> tuple[dict, str]:
+    """The fields ``keys`` of ``corner`` from its committed characterised plant file, each a
+    positive finite number, and the file's note (the run that made it). A missing file or
+    field, or a value that is not a positive finite number, stops the bench."""
     base = committed_plant(corner, bench)
     name = committed_plant_path(corner).name
     out = {}
-    for k in CMP_CHARACTERISED:
+    for k in keys:
         if k not in base:
             raise BenchError(f"{bench}: {name} lacks {k}")
         v = base[k]
@@ -223,10 +208,23 @@ def cmp_characterised(corner: str, bench: str) -> tuple[dict, str]:
     return out, base["note"]
 
 
+def cmp_characterised(corner: str, bench: str) -> tuple[dict, str]:
+    """The comparator's noise (V rms at a - b) and decision time (ns) of ``corner`` from its
+    committed characterised plant file (CMP_CHARACTERISED), and the file's note."""
+    return characterised(corner, bench, CMP_CHARACTERISED)
+
+
+def timing_characterised(corner: str, bench: str) -> tuple[dict, str]:
+    """The plant's settle times (ns) of ``corner`` from its committed characterised plant file
+    (TIMING_CHARACTERISED), and the file's note."""
+    return characterised(corner, bench, TIMING_CHARACTERISED)
+
+
 def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
                nominal: dict | None = None, unused: tuple = ()) -> tuple[Path, list[str]]:
     """tl.plant's parameter file for this sample: ``fields`` from this sample's simulation;
-    ``nominal`` (the settle times of nominal_timing) characterised in this run for the corner;
+    ``nominal`` the settle times where a caller gives them (the tests), else the corner's from the
+    committed file (timing_characterised, as the benches take them);
     the comparator's spread as the characterisation takes it at the corner, its noise and
     decision time from the model bench's characterisation of the corner (cmp_characterised:
     the committed tests/cases/plant_<corner>.json), its offset none unless ``fields`` has one
@@ -235,7 +233,10 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
     file's format. Any other field missing is an error. Returns the path and the names of the
     fields that are not this sample's."""
     from tl import plant
-    nominal = dict(nominal or {})
+    committed_timing = nominal is None
+    if committed_timing:
+        nominal, _ = timing_characterised(corner, bench)
+    nominal = dict(nominal)
     params = {}
     if unused:
         base = committed_plant(corner, bench)
@@ -267,8 +268,10 @@ def plant_file(run_dir: Path, corner: str, fields: dict, bench: str,
     params["note"] = (f"written by benches/{bench}.py, corner {corner}, mismatch seed "
                       f"{'none' if seed is None else seed}: {', '.join(sorted(fields))} from this "
                       f"sample's simulation; "
-                      + (f"{', '.join(timed)} from benches/characterise.py's decks in this run (the corner, "
-                         f"not the sample); " if timed else "")
+                      + ((f"{', '.join(timed)} from the model bench's characterisation of {corner} "
+                          f"(char_sense.sp, char_settle.sp), the committed {committed} (the corner's, not the "
+                          f"sample's); " if committed_timing else
+                          f"{', '.join(timed)} given by the caller (the corner, not the sample); ") if timed else "")
                       + (f"cmp_offset_sigma_v {params['cmp_offset_sigma_v'] * 1e3:g} mV, the calibration "
                          f"path's spread as the characterisation takes it at {corner} (blk_calpath's mismatch "
                          f"samples; not this sample's); " if spread else "")

@@ -11,7 +11,8 @@ sample. Steps, each in the run folder ($SIGNOFF_DIR, or --out):
     (tx_zrep, tx_cmp, tx_ladder).
  2. The plant file ``plant_sample.json`` for this sample (tl.plant's parameter file): rep_v,
     ext_v and cmp_offset_v from this sample; the settle times from the model's own timing
-    decks (benches.characterise: char_sense.sp, char_settle.sp), run here for the corner; the
+    decks (benches.characterise: char_sense.sp, char_settle.sp) as the model bench characterised
+    the corner (the committed tests/cases/plant_<corner>.json, ostage.TIMING_CHARACTERISED); the
     comparator's spread as the characterisation takes it at the corner
     (benches.characterise.cal_path_offset_sigma_v: blk_calpath's mismatch samples), its noise and
     decision time from the model bench's characterisation of the corner (the committed
@@ -97,21 +98,20 @@ LEVEL_FIELDS = ("ladder_v", "pad_p_ref_v", "pad_p_mc_v", "pad_p_lc_v", "pad_p_z_
                 "pad_n_ref_v", "pad_n_mc_v", "pad_n_lc_v", "pad_n_z_v")
 
 
-def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object, float]:
+def zcal(run_dir: Path, fields: dict, corner: str) -> tuple[int, list[str], object]:
     """Steps 2 and 3: the plant file and the logic's training on it. Returns z, the fields
-    that came from the nominal plant, the training's result and the CPU seconds of the nominal
-    timing decks. The logic runs zcal alone (ZCAL_ONLY): the level trim does not bear on z."""
+    that are not this sample's and the training's result. The logic runs zcal alone
+    (ZCAL_ONLY): the level trim does not bear on z."""
     try:
         from tl import train
     except ImportError as err:
         raise BenchError(f"outstage: the logic's training is not built ({err})")
-    timing, cpu_t = ostage.nominal_timing(run_dir, SESSION_CPU)
-    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage", timing,
+    params_path, from_nominal = ostage.plant_file(run_dir, corner, fields, "outstage",
                                                   unused=LEVEL_FIELDS)
     res = train.train(params_path, run_dir / "train", register_writes=ZCAL_ONLY)
     if {"to_zcal", "reach_z", "to_bias"} & set(res.flags) or not (0 <= int(res.z) <= 31):
         raise BenchError(f"outstage: zcal found no code (z {res.z}, flags {res.flags}, state {res.state})")
-    return int(res.z), from_nominal, res, cpu_t
+    return int(res.z), from_nominal, res
 
 
 def read_ac(path: Path) -> tuple[list, list]:
@@ -193,8 +193,7 @@ def main(argv=None) -> int:
         z, from_nominal = lib.STATIC_CODES["z"], []
     else:
         fields, cpu = characterise(run_dir)
-        z, from_nominal, res, cpu_t = zcal(run_dir, fields, corner)
-        cpu += cpu_t
+        z, from_nominal, res = zcal(run_dir, fields, corner)
         sys.stderr.write(f"outstage: training ended in state {res.state}, flags {list(res.flags)}, "
                          f"codes z {res.z} mc {res.mc} lc {res.lc} tc {res.tc}\n")
     figs, cpu_f, detail = final(run_dir, z)
@@ -211,7 +210,7 @@ def main(argv=None) -> int:
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["zp"].items()) + "; pad_n "
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["zn"].items()) + "; RL (dB) "
         + ", ".join(f"{k} {v:.2f}" for k, v in detail["rl"].items())
-        + (f"; from the nominal plant: {', '.join(from_nominal)}" if from_nominal else "")
+        + (f"; not this sample's: {', '.join(from_nominal)}" if from_nominal else "")
         + f"; ngspice {cpu:.0f} s CPU ({cpu_c:.0f} s characterisation, {cpu_f:.0f} s final: "
         + ", ".join(f"{k} {v:.1f} s" for k, v in SESSION_CPU.items()) + "), "
         f"{time.time() - wall:.0f} s wall\n")

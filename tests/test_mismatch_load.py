@@ -117,7 +117,7 @@ def fake_bench(monkeypatch, trimmed):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setenv("SIGNOFF_SEED", "1")
     monkeypatch.setattr(mismatch, "characterise", lambda run_dir, corner: ({}, [-0.3, -0.1, 0.1, 0.3], 0.0))
-    monkeypatch.setattr(mismatch, "train_codes", lambda run_dir, fields, corner: ({"z": 15, "mc": 32, "lc": 28}, [], 0.0))
+    monkeypatch.setattr(mismatch, "train_codes", lambda run_dir, fields, corner: ({"z": 15, "mc": 32, "lc": 28}, []))
     monkeypatch.setattr(mismatch, "final", lambda run_dir, codes: (trimmed, [-0.6, -0.5, -0.4, -0.3], 0.0))
 
 

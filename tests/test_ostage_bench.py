@@ -514,3 +514,43 @@ def test_tx_sense_hangs_on_both_pads_in_outstage_s_decks():
         assert len(sense) == 1
         nets = dict(zip(lib.subckt_ports("tx_sense"), sense[0].split()[1:-1]))
         assert nets["pad_p"] == "pad_p" and nets["pad_n"] == "pad_n"
+
+
+def test_plant_file_takes_the_settle_times_from_the_case_unless_given(tmp_path, monkeypatch):
+    """Without settle times from the caller, plant_file takes the committed characterisation's
+    of the corner (this case file's TIMING doubled, unlike any default) and names the file."""
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    doubled = {k: 2 * v for k, v in TIMING.items()}
+    case_file(tmp_path, monkeypatch, **doubled)
+    fields = {"ext_v": 2.1, "rep_v": [2.0 + 0.005 * z for z in range(32)], "cmp_offset_v": 0.0}
+    path, other = ostage.plant_file(tmp_path, "tt", fields, "outstage", unused=LEVEL_UNUSED)
+    data = json.loads(path.read_text())
+    for k, v in doubled.items():
+        assert data[k] == v and k in other
+    assert "char_settle.sp" in data["note"] and "plant_tt.json" in data["note"]
+    got, note = ostage.timing_characterised("tt", "x")
+    assert got == doubled and note == CASE_NOTE
+
+
+@pytest.mark.parametrize("changes", [
+    {"sense_settle_ns": None},                     # a field missing
+    {"z_settle_ns": "117 ns"},                     # not a number
+    {"code_settle_ns": 0.0},                       # not positive
+    {"wake_settle_ns": -66.0},
+    {"bias_settle_ns": float("nan")},
+])
+def test_a_garbled_settle_time_in_the_case_stops(tmp_path, monkeypatch, changes):
+    case_file(tmp_path, monkeypatch, **changes)
+    with pytest.raises(BenchError):
+        ostage.timing_characterised("tt", "mismatch")
+    fields = {"ext_v": 2.1, "rep_v": [2.0] * 32, "cmp_offset_v": 0.0}
+    with pytest.raises(BenchError):
+        ostage.plant_file(tmp_path, "tt", fields, "mismatch", unused=LEVEL_UNUSED)
+
+
+def test_the_committed_cases_carry_the_settle_times():
+    for corner in ("tt", "ss", "ff", "ss_cold"):
+        got, note = ostage.timing_characterised(corner, "test")
+        assert set(got) == set(ostage.TIMING_CHARACTERISED)
+        assert 1 < got["code_settle_ns"] < got["sense_settle_ns"] < 1000
+        assert f"corner {corner}" in note
