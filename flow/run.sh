@@ -21,6 +21,13 @@ targets=("$@")
 [ ${#targets[@]} -eq 0 ] && targets=(finish)
 
 export TL_ROOT="$ROOT"
+# OpenMP's waiting threads sleep rather than spin: the flow's 8 threads (config.mk, NUM_CORES)
+# run beside the CI's other jobs, where a spinning thread takes a core from them. Measured side by
+# side (two `signoff sim signoff/trimlevel.toml flow` runs at once, working trees of 1e5e85c, a
+# load of 10 to 18 on the eight cores): flow_cpu_s 1748.8 with PASSIVE against 2431.3 without
+# (global placement 27 s of CPU against 493 s), 841 s of wall against 942 s, every printed
+# figure the same (slacks, cells, areas, violations).
+export OMP_WAIT_POLICY=PASSIVE
 exec make --no-print-directory -C "$FLOW_HOME" \
   DESIGN_CONFIG="$ROOT/flow/config.mk" \
   WORK_HOME="$WORK" \

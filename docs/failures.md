@@ -1256,3 +1256,20 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   code wait is 12 cycles or more, so the waits and cycle counts are unchanged (logic bench at
   tt: 0 of 30 failed; the RTL benches as before). The flow bench alone on 51dc7c7: setup slack
   0.3249 ns, hold 0.0485 ns, 0 violations, 9489 cells, 3773 s of CPU and 837 s of wall.
+
+## S26-CITIME: the landing CI of 371c5eb ran past its 7200 s
+
+- Seen: the CI of the submission that ended at 371c5eb did not finish within its 7200 s (the
+  one before it, of a tree with the same rows, passed in 6481 s). A clean-clone CI run of
+  371c5eb on this session's machine took 3424 s and ended SIGNOFF FAIL: mismatch at ss sample 7
+  gave no value. Its calibration deck (mismatch_cal.sp, under Sparse 1.3 alone at ss) went
+  through Newton, gmin stepping and source stepping into the transient operating point and had
+  run 1235 s of CPU, the CI's last job for 16 minutes, when it was stopped.
+- Cause: the first point of the deck's z sweep (z = 0, sample 7's draw) from a cold start under
+  Sparse 1.3; the bench ran its ss decks under Sparse 1.3 alone since KLU had failed there on an
+  earlier tx_drv. This machine ran the benches 2.2 to 2.5 times as fast as the one of the earlier
+  CI runs (the lane's cpu_s_per_bit 0.459 against 1.152 at tt, the stress bench's 510 against
+  1183 s at tt), so on a machine like that one the deck alone may take most of an hour.
+- Fix: every mismatch deck runs under KLU first (sample 7's calibration deck 8.8 s, the records
+  of Sparse 1.3 within 0.1 nV), Sparse 1.3 again on a failure; and the CI's work was cut where
+  it repeated itself (docs/cpu.md, session 26).
