@@ -97,6 +97,14 @@ CODE_WIDTHS = lib.CODE_WIDTHS
 # the whole static deck: 74 s of CPU with the data stepping, 55 points through gmin stepping,
 # 37 s with it ramping, 16 of them, the same levels to 2 nV). z bits step.
 STATIC_SUBSTEPS = 4
+# The static deck under KLU that fails (at ss it has, at every run of session 25's tree: "Timestep
+# too small" at an HBT of tx_drv 65.75 points in, after 20 s) runs again under KLU in eighths
+# before Sparse 1.3 (run_static_deck). At ss (the clean-clone CI run of 371c5eb, its model bench's
+# deck, run alone): in eighths under KLU 46 s of CPU, against 20 s of the failed KLU run and 57 to
+# 71 s under Sparse 1.3 after it; with the planted idac fault (tests/faults/circuit_idac_ref_count)
+# 50 s against 20 and 320 s. Every whole point (the ones read) within 0.29 uV of Sparse 1.3's
+# record, every quarter within 9.6 uV.
+STATIC_SUBSTEPS_FINE = 8
 
 
 def level_bits(level: int) -> tuple[int, int]:
@@ -201,7 +209,8 @@ def pwl_table(values, ramp: bool = True) -> str:
 
 
 def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint],
-                      channel_dc_ohm: tuple[float, float] | None = None) -> Path:
+                      channel_dc_ohm: tuple[float, float] | None = None,
+                      substeps: int = STATIC_SUBSTEPS, name: str = "char_static.sp") -> Path:
     """One dc sweep of a point index kidx = 0 .. N-1: every code bit, data input and sleep are
     bench sources that take point k's value at kidx = k (B-source pwl tables), so each point
     starts from its neighbour's solution. With channel_dc_ohm the channel's DC resistances
@@ -230,11 +239,11 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
     lines.append("Rcsleep csleep sleep 1k")
     solver = " klu $ " + STATIC_KLU_NOTE if channel_dc_ohm is not None else ""
     lines += [".options method=gear reltol=1e-3" + solver, ".control",
-              f"dc vkidx 0 {len(pts) - 1} {1 / STATIC_SUBSTEPS:g} $ substeps: the bits ramp between points",
+              f"dc vkidx 0 {len(pts) - 1} {1 / substeps:g} $ substeps: the bits ramp between points",
               "set wr_singlescale",
               "wrdata char_static.txt " + " ".join(STATIC_NODES),
               "quit", ".endc", ".end"]
-    deck = run_dir / "char_static.sp"
+    deck = run_dir / name
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -299,12 +308,12 @@ def channel_dc(run_dir: Path, cpu: dict) -> tuple[float, float]:
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_static(path: Path, n_points: int) -> np.ndarray:
+def read_static(path: Path, n_points: int, substeps: int = STATIC_SUBSTEPS) -> np.ndarray:
     """The static deck's record: rows ``k drv_p drv_n rx_p rx_n`` (V, STATIC_NODES), k = 0 .. n_points - 1 in
-    steps of 1 / STATIC_SUBSTEPS; the points are the rows at whole k. Returns (n_points, 4).
+    steps of 1 / substeps; the points are the rows at whole k. Returns (n_points, 4).
     A missing or extra row, a row out of order, a field that is not a number or a value that
     is not finite fails."""
-    return read_table(path, n_points, len(STATIC_NODES), substeps=STATIC_SUBSTEPS)
+    return read_table(path, n_points, len(STATIC_NODES), substeps=substeps)
 
 
 @dataclass(frozen=True)
@@ -1138,6 +1147,42 @@ def run_deck(deck: Path, product: str) -> float:
     return lib.run_ngspice(sparse, product) + klu_cpu
 
 
+def run_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint],
+                    rdc: tuple[float, float]) -> tuple[np.ndarray, float]:
+    """The static deck (under KLU, on the channel's DC resistances rdc) and its record at the
+    whole points; CPU seconds of every attempt. A run that fails under KLU runs again under KLU
+    in STATIC_SUBSTEPS_FINE substeps (char_static_fine.sp), and if that fails too, the first
+    deck under Sparse 1.3 (char_static_sparse.sp, as run_deck does); a line on stderr names each
+    failed run's log."""
+    def cpu_since(before):
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc)
+    try:
+        cpu = lib.run_ngspice(deck, "char_static.txt")
+        return read_static(run_dir / "char_static.txt", len(pts)), cpu
+    except BenchError:
+        failed = cpu_since(before)
+    sys.stderr.write(f"characterise: char_static.sp did not solve under KLU (char_static.log, {failed:.1f} s "
+                     f"of CPU), run again under KLU in {STATIC_SUBSTEPS_FINE} substeps (char_static_fine.sp)\n")
+    fine = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc,
+                             substeps=STATIC_SUBSTEPS_FINE, name="char_static_fine.sp")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        cpu = lib.run_ngspice(fine, "char_static.txt")
+        return read_static(run_dir / "char_static.txt", len(pts), STATIC_SUBSTEPS_FINE), cpu + failed
+    except BenchError:
+        failed += cpu_since(before)
+    sys.stderr.write(f"characterise: char_static_fine.sp did not solve under KLU (char_static_fine.log), "
+                     f"run again under Sparse 1.3 (char_static_sparse.sp)\n")
+    sparse = deck.with_name("char_static_sparse.sp")
+    sparse.write_text(KLU_OPTION.sub(r"\1 $ Sparse 1.3: this deck failed under KLU", deck.read_text()))
+    cpu = lib.run_ngspice(sparse, "char_static.txt")
+    return read_static(run_dir / "char_static.txt", len(pts)), cpu + failed
+
+
 def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: dict):
     """The decks of the model's eye at ``codes``: the pulse responses, the mux timing and the
     noise. Adds each deck's CPU seconds to ``cpu``; returns (pulses, mux timing, noise)."""
@@ -1169,9 +1214,8 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
     cpu = {}
     pts = static_points(codes, plant_only=not eye)   # the mixed and model points serve the model
     rdc = channel_dc(run_dir, cpu)
-    deck = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc)
-    cpu["static"] = run_deck(deck, "char_static.txt")
-    st = static_tables(pts, read_static(run_dir / "char_static.txt", len(pts)), c.vcc)
+    rec, cpu["static"] = run_static_deck(run_dir, header, netlist, c, pts, rdc)
+    st = static_tables(pts, rec, c.vcc)
 
     deck = write_cal_deck(run_dir, header, netlist, c)
     cpu["cal"] = run_deck(deck, "char_cal.txt")
@@ -1244,9 +1288,7 @@ def characterise_model(run_dir: Path, header: Path, netlist: Path, c, codes: Cod
     cpu = {}
     pts = [p for p in static_points(codes) if p.tag in ("model", "model_tap0")]
     rdc = channel_dc(run_dir, cpu)
-    deck = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc)
-    cpu["static"] = run_deck(deck, "char_static.txt")
-    rec = read_static(run_dir / "char_static.txt", len(pts))
+    rec, cpu["static"] = run_static_deck(run_dir, header, netlist, c, pts, rdc)
     far = [float(rec[i, 2] - rec[i, 3]) for i, p in enumerate(pts) if p.tag == "model"]
     if [p.level for p in pts if p.tag == "model"] != [0, 1, 2, 3]:
         raise BenchError("model points out of order")

@@ -51,3 +51,76 @@ def test_a_failure_under_both_stops(tmp_path, monkeypatch):
     d = deck(tmp_path, ".options method=gear reltol=1e-3 klu $ KLU: faster")
     with pytest.raises(BenchError, match="sparse"):
         ch.run_deck(d, "out.txt")
+
+
+# ---- run_static_deck: KLU in quarters, then KLU in eighths, then Sparse 1.3 in quarters
+
+POINTS = 3
+
+
+def static_ngspice(tmp_path, monkeypatch, fail):
+    """A fake ngspice for the static deck: it fails (an 'Error:' line) on the decks that
+    ``fail(text)`` names, else writes char_static.txt on the deck's own dc grid (each row's
+    values 0.1 k, a known answer at the whole points)."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    script = bindir / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "if grep -q 'FAIL' \"$2\"; then echo 'Error: Transient op failed, timestep too small'; exit 0; fi\n"
+                      "step=$(sed -n 's/^dc vkidx 0 [0-9]* \\([0-9.]*\\).*/\\1/p' \"$2\")\n"
+                      f"awk -v s=$step 'BEGIN {{ for (k = 0; k <= {POINTS - 1} + 1e-9; k += s) "
+                      "printf \"%g %g %g %g %g\\n\", k, 0.1*k, 0.1*k, 0.1*k, 0.1*k }' > char_static.txt\n"
+                      "exit 0\n")
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{bindir}{os.pathsep}{os.environ['PATH']}")
+    written = []
+
+    def write(run_dir, header, netlist, c, pts, channel_dc_ohm=None, substeps=ch.STATIC_SUBSTEPS,
+              name="char_static.sp"):
+        text = (f"t\n.options method=gear reltol=1e-3 klu $ note\n.control\n"
+                f"dc vkidx 0 {len(pts) - 1} {1 / substeps:g}\nquit\n.endc\n.end\n")
+        if fail(name, substeps):
+            text = text.replace("$ note", "$ note FAIL")
+        d = run_dir / name
+        d.write_text(text)
+        written.append((name, substeps))
+        return d
+    monkeypatch.setattr(ch, "write_static_deck", write)
+    return written
+
+
+@pytest.mark.parametrize("fails, decks, sparse", [
+    ((), [("char_static.sp", 4)], False),                                           # KLU in quarters
+    (("char_static.sp",), [("char_static.sp", 4), ("char_static_fine.sp", 8)], False),  # then eighths
+    (("char_static.sp", "char_static_fine.sp"), [("char_static.sp", 4), ("char_static_fine.sp", 8)], True),
+])
+def test_static_deck_falls_back_in_order(tmp_path, monkeypatch, fails, decks, sparse):
+    written = static_ngspice(tmp_path, monkeypatch, lambda name, substeps: name in fails)
+    if sparse:
+        # the Sparse 1.3 deck is the first deck without KLU: make only KLU decks fail
+        written = static_ngspice_klu_only(tmp_path, monkeypatch)
+    rec, cpu = ch.run_static_deck(tmp_path, None, None, None, [None] * POINTS, (1.0, 1.0))
+    assert written == decks
+    assert rec.shape == (POINTS, 4) and rec[:, 0] == pytest.approx([0.0, 0.1, 0.2])
+    assert (tmp_path / "char_static_sparse.sp").exists() == sparse
+    if sparse:
+        text = (tmp_path / "char_static_sparse.sp").read_text()
+        assert " klu " not in text and "dc vkidx 0 2 0.25" in text      # Sparse 1.3 in quarters
+
+
+def static_ngspice_klu_only(tmp_path, monkeypatch):
+    """As static_ngspice, every deck under KLU failing (the Sparse 1.3 deck passes)."""
+    import shutil
+    shutil.rmtree(tmp_path / "bin")
+    written = static_ngspice(tmp_path, monkeypatch, lambda name, substeps: True)
+    script = tmp_path / "bin" / "ngspice"
+    script.write_text(script.read_text().replace("grep -q 'FAIL'", "grep -q ' klu '"))
+    return written
+
+
+def test_static_deck_failing_everywhere_stops(tmp_path, monkeypatch):
+    static_ngspice(tmp_path, monkeypatch, lambda name, substeps: True)
+    script = tmp_path / "bin" / "ngspice"
+    script.write_text("#!/bin/sh\necho 'Error: Transient op failed, timestep too small'\nexit 0\n")
+    with pytest.raises(BenchError):
+        ch.run_static_deck(tmp_path, None, None, None, [None] * POINTS, (1.0, 1.0))
