@@ -68,6 +68,7 @@ import os
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -81,6 +82,7 @@ from tl import ami, eye, model, prbs
 AGGRESSOR_PREFIX = "ag_"             # the aggressor's nets and elements: the lane's names with this
 AGGRESSOR_INSTANCE = "xag"           # the aggressor's tx_slice (the victim's is the lane's xtx)
 VICTIM_INSTANCE = "xtx"
+AC_WORKERS = 4                   # the far ends' .ac columns run at once (far_ends)
 AGGRESSOR_OFFSET_SYMBOLS = model.AGGRESSOR_OFFSET_SYMBOLS   # the aggressor's generator this far ahead of the victim's (the model's)
 
 # Nets the two lanes share: ground, the bench's supplies, the die's supplies behind the package,
@@ -464,13 +466,22 @@ def far_ends(run_dir: Path, rec: dict, t_first_s: float, uncoupled: bool):
     pads_v = {"pad_p": rec["v_pad_p"], "pad_n": rec["v_pad_n"],
               AGGRESSOR_PADS[0]: rec["v_ag_pad_p"], AGGRESSOR_PADS[1]: rec["v_ag_pad_n"]}
     held = {p: lane.held_mean_v({"t": t, "v_near": v}, t_first_s) for p, v in pads_v.items()}
-    cpu_s, transfers = 0.0, {"victim": {}, "aggressor": {}}
-    for receiver in transfers:
-        for pad in PADS:
-            run = lib.channel_transfer(run_dir, grid, channel_lines(uncoupled, receiver),
-                                       name=f"transfer_{receiver}_{pad}", sources=column_sources(pad))
-            transfers[receiver][pad] = run.transfer
-            cpu_s += run.cpu_s
+    # The eight columns are independent decks (each its own .ac, one thread): AC_WORKERS run at
+    # once, so that they add about a quarter of their 80 to 90 s of CPU to the bench's wall (the
+    # bench's last step, on its critical path in a CI run). Their CPU is taken over the whole
+    # block (RUSAGE_CHILDREN), since each run's own figure would count the others' children
+    # that ended within it.
+    transfers = {"victim": {}, "aggressor": {}}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=AC_WORKERS) as pool:
+        runs = {(receiver, pad): pool.submit(lib.channel_transfer, run_dir, grid,
+                                             channel_lines(uncoupled, receiver),
+                                             name=f"transfer_{receiver}_{pad}", sources=column_sources(pad))
+                for receiver in transfers for pad in PADS}
+        for (receiver, pad), run in runs.items():
+            transfers[receiver][pad] = run.result().transfer     # a failed column's BenchError
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     up = POINTS_PER_UI // lib.FFT_POINTS_PER_UI
     with_ag = far_end_of_columns(t, pads_v, transfers["victim"], held, up)
     alone = far_end_of_columns(t, {p: pads_v[p] for p in VICTIM_PADS},
