@@ -51,8 +51,8 @@ from __future__ import annotations
 import argparse
 import json
 import re
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -1131,15 +1131,13 @@ def run_deck(deck: Path, product: str) -> float:
     or the strap alone did not: copies of the deck run with ngspice alone), while Sparse 1.3
     solved it. iref's up diode now goes to vdd (tx_slice: iref is a vdd-domain pin), and the
     fallback stays for any deck that KLU cannot solve."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         return lib.run_ngspice(deck, product)
-    except BenchError:
+    except BenchError as err:
         text = deck.read_text()
         if not KLU_OPTION.search(text):
             raise
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        klu_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        klu_cpu = getattr(err, "cpu_s", 0.0)
         sys.stderr.write(f"characterise: {deck.name} did not solve under KLU ({deck.with_suffix('.log').name}, "
                          f"{klu_cpu:.1f} s of CPU), run again under Sparse 1.3 ({deck.stem}_sparse.sp)\n")
     sparse = deck.with_name(deck.stem + "_sparse.sp")
@@ -1147,58 +1145,107 @@ def run_deck(deck: Path, product: str) -> float:
     return lib.run_ngspice(sparse, product) + klu_cpu
 
 
-def run_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint],
-                    rdc: tuple[float, float]) -> tuple[np.ndarray, float]:
-    """The static deck (under KLU, on the channel's DC resistances rdc) and its record at the
-    whole points; CPU seconds of every attempt. A run that fails under KLU runs again under KLU
-    in STATIC_SUBSTEPS_FINE substeps (char_static_fine.sp), and if that fails too, the first
-    deck under Sparse 1.3 (char_static_sparse.sp, as run_deck does); a line on stderr names each
-    failed run's log."""
-    def cpu_since(before):
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def write_static_decks(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint],
+                       rdc: tuple[float, float]) -> tuple[Path, Path]:
+    """The static deck under KLU (on the channel's DC resistances rdc) in STATIC_SUBSTEPS and
+    its retry in STATIC_SUBSTEPS_FINE (char_static.sp, char_static_fine.sp), both written before
+    either runs (their writers write the slice's stage netlist, which a running deck reads)."""
     deck = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc)
-    try:
-        cpu = lib.run_ngspice(deck, "char_static.txt")
-        return read_static(run_dir / "char_static.txt", len(pts)), cpu
-    except BenchError:
-        failed = cpu_since(before)
-    sys.stderr.write(f"characterise: char_static.sp did not solve under KLU (char_static.log, {failed:.1f} s "
-                     f"of CPU), run again under KLU in {STATIC_SUBSTEPS_FINE} substeps (char_static_fine.sp)\n")
     fine = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc,
                              substeps=STATIC_SUBSTEPS_FINE, name="char_static_fine.sp")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return deck, fine
+
+
+def run_static_decks(deck: Path, fine: Path) -> tuple[int, float]:
+    """The static deck of write_static_decks: KLU in quarters; if that fails, KLU in eighths
+    (the fine deck); if that fails too, the first deck under Sparse 1.3 (char_static_sparse.sp,
+    as run_deck does). Returns the substeps of the record left in char_static.txt and the CPU
+    seconds of every attempt; a line on stderr names each failed run's log."""
     try:
-        cpu = lib.run_ngspice(fine, "char_static.txt")
-        return read_static(run_dir / "char_static.txt", len(pts), STATIC_SUBSTEPS_FINE), cpu + failed
-    except BenchError:
-        failed += cpu_since(before)
-    sys.stderr.write(f"characterise: char_static_fine.sp did not solve under KLU (char_static_fine.log), "
-                     f"run again under Sparse 1.3 (char_static_sparse.sp)\n")
-    sparse = deck.with_name("char_static_sparse.sp")
+        return STATIC_SUBSTEPS, lib.run_ngspice(deck, "char_static.txt")
+    except BenchError as err:
+        failed = getattr(err, "cpu_s", 0.0)
+    sys.stderr.write(f"characterise: {deck.name} did not solve under KLU ({deck.stem}.log, {failed:.1f} s "
+                     f"of CPU), run again under KLU in {STATIC_SUBSTEPS_FINE} substeps ({fine.name})\n")
+    try:
+        return STATIC_SUBSTEPS_FINE, lib.run_ngspice(fine, "char_static.txt") + failed
+    except BenchError as err:
+        failed += getattr(err, "cpu_s", 0.0)
+    sys.stderr.write(f"characterise: {fine.name} did not solve under KLU ({fine.stem}.log), "
+                     f"run again under Sparse 1.3 ({deck.stem}_sparse.sp)\n")
+    sparse = deck.with_name(deck.stem + "_sparse.sp")
     sparse.write_text(KLU_OPTION.sub(r"\1 $ Sparse 1.3: this deck failed under KLU", deck.read_text()))
-    cpu = lib.run_ngspice(sparse, "char_static.txt")
-    return read_static(run_dir / "char_static.txt", len(pts)), cpu + failed
+    return STATIC_SUBSTEPS, lib.run_ngspice(sparse, "char_static.txt") + failed
 
 
-def eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes, cpu: dict):
+def run_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint],
+                    rdc: tuple[float, float]) -> tuple[np.ndarray, float]:
+    """The static deck written and run (write_static_decks, run_static_decks) and its record at
+    the whole points; CPU seconds of every attempt."""
+    substeps, cpu = run_static_decks(*write_static_decks(run_dir, header, netlist, c, pts, rdc))
+    return read_static(run_dir / "char_static.txt", len(pts), substeps), cpu
+
+
+# The characterisation's decks are independent of one another once written (each its own
+# ngspice run, one thread): CHAR_WORKERS of them run at once (run_parallel). Every deck is written
+# before any runs, since each writer writes the slice's stage netlist (lib.partial_slice) that a
+# running deck reads. At ss the static deck (20 to 50 s of CPU) is the longest; run one after
+# another the decks took 83 to 110 s of CPU, the lane's and the two-lane bench's first minutes
+# and most of the model bench's.
+CHAR_WORKERS = 4
+
+
+def run_parallel(jobs: dict) -> dict:
+    """Each job (a callable returning its result) in a thread pool of CHAR_WORKERS; the results
+    by name, in the jobs' order. A job's error is raised once all have ended (the first in the
+    jobs' order)."""
+    with ThreadPoolExecutor(max_workers=CHAR_WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+    return {name: f.result() for name, f in futures.items()}
+
+
+@dataclass(frozen=True)
+class EyeDecks:
+    pulse: Path
+    starts: dict
+    t_first: float
+    mux: Path
+    bits: list
+    t_mux: float
+    noise: Path
+
+
+def write_eye_decks(run_dir: Path, header: Path, netlist: Path, c, codes: Codes) -> EyeDecks:
     """The decks of the model's eye at ``codes``: the pulse responses, the mux timing and the
-    noise. Adds each deck's CPU seconds to ``cpu``; returns (pulses, mux timing, noise)."""
-    deck, starts, t_first = write_pulse_deck(run_dir, header, netlist, c, codes)
-    cpu["pulse"] = run_deck(deck, "char_pulse.dat")
-    pulses = lib.read_wrdata(run_dir / "char_pulse.dat", 2, min_rows=50, time_scale=True)
-    pr = pulse_responses(pulse_far_end(run_dir, pulses, cpu), starts, t_first)
-    # the same pulses at the pads (the aggressor lane's near end, for tl.model's crosstalk term)
-    pr["near"] = near_end_pulses(pulses, starts, t_first)
+    noise, written (not run)."""
+    pulse, starts, t_first = write_pulse_deck(run_dir, header, netlist, c, codes)
     bits = mux_bits(MUX_SYMBOLS)
-    deck, t_mux = write_mux_deck(run_dir, header, netlist, c, bits)
-    cpu["mux"] = run_deck(deck, "char_mux.dat")
-    mt = mux_timing(lib.read_wrdata(run_dir / "char_mux.dat", 2, min_rows=50, time_scale=True), bits, t_mux)
-    deck = write_noise_deck(run_dir, header, netlist, c, codes)
+    mux, t_mux = write_mux_deck(run_dir, header, netlist, c, bits)
+    noise = write_noise_deck(run_dir, header, netlist, c, codes)
     (run_dir / "char_noise.txt").unlink(missing_ok=True)
-    cpu["noise"] = run_deck(deck, "char_noise.txt")
+    return EyeDecks(pulse, starts, t_first, mux, bits, t_mux, noise)
+
+
+def eye_jobs(e: EyeDecks) -> dict:
+    """The eye decks' runs, for run_parallel: each returns its CPU seconds."""
+    return {"pulse": lambda: run_deck(e.pulse, "char_pulse.dat"),
+            "mux": lambda: run_deck(e.mux, "char_mux.dat"),
+            "noise": lambda: run_deck(e.noise, "char_noise.txt")}
+
+
+def read_eye(run_dir: Path, e: EyeDecks, ran: dict, cpu: dict):
+    """The eye decks' records after their runs (``ran``: their CPU seconds by name): the pulse
+    responses (their far end through char_transfer.sp, run here), the mux timing and the noise.
+    Adds each deck's CPU seconds to ``cpu`` (pulse, transfer, mux, noise); returns (pulses, mux
+    timing, noise)."""
+    cpu["pulse"] = ran["pulse"]
+    pulses = lib.read_wrdata(run_dir / "char_pulse.dat", 2, min_rows=50, time_scale=True)
+    pr = pulse_responses(pulse_far_end(run_dir, pulses, cpu), e.starts, e.t_first)
+    # the same pulses at the pads (the aggressor lane's near end, for tl.model's crosstalk term)
+    pr["near"] = near_end_pulses(pulses, e.starts, e.t_first)
+    cpu["mux"] = ran["mux"]
+    mt = mux_timing(lib.read_wrdata(run_dir / "char_mux.dat", 2, min_rows=50, time_scale=True), e.bits, e.t_mux)
+    cpu["noise"] = ran["noise"]
     noise = read_noise(run_dir / "char_noise.txt")
     return pr, mt, noise
 
@@ -1214,27 +1261,35 @@ def characterise(run_dir: Path, header: Path, netlist: Path, c, codes: Codes = D
     cpu = {}
     pts = static_points(codes, plant_only=not eye)   # the mixed and model points serve the model
     rdc = channel_dc(run_dir, cpu)
-    rec, cpu["static"] = run_static_deck(run_dir, header, netlist, c, pts, rdc)
-    st = static_tables(pts, rec, c.vcc)
+    # every deck written first, then run CHAR_WORKERS at once (run_parallel), then read
+    static_decks = write_static_decks(run_dir, header, netlist, c, pts, rdc)
+    cal_deck = write_cal_deck(run_dir, header, netlist, c)
+    sense_deck = write_sense_deck(run_dir, header, netlist, c)
+    settle_deck = write_settle_deck(run_dir, header, netlist, c, codes)
+    cmp_deck = write_cmp_deck(run_dir, header, netlist, c)
+    eye_written = write_eye_decks(run_dir, header, netlist, c, codes) if eye else None
+    jobs = {"static": lambda: run_static_decks(*static_decks),
+            "cal": lambda: run_deck(cal_deck, "char_cal.txt"),
+            "sense": lambda: run_deck(sense_deck, "char_sense.dat"),
+            "settle": lambda: run_deck(settle_deck, "char_settle.dat"),
+            "cmp": lambda: run_deck(cmp_deck, "char_cmp_gain.txt")}
+    if eye:
+        jobs.update(eye_jobs(eye_written))
+    ran = run_parallel(jobs)
 
-    deck = write_cal_deck(run_dir, header, netlist, c)
-    cpu["cal"] = run_deck(deck, "char_cal.txt")
+    substeps, cpu["static"] = ran["static"]
+    st = static_tables(pts, read_static(run_dir / "char_static.txt", len(pts), substeps), c.vcc)
+    cpu["cal"] = ran["cal"]
     cal = cal_values(read_table(run_dir / "char_cal.txt", len(cal_points()), 6))
-
-    deck = write_sense_deck(run_dir, header, netlist, c)
-    cpu["sense"] = run_deck(deck, "char_sense.dat")
+    cpu["sense"] = ran["sense"]
     sense_ns = sense_settle_ns(lib.read_wrdata(run_dir / "char_sense.dat", 1, min_rows=50, time_scale=True))
-
-    deck = write_settle_deck(run_dir, header, netlist, c, codes)
-    cpu["settle"] = run_deck(deck, "char_settle.dat")
+    cpu["settle"] = ran["settle"]
     se = settle_times(lib.read_wrdata(run_dir / "char_settle.dat", 3, min_rows=50, time_scale=True), c.vcc)
-
-    deck = write_cmp_deck(run_dir, header, netlist, c)
-    cpu["cmp"] = run_deck(deck, "char_cmp_gain.txt")
+    cpu["cmp"] = ran["cmp"]
     cmpf = cmp_figures(run_dir, c.vdd)
 
     if eye:
-        pr, mt, noise = eye_decks(run_dir, header, netlist, c, codes, cpu)
+        pr, mt, noise = read_eye(run_dir, eye_written, ran, cpu)
 
     total = sum(cpu.values())
     log.write("characterise " + c.name + ": CPU " + ", ".join(f"{k} {v:.1f} s" for k, v in cpu.items())
@@ -1288,11 +1343,15 @@ def characterise_model(run_dir: Path, header: Path, netlist: Path, c, codes: Cod
     cpu = {}
     pts = [p for p in static_points(codes) if p.tag in ("model", "model_tap0")]
     rdc = channel_dc(run_dir, cpu)
-    rec, cpu["static"] = run_static_deck(run_dir, header, netlist, c, pts, rdc)
+    static_decks = write_static_decks(run_dir, header, netlist, c, pts, rdc)
+    eye_written = write_eye_decks(run_dir, header, netlist, c, codes)
+    ran = run_parallel({"static": lambda: run_static_decks(*static_decks), **eye_jobs(eye_written)})
+    substeps, cpu["static"] = ran["static"]
+    rec = read_static(run_dir / "char_static.txt", len(pts), substeps)
     far = [float(rec[i, 2] - rec[i, 3]) for i, p in enumerate(pts) if p.tag == "model"]
     if [p.level for p in pts if p.tag == "model"] != [0, 1, 2, 3]:
         raise BenchError("model points out of order")
-    pr, mt, noise = eye_decks(run_dir, header, netlist, c, codes, cpu)
+    pr, mt, noise = read_eye(run_dir, eye_written, ran, cpu)
     gen = (f"generated by benches/characterise.py (characterise_model, bench {bench}), corner {c.name}, "
            f"commit {commit}; do not edit")
     return model_dict(gen, c, codes, pr, far, mt, noise, cpu), sum(cpu.values())

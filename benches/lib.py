@@ -49,7 +49,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -245,7 +244,8 @@ def run_ngspice(deck: Path, products: str | Sequence[str]) -> float:
     CPU seconds. The failure rule: a non-zero exit status, a log line of ngspice_failures, or
     an output file of ``products`` (names in the deck's folder) missing after the run; each
     product is deleted first, so that one left by an earlier run cannot pass for this run's.
-    A failure raises BenchError."""
+    A failure raises BenchError, whose ``cpu_s`` is the failed run's CPU seconds. The CPU is the
+    child's own (os.wait4), so runs in several threads at once each count their own."""
     deck = Path(deck)
     names = [products] if isinstance(products, str) else list(products)
     if not names:
@@ -253,20 +253,23 @@ def run_ngspice(deck: Path, products: str | Sequence[str]) -> float:
     for name in names:
         (deck.parent / name).unlink(missing_ok=True)
     log = deck.with_suffix(".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with open(log, "w") as fh:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
-                                  stderr=subprocess.STDOUT)
+            proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=fh,
+                                    stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise BenchError(f"{deck.name}: ngspice is not on PATH") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = usage.ru_utime + usage.ru_stime
     bad = ngspice_failures(log.read_text(errors="replace"))
     missing = [name for name in names if not (deck.parent / name).exists()]
     if proc.returncode != 0 or bad or missing:
         why = [f"exit {proc.returncode}"] + [f"no {name}" for name in missing] + bad[:10]
-        raise BenchError(f"{deck.name}: ngspice failed (" + "; ".join(why) + f"); see {log}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        err = BenchError(f"{deck.name}: ngspice failed (" + "; ".join(why) + f"); see {log}")
+        err.cpu_s = cpu_s
+        raise err
+    return cpu_s
 
 
 def read_wrdata(path: Path, columns: int, *, min_rows: int = 1, time_scale: bool = False) -> np.ndarray:

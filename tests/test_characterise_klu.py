@@ -66,6 +66,7 @@ def static_ngspice(tmp_path, monkeypatch, fail):
     bindir.mkdir()
     script = bindir / "ngspice"
     script.write_text("#!/bin/sh\n"
+                      "echo \"$2\" >> ran.txt\n"
                       "if grep -q 'FAIL' \"$2\"; then echo 'Error: Transient op failed, timestep too small'; exit 0; fi\n"
                       "step=$(sed -n 's/^dc vkidx 0 [0-9]* \\([0-9.]*\\).*/\\1/p' \"$2\")\n"
                       f"awk -v s=$step 'BEGIN {{ for (k = 0; k <= {POINTS - 1} + 1e-9; k += s) "
@@ -89,18 +90,21 @@ def static_ngspice(tmp_path, monkeypatch, fail):
     return written
 
 
-@pytest.mark.parametrize("fails, decks, sparse", [
-    ((), [("char_static.sp", 4)], False),                                           # KLU in quarters
-    (("char_static.sp",), [("char_static.sp", 4), ("char_static_fine.sp", 8)], False),  # then eighths
-    (("char_static.sp", "char_static_fine.sp"), [("char_static.sp", 4), ("char_static_fine.sp", 8)], True),
+@pytest.mark.parametrize("fails, ran, sparse", [
+    ((), ["char_static.sp"], False),                                                # KLU in quarters
+    (("char_static.sp",), ["char_static.sp", "char_static_fine.sp"], False),        # then eighths
+    (("char_static.sp", "char_static_fine.sp"),
+     ["char_static.sp", "char_static_fine.sp", "char_static_sparse.sp"], True),     # then Sparse 1.3
 ])
-def test_static_deck_falls_back_in_order(tmp_path, monkeypatch, fails, decks, sparse):
+def test_static_deck_falls_back_in_order(tmp_path, monkeypatch, fails, ran, sparse):
     written = static_ngspice(tmp_path, monkeypatch, lambda name, substeps: name in fails)
     if sparse:
         # the Sparse 1.3 deck is the first deck without KLU: make only KLU decks fail
         written = static_ngspice_klu_only(tmp_path, monkeypatch)
     rec, cpu = ch.run_static_deck(tmp_path, None, None, None, [None] * POINTS, (1.0, 1.0))
-    assert written == decks
+    # both KLU decks are written before either runs; the runs follow the fallback order
+    assert written == [("char_static.sp", 4), ("char_static_fine.sp", 8)]
+    assert (tmp_path / "ran.txt").read_text().split() == ran
     assert rec.shape == (POINTS, 4) and rec[:, 0] == pytest.approx([0.0, 0.1, 0.2])
     assert (tmp_path / "char_static_sparse.sp").exists() == sparse
     if sparse:
