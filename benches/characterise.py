@@ -210,7 +210,7 @@ def pwl_table(values, ramp: bool = True) -> str:
 
 def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[StaticPoint],
                       channel_dc_ohm: tuple[float, float] | None = None,
-                      substeps: int = STATIC_SUBSTEPS, name: str = "char_static.sp") -> Path:
+                      substeps: int = STATIC_SUBSTEPS, deck_name: str = "char_static.sp") -> Path:
     """One dc sweep of a point index kidx = 0 .. N-1: every code bit, data input and sleep are
     bench sources that take point k's value at kidx = k (B-source pwl tables), so each point
     starts from its neighbour's solution. With channel_dc_ohm the channel's DC resistances
@@ -243,7 +243,7 @@ def write_static_deck(run_dir: Path, header: Path, netlist: Path, c, pts: list[S
               "set wr_singlescale",
               "wrdata char_static.txt " + " ".join(STATIC_NODES),
               "quit", ".endc", ".end"]
-    deck = run_dir / name
+    deck = run_dir / deck_name
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -1152,7 +1152,7 @@ def write_static_decks(run_dir: Path, header: Path, netlist: Path, c, pts: list[
     either runs (their writers write the slice's stage netlist, which a running deck reads)."""
     deck = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc)
     fine = write_static_deck(run_dir, header, netlist, c, pts, channel_dc_ohm=rdc,
-                             substeps=STATIC_SUBSTEPS_FINE, name="char_static_fine.sp")
+                             substeps=STATIC_SUBSTEPS_FINE, deck_name="char_static_fine.sp")
     return deck, fine
 
 

@@ -77,7 +77,8 @@ def static_ngspice(tmp_path, monkeypatch, fail):
     written = []
 
     def write(run_dir, header, netlist, c, pts, channel_dc_ohm=None, substeps=ch.STATIC_SUBSTEPS,
-              name="char_static.sp"):
+              deck_name="char_static.sp"):
+        name = deck_name
         text = (f"t\n.options method=gear reltol=1e-3 klu $ note\n.control\n"
                 f"dc vkidx 0 {len(pts) - 1} {1 / substeps:g}\nquit\n.endc\n.end\n")
         if fail(name, substeps):

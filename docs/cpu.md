@@ -145,6 +145,47 @@ measured side by side at one load compare exactly.
   adopted, the logic's area is the product's and a third more of it for about 3 minutes of the CI's
   wall is the wrong trade.
 
+## S26: the CI's work where it repeated itself (session 26)
+
+Before: the clean-clone CI run of 371c5eb on this session's machine (alone, started 14:46 UTC:
+3424 s, SIGNOFF FAIL on mismatch ss sample 7, docs/failures.md S26-CITIME). That machine ran the
+benches 2.2 to 2.5 times as fast as the machine of the earlier CI runs in the table above (the
+lane's cpu_s_per_bit at tt 0.459 against 1.152, the two-lane bench's ngspice CPU at ss_cold
+1750 s against 3804 s, the stress bench at tt 510 s against 1183 s), so its figures compare only
+with each other. Its rows' runs took about 20900 s of CPU (the run folders' walls, the flow's
+CPU), at most 2162 s a run (the two-lane bench at ss_cold), and its faults 465 s of wall, most
+of it one run (the model bench at ss with the planted idac fault, 454 s).
+
+- **The plant's settle times from the corner's committed characterisation** (mismatch,
+  outstage): the timing decks char_sense.sp and char_settle.sp, which stand for the corner and
+  not for a sample, were run again in each of the two benches' runs: 1127 s of ngspice CPU in
+  that CI run (39 mismatch runs 601 s, 36 outstage runs 526 s). Adopted (1e5e85c). The trained
+  codes moved in 2 of 8 samples at ss (z 25 to 27 in mismatch and outstage alike; rlm_trimmed
+  0.9956 to 0.9927 and zout 53.10 to 52.25 ohm at sample 2): the plant delays a z step by its
+  whole z_settle_ns, 122.7 ns from that sample's own draw against the corner's 117.5 ns, while
+  the logic's z waits shrink by wait_halve a halving (signoff/pending, zcal_settle_law).
+- **The mismatch bench under KLU at ss too** (1e5e85c; `signoff sim ... mismatch --corner ss`,
+  8 samples, against that CI run): ngspice 42 to 53 s a sample where KLU went through
+  (samples 1 to 4 and 8: 111 to 143 s under Sparse 1.3 alone), 92 to 202 s where a pad sweep
+  fell back to Sparse 1.3 (samples 5 to 7); sample 7's calibration deck 8.8 s against more than
+  1235 s. Every trimmed level the same where the codes were (6 of 8 samples). Adopted.
+- **OpenMP's waiting threads asleep in the flow** (OMP_WAIT_POLICY=PASSIVE, flow/run.sh; two
+  `signoff sim ... flow` runs side by side at a load of 10 to 18): flow_cpu_s 1748.8 against
+  2431.3 (0.72), global placement 27 s against 493 s, every printed figure the same. Adopted.
+- **The static deck again under KLU in eighths before Sparse 1.3** (af3b684): at ss, where KLU
+  in quarters fails at every run, 46 s of CPU against 20 s plus 57 to 71 s; with the planted idac
+  fault 50 s against 20 s plus 320 s; every whole point within 0.29 uV. The model bench at ss
+  (`signoff sim ... model --corner ss`): 123 s of wall, every printed figure the same, the plant
+  file within 24 nV. Adopted.
+- **The two-lane bench's eight .ac columns four at once** (a23fef5; --reuse on that CI run's
+  ss_cold files): the columns' 80 to 90 s now take about a quarter of that in wall at the end of
+  the CI's longest run; every printed figure the same. Adopted.
+- **The characterisation's decks four at once** (f39b7e0): static, cal, sense, settle, cmp and
+  the eye's pulse, mux and noise, each one thread, all written before any runs; ngspice's CPU
+  per run from os.wait4 so that each counts its own. No CPU saved; the wall of the
+  characterisation at the start of the lane, two-lane, stress and model benches and of the
+  faults' model runs falls to about its static deck's.
+
 ## S24-STRESS: the stress bench's CPU a corner, lever by lever
 
 Before: the clean-clone CI run of 2e442fa, alone on the eight cores. After: `signoff sim
