@@ -129,3 +129,19 @@ def test_static_deck_failing_everywhere_stops(tmp_path, monkeypatch):
     script.write_text("#!/bin/sh\necho 'Error: Transient op failed, timestep too small'\nexit 0\n")
     with pytest.raises(BenchError):
         ch.run_static_deck(tmp_path, None, None, None, [None] * POINTS, (1.0, 1.0))
+
+
+def test_write_static_decks_writes_both_files_on_their_own_grids(tmp_path, monkeypatch):
+    """The real writers (the slice's lines stubbed): char_static.sp in quarters and
+    char_static_fine.sp in eighths, each its own file (a loop variable once took the file's name,
+    so both went to one file named after the last code word)."""
+    from benches import lib
+    monkeypatch.setattr(lib, "slice_output_side", lambda *a, **k: ["title"])
+    c = lib.Corner(name="tt", vdd=1.2, vcc=2.5, temp=27.0)
+    pts = [ch.StaticPoint(tag="mc", level=0, codes=lib.DESIGN_CODES),
+           ch.StaticPoint(tag="mc", level=1, codes=lib.DESIGN_CODES)]
+    deck, fine = ch.write_static_decks(tmp_path, None, None, c, pts, (1.0, 1.0))
+    assert deck.name == "char_static.sp" and fine.name == "char_static_fine.sp"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["char_static.sp", "char_static_fine.sp"]
+    assert "dc vkidx 0 1 0.25 " in deck.read_text() and "dc vkidx 0 1 0.125 " in fine.read_text()
+    assert " klu " in deck.read_text() and " klu " in fine.read_text()
