@@ -914,6 +914,24 @@ CAL_PATH_OFFSET_RUNS = {
                     "with tx_sense's 25 kohm divider units, the netlist of 314f92a; benches/offset_budget.py): "
                     "sigma 9.54 mV referred to the pads' differential, 95 % interval 7.05 .. 14.77 mV, "
                     "-17.31 .. +23.59 mV"),
+    "ss_cold": (8.89e-3, "blk_calpath (tx_sense's differential read of level 1, tx_cmp clocked at 80 MHz, "
+                         "tx_ladder), calpath_offset_mv over 16 mismatch samples at ss_cold (signoff sim "
+                         "signoff/trimlevel.toml blk_calpath --corner ss_cold --samples 16 -j 3, tree of 1e5e85c: "
+                         "tx_sense's 25 kohm divider units, the netlist of 314f92a; benches/offset_budget.py): "
+                         "sigma 8.89 mV referred to the pads' differential, 95 % interval 6.57 .. 13.76 mV, "
+                         "-17.03 .. +21.75 mV"),
+    "ss": (9.64e-3, "blk_calpath (tx_sense's differential read of level 1, tx_cmp clocked at 80 MHz, "
+                    "tx_ladder), calpath_offset_mv over 16 mismatch samples at ss (signoff sim "
+                    "signoff/trimlevel.toml blk_calpath --corner ss --samples 16 -j 3, tree of 1e5e85c: "
+                    "tx_sense's 25 kohm divider units, the netlist of 314f92a; benches/offset_budget.py): "
+                    "sigma 9.64 mV referred to the pads' differential, 95 % interval 7.12 .. 14.92 mV, "
+                    "-15.62 .. +23.43 mV"),
+    "ff": (9.85e-3, "blk_calpath (tx_sense's differential read of level 1, tx_cmp clocked at 80 MHz, "
+                    "tx_ladder), calpath_offset_mv over 16 mismatch samples at ff (signoff sim "
+                    "signoff/trimlevel.toml blk_calpath --corner ff --samples 16 -j 3, tree of 1e5e85c: "
+                    "tx_sense's 25 kohm divider units, the netlist of 314f92a; benches/offset_budget.py): "
+                    "sigma 9.85 mV referred to the pads' differential, 95 % interval 7.28 .. 15.25 mV, "
+                    "-18.53 .. +24.18 mV"),
 }
 
 

@@ -149,8 +149,16 @@
 *           step 0.0625 mV): tt +2.07 mV (swap 0), +2.13 mV (swap 1), offset 0.03 mV, mean 2.10 mV;
 *           ss_cold +1.44 mV both, offset 0.00 mV, mean 1.44 mV: the gains' ratio error of the sense
 *           bench at level 1 (2.10 mV tt, 1.40 mV ss_cold) with the sign of a flip point.
-*           ss_cold, ss and ff with mismatch samples: not run on these units (session 25's time); the
-*           spread at those corners is open.
+*           ss_cold, ss and ff, 16 mismatch samples each (signoff sim signoff/trimlevel.toml
+*           blk_calpath --corner C --samples 16 -j 3, tree of 1e5e85c, the netlist of 314f92a;
+*           benches/offset_budget.py), the offset referred to the pads' differential, ss_cold / ss /
+*           ff: sigma 8.89 / 9.64 / 9.85 mV (95 % intervals 6.57 .. 13.76, 7.12 .. 14.92,
+*           7.28 .. 15.25 mV), -17.03 .. +21.75, -15.62 .. +23.43, -18.53 .. +24.18 mV; the mean of
+*           the swapped pair +0.87 .. +2.09 mV (mean 1.47, sigma 0.34), +1.31 .. +2.72 mV (1.98,
+*           0.37), +1.63 .. +2.98 mV (2.28, 0.38). The largest sigma, 9.85 mV at ff, is 3 % above
+*           tt's 9.54 mV, well inside either's interval (seeds 1 .. 16 at every corner); 4 sigma
+*           39.4 mV, which the swap tolerances' rule (tl_regs) takes to 2 x 39.4 / 2.444 = 32.3
+*           codes, 33 against the 32 set from tt's (the logic not changed here).
 *   The figures of the single-ended tx_sense (pad_p against one tap, 0.4 dividers) no longer apply.
 .subckt tx_sense pad_p pad_n rep ext t0 t1 t2 t3 sel0 sel1 sel2 swap in_p in_n vcc vdd vss
 * ---- input inverters (complements of sel0..sel2, swap)

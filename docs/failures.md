@@ -1256,3 +1256,17 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   code wait is 12 cycles or more, so the waits and cycle counts are unchanged (logic bench at
   tt: 0 of 30 failed; the RTL benches as before). The flow bench alone on 51dc7c7: setup slack
   0.3249 ns, hold 0.0485 ns, 0 violations, 9489 cells, 3773 s of CPU and 837 s of wall.
+
+## S26-CALPATH: the swap tolerances rest on tt's read-path spread, and ff's is larger
+
+- Seen: blk_calpath with 16 mismatch samples at ss_cold, ss and ff (`signoff sim
+  signoff/trimlevel.toml blk_calpath --corner C --samples 16 -j 3`, tree of 1e5e85c;
+  benches/offset_budget.py): calpath_offset_mv sigma 8.89, 9.64 and 9.85 mV at the pads'
+  differential (95 % intervals 6.57 .. 13.76, 7.12 .. 14.92, 7.28 .. 15.25 mV), against tt's
+  9.54 mV, from which tl_regs' tol_mc and tol_lc (32) were set.
+- Cause: only tt had been simulated; the other corners took tt's sigma as an assumption.
+- Fix, in part: CAL_PATH_OFFSET_RUNS now holds all four corners, so each corner's plant file
+  takes its own sigma at the next model-bench run. Not done: tl_regs' rule (4 sigma at the
+  smallest code step, 2.444 mV) with ff's 9.85 mV gives 2 x 39.4 / 2.444 = 32.3, 33 codes for
+  tol_mc and tol_lc against 32; the RTL is unchanged, and tests/cases/plant_*.json still carry
+  9.54 mV at every corner until they are made again.
