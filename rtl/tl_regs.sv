@@ -103,17 +103,21 @@
 //   ss: 2 x 33 / 3.57 = 18.5, tol_z 18 (unchanged).
 //   tol_mc, tol_lc (sel 2 + L, the pads' differential pad_p - pad_n against (t_L - t_(3-L)) /
 //   3, gain 0.3): the offset referred to the pads' differential.
-//     The sigma: 9.54 mV (blk_calpath --corner tt --samples 16, working tree of 96db6b2 with
-//     tx_sense's 25 kohm divider units, the netlist of 314f92a; 95 % interval 7.05 .. 14.77 mV;
-//     9.58 mV on the first cut's 50 kohm units of the same area, f72f87e), 4 sigma 38.2 mV. Not
-//     measured at ss, ff and ss_cold on the present units (the plant files take tt's there).
+//     The sigma, each corner's own (blk_calpath --corner C --samples 16 -j 3, tx_sense's 25 kohm
+//     divider units, the netlist of 314f92a: tt on the working tree of 96db6b2, ss_cold, ss and ff
+//     on 1e5e85c; benches/offset_budget.py): 9.54 mV tt (95 % interval 7.05 .. 14.77), 8.89 mV
+//     ss_cold (6.57 .. 13.76), 9.64 mV ss (7.12 .. 14.92), 9.85 mV ff (7.28 .. 15.25).
 //   Code steps at the pads' differential, from the model bench's plant files of commit 861bf1b
 //   (tests/cases/plant_*.json), at the ideal codes of the trim's four searches
 //   (tl.plant.ideal_codes): mc at level 1 2.448 mV ss_cold (2.515 ss, 2.626 tt, 2.761 ff),
 //   about k x 0.1 mA; lc in tl_ltrim's second and fourth searches, mc tracking it, 2.444 mV
 //   ss_cold on average over two codes (2.513 ss, 2.624 tt, 2.760 ff; about k x 2 x 0.05 mA: one
-//   code moves lc alone, the next lc and mc): 2 x 38.3 / 2.448 = 31.3 and 2 x 38.3 / 2.444 =
-//   31.4 codes (31.2 and 31.3 with 9.54 mV), rounded up: tol_mc 32, tol_lc 32.
+//   code moves lc alone, the next lc and mc). Each corner's 4 sigma over its own step (the
+//   offset and the step are the same corner's): lc 2 x 38.2 / 2.624 = 29.1 tt, 2 x 35.6 / 2.444
+//   = 29.1 ss_cold, 2 x 38.6 / 2.513 = 30.7 ss, 2 x 39.4 / 2.760 = 28.6 ff (mc within 0.1 of
+//   each); the largest, 30.7 at ss, rounded up is 31: tol_mc 32, tol_lc 32, a code over it.
+//   (Before every corner's sigma was known the rule took tt's sigma over ss_cold's step, 31.4;
+//   ff's sigma over ss_cold's step would give 32.3, a pairing of two corners' figures.)
 // A comparator stuck at one output ends a pair 31 (z) or LEVEL_CODE_MAX (mc, lc: 63) codes
 // apart, beyond each.
 //

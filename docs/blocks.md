@@ -53,9 +53,9 @@ tx_slice; in the lane they are static, as in data (sel 0, swap 0, cmp_clk low). 
 rhigh units and tx_cmp, the differential read of level 1) 9.54 mV sigma referred to the pads'
 differential over 16 samples at tt (95 % interval 7.05 to 14.77 mV; `blk_calpath --samples 16`,
 the netlist of 314f92a), of which the swapped pair of searches leaves +1.53 to +2.85 mV (the
-gains' ratio error of about 2.1 mV, tx_sense's header, plus 0.37 mV sigma); ss_cold, ss and ff
-with mismatch samples are not run on this circuit. tx_sense settles within 1 mV of the pads'
+gains' ratio error of about 2.1 mV, tx_sense's header, plus 0.37 mV sigma); 8.89, 9.64 and 9.85
+mV at ss_cold, ss and ff (16 samples each, tree of 1e5e85c; tx_sense's header), each corner's
+plant taking its own. tx_sense settles within 1 mV of the pads'
 differential in 191.0 ns at ss_cold after a swap (the slowest select or swap change; 141.1 ns tt,
 124.3 ns ff, `blk_sense`) and follows a step of the pads' differential in 113.9 ns at ss_cold
-(83.8 ns tt, `blk_sense_follow`; both on the netlist of 314f92a). The plant files' `cmp_offset_sigma_v` of the single-ended read
-(7.03 mV tt, 6.93 mV ss_cold) is of the old circuit.
+(83.8 ns tt, `blk_sense_follow`; both on the netlist of 314f92a). The single-ended read's 7.03 mV (tt) and 6.93 mV (ss_cold) are of the old circuit.

@@ -1281,8 +1281,9 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   differential (95 % intervals 6.57 .. 13.76, 7.12 .. 14.92, 7.28 .. 15.25 mV), against tt's
   9.54 mV, from which tl_regs' tol_mc and tol_lc (32) were set.
 - Cause: only tt had been simulated; the other corners took tt's sigma as an assumption.
-- Fix, in part: CAL_PATH_OFFSET_RUNS now holds all four corners, so each corner's plant file
-  takes its own sigma at the next model-bench run. Not done: tl_regs' rule (4 sigma at the
-  smallest code step, 2.444 mV) with ff's 9.85 mV gives 2 x 39.4 / 2.444 = 32.3, 33 codes for
-  tol_mc and tol_lc against 32; the RTL is unchanged, and tests/cases/plant_*.json still carry
-  9.54 mV at every corner until they are made again.
+- Fix: CAL_PATH_OFFSET_RUNS holds all four corners, so each corner's plant file takes its own
+  sigma (the model bench's; tests/cases/plant_*.json made again from the final CI run of session
+  26). tl_regs' rule now pairs each corner's sigma with its own code step (the old rule took
+  tt's sigma over ss_cold's step, two corners' figures; ff's sigma over that step would give
+  32.3): 30.7 codes at ss the largest (2 x 38.6 / 2.513), 31 rounded up, so tol_mc and tol_lc stay
+  32, a code over it; the RTL's logic is unchanged.
