@@ -185,6 +185,7 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   d 86 um (0.752 nH) resonated at 29.6 GHz by the model, under 30 GHz, and was not drawn.
   return_loss_drawn (`signoff run signoff/tx_drv.toml`, the circuit of 442a0eb): tt 18.67, ss
   17.21, ff 18.17, ss_cold 17.07 dB; tx_drv's fixed leg re-centred for the coil, 59.5 -> 56.8 ohm.
+
 ## Drawn output stage: a floating dummy leg and no operating point at ss_cold
 - Cause: the layout's dummy termination leg at each pad's outer end had its two ends joined and tied to nothing; its net had only capacitors, so the extracted netlist was singular there ("singular matrix: check node xtx.xdrv.net_n149_115_55"), and at ss_cold the lane's characterisation found no operating point (gmin and source stepping failed; signoff sim signoff/trimlevel.toml lane --corner ss,ff,ss_cold, commit f867616; ss and ff converged). Fix: the dummy legs' tops are wired to vcc (commit of this fix: "the dummy termination legs tied to vcc"); every net of the merged extraction now has a dc path to a port (a one-off check of the netlist's dc paths run in this work, not a committed test).
 
@@ -510,38 +511,36 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 
 ## The hv CML leaves: taken out, back, and the whole slice's operating point at ss (five attempts)
 
-- Seen: with the leaves and the seed's pull-downs (45cd4ff) the whole slice's deck at tt and ss
-  fell to true gmin stepping (tt's awake_00 about 9 minutes); the leaves went out (09ee6f8), where
-  ss was as slow with the lv leaves and ss_cold's awake_00 landed on the other state. Back with the
-  complete seed (0e365dc), ss_cold met the row (attempt 2) but the latch-holding sweep at ff ran
-  past the bench's 30 minutes (attempt 3), and the clean-clone `.ci/run` of 68edfb3 stopped the
-  lane at ss_cold in its core seed deck (attempt 4): out again.
-- Causes: the seed's pull-downs leave the latch nodes some 150 mV from the answer; the dc sweep
-  that releases them failed Newton at later points at ff; at 100 C the whole deck fails Newton from
-  a complete seed (what holds it there was not found).
-- Fix (fifth attempt, runs on 6f8e46c to b121907): the pull released in a short transient (si_pull 1 V to
-  0 from 20 to 60 ps), the held op by Newton and source stepping first, gmin stepping on a second
-  run; above TNOM a dc sweep of temperature from 27 C to the corner's (benches/stress.py
-  temp_sweep; on the ss deck 27 to 97 C took 68 s of CPU, every point by Newton). lv_stress met at
-  every corner (the entry "Thin oxide asleep"). The lane's own t = 0 operating point at ss then took
-  true gmin stepping (712 s); the lane now starts from t = 0 without one (The whole slice's
-  start-up).
+- Seen: with the leaves and the seed's pull-downs (45cd4ff) the whole slice's deck at tt and ss fell
+  to true gmin stepping (tt's awake_00 about 9 minutes); the leaves went out (09ee6f8) and came back
+  with the complete seed (0e365dc), where the latch-holding sweep at ff ran past the bench's 30
+  minutes and the clean-clone `.ci/run` of 68edfb3 stopped the lane at ss_cold in its core seed
+  deck: out again.
+- Causes: the seed's pull-downs leave the latch nodes some 150 mV from the answer; the dc sweep that
+  releases them failed Newton at later points at ff; at 100 C the whole deck fails Newton from a
+  complete seed (what holds it there was not found).
+- Fix (fifth attempt, runs on 6f8e46c to b121907): the pull released in a short transient
+  (si_pull 1 V to 0 from 20 to 60 ps), the held op by Newton and source stepping first, gmin
+  stepping on a second run; above TNOM a dc sweep of temperature from 27 C to the corner's
+  (benches/stress.py temp_sweep; on the ss deck 27 to 97 C took 68 s of CPU, every point by Newton).
+  lv_stress met at every corner (the entry "Thin oxide asleep"). The lane's own t = 0 operating
+  point at ss then took true gmin stepping (712 s); the lane now starts from t = 0 without one (The
+  whole slice's start-up).
 
 ## The AMI model at ss_cold with the pad coils: 23.15 %, then met at 19.49 % under trap
 
 - Seen: clean-clone CI run of 09ee6f8 (the coils): ami_error_pct 9.15 (tt), 8.22 (ss), 4.32 (ff),
   23.15 (ss_cold) against the row's 20 %; before the coils (310e49d) 16.61 at ss_cold.
-- Tried: an ss_cold column of the AMI tables and ss_cold's own IBIS data (a working branch, not
-  merged): 24.22 % on the same lane record (`python -m benches.lane --reuse`), worse.
 - Cause, from the runs' files: (1) the transistor record starts from the operating point's static
   level (+492.8 mV, level 3, at ss_cold), and the slice's output relaxes from it slowly: a fit puts
   the start-up at -12.3 mV at the window's first symbol; without it the AMI's error would be 12.7 %
   (min column); (2) the AMI tables come from the stage with bench sources for its DAC references
   and ibd, the slice makes them in tx_bias: the tables' swing stands about 3 % high at ss and
   ss_cold. The edge and C_comp are not the miss.
-- Then: the clean-clone `.ci/run` of c035baf (the lane under trap, the complete seed): 3.75 (tt),
-  3.84 (ss), 2.10 (ff), 19.49 % (ss_cold): the row met by a small margin, its pending row gone.
-  Causes (1) and (2) are not mended: the margin is the integration's, not a fix of them.
+- Fix (of the row, not of its causes): the clean-clone `.ci/run` of c035baf (the lane under trap,
+  the complete seed): 3.75 (tt), 3.84 (ss), 2.10 (ff), 19.49 % (ss_cold): the row met by a small
+  margin, its pending row gone. Causes (1) and (2) are not mended: the margin is the integration's,
+  not a fix of them.
 
 ## The level trim under a 3-sigma offset on the plants of 09ee6f8
 
@@ -566,8 +565,6 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   with xdrv.x118", an HBT of tx_drv's pre-driver) after dynamic gmin stepping, source stepping and
   the transient operating point; under Sparse 1.3 the same decks went through. The same sweeps
   under KLU at tt, ff and ss_cold gave Sparse 1.3's records within 5.2 nV at every whole code.
-- Attempts (KLU): pivrel 0.1 and 1 stopped; rshunt 1e15 to 1e13 stopped; rshunt 1e12 ran through
-  but moved pad_p by up to 96 nV (over the records' 10 nV), so not used.
 - Fix: at ss the mismatch bench's decks run under Sparse 1.3 alone (benches/mismatch.py,
   SPARSE_CORNERS), under KLU elsewhere with the Sparse 1.3 rerun on a failure (docs/cpu.md).
 
@@ -579,9 +576,6 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Cause, shown by runs: gear's numerical damping of the output network's ring (the coils against
   the pad's capacitance, near 13 GHz), not the ceiling's resolution: gear's run at 5 ps holds some
   10 % less of the near end's amplitude from 16 to 25 GHz than the others.
-- Attempts (the CI's deck by hand, against gear's 1.25 ps run): gear at 4 ps 2.151 %; gear at 5 ps
-  with trtol=1 1.216 % but 17,138 steps; gear at 2.5 ps 0.943 % but 19,091 steps, against trap's
-  12,079 at 5 ps.
 - Fix: LANE_OPTIONS is `.options method=trap reltol=1e-3` (benches/lane.py); the ceiling stays
   5 ps. `signoff sim signoff/trimlevel.toml convergence --corner tt` on 395c62e:
   subeye_change_pct 1.327 (row met), cpu_s 736.6 (835.4 under gear in the CI run). The
@@ -667,20 +661,19 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 
 - Seen (working tree of fbe1b29, tt): ngspice 45 under KLU refused the two-lane deck's seed ("The
   needed element doesn't exist in the matrix, but KLU mode cannot create a new element") and ran
-  nothing, in 11 s.
+  nothing, in 11 s. At tt the aggressor's core seed deck (the latch-holding seed on its own streams)
+  found no operating point, neither by Newton and source stepping nor with gmin stepping first
+  ("Transient op failed, timestep too small ... trouble with xtx.xc2cm0.xqn"), 9.5 min of CPU, while
+  the victim's solved with gmin stepping first; so did a working run of the xtalk bench at tt on a
+  clone of fbe1b29 (`signoff sim signoff/trimlevel.toml xtalk --corner tt`, exit 1 after 981 s).
 - Cause: a .nodeset needs the node's diagonal element, which Sparse 1.3 creates and KLU cannot; no
   element stamps the diagonal of a node that only the kit resistors' r3_cmc terminals, voltage
-  sources or inductors touch (tiny decks by hand: tests/cases/klu_seed.spice). On the two-lane
-  deck that rule (benches/xtalk.py klu_refused) finds 659 of its 2567 .nodeset lines; an ngspice
-  `listing e` had missed two, so the rule reads the netlists themselves.
-- Fix: the two-lane deck ran under KLU with its seed less those nodes (klu_seed), and a run that
-  fails under KLU runs again under Sparse 1.3 (characterise.run_deck).
-- Also met: at tt the aggressor's core seed deck (the latch-holding seed on its own streams) found
-  no operating point, neither by Newton and source stepping nor with gmin stepping first
-  ("Transient op failed, timestep too small ... trouble with xtx.xc2cm0.xqn"), 9.5 min of CPU,
-  while the victim's solved with gmin stepping first; so did a working run of the xtalk bench at
-  tt on a clone of fbe1b29 (`signoff sim signoff/trimlevel.toml xtalk --corner tt`, exit 1 after
-  981 s). Cause not found; the seeds went with the start-up from t = 0 (The whole slice's start-up).
+  sources or inductors touch (tiny decks by hand: tests/cases/klu_seed.spice). The aggressor's seed
+  deck: cause not found.
+- Fix: a rule on the netlists themselves (benches/xtalk.py klu_refused) finds 659 of the deck's 2567
+  .nodeset lines; the two-lane deck ran under KLU with its seed less those nodes (klu_seed), and a
+  run that fails under KLU runs again under Sparse 1.3 (characterise.run_deck). The seeds went with
+  the start-up from t = 0 (The whole slice's start-up).
 
 ## The aggressor one bit from the victim: a crosstalk that moved the sub-eyes by level
 
@@ -1070,9 +1063,22 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 
 ## S24-RFAR: the level trim over the far end's load, worst at 110 ohm since the pad coils
 
-- Seen (mismatch bench, far end from $SIGNOFF_RFAR, `signoff sim signoff/trimlevel.toml mismatch --corner tt --at rfar=90`, then `rfar=110`, commit e198fab, 8 samples each): rlm_trimmed_load 0.9705 .. 0.9809 at 90 ohm, 0.9300 .. 0.9543 at 110 ohm; the row's samples 1 and 2: 0.9731, 0.9809 (met) and 0.9402, 0.9413 (missed, under 0.95), against rlm_trimmed 0.9833, 0.9745 at 100 ohm ($SIGNOFF_RFAR unset, `--corner tt --samples 2`); at ss_cold (`--corner ss_cold --at rfar=90,110 --samples 2`, the same bench) 0.9617, 0.9787 at 90 ohm and 0.9521, 0.9443 at 110 ohm. The earlier note's 0.9465 at 90 ohm was measured before tx_coil existed.
-- Cause: pad_p drops by R_t S / 2 + k s_L / 2 (S = IM + IL, D = IM - IL, s_L = S, D, -D, -S; k = R_t R' / (2 R_t + R'), R' the far end plus both coils' 1.89 ohm at dc). The ladder's t1, t2 set R_t S = 0.36 vcc and k D = 0.06 vcc, so S / D = 6 k / R_t: 3 only at R' = 2 R_t, a 96.2 ohm far end with the coils. By this arithmetic (R_t 50 ohm) RLM is 0.967, 0.982, 0.940 at 90, 100, 110 ohm.
-- Fix, not built here (no time left for its logic, plant and benches): tx_sense takes pad_n (a port added) and sums a pad and a tap into each divider, in_p = 0.2 (pad_p + t_x), in_n = 0.2 (pad_n + t_y), so in_p - in_n = 0.2 ((pad_p - pad_n) + (t_x - t_y)); mc trimmed at level 0 with lc 0 against t3 - t1 (12 units, 0.12 vcc = k IM), then lc at level 0 against t3 - t0 (18 units, 0.18 vcc = k (IM + IL)): IM = 2 IL at any far end, in one pass. tx_ladder's taps stay; the comparator's common mode stays near 0.8 V; the path's gain halves (0.2), so its offset and noise referred to the pads double. By the same arithmetic, trimming level 1 (k D) in turn with level 0 (k S) would not converge: each search flips the error of the code found before it.
+- Seen (mismatch bench, the far end from $SIGNOFF_RFAR: `signoff sim signoff/trimlevel.toml mismatch
+  --corner tt --at rfar=90`, then `rfar=110`, commit e198fab, 8 samples each): rlm_trimmed_load
+  0.9705 .. 0.9809 at 90 ohm, 0.9300 .. 0.9543 at 110 ohm; the row's samples 1 and 2: 0.9731, 0.9809
+  (met) and 0.9402, 0.9413 (missed, under 0.95), against rlm_trimmed 0.9833, 0.9745 at 100 ohm
+  ($SIGNOFF_RFAR unset, `--corner tt --samples 2`); at ss_cold (`--corner ss_cold --at rfar=90,110
+  --samples 2`) 0.9617, 0.9787 at 90 ohm and 0.9521, 0.9443 at 110 ohm. The earlier note's 0.9465 at
+  90 ohm was measured before tx_coil existed.
+- Cause: pad_p drops by R_t S / 2 + k s_L / 2 (S = IM + IL, D = IM - IL, s_L = S, D, -D, -S; k =
+  R_t R' / (2 R_t + R'), R' the far end plus both coils' 1.89 ohm at dc); the ladder's t1, t2 set
+  R_t S = 0.36 vcc and k D = 0.06 vcc, so S / D = 6 k / R_t: 3 only at R' = 2 R_t, a 96.2 ohm far
+  end with the coils (by this arithmetic, R_t 50 ohm, RLM 0.967, 0.982, 0.940 at 90, 100, 110 ohm).
+- Fix, not built here (no time left for its logic, plant and benches): tx_sense takes pad_n (a port
+  added) and the trim reads pad_p - pad_n against tap differences (mc at level 0 against t3 - t1,
+  then lc at level 0 against t3 - t0): IM = 2 IL at any far end; the path's gain halves (0.2), so
+  its offset and noise referred to the pads double. Trimming level 1 (k D) in turn with level 0
+  (k S) would not converge: each search flips the error of the code found before it.
 
 ## S24-STRESS: nobias_00 at ss_cold and vcc0_11's gmin stepping, both by a temperature sweep
 
@@ -1216,21 +1222,18 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 
 - Seen (sense bench, `signoff sim signoff/trimlevel.toml blk_sense --corner ss_cold`, the circuit of
   f72f87e with 50 kohm rhigh units, w=1u l=35.2u): swap 1 -> 0 settled within 1 mV of the pads'
-  differential in 411 ns, sel and swap waits of 617 ns or more (1.5 x), too long for the logic's waits.
+  differential in 411 ns, sel and swap waits of 617 ns or more (1.5 x), too long for the logic's
+  waits.
 - Cause: each distributed rhigh leg settles with its R times its area's capacitance; the 75 kohm
   source of each divider output and the 35 um^2 units set it.
 - Fix (314f92a): 25 kohm units at the same area (w=1.41u l=24.9u, the same matching): 191.0 ns at
   ss_cold (141.1 ns tt, 124.3 ns ff; blk_sense on the netlist of 314f92a), the pads' step 113.9 ns
-  at ss_cold. The price, in the same runs: twice the loading of the nodes read (taps up to 2.1 mV,
-  rep and ext 12.8 mV at tt) and about twice the offset with no mismatch (level 1 -2.10 mV, level 0
-  -3.97 mV at tt against -1.02 and -1.94 mV; the targets read 0.8 .. 1.5 % small, RLM 0.992 by
-  arithmetic); the read path's sigma at tt is unchanged (9.54 mV against 9.58 mV, blk_calpath
-  --samples 16).
-- With them the logic's waits are 46 cycles (sel, swap, level), 28 (code), 29 (z), 4 (halving),
-  and the cold training 1537 cycles, 9.61 us (model bench at every corner, bf3b6c9), against
-  19.06 us at the old 74-cycle waits, which the 50 kohm units would have had to raise to 99.
-  Narrowing the tap leg's units alone (w=0.5u l=17.6u, the same R drawn) was tried and dropped:
-  blk_sense at ss_cold read its gain 0.092 against 0.100, the flip 39 mV off the target.
+  at ss_cold; the logic's waits 46 cycles (sel, swap, level), 28 (code), 29 (z), 4 (halving), the
+  cold training 1537 cycles, 9.61 us (model bench at every corner, bf3b6c9). The price, in the same
+  runs: twice the loading of the nodes read (taps up to 2.1 mV, rep and ext 12.8 mV at tt) and about
+  twice the offset with no mismatch (level 1 -2.10 mV, level 0 -3.97 mV at tt against -1.02 and
+  -1.94 mV; the targets read 0.8 .. 1.5 % small, RLM 0.992 by arithmetic); the read path's sigma at
+  tt is unchanged (9.54 mV against 9.58 mV, blk_calpath --samples 16).
 
 ## S25-FAULT: the model's circuit fault trained around
 
@@ -1273,6 +1276,7 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Fix: every mismatch deck runs under KLU first (sample 7's calibration deck 8.8 s, the records
   of Sparse 1.3 within 0.1 nV), Sparse 1.3 again on a failure; and the CI's work was cut where
   it repeated itself (docs/cpu.md, session 26).
+
 ## S26-CALPATH: the swap tolerances rest on tt's read-path spread, and ff's is larger
 
 - Seen: blk_calpath with 16 mismatch samples at ss_cold, ss and ff (`signoff sim
