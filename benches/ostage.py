@@ -144,7 +144,9 @@ def write_json(path: Path, obj: dict) -> None:
 # these benches', so they stand for the corner, not for a sample: these benches ran them again in
 # every run until session 26 (about 12 s of CPU of the 60 to 140 of a mismatch or outstage run
 # here, 76 runs in a CI run), each giving a draw of its own; the committed file's are the
-# corner's without mismatch (ss: within 1.3 to 3.2 % of sample 1's, docs/cpu.md).
+# corner's without mismatch (at ss within 1.1 to 3.6 % of sample 1's own draw: sense 148.6 against
+# 150.6 ns, z 117.5 against 113.8 ns, code 10.4 against 10.0 ns; mismatch ss_sample_1 of the
+# clean-clone CI run of 371c5eb against tests/cases/plant_ss.json).
 TIMING_CHARACTERISED = ("sense_settle_ns", "bias_settle_ns", "wake_settle_ns", "code_settle_ns",
                         "z_settle_ns")
 

@@ -437,7 +437,8 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   targets' ratio, not the reading of one pad.
 - Fix: not made then: trim the differential level (tx_sense reading pad_p - pad_n against tap
   differences in a ratio of 3 : 1, which gives equal levels at any far end); open,
-  signoff/pending `rlm_far_end_load`.
+  signoff/pending `rlm_far_end_load`. Built in session 25 (S24-RFAR, SENSEFAST): row
+  rlm_trimmed_load met at 90 and 110 ohm.
 
 ## The lv tails across 2 V asleep
 
