@@ -157,6 +157,16 @@ TNOM_C = 27.0                        # the kit's models' nominal temperature (th
 COLD_C = -20.0                       # the coldest corners' temperature (ff, ss_cold): vcc0_11's op starts there
 
 
+# nobias_00 (every tail off, iref open: nodes that leakage alone holds) sweeps in steps of at most
+# NOBIAS_STEP_MAX_C. At ff on the differential tx_sense (the clean-clone CI runs of 371c5eb and
+# 4b7751c) its sweep from 27 C converged at 27 C and failed at the next point, 17.6 C, with "the
+# temperature limiting function received NaN" at the HBTs, under gear and under trap; the same
+# deck with each point's iteration limit at 300 (itl2, ngspice's 50 by default, OP_OPTIONS) still
+# failed there (621 iterations), and with that limit and steps of 4.7 C went to -20 C in 11 points
+# and 80 iterations (20 s of CPU; working runs of the CI run's deck).
+NOBIAS_STEP_MAX_C = 5.0
+
+
 @dataclass(frozen=True)
 class State:
     """One supply state of the stress bench: which supplies are up, sleep, the reference, the
@@ -174,6 +184,7 @@ class State:
     codes: str = "trained"           # trained: the corner's trained codes; reset: RESET_CODES
     holds: str = "awake"             # the start-up's bias holds: awake or asleep targets, or none
     op_from_c: float | None = None   # the op's temperature sweep starts here (op_start_c); None: as every state
+    op_step_max_c: float | None = None   # its steps at most this (temp_sweep); None: TEMP_STEP_MAX_C
 
     @property
     def asleep(self) -> bool:
@@ -224,7 +235,8 @@ SUPPLY_STATES = [
     State("vdd0", "supply", 0, 0, iref="off", vdd=False, holds="none"),
     State("vdd0_iref", "supply", 0, 0, iref="on", vdd=False, holds="none"),
     State("vcc0_11", "supply", 1, 1, vcc=False, holds="none", op_from_c=COLD_C),
-    State("nobias_00", "supply", 0, 0, iref="open", holds="none", op_from_c=TNOM_C),
+    State("nobias_00", "supply", 0, 0, iref="open", holds="none", op_from_c=TNOM_C,
+          op_step_max_c=NOBIAS_STEP_MAX_C),
     State("reset_00", "supply", 0, 0, codes="reset"),
 ]
 # The supply states run first: the awake and asleep states' path is the proven one, so a state
@@ -763,8 +775,9 @@ def read_settle(path: Path) -> tuple[float, dict, float, dict]:
 # transient op deselected (OP_OPTRAN: its step 0), so that an op that Newton alone does not give
 # fails at once with its error, not after ngspice's fallbacks (about 25 CPU minutes each at
 # ss_cold in that CI run, the bench's time-out then reached).
-OP_OPTIONS = (".options itl1=300 gminsteps=0 srcsteps=0 $ the stress bench's op: Newton's iteration "
-              "limit, no gmin or source stepping (benches/stress.py OP_OPTIONS)")
+OP_OPTIONS = (".options itl1=300 itl2=300 gminsteps=0 srcsteps=0 $ the stress bench's op: Newton's "
+              "iteration limit, at the first point and at each next point of a sweep, no gmin or "
+              "source stepping (benches/stress.py OP_OPTIONS)")
 OP_OPTRAN = "optran 1 0 0 0 1e-6 0 $ Newton on, no gmin or source stepping, no transient op (step 0)"
 TEMP_STEP_MAX_C = 10.0
 
@@ -784,7 +797,8 @@ def temp_sweep(c: Corner, st: State | None = None) -> tuple[float, float, int] |
     start = op_start_c(c, st)
     if abs(c.temp - start) < 1e-9:
         return None
-    n = int(math.ceil(abs(c.temp - start) / TEMP_STEP_MAX_C - 1e-9))
+    step_max = st.op_step_max_c if st is not None and st.op_step_max_c is not None else TEMP_STEP_MAX_C
+    n = int(math.ceil(abs(c.temp - start) / step_max - 1e-9))
     return start, (c.temp - start) / n, n + 1
 
 

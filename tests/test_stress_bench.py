@@ -245,14 +245,15 @@ def test_nobias_sweeps_from_tnom_and_vcc0_from_the_cold_corner():
     """nobias_00 starts at 27 C at every corner (down to -20 C below it), vcc0_11 at -20 C (up to
     the corner above it); where the start is the corner's own temperature, one op."""
     nob, vcc0 = STATE["nobias_00"], STATE["vcc0_11"]
-    for c in (FF, COLD):                        # 27 down to -20 C: 47 C in 5 steps of -9.4 C
-        start, step, n = bench.temp_sweep(c, nob)
-        assert (start, n) == (27.0, 6) and step == pytest.approx(-9.4)
-        assert bench.op_commands(c, "x", st=nob)[1].startswith("dc temp 27 -20 -9.4 ")
+    for c in (FF, COLD):                        # 27 down to -20 C: 47 C in 10 steps of -4.7 C
+        start, step, n = bench.temp_sweep(c, nob)   # (NOBIAS_STEP_MAX_C, 5 C at most)
+        assert (start, n) == (27.0, 11) and step == pytest.approx(-4.7)
+        assert bench.op_commands(c, "x", st=nob)[1].startswith("dc temp 27 -20 -4.7 ")
         assert bench.temp_sweep(c, vcc0) is None
         assert bench.op_commands(c, "x", st=vcc0)[2] == "op"
     assert bench.temp_sweep(TT, nob) is None
-    assert bench.temp_sweep(SS, nob) == bench.temp_sweep(SS)
+    start, step, n = bench.temp_sweep(SS, nob)      # 27 up to 100 C: 73 C in 15 steps of 4.867 C
+    assert (start, n) == (27.0, 16) and step == pytest.approx(73 / 15)
     start, step, n = bench.temp_sweep(TT, vcc0)     # -20 up to 27 C: 5 steps of 9.4 C
     assert (start, n) == (-20.0, 6) and step == pytest.approx(9.4)
     start, step, n = bench.temp_sweep(SS, vcc0)     # -20 up to 100 C: 12 steps of 10 C
@@ -326,7 +327,8 @@ def test_a_step_grid_of_no_whole_steps_fails(grid):
 
 
 def test_op_deck_options_raise_newtons_limit_and_turn_the_fallbacks_off():
-    assert bench.OP_OPTIONS.split("$")[0].split() == [".options", "itl1=300", "gminsteps=0", "srcsteps=0"]
+    assert bench.OP_OPTIONS.split("$")[0].split() == [".options", "itl1=300", "itl2=300", "gminsteps=0",
+                                                      "srcsteps=0"]
     # optran's first word is ngspice's inverted noopiter (1: Newton's iteration on), its fourth
     # the transient op's step (0: the transient op deselected)
     assert bench.OP_OPTRAN.split("$")[0].split() == ["optran", "1", "0", "0", "0", "1e-6", "0"]
