@@ -816,8 +816,14 @@ def op_commands(c: Corner, name: str, saves: list[str] = (), st: State | None = 
     if sweep is None:
         return list(saves) + [OP_OPTRAN, "set numdgt=10", "op", "rusage totiter", f"print all > {name}.txt"]
     start, step, _ = sweep
-    return list(saves) + [OP_OPTRAN, f"dc temp {start:g} {c.temp:g} {step:.9g} $ from {start:g} C to the "
-            f"corner (benches/stress.py temp_sweep)", "rusage totiter", "set filetype=ascii", f"write {name}.raw"]
+    # the sweep's stop half a step past the corner: ngspice leaves out a last point that its
+    # sum start + n step puts a rounding beyond the stop (27 to 100 C in 15 steps of 4.86666667
+    # gave 15 points, the last at 95.13 C, at ss); the last point is the corner's temperature to
+    # the rounding (op_points checks it within 1e-6 C)
+    stop = c.temp + step / 2
+    return list(saves) + [OP_OPTRAN, f"dc temp {start:g} {stop:.9g} {step:.9g} $ from {start:g} C to the "
+            f"corner, {c.temp:g} C (benches/stress.py temp_sweep)", "rusage totiter", "set filetype=ascii",
+            f"write {name}.raw"]
 
 
 def op_deck(run_dir: Path, header: Path, netlist: Path, st: State, c: Corner, codes: Codes,

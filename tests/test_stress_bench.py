@@ -234,7 +234,7 @@ def test_temperature_sweep_above_tnom_only():
     assert bench.temp_sweep(FF) is None
     start, step, n = bench.temp_sweep(SS)       # 27 to 100 C: 73 C in 8 steps of 9.125 C
     assert (start, n) == (27.0, 9) and step == pytest.approx(9.125)
-    assert bench.op_commands(SS, "x")[1].startswith("dc temp 27 100 9.125 ")
+    assert bench.op_commands(SS, "x")[1].startswith("dc temp 27 104.5625 9.125 ")   # stop half a step past 100 C
     assert bench.op_commands(TT, "x")[2:5] == ["op", "rusage totiter", "print all > x.txt"]
     for name in ("vdd0", "reset_00", "awake_01", "asleep_11"):   # every other state as the corner
         for c in (TT, SS, FF, COLD):
@@ -248,7 +248,7 @@ def test_nobias_sweeps_from_tnom_and_vcc0_from_the_cold_corner():
     for c in (FF, COLD):                        # 27 down to -20 C: 47 C in 10 steps of -4.7 C
         start, step, n = bench.temp_sweep(c, nob)   # (NOBIAS_STEP_MAX_C, 5 C at most)
         assert (start, n) == (27.0, 11) and step == pytest.approx(-4.7)
-        assert bench.op_commands(c, "x", st=nob)[1].startswith("dc temp 27 -20 -4.7 ")
+        assert bench.op_commands(c, "x", st=nob)[1].startswith("dc temp 27 -22.35 -4.7 ")  # stop half a step past
         assert bench.temp_sweep(c, vcc0) is None
         assert bench.op_commands(c, "x", st=vcc0)[2] == "op"
     assert bench.temp_sweep(TT, nob) is None
@@ -258,7 +258,7 @@ def test_nobias_sweeps_from_tnom_and_vcc0_from_the_cold_corner():
     assert (start, n) == (-20.0, 6) and step == pytest.approx(9.4)
     start, step, n = bench.temp_sweep(SS, vcc0)     # -20 up to 100 C: 12 steps of 10 C
     assert (start, n) == (-20.0, 13) and step == pytest.approx(10.0)
-    assert bench.op_commands(SS, "x", st=vcc0)[1].startswith("dc temp -20 100 10 ")
+    assert bench.op_commands(SS, "x", st=vcc0)[1].startswith("dc temp -20 105 10 ")
     assert bench.describe_op(TT, vcc0) == "temperature sweep from -20 C to 27 C in 6 points"
     assert bench.describe_op(COLD, vcc0) == "op at -20 C"
 
@@ -552,7 +552,7 @@ def test_the_op_saves_the_hbts_currents_before_its_analysis():
     assert bench.op_commands(TT, "x", saves)[:4] == ["save all", "save @q.xa.qnpn13g2[ic]", bench.OP_OPTRAN,
                                                      "set numdgt=10"]
     ss = bench.op_commands(SS, "x", saves)
-    assert ss[:2] == saves and ss[3].startswith("dc temp 27 100 ")
+    assert ss[:2] == saves and ss[3].startswith("dc temp 27 104.5625 ")
 
 
 def test_the_states_without_holds_settle_under_gear_the_others_under_trap():
@@ -606,3 +606,27 @@ def test_the_start_grid_is_left_out_asleep_and_for_a_state_without_holds_under_g
         assert bench.start_grid(STATE[name]) and bench.start_grid(STATE[name], "trap")
     for name in ("asleep_00", "asleep_11"):                  # asleep: no grid
         assert not bench.start_grid(STATE[name])
+
+
+@pytest.mark.parametrize("corner, st", [("SS", "nobias_00"), ("FF", "nobias_00"), ("SS", "vcc0_11"),
+                                        ("SS", None)])
+def test_the_sweep_command_gives_every_point_in_ngspice(tmp_path, corner, st):
+    """The op's temperature sweep command, run by ngspice on a resistor: n + 1 points, the last at
+    the corner's temperature (27 to 100 C in 15 steps of 4.867 C once lost its last point)."""
+    c = {"SS": SS, "FF": FF}[corner]
+    state = STATE[st] if st else None
+    start, step, n = bench.temp_sweep(c, state)
+    cmd = bench.op_commands(c, "x", st=state)[1]
+    deck = tmp_path / "sweep.sp"
+    deck.write_text("sweep\nV1 a 0 1\nR1 a 0 1k\n.control\n" + cmd.split("$")[0]
+                    + "\nset filetype=ascii\nwrite x.raw\nquit\n.endc\n.end\n")
+    import subprocess
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, check=True)
+    text = (tmp_path / "x.raw").read_text()
+    points = int(text.split("No. Points:")[1].split()[0])
+    assert points == n
+    nvars = int(text.split("No. Variables:")[1].split()[0])
+    values = text.split("Values:")[1].split()          # each point: its index, then nvars values
+    last = float(values[(n - 1) * (nvars + 1) + 1])     # the sweep's temperature, the first
+    assert len(values) == n * (nvars + 1)
+    assert last == pytest.approx(c.temp, abs=1e-6)
