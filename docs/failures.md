@@ -1292,3 +1292,20 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   tt's sigma over ss_cold's step, two corners' figures; ff's sigma over that step would give
   32.3): 30.7 codes at ss the largest (2 x 38.6 / 2.513), 31 rounded up, so tol_mc and tol_lc stay
   32, a code over it; the RTL's logic is unchanged.
+
+## S26-NOBIAS: the stress bench at ff found no operating point of nobias_00
+
+- Seen: in the clean-clone CI runs of 371c5eb and 4b7751c the stress bench at ff stopped (rows
+  lv_stress, hbt_vce_on and hbt_vcb without a value at ff): nobias_00's op (iref open, every
+  tail off) converged at 27 C and failed at the next point of its sweep to -20 C, 17.6 C, with
+  "the temperature limiting function received NaN" at the HBTs, under gear and under trap. The
+  clean-clone CI run of fc5bbd1, before the differential tx_sense, had met them at ff.
+- Cause: with every tail off the nodes that leakage alone holds (tx_sense's switch nodes among
+  them) are far from their DC values at the settle's end, and a 9.4 C step of the sweep, at
+  each point at most ngspice's 50 iterations (itl2), is too far for Newton there: with 300
+  iterations a point it still failed (621 iterations).
+- Fix: nobias_00 sweeps in steps of at most 5 C (NOBIAS_STEP_MAX_C) and each point of a sweep
+  has the op's 300 iterations (itl2); at ff the same deck reached -20 C in 11 points, 80
+  iterations. The sweep's stop now lies half a step past the corner: ngspice had left out the
+  last point of 27 to 100 C in 15 steps at ss (rounding). The bench at ff, ss_cold and ss on
+  fe8df27: every row met, ss and ss_cold's printed figures the same as before.
