@@ -45,42 +45,42 @@ Every row of the specification from one signoff run (the datasheet gives each ro
 lane bench's transistor lane runs the codes that the logic (`tl_top` in Icarus) trained from reset.
 
 <!-- results: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit fc5bbd160f55, its working tree clean; values of 2026-12-22 05:48 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF FAIL, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit fe8df2701217, its working tree clean; values of 2026-12-22 18:20 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF PASS, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
 | **xtalk_prbs**: Victim lane's PRBS13 PAM4 symbol errors with the neighbouring aggressor lane sending (transistors, both lanes) | ≤ 0 | 0 | – | – | 0 | symbols | met |
 | **xtalk_symbols**: Victim lane's PRBS13 symbols simulated and compared with the aggressor sending | ≥ 512 | 520 | – | – | 520 | symbols | met |
-| **xtalk_subeye**: Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | ≥ 60 | 78.76 | – | – | 70.81 | mVppd | met |
-| **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 8.05 | – | – | 10.36 | % | met |
+| **xtalk_subeye**: Victim lane's smallest far-end sub-eye height with the aggressor sending (transistors, both lanes) | ≥ 60 | 81.57 | – | – | 75.15 | mVppd | met |
+| **xtalk_model_agreement**: Model with crosstalk against the two-lane transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 7.32 | – | – | 9.14 | % | met |
 | **prbs_tt**: PRBS13 PAM4 symbol errors at 10.24 GBd, typical corner (transistor lane) | ≤ 0 | 0 | – | – | – | symbols | met |
 | **prbs_symbols_tt**: PRBS13 PAM4 symbols simulated and compared, typical corner (transistor lane) | ≥ 512 | 520 | – | – | – | symbols | met |
 | **prbs**: PRBS13 PAM4 symbol errors at 10.24 GBd, every corner (transistor lane) | ≤ 0 | 0 | 0 | 0 | 0 | symbols | met |
 | **prbs_symbols**: PRBS13 PAM4 symbols simulated and compared, every corner (transistor lane) | ≥ 512 | 520 | 520 | 520 | 520 | symbols | met |
-| **subeye_height**: Smallest far-end sub-eye height (transistor lane) | ≥ 60 | 83.95 | 76.08 | 89.66 | 75.13 | mVppd | met |
-| **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.192 | – | – | – | pJ/bit | met |
-| **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | 0.3594 | 0.3594 | 0.3438 | 0.3438 | UI | missed (stretch) |
-| **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 5.01 | 9.12 | 3.7 | 6.21 | % | met |
-| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 5.47 | 9.58 | 1.8 | 7.97 | % | met |
-| **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | 83.39 | 78.13 | 83.7 | 77.58 | mVppd | met |
+| **subeye_height**: Smallest far-end sub-eye height (transistor lane) | ≥ 60 | 86.61 | 84.99 | 91.48 | 79.35 | mVppd | met |
+| **energy**: Energy per bit at typical, clock buffers and converters included (transistor lane) | ≤ 16 | 11.104 | – | – | – | pJ/bit | met |
+| **subeye_width**: Smallest far-end sub-eye width (transistor lane), stretch | ≥ 0.35 | 0.3594 | 0.4062 | 0.3594 | 0.3594 | UI | met (stretch) |
+| **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 4.59 | 4.03 | 3.46 | 5.54 | % | met |
+| **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 5.05 | 6.9 | 1.51 | 7.62 | % | met |
+| **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | 83.6 | 81.49 | 85.53 | 76.9 | mVppd | met |
 | **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, in every state of the stress bench: awake in data, asleep, and with a supply or the bias missing (transistor operating points); 1.32 V is a margin under the kit's 1.6 V limit for sg13_lv | ≤ 1.32 | 1.2171 | 1.2299 | 1.26 | 1.14 | V | met |
 | **hbt_vce_on**: Largest collector-emitter voltage of any conducting npn13G2 (collector current at least 1 uA a device), in every state of the stress bench; 1.6 V is the kit's model-card limit for operation | ≤ 1.6 | 1.3489 | 1.2899 | 1.3852 | 1.3995 | V | met |
-| **hbt_vcb**: Largest collector-base voltage of any npn13G2 in every state of the stress bench; 3.0 V is the kit's minimum BVCBO of 3.8 V less a fifth | ≤ 3 | 1.5175 | 1.3492 | 1.6378 | 1.6012 | V | met |
-| **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.3239 | – | – | – | ns | met |
-| **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.0706 | – | – | – | ns | met |
+| **hbt_vcb**: Largest collector-base voltage of any npn13G2 in every state of the stress bench; 3.0 V is the kit's minimum BVCBO of 3.8 V less a fifth | ≤ 3 | 1.5176 | 1.3492 | 1.6378 | 1.6012 | V | met |
+| **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.3249 | – | – | – | ns | met |
+| **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.0485 | – | – | – | ns | met |
 | **flow_violations**: Routing and design-rule violations after detailed routing (OpenROAD) | ≤ 0 | 0 | – | – | – | violations | met |
 | **flow_derate**: Timing derate that the flow applied, early and late | ≥ 5 | 5 | – | – | – | % | met |
 | **step_convergence**: Change of the output stage's far-end sub-eyes between the lane's step ceiling and a quarter of it (transistors, worst of three) | ≤ 2 | 1.309 | – | – | – | % | met |
-| **training**: Cold training from reset at 160 MHz (logic on the model) | ≤ 20 | 15.769 | 15.769 | 15.769 | 15.769 | us | met |
-| **vmargin**: Vertical margin at an estimated symbol error rate of 1e-6 (model), stretch | ≥ 30 | 63.35 | 50.4 | 75.92 | 52.98 | mV | met (stretch) |
+| **training**: Cold training from reset at 160 MHz (logic on the model) | ≤ 20 | 9.606 | 9.606 | 9.606 | 9.606 | us | met |
+| **vmargin**: Vertical margin at an estimated symbol error rate of 1e-6 (model), stretch | ≥ 30 | 63.25 | 50.25 | 75.82 | 52.74 | mV | met (stretch) |
 | **noise**: Random noise that the margin estimate assumes, referred to the far end (model) | none (printed) | 0.2195 | 0.219 | 0.2182 | 0.2116 | mVrms | measured (stretch) |
 | **jitter**: Random jitter that the margin estimate assumes (model) | none (printed) | 0.5 | 0.5 | 0.5 | 0.5 | ps rms | measured (stretch) |
-| **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | 1.12 | 1.34 | 1.95 | 0.7 | mV | measured (stretch) |
-| **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9642 (sample 3 of 8) | 0.9615 (sample 2 of 8) | 0.9748 (sample 3 of 8) | 0.9656 (sample 3 of 8) |  | met |
+| **xtalk_penalty**: Victim's smallest sub-eye lost to the aggressor: the model's, at every corner, printed | none (printed) | 1.01 | 1.32 | 1.94 | 0.67 | mV | measured (stretch) |
+| **rlm_trimmed**: Level mismatch ratio after trim (output-stage mismatch bench) | ≥ 0.95 | 0.9914 (sample 3 of 8) | 0.9906 (sample 1 of 8) | 0.985 (sample 2 of 8) | 0.9892 (sample 4 of 8) |  | met |
 | **rlm_untrimmed**: Level mismatch ratio before trim, printed (output-stage mismatch bench) | none (printed) | 0.9802 (sample 4) .. 0.9961 (sample 5), 8 samples | 0.9823 (sample 4) .. 0.9943 (sample 2), 8 samples | 0.9781 (sample 8) .. 0.9984 (sample 5), 8 samples | 0.9785 (sample 8) .. 0.9967 (sample 5), 8 samples |  | measured (stretch) |
-| **rlm_trimmed_load**: Level mismatch ratio after trim with the far end at 90 and at 110 ohm, each trained at that load (output-stage mismatch bench) | ≥ 0.95 | 0.9402 (sample 1 of 4) | – | – | 0.9417 (sample 1 of 4) |  | missed; pending |
-| **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 50.7764 (sample 5 of 8) | 53.1022 (sample 2 of 8) | 48.9762 (sample 7 of 8) | 51.6457 (sample 2 of 8) | ohm | met |
-| **return_loss**: Differential return loss at 5.12 GHz with pad and ESD (output-stage bench; extracted once drawn) | ≥ 10 | 19.8988 | 18.2708 | 18.6058 | 18.4272 | dB | met |
+| **rlm_trimmed_load**: Level mismatch ratio after trim with the far end at 90 and at 110 ohm, each trained at that load (output-stage mismatch bench) | ≥ 0.95 | 0.9892 (sample 1 of 4) | – | – | 0.9897 (sample 1 of 4) |  | met |
+| **zout**: Single-ended output impedance after calibration, each side, over mismatch samples (output-stage bench) | 45 .. 55 | 50.7492 (sample 7 of 8) | 52.6853 (sample 8 of 8) | 48.9639 (sample 1 of 8) | 51.2159 (sample 2 of 8) | ohm | met |
+| **return_loss**: Differential return loss at 5.12 GHz with pad and ESD (output-stage bench; extracted once drawn) | ≥ 10 | 19.8521 | 18.2816 | 18.5648 | 18.395 | dB | met |
 | **wake**: Warm wake with retained codes: time until every level is within 2 % of its trained value | ≤ 200 | 53.454 | 60.819 | 48.346 | 51.017 | ns | met |
 | **ibis_current**: Largest difference between the committed IBIS tables and a fresh transistor run of them, in % of the column's swing | ≤ 1 | 0.0169 | 0.017 | 0.0157 | – | % | met |
 | **ami_tables_current**: Largest difference between the committed AMI tables and a fresh transistor run of them, in % of the reference swing | ≤ 1 | 0 | 0 | 0 | – | % | met |
@@ -106,20 +106,20 @@ both sending PRBS13; the link model adds the aggressor at every corner (row xtal
 details in [docs/link_model.md](docs/link_model.md). Its figures, from the run the first line names:
 
 <!-- crosstalk: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit fc5bbd160f55, its working tree clean; values of 2026-12-22 05:48 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF FAIL, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. The two-lane bench (xtalk: the victim and its aggressor tx_slice on the package model of the shared supplies and the coupled channel, both sending PRBS13) at tt and ss_cold, as it printed them in this run (its folders xtalk/CORNER/), and the model bench's penalty at every corner (row xtalk_penalty):
+From the signoff run made in a clone of commit fe8df2701217, its working tree clean; values of 2026-12-22 18:20 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF PASS, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. The two-lane bench (xtalk: the victim and its aggressor tx_slice on the package model of the shared supplies and the coupled channel, both sending PRBS13) at tt and ss_cold, as it printed them in this run (its folders xtalk/CORNER/), and the model bench's penalty at every corner (row xtalk_penalty):
 
 | figure | tt | ss | ff | ss_cold | unit |
 |---|---|---|---|---|---|
 | victim's PRBS13 symbols compared (`xtalk.symbols`, transistors, both lanes) | 520 | – | – | 520 | symbols |
 | victim's symbol errors, the aggressor sending (`xtalk.symbol_errors`, transistors, both lanes) | 0 | – | – | 0 | symbols |
-| victim's smallest sub-eye alone (its own pads' columns of the channel: the far-end crosstalk out; the shared supplies' noise and the near-end coupling into its pads in) (`xtalk.subeye_alone_min_mv`, transistors, both lanes) | 87.68 | – | – | 78.73 | mVppd |
-| victim's smallest sub-eye, the aggressor sending (`xtalk.subeye_min_mv`, transistors, both lanes) | 78.76 | – | – | 70.81 | mVppd |
-| penalty: alone minus with the aggressor (`xtalk.penalty_mv`, transistors, both lanes) | 8.92 | – | – | 7.92 | mV |
-| vcc at the die (vcc_ip - vss_ip), peak to peak over the compared symbols (`xtalk.vcc_noise_pp_mv`, transistors, both lanes) | 9.07 | – | – | 8.66 | mV |
-| vdd at the die (vdd_ip - vss_ip), peak to peak over the compared symbols (`xtalk.vdd_noise_pp_mv`, transistors, both lanes) | 13.12 | – | – | 11.71 | mV |
-| the model with crosstalk against these sub-eyes, worst of three (row xtalk_model_agreement) (`xtalk.model_error_pct`, transistors, both lanes) | 8.05 | – | – | 10.36 | % |
-| the AMI with the aggressor column against these sub-eyes, worst of three (no row) (`xtalk.ami_error_pct`, transistors, both lanes) | 7.3 | – | – | 9.43 | % |
-| the model's penalty over one whole PRBS13 period (`model.xtalk_penalty_mv`, row xtalk_penalty, model) | 1.12 | 1.34 | 1.95 | 0.7 | mV |
+| victim's smallest sub-eye alone (its own pads' columns of the channel: the far-end crosstalk out; the shared supplies' noise and the near-end coupling into its pads in) (`xtalk.subeye_alone_min_mv`, transistors, both lanes) | 90.22 | – | – | 82.82 | mVppd |
+| victim's smallest sub-eye, the aggressor sending (`xtalk.subeye_min_mv`, transistors, both lanes) | 81.57 | – | – | 75.15 | mVppd |
+| penalty: alone minus with the aggressor (`xtalk.penalty_mv`, transistors, both lanes) | 8.65 | – | – | 7.67 | mV |
+| vcc at the die (vcc_ip - vss_ip), peak to peak over the compared symbols (`xtalk.vcc_noise_pp_mv`, transistors, both lanes) | 9.09 | – | – | 8.68 | mV |
+| vdd at the die (vdd_ip - vss_ip), peak to peak over the compared symbols (`xtalk.vdd_noise_pp_mv`, transistors, both lanes) | 13.14 | – | – | 11.73 | mV |
+| the model with crosstalk against these sub-eyes, worst of three (row xtalk_model_agreement) (`xtalk.model_error_pct`, transistors, both lanes) | 7.32 | – | – | 9.14 | % |
+| the AMI with the aggressor column against these sub-eyes, worst of three (no row) (`xtalk.ami_error_pct`, transistors, both lanes) | 6.61 | – | – | 8.53 | % |
+| the model's penalty over one whole PRBS13 period (`model.xtalk_penalty_mv`, row xtalk_penalty, model) | 1.01 | 1.32 | 1.94 | 0.67 | mV |
 <!-- crosstalk: end -->
 
 ![SDD21, FEXT and NEXT of the coupled channel](docs/channel_xtalk.png)
