@@ -1309,3 +1309,15 @@ detail of each (every attempt's deck and figures) is in the git history of this 
   iterations. The sweep's stop now lies half a step past the corner: ngspice had left out the
   last point of 27 to 100 C in 15 steps at ss (rounding). The bench at ff, ss_cold and ss on
   fe8df27: every row met, ss and ss_cold's printed figures the same as before.
+
+## S26-DECKNAME: the static deck written under a code word's name
+
+- Seen: the model bench at tt on f39b7e0 stopped: "char_static.txt: point 0.125 out of order".
+  Neither char_static.sp nor char_static_fine.sp was in the run folder, but a deck named `tc`
+  was.
+- Cause: write_static_deck's new parameter `name` (the deck's file name) was taken over by the
+  loop variable `name` over the code words, whose last value is tc. Both decks were written to
+  one file, and the fine one, written last, ran.
+- Fix: the parameter is `deck_name` (de54bc6). A test writes both decks with the real writer and
+  checks the two files and their grids. The model bench at tt and ss then printed the same
+  figures as before.
