@@ -3,9 +3,16 @@
 *
 * Ports
 *   pad_p pad_n      out  bondpads, CML current-mode PAM4 into the channel (vcc .. vcc-0.9 V)
-*   m0..m31          in   MSB plane streams, CMOS 0/vdd, 320 Mb/s (stream i = 8j+k: selector j input k)
+*   m0..m31          in   MSB plane streams, CMOS 0/vdd, 320 Mb/s (stream i = 8j+k: selector j input k),
+*                         changing 1.25 UI before s0 rises (every figure with 50 ps edges from a
+*                         200 ohm source)
 *   l0..l31          in   LSB plane streams, as m
-*   s0..s7           in   selector phases, CMOS, 320 MHz, s_k high in slot k (4 UI)
+*   s0..s7           in   selector phases, CMOS 0/vdd, 320 MHz, s_k high in slot k (4 UI), a 30 ps gap
+*                         between neighbours at 50 %. Every figure is taken with each phase from a
+*                         100 ohm source with 30 ps edges, its rising 50 % point 29 ps after that of
+*                         cki_p's 50 ohm source (mod 4 UI). Each phase drives eight selectors' gates:
+*                         driven instead by one sg13g2_buf_2 a phase, the lane was seen failing at
+*                         ss_cold.
 *   cki_p cki_n      in   quarter-rate clock I (0/180 deg), 2.56 GHz, C-levels (vcc-0.6 / vcc-0.9 V)
 *   ckq_p ckq_n      in   quarter-rate clock Q (90/270 deg), as I, one UI later
 *   iref             in   bias reference current, 100 uA sunk; a vdd-domain pin (0 .. vdd)

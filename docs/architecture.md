@@ -40,7 +40,10 @@ Time is counted in UI from a rising edge of `ci_p` at the clock pins of the main
   that a selector output reaching the tx_mux4 inputs 230 ps after s_k rises (through tx_c2c)
   changes there at 2.5 UI mod 4: between the slowest edge (291 ps at ss_cold, slot 7) and the
   earliest (143 ps at ff), not at the typical 200 ps, at which slot 7 missed the main P rank
-  at ss_cold with the package's supply noise.
+  at ss_cold with the package's supply noise. At the bench sources that drive the slice's
+  pins, this is s_k's rising 50 % point 29 ps after cki_p's, mod 4 UI (the bench clock pins
+  to the muxes' clock pins taken as 15 ps), with the drive of the datasheet's port table; no
+  other drive or placement is claimed.
 
 ## Signal levels (single-ended)
 

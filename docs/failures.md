@@ -1321,3 +1321,20 @@ detail of each (every attempt's deck and figures) is in the git history of this 
 - Fix: the parameter is `deck_name` (de54bc6). A test writes both decks with the real writer and
   checks the two files and their grids. The model bench at tt and ss then printed the same
   figures as before.
+
+## S27-PHASEDRIVE: the slice's phase and stream drive was not stated at its pins
+
+- Seen: a lane run made outside the project's benches (not repeated here, no figure of it
+  quoted) drove each selector phase and each plane stream from one sg13g2_buf_2 on the die's
+  vdd instead of the lane bench's sources; at ss_cold it sent wrong symbols with the upper
+  sub-eye closed, and at tt, placed with a guess of the cell's delay, the streams changed at
+  the mux inputs on the first rank's closing edge. The lane bench, with its own drive, meets
+  the error-free row at every corner.
+- Cause: each phase drives eight selectors' gates, so a driver's delay and edges move the phases
+  against the clocks and against the streams' 1.25 UI lead that tx_sel8's slot-7 low-pass rests
+  on; the slice's header and the datasheet named neither the drive nor the placement at the
+  pins, and the architecture's Timing gave the placement only at the muxes' clock pins.
+- Fix (documents only): tx_slice's Ports (and so the datasheet's port table) give the phases'
+  and streams' drive and placement as the lane bench's sources make them, and trimlevel:
+  architecture and block contracts, Timing, gives the placement at the bench sources; no other
+  drive is claimed.
