@@ -121,6 +121,10 @@ from benches import characterise, lib, startup
 from tl import eye, model, prbs
 
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
+# The NRZ rows (at = {nrz = 1}) set $SIGNOFF_NRZ. The slice has no NRZ mode yet, so such a run
+# stops before any simulation instead of sending PAM4 under an NRZ row's name; only an
+# absent variable or a number equal to 0 (PAM4; signoff writes 1 as "1.0") runs.
+NRZ_VAR = "SIGNOFF_NRZ"
 LANE_PACKAGE = True                  # the lane's supplies through the package model (benches/package.spice)
 LANE_RECORDS = ["lane.dat", "latches.dat", "supplies.dat"]   # the records of the deck with the start-up
 LANE_OPTIONS = ".options method=trap reltol=1e-3 $ trap: gear at the 5 ps ceiling damped the pad coils' ring (step_convergence, docs/failures.md)"
@@ -868,6 +872,15 @@ def main(argv=None) -> int:
     ap.add_argument("--reuse-corner", choices=("tt", "ss", "ss_cold", "ff"),
                     help="the corner the reused run was simulated at")
     args = ap.parse_args(argv)
+    nrz = os.environ.get(NRZ_VAR)
+    if nrz is not None:
+        try:
+            nrz_on = float(nrz) != 0
+        except ValueError:
+            raise BenchError(f"lane: ${NRZ_VAR} = {nrz!r} is not a number") from None
+        if nrz_on:
+            raise BenchError(f"lane: ${NRZ_VAR} = {nrz!r}: the slice's NRZ mode is not built; the "
+                             f"lane runs PAM4 only (${NRZ_VAR} absent or 0)")
     ami_tables = ROOT / "ami/tl_tables.h"
     if args.ami_tables is not None:
         if "SIGNOFF_DIR" in os.environ or not (args.reuse or args.stage == "ideal"):

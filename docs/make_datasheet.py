@@ -222,7 +222,8 @@ def load_config(root: Path, name: str) -> Config:
                             corners=list(spec.get("corners", corner_names)),
                             samples=int(spec.get("samples", 0)),
                             stretch=bool(spec.get("stretch", False)),
-                            at={str(k): [str(x) for x in v] for k, v in spec.get("at", {}).items()}))
+                            at={str(k): [str(x) for x in (v if isinstance(v, list) else [v])]
+                                for k, v in spec.get("at", {}).items()}))
         except KeyError as err:
             raise DatasheetError(f"{path}: a [[spec]] row lacks {err}") from err
     for row in rows:

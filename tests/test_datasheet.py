@@ -1027,3 +1027,19 @@ def test_values_of_a_row_with_at(tmp_path):
                    corners=["tt"], samples=2, stretch=False)
     with pytest.raises(ds.DatasheetError, match="does not fit row r's at none"):
         ds.read_values(_values_file(tmp_path, [("tt rfar=90 sample 1", 0.97)]), [plain])
+
+
+def test_a_scalar_at_reads_as_a_list_of_one(tmp_path):
+    """`at = {nrz = 1}` (the NRZ rows) is a list of one value, as `at = {rfar = [90, 110]}` is a
+    list of two: values at nrz=1 fit, nrz=0 does not."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "t.toml").write_text(
+        'kind = "analog"\n[[corner]]\nname = "tt"\n'
+        '[[spec]]\nname = "r"\nfigure = "b.f"\nmin = 1\nat = {nrz = 1}\n'
+        '[[spec]]\nname = "s"\nfigure = "b.g"\nmin = 1\nat = {rfar = [90, 110]}\n')
+    rows = {r.name: r for r in ds.load_config(tmp_path, "t").rows}
+    assert rows["r"].at == {"nrz": ["1"]} and rows["s"].at == {"rfar": ["90", "110"]}
+    got = ds.read_values(_values_file(tmp_path, [("tt nrz=1", 0)]), [rows["r"]])["r"]
+    assert [(e.corner, e.value) for e in got] == [("tt", 0.0)]
+    with pytest.raises(ds.DatasheetError, match="does not fit"):
+        ds.read_values(_values_file(tmp_path, [("tt nrz=0", 0)]), [rows["r"]])

@@ -15,7 +15,12 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   measured (stretch)" for a stretch row; limits as signoff words them): no run has made them
   yet. Its rows stand in the order of the specification's rows now (grouped by bench, the
   two-lane rows first), each matched to that run's row by its text, and lv_stress's text is the
-  specification's present one (its other cells as they were).
+  specification's present one (its other cells as they were). The seven rows that the locked
+  limits gained next (nrz_errors to nrz_ami_agreement after subeye_period, hv_rated_length after
+  hbt_vcb) came in the same way: the six NRZ rows' lines are those of `signoff sim
+  signoff/trimlevel.toml lane --corner tt --at nrz=1` on the working tree of this change, whole
+  (the lane bench refuses the NRZ mode, so they have no value); hv_rated_length's line is written
+  in their form, with its limit as signoff words lv_stress's.
 - `tx_drv/values.csv`, `tx_drv/table.md`: `signoff run signoff/tx_drv.toml` on the working tree
   of commit 8225870, whole.
 - `trimlevel/report.json`, `tx_drv/report.json`: stand-ins written for these tests, holding only
@@ -34,8 +39,9 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   (PASS).
 - `pending`: signoff/pending's header comment and three of its rows (two as at commit 717f54b,
   and return_loss_drawn as it stands since commit 875a56d), then the ten rows of the rows not
-  built yet, as signoff/pending held them, and the rows hbt_vce_on, hbt_vcb and rlm_trimmed_load
-  as signoff/pending holds them now.
+  built yet, as signoff/pending held them, the rows hbt_vce_on, hbt_vcb and rlm_trimmed_load
+  as signoff/pending held them then, and the rows of the seven rows gained since and of
+  tx_mux4_drawn as signoff/pending holds them now.
 - `xtalk_tt.log`: the command.log of `signoff sim signoff/trimlevel.toml xtalk --corner tt` on
   commit 9849f01 (build/.../spec/xtalk/tt/command.log there), whole: the two-lane bench's
   printed lines (`name = value`) among its other lines.
@@ -51,7 +57,8 @@ Excerpts of the project's own sign-off outputs, for the datasheet generator's te
   inputs (its tx_coil line and the first line's tx_coil verdict added when tx_coil's case came
   in; the generator wrote the whole block again and the rest of it was unchanged; written
   again when table.md took the locked limits' present order of rows, every line as before but
-  in that order, lv_stress's in its present wording and the three rows gained added) (the lines between the README's results markers; `--commit 0123456789ab --date
+  in that order, lv_stress's in its present wording and the three rows gained added; written
+  again when the seven rows above came in, the other lines unchanged) (the lines between the README's results markers; `--commit 0123456789ab --date
   "2026-12-19 12:59 UTC"`), written by the generator and then compared, cell by cell, with
   values.csv, table.md and pending above; the test holds the generator to it.
 

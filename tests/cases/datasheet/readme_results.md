@@ -16,9 +16,16 @@ From the signoff run made in a clone of commit 0123456789ab, values of 2026-12-1
 | **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 4 | 3.57 | 2.6 | 4.43 | % | met |
 | **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | not measured | not measured | not measured | not measured | % | not measured; pending |
 | **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | not measured | not measured | not measured | not measured | mVppd | not built; pending |
+| **nrz_errors**: PRBS13 NRZ bit errors at 10.24 Gb/s, the slice in its NRZ mode (transistor lane) | ≤ 0 | not measured | – | – | not measured | bits | not built; pending |
+| **nrz_bits**: PRBS13 NRZ bits simulated and compared, the slice in its NRZ mode (transistor lane) | ≥ 512 | not measured | – | – | not measured | bits | not built; pending |
+| **nrz_eye_height**: Far-end NRZ eye height, the slice in its NRZ mode (transistor lane) | ≥ 350 | not measured | – | – | not measured | mVppd | not built; pending |
+| **nrz_eye_width**: Far-end NRZ eye width, the slice in its NRZ mode (transistor lane) | ≥ 0.7 | not measured | – | – | not measured | UI | not built; pending |
+| **nrz_model_agreement**: Model in its NRZ mode against the transistor NRZ eye height | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
+| **nrz_ami_agreement**: IBIS-AMI model with Modulation NRZ against the transistor NRZ eye height | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
 | **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, in every state of the stress bench: awake in data, asleep, and with a supply or the bias missing (transistor operating points); 1.32 V is a margin under the kit's 1.6 V limit for sg13_lv | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not built; pending |
 | **hbt_vce_on**: Largest collector-emitter voltage of any conducting npn13G2 (collector current at least 1 uA a device), in every state of the stress bench; 1.6 V is the kit's model-card limit for operation | ≤ 1.6 | not measured | not measured | not measured | not measured | V | not built; pending |
 | **hbt_vcb**: Largest collector-base voltage of any npn13G2 in every state of the stress bench; 3.0 V is the kit's minimum BVCBO of 3.8 V less a fifth | ≤ 3 | not measured | not measured | not measured | not measured | V | not built; pending |
+| **hv_rated_length**: Largest voltage between any two terminals of any sg13_hv device drawn shorter than the length for which the kit rates 3.3 V (0.6 um NMOS, 0.5 um PMOS: SG13G2 Process Specification, sections 2.4 and 2.5), in every state of the stress bench; such a device is held to the thin-oxide margin of row lv_stress | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not built; pending |
 | **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | not measured | – | – | – | ns | not measured |
 | **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | not measured | – | – | – | ns | not measured |
 | **flow_violations**: Routing and design-rule violations after detailed routing (OpenROAD) | ≤ 0 | not measured | – | – | – | violations | not measured |

@@ -14,9 +14,16 @@
 | Model against transistor sub-eye heights, worst of the three sub-eyes | at most 20 | 4.43 | % | ss_cold | 2.6 | 4.43 | met on the schematic |
 | IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | at most 20 |  | % |  |  |  | not measured |
 | Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | at least 60 |  | mVppd |  |  |  | not measured |
+| PRBS13 NRZ bit errors at 10.24 Gb/s, the slice in its NRZ mode (transistor lane) | at most 0 |  | bits |  |  |  | not measured |
+| PRBS13 NRZ bits simulated and compared, the slice in its NRZ mode (transistor lane) | at least 512 |  | bits |  |  |  | not measured |
+| Far-end NRZ eye height, the slice in its NRZ mode (transistor lane) | at least 350 |  | mVppd |  |  |  | not measured |
+| Far-end NRZ eye width, the slice in its NRZ mode (transistor lane) | at least 0.7 |  | UI |  |  |  | not measured |
+| Model in its NRZ mode against the transistor NRZ eye height | at most 20 |  | % |  |  |  | not measured |
+| IBIS-AMI model with Modulation NRZ against the transistor NRZ eye height | at most 20 |  | % |  |  |  | not measured |
 | Largest voltage between any two terminals of any sg13_lv device of the slice, in every state of the stress bench: awake in data, asleep, and with a supply or the bias missing (transistor operating points); 1.32 V is a margin under the kit's 1.6 V limit for sg13_lv | at most 1.32 |  | V |  |  |  | not measured |
 | Largest collector-emitter voltage of any conducting npn13G2 (collector current at least 1 uA a device), in every state of the stress bench; 1.6 V is the kit's model-card limit for operation | at most 1.6 |  | V |  |  |  | not measured |
 | Largest collector-base voltage of any npn13G2 in every state of the stress bench; 3.0 V is the kit's minimum BVCBO of 3.8 V less a fifth | at most 3 |  | V |  |  |  | not measured |
+| Largest voltage between any two terminals of any sg13_hv device drawn shorter than the length for which the kit rates 3.3 V (0.6 um NMOS, 0.5 um PMOS: SG13G2 Process Specification, sections 2.4 and 2.5), in every state of the stress bench; such a device is held to the thin-oxide margin of row lv_stress | at most 1.32 |  | V |  |  |  | not measured |
 | Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | at least 0 |  | ns |  |  |  | not measured |
 | Routing and design-rule violations after detailed routing (OpenROAD) | at most 0 |  | violations |  |  |  | not measured |
