@@ -5,8 +5,8 @@
     make cpu-table [RUN=CLONE]
 
 Input: CLONE/build/signoff/trimlevel/spec/<bench>/<folder>/command.log, one folder a bench's run
-at one corner: <corner>, <corner>_sample_<k> (a mismatch sample) or <corner>_rfar_<ohm>_sample_<k>
-(a sample at another far-end load). From each command.log the bench's own CPU lines, the lines
+at one corner: <corner>, <corner>_sample_<k> (a mismatch sample), <corner>_rfar_<ohm>_sample_<k>
+(a sample at another far-end load) or <corner>_nrz_<v> (a lane run of an NRZ row). From each command.log the bench's own CPU lines, the lines
 `name = value` whose name holds "cpu" (cpu_s, cpu_s_ngspice, cpu_s_per_bit, cpu_s_model,
 flow_cpu_s, the stress bench's cpu_<state>_s, ...), as the bench printed them (the value's digits
 are copied, never rounded); and each folder's wall, from the earliest to the latest modification
@@ -58,7 +58,7 @@ WHAT = {
 }
 CORNERS = ("tt", "ss", "ff", "ss_cold")
 FOLDER = re.compile(r"^(?P<corner>tt|ss|ff|ss_cold)(?:_rfar_(?P<rfar>[0-9]+(?:\.[0-9]+)?))?"
-                    r"(?:_sample_(?P<sample>[0-9]+))?$")
+                    r"(?:_nrz_(?P<nrz>[0-9]+(?:\.[0-9]+)?))?(?:_sample_(?P<sample>[0-9]+))?$")
 CPU_LINE = re.compile(r"^(?P<name>[A-Za-z0-9_]*cpu[A-Za-z0-9_]*)\s*=\s*(?P<value>.*?)\s*$")
 
 
@@ -92,8 +92,8 @@ def wall_s(folder: Path) -> float:
 
 
 def read_run(run: Path) -> list[dict]:
-    """One dict a run folder: bench, corner, rfar (str or None), sample (int or None), cpu [(name,
-    value text)], wall (s)."""
+    """One dict a run folder: bench, corner, rfar and nrz (str or None), sample (int or None), cpu
+    [(name, value text)], wall (s)."""
     spec = run / SPEC
     if not spec.is_dir():
         raise TableError(f"no spec folder {spec}")
@@ -110,11 +110,11 @@ def read_run(run: Path) -> list[dict]:
         for f in folders:
             m = FOLDER.match(f.name)
             if not m:
-                raise TableError(f"run folder {f}: not <corner>[_rfar_<ohm>][_sample_<k>]")
+                raise TableError(f"run folder {f}: not <corner>[_rfar_<ohm>][_nrz_<v>][_sample_<k>]")
             log = f / "command.log"
             if not log.is_file():
                 raise TableError(f"run folder {f} has no command.log")
-            runs.append({"bench": bdir.name, "corner": m["corner"], "rfar": m["rfar"],
+            runs.append({"bench": bdir.name, "corner": m["corner"], "rfar": m["rfar"], "nrz": m["nrz"],
                          "sample": int(m["sample"]) if m["sample"] else None,
                          "cpu": cpu_lines(log), "wall": wall_s(f)})
     return runs
@@ -137,17 +137,20 @@ def rows(runs: list[dict]) -> list[str]:
     groups: dict[tuple, list[dict]] = {}
     for r in runs:
         key = (list(WHAT).index(r["bench"]), CORNERS.index(r["corner"]),
-               -1 if r["rfar"] is None else float(r["rfar"]), r["sample"] is not None)
+               -1 if r["rfar"] is None else float(r["rfar"]),
+               -1 if r["nrz"] is None else float(r["nrz"]), r["sample"] is not None)
         groups.setdefault(key, []).append(r)
     out = []
     for key in sorted(groups):
         g = groups[key]
-        bench, corner, rfar = g[0]["bench"], g[0]["corner"], g[0]["rfar"]
+        bench, corner, rfar, nrz = g[0]["bench"], g[0]["corner"], g[0]["rfar"], g[0]["nrz"]
         what, prints_cpu = WHAT[bench]
         label = corner
         if rfar is not None:
             label += f", far end {rfar} ohm"
-        if key[3]:
+        if nrz is not None:
+            label += f", nrz {nrz}"
+        if key[4]:
             label += f", {len(g)} sample{'s' if len(g) > 1 else ''}"
         names: list[str] = []
         for r in g:

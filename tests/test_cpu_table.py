@@ -182,3 +182,23 @@ def test_the_projects_doc_holds_both_markers_once():
     lines = (ROOT / "docs" / "cpu.md").read_text().split("\n")
     assert lines.count(mct.BEGIN) == 1 and lines.count(mct.END) == 1
     assert lines.index(mct.BEGIN) < lines.index(mct.END)
+
+
+def test_an_nrz_run_folder_has_its_own_row(tmp_path):
+    """A lane run of an NRZ row (folder tt_nrz_1, which signoff names from at = {nrz = 1}): a row
+    of its own after the corner's, "no CPU line printed" where its log holds none (the bench
+    refused the mode), never a zero; a folder named _nrz_ with no value is refused."""
+    run = make_run(tmp_path)
+    f = run / mct.SPEC / "lane" / "tt_nrz_1"
+    f.mkdir()
+    (f / "header.spice").write_text("* header\n")
+    (f / "command.log").write_text("lane: $SIGNOFF_NRZ = '1': the slice's NRZ mode is not built\n")
+    os.utime(f / "header.spice", (T0 + 50, T0 + 50))
+    os.utime(f / "command.log", (T0 + 64, T0 + 64))
+    rows = mct.rows(mct.read_run(run))
+    i = rows.index(ROWS[0])
+    assert rows[i + 1] == f"| lane | tt, nrz 1 | no CPU line printed | 14 s | {WHAT['lane']} |"
+    bad = run / mct.SPEC / "lane" / "tt_nrz_"
+    bad.mkdir()
+    (bad / "command.log").write_text("cpu_s = 1.0\n")
+    _fails(tmp_path, run, make_doc(tmp_path), "not <corner>")

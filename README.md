@@ -45,7 +45,7 @@ Every row of the specification from one signoff run (the datasheet gives each ro
 lane bench's transistor lane runs the codes that the logic (`tl_top` in Icarus) trained from reset.
 
 <!-- results: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit fe8df2701217, its working tree clean; values of 2026-12-22 18:20 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF PASS, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
+From the signoff run made in a clone of commit db825f962d0c, its working tree clean; values of 2026-12-23 08:51 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. A corner's value is the bench's figure there, the worst sample (nearest the limit) where the row has mismatch samples; "–": the row is not held at that corner; "pending": the row stands in signoff/pending. The datasheet (docs/datasheet.md) gives each row's source and the open items.
 
 | row | limit | tt | ss | ff | ss_cold | unit | status |
 |---|---|---|---|---|---|---|---|
@@ -63,9 +63,16 @@ From the signoff run made in a clone of commit fe8df2701217, its working tree cl
 | **model_agreement**: Model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 4.59 | 4.03 | 3.46 | 5.54 | % | met |
 | **ami_agreement**: IBIS-AMI model against transistor sub-eye heights, worst of the three sub-eyes | ≤ 20 | 5.05 | 6.9 | 1.51 | 7.62 | % | met |
 | **subeye_period**: Smallest far-end sub-eye height over one whole PRBS13 period, at the trained codes (model, the lane bench's) | ≥ 60 | 83.6 | 81.49 | 85.53 | 76.9 | mVppd | met |
+| **nrz_errors**: PRBS13 NRZ bit errors at 10.24 Gb/s, the slice in its NRZ mode (transistor lane) | ≤ 0 | not measured | – | – | not measured | bits | not built; pending |
+| **nrz_bits**: PRBS13 NRZ bits simulated and compared, the slice in its NRZ mode (transistor lane) | ≥ 512 | not measured | – | – | not measured | bits | not built; pending |
+| **nrz_eye_height**: Far-end NRZ eye height, the slice in its NRZ mode (transistor lane) | ≥ 350 | not measured | – | – | not measured | mVppd | not built; pending |
+| **nrz_eye_width**: Far-end NRZ eye width, the slice in its NRZ mode (transistor lane) | ≥ 0.7 | not measured | – | – | not measured | UI | not built; pending |
+| **nrz_model_agreement**: Model in its NRZ mode against the transistor NRZ eye height | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
+| **nrz_ami_agreement**: IBIS-AMI model with Modulation NRZ against the transistor NRZ eye height | ≤ 20 | not measured | – | – | not measured | % | not built; pending |
 | **lv_stress**: Largest voltage between any two terminals of any sg13_lv device of the slice, in every state of the stress bench: awake in data, asleep, and with a supply or the bias missing (transistor operating points); 1.32 V is a margin under the kit's 1.6 V limit for sg13_lv | ≤ 1.32 | 1.2171 | 1.2299 | 1.26 | 1.14 | V | met |
 | **hbt_vce_on**: Largest collector-emitter voltage of any conducting npn13G2 (collector current at least 1 uA a device), in every state of the stress bench; 1.6 V is the kit's model-card limit for operation | ≤ 1.6 | 1.3489 | 1.2899 | 1.3852 | 1.3995 | V | met |
 | **hbt_vcb**: Largest collector-base voltage of any npn13G2 in every state of the stress bench; 3.0 V is the kit's minimum BVCBO of 3.8 V less a fifth | ≤ 3 | 1.5176 | 1.3492 | 1.6378 | 1.6012 | V | met |
+| **hv_rated_length**: Largest voltage between any two terminals of any sg13_hv device drawn shorter than the length for which the kit rates 3.3 V (0.6 um NMOS, 0.5 um PMOS: SG13G2 Process Specification, sections 2.4 and 2.5), in every state of the stress bench; such a device is held to the thin-oxide margin of row lv_stress | ≤ 1.32 | not measured | not measured | not measured | not measured | V | not built; pending |
 | **flow_setup**: Worst setup slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.3249 | – | – | – | ns | met |
 | **flow_hold**: Worst hold slack after routing, slow and fast corners, 5 % derate (OpenROAD) | ≥ 0 | 0.0485 | – | – | – | ns | met |
 | **flow_violations**: Routing and design-rule violations after detailed routing (OpenROAD) | ≤ 0 | 0 | – | – | – | violations | met |
@@ -106,7 +113,7 @@ both sending PRBS13; the link model adds the aggressor at every corner (row xtal
 details in [docs/link_model.md](docs/link_model.md). Its figures, from the run the first line names:
 
 <!-- crosstalk: begin (written by `make datasheet RUN=<clone>`, docs/make_datasheet.py, from the run that the next line names; do not edit by hand) -->
-From the signoff run made in a clone of commit fe8df2701217, its working tree clean; values of 2026-12-22 18:20 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF PASS, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. The two-lane bench (xtalk: the victim and its aggressor tx_slice on the package model of the shared supplies and the coupled channel, both sending PRBS13) at tt and ss_cold, as it printed them in this run (its folders xtalk/CORNER/), and the model bench's penalty at every corner (row xtalk_penalty):
+From the signoff run made in a clone of commit db825f962d0c, its working tree clean; values of 2026-12-23 08:51 UTC (`signoff run signoff/trimlevel.toml` ended SIGNOFF OPEN, `signoff run signoff/tx_drv.toml` ended SIGNOFF PASS, `signoff run signoff/tx_coil.toml` ended SIGNOFF PASS); written by `make datasheet RUN=<clone>` (docs/make_datasheet.py), do not edit by hand. The two-lane bench (xtalk: the victim and its aggressor tx_slice on the package model of the shared supplies and the coupled channel, both sending PRBS13) at tt and ss_cold, as it printed them in this run (its folders xtalk/CORNER/), and the model bench's penalty at every corner (row xtalk_penalty):
 
 | figure | tt | ss | ff | ss_cold | unit |
 |---|---|---|---|---|---|
