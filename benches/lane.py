@@ -123,7 +123,8 @@ from tl import eye, model, prbs
 STOP_MARGIN_UI = 6                   # simulated past the last compared symbol
 # The NRZ rows (at = {nrz = 1}) set $SIGNOFF_NRZ. The slice has no NRZ mode yet, so such a run
 # stops before any simulation instead of sending PAM4 under an NRZ row's name; only an
-# absent variable or a number equal to 0 (PAM4; signoff writes 1 as "1.0") runs.
+# absent variable or a number equal to 0 (PAM4) runs. signoff run wrote the rows' value as "1",
+# signoff sim --at nrz=1 as "1.0".
 NRZ_VAR = "SIGNOFF_NRZ"
 LANE_PACKAGE = True                  # the lane's supplies through the package model (benches/package.spice)
 LANE_RECORDS = ["lane.dat", "latches.dat", "supplies.dat"]   # the records of the deck with the start-up

@@ -1,6 +1,7 @@
-"""The lane bench under an NRZ row ($SIGNOFF_NRZ, which signoff writes as "1.0"): the slice has
-no NRZ mode yet, so a non-zero value stops the bench before anything runs, and so does a value
-that is not a number; absent or a number equal to 0 is PAM4 and passes the check."""
+"""The lane bench under an NRZ row ($SIGNOFF_NRZ: "1" under signoff run, "1.0" under signoff sim
+--at nrz=1, as seen in this change's runs): the slice has no NRZ mode yet, so a non-zero value
+stops the bench before anything runs, and so does a value that is not a number; absent or a
+number equal to 0 is PAM4 and passes the check."""
 import pytest
 
 from benches import lane, lib
