@@ -9,8 +9,8 @@ at one corner: <corner>, <corner>_sample_<k> (a mismatch sample), <corner>_rfar_
 (a sample at another far-end load) or <corner>_nrz_<v> (a lane run of an NRZ row). From each
 command.log the bench's own CPU lines, the lines `name = value` whose name holds "cpu" (cpu_s,
 cpu_s_ngspice, cpu_s_per_bit, cpu_s_model, flow_cpu_s, the stress bench's cpu_<state>_s, ...), as
-the bench printed them (the value's digits are copied, never rounded); and each folder's wall, from the earliest to the latest modification
-time of the files in it.
+the bench printed them (the value's digits are copied, never rounded); and each folder's wall,
+from the earliest to the latest modification time of the files in it.
 
 One table row a bench and a group of folders: a corner, or a corner's samples (sample_1 ..
 sample_k) at one load; over samples each figure is shown as its least .. largest value. A bench
